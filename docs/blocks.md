@@ -1,0 +1,65 @@
+# bandboost-tx: the project's block page
+
+The specification's page of blocks and ports holds; this page adds the conventions that every block
+of the project keeps, so that blocks designed apart fit together. Where it refines a port, it says why.
+
+## Files
+
+- One leaf block a file, `circuits/NAME.sp`, holding `.subckt NAME` with the ports in the order of the
+  page of blocks. Composite levels (`circuits/tx_drv.sp`, `circuits/bandboost_tx.sp`) hold only other
+  blocks and are `.include`d by the benches.
+- A leaf holds transistors, R and C elements and wire loads, nothing else: no B, E, G, F, H source,
+  no XSPICE model, no switch, no ideal delay. Bench-only elements live in `benches/`.
+- Each file opens with a header: what the block does; each port with direction, kind (CML, CMOS,
+  bias, supply) and range; the figures it is designed to; an ASCII sketch; the corner it was run at.
+  Every device group carries the reason for its size.
+
+## Devices and passives
+
+- ASAP7 BSIM-CMG models, device lines starting with `N`: `Nname d g s b nmos_slvt l=20n nfin=N ...`
+  (`nmos_slvt`, `nmos_lvt`, `nmos_rvt` and the `pmos_` ones; the bulk goes to `vss` or `vdd`).
+- Junction areas on every device. The model's junction capacitance comes only from the instance's
+  `adej`, `asej`, `pdej`, `psej` (totals for the device). Estimate: each fin's diffusion is 27 nm (the
+  fin pitch) by 34 nm (the diffusion between two gates on the 54 nm poly pitch, less the 20 nm gate),
+  so for N fins `adej = asej = N*0.918e-15` m^2 and `pdej = psej = 2*(N*27n + 34n)` m. A local
+  `.param` inside the subcircuit may hold these numbers.
+- Resistors and capacitors are plain `R` and `C` elements (ASAP7 has no passive devices), their values
+  multiplied by `{res_scale}` and `{cap_scale}`.
+- Wire loads: every internal net and every output port carries a capacitor to `vss`,
+  `{0.15f*wire_scale}` on a local net and `{1f*wire_scale}` on a clock spine. A block loads its own
+  nets and its outputs; an input's wire belongs to the block that drives it.
+
+## Supplies and levels
+
+- One supply `vdd` (0.7 V typical, 0.665 V slow, 0.735 V fast) and `vss` (0 V).
+- CMOS signals swing 0 to `vdd`. Code bits and `idle` are CMOS, bit 0 first.
+- CML signals hang from `vdd` through load resistors: high near `vdd`, low `vdd - I*R`.
+- Polarity: a logical 1 on `d<k>` or `q<k>` makes every `_p` net higher than its `_n` net, through
+  `mux4`, `predrv`, `dcdrv` and `booster`, so that a 1 is `pad_p > pad_n` at the pad.
+
+## Clocks and timing (all at 6.25 GHz, period 160 ps, UI 40 ps)
+
+- `ck0`, `ck90`, `ck180`, `ck270`: CMOS, 50 % duty; `ckX` rises X/360 of a period after `ck0`.
+  Until the duty-cycle corrector is built, each leaves a `clkbuf` on a clock spine.
+- `ser16to4` takes `ck = ck0` and launches `q0..q3` together on its rising edge.
+- `mux4`: UI k of each period runs from the rising edge of `ck(90k)` to that of `ck(90(k+1))`; it
+  carries `q<k>`. The retiming that holds each `q<k>` through its UI is inside `mux4`.
+- The serial order is `d0` first, then `d1` ... `d15`: `q<k>` sends `d<k>`, `d<k+4>`, `d<k+8>`, `d<k+12>`.
+- `ckw` (1.5625 GHz, CMOS) leaves `ser16to4` for the logic. The logic launches each word `d0..d15`
+  on the rising edge of `ckw`, and a word's bits settle within 200 ps after that edge. `ser16to4`
+  samples a word between 250 ps and 600 ps after the `ckw` edge that launched it.
+
+## Bias
+
+- `bias` mirrors the bench reference current at `iref` (100 uA into the pin) to the tails.
+- `vbn_cml`, `vbn_dc`, `vbn_bst` are NMOS gate voltages: an `nmos_slvt`, `l=20n`, of N fins whose gate
+  is on one of them carries N x 25 uA (its drain near 0.2 V or above). A tail is sized by that rule.
+- `vhp` is the DC level to which the booster's high-pass filters return its gates.
+- `idle = 1` turns the driver tails off (`dcdrv`, `booster`); the terminations hold the pads at `vdd`.
+
+## Bench side (not IP)
+
+- Bench clocks: four trapezoids 0 to `vdd`, 15 ps edges, through 100 ohm each into `clkbuf`.
+- Data and codes: from the bench's model of the logic, through 100 ohm with 30 ps edges.
+- Far end: the project's channel model, then 50 ohm a side to a bench supply at `vdd` (a DC-coupled
+  receiver terminated to its own supply) and 200 fF a side.
