@@ -26,8 +26,8 @@ CIRCUITS = ROOT / "circuits"
 
 # Lines of an ngspice log that void a run.
 _FATAL = re.compile(
-    r"(^|\s)(error|fatal|aborted|abort|simulation interrupted|timestep too small|singular matrix"
-    r"|no such vector|doAnalyses: iteration limit|unknown subckt|could not find|is not a valid)",
+    r"(^|\s)(error|fatal|aborted|abort|simulation interrupted|timestep too small"
+    r"|no such vector|doanalyses|unknown subckt|could not find|is not a valid|op failed|failed to converge)",
     re.IGNORECASE,
 )
 # Benign lines that contain one of those words.
@@ -96,17 +96,19 @@ def run(folder: Path, deck: str, timeout_s: float = 1800, expect: list[str] | No
             ["ngspice", "-b", deck],
             cwd=folder,
             stdout=subprocess.PIPE,
-            stderr=subprocess.STDOUT,
+            stderr=subprocess.PIPE,
             timeout=timeout_s,
             env=os.environ | {"OMP_NUM_THREADS": "1"},
         )
     except subprocess.TimeoutExpired as error:
         raise SpiceError(f"{deck}: ngspice ran past {timeout_s:g} s") from error
+    # stdout holds the deck's figures; stderr holds ngspice's notes, which can arrive mid-line.
     log = proc.stdout.decode(errors="replace")
-    log_path.write_text(log)
+    notes = proc.stderr.decode(errors="replace")
+    log_path.write_text(log + "\n* stderr:\n" + notes)
     if proc.returncode != 0:
         raise SpiceError(f"{deck}: ngspice exited {proc.returncode}; see {log_path}")
-    check_log(log, str(log_path))
+    check_log(log + "\n" + notes, str(log_path))
     if expect:
         found = figures(log)
         missing = [name for name in expect if name not in found]

@@ -1,0 +1,36 @@
+# bandboost-tx: make alone prints the targets.
+# Python 3.11 with the packages of requirements.txt
+PYTHON ?= python3
+# a corner of signoff/bandboost.limits.toml: tt, ss or ff
+CORNER ?= tt
+# run folder of the lane and block benches
+OUT ?= build/run/$(CORNER)
+CONFIG := signoff/bandboost.toml
+
+.DEFAULT_GOAL := help
+.PHONY: help setup test lane blocks channel plots signoff lock
+
+help: ## print the targets
+	@grep -E '^[a-z0-9_-]+:.*## ' $(MAKEFILE_LIST) | awk -F':.*## ' '{printf "  %-10s %s\n", $$1, $$2}'
+
+setup: ## install the Python packages the project imports
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+test: setup ## run the project's tests (pytest)
+	$(PYTHON) -m pytest -q tests
+
+lane: setup ## the whole transistor lane at CORNER: PRBS7 through pads and channel; prints errors, bits, eye, energy
+	$(PYTHON) benches/lane.py lane --corner $(CORNER) --out $(OUT)
+
+blocks: setup ## the block benches at CORNER (swing, impedance, return loss, boost)
+	$(PYTHON) benches/lane.py blocks --corner $(CORNER) --out $(OUT)
+
+channel: setup ## write the channel subcircuit and its loss plot from the channel model
+	$(PYTHON) -m bandboost.channel write benches/channel.sp
+	$(PYTHON) -m bandboost.channel plot docs/channel_loss.png
+
+signoff: ## the project's sign-off, whole (only SIGNOFF PASS is signed off)
+	signoff run $(CONFIG)
+
+lock: ## compare the project's copies of the locked files with ../shared/lock
+	signoff lock

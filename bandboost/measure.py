@@ -1,0 +1,259 @@
+"""The block and lane measurements: tone amplitude and boost, return loss, output impedance, energy.
+
+SI units throughout: s, Hz, V, A, ohm, W, J; dB where named. A waveform (t, v) is read as the
+straight line through its points (see bandboost.eye.waveform for what is checked).
+"""
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass
+
+import numpy as np
+
+from .eye import _count, _positive, _real, waveform
+
+# Points a period of the tone on the grid a tone is taken from, at the least.
+TONE_POINTS_PER_PERIOD = 256
+# A grid larger than this is refused rather than allocated (points).
+MAX_TONE_POINTS = 20_000_000
+
+
+@dataclass(frozen=True)
+class Tone:
+    """The component of v at f over whole periods: v ~ amplitude_v * cos(2 pi f (t - t0_s) + phase_rad)."""
+
+    amplitude_v: float
+    phase_rad: float
+    frequency_hz: float
+    periods: int
+    t0_s: float
+    t1_s: float  # the end of the whole periods used, <= the t1 asked for
+
+
+def tone(t, v, f, t0, t1) -> Tone:
+    """c = (2/T) * integral over [t0, t0 + T] of v(t) exp(-j 2 pi f (t - t0)) dt, T = m/f, m = floor((t1 - t0) f).
+
+    amplitude = |c| (V), phase = arg c. m >= 1 whole periods of f must fit in [t0, t1], inside the
+    waveform. The integral is a DFT of v resampled (linearly) onto m*K uniform points, K at least
+    TONE_POINTS_PER_PERIOD (256) and fine enough for the waveform's median time step: the sum is the
+    trapezoid rule of the integral, within about (2 pi / K)^2 / 12 (5e-5 at K = 256) of the amplitude.
+    Over whole periods a tone at a whole multiple of 1/T adds nothing (DC, harmonics, a neighbour
+    k/T away); any other frequency leaks into c by up to about its amplitude / (pi * its distance from
+    f in units of 1/T).
+    """
+    t, v = waveform(t, v)
+    f = _positive(f, "f")
+    t0 = _real(t0, "t0")
+    t1 = _real(t1, "t1")
+    if t1 <= t0:
+        raise ValueError(f"t1 = {t1:.6g} s must come after t0 = {t0:.6g} s")
+    if t0 < t[0] or t1 > t[-1]:
+        raise ValueError(f"[{t0:.6g}, {t1:.6g}] s runs outside the waveform ({t[0]:.6g} to {t[-1]:.6g} s)")
+    cycles = (t1 - t0) * f
+    m = int(math.floor(cycles + 1e-9 * max(1.0, cycles)))
+    if m < 1:
+        raise ValueError(f"[{t0:.6g}, {t1:.6g}] s holds {cycles:.3g} periods of {f:.6g} Hz; at least one is needed")
+    period = 1.0 / f
+    inside = (t >= t0) & (t <= t0 + m * period)
+    native = float(np.median(np.diff(t[inside]))) if np.count_nonzero(inside) > 2 else period
+    k = max(TONE_POINTS_PER_PERIOD, int(math.ceil(period / native)))
+    n = m * k
+    if n > MAX_TONE_POINTS:
+        raise ValueError(f"{m} periods at {k} points a period make {n} points, more than {MAX_TONE_POINTS}")
+    grid = t0 + (m * period) * np.arange(n) / n
+    samples = np.interp(grid, t, v)
+    c = 2.0 / n * np.sum(samples * np.exp(-2j * np.pi * m * np.arange(n) / n))
+    return Tone(amplitude_v=float(abs(c)), phase_rad=float(np.angle(c)), frequency_hz=f, periods=m,
+                t0_s=t0, t1_s=t0 + m * period)
+
+
+def tone_amplitude(t, v, f, t0, t1) -> float:
+    """|c| of `tone`: the amplitude (V) of the component of v at f over whole periods in [t0, t1]."""
+    return tone(t, v, f, t0, t1).amplitude_v
+
+
+def boost_db(a_high, a_low) -> float:
+    """boost = 20 log10(a_high / a_low) (dB); both amplitudes positive and finite."""
+    a_high = _positive(a_high, "a_high")
+    a_low = _positive(a_low, "a_low")
+    return 20.0 * math.log10(a_high / a_low)
+
+
+@dataclass(frozen=True)
+class PadBoost:
+    """The driver's boost at the pad from a 1010 wave and a low-frequency square wave.
+
+    boost_db = 20 log10(hf_amplitude_v / lf_level_v), lf_level_v = (pi/4) * lf_amplitude_v.
+    gain_ratio_db = 20 log10(hf_amplitude_v / lf_amplitude_v), the plain ratio of fundamentals.
+    """
+
+    boost_db: float
+    hf_amplitude_v: float
+    lf_amplitude_v: float
+    lf_level_v: float
+    gain_ratio_db: float
+    f_high_hz: float
+    f_low_hz: float
+
+
+def pad_boost(t_hf, v_hf, t_lf, v_lf, *, t0_hf, t0_lf, ui=40e-12, run_bits=16) -> PadBoost:
+    """boost = 20 log10(A_hf / L_lf), L_lf = (pi/4) A_lf (dB), from the pad differential voltage (V) of two runs.
+
+    A_hf is the amplitude of the component at f_high = 1/(2 ui) (12.5 GHz at 40 ps) of the 1010 wave,
+    A_lf that at f_low = 1/(2 run_bits ui) (781.25 MHz for 16 ones then 16 zeros) of the square wave,
+    each by `tone` over the whole periods from t0 (after the start-up settles) to the end of its run.
+    L_lf is the level (half the peak-to-peak swing) of an ideal square wave whose fundamental is A_lf.
+
+    What the figure is: the 12.5 GHz amplitude over the steady level. Where the pad's 1010 wave is
+    near a sine (its harmonics filtered off by the pad), A_hf is its peak and the figure is the ratio
+    of the 1010 wave's peak to the steady level; the squarer the 1010 wave, the more A_hf exceeds its
+    peak, by up to 4/pi (2.10 dB) for a square one. L_lf is the level of the low-frequency wave only
+    where that wave is square: overshoot at its edges raises A_lf a little.
+    What it is not: the ratio of the small-signal gains. For a linear driver the plain ratio of
+    fundamentals, gain_ratio_db = 20 log10(A_hf / A_lf), is |H(f_high)| / |H(f_low)| times the ratio
+    of the two input patterns' own fundamentals (1 for square inputs with ideal edges, sin(x)/x with
+    x = pi f t_edge for linear edges of t_edge: -0.5 dB at 12.5 GHz for 15 ps), and then
+    boost_db = gain_ratio_db + 20 log10(4/pi) exactly. Neither is a small-signal gain where the driver
+    is not linear over the swing.
+    """
+    ui = _positive(ui, "ui")
+    run_bits = _count(run_bits, "run_bits", least=2)
+    f_high = 1.0 / (2.0 * ui)
+    f_low = 1.0 / (2.0 * run_bits * ui)
+    t_hf_arr, v_hf_arr = waveform(t_hf, v_hf)
+    t_lf_arr, v_lf_arr = waveform(t_lf, v_lf)
+    a_hf = tone_amplitude(t_hf_arr, v_hf_arr, f_high, t0_hf, t_hf_arr[-1])
+    a_lf = tone_amplitude(t_lf_arr, v_lf_arr, f_low, t0_lf, t_lf_arr[-1])
+    level = math.pi / 4.0 * a_lf
+    return PadBoost(boost_db=boost_db(a_hf, level), hf_amplitude_v=a_hf, lf_amplitude_v=a_lf,
+                    lf_level_v=level, gain_ratio_db=boost_db(a_hf, a_lf), f_high_hz=f_high, f_low_hz=f_low)
+
+
+def _spectrum(f, x, name: str) -> np.ndarray:
+    arr = np.asarray(x)
+    if arr.dtype.kind not in "iufc":
+        raise ValueError(f"{name} must be an array of numbers")
+    arr = arr.astype(complex)
+    if arr.ndim != 1 or arr.size != f.size:
+        raise ValueError(f"{name} must be 1-D with one value a frequency ({f.size}), not of shape {arr.shape}")
+    if not np.all(np.isfinite(arr)):
+        raise ValueError(f"{name} holds a value that is not finite")
+    return arr
+
+
+def _frequencies(f) -> np.ndarray:
+    arr = np.asarray(f)
+    if arr.dtype.kind == "c":
+        if np.any(arr.imag != 0):
+            raise ValueError("f must be real")
+        arr = arr.real
+    if arr.dtype.kind not in "iuf":
+        raise ValueError("f must be an array of real numbers")
+    arr = arr.astype(float)
+    if arr.ndim != 1 or arr.size < 1:
+        raise ValueError("f must be a non-empty 1-D array")
+    if not np.all(np.isfinite(arr)) or np.any(arr <= 0):
+        raise ValueError("f must be positive and finite")
+    if arr.size > 1 and not np.all(np.diff(arr) > 0):
+        raise ValueError("f must rise")
+    return arr
+
+
+# Below this |Gamma| the double-precision ratio carries no information; RL is capped at 300 dB.
+GAMMA_FLOOR = 1e-15
+
+
+def return_loss_db(f, v, i, z0_diff=100.0) -> np.ndarray:
+    """RL = -20 log10 |Gamma| (dB), Gamma = (Zin - Z0) / (Zin + Z0), Zin = V / I, at each f (Hz).
+
+    v is the differential voltage across the pads (V, complex phasor of an AC run), i the current
+    into the pad port from the source (A, the same sign as v for a passive load: pass -i(vsrc) where
+    the current is a source's own branch current). Z0 = z0_diff (ohm, 100 differential). A passive
+    port has Re(Zin) >= 0 and |Gamma| <= 1; Re(Zin) < 0 is refused as a reversed current. |Gamma|
+    below 1e-15 counts as 1e-15 (RL 300 dB).
+    """
+    f = _frequencies(f)
+    v = _spectrum(f, v, "v")
+    i = _spectrum(f, i, "i")
+    z0 = _positive(z0_diff, "z0_diff")
+    if np.any(i == 0):
+        raise ValueError("i is zero at some frequency: no impedance")
+    zin = v / i
+    if np.any(zin.real < -1e-9 * np.abs(zin)):
+        k = int(np.argmax(zin.real < -1e-9 * np.abs(zin)))
+        raise ValueError(f"Re(Zin) < 0 at {f[k]:.6g} Hz ({zin[k]:.6g} ohm): is the current's sign reversed?")
+    gamma = np.abs((zin - z0) / (zin + z0))
+    return -20.0 * np.log10(np.maximum(gamma, GAMMA_FLOOR))
+
+
+@dataclass(frozen=True)
+class WorstReturnLoss:
+    """The least return loss in a band, and where it falls."""
+
+    rl_db: float
+    f_hz: float
+
+
+def worst_return_loss(f, rl, f_lo, f_hi) -> WorstReturnLoss:
+    """min of rl(f) over f_lo <= f <= f_hi (dB), with rl at f_lo and f_hi interpolated linearly in log f.
+
+    The sweep must cover the band: f[0] <= f_lo < f_hi <= f[-1].
+    """
+    f = _frequencies(f)
+    rl = np.asarray(rl)
+    if rl.dtype.kind not in "iuf" or rl.ndim != 1 or rl.size != f.size:
+        raise ValueError(f"rl must be a real 1-D array with one value a frequency ({f.size})")
+    rl = rl.astype(float)
+    if not np.all(np.isfinite(rl)):
+        raise ValueError("rl holds a value that is not finite")
+    f_lo = _positive(f_lo, "f_lo")
+    f_hi = _positive(f_hi, "f_hi")
+    if f_hi <= f_lo:
+        raise ValueError(f"f_hi = {f_hi:.6g} Hz must be above f_lo = {f_lo:.6g} Hz")
+    if f_lo < f[0] or f_hi > f[-1]:
+        raise ValueError(f"the sweep ({f[0]:.6g} to {f[-1]:.6g} Hz) does not cover {f_lo:.6g} to {f_hi:.6g} Hz")
+    logf = np.log(f)
+    inside = (f > f_lo) & (f < f_hi)
+    cand_f = np.concatenate(([f_lo], f[inside], [f_hi]))
+    cand_rl = np.concatenate(([np.interp(math.log(f_lo), logf, rl)], rl[inside], [np.interp(math.log(f_hi), logf, rl)]))
+    k = int(np.argmin(cand_rl))
+    return WorstReturnLoss(rl_db=float(cand_rl[k]), f_hz=float(cand_f[k]))
+
+
+def output_impedance(v1, i1, v2, i2) -> float:
+    """Zout = -(v2 - v1) / (i2 - i1) (ohm), from two DC operating points (V, A) of one side.
+
+    i is the current the pad delivers out of the block into the bench (a load drawing more current
+    pulls the pad down, so a passive output gives Zout > 0). A result <= 0 is refused as a reversed
+    current or points taken the wrong way round.
+    """
+    v1, i1, v2, i2 = (_real(x, name) for x, name in ((v1, "v1"), (i1, "i1"), (v2, "v2"), (i2, "i2")))
+    if i2 == i1:
+        raise ValueError("the two operating points carry the same current: no impedance")
+    z = -(v2 - v1) / (i2 - i1)
+    if z <= 0:
+        raise ValueError(f"Zout = {z:.6g} ohm is not positive: i must be the current out of the pad")
+    return z
+
+
+def energy_per_bit(t, p, t0, t1, bits) -> float:
+    """E = (integral over [t0, t1] of p(t) dt) / bits (J/bit), p the supply power (W), linear between points.
+
+    p is the power the supply delivers (positive; from ngspice, -vdd * i(vdd_source)). The window
+    must lie inside the waveform; a non-positive energy is refused as a sign error.
+    """
+    t, p = waveform(t, p)
+    t0 = _real(t0, "t0")
+    t1 = _real(t1, "t1")
+    bits = _count(bits, "bits")
+    if t1 <= t0:
+        raise ValueError(f"t1 = {t1:.6g} s must come after t0 = {t0:.6g} s")
+    if t0 < t[0] or t1 > t[-1]:
+        raise ValueError(f"[{t0:.6g}, {t1:.6g}] s runs outside the waveform ({t[0]:.6g} to {t[-1]:.6g} s)")
+    inside = (t > t0) & (t < t1)
+    tt = np.concatenate(([t0], t[inside], [t1]))
+    pp = np.concatenate(([np.interp(t0, t, p)], p[inside], [np.interp(t1, t, p)]))
+    energy = float(np.sum(0.5 * (pp[1:] + pp[:-1]) * np.diff(tt)))
+    if energy <= 0:
+        raise ValueError(f"the energy over the window is {energy:.6g} J: p must be the power the supply delivers")
+    return energy / bits

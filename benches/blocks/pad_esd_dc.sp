@@ -1,0 +1,47 @@
+* pad_esd_dc: leakage and clamp current of one pad's ESD clamps
+*
+* A bench source sweeps the pad from -0.5 V to vdd + 0.5 V in 5 mV steps; i is the current the
+* block draws from the pad. Figures:
+*   pad_esd_leak_na        max |i| over the pad's range in use, 0.35 V .. vdd, in nA
+*   pad_esd_leak_na_0v6    i at 0.6 V, in nA (positive: into the block)
+*   pad_esd_clamp_vss_ma   |i| at pad = -0.5 V (the nmos clamp), in mA
+*   pad_esd_clamp_vdd_ma   |i| at pad = vdd + 0.5 V (the pmos clamp), in mA
+* The design aim of the first cut is 20 mA or more at 0.5 V past either rail at the typical corner.
+* pad_esd alone.
+.include header.spice
+.include cells.spice
+
+vdd vdd 0 {vdd}
+vss vss 0 0
+xesd pad vdd vss pad_esd
+vpad pad 0 dc 0.6
+
+* ASAP7 on ngspice: go straight to gmin stepping for the operating points (see term_zout).
+.options noopiter
+
+.control
+let vhi = @vdd[dc]
+let vtop = vhi + 0.5
+dc vpad -0.5 $&vtop 0.005
+* i(vpad) is the current into the source's + node: the current out of the block into the pad is
+* i(vpad), so the block draws ipad = -i(vpad)
+let ipad = -i(vpad)
+let n = length(ipad)
+let iclamp_n = abs(ipad[0])*1e3
+let iclamp_p = abs(ipad[n-1])*1e3
+* in use: 0.35 V .. vdd is index 170 .. n-101
+let inuse = ipad[170,n-101]
+let leak = vecmax(abs(inuse))*1e9
+let i06 = ipad[220]*1e9
+echo "pad_esd_leak_na = $&leak"
+echo "pad_esd_leak_na_0v6 = $&i06"
+echo "pad_esd_clamp_vss_ma = $&iclamp_n"
+echo "pad_esd_clamp_vdd_ma = $&iclamp_p"
+let vchk0 = v(pad)[0]
+let vchk1 = v(pad)[170]
+let vchk2 = v(pad)[220]
+let vchk3 = v(pad)[n-101]
+let vchk4 = v(pad)[n-1]
+echo "pad_esd_dc_grid $&vchk0 $&vchk1 $&vchk2 $&vchk3 $&vchk4"
+.endc
+.end

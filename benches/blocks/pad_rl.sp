@@ -1,0 +1,62 @@
+* pad_rl: differential return loss at the pads, term and pad_esd on each side, ESD included
+*
+* A floating AC source of 100 ohm drives pad_p against pad_n; the run writes the differential
+* voltage vd = v(pad_p) - v(pad_n) and the current id into pad_p (out of pad_n) from 100 MHz to
+* 12.5 GHz in 50 MHz steps to pad_rl.txt. The return loss is computed from them by
+* benches/blocks/term_bench.py:
+*   Zin = vd/id, Gamma = (Zin - 100)/(Zin + 100), RL = -20 log10 |Gamma|  (dB)
+*   rl_db = min RL over 100 MHz .. 6.25 GHz (the specification's return-loss row, at least 10 dB)
+*   rl_12g5_db = RL at 12.5 GHz (the specification's stretch row, at least 8 dB)
+* Each side: term at the code set below (the script sets the corner's 50 ohm code), pad_esd, and
+* an estimate of the driver in place of its transistors: 20 fF of drain capacitance to vss and a
+* bench DC sink of 3 mA (the DC driver's 6 mA tail shared by the two pads on average) whose
+* output conductance is neglected. The code lines come from the logic through 100 ohm.
+.include header.spice
+.include cells.spice
+
+.param code=16
+
+vdd vdd 0 {vdd}
+vss vss 0 0
+
+xterm_p pad_p c0 c1 c2 c3 c4 vdd vss term
+xesd_p pad_p vdd vss pad_esd
+cdrv_p pad_p 0 20f
+idrv_p pad_p 0 dc 3m
+
+xterm_n pad_n c0 c1 c2 c3 c4 vdd vss term
+xesd_n pad_n vdd vss pad_esd
+cdrv_n pad_n 0 20f
+idrv_n pad_n 0 dc 3m
+
+* the 100 ohm differential source
+vs sp pad_n dc 0 ac 1
+rs sp pad_p 100
+
+vc0 c0s 0 dc {vdd*(code - 2*floor(code/2))}
+vc1 c1s 0 dc {vdd*(floor(code/2) - 2*floor(code/4))}
+vc2 c2s 0 dc {vdd*(floor(code/4) - 2*floor(code/8))}
+vc3 c3s 0 dc {vdd*(floor(code/8) - 2*floor(code/16))}
+vc4 c4s 0 dc {vdd*floor(code/16)}
+rc0 c0s c0 100
+rc1 c1s c1 100
+rc2 c2s c2 100
+rc3 c3s c3 100
+rc4 c4s c4 100
+
+* ASAP7 on ngspice: go straight to gmin stepping for the operating points (see term_zout).
+.options noopiter
+
+.control
+op
+let vpadp = v(pad_p)
+set vpadp = "$&vpadp"
+ac lin 249 1e8 1.25e10
+let vd = v(pad_p) - v(pad_n)
+* current from sp through rs into pad_p
+let id = (v(sp) - v(pad_p))/100
+wrdata pad_rl.txt vd id
+* printed after the last analysis: ngspice's notes go to stderr and can split a line of stdout
+echo "pad_rl_dc_pad_v = $vpadp"
+.endc
+.end

@@ -1,0 +1,111 @@
+"""The project's command bench, in two stages that signoff runs as two benches.
+
+  python3 benches/lane.py blocks [--corner C] [--out DIR]   the block benches at the corner
+  python3 benches/lane.py lane   [--corner C] [--out DIR]   the same, then the whole transistor lane
+
+Under `signoff run` the corner, the cells ($SIGNOFF_NETLIST), the models ($SIGNOFF_HEADER) and the run
+folder ($SIGNOFF_DIR) are signoff's; outside it they come from --corner and circuits/. Figures are
+printed as `name = number` in the units of the specification's rows. The script exits non-zero when a
+simulation fails or a figure can't be made; it never prints a figure it did not measure.
+
+The lane's codes are set by hand here (termination mid-code, a boost code chosen for the channel):
+the register block and the sequencer that will find them are not built yet.
+"""
+from __future__ import annotations
+
+import argparse
+import os
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+from bandboost import link, prbs, rawfile, spice  # noqa: E402
+import lane_deck  # noqa: E402
+
+LEAVES = ["ser16to4", "mux4", "predrv", "dcdrv", "booster", "term", "pad_esd", "clkbuf", "bias"]
+
+# Hand-set codes of the lane (no logic yet): termination mid-code; boost code for the project's channel.
+TERM_CODE = 16
+BOOST_CODE = 4
+
+# PRBS7 through the lane: bits before the count are for settling and for finding the latency.
+COUNTED_BITS = 254
+ALIGN_BITS = 48
+SETTLE_S = 2.0e-9  # bias, high-pass filters and the divider settle; the first word leaves
+CHANNEL_AND_LATENCY_S = 2.5e-9  # serialiser latency, mux retiming and channel delay, with margin
+
+
+def say(name: str, value: float) -> None:
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def run_blocks(folder: Path, corner: str | None) -> None:
+    """The block benches at the corner. None is built into this stage yet; see signoff/pending."""
+    spice.prepare(folder / "blocks", corner, LEAVES)
+
+
+def run_lane(folder: Path, corner: str | None) -> link.LaneResult:
+    run = folder / "lane"
+    spice.prepare(run, corner, LEAVES)
+    bits = prbs.prbs7(127 * 16)
+    words = prbs.words(bits, 16)
+    (run / "words.in").write_text(lane_deck.word_state_file(words))
+    n_total = ALIGN_BITS + COUNTED_BITS
+    tstop = SETTLE_S + CHANNEL_AND_LATENCY_S + (n_total + 8) * lane_deck.UI_S
+    setup = lane_deck.LaneSetup(term_code=TERM_CODE, boost_code=BOOST_CODE, tstop_s=tstop)
+    spice.place_deck(run, "lane.sp", lane_deck.lane_deck(setup, f"bandboost-tx whole lane, corner {corner or 'signoff'}"))
+    start = time.process_time()
+    spice.run(run, "lane.sp", timeout_s=60 * 60, expect=["lane_deck_done"])
+    raw = rawfile.read(run / "lane.raw")
+    t = raw.time
+    far = raw.vec("v(fe_p)") - raw.vec("v(fe_n)")
+    vdd = float(os.environ.get("SIGNOFF_VDD") or spice.corners.corners()[corner].vdd)
+    # Power from the lane's supply and from the far-end termination supply (both at vdd):
+    # ngspice's i(V) is the current into the source's + node, so the delivered power is -v*i.
+    power = -vdd * (raw.vec("i(vdd)") + raw.vec("i(vtt)"))
+    result = link.check_lane(
+        t, far, power,
+        ui=lane_deck.UI_S,
+        pattern=bits[:127],
+        t_start=SETTLE_S + CHANNEL_AND_LATENCY_S,
+        align_bits=ALIGN_BITS,
+        counted_bits=COUNTED_BITS,
+    )
+    result_cpu = time.process_time() - start
+    print(f"# lane: {setup.term_code=} {setup.boost_code=}; ngspice and analysis CPU {result_cpu:.0f} s", flush=True)
+    return result
+
+
+def main(argv: list[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("stage", choices=["blocks", "lane"])
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"))
+    parser.add_argument("--out", default=os.environ.get("SIGNOFF_DIR"))
+    args = parser.parse_args(argv)
+    if not args.out:
+        parser.error("--out is needed outside signoff")
+    if not os.environ.get("SIGNOFF_HEADER") and not args.corner:
+        parser.error("--corner is needed outside signoff")
+    folder = Path(args.out).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+
+    run_blocks(folder, args.corner)
+    if args.stage == "lane":
+        say("code_term", TERM_CODE)
+        say("code_boost", BOOST_CODE)
+        result = run_lane(folder, args.corner)
+        say("errors", result.errors)
+        say("bits", result.bits)
+        say("eye_height_mv", result.eye_height_v * 1e3)
+        say("eye_width_ui", result.eye_width_ui)
+        say("energy_pj", result.energy_j_per_bit * 1e12)
+        say("latency_bits", result.lag_bits)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

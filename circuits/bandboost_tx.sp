@@ -1,0 +1,38 @@
+* bandboost_tx: the transmitter slice's top level (composite: instances of blocks only).
+*
+* What it holds, in data-path order:
+*   4 x clkbuf   the bench's quadrature clocks ckin0..ckin270 -> ck0..ck270 on clock spines
+*   ser16to4     16:4 CMOS serialiser on ck0; makes the word clock ckw for the logic
+*   mux4         quarter-rate 4:1 CML mux on the four phases -> 25 Gb/s CML (mux_p/mux_n)
+*   bias         tail bias lines from the bench reference current at iref; idle turns the driver off
+*   tx_drv       pre-driver, DC driver and RC-fed booster, two 50 ohm terminations, two pads with ESD
+*
+*   ckin0..270 --clkbuf--> ck0..ck270 --+--> ser16to4 (ck0) --q0..q3--> mux4 --mux_p/n--> tx_drv --> pad_p/n
+*                                       +--------------------------------^
+*   iref, idle --> bias --> vbn_cml (mux4, predrv), vbn_dc, vbn_bst, vhp (tx_drv)
+*
+* Ports (CMOS unless said otherwise):
+*   d0..d15     in   the word from the logic, d0 leaves the lane first
+*   ckw         out  1.5625 GHz word clock to the logic
+*   c0..c4      in   termination code, both sides
+*   b0..b2      in   boost code
+*   idle        in   1 = electrical idle (driver tails off, terminations hold)
+*   ckin0..270  in   bench quadrature clocks, 6.25 GHz
+*   iref        in   bench reference current, 100 uA into the pin
+*   pad_p/n     out  the pads (CML current-mode, 50 ohm to vdd each)
+*   vdd, vss         supply
+*
+* The duty-cycle and quadrature corrector (dcc_dly), the phase detector (pd_xor, cmp) and the
+* termination calibration replica (rcal_rep, cmp) are not built yet: the clocks go from clkbuf
+* straight to their consumers, and the delay-trim, phase-error and calibration ports are not here yet.
+.subckt bandboost_tx d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 ckw
++ c0 c1 c2 c3 c4 b0 b1 b2 idle ckin0 ckin90 ckin180 ckin270 iref pad_p pad_n vdd vss
+Xcb0   ckin0   ck0   vdd vss clkbuf
+Xcb90  ckin90  ck90  vdd vss clkbuf
+Xcb180 ckin180 ck180 vdd vss clkbuf
+Xcb270 ckin270 ck270 vdd vss clkbuf
+Xser d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 ck0 ckw q0 q1 q2 q3 vdd vss ser16to4
+Xmux q0 q1 q2 q3 ck0 ck90 ck180 ck270 vbn_cml mux_p mux_n vdd vss mux4
+Xbias iref idle vbn_cml vbn_dc vbn_bst vhp vdd vss bias
+Xdrv mux_p mux_n b0 b1 b2 c0 c1 c2 c3 c4 vbn_cml vbn_dc vbn_bst vhp pad_p pad_n vdd vss tx_drv
+.ends bandboost_tx

@@ -1,0 +1,65 @@
+* pad_esd: one side's pad and ESD clamps, 200 fF in all at the pad
+*
+* What it does
+*   Clamps the pad to both rails with off transistors and adds the pad metal's capacitance, so that
+*   the pad carries 200 fF in all at a pad voltage of 0.6 V at the typical corner.
+*   - Nesd_n: gate-grounded nmos_slvt, drain at the pad, gate, source and bulk at vss. Off in
+*     normal use; when the pad goes below vss, the pad end becomes the source and the channel
+*     conducts with vgs = -v(pad) (its drain junction forward-biases too, far later).
+*   - Nesd_p: pmos_slvt with gate at vdd, drain at the pad, source and bulk at vdd. Off in normal
+*     use; when the pad goes above vdd, the pad end becomes the source and the channel conducts with
+*     vsg = v(pad) - vdd.
+*   - cpad: the pad metal to the substrate, the rest of the 200 fF.
+*
+* Ports (in order)
+*   pad   inout  analog   0.35 V .. vdd in use; the pad of one side
+*   vdd   supply          0.665 / 0.70 / 0.735 V
+*   vss   supply          0 V
+*   Temperature 0 .. 100 C.
+*
+* Design figures
+*   clamp current    first cut: 20 mA or more at 0.5 V past either rail at the typical corner, from
+*                    the channels of the off devices (about 28 uA a fin for the nmos_slvt, 23 uA a
+*                    fin for the pmos_slvt at 0.5 V of overdrive). A placeholder for the real ESD
+*                    target, which needs a layout-level device and a supply clamp outside this block.
+*                    pad_esd_dc, schematic: 22.1 mA at -0.5 V and 22.0 mA at vdd + 0.5 V (tt);
+*                    16.8 / 16.3 mA (ss); 28.8 / 29.0 mA (ff)
+*   capacitance      200 fF at 0.6 V, tt: 64 fF of clamp drain junction and overlap, 135.6 fF of pad
+*                    metal, 0.15 fF of wire. pad_esd_cap, schematic: 200.0 fF at 0.6 V and 1 GHz;
+*                    199.4 .. 200.5 fF over pad 0.35 V .. vdd and 0.1 .. 12.5 GHz (tt); the clamps
+*                    barely move because the nmos drain loses what the pmos drain gains, and no
+*                    series resistance makes the value move with frequency. 212.6 fF (ss, cap_scale
+*                    1.1), 187.4 fF (ff, cap_scale 0.9) at 0.6 V
+*   leakage          the two off channels; pad_esd_dc, schematic, over pad 0.35 V .. vdd: at most
+*                    1.1 uA (tt), 7.8 uA (ss, 100 C), 0.7 uA (ff, 0 C)
+
+* Topology
+*
+*       vdd ---------------+
+*                          |  source, bulk
+*                 vdd --o| Nesd_p   (gate at vdd)
+*                          |  drain
+*       pad ---------------+-----------+-----------+
+*                          |  drain    |           |
+*                 vss ---| Nesd_n    cpad        cw_pad
+*                          |  source,  |           |
+*       vss ---------------+--bulk-----+-----------+
+*
+* Run: pad_esd_cap (capacitance against pad voltage and frequency) and pad_esd_dc (leakage and
+* clamp current) benches (benches/blocks/term_bench.py esd), schematic, at tt, ss and ff.
+
+.subckt pad_esd pad vdd vss
+* Junction estimate (docs/blocks.md): per fin 27 nm x 34 nm of diffusion; totals for N fins.
+.param afin=0.918e-15 pfin=27e-9 pend=34e-9
+
+* 800 fins: 800 x 28 uA = 22 mA at pad = -0.5 V (tt), for about 28 fF at the pad.
+Nesd_n pad vss vss vss nmos_slvt l=20n nfin=800 adej={800*afin} asej={800*afin} pdej={2*(800*pfin+pend)} psej={2*(800*pfin+pend)}
+* 960 fins: 960 x 23 uA = 22 mA at pad = vdd + 0.5 V (tt), for about 37 fF at the pad.
+Nesd_p pad vdd vdd vdd pmos_slvt l=20n nfin=960 adej={960*afin} asej={960*afin} pdej={2*(960*pfin+pend)} psej={2*(960*pfin+pend)}
+
+* Pad metal: 200 fF less the clamps and the wire at 0.6 V, typical corner (pad_esd_cap bench).
+cpad pad vss {135.6f*cap_scale}
+
+* Wire load of the pad net inside this block.
+cw_pad pad vss {0.15f*wire_scale}
+.ends pad_esd

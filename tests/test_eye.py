@@ -1,0 +1,264 @@
+"""The eye, alignment and bit compare against a synthetic NRZ eye whose opening has closed forms.
+
+The synthetic far-end waveform, in the UI of bit k (which starts at T0 + k*UI):
+    v = main + isi
+main goes from the level of bit k-1 to that of bit k (A1 for a 1, -A0 for a 0) along a straight
+edge that starts at the UI's start and lasts TR (rising) or TF (falling); isi is H times the sign
+of bit k-1, with the same edges one UI later (a post-cursor). Both are piecewise linear with knots at
+k*UI, k*UI + TR and k*UI + TF, so the waveform written at those knots is exact under linear
+interpolation. With A = (A1 + A0)/2, m = TR*TF/(TR + TF) and TR, TF < UI, worked out by hand from the
+worst neighbours of a 1 and of a 0:
+    opening(phi) = A(2 phi/TR - 1) + A(2 phi/TF - 1) - 2H      phi < min(TR, TF) (edges of bit k)
+                 = 2(A - H)                                  max(TR, TF) <= phi <= UI (the plateau)
+                 = 2(A - H)(1 - b/m)                         phi = UI + b (edges of bit k+1)
+so height = 2(A - H), the opening opens at phi_L = (1 + H/A) m and closes at phi_R = UI + m, and
+width = 1 - (H/A) m / UI (while phi_L < min(TR, TF), as here: 14.4 ps < 16 ps). The rails on the
+left edge are ones_min = A1 - A - H + A(2 phi/TR - 1) and zeros_max = A1 - A + H - A(2 phi/TF - 1):
+the rise time shapes the ones and the fall time the zeros, so a swapped edge moves them. The
+threshold at the plateau is (A1 - A0)/2.
+An inverted waveform -v has min(-v at 1) = -(A1 + H) and max(-v at 0) = A0 + H at every phase of the
+UI, so its opening is -(A1 + A0 + 2H) throughout: a closed eye of that (negative) height.
+"""
+import numpy as np
+import pytest
+
+from bandboost import eye, prbs
+
+UI = 40e-12
+T0 = 100e-12
+A1, A0 = 0.10, 0.10
+H = 0.05
+TR, TF = 16e-12, 24e-12
+M = TR * TF / (TR + TF)  # 9.6 ps
+
+
+def synthetic(bits, a1=A1, a0=A0, h=H, tr=TR, tf=TF, lead=4, tail=4):
+    """(t, v) of the synthetic NRZ at its knots; `lead` and `tail` UIs of the first and last bit pad it."""
+    bits = np.asarray(bits, dtype=int)
+    level = np.where(bits == 1, a1, -a0)
+    sign = np.where(bits == 1, 1.0, -1.0)
+
+    def edge(prev, cur, tau, rising):
+        d = tr if rising else tf
+        return prev + (cur - prev) * min(tau / d, 1.0)
+
+    def value(t):
+        k = int(np.floor((t - T0) / UI))
+        tau = t - T0 - k * UI
+        kk = min(max(k, 0), bits.size - 1)
+        cur, prev = level[kk], level[min(max(k - 1, 0), bits.size - 1)]
+        main = edge(prev, cur, tau, cur > prev)
+        s1, s2 = sign[min(max(k - 1, 0), bits.size - 1)], sign[min(max(k - 2, 0), bits.size - 1)]
+        isi = h * edge(s2, s1, tau, s1 > s2)
+        return main + isi
+
+    knots = []
+    for k in range(-lead, bits.size + tail):
+        start = T0 + k * UI
+        knots += [start, start + tr, start + tf]
+    t = np.unique(np.round(np.array(knots), 18))
+    return t, np.array([value(x) for x in t])
+
+
+BITS = prbs.prbs7(127 + 8)[:127]
+
+
+def test_height_width_and_ends_closed_form():
+    t, v = synthetic(BITS)
+    e = eye.eye_from_bits(t, v, UI, T0, BITS, phases=64)
+    a = (A1 + A0) / 2
+    # The plateau is sampled exactly; the ends are linear interpolation inside one linear piece of the
+    # opening, exact up to rounding. Tolerances are far below the changes a factor of 2 makes
+    # (height 0.1 -> 0.05 or 0.2 V; width 0.88 -> 0.76 UI).
+    assert e.height_v == pytest.approx(2 * (a - H), abs=1e-12)
+    assert e.left_s == pytest.approx((1 + H / a) * M, abs=1e-16)
+    assert e.right_s == pytest.approx(UI + M, abs=1e-16)
+    assert e.width_ui == pytest.approx(1 - (H / a) * M / UI, abs=1e-9)
+    assert max(TR, TF) <= e.best_phase_s <= UI
+    assert e.threshold_v == pytest.approx(0.0, abs=1e-12)
+    assert e.bits == 127 and e.phases == 64
+
+
+@pytest.mark.parametrize("phase", [14.0e-12, 15.5e-12])
+def test_rails_on_the_left_edge_follow_rise_and_fall(phase):
+    """Rise shapes the ones, fall the zeros: swapping TR and TF moves each rail."""
+    t, v = synthetic(BITS)
+    a = (A1 + A0) / 2
+    r = eye.rails(t, v, UI, T0, BITS, phase)
+    assert r.ones_min_v == pytest.approx(a * (2 * phase / TR - 1) - H, abs=1e-12)
+    assert r.zeros_max_v == pytest.approx(-a * (2 * phase / TF - 1) + H, abs=1e-12)
+    swapped_t, swapped_v = synthetic(BITS, tr=TF, tf=TR)
+    s = eye.rails(swapped_t, swapped_v, UI, T0, BITS, phase)
+    assert abs(s.ones_min_v - r.ones_min_v) > 0.01
+    assert abs(s.zeros_max_v - r.zeros_max_v) > 0.01
+
+
+@pytest.mark.parametrize("a1, a0", [(0.13, 0.07), (0.07, 0.13)])
+def test_unequal_rails_both_orders(a1, a0):
+    t, v = synthetic(BITS, a1=a1, a0=a0)
+    e = eye.eye_from_bits(t, v, UI, T0, BITS)
+    a = (a1 + a0) / 2
+    assert e.height_v == pytest.approx(a1 + a0 - 2 * H, abs=1e-12)
+    assert e.ones_min_v == pytest.approx(a1 - H, abs=1e-12)
+    assert e.zeros_max_v == pytest.approx(-a0 + H, abs=1e-12)
+    assert e.threshold_v == pytest.approx((a1 - a0) / 2, abs=1e-12)
+    assert e.width_ui == pytest.approx(1 - (H / a) * M / UI, abs=1e-9)
+
+
+def test_inverted_waveform_is_a_closed_eye():
+    t, v = synthetic(BITS)
+    e = eye.eye_from_bits(t, -v, UI, T0, BITS)
+    assert e.height_v == pytest.approx(-(A1 + A0 + 2 * H), abs=1e-12)
+    assert e.height_v < 0 and e.width_ui == 0.0
+
+
+@pytest.mark.parametrize("offset", [-UI / 2, UI / 2])
+def test_eye_found_across_the_ui_edge(offset):
+    """t_first half a UI off: the open run crosses phase UI (offset < 0) or 0 (offset > 0), found whole."""
+    t, v = synthetic(BITS)
+    ref = eye.eye_from_bits(t, v, UI, T0, BITS)
+    e = eye.eye_from_bits(t, v, UI, T0 + offset, BITS)
+    assert e.height_v == pytest.approx(ref.height_v, abs=1e-12)
+    assert e.width_ui == pytest.approx(ref.width_ui, abs=1e-9)
+    assert e.left_s == pytest.approx(ref.left_s - offset, abs=1e-16)
+    assert e.right_s == pytest.approx(ref.right_s - offset, abs=1e-16)
+    if offset < 0:
+        assert e.left_s < UI < e.right_s
+    else:
+        assert e.left_s < 0 < e.right_s
+
+
+def test_one_flipped_bit_is_one_error_and_closes_the_known_bit_eye():
+    sent = BITS
+    wrong = sent.copy()
+    wrong[50] ^= 1
+    t, v = synthetic(wrong)
+    clean = eye.eye_from_bits(*synthetic(sent), UI, T0, sent)
+    samples = eye.sample_grid(t, v, UI, T0, sent.size, clean.best_phase_s)
+    decided = eye.decide(samples, clean.threshold_v)
+    assert eye.count_errors(sent, decided) == 1
+    assert eye.count_errors(sent, sent) == 0
+    assert eye.eye_from_bits(t, v, UI, T0, sent).height_v < 0
+
+
+@pytest.mark.parametrize("delay", [0, 5, -3])
+def test_align_finds_the_lag(delay):
+    sent = prbs.prbs7(127)
+    # The receiver's UI k carries sent[k - delay].
+    rx_bits = np.roll(sent, delay)
+    t, v = synthetic(rx_bits)
+    samples = eye.sample_grid(t, v, UI, T0, rx_bits.size, UI / 2 + M)
+    a = eye.align(sent, samples, max_lag=10)
+    assert a.lag == delay
+    assert a.agreement == 1.0
+    assert a.runner_up < 0.7
+    k = np.arange(a.rx_start, a.rx_start + a.overlap)
+    assert np.array_equal(eye.decide(samples)[k], sent[k - a.lag])
+
+
+def test_align_refuses_an_inverted_or_ambiguous_match():
+    sent = prbs.prbs7(127)
+    t, v = synthetic(sent)
+    samples = eye.sample_grid(t, v, UI, T0, sent.size, UI / 2 + M)
+    with pytest.raises(ValueError, match="no lag matches"):
+        eye.align(sent, -samples, max_lag=10)
+    alternating = np.tile([1, 0], 64).astype(np.uint8)
+    with pytest.raises(ValueError, match="ambiguous"):
+        eye.align(alternating, np.where(alternating == 1, 0.1, -0.1), max_lag=4)
+    with pytest.raises(ValueError, match="fewer than"):
+        eye.align(sent, samples, max_lag=120)
+
+
+@pytest.mark.parametrize("delay, flip", [(3, None), (-2, 60), (0, 200)])
+def test_receive_runs_the_chain(delay, flip):
+    sent = prbs.prbs7(254)
+    # The receiver's UI k carries sent[k - delay] (PRBS7 repeats every 127 bits), over three periods.
+    rx_bits = np.roll(prbs.prbs7(3 * 127), delay)
+    if flip is not None:
+        rx_bits[flip] ^= 1
+    t, v = synthetic(rx_bits)
+    r = eye.receive(t, v, UI, T0, sent, max_lag=8)
+    assert r.alignment.lag == delay
+    assert r.errors == (0 if flip is None else 1)
+    assert r.bits == r.alignment.overlap == 254 - max(0, -delay)
+    ref = eye.eye_from_bits(t, v, UI, T0, rx_bits)
+    if flip is None:
+        assert r.eye.height_v == pytest.approx(ref.height_v, abs=1e-12)
+        assert r.eye.width_ui == pytest.approx(ref.width_ui, abs=1e-9)
+    else:
+        assert r.eye.height_v < 0  # the sent bits do not fit the flipped one: closed with them
+
+
+def test_receive_refuses_an_inverted_far_end():
+    sent = prbs.prbs7(254)
+    t, v = synthetic(sent)
+    with pytest.raises(ValueError, match="no lag matches"):
+        eye.receive(t, -v, UI, T0, sent, max_lag=8)
+
+
+def test_resample_and_sample_grid_on_a_known_line():
+    t = np.array([0.0, 1e-12, 5e-12, 10e-12])
+    v = 2.0 + 3e10 * t  # a straight line: interpolation is exact
+    r = eye.resample(t, v, 0.5e-12)
+    assert r.t.size == 21 and r.t[-1] == pytest.approx(10e-12)
+    assert np.allclose(r.v, 2.0 + 3e10 * r.t, rtol=0, atol=1e-12)
+    s = eye.sample_grid(t, v, 2e-12, 1e-12, 4, 0.5e-12)
+    assert np.allclose(s, 2.0 + 3e10 * (1.5e-12 + 2e-12 * np.arange(4)), rtol=0, atol=1e-12)
+
+
+GOOD_T = np.linspace(0, 1e-9, 101)
+GOOD_V = np.sin(GOOD_T * 1e10)
+
+
+@pytest.mark.parametrize("t, v", [
+    (GOOD_T, np.where(np.arange(101) == 7, np.nan, GOOD_V)),  # NaN
+    (GOOD_T[:1], GOOD_V[:1]),  # a single point
+    (GOOD_T, GOOD_V[:-1]),  # unequal lengths
+    (GOOD_T[::-1], GOOD_V),  # time running back
+    (np.where(np.arange(101) == 9, GOOD_T[8], GOOD_T), GOOD_V),  # a repeated time
+    (None, GOOD_V),  # missing
+    (GOOD_T, ["a"] * 101),  # not numbers
+    (GOOD_T.reshape(1, -1), GOOD_V.reshape(1, -1)),  # not 1-D
+])
+def test_garbled_waveforms_fail_everywhere(t, v):
+    bits = np.tile([1, 0], 10)
+    calls = [
+        lambda: eye.waveform(t, v),
+        lambda: eye.resample(t, v, 1e-12),
+        lambda: eye.sample_grid(t, v, UI, 0.0, 10, 0.0),
+        lambda: eye.eye_from_bits(t, v, UI, 0.0, bits),
+        lambda: eye.rails(t, v, UI, 0.0, bits, 0.0),
+    ]
+    for call in calls:
+        with pytest.raises(ValueError):
+            call()
+
+
+@pytest.mark.parametrize("call", [
+    lambda: eye.resample(GOOD_T, GOOD_V, 0.0),
+    lambda: eye.resample(GOOD_T, GOOD_V, -1e-12),
+    lambda: eye.resample(GOOD_T, GOOD_V, 2e-9),
+    lambda: eye.resample(GOOD_T, GOOD_V, float("nan")),
+    lambda: eye.resample(GOOD_T, GOOD_V, 1e-22),  # too many points
+    lambda: eye.sample_grid(GOOD_T, GOOD_V, UI, 0.9e-9, 10, 0.0),  # past the end
+    lambda: eye.sample_grid(GOOD_T, GOOD_V, UI, -1e-12, 3, 0.0),  # before the start
+    lambda: eye.sample_grid(GOOD_T, GOOD_V, 0.0, 0.0, 3, 0.0),
+    lambda: eye.sample_grid(GOOD_T, GOOD_V, UI, 0.0, 0, 0.0),
+    lambda: eye.eye_from_bits(GOOD_T, GOOD_V, UI, 0.0, np.ones(10, dtype=int)),  # no zeros
+    lambda: eye.eye_from_bits(GOOD_T, GOOD_V, UI, 0.0, [0, 1, 2, 1]),  # not bits
+    lambda: eye.eye_from_bits(GOOD_T, GOOD_V, UI, 0.0, np.tile([1, 0], 20)),  # runs past the end
+    lambda: eye.eye_from_bits(GOOD_T, GOOD_V, UI, 0.0, [1, 0], phases=1),
+    lambda: eye.count_errors([1, 0, 1], [1, 0]),
+    lambda: eye.count_errors([1, 0, 1], [1, 0, 3]),
+    lambda: eye.count_errors([], []),
+    lambda: eye.decide([0.1, float("nan")]),
+    lambda: eye.align([1, 0] * 40, [0.1] * 80, max_lag=-1),
+])
+def test_bad_arguments_fail(call):
+    with pytest.raises(ValueError):
+        call()
+
+
+def test_unknown_keyword_fails():
+    with pytest.raises(TypeError):
+        eye.eye_from_bits(GOOD_T, GOOD_V, UI, 0.0, [1, 0], phase=3)

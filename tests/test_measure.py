@@ -1,0 +1,292 @@
+"""The measurements against signals with known answers, and their refusals of missing or garbled input."""
+import math
+
+import numpy as np
+import pytest
+
+from bandboost import measure, rawfile, spice
+
+F_HF = 12.5e9
+F_LF = 781.25e6
+
+
+# ---- tone_amplitude ----------------------------------------------------------------------------
+
+def two_tones(dt=0.25e-12, span=1.2e-9):
+    """0.3 V at 12.5 GHz (phase 0.4 rad), 0.2 V one 1/T-bin above it (T = 8 periods), 0.05 V at the
+    third harmonic and 0.35 V of DC, sampled every dt."""
+    t = np.arange(0, span, dt)
+    v = (0.35 + 0.3 * np.cos(2 * np.pi * F_HF * t + 0.4) + 0.2 * np.sin(2 * np.pi * F_HF * 9 / 8 * t)
+         + 0.05 * np.cos(2 * np.pi * 3 * F_HF * t))
+    return t, v
+
+
+def test_tone_beside_another_tone():
+    t, v = two_tones()
+    t0 = 100e-12
+    # 8.6 periods asked for: 8 whole periods are used, on which the neighbour at 9/8 f, the harmonic
+    # and the DC are orthogonal. The 0.25 ps points are interpolated linearly, which lowers a tone by
+    # (2 pi f dt)^2 / 12 = 3e-5 of itself; 1e-4 V is far inside a factor of 2 or a swapped tone (0.2 V).
+    tone = measure.tone(t, v, F_HF, t0, t0 + 8.6 / F_HF)
+    assert tone.periods == 8
+    assert tone.t1_s == pytest.approx(t0 + 8 / F_HF)
+    assert tone.amplitude_v == pytest.approx(0.3, abs=1e-4)
+    # The phase is referred to t0: cos(w (t - t0) + 0.4 + w t0).
+    assert math.remainder(tone.phase_rad - (0.4 + 2 * np.pi * F_HF * t0), 2 * math.pi) == pytest.approx(0, abs=1e-3)
+    # The neighbour, over the same 8 periods of f (9 of its own), is found as well.
+    near = measure.tone(t, v, F_HF * 9 / 8, t0, t0 + 8 / F_HF)
+    assert near.periods == 9
+    assert near.amplitude_v == pytest.approx(0.2, abs=1e-4)
+
+
+def test_tone_off_bin_neighbour_leaks_as_stated():
+    t = np.arange(0, 1.2e-9, 0.25e-12)
+    # A neighbour 1.5 bins away leaks at most its amplitude / (pi * 1.5) = 0.042 of 0.2 V.
+    v = 0.3 * np.cos(2 * np.pi * F_HF * t) + 0.2 * np.cos(2 * np.pi * F_HF * (1 + 1.5 / 8) * t)
+    a = measure.tone_amplitude(t, v, F_HF, 0.0, 8 / F_HF)
+    assert abs(a - 0.3) <= 0.2 / (math.pi * 1.5)
+    assert abs(a - 0.3) > 1e-3  # it does leak: the test would not tell a DFT from a fit otherwise
+
+
+# ---- boost -------------------------------------------------------------------------------------
+
+def square(period, level, t_edge, span, offset=0.0):
+    """A 50 % square wave of +-level (V) about offset, straight edges of t_edge (s), at its knots."""
+    knots = []
+    for k in range(int(span / period) + 2):
+        start = k * period
+        knots += [start, start + t_edge, start + period / 2, start + period / 2 + t_edge]
+    t = np.array([x for x in knots if x <= span])
+    v = np.empty_like(t)
+    for j, x in enumerate(t):
+        phase = x % period
+        if phase < t_edge:
+            v[j] = -level + 2 * level * phase / t_edge
+        elif phase < period / 2:
+            v[j] = level
+        elif phase < period / 2 + t_edge:
+            v[j] = level - 2 * level * (phase - period / 2) / t_edge
+        else:
+            v[j] = -level
+    # Knots at a period's end fall on the next period's start, where the expression restarts at -level.
+    return t, v + offset
+
+
+def trapezoid_fundamental(level, f, t_edge):
+    """(4/pi) * level * sin(x)/x, x = pi f t_edge: a square wave convolved with its edge."""
+    x = math.pi * f * t_edge
+    return 4 / math.pi * level * math.sin(x) / x
+
+
+def test_boost_db_known_ratio_both_orders():
+    assert measure.boost_db(0.2, 0.1) == pytest.approx(20 * math.log10(2), abs=1e-12)
+    assert measure.boost_db(0.1, 0.2) == pytest.approx(-20 * math.log10(2), abs=1e-12)
+
+
+@pytest.mark.parametrize("hf_level, lf_level", [(0.15, 0.10), (0.08, 0.12)])
+def test_pad_boost_of_two_known_square_waves(hf_level, lf_level):
+    t_hf, v_hf = square(2 * 40e-12, hf_level, 10e-12, 3.0e-9, offset=0.45)
+    t_lf, v_lf = square(32 * 40e-12, lf_level, 10e-12, 9.0e-9, offset=0.45)
+    b = measure.pad_boost(t_hf, v_hf, t_lf, v_lf, t0_hf=0.5e-9, t0_lf=1.0e-9)
+    a_hf = trapezoid_fundamental(hf_level, F_HF, 10e-12)  # 0.9745 of (4/pi) level
+    a_lf = trapezoid_fundamental(lf_level, F_LF, 10e-12)
+    # Knot-exact trapezoids on 256+ points a period: the trapezoid rule's 5e-5 of the amplitude.
+    assert b.hf_amplitude_v == pytest.approx(a_hf, rel=2e-4)
+    assert b.lf_amplitude_v == pytest.approx(a_lf, rel=2e-4)
+    assert b.lf_level_v == pytest.approx(math.pi / 4 * a_lf, rel=2e-4)
+    assert b.boost_db == pytest.approx(20 * math.log10(a_hf / (math.pi / 4 * a_lf)), abs=2e-3)
+    assert b.gain_ratio_db == pytest.approx(20 * math.log10(hf_level / lf_level) + 20 * math.log10(
+        math.sin(math.pi * F_HF * 10e-12) / (math.pi * F_HF * 10e-12)), abs=2e-3)
+    assert b.boost_db - b.gain_ratio_db == pytest.approx(20 * math.log10(4 / math.pi), abs=1e-9)
+    assert (b.f_high_hz, b.f_low_hz) == (F_HF, F_LF)
+
+
+def test_pad_boost_sine_at_the_steady_level_reads_zero():
+    """A 1010 wave that is a sine whose peak is the low-frequency level reads 0 dB."""
+    t_hf = np.arange(0, 2e-9, 0.5e-12)
+    v_hf = 0.1 * np.sin(2 * np.pi * F_HF * t_hf)
+    t_lf, v_lf = square(32 * 40e-12, 0.1, 1e-12, 9.0e-9)
+    b = measure.pad_boost(t_hf, v_hf, t_lf, v_lf, t0_hf=0.2e-9, t0_lf=1.0e-9)
+    assert b.boost_db == pytest.approx(0.0, abs=2e-3)
+
+
+# ---- return loss -------------------------------------------------------------------------------
+
+R_SIDE = 50.0
+C_SIDE = 220e-15
+
+
+def rc_load(f):
+    """Two sides of 50 ohm || 220 fF in series across the pads: Zdiff = 2R / (1 + j w R C)."""
+    return 2 * R_SIDE / (1 + 2j * np.pi * f * R_SIDE * C_SIDE)
+
+
+def test_return_loss_of_parallel_rc_against_closed_form():
+    f = np.array([6.25e9, 12.5e9])
+    v = np.array([1.0 + 0j, 0.3 - 0.2j])
+    rl = measure.return_loss_db(f, v, v / rc_load(f))
+    # Gamma = -j w R C / (2 + j w R C) with Z0 = 2R, so |Gamma| = w R C / sqrt(4 + (w R C)^2):
+    # w R C = 0.4320 and 0.8639, RL = 13.51 and 8.03 dB.
+    x = 2 * np.pi * f * R_SIDE * C_SIDE
+    assert rl == pytest.approx(-20 * np.log10(x / np.sqrt(4 + x**2)), abs=1e-9)
+    assert rl == pytest.approx([13.510, 8.032], abs=2e-3)
+
+
+def test_return_loss_matched_and_short():
+    f = np.array([1e8, 1e9, 1e10])
+    v = np.array([1.0, 0.5j, -0.25])
+    matched = measure.return_loss_db(f, v, v / 100.0)
+    assert np.all(matched > 200)
+    assert np.all(np.isfinite(matched))
+    short = measure.return_loss_db(f, np.zeros(3), np.array([1e-2, 1e-2j, -1e-2]))
+    assert short == pytest.approx([0.0, 0.0, 0.0], abs=1e-12)
+
+
+def test_return_loss_refuses_reversed_current():
+    f = np.array([1e9, 2e9])
+    v = np.ones(2, dtype=complex)
+    with pytest.raises(ValueError, match="reversed"):
+        measure.return_loss_db(f, v, -v / rc_load(f))
+
+
+@pytest.mark.parametrize("low_first", [True, False])
+def test_worst_return_loss_both_orders(low_first):
+    f = np.array([1e7, 1e8, 1e9, 3e9, 6.25e9, 1e10])
+    inband = [20.0, 15.0, 18.0, 25.0] if low_first else [25.0, 18.0, 15.0, 20.0]
+    rl = np.array([1.0] + inband + [2.0])  # lower values outside the band must not count
+    w = measure.worst_return_loss(f, rl, 1e8, 6.25e9)
+    assert w.rl_db == 15.0
+    assert w.f_hz == (1e9 if low_first else 3e9)
+
+
+def test_worst_return_loss_interpolates_the_band_edge():
+    f = np.array([1e8, 1e9, 1e10])
+    rl = np.array([30.0, 20.0, 10.0])  # 10 dB a decade
+    w = measure.worst_return_loss(f, rl, 1e8, 6.25e9)
+    assert w.f_hz == 6.25e9
+    assert w.rl_db == pytest.approx(20.0 - 10.0 * math.log10(6.25), abs=1e-12)
+
+
+RL_DECK = """* return loss of 50 ohm || 220 fF a side, driven differentially through 50 ohm a side
+.include header.spice
+.include cells.spice
+Vsp sp 0 DC 0 AC 0.5
+Vsn sn 0 DC 0 AC -0.5
+Rsp sp mp 50
+Rsn sn mn 50
+* 0 V ammeters: i(vmp) flows from the source into pad_p
+Vmp mp pad_p DC 0
+Vmn mn pad_n DC 0
+Rp pad_p 0 50
+Cp pad_p 0 220f
+Rn pad_n 0 50
+Cn pad_n 0 220f
+.ac dec 20 1e7 1e11
+.control
+run
+write rl.raw v(pad_p) v(pad_n) i(vmp)
+.endc
+.end
+"""
+
+
+def test_return_loss_from_an_ngspice_ac_run(tmp_path):
+    folder = spice.prepare(tmp_path / "rl", "tt", [])
+    spice.place_deck(folder, "rl.sp", RL_DECK)
+    spice.run(folder, "rl.sp", timeout_s=300)
+    raw = rawfile.read(folder / "rl.raw")
+    f = raw.freq
+    rl = measure.return_loss_db(f, raw.vec("v(pad_p)") - raw.vec("v(pad_n)"), raw.vec("i(vmp)"))
+    x = 2 * np.pi * f * R_SIDE * C_SIDE
+    assert rl == pytest.approx(-20 * np.log10(x / np.sqrt(4 + x**2)), abs=1e-6)
+    w = measure.worst_return_loss(f, rl, 1e8, 6.25e9)
+    assert w.f_hz == 6.25e9
+    # 6.25 GHz falls between points a twentieth of a decade apart: the log-f interpolation is within
+    # 0.01 dB of the closed form (13.510 dB) there.
+    assert w.rl_db == pytest.approx(13.510, abs=0.01)
+
+
+# ---- output impedance and energy ---------------------------------------------------------------
+
+def test_output_impedance_of_a_known_resistor():
+    # A 50 ohm termination to 0.7 V: the pad falls 50 mV when it delivers 1 mA.
+    assert measure.output_impedance(0.7, 0.0, 0.65, 1e-3) == pytest.approx(50.0, rel=1e-12)
+    assert measure.output_impedance(0.65, 1e-3, 0.7, 0.0) == pytest.approx(50.0, rel=1e-12)
+    assert measure.output_impedance(0.69, 0.2e-3, 0.67, 0.6e-3) == pytest.approx(50.0, rel=1e-9)
+
+
+def test_energy_of_constant_and_ramp():
+    t = np.linspace(0, 10e-9, 11)
+    # 20 mW for 10 ns over 250 bits: 0.8 pJ a bit.
+    assert measure.energy_per_bit(t, np.full(11, 20e-3), 0.0, 10e-9, 250) == pytest.approx(0.8e-12, rel=1e-12)
+    # p = a t: the integral from t0 to t1 is a (t1^2 - t0^2) / 2; ends off the points.
+    a = 5e6  # W/s: 50 mW at 10 ns
+    t0, t1 = 1.3e-9, 7.7e-9
+    e = measure.energy_per_bit(t, a * t, t0, t1, 100)
+    assert e == pytest.approx(a * (t1**2 - t0**2) / 2 / 100, rel=1e-12)
+
+
+# ---- refusals ----------------------------------------------------------------------------------
+
+T = np.linspace(0, 4e-9, 4001)
+V = np.sin(2 * np.pi * 1e9 * T)
+P = np.full(T.size, 1e-3)
+FQ = np.array([1e8, 1e9, 1e10])
+ZV = np.ones(3, dtype=complex)
+
+
+@pytest.mark.parametrize("call", [
+    # tone
+    lambda: measure.tone_amplitude(T, np.where(T == T[5], np.nan, V), 1e9, 0, 2e-9),
+    lambda: measure.tone_amplitude(T[:1], V[:1], 1e9, 0, 2e-9),
+    lambda: measure.tone_amplitude(T[::-1], V, 1e9, 0, 2e-9),
+    lambda: measure.tone_amplitude(None, V, 1e9, 0, 2e-9),
+    lambda: measure.tone_amplitude(T, V, 0.0, 0, 2e-9),
+    lambda: measure.tone_amplitude(T, V, 1e9, 0, 0.5e-9),  # less than one period
+    lambda: measure.tone_amplitude(T, V, 1e9, 0, 5e-9),  # past the end
+    lambda: measure.tone_amplitude(T, V, 1e9, 2e-9, 1e-9),
+    # boost
+    lambda: measure.boost_db(0.0, 0.1),
+    lambda: measure.boost_db(0.1, -0.1),
+    lambda: measure.boost_db(float("nan"), 0.1),
+    lambda: measure.boost_db(None, 0.1),
+    lambda: measure.pad_boost(T, V, T, V, t0_hf=0.0, t0_lf=3.5e-9),  # no whole LF period left
+    lambda: measure.pad_boost(T, V, T[:-1], V, t0_hf=0.0, t0_lf=0.0),
+    lambda: measure.pad_boost(T, V, T, V, t0_hf=0.0, t0_lf=0.0, ui=0.0),
+    # return loss
+    lambda: measure.return_loss_db(FQ, ZV, np.zeros(3)),
+    lambda: measure.return_loss_db(FQ, ZV[:2], ZV[:2]),
+    lambda: measure.return_loss_db(FQ[::-1], ZV, ZV),
+    lambda: measure.return_loss_db(-FQ, ZV, ZV),
+    lambda: measure.return_loss_db(FQ, np.array([1, np.nan, 1]), ZV),
+    lambda: measure.return_loss_db(FQ, ZV, ZV, z0_diff=0.0),
+    lambda: measure.return_loss_db(FQ, ["a"] * 3, ZV),
+    lambda: measure.worst_return_loss(FQ, [10.0, 12.0], 1e8, 1e9),
+    lambda: measure.worst_return_loss(FQ, [10.0, np.nan, 12.0], 1e8, 1e9),
+    lambda: measure.worst_return_loss(FQ, [10.0, 11.0, 12.0], 5e7, 1e9),  # below the sweep
+    lambda: measure.worst_return_loss(FQ, [10.0, 11.0, 12.0], 1e8, 2e10),  # above the sweep
+    lambda: measure.worst_return_loss(FQ, [10.0, 11.0, 12.0], 1e9, 1e8),
+    # output impedance
+    lambda: measure.output_impedance(0.7, 0.0, 0.65, -1e-3),  # current the wrong way
+    lambda: measure.output_impedance(0.7, 1e-3, 0.65, 1e-3),
+    lambda: measure.output_impedance(0.7, 0.0, float("nan"), 1e-3),
+    lambda: measure.output_impedance(0.7, 0.0, None, 1e-3),
+    # energy
+    lambda: measure.energy_per_bit(T, -P, 0.0, 1e-9, 10),
+    lambda: measure.energy_per_bit(T, P, 0.0, 1e-9, 0),
+    lambda: measure.energy_per_bit(T, P, 0.0, 1e-9, 2.5),
+    lambda: measure.energy_per_bit(T, P, 0.0, 5e-9, 10),
+    lambda: measure.energy_per_bit(T, P, 1e-9, 1e-9, 10),
+    lambda: measure.energy_per_bit(T, np.where(T == T[9], np.inf, P), 0.0, 1e-9, 10),
+    lambda: measure.energy_per_bit(T[:10], P, 0.0, 1e-12, 10),
+])
+def test_missing_or_garbled_input_fails(call):
+    with pytest.raises(ValueError):
+        call()
+
+
+def test_unknown_keyword_fails():
+    with pytest.raises(TypeError):
+        measure.pad_boost(T, V, T, V, t0_hf=0.0, t0_lf=0.0, run_length=16)
+    with pytest.raises(TypeError):
+        measure.return_loss_db(FQ, ZV, ZV, z0=100.0)
