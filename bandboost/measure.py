@@ -81,40 +81,29 @@ def boost_db(a_high, a_low) -> float:
 
 @dataclass(frozen=True)
 class PadBoost:
-    """The driver's boost at the pad from a 1010 wave and a low-frequency square wave.
+    """The driver's boost at the pad from a 1010 run and a low-frequency square run.
 
-    boost_db = 20 log10(hf_amplitude_v / lf_level_v), lf_level_v = (pi/4) * lf_amplitude_v.
-    gain_ratio_db = 20 log10(hf_amplitude_v / lf_amplitude_v), the plain ratio of fundamentals.
+    boost_db = 20 log10(hf_amplitude_v / lf_amplitude_v), the ratio of the two fundamentals.
     """
 
     boost_db: float
     hf_amplitude_v: float
     lf_amplitude_v: float
-    lf_level_v: float
-    gain_ratio_db: float
     f_high_hz: float
     f_low_hz: float
 
 
 def pad_boost(t_hf, v_hf, t_lf, v_lf, *, t0_hf, t0_lf, ui=40e-12, run_bits=16) -> PadBoost:
-    """boost = 20 log10(A_hf / L_lf), L_lf = (pi/4) A_lf (dB), from the pad differential voltage (V) of two runs.
+    """boost = 20 log10(A_hf / A_lf) (dB), from the pad differential voltage (V) of two runs.
 
     A_hf is the amplitude of the component at f_high = 1/(2 ui) (12.5 GHz at 40 ps) of the 1010 wave,
     A_lf that at f_low = 1/(2 run_bits ui) (781.25 MHz for 16 ones then 16 zeros) of the square wave,
     each by `tone` over the whole periods from t0 (after the start-up settles) to the end of its run.
-    L_lf is the level (half the peak-to-peak swing) of an ideal square wave whose fundamental is A_lf.
-
-    What the figure is: the 12.5 GHz amplitude over the steady level. Where the pad's 1010 wave is
-    near a sine (its harmonics filtered off by the pad), A_hf is its peak and the figure is the ratio
-    of the 1010 wave's peak to the steady level; the squarer the 1010 wave, the more A_hf exceeds its
-    peak, by up to 4/pi (2.10 dB) for a square one. L_lf is the level of the low-frequency wave only
-    where that wave is square: overshoot at its edges raises A_lf a little.
-    What it is not: the ratio of the small-signal gains. For a linear driver the plain ratio of
-    fundamentals, gain_ratio_db = 20 log10(A_hf / A_lf), is |H(f_high)| / |H(f_low)| times the ratio
-    of the two input patterns' own fundamentals (1 for square inputs with ideal edges, sin(x)/x with
-    x = pi f t_edge for linear edges of t_edge: -0.5 dB at 12.5 GHz for 15 ps), and then
-    boost_db = gain_ratio_db + 20 log10(4/pi) exactly. Neither is a small-signal gain where the driver
-    is not linear over the swing.
+    Both inputs are square waves of the same levels, so their own fundamentals are equal (but for
+    the edges: sin(x)/x with x = pi f t_edge for linear edges of t_edge, -0.5 dB at 12.5 GHz for 15 ps)
+    and the figure is the driver's gain at f_high over its gain at f_low, |H(f_high)| / |H(f_low)|,
+    where the driver is linear over the swing; where it is not, it is the large-signal ratio of the
+    fundamentals, which is what the pad carries.
     """
     ui = _positive(ui, "ui")
     run_bits = _count(run_bits, "run_bits", least=2)
@@ -124,9 +113,8 @@ def pad_boost(t_hf, v_hf, t_lf, v_lf, *, t0_hf, t0_lf, ui=40e-12, run_bits=16) -
     t_lf_arr, v_lf_arr = waveform(t_lf, v_lf)
     a_hf = tone_amplitude(t_hf_arr, v_hf_arr, f_high, t0_hf, t_hf_arr[-1])
     a_lf = tone_amplitude(t_lf_arr, v_lf_arr, f_low, t0_lf, t_lf_arr[-1])
-    level = math.pi / 4.0 * a_lf
-    return PadBoost(boost_db=boost_db(a_hf, level), hf_amplitude_v=a_hf, lf_amplitude_v=a_lf,
-                    lf_level_v=level, gain_ratio_db=boost_db(a_hf, a_lf), f_high_hz=f_high, f_low_hz=f_low)
+    return PadBoost(boost_db=boost_db(a_hf, a_lf), hf_amplitude_v=a_hf, lf_amplitude_v=a_lf,
+                    f_high_hz=f_high, f_low_hz=f_low)
 
 
 def _spectrum(f, x, name: str) -> np.ndarray:

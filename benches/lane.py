@@ -15,6 +15,7 @@ from __future__ import annotations
 
 import argparse
 import os
+import resource
 import sys
 import time
 from pathlib import Path
@@ -22,8 +23,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "benches" / "blocks"))
 
-from bandboost import link, prbs, rawfile, spice  # noqa: E402
+from bandboost import corners, link, prbs, rawfile, spice  # noqa: E402
 import lane_deck  # noqa: E402
 
 LEAVES = ["ser16to4", "mux4", "predrv", "dcdrv", "booster", "term", "pad_esd", "clkbuf", "bias"]
@@ -34,18 +36,43 @@ BOOST_CODE = 4
 
 # PRBS7 through the lane: bits before the count are for settling and for finding the latency.
 COUNTED_BITS = 254
-ALIGN_BITS = 48
-SETTLE_S = 2.0e-9  # bias, high-pass filters and the divider settle; the first word leaves
-CHANNEL_AND_LATENCY_S = 2.5e-9  # serialiser latency, mux retiming and channel delay, with margin
+ALIGN_BITS = 40
+# The first data reach the pads about 1.1 ns after the clocks start (the first words, the
+# serialiser and mux4 latencies) and the far end 1.03 ns later (the channel); the check starts after.
+T_START_S = 2.8e-9
 
 
 def say(name: str, value: float) -> None:
     print(f"{name} = {value:.6g}", flush=True)
 
 
-def run_blocks(folder: Path, corner: str | None) -> None:
-    """The block benches at the corner. None is built into this stage yet; see signoff/pending."""
-    spice.prepare(folder / "blocks", corner, LEAVES)
+def run_blocks(folder: Path, corner: str) -> None:
+    """The block benches at the corner, at the lane's codes: the composite driver with its
+    terminations and pads (benches/blocks/drv_*.sp through drv_bench.py).
+
+    swing_mvppd        DC swing at the pad into 100 ohm, at the lane's boost code (drv_boost)
+    zout_ohm           each side's output impedance, term, pad and driver together, one line a side,
+                       with a 1 on the data (the high and the low pad: both are judged) (drv_op)
+    rl_db, rl_12g5_db  differential return loss at the pads, worst over 100 MHz .. 6.25 GHz, and at
+                       12.5 GHz, at the lane's boost code (drv_cap)
+    boost_*_db         boost at 12.5 GHz over 781.25 MHz at the pad into 100 ohm, codes 0 .. 7: the
+                       lowest, the highest, the largest and the smallest step (drv_boost)
+    """
+    import drv_bench  # benches/blocks/drv_bench.py
+
+    run = folder / "blocks"
+    boost = drv_bench.boost_table(run, corner, TERM_CODE)
+    for code in range(8):
+        say(f"boost_db_code_{code}", boost[f"boost_db_{code}"])
+    for name in ("boost_low_db", "boost_high_db", "boost_step_db", "boost_step_least_db"):
+        say(name, boost[name])
+    say("swing_mvppd", boost[f"swing_mvppd_code_{BOOST_CODE}"])
+    op = drv_bench.op_points(run, corner, TERM_CODE)
+    say("zout_ohm", op[f"drv_op_zout_p_ohm_{BOOST_CODE}"])
+    say("zout_ohm", op[f"drv_op_zout_n_ohm_{BOOST_CODE}"])
+    cap = drv_bench.cap_run(run, corner, BOOST_CODE, TERM_CODE, "one")
+    say("rl_db", cap["rl_db"])
+    say("rl_12g5_db", cap["rl_12g5_db"])
 
 
 def run_lane(folder: Path, corner: str | None) -> link.LaneResult:
@@ -55,15 +82,16 @@ def run_lane(folder: Path, corner: str | None) -> link.LaneResult:
     words = prbs.words(bits, 16)
     (run / "words.in").write_text(lane_deck.word_state_file(words))
     n_total = ALIGN_BITS + COUNTED_BITS
-    tstop = SETTLE_S + CHANNEL_AND_LATENCY_S + (n_total + 8) * lane_deck.UI_S
+    tstop = T_START_S + (n_total + 3) * lane_deck.UI_S
     setup = lane_deck.LaneSetup(term_code=TERM_CODE, boost_code=BOOST_CODE, tstop_s=tstop)
     spice.place_deck(run, "lane.sp", lane_deck.lane_deck(setup, f"bandboost-tx whole lane, corner {corner or 'signoff'}"))
-    start = time.process_time()
+    start = time.monotonic()
     spice.run(run, "lane.sp", timeout_s=60 * 60, expect=["lane_deck_done"])
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     raw = rawfile.read(run / "lane.raw")
     t = raw.time
     far = raw.vec("v(fe_p)") - raw.vec("v(fe_n)")
-    vdd = float(os.environ.get("SIGNOFF_VDD") or spice.corners.corners()[corner].vdd)
+    vdd = float(os.environ.get("SIGNOFF_VDD") or corners.corners()[corner].vdd)
     # Power from the lane's supply and from the far-end termination supply (both at vdd):
     # ngspice's i(V) is the current into the source's + node, so the delivered power is -v*i.
     power = -vdd * (raw.vec("i(vdd)") + raw.vec("i(vtt)"))
@@ -71,12 +99,12 @@ def run_lane(folder: Path, corner: str | None) -> link.LaneResult:
         t, far, power,
         ui=lane_deck.UI_S,
         pattern=bits[:127],
-        t_start=SETTLE_S + CHANNEL_AND_LATENCY_S,
+        t_start=T_START_S,
         align_bits=ALIGN_BITS,
         counted_bits=COUNTED_BITS,
     )
-    result_cpu = time.process_time() - start
-    print(f"# lane: {setup.term_code=} {setup.boost_code=}; ngspice and analysis CPU {result_cpu:.0f} s", flush=True)
+    print(f"# lane deck: {time.monotonic() - start:.0f} s of wall time; CPU of every ngspice run so far "
+          f"{cpu:.0f} s; {n_total} bits simulated after {T_START_S * 1e9:g} ns", flush=True)
     return result
 
 
@@ -93,11 +121,12 @@ def main(argv: list[str] | None = None) -> int:
     folder = Path(args.out).resolve()
     folder.mkdir(parents=True, exist_ok=True)
 
-    run_blocks(folder, args.corner)
+    corner = args.corner or os.environ["SIGNOFF_CORNER"]
+    say("code_term", TERM_CODE)
+    say("code_boost", BOOST_CODE)
+    run_blocks(folder, corner)
     if args.stage == "lane":
-        say("code_term", TERM_CODE)
-        say("code_boost", BOOST_CODE)
-        result = run_lane(folder, args.corner)
+        result = run_lane(folder, corner)
         say("errors", result.errors)
         say("bits", result.bits)
         say("eye_height_mv", result.eye_height_v * 1e3)

@@ -93,21 +93,23 @@ def test_pad_boost_of_two_known_square_waves(hf_level, lf_level):
     # Knot-exact trapezoids on 256+ points a period: the trapezoid rule's 5e-5 of the amplitude.
     assert b.hf_amplitude_v == pytest.approx(a_hf, rel=2e-4)
     assert b.lf_amplitude_v == pytest.approx(a_lf, rel=2e-4)
-    assert b.lf_level_v == pytest.approx(math.pi / 4 * a_lf, rel=2e-4)
-    assert b.boost_db == pytest.approx(20 * math.log10(a_hf / (math.pi / 4 * a_lf)), abs=2e-3)
-    assert b.gain_ratio_db == pytest.approx(20 * math.log10(hf_level / lf_level) + 20 * math.log10(
+    # the ratio of fundamentals: the levels' ratio times the 10 ps edges' own sin(x)/x at f_high
+    assert b.boost_db == pytest.approx(20 * math.log10(hf_level / lf_level) + 20 * math.log10(
         math.sin(math.pi * F_HF * 10e-12) / (math.pi * F_HF * 10e-12)), abs=2e-3)
-    assert b.boost_db - b.gain_ratio_db == pytest.approx(20 * math.log10(4 / math.pi), abs=1e-9)
     assert (b.f_high_hz, b.f_low_hz) == (F_HF, F_LF)
 
 
-def test_pad_boost_sine_at_the_steady_level_reads_zero():
-    """A 1010 wave that is a sine whose peak is the low-frequency level reads 0 dB."""
-    t_hf = np.arange(0, 2e-9, 0.5e-12)
-    v_hf = 0.1 * np.sin(2 * np.pi * F_HF * t_hf)
-    t_lf, v_lf = square(32 * 40e-12, 0.1, 1e-12, 9.0e-9)
-    b = measure.pad_boost(t_hf, v_hf, t_lf, v_lf, t0_hf=0.2e-9, t0_lf=1.0e-9)
-    assert b.boost_db == pytest.approx(0.0, abs=2e-3)
+def test_pad_boost_equal_squares_read_zero_and_a_sine_reads_its_share():
+    """Equal square waves (ideal edges) read 0 dB; a 1010 wave that is a sine whose peak is the
+    low-frequency square's level reads 20 log10(pi/4) = -2.10 dB, its fundamental being pi/4 of the
+    square's."""
+    t_hf, v_hf = square(2 * 40e-12, 0.1, 1e-15, 3.0e-9)
+    t_lf, v_lf = square(32 * 40e-12, 0.1, 1e-15, 9.0e-9)
+    assert measure.pad_boost(t_hf, v_hf, t_lf, v_lf, t0_hf=0.2e-9, t0_lf=1.0e-9).boost_db == pytest.approx(0.0, abs=5e-3)
+    t_sine = np.arange(0, 2e-9, 0.5e-12)
+    v_sine = 0.1 * np.sin(2 * np.pi * F_HF * t_sine)
+    b = measure.pad_boost(t_sine, v_sine, t_lf, v_lf, t0_hf=0.2e-9, t0_lf=1.0e-9)
+    assert b.boost_db == pytest.approx(20 * math.log10(math.pi / 4), abs=5e-3)
 
 
 # ---- return loss -------------------------------------------------------------------------------

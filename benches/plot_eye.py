@@ -1,0 +1,62 @@
+"""Plot the far-end eye of a lane run: the differential waveform of lane.raw folded over two UI.
+
+    python3 benches/plot_eye.py build/run/tt/lane docs/eye_tt.png --title "..."
+
+It folds the same counted window that benches/lane.py checks (from its T_START_S on, the crossing
+grid of bandboost.link), and writes a small PNG. The figures in the title are passed in by the caller
+from the run's own printout, so the plot never computes a figure of its own.
+"""
+from __future__ import annotations
+
+import argparse
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+from bandboost import link, rawfile  # noqa: E402
+import lane  # noqa: E402
+import lane_deck  # noqa: E402
+
+
+def main(argv: list[str] | None = None) -> None:
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("run", type=Path, help="a lane run folder holding lane.raw")
+    parser.add_argument("png", type=Path)
+    parser.add_argument("--title", default="far-end eye")
+    args = parser.parse_args(argv)
+    raw = rawfile.read(args.run / "lane.raw")
+    t = raw.time
+    v = raw.vec("v(fe_p)") - raw.vec("v(fe_n)")
+    ui = lane_deck.UI_S
+    t0 = lane.T_START_S
+    t1 = t0 + (lane.ALIGN_BITS + lane.COUNTED_BITS) * ui
+    phase = link.crossing_phase(t, v, ui, t0, t1)
+    grid = np.arange(t0, t1, ui / 64)
+    vs = np.interp(grid, t, v)
+    # fold over two UI so that crossings sit at 0, 1 and 2 UI and the eye's centres at 0.5 and 1.5
+    x = ((grid - phase) % (2 * ui)) / ui
+    fig, ax = plt.subplots(figsize=(5.0, 3.2), dpi=100)
+    breaks = np.nonzero(np.diff(x) < 0)[0] + 1
+    for xs, ys in zip(np.split(x, breaks), np.split(vs, breaks)):
+        ax.plot(xs, ys * 1e3, color="tab:blue", alpha=0.25, linewidth=0.6)
+    ax.set_xlim(0, 2)
+    ax.set_xlabel("time (UI, 40 ps)")
+    ax.set_ylabel("far-end differential (mV)")
+    ax.set_title(args.title, fontsize=8)
+    ax.grid(alpha=0.3)
+    fig.tight_layout()
+    args.png.parent.mkdir(parents=True, exist_ok=True)
+    fig.savefig(args.png)
+
+
+if __name__ == "__main__":
+    main()

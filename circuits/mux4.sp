@@ -1,0 +1,362 @@
+* mux4: quarter-rate 4:1 CML mux with its retiming (leaf block, transistors only)
+*
+* Takes four CMOS streams q0..q3 at 6.25 Gb/s, launched together on the rising edge of ck0 by
+* ser16to4, and sends them as one 25 Gb/s CML stream: UI k of each 160 ps period runs from the rise
+* of ck(90k) to the rise of ck(90(k+1)) and carries q<k>. Latches on the clock phases hold each q<k>
+* steady around its UI; per branch, CMOS 25 % pulses made from two phases and the data steer one
+* tail current into one of two load resistors.
+*
+* Ports (in order)
+*   q0..q3       in   CMOS 0..vdd, 6.25 Gb/s; all change together 30 to 60 ps after ck0 rises
+*                     (accepted at tt: -40 to 95 ps, see the figures); one transmission gate each
+*   ck0..ck270   in   CMOS 0..vdd, 6.25 GHz, 50 % duty, quadrature (ckX rises X/360 of a period
+*                     after ck0), each from a clkbuf on a clock spine
+*   vbn          in   bias: NMOS gate line, an nmos_slvt of N fins on it carries N x 25 uA (about
+*                     0.48 V at tt); one 12-fin tail gate
+*   out_p/out_n  out  CML, high at vdd, low at vdd - 0.3 V (tt); q<k> = 1 makes out_p > out_n;
+*                     drives the pre-driver's input (about 4 fF a side)
+*   vdd, vss          supply, 0.7 V +-5 %; 0 to 100 C
+*
+* Design figures (tt): tail 300 uA by the bias rule (about 255 uA at its drain voltage), 0.3 V
+* single-ended swing, 25 Gb/s; pin loads about 0.7 fF (q), 1.1 to 1.2 fF (ck); all four clock
+* pins load their phases equally.
+*
+* Timing plan (ck0 rises at 0; period 160 ps; each latch passes while its clock is high):
+*   q0..q3 launched at c = 30..60 ps, steady from c to 160 + c
+*   a0..a3  on ck90  (40..120)    sample all four at 120, mid-way through their steady time;
+*                                 steady from about 75 to 215
+*   f0  on ck180 (80..160)  from a0: steady about 95 .. 255, around UI 0 at 160 .. 200
+*   f1  on ck270 (120..200) from a1: steady about 135 .. 295, around UI 1 at 200 .. 240
+*   b2  on ck270, then f2 on ck0 (160..240):  steady about 175 .. 335, around UI 2 at 240 .. 280
+*   b3  on ck270, then f3 on ck90 (200..280): steady about 215 .. 375, around UI 3 at 280 .. 320
+*   So a word leaves one period after it is launched, q0 first. The selection pulses follow the
+*   clocks by a gate delay; each data node is steady from about 65 ps before its pulse starts to
+*   about 30 ps after it ends (the run below gives the exact margins).
+*
+*      q<k> --[latch a<k>, ck90]--[latch b<k>, ck270 (k = 2, 3)]--[latch f<k>]--+-- d<k>, not d<k>
+*
+*                   vdd ----+-----------------------+
+*                          [Rp]                    [Rn]
+*                 out_p ----+                       +---- out_n
+*                           |                       |
+*   zero0..3 -> 4 switches  |                       |  4 switches <- one0..3
+*                           +---------- tail -------+
+*                                        |
+*                               vbn -> [tail 12 fins]
+*                                        |
+*                                       vss
+*   one<k> = ck(90k) . ck(90k+270) . d<k>,  zero<k> = ck(90k) . ck(90k+270) . not d<k>
+*   (NAND3 + inverter each)
+*
+* Why two devices under each load: at 0.7 V, a load drop of 0.3 V leaves 0.4 V; a data pair over a
+* selection switch over the tail (three devices) would starve the tail. Here the AND of clocks and
+* data is done in CMOS, and each branch's CML part is one switch over a shared tail.
+*
+* Run at: tt (0.7 V, 25 C), benches/blocks/mux4_prbs.sp; also one run each at ss and ff.
+*   Figures from transistors (schematic), mux4_prbs (256 PRBS7 bits, c2q 40 ps, ser16to4's ck
+*   estimated at 3 fF on ck0), tt / ss / ff:
+*     bit errors                     0 / 0 / 0   (256 / 255 / 256 bits)
+*     single-ended swing             307 / 301 / 287 mV;  output common mode 540 / 507 / 588 mV
+*     eye height (differential)      593 / 557 / 566 mV
+*     eye width                      37.3 / 36.2 / 37.9 ps
+*     UI widths 0..3 (tt)            38.5, 42.5, 37.5, 41.5 ps; all of the spread is the 3 fF on ck0
+*                                    (2.5 ps later than the other phases): with 0.5 fF there,
+*                                    39.7, 40.5, 39.5, 40.3 ps (the mux's own clock loads are equal)
+*     output 20-80 % (differential)  11.0 / 13.1 / 8.9 ps
+*     tail node, mean (least)        252 (185) / 204 (152) / 317 (231) mV
+*     clock to output                21 ps at tt, buffered clock edge to output crossing
+*     power from vdd                 228 / 189 / 261 uW
+*     retiming margins at tt (data steady before the pulse starts / after it ends), UI 0..3:
+*                                    80 / 35, 78 / 30, 68 / 44, 70 / 42 ps (ss: least 64 / 26 ps)
+*     selection pulses at tt         48 ps wide at mid level, edges of at most 7.2 ps (20-80 %)
+*     q launch accepted at tt        -40 to 95 ps after the ck0 rise at the pin, bit-exact at both
+*                                    ends (sampling setup 22 ps at 95, hold 3 ps at -40); at 102 ps
+*                                    words start to slip a period (18 errors)
+*     pin charge at tt               q0..q3 0.72 fF; ck0, ck180 1.20 fF; ck90, ck270 1.14 fF
+*
+* Devices: 157 transistors, 2 resistors, 65 wire capacitors.
+.subckt mux4 q0 q1 q2 q3 ck0 ck90 ck180 ck270 vbn out_p out_n vdd vss
+* ---- retiming latches -------------------------------------------------------------------------
+* Each latch: input transmission gate (1+1 fins), inverter x -> y (1+1), inverter y -> z (1+1) and a
+* feedback transmission gate z -> x (1+1) that holds x while the clock is low. One fin a device: a
+* 1-fin gate (about 6 kohm on) settles x (about 0.35 fF of wire and gates) in a few ps, far inside the
+* 40 ps and longer windows of the timing plan above, and a latch loads each of its two clock phases
+* with only two fins (about 0.1 fF). q0..q3 see one transmission gate each.
+* a0: samples q0 in the middle of its 160 ps (closes at the fall of ck90)
+*     transparent while ck90 is high (ck270 low); a0_y = not q0, a0_z = q0
+Nna0_ti q0 ck90 a0_x vss nmos_slvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
+Npa0_ti q0 ck270 a0_x vdd pmos_slvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
+Nna0_i1 a0_y a0_x vss vss nmos_slvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
+Npa0_i1 a0_y a0_x vdd vdd pmos_slvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
+Nna0_i2 a0_z a0_y vss vss nmos_slvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
+Npa0_i2 a0_z a0_y vdd vdd pmos_slvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
+Nna0_tf a0_z ck270 a0_x vss nmos_slvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
+Npa0_tf a0_z ck90 a0_x vdd pmos_slvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
+* a1: samples q1 in the middle of its 160 ps (closes at the fall of ck90)
+*     transparent while ck90 is high (ck270 low); a1_y = not q1, a1_z = q1
+Nna1_ti q1 ck90 a1_x vss nmos_slvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
+Npa1_ti q1 ck270 a1_x vdd pmos_slvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
+Nna1_i1 a1_y a1_x vss vss nmos_slvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
+Npa1_i1 a1_y a1_x vdd vdd pmos_slvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
+Nna1_i2 a1_z a1_y vss vss nmos_slvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
+Npa1_i2 a1_z a1_y vdd vdd pmos_slvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
+Nna1_tf a1_z ck270 a1_x vss nmos_slvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
+Npa1_tf a1_z ck90 a1_x vdd pmos_slvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
+* a2: samples q2 in the middle of its 160 ps (closes at the fall of ck90)
+*     transparent while ck90 is high (ck270 low); a2_y = not q2, a2_z = q2
+Nna2_ti q2 ck90 a2_x vss nmos_slvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
+Npa2_ti q2 ck270 a2_x vdd pmos_slvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
+Nna2_i1 a2_y a2_x vss vss nmos_slvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
+Npa2_i1 a2_y a2_x vdd vdd pmos_slvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
+Nna2_i2 a2_z a2_y vss vss nmos_slvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
+Npa2_i2 a2_z a2_y vdd vdd pmos_slvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
+Nna2_tf a2_z ck270 a2_x vss nmos_slvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
+Npa2_tf a2_z ck90 a2_x vdd pmos_slvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
+* a3: samples q3 in the middle of its 160 ps (closes at the fall of ck90)
+*     transparent while ck90 is high (ck270 low); a3_y = not q3, a3_z = q3
+Nna3_ti q3 ck90 a3_x vss nmos_slvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
+Npa3_ti q3 ck270 a3_x vdd pmos_slvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
+Nna3_i1 a3_y a3_x vss vss nmos_slvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
+Npa3_i1 a3_y a3_x vdd vdd pmos_slvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
+Nna3_i2 a3_z a3_y vss vss nmos_slvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
+Npa3_i2 a3_z a3_y vdd vdd pmos_slvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
+Nna3_tf a3_z ck270 a3_x vss nmos_slvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
+Npa3_tf a3_z ck90 a3_x vdd pmos_slvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
+* f0: holds q0 through UI 0 and UI 1 (closes at the rise of ck0)
+*     transparent while ck180 is high (ck0 low); f0_y = not a0_y, f0_z = a0_y
+Nnf0_ti a0_y ck180 f0_x vss nmos_slvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
+Npf0_ti a0_y ck0 f0_x vdd pmos_slvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
+Nnf0_i1 f0_y f0_x vss vss nmos_slvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
+Npf0_i1 f0_y f0_x vdd vdd pmos_slvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
+Nnf0_i2 f0_z f0_y vss vss nmos_slvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
+Npf0_i2 f0_z f0_y vdd vdd pmos_slvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
+Nnf0_tf f0_z ck0 f0_x vss nmos_slvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
+Npf0_tf f0_z ck180 f0_x vdd pmos_slvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
+* f1: holds q1 through UI 1 and UI 2 (closes at the rise of ck90)
+*     transparent while ck270 is high (ck90 low); f1_y = not a1_y, f1_z = a1_y
+Nnf1_ti a1_y ck270 f1_x vss nmos_slvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
+Npf1_ti a1_y ck90 f1_x vdd pmos_slvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
+Nnf1_i1 f1_y f1_x vss vss nmos_slvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
+Npf1_i1 f1_y f1_x vdd vdd pmos_slvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
+Nnf1_i2 f1_z f1_y vss vss nmos_slvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
+Npf1_i2 f1_z f1_y vdd vdd pmos_slvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
+Nnf1_tf f1_z ck90 f1_x vss nmos_slvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
+Npf1_tf f1_z ck270 f1_x vdd pmos_slvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
+* b2: passes q2 on half a period
+*     transparent while ck270 is high (ck90 low); b2_y = not a2_y, b2_z = a2_y
+Nnb2_ti a2_y ck270 b2_x vss nmos_slvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
+Npb2_ti a2_y ck90 b2_x vdd pmos_slvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
+Nnb2_i1 b2_y b2_x vss vss nmos_slvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
+Npb2_i1 b2_y b2_x vdd vdd pmos_slvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
+Nnb2_i2 b2_z b2_y vss vss nmos_slvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
+Npb2_i2 b2_z b2_y vdd vdd pmos_slvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
+Nnb2_tf b2_z ck90 b2_x vss nmos_slvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
+Npb2_tf b2_z ck270 b2_x vdd pmos_slvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
+* f2: holds q2 through UI 2 and UI 3 (closes at the rise of ck180)
+*     transparent while ck0 is high (ck180 low); f2_y = not b2_y, f2_z = b2_y
+Nnf2_ti b2_y ck0 f2_x vss nmos_slvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
+Npf2_ti b2_y ck180 f2_x vdd pmos_slvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
+Nnf2_i1 f2_y f2_x vss vss nmos_slvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
+Npf2_i1 f2_y f2_x vdd vdd pmos_slvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
+Nnf2_i2 f2_z f2_y vss vss nmos_slvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
+Npf2_i2 f2_z f2_y vdd vdd pmos_slvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
+Nnf2_tf f2_z ck180 f2_x vss nmos_slvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
+Npf2_tf f2_z ck0 f2_x vdd pmos_slvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
+* b3: passes q3 on half a period
+*     transparent while ck270 is high (ck90 low); b3_y = not a3_y, b3_z = a3_y
+Nnb3_ti a3_y ck270 b3_x vss nmos_slvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
+Npb3_ti a3_y ck90 b3_x vdd pmos_slvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
+Nnb3_i1 b3_y b3_x vss vss nmos_slvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
+Npb3_i1 b3_y b3_x vdd vdd pmos_slvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
+Nnb3_i2 b3_z b3_y vss vss nmos_slvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
+Npb3_i2 b3_z b3_y vdd vdd pmos_slvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
+Nnb3_tf b3_z ck90 b3_x vss nmos_slvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
+Npb3_tf b3_z ck270 b3_x vdd pmos_slvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
+* f3: holds q3 through UI 3 and UI 0 (closes at the rise of ck270)
+*     transparent while ck90 is high (ck270 low); f3_y = not b3_y, f3_z = b3_y
+Nnf3_ti b3_y ck90 f3_x vss nmos_slvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
+Npf3_ti b3_y ck270 f3_x vdd pmos_slvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
+Nnf3_i1 f3_y f3_x vss vss nmos_slvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
+Npf3_i1 f3_y f3_x vdd vdd pmos_slvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
+Nnf3_i2 f3_z f3_y vss vss nmos_slvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
+Npf3_i2 f3_z f3_y vdd vdd pmos_slvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
+Nnf3_tf f3_z ck270 f3_x vss nmos_slvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
+Npf3_tf f3_z ck90 f3_x vdd pmos_slvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
+* ---- selection gates: 25 % pulses, one per branch and data level ---------------------------------
+* one<k>  = ck(90k) and ck(90k+270) and q<k>      (UI k, q<k> = 1): pulls out_n down
+* zero<k> = ck(90k) and ck(90k+270) and not q<k>  (UI k, q<k> = 0): pulls out_p down
+* NAND3 + inverter. The NMOS stack (2 fins each, about 0.7 fin in series) has the clock that starts
+* the pulse, ck(90k), next to the output and the held data at the bottom, so every pulse starts and
+* ends on a clock edge, never on data. The PMOS (1 fin each) pull the NAND node up when ck(90k+270)
+* falls. The inverter (3 fins P, 2 fins N) drives an 18-fin switch gate plus wire (about 1.1 fF) with
+* edges of 7 ps or less (20-80 %); its stronger pull-up lets each pulse rise before the previous one falls
+* (about 48 ps wide at mid level at tt), so the tail current is always carried by a switch whose gate
+* is above mid level and the tail node does not dip at the hand-over.
+* one0 = ck0 and ck270 and f0_y
+Nnone0_a one0_b ck0 one0_s1 vss nmos_slvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
+Nnone0_b one0_s1 ck270 one0_s2 vss nmos_slvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
+Nnone0_c one0_s2 f0_y vss vss nmos_slvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
+Npone0_a one0_b ck0 vdd vdd pmos_slvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
+Npone0_b one0_b ck270 vdd vdd pmos_slvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
+Npone0_c one0_b f0_y vdd vdd pmos_slvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
+Nnone0_d one0 one0_b vss vss nmos_slvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
+Npone0_d one0 one0_b vdd vdd pmos_slvt l=20n nfin=3 adej=2.754e-15 asej=2.754e-15 pdej=2.3e-07 psej=2.3e-07
+* zero0 = ck0 and ck270 and f0_z
+Nnzero0_a zero0_b ck0 zero0_s1 vss nmos_slvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
+Nnzero0_b zero0_s1 ck270 zero0_s2 vss nmos_slvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
+Nnzero0_c zero0_s2 f0_z vss vss nmos_slvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
+Npzero0_a zero0_b ck0 vdd vdd pmos_slvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
+Npzero0_b zero0_b ck270 vdd vdd pmos_slvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
+Npzero0_c zero0_b f0_z vdd vdd pmos_slvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
+Nnzero0_d zero0 zero0_b vss vss nmos_slvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
+Npzero0_d zero0 zero0_b vdd vdd pmos_slvt l=20n nfin=3 adej=2.754e-15 asej=2.754e-15 pdej=2.3e-07 psej=2.3e-07
+* one1 = ck90 and ck0 and f1_y
+Nnone1_a one1_b ck90 one1_s1 vss nmos_slvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
+Nnone1_b one1_s1 ck0 one1_s2 vss nmos_slvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
+Nnone1_c one1_s2 f1_y vss vss nmos_slvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
+Npone1_a one1_b ck90 vdd vdd pmos_slvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
+Npone1_b one1_b ck0 vdd vdd pmos_slvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
+Npone1_c one1_b f1_y vdd vdd pmos_slvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
+Nnone1_d one1 one1_b vss vss nmos_slvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
+Npone1_d one1 one1_b vdd vdd pmos_slvt l=20n nfin=3 adej=2.754e-15 asej=2.754e-15 pdej=2.3e-07 psej=2.3e-07
+* zero1 = ck90 and ck0 and f1_z
+Nnzero1_a zero1_b ck90 zero1_s1 vss nmos_slvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
+Nnzero1_b zero1_s1 ck0 zero1_s2 vss nmos_slvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
+Nnzero1_c zero1_s2 f1_z vss vss nmos_slvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
+Npzero1_a zero1_b ck90 vdd vdd pmos_slvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
+Npzero1_b zero1_b ck0 vdd vdd pmos_slvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
+Npzero1_c zero1_b f1_z vdd vdd pmos_slvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
+Nnzero1_d zero1 zero1_b vss vss nmos_slvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
+Npzero1_d zero1 zero1_b vdd vdd pmos_slvt l=20n nfin=3 adej=2.754e-15 asej=2.754e-15 pdej=2.3e-07 psej=2.3e-07
+* one2 = ck180 and ck90 and f2_z
+Nnone2_a one2_b ck180 one2_s1 vss nmos_slvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
+Nnone2_b one2_s1 ck90 one2_s2 vss nmos_slvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
+Nnone2_c one2_s2 f2_z vss vss nmos_slvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
+Npone2_a one2_b ck180 vdd vdd pmos_slvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
+Npone2_b one2_b ck90 vdd vdd pmos_slvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
+Npone2_c one2_b f2_z vdd vdd pmos_slvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
+Nnone2_d one2 one2_b vss vss nmos_slvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
+Npone2_d one2 one2_b vdd vdd pmos_slvt l=20n nfin=3 adej=2.754e-15 asej=2.754e-15 pdej=2.3e-07 psej=2.3e-07
+* zero2 = ck180 and ck90 and f2_y
+Nnzero2_a zero2_b ck180 zero2_s1 vss nmos_slvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
+Nnzero2_b zero2_s1 ck90 zero2_s2 vss nmos_slvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
+Nnzero2_c zero2_s2 f2_y vss vss nmos_slvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
+Npzero2_a zero2_b ck180 vdd vdd pmos_slvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
+Npzero2_b zero2_b ck90 vdd vdd pmos_slvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
+Npzero2_c zero2_b f2_y vdd vdd pmos_slvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
+Nnzero2_d zero2 zero2_b vss vss nmos_slvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
+Npzero2_d zero2 zero2_b vdd vdd pmos_slvt l=20n nfin=3 adej=2.754e-15 asej=2.754e-15 pdej=2.3e-07 psej=2.3e-07
+* one3 = ck270 and ck180 and f3_z
+Nnone3_a one3_b ck270 one3_s1 vss nmos_slvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
+Nnone3_b one3_s1 ck180 one3_s2 vss nmos_slvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
+Nnone3_c one3_s2 f3_z vss vss nmos_slvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
+Npone3_a one3_b ck270 vdd vdd pmos_slvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
+Npone3_b one3_b ck180 vdd vdd pmos_slvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
+Npone3_c one3_b f3_z vdd vdd pmos_slvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
+Nnone3_d one3 one3_b vss vss nmos_slvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
+Npone3_d one3 one3_b vdd vdd pmos_slvt l=20n nfin=3 adej=2.754e-15 asej=2.754e-15 pdej=2.3e-07 psej=2.3e-07
+* zero3 = ck270 and ck180 and f3_y
+Nnzero3_a zero3_b ck270 zero3_s1 vss nmos_slvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
+Nnzero3_b zero3_s1 ck180 zero3_s2 vss nmos_slvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
+Nnzero3_c zero3_s2 f3_y vss vss nmos_slvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
+Npzero3_a zero3_b ck270 vdd vdd pmos_slvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
+Npzero3_b zero3_b ck180 vdd vdd pmos_slvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
+Npzero3_c zero3_b f3_y vdd vdd pmos_slvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
+Nnzero3_d zero3 zero3_b vss vss nmos_slvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
+Npzero3_d zero3 zero3_b vdd vdd pmos_slvt l=20n nfin=3 adej=2.754e-15 asej=2.754e-15 pdej=2.3e-07 psej=2.3e-07
+* ---- CML combiner --------------------------------------------------------------------------------
+* One tail and eight switches: in UI k exactly one of one<k>, zero<k> is high and steers the tail
+* current into one load, so the stack under each load resistor is a switch over the tail (two
+* devices). Tail: 12 fins on vbn, 12 x 25 uA = 300 uA by the bias rule; it carries about 255 uA
+* at tt with its drain at the tail node (about 0.25 V at tt, 0.2 V at ss). Switches: 18 fins each,
+* so that with the gate at vdd and the output low near 0.4 V the tail node stays near 0.2 V even at ss
+* (14 fins left it at 0.18 V there and the swing at 287 mV; 20 fins gain only 8 mV more) against the
+* drain capacitance each fin adds to the outputs (about 0.04 fF). Loads: 1200 ohm x res_scale, for about
+* 0.3 V single-ended swing (255 uA x 1200 ohm); about 7.5 fF on each output (4 fF of pre-driver input,
+* 0.15 fF of wire, the drains of four switches) puts the output pole near 9 ps (18 GHz).
+Nns10 out_n one0 tail vss nmos_slvt l=20n nfin=18 adej=1.652e-14 asej=1.652e-14 pdej=1.04e-06 psej=1.04e-06
+Nns00 out_p zero0 tail vss nmos_slvt l=20n nfin=18 adej=1.652e-14 asej=1.652e-14 pdej=1.04e-06 psej=1.04e-06
+Nns11 out_n one1 tail vss nmos_slvt l=20n nfin=18 adej=1.652e-14 asej=1.652e-14 pdej=1.04e-06 psej=1.04e-06
+Nns01 out_p zero1 tail vss nmos_slvt l=20n nfin=18 adej=1.652e-14 asej=1.652e-14 pdej=1.04e-06 psej=1.04e-06
+Nns12 out_n one2 tail vss nmos_slvt l=20n nfin=18 adej=1.652e-14 asej=1.652e-14 pdej=1.04e-06 psej=1.04e-06
+Nns02 out_p zero2 tail vss nmos_slvt l=20n nfin=18 adej=1.652e-14 asej=1.652e-14 pdej=1.04e-06 psej=1.04e-06
+Nns13 out_n one3 tail vss nmos_slvt l=20n nfin=18 adej=1.652e-14 asej=1.652e-14 pdej=1.04e-06 psej=1.04e-06
+Nns03 out_p zero3 tail vss nmos_slvt l=20n nfin=18 adej=1.652e-14 asej=1.652e-14 pdej=1.04e-06 psej=1.04e-06
+Nntail tail vbn vss vss nmos_slvt l=20n nfin=12 adej=1.102e-14 asej=1.102e-14 pdej=7.16e-07 psej=7.16e-07
+Rp vdd out_p {1200*res_scale}
+Rn vdd out_n {1200*res_scale}
+* ---- clock load balance ---------------------------------------------------------------------------
+* ck90 and ck270 clock eight latches, ck0 and ck180 two. 5 fins of NMOS and 5 of PMOS gate on ck0
+* and on ck180 (sources and drains on their rail) bring those pins to the charge of ck90 and ck270
+* (within about 0.07 fF), so the four phases see equal loads and mux4 itself skews no UI.
+Nndm_ck0 vss ck0 vss vss nmos_slvt l=20n nfin=5 adej=4.59e-15 asej=4.59e-15 pdej=3.38e-07 psej=3.38e-07
+Npdm_ck0 vdd ck0 vdd vdd pmos_slvt l=20n nfin=5 adej=4.59e-15 asej=4.59e-15 pdej=3.38e-07 psej=3.38e-07
+Nndm_ck180 vss ck180 vss vss nmos_slvt l=20n nfin=5 adej=4.59e-15 asej=4.59e-15 pdej=3.38e-07 psej=3.38e-07
+Npdm_ck180 vdd ck180 vdd vdd pmos_slvt l=20n nfin=5 adej=4.59e-15 asej=4.59e-15 pdej=3.38e-07 psej=3.38e-07
+* ---- wire loads: 0.15 fF on every internal net and on the outputs ----------------------------
+Cw_a0_x a0_x vss {0.15f*wire_scale}
+Cw_a0_y a0_y vss {0.15f*wire_scale}
+Cw_a0_z a0_z vss {0.15f*wire_scale}
+Cw_a1_x a1_x vss {0.15f*wire_scale}
+Cw_a1_y a1_y vss {0.15f*wire_scale}
+Cw_a1_z a1_z vss {0.15f*wire_scale}
+Cw_a2_x a2_x vss {0.15f*wire_scale}
+Cw_a2_y a2_y vss {0.15f*wire_scale}
+Cw_a2_z a2_z vss {0.15f*wire_scale}
+Cw_a3_x a3_x vss {0.15f*wire_scale}
+Cw_a3_y a3_y vss {0.15f*wire_scale}
+Cw_a3_z a3_z vss {0.15f*wire_scale}
+Cw_f0_x f0_x vss {0.15f*wire_scale}
+Cw_f0_y f0_y vss {0.15f*wire_scale}
+Cw_f0_z f0_z vss {0.15f*wire_scale}
+Cw_f1_x f1_x vss {0.15f*wire_scale}
+Cw_f1_y f1_y vss {0.15f*wire_scale}
+Cw_f1_z f1_z vss {0.15f*wire_scale}
+Cw_b2_x b2_x vss {0.15f*wire_scale}
+Cw_b2_y b2_y vss {0.15f*wire_scale}
+Cw_b2_z b2_z vss {0.15f*wire_scale}
+Cw_f2_x f2_x vss {0.15f*wire_scale}
+Cw_f2_y f2_y vss {0.15f*wire_scale}
+Cw_f2_z f2_z vss {0.15f*wire_scale}
+Cw_b3_x b3_x vss {0.15f*wire_scale}
+Cw_b3_y b3_y vss {0.15f*wire_scale}
+Cw_b3_z b3_z vss {0.15f*wire_scale}
+Cw_f3_x f3_x vss {0.15f*wire_scale}
+Cw_f3_y f3_y vss {0.15f*wire_scale}
+Cw_f3_z f3_z vss {0.15f*wire_scale}
+Cw_one0_b one0_b vss {0.15f*wire_scale}
+Cw_one0_s1 one0_s1 vss {0.15f*wire_scale}
+Cw_one0_s2 one0_s2 vss {0.15f*wire_scale}
+Cw_one0 one0 vss {0.15f*wire_scale}
+Cw_zero0_b zero0_b vss {0.15f*wire_scale}
+Cw_zero0_s1 zero0_s1 vss {0.15f*wire_scale}
+Cw_zero0_s2 zero0_s2 vss {0.15f*wire_scale}
+Cw_zero0 zero0 vss {0.15f*wire_scale}
+Cw_one1_b one1_b vss {0.15f*wire_scale}
+Cw_one1_s1 one1_s1 vss {0.15f*wire_scale}
+Cw_one1_s2 one1_s2 vss {0.15f*wire_scale}
+Cw_one1 one1 vss {0.15f*wire_scale}
+Cw_zero1_b zero1_b vss {0.15f*wire_scale}
+Cw_zero1_s1 zero1_s1 vss {0.15f*wire_scale}
+Cw_zero1_s2 zero1_s2 vss {0.15f*wire_scale}
+Cw_zero1 zero1 vss {0.15f*wire_scale}
+Cw_one2_b one2_b vss {0.15f*wire_scale}
+Cw_one2_s1 one2_s1 vss {0.15f*wire_scale}
+Cw_one2_s2 one2_s2 vss {0.15f*wire_scale}
+Cw_one2 one2 vss {0.15f*wire_scale}
+Cw_zero2_b zero2_b vss {0.15f*wire_scale}
+Cw_zero2_s1 zero2_s1 vss {0.15f*wire_scale}
+Cw_zero2_s2 zero2_s2 vss {0.15f*wire_scale}
+Cw_zero2 zero2 vss {0.15f*wire_scale}
+Cw_one3_b one3_b vss {0.15f*wire_scale}
+Cw_one3_s1 one3_s1 vss {0.15f*wire_scale}
+Cw_one3_s2 one3_s2 vss {0.15f*wire_scale}
+Cw_one3 one3 vss {0.15f*wire_scale}
+Cw_zero3_b zero3_b vss {0.15f*wire_scale}
+Cw_zero3_s1 zero3_s1 vss {0.15f*wire_scale}
+Cw_zero3_s2 zero3_s2 vss {0.15f*wire_scale}
+Cw_zero3 zero3 vss {0.15f*wire_scale}
+Cw_tail tail vss {0.15f*wire_scale}
+Cw_out_p out_p vss {0.15f*wire_scale}
+Cw_out_n out_n vss {0.15f*wire_scale}
+.ends mux4

@@ -1,0 +1,101 @@
+* predrv: CML pre-driver, three tapered current-steering stages (leaf block, transistors only)
+*
+* What it does
+*   Takes the 25 Gb/s CML stream from mux4 and drives the gates of the DC driver and, through the
+*   booster's RC high-pass filters, the gates of the booster. Each stage is a differential pair with
+*   a tail on vbn and load resistors to vdd; the stages grow about 5x each, so that mux4 sees a small
+*   input and the last stage has a low output impedance (36 ohm) for the heavy load behind it. Each
+*   stage steers its tail fully, so its output is a sum of shaped current steps (its edges do not
+*   depend on the input's edges once the input switches it).
+*
+* Ports (in order)
+*   in_p in_n    in   CML from mux4: high at vdd, low at vdd - 0.3 V; one 40-fin gate a side,
+*                     about 2.1 to 2.6 fF (figures below)
+*   vbn          in   bias: NMOS gate line, an nmos_slvt of N fins on it carries N x 25 uA (vbn_cml)
+*   out_p out_n  out  CML, high near vdd, low near vdd - 0.33 V (tt); in_p high makes out_p high;
+*                     drives dcdrv's gates and the booster's coupling capacitors
+*   vdd vss           supply, 0.7 V +-5 %; 0 to 100 C
+*
+* Design figures (nominal, by the bias rule; the runs give the real values below)
+*   stage  tail           pair (each side)  load        swing (nominal)   why
+*   1      20 fins 0.5 mA 40 fins           650 ohm     0.33 V            small input for mux4's 1 kohm load
+*   2      90 fins 2.25 mA 180 fins         150 ohm     0.34 V            drives stage 3's 880-fin pair
+*   3      440 fins 11 mA 880 fins          36 ohm      0.40 V            drives dcdrv's gates and the
+*                                                                         booster's filters (below)
+*   Each pair has twice its tail's fins, so that its source (the tail's drain) sits as high as the
+*   input's high level allows: 0.29 V (tt) against the tail's 0.25 V saturation voltage at 25 uA a
+*   fin. With 1.5 times the fins the last stage carried 90 % of its rule current at tt and 72 % at ss.
+*   The last stage's load resistor is set by its load, not its swing: at 12.5 GHz each output sees
+*   dcdrv's gates (30 fF) and the booster's filter (about 104 fF in parallel with 136 ohm: the gates
+*   through Cc, and Rh), 143 fF and 132 ohm in all (small-signal, AC at the balanced point, tt).
+*   36 ohm keeps the 1010 swing at 83 % of the static swing; a last stage of 360 fins and 44 ohm
+*   cost 0.3 dB of boost at code 7 (drv_boost with the stage resized, tt).
+*
+* Topology (one stage; three in a row)
+*
+*        vdd ----+--------------+
+*               [R]            [R]
+*        o_n ----+              +---- o_p        stage k+1 takes o_p / o_n as its in_p / in_n
+*                |              |
+*        in_p --|[pair]    [pair]|-- in_n
+*                +------+-------+
+*                       t
+*               vbn --|[tail]
+*                       |
+*                      vss
+*
+* Figures (benches/blocks/drv_bench.py: drv_op, drv_cap, drv_boost, drv_prbs; transistors, schematic;
+* tt, 0.7 V, 25 C unless a corner is named; ss and ff with their calibrated termination codes)
+*   tail currents      stage 1 0.48 mA, stage 2 2.13 mA, stage 3 10.14 mA (drv_op, tt): the tails
+*                      sit a little under their saturation voltage and carry 92 to 95 % of the rule's
+*                      value; stage 3 8.2 mA at ss (75 %), 11.6 mA at ff
+*   supply             12.75 mA, 8.9 mW (tt); 10.3 mA (ss); 14.6 mA (ff) (drv_op); the same in idle
+*   output levels      0.695 V / 0.340 V static (drv_op); 295 mV peak-to-peak on 1010 at code 7
+*                      (drv_boost), 83 % of the static swing
+*   input capacitance  2.1 fF a side at 1 and 12.5 GHz with a 1 at the input, 2.6 fF with the
+*                      input balanced at vdd - 0.15 V (drv_cap); mux4 drives it through its 1 kohm
+*                      loads (about a 2.5 ps pole)
+*   through the driver PRBS7, 270 bits at the pads, 0 errors at codes 0 and 7 at tt, ss and ff
+*                      (drv_prbs)
+*
+.subckt predrv in_p in_n vbn out_p out_n vdd vss
+* Junction estimate (docs/blocks.md): per fin 27 nm x 34 nm of diffusion; totals for N fins.
+.param fa=0.918e-15 fp=27n gp0=34n
+
+* Stage 1: 0.5 mA (20 fins x 25 uA); 650 ohm x 0.5 mA = 0.33 V, enough to steer stage 2 fully.
+* Its 40-fin pair is the input mux4 sees (one 40-fin gate a side).
+N0a o0_n in_p t0 vss nmos_slvt l=20n nfin=40 adej={40*fa} asej={40*fa} pdej={2*(40*fp+gp0)} psej={2*(40*fp+gp0)}
+N0b o0_p in_n t0 vss nmos_slvt l=20n nfin=40 adej={40*fa} asej={40*fa} pdej={2*(40*fp+gp0)} psej={2*(40*fp+gp0)}
+N0t t0 vbn vss vss nmos_slvt l=20n nfin=20 adej={20*fa} asej={20*fa} pdej={2*(20*fp+gp0)} psej={2*(20*fp+gp0)}
+R0p vdd o0_p {650*res_scale}
+R0n vdd o0_n {650*res_scale}
+
+* Stage 2: 2.25 mA (90 fins); 150 ohm x 2.25 mA = 0.34 V; 150 ohm against stage 3's input (about
+* 35 fF with its Miller part) is a 5 ps pole.
+N1a o1_n o0_p t1 vss nmos_slvt l=20n nfin=180 adej={180*fa} asej={180*fa} pdej={2*(180*fp+gp0)} psej={2*(180*fp+gp0)}
+N1b o1_p o0_n t1 vss nmos_slvt l=20n nfin=180 adej={180*fa} asej={180*fa} pdej={2*(180*fp+gp0)} psej={2*(180*fp+gp0)}
+N1t t1 vbn vss vss nmos_slvt l=20n nfin=90 adej={90*fa} asej={90*fa} pdej={2*(90*fp+gp0)} psej={2*(90*fp+gp0)}
+R1p vdd o1_p {150*res_scale}
+R1n vdd o1_n {150*res_scale}
+
+* Stage 3: 11 mA (440 fins); 36 ohm x 11 mA = 0.40 V. The load resistor is set by the load's time
+* constant, not by the swing: the booster's filters and the DC driver's gates load this node with
+* about 100 fF and 180 ohm at 12.5 GHz, and 36 ohm keeps the 12.5 GHz swing at about 85 % of the
+* DC swing.
+N2a out_n o1_p t2 vss nmos_slvt l=20n nfin=880 adej={880*fa} asej={880*fa} pdej={2*(880*fp+gp0)} psej={2*(880*fp+gp0)}
+N2b out_p o1_n t2 vss nmos_slvt l=20n nfin=880 adej={880*fa} asej={880*fa} pdej={2*(880*fp+gp0)} psej={2*(880*fp+gp0)}
+N2t t2 vbn vss vss nmos_slvt l=20n nfin=440 adej={440*fa} asej={440*fa} pdej={2*(440*fp+gp0)} psej={2*(440*fp+gp0)}
+R2p vdd out_p {36*res_scale}
+R2n vdd out_n {36*res_scale}
+
+* Wire loads: every internal net and both outputs.
+Cw_o0_p o0_p vss {0.15f*wire_scale}
+Cw_o0_n o0_n vss {0.15f*wire_scale}
+Cw_t0 t0 vss {0.15f*wire_scale}
+Cw_o1_p o1_p vss {0.15f*wire_scale}
+Cw_o1_n o1_n vss {0.15f*wire_scale}
+Cw_t1 t1 vss {0.15f*wire_scale}
+Cw_t2 t2 vss {0.15f*wire_scale}
+Cw_out_p out_p vss {0.15f*wire_scale}
+Cw_out_n out_n vss {0.15f*wire_scale}
+.ends predrv

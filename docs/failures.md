@@ -1,0 +1,76 @@
+# Design failures: cause and fix
+
+Short notes of what failed while the lane was designed, newest last in each group. Figures are from
+transistors (schematic) at tt unless said otherwise.
+
+## The composite driver (predrv, dcdrv, booster, bias)
+
+1. **A booster as a pair with a tail lost the swing.** Its common-mode current (14 to 19 mA for 6 dB)
+   lowered both pads by 0.17 to 0.24 V; the DC pair went into triode, the swing fell to 227 mVppd and
+   the boost reached 4.3 dB. Fix: a class-AB pseudo-differential booster with no tail, each unit
+   switched at its sources by its code bit.
+2. **The DC tail came out 27 % short.** PMOS copies behind series idle switches lost current in the
+   switches. Fix: the bias replica is fed straight from iref; idle uses transmission gates and
+   pull-downs.
+3. **A bias line at a fixed drain voltage left the DC tail in triode at ss** (swing 270 mVppd). Fix:
+   `vbn_dc` comes from a replica of the DC driver's on branch, with the pair at twice the tail.
+4. **Pre-driver tails were squeezed** (10 % short at tt, 28 % at ss) with pairs at 1.5 times their
+   tails. Fix: pairs at twice the tail; ss is still 25 % short (open).
+5. **A 400 ohm filter resistor let the booster run on for about 3.5 UI**, costing 1.2 to 1.7 dB of
+   boost. Fix: Rh = 70 ohm, Cc = 300 fF, and a 36 ohm last pre-driver stage to drive them. This is the
+   RC filters' failure to drive wide gates (Rogers, *High-Speed Low-Voltage Line Driver for SerDes
+   Applications*, section 4.4.4) met and mended: Cc is four times the gates' capacitance, and the
+   pre-driver's output impedance is under half the filter's input impedance at 12.5 GHz.
+6. **Binary unit weights gave a first boost step of 2.5 dB** because the top codes compress. Fix:
+   weights 0.65 : 1.47 : 3.62.
+7. **Gate feedback through the gate-drain capacitance made each pad look like 440 fF** (return loss
+   9.6 dB). Fix: 20 fF neutralisation capacitors from each gate to the pad on its own side.
+8. **A stacked DC tail, tried for output impedance, made it worse** (less headroom); not kept.
+
+## Serialiser, mux and clocks
+
+9. **Slow internal clock edges in ser16to4** (20 ps on its spine, 18 TSPC flops, 9 fF). Fix: a local
+   clock buffer of 4 and 12 fins, 14 and 11 ps edges.
+10. **No operating point for ser16to4 at ff** in its own bench: the TSPC flops' internal nodes float at
+    DC while ck is low, and settle at mid-rail at 0 C. Fix in that bench: start from 0 V (power-up).
+    The whole lane at ff still has to be checked for it.
+11. **A forced-start-state test first proved nothing**: forcing only q and qb did not hold, an inner
+    node recharged qb before the first edge. Fix: force the inner node too, and check the first ckw
+    edge of each run.
+12. **mux4 swing 280 mV at tt, 287 mV at ss.** Fix: loads 1.1 to 1.2 kohm; switches 14 to 18 fins,
+    which keeps the tail node at 0.20 V at ss.
+13. **mux4 UI widths of 39 and 41 ps with equal clock loads**: its own clock pins were unequal (0.69
+    against 1.14 fF). Fix: dummy gate load on ck0 and ck180.
+14. **mux4 UI widths of 37 to 43 ps with a 3 fF estimate on ck0**: a 6/6-fin clkbuf moves 1.5 ps per
+    fF. Fix: a 10/12-fin clkbuf output stage, 0.8 ps per fF; the rest is for the duty-cycle corrector.
+
+## Terminations and pads
+
+15. **Switch sizing of the termination bank.** 16 fins a unit leg added 10 to 15 fF at the pad from the
+    off segments' drains; 8 fins let the resistance move 4 % over the pad range at ss. Fix: 12 fins
+    (1.5 % at ss, 8 fF at tt).
+
+## Channel model
+
+16. **A ladder cut-off of 50 GHz smeared the pulse**: the lumped sections delayed 12.5 GHz by 33 ps
+    extra and added a precursor three times a real line's. Fix: cut-off at 100 GHz (twice the CPU).
+17. **Skin and dielectric cells at fixed, evenly spaced corners** missed R(f) and G(f) by 10 to 55 %.
+    Fix: corners fitted once and fixed as constants (within 3.1 % and 4.4 % from 0.3 to 25 GHz).
+
+## Benches and measurements
+
+18. **A boost read 2.1 dB high.** The first pad-boost measurement divided the 12.5 GHz fundamental by
+    the low-frequency square's level instead of its fundamental (a factor 4/pi). Fix: boost is the
+    ratio of the two fundamentals, |H(12.5 GHz)| / |H(781 MHz)| for a linear driver.
+19. **An eye width of 1.0 UI on an eye with duty-cycle distortion.** The inner opening lets the
+    threshold float, so rising edges late and falling edges early still left it open. Fix: the lane's
+    eye width is taken at the receiver's 0 V threshold.
+20. **A closed eye chose its own sampling phase.** With one wrong bit every phase had a negative margin,
+    and sampling at the "best" of them counted 86 errors for one. Fix: decisions at mid-UI of the
+    crossing grid, as a receiver whose clock recovery locks to the crossings samples.
+21. **Runs voided by recoverable warnings.** ngspice prints "singular matrix" during gmin stepping
+    before it recovers, and its notes on stderr can split a figure line on stdout. Fix: the runner
+    reads stdout and stderr apart and treats only errors and aborts as fatal.
+22. **The lane's first deck ran at about 2.3 CPU s a bit** (gear integration, 1 ps steps). Fix:
+    trapezoidal integration took a third less CPU for waveforms within 3 mV, and the check starts
+    2.8 ns in, not 4.5 ns.
