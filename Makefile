@@ -29,6 +29,9 @@ channel: setup ## write the channel subcircuit and its loss plot from the channe
 	$(PYTHON) -m bandboost.channel write benches/channel.sp
 	$(PYTHON) -m bandboost.channel plot docs/channel_loss.png
 
+plots: ## the far-end eye of the last lane run in OUT, to docs/eye_CORNER.png
+	$(PYTHON) benches/plot_eye.py $(OUT)/lane docs/eye_$(CORNER).png --title "far-end eye, transistor lane, $(CORNER), PRBS7, 254 bits counted"
+
 signoff: ## the project's sign-off, whole (only SIGNOFF PASS is signed off)
 	signoff run $(CONFIG)
 

@@ -255,7 +255,7 @@ def test_ngspice_pulse_response_matches_the_network(des, ngspice_run):
     # Peak value within 0.5 %: ngspice's trapezoidal rule at 0.5 ps steps is measured 0.15 % high here
     # (its error goes as the step squared: 0.55 % at 1 ps); a channel 0.1 dB lossier moves it 0.6 %.
     assert v_spice[i_spice] == pytest.approx(peak, rel=5e-3)
-    # Peak time within 1 ps: both are sampled on the 0.5 ps grid, and the integrator delays by < 0.2 ps;
+    # Peak time within 1 ps: both are sampled on the 0.5 ps grid, and the time integration delays by < 0.2 ps;
     # a ladder of half the sections peaks 8.5 ps later.
     assert abs(t[i_spice] - t[i_model]) <= 1.0e-12
     assert 1.05e-9 < t[i_model] < 1.15e-9  # the 1.03 ns channel, plus the 70 ps rise of a lossy line

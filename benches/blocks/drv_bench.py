@@ -196,7 +196,7 @@ def prbs_run(folder: Path, corner: str, code: int, term_code: int) -> dict[str, 
     span = int(round((PULSE_TAIL - 1) * UI / grid.dt))
     k0 = int(round(PULSE_LEAD * UI / grid.dt))
     pulse = grid.v[k0:k0 + span] - v0
-    # Superposition over every bit sent (the lead zeros add nothing): vs = v0 + sum b_j p(t - j UI).
+    # Superposition over every bit sent (the leading zeros add nothing): vs = v0 + sum b_j p(t - j UI).
     vs = np.full_like(grid.v, v0)
     step = int(round(UI / grid.dt))
     for j, b in enumerate(bits):

@@ -386,7 +386,7 @@ def state_table(words: list[int]) -> str:
 
 
 def device_count(path: Path = ROOT / "circuits" / "ser16to4.sp") -> int:
-    """Transistors of ser16to4, its helper subcircuits expanded (read from the netlist, not simulated)."""
+    """Transistors of ser16to4, its sibling subcircuits expanded (read from the netlist, not simulated)."""
     subs: dict[str, list[str]] = {}
     current = None
     for line in path.read_text().splitlines():

@@ -1,6 +1,6 @@
 """Known-answer tests of the checks in ser16to4_prbs.py, on synthetic waveforms (no simulator).
 
-    python3 -m pytest -q benches/blocks/ser16to4_prbs_test.py
+    python3 -m pytest -q tests/test_ser16to4_bench.py
 
 The synthetic block: ck at 6.25 GHz; ckw rising 45 ps after every fourth ck edge; the bench's words
 on d0..d15 60 ps after each ckw edge; q<k> carrying the word taken on the third ck edge after the
@@ -15,7 +15,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches" / "blocks"))
 
 import ser16to4_prbs as sp  # noqa: E402
 from bandboost import prbs, spice  # noqa: E402

@@ -1,0 +1,5 @@
+"""Lets plain `pytest` import the project's package from the repository root."""
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))

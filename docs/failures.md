@@ -74,3 +74,10 @@ transistors (schematic) at tt unless said otherwise.
 22. **The lane's first deck ran at about 2.3 CPU s a bit** (gear integration, 1 ps steps). Fix:
     trapezoidal integration took a third less CPU for waveforms within 3 mV, and the check starts
     2.8 ns in, not 4.5 ns.
+23. **No operating point for the whole lane at ff.** The serialiser's dynamic flip-flops leave nodes
+    floating at DC; gmin and source stepping and ngspice's transient operating point all failed.
+    Starting from power-up instead (every node at 0 V, supplies ramped) was tried and dropped: the
+    bias lines and the booster's high-pass capacitors took about 5 ns to settle, and the first 3 ns
+    of data did not align. Fix: a 1 Gohm shunt from every node to ground (ngspice's rshunt), which
+    makes the DC solution unique and changes no waveform of a 16 ns run (1 us time constants on
+    femtofarad nodes). Keepers in the flip-flops would fix it in the design; they are not built.
