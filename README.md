@@ -37,20 +37,22 @@ On a fresh machine with the tools below (ngspice 45, the ASAP7 kit under `$PDK_R
     make test              # installs the Python packages, then runs the tests (pytest)
 
 `make` alone lists every target. The lane takes about 5 minutes of one core at a corner (about one CPU
-second a bit: 294 bits after 3 ns of start-up), plus about half a minute for the block benches.
+second a bit: 294 bits after 2.8 ns of start-up), plus about half a minute for the block benches.
 
 ## Results
 
 Every figure below is from transistors (schematic: ngspice on the ASAP7 models, with estimated
-junction areas and wire loads, no layout), made by `signoff run signoff/bandboost.toml`, benches
-`lane` and `blocks` (the same script, `benches/lane.py`), at the corners of the specification. The
+junction areas and wire loads, no layout), made by `signoff run signoff/bandboost.toml` in the CI run of
+2026-12-18 (`.ci/run` from a clean clone), benches `lane` and `blocks` (the same script,
+`benches/lane.py`), at the corners of the specification; the plot is from `make lane CORNER=tt`
+and `make plots` on the same sources. The
 codes are set by hand (termination code 16, mid-code; boost code 4, chosen for the project's channel):
 the sequencer that will find them is not built, so no figure here is "after calibration" yet.
 
 | row | limit | tt | ss | ff | met? |
 |---|---|---|---|---|---|
 | PRBS7 errors at the far end, bits compared | 0 in at least 254 | 0 in 254 | 0 in 254 | 0 in 254 | yes |
-| far-end eye height (mV) | at least 35 at ss | 121 | 81.5 | 134 | yes |
+| far-end eye height (mV) | at least 35 at ss | 120.5 | 81.5 | 134 | yes |
 | far-end eye width (UI, at the 0 V threshold) | at least 0.40 at ss | 0.85 | 0.78 | 0.88 | yes |
 | energy per bit, every supply (pJ/bit) | at most 2.0 at tt | 0.84 | 0.69 | 0.96 | yes |
 | DC swing into 100 ohm at the pad (mVppd), boost code 4 | at least 300 at ss | 345 | 342 | 324 | yes |
