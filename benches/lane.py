@@ -75,7 +75,7 @@ def run_blocks(folder: Path, corner: str) -> None:
     say("rl_12g5_db", cap["rl_12g5_db"])
 
 
-def run_lane(folder: Path, corner: str | None) -> link.LaneResult:
+def run_lane(folder: Path, corner: str) -> link.LaneResult:
     run = folder / "lane"
     spice.prepare(run, corner, LEAVES)
     bits = prbs.prbs7(127 * 16)
@@ -84,7 +84,7 @@ def run_lane(folder: Path, corner: str | None) -> link.LaneResult:
     n_total = ALIGN_BITS + COUNTED_BITS
     tstop = T_START_S + (n_total + 3) * lane_deck.UI_S
     setup = lane_deck.LaneSetup(term_code=TERM_CODE, boost_code=BOOST_CODE, tstop_s=tstop)
-    spice.place_deck(run, "lane.sp", lane_deck.lane_deck(setup, f"bandboost-tx whole lane, corner {corner or 'signoff'}"))
+    spice.place_deck(run, "lane.sp", lane_deck.lane_deck(setup, f"bandboost-tx whole lane, corner {corner}"))
     start = time.monotonic()
     spice.run(run, "lane.sp", timeout_s=60 * 60, expect=["lane_deck_done"])
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
@@ -132,7 +132,8 @@ def main(argv: list[str] | None = None) -> int:
         say("eye_height_mv", result.eye_height_v * 1e3)
         say("eye_width_ui", result.eye_width_ui)
         say("energy_pj", result.energy_j_per_bit * 1e12)
-        say("latency_bits", result.lag_bits)
+        # where in the 127-bit PRBS7 period the first checked UI falls (found on the alignment bits)
+        say("prbs_shift_bits", result.lag_bits)
     return 0
 
 
