@@ -53,7 +53,10 @@ of the project keeps, so that blocks designed apart fit together. Where it refin
 
 - `bias` mirrors the bench reference current at `iref` (100 uA into the pin) to the tails.
 - `vbn_cml`, `vbn_dc`, `vbn_bst` are NMOS gate voltages: an `nmos_slvt`, `l=20n`, of N fins whose gate
-  is on one of them carries N x 25 uA (its drain near 0.2 V or above). A tail is sized by that rule.
+  is on one of them carries N x 25 uA at the drain voltage of the tail it was made for. A tail is sized
+  by that rule. `vbn_cml` comes from a diode (its drain at its gate); `vbn_dc` from a replica of the
+  DC driver's on branch, since at ss a 25 uA fin needs about 0.32 V at its drain and a line set at a
+  fixed drain voltage left the DC tail in triode. The booster has no tail and does not use `vbn_bst`.
 - `vhp` is the DC level to which the booster's high-pass filters return its gates.
 - `idle = 1` turns the driver tails off (`dcdrv`, `booster`); the terminations hold the pads at `vdd`.
 
