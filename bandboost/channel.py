@@ -184,22 +184,32 @@ def dielectric_branches(corners: tuple[float, ...], amplitudes: np.ndarray) -> t
     return tuple((1.0 / float(a), float(a) / (2 * np.pi * fk)) for a, fk in zip(amplitudes, corners) if a > 0)
 
 
-def series_per_metre(line: PerMetre, f: np.ndarray) -> np.ndarray:
-    """Z'(f) = Rdc + j w L + sum_k R_k || j w L_k, in ohm/m."""
+def _series(r0: float, l0: float, cells, f: np.ndarray) -> np.ndarray:
+    """Z(f) = r0 + j w l0 + sum_k (j w l_k r_k) / (r_k + j w l_k): an R-L arm with R || L skin cells."""
     w = 2j * np.pi * np.asarray(f, dtype=float)
-    z = line.rdc + w * line.l
-    for r, l in line.skin_cells:
+    z = r0 + w * l0
+    for r, l in cells:
         z = z + w * l * r / (r + w * l)
     return z
 
 
-def shunt_per_metre(line: PerMetre, f: np.ndarray) -> np.ndarray:
-    """Y'(f) = j w C + sum_k j w C_k / (1 + j w R_k C_k), in S/m."""
+def _shunt(c0: float, branches, f: np.ndarray) -> np.ndarray:
+    """Y(f) = j w c0 + sum_k j w c_k / (1 + j w r_k c_k): a C arm with series R-C loss branches."""
     w = 2j * np.pi * np.asarray(f, dtype=float)
-    y = w * line.c
-    for r, c in line.dielectric_branches:
+    y = w * c0
+    for r, c in branches:
         y = y + w * c / (1 + w * r * c)
     return y
+
+
+def series_per_metre(line: PerMetre, f: np.ndarray) -> np.ndarray:
+    """Z'(f) = Rdc + j w L + sum_k R_k || j w L_k, in ohm/m."""
+    return _series(line.rdc, line.l, line.skin_cells, f)
+
+
+def shunt_per_metre(line: PerMetre, f: np.ndarray) -> np.ndarray:
+    """Y'(f) = j w C + sum_k j w C_k / (1 + j w R_k C_k), in S/m."""
+    return _shunt(line.c, line.dielectric_branches, f)
 
 
 def characteristic_impedance(line: PerMetre, f: np.ndarray) -> np.ndarray:
@@ -268,20 +278,12 @@ def t_ladder(line: PerMetre, length: float, n: int, digits: int) -> list[Series 
 
 def series_impedance(arm: Series, f: np.ndarray) -> np.ndarray:
     """Z(f) = r + j w l + sum_k j w l_k r_k / (r_k + j w l_k), in ohm."""
-    w = 2j * np.pi * np.asarray(f, dtype=float)
-    z = arm.r + w * arm.l
-    for r, l in arm.cells:
-        z = z + w * l * r / (r + w * l)
-    return z
+    return _series(arm.r, arm.l, arm.cells, f)
 
 
 def shunt_admittance(arm: Shunt, f: np.ndarray) -> np.ndarray:
     """Y(f) = j w c + sum_k j w c_k / (1 + j w r_k c_k), in S."""
-    w = 2j * np.pi * np.asarray(f, dtype=float)
-    y = w * arm.c
-    for r, c in arm.branches:
-        y = y + w * c / (1 + w * r * c)
-    return y
+    return _shunt(arm.c, arm.branches, f)
 
 
 def element_abcd(element: Series | Shunt, f: np.ndarray) -> np.ndarray:

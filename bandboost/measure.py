@@ -30,6 +30,13 @@ class Tone:
     t1_s: float  # the end of the whole periods used, <= the t1 asked for
 
 
+def _window(t: np.ndarray, t0: float, t1: float) -> None:
+    """Refuse a window [t0, t1] that is empty or runs outside the waveform's time t."""
+    if t1 <= t0:
+        raise ValueError(f"t1 = {t1:.6g} s must come after t0 = {t0:.6g} s")
+    if t0 < t[0] or t1 > t[-1]:
+        raise ValueError(f"[{t0:.6g}, {t1:.6g}] s runs outside the waveform ({t[0]:.6g} to {t[-1]:.6g} s)")
+
 def tone(t, v, f, t0, t1) -> Tone:
     """c = (2/T) * integral over [t0, t0 + T] of v(t) exp(-j 2 pi f (t - t0)) dt, T = m/f, m = floor((t1 - t0) f).
 
@@ -45,10 +52,7 @@ def tone(t, v, f, t0, t1) -> Tone:
     f = _positive(f, "f")
     t0 = _real(t0, "t0")
     t1 = _real(t1, "t1")
-    if t1 <= t0:
-        raise ValueError(f"t1 = {t1:.6g} s must come after t0 = {t0:.6g} s")
-    if t0 < t[0] or t1 > t[-1]:
-        raise ValueError(f"[{t0:.6g}, {t1:.6g}] s runs outside the waveform ({t[0]:.6g} to {t[-1]:.6g} s)")
+    _window(t, t0, t1)
     cycles = (t1 - t0) * f
     m = int(math.floor(cycles + 1e-9 * max(1.0, cycles)))
     if m < 1:
@@ -234,10 +238,7 @@ def energy_per_bit(t, p, t0, t1, bits) -> float:
     t0 = _real(t0, "t0")
     t1 = _real(t1, "t1")
     bits = _count(bits, "bits")
-    if t1 <= t0:
-        raise ValueError(f"t1 = {t1:.6g} s must come after t0 = {t0:.6g} s")
-    if t0 < t[0] or t1 > t[-1]:
-        raise ValueError(f"[{t0:.6g}, {t1:.6g}] s runs outside the waveform ({t[0]:.6g} to {t[-1]:.6g} s)")
+    _window(t, t0, t1)
     inside = (t > t0) & (t < t1)
     tt = np.concatenate(([t0], t[inside], [t1]))
     pp = np.concatenate(([np.interp(t0, t, p)], p[inside], [np.interp(t1, t, p)]))
