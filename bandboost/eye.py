@@ -2,7 +2,8 @@
 
 The chain: a waveform (t, v) from the simulator -> samples once a UI at a trial phase
 (`sample_grid`) -> decisions -> the lag at which they match the sent bits (`align`) -> with the bits
-known, the inner eye over the phases of one UI (`eye_from_bits`) -> bit errors (`count_errors`).
+known, the inner eye at the receiver's threshold over the phases of one UI (`eye_from_bits`) -> bit
+errors and the bits compared (`compare`).
 `receive` runs the chain once for the far end of the lane.
 
 Every function takes the waveform as given: t strictly rising and finite, v finite, of equal length;
@@ -213,11 +214,28 @@ def align(sent, rx_samples, max_lag, *, threshold=0.0, min_agreement=0.9, min_ma
 
 def count_errors(sent, decided) -> int:
     """The number of positions k where decided[k] != sent[k]; both 0/1 and of equal length."""
+    return compare(sent, decided).errors
+
+
+@dataclass(frozen=True)
+class Compared:
+    """A bit compare: errors = #{k : decided[k] != sent[k]} over bits = #{k} positions compared."""
+
+    errors: int
+    bits: int
+
+
+def compare(sent, decided) -> Compared:
+    """errors = the positions k where decided[k] != sent[k], bits = the positions compared.
+
+    Both 0/1, non-empty and of equal length: bits is the length of the arrays compared, so it
+    counts the decisions actually made, never a number asked for.
+    """
     sent = _bits(sent, "sent")
     decided = _bits(decided, "decided")
     if sent.size != decided.size:
         raise ValueError(f"sent has {sent.size} bits and decided {decided.size}")
-    return int(np.count_nonzero(sent != decided))
+    return Compared(errors=int(np.count_nonzero(sent != decided)), bits=int(decided.size))
 
 
 @dataclass(frozen=True)
@@ -266,18 +284,23 @@ def rails(t, v, ui, t_first, bits, phase) -> Rails:
 
 @dataclass(frozen=True)
 class Eye:
-    """The inner eye of a waveform with known bits.
+    """The inner eye of a waveform with known bits, at a decision threshold.
 
-    height_v: the largest opening over the phases (V); negative for a closed eye.
-    width_ui: the share of the UI over which the opening stays positive, around the best phase
-    (1.0 where it is positive at every phase: a waveform with no jitter and no ISI).
-    best_phase_s: the phase of the largest opening, after t_first + k*ui (s); where the open run
-    crosses an edge of the UI it may lie outside [0, ui), and t_first + k*ui + best_phase_s is still
-    the instant at which bit k is best sampled.
-    threshold_v: the middle of the opening at the best phase (V).
+    height_v: the largest eye height h(phi) over the phases (V), where
+        h(phi) = 2 min(ones_min(phi) - vth, vth - zeros_max(phi)),
+    at the given threshold vth, or, with no threshold given, at the middle of the rails at each
+    phase (a floating threshold: then h = ones_min - zeros_max, the opening). It is at most 0
+    where the eye is shut at vth, negative for a closed eye, never clipped to 0.
+    width_ui: the share of the UI over which h stays positive, around the best phase (1.0 where it
+    is positive at every phase: a waveform with no jitter and no ISI).
+    best_phase_s: the phase of the largest h, after t_first + k*ui (s); where the open run crosses
+    an edge of the UI it may lie outside [0, ui), and t_first + k*ui + best_phase_s is still the
+    instant at which bit k is best sampled.
+    threshold_v: the threshold the height is taken at (V): vth when one is given, else the middle
+    of the rails at the best phase.
     ones_min_v, zeros_max_v: the inner rails at the best phase (V).
-    left_s, right_s: where the opening crosses zero on either side of the best phase (s, after
-    t_first; equal to best_phase_s for a closed eye).
+    left_s, right_s: where h crosses zero on either side of the best phase (s, after t_first; equal
+    to best_phase_s for a closed eye).
     """
 
     height_v: float
@@ -291,22 +314,40 @@ class Eye:
     phases: int
     bits: int
 
+    @property
+    def opening_v(self) -> float:
+        """ones_min - zeros_max at the best phase (V): the height a floating threshold would see."""
+        return self.ones_min_v - self.zeros_max_v
+
+
+def height_at(r: Rails, threshold: float | None) -> float:
+    """h = 2 min(ones_min - vth, vth - zeros_max) (V); vth = (ones_min + zeros_max)/2 when None.
+
+    With vth in the middle of the rails h is the opening ones_min - zeros_max; at any other vth it is
+    smaller, and at most 0 once a 1 lies at or below vth or a 0 at or above it.
+    """
+    if threshold is None:
+        return r.opening_v
+    return 2.0 * min(r.ones_min_v - threshold, threshold - r.zeros_max_v)
+
 
 def eye_from_bits(t, v, ui, t_first, bits, phases=64, *, threshold=None) -> Eye:
-    """The inner eye: opening(phi) = min(v(t_k) at bits 1) - max(v(t_k) at bits 0), t_k = t_first + k*ui + phi.
+    """The inner eye at a threshold vth: h(phi) = 2 min(ones_min(phi) - vth, vth - zeros_max(phi)).
 
-    opening is evaluated at phi = j*ui/phases, j = 0 .. phases-1 (one UI); the height is its largest
-    value (V), negative when the eye is closed, never clipped to 0. The width is the contiguous run
-    of phases around the best one where the opening is positive, as a share of the UI; the run may
-    cross either edge of [0, ui), where phi goes on past the edge with the same bits (the wrap of a
-    folded eye diagram), up to one UI in all. Its ends are where the opening, linear between two
-    neighbouring phases, crosses zero. bits[k] is the bit sent in the UI that starts at t_first + k*ui;
-    both values must occur. The waveform must hold every instant evaluated (ValueError if not).
+    ones_min(phi) = min v(t_k) over bits[k] = 1 and zeros_max(phi) = max v(t_k) over bits[k] = 0,
+    t_k = t_first + k*ui + phi. h is evaluated at phi = j*ui/phases, j = 0 .. phases-1 (one UI);
+    the best phase is the one of the largest h, and the height is that h (V): the eye at the
+    receiver's threshold, at most 0 where the eye is shut at vth, negative when closed, never
+    clipped to 0. The width is the contiguous run of phases around the best one where h is
+    positive (every 1 above vth and every 0 below it), as a share of the UI; the run may cross
+    either edge of [0, ui), where phi goes on past the edge with the same bits (the wrap of a
+    folded eye diagram), up to one UI in all. Its ends are where h, linear between two neighbouring
+    phases, crosses zero. bits[k] is the bit sent in the UI that starts at t_first + k*ui; both
+    values must occur. The waveform must hold every instant evaluated (ValueError if not).
 
-    With a decision threshold given (V), the width is taken at that threshold instead: the run of
-    phases around the best one where margin(phi) = min(ones_min - threshold, threshold - zeros_max)
-    stays positive, i.e. where every 1 lies above the threshold and every 0 below it; the best phase
-    is then the one of the largest margin, and the height is still the opening there.
+    threshold: vth (V). None takes vth at the middle of the rails at each phase (a floating
+    threshold), where h is the opening ones_min - zeros_max: the eye a slicer with an ideal
+    threshold would see, not the receiver's.
     """
     t, v, ui, t_first, bits, ones = _eye_inputs(t, v, ui, t_first, bits)
     phases = _count(phases, "phases", least=2)
@@ -321,39 +362,35 @@ def eye_from_bits(t, v, ui, t_first, bits, phases=64, *, threshold=None) -> Eye:
             cache[j] = _rails(t, v, base, ones, j * step)
         return cache[j]
 
-    def opening(j: int) -> float:
-        r = at(j)
-        if threshold is None:
-            return r.opening_v
-        return min(r.ones_min_v - threshold, threshold - r.zeros_max_v)
+    def height(j: int) -> float:
+        return height_at(at(j), threshold)
 
-    values = [opening(j) for j in range(phases)]
+    def made(j: int, left_s: float, right_s: float, width_ui: float) -> Eye:
+        r = at(j)
+        vth = 0.5 * (r.ones_min_v + r.zeros_max_v) if threshold is None else threshold
+        return Eye(height_v=height(j), width_ui=width_ui, best_phase_s=j * step, threshold_v=vth,
+                   ones_min_v=r.ones_min_v, zeros_max_v=r.zeros_max_v, left_s=left_s, right_s=right_s,
+                   phases=phases, bits=int(bits.size))
+
+    values = [height(j) for j in range(phases)]
     best = int(np.argmax(values))
     if values[best] <= 0:
-        r = at(best)
-        return Eye(height_v=r.opening_v, width_ui=0.0, best_phase_s=best * step,
-                   threshold_v=0.5 * (r.ones_min_v + r.zeros_max_v), ones_min_v=r.ones_min_v,
-                   zeros_max_v=r.zeros_max_v, left_s=best * step, right_s=best * step,
-                   phases=phases, bits=int(bits.size))
-    # Walk out from the best phase while the opening stays positive, at most one UI in all.
+        return made(best, best * step, best * step, 0.0)
+    # Walk out from the best phase while h stays positive, at most one UI in all.
     left, right = best, best
-    while right - left + 1 < phases and opening(right + 1) > 0:
+    while right - left + 1 < phases and height(right + 1) > 0:
         right += 1
-    while right - left + 1 < phases and opening(left - 1) > 0:
+    while right - left + 1 < phases and height(left - 1) > 0:
         left -= 1
-    peak = max(range(left, right + 1), key=lambda j: (opening(j), -abs(j - best)))
+    peak = max(range(left, right + 1), key=lambda j: (height(j), -abs(j - best)))
     if right - left + 1 >= phases:
         left_s, right_s = left * step, (right + 1) * step
     else:
-        o_in, o_out = opening(left), opening(left - 1)
-        left_s = (left - o_in / (o_in - o_out)) * step
-        o_in, o_out = opening(right), opening(right + 1)
-        right_s = (right + o_in / (o_in - o_out)) * step
-    r = at(peak)
-    return Eye(height_v=r.opening_v, width_ui=min((right_s - left_s) / ui, 1.0), best_phase_s=peak * step,
-               threshold_v=0.5 * (r.ones_min_v + r.zeros_max_v), ones_min_v=r.ones_min_v,
-               zeros_max_v=r.zeros_max_v, left_s=left_s, right_s=right_s,
-               phases=phases, bits=int(bits.size))
+        h_in, h_out = height(left), height(left - 1)
+        left_s = (left - h_in / (h_in - h_out)) * step
+        h_in, h_out = height(right), height(right + 1)
+        right_s = (right + h_in / (h_in - h_out)) * step
+    return made(peak, left_s, right_s, min((right_s - left_s) / ui, 1.0))
 
 
 @dataclass(frozen=True)
@@ -362,11 +399,12 @@ class Reception:
 
     alignment: Alignment
     eye: Eye
-    errors: int  # decisions that differ from the sent bits, at the eye's best phase
-    bits: int  # bits compared
+    errors: int  # decisions that differ from the sent bits, at decision_phase_s
+    bits: int  # decisions compared with sent bits
     t_first_s: float  # the start of the UI of the first bit compared (s)
     sent_start: int  # the index in `sent` of the first bit compared
     threshold_v: float  # the decision threshold (V)
+    decision_phase_s: float  # the decisions' phase after t_first_s + k*ui (s)
 
 
 def receive(t, v, ui, t_first, sent, max_lag, *, phases=64, scan=8, threshold=0.0) -> Reception:
@@ -376,9 +414,13 @@ def receive(t, v, ui, t_first, sent, max_lag, *, phases=64, scan=8, threshold=0.
     with two to spare (for phases past the UI's end). Of `scan` trial phases over the UI, each votes
     for its best lag if that agrees on 0.9 or more; the lag most phases vote for is the one whose bit
     is sampled inside UI k over most of the UI, and `align` confirms it at the best of its phases.
-    With the sent bits at that lag, the eye is `eye_from_bits` over the bits compared, and each
-    decision d[k] is v at the eye's best phase against `threshold` (V; 0 for the differential
-    receiver). Every refusal of `align` and `eye_from_bits` holds.
+    With the sent bits at that lag, the eye is `eye_from_bits` over the bits compared at the
+    receiver's `threshold` (V; 0 for the differential receiver): its height and width are taken
+    at that threshold, and each decision d[k] is v against it at the eye's best phase, or, where
+    the eye is shut at the threshold (width 0, so no phase has every bit right), at the trial phase
+    the alignment chose: the largest h of a shut eye lies where its worst bit is least wrong, often
+    on an edge, where a clock locked to the data would not sample. `bits` is the number of
+    decisions compared with sent bits. Every refusal of `align` and `eye_from_bits` holds.
     """
     t, v = waveform(t, v)
     ui = _positive(ui, "ui")
@@ -412,7 +454,10 @@ def receive(t, v, ui, t_first, sent, max_lag, *, phases=64, scan=8, threshold=0.
     found = align(sent, sample_grid(t, v, ui, t_first, n, phase), max_lag, threshold=threshold)
     start = t_first + found.rx_start * ui
     bits = sent[found.sent_start : found.sent_start + found.overlap]
-    measured = eye_from_bits(t, v, ui, start, bits, phases=phases)
-    decided = decide(sample_grid(t, v, ui, start, bits.size, measured.best_phase_s), threshold)
-    return Reception(alignment=found, eye=measured, errors=count_errors(bits, decided), bits=int(bits.size),
-                     t_first_s=start, sent_start=found.sent_start, threshold_v=threshold)
+    measured = eye_from_bits(t, v, ui, start, bits, phases=phases, threshold=threshold)
+    at = measured.best_phase_s if measured.width_ui > 0 else phase
+    decided = decide(sample_grid(t, v, ui, start, bits.size, at), threshold)
+    compared = compare(bits, decided)
+    return Reception(alignment=found, eye=measured, errors=compared.errors, bits=compared.bits,
+                     t_first_s=start, sent_start=found.sent_start, threshold_v=threshold,
+                     decision_phase_s=float(at))

@@ -8,11 +8,18 @@ The chain, on the far-end differential waveform v(t) (V, s) of a periodic patter
      d_k = v(t_first + (k + 1/2) ui) > 0, against every cyclic shift L of the pattern:
      agreement(L) = mean_k( d_k == pattern[(k + L) mod P] ); the best L must agree on 0.9 or more, and
      no other shift come within 0.25 of it.
-  3. The counted bits: the next counted_bits UIs, against pattern[(k + L) mod P]: the eye with those
-     bits known (bandboost.eye.eye_from_bits; its width taken at the receiver's 0 V threshold), and
-     the decisions against 0 V at mid-UI of the crossing grid, where a receiver whose clock
-     recovery locks to the crossings samples.
-  4. Energy per bit: the integral of the supply power over the counted UIs, over counted_bits.
+  3. The counted bits: the next counted_bits UIs, or as many of them as the waveform holds (each
+     counted UI k needs the waveform to t_counted + (k + 2) ui, for the eye's phases past the UI's
+     end), against pattern[(k + L) mod P]. The eye with those bits known, at the receiver's 0 V
+     threshold vth (bandboost.eye.eye_from_bits):
+         h(phi) = 2 min( min_{ones} v(t_k + phi) - vth, vth - max_{zeros} v(t_k + phi) ),
+         eye height = max_phi h(phi) (at most 0 when the eye is shut at vth),
+         eye width = the run of phi around the best phase where h(phi) > 0, over ui;
+     and the decisions against 0 V at mid-UI of the crossing grid, where a receiver whose clock
+     recovery locks to the crossings samples. bits = the number of those decisions compared with
+     the pattern (bandboost.eye.compare), never the number asked for: a waveform that ends early
+     gives fewer (and none at all is refused).
+  4. Energy per bit: the integral of the supply power over the counted UIs, over the bits compared.
 """
 from __future__ import annotations
 
@@ -33,8 +40,8 @@ class Lag:
 
 @dataclass(frozen=True)
 class LaneResult:
-    errors: int
-    bits: int
+    errors: int  # decisions that differ from the pattern, over the bits compared
+    bits: int  # decisions made and compared with the pattern (fewer than asked if the waveform ends early)
     eye_height_v: float
     eye_width_ui: float
     energy_j_per_bit: float
@@ -89,30 +96,52 @@ def cyclic_lag(pattern, decided, *, min_agreement=0.9, min_margin=0.25) -> Lag:
     return Lag(shift=best, agreement=float(scores[best]), runner_up=runner_up)
 
 
+def counted_span(t_end_s: float, t_counted_s: float, ui: float, asked: int) -> int:
+    """The counted UIs the waveform holds: min(asked, floor((t_end - t_counted) / ui) - 1), at least 0.
+
+    Counted UI k (from 0) starts at t_counted + k*ui; the eye's phases and the walk past the UI's
+    end reach t_counted + (k + 2) ui, so the last one needs t_counted + (k + 2) ui <= t_end. A tiny
+    relative slack (1e-9 of a UI) absorbs the rounding of a stop time that lands on a UI boundary.
+    """
+    fit = int(np.floor((t_end_s - t_counted_s) / ui + 1e-9)) - 1
+    return max(0, min(int(asked), fit))
+
+
 def check_lane(t, v, p, *, ui, pattern, t_start, align_bits, counted_bits, phases=64) -> LaneResult:
-    """Steps 1 to 4 of the module's chain; p is the power the supplies deliver (W)."""
+    """Steps 1 to 4 of the module's chain; p is the power the supplies deliver (W).
+
+    The alignment window (align_bits UIs after t_first) must lie inside the waveform; the counted
+    bits are as many of the counted_bits asked for as the waveform holds after it, and
+    LaneResult.bits says how many were compared (fewer than asked when it ends early). A waveform
+    that holds no counted UI at all is refused.
+    """
     t, v = eyes.waveform(t, v)
     pattern = eyes._bits(pattern, "pattern")
     if align_bits < 32 or counted_bits < 1:
         raise ValueError("align_bits must be 32 or more and counted_bits positive")
-    t_end = t_start + (align_bits + counted_bits + 1) * ui
-    if t_end > t[-1]:
-        raise ValueError(f"the waveform ends at {t[-1]:.6g} s, before the last counted UI ({t_end:.6g} s)")
+    t_end = min(t_start + (align_bits + counted_bits + 1) * ui, t[-1])
+    if t_start + (align_bits + 1) * ui > t[-1]:
+        raise ValueError(f"the waveform ends at {t[-1]:.6g} s, before the alignment UIs end "
+                         f"({t_start + (align_bits + 1) * ui:.6g} s)")
     phase = crossing_phase(t, v, ui, t_start, t_end)
     t_first = t_start + ((phase - t_start) % ui)
     mid = eyes.sample_grid(t, v, ui, t_first, align_bits, 0.5 * ui)
     lag = cyclic_lag(pattern, eyes.decide(mid))
     period = pattern.size
-    k = np.arange(align_bits, align_bits + counted_bits)
-    sent = pattern[(k + lag.shift) % period]
     t_counted = t_first + align_bits * ui
+    n = counted_span(t[-1], t_counted, ui, counted_bits)
+    if n < 1:
+        raise ValueError(f"the waveform ends at {t[-1]:.6g} s and holds no counted UI after "
+                         f"{t_counted:.6g} s")
+    k = np.arange(align_bits, align_bits + n)
+    sent = pattern[(k + lag.shift) % period]
     eye = eyes.eye_from_bits(t, v, ui, t_counted, sent, phases=phases, threshold=0.0)
-    decided = eyes.decide(eyes.sample_grid(t, v, ui, t_counted, counted_bits, 0.5 * ui))
-    errors = eyes.count_errors(sent, decided)
-    energy = measure.energy_per_bit(t, p, t_counted, t_counted + counted_bits * ui, counted_bits)
+    decided = eyes.decide(eyes.sample_grid(t, v, ui, t_counted, n, 0.5 * ui))
+    compared = eyes.compare(sent, decided)
+    energy = measure.energy_per_bit(t, p, t_counted, t_counted + compared.bits * ui, compared.bits)
     return LaneResult(
-        errors=int(errors),
-        bits=int(counted_bits),
+        errors=compared.errors,
+        bits=compared.bits,
         eye_height_v=float(eye.height_v),
         eye_width_ui=float(eye.width_ui),
         energy_j_per_bit=float(energy),

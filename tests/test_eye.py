@@ -18,6 +18,13 @@ the rise time shapes the ones and the fall time the zeros, so a swapped edge mov
 threshold at the plateau is (A1 - A0)/2.
 An inverted waveform -v has min(-v at 1) = -(A1 + H) and max(-v at 0) = A0 + H at every phase of the
 UI, so its opening is -(A1 + A0 + 2H) throughout: a closed eye of that (negative) height.
+
+At a threshold vth the height is h = 2 min(ones_min - vth, vth - zeros_max) at the best phase. Each
+rail is at its best on the plateau (the edges only lower the ones and raise the zeros), so there
+    height(vth) = 2 min(A1 - H - vth, vth + A0 - H),
+which is the opening 2(A - H) only at vth = (A1 - A0)/2, and at most 0 once vth leaves the rails.
+A clean +-0.1 V NRZ (H = 0) shifted by an offset c has ones at 0.1 + c and zeros at -0.1 + c:
+height(0) = 2 min(0.1 + c, 0.1 - c) = 0.2 - 2|c|: 20 mV at c = +-0.09 V, -20 mV at c = +-0.11 V.
 """
 import numpy as np
 import pytest
@@ -110,6 +117,65 @@ def test_inverted_waveform_is_a_closed_eye():
     e = eye.eye_from_bits(t, -v, UI, T0, BITS)
     assert e.height_v == pytest.approx(-(A1 + A0 + 2 * H), abs=1e-12)
     assert e.height_v < 0 and e.width_ui == 0.0
+    # at 0 V: 2 min(-(A1 + H), -(A0 + H))
+    at0 = eye.eye_from_bits(t, -v, UI, T0, BITS, threshold=0.0)
+    assert at0.height_v == pytest.approx(-2 * (max(A1, A0) + H), abs=1e-12)
+    assert at0.width_ui == 0.0
+
+
+@pytest.mark.parametrize("a1, a0, vth, height", [
+    # 2 min(A1 - H - vth, vth + A0 - H): the ones' margin binds in one order, the zeros' in the other
+    (0.13, 0.07, 0.01, 2 * min(0.13 - H - 0.01, 0.01 + 0.07 - H)),  # 0.06
+    (0.07, 0.13, 0.01, 2 * min(0.07 - H - 0.01, 0.01 + 0.13 - H)),  # 0.02
+    (0.13, 0.07, 0.03, 2 * (0.10 - H)),  # vth at the middle of the rails: the opening, 0.10
+])
+def test_height_at_a_threshold_closed_form_both_orders(a1, a0, vth, height):
+    t, v = synthetic(BITS, a1=a1, a0=a0)
+    e = eye.eye_from_bits(t, v, UI, T0, BITS, threshold=vth)
+    assert e.height_v == pytest.approx(height, abs=1e-12)
+    assert e.threshold_v == vth
+    # The rail that binds is on its plateau at the best phase (the other, with margin to spare, may
+    # not have settled yet: the best phase is the first of equal heights, as before).
+    if a1 - H - vth <= vth + a0 - H:
+        assert e.ones_min_v == pytest.approx(a1 - H, abs=1e-12)
+    else:
+        assert e.zeros_max_v == pytest.approx(-a0 + H, abs=1e-12)
+    # the floating-threshold eye of the same waveform is the opening, whatever vth
+    floating = eye.eye_from_bits(t, v, UI, T0, BITS)
+    assert floating.height_v == pytest.approx(a1 + a0 - 2 * H, abs=1e-12)
+    assert floating.opening_v == floating.height_v
+
+
+@pytest.mark.parametrize("offset, height", [
+    (0.0, 0.2),  # a clean eye gives its full height
+    (+0.09, 0.02), (-0.09, 0.02),  # nearly shut at 0 V, from above and from below
+    (+0.11, -0.02), (-0.11, -0.02),  # shut at 0 V: every 0 above it, or every 1 below it
+])
+def test_offset_eye_is_measured_at_the_threshold(offset, height):
+    """A clean +-0.1 V NRZ shifted by an offset: height(0 V) = 0.2 - 2|offset| (module docstring)."""
+    t, v = synthetic(BITS, h=0.0)
+    e = eye.eye_from_bits(t, v + offset, UI, T0, BITS, threshold=0.0)
+    assert e.height_v == pytest.approx(height, abs=1e-12)
+    assert e.threshold_v == 0.0
+    if height > 0:
+        # best where the binding rail has settled: the zeros (fall TF) for a lifted eye, the ones
+        # (rise TR) for a lowered one
+        settled = TF if offset > 0 else TR
+        assert e.width_ui > 0 and settled <= e.best_phase_s <= UI
+    else:
+        assert e.height_v <= 0 and e.width_ui == 0.0
+    # a floating threshold follows the offset and would read the full 0.2 V: the old reading
+    assert eye.eye_from_bits(t, v + offset, UI, T0, BITS).height_v == pytest.approx(0.2, abs=1e-12)
+
+
+@pytest.mark.parametrize("ones_min, zeros_max, vth, h", [
+    (0.08, -0.02, 0.0, 0.04), (0.02, -0.08, 0.0, 0.04),  # unequal margins, both orders: the smaller
+    (0.08, -0.02, 0.05, 0.06), (0.08, -0.02, -0.01, 0.02),
+    (0.08, -0.02, None, 0.10),  # floating: the opening
+    (0.08, -0.02, 0.09, -0.02), (0.08, -0.02, -0.03, -0.02),  # vth outside the rails: shut
+])
+def test_height_at_known_rails(ones_min, zeros_max, vth, h):
+    assert eye.height_at(eye.Rails(ones_min, zeros_max), vth) == pytest.approx(h, abs=1e-15)
 
 
 @pytest.mark.parametrize("offset", [-UI / 2, UI / 2])
@@ -181,12 +247,38 @@ def test_receive_runs_the_chain(delay, flip):
     assert r.alignment.lag == delay
     assert r.errors == (0 if flip is None else 1)
     assert r.bits == r.alignment.overlap == 254 - max(0, -delay)
-    ref = eye.eye_from_bits(t, v, UI, T0, rx_bits)
+    # receive measures its eye at its own threshold (0 V): the reference is taken there too (with the
+    # floating threshold of before, the width differs, 0.88 against 0.70 UI, as the slower fall
+    # time moves the 0 V crossing of the zeros)
+    ref = eye.eye_from_bits(t, v, UI, T0, rx_bits, threshold=0.0)
     if flip is None:
         assert r.eye.height_v == pytest.approx(ref.height_v, abs=1e-12)
         assert r.eye.width_ui == pytest.approx(ref.width_ui, abs=1e-9)
     else:
         assert r.eye.height_v < 0  # the sent bits do not fit the flipped one: closed with them
+
+
+@pytest.mark.parametrize("offset", [0.03, -0.03])
+def test_receive_measures_the_eye_at_its_threshold(offset):
+    """Rails +-(A - H) = +-0.05 V shifted by +-0.03 V: at 0 V, h = 2 (0.05 - 0.03) = 0.04 V, no error."""
+    sent = prbs.prbs7(254)
+    t, v = synthetic(prbs.prbs7(3 * 127))
+    r = eye.receive(t, v + offset, UI, T0, sent, max_lag=8)
+    assert r.eye.height_v == pytest.approx(2 * (A1 - H - abs(offset)), abs=1e-12)
+    assert r.eye.threshold_v == 0.0 and r.errors == 0 and r.bits == 254
+    assert r.decision_phase_s == r.eye.best_phase_s
+    lifted = eye.receive(t, v + offset, UI, T0, sent, max_lag=8, threshold=offset)
+    assert lifted.eye.height_v == pytest.approx(2 * (A1 - H), abs=1e-12)
+
+
+def test_compare_counts_the_bits_compared():
+    c = eye.compare([1, 0, 1, 1, 0], [1, 1, 1, 0, 0])
+    assert (c.errors, c.bits) == (2, 5)
+    assert eye.compare([1, 0] * 20, [1, 0] * 20) == eye.Compared(errors=0, bits=40)
+    with pytest.raises(ValueError):
+        eye.compare([1, 0, 1], [1, 0])  # unequal: nothing is compared
+    with pytest.raises(ValueError):
+        eye.compare([], [])
 
 
 def test_receive_refuses_an_inverted_far_end():

@@ -114,9 +114,78 @@ def test_check_lane_refuses_inverted_short_and_sign_error():
     with pytest.raises(ValueError):
         link.check_lane(t, -v, p, ui=UI, pattern=PATTERN, t_start=0.5e-9, align_bits=48, counted_bits=254)
     with pytest.raises(ValueError):
-        link.check_lane(t, v, p, ui=UI, pattern=PATTERN, t_start=0.5e-9, align_bits=48, counted_bits=400)
-    with pytest.raises(ValueError):
         link.check_lane(t, v, -p, ui=UI, pattern=PATTERN, t_start=0.5e-9, align_bits=48, counted_bits=254)
+    # too short for the alignment window, or for any counted UI after it
+    for end, why in ((0.5e-9 + 30 * UI, "before the alignment"), (0.5e-9 + 49.5 * UI, "no counted UI")):
+        keep = t <= end
+        with pytest.raises(ValueError, match=why):
+            link.check_lane(t[keep], v[keep], p[keep], ui=UI, pattern=PATTERN, t_start=0.5e-9,
+                            align_bits=48, counted_bits=254)
+
+
+def test_bits_are_the_decisions_compared_not_the_request():
+    """More bits asked for than the waveform holds: bits counts those compared, never the request.
+
+    The counted UIs start at t_counted; UI k needs the waveform to t_counted + (k + 2) UI (the eye's
+    phases past the UI's end), so a waveform ending at t_end holds floor((t_end - t_counted)/UI) - 1.
+    """
+    t, v = lane_wave(17, 340)
+    p = np.full(t.size, 0.025)
+    args = dict(ui=UI, pattern=PATTERN, t_start=0.5e-9, align_bits=48)
+    full = link.check_lane(t, v, p, counted_bits=254, **args)
+    assert full.bits == 254
+    # asking for 400 of a wave of 340 UIs: the ones it holds
+    many = link.check_lane(t, v, p, counted_bits=400, **args)
+    held = int(np.floor((t[-1] - many.t_counted_s) / UI)) - 1
+    assert many.bits == held and 254 < many.bits < 400
+    assert many.errors == 0 and many.energy_j_per_bit == pytest.approx(1e-12, rel=1e-3)
+    # cut 100 UIs after the counted bits start: 99 compared, and one fewer for each UI cut off (the
+    # cut lies one 0.5 ps grid step past the whole UI, so that the last point kept is not before it)
+    for cut, bits in ((100, 99), (99, 98), (60, 59)):
+        keep = t <= full.t_counted_s + cut * UI + 0.5e-12
+        r = link.check_lane(t[keep], v[keep], p[keep], counted_bits=254, **args)
+        assert r.bits == bits and r.errors == 0
+        assert r.t_counted_s == pytest.approx(full.t_counted_s, abs=1e-18)
+    # a flipped bit beyond the cut is not seen; one before it is
+    first = int(np.ceil((0.5e-9 - 3.1e-12) / UI))
+    t2, v2 = lane_wave(17, 340, flip=first + 48 + 80)
+    keep = t2 <= full.t_counted_s + 60 * UI + 0.5e-12
+    assert link.check_lane(t2[keep], v2[keep], p[keep], counted_bits=254, **args).errors == 0
+    keep = t2 <= full.t_counted_s + 100 * UI + 0.5e-12
+    assert link.check_lane(t2[keep], v2[keep], p[keep], counted_bits=254, **args).errors == 1
+
+
+def test_counted_span():
+    assert link.counted_span(10e-9, 0.0, UI, 254) == 249  # 250 UIs after t_counted: 249 fit
+    assert link.counted_span(10e-9, 0.0, UI, 100) == 100  # no more than asked
+    assert link.counted_span(UI, 0.0, UI, 10) == 0
+    assert link.counted_span(0.0, 1e-9, UI, 10) == 0  # ends before: none
+
+
+@pytest.mark.parametrize("offset, height", [(0.09, 0.02), (-0.09, 0.02), (0.0, 0.2)])
+def test_lane_eye_height_is_taken_at_the_zero_threshold(offset, height):
+    """+-0.1 V, no ISI, shifted by an offset: at 0 V, 2 min(0.1 + c, 0.1 - c) = 0.2 - 2|c| (V).
+
+    The old reading ignored the threshold and gave 0.2 V for every offset. The plateau is sampled
+    (64 phases, 8 ps edges in a 40 ps UI), so the figure is exact but for float sums.
+    """
+    t, v = lane_wave(17, 340)
+    p = np.full(t.size, 0.025)
+    r = link.check_lane(t, v + offset, p, ui=UI, pattern=PATTERN, t_start=0.5e-9, align_bits=48,
+                        counted_bits=254)
+    assert r.errors == 0 and r.bits == 254
+    assert r.eye_height_v == pytest.approx(height, abs=1e-9)
+
+
+@pytest.mark.parametrize("offset", [0.11, -0.11])
+def test_lane_shut_at_the_zero_threshold_is_refused(offset):
+    # the wave never crosses 0 V: there is no UI grid to find (and no decision that differs), so no
+    # eye is reported
+    t, v = lane_wave(17, 340)
+    p = np.full(t.size, 0.025)
+    with pytest.raises(ValueError, match="zero crossings"):
+        link.check_lane(t, v + offset, p, ui=UI, pattern=PATTERN, t_start=0.5e-9, align_bits=48,
+                        counted_bits=254)
 
 
 def test_width_is_taken_at_the_zero_threshold():
@@ -129,6 +198,11 @@ def test_width_is_taken_at_the_zero_threshold():
     fixed = eye.eye_from_bits(t, v, UI, 3.1e-12 + 10 * UI, bits[10:280], threshold=0.0)
     assert floating.width_ui == pytest.approx(1.0, abs=1e-6)
     assert fixed.width_ui == pytest.approx(0.8, abs=0.01)
-    # the same eye lifted 0.15 V: every 0 lies above 0 V, so at 0 V it is shut
+    # the duty-cycle distortion moves the edges, not the plateau: the height is the full 0.2 V either way
+    assert floating.height_v == pytest.approx(0.2, abs=1e-9)
+    assert fixed.height_v == pytest.approx(0.2, abs=1e-9)
+    # the same eye lifted 0.15 V: every 0 lies above 0 V, so at 0 V it is shut, and its height there
+    # is 2 min(0.25, -0.05) = -0.1 V (it read the floating 0.2 V before the height was taken at 0 V)
     lifted = eye.eye_from_bits(t, v + 0.15, UI, 3.1e-12 + 10 * UI, bits[10:280], threshold=0.0)
     assert lifted.width_ui == 0.0
+    assert lifted.height_v == pytest.approx(-0.1, abs=1e-9)
