@@ -1,16 +1,26 @@
-* pad_rl: differential return loss at the pads, term and pad_esd on each side, ESD included
+* pad_rl: differential return loss at the pads, term and pad_esd on each side, ESD included,
+* with an ideal DC sink standing for the driver
+*
+* Term-only figures, not the specification's return-loss rows: an ideal 3 mA bench sink and a
+* fixed 20 fF stand where the driver's transistors are, so nothing judged comes from this deck.
+* Those rows are judged on the composite driver bench (drv_cap: term, pad_esd and the driver's
+* transistors). This deck shows what the termination and pad alone leave of the return loss.
 *
 * A floating AC source of 100 ohm drives pad_p against pad_n; the run writes the differential
 * voltage vd = v(pad_p) - v(pad_n) and the current id into pad_p (out of pad_n) from 100 MHz to
 * 12.5 GHz in 50 MHz steps to pad_rl.txt. The return loss is computed from them by
 * benches/blocks/term_bench.py:
 *   Zin = vd/id, Gamma = (Zin - 100)/(Zin + 100), RL = -20 log10 |Gamma|  (dB)
-*   rl_db = min RL over 100 MHz .. 6.25 GHz (the specification's return-loss row, at least 10 dB)
-*   rl_12g5_db = RL at 12.5 GHz (the specification's stretch row, at least 8 dB)
+*   term_only_rl_db = min RL over 100 MHz .. 6.25 GHz (the band of the specification's return-loss row)
+*   term_only_rl_12g5_db = RL at 12.5 GHz (the frequency of the specification's stretch row)
 * Each side: term at the code set below (the script sets the corner's 50 ohm code), pad_esd, and
 * an estimate of the driver in place of its transistors: 20 fF of drain capacitance to vss and a
 * bench DC sink of 3 mA (the DC driver's 6 mA tail shared by the two pads on average) whose
 * output conductance is neglected. The code lines come from the logic through 100 ohm.
+* Prints term_only_rl_dc_pad_v, the pad's DC level (V).
+* Figures (term_bench.py rl, transistors, schematic, at each corner's 50 ohm code of term_zout):
+*   tt code 16: term_only_rl_db 13.2 (worst at 6.25 GHz), term_only_rl_12g5_db 7.8
+*   ss code 25: 12.9, 7.5;  ff code 8: 13.6, 8.1
 .include header.spice
 .include cells.spice
 
@@ -57,6 +67,6 @@ let vd = v(pad_p) - v(pad_n)
 let id = (v(sp) - v(pad_p))/100
 wrdata pad_rl.txt vd id
 * printed after the last analysis: ngspice's notes go to stderr and can split a line of stdout
-echo "pad_rl_dc_pad_v = $vpadp"
+echo "term_only_rl_dc_pad_v = $vpadp"
 .endc
 .end

@@ -1,18 +1,26 @@
 """Block benches of term (50 ohm termination bank) and pad_esd (pad and ESD), at one corner.
 
+Term-only benches: the zout and rl decks put ideal bench current sinks (1 and 3 mA) where the
+driver's transistors are, so their figures are printed under term_only_* names and nothing judged
+comes from them. The specification's output-impedance and return-loss rows are judged on the
+composite driver benches (benches/blocks/drv_bench.py: drv_op and drv_cap, with the driver's
+transistors on the pads). zout() and code_nearest() give the other benches their starting code.
+
 What each bench computes (SI units; figures printed as `name = number`):
   zout  benches/blocks/term_zout.sp: Zout = -(v2 - v1) / (i2 - i1) (ohm) of one side, term and pad_esd,
-        from two DC operating points (1 mA and 3 mA drawn out of the pad), codes 0..31:
-        zout_ohm_code_N. Here also: term_code_50 = the code whose Zout is nearest 50 ohm (this
-        bench's own search, not the calibration logic's) and term_zout_50_ohm, its Zout.
+        from two DC operating points (1 mA and 3 mA drawn out of the pad by a bench sink), codes
+        0..31: term_only_zout_ohm_code_N. Here also: term_only_code_50 = the code whose Zout is
+        nearest 50 ohm, |Zout(c) - 50| least, the lower code on a tie (this bench's own search, not
+        the calibration logic's), and term_only_zout_50_ohm, its Zout.
   lin   benches/blocks/term_lin.sp: r_inc(v) = 1 / |di/dv| over the pad range 0.35 V .. vdd;
         term_rinc_dev_pct_code_N = 100 max |r_inc(v) / r_inc(0.6 V) - 1|, at codes 0, 31 and the
         corner's 50 ohm code.
   cap   benches/blocks/term_cap.sp: C = Im(Y) / (2 pi f) (F, printed in fF) the bank adds at the pad.
   rl    benches/blocks/pad_rl.sp: Zin = vd / id, Gamma = (Zin - 100) / (Zin + 100),
-        RL = -20 log10 |Gamma| (dB) between the pads, at the corner's 50 ohm code;
-        rl_db = min RL over 100 MHz .. 6.25 GHz, rl_12g5_db = RL at 12.5 GHz
-        (bandboost.measure.return_loss_db and worst_return_loss).
+        RL = -20 log10 |Gamma| (dB) between the pads, at the corner's 50 ohm code, with a 3 mA bench
+        sink and 20 fF for the driver; term_only_rl_db = min RL over 100 MHz .. 6.25 GHz,
+        term_only_rl_12g5_db = RL at 12.5 GHz (bandboost.measure.return_loss_db and
+        worst_return_loss).
   esd   benches/blocks/pad_esd_cap.sp (C against pad voltage and frequency) and
         benches/blocks/pad_esd_dc.sp (leakage, clamp current).
 
@@ -24,6 +32,8 @@ Every figure is from transistors (schematic): ngspice on the ASAP7 models at the
 from __future__ import annotations
 
 import argparse
+import math
+import numbers
 import sys
 from pathlib import Path
 
@@ -57,18 +67,55 @@ def run_deck(deck: str, folder: Path, corner: str, replace: dict[str, str] | Non
     return run_folder, spice.figures(log)
 
 
+ZOUT_FIGURE = "term_only_zout_ohm_code_{}"
+
+
+def _real(x) -> bool:
+    """x is a finite real number (not a bool, a string or None)."""
+    return not isinstance(x, bool) and isinstance(x, numbers.Real) and math.isfinite(x)
+
+
 def zout(folder: Path, corner: str) -> dict[int, float]:
-    """Zout (ohm) of one side, term and pad_esd, at every code."""
-    names = [f"zout_ohm_code_{c}" for c in CODES]
+    """Zout (ohm) of one side, term and pad_esd with a bench sink for the driver, at every code."""
+    names = [ZOUT_FIGURE.format(c) for c in CODES]
     _, figs = run_deck("term_zout.sp", folder, corner, expect=names)
-    return {c: figs[f"zout_ohm_code_{c}"] for c in CODES}
+    return zout_table(figs)
+
+
+def zout_table(figs: dict[str, float]) -> dict[int, float]:
+    """{code: Zout} from the deck's figures term_only_zout_ohm_code_N, N = 0..31.
+
+    Every code must be there, finite and positive (a DC output impedance of a resistor bank);
+    anything else is a garbled run (spice.SpiceError).
+    """
+    out = {}
+    for c in CODES:
+        name = ZOUT_FIGURE.format(c)
+        if name not in figs:
+            raise spice.SpiceError(f"term_zout: no figure {name}")
+        value = figs[name]
+        if not _real(value) or value <= 0:
+            raise spice.SpiceError(f"term_zout: {name} = {value!r} is not a positive impedance")
+        out[c] = float(value)
+    return out
 
 
 def code_nearest(z: dict[int, float], target: float = TARGET_OHM) -> int:
-    """The code whose Zout is nearest the target (ohm); ties go to the lower code."""
-    if not z:
+    """The code c whose Zout is nearest the target: argmin_c |z[c] - target| (ohm); ties go to the lower code.
+
+    z maps integer codes to finite impedances (ohm); an empty, non-integer or non-finite entry is
+    refused (ValueError), never ranked.
+    """
+    if not isinstance(z, dict) or not z:
         raise ValueError("no Zout values")
-    return min(sorted(z), key=lambda c: abs(z[c] - target))
+    if not _real(target) or target <= 0:
+        raise ValueError(f"target must be a positive impedance, not {target!r}")
+    for c, value in z.items():
+        if isinstance(c, bool) or not isinstance(c, numbers.Integral):
+            raise ValueError(f"code {c!r} is not an integer")
+        if not _real(value):
+            raise ValueError(f"Zout at code {c} is {value!r}, not a finite number")
+    return int(min(sorted(z), key=lambda c: abs(z[c] - target)))
 
 
 def linearity(folder: Path, corner: str, codes: list[int]) -> dict[str, float]:
@@ -93,7 +140,10 @@ def read_wrdata(path: Path, vectors: int) -> tuple[np.ndarray, list[np.ndarray]]
     """An ngspice `wrdata` file of complex vectors: (scale, re, im) for each vector on every line."""
     if not path.is_file():
         raise spice.SpiceError(f"{path}: no data written")
-    data = np.loadtxt(path, ndmin=2)
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise spice.SpiceError(f"{path}: not a table of numbers ({error})") from error
     if data.shape[1] != 3 * vectors or data.shape[0] < 2:
         raise spice.SpiceError(f"{path}: {data.shape} is not {vectors} complex vectors")
     if not np.all(np.isfinite(data)):
@@ -106,19 +156,34 @@ def read_wrdata(path: Path, vectors: int) -> tuple[np.ndarray, list[np.ndarray]]
 
 
 def return_loss(folder: Path, corner: str, code: int) -> dict[str, float]:
-    """Differential return loss at the pads (dB) at a termination code."""
-    if not 0 <= code < 32:
-        raise ValueError(f"code {code} is not 5 bits")
+    """Differential return loss at the pads (dB) at a termination code, a bench sink for the driver."""
+    if isinstance(code, bool) or not isinstance(code, numbers.Integral) or not 0 <= code < 32:
+        raise ValueError(f"code {code!r} is not 5 bits")
     run_folder, figs = run_deck("pad_rl.sp", folder, corner, {".param code=16": f".param code={code}"},
-                                ["pad_rl_dc_pad_v"])
+                                ["term_only_rl_dc_pad_v"])
     f, (vd, id_) = read_wrdata(run_folder / "pad_rl.txt", 2)
+    try:
+        figs.update(rl_figures(f, vd, id_, code))
+    except ValueError as error:
+        raise spice.SpiceError(f"{run_folder}: {error}") from error
+    return figs
+
+
+def rl_figures(f, vd, id_, code: int) -> dict[str, float]:
+    """RL(f) = -20 log10 |(Zin - 100)/(Zin + 100)|, Zin = vd/id (dB), and the figures made from it.
+
+    term_only_rl_db = min RL over 100 MHz .. 6.25 GHz (log-f interpolated at the band's ends),
+    term_only_rl_worst_f_ghz = where that minimum lies (GHz), term_only_rl_12g5_db = RL at the
+    sweep's point at 12.5 GHz (it must have one, within 1 Hz), term_only_rl_code = the code.
+    """
+    f = np.asarray(f, dtype=float)
     rl = measure.return_loss_db(f, vd, id_, z0_diff=100.0)
     worst = measure.worst_return_loss(f, rl, *RL_BAND_HZ)
     k = int(np.argmin(np.abs(f - RL_NYQUIST_HZ)))
     if abs(f[k] - RL_NYQUIST_HZ) > 1.0:
-        raise spice.SpiceError(f"{run_folder}: the sweep has no point at 12.5 GHz")
-    figs.update(rl_db=worst.rl_db, rl_worst_f_ghz=worst.f_hz / 1e9, rl_12g5_db=float(rl[k]), rl_code=float(code))
-    return figs
+        raise ValueError("the sweep has no point at 12.5 GHz")
+    return {"term_only_rl_db": worst.rl_db, "term_only_rl_worst_f_ghz": worst.f_hz / 1e9,
+            "term_only_rl_12g5_db": float(rl[k]), "term_only_rl_code": float(code)}
 
 
 def esd(folder: Path, corner: str) -> dict[str, float]:
@@ -148,8 +213,8 @@ def main(argv: list[str] | None = None) -> None:
         if code is None:
             code = code_nearest(z)
         if args.bench in ("zout", "all"):
-            show({f"zout_ohm_code_{c}": z[c] for c in CODES})
-        show({"term_code_50": code, "term_zout_50_ohm": z[code]})
+            show({ZOUT_FIGURE.format(c): z[c] for c in CODES})
+        show({"term_only_code_50": code, "term_only_zout_50_ohm": z[code]})
     if args.bench in ("lin", "all"):
         show(linearity(folder, args.corner, [0, code, 31]))
     if args.bench in ("cap", "all"):

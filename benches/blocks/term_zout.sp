@@ -1,14 +1,19 @@
-* term_zout: single-ended output impedance of one side at DC, term and pad_esd together, codes 0..31
+* term_zout: single-ended output impedance of one side at DC, term and pad_esd alone, codes 0..31
+*
+* Term-only figures, not the specification's output-impedance row: an ideal bench current sink
+* stands where the driver's transistors are, so nothing judged comes from this deck. The row is
+* judged on the composite driver bench (drv_op: term, pad_esd and the driver's transistors on each
+* pad). This deck serves the termination's design table and the code the other benches start from
+* (term_bench.py zout and code_nearest).
 *
 * Zout = -(v2 - v1) / (i2 - i1), ohm, from two operating points with the bench drawing
 * i1 = 1 mA and i2 = 3 mA out of the pad (pad near 0.65 V and 0.55 V: the range the pad covers
 * when the DC driver's 6 mA flows into this termination and the far end's in parallel).
-* Judged against the specification's output-impedance row: 50 ohm within 6 % (47 .. 53 ohm), at the
-* code that calibration finds; this deck prints every code.
 * The driver's output conductance (its drains on the pad) is not in this deck: term and pad_esd
 * alone, the driver's share neglected. Its drain capacitance does not bear on a DC figure.
 * Codes come from bench sources at 0 / vdd through 100 ohm (the logic's output, static here).
-* Prints zout_ohm_code_N for N = 0..31.
+* Prints term_only_zout_ohm_code_N for N = 0..31. Nearest 50 ohm (term_bench.py zout, transistors,
+* schematic): tt code 16 50.01 ohm, ss code 25 50.28 ohm, ff code 8 49.79 ohm.
 .include header.spice
 .include cells.spice
 
@@ -68,7 +73,7 @@ while code < 32
 end
 let code = 0
 foreach z $zlist
-  echo "zout_ohm_code_$&code = $z"
+  echo "term_only_zout_ohm_code_$&code = $z"
   let code = code + 1
 end
 .endc
