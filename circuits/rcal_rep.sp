@@ -25,9 +25,9 @@
 *                            2+2-fin inverter gate a line (about 0.18 fF)
 *   en       in     CMOS     0 / vdd; 1 = replica powered (calibration), 0 = gated; one 4+4-fin
 *                            inverter gate
-*   vrep     out    analog   about vtop/2 near the balance code; a Kelvin tap on the pin (100 ohm,
-*                            no DC current) for the comparator's in_p
-*   vhalf    out    analog   vtop/2 from a 2 x 2 kohm divider (1 kohm source), 200 fF to vss against
+*   vrep     out    analog   about vtop/2 near the balance code; a Kelvin tap on the pin (225 ohm,
+*                            no DC current, 500 fF) for the comparator's in_p
+*   vhalf    out    analog   vtop/2 from a 2 x 500 ohm divider (250 ohm source), 500 fF to vss against
 *                            the comparator's kick-back; for the comparator's in_n
 *   vdd      supply          0.665 / 0.70 / 0.735 V
 *   vss      supply          0 V
@@ -39,13 +39,13 @@
 *              |  Nhdr (pmos_slvt 960 fins, gate en_b)         |
 *       vtop --+----+---------+--------- ... -+--------+       |
 *              |    |         |               |        |       |
-*             2k   rb      g0_b-o| 12 f    g4_b-o|192 f  vss-o| 6 f   (half unit leg, always on)
+*            500   rb      g0_b-o| 12 f    g4_b-o|192 f  vss-o| 6 f   (half unit leg, always on)
 *              |    |         |               |        |
 *   vhalf -----+    |        ru/1 ...       ru/16     2 ru
-*    200f     2k    |         |               |        |
+*    500f     500   |         |               |        |
 *              |    +---------+------ ... ----+--------+---- rref (pin) ---- Rref (bench) ---- vss
 *             vss                                      |
-*                                                      +-- 100 ohm (sense) -- vrep
+*                                                      +-- 225 ohm (sense) -- vrep (500 fF)
 *
 *   c<k> --[inverter, 2+2 fins]--> g<k>_b ; en --[inverter, 4+4 fins]--> en_b
 *
@@ -102,15 +102,20 @@ Ninv3p g3_b c3 vdd vdd pmos_slvt l=20n nfin=2 adej={2*afin} asej={2*afin} pdej={
 Ninv4n g4_b c4 vss vss nmos_slvt l=20n nfin=2 adej={2*afin} asej={2*afin} pdej={2*(2*pfin+pend)} psej={2*(2*pfin+pend)}
 Ninv4p g4_b c4 vdd vdd pmos_slvt l=20n nfin=2 adej={2*afin} asej={2*afin} pdej={2*(2*pfin+pend)} psej={2*(2*pfin+pend)}
 
-* Half-supply reference on the gated rail: 2 x 2 kohm draw 0.17 mA (under 3 % of the replica's
-* current) and give a 1 kohm source; 200 fF hold it against the comparator's kick-back (0.2 ns,
-* settled well within a strobe period of 1.28 ns). Equal resistors: the ratio tracks res_scale.
-rdt vtop vhalf {2000*res_scale}
-rdb vhalf vss {2000*res_scale}
-chalf vhalf vss {200f*cap_scale}
+* Half-supply reference on the gated rail: 2 x 500 ohm draw 0.65 mA (a tenth of the replica's
+* current, gated with it) and give a 250 ohm source; 500 fF hold it against the comparator's
+* kick-back (its 64-fin input devices): 125 ps, settled well within the 640 ps reset half of a
+* 781.25 MHz strobe. Equal resistors: the ratio tracks res_scale.
+rdt vtop vhalf {500*res_scale}
+rdb vhalf vss {500*res_scale}
+chalf vhalf vss {500f*cap_scale}
 
 * Kelvin sense of the pin: the comparator's gate draws no DC current, so vrep is the pin's voltage.
-rsense rref vrep {100*res_scale}
+* 225 ohm and 500 fF, with the replica and Rref in parallel (about 25 ohm) behind them, give vrep
+* the same source (250 ohm, 500 fF) as vhalf, so that the comparator's kick-back is alike on both
+* inputs and adds no offset of its own.
+rsense rref vrep {225*res_scale}
+crep vrep vss {500f*cap_scale}
 
 * Wire loads: every internal net and each output.
 cw_vtop vtop vss {0.15f*wire_scale}

@@ -35,6 +35,7 @@ import argparse
 import math
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -47,11 +48,18 @@ if str(ROOT) not in sys.path:
 from bandboost import spice  # noqa: E402
 
 DECKS = Path(__file__).resolve().parent
+if str(DECKS) not in sys.path:
+    sys.path.insert(0, str(DECKS))
+
+import term_bench  # noqa: E402
 CODES = range(32)
 TARGET_OHM = 50.0
 RREF_OHM = 50.0
 SIGMA_VT_V = 15e-3  # the specification's threshold mismatch, one sigma, every transistor
 SEEDS = (1, 2, 3, 4, 5)
+BRACKET_V = 0.07  # the offset bench's bracket: vd from -70 mV to +70 mV (V)
+TRIALS = 12  # two bracket ends and ten bisection steps in cmp_offset.sp
+JOBS = 2  # ngspice runs at once in cmp_offsets
 
 
 def say(name: str, value: float) -> None:
@@ -158,9 +166,198 @@ def show_replica(table: ReplicaTable, tag: str = "") -> None:
     say(f"rcal_rep_off_uw{tag}", table.power_off_uw)
 
 
+# ---------------------------------------------------------------- the comparator
+
+def mismatch_netlist(text: str, cell: str, seed: int, sigma_v: float = SIGMA_VT_V) -> tuple[str, list[float]]:
+    """The netlist text with delvtrand on every transistor (N line) of subcircuit `cell`.
+
+    The draws are numpy's default_rng(seed).normal(0, sigma_v), one a device in the order of the
+    lines. Returns the new text and the draws (V). A missing cell, a cell with no transistor or a
+    device that already carries delvtrand raises.
+    """
+    lines = text.splitlines()
+    start = [k for k, line in enumerate(lines)
+             if re.match(rf"\s*\.subckt\s+{re.escape(cell)}(\s|$)", line, re.IGNORECASE)]
+    if len(start) != 1:
+        raise ValueError(f"the netlist holds {len(start)} subcircuits {cell}, not one")
+    end = next((k for k in range(start[0] + 1, len(lines))
+                if re.match(r"\s*\.ends\b", lines[k], re.IGNORECASE)), None)
+    if end is None:
+        raise ValueError(f"subcircuit {cell} has no .ends")
+    rng = np.random.default_rng(seed)
+    draws = []
+    k = start[0] + 1
+    while k < end:
+        if re.match(r"\s*[Nn]\w*\s", lines[k]):
+            last = k
+            while last + 1 < end and lines[last + 1].lstrip().startswith("+"):
+                last += 1
+            statement = " ".join(lines[k:last + 1])
+            if re.search(r"\bdelvtrand\s*=", statement, re.IGNORECASE):
+                raise ValueError(f"{cell}: a device already carries delvtrand: {lines[k].split()[0]}")
+            value = float(rng.normal(0.0, sigma_v))
+            draws.append(value)
+            lines[last] = f"{lines[last]} delvtrand={value:.6e}"
+            k = last + 1
+        else:
+            k += 1
+    if not draws:
+        raise ValueError(f"subcircuit {cell} holds no transistor")
+    return "\n".join(lines) + "\n", draws
+
+
+def offset_from_trials(vd_v: list[float], out_v: list[float], vdd: float) -> float:
+    """The input-referred offset (V) from trials of (differential input, held output).
+
+    Each output must be within 20 % of vdd of a rail (1 above 0.8 vdd, 0 below 0.2 vdd); the
+    transfer must be monotonic, every trial deciding 0 below every trial deciding 1, and hold both.
+        vos = (max vd of the 0 trials + min vd of the 1 trials) / 2
+    """
+    vd = np.asarray(vd_v, dtype=float)
+    out = np.asarray(out_v, dtype=float)
+    if vd.shape != out.shape or vd.ndim != 1 or vd.size < 2:
+        raise ValueError("trials: unequal or too few vd and out values")
+    if not (np.all(np.isfinite(vd)) and np.all(np.isfinite(out))) or not vdd > 0:
+        raise ValueError("trials: a value is not finite")
+    one = out > 0.8 * vdd
+    zero = out < 0.2 * vdd
+    if not np.all(one | zero):
+        bad = out[~(one | zero)]
+        raise ValueError(f"trials: output {bad[0]:.4g} V is not a logic level")
+    if not one.any() or not zero.any():
+        raise ValueError("trials: the bracket does not hold both decisions")
+    top0, bot1 = vd[zero].max(), vd[one].min()
+    if top0 >= bot1:
+        raise ValueError(f"trials: not monotonic (a 0 at {top0:.4g} V above a 1 at {bot1:.4g} V)")
+    return float((top0 + bot1) / 2)
+
+
+def _trials(figs: dict[str, float]) -> tuple[list[float], list[float]]:
+    vd, out = [], []
+    for k in range(TRIALS):
+        a, b = f"cmp_trial_vd_v_{k}", f"cmp_trial_out_v_{k}"
+        if a not in figs or b not in figs:
+            raise spice.SpiceError(f"no figure {a if a not in figs else b}")
+        vd.append(figs[a])
+        out.append(figs[b])
+    return vd, out
+
+
+def _vdd(folder: Path) -> float:
+    match = re.search(r"^\s*\.param\s+vdd\s*=\s*([0-9.eE+-]+)", (folder / "header.spice").read_text(), re.MULTILINE)
+    if not match:
+        raise spice.SpiceError(f"{folder}/header.spice sets no vdd")
+    return float(match.group(1))
+
+
+def bracket_ohm(rrep_ohm: float, vhalf_v: float, swing_v: float = BRACKET_V) -> tuple[float, float]:
+    """Rref (ohm) that puts vd = vrep - vhalf at -swing and +swing, for a replica of rrep_ohm:
+    vrep = vtop Rref / (Rrep + Rref), vtop = 2 vhalf, so Rref = Rrep (1/2 + vd/vtop) / (1/2 - vd/vtop)."""
+    x = swing_v / (2 * vhalf_v)
+    if not 0 < x < 0.5:
+        raise ValueError("the bracket is wider than the supply")
+    return rrep_ohm * (0.5 - x) / (0.5 + x), rrep_ohm * (0.5 + x) / (0.5 - x)
+
+
+def _one_offset(folder: Path, corner: str, seed: int, code: int, bracket: tuple[float, float]) -> float:
+    deck = "cmp_offset.sp"
+    text = (DECKS / deck).read_text()
+    for old, new in ((".param code=16", f".param code={code}"), ("let lo = 35", f"let lo = {bracket[0]:.6g}"),
+                     ("let hi = 65", f"let hi = {bracket[1]:.6g}")):
+        if old not in text:
+            raise ValueError(f"{deck}: no line {old!r}")
+        text = text.replace(old, new)
+    run_folder = spice.prepare(Path(folder) / f"cmp_offset_seed_{seed}", corner, ["rcal_rep", "cmp"])
+    # The per-seed copy is made from the cells of this run (signoff's own under signoff).
+    cells = run_folder / "cells.spice"
+    mismatched, _ = mismatch_netlist(cells.read_text(), "cmp", seed)
+    cells.write_text(mismatched)
+    spice.place_deck(run_folder, deck, text)
+    log = spice.run(run_folder, deck)
+    figs = spice.figures(log)
+    if figs.get("cmp_bracket_failed"):
+        raise spice.SpiceError(f"{run_folder}: the offset lies outside +-{BRACKET_V * 1e3:g} mV (seed {seed})")
+    vd, out = _trials(figs)
+    return offset_from_trials(vd, out, _vdd(run_folder))
+
+
+def cmp_offsets(folder: Path, corner: str, seeds=SEEDS, table: ReplicaTable | None = None) -> list[float]:
+    """Input-referred offset (V) of cmp for each fixed mismatch seed (delvtrand, 15 mV sigma, every
+    transistor), driven by rcal_rep at the corner's calibration code; out = 1 for vd > vos."""
+    seeds = list(seeds)
+    if not seeds:
+        raise ValueError("no seeds")
+    table = table or replica_table(folder, corner)
+    code = table.code_nearest
+    bracket = bracket_ohm(table.rrep_ohm[code], table.vhalf_v)
+    with ThreadPoolExecutor(max_workers=JOBS) as pool:
+        return list(pool.map(lambda s: _one_offset(folder, corner, s, code, bracket), seeds))
+
+
+def worst(values: dict[int, float]) -> tuple[int, float]:
+    """The key and value of largest magnitude (signed); on a tie the lower key."""
+    if not values:
+        raise ValueError("no values")
+    for key, value in values.items():
+        if not math.isfinite(value):
+            raise ValueError(f"value {value!r} at {key}")
+    key = min(sorted(values), key=lambda k: -abs(values[k]))
+    return key, values[key]
+
+
+# ---------------------------------------------------------------- calibration
+
+def calibration_errors(table: ReplicaTable, offsets: dict[int, float], zout: dict[int, float],
+                       target_ohm: float = TARGET_OHM) -> dict[str, float]:
+    """The code found at each seed and the calibration's error (ohm): Zout_term(code) - target."""
+    if sorted(zout) != list(CODES):
+        raise ValueError("Zout must hold codes 0..31")
+    out: dict[str, float] = {}
+    errs: dict[int, float] = {}
+    codes: dict[int, int] = {}
+    for seed, vos in offsets.items():
+        code, in_range = code_found(table.vrep_v, table.vhalf_code_v, vos)
+        codes[seed], errs[seed] = code, zout[code] - target_ohm
+        out[f"rcal_code_seed_{seed}"] = code
+        out[f"rcal_in_range_seed_{seed}"] = float(in_range)
+        out[f"rcal_err_ohm_seed_{seed}"] = errs[seed]
+    seed, err = worst(errs)
+    ideal, _ = code_found(table.vrep_v, table.vhalf_code_v, 0.0)
+    out["rcal_err_ohm"] = err
+    out["rcal_code"] = codes[seed]
+    out["rcal_worst_seed"] = seed
+    out["rcal_code_ideal_cmp"] = ideal
+    out["rcal_err_ohm_ideal_cmp"] = zout[ideal] - target_ohm
+    out["term_code_50"] = term_bench.code_nearest(zout, target_ohm)
+    return out
+
+
+def calibration_figures(folder: Path, corner: str) -> dict[str, float]:
+    """Figures of the calibration at the corner (transistors): the replica's table and power, the
+    comparator's offset at each seed, the code found and the calibration's error against term."""
+    folder = Path(folder)
+    table = replica_table(folder, corner)
+    offsets = dict(zip(SEEDS, cmp_offsets(folder, corner, SEEDS, table)))
+    zout = term_bench.zout(folder / "term", corner)
+    figs: dict[str, float] = {}
+    for seed, vos in offsets.items():
+        figs[f"cmp_offset_mv_seed_{seed}"] = vos * 1e3
+    _, vos_worst = worst(offsets)
+    figs["cmp_offset_mv_worst"] = vos_worst * 1e3
+    figs.update(calibration_errors(table, offsets, zout))
+    lo, hi = max(0, table.code_nearest - 2), min(31, table.code_nearest + 2)
+    for c in range(lo, hi + 1):
+        figs[f"rcal_vrep_mv_code_{c}"] = table.vrep_v[c] * 1e3
+        figs[f"rcal_vd_mv_code_{c}"] = (table.vrep_v[c] - table.vhalf_code_v[c]) * 1e3
+    figs["rcal_vhalf_mv"] = table.vhalf_v * 1e3
+    figs["rcal_rep_on_uw"] = table.power_on_uw
+    figs["rcal_rep_off_uw"] = table.power_off_uw
+    return figs
+
+
 def main(argv: list[str] | None = None) -> None:
     parser = argparse.ArgumentParser(description=__doc__.split("\n", 1)[0])
-    parser.add_argument("bench", choices=["replica"])
+    parser.add_argument("bench", choices=["replica", "cmp", "cal"])
     parser.add_argument("--corner", default="tt", help="a corner of signoff/bandboost.limits.toml")
     parser.add_argument("--rref", type=float, default=RREF_OHM, help="bench reference resistor (ohm)")
     parser.add_argument("--out", type=Path, default=None, help="run folder (default build/run/rcal/CORNER)")
@@ -171,6 +368,14 @@ def main(argv: list[str] | None = None) -> None:
         show_replica(table)
         for c in CODES:
             say(f"rcal_rrep_ohm_code_{c}", table.rrep_ohm[c])
+    elif args.bench == "cmp":
+        offsets = dict(zip(SEEDS, cmp_offsets(folder, args.corner, SEEDS)))
+        for seed, vos in offsets.items():
+            say(f"cmp_offset_mv_seed_{seed}", vos * 1e3)
+        say("cmp_offset_mv_worst", worst(offsets)[1] * 1e3)
+    else:
+        for name, value in calibration_figures(folder, args.corner).items():
+            say(name, value)
 
 
 if __name__ == "__main__":

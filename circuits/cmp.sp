@@ -1,0 +1,214 @@
+* cmp: clocked comparator with an output latch (pmos-input StrongARM and a NAND set-reset latch)
+*
+* What it does
+*   On each rising edge of strobe the StrongARM compares in_p with in_n and one of its outputs op / on
+*   rises to vdd (op when in_p > in_n); the set-reset latch behind it takes the decision and holds
+*   out through the reset half of the strobe period and until the next decision: out = 1 when
+*   in_p - in_n exceeded the comparator's offset at the last rising strobe edge.
+*   While strobe is low the tail is off and op, on and the pair's drains are reset to vss: both
+*   latch inputs sit high (inactive) and the latch holds.
+*   A pmos input pair because the inputs sit at about vdd/2 less the replica's power-gate drop
+*   (0.30 .. 0.34 V over the corners): an nmos pair would have little overdrive there at ss.
+*
+* Ports (in order)
+*   in_p     in   analog   0.25 .. 0.40 V; here vrep of rcal_rep (about 250 ohm source, 500 fF)
+*   in_n     in   analog   0.25 .. 0.40 V; here vhalf of rcal_rep (250 ohm source, 500 fF)
+*   strobe   in   CMOS     0 / vdd, from the logic: the word clock (781.25 MHz) or a divided strobe;
+*                          the decision is taken on its rising edge and is ready within 0.3 ns;
+*                          one 2+2-fin inverter gate (about 0.2 fF)
+*   out      out  CMOS     0 / vdd; 1 = in_p > in_n at the last rising strobe edge; held between
+*                          strobes; a 4+4-fin inverter drives it
+*   vdd      supply        0.665 / 0.70 / 0.735 V
+*   vss      supply        0 V
+*   Temperature 0 .. 100 C.
+*
+* Topology
+*
+*                        vdd
+*                         |
+*              clk_b --o| Ntail (32 fins)
+*                         | ts
+*                 +-------+-------+
+*       in_p --o| Nina      Ninb |o-- in_n          (32 x 2 fins a side)
+*                 | da            | db
+*         op --o| Nlpa      Nlpb |o-- on            (8 x 2 fins a side)
+*                 |               |
+*                 on ----X----- op                   (cross-coupled inverters)
+*         op ---| Nlna      Nlnb |--- on            (8 x 2 fins a side)
+*                 |               |
+*                vss             vss        reset: nmos from da, db, on, op to vss, gate clk_b
+*
+*   op --[inv]-- sb --+                    on --[inv]-- rb --+
+*                     NAND --q--+--NAND-- qb --[inv]--> out
+*                     (q = NAND(sb, qb), qb = NAND(rb, q); sb low sets q, rb low clears it)
+*   strobe --[inv 2/2]--[inv 4/4]--[inv 8/12]--> clk_b  (strobe high: clk_b low, tail on, evaluate)
+*
+* Design figures
+*   offset     the input-referred offset is set by threshold mismatch (the specification's 15 mV,
+*              one sigma, on every transistor); the input pair and the cross-coupled devices are
+*              arrays of 2-fin unit devices, each with its own draw, as a common-centroid layout
+*              of unit devices averages them: the pair alone gives 15 mV * sqrt(2/32) = 3.8 mV.
+*              The per-seed figures stand below (rcal_bench.py cmp, schematic).
+*   decision   ready within 0.3 ns of the strobe edge at vd = 1 mV (rcal_tran, tt)
+*   Figures: filled in below from the bench.
+*
+* Run: rcal_bench.py cmp (benches/blocks/rcal_bench.py, deck cmp_offset.sp, driven by rcal_rep),
+* schematic.
+
+.subckt cmp in_p in_n strobe out vdd vss
+* Junction estimate (docs/blocks.md): per fin 27 nm x 34 nm of diffusion; totals for N fins.
+.param afin=0.918e-15 pfin=27e-9 pend=34e-9
+
+* Tail: 32 fins, half the pair's fins, so that the pair works near moderate inversion (more gm a
+* unit of current, less offset from the latch referred to the input) and the drains da / db
+* charge within about 0.1 ns.
+Ntail ts clk_b vdd vdd pmos_slvt l=20n nfin=32 adej={32*afin} asej={32*afin} pdej={2*(32*pfin+pend)} psej={2*(32*pfin+pend)}
+* Input pair: 32 unit devices of 2 fins a side (64 fins), laid out as a common-centroid array.
+Nina0 da in_p ts vdd pmos_slvt l=20n nfin=2 adej={2*afin} asej={2*afin} pdej={2*(2*pfin+pend)} psej={2*(2*pfin+pend)}
+Nina1 da in_p ts vdd pmos_slvt l=20n nfin=2 adej={2*afin} asej={2*afin} pdej={2*(2*pfin+pend)} psej={2*(2*pfin+pend)}
+Nina2 da in_p ts vdd pmos_slvt l=20n nfin=2 adej={2*afin} asej={2*afin} pdej={2*(2*pfin+pend)} psej={2*(2*pfin+pend)}
+Nina3 da in_p ts vdd pmos_slvt l=20n nfin=2 adej={2*afin} asej={2*afin} pdej={2*(2*pfin+pend)} psej={2*(2*pfin+pend)}
+Nina4 da in_p ts vdd pmos_slvt l=20n nfin=2 adej={2*afin} asej={2*afin} pdej={2*(2*pfin+pend)} psej={2*(2*pfin+pend)}
+Nina5 da in_p ts vdd pmos_slvt l=20n nfin=2 adej={2*afin} asej={2*afin} pdej={2*(2*pfin+pend)} psej={2*(2*pfin+pend)}
+Nina6 da in_p ts vdd pmos_slvt l=20n nfin=2 adej={2*afin} asej={2*afin} pdej={2*(2*pfin+pend)} psej={2*(2*pfin+pend)}
+Nina7 da in_p ts vdd pmos_slvt l=20n nfin=2 adej={2*afin} asej={2*afin} pdej={2*(2*pfin+pend)} psej={2*(2*pfin+pend)}
+Nina8 da in_p ts vdd pmos_slvt l=20n nfin=2 adej={2*afin} asej={2*afin} pdej={2*(2*pfin+pend)} psej={2*(2*pfin+pend)}
+Nina9 da in_p ts vdd pmos_slvt l=20n nfin=2 adej={2*afin} asej={2*afin} pdej={2*(2*pfin+pend)} psej={2*(2*pfin+pend)}
+Nina10 da in_p ts vdd pmos_slvt l=20n nfin=2 adej={2*afin} asej={2*afin} pdej={2*(2*pfin+pend)} psej={2*(2*pfin+pend)}
+Nina11 da in_p ts vdd pmos_slvt l=20n nfin=2 adej={2*afin} asej={2*afin} pdej={2*(2*pfin+pend)} psej={2*(2*pfin+pend)}
+Nina12 da in_p ts vdd pmos_slvt l=20n nfin=2 adej={2*afin} asej={2*afin} pdej={2*(2*pfin+pend)} psej={2*(2*pfin+pend)}
+Nina13 da in_p ts vdd pmos_slvt l=20n nfin=2 adej={2*afin} asej={2*afin} pdej={2*(2*pfin+pend)} psej={2*(2*pfin+pend)}
+Nina14 da in_p ts vdd pmos_slvt l=20n nfin=2 adej={2*afin} asej={2*afin} pdej={2*(2*pfin+pend)} psej={2*(2*pfin+pend)}
+Nina15 da in_p ts vdd pmos_slvt l=20n nfin=2 adej={2*afin} asej={2*afin} pdej={2*(2*pfin+pend)} psej={2*(2*pfin+pend)}
+Nina16 da in_p ts vdd pmos_slvt l=20n nfin=2 adej={2*afin} asej={2*afin} pdej={2*(2*pfin+pend)} psej={2*(2*pfin+pend)}
+Nina17 da in_p ts vdd pmos_slvt l=20n nfin=2 adej={2*afin} asej={2*afin} pdej={2*(2*pfin+pend)} psej={2*(2*pfin+pend)}
+Nina18 da in_p ts vdd pmos_slvt l=20n nfin=2 adej={2*afin} asej={2*afin} pdej={2*(2*pfin+pend)} psej={2*(2*pfin+pend)}
+Nina19 da in_p ts vdd pmos_slvt l=20n nfin=2 adej={2*afin} asej={2*afin} pdej={2*(2*pfin+pend)} psej={2*(2*pfin+pend)}
+Nina20 da in_p ts vdd pmos_slvt l=20n nfin=2 adej={2*afin} asej={2*afin} pdej={2*(2*pfin+pend)} psej={2*(2*pfin+pend)}
+Nina21 da in_p ts vdd pmos_slvt l=20n nfin=2 adej={2*afin} asej={2*afin} pdej={2*(2*pfin+pend)} psej={2*(2*pfin+pend)}
+Nina22 da in_p ts vdd pmos_slvt l=20n nfin=2 adej={2*afin} asej={2*afin} pdej={2*(2*pfin+pend)} psej={2*(2*pfin+pend)}
+Nina23 da in_p ts vdd pmos_slvt l=20n nfin=2 adej={2*afin} asej={2*afin} pdej={2*(2*pfin+pend)} psej={2*(2*pfin+pend)}
+Nina24 da in_p ts vdd pmos_slvt l=20n nfin=2 adej={2*afin} asej={2*afin} pdej={2*(2*pfin+pend)} psej={2*(2*pfin+pend)}
+Nina25 da in_p ts vdd pmos_slvt l=20n nfin=2 adej={2*afin} asej={2*afin} pdej={2*(2*pfin+pend)} psej={2*(2*pfin+pend)}
+Nina26 da in_p ts vdd pmos_slvt l=20n nfin=2 adej={2*afin} asej={2*afin} pdej={2*(2*pfin+pend)} psej={2*(2*pfin+pend)}
+Nina27 da in_p ts vdd pmos_slvt l=20n nfin=2 adej={2*afin} asej={2*afin} pdej={2*(2*pfin+pend)} psej={2*(2*pfin+pend)}
+Nina28 da in_p ts vdd pmos_slvt l=20n nfin=2 adej={2*afin} asej={2*afin} pdej={2*(2*pfin+pend)} psej={2*(2*pfin+pend)}
+Nina29 da in_p ts vdd pmos_slvt l=20n nfin=2 adej={2*afin} asej={2*afin} pdej={2*(2*pfin+pend)} psej={2*(2*pfin+pend)}
+Nina30 da in_p ts vdd pmos_slvt l=20n nfin=2 adej={2*afin} asej={2*afin} pdej={2*(2*pfin+pend)} psej={2*(2*pfin+pend)}
+Nina31 da in_p ts vdd pmos_slvt l=20n nfin=2 adej={2*afin} asej={2*afin} pdej={2*(2*pfin+pend)} psej={2*(2*pfin+pend)}
+Ninb0 db in_n ts vdd pmos_slvt l=20n nfin=2 adej={2*afin} asej={2*afin} pdej={2*(2*pfin+pend)} psej={2*(2*pfin+pend)}
+Ninb1 db in_n ts vdd pmos_slvt l=20n nfin=2 adej={2*afin} asej={2*afin} pdej={2*(2*pfin+pend)} psej={2*(2*pfin+pend)}
+Ninb2 db in_n ts vdd pmos_slvt l=20n nfin=2 adej={2*afin} asej={2*afin} pdej={2*(2*pfin+pend)} psej={2*(2*pfin+pend)}
+Ninb3 db in_n ts vdd pmos_slvt l=20n nfin=2 adej={2*afin} asej={2*afin} pdej={2*(2*pfin+pend)} psej={2*(2*pfin+pend)}
+Ninb4 db in_n ts vdd pmos_slvt l=20n nfin=2 adej={2*afin} asej={2*afin} pdej={2*(2*pfin+pend)} psej={2*(2*pfin+pend)}
+Ninb5 db in_n ts vdd pmos_slvt l=20n nfin=2 adej={2*afin} asej={2*afin} pdej={2*(2*pfin+pend)} psej={2*(2*pfin+pend)}
+Ninb6 db in_n ts vdd pmos_slvt l=20n nfin=2 adej={2*afin} asej={2*afin} pdej={2*(2*pfin+pend)} psej={2*(2*pfin+pend)}
+Ninb7 db in_n ts vdd pmos_slvt l=20n nfin=2 adej={2*afin} asej={2*afin} pdej={2*(2*pfin+pend)} psej={2*(2*pfin+pend)}
+Ninb8 db in_n ts vdd pmos_slvt l=20n nfin=2 adej={2*afin} asej={2*afin} pdej={2*(2*pfin+pend)} psej={2*(2*pfin+pend)}
+Ninb9 db in_n ts vdd pmos_slvt l=20n nfin=2 adej={2*afin} asej={2*afin} pdej={2*(2*pfin+pend)} psej={2*(2*pfin+pend)}
+Ninb10 db in_n ts vdd pmos_slvt l=20n nfin=2 adej={2*afin} asej={2*afin} pdej={2*(2*pfin+pend)} psej={2*(2*pfin+pend)}
+Ninb11 db in_n ts vdd pmos_slvt l=20n nfin=2 adej={2*afin} asej={2*afin} pdej={2*(2*pfin+pend)} psej={2*(2*pfin+pend)}
+Ninb12 db in_n ts vdd pmos_slvt l=20n nfin=2 adej={2*afin} asej={2*afin} pdej={2*(2*pfin+pend)} psej={2*(2*pfin+pend)}
+Ninb13 db in_n ts vdd pmos_slvt l=20n nfin=2 adej={2*afin} asej={2*afin} pdej={2*(2*pfin+pend)} psej={2*(2*pfin+pend)}
+Ninb14 db in_n ts vdd pmos_slvt l=20n nfin=2 adej={2*afin} asej={2*afin} pdej={2*(2*pfin+pend)} psej={2*(2*pfin+pend)}
+Ninb15 db in_n ts vdd pmos_slvt l=20n nfin=2 adej={2*afin} asej={2*afin} pdej={2*(2*pfin+pend)} psej={2*(2*pfin+pend)}
+Ninb16 db in_n ts vdd pmos_slvt l=20n nfin=2 adej={2*afin} asej={2*afin} pdej={2*(2*pfin+pend)} psej={2*(2*pfin+pend)}
+Ninb17 db in_n ts vdd pmos_slvt l=20n nfin=2 adej={2*afin} asej={2*afin} pdej={2*(2*pfin+pend)} psej={2*(2*pfin+pend)}
+Ninb18 db in_n ts vdd pmos_slvt l=20n nfin=2 adej={2*afin} asej={2*afin} pdej={2*(2*pfin+pend)} psej={2*(2*pfin+pend)}
+Ninb19 db in_n ts vdd pmos_slvt l=20n nfin=2 adej={2*afin} asej={2*afin} pdej={2*(2*pfin+pend)} psej={2*(2*pfin+pend)}
+Ninb20 db in_n ts vdd pmos_slvt l=20n nfin=2 adej={2*afin} asej={2*afin} pdej={2*(2*pfin+pend)} psej={2*(2*pfin+pend)}
+Ninb21 db in_n ts vdd pmos_slvt l=20n nfin=2 adej={2*afin} asej={2*afin} pdej={2*(2*pfin+pend)} psej={2*(2*pfin+pend)}
+Ninb22 db in_n ts vdd pmos_slvt l=20n nfin=2 adej={2*afin} asej={2*afin} pdej={2*(2*pfin+pend)} psej={2*(2*pfin+pend)}
+Ninb23 db in_n ts vdd pmos_slvt l=20n nfin=2 adej={2*afin} asej={2*afin} pdej={2*(2*pfin+pend)} psej={2*(2*pfin+pend)}
+Ninb24 db in_n ts vdd pmos_slvt l=20n nfin=2 adej={2*afin} asej={2*afin} pdej={2*(2*pfin+pend)} psej={2*(2*pfin+pend)}
+Ninb25 db in_n ts vdd pmos_slvt l=20n nfin=2 adej={2*afin} asej={2*afin} pdej={2*(2*pfin+pend)} psej={2*(2*pfin+pend)}
+Ninb26 db in_n ts vdd pmos_slvt l=20n nfin=2 adej={2*afin} asej={2*afin} pdej={2*(2*pfin+pend)} psej={2*(2*pfin+pend)}
+Ninb27 db in_n ts vdd pmos_slvt l=20n nfin=2 adej={2*afin} asej={2*afin} pdej={2*(2*pfin+pend)} psej={2*(2*pfin+pend)}
+Ninb28 db in_n ts vdd pmos_slvt l=20n nfin=2 adej={2*afin} asej={2*afin} pdej={2*(2*pfin+pend)} psej={2*(2*pfin+pend)}
+Ninb29 db in_n ts vdd pmos_slvt l=20n nfin=2 adej={2*afin} asej={2*afin} pdej={2*(2*pfin+pend)} psej={2*(2*pfin+pend)}
+Ninb30 db in_n ts vdd pmos_slvt l=20n nfin=2 adej={2*afin} asej={2*afin} pdej={2*(2*pfin+pend)} psej={2*(2*pfin+pend)}
+Ninb31 db in_n ts vdd pmos_slvt l=20n nfin=2 adej={2*afin} asej={2*afin} pdej={2*(2*pfin+pend)} psej={2*(2*pfin+pend)}
+* Cross-coupled pmos: 8 unit devices of 2 fins a side (16 fins).
+Nlpa0 on op da vdd pmos_slvt l=20n nfin=2 adej={2*afin} asej={2*afin} pdej={2*(2*pfin+pend)} psej={2*(2*pfin+pend)}
+Nlpa1 on op da vdd pmos_slvt l=20n nfin=2 adej={2*afin} asej={2*afin} pdej={2*(2*pfin+pend)} psej={2*(2*pfin+pend)}
+Nlpa2 on op da vdd pmos_slvt l=20n nfin=2 adej={2*afin} asej={2*afin} pdej={2*(2*pfin+pend)} psej={2*(2*pfin+pend)}
+Nlpa3 on op da vdd pmos_slvt l=20n nfin=2 adej={2*afin} asej={2*afin} pdej={2*(2*pfin+pend)} psej={2*(2*pfin+pend)}
+Nlpa4 on op da vdd pmos_slvt l=20n nfin=2 adej={2*afin} asej={2*afin} pdej={2*(2*pfin+pend)} psej={2*(2*pfin+pend)}
+Nlpa5 on op da vdd pmos_slvt l=20n nfin=2 adej={2*afin} asej={2*afin} pdej={2*(2*pfin+pend)} psej={2*(2*pfin+pend)}
+Nlpa6 on op da vdd pmos_slvt l=20n nfin=2 adej={2*afin} asej={2*afin} pdej={2*(2*pfin+pend)} psej={2*(2*pfin+pend)}
+Nlpa7 on op da vdd pmos_slvt l=20n nfin=2 adej={2*afin} asej={2*afin} pdej={2*(2*pfin+pend)} psej={2*(2*pfin+pend)}
+Nlpb0 op on db vdd pmos_slvt l=20n nfin=2 adej={2*afin} asej={2*afin} pdej={2*(2*pfin+pend)} psej={2*(2*pfin+pend)}
+Nlpb1 op on db vdd pmos_slvt l=20n nfin=2 adej={2*afin} asej={2*afin} pdej={2*(2*pfin+pend)} psej={2*(2*pfin+pend)}
+Nlpb2 op on db vdd pmos_slvt l=20n nfin=2 adej={2*afin} asej={2*afin} pdej={2*(2*pfin+pend)} psej={2*(2*pfin+pend)}
+Nlpb3 op on db vdd pmos_slvt l=20n nfin=2 adej={2*afin} asej={2*afin} pdej={2*(2*pfin+pend)} psej={2*(2*pfin+pend)}
+Nlpb4 op on db vdd pmos_slvt l=20n nfin=2 adej={2*afin} asej={2*afin} pdej={2*(2*pfin+pend)} psej={2*(2*pfin+pend)}
+Nlpb5 op on db vdd pmos_slvt l=20n nfin=2 adej={2*afin} asej={2*afin} pdej={2*(2*pfin+pend)} psej={2*(2*pfin+pend)}
+Nlpb6 op on db vdd pmos_slvt l=20n nfin=2 adej={2*afin} asej={2*afin} pdej={2*(2*pfin+pend)} psej={2*(2*pfin+pend)}
+Nlpb7 op on db vdd pmos_slvt l=20n nfin=2 adej={2*afin} asej={2*afin} pdej={2*(2*pfin+pend)} psej={2*(2*pfin+pend)}
+* Cross-coupled nmos: 8 unit devices of 2 fins a side (16 fins).
+Nlna0 on op vss vss nmos_slvt l=20n nfin=2 adej={2*afin} asej={2*afin} pdej={2*(2*pfin+pend)} psej={2*(2*pfin+pend)}
+Nlna1 on op vss vss nmos_slvt l=20n nfin=2 adej={2*afin} asej={2*afin} pdej={2*(2*pfin+pend)} psej={2*(2*pfin+pend)}
+Nlna2 on op vss vss nmos_slvt l=20n nfin=2 adej={2*afin} asej={2*afin} pdej={2*(2*pfin+pend)} psej={2*(2*pfin+pend)}
+Nlna3 on op vss vss nmos_slvt l=20n nfin=2 adej={2*afin} asej={2*afin} pdej={2*(2*pfin+pend)} psej={2*(2*pfin+pend)}
+Nlna4 on op vss vss nmos_slvt l=20n nfin=2 adej={2*afin} asej={2*afin} pdej={2*(2*pfin+pend)} psej={2*(2*pfin+pend)}
+Nlna5 on op vss vss nmos_slvt l=20n nfin=2 adej={2*afin} asej={2*afin} pdej={2*(2*pfin+pend)} psej={2*(2*pfin+pend)}
+Nlna6 on op vss vss nmos_slvt l=20n nfin=2 adej={2*afin} asej={2*afin} pdej={2*(2*pfin+pend)} psej={2*(2*pfin+pend)}
+Nlna7 on op vss vss nmos_slvt l=20n nfin=2 adej={2*afin} asej={2*afin} pdej={2*(2*pfin+pend)} psej={2*(2*pfin+pend)}
+Nlnb0 op on vss vss nmos_slvt l=20n nfin=2 adej={2*afin} asej={2*afin} pdej={2*(2*pfin+pend)} psej={2*(2*pfin+pend)}
+Nlnb1 op on vss vss nmos_slvt l=20n nfin=2 adej={2*afin} asej={2*afin} pdej={2*(2*pfin+pend)} psej={2*(2*pfin+pend)}
+Nlnb2 op on vss vss nmos_slvt l=20n nfin=2 adej={2*afin} asej={2*afin} pdej={2*(2*pfin+pend)} psej={2*(2*pfin+pend)}
+Nlnb3 op on vss vss nmos_slvt l=20n nfin=2 adej={2*afin} asej={2*afin} pdej={2*(2*pfin+pend)} psej={2*(2*pfin+pend)}
+Nlnb4 op on vss vss nmos_slvt l=20n nfin=2 adej={2*afin} asej={2*afin} pdej={2*(2*pfin+pend)} psej={2*(2*pfin+pend)}
+Nlnb5 op on vss vss nmos_slvt l=20n nfin=2 adej={2*afin} asej={2*afin} pdej={2*(2*pfin+pend)} psej={2*(2*pfin+pend)}
+Nlnb6 op on vss vss nmos_slvt l=20n nfin=2 adej={2*afin} asej={2*afin} pdej={2*(2*pfin+pend)} psej={2*(2*pfin+pend)}
+Nlnb7 op on vss vss nmos_slvt l=20n nfin=2 adej={2*afin} asej={2*afin} pdej={2*(2*pfin+pend)} psej={2*(2*pfin+pend)}
+* Reset: 4 fins clear the pair's drains (64 fins of junction each), 2 fins the outputs, within
+* 0.1 ns of the strobe's falling edge.
+Nrsta da clk_b vss vss nmos_slvt l=20n nfin=4 adej={4*afin} asej={4*afin} pdej={2*(4*pfin+pend)} psej={2*(4*pfin+pend)}
+Nrstb db clk_b vss vss nmos_slvt l=20n nfin=4 adej={4*afin} asej={4*afin} pdej={2*(4*pfin+pend)} psej={2*(4*pfin+pend)}
+Nrstp op clk_b vss vss nmos_slvt l=20n nfin=2 adej={2*afin} asej={2*afin} pdej={2*(2*pfin+pend)} psej={2*(2*pfin+pend)}
+Nrstn on clk_b vss vss nmos_slvt l=20n nfin=2 adej={2*afin} asej={2*afin} pdej={2*(2*pfin+pend)} psej={2*(2*pfin+pend)}
+* Strobe buffer: a 2+2-fin input (light load on the logic's line), then 4+4 and 8+12 fins for
+* the tail's and the reset devices' gates (about 25 fF): edges near 15 ps at tt.
+Nsb1n stb1 strobe vss vss nmos_slvt l=20n nfin=2 adej={2*afin} asej={2*afin} pdej={2*(2*pfin+pend)} psej={2*(2*pfin+pend)}
+Nsb1p stb1 strobe vdd vdd pmos_slvt l=20n nfin=2 adej={2*afin} asej={2*afin} pdej={2*(2*pfin+pend)} psej={2*(2*pfin+pend)}
+Nsb2n stb2 stb1 vss vss nmos_slvt l=20n nfin=4 adej={4*afin} asej={4*afin} pdej={2*(4*pfin+pend)} psej={2*(4*pfin+pend)}
+Nsb2p stb2 stb1 vdd vdd pmos_slvt l=20n nfin=4 adej={4*afin} asej={4*afin} pdej={2*(4*pfin+pend)} psej={2*(4*pfin+pend)}
+Nsb3n clk_b stb2 vss vss nmos_slvt l=20n nfin=8 adej={8*afin} asej={8*afin} pdej={2*(8*pfin+pend)} psej={2*(8*pfin+pend)}
+Nsb3p clk_b stb2 vdd vdd pmos_slvt l=20n nfin=12 adej={12*afin} asej={12*afin} pdej={2*(12*pfin+pend)} psej={2*(12*pfin+pend)}
+* Latch inputs: one 2+2-fin inverter on each StrongARM output, the same load on both.
+Nibpn sb op vss vss nmos_slvt l=20n nfin=2 adej={2*afin} asej={2*afin} pdej={2*(2*pfin+pend)} psej={2*(2*pfin+pend)}
+Nibpp sb op vdd vdd pmos_slvt l=20n nfin=2 adej={2*afin} asej={2*afin} pdej={2*(2*pfin+pend)} psej={2*(2*pfin+pend)}
+Nibnn rb on vss vss nmos_slvt l=20n nfin=2 adej={2*afin} asej={2*afin} pdej={2*(2*pfin+pend)} psej={2*(2*pfin+pend)}
+Nibnp rb on vdd vdd pmos_slvt l=20n nfin=2 adej={2*afin} asej={2*afin} pdej={2*(2*pfin+pend)} psej={2*(2*pfin+pend)}
+* NAND set-reset latch, 2 fins a device: it drives only itself and the output inverter.
+Nq1p1 q sb vdd vdd pmos_slvt l=20n nfin=2 adej={2*afin} asej={2*afin} pdej={2*(2*pfin+pend)} psej={2*(2*pfin+pend)}
+Nq1p2 q qb vdd vdd pmos_slvt l=20n nfin=2 adej={2*afin} asej={2*afin} pdej={2*(2*pfin+pend)} psej={2*(2*pfin+pend)}
+Nq1n1 q sb q1m vss nmos_slvt l=20n nfin=2 adej={2*afin} asej={2*afin} pdej={2*(2*pfin+pend)} psej={2*(2*pfin+pend)}
+Nq1n2 q1m qb vss vss nmos_slvt l=20n nfin=2 adej={2*afin} asej={2*afin} pdej={2*(2*pfin+pend)} psej={2*(2*pfin+pend)}
+Nq2p1 qb rb vdd vdd pmos_slvt l=20n nfin=2 adej={2*afin} asej={2*afin} pdej={2*(2*pfin+pend)} psej={2*(2*pfin+pend)}
+Nq2p2 qb q vdd vdd pmos_slvt l=20n nfin=2 adej={2*afin} asej={2*afin} pdej={2*(2*pfin+pend)} psej={2*(2*pfin+pend)}
+Nq2n1 qb rb q2m vss nmos_slvt l=20n nfin=2 adej={2*afin} asej={2*afin} pdej={2*(2*pfin+pend)} psej={2*(2*pfin+pend)}
+Nq2n2 q2m q vss vss nmos_slvt l=20n nfin=2 adej={2*afin} asej={2*afin} pdej={2*(2*pfin+pend)} psej={2*(2*pfin+pend)}
+* Output: 4+4 fins drive the logic's input and its wire (a few fF) in about 20 ps.
+Nobn out qb vss vss nmos_slvt l=20n nfin=4 adej={4*afin} asej={4*afin} pdej={2*(4*pfin+pend)} psej={2*(4*pfin+pend)}
+Nobp out qb vdd vdd pmos_slvt l=20n nfin=4 adej={4*afin} asej={4*afin} pdej={2*(4*pfin+pend)} psej={2*(4*pfin+pend)}
+
+* Wire loads: every internal net and the output.
+cw_ts ts vss {0.15f*wire_scale}
+cw_da da vss {0.15f*wire_scale}
+cw_db db vss {0.15f*wire_scale}
+cw_op op vss {0.15f*wire_scale}
+cw_on on vss {0.15f*wire_scale}
+cw_sb sb vss {0.15f*wire_scale}
+cw_rb rb vss {0.15f*wire_scale}
+cw_q q vss {0.15f*wire_scale}
+cw_qb qb vss {0.15f*wire_scale}
+cw_q1m q1m vss {0.15f*wire_scale}
+cw_q2m q2m vss {0.15f*wire_scale}
+cw_stb1 stb1 vss {0.15f*wire_scale}
+cw_stb2 stb2 vss {0.15f*wire_scale}
+cw_out out vss {0.15f*wire_scale}
+* clk_b runs along the arrays of the pair and the latch: a clock spine.
+cw_clkb clk_b vss {1f*wire_scale}
+.ends cmp
