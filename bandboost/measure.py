@@ -246,3 +246,234 @@ def energy_per_bit(t, p, t0, t1, bits) -> float:
     if energy <= 0:
         raise ValueError(f"the energy over the window is {energy:.6g} J: p must be the power the supply delivers")
     return energy / bits
+
+
+# ---- differential pads: return loss, mode conversion, impedance ------------------------------
+
+def diff_impedance(f, vp, vn, ip, i_n) -> np.ndarray:
+    """Zdd = vd / id (ohm) at each f (Hz), vd = vp - vn, id = (ip - i_n) / 2.
+
+    vp, vn are the pads' voltage phasors (V) of an AC run that drives the pads differentially, ip,
+    i_n the currents into each pad from its source (A, positive into the pad for a passive load).
+    Both pads' currents count, so a load whose two sides differ reads the same whichever pad carries
+    which side (a single pad's current would read one side only).
+    """
+    f = _frequencies(f)
+    vp, vn = _spectrum(f, vp, "vp"), _spectrum(f, vn, "vn")
+    ip, i_n = _spectrum(f, ip, "ip"), _spectrum(f, i_n, "i_n")
+    vd = vp - vn
+    id_ = (ip - i_n) / 2.0
+    if np.any(id_ == 0):
+        raise ValueError("the differential current is zero at some frequency: no impedance")
+    if np.any(vd == 0):
+        raise ValueError("the differential voltage is zero at some frequency: is the drive common-mode?")
+    return vd / id_
+
+
+def diff_return_loss_db(f, vp, vn, ip, i_n, z0_diff=100.0) -> np.ndarray:
+    """RL = -20 log10 |(Zdd - Z0) / (Zdd + Z0)| (dB), Zdd = (vp - vn) / ((ip - i_n) / 2) (diff_impedance).
+
+    Z0 = z0_diff (100 ohm differential). The run drives the pads differentially; both pads'
+    currents make id, so the figure does not depend on which side is high.
+    """
+    f = _frequencies(f)
+    vp, vn = _spectrum(f, vp, "vp"), _spectrum(f, vn, "vn")
+    ip, i_n = _spectrum(f, ip, "ip"), _spectrum(f, i_n, "i_n")
+    diff_impedance(f, vp, vn, ip, i_n)  # refuses a zero current or voltage
+    return return_loss_db(f, vp - vn, (ip - i_n) / 2.0, z0_diff=z0_diff)
+
+
+def admittance_from_two_drives(f, drive_a, drive_b) -> np.ndarray:
+    """The pads' 2x2 admittance matrix Y (S) at each f, from two AC runs with independent drives.
+
+    Each drive is (vp, vn, ip, i_n): the pad voltages (V) and the currents into the pads (A) of one
+    run. I = Y V for both runs: [ip_a ip_b; in_a in_b] = Y [vp_a vp_b; vn_a vn_b], so
+    Y = I V^-1 (shape (len(f), 2, 2)). The two drives must be independent (e.g. one differential,
+    one common-mode); a singular pair is refused.
+    """
+    f = _frequencies(f)
+    if len(drive_a) != 4 or len(drive_b) != 4:
+        raise ValueError("each drive is (vp, vn, ip, i_n)")
+    a = [_spectrum(f, x, n) for x, n in zip(drive_a, ("vp_a", "vn_a", "ip_a", "in_a"))]
+    b = [_spectrum(f, x, n) for x, n in zip(drive_b, ("vp_b", "vn_b", "ip_b", "in_b"))]
+    v = np.empty((f.size, 2, 2), dtype=complex)
+    i = np.empty((f.size, 2, 2), dtype=complex)
+    v[:, 0, 0], v[:, 1, 0], i[:, 0, 0], i[:, 1, 0] = a
+    v[:, 0, 1], v[:, 1, 1], i[:, 0, 1], i[:, 1, 1] = b
+    det = v[:, 0, 0] * v[:, 1, 1] - v[:, 0, 1] * v[:, 1, 0]
+    scale = np.abs(v).max(axis=(1, 2)) ** 2
+    if np.any(np.abs(det) <= 1e-9 * scale):
+        raise ValueError("the two drives are not independent: no admittance matrix")
+    return i @ np.linalg.inv(v)
+
+
+@dataclass(frozen=True)
+class MixedMode:
+    """Mixed-mode reflection of the pads: sdd (differential, 100 ohm), scd (differential in, common
+    out, 25 ohm common-mode reference), at each frequency."""
+
+    f_hz: np.ndarray
+    sdd: np.ndarray
+    scd: np.ndarray
+
+
+def mixed_mode(f, y, z0_se=50.0) -> MixedMode:
+    """Sdd11 and Scd11 of a two-pad port from its admittance matrix Y (S), shape (len(f), 2, 2).
+
+    S = (I - z0 Y)(I + z0 Y)^-1 with z0 = z0_se (50 ohm a pad, i.e. 100 ohm differential and 25 ohm
+    common-mode); with M = [[1, -1], [1, 1]] / sqrt(2), M S M^-1 = [[Sdd, Sdc], [Scd, Scc]]:
+    Sdd11 = (S11 - S12 - S21 + S22) / 2 and Scd11 = (S11 - S12 + S21 - S22) / 2.
+    """
+    f = _frequencies(f)
+    y = np.asarray(y)
+    if y.dtype.kind not in "iufc" or y.shape != (f.size, 2, 2):
+        raise ValueError(f"y must be a numeric array of shape ({f.size}, 2, 2), not {y.shape}")
+    y = y.astype(complex)
+    if not np.all(np.isfinite(y)):
+        raise ValueError("y holds a value that is not finite")
+    z0 = _positive(z0_se, "z0_se")
+    eye2 = np.eye(2)
+    s = (eye2 - z0 * y) @ np.linalg.inv(eye2 + z0 * y)
+    sdd = (s[:, 0, 0] - s[:, 0, 1] - s[:, 1, 0] + s[:, 1, 1]) / 2
+    scd = (s[:, 0, 0] - s[:, 0, 1] + s[:, 1, 0] - s[:, 1, 1]) / 2
+    return MixedMode(f_hz=f, sdd=sdd, scd=scd)
+
+
+def mode_conversion_db(f, y, z0_se=50.0) -> np.ndarray:
+    """20 log10 |Scd11| (dB, negative: the lower, the less conversion), Scd11 from `mixed_mode`.
+
+    |Scd11| below 1e-15 counts as 1e-15 (-300 dB): a balanced load converts nothing.
+    """
+    mm = mixed_mode(f, y, z0_se)
+    return 20.0 * np.log10(np.maximum(np.abs(mm.scd), GAMMA_FLOOR))
+
+
+def worst_over_states(values: dict) -> tuple[object, float]:
+    """The key and value of the least figure of a dict {state: value}; at least one state, all finite."""
+    if not values:
+        raise ValueError("no states")
+    for key, x in values.items():
+        _real(x, f"value of {key}")
+    key = min(values, key=lambda k: values[k])
+    return key, float(values[key])
+
+
+# ---- output impedance at the operating point ----------------------------------------------------
+
+def incremental_impedance(v_plus, i_plus, v_minus, i_minus, *, max_step_v=0.02) -> float:
+    """Zout = -(v_plus - v_minus) / (i_plus - i_minus) (ohm): the incremental value at the operating point.
+
+    (v, i) are the pad voltage (V) and the current the block delivers out of the pad into the bench
+    (A), at the operating point with a small current step added (+delta, then -delta). A step that
+    moves the pad by more than max_step_v (20 mV) is refused as no longer incremental; a non-positive
+    result as a reversed current.
+    """
+    v_plus, i_plus, v_minus, i_minus = (_real(x, n) for x, n in (
+        (v_plus, "v_plus"), (i_plus, "i_plus"), (v_minus, "v_minus"), (i_minus, "i_minus")))
+    if abs(v_plus - v_minus) > _positive(max_step_v, "max_step_v"):
+        raise ValueError(f"the step moved the pad by {abs(v_plus - v_minus) * 1e3:.3g} mV: not incremental")
+    return output_impedance(v_minus, i_minus, v_plus, i_plus)
+
+
+# ---- transient figures at the pad ---------------------------------------------------------------
+
+def settled_level(t, v, t_end, ui, settle_ui=4) -> float:
+    """Mean of v (V) over [t_end - settle_ui ui, t_end] (time-weighted, linear between points)."""
+    t, v = waveform(t, v)
+    ui = _positive(ui, "ui")
+    t_end = _real(t_end, "t_end")
+    settle = _positive(settle_ui, "settle_ui") * ui
+    t0 = t_end - settle
+    _window(t, t0, t_end)
+    grid = np.linspace(t0, t_end, max(64, int(math.ceil(settle / 0.05e-12)) + 1))
+    return float(np.trapezoid(np.interp(grid, t, v), grid) / settle)
+
+
+def dc_swing(t, vd, t_ones_end, t_zeros_end, ui, settle_ui=4) -> float:
+    """DC swing (V, peak-to-peak differential) = settled vd at the end of a run of ones minus that at the
+    end of a run of zeros, each the mean over the last settle_ui UI (settled_level). A swing that is
+    not positive is refused (a swapped polarity or runs)."""
+    hi = settled_level(t, vd, t_ones_end, ui, settle_ui)
+    lo = settled_level(t, vd, t_zeros_end, ui, settle_ui)
+    if hi <= lo:
+        raise ValueError(f"the ones settle at {hi:.4g} V, not above the zeros' {lo:.4g} V: polarity or runs swapped")
+    return hi - lo
+
+
+@dataclass(frozen=True)
+class BoostSteps:
+    """Steps of boost between adjacent codes (dB): step k = boost(k+1) - boost(k)."""
+
+    steps_db: tuple
+    largest_db: float
+    largest_at: int  # the lower code of the largest step
+    least_db: float
+    least_at: int
+
+
+def boost_steps(boost_by_code: dict) -> BoostSteps:
+    """Largest and smallest step of a boost table {code: dB} over adjacent codes 0..n-1 (n >= 2, no gap)."""
+    if not isinstance(boost_by_code, dict) or len(boost_by_code) < 2:
+        raise ValueError("a boost table of at least two codes is needed")
+    codes = sorted(boost_by_code)
+    if codes != list(range(len(codes))):
+        raise ValueError(f"the codes must be 0..{len(codes) - 1} with no gap, not {codes}")
+    b = [_real(boost_by_code[c], f"boost of code {c}") for c in codes]
+    steps = tuple(b[k + 1] - b[k] for k in range(len(b) - 1))
+    hi = int(np.argmax(steps))
+    lo = int(np.argmin(steps))
+    return BoostSteps(steps_db=steps, largest_db=steps[hi], largest_at=hi, least_db=steps[lo], least_at=lo)
+
+
+def cut_step(t, v, t_edge, dt, lead, length) -> tuple[np.ndarray, float]:
+    """The samples of v on a uniform grid of dt from t_edge - lead for `length` (s): (samples, edge_s).
+
+    Sample k is at t_edge - lead + k dt; the edge falls at edge_s = lead on that grid (lead is
+    rounded to a whole number of dt). The grid must lie inside the waveform.
+    """
+    t, v = waveform(t, v)
+    dt = _positive(dt, "dt")
+    t_edge = _real(t_edge, "t_edge")
+    k_lead = int(round(_positive(lead, "lead") / dt))
+    n = int(round(_positive(length, "length") / dt)) + 1
+    t0 = t_edge - k_lead * dt
+    _window(t, t0, t0 + (n - 1) * dt)
+    return np.interp(t0 + dt * np.arange(n), t, v), k_lead * dt
+
+
+def ui_grid(t, v, bits, t_ref, ui, max_lag=8) -> float:
+    """The time (s) at which bit 0 of `bits` starts at the point where v is observed.
+
+    The UI boundaries are the mean position of v's crossings of 0 folded on the UI (circular mean
+    of (t_c - t_ref) mod ui); the whole number of UI of latency, 0 .. max_lag, is the one at which
+    the signs of v at the UI centres agree best with the bits (1 = v > 0). At least 90 % must agree,
+    and the best lag must beat every other by 10 % of the bits, or the grid is refused.
+    """
+    t, v = waveform(t, v)
+    ui = _positive(ui, "ui")
+    t_ref = _real(t_ref, "t_ref")
+    b = np.asarray(bits)
+    if b.ndim != 1 or b.size < 8 or not np.all((b == 0) | (b == 1)):
+        raise ValueError("bits must be a 1-D array of at least 8 zeros and ones")
+    s = np.sign(v)
+    k = np.nonzero(s[:-1] * s[1:] < 0)[0]
+    tc = t[k] - v[k] * (t[k + 1] - t[k]) / (v[k + 1] - v[k])
+    tc = tc[tc > t_ref]
+    if tc.size < 4:
+        raise ValueError(f"only {tc.size} crossings of 0 after {t_ref:.4g} s: no UI grid")
+    ang = 2 * np.pi * ((tc - t_ref) % ui) / ui
+    phase = (math.atan2(np.sin(ang).mean(), np.cos(ang).mean()) % (2 * np.pi)) * ui / (2 * np.pi)
+    scores = {}
+    for lag in range(_count(max_lag, "max_lag", least=0) + 1):
+        t0 = t_ref + phase + lag * ui
+        centres = t0 + ui * (np.arange(b.size) + 0.5)
+        if centres[-1] > t[-1]:
+            continue
+        scores[lag] = float(np.mean((np.interp(centres, t, v) > 0) == (b == 1)))
+    if not scores:
+        raise ValueError("the waveform ends before the bits do at every lag")
+    best = max(scores, key=scores.get)
+    others = [s_ for lag, s_ in scores.items() if lag != best]
+    if scores[best] < 0.9 or (others and (scores[best] - max(others)) * b.size < 4):
+        raise ValueError(f"no lag fits the bits: agreement {scores}")
+    return t_ref + phase + best * ui

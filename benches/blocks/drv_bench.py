@@ -1,35 +1,36 @@
-"""Block benches of the composite driver: predrv, dcdrv, booster and bias, with term and pad_esd.
+"""Block benches of the composite driver: predrv, dcdrv, booster and bias, with term and pad_esd,
+driven by mux4 (with its clock buffers) as in the lane.
 
 What each bench computes (SI units in the code; figures printed as `name = number`, in the units
-their names give):
-  boost  benches/blocks/drv_boost.sp, one run a boost code k = 0..7, tx_drv at the pads into 50 ohm a
-         side to vdd:
-           boost_db_k  = 20 log10(A_hf / A_lf) (dB), A_hf the amplitude of the 12.5 GHz component of
-                         vd = v(pad_p) - v(pad_n) over 32 UI of 1010, A_lf that of the 781.25 MHz
-                         component over two periods of 16 ones and 16 zeros (bandboost.measure:
-                         tone_amplitude, boost_db): the ratio of the fundamentals
-           swing_mvppd_k = mean vd over the last 4 UI of 16 ones - the same over 16 zeros (mVppd)
-         and then boost_low_db (code 0), boost_high_db (code 7), boost_step_db (largest step between
-         adjacent codes), boost_step_least_db (smallest step), swing_mvppd (least over the codes);
-         booster_gate_ratio_1010_code_7 = ptp v(g_p) / ptp v(pre_p) over the 1010 run, the share of
-         the pre-driver's swing the high-pass filter passes to the booster's gate.
-  prbs   benches/blocks/drv_prbs.sp at codes 0 and 7: PRBS7 through the driver; drv_prbs_errors_k from
-         bandboost.eye.receive with a 0 V threshold (a 1 must make pad_p > pad_n), the pad's eye;
-         drv_superpose_err_pct_k = 100 max |vd - vs| / (peak-to-peak vd) at the UI centres, vs the
-         superposition of the isolated bit's pulse response (drv_superpose_rms_pct_k: the rms instead
-         of the max); supply power of each block over the PRBS.
-  op     benches/blocks/drv_op.sp: tail and supply currents, pad levels, output impedance with the
-         driver at the pad, electrical idle.
-  cap    benches/blocks/drv_cap.sp at codes 0, 4 and 7: predrv's input capacitance a side, the
-         capacitance dcdrv and booster add at each pad, the return loss at the pads (RL = -20 log10
-         |Gamma|, Gamma = (Zin - 100) / (Zin + 100), bandboost.measure.return_loss_db).
+their names give; bandboost.measure holds the computations):
+  boost  benches/blocks/drv_boost.sp, one run a boost code k = 0..7: bench clocks through 100 ohm into
+         four clkbufs, q0..q3 from bench CMOS sources through 100 ohm into mux4, mux4 into tx_drv, the
+         pads into 50 ohm a side to vdd. On the pad's UI grid (measure.ui_grid, from the crossings of
+         vd = v(pad_p) - v(pad_n)):
+           boost_db_code_k = 20 log10(A_hf / A_lf) (dB), A_hf the amplitude of the 12.5 GHz component
+                   of vd over 32 UI of 1010, A_lf that of the 781.25 MHz component over two periods of
+                   16 ones and 16 zeros (measure.tone_amplitude, boost_db): the ratio of the fundamentals
+           swing_mvppd_code_k = settled vd over the last 4 UI of 16 ones - the same after 16 zeros
+                   (measure.dc_swing, mVppd)
+           the step responses of the model (step_responses): vd after 16 zeros and after 16 ones
+  zout   benches/blocks/drv_zout.sp: Zout = -(v+ - v-) / (i+ - i-) (ohm), the incremental output
+         impedance of each pad at the operating point, i the current the block delivers out of the
+         pad (the bench step source's value read back plus the far end's current by an ammeter),
+         measure.incremental_impedance; both pads, both data states, every code.
+  cap    benches/blocks/drv_cap.sp, both data states, every code: Zdd = vd / id, id = (ip - in) / 2,
+         RL = -20 log10 |(Zdd - 100) / (Zdd + 100)| (measure.diff_return_loss_db), worst over
+         100 MHz .. 6.25 GHz and both states; mode conversion 20 log10 |Scd11| from the pads' 2 x 2
+         admittance (measure.mode_conversion_db); predrv's input capacitance; pad capacitance.
+  op     benches/blocks/drv_op.sp: tail and supply currents, pad levels, electrical idle.
+  prbs   benches/blocks/drv_prbs.sp at codes 0 and 7: PRBS7 through the driver (bench CML source),
+         polarity, the pad's eye, superposition of the pulse response, supply power of each block.
 
-The termination code of each run is the one the termination's own bench finds nearest 50 ohm at the
-corner (benches/blocks/term_bench.py zout; no calibration logic exists yet), unless --term-code says.
-Every figure is from transistors (schematic): ngspice on the ASAP7 models at the corner. Under
-`signoff run` the header and netlist are signoff's own ($SIGNOFF_HEADER, $SIGNOFF_NETLIST).
+The judged figures (blocks_figures) are those at the termination code and boost code given (the
+codes calibration and the model find); the same figures at every other boost code are printed under
+other names, as information. Every figure is from transistors (schematic): ngspice on the ASAP7
+models at the corner. Under `signoff run` the header and netlist are signoff's own.
 
-    python3 benches/blocks/drv_bench.py all --corner tt
+    python3 benches/blocks/drv_bench.py figures --corner tt --boost-code 4
 """
 from __future__ import annotations
 
@@ -37,6 +38,7 @@ import argparse
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -48,15 +50,32 @@ for p in (ROOT, DECKS):
         sys.path.insert(0, str(p))
 
 from bandboost import corners, eye, measure, prbs, rawfile, spice  # noqa: E402
+from bandboost.model import StepResponse  # noqa: E402
 
-CELLS = ["predrv", "dcdrv", "booster", "bias", "term", "pad_esd"]
+CELLS = ["mux4", "clkbuf", "predrv", "dcdrv", "booster", "bias", "term", "pad_esd"]
 UI = 40e-12  # s, 25 Gb/s
-EDGE = 15e-12  # s, the bench source's linear edges
-SWING = 0.3  # V, mux4's single-ended swing below vdd
+PERIOD = 4 * UI  # s, the 6.25 GHz clocks
+EDGE = 15e-12  # s, the PWL source's linear edges (drv_prbs)
+SWING = 0.3  # V, mux4's single-ended swing below vdd (drv_prbs, drv_cap, drv_zout inputs)
 RUN_BITS = 16  # the low-frequency pattern: 16 ones, 16 zeros
 CODES = range(8)
-JOBS = 2  # ngspice runs at a time
+STATES = ("one", "zero")
+PADS = ("p", "n")
+JOBS = 3  # ngspice runs at a time (one thread each)
 RL_BAND_HZ = (100e6, 6.25e9)
+RL_NYQUIST_HZ = 12.5e9
+ZOUT_STEP_A = 0.2e-3  # the small current step of drv_zout (its value is read back from the run)
+
+# mux4's bench (drv_boost.sp): the first 50 % rise of the bench ck0, the buffered ck0's delay at tt,
+# ser16to4's launch after it, the q sources' edges.
+TCK0 = 200e-12
+CLKBUF_DELAY = 14e-12
+C2Q = 40e-12
+Q_EDGE = 30e-12
+
+STEP_DT = 0.5e-12  # s, the step responses' grid
+STEP_LEAD_UI = 4  # UI before the edge
+STEP_AFTER_UI = 15  # UI after it (the next edge is 16 UI later)
 
 
 # ---- patterns and decks ------------------------------------------------------------------------
@@ -72,29 +91,72 @@ def pwl(bits, hi: float, lo: float) -> str:
     return " ".join(f"{t * 1e12:.3f}p {v:.4f}" for t, v in pts)
 
 
-def boost_pattern() -> tuple[list[int], tuple[float, float], tuple[float, float]]:
-    """Bits, the low-frequency window and the 1010 window (s): each holds whole periods."""
+@dataclass(frozen=True)
+class BoostPattern:
+    """The boost run's bits and, as bit indices, where its parts lie.
+
+    lf: the first bit of the two low-frequency periods measured (2 x 32 bits); hf: the first bit of
+    the 32 bits of 1010 measured; rise / fall: the first bit after 16 zeros / 16 ones (the edges of
+    the step responses); ones_end / zeros_end: the bit after a run of 16 ones / zeros (swing).
+    """
+
+    bits: tuple
+    lf: int
+    hf: int
+    rise: int
+    fall: int
+    ones_end: int
+    zeros_end: int
+
+
+def boost_pattern() -> BoostPattern:
     warm = [1, 0] * 8
     square = ([1] * RUN_BITS + [0] * RUN_BITS) * 3
     settle = [1, 0] * 24
     alt = [1, 0] * 16
     bits = warm + square + settle + alt
-    lf0 = (len(warm) + 2 * RUN_BITS) * UI  # the first period settles the filters and the bias
-    lf = (lf0, lf0 + 4 * RUN_BITS * UI)
-    hf0 = (len(warm) + len(square) + len(settle)) * UI
-    hf = (hf0, hf0 + len(alt) * UI)
-    return bits, lf, hf
+    period = 2 * RUN_BITS
+    lf = len(warm) + period  # the first period settles the filters and the bias
+    rise = len(warm) + 2 * period  # the third period's ones follow the second period's 16 zeros
+    fall = rise + RUN_BITS
+    return BoostPattern(bits=tuple(bits), lf=lf, hf=len(warm) + len(square) + len(settle), rise=rise,
+                        fall=fall, ones_end=fall, zeros_end=fall + RUN_BITS)
 
 
-PULSE_LEAD = 32  # zeros before the isolated 1
-PULSE_TAIL = 31  # zeros after it
+def boost_windows(t0: float, pattern: BoostPattern | None = None) -> tuple[tuple[float, float], tuple[float, float]]:
+    """The low-frequency and the 1010 windows (s) on the pad's grid (bit 0 starts at t0): two whole
+    periods of 781.25 MHz and 16 whole periods of 12.5 GHz."""
+    p = pattern or boost_pattern()
+    lf = (t0 + p.lf * UI, t0 + (p.lf + 4 * RUN_BITS) * UI)
+    hf = (t0 + p.hf * UI, t0 + (p.hf + 32) * UI)
+    return lf, hf
 
 
-def prbs_pattern() -> tuple[list[int], np.ndarray]:
-    """Bits of the PRBS run: 32 zeros, a 1, 31 zeros, then PRBS7 (two periods and 16 bits)."""
-    sent = prbs.prbs7(2 * 127 + 16)
-    bits = [0] * PULSE_LEAD + [1] + [0] * PULSE_TAIL + [int(b) for b in sent]
-    return bits, sent
+def mux_data_sources(bits, vdd_token: str = "{vdd}") -> str:
+    """PWL sources vq0..vq3 (nodes qg0..qg3), 0 or vdd: word m's q<k> = bits[4m+k], launched together
+    at TCK0 + m*PERIOD + CLKBUF_DELAY + C2Q (50 % point) with Q_EDGE edges; word 0 from t = 0.
+    mux4 sends word m in the period after its launch, q0 first, so bit j leaves in UI j of the
+    stream that starts about one period after TCK0."""
+    bits = [int(b) for b in bits]
+    if len(bits) % 4 or not bits:
+        raise ValueError("the bits must fill whole words of 4")
+    if any(b not in (0, 1) for b in bits):
+        raise ValueError("bits are 0 or 1")
+    words = len(bits) // 4
+    level = ("0", vdd_token)
+    lines = ["* q0..q3 bench sources: bit 4m+k on q<k>, launched together each period"]
+    for k in range(4):
+        values = [bits[4 * m + k] for m in range(words)]
+        pts = [(0.0, level[values[0]])]
+        for m in range(1, words):
+            if values[m] != values[m - 1]:
+                t50 = TCK0 + m * PERIOD + CLKBUF_DELAY + C2Q
+                pts += [(t50 - Q_EDGE / 2, level[values[m - 1]]), (t50 + Q_EDGE / 2, level[values[m]])]
+        lines.append(f"vq{k} qg{k} 0 PWL(")
+        for j in range(0, len(pts), 8):
+            lines.append("+ " + " ".join(f"{t:.6g} {v}" for t, v in pts[j:j + 8]))
+        lines.append("+ )")
+    return "\n".join(lines) + "\n"
 
 
 def code_levels(code: int, width: int, vdd: float, prefix: str) -> dict[str, str]:
@@ -113,9 +175,12 @@ def deck_text(name: str, tokens: dict[str, str]) -> str:
     return text
 
 
-def run(folder: Path, corner: str | None, name: str, tokens: dict[str, str], expect: list[str]) -> tuple[Path, str]:
-    """Prepare a run folder for one deck and run it; return the folder and the log."""
+def run(folder: Path, corner: str | None, name: str, tokens: dict[str, str], expect: list[str],
+        extra: dict[str, str] | None = None) -> tuple[Path, str]:
+    """Prepare a run folder for one deck (and any extra files beside it) and run it."""
     spice.prepare(folder, corner, CELLS)
+    for fname, text in (extra or {}).items():
+        (folder / fname).write_text(text)
     spice.place_deck(folder, name, deck_text(name, tokens))
     log = spice.run(folder, name, expect=expect)
     return folder, log
@@ -128,53 +193,257 @@ def corner_vdd(corner: str | None) -> float:
     return corners.corners()[corner].vdd
 
 
-# ---- boost and swing ---------------------------------------------------------------------------
+def _check_codes(term_code: int, boost_code: int | None = None) -> None:
+    if not isinstance(term_code, (int, np.integer)) or not 0 <= term_code < 32:
+        raise ValueError(f"termination code {term_code!r} is not 5 bits")
+    if boost_code is not None and (not isinstance(boost_code, (int, np.integer)) or not 0 <= boost_code < 8):
+        raise ValueError(f"boost code {boost_code!r} is not 3 bits")
 
-def boost_run(folder: Path, corner: str, code: int, term_code: int) -> dict[str, float]:
+
+# ---- boost, swing and step responses (driven by mux4) -------------------------------------------
+
+@dataclass(frozen=True)
+class BoostRun:
+    code: int
+    boost_db: float
+    a_hf_v: float
+    a_lf_v: float
+    swing_v: float
+    step: StepResponse
+    gate_ratio: float
+    pre_pp_v: float
+    power_w: dict
+
+
+_BOOST_MEMO: dict = {}
+
+
+def boost_run(folder: Path, corner: str, code: int, term_code: int) -> BoostRun:
+    """One drv_boost run at a boost code (memoised within the process, by run folder and codes)."""
+    key = (str(Path(folder).resolve()), corner, code, term_code)
+    if key in _BOOST_MEMO:
+        return _BOOST_MEMO[key]
     vdd = corner_vdd(corner)
-    bits, lf, hf = boost_pattern()
-    inv = [1 - b for b in bits]
-    tokens = {"@PWL_P@": pwl(bits, vdd, vdd - SWING), "@PWL_N@": pwl(inv, vdd, vdd - SWING),
-              "@TSTOP@": f"{(len(bits) + 2) * UI * 1e12:.1f}p"}  # 2 UI past the pattern
+    pat = boost_pattern()
+    tstop = TCK0 + PERIOD + (len(pat.bits) + 6) * UI  # the stream starts a period in; 6 UI of latency
+    tokens = {"@TSTOP@": f"{tstop * 1e12:.1f}p"}
     tokens |= code_levels(code, 3, vdd, "B") | code_levels(term_code, 5, vdd, "C")
-    run_folder, _ = run(folder / f"boost_{code}", corner, "drv_boost.sp", tokens, ["drv_boost_done"])
+    run_folder, _ = run(folder / f"boost_{code}", corner, "drv_boost.sp", tokens, ["drv_boost_done"],
+                        extra={"drv_boost_data.spice": mux_data_sources(pat.bits)})
     raw = rawfile.read(run_folder / "drv_boost.raw")
     t, vd = raw.time, raw.vec("vd").real
+    t0 = measure.ui_grid(t, vd, np.array(pat.bits), TCK0 + PERIOD, UI, max_lag=4)
+    lf, hf = boost_windows(t0, pat)
     a_lf = measure.tone_amplitude(t, vd, 1.0 / (2 * RUN_BITS * UI), *lf)
     a_hf = measure.tone_amplitude(t, vd, 1.0 / (2 * UI), *hf)
-    hi = (t > lf[0] + (RUN_BITS - 4) * UI) & (t < lf[0] + RUN_BITS * UI)
-    lo = (t > lf[0] + (2 * RUN_BITS - 4) * UI) & (t < lf[0] + 2 * RUN_BITS * UI)
-    if hi.sum() < 10 or lo.sum() < 10:
-        raise spice.SpiceError(f"{run_folder}: too few points to read the settled levels")
-    # The booster's gate drive on 1010: peak-to-peak of its gate over that of the pre-driver's output.
+    swing = measure.dc_swing(t, vd, t0 + pat.ones_end * UI, t0 + pat.zeros_end * UI, UI)
+    t_rise, t_fall = t0 + pat.rise * UI, t0 + pat.fall * UI
+    length = (STEP_LEAD_UI + STEP_AFTER_UI) * UI
+    rise_v, edge = measure.cut_step(t, vd, t_rise, STEP_DT, STEP_LEAD_UI * UI, length)
+    fall_v, _ = measure.cut_step(t, vd, t_fall, STEP_DT, STEP_LEAD_UI * UI, length)
+    step = StepResponse(code=code, dt_s=STEP_DT, edge_s=edge, rise_v=rise_v, fall_v=fall_v,
+                        v_low=measure.settled_level(t, vd, t_rise, UI), v_high=measure.settled_level(t, vd, t_fall, UI))
     alt = (t > hf[0]) & (t < hf[1])
-    gate = np.ptp(raw.vec("v(x1.xbst.g_p)").real[alt]) / np.ptp(raw.vec("v(x1.pre_p)").real[alt])
-    return {"boost_db": measure.boost_db(a_hf, a_lf), "a_hf_mv": a_hf * 1e3, "a_lf_mv": a_lf * 1e3,
-            "swing_mvppd": (vd[hi].mean() - vd[lo].mean()) * 1e3, "gate_ratio": float(gate),
-            "pre_pp_mv": float(np.ptp(raw.vec("v(x1.pre_p)").real[alt])) * 1e3}
+    pre = raw.vec("v(x1.pre_p)").real[alt]
+    gate = float(np.ptp(raw.vec("v(x1.xbst.g_p)").real[alt]) / np.ptp(pre))
+    # supply power over the two low-frequency periods and the 1010 run (W), each source at vdd
+    power = {}
+    for name in ("vdd_cur", "far_cur", "mux_cur", "ck_cur", "bias_cur"):
+        i = raw.vec(f"i({name})").real
+        power[name] = vdd * 0.5 * (measure.settled_level(t, i, lf[1], UI, 4 * RUN_BITS)
+                                   + measure.settled_level(t, i, hf[1], UI, 32))
+    result = BoostRun(code=code, boost_db=measure.boost_db(a_hf, a_lf), a_hf_v=a_hf, a_lf_v=a_lf, swing_v=swing,
+                      step=step, gate_ratio=gate, pre_pp_v=float(np.ptp(pre)), power_w=power)
+    _BOOST_MEMO[key] = result
+    return result
+
+
+def boost_runs(folder: Path, corner: str, term_code: int) -> dict[int, BoostRun]:
+    _check_codes(term_code)
+    with ThreadPoolExecutor(JOBS) as pool:
+        return dict(zip(CODES, pool.map(lambda c: boost_run(folder, corner, c, term_code), CODES)))
+
+
+def step_responses(folder: Path, corner: str, term_code: int) -> dict[int, StepResponse]:
+    """The model's input: vd at the pads into 50 ohm a side to vdd after 16 zeros (rise_v) and after 16
+    ones (fall_v), codes 0..7, on a 0.5 ps grid from 4 UI before the edge to 15 UI after it, cut from
+    the boost runs (driven by mux4). The edge is the UI boundary of the pad's grid (the mean position
+    of vd's zero crossings)."""
+    return {c: r.step for c, r in boost_runs(Path(folder), corner, term_code).items()}
 
 
 def boost_table(folder: Path, corner: str, term_code: int) -> dict[str, float]:
-    with ThreadPoolExecutor(JOBS) as pool:
-        rows = dict(zip(CODES, pool.map(lambda c: boost_run(folder, corner, c, term_code), CODES)))
+    rows = boost_runs(folder, corner, term_code)
     out = {}
     for c in CODES:
-        out[f"boost_db_{c}"] = rows[c]["boost_db"]
+        out[f"boost_db_code_{c}"] = rows[c].boost_db
     for c in CODES:
-        out[f"swing_mvppd_code_{c}"] = rows[c]["swing_mvppd"]
+        out[f"swing_mvppd_code_{c}"] = rows[c].swing_v * 1e3
     for c in CODES:
-        out[f"boost_hf_mv_{c}"] = rows[c]["a_hf_mv"]
-        out[f"boost_lf_mv_{c}"] = rows[c]["a_lf_mv"]
-    out["booster_gate_ratio_1010_code_7"] = rows[7]["gate_ratio"]
-    out["predrv_pp_mv_1010_code_7"] = rows[7]["pre_pp_mv"]
-    steps = [rows[c + 1]["boost_db"] - rows[c]["boost_db"] for c in CODES if c + 1 in rows]
-    out |= {"boost_low_db": rows[0]["boost_db"], "boost_high_db": rows[7]["boost_db"],
-            "boost_step_db": max(steps), "boost_step_least_db": min(steps),
-            "swing_mvppd": min(rows[c]["swing_mvppd"] for c in CODES)}
+        out[f"boost_hf_mv_code_{c}"] = rows[c].a_hf_v * 1e3
+        out[f"boost_lf_mv_code_{c}"] = rows[c].a_lf_v * 1e3
+    steps = measure.boost_steps({c: rows[c].boost_db for c in CODES})
+    out["booster_gate_ratio_1010_code_7"] = rows[7].gate_ratio
+    out["predrv_pp_mv_1010_code_7"] = rows[7].pre_pp_v * 1e3
+    for c in (0, 7):
+        for name, p in rows[c].power_w.items():
+            out[f"drv_boost_power_{name[:-4]}_mw_code_{c}"] = p * 1e3
+    out |= {"boost_low_db": rows[0].boost_db, "boost_high_db": rows[7].boost_db,
+            "boost_step_db": steps.largest_db, "boost_step_least_db": steps.least_db}
     return out
 
 
+# ---- output impedance --------------------------------------------------------------------------
+
+DRIVER_DUT = """viref vref 0 {vdd}
+iref vref iref dc 100u
+vidle idle 0 0
+Xbias iref idle vbn_cml vbn_dc vbn_bst vhp vdd_t 0 bias
+X1 in_p in_n b0 b1 b2 c0 c1 c2 c3 c4 vbn_cml vbn_dc vbn_bst vhp pad_p pad_n vdd_t 0 tx_drv"""
+
+
+def zout_deck(term_code: int, vdd: float, codes, dut: str = DRIVER_DUT,
+              includes: str = ".include $ROOT/circuits/tx_drv.sp") -> str:
+    codes = list(codes)
+    if not codes or any(not 0 <= c < 8 for c in codes):
+        raise ValueError(f"boost codes {codes} are not 3 bits")
+    tokens = {"@INCLUDES@": includes, "@DUT@": dut, "@DELTA@": f"{ZOUT_STEP_A:.6g}",
+              "@CODES@": " ".join(str(c) for c in codes)}
+    return deck_text("drv_zout.sp", tokens | code_levels(term_code, 5, vdd, "C"))
+
+
+def zout_from_figures(figs: dict[str, float], codes) -> dict[tuple[int, str, str], float]:
+    """Zout (ohm) for each (code, state, pad) from drv_zout's printed points:
+    Zout = -(v+ - v-) / (i+ - i-), i = isrc + ifar (the current the block delivers out of the pad)."""
+    out = {}
+    for c in codes:
+        for s in STATES:
+            for p in PADS:
+                key = f"zr_{c}_{s}_{p}"
+                try:
+                    vals = {sg: (figs[f"{key}_{sg}_v"], figs[f"{key}_{sg}_isrc"] + figs[f"{key}_{sg}_ifar"])
+                            for sg in ("plus", "minus")}
+                except KeyError as error:
+                    raise spice.SpiceError(f"drv_zout: no point {error.args[0]}") from error
+                out[(c, s, p)] = measure.incremental_impedance(*vals["plus"], *vals["minus"])
+    return out
+
+
+def zout_table(folder: Path, corner: str, term_code: int, codes=CODES) -> dict[tuple[int, str, str], float]:
+    _check_codes(term_code)
+    vdd = corner_vdd(corner)
+    run_folder = spice.prepare(folder / "zout", corner, CELLS)
+    spice.place_deck(run_folder, "drv_zout.sp", zout_deck(term_code, vdd, codes))
+    log = spice.run(run_folder, "drv_zout.sp", expect=["drv_zout_done"])
+    return zout_from_figures(spice.figures(log), codes)
+
+
+# ---- small-signal loads --------------------------------------------------------------------------
+
+@dataclass(frozen=True, eq=False)
+class PadLoad:
+    f_hz: np.ndarray
+    zdd: np.ndarray
+    rl_db: np.ndarray
+    mode_db: np.ndarray
+    figures: dict
+
+
+def _at(f: np.ndarray, y: np.ndarray, f0: float) -> complex:
+    k = int(np.argmin(np.abs(f - f0)))
+    if abs(f[k] / f0 - 1) > 1e-6:
+        raise spice.SpiceError(f"no point at {f0:.6g} Hz in the sweep")
+    return complex(y[k])
+
+
+_CAP_MEMO: dict = {}
+
+
+def cap_sweep(folder: Path, corner: str, term_code: int, state: str) -> dict[int, PadLoad]:
+    """drv_cap at one data state, every boost code (memoised within the process)."""
+    _check_codes(term_code)
+    if state not in STATES:
+        raise ValueError(f"state {state!r} is not one of {STATES}")
+    key = (str(Path(folder).resolve()), corner, term_code, state)
+    if key in _CAP_MEMO:
+        return _CAP_MEMO[key]
+    vdd = corner_vdd(corner)
+    hi, lo = f"{vdd:.4f}", f"{vdd - SWING:.4f}"
+    tokens = {"@VIN_P@": hi if state == "one" else lo, "@VIN_N@": lo if state == "one" else hi}
+    tokens |= code_levels(term_code, 5, vdd, "C")
+    run_folder, _ = run(folder / f"cap_{state}", corner, "drv_cap.sp", tokens, ["drv_cap_done"])
+    out = {}
+    for c in CODES:
+        raw = rawfile.read(run_folder / f"drv_cap_{c}.raw")
+        f = raw.freq
+        w = 2 * np.pi * f
+        vec = raw.vec
+        d = (vec("v(d_pad_p)"), vec("v(d_pad_n)"), vec("i(d_ip)"), vec("i(d_in)"))
+        m = (vec("v(m_pad_p)"), vec("v(m_pad_n)"), vec("i(m_ip)"), vec("i(m_in)"))
+        zdd = measure.diff_impedance(f, *d)
+        rl = measure.diff_return_loss_db(f, *d)
+        y = measure.admittance_from_two_drives(f, d, m)
+        mode = measure.mode_conversion_db(f, y)
+        figs = {}
+        y_in = vec("i(a_iin)") / vec("v(a_in_p)")
+        for f0, tag in ((1e9, "1g"), (12.5e9, "12g5")):
+            figs[f"cin_ff_{tag}"] = _at(f, y_in, f0).imag / (2 * np.pi * f0) * 1e15
+        zc = measure.diff_impedance(f, vec("v(c_pad_p)"), vec("v(c_pad_n)"), vec("i(c_ip)"), vec("i(c_in)"))
+        cb, cc = (2 / zdd).imag / w, (2 / zc).imag / w  # a side: Y_se = 2 / Zdd
+        for f0, tag in ((1e9, "1g"), (6.25e9, "6g25")):
+            figs[f"cpad_ff_{tag}"] = _at(f, cb, f0).real * 1e15
+            figs[f"cpad_added_ff_{tag}"] = (_at(f, cb, f0).real - _at(f, cc, f0).real) * 1e15
+        worst = measure.worst_return_loss(f, rl, *RL_BAND_HZ)
+        band = (f >= RL_BAND_HZ[0]) & (f <= RL_BAND_HZ[1])
+        figs |= {"rl_db": worst.rl_db, "rl_worst_f_ghz": worst.f_hz / 1e9,
+                 "rl_12g5_db": _at(f, rl, RL_NYQUIST_HZ).real,
+                 "mode_conversion_db": float(np.max(mode[band])),
+                 "mode_conversion_12g5_db": _at(f, mode, RL_NYQUIST_HZ).real}
+        out[c] = PadLoad(f_hz=f, zdd=zdd, rl_db=rl, mode_db=mode, figures=figs)
+    _CAP_MEMO[key] = out
+    return out
+
+
+def cap_sweeps(folder: Path, corner: str, term_code: int) -> dict[str, dict[int, PadLoad]]:
+    with ThreadPoolExecutor(JOBS) as pool:
+        return dict(zip(STATES, pool.map(lambda s: cap_sweep(folder, corner, term_code, s), STATES)))
+
+
+def pad_impedance(folder: Path, corner: str, term_code: int, code: int, state: str = "one") -> tuple[np.ndarray, np.ndarray]:
+    """(f_hz, zdd): the differential impedance (ohm) looking into the pads (term, pad_esd and the
+    driver at its operating point, data state `state`), Zdd = vd / id with id = (ip - in) / 2, from
+    100 MHz to 30 GHz in 50 MHz steps (drv_cap)."""
+    _check_codes(term_code, code)
+    load = cap_sweep(Path(folder), corner, term_code, state)[code]
+    return load.f_hz.copy(), load.zdd.copy()
+
+
+# ---- operating points --------------------------------------------------------------------------
+
+def op_points(folder: Path, corner: str, term_code: int) -> dict[str, float]:
+    vdd = corner_vdd(corner)
+    expect = ["drv_op_i_dc_tail_ma_0", "drv_op_i_bst_ma_7", "drv_op_idle_pad_p_v"]
+    _, log = run(folder / "op", corner, "drv_op.sp", code_levels(term_code, 5, vdd, "C"), expect)
+    figs = {k: v for k, v in spice.figures(log).items() if k.startswith("drv_op_")}
+    figs["drv_power_dcdrv_mw"] = vdd * figs["drv_op_i_dc_tail_ma_0"]
+    figs["drv_power_predrv_mw"] = vdd * figs["drv_op_i_pre_ma_0"]
+    figs["drv_power_bias_mw"] = vdd * figs["drv_op_i_bias_ma_0"]
+    figs["drv_power_booster_rest_mw_7"] = vdd * figs["drv_op_i_bst_ma_7"]
+    return figs
+
+
 # ---- PRBS7: polarity, eye, superposition, power ----------------------------------------------
+
+PULSE_LEAD = 32  # zeros before the isolated 1
+PULSE_TAIL = 31  # zeros after it
+
+
+def prbs_pattern() -> tuple[list[int], np.ndarray]:
+    """Bits of the PRBS run: 32 zeros, a 1, 31 zeros, then PRBS7 (two periods and 16 bits)."""
+    sent = prbs.prbs7(2 * 127 + 16)
+    bits = [0] * PULSE_LEAD + [1] + [0] * PULSE_TAIL + [int(b) for b in sent]
+    return bits, sent
+
 
 def prbs_run(folder: Path, corner: str, code: int, term_code: int) -> dict[str, float]:
     vdd = corner_vdd(corner)
@@ -213,7 +482,6 @@ def prbs_run(folder: Path, corner: str, code: int, term_code: int) -> dict[str, 
     superpose_rms = 100.0 * float(np.sqrt(np.mean((actual - predicted) ** 2))) / float(np.ptp(actual))
 
     window = t > t_prbs
-    # ngspice names a vector made from currents i(name) in the raw file
     mean = {name: float(np.mean(raw.vec(f"i({name})").real[window])) for name in ("pre_cur", "term_cur", "far_cur", "bias_cur")}
     return {"errors": float(rx.errors), "bits": float(rx.bits), "lag": float(rx.alignment.lag),
             "eye_mv": rx.eye.height_v * 1e3, "eye_ui": rx.eye.width_ui, "superpose_err_pct": superpose,
@@ -236,65 +504,60 @@ def prbs_checks(folder: Path, corner: str, term_code: int, codes=(0, 7)) -> dict
     return out
 
 
-# ---- operating points --------------------------------------------------------------------------
+# ---- the judged figures ----------------------------------------------------------------------------
 
-def op_points(folder: Path, corner: str, term_code: int) -> dict[str, float]:
-    vdd = corner_vdd(corner)
-    expect = ["drv_op_i_dc_tail_ma_0", "drv_op_zout_p_ohm_7", "drv_op_idle_pad_p_v"]
-    _, log = run(folder / "op", corner, "drv_op.sp", code_levels(term_code, 5, vdd, "C"), expect)
-    figs = {k: v for k, v in spice.figures(log).items() if k.startswith("drv_op_")}
-    figs["drv_power_dcdrv_mw"] = vdd * figs["drv_op_i_dc_tail_ma_0"]
-    figs["drv_power_booster_rest_mw_7"] = vdd * figs["drv_op_i_bst_ma_7"]
-    return figs
+def judged_figures(boost: dict[int, float], swing_v: dict[int, float], zout: dict, rl: dict, rl12: dict,
+                   mode: dict, boost_code: int) -> dict[str, object]:
+    """The row figures at the judged boost code, and every other code's under other names.
 
-
-# ---- small-signal loads --------------------------------------------------------------------------
-
-def _at(f: np.ndarray, y: np.ndarray, f0: float) -> complex:
-    k = int(np.argmin(np.abs(np.log(f / f0))))
-    if abs(f[k] / f0 - 1) > 0.03:
-        raise spice.SpiceError(f"no point near {f0:.4g} Hz in the sweep")
-    return complex(y[k])
-
-
-def cap_run(folder: Path, corner: str, code: int, term_code: int, state: str) -> dict[str, float]:
-    vdd = corner_vdd(corner)
-    vin = {"mid": (vdd - SWING / 2, vdd - SWING / 2), "one": (vdd, vdd - SWING)}[state]
-    tokens = {"@VIN_P@": f"{vin[0]:.4f}", "@VIN_N@": f"{vin[1]:.4f}"}
-    tokens |= code_levels(code, 3, vdd, "B") | code_levels(term_code, 5, vdd, "C")
-    run_folder, _ = run(folder / f"cap_{code}_{state}", corner, "drv_cap.sp", tokens, ["drv_cap_done"])
-    raw = rawfile.read(run_folder / "drv_cap.raw")
-    f = raw.freq
-    w = 2 * np.pi * f
-    out = {}
-    y_in = raw.vec("i(a_iin)") / raw.vec("v(a_in_p)")
-    for f0, tag in ((1e9, "1g"), (12.5e9, "12g5")):
-        out[f"cin_ff_{tag}"] = (_at(f, y_in, f0).imag / (2 * np.pi * f0)) * 1e15
-    cb = (2 * raw.vec("i(b_id)") / raw.vec("b_vd")).imag / w
-    cc = (2 * raw.vec("i(c_id)") / raw.vec("c_vd")).imag / w
-    for f0, tag in ((1e9, "1g"), (6.25e9, "6g25")):
-        out[f"cpad_ff_{tag}"] = _at(f, cb, f0).real * 1e15
-        out[f"cpad_added_ff_{tag}"] = (_at(f, cb, f0).real - _at(f, cc, f0).real) * 1e15
-    rl = measure.return_loss_db(f, raw.vec("b_vd"), raw.vec("i(b_id)"), z0_diff=100.0)
-    worst = measure.worst_return_loss(f, rl, *RL_BAND_HZ)
-    out["rl_db"] = worst.rl_db
-    out["rl_12g5_db"] = float(_at(f, rl, 12.5e9).real)
-    return out
-
-
-def cap_table(folder: Path, corner: str, term_code: int, codes=(0, 4, 7)) -> dict[str, float]:
-    jobs = [(c, "one") for c in codes] + [(0, "mid")]
-    with ThreadPoolExecutor(JOBS) as pool:
-        rows = list(pool.map(lambda j: (j, cap_run(folder, corner, j[0], term_code, j[1])), jobs))
-    out = {}
-    for (c, state), r in rows:
-        if state == "mid":
-            out |= {f"predrv_cin_ff_{k[7:]}_mid": v for k, v in r.items() if k.startswith("cin_ff_")}
+    boost {code: dB}; swing_v {code: V}; zout {(code, state, pad): ohm}; rl, rl12, mode
+    {(code, state): dB}. rl_db is the worst of both data states; zout_ohm is a list of the four
+    values (pad_p, pad_n) x (one, zero) at the judged code, each judged.
+    """
+    steps = measure.boost_steps(boost)
+    out: dict[str, object] = {
+        "swing_mvppd": swing_v[boost_code] * 1e3,
+        "zout_ohm": [zout[(boost_code, s, p)] for s in STATES for p in PADS],
+        "rl_db": measure.worst_over_states({s: rl[(boost_code, s)] for s in STATES})[1],
+        "rl_12g5_db": measure.worst_over_states({s: rl12[(boost_code, s)] for s in STATES})[1],
+        "boost_low_db": boost[0],
+        "boost_high_db": boost[max(boost)],
+        "boost_step_db": steps.largest_db,
+        "boost_step_least_db": steps.least_db,
+        "mode_conversion_db": max(mode[(boost_code, s)] for s in STATES),
+    }
+    for c in sorted(boost):
+        out[f"boost_db_code_{c}"] = boost[c]
+    for c in sorted(boost):
+        if c == boost_code:
             continue
-        if c == codes[0]:
-            out |= {f"predrv_cin_ff_{k[7:]}_one": v for k, v in r.items() if k.startswith("cin_ff_")}
-        out |= {f"drv_{k}_code_{c}": v for k, v in r.items() if k.startswith(("cpad", "rl"))}
+        out[f"swing_mvppd_code_{c}"] = swing_v[c] * 1e3
+        for s in STATES:
+            for p in PADS:
+                out[f"zout_ohm_code_{c}_{p}_{s}"] = zout[(c, s, p)]
+        out[f"rl_db_code_{c}"] = measure.worst_over_states({s: rl[(c, s)] for s in STATES})[1]
+        out[f"rl_12g5_db_code_{c}"] = measure.worst_over_states({s: rl12[(c, s)] for s in STATES})[1]
+        out[f"mode_conversion_db_code_{c}"] = max(mode[(c, s)] for s in STATES)
+    for s in STATES:
+        out[f"rl_db_{s}"] = rl[(boost_code, s)]
     return out
+
+
+def blocks_figures(folder, corner: str, term_code: int, boost_code: int) -> dict[str, object]:
+    """Every judged block figure at the judged codes (the row figure names), plus every other boost
+    code's figures under other names (see judged_figures). Transistors, schematic, at the corner."""
+    _check_codes(term_code, boost_code)
+    folder = Path(folder)
+    with ThreadPoolExecutor(3) as pool:
+        f_cap = pool.submit(cap_sweeps, folder, corner, term_code)
+        f_z = pool.submit(zout_table, folder, corner, term_code)
+        rows = boost_runs(folder, corner, term_code)
+        caps, zout = f_cap.result(), f_z.result()
+    rl = {(c, s): caps[s][c].figures["rl_db"] for s in STATES for c in CODES}
+    rl12 = {(c, s): caps[s][c].figures["rl_12g5_db"] for s in STATES for c in CODES}
+    mode = {(c, s): caps[s][c].figures["mode_conversion_db"] for s in STATES for c in CODES}
+    return judged_figures({c: r.boost_db for c, r in rows.items()}, {c: r.swing_v for c, r in rows.items()},
+                          zout, rl, rl12, mode, boost_code)
 
 
 # ---- main --------------------------------------------------------------------------------------
@@ -304,32 +567,42 @@ def term_code_for(folder: Path, corner: str) -> int:
     return term_bench.code_nearest(term_bench.zout(folder / "term", corner))
 
 
-def show(figs: dict[str, float]) -> None:
+def show(figs: dict) -> None:
     for name, value in figs.items():
-        print(f"{name} = {value:.6g}", flush=True)
+        for v in (value if isinstance(value, list) else [value]):
+            print(f"{name} = {v:.6g}", flush=True)
 
 
 def main(argv: list[str] | None = None) -> None:
     parser = argparse.ArgumentParser(description=__doc__.split("\n", 1)[0])
-    parser.add_argument("bench", choices=["boost", "prbs", "op", "cap", "all"])
+    parser.add_argument("bench", choices=["figures", "boost", "zout", "cap", "op", "prbs", "all"])
     parser.add_argument("--corner", default="tt", help="a corner of signoff/bandboost.limits.toml")
     parser.add_argument("--term-code", type=int, default=None,
                         help="termination code (default: the code term_bench finds nearest 50 ohm)")
-    parser.add_argument("--out", type=Path, default=None, help="run folder (default build/run/CORNER/drv)")
+    parser.add_argument("--boost-code", type=int, default=4, help="the judged boost code")
+    parser.add_argument("--out", type=Path, default=None, help="run folder (default build/run/driver/CORNER)")
     args = parser.parse_args(argv)
-    folder = args.out or ROOT / "build" / "run" / args.corner / "drv"
+    folder = args.out or ROOT / "build" / "run" / "driver" / args.corner
     code = args.term_code if args.term_code is not None else term_code_for(folder, args.corner)
-    if not 0 <= code < 32:
-        raise SystemExit(f"termination code {code} is not 5 bits")
-    show({"drv_term_code": code})
+    _check_codes(code, args.boost_code)
+    show({"drv_term_code": code, "drv_boost_code": args.boost_code})
+    if args.bench in ("figures", "all"):
+        show(blocks_figures(folder, args.corner, code, args.boost_code))
+    if args.bench == "boost":
+        show(boost_table(folder, args.corner, code))
+    if args.bench == "zout":
+        z = zout_table(folder, args.corner, code)
+        show({f"zout_ohm_code_{c}_{p}_{s}": v for (c, s, p), v in z.items()})
+    if args.bench == "cap":
+        for s, rows in cap_sweeps(folder, args.corner, code).items():
+            for c, load in rows.items():
+                show({f"drv_{k}_code_{c}_{s}": v for k, v in load.figures.items()})
     if args.bench in ("op", "all"):
         show(op_points(folder, args.corner, code))
-    if args.bench in ("boost", "all"):
-        show(boost_table(folder, args.corner, code))
     if args.bench in ("prbs", "all"):
         show(prbs_checks(folder, args.corner, code))
-    if args.bench in ("cap", "all"):
-        show(cap_table(folder, args.corner, code))
+    if args.bench == "all":
+        show(boost_table(folder, args.corner, code))
 
 
 if __name__ == "__main__":

@@ -1,25 +1,59 @@
-* drv_boost: swing and boost at the pad of the composite driver, one boost code a run
+* drv_boost: swing, boost and step responses at the pad of the composite driver, one boost code a
+* run, driven by mux4 as in the lane
 *
-* The composite tx_drv (predrv, dcdrv, booster, term and pad_esd a side) with the bias block beside
-* it, fed by a bench CML source: vdd / vdd - 0.3 V (mux4's levels), 15 ps linear edges, through
-* 1 kohm a side (mux4's load resistors). The pads are loaded by 50 ohm a side to a bench supply at
-* vdd, standing for the far end of a 100 ohm line. Data: 16 UI of 1010 to settle, three periods of
-* 16 ones and 16 zeros (781.25 MHz), 48 UI of 1010 to settle again and 32 UI of 1010 (12.5 GHz).
-* drv_bench.py computes from the raw file:
+* Bench side (not IP), as benches/blocks/mux4_prbs.sp and the lane deck feed mux4:
+*   clocks  four trapezoids 0..vdd, 15 ps edges, 160 ps period, 50 % duty at mid level, through
+*           100 ohm each into a clkbuf; phase k rises k*40 ps after ck0, whose first 50 % rise is at
+*           200 ps. ck0 also carries ser16to4's ck input (estimate 3 fF).
+*   data    q0..q3 from bench CMOS sources (0..vdd, 30 ps edges) through 100 ohm, launched together
+*           40 ps after the buffered ck0 rises, as ser16to4 launches them (drv_boost_data.spice,
+*           written by drv_bench.py); word m carries bits 4m .. 4m+3, q<k> bit 4m+k, and mux4 sends
+*           UI k of the next period from q<k>.
+*   bias    the bias block from a bench 100 uA into iref; mux4 takes vbn_cml, as in the lane.
+*   load    the pads into 50 ohm a side to a bench supply at vdd (the far end of a 100 ohm line).
+*   codes   from the logic through 100 ohm (static).
+* Data: 16 UI of 1010 to settle, three periods of 16 ones and 16 zeros (781.25 MHz), 48 UI of 1010
+* to settle again and 32 UI of 1010 (12.5 GHz).
+* drv_bench.py computes from the raw file (bandboost.measure), on the pad's UI grid found from the
+* crossings of vd = v(pad_p) - v(pad_n):
 *   boost_db = 20 log10(A(12.5 GHz, 1010) / A(781.25 MHz, 16/16)), A the fundamental amplitude of
-*              v(pad_p) - v(pad_n) over whole periods (bandboost.measure.tone_amplitude), judged
-*              against the specification's boost rows (code 0 <= 0 dB, code 7 >= 6 dB, steps <= 2 dB,
-*              never falling)
-*   swing_mvppd = mean of vd over the last 4 UI of a run of 16 ones - the same over 16 zeros,
+*              vd over whole periods (tone_amplitude), judged against the specification's boost rows
+*   swing_mvppd = settled vd over the last 4 UI of 16 ones - the same over 16 zeros (dc_swing),
 *              judged against the specification's DC swing row (>= 300 mVppd at ss)
-* Tokens @...@ are set by drv_bench.py: the code, the termination code and the two PWL sources.
+*   the step responses of the model: vd after 16 zeros (rise) and after 16 ones (fall)
+* Tokens @...@ are set by drv_bench.py.
 .include header.spice
 .include cells.spice
 .include $ROOT/circuits/tx_drv.sp
 
 vdd vdd 0 {vdd}
+vdd_mux vddm 0 {vdd}
+vdd_ck vddc 0 {vdd}
 vfar vfar 0 {vdd}
 vbias vddb 0 {vdd}
+
+* bench clocks: 0..vdd trapezoids, 15 ps edges, width 80 ps - 15 ps at the top for 50 % at mid level
+Vck0   ckg0   0 PULSE(0 {vdd} 192.5p 15p 15p 65p 160p)
+Vck90  ckg90  0 PULSE(0 {vdd} 232.5p 15p 15p 65p 160p)
+Vck180 ckg180 0 PULSE(0 {vdd} 272.5p 15p 15p 65p 160p)
+Vck270 ckg270 0 PULSE(0 {vdd} 312.5p 15p 15p 65p 160p)
+Rck0   ckg0   ckin0   100
+Rck90  ckg90  ckin90  100
+Rck180 ckg180 ckin180 100
+Rck270 ckg270 ckin270 100
+Xcb0   ckin0   ck0   vddc 0 clkbuf
+Xcb90  ckin90  ck90  vddc 0 clkbuf
+Xcb180 ckin180 ck180 vddc 0 clkbuf
+Xcb270 ckin270 ck270 vddc 0 clkbuf
+* ser16to4's ck input on ck0 (estimate)
+Cser ck0 0 3f
+
+* data sources vq0..vq3 (nodes qg0..qg3), written by drv_bench.py
+.include drv_boost_data.spice
+Rq0 qg0 q0 100
+Rq1 qg1 q1 100
+Rq2 qg2 q2 100
+Rq3 qg3 q3 100
 
 * bench reference current into the bias block; idle off
 viref vref 0 {vdd}
@@ -27,11 +61,7 @@ iref vref iref dc 100u
 vidle idle 0 0
 Xbias iref idle vbn_cml vbn_dc vbn_bst vhp vddb 0 bias
 
-* bench CML source: mux4's levels and load resistors
-vsp sp 0 pwl(@PWL_P@)
-vsn sn 0 pwl(@PWL_N@)
-Rsp sp in_p 1k
-Rsn sn in_n 1k
+Xmux q0 q1 q2 q3 ck0 ck90 ck180 ck270 vbn_cml in_p in_n vddm 0 mux4
 
 * codes from the logic through 100 ohm (static here)
 vb0 b0s 0 @B0@
@@ -57,12 +87,16 @@ X1 in_p in_n b0 b1 b2 c0 c1 c2 c3 c4 vbn_cml vbn_dc vbn_bst vhp pad_p pad_n vdd 
 Rfp pad_p vfar 50
 Rfn pad_n vfar 50
 
+.options noopiter
 .control
 tran 0.5p @TSTOP@ 0 1p
 let vd = v(pad_p) - v(pad_n)
 let vdd_cur = -i(vdd)
 let far_cur = -i(vfar)
-write drv_boost.raw vd v(pad_p) v(pad_n) vdd_cur far_cur v(x1.pre_p) v(x1.pre_n) v(x1.xbst.g_p) v(vhp)
+let mux_cur = -i(vdd_mux)
+let ck_cur = -i(vdd_ck)
+let bias_cur = -i(vbias)
+write drv_boost.raw vd v(pad_p) v(pad_n) vdd_cur far_cur mux_cur ck_cur bias_cur v(in_p) v(in_n) v(x1.pre_p) v(x1.pre_n) v(x1.xbst.g_p) v(vhp)
 echo "drv_boost_done = 1"
 .endc
 .end

@@ -1,28 +1,44 @@
-* drv_cap: small-signal loads of the driver: predrv's input capacitance, the capacitance dcdrv and
-* booster add at each pad, and the return loss at the pads
+* drv_cap: small-signal loads of the driver at one data state, every boost code: predrv's input
+* capacitance, the capacitance dcdrv and booster add at each pad, and the pads' differential
+* impedance, return loss and mode conversion
 *
-* Three copies share the bias block and the code lines:
-*   A  the whole driver (tx_drv's blocks), AC drive at predrv's inputs, differential, +-0.5 V,
-*      DC at @VIN_P@ / @VIN_N@; pads to the far end (50 ohm a side to vdd).
-*      C_in = Im(Y) / (2 pi f) a side, Y = i(in_p) / v(in_p) (F).
-*   B  the whole driver, AC drive at the pads, differential, +-0.5 V; DC through 1 H to the far end
-*      (open at the frequencies swept), inputs static (a 1). Zin = vd / id between the pads;
-*      C_pad = Im(Y_se) / (2 pi f), Y_se = 2 id / vd, a side.
-*   C  term and pad_esd alone, driven as B: the capacitance the drivers add is C_pad(B) - C_pad(C).
-* drv_bench.py computes RL = -20 log10 |(Zin - 100) / (Zin + 100)| (bandboost.measure.return_loss_db)
-* from B, judged against the specification's return-loss row (> 10 dB, 100 MHz .. 6.25 GHz).
-* Tokens @...@ are set by drv_bench.py (codes and input levels).
+* Four copies share the code lines (ideal sources) and each driver copy has its own bias block: a
+* shared one couples the copies through vhp and the tail lines (the booster's gates return to vhp
+* through Rh), which made the two data states disagree by 2 to 8 ohm at 100 MHz. The data state (a 1: in_p at vdd, in_n at
+* vdd - 0.3 V; a 0: the other way) is set by drv_bench.py on every copy's inputs:
+*   A   the whole driver (tx_drv's blocks), AC drive at predrv's inputs, differential, +-0.5 V;
+*       pads to the far end (50 ohm a side to vdd). C_in = Im(Y) / (2 pi f) a side, Y = i(in_p) / v(in_p).
+*   BD  the whole driver, AC drive at the pads, differential (+0.5 V on pad_p, -0.5 V on pad_n), each
+*       pad through its own source; DC through 1 H to the far end (open at the frequencies swept).
+*       Both pads' currents are written (into the pad from its source).
+*   BC  the same with a common-mode drive (+0.5 V on both pads): with BD it gives the pads' 2 x 2
+*       admittance matrix, hence the mixed-mode Sdd11 and Scd11.
+*   C   term and pad_esd alone, driven as BD: the capacitance the drivers add is C_pad(BD) - C_pad(C).
+* drv_bench.py computes (bandboost.measure):
+*   Zdd = vd / id, vd = v(pad_p) - v(pad_n), id = (ip - in) / 2 (diff_impedance; the model's output
+*   network reads it from 100 MHz to 30 GHz)
+*   RL = -20 log10 |(Zdd - 100) / (Zdd + 100)| (diff_return_loss_db), judged against the
+*   specification's return-loss row (> 10 dB, 100 MHz .. 6.25 GHz) worst over both data states
+*   mode conversion = 20 log10 |Scd11| (mode_conversion_db), printed beside it
+* The sweep is linear, 50 MHz steps from 100 MHz to 30 GHz, so 6.25 and 12.5 GHz are points of it.
+* The boost code runs 0 .. 7 inside the deck (one raw file a code, drv_cap_<code>.raw).
+* Tokens @...@ are set by drv_bench.py (termination code and input levels).
 .include header.spice
 .include cells.spice
+.include $ROOT/circuits/tx_drv.sp
 
 vdd vdd 0 {vdd}
 viref vref 0 {vdd}
-iref vref iref dc 100u
-Xbias iref 0 vbn_cml vbn_dc vbn_bst vhp vdd 0 bias
+iref_a vref a_iref dc 100u
+Xbias_a a_iref 0 a_vbn_cml a_vbn_dc a_vbn_bst a_vhp vdd 0 bias
+iref_d vref d_iref dc 100u
+Xbias_d d_iref 0 d_vbn_cml d_vbn_dc d_vbn_bst d_vhp vdd 0 bias
+iref_m vref m_iref dc 100u
+Xbias_m m_iref 0 m_vbn_cml m_vbn_dc m_vbn_bst m_vhp vdd 0 bias
 
-vb0 b0 0 @B0@
-vb1 b1 0 @B1@
-vb2 b2 0 @B2@
+vb0 b0 0 0
+vb1 b1 0 0
+vb2 b2 0 0
 vc0 c0 0 @C0@
 vc1 c1 0 @C1@
 vc2 c2 0 @C2@
@@ -32,34 +48,35 @@ vc4 c4 0 @C4@
 * ---- A: input side ----
 vinp a_in_p 0 dc @VIN_P@ ac 0.5
 vinn a_in_n 0 dc @VIN_N@ ac -0.5
-XApre a_in_p a_in_n vbn_cml a_pre_p a_pre_n vdd 0 predrv
-XAdc a_pre_p a_pre_n vbn_dc a_pad_p a_pad_n vdd 0 dcdrv
-XAbst a_pre_p a_pre_n b0 b1 b2 vbn_bst vhp a_pad_p a_pad_n vdd 0 booster
-XAtp a_pad_p c0 c1 c2 c3 c4 vdd 0 term
-XAtn a_pad_n c0 c1 c2 c3 c4 vdd 0 term
-XAep a_pad_p vdd 0 pad_esd
-XAen a_pad_n vdd 0 pad_esd
+XA a_in_p a_in_n b0 b1 b2 c0 c1 c2 c3 c4 a_vbn_cml a_vbn_dc a_vbn_bst a_vhp a_pad_p a_pad_n vdd 0 tx_drv
 RAfp a_pad_p vdd 50
 RAfn a_pad_n vdd 50
 
-* ---- B: the pads of the whole driver ----
-vbip b_in_p 0 {vdd}
-vbin b_in_n 0 {vdd-0.3}
-XBpre b_in_p b_in_n vbn_cml b_pre_p b_pre_n vdd 0 predrv
-XBdc b_pre_p b_pre_n vbn_dc b_pad_p b_pad_n vdd 0 dcdrv
-XBbst b_pre_p b_pre_n b0 b1 b2 vbn_bst vhp b_pad_p b_pad_n vdd 0 booster
-XBtp b_pad_p c0 c1 c2 c3 c4 vdd 0 term
-XBtn b_pad_n c0 c1 c2 c3 c4 vdd 0 term
-XBep b_pad_p vdd 0 pad_esd
-XBen b_pad_n vdd 0 pad_esd
-LBfp b_pad_p b_fp 1
-LBfn b_pad_n b_fn 1
-RBfp b_fp vdd 50
-RBfn b_fn vdd 50
-vBap b_pad_p b_ap dc 0 ac 0.5
-vBan b_pad_n b_an dc 0 ac -0.5
-CBap b_ap vdd 1
-CBan b_an vdd 1
+* ---- BD: the pads of the whole driver, differential drive ----
+vdip d_in_p 0 @VIN_P@
+vdin d_in_n 0 @VIN_N@
+XD d_in_p d_in_n b0 b1 b2 c0 c1 c2 c3 c4 d_vbn_cml d_vbn_dc d_vbn_bst d_vhp d_pad_p d_pad_n vdd 0 tx_drv
+LDfp d_pad_p d_fp 1
+LDfn d_pad_n d_fn 1
+RDfp d_fp vdd 50
+RDfn d_fn vdd 50
+vDap d_pad_p d_ap dc 0 ac 0.5
+vDan d_pad_n d_an dc 0 ac -0.5
+CDap d_ap vdd 1
+CDan d_an vdd 1
+
+* ---- BC: the same, common-mode drive ----
+vcip m_in_p 0 @VIN_P@
+vcin m_in_n 0 @VIN_N@
+XM m_in_p m_in_n b0 b1 b2 c0 c1 c2 c3 c4 m_vbn_cml m_vbn_dc m_vbn_bst m_vhp m_pad_p m_pad_n vdd 0 tx_drv
+LMfp m_pad_p m_fp 1
+LMfn m_pad_n m_fn 1
+RMfp m_fp vdd 50
+RMfn m_fn vdd 50
+vMap m_pad_p m_ap dc 0 ac 0.5
+vMan m_pad_n m_an dc 0 ac 0.5
+CMap m_ap vdd 1
+CMan m_an vdd 1
 
 * ---- C: term and pad_esd alone ----
 XCtp c_pad_p c0 c1 c2 c3 c4 vdd 0 term
@@ -68,7 +85,7 @@ XCep c_pad_p vdd 0 pad_esd
 XCen c_pad_n vdd 0 pad_esd
 LCfp c_pad_p c_fp 1
 LCfn c_pad_n c_fn 1
-* the far end's DC path, as in B (the pads sit at vdd here: no driver current)
+* the far end's DC path, as in BD (the pads sit at vdd here: no driver current)
 RCfp c_fp vdd 50
 RCfn c_fn vdd 50
 vCap c_pad_p c_ap dc 0 ac 0.5
@@ -79,13 +96,27 @@ CCan c_an vdd 1
 .options noopiter
 
 .control
-ac dec 40 1e8 12.5e9
-let a_iin = -i(vinp)
-let b_id = -i(vbap)
-let b_vd = v(b_pad_p) - v(b_pad_n)
-let c_id = -i(vcap)
-let c_vd = v(c_pad_p) - v(c_pad_n)
-write drv_cap.raw a_iin v(a_in_p) b_id b_vd c_id c_vd
+let vv = @vdd[dc]
+foreach code 0 1 2 3 4 5 6 7
+  let cv = $code
+  let lv = vv*(cv - 2*floor(cv/2))
+  alter vb0 dc = $&lv
+  let lv = vv*(floor(cv/2) - 2*floor(cv/4))
+  alter vb1 dc = $&lv
+  let lv = vv*floor(cv/4)
+  alter vb2 dc = $&lv
+  ac lin 599 1e8 3e10
+  * currents into the pads from their sources: ngspice's i(v) flows into the source's + node
+  let a_iin = -i(vinp)
+  let d_ip = -i(vdap)
+  let d_in = -i(vdan)
+  let m_ip = -i(vmap)
+  let m_in = -i(vman)
+  let c_ip = -i(vcap)
+  let c_in = -i(vcan)
+  set fn = drv_cap_{$code}.raw
+  write $fn a_iin v(a_in_p) v(d_pad_p) v(d_pad_n) d_ip d_in v(m_pad_p) v(m_pad_n) m_ip m_in v(c_pad_p) v(c_pad_n) c_ip c_in
+end
 echo "drv_cap_done = 1"
 .endc
 .end

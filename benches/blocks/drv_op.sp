@@ -1,14 +1,9 @@
-* drv_op: operating points of the driver: tail currents, supply currents, pad levels, output
-* impedance with the driver at the pad, and electrical idle
+* drv_op: operating points of the driver: tail currents, supply currents, pad levels and
+* electrical idle (the output impedance has its own deck, drv_zout)
 *
 * The blocks of tx_drv one by one (each on its own supply source), the bias block, static data
 * (in_p at vdd, in_n at vdd - 0.3 V: a 1), the far end of 50 ohm a side to its own supply. For each
-* boost code 0 .. 7 and for idle, one operating point each; for the output impedance more, with
-* 1 mA and 3 mA drawn out of pad_p (the high pad) and then out of pad_n (the low pad), as
-* term_zout draws them (zout), and 0 and 0.2 mA (zinc, the incremental value at the operating point):
-*   zout_tx = 1 / (1/zout_meas - 1/50), zout_meas = -(v2 - v1) / (i2 - i1) (ohm), the far end's
-*   50 ohm taken out, so zout_tx is term, pad_esd and the driver's drains together. Judged against
-*   the specification's output-impedance row (47 .. 53 ohm) at the codes calibration finds.
+* boost code 0 .. 7 and for idle, one operating point each.
 * Device currents are the models' own (@n...[ids]); supply currents are the sources'.
 * Figures are echoed as drv_op_NAME_CODE = value; drv_bench.py passes them on.
 * Tokens @...@ are set by drv_bench.py (the termination code).
@@ -46,8 +41,6 @@ Xesd_n pad_n vdd_t 0 pad_esd
 
 Rfp pad_p vfar 50
 Rfn pad_n vfar 50
-ipp pad_p 0 dc 0
-ipn pad_n 0 dc 0
 
 * See term_zout: gmin stepping from the start converges where plain Newton does not.
 .options noopiter
@@ -63,8 +56,6 @@ foreach code 0 1 2 3 4 5 6 7
   alter vb1 dc = $&lv
   let lv = vv*floor(cv/4)
   alter vb2 dc = $&lv
-  alter ipp dc = 0
-  alter ipn dc = 0
   op
   let x = v(pad_p)
   echo "drv_op_pad_p_v_$code = $&x"
@@ -108,53 +99,6 @@ foreach code 0 1 2 3 4 5 6 7
   echo "drv_op_i_vbn_cml_diode_ua_$code = $&x"
   let x = @n.xbias.nhpr[ids]*1e6
   echo "drv_op_i_vhp_replica_ua_$code = $&x"
-  * output impedance: 1 mA and 3 mA out of each pad in turn
-  alter ipp dc = 1m
-  op
-  let x = v(pad_p)
-  set vp1 = $&x
-  alter ipp dc = 3m
-  op
-  let x = v(pad_p)
-  set vp2 = $&x
-  alter ipp dc = 0
-  alter ipn dc = 1m
-  op
-  let x = v(pad_n)
-  set vn1 = $&x
-  alter ipn dc = 3m
-  op
-  let x = v(pad_n)
-  set vn2 = $&x
-  alter ipn dc = 0
-  * incremental: 0 and 0.2 mA out of each pad
-  op
-  let x = v(pad_p)
-  set vp0 = $&x
-  let x = v(pad_n)
-  set vn0 = $&x
-  alter ipp dc = 0.2m
-  op
-  let x = v(pad_p)
-  set vpi = $&x
-  alter ipp dc = 0
-  alter ipn dc = 0.2m
-  op
-  let x = v(pad_n)
-  set vni = $&x
-  alter ipn dc = 0
-  let zm = ($vp0 - $vpi)/0.2e-3
-  let x = 1/(1/zm - 1/50)
-  echo "drv_op_zinc_p_ohm_$code = $&x"
-  let zm = ($vn0 - $vni)/0.2e-3
-  let x = 1/(1/zm - 1/50)
-  echo "drv_op_zinc_n_ohm_$code = $&x"
-  let zm = ($vp1 - $vp2)/2e-3
-  let x = 1/(1/zm - 1/50)
-  echo "drv_op_zout_p_ohm_$code = $&x"
-  let zm = ($vn1 - $vn2)/2e-3
-  let x = 1/(1/zm - 1/50)
-  echo "drv_op_zout_n_ohm_$code = $&x"
 end
 * electrical idle, code 7
 alter vidle dc = $vvs

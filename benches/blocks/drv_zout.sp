@@ -1,0 +1,121 @@
+* drv_zout: output impedance of each pad at the operating point, incremental, both data states,
+* every boost code asked for
+*
+* The block under test (tx_drv with the bias block beside it, or, in the test of the measurement,
+* a plain resistor network) sits between static inputs and the far end of 50 ohm a side to its
+* own supply at vdd. At each boost code and data state (a 1: in_p at vdd, in_n at vdd - 0.3 V; a 0:
+* the other way), a small current +delta and then -delta is drawn out of one pad at a time (ipp,
+* ipn) and the operating point solved. Printed for each point, for drv_bench.py to compute with:
+*   zr_<code>_<state>_<pad>_<plus|minus>_v      the pad's voltage (V)
+*   zr_<code>_<state>_<pad>_<plus|minus>_isrc   the bench source's current, read back from it (A)
+*   zr_<code>_<state>_<pad>_<plus|minus>_ifar   the current from the pad into the far end (A), by a
+*                                               0 V ammeter
+* drv_bench.py (bandboost.measure.incremental_impedance):
+*   i_block = isrc + ifar (the current the block delivers out of the pad)
+*   Zout = -(v_plus - v_minus) / (i_block_plus - i_block_minus)   (ohm)
+* so no value of the far end or of the step is typed in; judged against the specification's
+* output-impedance row (47 .. 53 ohm) on both pads in both states at the judged codes.
+* Tokens @...@ are set by drv_bench.py.
+.include header.spice
+.include cells.spice
+@INCLUDES@
+
+vdd_t vdd_t 0 {vdd}
+vfar vfar 0 {vdd}
+
+vsp in_p 0 {vdd}
+vsn in_n 0 {vdd-0.3}
+vb0 b0 0 0
+vb1 b1 0 0
+vb2 b2 0 0
+vc0 c0 0 @C0@
+vc1 c1 0 @C1@
+vc2 c2 0 @C2@
+vc3 c3 0 @C3@
+vc4 c4 0 @C4@
+
+* ---- the block under test: nets in_p in_n b0 b1 b2 c0..c4 pad_p pad_n, supply vdd_t ----
+@DUT@
+
+* far end, each side through a 0 V ammeter
+vamp pad_p fp 0
+Rfp fp vfar 50
+vamn pad_n fn 0
+Rfn fn vfar 50
+* the bench's small-step sources: current out of each pad
+ipp pad_p 0 dc 0
+ipn pad_n 0 dc 0
+
+.options noopiter reltol=1e-6 vntol=1e-9 abstol=1e-15
+
+.control
+let vv = @vdd_t[dc]
+let dl = @DELTA@
+foreach code @CODES@
+  let cv = $code
+  let lv = vv*(cv - 2*floor(cv/2))
+  alter vb0 dc = $&lv
+  let lv = vv*(floor(cv/2) - 2*floor(cv/4))
+  alter vb1 dc = $&lv
+  let lv = vv*floor(cv/4)
+  alter vb2 dc = $&lv
+  foreach st 1 0
+    if $st > 0
+      set state = one
+      alter vsp dc = $&vv
+      let lv = vv - 0.3
+      alter vsn dc = $&lv
+    else
+      set state = zero
+      let lv = vv - 0.3
+      alter vsp dc = $&lv
+      alter vsn dc = $&vv
+    end
+    let x = @vsp[dc]
+    echo "zr_{$code}_{$state}_in_p_v = $&x"
+    let x = @vsn[dc]
+    echo "zr_{$code}_{$state}_in_n_v = $&x"
+    * pad_p, +delta then -delta
+    alter ipn dc = 0
+    alter ipp dc = $&dl
+    op
+    let x = v(pad_p)
+    echo "zr_{$code}_{$state}_p_plus_v = $&x"
+    let x = @ipp[dc]
+    echo "zr_{$code}_{$state}_p_plus_isrc = $&x"
+    let x = i(vamp)
+    echo "zr_{$code}_{$state}_p_plus_ifar = $&x"
+    let lv = -dl
+    alter ipp dc = $&lv
+    op
+    let x = v(pad_p)
+    echo "zr_{$code}_{$state}_p_minus_v = $&x"
+    let x = @ipp[dc]
+    echo "zr_{$code}_{$state}_p_minus_isrc = $&x"
+    let x = i(vamp)
+    echo "zr_{$code}_{$state}_p_minus_ifar = $&x"
+    * pad_n, +delta then -delta
+    alter ipp dc = 0
+    alter ipn dc = $&dl
+    op
+    let x = v(pad_n)
+    echo "zr_{$code}_{$state}_n_plus_v = $&x"
+    let x = @ipn[dc]
+    echo "zr_{$code}_{$state}_n_plus_isrc = $&x"
+    let x = i(vamn)
+    echo "zr_{$code}_{$state}_n_plus_ifar = $&x"
+    let lv = -dl
+    alter ipn dc = $&lv
+    op
+    let x = v(pad_n)
+    echo "zr_{$code}_{$state}_n_minus_v = $&x"
+    let x = @ipn[dc]
+    echo "zr_{$code}_{$state}_n_minus_isrc = $&x"
+    let x = i(vamn)
+    echo "zr_{$code}_{$state}_n_minus_ifar = $&x"
+    alter ipn dc = 0
+  end
+end
+echo "drv_zout_done = 1"
+.endc
+.end
