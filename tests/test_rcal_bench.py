@@ -1,0 +1,231 @@
+"""The calibration benches' own computations (benches/blocks/rcal_bench.py), on synthetic inputs.
+
+No ngspice run here: the comparator's offset from a synthetic transfer, the code found from a
+synthetic replica table with a known crossing, the worst of unequal seeds in both orders, the
+mismatch copy of a netlist, and missing or garbled inputs, which must fail.
+"""
+from __future__ import annotations
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches" / "blocks"))
+
+import rcal_bench as rb  # noqa: E402
+from bandboost import spice  # noqa: E402
+
+VDD = 0.7
+
+
+def transfer(vd, vos, vdd=VDD):
+    """An ideal comparator of offset vos: out = vdd for vd > vos, else 0 (with a little droop)."""
+    return [vdd - 1e-5 if v > vos else 2e-5 for v in vd]
+
+
+# ---------------------------------------------------------------- offset from trials
+
+@pytest.mark.parametrize("vos", [3e-3, -3e-3, 0.0, 25e-3])
+def test_offset_from_a_bisection_transfer(vos):
+    # The bench's own order: two bracket ends, then bisection.
+    lo, hi = -0.07, 0.07
+    vd, out = [lo, hi], []
+    for _ in range(10):
+        mid = (lo + hi) / 2
+        vd.append(mid)
+        if mid > vos:
+            hi = mid
+        else:
+            lo = mid
+    out = transfer(vd, vos)
+    got = rb.offset_from_trials(vd, out, VDD)
+    # ten halvings of 140 mV leave 0.14 mV; the midpoint is within half of it
+    assert abs(got - vos) < 0.1e-3
+
+
+def test_offset_sign_and_scale():
+    vd = [-0.01, -0.004, -0.002, 0.0, 0.002, 0.004, 0.01]
+    assert rb.offset_from_trials(vd, transfer(vd, 0.003), VDD) == pytest.approx(0.003)
+    assert rb.offset_from_trials(vd, transfer(vd, -0.003), VDD) == pytest.approx(-0.003)
+
+
+def test_offset_swapped_polarity_fails():
+    vd = [-0.01, -0.002, 0.002, 0.01]
+    out = [VDD if v < 0.001 else 0.0 for v in vd]  # out = 1 for vd below: an inverted comparator
+    with pytest.raises(ValueError, match="monotonic"):
+        rb.offset_from_trials(vd, out, VDD)
+
+
+@pytest.mark.parametrize("vd,out", [
+    ([-0.01, 0.01], [0.0, 0.35]),            # a mid-rail output: not a decision
+    ([-0.01, 0.01], [0.0, 0.0]),             # no 1 in the bracket
+    ([-0.01, 0.01], [VDD, VDD]),             # no 0 in the bracket
+    ([-0.01, 0.01, 0.02], [0.0, VDD]),       # unequal lengths
+    ([-0.01, math.nan], [0.0, VDD]),         # garbled
+    ([], []),                                # missing
+])
+def test_offset_bad_trials_fail(vd, out):
+    with pytest.raises(ValueError):
+        rb.offset_from_trials(vd, out, VDD)
+
+
+def test_trials_missing_figure_fails():
+    figs = {f"cmp_trial_vd_v_{k}": 0.0 for k in range(rb.TRIALS)}
+    figs |= {f"cmp_trial_out_v_{k}": 0.0 for k in range(rb.TRIALS - 1)}
+    with pytest.raises(spice.SpiceError):
+        rb._trials(figs)
+
+
+# ---------------------------------------------------------------- code found
+
+def table(step=3e-3, base=0.30, vhalf=0.3245):
+    return [base + step * c for c in range(32)], [vhalf] * 32
+
+
+def test_code_found_at_a_known_crossing():
+    vrep, vhalf = table()  # vrep - vhalf crosses 0 between code 8 (-0.5 mV) and code 9 (+2.5 mV)
+    assert rb.code_found(vrep, vhalf) == (9, True)
+    # an offset of +4 mV needs vd > 4 mV: code 10 (5.5 mV); -4 mV: code 7 (-3.5 mV)
+    assert rb.code_found(vrep, vhalf, 4e-3) == (10, True)
+    assert rb.code_found(vrep, vhalf, -4e-3) == (7, True)
+    # a scalar vhalf serves too
+    assert rb.code_found(vrep, 0.3245) == (9, True)
+
+
+def test_code_found_outside_the_range():
+    vrep, vhalf = table(base=0.20)  # never above vhalf: the reference is below the range
+    assert rb.code_found(vrep, vhalf) == (31, False)
+    vrep, vhalf = table(base=0.33)  # above vhalf at code 0: the reference is above the range
+    assert rb.code_found(vrep, vhalf) == (0, False)
+
+
+@pytest.mark.parametrize("mangle", [
+    lambda v: v[:31],                              # a code missing
+    lambda v: v[:5] + [math.nan] + v[6:],          # garbled
+    lambda v: v[::-1],                             # falling with the code: swapped order
+])
+def test_code_found_garbled_table_fails(mangle):
+    vrep, vhalf = table()
+    with pytest.raises(ValueError):
+        rb.code_found(mangle(vrep), vhalf[: len(mangle(vrep))] if len(mangle(vrep)) != 32 else vhalf)
+
+
+def replica_figs():
+    vrep, vhalf = table()
+    figs = {f"vrep_v_code_{c}": vrep[c] for c in range(32)}
+    figs |= {f"vhalf_v_code_{c}": vhalf[c] for c in range(32)}
+    figs |= {f"rrep_ohm_code_{c}": 70.0 - c for c in range(32)}
+    figs |= {"rcal_rep_on_uw_code_16": 5000.0, "rcal_rep_off_uw": 1.0}
+    return figs
+
+
+def test_parse_replica():
+    t = rb.parse_replica(replica_figs(), "tt", 50.0)
+    assert t.code_nearest == 9 and t.in_range
+    assert t.vhalf_v == pytest.approx(0.3245)
+    assert len(t.vrep_v) == 32 and t.power_on_uw == 5000.0
+
+
+@pytest.mark.parametrize("drop", ["vrep_v_code_31", "vhalf_v_code_0", "rcal_rep_off_uw"])
+def test_parse_replica_missing_fails(drop):
+    figs = replica_figs()
+    del figs[drop]
+    with pytest.raises(spice.SpiceError):
+        rb.parse_replica(figs, "tt", 50.0)
+
+
+def test_parse_replica_garbled_fails():
+    figs = replica_figs()
+    figs["vrep_v_code_3"] = math.inf
+    with pytest.raises(spice.SpiceError):
+        rb.parse_replica(figs, "tt", 50.0)
+
+
+# ---------------------------------------------------------------- worst seed
+
+def test_worst_unequal_in_both_orders():
+    assert rb.worst({1: 0.5e-3, 2: -0.9e-3}) == (2, -0.9e-3)
+    assert rb.worst({1: -0.9e-3, 2: 0.5e-3}) == (1, -0.9e-3)
+    assert rb.worst({1: 0.9, 2: -0.5}) == (1, 0.9)
+    assert rb.worst({1: -0.5, 2: 0.9}) == (2, 0.9)
+    assert rb.worst({3: 0.4, 1: -0.4}) == (1, -0.4)  # a tie: the lower seed
+
+
+@pytest.mark.parametrize("values", [{}, {1: math.nan, 2: 0.1}])
+def test_worst_bad_input_fails(values):
+    with pytest.raises(ValueError):
+        rb.worst(values)
+
+
+def test_calibration_errors_worst_seed_in_both_orders():
+    t = rb.parse_replica(replica_figs(), "tt", 50.0)
+    zout = {c: 70.0 - 2.0 * c for c in range(32)}  # code 9: 52 ohm, 10: 50, 7: 56, 11: 48
+    for offsets, seed, code in (({1: 4e-3, 2: -4e-3}, 2, 7), ({1: -4e-3, 2: 4e-3}, 1, 7)):
+        f = rb.calibration_errors(t, offsets, zout)
+        assert f["rcal_worst_seed"] == seed
+        assert f["rcal_code"] == code
+        assert f["rcal_err_ohm"] == pytest.approx(56.0 - 50.0)
+        assert f["rcal_code_ideal_cmp"] == 9 and f["rcal_err_ohm_ideal_cmp"] == pytest.approx(2.0)
+        assert f["term_code_50"] == 10
+    with pytest.raises(ValueError):
+        rb.calibration_errors(t, {1: 0.0}, {c: 50.0 for c in range(31)})
+
+
+def test_bracket_known_answer():
+    lo, hi = rb.bracket_ohm(50.0, 0.35, 0.07)  # vd / vtop = 0.1: 50 x 0.4 / 0.6 and 50 x 0.6 / 0.4
+    assert lo == pytest.approx(100.0 / 3.0)
+    assert hi == pytest.approx(75.0)
+    with pytest.raises(ValueError):
+        rb.bracket_ohm(50.0, 0.05, 0.07)
+
+
+# ---------------------------------------------------------------- mismatch copy
+
+NETLIST = """* cells
+.subckt other a b vdd vss
+Nx a b vss vss nmos_slvt l=20n nfin=2
+.ends other
+.SUBCKT cmp in_p in_n strobe out vdd vss
+.param afin=1
+Na out in_p vss vss nmos_slvt l=20n nfin=2
+cw out vss 1f
+Nb out in_n vdd vdd pmos_slvt l=20n
++ nfin=4
+Nc x y vss vss nmos_slvt l=20n nfin=2
+.ends cmp
+"""
+
+
+def test_mismatch_netlist_draws_every_transistor_of_the_cell():
+    text, draws = rb.mismatch_netlist(NETLIST, "cmp", seed=3)
+    want = np.random.default_rng(3).normal(0.0, 15e-3, 3)
+    assert np.allclose(draws, want)
+    lines = text.splitlines()
+    assert lines[2] == "Nx a b vss vss nmos_slvt l=20n nfin=2"  # the other cell is untouched
+    assert lines[6].endswith(f"delvtrand={want[0]:.6e}")
+    assert lines[9] == f"+ nfin=4 delvtrand={want[1]:.6e}"  # on the statement's last line
+    assert lines[10].endswith(f"delvtrand={want[2]:.6e}")
+    assert "delvtrand" not in lines[7]  # not on a capacitor
+    # a sigma of 15 mV: 400 draws have a standard deviation within 10 % of it
+    big = ".subckt cmp a\n" + "".join(f"N{k} a a a a nmos_slvt\n" for k in range(400)) + ".ends\n"
+    _, many = rb.mismatch_netlist(big, "cmp", seed=1)
+    assert 13.5e-3 < np.std(many) < 16.5e-3
+    # fixed seeds: the same seed gives the same draws, another seed others
+    assert rb.mismatch_netlist(NETLIST, "cmp", 3)[1] == draws
+    assert rb.mismatch_netlist(NETLIST, "cmp", 4)[1] != draws
+
+
+@pytest.mark.parametrize("text", [
+    NETLIST.replace(".SUBCKT cmp", ".SUBCKT cmq"),                   # no such cell
+    NETLIST.replace("nfin=4", "nfin=4 delvtrand=0.01"),               # already drawn
+    ".subckt cmp a\nr1 a 0 1k\n.ends\n",                              # no transistor
+    ".subckt cmp a\nN1 a a a a nmos_slvt\n",                          # no .ends
+    NETLIST + NETLIST.split("\n", 4)[4],                              # the cell twice
+])
+def test_mismatch_netlist_bad_input_fails(text):
+    with pytest.raises(ValueError):
+        rb.mismatch_netlist(text, "cmp", 1)
