@@ -292,3 +292,154 @@ def test_unknown_keyword_fails():
         measure.pad_boost(T, V, T, V, t0_hf=0.0, t0_lf=0.0, run_length=16)
     with pytest.raises(TypeError):
         measure.return_loss_db(FQ, ZV, ZV, z0=100.0)
+
+
+# ---- differential return loss from both pads, mode conversion -----------------------------------
+
+def side_currents(zp, zn, vp=0.5, vn=-0.5):
+    """Pads driven by ideal sources vp and vn, each side a load to AC ground: ip = vp/zp, in = vn/zn."""
+    return vp / zp, vn / zn
+
+
+def test_diff_return_loss_of_rc_sides_against_closed_form():
+    f = np.array([1e8, 6.25e9, 12.5e9])
+    z = R_SIDE / (1 + 2j * np.pi * f * R_SIDE * C_SIDE)
+    vp, vn = np.full(3, 0.5 + 0j), np.full(3, -0.5 + 0j)
+    ip, i_n = side_currents(z, z)
+    # Zdd = vd / ((ip - in)/2) = 1 / (0.5/z) = 2z: the closed form of test_return_loss_of_parallel_rc
+    assert measure.diff_impedance(f, vp, vn, ip, i_n) == pytest.approx(2 * z, rel=1e-12)
+    x = 2 * np.pi * f * R_SIDE * C_SIDE
+    rl = measure.diff_return_loss_db(f, vp, vn, ip, i_n)
+    assert rl == pytest.approx(-20 * np.log10(x / np.sqrt(4 + x**2)), abs=1e-9)
+    assert rl[1:] == pytest.approx([13.510, 8.032], abs=2e-3)
+
+
+@pytest.mark.parametrize("rp, rn", [(40.0, 60.0), (60.0, 40.0)])
+def test_diff_return_loss_unequal_sides_either_order(rp, rn):
+    """Sides of 40 and 60 ohm: id = (0.5/40 + 0.5/60)/2, Zdd = 4 / (1/40 + 1/60) = 96 ohm, whichever
+    pad holds which side; one pad's current alone would read 80 or 120 ohm."""
+    f = np.array([1e9, 2e9])
+    vp, vn = np.full(2, 0.5 + 0j), np.full(2, -0.5 + 0j)
+    ip, i_n = side_currents(np.full(2, rp), np.full(2, rn))
+    z = measure.diff_impedance(f, vp, vn, ip, i_n)
+    assert z == pytest.approx([96.0, 96.0], rel=1e-12)
+    gamma = 4.0 / 196.0
+    assert measure.diff_return_loss_db(f, vp, vn, ip, i_n) == pytest.approx(-20 * math.log10(gamma), abs=1e-9)
+    # the one-pad figure would not be 96 ohm: the test tells the two apart
+    assert abs(measure.return_loss_db(f, vp - vn, ip)[0] - (-20 * math.log10(gamma))) > 5
+
+
+@pytest.mark.parametrize("rp, rn", [(40.0, 60.0), (60.0, 40.0)])
+def test_mode_conversion_of_unequal_resistors(rp, rn):
+    """Two resistors to ground: S11 = (rp - 50)/(rp + 50), S22 likewise, S12 = S21 = 0, so
+    Scd11 = (S11 - S22)/2 and Sdd11 = (S11 + S22)/2: -0.1010 and -0.0101 for 40 / 60 ohm (sign flips
+    with the order; the magnitude, -19.9 dB, does not)."""
+    f = np.array([1e9, 5e9])
+    drive_d = (np.full(2, 0.5 + 0j), np.full(2, -0.5 + 0j), np.full(2, 0.5 / rp + 0j), np.full(2, -0.5 / rn + 0j))
+    drive_c = (np.full(2, 0.5 + 0j), np.full(2, 0.5 + 0j), np.full(2, 0.5 / rp + 0j), np.full(2, 0.5 / rn + 0j))
+    y = measure.admittance_from_two_drives(f, drive_d, drive_c)
+    assert y[0] == pytest.approx(np.diag([1 / rp, 1 / rn]), abs=1e-15)
+    s11, s22 = (rp - 50) / (rp + 50), (rn - 50) / (rn + 50)
+    mm = measure.mixed_mode(f, y)
+    assert mm.scd == pytest.approx(np.full(2, (s11 - s22) / 2), abs=1e-12)
+    assert mm.sdd == pytest.approx(np.full(2, (s11 + s22) / 2), abs=1e-12)
+    assert measure.mode_conversion_db(f, y) == pytest.approx(np.full(2, 20 * math.log10(abs(s11 - s22) / 2)), abs=1e-9)
+    assert measure.mode_conversion_db(f, y)[0] == pytest.approx(-19.91, abs=0.01)
+
+
+def test_mode_conversion_of_a_balanced_load_is_nil():
+    f = np.array([1e9])
+    y = np.array([[[1 / 50, -1e-3], [-1e-3, 1 / 50]]], dtype=complex)
+    assert measure.mode_conversion_db(f, y)[0] <= -290
+
+
+@pytest.mark.parametrize("first, second", [(("one", 10.2), ("zero", 11.0)), (("one", 11.0), ("zero", 10.2))])
+def test_worst_over_states_either_order(first, second):
+    key, value = measure.worst_over_states(dict([first, second]))
+    assert value == 10.2
+    assert key == (first[0] if first[1] < second[1] else second[0])
+
+
+# ---- incremental impedance, swing, steps ------------------------------------------------------
+
+def test_incremental_impedance_of_a_resistor_either_sign_order():
+    # 47.619 ohm (50 || 1000) to 0.7 V: +-0.2 mA moves it by -+9.52 mV
+    z = 50 * 1000 / 1050
+    assert measure.incremental_impedance(0.7 - z * 2e-4, 2e-4, 0.7 + z * 2e-4, -2e-4) == pytest.approx(z, rel=1e-12)
+    assert measure.incremental_impedance(0.7 + z * 2e-4, -2e-4, 0.7 - z * 2e-4, 2e-4) == pytest.approx(z, rel=1e-12)
+
+
+def test_dc_swing_and_settled_level():
+    ui = 40e-12
+    t = np.arange(0, 64 * ui, 0.5e-12)
+    # 16 UI of +0.2 V then 16 of -0.15 V, with a decaying overshoot after each edge
+    v = np.where((t // (16 * ui)) % 2 == 0, 0.2, -0.15) + 0.05 * np.exp(-(t % (16 * ui)) / 20e-12)
+    # the ones end at 16 and 48 UI, the zeros at 32 UI
+    swing = measure.dc_swing(t, v, 48 * ui, 32 * ui, ui)
+    # The overshoot has died away in the last 4 UI; the next edge, linear over the last 0.5 ps step of
+    # the window, takes at most (0.5 ps / 160 ps) x 0.35 V = 1.1 mV from a level.
+    assert swing == pytest.approx(0.35, abs=2e-3)
+    with pytest.raises(ValueError, match="swapped"):
+        measure.dc_swing(t, v, 32 * ui, 48 * ui, ui)
+
+
+@pytest.mark.parametrize("table, largest, at_hi, least, at_lo", [
+    ({0: -2.0, 1: -0.5, 2: 1.4, 3: 1.6}, 1.9, 1, 0.2, 2),
+    ({0: -2.0, 1: -1.8, 2: 0.1, 3: 1.6}, 1.9, 1, 0.2, 0),
+    ({0: 0.0, 1: 1.0, 2: 0.7}, 1.0, 0, -0.3, 1),
+])
+def test_boost_steps_largest_and_least_either_order(table, largest, at_hi, least, at_lo):
+    s = measure.boost_steps(table)
+    assert s.largest_db == pytest.approx(largest)
+    assert s.least_db == pytest.approx(least)
+    assert (s.largest_at, s.least_at) == (at_hi, at_lo)
+
+
+def test_cut_step_grid_and_edge():
+    t = np.linspace(0, 1e-9, 2001)
+    v = np.clip((t - 0.4e-9) / 20e-12, 0, 1)
+    samples, edge = measure.cut_step(t, v, 0.4e-9, 0.5e-12, 0.16e-9, 0.6e-9)
+    assert edge == pytest.approx(0.16e-9)
+    assert samples.size == 1201
+    k = int(round(edge / 0.5e-12))
+    assert samples[k] == pytest.approx(0.0, abs=1e-12)
+    assert samples[k + 40] == pytest.approx(1.0, abs=1e-12)  # 20 ps after the edge
+    with pytest.raises(ValueError):
+        measure.cut_step(t, v, 0.9e-9, 0.5e-12, 0.16e-9, 0.6e-9)  # runs past the waveform
+
+
+@pytest.mark.parametrize("delay", [13e-12, 57e-12])
+def test_ui_grid_finds_phase_and_latency(delay):
+    ui = 40e-12
+    bits = np.array(([1, 0] * 4 + [1] * 8 + [0] * 8 + [1, 1, 0, 1, 0, 0]) * 2)
+    t_ref = 100e-12
+    t = np.arange(0, t_ref + (bits.size + 4) * ui, 0.5e-12)
+    k = np.floor((t - t_ref - delay) / ui).astype(int)
+    v = np.where((k >= 0) & (k < bits.size), 2.0 * bits[np.clip(k, 0, bits.size - 1)] - 1.0, -1.0) * 0.2
+    t0 = measure.ui_grid(t, v, bits, t_ref, ui, max_lag=4)
+    assert t0 == pytest.approx(t_ref + delay, abs=0.6e-12)
+
+
+@pytest.mark.parametrize("call", [
+    lambda: measure.diff_impedance(FQ, ZV, ZV, ZV, ZV),  # no differential current
+    lambda: measure.diff_impedance(FQ, ZV, -ZV, ZV[:2], -ZV),
+    lambda: measure.diff_return_loss_db(FQ, ZV, -ZV, np.array([1, np.nan, 1]), -ZV),
+    lambda: measure.diff_return_loss_db(FQ, ["a"] * 3, -ZV, ZV, -ZV),
+    lambda: measure.diff_return_loss_db(FQ, ZV, -ZV, -ZV / 50, ZV / 50),  # currents reversed
+    lambda: measure.admittance_from_two_drives(FQ, (ZV, -ZV, ZV, -ZV), (ZV, -ZV, ZV, -ZV)),  # not independent
+    lambda: measure.admittance_from_two_drives(FQ, (ZV, -ZV, ZV), (ZV, ZV, ZV, ZV)),
+    lambda: measure.mixed_mode(FQ, np.zeros((2, 2, 2))),
+    lambda: measure.worst_over_states({}),
+    lambda: measure.worst_over_states({"one": float("nan")}),
+    lambda: measure.incremental_impedance(0.7, 0.0, 0.6, 1e-3),  # 100 mV: not incremental
+    lambda: measure.incremental_impedance(0.7, 1e-4, 0.7, -1e-4),  # no change: Zout 0
+    lambda: measure.boost_steps({0: 1.0}),
+    lambda: measure.boost_steps({0: 1.0, 2: 2.0}),
+    lambda: measure.boost_steps({0: 1.0, 1: float("nan")}),
+    lambda: measure.settled_level(T, V, 0.0, 40e-12),  # window before the waveform
+    lambda: measure.ui_grid(T, V, np.array([0, 1, 2, 1, 0, 1, 0, 1]), 0.0, 40e-12),
+    lambda: measure.ui_grid(T, np.full(T.size, 0.1), np.array([0, 1] * 8), 0.0, 1e-9),  # no crossings
+])
+def test_pad_measurements_refuse_missing_or_garbled_input(call):
+    with pytest.raises(ValueError):
+        call()

@@ -1,0 +1,137 @@
+"""The driver bench's own computations on synthetic inputs, and its output-impedance procedure on a
+plain resistor network in place of the driver (a tiny ngspice run)."""
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches" / "blocks"))
+
+import drv_bench  # noqa: E402
+from bandboost import spice  # noqa: E402
+
+UI = drv_bench.UI
+
+
+def test_boost_windows_hold_whole_periods_inside_their_parts():
+    p = drv_bench.boost_pattern()
+    t0 = 123e-12
+    lf, hf = drv_bench.boost_windows(t0, p)
+    f_lf, f_hf = 1 / (32 * UI), 1 / (2 * UI)
+    assert (lf[1] - lf[0]) * f_lf == pytest.approx(2.0, abs=1e-9)
+    assert (hf[1] - hf[0]) * f_hf == pytest.approx(16.0, abs=1e-9)
+    bits = np.array(p.bits)
+    i_lf = slice(round((lf[0] - t0) / UI), round((lf[1] - t0) / UI))
+    i_hf = slice(round((hf[0] - t0) / UI), round((hf[1] - t0) / UI))
+    # the low-frequency window is two periods of 16 ones then 16 zeros, the other 1010 throughout
+    assert list(bits[i_lf]) == ([1] * 16 + [0] * 16) * 2
+    assert list(bits[i_hf]) == [1, 0] * 16
+    # the edges of the step responses: 16 zeros before the rise, 16 ones before the fall
+    assert list(bits[p.rise - 16:p.rise + 1]) == [0] * 16 + [1]
+    assert list(bits[p.fall - 16:p.fall + 1]) == [1] * 16 + [0]
+    assert p.ones_end == p.fall and list(bits[p.zeros_end - 16:p.zeros_end]) == [0] * 16
+    # the step window (4 UI before, 15 after) holds no other edge
+    assert len(set(bits[p.rise - 4:p.rise])) == 1 and len(set(bits[p.rise:p.rise + 15])) == 1
+
+
+def test_mux_data_sources_put_bit_4m_plus_k_on_qk():
+    bits = [0, 1, 0, 1] + [1, 1, 0, 0] + [0, 0, 0, 1]
+    text = drv_bench.mux_data_sources(bits, vdd_token="V")
+    q = {}
+    for k in range(4):
+        body = text.split(f"vq{k} qg{k} 0 PWL(")[1].split(")")[0].replace("+", " ").split()
+        q[k] = list(zip(map(float, body[0::2]), body[1::2]))
+    t1 = drv_bench.TCK0 + drv_bench.PERIOD + drv_bench.CLKBUF_DELAY + drv_bench.C2Q  # word 1's launch
+    t2 = t1 + drv_bench.PERIOD
+    e = drv_bench.Q_EDGE / 2
+    # q0 carries bits 0, 4, 8 = 0, 1, 0; q1 bits 1, 5, 9 = 1, 1, 0; q3 bits 3, 7, 11 = 1, 0, 1
+    assert [lvl for _, lvl in q[0]] == ["0", "0", "V", "V", "0"]
+    assert [t for t, _ in q[0]] == pytest.approx([0.0, t1 - e, t1 + e, t2 - e, t2 + e], abs=1e-15)
+    assert [lvl for _, lvl in q[1]] == ["V", "V", "0"]
+    assert [t for t, _ in q[1]] == pytest.approx([0.0, t2 - e, t2 + e], abs=1e-15)
+    assert [lvl for _, lvl in q[3]] == ["V", "V", "0", "0", "V"]
+    with pytest.raises(ValueError):
+        drv_bench.mux_data_sources([0, 1, 0])  # not whole words
+    with pytest.raises(ValueError):
+        drv_bench.mux_data_sources([0, 1, 2, 1])
+
+
+def synthetic_zout_figures(z: dict, vdd=0.7, delta=2e-4, rfar=50.0):
+    """drv_zout's printed points for pads of known Zout (ohm), each pad at vdd - 5 mV, the far end
+    of rfar to vdd: v = v0 - Z_total * i_src with Z_total = Z || rfar."""
+    figs = {}
+    for (c, s, p), zo in z.items():
+        zt = zo * rfar / (zo + rfar)
+        for sg, i in (("plus", delta), ("minus", -delta)):
+            v = vdd - 5e-3 - zt * i
+            figs |= {f"zr_{c}_{s}_{p}_{sg}_v": v, f"zr_{c}_{s}_{p}_{sg}_isrc": i,
+                     f"zr_{c}_{s}_{p}_{sg}_ifar": (v - vdd) / rfar}
+    return figs
+
+
+def test_zout_from_figures_keeps_pads_and_states_apart():
+    z = {(4, "one", "p"): 49.0, (4, "one", "n"): 47.5, (4, "zero", "p"): 47.4, (4, "zero", "n"): 49.1}
+    got = drv_bench.zout_from_figures(synthetic_zout_figures(z), [4])
+    assert got == pytest.approx(z, rel=1e-9)
+    figs = synthetic_zout_figures(z)
+    del figs["zr_4_zero_n_minus_ifar"]
+    with pytest.raises(spice.SpiceError, match="zr_4_zero_n_minus_ifar"):
+        drv_bench.zout_from_figures(figs, [4])
+
+
+RESISTOR_DUT = """* a plain resistor network in place of tx_drv: each pad a termination and a sink to vss
+Rtp pad_p vdd_t 50
+Rsp pad_p 0 1k
+Rtn pad_n vdd_t 56
+Rsn pad_n 0 820"""
+
+
+def test_zout_procedure_on_a_resistor_network(tmp_path):
+    """The same deck and computation as the driver's, with resistors for the driver: each pad must
+    read its own resistance, 50 || 1000 = 47.62 and 56 || 820 = 52.42 ohm, in both data states."""
+    folder = spice.prepare(tmp_path / "zout", "tt", [])
+    spice.place_deck(folder, "drv_zout.sp", drv_bench.zout_deck(16, 0.7, [0, 5], dut=RESISTOR_DUT, includes=""))
+    log = spice.run(folder, "drv_zout.sp", timeout_s=120, expect=["drv_zout_done"])
+    z = drv_bench.zout_from_figures(spice.figures(log), [0, 5])
+    # echo prints 6 significant digits: about 1e-6 V on the 9.5 mV step, 0.01 ohm
+    for c in (0, 5):
+        for s in ("one", "zero"):
+            assert z[(c, s, "p")] == pytest.approx(50 * 1000 / 1050, abs=0.02)
+            assert z[(c, s, "n")] == pytest.approx(56 * 820 / 876, abs=0.02)
+
+
+def tables(rl_one_worse: bool):
+    codes = range(8)
+    boost = {c: -2.0 + 1.2 * c for c in codes}
+    swing = {c: 0.36 - 0.005 * c for c in codes}
+    zout = {(c, s, p): 50.0 - 0.1 * c - (0.5 if p == "n" else 0) - (0.2 if s == "zero" else 0)
+            for c in codes for s in drv_bench.STATES for p in drv_bench.PADS}
+    lo, hi = (10.2, 10.9) if rl_one_worse else (10.9, 10.2)
+    rl = {(c, s): (lo if s == "one" else hi) for c in codes for s in drv_bench.STATES}
+    rl12 = {(c, s): 6.0 + (0.1 if s == "one" else 0.0) for c in codes for s in drv_bench.STATES}
+    mode = {(c, s): -30.0 - c for c in codes for s in drv_bench.STATES}
+    return boost, swing, zout, rl, rl12, mode
+
+
+@pytest.mark.parametrize("rl_one_worse", [True, False])
+def test_judged_figures_at_the_judged_code(rl_one_worse):
+    figs = drv_bench.judged_figures(*tables(rl_one_worse), boost_code=3)
+    assert figs["swing_mvppd"] == pytest.approx(345.0)
+    assert figs["swing_mvppd_code_5"] == pytest.approx(335.0)
+    assert "swing_mvppd_code_3" not in figs
+    assert figs["zout_ohm"] == pytest.approx([49.7, 49.2, 49.5, 49.0])  # p one, n one, p zero, n zero
+    assert figs["zout_ohm_code_6_n_zero"] == pytest.approx(50 - 0.6 - 0.5 - 0.2)
+    assert figs["rl_db"] == 10.2  # the worse state, whichever it is
+    assert figs["rl_12g5_db"] == 6.0
+    assert figs["boost_low_db"] == -2.0 and figs["boost_high_db"] == pytest.approx(6.4)
+    assert figs["boost_step_db"] == pytest.approx(1.2) and figs["boost_step_least_db"] == pytest.approx(1.2)
+    assert figs["mode_conversion_db"] == -33.0
+
+
+def test_judged_figures_refuse_a_missing_code():
+    boost, swing, zout, rl, rl12, mode = tables(True)
+    del zout[(3, "zero", "n")]
+    with pytest.raises(KeyError):
+        drv_bench.judged_figures(boost, swing, zout, rl, rl12, mode, boost_code=3)
