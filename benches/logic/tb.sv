@@ -1,0 +1,644 @@
+// tb: the self-checking logic bench of bandboost-tx, around models of the analog blocks.
+//
+// One case a simulation. The case and its model come from case_params.svh, which
+// benches/logic/logic_bench.py writes into the case's run folder at run time (iverilog -I that
+// folder); the PRBS cases also read expected.hex, the words of the Python reference
+// (bandboost.prbs), from the same folder. The bench calls nothing outside this file and the RTL.
+//
+// Models (all advanced once a ckw cycle, 640 ps):
+//   replica + calibration comparator: vrep(code) and vhalf from the replica's DC table at the
+//     corner (transistors, written into case_params.svh); both nodes follow their targets with a
+//     first-order lag REP_TAU_NS, and fall to 0 V while the replica is off (rep_en_o = 0). At a
+//     rising cal_strobe_o the latched output cal becomes (vrep - vhalf > CAL_OFFSET_V), 50 ps
+//     later, and holds until the next strobe.
+//   duty-cycle corrector + phase detector (assumptions, until dcc_dly and pd_xor exist): the
+//     rising edge of phase 90k sits at EDGEk_PS + DLY_STEP_PS * trim_k; UI k runs from edge k to
+//     edge k+1 (edge 4 = edge 0 + 160 ps). pd_xor gives PD_GAIN_V_PER_PS times the difference of
+//     the two intervals the select names (sel 0: UI0+UI1 - UI2-UI3; 1: UI0 - UI1; 2: UI2 - UI3;
+//     3: UI1+UI2 - UI3-UI0), with a first-order lag PD_TAU_NS; at a rising pe_strobe_o the latched pe
+//     becomes (v > PD_OFFSET_V): the offsets are input-referred, as rcal_bench's cmp offsets are.
+//
+// Output, one line each, read by logic_bench.py (anything else is refused there):
+//   CHECK <name> PASS|FAIL <detail>
+//   FIGURE <name> <integer or real>
+//   INFO <text>
+//   SUMMARY checks <n> failures <n> unknown <n>
+// The reset test counts every output bit that is X or Z while rst_ni is held low and again after
+// its release (the count is `unknown` in SUMMARY).
+
+`timescale 1ps / 1ps
+`default_nettype none
+
+module tb;
+
+  `include "case_params.svh"
+
+  localparam integer KindTrain    = 1;
+  localparam integer KindIdle     = 2;
+  localparam integer KindPattern  = 3;
+  localparam integer KindPrbs7    = 4;
+  localparam integer KindPrbs31   = 5;
+  localparam integer KindOrder    = 6;
+  localparam integer KindResetMid = 7;
+  localparam integer KindRegs     = 8;
+
+  localparam integer CkwHalfPs    = 320;      // ckw 1.5625 GHz
+  localparam real    PeriodPs     = 160.0;    // the 6.25 GHz clock phases
+  localparam integer CapMax       = 8192;     // 16-bit words captured
+  localparam integer WatchdogCkw  = 3000000;  // ckw cycles before the bench gives up
+  localparam integer PollMax      = 4000;     // STATUS polls before a training counts as hung
+
+  // register addresses (the register map of bbtx_regs)
+  localparam [7:0] ACtrl = 8'h00, AStatus = 8'h04, ATerm = 8'h08, ABoost = 8'h0C;
+  localparam [7:0] ATrim0 = 8'h10, ATrim90 = 8'h14, ATrim180 = 8'h18, ATrim270 = 8'h1C;
+  localparam [7:0] APattern = 8'h20, ATimeout = 8'h24, ASettle = 8'h28, ACycles = 8'h2C;
+
+  // ---- the design ----
+  logic        ckw, rst_n;
+  logic        clk_word;
+  logic        reg_we, reg_re;
+  logic [7:0]  reg_addr;
+  logic [31:0] reg_wdata, reg_rdata;
+  logic [31:0] data;
+  logic [15:0] d;
+  logic [4:0]  term_code, trim0, trim90, trim180, trim270;
+  logic [2:0]  boost_code;
+  logic [1:0]  sel;
+  logic        pe_strobe, pe, cal_strobe, cal, rep_en, idle;
+
+  bbtx_logic dut (
+    .ckw_i       (ckw),
+    .rst_ni      (rst_n),
+    .clk_word_o  (clk_word),
+    .reg_we_i    (reg_we),
+    .reg_re_i    (reg_re),
+    .reg_addr_i  (reg_addr),
+    .reg_wdata_i (reg_wdata),
+    .reg_rdata_o (reg_rdata),
+    .data_i      (data),
+    .d_o         (d),
+    .term_code_o (term_code),
+    .boost_code_o(boost_code),
+    .trim0_o     (trim0),
+    .trim90_o    (trim90),
+    .trim180_o   (trim180),
+    .trim270_o   (trim270),
+    .sel_o       (sel),
+    .pe_strobe_o (pe_strobe),
+    .pe_i        (pe),
+    .cal_strobe_o(cal_strobe),
+    .cal_i       (cal),
+    .rep_en_o    (rep_en),
+    .idle_o      (idle)
+  );
+
+  initial ckw = 1'b0;
+  always #(CkwHalfPs) ckw = ~ckw;
+
+  // ---- bookkeeping ----
+  integer checks = 0, failures = 0, unknown = 0;
+  integer ckw_count = 0;
+  integer word_cycle = 0;        // word cycles since the last start
+  integer trace_fd = 0;
+
+  task automatic check(input [8*48-1:0] name, input logic ok, input [8*96-1:0] detail);
+    checks = checks + 1;
+    if (ok === 1'b1) begin
+      $display("CHECK %0s PASS %0s", name, detail);
+    end else begin
+      failures = failures + 1;
+      $display("CHECK %0s FAIL %0s", name, detail);
+    end
+  endtask
+
+  task automatic finish_bench;
+    if (trace_fd != 0) $fclose(trace_fd);
+    $display("SUMMARY checks %0d failures %0d unknown %0d", checks, failures, unknown);
+    $finish;
+  endtask
+
+  always @(posedge ckw) begin
+    ckw_count = ckw_count + 1;
+    if (ckw_count > WatchdogCkw) begin
+      check("watchdog", 1'b0, "the case ran past its cycle limit");
+      finish_bench();
+    end
+  end
+
+  always @(posedge clk_word) word_cycle = word_cycle + 1;
+
+  // ---- the replica and the calibration comparator ----
+  real vrep_node = 0.0, vhalf_node = 0.0;
+  real a_rep, a_pd;
+  integer cal_strobes = 0, cal_strobes_off = 0, cal_strobes_unsettled = 0;
+
+  initial begin
+    a_rep = 1.0 - $exp(-2.0 * CkwHalfPs / (REP_TAU_NS * 1000.0));
+    a_pd  = 1.0 - $exp(-2.0 * CkwHalfPs / (PD_TAU_NS * 1000.0));
+  end
+
+  function automatic real vrep_target(input logic [4:0] code, input logic en);
+    if (en !== 1'b1 || (^code) === 1'bx) return 0.0;
+    return vrep_v(code);
+  endfunction
+
+  function automatic real vhalf_target(input logic [4:0] code, input logic en);
+    if (en !== 1'b1 || (^code) === 1'bx) return 0.0;
+    return vhalf_v(code);
+  endfunction
+
+  always @(posedge ckw) begin
+    vrep_node  = vrep_node + (vrep_target(term_code, rep_en) - vrep_node) * a_rep;
+    vhalf_node = vhalf_node + (vhalf_target(term_code, rep_en) - vhalf_node) * a_rep;
+  end
+
+  function automatic real absr(input real x);
+    return (x < 0.0) ? -x : x;
+  endfunction
+
+  initial cal = 1'b0;
+  always @(posedge cal_strobe) begin : cal_cmp
+    logic decision;
+    cal_strobes = cal_strobes + 1;
+    if (rep_en !== 1'b1) cal_strobes_off = cal_strobes_off + 1;
+    if (absr(vrep_node - vrep_target(term_code, rep_en)) > 0.2e-3 ||
+        absr(vhalf_node - vhalf_target(term_code, rep_en)) > 0.2e-3) begin
+      cal_strobes_unsettled = cal_strobes_unsettled + 1;
+    end
+    if (CAL_STUCK >= 0) decision = CAL_STUCK[0];
+    else decision = (vrep_node - vhalf_node > CAL_OFFSET_V);
+    cal <= #50 decision;
+    if (trace_fd != 0) $fdisplay(trace_fd, "%0d,cal,0,%0d,%0d", word_cycle, term_code, decision);
+  end
+
+  // ---- the corrector and the phase detector (assumed model) ----
+  real pd_node = 0.0;
+  integer pe_strobes = 0, pe_strobes_unsettled = 0;
+
+  // The four UI widths at the present trims (ps), recomputed whenever a trim moves. Plain
+  // variables, not nested real functions: Icarus loses the value of an automatic real function
+  // called twice in one expression.
+  real ui0_ps = 40.0, ui1_ps = 40.0, ui2_ps = 40.0, ui3_ps = 40.0;
+  always @(trim0 or trim90 or trim180 or trim270) begin : widths
+    real e0, e1, e2, e3;
+    e0 = EDGE0_PS + DLY_STEP_PS * trim0;
+    e1 = EDGE1_PS + DLY_STEP_PS * trim90;
+    e2 = EDGE2_PS + DLY_STEP_PS * trim180;
+    e3 = EDGE3_PS + DLY_STEP_PS * trim270;
+    ui0_ps = e1 - e0;
+    ui1_ps = e2 - e1;
+    ui2_ps = e3 - e2;
+    ui3_ps = e0 + PeriodPs - e3;
+  end
+
+  function real pd_target(input logic [1:0] s, input logic [19:0] trims);
+    real v;
+    v = 0.0;
+    if ((^{s, trims}) !== 1'bx) begin
+      case (s)
+        2'd0: v = PD_GAIN_V_PER_PS * ((ui0_ps + ui1_ps) - (ui2_ps + ui3_ps));
+        2'd1: v = PD_GAIN_V_PER_PS * (ui0_ps - ui1_ps);
+        2'd2: v = PD_GAIN_V_PER_PS * (ui2_ps - ui3_ps);
+        default: v = PD_GAIN_V_PER_PS * ((ui1_ps + ui2_ps) - (ui3_ps + ui0_ps));
+      endcase
+    end
+    pd_target = v;
+  endfunction
+
+  function real ui_spread_ps;
+    real lo, hi;
+    lo = ui0_ps;
+    hi = ui0_ps;
+    if (ui1_ps < lo) lo = ui1_ps;
+    if (ui1_ps > hi) hi = ui1_ps;
+    if (ui2_ps < lo) lo = ui2_ps;
+    if (ui2_ps > hi) hi = ui2_ps;
+    if (ui3_ps < lo) lo = ui3_ps;
+    if (ui3_ps > hi) hi = ui3_ps;
+    ui_spread_ps = hi - lo;
+  endfunction
+
+  always @(posedge ckw) pd_node = pd_node + (pd_target(sel, {trim0, trim90, trim180, trim270}) - pd_node) * a_pd;
+
+  initial pe = 1'b0;
+  always @(posedge pe_strobe) begin : pe_cmp
+    logic decision;
+    pe_strobes = pe_strobes + 1;
+    if (absr(pd_node - pd_target(sel, {trim0, trim90, trim180, trim270})) > 0.2e-3) pe_strobes_unsettled = pe_strobes_unsettled + 1;
+    if (PD_STUCK >= 0) decision = PD_STUCK[0];
+    else decision = (pd_node > PD_OFFSET_V);
+    pe <= #50 decision;
+    if (trace_fd != 0) begin
+      $fdisplay(trace_fd, "%0d,pe,%0d,%0d,%0d", word_cycle, (sel == 0) ? 2 : (sel == 1) ? 1 : 3,
+                (sel == 0) ? trim180 : (sel == 1) ? trim90 : trim270, decision);
+    end
+  end
+
+  // ---- capture of the 16-bit words on ckw ----
+  logic [15:0] cap [0:CapMax-1];
+  integer cap_n = 0;
+  logic   capturing = 1'b0;
+
+  always @(posedge ckw) begin
+    #1;
+    if (capturing && cap_n < CapMax) begin
+      cap[cap_n] = d;
+      cap_n = cap_n + 1;
+    end
+  end
+
+  // data_i: word n of the order case is {2n+1, 2n} (bits 31:16, 15:0)
+  integer data_n = 1;
+  always @(posedge clk_word) begin
+    #5;
+    data <= {data_n[14:0], 1'b1, data_n[14:0], 1'b0};
+    data_n = data_n + 1;
+  end
+
+  // ---- the register bus, driven between word-clock edges ----
+  task automatic reg_write(input [7:0] addr, input [31:0] wdata);
+    @(negedge clk_word);
+    reg_we    = 1'b1;
+    reg_addr  = addr;
+    reg_wdata = wdata;
+    @(negedge clk_word);
+    reg_we    = 1'b0;
+    reg_addr  = 8'h00;
+    reg_wdata = 32'h0;
+  endtask
+
+  task automatic reg_read(input [7:0] addr, output [31:0] rdata);
+    @(negedge clk_word);
+    reg_re   = 1'b1;
+    reg_addr = addr;
+    @(negedge clk_word);
+    reg_re   = 1'b0;
+    reg_addr = 8'h00;
+    rdata    = reg_rdata;
+  endtask
+
+  task automatic wait_word_cycles(input integer n);
+    repeat (n) @(posedge clk_word);
+  endtask
+
+  // ---- the reset test ----
+  function automatic integer unknown_bits;
+    logic [82:0] outs;
+    integer n;
+    outs = {clk_word, reg_rdata, d, term_code, boost_code, trim0, trim90, trim180, trim270, sel,
+            pe_strobe, cal_strobe, rep_en, idle};
+    n = 0;
+    for (integer k = 0; k < 83; k++) begin
+      if (outs[k] !== 1'b0 && outs[k] !== 1'b1) n = n + 1;
+    end
+    return n;
+  endfunction
+
+  task automatic check_reset_values(input [8*48-1:0] name);
+    check(name, term_code === 5'd16 && trim0 === 5'd16 && trim90 === 5'd16 && trim180 === 5'd16 &&
+          trim270 === 5'd16 && boost_code === 3'd0 && sel === 2'd0 && pe_strobe === 1'b0 &&
+          cal_strobe === 1'b0 && rep_en === 1'b0 && idle === 1'b1 && d === 16'h0 &&
+          reg_rdata === 32'h0,
+          "codes 16, trims 16, boost 0, strobes 0, replica off, idle 1, d 0");
+  endtask
+
+  // Hold rst_ni low for 10 ns, count unknown outputs during it and 20 ckw cycles after release.
+  task automatic apply_reset(input [8*48-1:0] name);
+    integer n_low, n_after;
+    #(137);
+    rst_n = 1'b0;
+    #(100);
+    n_low = unknown_bits();
+    #(10000);
+    check_reset_values(name);
+    @(negedge ckw);
+    rst_n = 1'b1;
+    repeat (20) @(posedge ckw);
+    #(10);
+    n_after = unknown_bits();
+    unknown = unknown + n_low + n_after;
+    $display("FIGURE %0s_unknown_low %0d", name, n_low);
+    $display("FIGURE %0s_unknown_released %0d", name, n_after);
+  endtask
+
+  // ---- training ----
+  logic [31:0] status, rd;
+  integer polls;
+
+  task automatic start_training(input logic write_boost_first);
+    if (write_boost_first) reg_write(ABoost, {25'd0, 1'b1, 3'd0, BOOST_CODE[2:0]});
+    word_cycle = 0;
+    reg_write(ACtrl, 32'h0000_0003);  // start, idle kept, mode data
+  endtask
+
+  // Poll STATUS until training ends; returns 0 if it never does.
+  task automatic wait_done(output logic ended);
+    ended = 1'b0;
+    polls = 0;
+    wait_word_cycles(8);
+    while (!ended && polls < PollMax) begin
+      wait_word_cycles(32);
+      reg_read(AStatus, status);
+      polls = polls + 1;
+      if (BOOST_WRITE == 1 && status[11:8] == 4'd10 && status[0]) begin
+        // the sequencer waits in its boost step: software writes the model's code now
+        wait_word_cycles(100);
+        reg_write(ABoost, {25'd0, 1'b1, 3'd0, BOOST_CODE[2:0]});
+      end
+      if (!status[0]) ended = 1'b1;
+    end
+  endtask
+
+  function automatic logic near(input integer got, input integer want, input integer tol);
+    return (got >= want - tol) && (got <= want + tol);
+  endfunction
+
+  // Train and check every code and flag against the case's expectations.
+  task automatic train_and_check(input [8*24-1:0] tag);
+    logic ended;
+    logic [4:0] flags;
+    logic [31:0] term_r, boost_r, t0_r, t90_r, t180_r, t270_r, cycles_r;
+    integer want;
+    start_training(BOOST_WRITE == 0);
+    wait_done(ended);
+    check("training_ends", ended, "STATUS.busy falls within the poll limit");
+    reg_read(AStatus, status);
+    reg_read(ATerm, term_r);
+    reg_read(ABoost, boost_r);
+    reg_read(ATrim0, t0_r);
+    reg_read(ATrim90, t90_r);
+    reg_read(ATrim180, t180_r);
+    reg_read(ATrim270, t270_r);
+    reg_read(ACycles, cycles_r);
+    flags = status[6:2];
+    check("done", status[1] === 1'b1 && status[0] === 1'b0, "STATUS done 1, busy 0");
+    if (CHECK_CODES != 0) begin
+      check("flags", flags === EXP_FLAGS[4:0], "time-out flags {boost,t270,t180,t90,term} as expected");
+    end
+    check("pins_match_registers", term_r[12:8] === term_code && boost_r[10:8] === boost_code &&
+          t0_r[12:8] === trim0 && t90_r[12:8] === trim90 && t180_r[12:8] === trim180 &&
+          t270_r[12:8] === trim270, "the applied codes read back as on the pins");
+    check("replica_off_after", rep_en === 1'b0, "the replica is power-gated after calibration");
+    check("no_strobe_replica_off", cal_strobes_off == 0, "no cal strobe while the replica is off");
+    check("cal_strobes_settled", cal_strobes_unsettled == 0, "every cal strobe after the replica settled");
+    check("pe_strobes_settled", pe_strobes_unsettled == 0, "every pe strobe after the detector settled");
+    if (CHECK_CODES != 0) begin
+      if (EXP_FLAGS[0]) check("term_code", term_code === 5'd16, "time-out leaves mid-code 16");
+      else check("term_code", near(term_code, EXP_TERM, CODE_TOL), "within one code of the model's best");
+      check("trim0_reference", trim0 === 5'd16, "phase 0 is the reference at mid-code");
+      if (EXP_FLAGS[1]) check("trim90", trim90 === 5'd16, "time-out leaves mid-code 16");
+      else check("trim90", near(trim90, EXP_TRIM90, CODE_TOL), "within one code of the model's best");
+      if (EXP_FLAGS[2]) check("trim180", trim180 === 5'd16, "time-out leaves mid-code 16");
+      else check("trim180", near(trim180, EXP_TRIM180, CODE_TOL), "within one code of the model's best");
+      if (EXP_FLAGS[3]) check("trim270", trim270 === 5'd16, "time-out leaves mid-code 16");
+      else check("trim270", near(trim270, EXP_TRIM270, CODE_TOL), "within one code of the model's best");
+      want = EXP_FLAGS[4] ? 0 : EXP_BOOST;
+      check("boost_code", boost_code === want[2:0], "the model's code, or 0 on its time-out");
+    end
+    $display("FIGURE term_code %0d", term_code);
+    $display("FIGURE trim0 %0d", trim0);
+    $display("FIGURE trim90 %0d", trim90);
+    $display("FIGURE trim180 %0d", trim180);
+    $display("FIGURE trim270 %0d", trim270);
+    $display("FIGURE boost_code %0d", boost_code);
+    $display("FIGURE flags %0d", flags);
+    $display("FIGURE flag_term %0d", flags[0]);
+    $display("FIGURE flag_trim90 %0d", flags[1]);
+    $display("FIGURE flag_trim180 %0d", flags[2]);
+    $display("FIGURE flag_trim270 %0d", flags[3]);
+    $display("FIGURE flag_boost %0d", flags[4]);
+    $display("FIGURE cycles %0d", cycles_r);
+    $display("FIGURE cal_strobes %0d", cal_strobes);
+    $display("FIGURE pe_strobes %0d", pe_strobes);
+    $display("FIGURE ui_spread_ps %0.4f", ui_spread_ps());
+  endtask
+
+  // ---- word-stream checks ----
+  // The first captured word that is not zero starts the stream (the lane was idle before).
+  function automatic integer stream_start;
+    for (integer i = 0; i < cap_n; i++) begin
+      if (cap[i] !== 16'h0000) return i;
+    end
+    return -1;
+  endfunction
+
+  integer exp_words_n;
+  logic [31:0] exp_words [0:4095];
+
+  task automatic check_stream(input [8*24-1:0] name, input integer n_words, input integer kind);
+    integer start, errors, bit_errors, i;
+    logic [31:0] want;
+    logic [15:0] got_lo, got_hi;
+    start = stream_start();
+    check("stream_starts", start >= 0 && start < 40, "the new mode's first word within 20 word cycles");
+    errors = 0;
+    bit_errors = 0;
+    if (start >= 0) begin
+      for (i = 0; i < n_words; i++) begin
+        case (kind)
+          KindPattern: want = PATTERN;
+          KindOrder:   want = {cap[start][15:1] + 15'(i), 1'b1, cap[start][15:1] + 15'(i), 1'b0};
+          default:     want = exp_words[i];
+        endcase
+        if (start + 2 * i + 1 < cap_n) begin
+          got_lo = cap[start + 2 * i];
+          got_hi = cap[start + 2 * i + 1];
+        end else begin
+          got_lo = 16'hxxxx;
+          got_hi = 16'hxxxx;
+        end
+        if ({got_hi, got_lo} !== want) errors = errors + 1;
+        for (integer b = 0; b < 16; b++) begin
+          if (got_lo[b] !== want[b]) bit_errors = bit_errors + 1;
+          if (got_hi[b] !== want[b + 16]) bit_errors = bit_errors + 1;
+        end
+      end
+    end else begin
+      errors = n_words;
+      bit_errors = 32 * n_words;
+    end
+    check(name, errors == 0 && start >= 0, "every 32-bit word as two 16-bit words, bits 15:0 first");
+    $display("FIGURE words_checked %0d", n_words);
+    $display("FIGURE word_errors %0d", errors);
+    $display("FIGURE bit_errors %0d", bit_errors);
+  endtask
+
+  task automatic run_stream(input [31:0] ctrl, input integer n_words);
+    cap_n = 0;
+    capturing = 1'b1;
+    wait_word_cycles(4);
+    reg_write(ACtrl, ctrl);
+    wait_word_cycles(n_words + 24);
+    capturing = 1'b0;
+  endtask
+
+  // ---- register read-back ----
+  task automatic check_reg(input [7:0] addr, input [31:0] mask, input [31:0] want,
+                           input [8*48-1:0] name);
+    logic [31:0] got;
+    reg_read(addr, got);
+    check(name, (got & mask) === (want & mask), "read-back");
+  endtask
+
+  // ---- the cases ----
+  logic ended;
+  integer i;
+
+  initial begin
+    rst_n     = 1'b1;   // power-up: flops unknown until the reset below
+    reg_we    = 1'b0;
+    reg_re    = 1'b0;
+    reg_addr  = 8'h00;
+    reg_wdata = 32'h0;
+    data      = 32'h0;
+    apply_reset("reset_values");
+
+    case (CASE_KIND)
+      KindTrain: begin
+        trace_fd = $fopen("trace.csv", "w");
+        $fdisplay(trace_fd, "# generated by benches/logic/tb.sv (logic bench, case trace); not committed");
+        $fdisplay(trace_fd, "cycle,kind,edge,code,decision");
+        train_and_check("train");
+      end
+
+      KindIdle: begin
+        train_and_check("train");
+        reg_write(APattern, PATTERN);
+        reg_write(ACtrl, 32'h0000_0030);  // out of idle, loopback pattern
+        wait_word_cycles(16);
+        check("active_out_of_idle", idle === 1'b0 && d !== 16'h0, "idle 0, words flowing");
+        begin : hold
+          logic [4:0] term_before;
+          logic [2:0] boost_before;
+          integer moved, nonzero;
+          term_before  = term_code;
+          boost_before = boost_code;
+          reg_write(ACtrl, 32'h0000_0032);  // electrical idle
+          wait_word_cycles(4);
+          moved = 0;
+          nonzero = 0;
+          for (i = 0; i < 200; i++) begin
+            @(posedge ckw);
+            #2;
+            if (term_code !== term_before || boost_code !== boost_before) moved = moved + 1;
+            if (d !== 16'h0) nonzero = nonzero + 1;
+            if (idle !== 1'b1 || rep_en !== 1'b0 || cal_strobe !== 1'b0) moved = moved + 1;
+          end
+          check("idle_out", idle === 1'b1, "idle_o = 1: the driver is off");
+          check("idle_holds_codes", moved == 0, "terminations held at the calibrated code, no strobe");
+          check("idle_words_zero", nonzero == 0, "no data toggles into the serialiser in idle");
+          reg_read(AStatus, status);
+          check("idle_no_training", status[0] === 1'b0, "idle starts no training");
+          reg_write(ACtrl, 32'h0000_0030);
+          wait_word_cycles(8);
+          check("idle_left", idle === 1'b0 && d !== 16'h0 && term_code === term_before,
+                "leaving idle: words flow again on the same code");
+          $display("FIGURE idle_term_code %0d", term_code);
+        end
+      end
+
+      KindPattern: begin
+        reg_write(APattern, PATTERN);
+        run_stream(32'h0000_0030, N_WORDS);
+        check_stream("pattern", N_WORDS, KindPattern);
+      end
+
+      KindPrbs7, KindPrbs31: begin
+        for (i = 0; i < 4096; i++) exp_words[i] = 32'h0;
+        $readmemh("expected.hex", exp_words, 0, N_WORDS - 1);
+        run_stream((CASE_KIND == KindPrbs7) ? 32'h0000_0010 : 32'h0000_0020, N_WORDS);
+        check_stream((CASE_KIND == KindPrbs7) ? "prbs7" : "prbs31", N_WORDS, CASE_KIND);
+      end
+
+      KindOrder: begin
+        run_stream(32'h0000_0000, N_WORDS);
+        check_stream("order_32to16", N_WORDS, KindOrder);
+      end
+
+      KindResetMid: begin
+        reg_write(ABoost, {25'd0, 1'b1, 3'd0, BOOST_CODE[2:0]});
+        word_cycle = 0;
+        reg_write(ACtrl, 32'h0000_0003);
+        wait_word_cycles(RESET_AT_CYCLES);
+        reg_read(AStatus, status);
+        check("reset_mid_was_busy", status[0] === 1'b1, "training under way when reset comes");
+        $display("FIGURE reset_at_state %0d", status[11:8]);
+        apply_reset("reset_mid_values");
+        reg_read(AStatus, status);
+        check("reset_mid_status", status === 32'h0, "STATUS cleared: not busy, not done, no flag");
+        cal_strobes = 0;
+        cal_strobes_off = 0;
+        cal_strobes_unsettled = 0;
+        pe_strobes = 0;
+        pe_strobes_unsettled = 0;
+        train_and_check("retrain");
+      end
+
+      KindRegs: begin
+        // reset values
+        check_reg(ACtrl,    32'h0000_0033, 32'h0000_0002, "reset_ctrl");
+        check_reg(AStatus,  32'hFFFF_FFFF, 32'h0000_0000, "reset_status");
+        check_reg(ATerm,    32'h0000_1F9F, 32'h0000_1010, "reset_term");
+        check_reg(ABoost,   32'h0000_07C7, 32'h0000_0000, "reset_boost");
+        check_reg(ATrim0,   32'h0000_1F9F, 32'h0000_1010, "reset_trim0");
+        check_reg(ATrim90,  32'h0000_1F9F, 32'h0000_1010, "reset_trim90");
+        check_reg(ATrim180, 32'h0000_1F9F, 32'h0000_1010, "reset_trim180");
+        check_reg(ATrim270, 32'h0000_1F9F, 32'h0000_1010, "reset_trim270");
+        check_reg(APattern, 32'hFFFF_FFFF, 32'h0000_0000, "reset_pattern");
+        check_reg(ATimeout, 32'hFFFF_FFFF, {16'd4096, 8'd48, 8'd48}, "reset_timeout");
+        check_reg(ASettle,  32'h000F_FFFF, {12'd0, 4'd2, 8'd64, 8'd16}, "reset_settle");
+        check_reg(ACycles,  32'hFFFF_FFFF, 32'h0000_0000, "reset_cycles");
+        check_reg(8'h3C,    32'hFFFF_FFFF, 32'h0000_0000, "unmapped_reads_zero");
+        // write and read back every RW field, two patterns each
+        reg_write(APattern, 32'hA5C3_0F96);
+        check_reg(APattern, 32'hFFFF_FFFF, 32'hA5C3_0F96, "rw_pattern_a");
+        reg_write(APattern, 32'h5A3C_F069);
+        check_reg(APattern, 32'hFFFF_FFFF, 32'h5A3C_F069, "rw_pattern_b");
+        reg_write(ATimeout, 32'h1234_5678);
+        check_reg(ATimeout, 32'hFFFF_FFFF, 32'h1234_5678, "rw_timeout");
+        reg_write(ASettle, 32'h0003_2211);
+        check_reg(ASettle, 32'h000F_FFFF, 32'h0003_2211, "rw_settle");
+        reg_write(ACtrl, 32'h0000_0030);
+        check_reg(ACtrl, 32'h0000_0033, 32'h0000_0030, "rw_ctrl");
+        reg_write(ACtrl, 32'h0000_0012);
+        check_reg(ACtrl, 32'h0000_0033, 32'h0000_0012, "rw_ctrl_b");
+        // overrides drive the pins
+        reg_write(ATerm, 32'h0000_0085);      // override 5
+        reg_write(ATrim0, 32'h0000_0083);
+        reg_write(ATrim90, 32'h0000_0089);
+        reg_write(ATrim180, 32'h0000_009C);
+        reg_write(ATrim270, 32'h0000_0081);
+        reg_write(ABoost, 32'h0000_0086);     // override, code 6
+        wait_word_cycles(3);
+        check("override_pins", term_code === 5'd5 && trim0 === 5'd3 && trim90 === 5'd9 &&
+              trim180 === 5'd28 && trim270 === 5'd1 && boost_code === 3'd6, "override values on the pins");
+        check_reg(ATerm, 32'h0000_1F9F, 32'h0000_0585, "ovr_term_readback");
+        check_reg(ABoost, 32'h0000_07C7, 32'h0000_0686, "ovr_boost_readback");
+        check_reg(ATrim180, 32'h0000_1F9F, 32'h0000_1C9C, "ovr_trim180_readback");
+        // a training with every code overridden strobes nothing and changes nothing
+        reg_write(ATimeout, {16'd4096, 8'd48, 8'd48});
+        reg_write(ASettle, {12'd0, 4'd2, 8'd64, 8'd16});
+        reg_write(ACtrl, 32'h0000_0003);
+        wait_done(ended);
+        reg_read(AStatus, status);
+        check("override_skips_training", ended && status[1] === 1'b1 && status[6:2] === 5'd0 &&
+              cal_strobes == 0 && pe_strobes == 0 && rep_en === 1'b0, "done, no flag, no strobe");
+        check("override_codes_held", term_code === 5'd5 && trim90 === 5'd9 && boost_code === 3'd6,
+              "codes unchanged by the skipped steps");
+        // overrides off: the sequencer's codes come back (mid-codes after a skipped training)
+        reg_write(ATerm, 32'h0000_0010);
+        reg_write(ATrim90, 32'h0000_0010);
+        reg_write(ABoost, 32'h0000_0000);
+        wait_word_cycles(3);
+        check("override_released", term_code === 5'd16 && trim90 === 5'd16 && boost_code === 3'd6,
+              "sequencer codes back; the boost the skipped step applied stays");
+      end
+
+      default: begin
+        check("case_kind", 1'b0, "unknown case kind");
+      end
+    endcase
+    finish_bench();
+  end
+
+endmodule

@@ -1,0 +1,53 @@
+// bbtx_prbs: a Fibonacci PRBS generator, WordWidth bits a cycle (PRBS7 and PRBS31 are instances).
+//
+// For x^Degree + x^Tap + 1 the stream obeys a[n] = a[n - Tap] XOR a[n - Degree]. The register holds
+// the next Degree bits to be sent with the oldest in its top stage: the bit sent is state[Degree-1]
+// and the stage shifts as state <= {state[Degree-2:0], state[Degree-1] ^ state[Tap-1]}. The first
+// Degree bits of the stream are the seed, most significant bit first (the project's Python
+// reference, bandboost.prbs, uses the same order and seeds). Bit 0 of word_o is the first bit
+// sent; one word is WordWidth such steps.
+//
+// While en_i is low the register is held at the seed, so the first word after en_i rises starts
+// the sequence from its beginning.
+
+`default_nettype none
+
+module bbtx_prbs #(
+  parameter int unsigned Degree    = 7,
+  parameter int unsigned Tap       = 6,
+  parameter int unsigned WordWidth = 32,
+  parameter logic [Degree-1:0] Seed = {Degree{1'b1}}
+) (
+  input  logic                 clk_i,
+  input  logic                 rst_ni,
+  input  logic                 en_i,
+  output logic [WordWidth-1:0] word_o
+);
+
+  logic [Degree-1:0] state_q, state_d, state_next;
+
+  // WordWidth steps of the register from `state`: {the register after them, the word sent}.
+  function automatic logic [Degree+WordWidth-1:0] advance(input logic [Degree-1:0] state);
+    logic [Degree-1:0]    walk;
+    logic [WordWidth-1:0] word;
+    walk = state;
+    word = '0;
+    for (int unsigned k = 0; k < WordWidth; k++) begin
+      word[k] = walk[Degree-1];
+      walk    = {walk[Degree-2:0], walk[Degree-1] ^ walk[Tap-1]};
+    end
+    return {walk, word};
+  endfunction
+
+  assign {state_next, word_o} = advance(state_q);
+  assign state_d = en_i ? state_next : Seed;
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      state_q <= Seed;
+    end else begin
+      state_q <= state_d;
+    end
+  end
+
+endmodule
