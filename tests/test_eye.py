@@ -256,6 +256,10 @@ def test_receive_runs_the_chain(delay, flip):
         assert r.eye.width_ui == pytest.approx(ref.width_ui, abs=1e-9)
     else:
         assert r.eye.height_v < 0  # the sent bits do not fit the flipped one: closed with them
+        # shut at 0 V: the decisions are at the alignment's trial phase, not at the phase of the
+        # largest (negative) height, which lies on an edge and counted about 100 errors for one
+        assert r.eye.width_ui == 0.0 and r.decision_phase_s != r.eye.best_phase_s
+        assert 0.0 <= r.decision_phase_s < UI
 
 
 @pytest.mark.parametrize("offset", [0.03, -0.03])
