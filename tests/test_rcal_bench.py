@@ -229,3 +229,43 @@ def test_mismatch_netlist_draws_every_transistor_of_the_cell():
 def test_mismatch_netlist_bad_input_fails(text):
     with pytest.raises(ValueError):
         rb.mismatch_netlist(text, "cmp", 1)
+
+
+# ---------------------------------------------------------------- the transient search
+
+def test_decisions_code_known_answer():
+    assert rb.decisions_code(12, [0.0, 0.0, 0.0, 0.0, VDD, VDD, VDD, VDD], VDD) == 16
+    assert rb.decisions_code(3, [0.0, VDD], VDD) == 4
+
+
+@pytest.mark.parametrize("out", [
+    [0.0, VDD, 0.0, VDD],      # not 0s then 1s
+    [VDD, VDD, 0.0, 0.0],      # 1s then 0s: a swapped comparator
+    [0.0, 0.0, 0.0],           # the crossing outside the window
+    [VDD, VDD],
+    [0.0, 0.4, VDD],           # not a logic level
+    [0.0, math.nan, VDD],      # garbled
+    [0.0],                     # too few
+])
+def test_decisions_code_bad_input_fails(out):
+    with pytest.raises(ValueError):
+        rb.decisions_code(10, out, VDD)
+
+
+def test_search_schedule_codes_and_times():
+    sources, measures, t_stop = rb.search_schedule(12, 8, VDD)
+    lines = sources.splitlines()
+    assert len(lines) == 6 and lines[-1].startswith("ven ")
+    # bit 2 of codes 12..19: 1 1 1 1 0 0 0 0 -> it starts high and falls once, before strobe 4
+    pts = [float(x) for x in lines[2].split("pwl(")[1].rstrip(")").split()]
+    times, levels = pts[0::2], pts[1::2]
+    assert levels[0] == VDD and levels[-1] == 0.0
+    fall = [t for t, a, b in zip(times[1:], levels[:-1], levels[1:]) if a > b]
+    # the change before strobe 4: after strobe 3's falling edge (3 ns + 3 x 1.28 ns + 0.64 ns)
+    # and before strobe 4's rising edge (3 ns + 4 x 1.28 ns)
+    assert len(fall) == 1 and 3e-9 + 3 * 1.28e-9 + 0.64e-9 < fall[0] < 3e-9 + 4 * 1.28e-9
+    # cal is read 1 ns after each rising strobe edge: strobe 7 at 3 ns + 7 x 1.28 ns = 11.96 ns
+    assert "rcal_tran_out_v_7 find v(cal) at=1.296000e-08" in measures
+    assert t_stop > 3e-9 + 8 * 1.28e-9
+    with pytest.raises(ValueError):
+        rb.search_schedule(28, 8, VDD)

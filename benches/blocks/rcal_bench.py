@@ -17,10 +17,15 @@ What each bench computes (SI units; figures printed as `name = number`):
            by bisection on the differential input vd = v(in_p) - v(in_n) around the common mode
            vhalf: out = 1 for vd > vos. cmp_offset_mv_seed_S per seed, cmp_offset_mv_worst = the
            largest |vos| of the seeds (printed with its sign).
+  tran     benches/blocks/rcal_tran.sp: the composite rcal in time, no mismatch: en rises, then a
+           linear search steps the code up by one a strobe period (781.25 MHz) over 8 codes around
+           the DC table's code; rcal_tran_code = the lowest code whose held cal is 1 (decisions
+           0s then 1s, each a logic level), against rcal_tran_code_dc = code(0) from the table;
+           the supply power averaged over the search (en = 1) and after en falls (strobe running).
   cal      calibration_figures: the code found at each seed, code(vos_seed) above, and the
            calibration's error err = Zout_term(code) - 50 ohm (term_bench.zout: term and pad_esd,
            DC). rcal_err_ohm = the err of largest magnitude over the seeds (signed), with the
-           ideal-comparator figures (vos = 0) and per-seed values under other names.
+           ideal-comparator figures (vos = 0) and per-seed values under other names; then tran.
 
 Every figure is from transistors (schematic): ngspice on the ASAP7 models at the corner. Under
 `signoff run` the header and netlist are signoff's own ($SIGNOFF_HEADER, $SIGNOFF_NETLIST; the
@@ -352,12 +357,100 @@ def calibration_figures(folder: Path, corner: str) -> dict[str, float]:
     figs["rcal_vhalf_mv"] = table.vhalf_v * 1e3
     figs["rcal_rep_on_uw"] = table.power_on_uw
     figs["rcal_rep_off_uw"] = table.power_off_uw
+    tran = tran_search(folder, corner, table)
+    figs.update(tran)
+    figs["rcal_tran_matches_dc"] = float(tran["rcal_tran_code"] == tran["rcal_tran_code_dc"])
     return figs
+
+
+# ---------------------------------------------------------------- the composite in time
+
+STROBE_PERIOD_S = 1.28e-9  # the word clock, 781.25 MHz
+FIRST_STROBE_S = 3e-9  # the deck's first rising strobe edge
+EDGE_S = 30e-12
+
+
+def search_schedule(first: int, count: int, vdd: float) -> tuple[str, str, float]:
+    """The code and en sources (PWL through 100 ohm) and the measures of rcal_tran.sp, and its stop time.
+
+    Strobe K rises at FIRST_STROBE_S + K T and sees code first + K; the code changes 0.1 ns after
+    the falling edge before it; cal is read 1.0 ns after the rising edge; en rises at 0.2 ns and
+    falls 0.5 ns after the last reading.
+    """
+    if count < 2 or not (0 <= first and first + count - 1 <= 31):
+        raise ValueError(f"codes {first} .. {first + count - 1} are not within 0 .. 31")
+    t_change = [0.0] + [FIRST_STROBE_S + k * STROBE_PERIOD_S + EDGE_S + 0.61e-9 + 0.1e-9 for k in range(count - 1)]
+    sources = []
+    for bit in range(5):
+        points = []
+        for k, t0 in enumerate(t_change):
+            level = vdd * ((first + k) >> bit & 1)
+            if k == 0:
+                points.append(f"0 {level:g}")
+            else:
+                before = vdd * ((first + k - 1) >> bit & 1)
+                points.append(f"{t0:.6e} {before:g} {t0 + EDGE_S:.6e} {level:g}")
+        sources.append(f"vc{bit} c{bit}s 0 pwl({' '.join(points)})")
+    t_last = FIRST_STROBE_S + (count - 1) * STROBE_PERIOD_S + 1.0e-9
+    t_off = t_last + 0.5e-9
+    t_stop = t_off + 4e-9
+    sources.append(f"ven ens 0 pwl(0 0 0.2n 0 {0.2e-9 + EDGE_S:.6e} {vdd:g} {t_off:.6e} {vdd:g} {t_off + EDGE_S:.6e} 0)")
+    measures = ["let pw = -1e6*v(vdd)*vdd#branch"]
+    for k in range(count):
+        at = FIRST_STROBE_S + k * STROBE_PERIOD_S + 1.0e-9
+        measures.append(f"meas tran rcal_tran_out_v_{k} find v(cal) at={at:.6e}")
+    measures.append(f"meas tran pon avg pw from={FIRST_STROBE_S:.6e} to={FIRST_STROBE_S + count * STROBE_PERIOD_S:.6e}")
+    measures.append(f"meas tran poff avg pw from={t_off + 1.44e-9:.6e} to={t_off + 1.44e-9 + 2 * STROBE_PERIOD_S:.6e}")
+    measures += ['echo "rcal_tran_on_uw = $&pon"', 'echo "rcal_tran_off_uw = $&poff"']
+    return "\n".join(sources), "\n".join(measures), t_stop
+
+
+def decisions_code(first: int, out_v: list[float], vdd: float) -> int:
+    """The lowest code deciding 1 in a linear search upward from `first` (out_v[K] at code first + K).
+
+    Each output must be a logic level (within 20 % of vdd of a rail); the decisions must be 0s then
+    1s with both present (the window holds the crossing), else ValueError.
+    """
+    out = np.asarray(out_v, dtype=float)
+    if out.ndim != 1 or out.size < 2 or not np.all(np.isfinite(out)):
+        raise ValueError("decisions: too few or garbled values")
+    one, zero = out > 0.8 * vdd, out < 0.2 * vdd
+    if not np.all(one | zero):
+        raise ValueError("decisions: an output is not a logic level")
+    if not one.any() or not zero.any():
+        raise ValueError("decisions: the search window does not hold the crossing")
+    k = int(np.argmax(one))
+    if not np.all(one[k:]) or np.any(one[:k]):
+        raise ValueError("decisions: not 0s then 1s")
+    return first + k
+
+
+def tran_search(folder: Path, corner: str, table: ReplicaTable | None = None, count: int = 8) -> dict[str, float]:
+    """The composite rcal in a transient linear search (no mismatch): the code found, against the
+    DC table's prediction, and the supply power with en = 1 and after en falls (strobe running)."""
+    table = table or replica_table(folder, corner)
+    first = max(0, min(32 - count, table.code_nearest - count // 2))
+    run_folder = spice.prepare(Path(folder) / "rcal_tran", corner, ["rcal_rep", "cmp"])
+    vdd = _vdd(run_folder)
+    sources, measures, t_stop = search_schedule(first, count, vdd)
+    deck = "rcal_tran.sp"
+    text = (DECKS / deck).read_text()
+    for old, new in (("* @SOURCES@", sources), ("* @MEASURES@", measures), ("tran 2p 20n", f"tran 2p {t_stop:.6e}")):
+        if old not in text:
+            raise ValueError(f"{deck}: no line {old!r}")
+        text = text.replace(old, new)
+    spice.place_deck(run_folder, deck, text)
+    names = [f"rcal_tran_out_v_{k}" for k in range(count)] + ["rcal_tran_on_uw", "rcal_tran_off_uw"]
+    figs = spice.figures(spice.run(run_folder, deck, expect=names))
+    code = decisions_code(first, [figs[f"rcal_tran_out_v_{k}"] for k in range(count)], vdd)
+    predicted, _ = code_found(table.vrep_v, table.vhalf_code_v, 0.0)
+    return {"rcal_tran_code": code, "rcal_tran_code_dc": predicted, "rcal_tran_first_code": first,
+            "rcal_tran_on_uw": figs["rcal_tran_on_uw"], "rcal_tran_off_uw": figs["rcal_tran_off_uw"]}
 
 
 def main(argv: list[str] | None = None) -> None:
     parser = argparse.ArgumentParser(description=__doc__.split("\n", 1)[0])
-    parser.add_argument("bench", choices=["replica", "cmp", "cal"])
+    parser.add_argument("bench", choices=["replica", "cmp", "cal", "tran"])
     parser.add_argument("--corner", default="tt", help="a corner of signoff/bandboost.limits.toml")
     parser.add_argument("--rref", type=float, default=RREF_OHM, help="bench reference resistor (ohm)")
     parser.add_argument("--out", type=Path, default=None, help="run folder (default build/run/rcal/CORNER)")
@@ -373,6 +466,9 @@ def main(argv: list[str] | None = None) -> None:
         for seed, vos in offsets.items():
             say(f"cmp_offset_mv_seed_{seed}", vos * 1e3)
         say("cmp_offset_mv_worst", worst(offsets)[1] * 1e3)
+    elif args.bench == "tran":
+        for name, value in tran_search(folder, args.corner).items():
+            say(name, value)
     else:
         for name, value in calibration_figures(folder, args.corner).items():
             say(name, value)
