@@ -33,12 +33,12 @@ package bbtx_pkg;
   localparam logic [2:0] BoostSafeCode = 3'd0;  // boost safe code (time-out) and reset value: no boost
 
   // ---- reset values of the limits (word cycles of 1.28 ns, or comparator decisions) ----
-  localparam logic [7:0]  TermLimitReset       = 8'd48;     // decisions of the termination search
-  localparam logic [7:0]  TrimLimitReset       = 8'd48;     // decisions of one visit of one trim
-  localparam logic [15:0] BoostLimitReset      = 16'd4096;  // word cycles waiting for the boost code
-  localparam logic [7:0]  RepSettleReset       = 8'd16;     // cycles from a code change to a cal strobe
-  localparam logic [7:0]  PdSettleReset        = 8'd64;     // cycles from a trim/select change to a pe strobe
-  localparam logic [3:0]  TrimRoundsReset      = 4'd2;      // passes over the three trimmed phases
+  localparam logic [7:0]  TermLimitDecisionsReset = 8'd48;     // the termination search
+  localparam logic [7:0]  TrimLimitDecisionsReset = 8'd48;     // one visit of one trim
+  localparam logic [15:0] BoostLimitCyclesReset   = 16'd4096;  // waiting for the boost code
+  localparam logic [7:0]  RepSettleCyclesReset    = 8'd16;     // a code change to a cal strobe
+  localparam logic [7:0]  PdSettleCyclesReset     = 8'd64;     // a trim/select change to a pe strobe
+  localparam logic [3:0]  TrimRoundsReset         = 4'd2;      // passes over the three trimmed edges
 
   // Cycles from a strobe to the decision: the comparator resolves within the strobe's cycle, and
   // its output crosses a two-flop synchroniser.

@@ -182,11 +182,11 @@ module bbtx_regs (
       trim_ovr_q     <= {4{TrimMidCode}};
       trim_ovr_en_q  <= 4'b0000;
       pattern_q      <= 32'h0000_0000;
-      term_limit_q   <= TermLimitReset;
-      trim_limit_q   <= TrimLimitReset;
-      boost_limit_q  <= BoostLimitReset;
-      rep_settle_q   <= RepSettleReset;
-      pd_settle_q    <= PdSettleReset;
+      term_limit_q   <= TermLimitDecisionsReset;
+      trim_limit_q   <= TrimLimitDecisionsReset;
+      boost_limit_q  <= BoostLimitCyclesReset;
+      rep_settle_q   <= RepSettleCyclesReset;
+      pd_settle_q    <= PdSettleCyclesReset;
       rounds_q       <= TrimRoundsReset;
       rdata_q        <= 32'h0000_0000;
       term_out_q     <= TermMidCode;

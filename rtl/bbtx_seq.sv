@@ -130,7 +130,8 @@ module bbtx_seq (
 
   // One decision of the tracking search, from the comparator's 1 (`down`: the code is too high).
   // While the decision keeps its direction the code steps on (and stays put at a rail); when it
-  // changes, the search has found the crossing and keeps the lower of the two codes that reads 1.
+  // changes, the search has found the crossing and keeps, of the two codes either side of it, the
+  // one that reads 1 (the lowest code at which the comparator reads 1).
   logic [1:0] edge_cur;  // the edge this visit trims
   logic [4:0] cur_code, step_next, step_final;
   logic       decide_down, want_up, step_found;

@@ -45,7 +45,7 @@ module tb;
   localparam integer CkwHalfPs    = 320;      // ckw 1.5625 GHz
   localparam real    PeriodPs     = 160.0;    // the 6.25 GHz clock phases
   localparam integer CapMax       = 8192;     // 16-bit words captured
-  localparam integer WatchdogCkw  = 3000000;  // ckw cycles before the bench gives up
+  localparam integer WatchdogCkwCycles  = 3000000;  // ckw cycles before the bench gives up
   localparam integer PollMax      = 4000;     // STATUS polls before a training counts as hung
 
   // register addresses (the register map of bbtx_regs)
@@ -119,7 +119,7 @@ module tb;
 
   always @(posedge ckw) begin
     ckw_count = ckw_count + 1;
-    if (ckw_count > WatchdogCkw) begin
+    if (ckw_count > WatchdogCkwCycles) begin
       check("watchdog", 1'b0, "the case ran past its cycle limit");
       finish_bench();
     end
