@@ -303,9 +303,15 @@ module tb;
   endtask
 
   // Hold rst_ni low for 10 ns, count unknown outputs during it and 20 ckw cycles after release.
-  task automatic apply_reset(input [8*48-1:0] name);
-    integer n_low, n_after;
+  // At power-up (power_up = 1) the outputs must be unknown before the reset: that shows the count
+  // sees an X where there is one.
+  task automatic apply_reset(input [8*48-1:0] name, input logic power_up);
+    integer n_before, n_low, n_after;
     #(137);
+    n_before = unknown_bits();
+    if (power_up) begin
+      check("reset_test_sees_unknowns", n_before > 0, "outputs unknown before the first reset");
+    end
     rst_n = 1'b0;
     #(100);
     n_low = unknown_bits();
@@ -317,6 +323,7 @@ module tb;
     #(10);
     n_after = unknown_bits();
     unknown = unknown + n_low + n_after;
+    $display("FIGURE %0s_unknown_before %0d", name, n_before);
     $display("FIGURE %0s_unknown_low %0d", name, n_low);
     $display("FIGURE %0s_unknown_released %0d", name, n_after);
   endtask
@@ -491,7 +498,7 @@ module tb;
     reg_addr  = 8'h00;
     reg_wdata = 32'h0;
     data      = 32'h0;
-    apply_reset("reset_values");
+    apply_reset("reset_values", 1'b1);
 
     case (CASE_KIND)
       KindTrain: begin
@@ -563,7 +570,7 @@ module tb;
         reg_read(AStatus, status);
         check("reset_mid_was_busy", status[0] === 1'b1, "training under way when reset comes");
         $display("FIGURE reset_at_state %0d", status[11:8]);
-        apply_reset("reset_mid_values");
+        apply_reset("reset_mid_values", 1'b0);
         reg_read(AStatus, status);
         check("reset_mid_status", status === 32'h0, "STATUS cleared: not busy, not done, no flag");
         cal_strobes = 0;
