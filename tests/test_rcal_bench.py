@@ -269,3 +269,14 @@ def test_search_schedule_codes_and_times():
     assert t_stop > 3e-9 + 8 * 1.28e-9
     with pytest.raises(ValueError):
         rb.search_schedule(28, 8, VDD)
+
+
+def test_decision_delay_known_answer():
+    t_rise = 3e-9 + 4 * 1.28e-9 + 15e-12 + 76e-12  # strobe 4 (code 16 from 12), mid-edge, + 76 ps
+    assert rb.decision_delay_s(t_rise, 12, 16) == pytest.approx(76e-12)
+    with pytest.raises(ValueError):
+        rb.decision_delay_s(t_rise, 12, 17)  # before the edge that took the code
+    with pytest.raises(ValueError):
+        rb.decision_delay_s(t_rise + 1.3e-9, 12, 16)  # a period late: not this strobe's decision
+    with pytest.raises(ValueError):
+        rb.decision_delay_s(math.nan, 12, 16)

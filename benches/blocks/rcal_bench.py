@@ -21,7 +21,9 @@ What each bench computes (SI units; figures printed as `name = number`):
            linear search steps the code up by one a strobe period (781.25 MHz) over 8 codes around
            the DC table's code; rcal_tran_code = the lowest code whose held cal is 1 (decisions
            0s then 1s, each a logic level), against rcal_tran_code_dc = code(0) from the table;
-           the supply power averaged over the search (en = 1) and after en falls (strobe running).
+           the supply power averaged over the search (en = 1) and after en falls (strobe running);
+           cmp_delay_ps = t(cal rises through vdd/2) - t(the strobe edge that took that code), at
+           the input cmp_delay_vd_mv = vrep - vhalf of that code (DC table).
   cal      calibration_figures: the code found at each seed, code(vos_seed) above, and the
            calibration's error err = Zout_term(code) - 50 ohm (term_bench.zout: term and pad_esd,
            DC). rcal_err_ohm = the err of largest magnitude over the seeds (signed), with the
@@ -401,7 +403,9 @@ def search_schedule(first: int, count: int, vdd: float) -> tuple[str, str, float
         measures.append(f"meas tran rcal_tran_out_v_{k} find v(cal) at={at:.6e}")
     measures.append(f"meas tran pon avg pw from={FIRST_STROBE_S:.6e} to={FIRST_STROBE_S + count * STROBE_PERIOD_S:.6e}")
     measures.append(f"meas tran poff avg pw from={t_off + 1.44e-9:.6e} to={t_off + 1.44e-9 + 2 * STROBE_PERIOD_S:.6e}")
-    measures += ['echo "rcal_tran_on_uw = $&pon"', 'echo "rcal_tran_off_uw = $&poff"']
+    measures.append(f"meas tran tcal when v(cal)={vdd / 2:g} td={FIRST_STROBE_S:.6e} rise=1")
+    measures += ['echo "rcal_tran_on_uw = $&pon"', 'echo "rcal_tran_off_uw = $&poff"',
+                 'echo "rcal_tran_cal_rise_s = $&tcal"']
     return "\n".join(sources), "\n".join(measures), t_stop
 
 
@@ -425,6 +429,17 @@ def decisions_code(first: int, out_v: list[float], vdd: float) -> int:
     return first + k
 
 
+def decision_delay_s(t_rise_s: float, first: int, code: int) -> float:
+    """The decision's delay (s): cal's first rise through vdd/2 less the rising strobe edge that took
+    `code` (its source's mid-edge, FIRST_STROBE_S + (code - first) T + EDGE_S / 2; the 100 ohm and
+    the pin's few fF add about a picosecond). It must lie within one strobe period."""
+    edge = FIRST_STROBE_S + (code - first) * STROBE_PERIOD_S + EDGE_S / 2
+    delay = t_rise_s - edge
+    if not (math.isfinite(delay) and 0 < delay < STROBE_PERIOD_S):
+        raise ValueError(f"cal rose {delay * 1e12:.1f} ps after the strobe that took code {code}")
+    return delay
+
+
 def tran_search(folder: Path, corner: str, table: ReplicaTable | None = None, count: int = 8) -> dict[str, float]:
     """The composite rcal in a transient linear search (no mismatch): the code found, against the
     DC table's prediction, and the supply power with en = 1 and after en falls (strobe running)."""
@@ -440,12 +455,16 @@ def tran_search(folder: Path, corner: str, table: ReplicaTable | None = None, co
             raise ValueError(f"{deck}: no line {old!r}")
         text = text.replace(old, new)
     spice.place_deck(run_folder, deck, text)
-    names = [f"rcal_tran_out_v_{k}" for k in range(count)] + ["rcal_tran_on_uw", "rcal_tran_off_uw"]
+    names = [f"rcal_tran_out_v_{k}" for k in range(count)] + ["rcal_tran_on_uw", "rcal_tran_off_uw",
+                                                               "rcal_tran_cal_rise_s"]
     figs = spice.figures(spice.run(run_folder, deck, expect=names))
     code = decisions_code(first, [figs[f"rcal_tran_out_v_{k}"] for k in range(count)], vdd)
     predicted, _ = code_found(table.vrep_v, table.vhalf_code_v, 0.0)
+    delay = decision_delay_s(figs["rcal_tran_cal_rise_s"], first, code)
     return {"rcal_tran_code": code, "rcal_tran_code_dc": predicted, "rcal_tran_first_code": first,
-            "rcal_tran_on_uw": figs["rcal_tran_on_uw"], "rcal_tran_off_uw": figs["rcal_tran_off_uw"]}
+            "rcal_tran_on_uw": figs["rcal_tran_on_uw"], "rcal_tran_off_uw": figs["rcal_tran_off_uw"],
+            "cmp_delay_ps": delay * 1e12,
+            "cmp_delay_vd_mv": (table.vrep_v[code] - table.vhalf_code_v[code]) * 1e3}
 
 
 def main(argv: list[str] | None = None) -> None:
