@@ -27,7 +27,10 @@ What each bench computes (SI units; figures printed as `name = number`):
   cal      calibration_figures: the code found at each seed, code(vos_seed) above, and the
            calibration's error err = Zout_term(code) - 50 ohm (term_bench.zout: term and pad_esd,
            DC). rcal_err_ohm = the err of largest magnitude over the seeds (signed), with the
-           ideal-comparator figures (vos = 0) and per-seed values under other names; then tran.
+           ideal-comparator figures (vos = 0) and per-seed values under other names; the replica
+           with references of 30 and 90 ohm (beyond codes 31 and 0): rcal_code_nearest_rref_30ohm
+           and rcal_in_range_rref_30ohm (0 = the search ends out of range), and the same at 90;
+           then tran.
 
 Every figure is from transistors (schematic): ngspice on the ASAP7 models at the corner. Under
 `signoff run` the header and netlist are signoff's own ($SIGNOFF_HEADER, $SIGNOFF_NETLIST; the
@@ -67,6 +70,7 @@ SEEDS = (1, 2, 3, 4, 5)
 BRACKET_V = 0.07  # the offset bench's bracket: vd from -70 mV to +70 mV (V)
 TRIALS = 12  # two bracket ends and ten bisection steps in cmp_offset.sp
 JOBS = 2  # ngspice runs at once in cmp_offsets
+OUTSIDE_OHM = (30.0, 90.0)  # bench references beyond codes 31 and 0 at every corner
 
 
 def say(name: str, value: float) -> None:
@@ -359,6 +363,11 @@ def calibration_figures(folder: Path, corner: str) -> dict[str, float]:
     figs["rcal_vhalf_mv"] = table.vhalf_v * 1e3
     figs["rcal_rep_on_uw"] = table.power_on_uw
     figs["rcal_rep_off_uw"] = table.power_off_uw
+    # references outside the trim range: the search must end at an end of the range, flagged
+    for rref in OUTSIDE_OHM:
+        outside = replica_table(folder, corner, rref)
+        figs[f"rcal_code_nearest_rref_{rref:g}ohm"] = outside.code_nearest
+        figs[f"rcal_in_range_rref_{rref:g}ohm"] = float(outside.in_range)
     tran = tran_search(folder, corner, table)
     figs.update(tran)
     figs["rcal_tran_matches_dc"] = float(tran["rcal_tran_code"] == tran["rcal_tran_code_dc"])
