@@ -470,6 +470,8 @@ def build_cases(models: dict[str, CornerModel], outside: dict[str, object]) -> l
                  boost_code=BOOST_CODE[corner], exp_term=m.term_best,
                  exp_trims=best_trims(CORRECTOR[corner]), about=about)
         for key, value in kw.items():
+            if not hasattr(c, key):
+                raise TypeError(f"a case has no field {key!r}")
             setattr(c, key, value)
         cases.append(c)
 
