@@ -1,12 +1,65 @@
-"""The link model of bandboost-tx (statistical eye, boost choice, Touchstone input).
+"""The link model of bandboost-tx: the driver's measured edges to the far end, the statistical eye,
+the boost code it chooses, the eye on given bits, long runs, and the chip team's Touchstone input.
 
-This module is being built; the data types below are its inputs from the driver benches.
+The chain (SI units: V, s, Hz, ohm; impedances differential):
+  driver's pad steps (StepResponse: rise and fall into the bench load, per boost code)
+  -> Thevenin source: V_oc(f) = V_pad(f) (Z_b + Z_dd(f)) / Z_b                                   (1)
+     Z_b the bench load (50 ohm a side: 100 ohm), Z_dd the differential impedance into the pads
+  -> far end: V_far(f) = V_oc(f) H(f),  H = transfer(Sdd, 100 ohm, Z_dd, Z_fe)                      (2)
+     (bandboost.channel.transfer: the reflections at both mismatched ends included), Sdd the
+     channel's mixed-mode 2-port, Z_fe = 2 R / (1 + j 2 pi f R C), R = 50 ohm and C = 200 fF a side (3)
+  -> far-end edge responses r(t) (0 to D) and f(t) (0 to -D): each pad edge's increments filtered by
+     (1)(2) and summed again (the edges are steps; their increments have finite length)            (4)
+  -> cursors rho at each sampling phase and the statistical eye (bandboost.stateye)
+  -> widths at the target BER by code -> the code with the widest eye, the lower on a tie            (5)
+The booster is class AB and acts per transition, so the far end is the superposition of edge
+responses, rising edges with the rise step and falling with the fall step (bandboost.stateye (1)),
+not of one pulse. Treating the driver as a linear Thevenin source for the channel's reflections is
+the model's approximation: its open-circuit voltage is inferred from the bench load by (1).
+
+Closure. The settled far-end levels are v_zero = v_low H_t(0) and v_one = v_high H_t(0), with
+H_t = (1)(2), and every rise must settle at D = v_one - v_zero and every fall at -D, or a long run
+drifts. The pad steps are therefore closed on the settled levels over their last two UI:
+  r_pad(t) = rise_v(t) - v_low + (v_high - rise_v(t_end)) s(t),  f_pad likewise with v_low, v_high  (6)
+s a raised-cosine ramp from 0 to 1 over those two UI (the record ends at least 14 UI after the edge).
+
+Frequencies. The model's grid is the FFT grid of a 16 ns window at the steps' dt (62.5 MHz steps);
+the channel is known up to f_top (200 GHz for the project's channel, the last frequency of a
+Touchstone file), and H_t is tapered by a raised cosine from 0.8 f_top to f_top and is zero above.
+Z_dd, measured from 100 MHz to f_max, is held at its lowest frequency's resistance below it (the
+reactance going linearly to 0 at DC) and continued as the parallel R C of its last point above.
+
+Command line (the driver's responses come from a file written by benches/model_bench.py, or from the
+driver benches run at the corner):
+    python3 -m bandboost.model --touchstone FILE --ports NP,NN,FP,FN --corner C [--inputs FILE.npz | --run DIR]
 """
 from __future__ import annotations
 
+import argparse
+import math
+import sys
 from dataclasses import dataclass, field
+from functools import lru_cache
+from pathlib import Path
+from typing import Callable, Mapping
 
 import numpy as np
+import skrf
+from scipy.signal import oaconvolve
+
+from . import channel as channels
+from . import eye as eyes
+from . import stateye
+
+UI_S = 40e-12  # 25 Gb/s
+BENCH_LOAD_OHM = 100.0  # the driver benches' load: 50 ohm a side
+WINDOW_S = 16e-9  # FFT window of the far-end responses: the 1 ns channel, reflections and tail
+PROJECT_F_TOP_HZ = 200e9  # the project's channel is evaluated to here (its ladder cuts off at 100 GHz)
+REACH_HZ = 25e9  # a Touchstone channel must reach this frequency
+CLOSE_UI = 2  # the pad steps are closed on their settled levels over their last 2 UI (6)
+MIN_RECORD_UI = 14  # a step must last this long after its edge
+PRECURSORS = 3  # cursors j = -3 .. -1: the edges after the sampled bit's
+TAIL_V = 1e-4  # cursors are kept until the sum of every later one is below this (V), a fifth of the noise
 
 
 @dataclass(frozen=True, eq=False)
@@ -25,3 +78,703 @@ class StepResponse:
     fall_v: np.ndarray = field(repr=False)
     v_low: float
     v_high: float
+
+
+@dataclass(frozen=True)
+class FarEndLoad:
+    """The far-end receiver: r_side_ohm to its supply and c_side_f of pad a side."""
+
+    r_side_ohm: float = 50.0
+    c_side_f: float = 200e-15
+
+    def impedance(self, f: np.ndarray) -> np.ndarray:
+        """Z_fe(f) = 2 R / (1 + j 2 pi f R C), differential (ohm); equation (3)."""
+        f = np.asarray(f, dtype=float)
+        return 2 * self.r_side_ohm / (1 + 2j * np.pi * f * self.r_side_ohm * self.c_side_f)
+
+
+@dataclass(frozen=True)
+class Assumptions:
+    """What the statistical eye and the long runs assume: random jitter (s rms), noise (V rms), the
+    target BER and the receiver's threshold (V)."""
+
+    rj_s: float = 0.4e-12
+    noise_v: float = 0.5e-3
+    target_ber: float = 1e-12
+    threshold_v: float = 0.0
+
+
+# ---- Inputs ---------------------------------------------------------------------------------------
+
+
+def _real(x, name: str) -> float:
+    if isinstance(x, bool) or not isinstance(x, (int, float, np.integer, np.floating)):
+        raise ValueError(f"{name} must be a real number, not {x!r}")
+    x = float(x)
+    if not math.isfinite(x):
+        raise ValueError(f"{name} must be finite, not {x!r}")
+    return x
+
+
+def samples_per_ui(dt_s: float, ui_s: float) -> int:
+    """s = ui / dt, which must be a whole number (to 1e-6)."""
+    s = ui_s / dt_s
+    if abs(s - round(s)) > 1e-6 * s or round(s) < 4:
+        raise ValueError(f"the UI ({ui_s:.6g} s) is not a whole number (4 or more) of steps of {dt_s:.6g} s")
+    return int(round(s))
+
+
+def check_step(step: StepResponse, ui_s: float = UI_S) -> None:
+    """Refuse a step response that the model cannot use (ValueError, saying why)."""
+    if not isinstance(step, StepResponse):
+        raise ValueError(f"a StepResponse is needed, not {type(step).__name__}")
+    dt = _real(step.dt_s, "dt_s")
+    if dt <= 0:
+        raise ValueError(f"code {step.code}: dt_s must be positive, not {dt!r}")
+    samples_per_ui(dt, ui_s)
+    rise, fall = np.asarray(step.rise_v), np.asarray(step.fall_v)
+    for name, arr in (("rise_v", rise), ("fall_v", fall)):
+        if arr.ndim != 1 or arr.dtype.kind not in "iuf":
+            raise ValueError(f"code {step.code}: {name} must be a 1-D array of numbers")
+        if not np.all(np.isfinite(arr)):
+            raise ValueError(f"code {step.code}: {name} holds a value that is not finite")
+    if rise.size != fall.size:
+        raise ValueError(f"code {step.code}: rise_v has {rise.size} points and fall_v {fall.size}")
+    edge = _real(step.edge_s, "edge_s")
+    span = (rise.size - 1) * dt
+    if not (ui_s <= edge and edge + MIN_RECORD_UI * ui_s <= span + 1e-15):
+        raise ValueError(f"code {step.code}: the record ({span:.4g} s) must start at least 1 UI before the edge "
+                         f"(at {edge:.4g} s) and last {MIN_RECORD_UI} UI after it")
+    v_low, v_high = _real(step.v_low, "v_low"), _real(step.v_high, "v_high")
+    swing = v_high - v_low
+    if swing <= 0:
+        raise ValueError(f"code {step.code}: v_high ({v_high:.4g} V) must lie above v_low ({v_low:.4g} V)")
+    k_edge = int(round(edge / dt))
+    for name, arr, before, after in (("rise_v", rise, v_low, v_high), ("fall_v", fall, v_high, v_low)):
+        if abs(arr[: max(k_edge - int(round(0.5 * ui_s / dt)), 1)].mean() - before) > 0.1 * swing:
+            raise ValueError(f"code {step.code}: {name} does not start at its settled level ({before:.4g} V)")
+        if abs(arr[-1] - after) > 0.1 * swing:
+            raise ValueError(f"code {step.code}: {name} does not end near {after:.4g} V "
+                             f"(it ends at {arr[-1]:.4g} V: a swapped edge or a short record?)")
+
+
+def closed_edges(step: StepResponse, ui_s: float = UI_S) -> tuple[np.ndarray, np.ndarray, float]:
+    """Equation (6): (r_pad, f_pad, D) with r_pad ending at D = v_high - v_low and f_pad at -D (V)."""
+    check_step(step, ui_s)
+    d = step.v_high - step.v_low
+    rise = np.asarray(step.rise_v, dtype=float) - step.v_low
+    fall = np.asarray(step.fall_v, dtype=float) - step.v_high
+    n_close = min(int(round(CLOSE_UI * ui_s / step.dt_s)), rise.size - 1)
+    ramp = np.zeros(rise.size)
+    x = np.arange(1, n_close + 1) / n_close
+    ramp[-n_close:] = 0.5 - 0.5 * np.cos(np.pi * x)
+    return rise + (d - rise[-1]) * ramp, fall + (-d - fall[-1]) * ramp, float(d)
+
+
+ImpedanceLike = float | tuple | Callable[[np.ndarray], np.ndarray]
+
+
+def impedance_function(zdd: ImpedanceLike) -> Callable[[np.ndarray], np.ndarray]:
+    """Z_dd(f) (ohm) from a resistance, a measured (f_hz, z) pair, or a function of f.
+
+    A measured pair: linear between its points; below the first, its resistance with the reactance
+    going linearly to 0 at DC; above the last, the parallel R C of the last point.
+    """
+    if callable(zdd):
+        return zdd
+    if isinstance(zdd, (int, float, np.integer, np.floating)) and not isinstance(zdd, bool):
+        r = _real(zdd, "zdd")
+        if r <= 0:
+            raise ValueError(f"a resistive zdd must be positive, not {r!r}")
+        return lambda f: np.full(np.shape(f), r, dtype=complex)
+    if isinstance(zdd, tuple) and len(zdd) == 2:
+        fz, z = np.asarray(zdd[0], dtype=float), np.asarray(zdd[1], dtype=complex)
+        if fz.ndim != 1 or fz.shape != z.shape or fz.size < 2:
+            raise ValueError("a measured zdd must be two 1-D arrays of equal length (f_hz, z)")
+        if not (np.all(np.isfinite(fz)) and np.all(np.isfinite(z))) or np.any(np.diff(fz) <= 0) or fz[0] <= 0:
+            raise ValueError("a measured zdd needs finite values at positive, rising frequencies")
+        if np.any(z.real <= 0):
+            raise ValueError("a measured zdd has a resistance that is not positive")
+        y_top = 1 / z[-1]
+        g_top, c_top = y_top.real, y_top.imag / (2 * np.pi * fz[-1])
+
+        def zfun(f):
+            f = np.asarray(f, dtype=float)
+            out = np.interp(f, fz, z.real) + 1j * np.interp(f, fz, z.imag)
+            low = f < fz[0]
+            out[low] = z[0].real + 1j * z[0].imag * f[low] / fz[0]
+            high = f > fz[-1]
+            out[high] = 1 / (g_top + 2j * np.pi * f[high] * c_top)
+            return out
+
+        return zfun
+    raise ValueError(f"zdd must be a resistance, an (f_hz, z) pair or a function of f, not {type(zdd).__name__}")
+
+
+def impedance_for(zdd, code: int) -> Callable[[np.ndarray], np.ndarray]:
+    """The code's Z_dd function: zdd may be one impedance for every code or a dict by code."""
+    if isinstance(zdd, Mapping):
+        if code not in zdd:
+            raise ValueError(f"no pad impedance for boost code {code}")
+        return impedance_function(zdd[code])
+    return impedance_function(zdd)
+
+
+# ---- Channels -------------------------------------------------------------------------------------
+
+
+@dataclass(frozen=True, eq=False)
+class ChannelOnGrid:
+    """A channel's Sdd (100 ohm) on the model's grid f (Hz, from DC), known up to f_top_hz."""
+
+    f_hz: np.ndarray = field(repr=False)
+    s: np.ndarray = field(repr=False)  # (F, 2, 2)
+    f_top_hz: float
+    name: str
+
+
+def fft_frequencies(dt_s: float, window_s: float = WINDOW_S) -> np.ndarray:
+    """f_k = k / (N dt), k = 0 .. N/2, N = window / dt (Hz)."""
+    n = int(round(window_s / dt_s))
+    n += n % 2
+    return np.arange(n // 2 + 1) / (n * dt_s)
+
+
+@lru_cache(maxsize=4)
+def project_channel(dt_s: float, window_s: float = WINDOW_S) -> ChannelOnGrid:
+    """The project's channel (bandboost.channel, its design as built) on the grid, to 200 GHz."""
+    f = fft_frequencies(dt_s, window_s)
+    f_in = f[f <= PROJECT_F_TOP_HZ]
+    sdd = channels.differential(channels.network(channels.design(), skrf.Frequency.from_f(f_in, unit="hz")))
+    s = np.zeros((f.size, 2, 2), dtype=complex)
+    s[: f_in.size] = sdd.s
+    return ChannelOnGrid(f, s, float(f_in[-1]), "project channel (bandboost.channel)")
+
+
+def sdd_of(net: skrf.Network) -> skrf.Network:
+    """The differential 2-port (100 ohm) of a 4-port (in_p, in_n, out_p, out_n) or of a 2-port Sdd."""
+    if net.nports == 4:
+        sdd = channels.differential(net)
+    elif net.nports == 2:
+        sdd = net.copy()
+    else:
+        raise ValueError(f"a channel must be a 4-port or a differential 2-port, not a {net.nports}-port")
+    if not np.allclose(sdd.z0, 100.0):
+        sdd.renormalize(100.0)
+    return sdd
+
+
+def _polar_on_grid(f_data: np.ndarray, y: np.ndarray, f: np.ndarray) -> np.ndarray:
+    """y(f) by linear interpolation of magnitude and unwrapped phase; at DC the magnitude of the lowest
+    frequency and the phase extrapolated linearly from the two lowest, set to the nearest multiple of pi."""
+    mag, ph = np.abs(y), np.unwrap(np.angle(y))
+    if f_data[0] > 0:
+        ph0 = ph[0] - f_data[0] * (ph[1] - ph[0]) / (f_data[1] - f_data[0])
+        f_data = np.r_[0.0, f_data]
+        mag, ph = np.r_[mag[0], mag], np.r_[np.pi * round(ph0 / np.pi), ph]
+    return np.interp(f, f_data, mag) * np.exp(1j * np.interp(f, f_data, ph))
+
+
+def channel_on_grid(net: skrf.Network | None, dt_s: float, window_s: float = WINDOW_S) -> ChannelOnGrid:
+    """A channel's Sdd on the model's grid: the project's when net is None, else the network's
+    (4-port in_p, in_n, out_p, out_n or differential 2-port), interpolated (polar) up to its last frequency."""
+    if net is None:
+        return project_channel(dt_s, window_s)
+    if isinstance(net, ChannelOnGrid):
+        return net
+    if not isinstance(net, skrf.Network):
+        raise ValueError(f"a channel must be a scikit-rf Network, not {type(net).__name__}")
+    sdd = sdd_of(net)
+    f = fft_frequencies(dt_s, window_s)
+    f_data = sdd.f
+    if f_data.size < 2:
+        raise ValueError("a channel needs at least two frequencies")
+    inside = f <= f_data[-1]
+    s = np.zeros((f.size, 2, 2), dtype=complex)
+    for i in range(2):
+        for j in range(2):
+            s[inside, i, j] = _polar_on_grid(f_data, sdd.s[:, i, j], f[inside])
+    return ChannelOnGrid(f, s, float(f_data[-1]), sdd.name or "channel")
+
+
+def taper(f: np.ndarray, f_top: float) -> np.ndarray:
+    """1 below 0.8 f_top, a raised cosine to 0 at f_top, 0 above."""
+    x = np.clip((np.asarray(f) - 0.8 * f_top) / (0.2 * f_top), 0.0, 1.0)
+    return 0.5 + 0.5 * np.cos(np.pi * x)
+
+
+def open_circuit_factor(zdd: np.ndarray, z_bench: float = BENCH_LOAD_OHM) -> np.ndarray:
+    """V_oc / V_pad = (Z_b + Z_dd) / Z_b: the Thevenin source behind the measured pad voltage; (1)."""
+    return (z_bench + zdd) / z_bench
+
+
+def far_end_transfer(ch: ChannelOnGrid, zdd: np.ndarray, load: FarEndLoad) -> np.ndarray:
+    """H_t(f) = V_far / V_pad = (1)(2) on the grid, tapered above 0.8 f_top."""
+    h = channels.transfer(ch.s, 100.0, zdd, load.impedance(ch.f_hz))
+    return open_circuit_factor(zdd) * h * taper(ch.f_hz, ch.f_top_hz)
+
+
+# ---- Far-end edge responses ----------------------------------------------------------------------
+
+
+@dataclass(frozen=True, eq=False)
+class FarEnd:
+    """The far-end differential edge responses of one code (V), on the steps' grid: sample i is at
+    t_i = i dt - edge_s after the pad's UI boundary. rise_v goes from 0 to D, fall_v from 0 to -D;
+    v_zero and v_one are the settled far-end levels; t_ref_s is where the far-end UI starts (the mean
+    edge (r - f) / 2 crosses D / 2), in the same time frame."""
+
+    code: int
+    dt_s: float
+    edge_s: float
+    rise_v: np.ndarray = field(repr=False)
+    fall_v: np.ndarray = field(repr=False)
+    v_zero: float
+    v_one: float
+    t_ref_s: float
+    ui_s: float
+
+    @property
+    def t_s(self) -> np.ndarray:
+        return np.arange(self.rise_v.size) * self.dt_s - self.edge_s
+
+
+def far_end(step: StepResponse, zdd: ImpedanceLike, *, channel: skrf.Network | ChannelOnGrid | None = None,
+            load: FarEndLoad = FarEndLoad(), ui_s: float = UI_S, window_s: float = WINDOW_S) -> FarEnd:
+    """Equation (4): r = cumsum(irfft(rfft(diff r_pad) H_t)), f likewise; levels v H_t(0)."""
+    r_pad, f_pad, d = closed_edges(step, ui_s)
+    ch = channel_on_grid(channel, step.dt_s, window_s)
+    n = 2 * (ch.f_hz.size - 1)
+    if r_pad.size > n // 2:
+        raise ValueError(f"the step record ({r_pad.size} points) is longer than half the window ({n} points)")
+    z = impedance_function(zdd)(ch.f_hz)
+    h = far_end_transfer(ch, z, load)
+    h0 = float(h[0].real)
+
+    def through(edge):
+        inc = np.diff(edge, prepend=0.0)
+        return np.cumsum(np.fft.irfft(np.fft.rfft(inc, n) * h, n))
+
+    rise, fall = through(r_pad), through(f_pad)
+    d_far = d * h0
+    if not d_far > 0:
+        raise ValueError(f"code {step.code}: the far end's swing is {d_far:.4g} V: the channel passes no DC")
+    late = rise.size - int(round(1e-9 / step.dt_s))
+    settle = max(np.abs(rise[late:] - d_far).max(), np.abs(fall[late:] + d_far).max())
+    if settle > 0.02 * d_far:
+        raise ValueError(f"code {step.code}: the far-end edges have not settled within the {window_s:.3g} s window")
+    mean_edge = 0.5 * (rise - fall)
+    t = np.arange(rise.size) * step.dt_s - step.edge_s
+    k = int(np.argmax(mean_edge >= 0.5 * d_far))
+    if k == 0:
+        raise ValueError(f"code {step.code}: the far-end edge never reaches half its swing")
+    t_ref = t[k - 1] + (0.5 * d_far - mean_edge[k - 1]) / (mean_edge[k] - mean_edge[k - 1]) * step.dt_s
+    return FarEnd(code=int(step.code), dt_s=float(step.dt_s), edge_s=float(step.edge_s), rise_v=rise, fall_v=fall,
+                  v_zero=float(step.v_low * h0), v_one=float(step.v_high * h0), t_ref_s=float(t_ref), ui_s=ui_s)
+
+
+def edge_at(fe: FarEnd, t_s: np.ndarray) -> tuple[np.ndarray, np.ndarray]:
+    """(r(t), f(t)) at times after the pad's UI boundary (linear between samples, held at the ends)."""
+    t = fe.t_s
+    return np.interp(t_s, t, fe.rise_v, left=0.0), np.interp(t_s, t, fe.fall_v, left=0.0)
+
+
+def cursor_values(fe: FarEnd, phases_s: np.ndarray, first: int, count: int) -> tuple[np.ndarray, np.ndarray]:
+    """rho_r, rho_f of bandboost.stateye (1) at phases after t_ref: shapes (P, count), j = first ..; (V)."""
+    j = first + np.arange(count)
+    at = fe.t_ref_s + j[None, :] * fe.ui_s + np.asarray(phases_s, dtype=float)[:, None]
+    r, f = edge_at(fe, at)
+    d = fe.v_one - fe.v_zero
+    step = d * (j >= 0)[None, :]
+    return r - step, f + step
+
+
+def cursor_count(fe: FarEnd, phases_s: np.ndarray, first: int = -PRECURSORS, tail_v: float = TAIL_V) -> int:
+    """The least K such that the cursors left out, j >= first + K, would move no sample by tail_v or more.
+
+    In the bits' basis (bandboost.stateye (2)) the samples move by at most
+    sum_{j >= first + K} (|c(j)| + |h(j)|) + |g(end)| (the worst phase), g(end) what is left of the
+    edge at the end of the window; K is the least count that keeps this below tail_v.
+    """
+    usable = int((fe.t_s[-1] - fe.t_ref_s - phases_s.max()) / fe.ui_s) - first
+    rr, ff = cursor_values(fe, phases_s, first, usable)
+    g, h = 0.5 * (rr - ff), 0.5 * (rr + ff)
+    c = np.diff(g, axis=1, prepend=0.0)
+    worst = (np.abs(c) + np.abs(h)).max(axis=0)
+    later = np.cumsum(worst[::-1])[::-1] + np.abs(g[:, -1]).max()  # later[i]: what leaving out i.. moves
+    small = np.nonzero(later < tail_v)[0]
+    if small.size == 0:
+        raise ValueError(f"code {fe.code}: the far-end tail does not fall below {tail_v:g} V within the window")
+    return max(int(small[0]), 1 - first)
+
+
+def cursors(fe: FarEnd, *, phase_step_s: float | None = None, margin_s: float = 4e-12) -> stateye.Cursors:
+    """The statistical eye's cursors over phases -margin .. T + margin after t_ref (s)."""
+    step = fe.dt_s if phase_step_s is None else _real(phase_step_s, "phase_step_s")
+    count = int(math.floor((fe.ui_s + 2 * margin_s) / step + 1e-9)) + 1
+    phases = -margin_s + step * np.arange(count)
+    k = cursor_count(fe, phases)
+    rr, ff = cursor_values(fe, phases, -PRECURSORS, k)
+    return stateye.Cursors(phases_s=phases, rise_v=rr, fall_v=ff, first=-PRECURSORS, v_zero=fe.v_zero,
+                           v_one=fe.v_one, ui_s=fe.ui_s)
+
+
+# ---- The eye and the choice -----------------------------------------------------------------------
+
+
+def stat_eye_of(fe: FarEnd, assumptions: Assumptions = Assumptions(), *, phase_step_s: float | None = None) -> stateye.StatEye:
+    """The statistical eye of one code's far-end edges (bandboost.stateye, equations 1 to 7)."""
+    return stateye.stat_eye(cursors(fe, phase_step_s=phase_step_s), rj_s=assumptions.rj_s,
+                            noise_v=assumptions.noise_v, target_ber=assumptions.target_ber,
+                            threshold_v=assumptions.threshold_v)
+
+
+def widest(widths_ui: Mapping[int, float]) -> int:
+    """Equation (5): the code of the largest width; of equal widths, the lowest code."""
+    if not widths_ui:
+        raise ValueError("no widths to choose from")
+    return min(widths_ui, key=lambda code: (-widths_ui[code], code))
+
+
+@dataclass(frozen=True)
+class Choice:
+    """The chosen code and every code's statistical eye (width in UI, height in V at the threshold)."""
+
+    code: int
+    corner: str
+    widths_ui: dict[int, float]
+    heights_v: dict[int, float]
+    min_ber: dict[int, float]
+    assumptions: Assumptions
+    eyes: dict[int, stateye.StatEye] = field(repr=False, compare=False)
+    far_ends: dict[int, FarEnd] = field(repr=False, compare=False)
+
+
+def choose_code(responses: Mapping[int, StepResponse], zdd, corner: str, *,
+                channel: skrf.Network | ChannelOnGrid | None = None, load: FarEndLoad = FarEndLoad(),
+                assumptions: Assumptions = Assumptions(), ui_s: float = UI_S) -> Choice:
+    """The boost code with the widest statistical eye at the target BER (the lower code on a tie).
+
+    responses: the driver's steps by code; zdd: the pads' differential impedance, one for every code
+    or a dict by code (bandboost.model.impedance_function's forms); channel: None for the project's.
+    """
+    if not responses:
+        raise ValueError("no step responses")
+    widths, heights, floors, stat, ends = {}, {}, {}, {}, {}
+    for code in sorted(responses):
+        step = responses[code]
+        if step.code != code:
+            raise ValueError(f"the response filed under code {code} is code {step.code}'s")
+        fe = far_end(step, impedance_for(zdd, code), channel=channel, load=load, ui_s=ui_s)
+        e = stat_eye_of(fe, assumptions)
+        widths[code], heights[code], floors[code], stat[code], ends[code] = e.width_ui, e.height_v, e.min_ber, e, fe
+    return Choice(code=widest(widths), corner=str(corner), widths_ui=widths, heights_v=heights, min_ber=floors,
+                  assumptions=assumptions, eyes=stat, far_ends=ends)
+
+
+# ---- Waveforms on given bits ----------------------------------------------------------------------
+
+
+def _bits(bits) -> np.ndarray:
+    arr = np.asarray(bits)
+    if arr.ndim != 1 or arr.size == 0 or arr.dtype.kind not in "biu" or not np.all((arr == 0) | (arr == 1)):
+        raise ValueError("bits must be a non-empty 1-D sequence of 0 and 1")
+    return arr.astype(np.int8)
+
+
+def far_end_waveform(fe: FarEnd, bits, prev_bit: int | None = None) -> tuple[np.ndarray, np.ndarray]:
+    """v(t) = v(b_-1) + sum_k [rise at k] r(t - kT) + [fall at k] f(t - kT) on the steps' grid (s, V).
+
+    Bit k's pad UI starts at k T; the far end's at t_ref + k T. Before bit 0 the line has settled at
+    prev_bit (bits[0] if None), and after the last bit it holds it: the waveform lasts the bits' time
+    and the edges' record. Computed as the running sum of the edges' increments (4).
+    """
+    b = _bits(bits)
+    s = samples_per_ui(fe.dt_s, fe.ui_s)
+    prev = int(b[0]) if prev_bit is None else int(prev_bit)
+    full = np.r_[prev, b]
+    rise = (full[1:] == 1) & (full[:-1] == 0)
+    fall = (full[1:] == 0) & (full[:-1] == 1)
+    n = b.size * s
+    imp_r, imp_f = np.zeros(n), np.zeros(n)
+    imp_r[::s], imp_f[::s] = rise, fall
+    inc = oaconvolve(imp_r, np.diff(fe.rise_v, prepend=0.0)) + oaconvolve(imp_f, np.diff(fe.fall_v, prepend=0.0))
+    v = (fe.v_one if prev else fe.v_zero) + np.cumsum(inc)
+    return np.arange(v.size) * fe.dt_s - fe.edge_s, v
+
+
+def lane_eye_height(responses: Mapping[int, StepResponse], zdd, code: int, bits, ui: float, *,
+                    channel: skrf.Network | ChannelOnGrid | None = None, load: FarEndLoad = FarEndLoad(),
+                    phases: int = 64) -> float:
+    """The model's far-end eye height (V) on the lane's bits, measured as the lane measures it.
+
+    The bits are taken as one period of a repeating pattern (the lane's 254 counted bits are two
+    periods of PRBS7), so the ISI into the first bits is the pattern's own; the far-end waveform
+    (far_end_waveform) is measured by bandboost.eye.eye_from_bits over 64 phases with the 0 V
+    threshold, as bandboost.link measures the lane, and its height_v is returned.
+    """
+    b = _bits(bits)
+    if b.all() or not b.any():
+        raise ValueError("the bits must hold both ones and zeros")
+    if code not in responses:
+        raise ValueError(f"no step response for boost code {code}")
+    fe = far_end(responses[code], impedance_for(zdd, code), channel=channel, load=load, ui_s=_real(ui, "ui"))
+    memory = int(math.ceil(fe.t_s[-1] / fe.ui_s))
+    copies = int(math.ceil(memory / b.size)) + 1
+    stream = np.r_[np.tile(b, copies + 1), b[:4]]
+    t, v = far_end_waveform(fe, stream, prev_bit=int(b[-1]))
+    start = copies * b.size
+    t_first = fe.t_ref_s + start * fe.ui_s
+    measured = eyes.eye_from_bits(t, v, fe.ui_s, t_first, b, phases=phases, threshold=0.0)
+    return float(measured.height_v)
+
+
+def model_error_pct(model_v: float, transistors_v: float) -> float:
+    """model_error_pct = |model - transistors| / transistors x 100 (%)."""
+    model_v, transistors_v = _real(model_v, "model_v"), _real(transistors_v, "transistors_v")
+    if transistors_v <= 0:
+        raise ValueError(f"the transistor figure must be positive, not {transistors_v!r}")
+    return abs(model_v - transistors_v) / transistors_v * 100.0
+
+
+# ---- Long runs ------------------------------------------------------------------------------------
+
+
+@dataclass(frozen=True)
+class LongRun:
+    """A long run through the model: bits counted, errors, and what it assumed. A rate from it is an
+    estimate (the model's noise and jitter, not the transistors')."""
+
+    bits: int
+    errors: int
+    phase_s: float  # sampling phase after the far-end UI start
+    rj_s: float
+    noise_v: float
+    seed: int
+
+    @property
+    def ber_estimate(self) -> float:
+        """errors / bits."""
+        return self.errors / self.bits
+
+
+JITTER_STREAMS = 8  # phases either side of the sampling phase, one phase step apart (+-4 ps at 0.5 ps)
+
+
+def long_run(fe: FarEnd, bits, phase_s: float, *, assumptions: Assumptions = Assumptions(), seed: int = 1,
+             phase_step_s: float | None = None) -> LongRun:
+    """Errors over the bits: v_n = v(b_n) + sum_j rho(b_{n-j}, b_{n-j-1}; j) at phase_s + tau_n, plus noise.
+
+    tau_n ~ N(0, rj) and the noise ~ N(0, sigma_n) from numpy's default generator with the seed; v at
+    phase_s + tau_n is linear between the streams at phase_s + m dphi, |m| <= 8 (tau clipped there,
+    10 rms at 0.4 ps). Decisions d_n = v_n > threshold. The first bits, as many as the cursors are long,
+    and the last three (precursors) are not counted.
+    """
+    b = _bits(bits)
+    step = fe.dt_s if phase_step_s is None else _real(phase_step_s, "phase_step_s")
+    offsets = step * np.arange(-JITTER_STREAMS, JITTER_STREAMS + 1)
+    phases = _real(phase_s, "phase_s") + offsets
+    first = -PRECURSORS
+    k = cursor_count(fe, phases, first)
+    rr, ff = cursor_values(fe, phases, first, k)
+    full = np.r_[b[0], b]
+    rise = ((full[1:] == 1) & (full[:-1] == 0)).astype(float)
+    fall = ((full[1:] == 0) & (full[:-1] == 1)).astype(float)
+    rng = np.random.default_rng(seed)
+    tau = np.clip(rng.normal(0.0, assumptions.rj_s, b.size), offsets[0], offsets[-1] * (1 - 1e-12))
+    noise = rng.normal(0.0, assumptions.noise_v, b.size)
+    pos = (tau - offsets[0]) / step
+    lo = np.floor(pos).astype(int)
+    a = pos - lo
+    v = np.where(b == 1, fe.v_one, fe.v_zero) + noise
+    for m in range(offsets.size):
+        weight = np.where(lo == m, 1 - a, 0.0) + np.where(lo == m - 1, a, 0.0)
+        if not weight.any():
+            continue
+        isi = oaconvolve(rise, rr[m])[-first : -first + b.size] + oaconvolve(fall, ff[m])[-first : -first + b.size]
+        v += weight * isi
+    counted = slice(k + first, b.size + first)
+    decided = (v > assumptions.threshold_v).astype(np.int8)
+    errors = int(np.count_nonzero(decided[counted] != b[counted]))
+    return LongRun(bits=int(b[counted].size), errors=errors, phase_s=float(phase_s), rj_s=assumptions.rj_s,
+                   noise_v=assumptions.noise_v, seed=int(seed))
+
+
+# ---- The driver's responses in a file ------------------------------------------------------------
+
+
+def save_inputs(path: Path | str, responses: Mapping[int, StepResponse], impedances: Mapping[int, tuple],
+                *, corner: str, source: str) -> Path:
+    """Write the responses and pad impedances (f_hz, z) by code to an .npz file (generated data)."""
+    arrays: dict[str, np.ndarray] = {"corner": np.array(corner), "source": np.array(source),
+                                     "codes": np.array(sorted(responses), dtype=int)}
+    for code in sorted(responses):
+        st = responses[code]
+        arrays[f"step_{code}"] = np.array([st.dt_s, st.edge_s, st.v_low, st.v_high])
+        arrays[f"rise_{code}"], arrays[f"fall_{code}"] = np.asarray(st.rise_v), np.asarray(st.fall_v)
+        if code in impedances:
+            f, z = impedances[code]
+            arrays[f"zf_{code}"], arrays[f"z_{code}"] = np.asarray(f, dtype=float), np.asarray(z, dtype=complex)
+    path = Path(path)
+    np.savez(path, **arrays)
+    return path
+
+
+@dataclass(frozen=True)
+class Inputs:
+    """The driver's responses and pad impedances at one corner, and where they came from."""
+
+    corner: str
+    source: str
+    responses: dict[int, StepResponse]
+    impedances: dict[int, tuple]
+
+
+def load_inputs(path: Path | str) -> Inputs:
+    """Read save_inputs' file; every code must carry a step and an impedance (ValueError if not)."""
+    path = Path(path)
+    try:
+        data = np.load(path, allow_pickle=False)
+    except (OSError, ValueError) as exc:
+        raise ValueError(f"{path}: not a file of the model's inputs ({exc})") from None
+    with data:
+        try:
+            responses, impedances = {}, {}
+            for code in data["codes"].tolist():
+                dt, edge, v_low, v_high = data[f"step_{code}"].tolist()
+                responses[code] = StepResponse(code=int(code), dt_s=dt, edge_s=edge, rise_v=data[f"rise_{code}"],
+                                               fall_v=data[f"fall_{code}"], v_low=v_low, v_high=v_high)
+                impedances[code] = (data[f"zf_{code}"], data[f"z_{code}"])
+            corner, source = str(data["corner"]), str(data["source"])
+        except KeyError as exc:
+            raise ValueError(f"{path}: {exc.args[0]} is missing") from None
+    for step in responses.values():
+        check_step(step)
+    return Inputs(corner=corner, source=source, responses=responses, impedances=impedances)
+
+
+# ---- Touchstone -----------------------------------------------------------------------------------
+
+
+class ChannelFileError(ValueError):
+    """A channel file the model refuses, with the reason."""
+
+
+def parse_ports(text: str) -> tuple[int, int, int, int]:
+    """'NP,NN,FP,FN' -> four distinct port numbers from 1 to 4."""
+    try:
+        ports = tuple(int(word) for word in text.split(","))
+    except ValueError:
+        raise ChannelFileError(f"--ports must be four port numbers NP,NN,FP,FN, not {text!r}") from None
+    if len(ports) != 4 or sorted(ports) != [1, 2, 3, 4]:
+        raise ChannelFileError(f"--ports must name ports 1 to 4 once each, not {text!r}")
+    return ports  # type: ignore[return-value]
+
+
+def passivity_excess(s: np.ndarray) -> tuple[float, int]:
+    """(max over f of the largest singular value of S) - 1, and the index of that frequency."""
+    sv = np.linalg.svd(s, compute_uv=False)[:, 0]
+    k = int(np.argmax(sv))
+    return float(sv[k] - 1.0), k
+
+
+def read_touchstone(path: Path | str, ports: tuple[int, int, int, int] = (1, 2, 3, 4), *,
+                    reach_hz: float = REACH_HZ, passivity_tol: float = 1e-6) -> skrf.Network:
+    """A chip team's 4-port, its ports reordered to in_p, in_n, out_p, out_n (Touchstone numbers NP, NN,
+    FP, FN), checked: readable, 4 ports, finite, passive (largest singular value of S at most
+    1 + passivity_tol at every frequency) and reaching reach_hz. ChannelFileError says why not."""
+    path = Path(path)
+    if not path.is_file():
+        raise ChannelFileError(f"{path}: no such file")
+    try:
+        net = skrf.Network(str(path))
+    except (ValueError, IndexError, KeyError, TypeError, NotImplementedError, UnicodeDecodeError, OSError) as exc:
+        reason = str(exc).strip().splitlines()[0] if str(exc).strip() else type(exc).__name__
+        raise ChannelFileError(f"{path}: not a Touchstone file that can be read ({reason})") from None
+    if net.nports != 4:
+        raise ChannelFileError(f"{path}: a {net.nports}-port; the channel must be a 4-port")
+    if net.f.size < 2:
+        raise ChannelFileError(f"{path}: fewer than two frequencies")
+    if not (np.all(np.isfinite(net.s)) and np.all(np.isfinite(net.f))):
+        raise ChannelFileError(f"{path}: a value is not finite")
+    if np.any(np.diff(net.f) <= 0):
+        raise ChannelFileError(f"{path}: the frequencies do not rise")
+    if net.f[-1] < reach_hz * (1 - 1e-9):
+        raise ChannelFileError(f"{path}: the frequencies end at {net.f[-1] / 1e9:.4g} GHz, "
+                               f"short of {reach_hz / 1e9:g} GHz")
+    excess, k = passivity_excess(net.s)
+    if excess > passivity_tol:
+        raise ChannelFileError(f"{path}: not passive: the largest singular value of S is {1 + excess:.6g} "
+                               f"at {net.f[k] / 1e9:.4g} GHz")
+    order = [p - 1 for p in ports]
+    s = net.s[:, order][:, :, order]
+    z0 = net.z0[:, order]
+    out = skrf.Network(frequency=net.frequency, s=s, z0=z0, name=path.stem)
+    if not np.allclose(out.z0, 50.0):
+        out.renormalize(50.0)
+    return out
+
+
+# ---- Command line ---------------------------------------------------------------------------------
+
+
+def _driver_inputs(corner: str, run: Path, term_code: int | None) -> Inputs:
+    """Run the driver benches at the corner (benches/blocks/drv_bench.py) for the responses."""
+    root = Path(__file__).resolve().parent.parent
+    for p in (root / "benches" / "blocks", root / "benches"):
+        if str(p) not in sys.path:
+            sys.path.insert(0, str(p))
+    import model_bench  # benches/model_bench.py
+
+    return model_bench.driver_inputs(run, corner, term_code)
+
+
+def main(argv: list[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(prog="python3 -m bandboost.model",
+                                     description="the statistical eye through a chip team's Touchstone channel, "
+                                                 "and the boost code the model would choose")
+    parser.add_argument("--touchstone", required=True, type=Path, help="the channel, a 4-port Touchstone file")
+    parser.add_argument("--ports", default="1,2,3,4", help="Touchstone port numbers of near p, near n, far p, far n")
+    parser.add_argument("--corner", required=True, help="the corner of the driver's responses: tt, ss or ff")
+    source = parser.add_mutually_exclusive_group()
+    source.add_argument("--inputs", type=Path, help="the driver's responses in a file written by benches/model_bench.py")
+    source.add_argument("--run", type=Path, help="run folder for the driver benches (default build/run/model/cli/CORNER)")
+    parser.add_argument("--term-code", type=int, default=None, help="termination code for the driver benches")
+    args = parser.parse_args(argv)
+    try:
+        ports = parse_ports(args.ports)
+        net = read_touchstone(args.touchstone, ports)
+        from . import corners
+
+        if args.corner not in corners.corners():
+            raise ChannelFileError(f"no corner {args.corner!r} (the corners are {', '.join(corners.corners())})")
+        if args.inputs is not None:
+            inputs = load_inputs(args.inputs)
+            if inputs.corner != args.corner:
+                raise ChannelFileError(f"{args.inputs}: its responses are of corner {inputs.corner}, not {args.corner}")
+        else:
+            run = args.run or Path(__file__).resolve().parent.parent / "build" / "run" / "model" / "cli" / args.corner
+            inputs = _driver_inputs(args.corner, run, args.term_code)
+        choice = choose_code(inputs.responses, inputs.impedances, args.corner, channel=net)
+    except ValueError as exc:
+        print(f"bandboost.model: {exc}", file=sys.stderr)
+        return 2
+    sdd = sdd_of(net)
+    k = int(np.argmin(np.abs(sdd.f - 12.5e9)))
+    a = choice.assumptions
+    print(f"# channel {args.touchstone} (ports {args.ports}): SDD21 {20 * np.log10(abs(sdd.s[k, 1, 0])):.2f} dB "
+          f"at {sdd.f[k] / 1e9:.4g} GHz")
+    print(f"# driver responses: {inputs.source}")
+    print(f"# model statistical eye at an estimated BER of {a.target_ber:g}, {a.rj_s * 1e12:g} ps rms random jitter, "
+          f"{a.noise_v * 1e3:g} mV rms noise, threshold {a.threshold_v:g} V; far end 50 ohm and 200 fF a side")
+    for code in sorted(choice.widths_ui):
+        print(f"stat_eye_width_ui_code_{code} = {choice.widths_ui[code]:.6g}")
+        print(f"stat_eye_height_mv_code_{code} = {choice.heights_v[code] * 1e3:.6g}")
+    print(f"stat_eye_width_ui = {choice.widths_ui[choice.code]:.6g}")
+    print(f"stat_eye_height_mv = {choice.heights_v[choice.code] * 1e3:.6g}")
+    print(f"model_code_boost = {choice.code}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

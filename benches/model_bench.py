@@ -1,0 +1,200 @@
+"""The model at one corner, for the blocks stage, the lane's comparison, the long runs and the plots.
+
+The driver's step responses and pad impedances come from the driver benches at the corner
+(benches/blocks/drv_bench.py: the boost runs, driven by mux4, and the drv_cap sweep; transistors,
+schematic); the rest is the model (bandboost.model, bandboost.stateye) through the project's channel
+with the far end of 50 ohm and 200 fF a side.
+
+Figures (printed as `name = number`; every one is from the model):
+  stat_eye_width_ui            statistical-eye width at an estimated 1e-12 at the chosen code (UI),
+                               0.4 ps rms random jitter, 0.5 mV rms noise, 0 V threshold
+  stat_eye_height_mv           its height at the 0 V threshold (mV): 2 min(v1 - 0, 0 - v0)
+  stat_eye_width_ui_code_K, stat_eye_height_mv_code_K, stat_eye_min_ber_code_K   every code
+  model_code_boost             the code of the widest statistical eye (the lower on a tie)
+  model_prbs31_bits            bits counted in the long run (PRBS31 at the chosen code)
+  model_prbs31_errors_estimate errors counted in it: the far end sampled at the statistical eye's best
+                               phase from superposed edge responses, with random jitter and noise from
+                               a seeded generator (the model's estimate, not the transistors')
+  model_prbs31_ber_estimate    errors / bits; model_prbs31_ber_bound_estimate = 3 / bits when no error
+                               is counted (the rule of three, 95 %)
+  model_rj_ps, model_noise_mv  what the model assumed
+
+    python3 benches/model_bench.py --corner ss [--term-code N] [--out DIR] [--plot docs/stat_eye_ss.png]
+"""
+from __future__ import annotations
+
+import argparse
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+for p in (ROOT, ROOT / "benches" / "blocks"):
+    if str(p) not in sys.path:
+        sys.path.insert(0, str(p))
+
+from bandboost import model, prbs  # noqa: E402
+
+CODES = range(8)
+JOBS = 2  # ngspice runs at a time from this bench
+LONG_RUN_BITS = 2**20  # PRBS31 bits through the model at each corner
+LONG_RUN_SEED = 31
+INPUTS_FILE = "model_inputs.npz"
+
+_INPUTS: dict = {}
+
+
+def driver_inputs(folder: Path | str, corner: str, term_code: int | None = None) -> model.Inputs:
+    """The driver's step responses and pad impedances at the corner, codes 0..7 (memoised within the
+    process; also written to FOLDER/model_inputs.npz, a generated file, for the model's command line)."""
+    import drv_bench  # benches/blocks/drv_bench.py
+
+    folder = Path(folder).resolve()
+    if term_code is None:
+        term_code = drv_bench.term_code_for(folder, corner)
+    key = (str(folder), corner, int(term_code))
+    if key in _INPUTS:
+        return _INPUTS[key]
+    # The boost runs two at a time (they are memoised in drv_bench), then its own functions read them.
+    with ThreadPoolExecutor(JOBS) as pool:
+        list(pool.map(lambda c: drv_bench.boost_run(folder, corner, c, term_code), CODES))
+    responses = drv_bench.step_responses(folder, corner, term_code)
+    impedances = {c: drv_bench.pad_impedance(folder, corner, term_code, c) for c in CODES}
+    source = (f"transistors (schematic): drv_bench boost runs and drv_cap at {corner}, termination code "
+              f"{term_code}, run folder {folder}")
+    model.save_inputs(folder / INPUTS_FILE, responses, impedances, corner=corner, source=source)
+    inputs = model.Inputs(corner=corner, source=source, responses=responses, impedances=impedances)
+    _INPUTS[key] = inputs
+    return inputs
+
+
+def long_run_figures(choice: model.Choice, bits: int = LONG_RUN_BITS, seed: int = LONG_RUN_SEED) -> dict[str, float]:
+    """PRBS31 through the model at the chosen code (bandboost.model.long_run)."""
+    fe = choice.far_ends[choice.code]
+    phase = choice.eyes[choice.code].best_phase_s
+    run = model.long_run(fe, prbs.prbs31(bits), phase, assumptions=choice.assumptions, seed=seed)
+    out = {"model_prbs31_bits": float(run.bits), "model_prbs31_errors_estimate": float(run.errors),
+           "model_prbs31_ber_estimate": run.ber_estimate}
+    if run.errors == 0:
+        out["model_prbs31_ber_bound_estimate"] = 3.0 / run.bits
+    out |= {"model_rj_ps": run.rj_s * 1e12, "model_noise_mv": run.noise_v * 1e3,
+            "model_sampling_phase_ps": run.phase_s * 1e12, "model_prbs31_seed": float(run.seed)}
+    return out
+
+
+def choice_figures(choice: model.Choice) -> dict[str, float]:
+    out = {"stat_eye_width_ui": choice.widths_ui[choice.code],
+           "stat_eye_height_mv": choice.heights_v[choice.code] * 1e3}
+    for c in sorted(choice.widths_ui):
+        out[f"stat_eye_width_ui_code_{c}"] = choice.widths_ui[c]
+        out[f"stat_eye_height_mv_code_{c}"] = choice.heights_v[c] * 1e3
+        out[f"stat_eye_min_ber_code_{c}"] = choice.min_ber[c]
+    out["model_code_boost"] = float(choice.code)
+    return out
+
+
+_CHOICES: dict = {}
+
+
+def corner_choice(folder: Path | str, corner: str, term_code: int | None = None) -> model.Choice:
+    inputs = driver_inputs(folder, corner, term_code)
+    key = id(inputs)
+    if key not in _CHOICES:
+        _CHOICES[key] = model.choose_code(inputs.responses, inputs.impedances, corner)
+    return _CHOICES[key]
+
+
+def corner_figures(folder: Path | str, corner: str, term_code: int) -> dict[str, float]:
+    """The blocks stage's model figures at the corner (see the module's list)."""
+    choice = corner_choice(folder, corner, term_code)
+    return choice_figures(choice) | long_run_figures(choice)
+
+
+def lane_eye_height(folder: Path | str, corner: str, term_code: int, code: int, bits, ui: float = model.UI_S) -> float:
+    """The model's far-end eye height (V) on the lane's counted bits at the lane's codes
+    (bandboost.model.lane_eye_height, with the corner's driver responses)."""
+    inputs = driver_inputs(folder, corner, term_code)
+    return model.lane_eye_height(inputs.responses, inputs.impedances, code, bits, ui)
+
+
+def model_error_pct(model_v: float, transistors_v: float) -> float:
+    """|model - transistors| / transistors x 100 (%)."""
+    return model.model_error_pct(model_v, transistors_v)
+
+
+def plot(path: Path, choice: model.Choice) -> Path:
+    """The statistical eye at the chosen code (log10 BER over phase and threshold) and its bathtub."""
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    e = choice.eyes[choice.code]
+    t = e.tails
+    ui = e.ui_s
+    edges = t.grid.edges_v
+    ber = 0.5 * (t.ones + t.zeros)  # every threshold at the computed phases, no jitter
+    keep = (edges > choice.far_ends[choice.code].v_zero * 1.6) & (edges < choice.far_ends[choice.code].v_one * 1.6)
+    fig, (ax1, ax2) = plt.subplots(1, 2, figsize=(9.0, 3.6), dpi=80)
+    x = t.phases_s / ui
+    mesh = ax1.pcolormesh(x, edges[keep] * 1e3, np.log10(np.clip(ber[:, keep].T, 1e-30, 1)), vmin=-18, vmax=0,
+                          cmap="viridis", shading="auto")
+    ax1.contour(x, edges[keep] * 1e3, np.log10(np.clip(ber[:, keep].T, 1e-30, 1)), levels=[-12], colors="w",
+                linewidths=1)
+    fig.colorbar(mesh, ax=ax1, label="log10 BER")
+    ax1.set_xlabel("phase (UI after the far-end UI start)")
+    ax1.set_ylabel("threshold (mV)")
+    ax1.set_title(f"statistical eye, code {choice.code} (noise, no jitter)", fontsize=9)
+    ax2.semilogy(e.phases_s / ui, np.clip(e.ber, 1e-30, 1), color="tab:blue")
+    ax2.axhline(e.target_ber, color="grey", linestyle=":", linewidth=1)
+    ax2.axvline(e.left_s / ui, color="tab:orange", linewidth=0.8)
+    ax2.axvline(e.right_s / ui, color="tab:orange", linewidth=0.8)
+    ax2.set_ylim(1e-18, 1)
+    ax2.set_xlabel("phase (UI)")
+    ax2.set_ylabel("BER at 0 V")
+    ax2.set_title(f"bathtub: {e.width_ui:.3f} UI at {e.target_ber:g}, {e.rj_s * 1e12:g} ps rj, "
+                  f"{e.noise_v * 1e3:g} mV", fontsize=9)
+    ax2.grid(True, linewidth=0.5, alpha=0.5)
+    fig.suptitle(f"Model at {choice.corner}: driver edges from transistors (schematic), project channel", fontsize=9)
+    fig.tight_layout()
+    fig.savefig(path, metadata={"Software": None})
+    plt.close(fig)
+    return path
+
+
+def say(name: str, value: float) -> None:
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def main(argv: list[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--corner", required=True)
+    parser.add_argument("--term-code", type=int, default=None, help="default: the code term_bench finds nearest 50 ohm")
+    parser.add_argument("--out", type=Path, default=None, help="run folder (default build/run/model/CORNER)")
+    parser.add_argument("--plot", type=Path, default=None, help="write the statistical eye and bathtub PNG here")
+    args = parser.parse_args(argv)
+    folder = (args.out or ROOT / "build" / "run" / "model" / args.corner).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    start = time.monotonic()
+    inputs = driver_inputs(folder, args.corner, args.term_code)
+    print(f"# driver responses: {inputs.source} ({time.monotonic() - start:.0f} s)", flush=True)
+    start = time.monotonic()
+    choice = corner_choice(folder, args.corner, args.term_code)
+    for name, value in choice_figures(choice).items():
+        say(name, value)
+    print(f"# statistical eyes of 8 codes: {time.monotonic() - start:.1f} s", flush=True)
+    start = time.monotonic()
+    for name, value in long_run_figures(choice).items():
+        say(name, value)
+    print(f"# PRBS31 long run through the model: {time.monotonic() - start:.1f} s; its error count is an "
+          f"estimate with the noise and jitter above", flush=True)
+    if args.plot:
+        plot(args.plot, choice)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

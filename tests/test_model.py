@@ -1,0 +1,363 @@
+"""Known answers of the link model (bandboost.model): the driver's Thevenin source into a single-pole
+far end, the project channel's DC gain, a scikit-rf line of known loss through Touchstone and back,
+the choice of code in both orders and on a tie, the eye on given bits, the long run's error count,
+and the refusals of the step responses, the input file and the command line."""
+from __future__ import annotations
+
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+import skrf
+from scipy.special import ndtr
+
+from bandboost import eye, model, prbs
+
+ROOT = Path(__file__).resolve().parent.parent
+UI = 40e-12
+DT = 0.5e-12
+
+
+def step(code=0, swing=0.3, ramp_s=0.0, overshoot=0.0, tau_s=20e-12, fall_scale=1.0, dt=DT, lead_ui=4, after_ui=16):
+    """A pad step: -swing/2 to +swing/2 (and back) with a linear ramp of ramp_s centred on the edge
+    (a jump at the edge when 0: half-way at its sample), plus an overshoot a exp(-t / tau) after it (the fall's times
+    fall_scale: a booster that differs between its edges)."""
+    n = int(round((lead_ui + after_ui) * UI / dt)) + 1
+    edge = lead_ui * UI
+    t = np.arange(n) * dt - edge
+    if ramp_s > 0:
+        base = np.clip(t / ramp_s + 0.5, 0.0, 1.0)
+    else:
+        base = np.where(np.abs(t) < dt / 2, 0.5, (t > 0).astype(float))  # half-way at the edge sample
+    boost = overshoot * np.exp(-np.clip(t, 0, None) / tau_s) * (t > 0)
+    lo, hi = -swing / 2, swing / 2
+    return model.StepResponse(code=code, dt_s=dt, edge_s=edge, rise_v=lo + swing * base + boost,
+                              fall_v=hi - swing * base - fall_scale * boost, v_low=lo, v_high=hi)
+
+
+def through(f_max=1e12, step_hz=62.5e6):
+    """A differential through (Sdd21 = 1, no reflection), 100 ohm, DC to f_max."""
+    f = skrf.Frequency.from_f(step_hz * np.arange(0, int(f_max / step_hz) + 1), unit="hz")
+    s = np.zeros((len(f), 2, 2), dtype=complex)
+    s[:, 0, 1] = s[:, 1, 0] = 1.0
+    return skrf.Network(frequency=f, s=s, z0=100.0, name="through")
+
+
+def lossy_line_4port(loss_db=6.0, delay_s=200e-12, f_max=50e9, f_step=50e6):
+    """Two uncoupled 50 ohm lines (p and n) of frequency-flat loss_db and delay, as a 4-port in_p, in_n,
+    out_p, out_n: a scikit-rf line of known loss (DefinedGammaZ0)."""
+    freq = skrf.Frequency.from_f(f_step * np.arange(1, int(f_max / f_step) + 1), unit="hz")
+    length = 0.03  # m
+    alpha = loss_db / 8.685889638 / length  # Np/m
+    beta = 2 * np.pi * freq.f * delay_s / length
+    line = skrf.media.DefinedGammaZ0(frequency=freq, z0_port=50.0, z0=50.0, gamma=alpha + 1j * beta).line(length, "m")
+    s4 = np.zeros((len(freq), 4, 4), dtype=complex)
+    for side in (0, 1):
+        i, o = side, side + 2
+        s4[:, i, i], s4[:, i, o], s4[:, o, i], s4[:, o, o] = line.s[:, 0, 0], line.s[:, 0, 1], line.s[:, 1, 0], line.s[:, 1, 1]
+    return skrf.Network(frequency=freq, s=s4, z0=50.0, name="line")
+
+
+NO_PAD = model.FarEndLoad(r_side_ohm=50.0, c_side_f=0.0)
+
+
+# ---- the driver as a Thevenin source, the far end as a single pole --------------------------------
+
+@pytest.mark.parametrize("zdd", [100.0, 50.0])
+def test_single_pole_far_end_through_a_through(zdd):
+    # A jump at the pad into the 100 ohm bench: V_oc = V_pad (100 + Zdd) / 100 behind Zdd. Through a
+    # through into 50 ohm and 200 fF a side (100 ohm || 100 fF differential) the far end is
+    # V_far = V_oc 100 / (100 + Zdd) / (1 + j w tau), tau = (Zdd || 100) 100 fF: a single pole of DC
+    # gain 1, so r(t) = D (1 - exp(-t / tau)): tau 5.0 ps with Zdd = 100, 3.33 ps with 50. A factor 2
+    # in the capacitance or a dropped (100 + Zdd) / 100 fails by far more than the 1 % allowed
+    # (the 0.8 to 1 THz taper of the grid).
+    fe = model.far_end(step(), zdd, channel=through())
+    tau = (zdd * 100 / (zdd + 100)) * 100e-15
+    d = fe.v_one - fe.v_zero
+    assert d == pytest.approx(0.3, rel=1e-6)
+    for t in (tau, 2 * tau, 4 * tau):
+        r, f = model.edge_at(fe, np.array([t]))
+        assert r[0] == pytest.approx(d * (1 - np.exp(-t / tau)), abs=0.01 * d)
+        assert f[0] == pytest.approx(-d * (1 - np.exp(-t / tau)), abs=0.01 * d)
+    assert fe.t_ref_s == pytest.approx(tau * np.log(2), abs=0.3e-12)
+
+
+def test_project_channel_dc_gain_and_delay():
+    # DC: the lines' 10 ohm/m over 0.15 m, 1.5 ohm a side, in series between the 100 ohm source and
+    # the 100 ohm load: gain 2 x 100 / 203 = 0.98522. The far-end UI starts after the channel's
+    # 1.03 ns and the far-end pole.
+    fe = model.far_end(step(ramp_s=15e-12), 100.0)
+    assert (fe.v_one - fe.v_zero) / 0.3 == pytest.approx(200 / 203, rel=2e-4)
+    assert 1.03e-9 < fe.t_ref_s < 1.12e-9
+
+
+def test_closure_keeps_a_long_run_from_drifting():
+    # Every rise settles at D and every fall at -D (6), so a long alternating pattern stays centred.
+    st = step(ramp_s=15e-12, overshoot=0.05)
+    st = model.StepResponse(code=0, dt_s=st.dt_s, edge_s=st.edge_s, rise_v=st.rise_v + 0.004, fall_v=st.fall_v,
+                            v_low=st.v_low, v_high=st.v_high)  # the record ends 4 mV off its level
+    fe = model.far_end(st, 100.0, channel=through(), load=NO_PAD)
+    assert fe.rise_v[-1] == pytest.approx(0.3, abs=1e-6)
+    bits = np.tile([1, 1, 1, 1, 0, 0, 0, 0], 200)
+    t, v = model.far_end_waveform(fe, bits)
+    assert v[-1] == pytest.approx(fe.v_zero, abs=1e-6)
+
+
+# ---- Touchstone -------------------------------------------------------------------------------------
+
+def test_line_of_known_loss_through_touchstone_and_back(tmp_path):
+    # A 6 dB line written as a 4-port Touchstone file and read back: SDD21 is -6 dB at 12.5 GHz, and
+    # through the model (matched ends, no pads) the far-end swing is 10^(-6/20) of the pad's.
+    net = lossy_line_4port()
+    path = tmp_path / "line.s4p"
+    net.write_touchstone(str(path.with_suffix("")))
+    back = model.read_touchstone(path)
+    sdd = model.sdd_of(back)
+    k = int(np.argmin(np.abs(sdd.f - 12.5e9)))
+    assert 20 * np.log10(abs(sdd.s[k, 1, 0])) == pytest.approx(-6.0, abs=0.01)
+    fe = model.far_end(step(ramp_s=15e-12), 100.0, channel=back, load=NO_PAD)
+    assert (fe.v_one - fe.v_zero) / 0.3 == pytest.approx(10 ** (-6 / 20), rel=1e-3)
+    assert fe.t_ref_s == pytest.approx(200e-12, abs=1e-12)
+    r, _ = model.edge_at(fe, np.array([fe.t_ref_s + 3 * UI]))
+    assert r[0] == pytest.approx(0.3 * 10 ** (-6 / 20), rel=0.01)
+
+
+def test_ports_are_taken_in_the_order_given(tmp_path):
+    # The same line written with its ports in the order in_p, out_p, in_n, out_n: read with
+    # --ports 1,3,2,4 it is the same channel; read as 1,2,3,4 its SDD21 is no through at all.
+    net = lossy_line_4port()
+    order = [0, 2, 1, 3]  # file port k holds the network's port order[k]
+    s = net.s[:, order][:, :, order]
+    shuffled = skrf.Network(frequency=net.frequency, s=s, z0=50.0)
+    path = tmp_path / "shuffled.s4p"
+    shuffled.write_touchstone(str(path.with_suffix("")))
+    right = model.sdd_of(model.read_touchstone(path, model.parse_ports("1,3,2,4")))
+    wrong = model.sdd_of(model.read_touchstone(path, model.parse_ports("1,2,3,4")))
+    k = int(np.argmin(np.abs(right.f - 12.5e9)))
+    assert 20 * np.log10(abs(right.s[k, 1, 0])) == pytest.approx(-6.0, abs=0.01)
+    assert abs(wrong.s[k, 1, 0]) < 0.01
+
+
+# ---- the choice ------------------------------------------------------------------------------------
+
+def test_widest_in_both_orders_and_the_lower_code_on_a_tie():
+    assert model.widest({2: 0.30, 5: 0.40}) == 5
+    assert model.widest({2: 0.40, 5: 0.30}) == 2
+    assert model.widest({5: 0.40, 2: 0.40, 6: 0.1}) == 2
+    assert model.widest({3: 0.0, 1: 0.0}) == 1
+    with pytest.raises(ValueError):
+        model.widest({})
+
+
+def flat_loss_channel(dt=DT):
+    return model.channel_on_grid(lossy_line_4port(loss_db=10.0, delay_s=100e-12), dt)
+
+
+@pytest.mark.parametrize("fast_code, slow_code", [(5, 2), (2, 5)])
+def test_choose_code_takes_the_wider_eye_in_both_orders(fast_code, slow_code):
+    # A fast edge against one so slow that it spills into the next UI: the fast one's eye is wider,
+    # whichever code carries it.
+    ch = flat_loss_channel()
+    responses = {fast_code: step(fast_code, ramp_s=10e-12), slow_code: step(slow_code, ramp_s=70e-12)}
+    choice = model.choose_code(responses, 100.0, "tt", channel=ch, load=NO_PAD)
+    assert choice.code == fast_code
+    assert choice.widths_ui[fast_code] > choice.widths_ui[slow_code] + 0.03
+    assert set(choice.heights_v) == {fast_code, slow_code}
+
+
+def test_choose_code_tie_goes_to_the_lower_code():
+    ch = flat_loss_channel()
+    responses = {6: step(6, ramp_s=10e-12), 3: step(3, ramp_s=10e-12)}
+    choice = model.choose_code(responses, 100.0, "tt", channel=ch, load=NO_PAD)
+    assert choice.widths_ui[6] == choice.widths_ui[3]
+    assert choice.code == 3
+
+
+def test_choose_code_refuses_a_misfiled_response():
+    with pytest.raises(ValueError, match="filed under code 2"):
+        model.choose_code({2: step(4)}, 100.0, "tt", channel=flat_loss_channel())
+
+
+# ---- the eye on given bits, and the model's error ---------------------------------------------------
+
+def test_lane_eye_height_of_a_clean_edge_is_the_swing():
+    # A jump through a through into 100 ohm: the far end is the pad's square wave, +-0.15 V: h = 0.3 V.
+    bits = prbs.prbs7(254)
+    h = model.lane_eye_height({4: step(4)}, 100.0, 4, bits, UI, channel=through(), load=NO_PAD)
+    assert h == pytest.approx(0.3, abs=1e-6)
+
+
+def test_lane_eye_height_is_the_eye_of_the_superposed_waveform():
+    # The cyclic warm-up against a long stream of the same bits measured by bandboost.eye directly.
+    st = step(4, ramp_s=15e-12, overshoot=0.04, fall_scale=0.6)
+    ch = flat_loss_channel()
+    bits = prbs.prbs7(254)
+    h = model.lane_eye_height({4: st}, 100.0, 4, bits, UI, channel=ch)
+    fe = model.far_end(st, 100.0, channel=ch)
+    stream = np.tile(bits, 4)
+    t, v = model.far_end_waveform(fe, stream)
+    direct = eye.eye_from_bits(t, v, UI, fe.t_ref_s + 2 * 254 * UI, bits, phases=64, threshold=0.0)
+    assert h == pytest.approx(direct.height_v, abs=1e-5)
+
+
+def test_model_error_pct_in_both_orders():
+    assert model.model_error_pct(0.09, 0.1) == pytest.approx(10.0)
+    assert model.model_error_pct(0.11, 0.1) == pytest.approx(10.0)
+    assert model.model_error_pct(0.1, 0.09) == pytest.approx(100 / 9)
+    with pytest.raises(ValueError):
+        model.model_error_pct(0.1, 0.0)
+
+
+# ---- long runs ---------------------------------------------------------------------------------
+
+def test_long_run_counts_noise_errors():
+    # A clean eye of +-A sampled mid-UI with noise of A / 3.09: BER = Q(3.09) = 1.0e-3, so 2e5 bits
+    # give 200 errors, +-3 sigma of the count (42) allowed; with 0.5 mV of noise, none.
+    fe = model.far_end(step(), 100.0, channel=through(), load=NO_PAD)
+    bits = prbs.prbs31(200_000)
+    a = 0.15
+    noisy = model.Assumptions(rj_s=0.0, noise_v=a / 3.09)
+    run = model.long_run(fe, bits, 20e-12, assumptions=noisy, seed=3)
+    expected = ndtr(-3.09) * run.bits
+    assert abs(run.errors - expected) < 3 * np.sqrt(expected)
+    assert model.long_run(fe, bits, 20e-12, seed=3).errors == 0
+
+
+def test_long_run_counts_jitter_errors_near_the_edge():
+    # A linear 10 ps edge centred on the far-end UI start, sampled 1 ps after it with 0.4 ps of jitter
+    # and no noise to speak of: a bit is wrong when tau < -1 ps and the bit before differs, so
+    # BER = Q(2.5) / 2 = 3.1e-3; 2e5 bits give 621, +-3 sigma (75) allowed.
+    fe = model.far_end(step(ramp_s=10e-12), 100.0, channel=through(), load=NO_PAD)
+    bits = prbs.prbs31(200_000)
+    run = model.long_run(fe, bits, 1e-12 + (fe.t_ref_s - fe.t_ref_s), assumptions=model.Assumptions(noise_v=1e-6), seed=5)
+    expected = 0.5 * ndtr(-2.5) * run.bits
+    assert abs(run.errors - expected) < 3 * np.sqrt(expected)
+
+
+# ---- refusals -----------------------------------------------------------------------------------
+
+def test_step_refusals():
+    good = step()
+    swapped = model.StepResponse(code=0, dt_s=DT, edge_s=good.edge_s, rise_v=good.fall_v, fall_v=good.rise_v,
+                                 v_low=good.v_low, v_high=good.v_high)
+    with pytest.raises(ValueError, match="start at its settled level"):
+        model.check_step(swapped)
+    nan = good.rise_v.copy()
+    nan[10] = np.nan
+    with pytest.raises(ValueError, match="not finite"):
+        model.check_step(model.StepResponse(0, DT, good.edge_s, nan, good.fall_v, good.v_low, good.v_high))
+    with pytest.raises(ValueError, match="last 14 UI"):
+        short = step(after_ui=10)
+        model.check_step(short)
+    with pytest.raises(ValueError, match="whole number"):
+        model.check_step(step(dt=0.3e-12))
+    with pytest.raises(ValueError, match="above v_low"):
+        model.check_step(model.StepResponse(0, DT, good.edge_s, good.rise_v, good.fall_v, 0.15, -0.15))
+
+
+def test_inputs_file_round_trip_and_refusals(tmp_path):
+    f = np.linspace(1e8, 3e10, 50)
+    z = 100 / (1 + 2j * np.pi * f * 100 * 100e-15)
+    path = model.save_inputs(tmp_path / "in.npz", {0: step(0), 3: step(3)}, {0: (f, z), 3: (f, z)},
+                             corner="ss", source="a test")
+    back = model.load_inputs(path)
+    assert back.corner == "ss" and sorted(back.responses) == [0, 3]
+    assert np.array_equal(back.responses[3].rise_v, step(3).rise_v)
+    garbled = tmp_path / "garbled.npz"
+    garbled.write_bytes(b"not an npz file at all")
+    with pytest.raises(ValueError, match="not a file of the model's inputs"):
+        model.load_inputs(garbled)
+    np.savez(tmp_path / "partial.npz", corner=np.array("ss"), source=np.array("x"), codes=np.array([0]))
+    with pytest.raises(ValueError, match="missing"):
+        model.load_inputs(tmp_path / "partial.npz")
+
+
+def test_measured_impedance_is_extended_as_documented():
+    f = np.linspace(1e8, 3e10, 60)
+    z = 100 / (1 + 2j * np.pi * f * 100 * 100e-15)
+    zf = model.impedance_function((f, z))
+    assert zf(np.array([0.0]))[0] == pytest.approx(z[0].real)
+    assert zf(np.array([60e9]))[0] == pytest.approx(100 / (1 + 2j * np.pi * 60e9 * 100 * 100e-15), rel=1e-6)
+    with pytest.raises(ValueError):
+        model.impedance_function((f, -z))
+
+
+# ---- the command line --------------------------------------------------------------------------
+
+def run_cli(args, capsys):
+    code = model.main(args)
+    out = capsys.readouterr()
+    return code, out.out, out.err
+
+
+def test_cli_refuses_a_garbled_file(tmp_path, capsys):
+    path = tmp_path / "garbled.s4p"
+    path.write_text("# GHz S MA R 50\nthis is not a number\n1 2 3\n")
+    code, out, err = run_cli(["--touchstone", str(path), "--corner", "tt"], capsys)
+    assert code != 0 and out == ""
+    assert len(err.strip().splitlines()) == 1 and "not a Touchstone file" in err
+
+
+def test_cli_refuses_a_two_port(tmp_path, capsys):
+    net = lossy_line_4port()
+    path = tmp_path / "line.s2p"
+    model.sdd_of(net).write_touchstone(str(path.with_suffix("")))
+    code, _, err = run_cli(["--touchstone", str(path), "--corner", "tt"], capsys)
+    assert code != 0 and len(err.strip().splitlines()) == 1 and "2-port" in err
+
+
+def test_cli_refuses_an_active_network(tmp_path, capsys):
+    net = lossy_line_4port(loss_db=-2.0)  # a gain of 2 dB: S21 = 1.26
+    path = tmp_path / "gain.s4p"
+    net.write_touchstone(str(path.with_suffix("")))
+    code, _, err = run_cli(["--touchstone", str(path), "--corner", "tt"], capsys)
+    assert code != 0 and len(err.strip().splitlines()) == 1 and "not passive" in err
+
+
+def test_cli_refuses_a_file_short_of_25_ghz(tmp_path, capsys):
+    net = lossy_line_4port(f_max=20e9)
+    path = tmp_path / "short.s4p"
+    net.write_touchstone(str(path.with_suffix("")))
+    code, _, err = run_cli(["--touchstone", str(path), "--corner", "tt"], capsys)
+    assert code != 0 and len(err.strip().splitlines()) == 1 and "short of 25 GHz" in err
+
+
+@pytest.mark.parametrize("ports", ["1,1,3,4", "1,2,3", "a,b,c,d"])
+def test_cli_refuses_bad_ports(tmp_path, capsys, ports):
+    path = tmp_path / "line.s4p"
+    lossy_line_4port().write_touchstone(str(path.with_suffix("")))
+    code, _, err = run_cli(["--touchstone", str(path), "--ports", ports, "--corner", "tt"], capsys)
+    assert code != 0 and len(err.strip().splitlines()) == 1 and "--ports" in err
+
+
+def test_cli_refuses_a_missing_file(tmp_path, capsys):
+    code, _, err = run_cli(["--touchstone", str(tmp_path / "none.s4p"), "--corner", "tt"], capsys)
+    assert code != 0 and "no such file" in err
+
+
+def test_cli_as_a_module_exits_non_zero_with_one_line(tmp_path):
+    path = tmp_path / "garbled.s4p"
+    path.write_text("garbage\n")
+    done = subprocess.run([sys.executable, "-m", "bandboost.model", "--touchstone", str(path), "--corner", "tt"],
+                          cwd=ROOT, capture_output=True, text=True, timeout=120)
+    assert done.returncode != 0 and done.stdout == ""
+    assert len(done.stderr.strip().splitlines()) == 1
+
+
+def test_cli_prints_the_eye_and_the_code(tmp_path, capsys):
+    path = tmp_path / "line.s4p"
+    lossy_line_4port(loss_db=10.0, delay_s=100e-12).write_touchstone(str(path.with_suffix("")))
+    f = np.linspace(1e8, 3e10, 60)
+    z = np.full(f.size, 100.0 + 0j)
+    inputs = model.save_inputs(tmp_path / "in.npz", {0: step(0, ramp_s=70e-12), 1: step(1, ramp_s=10e-12)},
+                               {0: (f, z), 1: (f, z)}, corner="tt", source="test responses")
+    code, out, err = run_cli(["--touchstone", str(path), "--corner", "tt", "--inputs", str(inputs)], capsys)
+    assert code == 0, err
+    figures = dict(line.split(" = ") for line in out.splitlines() if " = " in line and not line.startswith("#"))
+    assert figures["model_code_boost"] == "1"
+    assert float(figures["stat_eye_width_ui"]) == pytest.approx(float(figures["stat_eye_width_ui_code_1"]))
+    assert float(figures["stat_eye_width_ui_code_1"]) > float(figures["stat_eye_width_ui_code_0"])
+    code, _, err = run_cli(["--touchstone", str(path), "--corner", "ss", "--inputs", str(inputs)], capsys)
+    assert code != 0 and "of corner tt" in err
