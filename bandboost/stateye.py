@@ -223,19 +223,36 @@ def frequencies(grid: VoltageGrid, noise_v: float) -> np.ndarray:
     return np.arange(k_max + 1) / span
 
 
+PHASOR_BLOCK = 32
+
+
+def phasors(nu: np.ndarray, x: np.ndarray) -> np.ndarray:
+    """exp(-2 pi i nu_k x_p), shape (P, F), for nu_k = k dnu (k = 0 .. F - 1, uniform from 0).
+
+    As exp(-2 pi i (B m) dnu x) exp(-2 pi i r dnu x), k = B m + r: two small tables of exponentials
+    and one product an entry (each factor exact to rounding, so the product is too).
+    """
+    f = nu.size
+    dnu = nu[1] - nu[0] if f > 1 else 0.0
+    blocks = -(-f // PHASOR_BLOCK)
+    x = np.asarray(x, dtype=float)[:, None]
+    coarse = np.exp(-2j * np.pi * dnu * PHASOR_BLOCK * np.arange(blocks)[None, :] * x)
+    fine = np.exp(-2j * np.pi * dnu * np.arange(PHASOR_BLOCK)[None, :] * x)
+    return (coarse[:, :, None] * fine[:, None, :]).reshape(x.shape[0], -1)[:, :f]
+
+
 def isi_characteristic(c: Cursors, nu: np.ndarray) -> tuple[np.ndarray, np.ndarray]:
     """(G_0, G_1): E[exp(-2 pi i nu v_n) | b_n = b] of equation (2) by the pass (3); shapes (P, F)."""
     nu = np.asarray(nu, dtype=float)
     bc = bit_cursors(c)
-    w = -2 * np.pi * nu[None, :]
     k = bc.h.shape[1]
-    g1 = 0.5 * np.exp(1j * w * bc.c[:, k][:, None])  # the oldest bit, b_{n - last - 1}
+    g1 = 0.5 * phasors(nu, bc.c[:, k])  # the oldest bit, b_{n - last - 1}
     g0 = np.full_like(g1, 0.5)
     split = None  # after j = 0: [[G(b_n=0, b_k=0), G(0, 1)], [G(1, 0), G(1, 1)]]
     for col in range(k - 1, -1, -1):
         j = bc.first + col
-        ec = np.exp(1j * w * bc.c[:, col][:, None])
-        eh = np.exp(1j * w * bc.h[:, col][:, None])
+        ec = phasors(nu, bc.c[:, col])
+        eh = phasors(nu, bc.h[:, col])
 
         def step(a0, a1):
             return 0.5 * (a0 + a1 * eh), 0.5 * ec * (a1 + a0 * eh)
@@ -247,7 +264,7 @@ def isi_characteristic(c: Cursors, nu: np.ndarray) -> tuple[np.ndarray, np.ndarr
                 split = [[g0, zero], [zero.copy(), g1]]
         else:
             split = [list(step(*split[0])), list(step(*split[1]))]
-    level = np.exp(1j * w * bc.v_zero)
+    level = phasors(nu, np.array([bc.v_zero]))
     return 2 * level * (split[0][0] + split[0][1]), 2 * level * (split[1][0] + split[1][1])
 
 
@@ -328,11 +345,12 @@ class StatEye:
     width_ui: the width at the target (share of the UI, 0 when the target is met nowhere).
     height_v: the height at the threshold (V, negative when closed): 2 min(v1 - vth, vth - v0).
     opening_v: v1 - v0 at the phase of the height (V).
-    best_phase_s: the phase of the lowest BER (s after the far-end UI start).
+    best_phase_s: the sampling phase: the middle of the width, or where the eye is closed at the
+    target, the phase of the lowest BER (s after the far-end UI start).
     height_phase_s: the phase of the height (s).
     left_s, right_s: the ends of the width (s; both best_phase_s when closed).
     phases_s, ber: the bathtub of equation (6) on the fine phase grid.
-    min_ber: the lowest BER over the phases.
+    min_ber: the lowest BER over the phases (below about 1e-15 it is the numerics' round-off floor).
     """
 
     width_ui: float
@@ -455,8 +473,11 @@ def stat_eye(c: Cursors, *, rj_s: float = 0.4e-12, noise_v: float = 0.5e-3, targ
         h, opening = _height(edges, one, zero, target_ber, threshold_v)
         if h > best_h:
             best_h, best_open, best_phase = h, opening, float(c.phases_s[p])
+    # The sampling phase: the middle of the width (the lowest BER, where the eye is open, lies at
+    # the numerics' round-off floor, about 1e-15, and is no better a guide); where closed, the lowest BER.
+    centre = 0.5 * (left + right) if w_ui > 0 else float(fine[best])
     return StatEye(width_ui=float(w_ui), height_v=float(best_h), opening_v=float(best_open),
-                   best_phase_s=float(fine[best]), height_phase_s=best_phase, left_s=float(left),
+                   best_phase_s=float(centre), height_phase_s=best_phase, left_s=float(left),
                    right_s=float(right), min_ber=float(ber[best]), target_ber=target_ber, rj_s=rj_s,
                    noise_v=float(noise_v), threshold_v=float(threshold_v), ui_s=c.ui_s, phases_s=fine,
                    ber=ber, tails=t)

@@ -9,7 +9,7 @@ Figures (printed as `name = number`; every one is from the model):
   stat_eye_width_ui            statistical-eye width at an estimated 1e-12 at the chosen code (UI),
                                0.4 ps rms random jitter, 0.5 mV rms noise, 0 V threshold
   stat_eye_height_mv           its height at the 0 V threshold (mV): 2 min(v1 - 0, 0 - v0)
-  stat_eye_width_ui_code_K, stat_eye_height_mv_code_K, stat_eye_min_ber_code_K   every code
+  stat_eye_width_ui_code_K, stat_eye_height_mv_code_K   the same at every code K
   model_code_boost             the code of the widest statistical eye (the lower on a tie)
   model_prbs31_bits            bits counted in the long run (PRBS31 at the chosen code)
   model_prbs31_errors_estimate errors counted in it: the far end sampled at the statistical eye's best
@@ -91,7 +91,6 @@ def choice_figures(choice: model.Choice) -> dict[str, float]:
     for c in sorted(choice.widths_ui):
         out[f"stat_eye_width_ui_code_{c}"] = choice.widths_ui[c]
         out[f"stat_eye_height_mv_code_{c}"] = choice.heights_v[c] * 1e3
-        out[f"stat_eye_min_ber_code_{c}"] = choice.min_ber[c]
     out["model_code_boost"] = float(choice.code)
     return out
 
@@ -140,7 +139,7 @@ def plot(path: Path, choice: model.Choice) -> Path:
     keep = (edges > choice.far_ends[choice.code].v_zero * 1.6) & (edges < choice.far_ends[choice.code].v_one * 1.6)
     fig, (ax1, ax2) = plt.subplots(1, 2, figsize=(9.0, 3.6), dpi=80)
     x = t.phases_s / ui
-    mesh = ax1.pcolormesh(x, edges[keep] * 1e3, np.log10(np.clip(ber[:, keep].T, 1e-30, 1)), vmin=-18, vmax=0,
+    mesh = ax1.pcolormesh(x, edges[keep] * 1e3, np.log10(np.clip(ber[:, keep].T, 1e-15, 1)), vmin=-15, vmax=0,
                           cmap="viridis", shading="auto")
     ax1.contour(x, edges[keep] * 1e3, np.log10(np.clip(ber[:, keep].T, 1e-30, 1)), levels=[-12], colors="w",
                 linewidths=1)
@@ -148,11 +147,12 @@ def plot(path: Path, choice: model.Choice) -> Path:
     ax1.set_xlabel("phase (UI after the far-end UI start)")
     ax1.set_ylabel("threshold (mV)")
     ax1.set_title(f"statistical eye, code {choice.code} (noise, no jitter)", fontsize=9)
-    ax2.semilogy(e.phases_s / ui, np.clip(e.ber, 1e-30, 1), color="tab:blue")
+    ax2.semilogy(e.phases_s / ui, np.clip(e.ber, 1e-15, 1), color="tab:blue")
     ax2.axhline(e.target_ber, color="grey", linestyle=":", linewidth=1)
     ax2.axvline(e.left_s / ui, color="tab:orange", linewidth=0.8)
     ax2.axvline(e.right_s / ui, color="tab:orange", linewidth=0.8)
-    ax2.set_ylim(1e-18, 1)
+    ax2.set_ylim(1e-15, 1)
+    ax2.text(0.5, 2e-15, "below 1e-15: the numerics' floor", ha="center", fontsize=7, color="grey")
     ax2.set_xlabel("phase (UI)")
     ax2.set_ylabel("BER at 0 V")
     ax2.set_title(f"bathtub: {e.width_ui:.3f} UI at {e.target_ber:g}, {e.rj_s * 1e12:g} ps rj, "
@@ -175,14 +175,24 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--term-code", type=int, default=None, help="default: the code term_bench finds nearest 50 ohm")
     parser.add_argument("--out", type=Path, default=None, help="run folder (default build/run/model/CORNER)")
     parser.add_argument("--plot", type=Path, default=None, help="write the statistical eye and bathtub PNG here")
+    parser.add_argument("--inputs", type=Path, default=None,
+                        help="the driver's responses from an earlier run's model_inputs.npz (no ngspice run)")
     args = parser.parse_args(argv)
     folder = (args.out or ROOT / "build" / "run" / "model" / args.corner).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     start = time.monotonic()
-    inputs = driver_inputs(folder, args.corner, args.term_code)
+    if args.inputs:
+        inputs = model.load_inputs(args.inputs)
+        if inputs.corner != args.corner:
+            parser.error(f"{args.inputs} holds corner {inputs.corner}'s responses, not {args.corner}'s")
+    else:
+        inputs = driver_inputs(folder, args.corner, args.term_code)
     print(f"# driver responses: {inputs.source} ({time.monotonic() - start:.0f} s)", flush=True)
     start = time.monotonic()
-    choice = corner_choice(folder, args.corner, args.term_code)
+    if args.inputs:
+        choice = model.choose_code(inputs.responses, inputs.impedances, args.corner)
+    else:
+        choice = corner_choice(folder, args.corner, args.term_code)
     for name, value in choice_figures(choice).items():
         say(name, value)
     print(f"# statistical eyes of 8 codes: {time.monotonic() - start:.1f} s", flush=True)
