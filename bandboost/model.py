@@ -26,12 +26,16 @@ s a raised-cosine ramp from 0 to 1 over those two UI (the record ends at least 1
 Frequencies. The model's grid is the FFT grid of a 16 ns window at the steps' dt (62.5 MHz steps);
 the channel is known up to f_top (200 GHz for the project's channel, the last frequency of a
 Touchstone file), and H_t is tapered by a raised cosine from 0.8 f_top to f_top and is zero above.
+A Touchstone channel is interpolated in magnitude and unwrapped phase onto the grid; at DC it keeps
+the magnitude of its lowest frequency (from 10 MHz, the project channel's DC gain is within 0.1 %;
+from 50 MHz, 1.4 % low: a file should start low).
 Z_dd, measured from 100 MHz to f_max, is held at its lowest frequency's resistance below it (the
 reactance going linearly to 0 at DC) and continued as the parallel R C of its last point above.
 
-Command line (the driver's responses come from a file written by benches/model_bench.py, or from the
-driver benches run at the corner):
-    python3 -m bandboost.model --touchstone FILE --ports NP,NN,FP,FN --corner C [--inputs FILE.npz | --run DIR]
+Command line (the driver's responses come from a run folder of benches/model_bench.py, which holds
+them in model_inputs.npz, or the driver benches are run at the corner in --run DIR, by default
+build/run/model/cli/C, which takes some minutes of ngspice):
+    python3 -m bandboost.model --touchstone FILE --ports NP,NN,FP,FN --corner C [--inputs DIR | --run DIR]
 """
 from __future__ import annotations
 
@@ -59,6 +63,7 @@ REACH_HZ = 25e9  # a Touchstone channel must reach this frequency
 CLOSE_UI = 2  # the pad steps are closed on their settled levels over their last 2 UI (6)
 MIN_RECORD_UI = 14  # a step must last this long after its edge
 PRECURSORS = 3  # cursors j = -3 .. -1: the edges after the sampled bit's
+INPUTS_FILE = "model_inputs.npz"  # the driver's responses in a run folder of benches/model_bench.py
 TAIL_V = 1e-4  # cursors are kept until the sum of every later one is below this (V), a fifth of the noise
 
 
@@ -265,11 +270,13 @@ def sdd_of(net: skrf.Network) -> skrf.Network:
 
 
 def _polar_on_grid(f_data: np.ndarray, y: np.ndarray, f: np.ndarray) -> np.ndarray:
-    """y(f) by linear interpolation of magnitude and unwrapped phase; at DC the magnitude of the lowest
-    frequency and the phase extrapolated linearly from the two lowest, set to the nearest multiple of pi."""
+    """y(f) by linear interpolation of magnitude and unwrapped phase. At DC: the magnitude of the
+    lowest frequency, and the phase extrapolated linearly from the two lowest, set to the nearest
+    multiple of pi (S is real at DC)."""
     mag, ph = np.abs(y), np.unwrap(np.angle(y))
     if f_data[0] > 0:
-        ph0 = ph[0] - f_data[0] * (ph[1] - ph[0]) / (f_data[1] - f_data[0])
+        back = f_data[0] / (f_data[1] - f_data[0])
+        ph0 = ph[0] - back * (ph[1] - ph[0])
         f_data = np.r_[0.0, f_data]
         mag, ph = np.r_[mag[0], mag], np.r_[np.pi * round(ph0 / np.pi), ph]
     return np.interp(f, f_data, mag) * np.exp(1j * np.interp(f, f_data, ph))
@@ -737,7 +744,8 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--ports", default="1,2,3,4", help="Touchstone port numbers of near p, near n, far p, far n")
     parser.add_argument("--corner", required=True, help="the corner of the driver's responses: tt, ss or ff")
     source = parser.add_mutually_exclusive_group()
-    source.add_argument("--inputs", type=Path, help="the driver's responses in a file written by benches/model_bench.py")
+    source.add_argument("--inputs", type=Path, help="the driver's responses: a run folder of benches/model_bench.py "
+                                                     "(its model_inputs.npz) or such a file")
     source.add_argument("--run", type=Path, help="run folder for the driver benches (default build/run/model/cli/CORNER)")
     parser.add_argument("--term-code", type=int, default=None, help="termination code for the driver benches")
     args = parser.parse_args(argv)
@@ -749,7 +757,7 @@ def main(argv: list[str] | None = None) -> int:
         if args.corner not in corners.corners():
             raise ChannelFileError(f"no corner {args.corner!r} (the corners are {', '.join(corners.corners())})")
         if args.inputs is not None:
-            inputs = load_inputs(args.inputs)
+            inputs = load_inputs(args.inputs / INPUTS_FILE if args.inputs.is_dir() else args.inputs)
             if inputs.corner != args.corner:
                 raise ChannelFileError(f"{args.inputs}: its responses are of corner {inputs.corner}, not {args.corner}")
         else:

@@ -42,7 +42,7 @@ CODES = range(8)
 JOBS = 2  # ngspice runs at a time from this bench
 LONG_RUN_BITS = 2**20  # PRBS31 bits through the model at each corner
 LONG_RUN_SEED = 31
-INPUTS_FILE = "model_inputs.npz"
+INPUTS_FILE = model.INPUTS_FILE
 
 _INPUTS: dict = {}
 

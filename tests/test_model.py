@@ -361,3 +361,21 @@ def test_cli_prints_the_eye_and_the_code(tmp_path, capsys):
     assert float(figures["stat_eye_width_ui_code_1"]) > float(figures["stat_eye_width_ui_code_0"])
     code, _, err = run_cli(["--touchstone", str(path), "--corner", "ss", "--inputs", str(inputs)], capsys)
     assert code != 0 and "of corner tt" in err
+
+
+def test_project_channel_through_touchstone_equals_the_direct_one(tmp_path):
+    # The project's channel written as a 4-port Touchstone file (10 MHz, then 50 MHz steps to 50 GHz)
+    # and read back gives the far-end edges of the channel evaluated directly within 0.5 % of the
+    # swing and 1 ps: what is left is the extrapolation to DC from 10 MHz (0.4 % of the DC gain)
+    # and the 50 MHz steps that follow, through which the skin effect rises.
+    from bandboost import channel
+
+    freq = skrf.Frequency.from_f(np.r_[10e6, 50e6 * np.arange(1, 1001)], unit="hz")
+    path = tmp_path / "project.s4p"
+    channel.network(channel.design(), freq).write_touchstone(str(path.with_suffix("")))
+    st = step(ramp_s=15e-12, overshoot=0.05)
+    direct = model.far_end(st, 100.0)
+    filed = model.far_end(st, 100.0, channel=model.read_touchstone(path))
+    assert filed.t_ref_s == pytest.approx(direct.t_ref_s, abs=1e-12)
+    assert np.max(np.abs(filed.rise_v - direct.rise_v)) < 0.005 * 0.3
+    assert np.max(np.abs(filed.fall_v - direct.fall_v)) < 0.005 * 0.3
