@@ -12,6 +12,12 @@ The chain (SI units: V, s, Hz, ohm; impedances differential):
      (1)(2) and summed again (the edges are steps; their increments have finite length)            (4)
   -> cursors rho at each sampling phase and the statistical eye (bandboost.stateye)
   -> widths at the target BER by code -> the code with the widest eye, the lower on a tie            (5)
+  -> on given bits: v(t) = v(b_-1) + sum_k [rise at k] r(t - kT) + [fall at k] f(t - kT)            (7)
+     the lane's eye height from (7) by bandboost.eye.eye_from_bits at the 0 V threshold, and
+     model_error_pct = |model - transistors| / transistors x 100
+  -> long runs: (7) sampled at the statistical eye's phase + tau_n, tau_n ~ N(0, 0.4 ps), plus
+     N(0, 0.5 mV) noise from a seeded generator, decided at 0 V and compared with the bits; the
+     error count is the model's estimate
 The booster is class AB and acts per transition, so the far end is the superposition of edge
 responses, rising edges with the rise step and falling with the fall step (bandboost.stateye (1)),
 not of one pulse. Treating the driver as a linear Thevenin source for the channel's reflections is
@@ -431,7 +437,8 @@ def cursors(fe: FarEnd, *, phase_step_s: float | None = None, margin_s: float = 
 
 def stat_eye_of(fe: FarEnd, assumptions: Assumptions = Assumptions(), *, phase_step_s: float | None = None) -> stateye.StatEye:
     """The statistical eye of one code's far-end edges (bandboost.stateye, equations 1 to 7)."""
-    return stateye.stat_eye(cursors(fe, phase_step_s=phase_step_s), rj_s=assumptions.rj_s,
+    margin = max(4e-12, 10 * assumptions.rj_s)  # the jitter's reach beyond the UI
+    return stateye.stat_eye(cursors(fe, phase_step_s=phase_step_s, margin_s=margin), rj_s=assumptions.rj_s,
                             noise_v=assumptions.noise_v, target_ber=assumptions.target_ber,
                             threshold_v=assumptions.threshold_v)
 
@@ -565,7 +572,7 @@ class LongRun:
         return self.errors / self.bits
 
 
-JITTER_STREAMS = 8  # phases either side of the sampling phase, one phase step apart (+-4 ps at 0.5 ps)
+JITTER_REACH = 10  # the long runs' jitter is clipped at 10 rms (+-4 ps at 0.4 ps rms: 8 phase steps of 0.5 ps)
 
 
 def long_run(fe: FarEnd, bits, phase_s: float, *, assumptions: Assumptions = Assumptions(), seed: int = 1,
@@ -573,13 +580,14 @@ def long_run(fe: FarEnd, bits, phase_s: float, *, assumptions: Assumptions = Ass
     """Errors over the bits: v_n = v(b_n) + sum_j rho(b_{n-j}, b_{n-j-1}; j) at phase_s + tau_n, plus noise.
 
     tau_n ~ N(0, rj) and the noise ~ N(0, sigma_n) from numpy's default generator with the seed; v at
-    phase_s + tau_n is linear between the streams at phase_s + m dphi, |m| <= 8 (tau clipped there,
-    10 rms at 0.4 ps). Decisions d_n = v_n > threshold. The first bits, as many as the cursors are long,
+    phase_s + tau_n is linear between the streams at phase_s + m dphi, |m| dphi <= 10 rms (tau is
+    clipped there). Decisions d_n = v_n > threshold. The first bits, as many as the cursors are long,
     and the last three (precursors) are not counted.
     """
     b = _bits(bits)
     step = fe.dt_s if phase_step_s is None else _real(phase_step_s, "phase_step_s")
-    offsets = step * np.arange(-JITTER_STREAMS, JITTER_STREAMS + 1)
+    streams = max(1, int(math.ceil(JITTER_REACH * assumptions.rj_s / step)))
+    offsets = step * np.arange(-streams, streams + 1)
     phases = _real(phase_s, "phase_s") + offsets
     first = -PRECURSORS
     k = cursor_count(fe, phases, first)

@@ -1,0 +1,44 @@
+"""The model bench's figures from a choice made on test responses: the names the blocks stage
+prints, the chosen code's figures, and the long run's counts."""
+from __future__ import annotations
+
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import model_bench  # noqa: E402
+from bandboost import model  # noqa: E402
+from test_model import NO_PAD, flat_loss_channel, step  # noqa: E402
+
+
+@pytest.fixture(scope="module")
+def choice():
+    responses = {1: step(1, ramp_s=70e-12), 4: step(4, ramp_s=10e-12)}
+    return model.choose_code(responses, 100.0, "ss", channel=flat_loss_channel(), load=NO_PAD)
+
+
+def test_choice_figures_name_the_chosen_code(choice):
+    figs = model_bench.choice_figures(choice)
+    assert figs["model_code_boost"] == 4
+    assert figs["stat_eye_width_ui"] == figs["stat_eye_width_ui_code_4"] > figs["stat_eye_width_ui_code_1"]
+    assert figs["stat_eye_height_mv"] == pytest.approx(choice.heights_v[4] * 1e3)
+    assert set(figs) == {"stat_eye_width_ui", "stat_eye_height_mv", "model_code_boost",
+                         "stat_eye_width_ui_code_1", "stat_eye_height_mv_code_1",
+                         "stat_eye_width_ui_code_4", "stat_eye_height_mv_code_4"}
+
+
+def test_long_run_figures_count_the_bits_and_say_what_they_assume(choice):
+    figs = model_bench.long_run_figures(choice, bits=50_000, seed=2)
+    assert 49_000 < figs["model_prbs31_bits"] <= 50_000
+    assert figs["model_prbs31_errors_estimate"] == 0  # a 0.86 UI eye at 0.5 mV of noise
+    assert figs["model_prbs31_ber_bound_estimate"] == pytest.approx(3 / figs["model_prbs31_bits"])
+    assert figs["model_rj_ps"] == pytest.approx(0.4) and figs["model_noise_mv"] == pytest.approx(0.5)
+
+
+def test_model_error_pct_of_the_bench_is_the_model_s():
+    assert model_bench.model_error_pct(0.092, 0.0805) == pytest.approx(100 * 0.0115 / 0.0805)
