@@ -11,11 +11,11 @@
 *   (0.30 .. 0.34 V over the corners): an nmos pair would have little overdrive there at ss.
 *
 * Ports (in order)
-*   in_p     in   analog   0.25 .. 0.40 V; here vrep of rcal_rep (about 250 ohm source, 500 fF)
+*   in_p     in   analog   0.25 .. 0.40 V; here vrep of rcal_rep (250 ohm source, 500 fF)
 *   in_n     in   analog   0.25 .. 0.40 V; here vhalf of rcal_rep (250 ohm source, 500 fF)
 *   strobe   in   CMOS     0 / vdd, from the logic: the word clock (781.25 MHz) or a divided strobe;
-*                          the decision is taken on its rising edge and is ready within 0.3 ns;
-*                          one 2+2-fin inverter gate (about 0.2 fF)
+*                          the decision is taken on its rising edge and is out within 0.11 ns at
+*                          every corner (figures below); one 2+2-fin inverter gate
 *   out      out  CMOS     0 / vdd; 1 = in_p > in_n at the last rising strobe edge; held between
 *                          strobes; a 4+4-fin inverter drives it
 *   vdd      supply        0.665 / 0.70 / 0.735 V
@@ -43,25 +43,37 @@
 *                     (q = NAND(sb, qb), qb = NAND(rb, q); sb low sets q, rb low clears it)
 *   strobe --[inv 2/2]--[inv 4/4]--[inv 8/12]--> clk_b  (strobe high: clk_b low, tail on, evaluate)
 *
-* Design figures
-*   offset     the input-referred offset is set by threshold mismatch (the specification's 15 mV,
-*              one sigma, on every transistor); the input pair and the cross-coupled devices are
-*              arrays of 2-fin unit devices, each with its own draw, as a common-centroid layout
-*              of unit devices averages them: the pair alone gives 15 mV * sqrt(2/32) = 3.8 mV.
-*              The per-seed figures stand below (rcal_bench.py cmp, schematic).
-*   decision   ready within 0.3 ns of the strobe edge at vd = 1 mV (rcal_tran, tt)
-*   Figures: filled in below from the bench.
-*
-* Run: rcal_bench.py cmp (benches/blocks/rcal_bench.py, deck cmp_offset.sp, driven by rcal_rep),
-* schematic.
+* Design figures (transistors, schematic; benches/blocks/rcal_bench.py cal, decks cmp_offset.sp and
+* rcal_tran.sp, the comparator driven by rcal_rep at the corner's calibration code)
+*   offset     set by threshold mismatch: the specification's 15 mV, one sigma, on every transistor
+*              (delvtrand, one draw a device line, numpy default_rng(seed)). The input pair and the
+*              cross-coupled devices are arrays of 2-fin unit devices, each with its own draw, as a
+*              common-centroid layout of unit devices averages them: the pair alone gives
+*              15 mV * sqrt(2/32) = 3.8 mV, one sigma. Input-referred offset (mV), seeds 1..5:
+*                tt  +0.69  -4.26  +1.55  -3.37  -0.61   worst -4.26
+*                ss  +0.52  -4.82  +0.81  -3.47  +0.08   worst -4.82
+*                ff  +0.69  -4.07  +1.54  -3.34  -0.89   worst -4.07
+*              without mismatch -0.02 mV (tt, one run of cmp_offset.sp). The offsets follow the
+*              pair's mean draws (seed 4: -4.1 mV of pair, -3.4 mV of offset). The same cell with
+*              single devices (64-fin pair, 16-fin latch) read -2.2, -18.7, -48.0, -20.0 and
+*              -19.7 mV at tt (one run, not kept): up to 17 code steps of the replica.
+*              A code step of the replica is 2.0 .. 3.7 mV, so the worst seed still moves the
+*              code found by one (rcal_rep's figures and rcal_bench's rcal_err_ohm).
+*   decision   from the strobe's rising edge to out crossing vdd/2: 76 ps at vd = +0.50 mV (tt),
+*              106 ps at +0.10 mV (ss), 59 ps at +2.3 mV (ff) (rcal_tran, the first code deciding
+*              1); the latch holds out through the reset half and until the next decision
+*   power      with the replica gated and the strobe running at 781.25 MHz, the supply draws
+*              16.8 uW (tt), 24.9 uW (ss), 19.7 uW (ff), header leakage included
+* Run: python3 benches/blocks/rcal_bench.py cmp|cal --corner tt|ss|ff (deck cmp_offset.sp, driven
+* by rcal_rep; rcal_tran.sp for the decision's delay), schematic.
 
 .subckt cmp in_p in_n strobe out vdd vss
 * Junction estimate (docs/blocks.md): per fin 27 nm x 34 nm of diffusion; totals for N fins.
 .param afin=0.918e-15 pfin=27e-9 pend=34e-9
 
 * Tail: 32 fins, half the pair's fins, so that the pair works near moderate inversion (more gm a
-* unit of current, less offset from the latch referred to the input) and the drains da / db
-* charge within about 0.1 ns.
+* unit of current, so less of the latch's offset referred to the input) while the decision stays
+* within 0.11 ns at every corner (figures above).
 Ntail ts clk_b vdd vdd pmos_slvt l=20n nfin=32 adej={32*afin} asej={32*afin} pdej={2*(32*pfin+pend)} psej={2*(32*pfin+pend)}
 * Input pair: 32 unit devices of 2 fins a side (64 fins), laid out as a common-centroid array.
 Nina0 da in_p ts vdd pmos_slvt l=20n nfin=2 adej={2*afin} asej={2*afin} pdej={2*(2*pfin+pend)} psej={2*(2*pfin+pend)}
@@ -162,14 +174,16 @@ Nlnb4 op on vss vss nmos_slvt l=20n nfin=2 adej={2*afin} asej={2*afin} pdej={2*(
 Nlnb5 op on vss vss nmos_slvt l=20n nfin=2 adej={2*afin} asej={2*afin} pdej={2*(2*pfin+pend)} psej={2*(2*pfin+pend)}
 Nlnb6 op on vss vss nmos_slvt l=20n nfin=2 adej={2*afin} asej={2*afin} pdej={2*(2*pfin+pend)} psej={2*(2*pfin+pend)}
 Nlnb7 op on vss vss nmos_slvt l=20n nfin=2 adej={2*afin} asej={2*afin} pdej={2*(2*pfin+pend)} psej={2*(2*pfin+pend)}
-* Reset: 4 fins clear the pair's drains (64 fins of junction each), 2 fins the outputs, within
-* 0.1 ns of the strobe's falling edge.
+* Reset: 4 fins clear the pair's drains (64 fins of junction each), 2 fins the outputs, well within
+* the 640 ps low half of the strobe (each decision of the transient search, at every corner, was
+* right after a decision the other way).
 Nrsta da clk_b vss vss nmos_slvt l=20n nfin=4 adej={4*afin} asej={4*afin} pdej={2*(4*pfin+pend)} psej={2*(4*pfin+pend)}
 Nrstb db clk_b vss vss nmos_slvt l=20n nfin=4 adej={4*afin} asej={4*afin} pdej={2*(4*pfin+pend)} psej={2*(4*pfin+pend)}
 Nrstp op clk_b vss vss nmos_slvt l=20n nfin=2 adej={2*afin} asej={2*afin} pdej={2*(2*pfin+pend)} psej={2*(2*pfin+pend)}
 Nrstn on clk_b vss vss nmos_slvt l=20n nfin=2 adej={2*afin} asej={2*afin} pdej={2*(2*pfin+pend)} psej={2*(2*pfin+pend)}
-* Strobe buffer: a 2+2-fin input (light load on the logic's line), then 4+4 and 8+12 fins for
-* the tail's and the reset devices' gates (about 25 fF): edges near 15 ps at tt.
+* Strobe buffer: a 2+2-fin input (light load on the logic's line), then 4+4 and 8+12 fins, a taper
+* of about 3 for the tail's and the reset devices' 44 fins of gate (its edges are not measured
+* apart; the decision delay above includes them).
 Nsb1n stb1 strobe vss vss nmos_slvt l=20n nfin=2 adej={2*afin} asej={2*afin} pdej={2*(2*pfin+pend)} psej={2*(2*pfin+pend)}
 Nsb1p stb1 strobe vdd vdd pmos_slvt l=20n nfin=2 adej={2*afin} asej={2*afin} pdej={2*(2*pfin+pend)} psej={2*(2*pfin+pend)}
 Nsb2n stb2 stb1 vss vss nmos_slvt l=20n nfin=4 adej={4*afin} asej={4*afin} pdej={2*(4*pfin+pend)} psej={2*(4*pfin+pend)}
@@ -190,7 +204,8 @@ Nq2p1 qb rb vdd vdd pmos_slvt l=20n nfin=2 adej={2*afin} asej={2*afin} pdej={2*(
 Nq2p2 qb q vdd vdd pmos_slvt l=20n nfin=2 adej={2*afin} asej={2*afin} pdej={2*(2*pfin+pend)} psej={2*(2*pfin+pend)}
 Nq2n1 qb rb q2m vss nmos_slvt l=20n nfin=2 adej={2*afin} asej={2*afin} pdej={2*(2*pfin+pend)} psej={2*(2*pfin+pend)}
 Nq2n2 q2m q vss vss nmos_slvt l=20n nfin=2 adej={2*afin} asej={2*afin} pdej={2*(2*pfin+pend)} psej={2*(2*pfin+pend)}
-* Output: 4+4 fins drive the logic's input and its wire (a few fF) in about 20 ps.
+* Output: 4+4 fins drive the logic's input and its wire (2 fF in the benches); the delay above
+* includes them.
 Nobn out qb vss vss nmos_slvt l=20n nfin=4 adej={4*afin} asej={4*afin} pdej={2*(4*pfin+pend)} psej={2*(4*pfin+pend)}
 Nobp out qb vdd vdd pmos_slvt l=20n nfin=4 adej={4*afin} asej={4*afin} pdej={2*(4*pfin+pend)} psej={2*(4*pfin+pend)}
 

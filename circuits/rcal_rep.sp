@@ -13,7 +13,7 @@
 *   One always-on half unit leg (2 x ru in series with a 6-fin switch: half a unit leg's conductance,
 *   tracking it) sits beside the bank, so that the replica at code c is term at code c + 1/2: the
 *   lowest code at which vrep > vhalf is the code whose termination is nearest Rref, not the first
-*   one past it (calibration rounds instead of truncating, within half a step).
+*   one past it (calibration rounds instead of truncating).
 *   en = 0 turns the header off: vtop falls, the replica, the divider and the reference resistor
 *   carry no current (only the header's leakage), vrep and vhalf fall towards vss.
 *
@@ -49,25 +49,51 @@
 *
 *   c<k> --[inverter, 2+2 fins]--> g<k>_b ; en --[inverter, 4+4 fins]--> en_b
 *
-* Design figures (rcal_bench.py replica, schematic, Rref = 50 ohm)
-*   replica current at the balance code about 6.5 mA; power when on and when gated: see the figures
-*   below; the header drop (about 6 % of vdd) lowers the voltage across the replica from vdd/2 to
-*   about 0.31 V at tt.
-*   Figures: filled in below from the bench.
-*
-* Run: rcal_bench.py replica (benches/blocks/rcal_bench.py, deck rcal_rep_dc.sp), schematic.
+* Design figures (transistors, schematic; benches/blocks/rcal_bench.py cal, decks rcal_rep_dc.sp and
+* rcal_tran.sp; the bench reference resistor 50 ohm unless said)
+*   range            replica (with its half leg) from code 0 to 31: 70.4 .. 39.1 ohm (tt),
+*                    81.1 .. 46.5 ohm (ss), 59.8 .. 32.8 ohm (ff); references of 30 and 90 ohm lie
+*                    beyond code 31 and code 0 at every corner (the search ends flagged out of range)
+*   near the crossing, vrep (mV) by code and vhalf (mV):
+*                    tt  codes 14..18: 319.8 322.6 325.4 328.1 330.8, vhalf 324.9 -> code 16
+*                    ss  codes 24..28: 294.6 296.6 298.6 300.6 302.5, vhalf 298.5 -> code 26
+*                    ff  codes  6..10: 341.7 345.4 349.0 352.6 356.1, vhalf 346.8 -> code 8
+*                    a code moves vrep by 2.0 mV (ss) .. 3.7 mV (ff): the comparator's offset must
+*                    stay near a millivolt for calibration to land within a code
+*   tracking         replica at code c against term (term_bench zout, with pad_esd) at code c + 1/2:
+*                    +0.30 ohm (tt), +0.81 ohm (ss), +0.11 ohm (ff) at the crossing. Two causes:
+*                    the replica works at 0.30 .. 0.35 V across it, term's Zout is taken at 0.05 ..
+*                    0.15 V (the switches' resistance rises with their drain voltage); and the
+*                    header's drop (50 mV tt, 68 mV ss, 41 mV ff at the crossing) takes as much from
+*                    the replica switches' gate drive. A 3840-fin header halved the ss figure (+0.4
+*                    ohm) in one DC run, for four times the gated leakage; not kept.
+*                    With an offset-free comparator the code found is term's nearest at tt (16) and
+*                    ff (8), one above it at ss (26 against 25: 49.5 against 50.3 ohm)
+*   vhalf            falls with the code as the header's drop grows: 328.7 .. 322.3 mV (tt), 0.2 mV
+*                    a code, a tenth of a code step; the bench compares each code with its own vhalf
+*   power, en = 1    5.01 mW (tt), 4.03 mW (ss), 6.12 mW (ff) from vdd at code 16: replica, divider
+*                    and the off-chip reference (2.1, 1.8 and 2.4 mW of it in the reference)
+*   power, en = 0    1.3 uW (tt), 11.5 uW (ss, 100 C), 0.6 uW (ff, 0 C): the header's leakage
+*   settling         0.8 ns after en rises, vrep - vhalf is within 0.02 mV of its final value (vrep
+*                    and vhalf each within 1.5 mV; tt, one run of rcal_tran.sp); a code change 0.1 ns after a falling strobe edge settles before
+*                    the next rising edge (the transient search's decisions match the DC table at
+*                    every code of its window, tt, ss and ff)
+* Run: python3 benches/blocks/rcal_bench.py cal --corner tt|ss|ff (decks rcal_rep_dc.sp, cmp_offset.sp,
+* rcal_tran.sp; `replica` runs the DC table alone), schematic.
 * Resistors are plain R elements; their own parasitic capacitance is not modelled.
 
 .subckt rcal_rep rref c0 c1 c2 c3 c4 en vrep vhalf vdd vss
 * Junction estimate (docs/blocks.md): per fin 27 nm x 34 nm of diffusion; totals for N fins.
 .param afin=0.918e-15 pfin=27e-9 pend=34e-9
 
-* Power gate: 960 fins (about 7 ohm on at vsg = vdd, vds ~ 0, tt) carry the replica's 6.5 mA with
-* about 45 mV of drop. Its drop cancels in the ratiometric comparison; it is sized so that the
-* replica's switches (sources at vtop, gates at vss) lose little gate drive against term's, whose
-* sources sit at vdd.
+* Power gate: 960 fins (about 7 ohm on) carry the replica's 6.5 mA and the divider's 0.65 mA with
+* 50 mV of drop at tt (68 mV at ss). The drop cancels in the ratiometric comparison; the size is set
+* by the gate drive the replica's switches (sources at vtop, gates at vss) lose against term's,
+* whose sources sit at vdd: half the replica's tracking error at ss (see the figures), against
+* the gated leakage, which grows with the fins (11.5 uW at ss).
 Nhdr vtop en_b vdd vdd pmos_slvt l=20n nfin=960 adej={960*afin} asej={960*afin} pdej={2*(960*pfin+pend)} psej={2*(960*pfin+pend)}
-* Header gate driver: static; 4 fins charge the header gate (about 0.5 fF a fin) within a few ns.
+* Header gate driver: static; 4 fins turn the header on within about 0.2 ns (vtop at 0.63 V 0.2 ns
+* after en rises, rcal_tran, tt) and load en with one small gate.
 Nen_n en_b en vss vss nmos_slvt l=20n nfin=4 adej={4*afin} asej={4*afin} pdej={2*(4*pfin+pend)} psej={2*(4*pfin+pend)}
 Nen_p en_b en vdd vdd pmos_slvt l=20n nfin=4 adej={4*afin} asej={4*afin} pdej={2*(4*pfin+pend)} psej={2*(4*pfin+pend)}
 

@@ -280,3 +280,21 @@ def test_decision_delay_known_answer():
         rb.decision_delay_s(t_rise + 1.3e-9, 12, 16)  # a period late: not this strobe's decision
     with pytest.raises(ValueError):
         rb.decision_delay_s(math.nan, 12, 16)
+
+
+@pytest.mark.parametrize("header,want", [
+    ("* tt\n.param vdd=0.7\n.param res_scale=1\n", 0.7),
+    (".PARAM res_scale=1.15 vdd = 0.665 cap_scale=1.1\n", 0.665),
+    (".param vdd={0.735}\n", 0.735),
+])
+def test_vdd_from_header(tmp_path, header, want, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    (tmp_path / "header.spice").write_text(header)
+    assert rb._vdd(tmp_path) == pytest.approx(want)
+
+
+def test_vdd_missing_fails(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    (tmp_path / "header.spice").write_text(".param vddx=0.7\n.param res_scale=1\n")
+    with pytest.raises(spice.SpiceError):
+        rb._vdd(tmp_path)

@@ -43,6 +43,7 @@ from __future__ import annotations
 
 import argparse
 import math
+import os
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -255,10 +256,16 @@ def _trials(figs: dict[str, float]) -> tuple[list[float], list[float]]:
 
 
 def _vdd(folder: Path) -> float:
-    match = re.search(r"^\s*\.param\s+vdd\s*=\s*([0-9.eE+-]+)", (folder / "header.spice").read_text(), re.MULTILINE)
-    if not match:
-        raise spice.SpiceError(f"{folder}/header.spice sets no vdd")
-    return float(match.group(1))
+    """The supply (V) that the run folder's header sets as the parameter vdd (the decks' {vdd})."""
+    text = (folder / "header.spice").read_text()
+    match = re.search(r"^\s*\.param\b[^\n]*?\bvdd\s*=\s*\{?\s*([0-9.]+(?:[eE][-+]?\d+)?)", text,
+                      re.MULTILINE | re.IGNORECASE)
+    if match:
+        return float(match.group(1))
+    env = os.environ.get("SIGNOFF_VDD") if os.environ.get("SIGNOFF_HEADER") else None
+    if env:
+        return float(env)
+    raise spice.SpiceError(f"{folder}/header.spice sets no vdd")
 
 
 def bracket_ohm(rrep_ohm: float, vhalf_v: float, swing_v: float = BRACKET_V) -> tuple[float, float]:
