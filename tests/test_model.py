@@ -379,3 +379,21 @@ def test_project_channel_through_touchstone_equals_the_direct_one(tmp_path):
     assert filed.t_ref_s == pytest.approx(direct.t_ref_s, abs=1e-12)
     assert np.max(np.abs(filed.rise_v - direct.rise_v)) < 0.005 * 0.3
     assert np.max(np.abs(filed.fall_v - direct.fall_v)) < 0.005 * 0.3
+
+
+def test_long_run_on_random_bits_agrees_with_the_statistical_eye():
+    # Two independent computations of one BER: the chain of the statistical eye (characteristic
+    # functions) and the time-domain superposition of the long run, on edges that differ between
+    # rise and fall (only the rise overshoots), at a phase where the BER is about 1e-2; 2e5 random
+    # bits, +-4 sigma of the count.
+    # (PRBS31 is not random over the cursors' span: its bits at lags 28 and 31 fix the next one.)
+    st = step(2, ramp_s=50e-12, overshoot=0.1, tau_s=30e-12, fall_scale=0.0)
+    fe = model.far_end(st, 100.0, channel=flat_loss_channel())
+    noisy = model.Assumptions(noise_v=4e-3)
+    e = model.stat_eye_of(fe, noisy)
+    k = int(np.argmin(np.abs(e.ber - 1e-2)))
+    bits = np.random.default_rng(11).integers(0, 2, 200_000).astype(np.uint8)
+    run = model.long_run(fe, bits, e.phases_s[k], assumptions=noisy, seed=4)
+    expected = e.ber[k] * run.bits
+    assert 1e-3 < e.ber[k] < 0.1
+    assert abs(run.errors - expected) < 4 * np.sqrt(expected)
