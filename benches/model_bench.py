@@ -124,6 +124,14 @@ def model_error_pct(model_v: float, transistors_v: float) -> float:
     return model.model_error_pct(model_v, transistors_v)
 
 
+def lane_comparison(folder: Path | str, corner: str, term_code: int, code: int, bits, transistors_height_v: float,
+                    ui: float = model.UI_S) -> dict[str, float]:
+    """The lane stage's comparison: model_eye_height_mv on the lane's counted bits at its codes, and
+    model_error_pct against the transistor lane's eye height (V, at the 0 V threshold)."""
+    height = lane_eye_height(folder, corner, term_code, code, bits, ui)
+    return {"model_eye_height_mv": height * 1e3, "model_error_pct": model_error_pct(height, transistors_height_v)}
+
+
 def plot(path: Path, choice: model.Choice) -> Path:
     """The statistical eye at the chosen code (log10 BER over phase and threshold) and its bathtub."""
     import matplotlib
