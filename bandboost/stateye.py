@@ -26,7 +26,8 @@ In the bits' basis. With g = (rho_r - rho_f) / 2 (the edge's odd part) and h = (
     c(i) = g(i) - g(i - 1) (g = 0 outside first .. last), and c(0) also holds D:
 
 c are the cursors of the pulse response and h those of the booster's per-transition excess. Both are
-small where (1)'s terms are large and cancel (a slowly settling edge), which keeps the grid below small.
+small where (1)'s terms are large and cancel (a slowly settling edge), which keeps the voltage grid
+of (4a) small.
 
 ISI distribution. Bits are independent and equiprobable. The characteristic function
 G(nu) = E[exp(-2 pi i nu v_n)] (nu in 1/V) is built by one pass over the bits, oldest first, carrying
@@ -64,10 +65,14 @@ on a phase grid of step at most sigma_j / 8, with w_i the Gaussian's probability
 
 Bathtub: BER(phi) = (T1(vth, phi) + T0(vth, phi)) / 2 at the threshold vth.                        (6)
 Width at a target BER: the contiguous run of phases around the lowest BER where BER <= target,
-its ends where log BER, linear between grid phases, crosses log target; as a share of T.           (7)
+its ends where log BER, linear between grid phases, crosses log target; as a share of T. The
+sampling phase is the middle of that run.                                                          (7)
 Height at the threshold: v1 the largest v with T1_j(v) <= target, v0 the smallest v with
 T0_j(v) <= target (the inner contours), h(phi) = 2 min(v1 - vth, vth - v0); the height is the largest h
-over the phases (negative when the contours cross the threshold).                                 (8)
+over the phases (negative when the contours cross the threshold), searched at the three best
+phases without jitter, the phase of the lowest BER, and two phases either side of each.           (8)
+
+The inverse FFT leaves a round-off floor of about 1e-15 in the tails: BERs below it are not resolved.
 """
 from __future__ import annotations
 
@@ -79,7 +84,7 @@ from scipy.special import ndtr
 
 # The noise's characteristic function is dropped where it falls below this (relative to 1).
 CF_FLOOR = 1e-18
-# Tails below this are taken as this (the grid's round-off floor is about 1e-16).
+# Tails below this are taken as this (the inverse FFT's round-off floor is about 1e-15).
 TAIL_FLOOR = 1e-30
 
 
