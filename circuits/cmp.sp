@@ -49,14 +49,15 @@
 *              (delvtrand, one draw a device line, numpy default_rng(seed)). The input pair and the
 *              cross-coupled devices are arrays of 2-fin unit devices, each with its own draw, as a
 *              common-centroid layout of unit devices averages them: the pair alone gives
-*              15 mV * sqrt(2/32) = 3.8 mV, one sigma. Input-referred offset (mV), seeds 1..5:
-*                tt  +0.69  -4.26  +1.55  -3.37  -0.61   worst -4.26
-*                ss  +0.52  -4.82  +0.81  -3.47  +0.08   worst -4.82
-*                ff  +0.69  -4.07  +1.54  -3.34  -0.89   worst -4.07
+*              15 mV * sqrt(2/32) = 3.8 mV, one sigma. Input-referred offset (mV), seeds 1..5
+*              (the replica driving it carries the same seed's mismatch):
+*                tt  +0.61  -4.15  +1.49  -3.31  -0.60   worst -4.15
+*                ss  +0.54  -4.88  +0.84  -3.46  +0.05   worst -4.88
+*                ff  +0.59  -4.12  +1.55  -3.38  -0.85   worst -4.12
 *              without mismatch -0.02 mV (tt, one run of cmp_offset.sp). The offsets follow the
-*              pair's mean draws (seed 4: -4.1 mV of pair, -3.4 mV of offset). The same cell with
+*              pair's mean draws (seed 4: -4.1 mV of pair, -3.3 mV of offset). The same cell with
 *              single devices (64-fin pair, 16-fin latch) read -2.2, -18.7, -48.0, -20.0 and
-*              -19.7 mV at tt (one run, not kept): up to 17 code steps of the replica.
+*              -19.7 mV at tt (one run, comparator mismatch only, not kept): up to 17 code steps.
 *              A code step of the replica is 2.0 .. 3.7 mV, so the worst seed still moves the
 *              code found by one (rcal_rep's figures and rcal_bench's rcal_err_ohm).
 *   decision   from the strobe's rising edge to out crossing vdd/2: 76 ps at vd = +0.50 mV (tt),

@@ -69,6 +69,12 @@
 *                    ohm) in one DC run, for four times the gated leakage; not kept.
 *                    With an offset-free comparator the code found is term's nearest at tt (16) and
 *                    ff (8), one above it at ss (26 against 25: 49.5 against 50.3 ohm)
+*   mismatch         the replica's own devices at 15 mV (seeds 1..5, drawn after the comparator's)
+*                    move its resistance at the crossing by -0.12 .. +0.10 ohm (tt), -0.20 .. +0.17
+*                    ohm (ss), under 0.03 ohm (ff); at ss three of five seeds then find 27
+*   calibration      with each seed's comparator offset and replica (rcal_bench cal): codes found
+*                    tt 17 15 17 15 16, ss 27 25 27 25 27, ff 8 7 8 7 8; term's Zout there less
+*                    50 ohm, worst seed: +0.96 ohm (tt), -1.23 ohm (ss), +0.93 ohm (ff)
 *   vhalf            falls with the code as the header's drop grows: 328.7 .. 322.3 mV (tt), 0.2 mV
 *                    a code, a tenth of a code step; the bench compares each code with its own vhalf
 *   power, en = 1    5.01 mW (tt), 4.03 mW (ss), 6.12 mW (ff) from vdd at code 16: replica, divider

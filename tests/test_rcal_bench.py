@@ -165,14 +165,26 @@ def test_calibration_errors_worst_seed_in_both_orders():
     t = rb.parse_replica(replica_figs(), "tt", 50.0)
     zout = {c: 70.0 - 2.0 * c for c in range(32)}  # code 9: 52 ohm, 10: 50, 7: 56, 11: 48
     for offsets, seed, code in (({1: 4e-3, 2: -4e-3}, 2, 7), ({1: -4e-3, 2: 4e-3}, 1, 7)):
-        f = rb.calibration_errors(t, offsets, zout)
+        f = rb.calibration_errors({1: t, 2: t}, offsets, zout, t)
         assert f["rcal_worst_seed"] == seed
         assert f["rcal_code"] == code
         assert f["rcal_err_ohm"] == pytest.approx(56.0 - 50.0)
         assert f["rcal_code_ideal_cmp"] == 9 and f["rcal_err_ohm_ideal_cmp"] == pytest.approx(2.0)
         assert f["term_code_50"] == 10
     with pytest.raises(ValueError):
-        rb.calibration_errors(t, {1: 0.0}, {c: 50.0 for c in range(31)})
+        rb.calibration_errors({1: t}, {1: 0.0}, {c: 50.0 for c in range(31)}, t)
+    with pytest.raises(ValueError):
+        rb.calibration_errors({1: t}, {1: 0.0, 2: 0.0}, zout, t)  # a seed with no table
+
+
+def test_calibration_errors_uses_each_seeds_table():
+    t = rb.parse_replica(replica_figs(), "tt", 50.0)
+    figs = replica_figs() | {f"vrep_v_code_{c}": 0.30 + 3e-3 * c + 3e-3 for c in range(32)}
+    shifted = rb.parse_replica(figs, "tt", 50.0)  # one code earlier: crossing between 7 and 8
+    zout = {c: 70.0 - 2.0 * c for c in range(32)}
+    f = rb.calibration_errors({1: t, 2: shifted}, {1: 0.0, 2: 0.0}, zout, t)
+    assert f["rcal_code_seed_1"] == 9 and f["rcal_code_seed_2"] == 8
+    assert f["rcal_worst_seed"] == 2 and f["rcal_err_ohm"] == pytest.approx(4.0)
 
 
 def test_bracket_known_answer():
@@ -217,6 +229,18 @@ def test_mismatch_netlist_draws_every_transistor_of_the_cell():
     # fixed seeds: the same seed gives the same draws, another seed others
     assert rb.mismatch_netlist(NETLIST, "cmp", 3)[1] == draws
     assert rb.mismatch_netlist(NETLIST, "cmp", 4)[1] != draws
+
+
+def test_mismatch_cells_draws_in_order_from_one_generator():
+    text = NETLIST.replace(".subckt other", ".subckt rcal_rep").replace(".ends other", ".ends rcal_rep")
+    out = rb.mismatch_cells(text, 7)
+    want = np.random.default_rng(7).normal(0.0, 15e-3, 4)  # cmp's three devices, then rcal_rep's one
+    lines = out.splitlines()
+    assert lines[2].endswith(f"delvtrand={want[3]:.6e}")
+    assert lines[6].endswith(f"delvtrand={want[0]:.6e}")
+    assert lines[10].endswith(f"delvtrand={want[2]:.6e}")
+    with pytest.raises(ValueError):
+        rb.mismatch_cells(NETLIST, 7)  # no rcal_rep in it
 
 
 @pytest.mark.parametrize("text", [

@@ -16,7 +16,8 @@ What each bench computes (SI units; figures printed as `name = number`):
            15 mV sigma, on every transistor of a per-seed copy of the cell's netlist. vos is found
            by bisection on the differential input vd = v(in_p) - v(in_n) around the common mode
            vhalf: out = 1 for vd > vos. cmp_offset_mv_seed_S per seed, cmp_offset_mv_worst = the
-           largest |vos| of the seeds (printed with its sign).
+           largest |vos| of the seeds (printed with its sign). The replica that drives it carries
+           the same seed's mismatch, drawn after the comparator's.
   tran     benches/blocks/rcal_tran.sp: the composite rcal in time, no mismatch: en rises, then a
            linear search steps the code up by one a strobe period (781.25 MHz) over 8 codes around
            the DC table's code; rcal_tran_code = the lowest code whose held cal is 1 (decisions
@@ -24,7 +25,9 @@ What each bench computes (SI units; figures printed as `name = number`):
            the supply power averaged over the search (en = 1) and after en falls (strobe running);
            cmp_delay_ps = t(cal rises through vdd/2) - t(the strobe edge that took that code), at
            the input cmp_delay_vd_mv = vrep - vhalf of that code (DC table).
-  cal      calibration_figures: the code found at each seed, code(vos_seed) above, and the
+  cal      calibration_figures: the code found at each seed, code(vos_seed) above on that seed's
+           replica table (the replica's devices carry the seed's mismatch too, drawn after the
+           comparator's from the same generator; rcal_code_nearest_seed_S is its offset-free code), and the
            calibration's error err = Zout_term(code) - 50 ohm (term_bench.zout: term and pad_esd,
            DC). rcal_err_ohm = the err of largest magnitude over the seeds (signed), with the
            ideal-comparator figures (vos = 0) and per-seed values under other names; the replica
@@ -71,7 +74,8 @@ SEEDS = (1, 2, 3, 4, 5)
 BRACKET_V = 0.07  # the offset bench's bracket: vd from -70 mV to +70 mV (V)
 TRIALS = 12  # two bracket ends and ten bisection steps in cmp_offset.sp
 JOBS = 2  # ngspice runs at once in cmp_offsets
-OUTSIDE_OHM = (30.0, 90.0)  # bench references beyond codes 31 and 0 at every corner
+OUTSIDE_OHM = (30.0, 90.0)
+MISMATCH_CELLS = ("cmp", "rcal_rep")  # the draws' order: the comparator's devices, then the replica's  # bench references beyond codes 31 and 0 at every corner
 
 
 def say(name: str, value: float) -> None:
@@ -85,8 +89,8 @@ class ReplicaTable:
     """The replica's DC table at one corner (transistors, rcal_rep_dc.sp).
 
     vrep_v[N] is v(vrep) at code N (V); vhalf_v is v(vhalf) at code_nearest (V); vhalf_code_v[N]
-    is v(vhalf) at code N (it falls by under 7 mV from code 0 to 31 as the power gate's drop grows,
-    about 0.2 mV a code). code_nearest is the code an offset-free comparator finds: the lowest code
+    is v(vhalf) at code N (it falls by under 9 mV from code 0 to 31 as the power gate's drop grows,
+    about 0.2 .. 0.3 mV a code). code_nearest is the code an offset-free comparator finds: the lowest code
     with vrep > vhalf (by the replica's half unit leg, the code whose termination is nearest the
     reference), 31 if none; in_range is False when the reference lies beyond either end.
     """
@@ -152,8 +156,9 @@ def parse_replica(figs: dict[str, float], corner: str, rref_ohm: float) -> Repli
                         power_on_uw=figs["rcal_rep_on_uw_code_16"], power_off_uw=figs["rcal_rep_off_uw"])
 
 
-def replica_table(folder: Path, corner: str, rref_ohm: float = RREF_OHM) -> ReplicaTable:
-    """DC of the rcal_rep transistor block at the corner, the bench reference resistor rref_ohm."""
+def replica_table(folder: Path, corner: str, rref_ohm: float = RREF_OHM, seed: int | None = None) -> ReplicaTable:
+    """DC of the rcal_rep transistor block at the corner, the bench reference resistor rref_ohm;
+    with a seed, the cells carry that seed's mismatch (mismatch_cells), as in cmp_offsets."""
     if not (rref_ohm > 0 and math.isfinite(rref_ohm)):
         raise ValueError(f"reference resistor {rref_ohm!r} ohm")
     deck = "rcal_rep_dc.sp"
@@ -162,7 +167,11 @@ def replica_table(folder: Path, corner: str, rref_ohm: float = RREF_OHM) -> Repl
     if line not in text:
         raise ValueError(f"{deck}: no line {line!r}")
     text = text.replace(line, f".param rref_ohm={rref_ohm:.9g}")
-    run_folder = spice.prepare(Path(folder) / f"rcal_rep_dc_{rref_ohm:g}ohm", corner, ["rcal_rep"])
+    name = f"rcal_rep_dc_{rref_ohm:g}ohm" + ("" if seed is None else f"_seed_{seed}")
+    run_folder = spice.prepare(Path(folder) / name, corner, ["rcal_rep", "cmp"])
+    if seed is not None:
+        cells = run_folder / "cells.spice"
+        cells.write_text(mismatch_cells(cells.read_text(), seed))
     spice.place_deck(run_folder, deck, text)
     log = spice.run(run_folder, deck, expect=["rcal_rep_on_uw_code_16", "rcal_rep_off_uw"])
     return parse_replica(spice.figures(log), corner, rref_ohm)
@@ -180,12 +189,13 @@ def show_replica(table: ReplicaTable, tag: str = "") -> None:
 
 # ---------------------------------------------------------------- the comparator
 
-def mismatch_netlist(text: str, cell: str, seed: int, sigma_v: float = SIGMA_VT_V) -> tuple[str, list[float]]:
+def mismatch_netlist(text: str, cell: str, seed: int, sigma_v: float = SIGMA_VT_V,
+                     rng: np.random.Generator | None = None) -> tuple[str, list[float]]:
     """The netlist text with delvtrand on every transistor (N line) of subcircuit `cell`.
 
-    The draws are numpy's default_rng(seed).normal(0, sigma_v), one a device in the order of the
-    lines. Returns the new text and the draws (V). A missing cell, a cell with no transistor or a
-    device that already carries delvtrand raises.
+    The draws are numpy's default_rng(seed).normal(0, sigma_v) (or the given generator's, to go on
+    from another cell), one a device in the order of the lines. Returns the new text and the draws
+    (V). A missing cell, a cell with no transistor or a device that already carries delvtrand raises.
     """
     lines = text.splitlines()
     start = [k for k, line in enumerate(lines)
@@ -196,7 +206,7 @@ def mismatch_netlist(text: str, cell: str, seed: int, sigma_v: float = SIGMA_VT_
                 if re.match(r"\s*\.ends\b", lines[k], re.IGNORECASE)), None)
     if end is None:
         raise ValueError(f"subcircuit {cell} has no .ends")
-    rng = np.random.default_rng(seed)
+    rng = np.random.default_rng(seed) if rng is None else rng
     draws = []
     k = start[0] + 1
     while k < end:
@@ -216,6 +226,15 @@ def mismatch_netlist(text: str, cell: str, seed: int, sigma_v: float = SIGMA_VT_
     if not draws:
         raise ValueError(f"subcircuit {cell} holds no transistor")
     return "\n".join(lines) + "\n", draws
+
+
+def mismatch_cells(text: str, seed: int, cells=MISMATCH_CELLS) -> str:
+    """The netlist with one seed's mismatch on every transistor of each cell, drawn from one
+    default_rng(seed) in the order of `cells` (the comparator first, then the replica)."""
+    rng = np.random.default_rng(seed)
+    for cell in cells:
+        text, _ = mismatch_netlist(text, cell, seed, rng=rng)
+    return text
 
 
 def offset_from_trials(vd_v: list[float], out_v: list[float], vdd: float) -> float:
@@ -288,8 +307,7 @@ def _one_offset(folder: Path, corner: str, seed: int, code: int, bracket: tuple[
     run_folder = spice.prepare(Path(folder) / f"cmp_offset_seed_{seed}", corner, ["rcal_rep", "cmp"])
     # The per-seed copy is made from the cells of this run (signoff's own under signoff).
     cells = run_folder / "cells.spice"
-    mismatched, _ = mismatch_netlist(cells.read_text(), "cmp", seed)
-    cells.write_text(mismatched)
+    cells.write_text(mismatch_cells(cells.read_text(), seed))
     spice.place_deck(run_folder, deck, text)
     log = spice.run(run_folder, deck)
     figs = spice.figures(log)
@@ -325,22 +343,27 @@ def worst(values: dict[int, float]) -> tuple[int, float]:
 
 # ---------------------------------------------------------------- calibration
 
-def calibration_errors(table: ReplicaTable, offsets: dict[int, float], zout: dict[int, float],
-                       target_ohm: float = TARGET_OHM) -> dict[str, float]:
-    """The code found at each seed and the calibration's error (ohm): Zout_term(code) - target."""
+def calibration_errors(tables: dict[int, ReplicaTable], offsets: dict[int, float], zout: dict[int, float],
+                       nominal: ReplicaTable, target_ohm: float = TARGET_OHM) -> dict[str, float]:
+    """The code found at each seed, on that seed's replica table with that seed's comparator
+    offset, and the calibration's error (ohm): Zout_term(code) - target (term without mismatch);
+    the ideal-comparator code from the nominal table."""
     if sorted(zout) != list(CODES):
         raise ValueError("Zout must hold codes 0..31")
+    if sorted(tables) != sorted(offsets):
+        raise ValueError("a table and an offset for each seed")
     out: dict[str, float] = {}
     errs: dict[int, float] = {}
     codes: dict[int, int] = {}
     for seed, vos in offsets.items():
+        table = tables[seed]
         code, in_range = code_found(table.vrep_v, table.vhalf_code_v, vos)
         codes[seed], errs[seed] = code, zout[code] - target_ohm
         out[f"rcal_code_seed_{seed}"] = code
         out[f"rcal_in_range_seed_{seed}"] = float(in_range)
         out[f"rcal_err_ohm_seed_{seed}"] = errs[seed]
     seed, err = worst(errs)
-    ideal, _ = code_found(table.vrep_v, table.vhalf_code_v, 0.0)
+    ideal, _ = code_found(nominal.vrep_v, nominal.vhalf_code_v, 0.0)
     out["rcal_err_ohm"] = err
     out["rcal_code"] = codes[seed]
     out["rcal_worst_seed"] = seed
@@ -362,7 +385,14 @@ def calibration_figures(folder: Path, corner: str) -> dict[str, float]:
         figs[f"cmp_offset_mv_seed_{seed}"] = vos * 1e3
     _, vos_worst = worst(offsets)
     figs["cmp_offset_mv_worst"] = vos_worst * 1e3
-    figs.update(calibration_errors(table, offsets, zout))
+    tables = {seed: replica_table(folder, corner, seed=seed) for seed in SEEDS}
+    c0 = table.code_nearest
+    for seed, t_seed in tables.items():
+        figs[f"rcal_code_nearest_seed_{seed}"] = t_seed.code_nearest
+        # the replica's own mismatch: the shift of vrep - vhalf at the nominal code (mV)
+        figs[f"rcal_rep_mismatch_vd_mv_seed_{seed}"] = 1e3 * ((t_seed.vrep_v[c0] - t_seed.vhalf_code_v[c0])
+                                                             - (table.vrep_v[c0] - table.vhalf_code_v[c0]))
+    figs.update(calibration_errors(tables, offsets, zout, table))
     lo, hi = max(0, table.code_nearest - 2), min(31, table.code_nearest + 2)
     for c in range(lo, hi + 1):
         figs[f"rcal_vrep_mv_code_{c}"] = table.vrep_v[c] * 1e3
