@@ -507,7 +507,7 @@ def tran_search(folder: Path, corner: str, table: ReplicaTable | None = None, co
     code = decisions_code(first, [figs[f"rcal_tran_out_v_{k}"] for k in range(count)], vdd)
     predicted, _ = code_found(table.vrep_v, table.vhalf_code_v, 0.0)
     delay = decision_delay_s(figs["rcal_tran_cal_rise_s"], first, code)
-    return {"rcal_tran_code": code, "rcal_tran_code_dc": predicted, "rcal_tran_first_code": first,
+    return {"rcal_tran_code": code, "rcal_tran_code_dc": predicted,
             "rcal_tran_on_uw": figs["rcal_tran_on_uw"], "rcal_tran_off_uw": figs["rcal_tran_off_uw"],
             "cmp_delay_ps": delay * 1e12,
             "cmp_delay_vd_mv": (table.vrep_v[code] - table.vhalf_code_v[code]) * 1e3}
