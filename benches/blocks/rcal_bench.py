@@ -14,8 +14,9 @@ What each bench computes (SI units; figures printed as `name = number`):
   cmp      benches/blocks/cmp_offset.sp: the comparator's input-referred offset vos (V) for each
            fixed mismatch seed: delvtrand drawn from numpy's default_rng(seed), normal with a
            15 mV sigma, on every transistor of a per-seed copy of the cell's netlist. vos is found
-           by bisection on the differential input vd = v(in_p) - v(in_n) around the common mode
-           vhalf: out = 1 for vd > vos. cmp_offset_mv_seed_S per seed, cmp_offset_mv_worst = the
+           by bisection on the differential input vd = v(in_p) - v(in_n), moved by the bench
+           reference resistor at the corner's code (the common mode stays near vhalf): out = 1
+           for vd > vos. cmp_offset_mv_seed_S per seed, cmp_offset_mv_worst = the
            largest |vos| of the seeds (printed with its sign). The replica that drives it carries
            the same seed's mismatch, drawn after the comparator's.
   tran     benches/blocks/rcal_tran.sp: the composite rcal in time, no mismatch: en rises, then a
@@ -27,7 +28,8 @@ What each bench computes (SI units; figures printed as `name = number`):
            the input cmp_delay_vd_mv = vrep - vhalf of that code (DC table).
   cal      calibration_figures: the code found at each seed, code(vos_seed) above on that seed's
            replica table (the replica's devices carry the seed's mismatch too, drawn after the
-           comparator's from the same generator; rcal_code_nearest_seed_S is its offset-free code), and the
+           comparator's from the same generator; rcal_code_nearest_seed_S is its offset-free
+           code, rcal_rep_mismatch_vd_mv_seed_S the shift it makes at the nominal code), and the
            calibration's error err = Zout_term(code) - 50 ohm (term_bench.zout: term and pad_esd,
            DC). rcal_err_ohm = the err of largest magnitude over the seeds (signed), with the
            ideal-comparator figures (vos = 0) and per-seed values under other names; the replica
@@ -39,8 +41,11 @@ Every figure is from transistors (schematic): ngspice on the ASAP7 models at the
 `signoff run` the header and netlist are signoff's own ($SIGNOFF_HEADER, $SIGNOFF_NETLIST; the
 mismatch copies are made from that netlist's text).
 
-    python3 benches/blocks/rcal_bench.py replica --corner tt
-    python3 benches/blocks/rcal_bench.py all --corner tt
+    python3 benches/blocks/rcal_bench.py replica --corner tt [--rref 50]   # the DC table alone
+    python3 benches/blocks/rcal_bench.py cmp --corner tt                  # the offsets alone
+    python3 benches/blocks/rcal_bench.py tran --corner tt                 # the search in time alone
+    python3 benches/blocks/rcal_bench.py cal --corner tt                  # all of it (about 4 min,
+                                                                          # 2 ngspice runs at once)
 """
 from __future__ import annotations
 
