@@ -301,7 +301,9 @@ def bracket_ohm(rrep_ohm: float, vhalf_v: float, swing_v: float = BRACKET_V) -> 
     return rrep_ohm * (0.5 - x) / (0.5 + x), rrep_ohm * (0.5 + x) / (0.5 - x)
 
 
-def _one_offset(folder: Path, corner: str, seed: int, code: int, bracket: tuple[float, float]) -> float:
+def _one_offset(folder: Path, corner: str, seed: int | None, code: int, bracket: tuple[float, float]) -> float:
+    """The comparator's input-referred offset (V) for one mismatch seed; seed None runs the cells as
+    drawn, with no mismatch (the nominal comparator)."""
     deck = "cmp_offset.sp"
     text = (DECKS / deck).read_text()
     for old, new in ((".param code=16", f".param code={code}"), ("let lo = 35", f"let lo = {bracket[0]:.6g}"),
@@ -309,10 +311,12 @@ def _one_offset(folder: Path, corner: str, seed: int, code: int, bracket: tuple[
         if old not in text:
             raise ValueError(f"{deck}: no line {old!r}")
         text = text.replace(old, new)
-    run_folder = spice.prepare(Path(folder) / f"cmp_offset_seed_{seed}", corner, ["rcal_rep", "cmp"])
-    # The per-seed copy is made from the cells of this run (signoff's own under signoff).
-    cells = run_folder / "cells.spice"
-    cells.write_text(mismatch_cells(cells.read_text(), seed))
+    tag = "nominal" if seed is None else f"seed_{seed}"
+    run_folder = spice.prepare(Path(folder) / f"cmp_offset_{tag}", corner, ["rcal_rep", "cmp"])
+    if seed is not None:
+        # The per-seed copy is made from the cells of this run (signoff's own under signoff).
+        cells = run_folder / "cells.spice"
+        cells.write_text(mismatch_cells(cells.read_text(), seed))
     spice.place_deck(run_folder, deck, text)
     log = spice.run(run_folder, deck)
     figs = spice.figures(log)
@@ -320,6 +324,14 @@ def _one_offset(folder: Path, corner: str, seed: int, code: int, bracket: tuple[
         raise spice.SpiceError(f"{run_folder}: the offset lies outside +-{BRACKET_V * 1e3:g} mV (seed {seed})")
     vd, out = _trials(figs)
     return offset_from_trials(vd, out, _vdd(run_folder))
+
+
+def cmp_offset_nominal(folder: Path, corner: str, table: ReplicaTable | None = None) -> float:
+    """Input-referred offset (V) of cmp with no mismatch, driven by rcal_rep at the corner's
+    calibration code: the comparator the training model uses (the seeds' spread is judged apart)."""
+    table = table or replica_table(folder, corner)
+    code = table.code_nearest
+    return _one_offset(folder, corner, None, code, bracket_ohm(table.rrep_ohm[code], table.vhalf_v))
 
 
 def cmp_offsets(folder: Path, corner: str, seeds=SEEDS, table: ReplicaTable | None = None) -> list[float]:

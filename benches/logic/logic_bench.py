@@ -19,7 +19,9 @@ The models and where their numbers come from (each run recomputes them; nothing 
   replica     vrep and vhalf by code, rcal_bench.replica_table at the corner with the bench
               reference resistor (transistors, schematic), 50 ohm, and 25 and 100 ohm for the cases
               whose reference lies outside the trim range; the comparator is the tb's model with
-              an input-referred offset CAL_OFFSET_V (stated below, per case).
+              the input-referred offset of the cmp block with no mismatch, measured at the corner
+              (rcal_bench.cmp_offset_nominal, transistors); the mismatch seeds' spread is the
+              blocks stage's figure (rcal_err_ohm), not this bench's.
   corrector   the duty-cycle corrector and phase detector are not built yet (dcc_dly, pd_xor): the
               trims close around the model of CORRECTOR below, whose figures are assumptions.
               The model's best trims solve the detector's balance with its offset included
@@ -94,9 +96,7 @@ CORRECTOR = {
     "ss": Corrector(edges_ps=(0.0, 36.0, 81.0, 124.0), step_ps=0.65, gain_v_per_ps=3.0e-3, offset_v=-2.0e-3),
     "ff": Corrector(edges_ps=(0.0, 43.0, 79.0, 117.0), step_ps=0.40, gain_v_per_ps=5.0e-3, offset_v=1.0e-3),
 }
-# Calibration comparator offsets of the training cases (V, input-referred; stated, not measured) and
-# the boost codes software writes (the model's choice stands in as a fixed code per case).
-CAL_OFFSET_V = {"tt": 1.5e-3, "ss": -1.5e-3, "ff": 1.0e-3}
+# The boost codes software writes (the model's choice stands in as a fixed code per case).
 BOOST_CODE = {"tt": 4, "ss": 6, "ff": 3}
 REP_TAU_NS = 2.0            # assumption: the replica node's settling time constant (ns)
 
@@ -429,6 +429,7 @@ class CornerModel:
     zout_ohm: dict[int, float]
     term_best: int
     replica: object
+    cal_offset_v: float  # the cmp block's input-referred offset with no mismatch (V), measured
 
 
 def corner_models(folder: Path) -> dict[str, CornerModel]:
@@ -441,7 +442,8 @@ def corner_models(folder: Path) -> dict[str, CornerModel]:
         for corner in CORNERS:
             z = term_bench.zout(folder / corner / "term", corner)
             rep = rcal_bench.replica_table(folder / corner / "rcal", corner, RREF_OHM)
-            out[corner] = CornerModel(corner, z, term_bench.code_nearest(z), rep)
+            vos = rcal_bench.cmp_offset_nominal(folder / corner / "rcal", corner, rep)
+            out[corner] = CornerModel(corner, z, term_bench.code_nearest(z), rep, vos)
     return out
 
 
@@ -466,7 +468,7 @@ def build_cases(models: dict[str, CornerModel], outside: dict[str, object]) -> l
     def training(name, corner, replica, about, **kw):
         m = models[corner]
         c = Case(name=name, kind=kw.pop("kind", "train"), corner=corner, vrep_v=list(replica.vrep_v),
-                 vhalf_v=_halves(replica), cal_offset_v=CAL_OFFSET_V[corner], corrector=CORRECTOR[corner],
+                 vhalf_v=_halves(replica), cal_offset_v=m.cal_offset_v, corrector=CORRECTOR[corner],
                  boost_code=BOOST_CODE[corner], exp_term=m.term_best,
                  exp_trims=best_trims(CORRECTOR[corner]), about=about)
         for key, value in kw.items():
@@ -526,6 +528,7 @@ def run_bench(out: Path) -> int:
         say(f"model_{corner}_term_best_zout_ohm", m.zout_ohm[m.term_best])
         say(f"model_{corner}_replica_code_nearest", m.replica.code_nearest)
         say(f"model_{corner}_vhalf_v", m.replica.vhalf_v)
+        say(f"model_{corner}_cal_offset_mv", m.cal_offset_v * 1e3)
         t = best_trims(CORRECTOR[corner])
         print(f"logic: model {corner}: the corrector is assumed (dcc_dly and pd_xor not built): step "
               f"{CORRECTOR[corner].step_ps} ps, gain {CORRECTOR[corner].gain_v_per_ps * 1e3:g} mV/ps, "
