@@ -793,4 +793,8 @@ def main(argv: list[str] | None = None) -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    # Run the package's module, not this __main__ copy of it, so that the StepResponse the driver
+    # benches make (they import bandboost.model) is the class the checks know.
+    from bandboost import model as _package_model
+
+    sys.exit(_package_model.main())

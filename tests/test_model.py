@@ -397,3 +397,21 @@ def test_long_run_on_random_bits_agrees_with_the_statistical_eye():
     expected = e.ber[k] * run.bits
     assert 1e-3 < e.ber[k] < 0.1
     assert abs(run.errors - expected) < 4 * np.sqrt(expected)
+
+
+def test_cli_as_a_module_prints_the_code(tmp_path):
+    # The module run by `python3 -m` (it hands over to the package's own module, whose StepResponse
+    # the driver benches make).
+    path = tmp_path / "line.s4p"
+    lossy_line_4port(loss_db=10.0, delay_s=100e-12).write_touchstone(str(path.with_suffix("")))
+    f = np.linspace(1e8, 3e10, 60)
+    z = np.full(f.size, 100.0 + 0j)
+    folder = tmp_path / "run"
+    folder.mkdir()
+    model.save_inputs(folder / model.INPUTS_FILE, {2: step(2, ramp_s=10e-12), 6: step(6, ramp_s=70e-12)},
+                      {2: (f, z), 6: (f, z)}, corner="ff", source="test responses")
+    done = subprocess.run([sys.executable, "-m", "bandboost.model", "--touchstone", str(path), "--ports", "1,2,3,4",
+                           "--corner", "ff", "--inputs", str(folder)], cwd=ROOT, capture_output=True, text=True,
+                          timeout=120)
+    assert done.returncode == 0, done.stderr
+    assert "model_code_boost = 2" in done.stdout.splitlines()
