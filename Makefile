@@ -8,7 +8,7 @@ OUT ?= build/run/$(CORNER)
 CONFIG := signoff/bandboost.toml
 
 .DEFAULT_GOAL := help
-.PHONY: help setup test lane blocks channel plots signoff lock
+.PHONY: help setup test lane blocks logic model trace channel plots signoff lock
 
 help: ## print the targets
 	@grep -E '^[a-z0-9_-]+:.*## ' $(MAKEFILE_LIST) | awk -F':.*## ' '{printf "  %-10s %s\n", $$1, $$2}'
@@ -22,8 +22,17 @@ test: setup ## run the project's tests (pytest)
 lane: setup ## the whole transistor lane at CORNER: PRBS7 through pads and channel; prints errors, bits, eye, energy
 	$(PYTHON) benches/lane.py lane --corner $(CORNER) --out $(OUT)
 
-blocks: setup ## the block benches at CORNER (swing, impedance, return loss, boost)
+blocks: setup ## at CORNER: calibration blocks, the logic's training, the model's boost choice, the driver's block benches
 	$(PYTHON) benches/lane.py blocks --corner $(CORNER) --out $(OUT)
+
+logic: setup ## the logic bench: the RTL in Icarus around the models of tt, ss and ff (prints failures, cases)
+	$(PYTHON) benches/logic/logic_bench.py bench --out build/run/logic
+
+model: setup ## the model at CORNER: driver responses, statistical eyes, boost choice, PRBS31 long run, plot
+	$(PYTHON) benches/model_bench.py --corner $(CORNER) --out $(OUT)/model --plot docs/stat_eye_$(CORNER).png
+
+trace: ## the training trace of the last logic bench run at ss, to docs/training_trace.png
+	$(PYTHON) benches/logic/plot_trace.py build/run/logic/sim/train_ss/trace.csv docs/training_trace.png
 
 channel: setup ## write the channel subcircuit and its loss plot from the channel model
 	$(PYTHON) -m bandboost.channel write benches/channel.sp

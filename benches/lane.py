@@ -1,6 +1,6 @@
 """The project's command bench, in two stages that signoff runs as two benches.
 
-  python3 benches/lane.py blocks [--corner C] [--out DIR]   the block benches at the corner
+  python3 benches/lane.py blocks [--corner C] [--out DIR]   block benches, model and training at the corner
   python3 benches/lane.py lane   [--corner C] [--out DIR]   the same, then the whole transistor lane
 
 Under `signoff run` the corner, the cells ($SIGNOFF_NETLIST), the models ($SIGNOFF_HEADER) and the run
@@ -8,8 +8,22 @@ folder ($SIGNOFF_DIR) are signoff's; outside it they come from --corner and circ
 printed as `name = number` in the units of the specification's rows. The script exits non-zero when a
 simulation fails or a figure can't be made; it never prints a figure it did not measure.
 
-The lane's codes are set by hand here (termination mid-code, a boost code chosen for the channel):
-the register block and the sequencer that will find them are not built yet.
+The stages, in the order the specification trains the lane:
+  1. calibration (transistors): the replica against the 50 ohm bench reference and the comparator at
+     the corner, with five mismatch seeds (benches/blocks/rcal_bench.py): rcal_* and cmp_* figures;
+  2. the logic finds the termination code: the RTL (rtl/) in Icarus, its sequencer closed around the
+     corner's model made in step 1 (the replica's table, the comparator's measured offset with no
+     mismatch) (benches/logic/logic_bench.py train);
+  3. the model (bandboost.model) takes the driver's step responses and pad impedance at that
+     termination code (transistors, the driver benches), and chooses the boost code with the widest
+     statistical eye: stat_eye_* and model_* figures (model);
+  4. the logic trains again with the model's code written into its boost register; the codes it
+     leaves (code_term, code_boost) are the lane's and the judged block figures' codes;
+  5. the driver's block benches at those codes (transistors): swing, output impedance, return loss,
+     boost (benches/blocks/drv_bench.py blocks_figures);
+  6. (lane only) the whole transistor lane deck on those codes, PRBS7 through pads and channel, and the
+     model's far-end eye height on the same bits against the transistors' (model_error_pct).
+No code is set by hand.
 """
 from __future__ import annotations
 
@@ -18,21 +32,18 @@ import os
 import resource
 import sys
 import time
+from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "benches"))
-sys.path.insert(0, str(ROOT / "benches" / "blocks"))
+for _p in (ROOT, ROOT / "benches", ROOT / "benches" / "blocks", ROOT / "benches" / "logic"):
+    sys.path.insert(0, str(_p))
 
 from bandboost import corners, link, prbs, rawfile, spice  # noqa: E402
 import lane_deck  # noqa: E402
 
-LEAVES = ["ser16to4", "mux4", "predrv", "dcdrv", "booster", "term", "pad_esd", "clkbuf", "bias"]
-
-# Hand-set codes of the lane (no logic yet): termination mid-code; boost code for the project's channel.
-TERM_CODE = 16
-BOOST_CODE = 4
+LEAVES = ["ser16to4", "mux4", "predrv", "dcdrv", "booster", "term", "pad_esd", "clkbuf", "bias",
+          "rcal_rep", "cmp"]
 
 # PRBS7 through the lane: bits before the count are for settling and for finding the latency.
 COUNTED_BITS = 254
@@ -42,40 +53,75 @@ ALIGN_BITS = 40
 T_START_S = 2.8e-9
 
 
-def say(name: str, value: float) -> None:
-    print(f"{name} = {value:.6g}", flush=True)
+def say(name: str, value) -> None:
+    for v in (value if isinstance(value, (list, tuple)) else [value]):
+        print(f"{name} = {float(v):.6g}", flush=True)
 
 
-def run_blocks(folder: Path, corner: str) -> None:
-    """The block benches at the corner, at the lane's codes: the composite driver with its
-    terminations and pads (benches/blocks/drv_*.sp through drv_bench.py).
+def note(text: str) -> None:
+    print(f"# {text}", flush=True)
 
-    swing_mvppd        DC swing at the pad into 100 ohm, at the lane's boost code (drv_boost)
-    zout_ohm           each side's output impedance, term, pad and driver together, one line a side,
-                       with a 1 on the data (the high and the low pad: both are judged) (drv_op)
-    rl_db, rl_12g5_db  differential return loss at the pads, worst over 100 MHz .. 6.25 GHz, and at
-                       12.5 GHz, at the lane's boost code (drv_cap)
-    boost_*_db         boost at 12.5 GHz over 781.25 MHz at the pad into 100 ohm, codes 0 .. 7: the
-                       lowest, the highest, the largest and the smallest step (drv_boost)
-    """
+
+@dataclass(frozen=True)
+class Codes:
+    term_code: int
+    boost_code: int
+    trims: tuple[int, int, int, int]
+
+
+def run_blocks(folder: Path, corner: str) -> Codes:
+    """Steps 1 to 5 of the module's list; returns the codes the logic left."""
     import drv_bench  # benches/blocks/drv_bench.py
+    import logic_bench  # benches/logic/logic_bench.py
+    import model_bench  # benches/model_bench.py
+    import rcal_bench  # benches/blocks/rcal_bench.py
 
-    run = folder / "blocks"
-    boost = drv_bench.boost_table(run, corner, TERM_CODE)
-    for code in range(8):
-        say(f"boost_db_code_{code}", boost[f"boost_db_{code}"])
-    for name in ("boost_low_db", "boost_high_db", "boost_step_db", "boost_step_least_db"):
-        say(name, boost[name])
-    say("swing_mvppd", boost[f"swing_mvppd_code_{BOOST_CODE}"])
-    op = drv_bench.op_points(run, corner, TERM_CODE)
-    say("zout_ohm", op[f"drv_op_zout_p_ohm_{BOOST_CODE}"])
-    say("zout_ohm", op[f"drv_op_zout_n_ohm_{BOOST_CODE}"])
-    cap = drv_bench.cap_run(run, corner, BOOST_CODE, TERM_CODE, "one")
-    say("rl_db", cap["rl_db"])
-    say("rl_12g5_db", cap["rl_12g5_db"])
+    # 1. calibration blocks at the corner (transistors)
+    cal = rcal_bench.calibration_figures(folder / "rcal", corner)
+    for name, value in cal.items():
+        say(name, value)
+    replica = rcal_bench.replica_table(folder / "rcal", corner)
+    vos = rcal_bench.cmp_offset_nominal(folder / "rcal", corner, replica)
+    say("cmp_offset_mv_nominal", vos * 1e3)
+
+    # 2. the logic finds the termination code on the corner's model (boost register not yet written)
+    first = logic_bench.train(folder / "logic_first", corner, replica, vos, boost_code=0)
+    note(f"logic, first training (RTL in Icarus on the {corner} model): termination code {first.term_code}, "
+         f"flags {first.flags}")
+
+    # 3. the model chooses the boost code at that termination code
+    mfigs = model_bench.corner_figures(folder / "drv", corner, first.term_code)
+    for name, value in mfigs.items():
+        say(name, value)
+    chosen = int(mfigs["model_code_boost"])
+
+    # 4. the logic trains again with the model's code in its boost register: the lane's codes
+    final = logic_bench.train(folder / "logic", corner, replica, vos, boost_code=chosen)
+    if final.term_code != first.term_code:
+        raise RuntimeError(f"the two trainings found termination codes {first.term_code} and {final.term_code}")
+    for name, flag in final.flags.items():
+        say(f"logic_flag_{name}", flag)
+    say("logic_cycles", final.cycles)
+    say("code_term", final.term_code)
+    say("code_boost", final.boost_code)
+    for phase, trim in zip((0, 90, 180, 270), final.trims):
+        say(f"code_trim{phase}", trim)
+    note(f"codes: termination {final.term_code} found by the logic (RTL in Icarus) on the {corner} model "
+         f"from transistor runs; boost {final.boost_code} chosen by the model and written by the logic; "
+         f"delay trims found on the assumed corrector model (dcc_dly and pd_xor are not built: the lane's "
+         f"clocks do not pass through them)")
+
+    # 5. the driver's judged block figures at those codes (transistors)
+    dfigs = drv_bench.blocks_figures(folder / "drv", corner, final.term_code, final.boost_code)
+    for name, value in dfigs.items():
+        say(name, value)
+    return Codes(final.term_code, final.boost_code, tuple(final.trims))
 
 
-def run_lane(folder: Path, corner: str) -> link.LaneResult:
+def run_lane(folder: Path, corner: str, codes: Codes) -> tuple[link.LaneResult, dict[str, float]]:
+    """Step 6: the whole lane deck on the codes, and the model's comparison on the same bits."""
+    import model_bench  # benches/model_bench.py
+
     run = folder / "lane"
     spice.prepare(run, corner, LEAVES)
     bits = prbs.prbs7(127 * 16)
@@ -83,7 +129,7 @@ def run_lane(folder: Path, corner: str) -> link.LaneResult:
     (run / "words.in").write_text(lane_deck.word_state_file(words))
     n_total = ALIGN_BITS + COUNTED_BITS
     tstop = T_START_S + (n_total + 3) * lane_deck.UI_S
-    setup = lane_deck.LaneSetup(term_code=TERM_CODE, boost_code=BOOST_CODE, tstop_s=tstop)
+    setup = lane_deck.LaneSetup(term_code=codes.term_code, boost_code=codes.boost_code, tstop_s=tstop)
     spice.place_deck(run, "lane.sp", lane_deck.lane_deck(setup, f"bandboost-tx whole lane, corner {corner}"))
     start = time.monotonic()
     spice.run(run, "lane.sp", timeout_s=60 * 60, expect=["lane_deck_done"])
@@ -95,17 +141,23 @@ def run_lane(folder: Path, corner: str) -> link.LaneResult:
     # Power from the lane's supply and from the far-end termination supply (both at vdd):
     # ngspice's i(V) is the current into the source's + node, so the delivered power is -v*i.
     power = -vdd * (raw.vec("i(vdd)") + raw.vec("i(vtt)"))
+    pattern = bits[:127]
     result = link.check_lane(
         t, far, power,
         ui=lane_deck.UI_S,
-        pattern=bits[:127],
+        pattern=pattern,
         t_start=T_START_S,
         align_bits=ALIGN_BITS,
         counted_bits=COUNTED_BITS,
     )
-    print(f"# lane deck: {time.monotonic() - start:.0f} s of wall time; CPU of every ngspice run so far "
-          f"{cpu:.0f} s; {n_total} bits simulated after {T_START_S * 1e9:g} ns", flush=True)
-    return result
+    note(f"lane deck: {time.monotonic() - start:.0f} s of wall time; CPU of every ngspice run so far "
+         f"{cpu:.0f} s; {n_total} bits simulated after {T_START_S * 1e9:g} ns")
+    # The bits the lane compared, in order: bit k of the counted window is pattern[(k + L) mod 127].
+    k = [ALIGN_BITS + j for j in range(result.bits)]
+    counted = [int(pattern[(j + result.lag_bits) % pattern.size]) for j in k]
+    comparison = model_bench.lane_comparison(folder / "drv", corner, codes.term_code, codes.boost_code,
+                                             counted, result.eye_height_v)
+    return result, comparison
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -122,11 +174,9 @@ def main(argv: list[str] | None = None) -> int:
     folder.mkdir(parents=True, exist_ok=True)
 
     corner = args.corner or os.environ["SIGNOFF_CORNER"]
-    say("code_term", TERM_CODE)
-    say("code_boost", BOOST_CODE)
-    run_blocks(folder, corner)
+    codes = run_blocks(folder, corner)
     if args.stage == "lane":
-        result = run_lane(folder, corner)
+        result, comparison = run_lane(folder, corner, codes)
         say("errors", result.errors)
         say("bits", result.bits)
         say("eye_height_mv", result.eye_height_v * 1e3)
@@ -134,6 +184,10 @@ def main(argv: list[str] | None = None) -> int:
         say("energy_pj", result.energy_j_per_bit * 1e12)
         # where in the 127-bit PRBS7 period the first checked UI falls (found on the alignment bits)
         say("prbs_shift_bits", result.lag_bits)
+        note("model_eye_height_mv: the model (bandboost.model) on the lane's counted bits at the lane's "
+             "codes; eye_height_mv: the transistor lane; both at the 0 V threshold")
+        say("model_eye_height_mv", comparison["model_eye_height_mv"])
+        say("model_error_pct", comparison["model_error_pct"])
     return 0
 
 

@@ -9,6 +9,9 @@ Bench side (none of it is IP):
   (0..vdd, 30 ps edges, 60 ps clock-to-out) and 100 ohm into d0..d15;
 - codes and idle: static bench levels through 100 ohm;
 - the reference current: 100 uA into iref;
+- the bench reference resistor: 50 ohm from the rref pin to ground (off chip, not scaled by
+  res_scale); after calibration the logic holds cal_en and cal_strobe low (through 100 ohm), and
+  the logic's input pin on cal is 2 fF;
 - far end: the project's channel model, then 50 ohm a side to a bench supply at vdd (a DC-coupled
   receiver terminated to its own supply) with 200 fF a side.
 """
@@ -25,6 +28,7 @@ DATA_EDGE_S = 30e-12
 DATA_SOURCE_OHM = 100.0
 LOGIC_CLK_TO_OUT_S = 60e-12
 IREF_A = 100e-6
+RREF_OHM = 50.0  # the bench reference resistor
 FAR_END_OHM = 50.0
 FAR_END_PAD_F = 200e-15
 
@@ -119,6 +123,7 @@ def lane_deck(setup: LaneSetup, title: str = "bandboost-tx whole lane") -> str:
         ".include header.spice",
         ".include cells.spice",
         ".include $ROOT/circuits/tx_drv.sp",
+        ".include $ROOT/circuits/rcal.sp",
         ".include $ROOT/circuits/bandboost_tx.sp",
         ".include $ROOT/benches/channel.sp",
         f".param {perr}",
@@ -128,8 +133,13 @@ def lane_deck(setup: LaneSetup, title: str = "bandboost-tx whole lane") -> str:
         *_logic_lines(),
         "* bench reference current into iref",
         f"Iref vdd iref {IREF_A:.6g}",
+        "* bench reference resistor at rref; the calibration replica gated and its strobe low (done)",
+        f"Rref rref 0 {RREF_OHM:g}",
+        f"Rcal_en 0 cal_en {DATA_SOURCE_OHM:g}",
+        f"Rcal_strobe 0 cal_strobe {DATA_SOURCE_OHM:g}",
+        "Ccal cal 0 2f",
         "* the lane",
-        f"Xtx {d} ckw c0 c1 c2 c3 c4 b0 b1 b2 idle ckin0 ckin90 ckin180 ckin270 iref pad_p pad_n vdd 0 bandboost_tx",
+        f"Xtx {d} ckw c0 c1 c2 c3 c4 b0 b1 b2 idle ckin0 ckin90 ckin180 ckin270 iref rref cal_en cal_strobe cal pad_p pad_n vdd 0 bandboost_tx",
         "* channel and the far-end bench receiver",
         "Xch pad_p pad_n fe_p fe_n channel",
         f"Rfe_p fe_p vtt {FAR_END_OHM:g}",

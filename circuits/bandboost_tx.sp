@@ -6,10 +6,14 @@
 *   mux4         quarter-rate 4:1 CML mux on the four phases -> 25 Gb/s CML (mux_p/mux_n)
 *   bias         tail bias lines from the bench reference current at iref; idle turns the driver off
 *   tx_drv       pre-driver, DC driver and RC-fed booster, two 50 ohm terminations, two pads with ESD
+*   rcal         termination calibration: a replica of the termination against the bench reference
+*                resistor at rref, compared with half its rail by a clocked comparator (rcal_rep, cmp);
+*                it takes the same code c0..c4 as both terminations
 *
 *   ckin0..270 --clkbuf--> ck0..ck270 --+--> ser16to4 (ck0) --q0..q3--> mux4 --mux_p/n--> tx_drv --> pad_p/n
 *                                       +--------------------------------^
 *   iref, idle --> bias --> vbn_cml (mux4, predrv), vbn_dc, vbn_bst, vhp (tx_drv)
+*   rref, c0..c4, cal_en, cal_strobe --> rcal --> cal (to the logic's termination search)
 *
 * Ports (CMOS unless said otherwise):
 *   d0..d15     in   the word from the logic, d0 leaves the lane first
@@ -19,14 +23,19 @@
 *   idle        in   1 = electrical idle (driver tails off, terminations hold)
 *   ckin0..270  in   bench quadrature clocks, 6.25 GHz
 *   iref        in   bench reference current, 100 uA into the pin
+*   rref        in   the bench reference resistor's pin (50 ohm to vss, off chip)
+*   cal_en      in   CMOS, 1 = the calibration replica powered (the logic gates it off when done)
+*   cal_strobe  in   CMOS, the calibration comparator's strobe from the logic
+*   cal         out  CMOS, the comparator's held decision: 1 = the code is at or above the reference
 *   pad_p/n     out  the pads (CML current-mode, 50 ohm to vdd each)
 *   vdd, vss         supply
 *
-* The duty-cycle and quadrature corrector (dcc_dly), the phase detector (pd_xor, cmp) and the
-* termination calibration replica (rcal_rep, cmp) are not built yet: the clocks go from clkbuf
-* straight to their consumers, and the delay-trim, phase-error and calibration ports are not here yet.
+* The duty-cycle and quadrature corrector (dcc_dly) and the phase detector (pd_xor, cmp) are not
+* built yet: the clocks go from clkbuf straight to their consumers, and the delay-trim and
+* phase-error ports are not here yet.
 .subckt bandboost_tx d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 ckw
-+ c0 c1 c2 c3 c4 b0 b1 b2 idle ckin0 ckin90 ckin180 ckin270 iref pad_p pad_n vdd vss
++ c0 c1 c2 c3 c4 b0 b1 b2 idle ckin0 ckin90 ckin180 ckin270 iref rref cal_en cal_strobe cal
++ pad_p pad_n vdd vss
 Xcb0   ckin0   ck0   vdd vss clkbuf
 Xcb90  ckin90  ck90  vdd vss clkbuf
 Xcb180 ckin180 ck180 vdd vss clkbuf
@@ -35,4 +44,5 @@ Xser d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 ck0 ckw q0 q1 q2 q3 v
 Xmux q0 q1 q2 q3 ck0 ck90 ck180 ck270 vbn_cml mux_p mux_n vdd vss mux4
 Xbias iref idle vbn_cml vbn_dc vbn_bst vhp vdd vss bias
 Xdrv mux_p mux_n b0 b1 b2 c0 c1 c2 c3 c4 vbn_cml vbn_dc vbn_bst vhp pad_p pad_n vdd vss tx_drv
+Xrcal rref c0 c1 c2 c3 c4 cal_en cal_strobe cal vdd vss rcal
 .ends bandboost_tx
