@@ -551,6 +551,13 @@ def model_error_pct(model_v: float, transistors_v: float) -> float:
     return abs(model_v - transistors_v) / transistors_v * 100.0
 
 
+def corners_vdd(corner: str) -> float:
+    """The corner's supply (V), from the locked corner table (bandboost.corners)."""
+    from . import corners
+
+    return corners.corners()[corner].vdd
+
+
 # ---- Long runs ------------------------------------------------------------------------------------
 
 

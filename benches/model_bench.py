@@ -19,7 +19,8 @@ Figures (printed as `name = number`; every one is from the model):
                                is counted (the rule of three, 95 %)
   model_rj_ps, model_noise_mv  what the model assumed
 
-    python3 benches/model_bench.py --corner ss [--term-code N] [--out DIR] [--plot docs/stat_eye_ss.png]
+    python3 benches/model_bench.py --corner ss [--term-code N] [--out DIR | --inputs NPZ] [--plot docs/stat_eye_ss.png]
+                                   [--lane-raw LANE.raw --lane-code K]
 """
 from __future__ import annotations
 
@@ -132,6 +133,27 @@ def lane_comparison(folder: Path | str, corner: str, term_code: int, code: int, 
     return {"model_eye_height_mv": height * 1e3, "model_error_pct": model_error_pct(height, transistors_height_v)}
 
 
+def lane_raw_comparison(raw_path: Path, inputs: model.Inputs, term_code: int, code: int) -> dict[str, float]:
+    """The model against a transistor lane run's raw file (benches/lane.py's deck, its settings):
+    the lane's eye by bandboost.link.check_lane, the model's on the same counted bits."""
+    sys.path.insert(0, str(ROOT / "benches"))
+    import lane  # benches/lane.py: the lane's counting constants
+    from bandboost import link, rawfile
+
+    raw = rawfile.read(raw_path)
+    t = raw.time
+    far = (raw.vec("v(fe_p)") - raw.vec("v(fe_n)")).real
+    power = -float(model.corners_vdd(inputs.corner)) * (raw.vec("i(vdd)") + raw.vec("i(vtt)")).real
+    pattern = prbs.prbs7(127)
+    result = link.check_lane(t, far, power, ui=model.UI_S, pattern=pattern, t_start=lane.T_START_S,
+                             align_bits=lane.ALIGN_BITS, counted_bits=lane.COUNTED_BITS)
+    k = np.arange(lane.ALIGN_BITS, lane.ALIGN_BITS + result.bits)
+    sent = pattern[(k + result.lag_bits) % pattern.size]
+    height = model.lane_eye_height(inputs.responses, inputs.impedances, code, sent, model.UI_S)
+    return {"lane_eye_height_mv": result.eye_height_v * 1e3, "model_eye_height_mv": height * 1e3,
+            "model_error_pct": model.model_error_pct(height, result.eye_height_v)}
+
+
 def plot(path: Path, choice: model.Choice) -> Path:
     """The statistical eye at the chosen code (log10 BER over phase and threshold) and its bathtub."""
     import matplotlib
@@ -185,6 +207,9 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--plot", type=Path, default=None, help="write the statistical eye and bathtub PNG here")
     parser.add_argument("--inputs", type=Path, default=None,
                         help="the driver's responses from an earlier run's model_inputs.npz (no ngspice run)")
+    parser.add_argument("--lane-raw", type=Path, default=None,
+                        help="a transistor lane run's lane.raw (benches/lane.py's deck at this corner) to compare with")
+    parser.add_argument("--lane-code", type=int, default=4, help="the boost code of that lane run")
     args = parser.parse_args(argv)
     folder = (args.out or ROOT / "build" / "run" / "model" / args.corner).resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -211,6 +236,10 @@ def main(argv: list[str] | None = None) -> int:
           f"estimate with the noise and jitter above", flush=True)
     if args.plot:
         plot(args.plot, choice)
+    if args.lane_raw:
+        print(f"# against the transistor lane run {args.lane_raw} at boost code {args.lane_code}", flush=True)
+        for name, value in lane_raw_comparison(args.lane_raw, inputs, args.term_code, args.lane_code).items():
+            say(name, value)
     return 0
 
 
