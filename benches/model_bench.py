@@ -133,7 +133,7 @@ def lane_comparison(folder: Path | str, corner: str, term_code: int, code: int, 
     return {"model_eye_height_mv": height * 1e3, "model_error_pct": model_error_pct(height, transistors_height_v)}
 
 
-def lane_raw_comparison(raw_path: Path, inputs: model.Inputs, term_code: int, code: int) -> dict[str, float]:
+def lane_raw_comparison(raw_path: Path, inputs: model.Inputs, code: int) -> dict[str, float]:
     """The model against a transistor lane run's raw file (benches/lane.py's deck, its settings):
     the lane's eye by bandboost.link.check_lane, the model's on the same counted bits."""
     sys.path.insert(0, str(ROOT / "benches"))
@@ -238,7 +238,7 @@ def main(argv: list[str] | None = None) -> int:
         plot(args.plot, choice)
     if args.lane_raw:
         print(f"# against the transistor lane run {args.lane_raw} at boost code {args.lane_code}", flush=True)
-        for name, value in lane_raw_comparison(args.lane_raw, inputs, args.term_code, args.lane_code).items():
+        for name, value in lane_raw_comparison(args.lane_raw, inputs, args.lane_code).items():
             say(name, value)
     return 0
 

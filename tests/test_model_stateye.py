@@ -156,15 +156,13 @@ def test_jitter_weights_are_the_gaussian():
 @pytest.mark.parametrize("change, message", [
     (dict(first=1), "j = 0"),
     (dict(v_one=-0.2), "above"),
-    (dict(rise_v=np.zeros((3, 4))), "phases, cursors"),
+    (dict(rise_v=np.zeros((2, 4))), "phases, cursors"),
     (dict(phases_s=np.array([0.0, 1e-12, 3e-12])), "uniform"),
     (dict(rise_v=np.full((3, 4), np.nan)), "not finite"),
 ])
 def test_cursors_refuse_what_they_cannot_be(change, message):
     args = dict(phases_s=np.array([0.0, 1e-12, 2e-12]), rise_v=np.zeros((3, 4)), fall_v=np.zeros((3, 4)),
                 first=-1, v_zero=-0.1, v_one=0.1, ui_s=UI)
-    if "rise_v" in change and change["rise_v"].shape == (3, 4) and np.all(change["rise_v"] == 0):
-        change = dict(rise_v=np.zeros((2, 4)))
     args.update(change)
     with pytest.raises(ValueError, match=message):
         stateye.Cursors(**args)
