@@ -60,6 +60,32 @@ of the project keeps, so that blocks designed apart fit together. Where it refin
 - `vhp` is the DC level to which the booster's high-pass filters return its gates.
 - `idle = 1` turns the driver tails off (`dcdrv`, `booster`); the terminations hold the pads at `vdd`.
 
+## Calibration (refined ports)
+
+- `rcal_rep rref c0 c1 c2 c3 c4 en vrep vhalf vdd vss`: the page's ports and `en` (CMOS, 1 = powered),
+  which the replica's power gate needs: the logic turns it off when calibration is done. The gate is a
+  PMOS header above both the replica and the divider that makes `vhalf` (half of the gated rail), so
+  its drop cancels in the comparison. An always-on half unit leg makes the replica at code c equal term
+  at c + 1/2, so that the lowest code with `cal` = 1 is the code nearest the reference.
+- `rcal rref c0..c4 en strobe cal vdd vss` (composite: `rcal_rep` and `cmp`): `cal` = 1 when vrep >
+  vhalf, that is when the code is at or above the reference; held between strobes. After `en` rises,
+  wait at least one strobe period; change the code in the strobe's low half.
+- `bandboost_tx` carries them as `rref` (the bench reference resistor, 50 ohm to `vss`, off chip),
+  `cal_en`, `cal_strobe` and `cal`.
+
+## The logic (rtl/)
+
+- Top `bbtx_logic`: `ckw_i` (1.5625 GHz from `ser16to4`), `rst_ni` (asynchronous, active low); it makes
+  the 781.25 MHz word clock `clk_word_o` by dividing `ckw` by 2, so the two sides are synchronous.
+- To the transistors: `d_o[15:0]` (`d0..d15`, launched on the rising edge of `ckw`), `term_code_o`
+  (`c0..c4`), `boost_code_o` (`b0..b2`), four 5-bit trims (`trim0_o .. trim270_o`), `sel_o` (`{s1, s0}`),
+  `pe_strobe_o`, `cal_strobe_o`, `rep_en_o` (`cal_en`), `idle_o`; from them `cal_i` and `pe_i`, each
+  through two flip-flops.
+- `sel` selects the pair of intervals that the phase detector compares: 0, UI0+UI1 against UI2+UI3
+  (trims edge 180); 1, UI0 against UI1 (edge 90); 2, UI2 against UI3 (edge 270); 3 is unused. `pe` = 1
+  means the first interval is the wider. The delays rise with the code. `dcc_dly` and `pd_xor` are not
+  built; the logic bench closes this loop around an assumed model of them.
+
 ## Bench side (not IP)
 
 - Bench clocks: four trapezoids 0 to `vdd`, 15 ps edges, through 100 ohm each into `clkbuf`.

@@ -81,3 +81,49 @@ transistors (schematic) at tt unless said otherwise.
     of data did not align. Fix: a 1 Gohm shunt from every node to ground (ngspice's rshunt), which
     makes the DC solution unique and changes no waveform of a 16 ns run (1 us time constants on
     femtofarad nodes). Keepers in the flip-flops would fix it in the design; they are not built.
+
+## Calibration (rcal_rep, cmp)
+
+24. **Comparator offset under per-device mismatch.** With one device a side, 15 mV on every device
+    line read offsets up to 48 mV at tt over five seeds (17 code steps: one step moves vrep by only 2.0
+    to 3.7 mV). Fix: the input pair is 32 unit devices of 2 fins a side and each latch device 8 units,
+    each unit with its own mismatch draw (a common-centroid array): worst -4.9 mV over five seeds, so
+    calibration is off by at most one code. The mismatch is drawn per unit device; the block's header
+    says so.
+25. **The replica's power gate cost its switches' gate drive.** A 68 mV drop across the header at ss
+    left the replica +0.81 ohm off term at ss (it balances at code 26 where term alone is nearest 50
+    ohm at 25). Partly fixed: vhalf is taken from the same gated rail, so the comparison is ratiometric;
+    a 3840-fin header halved the error for four times the gated leakage and was not kept. Open: one
+    code of error at ss.
+26. **Bench control in ngspice, three faults.** `@param[dc]` does not read a `.param` (the bisection's
+    bracket read as nothing and `alter` did nothing, so the first runs decided at 50 ohm); `let`
+    vectors die with their plot and `step` is a reserved word; `meas ... avg` prints `from= to=` after
+    its value, so it is not a figure line. Fixes: the script writes the numbers into the deck; `repeat`
+    loops and `set` variables; the value is echoed.
+
+## The logic and its bench
+
+27. **Icarus `$isunknown` read 1 on known values** inside a bench function after its first call, so the
+    detector model read 0 V and all three trims timed out. Fix: test for X with `(^x) === 1'bx`.
+28. **Trimming adjacent intervals piled up their errors.** Comparing UI(k-1) with UI(k) edge by edge let
+    each one-step search error add along the period: a 3 ps spread on the corrector's model at tt.
+    Fix: trim the half periods first (edge 180), then each half (edges 90 and 270): 1.5, 0.6 and 1.0 ps
+    at tt, ss and ff on the same model.
+29. **A training case that passed by a stated offset.** The first logic bench gave its comparator model
+    a stated offset per corner (+1.5, -1.5, +1.0 mV); at ss, where the replica balances one code above
+    term's best, the ss case passed only because its stated sign was negative (any offset above about
+    +0.1 mV missed the one-code check). Fix: the bench measures the cmp block's offset with no mismatch
+    at each corner (-0.03, -0.06, -0.03 mV at tt, ss, ff) and uses that; the seeds' spread is judged
+    in the calibration figures.
+
+## Eye and lane measurements
+
+30. **An eye shut at its threshold read as open.** The height was the inner opening (least one minus
+    greatest zero), which ignores the threshold: a +-0.1 V NRZ with +0.09 V of offset read 200 mV at
+    the 0 V threshold. Fix: h = 2 min(least one - vth, vth - greatest zero), at most 0 when shut.
+31. **"Bits compared" echoed the request.** The lane's bits figure was the constant it was asked for, so
+    its row could not fail. Fix: the bits are the decisions actually compared; a short waveform gives
+    fewer. When the eye is shut, `receive` decides at the alignment's phase (as in note 20).
+32. **Term-only figures under the specification's names.** The term-only benches (an ideal 3 mA sink
+    for the driver) printed `rl_db` and `zout_ohm`. Fix: they print under `term_only_` names; the
+    judged figures come from the driver benches only.
