@@ -1,133 +1,212 @@
 * booster: high-frequency booster beside the DC driver, fed through RC high-pass filters (leaf block)
 *
 * What it does
-*   Adds current at the pads only at data transitions. Each gate takes the pre-driver's output
-*   through a single-pole RC high-pass filter (Cc in series, Rh to vhp), so after an edge the gate
-*   steps by about 75 % of the pre-driver's step and decays back to vhp with a time constant of about
-*   28 ps. The devices are a pseudo-differential pair in class AB: no tail; each device's source goes
-*   to vss through the code switch of its unit, and at rest both gates sit at vhp, where a device
-*   carries about 4 uA a fin (set by the bias block's replica). After an edge one device turns on
-*   hard and the other off, so the pad that falls gets a current pulse several times the rest
-*   current. The pair is crossed like the DC driver's (g_p drives pad_n), so it adds to the DC
+*   Adds current at the pads only at data transitions. Each gate takes the data through a single-pole
+*   RC high-pass filter (Cc in series, Rh to vhp), so after an edge the gate steps up (or down) and
+*   decays back to vhp with a time constant of about 27 ps. vhp sits near the devices' threshold (the
+*   bias block's replica at about 0.4 uA a fin), so at rest the booster draws almost nothing: after an
+*   edge the device on the falling pad's side turns on hard for a few tens of ps, and the other is
+*   already off. The pair is crossed like the DC driver's (g_p drives pad_n), so it adds to the DC
 *   driver's edge.
-*   Three units, 176, 397 and 977 fins a side, switched by b0, b1, b2 (CMOS, 1 = on) at their
-*   sources; code 0 leaves every switch off and adds no current. The weights (0.65 : 1.47 : 3.62, not
-*   1 : 2 : 4) spread the boost in dB: the pad's 12.5 GHz swing grows less than in proportion at the
-*   high codes (the pads run out of headroom), so binary weights gave a first step of 2.5 dB and a
-*   last one of 0.3 dB; these weights keep every step under 2 dB and the sum still reaches 6 dB.
-*   Neutralisation: Cx from each gate to the pad on its own side (pad_p for g_p, whose device drains
-*   pad_n) cancels the gate-drain capacitance's coupling from the pads into the gates. Without it the
-*   gates' feedback made the pads look like up to 440 fF at code 7 and the return loss fell to 9.6 dB.
+*   A class-B booster needs a large gate step; the pre-driver's CML swing (0.3 to 0.4 V) through the
+*   filter's divider gives only about 0.22 V on 1010. So each filter is driven by a CMOS inverter
+*   (hi_p from in_n, hi_n from in_p: an inverter of the opposite side keeps the polarity), which turns
+*   the CML levels into nearly rail-to-rail steps; its nmos is an nmos_rvt, so that its threshold sits
+*   between the pre-driver's CML levels (about 0.3 and 0.7 V) and the pmos (slvt, four times the fins)
+*   pulls h up fully from the CML low level.
+*   Seven thermometer units (the decoder below makes e1..e7 from b0..b2), so that the boost can rise
+*   in nearly equal dB steps though the pads' headroom compresses the top codes: code k switches on
+*   units 1..k at their sources (CMOS, 1 = on); code 0 leaves every switch off and adds no current.
 *
-* Why class AB and not a pair with a tail
-*   A tailed pair needs its tail current as common-mode current at all times. At 0.7 V with 25 ohm
-*   at each pad, the 14 to 19 mA tail a 6 dB boost asks for lowers both pads by 0.17 to 0.24 V at
-*   DC; the DC driver's pair goes into triode and the booster's own tail is squeezed. With this
-*   pre-driver and DC driver the tailed pair reached 5.2 dB at code 7 with the DC swing at
-*   314 mVppd (14 mA tail), and 5.8 dB with the swing down to 277 mVppd (19 mA), tt (drv_boost).
-*   Here the sources go to vss through a switch: the devices need only about 0.15 V at their
-*   drains, so the pads can swing down to about 0.22 V on 1010, and the rest current (12 mA at
-*   code 7) is less than the tailed pair's 14 to 19 mA for more boost. The price is linearity: the
-*   current is not a linear function of the gate voltage, so pulse responses superpose only
-*   approximately (figures); the tailed pair, fully switched by the same gate swing, superposed no
-*   better (24 % of the peak-to-peak at worst at its code 7, drv_prbs, tt).
+* Why not class AB (an earlier sizing): a class-AB pair at rest at about 4 uA a fin (vhp 0.30 V, tt)
+*   drew 12.3 mA at code 7; that lowered both pads by 0.15 V, pushed the DC pair into triode and,
+*   with the devices' own output conductance, pulled the pads to 46.3 and 38.0 ohm (tt, code 7). At
+*   the same gates with vhp near threshold the boost at code 7 fell from 6.3 to 3.8 dB (tt): the
+*   0.22 V the filters passed is too little for class B; hence the inverters. (A cascode on the
+*   devices removed their output conductance but cost headroom and boost; not kept.)
 *
 * Ports (in order)
-*   in_p in_n    in   CML from predrv (high near vdd, swing about 0.33 V), AC-coupled here
-*   b0 b1 b2     in   CMOS 0 / vdd, boost code, b0 first; each drives its unit's source switch
-*                     (176, 397, 977 fins of gate)
-*   vbn          in   not used: this booster has no tail. The port stays so that the block keeps the
-*                     page's port list; the bias block drives it as a 25 uA a fin line
-*   vhp          in   DC level of the gates, from the bias block (about 0.30 V at tt); 0 in idle,
-*                     which turns every device off
+*   in_p in_n    in   CML from predrv: high near vdd, low near vdd - 0.35 V; each drives one
+*                     inverter's gates (540 + 2160 fins, about 130 fF with the Miller part)
+*   b0 b1 b2     in   CMOS boost code, b0 first; one 2-fin gate pair each in the decoder
+*   vbn          in   not used (the booster has no tail); kept for the page's port list
+*   vhp          in   DC level of the gates, from the bias block (about 0.2 V tt); 0 in idle
 *   pad_p pad_n  out  current-mode, beside dcdrv on the pads
-*   vdd vss           supply, 0.7 V +-5 %; 0 to 100 C
+*   vdd vss           supply, 0.7 V +-5 %; 0 to 100 C (vdd feeds the inverters and the decoder)
 *
 * Design figures
-*   Cc = 300 fF and Rh = 70 ohm: the gates (1550 fins, about 80 fF with their overlap) and Cx (20 fF)
-*   load the filter's output; Cc / (Cc + Cg + Cx) is about 0.75, which sets the 12.5 GHz drive the
-*   gates get; the corner 1 / (2 pi Rh (Cc + Cg + Cx)) is about 5.7 GHz, under 12.5 GHz so the 1010
-*   pattern passes, and high enough that after 16 equal bits the booster has fallen silent (it adds
-*   0.15 dB to the low-frequency fundamental at code 7). A larger Rh (400 instead of 200 ohm, an
-*   earlier sizing) loads the pre-driver less but let the booster run on for about 3.5 UI and cut the
-*   boost at code 7 by 1.2 to 1.7 dB (drv_boost, tt); a smaller Cc gave less drive.
-*   This is how the failure of RC filters driving wide gates is avoided here: Cc is about four
-*   times the gates' capacitance, so the divider passes 0.74 of the pre-driver's swing on 1010; the
-*   pre-driver's output impedance (36 ohm) is under half the filter's input impedance at 12.5 GHz
-*   (about 90 ohm: 104 fF in parallel with 136 ohm, small-signal); and the filter's corner sits at
-*   0.45 of 12.5 GHz, so the 12.5 GHz drive is near the divider's full value.
-*   Units: pair devices w x 270 fins a side with w = 0.65, 1.47, 3.62 (176, 397, 977 fins); the rest
-*   density (about 4 uA a fin) trades boost against common-mode current: at half of it code 7 lost
-*   1.0 dB, at a quarter 2.1 dB (drv_boost, tt). Source switches have as many fins as the unit's pair
-*   device (8 uA a fin at rest); the replica in bias holds the same switch density.
+*   Devices: 2248 fins a side in all (units 112, 113, 158, 176, 251, 540, 898 fins: on from code k,
+*   2248 at code 7). The pads' capacitance caps it: the specification's return loss (10 dB at
+*   6.25 GHz) allows about 340 fF a pad with 50 ohm, and pad_esd, term and dcdrv take about 250 fF of
+*   it at ss; 1.6 times the 1550 fins of the class-AB sizing put 368 fF at the pad and 9.4 dB of return
+*   loss at ss (drv_cap). The unit sizes were chosen from the boost against fins on at tt (boost
+*   -1.6, 1.5, 4.0, 5.4, 7.2, 7.6, 7.9, 8.0 dB at 0, 255, 576, 831, 1417, 1672, 1993, 2248 fins,
+*   drv_boost with the bench CML source), so that the cumulative fins give steps of about 1.4 dB at tt.
+*   Filter: Cc = 290 fF, Rh = 69 ohm: the gates (2248 fins, about 110 fF) load it, Cc / (Cc + Cg) is
+*   about 0.72, and Rh (Cc + Cg) is about 27 ps, short enough that after 16 equal bits the booster
+*   has fallen silent. No neutralisation capacitor: at rest the devices are off, so their gate-drain
+*   capacitance feeds nothing back; a 20 fF neutraliser to each pad only added capacitance
+*   (10.2 against 10.4 dB of return loss at ss, drv_cap).
+*   Inverters: 540 nmos_rvt / 2160 pmos_slvt fins a side drive Cc into Rh (69 ohm) with an output
+*   resistance of about 12 ohm; smaller ones (80 / 240, 300 / 1200 fins) left the gate step at 0.13
+*   to 0.46 V peak-to-peak and the boost at code 7 at -0.9 to 4.6 dB (ss); 435 / 1740 fins gave
+*   0.07 dB less at code 7 than 540 / 2160 (ss, drv_boost with the bench CML source).
+*   Source switches: as many fins as their unit's devices.
 *
-* Topology (one unit of three; Cc, Rh and Cx are shared)
+* Topology (one unit of seven; the inverters, Cc and Rh are shared)
 *
-*   in_p --||-- g_p --[Rh]-- vhp --[Rh]-- g_n --||-- in_n
-*          Cc    |                          |    Cc
-*   pad_p --||---+      pad_n --||----------+        Cx: neutralisation
-*           Cx   |             Cx           |
-*        pad_n --|[Np]                 [Nn]|-- pad_p   (crossed: g_p pulls pad_n down)
-*                +-------- s<k> -----------+
-*                           |
-*                   b<k> --|[Nw]  code switch
-*                           |
-*                          vss
+*   in_n --[inv]-- h_p --||-- g_p --[Rh]-- vhp --[Rh]-- g_n --||-- h_n --[inv]-- in_p
+*                       Cc     |                         |     Cc
+*                  pad_n ----|[Np]                   [Nn]|---- pad_p   (crossed: g_p pulls pad_n down)
+*                              +-------- s<k> -----------+
+*                                          |
+*                                  e<k> --|[Nw]  code switch; e<k> = (code >= k), from the decoder
+*                                          |
+*                                         vss
 *
-* Figures (benches/blocks/drv_bench.py: drv_boost, drv_prbs, drv_op, drv_cap; transistors,
-* schematic; tt, 0.7 V, 25 C unless a corner is named; ss and ff at their calibrated termination codes)
-*   boost at 12.5 GHz over 781.25 MHz, ratio of the fundamentals of the pad voltage into 100 ohm
-*   differential (drv_boost), codes 0 .. 7:
-*     tt  -1.88 -0.02  1.81  2.96  4.86  5.43  6.00  6.35 dB   largest step 1.90 dB, smallest 0.35 dB
-*     ss  -3.14 -1.50  0.16  1.24  3.12  3.75  4.41  4.86 dB   largest step 1.88 dB
-*     ff  -1.50  0.43  2.34  3.53  5.46  6.00  6.47  6.74 dB   largest step 1.94 dB
-*   gate drive       on 1010 the gate swings 0.74 of the pre-driver's swing (code 7, tt)
-*   rest current     12.35 mA in all at code 7 (tt), 11.75 mA (ss), 12.95 mA (ff) (drv_op); it lowers
-*                    both pads by about 0.15 V and the DC swing from 363 to 329 mVppd (tt)
-*   power            at code 7 over PRBS7 the pads draw 14.3 mW (dcdrv's 5.1 mW and this block's
-*                    9.2 mW), about half of it through the far end (drv_prbs, tt)
-*   superposition    the PRBS7 waveform at the pads against the sum of the isolated bit's pulse
-*                    response: 19.7 % of the peak-to-peak at worst, 12.4 % rms at code 7; 0.8 % and
-*                    0.5 % at code 0 (drv_prbs, tt)
-*   pad capacitance  with dcdrv, 93 fF a pad at 6.25 GHz at codes 0, 4 and 7; return loss at the pads
-*                    (term, pad_esd, driver) 10.9, 11.1, 11.2 dB over 100 MHz .. 6.25 GHz at codes 0,
-*                    4, 7 (tt); 10.8 .. 11.2 dB (ss), 11.2 dB (ff); 5.9 dB at 12.5 GHz (drv_cap)
-*   output impedance the rest current's output conductance pulls the pads' 50 ohm down: high pad
-*                    46.3 ohm, low pad 38.0 ohm at code 7, against 49.9 and 48.2 ohm at code 0
-*                    (incremental, drv_op, tt)
+* Figures: see the end of this header (benches/blocks/drv_bench.py; transistors, schematic).
 *
 .subckt booster in_p in_n b0 b1 b2 vbn vhp pad_p pad_n vdd vss
 * Junction estimate (docs/blocks.md): per fin 27 nm x 34 nm of diffusion; totals for N fins.
 .param fa=0.918e-15 fp=27n gp0=34n
 
-* High-pass filters: Cc in series, Rh to vhp (corner about 5.7 GHz with the gates' load).
-Cc_p in_p g_p {300f*cap_scale}
-Rh_p g_p vhp {70*res_scale}
-Cc_n in_n g_n {300f*cap_scale}
-Rh_n g_n vhp {70*res_scale}
-* Neutralisation: about the gate-drain overlap of the 1550 fins (13 aF a fin).
-Cx_p pad_p g_p {20f*cap_scale}
-Cx_n pad_n g_n {20f*cap_scale}
+* Inverters: CML levels to nearly rail-to-rail steps into the filters (in_n drives h_p: polarity kept).
+Nhi_p h_p in_n vss vss nmos_rvt l=20n nfin=540 adej={540*fa} asej={540*fa} pdej={2*(540*fp+gp0)} psej={2*(540*fp+gp0)}
+Nhp_p h_p in_n vdd vdd pmos_slvt l=20n nfin=2160 adej={2160*fa} asej={2160*fa} pdej={2*(2160*fp+gp0)} psej={2*(2160*fp+gp0)}
+Nhi_n h_n in_p vss vss nmos_rvt l=20n nfin=540 adej={540*fa} asej={540*fa} pdej={2*(540*fp+gp0)} psej={2*(540*fp+gp0)}
+Nhp_n h_n in_p vdd vdd pmos_slvt l=20n nfin=2160 adej={2160*fa} asej={2160*fa} pdej={2*(2160*fp+gp0)} psej={2*(2160*fp+gp0)}
 
-* Unit 0 (b0): 176 fins a side, 0.65 of 270.
-Np0 pad_n g_p s0 vss nmos_slvt l=20n nfin=176 adej={176*fa} asej={176*fa} pdej={2*(176*fp+gp0)} psej={2*(176*fp+gp0)}
-Nn0 pad_p g_n s0 vss nmos_slvt l=20n nfin=176 adej={176*fa} asej={176*fa} pdej={2*(176*fp+gp0)} psej={2*(176*fp+gp0)}
-Nw0 s0 b0 vss vss nmos_slvt l=20n nfin=176 adej={176*fa} asej={176*fa} pdej={2*(176*fp+gp0)} psej={2*(176*fp+gp0)}
-* Unit 1 (b1): 397 fins a side, 1.47 of 270.
-Np1 pad_n g_p s1 vss nmos_slvt l=20n nfin=397 adej={397*fa} asej={397*fa} pdej={2*(397*fp+gp0)} psej={2*(397*fp+gp0)}
-Nn1 pad_p g_n s1 vss nmos_slvt l=20n nfin=397 adej={397*fa} asej={397*fa} pdej={2*(397*fp+gp0)} psej={2*(397*fp+gp0)}
-Nw1 s1 b1 vss vss nmos_slvt l=20n nfin=397 adej={397*fa} asej={397*fa} pdej={2*(397*fp+gp0)} psej={2*(397*fp+gp0)}
-* Unit 2 (b2): 977 fins a side, 3.62 of 270.
-Np2 pad_n g_p s2 vss nmos_slvt l=20n nfin=977 adej={977*fa} asej={977*fa} pdej={2*(977*fp+gp0)} psej={2*(977*fp+gp0)}
-Nn2 pad_p g_n s2 vss nmos_slvt l=20n nfin=977 adej={977*fa} asej={977*fa} pdej={2*(977*fp+gp0)} psej={2*(977*fp+gp0)}
-Nw2 s2 b2 vss vss nmos_slvt l=20n nfin=977 adej={977*fa} asej={977*fa} pdej={2*(977*fp+gp0)} psej={2*(977*fp+gp0)}
+* High-pass filters: Cc in series, Rh to vhp (Rh (Cc + Cg) about 27 ps).
+Cc_p h_p g_p {290f*cap_scale}
+Rh_p g_p vhp {69*res_scale}
+Cc_n h_n g_n {290f*cap_scale}
+Rh_n g_n vhp {69*res_scale}
+
+* Thermometer decoder of b0..b2 (static CMOS, 2-fin gates, 4-fin output inverters): e<k> = 1 when
+* the code is at least k, k = 1..7; each e<k> gates the source switch of unit k. The code lines are
+* static, so the gates only need to settle (tens of ps into the switches' gates, at most 45 fF).
+* o01 = b0 | b1, a01 = b0 & b1
+Nn_o01_b_a o01_b b0 vss vss nmos_slvt l=20n nfin=2 adej={2*fa} asej={2*fa} pdej={2*(2*fp+gp0)} psej={2*(2*fp+gp0)}
+Nn_o01_b_b o01_b b1 vss vss nmos_slvt l=20n nfin=2 adej={2*fa} asej={2*fa} pdej={2*(2*fp+gp0)} psej={2*(2*fp+gp0)}
+Np_o01_b_a o01_b_m b0 vdd vdd pmos_slvt l=20n nfin=2 adej={2*fa} asej={2*fa} pdej={2*(2*fp+gp0)} psej={2*(2*fp+gp0)}
+Np_o01_b_b o01_b b1 o01_b_m vdd pmos_slvt l=20n nfin=2 adej={2*fa} asej={2*fa} pdej={2*(2*fp+gp0)} psej={2*(2*fp+gp0)}
+Nn_o01 o01 o01_b vss vss nmos_slvt l=20n nfin=2 adej={2*fa} asej={2*fa} pdej={2*(2*fp+gp0)} psej={2*(2*fp+gp0)}
+Np_o01 o01 o01_b vdd vdd pmos_slvt l=20n nfin=2 adej={2*fa} asej={2*fa} pdej={2*(2*fp+gp0)} psej={2*(2*fp+gp0)}
+Nn_a01_b_a a01_b b0 a01_b_m vss nmos_slvt l=20n nfin=2 adej={2*fa} asej={2*fa} pdej={2*(2*fp+gp0)} psej={2*(2*fp+gp0)}
+Nn_a01_b_b a01_b_m b1 vss vss nmos_slvt l=20n nfin=2 adej={2*fa} asej={2*fa} pdej={2*(2*fp+gp0)} psej={2*(2*fp+gp0)}
+Np_a01_b_a a01_b b0 vdd vdd pmos_slvt l=20n nfin=2 adej={2*fa} asej={2*fa} pdej={2*(2*fp+gp0)} psej={2*(2*fp+gp0)}
+Np_a01_b_b a01_b b1 vdd vdd pmos_slvt l=20n nfin=2 adej={2*fa} asej={2*fa} pdej={2*(2*fp+gp0)} psej={2*(2*fp+gp0)}
+Nn_a01 a01 a01_b vss vss nmos_slvt l=20n nfin=2 adej={2*fa} asej={2*fa} pdej={2*(2*fp+gp0)} psej={2*(2*fp+gp0)}
+Np_a01 a01 a01_b vdd vdd pmos_slvt l=20n nfin=2 adej={2*fa} asej={2*fa} pdej={2*(2*fp+gp0)} psej={2*(2*fp+gp0)}
+* e1 = b2 | o01, e2 = b2 | b1, e3 = b2 | a01, e4 = b2, e5 = b2 & o01, e6 = b2 & b1, e7 = b2 & a01
+Nn_e1_b_a e1_b b2 vss vss nmos_slvt l=20n nfin=2 adej={2*fa} asej={2*fa} pdej={2*(2*fp+gp0)} psej={2*(2*fp+gp0)}
+Nn_e1_b_b e1_b o01 vss vss nmos_slvt l=20n nfin=2 adej={2*fa} asej={2*fa} pdej={2*(2*fp+gp0)} psej={2*(2*fp+gp0)}
+Np_e1_b_a e1_b_m b2 vdd vdd pmos_slvt l=20n nfin=2 adej={2*fa} asej={2*fa} pdej={2*(2*fp+gp0)} psej={2*(2*fp+gp0)}
+Np_e1_b_b e1_b o01 e1_b_m vdd pmos_slvt l=20n nfin=2 adej={2*fa} asej={2*fa} pdej={2*(2*fp+gp0)} psej={2*(2*fp+gp0)}
+Nn_e1 e1 e1_b vss vss nmos_slvt l=20n nfin=4 adej={4*fa} asej={4*fa} pdej={2*(4*fp+gp0)} psej={2*(4*fp+gp0)}
+Np_e1 e1 e1_b vdd vdd pmos_slvt l=20n nfin=4 adej={4*fa} asej={4*fa} pdej={2*(4*fp+gp0)} psej={2*(4*fp+gp0)}
+Nn_e2_b_a e2_b b2 vss vss nmos_slvt l=20n nfin=2 adej={2*fa} asej={2*fa} pdej={2*(2*fp+gp0)} psej={2*(2*fp+gp0)}
+Nn_e2_b_b e2_b b1 vss vss nmos_slvt l=20n nfin=2 adej={2*fa} asej={2*fa} pdej={2*(2*fp+gp0)} psej={2*(2*fp+gp0)}
+Np_e2_b_a e2_b_m b2 vdd vdd pmos_slvt l=20n nfin=2 adej={2*fa} asej={2*fa} pdej={2*(2*fp+gp0)} psej={2*(2*fp+gp0)}
+Np_e2_b_b e2_b b1 e2_b_m vdd pmos_slvt l=20n nfin=2 adej={2*fa} asej={2*fa} pdej={2*(2*fp+gp0)} psej={2*(2*fp+gp0)}
+Nn_e2 e2 e2_b vss vss nmos_slvt l=20n nfin=4 adej={4*fa} asej={4*fa} pdej={2*(4*fp+gp0)} psej={2*(4*fp+gp0)}
+Np_e2 e2 e2_b vdd vdd pmos_slvt l=20n nfin=4 adej={4*fa} asej={4*fa} pdej={2*(4*fp+gp0)} psej={2*(4*fp+gp0)}
+Nn_e3_b_a e3_b b2 vss vss nmos_slvt l=20n nfin=2 adej={2*fa} asej={2*fa} pdej={2*(2*fp+gp0)} psej={2*(2*fp+gp0)}
+Nn_e3_b_b e3_b a01 vss vss nmos_slvt l=20n nfin=2 adej={2*fa} asej={2*fa} pdej={2*(2*fp+gp0)} psej={2*(2*fp+gp0)}
+Np_e3_b_a e3_b_m b2 vdd vdd pmos_slvt l=20n nfin=2 adej={2*fa} asej={2*fa} pdej={2*(2*fp+gp0)} psej={2*(2*fp+gp0)}
+Np_e3_b_b e3_b a01 e3_b_m vdd pmos_slvt l=20n nfin=2 adej={2*fa} asej={2*fa} pdej={2*(2*fp+gp0)} psej={2*(2*fp+gp0)}
+Nn_e3 e3 e3_b vss vss nmos_slvt l=20n nfin=4 adej={4*fa} asej={4*fa} pdej={2*(4*fp+gp0)} psej={2*(4*fp+gp0)}
+Np_e3 e3 e3_b vdd vdd pmos_slvt l=20n nfin=4 adej={4*fa} asej={4*fa} pdej={2*(4*fp+gp0)} psej={2*(4*fp+gp0)}
+Nn_e4_b e4_b b2 vss vss nmos_slvt l=20n nfin=2 adej={2*fa} asej={2*fa} pdej={2*(2*fp+gp0)} psej={2*(2*fp+gp0)}
+Np_e4_b e4_b b2 vdd vdd pmos_slvt l=20n nfin=2 adej={2*fa} asej={2*fa} pdej={2*(2*fp+gp0)} psej={2*(2*fp+gp0)}
+Nn_e4 e4 e4_b vss vss nmos_slvt l=20n nfin=4 adej={4*fa} asej={4*fa} pdej={2*(4*fp+gp0)} psej={2*(4*fp+gp0)}
+Np_e4 e4 e4_b vdd vdd pmos_slvt l=20n nfin=4 adej={4*fa} asej={4*fa} pdej={2*(4*fp+gp0)} psej={2*(4*fp+gp0)}
+Nn_e5_b_a e5_b b2 e5_b_m vss nmos_slvt l=20n nfin=2 adej={2*fa} asej={2*fa} pdej={2*(2*fp+gp0)} psej={2*(2*fp+gp0)}
+Nn_e5_b_b e5_b_m o01 vss vss nmos_slvt l=20n nfin=2 adej={2*fa} asej={2*fa} pdej={2*(2*fp+gp0)} psej={2*(2*fp+gp0)}
+Np_e5_b_a e5_b b2 vdd vdd pmos_slvt l=20n nfin=2 adej={2*fa} asej={2*fa} pdej={2*(2*fp+gp0)} psej={2*(2*fp+gp0)}
+Np_e5_b_b e5_b o01 vdd vdd pmos_slvt l=20n nfin=2 adej={2*fa} asej={2*fa} pdej={2*(2*fp+gp0)} psej={2*(2*fp+gp0)}
+Nn_e5 e5 e5_b vss vss nmos_slvt l=20n nfin=4 adej={4*fa} asej={4*fa} pdej={2*(4*fp+gp0)} psej={2*(4*fp+gp0)}
+Np_e5 e5 e5_b vdd vdd pmos_slvt l=20n nfin=4 adej={4*fa} asej={4*fa} pdej={2*(4*fp+gp0)} psej={2*(4*fp+gp0)}
+Nn_e6_b_a e6_b b2 e6_b_m vss nmos_slvt l=20n nfin=2 adej={2*fa} asej={2*fa} pdej={2*(2*fp+gp0)} psej={2*(2*fp+gp0)}
+Nn_e6_b_b e6_b_m b1 vss vss nmos_slvt l=20n nfin=2 adej={2*fa} asej={2*fa} pdej={2*(2*fp+gp0)} psej={2*(2*fp+gp0)}
+Np_e6_b_a e6_b b2 vdd vdd pmos_slvt l=20n nfin=2 adej={2*fa} asej={2*fa} pdej={2*(2*fp+gp0)} psej={2*(2*fp+gp0)}
+Np_e6_b_b e6_b b1 vdd vdd pmos_slvt l=20n nfin=2 adej={2*fa} asej={2*fa} pdej={2*(2*fp+gp0)} psej={2*(2*fp+gp0)}
+Nn_e6 e6 e6_b vss vss nmos_slvt l=20n nfin=4 adej={4*fa} asej={4*fa} pdej={2*(4*fp+gp0)} psej={2*(4*fp+gp0)}
+Np_e6 e6 e6_b vdd vdd pmos_slvt l=20n nfin=4 adej={4*fa} asej={4*fa} pdej={2*(4*fp+gp0)} psej={2*(4*fp+gp0)}
+Nn_e7_b_a e7_b b2 e7_b_m vss nmos_slvt l=20n nfin=2 adej={2*fa} asej={2*fa} pdej={2*(2*fp+gp0)} psej={2*(2*fp+gp0)}
+Nn_e7_b_b e7_b_m a01 vss vss nmos_slvt l=20n nfin=2 adej={2*fa} asej={2*fa} pdej={2*(2*fp+gp0)} psej={2*(2*fp+gp0)}
+Np_e7_b_a e7_b b2 vdd vdd pmos_slvt l=20n nfin=2 adej={2*fa} asej={2*fa} pdej={2*(2*fp+gp0)} psej={2*(2*fp+gp0)}
+Np_e7_b_b e7_b a01 vdd vdd pmos_slvt l=20n nfin=2 adej={2*fa} asej={2*fa} pdej={2*(2*fp+gp0)} psej={2*(2*fp+gp0)}
+Nn_e7 e7 e7_b vss vss nmos_slvt l=20n nfin=4 adej={4*fa} asej={4*fa} pdej={2*(4*fp+gp0)} psej={2*(4*fp+gp0)}
+Np_e7 e7 e7_b vdd vdd pmos_slvt l=20n nfin=4 adej={4*fa} asej={4*fa} pdej={2*(4*fp+gp0)} psej={2*(4*fp+gp0)}
+
+* Unit 1 (e1): 112 fins a side; 112 fins on from code 1 up.
+Np1 pad_n g_p s1 vss nmos_slvt l=20n nfin=112 adej={112*fa} asej={112*fa} pdej={2*(112*fp+gp0)} psej={2*(112*fp+gp0)}
+Nn1 pad_p g_n s1 vss nmos_slvt l=20n nfin=112 adej={112*fa} asej={112*fa} pdej={2*(112*fp+gp0)} psej={2*(112*fp+gp0)}
+Nw1 s1 e1 vss vss nmos_slvt l=20n nfin=112 adej={112*fa} asej={112*fa} pdej={2*(112*fp+gp0)} psej={2*(112*fp+gp0)}
+* Unit 2 (e2): 113 fins a side; 225 fins on from code 2 up.
+Np2 pad_n g_p s2 vss nmos_slvt l=20n nfin=113 adej={113*fa} asej={113*fa} pdej={2*(113*fp+gp0)} psej={2*(113*fp+gp0)}
+Nn2 pad_p g_n s2 vss nmos_slvt l=20n nfin=113 adej={113*fa} asej={113*fa} pdej={2*(113*fp+gp0)} psej={2*(113*fp+gp0)}
+Nw2 s2 e2 vss vss nmos_slvt l=20n nfin=113 adej={113*fa} asej={113*fa} pdej={2*(113*fp+gp0)} psej={2*(113*fp+gp0)}
+* Unit 3 (e3): 158 fins a side; 383 fins on from code 3 up.
+Np3 pad_n g_p s3 vss nmos_slvt l=20n nfin=158 adej={158*fa} asej={158*fa} pdej={2*(158*fp+gp0)} psej={2*(158*fp+gp0)}
+Nn3 pad_p g_n s3 vss nmos_slvt l=20n nfin=158 adej={158*fa} asej={158*fa} pdej={2*(158*fp+gp0)} psej={2*(158*fp+gp0)}
+Nw3 s3 e3 vss vss nmos_slvt l=20n nfin=158 adej={158*fa} asej={158*fa} pdej={2*(158*fp+gp0)} psej={2*(158*fp+gp0)}
+* Unit 4 (e4): 176 fins a side; 559 fins on from code 4 up.
+Np4 pad_n g_p s4 vss nmos_slvt l=20n nfin=176 adej={176*fa} asej={176*fa} pdej={2*(176*fp+gp0)} psej={2*(176*fp+gp0)}
+Nn4 pad_p g_n s4 vss nmos_slvt l=20n nfin=176 adej={176*fa} asej={176*fa} pdej={2*(176*fp+gp0)} psej={2*(176*fp+gp0)}
+Nw4 s4 e4 vss vss nmos_slvt l=20n nfin=176 adej={176*fa} asej={176*fa} pdej={2*(176*fp+gp0)} psej={2*(176*fp+gp0)}
+* Unit 5 (e5): 251 fins a side; 810 fins on from code 5 up.
+Np5 pad_n g_p s5 vss nmos_slvt l=20n nfin=251 adej={251*fa} asej={251*fa} pdej={2*(251*fp+gp0)} psej={2*(251*fp+gp0)}
+Nn5 pad_p g_n s5 vss nmos_slvt l=20n nfin=251 adej={251*fa} asej={251*fa} pdej={2*(251*fp+gp0)} psej={2*(251*fp+gp0)}
+Nw5 s5 e5 vss vss nmos_slvt l=20n nfin=251 adej={251*fa} asej={251*fa} pdej={2*(251*fp+gp0)} psej={2*(251*fp+gp0)}
+* Unit 6 (e6): 540 fins a side; 1350 fins on from code 6 up.
+Np6 pad_n g_p s6 vss nmos_slvt l=20n nfin=540 adej={540*fa} asej={540*fa} pdej={2*(540*fp+gp0)} psej={2*(540*fp+gp0)}
+Nn6 pad_p g_n s6 vss nmos_slvt l=20n nfin=540 adej={540*fa} asej={540*fa} pdej={2*(540*fp+gp0)} psej={2*(540*fp+gp0)}
+Nw6 s6 e6 vss vss nmos_slvt l=20n nfin=540 adej={540*fa} asej={540*fa} pdej={2*(540*fp+gp0)} psej={2*(540*fp+gp0)}
+* Unit 7 (e7): 898 fins a side; 2248 fins on from code 7 up.
+Np7 pad_n g_p s7 vss nmos_slvt l=20n nfin=898 adej={898*fa} asej={898*fa} pdej={2*(898*fp+gp0)} psej={2*(898*fp+gp0)}
+Nn7 pad_p g_n s7 vss nmos_slvt l=20n nfin=898 adej={898*fa} asej={898*fa} pdej={2*(898*fp+gp0)} psej={2*(898*fp+gp0)}
+Nw7 s7 e7 vss vss nmos_slvt l=20n nfin=898 adej={898*fa} asej={898*fa} pdej={2*(898*fp+gp0)} psej={2*(898*fp+gp0)}
 
 * Wire loads: every internal net and both outputs (vbn's wire belongs to the bias block).
+Cw_h_p h_p vss {0.15f*wire_scale}
+Cw_h_n h_n vss {0.15f*wire_scale}
 Cw_g_p g_p vss {0.15f*wire_scale}
 Cw_g_n g_n vss {0.15f*wire_scale}
-Cw_s0 s0 vss {0.15f*wire_scale}
+Cw_o01_b o01_b vss {0.15f*wire_scale}
+Cw_o01_b_m o01_b_m vss {0.15f*wire_scale}
+Cw_o01 o01 vss {0.15f*wire_scale}
+Cw_a01_b a01_b vss {0.15f*wire_scale}
+Cw_a01_b_m a01_b_m vss {0.15f*wire_scale}
+Cw_a01 a01 vss {0.15f*wire_scale}
+Cw_e1_b e1_b vss {0.15f*wire_scale}
+Cw_e1_b_m e1_b_m vss {0.15f*wire_scale}
+Cw_e1 e1 vss {0.15f*wire_scale}
+Cw_e2_b e2_b vss {0.15f*wire_scale}
+Cw_e2_b_m e2_b_m vss {0.15f*wire_scale}
+Cw_e2 e2 vss {0.15f*wire_scale}
+Cw_e3_b e3_b vss {0.15f*wire_scale}
+Cw_e3_b_m e3_b_m vss {0.15f*wire_scale}
+Cw_e3 e3 vss {0.15f*wire_scale}
+Cw_e4_b e4_b vss {0.15f*wire_scale}
+Cw_e4 e4 vss {0.15f*wire_scale}
+Cw_e5_b e5_b vss {0.15f*wire_scale}
+Cw_e5_b_m e5_b_m vss {0.15f*wire_scale}
+Cw_e5 e5 vss {0.15f*wire_scale}
+Cw_e6_b e6_b vss {0.15f*wire_scale}
+Cw_e6_b_m e6_b_m vss {0.15f*wire_scale}
+Cw_e6 e6 vss {0.15f*wire_scale}
+Cw_e7_b e7_b vss {0.15f*wire_scale}
+Cw_e7_b_m e7_b_m vss {0.15f*wire_scale}
+Cw_e7 e7 vss {0.15f*wire_scale}
 Cw_s1 s1 vss {0.15f*wire_scale}
 Cw_s2 s2 vss {0.15f*wire_scale}
+Cw_s3 s3 vss {0.15f*wire_scale}
+Cw_s4 s4 vss {0.15f*wire_scale}
+Cw_s5 s5 vss {0.15f*wire_scale}
+Cw_s6 s6 vss {0.15f*wire_scale}
+Cw_s7 s7 vss {0.15f*wire_scale}
 Cw_pad_p pad_p vss {0.15f*wire_scale}
 Cw_pad_n pad_n vss {0.15f*wire_scale}
 .ends booster

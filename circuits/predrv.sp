@@ -11,9 +11,11 @@
 * Ports (in order)
 *   in_p in_n    in   CML from mux4: high at vdd, low at vdd - 0.3 V; one 40-fin gate a side,
 *                     about 2.1 to 2.6 fF (figures below)
-*   vbn          in   bias: NMOS gate line, an nmos_slvt of N fins on it carries N x 25 uA (vbn_cml)
-*   out_p out_n  out  CML, high near vdd, low near vdd - 0.33 V (tt); in_p high makes out_p high;
-*                     drives dcdrv's gates and the booster's coupling capacitors
+*   vbn          in   bias: NMOS gate line, an nmos_slvt of N fins on it carries N x 25 uA at a
+*                     squeezed tail's drain voltage (vbn_bst, from the bias block's replica of this
+*                     block's on branch)
+*   out_p out_n  out  CML, high near vdd, low near vdd - 0.38 V (tt); in_p high makes out_p high;
+*                     drives dcdrv's gates and the booster's inverters
 *   vdd vss           supply, 0.7 V +-5 %; 0 to 100 C
 *
 * Design figures (nominal, by the bias rule; the runs give the real values below)
@@ -21,15 +23,19 @@
 *   1      20 fins 0.5 mA 40 fins           650 ohm     0.33 V            small input for mux4's 1 kohm load
 *   2      90 fins 2.25 mA 180 fins         150 ohm     0.34 V            drives stage 3's 880-fin pair
 *   3      440 fins 11 mA 880 fins          36 ohm      0.40 V            drives dcdrv's gates and the
-*                                                                         booster's filters (below)
+*                                                                         booster's inverters (below)
 *   Each pair has twice its tail's fins, so that its source (the tail's drain) sits as high as the
 *   input's high level allows: 0.29 V (tt) against the tail's 0.25 V saturation voltage at 25 uA a
-*   fin. With 1.5 times the fins the last stage carried 90 % of its rule current at tt and 72 % at ss.
-*   The last stage's load resistor is set by its load, not its swing: at 12.5 GHz each output sees
-*   dcdrv's gates (30 fF) and the booster's filter (about 104 fF in parallel with 136 ohm: the gates
-*   through Cc, and Rh), 143 fF and 132 ohm in all (small-signal, AC at the balanced point, tt).
-*   36 ohm keeps the 1010 swing at 83 % of the static swing; a last stage of 360 fins and 44 ohm
-*   cost 0.3 dB of boost at code 7 (drv_boost with the stage resized, tt).
+*   fin. With 1.5 times the fins the last stage carried 90 % of its rule current at tt and 72 % at ss;
+*   on a plain diode line (vbn_cml) 92 % at tt and 75 % at ss. The tails now take vbn_bst, made by a
+*   replica of this on branch, so they carry their rule current at the drain voltage they sit at.
+*   The last stage's load resistor is set by its load, not its swing: each output sees dcdrv's gates
+*   (30 fF) and one booster inverter (435 + 1740 fins, about 110 fF with its Miller part). 36 ohm
+*   keeps the 1010 swing near 80 % of the static swing (the swing is also capped by the headroom
+*   over the tail node, about 0.4 V). With the former load (the booster's RC filters, 143 fF and
+*   132 ohm) a last stage of 360 fins and 44 ohm cost 0.3 dB of boost at code 7 (tt).
+*
+* Figures below the topology are of the current tx_drv (see the end of this header).
 *
 * Topology (one stage; three in a row)
 *

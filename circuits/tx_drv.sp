@@ -1,10 +1,13 @@
 * tx_drv: the composite current-mode driver with its terminations and pads (composite: instances only)
 *
 * What it holds
-*   predrv    three CML stages from mux4's output to pre_p / pre_n (tail line vbn_cml)
-*   dcdrv     steady 7.25 mA current-steering pair on the pads (tail line vbn_dc)
-*   booster   class-AB pair beside it, its gates fed from pre_p / pre_n through RC high-pass
-*             filters returned to vhp; b0..b2 switch its three units (code 0 adds no current)
+*   predrv    three CML stages from mux4's output to pre_p / pre_n (tail line vbn_bst: a 25 uA a
+*             fin line made at a squeezed tail's drain voltage, which the booster, having no tail,
+*             leaves free; on vbn_cml, a plain diode, the last stage carried 75 % of its current at ss)
+*   dcdrv     steady 6.2 mA current-steering pair on the pads (tail line vbn_dc, 8.33 uA a fin)
+*   booster   class-B pair beside it, vhp near threshold, its gates fed from pre_p / pre_n through
+*             CMOS inverters and RC high-pass filters returned to vhp; b0..b2 set seven thermometer
+*             units (code 0 adds no current)
 *   term x 2  50 ohm to vdd a side, 5-bit code c0..c4 (both sides take the same code)
 *   pad_esd x 2  200 fF of pad and clamps a side
 *
@@ -15,8 +18,10 @@
 *   in_p in_n        in   CML from mux4 (high at vdd, swing 0.3 V)
 *   b0 b1 b2         in   CMOS boost code, b0 first
 *   c0 .. c4         in   CMOS termination code, c0 first
-*   vbn_cml vbn_dc   in   bias lines (bias block); vbn_bst goes to the booster's unused port
-*   vbn_bst vhp      in   vhp: the booster's gate level
+*   vbn_cml          in   bias line of mux4 (unused here: the port stays for the page's list)
+*   vbn_dc vbn_bst   in   bias lines (bias block): dcdrv's tail, predrv's tails (and the booster's
+*                         unused port)
+*   vhp              in   the booster's gate level
 *   pad_p pad_n      out  the pads; in_p high makes pad_p > pad_n
 *   vdd vss               supply
 *
@@ -24,7 +29,7 @@
 * the bias block beside it; figures are in the leaf blocks' headers.
 *
 .subckt tx_drv in_p in_n b0 b1 b2 c0 c1 c2 c3 c4 vbn_cml vbn_dc vbn_bst vhp pad_p pad_n vdd vss
-Xpre in_p in_n vbn_cml pre_p pre_n vdd vss predrv
+Xpre in_p in_n vbn_bst pre_p pre_n vdd vss predrv
 Xdc pre_p pre_n vbn_dc pad_p pad_n vdd vss dcdrv
 Xbst pre_p pre_n b0 b1 b2 vbn_bst vhp pad_p pad_n vdd vss booster
 Xterm_p pad_p c0 c1 c2 c3 c4 vdd vss term

@@ -37,6 +37,7 @@ from __future__ import annotations
 import argparse
 import re
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -61,7 +62,8 @@ RUN_BITS = 16  # the low-frequency pattern: 16 ones, 16 zeros
 CODES = range(8)
 STATES = ("one", "zero")
 PADS = ("p", "n")
-JOBS = 3  # ngspice runs at a time (one thread each)
+JOBS = 3  # ngspice runs at a time (one thread each), whatever the thread pools above them
+_SLOTS = threading.BoundedSemaphore(JOBS)
 RL_BAND_HZ = (100e6, 6.25e9)
 RL_NYQUIST_HZ = 12.5e9
 ZOUT_STEP_A = 0.2e-3  # the small current step of drv_zout (its value is read back from the run)
@@ -182,7 +184,8 @@ def run(folder: Path, corner: str | None, name: str, tokens: dict[str, str], exp
     for fname, text in (extra or {}).items():
         (folder / fname).write_text(text)
     spice.place_deck(folder, name, deck_text(name, tokens))
-    log = spice.run(folder, name, expect=expect)
+    with _SLOTS:
+        log = spice.run(folder, name, expect=expect)
     return folder, log
 
 
@@ -230,6 +233,14 @@ def boost_run(folder: Path, corner: str, code: int, term_code: int) -> BoostRun:
     tokens |= code_levels(code, 3, vdd, "B") | code_levels(term_code, 5, vdd, "C")
     run_folder, _ = run(folder / f"boost_{code}", corner, "drv_boost.sp", tokens, ["drv_boost_done"],
                         extra={"drv_boost_data.spice": mux_data_sources(pat.bits)})
+    result = boost_analysis(run_folder, code, vdd)
+    _BOOST_MEMO[key] = result
+    return result
+
+
+def boost_analysis(run_folder: Path, code: int, vdd: float) -> BoostRun:
+    """The figures of one drv_boost run from its raw file (see boost_run)."""
+    pat = boost_pattern()
     raw = rawfile.read(run_folder / "drv_boost.raw")
     t, vd = raw.time, raw.vec("vd").real
     t0 = measure.ui_grid(t, vd, np.array(pat.bits), TCK0 + PERIOD, UI, max_lag=4)
@@ -252,10 +263,8 @@ def boost_run(folder: Path, corner: str, code: int, term_code: int) -> BoostRun:
         i = raw.vec(f"i({name})").real
         power[name] = vdd * 0.5 * (measure.settled_level(t, i, lf[1], UI, 4 * RUN_BITS)
                                    + measure.settled_level(t, i, hf[1], UI, 32))
-    result = BoostRun(code=code, boost_db=measure.boost_db(a_hf, a_lf), a_hf_v=a_hf, a_lf_v=a_lf, swing_v=swing,
-                      step=step, gate_ratio=gate, pre_pp_v=float(np.ptp(pre)), power_w=power)
-    _BOOST_MEMO[key] = result
-    return result
+    return BoostRun(code=code, boost_db=measure.boost_db(a_hf, a_lf), a_hf_v=a_hf, a_lf_v=a_lf, swing_v=swing,
+                    step=step, gate_ratio=gate, pre_pp_v=float(np.ptp(pre)), power_w=power)
 
 
 def boost_runs(folder: Path, corner: str, term_code: int) -> dict[int, BoostRun]:
@@ -334,7 +343,8 @@ def zout_table(folder: Path, corner: str, term_code: int, codes=CODES) -> dict[t
     vdd = corner_vdd(corner)
     run_folder = spice.prepare(folder / "zout", corner, CELLS)
     spice.place_deck(run_folder, "drv_zout.sp", zout_deck(term_code, vdd, codes))
-    log = spice.run(run_folder, "drv_zout.sp", expect=["drv_zout_done"])
+    with _SLOTS:
+        log = spice.run(run_folder, "drv_zout.sp", expect=["drv_zout_done"])
     return zout_from_figures(spice.figures(log), codes)
 
 
@@ -482,12 +492,12 @@ def prbs_run(folder: Path, corner: str, code: int, term_code: int) -> dict[str, 
     superpose_rms = 100.0 * float(np.sqrt(np.mean((actual - predicted) ** 2))) / float(np.ptp(actual))
 
     window = t > t_prbs
-    mean = {name: float(np.mean(raw.vec(f"i({name})").real[window])) for name in ("pre_cur", "term_cur", "far_cur", "bias_cur")}
+    mean = {name: float(np.mean(raw.vec(f"i({name})").real[window])) for name in ("pre_cur", "term_cur", "far_cur", "bias_cur", "bst_cur")}
     return {"errors": float(rx.errors), "bits": float(rx.bits), "lag": float(rx.alignment.lag),
             "eye_mv": rx.eye.height_v * 1e3, "eye_ui": rx.eye.width_ui, "superpose_err_pct": superpose,
             "superpose_rms_pct": superpose_rms,
             "p_pre_mw": vdd * mean["pre_cur"] * 1e3, "p_pads_mw": vdd * (mean["term_cur"] + mean["far_cur"]) * 1e3,
-            "p_bias_mw": vdd * mean["bias_cur"] * 1e3}
+            "p_bias_mw": vdd * mean["bias_cur"] * 1e3, "p_bst_mw": vdd * mean["bst_cur"] * 1e3}
 
 
 def prbs_checks(folder: Path, corner: str, term_code: int, codes=(0, 7)) -> dict[str, float]:
@@ -500,7 +510,7 @@ def prbs_checks(folder: Path, corner: str, term_code: int, codes=(0, 7)) -> dict
                 f"drv_prbs_eye_ui_{c}": r["eye_ui"], f"drv_superpose_err_pct_{c}": r["superpose_err_pct"],
                 f"drv_superpose_rms_pct_{c}": r["superpose_rms_pct"],
                 f"drv_power_predrv_mw_{c}": r["p_pre_mw"], f"drv_power_pads_mw_{c}": r["p_pads_mw"],
-                f"drv_power_bias_mw_{c}": r["p_bias_mw"]}
+                f"drv_power_bias_mw_{c}": r["p_bias_mw"], f"drv_power_booster_inverters_mw_{c}": r["p_bst_mw"]}
     return out
 
 

@@ -12,6 +12,8 @@
 
 vdd_pre vdd_pre 0 {vdd}
 vdd_t vdd_t 0 {vdd}
+* the booster's inverters and decoder on their own supply source
+vdd_bst vdd_bst 0 {vdd}
 vfar vfar 0 {vdd}
 vbias vddb 0 {vdd}
 viref vref 0 {vdd}
@@ -31,9 +33,9 @@ vc2 c2 0 @C2@
 vc3 c3 0 @C3@
 vc4 c4 0 @C4@
 
-Xpre in_p in_n vbn_cml pre_p pre_n vdd_pre 0 predrv
+Xpre in_p in_n vbn_bst pre_p pre_n vdd_pre 0 predrv
 Xdc pre_p pre_n vbn_dc pad_p pad_n vdd_t 0 dcdrv
-Xbst pre_p pre_n b0 b1 b2 vbn_bst vhp pad_p pad_n vdd_t 0 booster
+Xbst pre_p pre_n b0 b1 b2 vbn_bst vhp pad_p pad_n vdd_bst 0 booster
 Xterm_p pad_p c0 c1 c2 c3 c4 vdd_t 0 term
 Xterm_n pad_n c0 c1 c2 c3 c4 vdd_t 0 term
 Xesd_p pad_p vdd_t 0 pad_esd
@@ -67,15 +69,17 @@ foreach code 0 1 2 3 4 5 6 7
   echo "drv_op_i_pads_ma_$code = $&x"
   let x = -i(vbias)*1e3
   echo "drv_op_i_bias_ma_$code = $&x"
+  let x = -i(vdd_bst)*1e3
+  echo "drv_op_i_bst_supply_ma_$code = $&x"
   let x = @n.xdc.nt[ids]*1e3
   echo "drv_op_i_dc_tail_ma_$code = $&x"
   let x = @n.xdc.n2[ids]*1e3
   echo "drv_op_i_dc_off_ma_$code = $&x"
-  let x = (@n.xbst.nw0[ids] + @n.xbst.nw1[ids] + @n.xbst.nw2[ids])*1e3
+  let x = (@n.xbst.nw1[ids] + @n.xbst.nw2[ids] + @n.xbst.nw3[ids] + @n.xbst.nw4[ids] + @n.xbst.nw5[ids] + @n.xbst.nw6[ids] + @n.xbst.nw7[ids])*1e3
   echo "drv_op_i_bst_ma_$code = $&x"
-  let x = (@n.xbst.np0[ids] + @n.xbst.np1[ids] + @n.xbst.np2[ids])*1e3
+  let x = (@n.xbst.np1[ids] + @n.xbst.np2[ids] + @n.xbst.np3[ids] + @n.xbst.np4[ids] + @n.xbst.np5[ids] + @n.xbst.np6[ids] + @n.xbst.np7[ids])*1e3
   echo "drv_op_i_bst_padn_ma_$code = $&x"
-  let x = (@n.xbst.nn0[ids] + @n.xbst.nn1[ids] + @n.xbst.nn2[ids])*1e3
+  let x = (@n.xbst.nn1[ids] + @n.xbst.nn2[ids] + @n.xbst.nn3[ids] + @n.xbst.nn4[ids] + @n.xbst.nn5[ids] + @n.xbst.nn6[ids] + @n.xbst.nn7[ids])*1e3
   echo "drv_op_i_bst_padp_ma_$code = $&x"
   let x = @n.xpre.n0t[ids]*1e3
   echo "drv_op_i_pre_stage1_ma_$code = $&x"

@@ -17,6 +17,8 @@
 
 vdd_pre vdd_pre 0 {vdd}
 vdd_t vdd_t 0 {vdd}
+* the booster's inverters and decoder on their own supply source
+vdd_bst vdd_bst 0 {vdd}
 vfar vfar 0 {vdd}
 vbias vddb 0 {vdd}
 
@@ -48,9 +50,9 @@ Rc3 c3s c3 100
 Rc4 c4s c4 100
 
 * tx_drv's instances, with predrv on its own supply and the terminations on theirs
-Xpre in_p in_n vbn_cml pre_p pre_n vdd_pre 0 predrv
+Xpre in_p in_n vbn_bst pre_p pre_n vdd_pre 0 predrv
 Xdc pre_p pre_n vbn_dc pad_p pad_n vdd_t 0 dcdrv
-Xbst pre_p pre_n b0 b1 b2 vbn_bst vhp pad_p pad_n vdd_t 0 booster
+Xbst pre_p pre_n b0 b1 b2 vbn_bst vhp pad_p pad_n vdd_bst 0 booster
 Xterm_p pad_p c0 c1 c2 c3 c4 vdd_t 0 term
 Xterm_n pad_n c0 c1 c2 c3 c4 vdd_t 0 term
 Xesd_p pad_p vdd_t 0 pad_esd
@@ -66,7 +68,8 @@ let pre_cur = -i(vdd_pre)
 let term_cur = -i(vdd_t)
 let far_cur = -i(vfar)
 let bias_cur = -i(vbias)
-write drv_prbs.raw vd pre_cur term_cur far_cur bias_cur
+let bst_cur = -i(vdd_bst)
+write drv_prbs.raw vd pre_cur term_cur far_cur bias_cur bst_cur
 echo "drv_prbs_done = 1"
 .endc
 .end

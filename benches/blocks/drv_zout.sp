@@ -46,7 +46,9 @@ Rfn fn vfar 50
 ipp pad_p 0 dc 0
 ipn pad_n 0 dc 0
 
-.options noopiter reltol=1e-6 vntol=1e-9 abstol=1e-15
+* reltol 1e-5: the step moves the pad by about 5 mV, resolved to 1e-6 V (at 1e-6 one of 224 points
+* failed to converge at tt)
+.options noopiter reltol=1e-5 vntol=1e-9 abstol=1e-14
 
 .control
 let vv = @vdd_t[dc]
