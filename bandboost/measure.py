@@ -377,24 +377,34 @@ def incremental_impedance(v_plus, i_plus, v_minus, i_minus, *, max_step_v=0.02) 
 
 # ---- transient figures at the pad ---------------------------------------------------------------
 
-def settled_level(t, v, t_end, ui, settle_ui=4) -> float:
-    """Mean of v (V) over [t_end - settle_ui ui, t_end] (time-weighted, linear between points)."""
+def settled_level(t, v, t_end, ui, settle_ui=4, guard_ui=0.5) -> float:
+    """Mean of v (V) over [t_end - (settle_ui + guard_ui) ui, t_end - guard_ui ui] (time-weighted,
+    linear between points): the settled level of a run that ends at the UI boundary t_end.
+
+    The guard keeps the next edge out: at the pad's UI boundary (its mean crossing) the edge is
+    already half done, and a window up to the boundary read the levels 2 to 5 % low (the driver's
+    benches, drv_boost).
+    """
     t, v = waveform(t, v)
     ui = _positive(ui, "ui")
     t_end = _real(t_end, "t_end")
     settle = _positive(settle_ui, "settle_ui") * ui
-    t0 = t_end - settle
-    _window(t, t0, t_end)
-    grid = np.linspace(t0, t_end, max(64, int(math.ceil(settle / 0.05e-12)) + 1))
+    guard = _real(guard_ui, "guard_ui") * ui
+    if guard < 0:
+        raise ValueError("guard_ui must not be negative")
+    t1 = t_end - guard
+    t0 = t1 - settle
+    _window(t, t0, t1)
+    grid = np.linspace(t0, t1, max(64, int(math.ceil(settle / 0.05e-12)) + 1))
     return float(np.trapezoid(np.interp(grid, t, v), grid) / settle)
 
 
-def dc_swing(t, vd, t_ones_end, t_zeros_end, ui, settle_ui=4) -> float:
+def dc_swing(t, vd, t_ones_end, t_zeros_end, ui, settle_ui=4, guard_ui=0.5) -> float:
     """DC swing (V, peak-to-peak differential) = settled vd at the end of a run of ones minus that at the
-    end of a run of zeros, each the mean over the last settle_ui UI (settled_level). A swing that is
-    not positive is refused (a swapped polarity or runs)."""
-    hi = settled_level(t, vd, t_ones_end, ui, settle_ui)
-    lo = settled_level(t, vd, t_zeros_end, ui, settle_ui)
+    end of a run of zeros, each the mean over settle_ui UI ending guard_ui UI before the run's end
+    (settled_level). A swing that is not positive is refused (a swapped polarity or runs)."""
+    hi = settled_level(t, vd, t_ones_end, ui, settle_ui, guard_ui)
+    lo = settled_level(t, vd, t_zeros_end, ui, settle_ui, guard_ui)
     if hi <= lo:
         raise ValueError(f"the ones settle at {hi:.4g} V, not above the zeros' {lo:.4g} V: polarity or runs swapped")
     return hi - lo

@@ -7,7 +7,7 @@
 *   whose gate is iref. The loop sets iref to the gate voltage at which a 12-fin tail carries 100 uA
 *   (8.33 uA a fin) with its drain where the DC driver's tail drain sits, at every corner.
 *   - vbn_dc: that gate voltage through a transmission gate, 1 pF; idle opens it and pulls the line
-*     to vss (tail off). dcdrv's 750-fin tail carries 750 x 8.33 uA = 6.25 mA on it.
+*     to vss (tail off). dcdrv's 735-fin tail carries 735 x 8.33 uA = 6.13 mA on it.
 *   - vbn_bst: a pmos copy of the 100 uA into a replica of the pre-driver's on branch (8-fin pair
 *     device over a 4-fin tail, 25 uA a fin): the pre-driver's tail line. The booster has no tail;
 *     on vbn_cml (a plain diode) the pre-driver's last stage carried 75 % of its current at ss,
@@ -29,7 +29,7 @@
 *   vdd vss       supply, 0.7 V +-5 %; 0 to 100 C
 *
 * Design figures
-*   Replica ratios: 10-fin pair over a 12-fin tail, as dcdrv's 580 over 750 at the same current a
+*   Replica ratios: 10-fin pair over a 12-fin tail, as dcdrv's 580 over 735 at the same current a
 *   fin within 6 %; 8 over 4, as the pre-driver's pairs (twice their tails).
 *   pmos mirror: a 16-fin pmos_slvt with 1.4 kohm between its drain and gate, so that its vds
 *   (about 0.2 V) is near that of its copies (0.2 to 0.3 V); 16 fins (6 uA a fin) keep |vgs| low.
@@ -58,7 +58,7 @@
 .param fa=0.918e-15 fp=27n gp0=34n
 
 * Replica of the DC driver's on branch at its densities: a 10-fin pair device (gate at vdd, 10 uA a
-* fin; dcdrv's 580 fins at 10.6 uA) over a 12-fin tail (gate at iref, 8.33 uA a fin as dcdrv's 750).
+* fin; dcdrv's 580 fins at 10.6 uA) over a 12-fin tail (gate at iref, 8.33 uA a fin as dcdrv's 735).
 Nrp iref vdd trep vss nmos_slvt l=20n nfin=10 adej={10*fa} asej={10*fa} pdej={2*(10*fp+gp0)} psej={2*(10*fp+gp0)}
 Nrt trep iref vss vss nmos_slvt l=20n nfin=12 adej={12*fa} asej={12*fa} pdej={2*(12*fp+gp0)} psej={2*(12*fp+gp0)}
 

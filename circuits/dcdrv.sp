@@ -1,8 +1,8 @@
 * dcdrv: DC driver, a current-steering pair with a steady tail (leaf block, transistors only)
 *
 * What it does
-*   Steers a steady 6.25 mA tail into one pad or the other. With 50 ohm to vdd at each pad on chip
-*   and 50 ohm at the far end, each pad sees 25 ohm, and the swing is 2 x 25 ohm x 6.25 mA = 313 mVppd
+*   Steers a steady 6.1 mA tail into one pad or the other. With 50 ohm to vdd at each pad on chip
+*   and 50 ohm at the far end, each pad sees 25 ohm, and the swing is 2 x 25 ohm x 6.13 mA = 306 mVppd
 *   by the bias line's value (more in the runs: the tail carries a little over it). The pair is
 *   crossed: in_p drives the device whose drain is pad_n, so in_p high pulls pad_n down and makes
 *   pad_p > pad_n.
@@ -17,9 +17,9 @@
 *                     comes from the pads)
 *
 * Design figures
-*   tail   750 fins at 8.33 uA a fin = 6.25 mA. The current is set by the boost at the slow corner as
+*   tail   735 fins at 8.33 uA a fin = 6.13 mA. The current is set by the boost at the slow corner as
 *          much as by the swing: the boost is a ratio to the low-frequency swing, and the pads' headroom
-*          caps the 12.5 GHz swing, so a smaller DC swing is boost gained. 6.25 mA keeps the DC swing
+*          caps the 12.5 GHz swing, so a smaller DC swing is boost gained. 6.13 mA keeps the DC swing
 *          above the specification's 300 mVppd at ss (figures) and gave 0.5 dB more boost at code 7
 *          at ss than 7.25 mA (drv_boost with the bench CML source: 6.16 against 5.7 dB).
 *          A third of the bias rule's density: at 8.33 uA a fin the tail needs less drain voltage, so
@@ -41,7 +41,7 @@
 *                       |        |
 *                       +--tail--+
 *                           |
-*                   vbn --|[Nt]  750 fins
+*                   vbn --|[Nt]  735 fins
 *                           |
 *                          vss
 *
@@ -54,8 +54,8 @@
 * Pair: 580 fins a side, crossed for polarity (in_p -> pad_n).
 N1 pad_n in_p tail vss nmos_slvt l=20n nfin=580 adej={580*fa} asej={580*fa} pdej={2*(580*fp+gp0)} psej={2*(580*fp+gp0)}
 N2 pad_p in_n tail vss nmos_slvt l=20n nfin=580 adej={580*fa} asej={580*fa} pdej={2*(580*fp+gp0)} psej={2*(580*fp+gp0)}
-* Tail: 750 fins x 8.33 uA = 6.25 mA (vbn_dc is a line of 8.33 uA a fin, a third of the rule).
-Nt tail vbn vss vss nmos_slvt l=20n nfin=750 adej={750*fa} asej={750*fa} pdej={2*(750*fp+gp0)} psej={2*(750*fp+gp0)}
+* Tail: 735 fins x 8.33 uA = 6.13 mA (vbn_dc is a line of 8.33 uA a fin, a third of the rule).
+Nt tail vbn vss vss nmos_slvt l=20n nfin=735 adej={735*fa} asej={735*fa} pdej={2*(735*fp+gp0)} psej={2*(735*fp+gp0)}
 
 * Wire loads: the internal net and both outputs.
 Cw_tail tail vss {0.15f*wire_scale}

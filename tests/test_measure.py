@@ -376,9 +376,17 @@ def test_dc_swing_and_settled_level():
     v = np.where((t // (16 * ui)) % 2 == 0, 0.2, -0.15) + 0.05 * np.exp(-(t % (16 * ui)) / 20e-12)
     # the ones end at 16 and 48 UI, the zeros at 32 UI
     swing = measure.dc_swing(t, v, 48 * ui, 32 * ui, ui)
-    # The overshoot has died away in the last 4 UI; the next edge, linear over the last 0.5 ps step of
-    # the window, takes at most (0.5 ps / 160 ps) x 0.35 V = 1.1 mV from a level.
-    assert swing == pytest.approx(0.35, abs=2e-3)
+    # The overshoot has died away in the last 4 UI and the window stops half a UI before the next edge.
+    assert swing == pytest.approx(0.35, abs=1e-6)
+    # Without the guard the window reaches the next edge (here a jump, linear over the last 0.5 ps
+    # step): it reads within (0.5 ps / 160 ps) x 0.35 V = 1.1 mV of it, and never more.
+    assert measure.dc_swing(t, v, 48 * ui, 32 * ui, ui, guard_ui=0.0) == pytest.approx(0.35, abs=2e-3)
+    # A half-done edge inside the window (a ramp of 20 ps centred on the boundary) reads low without
+    # the guard, as the driver's first swing figures did, and right with it.
+    ramp = np.clip((t - 48 * ui) / 20e-12 + 0.5, 0, 1)
+    v2 = np.where(t < 48 * ui - 10e-12, v, v - 0.35 * ramp)
+    assert measure.dc_swing(t, v2, 48 * ui, 32 * ui, ui) == pytest.approx(0.35, abs=1e-6)
+    assert measure.dc_swing(t, v2, 48 * ui, 32 * ui, ui, guard_ui=0.0) < 0.35 - 5e-3
     with pytest.raises(ValueError, match="swapped"):
         measure.dc_swing(t, v, 32 * ui, 48 * ui, ui)
 

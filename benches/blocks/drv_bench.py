@@ -261,8 +261,8 @@ def boost_analysis(run_folder: Path, code: int, vdd: float) -> BoostRun:
     power = {}
     for name in ("vdd_cur", "far_cur", "mux_cur", "ck_cur", "bias_cur"):
         i = raw.vec(f"i({name})").real
-        power[name] = vdd * 0.5 * (measure.settled_level(t, i, lf[1], UI, 4 * RUN_BITS)
-                                   + measure.settled_level(t, i, hf[1], UI, 32))
+        power[name] = vdd * 0.5 * (measure.settled_level(t, i, lf[1], UI, 4 * RUN_BITS, 0.0)
+                                   + measure.settled_level(t, i, hf[1], UI, 32, 0.0))
     return BoostRun(code=code, boost_db=measure.boost_db(a_hf, a_lf), a_hf_v=a_hf, a_lf_v=a_lf, swing_v=swing,
                     step=step, gate_ratio=gate, pre_pp_v=float(np.ptp(pre)), power_w=power)
 
