@@ -16,7 +16,7 @@
 *     (25 uA a fin at vds = vgs, about 0.49 V at tt). idle leaves it on: mux4 runs.
 *   - vhp: a pmos copy of the 100 uA into a 250-fin diode-connected replica of the booster's devices
 *     over a 125-fin replica of its code switches (gate at vdd): about 0.4 uA a fin, near threshold,
-*     so the booster rests nearly off (0.9 mA in all at code 7, tt). idle opens the copy and pulls
+*     so the booster rests nearly off (1.0 mA in all at code 5, 2.7 mA at code 7, tt). idle opens the copy and pulls
 *     vhp to vss.
 *
 * Ports (in order)
@@ -51,7 +51,16 @@
 *                                                                    --[TG]-- vbn_bst         | yhp
 *                                                                                          [Nhtr] 125 fins, gate vdd
 *
-* Figures: see the end of this header (benches/blocks/drv_bench.py; transistors, schematic).
+* Figures (benches/blocks/drv_bench.py; transistors, schematic; tt 0.7 V 25 C, ss 0.665 V 100 C, ff
+* 0.735 V 0 C, each at the termination code term_bench finds nearest 50 ohm: 16 / 25 / 8; drv_boost driven
+* by mux4 and four clkbufs from the bench clocks and q0..q3 through 100 ohm)
+*   lines            vbn_cml 0.493 V, vbn_dc 0.320 V, vhp 0.177 V (tt); 0.518 / 0.346 / 0.163 V (ss);
+*                    0.454 / 0.298 / 0.176 V (ff) (drv_op)
+*   tails they set   dcdrv 6.38 / 6.28 / 6.53 mA (tt / ss / ff) against 6.13 mA by the line's value;
+*                    predrv's last stage 10.55 / 8.44 / 12.25 mA against 11 mA (ss: 77 % of the rule
+*                    at its squeezed drain, against 75 % on vbn_cml before, but at a 0.35 V swing)
+*   supply           0.44 mA, 0.31 mW (tt); 0.32 mA in idle, where the vhp copy is cut
+*   idle             vbn_dc 5 uV, vhp 77 uV, both pads at 0.6999 V with 9 uA through them (tt)
 *
 .subckt bias iref idle vbn_cml vbn_dc vbn_bst vhp vdd vss
 * Junction estimate (docs/blocks.md): per fin 27 nm x 34 nm of diffusion; totals for N fins.

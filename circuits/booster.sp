@@ -45,8 +45,8 @@
 *   Filter: Cc = 290 fF, Rh = 69 ohm: the gates (2248 fins, about 110 fF) load it, Cc / (Cc + Cg) is
 *   about 0.72, and Rh (Cc + Cg) is about 27 ps, short enough that after 16 equal bits the booster
 *   has fallen silent. No neutralisation capacitor: at rest the devices are off, so their gate-drain
-*   capacitance feeds nothing back; a 20 fF neutraliser to each pad only added capacitance
-*   (10.2 against 10.4 dB of return loss at ss, drv_cap).
+*   capacitance feeds little back; a 10 fF neutraliser to each pad only added capacitance
+*   (10.34 against 10.62 dB of return loss at code 0, ss, drv_cap on a scratch sizing).
 *   Inverters: 540 nmos_rvt / 2160 pmos_slvt fins a side drive Cc into Rh (69 ohm) with an output
 *   resistance of about 12 ohm; smaller ones (80 / 240, 300 / 1200 fins) left the gate step at 0.13
 *   to 0.46 V peak-to-peak and the boost at code 7 at -0.9 to 4.6 dB (ss); 435 / 1740 fins gave
@@ -64,7 +64,23 @@
 *                                          |
 *                                         vss
 *
-* Figures: see the end of this header (benches/blocks/drv_bench.py; transistors, schematic).
+* Figures (benches/blocks/drv_bench.py; transistors, schematic; tt 0.7 V 25 C, ss 0.665 V 100 C, ff
+* 0.735 V 0 C, each at the termination code term_bench finds nearest 50 ohm: 16 / 25 / 8; drv_boost driven
+* by mux4 and four clkbufs from the bench clocks and q0..q3 through 100 ohm)
+*   boost at 12.5 GHz over 781.25 MHz at the pads into 100 ohm, ratio of the fundamentals (drv_boost),
+*   codes 0 .. 7:
+*     tt  -1.68 -0.10  1.20  2.66  3.94  5.32  7.08  8.00 dB   steps 0.92 .. 1.76 dB
+*     ss  -2.81 -1.65 -0.65  0.52  1.60  2.82  4.61  6.12 dB   steps 1.00 .. 1.79 dB
+*     ff  -1.32  0.47  1.89  3.46  4.80  6.22  7.76  8.36 dB   steps 0.59 .. 1.79 dB
+*   gate drive       on 1010 the gate swings 1.6 to 1.7 times the pre-driver's swing (code 5)
+*   rest current     0.98 mA in all at code 5, 2.68 mA at code 7 (tt); 2.56 (ss), 2.90 mA (ff) at
+*                    code 7 (drv_op); the inverters draw 0.63 mA static (tt), 0.85 (ss), 1.88 mA (ff)
+*   output impedance at the pads (term, pad_esd, driver), incremental (drv_zout), high / low pad:
+*                    49.34 / 48.73 ohm at code 5, 48.44 / 47.60 at code 7 (tt); 49.15 / 48.56 and
+*                    48.71 / 47.51 (ss); 49.07 / 48.33 and 47.94 / 46.97 (ff); both data states alike
+*   return loss      differential, both pads' currents, both data states, 100 MHz .. 6.25 GHz
+*                    (drv_cap): 10.72 .. 10.03 dB over codes 0 .. 7 (tt), 10.58 .. 10.12 (ss),
+*                    10.91 .. 9.95 (ff: code 7 misses 10 dB); 5.6 to 5.9 dB at 12.5 GHz
 *
 .subckt booster in_p in_n b0 b1 b2 vbn vhp pad_p pad_n vdd vss
 * Junction estimate (docs/blocks.md): per fin 27 nm x 34 nm of diffusion; totals for N fins.

@@ -19,9 +19,10 @@
 * Design figures
 *   tail   735 fins at 8.33 uA a fin = 6.13 mA. The current is set by the boost at the slow corner as
 *          much as by the swing: the boost is a ratio to the low-frequency swing, and the pads' headroom
-*          caps the 12.5 GHz swing, so a smaller DC swing is boost gained. 6.13 mA keeps the DC swing
-*          above the specification's 300 mVppd at ss (figures) and gave 0.5 dB more boost at code 7
-*          at ss than 7.25 mA (drv_boost with the bench CML source: 6.16 against 5.7 dB).
+*          caps the 12.5 GHz swing, so a smaller DC swing is boost gained: each 4 % less tail current
+*          gave 0.15 to 0.3 dB more boost at code 7 at ss (drv_boost with the bench CML source,
+*          scratch sizings). 6.13 mA keeps the DC swing 4 % above the specification's 300 mVppd at
+*          ss and the boost at code 7 0.12 dB above its 6 dB (figures): the two rows share the margin.
 *          A third of the bias rule's density: at 8.33 uA a fin the tail needs less drain voltage, so
 *          the pair keeps more of the low pad's headroom and stays out of triode. With 290 fins at
 *          25 uA the low pad's output impedance was 46.4 ohm at ss (term 50.3 ohm), the tail and
@@ -31,7 +32,7 @@
 *          impedance a little more (by 0.3 to 0.6 ohm at ss) but added 5 to 10 fF a pad, which the
 *          return loss at ss could not spare beside the booster.
 *   Output impedance: the on side's drain looks into the pair over the tail; with term 50.3 ohm the
-*   low pad reads 49.2 ohm at code 0 at ss (the driver's conductance about 1/4 kohm) (drv_zout).
+*   low pad reads 49.12 ohm at code 0 at ss (the driver's output resistance about 2 kohm) (drv_zout).
 *
 * Topology
 *
@@ -45,7 +46,17 @@
 *                           |
 *                          vss
 *
-* Figures: see the end of this header (benches/blocks/drv_bench.py; transistors, schematic).
+* Figures (benches/blocks/drv_bench.py; transistors, schematic; tt 0.7 V 25 C, ss 0.665 V 100 C, ff
+* 0.735 V 0 C, each at the termination code term_bench finds nearest 50 ohm: 16 / 25 / 8; drv_boost driven
+* by mux4 and four clkbufs from the bench clocks and q0..q3 through 100 ohm)
+*   tail current     6.38 mA (tt), 6.28 mA (ss), 6.53 mA (ff) at code 0 (drv_op); the tail drain sits at
+*                    0.34 V (tt), 0.27 V (ss), 0.40 V (ff)
+*   DC swing         settled levels after 16 equal bits, into 50 ohm a side to vdd (drv_boost): at
+*                    code 5 318.3 mVppd (tt), 311.2 (ss), 324.4 (ff); 320.2 .. 314.9 over codes 0 .. 7
+*                    (tt), 312.8 .. 308.2 (ss), 326.6 .. 320.2 (ff)
+*   output impedance term, pad_esd and the driver, incremental at the operating point (drv_zout),
+*                    high / low pad, code 0: 49.84 / 49.35 ohm (tt), 49.31 / 49.12 (ss), 49.72 / 49.10 (ff)
+*   power            4.5 mW (tail current x vdd, tt), drawn through the terminations and the far end
 *
 .subckt dcdrv in_p in_n vbn pad_p pad_n vdd vss
 * Junction estimate (docs/blocks.md): per fin 27 nm x 34 nm of diffusion; totals for N fins.

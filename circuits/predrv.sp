@@ -35,8 +35,6 @@
 *   over the tail node, about 0.4 V). With the former load (the booster's RC filters, 143 fF and
 *   132 ohm) a last stage of 360 fins and 44 ohm cost 0.3 dB of boost at code 7 (tt).
 *
-* Figures below the topology are of the current tx_drv (see the end of this header).
-*
 * Topology (one stage; three in a row)
 *
 *        vdd ----+--------------+
@@ -50,19 +48,13 @@
 *                       |
 *                      vss
 *
-* Figures (benches/blocks/drv_bench.py: drv_op, drv_cap, drv_boost, drv_prbs; transistors, schematic;
-* tt, 0.7 V, 25 C unless a corner is named; ss and ff with their calibrated termination codes)
-*   tail currents      stage 1 0.48 mA, stage 2 2.13 mA, stage 3 10.14 mA (drv_op, tt): the tails
-*                      sit a little under their saturation voltage and carry 92 to 95 % of the rule's
-*                      value; stage 3 8.2 mA at ss (75 %), 11.6 mA at ff
-*   supply             12.75 mA, 8.9 mW (tt); 10.3 mA (ss); 14.6 mA (ff) (drv_op); the same in idle
-*   output levels      0.695 V / 0.340 V static (drv_op); 295 mV peak-to-peak on 1010 at code 7
-*                      (drv_boost), 83 % of the static swing
-*   input capacitance  2.1 fF a side at 1 and 12.5 GHz with a 1 at the input, 2.6 fF with the
-*                      input balanced at vdd - 0.15 V (drv_cap); mux4 drives it through its 1 kohm
-*                      loads (about a 2.5 ps pole)
-*   through the driver PRBS7, 270 bits at the pads, 0 errors at codes 0 and 7 at tt, ss and ff
-*                      (drv_prbs)
+* Figures (benches/blocks/drv_bench.py; transistors, schematic; tt 0.7 V 25 C, ss 0.665 V 100 C, ff
+* 0.735 V 0 C, each at the termination code term_bench finds nearest 50 ohm: 16 / 25 / 8; drv_boost driven
+* by mux4 and four clkbufs from the bench clocks and q0..q3 through 100 ohm)
+*   tail currents    stage 3 10.55 mA (tt), 8.44 mA (ss), 12.25 mA (ff) (drv_op)
+*   supply           13.29 mA, 9.3 mW (tt); 10.62 mA (ss); 15.39 mA (ff) (drv_op); off in idle
+*   output levels    0.695 V / 0.325 V static (drv_op, tt); 347 mV peak-to-peak on 1010 at code 5 (tt),
+*                    280 mV (ss), 349 mV (ff) (drv_boost)
 *
 .subckt predrv in_p in_n vbn out_p out_n vdd vss
 * Junction estimate (docs/blocks.md): per fin 27 nm x 34 nm of diffusion; totals for N fins.

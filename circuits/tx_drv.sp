@@ -25,8 +25,14 @@
 *   pad_p pad_n      out  the pads; in_p high makes pad_p > pad_n
 *   vdd vss               supply
 *
-* Runs: benches/blocks/drv_bench.py (swing, boost table, PRBS7 polarity, idle, capacitances), with
-* the bias block beside it; figures are in the leaf blocks' headers.
+* Runs: benches/blocks/drv_bench.py (blocks_figures: swing, output impedance, return loss and the boost
+* table, driven by mux4; PRBS7 polarity, idle, capacitances), with the bias block beside it; figures
+* are in the leaf blocks' headers. At boost code 5 and the termination codes term_bench finds (16 /
+* 25 / 8), tt / ss / ff (transistors, schematic): DC swing 318.3 / 311.2 / 324.4 mVppd; output
+* impedance, high and low pad, 49.34 / 48.73, 49.15 / 48.56, 49.07 / 48.33 ohm in both data states;
+* differential return loss 10.47 / 10.41 / 10.55 dB (100 MHz .. 6.25 GHz, both states); boost from
+* -1.68 / -2.81 / -1.32 dB at code 0 to 8.00 / 6.12 / 8.36 dB at code 7, steps at most 1.79 dB.
+* Idle also turns predrv off (its tail line vbn_bst goes to vss).
 *
 .subckt tx_drv in_p in_n b0 b1 b2 c0 c1 c2 c3 c4 vbn_cml vbn_dc vbn_bst vhp pad_p pad_n vdd vss
 Xpre in_p in_n vbn_bst pre_p pre_n vdd vss predrv
