@@ -53,12 +53,19 @@ of the project keeps, so that blocks designed apart fit together. Where it refin
 
 - `bias` mirrors the bench reference current at `iref` (100 uA into the pin) to the tails.
 - `vbn_cml`, `vbn_dc`, `vbn_bst` are NMOS gate voltages: an `nmos_slvt`, `l=20n`, of N fins whose gate
-  is on one of them carries N x 25 uA at the drain voltage of the tail it was made for. A tail is sized
-  by that rule. `vbn_cml` comes from a diode (its drain at its gate); `vbn_dc` from a replica of the
-  DC driver's on branch, since at ss a 25 uA fin needs about 0.32 V at its drain and a line set at a
-  fixed drain voltage left the DC tail in triode. The booster has no tail and does not use `vbn_bst`.
-- `vhp` is the DC level to which the booster's high-pass filters return its gates.
-- `idle = 1` turns the driver tails off (`dcdrv`, `booster`); the terminations hold the pads at `vdd`.
+  is on one of them carries N times its line's density at the drain voltage of the tail it was made for.
+  - `vbn_cml`: 25 uA a fin, from a diode (its drain at its gate); it feeds mux4 only.
+  - `vbn_bst`: 25 uA a fin, from a replica of the pre-driver's on branch; it is the pre-driver's tail
+    line (the port keeps its page name; the booster has no tail and does not use it). idle turns it off.
+  - `vbn_dc`: 8.33 uA a fin, from a replica of the DC driver's on branch (the DC tail runs at a third
+    of the rule's density for headroom); at ss a line set at a fixed drain voltage left the DC tail in
+    triode. idle turns it off.
+- `vhp` is the DC level to which the booster's high-pass filters return its gates: a replica of the
+  booster's devices near threshold (about 0.4 uA a fin), so that the booster draws current only at
+  transitions (class B). idle pulls it to `vss`.
+- `idle = 1` turns the driver off (pre-driver, `dcdrv`, `booster`); the terminations hold the pads at
+  `vdd`. The booster holds its own CMOS inverters (ahead of its RC filters) and the thermometer decoder
+  of `b0..b2`.
 
 ## Calibration (refined ports)
 
