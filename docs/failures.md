@@ -127,3 +127,38 @@ transistors (schematic) at tt unless said otherwise.
 32. **Term-only figures under the specification's names.** The term-only benches (an ideal 3 mA sink
     for the driver) printed `rl_db` and `zout_ohm`. Fix: they print under `term_only_` names; the
     judged figures come from the driver benches only.
+
+## The composite driver, repaired for output impedance and boost at every corner
+
+33. **The low pad read 37 to 42 ohm.** The class-AB booster's rest current (12 mA at code 7) lowered
+    both pads and pushed the DC pair's on device into triode. Fix: a class-B booster whose gates rest
+    at vhp near threshold (about 0.4 uA a fin), so it draws current only at transitions, and a DC tail
+    at a third of the rule's density for headroom: 47.6 to 49.8 ohm on both pads in both data states
+    at codes 0 to 6, every corner (drv_zout, incremental).
+34. **Class B driven from the CML swing lost the boost** (code 7 from 6.3 to 3.8 dB, tt): the gate step
+    was too small to turn a class-B device on. Fix: a CMOS inverter ahead of each RC filter, inside the
+    booster.
+35. **An inverter with an slvt nmos** had its threshold at the CML low level, so the gate swung only
+    0.15 V. Fix: an rvt nmos and four times the pmos fins.
+36. **Two inverters in a row made the booster late** (2.4 dB against 4.6 dB at ss). Fix: one inverter.
+37. **1.6 times the booster's fins put 368 fF on each pad** (return loss 9.4 dB at ss). Fix: 1.45 times
+    and no neutralising capacitor.
+38. **Binary unit weights under class B** made the first step 3.1 to 3.5 dB (tt, ff). Fix: seven
+    thermometer units decoded from b0..b2 inside the booster.
+39. **A new reference density starved the PMOS copies**: vbn_cml fell to 0.36 V and the pre-driver ran
+    at 40 % because vbn_dc and vbn_bst came from one node. Fix: the copy device matched to the replica,
+    and a separate replica line for the pre-driver's tails (which also mends the pre-driver's 25 %
+    shortfall at ss, note 4).
+40. **Boost at code 7 and DC swing at ss share one margin**: the pads' headroom caps the 12.5 GHz swing;
+    each 4 % less tail current gave 0.15 to 0.3 dB more boost. Set where both pass: 6.12 dB and 311
+    mVppd at ss.
+
+## The driver benches
+
+41. **Copies in drv_cap shared one bias block**: they coupled through vhp and the tail lines, and the
+    data states disagreed by 2 to 8 ohm at 100 MHz. Fix: one bias block a copy.
+42. **drv_zout's `if $state eq one` silently ran the "zero" state twice.** Fix: a numeric loop, and the
+    deck prints the input levels it set.
+43. **Settled levels read up to the pad's UI boundary** took in half the next edge: the swing read 2 to
+    5 % low. Fix: a half-UI guard (measure.settled_level).
+44. **One operating point of drv_zout did not converge at reltol 1e-6.** Fix: reltol 1e-5 there.
