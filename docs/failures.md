@@ -162,3 +162,21 @@ transistors (schematic) at tt unless said otherwise.
 43. **Settled levels read up to the pad's UI boundary** took in half the next edge: the swing read 2 to
     5 % low. Fix: a half-UI guard (measure.settled_level).
 44. **One operating point of drv_zout did not converge at reltol 1e-6.** Fix: reltol 1e-5 there.
+
+## The model
+
+45. **A statistical eye too slow on edge-form cursors.** The lossy channel's edge responses are large
+    and cancel; their sum reached about 1 V, so the voltage grid was huge (35 s a code). Fix: the
+    waveform rewritten exactly in the bits' basis, pulse cursors plus a per-transition term (the
+    booster's rise and fall differ): 1 to 3 s a code.
+46. **Tails 4 to 8 % low.** Summing the sampled density lost part of the tails at Q of 5 to 7. Fix: the
+    exact distribution function at the bin edges.
+47. **The DC gain of a Touchstone file.** A file that starts at 50 MHz loses 1.4 % of its DC gain to the
+    skin effect; the model holds the lowest point's magnitude down to DC, and a file from 10 MHz comes
+    within 0.06 %.
+48. **`python3 -m bandboost.model` made a second StepResponse class** (the module run as `__main__`), and
+    the checks refused the driver benches' responses. Fix: the command hands over to the package's
+    module.
+49. **PRBS31 is not random over the cursors' span** (each bit is fixed by the bits 28 and 31 before it):
+    at ss, code 2, a PRBS31 long run counted 4.5e-4 against the statistical eye's 1.75e-4, and random
+    bits 1.76e-4. A property of the pattern, not a bug; the long runs stay PRBS31.
