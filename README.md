@@ -1,84 +1,185 @@
 # bandboost-tx
 
 A 25 Gb/s NRZ transmitter slice for the host ports of a switch ASIC driving a retimer, on the ASAP7
-predictive FinFET models at 0.7 V. Its equaliser is transmit pre-distortion by a composite
-current-mode driver: a DC driver steers a steady current, and a high-frequency booster beside it takes
-the data on its gates through single-pole RC high-pass filters, so it adds current only at
-transitions. It is pre-layout: hand-written SPICE blocks, ngspice benches, and a Python link model
-(the channel today; the statistical eye later). The training logic (SystemVerilog) is not built yet.
+predictive FinFET models at 0.7 V, with its training logic and its link model. Its equaliser is
+transmit pre-distortion by a composite current-mode driver: a DC driver steers a steady current, and a
+high-frequency booster beside it takes the data on its gates through single-pole RC high-pass filters,
+so it adds current only at transitions (class B: its gates rest near threshold). It is pre-layout:
+hand-written SPICE blocks, ngspice benches, SystemVerilog training logic (`rtl/`) with its Icarus bench,
+and a Python link model (the channel, the statistical eye and the boost choice).
 
 ```
- bench 6.25 GHz quadrature clocks --> 4 x clkbuf --> ck0..ck270 --+----------------------+
-                                                                  v                      v
- logic (bench model today): 16-bit words at 1.5625 GHz --> ser16to4 (16:4 CMOS) --q0..q3--> mux4 (4:1 CML)
-                                  ^                           | ckw                      | 25 Gb/s
-                                  +---------------------------+                          v
-                                                                                      predrv
-                                                               +-------------------------+--------------+
-                                                             dcdrv (steady tail)     booster (RC high-pass on
-                                                               |                      its gates, b0..b2)
-                                                               +----------+--------------+
+ LOGIC (rtl/, SystemVerilog; Icarus in the benches)
+   data / PRBS7 / PRBS31 / loopback pattern -> 32:16 stage --- d0..d15 at 1.5625 GHz ------------+
+   registers + sequencer with time-outs  <------------------- ckw (1.5625 GHz; word clock = ckw/2) |
+     | c0..c4 (termination), b0..b2 (boost), 4 delay trims, idle, cal_en, cal_strobe <- cal        |
+ ----|-----------------------------------------------------------------------------------------|---
+ TRANSISTORS (ngspice, ASAP7)                                                                   v
+ bench 6.25 GHz quadrature clocks --> 4 x clkbuf --> ck0..ck270 --+----------------------> ser16to4 (16:4 CMOS)
+                                                                  |                             | q0..q3
+                                                                  +----------------------> mux4 (4:1 CML)
+                                                                                                | 25 Gb/s
+                                                                                             predrv
+                                                               +-----------------------------+-------------+
+                                                             dcdrv (steady tail)     booster (CMOS inverters,
+                                                               |                      RC high-pass, class B,
+                                                               |                      7 thermometer units, b0..b2)
+                                                               +----------+--------------------------------+
  bias (bench reference current, idle) --> tails     pad_p / pad_n: term x2 (c0..c4, 50 ohm), pad_esd x2 (200 fF)
-                                                                          |
+ rcal (rcal_rep + cmp) <-- bench reference resistor at rref, c0..c4     |
                                    channel (project model: 100 ohm stripline, 14 dB at 12.5 GHz, 90 ohm connector)
                                                                           |
                                                    bench receiver: 50 ohm a side to vdd, 200 fF a side
+ MODEL (bandboost/model.py, stateye.py): the driver's step responses and pad impedance at each corner
+   -> scikit-rf cascade with the channel -> statistical eye at 1e-12 -> the boost code the logic writes
 ```
 
-The blocks, their ports and the conventions they keep are in [docs/blocks.md](docs/blocks.md); the
-design failures met so far, with cause and fix, in [docs/failures.md](docs/failures.md).
+The duty-cycle and quadrature corrector (`dcc_dly`) and the phase detector (`pd_xor`) are not built:
+the clocks go from `clkbuf` straight to their consumers, and the logic's delay-trim step closes around
+an assumed model of them (stated in `benches/logic/logic_bench.py`). The blocks, their ports and the
+conventions they keep are in [docs/blocks.md](docs/blocks.md); the design failures met so far, with
+cause and fix, in [docs/failures.md](docs/failures.md).
 
-## Set-up and the two main commands
+## Set-up and the main commands
 
-On a fresh machine with the tools below (ngspice 45, the ASAP7 kit under `$PDK_ROOT`, Python 3.11):
+On a fresh machine with the tools below (ngspice 45, Icarus Verilog, Yosys, the ASAP7 kit under
+`$PDK_ROOT`, Python 3.11):
 
-    make lane CORNER=tt    # installs the Python packages, then runs the whole transistor lane at tt:
-                           # prints errors, bits, eye height and width, energy per bit
+    make lane CORNER=tt    # installs the Python packages, then at tt: the calibration blocks, the logic's
+                           # training on the corner's model, the model's boost choice, the driver's block
+                           # benches at those codes, and the whole transistor lane on them: errors, bits,
+                           # eye height and width, energy per bit, and the model's eye against the lane's
     make test              # installs the Python packages, then runs the tests (pytest)
+    make logic             # the logic bench: the RTL in Icarus around the models of tt, ss and ff
+    make model CORNER=ss   # the model at a corner: statistical eyes by code, the choice, PRBS31 long run
+    python3 -m bandboost.model --touchstone FILE --ports 1,2,3,4 --corner ss --inputs DIR
+                           # a chip team's 4-port channel (ports: near p, near n, far p, far n) with the
+                           # driver's responses of a model run folder DIR (or --run DIR to run the driver
+                           # benches): prints the statistical eye and the code it would choose; a garbled,
+                           # non-4-port, non-passive or short (below 25 GHz) file exits non-zero
 
-`make` alone lists every target. The lane takes about 5 minutes of one core at a corner (about one CPU
-second a bit: 294 bits after 2.8 ns of start-up), plus about half a minute for the block benches.
+`make` alone lists every target. The blocks stage takes about 6 minutes of up to three cores at a
+corner; the lane deck about 6 more minutes of one core (about one CPU second a bit: 294 bits after
+2.8 ns of start-up); the logic bench about 3 minutes (its block runs at three corners, then Icarus).
 
 ## Results
 
-Every figure below is from transistors (schematic: ngspice on the ASAP7 models, with estimated
-junction areas and wire loads, no layout), made by `signoff run signoff/bandboost.toml` in the CI run of
-2026-12-18 (`.ci/run` from a clean clone), benches `lane` and `blocks` (the same script,
-`benches/lane.py`), at the corners of the specification; the plot is from `make lane CORNER=tt`
-and `make plots` on the same sources. The
-codes are set by hand (termination code 16, mid-code; boost code 4, chosen for the project's channel):
-the sequencer that will find them is not built, so no figure here is "after calibration" yet.
+Every figure below names its source. "Transistors" means schematic: ngspice on the ASAP7 models, with
+estimated junction areas and wire loads, no layout. "Model" means bandboost.model on the driver's
+transistor step responses. Unless a line says otherwise, the figures come from `signoff run
+signoff/bandboost.toml`, run by `.ci/run` from a clean clone on 2026-12-19, benches `blocks`, `lane`
+and `logic`, at the specification's corners. The codes were found in that run, and none is set by
+hand:
 
-| row | limit | tt | ss | ff | met? |
-|---|---|---|---|---|---|
-| PRBS7 errors at the far end, bits compared | 0 in at least 254 | 0 in 254 | 0 in 254 | 0 in 254 | yes |
-| far-end eye height (mV) | at least 35 at ss | 120.5 | 81.5 | 134 | yes |
-| far-end eye width (UI, at the 0 V threshold) | at least 0.40 at ss | 0.85 | 0.78 | 0.88 | yes |
-| energy per bit, every supply (pJ/bit) | at most 2.0 at tt | 0.84 | 0.69 | 0.96 | yes |
-| DC swing into 100 ohm at the pad (mVppd), boost code 4 | at least 300 at ss | 345 | 342 | 324 | yes |
-| output impedance of each side (ohm), high and low pad | 47 to 53 | 47.6, 39.5 | 55.5, 37.7 | 40.2, 36.9 | no |
-| return loss at the pad, 0.1 to 6.25 GHz (dB) | at least 10 | 11.1 | 10.4 | 11.3 | yes |
-| boost at 12.5 GHz over 781 MHz, code 0 (dB) | at most 0 | -1.88 | -3.35 | -1.31 | yes |
-| boost at code 7 (dB) | at least 6 | 6.35 | 4.66 | 7.23 | no (ss) |
-| largest boost step (dB) | at most 2 | 1.90 | 1.88 | 2.01 | no (ff) |
-| smallest boost step (dB) | at least 0 | 0.35 | 0.45 | 0.31 | yes |
-| return loss at 12.5 GHz (dB), stretch | at least 8 | 5.9 | 5.4 | 6.5 | no |
+- **Termination code:** found by the logic, the RTL in Icarus. Its sequencer searched against the
+  corner's model. That model came from that run's own transistor runs: the replica's table, and the
+  comparator's offset measured with no mismatch (-0.03, -0.06 and -0.03 mV at tt, ss and ff).
+- **Boost code:** chosen by the model as the widest statistical eye, then written by the logic.
 
-The energy counts the lane's supply and the far-end termination supply (the DC-coupled receiver's
-termination carries part of the driver's current), over the 254 counted bits; the bench clock
-generator and the bench model of the logic are not counted. A run of 254 bits shows that those bits
-were right; it proves no low error rate. The far-end eye of the typical corner (transistors, the lane
-bench at tt):
+| row | limit | tt | ss | ff | source | met? |
+|---|---|---|---|---|---|---|
+| codes (termination, boost) | | 16, 5 | 26, 6 | 8, 5 | logic on model | |
+| PRBS7 errors at the far end, bits compared | 0 in at least 254 | 0 in 254 | 0 in 254 | 0 in 254 | transistors | yes |
+| far-end eye height (mV, at the 0 V threshold) | at least 35 at ss | 127.0 | 115.2 | 134.8 | transistors | yes |
+| far-end eye width (UI, at the 0 V threshold) | at least 0.40 at ss | 0.91 | 0.88 | 0.89 | transistors | yes |
+| energy per bit, every supply (pJ/bit) | at most 2.0 at tt | 0.83 | 0.73 | 1.00 | transistors | yes |
+| model's far-end eye height (mV), same bits and codes | | 126.6 | 106.3 | 136.1 | model | |
+| model against transistors, eye height (%) | at most 20 | 0.35 | 7.8 | 1.0 | both | yes |
+| DC swing into 100 ohm at the pad (mVppd) | at least 300 at ss | 318.3 | 307.8 | 324.4 | transistors | yes |
+| output impedance of each side (ohm); high and low pad, both data states | 47 to 53 | 49.3, 48.7 | 48.3, 47.5 | 49.1, 48.3 | transistors | yes |
+| differential return loss, 0.1 to 6.25 GHz (dB), both data states | at least 10 | 10.47 | 10.35 | 10.55 | transistors | yes |
+| mode conversion, differential to common (dB) | | -43.1 | -43.5 | -42.0 | transistors | |
+| boost at 12.5 GHz over 781 MHz, code 0 (dB) | at most 0 | -1.68 | -2.79 | -1.32 | transistors | yes |
+| boost at code 7 (dB) | at least 6 | 8.00 | 6.16 | 8.36 | transistors | yes |
+| largest boost step (dB) | at most 2 | 1.76 | 1.79 | 1.79 | transistors | yes |
+| smallest boost step (dB) | at least 0 | 0.92 | 1.00 | 0.59 | transistors | yes |
+| UI spread after correction (ps) | at most 3 | not built | not built | not built | | no (pending) |
+| logic bench: failures, cases, time-out cases, unknown bits after reset | 0, >= 6, >= 1, 0 | 0, 15, 5, 0 | | | Icarus on models | yes |
+| return loss at 12.5 GHz (dB), stretch | at least 8 | 5.70 | 5.63 | 5.83 | transistors | no |
+| statistical-eye width at an estimated 1e-12 (UI), stretch | at least 0.25 at ss | 0.695 | 0.666 | 0.679 | model | yes |
+| statistical-eye height at an estimated 1e-12 (mV) | | 92.2 | 75.8 | 99.7 | model | |
+| PRBS31 through the model: bits, errors (an estimate) | | 1,048,4xx, 0 | same | same | model | |
+| calibration error, worst of 5 mismatch seeds (ohm) | | +0.96 (code 15) | -1.23 (code 27) | +0.93 (code 7) | transistors | |
+| the flow's six rows | | not built | | | | no (pending) |
+
+Notes on the table:
+
+- **Output impedance** is the incremental value at the operating point. It is judged on both pads in
+  both data states at the codes the logic found. The boost code changes it a little: at ss it is
+  47.5 to 48.4 ohm over codes 0 to 6, and 46.9 ohm at code 7.
+- **Return loss and boost** are judged at the same codes. At every other code they are printed under
+  other names, as information for a chip team that writes its own code.
+- **Model assumptions:** 0.4 ps rms random jitter, 0.5 mV rms noise, the project's channel, and a far
+  end of 50 ohm and 200 fF a side. Its long run counts no errors in about a million PRBS31 bits at each
+  corner. That is an estimate under those assumptions, not a measured rate.
+- **Short lane runs:** each transistor lane run compared 254 bits. That shows those bits were right;
+  it proves no low error rate.
+- **Energy** counts the lane's supply and the far-end termination supply over the counted bits. The
+  DC-coupled receiver's termination carries part of the driver's current, so it is included. The bench
+  clock generator and the bench model of the logic are not counted.
+
+Margins that are thin, all at ss:
+- Boost at code 7: 0.16 dB over its limit.
+- Output impedance: the low pad is 0.49 ohm over 47.
+- DC swing: 7.8 mVppd over 300.
+
+The calibration's mismatch case is not judged by any row. With the worst comparator seed, the
+termination lands one code off: 27 instead of 26 at ss. At code 27 the low pad would be about 0.8 ohm
+lower than the value above, below 47 ohm. That figure is estimated from the termination's step and was
+not simulated. The replica balances one code above term's own best at ss (26 against 25); failure
+note 25 gives the cause.
+
+The boost at 12.5 GHz over 781.25 MHz, by code (transistors, the same run; dB):
+
+| code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|---|
+| tt | -1.68 | -0.10 | 1.20 | 2.66 | 3.94 | 5.32 | 7.08 | 8.00 |
+| ss | -2.79 | -1.63 | -0.63 | 0.55 | 1.63 | 2.85 | 4.64 | 6.16 |
+| ff | -1.32 | 0.47 | 1.89 | 3.46 | 4.80 | 6.22 | 7.76 | 8.36 |
+
+The statistical-eye width at an estimated 1e-12 by code, from the model in the same run (UI; the model
+chooses the widest, the lower code on a tie):
+
+| code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0 | 0 | 0 | 0.444 | 0.628 | **0.695** | 0.653 | 0.580 |
+| ss | 0 | 0 | 0 | 0.183 | 0.484 | 0.663 | **0.666** | 0.587 |
+| ff | 0 | 0 | 0 | 0.448 | 0.620 | **0.679** | 0.665 | 0.614 |
+
+Where the power goes at tt (transistors; the driver's block benches `drv_bench.py op` and `prbs`, run
+on the same circuits, not in the signoff run):
+
+| block | mW |
+|---|---|
+| pre-driver | 9.39 |
+| pads: DC driver and booster, through the terminations and the far end, PRBS7 | 4.42 at code 0, 11.50 at code 7 |
+| the booster's CMOS inverters, of which static | 2.75, 0.44 |
+| bias | 0.31 |
+| mux4 | 0.23 |
+| clock buffers | 0.08 |
+
+The whole lane draws 0.83 pJ/bit at tt (about 20.7 mW at 25 Gb/s), measured by the lane run.
+
+The far-end eye at the typical corner (transistors, the lane bench at tt, boost code 5):
 
 ![far-end eye at tt](docs/eye_tt.png)
+
+The model's statistical eye and bathtub at the slow corner (model, driver edges from transistors):
+
+![statistical eye at ss](docs/stat_eye_ss.png)
+
+A training trace of the logic at ss: the RTL in Icarus on the slow corner's model. It shows the
+termination search against the replica's table, then the three delay trims on the assumed corrector.
+
+![training trace](docs/training_trace.png)
 
 The channel's loss (model, the lumped ladder that the lane simulates):
 
 ![channel loss](docs/channel_loss.png)
 
-What is not yet met or built stands in [signoff/pending](signoff/pending), each with its reason, and
-CI prints it. Among it: the calibration replica, the duty-cycle corrector and phase detector, the
-logic and its flow, the statistical-eye model, the doubled-wire-load run, the faults and the datasheet.
+What is not yet met or built is in [signoff/pending](signoff/pending), each item with its reason, and
+CI prints that list. It includes the duty-cycle corrector and phase detector, the logic's stock
+OpenROAD flow, the doubled-wire-load run, the faults and the datasheet.
 
 ## Sign-off
 
@@ -86,22 +187,30 @@ The project needs the `signoff` command (installed on this machine; `signoff hel
 benches against the specification's locked limits (`signoff/bandboost.limits.toml`, an equal copy of
 the locked file, included by `signoff/bandboost.toml`). Only a last line of **SIGNOFF PASS** is
 signed off; SIGNOFF OPEN means that everything that failed is on the pending list, and it is not a
-sign-off. CI (`.ci/run`) installs the Python packages, prints the tools' versions, runs `make test`,
-then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`; it fails on a
-failed test, SIGNOFF FAIL or SIGNOFF ERROR.
+sign-off. CI (`.ci/run`) checks that the tools it uses are there (ngspice, Icarus, Yosys, signoff),
+installs the Python packages, prints the tools' versions, runs `make test`, then `signoff run` on each
+configuration in `signoff/`, and prints `signoff/pending`; it fails on a failed test, SIGNOFF FAIL or
+SIGNOFF ERROR. The clean-clone run of 2026-12-19 passed 442 tests and ended SIGNOFF OPEN, with 19 of
+26 rows met and the rest on the pending list. It took about 40 minutes on 8 cores, of which `signoff
+run` took 33 minutes; the specification aims at 30. The blocks stage runs twice at each corner,
+once for `blocks` and once for `lane`, because signoff's benches share no results.
 
 ## Layout
 
 | path | what |
 |---|---|
-| `circuits/` | one leaf block a file (`.subckt` with the ports of docs/blocks.md), and the composite levels `tx_drv.sp`, `bandboost_tx.sp` |
-| `benches/lane.py`, `benches/lane_deck.py` | the command bench (block benches, then the whole lane deck) |
-| `benches/blocks/` | the block benches (decks and their scripts) |
+| `circuits/` | one leaf block a file (`.subckt` with the ports of docs/blocks.md), and the composite levels `tx_drv.sp`, `rcal.sp`, `bandboost_tx.sp` |
+| `rtl/` | the logic, one SystemVerilog module a file (top `bbtx_logic`): PRBS7 and PRBS31 generators, the word source, the 32:16 stage, the register block, the sequencer |
+| `benches/lane.py`, `benches/lane_deck.py` | the command bench: calibration blocks, training, the model's choice, the driver's block benches, then the whole lane deck |
+| `benches/blocks/` | the block benches (decks and their scripts: drv_bench, rcal_bench, term_bench, ...) |
+| `benches/logic/` | the logic bench (`tb.sv`, `logic_bench.py`) and the training-trace plot |
+| `benches/model_bench.py` | the model at a corner: figures, long runs, the statistical-eye plot |
 | `benches/channel.sp` | the channel subcircuit, generated by `make channel` from `bandboost/channel.py` |
-| `bandboost/` | the Python package: channel model, PRBS, raw-file reader, eye, measurements, lane check, run folders |
+| `bandboost/` | the Python package: channel model, the link model (`model.py`, `stateye.py`), PRBS, raw-file reader, eye, measurements, lane check, run folders |
 | `tests/` | pytest; `tests/cases/` holds inputs the project writes, `tests/fixtures/` files from elsewhere (none yet) |
 | `signoff/` | the signoff configuration, the locked limits' copy, the pending list |
 | `docs/` | block page, failures, plots |
 
 Python packages: NumPy, SciPy, scikit-rf, matplotlib and pytest, from `requirements.txt`; all are
-served by the registry here.
+served by the registry here. The logic bench is plain SystemVerilog driven by a Python script, so
+cocotb is not used.
