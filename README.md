@@ -98,7 +98,7 @@ hand:
 | return loss at 12.5 GHz (dB), stretch | at least 8 | 5.70 | 5.63 | 5.83 | transistors | no |
 | statistical-eye width at an estimated 1e-12 (UI), stretch | at least 0.25 at ss | 0.695 | 0.666 | 0.679 | model | yes |
 | statistical-eye height at an estimated 1e-12 (mV) | | 92.2 | 75.8 | 99.7 | model | |
-| PRBS31 through the model: bits, errors (an estimate) | | 1,048,4xx, 0 | same | same | model | |
+| PRBS31 through the model: bits, errors (an estimate) | | 1.0484 million, 0 | 1.0484 million, 0 | 1.0484 million, 0 | model | |
 | calibration error, worst of 5 mismatch seeds (ohm) | | +0.96 (code 15) | -1.23 (code 27) | +0.93 (code 7) | transistors | |
 | the flow's six rows | | not built | | | | no (pending) |
 
