@@ -118,13 +118,7 @@ class Assumptions:
 # ---- Inputs ---------------------------------------------------------------------------------------
 
 
-def _real(x, name: str) -> float:
-    if isinstance(x, bool) or not isinstance(x, (int, float, np.integer, np.floating)):
-        raise ValueError(f"{name} must be a real number, not {x!r}")
-    x = float(x)
-    if not math.isfinite(x):
-        raise ValueError(f"{name} must be finite, not {x!r}")
-    return x
+_real = eyes._real  # a real, finite number, or ValueError (the package's one check)
 
 
 def samples_per_ui(dt_s: float, ui_s: float) -> int:

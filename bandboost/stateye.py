@@ -82,19 +82,15 @@ from dataclasses import dataclass, field
 import numpy as np
 from scipy.special import ndtr
 
+from . import eye as _eye
+
 # The noise's characteristic function is dropped where it falls below this (relative to 1).
 CF_FLOOR = 1e-18
 # Tails below this are taken as this (the inverse FFT's round-off floor is about 1e-15).
 TAIL_FLOOR = 1e-30
 
 
-def _finite(x, name: str) -> float:
-    if isinstance(x, bool) or not isinstance(x, (int, float, np.integer, np.floating)):
-        raise ValueError(f"{name} must be a real number, not {x!r}")
-    x = float(x)
-    if not math.isfinite(x):
-        raise ValueError(f"{name} must be finite, not {x!r}")
-    return x
+_finite = _eye._real  # a real, finite number, or ValueError (the package's one check)
 
 
 def _positive(x, name: str) -> float:
