@@ -58,9 +58,12 @@ On a fresh machine with the tools below (ngspice 45, Icarus Verilog, Yosys, the 
                            # benches): prints the statistical eye and the code it would choose; a garbled,
                            # non-4-port, non-passive or short (below 25 GHz) file exits non-zero
 
-`make` alone lists every target. The blocks stage takes about 6 minutes of up to three cores at a
-corner; the lane deck about 6 more minutes of one core (about one CPU second a bit: 294 bits after
-2.8 ns of start-up); the logic bench about 3 minutes (its block runs at three corners, then Icarus).
+`make` alone lists every target. Run times of the runs behind the figures below:
+- The blocks stage: 9 minutes at tt, using up to three cores (16 CPU minutes), on a machine shared with
+  other runs.
+- The lane deck: 294 bits after 2.8 ns of start-up, on one core. It took 12 to 16 minutes of wall time
+  in the CI run, where every bench runs at once.
+- The logic bench: about 3 minutes (its block runs at three corners, then Icarus).
 
 ## Results
 
