@@ -1,0 +1,130 @@
+"""Known-answer tests of the boost bench's figures read from a synthetic raw file (no simulator).
+
+    python3 -m pytest -q tests/test_drv_bench_raw.py
+
+drv_bench.boost_analysis reads drv_boost.raw as ngspice writes it and makes the boost, the DC swing
+and the model's step responses. Here the raw file is written by the test: the boost pattern as an NRZ
+waveform at the pads, +-A_lf through the warm-up and the 16/16 square, +-A_hf through the 1010 runs,
+linear 2 ps edges centred on the UI boundaries, starting 1.3 UI after the nominal stream start (a
+latency the bench must find). The known answers:
+  boost_db = 20 log10(A_hf / A_lf)   (the ratio of the fundamentals of two squares of equal edges;
+                                      a 2 ps edge takes 0.03 % off the 12.5 GHz fundamental)
+  swing    = 2 A_lf                  (settled levels of the 16 ones and the 16 zeros)
+  rise_v   settles at +A_lf and fall_v at -A_lf; v_low = -A_lf, v_high = +A_lf
+  gate_ratio = 0.5                   (the booster's gate written as half the pre-driver's swing)
+A ratio of 2 and of 1/2 are both run, so a swapped pair of windows or a factor of 2 fails.
+"""
+from __future__ import annotations
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches" / "blocks"))
+
+import drv_bench  # noqa: E402
+from bandboost import rawfile  # noqa: E402
+
+DT = 0.5e-12
+EDGE = 2e-12
+LATENCY_UI = 1.3
+VDD = 0.7
+CURRENTS = ("vdd_cur", "far_cur", "mux_cur", "ck_cur", "bias_cur")
+
+
+def nrz(t: np.ndarray, bits, t0: float, ui: float, amp) -> np.ndarray:
+    """+-amp[k] for bit k from t0 + k ui, linear edges of EDGE centred on the boundaries."""
+    levels = np.where(np.asarray(bits) > 0, 1.0, -1.0) * np.asarray(amp, dtype=float)
+    x = (t - t0) / ui
+    k = np.clip(np.floor(x).astype(int), 0, len(levels) - 1)
+    v = levels[k]
+    # the ramp across each boundary j (between bit j-1 and bit j)
+    frac = x - np.floor(x)
+    near_next = frac > 1 - EDGE / (2 * ui)
+    near_prev = frac < EDGE / (2 * ui)
+    nxt = np.clip(k + 1, 0, len(levels) - 1)
+    prv = np.clip(k - 1, 0, len(levels) - 1)
+    w_next = (frac - (1 - EDGE / (2 * ui))) * ui / EDGE  # 0 .. 0.5 before the boundary
+    w_prev = 0.5 - frac * ui / EDGE                       # 0.5 .. 0 after it
+    v = np.where(near_next, v + (levels[nxt] - v) * w_next, v)
+    v = np.where(near_prev & (k > 0), v + (levels[prv] - v) * w_prev, v)
+    before = x < 0
+    v[before] = levels[0]
+    return v
+
+
+def write_raw(path: Path, names: list[str], kinds: list[str], t: np.ndarray, columns: list[np.ndarray]) -> None:
+    """An ngspice ASCII raw file of one transient plot."""
+    lines = ["Title: * synthetic drv_boost", "Date: Thu Jan  1 00:00:00  2026", "Plotname: Transient Analysis",
+             "Flags: real", f"No. Variables: {len(names) + 1}", f"No. Points: {t.size}", "Variables:",
+             "\t0\ttime\ttime"]
+    lines += [f"\t{k + 1}\t{n}\t{kind}" for k, (n, kind) in enumerate(zip(names, kinds))]
+    lines.append("Values:")
+    data = np.column_stack([t] + columns)
+    for j, row in enumerate(data):
+        lines.append(f" {j}\t{row[0]:.15e}")
+        lines += [f"\t{x:.15e}" for x in row[1:]]
+        lines.append("")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def synthetic_run(folder: Path, a_lf: float, a_hf: float, drop: str | None = None) -> Path:
+    pat = drv_bench.boost_pattern()
+    ui = drv_bench.UI
+    t_stream = drv_bench.TCK0 + drv_bench.PERIOD + LATENCY_UI * ui
+    tstop = drv_bench.TCK0 + drv_bench.PERIOD + (len(pat.bits) + 6) * ui
+    t = np.arange(0.0, tstop, DT)
+    # the 16/16 square and what precedes it at A_lf, the 1010 runs after it at A_hf
+    square_end = pat.hf - 48  # the settle runs of 1010 (24 periods) start here
+    amp = [a_lf if k < square_end else a_hf for k in range(len(pat.bits))]
+    vd = nrz(t, pat.bits, t_stream, ui, amp)
+    pre = VDD - 0.15 + 0.15 * np.sign(vd)
+    gate = 0.3 + 0.5 * (pre - pre.mean())
+    names = ["vd", "v(x1.pre_p)", "v(x1.xbst.g_p)"] + [f"i({c})" for c in CURRENTS]
+    kinds = ["voltage"] * 3 + ["current"] * len(CURRENTS)
+    cols = [vd, pre, gate] + [np.full_like(t, 10e-3) for _ in CURRENTS]
+    if drop is not None:
+        k = names.index(drop)
+        del names[k], kinds[k], cols[k]
+    folder.mkdir(parents=True, exist_ok=True)
+    write_raw(folder / "drv_boost.raw", names, kinds, t, cols)
+    return folder
+
+
+@pytest.mark.parametrize("a_lf,a_hf", [(0.08, 0.16), (0.16, 0.08)])
+def test_boost_swing_and_steps_from_a_known_raw_file(tmp_path, a_lf, a_hf):
+    run = drv_bench.boost_analysis(synthetic_run(tmp_path, a_lf, a_hf), 3, VDD)
+    # the edges' share of the fundamentals and the interpolation: within 0.05 dB
+    assert run.boost_db == pytest.approx(20 * math.log10(a_hf / a_lf), abs=0.05)
+    assert run.swing_v == pytest.approx(2 * a_lf, rel=0.01)
+    step = run.step
+    assert step.code == 3
+    assert step.v_low == pytest.approx(-a_lf, rel=0.01)
+    assert step.v_high == pytest.approx(a_lf, rel=0.01)
+    assert step.rise_v[-1] == pytest.approx(a_lf, rel=0.01)
+    assert step.fall_v[-1] == pytest.approx(-a_lf, rel=0.01)
+    # before the edge each step sits at the level it leaves
+    assert step.rise_v[0] == pytest.approx(-a_lf, rel=0.01)
+    assert step.fall_v[0] == pytest.approx(a_lf, rel=0.01)
+    # the edge falls where the crossing is: the rise is at 0 V there (within one grid point's slope)
+    k = int(round(step.edge_s / step.dt_s))
+    assert abs(step.rise_v[k]) < a_lf * 0.5
+    assert run.gate_ratio == pytest.approx(0.5, rel=0.01)
+
+
+def test_boost_refuses_a_raw_file_without_its_vector(tmp_path):
+    folder = synthetic_run(tmp_path, 0.1, 0.1, drop="vd")
+    with pytest.raises((rawfile.RawError, KeyError, ValueError)):
+        drv_bench.boost_analysis(folder, 0, VDD)
+
+
+def test_boost_refuses_a_truncated_raw_file(tmp_path):
+    folder = synthetic_run(tmp_path, 0.1, 0.1)
+    raw = folder / "drv_boost.raw"
+    text = raw.read_text()
+    raw.write_text(text[: len(text) // 3])
+    with pytest.raises((rawfile.RawError, ValueError)):
+        drv_bench.boost_analysis(folder, 0, VDD)
