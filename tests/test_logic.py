@@ -416,3 +416,16 @@ def test_train_rounds_edges_1_and_3(tmp_path, skew, want):
     r = lb.train(tmp_path / "t", "tt", _replica(12.5), 0.0, 5, m)
     assert r.trims == (16,) + want, r.trims
     assert not any(r.flags.values())
+
+
+def test_trim0_overridden_keeps_the_lowest_code_reading_1(tmp_path):
+    _require_icarus()
+    # The skew of the first case above, with TRIM0 overridden at 16: the reference edge is not
+    # raised during the visits of edges 1 and 3, so each keeps the lowest code reading 1 (16), not
+    # the nearest (15). A sequencer that still raised it in its own count would keep 15.
+    m = model(0.0, skew_ps=(0.0, 0.35, 0.1, 0.35))
+    r = lb.train(tmp_path / "t", "tt", _replica(12.5), 0.0, 5, m, trim0_override=16)
+    assert r.trims == (16, 16, 16, 16), r.trims
+    assert not any(r.flags.values())
+    with pytest.raises(ValueError):
+        lb.train(tmp_path / "u", "tt", _replica(12.5), 0.0, 5, m, trim0_override=32)

@@ -448,6 +448,7 @@ class Case:
     corrector: Corrector = field(default_factory=filler_corrector)
     pd_stuck: int = -1
     term_override: int = -1      # >= 0: written into TERM with its override bit before start
+    trim0_override: int = -1     # >= 0: written into TRIM0 with its override bit before start
     boost_code: int = 0
     boost_write: int = BOOST_BEFORE
     check_codes: bool = True
@@ -491,6 +492,7 @@ def params_text(case: Case) -> str:
         f"localparam real PD_TAU_NS = {_sv_real(c.tau_ns)};",
         f"localparam integer PD_SETTLE_CYCLES = {pd_settle_cycles(c)};",
         f"localparam integer TERM_OVERRIDE = {int(case.term_override)};",
+        f"localparam integer TRIM0_OVERRIDE = {int(case.trim0_override)};",
         f"localparam integer BOOST_CODE = {int(case.boost_code)};",
         f"localparam integer BOOST_WRITE = {int(case.boost_write)};",
         f"localparam integer EXP_TERM = {int(case.exp_term)};",
@@ -591,14 +593,17 @@ def _halves(replica) -> list[float]:
 
 
 def train(folder: Path, corner: str, replica, cmp_offset_v: float, boost_code: int,
-          model: Corrector, term_override: int | None = None) -> TrainResult:
+          model: Corrector, term_override: int | None = None,
+          trim0_override: int | None = None) -> TrainResult:
     """The real RTL in Icarus on the corner's model: the replica table (rcal_bench.ReplicaTable),
     the calibration comparator's input-referred offset (V), the boost code the model chose
     (written into BOOST before start), and the corrector (corrector_model: the phase delays and
     the detector from block simulations, with the bench's quadrature error). Returns the codes the
     sequencer left. With term_override, the bench writes that code into TERM with its override
     bit before start: the termination step is skipped (no replica is needed, replica may be None)
-    and only the trims and the boost code are trained.
+    and only the trims and the boost code are trained. With trim0_override, the bench writes that
+    code into TRIM0 with its override bit before start: the reference edge stays at it throughout
+    (the sequencer does not raise it for edges 1 and 3, and keeps the lowest code reading 1 there).
 
     A simulation that fails, garbled output or a failed check of the bench's own (a strobe before
     its model settled, a training that never ends) raises BenchError; time-outs are results, in
@@ -618,8 +623,12 @@ def train(folder: Path, corner: str, replica, cmp_offset_v: float, boost_code: i
         if not 0 <= int(term_override) <= 31:
             raise ValueError(f"termination code {term_override} is not 5 bits")
         vrep, vhalf, override = [0.0] * 32, [0.0] * 32, int(term_override)
+    if trim0_override is not None and not 0 <= int(trim0_override) <= 31:
+        raise ValueError(f"trim code {trim0_override} is not 5 bits")
+    trim0 = -1 if trim0_override is None else int(trim0_override)
     case = Case(name=f"train_{corner}", kind="train", corner=corner, vrep_v=vrep, vhalf_v=vhalf,
                 cal_offset_v=float(cmp_offset_v), corrector=model, term_override=override,
+                trim0_override=trim0,
                 boost_code=int(boost_code), boost_write=BOOST_BEFORE, check_codes=False)
     result = simulate(case, Path(folder) / "logic_train")
     if result.failures:

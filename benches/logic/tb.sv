@@ -342,6 +342,7 @@ module tb;
   task automatic start_training(input logic write_boost_first);
     reg_write(ASettle, {12'd0, 4'd2, PD_SETTLE_CYCLES[7:0], 8'd16});  // rounds 2, pd, rep as reset
     if (TERM_OVERRIDE >= 0) reg_write(ATerm, {24'd0, 1'b1, 2'd0, TERM_OVERRIDE[4:0]});
+    if (TRIM0_OVERRIDE >= 0) reg_write(ATrim0, {24'd0, 1'b1, 2'd0, TRIM0_OVERRIDE[4:0]});
     if (write_boost_first) reg_write(ABoost, {25'd0, 1'b1, 3'd0, BOOST_CODE[2:0]});
     word_cycle = 0;
     reg_write(ACtrl, 32'h0000_0003);  // start, idle kept, mode data
