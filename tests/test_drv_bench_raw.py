@@ -128,3 +128,82 @@ def test_boost_refuses_a_truncated_raw_file(tmp_path):
     raw.write_text(text[: len(text) // 3])
     with pytest.raises((rawfile.RawError, ValueError)):
         drv_bench.boost_analysis(folder, 0, VDD)
+
+
+# ---- drv_cap: the pads' small-signal figures from a known load (cap_analysis) --------------------
+#
+# Each pad is written as 50 ohm to AC ground beside its own capacitance, C_p on pad_p and C_n on
+# pad_n (unequal, so the two pads' currents must both count), and term and pad_esd alone (the C
+# drive) as 50 ohm beside C_c a pad. Driven +-0.5 V (BD) and +0.5 V on both (BC), as drv_cap drives:
+#   Zdd = vd / ((ip - in) / 2) = 2 / Y_avg, Y_avg = 1/50 + j w C_avg, C_avg = (C_p + C_n) / 2, so
+#   RL = -20 log10 (x / sqrt(4 + x^2)), x = w 50 ohm C_avg;  cpad_ff = C_avg;  cpad_added = C_avg - C_c;
+#   Scd11 = (S11 - S22) / 2, S_kk = (1 - 50 Y_k) / (1 + 50 Y_k) (the pads are not coupled);
+#   cin_ff = C_in, the A drive's input written as i = j w C_in v.
+
+CAP_F = np.arange(1e8, 3e10 + 1, 5e7)
+C_P, C_N, C_C, C_IN = 360e-15, 300e-15, 210e-15, 2e-15
+CAP_NAMES = ["i(a_iin)", "v(a_in_p)", "v(d_pad_p)", "v(d_pad_n)", "i(d_ip)", "i(d_in)", "v(m_pad_p)",
+             "v(m_pad_n)", "i(m_ip)", "i(m_in)", "v(c_pad_p)", "v(c_pad_n)", "i(c_ip)", "i(c_in)"]
+
+
+def write_ac_raw(path: Path, names: list[str], f: np.ndarray, columns: list[np.ndarray]) -> None:
+    """An ngspice ASCII raw file of one AC plot (complex values as re,im)."""
+    kinds = ["current" if n.startswith("i(") else "voltage" for n in names]
+    lines = ["Title: * synthetic drv_cap", "Date: Thu Jan  1 00:00:00  2026", "Plotname: AC Analysis",
+             "Flags: complex", f"No. Variables: {len(names) + 1}", f"No. Points: {f.size}", "Variables:",
+             "\t0\tfrequency\tfrequency"]
+    lines += [f"\t{k + 1}\t{n}\t{kind}" for k, (n, kind) in enumerate(zip(names, kinds))]
+    lines.append("Values:")
+    for j in range(f.size):
+        lines.append(f" {j}\t{f[j]:.15e},0.000000000000000e+00")
+        lines += [f"\t{c[j].real:.15e},{c[j].imag:.15e}" for c in columns]
+        lines.append("")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def synthetic_cap_run(folder: Path, codes=(0, 1), drop: str | None = None) -> Path:
+    f = CAP_F
+    w = 2 * np.pi * f
+    yp, yn, yc = 1 / 50 + 1j * w * C_P, 1 / 50 + 1j * w * C_N, 1 / 50 + 1j * w * C_C
+    one = np.ones(f.size, dtype=complex)
+    cols = {"i(a_iin)": 0.5j * w * C_IN, "v(a_in_p)": 0.5 * one,
+            "v(d_pad_p)": 0.5 * one, "v(d_pad_n)": -0.5 * one, "i(d_ip)": 0.5 * yp, "i(d_in)": -0.5 * yn,
+            "v(m_pad_p)": 0.5 * one, "v(m_pad_n)": 0.5 * one, "i(m_ip)": 0.5 * yp, "i(m_in)": 0.5 * yn,
+            "v(c_pad_p)": 0.5 * one, "v(c_pad_n)": -0.5 * one, "i(c_ip)": 0.5 * yc, "i(c_in)": -0.5 * yc}
+    names = [n for n in CAP_NAMES if n != drop]
+    folder.mkdir(parents=True, exist_ok=True)
+    for c in codes:
+        write_ac_raw(folder / f"drv_cap_{c}.raw", names, f, [cols[n] for n in names])
+    return folder
+
+
+def test_cap_analysis_of_a_known_load(tmp_path):
+    loads = drv_bench.cap_analysis(synthetic_cap_run(tmp_path), codes=(0, 1))
+    assert sorted(loads) == [0, 1]
+    figs = loads[1].figures
+    c_avg = (C_P + C_N) / 2
+
+    def rl(f):
+        x = 2 * np.pi * f * 50 * c_avg
+        return -20 * math.log10(x / math.sqrt(4 + x * x))
+
+    # an RC load's RL falls with f: the band's worst is at its top, 6.25 GHz
+    assert figs["rl_db"] == pytest.approx(rl(6.25e9), abs=1e-6)
+    assert figs["rl_worst_f_ghz"] == pytest.approx(6.25)
+    assert figs["rl_12g5_db"] == pytest.approx(rl(12.5e9), abs=1e-6)
+    assert figs["cpad_ff_1g"] == pytest.approx(c_avg * 1e15, rel=1e-6)
+    assert figs["cpad_added_ff_6g25"] == pytest.approx((c_avg - C_C) * 1e15, rel=1e-6)
+    assert figs["cin_ff_1g"] == pytest.approx(C_IN * 1e15, rel=1e-6)
+    w = 2 * np.pi * 12.5e9
+    s11, s22 = ((1 - 50 * (1 / 50 + 1j * w * c)) / (1 + 50 * (1 / 50 + 1j * w * c)) for c in (C_P, C_N))
+    assert figs["mode_conversion_12g5_db"] == pytest.approx(20 * math.log10(abs((s11 - s22) / 2)), abs=1e-6)
+    # a factor of 2 in the capacitance would move the return loss by several dB
+    x2 = 2 * np.pi * 12.5e9 * 50 * 2 * c_avg
+    assert abs(-20 * math.log10(x2 / math.sqrt(4 + x2 * x2)) - figs["rl_12g5_db"]) > 3
+
+
+def test_cap_analysis_refuses_a_missing_vector_or_file(tmp_path):
+    with pytest.raises(rawfile.RawError):
+        drv_bench.cap_analysis(synthetic_cap_run(tmp_path / "a", drop="i(d_in)"), codes=(0,))
+    with pytest.raises((FileNotFoundError, rawfile.RawError)):
+        drv_bench.cap_analysis(synthetic_cap_run(tmp_path / "b", codes=(0,)), codes=(0, 1))

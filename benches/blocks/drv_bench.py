@@ -382,9 +382,17 @@ def cap_sweep(folder: Path, corner: str, term_code: int, state: str) -> dict[int
     tokens = {"@VIN_P@": hi if state == "one" else lo, "@VIN_N@": lo if state == "one" else hi}
     tokens |= code_levels(term_code, 5, vdd, "C")
     run_folder, _ = run(folder / f"cap_{state}", corner, "drv_cap.sp", tokens, ["drv_cap_done"])
+    out = cap_analysis(run_folder)
+    _CAP_MEMO[key] = out
+    return out
+
+
+def cap_analysis(run_folder: Path, codes=CODES) -> dict[int, PadLoad]:
+    """The figures of one drv_cap run (one data state) from its raw files drv_cap_<code>.raw (see
+    cap_sweep and the deck's header)."""
     out = {}
-    for c in CODES:
-        raw = rawfile.read(run_folder / f"drv_cap_{c}.raw")
+    for c in codes:
+        raw = rawfile.read(Path(run_folder) / f"drv_cap_{c}.raw")
         f = raw.freq
         w = 2 * np.pi * f
         vec = raw.vec
@@ -410,7 +418,6 @@ def cap_sweep(folder: Path, corner: str, term_code: int, state: str) -> dict[int
                  "mode_conversion_db": float(np.max(mode[band])),
                  "mode_conversion_12g5_db": _at(f, mode, RL_NYQUIST_HZ).real}
         out[c] = PadLoad(f_hz=f, zdd=zdd, rl_db=rl, mode_db=mode, figures=figs)
-    _CAP_MEMO[key] = out
     return out
 
 
