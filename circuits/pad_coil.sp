@@ -31,8 +31,9 @@
 *     a symmetric T-coil (tcoil): 0.1 .. 6.25 GHz 17.2 dB and 12.5 GHz 9.45 dB at ss (figures in
 *                                 circuits/tcoil.sp): the DC swing is kept, the match is not as good
 *     the coil in series with the drains alone, the termination left at the pad: 9.90 dB in the
-*                                 band and 4.90 dB at 12.5 GHz at ss (Python on drv_cap's admittances,
-*                                 not a deck): below its resonance the drains' branch looks larger
+*                                 band and 4.90 dB at 12.5 GHz at ss (a scratch computation in Python
+*                                 on drv_cap's admittances, not kept, not a deck): below its
+*                                 resonance the drains' branch looks larger
 *   What it costs the other rows (the same runs): the DC swing loses R_dc / (100 ohm + R_dc):
 *   315.7 / 304.9 / 322.2 mVppd at the judged codes (318.3 / 307.9 / 324.4); each pad's output
 *   impedance rises by R_dc (low and high pad 49.5, 50.1 / 48.4, 49.2 / 49.0, 49.7 ohm); and since
@@ -57,8 +58,9 @@
 *   L_s    0.45 nH. The current-sheet expression for a planar spiral, L = mu0 n^2 d_avg c1 / 2
 *          (ln(c2 / rho) + c4 rho^2), with the octagonal coefficients c1 = 1.07, c2 = 2.29, c4 = 0.19,
 *          n = 2, d_avg = 66 um, fill rho = 0.18, gives 0.45 nH. Chosen from a sweep of 0.30 to
-*          0.65 nH (R_dc and R_p scaled with L, so Q stays) solved in Python on the driver's pad
-*          admittances from drv_cap (transistors; tt / ss / ff at the logic's codes): the 12.5 GHz
+*          0.65 nH (R_dc and R_p scaled with L, so Q stays), a scratch computation in Python (not
+*          kept) of this network on the driver's pad admittances from drv_cap (transistors; tt / ss /
+*          ff at the logic's codes; at 0.45 nH it agreed with the bench within 0.02 dB): the 12.5 GHz
 *          return loss at ss, the worst corner, is 10.5 dB at 0.30 nH, 12.7 at 0.40, 13.6 at 0.45,
 *          13.9 at 0.50 and 12.0 at 0.65 nH; 0.45 nH gives up 0.4 dB of it against 0.50 nH for
 *          11 % less R_dc (DC swing) and area, and keeps the band's worst above 18 dB.

@@ -38,8 +38,9 @@
 *           0.525 nH end to end (La + Lb + 2 k sqrt(La Lb)); the current-sheet expression for the
 *           whole spiral (octagonal c1 = 1.07, c2 = 2.29, c4 = 0.19, n = 2, d_avg = 74 um) gives
 *           0.53 nH. Chosen from a sweep of the halves (0.10 .. 0.30 nH, R_dc and R_p scaled with
-*           them) and k (0.3 .. 0.7), equal halves, this netlist's nodes solved in Python on the
-*           driver's pad admittances from drv_cap (transistors; tt / ss / ff at the logic's codes):
+*           them) and k (0.3 .. 0.7), equal halves: this netlist's nodes solved in a scratch Python
+*           computation (not kept) on the driver's pad admittances from drv_cap (transistors; tt /
+*           ss / ff at the logic's codes; at the chosen sizes within 0.02 dB of the bench at ss):
 *           the worst corner is ss, and its 12.5 GHz return loss stays within 9.42 .. 9.53 dB from
 *           0.15 nH to 0.2 nH and k 0.3 to 0.6; 0.175 nH with k 0.5 gives 9.94 / 9.44 / 10.96 dB
 *           (tt / ss / ff) and keeps the band's worst above 17.4 dB. A symmetric T-coil does not
