@@ -10,6 +10,9 @@ of the project keeps, so that blocks designed apart fit together. Where it refin
   blocks and are `.include`d by the benches.
 - A leaf holds transistors, R and C elements and wire loads, nothing else: no B, E, G, F, H source,
   no XSPICE model, no switch, no ideal delay. Bench-only elements live in `benches/`.
+  The pad coils (`pad_coil`, `tcoil`) are the one exception: they hold L and K elements, with their
+  series resistance and their own capacitance stated, R and C scaled by res_scale / cap_scale (the
+  inductance is set by the geometry and is not scaled). No lane or signoff cell uses them yet.
 - Each file opens with a header: what the block does; each port with direction, kind (CML, CMOS,
   bias, supply) and range; the figures it is designed to; an ASCII sketch; the corner it was run at.
   Every device group carries the reason for its size.

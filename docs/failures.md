@@ -342,3 +342,36 @@ transistors (schematic) at tt unless said otherwise.
     detector's and comparator's offsets add to 4.26 ps at seed 3, +4 ps. Note 78's design has not
     been run with doubled wires; the table docs/wires2x.md is of 0d86b89 and says so. Fix still to
     make: the comparator's offset cancelled, or a finer step at ss with the same range at ff.
+
+## The return loss at 12.5 GHz
+
+80. **Return loss at 12.5 GHz 5.70 / 5.63 / 5.83 dB (tt / ss / ff) against the stretch row's 8 dB**
+    (transistors, schematic; the CI run of 8c67d0d, and the same on the coil bench's runs of the
+    driver without coils).
+    - Cause: each side's capacitance sits in one node beside the 50 ohm termination, 327 / 335 fF
+      at 6.25 GHz at tt / ss (pad_esd's 200 fF x cap_scale, the drains of dcdrv and booster 119 fF,
+      term 4 to 12 fF), and |Gamma| = x / sqrt(4 + x^2) with x = w 50 ohm C. The pad's 200 fF alone
+      would leave 8.7 / 8.3 / 9.2 dB at 12.5 GHz, so no sizing of the driver reaches 8 dB with
+      margin: a series element has to stand between the pad and the drains.
+    - Attempts, each with an estimated coil (L elements with their series resistance, a lumped loss
+      for a Q of about 9 at 12.5 GHz, and capacitance to substrate and across the winding; the kit
+      has no inductor), at the logic's codes; figures tt / ss / ff:
+      1. The termination left at the pad and 0.45 nH in series with the drains alone (a scratch
+         computation in Python on drv_cap's pad admittances from transistors, not a deck): 10.02 /
+         9.90 / 10.10 dB in the band, 4.92 / 4.90 / 5.02 dB at 12.5 GHz. Below its resonance (about
+         22 GHz) the drains' branch looks larger from the pad, and the pad's 200 fF stays beside the
+         termination: the binding return-loss row would be lost at ss.
+      2. A 0.45 nH series coil between the drain node and the pad (circuits/pad_coil.sp in
+         tx_drv_coil; benches/blocks/coil_bench.py): 18.05 / 17.91 / 18.60 dB in the band, 14.41 /
+         13.55 / 16.46 dB at 12.5 GHz: the row is met at every corner. Its series resistance takes
+         about 1 % of the DC swing (304.9 mVppd at ss, from 307.9), and the boost rises at every
+         code, most at code 0 (-0.49 dB at ff, from -1.33).
+      3. A symmetric bridged T-coil (circuits/tcoil.sp in tx_drv_tcoil; halves of 0.175 nH, k = 0.5,
+         3 fF bridging): 17.43 / 17.21 / 18.18 dB in the band, 9.92 / 9.45 / 10.92 dB at 12.5 GHz:
+         met. DC swing kept (307.78 mVppd at ss); boost at code 7 9.12 / 7.13 / 9.49 dB (from 7.97 /
+         6.06 / 8.34); boost at code 0 -0.85 / -2.02 / -0.47 dB; largest step 1.86 / 1.85 / 1.80 dB.
+    - Standing: reachable with a coil on the block benches, but tx_drv and the lane carry none yet,
+      so the product's figure is unchanged and the row is printed as missed. Attempt 3 trades 0.86
+      dB of boost_low's margin at ff for 1.07 dB more of boost_high's at ss (today its thinnest
+      margin, 0.06 dB). Not run with either coil: the lane (eye, PRBS, the model's boost choice), the
+      driver's PRBS, idle and power benches, doubled wire loads, mismatch seeds and signoff.
