@@ -375,3 +375,14 @@ transistors (schematic) at tt unless said otherwise.
       dB of boost_low's margin at ff for 1.07 dB more of boost_high's at ss (today its thinnest
       margin, 0.06 dB). Not run with either coil: the lane (eye, PRBS, the model's boost choice), the
       driver's PRBS, idle and power benches, doubled wire loads, mismatch seeds and signoff.
+
+## CI on a loaded machine
+
+81. **The logic and flow benches timed out in a clean-clone CI run of a16147f** (ERROR spec, 16 of
+    26 items, after 7507 s): the logic bench had not finished after its 60 minutes, the flow after
+    its 45. Cause: the run shared the 8 cores with the doubled-wire runs (four bench processes, each
+    with its own pool of ngspice runs) and with block benches of the pad coils, about 20 processes
+    for 8 cores, so every bench ran at about half speed (the spec stage took 125 minutes against 57
+    in the run of 8c67d0d). Fix: CI runs alone on the machine; the two benches' time-outs are 90 and
+    60 minutes (39 and 18.5 minutes in the run of 8c67d0d beside the other benches). No figure of
+    that run is used.
