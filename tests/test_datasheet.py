@@ -1,0 +1,307 @@
+"""Tests of the datasheet generator (bandboost/datasheet.py) on the hand-written case in
+tests/cases/datasheet/: known worst values and margins, every limit form, both orders of unequal
+values, missing and garbled inputs, a row the report lacks, and the generated first line."""
+import shutil
+from pathlib import Path
+
+import pytest
+
+from bandboost import datasheet as ds
+
+ROOT = Path(__file__).resolve().parent.parent
+CASE = ROOT / "tests" / "cases" / "datasheet"
+
+
+@pytest.fixture
+def case(tmp_path):
+    """A copy of the case: run folder, limits and pending list, which a test may damage."""
+    dest = tmp_path / "case"
+    shutil.copytree(CASE, dest)
+    return dest
+
+
+@pytest.fixture
+def tree(tmp_path):
+    """A copy of the project's sources the static parts read, which a test may damage."""
+    root = tmp_path / "tree"
+    for rel in ["circuits/bandboost_tx.sp", "rtl/bbtx_logic.sv", "rtl/bbtx_pkg.sv", "rtl/bbtx_regs.sv",
+                "rtl/bbtx_seq.sv", "docs/wires2x.md", "docs/stat_eye_ss.png"]:
+        (root / rel).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(ROOT / rel, root / rel)
+    return root
+
+
+def make(case, root=ROOT):
+    return ds.generate(case / "run", "abc1234", "the test case's run", root=root,
+                       limits_path=case / "limits.toml", pending_path=case / "pending")
+
+
+def results(case):
+    run = ds.load_run(case / "run")
+    rows, _ = ds.load_limits(case / "limits.toml")
+    pending = ds.load_pending(case / "pending")
+    return {r.row.name: r for r in (ds.row_result(run, row, pending) for row in rows)}
+
+
+def cell(res, corner):
+    return next(c for c in res.cells if c.corner == corner)
+
+
+def _row(lo=None, hi=None):
+    return ds.Row("r", "blocks", "f", lo, hi, "u", "", False, ("tt", "ss", "ff"))
+
+
+# ---- margins and worst values ------------------------------------------------------------------------
+
+def test_margin_known_answers():
+    # tolerances: exact arithmetic on short decimals, 1e-9 covers binary rounding only
+    assert ds.margin(_row(lo=300), 307.9) == pytest.approx(7.9, abs=1e-9)      # lower limit
+    assert ds.margin(_row(hi=3), 2.91) == pytest.approx(0.09, abs=1e-9)        # upper limit
+    assert ds.margin(_row(hi=3), 3.4) == pytest.approx(-0.4, abs=1e-9)         # missed: negative
+    assert ds.margin(_row(lo=47, hi=53), 47.5) == pytest.approx(0.5, abs=1e-9)  # window, low side
+    assert ds.margin(_row(lo=47, hi=53), 52.8) == pytest.approx(0.2, abs=1e-9)  # window, high side
+    assert ds.margin(_row(lo=0), -1.0) == pytest.approx(-1.0, abs=1e-9)
+
+
+def test_worst_in_both_orders():
+    for values in ([1.0, 2.5, 0.5], [0.5, 2.5, 1.0]):
+        assert ds.worst(_row(hi=3), values) == 2.5
+        assert ds.worst(_row(lo=0), values) == 0.5
+    assert ds.worst(_row(lo=47, hi=53), [52.8, 47.5]) == 52.8
+    assert ds.worst(_row(lo=47, hi=53), [47.5, 52.8]) == 52.8
+    with pytest.raises(ds.DatasheetError):
+        ds.worst(_row(hi=3), [])
+
+
+def test_limit_text():
+    assert ds.limit_text(_row(lo=300)) == ">= 300"
+    assert ds.limit_text(_row(hi=3)) == "<= 3"
+    assert ds.limit_text(_row(lo=47, hi=53)) == "47 to 53"
+
+
+# ---- the case's rows -----------------------------------------------------------------------------------
+
+def test_case_rows_known_answers(case):
+    res = results(case)
+    # lower limit, judged at ss alone; tt and ff are the bench's figures, not judged
+    sw = cell(res["swing"], "ss")
+    assert sw.judged and sw.worst == 307.9 and sw.margin == pytest.approx(7.9, abs=1e-9)
+    assert not cell(res["swing"], "tt").judged and cell(res["swing"], "tt").worst == 318.3
+    assert res["swing"].status == "met"
+    # window: at ss 48.3, 47.5, 52.8, 49.0 -> 52.8 is nearest a limit (0.2 from 53)
+    z = cell(res["zout"], "ss")
+    assert z.worst == 52.8 and z.margin == pytest.approx(0.2, abs=1e-9) and len(z.values) == 4
+    # upper limit: ss 1.2, 2.91, 0.5 -> 2.91; ff 1.94, 0.68, 3.4 -> 3.4, missed
+    assert cell(res["spread"], "ss").worst == 2.91
+    assert cell(res["spread"], "ss").margin == pytest.approx(0.09, abs=1e-9)
+    assert cell(res["spread"], "ff").margin == pytest.approx(-0.4, abs=1e-9)
+    assert res["spread"].status == "**MISSED**"
+    # a stretch row missed gates nothing, and says so
+    assert res["rl12"].status.startswith("missed (stretch")
+    # the row the report lacks, named by pending
+    assert res["eye"].status.startswith("pending: the eye row's figure")
+    assert cell(res["eye"], "ss").worst is None
+    assert cell(res["energy"], "tt").margin == pytest.approx(1.153, abs=1e-9)
+
+
+def test_values_in_reversed_order_give_the_same_worst(case):
+    path = case / "run" / "spec" / "values.csv"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join([lines[0]] + lines[1:][::-1]) + "\n")
+    res = results(case)
+    assert cell(res["zout"], "ss").worst == 52.8
+    assert cell(res["spread"], "ss").worst == 2.91
+    assert cell(res["spread"], "ff").worst == 3.4
+
+
+def test_sheet_first_line_and_table(case):
+    text = make(case)
+    first = text.splitlines()[0]
+    assert first.startswith("Generated by `bandboost/datasheet.py`")
+    assert "signoff run signoff/bandboost.toml" in first and "abc1234" in first
+    assert "SIGNOFF FAIL" in first and "2026-12-19" in first and "do not edit" in first
+    line = next(ln for ln in text.splitlines() if ln.startswith("| zout |"))
+    assert "52.8 (+0.2), worst of 4" in line and "transistors" in line
+    line = next(ln for ln in text.splitlines() if ln.startswith("| spread |"))
+    assert "3.4 (-0.4)" in line and "MISSED" in line
+    line = next(ln for ln in text.splitlines() if ln.startswith("| rl12 (stretch) |"))
+    assert "5.63 (-2.37)" in line
+    # the boost table, the codes and the open items verbatim
+    assert "| ss | -2.9 | -1.73 | -0.73 | 0.44 | 1.52 | 2.75 | 4.54 | 6.06 |" in text
+    assert "| termination code (c0..c4), found by the logic | 16 | 26 | 8 |" in text
+    assert "datasheet            a key with no colon, printed verbatim" in text
+    assert "0.4 ps rms random jitter and 0.5 mV rms noise" in text
+
+
+# ---- what must fail ------------------------------------------------------------------------------------
+
+def test_row_missing_from_report_fails_unless_pending(case):
+    pending = case / "pending"
+    pending.write_text("datasheet   not written\n")
+    with pytest.raises(ds.DatasheetError, match="row eye"):
+        make(case)
+    # a glob key names it too
+    pending.write_text("bandboost:spec:ey*   left out\n")
+    assert "pending: left out" in make(case)
+
+
+def test_missing_report_fails(case, tmp_path):
+    (case / "run" / "report.json").unlink()
+    with pytest.raises(ds.DatasheetError, match="no report"):
+        make(case)
+    out = tmp_path / "sheet.md"
+    rc = ds.main([str(case / "run"), "--commit", "abc1234", "--limits", str(case / "limits.toml"),
+                  "--pending", str(case / "pending"), "--write", str(out)])
+    assert rc != 0 and not out.exists()
+
+
+def test_main_writes_the_sheet(case, tmp_path):
+    out = tmp_path / "sheet.md"
+    rc = ds.main([str(case / "run"), "--commit", "abc1234", "--run-name", "x", "--limits",
+                  str(case / "limits.toml"), "--pending", str(case / "pending"), "--write", str(out)])
+    assert rc == 0 and out.read_text().startswith("Generated by")
+
+
+@pytest.mark.parametrize("text", ["not json", "{}", '{"verdict": ""}'])
+def test_garbled_report_fails(case, text):
+    (case / "run" / "report.json").write_text(text)
+    with pytest.raises(ds.DatasheetError):
+        make(case)
+
+
+def test_missing_or_garbled_values_fail(case):
+    path = case / "run" / "spec" / "values.csv"
+    good = path.read_text()
+    path.write_text(good.replace("swing,ss,307.9,", "swing,ss,3o7.9,"))
+    with pytest.raises(ds.DatasheetError, match="holds"):
+        make(case)
+    path.write_text(good + "zout,ss\n")
+    with pytest.raises(ds.DatasheetError, match="garbled"):
+        make(case)
+    path.write_text("a,b\n1,2\n")
+    with pytest.raises(ds.DatasheetError, match="not a signoff values.csv"):
+        make(case)
+    path.unlink()
+    with pytest.raises(ds.DatasheetError, match="values.csv"):
+        make(case)
+
+
+def test_garbled_log_line_fails(case):
+    log = case / "run" / "spec" / "blocks" / "tt" / "command.log"
+    log.write_text(log.read_text().replace("boost_db_code_3 = 2.63", "boost_db_code_3 = 2.6.3"))
+    with pytest.raises(ds.DatasheetError, match="garbled figure line"):
+        make(case)
+
+
+def test_a_figure_the_sheet_needs_missing_fails(case):
+    log = case / "run" / "spec" / "blocks" / "ss" / "command.log"
+    log.write_text(log.read_text().replace("boost_db_code_3 = 0.44\n", ""))
+    with pytest.raises(ds.DatasheetError, match="printed no boost_db_code_3"):
+        make(case)
+    (case / "run" / "spec" / "lane" / "ff" / "command.log").unlink()
+    with pytest.raises(ds.DatasheetError, match="no log"):
+        make(case)
+
+
+def test_report_and_log_of_different_runs_fail(case):
+    log = case / "run" / "spec" / "blocks" / "ss" / "command.log"
+    log.write_text(log.read_text().replace("swing_mvppd = 307.9", "swing_mvppd = 301.2"))
+    with pytest.raises(ds.DatasheetError, match="swing at ss"):
+        make(case)
+
+
+def test_unequal_codes_of_the_two_stages_are_shown(case):
+    log = case / "run" / "spec" / "lane" / "ss" / "command.log"
+    log.write_text(log.read_text().replace("code_term = 26", "code_term = 27"))
+    assert "26 (lane stage: 27)" in make(case)
+
+
+def test_a_figure_printed_twice_unequal_fails(case):
+    log = case / "run" / "spec" / "blocks" / "tt" / "command.log"
+    log.write_text(log.read_text() + "code_term = 17\n")
+    with pytest.raises(ds.DatasheetError, match="unequal"):
+        make(case)
+
+
+# ---- the static parts ----------------------------------------------------------------------------------
+
+def test_static_parts_follow_the_sources():
+    regs, _ = ds.register_map(ROOT / "rtl" / "bbtx_regs.sv", ROOT / "rtl" / "bbtx_pkg.sv")
+    by = {r.name: r for r in regs}
+    assert by["TIMEOUT"].address == 0x24
+    f = {x.name: x for x in by["TIMEOUT"].fields}
+    assert (f["term"].hi, f["term"].lo, f["term"].reset) == (7, 0, 48)
+    assert (f["boost"].hi, f["boost"].lo, f["boost"].reset) == (31, 16, 4096)
+    assert [x.name for x in by["TRIM270"].fields] == ["ovr_code", "ovr_en", "code"]  # the shared group
+    assert {x.name: x.reset for x in by["CTRL"].fields}["idle"] == 1
+    _, _, ports = ds.analog_top(ROOT / "circuits" / "bandboost_tx.sp")
+    assert ports[0] == "d0" and ports[-2:] == ["vdd", "vss"] and "t270_4" in ports and "ckin180" in ports
+    lp = {p.name: p for p in ds.module_ports(ROOT / "rtl" / "bbtx_logic.sv", "bbtx_logic")}
+    assert lp["d_o"].width == 16 and lp["d_o"].direction == "output" and lp["reg_addr_i"].width == 8
+    assert [m[1] for m in ds.modes(ROOT / "rtl" / "bbtx_pkg.sv")] == ["Data", "Prbs7", "Prbs31", "Pattern"]
+
+
+def test_expand_ports():
+    assert ds.expand_ports("ckin0..270", "") == ["ckin0", "ckin90", "ckin180", "ckin270"]
+    assert ds.expand_ports("d0..d2", "") == ["d0", "d1", "d2"]
+    assert ds.expand_ports("tK_0..tK_1", "x (K = 0, 90)") == ["t0_0", "t0_1", "t90_0", "t90_1"]
+    assert ds.expand_ports("pad_p/n", "") == ["pad_p", "pad_n"]
+    with pytest.raises(ds.DatasheetError):
+        ds.expand_ports("d0..", "")
+
+
+def test_register_reset_unlike_the_register_block_fails(case, tree):
+    regs = tree / "rtl" / "bbtx_regs.sv"
+    regs.write_text(regs.read_text().replace("[7:0] term     RW  48", "[7:0] term     RW  47"))
+    with pytest.raises(ds.DatasheetError, match="TIMEOUT.term resets to 48"):
+        make(case, tree)
+
+
+def test_register_table_garbled_or_missing_fails(case, tree):
+    regs = tree / "rtl" / "bbtx_regs.sv"
+    good = regs.read_text()
+    regs.write_text(good.replace("[12:8] code    R   16  the code applied to c0..c4",
+                                 "[12:8] code    R   sixteen the code applied to c0..c4"))
+    with pytest.raises(ds.DatasheetError, match="no reset value"):
+        make(case, tree)
+    regs.write_text(good.replace("//   0x2C CYCLES   [31:0]", "//   0x2C CYCLES   [31:]"))
+    with pytest.raises(ds.DatasheetError, match="can't read"):
+        make(case, tree)
+    regs.write_text(good.replace("// Register map", "// The map"))
+    with pytest.raises(ds.DatasheetError, match="Register map"):
+        make(case, tree)
+
+
+def test_package_address_not_in_the_table_fails(case, tree):
+    pkg = tree / "rtl" / "bbtx_pkg.sv"
+    pkg.write_text(pkg.read_text().replace("AddrCycles  = 8'h2C;", "AddrCycles  = 8'h2C;\n  localparam logic [7:0] AddrSpare   = 8'h30;"))
+    with pytest.raises(ds.DatasheetError, match="disagree"):
+        make(case, tree)
+
+
+def test_undocumented_analog_port_fails(case, tree):
+    top = tree / "circuits" / "bandboost_tx.sp"
+    top.write_text(top.read_text().replace("+ s0 s1 pe_strobe pe iref", "+ s0 s1 pe_strobe pe spare iref"))
+    with pytest.raises(ds.DatasheetError, match="spare"):
+        make(case, tree)
+
+
+def test_wires2x_without_its_table_or_run_line_fails(case, tree):
+    w = tree / "docs" / "wires2x.md"
+    good = w.read_text()
+    w.write_text("\n".join(ln for ln in good.splitlines() if not ln.startswith("|")) + "\n")
+    with pytest.raises(ds.DatasheetError, match="no margin table"):
+        make(case, tree)
+    w.write_text("# a table\n" + good)
+    with pytest.raises(ds.DatasheetError, match="run"):
+        make(case, tree)
+    w.unlink()
+    with pytest.raises(ds.DatasheetError, match="wires2x"):
+        make(case, tree)
+
+
+def test_sequence_without_steps_fails(case, tree):
+    seq = tree / "rtl" / "bbtx_seq.sv"
+    seq.write_text(seq.read_text().replace("//   1. Termination", "//   Termination"))
+    with pytest.raises(ds.DatasheetError, match="numbered steps"):
+        make(case, tree)
