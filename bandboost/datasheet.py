@@ -390,10 +390,33 @@ def spec_table(results: list[RowResult], corners: dict[str, dict]) -> list[str]:
         folders = sorted({c.where for c in r.cells if c.where and c.judged})
         run_text = ", ".join(f"`{f}`" for f in folders) if folders else ""
         name = r.row.name + (" (stretch)" if r.row.stretch else "")
-        lines.append(f"| {name} | {r.row.about} | {limit_text(r.row)} | {r.row.unit} | "
+        about = r.row.about
+        if tuple(r.row.corners) != CORNERS:
+            about += f" (judged at {', '.join(r.row.corners)}: {r.row.reason})" if r.row.reason else \
+                f" (judged at {', '.join(r.row.corners)})"
+        lines.append(f"| {name} | {about} | {limit_text(r.row)} | {r.row.unit} | "
                      + " | ".join(cell_text(c) for c in r.cells)
                      + f" | {source_of(r.row)} | {r.row.bench}: {run_text} | {r.status} |")
     return lines
+
+
+def bench_commands(run: Run, benches: list[str]) -> list[tuple[str, str, str]]:
+    """(bench, corners it ran at, its command) from each run folder's command.log.cmd."""
+    out = []
+    for bench in benches:
+        ran = [c for c in CORNERS if (run.folder / "spec" / bench / c).is_dir()]
+        if not ran:
+            raise DatasheetError(f"the run has no folder of the {bench} bench under {run.folder / 'spec'}")
+        cmds = set()
+        for c in ran:
+            path = run.folder / "spec" / bench / c / "command.log.cmd"
+            if not path.is_file():
+                raise DatasheetError(f"no {path}")
+            line = path.read_text().strip().splitlines()[-1] if path.read_text().strip() else ""
+            m = re.search(r"-c '(.*)'$", line)
+            cmds.add(m.group(1) if m else line)
+        out.append((bench, ", ".join(ran), "; ".join(sorted(cmds))))
+    return out
 
 
 def _corner_short(c: dict) -> str:
@@ -860,12 +883,24 @@ def generate(run_dir: Path, commit: str, run_name: str, root: Path = ROOT, pendi
         raise DatasheetError("the register map has no CTRL.idle")
     L += ["", f"Electrical idle is CTRL.idle = 1 (reset value {idle.reset}): {idle.text}."]
     L += ["", "### Register map (rtl/bbtx_regs.sv, checked against rtl/bbtx_pkg.sv)", ""]
-    L += ["| address | register | bits | field | access | reset | what |", "|---|---|---|---|---|---|---|"]
+    L.append("32-bit registers at byte addresses on the word clock; the text of each field is the register "
+             "block's own. Registers listed together share one field layout (one a phase).")
+    L += ["", "| address | register | bits | field | access | reset | what |", "|---|---|---|---|---|---|---|"]
+    done_groups = set()
     for r in regs:
+        if r.group:
+            if r.group in done_groups:
+                continue
+            done_groups.add(r.group)
+            members = [x for x in regs if x.group == r.group]
+            addr = ", ".join(f"0x{x.address:02X}" for x in members)
+            name = ", ".join(x.name for x in members)
+        else:
+            addr, name = f"0x{r.address:02X}", r.name
         for f in r.fields:
-            L.append(f"| 0x{r.address:02X} | {r.name} | {f.bits} | {f.name} | {f.access} | "
+            L.append(f"| {addr} | {name} | {f.bits} | {f.name} | {f.access} | "
                      f"{'' if f.reset is None else f.reset} | {f.text} |")
-    L += ["", "The register block's own table:", "", "```"] + reg_table + ["```", ""]
+    L.append("")
     L += ["### Training sequence and its time-outs (rtl/bbtx_seq.sv)", "", "```"] + steps + ["```", ""]
     L += ["| register | field | bits | default (reset) | what |", "|---|---|---|---|---|"]
     for reg, f in tos:
@@ -884,6 +919,9 @@ def generate(run_dir: Path, commit: str, run_name: str, root: Path = ROOT, pendi
              "under its spec/.")
     L.append("")
     L += spec_table(results, corners)
+    L += ["", "The benches of the run (each run folder's command):", "", "| bench | corners run | command |", "|---|---|---|"]
+    benches = list(dict.fromkeys(r.bench for r in rows))
+    L += [f"| {b} | {c} | `{cmd}` |" for b, c, cmd in bench_commands(run, benches)]
     L.append("")
 
     # 3. doubled wire loads
