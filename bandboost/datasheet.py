@@ -812,9 +812,22 @@ def _corner_values(run: Run, bench: str, name: str) -> dict[str, float]:
     return {c: run.one(bench, c, name) for c in CORNERS}
 
 
+# Words for the power figures the benches print; a figure not listed is shown by its name alone.
+POWER_WORDS = {
+    "rcal_rep_on_uw": "calibration replica powered (termination calibration only), DC",
+    "rcal_rep_off_uw": "calibration replica off (cal_en = 0), DC",
+    "rcal_tran_on_uw": "calibration replica powered, in the calibration's transient run",
+    "rcal_tran_off_uw": "calibration replica off, in the calibration's transient run",
+}
+
+
+# Power figures of the data path's blocks (the driver's block benches' names).
+DATA_PATH_POWER = ("drv_power_", "drv_boost_power_", "mux_power", "clkbuf_power", "dcc_power")
+
+
 def _power_figures(run: Run) -> dict[str, dict[str, float]]:
     """Per-block power figures that the blocks and lane benches printed, by name and corner."""
-    pat = re.compile(r"^(drv_power_\w+|drv_boost_power_\w+|\w+_power_(?:mw|uw)(?:_\w+)?)$")
+    pat = re.compile(r"^(?:\w+_)?power(?:_\w+)?$|^\w+_(?:mw|uw)(?:_\w+)?$")
     out: dict[str, dict[str, float]] = {}
     for bench in ("blocks", "lane"):
         for c in CORNERS:
@@ -942,16 +955,18 @@ def generate(run_dir: Path, commit: str, run_name: str, root: Path = ROOT, pendi
              + " | ".join(fmt(energy[c] * 1e-12 * BIT_RATE_HZ * 1e3) for c in CORNERS) + " |")
     power = _power_figures(run)
     if power:
-        L += ["", "Per-block power that the benches printed (transistors, mW or uW as the name says):", "",
+        L += ["", "Power figures that the benches printed (transistors; mW or uW as the name ends; a figure "
+                  "printed more than once at a corner shows its last value):", "",
               "| figure | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
         for name in sorted(power):
-            L.append(f"| {name} | " + " | ".join(fmt(power[name][c]) if c in power[name] else "not printed"
-                                                  for c in CORNERS) + " |")
-    else:
-        L += ["", "By block: this run printed no per-block power figure (its blocks and lane benches print "
-                  "none), so the lane's total above is the only energy figure of the run. The driver's block "
-                  "benches print supply power by block (`benches/blocks/drv_bench.py op` and `prbs`) outside "
-                  "signoff; they were not part of this run."]
+            words = POWER_WORDS.get(name.partition(".")[2], "")
+            L.append(f"| {name}{': ' + words if words else ''} | "
+                     + " | ".join(fmt(power[name][c]) if c in power[name] else "not printed" for c in CORNERS) + " |")
+    if not any(n.partition(".")[2].startswith(DATA_PATH_POWER) for n in power):
+        L += ["", "By block: this run printed no power figure of the data path's blocks (pre-driver, DC driver, "
+                  "booster, mux4, clock buffers, bias), so the lane's total above is the only data-path energy "
+                  "figure of the run. The driver's block benches print supply power by block "
+                  "(`benches/blocks/drv_bench.py op` and `prbs`) outside signoff; they were not part of this run."]
     L += ["", "### Boost at 12.5 GHz over 781.25 MHz by code (dB; transistors, `spec/blocks/C`)", ""]
     L += ["| code | " + " | ".join(str(k) for k in BOOST_CODES) + " |", "|---|" + "---|" * len(BOOST_CODES)]
     for c in CORNERS:
