@@ -1032,6 +1032,16 @@ def generate(run_dir: Path, commit: str, run_name: str, root: Path = ROOT, pendi
             ln = run.one("lane", c, name)
             cells.append(fmt(b) if b == ln else f"{fmt(b)} (lane stage: {fmt(ln)})")
         L.append(f"| {label} | " + " | ".join(cells) + " |")
+    flags = {}
+    for c in CORNERS:
+        named = {n[len("logic_flag_"):]: run.one("blocks", c, n) for n in run.log("blocks", c) if n.startswith("logic_flag_")}
+        if not named:
+            raise DatasheetError(f"the blocks bench at {c} printed no logic_flag_* (the training's time-out flags)")
+        flags[c] = named
+    names = sorted({n for c in CORNERS for n in flags[c]})
+    L.append(f"| training's flags set ({', '.join(names)}) | "
+             + " | ".join(", ".join(f"{n} {fmt(flags[c][n])}" if n in flags[c] else f"{n} not printed" for n in names)
+                          if any(flags[c].get(n) for n in names) else "none (all 0)" for c in CORNERS) + " |")
     cyc = _corner_values(run, "blocks", "logic_cycles")
     L.append("| training, start to done (word cycles; us) | "
              + " | ".join(f"{fmt(cyc[c])}; {fmt(cyc[c] * WORD_CYCLE_NS / 1e3)}" for c in CORNERS) + " |")
