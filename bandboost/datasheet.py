@@ -173,8 +173,10 @@ def source_of(row: Row) -> str:
 
 def fmt(v: float) -> str:
     """Four significant digits; a whole number (a count, a code) in full."""
-    if float(v).is_integer() and abs(v) < 1e12:
+    if float(v).is_integer() and abs(v) < 1e5:
         return str(int(v))
+    if abs(v) >= 1e5:
+        return f"{v:.5g}"   # a large count as the bench printed it (6 digits), not padded with zeros
     return f"{v:.4g}"
 
 
@@ -335,8 +337,10 @@ def row_result(run: Run, row: Row, pending: list[tuple[str, str]]) -> RowResult:
             if values:
                 w = worst(row, values)
                 cells.append(Cell(corner, False, tuple(values), w, margin(row, w), where, "not judged"))
-            else:
+            elif run.has_log(row.bench, corner):
                 cells.append(Cell(corner, False, (), None, None, "", "not judged"))
+            else:
+                cells.append(Cell(corner, False, (), None, None, "", "not judged (no run at this corner)"))
     if missing and reason is None:
         raise DatasheetError(f"the report holds no value of row {row.name} at {', '.join(missing)}, "
                              "and signoff/pending does not name it")
@@ -953,6 +957,9 @@ def generate(run_dir: Path, commit: str, run_name: str, root: Path = ROOT, pendi
     L.append("| lane, every supply (pJ/bit; transistors, `spec/lane/C`) | " + " | ".join(fmt(energy[c]) for c in CORNERS) + " |")
     L.append(f"| the same as power at {BIT_RATE_HZ / 1e9:g} Gb/s (mW) | "
              + " | ".join(fmt(energy[c] * 1e-12 * BIT_RATE_HZ * 1e3) for c in CORNERS) + " |")
+    L += ["", "energy_pj is the lane bench's energy per counted bit from the lane's supply and the far-end "
+              "termination's supply (both at vdd; the DC-coupled receiver's termination carries part of the "
+              "driver's current); the bench clocks' sources and the bench's model of the logic are not counted."]
     power = _power_figures(run)
     if power:
         L += ["", "Power figures that the benches printed (transistors; mW or uW as the name ends; a figure "
