@@ -226,7 +226,13 @@ def read_values(path: Path) -> dict[tuple[str, str], list[float]]:
     return out
 
 
+VERDICTS = ("PASS", "OPEN", "PARTIAL", "FAIL", "ERROR")
+
+
 def read_report(path: Path) -> dict:
+    """report.json, with its verdict as signoff's last line prints it (`SIGNOFF WORD ...`) in
+    data["verdict_line"]. The verdict is the report's `verdict` entry: a string, or an object holding
+    one; a verdict that is none of signoff's five words is garbled and fails."""
     path = Path(path)
     if not path.is_file():
         raise DatasheetError(f"no report {path}")
@@ -234,12 +240,22 @@ def read_report(path: Path) -> dict:
         data = json.loads(path.read_text())
     except json.JSONDecodeError as error:
         raise DatasheetError(f"{path}: not JSON ({error})") from error
-    if not isinstance(data, dict) or not isinstance(data.get("verdict"), str) or not data["verdict"].strip():
+    if not isinstance(data, dict) or "verdict" not in data:
         raise DatasheetError(f"{path}: no verdict")
-    verdict = data["verdict"].strip()
-    if not verdict.startswith("SIGNOFF "):
-        verdict = "SIGNOFF " + verdict
-    data["verdict_line"] = verdict
+    v = data["verdict"]
+    if isinstance(v, dict):
+        strings = [x for x in v.values() if isinstance(x, str)]
+        v = next((x for x in strings if re.match(r"^(?:SIGNOFF )?[A-Z]+\b", x.strip())
+                  and re.match(r"^(?:SIGNOFF )?([A-Z]+)", x.strip()).group(1) in VERDICTS), None)
+    if not isinstance(v, str) or not v.strip():
+        raise DatasheetError(f"{path}: no verdict")
+    line = v.strip()
+    if not line.startswith("SIGNOFF "):
+        line = "SIGNOFF " + line
+    m = re.match(r"^SIGNOFF ([A-Z]+)\b", line)
+    if not m or m.group(1) not in VERDICTS:
+        raise DatasheetError(f"{path}: verdict {v!r} is none of {', '.join(VERDICTS)}")
+    data["verdict_line"] = line
     return data
 
 
