@@ -8,7 +8,7 @@ OUT ?= build/run/$(CORNER)
 CONFIG := signoff/bandboost.toml
 
 .DEFAULT_GOAL := help
-.PHONY: help setup test lane blocks logic model trace channel plots uiplot wires2x flow flowplot signoff lock
+.PHONY: help setup test lane blocks logic model trace channel plots uiplot wires2x flow flowplot datasheet signoff lock
 
 help: ## print the targets
 	@grep -E '^[a-z0-9_-]+:.*## ' $(MAKEFILE_LIST) | awk -F':.*## ' '{printf "  %-10s %s\n", $$1, $$2}'
@@ -61,6 +61,13 @@ flow: ## the logic's stock OpenROAD flow (asap7) in FLOW_WORK: prints route viol
 
 flowplot: ## the routed logic of the flow run in FLOW_WORK, to docs/flow_routed.png (KLayout; FLOW_RUN names the run)
 	$${PYTHON_EXE:-$(PYTHON)} flow/plot_routed.py $(FLOW_WORK) docs/flow_routed.png --run "$(FLOW_RUN)"
+
+# RUN: a signoff run's output folder; RUN_COMMIT and RUN_NAME name that run in the sheet's first line
+RUN ?= build/signoff/bandboost
+RUN_COMMIT ?=
+RUN_NAME ?= signoff run in this tree
+datasheet: setup ## docs/datasheet.md from the signoff run in RUN and the sources: every row at tt, ss, ff, codes, boost, eye, energy, open items
+	$(PYTHON) -m bandboost.datasheet $(RUN) $(if $(RUN_COMMIT),--commit $(RUN_COMMIT)) --run-name "$(RUN_NAME)" --write docs/datasheet.md
 
 signoff: ## the project's sign-off, whole (only SIGNOFF PASS is signed off)
 	signoff run $(CONFIG)
