@@ -845,6 +845,47 @@ POWER_WORDS = {
 DATA_PATH_POWER = ("drv_power_", "drv_boost_power_", "mux_power", "clkbuf_power", "dcc_power")
 
 
+# The supplies of the driver's boost bench (benches/blocks/drv_boost.sp), each at vdd, and what each feeds.
+BOOST_SUPPLIES = (
+    ("vdd_cur", "the driver, tx_drv: pre-driver, DC driver, booster, both terminations"),
+    ("far_cur", "the far-end termination, 50 ohm a side to vdd (part of the driver's current)"),
+    ("mux_cur", "mux4"),
+    ("ck_cur", "the four clock buffers"),
+    ("bias_cur", "bias"),
+)
+
+
+def boost_run_energy(run_dir: Path, corner: str, code: int, vdd: float, analysis=None) -> dict[str, float]:
+    """Energy per bit (pJ) by supply of the blocks stage's drv_boost run at a boost code, from its raw
+    file (spec/blocks/CORNER/drv/boost_CODE/drv_boost.raw) through drv_bench.boost_analysis, which
+    averages each supply's power over the pattern's low-frequency periods and its 1010 run. energy =
+    power / 25 Gb/s. A missing run or supply fails."""
+    folder = Path(run_dir) / "spec" / "blocks" / corner / "drv" / f"boost_{code}"
+    if not (folder / "drv_boost.raw").is_file():
+        raise DatasheetError(f"no drv_boost run at code {code}: {folder / 'drv_boost.raw'}")
+    if analysis is None:
+        blocks = str(ROOT / "benches" / "blocks")
+        if blocks not in sys.path:
+            sys.path.insert(0, blocks)
+        import drv_bench  # the bench's own analysis of its raw file
+
+        analysis = drv_bench.boost_analysis
+    try:
+        power = analysis(folder, code, vdd).power_w
+    except Exception as error:  # a garbled or short raw file: the bench's own reader refuses it
+        raise DatasheetError(f"{folder}: the drv_boost run could not be read: {error}") from error
+    missing = [name for name, _ in BOOST_SUPPLIES if name not in power]
+    if missing:
+        raise DatasheetError(f"{folder}: no power of {', '.join(missing)}")
+    out = {}
+    for name, _ in BOOST_SUPPLIES:
+        w = float(power[name])
+        if not math.isfinite(w) or w < 0:
+            raise DatasheetError(f"{folder}: the power of {name} is {w!r}")
+        out[name] = w / BIT_RATE_HZ * 1e12
+    return out
+
+
 def _power_figures(run: Run) -> dict[str, dict[str, float]]:
     """Per-block power figures that the blocks and lane benches printed, by name and corner."""
     pat = re.compile(r"^(?:\w+_)?power(?:_\w+)?$|^\w+_(?:mw|uw)(?:_\w+)?$")
@@ -858,8 +899,9 @@ def _power_figures(run: Run) -> dict[str, dict[str, float]]:
 
 
 def generate(run_dir: Path, commit: str, run_name: str, root: Path = ROOT, pending_path: Path | None = None,
-             limits_path: Path | None = None, date: str | None = None) -> str:
-    """The sheet's text (see the module's docstring); date overrides the run's date."""
+             limits_path: Path | None = None, date: str | None = None, boost_analysis=None) -> str:
+    """The sheet's text (see the module's docstring); date overrides the run's date; boost_analysis
+    replaces drv_bench.boost_analysis (for tests)."""
     root = Path(root)
     run = load_run(run_dir)
     rows, corners = load_limits(limits_path or root / "signoff" / "bandboost.limits.toml")
@@ -996,6 +1038,19 @@ def generate(run_dir: Path, commit: str, run_name: str, root: Path = ROOT, pendi
                   "booster, mux4, clock buffers, bias), so the lane's total above is the only data-path energy "
                   "figure of the run. The driver's block benches print supply power by block "
                   "(`benches/blocks/drv_bench.py op` and `prbs`) outside signoff; they were not part of this run."]
+    codes = {c: int(run.one("blocks", c, "code_boost")) for c in CORNERS}
+    by_supply = {c: boost_run_energy(run.folder, c, codes[c], float(corners[c]["vdd"]), boost_analysis)
+                 for c in CORNERS}
+    L += ["", "By supply, at each corner's boost code (" + ", ".join(f"{c} {codes[c]}" for c in CORNERS)
+          + "), from the blocks stage's boost runs (`spec/blocks/C/drv/boost_CODE`; transistors): the driver "
+            "driven by mux4 and four clock buffers from the bench clocks, into 50 ohm a side; each supply's "
+            "power averaged over the boost pattern's low-frequency periods and its 1010 run "
+            "(drv_bench.boost_analysis), divided by 25 Gb/s. That pattern is not PRBS7: the lane's total "
+            "above is the measured figure.", "",
+          "| supply (pJ/bit) | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
+    for name, words in BOOST_SUPPLIES:
+        L.append(f"| {words} | " + " | ".join(fmt(by_supply[c][name]) for c in CORNERS) + " |")
+    L.append("| sum | " + " | ".join(fmt(sum(by_supply[c].values())) for c in CORNERS) + " |")
     L += ["", "### Boost at 12.5 GHz over 781.25 MHz by code (dB; transistors, `spec/blocks/C`)", ""]
     L += ["| code | " + " | ".join(str(k) for k in BOOST_CODES) + " |", "|---|" + "---|" * len(BOOST_CODES)]
     for c in CORNERS:

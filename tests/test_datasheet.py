@@ -5,6 +5,7 @@ import shutil
 from pathlib import Path
 
 import pytest
+from types import SimpleNamespace
 
 from bandboost import datasheet as ds
 
@@ -17,7 +18,22 @@ def case(tmp_path):
     """A copy of the case: run folder, limits and pending list, which a test may damage."""
     dest = tmp_path / "case"
     shutil.copytree(CASE, dest)
+    # the boost runs' raw files that the energy section reads (empty: fake_boost_analysis stands in
+    # for drv_bench's analysis of them, so the case holds no waveform)
+    for corner, code in (("tt", 5), ("ss", 6), ("ff", 5)):
+        raw = dest / "run" / "spec" / "blocks" / corner / "drv" / f"boost_{code}" / "drv_boost.raw"
+        raw.parent.mkdir(parents=True)
+        raw.write_bytes(b"")
     return dest
+
+
+# mW by supply that fake_boost_analysis returns: the sum, 25 mW, is 1.0 pJ/bit at 25 Gb/s
+FAKE_MW = {"vdd_cur": 12.5, "far_cur": 5.0, "mux_cur": 2.5, "ck_cur": 2.5, "bias_cur": 2.5}
+
+
+def fake_boost_analysis(folder, code, vdd):
+    assert Path(folder).name == f"boost_{code}" and vdd > 0.6
+    return SimpleNamespace(power_w={k: v * 1e-3 for k, v in FAKE_MW.items()})
 
 
 @pytest.fixture
@@ -33,7 +49,8 @@ def tree(tmp_path):
 
 def make(case, root=ROOT):
     return ds.generate(case / "run", "abc1234", "the test case's run", root=root,
-                       limits_path=case / "limits.toml", pending_path=case / "pending")
+                       limits_path=case / "limits.toml", pending_path=case / "pending",
+                       boost_analysis=fake_boost_analysis)
 
 
 def results(case):
@@ -155,7 +172,9 @@ def test_missing_report_fails(case, tmp_path):
     assert rc != 0 and not out.exists()
 
 
-def test_main_writes_the_sheet(case, tmp_path):
+def test_main_writes_the_sheet(case, tmp_path, monkeypatch):
+    real = ds.boost_run_energy
+    monkeypatch.setattr(ds, "boost_run_energy", lambda r, c, k, v, a=None: real(r, c, k, v, fake_boost_analysis))
     out = tmp_path / "sheet.md"
     rc = ds.main([str(case / "run"), "--commit", "abc1234", "--run-name", "x", "--limits",
                   str(case / "limits.toml"), "--pending", str(case / "pending"), "--write", str(out)])
@@ -326,3 +345,34 @@ def test_power_figures_by_block(case):
     assert "printed no power figure of the data path" not in text
     line = next(ln for ln in text.splitlines() if ln.startswith("| blocks.drv_power_predrv_mw"))
     assert "| 9.39 | not printed | not printed |" in line
+
+
+def test_boost_run_energy_known_answer_and_refusals(case):
+    run = case / "run"
+    e = ds.boost_run_energy(run, "tt", 5, 0.7, fake_boost_analysis)
+    assert e["vdd_cur"] == pytest.approx(0.5) and e["far_cur"] == pytest.approx(0.2)
+    assert sum(e.values()) == pytest.approx(1.0)  # 25 mW at 25 Gb/s
+    with pytest.raises(ds.DatasheetError):  # no run at that code
+        ds.boost_run_energy(run, "tt", 7, 0.7, fake_boost_analysis)
+    with pytest.raises(ds.DatasheetError):  # a supply missing
+        ds.boost_run_energy(run, "tt", 5, 0.7, lambda f, c, v: SimpleNamespace(power_w={"vdd_cur": 1e-3}))
+    with pytest.raises(ds.DatasheetError):  # a negative power
+        bad = dict(FAKE_MW, mux_cur=-1.0)
+        ds.boost_run_energy(run, "tt", 5, 0.7, lambda f, c, v: SimpleNamespace(power_w={k: x * 1e-3 for k, x in bad.items()}))
+
+
+def test_sheet_energy_by_supply(case):
+    text = make(case)
+    assert "By supply, at each corner's boost code (tt 5, ss 6, ff 5)" in text
+    row = next(line for line in text.splitlines() if line.startswith("| the driver, tx_drv"))
+    assert row.count("0.5") == 3, row
+    assert "| sum | 1 | 1 | 1 |" in text
+
+
+def test_an_unreadable_boost_run_fails(case, tmp_path):
+    # the case's raw files are empty: drv_bench's own reader refuses them, and so does the sheet
+    with pytest.raises(ds.DatasheetError):
+        ds.boost_run_energy(case / "run", "tt", 5, 0.7)
+    rc = ds.main([str(case / "run"), "--commit", "abc1234", "--run-name", "x", "--limits",
+                  str(case / "limits.toml"), "--pending", str(case / "pending"), "--write", str(tmp_path / "s.md")])
+    assert rc == 1 and not (tmp_path / "s.md").exists()
