@@ -59,6 +59,10 @@ On a fresh machine with the tools below (ngspice 45, Icarus Verilog, Yosys, the 
     make flow              # the logic's stock OpenROAD flow (asap7, slow and fast corners, 5 % derate)
                            # through detailed routing: violations, worst slacks, clock periods, derate
     make flowplot          # the routed logic of the flow run to docs/flow_routed.png (KLayout)
+    make datasheet RUN=DIR RUN_COMMIT=H RUN_NAME="..."
+                           # docs/datasheet.md from a signoff run's folder (report, values, the benches'
+                           # logs and raw files) and the sources; fails on a missing or garbled input, or
+                           # on a row the report lacks that signoff/pending does not name
     python3 -m bandboost.model --touchstone FILE --ports 1,2,3,4 --corner ss --inputs DIR
                            # a chip team's 4-port channel (ports: near p, near n, far p, far n) with the
                            # driver's responses of a model run folder DIR (or --run DIR to run the driver
@@ -267,10 +271,13 @@ results.
 
 | path | what |
 |---|---|
-| `circuits/` | one leaf block a file (`.subckt` with the ports of docs/blocks.md), and the composite levels `dcc.sp`, `phase_det.sp`, `tx_drv.sp`, `rcal.sp`, `bandboost_tx.sp` |
+| `circuits/` | one leaf block a file (`.subckt` with the ports of docs/blocks.md), and the composite levels `dcc.sp`, `phase_det.sp`, `tx_drv.sp`, `rcal.sp`, `bandboost_tx.sp`; the pad coils `pad_coil.sp` and `tcoil.sp` with the driver variants that hold them, `tx_drv_coil.sp` and `tx_drv_tcoil.sp` (not in the lane) |
 | `rtl/` | the logic, one SystemVerilog module a file (top `bbtx_logic`): PRBS7 and PRBS31 generators, the word source, the 32:16 stage, the register block, the sequencer |
 | `benches/lane.py`, `benches/lane_deck.py`, `benches/lane_logic.sv` | the command bench: calibration blocks, the corrector's blocks, training, the model's choice, the driver's block benches, the UI spread over mismatch seeds, then the whole lane deck, its words from the RTL through d_cosim (`lane_logic.sv` is the bench's wrapper of the RTL) |
 | `benches/wires2x.py` | the doubled-wire-load run at ss and its margin table (`make wires2x`) |
+| `benches/blocks/coil_bench.py` | the pad coils' bench: the driver's cap, boost and output-impedance decks with `tx_drv_coil` or `tx_drv_tcoil` put in, beside the driver without coils (failure note 80; no lane or signoff cell uses the coils) |
+| `bandboost/datasheet.py` | the datasheet's generator (`make datasheet`): docs/datasheet.md from one signoff run and the sources |
+| `tests/faults/` | the four planted slips that signoff applies to copies of the project (`[[fault]]` in signoff/bandboost.toml), each a patch whose first lines say it is a deliberate test bug |
 | `flow/` | the logic's stock OpenROAD flow: `run.sh` (ORFS on asap7), `config.mk`, the SDC in ps, the scripts before and after the clock tree, the report run in the final database, `read_reports.py` (the bench's figures) and `plot_routed.py` |
 | `benches/blocks/` | the block benches (decks and their scripts: drv_bench, rcal_bench, term_bench, clock_path and dcc_bench, pd_bench, ui_bench, ...) |
 | `benches/logic/` | the logic bench (`tb.sv`, `logic_bench.py`) and the training-trace plot |
