@@ -227,7 +227,7 @@ def table(out: Path, limits: Path = LIMITS, pending: Path = PENDING, w1_values: 
         "judged); margin is how far it lies inside the limit, negative when the row is missed. Wall times: "
         + ", ".join(f"{k} {v['wall_s'] / 60:.0f} min" for k, v in info["runs"].items()) + "."
         + ("" if by_row is None else f" The wire_scale 1 column is the ss values of {w1_run} (signoff's "
-           "spec/values.csv), the same commit."),
+           "spec/values.csv)."),
         "",
         "| row | source | limit | unit | wire_scale 1 | margin | wire_scale 2 | margin | margin moved | at wire_scale 2 |",
         "|---|---|---|---|---|---|---|---|---|---|",
