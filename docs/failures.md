@@ -342,6 +342,9 @@ transistors (schematic) at tt unless said otherwise.
     detector's and comparator's offsets add to 4.26 ps at seed 3, +4 ps. Note 78's design has not
     been run with doubled wires; the table docs/wires2x.md is of 0d86b89 and says so. Fix still to
     make: the comparator's offset cancelled, or a finer step at ss with the same range at ff.
+    Run again on note 78's design (make wires2x, doubled-wire runs of a16147f): 2.78 ps at seed 5,
+    +4 ps, met with 0.22 ps to spare, and every other row judged at ss met (docs/wires2x.md). The
+    fixes named above are still not made; they would widen that margin.
 
 ## The return loss at 12.5 GHz
 
