@@ -841,9 +841,6 @@ POWER_WORDS = {
 }
 
 
-# Power figures of the data path's blocks (the driver's block benches' names).
-DATA_PATH_POWER = ("drv_power_", "drv_boost_power_", "mux_power", "clkbuf_power", "dcc_power")
-
 
 # The supplies of the driver's boost bench (benches/blocks/drv_boost.sp), each at vdd, and what each feeds.
 BOOST_SUPPLIES = (
@@ -1033,11 +1030,6 @@ def generate(run_dir: Path, commit: str, run_name: str, root: Path = ROOT, pendi
             words = POWER_WORDS.get(name.partition(".")[2], "")
             L.append(f"| {name}{': ' + words if words else ''} | "
                      + " | ".join(fmt(power[name][c]) if c in power[name] else "not printed" for c in CORNERS) + " |")
-    if not any(n.partition(".")[2].startswith(DATA_PATH_POWER) for n in power):
-        L += ["", "By block: this run printed no power figure of the data path's blocks (pre-driver, DC driver, "
-                  "booster, mux4, clock buffers, bias), so the lane's total above is the only data-path energy "
-                  "figure of the run. The driver's block benches print supply power by block "
-                  "(`benches/blocks/drv_bench.py op` and `prbs`) outside signoff; they were not part of this run."]
     codes = {c: int(run.one("blocks", c, "code_boost")) for c in CORNERS}
     by_supply = {c: boost_run_energy(run.folder, c, codes[c], float(corners[c]["vdd"]), boost_analysis)
                  for c in CORNERS}

@@ -338,11 +338,9 @@ def test_power_figures_by_block(case):
     text = make(case)
     line = next(ln for ln in text.splitlines() if ln.startswith("| blocks.rcal_rep_on_uw"))
     assert "| 5011 | 4620 | 5400 |" in line
-    assert "printed no power figure of the data path" in text
     log = case / "run" / "spec" / "blocks" / "tt" / "command.log"
     log.write_text(log.read_text() + "drv_power_predrv_mw = 9.39\n")
     text = make(case)
-    assert "printed no power figure of the data path" not in text
     line = next(ln for ln in text.splitlines() if ln.startswith("| blocks.drv_power_predrv_mw"))
     assert "| 9.39 | not printed | not printed |" in line
 
