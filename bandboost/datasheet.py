@@ -293,10 +293,23 @@ class Run:
         return values[0]
 
 
-def load_run(folder: Path) -> Run:
+def load_run(folder: Path, unfinished: str | None = None) -> Run:
+    """The run folder. With unfinished (why the run has no report yet, e.g. its faults stage still
+    running), report.json must be absent and the sheet is made from the spec stage's values and logs,
+    its verdict line saying so; without it a missing report fails."""
     folder = Path(folder)
     if not folder.is_dir():
         raise DatasheetError(f"no run folder {folder}")
+    if unfinished is not None:
+        if not unfinished.strip():
+            raise DatasheetError("--unfinished needs the reason the run has no report yet")
+        if (folder / "report.json").exists():
+            raise DatasheetError(f"{folder} has its report: make the sheet from it, without --unfinished")
+        values_path = folder / "spec" / "values.csv"
+        report = {"verdict_line": f"none yet, the run's report is not written: {unfinished.strip()}",
+                  "date": time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime(values_path.stat().st_mtime))
+                  if values_path.is_file() else None}
+        return Run(folder, report, read_values(values_path))
     report = read_report(folder / "report.json")
     values = read_values(folder / "spec" / "values.csv")
     return Run(folder, report, values)
@@ -896,11 +909,12 @@ def _power_figures(run: Run) -> dict[str, dict[str, float]]:
 
 
 def generate(run_dir: Path, commit: str, run_name: str, root: Path = ROOT, pending_path: Path | None = None,
-             limits_path: Path | None = None, date: str | None = None, boost_analysis=None) -> str:
+             limits_path: Path | None = None, date: str | None = None, boost_analysis=None,
+             unfinished: str | None = None) -> str:
     """The sheet's text (see the module's docstring); date overrides the run's date; boost_analysis
     replaces drv_bench.boost_analysis (for tests)."""
     root = Path(root)
-    run = load_run(run_dir)
+    run = load_run(run_dir, unfinished)
     rows, corners = load_limits(limits_path or root / "signoff" / "bandboost.limits.toml")
     pending_file = pending_path or root / "signoff" / "pending"
     pending = load_pending(pending_file)
@@ -1143,12 +1157,15 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--pending", default=None, help="the pending list (default signoff/pending)")
     parser.add_argument("--limits", default=None, help="the limits file (default signoff/bandboost.limits.toml)")
     parser.add_argument("--date", default=None, help="the run's date (default: report.json's, else its file time)")
+    parser.add_argument("--unfinished", default=None,
+                        help="why the run has no report.json yet: the sheet is made from its spec stage and says so")
     parser.add_argument("--write", default=str(ROOT / "docs" / "datasheet.md"))
     args = parser.parse_args(argv)
     try:
         text = generate(Path(args.run), args.commit or _git_commit(ROOT), args.run_name,
                         pending_path=Path(args.pending) if args.pending else None,
-                        limits_path=Path(args.limits) if args.limits else None, date=args.date)
+                        limits_path=Path(args.limits) if args.limits else None, date=args.date,
+                        unfinished=args.unfinished)
     except DatasheetError as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
