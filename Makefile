@@ -66,8 +66,10 @@ flowplot: ## the routed logic of the flow run in FLOW_WORK, to docs/flow_routed.
 RUN ?= build/signoff/bandboost
 RUN_COMMIT ?=
 RUN_NAME ?= signoff run in this tree
+# UNFINISHED: why the run has no report yet (the sheet is then made from its spec stage and says so)
+UNFINISHED ?=
 datasheet: setup ## docs/datasheet.md from the signoff run in RUN and the sources: every row at tt, ss, ff, codes, boost, eye, energy, open items
-	$(PYTHON) -m bandboost.datasheet $(RUN) $(if $(RUN_COMMIT),--commit $(RUN_COMMIT)) --run-name "$(RUN_NAME)" --write docs/datasheet.md
+	$(PYTHON) -m bandboost.datasheet $(RUN) $(if $(RUN_COMMIT),--commit $(RUN_COMMIT)) --run-name "$(RUN_NAME)" $(if $(UNFINISHED),--unfinished "$(UNFINISHED)") --write docs/datasheet.md
 
 signoff: ## the project's sign-off, whole (only SIGNOFF PASS is signed off)
 	signoff run $(CONFIG)
