@@ -70,26 +70,36 @@ On a fresh machine with the tools below (ngspice 45, Icarus Verilog, Yosys, the 
                            # non-4-port, non-passive or short (below 25 GHz) file exits non-zero
 
 `make` alone lists every target. Run times in the CI run behind the figures below (8 cores, every
-bench at once; `.ci/run` took 58.5 minutes, of which `signoff run` 57 minutes):
-- The blocks and lane stages at a corner run side by side; the lane deck alone took 26 to 30 minutes
-  (294 bits after 9.2 ns of start-up, the RTL's first word reaching the far end at about 8.0 ns, on
-  one core), and the UI-spread row (five mismatch seeds, both signs, two processes) is the larger part
-  of the blocks stage.
-- The logic bench: 39 minutes, nearly all of it the corrector's block runs at three corners (two at
+bench at once; the tests took 2 minutes and `signoff run`'s spec stage 86; its faults stage, then
+running all four faults, had not ended when this was written, 25 minutes later; see the Sign-off
+section):
+- The blocks and lane stages at a corner run side by side; the lane deck alone took 40 to 46 minutes
+  beside the other benches (294 bits after 9.2 ns of start-up, the RTL's first word reaching the far
+  end at about 8.0 ns, on one core; 26 to 30 minutes in the run of 8c67d0d), and the UI-spread row
+  (five mismatch seeds, both signs, two processes) is the larger part of the blocks stage.
+- The logic bench: 54 minutes, nearly all of it the corrector's block runs at three corners (two at
   once); Icarus takes about a minute.
-- The flow bench: 18.5 minutes on two threads beside the simulations (471 s and 647 s in two runs
-  of the flow alone while working, each beside other simulations).
+- The flow bench: 31 minutes on two threads beside the simulations (18.5 minutes in the run of
+  8c67d0d).
+- The faults stage reruns each planted fault's bench in a copy: the lane at tt, ss and ff (two at a
+  time), the blocks at ss, the logic bench and the flow, side by side. The flow's rerun took 953 s;
+  the others take near an hour or more each, the lane's two rounds about two hours. So three of the
+  four faults now run only with `signoff run --release` (signoff/pending, ci_time).
+- The specification aims CI at 30 minutes; this is far from it. What takes the time: the lane deck
+  (one ngspice run), the UI spread's mismatch loops, the blocks stage run again by the lane bench
+  (signoff's benches share no results), and the faults' reruns.
 
 ## Results
 
 Every figure below names its source. "Transistors" means schematic: ngspice on the ASAP7 models, with
 estimated junction areas and wire loads, no layout. "Model" means bandboost.model on the driver's
 transistor step responses. Unless a line says otherwise, every figure comes from `signoff run
-signoff/bandboost.toml`, run by `.ci/run` from a clean clone of commit 8c67d0d with an empty HOME on
-2026-12-19: 653 tests passed, then **SIGNOFF PASS**, 26 of 26 rows met (the two stretch rows are
-printed and gate nothing: one met, one missed). No [[fault]] is listed yet, so that check was not
-applicable; the faults, the datasheet and the doubled-wire run on the present corrector are open
-items in signoff/pending. The codes were found in that run,
+signoff/bandboost.toml`, run by `.ci/run` from a clean clone of commit 06e5c59 with an empty HOME on
+2026-12-19: 673 tests passed, then the spec stage **PASS, 26 of 26 rows met** (the two stretch rows
+are printed and gate nothing: one met, one missed); its faults stage was still running when this was
+written, so that run has no verdict line here. Every figure of the table equals
+that of the earlier run of 8c67d0d (the circuits and the benches' stages are the same). The codes
+were found in that run,
 and none is set by hand:
 
 - **Termination code:** found by the logic, the RTL in Icarus. Its sequencer searched against the
@@ -210,7 +220,7 @@ on the same circuits, not in the signoff run):
 | mux4 | 0.23 |
 | clock buffers | 0.08 |
 
-The whole lane draws 0.847 pJ/bit at tt (about 21.2 mW at 25 Gb/s), measured by the lane run of the CI run of 8c67d0d.
+The whole lane draws 0.847 pJ/bit at tt (about 21.2 mW at 25 Gb/s), measured by the lane run of the CI run of 06e5c59.
 
 The far-end eye at the typical corner (transistors, the lane bench at tt of the CI run of 8c67d0d,
 boost code 5, trims 16 / 11 / 17 / 11):
@@ -239,17 +249,35 @@ The channel's loss (model, the lumped ladder that the lane simulates):
 
 ### The slow corner with every wire load doubled
 
-[docs/wires2x.md](docs/wires2x.md) is the table of `make wires2x` on commit 0d86b89 (transistors
-unless marked): the blocks and lane benches at ss with wire_scale 1 and 2. With every wire load
-doubled every row judged at ss is met but one: the **UI spread, 4.26 ps against at most 3** (failure
-note 79). Among the margins that moved: the far-end eye height lost 4.2 mV (118.1 to 113.9), the eye
-width 0.023 UI, the boost at code 7 0.043 dB (its margin 0.019 dB), return loss 0.02 dB. That run is
-of the corrector before failure note 78's changes (pd_xor drawn by device, the lowest-code search at
-every edge: 3.007 ps at wire_scale 1), and it has not been made again on the present one; the item
-stays open in signoff/pending.
+[docs/wires2x.md](docs/wires2x.md) is the table of `make wires2x` (transistors unless marked): the
+blocks and lane benches at ss with every wire load doubled (runs of a16147f), beside the ss values of
+the CI run of 06e5c59 (the same circuits and stages). With every wire load doubled **every row judged
+at ss is met**. The margins that moved most: the far-end eye height lost 4.2 mV (118.1 to 113.9), the
+eye width 0.023 UI, the boost at code 7 0.043 dB (its margin now 0.019 dB, the thinnest), return loss
+0.02 dB. The UI spread came out 0.13 ps lower (2.78 ps against 2.91); the trims of each seed were
+not compared between the two runs.
+
+### Return loss at 12.5 GHz: the pad coils
+
+The stretch row is missed by the driver as it stands (5.63 dB at ss against at least 8). Two pad
+coils, typed-in estimates of a device the kit lacks (circuits/pad_coil.sp, circuits/tcoil.sp; bench
+benches/blocks/coil_bench.py), meet it on the driver's block benches: 13.55 dB at ss with a 0.45 nH
+series coil, 9.45 dB with a bridged T-coil, and 17 to 18 dB in the 0.1 to 6.25 GHz band. Neither is in
+tx_drv or the lane yet: each costs boost_low's margin at ff (-0.49 and -0.47 dB, from -1.33), and the
+series coil 3 mVppd of DC swing at ss; the T-coil would add 1.07 dB to the boost at code 7 at ss.
+Failure note 80 gives the cause and the three attempts; the lane, the model's boost choice and
+signoff have not been run with a coil.
+
+### The datasheet
+
+[docs/datasheet.md](docs/datasheet.md) is generated by `make datasheet` (bandboost/datasheet.py) from
+the signoff run named in its first line and from the sources: pins, supplies, modes, the register map,
+the training sequence and its time-outs, every row at tt, ss and ff with its margin and source, the
+doubled-wire margins, energy per bit by supply, the boost and statistical-eye tables, the model's
+agreement, the bits simulated and the open items.
 
 What is not yet met or built is in [signoff/pending](signoff/pending), each item with its reason, and
-CI prints that list: the four faults, the datasheet, and the doubled-wire run above.
+CI prints that list: `ci_time` alone, CI's run time against the specification's aim (below).
 
 ## Sign-off
 
@@ -261,9 +289,25 @@ sign-off. CI (`.ci/run`) checks that the tools it uses are there (ngspice with i
 Yosys, OpenROAD and OpenROAD-flow-scripts at `$FLOW_HOME`, signoff),
 installs the Python packages, prints the tools' versions, runs `make test`, then `signoff run` on each
 configuration in `signoff/`, and prints `signoff/pending`; it fails on a failed test, SIGNOFF FAIL or
-SIGNOFF ERROR. The last clean-clone run, of 8c67d0d on 2026-12-19, passed 653 tests and ended
-SIGNOFF PASS, with 26 of 26 rows met. Its faults check was not applicable: no [[fault]] is listed
-yet. The four faults and the datasheet are parts not built, and they stand in signoff/pending. The blocks stage runs twice at each corner, once for `blocks`
+SIGNOFF ERROR. The last clean-clone run, of 06e5c59 on 2026-12-19, passed 673 tests, and its spec
+stage passed 26 of 26 rows (86 minutes). Its faults stage was still running, with all four faults,
+when this was written; what it had shown by then is in the table below. The run before it, of
+a16147f, ended in ERROR: the logic and flow benches timed out on a machine shared with other runs
+(failure note 81).
+
+The four faults (`[[fault]]` in signoff/bandboost.toml, patches in tests/faults/) are slips a designer
+could make. signoff plants each in a copy of the project and must see its named row, met on the clean
+design, fail. The layout fault runs in every CI run; the other three run only with `signoff run
+--release`, because their reruns would take CI past its 120 minutes (signoff/pending, ci_time):
+
+| fault | slip | row | clean | with the slip (faults stage of the run of 06e5c59) |
+|---|---|---|---|---|
+| top_dc_bias_from_predriver_line | the top feeds the DC driver's bias port from the pre-driver's line; the driver benches, which the model's responses come from, are untouched | model_agreement (lane) | 0.59 / 9.86 / 0.64 % | not finished when written (the lane deck at tt and ss running) |
+| dcdrv_tail_fins_mistyped | the DC driver's tail typed with 375 fins for 735 | dc_swing at ss (blocks) | 307.9 mVppd | 164.8 mVppd printed by the blocks bench at ss (its later stages still running) |
+| term_search_count_cleared | the termination search's decision count cleared on every decision, so its time-out never fires | logic_failures (logic) | 0 | not finished when written; the Icarus case of the reference out of range fails its checks in 16 s with this patch (tests' stand-in models) |
+| ckw_period_mistyped | the serialiser clock's period typed 740 ps for 640 in the flow's SDC | flow_serial_clock (flow) | 0.64 ns | 0.74 ns: caught (FAIL flow_serial_clock, 953 s) |
+
+The blocks stage runs twice at each corner, once for `blocks`
 and once, without its mismatch loops and block figures, for `lane`, because signoff's benches share no
 results.
 
