@@ -38,6 +38,9 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from . import margins
+from .margins import limit_text, margin
+
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/bandboost.toml"
 NAME = "bandboost"
@@ -139,27 +142,12 @@ def pending_reason(pending: list[tuple[str, str]], row: str) -> str | None:
 
 # ---- margins ---------------------------------------------------------------------------------------
 
-def margin(row: Row, value: float) -> float:
-    """How far a value lies inside the row's limits (negative outside), in the row's unit."""
-    parts = []
-    if row.lo is not None:
-        parts.append(value - row.lo)
-    if row.hi is not None:
-        parts.append(row.hi - value)
-    return min(parts)
-
-
 def worst(row: Row, values: list[float]) -> float:
-    """The printed value with the least margin (every printed value is judged)."""
-    if not values:
-        raise DatasheetError(f"no value for row {row.name}")
-    return min(values, key=lambda v: margin(row, v))
-
-
-def limit_text(row: Row) -> str:
-    if row.lo is not None and row.hi is not None:
-        return f"{row.lo:g} to {row.hi:g}"
-    return f">= {row.lo:g}" if row.lo is not None else f"<= {row.hi:g}"
+    """The printed value with the least margin (bandboost.margins.worst); none fails."""
+    try:
+        return margins.worst(row, values)
+    except ValueError as error:
+        raise DatasheetError(str(error)) from error
 
 
 def source_of(row: Row) -> str:

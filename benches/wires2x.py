@@ -33,6 +33,11 @@ from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+from bandboost import margins  # noqa: E402
+from bandboost.margins import limit_text, margin  # noqa: E402
+
 LIMITS = ROOT / "signoff" / "bandboost.limits.toml"
 PENDING = ROOT / "signoff" / "pending"
 CORNER = "ss"
@@ -102,27 +107,12 @@ def figures(log: str) -> dict[str, list[float]]:
     return out
 
 
-def margin(row: Row, value: float) -> float:
-    """How far a value lies inside the row's limits (negative outside), in the row's unit."""
-    parts = []
-    if row.lo is not None:
-        parts.append(value - row.lo)
-    if row.hi is not None:
-        parts.append(row.hi - value)
-    return min(parts)
-
-
 def worst(row: Row, values: list[float]) -> float:
-    """The printed value with the least margin (every printed value is judged)."""
-    if not values:
-        raise WiresError(f"no value for row {row.name}")
-    return min(values, key=lambda v: margin(row, v))
-
-
-def limit_text(row: Row) -> str:
-    if row.lo is not None and row.hi is not None:
-        return f"{row.lo:g} to {row.hi:g}"
-    return f">= {row.lo:g}" if row.lo is not None else f"<= {row.hi:g}"
+    """The printed value with the least margin (bandboost.margins.worst); none fails."""
+    try:
+        return margins.worst(row, values)
+    except ValueError as error:
+        raise WiresError(str(error)) from error
 
 
 def _run_folder(out: Path, stage: str, scale: int) -> Path:
