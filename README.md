@@ -302,7 +302,7 @@ design, fail. The layout fault runs in every CI run; the other three run only wi
 
 | fault | slip | row | clean | with the slip (faults stage of the run of 06e5c59) |
 |---|---|---|---|---|
-| top_dc_bias_from_predriver_line | the top feeds the DC driver's bias port from the pre-driver's line; the driver benches, which the model's responses come from, are untouched | model_agreement (lane) | 0.59 / 9.86 / 0.64 % | not finished when written (the lane deck at tt and ss running) |
+| top_dc_bias_from_predriver_line | the top feeds the DC driver's bias port from the pre-driver's line; the driver benches, which the model's responses come from, are untouched | model_agreement (lane) | 0.59 / 9.86 / 0.64 % | tt 112 % (the lane's eye 59.9 mV against the model's 127.1): the row fails at tt; ss 19.4 %; ff still running when written |
 | dcdrv_tail_fins_mistyped | the DC driver's tail typed with 375 fins for 735 | dc_swing at ss (blocks) | 307.9 mVppd | 164.8 mVppd: caught (FAIL dc_swing, 2409 s) |
 | term_search_count_cleared | the termination search's decision count cleared on every decision, so its time-out never fires | logic_failures (logic) | 0 | 24 failed checks: caught (FAIL logic_failures, 1882 s); timeout_flagged fell from 5 to 2, as its patch says |
 | ckw_period_mistyped | the serialiser clock's period typed 740 ps for 640 in the flow's SDC | flow_serial_clock (flow) | 0.64 ns | 0.74 ns: caught (FAIL flow_serial_clock, 953 s) |
