@@ -3,12 +3,12 @@
 PYTHON ?= python3
 # a corner of signoff/bandboost.limits.toml: tt, ss or ff
 CORNER ?= tt
-# run folder of the lane and block benches
+# run folders of the stages: OUT/blocks, OUT/corrector and OUT/lane
 OUT ?= build/run/$(CORNER)
 CONFIG := signoff/bandboost.toml
 
 .DEFAULT_GOAL := help
-.PHONY: help setup test lane blocks logic model trace channel plots uiplot wires2x flow flowplot datasheet signoff lock
+.PHONY: help setup test lane blocks corrector logic model trace channel plots uiplot wires2x flow flowplot datasheet signoff lock
 
 help: ## print the targets
 	@grep -E '^[a-z0-9_-]+:.*## ' $(MAKEFILE_LIST) | awk -F':.*## ' '{printf "  %-10s %s\n", $$1, $$2}'
@@ -20,10 +20,13 @@ test: setup ## run the project's tests (pytest)
 	$(PYTHON) -m pytest -q tests
 
 lane: setup ## the whole transistor lane at CORNER: PRBS7 through pads and channel; prints errors, bits, eye, energy
-	$(PYTHON) benches/lane.py lane --corner $(CORNER) --out $(OUT)
+	$(PYTHON) benches/lane.py lane --corner $(CORNER) --out $(OUT)/lane
 
-blocks: setup ## at CORNER: calibration blocks, the logic's training, the model's boost choice, the driver's block benches
-	$(PYTHON) benches/lane.py blocks --corner $(CORNER) --out $(OUT)
+blocks: setup ## at CORNER: calibration blocks, the logic's termination search, the model's boost choice, the driver's block benches
+	$(PYTHON) benches/lane.py blocks --corner $(CORNER) --out $(OUT)/blocks
+
+corrector: setup ## at CORNER: the codes found again, then the UI widths at the pad after correction over the mismatch seeds (ui_spread_ps)
+	$(PYTHON) benches/lane.py corrector --corner $(CORNER) --out $(OUT)/corrector
 
 logic: setup ## the logic bench: the RTL in Icarus around the models of tt, ss and ff (prints failures, cases)
 	$(PYTHON) benches/logic/logic_bench.py bench --out build/run/logic
@@ -39,17 +42,17 @@ channel: setup ## write the channel subcircuit and its loss plot from the channe
 	$(PYTHON) -m bandboost.channel plot docs/channel_loss.png
 
 plots: ## the far-end eye of the last lane run in OUT, to docs/eye_CORNER.png
-	$(PYTHON) benches/plot_eye.py $(OUT)/lane docs/eye_$(CORNER).png --title "far-end eye, transistor lane, $(CORNER), PRBS7, 254 bits counted"
+	$(PYTHON) benches/plot_eye.py $(OUT)/lane/lane docs/eye_$(CORNER).png --title "far-end eye, transistor lane, $(CORNER), PRBS7, 254 bits counted"
 
 # W1_VALUES: a signoff run's spec/values.csv of the same commit for the wire_scale 1 column (then only
 # the two wire_scale 2 runs start); W1_RUN names that run in the table.
 W1_VALUES ?=
 W1_RUN ?=
-wires2x: setup ## the slow corner with every wire load doubled: blocks and lane at ss, wire_scale 1 and 2 (4 runs at once), table to docs/wires2x.md
+wires2x: setup ## the slow corner with every wire load doubled: blocks, corrector and lane at ss, wire_scale 1 and 2 (6 runs at once), table to docs/wires2x.md
 	$(PYTHON) benches/wires2x.py run --out build/wires2x --write docs/wires2x.md $(if $(W1_VALUES),--w1-values $(W1_VALUES) --w1-run "$(W1_RUN)")
 
-# UI_RUNS: the blocks stage's UI-spread folders (OUT/ui of `make blocks`, or a signoff run's spec/blocks/C/ui)
-UI_RUNS ?= $(OUT)/ui
+# UI_RUNS: the corrector stage's UI-spread folders (OUT/corrector/ui of `make corrector`, or a signoff run's spec/corrector/C/ui)
+UI_RUNS ?= $(OUT)/corrector/ui
 uiplot: ## the UI widths at the pad before and after correction, from the blocks runs in UI_RUNS, to docs/ui_widths.png
 	$(PYTHON) benches/blocks/ui_bench.py plot $(UI_RUNS) --png docs/ui_widths.png
 

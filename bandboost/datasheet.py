@@ -52,6 +52,7 @@ BOOST_CODES = range(8)
 # What each bench's figures are made from. A bench not listed fails the sheet (no guessed source).
 BENCH_SOURCE = {
     "blocks": "transistors (schematic)",
+    "corrector": "transistors (schematic)",
     "lane": "transistors (schematic)",
     "logic": "RTL in Icarus on the model",
     "flow": "standard cells, routed (OpenROAD)",
@@ -1098,29 +1099,35 @@ def generate(run_dir: Path, commit: str, run_name: str, root: Path = ROOT, pendi
               "noise). The model's error counts and its 1e-12 eye are estimates under the random jitter and "
               "noise it assumes (above), on the project's own channel model; no compliance with a standard is "
               "claimed."]
-    L += ["", "### The codes found (`spec/blocks/C`, and the lane stage's own training in `spec/lane/C`)", ""]
-    code_names = [("termination code (c0..c4), found by the logic", "code_term"),
-                  ("boost code (b0..b2), chosen by the model, written by the logic", "code_boost")] + \
-                 [(f"delay trim, phase {p}", f"code_trim{p}") for p in (0, 90, 180, 270)]
+    L += ["", "### The codes found (`spec/blocks/C` and `spec/corrector/C`, and the lane stage's own training "
+              "in `spec/lane/C`)", ""]
+    # The termination and boost codes are the blocks stage's (its judged figures' codes); the trims are
+    # the corrector stage's (the blocks stage trains no corrector). The other stages' own trainings are
+    # shown beside where they differ.
+    code_names = [("termination code (c0..c4), found by the logic", "code_term", "blocks", ("corrector", "lane")),
+                  ("boost code (b0..b2), chosen by the model, written by the logic", "code_boost", "blocks",
+                   ("corrector", "lane"))] + \
+                 [(f"delay trim, phase {p}", f"code_trim{p}", "corrector", ("lane",)) for p in (0, 90, 180, 270)]
     L += ["| code | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
-    for label, name in code_names:
+    for label, name, bench, others in code_names:
         cells = []
         for c in CORNERS:
-            b = run.one("blocks", c, name)
-            ln = run.one("lane", c, name)
-            cells.append(fmt(b) if b == ln else f"{fmt(b)} (lane stage: {fmt(ln)})")
+            b = run.one(bench, c, name)
+            differ = [f"{o} stage: {fmt(run.one(o, c, name))}" for o in others if run.one(o, c, name) != b]
+            cells.append(fmt(b) if not differ else f"{fmt(b)} ({'; '.join(differ)})")
         L.append(f"| {label} | " + " | ".join(cells) + " |")
     flags = {}
     for c in CORNERS:
-        named = {n[len("logic_flag_"):]: run.one("blocks", c, n) for n in run.log("blocks", c) if n.startswith("logic_flag_")}
+        named = {n[len("logic_flag_"):]: run.one("corrector", c, n) for n in run.log("corrector", c)
+                 if n.startswith("logic_flag_")}
         if not named:
-            raise DatasheetError(f"the blocks bench at {c} printed no logic_flag_* (the training's time-out flags)")
+            raise DatasheetError(f"the corrector bench at {c} printed no logic_flag_* (the training's time-out flags)")
         flags[c] = named
     names = sorted({n for c in CORNERS for n in flags[c]})
     L.append(f"| training's flags set ({', '.join(names)}) | "
              + " | ".join(", ".join(f"{n} {fmt(flags[c][n])}" if n in flags[c] else f"{n} not printed" for n in names)
                           if any(flags[c].get(n) for n in names) else "none (all 0)" for c in CORNERS) + " |")
-    cyc = _corner_values(run, "blocks", "logic_cycles")
+    cyc = _corner_values(run, "corrector", "logic_cycles")
     L.append("| training, start to done (word cycles; us) | "
              + " | ".join(f"{fmt(cyc[c])}; {fmt(cyc[c] * WORD_CYCLE_NS / 1e3)}" for c in CORNERS) + " |")
     L += ["", "The codes are found by the RTL in Icarus on each corner's model from that run's own transistor "

@@ -1,41 +1,48 @@
-"""The project's command bench, in two stages that signoff runs as two benches.
+"""The project's command bench, in three stages that signoff runs as three benches.
 
-  python3 benches/lane.py blocks [--corner C] [--out DIR]   block benches, model and training at the corner
-  python3 benches/lane.py lane   [--corner C] [--out DIR]   the codes again (lean), then the whole transistor lane
+  python3 benches/lane.py blocks    [--corner C] [--out DIR]   calibration, model and driver blocks at the corner
+  python3 benches/lane.py corrector [--corner C] [--out DIR]   the codes (lean), then the UI spread over seeds
+  python3 benches/lane.py lane      [--corner C] [--out DIR]   the codes (lean), then the whole transistor lane
 
 Under `signoff run` the corner, the cells ($SIGNOFF_NETLIST), the models ($SIGNOFF_HEADER) and the run
 folder ($SIGNOFF_DIR) are signoff's; outside it they come from --corner and circuits/. Figures are
 printed as `name = number` in the units of the specification's rows. The script exits non-zero when a
-simulation fails or a figure can't be made; it never prints a figure it did not measure.
+simulation fails or a figure can't be made; it never prints a figure it did not measure. Its last line
+is its cost, `# cost: wall_s=W cpu_s=C` (its own and its reaped children's user and system CPU).
 
-The stages, in the order the specification trains the lane:
+Each stage simulates only what its rows read; the stages share no results (each signoff bench runs
+alone).
+
+blocks (the rows of the driver, the calibration and the model):
   1. calibration (transistors): the replica against the 50 ohm bench reference and the comparator at
-     the corner, with five mismatch seeds (benches/blocks/rcal_bench.py): rcal_* and cmp_* figures
-     (blocks stage only; the lane stage needs only the replica's table and the comparator's offset
-     with no mismatch);
-  2. the corrector's model at the corner with no mismatch (transistors): each phase's rise delay by
-     trim code in the lane's loads (clock_path.phase_delays) and the phase detector's gain, offsets
-     and settling (pd_bench.detector), the two runs at once and run once a stage, with +4 ps of
-     quadrature error on the bench clocks;
-  3. the logic finds the termination code and the delay trims: the RTL (rtl/) in Icarus, its
-     sequencer closed around the corner's models made in steps 1 and 2 (benches/logic/logic_bench.py
-     train);
-  4. the model (bandboost.model) takes the driver's step responses and pad impedance at that
-     termination code (transistors, the driver benches), and chooses the boost code with the widest
-     statistical eye: stat_eye_* and model_* figures (model; printed in the blocks stage);
-  5. the logic trains again with the model's code written into its boost register; the codes it
-     leaves (code_term, code_boost, code_trim0..270) are the lane's and the judged block figures' codes;
-  6. (blocks only) the driver's block benches at those codes (transistors): swing, output impedance,
-     return loss, boost (benches/blocks/drv_bench.py blocks_figures);
-  7. (blocks only) the UI-width spread after correction (transistors, benches/blocks/ui_bench.py
-     ui_spread_figures): for five mismatch seeds and +-4 ps of quadrature error, the seed's corrector
-     model (the seed's short detector run, and step 2's nominal delay table shifted by the seed's
-     rise offset measured at one code), the logic's training on it, and bandboost_tx on the trims it
-     found: ui_spread_ps, one a seed and sign;
-  8. (lane only) the whole transistor lane deck on those codes, the words from the RTL in Icarus
-     (benches/lane_deck.py), the bench clocks carrying +4 ps of quadrature error on the corrected
-     clocks, PRBS7 through pads and channel, and the model's far-end eye height on the same bits
-     against the transistors' (model_error_pct).
+     the corner, with five mismatch seeds (benches/blocks/rcal_bench.py): rcal_* and cmp_* figures;
+  2. the logic's termination search: the RTL (rtl/) in Icarus on the corner's replica table and the
+     comparator's offset with no mismatch (benches/logic/logic_bench.py train). The corrector is not
+     simulated in this stage: the training runs on a corrector model of equal phases (the logic
+     bench's filler) so that the sequence completes, and its trims are neither printed nor used;
+  3. the model (bandboost.model) takes the driver's step responses and pad impedance at that
+     termination code (the full boost runs and drv_cap, transistors) and chooses the boost code with
+     the widest statistical eye: stat_eye_* and model_* figures (model);
+  4. the logic trains again with the model's code written into its boost register; the codes it
+     leaves (code_term, code_boost) are the judged block figures' codes;
+  5. the driver's block benches at those codes (transistors): swing, output impedance, return loss,
+     boost (benches/blocks/drv_bench.py blocks_figures; the boost runs of step 3, not run again).
+corrector and lane find the codes the same lean way (find_codes):
+  1. the replica's table and the comparator's offset with no mismatch (transistors);
+  2. a first training on them (as blocks' step 2) gives the termination code; then, side by side,
+     the short boost runs at that code (the model's step responses only) with drv_cap, and the
+     corrector's delay table and detector at the corner with no mismatch (clock_path.phase_delays,
+     pd_bench.detector), with +4 ps of quadrature error on the bench clocks;
+  3. the model chooses the boost code; the logic trains on the corrector's model with it written:
+     code_term, code_boost, code_trim0..270;
+corrector then (benches/blocks/ui_bench.py ui_spread_figures): for five mismatch seeds and +-4 ps of
+  quadrature error, the seed's corrector model (the seed's short detector run, and the nominal delay
+  table shifted by the seed's rise offset at one code), the logic's training on it, and bandboost_tx on
+  the trims it found: ui_spread_ps, one a seed and sign;
+lane then: the whole transistor lane deck on those codes, the words from the RTL in Icarus
+  (benches/lane_deck.py), the bench clocks carrying +4 ps of quadrature error on the corrected clocks,
+  PRBS7 through pads and channel, and the model's far-end eye height on the same bits against the
+  transistors' (model_error_pct).
 No code is set by hand.
 """
 from __future__ import annotations
@@ -86,29 +93,100 @@ def note(text: str) -> None:
 class Codes:
     term_code: int
     boost_code: int
-    trims: tuple[int, int, int, int]
-    nominal: tuple = ()   # the corrector's (PhaseDelays, Detector) of no mismatch the codes came from
+    trims: tuple[int, int, int, int] | None   # None where the stage trains no corrector (blocks)
+    nominal: tuple = ()   # the corrector's (PhaseDelays, Detector) of no mismatch the trims came from
 
 
-def find_codes(folder: Path, corner: str, judged: bool) -> Codes:
-    """Steps 1 to 5 of the module's list; returns the codes the logic left. With judged (the blocks
-    stage) the calibration's mismatch figures and the model's figures are printed too."""
+def _blocks_corrector(corner: str):
+    """The corrector model the blocks stage's trainings run on: the logic bench's filler (equal phases,
+    no figure of the design) at this corner, so that the sequence runs to its end. Its trims are not
+    read."""
+    import dataclasses
+
+    import logic_bench  # benches/logic/logic_bench.py
+
+    return dataclasses.replace(logic_bench.filler_corrector(), corner=corner,
+                               source="filler: equal phases (the blocks stage simulates no corrector)")
+
+
+def _calibration_nominal(folder: Path, corner: str):
+    """The replica's table and the comparator's input-referred offset with no mismatch (transistors)."""
+    import rcal_bench  # benches/blocks/rcal_bench.py
+
+    replica = rcal_bench.replica_table(folder / "rcal", corner)
+    vos = rcal_bench.cmp_offset_nominal(folder / "rcal", corner, replica)
+    say("cmp_offset_mv_nominal", vos * 1e3)
+    return replica, vos
+
+
+def _say_training(final, corner: str, trims: bool) -> None:
+    for name, flag in final.flags.items():
+        if trims or not name.startswith("trim"):
+            say(f"logic_flag_{name}", flag)
+    say("logic_cycles", final.cycles)
+    say("code_term", final.term_code)
+    say("code_boost", final.boost_code)
+    if trims:
+        for phase, trim in zip((0, 90, 180, 270), final.trims):
+            say(f"code_trim{phase}", trim)
+
+
+def find_codes_blocks(folder: Path, corner: str) -> Codes:
+    """The blocks stage's steps 1 to 4 (module docstring); returns the codes the logic left."""
+    import concurrent.futures
+
     import logic_bench  # benches/logic/logic_bench.py
     import model_bench  # benches/model_bench.py
     import rcal_bench  # benches/blocks/rcal_bench.py
 
-    # 1. calibration blocks at the corner (transistors)
-    if judged:
-        cal = rcal_bench.calibration_figures(folder / "rcal", corner)
-        for name, value in cal.items():
+    filler = _blocks_corrector(corner)
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        # 1. the calibration's mismatch figures run beside the code finding (own run folders)
+        cal = pool.submit(rcal_bench.calibration_figures, folder / "rcal_seeds", corner)
+        replica, vos = _calibration_nominal(folder, corner)
+        # 2. the termination search on the corner's replica model
+        first = logic_bench.train(folder / "logic_first", corner, replica, vos, 0, filler)
+        note(f"logic, first training (RTL in Icarus on the {corner} replica model): termination code "
+             f"{first.term_code}, flags {first.flags}")
+        # 3. the model chooses the boost code at that termination code (full boost runs)
+        mfigs = model_bench.corner_figures(folder / "drv", corner, first.term_code)
+        for name, value in cal.result().items():
             say(name, value)
-    replica = rcal_bench.replica_table(folder / "rcal", corner)
-    vos = rcal_bench.cmp_offset_nominal(folder / "rcal", corner, replica)
-    say("cmp_offset_mv_nominal", vos * 1e3)
+    for name, value in mfigs.items():
+        say(name, value)
+    chosen = int(mfigs["model_code_boost"])
+    # 4. the logic trains again with the model's code in its boost register
+    final = logic_bench.train(folder / "logic", corner, replica, vos, chosen, filler)
+    if final.term_code != first.term_code:
+        raise RuntimeError(f"the two trainings found termination codes {first.term_code} and {final.term_code}")
+    if final.flags["term_timeout"] or final.flags["boost_timeout"]:
+        raise RuntimeError(f"the training timed out: {final.flags}")
+    _say_training(final, corner, trims=False)
+    note(f"codes: termination {final.term_code} found by the logic (RTL in Icarus) on the {corner} replica "
+         f"model from transistor runs; boost {final.boost_code} chosen by the model and written by the logic "
+         f"(no corrector in this stage: the trainings ran on a corrector model of equal phases, trims not read)")
+    return Codes(final.term_code, final.boost_code, None)
 
-    # 2. the corrector's model at the corner, no mismatch, +4 ps of quadrature error (transistors)
-    # (one delay-table run and one detector run, both at once; the blocks stage reuses them in step 7)
-    nominal = logic_bench.block_delays_and_detector(folder / "corrector", corner, None, workers=2)
+
+def find_codes(folder: Path, corner: str) -> Codes:
+    """The corrector and lane stages' code finding (module docstring); returns the codes the logic
+    left, with the corrector's nominal blocks they came from."""
+    import concurrent.futures
+
+    import logic_bench  # benches/logic/logic_bench.py
+    import model_bench  # benches/model_bench.py
+
+    replica, vos = _calibration_nominal(folder, corner)
+    first = logic_bench.train(folder / "logic_first", corner, replica, vos, 0, _blocks_corrector(corner))
+    note(f"logic, first training (RTL in Icarus on the {corner} replica model): termination code "
+         f"{first.term_code}")
+    # The corrector's nominal blocks (two processes, one ngspice each) beside the short boost runs
+    # (threads in this process). The processes are forked before any thread starts.
+    with concurrent.futures.ProcessPoolExecutor(max_workers=2) as pool:
+        jd = pool.submit(logic_bench.nominal_phase_delays, folder / "corrector", corner)
+        jp = pool.submit(logic_bench.nominal_detector, folder / "corrector", corner)
+        choice = model_bench.corner_choice(folder / "drv", corner, first.term_code, short=True)
+        nominal = (jd.result(), jp.result())
     corrector = logic_bench.corrector_model(*nominal, QUADRATURE_PS,
                                             source=f"dcc and phase_det from transistors at {corner}, no mismatch")
     best = logic_bench.best_trims(corrector)
@@ -117,30 +195,12 @@ def find_codes(folder: Path, corner: str, judged: bool) -> Codes:
          f"{corrector.gain_v_per_ps[1] * 1e3:.3g} mV/ps on select 1, comparator offset "
          f"{corrector.cmp_offset_v * 1e3:.3g} mV, tau {corrector.tau_ns:.3g} ns; its best trims 90/180/270 "
          f"{best[0]}/{best[1]}/{best[2]}")
-
-    # 3. the logic finds the termination code and the trims on the corner's models
-    first = logic_bench.train(folder / "logic_first", corner, replica, vos, 0, corrector)
-    note(f"logic, first training (RTL in Icarus on the {corner} model): termination code {first.term_code}, "
-         f"trims {first.trims}, flags {first.flags}")
-
-    # 4. the model chooses the boost code at that termination code
-    mfigs = model_bench.corner_figures(folder / "drv", corner, first.term_code)
-    if judged:
-        for name, value in mfigs.items():
-            say(name, value)
-    chosen = int(mfigs["model_code_boost"])
-
-    # 5. the logic trains again with the model's code in its boost register: the lane's codes
-    final = logic_bench.train(folder / "logic", corner, replica, vos, chosen, corrector)
+    say("model_code_boost_lean", choice.code)
+    note("model_code_boost_lean: the model's choice on the short boost runs (step responses only) and drv_cap")
+    final = logic_bench.train(folder / "logic", corner, replica, vos, choice.code, corrector)
     if final.term_code != first.term_code:
         raise RuntimeError(f"the two trainings found termination codes {first.term_code} and {final.term_code}")
-    for name, flag in final.flags.items():
-        say(f"logic_flag_{name}", flag)
-    say("logic_cycles", final.cycles)
-    say("code_term", final.term_code)
-    say("code_boost", final.boost_code)
-    for phase, trim in zip((0, 90, 180, 270), final.trims):
-        say(f"code_trim{phase}", trim)
+    _say_training(final, corner, trims=True)
     note(f"codes: termination {final.term_code} found by the logic (RTL in Icarus) on the {corner} model "
          f"from transistor runs; boost {final.boost_code} chosen by the model and written by the logic; "
          f"delay trims found by the logic on the corrector's model from transistor runs (dcc and "
@@ -149,22 +209,28 @@ def find_codes(folder: Path, corner: str, judged: bool) -> Codes:
 
 
 def run_blocks(folder: Path, corner: str) -> Codes:
-    """The blocks stage: steps 1 to 7 of the module's list; returns the codes the logic left."""
+    """The blocks stage (module docstring); returns the codes the logic left."""
     import drv_bench  # benches/blocks/drv_bench.py
-    import ui_bench  # benches/blocks/ui_bench.py
 
-    codes = find_codes(folder, corner, judged=True)
-    # 6. the driver's judged block figures at those codes (transistors)
+    codes = find_codes_blocks(folder, corner)
+    # 5. the driver's judged block figures at those codes (transistors; the boost runs are step 3's)
     dfigs = drv_bench.blocks_figures(folder / "drv", corner, codes.term_code, codes.boost_code)
     for name, value in dfigs.items():
         say(name, value)
-    # 7. the UI-width spread after correction, five mismatch seeds, +-4 ps (transistors)
+    return codes
+
+
+def run_corrector(folder: Path, corner: str) -> Codes:
+    """The corrector stage (module docstring): the codes, then the UI spread over the seeds."""
+    import ui_bench  # benches/blocks/ui_bench.py
+
+    codes = find_codes(folder, corner)
     start = time.monotonic()
     ufigs = ui_bench.ui_spread_figures(folder / "ui", corner, codes.term_code, codes.boost_code,
                                        nominal=codes.nominal)
     note(f"ui_spread_ps: bandboost_tx (transistors) on the trims the logic (RTL in Icarus) found on each "
          f"mismatch seed's corrector model, seeds 1 to 5, each at +4 then -4 ps of quadrature error; a "
-         f"seed's delay table is step 2's nominal table shifted by the seed's rise offset measured at one "
+         f"seed's delay table is the nominal table shifted by the seed's rise offset measured at one "
          f"code in its own detector run; {time.monotonic() - start:.0f} s of wall time")
     for name, value in ufigs.items():
         say(name, value)
@@ -209,13 +275,24 @@ def run_lane(folder: Path, corner: str, codes: Codes) -> tuple[link.LaneResult, 
     k = [ALIGN_BITS + j for j in range(result.bits)]
     counted = [int(pattern[(j + result.lag_bits) % pattern.size]) for j in k]
     comparison = model_bench.lane_comparison(folder / "drv", corner, codes.term_code, codes.boost_code,
-                                             counted, result.eye_height_v)
+                                             counted, result.eye_height_v, short=True)
     return result, comparison
 
 
+def cost_line(start: float) -> str:
+    """The bench's cost: its own wall time, and the user and system CPU of this process and of every
+    child it has reaped (ngspice, vvp, worker processes)."""
+    cpu = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        r = resource.getrusage(who)
+        cpu += r.ru_utime + r.ru_stime
+    return f"# cost: wall_s={time.monotonic() - start:.1f} cpu_s={cpu:.1f}"
+
+
 def main(argv: list[str] | None = None) -> int:
+    start = time.monotonic()
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("stage", choices=["blocks", "lane"])
+    parser.add_argument("stage", choices=["blocks", "corrector", "lane"])
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"))
     parser.add_argument("--out", default=os.environ.get("SIGNOFF_DIR"))
     args = parser.parse_args(argv)
@@ -227,22 +304,27 @@ def main(argv: list[str] | None = None) -> int:
     folder.mkdir(parents=True, exist_ok=True)
 
     corner = args.corner or os.environ["SIGNOFF_CORNER"]
-    if args.stage == "blocks":
-        run_blocks(folder, corner)
-    else:
-        codes = find_codes(folder, corner, judged=False)
-        result, comparison = run_lane(folder, corner, codes)
-        say("errors", result.errors)
-        say("bits", result.bits)
-        say("eye_height_mv", result.eye_height_v * 1e3)
-        say("eye_width_ui", result.eye_width_ui)
-        say("energy_pj", result.energy_j_per_bit * 1e12)
-        # where in the 127-bit PRBS7 period the first checked UI falls (found on the alignment bits)
-        say("prbs_shift_bits", result.lag_bits)
-        note("model_eye_height_mv: the model (bandboost.model) on the lane's counted bits at the lane's "
-             "codes; eye_height_mv: the transistor lane; both at the 0 V threshold")
-        say("model_eye_height_mv", comparison["model_eye_height_mv"])
-        say("model_error_pct", comparison["model_error_pct"])
+    try:
+        if args.stage == "blocks":
+            run_blocks(folder, corner)
+        elif args.stage == "corrector":
+            run_corrector(folder, corner)
+        else:
+            codes = find_codes(folder, corner)
+            result, comparison = run_lane(folder, corner, codes)
+            say("errors", result.errors)
+            say("bits", result.bits)
+            say("eye_height_mv", result.eye_height_v * 1e3)
+            say("eye_width_ui", result.eye_width_ui)
+            say("energy_pj", result.energy_j_per_bit * 1e12)
+            # where in the 127-bit PRBS7 period the first checked UI falls (found on the alignment bits)
+            say("prbs_shift_bits", result.lag_bits)
+            note("model_eye_height_mv: the model (bandboost.model) on the lane's counted bits at the lane's "
+                 "codes; eye_height_mv: the transistor lane; both at the 0 V threshold")
+            say("model_eye_height_mv", comparison["model_eye_height_mv"])
+            say("model_error_pct", comparison["model_error_pct"])
+    finally:
+        print(cost_line(start), flush=True)
     return 0
 
 

@@ -48,23 +48,26 @@ INPUTS_FILE = model.INPUTS_FILE
 _INPUTS: dict = {}
 
 
-def driver_inputs(folder: Path | str, corner: str, term_code: int | None = None) -> model.Inputs:
+def driver_inputs(folder: Path | str, corner: str, term_code: int | None = None, short: bool = False) -> model.Inputs:
     """The driver's step responses and pad impedances at the corner, codes 0..7 (memoised within the
-    process; also written to FOLDER/model_inputs.npz, a generated file, for the model's command line)."""
+    process; also written to FOLDER/model_inputs.npz, a generated file, for the model's command line).
+    short: the boost runs end once the step responses are read (drv_bench.boost_run's short runs; the
+    corrector and lane stages), else the full runs that also give the judged boost figures."""
     import drv_bench  # benches/blocks/drv_bench.py
 
     folder = Path(folder).resolve()
     if term_code is None:
         term_code = drv_bench.term_code_for(folder, corner)
-    key = (str(folder), corner, int(term_code))
+    key = (str(folder), corner, int(term_code), bool(short))
     if key in _INPUTS:
         return _INPUTS[key]
-    # The boost runs two at a time (they are memoised in drv_bench), then its own functions read them.
+    # The boost runs JOBS at a time (they are memoised in drv_bench), then its own functions read them.
     with ThreadPoolExecutor(JOBS) as pool:
-        list(pool.map(lambda c: drv_bench.boost_run(folder, corner, c, term_code), CODES))
-    responses = drv_bench.step_responses(folder, corner, term_code)
+        list(pool.map(lambda c: drv_bench.boost_run(folder, corner, c, term_code, short=short), CODES))
+    responses = drv_bench.step_responses(folder, corner, term_code, short=short)
     impedances = {c: drv_bench.pad_impedance(folder, corner, term_code, c) for c in CODES}
-    source = (f"transistors (schematic): drv_bench boost runs and drv_cap at {corner}, termination code "
+    kind = "short boost runs" if short else "boost runs"
+    source = (f"transistors (schematic): drv_bench {kind} and drv_cap at {corner}, termination code "
               f"{term_code}, run folder {folder}")
     model.save_inputs(folder / INPUTS_FILE, responses, impedances, corner=corner, source=source)
     inputs = model.Inputs(corner=corner, source=source, responses=responses, impedances=impedances)
@@ -99,8 +102,8 @@ def choice_figures(choice: model.Choice) -> dict[str, float]:
 _CHOICES: dict = {}
 
 
-def corner_choice(folder: Path | str, corner: str, term_code: int | None = None) -> model.Choice:
-    inputs = driver_inputs(folder, corner, term_code)
+def corner_choice(folder: Path | str, corner: str, term_code: int | None = None, short: bool = False) -> model.Choice:
+    inputs = driver_inputs(folder, corner, term_code, short)
     key = id(inputs)
     if key not in _CHOICES:
         _CHOICES[key] = model.choose_code(inputs.responses, inputs.impedances, corner)
@@ -113,10 +116,12 @@ def corner_figures(folder: Path | str, corner: str, term_code: int) -> dict[str,
     return choice_figures(choice) | long_run_figures(choice)
 
 
-def lane_eye_height(folder: Path | str, corner: str, term_code: int, code: int, bits, ui: float = model.UI_S) -> float:
+def lane_eye_height(folder: Path | str, corner: str, term_code: int, code: int, bits, ui: float = model.UI_S,
+                    short: bool = False) -> float:
     """The model's far-end eye height (V) on the lane's counted bits at the lane's codes
-    (bandboost.model.lane_eye_height, with the corner's driver responses)."""
-    inputs = driver_inputs(folder, corner, term_code)
+    (bandboost.model.lane_eye_height, with the corner's driver responses; short: those of the short
+    boost runs, as the lane stage found its codes on)."""
+    inputs = driver_inputs(folder, corner, term_code, short)
     return model.lane_eye_height(inputs.responses, inputs.impedances, code, bits, ui)
 
 
@@ -126,10 +131,10 @@ def model_error_pct(model_v: float, transistors_v: float) -> float:
 
 
 def lane_comparison(folder: Path | str, corner: str, term_code: int, code: int, bits, transistors_height_v: float,
-                    ui: float = model.UI_S) -> dict[str, float]:
+                    ui: float = model.UI_S, short: bool = False) -> dict[str, float]:
     """The lane stage's comparison: model_eye_height_mv on the lane's counted bits at its codes, and
     model_error_pct against the transistor lane's eye height (V, at the 0 V threshold)."""
-    height = lane_eye_height(folder, corner, term_code, code, bits, ui)
+    height = lane_eye_height(folder, corner, term_code, code, bits, ui, short)
     return {"model_eye_height_mv": height * 1e3, "model_error_pct": model_error_pct(height, transistors_height_v)}
 
 

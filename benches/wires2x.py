@@ -1,19 +1,19 @@
-"""The slow corner with every wire load doubled: the blocks and lane benches at ss, wire_scale 1 and 2.
+"""The slow corner with every wire load doubled: the blocks, corrector and lane benches at ss, wire_scale 1 and 2.
 
   python3 benches/wires2x.py run   [--out build/wires2x] [--write docs/wires2x.md] [--w1-values CSV --w1-run TEXT]
   python3 benches/wires2x.py table [--out build/wires2x] [--write docs/wires2x.md] [--w1-values CSV --w1-run TEXT]
 
-`run` starts the project's bench script (benches/lane.py) four times at once, outside signoff, each in
-its own run folder under --out: the `blocks` and the `lane` stage, each with wire_scale 1 and with
+`run` starts the project's bench script (benches/lane.py) six times at once, outside signoff, each in
+its own run folder under --out: the `blocks`, `corrector` and `lane` stages, each with wire_scale 1 and with
 wire_scale 2 ($BANDBOOST_WIRE_SCALE, which bandboost.spice.prepare puts in every run folder's header:
 every local net's 0.15 fF and every clock spine's 1 fF doubled, nothing else changed). It waits for
-all four, fails if any exits non-zero, then writes the table. `table` writes it again from the logs.
+all six, fails if any exits non-zero, then writes the table. `table` writes it again from the logs.
 With --w1-values, the wire_scale 1 column is read from a `signoff run`'s spec/values.csv of the same
-commit instead (its ss values; --w1-run names that run in the table), and `run` starts only the two
+commit instead (its ss values; --w1-run names that run in the table), and `run` starts only the three
 wire_scale 2 runs.
 
 The table holds every row of the specification's limits file that is judged at ss and read from the
-blocks or the lane bench: its limit, its figure at wire_scale 1 and 2 (the worst printed value: the
+blocks, corrector or lane bench: its limit, its figure at wire_scale 1 and 2 (the worst printed value: the
 least for a lower limit, the greatest for an upper one, the nearer to a limit for a window), the margin
 before and after, and whether it is met; failures are written as such. A row whose figure a finished
 run did not print fails the script, unless the row stands in signoff/pending (then the table says so,
@@ -42,7 +42,7 @@ LIMITS = ROOT / "signoff" / "bandboost.limits.toml"
 PENDING = ROOT / "signoff" / "pending"
 CORNER = "ss"
 SCALES = (1, 2)
-STAGES = ("blocks", "lane")
+STAGES = ("blocks", "corrector", "lane")
 TIMEOUT_S = 3 * 3600
 _FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = ([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)$")
 # Rows whose figure is not a transistor figure alone.
@@ -69,7 +69,7 @@ class Row:
 
 
 def rows(limits: Path = LIMITS, corner: str = CORNER) -> list[Row]:
-    """The limits file's rows judged at `corner` and read from the blocks or lane bench."""
+    """The limits file's rows judged at `corner` and read from the blocks, corrector or lane bench."""
     data = tomllib.loads(limits.read_text())
     out = []
     for spec in data.get("spec", []):
@@ -210,7 +210,7 @@ def table(out: Path, limits: Path = LIMITS, pending: Path = PENDING, w1_values: 
         "",
         "# The slow corner with every wire load doubled",
         "",
-        f"The `blocks` and `lane` stages of benches/lane.py at {CORNER} (0.665 V, 100 C, resistors x1.15, "
+        f"The `blocks`, `corrector` and `lane` stages of benches/lane.py at {CORNER} (0.665 V, 100 C, resistors x1.15, "
         "capacitors x1.10), once with wire_scale 1 and once with wire_scale 2 (every local net's 0.15 fF and "
         "every clock spine's 1 fF doubled), on transistors (schematic) unless the source column says "
         "otherwise. Each figure is the worst value the run printed for the row (every printed value is "

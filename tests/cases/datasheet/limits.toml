@@ -40,7 +40,7 @@ about = "output impedance"
 
 [[spec]]
 name = "spread"
-figure = "blocks.ui_spread_ps"
+figure = "corrector.ui_spread_ps"
 max = 3
 unit = "ps"
 about = "UI spread"

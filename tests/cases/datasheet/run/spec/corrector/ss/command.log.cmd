@@ -1,0 +1,1 @@
+cd /tmp/case && bash -e -o pipefail -c 'python3 benches/lane.py corrector'
