@@ -10,7 +10,26 @@
 #   FLOW_CORES   threads given to OpenROAD (default 2).
 # Exits non-zero if the flow fails or a report is missing or not read. The flow's own `make lvs`
 # fails as installed and is not run.
+# Its last output line, on success or failure, is the cost line every signoff bench prints,
+#   # cost: wall_s=<seconds> cpu_s=<seconds>
+# wall from the script's start; CPU from bash's `times`: user and system of this shell and of every
+# child it waited for (make, OpenROAD, Yosys, Python), so the flow's threads are counted.
 set -euo pipefail
+
+cost_start=$(date +%s.%N)
+cost_line() {
+  local t
+  t=$(mktemp)
+  # `times` prints two lines, "<user>m<s>s <sys>m<s>s": the shell's own, then its waited-for children's.
+  times > "$t"
+  awk -v s="$cost_start" -v e="$(date +%s.%N)" '
+    function sec(x,  m) { gsub(/,/, ".", x); m = x; sub(/m.*/, "", m); sub(/^[0-9]+m/, "", x); sub(/s$/, "", x); return m * 60 + x }
+    NR <= 2 { cpu += sec($1) + sec($2) }
+    END { if (NR < 2) exit 1; printf "# cost: wall_s=%.2f cpu_s=%.2f\n", e - s, cpu }' "$t" \
+    || echo "# cost: unreadable output of times"
+  rm -f "$t"
+}
+trap cost_line EXIT
 
 ROOT=$(cd "$(dirname "$0")/.." && pwd)
 if [ $# -gt 1 ]; then
