@@ -1,5 +1,6 @@
-"""The channel from switch to retimer: a lumped RLGC ladder of the 100 ohm differential stripline with
-its 90 ohm connector section, the scikit-rf network of that very ladder, and its ngspice subcircuit.
+"""The channel from switch to retimer: lossless transmission-line segments of the 100 ohm differential
+stripline with its skin and dielectric cells lumped between them and its 90 ohm connector section, the
+scikit-rf network of that very netlist, and its ngspice subcircuit.
 
 Odd mode. The pair is modelled as two uncoupled single-ended lines of 50 ohm, one a side, each referred
 to the stripline's ground planes. A symmetric pair driven differentially carries only its odd mode, and
@@ -12,9 +13,11 @@ Per unit length, a side (SI units; f in Hz, lengths in m):
     C    = sqrt(er) / (Z0 * c)          capacitance, F/m
     R(f) = Rdc + Rs * sqrt(f)           conductor resistance (DC and skin effect), ohm/m
     G(f) = 2 pi f C tan_d               dielectric conductance, S/m
-Realised with R, L and C only, so that the model is causal and ngspice runs it in AC and transient:
-    R(f) by K series cells R_k || L_k, corner f_k = R_k / (2 pi L_k), in series with Rdc and L;
-    G(f) by M series R_k - C_k branches across C, corner f_k = 1 / (2 pi R_k C_k).
+Realised with lossless lines, R, L and C only, so that the model is causal and ngspice runs it in AC
+and transient:
+    L and C by lossless lines (ngspice T elements) of Z0 = sqrt(L / C) and delay dx sqrt(L C);
+    R(f) by K series cells R_k || L_k, corner f_k = R_k / (2 pi L_k), in series with Rdc;
+    G(f) by M series R_k - C_k branches to ground, corner f_k = 1 / (2 pi R_k C_k).
 A cell's real part is A_k x / (1 + x), x = (f / f_k)^2; the amplitudes A_k are a non-negative least
 squares fit of Rs sqrt(f) (or 2 pi f C tan_d) with relative error, on a logarithmic grid over the
 fit band. Below its corner a skin cell is an inductance and a dielectric branch a capacitance, so the
@@ -31,24 +34,31 @@ that plugs into it, a short module trace behind the connector. So the connector 
 its reflection reaches the transmitter through the round trip of the host trace, and the far-end
 receiver sees it close by. The connector section is lossless (its length is a few millimetres).
 
-The lumped ladder: each part is cut into N symmetric T sections (half series arm, shunt arm, half
-series arm; adjacent halves merge into one arm). A section of delay t has a cut-off of
-f_c = 1 / (pi t), and below it a phase of 2 asin(f / f_c) instead of the line's 2 f / f_c: its group
-delay and its loss exceed the line's by the factor 1 / sqrt(1 - (f / f_c)^2). N is the least count
-that puts f_c at or above `cutoff_min`, 100 GHz: four times 25 GHz (the first null of a 40 ps bit's
-spectrum), where that factor is 1.008 at 12.5 GHz and 1.033 at 25 GHz (8 ps and 33 ps over the 1 ns
-channel). At half that cut-off the excess, 33 ps at 12.5 GHz, smears the pulse's leading edge into a
-precursor that the line does not have.
+The segments: each lossy part is cut into N equal segments of delay t = delay / N, N the least count
+with t at or below `segment_max` (12.5 ps). A segment is half a line (t / 2), a loss cell (half the
+series arm, the shunt branches, half the series arm, all of dx = length / N) and half a line; adjacent
+halves merge into one line of t. The lines carry the distributed L and C exactly, so the segments
+have no cut-off; what the lumping leaves is the loss placed every t instead of spread: the cells'
+small reflections (mostly the reactance of the skin cells' and dielectric branches' corners) add in
+phase near f = 1 / (2 t), a stop band. Model figures of this module's networks against distributed_s
+of the same elements per metre, 10 MHz steps to 25 GHz and the pulse of the channel's ngspice test:
+at 25 ps (t = 24.6 ps on the host trace) the stop band sits at 20 GHz, 1.1 dB deep, and the loss
+falls with frequency from 20 to 21 GHz, pulse within 0.25 % of its peak; at 12.5 ps it moves to
+40 GHz, the loss keeps rising to 25 GHz within 0.05 dB of the line's, and the pulse is within 0.09 %.
+The lossless connector is N lines of t. (The lumped L-C ladder of the same elements cut off at
+100 GHz that this replaced delayed 12.5 GHz by 8 ps, needed 9,524 elements, and took 14 times the
+CPU of these segments for 4 ns of data alone in ngspice.)
 
-Losses: Rs and tan_d are solved so that the ladder as built (element values as written to the netlist)
-has `loss_db` (14 dB) of differential insertion loss at `loss_freq` (12.5 GHz) in a 100 ohm
+Losses: Rs and tan_d are solved so that the channel as built (element values as written to the
+netlist) has `loss_db` (14 dB) of differential insertion loss at `loss_freq` (12.5 GHz) in a 100 ohm
 differential reference, with the skin and dielectric shares of the line's loss at that frequency
 (low-loss approximation alpha = R / (2 Z0) + G Z0 / 2) set by `dielectric_share`.
 
 Network ports: the single-ended 4-port has ports in_p, in_n, out_p, out_n in that order (scikit-rf
 indices 0, 1, 2, 3; Touchstone ports 1 to 4), each referred to 50 ohm; the pairs are (0, 1) at the
 input and (2, 3) at the output, as scikit-rf's se2gmm takes them. The differential 2-port (Sdd) is
-referred to 100 ohm.
+referred to 100 ohm. The network is the cascade of the netlist's elements' exact ABCD matrices (a
+line's from its Z0 and delay), so it is the netlist's own, at every frequency.
 
 Command line:
     python3 -m bandboost.channel write benches/channel.sp   the subcircuit `channel in_p in_n out_p out_n`
@@ -88,7 +98,7 @@ class Channel:
     loss_db: float = 14.0  # differential insertion loss at loss_freq, dB
     loss_freq: float = 12.5e9  # Hz
     dielectric_share: float = 0.5  # dielectric part of the line's loss at loss_freq (rest: conductor)
-    cutoff_min: float = 100e9  # Hz, least cut-off of a lumped section
+    segment_max: float = 12.5e-12  # s, longest delay of one lossless line segment (stop band at 1 / (2 t))
     skin_corners: tuple[float, ...] = (0.17e9, 2.0e9, 18e9)  # Hz, corners of the R || L cells
     dielectric_corners: tuple[float, ...] = (0.3e9, 2.8e9, 27e9)  # Hz, corners of the R - C branches
     fit_band: tuple[float, float] = (0.2e9, 40e9)  # Hz, band of the cells' fit
@@ -96,7 +106,7 @@ class Channel:
 
     def __post_init__(self) -> None:
         positive = ("z0_line", "er_eff", "host_length", "rdc", "z0_connector", "connector_delay",
-                    "loss_db", "loss_freq", "cutoff_min")
+                    "loss_db", "loss_freq", "segment_max")
         for name in positive:
             value = getattr(self, name)
             if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
@@ -173,6 +183,10 @@ class PerMetre:
     skin_cells: tuple[tuple[float, float], ...]  # (R_k ohm/m, L_k H/m), in series
     dielectric_branches: tuple[tuple[float, float], ...]  # (R_k ohm m, C_k F/m), across C
 
+    def delay_per_metre(self) -> float:
+        """sqrt(L C), in s/m: the delay of the lossless line of L and C."""
+        return math.sqrt(self.l * self.c)
+
 
 def skin_cells(corners: tuple[float, ...], amplitudes: np.ndarray) -> tuple[tuple[float, float], ...]:
     """R || L cells from corners (Hz) and resistances A_k (ohm/m): L_k = R_k / (2 pi f_k), in H/m."""
@@ -222,7 +236,7 @@ def propagation(line: PerMetre, f: np.ndarray) -> np.ndarray:
     return np.sqrt(series_per_metre(line, f) * shunt_per_metre(line, f))
 
 
-# ---- The lumped ladder ----------------------------------------------------------------------------
+# ---- The segments --------------------------------------------------------------------------------
 
 
 @dataclass(frozen=True)
@@ -242,38 +256,56 @@ class Shunt:
     branches: tuple[tuple[float, float], ...] = ()
 
 
+@dataclass(frozen=True)
+class Line:
+    """A lossless transmission line referred to ground: impedance z0 (ohm), delay (s)."""
+
+    z0: float
+    delay: float
+
+
+Element = Series | Shunt | Line
+
+
 def round_sig(value: float, digits: int) -> float:
     """value to `digits` significant digits, as written to the netlist."""
     return float(f"{value:.{digits}g}")
 
 
-def section_count(delay: float, cutoff_min: float) -> int:
-    """Least N with f_c = 1 / (pi delay / N) >= cutoff_min (delay in s, cutoff in Hz)."""
-    return max(1, math.ceil(delay * math.pi * cutoff_min - 1e-9))
-
-
-def section_cutoff(delay: float, n: int) -> float:
-    """f_c = 1 / (pi t), t = delay / n: the cut-off of one lumped LC section, in Hz."""
-    return n / (math.pi * delay)
+def segment_count(delay: float, segment_max: float) -> int:
+    """Least N with delay / N <= segment_max (both in s)."""
+    return max(1, math.ceil(delay / segment_max - 1e-9))
 
 
 def series_arm(line: PerMetre, length: float, digits: int) -> Series:
-    """The series arm of `length` m of line: Rdc, L and the skin cells times length (ohm, H)."""
+    """The loss cell's series arm of `length` m of line: Rdc and the skin cells times length (ohm, H).
+
+    The line's own inductance L is in the lossless segments, not here (l = 0)."""
     cells = tuple((round_sig(r * length, digits), round_sig(l * length, digits)) for r, l in line.skin_cells)
-    return Series(round_sig(line.rdc * length, digits), round_sig(line.l * length, digits), cells)
+    return Series(round_sig(line.rdc * length, digits), 0.0, cells)
 
 
 def shunt_arm(line: PerMetre, length: float, digits: int) -> Shunt:
-    """The shunt arm of `length` m of line: C times length, branches R / length and C times length."""
+    """The loss cell's shunt arm of `length` m of line: the branches R / length and C times length.
+
+    The line's own capacitance C is in the lossless segments, not here (c = 0)."""
     branches = tuple((round_sig(r / length, digits), round_sig(c * length, digits)) for r, c in line.dielectric_branches)
-    return Shunt(round_sig(line.c * length, digits), branches)
+    return Shunt(0.0, branches)
 
 
-def t_ladder(line: PerMetre, length: float, n: int, digits: int) -> list[Series | Shunt]:
-    """`length` m of line as n symmetric T sections: half arm, (shunt, arm) n-1 times, shunt, half arm."""
+def segmented_line(line: PerMetre, length: float, n: int, digits: int) -> list[Element]:
+    """`length` m of line as n segments: for a lossy line, half a line, (cell, line) n - 1 times, cell,
+    half a line, a cell being half the series arm, the shunt arm and half the series arm of dx =
+    length / n; for a lossless one (no Rdc, cells or branches), n lines of length / n."""
     dx = length / n
-    half, full, shunt = series_arm(line, dx / 2, digits), series_arm(line, dx, digits), shunt_arm(line, dx, digits)
-    return [half] + [shunt, full] * (n - 1) + [shunt, half]
+    z0 = round_sig(math.sqrt(line.l / line.c), digits)
+    t = line.delay_per_metre() * dx
+    if line.rdc == 0 and not line.skin_cells and not line.dielectric_branches:
+        return [Line(z0, round_sig(t, digits))] * n
+    half_line, full_line = Line(z0, round_sig(t / 2, digits)), Line(z0, round_sig(t, digits))
+    half_arm, shunt = series_arm(line, dx / 2, digits), shunt_arm(line, dx, digits)
+    cell = [half_arm, shunt, half_arm]
+    return [half_line] + (cell + [full_line]) * (n - 1) + cell + [half_line]
 
 
 def series_impedance(arm: Series, f: np.ndarray) -> np.ndarray:
@@ -286,8 +318,21 @@ def shunt_admittance(arm: Shunt, f: np.ndarray) -> np.ndarray:
     return _shunt(arm.c, arm.branches, f)
 
 
-def element_abcd(element: Series | Shunt, f: np.ndarray) -> np.ndarray:
-    """ABCD of one arm, shape (F, 2, 2): [[1, Z], [0, 1]] for a series arm, [[1, 0], [Y, 1]] for a shunt."""
+def line_segment_abcd(element: Line, f: np.ndarray) -> np.ndarray:
+    """ABCD of a lossless line, shape (F, 2, 2): A = D = cos(w t), B = j z0 sin(w t), C = j sin(w t) / z0."""
+    theta = 2 * np.pi * np.asarray(f, dtype=float) * element.delay
+    out = np.empty((len(f), 2, 2), dtype=complex)
+    out[:, 0, 0] = out[:, 1, 1] = np.cos(theta)
+    out[:, 0, 1] = 1j * element.z0 * np.sin(theta)
+    out[:, 1, 0] = 1j * np.sin(theta) / element.z0
+    return out
+
+
+def element_abcd(element: Element, f: np.ndarray) -> np.ndarray:
+    """ABCD of one element, shape (F, 2, 2): [[1, Z], [0, 1]] for a series arm, [[1, 0], [Y, 1]] for a
+    shunt, line_segment_abcd for a line."""
+    if isinstance(element, Line):
+        return line_segment_abcd(element, f)
     out = np.zeros((len(f), 2, 2), dtype=complex)
     out[:, 0, 0] = out[:, 1, 1] = 1.0
     if isinstance(element, Series):
@@ -295,15 +340,15 @@ def element_abcd(element: Series | Shunt, f: np.ndarray) -> np.ndarray:
     elif isinstance(element, Shunt):
         out[:, 1, 0] = shunt_admittance(element, f)
     else:
-        raise TypeError(f"not a ladder arm: {element!r}")
+        raise TypeError(f"not an element of the channel: {element!r}")
     return out
 
 
-def cascade_abcd(elements: list[Series | Shunt], f: np.ndarray) -> tuple[np.ndarray, np.ndarray]:
-    """The product of the arms' ABCD matrices, in to out, as (M, log_scale): ABCD = M exp(log_scale).
+def cascade_abcd(elements: list[Element], f: np.ndarray) -> tuple[np.ndarray, np.ndarray]:
+    """The product of the elements' ABCD matrices, in to out, as (M, log_scale): ABCD = M exp(log_scale).
 
-    Each partial product is divided by its largest entry, so that the stop band of the ladder (far
-    above its cut-off, where the entries grow by orders of magnitude a section) does not overflow.
+    Each partial product is divided by its largest entry, so that no cascade of many elements (a
+    lumped network's stop band grows its entries by orders of magnitude an element) overflows.
     """
     f = np.asarray(f, dtype=float)
     m = np.broadcast_to(np.eye(2, dtype=complex), (len(f), 2, 2)).copy()
@@ -320,7 +365,7 @@ def abcd_to_s(m: np.ndarray, log_scale: np.ndarray, z0: float) -> np.ndarray:
     """S of a reciprocal 2-port from ABCD = m exp(log_scale), referred to real z0 (ohm); shape (F, 2, 2).
 
     S11 = (A + B/z0 - C z0 - D) / den, S22 = (-A + B/z0 - C z0 + D) / den, S21 = S12 = 2 / den,
-    den = A + B/z0 + C z0 + D (det ABCD = 1 for a ladder of R, L and C).
+    den = A + B/z0 + C z0 + D (det ABCD = 1 for a cascade of R, L, C and lossless lines).
     """
     a, b, c, d = m[:, 0, 0], m[:, 0, 1] / z0, m[:, 1, 0] * z0, m[:, 1, 1]
     den = a + b + c + d
@@ -331,7 +376,7 @@ def abcd_to_s(m: np.ndarray, log_scale: np.ndarray, z0: float) -> np.ndarray:
     return s
 
 
-# ---- The design: losses solved for the ladder as built --------------------------------------------
+# ---- The design: losses solved for the channel as built --------------------------------------------
 
 
 @dataclass(frozen=True)
@@ -342,19 +387,19 @@ class Part:
     line: PerMetre
     length: float  # m
     delay: float  # s
-    sections: int
-    cutoff: float  # Hz, of one section
+    segments: int
+    segment_delay: float  # s, of one segment's line
 
 
 @dataclass(frozen=True)
 class Design:
-    """The channel as built: its parts, the ladder of one side, and its figures."""
+    """The channel as built: its parts, the elements of one side, and its figures."""
 
     channel: Channel
     rs: float  # ohm / (m sqrt(Hz))
     tan_d: float
     parts: tuple[Part, ...]
-    ladder: tuple[Series | Shunt, ...]  # one side, in to out
+    elements: tuple[Element, ...]  # one side, in to out
     conductor_db: float  # the lines' conductor loss at loss_freq (low-loss approximation), dB
     dielectric_db: float  # the lines' dielectric loss at loss_freq (low-loss approximation), dB
     dc_db: float  # the lines' DC part of conductor_db, dB
@@ -389,35 +434,35 @@ def line_loss_db(line: PerMetre, length: float, f: float) -> tuple[float, float]
     return (z.real / (2 * line.z0) * length * np_to_db, y.real * line.z0 / 2 * length * np_to_db)
 
 
-def build(ch: Channel, rs: float, tan_d: float) -> tuple[tuple[Part, ...], tuple[Series | Shunt, ...]]:
-    """The parts and the one-side ladder for skin coefficient rs and loss tangent tan_d."""
+def build(ch: Channel, rs: float, tan_d: float) -> tuple[tuple[Part, ...], tuple[Element, ...]]:
+    """The parts and the one-side elements for skin coefficient rs and loss tangent tan_d."""
     line, conn = line_per_metre(ch, rs, tan_d), connector_per_metre(ch)
     conn_length = ch.connector_delay * C_LIGHT / math.sqrt(ch.er_eff)
     spans = [("host trace", line, ch.host_length), ("connector", conn, conn_length),
              ("module trace", line, ch.module_length)]
-    parts, ladder = [], []
+    parts, elements = [], []
     for name, per_metre, length in spans:
         if length <= 0:
             continue
         delay = line_delay(length, ch.er_eff)
-        n = section_count(delay, ch.cutoff_min)
-        parts.append(Part(name, per_metre, length, delay, n, section_cutoff(delay, n)))
-        ladder += t_ladder(per_metre, length, n, ch.digits)
-    return tuple(parts), tuple(ladder)
+        n = segment_count(delay, ch.segment_max)
+        parts.append(Part(name, per_metre, length, delay, n, delay / n))
+        elements += segmented_line(per_metre, length, n, ch.digits)
+    return tuple(parts), tuple(elements)
 
 
-def single_ended_s(ladder: tuple[Series | Shunt, ...], f: np.ndarray, z0: float) -> np.ndarray:
-    """S of one side's ladder referred to z0 (ohm), shape (F, 2, 2)."""
-    return abcd_to_s(*cascade_abcd(list(ladder), f), z0)
+def single_ended_s(elements: tuple[Element, ...], f: np.ndarray, z0: float) -> np.ndarray:
+    """S of one side's elements referred to z0 (ohm), shape (F, 2, 2)."""
+    return abcd_to_s(*cascade_abcd(list(elements), f), z0)
 
 
 @lru_cache(maxsize=8)
 def design(ch: Channel = Channel()) -> Design:
-    """Solve Rs and tan_d so that the ladder as built has ch.loss_db at ch.loss_freq, with the shares.
+    """Solve Rs and tan_d so that the channel as built has ch.loss_db at ch.loss_freq, with the shares.
 
     The lines' loss at loss_freq (low-loss approximation) is conductor + dielectric with
     dielectric = share * (skin + dielectric); one scale x sets skin + dielectric, and brentq finds the
-    x at which the ladder's insertion loss |S21| (50 ohm a side, equal to SDD21 in 100 ohm) is loss_db.
+    x at which the elements' insertion loss |S21| (50 ohm a side, equal to SDD21 in 100 ohm) is loss_db.
     """
     length = ch.host_length + ch.module_length
     unit = line_per_metre(ch, 1.0, 1.0)
@@ -426,17 +471,17 @@ def design(ch: Channel = Channel()) -> Design:
 
     def loss_minus_target(x: float) -> float:
         rs, tan_d = x * (1 - ch.dielectric_share) / skin_unit, x * ch.dielectric_share / diel_unit
-        _, ladder = build(ch, rs, tan_d)
-        s21 = single_ended_s(ladder, np.array([ch.loss_freq]), ch.z0_line)[0, 1, 0]
+        _, elements = build(ch, rs, tan_d)
+        s21 = single_ended_s(elements, np.array([ch.loss_freq]), ch.z0_line)[0, 1, 0]
         return -20 * math.log10(abs(s21)) - ch.loss_db
 
     x = brentq(loss_minus_target, 0.05 * ch.loss_db, 2.0 * ch.loss_db, xtol=1e-9)
     rs, tan_d = x * (1 - ch.dielectric_share) / skin_unit, x * ch.dielectric_share / diel_unit
-    parts, ladder = build(ch, rs, tan_d)
+    parts, elements = build(ch, rs, tan_d)
     line = parts[0].line
     conductor, dielectric = line_loss_db(line, length, ch.loss_freq)
     dc = line.rdc / (2 * line.z0) * length * 20 / math.log(10)
-    return Design(ch, rs, tan_d, parts, ladder, conductor, dielectric, dc)
+    return Design(ch, rs, tan_d, parts, elements, conductor, dielectric, dc)
 
 
 # ---- Networks -------------------------------------------------------------------------------------
@@ -449,12 +494,12 @@ def frequency(f_max: float = 50e9, step: float = 10e6) -> skrf.Frequency:
 
 
 def network(des: Design, freq: skrf.Frequency | None = None) -> skrf.Network:
-    """The single-ended 4-port of the two sides' ladders: ports in_p, in_n, out_p, out_n, 50 ohm each.
+    """The single-ended 4-port of the two sides' elements: ports in_p, in_n, out_p, out_n, 50 ohm each.
 
-    The sides are uncoupled and equal: S[in_p, out_p] = S[in_n, out_n] = S21 of one side's ladder.
+    The sides are uncoupled and equal: S[in_p, out_p] = S[in_n, out_n] = S21 of one side's elements.
     """
     freq = frequency() if freq is None else freq
-    s2 = single_ended_s(des.ladder, freq.f, des.channel.z0_line)
+    s2 = single_ended_s(des.elements, freq.f, des.channel.z0_line)
     s4 = np.zeros((len(freq.f), 4, 4), dtype=complex)
     for side in (0, 1):  # p is ports 0 -> 2, n is ports 1 -> 3
         i, o = side, side + 2
@@ -494,7 +539,8 @@ def line_abcd(part: Part, f: np.ndarray) -> np.ndarray:
 def distributed_s(des: Design, f: np.ndarray) -> np.ndarray:
     """S of one side of the channel as distributed lines of the same elements per metre (50 ohm), f > 0.
 
-    The reference against which the lumped ladder's error is judged; it is not netlisted.
+    The reference against which the segments' error (their lumped loss cells) is judged; it is not
+    netlisted.
     """
     f = np.asarray(f, dtype=float)
     m = np.broadcast_to(np.eye(2, dtype=complex), (len(f), 2, 2)).copy()
@@ -607,20 +653,27 @@ def read_wrdata(path: Path | str, columns: int) -> np.ndarray:
 # ---- The netlist ----------------------------------------------------------------------------------
 
 
+# A T element's breakpoints: ngspice puts a time point wherever the wave it delays bends by more than
+# REL (relative) or ABS (absolute) times its default test; with the defaults (1 and 1) the lane's far
+# end is marked at nearly every step of the source's edges many times over, with 10 and 10 only at
+# the edges' corners.
+LINE_OPTIONS = "rel=10 abs=10"
+
+
 def netlist(des: Design) -> str:
-    """The subcircuit `channel in_p in_n out_p out_n`: R, L and C elements only, both sides."""
+    """The subcircuit `channel in_p in_n out_p out_n`: lossless lines (T), R, L and C, both sides."""
     ch = des.channel
     def fmt(value: float) -> str:
         return f"{value:.{ch.digits}g}"
 
-    host = des.parts[0]
-    s21 = single_ended_s(des.ladder, np.array([ch.loss_freq, ch.loss_freq / 2]), ch.z0_line)[:, 1, 0]
+    s21 = single_ended_s(des.elements, np.array([ch.loss_freq, ch.loss_freq / 2]), ch.z0_line)[:, 1, 0]
     loss_db, half_db = -20 * np.log10(np.abs(s21))
     lines = [
         f"* Generated by `{WRITE_COMMAND}` from bandboost/channel.py; do not edit.",
-        "* The channel from switch to retimer: a lumped RLGC ladder of the 100 ohm differential stripline",
-        "* with its 90 ohm connector section, modelled as two uncoupled 50 ohm lines (odd mode), one a side,",
-        "* referred to ground (node 0). Bench side: no res_scale or cap_scale.",
+        "* The channel from switch to retimer: lossless line segments of the 100 ohm differential stripline",
+        "* with its skin and dielectric loss cells lumped between them, and its 90 ohm connector section,",
+        "* modelled as two uncoupled 50 ohm lines (odd mode), one a side, referred to ground (node 0).",
+        "* Bench side: no res_scale or cap_scale.",
         f"* SDD21 of these element values (model), 100 ohm differential: -{loss_db:.3f} dB at {ch.loss_freq / 1e9:g} GHz,"
         f" -{half_db:.3f} dB at {ch.loss_freq / 2e9:g} GHz.",
         "* tests/test_channel.py runs this subcircuit in ngspice (pulse response, AC) against the model's network.",
@@ -631,31 +684,37 @@ def netlist(des: Design) -> str:
     ]
     for part in des.parts:
         lines.append(f"* {part.name}: {part.length * 1e3:.1f} mm, {part.delay * 1e12:.1f} ps,"
-                     f" Z0 {part.line.z0:g} ohm a side, {part.sections} T sections (cut-off {part.cutoff / 1e9:.1f} GHz).")
-    lines.append(f"* {sum(p.sections for p in des.parts)} sections a side; host trace cut-off {host.cutoff / 1e9:.1f} GHz.")
+                     f" Z0 {part.line.z0:g} ohm a side, {part.segments} segments of {part.segment_delay * 1e12:.2f} ps.")
+    lines.append(f"* {sum(isinstance(e, Line) for e in des.elements)} lines and "
+                 f"{sum(not isinstance(e, Line) for e in des.elements)} loss arms a side; every line with {LINE_OPTIONS}"
+                 " (fewer breakpoints).")
     lines.append(".subckt channel in_p in_n out_p out_n")
+    moving = [i for i, e in enumerate(des.elements) if not isinstance(e, Shunt)]
     for side in SIDES:
         lines.append(f"* side {side}")
         node, count = f"in_{side}", 0
-        for index, element in enumerate(des.ladder):
-            if isinstance(element, Series):
-                count += 1
-                last = index == len(des.ladder) - 1
-                end = f"out_{side}" if last else f"{side}{count}"
-                lines += _series_lines(element, f"{side}{count}", node, end, fmt)
-                node = end
-            else:
+        for index, element in enumerate(des.elements):
+            if isinstance(element, Shunt):
                 lines += _shunt_lines(element, f"{side}{count}", node, fmt)
+                continue
+            count += 1
+            end = f"out_{side}" if index == moving[-1] else f"{side}{count}"
+            if isinstance(element, Line):
+                lines.append(f"T{side}{count} {node} 0 {end} 0 z0={fmt(element.z0)} td={fmt(element.delay)} {LINE_OPTIONS}")
+            else:
+                lines += _series_lines(element, f"{side}{count}", node, end, fmt)
+            node = end
     lines.append(".ends channel")
     return "\n".join(lines) + "\n"
 
 
 def _series_lines(arm: Series, name: str, start: str, end: str, fmt) -> list[str]:
-    """The elements of a series arm, in a chain start -> end: Rdc, L, then the R || L cells."""
+    """The elements of a series arm, in a chain start -> end: Rdc, L (if any), then the R || L cells."""
     pieces = []
     if arm.r > 0:
         pieces.append([f"R{name}dc {{a}} {{b}} {fmt(arm.r)}"])
-    pieces.append([f"L{name} {{a}} {{b}} {fmt(arm.l)}"])
+    if arm.l > 0:
+        pieces.append([f"L{name} {{a}} {{b}} {fmt(arm.l)}"])
     for k, (r, l) in enumerate(arm.cells, start=1):
         pieces.append([f"R{name}s{k} {{a}} {{b}} {fmt(r)}", f"L{name}s{k} {{a}} {{b}} {fmt(l)}"])
     nodes = [start] + [f"{name}_{k}" for k in range(1, len(pieces))] + [end]
@@ -666,8 +725,8 @@ def _series_lines(arm: Series, name: str, start: str, end: str, fmt) -> list[str
 
 
 def _shunt_lines(arm: Shunt, name: str, node: str, fmt) -> list[str]:
-    """The elements of a shunt arm at node: C to ground, then each R - C branch to ground."""
-    out = [f"C{name} {node} 0 {fmt(arm.c)}"]
+    """The elements of a shunt arm at node: C to ground (if any), then each R - C branch to ground."""
+    out = [f"C{name} {node} 0 {fmt(arm.c)}"] if arm.c > 0 else []
     for k, (r, c) in enumerate(arm.branches, start=1):
         out += [f"R{name}d{k} {node} {name}_d{k} {fmt(r)}", f"C{name}d{k} {name}_d{k} 0 {fmt(c)}"]
     return out
@@ -705,7 +764,7 @@ def plot(path: Path | str, des: Design | None = None) -> Path:
     ax.set_ylim(-60, 0)
     ax.set_xlabel("frequency (GHz)")
     ax.set_ylabel("magnitude (dB, 100 ohm differential)")
-    ax.set_title("Channel model: switch to retimer, RLGC ladder")
+    ax.set_title("Channel model: switch to retimer, line segments and loss cells")
     ax.grid(True, linewidth=0.5, alpha=0.5)
     ax.legend(loc="lower left")
     fig.tight_layout()

@@ -64,7 +64,7 @@ from . import stateye
 UI_S = 40e-12  # 25 Gb/s
 BENCH_LOAD_OHM = 100.0  # the driver benches' load: 50 ohm a side
 WINDOW_S = 16e-9  # FFT window of the far-end responses: the 1 ns channel, reflections and tail
-PROJECT_F_TOP_HZ = 200e9  # the project's channel is evaluated to here (its ladder cuts off at 100 GHz)
+PROJECT_F_TOP_HZ = 200e9  # the project's channel is evaluated to here (its segments' network is exact at any frequency)
 REACH_HZ = 25e9  # a Touchstone channel must reach this frequency
 CLOSE_UI = 2  # the pad steps are closed on their settled levels over their last 2 UI (6)
 MIN_RECORD_UI = 14  # a step must last this long after its edge

@@ -1,7 +1,8 @@
 """Tests of the channel model (bandboost/channel.py) and of its generated subcircuit benches/channel.sp.
 
 The ngspice test runs the committed subcircuit between a 50 ohm a side source and a 50 ohm a side load
-and compares its pulse response and its SDD21 with the scikit-rf network of the same ladder. It needs
+and compares its pulse response with an FFT of its network's S21, and its SDD21 with that network (the
+cascade of the same lines and loss cells). It needs
 ngspice and PDK_ROOT (the run folder's .spiceinit), and fails without them.
 """
 from __future__ import annotations
@@ -49,7 +50,8 @@ def test_loss_at_12g5_is_14_db(sdd):
 
 def test_loss_rises_with_frequency(sdd):
     # Strictly, on the 10 MHz grid to 25 GHz: the connector's ripple (two reflections of 0.05, 30 ps
-    # apart) is far smaller than the loss's slope, so any step down is a fault of the ladder.
+    # apart) is far smaller than the loss's slope, so any step down is a fault of the segments (at
+    # 25 ps their stop band near 20 GHz makes the loss fall from 20 to 21 GHz).
     il = channel.insertion_loss_db(sdd)
     band = sdd.f <= 25e9
     assert np.all(np.diff(il[band]) > 0)
@@ -57,9 +59,9 @@ def test_loss_rises_with_frequency(sdd):
 
 
 def test_dc_loss_is_small_and_positive(des):
-    # At DC the ladder is Rdc * length in series a side: IL = 20 log10(1 + R / (2 Z0)), 0.13 dB here.
+    # At DC the channel is Rdc * length in series a side: IL = 20 log10(1 + R / (2 Z0)), 0.13 dB here.
     # 1e-3 dB: the rounding of the element values; 0.5 dB would mean a series resistance of 6 ohm a side.
-    s = channel.single_ended_s(des.ladder, np.array([0.0]), 50.0)
+    s = channel.single_ended_s(des.elements, np.array([0.0]), 50.0)
     il_dc = -20 * math.log10(abs(s[0, 1, 0]))
     r_total = des.channel.rdc * (des.channel.host_length + des.channel.module_length)
     assert 0 < il_dc < 0.5
@@ -72,7 +74,7 @@ def test_line_impedance_is_near_100_ohm_differential(des, sdd):
     f = np.linspace(2e9, 5e9, 31)
     zc = 2 * channel.characteristic_impedance(des.parts[0].line, f)
     assert np.all(np.abs(zc - 100) < 2.0), zc
-    # The ladder's input impedance, far end in 100 ohm, within 7 ohm: Zc's own 1.6 ohm, and the
+    # The channel's input impedance, far end in 100 ohm, within 7 ohm: Zc's own 1.6 ohm, and the
     # connector's reflection (0.04 at 2 GHz) back through the round trip of the host trace (8.8 dB at
     # 2 GHz), 0.015 at the input, 3 ohm; the largest on the 10 MHz grid is 5.2 ohm.
     idx = (sdd.f >= 2e9) & (sdd.f <= 5e9)
@@ -86,7 +88,7 @@ def test_differential_is_the_single_ended_side(des):
     # 1e-12: floating-point rounding of the mixed-mode transform.
     f = channel.frequency(25e9, 250e6)
     net4 = channel.network(des, f)
-    s2 = channel.single_ended_s(des.ladder, f.f, 50.0)
+    s2 = channel.single_ended_s(des.elements, f.f, 50.0)
     sdd = channel.differential(net4)
     assert np.allclose(sdd.s, s2, rtol=0, atol=1e-12)
     assert np.all(net4.s[:, 3, 0] == 0) and np.all(net4.s[:, 2, 1] == 0)  # in_p -> out_n, in_n -> out_p
@@ -96,7 +98,7 @@ def test_differential_is_the_single_ended_side(des):
 
 def test_differential_rejects_a_two_port(des):
     f = channel.frequency(1e9, 0.5e9)
-    two = skrf.Network(frequency=f, s=channel.single_ended_s(des.ladder, f.f, 50.0), z0=50)
+    two = skrf.Network(frequency=f, s=channel.single_ended_s(des.elements, f.f, 50.0), z0=50)
     with pytest.raises(ValueError):
         channel.differential(two)
 
@@ -105,9 +107,10 @@ def test_shares_and_parameters(des):
     ch = des.channel
     # Dielectric and skin (conductor less DC) parts equal for a share of 0.5, to solver precision.
     assert des.dielectric_db == pytest.approx(des.conductor_db - des.dc_db, rel=1e-6)
-    # The lines' loss plus the ladder's excess and reflections make the 14 dB: the excess at
-    # 12.5 GHz, 1 / sqrt(1 - (12.5 / 100)^2) - 1 = 0.8 % of 14 dB, is 0.11 dB; 0.3 dB bounds it.
-    assert 0 < ch.loss_db - (des.conductor_db + des.dielectric_db) < 0.3
+    # The lines' loss plus the reflections (the connector's and the loss cells') make the 14 dB: the
+    # low-loss sum is 0.024 dB short of it (model, this design); 0.1 dB bounds that, and a lumped
+    # L-C ladder of 100 GHz cut-off (0.11 dB of excess at 12.5 GHz) would not fit under it.
+    assert 0 < ch.loss_db - (des.conductor_db + des.dielectric_db) < 0.1
     # A loss tangent of 0.02 and the copper's skin coefficient: FR-4-class values (between half and twice).
     assert 0.01 < des.tan_d < 0.04
     assert 2e-3 < des.rs < 1e-2
@@ -128,25 +131,57 @@ def test_realised_resistance_and_conductance_follow_the_equations(des):
     assert channel.shunt_per_metre(line, np.array([0.0]))[0] == 0
 
 
-def test_sections_meet_the_cutoff(des):
-    # Known answer: 1 ns at 100 GHz needs ceil(pi * 100) = 315 sections.
-    assert channel.section_count(1e-9, 100e9) == 315
+def test_segments_meet_the_limit(des):
+    # Known answers: 1 ns in segments of at most 12.5 ps is 80, in 25 ps 40, and a hair over 1 ns 81.
+    assert channel.segment_count(1e-9, 12.5e-12) == 80
+    assert channel.segment_count(1e-9, 25e-12) == 40
+    assert channel.segment_count(1.001e-9, 12.5e-12) == 81
     for part in des.parts:
-        assert part.cutoff >= des.channel.cutoff_min
-        assert channel.section_cutoff(part.delay, part.sections - 1) < des.channel.cutoff_min  # the least N
+        assert part.segment_delay <= des.channel.segment_max * (1 + 1e-9)
+        assert part.delay / (part.segments - 1) > des.channel.segment_max if part.segments > 1 else True  # the least N
+        lines = [e for e in des.elements if isinstance(e, channel.Line)]
+        assert all(0 < e.delay <= des.channel.segment_max for e in lines)
     total = sum(part.delay for part in des.parts)
     assert total == pytest.approx(1.031e-9, rel=1e-3)
+    # The lines' delays add up to the channel's (6 digits of each).
+    assert sum(e.delay for e in des.elements if isinstance(e, channel.Line)) == pytest.approx(total, rel=1e-5)
 
 
-def test_ladder_loss_exceeds_the_line_by_the_cutoff_rule(des):
-    # The lumped ladder's loss over the distributed line's of the same elements is 1 / sqrt(1 - u^2),
-    # u = f / f_c. 0.004: the connector's and the ends' reflections move the loss by up to 0.05 dB
-    # (0.004 of 14 dB); a ladder of half the sections would be off by 0.025 at 12.5 GHz.
-    f = np.array([6.25e9, 12.5e9])
-    ladder = -20 * np.log10(np.abs(channel.single_ended_s(des.ladder, f, 50.0)[:, 1, 0]))
+def test_line_segment_known_answers():
+    # A 100 ohm line in a 50 ohm reference: at a quarter wave it turns the 50 ohm load into 200 ohm,
+    # S11 = (200 - 50) / (200 + 50) = 0.6 and |S21| = 0.8; at a half wave it is gone (S11 = 0,
+    # S21 = -1). A matched 50 ohm line is a pure delay: S21 = exp(-j w t).
+    t = 10e-12
+    f = np.array([1 / (4 * t), 1 / (2 * t)])
+    s = channel.single_ended_s((channel.Line(100.0, t),), f, 50.0)
+    assert abs(s[0, 0, 0]) == pytest.approx(0.6, abs=1e-12) and abs(s[0, 1, 0]) == pytest.approx(0.8, abs=1e-12)
+    assert abs(s[1, 0, 0]) < 1e-12 and s[1, 1, 0] == pytest.approx(-1.0, abs=1e-12)
+    f = np.array([1e9, 7e9, 31e9])
+    s = channel.single_ended_s((channel.Line(50.0, t),), f, 50.0)
+    assert np.allclose(s[:, 1, 0], np.exp(-2j * np.pi * f * t), atol=1e-12)
+    assert np.allclose(s[:, 0, 0], 0, atol=1e-12)
+    with pytest.raises(TypeError):
+        channel.element_abcd((50.0, t), f)
+
+
+def test_segments_follow_the_distributed_line(des):
+    # The segments against the distributed line of the same elements per metre, loss on the 10 MHz
+    # grid to 25 GHz within 0.1 dB (measured 0.046 dB, near 25 GHz as the stop band at 40 GHz nears);
+    # segments of 25 ps are 1.1 dB off at 20 GHz, in their stop band.
+    f = np.arange(1, 2501) * 10e6
+    seg = -20 * np.log10(np.abs(channel.single_ended_s(des.elements, f, 50.0)[:, 1, 0]))
     line = -20 * np.log10(np.abs(channel.distributed_s(des, f)[:, 1, 0]))
-    u = f / des.parts[0].cutoff
-    assert np.allclose(ladder / line, 1 / np.sqrt(1 - u**2), rtol=0, atol=0.004), ladder / line
+    assert np.max(np.abs(seg - line)) < 0.1
+    # The pulse of the ngspice test (1 V of EMF, 10 ps edges, 40 ps wide, 100 ohm at both ends) by FFT
+    # of both: within 0.2 % of the peak everywhere (measured 0.09 %), peaks on the same 0.5 ps sample.
+    grid = channel.fft_grid(0.5e-12, 8e-9)
+    g = grid.copy()
+    g[0] = 1.0  # the lines' formulas at DC: 1 Hz stands in (the cells' real parts vanish there)
+    waves = [channel.pulse_response(s, 50.0, grid, 0.5, 20e-12, 10e-12, 40e-12, 50.0, 50.0)
+             for s in (channel.single_ended_s(des.elements, g, 50.0), channel.distributed_s(des, g))]
+    peak = waves[1].v.max()
+    assert np.max(np.abs(waves[0].v - waves[1].v)) < 2e-3 * peak
+    assert int(np.argmax(waves[0].v)) == int(np.argmax(waves[1].v))
 
 
 # ---- The model's time domain ------------------------------------------------------------------------
@@ -188,23 +223,55 @@ def test_committed_netlist_is_what_the_writer_writes(des):
         f"benches/channel.sp is stale: run `{channel.WRITE_COMMAND}`"
 
 
-def test_netlist_holds_r_l_c_only(des):
+def test_netlist_holds_lines_r_l_c_only(des):
     text = channel.netlist(des)
     lines = text.splitlines()
     assert lines[0].startswith("* Generated by `python3 -m bandboost.channel write benches/channel.sp`")
     assert "do not edit" in lines[0]
     body = lines[lines.index(".subckt channel in_p in_n out_p out_n") + 1:lines.index(".ends channel")]
     elements = [line for line in body if not line.startswith("*")]
-    assert elements and all(line[0] in "RLC" for line in elements)
-    nets = {net for line in elements for net in line.split()[1:3]}
+    assert elements and all(line[0] in "RLCT" for line in elements)
+    rlc = [line for line in elements if line[0] in "RLC"]
+    tlines = [line for line in elements if line[0] == "T"]
+    nets = {net for line in rlc for net in line.split()[1:3]} | {net for line in tlines for net in line.split()[1:5]}
     assert "eq" not in {net.lower() for net in nets}
     assert {"in_p", "in_n", "out_p", "out_n", "0"} <= nets
     # Every value is a plain positive number: no parameter, so no res_scale or cap_scale.
-    assert all(float(line.split()[3]) > 0 for line in elements)
-    assert all(len(line.split()) == 4 for line in elements)
+    assert all(float(line.split()[3]) > 0 for line in rlc)
+    assert all(len(line.split()) == 4 for line in rlc)
+    # Each line: ports to ground, z0 and td as numbers, td at most segment_max, rel=10 abs=10.
+    pattern = re.compile(r"^T\S+ (\S+) 0 (\S+) 0 z0=(\S+) td=(\S+) rel=10 abs=10$")
+    assert len(tlines) == 2 * sum(isinstance(e, channel.Line) for e in des.elements)
+    for line in tlines:
+        match = pattern.match(line)
+        assert match, line
+        assert float(match.group(3)) in (50.0, 45.0)
+        assert 0 < float(match.group(4)) <= des.channel.segment_max
     # Both sides carry the same elements.
-    side = lambda s: [(l[0], l.split()[3]) for l in elements if re.match(rf"^[RLC]{s}\d", l)]  # noqa: E731,E741
+    def value(line: str):
+        words = line.split()
+        return (line[0], words[3] if line[0] in "RLC" else tuple(words[5:7]))
+
+    side = lambda s: [value(l) for l in elements if re.match(rf"^[RLCT]{s}\d", l)]  # noqa: E731,E741
     assert side("p") == side("n") and len(side("p")) * 2 == len(elements)
+    # Each side is one connected network from in_ to out_ with no node left dangling: every node but
+    # ground meets at least two element terminals, and out_p is reached from in_p without ground.
+    links = [(l.split()[1], l.split()[2]) if l[0] in "RLC" else (l.split()[1], l.split()[3])
+             for l in elements if l[1] == "p"]
+    degree: dict[str, int] = {}
+    for a, b in links:
+        degree[a] = degree.get(a, 0) + 1
+        degree[b] = degree.get(b, 0) + 1
+    assert all(n >= 2 for node, n in degree.items() if node not in ("0", "in_p", "out_p")), degree
+    reached, frontier = {"in_p"}, ["in_p"]
+    while frontier:
+        node = frontier.pop()
+        for a, b in links:
+            for x, y in ((a, b), (b, a)):
+                if x == node and y != "0" and y not in reached:
+                    reached.add(y)
+                    frontier.append(y)
+    assert "out_p" in reached and not any(node.startswith("n") for node in reached)
 
 
 # ---- ngspice against the model ------------------------------------------------------------------------
@@ -256,7 +323,7 @@ def test_ngspice_pulse_response_matches_the_network(des, ngspice_run):
     # (its error goes as the step squared: 0.55 % at 1 ps); a channel 0.1 dB lossier moves it 0.6 %.
     assert v_spice[i_spice] == pytest.approx(peak, rel=5e-3)
     # Peak time within 1 ps: both are sampled on the 0.5 ps grid, and the time integration delays by < 0.2 ps;
-    # a ladder of half the sections peaks 8.5 ps later.
+    # a channel 10 ps longer peaks 10 ps later.
     assert abs(t[i_spice] - t[i_model]) <= 1.0e-12
     assert 1.05e-9 < t[i_model] < 1.15e-9  # the 1.03 ns channel, plus the 70 ps rise of a lossy line
     # rms error over the 3 ns within 0.3 % of the peak (measured 0.05 %), the largest error within 2 %.
