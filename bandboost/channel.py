@@ -46,8 +46,9 @@ at 25 ps (t = 24.6 ps on the host trace) the stop band sits at 20 GHz, 1.1 dB de
 falls with frequency from 20 to 21 GHz, pulse within 0.25 % of its peak; at 12.5 ps it moves to
 40 GHz, the loss keeps rising to 25 GHz within 0.05 dB of the line's, and the pulse is within 0.09 %.
 The lossless connector is N lines of t. (The lumped L-C ladder of the same elements cut off at
-100 GHz that this replaced delayed 12.5 GHz by 8 ps, needed 9,524 elements, and took 14 times the
-CPU of these segments for 4 ns of data alone in ngspice.)
+100 GHz that this replaced delayed 12.5 GHz by 8 ps and needed 9,524 elements; in ngspice, the
+channel alone between 50 ohm ends with a 3.6 GHz square wave, 4 ns at tmax 2 ps, took 24.1 s of
+CPU as that ladder and 3.9 s as these segments, 1.7 s at 25 ps.)
 
 Losses: Rs and tan_d are solved so that the channel as built (element values as written to the
 netlist) has `loss_db` (14 dB) of differential insertion loss at `loss_freq` (12.5 GHz) in a 100 ohm
