@@ -280,11 +280,11 @@ def test_edges_from_a_raw_file(tmp_path):
 
 
 def test_table_run_keeps_its_time_step_and_start_up():
-    # the table's transient: 1 ps at most (2 ps moved the delays by up to 0.33 ps at tt) and code 0's
+    # the table's transient: 2 ps at most (against 1 ps at tt, see TABLE_TSTEP_MAX_S) and code 0's
     # window after the start-up periods, which begin one period after t = 0 (the sources' first edge)
     setup = cp.table_setup()
-    assert setup.tstep_max_s == pytest.approx(1e-12)
-    assert re.search(rf"^tran 0\.5p {setup.tstop_s:.6g} 0 1e-12 uic$", cp.deck(setup), re.M)
+    assert setup.tstep_max_s == pytest.approx(2e-12)
+    assert re.search(rf"^tran 0\.5p {setup.tstop_s:.6g} 0 2e-12 uic$", cp.deck(setup), re.M)
     lo, hi, end = cp.window(0, START, HOLD)
     assert lo >= 3 * P and hi - lo == pytest.approx(P) and end == pytest.approx(START + HOLD)
     # the other decks keep their own step: ClockSetup's default is unchanged

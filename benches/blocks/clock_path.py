@@ -64,11 +64,16 @@ LOGIC_PIN_F = 2e-15  # ckw and pe: the logic's input pin and wire
 # raises). The window then starts 50 ps after the code's change, once its 30 ps edges have settled.
 # Start-up: 4 periods (0.64 ns) before code 0's hold; 8 periods gave the same table within 0.0003 ps
 # at tt (every phase, code, rise and fall), so the clock path has settled by then.
-# Time step: at most 1 ps; 2 ps moved the delays by 0.15 to 0.33 ps at tt, so it stays at 1 ps.
+# Time step: at most 2 ps (TABLE_TSTEP_MAX_S). The corrector's model reads the table's phases against
+# each other and its code-to-code steps. Against 1 ps, one table each at tt on the clock path of
+# d69c66c (transistors, schematic, on this machine with other runs beside them): every delay 0.08 to
+# 0.34 ps later (rise mean +0.20 ps, fall +0.19 ps), the same on all four phases within 0.03 ps at
+# every code; code-to-code steps changed by at most 0.08 ps (mean rise step 0.744 -> 0.741 ps);
+# dcc_skew_ps 0.239 -> 0.258 ps, dcc_duty_err_ps 0.49 -> 0.55 ps; ngspice CPU 502 -> 298 s.
 START_PERIODS = 4
 HOLD_PERIODS = 2
 WINDOW_LEAD_S = 110e-12
-TABLE_TSTEP_MAX_S = 1e-12
+TABLE_TSTEP_MAX_S = 2e-12
 
 LEAVES = ("clkbuf", "dcc_dly", "pd_xor", "cmp", "mux4", "ser16to4", "bias")
 COMPOSITES = ("dcc", "phase_det")
