@@ -5,9 +5,11 @@
 // request, held until the next read). Unknown addresses read 0 and ignore writes.
 //
 // Register map (byte address, bits, access, reset):
-//   0x00 CTRL     [0] start      W   reads 0; writing 1 starts training (ignored while busy)
+//   0x00 CTRL     [0] start      W   reads 0; writing 1 starts training (ignored while busy, and
+//                                        ignored unless the same write leaves idle at 0)
 //                 [1] idle       RW  1   electrical idle: driver off (idle_o), words all zero,
-//                                        terminations held at their code
+//                                        terminations held at their code; not set while busy (a
+//                                        write during a training leaves it at 0)
 //                 [5:4] mode     RW  0   0 data_i, 1 PRBS7, 2 PRBS31, 3 loopback pattern
 //   0x04 STATUS   [0] busy       R   0
 //                 [1] done       R   0   the last training ran to its end (cleared by start)
@@ -38,6 +40,11 @@
 //   0x2C CYCLES   [31:0]         R   0   word cycles of the last training, start to done
 //
 // The code outputs are registered: override muxes after the sequencer, one flop each.
+//
+// Training and electrical idle exclude each other: idle holds the terminations at their code, and a
+// training moves them (the termination search) and the clock trims. A start is taken only from a
+// CTRL write whose idle bit is 0, so no training starts in idle; and while the sequencer is busy a
+// CTRL write cannot set idle, so idle never begins under a training (software sets it after done).
 
 `default_nettype none
 
@@ -194,10 +201,13 @@ module bbtx_regs (
       trim_out_q     <= {4{TrimMidCode}};
       boost_out_q    <= BoostSafeCode;
     end else begin
-      start_q <= wr_ctrl && reg_wdata_i[0];
+      start_q <= wr_ctrl && reg_wdata_i[0] && !reg_wdata_i[1];
       if (wr_ctrl) begin
         idle_q <= reg_wdata_i[1];
         mode_q <= reg_wdata_i[5:4];
+      end
+      if (busy_i) begin
+        idle_q <= 1'b0;  // no idle under a training (it started from idle 0; a write cannot set it)
       end
       if (wr_term) begin
         term_ovr_q    <= reg_wdata_i[4:0];

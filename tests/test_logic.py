@@ -2,12 +2,14 @@
 the Yosys read of the RTL, the bench's parser of the simulator's output, the models' arithmetic,
 and a few short Icarus runs (the full bench, with its block simulations, is signoff's)."""
 import math
+import re
 import shutil
 import subprocess
 import sys
 from pathlib import Path
 from types import SimpleNamespace
 
+import numpy as np
 import pytest
 
 from bandboost import prbs
@@ -429,3 +431,217 @@ def test_trim0_overridden_keeps_the_lowest_code_reading_1(tmp_path):
     assert not any(r.flags.values())
     with pytest.raises(ValueError):
         lb.train(tmp_path / "u", "tt", _replica(12.5), 0.0, 5, m, trim0_override=32)
+
+
+# ---------------------------------------------------------------- the bench's own short block runs
+
+def test_routing_read_from_pd_xor():
+    r = lb.pd_routing((ROOT / "circuits" / "pd_xor.sp").read_text())
+    # pd_xor's header: sel 1 p y0a y0b z1a z1b, n y1a y1b z0a z0b; sel 0 p y0a y1a z2a z3a, n y2a y3a z0a z1a
+    assert sorted(r[1][0]) == ["r0", "r0", "rb1", "rb1"] and sorted(r[1][1]) == ["r1", "r1", "rb0", "rb0"]
+    assert sorted(r[0][0]) == ["r0", "r1", "rb2", "rb3"] and sorted(r[0][1]) == ["r2", "r3", "rb0", "rb1"]
+    assert sorted(r[2][0]) == ["r2", "r2", "rb3", "rb3"] and sorted(r[2][1]) == ["r3", "r3", "rb2", "rb2"]
+
+
+@pytest.mark.parametrize("garble", [
+    lambda t: t.replace("Ry0a r0 y0a", "Ry0a r0 w0a"),                          # a branch resistor lost
+    lambda t: t.replace("Rz3b rb3 z3b {80k*res_scale}", "Rz3b rb3 z3b {40k*res_scale}"),  # unequal branches
+    lambda t: t.replace("Nntpy0b y0b d1 s_p", "Nntpy0b y0b dx s_p"),            # a gate not a select line
+    lambda t: t.replace("Nntpy0b y0b d1 s_p", "Nntpy0b y0b vss s_p"),           # three branches on a side
+    lambda t: t.replace(".subckt pd_xor", ".subckt pd_xx"),                     # no pd_xor at all
+])
+def test_routing_refuses_a_garbled_netlist(garble):
+    with pytest.raises(ValueError):
+        lb.pd_routing(garble((ROOT / "circuits" / "pd_xor.sp").read_text()))
+
+
+def test_dc_level_known_answer_both_signs():
+    r = lb.pd_routing((ROOT / "circuits" / "pd_xor.sp").read_text())
+    means = {"r0": 0.20, "r1": 0.18, "r2": 0.19, "r3": 0.19, "rb0": 0.50, "rb1": 0.52, "rb2": 0.51, "rb3": 0.51}
+    # sel 1: (r0 + r0 + rb1 + rb1)/4 - (r1 + r1 + rb0 + rb0)/4 = (0.72 - 0.68) / 2 = 20 mV
+    assert lb.dc_level_v(means, r, 1) == pytest.approx(0.02)
+    assert lb.dc_level_v(means, r, 2) == pytest.approx(0.0)
+    swapped = dict(means, r0=0.18, r1=0.20, rb0=0.52, rb1=0.50)
+    assert lb.dc_level_v(swapped, r, 1) == pytest.approx(-0.02)
+    # sel 0: (r0 + r1 + rb2 + rb3) - (r2 + r3 + rb0 + rb1), over 4: (1.40 - 1.40) / 4
+    assert lb.dc_level_v(means, r, 0) == pytest.approx(0.0)
+
+
+def test_interpolated_table_known_answer():
+    codes = (0, 16, 31)
+    rows = [(30.0, 42.0, 54.0), (30.0, 38.0, 53.0), (20.0, 28.0, 35.5), (31.0, 47.0, 62.0)]
+    tab = lb.interpolated_table(codes, rows)
+    assert tab[0][8] == pytest.approx(36.0) and tab[0][24] == pytest.approx(42.0 + 12.0 * 8 / 15)
+    assert tab[1][16] == pytest.approx(38.0) and tab[1][31] == pytest.approx(53.0) and tab[1][0] == pytest.approx(30.0)
+    assert tab[3][5] == pytest.approx(36.0)
+    assert all(b > a for row in tab for a, b in zip(row, row[1:]))
+    with pytest.raises(ValueError):
+        lb.interpolated_table(codes, [(30.0, 29.0, 40.0)] * 4)      # falls from code 0 to 16
+    with pytest.raises(ValueError):
+        lb.interpolated_table(codes, [(30.0, 40.0)] * 4)            # a code missing
+    with pytest.raises(ValueError):
+        lb.interpolated_table(codes, [(30.0, float("nan"), 40.0)] * 4)
+
+
+def test_delays_read_from_edges_known_answer():
+    # bench sources: rising every 160 ps from 160 ps + 40 k ps; spines: each source edge delayed by
+    # the code in force at the source edge's time: phase k, code c -> 30 + 0.7 c + k ps
+    _, ends = lb.delay_schedule()
+    codes = lb.DELAY_CODES
+    t = np.arange(0.0, ends[-1] + 40e-12, 0.25e-12)
+    sources, spines = [], []
+    starts = [0.0] + ends[:-1]
+    for k in range(4):
+        src = np.zeros_like(t)
+        out = np.zeros_like(t)
+        for n in range(int(ends[-1] / 160e-12) + 1):
+            r = 160e-12 + n * 160e-12 + 40e-12 * k
+            c = next((c for c, a, b in zip(codes, starts, ends) if a <= r < b), codes[-1])
+            dly = (30.0 + 0.7 * c + k) * 1e-12
+            for wave, at in ((src, r), (out, r + dly)):
+                wave += np.clip((t - at) / 15e-12, 0.0, 1.0) * 0.7 - np.clip((t - at - 80e-12) / 15e-12, 0.0, 1.0) * 0.7
+        sources.append(src)
+        spines.append(out)
+    got = lb.delays_from_edges(t, sources, spines, 0.7)
+    for k in range(4):
+        assert got[k] == pytest.approx([30.0 + 0.7 * c + k for c in codes], abs=0.01)
+    with pytest.raises(Exception):   # a spine that never rises
+        lb.delays_from_edges(t, sources, [np.zeros_like(t)] * 4, 0.7)
+
+
+def test_predicted_term_code_known_answer_and_sign():
+    # vrep - vhalf = 4 mV (code - 12.5): 13 with no offset, 15 with +7 mV, 11 with -7 mV
+    assert lb.predicted_term_code(_replica(12.5), 0.0) == 13
+    assert lb.predicted_term_code(_replica(12.5), 7e-3) == 15
+    assert lb.predicted_term_code(_replica(12.5), -7e-3) == 11
+    with pytest.raises(ValueError):
+        lb.predicted_term_code(_replica(40.0), 0.0)      # below the range: no code balances
+    with pytest.raises(ValueError):
+        lb.predicted_term_code(_replica(-5.0), 0.0)      # above it
+    bad = _replica(12.5)
+    bad.vrep_v[20] = bad.vrep_v[19] - 1e-3
+    with pytest.raises(ValueError):
+        lb.predicted_term_code(bad, 0.0)
+
+
+def test_detector_from_alone_known_answer():
+    # gain 4 mV/ps at select 1, offset +0.5 mV: A at +3 ps reads 12.5 mV, B at -3 ps -11.5 mV
+    d = {("A", 0): 6e-12, ("B", 0): -6e-12, ("A", 1): 3e-12, ("B", 1): -3e-12, ("A", 2): 3e-12, ("B", 2): -3e-12}
+    vd = {("A", 0): 12e-3, ("B", 0): -12e-3, ("A", 1): 12.5e-3, ("B", 1): -11.5e-3, ("A", 2): 11.5e-3, ("B", 2): -12.5e-3}
+    figs = lb.AloneFigures(d, vd, {"A": 12.5e-3, "B": -11.5e-3}, 2.3e-9 * math.log(10), 0.35, 60e-6)
+    det = lb.detector_from_alone(figs, "tt", 0.1e-3)
+    assert det.gain_v_per_ps[0] == pytest.approx(2e-3) and det.gain_v_per_ps[1] == pytest.approx(4e-3)
+    assert det.v0_v[1] == pytest.approx(0.5e-3) and det.v0_v[2] == pytest.approx(-0.5e-3) and det.v0_v[0] == pytest.approx(0.0)
+    assert det.tau_ns == pytest.approx(2.3) and det.cmp_offset_v == pytest.approx(0.1e-3)
+    m = lb.corrector_model(*[stand_in()[0], det], 4.0)
+    assert not m.sel3_measured
+    with pytest.raises(ValueError):   # a gain that is not positive
+        flipped = {**vd, ("A", 1): -12.5e-3, ("B", 1): 11.5e-3}
+        lb.detector_from_alone(lb.AloneFigures(d, flipped, figs.out_v, figs.settle_s, 0.35, 60e-6), "tt", 0.0)
+
+
+def test_select_3_as_nan_is_accepted():
+    # a Detector carrying select 3 as NaN (not measured): the model trains on 0..2, the tb is told
+    delays, _ = stand_in()
+    nan = float("nan")
+    det = stand_in_detector("tt", None, {0: 4.375e-3, 1: 8.75e-3, 2: 8.75e-3, 3: nan}, {0: 0.0, 1: 0.0, 2: 0.0, 3: nan}, 0.0, 2.0)
+    m = lb.corrector_model(delays, det, 4.0)
+    assert not m.sel3_measured and lb.best_trims(m) == (8, 16, 8)
+    assert "localparam integer PD_SEL3_MEASURED = 0;" in lb.params_text(lb.Case(name="x", kind="train", corrector=m))
+    with pytest.raises(ValueError):   # NaN on a select the sequencer uses
+        lb.corrector_model(delays, stand_in_detector("tt", None, {0: nan, 1: 8.75e-3, 2: 8.75e-3},
+                                                     {0: 0.0, 1: 0.0, 2: 0.0}, 0.0, 2.0), 4.0)
+
+
+def test_pd_schedule_and_clocks():
+    w = lb.pd_windows()
+    assert [x[0] for x in w] == ["A", "B"] and w[0][1] == w[1][1] == lb.PD_HELD_SEL
+    assert all(abs(a / 160e-12 - round(a / 160e-12)) < 1e-9 for _, _, a, _ in w)   # on a period
+    assert lb.pd_state_at(w[0][2] + 1e-12) == "A" and lb.pd_state_at(w[1][2] + 1e-12) == "B"
+    text = lb.pd_deck(0.7)
+    assert "* @CLOCKS@\n" not in text and "* @SELECT@\n" not in text and "* @PRESET@\n" not in text
+    assert text.count("PWL(") == 6 and f"0 {lb.PD_TSTEP_MAX_S:.6g} uic" in text
+
+
+def test_cost_line_format():
+    line = lb.cost_line()
+    assert re.fullmatch(r"# cost: wall_s=\d+\.\d cpu_s=\d+\.\d", line), line
+
+
+# ---------------------------------------------------------------- the new cases in Icarus, and their slips
+
+def _stand_in_cases(corrector):
+    rep = _replica(12.5)
+    base = dict(corner="tt", vrep_v=rep.vrep_v, vhalf_v=lb._halves(rep), cal_offset_v=0.0, corrector=corrector,
+                boost_code=4, exp_term=lb.predicted_term_code(rep, 0.0), zout_best=13,
+                exp_trims=lb.best_trims(corrector))
+    below = _replica(40.0)
+    return {"train": lb.Case(name="train_tt", kind="train", **base),
+            "idle": lb.Case(name="idle_tt", kind="idle", **base),
+            "timing": lb.Case(name="cmp_timing_tt", kind="train", cmp_timing=1, **base),
+            "below": lb.Case(name="rref_below_tt", kind="train", exp_flags=1,
+                             **dict(base, vrep_v=below.vrep_v, exp_term=16)),
+            "stuck": lb.Case(name="cal_stuck_tt", kind="train", cal_stuck=0, exp_flags=1, **dict(base, exp_term=16))}
+
+
+def _no_sel3_model():
+    delays, _ = stand_in()
+    det = stand_in_detector("tt", None, {0: 4.375e-3, 1: 8.75e-3, 2: 8.75e-3}, {0: 0.0, 1: 0.0, 2: 0.0}, 0.0, 2.0)
+    return lb.corrector_model(delays, det, 4.0)
+
+
+def _slipped_rtl(tmp_path, monkeypatch, path, old, new):
+    rtl = tmp_path / "rtl"
+    shutil.copytree(ROOT / "rtl", rtl)
+    text = (rtl / path).read_text()
+    assert text.count(old) == 1
+    (rtl / path).write_text(text.replace(old, new))
+    monkeypatch.setattr(lb, "RTL", rtl)
+
+
+def test_new_cases_pass_and_count_in_icarus(tmp_path, capsys):
+    _require_icarus()
+    c = _stand_in_cases(_no_sel3_model())
+    summary = lb.run_cases([c["train"], c["idle"], c["timing"], c["below"], c["stuck"]], tmp_path)
+    assert summary["failures"] == 0 and summary["cases"] == 5 and summary["unknown_after_reset"] == 0
+    # the reference below the range counts; the stuck comparator's time-out prints under its own name
+    assert summary["timeout_flagged"] == 1 and summary["timeout_cal_stuck_tt"] == 1
+    assert summary["term_off_zout_best_max"] == 0
+    out = capsys.readouterr().out
+    assert "case_idle_tt_idle_start_busy_polls = 0" in out and "case_cmp_timing_tt_sync_mismatches = 0" in out
+
+
+def test_term_one_code_slip_is_caught(tmp_path, monkeypatch):
+    _require_icarus()
+    _slipped_rtl(tmp_path, monkeypatch, "bbtx_seq.sv", "          term_d   = step_final;\n",
+                 "          term_d   = step_final - 5'd1;\n")
+    r = lb.simulate(_stand_in_cases(_no_sel3_model())["train"], tmp_path / "sim")
+    assert r.failed() == ["term_code"] and r.figures["term_code"] == 12
+
+
+def test_start_in_idle_and_idle_under_training_are_caught(tmp_path, monkeypatch):
+    _require_icarus()
+    _slipped_rtl(tmp_path, monkeypatch, "bbtx_regs.sv", "        idle_q <= 1'b0;  // no idle under a training",
+                 "        ;  // no idle under a training")
+    r = lb.simulate(_stand_in_cases(_no_sel3_model())["idle"], tmp_path / "a")
+    assert r.failed() == ["idle_not_under_training"]
+    _slipped_rtl(tmp_path / "b", monkeypatch, "bbtx_regs.sv", "start_q <= wr_ctrl && reg_wdata_i[0] && !reg_wdata_i[1];",
+                 "start_q <= wr_ctrl && reg_wdata_i[0];")
+    r = lb.simulate(_stand_in_cases(_no_sel3_model())["idle"], tmp_path / "b" / "sim")
+    assert "idle_refuses_start" in r.failed()
+
+
+def test_comparator_past_its_synchroniser_is_caught(tmp_path, monkeypatch):
+    _require_icarus()
+    _slipped_rtl(tmp_path, monkeypatch, "bbtx_logic.sv", "    .cal_i         (cal_sync),", "    .cal_i         (cal_i),")
+    r = lb.simulate(_stand_in_cases(_no_sel3_model())["timing"], tmp_path / "sim")
+    assert "comparators_synchronised" in r.failed() and r.figures["sync_mismatches"] > 0
+
+
+def test_a_strobe_on_select_3_unmeasured_is_caught(tmp_path, monkeypatch):
+    _require_icarus()
+    _slipped_rtl(tmp_path, monkeypatch, "bbtx_seq.sv",
+                 "            visit_d = nxt;\n            sel_d   = nxt;\n            state_d = StTrimSettle;\n          end else begin\n            state_d = StBoost;\n          end\n        end\n      end",
+                 "            visit_d = nxt;\n            sel_d   = (nxt == 2'd2) ? 2'd3 : nxt;\n            state_d = StTrimSettle;\n          end else begin\n            state_d = StBoost;\n          end\n        end\n      end")
+    r = lb.simulate(_stand_in_cases(_no_sel3_model())["train"], tmp_path / "sim")
+    assert "pe_strobes_sel3_modelled" in r.failed() and r.figures["pe_strobes_sel3"] > 0

@@ -7,35 +7,46 @@ Each case is one Icarus simulation of benches/logic/tb.sv and the RTL, with a pa
 case's run folder. The bench prints, as `name = number`:
   failures             failed checks over every case (the tb's CHECK lines that read FAIL)
   cases                cases run to their end
-  timeout_flagged      cases that had to end in a time-out flag and did, with the safe code
+  timeout_flagged      the cases of a reference outside the trim range (below and above it) that
+                       ended in the termination's time-out flag with the safe code and no failed check
+  timeout_<case>       1 for each other time-out case (a stuck comparator, the boost code never
+                       written) that ended in its flags, 0 if not: printed, not counted above
   unknown_after_reset  output bits X or Z while rst_ni is held low and after its release, every case
-and per-case figures as case_<case>_<figure>.
+  term_off_zout_best_max  the largest |trained termination code - the termination's own best code
+                       (term_bench.code_nearest)| over the cases that calibrate it (a figure; the
+                       check is exact against the replica's prediction)
+and per-case figures as case_<case>_<figure>, and the models' as model_<corner>_<figure>; its last
+line is the cost line (# cost: wall_s=... cpu_s=..., the process and every child it reaped).
 
 The models and where their numbers come from (each run recomputes them; nothing is carried over):
   term        Zout of one side (term and pad_esd) by code, term_bench.zout at tt, ss and ff
-              (transistors, schematic); the model's best termination code is the code nearest
-              50 ohm of it (term_bench.code_nearest). A training case passes when the code the
-              sequencer finds is within one code of it.
+              (transistors, schematic); its nearest code to 50 ohm (term_bench.code_nearest) is a
+              printed figure only.
   replica     vrep and vhalf by code, rcal_bench.replica_table at the corner with the bench
               reference resistor (transistors, schematic), 50 ohm, and 25 and 100 ohm for the cases
               whose reference lies outside the trim range; the comparator is the tb's model with
               the input-referred offset of the cmp block with no mismatch, measured at the corner
-              (rcal_bench.cmp_offset_nominal, transistors); the mismatch seeds' spread is the
-              blocks stage's figure (rcal_err_ohm), not this bench's.
-  corrector   the duty-cycle corrector (dcc) and phase detector (phase_det) at tt, ss and ff with
-              no mismatch: each phase's RISE delay from its bench source to its spine at every
-              trim code, in the lane's loads (clock_path.phase_delays' rise table; the UIs that
-              mux4 selects and pd_xor averages run from rise to rise, so the falls play no part),
-              and the detector's gain and own offset per select, its comparator's offset and its
-              settling time constant (pd_bench.detector), all transistors (schematic); the bench's
-              clocks carry +4 ps of quadrature error (ck90 and ck270 late; -4 ps in one case), as
-              in the specification's UI-spread row. The model's best trims balance the detector on
-              the delay tables in the sequencer's order (best_trims); a trained trim passes within
-              one code of it. The training writes the SETTLE register's detector field from the
-              measured time constant (pd_settle_cycles).
-Its cost is the block runs: term, rcal and the corrector's delay table and detector at each of the
-three corners, nine jobs in at most two processes (one ngspice each); the bench prints their wall
-time and its own as `logic:` lines.
+              (rcal_bench.cmp_offset_nominal, transistors). A training must end exactly on the code
+              they predict (predicted_term_code: the lowest code whose vrep - vhalf exceeds the
+              offset). The mismatch seeds' spread is the blocks stage's figure, not this bench's.
+  corrector   the duty-cycle corrector (dcc) and phase detector at tt, ss and ff with no mismatch,
+              from the bench's own short runs (transistors, schematic), not the lane's full tables:
+              each phase's RISE delay from its bench source to its spine at codes 0, 16 and 31 in
+              the lane's clock path and loads (short_delays: one short clock_path run through its
+              ClockSetup, 1.46 ns), the model's table straight between them; and the detector's gain
+              and own offset at selects 0, 1, 2, its settling time constant and its comparator's
+              offset from pd_xor and cmp alone, fed by bench clocks through 100 ohm (detector_alone:
+              benches/logic/pd_alone.sp, 6.8 ns, and pd_bench.cmp_offset). Select 3 is not measured
+              (nan): a strobe on it fails. The bench's clocks carry +4 ps of quadrature error (ck90
+              and ck270 late; -4 ps in one case), as in the specification's UI-spread row. The
+              model's best trims balance the detector on the delay tables in the sequencer's order
+              (best_trims); a trained trim passes within one code of it. The training writes the
+              SETTLE register's detector field from the measured time constant (pd_settle_cycles).
+              This model is for the logic's loops; the trims' accuracy is judged at the pad by the
+              UI spread (the corrector bench).
+Its cost is the block runs: at each of the three corners term and rcal, the short delay run and
+the detector alone, nine jobs in at most two processes (one ngspice each); the bench prints their
+wall time and its own as `logic:` lines.
 Under `signoff run` this is a no_corners bench: the block simulations of every corner write their
 own corner header from the limits file (SIGNOFF_HEADER and SIGNOFF_NETLIST, which name one corner,
 are set aside while they run), and each case line says which corner's model it used.
@@ -53,6 +64,8 @@ import sys
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
+
+import numpy as np
 
 ROOT = Path(__file__).resolve().parents[2]
 HERE = Path(__file__).resolve().parent
@@ -77,6 +90,7 @@ PATTERN_WORDS = 200
 ORDER_WORDS = 1000
 PATTERN = 0x9D2C5A01        # the loopback pattern of its case (bits 15:0 are not zero)
 SIM_TIMEOUT_S = 600         # a guard only: each simulation stops itself by its cycle count
+START_S = time.monotonic()  # the process's start, for its wall time
 
 
 @dataclass(frozen=True)
@@ -453,10 +467,12 @@ class Case:
     boost_write: int = BOOST_BEFORE
     check_codes: bool = True
     exp_term: int = MID_CODE
+    zout_best: int = -1          # the termination's own best code (term_bench.code_nearest), a figure
     exp_trims: tuple[int, int, int] = (MID_CODE, MID_CODE, MID_CODE)
     exp_flags: int = 0
     n_words: int = 0
     reset_at_cycles: int = 200
+    cmp_timing: int = 0          # 1: the comparators resolve within a ckw period of the sampling edges
     expected_words: list[int] = field(default_factory=list)
     about: str = ""
 
@@ -489,6 +505,7 @@ def params_text(case: Case) -> str:
     lines += [
         f"localparam real PD_CMP_OFFSET_V = {_sv_real(c.cmp_offset_v)};",
         f"localparam integer PD_STUCK = {case.pd_stuck};",
+        f"localparam integer CMP_TIMING = {int(case.cmp_timing)};",
         f"localparam real PD_TAU_NS = {_sv_real(c.tau_ns)};",
         f"localparam integer PD_SETTLE_CYCLES = {pd_settle_cycles(c)};",
         f"localparam integer TERM_OVERRIDE = {int(case.term_override)};",
@@ -645,12 +662,13 @@ class CornerModel:
     term_best: int
     replica: object
     cal_offset_v: float  # the cmp block's input-referred offset with no mismatch (V), measured
-    delays: object = None     # clock_path.PhaseDelays, no mismatch
+    delays: object = None     # ShortDelays (or clock_path.PhaseDelays), no mismatch
     detector: object = None   # pd_bench.Detector, no mismatch
 
     def corrector(self, quadrature_ps: float = QUADRATURE_ERROR_PS) -> Corrector:
         return corrector_model(self.delays, self.detector, quadrature_ps,
-                               source=f"dcc and phase_det from transistors at {self.corner}, no mismatch")
+                               source=f"the short clock-path run and pd_xor and cmp alone, transistors at "
+                                      f"{self.corner}, no mismatch")
 
 
 def nominal_phase_delays(folder: Path, corner: str):
@@ -713,6 +731,401 @@ def block_corrector(folder: Path, corner: str, seed: int | None = None,
 BLOCK_WORKERS = 2   # the bench's block runs, at most two at once (one ngspice each)
 
 
+# ---------------------------------------------------------------- the logic's own short block runs
+
+# The delay's short run: the lane's clock path (clock_path.ClockSetup and its deck: bench clocks
+# through 100 ohm, dcc, the spines with mux4, ser16to4 and phase_det on them), the four trims
+# stepped together through DELAY_CODES, the first held DELAY_FIRST_PERIODS clock periods from the
+# start (its clocks begin one period in; the bias lines and the spines settle meanwhile), each
+# other one DELAY_HOLD_PERIODS; each phase's rise delay read, as clock_path.phase_delays reads its
+# table, from the first source rise of the period that ends clock_path.WINDOW_LEAD_S before the
+# code's hold does, and the first spine rise after it. The model's table at every other code is
+# the straight line between the two measured codes either side (the dcc_dly's steps are about equal,
+# its header's figures); the trims the training reaches lie within a few codes of 16.
+DELAY_CODES = (0, 16, 31)
+DELAY_FIRST_PERIODS = 5
+DELAY_HOLD_PERIODS = 2
+DELAY_STOP_MARGIN_S = 20e-12     # past the last hold: its last spine edges land inside it
+# The step: at most 2 ps. Against 1 ps on this run at tt (transistors), every phase's delay at
+# codes 0, 16 and 31 moved by +0.19 to +0.30 ps, alike on the four phases within 0.06 ps, and the step
+# from code 0 to 31 by -0.5 %; the model reads the phases against each other and the steps.
+DELAY_TSTEP_MAX_S = 2e-12
+
+
+@dataclass(frozen=True)
+class ShortDelays:
+    """Each phase's rise delay (ps) at DELAY_CODES from the short clock-path run (no mismatch), and
+    the model's table rise_ps[phase][code] (32 codes), straight between the measured codes."""
+
+    corner: str
+    seed: None
+    codes: tuple[int, ...]
+    measured_ps: tuple[tuple[float, ...], ...]   # [phase][index into codes]
+    rise_ps: tuple[tuple[float, ...], ...]
+
+
+def delay_schedule(codes=DELAY_CODES) -> tuple[tuple[tuple[float, tuple[int, int, int, int]], ...], list[float]]:
+    """The trims' schedule ((t_s, (c, c, c, c)), ...) of the short delay run and the end (s) of each
+    code's hold."""
+    period = 160e-12
+    codes = tuple(int(c) for c in codes)
+    if len(codes) < 2 or any(not 0 <= c <= 31 for c in codes) or list(codes) != sorted(set(codes)):
+        raise ValueError(f"the delay run's codes must rise, two or more in 0..31: {codes}")
+    ends = [DELAY_FIRST_PERIODS * period + i * DELAY_HOLD_PERIODS * period for i in range(len(codes))]
+    starts = [0.0] + ends[:-1]
+    return tuple((s, (c, c, c, c)) for s, c in zip(starts, codes)), ends
+
+
+def delays_from_edges(t, sources, spines, vdd: float, codes=DELAY_CODES) -> tuple[tuple[float, ...], ...]:
+    """rise[k][i] (ps): phase k's rise delay at codes[i], from its bench source's mid-level rise in
+    the period ending clock_path.WINDOW_LEAD_S before the code's hold ends to the first spine rise
+    after it, which must land inside the hold (clock_path.crossings and its reading of a code)."""
+    import clock_path
+
+    _, ends = delay_schedule(codes)
+    if len(sources) != 4 or len(spines) != 4:
+        raise ValueError("four bench sources and four spines")
+    out = []
+    for k in range(4):
+        src = clock_path.crossings(t, sources[k], vdd / 2, True)
+        spn = clock_path.crossings(t, spines[k], vdd / 2, True)
+        row = []
+        for c, end in zip(codes, ends):
+            hi = end - clock_path.WINDOW_LEAD_S
+            row.append(1e12 * clock_path._delay(src, spn, hi - clock_path.CLOCK_PERIOD_S, hi, end,
+                                                f"phase {90 * k}, code {c}, rise"))
+        out.append(tuple(row))
+    return tuple(out)
+
+
+def interpolated_table(codes, measured_ps) -> tuple[tuple[float, ...], ...]:
+    """rise_ps[k][c] for c = 0..31: straight between the measured codes either side, and on the
+    line of the nearest two beyond the first or the last. A delay that does not rise from one
+    measured code to the next raises ValueError."""
+    codes = [int(c) for c in codes]
+    table = []
+    for k, row in enumerate(measured_ps):
+        row = [float(x) for x in row]
+        if len(row) != len(codes) or not all(math.isfinite(x) for x in row):
+            raise ValueError(f"phase {90 * k}: {len(row)} finite delays for {len(codes)} codes")
+        if any(b <= a for a, b in zip(row, row[1:])):
+            raise ValueError(f"phase {90 * k}: the rise delay does not rise over codes {codes}: {row}")
+        out = []
+        for c in range(32):
+            j = min(max(next((i for i in range(len(codes) - 1) if c <= codes[i + 1]), len(codes) - 2), 0),
+                    len(codes) - 2)
+            c0, c1 = codes[j], codes[j + 1]
+            out.append(row[j] + (row[j + 1] - row[j]) * (c - c0) / (c1 - c0))
+        table.append(tuple(out))
+    return tuple(table)
+
+
+def short_delays(folder: Path, corner: str, codes=DELAY_CODES) -> ShortDelays:
+    """The short clock-path run at the corner (transistors, no mismatch) and the model's table."""
+    import clock_path
+    from bandboost import rawfile, spice
+
+    schedule, ends = delay_schedule(codes)
+    setup = clock_path.ClockSetup(tstop_s=ends[-1] + DELAY_STOP_MARGIN_S, trims=schedule, sel=0, strobe=None,
+                                  tstep_max_s=DELAY_TSTEP_MAX_S,
+                                  saved=tuple(f"v(ckg{p})" for p in clock_path.PHASES)
+                                  + tuple(f"v(ck{p})" for p in clock_path.PHASES) + ("v(vdd_dcc)",))
+    folder = Path(folder)
+    path = clock_path.prepare(folder, corner, setup, name="delay_short.sp")
+    path.write_text(path.read_text().replace("clock_path.raw", "delay_short.raw"))
+    spice.run(folder, path.name, timeout_s=SIM_TIMEOUT_S, expect=["clock_path_done"])
+    raw = rawfile.read(folder / "delay_short.raw")
+    vdd = float(np.median(raw.vec("v(vdd_dcc)").real))
+    measured = delays_from_edges(raw.time, [raw.vec(f"v(ckg{p})").real for p in clock_path.PHASES],
+                                 [raw.vec(f"v(ck{p})").real for p in clock_path.PHASES], vdd, codes)
+    return ShortDelays(corner=corner, seed=None, codes=tuple(int(c) for c in codes), measured_ps=measured,
+                       rise_ps=interpolated_table(codes, measured))
+
+
+# The detector alone (benches/logic/pd_alone.sp): pd_xor and cmp, each clock pin fed by a bench
+# trapezoid through 100 ohm. Two timing states of the bench clocks: A, ck90, ck180 and ck270
+# PD_SKEW_S late of ck0; B, as early. With e_k phase k's shift, the pairs are
+#     d_0 = 2 e_2,  d_1 = 2 e_1 - e_0 - e_2,  d_2 = 2 e_3 - e_2 - e_0
+# so A gives d = (+6, +3, +3) ps for selects 0, 1, 2 and B the negatives.
+# The averages settle slowly (t_10 2.8 ns at tt, 3.45 at ss), and a select change re-routes pd_xor's
+# branches and kicks them by 1 to 9 mV (this deck's first runs, tt), so a settled level of every
+# select in both states takes some 15 ns. The levels come instead from pd_xor's own DC: every branch
+# is a resistor (80 kohm, all equal) from a pulse node r<k> or rb<k> onto its capacitor, routed by a
+# transmission gate to a side; the ladder from a side to avg carries no DC current (cmp's gates), so
+# a side's settled level is the mean of its four branches' pulse nodes' means, and
+#     vd_s = mean(pulse means routed to s_p at s) - mean(those routed to s_n at s)
+# at every select from one window of each state (the pulses settle within a period; their means are
+# read over the window's last PD_MEAN_PERIODS periods, when the branches have come near their levels,
+# since a branch's load moves its pulse node's mean). The routing is read from pd_xor's netlist (the
+# gate of each branch's n-channel gate to s_p and s_n). At the held select this is exact (a side's
+# level is its sources' mean whatever their drivers' resistance); at the other two the branches sit on
+# other nodes than they would (the idle node q, or the other side, vd/2 = 6 mV apart), which the
+# drivers' resistance carries into the pulse means: select 2's level in B read 0.74 mV less than the
+# fitted output of a run of this deck with select 2 held through a 3.84 ns window (tt, 2 ps step,
+# transistors), 6 % of its gain. A model for the logic's loops; the trims' accuracy is judged at the
+# pad by the corrector bench. The output is measured too: the select held
+# (PD_HELD_SEL) through both windows gives each state's fitted settled level at avg
+# (pd_bench.settled_level), which must agree with vd of the same select within PD_DC_AGREE_V, and the
+# step from A to B gives t_10 (pd_bench.settling_time), tau = t_10 / ln 10 as pd_bench defines it.
+# gain and offset of a select from its two states (pd_bench.gain_and_offset):
+#     gain_s = (vd_A,s - vd_B,s) / (d_A,s - d_B,s),   v0_s = mean over A, B of (vd_s - gain_s d_s)
+# Select 3 is not the sequencer's and is not used (nan in the model).
+PD_SKEW_S = 3e-12
+PD_PERIOD_S = 160e-12
+PD_EDGE_S = 15e-12
+PD_START_S = 0.32e-9           # the pulses run from the first periods; the ladder starts preset
+PD_HELD_SEL = 1
+PD_SCHEDULE = (                # (timing state, select, window length in clock periods)
+    ("A", PD_HELD_SEL, 16),    # from the preset near A's level
+    ("B", PD_HELD_SEL, 24),    # the timing step: its t_10 (3.45 ns at ss) and B's level
+)
+PD_MEAN_PERIODS = 4
+PD_DC_AGREE_V = 0.5e-3
+PD_STOP_MARGIN_S = 0.1e-9
+PD_TSTEP_MAX_S = 4e-12
+PD_SELS = (0, 1, 2)
+PD_PULSES = tuple(f"r{k}" for k in range(4)) + tuple(f"rb{k}" for k in range(4))
+# the decoded select lines of pd_xor and the selects at which each is high
+PD_GATE_SELS = {"s1b": (0, 1), "s1i": (2, 3), "s0b": (0, 2), "s0i": (1, 3),
+                "d0": (0,), "d1": (1,), "d2": (2,), "d3": (3,), "vss": ()}
+
+
+def pd_routing(cells_text: str) -> dict[int, tuple[list[str], list[str]]]:
+    """sel -> (pulse nodes routed to s_p, those routed to s_n), from pd_xor's netlist text: each
+    branch resistor from a pulse node to its branch node, and each branch's n-channel routing gate
+    to s_p or s_n (its gate one of PD_GATE_SELS). Four branches a side at every select, of equal
+    resistors, or ValueError."""
+    m = re.search(r"^\.subckt\s+pd_xor\b.*?^\.ends", cells_text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if m is None:
+        raise ValueError("no pd_xor in the netlist")
+    source, values, gates = {}, set(), []
+    for line in m.group(0).splitlines():
+        tok = line.split()
+        if len(tok) >= 4 and tok[0][0] in "Rr" and tok[1] in PD_PULSES and re.fullmatch(r"[yz][0-3][ab]", tok[2]):
+            source[tok[2]] = tok[1]
+            values.add(tok[3])
+        elif len(tok) >= 6 and tok[0][0] in "NnMm" and "nmos" in line.lower() and re.fullmatch(r"[yz][0-3][ab]", tok[1]) \
+                and tok[3] in ("s_p", "s_n"):
+            gates.append((tok[1], tok[2], tok[3]))
+    if len(source) != 16 or len(values) != 1:
+        raise ValueError(f"pd_xor: {len(source)} branch resistors of {len(values)} values, not 16 equal ones")
+    out = {}
+    for sel in (0, 1, 2, 3):
+        sides = {"s_p": [], "s_n": []}
+        for branch, gate, side in gates:
+            if gate not in PD_GATE_SELS:
+                raise ValueError(f"pd_xor: the routing gate of {branch} is driven by {gate!r}, not a select line")
+            if sel in PD_GATE_SELS[gate]:
+                sides[side].append(source[branch])
+        if len(sides["s_p"]) != 4 or len(sides["s_n"]) != 4:
+            raise ValueError(f"pd_xor at select {sel}: {len(sides['s_p'])} branches on s_p, {len(sides['s_n'])} on s_n")
+        out[sel] = (sides["s_p"], sides["s_n"])
+    return out
+
+
+def dc_level_v(pulse_means: dict[str, float], routing, sel: int) -> float:
+    """vd (V) the ladder settles to at a select: the mean of the pulse means routed to s_p less that
+    of those routed to s_n."""
+    p, n = routing[sel]
+    return float(np.mean([pulse_means[x] for x in p]) - np.mean([pulse_means[x] for x in n]))
+
+
+def pd_windows(schedule=None) -> list[tuple[str, int, float, float]]:
+    """(state, sel, start, end) of each window of the detector's run (s)."""
+    out, t = [], PD_START_S
+    for state, sel, periods in (schedule or PD_SCHEDULE):
+        out.append((state, sel, t, t + periods * PD_PERIOD_S))
+        t += periods * PD_PERIOD_S
+    return out
+
+
+def pd_step_s() -> float:
+    """The time of the first timing step (s): the start of the first window of the other state."""
+    w = pd_windows()
+    return next(a for state, _, a, _ in w if state != w[0][0])
+
+
+def pd_state_at(t_s: float) -> str:
+    """The timing state of the bench clocks at a time (s): that of the window holding it."""
+    w = pd_windows()
+    for state, _, a, b in w:
+        if t_s < b:
+            return state
+    return w[-1][0]
+
+
+def pd_shift_s(state: str, k: int) -> float:
+    if state not in ("A", "B"):
+        raise ValueError(f"no timing state {state!r}")
+    return 0.0 if k == 0 else (PD_SKEW_S if state == "A" else -PD_SKEW_S)
+
+
+def _pwl(name: str, points: list[tuple[float, str]]) -> list[str]:
+    lines = [f"{name} PWL("]
+    for j in range(0, len(points), 6):
+        lines.append("+ " + " ".join(f"{t:.6g} {v}" for t, v in points[j:j + 6]))
+    lines.append("+ )")
+    return lines
+
+
+def pd_clock_lines(tstop_s: float) -> list[str]:
+    """The four bench clocks as PWL sources ckg0..ckg270: phase k rises in PD_EDGE_S from 0 to vdd
+    at n T + 40 (k + 1) ps + its shift in the timing state of period n (the state at the period's
+    start; every window starts on a period), and falls half a period later, every period to tstop."""
+    lines = ["* bench clocks: trapezoids, 15 ps edges, 6.25 GHz, 50 % duty, in the schedule's timing states"]
+    n_periods = int(math.ceil(tstop_s / PD_PERIOD_S)) + 1
+    for k, p in enumerate((0, 90, 180, 270)):
+        pts = [(0.0, "0")]
+        for n in range(n_periods):
+            state = pd_state_at(n * PD_PERIOD_S + 1e-15)
+            r = n * PD_PERIOD_S + k * PD_PERIOD_S / 4 + pd_shift_s(state, k) + PD_PERIOD_S / 4
+            f = r + PD_PERIOD_S / 2
+            pts += [(r, "0"), (r + PD_EDGE_S, "{vdd}"), (f, "{vdd}"), (f + PD_EDGE_S, "0")]
+        lines += _pwl(f"Vck{p} ckg{p} 0", pts)
+    return lines
+
+
+def pd_select_lines() -> list[str]:
+    """s0 and s1 as bench levels (0 or vdd) changing at each window's start, 30 ps edges."""
+    w = pd_windows()
+    lines = ["* the select, as the logic's outputs: bench levels, 30 ps edges"]
+    for b in range(2):
+        level = lambda s: "{vdd}" if (s >> b) & 1 else "0"  # noqa: E731
+        pts = [(0.0, level(w[0][1]))]
+        for (_, s_prev, _, _), (_, s, a, _) in zip(w, w[1:]):
+            if (s >> b) & 1 != (s_prev >> b) & 1:
+                pts += [(a, level(s_prev)), (a + 30e-12, level(s))]
+        lines += _pwl(f"Vs{b} sg{b} 0", pts)
+    return lines
+
+
+def pd_deck(vdd_v: float) -> str:
+    """pd_alone.sp with its clocks, select, preset and stop time filled in."""
+    import pd_bench
+
+    text = (HERE / "pd_alone.sp").read_text()
+    tstop = pd_windows()[-1][3] + PD_STOP_MARGIN_S
+    # pd_xor's averaging nodes near their levels (pd_bench.PRESET), its sides and outputs apart by
+    # the first window's level at the design gain (vdd / 160 ps a ps at selects 1 and 2, half at 0)
+    state, sel = pd_windows()[0][:2]
+    shifts = [pd_shift_s(state, k) for k in range(4)]
+    d_ps = 1e12 * {0: 2 * shifts[2], 1: 2 * shifts[1] - shifts[0] - shifts[2],
+                   2: 2 * shifts[3] - shifts[2] - shifts[0]}[sel]
+    half_v = 0.5 * d_ps * vdd_v / 160.0 * (0.5 if sel == 0 else 1.0)
+    side = {"s_p": half_v, "m_p": half_v, "avg_p": half_v, "s_n": -half_v, "m_n": -half_v, "avg_n": -half_v}
+    preset = [f".ic v(xpd.{n})={f * vdd_v + side.get(n, 0.0):.5g}" for n, f in pd_bench.PRESET.items()]
+    preset += [f".ic v({n})={f * vdd_v + side.get(n, 0.0):.5g}" for n, f in pd_bench.PRESET_PORTS.items()]
+    for old, new in (("* @CLOCKS@", "\n".join(pd_clock_lines(tstop))),
+                     ("* @SELECT@", "\n".join(pd_select_lines())),
+                     ("* @PRESET@", "\n".join(preset)),
+                     ("tran 0.5p 14.2n 0 2p uic", f"tran 0.5p {tstop:.6g} 0 {PD_TSTEP_MAX_S:.6g} uic")):
+        if text.count(old) != 1:
+            raise ValueError(f"pd_alone.sp: no single line {old!r}")
+        text = text.replace(old, new)
+    return text
+
+
+@dataclass(frozen=True)
+class AloneFigures:
+    """What the detector's run gives (SI units)."""
+
+    d_s: dict          # (state, sel) -> first - second (s), from the rises at the pins
+    vd_v: dict         # (state, sel) -> vd from the pulse means (dc_level_v), selects 0..2
+    out_v: dict        # state -> the fitted settled output at the held select (V)
+    settle_s: float    # t_10 after the timing step
+    vcm_v: float
+    power_w: float
+
+
+def pd_analyse(t, ck, vp, vn, vdd: float, pulses: dict, routing, idd=None) -> AloneFigures:
+    """The figures of the detector's run: the pairs of each window from the rises at the four pins
+    over its second half (pd_bench.ui_widths, rises only), vd of every select from the pulse means
+    over its last PD_MEAN_PERIODS periods (dc_level_v), the held select's fitted settled output
+    (pd_bench.settled_level, from half-way in), which must agree with vd within PD_DC_AGREE_V, and
+    t_10 after the timing step (pd_bench.settling_time)."""
+    import pd_bench
+
+    t = np.asarray(t, dtype=float)
+    w = pd_windows()
+    if [x[0] for x in w] != ["A", "B"] or w[0][1] != w[1][1]:
+        raise ValueError("the detector's run is one window of A and one of B on a held select")
+    if t[-1] < w[-1][3] - pd_bench.END_TOL_S:
+        raise ValueError(f"the run ends at {t[-1] * 1e9:.3f} ns, before its last window")
+    rises = [pd_bench.crossings(t, v, vdd / 2, True) for v in ck]
+    vd = np.asarray(vp, dtype=float) - np.asarray(vn, dtype=float)
+    d, lev, out, cms = {}, {}, {}, []
+    for state, held, a, b in w:
+        ui = pd_bench.ui_widths(rises, None, a + 0.5 * (b - a), b)
+        tail = b - PD_MEAN_PERIODS * PD_PERIOD_S
+        means = {}
+        for name in PD_PULSES:
+            _, mm = pd_bench.period_means(t, pulses[name], tail, b)
+            means[name] = float(np.mean(mm))
+        for sel in PD_SELS:
+            d[(state, sel)] = pd_bench.pair_difference(ui, sel)
+            lev[(state, sel)] = dc_level_v(means, routing, sel)
+        tc, m = pd_bench.period_means(t, vd, a, b)
+        out[state] = pd_bench.settled_level(tc, m, a, 0.5 * (b - a))
+        if not abs(out[state] - lev[(state, held)]) <= PD_DC_AGREE_V:
+            raise ValueError(f"state {state}, select {held}: the output settles at {out[state] * 1e3:.3f} mV, the "
+                             f"pulse means give {lev[(state, held)] * 1e3:.3f} mV")
+        _, mc = pd_bench.period_means(t, (np.asarray(vp) + np.asarray(vn)) / 2, tail, b)
+        cms.append(float(np.mean(mc)))
+    tc, m = pd_bench.period_means(t, vd, w[1][2], w[1][3])
+    settle = pd_bench.settling_time(tc, m, w[1][2], out["A"], out["B"])
+    power = math.nan
+    if idd is not None:
+        i = np.asarray(idd, dtype=float)
+        keep = (t >= w[0][2]) & (t <= w[-1][3])
+        power = float(-np.trapezoid(i[keep], t[keep]) / (t[keep][-1] - t[keep][0]) * vdd)
+    return AloneFigures(d, lev, out, settle, float(np.mean(cms)), power)
+
+
+def detector_from_alone(figs: AloneFigures, corner: str, cmp_offset_v: float):
+    """pd_bench.Detector of selects 0, 1, 2 (no mismatch) from the run's figures and the comparator's
+    offset: gain and v0 from the two states (pd_bench.gain_and_offset), tau = t_10 / ln 10."""
+    import pd_bench
+
+    gains, v0 = {}, {}
+    for sel in PD_SELS:
+        g, off = pd_bench.gain_and_offset(figs.d_s[("A", sel)] * 1e12, figs.vd_v[("A", sel)],
+                                          figs.d_s[("B", sel)] * 1e12, figs.vd_v[("B", sel)])
+        if not g > 0:
+            raise ValueError(f"select {sel}: the detector's gain {g * 1e3:.3g} mV/ps is not positive")
+        gains[sel], v0[sel] = g, off
+    return pd_bench.Detector(corner=corner, seed=None, gain_v_per_ps=gains, v0_v=v0, cmp_offset_v=cmp_offset_v,
+                             tau_ns=figs.settle_s / math.log(10) * 1e9, vcm_v=figs.vcm_v,
+                             settle_ns=figs.settle_s * 1e9, power_uw=figs.power_w * 1e6)
+
+
+def detector_run(folder: Path, corner: str) -> AloneFigures:
+    """The run of pd_alone.sp at the corner (transistors, no mismatch) and its figures."""
+    from bandboost import corners, rawfile, spice
+
+    run_folder = spice.prepare(Path(folder) / "pd_alone", corner, ["pd_xor", "cmp"])
+    routing = pd_routing((run_folder / "cells.spice").read_text())
+    vdd_nominal = corners.corners()[corner].vdd if corner in corners.corners() else 0.7
+    spice.place_deck(run_folder, "pd_alone.sp", pd_deck(vdd_nominal))
+    spice.run(run_folder, "pd_alone.sp", timeout_s=SIM_TIMEOUT_S, expect=["pd_alone_done"])
+    raw = rawfile.read(run_folder / "pd_alone.raw")
+    vdd = float(np.median(raw.vec("v(vdd_pd)").real))
+    pulses = {name: raw.vec(f"v(xpd.{name})").real for name in PD_PULSES}
+    return pd_analyse(raw.time, [raw.vec(f"v(ck{p})").real for p in (0, 90, 180, 270)],
+                      raw.vec("v(avg_p)").real, raw.vec("v(avg_n)").real, vdd, pulses, routing,
+                      raw.vec("i(vdd_pd)").real)
+
+
+def detector_alone(folder: Path, corner: str, cmp_offset_v: float | None = None):
+    """The detector at the corner from pd_xor and cmp alone (transistors, no mismatch): the run of
+    pd_alone.sp, then (unless given) the comparator's offset at the measured common mode behind a
+    copy of pd_xor's output network (pd_bench.cmp_offset, pd_cmp_offset.sp)."""
+    import pd_bench
+
+    figs = detector_run(folder, corner)
+    vos = pd_bench.cmp_offset(Path(folder), corner, figs.vcm_v) if cmp_offset_v is None else float(cmp_offset_v)
+    return detector_from_alone(figs, corner, vos)
+
+
 def _first_models(folder: Path, corner: str):
     """Term's Zout by code, the replica's table and the calibration comparator's offset at a corner."""
     import rcal_bench
@@ -726,10 +1139,10 @@ def _first_models(folder: Path, corner: str):
 
 
 def corner_models(folder: Path) -> dict[str, CornerModel]:
-    """Term's Zout, the replica's table, the comparator's offset, and the corrector's phase delays
-    and detector (no mismatch) at tt, ss and ff (transistors, ngspice): nine jobs (those three
-    corner by corner, and the delay table and the detector of each corner) in BLOCK_WORKERS
-    processes, the longest first (one ngspice each at a time)."""
+    """Term's Zout, the replica's table, the calibration comparator's offset, and the corrector's
+    model at tt, ss and ff (transistors, ngspice, no mismatch): the logic's own short block runs,
+    three jobs a corner (term and rcal; the short clock-path delay run, short_delays; the detector
+    alone, detector_alone) in BLOCK_WORKERS processes, one ngspice each at a time."""
     import concurrent.futures
 
     import term_bench
@@ -737,8 +1150,8 @@ def corner_models(folder: Path) -> dict[str, CornerModel]:
     folder = Path(folder)
     with own_corner_headers():
         with concurrent.futures.ProcessPoolExecutor(max_workers=BLOCK_WORKERS) as pool:
-            jd = {c: pool.submit(nominal_phase_delays, folder / c / "corrector", c) for c in CORNERS}
-            jp = {c: pool.submit(nominal_detector, folder / c / "corrector", c) for c in CORNERS}
+            jp = {c: pool.submit(detector_alone, folder / c / "detector", c) for c in CORNERS}
+            jd = {c: pool.submit(short_delays, folder / c / "delays", c) for c in CORNERS}
             jf = {c: pool.submit(_first_models, folder, c) for c in CORNERS}
             first = {c: jf[c].result() for c in CORNERS}
             blocks = {c: (jd[c].result(), jp[c].result()) for c in CORNERS}
@@ -759,10 +1172,33 @@ def out_of_range_tables(folder: Path, corner: str = "tt") -> dict[str, object]:
                 "above": rcal_bench.replica_table(folder / corner / "rcal", corner, RREF_ABOVE_OHM)}
 
 
+def predicted_term_code(replica, cal_offset_v: float) -> int:
+    """The termination code the search must end on: the lowest code N with vrep[N] - vhalf[N] above
+    the calibration comparator's offset (cal = 1 there: the code too high, or the first too high),
+    which the search, stepping one code at a time from 16 to the change of decision, keeps. A table
+    whose difference does not rise with the code, or with no such code but 31 or 0 at an end, raises
+    ValueError (a reference outside the trim range has no predicted code: its case ends in the
+    time-out)."""
+    d = [v - h - float(cal_offset_v) for v, h in zip(replica.vrep_v, _halves(replica))]
+    if len(d) != 32 or not all(math.isfinite(x) for x in d):
+        raise ValueError("the replica table is not 32 finite values")
+    if any(b <= a for a, b in zip(d, d[1:])):
+        raise ValueError("vrep - vhalf does not rise with the code")
+    if not d[0] <= 0 < d[31]:
+        raise ValueError(f"no code balances the replica (from {d[0] * 1e3:.3g} to {d[31] * 1e3:.3g} mV "
+                         f"past the offset): the reference lies outside the trim range")
+    return next(c for c in range(32) if d[c] > 0)
+
+
 def _no_crossing(replica) -> bool:
     """True when vrep - vhalf keeps one sign over all 32 codes (no code can balance)."""
     d = [v - h for v, h in zip(replica.vrep_v, _halves(replica))]
     return all(x > 0 for x in d) or all(x < 0 for x in d)
+
+
+# The cases whose reference resistor lies outside the trim range: timeout_flagged counts these alone
+# (the other time-outs, of a stuck comparator and of the boost code, print under their own names).
+OUT_OF_RANGE_CASES = ("rref_below_tt", "rref_above_tt")
 
 
 def build_cases(models: dict[str, CornerModel], outside: dict[str, object]) -> list[Case]:
@@ -771,10 +1207,12 @@ def build_cases(models: dict[str, CornerModel], outside: dict[str, object]) -> l
     def training(name, corner, replica, about, quadrature_ps=QUADRATURE_ERROR_PS, **kw):
         m = models[corner]
         model = m.corrector(quadrature_ps)
+        in_range = not _no_crossing(replica)
         c = Case(name=name, kind=kw.pop("kind", "train"), corner=corner, vrep_v=list(replica.vrep_v),
                  vhalf_v=_halves(replica), cal_offset_v=m.cal_offset_v, corrector=model,
-                 boost_code=BOOST_CODE[corner], exp_term=m.term_best,
-                 exp_trims=best_trims(model), about=about)
+                 boost_code=BOOST_CODE[corner],
+                 exp_term=predicted_term_code(replica, m.cal_offset_v) if in_range else MID_CODE,
+                 zout_best=m.term_best, exp_trims=best_trims(model), about=about)
         for key, value in kw.items():
             if not hasattr(c, key):
                 raise TypeError(f"a case has no field {key!r}")
@@ -801,6 +1239,8 @@ def build_cases(models: dict[str, CornerModel], outside: dict[str, object]) -> l
     training("boost_timeout_tt", "tt", models["tt"].replica, "software never writes the boost code (tt model)",
              boost_write=BOOST_NEVER, exp_flags=1 << FLAG_BITS["boost_timeout"])
     training("idle_tt", "tt", models["tt"].replica, "electrical idle after training (tt model)", kind="idle")
+    training("cmp_timing_tt", "tt", models["tt"].replica,
+             "comparators resolving within a ckw period of the edges that sample them (tt model)", cmp_timing=1)
     training("reset_mid_tt", "tt", models["tt"].replica,
              "reset in the middle of the termination search, then training again (tt model)", kind="reset_mid",
              reset_at_cycles=200)
@@ -823,13 +1263,49 @@ def say(name: str, value: float) -> None:
         print(f"{name} = {int(value)}", flush=True)
 
 
+def run_cases(cases: list[Case], folder: Path) -> dict[str, int]:
+    """Simulate every case (printing its figures and failed checks) and return the bench's summary:
+    failures, cases, timeout_flagged (the cases of a reference outside the trim range, OUT_OF_RANGE_CASES,
+    that ended in their flag with no failed check), unknown_after_reset, each other time-out case as
+    timeout_<case> (1 when it ended in its flag), and term_off_zout_best_max (the largest |trained
+    termination code - the termination's own best code| over the cases that calibrate it)."""
+    failures = cases_run = timeout_flagged = unknown = term_off_zout = 0
+    other_timeouts: dict[str, int] = {}
+    for case in cases:
+        print(f"logic: case {case.name}: {case.about}", flush=True)
+        result = simulate(case, Path(folder) / case.name)
+        cases_run += 1
+        failures += result.failures
+        unknown += result.unknown
+        for name in result.failed():
+            print(f"logic: case {case.name}: check {name} FAILED", flush=True)
+        for name, value in result.figures.items():
+            say(f"case_{case.name}_{name}", value)
+        say(f"case_{case.name}_failures", result.failures)
+        if case.exp_flags and case.kind == "train":
+            flagged = int(int(result.figures.get("flags", -1)) == case.exp_flags and not result.failures)
+            if case.name in OUT_OF_RANGE_CASES:
+                timeout_flagged += flagged
+            else:
+                other_timeouts[case.name] = flagged
+        if case.kind in ("train", "idle", "reset_mid") and case.zout_best >= 0 and "term_code" in result.figures \
+                and not case.exp_flags & (1 << FLAG_BITS["term_timeout"]):
+            off = int(result.figures["term_code"]) - case.zout_best
+            say(f"case_{case.name}_term_less_zout_best", off)
+            term_off_zout = max(term_off_zout, abs(off))
+    out = {"failures": failures, "cases": cases_run, "timeout_flagged": timeout_flagged,
+           "unknown_after_reset": unknown}
+    out.update({f"timeout_{name}": flagged for name, flagged in other_timeouts.items()})
+    out["term_off_zout_best_max"] = term_off_zout
+    return out
+
+
 def run_bench(out: Path) -> int:
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
-    start = time.monotonic()
     models = corner_models(out / "blocks")
-    print(f"logic: the block runs of tt, ss and ff (term, rcal, clock_path.phase_delays, pd_bench.detector; "
-          f"{BLOCK_WORKERS} at a time): {time.monotonic() - start:.0f} s of wall time", flush=True)
+    print(f"logic: the block runs of tt, ss and ff (term, rcal, the short delay run, the detector alone; "
+          f"{BLOCK_WORKERS} at a time): {time.monotonic() - START_S:.0f} s of wall time", flush=True)
     for corner, m in models.items():
         print(f"logic: model {corner}: term Zout by code and the replica table are from transistors "
               f"(schematic), ngspice at {corner}", flush=True)
@@ -840,10 +1316,16 @@ def run_bench(out: Path) -> int:
         say(f"model_{corner}_cal_offset_mv", m.cal_offset_v * 1e3)
         c = m.corrector()
         t = best_trims(c)
-        print(f"logic: model {corner}: corrector from transistors (clock_path.phase_delays' rise table, "
-              f"pd_bench.detector, no mismatch) with +4 ps of quadrature error", flush=True)
+        print(f"logic: model {corner}: corrector from transistors (the short clock-path run at codes "
+              f"{', '.join(map(str, DELAY_CODES))}, pd_xor and cmp alone, no mismatch) with +4 ps of "
+              f"quadrature error", flush=True)
+        for k in range(4):
+            for code, value in zip(DELAY_CODES, m.delays.measured_ps[k]):
+                say(f"model_{corner}_rise_ps_ck{90 * k}_code{code}", value)
         say(f"model_{corner}_dly_step_ps", (c.delay_ps(1)[31] - c.delay_ps(1)[0]) / 31)
-        say(f"model_{corner}_pd_gain1_mv_per_ps", c.gain_v_per_ps[1] * 1e3)
+        for s in PD_SELS:
+            say(f"model_{corner}_pd_gain{s}_mv_per_ps", c.gain_v_per_ps[s] * 1e3)
+            say(f"model_{corner}_pd_v0{s}_mv", c.v0_v[s] * 1e3)
         say(f"model_{corner}_pd_cmp_offset_mv", c.cmp_offset_v * 1e3)
         say(f"model_{corner}_pd_tau_ns", c.tau_ns)
         say(f"model_{corner}_pd_settle_cycles", pd_settle_cycles(c))
@@ -853,30 +1335,24 @@ def run_bench(out: Path) -> int:
     outside = out_of_range_tables(out / "blocks")
     cases = build_cases(models, outside)
 
-    failures = cases_run = timeout_flagged = unknown = 0
-    for case in cases:
-        print(f"logic: case {case.name}: {case.about}", flush=True)
-        result = simulate(case, out / "sim" / case.name)
-        cases_run += 1
-        failures += result.failures
-        unknown += result.unknown
-        for name in result.failed():
-            print(f"logic: case {case.name}: check {name} FAILED", flush=True)
-        for name, value in result.figures.items():
-            say(f"case_{case.name}_{name}", value)
-        say(f"case_{case.name}_failures", result.failures)
-        if case.exp_flags and case.kind == "train":
-            flagged = int(result.figures.get("flags", -1)) == case.exp_flags and not result.failures
-            timeout_flagged += int(flagged)
+    summary = run_cases(cases, out / "sim")
     trace = out / "sim" / "train_ss" / "trace.csv"
     if trace.is_file():
         print(f"logic: training trace at ss: {trace}", flush=True)
-    say("failures", failures)
-    say("cases", cases_run)
-    say("timeout_flagged", timeout_flagged)
-    say("unknown_after_reset", unknown)
-    print(f"logic: the whole bench: {time.monotonic() - start:.0f} s of wall time", flush=True)
+    for name, value in summary.items():
+        say(name, value)
+    print(f"logic: the whole bench: {time.monotonic() - START_S:.0f} s of wall time", flush=True)
     return 0
+
+
+def cost_line() -> str:
+    """The cost convention's last line: the process's wall time from its start and the user and system
+    CPU of the process and of every child it has waited for (RUSAGE_SELF + RUSAGE_CHILDREN)."""
+    import resource
+
+    cpu = sum(r.ru_utime + r.ru_stime for r in (resource.getrusage(resource.RUSAGE_SELF),
+                                               resource.getrusage(resource.RUSAGE_CHILDREN)))
+    return f"# cost: wall_s={time.monotonic() - START_S:.1f} cpu_s={cpu:.1f}"
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -885,7 +1361,10 @@ def main(argv: list[str] | None = None) -> int:
     default_out = os.environ.get("SIGNOFF_DIR") or str(ROOT / "build" / "run" / "logic")
     parser.add_argument("--out", type=Path, default=Path(default_out), help="run folder (default $SIGNOFF_DIR or build/run/logic)")
     args = parser.parse_args(argv)
-    return run_bench(args.out)
+    try:
+        return run_bench(args.out)
+    finally:
+        print(cost_line(), flush=True)
 
 
 if __name__ == "__main__":

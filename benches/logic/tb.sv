@@ -9,8 +9,8 @@
 //   replica + calibration comparator: vrep(code) and vhalf from the replica's DC table at the
 //     corner (transistors, written into case_params.svh); both nodes follow their targets with a
 //     first-order lag REP_TAU_NS, and fall to 0 V while the replica is off (rep_en_o = 0). At a
-//     rising cal_strobe_o the latched output cal becomes (vrep - vhalf > CAL_OFFSET_V), 50 ps
-//     later, and holds until the next strobe.
+//     rising cal_strobe_o the latched output cal becomes (vrep - vhalf > CAL_OFFSET_V) a resolve
+//     time later, and holds until the next strobe.
 //   duty-cycle corrector + phase detector, from their block simulations (transistors, written
 //     into case_params.svh): the edge of phase 90k sits at 40k ps + ERRk_PS (the bench clock's
 //     timing error) + dlyk_ps(trim_k) (its rise delay at that code, a 32-entry table a phase:
@@ -21,8 +21,16 @@
 //     offset PD_V0s_V, with a first-order lag PD_TAU_NS; at a rising pe_strobe_o the latched pe
 //     becomes (v > PD_CMP_OFFSET_V), the comparator's input-referred offset. Before a training the
 //     bench writes the SETTLE register's detector field (PD_SETTLE_CYCLES, from PD_TAU_NS).
-//     A seed's short detector run measures selects 0..2 only (the sequencer's): then
-//     PD_SEL3_MEASURED is 0, select 3's gain and offset are 0, and a pe strobe on it fails.
+//     A detector run may measure selects 0..2 only (the sequencer's): then PD_SEL3_MEASURED is 0,
+//     the detector holds its output while select 3 is applied (no level is made up for it), a pe
+//     strobe on it decides x, and the check pe_strobes_sel3_modelled fails.
+//   comparator timing: each comparator's output changes a resolve time after its strobe's rising
+//     edge: 50 ps (CMP_TIMING 0), or (CMP_TIMING 1) in turn 200 ps before and 200 ps after the first
+//     word-clock edge after the strobe's, and 150 ps before the third, the last edge whose sample
+//     the sequencer's decision takes (ResolveCycles, bbtx_pkg): changes within a ckw period of
+//     the edges that sample them. Every word-clock edge, the sequencer's comparator inputs must
+//     be the pins through two flops of the word clock (the tb's own two-flop model of the pins):
+//     the check comparators_synchronised.
 //
 // Output, one line each, read by logic_bench.py (anything else is refused there):
 //   CHECK <name> PASS|FAIL <detail>
@@ -138,6 +146,16 @@ module tb;
   real a_rep, a_pd;
   integer cal_strobes = 0, cal_strobes_off = 0, cal_strobes_unsettled = 0;
 
+  // The comparators' resolve time (ps) from a strobe's rising edge: the n-th strobe's.
+  function automatic integer resolve_ps(input integer n);
+    if (CMP_TIMING == 0) return 50;
+    case (n % 3)
+      0: return 2 * CkwHalfPs * 2 - 200;       // 200 ps before the next word-clock edge
+      1: return 2 * CkwHalfPs * 2 + 200;       // 200 ps after it
+      default: return 3 * 2 * CkwHalfPs * 2 - 150;  // 150 ps before the third
+    endcase
+  endfunction
+
   initial begin
     a_rep = 1.0 - $exp(-2.0 * CkwHalfPs / (REP_TAU_NS * 1000.0));
     a_pd  = 1.0 - $exp(-2.0 * CkwHalfPs / (PD_TAU_NS * 1000.0));
@@ -173,7 +191,7 @@ module tb;
     end
     if (CAL_STUCK >= 0) decision = CAL_STUCK[0];
     else decision = (vrep_node - vhalf_node > CAL_OFFSET_V);
-    cal <= #50 decision;
+    cal <= #(resolve_ps(cal_strobes - 1)) decision;
     if (trace_fd != 0) $fdisplay(trace_fd, "%0d,cal,0,%0d,%0d", word_cycle, term_code, decision);
   end
 
@@ -224,20 +242,56 @@ module tb;
     ui_spread_ps = hi - lo;
   endfunction
 
-  always @(posedge ckw) pd_node = pd_node + (pd_target(sel, {trim0, trim90, trim180, trim270}) - pd_node) * a_pd;
+  // select 3 unmeasured: no level to follow, the node holds (a strobe on it decides x)
+  always @(posedge ckw) begin
+    if (!(sel === 2'd3 && PD_SEL3_MEASURED == 0)) begin
+      pd_node = pd_node + (pd_target(sel, {trim0, trim90, trim180, trim270}) - pd_node) * a_pd;
+    end
+  end
 
   initial pe = 1'b0;
   always @(posedge pe_strobe) begin : pe_cmp
     logic decision;
     pe_strobes = pe_strobes + 1;
-    if (absr(pd_node - pd_target(sel, {trim0, trim90, trim180, trim270})) > 0.2e-3) pe_strobes_unsettled = pe_strobes_unsettled + 1;
     if (sel === 2'd3) pe_strobes_sel3 = pe_strobes_sel3 + 1;
-    if (PD_STUCK >= 0) decision = PD_STUCK[0];
-    else decision = (pd_node > PD_CMP_OFFSET_V);
-    pe <= #50 decision;
+    if (sel === 2'd3 && PD_SEL3_MEASURED == 0) begin
+      decision = 1'bx;
+    end else begin
+      if (absr(pd_node - pd_target(sel, {trim0, trim90, trim180, trim270})) > 0.2e-3) pe_strobes_unsettled = pe_strobes_unsettled + 1;
+      if (PD_STUCK >= 0) decision = PD_STUCK[0];
+      else decision = (pd_node > PD_CMP_OFFSET_V);
+    end
+    pe <= #(resolve_ps(pe_strobes - 1)) decision;
     if (trace_fd != 0) begin
       $fdisplay(trace_fd, "%0d,pe,%0d,%0d,%0d", word_cycle, (sel == 0) ? 2 : (sel == 1) ? 1 : 3,
                 (sel == 0) ? trim180 : (sel == 1) ? trim90 : trim270, decision);
+    end
+  end
+
+  // ---- the comparators into the sequencer: two flops of the word clock ----
+  // The tb's own model of the pins through two flops on the rising word-clock edge, held at 0 while
+  // the logic's word domain is in reset (its synchronised reset), against the sequencer's comparator
+  // inputs, each edge just after its updates.
+  logic cal_m = 1'b0, cal_s = 1'b0, pe_m = 1'b0, pe_s = 1'b0;
+  integer sync_mismatches = 0, sync_edges = 0;
+  always @(posedge clk_word or negedge dut.rst_word_n) begin
+    if (!dut.rst_word_n) begin
+      cal_m <= 1'b0;
+      cal_s <= 1'b0;
+      pe_m  <= 1'b0;
+      pe_s  <= 1'b0;
+    end else begin
+      cal_m <= cal;
+      cal_s <= cal_m;
+      pe_m  <= pe;
+      pe_s  <= pe_m;
+    end
+  end
+  always @(posedge clk_word) begin
+    #2;
+    if (dut.rst_word_n === 1'b1) begin
+      sync_edges = sync_edges + 1;
+      if (dut.u_seq.cal_i !== cal_s || dut.u_seq.pe_i !== pe_s) sync_mismatches = sync_mismatches + 1;
     end
   end
 
@@ -345,7 +399,7 @@ module tb;
     if (TRIM0_OVERRIDE >= 0) reg_write(ATrim0, {24'd0, 1'b1, 2'd0, TRIM0_OVERRIDE[4:0]});
     if (write_boost_first) reg_write(ABoost, {25'd0, 1'b1, 3'd0, BOOST_CODE[2:0]});
     word_cycle = 0;
-    reg_write(ACtrl, 32'h0000_0003);  // start, idle kept, mode data
+    reg_write(ACtrl, 32'h0000_0001);  // start, out of idle (a start with idle 1 is refused), mode data
   endtask
 
   // Poll STATUS until training ends; returns 0 if it never does.
@@ -400,10 +454,12 @@ module tb;
     check("cal_strobes_settled", cal_strobes_unsettled == 0, "every cal strobe after the replica settled");
     check("pe_strobes_settled", pe_strobes_unsettled == 0, "every pe strobe after the detector settled");
     check("pe_strobes_sel3_modelled", PD_SEL3_MEASURED != 0 || pe_strobes_sel3 == 0,
-          "no pe strobe on select 3 where the detector model has none (a seed's short run)");
+          "no pe strobe on select 3 where the detector model has none");
+    check("comparators_synchronised", sync_mismatches == 0 && sync_edges > 0,
+          "the sequencer sees cal and pe through two word-clock flops");
     if (CHECK_CODES != 0) begin
       if (EXP_FLAGS[0]) check("term_code", term_code === 5'd16, "time-out leaves mid-code 16");
-      else check("term_code", near(term_code, EXP_TERM, CODE_TOL), "within one code of the model's best");
+      else check("term_code", term_code === EXP_TERM[4:0], "the code the replica table and the offset predict");
       check("trim0_reference", trim0 === 5'd16, "phase 0 is the reference at mid-code");
       if (EXP_FLAGS[1]) check("trim90", trim90 === 5'd16, "time-out leaves mid-code 16");
       else check("trim90", near(trim90, EXP_TRIM90, CODE_TOL), "within one code of the model's best");
@@ -429,6 +485,8 @@ module tb;
     $display("FIGURE cycles %0d", cycles_r);
     $display("FIGURE cal_strobes %0d", cal_strobes);
     $display("FIGURE pe_strobes %0d", pe_strobes);
+    $display("FIGURE pe_strobes_sel3 %0d", pe_strobes_sel3);
+    $display("FIGURE sync_mismatches %0d", sync_mismatches);
     $display("FIGURE ui_spread_ps %0.4f", ui_spread_ps());
   endtask
 
@@ -546,12 +604,57 @@ module tb;
           check("idle_out", idle === 1'b1, "idle_o = 1: the driver is off");
           check("idle_holds_codes", moved == 0, "terminations held at the calibrated code, no strobe");
           check("idle_words_zero", nonzero == 0, "no data toggles into the serialiser in idle");
-          reg_read(AStatus, status);
-          check("idle_no_training", status[0] === 1'b0, "idle starts no training");
+          // a start written with idle kept: refused (training and idle exclude each other)
+          begin : refused
+            integer busy_seen, strobes_before;
+            busy_seen = 0;
+            strobes_before = cal_strobes + pe_strobes;
+            reg_write(ACtrl, 32'h0000_0033);  // start, idle kept, loopback pattern
+            for (i = 0; i < 40; i++) begin
+              wait_word_cycles(4);
+              reg_read(AStatus, status);
+              if (status[0] !== 1'b0) busy_seen = busy_seen + 1;
+            end
+            check("idle_refuses_start", busy_seen == 0 && status[1] === 1'b1 &&
+                  cal_strobes + pe_strobes == strobes_before && idle === 1'b1 && rep_en === 1'b0 &&
+                  term_code === term_before, "a start with idle 1: not busy, done kept, no strobe, codes held");
+            $display("FIGURE idle_start_busy_polls %0d", busy_seen);
+          end
           reg_write(ACtrl, 32'h0000_0030);
           wait_word_cycles(8);
           check("idle_left", idle === 1'b0 && d !== 16'h0 && term_code === term_before,
                 "leaving idle: words flow again on the same code");
+          // idle asked for under a training: not entered until it ends
+          begin : deferred
+            integer idle_seen, polls_busy;
+            logic was_busy;
+            idle_seen = 0;
+            polls_busy = 0;
+            was_busy = 1'b0;
+            reg_write(ACtrl, 32'h0000_0031);  // start, out of idle, loopback pattern
+            wait_word_cycles(20);
+            reg_write(ACtrl, 32'h0000_0032);  // idle asked for while busy
+            for (i = 0; i < PollMax && polls_busy >= 0; i++) begin
+              repeat (16) begin
+                @(posedge clk_word);
+                #2;
+                if (idle !== 1'b0) idle_seen = idle_seen + 1;
+              end
+              reg_read(AStatus, status);
+              if (status[0] === 1'b1) begin
+                polls_busy = polls_busy + 1;
+                was_busy = 1'b1;
+              end else begin
+                polls_busy = -1;
+              end
+            end
+            reg_read(ACtrl, rd);
+            check("idle_not_under_training", was_busy && idle_seen == 0 && polls_busy == -1 && rd[1] === 1'b0,
+                  "idle written while busy: not entered, reads 0, the training ends");
+            reg_write(ACtrl, 32'h0000_0032);
+            wait_word_cycles(4);
+            check("idle_after_training", idle === 1'b1, "idle written after done: entered");
+          end
           $display("FIGURE idle_term_code %0d", term_code);
         end
       end
@@ -577,7 +680,7 @@ module tb;
       KindResetMid: begin
         reg_write(ABoost, {25'd0, 1'b1, 3'd0, BOOST_CODE[2:0]});
         word_cycle = 0;
-        reg_write(ACtrl, 32'h0000_0003);
+        reg_write(ACtrl, 32'h0000_0001);
         wait_word_cycles(RESET_AT_CYCLES);
         reg_read(AStatus, status);
         check("reset_mid_was_busy", status[0] === 1'b1, "training under way when reset comes");
@@ -637,7 +740,7 @@ module tb;
         // a training with every code overridden strobes nothing and changes nothing
         reg_write(ATimeout, {16'd4096, 8'd48, 8'd48});
         reg_write(ASettle, {12'd0, 4'd2, 8'd64, 8'd16});
-        reg_write(ACtrl, 32'h0000_0003);
+        reg_write(ACtrl, 32'h0000_0001);
         wait_done(ended);
         reg_read(AStatus, status);
         check("override_skips_training", ended && status[1] === 1'b1 && status[6:2] === 5'd0 &&
