@@ -41,6 +41,30 @@ def test_deck_levels_ports_and_error():
     assert ".include seeded.spice" in seeded and "vdd 0 bandboost_tx_s3" in seeded
 
 
+def test_parallel_jobs_follow_the_cpus(monkeypatch):
+    """No more jobs at once than MAX_PARALLEL, nor than the CPUs the process may use."""
+    monkeypatch.setattr(ub, "MAX_PARALLEL", 4)
+    monkeypatch.setattr(ub.os, "sched_getaffinity", lambda pid: {0, 1}, raising=False)
+    assert ub.parallel_jobs() == 2
+    monkeypatch.setattr(ub.os, "sched_getaffinity", lambda pid: set(range(8)), raising=False)
+    assert ub.parallel_jobs() == 4
+    monkeypatch.setattr(ub, "MAX_PARALLEL", 0)
+    assert ub.parallel_jobs() == 1
+
+
+def test_the_clocks_start_at_once_and_the_run_ends_after_the_periods_read():
+    """From the operating point nothing moves before the first edge: ck0 rises at t = 0, ck90 a UI
+    later plus its error; the run covers the first selection pulse after t_measure (up to a period
+    later), UI 0's latency and the periods read."""
+    setup = ub.UiSetup(1, 1, (16,) * 4, quadrature_ps=4.0)
+    text = ub.deck(setup)
+    assert "Vck0 ckg0 0 PULSE(0 {vdd} {0+perr0+0} " in text
+    assert "Vck90 ckg90 0 PULSE(0 {vdd} {4e-11+perr1+0} " in text
+    need = setup.t_measure_s + ub.PERIOD_S + ub.LATENCY_S + ub.UI_S / 2 + setup.periods * ub.PERIOD_S
+    assert need < setup.tstop_s < need + ub.UI_S
+    assert f"tran 0.5p {setup.tstop_s:.6g} 0 {setup.tstep_max_s:.6g}" in text
+
+
 def test_setup_refuses_bad_codes():
     for kw in ({"term_code": 32}, {"boost_code": 8}, {"trims": (16, 16, 16)}, {"trims": (16, 16, 16, 40)},
                {"seed": -1}, {"quadrature_ps": float("nan")}):
@@ -163,7 +187,10 @@ def test_seed_loop_on_stand_ins(tmp_path, monkeypatch, given, workers):
     record = json.loads((tmp_path / ub.RECORD).read_text())
     jobs = set(record["job_wall_s"])
     assert jobs == ({"detector_seed1", "detector_seed2", "deck_seed1_mid"} | ({"table", "detector"} if not given else set())
-                    | {f"deck_seed{s}_{q}" for s in (1, 2) for q in ("p4", "m4")}), jobs
+                    | {f"{kind}_seed{s}_{q}" for kind in ("deck", "train") for s in (1, 2) for q in ("p4", "m4")}), jobs
+    # every job's CPU is recorded beside its wall time (the trainings' Icarus in their workers)
+    assert set(record["job_cpu_s"]) == jobs and all(v >= 0 for v in record["job_cpu_s"].values())
+    assert record["workers"] == min(workers, ub.parallel_jobs())
     assert len(figs["ui_spread_ps"]) == 4
     # the seed's table is the nominal one shifted by its offset: the trims balance the true skews
     assert all(0.0 <= s < 1.0 for s in figs["ui_spread_ps"]), figs["ui_spread_ps"]
@@ -183,6 +210,9 @@ def test_seed_loop_on_stand_ins(tmp_path, monkeypatch, given, workers):
     if workers == 1:
         assert [c.trims for c in calls if c.trims == (16, 16, 16, 16)] == [(16, 16, 16, 16)]
         assert len(calls) == 5
+        # one worker: the seeds' decks as their trainings end, the mid-trim deck (nothing waits for it) last
+        assert [(c.seed, c.quadrature_ps) for c in calls[:4]] == [(1, 4.0), (1, -4.0), (2, 4.0), (2, -4.0)]
+        assert calls[-1].trims == (16, 16, 16, 16)
     with pytest.raises(ValueError):
         ub.ui_spread_figures(tmp_path, "tt", 15, 4, seeds=(1, 1))
     # the plot reads the record the loop wrote

@@ -1,7 +1,7 @@
 """The UI-spread bench: the four UI widths at the pad of bandboost_tx on transistors, after the
 logic's correction, with the bench's quadrature error (the specification's UI-spread row).
 
-    python3 benches/blocks/ui_bench.py run --corner tt --out DIR --term T --boost B [--seeds 1 2 3 4 5]
+    python3 benches/blocks/ui_bench.py run --corner tt --out DIR --term T --boost B [--seeds 1 2 3 4 5] [--jobs N]
     python3 benches/blocks/ui_bench.py plot DIR_tt DIR_ss DIR_ff [--png docs/ui_widths.png]
 
 The deck (`deck`), a short bench rather than the whole lane: the bench's quadrature clocks (four
@@ -28,7 +28,8 @@ the offset is taken as the same at every code, which holds to a fraction of the 
 seeds (about 0.1 ps, dcc_dly's header). For each sign of the quadrature error (+4 and -4 ps) the
 corrector's model on them, the logic's training (the RTL in Icarus, benches/logic/logic_bench.py
 train) and this deck on the trims it found: one ui_spread_ps a seed and sign, every one judged.
-At most MAX_PARALLEL processes at once, one ngspice each.
+At most parallel_jobs() processes at once (MAX_PARALLEL, no more than the CPUs), one ngspice or one
+training each; the record (ui_figures.json) keeps each job's wall time and CPU.
 """
 from __future__ import annotations
 
@@ -36,7 +37,9 @@ import argparse
 import concurrent.futures
 import json
 import math
+import heapq
 import os
+import resource
 import sys
 import time
 from dataclasses import dataclass
@@ -64,13 +67,21 @@ IREF_A = 100e-6
 RREF_OHM = 50.0
 LOAD_OHM = 50.0
 PIN_F = 2e-15
-# With static words the pad carries 1010 from about 0.6 ns after the clocks start; its widths repeat
-# to 0.01 ps from period to period after 0.85 ns at tt, but at ss the period from 0.92 ns was still
-# 5 ps long (48.3 / 37.7 / 40.1 / 38.8 ps) and the next ones repeat to 0.1 ps (scratch runs). They
-# are read over PERIODS whole periods after T_MEASURE_S, on time steps of at most TSTEP_MAX_S, and
-# the periods must agree within SETTLED_PS (else the reading is refused as not settled). Against 3
-# periods from 0.9 ns on 1 ps steps, 2 ps steps moved the widths by at most 0.04 ps (tt).
-T_MEASURE_S = 1.0e-9
+# The deck starts from its operating point, so nothing moves before the first clock edge: ck0's
+# source rises at CLOCK_START_S (0 s), phase k k/4 of a period later plus its error. The scratch runs
+# quoted next had the clocks start a period later (0.16 ns), and their times are given as they read
+# them: with static words the pad carries 1010 from about 0.6 ns; its widths repeat to 0.01 ps from
+# period to period after 0.85 ns at tt, but at ss the period from 0.92 ns was still 5 ps long
+# (48.3 / 37.7 / 40.1 / 38.8 ps) and the next ones repeat to 0.1 ps. They are read over PERIODS whole
+# periods after T_MEASURE_S (1.0 ns in those runs, 0.84 ns with the clocks starting at 0), on time
+# steps of at most TSTEP_MAX_S, and the periods must agree within SETTLED_PS (else the reading is
+# refused as not settled). Against 3 periods from 0.9 ns on 1 ps steps, 2 ps steps moved the widths by
+# at most 0.04 ps (tt). Starting the clocks at 0 s, with T_MEASURE_S and the end moved with them, gave
+# the same widths within 0.0001 ps (seed 1 at tt, mid trims, +4 ps: 42.9341 / 35.5235 / 44.6275 /
+# 36.9152 ps, transistors) in 63 CPU seconds against 81 (two single decks, one after the other on a
+# loaded machine). A 3 ps step moved them by up to 0.05 ps for 6 % less CPU: the step stays at 2 ps.
+CLOCK_START_S = 0.0
+T_MEASURE_S = 0.84e-9
 SETTLED_PS = 0.3
 PERIODS = 2
 TSTEP_MAX_S = 2e-12
@@ -82,8 +93,24 @@ TSTEP_MAX_S = 2e-12
 # from another UI's edge).
 LATENCY_S = 36e-12
 QUADRATURE_PS = (4.0, -4.0)
-MAX_PARALLEL = 2       # ngspice runs at once (one thread each)
+# Jobs at once (one ngspice or one Icarus training each, one thread): at most MAX_PARALLEL, and no more
+# than the CPUs this process may use. The total CPU does not depend on it; the wall time does.
+MAX_PARALLEL = 4
+# the order in which ready jobs take a free worker: the nominal detector first (every seed's run
+# waits for its gain), the nominal table (every training waits for it), the trainings (short; each
+# unlocks a deck), the seeds' detector runs, their decks, and the mid-trim deck, which nothing waits
+# for, last
+JOB_PRIORITY = {"detector": 0, "table": 1, "train": 2, "seed_detector": 3, "deck": 4, "mid": 5}
 RUN_TIMEOUT_S = 1800
+
+
+def parallel_jobs() -> int:
+    """MAX_PARALLEL, but no more than the CPUs this process may run on (at least 1)."""
+    try:
+        cpus = len(os.sched_getaffinity(0))
+    except (AttributeError, OSError):
+        cpus = os.cpu_count() or 1
+    return max(1, min(int(MAX_PARALLEL), cpus))
 
 
 class UiBenchError(RuntimeError):
@@ -117,9 +144,11 @@ class UiSetup:
 
     @property
     def tstop_s(self) -> float:
-        # the first selection pulse after t_measure_s comes up to a period later, and UI 0's edge up
-        # to LATENCY_S + UI/2 after it (at ss the clock path alone is about 15 ps slower than at tt)
-        return self.t_measure_s + (self.periods + 2) * PERIOD_S
+        # the first selection pulse after t_measure_s comes up to a period later, UI 0's edge up to
+        # LATENCY_S + UI/2 after it (at ss the clock path alone is about 15 ps slower than at tt), and
+        # the last of the periods' 4 x periods + 1 crossings periods x PERIOD_S after that edge; half
+        # a UI more for that crossing's time steps
+        return self.t_measure_s + (self.periods + 1) * PERIOD_S + LATENCY_S + UI_S
 
     @property
     def phase_error_s(self) -> tuple[float, float, float, float]:
@@ -156,7 +185,7 @@ def deck(setup: UiSetup, top: str = "bandboost_tx", title: str = "bandboost-tx U
               "* bench quadrature clocks: trapezoids through 100 ohm; phase k rises k/4 of a period after ck0"]
     width = PERIOD_S / 2 - CLOCK_EDGE_S
     for k, name in enumerate(("0", "90", "180", "270")):
-        lines.append(f"Vck{name} ckg{name} 0 PULSE(0 {{vdd}} {{{k * UI_S:.6g}+perr{k}+{PERIOD_S:.6g}}} "
+        lines.append(f"Vck{name} ckg{name} 0 PULSE(0 {{vdd}} {{{k * UI_S:.6g}+perr{k}+{CLOCK_START_S:.6g}}} "
                      f"{CLOCK_EDGE_S:.6g} {CLOCK_EDGE_S:.6g} {width:.6g} {PERIOD_S:.6g})")
         lines.append(f"Rck{name} ckg{name} ckin{name} {SOURCE_OHM:g}")
     lines.append("* static words: d even 1, d odd 0 (q0 = 1, q1 = 0, q2 = 1, q3 = 0: 1010 at the pad)")
@@ -310,9 +339,41 @@ def _fields(obj) -> dict:
             if hasattr(obj, k)}
 
 
+def _commit() -> str:
+    """The project's commit for a run's record (short hash, "+changes" when the tree differs), or "?"."""
+    import subprocess
+
+    try:
+        head = subprocess.run(["git", "-C", str(ROOT), "rev-parse", "--short", "HEAD"], capture_output=True,
+                              text=True, timeout=30, check=True).stdout.strip()
+        dirty = subprocess.run(["git", "-C", str(ROOT), "status", "--porcelain", "--untracked-files=no"],
+                               capture_output=True, text=True, timeout=30, check=True).stdout.strip()
+    except (OSError, subprocess.SubprocessError):
+        return "?"
+    return head + ("+changes" if dirty else "")
+
+
+def _cpu_s() -> float:
+    """User + system CPU (s) of this process and of the children it has reaped (ngspice, Icarus)."""
+    a, b = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return a.ru_utime + a.ru_stime + b.ru_utime + b.ru_stime
+
+
 def _timed(fn, *args):
-    start = time.monotonic()
-    return fn(*args), time.monotonic() - start
+    """fn(*args), its wall time and its CPU (s; in a worker process, the job's own with its ngspice)."""
+    start, cpu = time.monotonic(), _cpu_s()
+    result = fn(*args)
+    return result, time.monotonic() - start, _cpu_s() - cpu
+
+
+def _job_name(kind: str, key) -> str:
+    if kind in ("table", "detector"):
+        return kind
+    if kind == "mid":
+        return f"deck_seed{key}_mid"
+    if kind == "seed_detector":
+        return f"detector_seed{key}"
+    return f"{'train' if kind == 'train' else 'deck'}_seed{key[0]}_{_tag(key[1])}"
 
 
 def _job_table(folder: str, corner: str):
@@ -337,6 +398,12 @@ def _job_deck(folder: str, corner: str, setup: UiSetup, title: str):
     return _timed(simulate, Path(folder), corner, setup, title)
 
 
+def _job_train(folder: str, corner: str, boost_code: int, model, term_code: int):
+    import logic_bench
+
+    return _timed(logic_bench.train, Path(folder), corner, None, 0.0, boost_code, model, term_code)
+
+
 def ui_spread_figures(folder: Path, corner: str, term_code: int, boost_code: int,
                       seeds=(1, 2, 3, 4, 5), nominal=None) -> dict:
     """The specification's UI-spread row at the corner (transistors): `ui_spread_ps`, a list of one
@@ -348,10 +415,11 @@ def ui_spread_figures(folder: Path, corner: str, term_code: int, boost_code: int
     nominal: the corner's (PhaseDelays, Detector) of no mismatch, if the caller has them; else they
     are run here, once. A seed's delay table is the nominal table shifted by the seed's offset at
     one code (module docstring). The ngspice runs (the nominal table and detector, each seed's
-    short detector run, the decks) go to at most MAX_PARALLEL processes as soon as what they need
-    is there: a seed's detector run after the nominal detector (its gain), its training (the RTL in
-    Icarus, in this process) after its detector run and the nominal table, its decks after its
-    training; the mid-trim deck needs nothing and goes first."""
+    short detector run, the trainings, the decks) go to at most parallel_jobs() worker processes
+    as soon as what they need is there, in the order of JOB_PRIORITY: a seed's detector run after
+    the nominal detector (its gain), its two trainings (the RTL in Icarus) after its detector run
+    and the nominal table, each deck after its training; the mid-trim deck, which nothing waits
+    for, when no other job is ready."""
     import logic_bench
 
     folder = Path(folder).resolve()
@@ -367,41 +435,65 @@ def ui_spread_figures(folder: Path, corner: str, term_code: int, boost_code: int
     start = time.monotonic()
     where = str(folder)
     walls: dict = {}
+    cpus: dict = {}
     sdets: dict = {}
     tables: dict = {}
     cases: dict = {s: {} for s in seeds}
     before: dict = {}
     trained: set = set()
-    pool_cm = (_Inline() if MAX_PARALLEL <= 1
-               else concurrent.futures.ProcessPoolExecutor(max_workers=min(MAX_PARALLEL, 2 * len(seeds) + 3)))
+    workers = parallel_jobs()
+    pool_cm = (_Inline() if workers <= 1
+               else concurrent.futures.ProcessPoolExecutor(max_workers=min(workers, 3 * len(seeds) + 3)))
     with pool_cm as pool:
-        pending: dict = {}
+        running: dict = {}
+        ready: list = []   # (priority, order, kind, key, fn, args): submitted as workers come free
+        order = iter(range(1 << 30))
 
         def put(kind, key, fn, *args):
-            pending[pool.submit(fn, *args)] = (kind, key)
+            heapq.heappush(ready, (JOB_PRIORITY[kind], next(order), kind, key, fn, args))
+
+        def fill():
+            while ready and len(running) < workers:
+                _, _, kind, key, fn, args = heapq.heappop(ready)
+                running[pool.submit(fn, *args)] = (kind, key)
 
         def seed_detectors():
             for seed in seeds:
                 put("seed_detector", seed, _job_seed_detector, where, corner, seed, det0)
 
+        def trainings():
+            for seed in seeds:
+                if seed in trained or seed not in sdets or table0 is None:
+                    continue
+                trained.add(seed)
+                tables[seed] = logic_bench.seed_delays(table0, sdets[seed])
+                for q in QUADRATURE_PS:
+                    model = logic_bench.corrector_model(
+                        tables[seed], sdets[seed], q,
+                        source=f"transistors at {corner}, seed {seed}: its detector run, the nominal "
+                               f"rise table shifted by its offset at one code")
+                    cases[seed][q] = {"model": model}
+                    put("train", (seed, q), _job_train, str(folder / f"seed{seed}" / f"train_{_tag(q)}"), corner,
+                        boost_code, model, term_code)
+
         if nominal is None:
             put("table", None, _job_table, where, corner)
             put("detector", None, _job_detector, where, corner)
+        else:
+            seed_detectors()
         q_mid = QUADRATURE_PS[0]
         put("mid", seeds[0], _job_deck, str(folder / f"seed{seeds[0]}" / "ui_mid"), corner,
             UiSetup(term_code, boost_code, (16, 16, 16, 16), q_mid, seeds[0]),
             f"bandboost-tx UI-spread bench, seed {seeds[0]}, {q_mid:+g} ps, mid trims (no correction)")
-        if nominal is not None:
-            seed_detectors()
         try:
-            while pending:
-                done, _ = concurrent.futures.wait(list(pending), return_when=concurrent.futures.FIRST_COMPLETED)
+            fill()
+            while running:
+                done, _ = concurrent.futures.wait(list(running), return_when=concurrent.futures.FIRST_COMPLETED)
                 for future in done:
-                    kind, key = pending.pop(future)
-                    result, wall = future.result()
-                    name = {"table": "table", "detector": "detector", "mid": f"deck_seed{key}_mid",
-                            "seed_detector": f"detector_seed{key}"}.get(kind)
-                    walls[name or f"deck_seed{key[0]}_{_tag(key[1])}"] = wall
+                    kind, key = running.pop(future)
+                    result, wall, cpu = future.result()
+                    name = _job_name(kind, key)
+                    walls[name], cpus[name] = wall, cpu
                     if kind == "table":
                         table0 = result
                     elif kind == "detector":
@@ -409,31 +501,24 @@ def ui_spread_figures(folder: Path, corner: str, term_code: int, boost_code: int
                         seed_detectors()
                     elif kind == "seed_detector":
                         sdets[key] = result
+                    elif kind == "train":
+                        seed, q = key
+                        if any(result.flags[f"trim{p}_timeout"] for p in (90, 180, 270)):
+                            raise UiBenchError(f"seed {seed}, {q:+g} ps: a trim timed out in the training "
+                                               f"({result.flags})")
+                        cases[seed][q]["trims"] = result.trims
+                        put("deck", key, _job_deck, str(folder / f"seed{seed}" / f"ui_{_tag(q)}"), corner,
+                            UiSetup(term_code, boost_code, result.trims, q, seed),
+                            f"bandboost-tx UI-spread bench, seed {seed}, {q:+g} ps, trims from the logic")
                     elif kind == "mid":
                         before[key] = {"quadrature_ps": q_mid, "widths_ps": result.widths_ps,
                                        "spread_ps": result.spread_ps}
                     else:
                         cases[key[0]][key[1]]["ui"] = result
-                for seed in seeds:
-                    if seed in trained or seed not in sdets or table0 is None:
-                        continue
-                    trained.add(seed)
-                    tables[seed] = logic_bench.seed_delays(table0, sdets[seed])
-                    for q in QUADRATURE_PS:
-                        model = logic_bench.corrector_model(
-                            tables[seed], sdets[seed], q,
-                            source=f"transistors at {corner}, seed {seed}: its detector run, the nominal "
-                                   f"rise table shifted by its offset at one code")
-                        tr = logic_bench.train(folder / f"seed{seed}" / f"train_{_tag(q)}", corner, None, 0.0,
-                                               boost_code, model, term_override=term_code)
-                        if any(tr.flags[f"trim{p}_timeout"] for p in (90, 180, 270)):
-                            raise UiBenchError(f"seed {seed}, {q:+g} ps: a trim timed out in the training ({tr.flags})")
-                        cases[seed][q] = {"model": model, "trims": tr.trims}
-                        put("deck", (seed, q), _job_deck, str(folder / f"seed{seed}" / f"ui_{_tag(q)}"), corner,
-                            UiSetup(term_code, boost_code, tr.trims, q, seed),
-                            f"bandboost-tx UI-spread bench, seed {seed}, {q:+g} ps, trims from the logic")
+                trainings()
+                fill()
         except BaseException:
-            for future in pending:
+            for future in running:
                 future.cancel()
             raise
     if table0 is None or det0 is None:
@@ -480,9 +565,10 @@ def ui_spread_figures(folder: Path, corner: str, term_code: int, boost_code: int
             figs[f"ui_mid_seed{seed}_{_tag(b['quadrature_ps'])}_spread_ps"] = b["spread_ps"]
     figs["ui_spread_worst_ps"] = max(figs["ui_spread_ps"])
     wall = time.monotonic() - start
-    record = {"wall_s": wall, "job_wall_s": walls, "workers": MAX_PARALLEL, "nominal_given": nominal is not None,
+    record = {"wall_s": wall, "job_wall_s": walls, "job_cpu_s": cpus, "workers": workers,
+              "nominal_given": nominal is not None,
               "generated_by": "benches/blocks/ui_bench.py ui_spread_figures (not committed)",
-              "corner": corner, "term_code": int(term_code), "boost_code": int(boost_code),
+              "corner": corner, "term_code": int(term_code), "boost_code": int(boost_code), "commit": _commit(),
               "seeds": seeds, "run": str(folder), "date_utc": time.strftime("%Y-%m-%d %H:%M", time.gmtime()),
               "seed_tables": "the nominal rise table shifted by each seed's offset at one code",
               "nominal": {"rise_ps": [list(map(float, row)) for row in table0.rise_ps],
@@ -515,7 +601,11 @@ def plot(folders: list[Path], out: Path) -> None:
             raise UiBenchError(f"{path} is missing: run ui_spread_figures there first")
         records.append(json.loads(path.read_text()))
     records.sort(key=lambda r: CORNER_ORDER.get(r["corner"], 9))
-    fig, axes = plt.subplots(1, 2, figsize=(9.0, 4.2), gridspec_kw={"width_ratios": [3, 2]})
+    import textwrap
+
+    # the figure's own width in characters of its small print, for wrapping the title and captions
+    width_in, wrap_title, wrap_note = 11.0, 135, 215
+    fig, axes = plt.subplots(1, 2, figsize=(width_in, 6.0), gridspec_kw={"width_ratios": [3, 2]})
     ax, bx = axes
     width = 0.8 / max(1, 2 * len(records))
     ticks: list[str] = []
@@ -541,33 +631,42 @@ def plot(folders: list[Path], out: Path) -> None:
         ticks += labels
     ax.axhline(40.0, color="k", lw=0.6)
     ax.set_xticks(np.arange(4), [f"UI {k}" for k in range(4)])
-    ax.set_ylim(math.floor(lo) - 1, math.ceil(hi) + 2)
+    # room above the bars for the legend
+    ax.set_ylim(math.floor(lo) - 1, math.ceil(hi) + 2 + 0.9 * len(records))
     ax.set_ylabel("width at the pad (ps)")
     ax.set_title("each run's first seed, ck90 and ck270 4 ps late at the bench", fontsize=9)
     ax.legend(fontsize=6, loc="upper right", ncol=1)
-    bx.set_xticks(np.arange(len(ticks)), ticks, fontsize=7)
+    # one tick a seed and sign, upright: they no longer run into each other
+    bx.set_xticks(np.arange(len(ticks)), ticks, fontsize=6, rotation=90)
     bx.axhline(3.0, color="r", lw=0.8, ls="--", label="row limit 3 ps")
     bx.set_ylim(0, max(3.5, max(max(r["figures"]["ui_spread_ps"]) for r in records) * 1.2))
-    bx.set_xlabel("mismatch seed, sign of the quadrature error")
+    bx.set_xlabel("mismatch seed and sign of the quadrature error (+4 ps, -4 ps)", fontsize=8)
     bx.set_ylabel("spread after correction (ps)")
-    bx.legend(fontsize=7)
+    bx.legend(fontsize=7, loc="upper left")
     corners_ = ", ".join(r["corner"] for r in records)
     seeds_ = "; ".join(f"{r['corner']} seeds {' '.join(str(x) for x in r['seeds'])}" for r in records)
-    fig.suptitle(f"UI widths at the pad, transistors (schematic, ngspice) at {corners_}: bandboost_tx on the "
-                 f"trims the logic found\n(the RTL in Icarus on each mismatch seed's corrector model; {seeds_}; "
-                 f"+4 and -4 ps of quadrature error)", fontsize=9)
+    title = (f"UI widths at the pad, transistors (schematic, ngspice) at {corners_}: bandboost_tx on the trims "
+             f"the logic found (the RTL in Icarus on each mismatch seed's corrector model; {seeds_}; "
+             f"+4 and -4 ps of quadrature error)")
+    fig.suptitle("\n".join(textwrap.wrap(title, wrap_title)), fontsize=9)
     runs = "; ".join(f"{r['corner']}: term {r['term_code']} boost {r['boost_code']}, {r.get('date_utc', '')} UTC, "
-                     f"{Path(r.get('run', '')).name or '?'}, {r.get('wall_s', 0) / 60:.0f} min" for r in records)
-    fig.text(0.01, 0.035, f"run: benches/blocks/ui_bench.py ui_spread_figures ({runs})", fontsize=6)
-    fig.text(0.01, 0.01, "a seed's delay table is the nominal table (clock_path.phase_delays, no mismatch) shifted "
-                         "by the seed's rise offset measured at one code in its detector run (the step's "
-                         "spread over seeds is about 0.1 ps)", fontsize=6)
-    fig.tight_layout(rect=(0, 0.06, 1, 1))
+                     f"commit {r.get('commit', '?')}, {r.get('run', '') or '?'}, seeds "
+                     f"{' '.join(str(x) for x in r['seeds'])}, {r.get('wall_s', 0) / 60:.0f} min" for r in records)
+    notes = [f"run: benches/blocks/ui_bench.py ui_spread_figures ({runs})",
+             "a seed's delay table is the nominal table (clock_path.phase_delays, no mismatch) shifted by the "
+             "seed's rise offset measured at one code in its detector run (the step's spread over seeds is "
+             "about 0.1 ps)"]
+    lines = [line for note in notes for line in textwrap.wrap(note, wrap_note)]
+    foot = 0.012 + 0.016 * len(lines)   # the captions' height, a fraction of the figure
+    fig.text(0.01, 0.008, "\n".join(lines), fontsize=6, va="bottom", ha="left")
+    top = 1.0 - 0.026 * len(textwrap.wrap(title, wrap_title))
+    fig.tight_layout(rect=(0, foot, 1, top))
     Path(out).parent.mkdir(parents=True, exist_ok=True)
     fig.savefig(out, dpi=110)
 
 
 def main(argv: list[str] | None = None) -> int:
+    global MAX_PARALLEL
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     sub = parser.add_subparsers(dest="what", required=True)
     run = sub.add_parser("run", help="ui_spread_figures at one corner")
@@ -576,6 +675,8 @@ def main(argv: list[str] | None = None) -> int:
     run.add_argument("--term", type=int, required=True)
     run.add_argument("--boost", type=int, required=True)
     run.add_argument("--seeds", type=int, nargs="+", default=[1, 2, 3, 4, 5])
+    run.add_argument("--jobs", type=int, default=None, help=f"jobs at once (default MAX_PARALLEL, {MAX_PARALLEL}; "
+                                                            f"never more than the CPUs)")
     pl = sub.add_parser("plot", help="docs/ui_widths.png from the run folders of ui_spread_figures")
     pl.add_argument("folders", nargs="+", type=Path)
     pl.add_argument("--png", type=Path, default=ROOT / "docs" / "ui_widths.png")
@@ -586,6 +687,10 @@ def main(argv: list[str] | None = None) -> int:
         return 0
     if not args.corner:
         parser.error("--corner is needed outside signoff")
+    if args.jobs is not None:
+        if args.jobs < 1:
+            parser.error("--jobs is 1 or more")
+        MAX_PARALLEL = args.jobs
     start = time.monotonic()
     figs = ui_spread_figures(args.out, args.corner, args.term, args.boost, args.seeds)
     print(f"# ui_spread_figures at {args.corner}, seeds {args.seeds}: {time.monotonic() - start:.0f} s of wall time",
@@ -593,6 +698,7 @@ def main(argv: list[str] | None = None) -> int:
     for name, value in figs.items():
         for v in (value if isinstance(value, list) else [value]):
             print(f"{name} = {float(v):.6g}", flush=True)
+    print(f"# cost: wall_s={time.monotonic() - start:.1f} cpu_s={_cpu_s():.1f}", flush=True)
     return 0
 
 
