@@ -1,6 +1,7 @@
 """The driver bench's own computations on synthetic inputs, and its output-impedance procedure on a
 plain resistor network in place of the driver (a tiny ngspice run)."""
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -43,7 +44,7 @@ def test_mux_data_sources_put_bit_4m_plus_k_on_qk():
     for k in range(4):
         body = text.split(f"vq{k} qg{k} 0 PWL(")[1].split(")")[0].replace("+", " ").split()
         q[k] = list(zip(map(float, body[0::2]), body[1::2]))
-    t1 = drv_bench.TCK0 + drv_bench.PERIOD + drv_bench.CLKBUF_DELAY + drv_bench.C2Q  # word 1's launch
+    t1 = drv_bench.TCK0 + drv_bench.PERIOD + drv_bench.CLOCK_PATH_DELAY + drv_bench.C2Q  # word 1's launch
     t2 = t1 + drv_bench.PERIOD
     e = drv_bench.Q_EDGE / 2
     # q0 carries bits 0, 4, 8 = 0, 1, 0; q1 bits 1, 5, 9 = 1, 1, 0; q3 bits 3, 7, 11 = 1, 0, 1
@@ -135,3 +136,55 @@ def test_judged_figures_refuse_a_missing_code():
     del zout[(3, "zero", "n")]
     with pytest.raises(KeyError):
         drv_bench.judged_figures(boost, swing, zout, rl, rl12, mode, boost_code=3)
+
+
+def test_boost_decks_carry_the_clock_path_and_the_measured_pin(monkeypatch):
+    monkeypatch.setattr(drv_bench, "ser_ck_pin", lambda folder, corner: 0.512)
+    pat = drv_bench.boost_pattern()
+    for short in (False, True):
+        tokens, extra = drv_bench.boost_setup(Path("unused"), "tt", 5, 16, short=short)
+        text = drv_bench.deck_text("drv_boost.sp", tokens)
+        assert re.search(r"^Cser ck0 0 0\.5120f$", text, re.M)
+        assert not re.search(r"^Cser ck0 0 3f", text, re.M)
+        assert re.search(r"^tran 0\.5p \S+ 0 2p$", text, re.M)
+        # the four phases through clkbuf and dcc_dly (dcc), every trim at 16: t4 high, t0..t3 low
+        assert re.search(r"^Xdcc ckin0 ckin90 ckin180 ckin270$", text, re.M)
+        assert ".include $ROOT/circuits/dcc.sp" in text
+        for phase in (0, 90, 180, 270):
+            for b in range(5):
+                level = "trim_hi" if b == 4 else "trim_lo"
+                assert re.search(rf"^Rt{phase}_{b} {level} t{phase}_{b} 100$", text, re.M)
+        # no phase is driven another way, and the clocks stay in exact quadrature
+        assert not re.search(r"^Xcb", text, re.M)
+        starts = [float(m) for m in re.findall(r"^Vck\d+\s+ckg\d+\s+0 PULSE\(0 \{vdd\} ([\d.]+)p", text, re.M)]
+        assert starts == pytest.approx([192.5, 232.5, 272.5, 312.5])
+        # a short run carries the whole pattern's sources: it is the full run's first part
+        assert extra["drv_boost_data.spice"] == drv_bench.mux_data_sources(pat.bits)
+    # the short run ends 6 UI after the step window after 16 ones; the full run 6 UI after the pattern
+    t_stream = drv_bench.TCK0 + drv_bench.PERIOD
+    assert drv_bench.boost_tstop(True) == pytest.approx(t_stream + (pat.fall + drv_bench.STEP_AFTER_UI + 6) * UI)
+    assert drv_bench.boost_tstop(False) == pytest.approx(t_stream + (len(pat.bits) + 6) * UI)
+    assert drv_bench.boost_tstop(True) < 5.1e-9 < drv_bench.boost_tstop(False)
+
+
+def test_a_short_run_is_served_by_a_full_run_of_the_same_codes(tmp_path, monkeypatch):
+    marker = object()
+    key = (str(tmp_path.resolve()), "tt", 3, 16)
+    monkeypatch.setitem(drv_bench._BOOST_MEMO, (key, False), marker)
+    monkeypatch.setattr(drv_bench, "run", lambda *a, **k: pytest.fail("a run was started"))
+    assert drv_bench.boost_run(tmp_path, "tt", 3, 16, short=True) is marker
+    # but a full run is never served by a short one
+    monkeypatch.delitem(drv_bench._BOOST_MEMO, (key, False))
+    monkeypatch.setitem(drv_bench._BOOST_MEMO, (key, True), marker)
+    monkeypatch.setattr(drv_bench, "ser_ck_pin", lambda folder, corner: 0.5)
+    with pytest.raises(pytest.fail.Exception):
+        drv_bench.boost_run(tmp_path, "tt", 3, 16, short=False)
+
+
+def test_prbs_pattern_fills_whole_words():
+    bits, sent = drv_bench.prbs_pattern()
+    assert len(bits) % 4 == 0
+    lead, tail = drv_bench.PULSE_LEAD, drv_bench.PULSE_TAIL
+    assert bits[:lead] == [0] * lead and bits[lead] == 1 and bits[lead + 1:lead + 1 + tail] == [0] * tail
+    assert bits[lead + 1 + tail:lead + 1 + tail + len(sent)] == [int(b) for b in sent]
+    assert set(bits[lead + 1 + tail + len(sent):]) <= {0}

@@ -207,3 +207,169 @@ def test_cap_analysis_refuses_a_missing_vector_or_file(tmp_path):
         drv_bench.cap_analysis(synthetic_cap_run(tmp_path / "a", drop="i(d_in)"), codes=(0,))
     with pytest.raises((FileNotFoundError, rawfile.RawError)):
         drv_bench.cap_analysis(synthetic_cap_run(tmp_path / "b", codes=(0,)), codes=(0, 1))
+
+
+# ---- short runs, the pad's UI widths -------------------------------------------------------------
+#
+# The same synthetic pad waveform, but every UI boundary moved by the offset of its UI within the
+# word: boundary j at t_stream + j UI + OFFSETS[j mod 4]. UI k then spans UI + OFFSETS[k+1] - OFFSETS[k]
+# (k+1 taken mod 4), the known answer of drv_pad_uiK_ps; the offsets and their negatives are both run,
+# so that widths read in the wrong order or from the wrong UI fail.
+
+OFFSETS = (0.0, -2e-12, 1e-12, 0.5e-12)
+
+
+def nrz_at(t: np.ndarray, levels, starts) -> np.ndarray:
+    """levels[j] from starts[j]; linear edges of EDGE centred on each start (starts[0] unused)."""
+    v = np.full_like(t, float(levels[0]))
+    for j in range(1, len(levels)):
+        if levels[j] != levels[j - 1]:
+            v += (levels[j] - levels[j - 1]) * np.clip((t - starts[j]) / EDGE + 0.5, 0.0, 1.0)
+    return v
+
+
+def skewed_run(folder: Path, a_lf: float, a_hf: float, offsets, tstop: float | None = None) -> Path:
+    pat = drv_bench.boost_pattern()
+    ui = drv_bench.UI
+    t_stream = drv_bench.TCK0 + drv_bench.PERIOD + LATENCY_UI * ui
+    t = np.arange(0.0, tstop or drv_bench.boost_tstop(False), DT)
+    square_end = pat.hf - 48
+    levels = [(a_lf if k < square_end else a_hf) * (1 if b else -1) for k, b in enumerate(pat.bits)]
+    starts = [t_stream + j * ui + offsets[j % 4] for j in range(len(pat.bits))]
+    vd = nrz_at(t, levels, starts)
+    pre = VDD - 0.15 + 0.15 * np.sign(vd)
+    gate = 0.3 + 0.5 * (pre - pre.mean())
+    names = ["vd", "v(x1.pre_p)", "v(x1.xbst.g_p)"] + [f"i({c})" for c in CURRENTS]
+    kinds = ["voltage"] * 3 + ["current"] * len(CURRENTS)
+    cols = [vd, pre, gate] + [np.full_like(t, 10e-3) for _ in CURRENTS]
+    folder.mkdir(parents=True, exist_ok=True)
+    write_raw(folder / "drv_boost.raw", names, kinds, t, cols)
+    return folder
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_pad_ui_widths_of_a_known_skew(tmp_path, sign):
+    offsets = [sign * o for o in OFFSETS]
+    run = drv_bench.boost_analysis(skewed_run(tmp_path, 0.1, 0.1, offsets), 5, VDD)
+    ui = drv_bench.UI
+    want = [ui + offsets[(k + 1) % 4] - offsets[k] for k in range(4)]
+    # linear edges, a 0.5 ps grid: the crossings are exact to well under 0.01 ps
+    assert run.pad_ui_s == pytest.approx(want, abs=0.01e-12)
+    figs = drv_bench.pad_ui_figures({5: run, 6: run}, judged_code=5)
+    assert figs["drv_pad_ui1_ps"] == pytest.approx(want[1] * 1e12, abs=0.01)
+    assert figs["drv_pad_ui3_ps_code_6"] == pytest.approx(want[3] * 1e12, abs=0.01)
+    assert figs["drv_pad_ui_spread_ps"] == pytest.approx((max(want) - min(want)) * 1e12, abs=0.02)
+
+
+def test_short_run_reads_the_full_runs_steps_and_no_figure(tmp_path):
+    full = drv_bench.boost_analysis(synthetic_run(tmp_path / "full", 0.08, 0.16), 2, VDD)
+    folder = synthetic_run(tmp_path / "short", 0.08, 0.16)
+    # cut the same waveform at the short run's end
+    raw = rawfile.read(folder / "drv_boost.raw")
+    keep = raw.time <= drv_bench.boost_tstop(True)
+    names = ["vd", "v(x1.pre_p)", "v(x1.xbst.g_p)"] + [f"i({c})" for c in CURRENTS]
+    kinds = ["voltage"] * 3 + ["current"] * len(CURRENTS)
+    write_raw(folder / "drv_boost.raw", names, kinds, raw.time[keep], [raw.vec(n).real[keep] for n in names])
+    short = drv_bench.boost_analysis(folder, 2, VDD, short=True)
+    assert short.short and not full.short
+    # both cut their steps on the grid of the crossings before the short run's end: the same samples
+    assert short.t0_s == pytest.approx(full.t0_s, abs=1e-18)
+    assert np.allclose(short.step.rise_v, full.step.rise_v, rtol=0, atol=1e-12)
+    assert np.allclose(short.step.fall_v, full.step.fall_v, rtol=0, atol=1e-12)
+    assert short.step.v_low == pytest.approx(full.step.v_low, abs=1e-12)
+    assert short.step.v_high == pytest.approx(full.step.v_high, abs=1e-12)
+    for value in (short.boost_db, short.swing_v, short.a_hf_v, short.a_lf_v, short.gate_ratio):
+        assert math.isnan(value)
+    assert short.pad_ui_s is None and short.power_w == {}
+    # no figure is made from a short run
+    with pytest.raises(ValueError, match="short"):
+        drv_bench.pad_ui_figures({2: short})
+    with pytest.raises(ValueError, match="short"):
+        drv_bench.full_runs({1: full, 2: short})
+    # and the full analysis of a short run's file fails: its pattern is not all there
+    with pytest.raises(ValueError):
+        drv_bench.boost_analysis(folder, 2, VDD)
+
+
+# ---- ser16to4's ck pin: C = Q / vdd over one rising edge (pin_charge_ff) --------------------------
+#
+# A pin of capacitance C driven through 100 ohm by 15 ps trapezoids: i(Vck) = -C dv/dt (the source's
+# current, into its + node). The known answer is C; 0.5 and 1 fF are both run.
+
+def pin_waves(c_f: float, periods: int = 5):
+    t = np.arange(0.0, 100e-12 + periods * drv_bench.PERIOD, 0.1e-12)
+    src = np.zeros_like(t)
+    for m in range(periods):
+        a = 100e-12 + m * drv_bench.PERIOD
+        src += VDD * (np.clip((t - a) / 15e-12, 0, 1) - np.clip((t - a - 80e-12) / 15e-12, 0, 1))
+    tau = 100.0 * c_f
+    v = np.zeros_like(t)
+    for k in range(1, t.size):  # the RC's response to the source, exact for a step of the grid
+        a = math.exp(-(t[k] - t[k - 1]) / tau)
+        v[k] = src[k] + (v[k - 1] - src[k - 1]) * a - (src[k] - src[k - 1]) * tau / (t[k] - t[k - 1]) * (1 - a)
+    i_src = -(src - v) / 100.0
+    return t, i_src, v
+
+
+@pytest.mark.parametrize("c_f", [0.5e-15, 1e-15])
+def test_pin_charge_of_a_known_capacitance(c_f):
+    t, i, v = pin_waves(c_f)
+    assert drv_bench.pin_charge_ff(t, i, v, VDD) == pytest.approx(c_f * 1e15, rel=0.01)
+
+
+def test_pin_charge_refuses_garbled_or_short_waves():
+    t, i, v = pin_waves(0.5e-15)
+    with pytest.raises(ValueError):
+        drv_bench.pin_charge_ff(t, i[:-1], v, VDD)
+    with pytest.raises(ValueError, match="rises"):
+        drv_bench.pin_charge_ff(t[t < 500e-12], i[t < 500e-12], v[t < 500e-12], VDD)
+    bad = i.copy()
+    bad[100] = np.nan
+    with pytest.raises(ValueError):
+        drv_bench.pin_charge_ff(t, bad, v, VDD)
+    with pytest.raises(ValueError, match="gate"):
+        drv_bench.pin_charge_ff(t, -i, v, VDD)  # a swapped current sign gives a negative charge
+
+
+# ---- drv_prbs: the pad's PRBS from mux4 (prbs_analysis) ------------------------------------------
+#
+# The pattern as NRZ of +-A with linear edges, starting 1.3 UI after the nominal stream start: a
+# linear waveform, so the isolated bit's pulse predicts it exactly (superposition error ~ 0), every
+# PRBS7 bit is right, and the eye is 2 A high. Written with the polarity swapped, the bits are wrong.
+
+PRBS_CURRENTS = ("pre_cur", "term_cur", "far_cur", "bias_cur", "bst_cur")
+
+
+def synthetic_prbs(folder: Path, amp: float, polarity: int = 1) -> Path:
+    bits, _ = drv_bench.prbs_pattern()
+    ui = drv_bench.UI
+    t_stream = drv_bench.TCK0 + drv_bench.PERIOD + LATENCY_UI * ui
+    t = np.arange(0.0, drv_bench.TCK0 + drv_bench.PERIOD + (len(bits) + 6) * ui, DT)
+    vd = polarity * nrz(t, bits, t_stream, ui, [amp] * len(bits))
+    names = ["vd"] + [f"i({c})" for c in PRBS_CURRENTS]
+    kinds = ["voltage"] + ["current"] * len(PRBS_CURRENTS)
+    cols = [vd] + [np.full_like(t, 1e-3 * (k + 1)) for k in range(len(PRBS_CURRENTS))]
+    folder.mkdir(parents=True, exist_ok=True)
+    write_raw(folder / "drv_prbs.raw", names, kinds, t, cols)
+    return folder
+
+
+def test_prbs_analysis_of_a_known_linear_waveform(tmp_path):
+    r = drv_bench.prbs_analysis(synthetic_prbs(tmp_path, 0.15), VDD)
+    assert r["errors"] == 0 and r["bits"] >= 250
+    assert r["eye_mv"] == pytest.approx(300.0, rel=0.02)
+    assert r["superpose_err_pct"] < 0.5  # linear: only the grid's interpolation is left
+    assert r["p_pre_mw"] == pytest.approx(VDD * 1.0, rel=1e-6)  # 1 mA at vdd
+    assert r["p_pads_mw"] == pytest.approx(VDD * (2.0 + 3.0), rel=1e-6)
+
+
+def test_prbs_analysis_refuses_a_swapped_polarity_or_a_missing_vector(tmp_path):
+    with pytest.raises(ValueError):
+        drv_bench.prbs_analysis(synthetic_prbs(tmp_path / "a", 0.15, polarity=-1), VDD)
+    folder = synthetic_prbs(tmp_path / "b", 0.15)
+    raw = rawfile.read(folder / "drv_prbs.raw")
+    names = ["vd"] + [f"i({c})" for c in PRBS_CURRENTS[1:]]
+    write_raw(folder / "drv_prbs.raw", names, ["voltage"] + ["current"] * 4, raw.time,
+              [raw.vec(n).real for n in names])
+    with pytest.raises(rawfile.RawError):
+        drv_bench.prbs_analysis(folder, VDD)

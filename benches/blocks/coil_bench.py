@@ -15,7 +15,7 @@ the equations, through drv_bench's analyses):
          return-loss row); rl_12g5_db: at 12.5 GHz, the worse state (its stretch row); rl_upper_db:
          the worst over 6.25 .. 12.5 GHz; rl_8db_edge_ghz: the lowest frequency above 6.25 GHz at
          which RL falls below 8 dB in either state (the sweep's end, 30 GHz, if it never does).
-  boost  drv_boost's transient (mux4 and its clock buffers, the pads into 50 ohm a side), at the
+  boost  drv_boost's transient (mux4 and the lane's clock path, the pads into 50 ohm a side), at the
          boost codes asked for (0 and 7 by default) and the judged code:
            boost_db = 20 log10(A(12.5 GHz, 1010) / A(781.25 MHz, 16/16))         (dB)
            swing    = settled vd after 16 ones - after 16 zeros                  (mVppd)
@@ -191,17 +191,13 @@ def rl_figures(loads: dict) -> dict[str, float]:
 # ---- boost and swing, output impedance -----------------------------------------------------------
 
 def boost_run(folder: Path, corner: str, variant: str, code: int, term_code: int) -> drv_bench.BoostRun:
-    """drv_boost (or its coil variant) at one boost code."""
-    drv_bench._check_codes(term_code, code)
-    vdd = drv_bench.corner_vdd(corner)
-    pat = drv_bench.boost_pattern()
-    tstop = drv_bench.TCK0 + drv_bench.PERIOD + (len(pat.bits) + 6) * drv_bench.UI
-    tokens = {"@TSTOP@": f"{tstop * 1e12:.1f}p"}
-    tokens |= drv_bench.code_levels(code, 3, vdd, "B") | drv_bench.code_levels(term_code, 5, vdd, "C")
+    """drv_boost (or its coil variant) at one boost code: the driver bench's full run (its tokens,
+    clock path and ser16to4 pin load, drv_bench.boost_setup)."""
+    tokens, extra = drv_bench.boost_setup(Path(folder), corner, code, term_code)
     text = variant_deck(drv_bench.deck_text("drv_boost.sp", tokens), variant)
     run_folder, _ = _run(Path(folder) / f"{variant}_boost_{code}", corner, "drv_boost.sp", text,
-                         ["drv_boost_done"], extra={"drv_boost_data.spice": drv_bench.mux_data_sources(pat.bits)})
-    return drv_bench.boost_analysis(run_folder, code, vdd)
+                         ["drv_boost_done"], extra=extra)
+    return drv_bench.boost_analysis(run_folder, code, drv_bench.corner_vdd(corner))
 
 
 def zout_run(folder: Path, corner: str, variant: str, term_code: int, codes) -> dict:

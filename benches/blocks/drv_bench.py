@@ -3,16 +3,25 @@ driven by mux4 (with its clock buffers) as in the lane.
 
 What each bench computes (SI units in the code; figures printed as `name = number`, in the units
 their names give; bandboost.measure holds the computations):
-  boost  benches/blocks/drv_boost.sp, one run a boost code k = 0..7: bench clocks through 100 ohm into
-         four clkbufs, q0..q3 from bench CMOS sources through 100 ohm into mux4, mux4 into tx_drv, the
-         pads into 50 ohm a side to vdd. On the pad's UI grid (measure.ui_grid, from the crossings of
+  boost  benches/blocks/drv_boost.sp, one run a boost code k = 0..7: bench clocks in exact quadrature
+         through 100 ohm into the lane's clock path (dcc: clkbuf, then dcc_dly at mid-code 16), ck0
+         loaded with ser16to4's ck pin as measured on ser16to4 at the corner (ser_ck_pin), q0..q3
+         from bench CMOS sources through 100 ohm into mux4, mux4 into tx_drv, the pads into 50 ohm a
+         side to vdd. On the pad's UI grid (measure.ui_grid, from the crossings of
          vd = v(pad_p) - v(pad_n)):
            boost_db_code_k = 20 log10(A_hf / A_lf) (dB), A_hf the amplitude of the 12.5 GHz component
                    of vd over 32 UI of 1010, A_lf that of the 781.25 MHz component over two periods of
                    16 ones and 16 zeros (measure.tone_amplitude, boost_db): the ratio of the fundamentals
            swing_mvppd_code_k = settled vd over the last 4 UI of 16 ones - the same after 16 zeros
                    (measure.dc_swing, mVppd)
+           drv_pad_uiK_ps_code_k = the width of UI K (from q<K>) at the pad: the mean spacing of vd's
+                   crossings of 0 in the 1010 run, UI K from crossing 4p + K to 4p + K + 1
+                   (measure.ui_widths, 7 periods); information, not judged
            the step responses of the model (step_responses): vd after 16 zeros and after 16 ones
+         A full run (blocks_figures, boost_table) carries the whole pattern. A short run (short=True:
+         the model's step responses alone, for the code finding) stops 6 UI after the last sample of
+         the step after 16 ones, about 5 ns; its boost, swing, UI widths, gate ratio and powers are
+         not measured (NaN) and no figure is printed from it.
   zout   benches/blocks/drv_zout.sp: Zout = -(v+ - v-) / (i+ - i-) (ohm), the incremental output
          impedance of each pad at the operating point, i the current the block delivers out of the
          pad (the bench step source's value read back plus the far end's current by an ammeter),
@@ -22,8 +31,9 @@ their names give; bandboost.measure holds the computations):
          100 MHz .. 6.25 GHz and both states; mode conversion 20 log10 |Scd11| from the pads' 2 x 2
          admittance (measure.mode_conversion_db); predrv's input capacitance; pad capacitance.
   op     benches/blocks/drv_op.sp: tail and supply currents, pad levels, electrical idle.
-  prbs   benches/blocks/drv_prbs.sp at codes 0 and 7: PRBS7 through the driver (bench CML source),
-         polarity, the pad's eye, superposition of the pulse response, supply power of each block.
+  prbs   benches/blocks/drv_prbs.sp at codes 0 and 7: PRBS7 through the driver, fed by mux4 and the
+         clock path as drv_boost is: polarity, the pad's eye, superposition of the pulse response,
+         supply power of each block.
 
 The judged figures (blocks_figures) are those at the termination code and boost code given (the
 codes calibration and the model find); the same figures at every other boost code are printed under
@@ -53,11 +63,11 @@ for p in (ROOT, DECKS):
 from bandboost import corners, eye, measure, prbs, rawfile, spice  # noqa: E402
 from bandboost.model import StepResponse  # noqa: E402
 
-CELLS = ["mux4", "clkbuf", "predrv", "dcdrv", "booster", "bias", "term", "pad_esd"]
+CELLS = ["mux4", "clkbuf", "dcc_dly", "ser16to4", "predrv", "dcdrv", "booster", "bias", "term", "pad_esd"]
 UI = 40e-12  # s, 25 Gb/s
 PERIOD = 4 * UI  # s, the 6.25 GHz clocks
-EDGE = 15e-12  # s, the PWL source's linear edges (drv_prbs)
-SWING = 0.3  # V, mux4's single-ended swing below vdd (drv_prbs, drv_cap, drv_zout inputs)
+EDGE = 15e-12  # s, the PWL source's linear edges (pwl)
+SWING = 0.3  # V, mux4's single-ended swing below vdd (drv_cap, drv_zout inputs)
 RUN_BITS = 16  # the low-frequency pattern: 16 ones, 16 zeros
 CODES = range(8)
 STATES = ("one", "zero")
@@ -68,12 +78,22 @@ RL_BAND_HZ = (100e6, 6.25e9)
 RL_NYQUIST_HZ = 12.5e9
 ZOUT_STEP_A = 0.2e-3  # the small current step of drv_zout (its value is read back from the run)
 
-# mux4's bench (drv_boost.sp): the first 50 % rise of the bench ck0, the buffered ck0's delay at tt,
-# ser16to4's launch after it, the q sources' edges.
+# mux4's bench (drv_boost.sp, drv_prbs.sp): the first 50 % rise of the bench ck0; the delay from it
+# to the spine ck0 through the clock path at mid-code 16 at tt (42.3 ps, the corrector's delay table
+# in dcc_dly's header: transistors, schematic); ser16to4's launch after it; the q sources' edges.
 TCK0 = 200e-12
-CLKBUF_DELAY = 14e-12
+CLOCK_PATH_DELAY = 42e-12
 C2Q = 40e-12
 Q_EDGE = 30e-12
+# the short run's end: 6 UI after the last sample of the step after 16 ones (as the full run's end
+# leaves 6 UI after the pattern for the latency from the bench clock to the pad)
+LATENCY_ALLOWANCE_UI = 6
+# ser16to4's ck pin, measured on ser16to4 (ser_ck_pin): the pin through 100 ohm from a bench clock,
+# its d static through 100 ohm, q0..q3 into 1 fF and ckw into 2 fF as in its own bench; from
+# power-up (uic), the charge over the rising edge of the fourth period
+SER_PIN_PERIODS = 5
+SER_PIN_EDGE = 3  # the rising edge read: the fourth (0-based 3), after the divider has started
+PAD_UI_PERIODS = 7  # periods of the 1010 run read for the pad's UI widths
 
 STEP_DT = 0.5e-12  # s, the step responses' grid
 STEP_LEAD_UI = 4  # UI before the edge
@@ -136,7 +156,7 @@ def boost_windows(t0: float, pattern: BoostPattern | None = None) -> tuple[tuple
 
 def mux_data_sources(bits, vdd_token: str = "{vdd}") -> str:
     """PWL sources vq0..vq3 (nodes qg0..qg3), 0 or vdd: word m's q<k> = bits[4m+k], launched together
-    at TCK0 + m*PERIOD + CLKBUF_DELAY + C2Q (50 % point) with Q_EDGE edges; word 0 from t = 0.
+    at TCK0 + m*PERIOD + CLOCK_PATH_DELAY + C2Q (50 % point) with Q_EDGE edges; word 0 from t = 0.
     mux4 sends word m in the period after its launch, q0 first, so bit j leaves in UI j of the
     stream that starts about one period after TCK0."""
     bits = [int(b) for b in bits]
@@ -152,7 +172,7 @@ def mux_data_sources(bits, vdd_token: str = "{vdd}") -> str:
         pts = [(0.0, level[values[0]])]
         for m in range(1, words):
             if values[m] != values[m - 1]:
-                t50 = TCK0 + m * PERIOD + CLKBUF_DELAY + C2Q
+                t50 = TCK0 + m * PERIOD + CLOCK_PATH_DELAY + C2Q
                 pts += [(t50 - Q_EDGE / 2, level[values[m - 1]]), (t50 + Q_EDGE / 2, level[values[m]])]
         lines.append(f"vq{k} qg{k} 0 PWL(")
         for j in range(0, len(pts), 8):
@@ -205,8 +225,93 @@ def _check_codes(term_code: int, boost_code: int | None = None) -> None:
 
 # ---- boost, swing and step responses (driven by mux4) -------------------------------------------
 
+# ---- ser16to4's clock pin (the load on ck0 in drv_boost and drv_prbs) ------------------------------
+
+SER_PIN_DECK = """* ser16to4's ck pin: the block through 100 ohm from a bench clock (drv_bench.ser_ck_pin)
+.include header.spice
+.include cells.spice
+Vdd vdd 0 {vdd}
+Vck ckg 0 PULSE(0 {vdd} 100p 15p 15p 65p 160p)
+Rck ckg ck 100
+Vlo lo 0 0
+@DPINS@
+Xser d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 ck ckw q0 q1 q2 q3 vdd 0 ser16to4
+Cq0 q0 0 1f
+Cq1 q1 0 1f
+Cq2 q2 0 1f
+Cq3 q3 0 1f
+Cckw ckw 0 2f
+* ser16to4's dynamic nodes float at DC: from power-up (uic), a 1 Gohm shunt on every node
+.options rshunt=1e9
+.control
+tran 0.5p @TSTOP@ 0 2p uic
+write ser_ck_pin.raw v(ckg) v(ck) i(vck)
+echo "ser_ck_pin_done = 1"
+.endc
+.end
+"""
+
+
+def ser_pin_deck() -> str:
+    pins = "\n".join(f"Rd{k} lo d{k} 100" for k in range(16))
+    tstop = 100e-12 + SER_PIN_PERIODS * PERIOD
+    return SER_PIN_DECK.replace("@DPINS@", pins).replace("@TSTOP@", f"{tstop * 1e12:.1f}p")
+
+
+def pin_charge_ff(t, i_src, v_pin, vdd: float, edge: int = SER_PIN_EDGE) -> float:
+    """C = Q / vdd (fF), Q = -integral of i(Vck) (the charge the bench source delivers into the pin)
+    from 20 ps before the pin's `edge`-th rise through vdd/2 to 70 ps after it (before its fall)."""
+    t = np.asarray(t, dtype=float)
+    i_src = np.asarray(i_src, dtype=float)
+    v_pin = np.asarray(v_pin, dtype=float)
+    if not (t.ndim == 1 and t.shape == i_src.shape == v_pin.shape and t.size > 2):
+        raise ValueError("the pin's waveforms must be matching 1-D vectors")
+    if not (np.all(np.isfinite(i_src)) and np.all(np.isfinite(v_pin))) or np.any(np.diff(t) <= 0):
+        raise ValueError("the pin's waveforms are not finite or their time does not rise")
+    s = v_pin - vdd / 2
+    k = np.nonzero((s[:-1] < 0) & (s[1:] >= 0))[0]
+    rises = t[k] - s[k] * (t[k + 1] - t[k]) / (s[k + 1] - s[k])
+    if rises.size <= edge:
+        raise ValueError(f"the pin rises {rises.size} times; rise {edge} is needed")
+    t0, t1 = rises[edge] - 20e-12, rises[edge] + 70e-12
+    if t1 > t[-1]:
+        raise ValueError("the run ends inside the charge window")
+    grid = np.linspace(t0, t1, 1801)
+    q = -np.trapezoid(np.interp(grid, t, i_src), grid)
+    c_ff = q / vdd * 1e15
+    if not 0 < c_ff < 100:
+        raise ValueError(f"a pin charge of {c_ff:.4g} fF is not a gate's")
+    return float(c_ff)
+
+
+_PIN_MEMO: dict = {}
+_PIN_LOCK = threading.Lock()
+
+
+def ser_ck_pin(folder: Path, corner: str) -> float:
+    """ser16to4's ck pin capacitance (fF) at the corner: the block itself in its own small run
+    (SER_PIN_DECK, folder/ser_ck_pin), C = Q / vdd over one rising edge (pin_charge_ff). Memoised
+    within the process by run folder and corner; transistors (schematic)."""
+    key = (str(Path(folder).resolve()), corner)
+    with _PIN_LOCK:
+        if key not in _PIN_MEMO:
+            run_folder = spice.prepare(Path(folder) / "ser_ck_pin", corner, CELLS)
+            spice.place_deck(run_folder, "ser_ck_pin.sp", ser_pin_deck())
+            with _SLOTS:
+                spice.run(run_folder, "ser_ck_pin.sp", expect=["ser_ck_pin_done"])
+            raw = rawfile.read(run_folder / "ser_ck_pin.raw")
+            vdd = corner_vdd(corner)
+            _PIN_MEMO[key] = pin_charge_ff(raw.time, raw.vec("i(vck)").real, raw.vec("v(ck)").real, vdd)
+        return _PIN_MEMO[key]
+
+
+# ---- boost, swing and step responses (driven by mux4) -------------------------------------------
+
 @dataclass(frozen=True)
 class BoostRun:
+    """One drv_boost run. A short run (short=True) measures the step responses alone: boost_db,
+    a_hf_v, a_lf_v, swing_v, gate_ratio and pre_pp_v are NaN, power_w is empty, pad_ui_s None."""
+
     code: int
     boost_db: float
     a_hf_v: float
@@ -216,44 +321,86 @@ class BoostRun:
     gate_ratio: float
     pre_pp_v: float
     power_w: dict
+    pad_ui_s: tuple | None = None  # the four UI widths at the pad (s), UI k from q<k>
+    t0_s: float = float("nan")  # where bit 0 starts at the pad on the steps' grid (see boost_analysis)
+    short: bool = False
+
+
+def boost_tstop(short: bool, pattern: BoostPattern | None = None) -> float:
+    """The run's end (s): the stream starts a period after TCK0, then its bits and 6 UI of latency;
+    a short run's bits end with the step window after 16 ones (fall + STEP_AFTER_UI)."""
+    p = pattern or boost_pattern()
+    bits = p.fall + STEP_AFTER_UI if short else len(p.bits)
+    return TCK0 + PERIOD + (bits + LATENCY_ALLOWANCE_UI) * UI
+
+
+def boost_setup(folder: Path, corner: str, code: int, term_code: int, short: bool = False) -> tuple[dict, dict]:
+    """(tokens, extra files) of one drv_boost run: the stop time, the codes, ser16to4's ck pin on ck0
+    (measured at the corner, ser_ck_pin) and the q sources' file (the whole pattern in either run, so
+    that a short run is the full run's first part)."""
+    _check_codes(term_code, code)
+    vdd = corner_vdd(corner)
+    pat = boost_pattern()
+    tokens = {"@TSTOP@": f"{boost_tstop(short, pat) * 1e12:.1f}p", "@CSER@": f"{ser_ck_pin(folder, corner):.4f}"}
+    tokens |= code_levels(code, 3, vdd, "B") | code_levels(term_code, 5, vdd, "C")
+    return tokens, {"drv_boost_data.spice": mux_data_sources(pat.bits)}
 
 
 _BOOST_MEMO: dict = {}
 
 
-def boost_run(folder: Path, corner: str, code: int, term_code: int) -> BoostRun:
-    """One drv_boost run at a boost code (memoised within the process, by run folder and codes)."""
-    key = (str(Path(folder).resolve()), corner, code, term_code)
-    if key in _BOOST_MEMO:
-        return _BOOST_MEMO[key]
-    vdd = corner_vdd(corner)
-    pat = boost_pattern()
-    tstop = TCK0 + PERIOD + (len(pat.bits) + 6) * UI  # the stream starts a period in; 6 UI of latency
-    tokens = {"@TSTOP@": f"{tstop * 1e12:.1f}p"}
-    tokens |= code_levels(code, 3, vdd, "B") | code_levels(term_code, 5, vdd, "C")
-    run_folder, _ = run(folder / f"boost_{code}", corner, "drv_boost.sp", tokens, ["drv_boost_done"],
-                        extra={"drv_boost_data.spice": mux_data_sources(pat.bits)})
-    result = boost_analysis(run_folder, code, vdd)
-    _BOOST_MEMO[key] = result
+def boost_run(folder: Path, corner: str, code: int, term_code: int, short: bool = False) -> BoostRun:
+    """One drv_boost run at a boost code (memoised within the process, by run folder, codes and
+    length). A short run is asked for by the code finding (the model's step responses); one that
+    a full run of the same folder and codes has already answered is served from that run."""
+    folder = Path(folder)
+    key = (str(folder.resolve()), corner, code, term_code)
+    if (key, False) in _BOOST_MEMO:
+        return _BOOST_MEMO[(key, False)]
+    if short and (key, True) in _BOOST_MEMO:
+        return _BOOST_MEMO[(key, True)]
+    tokens, extra = boost_setup(folder, corner, code, term_code, short)
+    name = f"boost_short_{code}" if short else f"boost_{code}"
+    run_folder, _ = run(folder / name, corner, "drv_boost.sp", tokens, ["drv_boost_done"], extra=extra)
+    result = boost_analysis(run_folder, code, corner_vdd(corner), short=short)
+    _BOOST_MEMO[(key, short)] = result
     return result
 
 
-def boost_analysis(run_folder: Path, code: int, vdd: float) -> BoostRun:
-    """The figures of one drv_boost run from its raw file (see boost_run)."""
+def boost_analysis(run_folder: Path, code: int, vdd: float, short: bool = False) -> BoostRun:
+    """The figures of one drv_boost run from its raw file (see boost_run); a short run's step
+    responses alone."""
     pat = boost_pattern()
     raw = rawfile.read(run_folder / "drv_boost.raw")
     t, vd = raw.time, raw.vec("vd").real
-    t0 = measure.ui_grid(t, vd, np.array(pat.bits), TCK0 + PERIOD, UI, max_lag=4)
-    lf, hf = boost_windows(t0, pat)
-    a_lf = measure.tone_amplitude(t, vd, 1.0 / (2 * RUN_BITS * UI), *lf)
-    a_hf = measure.tone_amplitude(t, vd, 1.0 / (2 * UI), *hf)
-    swing = measure.dc_swing(t, vd, t0 + pat.ones_end * UI, t0 + pat.zeros_end * UI, UI)
-    t_rise, t_fall = t0 + pat.rise * UI, t0 + pat.fall * UI
+    # The steps' grid: from vd's crossings up to 2 UI before the short run's end, in a full run as in
+    # a short one, so that both cut their steps on the same grid (the crossings of the 1010 runs
+    # after it sit differently with the boost: at code 7 the whole pattern's grid lies 0.7 ps from
+    # this one).
+    part = t <= boost_tstop(True, pat) - 2 * UI
+    t0_step = measure.ui_grid(t[part], vd[part], np.array(pat.bits[:pat.fall + STEP_AFTER_UI]), TCK0 + PERIOD,
+                              UI, max_lag=4)
+    t_rise, t_fall = t0_step + pat.rise * UI, t0_step + pat.fall * UI
     length = (STEP_LEAD_UI + STEP_AFTER_UI) * UI
     rise_v, edge = measure.cut_step(t, vd, t_rise, STEP_DT, STEP_LEAD_UI * UI, length)
     fall_v, _ = measure.cut_step(t, vd, t_fall, STEP_DT, STEP_LEAD_UI * UI, length)
     step = StepResponse(code=code, dt_s=STEP_DT, edge_s=edge, rise_v=rise_v, fall_v=fall_v,
                         v_low=measure.settled_level(t, vd, t_rise, UI), v_high=measure.settled_level(t, vd, t_fall, UI))
+    if short:
+        nan = float("nan")
+        return BoostRun(code=code, boost_db=nan, a_hf_v=nan, a_lf_v=nan, swing_v=nan, step=step, gate_ratio=nan,
+                        pre_pp_v=nan, power_w={}, pad_ui_s=None, t0_s=float(t0_step), short=True)
+    # the figures' grid: from the whole pattern's crossings
+    t0 = measure.ui_grid(t, vd, np.array(pat.bits), TCK0 + PERIOD, UI, max_lag=4)
+    lf, hf = boost_windows(t0, pat)
+    a_lf = measure.tone_amplitude(t, vd, 1.0 / (2 * RUN_BITS * UI), *lf)
+    a_hf = measure.tone_amplitude(t, vd, 1.0 / (2 * UI), *hf)
+    swing = measure.dc_swing(t, vd, t0 + pat.ones_end * UI, t0 + pat.zeros_end * UI, UI)
+    # UI K of the pad from q<K>: the 1010 run's first bit (pat.hf) is bit 0 of a word; the window
+    # opens half a UI before its crossing
+    if pat.hf % 4:
+        raise ValueError("the 1010 window must start on a word")
+    widths = measure.ui_widths(t, vd, PERIOD, t0 + (pat.hf - 0.5) * UI, PAD_UI_PERIODS)
     alt = (t > hf[0]) & (t < hf[1])
     pre = raw.vec("v(x1.pre_p)").real[alt]
     gate = float(np.ptp(raw.vec("v(x1.xbst.g_p)").real[alt]) / np.ptp(pre))
@@ -264,25 +411,46 @@ def boost_analysis(run_folder: Path, code: int, vdd: float) -> BoostRun:
         power[name] = vdd * 0.5 * (measure.settled_level(t, i, lf[1], UI, 4 * RUN_BITS, 0.0)
                                    + measure.settled_level(t, i, hf[1], UI, 32, 0.0))
     return BoostRun(code=code, boost_db=measure.boost_db(a_hf, a_lf), a_hf_v=a_hf, a_lf_v=a_lf, swing_v=swing,
-                    step=step, gate_ratio=gate, pre_pp_v=float(np.ptp(pre)), power_w=power)
+                    step=step, gate_ratio=gate, pre_pp_v=float(np.ptp(pre)), power_w=power,
+                    pad_ui_s=widths.widths_s, t0_s=float(t0_step))
 
 
-def boost_runs(folder: Path, corner: str, term_code: int) -> dict[int, BoostRun]:
+def boost_runs(folder: Path, corner: str, term_code: int, short: bool = False) -> dict[int, BoostRun]:
     _check_codes(term_code)
     with ThreadPoolExecutor(JOBS) as pool:
-        return dict(zip(CODES, pool.map(lambda c: boost_run(folder, corner, c, term_code), CODES)))
+        return dict(zip(CODES, pool.map(lambda c: boost_run(folder, corner, c, term_code, short), CODES)))
 
 
-def step_responses(folder: Path, corner: str, term_code: int) -> dict[int, StepResponse]:
+def step_responses(folder: Path, corner: str, term_code: int, short: bool = False) -> dict[int, StepResponse]:
     """The model's input: vd at the pads into 50 ohm a side to vdd after 16 zeros (rise_v) and after 16
     ones (fall_v), codes 0..7, on a 0.5 ps grid from 4 UI before the edge to 15 UI after it, cut from
-    the boost runs (driven by mux4). The edge is the UI boundary of the pad's grid (the mean position
-    of vd's zero crossings)."""
-    return {c: r.step for c, r in boost_runs(Path(folder), corner, term_code).items()}
+    the boost runs (driven by mux4), short ones with short=True. The edge is the UI boundary of the
+    pad's grid (the mean position of vd's zero crossings)."""
+    return {c: r.step for c, r in boost_runs(Path(folder), corner, term_code, short).items()}
+
+
+def full_runs(rows: dict[int, BoostRun]) -> dict[int, BoostRun]:
+    """The rows, refused if one is a short run (its figures are not measured)."""
+    short = [c for c, r in rows.items() if r.short]
+    if short:
+        raise ValueError(f"boost codes {short}: short runs carry no boost, swing or UI figures")
+    return rows
+
+
+def pad_ui_figures(rows: dict[int, BoostRun], judged_code: int | None = None) -> dict[str, float]:
+    """drv_pad_uiK_ps (the judged code) and drv_pad_uiK_ps_code_c (every other code), ps, and their
+    spread drv_pad_ui_spread_ps[_code_c]: information, not judged."""
+    out = {}
+    for c, r in sorted(full_runs(rows).items()):
+        tag = "" if c == judged_code else f"_code_{c}"
+        for k, w in enumerate(r.pad_ui_s):
+            out[f"drv_pad_ui{k}_ps{tag}"] = w * 1e12
+        out[f"drv_pad_ui_spread_ps{tag}"] = measure.ui_spread(r.pad_ui_s) * 1e12
+    return out
 
 
 def boost_table(folder: Path, corner: str, term_code: int) -> dict[str, float]:
-    rows = boost_runs(folder, corner, term_code)
+    rows = full_runs(boost_runs(folder, corner, term_code))
     out = {}
     for c in CODES:
         out[f"boost_db_code_{c}"] = rows[c].boost_db
@@ -299,6 +467,8 @@ def boost_table(folder: Path, corner: str, term_code: int) -> dict[str, float]:
             out[f"drv_boost_power_{name[:-4]}_mw_code_{c}"] = p * 1e3
     out |= {"boost_low_db": rows[0].boost_db, "boost_high_db": rows[7].boost_db,
             "boost_step_db": steps.largest_db, "boost_step_least_db": steps.least_db}
+    out |= pad_ui_figures(rows)
+    out["drv_ser_ck_pin_ff"] = ser_ck_pin(folder, corner)
     return out
 
 
@@ -456,38 +626,56 @@ PULSE_TAIL = 31  # zeros after it
 
 
 def prbs_pattern() -> tuple[list[int], np.ndarray]:
-    """Bits of the PRBS run: 32 zeros, a 1, 31 zeros, then PRBS7 (two periods and 16 bits)."""
+    """Bits of the PRBS run: 32 zeros, a 1, 31 zeros, then PRBS7 (two periods and 16 bits), then
+    zeros to a whole word of 4 (mux4's words)."""
     sent = prbs.prbs7(2 * 127 + 16)
     bits = [0] * PULSE_LEAD + [1] + [0] * PULSE_TAIL + [int(b) for b in sent]
+    bits += [0] * ((-len(bits)) % 4)
     return bits, sent
 
 
+PULSE_CUT_LEAD_UI = 1  # the pulse is cut from 1 UI before its bit's boundary at the pad (its rise)
+
+
 def prbs_run(folder: Path, corner: str, code: int, term_code: int) -> dict[str, float]:
+    _check_codes(term_code, code)
     vdd = corner_vdd(corner)
-    bits, sent = prbs_pattern()
-    inv = [1 - b for b in bits]
-    tstop = (len(bits) + 4) * UI
-    tokens = {"@PWL_P@": pwl(bits, vdd, vdd - SWING), "@PWL_N@": pwl(inv, vdd, vdd - SWING),
-              "@TSTOP@": f"{tstop * 1e12:.1f}p"}
+    bits, _ = prbs_pattern()
+    tstop = TCK0 + PERIOD + (len(bits) + LATENCY_ALLOWANCE_UI) * UI
+    tokens = {"@TSTOP@": f"{tstop * 1e12:.1f}p", "@CSER@": f"{ser_ck_pin(folder, corner):.4f}"}
     tokens |= code_levels(code, 3, vdd, "B") | code_levels(term_code, 5, vdd, "C")
-    run_folder, _ = run(folder / f"prbs_{code}", corner, "drv_prbs.sp", tokens, ["drv_prbs_done"])
-    raw = rawfile.read(run_folder / "drv_prbs.raw")
+    run_folder, _ = run(folder / f"prbs_{code}", corner, "drv_prbs.sp", tokens, ["drv_prbs_done"],
+                        extra={"drv_prbs_data.spice": mux_data_sources(bits)})
+    return prbs_analysis(run_folder, vdd)
+
+
+def prbs_analysis(run_folder: Path, vdd: float) -> dict[str, float]:
+    """The figures of one drv_prbs run from its raw file (see prbs_run and the deck's header). Times
+    on the pad's UI grid: bit j of prbs_pattern starts at t0 + j UI (measure.ui_grid)."""
+    bits, sent = prbs_pattern()
+    raw = rawfile.read(Path(run_folder) / "drv_prbs.raw")
     t, vd = raw.time, raw.vec("vd").real
-    t_prbs = (PULSE_LEAD + 1 + PULSE_TAIL) * UI
+    t0 = measure.ui_grid(t, vd, np.array(bits), TCK0 + PERIOD, UI, max_lag=4)
+    t_prbs = t0 + (PULSE_LEAD + 1 + PULSE_TAIL) * UI
     rx = eye.receive(t, vd, UI, t_prbs, sent, max_lag=4)
 
-    # Pulse response of the isolated 1 against the settled zero level, on a 0.5 ps grid.
+    # Pulse response of the isolated 1 against the settled zero level, on a 0.5 ps grid, cut from
+    # PULSE_CUT_LEAD_UI before its boundary at the pad (the pad's boundary is mid-edge).
     grid = eye.resample(t, vd, 0.5e-12)
-    v0 = float(np.mean(grid.v[(grid.t > (PULSE_LEAD - 12) * UI) & (grid.t < (PULSE_LEAD - 1) * UI)]))
+    index = lambda tt: int(round((tt - grid.t[0]) / grid.dt))  # noqa: E731
+    lead = int(round(PULSE_CUT_LEAD_UI * UI / grid.dt))
+    zero = (grid.t > t0 + (PULSE_LEAD - 12) * UI) & (grid.t < t0 + (PULSE_LEAD - 1) * UI)
+    v0 = float(np.mean(grid.v[zero]))
     span = int(round((PULSE_TAIL - 1) * UI / grid.dt))
-    k0 = int(round(PULSE_LEAD * UI / grid.dt))
+    k0 = index(t0 + PULSE_LEAD * UI) - lead
+    if k0 < 0 or k0 + span > grid.v.size:
+        raise ValueError("the isolated bit's pulse lies outside the run")
     pulse = grid.v[k0:k0 + span] - v0
     # Superposition over every bit sent (the leading zeros add nothing): vs = v0 + sum b_j p(t - j UI).
     vs = np.full_like(grid.v, v0)
-    step = int(round(UI / grid.dt))
     for j, b in enumerate(bits):
         if b:
-            a = j * step
+            a = index(t0 + j * UI) - lead
             n = min(span, vs.size - a)
             if n > 0:
                 vs[a:a + n] += pulse[:n]
@@ -568,13 +756,16 @@ def blocks_figures(folder, corner: str, term_code: int, boost_code: int) -> dict
     with ThreadPoolExecutor(3) as pool:
         f_cap = pool.submit(cap_sweeps, folder, corner, term_code)
         f_z = pool.submit(zout_table, folder, corner, term_code)
-        rows = boost_runs(folder, corner, term_code)
+        rows = full_runs(boost_runs(folder, corner, term_code))
         caps, zout = f_cap.result(), f_z.result()
     rl = {(c, s): caps[s][c].figures["rl_db"] for s in STATES for c in CODES}
     rl12 = {(c, s): caps[s][c].figures["rl_12g5_db"] for s in STATES for c in CODES}
     mode = {(c, s): caps[s][c].figures["mode_conversion_db"] for s in STATES for c in CODES}
-    return judged_figures({c: r.boost_db for c, r in rows.items()}, {c: r.swing_v for c, r in rows.items()},
-                          zout, rl, rl12, mode, boost_code)
+    out = judged_figures({c: r.boost_db for c, r in rows.items()}, {c: r.swing_v for c, r in rows.items()},
+                         zout, rl, rl12, mode, boost_code)
+    out |= pad_ui_figures(rows, boost_code)
+    out["drv_ser_ck_pin_ff"] = ser_ck_pin(folder, corner)
+    return out
 
 
 # ---- main --------------------------------------------------------------------------------------
@@ -598,7 +789,12 @@ def main(argv: list[str] | None = None) -> None:
                         help="termination code (default: the code term_bench finds nearest 50 ohm)")
     parser.add_argument("--boost-code", type=int, default=4, help="the judged boost code")
     parser.add_argument("--out", type=Path, default=None, help="run folder (default build/run/driver/CORNER)")
+    parser.add_argument("--jobs", type=int, default=JOBS, help=f"ngspice runs at a time (default {JOBS})")
     args = parser.parse_args(argv)
+    if args.jobs < 1:
+        parser.error("--jobs must be 1 or more")
+    global _SLOTS
+    _SLOTS = threading.BoundedSemaphore(args.jobs)
     folder = args.out or ROOT / "build" / "run" / "driver" / args.corner
     code = args.term_code if args.term_code is not None else term_code_for(folder, args.corner)
     _check_codes(code, args.boost_code)

@@ -2,9 +2,12 @@
 * run, driven by mux4 as in the lane
 *
 * Bench side (not IP), as benches/blocks/mux4_prbs.sp and the lane deck feed mux4:
-*   clocks  four trapezoids 0..vdd, 15 ps edges, 160 ps period, 50 % duty at mid level, through
-*           100 ohm each into a clkbuf; phase k rises k*40 ps after ck0, whose first 50 % rise is at
-*           200 ps. ck0 also carries ser16to4's ck input (estimate 3 fF).
+*   clocks  four trapezoids 0..vdd, 15 ps edges, 160 ps period, 50 % duty at mid level, in exact
+*           quadrature (phase k rises k*40 ps after ck0, whose first 50 % rise is at 200 ps), through
+*           100 ohm each into the lane's clock path: dcc (a clkbuf, then a dcc_dly, a phase), every
+*           trim at its middle code 16 (t4 high, t0..t3 low), the logic's levels through 100 ohm.
+*           ck0 also carries ser16to4's ck pin: @CSER@ fF, measured by drv_bench.py on ser16to4
+*           itself at the corner (ser_ck_pin: the charge into the pin over a rising edge / vdd).
 *   data    q0..q3 from bench CMOS sources (0..vdd, 30 ps edges) through 100 ohm, launched together
 *           40 ps after the buffered ck0 rises, as ser16to4 launches them (drv_boost_data.spice,
 *           written by drv_bench.py); word m carries bits 4m .. 4m+3, q<k> bit 4m+k, and mux4 sends
@@ -13,7 +16,9 @@
 *   load    the pads into 50 ohm a side to a bench supply at vdd (the far end of a 100 ohm line).
 *   codes   from the logic through 100 ohm (static).
 * Data: 16 UI of 1010 to settle, three periods of 16 ones and 16 zeros (781.25 MHz), 48 UI of 1010
-* to settle again and 32 UI of 1010 (12.5 GHz).
+* to settle again and 32 UI of 1010 (12.5 GHz). A short run (the model's step responses alone) stops
+* 6 UI after the last sample of the step after 16 ones (@TSTOP@ is set by drv_bench.py).
+* Time step: at most 2 ps (drv_bench.py's notes give the check against 1 ps).
 * drv_bench.py computes from the raw file (bandboost.measure), on the pad's UI grid found from the
 * crossings of vd = v(pad_p) - v(pad_n):
 *   boost_db = 20 log10(A(12.5 GHz, 1010) / A(781.25 MHz, 16/16)), A the fundamental amplitude of
@@ -21,10 +26,12 @@
 *   swing_mvppd = settled vd over the last 4 UI of 16 ones - the same over 16 zeros (dc_swing),
 *              judged against the specification's DC swing row (>= 300 mVppd at ss)
 *   the step responses of the model: vd after 16 zeros (rise) and after 16 ones (fall)
+*   pad_ui_ps: the four UI widths at the pad, from vd's crossings in the 1010 run (information)
 * Tokens @...@ are set by drv_bench.py.
 .include header.spice
 .include cells.spice
 .include $ROOT/circuits/tx_drv.sp
+.include $ROOT/circuits/dcc.sp
 
 vdd vdd 0 {vdd}
 vdd_mux vddm 0 {vdd}
@@ -41,12 +48,37 @@ Rck0   ckg0   ckin0   100
 Rck90  ckg90  ckin90  100
 Rck180 ckg180 ckin180 100
 Rck270 ckg270 ckin270 100
-Xcb0   ckin0   ck0   vddc 0 clkbuf
-Xcb90  ckin90  ck90  vddc 0 clkbuf
-Xcb180 ckin180 ck180 vddc 0 clkbuf
-Xcb270 ckin270 ck270 vddc 0 clkbuf
-* ser16to4's ck input on ck0 (estimate)
-Cser ck0 0 3f
+* the lane's clock path on its own supply: four clkbuf, then four dcc_dly (circuits/dcc.sp)
+Xdcc ckin0 ckin90 ckin180 ckin270
++ t0_0 t0_1 t0_2 t0_3 t0_4 t90_0 t90_1 t90_2 t90_3 t90_4
++ t180_0 t180_1 t180_2 t180_3 t180_4 t270_0 t270_1 t270_2 t270_3 t270_4
++ ck0 ck90 ck180 ck270 vddc 0 dcc
+* trims at mid-code 16 on every phase (the logic holds ck0 there; the bench clocks carry no
+* quadrature error, so the other three stay there too): t4 from the logic's high level, t0..t3 low
+vtrim_hi trim_hi 0 {vdd}
+vtrim_lo trim_lo 0 0
+Rt0_0 trim_lo t0_0 100
+Rt0_1 trim_lo t0_1 100
+Rt0_2 trim_lo t0_2 100
+Rt0_3 trim_lo t0_3 100
+Rt0_4 trim_hi t0_4 100
+Rt90_0 trim_lo t90_0 100
+Rt90_1 trim_lo t90_1 100
+Rt90_2 trim_lo t90_2 100
+Rt90_3 trim_lo t90_3 100
+Rt90_4 trim_hi t90_4 100
+Rt180_0 trim_lo t180_0 100
+Rt180_1 trim_lo t180_1 100
+Rt180_2 trim_lo t180_2 100
+Rt180_3 trim_lo t180_3 100
+Rt180_4 trim_hi t180_4 100
+Rt270_0 trim_lo t270_0 100
+Rt270_1 trim_lo t270_1 100
+Rt270_2 trim_lo t270_2 100
+Rt270_3 trim_lo t270_3 100
+Rt270_4 trim_hi t270_4 100
+* ser16to4's ck pin on ck0 (measured on ser16to4 at the corner)
+Cser ck0 0 @CSER@f
 
 * data sources vq0..vq3 (nodes qg0..qg3), written by drv_bench.py
 .include drv_boost_data.spice
@@ -89,7 +121,7 @@ Rfn pad_n vfar 50
 
 .options noopiter
 .control
-tran 0.5p @TSTOP@ 0 1p
+tran 0.5p @TSTOP@ 0 2p
 let vd = v(pad_p) - v(pad_n)
 let vdd_cur = -i(vdd)
 let far_cur = -i(vfar)
@@ -97,6 +129,7 @@ let mux_cur = -i(vdd_mux)
 let ck_cur = -i(vdd_ck)
 let bias_cur = -i(vbias)
 write drv_boost.raw vd v(pad_p) v(pad_n) vdd_cur far_cur mux_cur ck_cur bias_cur v(in_p) v(in_n) v(x1.pre_p) v(x1.pre_n) v(x1.xbst.g_p) v(vhp)
++ v(ck0) v(ck90) v(ck180) v(ck270)
 echo "drv_boost_done = 1"
 .endc
 .end

@@ -1,12 +1,17 @@
 * drv_prbs: PRBS7 through the driver, polarity and the pad's eye; an isolated bit for its pulse
 *
 * The blocks of tx_drv instanced one by one (so that each has its own supply source) with the bias
-* block, the bench CML source of drv_boost (vdd / vdd - 0.3 V, 15 ps edges, 1 kohm a side) and the
-* far end of 50 ohm a side to its own supply. Data: 32 zeros, one 1, 31 zeros (the pulse
-* response), then PRBS7 (x^7 + x^6 + 1, seed all ones, two periods and some).
-* drv_bench.py computes from the raw file:
-*   drv_prbs_errors: bandboost.eye.receive on vd = v(pad_p) - v(pad_n) against the sent PRBS7 bits,
-*     threshold 0 V: a 1 must give pad_p > pad_n (polarity); judged: 0 errors
+* block, fed by mux4 as drv_boost feeds it: bench clocks in exact quadrature through 100 ohm into
+* the lane's clock path (dcc: clkbuf, then dcc_dly at mid-code 16), ck0 loaded with ser16to4's ck
+* pin (@CSER@ fF, measured on ser16to4 at the corner by drv_bench.py), q0..q3 from bench CMOS
+* sources through 100 ohm (drv_prbs_data.spice, written by drv_bench.py: word m carries bits
+* 4m .. 4m+3), mux4 into predrv. The far end: 50 ohm a side to its own supply. Data: 32 zeros, one
+* 1, 31 zeros (the pulse response), then PRBS7 (x^7 + x^6 + 1, seed all ones, two periods and
+* some), then zeros to a whole word.
+* drv_bench.py computes from the raw file, on the pad's UI grid (measure.ui_grid, from the
+* crossings of vd = v(pad_p) - v(pad_n)):
+*   drv_prbs_errors: bandboost.eye.receive on vd against the sent PRBS7 bits, threshold 0 V: a 1
+*     must give pad_p > pad_n (polarity); judged: 0 errors
 *   drv_prbs_eye_mv, drv_prbs_eye_ui: the pad's own eye height and width at the best phase
 *   drv_superpose_err_pct: 100 max |vd - vs| / (vd's swing) at the UI centres, vs the waveform the
 *     isolated bit's pulse response predicts by superposition (a check for the model)
@@ -14,6 +19,7 @@
 * Tokens @...@ are set by drv_bench.py.
 .include header.spice
 .include cells.spice
+.include $ROOT/circuits/dcc.sp
 
 vdd_pre vdd_pre 0 {vdd}
 vdd_t vdd_t 0 {vdd}
@@ -21,16 +27,63 @@ vdd_t vdd_t 0 {vdd}
 vdd_bst vdd_bst 0 {vdd}
 vfar vfar 0 {vdd}
 vbias vddb 0 {vdd}
+vdd_mux vddm 0 {vdd}
+vdd_ck vddc 0 {vdd}
 
 viref vref 0 {vdd}
 iref vref iref dc 100u
 vidle idle 0 0
 Xbias iref idle vbn_cml vbn_dc vbn_bst vhp vddb 0 bias
 
-vsp sp 0 pwl(@PWL_P@)
-vsn sn 0 pwl(@PWL_N@)
-Rsp sp in_p 1k
-Rsn sn in_n 1k
+* bench clocks: 0..vdd trapezoids, 15 ps edges, width 80 ps - 15 ps at the top for 50 % at mid level
+Vck0   ckg0   0 PULSE(0 {vdd} 192.5p 15p 15p 65p 160p)
+Vck90  ckg90  0 PULSE(0 {vdd} 232.5p 15p 15p 65p 160p)
+Vck180 ckg180 0 PULSE(0 {vdd} 272.5p 15p 15p 65p 160p)
+Vck270 ckg270 0 PULSE(0 {vdd} 312.5p 15p 15p 65p 160p)
+Rck0   ckg0   ckin0   100
+Rck90  ckg90  ckin90  100
+Rck180 ckg180 ckin180 100
+Rck270 ckg270 ckin270 100
+* the lane's clock path on its own supply: four clkbuf, then four dcc_dly (circuits/dcc.sp)
+Xdcc ckin0 ckin90 ckin180 ckin270
++ t0_0 t0_1 t0_2 t0_3 t0_4 t90_0 t90_1 t90_2 t90_3 t90_4
++ t180_0 t180_1 t180_2 t180_3 t180_4 t270_0 t270_1 t270_2 t270_3 t270_4
++ ck0 ck90 ck180 ck270 vddc 0 dcc
+* trims at mid-code 16 on every phase, as in drv_boost: t4 high, t0..t3 low, through 100 ohm
+vtrim_hi trim_hi 0 {vdd}
+vtrim_lo trim_lo 0 0
+Rt0_0 trim_lo t0_0 100
+Rt0_1 trim_lo t0_1 100
+Rt0_2 trim_lo t0_2 100
+Rt0_3 trim_lo t0_3 100
+Rt0_4 trim_hi t0_4 100
+Rt90_0 trim_lo t90_0 100
+Rt90_1 trim_lo t90_1 100
+Rt90_2 trim_lo t90_2 100
+Rt90_3 trim_lo t90_3 100
+Rt90_4 trim_hi t90_4 100
+Rt180_0 trim_lo t180_0 100
+Rt180_1 trim_lo t180_1 100
+Rt180_2 trim_lo t180_2 100
+Rt180_3 trim_lo t180_3 100
+Rt180_4 trim_hi t180_4 100
+Rt270_0 trim_lo t270_0 100
+Rt270_1 trim_lo t270_1 100
+Rt270_2 trim_lo t270_2 100
+Rt270_3 trim_lo t270_3 100
+Rt270_4 trim_hi t270_4 100
+* ser16to4's ck pin on ck0 (measured on ser16to4 at the corner)
+Cser ck0 0 @CSER@f
+
+* data sources vq0..vq3 (nodes qg0..qg3), written by drv_bench.py
+.include drv_prbs_data.spice
+Rq0 qg0 q0 100
+Rq1 qg1 q1 100
+Rq2 qg2 q2 100
+Rq3 qg3 q3 100
+
+* mux4 on its own supply, its tail from the bias block's vbn_cml, into predrv's inputs
+Xmux q0 q1 q2 q3 ck0 ck90 ck180 ck270 vbn_cml in_p in_n vddm 0 mux4
 
 vb0 b0s 0 @B0@
 vb1 b1s 0 @B1@
@@ -61,6 +114,9 @@ Xesd_n pad_n vdd_t 0 pad_esd
 Rfp pad_p vfar 50
 Rfn pad_n vfar 50
 
+* ASAP7 on ngspice: plain Newton from zero may fail on mux4's operating point; noopiter goes
+* straight to gmin stepping (as drv_boost)
+.options noopiter
 .control
 tran 0.5p @TSTOP@ 0 1p
 let vd = v(pad_p) - v(pad_n)
