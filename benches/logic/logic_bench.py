@@ -858,12 +858,16 @@ def short_delays(folder: Path, corner: str, codes=DELAY_CODES) -> ShortDelays:
 # read over the window's last PD_MEAN_PERIODS periods, when the branches have come near their levels,
 # since a branch's load moves its pulse node's mean). The routing is read from pd_xor's netlist (the
 # gate of each branch's n-channel gate to s_p and s_n). At the held select this is exact (a side's
-# level is its sources' mean whatever their drivers' resistance); at the other two the branches sit on
-# other nodes than they would (the idle node q, or the other side, vd/2 = 6 mV apart), which the
-# drivers' resistance carries into the pulse means: select 2's level in B read 0.74 mV less than the
-# fitted output of a run of this deck with select 2 held through a 3.84 ns window (tt, 2 ps step,
-# transistors), 6 % of its gain. A model for the logic's loops; the trims' accuracy is judged at the
-# pad by the corrector bench. The output is measured too: the select held
+# level is its sources' mean whatever their drivers' resistance): the output agreed with it within
+# 0.13 mV in every state of the runs below. At the other two the branches sit on other nodes than
+# they would (the idle node q, or the other side, vd/2 = 6 mV apart), which the drivers' resistance
+# carries into the pulse means: against runs of this deck holding that select (tt, 4 ps step,
+# transistors), the gains of the selects not held read 3 % (select 0) and 6 % (1 and 2) low, their
+# offsets v0 within 0.32 mV (0.07 ps at their gains). Held 1: gains 2.029, 4.525, 4.036 mV/ps, v0
+# -0.087, +0.206, -0.027 mV; held 2: 2.033, 4.260, 4.288 and +0.093, -0.030, +0.213; held 0:
+# 2.095, 4.257, 4.038 and +0.014, -0.114, -0.107 (selects 0, 1, 2). A model for the logic's loops,
+# which takes the pe flips, (v0 - offset) / gain, a few hundredths of a ps from the held runs'; the
+# trims' accuracy is judged at the pad by the corrector bench. The output is measured too: the select held
 # (PD_HELD_SEL) through both windows gives each state's fitted settled level at avg
 # (pd_bench.settled_level), which must agree with vd of the same select within PD_DC_AGREE_V, and the
 # step from A to B gives t_10 (pd_bench.settling_time), tau = t_10 / ln 10 as pd_bench defines it.
