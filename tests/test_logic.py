@@ -606,7 +606,7 @@ def test_new_cases_pass_and_count_in_icarus(tmp_path, capsys):
     assert summary["failures"] == 0 and summary["cases"] == 5 and summary["unknown_after_reset"] == 0
     # the reference below the range counts; the stuck comparator's time-out prints under its own name
     assert summary["timeout_flagged"] == 1 and summary["timeout_cal_stuck_tt"] == 1
-    assert summary["term_off_zout_best_max"] == 0
+    assert summary["term_off_zout_best_max"] == 0 and summary["term_within_one_of_zout_best"] == 1
     out = capsys.readouterr().out
     assert "case_idle_tt_idle_start_busy_polls = 0" in out and "case_cmp_timing_tt_sync_mismatches = 0" in out
 
@@ -645,3 +645,14 @@ def test_a_strobe_on_select_3_unmeasured_is_caught(tmp_path, monkeypatch):
                  "            visit_d = nxt;\n            sel_d   = (nxt == 2'd2) ? 2'd3 : nxt;\n            state_d = StTrimSettle;\n          end else begin\n            state_d = StBoost;\n          end\n        end\n      end")
     r = lb.simulate(_stand_in_cases(_no_sel3_model())["train"], tmp_path / "sim")
     assert "pe_strobes_sel3_modelled" in r.failed() and r.figures["pe_strobes_sel3"] > 0
+
+
+def test_a_synchroniser_on_the_wrong_edge_is_caught_near_the_edges(tmp_path, monkeypatch):
+    _require_icarus()
+    # clocked on the falling word-clock edge: with the comparators resolving 50 ps after their strobe
+    # nothing differs at the sequencer; resolving within a ckw period of the sampling edges, it does
+    _slipped_rtl(tmp_path, monkeypatch, "bbtx_sync.sv", "always_ff @(posedge clk_i or negedge rst_ni)",
+                 "always_ff @(negedge clk_i or negedge rst_ni)")
+    c = _stand_in_cases(_no_sel3_model())
+    assert lb.simulate(c["train"], tmp_path / "a").failed() == []
+    assert lb.simulate(c["timing"], tmp_path / "b").failed() == ["comparators_synchronised"]

@@ -13,8 +13,9 @@ case's run folder. The bench prints, as `name = number`:
                        written) that ended in its flags, 0 if not: printed, not counted above
   unknown_after_reset  output bits X or Z while rst_ni is held low and after its release, every case
   term_off_zout_best_max  the largest |trained termination code - the termination's own best code
-                       (term_bench.code_nearest)| over the cases that calibrate it (a figure; the
-                       check is exact against the replica's prediction)
+                       (term_bench.code_nearest)| over the cases that calibrate it, and
+  term_within_one_of_zout_best  1 when that is at most one code (figures only: the check is exact
+                       against the replica's prediction)
 and per-case figures as case_<case>_<figure>, and the models' as model_<corner>_<figure>; its last
 line is the cost line (# cost: wall_s=... cpu_s=..., the process and every child it reaped).
 
@@ -1301,6 +1302,7 @@ def run_cases(cases: list[Case], folder: Path) -> dict[str, int]:
            "unknown_after_reset": unknown}
     out.update({f"timeout_{name}": flagged for name, flagged in other_timeouts.items()})
     out["term_off_zout_best_max"] = term_off_zout
+    out["term_within_one_of_zout_best"] = int(term_off_zout <= CODE_TOL)
     return out
 
 

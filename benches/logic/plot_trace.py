@@ -77,7 +77,7 @@ def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(description=__doc__.split("\n", 1)[0])
     parser.add_argument("trace", type=Path)
     parser.add_argument("png", type=Path)
-    parser.add_argument("--title", default="training, RTL in Icarus, on the slow-corner model\n(term, replica, phase delays and detector from transistors at ss, no mismatch; +4 ps of quadrature error)")
+    parser.add_argument("--title", default="training, RTL in Icarus, on the slow-corner model\n(term, replica, the short clock-path run and pd_xor and cmp alone: transistors at ss,\nno mismatch; +4 ps of quadrature error)")
     args = parser.parse_args(argv)
     draw(read_trace(args.trace), args.png, args.title)
     return 0
