@@ -19,9 +19,10 @@ The table expects exactly those logs (faults with release = true only with --rel
 other command.log it finds there.
 
 A log that is missing, has no cost line, a garbled one or more than one is an error: the table still
-prints, each such run marked, and the command exits 1. It also prints the total CPU over 2 (what a
-2-core machine would take, CPU-bound) and, given the CI's start (--ci-start, seconds since the epoch),
-the CI's own wall time so far.
+prints, each such run marked, and the command exits 1. It also prints signoff's own wall time of the
+spec and faults stages (RUN/report.json, each check's "seconds"; missing is an error too), the total
+CPU over 2 (what a 2-core machine would take, CPU-bound) and, given the CI's start (--ci-start,
+seconds since the epoch), the CI's own wall time so far.
 
     python3 -m bandboost.cost signoff/bandboost.toml [--run build/signoff/bandboost] [--ci-start EPOCH]
                               [--release] [--root .]
@@ -29,6 +30,7 @@ the CI's own wall time so far.
 from __future__ import annotations
 
 import argparse
+import json
 import math
 import re
 import resource
@@ -44,6 +46,7 @@ LINE_RE = re.compile(r"^# cost: wall_s=(?P<wall>[0-9]+(?:\.[0-9]+)?) cpu_s=(?P<c
 CANDIDATE_RE = re.compile(r"^\s*#\s*cost\b", re.IGNORECASE)
 LOG_NAME = "command.log"
 SMALL_MACHINE_CORES = 2
+STAGES = ("spec", "faults")  # signoff's checks whose wall time report.json gives
 
 
 class CostError(Exception):
@@ -234,14 +237,35 @@ class Entry:
 class Table:
     run: Path
     entries: list[Entry]
+    stage_s: dict[str, float] = field(default_factory=dict)   # signoff's wall of each stage
+    stage_errors: list[str] = field(default_factory=list)
 
     @property
     def errors(self) -> list[str]:
-        return [e.error for e in self.entries if e.error]
+        return [e.error for e in self.entries if e.error] + self.stage_errors
 
     def total(self, stage_prefix: str = "") -> Cost:
         got = [e.cost for e in self.entries if e.cost and e.run.stage.startswith(stage_prefix)]
         return Cost(sum(c.wall_s for c in got), sum(c.cpu_s for c in got))
+
+
+def stage_seconds(run: Path) -> tuple[dict[str, float], list[str]]:
+    """signoff's own wall time of each stage in STAGES from RUN/report.json, and what could not be read."""
+    path = Path(run) / "report.json"
+    if not path.is_file():
+        return {}, [f"{path}: no such report"]
+    try:
+        checks = json.loads(path.read_text()).get("checks", {})
+    except (json.JSONDecodeError, AttributeError) as e:
+        return {}, [f"{path}: unreadable report ({e})"]
+    out, errors = {}, []
+    for stage in STAGES:
+        sec = checks.get(stage, {}).get("seconds") if isinstance(checks.get(stage), dict) else None
+        if isinstance(sec, (int, float)) and not isinstance(sec, bool) and math.isfinite(sec) and sec >= 0:
+            out[stage] = float(sec)
+        else:
+            errors.append(f"{path}: no wall time of the {stage} stage (checks.{stage}.seconds)")
+    return out, errors
 
 
 def build_table(cfg: Config, run: Path, release: bool = False) -> Table:
@@ -256,7 +280,8 @@ def build_table(cfg: Config, run: Path, release: bool = False) -> Table:
             entries.append(Entry(e, read_log(run / e.log), None, e.log not in known))
         except CostError as err:
             entries.append(Entry(e, None, str(err), e.log not in known))
-    return Table(run, entries)
+    stage_s, stage_errors = stage_seconds(run)
+    return Table(run, entries, stage_s, stage_errors)
 
 
 def _minutes(s: float) -> str:
@@ -279,7 +304,10 @@ def render(table: Table, ci_start: float | None = None, now: float | None = None
         t = table.total(prefix)
         lines.append(f"{label:<{w}}{'':<19}{t.wall_s:>10.1f}{t.cpu_s:>11.1f}")
     total = table.total()
-    lines.append(f"The walls are each process's own and overlap in time; their sum is not the run's wall.")
+    lines.append("The walls are each process's own and overlap in time; their sum is not the run's wall.")
+    if table.stage_s:
+        lines.append("signoff's wall of each stage (report.json): " + ", ".join(
+            f"{stage} {sec:.0f} s ({_minutes(sec)})" for stage, sec in table.stage_s.items()))
     lines.append(f"total CPU over {SMALL_MACHINE_CORES} cores: {total.cpu_s / SMALL_MACHINE_CORES:.0f} s "
                  f"({_minutes(total.cpu_s / SMALL_MACHINE_CORES)}): what a {SMALL_MACHINE_CORES}-core "
                  f"machine would take, CPU-bound")
@@ -288,8 +316,9 @@ def render(table: Table, ci_start: float | None = None, now: float | None = None
         lines.append(f"CI wall from .ci/run's start: {wall:.0f} s ({_minutes(wall)})")
     for err in table.errors:
         lines.append(f"cost: missing figure: {err}")
-    if table.errors:
-        lines.append(f"cost: {len(table.errors)} of {len(table.entries)} bench runs have no cost figure")
+    missing = sum(1 for e in table.entries if e.error)
+    if missing:
+        lines.append(f"cost: {missing} of {len(table.entries)} bench runs have no cost figure")
     return "\n".join(lines)
 
 

@@ -1,6 +1,7 @@
 """The cost table (bandboost.cost) and flow/run.sh's cost line."""
 from __future__ import annotations
 
+import json
 import os
 import subprocess
 import sys
@@ -78,11 +79,18 @@ LOGS = {
 }
 
 
-def make_project(tmp_path: Path, logs=LOGS, skip=(), text=None) -> tuple[Path, Path]:
+REPORT = {"verdict": "PASS", "checks": {"spec": {"status": "pass", "seconds": 4810.4},
+                                         "faults": {"status": "pass", "seconds": 1130.6}}}
+
+
+def make_project(tmp_path: Path, logs=LOGS, skip=(), text=None, report=REPORT) -> tuple[Path, Path]:
     (tmp_path / "signoff").mkdir()
     (tmp_path / "signoff" / "t.limits.toml").write_text(LIMITS)
     (tmp_path / "signoff" / "t.toml").write_text(CONFIG)
     run = tmp_path / "build" / "signoff" / "t"
+    if report is not None:
+        run.mkdir(parents=True)
+        (run / "report.json").write_text(report if isinstance(report, str) else json.dumps(report))
     for rel, (wall, cpu) in logs.items():
         if rel in skip:
             continue
@@ -207,6 +215,7 @@ def test_known_log_set(tmp_path):
     assert "spec stage, sum" in out and "1160.8" in out and "610.0" in out and "1770.8" in out
     assert "total CPU over 2 cores: 885 s (14.8 min)" in out
     assert "CI wall from .ci/run's start: 5400 s (90.0 min)" in out
+    assert "spec 4810 s (80.2 min), faults 1131 s (18.8 min)" in out
     row = next(line for line in out.splitlines() if line.startswith("fault tail_short"))
     assert row.split()[-3:] == ["ss", "130.0", "400.0"]  # wall, then CPU
 
@@ -234,6 +243,20 @@ def test_bad_log_in_run_fails(tmp_path, capsys, body, match):
     assert rc == 1 and match in out and rel in out
 
 
+@pytest.mark.parametrize("report,match", [
+    (None, "no such report"),
+    ("{not json", "unreadable report"),
+    ({"checks": {"spec": {"seconds": 10.0}}}, "no wall time of the faults stage"),
+    ({"checks": {"spec": {"seconds": "ten"}, "faults": {"seconds": 5.0}}}, "no wall time of the spec stage"),
+])
+def test_bad_report_fails(tmp_path, capsys, report, match):
+    root, _ = make_project(tmp_path, report=report)
+    rc = cost.main(["signoff/t.toml", "--root", str(root)])
+    out = capsys.readouterr().out
+    assert rc == 1 and match in out
+    assert "bench runs have no cost figure" not in out  # every bench log was read
+
+
 def test_log_not_in_configuration_is_counted(tmp_path):
     logs = dict(LOGS) | {"spec/flow/tt/command.log": (10.0, 20.0)}
     t = table_of(tmp_path, logs=logs)
@@ -243,7 +266,7 @@ def test_log_not_in_configuration_is_counted(tmp_path):
 
 
 def test_no_run_folder_fails(tmp_path, capsys):
-    root, run = make_project(tmp_path, logs={})
+    root, run = make_project(tmp_path, logs={}, report=None)
     rc = cost.main(["signoff/t.toml", "--root", str(root), "--run", str(root / "nowhere")])
     assert rc == 1 and "no run folder" in capsys.readouterr().err
 
