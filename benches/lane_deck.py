@@ -11,6 +11,11 @@ Bench side (none of it is IP):
   the logic's PRBS7 generator and 32:16 stage send the words. d_cosim's output delay (59 ps) and the
   adc_bridge's 1 ps make the logic's clock-to-output delay of 60 ps; the words leave through
   dac_bridge (0..vdd, 30 ps edges) and 100 ohm into d0..d15 (d0 leaves the lane first);
+- the logic's pre-roll: a bench pulse source (0..vdd, 3 ps edges) through 100 ohm into the logic's
+  second clock pin (2 fF, the same adc_bridge) makes nine 10 ps pulses 20 ps apart from 40 ps, just
+  after the wrapper's reset; the wrapper clocks the logic by them through its reset and pipeline and
+  then hands its clock to ckw while ckw is low, so that ckw's first rise is the logic's tenth edge,
+  on which it sends its first word (the RTL is untouched);
 - codes, delay trims and idle: static bench levels through 100 ohm; the phase detector's select
   (s0, s1) and strobe (pe_strobe) held low through 100 ohm; the logic's input pin on pe is 2 fF;
 - the reference current: 100 uA into iref;
@@ -24,23 +29,39 @@ Every XSPICE delay and edge is set here (they default to 1 ns): adc_bridge rise_
 fall_delay, d_cosim delay, dac_bridge t_rise and t_fall.
 
 The deck checks that the words started: d0 must first rise (the first PRBS7 word is 0x207f) before
-WORDS_BY_S, or the deck does not print `lane_deck_done = 1` (a d_cosim that did not load, or a logic
-that never left reset, leaves d0 low and fails the run).
+WORDS_BY_S, or the deck does not print `lane_deck_done = 1` (a d_cosim that did not load, a logic
+that never left reset, or a pre-roll that did not hand over leaves d0 low and fails the run).
 
+Solver: trapezoidal integration, `.options klu`, tmax 2 ps (LaneSetup.tstep_max_s); the channel is
+lossless line segments with lumped loss cells (bandboost.channel). What each of these moved on the
+lane at tt against the deck before them is in the lane's failure notes and run records, measured as
+the lane's errors, bits, eye, energy and the model's eye on the same bits.
+
+The lane run (benches/lane.py's lane stage and benches/model_bench.py take their constants here):
+    result, counted_bits, notes = run_lane(run, corner, term_code, boost_code, trims, quadrature_ps=4.0)
+prepares the run folder (the lane's cells), writes and runs the deck, reads the far end and the
+supplies' power, and checks the lane (bandboost.link.check_lane): T_START_S, ALIGN_BITS,
+COUNTED_BITS, STOP_S. The parts one by one:
     pattern = prepare_lane(run, setup, title)   # after bandboost.spice.prepare(run, corner, cells)
     bandboost.spice.run(run, "lane.sp", expect=["lane_deck_done"])
 """
 from __future__ import annotations
 
+import os
 import re
+import resource
 import shutil
 import subprocess
+import sys
+import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
 RTL = ROOT / "rtl"
 LOGIC_SV = ROOT / "benches" / "lane_logic.sv"
 LOGIC_TOP = "lane_logic"
@@ -64,19 +85,41 @@ FAR_END_OHM = 50.0
 FAR_END_PAD_F = 200e-15
 PRBS7_BITS = 127
 
-# The logic sends its first PRBS7 word on its tenth ckw rising edge after the reset (two ckw edges
-# of reset synchroniser, the divider's first word-clock edges, two word-clock edges of synchroniser,
-# the CTRL write, the word register, the 32:16 stage); prepare_lane checks that count on the
-# self-clocked wrapper. In the lane the first ckw edge comes from the transistors; d0's first
-# rise must come before WORDS_BY_S or the run fails. Whole-lane runs at tt (transistors): ckw first
-# rose at 0.25 to 0.55 ns, d0 first rose at 6.1 to 6.4 ns, and the far end first crossed 0 V at
-# about 8.0 ns, so a lane check should start at 9.2 ns or later.
+# The logic sends its first PRBS7 word on the tenth rising edge of its clock after the reset (two
+# edges of reset synchroniser, the divider's first word-clock edges, two word-clock edges of
+# synchroniser, the CTRL write, the word register, the 32:16 stage); prepare_lane checks that count
+# on the self-clocked wrapper, pre-roll included. The pre-roll gives the first nine edges, so the
+# lane's first ckw rise is the tenth. Without it, whole-lane runs at tt (transistors) had d0 first
+# rise at 6.1 to 6.4 ns (ckw first rose at 0.25 to 0.55 ns). d0's first rise must come before
+# WORDS_BY_S or the run fails.
 FIRST_WORD_CKW_EDGE = 10
-WORDS_BY_S = 8e-9
+PREROLL_PULSES = FIRST_WORD_CKW_EDGE - 1
+PREROLL_START_S = 40e-12  # after the wrapper's reset (it ends at 20 ps)
+PREROLL_PERIOD_S = 20e-12
+PREROLL_HIGH_S = 10e-12  # between the 50 % points
+PREROLL_EDGE_S = 3e-12
+WORDS_BY_S = 2e-9
 # Self-clocked check: words read from the wrapper (16 PRBS7 periods after the first word).
 CHECK_WORDS = FIRST_WORD_CKW_EDGE + PRBS7_BITS
 COMPILE_TIMEOUT_S = 120
 CHECK_TIMEOUT_S = 60
+
+# The lane run. PRBS7 through the lane: bits before the count are for settling and for finding the
+# latency. At tt (transistors, the lane deck with the pre-roll, run of the solver settings' failure
+# note) d0 first rose at 0.65 ns and the far end carried PRBS7 from 2.28 ns; the check starts 1.5 ns
+# (38 UI) after that, for the slower corners, and its 40 alignment UIs follow: 78 UI of PRBS7 have
+# passed the channel before the first counted bit at tt. The channel's cursors beyond 40 UI add to
+# 7.7 % of its peak (model), beyond 60 UI to 3.4 %, so at least MIN_DATA_UI (70) are kept: run_lane
+# counts them on every run (prbs_bits_before) and fails a run that has fewer.
+T_START_S = 3.8e-9
+ALIGN_BITS = 40
+COUNTED_BITS = 254
+MIN_DATA_UI = 70
+STOP_S = T_START_S + (ALIGN_BITS + COUNTED_BITS + 3) * UI_S
+LANE_TIMEOUT_S = 3 * 60 * 60
+# The cells the lane deck needs from signoff (leaf blocks); the composite levels are included.
+LANE_CELLS = ["ser16to4", "mux4", "predrv", "dcdrv", "booster", "term", "pad_esd", "clkbuf", "bias",
+              "rcal_rep", "cmp", "dcc_dly", "pd_xor"]
 
 
 class LaneDeckError(RuntimeError):
@@ -91,7 +134,7 @@ class LaneSetup:
     idle: int = 0
     trims: tuple[int, int, int, int] = (16, 16, 16, 16)  # delay trims of phases 0, 90, 180, 270
     phase_error_s: tuple[float, float, float, float] = (0.0, 0.0, 0.0, 0.0)  # bench timing error a phase
-    tstep_max_s: float = 1e-12
+    tstep_max_s: float = 2e-12
     saved: tuple[str, ...] = field(default=("v(fe_p)", "v(fe_n)", "v(pad_p)", "v(pad_n)", "v(ckw)", "i(vdd)", "i(vtt)"))
 
     def __post_init__(self):
@@ -153,17 +196,40 @@ def _code_lines(setup: LaneSetup) -> list[str]:
     return lines
 
 
+def preroll_pwl() -> str:
+    """The pre-roll source's PWL points (0 V, then PREROLL_PULSES pulses to vdd, 0 V after)."""
+    points = ["0 0"]
+    half = PREROLL_EDGE_S / 2
+    for k in range(PREROLL_PULSES):
+        rise = PREROLL_START_S + k * PREROLL_PERIOD_S  # 50 % point of the rising edge
+        fall = rise + PREROLL_HIGH_S
+        points += [f"{rise - half:.6g} 0", f"{rise + half:.6g} {{vdd}}", f"{fall - half:.6g} {{vdd}}",
+                   f"{fall + half:.6g} 0"]
+    return " ".join(points)
+
+
+def _preroll_lines() -> list[str]:
+    return [
+        f"* the logic's pre-roll: {PREROLL_PULSES} bench pulses after the wrapper's reset, then the wrapper",
+        "* hands the logic's clock to ckw while ckw is low (benches/lane_logic.sv)",
+        f"Vpre ckpre_g 0 PWL({preroll_pwl()})",
+        f"Rpre ckpre_g ckpre {DATA_SOURCE_OHM:g}",
+        f"Cckpre ckpre 0 {LOGIC_PIN_F:.6g}",
+    ]
+
+
 def _logic_lines() -> list[str]:
     # ivlng maps a Verilog vector's most significant bit to the first node of the XSPICE list
     words = " ".join(f"w{k}" for k in reversed(range(WORD_BITS)))
     w = " ".join(f"w{k}" for k in range(WORD_BITS))
     dv = " ".join(f"dv{k}" for k in range(WORD_BITS))
     lines = [
-        "* the logic: the RTL in Icarus (d_cosim), clocked by the lane's ckw; PRBS7 from its own generator",
-        "aadc [ckw] [dckw] adc_logic",
+        "* the logic: the RTL in Icarus (d_cosim), clocked by the pre-roll and then the lane's ckw; PRBS7",
+        "* from its own generator. Its input vector: [pre-roll, ckw], the pre-roll its most significant bit",
+        "aadc [ckpre ckw] [dckpre dckw] adc_logic",
         f".model adc_logic adc_bridge(in_low={{0.45*vdd}} in_high={{0.55*vdd}} "
         f"rise_delay={ADC_DELAY_S:.6g} fall_delay={ADC_DELAY_S:.6g})",
-        f"alogic [dckw] [{words}] logic_rtl",
+        f"alogic [dckpre dckw] [{words}] logic_rtl",
         f'.model logic_rtl d_cosim(simulation="ivlng" sim_args=["{LOGIC_VVP}"] delay={COSIM_DELAY_S:.6g})',
         f"adac [{w}] [{dv}] dac_logic",
         f".model dac_logic dac_bridge(out_low=0 out_high={{vdd}} out_undef={{0.5*vdd}} "
@@ -201,6 +267,7 @@ def lane_deck(setup: LaneSetup, title: str = "bandboost-tx whole lane") -> str:
         "Vdd vdd 0 {vdd}",
         *_clock_lines(),
         *_code_lines(setup),
+        *_preroll_lines(),
         *_logic_lines(),
         "* bench reference current into iref",
         f"Iref vdd iref {IREF_A:.6g}",
@@ -226,10 +293,16 @@ def lane_deck(setup: LaneSetup, title: str = "bandboost-tx whole lane") -> str:
         "* 1 nA at 1 V a node and gives femtofarad nodes time constants of a microsecond, against a",
         "* 16 ns run: it changes no waveform of the lane.",
         ".options rshunt=1e9",
+        "* KLU for the sparse matrix: it factors and solves the lane's matrix in less time than ngspice's",
+        "* own sparse solver; the operating point of the whole lane (1,273 transistors) converges under",
+        "* it at tt (the lane's failure note on the solver settings).",
+        ".options klu",
         ".control",
         "set filetype=binary",
         "* from the operating point: started from initial conditions (uic) instead, the driver's bias",
         "* lines are still settling 12 ns later (the pads' differential peak 0.33 V against 0.41 V, tt)",
+        "* tmax (LaneSetup.tstep_max_s, 2 ps): the lossless lines of the channel hold their waves exactly",
+        "* between steps; against 1 ps the lane's figures moved as its failure note on the solver says",
         f"tran 0.5p {setup.tstop_s:.6g} 0 {setup.tstep_max_s:.6g}",
         f"write lane.raw {' '.join(setup.saved)}",
         "* the words started: d0's first rise through mid-level (the first PRBS7 word sets d0)",
@@ -368,3 +441,87 @@ def prepare_lane(run: Path, setup: LaneSetup, title: str) -> np.ndarray:
     pattern = check_logic(run)
     spice.place_deck(run, "lane.sp", lane_deck(setup, title))
     return pattern
+
+
+# ---------------------------------------------------------------- the lane run
+
+def first_departure(t: np.ndarray, v: np.ndarray, fraction: float = 0.1) -> float:
+    """The first time (s) at which v leaves its starting level by more than `fraction` of its largest
+    excursion from it: the far end's first activity."""
+    t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
+    if t.size < 2 or t.shape != v.shape:
+        raise LaneDeckError("the far end's waveform is too short or its time and values differ in length")
+    dev = np.abs(v - v[0])
+    if not dev.max() > 0:
+        raise LaneDeckError("the far end never leaves its starting level: no data reached it")
+    return float(t[int(np.flatnonzero(dev > fraction * dev.max())[0])])
+
+
+def prbs_bits_before(lag_bits: int, t_counted_s: float, t_activity_s: float) -> int:
+    """How many PRBS7 bits the far end carried before the first counted bit.
+
+    The first counted bit is bit p = (ALIGN_BITS + lag_bits) mod 127 of the pattern, the first sent
+    being bit 0, so p + 127 m bits came before it for some m >= 0; the first bit arrived at
+    t_counted - (p + 127 m) UI, which cannot be before the far end's first activity (half a UI of
+    slack): m is the largest that keeps it so. None does when even p bits would have arrived before
+    the far end moved, and that raises.
+    """
+    p = (ALIGN_BITS + int(lag_bits)) % PRBS7_BITS
+    if t_counted_s - p * UI_S < t_activity_s - UI_S / 2:
+        raise LaneDeckError(f"the first counted bit is bit {p} of PRBS7, but the far end first moved at "
+                            f"{t_activity_s * 1e9:.3f} ns, less than {p} UI before it ({t_counted_s * 1e9:.3f} ns)")
+    m = int((t_counted_s - t_activity_s + UI_S / 2) / UI_S - p) // PRBS7_BITS
+    return p + PRBS7_BITS * m
+
+
+def run_lane(run: Path, corner: str, term_code: int, boost_code: int, trims, quadrature_ps: float = 4.0):
+    """The whole transistor lane at the corner on the codes: returns (bandboost.link.LaneResult, the
+    counted bits in order (list of 0/1), a note on the run for the bench's log).
+
+    The run folder is prepared with the lane's cells (bandboost.spice.prepare: signoff's cells and
+    models under signoff), the logic compiled and checked, the deck run to STOP_S with ck90 and ck270
+    quadrature_ps late at the bench, and the far end v(fe_p) - v(fe_n) checked from T_START_S with
+    ALIGN_BITS and COUNTED_BITS. The energy counts the power the lane's supply and the far-end
+    termination's supply deliver, P = -vdd (i(vdd) + i(vtt)) (ngspice's i(V) flows into the + node).
+    Bit k of the counted window is pattern[(ALIGN_BITS + k + lag) mod 127]. Raises (SpiceError,
+    LaneDeckError, ValueError) on a run that failed, a far end that never moved, or fewer than
+    MIN_DATA_UI bits of PRBS7 at the far end before the counted bits (prbs_bits_before).
+    """
+    from bandboost import corners, link, rawfile, spice
+
+    run = Path(run)
+    spice.prepare(run, corner, LANE_CELLS)
+    q = quadrature_ps * 1e-12
+    setup = LaneSetup(term_code=term_code, boost_code=boost_code, tstop_s=STOP_S, trims=tuple(trims),
+                      phase_error_s=(0.0, q, 0.0, q))
+    pattern = prepare_lane(run, setup, f"bandboost-tx whole lane, corner {corner}, ck90 and ck270 "
+                                       f"{quadrature_ps:g} ps late at the bench, trims from the logic")
+    start = time.monotonic()
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log = spice.run(run, "lane.sp", timeout_s=LANE_TIMEOUT_S, expect=["lane_deck_done", "lane_first_word_ns"])
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu_s = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    wall_s = time.monotonic() - start
+    first_word_ns = spice.figures(log)["lane_first_word_ns"]
+    raw = rawfile.read(run / "lane.raw")
+    t = raw.time
+    far = (raw.vec("v(fe_p)") - raw.vec("v(fe_n)")).real
+    vdd = float(os.environ.get("SIGNOFF_VDD") or corners.corners()[corner].vdd)
+    power = -vdd * (raw.vec("i(vdd)") + raw.vec("i(vtt)")).real
+    result = link.check_lane(t, far, power, ui=UI_S, pattern=pattern, t_start=T_START_S,
+                             align_bits=ALIGN_BITS, counted_bits=COUNTED_BITS)
+    t_activity = first_departure(t, far)
+    data_ui = prbs_bits_before(result.lag_bits, result.t_counted_s, t_activity)
+    if data_ui < MIN_DATA_UI:
+        raise LaneDeckError(f"only {data_ui} UI of PRBS7 reached the far end before the first counted bit "
+                            f"(from {(result.t_counted_s - data_ui * UI_S) * 1e9:.3f} ns, counted from "
+                            f"{result.t_counted_s * 1e9:.3f} ns); at least {MIN_DATA_UI} are needed")
+    counted = [int(pattern[(ALIGN_BITS + j + result.lag_bits) % pattern.size]) for j in range(result.bits)]
+    notes = (f"lane deck at {corner}: ngspice {cpu_s:.0f} s of CPU (user and system, with Icarus in it), "
+             f"{wall_s:.0f} s of wall time, {STOP_S * 1e9:.2f} ns simulated at tmax {setup.tstep_max_s * 1e12:g} ps; "
+             f"d0 first rose at {first_word_ns:.3f} ns, the far end first moved at {t_activity * 1e9:.3f} ns and "
+             f"carried PRBS7 from {(result.t_counted_s - data_ui * UI_S) * 1e9:.3f} ns: {data_ui} UI of it before the "
+             f"{result.bits} counted bits (from {result.t_counted_s * 1e9:.3f} ns); "
+             f"codes term {term_code}, boost {boost_code}, trims {tuple(trims)}, ck90 and ck270 "
+             f"{quadrature_ps:g} ps late at the bench")
+    return result, counted, notes

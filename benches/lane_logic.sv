@@ -1,68 +1,67 @@
 // lane_logic: bench code, not IP. The whole-lane deck's wrapper of the shipped training logic
 // (rtl/bbtx_logic.sv), run by ngspice's XSPICE d_cosim in Icarus (simulation "ivlng").
 //
-// What it does: it instantiates bbtx_logic as it ships, clocks it by the lane's own word clock ckw
-// (the serialiser's 1.5625 GHz output, from transistors, through an adc_bridge), resets it, and
-// writes its CTRL register (0x00) with mode 1 (PRBS7) and idle 0, so that the logic sends PRBS7
-// from its own generator through its own 32:16 stage on d_o[15:0] (d_o[0] = d0 leaves the lane
-// first). No training is started: the lane deck drives the codes and trims as bench levels.
+// What it does: it instantiates bbtx_logic as it ships, resets it, walks it through its reset on
+// the bench's pre-roll clock, then clocks it by the lane's own word clock ckw (the serialiser's
+// 1.5625 GHz output, from transistors, through an adc_bridge), and writes its CTRL register (0x00)
+// with mode 1 (PRBS7) and idle 0, so that the logic sends PRBS7 from its own generator through its
+// own 32:16 stage on d_o[15:0] (d_o[0] = d0 leaves the lane first). No training is started: the
+// lane deck drives the codes and trims as bench levels.
+//
+// The pre-roll (bench only; the RTL is untouched): the logic sends its first word on the tenth
+// rising edge of its clock after the reset (its reset synchroniser, its divider's first word-clock
+// edges, its word synchroniser, the CTRL write, the word register and the 32:16 stage). On the
+// lane's ckw alone that is nine periods of 640 ps of a lane that sends nothing. So the logic's clock
+// is first the bench's pre-roll clock, PREROLL_PULSES (nine) short pulses after the reset, and then
+// the lane's ckw, handed over while ckw is low (so that no edge is cut or made): ckw's next rise is
+// the logic's tenth edge, and the first word leaves on it.
 //
 // Ports: one input vector and one output vector, as d_cosim wants them (ivlng maps a vector's
-// most significant bit to the first node of its XSPICE list: the deck lists d15 first).
-//   ckw_i  in   1 bit: the lane's ckw through adc_bridge. adc_bridge reports x between its two
-//               thresholds; the logic's clock follows ckw_i only when it is 0 or 1, so that an edge
-//               through the x band is one edge (Verilog counts 0->x and x->1 as two posedges).
-//   d_o    out  16 bits: the logic's d_o, launched on the rising edge of ckw (the deck adds the
-//               logic's clock-to-output delay in d_cosim and the edges in dac_bridge).
+// most significant bit to the first node of its XSPICE list: the deck lists the pre-roll clock
+// first and d15 first).
+//   ck_i   in   2 bits: [1] the bench's pre-roll clock, [0] the lane's ckw, each through adc_bridge.
+//               adc_bridge reports x between its two thresholds; each clock follows its bit only
+//               when it is 0 or 1, so that an edge through the x band is one edge (Verilog counts
+//               0->x and x->1 as two posedges).
+//   d_o    out  16 bits: the logic's d_o, launched on the rising edge of its clock (the deck adds
+//               the logic's clock-to-output delay in d_cosim and the edges in dac_bridge).
 //
 // Sequence (every step counted on the logic's own clocks, no absolute time but the reset pulse):
 //   1. rst_ni falls at RESET_AT_PS (a definite 1 -> 0 edge once every process waits) and rises at
-//      RESET_END_PS, before the lane's first ckw edge; the logic releases it through its own
-//      synchronisers (two ckw edges, then two word-clock edges).
+//      RESET_END_PS, before the pre-roll's first pulse; the logic releases it through its own
+//      synchronisers (two clock edges, then two word-clock edges).
 //   2. From the reset on, the bus writes CTRL = CTRL_PRBS7 and reads CTRL back on every word-clock
 //      edge; the write stops at the first word-clock edge after the read-back shows mode 1 and
 //      idle 0 (writing the same value again is harmless: bit 0, start, is 0).
-//   3. The logic's word source starts PRBS7 from its seed on the next word, and the 32:16 stage puts
+//   3. After the pre-roll's ninth pulse has ended, the logic's clock is handed to ckw at the first
+//      moment ckw is low (at once if it is low already).
+//   4. The logic's word source starts PRBS7 from its seed on the next word, and the 32:16 stage puts
 //      it on d_o, bits 15:0 of each 32-bit word first.
 //
 // Self-clocked check (run by benches/lane_deck.py, outside ngspice): with +selfclock the wrapper
-// makes its own 1.5625 GHz clock, prints each 16-bit word it sends as "WORD <ckw edge> <hex>"
-// (from the first ckw edge after the reset) for +words=N words, then "DONE" and finishes. The
+// makes its own pre-roll pulses (the deck's timing) and its own 1.5625 GHz clock in place of ckw,
+// prints each 16-bit word it sends as "WORD <edge> <hex>" on each rising edge of the logic's clock
+// from the reset on (pre-roll edges included) for +words=N words, then "DONE" and finishes. The
 // lane deck compares those words with the project's Python PRBS7 before any transistor runs.
 
 `timescale 1ps / 1ps
 `default_nettype none
 
 module lane_logic (
-  input  wire  [0:0]  ckw_i,
+  input  wire  [1:0]  ck_i,
   output logic [15:0] d_o
 );
 
   localparam integer     RESET_AT_PS  = 1;
   localparam integer     RESET_END_PS = 20;
   localparam integer     CKW_HALF_PS  = 320;           // the self-clocked check's 1.5625 GHz
+  // The pre-roll: nine pulses, as the deck's bench source makes them (benches/lane_deck.py PREROLL_*)
+  localparam integer     PREROLL_PULSES   = 9;
+  localparam integer     PREROLL_START_PS = 40;         // first rise, after RESET_END_PS
+  localparam integer     PREROLL_PERIOD_PS = 20;
+  localparam integer     PREROLL_HIGH_PS  = 10;
   localparam logic [7:0]  ADDR_CTRL   = 8'h00;
   localparam logic [31:0] CTRL_PRBS7  = 32'h0000_0010;  // start 0, idle 0, mode 1 (PRBS7)
-
-  // ---- the clock: the lane's ckw, holding its last level through x; or the check's own ----
-  logic selfclock;
-  logic ck_self, ck_lane, ckw;
-  integer n_words;
-
-  initial begin
-    selfclock = $test$plusargs("selfclock");
-    if (!$value$plusargs("words=%d", n_words)) n_words = 0;
-    ck_self = 1'b0;
-    ck_lane = 1'b0;
-    if (selfclock) forever #(CKW_HALF_PS) ck_self = ~ck_self;
-  end
-
-  always @(ckw_i) begin
-    if (ckw_i[0] === 1'b1) ck_lane = 1'b1;
-    else if (ckw_i[0] === 1'b0) ck_lane = 1'b0;
-  end
-
-  assign ckw = selfclock ? ck_self : ck_lane;
 
   // ---- reset pulse ----
   logic rst_n;
@@ -72,6 +71,64 @@ module lane_logic (
     #(RESET_AT_PS) rst_n = 1'b0;
     #(RESET_END_PS - RESET_AT_PS) rst_n = 1'b1;
   end
+
+  // ---- the clocks: the lane's ckw and the bench's pre-roll, each holding its last level through x;
+  //      or the check's own ----
+  logic selfclock;
+  logic ck_self, ck_lane, ckw_main;
+  logic pre_self, pre_lane, ck_pre;
+  integer n_words;
+
+  initial begin
+    selfclock = $test$plusargs("selfclock");
+    if (!$value$plusargs("words=%d", n_words)) n_words = 0;
+    ck_self = 1'b0;
+    ck_lane = 1'b0;
+    pre_self = 1'b0;
+    pre_lane = 1'b0;
+    if (selfclock) forever #(CKW_HALF_PS) ck_self = ~ck_self;
+  end
+
+  initial begin
+    if (selfclock) begin
+      #(PREROLL_START_PS);
+      repeat (PREROLL_PULSES) begin
+        pre_self = 1'b1;
+        #(PREROLL_HIGH_PS) pre_self = 1'b0;
+        #(PREROLL_PERIOD_PS - PREROLL_HIGH_PS);
+      end
+    end
+  end
+
+  always @(ck_i) begin
+    if (ck_i[0] === 1'b1) ck_lane = 1'b1;
+    else if (ck_i[0] === 1'b0) ck_lane = 1'b0;
+    if (ck_i[1] === 1'b1) pre_lane = 1'b1;
+    else if (ck_i[1] === 1'b0) pre_lane = 1'b0;
+  end
+
+  assign ckw_main = selfclock ? ck_self : ck_lane;
+  assign ck_pre = selfclock ? pre_self : pre_lane;
+
+  // ---- the hand-over: the pre-roll's pulses after the reset, then ckw from a moment it is low ----
+  logic handed;
+  logic ckw;
+  integer pre_pulses;
+
+  initial begin
+    handed = 1'b0;
+    pre_pulses = 0;
+  end
+
+  always @(negedge ck_pre) begin
+    if (rst_n === 1'b1 && !handed) pre_pulses = pre_pulses + 1;
+  end
+
+  always @(pre_pulses or ckw_main) begin
+    if (!handed && pre_pulses >= PREROLL_PULSES && ckw_main === 1'b0) handed = 1'b1;
+  end
+
+  assign ckw = handed ? ckw_main : ck_pre;
 
   // ---- the logic, as shipped ----
   logic        clk_word;

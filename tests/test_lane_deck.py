@@ -100,11 +100,13 @@ def test_words_from_cosim_most_significant_node_first():
     text = ld.lane_deck(setup())
     joined = "\n".join(lines_of(text))
     cos_name = next(name for name, (kind, _) in models(text).items() if kind == "d_cosim")
-    cosim = re.search(r"^(a\S+)\s+\[\s*(\S+)\s*\]\s+\[([^\]]*)\]\s+" + cos_name + "$", joined, re.MULTILINE)
-    assert cosim
-    # one input (ckw through the adc_bridge), sixteen outputs listed d15 first (ivlng's order)
-    adc = re.search(r"^a\S+\s+\[\s*ckw\s*\]\s+\[\s*(\S+)\s*\]", joined, re.MULTILINE | re.IGNORECASE)
-    assert adc and cosim.group(2) == adc.group(1)
+    # one input vector (the pre-roll, then ckw, through the adc_bridge: the pre-roll is its most
+    # significant bit, ck_i[1] of the wrapper), sixteen outputs listed d15 first (ivlng's order)
+    adc = re.search(r"^a\S+\s+\[\s*ckpre\s+ckw\s*\]\s+\[\s*(\S+)\s+(\S+)\s*\]", joined, re.MULTILINE | re.IGNORECASE)
+    assert adc
+    cosim = re.search(r"^(a\S+)\s+\[\s*(\S+)\s+(\S+)\s*\]\s+\[([^\]]*)\]\s+" + cos_name + "$", joined, re.MULTILINE)
+    assert cosim and (cosim.group(2), cosim.group(3)) == (adc.group(1), adc.group(2))
+    cosim = re.search(r"^(a\S+)\s+\[([^\]]*)\]\s+\[([^\]]*)\]\s+" + cos_name + "$", joined, re.MULTILINE)
     assert cosim.group(3).split() == [f"w{k}" for k in range(15, -1, -1)]
     dac = re.search(r"^a\S+\s+\[([^\]]*)\]\s+\[([^\]]*)\]\s+dac_logic$", joined, re.MULTILINE)
     assert dac.group(1).split() == [f"w{k}" for k in range(16)]
@@ -124,6 +126,8 @@ def test_source_impedances_and_loads():
         assert element(text, f"R{pin}")[1:] == ["0", pin, "100"]
     assert si(element(text, "Cpe")[3]) == pytest.approx(2e-15) and element(text, "Cpe")[1:3] == ["pe", "0"]
     assert si(element(text, "Cckw")[3]) == pytest.approx(2e-15)
+    assert element(text, "Rpre")[1:] == ["ckpre_g", "ckpre", "100"]
+    assert element(text, "Cckpre")[1:3] == ["ckpre", "0"] and si(element(text, "Cckpre")[3]) == pytest.approx(2e-15)
     assert element(text, "Rref")[1:] == ["rref", "0", "50"]
 
 
@@ -168,11 +172,157 @@ def test_phase_errors_reach_the_clocks():
 def test_words_must_start_or_the_deck_fails():
     text = ld.lane_deck(setup())
     control = text[text.index(".control"):]
-    assert re.search(r"^tran 0\.5p 1\.2e-08 0 1e-12$", control, re.MULTILINE)  # from the operating point
+    assert re.search(r"^tran 0\.5p 1\.2e-08 0 2e-12$", control, re.MULTILINE)  # from the operating point, tmax 2 ps
     assert re.search(r"meas tran lane_first_word_s when v\(d0\)=\$&lane_vmid rise=1", control)
     ok = control.index("echo lane_deck_done = 1")
     cond = control.index(f"if lane_first_word_s < {ld.WORDS_BY_S:.6g}")
     assert cond < ok < control.index("else")
+
+
+def test_solver_options():
+    text = ld.lane_deck(setup())
+    opts = [ln.lower() for ln in lines_of(text) if ln.lower().startswith(".options")]
+    assert ".options klu" in opts and ".options method=trap" in opts and ".options rshunt=1e9" in opts
+    assert ld.LaneSetup(term_code=1, boost_code=1, tstop_s=3e-9).tstep_max_s == 2e-12
+    assert ".include $ROOT/benches/channel.sp" in text
+
+
+def preroll_points(text):
+    pwl = " ".join(element(text, "Vpre")[3:])
+    m = re.fullmatch(r"PWL\((.*)\)", pwl)
+    assert m, pwl
+    words = m.group(1).split()
+    return [(si(words[k]), words[k + 1]) for k in range(0, len(words), 2)]
+
+
+def test_preroll_is_nine_pulses_after_the_reset():
+    text = ld.lane_deck(setup())
+    pts = preroll_points(text)
+    times = [t for t, _ in pts]
+    assert times == sorted(times) and len(set(times)) == len(times)
+    assert pts[0] == (0.0, "0") and pts[-1][1] == "0"
+    # 50 % points of the rises: 40, 60, ... 200 ps (known answer: nine, 20 ps apart, from 40 ps);
+    # each 10 ps wide at its 50 % points, 3 ps edges, 0 to vdd
+    rises = [(pts[k][0] + pts[k + 1][0]) / 2 for k in range(len(pts) - 1) if pts[k][1] == "0" and pts[k + 1][1] == "{vdd}"]
+    falls = [(pts[k][0] + pts[k + 1][0]) / 2 for k in range(len(pts) - 1) if pts[k][1] == "{vdd}" and pts[k + 1][1] == "0"]
+    assert rises == pytest.approx([40e-12 + 20e-12 * k for k in range(9)], abs=1e-18)
+    assert np.allclose(np.array(falls) - np.array(rises), 10e-12, atol=1e-18)
+    edges = [pts[k + 1][0] - pts[k][0] for k in range(len(pts) - 1) if pts[k][1] != pts[k + 1][1]]
+    assert np.allclose(edges, 3e-12, atol=1e-18) and len(edges) == 18
+    # the wrapper's reset ends at 20 ps: the first pulse starts after it
+    sv = ld.LOGIC_SV.read_text()
+    reset_end = int(re.search(r"RESET_END_PS\s*=\s*(\d+)", sv).group(1)) * 1e-12
+    assert pts[1][0] > reset_end
+    # and the wrapper's own pre-roll (its self-clocked check) has the deck's timing
+    for name, value in (("PREROLL_PULSES", 9), ("PREROLL_START_PS", 40), ("PREROLL_PERIOD_PS", 20), ("PREROLL_HIGH_PS", 10)):
+        assert int(re.search(rf"{name}\s*=\s*(\d+)", sv).group(1)) == value, name
+
+
+# ---------------------------------------------------------------- the lane run's measures
+
+def test_first_departure_known_answers():
+    t = np.linspace(0, 10e-12, 11)
+    # at rest at -1 V, a ramp of 1 V/ps from 4 ps to 3 V: 10 % of the 4 V excursion is passed at 5 ps
+    v = np.clip((t - 4e-12) / 1e-12 - 1, -1, 3)
+    assert ld.first_departure(t, v) == pytest.approx(5e-12, abs=1e-18)
+    # the other polarity, from 0 V: -0.5 V from 7 ps
+    v = np.where(t < 7e-12, 0.0, -0.5)
+    assert ld.first_departure(t, v) == pytest.approx(7e-12, abs=1e-18)
+    # a small wobble (under 10 % of the swing) before the data is not the data
+    v = np.where(t < 3e-12, 0.0, np.where(t < 8e-12, 0.02, 0.3))
+    assert ld.first_departure(t, v) == pytest.approx(8e-12, abs=1e-18)
+    with pytest.raises(ld.LaneDeckError, match="never leaves"):
+        ld.first_departure(t, -np.ones_like(t))
+    with pytest.raises(ld.LaneDeckError):
+        ld.first_departure(t[:1], v[:1])
+    with pytest.raises(ld.LaneDeckError):
+        ld.first_departure(t, v[:-1])
+
+
+def test_prbs_bits_before_known_answers():
+    ui = ld.UI_S
+    # lag 31: the first counted bit is bit (40 + 31) mod 127 = 71; 71 UI before 5.117 ns is 2.277 ns,
+    # after the far end first moved at 1.3 ns, and 71 + 127 would be before t = 0
+    assert ld.prbs_bits_before(31, 5.117e-9, 1.3e-9) == 71
+    # a longer lead-in (counted from 10 ns): 71 would start at 7.16 ns, 198 at 2.08 ns, both after
+    # the activity at 1.3 ns: the larger is the count
+    assert ld.prbs_bits_before(31, 10e-9, 1.3e-9) == 198
+    # lag 100: bit (40 + 100) mod 127 = 13
+    assert ld.prbs_bits_before(100, 13 * ui + 2e-9, 2e-9) == 13
+    # the far end moved later than the first bit could have arrived: refused
+    with pytest.raises(ld.LaneDeckError, match="first moved"):
+        ld.prbs_bits_before(31, 5.117e-9, 3.0e-9)
+
+
+def test_lane_budget():
+    assert ld.STOP_S == pytest.approx(ld.T_START_S + (ld.ALIGN_BITS + ld.COUNTED_BITS + 3) * ld.UI_S)
+    assert ld.COUNTED_BITS >= 254 and ld.ALIGN_BITS >= 32 and ld.MIN_DATA_UI >= 70
+    assert ld.WORDS_BY_S < ld.T_START_S < ld.STOP_S
+
+
+class FakeRaw:
+    def __init__(self, t, vecs):
+        self.time, self._vecs = t, vecs
+
+    def vec(self, name):
+        return self._vecs[name]
+
+
+def fake_lane(monkeypatch, t_data, flip=None):
+    """run_lane with its tools stood in: the far end is PRBS7 (+-0.1 V, 10 ps ramps) from t_data on,
+    -0.1 V before; the supplies draw 1 mA each. flip: a UI index (from t_data) sent inverted."""
+    from bandboost import link, rawfile, spice
+
+    dt = 1e-12
+    t = np.arange(0.0, ld.STOP_S + dt / 2, dt)
+    n = int((t[-1] - t_data) / ld.UI_S) + 2
+    bits = prbs.prbs7(n).astype(float)
+    if flip is not None:
+        bits[flip] = 1 - bits[flip]
+    levels = np.r_[-0.1, 0.2 * bits - 0.1]
+    edges = t_data + ld.UI_S * np.arange(n)
+    v = np.full(t.shape, -0.1)
+    for k in range(n):  # each UI boundary a 10 ps ramp from the last level to the next
+        step = levels[k + 1] - levels[k]
+        if step:
+            v += step * np.clip((t - edges[k]) / 10e-12 + 0.5, 0.0, 1.0)
+    vecs = {"v(fe_p)": v / 2, "v(fe_n)": -v / 2, "i(vdd)": np.full(t.shape, -1e-3), "i(vtt)": np.full(t.shape, -1e-3)}
+    monkeypatch.setattr(spice, "prepare", lambda run, corner, cells: run)
+    monkeypatch.setattr(ld, "prepare_lane", lambda run, setup, title: prbs.prbs7(127))
+    monkeypatch.setattr(spice, "run", lambda *a, **k: "lane_deck_done = 1\nlane_first_word_ns = 0.65\n")
+    monkeypatch.setattr(rawfile, "read", lambda path: FakeRaw(t, vecs))
+    return link
+
+
+def test_run_lane_on_a_known_far_end(monkeypatch, tmp_path):
+    fake_lane(monkeypatch, 2.25e-9)
+    result, counted, notes = ld.run_lane(tmp_path, "tt", 16, 5, (16, 11, 17, 11))
+    assert result.errors == 0 and result.bits == ld.COUNTED_BITS
+    assert result.eye_height_v == pytest.approx(0.2, abs=0.01)
+    # the counted bits are the far end's own: PRBS7 from the UI after ALIGN_BITS of the check's start
+    assert len(counted) == result.bits and set(counted) <= {0, 1}
+    k0 = round((result.t_counted_s - 2.25e-9) / ld.UI_S)
+    assert counted == [int(b) for b in prbs.prbs7(k0 + result.bits)[k0:]]
+    # the energy of 2 mA at 0.7 V for a UI: 1.4 mW x 40 ps = 56 fJ
+    assert result.energy_j_per_bit == pytest.approx(56e-15, rel=1e-3)
+    moved = float(re.search(r"first moved at ([\d.]+) ns", notes).group(1)) * 1e-9
+    assert moved == pytest.approx(2.25e-9, abs=6e-12) and "CPU" in notes  # the 10 ps ramp's 10 % point
+    assert f"{k0} UI of it before" in notes
+
+
+def test_run_lane_counts_an_error(monkeypatch, tmp_path):
+    # one bit inverted in the counted window: one error, not zero and not two
+    k = round((ld.T_START_S + (ld.ALIGN_BITS + 10) * ld.UI_S - 2.25e-9) / ld.UI_S)
+    fake_lane(monkeypatch, 2.25e-9, flip=k)
+    result, _, _ = ld.run_lane(tmp_path, "tt", 16, 5, (16, 11, 17, 11))
+    assert result.errors == 1
+
+
+def test_run_lane_refuses_too_little_data_before_the_count(monkeypatch, tmp_path):
+    # data from 3.5 ns: about 55 UI before the counted bits, under MIN_DATA_UI
+    fake_lane(monkeypatch, 3.5e-9)
+    with pytest.raises(ld.LaneDeckError, match="UI of PRBS7"):
+        ld.run_lane(tmp_path, "tt", 16, 5, (16, 11, 17, 11))
 
 
 # ---------------------------------------------------------------- refusals of the setup
@@ -181,7 +331,7 @@ def test_words_must_start_or_the_deck_fails():
     dict(term_code=32), dict(term_code=-1), dict(boost_code=8), dict(boost_code=True),
     dict(trims=(16, 16, 16)), dict(trims=(16, 32, 16, 16)), dict(trims=(16, 16, -1, 16)),
     dict(trims=(16, 16, 16, 15.5)), dict(idle=2), dict(phase_error_s=(0.0, 4e-12, 0.0)),
-    dict(phase_error_s=(0.0, float("nan"), 0.0, 0.0)), dict(tstop_s=5e-9), dict(tstep_max_s=0.0),
+    dict(phase_error_s=(0.0, float("nan"), 0.0, 0.0)), dict(tstop_s=1.5e-9), dict(tstep_max_s=0.0),
 ])
 def test_bad_setups_refused(kw):
     with pytest.raises(ValueError):
