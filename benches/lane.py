@@ -59,7 +59,7 @@ ROOT = Path(__file__).resolve().parent.parent
 for _p in (ROOT, ROOT / "benches", ROOT / "benches" / "blocks", ROOT / "benches" / "logic"):
     sys.path.insert(0, str(_p))
 
-from bandboost import corners, link, rawfile, spice  # noqa: E402
+from bandboost import link  # noqa: E402
 import lane_deck  # noqa: E402
 
 LEAVES = ["ser16to4", "mux4", "predrv", "dcdrv", "booster", "term", "pad_esd", "clkbuf", "bias",
@@ -67,17 +67,6 @@ LEAVES = ["ser16to4", "mux4", "predrv", "dcdrv", "booster", "term", "pad_esd", "
 # The specification's UI-spread row: +-4 ps of quadrature error on the bench clocks; the lane runs
 # with +4 ps (ck90 and ck270 late) on the corrected clocks.
 QUADRATURE_PS = 4.0
-
-# PRBS7 through the lane: bits before the count are for settling and for finding the latency.
-COUNTED_BITS = 254
-ALIGN_BITS = 40
-# The words come from the RTL in Icarus (lane_deck): the logic's reset, its divider's first
-# word-clock edges and its word pipeline put d0's first rise at 6.1 to 6.4 ns and the far end's
-# first crossing at about 8.0 ns (whole-lane runs at tt, the lane deck's notes); the check starts
-# 1.2 ns (30 UI) after that, for the slower corners and the channel's settling.
-T_START_S = 9.2e-9
-# The lane deck's transient runs to about 21 ns of a transistor lane with its Icarus co-simulation.
-LANE_TIMEOUT_S = 3 * 60 * 60
 
 
 def say(name: str, value) -> None:
@@ -238,42 +227,13 @@ def run_corrector(folder: Path, corner: str) -> Codes:
 
 
 def run_lane(folder: Path, corner: str, codes: Codes) -> tuple[link.LaneResult, dict[str, float]]:
-    """Step 8: the whole lane deck on the codes, and the model's comparison on the same bits."""
+    """The lane stage's last step: the whole lane deck on the codes (benches/lane_deck.py run_lane),
+    and the model's comparison on the same bits."""
     import model_bench  # benches/model_bench.py
 
-    run = folder / "lane"
-    spice.prepare(run, corner, LEAVES)
-    n_total = ALIGN_BITS + COUNTED_BITS
-    tstop = T_START_S + (n_total + 3) * lane_deck.UI_S
-    q = QUADRATURE_PS * 1e-12
-    setup = lane_deck.LaneSetup(term_code=codes.term_code, boost_code=codes.boost_code, tstop_s=tstop,
-                                trims=codes.trims, phase_error_s=(0.0, q, 0.0, q))
-    pattern = lane_deck.prepare_lane(run, setup, f"bandboost-tx whole lane, corner {corner}, ck90 and ck270 "
-                                                 f"{QUADRATURE_PS:g} ps late at the bench, trims from the logic")
-    start = time.monotonic()
-    spice.run(run, "lane.sp", timeout_s=LANE_TIMEOUT_S, expect=["lane_deck_done"])
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    raw = rawfile.read(run / "lane.raw")
-    t = raw.time
-    far = raw.vec("v(fe_p)") - raw.vec("v(fe_n)")
-    vdd = float(os.environ.get("SIGNOFF_VDD") or corners.corners()[corner].vdd)
-    # Power from the lane's supply and from the far-end termination supply (both at vdd):
-    # ngspice's i(V) is the current into the source's + node, so the delivered power is -v*i.
-    power = -vdd * (raw.vec("i(vdd)") + raw.vec("i(vtt)"))
-    result = link.check_lane(
-        t, far, power,
-        ui=lane_deck.UI_S,
-        pattern=pattern,
-        t_start=T_START_S,
-        align_bits=ALIGN_BITS,
-        counted_bits=COUNTED_BITS,
-    )
-    note(f"lane deck: {time.monotonic() - start:.0f} s of wall time; CPU of every ngspice run so far "
-         f"{cpu:.0f} s; {n_total} bits simulated after {T_START_S * 1e9:g} ns; trims {codes.trims}, "
-         f"ck90 and ck270 {QUADRATURE_PS:g} ps late at the bench")
-    # The bits the lane compared, in order: bit k of the counted window is pattern[(k + L) mod 127].
-    k = [ALIGN_BITS + j for j in range(result.bits)]
-    counted = [int(pattern[(j + result.lag_bits) % pattern.size]) for j in k]
+    result, counted, notes = lane_deck.run_lane(folder / "lane", corner, codes.term_code, codes.boost_code,
+                                                codes.trims, QUADRATURE_PS)
+    note(notes)
     comparison = model_bench.lane_comparison(folder / "drv", corner, codes.term_code, codes.boost_code,
                                              counted, result.eye_height_v, short=True)
     return result, comparison

@@ -142,7 +142,7 @@ def lane_raw_comparison(raw_path: Path, inputs: model.Inputs, code: int) -> dict
     """The model against a transistor lane run's raw file (benches/lane.py's deck, its settings):
     the lane's eye by bandboost.link.check_lane, the model's on the same counted bits."""
     sys.path.insert(0, str(ROOT / "benches"))
-    import lane  # benches/lane.py: the lane's counting constants
+    import lane_deck  # benches/lane_deck.py: the lane's counting constants
     from bandboost import link, rawfile
 
     raw = rawfile.read(raw_path)
@@ -150,9 +150,9 @@ def lane_raw_comparison(raw_path: Path, inputs: model.Inputs, code: int) -> dict
     far = (raw.vec("v(fe_p)") - raw.vec("v(fe_n)")).real
     power = -float(model.corners_vdd(inputs.corner)) * (raw.vec("i(vdd)") + raw.vec("i(vtt)")).real
     pattern = prbs.prbs7(127)
-    result = link.check_lane(t, far, power, ui=model.UI_S, pattern=pattern, t_start=lane.T_START_S,
-                             align_bits=lane.ALIGN_BITS, counted_bits=lane.COUNTED_BITS)
-    k = np.arange(lane.ALIGN_BITS, lane.ALIGN_BITS + result.bits)
+    result = link.check_lane(t, far, power, ui=model.UI_S, pattern=pattern, t_start=lane_deck.T_START_S,
+                             align_bits=lane_deck.ALIGN_BITS, counted_bits=lane_deck.COUNTED_BITS)
+    k = np.arange(lane_deck.ALIGN_BITS, lane_deck.ALIGN_BITS + result.bits)
     sent = pattern[(k + result.lag_bits) % pattern.size]
     height = model.lane_eye_height(inputs.responses, inputs.impedances, code, sent, model.UI_S)
     return {"lane_eye_height_mv": result.eye_height_v * 1e3, "model_eye_height_mv": height * 1e3,

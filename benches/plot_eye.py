@@ -1,9 +1,9 @@
 """Plot the far-end eye of a lane run: the differential waveform of lane.raw folded over two UI.
 
-    python3 benches/plot_eye.py build/run/tt/lane docs/eye_tt.png --title "..."
+    python3 benches/plot_eye.py build/run/tt/lane/lane docs/eye_tt.png --title "..."
 
-It folds the same counted window that benches/lane.py checks (from its T_START_S on, the crossing
-grid of bandboost.link), and writes a small PNG. The figures in the title are passed in by the caller
+It folds the same counted window that the lane stage checks (from benches/lane_deck.py's T_START_S on,
+the crossing grid of bandboost.link), and writes a small PNG. The figures in the title are passed in by the caller
 from the run's own printout, so the plot never computes a figure of its own.
 """
 from __future__ import annotations
@@ -23,7 +23,6 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from bandboost import link, rawfile  # noqa: E402
-import lane  # noqa: E402
 import lane_deck  # noqa: E402
 
 
@@ -37,8 +36,8 @@ def main(argv: list[str] | None = None) -> None:
     t = raw.time
     v = raw.vec("v(fe_p)") - raw.vec("v(fe_n)")
     ui = lane_deck.UI_S
-    t0 = lane.T_START_S
-    t1 = t0 + (lane.ALIGN_BITS + lane.COUNTED_BITS) * ui
+    t0 = lane_deck.T_START_S
+    t1 = t0 + (lane_deck.ALIGN_BITS + lane_deck.COUNTED_BITS) * ui
     phase = link.crossing_phase(t, v, ui, t0, t1)
     grid = np.arange(t0, t1, ui / 64)
     vs = np.interp(grid, t, v)
