@@ -156,7 +156,7 @@ def test_boost_decks_carry_the_clock_path_and_the_measured_pin(monkeypatch):
                 assert re.search(rf"^Rt{phase}_{b} {level} t{phase}_{b} 100$", text, re.M)
         # no phase is driven another way, and the clocks stay in exact quadrature
         assert not re.search(r"^Xcb", text, re.M)
-        starts = [float(m) for m in re.findall(r"^Vck\d+\s+ckg\d+\s+0 PULSE\(0 \{vdd\} ([\d.]+)p", text, re.M)]
+        starts = [float(m) for m in re.findall(r"^Bck\d+\s+ckg\d+\s+0 V = \{vdd\}\*u\(time-([\d.]+)p\)", text, re.M)]
         assert starts == pytest.approx([192.5, 232.5, 272.5, 312.5])
         # a short run carries the whole pattern's sources: it is the full run's first part
         assert extra["drv_boost_data.spice"] == drv_bench.mux_data_sources(pat.bits)
@@ -188,3 +188,30 @@ def test_prbs_pattern_fills_whole_words():
     assert bits[:lead] == [0] * lead and bits[lead] == 1 and bits[lead + 1:lead + 1 + tail] == [0] * tail
     assert bits[lead + 1 + tail:lead + 1 + tail + len(sent)] == [int(b) for b in sent]
     assert set(bits[lead + 1 + tail + len(sent):]) <= {0}
+
+
+def test_bench_clock_expressions_are_the_quadrature_trapezoids():
+    """drv_boost's clocks, evaluated as ngspice would (time in s, vdd 0.7 V): 0..vdd, 15 ps edges, 50 %
+    rises of phase k at 200 ps + k*40 ps + m*160 ps, falls 80 ps after them, high between."""
+    text = (drv_bench.DECKS / "drv_boost.sp").read_text()
+    exprs = dict(re.findall(r"^Bck(\d+)\s+ckg\d+\s+0 V = (.*)$", text, re.M))
+    assert sorted(map(int, exprs)) == [0, 90, 180, 270]
+    t = np.arange(0.0, 2e-9, 0.25e-12)
+
+    def value(expr: str) -> np.ndarray:
+        py = re.sub(r"(\d+(?:\.\d+)?)p", r"(\1e-12)", expr.replace("{vdd}", "0.7"))
+        return eval(py, {"time": t, "floor": np.floor, "u": lambda x: (x > 0).astype(float),  # noqa: S307
+                         "min": np.minimum, "max": np.maximum})
+
+    for k, phase in enumerate((0, 90, 180, 270)):
+        v = value(exprs[str(phase)].strip())
+        assert v.min() == pytest.approx(0.0) and v.max() == pytest.approx(0.7)
+        s = v - 0.35
+        rises = t[1:][(s[:-1] < 0) & (s[1:] >= 0)]
+        falls = t[1:][(s[:-1] > 0) & (s[1:] <= 0)]
+        want = 200e-12 + k * UI + drv_bench.PERIOD * np.arange(len(rises))
+        assert len(rises) >= 11 and rises == pytest.approx(want, abs=0.3e-12)
+        assert falls[:len(rises)] == pytest.approx(want[:len(falls)] + 80e-12, abs=0.3e-12)
+        # 15 ps edges: 20 % to 80 % in 9 ps
+        up = t[(v > 0.14) & (v < 0.56) & (t < 230e-12 + k * UI)]
+        assert up.max() - up.min() == pytest.approx(9e-12, abs=0.6e-12)

@@ -40,7 +40,22 @@ codes calibration and the model find); the same figures at every other boost cod
 other names, as information. Every figure is from transistors (schematic): ngspice on the ASAP7
 models at the corner. Under `signoff run` the header and netlist are signoff's own.
 
-    python3 benches/blocks/drv_bench.py figures --corner tt --boost-code 4
+    python3 benches/blocks/drv_bench.py figures --corner tt --boost-code 4 [--jobs 2]
+
+Checks behind the boost runs (drv_boost at tt, termination code 16, transistors, schematic; ngspice
+CPU of one thread, on this machine with other runs beside them, so about +-15 %):
+  - time step 2 ps against 1 ps, the same deck (the clock path and pin below), code 0: boost
+    -1.656 -> -1.672 dB, swing 320.18 -> 320.18 mVppd, the pad's UI widths within 0.01 ps, the
+    steps' grid 0.31 ps later (a delay common to the whole run); CPU 172 -> 104 s.
+  - the short run is the full run's first part (the same sources, the same time points): at codes
+    0 and 7 its step responses, levels and grid equal the full run's sample for sample (difference
+    0 V); CPU 60 to 78 s against 104 to 132 s for a full run in the same hours.
+  - the clock path (dcc at mid-code 16, in place of four clkbufs alone) and ser16to4's pin on ck0
+    (0.496 fF at tt, ser_ck_pin, in place of a 3 fF estimate), with the 2 ps step, against the
+    runs of d69c66c at 1 ps: boost +0.040 to +0.049 dB at every code (code 5 5.292 -> 5.341 dB),
+    swing within 0.01 mVppd, largest and least step 1.756 / 0.919 -> 1.756 / 0.912 dB; the pad's
+    UI widths 36.5 / 40.1 / 40.1 / 43.3 -> 39.5 / 40.0 / 40.1 / 40.5 ps at code 0 (UI 0 to 3);
+    ck_cur (the clock path's supply) 0.076 -> 0.476 mW, the four dcc_dly now on it.
 """
 from __future__ import annotations
 

@@ -39,11 +39,16 @@ vdd_ck vddc 0 {vdd}
 vfar vfar 0 {vdd}
 vbias vddb 0 {vdd}
 
-* bench clocks: 0..vdd trapezoids, 15 ps edges, width 80 ps - 15 ps at the top for 50 % at mid level
-Vck0   ckg0   0 PULSE(0 {vdd} 192.5p 15p 15p 65p 160p)
-Vck90  ckg90  0 PULSE(0 {vdd} 232.5p 15p 15p 65p 160p)
-Vck180 ckg180 0 PULSE(0 {vdd} 272.5p 15p 15p 65p 160p)
-Vck270 ckg270 0 PULSE(0 {vdd} 312.5p 15p 15p 65p 160p)
+* bench clocks: 0..vdd trapezoids, 15 ps edges, width 80 ps - 15 ps at the top for 50 % at mid level,
+* the first rise of phase k starting at 192.5 ps + k*40 ps. Each is written as an expression of time
+* (x, the time since its period began), not as a PULSE source: the same trapezoid, but its corners
+* set no breakpoints. A PULSE's corners (16 a period for the four phases) each forced a time point
+* and a cut step: the same short run at code 0 took 3186 time points with them and 2572 without
+* (tt; the step responses' grid 0.10 ps later, the steps within 0.9 mV, the levels equal).
+Bck0 ckg0 0 V = {vdd}*u(time-192.5p)*min(1, max(0, min((time-192.5p-160p*floor((time-192.5p)/160p))/15p, (95p-(time-192.5p-160p*floor((time-192.5p)/160p)))/15p)))
+Bck90 ckg90 0 V = {vdd}*u(time-232.5p)*min(1, max(0, min((time-232.5p-160p*floor((time-232.5p)/160p))/15p, (95p-(time-232.5p-160p*floor((time-232.5p)/160p)))/15p)))
+Bck180 ckg180 0 V = {vdd}*u(time-272.5p)*min(1, max(0, min((time-272.5p-160p*floor((time-272.5p)/160p))/15p, (95p-(time-272.5p-160p*floor((time-272.5p)/160p)))/15p)))
+Bck270 ckg270 0 V = {vdd}*u(time-312.5p)*min(1, max(0, min((time-312.5p-160p*floor((time-312.5p)/160p))/15p, (95p-(time-312.5p-160p*floor((time-312.5p)/160p)))/15p)))
 Rck0   ckg0   ckin0   100
 Rck90  ckg90  ckin90  100
 Rck180 ckg180 ckin180 100
