@@ -175,14 +175,27 @@ GAIN = {0: 4.3e-3, 1: 8.7e-3, 2: 8.6e-3, 3: 4.4e-3}
 V0 = {0: 0.5e-3, 1: -1.0e-3, 2: 2.0e-3, 3: -0.3e-3}
 
 
+MEASURED = (0, 1, 2)  # the sequencer's selects: select 3 is not measured
+
+
 def test_a_whole_run_gives_back_its_gain_offset_and_settling():
     t, ck, vp, vn = synthetic_run(GAIN, V0)
     figs = pb.analyse(t, ck, vp, vn, VDD)
     det = pb.detector_from_run(figs, "tt", None, cmp_offset_v=0.4e-3)
-    for sel in pb.SELS:
+    for sel in MEASURED:
         assert det.gain_v_per_ps[sel] == pytest.approx(GAIN[sel], rel=0.01)
         assert det.v0_v[sel] == pytest.approx(V0[sel], abs=30e-6)
         assert det.offset_ps(sel) == pytest.approx((V0[sel] - 0.4e-3) / GAIN[sel], abs=0.01)
+        assert det.measured(sel) and det.ripple_v[sel] >= 0
+    # four entries each, NaN for select 3, which the run does not hold; not printed
+    assert sorted(det.gain_v_per_ps) == sorted(det.v0_v) == sorted(det.ripple_v) == [0, 1, 2, 3]
+    assert math.isnan(det.gain_v_per_ps[3]) and math.isnan(det.v0_v[3]) and math.isnan(det.ripple_v[3])
+    assert not det.measured(3) and math.isnan(det.offset_ps(3))
+    assert {sel for _, sel, _, _ in pb.windows()} == set(MEASURED)
+    printed = pb.figures(det)
+    assert "pd_gain_mv_per_ps_sel3" not in printed and "pd_offset_ps_sel3" not in printed
+    assert "pd_gain_mv_per_ps_sel2" in printed
+    assert all(math.isfinite(v) for k, v in printed.items() if k != "pd_phase_det_power_uw")  # no supply given
     assert det.tau_ns == pytest.approx(1.0, rel=0.05)
     assert det.vcm_v == pytest.approx(0.30, abs=1e-6)
     # the pair differences as the clocks make them: state A, sel 1: UI0 - UI1 = 42 - 40 ps;
@@ -196,8 +209,9 @@ def test_a_nominal_gain_is_used_as_given():
     figs = pb.analyse(t, ck, vp, vn, VDD)
     other = {s: 2 * g for s, g in GAIN.items()}
     det = pb.detector_from_run(figs, "tt", 3, cmp_offset_v=0.0, gain=other)
-    assert det.gain_v_per_ps == other
-    for sel in pb.SELS:
+    assert {s: det.gain_v_per_ps[s] for s in MEASURED} == {s: other[s] for s in MEASURED}
+    assert math.isnan(det.gain_v_per_ps[3])
+    for sel in MEASURED:
         da, db = figs.d_s[("A", sel)] * 1e12, figs.d_s[("B", sel)] * 1e12
         want = V0[sel] + (GAIN[sel] - other[sel]) * (da + db) / 2
         assert det.v0_v[sel] == pytest.approx(want, abs=30e-6)
@@ -290,7 +304,8 @@ def test_a_short_run_takes_the_nominal_gain_and_gives_its_own_offset():
     assert figs.d_s[("S", 1)] * 1e12 == pytest.approx(2.5, abs=0.02)
     assert figs.d_s[("S", 2)] * 1e12 == pytest.approx(1.9, abs=0.02)
     det = pb.detector_from_run(figs, "tt", 4, cmp_offset_v=0.3e-3, nominal=nom)
-    assert sorted(det.gain_v_per_ps) == [0, 1, 2] and sorted(det.v0_v) == [0, 1, 2]
+    assert sorted(det.gain_v_per_ps) == [0, 1, 2, 3] and sorted(det.v0_v) == [0, 1, 2, 3]
+    assert math.isnan(det.gain_v_per_ps[3]) and math.isnan(det.v0_v[3]) and not det.measured(3)
     for sel in (0, 1, 2):
         assert det.gain_v_per_ps[sel] == nom.gain_v_per_ps[sel]
         assert det.v0_v[sel] == pytest.approx(v0[sel], abs=30e-6)
@@ -344,3 +359,4 @@ def test_the_pairs_are_of_rises_only():
     both = pb.ui_widths(rises, falls, w[2] + pb.FIT_SKIP_S, w[3])
     only = pb.ui_widths(rises, None, w[2] + pb.FIT_SKIP_S, w[3])
     assert (both - only) * 1e12 == pytest.approx([0.0, 1.5, -1.5, 0.0], abs=0.01)
+

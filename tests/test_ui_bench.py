@@ -248,3 +248,28 @@ def test_seed_loop_fails_when_a_deck_fails(tmp_path, monkeypatch):
     with pytest.raises(ub.UiBenchError):
         ub.ui_spread_figures(tmp_path, "tt", 15, 4, seeds=(1, 2), nominal=nominal_stand_in("tt"))
     assert not (tmp_path / ub.RECORD).exists()
+
+
+def test_the_deck_runs_on_klu_and_once_more_on_sparse_when_it_fails(tmp_path, monkeypatch):
+    """KLU by default; a deck that fails under KLU is run once more on the sparse solver, and one that
+    fails there too fails."""
+    setup = ub.UiSetup(1, 1, (16,) * 4)
+    assert ".options klu" in ub.deck(setup) and ".options sparse" not in ub.deck(setup)
+    assert ".options sparse" in ub.deck(setup, solver="sparse")
+    with pytest.raises(ValueError):
+        ub.deck(setup, solver="nokit")
+    seen = []
+
+    def failing_run(folder, deck, timeout_s=0, expect=None):
+        text = (Path(folder) / deck).read_text()
+        seen.append("klu" if ".options klu" in text else "sparse" if ".options sparse" in text else "?")
+        (Path(folder) / "ui.log").write_text("op failed\n")
+        raise ub.spice.SpiceError("ui.sp: op failed")
+
+    monkeypatch.setattr(ub.spice, "prepare", lambda folder, corner, cells: Path(folder).mkdir(parents=True, exist_ok=True))
+    monkeypatch.setattr(ub.spice, "place_deck", lambda folder, name, text: (Path(folder) / name).write_text(text))
+    monkeypatch.setattr(ub.spice, "run", failing_run)
+    with pytest.raises(ub.spice.SpiceError):
+        ub.simulate(tmp_path / "deck", "tt", setup)
+    assert seen == ["klu", "sparse"]
+    assert (tmp_path / "deck" / "ui_klu.log").is_file()

@@ -6,8 +6,9 @@ What it computes (SI units inside, figures printed as `name = number` in the uni
              dcc -> the spines with mux4, ser16to4 and phase_det on them), the strobe held low (the
              comparator's kick-back is left to its own bench below, so that the averages settle as
              the network alone makes them), the averages preset near their level: trim state A =
-             (16, 20, 20, 12) with selects 1, 0, 3, 2, then state B = (16, 12, 12, 20) with 2, 3, 1, 0;
-             each window 2.56 ns (the one after the trim step 3.84 ns).
+             (16, 20, 20, 12) with selects 1, 0, 2, then state B = (16, 12, 12, 20) with 2, 1, 0;
+             each window 2.56 ns (the one after the trim step 3.84 ns). Select 3, which the
+             sequencer never strobes, is not run: its gain and offset are NaN in the Detector.
   UI widths  from the rising edges at the clock pins ck0..ck270 (mid-level crossings, linear
              interpolation), for each whole clock period of a window:
                  UI_k = R_{k+1} - R_k,   R_4 = R_0 + T   (T = 160 ps)
@@ -30,7 +31,7 @@ What it computes (SI units inside, figures printed as `name = number` in the uni
              below 0.2 mV rms and its tau within 0.05 .. 20 ns, else the figure is refused, except
              a tail already flat, whose last three means lie within 50 uV of each other (and of
              v_inf, if a fit is found): its level is their mean).
-  gain, v0   two states of the clock path's trims, A and B, every select in each:
+  gain, v0   two states of the clock path's trims, A and B, each of the selects 0, 1, 2 in each:
                  gain_s = (vd_A,s - vd_B,s) / (d_A,s - d_B,s)        (V/s; printed in mV/ps)
                  v0_s   = mean over A, B of (vd_s - gain_s d_s)       (V; the detector's offset)
              A run without `nominal` (seeded or not) takes its gain from its own two states;
@@ -64,9 +65,12 @@ Every figure is from transistors (schematic): ngspice on the ASAP7 models at the
 Each call writes OUT/detector.json (the Detector; generated, not committed) for a later --nominal;
 --reread measures the run already in OUT (its raw file) again, with a new comparator bisection.
 
-A nominal call costs one clock-path transient of 22.9 ns (594 CPU seconds at tt, 607 at ss on this
-machine, shared, with the pin bench), a seeded call with --nominal one of 8.4 ns; each also a
-comparator bisection of 12 short transients (about half a minute).
+A nominal call costs one clock-path transient of 17.7 ns, a seeded call with --nominal one of 8.4 ns;
+each also a comparator bisection of 12 short transients (39 CPU seconds for seed 1 at tt). With
+select 3's two windows the nominal run was 22.9 ns: the whole nominal call at tt (transient,
+bisection, pin bench) took 738 CPU seconds with them and 592 without (scratch runs of 2026-12-20 on
+the tree of d69c66c, one after the other on a loaded machine; transistors), its gains within 0.4 %,
+its offsets (pe flips) within 0.01 ps and its rise delays within 0.0001 ps of each other.
 """
 from __future__ import annotations
 
@@ -113,8 +117,10 @@ class Detector:
     mid-level crossing to ckK's mid level, read as clock_path.phase_delays reads its table (one
     period ending clock_path.WINDOW_LEAD_S before the trim state ends); codes: the four trims
     (c0, c90, c180, c270) at which it was read. (Empty only in a Detector made by hand.)
-    A seeded Detector made with a nominal one holds selects 0, 1, 2 only, and the nominal's gain,
-    tau_ns and settle_ns (its run has no trim step).
+    gain_v_per_ps, v0_v and ripple_v hold the four selects 0..3, NaN where a select was not
+    measured: no run measures select 3, which the sequencer never strobes (a Detector made by hand
+    may hold fewer). A seeded Detector made with a nominal one holds the nominal's gain, tau_ns and
+    settle_ns (its run has no trim step).
     """
 
     corner: str
@@ -137,8 +143,14 @@ class Detector:
             if len(self.codes) != 4 or any(not 0 <= int(c) < 32 for c in self.codes):
                 raise ValueError(f"codes holds four trim codes 0..31, not {self.codes!r}")
 
+    def measured(self, sel: int) -> bool:
+        """True when select sel has a finite gain and offset."""
+        return (sel in self.gain_v_per_ps and sel in self.v0_v and math.isfinite(self.gain_v_per_ps[sel])
+                and math.isfinite(self.v0_v[sel]))
+
     def offset_ps(self, sel: int) -> float:
-        """The pair's difference (ps) at which pe flips: (v0 - cmp offset) / gain."""
+        """The pair's difference (ps) at which pe flips: (v0 - cmp offset) / gain (NaN for a select
+        not measured)."""
         return (self.v0_v[sel] - self.cmp_offset_v) / self.gain_v_per_ps[sel]
 
 
@@ -340,9 +352,9 @@ NOMINAL_WINDOW_S = 2.56e-9  # one select held in the nominal run: 16 periods, tw
 STEP_WINDOW_S = 3.84e-9  # the window after the trim step (the settling step): 24 periods
 TRIM_STEP = 4  # state A: ck90, ck180 4 codes late and ck270 4 early of code 16; state B the reverse
 STROBE_PERIOD_S = 1.28e-9  # the logic's word clock
-ORDER_A = (1, 0, 3, 2)  # selects in state A, then B; select 2 (the largest level change, about
-ORDER_B = (2, 3, 1, 0)  # 80 mV) is held across the trim step (the settling step); the selects'
-# levels are ordered so that each select has at least one window after a small change
+ORDER_A = (1, 0, 2)  # selects in state A, then B; select 2 (the largest level change, about
+ORDER_B = (2, 1, 0)  # 80 mV) is held across the trim step (the settling step). Select 3, which the
+# sequencer never strobes, is not measured: its gain and offset are NaN in the Detector
 ORDER_S = (1, 2, 0)  # the seeded short run: one trim state, the sequencer's selects
 CODES_S = (16, 16, 16, 16)  # its trims: every phase at mid-code, where the sequencer starts
 TSTEP_MAX_S = 2e-12
@@ -372,7 +384,7 @@ def trims(state: str) -> tuple[int, int, int, int]:
 
 def windows(short: bool = False) -> list[tuple[str, int, float, float]]:
     """(state, sel, start, end) of each window of the run (s): the nominal run's two states with
-    every select, or (short) the seeded run's one state S with selects ORDER_S."""
+    selects 0, 1, 2 in each, or (short) the seeded run's one state S with selects ORDER_S."""
     out = []
     t = START_SHORT_S if short else START_S
     plan = (("S", ORDER_S),) if short else (("A", ORDER_A), ("B", ORDER_B))
@@ -502,17 +514,20 @@ def detector_from_run(figs: RunFigures, corner: str, seed, cmp_offset_v: float, 
     """The Detector of a run's figures; gain (V/ps by sel) from the nominal run if given (`gain`,
     or `nominal`'s), else from the run's own two states. A short run (one state) needs `nominal`:
     its gain, tau and settling are the nominal's, its selects ORDER_S. The rise delays and codes
-    are those of state A (nominal run) or S (short run)."""
+    are those of state A (nominal run) or S (short run). Selects the run did not measure (select 3)
+    carry NaN in gain_v_per_ps, v0_v and ripple_v."""
     if nominal is not None:
         if gain is not None:
             raise ValueError("a gain or a nominal detector, not both")
         gain = nominal.gain_v_per_ps
     if figs.short and nominal is None:
         raise ValueError("a one-state run has no gain of its own: give the nominal detector")
-    gains, v0 = {}, {}
-    for sel in (sorted(ORDER_S) if figs.short else SELS):
+    measured = sorted({sel for _, sel in figs.d_s})
+    gains = {sel: math.nan for sel in SELS}
+    v0 = {sel: math.nan for sel in SELS}
+    for sel in measured:
         if figs.short:
-            if gain is None or sel not in gain:
+            if gain is None or sel not in gain or not math.isfinite(float(gain[sel])):
                 raise ValueError(f"select {sel}: no nominal gain")
             g = float(gain[sel])
             off = figs.vd_v[("S", sel)] - g * figs.d_s[("S", sel)] * 1e12
@@ -521,6 +536,8 @@ def detector_from_run(figs: RunFigures, corner: str, seed, cmp_offset_v: float, 
             db, vb = figs.d_s[("B", sel)], figs.vd_v[("B", sel)]
             g, off = gain_and_offset(da * 1e12, va, db * 1e12, vb)  # V/ps, V
             if gain is not None:
+                if sel not in gain or not math.isfinite(float(gain[sel])):
+                    raise ValueError(f"select {sel}: no gain given")
                 g = float(gain[sel])
                 off = ((va - g * da * 1e12) + (vb - g * db * 1e12)) / 2
         if not g > 0:
@@ -533,8 +550,9 @@ def detector_from_run(figs: RunFigures, corner: str, seed, cmp_offset_v: float, 
     state = "S" if figs.short else "A"
     rise = tuple(float(x) * 1e12 for x in figs.rise_s[state]) if state in figs.rise_s else ()
     codes = trims(state) if rise else ()
+    ripple_v = {sel: float(figs.ripple_v.get(sel, math.nan)) for sel in SELS}
     return Detector(corner=corner, seed=seed, gain_v_per_ps=gains, v0_v=v0, cmp_offset_v=cmp_offset_v,
-                    tau_ns=tau_ns, vcm_v=figs.vcm_v, settle_ns=settle_ns, ripple_v=dict(figs.ripple_v),
+                    tau_ns=tau_ns, vcm_v=figs.vcm_v, settle_ns=settle_ns, ripple_v=ripple_v,
                     power_uw=figs.power_w * 1e6, rise_delay_ps=rise, codes=codes)
 
 
@@ -646,8 +664,8 @@ def detector(folder, corner: str, seed: int | None = None, nominal: Detector | N
     """The phase detector's figures at a corner (transistors, schematic), then the comparator's
     offset at the measured common mode. Without `nominal`: one transient of the lane's clock path
     (clock_path.deck; with a seed, the seeded copy of dcc and phase_det) in two trim states with
-    every select in each, the gain from its own two states. With `nominal` (a Detector of seed None
-    at the same corner): the short run, one trim state (CODES_S) with selects 0, 1, 2 (windows(
+    selects 0, 1 and 2 in each (select 3 NaN), the gain from its own two states. With `nominal` (a
+    Detector of seed None at the same corner): the short run, one trim state (CODES_S) with selects 0, 1, 2 (windows(
     short=True), 8.4 ns), the nominal's gain, tau and settling; v0 from the run. Either way the
     rise delays of the four phases in the run, at the codes of state A or S. Raises
     spice.SpiceError or ValueError when a run fails or a figure can't be made. reread: measure the
@@ -667,7 +685,7 @@ def figures(det: Detector, short: bool = False) -> dict[str, float]:
     """The printed figures of a Detector (mV, ps, ns, V, uW); short: a short run's, whose gain,
     tau and settling are the nominal's and not printed again."""
     out: dict[str, float] = {}
-    sels = [s for s in SELS if s in det.gain_v_per_ps]
+    sels = [s for s in SELS if det.measured(s)]  # select 3 is not measured (NaN), not printed
     for sel in sels if not short else ():
         out[f"pd_gain_mv_per_ps_sel{sel}"] = det.gain_v_per_ps[sel] * 1e3
     for sel in sels:
@@ -676,7 +694,7 @@ def figures(det: Detector, short: bool = False) -> dict[str, float]:
     for sel in sels:
         out[f"pd_offset_ps_sel{sel}"] = det.offset_ps(sel)
     for sel in SELS:
-        if sel in det.ripple_v:
+        if sel in det.ripple_v and math.isfinite(det.ripple_v[sel]):
             out[f"pd_ripple_mv_sel{sel}"] = det.ripple_v[sel] * 1e3
     if not short:
         out["pd_tau_ns"] = det.tau_ns
