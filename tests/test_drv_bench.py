@@ -215,3 +215,13 @@ def test_bench_clock_expressions_are_the_quadrature_trapezoids():
         # 15 ps edges: 20 % to 80 % in 9 ps
         up = t[(v > 0.14) & (v < 0.56) & (t < 230e-12 + k * UI)]
         assert up.max() - up.min() == pytest.approx(9e-12, abs=0.6e-12)
+
+
+def test_main_prints_the_cost_line_last(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(drv_bench, "op_points", lambda folder, corner, code: {"drv_op_test": 1.5})
+    drv_bench.main(["op", "--term-code", "16", "--out", str(tmp_path), "--jobs", "1"])
+    lines = capsys.readouterr().out.strip().splitlines()
+    assert "drv_op_test = 1.5" in lines
+    assert re.fullmatch(r"# cost: wall_s=\d+\.\d\d cpu_s=\d+\.\d\d", lines[-1]), lines[-1]
+    with pytest.raises(SystemExit):
+        drv_bench.main(["op", "--term-code", "16", "--out", str(tmp_path), "--jobs", "0"])

@@ -43,19 +43,22 @@ models at the corner. Under `signoff run` the header and netlist are signoff's o
     python3 benches/blocks/drv_bench.py figures --corner tt --boost-code 4 [--jobs 2]
 
 Checks behind the boost runs (drv_boost at tt, termination code 16, transistors, schematic; ngspice
-CPU of one thread, on this machine with other runs beside them, so about +-15 %):
-  - time step 2 ps against 1 ps, the same deck (the clock path and pin below), code 0: boost
-    -1.656 -> -1.672 dB, swing 320.18 -> 320.18 mVppd, the pad's UI widths within 0.01 ps, the
-    steps' grid 0.31 ps later (a delay common to the whole run); CPU 172 -> 104 s.
+CPU of one thread, on this machine with 9 to 11 runs beside it on 8 cores, so +-20 %):
+  - time step 2 ps against 1 ps, the deck with the clock path below (code 0): boost -1.656 ->
+    -1.673 dB, swing 320.18 -> 320.18 mVppd, the pad's UI widths within 0.04 ps, the steps' grid
+    0.41 ps later (a delay common to the whole run: the clock path's and the driver's); CPU 172 ->
+    106 s. (With PULSE clocks at both steps: -1.656 -> -1.672 dB, grid 0.31 ps later.)
   - the short run is the full run's first part (the same sources, the same time points): at codes
     0 and 7 its step responses, levels and grid equal the full run's sample for sample (difference
-    0 V); CPU 60 to 78 s against 104 to 132 s for a full run in the same hours.
+    0 V); CPU 65 s against 91 to 107 s for the eight full runs in the same hour (a short run with
+    PULSE clocks: 60 to 78 s).
   - the clock path (dcc at mid-code 16, in place of four clkbufs alone) and ser16to4's pin on ck0
     (0.496 fF at tt, ser_ck_pin, in place of a 3 fF estimate), with the 2 ps step, against the
-    runs of d69c66c at 1 ps: boost +0.040 to +0.049 dB at every code (code 5 5.292 -> 5.341 dB),
-    swing within 0.01 mVppd, largest and least step 1.756 / 0.919 -> 1.756 / 0.912 dB; the pad's
-    UI widths 36.5 / 40.1 / 40.1 / 43.3 -> 39.5 / 40.0 / 40.1 / 40.5 ps at code 0 (UI 0 to 3);
-    ck_cur (the clock path's supply) 0.076 -> 0.476 mW, the four dcc_dly now on it.
+    runs of d69c66c's bench at 1 ps: boost +0.039 to +0.048 dB at every code (code 5 5.292 ->
+    5.341 dB), swing within 0.01 mVppd, largest and least step 1.756 / 0.919 -> 1.755 / 0.911 dB;
+    the pad's UI widths (UI 0 to 3) 36.5 / 40.1 / 40.1 / 43.3 -> 39.5 / 40.0 / 40.1 / 40.4 ps at
+    code 0; ck_cur (the clock path's supply) 0.076 -> 0.476 mW, the four dcc_dly now on it; CPU of
+    a full run 103 to 124 s -> 91 to 107 s.
 """
 from __future__ import annotations
 
@@ -63,6 +66,7 @@ import argparse
 import re
 import sys
 import threading
+import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -75,7 +79,7 @@ for p in (ROOT, DECKS):
     if str(p) not in sys.path:
         sys.path.insert(0, str(p))
 
-from bandboost import corners, eye, measure, prbs, rawfile, spice  # noqa: E402
+from bandboost import corners, cost, eye, measure, prbs, rawfile, spice  # noqa: E402
 from bandboost.model import StepResponse  # noqa: E402
 
 CELLS = ["mux4", "clkbuf", "dcc_dly", "ser16to4", "predrv", "dcdrv", "booster", "bias", "term", "pad_esd"]
@@ -797,6 +801,7 @@ def show(figs: dict) -> None:
 
 
 def main(argv: list[str] | None = None) -> None:
+    start = time.monotonic()
     parser = argparse.ArgumentParser(description=__doc__.split("\n", 1)[0])
     parser.add_argument("bench", choices=["figures", "boost", "zout", "cap", "op", "prbs", "all"])
     parser.add_argument("--corner", default="tt", help="a corner of signoff/bandboost.limits.toml")
@@ -831,6 +836,7 @@ def main(argv: list[str] | None = None) -> None:
         show(prbs_checks(folder, args.corner, code))
     if args.bench == "all":
         show(boost_table(folder, args.corner, code))
+    print(cost.process_line(start), flush=True)  # the last line: wall and CPU (this process and its ngspice runs)
 
 
 if __name__ == "__main__":

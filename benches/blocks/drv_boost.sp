@@ -43,8 +43,9 @@ vbias vddb 0 {vdd}
 * the first rise of phase k starting at 192.5 ps + k*40 ps. Each is written as an expression of time
 * (x, the time since its period began), not as a PULSE source: the same trapezoid, but its corners
 * set no breakpoints. A PULSE's corners (16 a period for the four phases) each forced a time point
-* and a cut step: the same short run at code 0 took 3186 time points with them and 2572 without
-* (tt; the step responses' grid 0.10 ps later, the steps within 0.9 mV, the levels equal).
+* and a cut step: a short run at code 0 (tt, this deck as of d7e7c4c, transistors) took 3186 time
+* points with them and 2572 without (the step responses' grid 0.10 ps later, the steps within
+* 0.9 mV, the levels equal).
 Bck0 ckg0 0 V = {vdd}*u(time-192.5p)*min(1, max(0, min((time-192.5p-160p*floor((time-192.5p)/160p))/15p, (95p-(time-192.5p-160p*floor((time-192.5p)/160p)))/15p)))
 Bck90 ckg90 0 V = {vdd}*u(time-232.5p)*min(1, max(0, min((time-232.5p-160p*floor((time-232.5p)/160p))/15p, (95p-(time-232.5p-160p*floor((time-232.5p)/160p)))/15p)))
 Bck180 ckg180 0 V = {vdd}*u(time-272.5p)*min(1, max(0, min((time-272.5p-160p*floor((time-272.5p)/160p))/15p, (95p-(time-272.5p-160p*floor((time-272.5p)/160p)))/15p)))
