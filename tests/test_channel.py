@@ -319,14 +319,15 @@ def test_ngspice_pulse_response_matches_the_network(des, ngspice_run):
     v_spice = np.interp(t, table[:, 0], table[:, 1])
     i_model, i_spice = int(np.argmax(v_model)), int(np.argmax(v_spice))
     peak = v_model[i_model]
-    # Peak value within 0.5 %: ngspice's trapezoidal rule at 0.5 ps steps is measured 0.15 % high here
-    # (its error goes as the step squared: 0.55 % at 1 ps); a channel 0.1 dB lossier moves it 0.6 %.
+    # Peak value within 0.5 %: measured 0.014 % low here (the segments' lines are exact in time; the
+    # loss cells' trapezoidal steps of 0.5 ps are what is left); a channel 0.1 dB lossier moves it 0.6 %.
     assert v_spice[i_spice] == pytest.approx(peak, rel=5e-3)
     # Peak time within 1 ps: both are sampled on the 0.5 ps grid, and the time integration delays by < 0.2 ps;
     # a channel 10 ps longer peaks 10 ps later.
     assert abs(t[i_spice] - t[i_model]) <= 1.0e-12
     assert 1.05e-9 < t[i_model] < 1.15e-9  # the 1.03 ns channel, plus the 70 ps rise of a lossy line
-    # rms error over the 3 ns within 0.3 % of the peak (measured 0.05 %), the largest error within 2 %.
+    # rms error over the 3 ns within 0.3 % of the peak (measured 0.002 %), the largest error within 2 %
+    # (measured 0.05 %).
     error = v_spice - v_model
     assert math.sqrt(np.mean(error**2)) < 3e-3 * peak
     assert np.max(np.abs(error)) < 2e-2 * peak
