@@ -33,9 +33,11 @@ WORDS_BY_S, or the deck does not print `lane_deck_done = 1` (a d_cosim that did 
 that never left reset, or a pre-roll that did not hand over leaves d0 low and fails the run).
 
 Solver: trapezoidal integration, `.options klu`, tmax 2 ps (LaneSetup.tstep_max_s); the channel is
-lossless line segments with lumped loss cells (bandboost.channel). What each of these moved on the
-lane at tt against the deck before them is in the lane's failure notes and run records, measured as
-the lane's errors, bits, eye, energy and the model's eye on the same bits.
+lossless line segments with lumped loss cells (bandboost.channel). The deck before these (the L-C
+ladder channel, tmax 1 ps, ngspice's own sparse solver, no pre-roll, 21.08 ns) took 2,032 s of CPU
+for 0 errors in 254 bits, eye 126.31 mV and 0.9106 UI, 0.8475 pJ/bit; this deck 652 s for 0 errors
+in 254 bits, 125.55 mV and 0.9091 UI, 0.8477 pJ/bit (whole-lane runs at tt of 2026-12-20,
+transistors, termination 16, boost 5, trims 16/11/17/11, +4 ps, side by side with other benches).
 
 The lane run (benches/lane.py's lane stage and benches/model_bench.py take their constants here):
     result, counted_bits, notes = run_lane(run, corner, term_code, boost_code, trims, quadrature_ps=4.0)
@@ -105,10 +107,10 @@ COMPILE_TIMEOUT_S = 120
 CHECK_TIMEOUT_S = 60
 
 # The lane run. PRBS7 through the lane: bits before the count are for settling and for finding the
-# latency. At tt (transistors, the lane deck with the pre-roll, run of the solver settings' failure
-# note) d0 first rose at 0.65 ns and the far end carried PRBS7 from 2.28 ns; the check starts 1.5 ns
-# (38 UI) after that, for the slower corners, and its 40 alignment UIs follow: 78 UI of PRBS7 have
-# passed the channel before the first counted bit at tt. The channel's cursors beyond 40 UI add to
+# latency. With the pre-roll, d0 first rose at 0.653 ns and the far end carried PRBS7 from 2.277 ns
+# (whole-lane runs at tt of 2026-12-20, transistors, termination 16, boost 5, trims 16/11/17/11,
+# +4 ps); the check starts 1.5 ns (38 UI) after that, for the slower corners, and its 40 alignment
+# UIs follow: 79 UI of PRBS7 had passed the channel before the first counted bit. The channel's cursors beyond 40 UI add to
 # 7.7 % of its peak (model), beyond 60 UI to 3.4 %, so at least MIN_DATA_UI (70) are kept: run_lane
 # counts them on every run (prbs_bits_before) and fails a run that has fewer.
 T_START_S = 3.8e-9
@@ -293,16 +295,18 @@ def lane_deck(setup: LaneSetup, title: str = "bandboost-tx whole lane") -> str:
         "* 1 nA at 1 V a node and gives femtofarad nodes time constants of a microsecond, against a",
         "* 16 ns run: it changes no waveform of the lane.",
         ".options rshunt=1e9",
-        "* KLU for the sparse matrix: it factors and solves the lane's matrix in less time than ngspice's",
-        "* own sparse solver; the operating point of the whole lane (1,273 transistors) converges under",
-        "* it at tt (the lane's failure note on the solver settings).",
+        "* KLU for the sparse matrix: against ngspice's own sparse solver the lane took 652 s of CPU for",
+        "* 720 s, on the same 10,227 time points and with the far end within 50 nV (whole-lane runs at tt",
+        "* of 2026-12-20, transistors); the operating point of the whole lane converges under it at tt, ss",
+        "* and ff, to the values of the sparse solver (operating points of 2026-12-20, transistors).",
         ".options klu",
         ".control",
         "set filetype=binary",
         "* from the operating point: started from initial conditions (uic) instead, the driver's bias",
         "* lines are still settling 12 ns later (the pads' differential peak 0.33 V against 0.41 V, tt)",
-        "* tmax (LaneSetup.tstep_max_s, 2 ps): the lossless lines of the channel hold their waves exactly",
-        "* between steps; against 1 ps the lane's figures moved as its failure note on the solver says",
+        "* tmax (LaneSetup.tstep_max_s) 2 ps: against 1 ps the far end at the counted UIs' centres moved by",
+        "* up to 1.19 mV (rms 0.64 mV), its crossings 0.39 ps later, the eye 126.33 to 125.55 mV and 0.9095",
+        "* to 0.9091 UI, for 652 s of CPU against 1,031 s (whole-lane runs at tt of 2026-12-20, transistors)",
         f"tran 0.5p {setup.tstop_s:.6g} 0 {setup.tstep_max_s:.6g}",
         f"write lane.raw {' '.join(setup.saved)}",
         "* the words started: d0's first rise through mid-level (the first PRBS7 word sets d0)",
