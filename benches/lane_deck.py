@@ -108,12 +108,14 @@ CHECK_TIMEOUT_S = 60
 
 # The lane run. PRBS7 through the lane: bits before the count are for settling and for finding the
 # latency. With the pre-roll, d0 first rose at 0.653 ns and the far end carried PRBS7 from 2.277 ns
-# (whole-lane runs at tt of 2026-12-20, transistors, termination 16, boost 5, trims 16/11/17/11,
-# +4 ps); the check starts 1.5 ns (38 UI) after that, for the slower corners, and its 40 alignment
-# UIs follow: 79 UI of PRBS7 had passed the channel before the first counted bit. The channel's cursors beyond 40 UI add to
+# at tt (whole-lane runs at tt of 2026-12-20, transistors, termination 16, boost 5, trims
+# 16/11/17/11, +4 ps); at ss 1.000 and 2.622 ns, at ff 0.635 and 2.263 ns (start-up runs of the same
+# deck to 4.6 ns on the same codes, 2026-12-20, transistors). The check starts at 4.1 ns, 1.48 ns
+# after ss's first PRBS7 bit, and its 40 alignment UIs follow: about 77 UI of PRBS7 have passed the
+# channel before the first counted bit at ss, 86 at tt. The channel's cursors beyond 40 UI add to
 # 7.7 % of its peak (model), beyond 60 UI to 3.4 %, so at least MIN_DATA_UI (70) are kept: run_lane
 # counts them on every run (prbs_bits_before) and fails a run that has fewer.
-T_START_S = 3.8e-9
+T_START_S = 4.1e-9
 ALIGN_BITS = 40
 COUNTED_BITS = 254
 MIN_DATA_UI = 70
