@@ -273,3 +273,9 @@ def test_the_deck_runs_on_klu_and_once_more_on_sparse_when_it_fails(tmp_path, mo
         ub.simulate(tmp_path / "deck", "tt", setup)
     assert seen == ["klu", "sparse"]
     assert (tmp_path / "deck" / "ui_klu.log").is_file()
+
+
+def test_the_command_line_refuses_no_jobs(tmp_path, capsys):
+    with pytest.raises(SystemExit):
+        ub.main(["run", "--corner", "tt", "--out", str(tmp_path), "--term", "1", "--boost", "1", "--jobs", "0"])
+    assert "--jobs" in capsys.readouterr().err

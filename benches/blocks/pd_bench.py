@@ -70,7 +70,11 @@ each also a comparator bisection of 12 short transients (39 CPU seconds for seed
 select 3's two windows the nominal run was 22.9 ns: the whole nominal call at tt (transient,
 bisection, pin bench) took 738 CPU seconds with them and 592 without (scratch runs of 2026-12-20 on
 the tree of d69c66c, one after the other on a loaded machine; transistors), its gains within 0.4 %,
-its offsets (pe flips) within 0.01 ps and its rise delays within 0.0001 ps of each other.
+its offsets (pe flips) within 0.01 ps and its rise delays within 0.0001 ps of each other. At ss
+(the nominal run of 2026-12-20 against the UI-spread run of 660a902) select 1's gain moved by
++1.4 % (4.205 to 4.266 mV/ps) and the offsets by up to -0.053 ps (select 1), t_10 from 3.45 to
+3.39 ns: select 1's window in state B now follows the 53 mV change from select 2, not the 41 mV
+one from select 3; the UI spreads at ss still ran from 1.22 to 2.91 ps, as in the CI run of 06e5c59.
 """
 from __future__ import annotations
 
