@@ -35,9 +35,10 @@ that never left reset, or a pre-roll that did not hand over leaves d0 low and fa
 Solver: trapezoidal integration, `.options klu`, tmax 2 ps (LaneSetup.tstep_max_s); the channel is
 lossless line segments with lumped loss cells (bandboost.channel). The deck before these (the L-C
 ladder channel, tmax 1 ps, ngspice's own sparse solver, no pre-roll, 21.08 ns) took 2,032 s of CPU
-for 0 errors in 254 bits, eye 126.31 mV and 0.9106 UI, 0.8475 pJ/bit; this deck 652 s for 0 errors
-in 254 bits, 125.55 mV and 0.9091 UI, 0.8477 pJ/bit (whole-lane runs at tt of 2026-12-20,
-transistors, termination 16, boost 5, trims 16/11/17/11, +4 ps, side by side with other benches).
+for 0 errors in 254 bits, eye 126.31 mV and 0.9106 UI, 0.8475 pJ/bit; this deck (15.98 ns) 675 s
+for 0 errors in 254 bits, 125.56 mV and 0.9091 UI, 0.8477 pJ/bit (whole-lane runs at tt of
+2026-12-20, transistors, termination 16, boost 5, trims 16/11/17/11, +4 ps, side by side with other
+benches). The solver's comparisons in the deck's comments are on this deck stopped at 15.68 ns.
 
 The lane run (benches/lane.py's lane stage and benches/model_bench.py take their constants here):
     result, counted_bits, notes = run_lane(run, corner, term_code, boost_code, trims, quadrature_ps=4.0)
