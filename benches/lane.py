@@ -31,8 +31,10 @@ corrector and lane find the codes the same lean way (find_codes):
   1. the replica's table and the comparator's offset with no mismatch (transistors);
   2. a first training on them (as blocks' step 2) gives the termination code; then, side by side,
      the short boost runs at that code (the model's step responses only) with drv_cap, and the
-     corrector's delay table and detector at the corner with no mismatch (clock_path.phase_delays,
-     pd_bench.detector), with +4 ps of quadrature error on the bench clocks;
+     corrector's blocks at the corner with no mismatch, with +4 ps of quadrature error on the bench
+     clocks: for the corrector stage its full delay table and detector (clock_path.phase_delays,
+     pd_bench.detector), which its seeds are made from; for the lane stage the logic bench's short
+     runs (logic_bench.short_delays, detector_alone);
   3. the model chooses the boost code; the logic trains on the corrector's model with it written:
      code_term, code_boost, code_trim0..270;
 corrector then (benches/blocks/ui_bench.py ui_spread_figures): for five mismatch seeds and +-4 ps of
@@ -157,9 +159,16 @@ def find_codes_blocks(folder: Path, corner: str) -> Codes:
     return Codes(final.term_code, final.boost_code, None)
 
 
-def find_codes(folder: Path, corner: str) -> Codes:
+def find_codes(folder: Path, corner: str, full_corrector: bool = True) -> Codes:
     """The corrector and lane stages' code finding (module docstring); returns the codes the logic
-    left, with the corrector's nominal blocks they came from."""
+    left, with the corrector's blocks of no mismatch they came from.
+
+    full_corrector: the corrector's model from its full nominal runs (clock_path.phase_delays'
+    table at every code and pd_bench.detector in the lane's clock path), as the corrector stage
+    needs them for its seeds; else (the lane stage) from the logic bench's short runs (one
+    clock-path run at codes 0, 16 and 31, a straight line between them, and pd_xor with cmp alone:
+    logic_bench.short_delays and detector_alone), whose trims lie within a code of the full model's
+    (the UI spread, which judges the trims' accuracy, is the corrector stage's row)."""
     import concurrent.futures
 
     import logic_bench  # benches/logic/logic_bench.py
@@ -169,17 +178,23 @@ def find_codes(folder: Path, corner: str) -> Codes:
     first = logic_bench.train(folder / "logic_first", corner, replica, vos, 0, _blocks_corrector(corner))
     note(f"logic, first training (RTL in Icarus on the {corner} replica model): termination code "
          f"{first.term_code}")
-    # The corrector's nominal blocks (two processes, one ngspice each) beside the short boost runs
-    # (threads in this process). The processes are forked before any thread starts.
+    # The corrector's blocks (two processes, one ngspice each) beside the short boost runs (threads
+    # in this process). The processes are forked before any thread starts.
     with concurrent.futures.ProcessPoolExecutor(max_workers=2) as pool:
-        jd = pool.submit(logic_bench.nominal_phase_delays, folder / "corrector", corner)
-        jp = pool.submit(logic_bench.nominal_detector, folder / "corrector", corner)
+        if full_corrector:
+            jd = pool.submit(logic_bench.nominal_phase_delays, folder / "corrector", corner)
+            jp = pool.submit(logic_bench.nominal_detector, folder / "corrector", corner)
+        else:
+            jd = pool.submit(logic_bench.short_delays, folder / "corrector" / "delays", corner)
+            jp = pool.submit(logic_bench.detector_alone, folder / "corrector" / "detector", corner)
         choice = model_bench.corner_choice(folder / "drv", corner, first.term_code, short=True)
         nominal = (jd.result(), jp.result())
+    what = ("the full delay table and detector" if full_corrector else
+            "the short delay run at codes 0, 16, 31 and pd_xor with cmp alone")
     corrector = logic_bench.corrector_model(*nominal, QUADRATURE_PS,
-                                            source=f"dcc and phase_det from transistors at {corner}, no mismatch")
+                                            source=f"dcc and phase_det from transistors at {corner}, no mismatch ({what})")
     best = logic_bench.best_trims(corrector)
-    note(f"corrector model at {corner} (no mismatch, ck90 and ck270 {QUADRATURE_PS:g} ps late at the bench): "
+    note(f"corrector model at {corner} ({what}, no mismatch, ck90 and ck270 {QUADRATURE_PS:g} ps late at the bench): "
          f"rise delay {corrector.delay_ps(1)[0]:.2f} to {corrector.delay_ps(1)[31]:.2f} ps on phase 90, detector "
          f"{corrector.gain_v_per_ps[1] * 1e3:.3g} mV/ps on select 1, comparator offset "
          f"{corrector.cmp_offset_v * 1e3:.3g} mV, tau {corrector.tau_ns:.3g} ns; its best trims 90/180/270 "
@@ -192,8 +207,8 @@ def find_codes(folder: Path, corner: str) -> Codes:
     _say_training(final, corner, trims=True)
     note(f"codes: termination {final.term_code} found by the logic (RTL in Icarus) on the {corner} model "
          f"from transistor runs; boost {final.boost_code} chosen by the model and written by the logic; "
-         f"delay trims found by the logic on the corrector's model from transistor runs (dcc and "
-         f"phase_det, no mismatch, {QUADRATURE_PS:+g} ps of quadrature error)")
+         f"delay trims found by the logic on the corrector's model from transistor runs ({what}, no "
+         f"mismatch, {QUADRATURE_PS:+g} ps of quadrature error)")
     return Codes(final.term_code, final.boost_code, tuple(final.trims), nominal)
 
 
@@ -270,7 +285,7 @@ def main(argv: list[str] | None = None) -> int:
         elif args.stage == "corrector":
             run_corrector(folder, corner)
         else:
-            codes = find_codes(folder, corner)
+            codes = find_codes(folder, corner, full_corrector=False)
             result, comparison = run_lane(folder, corner, codes)
             say("errors", result.errors)
             say("bits", result.bits)

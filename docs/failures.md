@@ -389,3 +389,76 @@ transistors (schematic) at tt unless said otherwise.
     in the run of 8c67d0d). Fix: CI runs alone on the machine; the two benches' time-outs are 90 and
     60 minutes (39 and 18.5 minutes in the run of 8c67d0d beside the other benches). No figure of
     that run is used.
+
+## CI's time: each bench simulates only what its rows read
+
+82. **CI no longer fitted its 120 minutes, and three of the four faults ran only with `--release`**
+    (a fresh clone of d964d2b on 8 cores: the spec stage passed 26 of 26 rows in 117 minutes, about
+    40,600 CPU-s, and the faults stage was cut off at 7,200 s). Cause: the benches simulated far more
+    than their rows read: the corrector's nominal delay table (11 ns) and detector (22.9 ns) ran nine
+    times (blocks, lane and logic at each corner), 48 boost runs of 12.1 ns, the UI-spread seeds inside
+    the blocks bench, and a lane deck of 21.1 ns on a 9,524-element ladder channel with 6.4 ns of the
+    logic's start-up. Fix: three stages of benches/lane.py (blocks without the corrector, a corrector
+    bench for the UI spread, the lane), the lane's and corrector's code finding on short boost runs, the
+    logic bench on short block runs of its own, the channel as line segments, the lane's pre-roll, 2 ps
+    steps and KLU where each was checked (notes 83 to 89), and every fault in every CI run.
+83. **Line segments of 25 ps made a 1.1 dB stop band at 20 GHz in the channel** (bandboost/channel.py,
+    a scratch computation on the cascade). Cause: the lumped skin and dielectric cells between the
+    lossless segments reflect in phase at 1 / (2 t), so the loss fell with frequency from 20 to 21 GHz.
+    Fix: segments of at most 12.5 ps (the stop band moves to 40 GHz; within 0.05 dB of the distributed
+    line to 25 GHz), at about 20 CPU-s more a lane run. The ladder they replace was 6.9 % of the pulse's
+    peak off its distributed line and 3.5 ps late; the segments are 0.087 % off, on the same sample.
+84. **A lane check from 3.8 ns was on the edge at ss**, and a first-crossing measure of the data's
+    arrival picked up start-up noise (the lane deck's start-up runs to 4.6 ns at ss and ff). Cause:
+    with the logic's pre-roll PRBS7 reaches the far end at 2.28 ns at tt but 2.62 ns at ss (the first
+    ckw edge comes later), which left about 70 UI of data before the counted bits; and the far end rests
+    near 0 V from the operating point. Fix: the check starts at 4.1 ns, and every lane run counts the
+    PRBS7 bits that reached the far end before the first counted bit, from the alignment's position in
+    the pattern limited by the far end's first real movement, and fails below 70 UI.
+85. **The driver benches' pad UIs were uneven: 36.5 to 43.3 ps at tt** (drv_boost, transistors; 35.5 to
+    44.3 ps at ss in a design review's rerun). Cause: their clocks came through clkbuf alone, without
+    the lane's dcc_dly, and ck0 was loaded with a 3 fF estimate for ser16to4's clock pin, so ck0 came
+    out late. Fix: the driver benches run the lane's clock path (clkbuf, then dcc_dly at its middle
+    code) in exact quadrature, with ck0 loaded by ser16to4's pin measured on ser16to4 at the corner
+    (0.496 fF at tt, 0.437 at ss); the pad's UIs are 39.5 to 40.4 ps at tt and 39.4 to 40.6 ps at ss.
+86. **Short and full boost runs gave step responses 38 mV apart at code 7** (tt, a first version of the
+    short run). Cause: the steps were cut on a timing grid taken from all of a run's crossings, and the
+    boosted 1010 part that only the full run has moved the grid by 0.7 ps. Fix: both kinds cut their
+    steps on one grid from the crossings before the short run's end; the two now agree sample for
+    sample (tt, codes 0 and 7).
+87. **The logic bench ran the lane's full corrector tables at three corners: 54 minutes** (the CI run
+    of 06e5c59). Fix: its models come from short block runs of its own (one clock-path run at codes 0,
+    16 and 31, a straight line between them; pd_xor and cmp alone in benches/logic/pd_alone.sp), 479 to
+    561 CPU-s for the whole bench. On the way, short detector windows after a select change gave biased
+    levels (the averages are kicked by 1 to 9 mV and settle as slowly as a step; select 2's offset read
+    +1.74 mV); fix: each select's level from the means of pd_xor's pulse nodes and its routing read
+    from the netlist, with the measured output at the held select as a check within 0.5 mV.
+88. **Five checks of the logic bench could not fail** (a design review of d964d2b). Causes: the
+    time-out count summed all five time-out cases (with the termination's time-out broken it still read
+    2); the termination code was checked within one code of the prediction (a one-code slip passed);
+    nothing tried to start a training in idle, and the RTL did not refuse one; every model had select
+    3, so pe_strobes_sel3_modelled was always true; the comparators resolved 50 ps after the strobe,
+    never near the sampling edge. Fixes: timeout_flagged counts only the references outside the trim
+    range (the others print as timeout_CASE); the termination code is checked exactly against the
+    replica's table and the comparator's offset, the one code against term's own best printed apart;
+    training and idle are interlocked in the RTL (a start only with idle 0, idle refused while busy)
+    and checked both ways; a select-3 strobe on a model without select 3 decides x and fails; a case
+    with the comparators resolving near the sampling edges and a check against a two-flop model of the
+    pins. Each was shown failing on a planted slip (scratch patches, not kept; the synchroniser slips
+    also by unit tests on a temporary copy of the RTL). While changing the idle register, a write made
+    conditional on busy broke the datasheet's reading of the register map (it reads the literal form
+    q <= reg_wdata_i[..]); fix: the literal write kept, the interlock a separate statement.
+89. **Presets do not shorten the seeded detector run** (pd_bench, seed 1 at tt, transistors). Cause:
+    in the first clock period the comparator and the clock path lift avg_p and avg_n by about 50 mV,
+    which swamps any preset; every select change then kicks vd by up to about 10 mV, recovering with
+    about 1.2 ns, so the 2.56 ns windows' levels are extrapolated by 2.4 to 2.6 mV. Windows cut to
+    1.92 ns moved select 2's level by 2.7 mV (about 0.6 ps); at 1.44 and 1.28 ns the fit was refused.
+    Not fixed: the windows stay at 2.56 ns, and the UI-spread part of the corrector bench costs about
+    2,400 CPU-s at ss. Dropping select 3 from the nominal run (17.7 ns for 22.9) moved select 1's gain
+    at ss by +1.4 % (4.205 to 4.266 mV/ps): the select-3 windows had given kick-free transitions.
+90. **Two commits that did not run together, and a crash that is no catch.** From 654593c until
+    drv_bench's short runs were committed, the committed model_bench called drv_bench.boost_run(...,
+    short=...), which the committed drv_bench did not accept: a fault's rerun crashed on it. Fix: a
+    caller and the function it calls are committed together. And in a scratch signoff run a bench that
+    exits non-zero under a fault was reported as no item going from pass to fail: under a fault a bench
+    must print the failing figure and exit 0, as the blocks bench does under both circuit faults.
