@@ -863,10 +863,9 @@ def boost_run_energy(run_dir: Path, corner: str, code: int, vdd: float, analysis
     if not (folder / "drv_boost.raw").is_file():
         raise DatasheetError(f"no drv_boost run at code {code}: {folder / 'drv_boost.raw'}")
     if analysis is None:
-        blocks = str(ROOT / "benches" / "blocks")
-        if blocks not in sys.path:
-            sys.path.insert(0, blocks)
-        import drv_bench  # the bench's own analysis of its raw file
+        if str(ROOT) not in sys.path:  # the repository root, for the benches package
+            sys.path.insert(0, str(ROOT))
+        from benches.blocks import drv_bench  # the bench's own analysis of its raw file
 
         analysis = drv_bench.boost_analysis
     try:

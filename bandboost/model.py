@@ -736,11 +736,10 @@ def read_touchstone(path: Path | str, ports: tuple[int, int, int, int] = (1, 2, 
 
 def _driver_inputs(corner: str, run: Path, term_code: int | None) -> Inputs:
     """Run the driver benches at the corner (benches/blocks/drv_bench.py) for the responses."""
-    root = Path(__file__).resolve().parent.parent
-    for p in (root / "benches" / "blocks", root / "benches"):
-        if str(p) not in sys.path:
-            sys.path.insert(0, str(p))
-    import model_bench  # benches/model_bench.py
+    root = str(Path(__file__).resolve().parent.parent)
+    if root not in sys.path:  # the repository root, for the benches package
+        sys.path.insert(0, root)
+    from benches import model_bench
 
     return model_bench.driver_inputs(run, corner, term_code)
 

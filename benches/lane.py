@@ -58,11 +58,11 @@ from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-for _p in (ROOT, ROOT / "benches", ROOT / "benches" / "blocks", ROOT / "benches" / "logic"):
-    sys.path.insert(0, str(_p))
+if str(ROOT) not in sys.path:  # run as a script: the repository root, for bandboost and benches
+    sys.path.insert(0, str(ROOT))
 
 from bandboost import link  # noqa: E402
-import lane_deck  # noqa: E402
+from benches import lane_deck  # noqa: E402
 
 LEAVES = ["ser16to4", "mux4", "predrv", "dcdrv", "booster", "term", "pad_esd", "clkbuf", "bias",
           "rcal_rep", "cmp", "dcc_dly", "pd_xor"]
@@ -94,7 +94,7 @@ def _blocks_corrector(corner: str):
     read."""
     import dataclasses
 
-    import logic_bench  # benches/logic/logic_bench.py
+    from benches.logic import logic_bench
 
     return dataclasses.replace(logic_bench.filler_corrector(), corner=corner,
                                source="filler: equal phases (the blocks stage simulates no corrector)")
@@ -102,7 +102,7 @@ def _blocks_corrector(corner: str):
 
 def _calibration_nominal(folder: Path, corner: str):
     """The replica's table and the comparator's input-referred offset with no mismatch (transistors)."""
-    import rcal_bench  # benches/blocks/rcal_bench.py
+    from benches.blocks import rcal_bench
 
     replica = rcal_bench.replica_table(folder / "rcal", corner)
     vos = rcal_bench.cmp_offset_nominal(folder / "rcal", corner, replica)
@@ -126,9 +126,9 @@ def find_codes_blocks(folder: Path, corner: str) -> Codes:
     """The blocks stage's steps 1 to 4 (module docstring); returns the codes the logic left."""
     import concurrent.futures
 
-    import logic_bench  # benches/logic/logic_bench.py
-    import model_bench  # benches/model_bench.py
-    import rcal_bench  # benches/blocks/rcal_bench.py
+    from benches.logic import logic_bench
+    from benches import model_bench
+    from benches.blocks import rcal_bench
 
     filler = _blocks_corrector(corner)
     with concurrent.futures.ThreadPoolExecutor(2) as pool:
@@ -171,8 +171,8 @@ def find_codes(folder: Path, corner: str, full_corrector: bool = True) -> Codes:
     (the UI spread, which judges the trims' accuracy, is the corrector stage's row)."""
     import concurrent.futures
 
-    import logic_bench  # benches/logic/logic_bench.py
-    import model_bench  # benches/model_bench.py
+    from benches.logic import logic_bench
+    from benches import model_bench
 
     replica, vos = _calibration_nominal(folder, corner)
     first = logic_bench.train(folder / "logic_first", corner, replica, vos, 0, _blocks_corrector(corner))
@@ -214,7 +214,7 @@ def find_codes(folder: Path, corner: str, full_corrector: bool = True) -> Codes:
 
 def run_blocks(folder: Path, corner: str) -> Codes:
     """The blocks stage (module docstring); returns the codes the logic left."""
-    import drv_bench  # benches/blocks/drv_bench.py
+    from benches.blocks import drv_bench
 
     codes = find_codes_blocks(folder, corner)
     # 5. the driver's judged block figures at those codes (transistors; the boost runs are step 3's)
@@ -226,7 +226,7 @@ def run_blocks(folder: Path, corner: str) -> Codes:
 
 def run_corrector(folder: Path, corner: str) -> Codes:
     """The corrector stage (module docstring): the codes, then the UI spread over the seeds."""
-    import ui_bench  # benches/blocks/ui_bench.py
+    from benches.blocks import ui_bench
 
     codes = find_codes(folder, corner)
     start = time.monotonic()
@@ -244,7 +244,7 @@ def run_corrector(folder: Path, corner: str) -> Codes:
 def run_lane(folder: Path, corner: str, codes: Codes) -> tuple[link.LaneResult, dict[str, float]]:
     """The lane stage's last step: the whole lane deck on the codes (benches/lane_deck.py run_lane),
     and the model's comparison on the same bits."""
-    import model_bench  # benches/model_bench.py
+    from benches import model_bench
 
     result, counted, notes = lane_deck.run_lane(folder / "lane", corner, codes.term_code, codes.boost_code,
                                                 codes.trims, QUADRATURE_PS)
@@ -304,4 +304,8 @@ def main(argv: list[str] | None = None) -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    # Run the package's module, not this __main__ copy of it: one copy of the module's state,
+    # and the classes and pool jobs the other benches pickle and check under one name.
+    from benches import lane as _package_module
+
+    sys.exit(_package_module.main())

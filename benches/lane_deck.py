@@ -55,7 +55,6 @@ import re
 import resource
 import shutil
 import subprocess
-import sys
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -63,8 +62,6 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
-if str(ROOT) not in sys.path:
-    sys.path.insert(0, str(ROOT))
 RTL = ROOT / "rtl"
 LOGIC_SV = ROOT / "benches" / "lane_logic.sv"
 LOGIC_TOP = "lane_logic"

@@ -33,9 +33,8 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
-for p in (ROOT, ROOT / "benches" / "blocks"):
-    if str(p) not in sys.path:
-        sys.path.insert(0, str(p))
+if str(ROOT) not in sys.path:  # run as a script: the repository root, for bandboost and benches
+    sys.path.insert(0, str(ROOT))
 
 from bandboost import model, prbs  # noqa: E402
 
@@ -53,7 +52,7 @@ def driver_inputs(folder: Path | str, corner: str, term_code: int | None = None,
     process; also written to FOLDER/model_inputs.npz, a generated file, for the model's command line).
     short: the boost runs end once the step responses are read (drv_bench.boost_run's short runs; the
     corrector and lane stages), else the full runs that also give the judged boost figures."""
-    import drv_bench  # benches/blocks/drv_bench.py
+    from benches.blocks import drv_bench
 
     folder = Path(folder).resolve()
     if term_code is None:
@@ -141,8 +140,7 @@ def lane_comparison(folder: Path | str, corner: str, term_code: int, code: int, 
 def lane_raw_comparison(raw_path: Path, inputs: model.Inputs, code: int) -> dict[str, float]:
     """The model against a transistor lane run's raw file (benches/lane.py's deck, its settings):
     the lane's eye by bandboost.link.check_lane, the model's on the same counted bits."""
-    sys.path.insert(0, str(ROOT / "benches"))
-    import lane_deck  # benches/lane_deck.py: the lane's counting constants
+    from benches import lane_deck  # the lane's counting constants
     from bandboost import link, rawfile
 
     raw = rawfile.read(raw_path)
@@ -249,4 +247,8 @@ def main(argv: list[str] | None = None) -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    # Run the package's module, not this __main__ copy of it: one copy of the module's state,
+    # and the classes and pool jobs the other benches pickle and check under one name.
+    from benches import model_bench as _package_module
+
+    sys.exit(_package_module.main())

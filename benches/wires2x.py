@@ -33,7 +33,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-if str(ROOT) not in sys.path:
+if str(ROOT) not in sys.path:  # run as a script: the repository root, for bandboost and benches
     sys.path.insert(0, str(ROOT))
 from bandboost import margins  # noqa: E402
 from bandboost.margins import limit_text, margin  # noqa: E402
@@ -269,4 +269,8 @@ def main(argv: list[str] | None = None) -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    # Run the package's module, not this __main__ copy of it: one copy of the module's state,
+    # and the classes and pool jobs the other benches pickle and check under one name.
+    from benches import wires2x as _package_module
+
+    sys.exit(_package_module.main())

@@ -1,4 +1,4 @@
-"""Lets plain `pytest` import the project's package from the repository root."""
+"""Lets plain `pytest` import the project's packages, bandboost and benches, from the repository root."""
 import sys
 from pathlib import Path
 

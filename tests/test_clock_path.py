@@ -1,15 +1,12 @@
 """The clock-path deck's text and the delay table's measurement, on synthetic waveforms with known
 delays (no ngspice)."""
 import re
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches" / "blocks"))
-
-import clock_path as cp  # noqa: E402
+from benches.blocks import clock_path as cp
 
 P = cp.CLOCK_PERIOD_S
 EDGE = cp.CLOCK_EDGE_S

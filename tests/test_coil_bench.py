@@ -12,7 +12,6 @@ from __future__ import annotations
 
 import math
 import re
-import sys
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -20,9 +19,8 @@ import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "benches" / "blocks"))
 
-import coil_bench  # noqa: E402
+from benches.blocks import coil_bench  # noqa: E402
 from bandboost import measure, rawfile, spice  # noqa: E402
 
 F = np.arange(1e8, 3e10 + 1, 5e7)  # drv_cap's sweep: 100 MHz to 30 GHz in 50 MHz steps

@@ -1,16 +1,12 @@
 """The dcc bench's figures from delay tables with known answers (no ngspice)."""
 import re
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches" / "blocks"))
-
-import clock_path as cp  # noqa: E402
-import dcc_bench  # noqa: E402
-from bandboost import spice  # noqa: E402
+from benches.blocks import clock_path as cp
+from benches.blocks import dcc_bench
+from bandboost import spice
 
 CODES = np.arange(cp.CODES)
 

@@ -2,16 +2,13 @@
 plain resistor network in place of the driver (a tiny ngspice run)."""
 import math
 import re
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches" / "blocks"))
-
-import drv_bench  # noqa: E402
-from bandboost import spice  # noqa: E402
+from benches.blocks import drv_bench
+from bandboost import spice
 
 UI = drv_bench.UI
 

@@ -17,16 +17,13 @@ A ratio of 2 and of 1/2 are both run, so a swapped pair of windows or a factor o
 from __future__ import annotations
 
 import math
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches" / "blocks"))
-
-import drv_bench  # noqa: E402
-from bandboost import rawfile  # noqa: E402
+from benches.blocks import drv_bench
+from bandboost import rawfile
 
 DT = 0.5e-12
 EDGE = 2e-12

@@ -4,7 +4,6 @@ bits), the words the RTL sends through the bench's wrapper against bandboost.prb
 compile), and its refusals. No ngspice runs here."""
 import os
 import re
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -13,9 +12,8 @@ import pytest
 from bandboost import prbs
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "benches"))
 
-import lane_deck as ld  # noqa: E402
+from benches import lane_deck as ld  # noqa: E402
 
 # bandboost_tx's ports in the order of the block page's contract (typed in, not taken from the deck)
 CONTRACT_PORTS = (

@@ -5,7 +5,6 @@ import math
 import re
 import shutil
 import subprocess
-import sys
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -15,13 +14,11 @@ import pytest
 from bandboost import prbs
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "benches" / "logic"))
 
-import logic_bench as lb  # noqa: E402
+from benches.logic import logic_bench as lb  # noqa: E402
 
-sys.path.insert(0, str(ROOT / "benches" / "blocks"))
-import clock_path  # noqa: E402
-import pd_bench  # noqa: E402
+from benches.blocks import clock_path  # noqa: E402
+from benches.blocks import pd_bench  # noqa: E402
 
 
 # ---------------------------------------------------------------- PRBS: the RTL's register in Python

@@ -7,11 +7,9 @@ from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-import model_bench  # noqa: E402
+from benches import model_bench  # noqa: E402
 from bandboost import model  # noqa: E402
 from test_model import NO_PAD, flat_loss_channel, step  # noqa: E402
 

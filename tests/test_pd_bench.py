@@ -1,13 +1,10 @@
 """The phase detector bench's measurements on synthetic waveforms with known answers (no ngspice)."""
 import math
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches" / "blocks"))
-import pd_bench as pb  # noqa: E402
+from benches.blocks import pd_bench as pb
 
 T = pb.PERIOD_S
 VDD = 0.7

@@ -7,17 +7,13 @@ mismatch copy of a netlist, and missing or garbled inputs, which must fail.
 from __future__ import annotations
 
 import math
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "benches" / "blocks"))
-
-import rcal_bench as rb  # noqa: E402
-from bandboost import spice  # noqa: E402
+from benches.blocks import rcal_bench as rb
+from bandboost import spice
 
 VDD = 0.7
 

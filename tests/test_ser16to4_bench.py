@@ -9,16 +9,11 @@ one that raised ckw, 32 ps after each ck edge (all edges 10 ps ramps). The suppl
 """
 from __future__ import annotations
 
-import sys
-from pathlib import Path
-
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches" / "blocks"))
-
-import ser16to4_prbs as sp  # noqa: E402
-from bandboost import prbs, spice  # noqa: E402
+from benches.blocks import ser16to4_prbs as sp
+from bandboost import prbs, spice
 
 VDD = 0.7
 DT = 0.5e-12

@@ -7,16 +7,12 @@ Gamma = -j x / (2 + j x), |Gamma| = x / sqrt(4 + x^2), so RL = -20 log10 |Gamma|
 worst is at its top, 6.25 GHz.
 """
 import math
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches" / "blocks"))
-
-import term_bench  # noqa: E402
-from bandboost import spice  # noqa: E402
+from benches.blocks import term_bench
+from bandboost import spice
 
 
 @pytest.mark.parametrize("z, code", [

@@ -2,20 +2,15 @@
 waveform with a known answer, its refusals, and the seeds' loop on stand-in blocks (Icarus runs the
 logic's training; the transistor deck is replaced by the model's own widths)."""
 import re
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
-for p in (ROOT / "benches" / "blocks", ROOT / "benches" / "logic"):
-    sys.path.insert(0, str(p))
-
-import logic_bench as lb  # noqa: E402
-import ui_bench as ub  # noqa: E402
-import clock_path  # noqa: E402
-import pd_bench  # noqa: E402
+from benches.logic import logic_bench as lb
+from benches.blocks import ui_bench as ub
+from benches.blocks import clock_path
+from benches.blocks import pd_bench
 
 
 def test_deck_levels_ports_and_error():

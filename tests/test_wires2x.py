@@ -1,12 +1,9 @@
 """Tests of benches/wires2x.py's table: worst values, margins, missing figures and failed runs."""
 import json
-import sys
-from pathlib import Path
 
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
-import wires2x  # noqa: E402
+from benches import wires2x
 
 LIMITS = """
 [[spec]]

@@ -41,12 +41,11 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[2]
 DECKS = Path(__file__).resolve().parent
-for p in (ROOT, DECKS):
-    if str(p) not in sys.path:
-        sys.path.insert(0, str(p))
+if str(ROOT) not in sys.path:  # run as a script: the repository root, for bandboost and benches
+    sys.path.insert(0, str(ROOT))
 
-import drv_bench  # noqa: E402  benches/blocks/drv_bench.py
 from bandboost import measure, spice  # noqa: E402
+from benches.blocks import drv_bench  # noqa: E402
 
 JOBS = 2  # ngspice runs at a time (one thread each)
 _SLOTS = threading.BoundedSemaphore(JOBS)
@@ -272,4 +271,8 @@ def main(argv: list[str] | None = None) -> None:
 
 
 if __name__ == "__main__":
-    main()
+    # Run the package's module, not this __main__ copy of it: one copy of the module's state,
+    # and the classes and pool jobs the other benches pickle and check under one name.
+    from benches.blocks import coil_bench as _package_module
+
+    _package_module.main()

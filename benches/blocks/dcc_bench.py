@@ -24,10 +24,12 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+ROOT = Path(__file__).resolve().parents[2]
+if str(ROOT) not in sys.path:  # run as a script: the repository root, for bandboost and benches
+    sys.path.insert(0, str(ROOT))
 
-import clock_path  # noqa: E402
 from bandboost import spice  # noqa: E402
+from benches.blocks import clock_path  # noqa: E402
 
 MID_CODE = 16
 FIGURES = ("dcc_step_ps", "dcc_range_ps", "dcc_up_ps", "dcc_down_ps", "dcc_dnl_worst_ps", "dcc_duty_err_ps",
@@ -94,4 +96,8 @@ def main(argv: list[str] | None = None) -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    # Run the package's module, not this __main__ copy of it: one copy of the module's state,
+    # and the classes and pool jobs the other benches pickle and check under one name.
+    from benches.blocks import dcc_bench as _package_module
+
+    sys.exit(_package_module.main())

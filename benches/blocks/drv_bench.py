@@ -75,9 +75,8 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[2]
 DECKS = Path(__file__).resolve().parent
-for p in (ROOT, DECKS):
-    if str(p) not in sys.path:
-        sys.path.insert(0, str(p))
+if str(ROOT) not in sys.path:  # run as a script: the repository root, for bandboost and benches
+    sys.path.insert(0, str(ROOT))
 
 from bandboost import corners, cost, eye, measure, prbs, rawfile, spice  # noqa: E402
 from bandboost.model import StepResponse  # noqa: E402
@@ -790,7 +789,7 @@ def blocks_figures(folder, corner: str, term_code: int, boost_code: int) -> dict
 # ---- main --------------------------------------------------------------------------------------
 
 def term_code_for(folder: Path, corner: str) -> int:
-    import term_bench  # benches/blocks/term_bench.py
+    from benches.blocks import term_bench
     return term_bench.code_nearest(term_bench.zout(folder / "term", corner))
 
 
@@ -840,4 +839,8 @@ def main(argv: list[str] | None = None) -> None:
 
 
 if __name__ == "__main__":
-    main()
+    # Run the package's module, not this __main__ copy of it: one copy of the module's state,
+    # and the classes and pool jobs the other benches pickle and check under one name.
+    from benches.blocks import drv_bench as _package_module
+
+    _package_module.main()

@@ -88,14 +88,12 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[2]
-if str(ROOT) not in sys.path:
+if str(ROOT) not in sys.path:  # run as a script: the repository root, for bandboost and benches
     sys.path.insert(0, str(ROOT))
 
 from bandboost import rawfile, spice  # noqa: E402
 
 DECKS = Path(__file__).resolve().parent
-if str(DECKS) not in sys.path:
-    sys.path.insert(0, str(DECKS))
 
 PERIOD_S = 160e-12  # the quarter-rate clock, 6.25 GHz
 SELS = (0, 1, 2, 3)
@@ -411,7 +409,7 @@ def state_spans(w) -> dict[str, tuple[float, float]]:
 
 def setup(seed: int | None, short: bool = False):
     """The clock-path deck's setup of the detector's run (clock_path.ClockSetup)."""
-    import clock_path
+    from benches.blocks import clock_path
 
     w = windows(short)
     tstop = w[-1][3] + STOP_MARGIN_S
@@ -431,7 +429,7 @@ def rise_delays(t, sources, ck, vdd: float, state_end_s: float) -> tuple[float, 
     as clock_path.phase_delays reads its table: the first source rise in the period that ends
     clock_path.WINDOW_LEAD_S before the trim state does, and the first spine rise after it, which
     must land before the state's end (clock_path.crossings and clock_path._delay)."""
-    import clock_path
+    from benches.blocks import clock_path
 
     if len(sources) != 4 or len(ck) != 4:
         raise ValueError("four bench sources and four spines")
@@ -564,7 +562,7 @@ def run_detector(folder: Path, corner: str, seed: int | None, wire_scale: float 
                  short: bool = False) -> RunFigures:
     """The detector's transient in the lane's clock path (clock_path.deck) and its figures; short:
     the seeded run's one trim state (windows(short=True))."""
-    import clock_path
+    from benches.blocks import clock_path
 
     folder = Path(folder)
     s = setup(seed, short)
@@ -602,7 +600,7 @@ def cmp_offset(folder: Path, corner: str, vcm_v: float, seed: int | None = None,
                wire_scale: float | None = None) -> float:
     """Input-referred offset (V) of phase_det's cmp (the seed's copy of Xcmp with a seed) at the
     common mode vcm_v, behind a copy of pd_xor's output network (pd_cmp_offset.sp)."""
-    import rcal_bench
+    from benches.blocks import rcal_bench
 
     if not (math.isfinite(vcm_v) and 0.1 < vcm_v < 0.6):
         raise ValueError(f"a common mode of {vcm_v!r} V")
@@ -758,4 +756,8 @@ def main(argv: list[str] | None = None) -> None:
 
 
 if __name__ == "__main__":
-    main()
+    # Run the package's module, not this __main__ copy of it: one copy of the module's state,
+    # and the classes and pool jobs the other benches pickle and check under one name.
+    from benches.blocks import pd_bench as _package_module
+
+    _package_module.main()

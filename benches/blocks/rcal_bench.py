@@ -61,16 +61,15 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[2]
-if str(ROOT) not in sys.path:
+if str(ROOT) not in sys.path:  # run as a script: the repository root, for bandboost and benches
     sys.path.insert(0, str(ROOT))
 
 from bandboost import spice  # noqa: E402
 
 DECKS = Path(__file__).resolve().parent
-if str(DECKS) not in sys.path:
-    sys.path.insert(0, str(DECKS))
 
-import term_bench  # noqa: E402
+from benches.blocks import term_bench  # noqa: E402
+
 CODES = range(32)
 TARGET_OHM = 50.0
 RREF_OHM = 50.0
@@ -557,4 +556,8 @@ def main(argv: list[str] | None = None) -> None:
 
 
 if __name__ == "__main__":
-    main()
+    # Run the package's module, not this __main__ copy of it: one copy of the module's state,
+    # and the classes and pool jobs the other benches pickle and check under one name.
+    from benches.blocks import rcal_bench as _package_module
+
+    _package_module.main()

@@ -48,7 +48,8 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[2]
-sys.path.insert(0, str(ROOT))
+if str(ROOT) not in sys.path:  # run as a script: the repository root, for bandboost and benches
+    sys.path.insert(0, str(ROOT))
 
 from bandboost import corners, prbs, spice  # noqa: E402
 
@@ -446,4 +447,8 @@ def main(argv: list[str] | None = None) -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    # Run the package's module, not this __main__ copy of it: one copy of the module's state,
+    # and the classes and pool jobs the other benches pickle and check under one name.
+    from benches.blocks import ser16to4_prbs as _package_module
+
+    sys.exit(_package_module.main())

@@ -46,10 +46,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
-HERE = Path(__file__).resolve().parent
-for _p in (ROOT, HERE, ROOT / "benches" / "logic"):
-    if str(_p) not in sys.path:
-        sys.path.insert(0, str(_p))
+if str(ROOT) not in sys.path:  # run as a script: the repository root, for bandboost and benches
+    sys.path.insert(0, str(ROOT))
 
 import numpy as np  # noqa: E402
 
@@ -404,19 +402,19 @@ def _job_name(kind: str, key) -> str:
 
 
 def _job_table(folder: str, corner: str):
-    import logic_bench
+    from benches.logic import logic_bench
 
     return _timed(logic_bench.nominal_phase_delays, Path(folder) / "nominal", corner)
 
 
 def _job_detector(folder: str, corner: str):
-    import logic_bench
+    from benches.logic import logic_bench
 
     return _timed(logic_bench.nominal_detector, Path(folder) / "nominal", corner)
 
 
 def _job_seed_detector(folder: str, corner: str, seed: int, nominal_det):
-    import logic_bench
+    from benches.logic import logic_bench
 
     return _timed(logic_bench.seed_detector, Path(folder) / f"seed{seed}" / "blocks", corner, seed, nominal_det)
 
@@ -426,7 +424,7 @@ def _job_deck(folder: str, corner: str, setup: UiSetup, title: str):
 
 
 def _job_train(folder: str, corner: str, boost_code: int, model, term_code: int):
-    import logic_bench
+    from benches.logic import logic_bench
 
     return _timed(logic_bench.train, Path(folder), corner, None, 0.0, boost_code, model, term_code)
 
@@ -447,7 +445,7 @@ def ui_spread_figures(folder: Path, corner: str, term_code: int, boost_code: int
     the nominal detector (its gain), its two trainings (the RTL in Icarus) after its detector run
     and the nominal table, each deck after its training; the mid-trim deck, which nothing waits
     for, when no other job is ready."""
-    import logic_bench
+    from benches.logic import logic_bench
 
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -730,4 +728,8 @@ def main(argv: list[str] | None = None) -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    # Run the package's module, not this __main__ copy of it: one copy of the module's state,
+    # and the classes and pool jobs the other benches pickle and check under one name.
+    from benches.blocks import ui_bench as _package_module
+
+    sys.exit(_package_module.main())

@@ -70,10 +70,8 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[2]
 HERE = Path(__file__).resolve().parent
-BLOCKS = ROOT / "benches" / "blocks"
-for path in (ROOT, BLOCKS):
-    if str(path) not in sys.path:
-        sys.path.insert(0, str(path))
+if str(ROOT) not in sys.path:  # run as a script: the repository root, for bandboost and benches
+    sys.path.insert(0, str(ROOT))
 
 from bandboost import prbs  # noqa: E402
 
@@ -674,14 +672,14 @@ class CornerModel:
 
 def nominal_phase_delays(folder: Path, corner: str):
     """clock_path.phase_delays at the corner, no mismatch (transistors): the nominal rise table."""
-    import clock_path  # benches/blocks/clock_path.py
+    from benches.blocks import clock_path
 
     return clock_path.phase_delays(Path(folder) / "clock_path_nominal", corner, None)
 
 
 def nominal_detector(folder: Path, corner: str):
     """pd_bench.detector at the corner, no mismatch (transistors)."""
-    import pd_bench  # benches/blocks/pd_bench.py
+    from benches.blocks import pd_bench
 
     return pd_bench.detector(Path(folder) / "pd_nominal", corner, None)
 
@@ -689,7 +687,7 @@ def nominal_detector(folder: Path, corner: str):
 def seed_detector(folder: Path, corner: str, seed: int, nominal_det):
     """pd_bench.detector of a mismatch seed with the nominal detector's gain (its short run: one
     trim state, selects 0, 1 and 2), which also reads each phase's rise delay at its codes."""
-    import pd_bench  # benches/blocks/pd_bench.py
+    from benches.blocks import pd_bench
 
     return pd_bench.detector(Path(folder) / f"pd_seed{seed}", corner, seed, nominal=nominal_det)
 
@@ -781,7 +779,7 @@ def delays_from_edges(t, sources, spines, vdd: float, codes=DELAY_CODES) -> tupl
     """rise[k][i] (ps): phase k's rise delay at codes[i], from its bench source's mid-level rise in
     the period ending clock_path.WINDOW_LEAD_S before the code's hold ends to the first spine rise
     after it, which must land inside the hold (clock_path.crossings and its reading of a code)."""
-    import clock_path
+    from benches.blocks import clock_path
 
     _, ends = delay_schedule(codes)
     if len(sources) != 4 or len(spines) != 4:
@@ -823,7 +821,7 @@ def interpolated_table(codes, measured_ps) -> tuple[tuple[float, ...], ...]:
 
 def short_delays(folder: Path, corner: str, codes=DELAY_CODES) -> ShortDelays:
     """The short clock-path run at the corner (transistors, no mismatch) and the model's table."""
-    import clock_path
+    from benches.blocks import clock_path
     from bandboost import rawfile, spice
 
     schedule, ends = delay_schedule(codes)
@@ -1006,7 +1004,7 @@ def pd_select_lines() -> list[str]:
 
 def pd_deck(vdd_v: float) -> str:
     """pd_alone.sp with its clocks, select, preset and stop time filled in."""
-    import pd_bench
+    from benches.blocks import pd_bench
 
     text = (HERE / "pd_alone.sp").read_text()
     tstop = pd_windows()[-1][3] + PD_STOP_MARGIN_S
@@ -1048,7 +1046,7 @@ def pd_analyse(t, ck, vp, vn, vdd: float, pulses: dict, routing, idd=None) -> Al
     over its last PD_MEAN_PERIODS periods (dc_level_v), the held select's fitted settled output
     (pd_bench.settled_level, from half-way in), which must agree with vd within PD_DC_AGREE_V, and
     t_10 after the timing step (pd_bench.settling_time)."""
-    import pd_bench
+    from benches.blocks import pd_bench
 
     t = np.asarray(t, dtype=float)
     w = pd_windows()
@@ -1089,7 +1087,7 @@ def pd_analyse(t, ck, vp, vn, vdd: float, pulses: dict, routing, idd=None) -> Al
 def detector_from_alone(figs: AloneFigures, corner: str, cmp_offset_v: float):
     """pd_bench.Detector of selects 0, 1, 2 (no mismatch) from the run's figures and the comparator's
     offset: gain and v0 from the two states (pd_bench.gain_and_offset), tau = t_10 / ln 10."""
-    import pd_bench
+    from benches.blocks import pd_bench
 
     gains, v0 = {}, {}
     for sel in PD_SELS:
@@ -1124,7 +1122,7 @@ def detector_alone(folder: Path, corner: str, cmp_offset_v: float | None = None)
     """The detector at the corner from pd_xor and cmp alone (transistors, no mismatch): the run of
     pd_alone.sp, then (unless given) the comparator's offset at the measured common mode behind a
     copy of pd_xor's output network (pd_bench.cmp_offset, pd_cmp_offset.sp)."""
-    import pd_bench
+    from benches.blocks import pd_bench
 
     figs = detector_run(folder, corner)
     vos = pd_bench.cmp_offset(Path(folder), corner, figs.vcm_v) if cmp_offset_v is None else float(cmp_offset_v)
@@ -1133,8 +1131,8 @@ def detector_alone(folder: Path, corner: str, cmp_offset_v: float | None = None)
 
 def _first_models(folder: Path, corner: str):
     """Term's Zout by code, the replica's table and the calibration comparator's offset at a corner."""
-    import rcal_bench
-    import term_bench
+    from benches.blocks import rcal_bench
+    from benches.blocks import term_bench
 
     with own_corner_headers():
         z = term_bench.zout(folder / corner / "term", corner)
@@ -1150,7 +1148,7 @@ def corner_models(folder: Path) -> dict[str, CornerModel]:
     alone, detector_alone) in BLOCK_WORKERS processes, one ngspice each at a time."""
     import concurrent.futures
 
-    import term_bench
+    from benches.blocks import term_bench
 
     folder = Path(folder)
     with own_corner_headers():
@@ -1170,7 +1168,7 @@ def corner_models(folder: Path) -> dict[str, CornerModel]:
 
 def out_of_range_tables(folder: Path, corner: str = "tt") -> dict[str, object]:
     """The replica against a reference below and above the trim range."""
-    import rcal_bench
+    from benches.blocks import rcal_bench
 
     with own_corner_headers():
         return {"below": rcal_bench.replica_table(folder / corner / "rcal", corner, RREF_BELOW_OHM),
@@ -1374,4 +1372,8 @@ def main(argv: list[str] | None = None) -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    # Run the package's module, not this __main__ copy of it: one copy of the module's state,
+    # and the classes and pool jobs the other benches pickle and check under one name.
+    from benches.logic import logic_bench as _package_module
+
+    sys.exit(_package_module.main())

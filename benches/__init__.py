@@ -1,0 +1,1 @@
+"""The benches: the leaf blocks', calibration, logic and lane benches and their measurements."""
