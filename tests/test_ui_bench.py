@@ -245,12 +245,13 @@ def test_seed_loop_fails_when_a_deck_fails(tmp_path, monkeypatch):
     assert not (tmp_path / ub.RECORD).exists()
 
 
-def test_the_deck_runs_on_klu_and_once_more_on_sparse_when_it_fails(tmp_path, monkeypatch):
-    """KLU by default; a deck that fails under KLU is run once more on the sparse solver, and one that
-    fails there too fails."""
+def test_the_deck_runs_on_sparse_and_klu_falls_back_to_sparse(tmp_path, monkeypatch):
+    """The sparse solver by default; with KLU chosen, a deck that fails under it is run once more on
+    the sparse solver, and one that fails there too fails."""
     setup = ub.UiSetup(1, 1, (16,) * 4)
-    assert ".options klu" in ub.deck(setup) and ".options sparse" not in ub.deck(setup)
-    assert ".options sparse" in ub.deck(setup, solver="sparse")
+    assert ".options sparse" in ub.deck(setup) and ".options klu" not in ub.deck(setup)
+    assert ".options klu" in ub.deck(setup, solver="klu")
+    monkeypatch.setattr(ub, "SOLVER", "klu")
     with pytest.raises(ValueError):
         ub.deck(setup, solver="nokit")
     seen = []

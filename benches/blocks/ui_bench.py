@@ -100,11 +100,14 @@ MAX_PARALLEL = 4
 # for, last
 JOB_PRIORITY = {"detector": 0, "table": 1, "train": 2, "seed_detector": 3, "deck": 4, "mid": 5}
 RUN_TIMEOUT_S = 1800
-# ngspice's matrix solver for the deck: KLU gave the same widths within 0.0001 ps in 8 to 11 % less CPU
-# (seed 1 at tt, mid trims, +4 ps: 58.0 against 63.0 and 63.5 against 71.6 CPU seconds, each pair
-# one after the other; scratch runs of 2026-12-20, transistors). An operating point that fails under
-# KLU is run again on the sparse solver.
-SOLVER = "klu"
+# ngspice's matrix solver for the deck: its own sparse solver. KLU gave the same widths within 0.0001 ps
+# in 8 to 11 % less CPU (seed 1 at tt, mid trims, +4 ps: 58.0 against 63.0 and 63.5 against 71.6 CPU
+# seconds, each pair one after the other; scratch runs of 2026-12-20, transistors), but on seed 1 at
+# -4 ps at tt its operating point failed gmin and source stepping and fell back to a transient
+# operating point: 448 CPU seconds, where the sparse solver took 71 with no stepping (the corrector
+# stage at tt of c1a3bc5, 2026-12-20). A deck that fails under KLU (solver="klu") is run again on the
+# sparse solver.
+SOLVER = "sparse"
 
 
 def parallel_jobs() -> int:
@@ -165,7 +168,7 @@ class UiResult:
     spread_ps: float
     setup: UiSetup
     latency_ps: float       # UI 0's start at the pad after its selection pulse's rise
-    solver: str = "klu"     # the matrix solver the deck ran on (SOLVER, or sparse after a failure)
+    solver: str = "sparse"  # the matrix solver the deck ran on (SOLVER, or sparse after a KLU failure)
 
 
 def _level(bit: int) -> str:
