@@ -462,3 +462,17 @@ transistors (schematic) at tt unless said otherwise.
     caller and the function it calls are committed together. And in a scratch signoff run a bench that
     exits non-zero under a fault was reported as no item going from pass to fail: under a fault a bench
     must print the failing figure and exit 0, as the blocks bench does under both circuit faults.
+91. **Bench modules reached each other through sys.path, and benches/lane.py and benches/model_bench.py
+    imported each other.** A module imported under its bare name (drv_bench) beside its package name,
+    or a script's own `__main__` copy, holds a second copy of its module state (drv_bench's memo of
+    boost runs, model_bench's of the driver's inputs) and of its classes. Fix: benches, benches.blocks
+    and benches.logic are one package; every bench imports another by its package name, a script run
+    by its path puts only the repository root on sys.path and runs the package's copy of itself; the
+    lane's counting constants live in benches/lane_deck.py, so model_bench no longer imports lane.py;
+    tests/test_bench_imports.py fails on a bare import, a module loaded under a bare name or an import
+    circle from benches.lane.
+92. **The UI-spread deck under KLU: one operating point took 448 CPU-s** (the corrector stage at tt of
+    c1a3bc5, seed 1 at -4 ps, transistors). Cause: under KLU the deck's operating point failed gmin
+    and source stepping and fell back to a transient operating point; the same deck on ngspice's
+    sparse solver converged at once (71 CPU-s). KLU had saved 8 to 11 % on decks that converged.
+    Fix: the deck runs on the sparse solver.
