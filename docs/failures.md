@@ -476,3 +476,30 @@ transistors (schematic) at tt unless said otherwise.
     and source stepping and fell back to a transient operating point; the same deck on ngspice's
     sparse solver converged at once (71 CPU-s). KLU had saved 8 to 11 % on decks that converged.
     Fix: the deck runs on the sparse solver.
+
+### Judged figures moved by the cost levers (notes 82 to 92)
+
+Each lever's check, before against after, on one deck or bench (transistors unless marked; scratch
+runs of 2026-12-20 on the commits named, each at the corner given). The CI run's figures against
+those of the CI run of 06e5c59 are in the README's results.
+
+| lever | figure (row) | before | after | runs |
+|---|---|---|---|---|
+| channel as 12.5 ps line segments (model) | stat_eye_height at ss (stat_eye_height) | 74.65 mV | 74.07 mV | model_bench on the same ss driver responses of d69c66c, the ladder channel against the segments of 24a3f9c |
+| lane deck: segments, tmax 2 ps, KLU, pre-roll, check from 4.1 ns (tt, codes 16 / 5 / 16-11-17-11) | far-end eye height (eye_height) | 126.31 mV | 125.56 mV | lane deck of d69c66c against ed206b6 |
+| same | far-end eye width (eye_width) | 0.9106 UI | 0.9091 UI | same |
+| same | energy (energy) | 0.8475 pJ/bit | 0.8477 pJ/bit | same |
+| same | model against transistors (model_agreement) | 0.59 % | 1.47 % | same, the model on full boost runs |
+| same | errors in 254 bits (prbs_errors) | 0 | 0 | same |
+| driver benches on the lane's clock path, ck0 loaded by ser16to4's pin, 2 ps steps (tt) | boost at code 0 (boost_low) | -1.713 dB | -1.673 dB | drv_bench of d69c66c against b2b7e26 |
+| same (tt) | boost at code 7 (boost_high) | 7.968 dB | 8.007 dB | same |
+| same (tt) | largest / least boost step (boost_step, boost_monotonic) | 1.756 / 0.919 dB | 1.755 / 0.911 dB | same |
+| same (ss, codes 26 / 6) | DC swing (dc_swing) | 307.9 mVppd | 307.8 mVppd | the CI run of 06e5c59 against drv_bench of b2b7e26 |
+| same (ss) | output impedance, high and low pad (output_impedance) | 48.3 / 47.5 ohm | 48.27 / 47.49 ohm | same |
+| same (ss) | return loss (return_loss) | 10.35 dB | 10.347 dB | same |
+| same (ss) | boost at code 0 / code 7 (boost_low, boost_high) | -2.89 / 6.06 dB | -2.776 / 6.194 dB | same |
+| same (ss) | largest / least step (boost_step, boost_monotonic) | 1.79 / 1.00 dB | 1.794 / 1.006 dB | same |
+| delay table at 2 ps, detector without select 3, decks from their operating point (ss) | UI spread, ten values (ui_spread) | 1.22 to 2.91 ps | 1.216 to 2.911 ps | the CI run of 06e5c59 against ui_bench of 660a902 |
+| logic bench on its own short runs | logic_timeout (now the out-of-range cases alone) | 5 | 2 | the CI run of 06e5c59 against logic_bench of 313c5cd |
+| same | logic_cases (a comparator-timing case added) | 16 | 17 | same |
+| RTL: training interlocked with idle | worst setup / hold slack (flow_setup, flow_hold) | +0.081 / +0.022 ns | +0.0734 / +0.0214 ns | the CI run of 06e5c59 against flow/run.sh of 319aa74 (standard cells, routed) |
