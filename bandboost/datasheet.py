@@ -849,7 +849,7 @@ BOOST_SUPPLIES = (
     ("vdd_cur", "the driver, tx_drv: pre-driver, DC driver, booster, both terminations"),
     ("far_cur", "the far-end termination, 50 ohm a side to vdd (part of the driver's current)"),
     ("mux_cur", "mux4"),
-    ("ck_cur", "the four clock buffers"),
+    ("ck_cur", "the clock path: four clock buffers and four dcc_dly at code 16"),
     ("bias_cur", "bias"),
 )
 
@@ -1037,7 +1037,7 @@ def generate(run_dir: Path, commit: str, run_name: str, root: Path = ROOT, pendi
                  for c in CORNERS}
     L += ["", "By supply, at each corner's boost code (" + ", ".join(f"{c} {codes[c]}" for c in CORNERS)
           + "), from the blocks stage's boost runs (`spec/blocks/C/drv/boost_CODE`; transistors): the driver "
-            "driven by mux4 and four clock buffers from the bench clocks, into 50 ohm a side; each supply's "
+            "driven by mux4 and the lane's clock path (clkbuf and dcc_dly) from the bench clocks, into 50 ohm a side; each supply's "
             "power averaged over the boost pattern's low-frequency periods and its 1010 run "
             "(drv_bench.boost_analysis), divided by 25 Gb/s. That pattern is not PRBS7: the lane's total "
             "above is the measured figure.", "",

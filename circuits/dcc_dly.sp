@@ -139,7 +139,10 @@
 * 8.99, 16.2 / 20.4 ps, dnl 0.16 / 0.08 / 0.50 ps, rise minus fall 0.60 / 0.32 / 1.30 ps.
 * CPU time of the delay table (clock_path.phase_delays, ngspice, one thread, tt, on this machine
 * with other runs beside it): 750 s with the 62 units and 8 start-up periods; 359 s merged
-* with 4 (381 s merged with 8; the seeds' runs, with more runs beside them, 406 to 459 s).
+* with 4 (381 s merged with 8; the seeds' runs, with more runs beside them, 406 to 459 s), all at
+* a 1 ps step, as are the figures of this header; at the 2 ps step the delay table now runs at,
+* 298 s against 502 s at 1 ps (tt, runs of 9c7171a), every delay 0.08 to 0.34 ps later, alike on
+* the four phases within 0.03 ps, steps within 0.08 ps.
 * Delay from the bench source (mid level, clkbuf included) to the spine, mean of rise and fall, ps:
 *   code                     0     4     8    12    15    16    20    24    28    31
 *   tt     ck90        30.4  32.9  35.8  38.9  41.2  42.0  45.1  48.2  51.3  53.6

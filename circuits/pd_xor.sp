@@ -82,7 +82,9 @@
 * Design figures (transistors, schematic)
 *   Bench: benches/blocks/pd_bench.py --corner C --out DIR [--seed N --nominal DIR/detector.json]:
 *   the lane's clock path (bench clocks -> dcc -> spines with mux4, ser16to4 and phase_det), two
-*   trim states (16, 20, 20, 12) and (16, 12, 12, 20), every select in each, 2.56 ns a select;
+*   trim states (16, 20, 20, 12) and (16, 12, 12, 20), every select in each, 2.56 ns a select
+*   (the figures below; the nominal run has since measured selects 0, 1 and 2 alone, the
+*   sequencer's, and the select-3 rows are from that earlier run);
 *   pairs from the rises at the spines; comparator offset by pd_cmp_offset.sp; pin charge and
 *   pd_xor's power by pd_pins.sp (sel 1). No mismatch unless a seed is named. Rise delays: bench
 *   source to spine at the first state's codes (dcc_dly and mux4 as in the tree at the run).

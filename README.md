@@ -47,15 +47,22 @@ design failures met so far, with cause and fix, in [docs/failures.md](docs/failu
 On a fresh machine with the tools below (ngspice 45, Icarus Verilog, Yosys, the ASAP7 kit under
 `$PDK_ROOT`, Python 3.11):
 
-    make lane CORNER=tt    # installs the Python packages, then at tt: the calibration blocks, the logic's
-                           # training on the corner's model, the model's boost choice, the driver's block
-                           # benches at those codes, and the whole transistor lane on them: errors, bits,
-                           # eye height and width, energy per bit, and the model's eye against the lane's
+    make lane CORNER=tt    # installs the Python packages, then at tt: the replica and comparator, the
+                           # logic's termination search, the model's boost choice on short boost runs,
+                           # the corrector's short model and the logic's trims on it, and the whole
+                           # transistor lane on those codes: errors, bits, eye height and width, energy
+                           # per bit, and the model's eye against the lane's (in OUT/lane)
+    make blocks CORNER=ss  # the blocks stage: calibration with its mismatch seeds, the termination
+                           # search, the model's boost choice and statistical eye, the driver's block
+                           # figures at those codes (in OUT/blocks)
+    make corrector CORNER=ss  # the corrector stage: the codes found again with the corrector's full
+                           # delay table and detector, then the UI widths at the pad after correction
+                           # over five mismatch seeds and +-4 ps of quadrature error (in OUT/corrector)
     make test              # installs the Python packages, then runs the tests (pytest)
     make logic             # the logic bench: the RTL in Icarus around the models of tt, ss and ff
     make model CORNER=ss   # the model at a corner: statistical eyes by code, the choice, PRBS31 long run
-    make wires2x           # the slow corner with every wire load doubled: blocks and lane at ss with
-                           # wire_scale 1 and 2, and the margin table docs/wires2x.md
+    make wires2x           # the slow corner with every wire load doubled: blocks, corrector and lane at
+                           # ss with wire_scale 1 and 2, and the margin table docs/wires2x.md
     make flow              # the logic's stock OpenROAD flow (asap7, slow and fast corners, 5 % derate)
                            # through detailed routing: violations, worst slacks, clock periods, derate
     make flowplot          # the routed logic of the flow run to docs/flow_routed.png (KLayout)
@@ -69,83 +76,104 @@ On a fresh machine with the tools below (ngspice 45, Icarus Verilog, Yosys, the 
                            # benches): prints the statistical eye and the code it would choose; a garbled,
                            # non-4-port, non-passive or short (below 25 GHz) file exits non-zero
 
-`make` alone lists every target. Run times in the CI run behind the figures below (8 cores, every
-bench at once; the tests took 2 minutes and `signoff run`'s spec stage 86; its faults stage, then
-running all four faults, had not ended when this was written, 25 minutes later; see the Sign-off
-section):
-- The blocks and lane stages at a corner run side by side; the lane deck alone took 40 to 46 minutes
-  beside the other benches (294 bits after 9.2 ns of start-up, the RTL's first word reaching the far
-  end at about 8.0 ns, on one core; 26 to 30 minutes in the run of 8c67d0d), and the UI-spread row
-  (five mismatch seeds, both signs, two processes) is the larger part of the blocks stage.
-- The logic bench: 54 minutes, nearly all of it the corrector's block runs at three corners (two at
-  once); Icarus takes about a minute.
-- The flow bench: 31 minutes on two threads beside the simulations (18.5 minutes in the run of
-  8c67d0d).
-- The faults stage reruns each planted fault's bench in a copy: the lane at tt, ss and ff (two at a
-  time), the blocks at ss, the logic bench and the flow, side by side. The flow's rerun took 953 s;
-  the others take near an hour or more each, the lane's two rounds about two hours. So three of the
-  four faults now run only with `signoff run --release` (signoff/pending, ci_time).
-- The specification aims CI at 30 minutes; this is far from it. What takes the time: the lane deck
-  (one ngspice run), the UI spread's mismatch loops, the blocks stage run again by the lane bench
-  (signoff's benches share no results), and the faults' reruns.
+`make` alone lists every target. `make lane CORNER=tt` from a fresh clone (of c1a3bc5, which runs the
+lane stage as the final tree does; an empty HOME, on 8 cores shared with one other bench run for part
+of the time) took 1,047 s of wall, 17.5 minutes, and 1,482 CPU-s: the code finding about 7 minutes,
+then the lane deck 647 s on one core (15.98 ns simulated, PRBS7 at the far end from 2.28 ns, 254 bits
+counted from 5.72 ns).
+
+Run times in the CI run behind the figures below (the CI run of 7a2142b, 8 cores, CI alone on the
+machine; every bench's wall and CPU are in the Sign-off section's cost table):
+- The tests: 1.6 minutes. signoff's spec stage: 48.5 minutes, eight corner runs at a time. Its faults
+  stage: 17.0 minutes, the four faults side by side. The whole CI: 67.4 minutes.
+- The blocks stage: 21 minutes a corner (the calibration with its seeds beside the code finding, eight
+  full boost runs at a 2 ps step, the driver's block benches).
+- The corrector stage: 27 to 40 minutes a corner, the longest (its full delay table and detector, the
+  short boost runs, then five seeds' detector runs and eleven UI decks, four at a time).
+- The lane stage: 35 to 38 minutes a corner beside the other benches, of which the lane deck 17 to 20
+  minutes on one core (10 to 11 minutes of CPU).
+- The logic bench: 9 minutes (its own short block runs at three corners, then 17 Icarus cases). The
+  flow bench: 22 minutes.
+- A machine of 2 cores would take about 3.6 hours (the total CPU over 2), past CI's 120 minutes; the
+  specification's aim of 30 minutes is not met either (signoff/pending, ci_time).
 
 ## Results
 
 Every figure below names its source. "Transistors" means schematic: ngspice on the ASAP7 models, with
 estimated junction areas and wire loads, no layout. "Model" means bandboost.model on the driver's
 transistor step responses. Unless a line says otherwise, every figure comes from `signoff run
-signoff/bandboost.toml`, run by `.ci/run` from a clean clone of commit 06e5c59 with an empty HOME on
-2026-12-19: 673 tests passed, then the spec stage **PASS, 26 of 26 rows met** (the two stretch rows
-are printed and gate nothing: one met, one missed); its faults stage was still running when this was
-written, so that run has no verdict line here. Every figure of the table equals
-that of the earlier run of 8c67d0d (the circuits and the benches' stages are the same). The codes
-were found in that run,
-and none is set by hand:
+signoff/bandboost.toml`, run by `.ci/run` from a clean clone of commit 7a2142b with an empty HOME on
+2026-12-20 (call it the CI run of 7a2142b): 874 tests passed, then **SIGNOFF PASS**: the spec stage passed 27 of 27 rows in 48.5 minutes and the faults stage caught all four faults in 17.0 minutes; the whole CI took 67.4 minutes. The stretch rows are
+printed and gate nothing (one met, one missed). The codes were found in that run, and none is set by
+hand:
 
 - **Termination code:** found by the logic, the RTL in Icarus. Its sequencer searched against the
   corner's model. That model came from that run's own transistor runs: the replica's table, and the
-  comparator's offset measured with no mismatch (-0.03, -0.06 and -0.03 mV at tt, ss and ff).
-- **Delay trims:** found by the same RTL on the corrector's model from that run's transistor runs: the
-  delay table of each phase by code (dcc with the lane's loads) and the phase detector's gain and
-  offsets (no mismatch), with the bench clocks' +4 ps of quadrature error (ck90 and ck270 late). The
-  sequencer keeps the code nearest balance for edges 1 and 3 (the reference edge one code up during
-  their search) and the lowest code reading 1 for edge 2 (failure note 78).
-- **Boost code:** chosen by the model as the widest statistical eye, then written by the logic.
+  comparator's offset measured with no mismatch (-0.03, -0.06 and -0.03 mV at tt, ss and ff). Each of
+  the blocks, corrector and lane benches finds it again on its own runs; they agree.
+- **Boost code:** chosen by the model as the widest statistical eye, then written by the logic: in the
+  blocks stage on the full boost runs, in the corrector and lane stages on short boost runs (the step
+  responses alone); the three choices agree at every corner.
+- **Delay trims:** found by the same RTL on the corrector's model, with the bench clocks' +4 ps of
+  quadrature error (ck90 and ck270 late). The corrector stage's model is the full one: the delay table
+  of each phase at every code (dcc with the lane's loads) and the phase detector's gain and offsets in
+  the lane's clock path (no mismatch). The lane stage's is the logic bench's short one: one clock-path
+  run at codes 0, 16 and 31 (a straight line between them) and pd_xor with cmp alone; its trims lie
+  within one code of the full model's (the same at tt and ss, one code apart at ff). The sequencer
+  keeps the code nearest balance for edges 1 and 3 (the reference edge one code up during their
+  search) and the lowest code reading 1 for edge 2 (failure note 78).
 - **The lane's bits** come from the RTL (its PRBS7 generator and 32:16 stage) in Icarus inside ngspice
-  (XSPICE d_cosim), clocked by the lane's own ckw; the far end is compared with what the RTL sent. The
-  lane runs on the corrected clocks, with the +4 ps of quadrature error on the bench clocks.
+  (XSPICE d_cosim), clocked by the lane's own ckw after a bench pre-roll of its reset (nine bench
+  clock pulses, then ckw; the RTL untouched); the far end is compared with what the RTL sent. The lane
+  runs on the corrected clocks, with the +4 ps of quadrature error on the bench clocks, through the
+  channel as lossless line segments with their loss cells.
 
 | row | limit | tt | ss | ff | source | met? |
 |---|---|---|---|---|---|---|
 | codes (termination, boost) | | 16, 5 | 26, 6 | 8, 5 | logic on model | |
-| delay trims found, phases 0 / 90 / 180 / 270 (+4 ps) | | 16 / 11 / 17 / 11 | 16 / 13 / 17 / 13 | 16 / 10 / 17 / 10 | logic on model | |
+| delay trims found, phases 0 / 90 / 180 / 270 (+4 ps), corrector stage | | 16 / 11 / 17 / 11 | 16 / 13 / 17 / 13 | 16 / 10 / 17 / 10 | logic on model | |
+| the lane stage's trims (the short corrector model) | | 16 / 11 / 17 / 11 | 16 / 13 / 17 / 13 | 16 / 9 / 17 / 9 | logic on model | |
 | PRBS7 errors at the far end, bits compared | 0 in at least 254 | 0 in 254 | 0 in 254 | 0 in 254 | transistors | yes |
-| far-end eye height (mV, at the 0 V threshold) | at least 35 at ss | 126.3 | 118.1 | 137.5 | transistors | yes |
-| far-end eye width (UI, at the 0 V threshold) | at least 0.40 at ss | 0.911 | 0.882 | 0.901 | transistors | yes |
-| energy per bit, every supply (pJ/bit) | at most 2.0 at tt | 0.847 | 0.745 | 1.020 | transistors | yes |
-| model's far-end eye height (mV), same bits and codes | | 127.1 | 106.5 | 136.6 | model | |
-| model against transistors, eye height (%) | at most 20 | 0.59 | 9.86 | 0.64 | both | yes |
-| DC swing into 100 ohm at the pad (mVppd) | at least 300 at ss | 318.3 | 307.9 | 324.4 | transistors | yes |
+| far-end eye height (mV, at the 0 V threshold) | at least 35 at ss | 125.6 | 117.8 | 133.0 | transistors | yes |
+| far-end eye width (UI, at the 0 V threshold) | at least 0.40 at ss | 0.909 | 0.876 | 0.907 | transistors | yes |
+| energy per bit, every supply (pJ/bit) | at most 2.0 at tt | 0.848 | 0.745 | 1.020 | transistors | yes |
+| model's far-end eye height (mV), same bits and codes | | 127.0 | 105.5 | 136.3 | model | |
+| model against transistors, eye height (%) | at most 20 | 1.13 | 10.44 | 2.49 | both | yes |
+| DC swing into 100 ohm at the pad (mVppd) | at least 300 at ss | 318.3 | 307.8 | 324.4 | transistors | yes |
 | output impedance of each side (ohm); high and low pad, both data states | 47 to 53 | 49.3, 48.7 | 48.3, 47.5 | 49.1, 48.3 | transistors | yes |
 | differential return loss, 0.1 to 6.25 GHz (dB), both data states | at least 10 | 10.47 | 10.35 | 10.55 | transistors | yes |
 | mode conversion, differential to common (dB) | | -43.1 | -43.5 | -42.0 | transistors | |
-| boost at 12.5 GHz over 781 MHz, code 0 (dB) | at most 0 | -1.71 | -2.89 | -1.33 | transistors | yes |
-| boost at code 7 (dB) | at least 6 | 7.97 | 6.06 | 8.34 | transistors | yes |
+| boost at 12.5 GHz over 781 MHz, code 0 (dB) | at most 0 | -1.67 | -2.78 | -1.32 | transistors | yes |
+| boost at code 7 (dB) | at least 6 | 8.01 | 6.19 | 8.36 | transistors | yes |
 | largest boost step (dB) | at most 2 | 1.76 | 1.79 | 1.79 | transistors | yes |
-| smallest boost step (dB) | at least 0 | 0.92 | 1.00 | 0.59 | transistors | yes |
+| smallest boost step (dB) | at least 0 | 0.91 | 1.01 | 0.59 | transistors | yes |
 | UI spread after correction (ps), worst of 5 mismatch seeds x +-4 ps (10 values each) | at most 3 | 2.09 (from 0.80) | 2.91 (from 1.22) | 1.94 (from 0.68) | transistors | yes |
 | UI spread at mid trims, no correction (ps), seed 1, +4 ps | | 9.10 | 10.26 | 8.89 | transistors | |
-| logic bench: failures, cases, time-out cases, unknown bits after reset | 0, >= 6, >= 1, 0 | 0, 16, 5, 0 | | | Icarus on models | yes |
-| the logic's stock flow: violations, worst setup and hold slack (ns), word and serial periods (ns), derate (%) | 0, >= 0, >= 0, <= 1.28, <= 0.64, >= 5 | 0, +0.081, +0.022, 1.28, 0.64, 5 | | | standard cells, routed | yes |
-| return loss at 12.5 GHz (dB), stretch | at least 8 | 5.70 | 5.63 | 5.83 | transistors | no |
-| statistical-eye width at an estimated 1e-12 (UI), stretch | at least 0.25 at ss | 0.693 | 0.663 | 0.677 | model | yes |
-| statistical-eye height at an estimated 1e-12 (mV) | | 91.6 | 74.6 | 99.2 | model | |
+| the pad's UI spread in the driver's boost runs (ps; exact quadrature, trims at 16, the chosen code) | | 0.82 | 1.13 | 0.71 | transistors | |
+| logic bench: failures, cases, time-out cases (references outside the trim range), unknown bits after reset | 0, >= 6, >= 1, 0 | 0, 17, 2, 0 | | | Icarus on models | yes |
+| the logic's stock flow: violations, worst setup and hold slack (ns), word and serial periods (ns), derate (%) | 0, >= 0, >= 0, <= 1.28, <= 0.64, >= 5 | 0, +0.073, +0.021, 1.28, 0.64, 5 | | | standard cells, routed | yes |
+| return loss at 12.5 GHz (dB), stretch | at least 8 | 5.71 | 5.63 | 5.84 | transistors | no |
+| statistical-eye width at an estimated 1e-12 (UI), stretch | at least 0.25 at ss | 0.714 | 0.682 | 0.699 | model | yes |
+| statistical-eye height at an estimated 1e-12 (mV) | at least 35 at ss | 91.3 | 74.0 | 98.5 | model | yes |
 | PRBS31 through the model: bits, errors (an estimate) | | 1.0484 million, 0 | 1.0484 million, 0 | 1.0484 million, 0 | model | |
 | calibration error, worst of 5 mismatch seeds (ohm) | | +0.96 (code 15) | -1.23 (code 27) | +0.93 (code 7) | transistors | |
 
+What moved against the CI run of 06e5c59, and why (docs/failures.md gives each lever's own check):
+the lane's eye lost 0.7 mV at tt and 0.3 mV at ss, and the model's agreement went from 0.59 / 9.86 /
+0.64 % to 1.13 / 10.44 / 2.49 % (the lane deck at a 2 ps step, the channel as line segments, whose
+pulse is within 0.09 % of its distributed line where the ladder was 6.9 % off); the boost at code 7
+at ss rose from 6.06 to 6.19 dB and code 0 from -2.89 to -2.78 dB (the driver benches on the lane's
+clock path with ck0 loaded by ser16to4's measured pin, no longer the 3 fF estimate; 2 ps steps);
+the statistical eye moved with the channel (at ss, code 6 in both runs, height 74.6 to 74.0 mV and
+width 0.663 to 0.682 UI); logic_timeout counts only the references
+outside the trim range (5 to 2) and a comparator-timing case was added (16 to 17 cases); the flow's
+slacks moved with the RTL's idle interlock (+0.081 / +0.022 to +0.073 / +0.021 ns). The UI spread,
+the swing, the output impedance and the return loss are unchanged to the printed digit.
+
 Notes on the table:
 
-- **The UI spread** is judged on all ten values a corner (five seeds, each at +4 and -4 ps of
+- **The UI spread** is the corrector bench's (`benches/lane.py corrector`). It is judged on all ten
+  values a corner (five seeds, each at +4 and -4 ps of
   quadrature error on ck90 and ck270), each the spread of the four UI widths at the pad, through the
   clock path, mux4 and the driver on transistors, on the trims the RTL found on that seed's
   corrector model (15 mV threshold mismatch on every transistor of dcc and phase_det; pd_xor's pulse
@@ -172,18 +200,19 @@ Notes on the table:
 - **Model assumptions:** 0.4 ps rms random jitter, 0.5 mV rms noise, the project's channel, and a far
   end of 50 ohm and 200 fF a side. Its long run counts no errors in about a million PRBS31 bits at each
   corner. That is an estimate under those assumptions, not a measured rate.
-- **Short lane runs:** each transistor lane run compared 254 bits. That shows those bits were right;
-  it proves no low error rate.
+- **Short lane runs:** each transistor lane run compared 254 bits, after at least 77 UI of PRBS7 had
+  reached the far end (86 at tt and ff, 77 at ss; a run with fewer than 70 fails). That shows those
+  bits were right; it proves no low error rate.
 - **Energy** counts the lane's supply and the far-end termination supply over the counted bits. The
   DC-coupled receiver's termination carries part of the driver's current, so it is included. The bench
   clock generator and the bench model of the logic are not counted.
 
 Margins that are thin, all at ss:
 - UI spread after correction: 2.91 ps, 0.09 ps inside the 3 ps limit (seed 4, +4 ps).
-- Boost at code 7: 0.06 dB over its limit (0.16 dB before mux4's selection was made from rises only:
-  its pulses now overlap by an inverter's delay, and its output edges are 2 ps slower at ss).
+- Boost at code 7: 0.19 dB over its limit (0.06 dB in the CI run of 06e5c59, when the driver benches'
+  ck0 carried a 3 fF estimate for ser16to4's pin and no dcc_dly; failure note 85).
 - Output impedance: the low pad is 0.49 ohm over 47.
-- DC swing: 7.9 mVppd over 300.
+- DC swing: 7.8 mVppd over 300.
 
 The calibration's mismatch case is not judged by any row. With the worst comparator seed, the
 termination lands one code off: 27 instead of 26 at ss. At code 27 the low pad would be about 0.8 ohm
@@ -195,21 +224,22 @@ The boost at 12.5 GHz over 781.25 MHz, by code (transistors, the same run; dB):
 
 | code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| tt | -1.71 | -0.13 | 1.17 | 2.63 | 3.91 | 5.29 | 7.05 | 7.97 |
-| ss | -2.90 | -1.73 | -0.73 | 0.44 | 1.52 | 2.75 | 4.54 | 6.06 |
-| ff | -1.34 | 0.45 | 1.88 | 3.44 | 4.79 | 6.20 | 7.75 | 8.34 |
+| tt | -1.67 | -0.08 | 1.22 | 2.68 | 3.96 | 5.34 | 7.10 | 8.01 |
+| ss | -2.78 | -1.61 | -0.60 | 0.58 | 1.66 | 2.89 | 4.69 | 6.19 |
+| ff | -1.32 | 0.47 | 1.90 | 3.46 | 4.81 | 6.23 | 7.77 | 8.36 |
 
 The statistical-eye width at an estimated 1e-12 by code, from the model in the same run (UI; the model
 chooses the widest, the lower code on a tie):
 
 | code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0 | 0 | 0 | 0.441 | 0.626 | **0.693** | 0.651 | 0.578 |
-| ss | 0 | 0 | 0 | 0.168 | 0.479 | 0.659 | **0.663** | 0.583 |
-| ff | 0 | 0 | 0 | 0.446 | 0.618 | **0.677** | 0.663 | 0.612 |
+| tt | 0 | 0 | 0 | 0.415 | 0.610 | **0.714** | 0.672 | 0.596 |
+| ss | 0 | 0 | 0 | 0.024 | 0.455 | 0.651 | **0.682** | 0.599 |
+| ff | 0 | 0 | 0 | 0.422 | 0.604 | **0.699** | 0.682 | 0.627 |
 
 Where the power goes at tt (transistors; the driver's block benches `drv_bench.py op` and `prbs`, run
-on the same circuits, not in the signoff run):
+on the same circuits before their clocks came through the lane's clock path, not in the signoff run;
+the clock buffers' row is clkbuf alone, without dcc_dly):
 
 | block | mW |
 |---|---|
@@ -220,30 +250,31 @@ on the same circuits, not in the signoff run):
 | mux4 | 0.23 |
 | clock buffers | 0.08 |
 
-The whole lane draws 0.847 pJ/bit at tt (about 21.2 mW at 25 Gb/s), measured by the lane run of the CI run of 06e5c59.
+The whole lane draws 0.848 pJ/bit at tt (about 21.2 mW at 25 Gb/s), measured by the lane run of the CI run of 7a2142b.
 
-The far-end eye at the typical corner (transistors, the lane bench at tt of the CI run of 8c67d0d,
+The far-end eye at the typical corner (transistors, the lane bench at tt of the CI run of 7a2142b,
 boost code 5, trims 16 / 11 / 17 / 11):
 
 ![far-end eye at tt](docs/eye_tt.png)
 
-The model's statistical eye and bathtub at the slow corner (model, driver edges from transistors):
+The model's statistical eye and bathtub at the slow corner (model, driver edges from transistors: the
+blocks bench at ss of the CI run of 7a2142b, its model inputs):
 
 ![statistical eye at ss](docs/stat_eye_ss.png)
 
-A training trace of the logic at ss: the RTL in Icarus on the slow corner's model, from the logic bench
-of the CI run of 8c67d0d. It shows the termination search against the replica's table, then the three delay
-trims on the corrector's model (delay tables and detector from transistors, no mismatch, +4 ps of
-quadrature error).
+A training trace of the logic at ss: the RTL in Icarus on the slow corner's model, from a run of the
+logic bench of 313c5cd (outside signoff). It shows the termination search against the replica's table,
+then the three delay trims on the logic bench's corrector model (its short delay run and pd_xor with
+cmp alone, transistors, no mismatch, +4 ps of quadrature error).
 
 ![training trace](docs/training_trace.png)
 
 The UI widths at the pad before and after correction, and the spread after correction for every seed
-and sign at tt, ss and ff (transistors, the blocks benches of the CI run of 8c67d0d; `make uiplot`):
+and sign at tt, ss and ff (transistors, the corrector benches of the CI run of 7a2142b; `make uiplot`):
 
 ![UI widths](docs/ui_widths.png)
 
-The channel's loss (model, the lumped ladder that the lane simulates):
+The channel's loss (model, the line segments and loss cells that the lane simulates, bandboost/channel.py):
 
 ![channel loss](docs/channel_loss.png)
 
@@ -276,8 +307,13 @@ the training sequence and its time-outs, every row at tt, ss and ff with its mar
 doubled-wire margins, energy per bit by supply, the boost and statistical-eye tables, the model's
 agreement, the bits simulated and the open items.
 
+The sheet of the CI run of 7a2142b was generated after that run, from its output folder, with the
+sources as committed after it (pending and the supply names of its energy table).
+
 What is not yet met or built is in [signoff/pending](signoff/pending), each item with its reason, and
-CI prints that list: `ci_time` alone, CI's run time against the specification's aim (below).
+CI prints that list: `ci_time`, CI's run time and CPU against the aim (the Sign-off section's cost
+table), and `drv_clock_loads`, the phase detector's clock pins that the driver's benches leave off
+their clock lines.
 
 ## Sign-off
 
@@ -285,31 +321,63 @@ The project needs the `signoff` command (installed on this machine; `signoff hel
 benches against the specification's locked limits (`signoff/bandboost.limits.toml`, an equal copy of
 the locked file, included by `signoff/bandboost.toml`). Only a last line of **SIGNOFF PASS** is
 signed off; SIGNOFF OPEN means that everything that failed is on the pending list, and it is not a
-sign-off. CI (`.ci/run`) checks that the tools it uses are there (ngspice with its Icarus bridge, Icarus,
-Yosys, OpenROAD and OpenROAD-flow-scripts at `$FLOW_HOME`, signoff),
-installs the Python packages, prints the tools' versions, runs `make test`, then `signoff run` on each
-configuration in `signoff/`, and prints `signoff/pending`; it fails on a failed test, SIGNOFF FAIL or
-SIGNOFF ERROR. The last clean-clone run, of 06e5c59 on 2026-12-19, passed 673 tests, and its spec
-stage passed 26 of 26 rows (86 minutes). Its faults stage was still running, with all four faults,
-when this was written; what it had shown by then is in the table below. The run before it, of
-a16147f, ended in ERROR: the logic and flow benches timed out on a machine shared with other runs
-(failure note 81).
+sign-off. CI (`.ci/run`) checks that the tools it uses are there (ngspice with its Icarus bridge,
+Icarus, Yosys, OpenROAD and OpenROAD-flow-scripts at `$FLOW_HOME`, signoff), installs the Python
+packages, prints the tools' versions, runs `make test`, then `signoff run` on each configuration in
+`signoff/` (its spec stage, then its faults stage), prints `signoff/pending`, and ends with the cost
+table (`python3 -m bandboost.cost`); it fails on a failed test, on SIGNOFF FAIL or SIGNOFF ERROR, and
+on a missing cost figure.
+
+signoff runs five benches: `blocks`, `corrector` and `lane` (the three stages of benches/lane.py) at
+tt, ss and ff, `logic` and `flow` once. Each simulates only what its rows read, and they share no
+results: each stage finds the codes again on its own runs.
 
 The four faults (`[[fault]]` in signoff/bandboost.toml, patches in tests/faults/) are slips a designer
 could make. signoff plants each in a copy of the project and must see its named row, met on the clean
-design, fail. The layout fault runs in every CI run; the other three run only with `signoff run
---release`, because their reruns would take CI past its 120 minutes (signoff/pending, ci_time):
+design, fail. All four run in every CI run, side by side with 2 of the 8 cores each, each rerunning
+only its row's bench at its row's corners:
 
-| fault | slip | row | clean | with the slip (faults stage of the run of 06e5c59) |
+| fault | slip | row (bench, corners rerun) | clean (spec stage) | with the slip (faults stage of the CI run of 7a2142b) |
 |---|---|---|---|---|
-| top_dc_bias_from_predriver_line | the top feeds the DC driver's bias port from the pre-driver's line; the driver benches, which the model's responses come from, are untouched | model_agreement (lane) | 0.59 / 9.86 / 0.64 % | tt 112 % (the lane's eye 59.9 mV against the model's 127.1): the row fails at tt; ss 19.4 %; ff still running when written |
-| dcdrv_tail_fins_mistyped | the DC driver's tail typed with 375 fins for 735 | dc_swing at ss (blocks) | 307.9 mVppd | 164.8 mVppd: caught (FAIL dc_swing, 2409 s) |
-| term_search_count_cleared | the termination search's decision count cleared on every decision, so its time-out never fires | logic_failures (logic) | 0 | 24 failed checks: caught (FAIL logic_failures, 1882 s); timeout_flagged fell from 5 to 2, as its patch says |
-| ckw_period_mistyped | the serialiser clock's period typed 740 ps for 640 in the flow's SDC | flow_serial_clock (flow) | 0.64 ns | 0.74 ns: caught (FAIL flow_serial_clock, 953 s) |
+| dcdrv_tail_fins_mistyped | the DC driver's tail typed with 375 fins for 735 | dc_swing (blocks at ss) | 307.8 mVppd | 164.6 mVppd at the model's code 4: caught (FAIL dc_swing, 627 s) |
+| booster_hp_cap_decade_short | the booster's high-pass capacitors typed 29 fF for 290 fF; the blocks bench's boost runs, which the model's step responses come from, simulate the booster | stat_eye_height (blocks at ss) | 74.0 mV | -70.8 mV, every code's eye closed and the choice falling to code 0 (boost at code 7 0.49 dB): caught (FAIL stat_eye_height, 642 s) |
+| term_search_count_cleared | the termination search's decision count cleared on every decision, so its time-out never fires | logic_failures (logic) | 0 | 24 failed checks (the three cases that must end in that time-out never end); timeout_flagged fell from 2 to 0, so logic_timeout fails too: caught (FAIL logic_failures, 435 s) |
+| ckw_period_mistyped | the serialiser clock's period typed 740 ps for 640 in the flow's SDC | flow_serial_clock (flow) | 0.64 ns | 0.74 ns (and the word clock 1.48 ns): caught (FAIL flow_serial_clock, 1019 s) |
 
-The blocks stage runs twice at each corner, once for `blocks`
-and once, without its mismatch loops and block figures, for `lane`, because signoff's benches share no
-results.
+### What CI costs
+
+`.ci/run` ends with the cost table of its run (bandboost/cost.py): every bench run's own wall and
+CPU seconds, from the cost line its log ends with (user and system CPU of the bench and of every child
+it reaped: ngspice, Icarus, OpenROAD, workers). That of the CI run of 7a2142b (8 cores, CI alone on the
+machine):
+
+| stage | bench | tt | ss | ff |
+|---|---|---|---|---|
+| spec | blocks: wall, CPU (s) | 1269, 1317 | 1271, 1329 | 1284, 1374 |
+| spec | corrector | 2346, 3470 | 2391, 3720 | 1641, 3400 |
+| spec | lane | 2140, 1437 | 2085, 1407 | 2263, 1545 |
+| spec | logic (once) | 540, 524 | | |
+| spec | flow (once) | 1303, 1327 | | |
+| fault dcdrv_tail_fins_mistyped | blocks | | 627, 1383 | |
+| fault booster_hp_cap_decade_short | blocks | | 642, 1384 | |
+| fault term_search_count_cleared | logic (once) | 435, 685 | | |
+| fault ckw_period_mistyped | flow (once) | 1019, 1585 | | |
+
+- Totals: the spec stage 20,849 CPU-s, the faults stage 5,036 CPU-s, **25,885 CPU-s in all (7.19
+  CPU-hours)**. signoff's own wall: the spec stage 2,912 s (48.5 minutes), the faults stage 1,022 s
+  (17.0 minutes); the tests took 1.6 minutes; **the whole CI 4,042 s (67.4 minutes)**.
+- A 2-core machine would take about the total CPU over 2: 12,942 s (3.6 hours), past CI's 120
+  minutes.
+- Against the CI of d964d2b (the spec stage alone about 40,600 CPU-s and 117 minutes, three faults
+  only with `--release`), the spec stage takes half the CPU and every fault runs. It misses the aim of
+  at most 60 minutes and 6 CPU-hours (and the goal of 30 minutes and 3 CPU-hours): signoff/pending,
+  ci_time.
+- Where it goes: the corrector stage is 51 % of the spec stage: per corner its code finding (about
+  1,200 CPU-s: eight short boost runs, the full delay table and the nominal detector, 17.7 ns) and
+  its UI spread (about 2,300: five seeded detector runs of 8.4 ns, about 280 CPU-s each, and eleven
+  decks of about 70). signoff starts the corner runs in the order of the locked rows, eight at once, so
+  the corrector at ff and the flow began only when the blocks ended, 21 minutes in, and the corrector
+  at ff ended the spec stage.
 
 ## Layout
 
@@ -317,14 +385,15 @@ results.
 |---|---|
 | `circuits/` | one leaf block a file (`.subckt` with the ports of docs/blocks.md), and the composite levels `dcc.sp`, `phase_det.sp`, `tx_drv.sp`, `rcal.sp`, `bandboost_tx.sp`; the pad coils `pad_coil.sp` and `tcoil.sp` with the driver variants that hold them, `tx_drv_coil.sp` and `tx_drv_tcoil.sp` (not in the lane) |
 | `rtl/` | the logic, one SystemVerilog module a file (top `bbtx_logic`): PRBS7 and PRBS31 generators, the word source, the 32:16 stage, the register block, the sequencer |
-| `benches/lane.py`, `benches/lane_deck.py`, `benches/lane_logic.sv` | the command bench: calibration blocks, the corrector's blocks, training, the model's choice, the driver's block benches, the UI spread over mismatch seeds, then the whole lane deck, its words from the RTL through d_cosim (`lane_logic.sv` is the bench's wrapper of the RTL) |
+| `benches/lane.py`, `benches/lane_deck.py`, `benches/lane_logic.sv` | the command bench in three stages that signoff runs as three benches: `blocks` (calibration, the termination search, the model's boost choice, the driver's block benches), `corrector` (the codes, then the UI spread over mismatch seeds) and `lane` (the codes on the corrector's short model, then the whole lane deck in `lane_deck.py`, its words from the RTL through d_cosim; `lane_logic.sv` is the bench's wrapper of the RTL); each stage's last line is its cost |
 | `benches/wires2x.py` | the doubled-wire-load run at ss and its margin table (`make wires2x`) |
 | `benches/blocks/coil_bench.py` | the pad coils' bench: the driver's cap, boost and output-impedance decks with `tx_drv_coil` or `tx_drv_tcoil` put in, beside the driver without coils (failure note 80; no lane or signoff cell uses the coils) |
 | `bandboost/datasheet.py` | the datasheet's generator (`make datasheet`): docs/datasheet.md from one signoff run and the sources |
-| `tests/faults/` | the four planted slips that signoff applies to copies of the project (`[[fault]]` in signoff/bandboost.toml), each a patch whose first lines say it is a deliberate test bug |
+| `bandboost/cost.py` | the cost table that `.ci/run` ends with: each bench run's wall and CPU seconds from the cost line its log ends with, for the spec stage and each fault's rerun, their totals, the CPU over 2 cores and CI's wall |
+| `tests/faults/` | the four planted slips that signoff applies to copies of the project in every run (`[[fault]]` in signoff/bandboost.toml), each a patch whose first lines say it is a deliberate test bug |
 | `flow/` | the logic's stock OpenROAD flow: `run.sh` (ORFS on asap7), `config.mk`, the SDC in ps, the scripts before and after the clock tree, the report run in the final database, `read_reports.py` (the bench's figures) and `plot_routed.py` |
-| `benches/blocks/` | the block benches (decks and their scripts: drv_bench, rcal_bench, term_bench, clock_path and dcc_bench, pd_bench, ui_bench, ...) |
-| `benches/logic/` | the logic bench (`tb.sv`, `logic_bench.py`) and the training-trace plot |
+| `benches/blocks/` | the block benches, the package `benches.blocks` (decks and their scripts: drv_bench, rcal_bench, term_bench, clock_path and dcc_bench, pd_bench, ui_bench, ...); `benches`, `benches.blocks` and `benches.logic` are one package: a bench imports another by its package name, and a script run by its path puts only the repository root on sys.path |
+| `benches/logic/` | the logic bench, the package `benches.logic` (`tb.sv`, `logic_bench.py`, its own short decks such as `pd_alone.sp`) and the training-trace plot |
 | `benches/model_bench.py` | the model at a corner: figures, long runs, the statistical-eye plot |
 | `benches/channel.sp` | the channel subcircuit, generated by `make channel` from `bandboost/channel.py` |
 | `bandboost/` | the Python package: channel model, the link model (`model.py`, `stateye.py`), PRBS, raw-file reader, eye, measurements, lane check, run folders, mismatch seeds instance by instance (`mismatch.py`) |
