@@ -159,7 +159,9 @@ hand:
 | calibration error, worst of 5 mismatch seeds (ohm) | | +0.96 (code 15) | -1.23 (code 27) | +0.93 (code 7) | transistors | |
 
 What moved against the CI run of 06e5c59, and why (docs/failures.md gives each lever's own check):
-the lane's eye lost 0.7 mV at tt and 0.3 mV at ss, and the model's agreement went from 0.59 / 9.86 /
+the lane's eye lost 0.7 mV at tt, 0.3 mV (and 0.006 UI) at ss and 4.5 mV at ff (137.5 to 133.0;
+the lane stage's trims at ff, 16 / 9 / 17 / 9 on the short corrector model, lie one code off the full
+model's), and the model's agreement went from 0.59 / 9.86 /
 0.64 % to 1.13 / 10.44 / 2.49 % (the lane deck at a 2 ps step, the channel as line segments, whose
 pulse is within 0.09 % of its distributed line where the ladder was 6.9 % off); the boost at code 7
 at ss rose from 6.06 to 6.19 dB and code 0 from -2.89 to -2.78 dB (the driver benches on the lane's
@@ -168,7 +170,8 @@ the statistical eye moved with the channel (at ss, code 6 in both runs, height 7
 width 0.663 to 0.682 UI); logic_timeout counts only the references
 outside the trim range (5 to 2) and a comparator-timing case was added (16 to 17 cases); the flow's
 slacks moved with the RTL's idle interlock (+0.081 / +0.022 to +0.073 / +0.021 ns). The UI spread,
-the swing, the output impedance and the return loss are unchanged to the printed digit.
+the output impedance, the return loss and the mode conversion are unchanged to the printed digit, and
+the DC swing at ss moved by 0.1 mVppd (307.9 to 307.8).
 
 Notes on the table:
 
@@ -329,8 +332,10 @@ table (`python3 -m bandboost.cost`); it fails on a failed test, on SIGNOFF FAIL 
 on a missing cost figure.
 
 signoff runs five benches: `blocks`, `corrector` and `lane` (the three stages of benches/lane.py) at
-tt, ss and ff, `logic` and `flow` once. Each simulates only what its rows read, and they share no
-results: each stage finds the codes again on its own runs.
+tt, ss and ff, `logic` and `flow` once. Each simulates what its rows read, and they share no results:
+each stage finds the codes again on its own runs. Beyond its rows, the blocks stage also runs the
+calibration's five mismatch seeds (information: the calibration error in the results; about 275
+CPU-s at tt).
 
 The four faults (`[[fault]]` in signoff/bandboost.toml, patches in tests/faults/) are slips a designer
 could make. signoff plants each in a copy of the project and must see its named row, met on the clean
