@@ -60,6 +60,7 @@ BENCH_SOURCE = {
 # Figures whose source differs from their bench's.
 FIGURE_SOURCE = {
     "blocks.stat_eye_width_ui": "model",
+    "blocks.stat_eye_height_mv": "model",
     "lane.model_error_pct": "model against transistors",
 }
 

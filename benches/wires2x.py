@@ -48,6 +48,7 @@ _FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = ([-+]?(?:\d+\.?\d*|\.\d+)(?:[
 # Rows whose figure is not a transistor figure alone.
 SOURCE = {
     "blocks.stat_eye_width_ui": "model",
+    "blocks.stat_eye_height_mv": "model",
     "lane.model_error_pct": "model against transistors",
 }
 

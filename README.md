@@ -284,12 +284,15 @@ The channel's loss (model, the line segments and loss cells that the lane simula
 ### The slow corner with every wire load doubled
 
 [docs/wires2x.md](docs/wires2x.md) is the table of `make wires2x` (transistors unless marked): the
-blocks and lane benches at ss with every wire load doubled (runs of a16147f), beside the ss values of
-the CI run of 06e5c59 (the same circuits and stages). With every wire load doubled **every row judged
-at ss is met**. The margins that moved most: the far-end eye height lost 4.2 mV (118.1 to 113.9), the
-eye width 0.023 UI, the boost at code 7 0.043 dB (its margin now 0.019 dB, the thinnest), return loss
-0.02 dB. The UI spread came out 0.13 ps lower (2.78 ps against 2.91); the trims of each seed were
-not compared between the two runs.
+blocks, corrector and lane stages at ss with every wire load doubled (runs of a clean clone of 9eb0c93,
+outside signoff, which runs the benches as 7a2142b does), beside the ss values of the CI run of
+7a2142b. With every wire load doubled **every row judged at ss is met**. The margins that moved most:
+the far-end eye height lost 13.4 mV (117.8 to 104.5) and its width 0.053 UI; the boost at code 7
+0.038 dB (its margin now 0.156 dB); return loss 0.02 dB; the statistical eye's height 0.6 mV. The UI
+spread came out 0.13 ps lower (2.78 ps against 2.91), and the model's agreement closer (0.66 % against
+10.44 %: the lane's eye fell toward the model's, whose driver responses the doubled loads move less);
+the trims of each seed were not compared between the two runs. Its runs took 1,305, 3,903 and 1,438
+CPU-s (blocks, corrector, lane), 10, 22 and 22 minutes side by side.
 
 ### Return loss at 12.5 GHz: the pad coils
 
