@@ -290,7 +290,7 @@ outside signoff, which runs the benches as 7a2142b does), beside the ss values o
 the far-end eye height lost 13.4 mV (117.8 to 104.5) and its width 0.053 UI; the boost at code 7
 0.038 dB (its margin now 0.156 dB); return loss 0.02 dB; the statistical eye's height 0.6 mV. The UI
 spread came out 0.13 ps lower (2.78 ps against 2.91), and the model's agreement closer (0.66 % against
-10.44 %: the lane's eye fell toward the model's, whose driver responses the doubled loads move less);
+10.44 %: the model's eye on the same bits moved from 105.5 to 105.2 mV while the lane's fell by 13.4);
 the trims of each seed were not compared between the two runs. Its runs took 1,305, 3,903 and 1,438
 CPU-s (blocks, corrector, lane), 10, 22 and 22 minutes side by side.
 
