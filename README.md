@@ -383,7 +383,8 @@ machine):
 - Where it goes: the corrector stage is 51 % of the spec stage: per corner its code finding (about
   1,200 CPU-s: eight short boost runs, the full delay table and the nominal detector, 17.7 ns) and
   its UI spread (about 2,300: five seeded detector runs of 8.4 ns, about 280 CPU-s each, and eleven
-  decks of about 70). signoff starts the corner runs in the order of the locked rows, eight at once, so
+  decks of about 70); the split is estimated from each kind of run's CPU in runs of the same benches
+  outside signoff (the corrector stage at tt and the UI spread at ss), not read from this run. signoff starts the corner runs in the order of the locked rows, eight at once, so
   the corrector at ff and the flow began only when the blocks ended, 21 minutes in, and the corrector
   at ff ended the spec stage.
 
