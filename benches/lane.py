@@ -64,8 +64,6 @@ if str(ROOT) not in sys.path:  # run as a script: the repository root, for bandb
 from bandboost import link  # noqa: E402
 from benches import lane_deck  # noqa: E402
 
-LEAVES = ["ser16to4", "mux4", "predrv", "dcdrv", "booster", "term", "pad_esd", "clkbuf", "bias",
-          "rcal_rep", "cmp", "dcc_dly", "pd_xor"]
 # The specification's UI-spread row: +-4 ps of quadrature error on the bench clocks; the lane runs
 # with +4 ps (ck90 and ck270 late) on the corrected clocks.
 QUADRATURE_PS = 4.0
@@ -110,7 +108,7 @@ def _calibration_nominal(folder: Path, corner: str):
     return replica, vos
 
 
-def _say_training(final, corner: str, trims: bool) -> None:
+def _say_training(final, trims: bool) -> None:
     for name, flag in final.flags.items():
         if trims or not name.startswith("trim"):
             say(f"logic_flag_{name}", flag)
@@ -152,7 +150,7 @@ def find_codes_blocks(folder: Path, corner: str) -> Codes:
         raise RuntimeError(f"the two trainings found termination codes {first.term_code} and {final.term_code}")
     if final.flags["term_timeout"] or final.flags["boost_timeout"]:
         raise RuntimeError(f"the training timed out: {final.flags}")
-    _say_training(final, corner, trims=False)
+    _say_training(final, trims=False)
     note(f"codes: termination {final.term_code} found by the logic (RTL in Icarus) on the {corner} replica "
          f"model from transistor runs; boost {final.boost_code} chosen by the model and written by the logic "
          f"(no corrector in this stage: the trainings ran on a corrector model of equal phases, trims not read)")
@@ -204,7 +202,7 @@ def find_codes(folder: Path, corner: str, full_corrector: bool = True) -> Codes:
     final = logic_bench.train(folder / "logic", corner, replica, vos, choice.code, corrector)
     if final.term_code != first.term_code:
         raise RuntimeError(f"the two trainings found termination codes {first.term_code} and {final.term_code}")
-    _say_training(final, corner, trims=True)
+    _say_training(final, trims=True)
     note(f"codes: termination {final.term_code} found by the logic (RTL in Icarus) on the {corner} model "
          f"from transistor runs; boost {final.boost_code} chosen by the model and written by the logic; "
          f"delay trims found by the logic on the corrector's model from transistor runs ({what}, no "
