@@ -318,3 +318,40 @@ def test_vdd_missing_fails(tmp_path, monkeypatch):
     (tmp_path / "header.spice").write_text(".param vddx=0.7\n.param res_scale=1\n")
     with pytest.raises(spice.SpiceError):
         rb._vdd(tmp_path)
+
+
+# ---------------------------------------------------------------- the bracket with an unequal divider
+
+def test_bracket_with_vtop_known_answer():
+    # vtop 0.7 V, vhalf 0.3 V (an unequal divider), swing 20 mV: Rref = Rrep v / (vtop - v), v = vhalf -+ swing
+    lo, hi = rb.bracket_ohm(50.0, 0.30, 0.02, vtop_v=0.7)
+    assert lo == pytest.approx(50.0 * 0.28 / 0.42)
+    assert hi == pytest.approx(50.0 * 0.32 / 0.38)
+    # the bracket's centre: vd = 0 at Rref = Rrep vhalf / (vtop - vhalf), below Rrep when vhalf < vtop / 2
+    assert lo < 50.0 * 0.3 / 0.4 < hi
+    with pytest.raises(ValueError):
+        rb.bracket_ohm(50.0, 0.30, 0.02, vtop_v=0.25)   # vhalf above vtop
+    with pytest.raises(ValueError):
+        rb.bracket_ohm(50.0, 0.30, 0.45, vtop_v=0.7)    # wider than the supply
+
+
+def test_table_vtop_and_bracket():
+    t = rb.parse_replica(replica_figs(), "tt", 50.0)
+    code = 9
+    vtop = rb.table_vtop(t, code)
+    assert vtop == pytest.approx(t.vrep_v[code] * (t.rrep_ohm[code] + 50.0) / 50.0)
+    lo, hi = rb.table_bracket(t, code, 0.02)
+    v = t.vhalf_code_v[code]
+    assert lo == pytest.approx(t.rrep_ohm[code] * (v - 0.02) / (vtop - v + 0.02))
+    assert hi == pytest.approx(t.rrep_ohm[code] * (v + 0.02) / (vtop - v - 0.02))
+
+
+def test_trials_of_a_shorter_bisection():
+    figs = {f"cmp_trial_vd_v_{k}": 1e-3 * k for k in range(rb.SEED_TRIALS)}
+    figs |= {f"cmp_trial_out_v_{k}": 0.0 for k in range(rb.SEED_TRIALS)}
+    vd, out = rb._trials(figs, rb.SEED_TRIALS)
+    assert len(vd) == len(out) == rb.SEED_TRIALS
+    del figs[f"cmp_trial_out_v_{rb.SEED_TRIALS - 1}"]
+    with pytest.raises(spice.SpiceError):
+        rb._trials(figs, rb.SEED_TRIALS)
+    assert "repeat 12" in (rb.DECKS / "cmp_offset.sp").read_text()  # the line the script sets

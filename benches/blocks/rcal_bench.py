@@ -18,7 +18,9 @@ What each bench computes (SI units; figures printed as `name = number`):
            reference resistor at the corner's code (the common mode stays near vhalf): out = 1
            for vd > vos. cmp_offset_mv_seed_S per seed, cmp_offset_mv_worst = the
            largest |vos| of the seeds (printed with its sign). The replica that drives it carries
-           the same seed's mismatch, drawn after the comparator's.
+           the same seed's mismatch, drawn after the comparator's. The bracket is centred on the
+           code's balance, Rref = Rrep vhalf / (vtop - vhalf) (rcal_rep's divider sets vhalf =
+           vtop / (1 + kz)); the blocks stage's seeds (seed_offset) take +-20 mV and 10 trials.
   tran     benches/blocks/rcal_tran.sp: the composite rcal in time, no mismatch: en rises, then a
            linear search steps the code up by one a strobe period (781.25 MHz) over 8 codes around
            the DC table's code; rcal_tran_code = the lowest code whose held cal is 1 (decisions
@@ -77,6 +79,11 @@ SIGMA_VT_V = 15e-3  # the specification's threshold mismatch, one sigma, every t
 SEEDS = (1, 2, 3, 4, 5)
 BRACKET_V = 0.07  # the offset bench's bracket: vd from -70 mV to +70 mV (V)
 TRIALS = 12  # two bracket ends and ten bisection steps in cmp_offset.sp
+# The blocks stage's seeds (benches/lane.py): a bracket of +-20 mV (5 sigma of the 3.8 mV offset; a
+# seed beyond it fails the bench, cmp_bracket_failed) and eight bisection steps: 0.16 mV, against
+# 0.14 mV at +-70 mV and ten, in 10 trials instead of 12
+SEED_BRACKET_V = 0.02
+SEED_TRIALS = 10
 JOBS = 2  # ngspice runs at once in cmp_offsets
 OUTSIDE_OHM = (30.0, 90.0)
 MISMATCH_CELLS = ("cmp", "rcal_rep")  # the draws' order: the comparator's devices, then the replica's  # bench references beyond codes 31 and 0 at every corner
@@ -267,9 +274,9 @@ def offset_from_trials(vd_v: list[float], out_v: list[float], vdd: float) -> flo
     return float((top0 + bot1) / 2)
 
 
-def _trials(figs: dict[str, float]) -> tuple[list[float], list[float]]:
+def _trials(figs: dict[str, float], trials: int = TRIALS) -> tuple[list[float], list[float]]:
     vd, out = [], []
-    for k in range(TRIALS):
+    for k in range(trials):
         a, b = f"cmp_trial_vd_v_{k}", f"cmp_trial_out_v_{k}"
         if a not in figs or b not in figs:
             raise spice.SpiceError(f"no figure {a if a not in figs else b}")
@@ -291,22 +298,41 @@ def _vdd(folder: Path) -> float:
     raise spice.SpiceError(f"{folder}/header.spice sets no vdd")
 
 
-def bracket_ohm(rrep_ohm: float, vhalf_v: float, swing_v: float = BRACKET_V) -> tuple[float, float]:
+def bracket_ohm(rrep_ohm: float, vhalf_v: float, swing_v: float = BRACKET_V,
+                vtop_v: float | None = None) -> tuple[float, float]:
     """Rref (ohm) that puts vd = vrep - vhalf at -swing and +swing, for a replica of rrep_ohm:
-    vrep = vtop Rref / (Rrep + Rref), vtop = 2 vhalf, so Rref = Rrep (1/2 + vd/vtop) / (1/2 - vd/vtop)."""
-    x = swing_v / (2 * vhalf_v)
-    if not 0 < x < 0.5:
+    vrep = vtop Rref / (Rrep + Rref), so Rref = Rrep (vhalf + vd) / (vtop - vhalf - vd); vtop is
+    2 vhalf unless given (rcal_rep's divider sets vhalf = vtop / (1 + kz))."""
+    vtop = 2 * vhalf_v if vtop_v is None else vtop_v
+    if not (math.isfinite(vtop) and math.isfinite(vhalf_v) and 0 < vhalf_v < vtop):
+        raise ValueError("vhalf must lie between 0 and vtop")
+    lo, hi = vhalf_v - swing_v, vhalf_v + swing_v
+    if not (swing_v > 0 and lo > 0 and hi < vtop):
         raise ValueError("the bracket is wider than the supply")
-    return rrep_ohm * (0.5 - x) / (0.5 + x), rrep_ohm * (0.5 + x) / (0.5 - x)
+    return rrep_ohm * lo / (vtop - lo), rrep_ohm * hi / (vtop - hi)
 
 
-def _one_offset(folder: Path, corner: str, seed: int | None, code: int, bracket: tuple[float, float]) -> float:
+def table_vtop(table: ReplicaTable, code: int) -> float:
+    """The gated rail at a code (V), from the table: vtop = vrep (Rrep + Rref) / Rref."""
+    return table.vrep_v[code] * (table.rrep_ohm[code] + table.rref_ohm) / table.rref_ohm
+
+
+def table_bracket(table: ReplicaTable, code: int, swing_v: float = BRACKET_V) -> tuple[float, float]:
+    """The offset bench's bracket (ohm) at a code of the table."""
+    return bracket_ohm(table.rrep_ohm[code], table.vhalf_code_v[code], swing_v, table_vtop(table, code))
+
+
+def _one_offset(folder: Path, corner: str, seed: int | None, code: int, bracket: tuple[float, float],
+                trials: int = TRIALS) -> float:
     """The comparator's input-referred offset (V) for one mismatch seed; seed None runs the cells as
-    drawn, with no mismatch (the nominal comparator)."""
+    drawn, with no mismatch (the nominal comparator). trials: the bracket's two ends and trials - 2
+    bisection steps."""
+    if trials < 3:
+        raise ValueError("the offset bench needs the two ends and a bisection step")
     deck = "cmp_offset.sp"
     text = (DECKS / deck).read_text()
     for old, new in ((".param code=16", f".param code={code}"), ("let lo = 35", f"let lo = {bracket[0]:.6g}"),
-                     ("let hi = 65", f"let hi = {bracket[1]:.6g}")):
+                     ("let hi = 65", f"let hi = {bracket[1]:.6g}"), ("repeat 12", f"repeat {trials}")):
         if old not in text:
             raise ValueError(f"{deck}: no line {old!r}")
         text = text.replace(old, new)
@@ -320,8 +346,8 @@ def _one_offset(folder: Path, corner: str, seed: int | None, code: int, bracket:
     log = spice.run(run_folder, deck)
     figs = spice.figures(log)
     if figs.get("cmp_bracket_failed"):
-        raise spice.SpiceError(f"{run_folder}: the offset lies outside +-{BRACKET_V * 1e3:g} mV (seed {seed})")
-    vd, out = _trials(figs)
+        raise spice.SpiceError(f"{run_folder}: the offset lies outside the bracket (seed {seed})")
+    vd, out = _trials(figs, trials)
     return offset_from_trials(vd, out, _vdd(run_folder))
 
 
@@ -330,7 +356,7 @@ def cmp_offset_nominal(folder: Path, corner: str, table: ReplicaTable | None = N
     calibration code: the comparator the training model uses (the seeds' spread is judged apart)."""
     table = table or replica_table(folder, corner)
     code = table.code_nearest
-    return _one_offset(folder, corner, None, code, bracket_ohm(table.rrep_ohm[code], table.vhalf_v))
+    return _one_offset(folder, corner, None, code, table_bracket(table, code))
 
 
 def cmp_offsets(folder: Path, corner: str, seeds=SEEDS, table: ReplicaTable | None = None) -> list[float]:
@@ -341,9 +367,17 @@ def cmp_offsets(folder: Path, corner: str, seeds=SEEDS, table: ReplicaTable | No
         raise ValueError("no seeds")
     table = table or replica_table(folder, corner)
     code = table.code_nearest
-    bracket = bracket_ohm(table.rrep_ohm[code], table.vhalf_v)
+    bracket = table_bracket(table, code)
     with ThreadPoolExecutor(max_workers=JOBS) as pool:
         return list(pool.map(lambda s: _one_offset(folder, corner, s, code, bracket), seeds))
+
+
+def seed_offset(folder: Path, corner: str, seed: int, table: ReplicaTable) -> float:
+    """Input-referred offset (V) of cmp at one mismatch seed (cmp and rcal_rep carry the seed's
+    draws, as in cmp_offsets), driven by rcal_rep at the nominal table's calibration code; the
+    blocks stage's narrower bracket (SEED_BRACKET_V, SEED_TRIALS)."""
+    code = table.code_nearest
+    return _one_offset(folder, corner, seed, code, table_bracket(table, code, SEED_BRACKET_V), SEED_TRIALS)
 
 
 def worst(values: dict[int, float]) -> tuple[int, float]:
