@@ -16,9 +16,12 @@ alone).
 blocks (the rows of the driver, the calibration and the model):
   1. calibration (transistors): the replica's DC table against the 50 ohm bench reference and the
      comparator's offset at the corner, with no mismatch (benches/blocks/rcal_bench.py): the
-     termination search's model, and the replica's power (rcal_rep_on_uw, rcal_rep_off_uw). No row
-     reads the calibration's mismatch seeds or its transient search: `python3
-     benches/blocks/rcal_bench.py cal --corner C` prints them, outside signoff;
+     termination search's model, and the replica's power (rcal_rep_on_uw, rcal_rep_off_uw). Beside
+     them, from the stage's start, the calibration's mismatch seeds (rcal_bench.SEEDS: 15 mV on
+     every transistor of cmp and rcal_rep, as rcal_bench's cal draws them): each seed's replica
+     table and comparator offset, then the logic's termination search (RTL in Icarus) on them:
+     code_term_seed_S, cmp_offset_mv_seed_S (information); the calibration's transient search is
+     not run here (`python3 benches/blocks/rcal_bench.py cal --corner C` prints it, outside signoff);
   2. the logic's termination search: the RTL (rtl/) in Icarus on the corner's replica table and the
      comparator's offset with no mismatch (benches/logic/logic_bench.py train). The corrector is not
      simulated in this stage: the training runs on a corrector model of equal phases (the logic
@@ -29,7 +32,11 @@ blocks (the rows of the driver, the calibration and the model):
   4. the logic trains again with the model's code written into its boost register; the codes it
      leaves (code_term, code_boost) are the judged block figures' codes;
   5. the driver's block benches at those codes (transistors): swing, output impedance, return loss,
-     boost (benches/blocks/drv_bench.py blocks_figures; the boost runs of step 3, not run again).
+     boost (benches/blocks/drv_bench.py blocks_figures; the boost runs of step 3, not run again);
+     the output impedance is judged at every seed's termination code too: zout_ohm prints the four
+     values (both pads, both data states, at the boost code) of the nominal calibration's code and
+     then of each seed's code, in seed order; drv_zout runs once for each distinct seed code that
+     is not the nominal one (at the boost code alone), beside blocks_figures.
 corrector and lane find the codes the same lean way (find_codes):
   1. the replica's table and the comparator's offset with no mismatch (transistors);
   2. a first training on them (as blocks' step 2) gives the termination code; then, side by side,
@@ -58,6 +65,7 @@ No code is set by hand.
 from __future__ import annotations
 
 import argparse
+import math
 import os
 import resource
 import sys
@@ -92,6 +100,106 @@ class Codes:
     boost_code: int
     trims: tuple[int, int, int, int] | None   # None where the stage trains no corrector (blocks)
     nominal: tuple = ()   # the corrector's (PhaseDelays, Detector) of no mismatch the trims came from
+    seeds: tuple = ()     # the blocks stage's calibration seeds (SeedCalibration), in seed order
+
+
+@dataclass(frozen=True)
+class SeedCalibration:
+    """One mismatch seed of the calibration (transistors: the seed's replica table and comparator
+    offset) and the termination code the logic (RTL in Icarus) found on them."""
+
+    seed: int
+    cmp_offset_v: float
+    code_nearest: int    # the seed's replica table with an offset-free comparator
+    term_code: int       # the code the logic left
+    term_timeout: int    # its termination flag (a time-out leaves mid-code 16, judged as found)
+
+
+def _seed_calibration(folder: Path, corner: str, seed: int, nominal, corrector) -> SeedCalibration:
+    """A seed's replica table and comparator offset (cmp and rcal_rep carry its draws, as in
+    rcal_bench's cal; the comparator driven at the nominal table's code), then the logic's training
+    on them (boost register 0, the filler corrector: the termination code alone is read)."""
+    from benches.blocks import rcal_bench
+    from benches.logic import logic_bench
+
+    table = rcal_bench.replica_table(folder / "rcal", corner, seed=seed)
+    vos = rcal_bench.seed_offset(folder / "rcal", corner, seed, nominal)
+    trained = logic_bench.train(folder / f"logic_seed_{seed}", corner, table, vos, 0, corrector)
+    return SeedCalibration(seed, vos, table.code_nearest, trained.term_code, trained.flags["term_timeout"])
+
+
+def seed_codes(seeds) -> dict[int, int]:
+    """{seed: the termination code the logic found at that seed}; the seeds distinct, each code 0..31."""
+    out: dict[int, int] = {}
+    for s in seeds:
+        if s.seed in out:
+            raise ValueError(f"seed {s.seed} twice")
+        if isinstance(s.term_code, bool) or int(s.term_code) != s.term_code or not 0 <= s.term_code <= 31:
+            raise ValueError(f"seed {s.seed}: termination code {s.term_code!r} is not 5 bits")
+        out[s.seed] = int(s.term_code)
+    if not out:
+        raise ValueError("no calibration seeds")
+    return out
+
+
+def distinct_seed_codes(nominal_code: int, codes: dict[int, int]) -> list[int]:
+    """The seeds' termination codes that drv_zout must run at: each distinct code once, less the
+    nominal calibration's (blocks_figures' own table holds it), in rising order."""
+    return sorted(set(codes.values()) - {int(nominal_code)})
+
+
+ZOUT_ORDER = (("one", "p"), ("one", "n"), ("zero", "p"), ("zero", "n"))  # drv_bench.judged_figures' order
+
+
+def zout_judged(nominal_code: int, nominal_values, codes: dict[int, int],
+                tables: dict[int, dict]) -> tuple[list[float], dict[str, float]]:
+    """Every zout_ohm value the blocks stage prints, and the seeds' values under their own names.
+
+    nominal_values: the four values at the nominal code in ZOUT_ORDER (drv_bench.judged_figures);
+    tables: {code: {(boost code's state, pad): ohm}} for each distinct seed code other than the
+    nominal one, keyed (state, pad). Returns the four nominal values, then the four of each seed
+    in seed order, and {zout_ohm_seed_S_<pad>_<state>: ohm}. A missing code or value raises."""
+    nominal_values = [float(v) for v in nominal_values]
+    if len(nominal_values) != 4 or not all(math.isfinite(v) for v in nominal_values):
+        raise ValueError("the nominal code's zout is four finite values")
+    judged = list(nominal_values)
+    info: dict[str, float] = {}
+    for seed in sorted(codes):
+        code = codes[seed]
+        if code == nominal_code:
+            values = nominal_values
+        else:
+            if code not in tables:
+                raise ValueError(f"no drv_zout run at code {code} (seed {seed})")
+            try:
+                values = [float(tables[code][key]) for key in ZOUT_ORDER]
+            except KeyError as error:
+                raise ValueError(f"code {code}: no zout at {error.args[0]}") from None
+            if not all(math.isfinite(v) for v in values):
+                raise ValueError(f"code {code}: a zout value is not finite")
+        judged += values
+        for (state, pad), v in zip(ZOUT_ORDER, values):
+            info[f"zout_ohm_seed_{seed}_{pad}_{state}"] = v
+    return judged, info
+
+
+def _seed_zout_tables(folder: Path, corner: str, codes: Codes) -> dict[int, dict]:
+    """drv_zout (transistors) at the boost code alone, once at each distinct seed code other than the
+    nominal one, side by side: {code: {(state, pad): ohm}}."""
+    from concurrent.futures import ThreadPoolExecutor
+
+    from benches.blocks import drv_bench
+
+    todo = distinct_seed_codes(codes.term_code, seed_codes(codes.seeds))
+    if not todo:
+        return {}
+
+    def one(code: int) -> dict:
+        z = drv_bench.zout_table(folder / f"term_{code}", corner, code, codes=[codes.boost_code])
+        return {(s, p): z[(codes.boost_code, s, p)] for s, p in ZOUT_ORDER}
+
+    with ThreadPoolExecutor(len(todo)) as pool:
+        return dict(zip(todo, pool.map(one, todo)))
 
 
 def _blocks_corrector(corner: str):
@@ -133,32 +241,52 @@ def find_codes_blocks(folder: Path, corner: str) -> Codes:
     from benches.logic import logic_bench
     from benches import model_bench
 
+    from concurrent.futures import ThreadPoolExecutor
+
+    from benches.blocks import rcal_bench
+
     filler = _blocks_corrector(corner)
-    # 1. the calibration at the corner with no mismatch: the replica's table and the comparator
-    replica, vos = _calibration_nominal(folder, corner)
-    say("rcal_code_nearest", replica.code_nearest)
-    say("rcal_rep_on_uw", replica.power_on_uw)
-    say("rcal_rep_off_uw", replica.power_off_uw)
-    # 2. the termination search on the corner's replica model
-    first = logic_bench.train(folder / "logic_first", corner, replica, vos, 0, filler)
-    note(f"logic, first training (RTL in Icarus on the {corner} replica model): termination code "
-         f"{first.term_code}, flags {first.flags}")
-    # 3. the model chooses the boost code at that termination code (full boost runs)
-    mfigs = model_bench.corner_figures(folder / "drv", corner, first.term_code)
-    for name, value in mfigs.items():
-        say(name, value)
-    chosen = int(mfigs["model_code_boost"])
-    # 4. the logic trains again with the model's code in its boost register
-    final = logic_bench.train(folder / "logic", corner, replica, vos, chosen, filler)
-    if final.term_code != first.term_code:
-        raise RuntimeError(f"the two trainings found termination codes {first.term_code} and {final.term_code}")
-    if final.flags["term_timeout"] or final.flags["boost_timeout"]:
-        raise RuntimeError(f"the training timed out: {final.flags}")
-    _say_training(final, trims=False)
-    note(f"codes: termination {final.term_code} found by the logic (RTL in Icarus) on the {corner} replica "
-         f"model from transistor runs; boost {final.boost_code} chosen by the model and written by the logic "
-         f"(no corrector in this stage: the trainings ran on a corrector model of equal phases, trims not read)")
-    return Codes(final.term_code, final.boost_code, None)
+    # 1. the calibration at the corner with no mismatch: the replica's table and the comparator; the
+    # seeds' calibrations start as soon as the nominal table (the comparator's operating code) is there
+    replica = rcal_bench.replica_table(folder / "rcal", corner)
+    with ThreadPoolExecutor(len(rcal_bench.SEEDS)) as pool:
+        jobs = [pool.submit(_seed_calibration, folder, corner, seed, replica, filler) for seed in rcal_bench.SEEDS]
+        vos = rcal_bench.cmp_offset_nominal(folder / "rcal", corner, replica)
+        say("cmp_offset_mv_nominal", vos * 1e3)
+        say("rcal_code_nearest", replica.code_nearest)
+        say("rcal_rep_on_uw", replica.power_on_uw)
+        say("rcal_rep_off_uw", replica.power_off_uw)
+        # 2. the termination search on the corner's replica model
+        first = logic_bench.train(folder / "logic_first", corner, replica, vos, 0, filler)
+        note(f"logic, first training (RTL in Icarus on the {corner} replica model): termination code "
+             f"{first.term_code}, flags {first.flags}")
+        # 3. the model chooses the boost code at that termination code (full boost runs)
+        mfigs = model_bench.corner_figures(folder / "drv", corner, first.term_code)
+        for name, value in mfigs.items():
+            say(name, value)
+        chosen = int(mfigs["model_code_boost"])
+        # 4. the logic trains again with the model's code in its boost register
+        final = logic_bench.train(folder / "logic", corner, replica, vos, chosen, filler)
+        if final.term_code != first.term_code:
+            raise RuntimeError(f"the two trainings found termination codes {first.term_code} and {final.term_code}")
+        if final.flags["term_timeout"] or final.flags["boost_timeout"]:
+            raise RuntimeError(f"the training timed out: {final.flags}")
+        _say_training(final, trims=False)
+        note(f"codes: termination {final.term_code} found by the logic (RTL in Icarus) on the {corner} replica "
+             f"model from transistor runs; boost {final.boost_code} chosen by the model and written by the logic "
+             f"(no corrector in this stage: the trainings ran on a corrector model of equal phases, trims not read)")
+        seeds = tuple(job.result() for job in jobs)
+    seed_codes(seeds)  # checks them
+    for s in seeds:
+        say(f"cmp_offset_mv_seed_{s.seed}", s.cmp_offset_v * 1e3)
+        say(f"rcal_code_nearest_seed_{s.seed}", s.code_nearest)
+        say(f"logic_flag_term_timeout_seed_{s.seed}", s.term_timeout)
+        say(f"code_term_seed_{s.seed}", s.term_code)
+    note(f"calibration seeds {', '.join(str(s.seed) for s in seeds)} (15 mV on every transistor of cmp and "
+         f"rcal_rep; transistors): termination codes {', '.join(str(s.term_code) for s in seeds)} found by "
+         f"the logic (RTL in Icarus) on each seed's replica table and comparator offset; nominal "
+         f"{final.term_code}")
+    return Codes(final.term_code, final.boost_code, None, seeds=seeds)
 
 
 def find_codes(folder: Path, corner: str, full_corrector: bool = True) -> Codes:
@@ -234,11 +362,25 @@ def run_blocks(folder: Path, corner: str) -> Codes:
     """The blocks stage (module docstring); returns the codes the logic left."""
     from benches.blocks import drv_bench
 
+    from concurrent.futures import ThreadPoolExecutor
+
     codes = find_codes_blocks(folder, corner)
-    # 5. the driver's judged block figures at those codes (transistors; the boost runs are step 3's)
-    dfigs = drv_bench.blocks_figures(folder / "drv", corner, codes.term_code, codes.boost_code)
+    # 5. the driver's judged block figures at those codes (transistors; the boost runs are step 3's),
+    # and beside them drv_zout at the seeds' other codes; zout_ohm holds the nominal code's four
+    # values, then each seed's four
+    with ThreadPoolExecutor(1) as pool:
+        job = pool.submit(_seed_zout_tables, folder / "drv_seeds", corner, codes)
+        dfigs = drv_bench.blocks_figures(folder / "drv", corner, codes.term_code, codes.boost_code)
+        tables = job.result()
+    judged, info = zout_judged(codes.term_code, dfigs["zout_ohm"], seed_codes(codes.seeds), tables)
+    dfigs["zout_ohm"] = judged
+    dfigs |= info
     for name, value in dfigs.items():
         say(name, value)
+    note(f"zout_ohm: {len(judged)} values, the nominal calibration's code {codes.term_code} then seeds "
+         f"{', '.join(str(s.seed) for s in codes.seeds)} at codes {', '.join(str(s.term_code) for s in codes.seeds)} "
+         f"(boost code {codes.boost_code}; drv_zout run at {len(tables)} more code(s): "
+         f"{', '.join(map(str, sorted(tables))) or 'none'}); min {min(judged):.3f}, max {max(judged):.3f} ohm")
     return codes
 
 
