@@ -1,15 +1,24 @@
 * rcal_rep: a replica of one side's termination (term) in series with the bench reference resistor at
-* the pin rref, and the half-supply reference vhalf that the replica's mid node is compared with
+* the pin rref, and the reference vhalf (about half the rail) that the replica's mid node is compared with
 *
 * What it does
 *   The replica is term's bank built from the same legs, switches and res_scale (rb beside code x unit
 *   legs of ru + a 12-fin pmos_slvt), returned to a gated rail vtop instead of vdd. Its lower end is
 *   the pin rref, which carries the bench reference resistor to vss off chip. vrep, a sense tap on the
-*   pin, sits at vtop * Rref / (Rrep + Rref); vhalf = vtop / 2 from two equal resistors on the same
-*   rail. vrep > vhalf exactly when Rrep < Rref, whatever vtop: the comparison is ratiometric on vtop,
-*   so the power gate's drop (header Nhdr between vdd and vtop) is kept out of the measurement; it
-*   only lowers the voltage across the replica a little (see the figures). As the code rises the
-*   replica's resistance falls and vrep rises.
+*   pin, sits at vtop * Rref / (Rrep + Rref); vhalf = vtop / (1 + kz) from two resistors in the
+*   ratio kz on the same rail. vrep > vhalf exactly when Rrep < kz * Rref, whatever vtop: the
+*   comparison is ratiometric on vtop, so the power gate's drop (header Nhdr between vdd and vtop)
+*   is kept out of the measurement; it only lowers the voltage across the replica and the gate drive
+*   of its switches a little (see the figures). As the code rises the replica's resistance falls and
+*   vrep rises.
+*   Centring, kz (the one parameter of the calibration's target): the pad's impedance is term's in
+*   parallel with the driver's own output conductance (about 1.5 kohm at ss, 3 kohm at tt and ff on
+*   the low pad: the DC driver and the booster), so a pad sits 0.7 .. 1.6 ohm under term's own.
+*   kz > 1 makes the replica balance at kz x 50 ohm, so that the code found is the one whose PAD
+*   impedance, not term's alone, lies nearest 50 ohm. Sensitivity: the calibrated pad impedance
+*   moves by about +47 ohm (ss), +48 (tt), +49 (ff) per unit of kz, i.e. +0.47 .. 0.49 ohm per
+*   +0.01 (0.6 .. 0.45 codes; drv_zout at each code against the replica's table, below). When the
+*   driver's conductance moves the pad by d ohm at a given code, kz changes by -d / 48 to re-centre.
 *   One always-on half unit leg (2 x ru in series with a 6-fin switch: half a unit leg's conductance,
 *   tracking it) sits beside the bank, so that the replica at code c is term at code c + 1/2: the
 *   lowest code at which vrep > vhalf is the code whose termination is nearest Rref, not the first
@@ -23,12 +32,12 @@
 *                            chip, not res_scale'd); about vdd/2 while en = 1
 *   c0..c4   in     CMOS     0 / vdd; termination code, the same lines as both terms; one
 *                            2+2-fin inverter gate a line (about 0.18 fF)
-*   en       in     CMOS     0 / vdd; 1 = replica powered (calibration), 0 = gated; one 4+4-fin
+*   en       in     CMOS     0 / vdd; 1 = replica powered (calibration), 0 = gated; one 8+8-fin
 *                            inverter gate
-*   vrep     out    analog   about vtop/2 near the balance code; a Kelvin tap on the pin (225 ohm,
-*                            no DC current, 500 fF) for the comparator's in_p
-*   vhalf    out    analog   vtop/2 from a 2 x 500 ohm divider (250 ohm source), 500 fF to vss against
-*                            the comparator's kick-back; for the comparator's in_n
+*   vrep     out    analog   about vtop/(1+kz) near the balance code; a Kelvin tap on the pin (225
+*                            ohm, no DC current, 500 fF) for the comparator's in_p
+*   vhalf    out    analog   vtop/(1+kz) from a 1000 ohm divider in the ratio kz (250 ohm source),
+*                            500 fF to vss against the comparator's kick-back; for the comparator's in_n
 *   vdd      supply          0.665 / 0.70 / 0.735 V
 *   vss      supply          0 V
 *   Temperature 0 .. 100 C.
@@ -36,54 +45,62 @@
 * Topology
 *
 *        vdd --+-----------------------------------------------+
-*              |  Nhdr (pmos_slvt 960 fins, gate en_b)         |
+*              |  Nhdr (pmos_slvt 3840 fins, gate en_b)        |
 *       vtop --+----+---------+--------- ... -+--------+       |
 *              |    |         |               |        |       |
-*            500   rb      g0_b-o| 12 f    g4_b-o|192 f  vss-o| 6 f   (half unit leg, always on)
+*            rdt   rb      g0_b-o| 12 f    g4_b-o|192 f  vss-o| 6 f   (half unit leg, always on)
 *              |    |         |               |        |
 *   vhalf -----+    |        ru/1 ...       ru/16     2 ru
-*    500f     500   |         |               |        |
+*    500f     rdb   |         |               |        |         rdt / rdb = kz, rdt + rdb = 1000
 *              |    +---------+------ ... ----+--------+---- rref (pin) ---- Rref (bench) ---- vss
 *             vss                                      |
 *                                                      +-- 225 ohm (sense) -- vrep (500 fF)
 *
-*   c<k> --[inverter, 2+2 fins]--> g<k>_b ; en --[inverter, 4+4 fins]--> en_b
+*   c<k> --[inverter, 2+2 fins]--> g<k>_b ; en --[inverter, 8+8 fins]--> en_b
 *
-* Design figures (transistors, schematic; benches/blocks/rcal_bench.py cal, decks rcal_rep_dc.sp and
-* rcal_tran.sp; the bench reference resistor 50 ohm unless said)
-*   range            replica (with its half leg) from code 0 to 31: 70.4 .. 39.1 ohm (tt),
-*                    81.1 .. 46.5 ohm (ss), 59.8 .. 32.8 ohm (ff); references of 30 and 90 ohm lie
+* Design figures (transistors, schematic; kz = 1.019, 3840-fin header; runs of 2026-12-20: rcal_bench
+* replica and tran at tt, ss and ff (scratch rep1_*, tran1_*), lane.py blocks at tt, ss and ff (scratch
+* blocks1_*); the bench reference resistor 50 ohm unless said)
+*   range            replica (with its half leg) from code 0 to 31: 70.4 .. 38.9 ohm (tt),
+*                    81.0 .. 46.1 ohm (ss), 59.8 .. 32.7 ohm (ff); references of 30 and 90 ohm lie
 *                    beyond code 31 and code 0 at every corner (the search ends flagged out of range)
 *   near the crossing, vrep (mV) by code and vhalf (mV):
-*                    tt  codes 14..18: 319.8 322.6 325.4 328.1 330.8, vhalf 324.9 -> code 16
-*                    ss  codes 24..28: 294.6 296.6 298.6 300.6 302.5, vhalf 298.5 -> code 26
-*                    ff  codes  6..10: 341.7 345.4 349.0 352.6 356.1, vhalf 346.8 -> code 8
-*                    a code moves vrep by 2.0 mV (ss) .. 3.7 mV (ff): the comparator's offset must
-*                    stay near a millivolt for calibration to land within a code
-*   tracking         replica at code c against term (term_bench zout, with pad_esd) at code c + 1/2:
-*                    +0.30 ohm (tt), +0.81 ohm (ss), +0.11 ohm (ff) at the crossing. Two causes:
-*                    the replica works at 0.30 .. 0.35 V across it, term's Zout is taken at 0.05 ..
-*                    0.15 V (the switches' resistance rises with their drain voltage); and the
-*                    header's drop (50 mV tt, 68 mV ss, 41 mV ff at the crossing) takes as much from
-*                    the replica switches' gate drive. A 3840-fin header halved the ss figure (+0.4
-*                    ohm) in one DC run, for four times the gated leakage; not kept.
-*                    With an offset-free comparator the code found is term's nearest at tt (16) and
-*                    ff (8), one above it at ss (26 against 25: 49.5 against 50.3 ohm)
-*   mismatch         the replica's own devices at 15 mV (seeds 1..5, drawn after the comparator's)
-*                    move its resistance at the crossing by -0.12 .. +0.10 ohm (tt), -0.20 .. +0.17
-*                    ohm (ss), under 0.03 ohm (ff); at ss three of five seeds then find 27
-*   calibration      with each seed's comparator offset and replica (rcal_bench cal): codes found
-*                    tt 17 15 17 15 16, ss 27 25 27 25 27, ff 8 7 8 7 8; term's Zout there less
-*                    50 ohm, worst seed: +0.96 ohm (tt), -1.23 ohm (ss), +0.93 ohm (ff)
-*   vhalf            falls with the code as the header's drop grows: 328.7 .. 322.3 mV (tt), 0.2 mV
-*                    a code, a tenth of a code step; the bench compares each code with its own vhalf
-*   power, en = 1    5.01 mW (tt), 4.03 mW (ss), 6.12 mW (ff) from vdd at code 16: replica, divider
-*                    and the off-chip reference (2.1, 1.8 and 2.4 mW of it in the reference)
-*   power, en = 0    1.3 uW (tt), 11.5 uW (ss, 100 C), 0.6 uW (ff, 0 C): the header's leakage
-*   settling         0.8 ns after en rises, vrep - vhalf is within 0.02 mV of its final value (vrep
-*                    and vhalf each within 1.5 mV; tt, one run of rcal_tran.sp); a code change 0.1 ns after a falling strobe edge settles before
-*                    the next rising edge (the transient search's decisions match the DC table at
-*                    every code of its window, tt, ss and ff)
+*                    tt  codes 13..17: 335.0 338.2 341.4 344.6 347.7, vhalf 340.3 -> code 15
+*                    ss  codes 23..27: 317.9 320.3 322.8 325.1 327.5, vhalf 320.7 -> code 25
+*                    ff  codes  5..9:  352.5 356.7 360.7 364.7 368.6, vhalf 358.8 -> code 7
+*                    vrep - vhalf at the code found: +1.10 (tt), +2.11 (ss), +1.93 mV (ff); a code
+*                    moves it by 2.5 mV (ss) .. 4.0 mV (ff), against the comparator's 3.8 mV sigma
+*   tracking         with 960 fins the replica at code c read +0.30 (tt), +0.81 (ss), +0.11 ohm
+*                    (ff) above term (term_bench zout, with pad_esd) at code c + 1/2; the 3840-fin
+*                    header takes 0.15, 0.41 and 0.05 ohm of it off (power gate, below). What stays
+*                    is mostly the drain voltage: the replica works at 0.30 .. 0.35 V across it,
+*                    term's Zout is taken at 0.05 .. 0.15 V; kz centres it with the driver's share
+*   calibration      the code the logic (RTL in Icarus) finds on the nominal table (no mismatch) and on
+*                    each seed's (15 mV on every transistor of cmp and rcal_rep, seeds 1..5), and the
+*                    pad impedance there (drv_zout, both pads, both data states, at the model's boost
+*                    code), lane.py blocks:
+*                      tt  codes 15 | 15 14 16 14 15, offsets +0.72 -4.12 +1.55 -3.24 -0.74 mV,
+*                          pads 48.73 .. 51.23 ohm (boost code 5)
+*                      ss  codes 25 | 25 23 25 23 25, offsets +0.61 -4.64 +0.92 -3.48 -0.11 mV,
+*                          pads 48.17 .. 50.52 ohm (boost code 6; low pad at code 25: nominal and
+*                          seeds 1, 3, 5)
+*                      ff  codes  7 |  7  6  7  6  7, offsets +0.64 -3.92 +1.69 -3.35 -0.90 mV,
+*                          pads 49.38 .. 51.34 ohm (boost code 5)
+*                    Before (kz = 1, 960 fins) ss found 26 | 27 25 27 25 27, pads 46.84 .. 49.01
+*                    ohm. No single kz holds every seed within 48.5 .. 51.5 ohm at all three corners:
+*                    the seeds spread over three codes (the comparator's offset), and ss needs its
+*                    seeds a code lower than tt's and ff's allow (the driver's conductance is twice
+*                    tt's there). Predicted from the seeds' replica tables and drv_zout at each code
+*                    (scratch seedtab, zsw_*): kz from 1.0125 to 1.025 leaves ss's low pad 0.33 ohm
+*                    under 48.5 at worst, kz 1.0275 and above put tt's seed 2 at code 13, 52.4 ohm
+*   vhalf            falls with the code as the header's drop grows: 341.3 .. 339.6 mV (tt), 0.05 mV
+*                    a code; the bench compares each code with its own vhalf
+*   power, en = 1    5.31 mW (tt), 4.36 mW (ss), 6.41 mW (ff) from vdd at code 16: replica, divider
+*                    and the off-chip reference
+*   power, en = 0    5.2 uW (tt), 45.5 uW (ss, 100 C), 2.5 uW (ff, 0 C): the header's leakage
+*   settling         the transient search (rcal_tran.sp) decides as the DC table at every code of its
+*                    window at tt, ss and ff (codes 15, 25, 7); with 960 fins vrep - vhalf settled
+*                    within 0.02 mV 0.8 ns after en rose (tt), not measured again with 3840
 * Run: python3 benches/blocks/rcal_bench.py cal --corner tt|ss|ff (decks rcal_rep_dc.sp, cmp_offset.sp,
 * rcal_tran.sp; `replica` runs the DC table alone), schematic.
 * Resistors are plain R elements; their own parasitic capacitance is not modelled.
@@ -92,16 +109,21 @@
 * Junction estimate (docs/blocks.md): per fin 27 nm x 34 nm of diffusion; totals for N fins.
 .param afin=0.918e-15 pfin=27e-9 pend=34e-9
 
-* Power gate: 960 fins (about 7 ohm on) carry the replica's 6.5 mA and the divider's 0.65 mA with
-* 50 mV of drop at tt (68 mV at ss). The drop cancels in the ratiometric comparison; the size is set
-* by the gate drive the replica's switches (sources at vtop, gates at vss) lose against term's,
-* whose sources sit at vdd: half the replica's tracking error at ss (see the figures), against
-* the gated leakage, which grows with the fins (11.5 uW at ss).
-Nhdr vtop en_b vdd vdd pmos_slvt l=20n nfin=960 adej={960*afin} asej={960*afin} pdej={2*(960*pfin+pend)} psej={2*(960*pfin+pend)}
-* Header gate driver: static; 4 fins turn the header on within about 0.2 ns (vtop at 0.63 V 0.2 ns
-* after en rises, rcal_tran, tt) and load en with one small gate.
-Nen_n en_b en vss vss nmos_slvt l=20n nfin=4 adej={4*afin} asej={4*afin} pdej={2*(4*pfin+pend)} psej={2*(4*pfin+pend)}
-Nen_p en_b en vdd vdd pmos_slvt l=20n nfin=4 adej={4*afin} asej={4*afin} pdej={2*(4*pfin+pend)} psej={2*(4*pfin+pend)}
+* Power gate: 3840 fins (about 2 ohm on) carry the replica's 6.7 mA and the divider's 0.65 mA with
+* 13 mV of drop at tt, 18 mV at ss, 11 mV at ff at the balance code. The drop cancels in the
+* ratiometric comparison, but the replica's switches (sources at vtop, gates at vss) lose as much
+* gate drive against term's, whose sources sit at vdd, and the replica reads high. The size is set
+* by that against the gated leakage, which grows with the fins. Replica DC runs at code 23 (ss), 15
+* (tt), 7 (ff), against 960 fins (drops of 68 / 50 / 41 mV): 1920 fins -0.28 / -0.10 / -0.03 ohm,
+* 3840 fins -0.41 / -0.15 / -0.05 ohm, 7680 fins -0.48 / -0.17 / -0.05 ohm, for a gated leakage of
+* 11.5 / 22.8 / 45.5 / 90.2 uW at ss (100 C): 3840 takes 85 % of what 7680 does for half its
+* leakage (transistors, schematic; runs of 2026-12-20, scratch hdr1).
+Nhdr vtop en_b vdd vdd pmos_slvt l=20n nfin=3840 adej={3840*afin} asej={3840*afin} pdej={2*(3840*pfin+pend)} psej={2*(3840*pfin+pend)}
+* Header gate driver: static; 8 fins for the 3840-fin gate (4 fins turned 960 fins on within about
+* 0.2 ns, rcal_tran, tt), and load en with one small gate; the logic waits 16 word cycles (20 ns)
+* after en rises before its first strobe.
+Nen_n en_b en vss vss nmos_slvt l=20n nfin=8 adej={8*afin} asej={8*afin} pdej={2*(8*pfin+pend)} psej={2*(8*pfin+pend)}
+Nen_p en_b en vdd vdd pmos_slvt l=20n nfin=8 adej={8*afin} asej={8*afin} pdej={2*(8*pfin+pend)} psej={2*(8*pfin+pend)}
 
 * Replica of term's bank, leg for leg (term's header: its unit leg for a calibration replica).
 rb rref vtop {71.35*res_scale}
@@ -134,12 +156,16 @@ Ninv3p g3_b c3 vdd vdd pmos_slvt l=20n nfin=2 adej={2*afin} asej={2*afin} pdej={
 Ninv4n g4_b c4 vss vss nmos_slvt l=20n nfin=2 adej={2*afin} asej={2*afin} pdej={2*(2*pfin+pend)} psej={2*(2*pfin+pend)}
 Ninv4p g4_b c4 vdd vdd pmos_slvt l=20n nfin=2 adej={2*afin} asej={2*afin} pdej={2*(2*pfin+pend)} psej={2*(2*pfin+pend)}
 
-* Half-supply reference on the gated rail: 2 x 500 ohm draw 0.65 mA (a tenth of the replica's
-* current, gated with it) and give a 250 ohm source; 500 fF hold it against the comparator's
-* kick-back (its 64-fin input devices): 125 ps, settled well within the 640 ps reset half of a
-* 781.25 MHz strobe. Equal resistors: the ratio tracks res_scale.
-rdt vtop vhalf {500*res_scale}
-rdb vhalf vss {500*res_scale}
+* Reference on the gated rail: rdt + rdb = 1000 ohm draw 0.65 mA (a tenth of the replica's current,
+* gated with it) and give a 250 ohm source; 500 fF hold it against the comparator's kick-back (its
+* 64-fin input devices): 125 ps, settled well within the 640 ps reset half of a 781.25 MHz strobe.
+* Both resistors scale with res_scale, so the ratio kz holds at every corner.
+* kz, the calibration's centring (header): the replica balances at Rrep = kz x Rref. 1.019 puts the
+* pads at the seeds' codes between 48.17 and 51.34 ohm over tt, ss and ff with the driver of
+* 2026-12-20 (lane.py blocks, see the figures); +0.01 moves the calibrated pad by about +0.48 ohm.
+.param kz=1.019
+rdt vtop vhalf {1000*kz/(1+kz)*res_scale}
+rdb vhalf vss {1000/(1+kz)*res_scale}
 chalf vhalf vss {500f*cap_scale}
 
 * Kelvin sense of the pin: the comparator's gate draws no DC current, so vrep is the pin's voltage.
