@@ -576,3 +576,114 @@ def ui_spread(widths) -> float:
     if not np.all(np.isfinite(arr)):
         raise ValueError("a width is not finite")
     return float(arr.max() - arr.min())
+
+
+# ---- headroom of devices meant to stay in saturation ----------------------------------------------
+
+@dataclass(frozen=True)
+class Headroom:
+    """The least of margin(t) = vds(t) - vdsat(t) over a window (V), where it falls (s), and the share of
+    the window's time (0 .. 1) over which the margin is below 0 (the device in triode)."""
+
+    least_v: float
+    at_s: float
+    below_fraction: float
+
+
+def _margin_in_window(t: np.ndarray, m: np.ndarray, t0: float, t1: float) -> tuple[np.ndarray, np.ndarray]:
+    """The points of m inside [t0, t1] with m interpolated (linearly) at both ends."""
+    _window(t, t0, t1)
+    inside = (t > t0) & (t < t1)
+    tw = np.concatenate(([t0], t[inside], [t1]))
+    mw = np.concatenate(([np.interp(t0, t, m)], m[inside], [np.interp(t1, t, m)]))
+    return tw, mw
+
+
+def _below_fraction(t: np.ndarray, m: np.ndarray) -> float:
+    """The share of [t[0], t[-1]] over which the straight line through (t, m) is below 0."""
+    dt = np.diff(t)
+    a, b = m[:-1], m[1:]
+    frac = np.where((a < 0) & (b < 0), 1.0, 0.0)
+    cross = (a < 0) != (b < 0)
+    with np.errstate(divide="ignore", invalid="ignore"):
+        part = np.where(a < 0, -a, -b) / (np.abs(a) + np.abs(b))
+    frac = np.where(cross, part, frac)
+    return float(np.sum(frac * dt) / (t[-1] - t[0]))
+
+
+def least_headroom(t, vds, vdsat, t0, t1) -> Headroom:
+    """margin(t) = vds(t) - vdsat(t) (V), its least over [t0, t1] and where, and the time share below 0.
+
+    vds is the device's drain-source voltage and vdsat its saturation voltage (the model's own
+    operating-point output), both on the time points t (s); between points the margin is the straight
+    line. The window must lie inside the waveform. A tail or cascode device is meant to stay in
+    saturation: margin > 0 all the time.
+    """
+    t, vds = waveform(t, vds)
+    _, vdsat = waveform(t, vdsat)
+    t0, t1 = _real(t0, "t0"), _real(t1, "t1")
+    tw, mw = _margin_in_window(t, vds - vdsat, t0, t1)
+    k = int(np.argmin(mw))
+    return Headroom(least_v=float(mw[k]), at_s=float(tw[k]), below_fraction=_below_fraction(tw, mw))
+
+
+def least_headroom_on(t, side_a, side_b, t0, t1) -> Headroom:
+    """The on device's margin vds - vdsat (V) of a switching pair, its least over [t0, t1] and where.
+
+    side_a, side_b: (vds, vdsat, ids) of each device of the pair, on the time points t (V, V, A). At
+    each point the on device is the one carrying the larger current (a tie goes to side a); its
+    margin is taken there, so the least is that of whichever side is on (the off device's vds - vdsat
+    is no concern). Swapping the sides gives the same result but at a tie.
+    """
+    for name, side in (("side_a", side_a), ("side_b", side_b)):
+        if not isinstance(side, (tuple, list)) or len(side) != 3:
+            raise ValueError(f"{name} must be (vds, vdsat, ids)")
+    t, _ = waveform(t, side_a[0])
+    parts = [[waveform(t, x)[1] for x in side] for side in (side_a, side_b)]
+    (va, sa, ia), (vb, sb, ib) = parts
+    margin = np.where(ia >= ib, va - sa, vb - sb)
+    t0, t1 = _real(t0, "t0"), _real(t1, "t1")
+    tw, mw = _margin_in_window(t, margin, t0, t1)
+    k = int(np.argmin(mw))
+    return Headroom(least_v=float(mw[k]), at_s=float(tw[k]), below_fraction=_below_fraction(tw, mw))
+
+
+def least_level(t, waves, t0, t1) -> float:
+    """The least value (V) of any of the waveforms `waves` (each on the time points t) over [t0, t1],
+    straight lines between points, the window inside the waveforms; at least one waveform."""
+    if not isinstance(waves, (tuple, list)) or not waves:
+        raise ValueError("waves must be a non-empty list of waveforms")
+    t0, t1 = _real(t0, "t0"), _real(t1, "t1")
+    least = math.inf
+    for v in waves:
+        tt, vv = waveform(t, v)
+        least = min(least, float(np.min(_margin_in_window(tt, vv, t0, t1)[1])))
+    return least
+
+
+def peak_to_peak(t, v, t0, t1) -> float:
+    """max - min of v over [t0, t1] (straight lines between points; the window inside the waveform)."""
+    t, v = waveform(t, v)
+    vw = _margin_in_window(t, v, _real(t0, "t0"), _real(t1, "t1"))[1]
+    return float(np.max(vw) - np.min(vw))
+
+
+def percent_of(part, whole) -> float:
+    """100 * part / whole (%): a current as a share of another; part >= 0, whole > 0, both finite."""
+    part = _real(part, "part")
+    whole = _positive(whole, "whole")
+    if part < 0:
+        raise ValueError(f"part must not be negative, not {part!r}")
+    return 100.0 * part / whole
+
+
+def static_swing(vd_one, vd_zero) -> float:
+    """DC swing (V, peak-to-peak differential) = vd with the data at 1 - vd with the data at 0, from two
+    operating points; refused unless vd_one > 0 > vd_zero (a swapped polarity or a driver that does
+    not switch)."""
+    vd_one = _real(vd_one, "vd_one")
+    vd_zero = _real(vd_zero, "vd_zero")
+    if not vd_one > 0 > vd_zero:
+        raise ValueError(f"vd is {vd_one:.4g} V at 1 and {vd_zero:.4g} V at 0: not a switching driver of "
+                         "the right polarity")
+    return vd_one - vd_zero

@@ -538,3 +538,93 @@ def test_ui_widths_refuse_a_glitch():
     t, v = pad_1010((43.0, 37.5, 41.0, 38.5), glitch_at=70e-12 + 160e-12 + 43e-12 + 18e-12)
     with pytest.raises(ValueError):
         measure.ui_widths(t, v, PERIOD, 60e-12, 4)
+
+
+# ---- headroom, least level, peak-to-peak, percent, static swing ---------------------------------
+
+def ramp_margin():
+    """vds falls linearly from 0.30 V at t = 0 to 0.10 V at 100 ps, vdsat constant 0.20 V: the margin
+    runs from +0.1 V to -0.1 V, crossing 0 at 50 ps."""
+    t = np.linspace(0, 100e-12, 11)
+    return t, 0.30 - 0.2 * t / 100e-12, np.full(t.size, 0.20)
+
+
+def test_least_headroom_known_ramp_window_and_triode_share():
+    t, vds, vdsat = ramp_margin()
+    # whole run: least -0.1 V at its end; below 0 over its second half
+    h = measure.least_headroom(t, vds, vdsat, 0.0, 100e-12)
+    assert h.least_v == pytest.approx(-0.1, abs=1e-12) and h.at_s == pytest.approx(100e-12)
+    assert h.below_fraction == pytest.approx(0.5, abs=1e-12)
+    # a window ending between points (at 35 ps): the margin interpolated there, +0.03 V; never below 0
+    h = measure.least_headroom(t, vds, vdsat, 0.0, 35e-12)
+    assert h.least_v == pytest.approx(0.03, abs=1e-12) and h.below_fraction == 0.0
+    # a window from 40 to 80 ps: 10 ps above 0, 30 below; least -0.06 V at 80 ps
+    h = measure.least_headroom(t, vds, vdsat, 40e-12, 80e-12)
+    assert h.least_v == pytest.approx(-0.06, abs=1e-12) and h.below_fraction == pytest.approx(0.75, abs=1e-12)
+    # vds and vdsat swapped: the sign flips (+0.1 V at the end is now the most, -0.1 V at the start the least)
+    h = measure.least_headroom(t, vdsat, vds, 0.0, 100e-12)
+    assert h.least_v == pytest.approx(-0.1, abs=1e-12) and h.at_s == pytest.approx(0.0)
+
+
+def test_least_headroom_on_follows_the_device_that_carries_the_current():
+    # two devices switching every 50 ps: a carries 1 mA over [0, 50) ps and b over [50, 100] ps;
+    # a's margin is 0.05 V when on and -0.2 V when off, b's 0.02 V when on and -0.3 V when off
+    t = np.linspace(0, 100e-12, 101)
+    on_a = t < 50e-12
+    a = (np.where(on_a, 0.25, 0.0), np.full(t.size, 0.2), np.where(on_a, 1e-3, 1e-6))
+    b = (np.where(on_a, -0.1, 0.22), np.full(t.size, 0.2), np.where(on_a, 1e-6, 1e-3))
+    h = measure.least_headroom_on(t, a, b, 0.0, 100e-12)
+    # the least of the on sides is b's 0.02 V (the off sides' -0.2 and -0.3 V are not counted)
+    assert h.least_v == pytest.approx(0.02, abs=1e-12) and h.at_s >= 50e-12
+    assert h.below_fraction == 0.0
+    # both orders give the same least
+    assert measure.least_headroom_on(t, b, a, 0.0, 100e-12).least_v == pytest.approx(0.02, abs=1e-12)
+    # a window over a's part alone
+    assert measure.least_headroom_on(t, a, b, 0.0, 40e-12).least_v == pytest.approx(0.05, abs=1e-12)
+
+
+@pytest.mark.parametrize("call", [
+    lambda t, v, s: measure.least_headroom(t, v, s[:-1], 0.0, 100e-12),  # lengths differ
+    lambda t, v, s: measure.least_headroom(t, v, np.where(t > 5e-11, np.nan, s), 0.0, 100e-12),  # NaN
+    lambda t, v, s: measure.least_headroom(t, v, s, 0.0, 200e-12),  # window past the run
+    lambda t, v, s: measure.least_headroom(t, v, s, 50e-12, 50e-12),  # empty window
+    lambda t, v, s: measure.least_headroom(t[::-1], v, s, 0.0, 100e-12),  # time falls
+    lambda t, v, s: measure.least_headroom(t, None, s, 0.0, 100e-12),  # missing
+    lambda t, v, s: measure.least_headroom_on(t, (v, s), (v, s, s), 0.0, 100e-12),  # no current
+    lambda t, v, s: measure.least_headroom_on(t, (v, s, s), (v, s, s[:-2]), 0.0, 100e-12),
+    lambda t, v, s: measure.least_headroom_on(t, (v, s, ["x"] * t.size), (v, s, s), 0.0, 100e-12),
+])
+def test_headroom_refuses_missing_or_garbled(call):
+    t, vds, vdsat = ramp_margin()
+    with pytest.raises(ValueError):
+        call(t, vds, vdsat)
+
+
+def test_least_level_and_peak_to_peak():
+    t = np.linspace(0, 1e-9, 1001)
+    vp = 0.5 + 0.1 * np.sin(2 * np.pi * 2e9 * t)  # least 0.4 V
+    vn = 0.45 - 0.2 * t / 1e-9  # least 0.25 V at the end
+    assert measure.least_level(t, [vp, vn], 0.0, 1e-9) == pytest.approx(0.25, abs=1e-9)
+    # both orders; a window over vp's first 0.4 period (vp >= 0.5 V there), vn's 0.41 V at its end
+    assert measure.least_level(t, [vn, vp], 0.0, 1e-9) == pytest.approx(0.25, abs=1e-9)
+    assert measure.least_level(t, [vp, vn], 0.0, 0.2e-9) == pytest.approx(0.41, abs=1e-9)
+    assert measure.peak_to_peak(t, vp, 0.0, 1e-9) == pytest.approx(0.2, abs=1e-6)
+    assert measure.peak_to_peak(t, vn, 0.5e-9, 1e-9) == pytest.approx(0.1, abs=1e-9)
+    with pytest.raises(ValueError):
+        measure.least_level(t, [], 0.0, 1e-9)
+    with pytest.raises(ValueError):
+        measure.least_level(t, [vp, vn[:-1]], 0.0, 1e-9)
+    with pytest.raises(ValueError):
+        measure.peak_to_peak(t, vp, 0.0, 2e-9)
+
+
+def test_percent_of_and_static_swing():
+    assert measure.percent_of(2.5, 6.25) == pytest.approx(40.0)
+    assert measure.percent_of(0.0, 6.25) == 0.0
+    for part, whole in ((-1.0, 6.0), (1.0, 0.0), (1.0, -6.0), (float("nan"), 6.0), (1.0, None), ("1", 6.0)):
+        with pytest.raises(ValueError):
+            measure.percent_of(part, whole)
+    assert measure.static_swing(0.154, -0.153) == pytest.approx(0.307)
+    for one, zero in ((-0.154, 0.153), (0.154, 0.01), (0.0, -0.1), (float("nan"), -0.1), (None, -0.1)):
+        with pytest.raises(ValueError):
+            measure.static_swing(one, zero)
