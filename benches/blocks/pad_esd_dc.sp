@@ -2,7 +2,10 @@
 *
 * A bench source sweeps the pad from -0.5 V to vdd + 0.5 V in 5 mV steps; i is the current the
 * block draws from the pad. Figures:
-*   pad_esd_leak_na        max |i| over the pad's range in use, 0.35 V .. vdd, in nA
+*   pad_esd_leak_na        max |i| over 0.35 V .. vdd (the range the block was designed for), in nA
+*   pad_esd_leak_na_full   max |i| over the pad's whole range in use, 0.15 V (its lowest, during
+*                          boosted edges at ss, code 7: drv_bench.py's pad_low_v) .. vdd, in nA
+*   pad_esd_leak_na_0v15   i at 0.15 V, in nA (positive: into the block)
 *   pad_esd_leak_na_0v6    i at 0.6 V, in nA (positive: into the block)
 *   pad_esd_clamp_vss_ma   |i| at pad = -0.5 V (the nmos clamp), in mA
 *   pad_esd_clamp_vdd_ma   |i| at pad = vdd + 0.5 V (the pmos clamp), in mA
@@ -32,16 +35,23 @@ let iclamp_p = abs(ipad[n-1])*1e3
 * in use: 0.35 V .. vdd is index 170 .. n-101
 let inuse = ipad[170,n-101]
 let leak = vecmax(abs(inuse))*1e9
+* 0.15 V .. vdd is index 130 .. n-101
+let infull = ipad[130,n-101]
+let leakfull = vecmax(abs(infull))*1e9
+let i015 = ipad[130]*1e9
 let i06 = ipad[220]*1e9
 echo "pad_esd_leak_na = $&leak"
+echo "pad_esd_leak_na_full = $&leakfull"
+echo "pad_esd_leak_na_0v15 = $&i015"
 echo "pad_esd_leak_na_0v6 = $&i06"
 echo "pad_esd_clamp_vss_ma = $&iclamp_n"
 echo "pad_esd_clamp_vdd_ma = $&iclamp_p"
 let vchk0 = v(pad)[0]
+let vchk5 = v(pad)[130]
 let vchk1 = v(pad)[170]
 let vchk2 = v(pad)[220]
 let vchk3 = v(pad)[n-101]
 let vchk4 = v(pad)[n-1]
-echo "pad_esd_dc_grid $&vchk0 $&vchk1 $&vchk2 $&vchk3 $&vchk4"
+echo "pad_esd_dc_grid $&vchk0 $&vchk5 $&vchk1 $&vchk2 $&vchk3 $&vchk4"
 .endc
 .end
