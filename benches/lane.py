@@ -239,6 +239,10 @@ def run_blocks(folder: Path, corner: str) -> Codes:
     dfigs = drv_bench.blocks_figures(folder / "drv", corner, codes.term_code, codes.boost_code)
     for name, value in dfigs.items():
         say(name, value)
+    # 6. the driver's margins, information: headroom over the boost runs of step 3, the booster's rest
+    # current and the DC swing with the reference 5 % low (one operating-point run)
+    for name, value in drv_bench.margin_figures(folder / "drv", corner, codes.term_code, codes.boost_code).items():
+        say(name, value)
     return codes
 
 

@@ -216,7 +216,7 @@ def test_bench_clock_expressions_are_the_quadrature_trapezoids():
 
 
 def test_main_prints_the_cost_line_last(tmp_path, monkeypatch, capsys):
-    monkeypatch.setattr(drv_bench, "op_points", lambda folder, corner, code: {"drv_op_test": 1.5})
+    monkeypatch.setattr(drv_bench, "op_points", lambda folder, corner, code, boost: dict(OP_FIGURES, drv_op_test=1.5))
     drv_bench.main(["op", "--term-code", "16", "--out", str(tmp_path), "--jobs", "1"])
     lines = capsys.readouterr().out.strip().splitlines()
     assert "drv_op_test = 1.5" in lines
@@ -249,3 +249,137 @@ def test_a_boost_run_that_fails_under_klu_runs_again_on_the_sparse_solver(monkey
     with pytest.raises(spice.SpiceError, match="sparse"):
         drv_bench.boost_run(tmp_path, "tt", 4, 16, short=True)
     drv_bench._BOOST_MEMO.clear()
+
+
+# ---- the margins: headroom (drv_boost's probes), rest current and the swing with iref low --------
+
+class FakeRaw:
+    """A raw file's vectors by name (drv_boost's probes), for headroom_figures."""
+
+    def __init__(self, vectors):
+        self.vectors = vectors
+
+    def vec(self, name):
+        if name not in self.vectors:
+            raise KeyError(name)
+        return np.asarray(self.vectors[name], dtype=complex)
+
+
+def probe_vectors(t):
+    """drv_boost's probe vectors with known answers: the DC pair switching each 100 ps (on side 30 mV
+    above Vdsat, off side -0.2 V), stage 3's pair 10 mV below Vdsat while on for the first 20 ps of
+    each half, tails at fixed margins, pads 0.5 +- 0.15 V and a common mode of 20 mVpp."""
+    on = (np.floor(t / 100e-12) % 2) == 0
+    one, off = np.ones(t.size), np.zeros(t.size)
+    v = {}
+    for a, b, m_on in (("dc1", "dc2", 0.03), ("p3a", "p3b", 0.05)):
+        v[f"hd_{a}_vdsat"] = v[f"hd_{b}_vdsat"] = 0.2 * one
+        v[f"hd_{a}_vds"] = np.where(on, 0.2 + m_on, 0.0)
+        v[f"hd_{b}_vds"] = np.where(on, 0.0, 0.2 + m_on)
+        v[f"hd_{a}_ids"] = np.where(on, 6e-3, 1e-5)
+        v[f"hd_{b}_ids"] = np.where(on, 1e-5, 6e-3)
+    early = (t % 100e-12) < 20e-12
+    v["hd_p3a_vds"] = np.where(on, np.where(early, 0.19, 0.25), 0.0)
+    for stem, m in (("pt1", -0.06), ("pt2", -0.063), ("pt3", -0.07), ("mxt", -0.058), ("dct", 0.04)):
+        v[f"hd_{stem}_vdsat"] = 0.25 * one
+        v[f"hd_{stem}_vds"] = (0.25 + m) * one + 0.01 * (1 + np.sin(2 * np.pi * t / 80e-12))
+    cm = 0.5 + 0.01 * np.sin(2 * np.pi * t / 160e-12)
+    v["v(pad_p)"] = cm + np.where(on, 0.15, -0.15) + off
+    v["v(pad_n)"] = cm - np.where(on, 0.15, -0.15)
+    return v
+
+
+def test_headroom_figures_known_answers():
+    t = np.linspace(0, 1.6e-9, 16001)
+    figs = drv_bench.headroom_figures(FakeRaw(probe_vectors(t)), t, (0.1e-9, 1.5e-9))
+    # the on side's least, not the off side's -0.2 V; 1e-6 mV is far inside a factor of 2
+    assert figs["headroom_dc_pair_mv"] == pytest.approx(30.0, abs=1e-6)
+    assert figs["headroom_dc_pair_below_pct"] == 0.0
+    # stage 3: -10 mV for 20 ps of each 100 ps half in which a is on (half the time): 10 % of the window
+    assert figs["headroom_predrv3_pair_mv"] == pytest.approx(-10.0, abs=1e-6)
+    assert figs["headroom_predrv3_pair_below_pct"] == pytest.approx(10.0, abs=0.2)
+    for name, m in (("predrv1", -60), ("predrv2", -63), ("predrv3", -70), ("mux4", -58), ("dcdrv", 40)):
+        assert figs[f"headroom_tail_{name}_mv"] == pytest.approx(m, abs=1e-3), name
+    assert figs["pad_low_v"] == pytest.approx(0.34, abs=1e-6)
+    assert figs["pad_cm_mvpp"] == pytest.approx(20.0, abs=1e-3)
+
+
+def test_headroom_figures_refuse_a_missing_probe():
+    t = np.linspace(0, 1.6e-9, 1601)
+    vectors = probe_vectors(t)
+    del vectors["hd_mxt_vdsat"]
+    with pytest.raises(KeyError):
+        drv_bench.headroom_figures(FakeRaw(vectors), t, (0.1e-9, 1.5e-9))
+    vectors = probe_vectors(t)
+    vectors["hd_dc1_ids"] = vectors["hd_dc1_ids"][:-3]
+    with pytest.raises(ValueError):
+        drv_bench.headroom_figures(FakeRaw(vectors), t, (0.1e-9, 1.5e-9))
+
+
+def test_the_deck_probes_every_device_of_the_tables():
+    deck = (drv_bench.DECKS / "drv_boost.sp").read_text()
+    stems = list(drv_bench.HEADROOM_TAILS.values()) + [x for ab in drv_bench.HEADROOM_PAIRS.values() for x in ab]
+    write = deck.split("write drv_headroom.raw")[1].split("end")[0]
+    for stem in stems:
+        for q in ("vds", "vdsat"):
+            assert f"let hd_{stem}_{q} = " in deck and f"hd_{stem}_{q}" in write, (stem, q)
+    for a, b in drv_bench.HEADROOM_PAIRS.values():
+        assert f"hd_{a}_ids" in write and f"hd_{b}_ids" in write
+    # every vdssat read is saved before the run
+    saved = " ".join(line for line in deck.splitlines() if line.startswith("save "))
+    for dev in re.findall(r"(@n\.[\w.]+\[vdssat\])", deck):
+        assert dev in saved, dev
+
+
+def test_only_full_runs_at_the_headroom_codes_carry_the_probes(monkeypatch, tmp_path):
+    monkeypatch.setattr(drv_bench, "ser_ck_pin", lambda folder, corner: 0.5)
+    for code in drv_bench.CODES:
+        for short in (False, True):
+            tokens, _ = drv_bench.boost_setup(tmp_path, "tt", code, 16, short)
+            want = "1" if code in drv_bench.HEADROOM_CODES and not short else "0"
+            assert tokens["@HEADROOM@"] == want, (code, short)
+
+
+def test_headroom_table_takes_code_7_unsuffixed_and_refuses_a_short_run():
+    def row(code, short=False, headroom=None):
+        return drv_bench.BoostRun(code=code, boost_db=1.0, a_hf_v=0.1, a_lf_v=0.1, swing_v=0.3, step=None,
+                                  gate_ratio=1.0, pre_pp_v=0.3, power_w={}, short=short,
+                                  headroom={"pad_low_v": 0.1 * code + 0.1} if headroom is None else headroom)
+    out = drv_bench.headroom_table({0: row(0), 7: row(7)})
+    assert out == {"pad_low_v_code_0": pytest.approx(0.1), "pad_low_v": pytest.approx(0.8)}
+    with pytest.raises(ValueError):
+        drv_bench.headroom_table({0: row(0), 7: row(7, short=True)})
+    with pytest.raises(ValueError):
+        drv_bench.headroom_table({0: row(0), 7: row(7, headroom={})})
+
+
+OP_FIGURES = {"drv_op_i_bst_padn_ma_7": 1.2, "drv_op_i_bst_padp_ma_7": 1.3, "drv_op_i_dc_tail_ma_7": 6.25,
+              "drv_op_judged_vd_one_v_iref_100": 0.154, "drv_op_judged_vd_zero_v_iref_100": -0.153,
+              "drv_op_judged_vd_one_v_iref_95": 0.147, "drv_op_judged_vd_zero_v_iref_95": -0.146}
+
+
+def test_rest_and_reference_figures_known_answers_and_refusals():
+    out = drv_bench.rest_and_reference_figures(OP_FIGURES, 7)
+    assert out["booster_rest_ma"] == pytest.approx(2.5)
+    assert out["booster_rest_pct_of_dc_tail"] == pytest.approx(40.0)
+    assert out["swing_mvppd_dc_iref_nom"] == pytest.approx(307.0)
+    assert out["swing_mvppd_iref_low"] == pytest.approx(293.0)
+    assert out["swing_margin_mv_iref_low"] == pytest.approx(-7.0)
+    # a figure missing from the run, or states swapped, is refused
+    missing = dict(OP_FIGURES)
+    del missing["drv_op_judged_vd_zero_v_iref_95"]
+    with pytest.raises(spice.SpiceError):
+        drv_bench.rest_and_reference_figures(missing, 7)
+    swapped = dict(OP_FIGURES, drv_op_judged_vd_one_v_iref_95=-0.147, drv_op_judged_vd_zero_v_iref_95=0.146)
+    with pytest.raises(ValueError):
+        drv_bench.rest_and_reference_figures(swapped, 7)
+    with pytest.raises(ValueError):
+        drv_bench.rest_and_reference_figures(dict(OP_FIGURES, drv_op_i_dc_tail_ma_7=0.0), 7)
+
+
+def test_op_deck_takes_the_judged_code_and_both_references():
+    text = drv_bench.deck_text("drv_op.sp", drv_bench.code_levels(25, 5, 0.665, "C")
+                               | drv_bench.code_levels(5, 3, 0.665, "J"))
+    assert "alter vb0 dc = 0.6650" in text and "alter vb1 dc = 0.0000" in text and "alter vb2 dc = 0.6650" in text
+    assert "foreach iref " + " ".join(str(i) for i in drv_bench.OP_IREF_UA) in text
+

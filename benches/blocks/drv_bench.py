@@ -30,7 +30,29 @@ their names give; bandboost.measure holds the computations):
          RL = -20 log10 |(Zdd - 100) / (Zdd + 100)| (measure.diff_return_loss_db), worst over
          100 MHz .. 6.25 GHz and both states; mode conversion 20 log10 |Scd11| from the pads' 2 x 2
          admittance (measure.mode_conversion_db); predrv's input capacitance; pad capacitance.
-  op     benches/blocks/drv_op.sp: tail and supply currents, pad levels, electrical idle.
+  op     benches/blocks/drv_op.sp: tail and supply currents, pad levels, electrical idle; the judged
+         boost code's DC swing at 100 and 95 uA into iref, swing = vd(data 1) - vd(data 0) from two
+         operating points (measure.static_swing). At DC this is the settled swing drv_boost reads
+         over the last 4 UI of 16 equal bits: at ss, code 7, termination 25 (scratch run of
+         2026-12-20 on ebc8b89, drv_bench.py op against a full boost run, transistors) 307.63 mVppd from the operating points
+         against 308.19 from the boost run.
+  margins (margin_figures; information, no row reads them, printed by the blocks stage at every
+         corner):
+           headroom_dc_pair_mv = least over the boost run at code 7 (its pattern from the low-
+                   frequency periods to the end of the 1010 run) of the on device's Vds - Vdsat (mV),
+                   the on device the one of dcdrv's pair carrying more current; _below_pct the share
+                   of that time it spends below Vdsat; headroom_predrv3_pair_mv the same for
+                   predrv's stage 3
+           headroom_tail_<predrv1|predrv2|predrv3|mux4|dcdrv>_mv = least Vds - Vdsat of each tail
+           pad_low_v = the pads' lowest voltage (V); pad_cm_mvpp = the peak-to-peak of their common
+                   mode (mV)
+                   Vdsat is the model's own (BSIM-CMG's operating-point output vdssat, saved by
+                   drv_boost.sp at codes 0 and 7 into drv_headroom.raw); the same at code 0 as
+                   *_code_0 (measure.least_headroom, least_headroom_on, least_level, peak_to_peak)
+           booster_rest_ma = the booster's drain current from both pads at code 7, data static
+                   (drv_op); booster_rest_pct_of_dc_tail = 100 x that / the DC tail's current
+           swing_mvppd_iref_low = the judged code's DC swing with 95 uA into iref (drv_op, above);
+                   swing_margin_mv_iref_low = that - 300 mVppd; swing_mvppd_dc_iref_nom at 100 uA
   prbs   benches/blocks/drv_prbs.sp at codes 0 and 7: PRBS7 through the driver, fed by mux4 and the
          clock path as drv_boost is: polarity, the pad's eye, superposition of the pulse response,
          supply power of each block.
@@ -68,7 +90,7 @@ import sys
 import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -349,6 +371,7 @@ class BoostRun:
     pad_ui_s: tuple | None = None  # the four UI widths at the pad (s), UI k from q<k>
     t0_s: float = float("nan")  # where bit 0 starts at the pad on the steps' grid (see boost_analysis)
     short: bool = False
+    headroom: dict = field(default_factory=dict)  # headroom_figures of a full run (empty in a short one)
 
 
 def boost_tstop(short: bool, pattern: BoostPattern | None = None) -> float:
@@ -367,7 +390,7 @@ def boost_setup(folder: Path, corner: str, code: int, term_code: int, short: boo
     vdd = corner_vdd(corner)
     pat = boost_pattern()
     tokens = {"@TSTOP@": f"{boost_tstop(short, pat) * 1e12:.1f}p", "@CSER@": f"{ser_ck_pin(folder, corner):.4f}",
-              "@SOLVER@": BOOST_SOLVER}
+              "@SOLVER@": BOOST_SOLVER, "@HEADROOM@": "1" if probed(code, short) else "0"}
     tokens |= code_levels(code, 3, vdd, "B") | code_levels(term_code, 5, vdd, "C")
     return tokens, {"drv_boost_data.spice": mux_data_sources(pat.bits)}
 
@@ -441,6 +464,12 @@ def boost_analysis(run_folder: Path, code: int, vdd: float, short: bool = False)
     if pat.hf % 4:
         raise ValueError("the 1010 window must start on a word")
     widths = measure.ui_widths(t, vd, PERIOD, t0 + (pat.hf - 0.5) * UI, PAD_UI_PERIODS)
+    headroom = {}
+    if probed(code, short):
+        probes = rawfile.read(run_folder / "drv_headroom.raw")
+        if probes.time.size != t.size or np.any(probes.time != t):
+            raise spice.SpiceError(f"{run_folder}: drv_headroom.raw is not on drv_boost.raw's time points")
+        headroom = headroom_figures(probes, t, (lf[0], hf[1]))
     alt = (t > hf[0]) & (t < hf[1])
     pre = raw.vec("v(x1.pre_p)").real[alt]
     gate = float(np.ptp(raw.vec("v(x1.xbst.g_p)").real[alt]) / np.ptp(pre))
@@ -452,7 +481,72 @@ def boost_analysis(run_folder: Path, code: int, vdd: float, short: bool = False)
                                    + measure.settled_level(t, i, hf[1], UI, 32, 0.0))
     return BoostRun(code=code, boost_db=measure.boost_db(a_hf, a_lf), a_hf_v=a_hf, a_lf_v=a_lf, swing_v=swing,
                     step=step, gate_ratio=gate, pre_pp_v=float(np.ptp(pre)), power_w=power,
-                    pad_ui_s=widths.widths_s, t0_s=float(t0_step))
+                    pad_ui_s=widths.widths_s, t0_s=float(t0_step), headroom=headroom)
+
+
+# The devices drv_boost.sp probes: figure name -> the deck's vector stem (hd_<stem>_vds, _vdsat and,
+# for a pair, _ids). A tail is one device; a pair is two, of which the one carrying more current is on.
+HEADROOM_TAILS = {"predrv1": "pt1", "predrv2": "pt2", "predrv3": "pt3", "mux4": "mxt", "dcdrv": "dct"}
+HEADROOM_PAIRS = {"dc_pair": ("dc1", "dc2"), "predrv3_pair": ("p3a", "p3b")}
+
+
+def headroom_figures(raw, t: np.ndarray, window: tuple[float, float]) -> dict[str, float]:
+    """Headroom of the driver's saturated devices over the window (the boost run's pattern after its
+    first period, from the low-frequency periods to the end of the 1010 run), from drv_boost's probes:
+
+      headroom_<pair>_mv   least over the window of the on device's Vds - Vdsat (mV), the on device
+                           the one of the pair carrying more current (measure.least_headroom_on);
+                           <pair>_below_pct: the share of the window's time it spends below Vdsat (%)
+      headroom_tail_<name>_mv  least Vds - Vdsat of each tail (measure.least_headroom), mV
+      pad_low_v            the pads' lowest voltage (V); pad_cm_mvpp: the peak-to-peak of their common
+                           mode (v(pad_p) + v(pad_n)) / 2 (mV)
+
+    Vdsat is the model's own (BSIM-CMG's vdssat); Vds from the device's nodes."""
+    def vec(name):
+        # ngspice writes a `let` vector under its name, or as v(name) / i(name) when it carries a
+        # voltage or current type: the one that is there
+        for known in (name, f"v({name})", f"i({name})"):
+            try:
+                return raw.vec(known).real
+            except (KeyError, rawfile.RawError):
+                continue
+        return raw.vec(name).real
+
+    out = {}
+    for name, (a, b) in HEADROOM_PAIRS.items():
+        sides = [tuple(vec(f"hd_{x}_{q}") for q in ("vds", "vdsat", "ids")) for x in (a, b)]
+        h = measure.least_headroom_on(t, sides[0], sides[1], *window)
+        out[f"headroom_{name}_mv"] = h.least_v * 1e3
+        out[f"headroom_{name}_below_pct"] = h.below_fraction * 100
+    for name, stem in HEADROOM_TAILS.items():
+        h = measure.least_headroom(t, vec(f"hd_{stem}_vds"), vec(f"hd_{stem}_vdsat"), *window)
+        out[f"headroom_tail_{name}_mv"] = h.least_v * 1e3
+    vp, vn = vec("v(pad_p)"), vec("v(pad_n)")
+    out["pad_low_v"] = measure.least_level(t, [vp, vn], *window)
+    out["pad_cm_mvpp"] = measure.peak_to_peak(t, 0.5 * (vp + vn), *window) * 1e3
+    return out
+
+
+HEADROOM_CODES = (0, 7)  # the codes whose headroom is printed (7 unsuffixed, the others _code_c)
+
+
+def probed(code: int, short: bool) -> bool:
+    """Whether a boost run carries the headroom probes: full runs at HEADROOM_CODES (the probes change
+    no time point or figure; at ss, code 7, they took 104.4 against 97.6 CPU-s, two runs side by side)."""
+    return not short and code in HEADROOM_CODES
+
+
+def headroom_table(rows: dict[int, BoostRun], codes=HEADROOM_CODES) -> dict[str, float]:
+    """The headroom figures of the full boost runs at `codes`: code 7's under their own names, every
+    other code's with _code_c; information (no row reads them)."""
+    out = {}
+    for c in codes:
+        r = full_runs({c: rows[c]})[c]
+        if not r.headroom:
+            raise ValueError(f"boost code {c}: the run carries no headroom figures")
+        tag = "" if c == 7 else f"_code_{c}"
+        out |= {f"{k}{tag}": v for k, v in r.headroom.items()}
+    return out
 
 
 def boost_runs(folder: Path, corner: str, term_code: int, short: bool = False) -> dict[int, BoostRun]:
@@ -647,16 +741,71 @@ def pad_impedance(folder: Path, corner: str, term_code: int, code: int, state: s
 
 # ---- operating points --------------------------------------------------------------------------
 
-def op_points(folder: Path, corner: str, term_code: int) -> dict[str, float]:
+OP_IREF_UA = (100, 95)  # drv_op's reference currents for the judged code's DC swing: the bench's, 5 % low
+SWING_ROW_MVPPD = 300.0  # the specification's DC swing row (at least 300 mVppd), for the margin printed
+
+
+_OP_MEMO: dict = {}
+
+
+def op_points(folder: Path, corner: str, term_code: int, boost_code: int = 4) -> dict[str, float]:
+    """drv_op's figures (memoised within the process by run folder, corner and codes): every boost
+    code's operating point with the data at 1, idle, and the judged boost code's DC swing at 100 and
+    95 uA into iref."""
+    _check_codes(term_code, boost_code)
+    key = (str(Path(folder).resolve()), corner, term_code, boost_code)
+    if key in _OP_MEMO:
+        return dict(_OP_MEMO[key])
     vdd = corner_vdd(corner)
     expect = ["drv_op_i_dc_tail_ma_0", "drv_op_i_bst_ma_7", "drv_op_idle_pad_p_v"]
-    _, log = run(folder / "op", corner, "drv_op.sp", code_levels(term_code, 5, vdd, "C"), expect)
+    expect += [f"drv_op_judged_vd_{s}_v_iref_{i}" for i in OP_IREF_UA for s in STATES]
+    tokens = code_levels(term_code, 5, vdd, "C") | code_levels(boost_code, 3, vdd, "J")
+    _, log = run(folder / "op", corner, "drv_op.sp", tokens, expect)
     figs = {k: v for k, v in spice.figures(log).items() if k.startswith("drv_op_")}
+    _OP_MEMO[key] = figs
+    figs = dict(figs)
     figs["drv_power_dcdrv_mw"] = vdd * figs["drv_op_i_dc_tail_ma_0"]
     figs["drv_power_predrv_mw"] = vdd * figs["drv_op_i_pre_ma_0"]
     figs["drv_power_bias_mw"] = vdd * figs["drv_op_i_bias_ma_0"]
     figs["drv_power_booster_rest_mw_7"] = vdd * figs["drv_op_i_bst_ma_7"]
     return figs
+
+
+def rest_and_reference_figures(op: dict[str, float], boost_code: int) -> dict[str, float]:
+    """From drv_op's figures (op_points):
+
+      booster_rest_ma = the booster's drain current from both pads at code 7, data static at 1
+                        (drv_op_i_bst_padn_ma_7 + drv_op_i_bst_padp_ma_7), mA
+      booster_rest_pct_of_dc_tail = 100 booster_rest_ma / the DC tail's current at code 7 (%)
+      swing_mvppd_iref_low = vd(1) - vd(0) at the judged boost code with 95 uA into iref (mVppd,
+                        measure.static_swing); swing_mvppd_dc_iref_nom the same at 100 uA;
+      swing_margin_mv_iref_low = swing_mvppd_iref_low - 300 (mV, the DC swing row's limit)
+
+    Information (no row reads them); a figure missing from the run is refused."""
+    try:
+        rest = op["drv_op_i_bst_padn_ma_7"] + op["drv_op_i_bst_padp_ma_7"]
+        tail = op["drv_op_i_dc_tail_ma_7"]
+        vd = {(s, i): op[f"drv_op_judged_vd_{s}_v_iref_{i}"] for s in STATES for i in OP_IREF_UA}
+    except KeyError as error:
+        raise spice.SpiceError(f"drv_op: no figure {error.args[0]}") from error
+    low = measure.static_swing(vd[("one", 95)], vd[("zero", 95)]) * 1e3
+    nom = measure.static_swing(vd[("one", 100)], vd[("zero", 100)]) * 1e3
+    return {"booster_rest_ma": rest, "booster_rest_pct_of_dc_tail": measure.percent_of(rest, tail),
+            "swing_mvppd_dc_iref_nom": nom, "swing_mvppd_iref_low": low,
+            "swing_margin_mv_iref_low": low - SWING_ROW_MVPPD, "swing_iref_low_boost_code": float(boost_code)}
+
+
+def margin_figures(folder, corner: str, term_code: int, boost_code: int) -> dict[str, float]:
+    """The driver's margins, printed by the blocks stage as information (transistors, schematic, at
+    the corner): the headroom of the boost runs at codes 0 and 7 (headroom_table; the stage's own
+    boost runs, not run again), the booster's rest current and the DC swing with the reference 5 %
+    low (rest_and_reference_figures, one drv_op run)."""
+    _check_codes(term_code, boost_code)
+    folder = Path(folder)
+    rows = {c: boost_run(folder, corner, c, term_code) for c in HEADROOM_CODES}
+    out = headroom_table(rows)
+    out |= rest_and_reference_figures(op_points(folder, corner, term_code, boost_code), boost_code)
+    return out
 
 
 # ---- PRBS7: polarity, eye, superposition, power ----------------------------------------------
@@ -824,7 +973,7 @@ def show(figs: dict) -> None:
 def main(argv: list[str] | None = None) -> None:
     start = time.monotonic()
     parser = argparse.ArgumentParser(description=__doc__.split("\n", 1)[0])
-    parser.add_argument("bench", choices=["figures", "boost", "zout", "cap", "op", "prbs", "all"])
+    parser.add_argument("bench", choices=["figures", "boost", "zout", "cap", "op", "prbs", "margins", "all"])
     parser.add_argument("--corner", default="tt", help="a corner of signoff/bandboost.limits.toml")
     parser.add_argument("--term-code", type=int, default=None,
                         help="termination code (default: the code term_bench finds nearest 50 ohm)")
@@ -852,7 +1001,11 @@ def main(argv: list[str] | None = None) -> None:
             for c, load in rows.items():
                 show({f"drv_{k}_code_{c}_{s}": v for k, v in load.figures.items()})
     if args.bench in ("op", "all"):
-        show(op_points(folder, args.corner, code))
+        op = op_points(folder, args.corner, code, args.boost_code)
+        show(op)
+        show(rest_and_reference_figures(op, args.boost_code))
+    if args.bench == "margins":
+        show(margin_figures(folder, args.corner, code, args.boost_code))
     if args.bench in ("prbs", "all"):
         show(prbs_checks(folder, args.corner, code))
     if args.bench == "all":

@@ -27,6 +27,10 @@
 *              judged against the specification's DC swing row (>= 300 mVppd at ss)
 *   the step responses of the model: vd after 16 zeros (rise) and after 16 ones (fall)
 *   pad_ui_ps: the four UI widths at the pad, from vd's crossings in the 1010 run (information)
+*   headroom_*_mv, pad_low_v, pad_cm_mvpp: Vds - Vdsat of dcdrv's pair (the on side), predrv's stage 3
+*              pair and every tail (predrv's three, mux4's, dcdrv's), least over the pattern after
+*              its first period, and the pads' lowest voltage, from the probes below at codes 0 and 7
+*              (information, drv_bench.py's margin_figures)
 * Tokens @...@ are set by drv_bench.py.
 .include header.spice
 .include cells.spice
@@ -129,7 +133,47 @@ Rfn pad_n vfar 50
 * code 7; a run that fails under KLU is run again on ngspice's own sparse solver)
 .options noopiter @SOLVER@
 .control
+* headroom probes (drv_bench.py, headroom_figures): each device's saturation voltage is the model's own
+* operating-point output (BSIM-CMG's vdssat); Vds comes from its nodes; the DC pair's and pre-driver
+* stage 3's currents tell which side is on. `save all` keeps every node and branch as before.
+* Probed at the codes drv_bench.py reads them at (@HEADROOM@ = 1: full runs at codes 0 and 7), into
+* drv_headroom.raw: the probes change no time point and no figure, and cost about 7 % of a run's CPU.
+if @HEADROOM@
+save all
+save @n.x1.xdc.n1[vdssat] @n.x1.xdc.n1[ids] @n.x1.xdc.n2[vdssat] @n.x1.xdc.n2[ids] @n.x1.xdc.nt[vdssat]
+save @n.x1.xpre.n0t[vdssat] @n.x1.xpre.n1t[vdssat] @n.x1.xpre.n2t[vdssat] @n.xmux.nntail[vdssat]
+save @n.x1.xpre.n2a[vdssat] @n.x1.xpre.n2a[ids] @n.x1.xpre.n2b[vdssat] @n.x1.xpre.n2b[ids]
+end
 tran 0.5p @TSTOP@ 0 2p
+if @HEADROOM@
+* Vds and Vdsat of each probed device (V) and the pair devices' drain currents (A)
+let hd_dc1_vds = v(pad_n) - v(x1.xdc.tail)
+let hd_dc1_vdsat = @n.x1.xdc.n1[vdssat]
+let hd_dc1_ids = @n.x1.xdc.n1[ids]
+let hd_dc2_vds = v(pad_p) - v(x1.xdc.tail)
+let hd_dc2_vdsat = @n.x1.xdc.n2[vdssat]
+let hd_dc2_ids = @n.x1.xdc.n2[ids]
+let hd_dct_vds = v(x1.xdc.tail)
+let hd_dct_vdsat = @n.x1.xdc.nt[vdssat]
+let hd_pt1_vds = v(x1.xpre.t0)
+let hd_pt1_vdsat = @n.x1.xpre.n0t[vdssat]
+let hd_pt2_vds = v(x1.xpre.t1)
+let hd_pt2_vdsat = @n.x1.xpre.n1t[vdssat]
+let hd_pt3_vds = v(x1.xpre.t2)
+let hd_pt3_vdsat = @n.x1.xpre.n2t[vdssat]
+let hd_mxt_vds = v(xmux.tail)
+let hd_mxt_vdsat = @n.xmux.nntail[vdssat]
+let hd_p3a_vds = v(x1.pre_n) - v(x1.xpre.t2)
+let hd_p3a_vdsat = @n.x1.xpre.n2a[vdssat]
+let hd_p3a_ids = @n.x1.xpre.n2a[ids]
+let hd_p3b_vds = v(x1.pre_p) - v(x1.xpre.t2)
+let hd_p3b_vdsat = @n.x1.xpre.n2b[vdssat]
+let hd_p3b_ids = @n.x1.xpre.n2b[ids]
+write drv_headroom.raw v(pad_p) v(pad_n)
++ hd_dc1_vds hd_dc1_vdsat hd_dc1_ids hd_dc2_vds hd_dc2_vdsat hd_dc2_ids hd_dct_vds hd_dct_vdsat
++ hd_pt1_vds hd_pt1_vdsat hd_pt2_vds hd_pt2_vdsat hd_pt3_vds hd_pt3_vdsat hd_mxt_vds hd_mxt_vdsat
++ hd_p3a_vds hd_p3a_vdsat hd_p3a_ids hd_p3b_vds hd_p3b_vdsat hd_p3b_ids
+end
 let vd = v(pad_p) - v(pad_n)
 let vdd_cur = -i(vdd)
 let far_cur = -i(vfar)

@@ -6,7 +6,8 @@
 * boost code 0 .. 7 and for idle, one operating point each.
 * Device currents are the models' own (@n...[ids]); supply currents are the sources'.
 * Figures are echoed as drv_op_NAME_CODE = value; drv_bench.py passes them on.
-* Tokens @...@ are set by drv_bench.py (the termination code).
+* Tokens @...@ are set by drv_bench.py (the termination code; the judged boost code, for the swing at
+* 100 and 95 uA into iref).
 .include header.spice
 .include cells.spice
 
@@ -104,7 +105,39 @@ foreach code 0 1 2 3 4 5 6 7
   let x = @n.xbias.nhpr[ids]*1e6
   echo "drv_op_i_vhp_replica_ua_$code = $&x"
 end
+* The DC swing at the judged boost code (tokens @J0@ .. @J2@: its bits as levels), at the bench's
+* 100 uA into iref and 5 % low (95 uA): vd = v(pad_p) - v(pad_n) with the data static at 1 (in_p at
+* vdd, in_n 0.3 V below) and at 0 (swapped); drv_bench.py takes swing = vd(1) - vd(0). At DC the
+* settled swing of drv_boost (the mean over the last 4 UI of 16 equal bits) is this operating point
+* but for what has not settled in 16 UI (drv_bench.py's notes give both at 100 uA).
+alter vb0 dc = @J0@
+alter vb1 dc = @J1@
+alter vb2 dc = @J2@
+foreach iref 100 95
+  let ir = $iref*1e-6
+  alter iref dc = $&ir
+  alter vsp dc = $vvs
+  let lv = vv - 0.3
+  alter vsn dc = $&lv
+  op
+  let x = v(pad_p) - v(pad_n)
+  echo "drv_op_judged_vd_one_v_iref_$iref = $&x"
+  let x = @n.xdc.nt[ids]*1e3
+  echo "drv_op_judged_i_dc_tail_ma_iref_$iref = $&x"
+  alter vsn dc = $vvs
+  alter vsp dc = $&lv
+  op
+  let x = v(pad_p) - v(pad_n)
+  echo "drv_op_judged_vd_zero_v_iref_$iref = $&x"
+end
+alter iref dc = 100u
+alter vsp dc = $vvs
+let lv = vv - 0.3
+alter vsn dc = $&lv
 * electrical idle, code 7
+alter vb0 dc = $vvs
+alter vb1 dc = $vvs
+alter vb2 dc = $vvs
 alter vidle dc = $vvs
 op
 let x = v(pad_p)
