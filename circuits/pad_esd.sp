@@ -34,12 +34,13 @@
 *   leakage          the two off channels; pad_esd_dc, schematic, over pad 0.35 V .. vdd: at most
 *                    1.1 uA (tt), 7.8 uA (ss, 100 C), 0.7 uA (ff, 0 C)
 *   below 0.35 V     the pads reach about 0.15 V during boosted edges at ss, code 7 (drv_boost's
-*                    pad_low_v, 0.153 V). Neither clamp turns on there (the nmos needs the pad below
-*                    vss): only the pmos's off channel leaks more, its vds larger. pad_esd_dc over
-*                    0.15 V .. vdd (scratch runs of 2026-12-20 on ebc8b89, term_bench.py lin and esd,
-*                    schematic): at most 1.1 uA (tt), 10.9 uA (ss; 10.9 uA out of the block at
-*                    0.15 V, about 0.15 % of the pad's 7 to 9 mA), 0.7 uA (ff). The capacitance (pad_esd_cap)
-*                    already covers 0 V .. vdd: 211.8 .. 213.1 fF (ss), 199.4 .. 200.5 fF (tt).
+*                    pad_low_v: 0.154 V in the blocks stage at ss, termination 26). Neither clamp
+*                    turns on there (the nmos needs the pad below vss): only the pmos's off channel
+*                    leaks more, its vds larger. pad_esd_dc over 0.15 V .. vdd (scratch runs of
+*                    2026-12-20 on ebc8b89, term_bench.py esd, schematic): at most 1.1 uA (tt),
+*                    10.9 uA (ss; 10.9 uA out of the block at 0.15 V, about 0.15 % of the pad's 7 to
+*                    9 mA), 0.7 uA (ff). The capacitance (pad_esd_cap) already covers 0 V .. vdd:
+*                    211.8 .. 213.1 fF (ss), 199.4 .. 200.5 fF (tt).
 
 * Topology
 *

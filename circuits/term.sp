@@ -31,9 +31,9 @@
 *                   code 16, tt; 1.4 % at code 25, ss; 0.3 % at code 8, ff (term_lin, schematic;
 *                   scratch runs of 2026-12-20 on ebc8b89 over 0.15 V .. vdd, term_bench.py lin)
 *   below 0.35 V    the pads reach about 0.15 V during boosted edges at ss, code 7 (drv_boost's
-*                   pad_low_v, 0.153 V). Nothing turns off or on there: the switches sit at the vdd
-*                   end and carry more current, so the incremental resistance rises smoothly as the
-*                   pad falls. At 0.15 V against 0.6 V (term_lin over 0.15 V .. vdd, same runs):
+*                   pad_low_v: 0.154 V in the blocks stage at ss, termination 26). Nothing turns off
+*                   or on there: the switches sit at the vdd end and carry more current, so the
+*                   incremental resistance rises smoothly as the pad falls. At 0.15 V against 0.6 V (term_lin over 0.15 V .. vdd, same runs):
 *                   50.87 / 50.01 ohm at code 16, tt (+1.7 %); 52.14 / 50.28 at code 25, ss (+3.7 %);
 *                   50.15 / 49.81 at code 8, ff (+0.7 %); up to +4.2 % at code 31 (ss). The chord
 *                   resistance moves less: 50.90 ohm at 0.15 V against 50.21 at 0.6 V (code 25, ss).
