@@ -190,6 +190,8 @@ Cw_h_p h_p vss {0.15f*wire_scale}
 Cw_h_n h_n vss {0.15f*wire_scale}
 Cw_g_p g_p vss {0.15f*wire_scale}
 Cw_g_n g_n vss {0.15f*wire_scale}
+Cw_g_p_span g_p vss {1.02f*wire_scale}
+Cw_g_n_span g_n vss {1.02f*wire_scale}
 Cw_o01_b o01_b vss {0.15f*wire_scale}
 Cw_o01_b_m o01_b_m vss {0.15f*wire_scale}
 Cw_o01 o01 vss {0.15f*wire_scale}

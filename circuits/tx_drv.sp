@@ -1,4 +1,4 @@
-* tx_drv: the composite current-mode driver with its terminations and pads (composite: instances only)
+* tx_drv: the composite current-mode driver with its terminations and pads (composite: instances and the wide nets' wire loads)
 *
 * What it holds
 *   predrv    three CML stages from mux4's output to pre_p / pre_n (tail line vbn_bst: a 25 uA a
@@ -34,6 +34,25 @@
 * -1.68 / -2.81 / -1.32 dB at code 0 to 8.00 / 6.12 / 8.36 dB at code 7, steps at most 1.79 dB.
 * Idle also turns predrv off (its tail line vbn_bst goes to vss).
 *
+* Wire loads of the wide nets (an estimate until a layout exists). A net that reaches N fins of drain
+* or gate spans the square those fins take: area = N x 27 nm (the kit's fin pitch) x 54 nm (its gate
+* pitch) / 0.5 (half the area holds fins; the rest contacts, dummies, guard rings and wiring), span =
+* 2 sqrt(area) (the square's half perimeter), C = 0.2 fF/um (the kit's lower metal) x span, and no
+* wire below a clock spine's 1 fF; times wire_scale, as every wire load. The blocks' own 0.15 fF
+* stubs on these nets stay beside it.
+*   pad_p, pad_n   dcdrv 580 + booster 2248 drain fins, pad_esd 800 + 960: 4588 fins, 13.4 um^2,
+*                  span 7.3 um, 1.46 fF (here)
+*   pre_p, pre_n   predrv stage 3's 880 drain fins, dcdrv's 580 and the booster inverter's 540 + 2160
+*                  gate fins: 4160 fins, 12.1 um^2, span 7.0 um, 1.39 fF (here)
+*   g_p, g_n       the booster's 2248 gate fins: 6.6 um^2, span 5.1 um, 1.02 fF (in booster.sp's
+*                  wire-load block, Cw_g_p_span and Cw_g_n_span)
+* With these loads, at ss (the blocks stage, scratch run of 2026-12-20 on 7708aa8 with them; codes 26
+* and 6 found by the logic and the model; transistors, schematic, the statistical eye the model's):
+* DC swing 307.8 mVppd, output impedance 48.27 / 47.49 ohm (high / low pad, both states), return loss
+* 10.31 dB (5.61 dB at 12.5 GHz), boost -2.80 dB at code 0 to 6.17 dB at code 7, steps 1.00 .. 1.79
+* dB, statistical eye 73.7 mV and 0.681 UI; without them (the CI run of 0f6d046) 307.8, 48.3 / 47.5,
+* 10.35 (5.63), -2.78 to 6.19, 1.01 .. 1.79, 74.0 and 0.682.
+*
 .subckt tx_drv in_p in_n b0 b1 b2 c0 c1 c2 c3 c4 vbn_cml vbn_dc vbn_bst vhp pad_p pad_n vdd vss
 Xpre in_p in_n vbn_bst pre_p pre_n vdd vss predrv
 Xdc pre_p pre_n vbn_dc pad_p pad_n vdd vss dcdrv
@@ -42,4 +61,9 @@ Xterm_p pad_p c0 c1 c2 c3 c4 vdd vss term
 Xterm_n pad_n c0 c1 c2 c3 c4 vdd vss term
 Xesd_p pad_p vdd vss pad_esd
 Xesd_n pad_n vdd vss pad_esd
+* Wire loads of the wide nets, from their span (the rule above)
+Cw_pad_p_span pad_p vss {1.46f*wire_scale}
+Cw_pad_n_span pad_n vss {1.46f*wire_scale}
+Cw_pre_p_span pre_p vss {1.39f*wire_scale}
+Cw_pre_n_span pre_n vss {1.39f*wire_scale}
 .ends tx_drv

@@ -383,3 +383,67 @@ def test_op_deck_takes_the_judged_code_and_both_references():
     assert "alter vb0 dc = 0.6650" in text and "alter vb1 dc = 0.0000" in text and "alter vb2 dc = 0.6650" in text
     assert "foreach iref " + " ".join(str(i) for i in drv_bench.OP_IREF_UA) in text
 
+
+# ---- the wide nets' wire loads follow the rule in tx_drv's header ------------------------------------
+
+def _subckt(cell):
+    """(ports, device lines) of circuits/<cell>.sp's subcircuit."""
+    text = (drv_bench.ROOT / "circuits" / f"{cell}.sp").read_text()
+    lines, ports, body = [], None, False
+    for line in text.splitlines():
+        if line.lower().startswith(f".subckt {cell} "):
+            ports, body = line.split()[2:], True
+        elif line.lower().startswith(".ends"):
+            body = False
+        elif body and line and line[0] in "NnXxCc":
+            lines.append(line.split())
+    return ports, lines
+
+
+def _fins_on(cell, net):
+    """Fins of drain or gate on `net` inside a leaf cell (N lines: name drain gate source bulk ...)."""
+    _, lines = _subckt(cell)
+    total = 0
+    for f in lines:
+        if f[0][0] in "Nn" and net in (f[1], f[2]):
+            total += int(re.search(r"nfin=(\d+)", " ".join(f)).group(1))
+    return total
+
+
+def _span_load_ff(fins):
+    """The rule: area = fins x 27 nm x 54 nm / 0.5, span = 2 sqrt(area), 0.2 fF/um, at least 1 fF."""
+    area_um2 = fins * 0.027 * 0.054 / 0.5
+    return max(1.0, 0.2 * 2 * math.sqrt(area_um2))
+
+
+def _wire_ff(cell, name):
+    _, lines = _subckt(cell)
+    for f in lines:
+        if f[0] == name:
+            return float(re.fullmatch(r"\{([\d.]+)f\*wire_scale\}", f[3]).group(1))
+    raise AssertionError(f"{cell}: no {name}")
+
+
+def test_wide_nets_carry_the_span_rule_load():
+    ports, lines = _subckt("tx_drv")
+    fins = {"pad_p": 0, "pre_p": 0}
+    for f in lines:
+        if f[0][0] not in "Xx":
+            continue
+        cell, nets = f[-1], f[1:-1]
+        sub_ports, _ = _subckt(cell)
+        for net in fins:
+            for port, n in zip(sub_ports, nets):
+                if n == net:
+                    fins[net] += _fins_on(cell, port)
+    # the counts the header gives, and the loads from the rule within 0.01 fF (its rounding)
+    assert fins == {"pad_p": 4588, "pre_p": 4160}
+    for net, side in (("pad", "p"), ("pad", "n"), ("pre", "p"), ("pre", "n")):
+        assert _wire_ff("tx_drv", f"Cw_{net}_{side}_span") == pytest.approx(_span_load_ff(fins[f"{net}_p"]), abs=0.01)
+    g = _fins_on("booster", "g_p")
+    assert g == _fins_on("booster", "g_n") == 2248
+    for side in "pn":
+        assert _wire_ff("booster", f"Cw_g_{side}_span") == pytest.approx(_span_load_ff(g), abs=0.01)
+    # the rule's floor: a short net still carries a clock spine's 1 fF; a factor of 2 in fins is not lost
+    assert _span_load_ff(10) == 1.0
+    assert _span_load_ff(4 * 4588) == pytest.approx(2 * _span_load_ff(4588), rel=1e-9)
