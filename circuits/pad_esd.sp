@@ -12,7 +12,7 @@
 *   - cpad: the pad metal to the substrate, the rest of the 200 fF.
 *
 * Ports (in order)
-*   pad   inout  analog   0.35 V .. vdd settled, down to about 0.15 V during boosted edges (below);
+*   pad   inout  analog   0.35 V .. vdd settled, down to 0.12 V during boosted edges (below);
 *                         the pad of one side
 *   vdd   supply          0.665 / 0.70 / 0.735 V
 *   vss   supply          0 V
@@ -33,14 +33,14 @@
 *                    1.1), 187.4 fF (ff, cap_scale 0.9) at 0.6 V
 *   leakage          the two off channels; pad_esd_dc, schematic, over pad 0.35 V .. vdd: at most
 *                    1.1 uA (tt), 7.8 uA (ss, 100 C), 0.7 uA (ff, 0 C)
-*   below 0.35 V     the pads reach about 0.15 V during boosted edges at ss, code 7 (drv_boost's
-*                    pad_low_v: 0.154 V in the blocks stage at ss, termination 26). Neither clamp
+*   below 0.35 V     the pads fall to 0.121 V (tt), 0.154 V (ss), 0.120 V (ff) during boosted edges
+*                    at code 7 (drv_boost's pad_low_v; see term's header for the runs). Neither clamp
 *                    turns on there (the nmos needs the pad below vss): only the pmos's off channel
-*                    leaks more, its vds larger. pad_esd_dc over 0.15 V .. vdd (scratch runs of
-*                    2026-12-20 on ebc8b89, term_bench.py esd, schematic): at most 1.1 uA (tt),
-*                    10.9 uA (ss; 10.9 uA out of the block at 0.15 V, about 0.15 % of the pad's 7 to
-*                    9 mA), 0.7 uA (ff). The capacitance (pad_esd_cap) already covers 0 V .. vdd:
-*                    211.8 .. 213.1 fF (ss), 199.4 .. 200.5 fF (tt).
+*                    leaks more, its vds larger. pad_esd_dc over 0.10 V .. vdd (scratch runs of
+*                    2026-12-20, term_bench.py esd, pad_esd of f244db2, schematic): at most 1.1 uA (tt),
+*                    11.9 uA (ss; out of the block at 0.10 V, about 0.15 % of the pad's 7 to 9 mA),
+*                    0.7 uA (ff). The capacitance (pad_esd_cap) already covers 0 V .. vdd: 211.8 ..
+*                    213.1 fF (ss), 199.4 .. 200.5 fF (tt).
 
 * Topology
 *

@@ -9,7 +9,7 @@
 *   fast corners with spare codes at both ends. The bank is always on: electrical idle holds it.
 *
 * Ports (in order)
-*   pad      inout  analog   0.35 V .. vdd settled, down to about 0.15 V during boosted edges (below);
+*   pad      inout  analog   0.35 V .. vdd settled, down to 0.12 V during boosted edges (below);
 *                            the pad of one side (driver drains, pad_esd, channel)
 *   c0..c4   in     CMOS     0 / vdd; termination code, c0 least significant, 1 = segment on;
 *                            about 0.18 fF a line (one 2+2-fin inverter gate)
@@ -29,14 +29,18 @@
 *                   1.6 % (ss), 2.3 % (ff): calibration lands within half a step, 1.2 % at most
 *   linearity       incremental resistance over pad 0.35 V .. vdd within 0.7 % of its 0.6 V value at
 *                   code 16, tt; 1.4 % at code 25, ss; 0.3 % at code 8, ff (term_lin, schematic;
-*                   scratch runs of 2026-12-20 on ebc8b89 over 0.15 V .. vdd, term_bench.py lin)
-*   below 0.35 V    the pads reach about 0.15 V during boosted edges at ss, code 7 (drv_boost's
-*                   pad_low_v: 0.154 V in the blocks stage at ss, termination 26). Nothing turns off
-*                   or on there: the switches sit at the vdd end and carry more current, so the
-*                   incremental resistance rises smoothly as the pad falls. At 0.15 V against 0.6 V (term_lin over 0.15 V .. vdd, same runs):
-*                   50.87 / 50.01 ohm at code 16, tt (+1.7 %); 52.14 / 50.28 at code 25, ss (+3.7 %);
-*                   50.15 / 49.81 at code 8, ff (+0.7 %); up to +4.2 % at code 31 (ss). The chord
-*                   resistance moves less: 50.90 ohm at 0.15 V against 50.21 at 0.6 V (code 25, ss).
+*                   scratch runs of 2026-12-20, term_bench.py lin over 0.10 V .. vdd, term of f244db2)
+*   below 0.35 V    the pads fall to 0.121 V (tt), 0.154 V (ss), 0.120 V (ff) during boosted edges
+*                   at code 7 (drv_boost's pad_low_v: the blocks stage at ss, termination 26, and
+*                   drv_bench.py margins at tt and ff, terminations 16 and 8; scratch runs of
+*                   2026-12-20 on 7708aa8 with the wide nets' wire loads). Nothing turns off or on
+*                   there: the switches sit at the vdd end and carry more current, so the
+*                   incremental resistance rises smoothly as the pad falls. At 0.10 V against 0.6 V
+*                   (term_lin over 0.10 V .. vdd, the runs above): 51.04 / 50.01 ohm at code 16, tt
+*                   (+2.1 %); 52.53 / 50.28 at code 25 and 51.79 / 49.52 at code 26, ss (+4.5 %,
+*                   +4.6 %); 50.21 / 49.81 at code 8, ff (+0.8 %); up to +5.1 % at code 31 (ss). The
+*                   chord resistance moves less: 50.26 ohm at 0.10 V against 49.45 at 0.6 V (code 26,
+*                   ss).
 *   pad capacitance the bank adds 8.1 fF at code 16 at 6.25 GHz, tt (off segments' switch drains
 *                   hang on the pad through their resistors; on segments shunt theirs to vdd);
 *                   14.8 fF at code 0, 1.2 fF at code 31; 4.2 fF at code 25, ss; 11.5 fF at code

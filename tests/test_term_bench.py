@@ -188,21 +188,22 @@ bn vdd pad i = {a}*(v(vdd) - v(pad))*(v(vdd) - v(pad))
 
 def test_term_lin_known_law_over_both_ranges(tmp_path):
     """A bank of i(v) = (vdd - v)/50 + a (vdd - v)^2: r_inc(v) = 1 / (1/50 + 2 a (vdd - v)), its
-    departure from r_inc(0.6 V) greatest at the lowest pad voltage of each range (0.35 and 0.15 V).
-    With a = 2 mA/V^2 at vdd 0.7 V: r_inc = 49.02 ohm at 0.6 V, 46.73 at 0.35 V, 45.05 at 0.15 V, so
-    4.67 % and 8.11 %. ngspice's derivative is least exact at the sweep's first point, 0.15 V (it read
-    45.015 against 45.045 ohm, 8.17 %); 0.1 % and 0.05 ohm are far inside a factor of 2 or swapped
-    ranges (4.67 against 8.11 %)."""
+    departure from r_inc(0.6 V) greatest at the lowest pad voltage of each range (0.35 and 0.10 V).
+    With a = 2 mA/V^2 at vdd 0.7 V: r_inc = 49.02 ohm at 0.6 V, 46.73 at 0.35 V, 45.05 at 0.15 V,
+    44.64 at 0.10 V, so 4.67 % and 8.93 %. ngspice's derivative is least exact at the sweep's first
+    point (over 0.15 V .. vdd it read 45.015 against 45.045 ohm there); 0.1 % and 0.05 ohm are far
+    inside a factor of 2 or swapped ranges (4.67 against 8.93 %)."""
     a = 2e-3
     figs = _run_on_stand_in(tmp_path, "term_lin.sp", TERM_STAND_IN.replace("{a}", repr(a)),
                             {"foreach code 0 16 31": "foreach code 16"})
     r = lambda v: 1 / (1 / 50 + 2 * a * (0.7 - v))  # noqa: E731
     assert figs["term_rinc_ohm_code_16"] == pytest.approx(r(0.6), abs=0.01)
-    assert figs["term_rinc_ohm_0v15_code_16"] == pytest.approx(r(0.15), abs=0.05)
+    assert figs["term_rinc_ohm_0v15_code_16"] == pytest.approx(r(0.15), abs=0.01)
+    assert figs["term_rinc_ohm_0v1_code_16"] == pytest.approx(r(0.10), abs=0.05)
     assert figs["term_rinc_dev_pct_code_16"] == pytest.approx(100 * abs(r(0.35) / r(0.6) - 1), abs=0.05)
-    assert figs["term_rinc_dev_pct_full_code_16"] == pytest.approx(100 * abs(r(0.15) / r(0.6) - 1), abs=0.1)
+    assert figs["term_rinc_dev_pct_full_code_16"] == pytest.approx(100 * abs(r(0.10) / r(0.6) - 1), abs=0.1)
     chord = lambda v: (0.7 - v) / ((0.7 - v) / 50 + a * (0.7 - v) ** 2)  # noqa: E731
-    for tag, v in (("0v15", 0.15), ("0v35", 0.35), ("0v6", 0.6)):
+    for tag, v in (("0v1", 0.10), ("0v15", 0.15), ("0v35", 0.35), ("0v6", 0.6)):
         assert figs[f"term_rchord_ohm_{tag}_code_16"] == pytest.approx(chord(v), abs=0.01)
 
 
@@ -215,12 +216,14 @@ def test_term_lin_linear_bank_has_no_departure(tmp_path):
 
 def test_pad_esd_dc_leakage_over_both_ranges(tmp_path):
     """A 1 Mohm leak from the pad to vdd: i into the block = (v - vdd) / 1 Mohm, largest in size at
-    the range's lowest pad voltage: 350 nA over 0.35 V .. vdd, 550 nA over 0.15 V .. vdd, -550 nA at
-    0.15 V (out of the block); the clamps' figures read the same law at -0.5 V and vdd + 0.5 V."""
+    the range's lowest pad voltage: 350 nA over 0.35 V .. vdd, 600 nA over 0.10 V .. vdd, -600 nA at
+    0.10 V and -550 nA at 0.15 V (out of the block); the clamps' figures read the same law at -0.5 V
+    and vdd + 0.5 V."""
     cells = ".subckt pad_esd pad vdd vss\nrleak pad vdd 1meg\n.ends pad_esd\n"
     figs = _run_on_stand_in(tmp_path, "pad_esd_dc.sp", cells)
     assert figs["pad_esd_leak_na"] == pytest.approx(350.0, abs=0.01)
-    assert figs["pad_esd_leak_na_full"] == pytest.approx(550.0, abs=0.01)
+    assert figs["pad_esd_leak_na_full"] == pytest.approx(600.0, abs=0.01)
+    assert figs["pad_esd_leak_na_0v1"] == pytest.approx(-600.0, abs=0.01)
     assert figs["pad_esd_leak_na_0v15"] == pytest.approx(-550.0, abs=0.01)
     assert figs["pad_esd_leak_na_0v6"] == pytest.approx(-100.0, abs=0.01)
     assert figs["pad_esd_clamp_vss_ma"] == pytest.approx(1.2e-3, abs=1e-6)
@@ -228,7 +231,7 @@ def test_pad_esd_dc_leakage_over_both_ranges(tmp_path):
 
 
 def test_term_lin_refuses_a_sweep_off_its_grid(tmp_path):
-    """The deck checks that its index 40 is 0.35 V: a sweep started elsewhere voids the run."""
+    """The deck checks that its index 50 is 0.35 V: a sweep started elsewhere voids the run."""
     with pytest.raises(spice.SpiceError):
         _run_on_stand_in(tmp_path, "term_lin.sp", TERM_STAND_IN.replace("{a}", "0"),
-                         {"foreach code 0 16 31": "foreach code 16", "dc vpad 0.15 ": "dc vpad 0.2 "})
+                         {"foreach code 0 16 31": "foreach code 16", "dc vpad 0.10 ": "dc vpad 0.2 "})

@@ -3,9 +3,11 @@
 * A bench source sweeps the pad from -0.5 V to vdd + 0.5 V in 5 mV steps; i is the current the
 * block draws from the pad. Figures:
 *   pad_esd_leak_na        max |i| over 0.35 V .. vdd (the range the block was designed for), in nA
-*   pad_esd_leak_na_full   max |i| over the pad's whole range in use, 0.15 V (its lowest, during
-*                          boosted edges at ss, code 7: drv_bench.py's pad_low_v) .. vdd, in nA
-*   pad_esd_leak_na_0v15   i at 0.15 V, in nA (positive: into the block)
+*   pad_esd_leak_na_full   max |i| over the pad's whole range in use, 0.10 V (below its lowest,
+*                          during boosted edges at code 7: drv_bench.py's pad_low_v, 0.121 V at tt,
+*                          0.154 V at ss, 0.120 V at ff) .. vdd, in nA
+*   pad_esd_leak_na_0v1    i at 0.10 V, in nA (positive: into the block)
+*   pad_esd_leak_na_0v15   i at 0.15 V, in nA
 *   pad_esd_leak_na_0v6    i at 0.6 V, in nA (positive: into the block)
 *   pad_esd_clamp_vss_ma   |i| at pad = -0.5 V (the nmos clamp), in mA
 *   pad_esd_clamp_vdd_ma   |i| at pad = vdd + 0.5 V (the pmos clamp), in mA
@@ -35,19 +37,21 @@ let iclamp_p = abs(ipad[n-1])*1e3
 * in use: 0.35 V .. vdd is index 170 .. n-101
 let inuse = ipad[170,n-101]
 let leak = vecmax(abs(inuse))*1e9
-* 0.15 V .. vdd is index 130 .. n-101
-let infull = ipad[130,n-101]
+* 0.10 V .. vdd is index 120 .. n-101; 0.15 V is index 130
+let infull = ipad[120,n-101]
 let leakfull = vecmax(abs(infull))*1e9
+let i01 = ipad[120]*1e9
 let i015 = ipad[130]*1e9
 let i06 = ipad[220]*1e9
 echo "pad_esd_leak_na = $&leak"
 echo "pad_esd_leak_na_full = $&leakfull"
+echo "pad_esd_leak_na_0v1 = $&i01"
 echo "pad_esd_leak_na_0v15 = $&i015"
 echo "pad_esd_leak_na_0v6 = $&i06"
 echo "pad_esd_clamp_vss_ma = $&iclamp_n"
 echo "pad_esd_clamp_vdd_ma = $&iclamp_p"
 let vchk0 = v(pad)[0]
-let vchk5 = v(pad)[130]
+let vchk5 = v(pad)[120]
 let vchk1 = v(pad)[170]
 let vchk2 = v(pad)[220]
 let vchk3 = v(pad)[n-101]
