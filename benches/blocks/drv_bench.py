@@ -33,9 +33,11 @@ their names give; bandboost.measure holds the computations):
   op     benches/blocks/drv_op.sp: tail and supply currents, pad levels, electrical idle; the judged
          boost code's DC swing at 100 and 95 uA into iref, swing = vd(data 1) - vd(data 0) from two
          operating points (measure.static_swing). At DC this is the settled swing drv_boost reads
-         over the last 4 UI of 16 equal bits: at ss, code 7, termination 25 (scratch run of
-         2026-12-20 on ebc8b89, drv_bench.py op against a full boost run, transistors) 307.63 mVppd from the operating points
-         against 308.19 from the boost run.
+         over the last 4 UI of 16 equal bits: at ss, code 7, termination 25 (scratch runs of
+         2026-12-20 on ebc8b89, drv_bench.py op against a full boost run, transistors) 307.63
+         mVppd from the operating points against 308.19 from the boost run; at code 6,
+         termination 26 (the blocks stage at ss on 7708aa8 with the wide nets' wire loads) 307.26
+         against 307.82.
   margins (margin_figures; information, no row reads them, printed by the blocks stage at every
          corner):
            headroom_dc_pair_mv = least over the boost run at code 7 (its pattern from the low-

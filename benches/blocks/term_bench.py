@@ -194,8 +194,9 @@ def rl_figures(f, vd, id_, code: int) -> dict[str, float]:
 def esd(folder: Path, corner: str) -> dict[str, float]:
     """pad_esd's capacitance, leakage and clamp current."""
     _, cap = run_deck("pad_esd_cap.sp", folder, corner, expect=["pad_esd_c_ff", "pad_esd_c_min_ff", "pad_esd_c_max_ff"])
-    _, dc = run_deck("pad_esd_dc.sp", folder, corner, expect=["pad_esd_leak_na", "pad_esd_leak_na_full", "pad_esd_leak_na_0v1",
-                                                             "pad_esd_clamp_vss_ma", "pad_esd_clamp_vdd_ma"])
+    _, dc = run_deck("pad_esd_dc.sp", folder, corner,
+                     expect=["pad_esd_leak_na", "pad_esd_leak_na_full", "pad_esd_leak_na_0v1",
+                             "pad_esd_clamp_vss_ma", "pad_esd_clamp_vdd_ma"])
     return cap | dc
 
 
