@@ -360,9 +360,9 @@ def find_codes(folder: Path, corner: str, full_corrector: bool = True) -> Codes:
 
 def run_blocks(folder: Path, corner: str) -> Codes:
     """The blocks stage (module docstring); returns the codes the logic left."""
-    from benches.blocks import drv_bench
-
     from concurrent.futures import ThreadPoolExecutor
+
+    from benches.blocks import drv_bench
 
     codes = find_codes_blocks(folder, corner)
     # 5. the driver's judged block figures at those codes (transistors; the boost runs are step 3's),
@@ -381,6 +381,10 @@ def run_blocks(folder: Path, corner: str) -> Codes:
          f"{', '.join(str(s.seed) for s in codes.seeds)} at codes {', '.join(str(s.term_code) for s in codes.seeds)} "
          f"(boost code {codes.boost_code}; drv_zout run at {len(tables)} more code(s): "
          f"{', '.join(map(str, sorted(tables))) or 'none'}); min {min(judged):.3f}, max {max(judged):.3f} ohm")
+    # 6. the driver's margins, information: headroom over the boost runs of step 3, the booster's rest
+    # current and the DC swing with the reference 5 % low (one operating-point run)
+    for name, value in drv_bench.margin_figures(folder / "drv", corner, codes.term_code, codes.boost_code).items():
+        say(name, value)
     return codes
 
 
