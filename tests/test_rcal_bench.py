@@ -354,4 +354,22 @@ def test_trials_of_a_shorter_bisection():
     del figs[f"cmp_trial_out_v_{rb.SEED_TRIALS - 1}"]
     with pytest.raises(spice.SpiceError):
         rb._trials(figs, rb.SEED_TRIALS)
-    assert "repeat 12" in (rb.DECKS / "cmp_offset.sp").read_text()  # the line the script sets
+    # the lines the script sets: the first trial and the count
+    assert "set first = 1\nrepeat 12" in (rb.DECKS / "cmp_offset.sp").read_text()
+
+
+def test_bisection_alone_finds_the_offset_or_fails():
+    # The seeds' trials: bisection alone from a +-20 mV bracket, 8 steps.
+    for vos in (3e-3, -4.7e-3, 0.0):
+        lo, hi = -0.02, 0.02
+        vd = []
+        for _ in range(rb.SEED_TRIALS):
+            mid = (lo + hi) / 2
+            vd.append(mid)
+            hi, lo = (mid, lo) if mid > vos else (hi, mid)
+        got = rb.offset_from_trials(vd, transfer(vd, vos), VDD)
+        assert abs(got - vos) < 0.16e-3
+    # an offset beyond the bracket: every step decides the same way, which fails
+    vd = [0.0, 0.01, 0.015, 0.0175, 0.01875, 0.019375, 0.0196875, 0.01984375]
+    with pytest.raises(ValueError, match="both decisions"):
+        rb.offset_from_trials(vd, transfer(vd, 0.03), VDD)

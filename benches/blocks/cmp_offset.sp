@@ -9,7 +9,8 @@
 * strobe has fallen (held), which must be within 20 % of vdd of a rail.
 * Bisection on Rref between the bracket's ends (set by the script; the low end must decide 0, the
 * high end 1), 10 steps after the two ends (the count of trials, 12 here, is set by the script:
-* the blocks stage's seeds run 10 on a narrower bracket). Every trial is printed, cmp_trial_vd_v_K
+* the blocks stage's seeds run 8 bisection steps on a narrower bracket, starting at `set first = 3`
+* without the ends' trials). Every trial is printed, cmp_trial_vd_v_K
 * (V) and cmp_trial_out_v_K (V), K = 0 .. 11; the script finds the offset from them
 * (rcal_bench.offset_from_trials):
 *     vos = (max vd of the trials deciding 0 + min vd of those deciding 1) / 2   (V)

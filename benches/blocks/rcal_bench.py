@@ -20,7 +20,8 @@ What each bench computes (SI units; figures printed as `name = number`):
            largest |vos| of the seeds (printed with its sign). The replica that drives it carries
            the same seed's mismatch, drawn after the comparator's. The bracket is centred on the
            code's balance, Rref = Rrep vhalf / (vtop - vhalf) (rcal_rep's divider sets vhalf =
-           vtop / (1 + kz)); the blocks stage's seeds (seed_offset) take +-20 mV and 10 trials.
+           vtop / (1 + kz)); the blocks stage's seeds (seed_offset) take +-20 mV and 8 bisection
+           steps without the ends' trials.
   tran     benches/blocks/rcal_tran.sp: the composite rcal in time, no mismatch: en rises, then a
            linear search steps the code up by one a strobe period (781.25 MHz) over 8 codes around
            the DC table's code; rcal_tran_code = the lowest code whose held cal is 1 (decisions
@@ -79,11 +80,12 @@ SIGMA_VT_V = 15e-3  # the specification's threshold mismatch, one sigma, every t
 SEEDS = (1, 2, 3, 4, 5)
 BRACKET_V = 0.07  # the offset bench's bracket: vd from -70 mV to +70 mV (V)
 TRIALS = 12  # two bracket ends and ten bisection steps in cmp_offset.sp
-# The blocks stage's seeds (benches/lane.py): a bracket of +-20 mV (5 sigma of the 3.8 mV offset; a
-# seed beyond it fails the bench, cmp_bracket_failed) and eight bisection steps: 0.16 mV, against
-# 0.14 mV at +-70 mV and ten, in 10 trials instead of 12
+# The blocks stage's seeds (benches/lane.py): a bracket of +-20 mV (5 sigma of the 3.8 mV offset) and
+# eight bisection steps without the two ends' trials: 0.16 mV, against 0.14 mV at +-70 mV and ten,
+# in 8 trials instead of 12. A seed beyond the bracket decides one way at every step and fails the
+# bench (offset_from_trials: the trials must hold both decisions), as a failed end would.
 SEED_BRACKET_V = 0.02
-SEED_TRIALS = 10
+SEED_TRIALS = 8
 JOBS = 2  # ngspice runs at once in cmp_offsets
 OUTSIDE_OHM = (30.0, 90.0)
 MISMATCH_CELLS = ("cmp", "rcal_rep")  # the draws' order: the comparator's devices, then the replica's  # bench references beyond codes 31 and 0 at every corner
@@ -323,16 +325,18 @@ def table_bracket(table: ReplicaTable, code: int, swing_v: float = BRACKET_V) ->
 
 
 def _one_offset(folder: Path, corner: str, seed: int | None, code: int, bracket: tuple[float, float],
-                trials: int = TRIALS) -> float:
+                trials: int = TRIALS, ends: bool = True) -> float:
     """The comparator's input-referred offset (V) for one mismatch seed; seed None runs the cells as
-    drawn, with no mismatch (the nominal comparator). trials: the bracket's two ends and trials - 2
-    bisection steps."""
-    if trials < 3:
-        raise ValueError("the offset bench needs the two ends and a bisection step")
+    drawn, with no mismatch (the nominal comparator). trials: with ends, the bracket's two ends and
+    trials - 2 bisection steps; without, trials bisection steps from the bracket."""
+    if trials < (3 if ends else 2):
+        raise ValueError("too few trials for the offset bench")
     deck = "cmp_offset.sp"
     text = (DECKS / deck).read_text()
+    start = "set first = 1" if ends else "set first = 3"
     for old, new in ((".param code=16", f".param code={code}"), ("let lo = 35", f"let lo = {bracket[0]:.6g}"),
-                     ("let hi = 65", f"let hi = {bracket[1]:.6g}"), ("repeat 12", f"repeat {trials}")):
+                     ("let hi = 65", f"let hi = {bracket[1]:.6g}"),
+                     ("set first = 1\nrepeat 12", f"{start}\nrepeat {trials}")):
         if old not in text:
             raise ValueError(f"{deck}: no line {old!r}")
         text = text.replace(old, new)
@@ -375,9 +379,10 @@ def cmp_offsets(folder: Path, corner: str, seeds=SEEDS, table: ReplicaTable | No
 def seed_offset(folder: Path, corner: str, seed: int, table: ReplicaTable) -> float:
     """Input-referred offset (V) of cmp at one mismatch seed (cmp and rcal_rep carry the seed's
     draws, as in cmp_offsets), driven by rcal_rep at the nominal table's calibration code; the
-    blocks stage's narrower bracket (SEED_BRACKET_V, SEED_TRIALS)."""
+    blocks stage's narrower bracket and bisection alone (SEED_BRACKET_V, SEED_TRIALS)."""
     code = table.code_nearest
-    return _one_offset(folder, corner, seed, code, table_bracket(table, code, SEED_BRACKET_V), SEED_TRIALS)
+    return _one_offset(folder, corner, seed, code, table_bracket(table, code, SEED_BRACKET_V), SEED_TRIALS,
+                       ends=False)
 
 
 def worst(values: dict[int, float]) -> tuple[int, float]:
