@@ -36,8 +36,8 @@ What each bench computes (SI units; figures printed as `name = number`):
            calibration's error err = Zout_term(code) - 50 ohm (term_bench.zout: term and pad_esd,
            DC; term alone: rcal_rep's kz centres the PAD, term beside the driver, so term's own err
            is positive by about the driver's share, 0.7 .. 1.6 ohm; the pad at each seed's code is
-           lane.py blocks' zout_ohm). rcal_err_ohm = the err of largest magnitude over the seeds (signed), with the
-           ideal-comparator figures (vos = 0) and per-seed values under other names; the replica
+           lane.py blocks' zout_ohm). rcal_err_ohm = the err of largest magnitude over the seeds
+           (signed), with the ideal-comparator figures (vos = 0) and per-seed values under other names; the replica
            with references of 30 and 90 ohm (beyond codes 31 and 0): rcal_code_nearest_rref_30ohm
            and rcal_in_range_rref_30ohm (0 = the search ends out of range), and the same at 90;
            then tran.
