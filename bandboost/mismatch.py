@@ -30,7 +30,7 @@ from dataclasses import dataclass
 import numpy as np
 
 SIGMA_VT_V = 0.015
-DOMAINS = ("dcc", "phase_det")
+DOMAINS = ("dcc", "phase_det", "mux4")
 
 _SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE)
 _ENDS = re.compile(r"^\s*\.ends\b", re.IGNORECASE)
@@ -168,6 +168,23 @@ def seeded(text: str, top: str, seed: int, domains=DOMAINS, sigma_v: float = SIG
     copies: list[str] = []
     made: dict[str, str] = {}
 
+    def draw_devices(name: str, lines: list[str], path: str) -> int:
+        """One draw on every transistor line (N) of a subcircuit's copy, in line order, from the
+        generator of `path`; the number drawn."""
+        rng = np.random.default_rng([int(seed), _draw_key(path)])
+        drawn = 0
+        for first, last in _statements(lines[1:-1]):
+            first, last = first + 1, last + 1
+            head = lines[first].lstrip()
+            if head[:1] in ("N", "n"):
+                statement = " ".join(lines[first:last + 1])
+                if re.search(r"\bdelvtrand\s*=", statement, re.IGNORECASE):
+                    raise ValueError(f"{name}: a device already carries delvtrand: {head.split()[0]}")
+                value = float(rng.normal(0.0, sigma_v))
+                lines[last] = f"{lines[last]} delvtrand={value:.6e}"
+                drawn += 1
+        return drawn
+
     def tag(path: str) -> str:
         return re.sub(r"[^a-z0-9]+", "_", path.lower())
 
@@ -177,20 +194,11 @@ def seeded(text: str, top: str, seed: int, domains=DOMAINS, sigma_v: float = SIG
         new = f"{sub.name}__{tag(path)}__s{seed}"
         lines = list(sub.lines)
         lines[0] = re.sub(rf"(\.subckt\s+){re.escape(sub.name)}", rf"\g<1>{new}", lines[0], count=1, flags=re.IGNORECASE)
-        rng = np.random.default_rng([int(seed), _draw_key(path)])
-        body_statements = _statements(lines[1:-1])
-        drawn = 0
-        for first, last in body_statements:
+        drawn = draw_devices(sub.name, lines, path)
+        for first, last in _statements(lines[1:-1]):
             first, last = first + 1, last + 1
             head = lines[first].lstrip()
-            if head[:1] in ("N", "n"):
-                statement = " ".join(lines[first:last + 1])
-                if re.search(r"\bdelvtrand\s*=", statement, re.IGNORECASE):
-                    raise ValueError(f"{sub.name}: a device already carries delvtrand: {head.split()[0]}")
-                value = float(rng.normal(0.0, sigma_v))
-                lines[last] = f"{lines[last]} delvtrand={value:.6e}"
-                drawn += 1
-            elif head[:1] in ("X", "x"):
+            if head[:1] in ("X", "x"):
                 inst = head.split()[0]
                 target, _ = _instance_target(" ".join(lines[first:last + 1]))
                 child = copy_drawn(target, f"{path}.{inst}")
@@ -209,6 +217,10 @@ def seeded(text: str, top: str, seed: int, domains=DOMAINS, sigma_v: float = SIG
         made[key] = new
         lines = list(sub.lines)
         lines[0] = re.sub(rf"(\.subckt\s+){re.escape(sub.name)}", rf"\g<1>{new}", lines[0], count=1, flags=re.IGNORECASE)
+        drawn = 0
+        if key in doms:
+            # a leaf domain (mux4): its own transistors, drawn from the domain's name alone
+            drawn = draw_devices(sub.name, lines, key)
         for first, last, inst, target in _instances(sub):
             tkey = target.lower()
             if key in doms:
@@ -219,7 +231,8 @@ def seeded(text: str, top: str, seed: int, domains=DOMAINS, sigma_v: float = SIG
                 continue
             _retarget(lines, first, last, target, child)
         lines[-1] = re.sub(r"(\.ends)\b.*", rf"\g<1> {new}", lines[-1], flags=re.IGNORECASE)
-        copies.append("\n".join(lines))
+        note = f"* {sub.name}, seed {seed}: {drawn} transistors drawn\n" if drawn else ""
+        copies.append(note + "\n".join(lines))
         return new
 
     new_top = copy_above(top)
