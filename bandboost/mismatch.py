@@ -4,8 +4,8 @@ The specification's mismatch is a 15 mV threshold offset. On ASAP7 it is the BSI
 parameter `delvtrand`, drawn for each transistor at that sigma from a fixed seed (no row has
 `samples`). A subcircuit's device lines are shared by all its instances, so drawing inside a leaf
 would give the four clock phases the same devices and no skew at all. Here every instance inside a
-mismatch domain (by default the composites `dcc` and `phase_det`) gets its own copy of its
-subcircuit, whose transistors carry their own draws:
+mismatch domain (by default the composites `dcc` and `phase_det`, and the leaf `mux4`) gets its own copy
+of its subcircuit, whose transistors carry their own draws:
 
     draws of instance I inside domain D = numpy default_rng([seed, crc32("d.i")]).normal(0, sigma)
                                           in the order of the copy's N lines
@@ -16,10 +16,27 @@ the netlist: a bench of the composite dcc alone and a bench of the whole bandboo
 the same devices for the same seed, which is what lets a model built from one bench's blocks stand
 for another bench's transistors.
 
+A domain may also be a leaf: mux4, whose selection gates make the UI edges at the pad (the
+phase detector builds its own pulses from the spines, so the corrector never sees mux4's errors;
+the UI-spread decks, bandboost_tx on the trims, carry its draws all the same). A leaf domain's own
+transistors are drawn from the domain's name alone ("mux4"), in the order of its lines; its
+instance inside the top gets the copy. Keys differ between domains, so adding a domain moves no
+draw of another: the copies of dcc and phase_det are the same, line for line, with mux4 drawn or
+not.
+
+The rule a device: ONE draw of sigma a transistor line (an N line), whatever its fins. The
+specification gives one figure, 15 mV, with no area law; read as a device's offset, the flat rule
+is the harsher reading for every device of more than one fin (an area law, sigma / sqrt(nfin),
+would ease the 2- and 3-fin selection gates of mux4, the 18-fin switches and every wide device the
+existing seeds are judged at). A device drawn as several lines (cmp's input pair as 32 lines of 2
+fins, pd_xor's pulse path as one-fin units) is several devices, each with its own draw; a device
+grows to more lines only where the physical device grows, its load and power stated in its header.
+
 Composites between the deck's top and a domain are copied under new names, so that the deck
 instantiates `new_top`; subcircuits with no domain below them are left as they are. A domain must
 appear once under the top (two instances would share draws); a top with no domain below it, a
-missing subcircuit or a device that already carries delvtrand raises ValueError.
+missing subcircuit or a device that already carries delvtrand raises ValueError. A domain absent
+from the top is no error (the clock-path bench holds dcc and phase_det but not mux4).
 """
 from __future__ import annotations
 

@@ -111,3 +111,80 @@ def test_the_project_composites():
             "cmp__phase_det_xcmp__s2", "dcc__s2", "phase_det__s2"} <= set(subs)
     # the calibration's comparator, outside the domains, keeps the plain cmp
     assert "rcal__s2" not in subs and not any(s.startswith("cmp__rcal") for s in subs)
+
+
+MUX = """
+.subckt sel a b y vdd vss
+Nn1 y a m vss nmos_slvt l=20n nfin=2
+Nn2 m b vss vss nmos_slvt l=20n nfin=2
+Np1 y a vdd vdd pmos_slvt l=20n nfin=1
++ nfin=1
+.ends sel
+"""
+SLICE = """
+.subckt slice a b y0 y1 z vdd vss
+Xd a b y0 y1 vdd vss dom
+Xs a b z vdd vss sel
+.ends slice
+"""
+
+
+def test_the_leaf_domain_keyed_by_its_name():
+    import zlib
+    text = LEAVES + DOMAIN + MUX + SLICE
+    out, top = mismatch.seeded(text, "slice", 6, domains=("dom", "sel"))
+    subs = mismatch.parse(out)
+    rng = np.random.default_rng([6, zlib.crc32(b"sel")])
+    expected = [rng.normal(0, 0.015) for _ in range(3)]
+    assert mismatch.draws("\n".join(subs["sel__s6"].lines)) == pytest.approx(expected, rel=1e-6)
+    # the continuation line carries its device's draw
+    assert "delvtrand=" in subs["sel__s6"].lines[-2]
+    assert any(line.split()[-1] == "sel__s6" for line in subs["slice__s6"].lines if line.startswith("Xs"))
+    # the same draws with the leaf domain as the top, and another seed gives others
+    alone, top_alone = mismatch.seeded(text, "sel", 6, domains=("dom", "sel"))
+    assert top_alone == "sel__s6"
+    assert mismatch.draws(alone) == pytest.approx(expected, rel=1e-6)
+    assert mismatch.draws(mismatch.seeded(text, "sel", 7, domains=("sel",))[0]) != mismatch.draws(alone)
+    # the other domain's copies are the same, line for line, with and without the leaf domain
+    without, _ = mismatch.seeded(text, "slice", 6, domains=("dom",))
+    subs0 = mismatch.parse(without)
+    assert "sel__s6" not in subs0
+    for name in subs0:
+        if name != "slice__s6":
+            assert subs0[name].lines == subs[name].lines, name
+    # twice under the top: refused
+    twice = text + ".subckt two a b z vdd vss\nXs1 a b z vdd vss sel\nXs2 a b z vdd vss sel\n.ends two\n"
+    with pytest.raises(ValueError, match="domain sel appears 2 times"):
+        mismatch.seeded(twice, "two", 1, domains=("sel",))
+    # a leaf domain device that already carries a draw: refused
+    carried = text.replace("Nn2 m b vss vss nmos_slvt l=20n nfin=2", "Nn2 m b vss vss nmos_slvt l=20n nfin=2 delvtrand=0")
+    with pytest.raises(ValueError, match="already carries"):
+        mismatch.seeded(carried, "slice", 1, domains=("dom", "sel"))
+
+
+def test_mux4_in_the_project_top_leaves_the_corrector_draws():
+    """mux4 is drawn in the slice's top (one draw a device line, 165 lines), keyed by its name, and
+    the corrector's copies (dcc, phase_det) are the same, line for line, with and without it."""
+    import zlib
+    from bandboost import spice
+    root = spice.ROOT / "circuits"
+    names = ["clkbuf", "dcc_dly", "pd_xor", "cmp", "ser16to4", "mux4", "predrv", "dcdrv", "booster",
+             "term", "pad_esd", "bias", "rcal_rep", "dcc", "phase_det", "tx_drv", "rcal", "bandboost_tx"]
+    text = "\n".join((root / f"{n}.sp").read_text() for n in names)
+    assert "mux4" in mismatch.DOMAINS
+    out, _ = mismatch.seeded(text, "bandboost_tx", 4)
+    old, _ = mismatch.seeded(text, "bandboost_tx", 4, domains=("dcc", "phase_det"))
+    subs, subs0 = mismatch.parse(out), mismatch.parse(old)
+    mux = subs["mux4__s4"]
+    n_lines = sum(1 for line in mux.lines if line.lstrip()[:1] in ("N", "n"))
+    values = mismatch.draws("\n".join(mux.lines))
+    assert len(values) == n_lines and n_lines >= 165
+    rng = np.random.default_rng([4, zlib.crc32(b"mux4")])
+    assert values[:3] == pytest.approx([rng.normal(0, 0.015) for _ in range(3)], rel=1e-6)
+    assert set(subs) - set(subs0) == {"mux4__s4"}
+    for name in subs0:
+        if not name.startswith("bandboost_tx"):
+            assert subs0[name].lines == subs[name].lines, name
+    # the top differs only in the mux4 instance's target
+    changed = [(a, b) for a, b in zip(subs0["bandboost_tx__s4"].lines, subs["bandboost_tx__s4"].lines) if a != b]
+    assert len(changed) == 1 and changed[0][1].split()[0] == "Xmux" and changed[0][1].split()[-1] == "mux4__s4"
