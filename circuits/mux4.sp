@@ -20,7 +20,7 @@
 *   vdd, vss          supply, 0.7 V +-5 %; 0 to 100 C
 *
 * Design figures (tt): tail 300 uA by the bias rule (about 255 uA at its drain voltage), 0.3 V
-* single-ended swing, 25 Gb/s; pin loads about 0.7 fF (q), 1.1 fF (ck); all four clock pins load
+* single-ended swing, 25 Gb/s; pin loads about 0.7 fF (q), 1.2 fF (ck); all four clock pins load
 * their phases equally (within 0.05 fF).
 *
 * Timing plan (ck0 rises at 0; period 160 ps; each latch passes while its clock is high):
@@ -31,11 +31,12 @@
 *   f1  on ck270 (120..200) from a1: steady about 135 .. 295, around UI 1 at 200 .. 240
 *   b2  on ck270, then f2 on ck0 (160..240):  steady about 175 .. 335, around UI 2 at 240 .. 280
 *   b3  on ck270, then f3 on ck90 (200..280): steady about 215 .. 375, around UI 3 at 280 .. 320
-*   So a word leaves one period after it is launched, q0 first. Selection pulse k starts a gate
-*   delay after the rise of ck(90k) and ends a gate delay plus one local inverter (about 4.4 ps at
-*   tt) after the rise of ck(90(k+1)); every pulse overlaps its successor by that inverter delay,
-*   the same for all four, which moves every UI boundary alike. Each data node is steady from about
-*   65 ps before its pulse starts to about 29 ps after it ends (the run below gives the margins).
+*   So a word leaves one period after it is launched, q0 first. Selection pulse k starts two gate
+*   delays after the rise of ck(90k) and ends three (nck, NAND, inverter) after the rise of
+*   ck(90(k+1)); the end path is sized fast enough that at mid level each pulse falls before its
+*   successor rises (35 ps wide at mid level at ss: the hand-over below), the same for all four,
+*   which moves every UI boundary alike. Each data node is steady from about 68 ps before its pulse
+*   starts to about 42 ps after it ends at ss (the run below gives the margins).
 *
 * Why the pulses are made from rises only: the clock-path corrector's delay trims move a phase's
 * rise and fall together, so a fall in the pulse (as in ck(90k) . ck(90k+270), which ends UI k at the
@@ -55,7 +56,7 @@
 *                                        |
 *                                       vss
 *   ck(90k) ----------------------------------+
-*   ck(90(k+1)) --[inv, 2 and 2 fins]-- nck --+--[NAND3]--[inv]-- one<k>  (zero<k>: not d<k>)
+*   ck(90(k+1)) --[inv, 3 and 3 fins]-- nck --+--[NAND3]--[inv]-- one<k>  (zero<k>: not d<k>)
 *   d<k> -------------------------------------+
 *   one<k> = ck(90k) . nck(90(k+1)) . d<k>,  zero<k> = ck(90k) . nck(90(k+1)) . not d<k>
 *   nck<X> = not ck<X>, a local inverter a phase (NAND3 + inverter each pulse)
@@ -110,6 +111,50 @@
 *     ss, wire_scale 2               (--wire-scale 2) 0 errors (255 bits), eye 529 mV / 34.1 ps,
 *                                    swing 297 mV, retiming margins least 57 / 24 ps, pulse edges
 *                                    11.1 ps, 212 uW
+*   (The figures above are of the earlier end path: nck 2+2 fins, the NAND's nck PMOS 1 fin, the
+*   pulse inverter 3P/2N.)
+*   This netlist (the end path sized for the hand-over), mux4_prbs runs of 2026-12-20, tt / ss / ff,
+*   transistors (schematic), 256 / 255 / 256 PRBS7 bits, ser16to4's ck at 3 fF:
+*     bit errors                     0 / 0 / 0
+*     eye height / width             619 / 576 / 585 mV;  36.5 / 34.8 / 37.5 ps
+*     UI widths 0..3                 tt 36.6, 40.0, 40.1, 43.3; ss 35.0, 40.1, 40.1, 44.8; ff 37.6,
+*                                    40.0, 40.0, 42.4 ps (the 3 fF on ck0, as above)
+*     swing, common mode             311 / 301 / 293 mV;  540 / 510 / 585 mV
+*     output 20-80 % (differential)  9.4 / 12.6 / 7.2 ps (12.6 / 15.3 / 10.4 before)
+*     tail node, mean (least)        211 (80) / 161 (58) / 280 (116) mV: the dip at each hand-over
+*     clock to output                19 / 25 / 16 ps
+*     power from vdd                 233 / 184 / 277 uW (240 / 205 / 273 before)
+*     retiming margins, least        72 / 42, 68 / 42, 74 / 41 ps (start / end)
+*     selection pulses               36.6 / 35.4 / 37.0 ps wide at mid level, edges of at most 7.8 /
+*                                    10.7 / 6.3 ps (20-80 %)
+*     clock pin charge               1.220 to 1.228 / 1.071 to 1.084 / 1.437 to 1.439 fF (about
+*                                    0.1 fF more than before, the third fins of nck; the four pins
+*                                    within 0.013 fF)
+*
+* Mismatch. mux4 is a mismatch domain of its own (bandboost/mismatch.py): in the UI-spread decks
+* (bandboost_tx on the trims) each of its transistor lines carries its own 15 mV draw of delvtrand,
+* keyed by the name mux4. The rule is one draw a device line whatever its fins: the specification
+* gives one figure, 15 mV, with no area law, and the flat rule is the harsher reading for every
+* device of more than one fin (sigma / sqrt(nfin) would ease the 2- to 4-fin selection gates and
+* the 18-fin switches). The corrector's phase detector builds its own pulses from the spines, so no
+* trim removes mux4's own errors: they are kept small by the hand-over above.
+* Figures: the UI-spread deck at ss (ui_bench.deck, bandboost_tx, trims 16, no quadrature error)
+* with mux4's draws alone, its four pad widths less those of the same deck without mismatch; the
+* spread of that difference for seeds 1 to 5 (scratch runs of 2026-12-20, transistors):
+*   earlier end path                  2.16, 2.83, 1.76, 3.57, 2.71 ps; with only the 8 switches and
+*                                     the tail drawn, seed 3 3.42 and seed 4 2.17 ps; only the
+*                                     selection gates and nck, 1.69, 1.40, 2.37, 2.37, 1.10 ps; only
+*                                     the latches or only the dummies, 0.01 ps (seed 3): the switches'
+*                                     hand-over near vdd was the larger part
+*   every selection device 3 times    (as 3 lines each, 144 more lines) 2.12, 1.56, 3.09, 2.38,
+*     wider, earlier end path         1.47 ps: faster gates, the same hand-over
+*   this netlist                      0.79, 1.08, 0.81, 1.95, 1.13 ps (pulses 35 ps at mid level)
+*   a milder resize (nck 2+2, NAND    1.09, 1.57, 0.81, 2.52, 1.42 ps (pulses 44 ps at mid level,
+*     PMOS 2, inverter 3P/3N)         crossing above mid level)
+*   this netlist, every selection     0.26, 0.92, 0.96, 0.87, 0.46 ps, but 72 more transistor lines
+*     device twice as two lines       in every deck holding mux4 (about 7 % of bandboost_tx's
+*                                     devices): not taken, for the CI's CPU
+*   The corrector stage's ui_spread_ps on this netlist: see the UI-spread bench's record.
 *
 * Devices: 165 transistors, 2 resistors, 71 wire capacitors.
 .subckt mux4 q0 q1 q2 q3 ck0 ck90 ck180 ck270 vbn out_p out_n vdd vss
@@ -222,103 +267,110 @@ Npf3_tf f3_z ck90 f3_x vdd pmos_slvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pd
 * ---- local inverted phases: nck<X> = not ck<X>, one a phase --------------------------------------
 * Branch k's pulse ends when ck(90(k+1)) rises, through nck(90(k+1)); each phase feeds its own
 * branch's gates and one of these inverters (for the branch before it), so all four pins carry the
-* same selection load. 2 fins N and 2 fins P: nck drives the middle gates of two NAND3s (2 fins N +
-* 1 fin P each) and 0.15 fF of wire (an estimated 0.5 fF), a fan-out under 2, so its edge is
-* sharper than the clkbuf edges it replaces (4.3 to 7.7 ps at tt) and the pulses end as sharply as
-* before (20-80 % edges of at most 6.6 / 9.4 ps at tt / ss, 7.2 / 10.3 before); its delay only
-* lengthens every pulse alike (52.1 ps wide at tt, 47.7 before: 4.4 ps). The
-* four inverters' gates (4 fins a phase) take the place of the two NAND3 inputs each phase used to
-* drive for the branch after it (6 fins), so each pin's charge drops by about 0.03 fF.
-Nnick0 nck0 ck0 vss vss nmos_slvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
-Npick0 nck0 ck0 vdd vdd pmos_slvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
-Nnick90 nck90 ck90 vss vss nmos_slvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
-Npick90 nck90 ck90 vdd vdd pmos_slvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
-Nnick180 nck180 ck180 vss vss nmos_slvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
-Npick180 nck180 ck180 vdd vdd pmos_slvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
-Nnick270 nck270 ck270 vss vss nmos_slvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
-Npick270 nck270 ck270 vdd vdd pmos_slvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
+* same selection load. 3 fins N and 3 fins P: nck drives the middle gates of two NAND3s (2 fins N +
+* 3 fins P each) and 0.15 fF of wire, a fan-out under 2; its delay is the one stage by which a
+* pulse's end path (nck, the NAND's pull-up, the inverter's pull-down) is longer than its start path
+* (the NAND's pull-down, the inverter's pull-up). 3 fins rather than the earlier 2 (and the NAND's
+* PMOS and the inverter's NMOS below) shorten the end path so that the pulses hand over below
+* mid level (see the selection gates). Each pin's charge rises by about 0.1 fF with the third fins.
+Nnick0 nck0 ck0 vss vss nmos_slvt l=20n nfin=3 adej=2.754e-15 asej=2.754e-15 pdej=2.3e-07 psej=2.3e-07
+Npick0 nck0 ck0 vdd vdd pmos_slvt l=20n nfin=3 adej=2.754e-15 asej=2.754e-15 pdej=2.3e-07 psej=2.3e-07
+Nnick90 nck90 ck90 vss vss nmos_slvt l=20n nfin=3 adej=2.754e-15 asej=2.754e-15 pdej=2.3e-07 psej=2.3e-07
+Npick90 nck90 ck90 vdd vdd pmos_slvt l=20n nfin=3 adej=2.754e-15 asej=2.754e-15 pdej=2.3e-07 psej=2.3e-07
+Nnick180 nck180 ck180 vss vss nmos_slvt l=20n nfin=3 adej=2.754e-15 asej=2.754e-15 pdej=2.3e-07 psej=2.3e-07
+Npick180 nck180 ck180 vdd vdd pmos_slvt l=20n nfin=3 adej=2.754e-15 asej=2.754e-15 pdej=2.3e-07 psej=2.3e-07
+Nnick270 nck270 ck270 vss vss nmos_slvt l=20n nfin=3 adej=2.754e-15 asej=2.754e-15 pdej=2.3e-07 psej=2.3e-07
+Npick270 nck270 ck270 vdd vdd pmos_slvt l=20n nfin=3 adej=2.754e-15 asej=2.754e-15 pdej=2.3e-07 psej=2.3e-07
 * ---- selection gates: 25 % pulses, one per branch and data level ---------------------------------
 * one<k>  = ck(90k) and nck(90(k+1)) and q<k>      (UI k, q<k> = 1): pulls out_n down
 * zero<k> = ck(90k) and nck(90(k+1)) and not q<k>  (UI k, q<k> = 0): pulls out_p down
 * NAND3 + inverter. The NMOS stack (2 fins each, about 0.7 fin in series) has the clock that starts
 * the pulse, ck(90k), next to the output and the held data at the bottom, so every pulse starts and
 * ends on a clock edge, never on data; both edges are clock RISES (ck(90k) starts the pulse,
-* ck(90(k+1)) ends it through nck). The PMOS (1 fin each) pull the NAND node up when nck(90(k+1))
-* falls. The inverter (3 fins P, 2 fins N) drives an 18-fin switch gate plus wire (about 1.1 fF) with
-* edges of 7 ps or less (20-80 %); its stronger pull-up lets each pulse rise before the previous one falls
-* (about 52 ps wide at mid level at tt), so the tail current is always carried by a switch whose gate
-* is above mid level and the tail node does not dip at the hand-over.
+* ck(90(k+1)) ends it through nck). The PMOS on nck (3 fins) pulls the NAND node up when
+* nck(90(k+1)) falls; the other two PMOS (1 fin each) only restore it. The inverter (3 fins P,
+* 4 fins N) drives an 18-fin switch gate plus wire (about 1.1 fF).
+* Why the end path is fast (the hand-over): at each UI boundary the tail current passes from the
+* switch of pulse k-1 (gate falling) to that of pulse k (gate rising), and the pad crosses when the
+* two switches carry equal currents, i.e. when their gates' overdrives are equal. With the earlier
+* sizes (nck 2+2, the NAND's nck PMOS 1 fin, the inverter 3P/2N) the pulses were 56 ps wide at mid
+* level at ss (52 at tt): both gates sat near vdd together for about 8 ps, the currents split by the
+* switches' small overdrive difference there, and 15 mV on one 18-fin switch moved a boundary by
+* 1 to 2 ps (mismatch figures in the header). Now the falling gate reaches mid level before the
+* rising one (pulses 35 ps wide at mid level at ss): the gates cross below mid level where both
+* slew fastest, so a switch's offset moves the crossing by far less. The price: the tail node dips
+* at each hand-over (to about 60 mV at ss, 196 mV before), which the eye does not show (figures).
 * one0 = ck0 and nck90 and f0_y
 Nnone0_a one0_b ck0 one0_s1 vss nmos_slvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
 Nnone0_b one0_s1 nck90 one0_s2 vss nmos_slvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
 Nnone0_c one0_s2 f0_y vss vss nmos_slvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
 Npone0_a one0_b ck0 vdd vdd pmos_slvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
-Npone0_b one0_b nck90 vdd vdd pmos_slvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
+Npone0_b one0_b nck90 vdd vdd pmos_slvt l=20n nfin=3 adej=2.754e-15 asej=2.754e-15 pdej=2.3e-07 psej=2.3e-07
 Npone0_c one0_b f0_y vdd vdd pmos_slvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
-Nnone0_d one0 one0_b vss vss nmos_slvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
+Nnone0_d one0 one0_b vss vss nmos_slvt l=20n nfin=4 adej=3.672e-15 asej=3.672e-15 pdej=2.84e-07 psej=2.84e-07
 Npone0_d one0 one0_b vdd vdd pmos_slvt l=20n nfin=3 adej=2.754e-15 asej=2.754e-15 pdej=2.3e-07 psej=2.3e-07
 * zero0 = ck0 and nck90 and f0_z
 Nnzero0_a zero0_b ck0 zero0_s1 vss nmos_slvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
 Nnzero0_b zero0_s1 nck90 zero0_s2 vss nmos_slvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
 Nnzero0_c zero0_s2 f0_z vss vss nmos_slvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
 Npzero0_a zero0_b ck0 vdd vdd pmos_slvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
-Npzero0_b zero0_b nck90 vdd vdd pmos_slvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
+Npzero0_b zero0_b nck90 vdd vdd pmos_slvt l=20n nfin=3 adej=2.754e-15 asej=2.754e-15 pdej=2.3e-07 psej=2.3e-07
 Npzero0_c zero0_b f0_z vdd vdd pmos_slvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
-Nnzero0_d zero0 zero0_b vss vss nmos_slvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
+Nnzero0_d zero0 zero0_b vss vss nmos_slvt l=20n nfin=4 adej=3.672e-15 asej=3.672e-15 pdej=2.84e-07 psej=2.84e-07
 Npzero0_d zero0 zero0_b vdd vdd pmos_slvt l=20n nfin=3 adej=2.754e-15 asej=2.754e-15 pdej=2.3e-07 psej=2.3e-07
 * one1 = ck90 and nck180 and f1_y
 Nnone1_a one1_b ck90 one1_s1 vss nmos_slvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
 Nnone1_b one1_s1 nck180 one1_s2 vss nmos_slvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
 Nnone1_c one1_s2 f1_y vss vss nmos_slvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
 Npone1_a one1_b ck90 vdd vdd pmos_slvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
-Npone1_b one1_b nck180 vdd vdd pmos_slvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
+Npone1_b one1_b nck180 vdd vdd pmos_slvt l=20n nfin=3 adej=2.754e-15 asej=2.754e-15 pdej=2.3e-07 psej=2.3e-07
 Npone1_c one1_b f1_y vdd vdd pmos_slvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
-Nnone1_d one1 one1_b vss vss nmos_slvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
+Nnone1_d one1 one1_b vss vss nmos_slvt l=20n nfin=4 adej=3.672e-15 asej=3.672e-15 pdej=2.84e-07 psej=2.84e-07
 Npone1_d one1 one1_b vdd vdd pmos_slvt l=20n nfin=3 adej=2.754e-15 asej=2.754e-15 pdej=2.3e-07 psej=2.3e-07
 * zero1 = ck90 and nck180 and f1_z
 Nnzero1_a zero1_b ck90 zero1_s1 vss nmos_slvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
 Nnzero1_b zero1_s1 nck180 zero1_s2 vss nmos_slvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
 Nnzero1_c zero1_s2 f1_z vss vss nmos_slvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
 Npzero1_a zero1_b ck90 vdd vdd pmos_slvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
-Npzero1_b zero1_b nck180 vdd vdd pmos_slvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
+Npzero1_b zero1_b nck180 vdd vdd pmos_slvt l=20n nfin=3 adej=2.754e-15 asej=2.754e-15 pdej=2.3e-07 psej=2.3e-07
 Npzero1_c zero1_b f1_z vdd vdd pmos_slvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
-Nnzero1_d zero1 zero1_b vss vss nmos_slvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
+Nnzero1_d zero1 zero1_b vss vss nmos_slvt l=20n nfin=4 adej=3.672e-15 asej=3.672e-15 pdej=2.84e-07 psej=2.84e-07
 Npzero1_d zero1 zero1_b vdd vdd pmos_slvt l=20n nfin=3 adej=2.754e-15 asej=2.754e-15 pdej=2.3e-07 psej=2.3e-07
 * one2 = ck180 and nck270 and f2_z
 Nnone2_a one2_b ck180 one2_s1 vss nmos_slvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
 Nnone2_b one2_s1 nck270 one2_s2 vss nmos_slvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
 Nnone2_c one2_s2 f2_z vss vss nmos_slvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
 Npone2_a one2_b ck180 vdd vdd pmos_slvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
-Npone2_b one2_b nck270 vdd vdd pmos_slvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
+Npone2_b one2_b nck270 vdd vdd pmos_slvt l=20n nfin=3 adej=2.754e-15 asej=2.754e-15 pdej=2.3e-07 psej=2.3e-07
 Npone2_c one2_b f2_z vdd vdd pmos_slvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
-Nnone2_d one2 one2_b vss vss nmos_slvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
+Nnone2_d one2 one2_b vss vss nmos_slvt l=20n nfin=4 adej=3.672e-15 asej=3.672e-15 pdej=2.84e-07 psej=2.84e-07
 Npone2_d one2 one2_b vdd vdd pmos_slvt l=20n nfin=3 adej=2.754e-15 asej=2.754e-15 pdej=2.3e-07 psej=2.3e-07
 * zero2 = ck180 and nck270 and f2_y
 Nnzero2_a zero2_b ck180 zero2_s1 vss nmos_slvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
 Nnzero2_b zero2_s1 nck270 zero2_s2 vss nmos_slvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
 Nnzero2_c zero2_s2 f2_y vss vss nmos_slvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
 Npzero2_a zero2_b ck180 vdd vdd pmos_slvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
-Npzero2_b zero2_b nck270 vdd vdd pmos_slvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
+Npzero2_b zero2_b nck270 vdd vdd pmos_slvt l=20n nfin=3 adej=2.754e-15 asej=2.754e-15 pdej=2.3e-07 psej=2.3e-07
 Npzero2_c zero2_b f2_y vdd vdd pmos_slvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
-Nnzero2_d zero2 zero2_b vss vss nmos_slvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
+Nnzero2_d zero2 zero2_b vss vss nmos_slvt l=20n nfin=4 adej=3.672e-15 asej=3.672e-15 pdej=2.84e-07 psej=2.84e-07
 Npzero2_d zero2 zero2_b vdd vdd pmos_slvt l=20n nfin=3 adej=2.754e-15 asej=2.754e-15 pdej=2.3e-07 psej=2.3e-07
 * one3 = ck270 and nck0 and f3_z
 Nnone3_a one3_b ck270 one3_s1 vss nmos_slvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
 Nnone3_b one3_s1 nck0 one3_s2 vss nmos_slvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
 Nnone3_c one3_s2 f3_z vss vss nmos_slvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
 Npone3_a one3_b ck270 vdd vdd pmos_slvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
-Npone3_b one3_b nck0 vdd vdd pmos_slvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
+Npone3_b one3_b nck0 vdd vdd pmos_slvt l=20n nfin=3 adej=2.754e-15 asej=2.754e-15 pdej=2.3e-07 psej=2.3e-07
 Npone3_c one3_b f3_z vdd vdd pmos_slvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
-Nnone3_d one3 one3_b vss vss nmos_slvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
+Nnone3_d one3 one3_b vss vss nmos_slvt l=20n nfin=4 adej=3.672e-15 asej=3.672e-15 pdej=2.84e-07 psej=2.84e-07
 Npone3_d one3 one3_b vdd vdd pmos_slvt l=20n nfin=3 adej=2.754e-15 asej=2.754e-15 pdej=2.3e-07 psej=2.3e-07
 * zero3 = ck270 and nck0 and f3_y
 Nnzero3_a zero3_b ck270 zero3_s1 vss nmos_slvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
 Nnzero3_b zero3_s1 nck0 zero3_s2 vss nmos_slvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
 Nnzero3_c zero3_s2 f3_y vss vss nmos_slvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
 Npzero3_a zero3_b ck270 vdd vdd pmos_slvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
-Npzero3_b zero3_b nck0 vdd vdd pmos_slvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
+Npzero3_b zero3_b nck0 vdd vdd pmos_slvt l=20n nfin=3 adej=2.754e-15 asej=2.754e-15 pdej=2.3e-07 psej=2.3e-07
 Npzero3_c zero3_b f3_y vdd vdd pmos_slvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
-Nnzero3_d zero3 zero3_b vss vss nmos_slvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
+Nnzero3_d zero3 zero3_b vss vss nmos_slvt l=20n nfin=4 adej=3.672e-15 asej=3.672e-15 pdej=2.84e-07 psej=2.84e-07
 Npzero3_d zero3 zero3_b vdd vdd pmos_slvt l=20n nfin=3 adej=2.754e-15 asej=2.754e-15 pdej=2.3e-07 psej=2.3e-07
 * ---- CML combiner --------------------------------------------------------------------------------
 * One tail and eight switches: in UI k exactly one of one<k>, zero<k> is high and steers the tail

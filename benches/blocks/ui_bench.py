@@ -7,7 +7,10 @@ logic's correction, with the bench's quadrature error (the specification's UI-sp
 The deck (`deck`), a short bench rather than the whole lane: the bench's quadrature clocks (four
 trapezoids 0..vdd, 15 ps edges, 6.25 GHz, through 100 ohm, phase k rising k/4 of a period after
 ck0, ck90 and ck270 carrying the quadrature error) into bandboost_tx (circuits/bandboost_tx.sp;
-with a mismatch seed, the copy bandboost.mismatch.seeded makes of it); static words d0..d15 (d even
+with a mismatch seed, the copy bandboost.mismatch.seeded makes of it, whose draws cover every
+transistor of the clock path (dcc), the phase detector (phase_det) and mux4: mux4's selection gates
+and switches make the UI edges at the pad, and the detector, which builds its own pulses from the
+spines, does not see them, so the seeds' detector runs carry no mux4 draws and the decks do); static words d0..d15 (d even
 1, d odd 0: q0 = 1, q1 = 0, q2 = 1, q3 = 0, so the pad carries 1010 and every UI boundary is a
 crossing), through 100 ohm; the codes and the trims the logic found, s0, s1, pe_strobe, cal_en and
 cal_strobe low, all static bench levels through 100 ohm; 100 uA into iref; 50 ohm from rref to
