@@ -124,7 +124,7 @@
 *     tail node, mean (least)        211 (80) / 161 (58) / 280 (116) mV: the dip at each hand-over
 *     clock to output                19 / 25 / 16 ps
 *     power from vdd                 233 / 184 / 277 uW (240 / 205 / 273 before)
-*     retiming margins, least        72 / 42, 68 / 42, 74 / 41 ps (start / end)
+*     retiming margins, least        72 / 41, 68 / 42, 74 / 41 ps (start / end)
 *     selection pulses               36.6 / 35.4 / 37.0 ps wide at mid level, edges of at most 7.8 /
 *                                    10.7 / 6.3 ps (20-80 %)
 *     clock pin charge               1.220 to 1.228 / 1.071 to 1.084 / 1.437 to 1.439 fF (about
@@ -154,7 +154,11 @@
 *   this netlist, every selection     0.26, 0.92, 0.96, 0.87, 0.46 ps, but 72 more transistor lines
 *     device twice as two lines       in every deck holding mux4 (about 7 % of bandboost_tx's
 *                                     devices): not taken, for the CI's CPU
-*   The corrector stage's ui_spread_ps on this netlist: see the UI-spread bench's record.
+*   The row itself (ui_spread_ps, benches/lane.py corrector, seeds 1 to 5 at +4 / -4 ps, the
+*   corrector's trims, mux4 drawn; runs of 2026-12-20, transistors): at ss, earlier end path 2.48 /
+*   1.79, 1.85 / 2.49, 3.46 / 1.90, 3.72 / 3.09, 3.23 / 2.62 ps (worst 3.72); this netlist 1.93 /
+*   1.72, 1.54 / 2.22, 2.11 / 1.02, 3.13 / 1.94, 2.66 / 1.55 ps (worst 3.13, seed 4 at +4 ps, whose
+*   corrector model alone leaves 2.26 ps: its comparator's offset, -5.2 mV).
 *
 * Devices: 165 transistors, 2 resistors, 71 wire capacitors.
 .subckt mux4 q0 q1 q2 q3 ck0 ck90 ck180 ck270 vbn out_p out_n vdd vss

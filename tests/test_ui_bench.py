@@ -470,3 +470,22 @@ def test_stopping_started_runs_ends_their_simulator(tmp_path, monkeypatch):
     time.sleep(0.2)
     with pytest.raises(ProcessLookupError):
         os.kill(child, 0)
+
+
+def test_seeded_decks_carry_mux4_draws(tmp_path):
+    """The UI deck's seeded copy draws mux4 (its selection gates make the pad's edges) beside the
+    corrector's domains, and the clock path's copies are those of a seed without mux4."""
+    from bandboost import mismatch, spice
+    (tmp_path / "cells.spice").write_text(spice.cell_text(ub.LEAVES))
+    text, top = ub.seeded_text(tmp_path, 2)
+    assert top == "bandboost_tx__s2"
+    subs = mismatch.parse(text)
+    mux = subs["mux4__s2"]
+    n_lines = sum(1 for line in mux.lines if line.lstrip()[:1] in ("N", "n"))
+    assert len(mismatch.draws("\n".join(mux.lines))) == n_lines > 100
+    assert any(line.split()[0] == "Xmux" and line.split()[-1] == "mux4__s2" for line in subs[top].lines)
+    full = (tmp_path / "cells.spice").read_text() + "\n" + "\n".join(
+        (spice.CIRCUITS / f"{n}.sp").read_text() for n in ub.COMPOSITES)
+    old = mismatch.parse(mismatch.seeded(full, "bandboost_tx", 2, domains=("dcc", "phase_det"))[0])
+    assert subs["dcc_dly__dcc_xd90__s2"].lines == old["dcc_dly__dcc_xd90__s2"].lines
+    assert subs["cmp__phase_det_xcmp__s2"].lines == old["cmp__phase_det_xcmp__s2"].lines
