@@ -158,7 +158,8 @@
 *   corrector's trims, mux4 drawn; runs of 2026-12-20, transistors): at ss, earlier end path 2.48 /
 *   1.79, 1.85 / 2.49, 3.46 / 1.90, 3.72 / 3.09, 3.23 / 2.62 ps (worst 3.72); this netlist 1.93 /
 *   1.72, 1.54 / 2.22, 2.11 / 1.02, 3.13 / 1.94, 2.66 / 1.55 ps (worst 3.13, seed 4 at +4 ps, whose
-*   corrector model alone leaves 2.26 ps: its comparator's offset, -5.2 mV).
+*   corrector model alone leaves 2.26 ps: its comparator's offset, -5.2 mV); at tt this netlist
+*   1.37 / 1.23, 1.91 / 1.30, 1.13 / 0.87, 2.31 / 1.80, 1.17 / 1.37 ps (worst 2.31).
 *
 * Devices: 165 transistors, 2 resistors, 71 wire capacitors.
 .subckt mux4 q0 q1 q2 q3 ck0 ck90 ck180 ck270 vbn out_p out_n vdd vss
