@@ -412,6 +412,32 @@ Nndm_ck180 dmo_ck180 ck180 vss vss nmos_slvt l=20n nfin=3 adej=2.754e-15 asej=2.
 Npdm_ck180 dmo_ck180 ck180 vdd vdd pmos_slvt l=20n nfin=4 adej=3.672e-15 asej=3.672e-15 pdej=2.84e-07 psej=2.84e-07
 Cw_dmo_ck0 dmo_ck0 vss {0.15f*wire_scale}
 Cw_dmo_ck180 dmo_ck180 vss {0.15f*wire_scale}
+* ---- spine balance: ser16to4's clock input on ck0, copied onto ck90, ck180 and ck270 -------------
+* ck0 alone also carries ser16to4's clock input (its local buffer: 4+4 fins, then 12+12 fins;
+* 0.44 to 0.59 fF): its spine's rise came about 0.3 ps later and slower than the other three, and
+* the pad and the phase detector, whose gates switch at their own thresholds, read a slower edge at
+* different times. Over the corrector stage's ten cases at ss (seeds 1 to 5, +-4 ps) the pad's UI 0
+* came out 0.12 ps shorter and UI 3 0.22 ps longer than the detector's model on average (tt: 0.13
+* and 0.17 ps). A copy of that buffer on each of the other phases gives the four spines the same
+* load and the same edge; its output stage drives only its wire.
+Nnsb_ck90a sbm_ck90 ck90 vss vss nmos_slvt l=20n nfin=4 adej=3.672e-15 asej=3.672e-15 pdej=2.84e-07 psej=2.84e-07
+Npsb_ck90a sbm_ck90 ck90 vdd vdd pmos_slvt l=20n nfin=4 adej=3.672e-15 asej=3.672e-15 pdej=2.84e-07 psej=2.84e-07
+Nnsb_ck90b sbo_ck90 sbm_ck90 vss vss nmos_slvt l=20n nfin=12 adej=1.102e-14 asej=1.102e-14 pdej=7.16e-07 psej=7.16e-07
+Npsb_ck90b sbo_ck90 sbm_ck90 vdd vdd pmos_slvt l=20n nfin=12 adej=1.102e-14 asej=1.102e-14 pdej=7.16e-07 psej=7.16e-07
+Nnsb_ck180a sbm_ck180 ck180 vss vss nmos_slvt l=20n nfin=4 adej=3.672e-15 asej=3.672e-15 pdej=2.84e-07 psej=2.84e-07
+Npsb_ck180a sbm_ck180 ck180 vdd vdd pmos_slvt l=20n nfin=4 adej=3.672e-15 asej=3.672e-15 pdej=2.84e-07 psej=2.84e-07
+Nnsb_ck180b sbo_ck180 sbm_ck180 vss vss nmos_slvt l=20n nfin=12 adej=1.102e-14 asej=1.102e-14 pdej=7.16e-07 psej=7.16e-07
+Npsb_ck180b sbo_ck180 sbm_ck180 vdd vdd pmos_slvt l=20n nfin=12 adej=1.102e-14 asej=1.102e-14 pdej=7.16e-07 psej=7.16e-07
+Nnsb_ck270a sbm_ck270 ck270 vss vss nmos_slvt l=20n nfin=4 adej=3.672e-15 asej=3.672e-15 pdej=2.84e-07 psej=2.84e-07
+Npsb_ck270a sbm_ck270 ck270 vdd vdd pmos_slvt l=20n nfin=4 adej=3.672e-15 asej=3.672e-15 pdej=2.84e-07 psej=2.84e-07
+Nnsb_ck270b sbo_ck270 sbm_ck270 vss vss nmos_slvt l=20n nfin=12 adej=1.102e-14 asej=1.102e-14 pdej=7.16e-07 psej=7.16e-07
+Npsb_ck270b sbo_ck270 sbm_ck270 vdd vdd pmos_slvt l=20n nfin=12 adej=1.102e-14 asej=1.102e-14 pdej=7.16e-07 psej=7.16e-07
+Cw_sbm_ck90 sbm_ck90 vss {0.15f*wire_scale}
+Cw_sbm_ck180 sbm_ck180 vss {0.15f*wire_scale}
+Cw_sbm_ck270 sbm_ck270 vss {0.15f*wire_scale}
+Cw_sbo_ck90 sbo_ck90 vss {0.15f*wire_scale}
+Cw_sbo_ck180 sbo_ck180 vss {0.15f*wire_scale}
+Cw_sbo_ck270 sbo_ck270 vss {0.15f*wire_scale}
 * ---- wire loads: 0.15 fF on every internal net and on the outputs ----------------------------
 Cw_a0_x a0_x vss {0.15f*wire_scale}
 Cw_a0_y a0_y vss {0.15f*wire_scale}
