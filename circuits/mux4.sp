@@ -130,6 +130,11 @@
 *     clock pin charge               1.220 to 1.228 / 1.071 to 1.084 / 1.437 to 1.439 fF (about
 *                                    0.1 fF more than before, the third fins of nck; the four pins
 *                                    within 0.013 fF)
+*   With the spine balance (the copies of ser16to4's clock buffer, below), mux4_prbs at ss alone
+*   (2026-12-20): 0 errors in 255 bits, eye 580 mV / 35.5 ps, 216 uW (32 uW for the three copies),
+*   pin charge ck0 1.071 fF and ck90, ck180, ck270 1.511 to 1.520 fF (0.44 fF more: ser16to4's
+*   clock input at ss); the other figures within 0.3 ps, 1 mV of the ss column above. Not run at
+*   tt or ff.
 *
 * Mismatch. mux4 is a mismatch domain of its own (bandboost/mismatch.py): in the UI-spread decks
 * (bandboost_tx on the trims) each of its transistor lines carries its own 15 mV draw of delvtrand,
@@ -159,9 +164,13 @@
 *   1.79, 1.85 / 2.49, 3.46 / 1.90, 3.72 / 3.09, 3.23 / 2.62 ps (worst 3.72); this netlist 1.93 /
 *   1.72, 1.54 / 2.22, 2.11 / 1.02, 3.13 / 1.94, 2.66 / 1.55 ps (worst 3.13, seed 4 at +4 ps, whose
 *   corrector model alone leaves 2.26 ps: its comparator's offset, -5.2 mV); at tt this netlist
-*   1.37 / 1.23, 1.91 / 1.30, 1.13 / 0.87, 2.31 / 1.80, 1.17 / 1.37 ps (worst 2.31).
+*   1.37 / 1.23, 1.91 / 1.30, 1.13 / 0.87, 2.31 / 1.80, 1.17 / 1.37 ps (worst 2.31). With the
+*   spine balance, at ss: 2.54 / 2.74, 1.14 / 1.57, 0.46 / 0.90, 2.13 / 3.10, 2.01 / 2.53 ps (worst
+*   3.10, seed 4 at -4 ps: a trim step from its detector's balance on the sel 2 pair; the pad less
+*   the detector's model now averages +0.07, -0.03, -0.04, +0.05 ps over the ten cases, against
+*   -0.12, -0.03, -0.02, +0.22 before). Not run at tt with it.
 *
-* Devices: 165 transistors, 2 resistors, 71 wire capacitors.
+* Devices: 177 transistors, 2 resistors, 77 wire capacitors.
 .subckt mux4 q0 q1 q2 q3 ck0 ck90 ck180 ck270 vbn out_p out_n vdd vss
 * ---- retiming latches -------------------------------------------------------------------------
 * Each latch: input transmission gate (1+1 fins), inverter x -> y (1+1), inverter y -> z (1+1) and a
