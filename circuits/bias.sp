@@ -8,16 +8,22 @@
 *   (8.33 uA a fin) with its drain where the DC driver's tail drain sits, at every corner.
 *   - vbn_dc: that gate voltage through a transmission gate, 1 pF; idle opens it and pulls the line
 *     to vss (tail off). dcdrv's 735-fin tail carries 735 x 8.33 uA = 6.13 mA on it.
-*   - vbn_bst: a pmos copy of the 100 uA into a replica of the pre-driver's on branch (8-fin pair
-*     device over a 4-fin tail, 25 uA a fin): the pre-driver's tail line. The booster has no tail;
-*     on vbn_cml (a plain diode) the pre-driver's last stage carried 75 % of its current at ss,
-*     which cost the booster's gates a quarter of their drive. idle pulls it to vss.
+*   - vbn_bst: a pmos copy of the 100 uA (14 fins against the diode's 16) into a replica of the
+*     pre-driver's on branch (an 8-fin pair device over an 8-fin tail, about 12.5 uA a fin): the
+*     pre-driver's tail line. The booster has no tail; on vbn_cml (a plain diode) the pre-driver's
+*     last stage carried 75 % of its current at ss, which cost the booster's gates a quarter of their
+*     drive. idle pulls it to vss.
 *   - vbn_cml: a plain 4-fin diode fed by a pmos copy of the 100 uA, as mux4 expects its line
 *     (25 uA a fin at vds = vgs, about 0.49 V at tt). idle leaves it on: mux4 runs.
-*   - vhp: a pmos copy of the 100 uA into a 250-fin diode-connected replica of the booster's devices
-*     over a 125-fin replica of its code switches (gate at vdd): about 0.4 uA a fin, near threshold,
-*     so the booster rests nearly off (1.0 mA in all at code 5, 2.7 mA at code 7, tt). idle opens the copy and pulls
-*     vhp to vss.
+*   - vhp: a replica of one booster unit with its drain where the booster's drains sit. A pmos copy
+*     (12 fins: 75 to 87 uA) feeds the drain yd of a 250-fin replica of the booster's devices (gate
+*     at vhp) over a 125-fin replica of its code switches (gate at vdd); a 48-fin source follower from
+*     yd (drain at vdd, about 180 uA from a 24-fin sink on the iref line) makes vhp, so the loop
+*     sets vhp where the replica carries the copy's current with its drain at 0.39 to 0.41 V, a
+*     pad-like level (the booster's drains sit at the pads, 0.50 to 0.73 V; the former diode replica
+*     had its drain at vhp, 0.17 V). About 0.3 uA a fin: the booster at code 7 rests at 1.46 / 1.62 /
+*     1.79 mA (ss / tt / ff), 23 to 27 % of the DC tail. idle opens the copy and pulls yd and vhp to
+*     vss.
 *
 * Ports (in order)
 *   iref     in   bench reference current, 100 uA into the pin; the pin sits near 0.39 V (tt)
@@ -30,11 +36,28 @@
 *
 * Design figures
 *   Replica ratios: 10-fin pair over a 12-fin tail, as dcdrv's 580 over 735 at the same current a
-*   fin within 6 %; 8 over 4, as the pre-driver's pairs (twice their tails).
+*   fin within 6 %; 8 over 8, as the pre-driver's pairs over their tails (equal fins). The pre-driver's
+*   line was 25 uA a fin over a 4-fin tail: its gate sat at 0.53 V at ss, which left the pmos copy
+*   0.13 V and cut it to 84 uA (105 at tt); at about 12.5 uA a fin the copy keeps 0.25 V and gives
+*   100 / 106 / 110 uA (ss / tt / ff), and the pre-driver's tails need less drain voltage.
+*   vhp loop: the copy's current into yd against the replica's; the follower's 0.25 V of vgs sets yd
+*   over vhp. The sink (about 180 uA) lets vhp sink the booster filters' kicks: with 50 uA the
+*   follower could only pull up, vhp fell from 0.088 to 0.04 V in the boost run and the boost at
+*   code 7 fell by 2 dB (ss, a scratch sizing). 0.1 pF on yd: vhp settles without overshoot within
+*   20 ns of idle's release (ss, tt, ff).
+*   Rest density (the trade with the boost): the booster's peak gate voltage on 1010 is vhp plus
+*   about 0.25 V, so its rest current and its boost move together. Boost at code 7 against the rest
+*   current at code 7, ss (drv_boost with mux4, termination code 25, transistors, scratch sizings of
+*   2026-12-20): the former design 6.15 dB at 2.56 mA (41 % of the tail); the former pre-driver line
+*   with this replica at 0.09 uA a fin, 4.74 dB at 0.41 mA (6.5 %); with this block's pre-driver line
+*   (14-fin copy) 6.11 dB at 1.24 mA, 6.25 dB at 1.46 mA, 6.44 dB at 1.88 mA. 1.46 mA is the least
+*   rest that keeps the boost at code 7 at its former value; 10 % of the tail (0.63 mA) costs about
+*   0.8 dB there, which the boost row cannot spare.
 *   pmos mirror: a 16-fin pmos_slvt with 1.4 kohm between its drain and gate, so that its vds
 *   (about 0.2 V) is near that of its copies (0.2 to 0.3 V); 16 fins (6 uA a fin) keep |vgs| low.
-*   Current from vdd: 100 uA (nmos copy into the pmos diode) + about 100 uA each into vbn_cml, rpre
-*   and vhp; the 100 uA into iref comes from the bench.
+*   Current from vdd: 100 uA (nmos copy into the pmos diode) + about 100 uA each into vbn_cml and
+*   rpre, 75 to 87 uA into the vhp replica and about 180 uA through the vhp follower; the 100 uA into
+*   iref comes from the bench.
 *   Switches: 2-fin transmission gates and pull-downs; the lines are static, so their resistance
 *   (kilohms) only sets a settling time of about 10 ns on 1 pF (after idle).
 *
@@ -47,20 +70,23 @@
 *                     iref --|[Nrt] 12 fins      pg --+--------------+----------------+
 *                              |                  [Npc] 16         [Npre] 16       [Nph] 16, [Nhs] idle
 *                             vss                     |               |                |
-*                                  vbn_cml --+ [Ndc] 4-fin diode   rpre: 8 / 4 replica   vhp --+ [Nhpr] 250-fin diode
-*                                                                    --[TG]-- vbn_bst         | yhp
-*                                                                                          [Nhtr] 125 fins, gate vdd
+*                                  vbn_cml --+ [Ndc] 4-fin diode   rpre: 8 / 8 replica       yd --+-- [Nhf] follower --> vhp
+*                                                                    --[TG]-- vbn_bst          [Nhpr] 250 fins, gate vhp
+*                                                                                                 | yhp      vhp --[Nhk] sink
+*                                                                                              [Nhtr] 125 fins, gate vdd
 *
 * Figures (benches/blocks/drv_bench.py; transistors, schematic; tt 0.7 V 25 C, ss 0.665 V 100 C, ff
 * 0.735 V 0 C, each at the termination code term_bench finds nearest 50 ohm: 16 / 25 / 8; drv_boost driven
 * by mux4 and four clkbufs from the bench clocks and q0..q3 through 100 ohm)
-*   lines            vbn_cml 0.493 V, vbn_dc 0.320 V, vhp 0.177 V (tt); 0.518 / 0.346 / 0.163 V (ss);
-*                    0.454 / 0.298 / 0.176 V (ff) (drv_op)
-*   tails they set   dcdrv 6.38 / 6.28 / 6.53 mA (tt / ss / ff) against 6.13 mA by the line's value;
-*                    predrv's last stage 10.55 / 8.44 / 12.25 mA against 11 mA (ss: 77 % of the rule
-*                    at its squeezed drain, against 75 % on vbn_cml before, but at a 0.35 V swing)
-*   supply           0.44 mA, 0.31 mW (tt); 0.32 mA in idle, where the vhp copy is cut
-*   idle             vbn_dc 5 uV, vhp 77 uV, both pads at 0.6999 V with 9 uA through them (tt)
+*   lines            vbn_cml 0.493 V, vbn_dc 0.320 V, vbn_bst 0.375 V, vhp 0.159 V (tt); 0.518 / 0.346 /
+*                    0.413 / 0.137 V (ss); 0.454 / 0.298 / 0.347 / 0.160 V (ff) (drv_op; the vhp
+*                    replica's drain yd 0.41 / 0.39 / 0.40 V)
+*   tails they set   dcdrv 6.38 / 6.27 / 6.52 mA (tt / ss / ff) against 6.13 mA by the line's value;
+*                    predrv's last stage 11.17 / 9.85 / 12.20 mA against 11 mA (drv_op)
+*   booster at rest  code 7: 1.62 / 1.46 / 1.79 mA (tt / ss / ff), 25 / 23 / 27 % of the DC tail
+*                    (drv_op); code 5: 0.59 / 0.54 / 0.65 mA
+*   supply           0.58 mA, 0.41 mW (tt); 0.32 mA in idle, where the vhp copy is cut
+*   idle             vbn_dc 5 uV, vhp 24 uV, both pads at 0.6999 V with 9 uA through them (tt)
 *
 .subckt bias iref idle vbn_cml vbn_dc vbn_bst vhp vdd vss
 * Junction estimate (docs/blocks.md): per fin 27 nm x 34 nm of diffusion; totals for N fins.
@@ -100,23 +126,30 @@ Npc vbn_cml pg vdd vdd pmos_slvt l=20n nfin=16 adej={16*fa} asej={16*fa} pdej={2
 Ndc vbn_cml vbn_cml vss vss nmos_slvt l=20n nfin=4 adej={4*fa} asej={4*fa} pdej={2*(4*fp+gp0)} psej={2*(4*fp+gp0)}
 Ccml vbn_cml vss {0.5p*cap_scale}
 
-* vhp: 100 uA (through an idle switch) into a 250-fin booster-device replica over a 125-fin
-* code-switch replica (gate at vdd): about 0.4 uA a fin in the replica's device (0.8 in its switch,
-* as in each booster unit: two devices of N fins over an N-fin switch), which holds the booster's
-* gates near threshold at every corner. 1 pF; pulled to vss in idle.
-Nph hps pg vdd vdd pmos_slvt l=20n nfin=16 adej={16*fa} asej={16*fa} pdej={2*(16*fp+gp0)} psej={2*(16*fp+gp0)}
-Nhs vhp idle hps vdd pmos_slvt l=20n nfin=16 adej={16*fa} asej={16*fa} pdej={2*(16*fp+gp0)} psej={2*(16*fp+gp0)}
-Nhpr vhp vhp yhp vss nmos_slvt l=20n nfin=250 adej={250*fa} asej={250*fa} pdej={2*(250*fp+gp0)} psej={2*(250*fp+gp0)}
+* vhp: a pmos copy (12 fins, 75 to 87 uA, through an idle switch) into the drain yd of a 250-fin
+* booster-device replica (gate at vhp) over a 125-fin code-switch replica (gate at vdd): about 0.3 uA
+* a fin in the replica's device (twice that in its switch, as in each booster unit: two devices of N
+* fins over an N-fin switch). A 48-fin follower from yd drives vhp against a 24-fin sink on the iref
+* line (about 180 uA), so yd sits 0.25 V over vhp, near the booster's drains, and the replica's
+* density is the booster's (1.46 mA at code 7 over 4496 fins at ss is 0.32 uA a fin, the replica
+* 0.30). 1 pF on vhp, 0.1 pF on yd; yd and vhp pulled to vss in idle.
+Nph hps pg vdd vdd pmos_slvt l=20n nfin=12 adej={12*fa} asej={12*fa} pdej={2*(12*fp+gp0)} psej={2*(12*fp+gp0)}
+Nhs yd idle hps vdd pmos_slvt l=20n nfin=12 adej={12*fa} asej={12*fa} pdej={2*(12*fp+gp0)} psej={2*(12*fp+gp0)}
+Nhpr yd vhp yhp vss nmos_slvt l=20n nfin=250 adej={250*fa} asej={250*fa} pdej={2*(250*fp+gp0)} psej={2*(250*fp+gp0)}
 Nhtr yhp vdd vss vss nmos_slvt l=20n nfin=125 adej={125*fa} asej={125*fa} pdej={2*(125*fp+gp0)} psej={2*(125*fp+gp0)}
+Nhf vdd yd vhp vss nmos_slvt l=20n nfin=48 adej={48*fa} asej={48*fa} pdej={2*(48*fp+gp0)} psej={2*(48*fp+gp0)}
+Nhk vhp iref vss vss nmos_slvt l=20n nfin=24 adej={24*fa} asej={24*fa} pdej={2*(24*fp+gp0)} psej={2*(24*fp+gp0)}
+Nhdd yd idle vss vss nmos_slvt l=20n nfin=2 adej={2*fa} asej={2*fa} pdej={2*(2*fp+gp0)} psej={2*(2*fp+gp0)}
 Nhpd vhp idle vss vss nmos_slvt l=20n nfin=2 adej={2*fa} asej={2*fa} pdej={2*(2*fp+gp0)} psej={2*(2*fp+gp0)}
+Cyd yd vss {0.1p*cap_scale}
 Chp vhp vss {1p*cap_scale}
 
-* rpre: a pmos copy of the 100 uA into a replica of the pre-driver's on branch (an 8-fin pair device,
-* gate at vdd, over a 4-fin tail, gate at rpre: 25 uA a fin at the drain voltage where the pre-driver's
-* tails sit, whose pairs have twice their tails' fins).
-Npre rpre pg vdd vdd pmos_slvt l=20n nfin=16 adej={16*fa} asej={16*fa} pdej={2*(16*fp+gp0)} psej={2*(16*fp+gp0)}
+* rpre: a pmos copy of the 100 uA (14 fins) into a replica of the pre-driver's on branch (an 8-fin
+* pair device, gate at vdd, over an 8-fin tail, gate at rpre: about 12.5 uA a fin at the drain voltage
+* where the pre-driver's tails sit, whose pairs have as many fins as their tails).
+Npre rpre pg vdd vdd pmos_slvt l=20n nfin=14 adej={14*fa} asej={14*fa} pdej={2*(14*fp+gp0)} psej={2*(14*fp+gp0)}
 Nrp2 rpre vdd trep2 vss nmos_slvt l=20n nfin=8 adej={8*fa} asej={8*fa} pdej={2*(8*fp+gp0)} psej={2*(8*fp+gp0)}
-Nrt2 trep2 rpre vss vss nmos_slvt l=20n nfin=4 adej={4*fa} asej={4*fa} pdej={2*(4*fp+gp0)} psej={2*(4*fp+gp0)}
+Nrt2 trep2 rpre vss vss nmos_slvt l=20n nfin=8 adej={8*fa} asej={8*fa} pdej={2*(8*fp+gp0)} psej={2*(8*fp+gp0)}
 
 * Wire loads: every internal net and every output (and the iref input's wire, which the bench drives).
 Cw_iref iref vss {0.15f*wire_scale}
@@ -126,6 +159,7 @@ Cw_pg pg vss {0.15f*wire_scale}
 Cw_pdr pdr vss {0.15f*wire_scale}
 Cw_hps hps vss {0.15f*wire_scale}
 Cw_yhp yhp vss {0.15f*wire_scale}
+Cw_yd yd vss {0.15f*wire_scale}
 Cw_vbn_cml vbn_cml vss {0.15f*wire_scale}
 Cw_vbn_dc vbn_dc vss {0.15f*wire_scale}
 Cw_vbn_bst vbn_bst vss {0.15f*wire_scale}

@@ -11,24 +11,31 @@
 * Ports (in order)
 *   in_p in_n    in   CML from mux4: high at vdd, low at vdd - 0.3 V; one 40-fin gate a side,
 *                     about 2.1 to 2.6 fF (figures below)
-*   vbn          in   bias: NMOS gate line, an nmos_slvt of N fins on it carries N x 25 uA at a
-*                     squeezed tail's drain voltage (vbn_bst, from the bias block's replica of this
-*                     block's on branch)
-*   out_p out_n  out  CML, high near vdd, low near vdd - 0.38 V (tt); in_p high makes out_p high;
+*   vbn          in   bias: NMOS gate line, an nmos_slvt of N fins on it carries about N x 12.5 uA
+*                     at a squeezed tail's drain voltage (vbn_bst, from the bias block's replica of
+*                     this block's on branch)
+*   out_p out_n  out  CML, high near vdd, low near vdd - 0.39 V (tt); in_p high makes out_p high;
 *                     drives dcdrv's gates and the booster's inverters
 *   vdd vss           supply, 0.7 V +-5 %; 0 to 100 C
 *
 * Design figures (nominal, by the bias rule; the runs give the real values below)
 *   stage  tail           pair (each side)  load        swing (nominal)   why
-*   1      20 fins 0.5 mA 40 fins           650 ohm     0.33 V            small input for mux4's 1 kohm load
-*   2      90 fins 2.25 mA 180 fins         150 ohm     0.34 V            drives stage 3's 880-fin pair
-*   3      440 fins 11 mA 880 fins          36 ohm      0.40 V            drives dcdrv's gates and the
+*   1      40 fins 0.5 mA 40 fins           650 ohm     0.33 V            small input for mux4's 1 kohm load
+*   2      180 fins 2.25 mA 180 fins        150 ohm     0.34 V            drives stage 3's 880-fin pair
+*   3      880 fins 11 mA 880 fins          36 ohm      0.40 V            drives dcdrv's gates and the
 *                                                                         booster's inverters (below)
-*   Each pair has twice its tail's fins, so that its source (the tail's drain) sits as high as the
-*   input's high level allows: 0.29 V (tt) against the tail's 0.25 V saturation voltage at 25 uA a
-*   fin. With 1.5 times the fins the last stage carried 90 % of its rule current at tt and 72 % at ss;
-*   on a plain diode line (vbn_cml) 92 % at tt and 75 % at ss. The tails now take vbn_bst, made by a
-*   replica of this on branch, so they carry their rule current at the drain voltage they sit at.
+*   Each tail has as many fins as its pair: at about 12.5 uA a fin its saturation voltage is 0.21 V
+*   at ss (0.29 V at 25 uA a fin over half the fins, where stage 3's tail sat at 0.225 V, 63 mV into
+*   triode, and carried 8.44 mA at ss). The tails take vbn_bst, made by a replica of this on branch,
+*   so they carry their rule current at the drain voltage they sit at. At ss the last stage now
+*   carries 9.85 mA (90 % of 11; its tail's drain 0.168 V against 0.208 V of saturation voltage, stage
+*   2's 21 mV and stage 1's 7 mV short of it, drv_op); at tt 11.17 mA. The larger current at ss gives
+*   the pre-driver's output 326 mV peak-to-peak on 1010 at ss (267 before) and the booster's
+*   inverters a lower CML low: their static current fell from 0.85 to 0.28 mA (ss) and from 0.63 to
+*   0.36 mA (tt). With the former booster bias (2.56 mA of rest at code 7), this line with a 16-fin
+*   copy raised the boost at code 7 at ss from 6.15 to 6.67 dB (drv_boost, termination code 25).
+*   The pre-driver's tails and pairs take no more fins than before on the signal path (the pairs and
+*   load resistors are unchanged): the doubled tails sit on the common-mode nodes t0..t2.
 *   The last stage's load resistor is set by its load, not its swing: each output sees dcdrv's gates
 *   (30 fF) and one booster inverter (435 + 1740 fins, about 110 fF with its Miller part). 36 ohm
 *   keeps the 1010 swing near 80 % of the static swing (the swing is also capped by the headroom
@@ -51,38 +58,40 @@
 * Figures (benches/blocks/drv_bench.py; transistors, schematic; tt 0.7 V 25 C, ss 0.665 V 100 C, ff
 * 0.735 V 0 C, each at the termination code term_bench finds nearest 50 ohm: 16 / 25 / 8; drv_boost driven
 * by mux4 and four clkbufs from the bench clocks and q0..q3 through 100 ohm)
-*   tail currents    stage 3 10.55 mA (tt), 8.44 mA (ss), 12.25 mA (ff) (drv_op)
-*   supply           13.29 mA, 9.3 mW (tt); 10.62 mA (ss); 15.39 mA (ff) (drv_op); off in idle
-*   output levels    0.695 V / 0.325 V static (drv_op, tt); 347 mV peak-to-peak on 1010 at code 5 (tt),
-*                    280 mV (ss), 349 mV (ff) (drv_boost)
+*   tail currents    stage 3 11.17 mA (tt), 9.85 mA (ss), 12.20 mA (ff); stages 1 / 2 0.53 / 2.35,
+*                    0.48 / 2.10, 0.56 / 2.53 mA (drv_op)
+*   supply           14.04 mA, 9.8 mW (tt); 12.43 mA (ss); 15.30 mA (ff) (drv_op); off in idle;
+*                    9.91 mW over PRBS7 at tt (drv_prbs, codes 0 and 7)
+*   output levels    0.694 V / 0.304 V static (drv_op, tt); 0.649 / 0.273 V (ss), 0.731 / 0.365 V (ff);
+*                    326 mV peak-to-peak on 1010 at code 7 (ss, drv_boost)
 *
 .subckt predrv in_p in_n vbn out_p out_n vdd vss
 * Junction estimate (docs/blocks.md): per fin 27 nm x 34 nm of diffusion; totals for N fins.
 .param fa=0.918e-15 fp=27n gp0=34n
 
-* Stage 1: 0.5 mA (20 fins x 25 uA); 650 ohm x 0.5 mA = 0.33 V, enough to steer stage 2 fully.
+* Stage 1: 0.5 mA (40 tail fins x 12.5 uA); 650 ohm x 0.5 mA = 0.33 V, enough to steer stage 2 fully.
 * Its 40-fin pair is the input mux4 sees (one 40-fin gate a side).
 N0a o0_n in_p t0 vss nmos_slvt l=20n nfin=40 adej={40*fa} asej={40*fa} pdej={2*(40*fp+gp0)} psej={2*(40*fp+gp0)}
 N0b o0_p in_n t0 vss nmos_slvt l=20n nfin=40 adej={40*fa} asej={40*fa} pdej={2*(40*fp+gp0)} psej={2*(40*fp+gp0)}
-N0t t0 vbn vss vss nmos_slvt l=20n nfin=20 adej={20*fa} asej={20*fa} pdej={2*(20*fp+gp0)} psej={2*(20*fp+gp0)}
+N0t t0 vbn vss vss nmos_slvt l=20n nfin=40 adej={40*fa} asej={40*fa} pdej={2*(40*fp+gp0)} psej={2*(40*fp+gp0)}
 R0p vdd o0_p {650*res_scale}
 R0n vdd o0_n {650*res_scale}
 
-* Stage 2: 2.25 mA (90 fins); 150 ohm x 2.25 mA = 0.34 V; 150 ohm against stage 3's input (about
+* Stage 2: 2.25 mA (180 tail fins); 150 ohm x 2.25 mA = 0.34 V; 150 ohm against stage 3's input (about
 * 35 fF with its Miller part) is a 5 ps pole.
 N1a o1_n o0_p t1 vss nmos_slvt l=20n nfin=180 adej={180*fa} asej={180*fa} pdej={2*(180*fp+gp0)} psej={2*(180*fp+gp0)}
 N1b o1_p o0_n t1 vss nmos_slvt l=20n nfin=180 adej={180*fa} asej={180*fa} pdej={2*(180*fp+gp0)} psej={2*(180*fp+gp0)}
-N1t t1 vbn vss vss nmos_slvt l=20n nfin=90 adej={90*fa} asej={90*fa} pdej={2*(90*fp+gp0)} psej={2*(90*fp+gp0)}
+N1t t1 vbn vss vss nmos_slvt l=20n nfin=180 adej={180*fa} asej={180*fa} pdej={2*(180*fp+gp0)} psej={2*(180*fp+gp0)}
 R1p vdd o1_p {150*res_scale}
 R1n vdd o1_n {150*res_scale}
 
-* Stage 3: 11 mA (440 fins); 36 ohm x 11 mA = 0.40 V. The load resistor is set by the load's time
+* Stage 3: 11 mA (880 tail fins); 36 ohm x 11 mA = 0.40 V. The load resistor is set by the load's time
 * constant, not by the swing: the booster's filters and the DC driver's gates load this node with
 * about 100 fF and 180 ohm at 12.5 GHz, and 36 ohm keeps the 12.5 GHz swing at about 85 % of the
 * DC swing.
 N2a out_n o1_p t2 vss nmos_slvt l=20n nfin=880 adej={880*fa} asej={880*fa} pdej={2*(880*fp+gp0)} psej={2*(880*fp+gp0)}
 N2b out_p o1_n t2 vss nmos_slvt l=20n nfin=880 adej={880*fa} asej={880*fa} pdej={2*(880*fp+gp0)} psej={2*(880*fp+gp0)}
-N2t t2 vbn vss vss nmos_slvt l=20n nfin=440 adej={440*fa} asej={440*fa} pdej={2*(440*fp+gp0)} psej={2*(440*fp+gp0)}
+N2t t2 vbn vss vss nmos_slvt l=20n nfin=880 adej={880*fa} asej={880*fa} pdej={2*(880*fp+gp0)} psej={2*(880*fp+gp0)}
 R2p vdd out_p {36*res_scale}
 R2n vdd out_n {36*res_scale}
 
