@@ -84,7 +84,7 @@
 *   tails they set   dcdrv 6.38 / 6.27 / 6.52 mA (tt / ss / ff) against 6.13 mA by the line's value;
 *                    predrv's last stage 11.17 / 9.85 / 12.20 mA against 11 mA (drv_op)
 *   booster at rest  code 7: 1.62 / 1.46 / 1.79 mA (tt / ss / ff), 25 / 23 / 27 % of the DC tail
-*                    (drv_op); code 5: 0.59 / 0.54 / 0.65 mA
+*                    (drv_op); code 5: 0.62 / 0.56 / 0.68 mA
 *   supply           0.58 mA, 0.41 mW (tt); 0.32 mA in idle, where the vhp copy is cut
 *   idle             vbn_dc 5 uV, vhp 24 uV, both pads at 0.6999 V with 9 uA through them (tt)
 *

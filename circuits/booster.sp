@@ -3,10 +3,13 @@
 * What it does
 *   Adds current at the pads only at data transitions. Each gate takes the data through a single-pole
 *   RC high-pass filter (Cc in series, Rh to vhp), so after an edge the gate steps up (or down) and
-*   decays back to vhp with a time constant of about 27 ps. vhp sits near the devices' threshold (the
-*   bias block's replica at about 0.4 uA a fin), so at rest the booster draws almost nothing: after an
-*   edge the device on the falling pad's side turns on hard for a few tens of ps, and the other is
-*   already off. The pair is crossed like the DC driver's (g_p drives pad_n), so it adds to the DC
+*   decays back to vhp with a time constant of about 27 ps. vhp sits below the devices' threshold (the
+*   bias block's replica of one unit, its drain at a pad-like level, at about 0.3 uA a fin), so at rest
+*   the booster draws little (1.46 / 1.62 / 1.79 mA at code 7, ss / tt / ff: 23 to 27 % of the DC
+*   tail, against 2.56 to 2.90 mA, 41 to 45 %, on the former replica): after an edge the device on
+*   the falling pad's side turns on hard for a few tens of ps, and the other turns off. On 1010 the
+*   gate peaks at vhp plus about 0.25 V, so the rest current and the boost move together: 10 % of the
+*   tail would cost about 0.8 dB at code 7 at ss (the bias block's header gives the runs). The pair is crossed like the DC driver's (g_p drives pad_n), so it adds to the DC
 *   driver's edge.
 *   A class-B booster needs a large gate step; the pre-driver's CML swing (0.3 to 0.4 V) through the
 *   filter's divider gives only about 0.22 V on 1010. So each filter is driven by a CMOS inverter
@@ -30,18 +33,22 @@
 *                     inverter's gates (540 + 2160 fins, about 130 fF with the Miller part)
 *   b0 b1 b2     in   CMOS boost code, b0 first; one 2-fin gate pair each in the decoder
 *   vbn          in   not used (the booster has no tail); kept for the page's port list
-*   vhp          in   DC level of the gates, from the bias block (about 0.2 V tt); 0 in idle
+*   vhp          in   DC level of the gates, from the bias block (about 0.16 V tt); 0 in idle
 *   pad_p pad_n  out  current-mode, beside dcdrv on the pads
 *   vdd vss           supply, 0.7 V +-5 %; 0 to 100 C (vdd feeds the inverters and the decoder)
 *
 * Design figures
-*   Devices: 2248 fins a side in all (units 112, 113, 158, 176, 251, 540, 898 fins: on from code k,
+*   Devices: 2248 fins a side in all (units 112, 113, 158, 176, 321, 510, 858 fins: on from code k,
 *   2248 at code 7). The pads' capacitance caps it: the specification's return loss (10 dB at
 *   6.25 GHz) allows about 340 fF a pad with 50 ohm, and pad_esd, term and dcdrv take about 250 fF of
 *   it at ss; 1.6 times the 1550 fins of the class-AB sizing put 368 fF at the pad and 9.4 dB of return
 *   loss at ss (drv_cap). The unit sizes were chosen from the boost against fins on at tt (boost
 *   -1.6, 1.5, 4.0, 5.4, 7.2, 7.6, 7.9, 8.0 dB at 0, 255, 576, 831, 1417, 1672, 1993, 2248 fins,
 *   drv_boost with the bench CML source), so that the cumulative fins give steps of about 1.4 dB at tt.
+*   With the present bias (less rest, a stronger pre-driver at ss) the former units (251, 540, 898
+*   fins for units 5 to 7) gave a step of 1.82 dB from code 5 to 6 at ss (blocks stage, termination
+*   code 26); with 291, 540, 858 the largest steps were 1.77 dB (ss) and 1.83 dB (tt, code 5 to 6);
+*   with 321, 510, 858 they are 1.70 / 1.70 dB (ss / tt, drv_boost at codes 4 .. 6).
 *   Filter: Cc = 290 fF, Rh = 69 ohm: the gates (2248 fins, about 110 fF) load it, Cc / (Cc + Cg) is
 *   about 0.72, and Rh (Cc + Cg) is about 27 ps, short enough that after 16 equal bits the booster
 *   has fallen silent. No neutralisation capacitor: at rest the devices are off, so their gate-drain
@@ -51,6 +58,15 @@
 *   resistance of about 12 ohm; smaller ones (80 / 240, 300 / 1200 fins) left the gate step at 0.13
 *   to 0.46 V peak-to-peak and the boost at code 7 at -0.9 to 4.6 dB (ss); 435 / 1740 fins gave
 *   0.07 dB less at code 7 than 540 / 2160 (ss, drv_boost with the bench CML source).
+*   Their static current (the nmos_rvt at the CML low): 0.28 / 0.36 / 1.95 mA (ss / tt / ff, drv_op),
+*   0.85 / 0.63 / 1.88 mA before the pre-driver's line was remade (its CML low is now 0.27 V at ss,
+*   0.30 V at tt, 0.37 V at ff). Tried at ss, code 7 (drv_boost with mux4, termination code 25,
+*   transistors, scratch sizings of 2026-12-20): nmos_sram in place of nmos_rvt cut the static current
+*   at ss from 0.85 to 0.17 mA but cost 0.33 dB (its weaker pull-down turns the rising pad's device off
+*   later); a CMOS stage ahead of each inverter (200 nmos_sram / 500 pmos_slvt fins, then 400 / 800
+*   slvt) swung h rail to rail but put the booster's pulse 11 ps later against the DC driver's edge,
+*   and cost 1.1 dB (with Cc 450 fF and Rh 50 ohm, 1.4 dB); a larger pmos (2800 fins) cost 0.09 dB,
+*   Cc 400 fF with Rh 45 ohm 0.09 dB, and 150 ohm in series with dcdrv's gates (its edge later) 0.08 dB.
 *   Source switches: as many fins as their unit's devices.
 *
 * Topology (one unit of seven; the inverters, Cc and Rh are shared)
@@ -67,20 +83,23 @@
 * Figures (benches/blocks/drv_bench.py; transistors, schematic; tt 0.7 V 25 C, ss 0.665 V 100 C, ff
 * 0.735 V 0 C, each at the termination code term_bench finds nearest 50 ohm: 16 / 25 / 8; drv_boost driven
 * by mux4 and four clkbufs from the bench clocks and q0..q3 through 100 ohm)
-*   boost at 12.5 GHz over 781.25 MHz at the pads into 100 ohm, ratio of the fundamentals (drv_boost),
-*   codes 0 .. 7:
-*     tt  -1.68 -0.10  1.20  2.66  3.94  5.32  7.08  8.00 dB   steps 0.92 .. 1.76 dB
-*     ss  -2.81 -1.65 -0.65  0.52  1.60  2.82  4.61  6.12 dB   steps 1.00 .. 1.79 dB
-*     ff  -1.32  0.47  1.89  3.46  4.80  6.22  7.76  8.36 dB   steps 0.59 .. 1.79 dB
-*   gate drive       on 1010 the gate swings 1.6 to 1.7 times the pre-driver's swing (code 5)
-*   rest current     0.98 mA in all at code 5, 2.68 mA at code 7 (tt); 2.56 (ss), 2.90 mA (ff) at
-*                    code 7 (drv_op); the inverters draw 0.63 mA static (tt), 0.85 (ss), 1.88 mA (ff)
+*   boost at 12.5 GHz over 781.25 MHz at the pads into 100 ohm, ratio of the fundamentals (drv_boost,
+*   the blocks stage of benches/lane.py at each corner's termination code, 2026-12-20), codes 0 .. 7:
+*     tt  -1.62 -0.18  1.03  2.41  3.65  5.34  7.04  8.16 dB   steps 1.12 .. 1.70 dB (termination 16)
+*     ss  -2.38 -1.39 -0.53  0.51  1.50  2.94  4.59  6.28 dB   steps 0.87 .. 1.70 dB (termination 26)
+*     ff  -1.34  0.30  1.63  3.11  4.40  6.12  7.57  8.27 dB   steps 0.70 .. 1.72 dB (termination 8)
+*     (before: tt -1.68 .. 8.00, ss -2.81 .. 6.12, ff -1.32 .. 8.36 dB, steps at most 1.79 dB)
+*   gate drive       on 1010 the gate swings 1.54 times the pre-driver's 326 mV at code 7 (ss), from
+*                    vhp - 0.26 V to vhp + 0.25 V
+*   rest current     0.62 mA in all at code 5, 1.62 mA at code 7 (tt); 1.46 (ss), 1.79 mA (ff) at
+*                    code 7 (drv_op); the inverters draw 0.36 mA static (tt), 0.28 (ss), 1.95 mA (ff)
 *   output impedance at the pads (term, pad_esd, driver), incremental (drv_zout), high / low pad:
-*                    49.34 / 48.73 ohm at code 5, 48.44 / 47.60 at code 7 (tt); 49.15 / 48.56 and
-*                    48.71 / 47.51 (ss); 49.07 / 48.33 and 47.94 / 46.97 (ff); both data states alike
+*                    49.47 / 48.92 ohm at code 5, 48.90 / 48.23 at code 7 (tt); 48.39 / 48.01 at
+*                    code 6, 48.23 / 47.66 at code 7 (ss; before 48.27 / 47.49 at code 7); 49.24 / 48.55 at code
+*                    5, 48.95 / 48.24 at code 6, 48.49 / 47.70 at code 7 (ff); both data states alike
 *   return loss      differential, both pads' currents, both data states, 100 MHz .. 6.25 GHz
-*                    (drv_cap): 10.72 .. 10.03 dB over codes 0 .. 7 (tt), 10.58 .. 10.12 (ss),
-*                    10.91 .. 9.95 (ff: code 7 misses 10 dB); 5.6 to 5.9 dB at 12.5 GHz
+*                    (drv_cap): 10.72 .. 10.28 dB over codes 0 .. 7 (tt), 10.63 .. 10.34 (ss),
+*                    10.91 .. 10.27 (ff: code 7 now meets 10 dB); 5.6 to 5.9 dB at 12.5 GHz
 *
 .subckt booster in_p in_n b0 b1 b2 vbn vhp pad_p pad_n vdd vss
 * Junction estimate (docs/blocks.md): per fin 27 nm x 34 nm of diffusion; totals for N fins.
@@ -172,18 +191,18 @@ Nw3 s3 e3 vss vss nmos_slvt l=20n nfin=158 adej={158*fa} asej={158*fa} pdej={2*(
 Np4 pad_n g_p s4 vss nmos_slvt l=20n nfin=176 adej={176*fa} asej={176*fa} pdej={2*(176*fp+gp0)} psej={2*(176*fp+gp0)}
 Nn4 pad_p g_n s4 vss nmos_slvt l=20n nfin=176 adej={176*fa} asej={176*fa} pdej={2*(176*fp+gp0)} psej={2*(176*fp+gp0)}
 Nw4 s4 e4 vss vss nmos_slvt l=20n nfin=176 adej={176*fa} asej={176*fa} pdej={2*(176*fp+gp0)} psej={2*(176*fp+gp0)}
-* Unit 5 (e5): 251 fins a side; 810 fins on from code 5 up.
-Np5 pad_n g_p s5 vss nmos_slvt l=20n nfin=251 adej={251*fa} asej={251*fa} pdej={2*(251*fp+gp0)} psej={2*(251*fp+gp0)}
-Nn5 pad_p g_n s5 vss nmos_slvt l=20n nfin=251 adej={251*fa} asej={251*fa} pdej={2*(251*fp+gp0)} psej={2*(251*fp+gp0)}
-Nw5 s5 e5 vss vss nmos_slvt l=20n nfin=251 adej={251*fa} asej={251*fa} pdej={2*(251*fp+gp0)} psej={2*(251*fp+gp0)}
-* Unit 6 (e6): 540 fins a side; 1350 fins on from code 6 up.
-Np6 pad_n g_p s6 vss nmos_slvt l=20n nfin=540 adej={540*fa} asej={540*fa} pdej={2*(540*fp+gp0)} psej={2*(540*fp+gp0)}
-Nn6 pad_p g_n s6 vss nmos_slvt l=20n nfin=540 adej={540*fa} asej={540*fa} pdej={2*(540*fp+gp0)} psej={2*(540*fp+gp0)}
-Nw6 s6 e6 vss vss nmos_slvt l=20n nfin=540 adej={540*fa} asej={540*fa} pdej={2*(540*fp+gp0)} psej={2*(540*fp+gp0)}
-* Unit 7 (e7): 898 fins a side; 2248 fins on from code 7 up.
-Np7 pad_n g_p s7 vss nmos_slvt l=20n nfin=898 adej={898*fa} asej={898*fa} pdej={2*(898*fp+gp0)} psej={2*(898*fp+gp0)}
-Nn7 pad_p g_n s7 vss nmos_slvt l=20n nfin=898 adej={898*fa} asej={898*fa} pdej={2*(898*fp+gp0)} psej={2*(898*fp+gp0)}
-Nw7 s7 e7 vss vss nmos_slvt l=20n nfin=898 adej={898*fa} asej={898*fa} pdej={2*(898*fp+gp0)} psej={2*(898*fp+gp0)}
+* Unit 5 (e5): 321 fins a side; 880 fins on from code 5 up.
+Np5 pad_n g_p s5 vss nmos_slvt l=20n nfin=321 adej={321*fa} asej={321*fa} pdej={2*(321*fp+gp0)} psej={2*(321*fp+gp0)}
+Nn5 pad_p g_n s5 vss nmos_slvt l=20n nfin=321 adej={321*fa} asej={321*fa} pdej={2*(321*fp+gp0)} psej={2*(321*fp+gp0)}
+Nw5 s5 e5 vss vss nmos_slvt l=20n nfin=321 adej={321*fa} asej={321*fa} pdej={2*(321*fp+gp0)} psej={2*(321*fp+gp0)}
+* Unit 6 (e6): 510 fins a side; 1390 fins on from code 6 up.
+Np6 pad_n g_p s6 vss nmos_slvt l=20n nfin=510 adej={510*fa} asej={510*fa} pdej={2*(510*fp+gp0)} psej={2*(510*fp+gp0)}
+Nn6 pad_p g_n s6 vss nmos_slvt l=20n nfin=510 adej={510*fa} asej={510*fa} pdej={2*(510*fp+gp0)} psej={2*(510*fp+gp0)}
+Nw6 s6 e6 vss vss nmos_slvt l=20n nfin=510 adej={510*fa} asej={510*fa} pdej={2*(510*fp+gp0)} psej={2*(510*fp+gp0)}
+* Unit 7 (e7): 858 fins a side; 2248 fins on from code 7 up.
+Np7 pad_n g_p s7 vss nmos_slvt l=20n nfin=858 adej={858*fa} asej={858*fa} pdej={2*(858*fp+gp0)} psej={2*(858*fp+gp0)}
+Nn7 pad_p g_n s7 vss nmos_slvt l=20n nfin=858 adej={858*fa} asej={858*fa} pdej={2*(858*fp+gp0)} psej={2*(858*fp+gp0)}
+Nw7 s7 e7 vss vss nmos_slvt l=20n nfin=858 adej={858*fa} asej={858*fa} pdej={2*(858*fp+gp0)} psej={2*(858*fp+gp0)}
 
 * Wire loads: every internal net and both outputs (vbn's wire belongs to the bias block).
 Cw_h_p h_p vss {0.15f*wire_scale}

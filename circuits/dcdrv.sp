@@ -22,7 +22,8 @@
 *          caps the 12.5 GHz swing, so a smaller DC swing is boost gained: each 4 % less tail current
 *          gave 0.15 to 0.3 dB more boost at code 7 at ss (drv_boost with the bench CML source,
 *          scratch sizings). 6.13 mA keeps the DC swing 4 % above the specification's 300 mVppd at
-*          ss and the boost at code 7 0.12 dB above its 6 dB (figures): the two rows share the margin.
+*          ss and the boost at code 7 0.28 dB above its 6 dB (figures; 0.12 dB with the former bias and
+*          pre-driver): the two rows share the margin.
 *          A third of the bias rule's density: at 8.33 uA a fin the tail needs less drain voltage, so
 *          the pair keeps more of the low pad's headroom and stays out of triode. With 290 fins at
 *          25 uA the low pad's output impedance was 46.4 ohm at ss (term 50.3 ohm), the tail and
@@ -49,13 +50,19 @@
 * Figures (benches/blocks/drv_bench.py; transistors, schematic; tt 0.7 V 25 C, ss 0.665 V 100 C, ff
 * 0.735 V 0 C, each at the termination code term_bench finds nearest 50 ohm: 16 / 25 / 8; drv_boost driven
 * by mux4 and four clkbufs from the bench clocks and q0..q3 through 100 ohm)
+*   (the blocks stage of benches/lane.py, 2026-12-20, at the termination codes calibration finds:
+*   16 / 26 / 8, and drv_op at those codes)
 *   tail current     6.38 mA (tt), 6.28 mA (ss), 6.53 mA (ff) at code 0 (drv_op); the tail drain sits at
-*                    0.34 V (tt), 0.27 V (ss), 0.40 V (ff)
+*                    0.34 V (tt), 0.26 V (ss), 0.40 V (ff) at code 7; at ss, code 7, the on pair
+*                    device keeps 36 mV of vds over its saturation voltage (22 mV with the booster's
+*                    former 2.56 mA of rest current on the pads)
 *   DC swing         settled levels after 16 equal bits, into 50 ohm a side to vdd (drv_boost): at
-*                    code 5 318.3 mVppd (tt), 311.2 (ss), 324.4 (ff); 320.2 .. 314.9 over codes 0 .. 7
-*                    (tt), 312.8 .. 308.2 (ss), 326.6 .. 320.2 (ff)
+*                    code 5 318.9 mVppd (tt), 311.3 (ss), 325.2 (ff); 320.2 .. 317.0 over codes 0 .. 7
+*                    (tt), 312.3 .. 309.8 (ss), 326.6 .. 323.0 (ff); at the model's codes (5 / 6 / 6)
+*                    318.9 / 310.8 / 324.4 mVppd
 *   output impedance term, pad_esd and the driver, incremental at the operating point (drv_zout),
-*                    high / low pad, code 0: 49.84 / 49.35 ohm (tt), 49.31 / 49.12 (ss), 49.72 / 49.10 (ff)
+*                    high / low pad, code 0: 49.84 / 49.36 ohm (tt), 48.59 / 48.55 (ss, termination
+*                    26), 49.72 / 49.10 (ff)
 *   power            4.5 mW (tail current x vdd, tt), drawn through the terminations and the far end
 *
 .subckt dcdrv in_p in_n vbn pad_p pad_n vdd vss
