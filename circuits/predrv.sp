@@ -37,8 +37,9 @@
 *   The pre-driver's tails and pairs take no more fins than before on the signal path (the pairs and
 *   load resistors are unchanged): the doubled tails sit on the common-mode nodes t0..t2.
 *   The last stage's load resistor is set by its load, not its swing: each output sees dcdrv's gates
-*   (30 fF) and one booster inverter (435 + 1740 fins, about 110 fF with its Miller part). 36 ohm
-*   keeps the 1010 swing near 80 % of the static swing (the swing is also capped by the headroom
+*   (30 fF) and one booster inverter (540 + 2160 fins, about 130 fF with its Miller part; the stage
+*   was first sized for 435 + 1740). 36 ohm keeps the 1010 swing near 80 % of the static swing (at
+*   ss 326 mV on 1010 against 376 mV static, 87 %; the swing is also capped by the headroom
 *   over the tail node, about 0.4 V). With the former load (the booster's RC filters, 143 fF and
 *   132 ohm) a last stage of 360 fins and 44 ohm cost 0.3 dB of boost at code 7 (tt).
 *
