@@ -590,3 +590,78 @@ The levers of notes 93 to 100 moved no judged figure beyond note 95's 0.0001 mV:
 run of 78d82a0 gave every row's figure at every corner, the codes, the lane's trims and the ten
 UI-spread values a corner equal to the CI run of 7a2142b's to the printed digit (the model's climb chose codes 5, 6 and 5 at tt, ss and ff on
 the same widths as the exhaustive choice; transistors, and the model on their step responses).
+
+## Margins under mismatch and headroom at the slow corner
+
+Transistors (schematic) unless marked; scratch runs of 2026-12-20 on the commits named.
+
+101. **The corrector never saw mux4's mismatch.** The UI-spread seeds drew only dcc and phase_det,
+    but mux4's selection gates and switches make the pad's edges, and the detector builds its own
+    pulses from the clock spines. With mux4 drawn, the worst UI spread at ss rose from 2.91 to 3.72 ps
+    (seed 4, +4 ps; the corrector stage of 4fe2065). Fix: mux4 is a mismatch domain of its own, a
+    leaf keyed by its name (bandboost.mismatch), and the draws of dcc and phase_det are unchanged line
+    for line (tested; seed 4 at +4 ps on the former mux4 without draws, at the same trims, gave
+    2.9108 ps against the CI's 2.911).
+102. **mux4's switches handed over near vdd.** The selection pulses were 56 ps wide at mid level at
+    ss, so both switch gates sat near vdd at once, and 15 mV on one 18-fin switch moved a UI boundary
+    by 1 to 2 ps (the switches alone drawn, seed 3: 3.42 ps). Fix: the selection's end path resized
+    (the nck inverter 3+3 fins, the NAND's nck pmos 3 fins, the pulse inverter's nmos 4 fins); the
+    pulses are 35 ps wide at mid level, mux4's own spread over seeds 1 to 5 at ss fell from a mean of
+    2.61 to 1.15 ps, and the row's worst at ss from 3.72 to 3.13 ps (c67dc84). The tail node now dips
+    to 58 mV at ss on each hand-over (196 mV before). Three lines a selection device (144 more lines)
+    gave a mean of 1.82 ps and an estimated worst of 3.19 ps: not taken.
+103. **ck0's spine carried more load than the other three** (ser16to4's clock input): the pad's UI 0
+    came out 0.12 ps shorter and UI 3 0.22 ps longer than the detector's model on average at ss.
+    Fix: a copy of ser16to4's clock input buffer on ck90, ck180 and ck270 inside mux4 (e0fedba); the
+    averages now agree within 0.07 ps and the nominal detector's offsets halved. The row's worst at ss:
+    3.10 ps (seed 4, -4 ps), still over 3 ps (signoff/pending); the detector's own view leaves up to
+    2.3 ps of it, from its comparator's offset (-5.2 mV at seed 4) and the 0.75 ps trim step.
+104. **The DC pair leaves saturation on boosted edges.** At boost code 7 the booster pulls the low
+    pad to 0.154 V at ss and 0.12 V at tt and ff; the DC pair's on device then sits 240 mV under its
+    Vdsat at ss and 37.5 % of the pattern below it (52.5 % at ff), against +49 mV at code 0
+    (`headroom_dc_pair_mv`, the blocks stage's probes of 7708aa8). Cause: the class-B booster sinks
+    from the same pads, whose common mode swings 170 mVpp. Open (signoff/pending).
+105. **Tails in triode at ss, code 7:** the pre-driver's three at -74, -49 and -65 mV of Vds - Vdsat,
+    mux4's at -67 mV, the DC driver's at -56 mV (the same run). Cause: the bias lines are made for
+    squeezed drains at 0.665 V. Open (signoff/pending).
+106. **The DC swing needs an exact reference current.** With 95 uA into iref the swing is 293.0 mVppd
+    at ss, 7.0 mV under 300 (the tail follows iref, 6.27 to 5.97 mA, and the margin at 100 uA is 7.8
+    mV). Printed as information (`swing_mvppd_iref_low`); a trimmed reference or about 2.4 % more tail,
+    which costs boost at code 7, would hold it. Open (signoff/pending).
+107. **`[vdsat]` is not the saturation voltage's name in this kit's BSIM-CMG model**: ngspice only warns
+    "not available". Its name is `vdssat`. ngspice also writes `let` vectors to a raw file as `name`,
+    `v(name)` or `i(name)` by their type. Fix: the probes read `vdssat`, and the reader tries each form.
+108. **term and pad_esd were characterised over 0.35 V to vdd, while the pads reach 0.12 V.** Fix: their
+    decks sweep from 0.10 V: term's incremental resistance at 0.10 V is 2.1 % (tt), 4.6 % (ss) and
+    0.8 % (ff) over its value at 0.6 V; pad_esd leaks at most 11.9 uA at ss (e4818f8).
+109. **The booster was not at rest: 2.56 to 2.90 mA at code 7, 41 to 44 % of the DC tail** (drv_op,
+    ss / tt / ff). The vhp replica, a 250-fin diode, had its drain at 0.17 V while the booster's drains
+    sit at the pads, and the booster's rvt inverters saw a CML low of 0.33 V against a threshold of
+    0.35 V (0.85 mA static at ss, 1.88 mA at ff). Fix (6b6f277, 65af5da): vhp from a replica unit with
+    its drain held at a pad-like 0.39 to 0.41 V by a follower loop, and the pre-driver's tail line at
+    12.5 uA a fin over doubled tails, whose lower CML low takes most of the inverters' static current
+    (0.28 / 0.36 mA at ss / tt; 1.95 at ff, unchanged). The rest is now 1.46 / 1.62 / 1.79 mA, 23 /
+    25 / 27 % of the tail: over the 10 % aimed at (signoff/pending). The replica's drain explained
+    only 10 to 20 % of it; the density itself sets it, because on 1010 the gate peaks only 0.25 V over
+    vhp, so rest current and boost move together (drv_boost at ss, code 7: 6.5 % of the tail gave
+    4.74 dB, 11 % 5.47 dB, 20 % 6.11 dB, 23 % 6.25 dB, against boost_high's 6 dB).
+110. **A vhp follower that could only pull up.** With a 50 uA sink, vhp fell from 0.088 to 0.04 V during
+    the boost run, and the boost at code 7 at ss lost 2 dB. Fix: a 180 uA sink and 0.1 pF on the
+    replica's drain.
+111. **A pmos copy with no headroom.** The pre-driver's 25 uA-a-fin line put its replica at 0.53 V at
+    ss, leaving the pmos copy 0.13 V: it gave 84 uA (105 at tt), and the tails carried 77 to 80 % of
+    their current. Fix: the line at 12.5 uA a fin over doubled tails (40 / 180 / 880 fins); the last
+    stage carries 9.85 mA at ss (8.44 before).
+112. **A lower pre-driver common mode squeezed the DC tail.** 660-fin tails on the former line lowered
+    the common mode by 45 mV, but the DC tail's drain fell to 0.23 V, the swing to 303.5 mVppd and the
+    boost at code 7 to 6.04 dB at ss. Not kept.
+113. **A CMOS stage ahead of the booster's inverters** (full CMOS levels, no crowbar current) delayed
+    the booster's pulse by 11 ps and cost 1.1 dB at code 7 at ss (1.4 dB with 450 fF filter
+    capacitors); nmos_sram inverters in place of nmos_rvt cost 0.33 dB. Not kept.
+114. **Less rest current grew the step from code 5 to 6** to 1.82 dB (ss) and 1.83 dB (tt). Fix: units
+    5, 6 and 7 of 321, 510 and 858 fins (251, 540, 898 before; 2248 in all), which gives largest steps
+    of 1.70 / 1.70 / 1.72 dB (tt / ss / ff).
+115. **The pre-driver was not sized down to save energy.** A smaller booster inverter (400 + 1600 fins)
+    cost 0.15 dB at code 7 at ss, and taking its load off the pre-driver with a CMOS stage failed on
+    boost (note 113). The lane at tt draws 0.860 pJ/bit with these changes (0.848 before), over the 0.65
+    aimed at (signoff/pending).
