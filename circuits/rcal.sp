@@ -21,10 +21,10 @@
 *
 * Figures: see rcal_rep and cmp; the composite is run by rcal_bench.py (cmp_offset.sp and
 * rcal_tran.sp), schematic. The transient search (rcal_tran.sp, no mismatch, runs of 2026-12-20
-* with rcal_rep's kz = 1.027 and 3840-fin header, scratch tran2_*) finds the DC table's code at
-* every corner: 15 (tt), 24 (ss), 7 (ff); supply with en = 1 over the search 5.26 / 4.64 / 5.93 mW,
+* with rcal_rep's kz = 1.019 and 3840-fin header, scratch tran1_*) finds the DC table's code at
+* every corner: 15 (tt), 25 (ss), 7 (ff); supply with en = 1 over the search 5.26 / 4.67 / 5.93 mW,
 * after en falls with the strobe running 19.9 / 58.7 / 20.6 uW (tt / ss at 100 C / ff at 0 C); the
-* comparator decides in 74 / 100 / 59 ps at 2.4 / 0.9 / 3.3 mV of input (transistors, schematic).
+* comparator decides in 75 / 97 / 60 ps at 1.1 / 2.1 / 1.9 mV of input (transistors, schematic).
 * In the blocks stage (benches/lane.py) the logic's search on each mismatch seed's table and
 * offset sets the termination codes at which the output impedance is judged (rcal_rep's figures).
 .subckt rcal rref c0 c1 c2 c3 c4 en strobe cal vdd vss

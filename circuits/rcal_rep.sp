@@ -58,17 +58,18 @@
 *
 *   c<k> --[inverter, 2+2 fins]--> g<k>_b ; en --[inverter, 8+8 fins]--> en_b
 *
-* Design figures (transistors, schematic; kz = 1.027, 3840-fin header; runs of 2026-12-20: rcal_bench
-* replica and tran at tt, ss and ff (scratch rep2_*, tran2_*), lane.py blocks at tt, ss and ff
-* (scratch blocks2_*); the bench reference resistor 50 ohm unless said)
+* Design figures (transistors, schematic; kz = 1.019, 3840-fin header; runs of 2026-12-20: rcal_bench
+* replica and tran at tt, ss and ff (scratch rep1_*, tran1_*), lane.py blocks at tt, ss and
+* ff with the driver of main 358cc13 (scratch blocks5_*); the bench reference resistor 50 ohm unless
+* said)
 *   range            replica (with its half leg) from code 0 to 31: 70.4 .. 38.9 ohm (tt),
 *                    81.0 .. 46.1 ohm (ss), 59.8 .. 32.7 ohm (ff); references of 30 and 90 ohm lie
 *                    beyond code 31 and code 0 at every corner (the search ends flagged out of range)
 *   near the crossing, vrep (mV) by code and vhalf (mV):
-*                    tt  codes 13..17: 335.0 338.2 341.4 344.6 347.7, vhalf 339.0 -> code 15
-*                    ss  codes 22..26: 315.4 317.9 320.3 322.8 325.1, vhalf 319.4 -> code 24
-*                    ff  codes  5..9:  352.5 356.7 360.7 364.7 368.6, vhalf 357.4 -> code 7
-*                    vrep - vhalf at the code found: +2.44 (tt), +0.89 (ss), +3.34 mV (ff); a code
+*                    tt  codes 13..17: 335.0 338.2 341.4 344.6 347.7, vhalf 340.3 -> code 15
+*                    ss  codes 23..27: 317.9 320.3 322.8 325.1 327.5, vhalf 320.7 -> code 25
+*                    ff  codes  5..9:  352.5 356.7 360.7 364.7 368.6, vhalf 358.8 -> code 7
+*                    vrep - vhalf at the code found: +1.10 (tt), +2.11 (ss), +1.93 mV (ff); a code
 *                    moves it by 2.5 mV (ss) .. 4.0 mV (ff), against the comparator's 3.8 mV sigma
 *   tracking         with 960 fins the replica at code c read +0.30 (tt), +0.81 (ss), +0.11 ohm
 *                    (ff) above term (term_bench zout, with pad_esd) at code c + 1/2; the 3840-fin
@@ -78,29 +79,31 @@
 *   calibration      the code the logic (RTL in Icarus) finds on the nominal table (no mismatch) and on
 *                    each seed's (15 mV on every transistor of cmp and rcal_rep, seeds 1..5), and the
 *                    pad impedance there (drv_zout, both pads, both data states, at the model's boost
-*                    code), lane.py blocks, kz 1.027:
-*                      tt  codes 15 | 15 14 15 14 14, offsets +0.74 -4.11 +1.62 -3.35 -0.82 mV,
-*                          pads 49.61 .. 51.23 ohm (boost code 5)
-*                      ss  codes 24 | 24 22 24 23 24, offsets +0.67 -4.72 +0.97 -3.55 -0.21 mV,
-*                          pads 48.86 .. 51.33 ohm (boost code 6)
-*                      ff  codes  7 |  7  6  7  6  6, offsets +0.64 -3.93 +1.69 -3.36 -0.91 mV,
-*                          pads 49.38 .. 51.34 ohm (boost code 5)
-*                    kz 1.019 (scratch blocks1_*): ss 25 | 25 23 25 23 25, pads 48.17 .. 50.52 ohm,
-*                    tt 48.73 .. 51.23, ff 49.38 .. 51.34. Before (kz = 1, 960 fins) ss found
-*                    26 | 27 25 27 25 27, pads 46.84 .. 49.01 ohm. The window is narrow: predicted
-*                    from the seeds' replica tables and drv_zout at each code (scratch seedtab, zv),
-*                    every seed holds 48.5 .. 51.5 ohm at all three corners for kz 1.0265 .. 1.0275
-*                    only; below it ss's seeds 1, 3, 5 fall to code 25 (48.17 ohm), above it tt's
-*                    seed 2 to code 13 (52.24 ohm): the seeds spread over three codes (the
-*                    comparator's offset), and ss needs them a code lower than tt's allow (the
-*                    driver's conductance there is twice tt's)
-*   vhalf            falls with the code as the header's drop grows: 339.9 .. 338.2 mV (tt), 0.05 mV
+*                    code), lane.py blocks, kz 1.019, the driver of main 358cc13 (booster rest 23 %):
+*                      tt  codes 15 | 15 14 16 14 15, offsets +0.59 -4.10 +1.63 -3.34 -0.81 mV,
+*                          pads 48.92 .. 51.38 ohm (boost code 5)
+*                      ss  codes 25 | 25 23 25 23 25, offsets +0.70 -4.70 +0.99 -3.54 -0.23 mV,
+*                          pads 48.71 .. 50.65 ohm (boost code 6)
+*                      ff  codes  7 |  7  6  7  6  7, offsets +0.64 -3.92 +1.69 -3.35 -0.90 mV,
+*                          pads 49.27 .. 51.22 ohm (boost code 6)
+*                    With the driver before it (booster rest 41 %; scratch blocks1_*, blocks2_*): kz
+*                    1.019 gave ss 25 | 25 23 25 23 25 at 48.17 .. 50.52 ohm, kz 1.027 ss 24 | 24 22
+*                    24 23 24 at 48.86 .. 51.33, tt 49.61 .. 51.23, ff 49.38 .. 51.34; kz 1, 960 fins
+*                    ss 26 | 27 25 27 25 27 at 46.84 .. 49.01. Predicted from the seeds' replica tables
+*                    and drv_zout at each code (scratch seedtab, zdir), with this driver every seed at
+*                    ss and tt holds 48.5 .. 51.5 ohm for kz 1.011 .. 1.027 (below, ss's seeds 1, 3, 5
+*                    fall to code 26, 48.0 ohm; above, tt's seed 2 to code 13, 52.4 ohm); kz 1.019 is
+*                    its middle; ff's seeds 2 and 4 sit at code 6 over 1.010 .. 1.033 (51.22 ohm at the
+*                    model's boost code 6, 51.52 at code 5). The seeds spread over three codes (the
+*                    comparator's offset; cancelling it, inputs swapped and two searches averaged,
+*                    would gather each corner's on one)
+*   vhalf            falls with the code as the header's drop grows: 341.3 .. 339.6 mV (tt), 0.05 mV
 *                    a code; the bench compares each code with its own vhalf
 *   power, en = 1    5.31 mW (tt), 4.36 mW (ss), 6.41 mW (ff) from vdd at code 16: replica, divider
 *                    and the off-chip reference
 *   power, en = 0    5.2 uW (tt), 45.5 uW (ss, 100 C), 2.5 uW (ff, 0 C): the header's leakage
 *   settling         the transient search (rcal_tran.sp) decides as the DC table at every code of its
-*                    window at tt, ss and ff (codes 15, 24, 7); with 960 fins vrep - vhalf settled
+*                    window at tt, ss and ff (codes 15, 25, 7); with 960 fins vrep - vhalf settled
 *                    within 0.02 mV 0.8 ns after en rose (tt), not measured again with 3840
 * Run: python3 benches/blocks/rcal_bench.py cal --corner tt|ss|ff (decks rcal_rep_dc.sp, cmp_offset.sp,
 * rcal_tran.sp; `replica` runs the DC table alone); the seeds' codes and pads: python3 benches/lane.py
@@ -162,10 +165,10 @@ Ninv4p g4_b c4 vdd vdd pmos_slvt l=20n nfin=2 adej={2*afin} asej={2*afin} pdej={
 * gated with it) and give a 250 ohm source; 500 fF hold it against the comparator's kick-back (its
 * 64-fin input devices): 125 ps, settled well within the 640 ps reset half of a 781.25 MHz strobe.
 * Both resistors scale with res_scale, so the ratio kz holds at every corner.
-* kz, the calibration's centring (header): the replica balances at Rrep = kz x Rref. 1.027 puts the
-* pads at the seeds' codes between 48.86 and 51.34 ohm over tt, ss and ff with the driver of
-* 2026-12-20 (lane.py blocks, see the figures); +0.01 moves the calibrated pad by about +0.48 ohm.
-.param kz=1.027
+* kz, the calibration's centring (header): the replica balances at Rrep = kz x Rref. 1.019, the middle
+* of the window that holds ss's and tt's seeds within 48.5 .. 51.5 ohm with the driver of main 358cc13
+* (lane.py blocks, see the figures); +0.01 moves the calibrated pad by about +0.48 ohm.
+.param kz=1.019
 rdt vtop vhalf {1000*kz/(1+kz)*res_scale}
 rdb vhalf vss {1000/(1+kz)*res_scale}
 chalf vhalf vss {500f*cap_scale}
