@@ -665,3 +665,20 @@ Transistors (schematic) unless marked; scratch runs of 2026-12-20 on the commits
     cost 0.15 dB at code 7 at ss, and taking its load off the pre-driver with a CMOS stage failed on
     boost (note 113). The lane at tt draws 0.860 pJ/bit with these changes (0.848 before), over the 0.65
     aimed at (signoff/pending).
+116. **The output impedance was judged at the offset-free code only.** The blocks stage printed
+    zout_ohm at the code found with no mismatch; with 15 mV on every transistor of cmp and rcal_rep,
+    the seeds at ss landed on codes 27, 25, 27, 25 and 27, and the low pad at 27 read 46.84 ohm, under
+    47. Fix: the logic trains on each seed's replica table and comparator offset, and zout_ohm is
+    judged at every seed's code as well (203c632).
+117. **The calibration was centred on term alone.** The pad is term in parallel with the driver
+    (about 1.5 kohm at ss, 3 kohm at tt and ff), so the pads sat 0.7 to 1.6 ohm under 50 at term's
+    best code. Fix: an unequal reference divider, its ratio kz the one centring parameter in rcal_rep
+    (+0.48 ohm of pad impedance a +0.01); 1.019 with the present driver, the middle of the window
+    1.011 to 1.027 that holds every seed within 48.5 to 51.5 ohm (83a8676).
+118. **The replica read 0.81 ohm high at ss** from its power gate's 68 mV drop, which its switches lost
+    as gate drive. Fix: a 3840-fin header (960 before) and an 8+8-fin gate driver: 0.41 / 0.15 / 0.05
+    ohm less at ss / tt / ff, for 45.5 uW of gated leakage at ss (11.5 before). The rest of the
+    tracking error is the drain voltage the replica works at.
+119. **The offset bench's bracket assumed vhalf = vtop / 2**, which no longer holds with kz. Fix: the
+    bracket is centred with vtop from the replica's table; the seeds' offsets are found by bisection
+    alone, eight steps from +-20 mV (the same offsets at ss, 97 CPU-s for five seeds instead of 123).
