@@ -65,6 +65,38 @@
 *              1); the latch holds out through the reset half and until the next decision
 *   power      with the replica gated and the strobe running at 781.25 MHz, the supply draws
 *              16.8 uW (tt), 24.9 uW (ss), 19.7 uW (ff), header leakage included
+*   in phase_det  the same cell behind pd_xor's network, phase_det's own draws (pd_bench's
+*              bisection in the corrector stage at ss, tree of e0fedba): seeds 1..5 read
+*              +1.88  +2.61  -0.22  -5.20  +2.37 mV
+*   inputs     gate capacitance of in_p at 1 GHz (ss, 0.33 V): 1.3 fF with the strobe low (reset),
+*              3.2 fF with it high. Kick-back of one strobe at ss, vd = +0.5 mV: behind the phase
+*              detector's network (64 kohm, 5 fF last) the inputs' common mode jumps by up to
+*              105 mV and their difference by 11 mV, back within 10 uV of their levels 8.7 ns
+*              after the strobe, well within the logic's PdSettle (64 word cycles, 82 ns); behind
+*              the replica's 250 ohm and 500 fF, 1.5 mV and 0.11 mV, back within 10 uV in 1.3 ns
+*              (RepSettle, 16 cycles, 20 ns). (One transient a case of the cell alone, its
+*              inputs behind copies of those networks; scratch runs of 2026-12-20, tree of b3c6725.)
+*   area       300 fins: pair 128, latch 64, tail 32, strobe buffer 32, reset 12, latch inputs,
+*              set-reset latch and output 32
+*   offset in phase_det, by part  the same bisection with the latch's draws set to 0
+*              (every other draw kept): seed 4 reads +0.42 mV against -5.20 mV, so there the
+*              cross-coupled devices' draws, not the pair's, make most of the offset; with the
+*              network's resistors a tenth as large it read -5.20 mV again (its kick-back through
+*              64 kohm adds nothing measurable).
+*   a larger pair  64 lines of 2 fins a side, tail 64 fins, latch 12 lines a side, reset 8 and 3
+*              fins, strobe buffer 2/2, 6/6, 16/24 (526 fins): -1.95 +3.74 -1.84 -3.59 +1.61 mV
+*              (rcal, ss) and -0.56 +0.51 +3.20 +0.66 +3.74 mV in the phase detector (seed 5's:
+*              1.93 mV with the latch's draws at 0, 1.64 mV with the pair's at 0); decision 76 /
+*              105 / 59 ps (tt / ss / ff), 28.2 / 34.8 / 33.5 uW; 2.6 fF of input with the strobe
+*              low, so the phase detector's network took about 3.7 ns (3.4 ns with this cell) to a
+*              tenth of a trim step at ss, past what pd_bench's 3.84 ns step window can time. With
+*              that window at 4.48 ns the corrector stage's ui_spread_ps at ss read, seeds 1..5,
+*              +4 / -4 ps: 1.43/1.22 1.14/1.82 2.21/1.39 1.81/2.61 3.17/2.53, worst 3.17 (this
+*              cell, same window: 2.54/2.75 1.14/1.57 0.46/0.90 2.13/3.10 2.01/2.53, worst 3.10).
+*              128 lines a side (944 fins, 5.1 fF of input) read up to +6.7 mV in the phase
+*              detector (1.8 mV with the latch's draws at 0), and its transients stopped on a
+*              time step too small (rcal_tran, the detector run) at ss. Neither was kept (scratch
+*              runs of 2026-12-20 on the tree of b3c6725, transistors, schematic).
 * Run: python3 benches/blocks/rcal_bench.py cmp|cal --corner tt|ss|ff (deck cmp_offset.sp, driven
 * by rcal_rep; rcal_tran.sp for the decision's delay), schematic.
 
