@@ -95,8 +95,13 @@
 *              cell, same window: 2.54/2.75 1.14/1.57 0.46/0.90 2.13/3.10 2.01/2.53, worst 3.10).
 *              128 lines a side (944 fins, 5.1 fF of input) read up to +6.7 mV in the phase
 *              detector (1.8 mV with the latch's draws at 0), and its transients stopped on a
-*              time step too small (rcal_tran, the detector run) at ss. Neither was kept (scratch
-*              runs of 2026-12-20 on the tree of b3c6725, transistors, schematic).
+*              time step too small (rcal_tran, the detector run) at ss. The 64-line pair with a
+*              latch of 24 lines a side (reset 8 and 4 fins; 624 fins) read -2.16 +3.17 -3.89 -2.18
+*              +2.92 mV (rcal, ss) and +3.44 -1.25 -0.66 +1.54 +2.27 mV in the phase detector,
+*              decided in 111 ps at ss (+0.10 mV) and drew 39.1 uW; with the 4.48 ns step window
+*              the corrector stage at ss read 2.54/2.75 1.81/1.33 0.46/0.90 1.81/1.52 2.01/2.53,
+*              worst 2.75 ps (3,186 CPU-s). None was kept (scratch runs of 2026-12-20 on the tree
+*              of b3c6725, transistors, schematic).
 * Run: python3 benches/blocks/rcal_bench.py cmp|cal --corner tt|ss|ff (deck cmp_offset.sp, driven
 * by rcal_rep; rcal_tran.sp for the decision's delay), schematic.
 
