@@ -682,3 +682,14 @@ Transistors (schematic) unless marked; scratch runs of 2026-12-20 on the commits
 119. **The offset bench's bracket assumed vhalf = vtop / 2**, which no longer holds with kz. Fix: the
     bracket is centred with vtop from the replica's table; the seeds' offsets are found by bisection
     alone, eight steps from +-20 mV (the same offsets at ss, 97 CPU-s for five seeds instead of 123).
+120. **A larger comparator met the UI spread at ss but broke the detectors' settling checks.** The
+    detector's comparator offset (up to -5.2 mV at seed 4 at ss) comes mostly from its latch's draws:
+    with them set to 0 seed 4 read +0.42 mV. A pair of 64 lines a side with a latch of 24 lines (624
+    fins against 300) read -2.16 to +3.17 mV in the calibration and -1.25 to +3.44 mV in the detector,
+    decided in 111 ps at ss, and gave a worst UI spread of 2.75 ps at ss (the tree of b3c6725), 2.13 ps
+    at tt and 1.78 ps at ff (the tree of 83a8676). But its input capacitance (2.6 fF a side with the
+    strobe low, against 1.3) slows the detector network's last node: the nominal detector needs a
+    4.48 ns step window (3.84 before), and the lane stage's and the logic bench's detector runs
+    (pd_xor with cmp alone) then stop on "the level does not settle within the window" at ss. Not
+    kept; the windows of those runs are the next step. A pair of 128 lines a side stopped on a time
+    step too small at ss.
