@@ -83,20 +83,20 @@ On a fresh machine with the tools below (ngspice 45, Icarus Verilog, Yosys, the 
 about 2.7 minutes, then the lane deck 618 s on one core (15.98 ns simulated, PRBS7 at the far end from
 2.28 ns, 254 bits counted from 5.72 ns; 0 errors, eye height 125.6 mV).
 
-Run times in the CI run behind the figures below (the CI run of 78d82a0, 8 cores, CI alone on the
+Run times in the CI run behind the figures below (the CI run of 29bba93, 8 cores, CI alone on the
 machine; every bench's wall and CPU are in the Sign-off section's cost table):
-- The tests: 1.7 minutes. signoff's spec stage: 38.5 minutes, eight corner runs at a time and never
-  more simulators at once than CPUs (bandboost.slots). Its faults stage: 13.3 minutes, the four faults
-  side by side. The whole CI: 53.8 minutes.
-- The blocks stage: 17 to 25 minutes a corner (the calibration with no mismatch, eight full boost
-  runs at a 2 ps step, the driver's block benches), about 900 CPU-s.
-- The corrector stage: 16 to 28 minutes a corner (the seeds' detector runs from its start, beside its
-  full delay table and detector and three short boost runs, then ten UI decks), 2,889 to 3,145 CPU-s.
-- The lane stage: 24 to 37.5 minutes a corner beside the other benches, of which the lane deck 12 to
-  15 minutes on one core (625 to 705 CPU-s); about 1,050 CPU-s in all.
-- The logic bench: 9 minutes (its own short block runs at three corners, then 17 Icarus cases). The
-  flow bench: 14 minutes.
-- A machine of 2 cores would take about 2.8 hours (the total CPU over 2), past CI's 120 minutes, and
+- The tests: 1.4 minutes. signoff's spec stage: 30.5 minutes, eight corner runs at a time and never
+  more simulators at once than CPUs (bandboost.slots). Its faults stage: 12.2 minutes, the four faults
+  side by side. The whole CI: 44.3 minutes.
+- The blocks stage: 16 to 18 minutes a corner (the calibration with no mismatch and its five seeds,
+  eight full boost runs at a 2 ps step, the driver's block benches, the output impedance at every
+  seed's code), 769 to 813 CPU-s.
+- The corrector stage: 14 to 24 minutes a corner (the seeds' detector runs from its start, beside its
+  full delay table and detector and three short boost runs, then ten UI decks), 2,311 to 2,618 CPU-s.
+- The lane stage: 20 to 29 minutes a corner beside the other benches, about 810 to 910 CPU-s.
+- The logic bench: 8 minutes (its own short block runs at three corners, then 17 Icarus cases). The
+  flow bench: 13 minutes.
+- A machine of 2 cores would take about 2.4 hours (the total CPU over 2), past CI's 120 minutes, and
   the specification's aim of 30 minutes is not met on 8 cores either (signoff/pending, ci_aim).
 
 ## Results
@@ -104,17 +104,19 @@ machine; every bench's wall and CPU are in the Sign-off section's cost table):
 Every figure below names its source. "Transistors" means schematic: ngspice on the ASAP7 models, with
 estimated junction areas and wire loads, no layout. "Model" means bandboost.model on the driver's
 transistor step responses. Unless a line says otherwise, every figure comes from `signoff run
-signoff/bandboost.toml`, run by `.ci/run` from a clean clone of commit 78d82a0 with an empty HOME on
-2026-12-20 (call it the CI run of 78d82a0): 909 tests passed, then **SIGNOFF PASS**: the spec stage
-passed 27 of 27 rows in 38.5 minutes and the faults stage caught all four faults in 13.3 minutes; the
-whole CI took 53.8 minutes and 20,113 CPU-s (5.59 CPU-hours). Some lines name the CI run of 7a2142b,
-the one before it, for what 78d82a0's benches no longer run (their rows read none of it). The stretch rows are
-printed and gate nothing (one met, one missed). The codes were found in that run, and none is set by
+signoff/bandboost.toml`, run by `.ci/run` from a clean clone of commit 29bba93 with an empty HOME on
+2026-12-20 (call it the CI run of 29bba93): 963 tests passed, then **SIGNOFF FAIL**: the spec stage
+passed 25 of 27 rows in 30.5 minutes, with the UI spread missed at ss (on the pending list) and the
+model's agreement with the transistor lane missed at ss (not on it: failure note 121); the faults stage
+caught all four faults in 12.2 minutes; the whole CI took 44.3 minutes and 17,361 CPU-s (4.82
+CPU-hours). It is not signed off. The stretch rows are printed and gate nothing (one met, one missed).
+The codes were found in that run, and none is set by
 hand:
 
 - **Termination code:** found by the logic, the RTL in Icarus. Its sequencer searched against the
   corner's model. That model came from that run's own transistor runs: the replica's table, and the
-  comparator's offset measured with no mismatch (-0.03, -0.06 and -0.03 mV at tt, ss and ff). Each of
+  comparator's offset measured with no mismatch (-0.02, +0.02 and -0.07 mV at tt, ss and ff), and
+  the same on each of the calibration's five mismatch seeds. Each of
   the blocks, corrector and lane benches finds it again on its own runs; they agree.
 - **Boost code:** chosen by the model as the widest statistical eye, then written by the logic: in the
   blocks stage over every code on the full boost runs, in the corrector and lane stages by the model's
@@ -137,53 +139,55 @@ hand:
 
 | row | limit | tt | ss | ff | source | met? |
 |---|---|---|---|---|---|---|
-| codes (termination, boost) | | 16, 5 | 26, 6 | 8, 5 | logic on model | |
-| delay trims, phases 0 / 90 / 180 / 270 (+4 ps), the full corrector model with no mismatch (the CI run of 7a2142b) | | 16 / 11 / 17 / 11 | 16 / 13 / 17 / 13 | 16 / 10 / 17 / 10 | logic on model | |
-| the lane stage's trims (the short corrector model) | | 16 / 11 / 17 / 11 | 16 / 13 / 17 / 13 | 16 / 9 / 17 / 9 | logic on model | |
+| codes (termination, boost) | | 15, 5 | 25, 6 | 7, 6 | logic on model | |
+| termination codes on the calibration's mismatch seeds 1 to 5 | | 15 14 16 14 15 | 25 23 25 23 25 | 7 6 7 6 7 | logic on model | |
+| the lane stage's trims, phases 0 / 90 / 180 / 270 (the short corrector model, +4 ps) | | 16 / 11 / 17 / 11 | 16 / 12 / 17 / 12 | 16 / 9 / 17 / 9 | logic on model | |
 | PRBS7 errors at the far end, bits compared | 0 in at least 254 | 0 in 254 | 0 in 254 | 0 in 254 | transistors | yes |
-| far-end eye height (mV, at the 0 V threshold) | at least 35 at ss | 125.6 | 117.8 | 133.0 | transistors | yes |
-| far-end eye width (UI, at the 0 V threshold) | at least 0.40 at ss | 0.909 | 0.876 | 0.907 | transistors | yes |
-| energy per bit, every supply (pJ/bit) | at most 2.0 at tt | 0.848 | 0.745 | 1.020 | transistors | yes |
-| model's far-end eye height (mV), same bits and codes | | 127.0 | 105.5 | 136.3 | model | |
-| model against transistors, eye height (%) | at most 20 | 1.13 | 10.44 | 2.49 | both | yes |
-| DC swing into 100 ohm at the pad (mVppd) | at least 300 at ss | 318.3 | 307.8 | 324.4 | transistors | yes |
-| output impedance of each side (ohm); high and low pad, both data states | 47 to 53 | 49.3, 48.7 | 48.3, 47.5 | 49.1, 48.3 | transistors | yes |
-| differential return loss, 0.1 to 6.25 GHz (dB), both data states | at least 10 | 10.47 | 10.35 | 10.55 | transistors | yes |
-| mode conversion, differential to common (dB) | | -43.1 | -43.5 | -42.0 | transistors | |
-| boost at 12.5 GHz over 781 MHz, code 0 (dB) | at most 0 | -1.67 | -2.78 | -1.32 | transistors | yes |
-| boost at code 7 (dB) | at least 6 | 8.01 | 6.19 | 8.36 | transistors | yes |
-| largest boost step (dB) | at most 2 | 1.76 | 1.79 | 1.79 | transistors | yes |
-| smallest boost step (dB) | at least 0 | 0.91 | 1.01 | 0.59 | transistors | yes |
-| UI spread after correction (ps), worst of 5 mismatch seeds x +-4 ps (10 values each) | at most 3 | 2.09 (from 0.80) | 2.91 (from 1.22) | 1.94 (from 0.68) | transistors | yes |
-| UI spread at mid trims, no correction (ps), seed 1, +4 ps (the CI run of 7a2142b) | | 9.10 | 10.26 | 8.89 | transistors | |
-| the pad's UI spread in the driver's boost runs (ps; exact quadrature, trims at 16, the chosen code) | | 0.82 | 1.13 | 0.71 | transistors | |
+| far-end eye height (mV, at the 0 V threshold) | at least 35 at ss | 129.6 | 98.8 | 164.4 | transistors | yes |
+| far-end eye width (UI, at the 0 V threshold) | at least 0.40 at ss | 0.918 | 0.825 | 0.892 | transistors | yes |
+| energy per bit, every supply (pJ/bit) | at most 2.0 at tt | 0.861 | 0.773 | 1.078 | transistors | yes |
+| model's far-end eye height (mV), same bits and codes | | 130.7 | 129.8 | 165.1 | model | |
+| model against transistors, eye height (%) | at most 20 | 0.88 | **31.46** | 0.44 | both | **no, at ss** |
+| DC swing into 100 ohm at the pad (mVppd) | at least 300 at ss | 321.9 | 312.3 | 328.0 | transistors | yes |
+| output impedance of each side (ohm), least and most of 24 values: both pads, both data states, the nominal code and every seed's code | 47 to 53 | 48.92, 51.38 | 48.70, 50.64 | 49.27, 51.21 | transistors | yes |
+| differential return loss, 0.1 to 6.25 GHz (dB), both data states | at least 10 | 10.46 | 10.36 | 10.41 | transistors | yes |
+| mode conversion, differential to common (dB) | | -43.3 | -44.2 | -41.8 | transistors | |
+| boost at 12.5 GHz over 781 MHz, code 0 (dB) | at most 0 | -1.65 | -2.37 | -1.37 | transistors | yes |
+| boost at code 7 (dB) | at least 6 | 8.08 | 6.26 | 8.17 | transistors | yes |
+| largest boost step (dB) | at most 2 | 1.69 | 1.69 | 1.71 | transistors | yes |
+| smallest boost step (dB) | at least 0 | 1.10 | 0.86 | 0.68 | transistors | yes |
+| UI spread after correction (ps), worst of 5 mismatch seeds x +-4 ps (10 values each), mux4 drawn | at most 3 | 2.13 | **3.05** | 2.23 | transistors | **no, at ss (pending)** |
+| the pad's UI spread in the driver's boost runs (ps; exact quadrature, trims at 16, the chosen code) | | 0.08 | 0.11 | 0.06 | transistors | |
 | logic bench: failures, cases, time-out cases (references outside the trim range), unknown bits after reset | 0, >= 6, >= 1, 0 | 0, 17, 2, 0 | | | Icarus on models | yes |
 | the logic's stock flow: violations, worst setup and hold slack (ns), word and serial periods (ns), derate (%) | 0, >= 0, >= 0, <= 1.28, <= 0.64, >= 5 | 0, +0.073, +0.021, 1.28, 0.64, 5 | | | standard cells, routed | yes |
-| return loss at 12.5 GHz (dB), stretch | at least 8 | 5.70 | 5.63 | 5.83 | transistors | no |
-| statistical-eye width at an estimated 1e-12 (UI), stretch | at least 0.25 at ss | 0.714 | 0.682 | 0.699 | model | yes |
-| statistical-eye height at an estimated 1e-12 (mV) | at least 35 at ss | 91.3 | 74.0 | 98.5 | model | yes |
+| return loss at 12.5 GHz (dB), stretch | at least 8 | 5.64 | 5.56 | 5.74 | transistors | no |
+| statistical-eye width at an estimated 1e-12 (UI), stretch | at least 0.25 at ss | 0.709 | 0.716 | 0.688 | model | yes |
+| statistical-eye height at an estimated 1e-12 (mV) | at least 35 at ss | 95.8 | 96.7 | 127.0 | model | yes |
 | PRBS31 through the model: bits, errors (an estimate) | | 1.0484 million, 0 | 1.0484 million, 0 | 1.0484 million, 0 | model | |
-| calibration error, worst of 5 mismatch seeds (ohm; the CI run of 7a2142b) | | +0.96 (code 15) | -1.23 (code 27) | +0.93 (code 7) | transistors | |
 
-Against the CI run of 7a2142b no figure of the table moved: every row's figure at every corner, the
-codes, the lane's trims and the UI spread's ten values a corner are the same to the printed digit.
-The levers of failure notes 93 to 100 change what runs, and when, not what a run computes: the
-model's climb chose the same boost code as the exhaustive choice at every corner (on the same
-widths), KLU moved the step responses by under 1e-6 mV and the model's eyes by at most 0.0002 mV,
-and no judged figure read the runs that were dropped. What moved from the CI run of 06e5c59 to that of 7a2142b, with each lever's check, is in the
-failure notes' table.
+Against the CI run of 78d82a0 every row moved, as the design did: the calibration is centred on the
+pad's impedance and judged at every mismatch seed (failure notes 116 to 119, termination codes one
+lower at every corner), the booster rests at a quarter of the DC tail instead of over 40 % and the
+pre-driver's tails carry their current (notes 109 to 114), the wide nets carry their wire loads, and
+mux4 is drawn in the UI spread's seeds and resized for it (notes 101 to 103). The block rows gained
+margin (boost at code 7 at ss 6.19 to 6.26 dB, DC swing 307.8 to 312.3 mVppd, the least output
+impedance 47.49 to 48.70 ohm, the statistical eye at ss 74.0 to 96.7 mV). Two rows are missed at ss:
+the UI spread (3.05 ps against 3; pending, with its attempts) and the model's agreement with the
+transistor lane, 31.5 % against at most 20 %: the lane's far-end eye at ss fell from 117.8 to 98.8 mV
+while the model's rose from 105.5 to 129.8 mV (failure note 121). That row was met before and is not
+on the pending list: CI fails on it.
 
 Notes on the table:
 
 - **The UI spread** is the corrector bench's (`benches/lane.py corrector`). It is judged on all ten
-  values a corner (five seeds, each at +4 and -4 ps of
-  quadrature error on ck90 and ck270), each the spread of the four UI widths at the pad, through the
-  clock path, mux4 and the driver on transistors, on the trims the RTL found on that seed's
-  corrector model (15 mV threshold mismatch on every transistor of dcc and phase_det; pd_xor's pulse
-  path drawn by one-fin units and the comparator's input pair by two-fin units, each with its own
-  draw). The goal of 1.36 ps is met at no corner; at ss the worst value is 0.09 ps inside the limit.
-  What sets it is the comparator's offset, common to every select, and the model's error on trims
-  far from code 16 (failure note 78).
+  values a corner (five seeds, each at +4 and -4 ps of quadrature error on ck90 and ck270), each the
+  spread of the four UI widths at the pad, through the clock path, mux4 and the driver on transistors,
+  on the trims the RTL found on that seed's corrector model. Each seed draws 15 mV of threshold
+  mismatch on every transistor line of dcc, mux4 and phase_det (pd_xor and cmp): one draw a line,
+  whatever its fins (the section on margins under mismatch below gives the rule and its reason). With
+  mux4 drawn the worst value at ss is 3.05 ps, 0.05 ps over the limit (signoff/pending); the goal of
+  2 ps at ss is not met. What sets it is the detector's comparator offset, which the corrector can't
+  see, and the 0.75 ps trim step (failure notes 101 to 103 and 120).
 - **The flow's figures** are from the flow bench of the same run: OpenROAD-flow-scripts on asap7,
   bbtx_logic from synthesis at the slow corner through detailed routing, timed at the slow and fast
   Liberty corners with a 5 % derate early and late (standard cells, routed, extracted parasitics;
@@ -196,8 +200,9 @@ Notes on the table:
   flowplot`).
 
 - **Output impedance** is the incremental value at the operating point. It is judged on both pads in
-  both data states at the codes the logic found. The boost code changes it a little: at ss it is
-  47.5 to 48.4 ohm over codes 0 to 6, and 46.9 ohm at code 7.
+  both data states at the codes the logic found, with no mismatch and on each calibration seed. The
+  boost code changes it a little: at ss, at the nominal code 25, it is 48.9 to 49.3 ohm over codes 0 to
+  5, and 48.3 ohm at code 7.
 - **Return loss and boost** are judged at the same codes. At every other code they are printed under
   other names, as information for a chip team that writes its own code.
 - **Model assumptions:** 0.4 ps rms random jitter, 0.5 mV rms noise, the project's channel, and a far
@@ -211,49 +216,51 @@ Notes on the table:
   clock generator and the bench model of the logic are not counted.
 
 Margins that are thin, all at ss:
-- UI spread after correction: 2.91 ps, 0.09 ps inside the 3 ps limit (seed 4, +4 ps).
-- Boost at code 7: 0.19 dB over its limit (0.06 dB in the CI run of 06e5c59, when the driver benches'
-  ck0 carried a 3 fF estimate for ser16to4's pin and no dcc_dly; failure note 85).
-- Output impedance: the low pad is 0.49 ohm over 47.
-- DC swing: 7.8 mVppd over 300.
+- UI spread after correction: 3.05 ps, 0.05 ps over the 3 ps limit (seed 4, -4 ps; signoff/pending).
+- Boost at code 7: 6.26 dB, 0.26 dB over its limit.
+- Return loss: 10.36 dB, 0.36 dB over its limit.
+- Output impedance: 48.70 ohm at the least of its 24 values, 1.70 ohm over 47.
+- DC swing: 312.3 mVppd, 12.3 over 300 (2.6 under it with the reference current 5 % low).
 
-The calibration's mismatch case is not judged by any row. With the worst comparator seed, the
-termination lands one code off: 27 instead of 26 at ss. At code 27 the low pad would be about 0.8 ohm
-lower than the value above, below 47 ohm. That figure is estimated from the termination's step and was
-not simulated. The replica balances one code above term's own best at ss (26 against 25); failure
-note 25 gives the cause.
+The calibration's mismatch seeds are judged: `zout_ohm` is printed at the code the logic finds on each
+of the five seeds as well as at the nominal code (24 values a corner), and every value is within the
+goal of 48.5 to 51.5 ohm (the section on margins under mismatch below).
 
 The boost at 12.5 GHz over 781.25 MHz, by code (transistors, the same run; dB):
 
 | code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| tt | -1.67 | -0.08 | 1.22 | 2.68 | 3.96 | 5.34 | 7.10 | 8.01 |
-| ss | -2.78 | -1.61 | -0.60 | 0.58 | 1.66 | 2.89 | 4.69 | 6.19 |
-| ff | -1.32 | 0.47 | 1.90 | 3.46 | 4.81 | 6.23 | 7.77 | 8.36 |
+| tt | -1.65 | -0.21 | 0.99 | 2.37 | 3.60 | 5.29 | 6.98 | 8.08 |
+| ss | -2.37 | -1.39 | -0.53 | 0.51 | 1.49 | 2.93 | 4.57 | 6.26 |
+| ff | -1.37 | 0.26 | 1.58 | 3.06 | 4.35 | 6.06 | 7.48 | 8.17 |
 
 The statistical-eye width at an estimated 1e-12 by code, from the model in the same run (UI; the model
 chooses the widest, the lower code on a tie):
 
 | code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0 | 0 | 0 | 0.415 | 0.610 | **0.714** | 0.672 | 0.596 |
-| ss | 0 | 0 | 0 | 0.024 | 0.455 | 0.651 | **0.682** | 0.599 |
-| ff | 0 | 0 | 0 | 0.422 | 0.604 | **0.699** | 0.682 | 0.627 |
+| tt | 0 | 0 | 0 | 0.361 | 0.564 | **0.709** | 0.689 | 0.627 |
+| ss | 0 | 0 | 0 | 0.102 | 0.438 | 0.665 | **0.716** | 0.645 |
+| ff | 0 | 0 | 0 | 0.339 | 0.538 | 0.686 | **0.688** | 0.657 |
 
-Where the power goes at tt (transistors; the driver's block benches `drv_bench.py op` and `prbs`, run
-on the same circuits before their clocks came through the lane's clock path, not in the signoff run;
-the clock buffers' row is clkbuf alone, without dcc_dly):
+Where the power goes at tt (transistors; the driver's block bench `python3 benches/blocks/drv_bench.py
+prbs --corner tt --term-code 15`, PRBS7 through the driver fed by mux4 and the lane's clock path, a
+scratch run of 29bba93's sources on 2026-12-20, outside signoff; before: the same bench on 78d82a0's
+driver at termination code 16, a scratch run of the same day; mW):
 
-| block | mW |
-|---|---|
-| pre-driver | 9.39 |
-| pads: DC driver and booster, through the terminations and the far end, PRBS7 | 4.42 at code 0, 11.50 at code 7 |
-| the booster's CMOS inverters, of which static | 2.75, 0.44 |
-| bias | 0.31 |
-| mux4 | 0.23 |
-| clock buffers | 0.08 |
+| block | before, code 0 / code 7 | now, code 0 / code 7 |
+|---|---|---|
+| pre-driver | 9.40 / 9.39 | 9.93 / 9.92 |
+| pads: DC driver and booster, through the terminations and the far end | 4.43 / 11.35 | 4.41 / 10.59 |
+| the booster's CMOS inverters | 2.76 / 2.75 | 2.56 / 2.56 |
+| bias | 0.31 / 0.31 | 0.41 / 0.41 |
+| sum of these | 16.90 / 23.80 | 17.26 / 23.48 |
 
-The whole lane draws 0.848 pJ/bit at tt (about 21.2 mW at 25 Gb/s), measured by the lane run of the CI run of 78d82a0 (and of 7a2142b).
+mux4 (about 0.2 mW) and the clock buffers are not in that bench's split. The whole lane draws
+**0.861 pJ/bit at tt** (about 21.5 mW at 25 Gb/s, boost code 5), measured by the lane run of the CI run
+of 29bba93 (0.848 in the CI run of 78d82a0), against the aim of at most 0.65 pJ/bit (signoff/pending,
+energy_aim): the pre-driver, 9.9 mW, was not sized down, because its load could not be cut without
+losing boost at code 7 at ss (failure notes 113 and 115).
 
 The far-end eye at the typical corner (transistors, the lane bench at tt of the CI run of 7a2142b,
 boost code 5, trims 16 / 11 / 17 / 11):
@@ -283,12 +290,76 @@ The channel's loss (model, the line segments and loss cells that the lane simula
 
 ![channel loss](docs/channel_loss.png)
 
+### Margins under mismatch, headroom and rest at the slow corner
+
+Figures from the blocks and corrector stages of the CI run of 29bba93 (transistors; the model where
+marked).
+
+**Output impedance at every calibration seed.** The blocks stage runs the calibration's five mismatch
+seeds (15 mV on every transistor line of cmp and rcal_rep, seeds 1 to 5) beside the calibration with no
+mismatch, lets the logic (the RTL in Icarus) find the termination code on each seed's replica table and
+comparator offset, and judges `zout_ohm` (both pads, both data states, at the chosen boost code) at the
+nominal code and at every seed's code: 24 values a corner, each judged (drv_zout runs once per distinct
+code). The calibration is centred on the pad's impedance, term in parallel with the driver, by an
+unequal reference divider (rcal_rep's kz = 1.019, +0.48 ohm of pad impedance a +0.01), and the
+replica's power gate has 3840 fins, so that its drop takes less of the replica switches' gate drive
+(failure notes 116 to 119). The goal of 48.5 to 51.5 ohm holds at every seed and corner:
+
+| corner | codes, nominal and seeds 1 to 5 | comparator offsets, seeds 1 to 5 (mV) | zout_ohm, least and most of 24 |
+|---|---|---|---|
+| tt | 15; 15 14 16 14 15 | +0.59 -4.10 +1.63 -3.34 -0.81 | 48.92 (seed 3), 51.38 (seeds 2 and 4) |
+| ss | 25; 25 23 25 23 25 | +0.70 -4.70 +0.99 -3.54 -0.23 | 48.70 (nominal), 50.64 (seeds 2 and 4) |
+| ff | 7; 7 6 7 6 7 | +0.64 -3.92 +1.69 -3.35 -0.90 | 49.27 (nominal), 51.21 (seeds 2 and 4) |
+
+**The UI spread with mux4 in the seeds.** The corrector stage's seeds now draw mux4 too: every
+transistor line of the clock path (dcc), mux4 and the phase detector (pd_xor and cmp) carries its own
+15 mV draw (bandboost.mismatch; mux4 a domain of its own, keyed by its name, so that the draws of dcc and
+phase_det are those they were). The rule is one 15 mV draw a transistor line, whatever its fins: the
+specification gives one figure with no area law, and the flat rule is the harsher reading for every
+device of more than one fin; a device is drawn as more lines only where the physical device grows
+(the comparator's pair and latch are arrays of 2-fin units). mux4's selection end path was resized so
+that its switches hand over below mid level, and its four clock spines carry equal loads (failure notes
+101 to 103). The worst of ten values: tt 2.13 ps, ss 3.05 ps (seed 4, -4 ps), ff 2.23 ps. At ss that is
+0.05 ps over the 3 ps limit: signoff/pending, with its three attempts (3.72, 3.13 and 3.10 ps at ss) and
+a fourth not kept (a larger comparator, 2.75 ps at ss, failure note 120). The goal of 2 ps at ss is not
+met.
+
+**Headroom at code 7 over the boosted edges** (the blocks stage's probes in the full boost run at code
+7; Vds - Vdsat from the model's vdssat, least over the pattern; mV unless marked):
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| DC pair's on device (`headroom_dc_pair_mv`); at code 0 | -300; +37 | -226; +51 | -340; +24 |
+| share of the pattern below its Vdsat (%) | 44.2 | 41.9 | 18.6 |
+| pre-driver tails, stages 1 / 2 / 3 | +80 / +57 / +40 | -7 / -35 / -40 | +169 / +146 / +127 |
+| mux4's tail | -173 | -207 | -125 |
+| DC driver's tail | -43 | -69 | -2 |
+| pads' lowest voltage (V); their common mode (mVpp) | 0.120; 222 | 0.148; 186 | 0.127; 249 |
+
+Every tail and the DC pair saturated through the edge is not met (signoff/pending, drv_headroom): the
+booster at code 7 pulls the low pad far down on each edge (failure note 104). term and pad_esd are now
+characterised from 0.10 V (failure note 108).
+
+**The booster at rest** (drv_op at code 7, data static): 1.62 / 1.46 / 1.79 mA at tt / ss / ff, 25.4 /
+23.3 / 27.5 % of the DC tail (41 to 44 % before: failure note 109), against the 10 % aimed at
+(signoff/pending, drv_booster_rest). Its vhp now comes from a replica unit whose drain is held at a
+pad-like level.
+
+**The DC swing with the reference current 5 % low** (95 uA into iref, an operating point at the judged
+codes; information): 305.3 / 297.4 / 311.0 mVppd at tt / ss / ff, 2.6 mV under 300 at ss
+(signoff/pending, dc_swing_iref_low); at 100 uA 312.3 mVppd at ss.
+
+**Wire loads.** The wide nets carry a wire load from their span (the rule in tx_drv's header: the fins
+each net reaches at the kit's fin and gate pitch, 0.2 fF/um, and no wire under a clock spine's 1 fF):
+the pads 1.46 fF, pre_p/pre_n 1.39 fF, the booster's gate nets 1.02 fF.
+
 ### The slow corner with every wire load doubled
 
 [docs/wires2x.md](docs/wires2x.md) is the table of `make wires2x` (transistors unless marked): the
 blocks, corrector and lane stages at ss with every wire load doubled (runs of a clean clone of 9eb0c93,
 outside signoff, which runs the benches as 7a2142b does), beside the ss values of the CI run of
-7a2142b. With every wire load doubled **every row judged at ss is met**. The margins that moved most:
+7a2142b; it predates the wide nets' wire loads, mux4 in the seeds and the changes of failure notes 101
+to 119, and was not run again. With every wire load doubled **every row judged at ss is met**. The margins that moved most:
 the far-end eye height lost 13.4 mV (117.8 to 104.5) and its width 0.053 UI; the boost at code 7
 0.038 dB (its margin now 0.156 dB); return loss 0.02 dB; the statistical eye's height 0.6 mV. The UI
 spread came out 0.13 ps lower (2.78 ps against 2.91), and the model's agreement closer (0.66 % against
@@ -315,14 +386,18 @@ the training sequence and its time-outs, every row at tt, ss and ff with its mar
 doubled-wire margins, energy per bit by supply, the boost and statistical-eye tables, the model's
 agreement, the bits simulated and the open items.
 
-The sheet of the CI run of 78d82a0 was generated after that run, from its output folder, with the
+The sheet of the CI run of 29bba93 was generated after that run, from its output folder, with the
 sources as committed after it (the open items and the comments).
 
 What is not yet met or built is in [signoff/pending](signoff/pending), each item with its reason, and
-CI prints that list: `ci_aim`, CI's run time against the specification's aim of 30 minutes and on a
-2-core machine; `drv_clock_loads`, the phase detector's clock pins that the driver's benches leave off
-their clock lines; and `flow_reset_flops`, the logic's flops whose set/reset cells and tie cells set
-the flow's routing time.
+CI prints that list: the row `ui_spread` at ss (3.05 ps with mux4 in the seeds, over 3); `drv_headroom`,
+the DC pair and tails out of saturation on boosted edges at code 7; `drv_booster_rest`, the booster's
+rest current over 10 % of the DC tail; `energy_aim`, the energy per bit over the 0.65 pJ/bit aimed at;
+`dc_swing_iref_low`, the swing at ss with the reference 5 % low; `tcoil_lane`, the T-coil not in the
+lane; `ci_aim`, CI's run time against the specification's aim of 30 minutes and on a 2-core machine;
+`drv_clock_loads`, the phase detector's clock pins that the driver's benches leave off their clock
+lines; and `flow_reset_flops`, the logic's flops whose set/reset cells and tie cells set the flow's
+routing time.
 
 ## Sign-off
 
@@ -340,9 +415,8 @@ on a missing cost figure.
 signoff runs five benches: `blocks`, `corrector` and `lane` (the three stages of benches/lane.py) at
 tt, ss and ff, `logic` and `flow` once. Each simulates what its rows read, and they share no results:
 each stage finds the codes again on its own runs. The blocks stage runs the calibration with no
-mismatch alone: no row reads the calibration's five mismatch seeds, which `python3
-benches/blocks/rcal_bench.py cal --corner C` prints outside signoff (the calibration error in the
-results is from the CI run of 7a2142b, which still ran them). The corrector and lane stages choose
+mismatch and, beside it, its five mismatch seeds (each seed's comparator offset by bisection and its
+replica's table), and judges the output impedance at every code they lead the logic to. The corrector and lane stages choose
 the boost code by the model's climb over the codes (three short boost runs at each corner; the
 blocks stage runs all eight for its boost rows and prints the exhaustive choice), and the corrector
 stage starts its seeds' detector runs at once, beside its code finding.
@@ -352,57 +426,49 @@ could make. signoff plants each in a copy of the project and must see its named 
 design, fail. All four run in every CI run, side by side with 2 of the 8 cores each, each rerunning
 only its row's bench at its row's corners:
 
-| fault | slip | row (bench, corners rerun) | clean (spec stage) | with the slip (faults stage of the CI run of 78d82a0; the rerun's wall) |
+| fault | slip | row (bench, corners rerun) | clean (spec stage) | with the slip (faults stage of the CI run of 29bba93; the rerun's wall) |
 |---|---|---|---|---|
-| dcdrv_tail_fins_mistyped | the DC driver's tail typed with 375 fins for 735 | dc_swing (blocks at ss) | 307.8 mVppd | 164.6 mVppd at the model's code 4: caught (FAIL dc_swing, 389 s) |
-| booster_hp_cap_decade_short | the booster's high-pass capacitors typed 29 fF for 290 fF; the blocks bench's boost runs, which the model's step responses come from, simulate the booster | stat_eye_height (blocks at ss) | 74.0 mV | -70.8 mV, every code's eye closed and the choice falling to code 0 (boost at code 7 0.49 dB): caught (FAIL stat_eye_height, 311 s) |
-| term_search_count_cleared | the termination search's decision count cleared on every decision, so its time-out never fires | logic_failures (logic) | 0 | 24 failed checks (the three cases that must end in that time-out never end); timeout_flagged fell from 2 to 0, so logic_timeout fails too: caught (FAIL logic_failures, 444 s) |
-| ckw_period_mistyped | the serialiser clock's period typed 740 ps for 640 in the flow's SDC | flow_serial_clock (flow) | 0.64 ns | 0.74 ns (and the word clock 1.48 ns): caught (FAIL flow_serial_clock, 796 s) |
+| dcdrv_tail_fins_mistyped | the DC driver's tail typed with 375 fins for 735 | dc_swing (blocks at ss) | 312.3 mVppd | 166.0 mVppd at the model's code 4: caught (FAIL dc_swing, 399 s) |
+| booster_hp_cap_decade_short | the booster's high-pass capacitors typed 29 fF for 290 fF; the blocks bench's boost runs, which the model's step responses come from, simulate the booster | stat_eye_height (blocks at ss) | 96.7 mV | -68.5 mV, every code's eye closed and the choice falling to code 0 (boost at code 7 -0.04 dB): caught (FAIL stat_eye_height, 391 s) |
+| term_search_count_cleared | the termination search's decision count cleared on every decision, so its time-out never fires | logic_failures (logic) | 0 | 24 failed checks (the three cases that must end in that time-out never end); timeout_flagged fell from 2 to 0, so logic_timeout fails too: caught (FAIL logic_failures, 402 s) |
+| ckw_period_mistyped | the serialiser clock's period typed 740 ps for 640 in the flow's SDC | flow_serial_clock (flow) | 0.64 ns | 0.74 ns (and the word clock 1.48 ns): caught (FAIL flow_serial_clock, 731 s) |
 
 ### What CI costs
 
 `.ci/run` ends with the cost table of its run (bandboost/cost.py): every bench run's own wall and
 CPU seconds, from the cost line its log ends with (user and system CPU of the bench and of every child
-it reaped: ngspice, Icarus, OpenROAD, workers). That of the CI run of 78d82a0 (8 cores, CI alone on the
+it reaped: ngspice, Icarus, OpenROAD, workers). That of the CI run of 29bba93 (8 cores, CI alone on the
 machine):
 
 | stage | bench | tt | ss | ff |
 |---|---|---|---|---|
-| spec | blocks: wall, CPU (s) | 1034, 936 | 1489, 928 | 1371, 887 |
-| spec | corrector | 1526, 2889 | 1656, 3145 | 965, 2901 |
-| spec | lane | 2093, 1043 | 1449, 1007 | 2250, 1092 |
-| spec | logic (once) | 552, 489 | | |
-| spec | flow (once) | 860, 1299 | | |
-| fault dcdrv_tail_fins_mistyped | blocks | | 389, 827 | |
-| fault booster_hp_cap_decade_short | blocks | | 311, 834 | |
-| fault term_search_count_cleared | logic (once) | 444, 576 | | |
-| fault ckw_period_mistyped | flow (once) | 796, 1260 | | |
+| spec | blocks: wall, CPU (s) | 975, 811 | 1048, 769 | 1099, 813 |
+| spec | corrector | 1037, 2311 | 1438, 2595 | 819, 2618 |
+| spec | lane | 1202, 830 | 1755, 810 | 1715, 911 |
+| spec | logic (once) | 486, 484 | | |
+| spec | flow (once) | 782, 1079 | | |
+| fault dcdrv_tail_fins_mistyped | blocks | | 399, 888 | |
+| fault booster_hp_cap_decade_short | blocks | | 391, 904 | |
+| fault term_search_count_cleared | logic (once) | 402, 475 | | |
+| fault ckw_period_mistyped | flow (once) | 731, 1061 | | |
 
-- Totals: the spec stage 16,618 CPU-s, the faults stage 3,496 CPU-s, **20,113 CPU-s in all (5.59
-  CPU-hours)**. signoff's own wall: the spec stage 2,313 s (38.5 minutes), the faults stage 799 s
-  (13.3 minutes); the tests took 1.7 minutes; **the whole CI 3,227 s (53.8 minutes)**: within the aim
+- Totals: the spec stage 14,031 CPU-s, the faults stage 3,329 CPU-s, **17,361 CPU-s in all (4.82
+  CPU-hours)**. signoff's own wall: the spec stage 1,832 s (30.5 minutes), the faults stage 733 s
+  (12.2 minutes); the tests took 1.4 minutes; **the whole CI 2,661 s (44.3 minutes)**: within the aim
   of at most 60 minutes and 6 CPU-hours on 8 cores.
-- The clean-clone CI run of 0f6d046 (a copy of the project's shared folder beside it, an empty HOME;
-  its only product change after 78d82a0 merges the climb's rounds instead of asking the model again)
-  was green too: 910 tests, SIGNOFF PASS, the spec stage 38.5 minutes, the faults stage 13.4, the whole
-  CI 53.7 minutes and 20,336 CPU-s (5.65 CPU-hours), every judged figure as in 78d82a0's.
-- A 2-core machine would take about the total CPU over 2: 10,057 s (2.8 hours), past CI's 120 minutes;
+- A 2-core machine would take about the total CPU over 2: 8,680 s (2.4 hours), past CI's 120 minutes;
   and the goal of 30 minutes and 3 CPU-hours (the specification's aim of 30 minutes) is not met:
   signoff/pending, ci_aim.
-- Against the CI run of 7a2142b (25,885 CPU-s, 67.4 minutes): the corrector and lane stages choose the
-  boost code by the model's climb (three short boost runs where they ran eight), the blocks stage runs
-  no calibration seed, the corrector stage no mid-trim deck and no nominal comparator bisection, KLU
-  solves the boost runs and the clock-path decks, the flow skips the steps no row reads (failure notes
-  93 to 98), and every ngspice run holds one of the machine's simulator slots (bandboost.slots), so
-  that no more simulators run at once than there are CPUs (note 100: with 25 to 28 runnable on 8
-  cores a run's CPU seconds grew by about a quarter).
-- Where it goes: the corrector stage is 54 % of the spec stage. Per corner (its record,
-  spec/corrector/C/ui/ui_figures.json): five seeds' detector runs of 233 to 288 CPU-s each (1,293 to
-  1,348 in all) and ten UI decks (513 to 906 in all); the rest, about 1,000 to 1,100 CPU-s, is its code
-  finding (the nominal delay table and detector, the calibration, three short boost runs). signoff
-  starts the corner runs in the order of the locked rows, eight at once: the corrector at ff began 17
-  minutes in, when the blocks at tt ended, the logic and the flow 22 and 24 minutes in, and the flow
-  (14 minutes) and the lane at ff (its deck waited for a slot) ended the spec stage.
+- Against the CI run of 78d82a0 (20,113 CPU-s, 53.8 minutes): the blocks stage now also runs the
+  calibration's five seeds (each seed's comparator bisection of eight steps and its replica's table)
+  and drv_zout at each distinct seed code, about 100 CPU-s a corner, and prints the driver's headroom
+  from probes in two of its boost runs; no lever of cost was added. The corrector stage came out 300 to
+  550 CPU-s a corner lower with no run fewer: scratch runs of the corrector stage at ss took 3,124
+  CPU-s with mux4 drawn before its resize and 2,837 after it (failure note 102), not side by side, and
+  CPU seconds move by about 20 % with what else the machine runs (failure note 99), so how much of it
+  the resize made was not measured.
+- Where it goes: the corrector stage is 54 % of the spec stage (7,524 of 14,031 CPU-s), five seeds' detector runs and ten UI
+  decks a corner (its record, spec/corrector/C/ui/ui_figures.json), beside its code finding.
 
 ## Layout
 

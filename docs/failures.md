@@ -663,8 +663,8 @@ Transistors (schematic) unless marked; scratch runs of 2026-12-20 on the commits
     of 1.70 / 1.70 / 1.72 dB (tt / ss / ff).
 115. **The pre-driver was not sized down to save energy.** A smaller booster inverter (400 + 1600 fins)
     cost 0.15 dB at code 7 at ss, and taking its load off the pre-driver with a CMOS stage failed on
-    boost (note 113). The lane at tt draws 0.860 pJ/bit with these changes (0.848 before), over the 0.65
-    aimed at (signoff/pending).
+    boost (note 113). The lane at tt draws 0.861 pJ/bit with these changes (the CI run of 29bba93; 0.848 in
+    that of 78d82a0), over the 0.65 aimed at (signoff/pending).
 116. **The output impedance was judged at the offset-free code only.** The blocks stage printed
     zout_ohm at the code found with no mismatch; with 15 mV on every transistor of cmp and rcal_rep,
     the seeds at ss landed on codes 27, 25, 27, 25 and 27, and the low pad at 27 read 46.84 ohm, under
@@ -693,3 +693,17 @@ Transistors (schematic) unless marked; scratch runs of 2026-12-20 on the commits
     (pd_xor with cmp alone) then stop on "the level does not settle within the window" at ss. Not
     kept; the windows of those runs are the next step. A pair of 128 lines a side stopped on a time
     step too small at ss.
+121. **The model no longer agrees with the transistor lane at ss: 31.5 % against at most 20 %** (the
+    CI run of 29bba93; the row model_agreement, met before, fails CI). The lane's far-end eye at ss
+    fell from 117.8 mV (the CI run of 78d82a0) to 98.8 mV, while the model's on the same bits rose
+    from 105.5 to 129.8 mV; at tt and ff they agree within 0.9 %. Lane stages at ss on 29bba93 with
+    mux4 as it was before its resize (4fe2065's mux4.sp) and with the resize but without the spine
+    balance (c67dc84's) read 105.0 and 105.6 mV against the model's 129.8 (23.6 and 22.9 %; scratch
+    runs of 2026-12-20, transistors): the spine balance costs the lane 6.8 mV at ss, and the rest of the
+    loss comes with the driver's and the calibration's changes (notes 109 to 119). The driver's pulse
+    response superposes less well since the booster rests lower: drv_prbs at tt, code 7, reads a worst
+    superposition error of 18.3 % (rms 9.1 %) against 13.5 % (7.9 %) on 78d82a0's driver (code 0: 2.6
+    against 3.2 %; scratch runs), so the model, which superposes the driver's step responses, misses a
+    nonlinearity of the class-B booster at code 6 that the lane's PRBS meets. Cause not proven, and not
+    yet fixed: the next step is drv_prbs at ss at the lane's codes, and the booster's rest against the
+    superposition error.
