@@ -700,10 +700,12 @@ Transistors (schematic) unless marked; scratch runs of 2026-12-20 on the commits
     mux4 as it was before its resize (4fe2065's mux4.sp) and with the resize but without the spine
     balance (c67dc84's) read 105.0 and 105.6 mV against the model's 129.8 (23.6 and 22.9 %; scratch
     runs of 2026-12-20, transistors): the spine balance costs the lane 6.8 mV at ss, and the rest of the
-    loss comes with the driver's and the calibration's changes (notes 109 to 119). The driver's pulse
-    response superposes less well since the booster rests lower: drv_prbs at tt, code 7, reads a worst
-    superposition error of 18.3 % (rms 9.1 %) against 13.5 % (7.9 %) on 78d82a0's driver (code 0: 2.6
-    against 3.2 %; scratch runs), so the model, which superposes the driver's step responses, misses a
-    nonlinearity of the class-B booster at code 6 that the lane's PRBS meets. Cause not proven, and not
-    yet fixed: the next step is drv_prbs at ss at the lane's codes, and the booster's rest against the
-    superposition error.
+    loss comes with the driver's and the calibration's changes (notes 109 to 119). The driver's own pulse
+    response does not explain it: drv_prbs (PRBS7 through the driver alone, fed by mux4 and the
+    clock path) at ss reads a worst superposition error of 4.6 % at code 7 (rms 1.9 %) against 13.5 %
+    on 78d82a0's driver, and 8.1 % at code 0 against 6.3 %; its pad eye at code 7 rose from 307.0 to
+    313.0 mV (at tt, code 7: 18.3 % against 13.5 %; scratch runs of 2026-12-20, transistors). Cause
+    not found and not yet fixed. What the lane has and the driver's benches lack is the serialiser,
+    the corrected clocks on the lane stage's short corrector model (trims 16 / 12 / 17 / 12 at ss,
+    16 / 13 / 17 / 13 before) and the channel; the next step is the lane's own UI widths at ss against the model's
+    even UIs, with and without the spine balance.
