@@ -709,3 +709,28 @@ Transistors (schematic) unless marked; scratch runs of 2026-12-20 on the commits
     the corrected clocks on the lane stage's short corrector model (trims 16 / 12 / 17 / 12 at ss,
     16 / 13 / 17 / 13 before) and the channel; the next step is the lane's own UI widths at ss against the model's
     even UIs, with and without the spine balance.
+122. **Cause of note 121: the DC driver compressed on dense data at ss, and the driver's step
+    responses do not see it.** Lane stages at ss on 60b7583 with one part of the driver taken back
+    at a time (scratch runs of 2026-12-20, transistors, termination 25, boost 6, lane eye and
+    model on the same bits): rcal_rep of 0f6d046 (the calibration before kz), 98.3 mV and 129.6 (31.9 %); the
+    wide nets' wire loads taken out, 99.1 and 130.0 (31.2 %); booster.sp of 0f6d046, 98.0 and
+    129.6; 4 pF on vhp instead of 1, 97.8 and 130.2; the pre-driver and its bias line of 0f6d046, 98.8 and 112.1 (13.5 %); the pre-driver,
+    the bias block and the booster of 0f6d046, 109.3 and 105.6 (3.4 %); every circuit of 0f6d046,
+    117.8 and 105.5, as in its CI run. So the stronger pre-driver of 6b6f277 raised the model's eye
+    by 17.7 mV and the lane's by nothing. A best linear fit of the lane's own far end (27 cursors
+    over its 250 bits) predicts 120.0 mV where the lane reads 98.8 (at tt 131.8 against 129.6), so no
+    model built on step responses could agree; the fit's residual grows along the chain, 0.1 % of
+    the main cursor at mux4's output, 1.1 % at the pre-driver's, 2.3 % at the booster's gates, 3.2 %
+    at the pads and 4.1 % at the far end, and it follows the product of three successive bits (runs
+    larger, alternations smaller than linear). Probed in the lane: dcdrv's tail node fell from 0.26
+    to 0.14 V at every crossing of pre_p and pre_n (its pair's sources follow the crossing level, half
+    a swing below the high level), so the tail went into triode at each transition and the DC current
+    sagged with the density of transitions. A capacitor on that tail node proved it: 1 pF gave the
+    lane 110.2 mV and the model 0.3 % off it, 3 pF 112.7 mV and 1.9 %; but 0.5, 1 and 2 pF cost the
+    pads' return loss 0.5 to 1.2 dB (9.26 to 9.93 dB, under the specification's 10 dB at every corner,
+    and with 20 ohm in series with 1 pF 9.88 dB at ff) and took the boost at code 0 to +0.13 and
+    +0.24 dB at ff: not kept. Fix: predrv's last stage loads 36 -> 30 ohm, the same current with a
+    smaller swing and a shallower dip: the lane at ss 106.1 mV, the model 14.0 % above it (32 ohm:
+    104.9 mV and 19.8 %); the blocks rows hold at every corner (boost at code 7 at ss 6.24 dB,
+    return loss 10.36 dB; scratch runs of 2026-12-20). The isolated-step model still reads high at
+    ss while the driver compresses; the headroom item in signoff/pending stays.
