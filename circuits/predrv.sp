@@ -4,7 +4,7 @@
 *   Takes the 25 Gb/s CML stream from mux4 and drives the gates of the DC driver and, through the
 *   booster's RC high-pass filters, the gates of the booster. Each stage is a differential pair with
 *   a tail on vbn and load resistors to vdd; the stages grow about 5x each, so that mux4 sees a small
-*   input and the last stage has a low output impedance (30 ohm) for the heavy load behind it. Each
+*   input and the last stage has a low output impedance (32 ohm) for the heavy load behind it. Each
 *   stage steers its tail fully, so its output is a sum of shaped current steps (its edges do not
 *   depend on the input's edges once the input switches it).
 *
@@ -22,7 +22,7 @@
 *   stage  tail           pair (each side)  load        swing (nominal)   why
 *   1      40 fins 0.5 mA 40 fins           650 ohm     0.33 V            small input for mux4's 1 kohm load
 *   2      180 fins 2.25 mA 180 fins        150 ohm     0.34 V            drives stage 3's 880-fin pair
-*   3      880 fins 11 mA 880 fins          30 ohm      0.33 V            drives dcdrv's gates and the
+*   3      880 fins 11 mA 880 fins          32 ohm      0.35 V            drives dcdrv's gates and the
 *                                                                         booster's inverters (below)
 *   Each tail has as many fins as its pair: at about 12.5 uA a fin its saturation voltage is 0.21 V
 *   at ss (0.29 V at 25 uA a fin over half the fins, where stage 3's tail sat at 0.225 V, 63 mV into
@@ -42,15 +42,20 @@
 *   ss 326 mV on 1010 against 376 mV static, 87 %; the swing is also capped by the headroom
 *   over the tail node, about 0.4 V). With the former load (the booster's RC filters, 143 fF and
 *   132 ohm) a last stage of 360 fins and 44 ohm cost 0.3 dB of boost at code 7 (tt).
-*   30 ohm, not 36: the swing sets how far dcdrv's tail node falls at each crossing. Where in_p and
+*   32 ohm, not 36: the swing sets how far dcdrv's tail node falls at each crossing. Where in_p and
 *   in_n cross, dcdrv's pair sources follow the crossing level, about half a swing below the high
 *   level, so its tail node fell from 0.26 to 0.14 V at ss (the whole lane, 36 ohm) and the tail
 *   went into triode at every transition: the DC current sagged with the density of transitions, a
 *   compression that the driver's step responses (after 16 equal bits) do not show. With 36 ohm the
 *   model read 129.8 mV of far-end eye at ss where the transistor lane read 98.8 mV (31 %; failure
 *   note 122). With 32 ohm the lane read 104.9 mV and the model 19.8 % above it; with 30 ohm 106.1
-*   and 14.0 % (lane stages at ss, termination 25, boost 6, transistors, scratch runs of
-*   2026-12-20). The stage's current is unchanged; the smaller resistor also shortens its RC.
+*   and 14.0 %, with 34 ohm 102.4 and 24.1 % (lane stages at ss, termination 25, boost 6). But at ff
+*   30 ohm took the lane from 164.4 to 93.9 mV, with the model 23.4 % above it (the CI run of
+*   dc169d7, stopped), where 32, 33 and 34 ohm read 140.9, 151.4 and 156.6 mV within 1.0, 0.8 and
+*   0.2 % (lane stages at ff, termination 7, boost 6): 32 ohm is the one value of these that holds
+*   the agreement at both corners, at ss with 0.2 % to spare (transistors, scratch runs of
+*   2026-12-20; failure note 123). The stage's current is unchanged; the smaller resistor also
+*   shortens its RC.
 *   A 0.5 to 3 pF capacitor on dcdrv's tail node removed the compression too (the model within 0.3
 *   to 9.5 % of the lane at ss) but cost the pads 0.4 to 1.2 dB of return loss (below the
 *   specification's 10 dB at every corner) and took the boost at code 0 above 0 dB at ff: not kept.
@@ -77,13 +82,14 @@
 *                    9.91 mW over PRBS7 at tt (drv_prbs, codes 0 and 7)
 *   output levels    with 36 ohm: 0.694 V / 0.304 V static (drv_op, tt); 0.649 / 0.273 V (ss), 0.731 /
 *                    0.365 V (ff); 326 mV peak-to-peak on 1010 at code 7 (ss, drv_boost). Not rerun
-*                    with 30 ohm: the low level sits about 6 ohm x the stage's current higher (some
-*                    60 mV at ss)
-*   with 30 ohm      the blocks stage at each corner (scratch runs of 2026-12-20, transistors;
-*                    termination codes 15 / 25 / 7 found by the logic): boost at code 7 7.49 / 6.24 /
-*                    6.76 dB (tt / ss / ff; 8.08 / 6.26 / 8.17 with 36 ohm), at code 0 -1.69 / -2.37 /
-*                    -1.46 dB; return loss 10.45 / 10.36 / 10.40 dB; pads' impedance at every
-*                    calibration seed's code 48.88 .. 51.38 / 48.56 .. 50.64 / 49.23 .. 51.21 ohm
+*                    with 32 ohm: the low level sits about 4 ohm x the stage's current higher (some
+*                    40 mV at ss)
+*   with 32 ohm      the blocks stage at each corner (scratch runs of 2026-12-20, transistors;
+*                    termination codes 15 / 25 / 7 found by the logic): boost at code 7 7.77 / 6.31 /
+*                    7.49 dB (tt / ss / ff; 8.08 / 6.26 / 8.17 with 36 ohm), at code 0 -1.67 / -2.35 /
+*                    -1.44 dB; largest step 1.65 / 1.63 / 1.57 dB; return loss 10.45 / 10.36 / 10.40
+*                    dB; pads' impedance at every calibration seed's code 48.89 .. 51.38 / 48.62 ..
+*                    50.64 / 49.24 .. 51.21 ohm
 *
 .subckt predrv in_p in_n vbn out_p out_n vdd vss
 * Junction estimate (docs/blocks.md): per fin 27 nm x 34 nm of diffusion; totals for N fins.
@@ -105,15 +111,15 @@ N1t t1 vbn vss vss nmos_slvt l=20n nfin=180 adej={180*fa} asej={180*fa} pdej={2*
 R1p vdd o1_p {150*res_scale}
 R1n vdd o1_n {150*res_scale}
 
-* Stage 3: 11 mA (880 tail fins); 30 ohm x 11 mA = 0.33 V. The load resistor is set by the load's time
+* Stage 3: 11 mA (880 tail fins); 32 ohm x 11 mA = 0.35 V. The load resistor is set by the load's time
 * constant and by dcdrv's tail headroom (header): the booster's filters and the DC driver's gates
 * load this node with about 100 fF and 180 ohm at 12.5 GHz, and 36 ohm kept the 12.5 GHz swing at
-* about 85 % of the DC swing; 30 ohm keeps dcdrv's tail out of the deepest triode at each crossing.
+* about 85 % of the DC swing; 32 ohm keeps dcdrv's tail out of the deepest triode at each crossing.
 N2a out_n o1_p t2 vss nmos_slvt l=20n nfin=880 adej={880*fa} asej={880*fa} pdej={2*(880*fp+gp0)} psej={2*(880*fp+gp0)}
 N2b out_p o1_n t2 vss nmos_slvt l=20n nfin=880 adej={880*fa} asej={880*fa} pdej={2*(880*fp+gp0)} psej={2*(880*fp+gp0)}
 N2t t2 vbn vss vss nmos_slvt l=20n nfin=880 adej={880*fa} asej={880*fa} pdej={2*(880*fp+gp0)} psej={2*(880*fp+gp0)}
-R2p vdd out_p {30*res_scale}
-R2n vdd out_n {30*res_scale}
+R2p vdd out_p {32*res_scale}
+R2n vdd out_n {32*res_scale}
 
 * Wire loads: every internal net and both outputs.
 Cw_o0_p o0_p vss {0.15f*wire_scale}

@@ -731,6 +731,16 @@ Transistors (schematic) unless marked; scratch runs of 2026-12-20 on the commits
     and with 20 ohm in series with 1 pF 9.88 dB at ff) and took the boost at code 0 to +0.13 and
     +0.24 dB at ff: not kept. Fix: predrv's last stage loads 36 -> 30 ohm, the same current with a
     smaller swing and a shallower dip: the lane at ss 106.1 mV, the model 14.0 % above it (32 ohm:
-    104.9 mV and 19.8 %); the blocks rows hold at every corner (boost at code 7 at ss 6.24 dB,
+    104.9 mV and 19.8 %); the blocks rows held at every corner (boost at code 7 at ss 6.24 dB,
     return loss 10.36 dB; scratch runs of 2026-12-20). The isolated-step model still reads high at
-    ss while the driver compresses; the headroom item in signoff/pending stays.
+    ss while the driver compresses; the headroom item in signoff/pending stays. Note 123 took it
+    to 32 ohm.
+123. **30 ohm on predrv's last stage broke the lane at ff.** The CI run of dc169d7 (stopped once it
+    printed it) read the lane at ff at 93.9 mV against 164.4 with 36 ohm, the model 23.4 % above it
+    (the lane's own best linear fit 108.1 mV, its residual 12 mV rms against 2 to 4 elsewhere): a
+    second compression that the lane stage at ff, not run before that CI, would have shown. Lane
+    stages at ff with 32, 33 and 34 ohm read 140.9, 151.4 and 156.6 mV, the model within 1.0, 0.8
+    and 0.2 %; at ss 34 ohm read 102.4 mV and 24.1 % (scratch runs of 2026-12-20, transistors). Fix:
+    32 ohm, the one value of these that holds the agreement at ss (19.8 %) and ff; the margin at ss
+    is 0.2 %. The cause at ff (the smaller swing against the booster inverters' switching point is
+    the first suspect) is not probed.
