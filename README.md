@@ -83,11 +83,13 @@ On a fresh machine with the tools below (ngspice 45, Icarus Verilog, Yosys, the 
 about 2.7 minutes, then the lane deck 618 s on one core (15.98 ns simulated, PRBS7 at the far end from
 2.28 ns, 254 bits counted from 5.72 ns; 0 errors, eye height 125.6 mV).
 
-Run times in the CI run behind the figures below (the CI run of 29bba93, 8 cores, CI alone on the
-machine; every bench's wall and CPU are in the Sign-off section's cost table):
-- The tests: 1.4 minutes. signoff's spec stage: 30.5 minutes, eight corner runs at a time and never
-  more simulators at once than CPUs (bandboost.slots). Its faults stage: 12.2 minutes, the four faults
-  side by side. The whole CI: 44.3 minutes.
+Run times in the CI run behind the figures below (the CI run of 320fa18, 8 cores, CI alone on the
+machine; the Sign-off section's cost table is that of the CI run of 29bba93; this run's: blocks
+885 to 901 CPU-s a corner, corrector 2,655 to 2,934, lane 936 to 959, logic 515, flow 1,053; the
+faults 1,118, 1,052, 576 and 1,136):
+- The tests: 1.9 minutes. signoff's spec stage: 37.1 minutes, eight corner runs at a time and never
+  more simulators at once than CPUs (bandboost.slots). Its faults stage: 12.9 minutes, the four faults
+  side by side. The whole CI: 52.3 minutes, 19,449 CPU-s.
 - The blocks stage: 16 to 18 minutes a corner (the calibration with no mismatch and its five seeds,
   eight full boost runs at a 2 ps step, the driver's block benches, the output impedance at every
   seed's code), 769 to 813 CPU-s.
@@ -96,7 +98,7 @@ machine; every bench's wall and CPU are in the Sign-off section's cost table):
 - The lane stage: 20 to 29 minutes a corner beside the other benches, about 810 to 910 CPU-s.
 - The logic bench: 8 minutes (its own short block runs at three corners, then 17 Icarus cases). The
   flow bench: 13 minutes.
-- A machine of 2 cores would take about 2.4 hours (the total CPU over 2), past CI's 120 minutes, and
+- A machine of 2 cores would take about 2.7 hours (the total CPU over 2, 162 minutes), past CI's 120 minutes, and
   the specification's aim of 30 minutes is not met on 8 cores either (signoff/pending, ci_aim).
 
 ## Results
@@ -104,12 +106,11 @@ machine; every bench's wall and CPU are in the Sign-off section's cost table):
 Every figure below names its source. "Transistors" means schematic: ngspice on the ASAP7 models, with
 estimated junction areas and wire loads, no layout. "Model" means bandboost.model on the driver's
 transistor step responses. Unless a line says otherwise, every figure comes from `signoff run
-signoff/bandboost.toml`, run by `.ci/run` from a clean clone of commit 29bba93 with an empty HOME on
-2026-12-20 (call it the CI run of 29bba93): 963 tests passed, then **SIGNOFF FAIL**: the spec stage
-passed 25 of 27 rows in 30.5 minutes, with the UI spread missed at ss (on the pending list) and the
-model's agreement with the transistor lane missed at ss (not on it: failure note 121); the faults stage
-caught all four faults in 12.2 minutes; the whole CI took 44.3 minutes and 17,361 CPU-s (4.82
-CPU-hours). It is not signed off. The stretch rows are printed and gate nothing (one met, one missed).
+signoff/bandboost.toml`, run by `.ci/run` from a clean clone of commit 320fa18 with an empty HOME on
+2026-12-20 (call it the CI run of 320fa18): 963 tests passed, then **SIGNOFF OPEN** (CI passes; not
+signed off): the spec stage passed 26 of 27 rows in 37.1 minutes, with the UI spread missed at ss (on
+the pending list); the faults stage caught all four faults in 12.9 minutes; the whole CI took 52.3
+minutes and 19,449 CPU-s (5.40 CPU-hours). Only SIGNOFF PASS is signed off. The stretch rows are printed and gate nothing (one met, one missed).
 The codes were found in that run, and none is set by
 hand:
 
@@ -139,43 +140,43 @@ hand:
 
 | row | limit | tt | ss | ff | source | met? |
 |---|---|---|---|---|---|---|
-| codes (termination, boost) | | 15, 5 | 25, 6 | 7, 6 | logic on model | |
-| termination codes on the calibration's mismatch seeds 1 to 5 | | 15 14 16 14 15 | 25 23 25 23 25 | 7 6 7 6 7 | logic on model | |
-| the lane stage's trims, phases 0 / 90 / 180 / 270 (the short corrector model, +4 ps) | | 16 / 11 / 17 / 11 | 16 / 12 / 17 / 12 | 16 / 9 / 17 / 9 | logic on model | |
+| codes (termination, boost) |  | 15, 5 | 25, 6 | 7, 6 | logic on model |  |
+| termination codes on the calibration's mismatch seeds 1 to 5 |  | 15 14 16 14 15 | 25 23 25 23 25 | 7 6 7 6 7 | logic on model |  |
+| the lane stage's trims, phases 0 / 90 / 180 / 270 (the short corrector model, +4 ps) |  | 16 / 11 / 17 / 11 | 16 / 12 / 17 / 12 | 16 / 9 / 17 / 9 | logic on model |  |
 | PRBS7 errors at the far end, bits compared | 0 in at least 254 | 0 in 254 | 0 in 254 | 0 in 254 | transistors | yes |
-| far-end eye height (mV, at the 0 V threshold) | at least 35 at ss | 129.6 | 98.8 | 164.4 | transistors | yes |
-| far-end eye width (UI, at the 0 V threshold) | at least 0.40 at ss | 0.918 | 0.825 | 0.892 | transistors | yes |
-| energy per bit, every supply (pJ/bit) | at most 2.0 at tt | 0.861 | 0.773 | 1.078 | transistors | yes |
-| model's far-end eye height (mV), same bits and codes | | 130.7 | 129.8 | 165.1 | model | |
-| model against transistors, eye height (%) | at most 20 | 0.88 | **31.46** | 0.44 | both | **no, at ss** |
-| DC swing into 100 ohm at the pad (mVppd) | at least 300 at ss | 321.9 | 312.3 | 328.0 | transistors | yes |
-| output impedance of each side (ohm), least and most of 24 values: both pads, both data states, the nominal code and every seed's code | 47 to 53 | 48.92, 51.38 | 48.70, 50.64 | 49.27, 51.21 | transistors | yes |
-| differential return loss, 0.1 to 6.25 GHz (dB), both data states | at least 10 | 10.46 | 10.36 | 10.41 | transistors | yes |
-| mode conversion, differential to common (dB) | | -43.3 | -44.2 | -41.8 | transistors | |
-| boost at 12.5 GHz over 781 MHz, code 0 (dB) | at most 0 | -1.65 | -2.37 | -1.37 | transistors | yes |
-| boost at code 7 (dB) | at least 6 | 8.08 | 6.26 | 8.17 | transistors | yes |
-| largest boost step (dB) | at most 2 | 1.69 | 1.69 | 1.71 | transistors | yes |
-| smallest boost step (dB) | at least 0 | 1.10 | 0.86 | 0.68 | transistors | yes |
-| UI spread after correction (ps), worst of 5 mismatch seeds x +-4 ps (10 values each), mux4 drawn | at most 3 | 2.13 | **3.05** | 2.23 | transistors | **no, at ss (pending)** |
-| the pad's UI spread in the driver's boost runs (ps; exact quadrature, trims at 16, the chosen code) | | 0.08 | 0.11 | 0.06 | transistors | |
+| far-end eye height (mV, at the 0 V threshold) | at least 35 at ss | 122.8 | 104.9 | 140.9 | transistors | yes |
+| far-end eye width (UI, at the 0 V threshold) | at least 0.40 at ss | 0.897 | 0.860 | 0.889 | transistors | yes |
+| energy per bit, every supply (pJ/bit) | at most 2.0 at tt | 0.873 | 0.784 | 1.087 | transistors | yes |
+| model's far-end eye height (mV), same bits and codes |  | 124.0 | 125.7 | 142.3 | model |  |
+| model against transistors, eye height (%) | at most 20 | 0.98 | 19.79 | 0.99 | both | yes |
+| DC swing into 100 ohm at the pad (mVppd) | at least 300 at ss | 322.0 | 312.8 | 328.0 | transistors | yes |
+| output impedance of each side (ohm), least and most of 24 values: both pads, both data states, the nominal code and every seed's code | 47 to 53 | 48.89, 51.38 | 48.62, 50.64 | 49.24, 51.21 | transistors | yes |
+| differential return loss, 0.1 to 6.25 GHz (dB), both data states | at least 10 | 10.45 | 10.36 | 10.40 | transistors | yes |
+| mode conversion, differential to common (dB) |  | -43.0 | -43.8 | -41.5 | transistors |  |
+| boost at 12.5 GHz over 781 MHz, code 0 (dB) | at most 0 | -1.67 | -2.35 | -1.44 | transistors | yes |
+| boost at code 7 (dB) | at least 6 | 7.77 | 6.31 | 7.49 | transistors | yes |
+| largest boost step (dB) | at most 2 | 1.65 | 1.63 | 1.57 | transistors | yes |
+| smallest boost step (dB) | at least 0 | 1.00 | 0.89 | 0.87 | transistors | yes |
+| UI spread after correction (ps), worst of 5 mismatch seeds x +-4 ps (10 values each), mux4 drawn | at most 3 | 2.16 | **3.05** | 2.38 | transistors | **no, at ss (pending)** |
+| the pad's UI spread in the driver's boost runs (ps; exact quadrature, trims at 16, the chosen code) |  | 0.08 | 0.11 | 0.07 | transistors |  |
 | logic bench: failures, cases, time-out cases (references outside the trim range), unknown bits after reset | 0, >= 6, >= 1, 0 | 0, 17, 2, 0 | | | Icarus on models | yes |
 | the logic's stock flow: violations, worst setup and hold slack (ns), word and serial periods (ns), derate (%) | 0, >= 0, >= 0, <= 1.28, <= 0.64, >= 5 | 0, +0.073, +0.021, 1.28, 0.64, 5 | | | standard cells, routed | yes |
-| return loss at 12.5 GHz (dB), stretch | at least 8 | 5.64 | 5.56 | 5.74 | transistors | no |
-| statistical-eye width at an estimated 1e-12 (UI), stretch | at least 0.25 at ss | 0.709 | 0.716 | 0.688 | model | yes |
-| statistical-eye height at an estimated 1e-12 (mV) | at least 35 at ss | 95.8 | 96.7 | 127.0 | model | yes |
+| return loss at 12.5 GHz (dB), stretch | at least 8 | 5.63 | 5.56 | 5.73 | transistors | no |
+| statistical-eye width at an estimated 1e-12 (UI), stretch | at least 0.25 at ss | 0.705 | 0.717 | 0.683 | model | yes |
+| statistical-eye height at an estimated 1e-12 (mV) | at least 35 at ss | 88.3 | 92.2 | 104.1 | model | yes |
 | PRBS31 through the model: bits, errors (an estimate) | | 1.0484 million, 0 | 1.0484 million, 0 | 1.0484 million, 0 | model | |
 
-Against the CI run of 78d82a0 every row moved, as the design did: the calibration is centred on the
-pad's impedance and judged at every mismatch seed (failure notes 116 to 119, termination codes one
-lower at every corner), the booster rests at a quarter of the DC tail instead of over 40 % and the
-pre-driver's tails carry their current (notes 109 to 114), the wide nets carry their wire loads, and
-mux4 is drawn in the UI spread's seeds and resized for it (notes 101 to 103). The block rows gained
-margin (boost at code 7 at ss 6.19 to 6.26 dB, DC swing 307.8 to 312.3 mVppd, the least output
-impedance 47.49 to 48.70 ohm, the statistical eye at ss 74.0 to 96.7 mV). Two rows are missed at ss:
-the UI spread (3.05 ps against 3; pending, with its attempts) and the model's agreement with the
-transistor lane, 31.5 % against at most 20 %: the lane's far-end eye at ss fell from 117.8 to 98.8 mV
-while the model's rose from 105.5 to 129.8 mV (failure note 121). That row was met before and is not
-on the pending list: CI fails on it.
+Against the CI run of 29bba93 one circuit changed: the pre-driver's last stage carries 32 ohm loads
+instead of 36, the same current with a smaller swing (failure notes 121 to 123). The DC driver's tail
+node follows the crossing level of its gates, and with 36 ohm it fell into triode at every crossing
+at ss, so the DC current sagged with the density of transitions: a compression that the driver's
+step responses, taken after 16 equal bits, do not show. The model then read the lane's eye at ss
+31.5 % high. With 32 ohm the lane at ss reads 104.9 mV (98.8 before) and the model 19.8 % above it,
+0.2 % inside the limit; 30 ohm gave 14.0 % at ss but took the lane at ff from 164.4 to 93.9 mV (23.4 %),
+and 34 ohm gave 24.1 % at ss. The lane's eye at ff fell from 164.4 to 140.9 mV and at tt from 129.6 to
+122.8, the boost at code 7 from 8.08 / 6.26 / 8.17 to 7.77 / 6.31 / 7.49 dB; every block row still
+holds. One row is missed, at ss: the UI spread, 3.05 ps against 3, on the pending list with its
+attempts.
 
 Notes on the table:
 
@@ -216,11 +217,12 @@ Notes on the table:
   clock generator and the bench model of the logic are not counted.
 
 Margins that are thin, all at ss:
+- The model's agreement with the transistor lane: 19.79 %, 0.21 % inside the limit of 20 %.
 - UI spread after correction: 3.05 ps, 0.05 ps over the 3 ps limit (seed 4, -4 ps; signoff/pending).
-- Boost at code 7: 6.26 dB, 0.26 dB over its limit.
+- Boost at code 7: 6.31 dB, 0.31 dB over its limit.
 - Return loss: 10.36 dB, 0.36 dB over its limit.
-- Output impedance: 48.70 ohm at the least of its 24 values, 1.70 ohm over 47.
-- DC swing: 312.3 mVppd, 12.3 over 300 (2.6 under it with the reference current 5 % low).
+- Output impedance: 48.62 ohm at the least of its 24 values, 1.62 ohm over 47.
+- DC swing: 312.8 mVppd, 12.8 over 300.
 
 The calibration's mismatch seeds are judged: `zout_ohm` is printed at the code the logic finds on each
 of the five seeds as well as at the nominal code (24 values a corner), and every value is within the
@@ -230,18 +232,18 @@ The boost at 12.5 GHz over 781.25 MHz, by code (transistors, the same run; dB):
 
 | code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| tt | -1.65 | -0.21 | 0.99 | 2.37 | 3.60 | 5.29 | 6.98 | 8.08 |
-| ss | -2.37 | -1.39 | -0.53 | 0.51 | 1.49 | 2.93 | 4.57 | 6.26 |
-| ff | -1.37 | 0.26 | 1.58 | 3.06 | 4.35 | 6.06 | 7.48 | 8.17 |
+| tt | -1.67 | -0.23 | 0.96 | 2.32 | 3.53 | 5.18 | 6.76 | 7.77 |
+| ss | -2.35 | -1.33 | -0.44 | 0.63 | 1.63 | 3.09 | 4.72 | 6.31 |
+| ff | -1.44 | -0.03 | 1.15 | 2.49 | 3.67 | 5.24 | 6.63 | 7.49 |
 
 The statistical-eye width at an estimated 1e-12 by code, from the model in the same run (UI; the model
 chooses the widest, the lower code on a tie):
 
 | code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0 | 0 | 0 | 0.361 | 0.564 | **0.709** | 0.689 | 0.627 |
-| ss | 0 | 0 | 0 | 0.102 | 0.438 | 0.665 | **0.716** | 0.645 |
-| ff | 0 | 0 | 0 | 0.339 | 0.538 | 0.686 | **0.688** | 0.657 |
+| tt | 0 | 0 | 0 | 0.326 | 0.543 | **0.705** | 0.691 | 0.633 |
+| ss | 0 | 0 | 0 | 0 | 0.421 | 0.654 | **0.717** | 0.649 |
+| ff | 0 | 0 | 0 | 0.195 | 0.461 | 0.656 | **0.683** | 0.661 |
 
 Where the power goes at tt (transistors; the driver's block bench `python3 benches/blocks/drv_bench.py
 prbs --corner tt --term-code 15`, PRBS7 through the driver fed by mux4 and the lane's clock path, a
@@ -257,8 +259,8 @@ driver at termination code 16, a scratch run of the same day; mW):
 | sum of these | 16.90 / 23.80 | 17.26 / 23.48 |
 
 mux4 (about 0.2 mW) and the clock buffers are not in that bench's split. The whole lane draws
-**0.861 pJ/bit at tt** (about 21.5 mW at 25 Gb/s, boost code 5), measured by the lane run of the CI run
-of 29bba93 (0.848 in the CI run of 78d82a0), against the aim of at most 0.65 pJ/bit (signoff/pending,
+**0.873 pJ/bit at tt** (about 21.8 mW at 25 Gb/s, boost code 5), measured by the lane run of the CI run
+of 320fa18 (0.861 in the CI run of 29bba93, 0.848 in that of 78d82a0), against the aim of at most 0.65 pJ/bit (signoff/pending,
 energy_aim): the pre-driver, 9.9 mW, was not sized down, because its load could not be cut without
 losing boost at code 7 at ss (failure notes 113 and 115).
 
@@ -293,7 +295,8 @@ The channel's loss (model, the line segments and loss cells that the lane simula
 ### Margins under mismatch, headroom and rest at the slow corner
 
 Figures from the blocks and corrector stages of the CI run of 29bba93 (transistors; the model where
-marked).
+marked), with the pre-driver's 36 ohm loads; the results table above gives the rows of the CI run of
+320fa18 (32 ohm), in which the least output impedance at ss is 48.62 ohm and the UI spread at ss 3.05 ps.
 
 **Output impedance at every calibration seed.** The blocks stage runs the calibration's five mismatch
 seeds (15 mV on every transistor line of cmp and rcal_rep, seeds 1 to 5) beside the calibration with no
@@ -386,7 +389,7 @@ the training sequence and its time-outs, every row at tt, ss and ff with its mar
 doubled-wire margins, energy per bit by supply, the boost and statistical-eye tables, the model's
 agreement, the bits simulated and the open items.
 
-The sheet of the CI run of 29bba93 was generated after that run, from its output folder, with the
+The sheet of the CI run of 320fa18 was generated after that run, from its output folder, with the
 sources as committed after it (the open items and the comments).
 
 What is not yet met or built is in [signoff/pending](signoff/pending), each item with its reason, and
