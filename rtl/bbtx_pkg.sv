@@ -3,6 +3,7 @@
 // Register bus: 32-bit registers at byte addresses (aligned to 4), on the word clock clk_word_o.
 // The full map, with every field and its reset value, is in bbtx_regs.sv.
 
+`timescale 1ns / 1ps
 `default_nettype none
 
 package bbtx_pkg;
@@ -45,3 +46,5 @@ package bbtx_pkg;
   localparam int unsigned ResolveCycles = 4;
 
 endpackage
+
+`default_nettype wire

@@ -10,6 +10,7 @@
 // While en_i is low the register is held at the seed, so the first word after en_i rises starts
 // the sequence from its beginning.
 
+`timescale 1ns / 1ps
 `default_nettype none
 
 module bbtx_prbs #(
@@ -51,3 +52,5 @@ module bbtx_prbs #(
   end
 
 endmodule
+
+`default_nettype wire

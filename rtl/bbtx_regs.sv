@@ -46,6 +46,7 @@
 // CTRL write whose idle bit is 0, so no training starts in idle; and while the sequencer is busy a
 // CTRL write cannot set idle, so idle never begins under a training (software sets it after done).
 
+`timescale 1ns / 1ps
 `default_nettype none
 
 module bbtx_regs (
@@ -270,3 +271,5 @@ module bbtx_regs (
   assign boost_applied_o = boost_out_q;
 
 endmodule
+
+`default_nettype wire

@@ -3,6 +3,7 @@
 // Every flop of a clock domain takes its asynchronous reset from this block's output, so that the
 // release of the reset is synchronous to that domain's clock.
 
+`timescale 1ns / 1ps
 `default_nettype none
 
 module bbtx_rst_sync (
@@ -26,3 +27,5 @@ module bbtx_rst_sync (
   assign rst_no = out_q;
 
 endmodule
+
+`default_nettype wire

@@ -42,6 +42,7 @@
 //
 // All counts are word cycles (1.28 ns) or comparator decisions.
 
+`timescale 1ns / 1ps
 `default_nettype none
 
 module bbtx_seq (
@@ -426,3 +427,5 @@ module bbtx_seq (
   assign state_o      = state_q;
 
 endmodule
+
+`default_nettype wire

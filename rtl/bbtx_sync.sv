@@ -3,6 +3,7 @@
 // The comparator outputs cal and pe change a fraction of a word cycle after their strobe, at a time
 // set by the analog circuit, not by a clock edge: two flops bring them into the word-clock domain.
 
+`timescale 1ns / 1ps
 `default_nettype none
 
 module bbtx_sync #(
@@ -29,3 +30,5 @@ module bbtx_sync #(
   assign q_o = sync_q;
 
 endmodule
+
+`default_nettype wire

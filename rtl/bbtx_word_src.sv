@@ -4,6 +4,7 @@
 // Each PRBS generator runs only while its mode is selected (and the lane is not idle); otherwise it
 // is held at its seed, so selecting a PRBS mode starts its sequence from the beginning.
 
+`timescale 1ns / 1ps
 `default_nettype none
 
 module bbtx_word_src (
@@ -69,3 +70,5 @@ module bbtx_word_src (
   assign word_o = word_q;
 
 endmodule
+
+`default_nettype wire
