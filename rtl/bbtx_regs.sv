@@ -23,7 +23,12 @@
 //                 [7] ovr_en     RW  0   1: the termination code is ovr_code and calibration is skipped
 //                 [12:8] code    R   16  the code applied to c0..c4 (terminations and replica)
 //   0x0C BOOST    [2:0] code     RW  0   the boost code the model chose
-//                 [6] valid      RW  0   set with code: the sequencer's boost step applies it
+//                 [6] valid      RW  0   set with code: the sequencer's boost step applies it. A
+//                                        code written before or during a training is that
+//                                        training's: a start clears valid unless BOOST was written
+//                                        after the last training ended, so a retraining waits for a
+//                                        new code (or times out to code 0) and valid reads 0 until
+//                                        it is written
 //                 [7] ovr_en     RW  0   1: code is applied at once, whatever the sequencer
 //                 [10:8] applied R   0   the code applied to b0..b2
 //   0x10 TRIM0    [4:0] ovr_code RW  16  delay trim of phase 0 (the reference), as TERM
@@ -105,6 +110,7 @@ module bbtx_regs (
   logic        term_ovr_en_q;
   logic [2:0]  boost_val_q;
   logic        boost_valid_q;
+  logic        boost_taken_q;   // BOOST not written since a training was busy: its code spent
   logic        boost_ovr_en_q;
   logic [3:0][4:0] trim_ovr_q;
   logic [3:0]  trim_ovr_en_q;
@@ -187,6 +193,7 @@ module bbtx_regs (
       term_ovr_en_q  <= 1'b0;
       boost_val_q    <= BoostSafeCode;
       boost_valid_q  <= 1'b0;
+      boost_taken_q  <= 1'b0;
       boost_ovr_en_q <= 1'b0;
       trim_ovr_q     <= {4{TrimMidCode}};
       trim_ovr_en_q  <= 4'b0000;
@@ -213,6 +220,14 @@ module bbtx_regs (
       if (wr_term) begin
         term_ovr_q    <= reg_wdata_i[4:0];
         term_ovr_en_q <= reg_wdata_i[7];
+      end
+      // BOOST.valid flags a code for one training. boost_taken_q: BOOST not written since the
+      // last cycle a training was busy, so the code it holds was that training's (its boost step
+      // applied it, or timed out without it). A start then clears valid; a BOOST write in the
+      // start's own cycle wins, and a write between trainings is kept for the next.
+      boost_taken_q <= !wr_boost && (boost_taken_q || busy_i);
+      if (start_o && boost_taken_q && !wr_boost) begin
+        boost_valid_q <= 1'b0;
       end
       if (wr_boost) begin
         boost_val_q    <= reg_wdata_i[2:0];

@@ -37,7 +37,9 @@
 //      skips it after.
 //   3. Boost code: the model's choice, written by software into BOOST with its valid bit. The step
 //      applies it as soon as valid is set; time-out: BoostLimit word cycles without it, which sets
-//      the boost flag and leaves code 0 (no boost).
+//      the boost flag and leaves code 0 (no boost). The register block clears valid at a start
+//      when its code was the last training's (bbtx_regs, BOOST.valid), so a retraining waits here
+//      for a new code.
 //   Then done. A step whose code is overridden in its register is skipped (no strobe).
 //
 // All counts are word cycles (1.28 ns) or comparator decisions.

@@ -55,6 +55,7 @@ module tb;
   localparam integer KindOrder    = 6;
   localparam integer KindResetMid = 7;
   localparam integer KindRegs     = 8;
+  localparam integer KindRetrain  = 9;
 
   localparam integer CkwHalfPs    = 320;      // ckw 1.5625 GHz
   localparam real    PeriodPs     = 160.0;    // the 6.25 GHz clock phases
@@ -393,11 +394,23 @@ module tb;
   logic [31:0] status, rd;
   integer polls;
 
+  // What software does with BOOST in the next training, and what it must end with: the case's
+  // BOOST_WRITE, BOOST_CODE and EXP_FLAGS, changed between trainings by the retrain case.
+  integer boost_write_now = BOOST_WRITE;
+  integer boost_code_now  = BOOST_CODE;
+  integer exp_flags_now   = EXP_FLAGS;
+  // The retrain case also reads BOOST at every poll (watch_valid): valid must read 1 once the
+  // training's code is written (before its start, or when the boost step waits) and 0 until then.
+  logic   watch_valid = 1'b0;
+  logic   boost_written;
+  integer valid_polls, valid_wrong, boost_wait_polls;
+  logic [31:0] boost_rd;
+
   task automatic start_training(input logic write_boost_first);
     reg_write(ASettle, {12'd0, 4'd2, PD_SETTLE_CYCLES[7:0], 8'd16});  // rounds 2, pd, rep as reset
     if (TERM_OVERRIDE >= 0) reg_write(ATerm, {24'd0, 1'b1, 2'd0, TERM_OVERRIDE[4:0]});
     if (TRIM0_OVERRIDE >= 0) reg_write(ATrim0, {24'd0, 1'b1, 2'd0, TRIM0_OVERRIDE[4:0]});
-    if (write_boost_first) reg_write(ABoost, {25'd0, 1'b1, 3'd0, BOOST_CODE[2:0]});
+    if (write_boost_first) reg_write(ABoost, {25'd0, 1'b1, 3'd0, boost_code_now[2:0]});
     word_cycle = 0;
     reg_write(ACtrl, 32'h0000_0001);  // start, out of idle (a start with idle 1 is refused), mode data
   endtask
@@ -406,15 +419,26 @@ module tb;
   task automatic wait_done(output logic ended);
     ended = 1'b0;
     polls = 0;
+    boost_written = (boost_write_now == 0);
+    valid_polls = 0;
+    valid_wrong = 0;
+    boost_wait_polls = 0;
     wait_word_cycles(8);
     while (!ended && polls < PollMax) begin
       wait_word_cycles(32);
       reg_read(AStatus, status);
       polls = polls + 1;
-      if (BOOST_WRITE == 1 && status[11:8] == 4'd10 && status[0]) begin
+      if (watch_valid) begin
+        reg_read(ABoost, boost_rd);
+        valid_polls = valid_polls + 1;
+        if (boost_rd[6] !== boost_written) valid_wrong = valid_wrong + 1;
+        if (status[11:8] == 4'd10 && status[0]) boost_wait_polls = boost_wait_polls + 1;
+      end
+      if (boost_write_now == 1 && !boost_written && status[11:8] == 4'd10 && status[0]) begin
         // the sequencer waits in its boost step: software writes the model's code now
         wait_word_cycles(100);
-        reg_write(ABoost, {25'd0, 1'b1, 3'd0, BOOST_CODE[2:0]});
+        reg_write(ABoost, {25'd0, 1'b1, 3'd0, boost_code_now[2:0]});
+        boost_written = 1'b1;
       end
       if (!status[0]) ended = 1'b1;
     end
@@ -424,13 +448,16 @@ module tb;
     return (got >= want - tol) && (got <= want + tol);
   endfunction
 
-  // Train and check every code and flag against the case's expectations.
+  // Train and check every code and flag against the case's expectations. The first training of a
+  // case prints the figures under their own names (term_code, flags, ...); a later one (the retrain
+  // case's) prints its boost code, flags and cycles under its tag.
+  logic figures_printed = 1'b0;
   task automatic train_and_check(input [8*24-1:0] tag);
     logic ended;
     logic [4:0] flags;
     logic [31:0] term_r, boost_r, t0_r, t90_r, t180_r, t270_r, cycles_r;
     integer want;
-    start_training(BOOST_WRITE == 0);
+    start_training(boost_write_now == 0);
     wait_done(ended);
     check("training_ends", ended, "STATUS.busy falls within the poll limit");
     reg_read(AStatus, status);
@@ -444,7 +471,7 @@ module tb;
     flags = status[6:2];
     check("done", status[1] === 1'b1 && status[0] === 1'b0, "STATUS done 1, busy 0");
     if (CHECK_CODES != 0) begin
-      check("flags", flags === EXP_FLAGS[4:0], "time-out flags {boost,t270,t180,t90,term} as expected");
+      check("flags", flags === exp_flags_now[4:0], "time-out flags {boost,t270,t180,t90,term} as expected");
     end
     check("pins_match_registers", term_r[12:8] === term_code && boost_r[10:8] === boost_code &&
           t0_r[12:8] === trim0 && t90_r[12:8] === trim90 && t180_r[12:8] === trim180 &&
@@ -458,36 +485,43 @@ module tb;
     check("comparators_synchronised", sync_mismatches == 0 && sync_edges > 0,
           "the sequencer sees cal and pe through two word-clock flops");
     if (CHECK_CODES != 0) begin
-      if (EXP_FLAGS[0]) check("term_code", term_code === 5'd16, "time-out leaves mid-code 16");
+      if (exp_flags_now[0]) check("term_code", term_code === 5'd16, "time-out leaves mid-code 16");
       else check("term_code", term_code === EXP_TERM[4:0], "the code the replica table and the offset predict");
       check("trim0_reference", trim0 === 5'd16, "phase 0 is the reference at mid-code");
-      if (EXP_FLAGS[1]) check("trim90", trim90 === 5'd16, "time-out leaves mid-code 16");
+      if (exp_flags_now[1]) check("trim90", trim90 === 5'd16, "time-out leaves mid-code 16");
       else check("trim90", near(trim90, EXP_TRIM90, CODE_TOL), "within one code of the model's best");
-      if (EXP_FLAGS[2]) check("trim180", trim180 === 5'd16, "time-out leaves mid-code 16");
+      if (exp_flags_now[2]) check("trim180", trim180 === 5'd16, "time-out leaves mid-code 16");
       else check("trim180", near(trim180, EXP_TRIM180, CODE_TOL), "within one code of the model's best");
-      if (EXP_FLAGS[3]) check("trim270", trim270 === 5'd16, "time-out leaves mid-code 16");
+      if (exp_flags_now[3]) check("trim270", trim270 === 5'd16, "time-out leaves mid-code 16");
       else check("trim270", near(trim270, EXP_TRIM270, CODE_TOL), "within one code of the model's best");
-      want = EXP_FLAGS[4] ? 0 : EXP_BOOST;
+      want = exp_flags_now[4] ? 0 : boost_code_now;
       check("boost_code", boost_code === want[2:0], "the model's code, or 0 on its time-out");
     end
-    $display("FIGURE term_code %0d", term_code);
-    $display("FIGURE trim0 %0d", trim0);
-    $display("FIGURE trim90 %0d", trim90);
-    $display("FIGURE trim180 %0d", trim180);
-    $display("FIGURE trim270 %0d", trim270);
-    $display("FIGURE boost_code %0d", boost_code);
-    $display("FIGURE flags %0d", flags);
-    $display("FIGURE flag_term %0d", flags[0]);
-    $display("FIGURE flag_trim90 %0d", flags[1]);
-    $display("FIGURE flag_trim180 %0d", flags[2]);
-    $display("FIGURE flag_trim270 %0d", flags[3]);
-    $display("FIGURE flag_boost %0d", flags[4]);
-    $display("FIGURE cycles %0d", cycles_r);
-    $display("FIGURE cal_strobes %0d", cal_strobes);
-    $display("FIGURE pe_strobes %0d", pe_strobes);
-    $display("FIGURE pe_strobes_sel3 %0d", pe_strobes_sel3);
-    $display("FIGURE sync_mismatches %0d", sync_mismatches);
-    $display("FIGURE ui_spread_ps %0.4f", ui_spread_ps());
+    if (figures_printed) begin
+      $display("FIGURE %0s_boost_code %0d", tag, boost_code);
+      $display("FIGURE %0s_flags %0d", tag, flags);
+      $display("FIGURE %0s_cycles %0d", tag, cycles_r);
+    end else begin
+      figures_printed = 1'b1;
+      $display("FIGURE term_code %0d", term_code);
+      $display("FIGURE trim0 %0d", trim0);
+      $display("FIGURE trim90 %0d", trim90);
+      $display("FIGURE trim180 %0d", trim180);
+      $display("FIGURE trim270 %0d", trim270);
+      $display("FIGURE boost_code %0d", boost_code);
+      $display("FIGURE flags %0d", flags);
+      $display("FIGURE flag_term %0d", flags[0]);
+      $display("FIGURE flag_trim90 %0d", flags[1]);
+      $display("FIGURE flag_trim180 %0d", flags[2]);
+      $display("FIGURE flag_trim270 %0d", flags[3]);
+      $display("FIGURE flag_boost %0d", flags[4]);
+      $display("FIGURE cycles %0d", cycles_r);
+      $display("FIGURE cal_strobes %0d", cal_strobes);
+      $display("FIGURE pe_strobes %0d", pe_strobes);
+      $display("FIGURE pe_strobes_sel3 %0d", pe_strobes_sel3);
+      $display("FIGURE sync_mismatches %0d", sync_mismatches);
+      $display("FIGURE ui_spread_ps %0.4f", ui_spread_ps());
+    end
   endtask
 
   // ---- word-stream checks ----
@@ -694,6 +728,50 @@ module tb;
         pe_strobes = 0;
         pe_strobes_unsettled = 0;
         train_and_check("retrain");
+      end
+
+      KindRetrain: begin : retrain
+        // BOOST.valid belongs to one training (bbtx_regs). A training with its code written before
+        // the start (BOOST_WRITE 0), then three retrainings on the same model, each checked as a
+        // training is, with BOOST read at every poll: (1) no new write before the start: valid reads
+        // 0 from the start, the boost step waits, and the code software then writes (another one)
+        // is applied; (2) no write at all: valid stays 0, the boost step times out to code 0;
+        // (3) a code written between trainings, before the start: kept, valid 1 throughout.
+        integer first_code, second_code;
+        first_code  = boost_code_now;
+        second_code = (first_code + 3) % 8;
+        if (second_code == 0) second_code = 1;
+        train_and_check("train");
+        reg_read(ABoost, rd);
+        check("valid_after_training", rd[6] === 1'b1 && rd[10:8] === first_code[2:0],
+              "BOOST.valid reads 1 after the training that applied its code");
+        watch_valid = 1'b1;
+        boost_write_now = 1;
+        boost_code_now = second_code;
+        train_and_check("retrain_asked");
+        check("retrain_valid_clear_until_written", valid_polls > 0 && valid_wrong == 0 && boost_wait_polls > 0,
+              "valid 0 from the start until the new code, the boost step waiting for it");
+        reg_read(ABoost, rd);
+        check("retrain_valid_after", rd[6] === 1'b1 && rd[10:8] === second_code[2:0],
+              "the new code applied, valid 1");
+        $display("FIGURE retrain_asked_valid_wrong_polls %0d", valid_wrong);
+        $display("FIGURE retrain_asked_boost_wait_polls %0d", boost_wait_polls);
+        boost_write_now = 2;
+        exp_flags_now = EXP_FLAGS | 16;
+        train_and_check("retrain_never");
+        check("retrain_never_valid_clear", valid_polls > 0 && valid_wrong == 0 && boost_wait_polls > 0,
+              "no code written: valid 0 throughout, the boost step waiting");
+        reg_read(ABoost, rd);
+        check("retrain_never_valid_after", rd[6] === 1'b0 && rd[10:8] === 3'd0,
+              "the boost step timed out: valid 0, code 0");
+        $display("FIGURE retrain_never_valid_wrong_polls %0d", valid_wrong);
+        boost_write_now = 0;
+        boost_code_now = first_code;
+        exp_flags_now = EXP_FLAGS;
+        train_and_check("retrain_written");
+        check("retrain_written_valid_kept", valid_polls > 0 && valid_wrong == 0,
+              "a code written before the start: valid 1 throughout");
+        $display("FIGURE retrain_written_valid_wrong_polls %0d", valid_wrong);
       end
 
       KindRegs: begin
