@@ -653,3 +653,116 @@ def test_a_synchroniser_on_the_wrong_edge_is_caught_near_the_edges(tmp_path, mon
     c = _stand_in_cases(_no_sel3_model())
     assert lb.simulate(c["train"], tmp_path / "a").failed() == []
     assert lb.simulate(c["timing"], tmp_path / "b").failed() == ["comparators_synchronised"]
+
+
+# ---------------------------------------------------------------- BOOST.valid over retrainings
+
+def _retrain_case():
+    import dataclasses
+
+    return dataclasses.replace(_stand_in_cases(_no_sel3_model())["train"], name="retrain_tt", kind="retrain")
+
+
+def test_retrain_case_passes_in_icarus(tmp_path):
+    _require_icarus()
+    r = lb.simulate(_retrain_case(), tmp_path / "sim")
+    assert r.failed() == [] and r.unknown == 0
+    f = r.figures
+    # the first training's code 4; the retraining asked for (4 + 3) % 8 = 7 gets 7, with no flag
+    assert (f["boost_code"], f["flags"]) == (4, 0)
+    assert (f["retrain_asked_boost_code"], f["retrain_asked_flags"]) == (7, 0)
+    # nothing written: the boost step's time-out (flag bit 4, 16) and code 0; then 4 written before
+    # the start is kept, with no flag
+    assert (f["retrain_never_boost_code"], f["retrain_never_flags"]) == (0, 16)
+    assert (f["retrain_written_boost_code"], f["retrain_written_flags"]) == (4, 0)
+    # the time-out waited its BoostLimit (4096 word cycles, the TIMEOUT register's reset value)
+    assert f["retrain_never_cycles"] > 4096 > f["retrain_asked_cycles"]
+    assert f["retrain_asked_valid_wrong_polls"] == 0 and f["retrain_asked_boost_wait_polls"] >= 1
+
+
+def test_a_sticky_boost_valid_is_caught(tmp_path, monkeypatch):
+    _require_icarus()
+    # valid never cleared at a start (as before): the retraining applies the old code at once
+    _slipped_rtl(tmp_path, monkeypatch, "bbtx_regs.sv", "      if (start_o && boost_taken_q && !wr_boost) begin\n",
+                 "      if (1'b0) begin\n")
+    r = lb.simulate(_retrain_case(), tmp_path / "sim")
+    failed = set(r.failed())
+    assert {"retrain_valid_clear_until_written", "retrain_never_valid_clear", "retrain_never_valid_after",
+            "boost_code", "flags"} <= failed, failed
+    assert r.figures["retrain_asked_boost_code"] == 4 and r.figures["retrain_never_flags"] == 0
+
+
+def test_boost_valid_cleared_at_every_start_is_caught(tmp_path, monkeypatch):
+    _require_icarus()
+    # the other way wrong: valid cleared at every start, so a code written before it is lost too
+    _slipped_rtl(tmp_path, monkeypatch, "bbtx_regs.sv", "      if (start_o && boost_taken_q && !wr_boost) begin\n",
+                 "      if (start_o && !wr_boost) begin\n")
+    r = lb.simulate(_retrain_case(), tmp_path / "sim")
+    failed = set(r.failed())
+    assert {"valid_after_training", "retrain_written_valid_kept", "boost_code", "flags"} <= failed, failed
+    assert r.figures["flags"] == 16 and r.figures["retrain_written_flags"] == 16
+
+
+# ---------------------------------------------------------------- the cases at every corner's model
+
+def _corner_models():
+    def table(cross, rref):
+        t = _replica(cross)
+        t.rref_ohm = rref
+        return t
+
+    out = {}
+    for corner in lb.CORNERS:
+        delays, det = stand_in(corner=corner)
+        out[corner] = lb.CornerModel(corner, {c: 50.0 for c in range(32)}, 13, _replica(12.5), 0.0, delays, det,
+                                     {"below": table(40.0, 25.0), "above": table(-5.0, 100.0)})
+    return out
+
+
+def test_cases_at_every_corner():
+    cases = lb.build_cases(_corner_models())
+    names = [c.name for c in cases]
+    assert len(names) == len(set(names)) == 30
+    for corner in lb.CORNERS:
+        for stem in ("train", "rref_below", "rref_above", "cal_stuck", "pe_stuck", "idle", "reset_mid"):
+            case = cases[names.index(f"{stem}_{corner}")]
+            # each on its own corner's model
+            assert case.corner == corner and case.corrector.corner == corner, case.name
+    assert set(lb.OUT_OF_RANGE_CASES) == {f"rref_{s}_{c}" for s in ("below", "above") for c in lb.CORNERS}
+    below = cases[names.index("rref_below_ff")]
+    assert below.exp_flags == 1 and below.vrep_v == _replica(40.0).vrep_v and below.exp_term == 16
+    assert cases[names.index("pe_stuck_ss")].exp_flags == 0b01110
+    assert cases[names.index("retrain_tt")].kind == "retrain" and cases[names.index("retrain_tt")].boost_write == 0
+
+
+def test_a_reference_inside_the_range_or_on_the_wrong_side_is_refused():
+    models = _corner_models()
+    inside = _replica(12.5)
+    inside.rref_ohm = 50.0
+    models["ss"].outside["above"] = inside             # crosses: not outside the trim range
+    with pytest.raises(lb.BenchError, match="above"):
+        lb.build_cases(models)
+    models = _corner_models()
+    o = models["tt"].outside
+    o["below"], o["above"] = o["above"], o["below"]    # the two tables swapped
+    with pytest.raises(lb.BenchError, match="below"):
+        lb.build_cases(models)
+    models = _corner_models()
+    del models["ff"].outside["below"]                  # a table missing
+    with pytest.raises(lb.BenchError):
+        lb.build_cases(models)
+
+
+def test_cases_side_by_side_keep_their_order_and_figures(tmp_path):
+    _require_icarus()
+    c = _stand_in_cases(_no_sel3_model())
+    cases = [c["stuck"], c["train"], c["below"]]
+    together = list(lb.simulate_all(cases, tmp_path / "a", workers=3))
+    alone = list(lb.simulate_all(cases, tmp_path / "b", workers=1))
+    assert [r.figures for r in together] == [r.figures for r in alone]
+    assert [r.figures["flags"] for r in together] == [1, 0, 1]
+    with pytest.raises(ValueError):                    # two cases of one name
+        list(lb.simulate_all([c["train"], c["train"]], tmp_path / "c"))
+    bad = lb.Case(name="bad", kind="nokind")
+    with pytest.raises(ValueError):                    # a case that fails stops the bench
+        list(lb.simulate_all([c["train"], bad, c["stuck"]], tmp_path / "d", workers=3))

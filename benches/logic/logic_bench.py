@@ -4,11 +4,15 @@
 
 Each case is one Icarus simulation of benches/logic/tb.sv and the RTL, with a parameter file
 (case_params.svh) and, for the PRBS cases, the reference words (expected.hex) written into the
-case's run folder. The bench prints, as `name = number`:
+case's run folder (build_cases lists them: training at each corner's model; the reference below and
+above the trim range, the two comparators stuck, electrical idle and a reset mid-training at each
+corner's model too; the boost code never written, the comparators' timing and BOOST.valid over
+retrainings at tt; the word streams and the registers). The bench prints, as `name = number`:
   failures             failed checks over every case (the tb's CHECK lines that read FAIL)
   cases                cases run to their end
-  timeout_flagged      the cases of a reference outside the trim range (below and above it) that
-                       ended in the termination's time-out flag with the safe code and no failed check
+  timeout_flagged      the cases of a reference outside the trim range (below and above it, at tt,
+                       ss and ff: OUT_OF_RANGE_CASES) that ended in the termination's time-out flag
+                       with the safe code and no failed check
   timeout_<case>       1 for each other time-out case (a stuck comparator, the boost code never
                        written) that ended in its flags, 0 if not: printed, not counted above
   unknown_after_reset  output bits X or Z while rst_ni is held low and after its release, every case
@@ -25,8 +29,8 @@ The models and where their numbers come from (each run recomputes them; nothing 
               printed figure only.
   replica     vrep and vhalf by code, rcal_bench.replica_table at the corner with the bench
               reference resistor (transistors, schematic), 50 ohm, and 25 and 100 ohm for the cases
-              whose reference lies outside the trim range; the comparator is the tb's model with
-              the input-referred offset of the cmp block with no mismatch, measured at the corner
+              whose reference lies outside the trim range (at each corner); the comparator is the
+              tb's model with the input-referred offset of the cmp block with no mismatch, measured at the corner
               (rcal_bench.cmp_offset_nominal, transistors). A training must end exactly on the code
               they predict (predicted_term_code: the lowest code whose vrep - vhalf exceeds the
               offset). The mismatch seeds' spread is the blocks stage's figure, not this bench's.
@@ -45,9 +49,10 @@ The models and where their numbers come from (each run recomputes them; nothing 
               SETTLE register's detector field from the measured time constant (pd_settle_cycles).
               This model is for the logic's loops; the trims' accuracy is judged at the pad by the
               UI spread (the corrector bench).
-Its cost is the block runs: at each of the three corners term and rcal, the short delay run and
-the detector alone, nine jobs in at most two processes (one ngspice each); the bench prints their
-wall time and its own as `logic:` lines.
+Its cost is the block runs: at each of the three corners term and rcal (with the two references
+outside the trim range), the short delay run and the detector alone, nine jobs in at most two
+processes (one ngspice each); then the cases, CASE_WORKERS Icarus runs at a time, a few CPU-s in
+all. The bench prints the block runs' wall time and its own as `logic:` lines.
 Under `signoff run` this is a no_corners bench: the block simulations of every corner write their
 own corner header from the limits file (SIGNOFF_HEADER and SIGNOFF_NETLIST, which name one corner,
 are set aside while they run), and each case line says which corner's model it used.
@@ -275,7 +280,8 @@ def filler_corrector() -> Corrector:
 BOOST_CODE = {"tt": 4, "ss": 6, "ff": 3}
 REP_TAU_NS = 2.0            # assumption: the replica node's settling time constant (ns)
 
-KIND = {"train": 1, "idle": 2, "pattern": 3, "prbs7": 4, "prbs31": 5, "order": 6, "reset_mid": 7, "regs": 8}
+KIND = {"train": 1, "idle": 2, "pattern": 3, "prbs7": 4, "prbs31": 5, "order": 6, "reset_mid": 7, "regs": 8,
+        "retrain": 9}
 # BOOST.valid written before start (0), when the sequencer waits in its boost step (1), never (2)
 BOOST_BEFORE, BOOST_WHEN_ASKED, BOOST_NEVER = 0, 1, 2
 FLAG_BITS = {"term_timeout": 0, "trim90_timeout": 1, "trim180_timeout": 2, "trim270_timeout": 3, "boost_timeout": 4}
@@ -663,6 +669,7 @@ class CornerModel:
     cal_offset_v: float  # the cmp block's input-referred offset with no mismatch (V), measured
     delays: object = None     # ShortDelays (or clock_path.PhaseDelays), no mismatch
     detector: object = None   # pd_bench.Detector, no mismatch
+    outside: dict = field(default_factory=dict)  # "below", "above": replica tables (out_of_range_tables)
 
     def corrector(self, quadrature_ps: float = QUADRATURE_ERROR_PS) -> Corrector:
         return corrector_model(self.delays, self.detector, quadrature_ps,
@@ -1187,7 +1194,8 @@ def detector_alone(folder: Path, corner: str, cmp_offset_v: float | None = None)
 
 
 def _first_models(folder: Path, corner: str):
-    """Term's Zout by code, the replica's table and the calibration comparator's offset at a corner."""
+    """Term's Zout by code, the replica's table, the calibration comparator's offset, and the
+    replica's tables against the references outside the trim range (out_of_range_tables) at a corner."""
     from benches.blocks import rcal_bench
     from benches.blocks import term_bench
 
@@ -1195,14 +1203,15 @@ def _first_models(folder: Path, corner: str):
         z = term_bench.zout(folder / corner / "term", corner)
         rep = rcal_bench.replica_table(folder / corner / "rcal", corner, RREF_OHM)
         vos = rcal_bench.cmp_offset_nominal(folder / corner / "rcal", corner, rep)
-    return z, rep, vos
+    return z, rep, vos, out_of_range_tables(folder, corner)
 
 
 def corner_models(folder: Path) -> dict[str, CornerModel]:
-    """Term's Zout, the replica's table, the calibration comparator's offset, and the corrector's
-    model at tt, ss and ff (transistors, ngspice, no mismatch): the logic's own short block runs,
-    three jobs a corner (term and rcal; the short clock-path delay run, short_delays; the detector
-    alone, detector_alone) in BLOCK_WORKERS processes, one ngspice each at a time."""
+    """Term's Zout, the replica's table (and its tables against the references outside the trim
+    range), the calibration comparator's offset, and the corrector's model at tt, ss and ff
+    (transistors, ngspice, no mismatch): the logic's own short block runs, three jobs a corner (term
+    and rcal; the short clock-path delay run, short_delays; the detector alone, detector_alone) in
+    BLOCK_WORKERS processes, one ngspice each at a time."""
     import concurrent.futures
 
     from benches.blocks import term_bench
@@ -1217,14 +1226,16 @@ def corner_models(folder: Path) -> dict[str, CornerModel]:
             blocks = {c: (jd[c].result(), jp[c].result()) for c in CORNERS}
     out = {}
     for corner in CORNERS:
-        z, rep, vos = first[corner]
+        z, rep, vos, outside = first[corner]
         delays, detector = blocks[corner]
-        out[corner] = CornerModel(corner, z, term_bench.code_nearest(z), rep, vos, delays, detector)
+        out[corner] = CornerModel(corner, z, term_bench.code_nearest(z), rep, vos, delays, detector, outside)
     return out
 
 
 def out_of_range_tables(folder: Path, corner: str = "tt") -> dict[str, object]:
-    """The replica against a reference below and above the trim range."""
+    """The replica against a reference below and above the trim range at the corner (two DC runs of
+    rcal_rep, about a CPU-s together). RREF_BELOW_OHM and RREF_ABOVE_OHM lie outside the range at
+    tt, ss and ff (build_cases refuses a table that is not)."""
     from benches.blocks import rcal_bench
 
     with own_corner_headers():
@@ -1252,16 +1263,34 @@ def predicted_term_code(replica, cal_offset_v: float) -> int:
 
 def _no_crossing(replica) -> bool:
     """True when vrep - vhalf keeps one sign over all 32 codes (no code can balance)."""
+    return _outside_side(replica) is not None
+
+
+def _outside_side(replica) -> str | None:
+    """Which side of the trim range the replica's reference lies: "below" when vrep - vhalf < 0 at
+    every code (the replica's lowest resistance, code 31, still above the reference: cal reads 0
+    throughout), "above" when it is > 0 at every code (code 0's resistance below it), None when some
+    code balances."""
     d = [v - h for v, h in zip(replica.vrep_v, _halves(replica))]
-    return all(x > 0 for x in d) or all(x < 0 for x in d)
+    if all(x < 0 for x in d):
+        return "below"
+    if all(x > 0 for x in d):
+        return "above"
+    return None
 
 
-# The cases whose reference resistor lies outside the trim range: timeout_flagged counts these alone
-# (the other time-outs, of a stuck comparator and of the boost code, print under their own names).
-OUT_OF_RANGE_CASES = ("rref_below_tt", "rref_above_tt")
+# The cases whose reference resistor lies outside the trim range, at every corner's model:
+# timeout_flagged counts these alone (the other time-outs, of a stuck comparator and of the boost
+# code, print under their own names).
+OUT_OF_RANGE_CASES = tuple(f"rref_{side}_{corner}" for corner in CORNERS for side in ("below", "above"))
 
 
-def build_cases(models: dict[str, CornerModel], outside: dict[str, object]) -> list[Case]:
+def build_cases(models: dict[str, CornerModel]) -> list[Case]:
+    """The bench's cases: training on each corner's model (and at tt with -4 ps of quadrature error);
+    at every corner's model the reference below and above the trim range, the two comparators
+    stuck, electrical idle and a reset mid-training; at tt alone the boost code never written, the
+    comparators' timing near the sampling edges and the retrainings of BOOST.valid (register logic
+    whose outcome no corner's model moves); then the word streams and the registers (no model)."""
     cases = []
 
     def training(name, corner, replica, about, quadrature_ps=QUADRATURE_ERROR_PS, **kw):
@@ -1286,24 +1315,31 @@ def build_cases(models: dict[str, CornerModel], outside: dict[str, object]) -> l
                  f"transistors at {corner}, +4 ps of quadrature error", boost_write=write)
     training("train_tt_minus4", "tt", models["tt"].replica,
              "training on the tt model with -4 ps of quadrature error", quadrature_ps=-QUADRATURE_ERROR_PS)
-    for side, table in outside.items():
-        if not _no_crossing(table):
-            raise BenchError(f"the reference of {table.rref_ohm:g} ohm is not {side} the trim range at tt")
-        training(f"rref_{side}_tt", "tt", table,
-                 f"reference {table.rref_ohm:g} ohm, {side} the trim range: replica from transistors at tt",
-                 exp_flags=1 << FLAG_BITS["term_timeout"])
-    training("cal_stuck_tt", "tt", models["tt"].replica, "calibration comparator that never toggles (tt model)",
-             cal_stuck=0, exp_flags=1 << FLAG_BITS["term_timeout"])
-    training("pe_stuck_tt", "tt", models["tt"].replica, "phase-error comparator that never toggles (tt model)",
-             pd_stuck=1, exp_flags=sum(1 << FLAG_BITS[f"trim{p}_timeout"] for p in (90, 180, 270)))
+    for corner in CORNERS:
+        rep = models[corner].replica
+        for side in ("below", "above"):
+            table = models[corner].outside.get(side)
+            if table is None or _outside_side(table) != side:
+                raise BenchError(f"the reference {side} the trim range at {corner}: "
+                                 + ("no table" if table is None else f"{table.rref_ohm:g} ohm is not {side} it"))
+            training(f"rref_{side}_{corner}", corner, table,
+                     f"reference {table.rref_ohm:g} ohm, {side} the trim range: replica from transistors at {corner}",
+                     exp_flags=1 << FLAG_BITS["term_timeout"])
+        training(f"cal_stuck_{corner}", corner, rep, f"calibration comparator that never toggles ({corner} model)",
+                 cal_stuck=0, exp_flags=1 << FLAG_BITS["term_timeout"])
+        training(f"pe_stuck_{corner}", corner, rep, f"phase-error comparator that never toggles ({corner} model)",
+                 pd_stuck=1, exp_flags=sum(1 << FLAG_BITS[f"trim{p}_timeout"] for p in (90, 180, 270)))
+        training(f"idle_{corner}", corner, rep, f"electrical idle after training ({corner} model)", kind="idle")
+        training(f"reset_mid_{corner}", corner, rep,
+                 f"reset in the middle of the termination search, then training again ({corner} model)",
+                 kind="reset_mid", reset_at_cycles=200)
     training("boost_timeout_tt", "tt", models["tt"].replica, "software never writes the boost code (tt model)",
              boost_write=BOOST_NEVER, exp_flags=1 << FLAG_BITS["boost_timeout"])
-    training("idle_tt", "tt", models["tt"].replica, "electrical idle after training (tt model)", kind="idle")
     training("cmp_timing_tt", "tt", models["tt"].replica,
              "comparators resolving within a ckw period of the edges that sample them (tt model)", cmp_timing=1)
-    training("reset_mid_tt", "tt", models["tt"].replica,
-             "reset in the middle of the termination search, then training again (tt model)", kind="reset_mid",
-             reset_at_cycles=200)
+    training("retrain_tt", "tt", models["tt"].replica,
+             "BOOST.valid over retrainings: cleared at a start unless written since the last training, "
+             "the boost step waiting or timing out (tt model)", kind="retrain")
     cases.append(Case(name="pattern", kind="pattern", n_words=PATTERN_WORDS, about="loopback pattern"))
     cases.append(Case(name="prbs7", kind="prbs7", n_words=PRBS_WORDS,
                       expected_words=prbs.words(prbs.prbs7(32 * PRBS_WORDS), 32),
@@ -1323,17 +1359,44 @@ def say(name: str, value: float) -> None:
         print(f"{name} = {int(value)}", flush=True)
 
 
-def run_cases(cases: list[Case], folder: Path) -> dict[str, int]:
-    """Simulate every case (printing its figures and failed checks) and return the bench's summary:
-    failures, cases, timeout_flagged (the cases of a reference outside the trim range, OUT_OF_RANGE_CASES,
-    that ended in their flag with no failed check), unknown_after_reset, each other time-out case as
-    timeout_<case> (1 when it ended in its flag), and term_off_zout_best_max (the largest |trained
-    termination code - the termination's own best code| over the cases that calibrate it)."""
+# The cases' Icarus runs, at most this many at once (one vvp each, single-threaded): the bench's
+# grant of three cores. The block runs before them keep to BLOCK_WORKERS.
+CASE_WORKERS = 3
+
+
+def simulate_all(cases: list[Case], folder: Path, workers: int = CASE_WORKERS):
+    """Each case's SimResult, in the cases' order, from simulate in up to `workers` threads (each
+    waits on its own iverilog and vvp); the first case that raises stops the rest (not yet begun)
+    and raises its error."""
+    import concurrent.futures
+
+    names = [c.name for c in cases]
+    if len(set(names)) != len(names):
+        raise ValueError(f"two cases of one name: {sorted(n for n in set(names) if names.count(n) > 1)}")
+    if workers <= 1:
+        for case in cases:
+            yield simulate(case, Path(folder) / case.name)
+        return
+    pool = concurrent.futures.ThreadPoolExecutor(max_workers=int(workers))
+    try:
+        jobs = [pool.submit(simulate, case, Path(folder) / case.name) for case in cases]
+        for job in jobs:
+            yield job.result()
+    finally:
+        pool.shutdown(wait=True, cancel_futures=True)
+
+
+def run_cases(cases: list[Case], folder: Path, workers: int = CASE_WORKERS) -> dict[str, int]:
+    """Simulate every case (simulate_all, up to `workers` at once; printing, in the cases' order, its
+    figures and failed checks) and return the bench's summary: failures, cases, timeout_flagged (the
+    cases of a reference outside the trim range, OUT_OF_RANGE_CASES, that ended in their flag with no
+    failed check), unknown_after_reset, each other time-out case as timeout_<case> (1 when it ended
+    in its flag), and term_off_zout_best_max (the largest |trained termination code - the
+    termination's own best code| over the cases that calibrate it)."""
     failures = cases_run = timeout_flagged = unknown = term_off_zout = 0
     other_timeouts: dict[str, int] = {}
-    for case in cases:
+    for case, result in zip(cases, simulate_all(cases, folder, workers)):
         print(f"logic: case {case.name}: {case.about}", flush=True)
-        result = simulate(case, Path(folder) / case.name)
         cases_run += 1
         failures += result.failures
         unknown += result.unknown
@@ -1348,7 +1411,7 @@ def run_cases(cases: list[Case], folder: Path) -> dict[str, int]:
                 timeout_flagged += flagged
             else:
                 other_timeouts[case.name] = flagged
-        if case.kind in ("train", "idle", "reset_mid") and case.zout_best >= 0 and "term_code" in result.figures \
+        if case.kind in ("train", "idle", "reset_mid", "retrain") and case.zout_best >= 0 and "term_code" in result.figures \
                 and not case.exp_flags & (1 << FLAG_BITS["term_timeout"]):
             off = int(result.figures["term_code"]) - case.zout_best
             say(f"case_{case.name}_term_less_zout_best", off)
@@ -1393,8 +1456,7 @@ def run_bench(out: Path) -> int:
         for p, code in zip((90, 180, 270), t):
             say(f"model_{corner}_trim{p}_best_code", code)
         say(f"model_{corner}_ui_spread_best_ps", ui_spread_ps(c, (MID_CODE, *t)))
-    outside = out_of_range_tables(out / "blocks")
-    cases = build_cases(models, outside)
+    cases = build_cases(models)
 
     summary = run_cases(cases, out / "sim")
     trace = out / "sim" / "train_ss" / "trace.csv"
