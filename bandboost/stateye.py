@@ -63,14 +63,44 @@ cursor of the sample together, so the tails of the jittered sample are
 on a phase grid of step at most sigma_j / 8, with w_i the Gaussian's probability of each step (to
 +-8 sigma_j); between the computed phases the tails are interpolated linearly in log T.
 
-Bathtub: BER(phi) = (T1(vth, phi) + T0(vth, phi)) / 2 at the threshold vth.                        (6)
+Deterministic jitter, as a dual-Dirac: the sampled phase is phi + tau + d, with d = -DJ/2 or +DJ/2
+with probability 1/2 each, independent of tau, the data and the noise (DJ peak to peak, s), so
+
+    T_dj(v, phi) = (T_j(v, phi - DJ/2) + T_j(v, phi + DJ/2)) / 2                                  (5b)
+
+(each term (5), the tails at phi +- DJ/2 + tau_i interpolated as in (5)). With DJ = 0, (5b) is (5).
+Where DJ comes from (the transmitter's four UIs after correction): the four UIs of the serialiser's
+clock phases have widths w_k = T + e_{k+1} - e_k (k = 0 .. 3, e_4 = e_0), e_k the k-th edge's error
+in position (s), and sum_k w_k = 4 T. With u_k = w_k - T (sum 0) and the spread s = max w - min w =
+max u - min u, every edge error differs from every other by at most s:
+
+    |e_j - e_i| <= s for all i, j                                                                  (9)
+
+Proof: e_j - e_i is a sum S of m cyclically consecutive u_k (m = 1, 2 or 3), and -S is the sum of the
+other 4 - m. Since the u_k sum to 0, max u >= 0 >= min u. m = 1: S = u_i <= max u <= s, and
+S >= min u >= -s. m = 3: S = -u_c (the one left out), so |S| <= max(max u, -min u) <= s. m = 2:
+S = u_a + u_b <= 2 max u and S = -(u_c + u_d) <= -2 min u, so S <= min(2 max u, -2 min u) <=
+max u - min u = s; the same for -S. So the edges' peak-to-peak error is at most the UI spread, and
+DJ = the UI spread is a conservative bound on it. (The dual-Dirac puts half the samples at each
+end of that range; the four edges may put three of four at one end, a factor 1.5 on that side's
+tail, which moves its contour by about 0.06 rms of the random jitter, 0.02 ps at 0.4 ps: the bound
+on the range, not the weights, is what (9) proves.)
+
+Bathtub: BER(phi) = (T1_dj(vth, phi) + T0_dj(vth, phi)) / 2 at the threshold vth.                   (6)
 Width at a target BER: the contiguous run of phases around the lowest BER where BER <= target,
 its ends where log BER, linear between grid phases, crosses log target; as a share of T. The
 sampling phase is the middle of that run.                                                          (7)
-Height at the threshold: v1 the largest v with T1_j(v) <= target, v0 the smallest v with
-T0_j(v) <= target (the inner contours), h(phi) = 2 min(v1 - vth, vth - v0); the height is the largest h
-over the phases (negative when the contours cross the threshold), searched at the three best
-phases without jitter, the phase of the lowest BER, and two phases either side of each.           (8)
+Height at the threshold, on the same BER measure: at a threshold v the measure (6) is
+(T1(v) + T0(v)) / 2, and at each inner contour of an open eye one tail alone is present (the other
+lies beyond the eye's opening), so the contour where (6) reaches the target is where that tail
+reaches 2 target: v1 the largest v with T1_dj(v) <= 2 target, v0 the smallest v with
+T0_dj(v) <= 2 target, h(phi) = 2 min(v1 - vth, vth - v0). For a lone level +-A with noise sigma,
+h = 2 (A - q sigma) with Q(q) = 2 target (q = 6.94 at 1e-12, not 7.03). Each contour counts its own
+tail alone: where the two are comparable at the threshold (an eye near closing, or closed) the
+height's zero lies where the larger tail is 2 target, the BER (6) there between the target and
+2 target. The height is the largest h over the phases (negative when the contours cross the
+threshold), searched at the three best phases without jitter, the phase of the lowest BER, and two
+phases either side of each.                                                                        (8)
 
 The inverse FFT leaves a round-off floor of about 1e-15 in the tails: BERs below it are not resolved.
 """
@@ -339,12 +369,25 @@ def jittered(values: np.ndarray, weights: np.ndarray) -> np.ndarray:
     return out
 
 
+def shifted(phases_s: np.ndarray, values: np.ndarray, at_s: np.ndarray) -> np.ndarray:
+    """values (P, ...) on the uniform grid phases_s, at the phases at_s: linear in log between grid
+    phases (as refine), held at the grid's ends (for tails; equation 5b's phi +- DJ/2)."""
+    logs = np.log(values)
+    step = phases_s[1] - phases_s[0]
+    pos = np.clip((np.asarray(at_s, dtype=float) - phases_s[0]) / step, 0.0, phases_s.size - 1)
+    lo = np.minimum(np.floor(pos).astype(int), phases_s.size - 2)
+    a = (pos - lo).reshape((-1,) + (1,) * (values.ndim - 1))
+    return np.exp((1 - a) * logs[lo] + a * logs[lo + 1])
+
+
 @dataclass(frozen=True, eq=False)
 class StatEye:
-    """The statistical eye at a target BER (equations 6 to 8).
+    """The statistical eye at a target BER (equations 6 to 8), with random jitter (5) and the
+    deterministic jitter's dual-Dirac (5b).
 
     width_ui: the width at the target (share of the UI, 0 when the target is met nowhere).
-    height_v: the height at the threshold (V, negative when closed): 2 min(v1 - vth, vth - v0).
+    height_v: the height at the threshold (V, negative when closed): 2 min(v1 - vth, vth - v0), the
+    contours where each tail reaches 2 target (8).
     opening_v: v1 - v0 at the phase of the height (V).
     best_phase_s: the sampling phase: the middle of the width, or where the eye is closed at the
     target, the phase of the lowest BER (s after the far-end UI start).
@@ -352,6 +395,7 @@ class StatEye:
     left_s, right_s: the ends of the width (s; both best_phase_s when closed).
     phases_s, ber: the bathtub of equation (6) on the fine phase grid.
     min_ber: the lowest BER over the phases (below about 1e-15 it is the numerics' round-off floor).
+    dj_s: the deterministic jitter, peak to peak (s), of (5b); rj_s the random jitter's rms (s).
     """
 
     width_ui: float
@@ -370,6 +414,12 @@ class StatEye:
     phases_s: np.ndarray = field(repr=False)
     ber: np.ndarray = field(repr=False)
     tails: Tails = field(repr=False)
+    dj_s: float = 0.0
+
+    @property
+    def open(self) -> bool:
+        """The eye is open at the target: the BER (6) at the threshold is at most the target at some phase."""
+        return self.min_ber <= self.target_ber
 
 
 def _crossing(x_in: float, x_out: float, y_in: float, y_out: float, y: float) -> float:
@@ -396,26 +446,27 @@ def width(phases_s: np.ndarray, ber: np.ndarray, target: float, ui_s: float) -> 
     return min((right_s - left_s) / ui_s, 1.0), left_s, right_s, best
 
 
-def contours(edges_v: np.ndarray, ones: np.ndarray, zeros: np.ndarray, target: float) -> tuple[float, float]:
-    """Equation (8)'s (v1, v0): where T1 (rising in v) and T0 (falling) cross the target, log-linear."""
-    above = np.nonzero(ones > target)[0]
+def contours(edges_v: np.ndarray, ones: np.ndarray, zeros: np.ndarray, level: float) -> tuple[float, float]:
+    """(v1, v0): where T1 (rising in v) and T0 (falling) cross `level`, log-linear; equation (8) takes
+    them at level = 2 target."""
+    above = np.nonzero(ones > level)[0]
     m = int(above[0])  # T1 at the grid's top edge is 1
-    v1 = edges_v[0] if m == 0 else _crossing(edges_v[m - 1], edges_v[m], ones[m - 1], ones[m], target)
-    above = np.nonzero(zeros > target)[0]
+    v1 = edges_v[0] if m == 0 else _crossing(edges_v[m - 1], edges_v[m], ones[m - 1], ones[m], level)
+    above = np.nonzero(zeros > level)[0]
     m = int(above[-1])  # T0 at the grid's bottom edge is 1
-    v0 = edges_v[-1] if m == zeros.size - 1 else _crossing(edges_v[m + 1], edges_v[m], zeros[m + 1], zeros[m], target)
+    v0 = edges_v[-1] if m == zeros.size - 1 else _crossing(edges_v[m + 1], edges_v[m], zeros[m + 1], zeros[m], level)
     return float(v1), float(v0)
 
 
-def _jittered_tail(log_tail, rows, lo, a, weights, target: float) -> np.ndarray:
-    """Equation (5) at one phase: sum_i w_i exp((1 - a_i) log T[lo_i] + a_i log T[lo_i + 1]).
+def _jittered_tail(log_tail, rows, lo, a, weights, level: float) -> np.ndarray:
+    """Equations (5) and (5b) at one phase: sum_i w_i exp((1 - a_i) log T[lo_i] + a_i log T[lo_i + 1]).
 
-    Computed only in the columns where the rows' least and greatest values straddle the target (and
+    Computed only in the columns where the rows' least and greatest values straddle `level` (and
     one column either side); elsewhere the least row's value stands (it is on the same side).
     """
     block = log_tail[rows]
     low, high = block.min(axis=0), block.max(axis=0)
-    cols = np.nonzero((low <= math.log(target)) & (high >= math.log(target)))[0]
+    cols = np.nonzero((low <= math.log(level)) & (high >= math.log(level)))[0]
     out = np.exp(low)
     if cols.size:
         c0, c1 = max(int(cols[0]) - 1, 0), min(int(cols[-1]) + 2, log_tail.shape[1])
@@ -424,54 +475,71 @@ def _jittered_tail(log_tail, rows, lo, a, weights, target: float) -> np.ndarray:
     return out
 
 
-def _height(edges_v, ones, zeros, target: float, threshold_v: float) -> tuple[float, float]:
-    """(h, v1 - v0) of equation (8) at one phase."""
-    v1, v0 = contours(edges_v, ones, zeros, target)
+def _height(edges_v, ones, zeros, level: float, threshold_v: float) -> tuple[float, float]:
+    """(h, v1 - v0) of equation (8) at one phase, the contours at `level` (2 target)."""
+    v1, v0 = contours(edges_v, ones, zeros, level)
     return 2 * min(v1 - threshold_v, threshold_v - v0), v1 - v0
 
 
+# The height's contours lie where each tail reaches this many times the target BER (8).
+CONTOUR_PER_TARGET = 2.0
+
+
 def stat_eye(c: Cursors, *, rj_s: float = 0.4e-12, noise_v: float = 0.5e-3, target_ber: float = 1e-12,
-             threshold_v: float = 0.0) -> StatEye:
-    """The statistical eye of the cursors with random jitter rj_s (s rms) and noise noise_v (V rms)."""
+             threshold_v: float = 0.0, dj_s: float = 0.0) -> StatEye:
+    """The statistical eye of the cursors with random jitter rj_s (s rms), deterministic jitter dj_s
+    (s peak to peak, the dual-Dirac of (5b)) and noise noise_v (V rms); equations (4) to (8)."""
     rj_s = _finite(rj_s, "rj_s")
     if rj_s < 0:
         raise ValueError(f"rj_s must not be negative, not {rj_s!r}")
+    dj_s = _finite(dj_s, "dj_s")
+    if dj_s < 0:
+        raise ValueError(f"dj_s must not be negative, not {dj_s!r}")
     target_ber = _positive(target_ber, "target_ber")
     if not target_ber < 0.5:
         raise ValueError(f"target_ber must be below 0.5, not {target_ber!r}")
+    level = CONTOUR_PER_TARGET * target_ber
     t = tails(c, noise_v, threshold_v)
     m_th = int(round((threshold_v - t.grid.x0_v) / t.grid.step_v))
     step = c.phase_step_s
     factor = 1 if rj_s == 0 else max(1, int(math.ceil(step / (rj_s / 8))))
     fine_step = step / factor
     weights = jitter_weights(fine_step, rj_s)
+    # (5b): the two Diracs at -DJ/2 and +DJ/2, each of weight 1/2 (one at 0 when DJ = 0)
+    diracs = (0.0,) if dj_s == 0 else (-0.5 * dj_s, 0.5 * dj_s)
     # Bathtub (6) on the fine grid.
     at_th = np.stack([t.ones[:, m_th], t.zeros[:, m_th]], axis=1)
     fine, at_fine = refine(c.phases_s, at_th, factor)
-    at_fine = jittered(at_fine, weights)
+    if dj_s > 0:
+        at_fine = sum(jittered(shifted(c.phases_s, at_th, fine + d), weights) for d in diracs) / len(diracs)
+    else:
+        at_fine = jittered(at_fine, weights)
     ber = 0.5 * (at_fine[:, 0] + at_fine[:, 1])
     w_ui, left, right, best = width(fine, ber, target_ber, c.ui_s)
-    # Height (8): first without jitter at every coarse phase, then with it (5) at the best few of
+    # Height (8): first without jitter at every coarse phase, then with it (5, 5b) at the best few of
     # those and the phase of the lowest BER, each with its neighbours.
     edges = t.grid.edges_v
     coarse_best = int(round((fine[best] - c.phases_s[0]) / step))
-    plain = np.array([_height(edges, t.ones[p], t.zeros[p], target_ber, threshold_v)[0] for p in range(c.phases_s.size)])
+    plain = np.array([_height(edges, t.ones[p], t.zeros[p], level, threshold_v)[0] for p in range(c.phases_s.size)])
     picks = set(np.argsort(plain)[-3:].tolist()) | {coarse_best}
     candidates = sorted({q for p in picks for q in range(p - 2, p + 3) if 0 <= q < c.phases_s.size})
     log_ones, log_zeros = np.log(t.ones), np.log(t.zeros)
     half = weights.size // 2
+    # every sample's offset from phi (coarse steps) and its weight: tau_i + d, w_i / (number of Diracs)
+    offsets = np.concatenate([np.arange(-half, half + 1) / factor + d / step for d in diracs])
+    all_weights = np.concatenate([weights / len(diracs)] * len(diracs))
     best_h, best_open, best_phase = -math.inf, -math.inf, float(c.phases_s[coarse_best])
     for p in candidates:
-        # The tails at phi_p + tau_i, tau_i = i fine_step, from the coarse grid (log-linear), held at the ends.
-        pos = np.clip(p + np.arange(-half, half + 1) / factor, 0, c.phases_s.size - 1)
+        # The tails at phi_p + tau_i + d from the coarse grid (log-linear), held at the ends.
+        pos = np.clip(p + offsets, 0, c.phases_s.size - 1)
         lo = np.minimum(np.floor(pos).astype(int), c.phases_s.size - 2)
         a = (pos - lo)[:, None]
         rows = np.arange(lo.min(), lo.max() + 2)
         # The jittered tail lies between the least and the greatest of the rows it averages, so its
-        # crossing of the target lies in the columns where those two straddle it.
-        one = _jittered_tail(log_ones, rows, lo, a, weights, target_ber)
-        zero = _jittered_tail(log_zeros, rows, lo, a, weights, target_ber)
-        h, opening = _height(edges, one, zero, target_ber, threshold_v)
+        # crossing of the contour's level lies in the columns where those two straddle it.
+        one = _jittered_tail(log_ones, rows, lo, a, all_weights, level)
+        zero = _jittered_tail(log_zeros, rows, lo, a, all_weights, level)
+        h, opening = _height(edges, one, zero, level, threshold_v)
         if h > best_h:
             best_h, best_open, best_phase = h, opening, float(c.phases_s[p])
     # The sampling phase: the middle of the width (the lowest BER, where the eye is open, lies at
@@ -481,4 +549,4 @@ def stat_eye(c: Cursors, *, rj_s: float = 0.4e-12, noise_v: float = 0.5e-3, targ
                    best_phase_s=float(centre), height_phase_s=best_phase, left_s=float(left),
                    right_s=float(right), min_ber=float(ber[best]), target_ber=target_ber, rj_s=rj_s,
                    noise_v=float(noise_v), threshold_v=float(threshold_v), ui_s=c.ui_s, phases_s=fine,
-                   ber=ber, tails=t)
+                   ber=ber, tails=t, dj_s=dj_s)
