@@ -10,17 +10,22 @@ The chain (SI units: V, s, Hz, ohm; impedances differential):
      channel's mixed-mode 2-port, Z_fe = 2 R / (1 + j 2 pi f R C), R = 50 ohm and C = 200 fF a side (3)
   -> far-end edge responses r(t) (0 to D) and f(t) (0 to -D): each pad edge's increments filtered by
      (1)(2) and summed again (the edges are steps; their increments have finite length)            (4)
-  -> cursors rho at each sampling phase and the statistical eye (bandboost.stateye)
+  -> cursors rho at each sampling phase (precursors out to the last above 1 % of the main cursor,
+     post-cursors until what is left is below 0.1 mV) and the statistical eye (bandboost.stateye) with
+     random jitter, the deterministic jitter as a dual-Dirac, and noise (Assumptions; the deterministic
+     jitter by corner, STATED_DJ_S, where the run measures none)
   -> widths at the target BER by code -> the code with the widest eye, the lower on a tie            (5)
+     and where no code's eye is open at the target (every width 0), the code of the lowest
+     estimated BER at its best phase (its BER floor), the lower on a tie, said in one line         (5b)
      or, where each code's responses cost a transistor run, by a climb (5a): from a few codes, the
-     widest so far (5) until both its neighbours are known; the same code as (5) over all codes
-     wherever the width rises to one peak (or plateau) and falls after it
+     best so far by (5b) until both its neighbours are known; the same code as (5b) over all codes
+     wherever the order of (5b) rises to one peak (or plateau) and falls after it
   -> on given bits: v(t) = v(b_-1) + sum_k [rise at k] r(t - kT) + [fall at k] f(t - kT)            (7)
      the lane's eye height from (7) by bandboost.eye.eye_from_bits at the 0 V threshold, and
      model_error_pct = |model - transistors| / transistors x 100
-  -> long runs: (7) sampled at the statistical eye's phase + tau_n, tau_n ~ N(0, 0.4 ps), plus
-     N(0, 0.5 mV) noise from a seeded generator, decided at 0 V and compared with the bits; the
-     error count is the model's estimate
+  -> long runs: (7) sampled at the statistical eye's phase + tau_n + d_n, tau_n ~ N(0, 0.4 ps) and
+     d_n = +-DJ/2 with probability 1/2 each, plus N(0, 0.5 mV) noise from a seeded generator, decided
+     at 0 V and compared with the bits; the error count is the model's estimate
 The booster is class AB and acts per transition, so the far end is the superposition of edge
 responses, rising edges with the rise step and falling with the fall step (bandboost.stateye (1)),
 not of one pulse. Treating the driver as a linear Thevenin source for the channel's reflections is
@@ -45,6 +50,11 @@ Command line (the driver's responses come from a run folder of benches/model_ben
 them in model_inputs.npz, or the driver benches are run at the corner in --run DIR, by default
 build/run/model/cli/C, which takes some minutes of ngspice):
     python3 -m bandboost.model --touchstone FILE --ports NP,NN,FP,FN --corner C [--inputs DIR | --run DIR]
+                               [--dj-ps DJ]
+It prints each code's width, height and whether its eye is open at the target (stat_eye_open_code_K),
+the chosen code, the deterministic jitter it assumed (model_dj_ps: the corner's stated figure unless
+--dj-ps gives one), and, where no code opens the eye, one line saying that the code of the lowest
+estimated BER was chosen (5b).
 """
 from __future__ import annotations
 
@@ -71,7 +81,8 @@ PROJECT_F_TOP_HZ = 200e9  # the project's channel is evaluated to here (its segm
 REACH_HZ = 25e9  # a Touchstone channel must reach this frequency
 CLOSE_UI = 2  # the pad steps are closed on their settled levels over their last 2 UI (6)
 MIN_RECORD_UI = 14  # a step must last this long after its edge
-PRECURSORS = 3  # cursors j = -3 .. -1: the edges after the sampled bit's
+PRECURSORS = 3  # the least span of precursors, j = -3 .. -1 (the edges after the sampled bit's), extended
+PRECURSOR_SHARE = 0.01  # while a precursor is above this share of the main cursor (precursor_count)
 INPUTS_FILE = "model_inputs.npz"  # the driver's responses in a run folder of benches/model_bench.py
 TAIL_V = 1e-4  # cursors are kept until the sum of every later one is below this (V), a fifth of the noise
 
@@ -110,12 +121,56 @@ class FarEndLoad:
 @dataclass(frozen=True)
 class Assumptions:
     """What the statistical eye and the long runs assume: random jitter (s rms), noise (V rms), the
-    target BER and the receiver's threshold (V)."""
+    target BER, the receiver's threshold (V), and the deterministic jitter dj_s (s peak to peak, the
+    dual-Dirac of bandboost.stateye (5b)) with where it came from. Assumptions() has no deterministic
+    jitter; corner_assumptions gives a corner's stated figure."""
 
     rj_s: float = 0.4e-12
     noise_v: float = 0.5e-3
     target_ber: float = 1e-12
     threshold_v: float = 0.0
+    dj_s: float = 0.0
+    dj_source: str = "none"
+
+    def __post_init__(self) -> None:
+        for name in ("rj_s", "dj_s"):
+            value = _real(getattr(self, name), name)
+            if value < 0:
+                raise ValueError(f"{name} must not be negative, not {value!r}")
+        if not _real(self.noise_v, "noise_v") > 0:
+            raise ValueError(f"noise_v must be positive, not {self.noise_v!r}")
+        if not 0 < _real(self.target_ber, "target_ber") < 0.5:
+            raise ValueError(f"target_ber must lie between 0 and 0.5, not {self.target_ber!r}")
+        _real(self.threshold_v, "threshold_v")
+
+    def describe(self) -> str:
+        """The assumptions in one phrase, as the benches and the command line print them."""
+        return (f"{self.rj_s * 1e12:g} ps rms random jitter, {self.dj_s * 1e12:g} ps peak-to-peak deterministic "
+                f"jitter (dual-Dirac; {self.dj_source}), {self.noise_v * 1e3:g} mV rms noise, threshold "
+                f"{self.threshold_v:g} V")
+
+
+# The deterministic jitter (peak to peak) the statistical eye assumes where a run has no corrector
+# (the blocks stage, whose stat_eye rows are judged, the lane stage's climb, benches/model_bench.py
+# and the command line): the worst seed's UI spread after correction (ui_spread_ps, the largest of
+# five mismatch seeds at +-4 ps of quadrature error) at each corner, which bounds the edges'
+# peak-to-peak position error (bandboost.stateye (9)). From the run below (transistors); update
+# these figures and the run's name when the corrector's figure moves (the corrector stage prints
+# its own worst seed's spread and the chosen code's eye with it).
+STATED_DJ_RUN = "the corrector stage of the clean-clone CI run of 320fa18, transistors"
+STATED_DJ_S = {"tt": 2.16e-12, "ss": 3.05e-12, "ff": 2.38e-12}
+
+
+def corner_assumptions(corner: str, dj_s: float | None = None, dj_source: str | None = None) -> Assumptions:
+    """The model's assumptions at a corner: the stated deterministic jitter of the corner
+    (STATED_DJ_S), or dj_s (s peak to peak) with dj_source saying where it came from."""
+    if dj_s is None:
+        if corner not in STATED_DJ_S:
+            raise ValueError(f"no stated deterministic jitter for corner {corner!r} (the corners are "
+                             f"{', '.join(STATED_DJ_S)}): give it")
+        return Assumptions(dj_s=STATED_DJ_S[corner],
+                           dj_source=f"the worst seed's UI spread after correction at {corner}, {STATED_DJ_RUN}")
+    return Assumptions(dj_s=dj_s, dj_source=dj_source or "given")
 
 
 # ---- Inputs ---------------------------------------------------------------------------------------
@@ -418,14 +473,45 @@ def cursor_count(fe: FarEnd, phases_s: np.ndarray, first: int = -PRECURSORS, tai
     return max(int(small[0]), 1 - first)
 
 
+def precursor_count(fe: FarEnd, phases_s: np.ndarray, share: float = PRECURSOR_SHARE) -> int:
+    """The span P of precursors (j = -P .. -1): at least PRECURSORS, and out to the earliest precursor
+    that is above `share` of the main cursor.
+
+    In the bits' basis (bandboost.stateye (2)), with no truncation: precursor j's size is
+    max over the phases of |c(j)| + |h(j)|, c(j) = g(j) - g(j - 1) the pulse response's precursor and
+    h(j) the booster's per-transition excess (V); the main cursor's amplitude is the pulse response's
+    largest main cursor over the phases, max c(0) (V). Every j from -1 back to the start of the edges'
+    record is checked (before it the edges are 0), so a precursor beyond a small one is found too.
+    Raises ValueError if the earliest precursor on record is still above the share (the record is too
+    short to bound the precursors)."""
+    phases_s = np.asarray(phases_s, dtype=float)
+    reach = int(math.floor((fe.t_ref_s + phases_s.min() - fe.t_s[0]) / fe.ui_s))  # j >= -reach lies on record
+    first = -max(reach, PRECURSORS)
+    rr, ff = cursor_values(fe, phases_s, first - 1, 2 - first)  # j = first - 1 .. 0
+    g, h = 0.5 * (rr - ff), 0.5 * (rr + ff)
+    c = np.diff(g, axis=1)  # c(j) for j = first .. 0 (c(0) without D)
+    main = float((c[:, -1] + (fe.v_one - fe.v_zero)).max())
+    size = (np.abs(c[:, :-1]) + np.abs(h[:, 1:-1])).max(axis=0)  # j = first .. -1
+    above = np.nonzero(size > share * main)[0]
+    if above.size == 0:
+        return PRECURSORS
+    earliest = first + int(above[0])
+    if int(above[0]) == 0 and reach >= PRECURSORS:
+        raise ValueError(f"code {fe.code}: a precursor {-earliest} UI before the main cursor is still above "
+                         f"{share:.0%} of it at the start of the edges' record")
+    return max(PRECURSORS, -earliest)
+
+
 def cursors(fe: FarEnd, *, phase_step_s: float | None = None, margin_s: float = 4e-12) -> stateye.Cursors:
-    """The statistical eye's cursors over phases -margin .. T + margin after t_ref (s)."""
+    """The statistical eye's cursors over phases -margin .. T + margin after t_ref (s): the precursors
+    of precursor_count, the post-cursors of cursor_count."""
     step = fe.dt_s if phase_step_s is None else _real(phase_step_s, "phase_step_s")
     count = int(math.floor((fe.ui_s + 2 * margin_s) / step + 1e-9)) + 1
     phases = -margin_s + step * np.arange(count)
-    k = cursor_count(fe, phases)
-    rr, ff = cursor_values(fe, phases, -PRECURSORS, k)
-    return stateye.Cursors(phases_s=phases, rise_v=rr, fall_v=ff, first=-PRECURSORS, v_zero=fe.v_zero,
+    first = -precursor_count(fe, phases)
+    k = cursor_count(fe, phases, first)
+    rr, ff = cursor_values(fe, phases, first, k)
+    return stateye.Cursors(phases_s=phases, rise_v=rr, fall_v=ff, first=first, v_zero=fe.v_zero,
                            v_one=fe.v_one, ui_s=fe.ui_s)
 
 
@@ -433,11 +519,15 @@ def cursors(fe: FarEnd, *, phase_step_s: float | None = None, margin_s: float = 
 
 
 def stat_eye_of(fe: FarEnd, assumptions: Assumptions = Assumptions(), *, phase_step_s: float | None = None) -> stateye.StatEye:
-    """The statistical eye of one code's far-end edges (bandboost.stateye, equations 1 to 7)."""
-    margin = max(4e-12, 10 * assumptions.rj_s)  # the jitter's reach beyond the UI
+    """The statistical eye of one code's far-end edges (bandboost.stateye, equations 1 to 8), with the
+    assumptions' random jitter, deterministic jitter (dual-Dirac, 5b) and noise."""
+    if not isinstance(assumptions, Assumptions):
+        raise ValueError(f"assumptions must be an Assumptions, not {type(assumptions).__name__}")
+    # the jitter's reach beyond the UI: the Diracs at +-DJ/2 and 10 rms of the random jitter about each
+    margin = max(4e-12, 10 * assumptions.rj_s + 0.5 * assumptions.dj_s)
     return stateye.stat_eye(cursors(fe, phase_step_s=phase_step_s, margin_s=margin), rj_s=assumptions.rj_s,
                             noise_v=assumptions.noise_v, target_ber=assumptions.target_ber,
-                            threshold_v=assumptions.threshold_v)
+                            threshold_v=assumptions.threshold_v, dj_s=assumptions.dj_s)
 
 
 def widest(widths_ui: Mapping[int, float]) -> int:
@@ -447,51 +537,88 @@ def widest(widths_ui: Mapping[int, float]) -> int:
     return min(widths_ui, key=lambda code: (-widths_ui[code], code))
 
 
+def _merit(code: int, width_ui: float, min_ber: float) -> tuple:
+    """The order of (5b): an open eye (width > 0) before any closed one; open eyes by width, closed
+    ones by their lowest BER; then the lower code. Smaller is better."""
+    if width_ui > 0:
+        return (0, -width_ui, code)
+    return (1, min_ber, code)
+
+
+def choose(widths_ui: Mapping[int, float], min_ber: Mapping[int, float]) -> int:
+    """Equation (5b): the code (5) picks where any code's eye is open at the target BER (width > 0);
+    where none is, the code of the lowest estimated BER at its best phase (the BER floor), the lower
+    code on a tie. ValueError on no codes, a code missing from either mapping, or a value that is
+    not finite (a width) or not in [0, 1] (a BER)."""
+    if not widths_ui:
+        raise ValueError("no widths to choose from")
+    if set(widths_ui) != set(min_ber):
+        raise ValueError(f"widths for codes {sorted(widths_ui)}, BERs for codes {sorted(min_ber)}")
+    for c in widths_ui:
+        w, b = float(widths_ui[c]), float(min_ber[c])
+        if not math.isfinite(w) or w < 0:
+            raise ValueError(f"code {c}: width {w} is not a finite share of the UI")
+        if not (math.isfinite(b) and 0 <= b <= 1):
+            raise ValueError(f"code {c}: BER {b} is not a probability")
+    return min(widths_ui, key=lambda c: _merit(c, float(widths_ui[c]), float(min_ber[c])))
+
+
 CLIMB_START = (5, 6)  # the climb's first codes (5a): where the project's channel puts its widest eye
 # (5 at tt and ff, 6 at ss: the blocks stage's exhaustive choice in the CI run of 7a2142b,
 # transistors' responses through the model), so that the climb ends after one code more (4 or 7):
 # three boost runs at every corner
 
 
-def climb(widths_of: Callable[[list[int]], Mapping[int, float]], start=CLIMB_START, codes=range(8)) -> tuple[int, dict[int, float]]:
-    """Equation (5a): the code of the widest eye found by a climb, and the widths it evaluated.
+def climb(evaluate: Callable[[list[int]], Mapping[int, tuple[float, float]]], start=CLIMB_START,
+          codes=range(8)) -> tuple[int, dict[int, tuple[float, float]]]:
+    """Equation (5a): the code a climb finds by (5b), and the (width_ui, min_ber) of every code it
+    evaluated.
 
-    widths_of(list of codes) returns those codes' widths (one call a round: the caller may run the
-    codes' simulations side by side). From `start`, each round evaluates the neighbours (code +-1,
-    within `codes`) of the widest code so far (5: of equal widths the lowest) that are not yet
-    known; the climb ends when both neighbours of that code are known. Where the width over the
-    codes rises to one peak or plateau and then falls, this is the code (5) picks from every code;
-    a second, separate peak beyond a lower code would be missed (the exhaustive choice of the blocks
-    stage runs every code). Raises ValueError on an empty or out-of-range start, a missing width or
-    one that is not finite."""
+    evaluate(list of codes) returns each code's (width at the target in UI, lowest estimated BER at
+    its best phase) (one call a round: the caller may run the codes' simulations side by side). From
+    `start`, each round evaluates the neighbours (code +-1, within `codes`) of the best code so far
+    by (5b) that are not yet known; the climb ends when both neighbours of that code are known. So it
+    climbs the width where an eye is open, and, where every eye it has seen is closed, the BER floor
+    downhill (towards the lower floor); an open eye outranks every closed one. Where that order over
+    the codes rises to one peak (or plateau) and then falls, this is the code (5b) picks from every
+    code; a second, separate peak beyond a worse code would be missed (the exhaustive choice of the
+    blocks stage runs every code). Raises ValueError on an empty or out-of-range start, a missing
+    code, or a width or BER that (5b) refuses."""
     codes = list(codes)
     first = sorted(set(int(c) for c in start))
     if not first or any(c not in codes for c in first):
         raise ValueError(f"the climb's start {list(start)} must be codes of {codes}")
-    known: dict[int, float] = {}
+    known: dict[int, tuple[float, float]] = {}
 
     def ask(which: list[int]) -> None:
-        got = widths_of(list(which))
+        got = evaluate(list(which))
         for c in which:
             if c not in got:
                 raise ValueError(f"no width for code {c}")
-            w = float(got[c])
-            if not math.isfinite(w):
-                raise ValueError(f"code {c}: width {w} is not finite")
-            known[c] = w
+            try:
+                w, b = (float(x) for x in got[c])
+            except (TypeError, ValueError):
+                raise ValueError(f"code {c}: {got[c]!r} is not a (width_ui, min_ber) pair") from None
+            if not (math.isfinite(w) and math.isfinite(b)):
+                raise ValueError(f"code {c}: width {w} or BER {b} is not finite")
+            known[c] = (w, b)
+
+    def best() -> int:
+        return choose({c: v[0] for c, v in known.items()}, {c: v[1] for c, v in known.items()})
 
     ask(first)
     while True:
-        best = widest(known)
-        need = [c for c in (best - 1, best + 1) if c in codes and c not in known]
+        top = best()
+        need = [c for c in (top - 1, top + 1) if c in codes and c not in known]
         if not need:
-            return best, known
+            return top, known
         ask(need)
 
 
 @dataclass(frozen=True)
 class Choice:
-    """The chosen code and every code's statistical eye (width in UI, height in V at the threshold)."""
+    """The chosen code and every code's statistical eye (width in UI, height in V at the threshold,
+    the lowest BER over the phases), by (5b)."""
 
     code: int
     corner: str
@@ -502,17 +629,41 @@ class Choice:
     eyes: dict[int, stateye.StatEye] = field(repr=False, compare=False)
     far_ends: dict[int, FarEnd] = field(repr=False, compare=False)
 
+    @property
+    def open_codes(self) -> dict[int, bool]:
+        """{code: the eye is open at the target BER (width > 0: the BER at the threshold is at most the
+        target at some phase)}."""
+        return {c: self.widths_ui[c] > 0 for c in sorted(self.widths_ui)}
+
+    @property
+    def closed(self) -> bool:
+        """No code's eye is open at the target: the code is the one of the lowest BER floor (5b)."""
+        return not any(self.open_codes.values())
+
+    def closed_line(self) -> str | None:
+        """The one line that says the choice fell to the lowest BER, or None where an eye is open."""
+        if not self.closed:
+            return None
+        c = self.code
+        return (f"closed eyes: no boost code of {', '.join(map(str, sorted(self.widths_ui)))} opens the eye at an "
+                f"estimated BER of {self.assumptions.target_ber:g}; code {c} is chosen, the one of the lowest "
+                f"estimated BER at its best phase ({self.min_ber[c]:.3g}, height {self.heights_v[c] * 1e3:.4g} mV)")
+
 
 def choose_code(responses: Mapping[int, StepResponse], zdd, corner: str, *,
                 channel: skrf.Network | ChannelOnGrid | None = None, load: FarEndLoad = FarEndLoad(),
-                assumptions: Assumptions = Assumptions(), ui_s: float = UI_S) -> Choice:
-    """The boost code with the widest statistical eye at the target BER (the lower code on a tie).
+                assumptions: Assumptions | None = None, ui_s: float = UI_S) -> Choice:
+    """The boost code by (5b): the widest statistical eye at the target BER (the lower code on a tie),
+    or, where no code's eye is open, the code of the lowest estimated BER.
 
     responses: the driver's steps by code; zdd: the pads' differential impedance, one for every code
-    or a dict by code (bandboost.model.impedance_function's forms); channel: None for the project's.
+    or a dict by code (bandboost.model.impedance_function's forms); channel: None for the project's;
+    assumptions: None for the corner's (corner_assumptions: its stated deterministic jitter).
     """
     if not responses:
         raise ValueError("no step responses")
+    if assumptions is None:
+        assumptions = corner_assumptions(corner)
     widths, heights, floors, stat, ends = {}, {}, {}, {}, {}
     for code in sorted(responses):
         step = responses[code]
@@ -521,8 +672,8 @@ def choose_code(responses: Mapping[int, StepResponse], zdd, corner: str, *,
         fe = far_end(step, impedance_for(zdd, code), channel=channel, load=load, ui_s=ui_s)
         e = stat_eye_of(fe, assumptions)
         widths[code], heights[code], floors[code], stat[code], ends[code] = e.width_ui, e.height_v, e.min_ber, e, fe
-    return Choice(code=widest(widths), corner=str(corner), widths_ui=widths, heights_v=heights, min_ber=floors,
-                  assumptions=assumptions, eyes=stat, far_ends=ends)
+    return Choice(code=choose(widths, floors), corner=str(corner), widths_ui=widths, heights_v=heights,
+                  min_ber=floors, assumptions=assumptions, eyes=stat, far_ends=ends)
 
 
 # ---- Waveforms on given bits ----------------------------------------------------------------------
@@ -611,6 +762,7 @@ class LongRun:
     rj_s: float
     noise_v: float
     seed: int
+    dj_s: float = 0.0  # the dual-Dirac's peak to peak (s)
 
     @property
     def ber_estimate(self) -> float:
@@ -618,32 +770,38 @@ class LongRun:
         return self.errors / self.bits
 
 
-JITTER_REACH = 10  # the long runs' jitter is clipped at 10 rms (+-4 ps at 0.4 ps rms: 8 phase steps of 0.5 ps)
+JITTER_REACH = 10  # the long runs' random jitter is clipped at 10 rms (+-4 ps at 0.4 ps rms: 8 phase steps of 0.5 ps)
 
 
 def long_run(fe: FarEnd, bits, phase_s: float, *, assumptions: Assumptions = Assumptions(), seed: int = 1,
              phase_step_s: float | None = None) -> LongRun:
-    """Errors over the bits: v_n = v(b_n) + sum_j rho(b_{n-j}, b_{n-j-1}; j) at phase_s + tau_n, plus noise.
+    """Errors over the bits: v_n = v(b_n) + sum_j rho(b_{n-j}, b_{n-j-1}; j) at phase_s + tau_n + d_n, plus noise.
 
-    tau_n ~ N(0, rj) and the noise ~ N(0, sigma_n) from numpy's default generator with the seed; v at
-    phase_s + tau_n is linear between the streams at phase_s + m dphi, |m| dphi <= 10 rms (tau is
-    clipped there). Decisions d_n = v_n > threshold. The first bits, as many as the cursors are long,
-    and the last three (precursors) are not counted.
+    tau_n ~ N(0, rj), the noise ~ N(0, sigma_n) and then (where DJ > 0) d_n = +-DJ/2 with probability
+    1/2 each, from numpy's default generator with the seed (with DJ = 0 the draws are those of a run
+    without it); v at phase_s + tau_n + d_n is linear between the streams at phase_s + m dphi,
+    |m| dphi <= 10 rms + DJ/2 (tau is clipped at 10 rms). Decisions d_n = v_n > threshold. The first
+    bits, as many as the cursors are long, and the last P (the precursors, precursor_count) are not
+    counted.
     """
     b = _bits(bits)
     step = fe.dt_s if phase_step_s is None else _real(phase_step_s, "phase_step_s")
-    streams = max(1, int(math.ceil(JITTER_REACH * assumptions.rj_s / step)))
+    reach = JITTER_REACH * assumptions.rj_s
+    streams = max(1, int(math.ceil((reach + 0.5 * assumptions.dj_s) / step)))
     offsets = step * np.arange(-streams, streams + 1)
     phases = _real(phase_s, "phase_s") + offsets
-    first = -PRECURSORS
+    first = -precursor_count(fe, phases)
     k = cursor_count(fe, phases, first)
     rr, ff = cursor_values(fe, phases, first, k)
     full = np.r_[b[0], b]
     rise = ((full[1:] == 1) & (full[:-1] == 0)).astype(float)
     fall = ((full[1:] == 0) & (full[:-1] == 1)).astype(float)
     rng = np.random.default_rng(seed)
-    tau = np.clip(rng.normal(0.0, assumptions.rj_s, b.size), offsets[0], offsets[-1] * (1 - 1e-12))
+    tau = np.clip(rng.normal(0.0, assumptions.rj_s, b.size), -reach, reach)
     noise = rng.normal(0.0, assumptions.noise_v, b.size)
+    if assumptions.dj_s > 0:
+        tau = tau + assumptions.dj_s * (rng.integers(0, 2, b.size) - 0.5)
+    tau = np.clip(tau, offsets[0], offsets[-1] * (1 - 1e-12))
     pos = (tau - offsets[0]) / step
     lo = np.floor(pos).astype(int)
     a = pos - lo
@@ -658,7 +816,7 @@ def long_run(fe: FarEnd, bits, phase_s: float, *, assumptions: Assumptions = Ass
     decided = (v > assumptions.threshold_v).astype(np.int8)
     errors = int(np.count_nonzero(decided[counted] != b[counted]))
     return LongRun(bits=int(b[counted].size), errors=errors, phase_s=float(phase_s), rj_s=assumptions.rj_s,
-                   noise_v=assumptions.noise_v, seed=int(seed))
+                   noise_v=assumptions.noise_v, seed=int(seed), dj_s=assumptions.dj_s)
 
 
 # ---- The driver's responses in a file ------------------------------------------------------------
@@ -801,7 +959,14 @@ def main(argv: list[str] | None = None) -> int:
                                                      "(its model_inputs.npz) or such a file")
     source.add_argument("--run", type=Path, help="run folder for the driver benches (default build/run/model/cli/CORNER)")
     parser.add_argument("--term-code", type=int, default=None, help="termination code for the driver benches")
+    parser.add_argument("--dj-ps", type=float, default=None,
+                        help="deterministic jitter, peak to peak (ps; default the corner's stated figure, "
+                             "the worst seed's UI spread after correction)")
     args = parser.parse_args(argv)
+    if args.dj_ps is not None and not (math.isfinite(args.dj_ps) and args.dj_ps >= 0):
+        print(f"bandboost.model: --dj-ps must be a finite peak to peak of 0 ps or more, not {args.dj_ps!r}",
+              file=sys.stderr)
+        return 2
     try:
         ports = parse_ports(args.ports)
         net = read_touchstone(args.touchstone, ports)
@@ -816,7 +981,9 @@ def main(argv: list[str] | None = None) -> int:
         else:
             run = args.run or Path(__file__).resolve().parent.parent / "build" / "run" / "model" / "cli" / args.corner
             inputs = _driver_inputs(args.corner, run, args.term_code)
-        choice = choose_code(inputs.responses, inputs.impedances, args.corner, channel=net)
+        assumptions = (corner_assumptions(args.corner) if args.dj_ps is None else
+                       corner_assumptions(args.corner, args.dj_ps * 1e-12, "--dj-ps"))
+        choice = choose_code(inputs.responses, inputs.impedances, args.corner, channel=net, assumptions=assumptions)
     except ValueError as exc:
         print(f"bandboost.model: {exc}", file=sys.stderr)
         return 2
@@ -826,14 +993,18 @@ def main(argv: list[str] | None = None) -> int:
     print(f"# channel {args.touchstone} (ports {args.ports}): SDD21 {20 * np.log10(abs(sdd.s[k, 1, 0])):.2f} dB "
           f"at {sdd.f[k] / 1e9:.4g} GHz")
     print(f"# driver responses: {inputs.source}")
-    print(f"# model statistical eye at an estimated BER of {a.target_ber:g}, {a.rj_s * 1e12:g} ps rms random jitter, "
-          f"{a.noise_v * 1e3:g} mV rms noise, threshold {a.threshold_v:g} V; far end 50 ohm and 200 fF a side")
+    print(f"# model statistical eye at an estimated BER of {a.target_ber:g}, {a.describe()}; "
+          f"far end 50 ohm and 200 fF a side")
     for code in sorted(choice.widths_ui):
         print(f"stat_eye_width_ui_code_{code} = {choice.widths_ui[code]:.6g}")
         print(f"stat_eye_height_mv_code_{code} = {choice.heights_v[code] * 1e3:.6g}")
+        print(f"stat_eye_open_code_{code} = {int(choice.open_codes[code])}")
     print(f"stat_eye_width_ui = {choice.widths_ui[choice.code]:.6g}")
     print(f"stat_eye_height_mv = {choice.heights_v[choice.code] * 1e3:.6g}")
+    print(f"model_dj_ps = {a.dj_s * 1e12:.6g}")
     print(f"model_code_boost = {choice.code}")
+    if choice.closed:
+        print(choice.closed_line())
     return 0
 
 

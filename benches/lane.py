@@ -28,7 +28,10 @@ blocks (the rows of the driver, the calibration and the model):
      bench's filler) so that the sequence completes, and its trims are neither printed nor used;
   3. the model (bandboost.model) takes the driver's step responses and pad impedance at that
      termination code (the full boost runs and drv_cap, transistors) and chooses the boost code with
-     the widest statistical eye: stat_eye_* and model_* figures (model);
+     the widest statistical eye (where no code's eye is open, the code of the lowest BER, said in a
+     note): stat_eye_* and model_* figures (model), with the corner's stated deterministic jitter
+     (bandboost.model.STATED_DJ_S: the worst seed's UI spread after correction of the last clean-clone
+     CI run; this stage has no corrector);
   4. the logic trains again with the model's code written into its boost register; the codes it
      leaves (code_term, code_boost) are the judged block figures' codes;
   5. the driver's block benches at those codes (transistors): swing, output impedance, return loss,
@@ -55,7 +58,8 @@ corrector starts its seeds' runs first, beside the code finding (they need no co
   ui_bench.start_seeds), then (benches/blocks/ui_bench.py ui_spread_figures): for five mismatch seeds and +-4 ps of
   quadrature error, the seed's corrector model (the seed's short detector run, and the nominal delay
   table shifted by the seed's rise offset at one code), the logic's training on it, and bandboost_tx on
-  the trims it found: ui_spread_ps, one a seed and sign;
+  the trims it found: ui_spread_ps, one a seed and sign; and, for information, the chosen code's
+  statistical eye with the worst seed's spread as its deterministic jitter (model_corrector_*);
 lane then: the whole transistor lane deck on those codes, the words from the RTL in Icarus
   (benches/lane_deck.py), the bench clocks carrying +4 ps of quadrature error on the corrected clocks,
   PRBS7 through pads and channel, and the model's far-end eye height on the same bits against the
@@ -264,6 +268,8 @@ def find_codes_blocks(folder: Path, corner: str) -> Codes:
         mfigs = model_bench.corner_figures(folder / "drv", corner, first.term_code)
         for name, value in mfigs.items():
             say(name, value)
+        for line in model_bench.choice_notes(model_bench.corner_choice(folder / "drv", corner, first.term_code)):
+            note(line)
         chosen = int(mfigs["model_code_boost"])
         # 4. the logic trains again with the model's code in its boost register
         final = logic_bench.train(folder / "logic", corner, replica, vos, chosen, filler)
@@ -343,6 +349,10 @@ def find_codes(folder: Path, corner: str, full_corrector: bool = True) -> Codes:
     say("model_code_boost_lean", choice.code)
     for c in sorted(choice.widths_ui):
         say(f"model_lean_width_ui_code_{c}", choice.widths_ui[c])
+        say(f"model_lean_open_code_{c}", int(choice.open_codes[c]))
+    say("model_lean_dj_ps", choice.assumptions.dj_s * 1e12)
+    for line in model_bench.choice_notes(choice):
+        note(line)
     note(f"model_code_boost_lean: the model's choice by its climb over the codes (bandboost.model.climb, from "
          f"codes {', '.join(map(str, model.CLIMB_START))}) on the short boost runs (step responses only) and "
          f"drv_cap; codes evaluated: {', '.join(map(str, sorted(choice.widths_ui)))}")
@@ -408,6 +418,20 @@ def run_corrector(folder: Path, corner: str) -> Codes:
          f"seed's delay table is the nominal table shifted by the seed's rise offset measured at one "
          f"code in its own detector run; {time.monotonic() - start:.0f} s of wall time")
     for name, value in ufigs.items():
+        say(name, value)
+    # information: the chosen code's statistical eye with this run's worst seed's UI spread after
+    # correction as the deterministic jitter (the choice above, and the blocks stage's judged eye,
+    # assume the corner's stated figure, bandboost.model.STATED_DJ_S)
+    from benches import model_bench
+
+    worst = ufigs["ui_spread_worst_ps"]
+    mfigs = model_bench.measured_dj_figures(
+        folder / "drv", corner, codes.term_code, codes.boost_code, worst,
+        f"the worst seed's UI spread after correction measured in this run at {corner}, transistors")
+    note(f"model statistical eye at boost code {codes.boost_code} with this run's worst seed's UI spread after "
+         f"correction ({worst:.4g} ps) as its deterministic jitter, in place of the stated "
+         f"{model.STATED_DJ_S[corner] * 1e12:.4g} ps ({model.STATED_DJ_RUN}); information, not judged")
+    for name, value in mfigs.items():
         say(name, value)
     return codes
 

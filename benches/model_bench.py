@@ -7,17 +7,26 @@ with the far end of 50 ohm and 200 fF a side.
 
 Figures (printed as `name = number`; every one is from the model):
   stat_eye_width_ui            statistical-eye width at an estimated 1e-12 at the chosen code (UI),
-                               0.4 ps rms random jitter, 0.5 mV rms noise, 0 V threshold
-  stat_eye_height_mv           its height at the 0 V threshold (mV): 2 min(v1 - 0, 0 - v0)
+                               0.4 ps rms random jitter, the corner's deterministic jitter as a
+                               dual-Dirac (bandboost.model.STATED_DJ_S: the worst seed's UI spread
+                               after correction in the corrector stage of the clean-clone CI run of
+                               320fa18, transistors; tt 2.16, ss 3.05, ff 2.38 ps peak to peak),
+                               0.5 mV rms noise, 0 V threshold
+  stat_eye_height_mv           its height at the 0 V threshold (mV): 2 min(v1 - 0, 0 - v0), v1 and v0
+                               where each tail reaches 2e-12 (bandboost.stateye (8))
   stat_eye_width_ui_code_K, stat_eye_height_mv_code_K   the same at every code K
-  model_code_boost             the code of the widest statistical eye (the lower on a tie)
+  stat_eye_open_code_K         1 where code K's eye is open at 1e-12 (its width above 0), else 0
+  model_code_boost             the code of the widest statistical eye (the lower on a tie); where no
+                               code's eye is open, the code of the lowest estimated BER, said in a note
+  model_dj_ps                  the deterministic jitter assumed (ps peak to peak)
   model_prbs31_bits            bits counted in the long run (PRBS31 at the chosen code)
   model_prbs31_errors_estimate errors counted in it: the far end sampled at the statistical eye's best
                                phase from superposed edge responses, with random jitter and noise from
                                a seeded generator (the model's estimate, not the transistors')
   model_prbs31_ber_estimate    errors / bits; model_prbs31_ber_bound_estimate = 3 / bits when no error
                                is counted (the rule of three, 95 %)
-  model_rj_ps, model_noise_mv  what the model assumed
+  model_rj_ps, model_dj_ps, model_noise_mv  what the model assumed (the long run has the same
+                               random and deterministic jitter and noise as the statistical eye)
 
     python3 benches/model_bench.py --corner ss [--term-code N] [--out DIR | --inputs NPZ] [--plot docs/stat_eye_ss.png]
                                    [--lane-raw LANE.raw --lane-code K]
@@ -90,19 +99,34 @@ def long_run_figures(choice: model.Choice, bits: int = LONG_RUN_BITS, seed: int 
            "model_prbs31_ber_estimate": run.ber_estimate}
     if run.errors == 0:
         out["model_prbs31_ber_bound_estimate"] = 3.0 / run.bits
-    out |= {"model_rj_ps": run.rj_s * 1e12, "model_noise_mv": run.noise_v * 1e3,
+    out |= {"model_rj_ps": run.rj_s * 1e12, "model_dj_ps": run.dj_s * 1e12, "model_noise_mv": run.noise_v * 1e3,
             "model_sampling_phase_ps": run.phase_s * 1e12, "model_prbs31_seed": float(run.seed)}
     return out
 
 
 def choice_figures(choice: model.Choice) -> dict[str, float]:
+    """The choice's figures (the module's list): the chosen code's width and height, every code's
+    width, height and whether its eye is open, the code, and the deterministic jitter assumed."""
     out = {"stat_eye_width_ui": choice.widths_ui[choice.code],
            "stat_eye_height_mv": choice.heights_v[choice.code] * 1e3}
+    opened = choice.open_codes
     for c in sorted(choice.widths_ui):
         out[f"stat_eye_width_ui_code_{c}"] = choice.widths_ui[c]
         out[f"stat_eye_height_mv_code_{c}"] = choice.heights_v[c] * 1e3
+        out[f"stat_eye_open_code_{c}"] = float(opened[c])
     out["model_code_boost"] = float(choice.code)
+    out["model_dj_ps"] = choice.assumptions.dj_s * 1e12
     return out
+
+
+def choice_notes(choice: model.Choice) -> list[str]:
+    """The notes the benches print beside a choice (without '# '): what the eyes assumed, and, where no
+    code's eye is open at the target, the line that says the code of the lowest BER was chosen."""
+    notes = [f"model statistical eyes at {choice.corner} (codes {', '.join(map(str, sorted(choice.widths_ui)))}) at an "
+             f"estimated BER of {choice.assumptions.target_ber:g}: {choice.assumptions.describe()}"]
+    if choice.closed:
+        notes.append(choice.closed_line())
+    return notes
 
 
 _CHOICES: dict = {}
@@ -122,17 +146,33 @@ def climb_choice(folder: Path | str, corner: str, term_code: int, short: bool = 
     them; the Choice holds every code evaluated, and its code is the climb's (equation 5 on them)."""
     rounds: list[model.Choice] = []
 
-    def widths_of(codes: list[int]) -> dict[int, float]:
+    def evaluate(codes: list[int]) -> dict[int, tuple[float, float]]:
         inputs = driver_inputs(folder, corner, term_code, short, codes)
         rounds.append(model.choose_code(inputs.responses, inputs.impedances, corner))
-        return rounds[-1].widths_ui
+        return {c: (rounds[-1].widths_ui[c], rounds[-1].min_ber[c]) for c in rounds[-1].widths_ui}
 
-    code, widths = model.climb(widths_of)
+    code, known = model.climb(evaluate)
     merged = {name: {c: v for r in rounds for c, v in getattr(r, name).items()}
               for name in ("widths_ui", "heights_v", "min_ber", "eyes", "far_ends")}
-    if model.widest(merged["widths_ui"]) != code or merged["widths_ui"] != widths:
+    if (model.choose(merged["widths_ui"], merged["min_ber"]) != code
+            or merged["widths_ui"] != {c: w for c, (w, _) in known.items()}):
         raise RuntimeError(f"the climb ended at code {code}, the model's choice on its codes differs")
     return model.Choice(code=code, corner=str(corner), assumptions=rounds[0].assumptions, **merged)
+
+
+def measured_dj_figures(folder: Path | str, corner: str, term_code: int, code: int, dj_ps: float,
+                        source: str, short: bool = True) -> dict[str, float]:
+    """The chosen code's statistical eye with a deterministic jitter the run measured (dj_ps, peak to
+    peak: the corrector stage's worst seed's UI spread after correction), for information beside the
+    stated figure the choice was made with: model_corrector_dj_ps, model_corrector_stat_eye_width_ui,
+    model_corrector_stat_eye_height_mv, model_corrector_stat_eye_open (the code's boost runs are
+    those of the code finding, memoised; short: the short boost runs)."""
+    inputs = driver_inputs(folder, corner, term_code, short, (code,))
+    a = model.corner_assumptions(corner, float(dj_ps) * 1e-12, source)
+    e = model.choose_code(inputs.responses, inputs.impedances, corner, assumptions=a)
+    return {"model_corrector_dj_ps": a.dj_s * 1e12, "model_corrector_stat_eye_width_ui": e.widths_ui[code],
+            "model_corrector_stat_eye_height_mv": e.heights_v[code] * 1e3,
+            "model_corrector_stat_eye_open": float(e.open_codes[code])}
 
 
 def corner_figures(folder: Path | str, corner: str, term_code: int) -> dict[str, float]:
@@ -183,8 +223,22 @@ def lane_raw_comparison(raw_path: Path, inputs: model.Inputs, code: int) -> dict
             "model_error_pct": model.model_error_pct(height, result.eye_height_v)}
 
 
-def plot(path: Path, choice: model.Choice) -> Path:
-    """The statistical eye at the chosen code (log10 BER over phase and threshold) and its bathtub."""
+def commit() -> str:
+    """The repository's commit (git describe --always --dirty), or 'unknown commit' outside git."""
+    import subprocess
+
+    try:
+        done = subprocess.run(["git", "describe", "--always", "--dirty", "--abbrev=7"], cwd=ROOT,
+                              capture_output=True, text=True, timeout=30)
+    except OSError:
+        return "unknown commit"
+    return done.stdout.strip() if done.returncode == 0 and done.stdout.strip() else "unknown commit"
+
+
+def plot(path: Path, choice: model.Choice, run: str | None = None) -> Path:
+    """The statistical eye at the chosen code (log10 BER over phase and threshold) and its bathtub,
+    with the random jitter, the deterministic jitter's dual-Dirac and the noise; `run` names the run
+    in the footer."""
     import matplotlib
 
     matplotlib.use("Agg")
@@ -196,7 +250,7 @@ def plot(path: Path, choice: model.Choice) -> Path:
     edges = t.grid.edges_v
     ber = 0.5 * (t.ones + t.zeros)  # every threshold at the computed phases, no jitter
     keep = (edges > choice.far_ends[choice.code].v_zero * 1.6) & (edges < choice.far_ends[choice.code].v_one * 1.6)
-    fig, (ax1, ax2) = plt.subplots(1, 2, figsize=(9.0, 3.6), dpi=80)
+    fig, (ax1, ax2) = plt.subplots(1, 2, figsize=(9.0, 3.9), dpi=80)
     x = t.phases_s / ui
     mesh = ax1.pcolormesh(x, edges[keep] * 1e3, np.log10(np.clip(ber[:, keep].T, 1e-15, 1)), vmin=-15, vmax=0,
                           cmap="viridis", shading="auto")
@@ -214,14 +268,25 @@ def plot(path: Path, choice: model.Choice) -> Path:
     ax2.text(0.5, 2e-15, "below 1e-15: the numerics' floor", ha="center", fontsize=7, color="grey")
     ax2.set_xlabel("phase (UI)")
     ax2.set_ylabel("BER at 0 V")
-    ax2.set_title(f"bathtub: {e.width_ui:.3f} UI at {e.target_ber:g}, {e.rj_s * 1e12:g} ps rj, "
-                  f"{e.noise_v * 1e3:g} mV", fontsize=9)
+    ax2.set_title(f"bathtub: {e.width_ui:.3f} UI at {e.target_ber:g}; {e.rj_s * 1e12:g} ps rms rj, "
+                  f"{e.dj_s * 1e12:g} ps pk-pk dj (dual-Dirac), {e.noise_v * 1e3:g} mV", fontsize=8)
     ax2.grid(True, linewidth=0.5, alpha=0.5)
-    fig.suptitle(f"Model at {choice.corner}: driver edges from transistors (schematic), project channel", fontsize=9)
-    fig.tight_layout()
+    fig.suptitle(f"Model at {choice.corner}: driver edges from transistors (schematic), project channel; "
+                 f"height {e.height_v * 1e3:.1f} mV", fontsize=9)
+    if run:
+        fig.text(0.5, 0.01, run, ha="center", va="bottom", fontsize=7, color="dimgrey")
+    fig.tight_layout(rect=(0, 0.04 if run else 0, 1, 1))
     fig.savefig(path, metadata={"Software": None})
     plt.close(fig)
     return path
+
+
+def _term_code(source: str) -> str:
+    """The termination code named in the inputs' source ('termination code N'), or '?'."""
+    import re
+
+    found = re.search(r"termination code (\d+)", source)
+    return found.group(1) if found else "?"
 
 
 def say(name: str, value: float) -> None:
@@ -257,14 +322,18 @@ def main(argv: list[str] | None = None) -> int:
         choice = corner_choice(folder, args.corner, args.term_code)
     for name, value in choice_figures(choice).items():
         say(name, value)
-    print(f"# statistical eyes of 8 codes: {time.monotonic() - start:.1f} s", flush=True)
+    for line in choice_notes(choice):
+        print(f"# {line}", flush=True)
+    print(f"# statistical eyes of {len(choice.widths_ui)} codes: {time.monotonic() - start:.1f} s", flush=True)
     start = time.monotonic()
     for name, value in long_run_figures(choice).items():
         say(name, value)
     print(f"# PRBS31 long run through the model: {time.monotonic() - start:.1f} s; its error count is an "
           f"estimate with the noise and jitter above", flush=True)
     if args.plot:
-        plot(args.plot, choice)
+        plot(args.plot, choice, f"model_bench at {args.corner}, commit {commit()}, model on transistor step "
+                                f"responses (drv_bench and drv_cap at {args.corner}, termination code "
+                                f"{_term_code(inputs.source)})")
     if args.lane_raw:
         print(f"# against the transistor lane run {args.lane_raw} at boost code {args.lane_code}", flush=True)
         for name, value in lane_raw_comparison(args.lane_raw, inputs, args.lane_code).items():

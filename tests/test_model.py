@@ -13,7 +13,7 @@ import pytest
 import skrf
 from scipy.special import ndtr
 
-from bandboost import eye, model, prbs
+from bandboost import eye, model, prbs, stateye
 
 ROOT = Path(__file__).resolve().parent.parent
 UI = 40e-12
@@ -152,63 +152,110 @@ def test_widest_in_both_orders_and_the_lower_code_on_a_tie():
 
 
 
-def _climbing(widths):
-    """widths_of for model.climb over a fixed table, recording each round's codes."""
+def _climbing(widths, bers=None):
+    """evaluate for model.climb over a fixed table of widths (and BER floors: 1e-15, the numerics'
+    floor, where the eye is open and 0.1 where it is closed, unless given), recording each round's codes."""
     rounds = []
+    if bers is None:
+        bers = [1e-15 if w > 0 else 0.1 for w in widths]
 
-    def widths_of(codes):
+    def evaluate(codes):
         rounds.append(list(codes))
-        return {c: widths[c] for c in codes}
-    return widths_of, rounds
+        return {c: (widths[c], bers[c]) for c in codes}
+    return evaluate, rounds
+
+
+def _exhaustive(widths, bers=None):
+    evaluate, _ = _climbing(widths, bers)
+    got = evaluate(list(range(8)))
+    return model.choose({c: v[0] for c, v in got.items()}, {c: v[1] for c, v in got.items()})
 
 
 # the blocks stage's widths at ss, tt and ff (CI run of 7a2142b, model on transistor responses)
 SS = [0, 0, 0, 0.0241, 0.4548, 0.6508, 0.6815, 0.5988]
 TT = [0, 0, 0, 0.4145, 0.6098, 0.7144, 0.6715, 0.5959]
+# every eye closed (a channel too lossy for the boost): the BER floors fall to code 7, as on the
+# ladder scaled to 24 dB (code 7 at 6.8e-5, code 0 at 0.34)
+CLOSED_BERS = [0.34, 0.2, 0.08, 0.02, 4e-3, 8e-4, 2e-4, 6.8e-5]
 
 
-@pytest.mark.parametrize("table", [SS, TT, SS[::-1], TT[::-1], [0.1 * k for k in range(8)],
-                                   [0.7 - 0.1 * k for k in range(8)], [0.0] * 8, [0, 0.5, 0.5, 0.5, 0.5, 0.5, 0.2, 0]])
-def test_climb_finds_the_exhaustive_choice_on_one_peak(table):
-    widths_of, rounds = _climbing(table)
-    code, known = model.climb(widths_of)
-    assert code == model.widest(dict(enumerate(table)))
-    assert all(known[c] == table[c] for c in known)
+@pytest.mark.parametrize("table, bers", [(SS, None), (TT, None), (SS[::-1], None), (TT[::-1], None),
+                                         ([0.1 * k for k in range(8)], None), ([round(0.7 - 0.1 * k, 6) for k in range(8)], None),
+                                         ([0.0] * 8, CLOSED_BERS), ([0.0] * 8, CLOSED_BERS[::-1]),
+                                         ([0.0] * 8, [0.3, 0.2, 0.1, 0.01, 1e-3, 0.02, 0.1, 0.2]),
+                                         ([0, 0.5, 0.5, 0.5, 0.5, 0.5, 0.2, 0], None)])
+def test_climb_finds_the_exhaustive_choice_on_one_peak(table, bers):
+    evaluate, rounds = _climbing(table, bers)
+    code, known = model.climb(evaluate)
+    assert code == _exhaustive(table, bers)
+    assert all(known[c][0] == table[c] for c in known)
     assert rounds[0] == [5, 6]
 
 
 def test_climb_asks_only_what_it_needs():
-    widths_of, rounds = _climbing(TT)   # peak at 5: one round more, for 4
-    assert model.climb(widths_of) == (5, {4: TT[4], 5: TT[5], 6: TT[6]})
+    evaluate, rounds = _climbing(TT)   # peak at 5: one round more, for 4
+    assert model.climb(evaluate) == (5, {4: (TT[4], 1e-15), 5: (TT[5], 1e-15), 6: (TT[6], 1e-15)})
     assert rounds == [[5, 6], [4]]
-    widths_of, rounds = _climbing(SS)   # peak at 6: one round more, for 7
-    assert model.climb(widths_of) == (6, {5: SS[5], 6: SS[6], 7: SS[7]})
-    assert rounds == [[5, 6], [7]]
-    widths_of, rounds = _climbing([0.1 * k for k in range(8)][::-1])   # falling: walks down to 0
-    assert model.climb(widths_of)[0] == 0 and rounds == [[5, 6], [4], [3], [2], [1], [0]]
-    widths_of, rounds = _climbing([0.1 * k for k in range(8)])   # rising: walks up to 7
-    assert model.climb(widths_of)[0] == 7 and rounds == [[5, 6], [7]]
+    evaluate, rounds = _climbing(SS)   # peak at 6: one round more, for 7
+    assert model.climb(evaluate)[0] == 6 and rounds == [[5, 6], [7]]
+    evaluate, rounds = _climbing([0.1 * k for k in range(8)][::-1])   # falling: walks down to 0
+    assert model.climb(evaluate)[0] == 0 and rounds == [[5, 6], [4], [3], [2], [1], [0]]
+    evaluate, rounds = _climbing([0.1 * k for k in range(8)])   # rising: walks up to 7
+    assert model.climb(evaluate)[0] == 7 and rounds == [[5, 6], [7]]
+
+
+def test_climb_with_every_eye_closed_climbs_the_ber_floor():
+    # Every width 0: the climb goes where the BER floor falls, and ends at the lowest one, code 7
+    # (not code 0, the lowest code of equal widths, which (5) alone would give); in the other order,
+    # it walks down to code 0.
+    evaluate, rounds = _climbing([0.0] * 8, CLOSED_BERS)
+    code, known = model.climb(evaluate)
+    assert code == 7 and rounds == [[5, 6], [7]] and known[7] == (0.0, 6.8e-5)
+    assert model.widest(dict.fromkeys(range(8), 0.0)) == 0
+    evaluate, rounds = _climbing([0.0] * 8, CLOSED_BERS[::-1])
+    assert model.climb(evaluate)[0] == 0 and rounds == [[5, 6], [4], [3], [2], [1], [0]]
+    # an open eye beside closed ones outranks them all, however low their floors
+    evaluate, rounds = _climbing([0, 0, 0, 0, 0, 0, 0.01, 0], [0.3, 0.2, 0.1, 0.05, 0.01, 1e-11, 1e-15, 1e-3])
+    assert model.climb(evaluate)[0] == 6
+
+
+def test_choose_takes_the_lowest_ber_only_when_every_eye_is_closed():
+    # in both orders, and the lower code on a tie
+    assert model.choose({2: 0.0, 5: 0.0}, {2: 1e-3, 5: 1e-5}) == 5
+    assert model.choose({2: 0.0, 5: 0.0}, {2: 1e-5, 5: 1e-3}) == 2
+    assert model.choose({2: 0.0, 5: 0.0}, {2: 1e-5, 5: 1e-5}) == 2
+    assert model.choose({2: 0.1, 5: 0.0}, {2: 1e-12, 5: 1e-30}) == 2   # an open eye first
+    assert model.choose({2: 0.3, 5: 0.4}, {2: 1e-16, 5: 1e-13}) == 5   # open: by width alone
+    for widths, bers in (({}, {}), ({1: 0.0}, {2: 0.1}), ({1: float("nan")}, {1: 0.1}), ({1: 0.0}, {1: 1.5}),
+                         ({1: -0.1}, {1: 0.1})):
+        with pytest.raises(ValueError):
+            model.choose(widths, bers)
 
 
 def test_climb_misses_a_second_peak_as_stated():
     table = [0.9, 0.1, 0.1, 0.2, 0.3, 0.5, 0.3, 0.2]   # a higher peak at 0 beyond a dip
-    widths_of, _ = _climbing(table)
-    assert model.climb(widths_of)[0] == 5 and model.widest(dict(enumerate(table))) == 0
+    evaluate, _ = _climbing(table)
+    assert model.climb(evaluate)[0] == 5 and _exhaustive(table) == 0
 
 
 def test_climb_refuses_bad_input():
-    widths_of, _ = _climbing(TT)
+    evaluate, _ = _climbing(TT)
     with pytest.raises(ValueError):
-        model.climb(widths_of, start=())
+        model.climb(evaluate, start=())
     with pytest.raises(ValueError):
-        model.climb(widths_of, start=(8,))
+        model.climb(evaluate, start=(8,))
     with pytest.raises(ValueError, match="no width"):
         model.climb(lambda codes: {})
     with pytest.raises(ValueError, match="not finite"):
-        model.climb(lambda codes: {c: float("nan") for c in codes})
+        model.climb(lambda codes: {c: (float("nan"), 0.1) for c in codes})
+    with pytest.raises(ValueError, match="pair"):
+        model.climb(lambda codes: {c: 0.5 for c in codes})
+    with pytest.raises(ValueError, match="probability"):
+        model.climb(lambda codes: {c: (0.0, 2.0) for c in codes})
 
-def flat_loss_channel(dt=DT):
-    return model.channel_on_grid(lossy_line_4port(loss_db=10.0, delay_s=100e-12), dt)
+
+def flat_loss_channel(dt=DT, loss_db=10.0):
+    return model.channel_on_grid(lossy_line_4port(loss_db=loss_db, delay_s=100e-12), dt)
 
 
 @pytest.mark.parametrize("fast_code, slow_code", [(5, 2), (2, 5)])
@@ -229,6 +276,95 @@ def test_choose_code_tie_goes_to_the_lower_code():
     choice = model.choose_code(responses, 100.0, "tt", channel=ch, load=NO_PAD)
     assert choice.widths_ui[6] == choice.widths_ui[3]
     assert choice.code == 3
+
+
+@pytest.mark.parametrize("wide_code, narrow_code", [(1, 4), (4, 1)])
+def test_choose_code_on_a_channel_too_lossy_for_the_boost(wide_code, narrow_code):
+    # 40 dB of flat loss: the far end is +-1.5 mV (0.3 V pad swing) or +-1.0 mV (0.2 V) against
+    # 0.5 mV of noise: every eye is closed at 1e-12, and the BER floor is Q(A / sigma), Q(3) = 1.3e-3
+    # and Q(2) = 2.3e-2, within the test line's +-5 % ringing (its 50 GHz band edge: Q of A x 1.05
+    # and x 0.95 bracket it). The choice is the code of the lower floor, whichever code has it, said
+    # in one line; code 0's rule (the lower code of equal widths) would pick the other in one order.
+    from scipy.special import ndtr
+
+    responses = {wide_code: step(wide_code, ramp_s=10e-12), narrow_code: step(narrow_code, ramp_s=10e-12, swing=0.2)}
+    choice = model.choose_code(responses, 100.0, "tt", channel=flat_loss_channel(loss_db=40.0), load=NO_PAD)
+    assert choice.closed and choice.open_codes == {1: False, 4: False}
+    assert choice.code == wide_code
+    for code, a in ((wide_code, 1.5e-3), (narrow_code, 1.0e-3)):
+        assert choice.widths_ui[code] == 0 and choice.heights_v[code] < 0
+        assert ndtr(-1.05 * a / 0.5e-3) < choice.min_ber[code] < ndtr(-0.95 * a / 0.5e-3)
+    line = choice.closed_line()
+    assert line.startswith("closed eyes: no boost code of 1, 4 opens the eye at an estimated BER of 1e-12")
+    assert f"code {wide_code} is chosen, the one of the lowest estimated BER" in line and "\n" not in line
+    # an eye that opens: no such line
+    open_choice = model.choose_code(responses, 100.0, "tt", channel=flat_loss_channel(), load=NO_PAD)
+    assert not open_choice.closed and open_choice.closed_line() is None
+
+
+def test_choose_code_uses_the_corner_s_stated_deterministic_jitter():
+    # The stated figure of each corner (model.STATED_DJ_S) unless the assumptions are given; an
+    # unknown corner with no assumptions fails. A clean 10 ps edge through 10 dB: the widths differ
+    # by the DJs' difference, 3.05 - 2.16 = 0.89 ps (0.022 UI); against no DJ, by DJ less
+    # 2 (q(2e-12) - q(4e-12)) rj = 0.08 ps (with the Diracs each end's tail is at 4e-12, not 2e-12,
+    # stateye (5b)); to 0.002 UI (0.08 ps: the edge's slope against the noise, the line's ringing).
+    responses = {3: step(3, ramp_s=10e-12)}
+    ch = flat_loss_channel()
+    tt = model.choose_code(responses, 100.0, "tt", channel=ch, load=NO_PAD)
+    ss = model.choose_code(responses, 100.0, "ss", channel=ch, load=NO_PAD)
+    assert tt.assumptions.dj_s == model.STATED_DJ_S["tt"] == 2.16e-12
+    assert ss.assumptions.dj_s == model.STATED_DJ_S["ss"] == 3.05e-12 and model.STATED_DJ_S["ff"] == 2.38e-12
+    assert tt.widths_ui[3] - ss.widths_ui[3] == pytest.approx(0.89e-12 / UI, abs=0.002)
+    none = model.choose_code(responses, 100.0, "tt", channel=ch, load=NO_PAD, assumptions=model.Assumptions())
+    from scipy.special import ndtri
+
+    assert none.widths_ui[3] - tt.widths_ui[3] == pytest.approx(
+        (2.16e-12 - 2 * (ndtri(4e-12) - ndtri(2e-12)) * 0.4e-12) / UI, abs=0.002)
+    with pytest.raises(ValueError, match="no stated deterministic jitter"):
+        model.choose_code(responses, 100.0, "nokit", channel=ch, load=NO_PAD)
+
+
+@pytest.mark.parametrize("change", [dict(dj_s=-1e-12), dict(dj_s=float("nan")), dict(dj_s=float("inf")),
+                                    dict(rj_s=-0.1e-12), dict(noise_v=0.0), dict(target_ber=0.6)])
+def test_assumptions_refuse_what_they_cannot_be(change):
+    with pytest.raises(ValueError):
+        model.Assumptions(**change)
+    with pytest.raises(ValueError):
+        model.corner_assumptions("ss", change.get("dj_s", float("nan")))
+
+
+def test_a_fourth_precursor_above_one_percent_is_kept():
+    # A pad step with a bump of 3 % of the swing from 3.8 to 3.2 UI before its edge, through a through:
+    # in the middle of the UI the 4th precursor is c(-4) = +0.03 D and c(-3) = -0.03 D, so the sample
+    # moves by 0.03 D (b_{n+4} - b_{n+3}) and the height falls by 2 x 0.03 D = 18 mV (D = 0.3 V). The
+    # span is extended to 4 precursors (0.03 D is above 1 % of the main cursor); cut at 3, the bump
+    # is lost (c(-3) = g(-3) = 0 there) and the height stays that of the clean step. 1 mV allowed:
+    # the grid's contours. The edge is a 30 ps ramp, so the eye is fully open only from 15 to 25 ps,
+    # inside the bump's phases (0.2 to 0.8 UI); a bump reaching 0.9 UI would also be a 5th precursor
+    # at the phases beyond the UI (1.1 UI), which the span counts too.
+    st = step(lead_ui=6, ramp_s=30e-12)
+    t = np.arange(st.rise_v.size) * DT - st.edge_s
+    bump = 0.03 * 0.3 * ((t >= -3.8 * UI) & (t <= -3.2 * UI))
+    bumped = model.StepResponse(code=0, dt_s=DT, edge_s=st.edge_s, rise_v=st.rise_v + bump, fall_v=st.fall_v - bump,
+                                v_low=st.v_low, v_high=st.v_high)
+    plain = model.Assumptions()
+    clean = model.stat_eye_of(model.far_end(st, 100.0, channel=through(), load=NO_PAD), plain)
+    fe = model.far_end(bumped, 100.0, channel=through(), load=NO_PAD)
+    c = model.cursors(fe, margin_s=4e-12)
+    assert c.first == -4
+    assert model.cursors(model.far_end(st, 100.0, channel=through(), load=NO_PAD)).first == -model.PRECURSORS
+    e = model.stat_eye_of(fe, plain)
+    assert e.height_v == pytest.approx(clean.height_v - 2 * 0.03 * 0.3, abs=1e-3)
+    old = model.PRECURSOR_SHARE
+    try:
+        model.PRECURSOR_SHARE = 1.0  # nothing is above the main cursor: the span stays at 3
+        assert model.precursor_count(fe, c.phases_s, share=1.0) == 3
+        cut = stateye.stat_eye(model.cursors(fe, margin_s=4e-12), noise_v=0.5e-3, rj_s=0.4e-12)
+    finally:
+        model.PRECURSOR_SHARE = old
+    assert cut.height_v == pytest.approx(e.height_v, abs=1e-3)  # cursors() read the share at its call
+    short = stateye.Cursors(c.phases_s, c.rise_v[:, 1:], c.fall_v[:, 1:], -3, c.v_zero, c.v_one, c.ui_s)
+    assert stateye.stat_eye(short, noise_v=0.5e-3).height_v == pytest.approx(clean.height_v, abs=1e-3)
 
 
 def test_choose_code_refuses_a_misfiled_response():
@@ -417,6 +553,79 @@ def test_cli_prints_the_eye_and_the_code(tmp_path, capsys):
     assert float(figures["stat_eye_width_ui_code_1"]) > float(figures["stat_eye_width_ui_code_0"])
     code, _, err = run_cli(["--touchstone", str(path), "--corner", "ss", "--inputs", str(inputs)], capsys)
     assert code != 0 and "of corner tt" in err
+
+
+def _cli_inputs(tmp_path, loss_db, responses, corner="tt"):
+    path = tmp_path / "line.s4p"
+    lossy_line_4port(loss_db=loss_db, delay_s=100e-12).write_touchstone(str(path.with_suffix("")))
+    f = np.linspace(1e8, 3e10, 60)
+    z = np.full(f.size, 100.0 + 0j)
+    inputs = model.save_inputs(tmp_path / "in.npz", responses, {c: (f, z) for c in responses}, corner=corner,
+                               source="test responses")
+    return path, inputs
+
+
+def _figures(out):
+    return dict(line.split(" = ") for line in out.splitlines() if " = " in line and not line.startswith("#"))
+
+
+def test_cli_says_when_every_eye_is_closed(tmp_path, capsys):
+    # 40 dB of flat loss (test_choose_code_on_a_channel_too_lossy_for_the_boost): every eye closed,
+    # the code of the lower BER floor (code 3, the larger swing) chosen, exit 0, and one plain line.
+    path, inputs = _cli_inputs(tmp_path, 40.0, {0: step(0, ramp_s=10e-12, swing=0.2), 3: step(3, ramp_s=10e-12)})
+    code, out, err = run_cli(["--touchstone", str(path), "--corner", "tt", "--inputs", str(inputs)], capsys)
+    assert code == 0, err
+    figures = _figures(out)
+    assert figures["model_code_boost"] == "3"
+    assert figures["stat_eye_open_code_0"] == figures["stat_eye_open_code_3"] == "0"
+    closed = [line for line in out.splitlines() if line.startswith("closed eyes:")]
+    assert len(closed) == 1 and "code 3 is chosen, the one of the lowest estimated BER" in closed[0]
+    # an open eye: no such line, and its open flag
+    path, inputs = _cli_inputs(tmp_path, 10.0, {0: step(0, ramp_s=10e-12, swing=0.2), 3: step(3, ramp_s=10e-12)})
+    code, out, err = run_cli(["--touchstone", str(path), "--corner", "tt", "--inputs", str(inputs)], capsys)
+    assert code == 0 and "closed eyes" not in out and _figures(out)["stat_eye_open_code_3"] == "1"
+
+
+def test_cli_takes_the_deterministic_jitter_it_is_given(tmp_path, capsys):
+    # The corner's stated DJ unless --dj-ps gives one; it is printed as an assumption and a figure.
+    # 1 ps more DJ narrows a clean 10 ps edge's eye by 1 ps (0.025 UI) to 0.002 UI; a negative or
+    # non-finite DJ fails with one line, before anything runs.
+    path, inputs = _cli_inputs(tmp_path, 10.0, {3: step(3, ramp_s=10e-12)}, corner="ss")
+    args = ["--touchstone", str(path), "--corner", "ss", "--inputs", str(inputs)]
+    code, out, err = run_cli(args, capsys)
+    assert code == 0, err
+    assert _figures(out)["model_dj_ps"] == "3.05"
+    assert "3.05 ps peak-to-peak deterministic jitter (dual-Dirac; the worst seed's UI spread" in out
+    assert "0.4 ps rms random jitter" in out and "0.5 mV rms noise" in out
+    code, more, err = run_cli(args + ["--dj-ps", "4.05"], capsys)
+    assert code == 0, err
+    assert _figures(more)["model_dj_ps"] == "4.05" and "(dual-Dirac; --dj-ps)" in more
+    drop = float(_figures(out)["stat_eye_width_ui"]) - float(_figures(more)["stat_eye_width_ui"])
+    assert drop == pytest.approx(1e-12 / UI, abs=0.002)
+    for bad in ("-1", "nan", "inf"):
+        code, out, err = run_cli(args + ["--dj-ps", bad], capsys)
+        assert code != 0 and out == "" and len(err.strip().splitlines()) == 1 and "--dj-ps" in err
+
+
+def test_long_run_counts_deterministic_jitter_errors_near_the_edge():
+    # A jump edge at the far-end UI start, sampled 1 ps after it, no random jitter, 1 uV of noise: with
+    # DJ = 3 ps the sample lands before the edge when d = -1.5 ps (half the bits), and is then wrong
+    # when the bit before differs (half of those): BER = 1/4; 2e5 bits, +-4 sigma of the count. With
+    # DJ = 1.5 ps (a Dirac at -0.75 ps) no sample crosses the edge: no error. DJ / 2 for DJ would give
+    # none at 3 ps; DJ for DJ / 2, a quarter at 1.5 ps.
+    fe = model.far_end(step(), 100.0, channel=through(), load=NO_PAD)
+    bits = np.random.default_rng(2).integers(0, 2, 200_000).astype(np.uint8)
+    quiet = dict(rj_s=0.0, noise_v=1e-6)
+    run = model.long_run(fe, bits, fe.t_ref_s - fe.t_ref_s + 1e-12, assumptions=model.Assumptions(dj_s=3e-12, **quiet), seed=9)
+    assert run.dj_s == 3e-12
+    assert abs(run.errors - 0.25 * run.bits) < 4 * np.sqrt(0.25 * 0.75 * run.bits)
+    run = model.long_run(fe, bits, 1e-12, assumptions=model.Assumptions(dj_s=1.5e-12, **quiet), seed=9)
+    assert run.errors == 0
+    # the Diracs are drawn after the jitter and the noise: a DJ too small to move a sample leaves the
+    # noise's errors (0.08 V of noise on +-0.15 V: Q(1.9), 2.9 %) as they were with none
+    a = model.long_run(fe, bits, 1e-12, assumptions=model.Assumptions(noise_v=0.08), seed=4)
+    b = model.long_run(fe, bits, 1e-12, assumptions=model.Assumptions(noise_v=0.08, dj_s=1e-18), seed=4)
+    assert a.errors == b.errors > 0.02 * a.bits
 
 
 def test_project_channel_through_touchstone_equals_the_direct_one(tmp_path):
