@@ -565,8 +565,9 @@ def choose(widths_ui: Mapping[int, float], min_ber: Mapping[int, float]) -> int:
 
 CLIMB_START = (5, 6)  # the climb's first codes (5a): where the project's channel puts its widest eye
 # (5 at tt and ff, 6 at ss: the blocks stage's exhaustive choice in the CI run of 7a2142b,
-# transistors' responses through the model), so that the climb ends after one code more (4 or 7):
-# three boost runs at every corner
+# transistors' responses through the model; 5, 6 and 6 in the CI run of 320fa18, and 5, 6 and 6
+# with the deterministic jitter, model_bench's responses at each corner), so that the climb ends
+# after one code more (4 or 7): three boost runs at every corner
 
 
 def climb(evaluate: Callable[[list[int]], Mapping[int, tuple[float, float]]], start=CLIMB_START,
