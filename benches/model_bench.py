@@ -18,7 +18,6 @@ Figures (printed as `name = number`; every one is from the model):
   stat_eye_open_code_K         1 where code K's eye is open at 1e-12 (its width above 0), else 0
   model_code_boost             the code of the widest statistical eye (the lower on a tie); where no
                                code's eye is open, the code of the lowest estimated BER, said in a note
-  model_dj_ps                  the deterministic jitter assumed (ps peak to peak)
   model_prbs31_bits            bits counted in the long run (PRBS31 at the chosen code)
   model_prbs31_errors_estimate errors counted in it: the far end sampled at the statistical eye's best
                                phase from superposed edge responses, with random jitter and noise from
@@ -106,7 +105,7 @@ def long_run_figures(choice: model.Choice, bits: int = LONG_RUN_BITS, seed: int 
 
 def choice_figures(choice: model.Choice) -> dict[str, float]:
     """The choice's figures (the module's list): the chosen code's width and height, every code's
-    width, height and whether its eye is open, the code, and the deterministic jitter assumed."""
+    width, height and whether its eye is open, and the code (the assumptions are long_run_figures')."""
     out = {"stat_eye_width_ui": choice.widths_ui[choice.code],
            "stat_eye_height_mv": choice.heights_v[choice.code] * 1e3}
     opened = choice.open_codes
@@ -115,7 +114,6 @@ def choice_figures(choice: model.Choice) -> dict[str, float]:
         out[f"stat_eye_height_mv_code_{c}"] = choice.heights_v[c] * 1e3
         out[f"stat_eye_open_code_{c}"] = float(opened[c])
     out["model_code_boost"] = float(choice.code)
-    out["model_dj_ps"] = choice.assumptions.dj_s * 1e12
     return out
 
 

@@ -25,12 +25,12 @@ def test_choice_figures_name_the_chosen_code(choice):
     assert figs["model_code_boost"] == 4
     assert figs["stat_eye_width_ui"] == figs["stat_eye_width_ui_code_4"] > figs["stat_eye_width_ui_code_1"]
     assert figs["stat_eye_height_mv"] == pytest.approx(choice.heights_v[4] * 1e3)
-    assert set(figs) == {"stat_eye_width_ui", "stat_eye_height_mv", "model_code_boost", "model_dj_ps",
+    assert set(figs) == {"stat_eye_width_ui", "stat_eye_height_mv", "model_code_boost",
                          "stat_eye_width_ui_code_1", "stat_eye_height_mv_code_1", "stat_eye_open_code_1",
                          "stat_eye_width_ui_code_4", "stat_eye_height_mv_code_4", "stat_eye_open_code_4"}
     assert figs["stat_eye_open_code_4"] == 1 and figs["stat_eye_open_code_1"] == (figs["stat_eye_width_ui_code_1"] > 0)
     # the corner's stated deterministic jitter (ss: 3.05 ps), said in the notes beside 0.4 ps and 0.5 mV
-    assert figs["model_dj_ps"] == pytest.approx(3.05)
+    assert choice.assumptions.dj_s == pytest.approx(3.05e-12)
     notes = model_bench.choice_notes(choice)
     assert len(notes) == 1 and "3.05 ps peak-to-peak deterministic jitter" in notes[0]
     assert "0.4 ps rms random jitter" in notes[0] and "0.5 mV rms noise" in notes[0] and "320fa18" in notes[0]
