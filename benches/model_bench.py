@@ -248,7 +248,7 @@ def plot(path: Path, choice: model.Choice, run: str | None = None) -> Path:
     edges = t.grid.edges_v
     ber = 0.5 * (t.ones + t.zeros)  # every threshold at the computed phases, no jitter
     keep = (edges > choice.far_ends[choice.code].v_zero * 1.6) & (edges < choice.far_ends[choice.code].v_one * 1.6)
-    fig, (ax1, ax2) = plt.subplots(1, 2, figsize=(9.0, 3.9), dpi=80)
+    fig, (ax1, ax2) = plt.subplots(1, 2, figsize=(9.0, 4.1), dpi=80)
     x = t.phases_s / ui
     mesh = ax1.pcolormesh(x, edges[keep] * 1e3, np.log10(np.clip(ber[:, keep].T, 1e-15, 1)), vmin=-15, vmax=0,
                           cmap="viridis", shading="auto")
@@ -266,8 +266,8 @@ def plot(path: Path, choice: model.Choice, run: str | None = None) -> Path:
     ax2.text(0.5, 2e-15, "below 1e-15: the numerics' floor", ha="center", fontsize=7, color="grey")
     ax2.set_xlabel("phase (UI)")
     ax2.set_ylabel("BER at 0 V")
-    ax2.set_title(f"bathtub: {e.width_ui:.3f} UI at {e.target_ber:g}; {e.rj_s * 1e12:g} ps rms rj, "
-                  f"{e.dj_s * 1e12:g} ps pk-pk dj (dual-Dirac), {e.noise_v * 1e3:g} mV", fontsize=8)
+    ax2.set_title(f"bathtub: {e.width_ui:.3f} UI at {e.target_ber:g}\n{e.rj_s * 1e12:g} ps rms rj, "
+                  f"{e.dj_s * 1e12:g} ps pk-pk dj (dual-Dirac), {e.noise_v * 1e3:g} mV rms noise", fontsize=8)
     ax2.grid(True, linewidth=0.5, alpha=0.5)
     fig.suptitle(f"Model at {choice.corner}: driver edges from transistors (schematic), project channel; "
                  f"height {e.height_v * 1e3:.1f} mV", fontsize=9)
