@@ -1,5 +1,6 @@
-"""The statistical eye from per-transition cursors: ISI distribution, noise, random jitter, bathtub,
-and the eye's width and height at a target bit error rate.
+"""The statistical eye from per-transition cursors: ISI distribution, noise, random jitter, the
+deterministic jitter as a dual-Dirac, bathtub, and the eye's width and height at a target bit error
+rate, both on the one BER measure (6).
 
 Notation (SI units: V, s). Bit n is sent in the UI that starts, at the far end, at t0 + n T, and it is
 sampled at t0 + n T + phi. The far-end voltage is the superposition of edge responses (a rising edge
