@@ -61,3 +61,44 @@ def test_corrector_stage_refuses_a_garbled_spread(monkeypatch, tmp_path, worst):
     _mock(monkeypatch, worst)
     with pytest.raises(ValueError):
         lane.run_corrector(tmp_path, "ss")
+
+
+def test_blocks_stage_prints_the_model_s_notes_and_the_closed_eye_line(monkeypatch, tmp_path, capsys):
+    # The blocks stage's step 3 on synthetic inputs (no ngspice, no Icarus): the model's figures, the
+    # assumptions' note with the stated ss DJ, and, on a channel that closes every eye (40 dB of flat
+    # loss), the line that says the code of the lowest BER (code 5's larger swing) was chosen; the
+    # logic then trains with that code.
+    from benches.blocks import rcal_bench
+    from benches.logic import logic_bench
+
+    responses = {2: step(2, ramp_s=10e-12, swing=0.2), 5: step(5, ramp_s=10e-12)}
+    replica = SimpleNamespace(code_nearest=20, power_on_uw=1.0, power_off_uw=0.1)
+    monkeypatch.setattr(rcal_bench, "SEEDS", (1,))
+    monkeypatch.setattr(rcal_bench, "replica_table", lambda *a, **k: replica)
+    monkeypatch.setattr(rcal_bench, "cmp_offset_nominal", lambda *a, **k: 0.0)
+    monkeypatch.setattr(lane, "_seed_calibration", lambda folder, corner, s, nominal, corr: lane.SeedCalibration(s, 0.0, 20, 20, 0))
+    trained = []
+
+    def train(folder, corner, rep, vos, boost, corrector):
+        trained.append(boost)
+        return logic_bench.TrainResult(20, boost, (0, 0, 0, 0), {"term_timeout": 0, "boost_timeout": 0}, 100)
+    monkeypatch.setattr(logic_bench, "train", train)
+    monkeypatch.setattr(model_bench, "driver_inputs", lambda folder, corner, term, short=False, codes=None:
+                        model_bench._INPUTS.setdefault("test", SimpleNamespace(responses=responses, impedances=100.0)))
+    real = model.choose_code
+    monkeypatch.setattr(model, "choose_code", lambda r, z, corner, **k: real(
+        r, z, corner, channel=flat_loss_channel(loss_db=40.0), load=NO_PAD, **k))
+    monkeypatch.setattr(model_bench, "_CHOICES", {})
+    try:
+        codes = lane.find_codes_blocks(tmp_path, "ss")
+    finally:
+        model_bench._INPUTS.pop("test", None)
+    out = capsys.readouterr().out
+    figs = dict(line.split(" = ") for line in out.splitlines() if " = " in line and not line.startswith("#"))
+    assert figs["model_code_boost"] == "5" and codes.boost_code == 5 and trained == [0, 5]
+    assert figs["stat_eye_open_code_2"] == figs["stat_eye_open_code_5"] == "0"
+    assert figs["model_dj_ps"] == "3.05"
+    notes = [line for line in out.splitlines() if line.startswith("# ")]
+    assert any("3.05 ps peak-to-peak deterministic jitter" in n and "0.4 ps rms random jitter" in n for n in notes)
+    closed = [n for n in notes if n.startswith("# closed eyes:")]
+    assert len(closed) == 1 and "code 5 is chosen" in closed[0]
