@@ -20,8 +20,9 @@ Figures (printed as `name = number`; every one is from the model):
                                code's eye is open, the code of the lowest estimated BER, said in a note
   model_prbs31_bits            bits counted in the long run (PRBS31 at the chosen code)
   model_prbs31_errors_estimate errors counted in it: the far end sampled at the statistical eye's best
-                               phase from superposed edge responses, with random jitter and noise from
-                               a seeded generator (the model's estimate, not the transistors')
+                               phase from superposed edge responses, with random jitter, the
+                               deterministic jitter's dual-Dirac and noise from a seeded generator (the
+                               model's estimate, not the transistors')
   model_prbs31_ber_estimate    errors / bits; model_prbs31_ber_bound_estimate = 3 / bits when no error
                                is counted (the rule of three, 95 %)
   model_rj_ps, model_dj_ps, model_noise_mv  what the model assumed (the long run has the same
@@ -141,7 +142,7 @@ def corner_choice(folder: Path | str, corner: str, term_code: int | None = None,
 def climb_choice(folder: Path | str, corner: str, term_code: int, short: bool = True) -> model.Choice:
     """The model's choice by its climb over the codes (bandboost.model.climb, equation 5a): the
     codes' boost runs a round at a time, side by side (JOBS), each round's eyes from the model on
-    them; the Choice holds every code evaluated, and its code is the climb's (equation 5 on them)."""
+    them; the Choice holds every code evaluated, and its code is the climb's (equation 5b on them)."""
     rounds: list[model.Choice] = []
 
     def evaluate(codes: list[int]) -> dict[int, tuple[float, float]]:
