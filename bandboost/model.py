@@ -473,9 +473,9 @@ def cursor_count(fe: FarEnd, phases_s: np.ndarray, first: int = -PRECURSORS, tai
     return max(int(small[0]), 1 - first)
 
 
-def precursor_count(fe: FarEnd, phases_s: np.ndarray, share: float = PRECURSOR_SHARE) -> int:
+def precursor_count(fe: FarEnd, phases_s: np.ndarray, share: float | None = None) -> int:
     """The span P of precursors (j = -P .. -1): at least PRECURSORS, and out to the earliest precursor
-    that is above `share` of the main cursor.
+    that is above `share` (PRECURSOR_SHARE, 1 %, unless given) of the main cursor.
 
     In the bits' basis (bandboost.stateye (2)), with no truncation: precursor j's size is
     max over the phases of |c(j)| + |h(j)|, c(j) = g(j) - g(j - 1) the pulse response's precursor and
@@ -484,6 +484,7 @@ def precursor_count(fe: FarEnd, phases_s: np.ndarray, share: float = PRECURSOR_S
     record is checked (before it the edges are 0), so a precursor beyond a small one is found too.
     Raises ValueError if the earliest precursor on record is still above the share (the record is too
     short to bound the precursors)."""
+    share = PRECURSOR_SHARE if share is None else _real(share, "share")
     phases_s = np.asarray(phases_s, dtype=float)
     reach = int(math.floor((fe.t_ref_s + phases_s.min() - fe.t_s[0]) / fe.ui_s))  # j >= -reach lies on record
     first = -max(reach, PRECURSORS)

@@ -333,7 +333,7 @@ def test_assumptions_refuse_what_they_cannot_be(change):
         model.corner_assumptions("ss", change.get("dj_s", float("nan")))
 
 
-def test_a_fourth_precursor_above_one_percent_is_kept():
+def test_a_fourth_precursor_above_one_percent_is_kept(monkeypatch):
     # A pad step with a bump of 3 % of the swing from 3.8 to 3.2 UI before its edge, through a through:
     # in the middle of the UI the 4th precursor is c(-4) = +0.03 D and c(-3) = -0.03 D, so the sample
     # moves by 0.03 D (b_{n+4} - b_{n+3}) and the height falls by 2 x 0.03 D = 18 mV (D = 0.3 V). The
@@ -355,16 +355,19 @@ def test_a_fourth_precursor_above_one_percent_is_kept():
     assert model.cursors(model.far_end(st, 100.0, channel=through(), load=NO_PAD)).first == -model.PRECURSORS
     e = model.stat_eye_of(fe, plain)
     assert e.height_v == pytest.approx(clean.height_v - 2 * 0.03 * 0.3, abs=1e-3)
-    old = model.PRECURSOR_SHARE
-    try:
-        model.PRECURSOR_SHARE = 1.0  # nothing is above the main cursor: the span stays at 3
-        assert model.precursor_count(fe, c.phases_s, share=1.0) == 3
-        cut = stateye.stat_eye(model.cursors(fe, margin_s=4e-12), noise_v=0.5e-3, rj_s=0.4e-12)
-    finally:
-        model.PRECURSOR_SHARE = old
-    assert cut.height_v == pytest.approx(e.height_v, abs=1e-3)  # cursors() read the share at its call
-    short = stateye.Cursors(c.phases_s, c.rise_v[:, 1:], c.fall_v[:, 1:], -3, c.v_zero, c.v_one, c.ui_s)
-    assert stateye.stat_eye(short, noise_v=0.5e-3).height_v == pytest.approx(clean.height_v, abs=1e-3)
+    assert model.precursor_count(fe, c.phases_s, share=0.05) == 3  # 3 % is not above 5 %
+    # a precursor still above 1 % at the start of the record (5 UI before the edge, 6 UI of lead):
+    # the span cannot be bounded, and the model says so
+    early = 0.03 * 0.3 * ((t >= -5.8 * UI) & (t <= -4.2 * UI))
+    garbled = model.StepResponse(code=0, dt_s=DT, edge_s=st.edge_s, rise_v=st.rise_v + early,
+                                 fall_v=st.fall_v - early, v_low=st.v_low, v_high=st.v_high)
+    with pytest.raises(ValueError, match="start of the edges' record"):
+        model.cursors(model.far_end(garbled, 100.0, channel=through(), load=NO_PAD))
+    # the span cut at 3 (no precursor is above the whole main cursor): the bump is lost
+    monkeypatch.setattr(model, "PRECURSOR_SHARE", 1.0)
+    cut = model.cursors(fe, margin_s=4e-12)
+    assert cut.first == -3
+    assert stateye.stat_eye(cut, noise_v=0.5e-3).height_v == pytest.approx(clean.height_v, abs=1e-3)
 
 
 def test_choose_code_refuses_a_misfiled_response():
