@@ -1,0 +1,104 @@
+"""The corrector stage's statistical eye with the deterministic jitter it measured (benches/lane.py
+run_corrector): the chosen code's eye with the worst seed's UI spread after correction, printed for
+information beside the stated figure, on synthetic inputs (no ngspice, no Icarus). A known answer
+against the model with that jitter given, and a garbled spread, which must fail."""
+from __future__ import annotations
+
+import sys
+from pathlib import Path
+from types import SimpleNamespace
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from bandboost import model  # noqa: E402
+from benches import lane, model_bench  # noqa: E402
+from benches.blocks import ui_bench  # noqa: E402
+from test_model import NO_PAD, flat_loss_channel, step  # noqa: E402
+
+
+def _mock(monkeypatch, worst_ps):
+    responses = {6: step(6, ramp_s=10e-12)}
+    monkeypatch.setattr(lane, "find_codes", lambda folder, corner: lane.Codes(20, 6, None, ()))
+    monkeypatch.setattr(ui_bench, "start_seeds", lambda folder, corner: SimpleNamespace(stop=lambda: None))
+    monkeypatch.setattr(ui_bench, "ui_spread_figures", lambda *a, **k: {"ui_spread_ps": [1.0, worst_ps],
+                                                                         "ui_spread_worst_ps": worst_ps})
+    asked = []
+
+    def inputs(folder, corner, term_code, short, codes):
+        asked.append((term_code, short, tuple(codes)))
+        return SimpleNamespace(responses={c: responses[c] for c in codes}, impedances=100.0)
+    monkeypatch.setattr(model_bench, "driver_inputs", inputs)
+    real = model.choose_code
+    monkeypatch.setattr(model, "choose_code", lambda r, z, corner, **k: real(r, z, corner, channel=flat_loss_channel(),
+                                                                             load=NO_PAD, **k))
+    return responses, asked, real
+
+
+def test_corrector_stage_prints_the_eye_with_its_own_worst_spread(monkeypatch, tmp_path, capsys):
+    # The worst seed's spread (2.9 ps, not the first seed's 1.0) is the eye's DJ: the width is the
+    # model's with that DJ given, and differs from the stated ss figure's (3.05 ps) by the 0.15 ps
+    # between them (0.0037 UI, to 0.001); the code's short boost runs of the code finding are asked for.
+    responses, asked, real = _mock(monkeypatch, 2.9)
+    lane.run_corrector(tmp_path, "ss")
+    out = capsys.readouterr().out
+    figs = dict(line.split(" = ") for line in out.splitlines() if " = " in line and not line.startswith("#"))
+    assert float(figs["model_corrector_dj_ps"]) == pytest.approx(2.9)
+    given = real(responses, 100.0, "ss", channel=flat_loss_channel(), load=NO_PAD,
+                 assumptions=model.Assumptions(dj_s=2.9e-12))
+    stated = real(responses, 100.0, "ss", channel=flat_loss_channel(), load=NO_PAD)
+    assert float(figs["model_corrector_stat_eye_width_ui"]) == pytest.approx(given.widths_ui[6], abs=1e-6)
+    assert float(figs["model_corrector_stat_eye_height_mv"]) == pytest.approx(given.heights_v[6] * 1e3, abs=1e-3)
+    assert figs["model_corrector_stat_eye_open"] == "1"
+    assert given.widths_ui[6] - stated.widths_ui[6] == pytest.approx(0.15e-12 / 40e-12, abs=0.001)
+    assert asked == [(20, True, (6,))]
+    assert "as its deterministic jitter, in place of the stated 3.05 ps" in out
+
+
+@pytest.mark.parametrize("worst", [float("nan"), -1.0])
+def test_corrector_stage_refuses_a_garbled_spread(monkeypatch, tmp_path, worst):
+    _mock(monkeypatch, worst)
+    with pytest.raises(ValueError):
+        lane.run_corrector(tmp_path, "ss")
+
+
+def test_blocks_stage_prints_the_model_s_notes_and_the_closed_eye_line(monkeypatch, tmp_path, capsys):
+    # The blocks stage's step 3 on synthetic inputs (no ngspice, no Icarus): the model's figures, the
+    # assumptions' note with the stated ss DJ, and, on a channel that closes every eye (40 dB of flat
+    # loss), the line that says the code of the lowest BER (code 5's larger swing) was chosen; the
+    # logic then trains with that code.
+    from benches.blocks import rcal_bench
+    from benches.logic import logic_bench
+
+    responses = {2: step(2, ramp_s=10e-12, swing=0.2), 5: step(5, ramp_s=10e-12)}
+    replica = SimpleNamespace(code_nearest=20, power_on_uw=1.0, power_off_uw=0.1)
+    monkeypatch.setattr(rcal_bench, "SEEDS", (1,))
+    monkeypatch.setattr(rcal_bench, "replica_table", lambda *a, **k: replica)
+    monkeypatch.setattr(rcal_bench, "cmp_offset_nominal", lambda *a, **k: 0.0)
+    monkeypatch.setattr(lane, "_seed_calibration", lambda folder, corner, s, nominal, corr: lane.SeedCalibration(s, 0.0, 20, 20, 0))
+    trained = []
+
+    def train(folder, corner, rep, vos, boost, corrector):
+        trained.append(boost)
+        return logic_bench.TrainResult(20, boost, (0, 0, 0, 0), {"term_timeout": 0, "boost_timeout": 0}, 100)
+    monkeypatch.setattr(logic_bench, "train", train)
+    monkeypatch.setattr(model_bench, "driver_inputs", lambda folder, corner, term, short=False, codes=None:
+                        model_bench._INPUTS.setdefault("test", SimpleNamespace(responses=responses, impedances=100.0)))
+    real = model.choose_code
+    monkeypatch.setattr(model, "choose_code", lambda r, z, corner, **k: real(
+        r, z, corner, channel=flat_loss_channel(loss_db=40.0), load=NO_PAD, **k))
+    monkeypatch.setattr(model_bench, "_CHOICES", {})
+    try:
+        codes = lane.find_codes_blocks(tmp_path, "ss")
+    finally:
+        model_bench._INPUTS.pop("test", None)
+    out = capsys.readouterr().out
+    figs = dict(line.split(" = ") for line in out.splitlines() if " = " in line and not line.startswith("#"))
+    assert figs["model_code_boost"] == "5" and codes.boost_code == 5 and trained == [0, 5]
+    assert figs["stat_eye_open_code_2"] == figs["stat_eye_open_code_5"] == "0"
+    assert figs["model_dj_ps"] == "3.05"
+    notes = [line for line in out.splitlines() if line.startswith("# ")]
+    assert any("3.05 ps peak-to-peak deterministic jitter" in n and "0.4 ps rms random jitter" in n for n in notes)
+    closed = [n for n in notes if n.startswith("# closed eyes:")]
+    assert len(closed) == 1 and "code 5 is chosen" in closed[0]
