@@ -1052,16 +1052,21 @@ def generate(run_dir: Path, commit: str, run_name: str, root: Path = ROOT, pendi
         L.append(f"| {c} | " + " | ".join(fmt(run.one("blocks", c, f"boost_db_code_{k}")) for k in BOOST_CODES) + " |")
     L += ["", "### The statistical eye (model, `spec/blocks/C`)", ""]
     rj = _corner_values(run, "blocks", "model_rj_ps")
+    dj = _corner_values(run, "blocks", "model_dj_ps")
     noise = _corner_values(run, "blocks", "model_noise_mv")
     chosen = _corner_values(run, "blocks", "model_code_boost")
     if len({rj[c] for c in CORNERS}) == 1 and len({noise[c] for c in CORNERS}) == 1:
-        assumed = f"{fmt(rj['tt'])} ps rms random jitter and {fmt(noise['tt'])} mV rms noise at every corner"
+        assumed = (f"{fmt(rj['tt'])} ps rms random jitter and {fmt(noise['tt'])} mV rms noise at every corner, "
+                   "and deterministic jitter as a dual-Dirac of " + ", ".join(f"{fmt(dj[c])} ps at {c}" for c in CORNERS)
+                   + " peak to peak (the corrector's worst UI spread after correction, the corner's stated figure)")
     else:
-        assumed = ", ".join(f"{c}: {fmt(rj[c])} ps rms random jitter and {fmt(noise[c])} mV rms noise" for c in CORNERS)
-    L.append("Width (UI) and height (mV) at an estimated 1e-12 by boost code; the model chooses the widest, "
-             f"the lower code on a tie (chosen code in bold). The model assumes {assumed} (model_rj_ps, "
-             "model_noise_mv as the bench printed them). These are estimates under those assumptions, not "
-             "measured rates.")
+        assumed = ", ".join(f"{c}: {fmt(rj[c])} ps rms random jitter, {fmt(dj[c])} ps of deterministic jitter "
+                            f"(dual-Dirac, peak to peak) and {fmt(noise[c])} mV rms noise" for c in CORNERS)
+    L.append("Width (UI) and height (mV) at an estimated 1e-12 by boost code, both where the bathtub's BER "
+             "(the mean of the two tails) reaches 1e-12; the model chooses the widest open eye, the lower code "
+             "on a tie, and where no code's eye is open the code of the lowest BER, saying so (chosen code in "
+             f"bold). The model assumes {assumed} (model_rj_ps, model_dj_ps, model_noise_mv as the bench "
+             "printed them). These are estimates under those assumptions, not measured rates.")
     L += ["", "| corner | " + " | ".join(f"code {k}" for k in BOOST_CODES) + " | chosen: width, height |",
           "|---|" + "---|" * len(BOOST_CODES) + "---|"]
     for c in CORNERS:
