@@ -32,12 +32,13 @@ drifts. The pad steps are therefore closed on the settled levels over their last
   r_pad(t) = rise_v(t) - v_low + (v_high - rise_v(t_end)) s(t),  f_pad likewise with v_low, v_high  (6)
 s a raised-cosine ramp from 0 to 1 over those two UI (the record ends at least 14 UI after the edge).
 
-Frequencies. The model's grid is the FFT grid of a 16 ns window at the steps' dt (62.5 MHz steps);
-the channel is known up to f_top (200 GHz for the project's channel, the last frequency of a
-Touchstone file), and H_t is tapered by a raised cosine from 0.8 f_top to f_top and is zero above.
-A Touchstone channel is interpolated in magnitude and unwrapped phase onto the grid; at DC it keeps
-the magnitude of its lowest frequency (from 10 MHz, the project channel's DC gain is within 0.1 %;
-from 50 MHz, 1.4 % low: a file should start low).
+Frequencies. The model's grid is the FFT grid of a window at the steps' dt: 16 ns (62.5 MHz steps)
+for the project's channel, and for a channel from data the least 16 ns 2^k that holds twice its far
+end's settling (8i); the channel is known up to f_top (200 GHz for the project's channel, the last
+frequency of a Touchstone file), and H_t is tapered by a raised cosine from 0.8 f_top to f_top and is
+zero above. A Touchstone channel is prepared first (prepare_channel, equations 8a to 8i below: its
+extension to DC, its step against its delay, passivity, causality and the window), then
+interpolated in magnitude and unwrapped phase onto the grid.
 Z_dd, measured from 100 MHz to f_max, is held at its lowest frequency's resistance below it (the
 reactance going linearly to 0 at DC) and continued as the parallel R C of its last point above.
 
@@ -45,6 +46,9 @@ Command line (the driver's responses come from a run folder of benches/model_ben
 them in model_inputs.npz, or the driver benches are run at the corner in --run DIR, by default
 build/run/model/cli/C, which takes some minutes of ngspice):
     python3 -m bandboost.model --touchstone FILE --ports NP,NN,FP,FN --corner C [--inputs DIR | --run DIR]
+It prints the channel's figures first (the loss at 12.5 GHz, passivity, causality and the window,
+with a '# warning:' line for each repair), then the statistical eyes and the choice; a file it
+refuses exits 2 with the reason on one line.
 """
 from __future__ import annotations
 
@@ -66,7 +70,8 @@ from . import stateye
 
 UI_S = 40e-12  # 25 Gb/s
 BENCH_LOAD_OHM = 100.0  # the driver benches' load: 50 ohm a side
-WINDOW_S = 16e-9  # FFT window of the far-end responses: the 1 ns channel, reflections and tail
+WINDOW_S = 16e-9  # FFT window of the far-end responses with the project channel (its 1 ns, reflections and
+# tail settle in 7.9 ns, (8i)), and the least window of a channel from data
 PROJECT_F_TOP_HZ = 200e9  # the project's channel is evaluated to here (its segments' network is exact at any frequency)
 REACH_HZ = 25e9  # a Touchstone channel must reach this frequency
 CLOSE_UI = 2  # the pad steps are closed on their settled levels over their last 2 UI (6)
@@ -273,9 +278,9 @@ def sdd_of(net: skrf.Network) -> skrf.Network:
 
 
 def _polar_on_grid(f_data: np.ndarray, y: np.ndarray, f: np.ndarray) -> np.ndarray:
-    """y(f) by linear interpolation of magnitude and unwrapped phase. At DC: the magnitude of the
-    lowest frequency, and the phase extrapolated linearly from the two lowest, set to the nearest
-    multiple of pi (S is real at DC)."""
+    """y(f) by linear interpolation of magnitude and unwrapped phase (equation (8d)). Below the first
+    frequency, when it is above DC: the magnitude of the lowest frequency, and the phase extrapolated
+    linearly from the two lowest, set at DC to the nearest multiple of pi (S is real at DC): (8b)."""
     mag, ph = np.abs(y), np.unwrap(np.angle(y))
     if f_data[0] > 0:
         back = f_data[0] / (f_data[1] - f_data[0])
@@ -285,26 +290,354 @@ def _polar_on_grid(f_data: np.ndarray, y: np.ndarray, f: np.ndarray) -> np.ndarr
     return np.interp(f, f_data, mag) * np.exp(1j * np.interp(f, f_data, ph))
 
 
-def channel_on_grid(net: skrf.Network | None, dt_s: float, window_s: float = WINDOW_S) -> ChannelOnGrid:
-    """A channel's Sdd on the model's grid: the project's when net is None, else the network's
-    (4-port in_p, in_n, out_p, out_n or differential 2-port), interpolated (polar) up to its last frequency."""
-    if net is None:
-        return project_channel(dt_s, window_s)
-    if isinstance(net, ChannelOnGrid):
-        return net
+# ---- A channel from data: DC, step, passivity, causality, window ------------------------------------
+#
+# A chip team's file (a field solver's or an instrument's) is read as it comes, on its own frequencies,
+# and prepared once (prepare_channel) before the model's grid is made from it:
+#   (8a) SDD21, SDD12 below the first frequency f_1 (when f_1 > 0): the loss IL(f) (dB) of f_1 held to
+#        DC when f_1 <= HOLD_HZ; else IL(f) = IL(f_1) + F(f) - F(f_1), F(f) = a + b sqrt(f) + c f the
+#        least-squares fit over the lowest points (f_1 to max(4 f_1, 1 GHz)), kept within 0 and IL(f_1)
+#        (a the DC loss of a line whose R = Rdc + Rs sqrt(f) and G ~ f: exact in the low-loss limit;
+#        a channel whose loss below f_1 departs from that law is read with that error: the project's
+#        channel, whose skin cells start at 200 MHz, reads 0.79 dB low at DC from 500 MHz);
+#        the phase below f_1 the minimum phase of that magnitude (8h) less 2 pi f tau_r, tau_r the
+#        delay of the file's phase above f_1 against it, plus a term linear in f that joins it to the
+#        file's phase at the first grid point above f_1 (a linear phase alone is not causal there:
+#        the causal line of tests/cases/touchstone from 500 MHz showed 1.4 % before its arrival)
+#   (8b) SDD11, SDD22 below f_1: the magnitude of the lowest point held, the phase linear from the two
+#        lowest points to the nearest multiple of pi at DC (a reflection has no one loss law to fit)
+#   (8c) the prepared grid: uniform from DC to f_top (the file's last frequency) at the file's largest
+#        step df, so that the file's own period is T = 1 / df
+#   (8d) between the file's points: linear in magnitude and unwrapped phase
+#   (8e) step: the delay tau fitted to SDD21's unwrapped phase over the file; the phase turns by
+#        2 pi df tau a step, which must stay under pi / 2 so that unwrapping follows it (T then holds
+#        four delays: the arrival and the first echo at 3 tau of a line mismatched at both ends); a
+#        delay below -1 ps (the phase rising with frequency) is a phase that wrapped unseen
+#        The far end must settle (8i) within three quarters of T (the last quarter is (8g)'s, before
+#        t = 0): a longer response folds onto itself, and a phase that turns by more than 2 pi a step
+#        (the project's channel at 1 GHz steps: 6.6 rad, which wraps to a delay of 45 ps) shows so
+#   (8f) passivity: sigma_max(S) - 1 at each frequency; up to PASSIVITY_ROUNDOFF it is the file's
+#        rounding, up to PASSIVITY_TOL it is clipped (S = U min(Sigma, 1) V^H) with a warning, and
+#        beyond it the file is refused; the prepared S (8a to 8h) is clipped again, silently (the
+#        extension to DC may add a few 1e-4: the causal line of tests/cases/touchstone, 2e-4 at DC)
+#   (8g) causality: h(t) = irfft(S(f) w(f)) over T, w(f) = 0.5 + 0.5 cos(pi f / f_top) (a Hann taper:
+#        its impulse's main lobe is +-1 / f_top); the share p = sum |h| over -T/4 <= t < max(t_a, 0) -
+#        2 / f_top, divided by sum |h|: what lies before the arrival t_a (and before t = 0 in any case),
+#        less two main-lobe half-widths. For SDD21
+#        and SDD12, t_a = tau_r, the delay of the file's phase against the minimum phase of its
+#        magnitude (8h): a causal line's response starts there; the response of a linear-phase copy is
+#        symmetric about its delay. For SDD11 and SDD22, t_a = 0; their shares are printed, not judged:
+#        a reflection's response is long (its tail wraps round T: 9 % on the causal line of
+#        tests/cases/touchstone) and reaches the far end only through the ends' mismatch
+#   (8h) repair, when p > CAUSAL_REPAIR for SDD21 or SDD12: both take the minimum phase of their
+#        magnitude (real cepstrum c of ln|S| over T, folded: c_mp = c (n = 0, N/2), 2 c
+#        (0 < n < N/2), 0 after) times exp(-j 2 pi f tau_r), tau_r the least-squares delay of the
+#        file's phase less the minimum phase (weights |S|^2). p > CAUSAL_REFUSE: the file is refused
+#   (8i) window: the far-end transfer H_n with the nominal ends (100 ohm at the pads and
+#        FarEndLoad()), h_n = irfft(H_n taper); t_settle the least t after which sum |h_n| (what is
+#        left of a step) is below SETTLE_REL |H_n(0)|; the window is the least WINDOW_S 2^k
+#        (k >= 0) holding 2 t_settle, at most WINDOW_MAX_S: half the window for the channel to settle
+#        and half for the step record (far_end needs the record in half the window)
+
+PASSIVITY_ROUNDOFF = 1e-6  # sigma_max - 1 below this is the file's printed digits: used as it is (8f)
+PASSIVITY_TOL = 1e-3  # (8f): 0.0087 dB, ten times a solver's usual 1e-4 of noise; above it, a gain, not noise
+CAUSAL_REPAIR = 5e-3  # (8g, 8h): SDD21's or SDD12's share before arrival above which they are repaired.
+# The causal line of tests/cases/touchstone shows 0.13 % from 10 MHz and 0.32 % from 100 MHz (tails of
+# the band-limited response wrapping round its 10 ns period); its linear-phase copy 6.8 %
+CAUSAL_REFUSE = 0.125  # (8h): refused above this. Files with a wrong phase law are mended (a linear
+# phase 6.8 %, no phase at all 9.1 %); a response whose tail comes before its arrival (the line's
+# dispersion reversed in time, 16 %) is not a channel's, and a repair would replace it
+PHASE_STEP_MAX = np.pi / 2  # (8e): largest phase turn of SDD21 a frequency step
+NEGATIVE_DELAY_S = 1e-12  # (8e): a fitted delay below minus this is a phase rising with frequency
+LOW_FIT_HZ = 1e9  # (8a): the fit of the low-frequency loss spans f_1 to max(4 f_1, this)
+HOLD_HZ = 20e6  # (8a): a first frequency at or below this keeps its loss to DC: copper of 18 to 35 um
+# carries its current in its whole thickness up to 14 to 54 MHz (skin depth 66 um / sqrt(f / 1 MHz)
+# equal to half the thickness), so its loss there is the DC loss
+SETTLE_REL = 3e-4  # (8i): TAIL_V / 0.33 V: what is left of a far-end step of the driver's swing
+# (0.31 to 0.33 V at the pad, the datasheet's dc_swing) is under TAIL_V
+SHARE_FLOOR = 1e-9  # (8g): an element whose sum |h| is below this is taken as zero (no share)
+WINDOW_MAX_S = 256e-9  # (8i): the longest window (512k points at 0.5 ps)
+
+
+def passivity_excess(s: np.ndarray) -> tuple[float, int]:
+    """(max over f of the largest singular value of S) - 1, and the index of that frequency (8f)."""
+    sv = np.linalg.svd(s, compute_uv=False)[:, 0]
+    k = int(np.argmax(sv))
+    return float(sv[k] - 1.0), k
+
+
+def clip_passive(s: np.ndarray) -> np.ndarray:
+    """S with every singular value above 1 set to 1, frequency by frequency: S = U min(Sigma, 1) V^H (8f)."""
+    u, sv, vh = np.linalg.svd(s)
+    out = s.copy()
+    over = sv[:, 0] > 1.0
+    if over.any():
+        out[over] = (u[over] * np.minimum(sv[over], 1.0)[:, None, :]) @ vh[over]
+    return out
+
+
+def fitted_delay(f_hz: np.ndarray, y: np.ndarray, weight: np.ndarray | None = None) -> float:
+    """tau (s) of the least-squares line phi = phi_0 - 2 pi f tau through y's unwrapped phase (8a, 8e)."""
+    ph = np.unwrap(np.angle(y))
+    w = np.ones(f_hz.size) if weight is None else np.asarray(weight, dtype=float)
+    a = np.vstack([np.ones(f_hz.size), -2 * np.pi * f_hz]).T * np.sqrt(w)[:, None]
+    sol = np.linalg.lstsq(a, ph * np.sqrt(w), rcond=None)[0]
+    return float(sol[1])
+
+
+def low_loss_fit(f_hz: np.ndarray, y: np.ndarray) -> np.ndarray:
+    """(a, b, c) of IL(f) = a + b sqrt(f) + c f (dB, f in Hz), least squares over the lowest points,
+    f_1 to max(4 f_1, LOW_FIT_HZ) (at least the four lowest): (8a)."""
+    use = f_hz <= max(4 * f_hz[0], LOW_FIT_HZ)
+    if np.count_nonzero(use) < 4:
+        use = np.arange(f_hz.size) < min(4, f_hz.size)
+    fu = f_hz[use]
+    il = -20 * np.log10(np.maximum(np.abs(y[use]), 1e-300))
+    a = np.vstack([np.ones(fu.size), np.sqrt(fu), fu]).T
+    return np.linalg.lstsq(a, il, rcond=None)[0]
+
+
+def low_loss_db(f_data: np.ndarray, y: np.ndarray, f: np.ndarray) -> np.ndarray:
+    """IL(f) (dB) below the first frequency f_1 by (8a): the loss of f_1 held when f_1 <= HOLD_HZ, else
+    IL(f_1) + F(f) - F(f_1), F the fit of low_loss_fit, kept within 0 and IL(f_1)."""
+    il1 = float(-20 * np.log10(abs(y[0])))
+    if f_data[0] <= HOLD_HZ or f_data.size < 3:
+        return np.full(np.shape(f), il1)
+    a, b, c = low_loss_fit(f_data, y)
+    fit = lambda x: a + b * np.sqrt(x) + c * x
+    return np.clip(il1 + fit(np.asarray(f)) - fit(f_data[0]), min(0.0, il1), max(0.0, il1))
+
+
+def _transmission_on_grid(f_data: np.ndarray, y: np.ndarray, f: np.ndarray) -> np.ndarray:
+    """SDD21 or SDD12 on the grid f (from DC): (8a) below the first frequency, (8d) above it."""
+    out = _polar_on_grid(f_data, y, f)
+    if f_data[0] <= 0:
+        return out
+    low = f_data <= max(4 * f_data[0], LOW_FIT_HZ)
+    if np.count_nonzero(low) < 2:
+        low = np.arange(f_data.size) < 2
+    tau = fitted_delay(f_data[low], y[low])
+    ph1 = float(np.angle(y[0]))  # where _polar_on_grid's unwrapped phase starts
+    ph_dc = np.pi * round((ph1 + 2 * np.pi * f_data[0] * tau) / np.pi)
+    below = f < f_data[0]
+    fb = f[below]
+    out[below] = 10 ** (-low_loss_db(f_data, y, fb) / 20) * np.exp(1j * (ph_dc + (ph1 - ph_dc) * fb / f_data[0]))
+    return out
+
+
+def causal_low_phase(f_u: np.ndarray, y: np.ndarray, f_1: float) -> np.ndarray:
+    """SDD21's phase below f_1 as the minimum phase of its magnitude and the delay tau_r of the file's
+    phase above f_1 against it, joined to the file's phase at f_1 by a term linear in f (8a)."""
+    below = f_u < f_1
+    if f_1 <= 0 or not below.any() or below.all():
+        return y
+    mp = minimum_phase(np.abs(y))
+    above = ~below
+    tau_r = fitted_delay(f_u[above], y[above] / mp[above], np.abs(y[above]) ** 2)
+    model_ph = np.unwrap(np.angle(mp)) - 2 * np.pi * f_u * tau_r
+    k1 = int(np.argmax(above))
+    data_ph = np.unwrap(np.angle(y))
+    join = data_ph[k1] - model_ph[k1]
+    join -= 2 * np.pi * round(join / (2 * np.pi))
+    out = y.copy()
+    fb = f_u[below]
+    ph = model_ph[below] + join * fb / f_u[k1]
+    out[below] = np.abs(y[below]) * np.exp(1j * ph)
+    return out
+
+
+def minimum_phase(mag: np.ndarray) -> np.ndarray:
+    """The minimum-phase spectrum of |S| on a uniform grid from DC to the period's Nyquist (8h)."""
+    n = 2 * (mag.size - 1)
+    c = np.fft.irfft(np.log(np.maximum(mag, 1e-12)), n)
+    fold = np.zeros(n)
+    fold[0], fold[n // 2] = c[0], c[n // 2]
+    fold[1 : n // 2] = 2 * c[1 : n // 2]
+    return np.exp(np.fft.rfft(fold, n))
+
+
+def hann(f: np.ndarray, f_top: float) -> np.ndarray:
+    """w(f) = 0.5 + 0.5 cos(pi f / f_top), 0 above f_top (8g)."""
+    return np.where(f <= f_top, 0.5 + 0.5 * np.cos(np.pi * np.minimum(f / f_top, 1.0)), 0.0)
+
+
+def pre_arrival_share(f_uniform: np.ndarray, y: np.ndarray, f_top: float, arrival_s: float = 0.0) -> float:
+    """p of (8g): the share of |h| from a quarter period before t = 0 to arrival_s - 2 / f_top."""
+    n = 2 * (f_uniform.size - 1)
+    h = np.abs(np.fft.irfft(y * hann(f_uniform, f_top), n))
+    total = h.sum()
+    if not total > SHARE_FLOOR:  # an element that is zero but for round-off (an ideal match)
+        return 0.0
+    dt = 1 / (n * f_uniform[1])
+    end = min(int(math.floor((max(arrival_s, 0.0) - 1 / f_top) / dt)), n // 2)  # a sample, negative before t = 0
+    k = np.arange(-(n // 4), max(end, -(n // 4)))
+    return float(h[k % n].sum() / total)
+
+
+def arrival(f_uniform: np.ndarray, y: np.ndarray) -> float:
+    """t_a of (8g) (s): the delay tau_r of y against the minimum phase of its magnitude (8h)."""
+    mp = minimum_phase(np.abs(y))
+    return fitted_delay(f_uniform[1:], y[1:] / mp[1:], np.abs(y[1:]) ** 2)
+
+
+@dataclass(frozen=True, eq=False)
+class PreparedChannel:
+    """A channel from data, prepared by (8a) to (8i): Sdd (100 ohm) on a uniform grid from DC to f_top,
+    the figures of each step, and the warnings of what was repaired."""
+
+    name: str
+    f_hz: np.ndarray = field(repr=False)  # uniform, from DC, step df (8c)
+    s: np.ndarray = field(repr=False)  # (F, 2, 2) Sdd
+    f_top_hz: float
+    f_first_hz: float  # the file's lowest frequency
+    step_hz: float  # the file's largest step
+    delay_s: float  # (8e)
+    phase_step_rad: float  # (8e): 2 pi df tau
+    loss_db_at: dict  # {f_hz: SDD21 loss in dB at the file's frequency nearest f_hz}
+    passivity_excess: float  # (8f), as read
+    passivity_f_hz: float
+    passivity_clipped: bool
+    causality: dict  # (8g): {"SDD21": p, ...} as read
+    causality_after: dict  # (8g) after the repair (the same when none)
+    repaired: bool
+    settle_s: float  # (8i)
+    window_s: float  # (8i)
+    warnings: tuple
+
+
+def prepare_channel(net: skrf.Network, name: str | None = None) -> PreparedChannel:
+    """Equations (8a) to (8i) on a 4-port (in_p, in_n, out_p, out_n) or a differential 2-port:
+    passivity, step, DC, causality and window. ChannelFileError says why a channel is refused."""
     if not isinstance(net, skrf.Network):
         raise ValueError(f"a channel must be a scikit-rf Network, not {type(net).__name__}")
-    sdd = sdd_of(net)
-    f = fft_frequencies(dt_s, window_s)
-    f_data = sdd.f
+    label = name or net.name or "channel"
+    f_data = np.asarray(net.f, dtype=float)
     if f_data.size < 2:
-        raise ValueError("a channel needs at least two frequencies")
-    inside = f <= f_data[-1]
+        raise ChannelFileError(f"{label}: fewer than two frequencies")
+    if not (np.all(np.isfinite(net.s)) and np.all(np.isfinite(f_data))):
+        raise ChannelFileError(f"{label}: a value is not finite")
+    if np.any(np.diff(f_data) <= 0):
+        raise ChannelFileError(f"{label}: the frequencies do not rise")
+    warnings = []
+    # (8f) passivity, on the network as given (the single-ended 4-port's S bounds its Sdd's)
+    excess, k = passivity_excess(net.s)
+    clipped = excess > PASSIVITY_ROUNDOFF
+    if excess > PASSIVITY_TOL:
+        raise ChannelFileError(f"{label}: not passive: the largest singular value of S is {1 + excess:.6g} at "
+                               f"{f_data[k] / 1e9:.4g} GHz, beyond the tolerance of 1 + {PASSIVITY_TOL:g}")
+    if clipped:
+        net = net.copy()
+        net.s = clip_passive(net.s)
+        warnings.append(f"not passive by {excess:.3g} (largest singular value {1 + excess:.6g} at "
+                        f"{f_data[k] / 1e9:.4g} GHz, within the tolerance of {PASSIVITY_TOL:g}): "
+                        f"singular values above 1 clipped to 1")
+    sdd = sdd_of(net)
+    f_data, s_data = sdd.f.copy(), sdd.s.copy()
+    s21 = s_data[:, 1, 0]
+    # (8e) the step against the delay
+    step = float(np.max(np.diff(f_data)))
+    strong = np.abs(s21) >= 1e-3 * np.abs(s21).max()
+    tau = fitted_delay(f_data[strong], s21[strong], np.abs(s21[strong]) ** 2)
+    turn = 2 * np.pi * step * tau
+    if tau < -NEGATIVE_DELAY_S:
+        raise ChannelFileError(f"{label}: the phase of SDD21 rises with frequency (a delay of {tau * 1e12:.4g} ps): "
+                               f"the frequency step of {step / 1e6:.4g} MHz is too coarse for the channel's delay "
+                               f"(its phase wraps unseen between points), or the file is not causal")
+    if turn > PHASE_STEP_MAX:
+        raise ChannelFileError(f"{label}: the frequency step of {step / 1e6:.4g} MHz is too coarse for the "
+                               f"channel's delay of {tau * 1e9:.4g} ns: SDD21's phase turns {turn:.3g} rad a step, "
+                               f"more than pi/2 = {PHASE_STEP_MAX:.3g} rad (a step of at most "
+                               f"{PHASE_STEP_MAX / (2 * np.pi * tau) / 1e6:.4g} MHz is needed)")
+    # (8c) the uniform grid from DC, (8a, 8b, 8d) onto it
+    f_top = float(f_data[-1])
+    count = int(math.floor(f_top / step + 1e-9))
+    f_u = step * np.arange(count + 1)
+    s_u = np.zeros((f_u.size, 2, 2), dtype=complex)
+    for i, j in ((0, 0), (1, 1)):
+        s_u[:, i, j] = _polar_on_grid(f_data, s_data[:, i, j], f_u)
+    for i, j in ((1, 0), (0, 1)):
+        s_u[:, i, j] = _transmission_on_grid(f_data, s_data[:, i, j], f_u)
+        s_u[:, i, j] = causal_low_phase(f_u, s_u[:, i, j], f_data[0])
+    s_u[0] = s_u[0].real  # S is real at DC
+    # (8g) causality as read; (8h) the repair
+    names = {"SDD21": (1, 0), "SDD12": (0, 1), "SDD11": (0, 0), "SDD22": (1, 1)}
+    t_a = {nm: arrival(f_u, s_u[:, i, j]) if nm in ("SDD21", "SDD12") else 0.0 for nm, (i, j) in names.items()}
+    shares = {nm: pre_arrival_share(f_u, s_u[:, i, j], f_top, t_a[nm]) for nm, (i, j) in names.items()}
+    through = max(shares["SDD21"], shares["SDD12"])
+    if through > CAUSAL_REFUSE:
+        worst = "SDD21" if shares["SDD21"] >= shares["SDD12"] else "SDD12"
+        raise ChannelFileError(f"{label}: not causal: {shares[worst] * 100:.3g} % of {worst}'s impulse response lies "
+                               f"before its arrival, beyond the {CAUSAL_REFUSE * 100:g} % that a repair may mend")
+    fixed = []
+    if through > CAUSAL_REPAIR:
+        for nm in ("SDD21", "SDD12"):
+            i, j = names[nm]
+            y = s_u[:, i, j]
+            mp = minimum_phase(np.abs(y))
+            tau_r = fitted_delay(f_u[1:], y[1:] / mp[1:], np.abs(y[1:]) ** 2)
+            s_u[:, i, j] = mp * np.exp(-2j * np.pi * f_u * tau_r)
+        fixed.append(f"SDD21 {shares['SDD21'] * 100:.3g} % and SDD12 {shares['SDD12'] * 100:.3g} % of their "
+                     f"impulse responses before their arrival (more than {CAUSAL_REPAIR * 100:g} %): given the "
+                     f"minimum phase of their magnitude and a delay of {tau_r * 1e9:.4g} ns")
+    s_u[0] = s_u[0].real
+    after = {nm: pre_arrival_share(f_u, s_u[:, i, j], f_top, arrival(f_u, s_u[:, i, j]) if nm in ("SDD21", "SDD12")
+                                   else 0.0) for nm, (i, j) in names.items()}
+    repaired = bool(fixed)
+    if repaired:
+        warnings.append("not causal: " + "; ".join(fixed) + "; after the repair "
+                        + ", ".join(f"{nm} {after[nm] * 100:.2g} %" for nm in ("SDD21", "SDD12")))
+    loss = {}
+    for f_at in (12.5e9,):
+        kk = int(np.argmin(np.abs(f_data - f_at)))
+        loss[float(f_data[kk])] = float(-20 * np.log10(abs(s_data[kk, 1, 0])))
+    s_u = clip_passive(s_u)  # (8f) again: the extension, the interpolation and the repair may add round-off
+    settle = settle_time(f_u, s_u, f_top)
+    if settle >= 0.75 / step:
+        raise ChannelFileError(f"{label}: the frequency step of {step / 1e6:.4g} MHz is too coarse: the far end does "
+                               f"not settle within the file's own period of 1 / {step / 1e6:.4g} MHz = "
+                               f"{1 / step * 1e9:.4g} ns (the three quarters of it after t = 0), so the channel's "
+                               f"response folds onto itself (its delay may have wrapped unseen: {tau * 1e9:.4g} ns "
+                               f"fitted)")
+    window = WINDOW_S
+    while window < 2 * settle and window < WINDOW_MAX_S:
+        window *= 2
+    return PreparedChannel(name=label, f_hz=f_u, s=s_u, f_top_hz=f_top, f_first_hz=float(f_data[0]), step_hz=step,
+                           delay_s=tau, phase_step_rad=turn, loss_db_at=loss, passivity_excess=excess,
+                           passivity_f_hz=float(f_data[k]), passivity_clipped=bool(clipped), causality=shares,
+                           causality_after=after, repaired=bool(repaired), settle_s=settle, window_s=window,
+                           warnings=tuple(warnings))
+
+
+def settle_time(f_u: np.ndarray, s_u: np.ndarray, f_top: float) -> float:
+    """t_settle of (8i) (s): the far end with the nominal ends (100 ohm pads, FarEndLoad())."""
+    n = 2 * (f_u.size - 1)
+    h_n = channels.transfer(s_u, 100.0, 100.0, FarEndLoad().impedance(f_u)) * taper(f_u, f_top)
+    h = np.fft.irfft(h_n, n)
+    h_abs = np.abs(h[: n - n // 4])  # the quarter before t = 0 is (8g)'s
+    left = np.cumsum(h_abs[::-1])[::-1]  # left[k]: sum of |h| from sample k on
+    dt = 1 / (n * f_u[1])
+    small = np.nonzero(left < SETTLE_REL * abs(h_n[0].real))[0]
+    return float((small[0] if small.size else h_abs.size) * dt)
+
+
+def channel_on_grid(net: skrf.Network | PreparedChannel | ChannelOnGrid | None, dt_s: float,
+                    window_s: float | None = None) -> ChannelOnGrid:
+    """A channel's Sdd on the model's grid (the FFT grid of window_s at dt_s): the project's when net is
+    None (window WINDOW_S unless given), else the network's (4-port in_p, in_n, out_p, out_n or
+    differential 2-port) prepared by prepare_channel (8a to 8i; window its own (8i) unless given) and
+    interpolated (8d) up to its last frequency."""
+    if net is None:
+        return project_channel(dt_s, WINDOW_S if window_s is None else window_s)
+    if isinstance(net, ChannelOnGrid):
+        return net
+    prep = net if isinstance(net, PreparedChannel) else prepare_channel(net)
+    f = fft_frequencies(dt_s, prep.window_s if window_s is None else window_s)
+    inside = f <= prep.f_top_hz
     s = np.zeros((f.size, 2, 2), dtype=complex)
     for i in range(2):
         for j in range(2):
-            s[inside, i, j] = _polar_on_grid(f_data, sdd.s[:, i, j], f[inside])
-    return ChannelOnGrid(f, s, float(f_data[-1]), sdd.name or "channel")
+            s[inside, i, j] = _polar_on_grid(prep.f_hz, prep.s[:, i, j], f[inside])
+    return ChannelOnGrid(f, s, prep.f_top_hz, prep.name)
 
 
 def taper(f: np.ndarray, f_top: float) -> np.ndarray:
@@ -349,9 +682,13 @@ class FarEnd:
         return np.arange(self.rise_v.size) * self.dt_s - self.edge_s
 
 
-def far_end(step: StepResponse, zdd: ImpedanceLike, *, channel: skrf.Network | ChannelOnGrid | None = None,
-            load: FarEndLoad = FarEndLoad(), ui_s: float = UI_S, window_s: float = WINDOW_S) -> FarEnd:
-    """Equation (4): r = cumsum(irfft(rfft(diff r_pad) H_t)), f likewise; levels v H_t(0)."""
+def far_end(step: StepResponse, zdd: ImpedanceLike, *,
+            channel: skrf.Network | PreparedChannel | ChannelOnGrid | None = None,
+            load: FarEndLoad = FarEndLoad(), ui_s: float = UI_S, window_s: float | None = None) -> FarEnd:
+    """Equation (4): r = cumsum(irfft(rfft(diff r_pad) H_t)), f likewise; levels v H_t(0).
+
+    The window: window_s if given, else the channel's (channel_on_grid: WINDOW_S for the project's,
+    (8i) for a channel from data, the grid's own for a ChannelOnGrid)."""
     r_pad, f_pad, d = closed_edges(step, ui_s)
     ch = channel_on_grid(channel, step.dt_s, window_s)
     n = 2 * (ch.f_hz.size - 1)
@@ -372,7 +709,8 @@ def far_end(step: StepResponse, zdd: ImpedanceLike, *, channel: skrf.Network | C
     late = rise.size - int(round(1e-9 / step.dt_s))
     settle = max(np.abs(rise[late:] - d_far).max(), np.abs(fall[late:] + d_far).max())
     if settle > 0.02 * d_far:
-        raise ValueError(f"code {step.code}: the far-end edges have not settled within the {window_s:.3g} s window")
+        raise ValueError(f"code {step.code}: the far-end edges have not settled within the {n * step.dt_s:.3g} s "
+                         f"window (they are {settle / d_far * 100:.3g} % of the swing off their level in its last ns)")
     mean_edge = 0.5 * (rise - fall)
     t = np.arange(rise.size) * step.dt_s - step.edge_s
     k = int(np.argmax(mean_edge >= 0.5 * d_far))
@@ -732,18 +1070,13 @@ def parse_ports(text: str) -> tuple[int, int, int, int]:
     return ports  # type: ignore[return-value]
 
 
-def passivity_excess(s: np.ndarray) -> tuple[float, int]:
-    """(max over f of the largest singular value of S) - 1, and the index of that frequency."""
-    sv = np.linalg.svd(s, compute_uv=False)[:, 0]
-    k = int(np.argmax(sv))
-    return float(sv[k] - 1.0), k
-
-
 def read_touchstone(path: Path | str, ports: tuple[int, int, int, int] = (1, 2, 3, 4), *,
-                    reach_hz: float = REACH_HZ, passivity_tol: float = 1e-6) -> skrf.Network:
+                    reach_hz: float = REACH_HZ, passivity_tol: float = PASSIVITY_TOL) -> skrf.Network:
     """A chip team's 4-port, its ports reordered to in_p, in_n, out_p, out_n (Touchstone numbers NP, NN,
-    FP, FN), checked: readable, 4 ports, finite, passive (largest singular value of S at most
-    1 + passivity_tol at every frequency) and reaching reach_hz. ChannelFileError says why not."""
+    FP, FN), checked: readable, 4 ports, finite, passive within the tolerance (largest singular value
+    of S at most 1 + passivity_tol at every frequency, (8f)) and reaching reach_hz. ChannelFileError
+    says why not. The network is returned as read: prepare_channel clips what is within the tolerance,
+    and checks the step, the DC extension and the causality (8a to 8i)."""
     path = Path(path)
     if not path.is_file():
         raise ChannelFileError(f"{path}: no such file")
@@ -766,7 +1099,7 @@ def read_touchstone(path: Path | str, ports: tuple[int, int, int, int] = (1, 2, 
     excess, k = passivity_excess(net.s)
     if excess > passivity_tol:
         raise ChannelFileError(f"{path}: not passive: the largest singular value of S is {1 + excess:.6g} "
-                               f"at {net.f[k] / 1e9:.4g} GHz")
+                               f"at {net.f[k] / 1e9:.4g} GHz, beyond the tolerance of 1 + {passivity_tol:g}")
     order = [p - 1 for p in ports]
     s = net.s[:, order][:, :, order]
     z0 = net.z0[:, order]
@@ -777,6 +1110,29 @@ def read_touchstone(path: Path | str, ports: tuple[int, int, int, int] = (1, 2, 
 
 
 # ---- Command line ---------------------------------------------------------------------------------
+
+
+def channel_lines(ch: PreparedChannel, ports: str) -> list[str]:
+    """The channel's figures as the command prints them, before the choice: the loss at 12.5 GHz, the
+    file's frequencies and delay (8e), passivity (8f), causality (8g, 8h) and the window (8i), and a
+    '# warning:' line for each repair."""
+    (f_loss, loss_db), = ch.loss_db_at.items()
+    out = [f"# channel {ch.name} (ports {ports}): {ch.f_first_hz / 1e6:.4g} MHz to {ch.f_top_hz / 1e9:.4g} GHz, "
+           f"steps up to {ch.step_hz / 1e6:.4g} MHz, delay {ch.delay_s * 1e9:.4g} ns "
+           f"({ch.phase_step_rad:.3g} rad a step, at most {PHASE_STEP_MAX:.3g})",
+           f"channel_loss_db_at_{f_loss / 1e9:g}ghz = {loss_db:.4g}",
+           f"channel_passivity_excess = {ch.passivity_excess:.3g}",
+           f"channel_causal_share_pct_sdd21 = {ch.causality['SDD21'] * 100:.3g}",
+           f"channel_causal_share_pct_sdd12 = {ch.causality['SDD12'] * 100:.3g}",
+           f"channel_causal_share_pct_sdd11 = {ch.causality['SDD11'] * 100:.3g}",
+           f"channel_causal_share_pct_sdd22 = {ch.causality['SDD22'] * 100:.3g}",
+           f"channel_window_ns = {ch.window_s * 1e9:.4g}",
+           f"# passivity: excess up to {PASSIVITY_ROUNDOFF:g} used as it is, up to {PASSIVITY_TOL:g} clipped, above "
+           f"refused; causality: the share of SDD21's and SDD12's responses before their arrival, repaired above "
+           f"{CAUSAL_REPAIR * 100:g} % and refused above {CAUSAL_REFUSE * 100:g} % (SDD11's and SDD22's printed); "
+           f"window: twice the far end's settling ({ch.settle_s * 1e9:.3g} ns), at least {WINDOW_S * 1e9:g} ns"]
+    out += [f"# warning: {w}" for w in ch.warnings]
+    return out
 
 
 def _driver_inputs(corner: str, run: Path, term_code: int | None) -> Inputs:
@@ -804,11 +1160,13 @@ def main(argv: list[str] | None = None) -> int:
     args = parser.parse_args(argv)
     try:
         ports = parse_ports(args.ports)
-        net = read_touchstone(args.touchstone, ports)
+        net = prepare_channel(read_touchstone(args.touchstone, ports), name=str(args.touchstone))
         from . import corners
 
         if args.corner not in corners.corners():
             raise ChannelFileError(f"no corner {args.corner!r} (the corners are {', '.join(corners.corners())})")
+        for line in channel_lines(net, args.ports):  # the channel's figures, before the driver and the choice
+            print(line)
         if args.inputs is not None:
             inputs = load_inputs(args.inputs / INPUTS_FILE if args.inputs.is_dir() else args.inputs)
             if inputs.corner != args.corner:
@@ -820,11 +1178,7 @@ def main(argv: list[str] | None = None) -> int:
     except ValueError as exc:
         print(f"bandboost.model: {exc}", file=sys.stderr)
         return 2
-    sdd = sdd_of(net)
-    k = int(np.argmin(np.abs(sdd.f - 12.5e9)))
     a = choice.assumptions
-    print(f"# channel {args.touchstone} (ports {args.ports}): SDD21 {20 * np.log10(abs(sdd.s[k, 1, 0])):.2f} dB "
-          f"at {sdd.f[k] / 1e9:.4g} GHz")
     print(f"# driver responses: {inputs.source}")
     print(f"# model statistical eye at an estimated BER of {a.target_ber:g}, {a.rj_s * 1e12:g} ps rms random jitter, "
           f"{a.noise_v * 1e3:g} mV rms noise, threshold {a.threshold_v:g} V; far end 50 ohm and 200 fF a side")
