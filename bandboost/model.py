@@ -280,7 +280,8 @@ def sdd_of(net: skrf.Network) -> skrf.Network:
 def _polar_on_grid(f_data: np.ndarray, y: np.ndarray, f: np.ndarray) -> np.ndarray:
     """y(f) by linear interpolation of magnitude and unwrapped phase (equation (8d)). Below the first
     frequency, when it is above DC: the magnitude of the lowest frequency, and the phase extrapolated
-    linearly from the two lowest, set at DC to the nearest multiple of pi (S is real at DC): (8b)."""
+    linearly from the two lowest, set at DC to the nearest multiple of pi (S is real at DC); (8a) and
+    (8b) replace this below the first frequency."""
     mag, ph = np.abs(y), np.unwrap(np.angle(y))
     if f_data[0] > 0:
         back = f_data[0] / (f_data[1] - f_data[0])
@@ -299,13 +300,18 @@ def _polar_on_grid(f_data: np.ndarray, y: np.ndarray, f: np.ndarray) -> np.ndarr
 #        least-squares fit over the lowest points (f_1 to max(4 f_1, 1 GHz)), kept within 0 and IL(f_1)
 #        (a the DC loss of a line whose R = Rdc + Rs sqrt(f) and G ~ f: exact in the low-loss limit;
 #        a channel whose loss below f_1 departs from that law is read with that error: the project's
-#        channel, whose skin cells start at 200 MHz, reads 0.79 dB low at DC from 500 MHz);
+#        channel, whose skin cells start at 200 MHz, reads 0.84 dB too lossy at DC from 500 MHz and
+#        0.13 dB too little from 100 or 200 MHz);
 #        the phase below f_1 the minimum phase of that magnitude (8h) less 2 pi f tau_r, tau_r the
 #        delay of the file's phase above f_1 against it, plus a term linear in f that joins it to the
 #        file's phase at the first grid point above f_1 (a linear phase alone is not causal there:
 #        the causal line of tests/cases/touchstone from 500 MHz showed 1.4 % before its arrival)
-#   (8b) SDD11, SDD22 below f_1: the magnitude of the lowest point held, the phase linear from the two
-#        lowest points to the nearest multiple of pi at DC (a reflection has no one loss law to fit)
+#   (8b) SDD11, SDD22 below f_1: the phase linear from the two lowest points to the nearest multiple
+#        of pi at DC; the magnitude linear from min(|S11(f_1)|, 1 - |SDD21(0)|) at DC to |S11(f_1)|
+#        (so that S is passive at DC: a symmetric 2-port's largest singular value there is
+#        |S21| + |S11|; holding the reflection of 100 MHz on the project's channel, 0.067 against
+#        its 0.015 at DC, made S active at DC, and clipping that one point shifted the far end's
+#        settled level by 0.75 % against the rest of its step)
 #   (8c) the prepared grid: uniform from DC to f_top (the file's last frequency) at the file's largest
 #        step df, so that the file's own period is T = 1 / df
 #   (8d) between the file's points: linear in magnitude and unwrapped phase
@@ -319,16 +325,18 @@ def _polar_on_grid(f_data: np.ndarray, y: np.ndarray, f: np.ndarray) -> np.ndarr
 #   (8f) passivity: sigma_max(S) - 1 at each frequency; up to PASSIVITY_ROUNDOFF it is the file's
 #        rounding, up to PASSIVITY_TOL it is clipped (S = U min(Sigma, 1) V^H) with a warning, and
 #        beyond it the file is refused; the prepared S (8a to 8h) is clipped again, silently (the
-#        extension to DC may add a few 1e-4: the causal line of tests/cases/touchstone, 2e-4 at DC)
+#        extension and the repair may add round-off: 2e-16 on the causal line of tests/cases/touchstone
+#        from 100 MHz)
 #   (8g) causality: h(t) = irfft(S(f) w(f)) over T, w(f) = 0.5 + 0.5 cos(pi f / f_top) (a Hann taper:
 #        its impulse's main lobe is +-1 / f_top); the share p = sum |h| over -T/4 <= t < max(t_a, 0) -
-#        2 / f_top, divided by sum |h|: what lies before the arrival t_a (and before t = 0 in any case),
-#        less two main-lobe half-widths. For SDD21
-#        and SDD12, t_a = tau_r, the delay of the file's phase against the minimum phase of its
+#        1 / f_top, divided by sum |h|: what lies before the arrival t_a (and before t = 0 in any case),
+#        less the main lobe's half-width. For SDD21 and SDD12, t_a = tau_r, the delay of the file's
+#        phase against the minimum phase of its
 #        magnitude (8h): a causal line's response starts there; the response of a linear-phase copy is
 #        symmetric about its delay. For SDD11 and SDD22, t_a = 0; their shares are printed, not judged:
-#        a reflection's response is long (its tail wraps round T: 9 % on the causal line of
-#        tests/cases/touchstone) and reaches the far end only through the ends' mismatch
+#        their extension below f_1 (8b) is a guess and their responses are long (the causal line of
+#        tests/cases/touchstone: 1.4 % from 10 MHz, 4.3 % from 100 MHz, 17 % from 500 MHz), and they
+#        reach the far end only through the ends' mismatch
 #   (8h) repair, when p > CAUSAL_REPAIR for SDD21 or SDD12: both take the minimum phase of their
 #        magnitude (real cepstrum c of ln|S| over T, folded: c_mp = c (n = 0, N/2), 2 c
 #        (0 < n < N/2), 0 after) times exp(-j 2 pi f tau_r), tau_r the least-squares delay of the
@@ -425,6 +433,20 @@ def _transmission_on_grid(f_data: np.ndarray, y: np.ndarray, f: np.ndarray) -> n
     return out
 
 
+def _reflection_on_grid(f_data: np.ndarray, y: np.ndarray, f: np.ndarray, dc_most: float) -> np.ndarray:
+    """SDD11 or SDD22 on the grid f (from DC) by (8b): below the first frequency f_1 the phase of
+    _polar_on_grid, and the magnitude linear from min(|y(f_1)|, dc_most) at DC to |y(f_1)|."""
+    out = _polar_on_grid(f_data, y, f)
+    if f_data[0] <= 0:
+        return out
+    m1 = abs(y[0])
+    m0 = min(m1, max(dc_most, 0.0))
+    below = f < f_data[0]
+    mag = m0 + (m1 - m0) * f[below] / f_data[0]
+    out[below] = mag * np.exp(1j * np.angle(out[below]))
+    return out
+
+
 def causal_low_phase(f_u: np.ndarray, y: np.ndarray, f_1: float) -> np.ndarray:
     """SDD21's phase below f_1 as the minimum phase of its magnitude and the delay tau_r of the file's
     phase above f_1 against it, joined to the file's phase at f_1 by a term linear in f (8a)."""
@@ -462,7 +484,7 @@ def hann(f: np.ndarray, f_top: float) -> np.ndarray:
 
 
 def pre_arrival_share(f_uniform: np.ndarray, y: np.ndarray, f_top: float, arrival_s: float = 0.0) -> float:
-    """p of (8g): the share of |h| from a quarter period before t = 0 to arrival_s - 2 / f_top."""
+    """p of (8g): the share of |h| from a quarter period before t = 0 to max(arrival_s, 0) - 1 / f_top."""
     n = 2 * (f_uniform.size - 1)
     h = np.abs(np.fft.irfft(y * hann(f_uniform, f_top), n))
     total = h.sum()
@@ -553,12 +575,14 @@ def prepare_channel(net: skrf.Network, name: str | None = None) -> PreparedChann
     count = int(math.floor(f_top / step + 1e-9))
     f_u = step * np.arange(count + 1)
     s_u = np.zeros((f_u.size, 2, 2), dtype=complex)
-    for i, j in ((0, 0), (1, 1)):
-        s_u[:, i, j] = _polar_on_grid(f_data, s_data[:, i, j], f_u)
     for i, j in ((1, 0), (0, 1)):
         s_u[:, i, j] = _transmission_on_grid(f_data, s_data[:, i, j], f_u)
         s_u[:, i, j] = causal_low_phase(f_u, s_u[:, i, j], f_data[0])
     s_u[0] = s_u[0].real  # S is real at DC
+    dc_most = 1.0 - max(abs(s_u[0, 1, 0]), abs(s_u[0, 0, 1]))  # (8b): passive at DC beside SDD21(0)
+    for i, j in ((0, 0), (1, 1)):
+        s_u[:, i, j] = _reflection_on_grid(f_data, s_data[:, i, j], f_u, dc_most)
+    s_u[0] = s_u[0].real
     # (8g) causality as read; (8h) the repair
     names = {"SDD21": (1, 0), "SDD12": (0, 1), "SDD11": (0, 0), "SDD22": (1, 1)}
     t_a = {nm: arrival(f_u, s_u[:, i, j]) if nm in ("SDD21", "SDD12") else 0.0 for nm, (i, j) in names.items()}

@@ -432,8 +432,8 @@ def test_project_channel_through_touchstone_equals_the_direct_one(tmp_path):
     st = step(ramp_s=15e-12, overshoot=0.05)
     direct = model.far_end(st, 100.0)
     filed = model.far_end(st, 100.0, channel=model.read_touchstone(path))
-    # The file's window follows its data (bandboost.model (8i): 32 ns here, the slow part of its
-    # extension below 10 MHz), the direct channel's is 16 ns: the edges are compared over the 16 ns.
+    # The file's window follows its data (bandboost.model (8i)), the direct channel's is 16 ns: the
+    # edges are compared over the direct channel's 16 ns.
     n = direct.rise_v.size
     assert filed.rise_v.size >= n
     assert filed.t_ref_s == pytest.approx(direct.t_ref_s, abs=1e-12)

@@ -110,7 +110,7 @@ def test_low_loss_extension_known_answers():
 
 @pytest.mark.xfail(strict=True, reason="the project's channel falls from 1.8 dB at 500 MHz to 0.13 dB at DC through "
                    "a knee its skin cells put near 200 MHz (their fit band starts there); (8a) sees none of it from "
-                   "500 MHz and reads 0.79 dB low at DC, its pulse 18 % off")
+                   "500 MHz and reads 0.84 dB too lossy at DC, its pulse 18.5 % of its peak off")
 def test_the_project_channel_from_500_mhz_reads_as_the_direct_one():
     ch = prepared("project_500m.s4p")
     f, db = sdd21_db(ch)
