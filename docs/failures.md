@@ -744,3 +744,54 @@ Transistors (schematic) unless marked; scratch runs of 2026-12-20 on the commits
     32 ohm, the one value of these that holds the agreement at ss (19.8 %) and ff; the margin at ss
     is 0.2 %. The cause at ff (the smaller swing against the booster inverters' switching point is
     the first suspect) is not probed.
+
+## The model's channel input, its closed eyes and jitter, and the logic for the chip team
+
+124. **BOOST.valid stayed set across a retraining.** The register block never cleared BOOST.valid, so
+    a second training's boost step saw the old valid at once and applied the old code without
+    waiting for the model's new choice; a retraining whose code was never written ended with no boost
+    time-out flag. Fix: a start clears valid when BOOST was not written after the last training ended
+    (a code written before or during a training is that training's; one written between trainings is
+    kept). The logic bench's retrain case (tt model) checks a training and three retrainings: valid
+    reads 0 from the start until the new code is written; with no write the step times out to code 0;
+    a code written before the start is kept. The old register block fails 7 of its checks, and one
+    that cleared valid at every start fails 6 (the logic bench, Icarus on the models, 2026-12-21).
+125. **The model chose code 0 with no word when every code's eye was closed** (the ladder scaled to
+    24 dB: code 0 at an estimated BER of 0.34 and -208 mV, code 7 at 6.8e-5 and -24 mV). The choice
+    took the widest eye, and with every width 0 the tie went to the lowest code. Fix: where no eye is
+    open at the target, the model takes the code of the lowest estimated BER at its best phase and
+    says so in one line; the climb orders codes the same way (bandboost/model.py, (5b)). On the ss
+    step responses through the project channel scaled to 24 dB it now chooses code 7 (BER 2.5e-4,
+    -31.9 mV). Three smaller faults of the statistical eye were mended with it: the width and the
+    height were taken at probabilities a factor of 2 apart (the height's contours now sit where each
+    tail reaches twice the target, the bathtub's measure); the eye left out the corrector's
+    deterministic jitter (now a dual-Dirac of the worst seed's UI spread after correction, each
+    corner's stated figure); and only three precursors were used (now extended while one exceeds 1 %
+    of the main cursor; the project channel still needs three at every code). On the same step
+    responses (model_bench at each corner, model on transistor step responses, 2026-12-21) the chosen
+    codes stayed 5 / 6 / 6 at tt / ss / ff, and the chosen code's width fell from 0.705 / 0.717 /
+    0.683 to 0.655 / 0.644 / 0.626 UI, its height from 88.2 / 92.2 / 104.4 to 87.9 / 91.2 / 103.9 mV.
+126. **Share before t = 0 did not tell a causal file from a non-causal one.** A causal line read
+    0.12 % of SDD21's impulse before t = 0 and its linear-phase copy 0.63 % on a 10 ns period. Fix:
+    the share is measured before the arrival, the delay fitted against the minimum phase (8g):
+    0.13 % against 6.8 % (tests/test_touchstone.py on the cases of tests/cases/touchstone).
+127. **A linear phase below a file's first frequency is itself not causal.** It made the causal line
+    written from 500 MHz read 1.4 % before its arrival and be repaired, its pulse 1.35 % off. Fix: the
+    minimum phase of the extended magnitude below the first frequency, plus the fitted delay (8a):
+    0.09 %, not repaired, the pulse 0.46 % off the same line from 10 MHz.
+128. **A held reflection made the channel active at DC.** Holding SDD11 below 100 MHz (0.067 against
+    0.015 at DC) gave a largest singular value of 1.03 at DC; clipping that point moved the far end's
+    settled level 0.75 % against the rest of its step, and the tail check refused the file. Fix: the
+    reflection at DC is bounded by 1 - |SDD21(0)| (8b).
+129. **1 GHz steps wrap the phase unseen.** The project channel turns 6.6 rad a step at 1 GHz steps,
+    which reads as a 45 ps delay, so the phase-step check passed it. Fix: the far end must also
+    settle within three quarters of the file's own period 1 / step (8e); such a file is refused with
+    that reason.
+130. **The DC loss of a file that starts high: not fixed.** The project channel's loss falls from
+    1.8 dB at 500 MHz to 0.13 dB at DC through a knee its skin cells put near 200 MHz (their fit band
+    starts there). A fit a + b sqrt(f) + c f from 500 MHz (8a) sees none of it and reads 0.84 dB too
+    lossy at DC, its pulse 18.5 % of its peak off (a causal line of plain skin and dielectric loss
+    from 500 MHz reads within 0.05 dB and 0.46 %). A fill of the missing band chosen to make the
+    response causal landed within 0.001 dB from 100 MHz but was ill-conditioned from 500 MHz and was
+    not kept. The test stays in as a listed miss (a strict xfail in tests/test_touchstone.py) and the
+    item stands in signoff/pending (touchstone_low_start).
