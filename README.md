@@ -75,8 +75,13 @@ On a fresh machine with the tools below (ngspice 45, Icarus Verilog, Yosys, the 
     python3 -m bandboost.model --touchstone FILE --ports 1,2,3,4 --corner ss --inputs DIR
                            # a chip team's 4-port channel (ports: near p, near n, far p, far n) with the
                            # driver's responses of a model run folder DIR (or --run DIR to run the driver
-                           # benches): prints the statistical eye and the code it would choose; a garbled,
-                           # non-4-port, non-passive or short (below 25 GHz) file exits non-zero
+                           # benches): prints the channel's loss at 12.5 GHz, passivity, causality and
+                           # window first (a '# warning:' line for each repair), then the eyes, whether
+                           # each is open, and the code it would choose (--dj-ps sets the deterministic
+                           # jitter); a garbled, non-4-port or short (below 25 GHz) file, one more than
+                           # 1e-3 over passive, more than 12.5 % non-causal, or with a step too coarse
+                           # for its delay exits 2 with the reason (section "The model on a chip team's
+                           # channel" below)
 
 `make` alone lists every target. `make lane CORNER=tt` from a fresh clone of 78d82a0 (an empty HOME,
 8 cores, nothing else running) took 788 s of wall, 13.1 minutes, and 944 CPU-s: the code finding
@@ -380,6 +385,65 @@ tx_drv or the lane yet: each costs boost_low's margin at ff (-0.49 and -0.47 dB,
 series coil 3 mVppd of DC swing at ss; the T-coil would add 1.07 dB to the boost at code 7 at ss.
 Failure note 80 gives the cause and the three attempts; the lane, the model's boost choice and
 signoff have not been run with a coil.
+
+### The model on a chip team's channel
+
+`python3 -m bandboost.model --touchstone FILE` takes a 4-port as field solvers and instruments write
+it (bandboost/model.py, equations 8a to 8i). A file that starts above DC is extended to DC: the loss
+by a fit a + b sqrt(f) + c f of its lowest points (held from the first point when that is at most
+20 MHz), the phase by the minimum phase of that magnitude plus the fitted delay (8a); the reflections'
+magnitude at DC is bounded by 1 - |SDD21(0)| so that the extension stays passive (8b). The step must
+be fine enough for the delay (at most pi/2 of phase a step, and the far end settled within three
+quarters of 1 / step), or the file is refused (8e). Passivity: an excess up to 1e-6 is used as it is,
+up to 1e-3 clipped with a warning, beyond that refused (8f). Causality is the share of SDD21's and
+SDD12's impulse responses before their arrival: above 0.5 % they are repaired by the minimum phase of
+their magnitude plus the fitted delay, with a warning naming the figure, and above 12.5 % the file is
+refused (8g, 8h). The time window is the least 16 ns x 2^k that holds twice the far end's settling
+(8i). These figures are printed before the choice. The tests (tests/test_touchstone.py) run each
+behaviour on files the project writes (tests/cases/touchstone, by its make_cases.py); one case is a
+listed miss: the project's own channel written from 500 MHz reads 0.84 dB too lossy at DC
+(signoff/pending, touchstone_low_start; failure note 130).
+
+What it prints, with the driver's step responses of a model_bench run at ss (transistors, the
+circuits of 74561a5; `--inputs` that run's folder) and the deterministic jitter at its stated figure
+for ss, for a causal 150 mm line from 10 MHz (tests/cases/touchstone/line_10m.s4p; of the per-code
+lines only code 4's, the chosen, are shown):
+
+    # channel tests/cases/touchstone/line_10m.s4p (ports 1,2,3,4): 10 MHz to 25 GHz, steps up to 100 MHz, delay 0.9824 ns (0.617 rad a step, at most 1.57)
+    channel_loss_db_at_12.5ghz = 8.192
+    channel_passivity_excess = -0.00128
+    channel_causal_share_pct_sdd21 = 0.126
+    channel_causal_share_pct_sdd12 = 0.126
+    channel_causal_share_pct_sdd11 = 1.36
+    channel_causal_share_pct_sdd22 = 1.36
+    channel_window_ns = 16
+    # passivity: excess up to 1e-06 used as it is, up to 0.001 clipped, above refused; causality: the share of SDD21's and SDD12's responses before their arrival, repaired above 0.5 % and refused above 12.5 % (SDD11's and SDD22's printed); window: twice the far end's settling (7.02 ns), at least 16 ns
+    # driver responses: transistors (schematic): drv_bench boost runs and drv_cap at ss, termination code 25, codes 0, 1, 2, 3, 4, 5, 6, 7, run folder DIR
+    # model statistical eye at an estimated BER of 1e-12, 0.4 ps rms random jitter, 3.05 ps peak-to-peak deterministic jitter (dual-Dirac; the worst seed's UI spread after correction at ss, the corrector stage of the clean-clone CI run of 320fa18, transistors), 0.5 mV rms noise, threshold 0 V; far end 50 ohm and 200 fF a side
+    stat_eye_width_ui_code_4 = 0.725995
+    stat_eye_height_mv_code_4 = 159.688
+    stat_eye_open_code_4 = 1
+    stat_eye_width_ui = 0.725995
+    stat_eye_height_mv = 159.688
+    model_dj_ps = 3.05
+    model_code_boost = 4
+
+and for the same line's magnitude with a linear phase, as simple loss models write it
+(line_linear.s4p), repaired with a warning:
+
+    channel_causal_share_pct_sdd21 = 6.84
+    channel_causal_share_pct_sdd12 = 6.84
+    channel_causal_share_pct_sdd11 = 0
+    channel_causal_share_pct_sdd22 = 0
+    # warning: not causal: SDD21 6.84 % and SDD12 6.84 % of their impulse responses before their arrival (more than 0.5 %): given the minimum phase of their magnitude and a delay of 0.9981 ns; after the repair SDD21 0.057 %, SDD12 0.057 %
+    stat_eye_width_ui = 0.725885
+    stat_eye_height_mv = 159.373
+    model_code_boost = 4
+
+When no code opens the eye at the target, the model chooses the code of the lowest estimated BER at
+its best phase and prints one line beginning `closed eyes:` (failure note 125); on the ss responses
+through the project channel scaled to 24 dB it chooses code 7 (an estimated BER of 2.5e-4, -31.9 mV)
+where it used to take code 0 with no word.
 
 ### The datasheet
 
