@@ -897,11 +897,57 @@ def _power_figures(run: Run) -> dict[str, dict[str, float]]:
     return out
 
 
+# The chip team's channel files the sheet shows the model's command on: one that reads cleanly and one
+# that it repairs (tests/cases/touchstone, written by its make_cases.py), with the blocks stage's driver
+# responses at ss (its model_inputs.npz).
+CLI_CASES = (("a causal 150 mm line from 10 MHz, which reads cleanly", "tests/cases/touchstone/line_10m.s4p"),
+             ("the same line's magnitude with a linear phase, as simple loss models write it, which the model "
+              "repairs", "tests/cases/touchstone/line_linear.s4p"))
+CLI_CORNER = "ss"
+
+
+def model_cli_text(touchstone: Path, inputs: Path, corner: str = CLI_CORNER) -> str:
+    """What `python3 -m bandboost.model --touchstone FILE --corner C --inputs NPZ` prints (run in this
+    process); a non-zero exit or a missing input is a DatasheetError."""
+    import contextlib
+    import io
+
+    from . import model
+
+    if not Path(touchstone).is_file():
+        raise DatasheetError(f"no channel file {touchstone}")
+    if not Path(inputs).is_file():
+        raise DatasheetError(f"no driver responses {inputs} (the blocks stage writes them)")
+    out, err = io.StringIO(), io.StringIO()
+    with contextlib.redirect_stdout(out), contextlib.redirect_stderr(err):
+        code = model.main(["--touchstone", str(touchstone), "--ports", "1,2,3,4", "--corner", corner,
+                           "--inputs", str(inputs)])
+    if code != 0:
+        raise DatasheetError(f"the model's command on {touchstone} exited {code}: {err.getvalue().strip()}")
+    return out.getvalue()
+
+
+def _cli_shown(text: str, folder: Path) -> list[str]:
+    """The command's lines for the sheet: every channel and assumption line and the chosen code's, not
+    every code's (a run folder's absolute path shown as the run's relative one)."""
+    figures = dict(line.split(" = ", 1) for line in text.splitlines() if " = " in line and not line.startswith("#"))
+    if "model_code_boost" not in figures:
+        raise DatasheetError("the model's command printed no model_code_boost")
+    chosen = figures["model_code_boost"]
+    shown = []
+    for line in text.splitlines():
+        name = line.split(" = ", 1)[0]
+        if name.startswith("stat_eye_") and "_code_" in name and not name.endswith(f"_code_{chosen}"):
+            continue
+        shown.append(line.replace(str(folder), "RUN"))
+    return shown
+
+
 def generate(run_dir: Path, commit: str, run_name: str, root: Path = ROOT, pending_path: Path | None = None,
              limits_path: Path | None = None, date: str | None = None, boost_analysis=None,
-             unfinished: str | None = None) -> str:
+             unfinished: str | None = None, model_cli=None) -> str:
     """The sheet's text (see the module's docstring); date overrides the run's date; boost_analysis
-    replaces drv_bench.boost_analysis (for tests)."""
+    replaces drv_bench.boost_analysis and model_cli replaces model_cli_text (for tests)."""
     root = Path(root)
     run = load_run(run_dir, unfinished)
     rows, corners = load_limits(limits_path or root / "signoff" / "bandboost.limits.toml")
@@ -1078,10 +1124,23 @@ def generate(run_dir: Path, commit: str, run_name: str, root: Path = ROOT, pendi
             cells.append(f"**{t}**" if k == int(chosen[c]) else t)
         L.append(f"| {c} | " + " | ".join(cells) + f" | {fmt(run.one('blocks', c, 'stat_eye_width_ui'))} UI, "
                  f"{fmt(run.one('blocks', c, 'stat_eye_height_mv'))} mV |")
-    L += ["", "The statistical eye and bathtub at ss: [docs/stat_eye_ss.png](stat_eye_ss.png) (model; drawn by "
+    L += ["", "The statistical eye and bathtub at ss, with the random and the deterministic jitter: "
+              "[docs/stat_eye_ss.png](stat_eye_ss.png) (model; drawn by "
               "`make model CORNER=ss`, not by this run, so its numbers may differ slightly from the table's)."]
     if not (root / "docs" / "stat_eye_ss.png").is_file():
         raise DatasheetError("no docs/stat_eye_ss.png")
+    L += ["", f"### The model on a chip team's channel (model, the driver's responses of `spec/blocks/{CLI_CORNER}`)", ""]
+    npz = run.folder / "spec" / "blocks" / CLI_CORNER / "drv" / "model_inputs.npz"
+    L.append("`python3 -m bandboost.model --touchstone FILE --ports 1,2,3,4 --corner ss --inputs NPZ` reads a "
+             "4-port as field solvers and instruments write it: a start above DC is extended to DC, the step is "
+             "checked against the delay, passivity is enforced up to an excess of 1e-3 and refused beyond, and "
+             "a share of SDD21's impulse response before its arrival above 0.5 % is repaired by the minimum "
+             "phase (refused above 12.5 %); these figures are printed before the choice (bandboost/model.py, "
+             "equations 8a to 8i). Run by this sheet's generator on the blocks stage's driver responses at ss "
+             "of the run above (`RUN` is its folder; the deterministic jitter is the corner's stated figure):")
+    for words, rel in CLI_CASES:
+        text = (model_cli or model_cli_text)(root / rel, npz)
+        L += ["", f"For {words} (`{rel}`):", "", "```"] + _cli_shown(text, run.folder.resolve()) + ["```"]
     L += ["", "### The model against the transistors, and the bits simulated (`spec/lane/C`)", ""]
     L += ["| | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
     lane_rows = [("far-end eye height, transistor lane (mV)", "eye_height_mv"),
