@@ -3,15 +3,22 @@
 // Clocks. ckw_i (1.5625 GHz, period 640 ps) comes from the serialiser. The word clock clk_word_o
 // (781.25 MHz, 1.28 ns) is ckw_i divided by two in this block (bbtx_clk_div), so the two domains are
 // synchronous: each rising edge of clk_word_o follows a rising edge of ckw_i by one flop's
-// clock-to-output delay (in the RTL; after the clock tree, the word registers' clock arrives some
-// hundreds of ps after ckw_i reaches the 32:16 stage, and the flow times that). The register bus,
-// data_i and every code output belong to clk_word_o; d_o belongs to ckw_i and is launched on its
-// rising edge. For static timing: ckw_i at 0.64 ns, and a clock generated from it, divided by 2,
-// behind the divider flop (1.28 ns; flow/bbtx_logic.sdc puts it on the first gate after the flop,
-// since the clock-tree step stops on a generated clock at the divider's own output).
+// clock-to-output delay (in the RTL; after the clock tree, the word registers' clock arrives later
+// than ckw_i at the 32:16 stage by the divider and the word clock's tree, and the flow times that).
+// The register bus, data_i and every code output belong to clk_word_o; d_o belongs to ckw_i and is
+// launched on its rising edge. The word clock's net feeds clock pins and the clk_word_o port only:
+// the 32:16 stage's select is the divider's phase flop, a ckw flop that holds the divider's state
+// (bbtx_clk_div), so no clock is read as data. For static timing (flow/bbtx_logic.sdc): ckw_i at
+// 0.64 ns, the word clock generated from it, divided by 2, at the divider flop's output pin (the
+// divider's hierarchy is kept through synthesis so that the pin keeps its name), and a clock
+// generated from the word clock at the clk_word_o port, the clock the switch's logic receives.
 //
 // Reset. rst_ni is asynchronous and active low; each domain releases it through its own
-// synchroniser (two ckw_i edges, then two word-clock edges). Every output has a reset value.
+// synchroniser (two ckw_i edges, then two word-clock edges). Every output has a reset value. The
+// divider takes its reset on ckw_i's edges, so a reset asserted at any time leaves no runt pulse
+// on clk_word_o (every high and low phase lasts at least one ckw_i period); clk_word_o is low from
+// the first rising edge of ckw_i that follows a falling one within the reset (unknown before it at
+// power-up) for as long as the reset lasts.
 //
 // Codes and strobes (all word-clock domain, CMOS to the analog blocks):
 //   term_code_o  c0..c4, both terminations and the replica     reset 16
@@ -23,6 +30,7 @@
 //   rep_en_o     the replica's power (on during termination calibration only)   reset 0
 //   idle_o       electrical idle: the driver's tails off, terminations held      reset 1
 
+`timescale 1ns / 1ps
 `default_nettype none
 
 module bbtx_logic (
@@ -59,7 +67,7 @@ module bbtx_logic (
 );
 
   logic rst_ckw_n, rst_word_n;
-  logic clk_word;
+  logic clk_word, word_phase;
 
   bbtx_rst_sync u_rst_ckw (
     .clk_i (ckw_i),
@@ -70,7 +78,8 @@ module bbtx_logic (
   bbtx_clk_div u_clk_div (
     .ckw_i     (ckw_i),
     .rst_ni    (rst_ckw_n),
-    .clk_word_o(clk_word)
+    .clk_word_o(clk_word),
+    .phase_o   (word_phase)
   );
 
   bbtx_rst_sync u_rst_word (
@@ -209,9 +218,11 @@ module bbtx_logic (
   bbtx_ser32to16 u_ser (
     .ckw_i  (ckw_i),
     .rst_ni (rst_ckw_n),
-    .phase_i(clk_word),
+    .phase_i(word_phase),
     .word_i (word),
     .d_o    (d_o)
   );
 
 endmodule
+
+`default_nettype wire

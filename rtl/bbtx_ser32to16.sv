@@ -1,19 +1,21 @@
 // bbtx_ser32to16: the 32:16 stage. Each 32-bit word leaves as two 16-bit words on ckw, bits 15:0
 // first (bit 0 of the 32-bit word is the first bit sent, and the serialiser sends d0 first).
 //
-// Timing (ckw period 640 ps, word period 1280 ps): phase_i is the divider flop that makes the word
-// clock (bbtx_clk_div), so it is high from the ckw edge that raises the word clock to the next
-// ckw edge. The word register word_i changes just after that first edge; at the next ckw edge
+// Timing (ckw period 640 ps, word period 1280 ps): phase_i is the divider's phase flop
+// (bbtx_clk_div, phase_o), a ckw flop that holds the word clock's divider state, so it is high from
+// the ckw edge that raises the word clock to the next ckw edge. It is data launched by ckw, not the
+// word clock. The word register word_i changes just after that first edge; at the next ckw edge
 // (phase_i high) this stage takes bits 15:0 of the new word, and at the one after (phase_i low) bits
 // 31:16, before the word changes again. d_o is launched on the rising edge of ckw, as the
 // serialiser expects.
 
+`timescale 1ns / 1ps
 `default_nettype none
 
 module bbtx_ser32to16 (
   input  logic        ckw_i,    // 1.5625 GHz
   input  logic        rst_ni,   // synchronous to ckw_i on release
-  input  logic        phase_i,  // the word clock's divider flop
+  input  logic        phase_i,  // the divider's phase flop (ckw domain), high on a word's first half
   input  logic [31:0] word_i,   // word-clock domain
   output logic [15:0] d_o       // to the serialiser, d_o[0] = d0 leaves first
 );
@@ -33,3 +35,5 @@ module bbtx_ser32to16 (
   assign d_o = d_q;
 
 endmodule
+
+`default_nettype wire

@@ -363,7 +363,8 @@ module tb;
           "codes 16, trims 16, boost 0, strobes 0, replica off, idle 1, d 0");
   endtask
 
-  // Hold rst_ni low for 10 ns, count unknown outputs during it and 20 ckw cycles after release.
+  // Hold rst_ni low for 10 ns, count unknown outputs during it (from 100 ps after the reset's first
+  // rising ckw edge that follows a falling one) and 20 ckw cycles after release.
   // At power-up (power_up = 1) the outputs must be unknown before the reset: that shows the count
   // sees an X where there is one.
   task automatic apply_reset(input [8*48-1:0] name, input logic power_up);
@@ -374,6 +375,9 @@ module tb;
       check("reset_test_sees_unknowns", n_before > 0, "outputs unknown before the first reset");
     end
     rst_n = 1'b0;
+    // clk_word_o takes the reset on ckw's edges (bbtx_clk_div: no runt), a falling then a rising one
+    @(negedge ckw);
+    @(posedge ckw);
     #(100);
     n_low = unknown_bits();
     #(10000);
