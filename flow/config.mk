@@ -9,6 +9,9 @@ BBTX_PKG := $(BBTX_ROOT)/rtl/bbtx_pkg.sv
 export VERILOG_FILES = $(BBTX_PKG) $(filter-out $(BBTX_PKG),$(sort $(wildcard $(BBTX_ROOT)/rtl/*.sv)))
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(BBTX_ROOT)/flow/bbtx_logic.sdc
+# The divider keeps its hierarchy, so that the word clock's pin keeps its name through synthesis:
+# flow/bbtx_logic.sdc makes the word clock at u_clk_div's flop output by name (bbtx_clk_div.sv).
+export SYNTH_KEEP_MODULES = bbtx_clk_div$$bbtx_logic.u_clk_div
 # No hard half and full adders: the platform maps every adder and counter onto them as a ripple chain
 # (the sequencer's 32-bit cycle counter took 28 half adders, 1.3 ns at the slow corner, over the
 # 1.28 ns word period); left to ABC's delay mapping, the carry is built from gates.
@@ -26,7 +29,7 @@ export CORE_MARGIN = 2
 export PLACE_DENSITY = 0.35
 
 # Timing repair at both corners, with some room on hold. After the tree, flow/post_cts.tcl sources
-# the SDC again (port delays then follow the tree) and repairs; the stock repair there is skipped.
+# the SDC again (clocks propagated, clk_word_out added) and repairs; the stock repair is skipped.
 export HOLD_SLACK_MARGIN = 15
 export SETUP_SLACK_MARGIN = 0
 export SKIP_CTS_REPAIR_TIMING = 1

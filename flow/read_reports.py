@@ -13,8 +13,18 @@ S(c, g) is the worst slack of group g with corner c alone (flow/report.tcl, repo
 -format slack_only), u the report's time unit (report_units, "time 1ps"). The worst of both corners
 must equal the session's own report_worst_slack, to within the reports' last digit.
 
+The slack figures count only the paths the constraints time, so the report also holds OpenSTA's
+check_setup of the final database (unconstrained endpoints, unclocked register pins, register pins
+with two clocks, combinational loops, generated clocks with no clock at their source) and each
+clock's source pins. Any of those found fails the run: the reader exits non-zero, naming them, and
+prints no figure, as for a report it can't read. One kind of pin is not an endpoint: an output port
+that is the source of a generated clock (clk_word_o, where clk_word_out is made) carries a clock,
+not data, and check_setup lists it only because no output delay ends there; the reader leaves it
+out of the count and names it.
+
 Usage: python3 flow/read_reports.py WORK   (WORK: the flow's WORK_HOME). Prints the six figures as
-`name = number`; a report missing, a line not parsed or a figure absent exits non-zero.
+`name = number` and a line with check_setup's counts; a report missing, a line not parsed, a figure
+absent or a problem check_setup found exits non-zero.
 """
 from __future__ import annotations
 
@@ -41,6 +51,21 @@ class FlowReportError(Exception):
     """A report is missing, or a line in it can't be read."""
 
 
+class FlowCheckError(FlowReportError):
+    """check_setup found endpoints or registers the slack figures leave out, loops or a generated
+    clock with no clock at its source."""
+
+
+@dataclass(frozen=True)
+class SetupCheck:
+    """check_setup's findings: for each kind it reports, the pins, ports or clocks it names (for
+    loops, one entry a loop). A kind it found nothing of is absent."""
+    found: dict[str, tuple[str, ...]]
+
+    def names(self, kind: str) -> tuple[str, ...]:
+        return self.found.get(kind, ())
+
+
 @dataclass(frozen=True)
 class Timing:
     """What bbtx_flow_timing.rpt holds, in seconds."""
@@ -50,6 +75,9 @@ class Timing:
     hold_s: dict[str, float]       # corner -> worst hold slack
     worst_setup_s: float           # report_worst_slack -max, both corners in one session
     worst_hold_s: float
+    generated: frozenset[str] = frozenset()             # clocks report_clock_properties marks generated
+    clock_sources: dict[str, tuple[str, ...]] | None = None   # clock -> its source pins and ports
+    check: SetupCheck | None = None
 
 
 @dataclass(frozen=True)
@@ -62,6 +90,7 @@ class Figures:
     derate_pct: float
     setup_corner: str
     hold_corner: str
+    check_summary: str = ""
 
     def lines(self) -> list[str]:
         return [
@@ -106,9 +135,9 @@ def route_violations(log_text: str, drc_text: str) -> int:
 # ---------------------------------------------------------------------------- timing report
 
 def _sections(text: str) -> dict[str, list[str]]:
-    """Splits bbtx_flow_timing.rpt at its section lines: 'units', 'clocks', 'setup C', 'hold C',
-    'worst'. A section given twice is an error."""
-    heads = re.compile(r"^(units|clocks|worst|(?:setup|hold) \S+)\s*$")
+    """Splits bbtx_flow_timing.rpt at its section lines: 'units', 'clocks', 'clock sources',
+    'check_setup', 'setup C', 'hold C', 'worst'. A section given twice is an error."""
+    heads = re.compile(r"^(units|clocks|clock sources|check_setup|worst|(?:setup|hold) \S+)\s*$")
     sections: dict[str, list[str]] = {}
     current = None
     for line in text.splitlines():
@@ -148,8 +177,10 @@ def _table(lines: list[str], first: str, what: str) -> list[list[str]]:
     return [line.split() for line in lines[2:]]
 
 
-def _periods(lines: list[str]) -> dict[str, float]:
+def _periods(lines: list[str]) -> tuple[dict[str, float], frozenset[str]]:
+    """Each clock's period, and the clocks marked (generated)."""
     periods: dict[str, float] = {}
+    generated = set()
     for row in _table(lines, "Clock", "clocks"):
         if len(row) not in (4, 5) or (len(row) == 5 and row[4] != "(generated)"):
             raise FlowReportError(f"timing report: clock line not read: {' '.join(row)!r}")
@@ -162,7 +193,132 @@ def _periods(lines: list[str]) -> dict[str, float]:
         if period <= 0:
             raise FlowReportError(f"timing report: period of {name} not positive")
         periods[name] = period
-    return periods
+        if len(row) == 5:
+            generated.add(name)
+    return periods, frozenset(generated)
+
+
+def _clock_sources(lines: list[str], clocks: set[str]) -> dict[str, tuple[str, ...]]:
+    """'clock sources': one line a clock, its name then its source pins and ports; every clock of
+    the clocks table once, and no other."""
+    sources: dict[str, tuple[str, ...]] = {}
+    for line in lines:
+        words = line.split()
+        if len(words) < 2:
+            raise FlowReportError(f"timing report: clock sources: line not read: {line!r}")
+        if words[0] in sources:
+            raise FlowReportError(f"timing report: clock sources: clock {words[0]} twice")
+        sources[words[0]] = tuple(words[1:])
+    if set(sources) != clocks:
+        raise FlowReportError(f"timing report: clock sources name {sorted(sources)}, "
+                              f"the clocks table {sorted(clocks)}")
+    return sources
+
+
+# check_setup's warnings, as OpenSTA words them ("There is 1 ..." / "There are 2 ..."), and the name
+# the reader gives each kind.
+_CHECK_KINDS = {
+    r"unconstrained endpoints?": "unconstrained_endpoints",
+    r"unclocked register/latch pins?": "unclocked",
+    r"register/latch pins? with multiple clocks": "multiple_clocks",
+    r"combinational loops? in the design": "loops",
+    r"generated clocks? not connected to a clock source": "generated_clocks",
+    r"input ports? missing set_input_delay": "no_input_delay",
+    r"output ports? missing set_output_delay": "no_output_delay",
+}
+_CHECK_HEAD = re.compile(r"^Warning: There (?:is|are) (\d+) (.+)\.\s*$")
+CHECK_DONE = "check_setup: done"
+_LOOP_END = re.compile(r"^-{8,}$")
+
+
+def parse_setup_check(lines: list[str]) -> SetupCheck:
+    """The 'check_setup' section: its warnings, each with the names it lists, then the line
+    report.tcl writes once the command has returned. No warning at all is a clean check."""
+    if not lines or lines[-1].strip() != CHECK_DONE:
+        raise FlowReportError(f"timing report: check_setup did not end with {CHECK_DONE!r}")
+    body = [line.strip() for line in lines[:-1]]
+    found: dict[str, tuple[str, ...]] = {}
+    i = 0
+    while i < len(body):
+        m = _CHECK_HEAD.match(body[i])
+        if not m:
+            raise FlowReportError(f"timing report: check_setup: line not read: {body[i]!r}")
+        count = int(m.group(1))
+        kind = next((name for pattern, name in _CHECK_KINDS.items()
+                     if re.fullmatch(pattern, m.group(2))), None)
+        if kind is None:
+            raise FlowReportError(f"timing report: check_setup: warning not known: {body[i]!r}")
+        if kind in found:
+            raise FlowReportError(f"timing report: check_setup: {kind} twice")
+        if count == 0:
+            raise FlowReportError(f"timing report: check_setup: a warning of none: {body[i]!r}")
+        i += 1
+        items = []
+        if kind == "loops":
+            # each loop: its pins, '| loop cut point', the pin after it, then a line of dashes
+            loop: list[str] = []
+            while i < len(body) and not _CHECK_HEAD.match(body[i]):
+                if _LOOP_END.match(body[i]):
+                    if not loop:
+                        raise FlowReportError("timing report: check_setup: a loop with no pin")
+                    items.append(" ".join(loop))
+                    loop = []
+                else:
+                    loop.append(body[i])
+                i += 1
+            if loop:
+                raise FlowReportError("timing report: check_setup: a loop not closed by its dashes")
+        else:
+            while i < len(body) and not _CHECK_HEAD.match(body[i]):
+                if len(body[i].split()) != 1:
+                    raise FlowReportError(f"timing report: check_setup: name not read: {body[i]!r}")
+                items.append(body[i])
+                i += 1
+        if len(items) != count:
+            raise FlowReportError(f"timing report: check_setup: {kind}: the warning counts {count}, "
+                                  f"it lists {len(items)}")
+        found[kind] = tuple(items)
+    return SetupCheck(found)
+
+
+def clock_ports(timing: Timing) -> frozenset[str]:
+    """Output ports that are a generated clock's source: top-level names (no '/') that a clock
+    marked generated has as its only source."""
+    ports = set()
+    for clock in timing.generated:
+        pins = (timing.clock_sources or {}).get(clock, ())
+        if len(pins) == 1 and "/" not in pins[0]:
+            ports.add(pins[0])
+    return frozenset(ports)
+
+
+# The kinds that fail the run, and how the failure names them (one, several).
+CHECK_FAILS = {
+    "unconstrained_endpoints": ("unconstrained endpoint", "unconstrained endpoints"),
+    "unclocked": ("unclocked register pin", "unclocked register pins"),
+    "multiple_clocks": ("register pin with two clocks or more", "register pins with two clocks or more"),
+    "loops": ("combinational loop", "combinational loops"),
+    "generated_clocks": ("generated clock with no clock at its source",
+                         "generated clocks with no clock at their source"),
+}
+
+
+def setup_problems(timing: Timing) -> tuple[dict[str, tuple[str, ...]], tuple[str, ...]]:
+    """What fails in check_setup's findings, by kind, and the clock ports left out of the
+    unconstrained endpoints."""
+    if timing.check is None or timing.clock_sources is None:
+        raise FlowReportError("timing report: no check_setup or no clock sources")
+    exempt = clock_ports(timing)
+    problems = {}
+    left_out = []
+    for kind in CHECK_FAILS:
+        names = timing.check.names(kind)
+        if kind == "unconstrained_endpoints":
+            left_out = [n for n in names if n in exempt]
+            names = tuple(n for n in names if n not in exempt)
+        if names:
+            problems[kind] = names
+    return problems, tuple(left_out)
 
 
 def _group_worst(lines: list[str], what: str) -> float:
@@ -194,11 +350,14 @@ def _worst_line(lines: list[str], kind: str) -> float:
 
 def parse_timing(text: str, corners: tuple[str, ...] = CORNERS) -> Timing:
     sections = _sections(text)
-    for name in ("units", "clocks", "worst"):
+    for name in ("units", "clocks", "clock sources", "check_setup", "worst"):
         if name not in sections:
             raise FlowReportError(f"timing report: no section {name!r}")
     unit = _time_unit(sections["units"])
-    periods = {k: v * unit for k, v in _periods(sections["clocks"]).items()}
+    periods_raw, generated = _periods(sections["clocks"])
+    periods = {k: v * unit for k, v in periods_raw.items()}
+    clock_sources = _clock_sources(sections["clock sources"], set(periods))
+    setup_check = parse_setup_check(sections["check_setup"])
     setup, hold = {}, {}
     for corner in corners:
         for check, out in (("setup", setup), ("hold", hold)):
@@ -217,7 +376,8 @@ def parse_timing(text: str, corners: tuple[str, ...] = CORNERS) -> Timing:
             raise FlowReportError(
                 f"timing report: worst {check} slack of the corners, "
                 f"{min(per_corner.values()) / unit:.4f}, is not the session's worst, {worst / unit:.4f}")
-    return Timing(unit, periods, setup, hold, worst_setup, worst_hold)
+    return Timing(unit, periods, setup, hold, worst_setup, worst_hold, generated, clock_sources,
+                  setup_check)
 
 
 # ---------------------------------------------------------------------------- derates
@@ -288,6 +448,18 @@ def figures(work: Path) -> Figures:
     for name in (WORD_CLOCK, SERIAL_CLOCK):
         if name not in timing.periods_s:
             raise FlowReportError(f"timing report: no clock {name}")
+    problems, left_out = setup_problems(timing)
+    if problems:
+        listed = []
+        for kind, names in problems.items():
+            shown = ", ".join(names[:5]) + (f" and {len(names) - 5} more" if len(names) > 5 else "")
+            listed.append(f"{len(names)} {CHECK_FAILS[kind][len(names) > 1]} ({shown})")
+        raise FlowCheckError("check_setup: " + "; ".join(listed))
+    summary = "check_setup: " + ", ".join(
+        f"0 {CHECK_FAILS[kind][1]}" for kind in CHECK_FAILS)
+    if left_out:
+        summary += (f"; left out of the endpoints as a generated clock's source port: "
+                    f"{', '.join(left_out)}")
     setup_corner = min(timing.setup_s, key=timing.setup_s.get)
     hold_corner = min(timing.hold_s, key=timing.hold_s.get)
     return Figures(
@@ -299,6 +471,7 @@ def figures(work: Path) -> Figures:
         derate_pct=derate_pct(_read(paths["constraints"])),
         setup_corner=setup_corner,
         hold_corner=hold_corner,
+        check_summary=summary,
     )
 
 
@@ -315,6 +488,7 @@ def main(argv: list[str]) -> int:
         print(line)
     print(f"flow: worst setup slack at the {fig.setup_corner} corner, worst hold slack at the "
           f"{fig.hold_corner} corner (routed, extracted parasitics)")
+    print(f"flow: {fig.check_summary}")
     return 0
 
 

@@ -1,6 +1,7 @@
 """The reader of the stock flow's reports (flow/read_reports.py): known figures read back from small
 typed-in reports (tests/cases/flow/), the worst corner picked whichever corner it is and in whichever
 order the report lists them, and a missing report or a garbled line failing."""
+import re
 import shutil
 import sys
 from pathlib import Path
@@ -194,3 +195,124 @@ def test_a_missing_report_fails(tmp_path, key, capsys):
 
 def test_no_argument_is_a_usage_error():
     assert rr.main([]) == 2
+
+
+# ---------------------------------------------------------------- check_setup and the clocks' sources
+
+CLEAN = case("check_clean.rpt")
+
+
+def test_check_clean_passes_and_names_the_clock_port(tmp_path, capsys):
+    t = rr.parse_timing(CLEAN)
+    assert t.generated == {"clk_word", "clk_word_out"}
+    assert t.clock_sources["clk_word_out"] == ("clk_word_o",)
+    assert t.check.names("unconstrained_endpoints") == ("clk_word_o",)
+    assert rr.setup_problems(t) == ({}, ("clk_word_o",))
+    work = make_work(tmp_path, timing="check_clean.rpt")
+    assert rr.main([str(work)]) == 0
+    out = capsys.readouterr().out
+    assert "setup_slack_ns = 0.0160" not in out and "hold_slack_ns = 0.0160" in out
+    assert "check_setup: 0 unconstrained endpoints, 0 unclocked register pins" in out
+    assert "generated clock's source port: clk_word_o" in out
+
+
+def test_check_of_a_report_with_no_warning_passes():
+    t = rr.parse_timing(case("timing_slow_setup.rpt"))
+    assert t.check.found == {} and rr.setup_problems(t) == ({}, ())
+
+
+@pytest.mark.parametrize("name, says", [
+    ("check_unconstrained.rpt", r"1 unconstrained endpoint \(u_sync_cal\.meta_q\$_DFF_PN0_/D\)"),
+    ("check_unclocked.rpt", r"1 unclocked register pin \(u_regs\.start_q\$_DFF_PN0_/CLK\)"),
+])
+def test_check_problem_fails_the_run_with_no_figure(tmp_path, capsys, name, says):
+    work = make_work(tmp_path, timing=name)
+    assert rr.main([str(work)]) == 1
+    captured = capsys.readouterr()
+    assert re.search(says, captured.err), captured.err
+    assert "=" not in captured.out
+    with pytest.raises(rr.FlowCheckError):
+        rr.figures(work)
+
+
+def test_unconstrained_and_unclocked_both_named_in_either_order():
+    both = CLEAN.replace("Warning: There is 1 unconstrained endpoint.\n  clk_word_o\n",
+                         "Warning: There are 2 unconstrained endpoints.\n  clk_word_o\n  d_o[3]\n"
+                         "Warning: There are 2 unclocked register/latch pins.\n  a/CLK\n  b/CLK\n")
+    other_order = CLEAN.replace("Warning: There is 1 unconstrained endpoint.\n  clk_word_o\n",
+                                "Warning: There are 2 unclocked register/latch pins.\n  a/CLK\n  b/CLK\n"
+                                "Warning: There are 2 unconstrained endpoints.\n  clk_word_o\n  d_o[3]\n")
+    for text in (both, other_order):
+        problems, left_out = rr.setup_problems(rr.parse_timing(text))
+        assert problems == {"unconstrained_endpoints": ("d_o[3]",), "unclocked": ("a/CLK", "b/CLK")}
+        assert left_out == ("clk_word_o",)
+
+
+def test_the_clock_port_counts_when_no_generated_clock_is_made_there():
+    # clk_word_out gone: clk_word_o is an output with no output delay, an endpoint like any other
+    text = (CLEAN.replace("clk_word_out           1280.00        0.00    640.00 (generated)\n", "")
+            .replace("clk_word_out clk_word_o\n", ""))
+    problems, left_out = rr.setup_problems(rr.parse_timing(text))
+    assert problems == {"unconstrained_endpoints": ("clk_word_o",)} and left_out == ()
+    # a clock made on the port but not a generated one is not left out either
+    text = CLEAN.replace("clk_word_out           1280.00        0.00    640.00 (generated)",
+                         "clk_word_out           1280.00        0.00    640.00")
+    assert rr.setup_problems(rr.parse_timing(text))[0] == {"unconstrained_endpoints": ("clk_word_o",)}
+
+
+def test_a_generated_clocks_pin_inside_the_logic_is_not_left_out():
+    text = CLEAN.replace("Warning: There is 1 unconstrained endpoint.\n  clk_word_o\n",
+                         "Warning: There is 1 unconstrained endpoint.\n  u_clk_div/clk_word_o$_DFF_P_/Q\n")
+    problems, _ = rr.setup_problems(rr.parse_timing(text))
+    assert problems == {"unconstrained_endpoints": ("u_clk_div/clk_word_o$_DFF_P_/Q",)}
+
+
+@pytest.mark.parametrize("warning, kind", [
+    ("Warning: There is 1 register/latch pin with multiple clocks.\n  u_ser.d_o[0]$_DFF_PN0_/CLK\n",
+     "multiple_clocks"),
+    ("Warning: There is 1 combinational loop in the design.\n  _12_/A\n  _12_/Y\n  | loop cut point\n"
+     "  _12_/A\n  --------------------------------\n", "loops"),
+    ("Warning: There is 1 generated clock not connected to a clock source.\n  clk_word\n",
+     "generated_clocks"),
+])
+def test_other_check_kinds_fail(warning, kind):
+    text = CLEAN.replace("check_setup: done\n", warning + "check_setup: done\n")
+    problems, _ = rr.setup_problems(rr.parse_timing(text))
+    assert list(problems) == [kind]
+
+
+def test_missing_input_delays_are_read_but_do_not_fail():
+    text = CLEAN.replace("check_setup: done\n",
+                         "Warning: There is 1 input port missing set_input_delay.\n  rst_ni\ncheck_setup: done\n")
+    t = rr.parse_timing(text)
+    assert t.check.names("no_input_delay") == ("rst_ni",) and rr.setup_problems(t)[0] == {}
+
+
+CHECK_BLOCK = ("check_setup\nWarning: There is 1 unconstrained endpoint.\n  clk_word_o\n"
+               "check_setup: done\n")
+SOURCES_BLOCK = ("clock sources\nckw ckw_i\nclk_word u_clk_div/clk_word_o$_DFF_P_/Q\n"
+                 "clk_word_out clk_word_o\n")
+
+
+@pytest.mark.parametrize("text, says", [
+    (CLEAN.replace(CHECK_BLOCK, ""), "no section 'check_setup'"),
+    (CLEAN.replace(SOURCES_BLOCK, ""), "no section 'clock sources'"),
+    (CLEAN.replace("check_setup: done\n", ""), "did not end"),
+    (CLEAN.replace("There is 1 unconstrained endpoint.", "There are 2 unconstrained endpoints."),
+     "counts 2, it lists 1"),
+    (CLEAN.replace("There is 1 unconstrained endpoint.", "There is 0 unconstrained endpoint."),
+     "a warning of none"),
+    (CLEAN.replace("There is 1 unconstrained endpoint.", "There is 1 unbounded endpoint."),
+     "warning not known"),
+    (CLEAN.replace("Warning: There is 1", "Warnung: There is 1"), "line not read"),
+    (CLEAN.replace("  clk_word_o\ncheck_setup: done", "  clk_word_o extra\ncheck_setup: done"),
+     "name not read"),
+    (CLEAN.replace("check_setup: done\n", "Warning: There is 1 combinational loop in the design.\n"
+                   "  _12_/A\ncheck_setup: done\n"), "not closed"),
+    (CLEAN.replace("clk_word_out clk_word_o\n", ""), "clock sources name"),
+    (CLEAN.replace("clk_word_out clk_word_o\n", "clk_word_out clk_word_o\nclk_word_out x\n"), "twice"),
+    (CLEAN.replace("clk_word_out clk_word_o\n", "clk_word_out\n"), "clock sources: line not read"),
+])
+def test_check_and_sources_garbled_or_missing_fail(text, says):
+    with pytest.raises(rr.FlowReportError, match=says):
+        rr.parse_timing(text)
