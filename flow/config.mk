@@ -52,6 +52,10 @@ export PRE_CTS_TCL = $(BBTX_ROOT)/flow/pre_cts.tcl
 # before these, against runG2, run side by side), every figure the same (0 violations, setup and
 # hold slack +0.0734 and +0.0214 ns, periods 1.28 and 0.64 ns, derate 5 %).
 #
+# With the divider's phase flop and the clk_word_o port on a leaf of the word tree (scratch run of
+# 2026-12-21 named run1, flow/run.sh, 2 threads on a shared machine): 568 CPU-s and 341 s of wall for
+# the whole flow, detailed routing 426 CPU-s with 508, 56, 14, 1, 1, 0 violations after its passes.
+#
 # The repair after global routing found nothing to repair (CI run of 7a2142b: no buffer, no resize,
 # no setup or hold violation, no cell moved). With it skipped, no cell moves between the global
 # route's pin access and detailed routing, and the router takes those access points (-no_pin_access)
