@@ -11,7 +11,9 @@
 // (bbtx_clk_div), so no clock is read as data. For static timing (flow/bbtx_logic.sdc): ckw_i at
 // 0.64 ns, the word clock generated from it, divided by 2, at the divider flop's output pin (the
 // divider's hierarchy is kept through synthesis so that the pin keeps its name), and a clock
-// generated from the word clock at the clk_word_o port, the clock the switch's logic receives.
+// generated from the word clock at the clk_word_o port, the clock the switch's logic receives (the
+// flow hangs the port on a leaf of the word tree, so that the switch sees each edge when the word
+// registers do).
 //
 // Reset. rst_ni is asynchronous and active low; each domain releases it through its own
 // synchroniser (two ckw_i edges, then two word-clock edges). Every output has a reset value. The

@@ -1,6 +1,9 @@
 """The reader of the stock flow's reports (flow/read_reports.py): known figures read back from small
 typed-in reports (tests/cases/flow/), the worst corner picked whichever corner it is and in whichever
-order the report lists them, and a missing report or a garbled line failing."""
+order the report lists them, and a missing report or a garbled line failing. check_setup's findings:
+a clean check passes (the forwarded clock's port, a generated clock's source, left out by name), an
+unconstrained endpoint, an unclocked register, a two-clock pin, a loop or an unconnected generated
+clock fails the run with no figure, and a missing or garbled check or clock-source section fails."""
 import re
 import shutil
 import sys
