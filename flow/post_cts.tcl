@@ -2,12 +2,13 @@
 #
 # 1. The forwarded word clock leaves from a leaf of the word tree. The tree builder leaves the
 #    clk_word_o port on the tree's root net, the divider flop's output, so the switch's logic, which
-#    launches the bus on clk_word_o, would see each edge a whole tree (three buffers) before the word
-#    registers that take the bus: with the bus's 25 ps minimum input delay, a run of 2026-12-21
-#    (this step without the move) had 219 bus endpoints in hold violation, -224 ps at worst, and the
-#    repair added about 1,350 hold buffers (+27 % area) without closing them. The port moves to the
-#    leaf net whose buffer is nearest it, so that it carries the edge when the word registers do;
-#    that buffer's output is the bus's reference pin (flow/bbtx_logic.sdc).
+#    launches the bus on clk_word_o, would see each edge a whole tree before the word registers that
+#    take the bus (three buffers, 165 ps at the slow corner in a scratch run of 2026-12-21): with the
+#    bus's 25 ps minimum input delay, a hold violation at every bus input (that run, the bus on
+#    clk_word_out at the root: 219 endpoints, -224 ps at worst, still -46 ps after +27 % area of hold
+#    buffers). The port moves to the leaf net whose buffer is nearest it, so that it carries the
+#    edge when the word registers do; that buffer's output is the bus's reference pin
+#    (flow/bbtx_logic.sdc; with it, no hold violation after the tree in the runs of 2026-12-21).
 # 2. The SDC again with ::clock_tree_built set: the clocks propagated through the tree just built and
 #    clk_word_out added at the clk_word_o port (flow/bbtx_logic.sdc). SDC_FILE is unset by this step,
 #    so the flow passes the SDC's path as BBTX_SDC.
@@ -31,9 +32,12 @@ foreach clk_pin [get_pins -of_objects [all_registers -cells -clock clk_word] \
 set best_net ""
 set best_distance 1e30
 foreach net_name $leaf_nets {
+  if { $net_name == [$root_net getName] } {
+    error "post_cts.tcl: a word register hangs on the root net $net_name: no tree was built"
+  }
   set net [$block findNet $net_name]
-  if { $net == [$root_net getName] || $net_name == [$root_net getName] } {
-    error "post_cts.tcl: a word register hangs on the root net [$root_net getName]: no tree was built"
+  if { $net == "NULL" } {
+    error "post_cts.tcl: no net $net_name in the database"
   }
   set drivers {}
   foreach iterm [$net getITerms] {
