@@ -795,3 +795,22 @@ Transistors (schematic) unless marked; scratch runs of 2026-12-20 on the commits
     response causal landed within 0.001 dB from 100 MHz but was ill-conditioned from 500 MHz and was
     not kept. The test stays in as a listed miss (a strict xfail in tests/test_touchstone.py) and the
     item stands in signoff/pending (touchstone_low_start).
+131. **A generated clock at clk_word_o stopped the clock-tree step** (CTS-0114, "overlaps a previous
+    clock"): the port hangs on the word clock's root net. Fix: the SDC makes clk_word_out only after
+    the tree, when flow/post_cts.tcl sources it again (scratch flow runs to the clock-tree step,
+    2026-12-21).
+132. **The bus counted from the forwarded clock at the tree's root failed hold: 219 endpoints,
+    -224 ps**; the repair added 27 % of area in hold buffers and still left -46 ps. The tree step
+    leaves the port on the root net, a whole tree (3 buffers, 165 ps at slow) ahead of the word
+    registers. Fix: flow/post_cts.tcl moves the port to the nearest leaf net of the word tree, so the
+    switch side gets each edge when the word registers do.
+133. **With the port on a leaf, the bus timed on clk_word_out still failed hold: 219 endpoints, 498
+    buffers, -15.6 ps left.** OpenSTA credits no clock-reconvergence pessimism across a generated
+    clock at a port (0 ps, against 110 ps through a reference pin), and the flow's early clock paths
+    run far faster than its late ones (20.3 against 36.9 ps on clkbuf_0_ckw_i). Fix: the bus counts
+    from clk_word at the pin that drives clk_word_o, the same edge; no hold violation after the tree
+    (the SDC's header gives the reason).
+134. **A plain copy of the divider flop as the 32:16 stage's phase flop was merged into it by Yosys**
+    (the same next-state logic), which put the clock back on a data pin. Fix: the phase flop holds
+    the divider's complement, and the divider's next state is taken from it, so div_q drives only
+    clock pins and the port.
