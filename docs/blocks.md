@@ -109,6 +109,12 @@ of the project keeps, so that blocks designed apart fit together. Where it refin
 
 - Top `bbtx_logic`: `ckw_i` (1.5625 GHz from `ser16to4`), `rst_ni` (asynchronous, active low); it makes
   the 781.25 MHz word clock `clk_word_o` by dividing `ckw` by 2, so the two sides are synchronous.
+  A reset takes effect on `ckw`'s edges (sampled on its falling edge, applied on its rising edge),
+  so no high or low phase of `clk_word_o` is shorter than one `ckw` period, and `clk_word_o` stays
+  low through a reset; at power-up it is unknown until the first rising `ckw` edge that follows a
+  falling one. The 32:16 stage selects on a `ckw`-domain phase flop, not on the word clock. In the
+  routed logic `clk_word_o` leaves from a leaf of the word clock's tree, so the switch side gets each
+  edge when the word registers do (flow/post_cts.tcl).
 - To the transistors: `d_o[15:0]` (`d0..d15`, launched on the rising edge of `ckw`), `term_code_o`
   (`c0..c4`), `boost_code_o` (`b0..b2`), four 5-bit trims (`trim0_o .. trim270_o`), `sel_o` (`{s1, s0}`),
   `pe_strobe_o`, `cal_strobe_o`, `rep_en_o` (`cal_en`), `idle_o`; from them `cal_i` and `pe_i`, each
