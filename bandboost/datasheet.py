@@ -927,9 +927,9 @@ def model_cli_text(touchstone: Path, inputs: Path, corner: str = CLI_CORNER) -> 
     return out.getvalue()
 
 
-def _cli_shown(text: str, folder: Path) -> list[str]:
+def _cli_shown(text: str, folder: Path, root: Path | None = None) -> list[str]:
     """The command's lines for the sheet: every channel and assumption line and the chosen code's, not
-    every code's (a run folder's absolute path shown as the run's relative one)."""
+    every code's (the run folder's absolute path shown as RUN, the project's as a relative path)."""
     figures = dict(line.split(" = ", 1) for line in text.splitlines() if " = " in line and not line.startswith("#"))
     if "model_code_boost" not in figures:
         raise DatasheetError("the model's command printed no model_code_boost")
@@ -939,7 +939,8 @@ def _cli_shown(text: str, folder: Path) -> list[str]:
         name = line.split(" = ", 1)[0]
         if name.startswith("stat_eye_") and "_code_" in name and not name.endswith(f"_code_{chosen}"):
             continue
-        shown.append(line.replace(str(folder), "RUN"))
+        line = line.replace(str(folder), "RUN")
+        shown.append(line.replace(f"{Path(root).resolve()}/", "") if root is not None else line)
     return shown
 
 
@@ -1140,7 +1141,7 @@ def generate(run_dir: Path, commit: str, run_name: str, root: Path = ROOT, pendi
              "of the run above (`RUN` is its folder; the deterministic jitter is the corner's stated figure):")
     for words, rel in CLI_CASES:
         text = (model_cli or model_cli_text)(root / rel, npz)
-        L += ["", f"For {words} (`{rel}`):", "", "```"] + _cli_shown(text, run.folder.resolve()) + ["```"]
+        L += ["", f"For {words} (`{rel}`):", "", "```"] + _cli_shown(text, run.folder.resolve(), root) + ["```"]
     L += ["", "### The model against the transistors, and the bits simulated (`spec/lane/C`)", ""]
     L += ["| | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
     lane_rows = [("far-end eye height, transistor lane (mV)", "eye_height_mv"),

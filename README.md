@@ -88,34 +88,36 @@ On a fresh machine with the tools below (ngspice 45, Icarus Verilog, Yosys, the 
 about 2.7 minutes, then the lane deck 618 s on one core (15.98 ns simulated, PRBS7 at the far end from
 2.28 ns, 254 bits counted from 5.72 ns; 0 errors, eye height 125.6 mV).
 
-Run times in the CI run behind the figures below (the CI run of 320fa18, 8 cores, CI alone on the
-machine; the Sign-off section's cost table is that of the CI run of 29bba93; this run's: blocks
-885 to 901 CPU-s a corner, corrector 2,655 to 2,934, lane 936 to 959, logic 515, flow 1,053; the
-faults 1,118, 1,052, 576 and 1,136):
-- The tests: 1.9 minutes. signoff's spec stage: 37.1 minutes, eight corner runs at a time and never
-  more simulators at once than CPUs (bandboost.slots). Its faults stage: 12.9 minutes, the four faults
-  side by side. The whole CI: 52.3 minutes, 19,449 CPU-s.
-- The blocks stage: 16 to 18 minutes a corner (the calibration with no mismatch and its five seeds,
+Run times in the CI run behind the figures below (the CI run of 4a67106, 8 cores, CI alone on the
+machine; the Sign-off section's cost table is that run's):
+- The tests: 1.1 minutes (1,058 passed, 1 a listed miss). signoff's spec stage: 21.1 minutes, eight
+  corner runs at a time and never more simulators at once than CPUs (bandboost.slots). Its faults
+  stage: 13.8 minutes, the four faults side by side. The whole CI: 36.0 minutes, 11,053 CPU-s.
+- The blocks stage: 12 to 14 minutes a corner (the calibration with no mismatch and its five seeds,
   eight full boost runs at a 2 ps step, the driver's block benches, the output impedance at every
-  seed's code), 769 to 813 CPU-s.
-- The corrector stage: 14 to 24 minutes a corner (the seeds' detector runs from its start, beside its
-  full delay table and detector and three short boost runs, then ten UI decks), 2,311 to 2,618 CPU-s.
-- The lane stage: 20 to 29 minutes a corner beside the other benches, about 810 to 910 CPU-s.
-- The logic bench: 8 minutes (its own short block runs at three corners, then 17 Icarus cases). The
-  flow bench: 13 minutes.
-- A machine of 2 cores would take about 2.7 hours (the total CPU over 2, 162 minutes), past CI's 120 minutes, and
-  the specification's aim of 30 minutes is not met on 8 cores either (signoff/pending, ci_aim).
+  seed's code), 452 to 520 CPU-s.
+- The corrector stage: 9 to 14 minutes a corner (the seeds' detector runs from its start, beside its
+  full delay table and detector and three short boost runs, then ten UI decks), 1,400 to 1,516 CPU-s.
+- The lane stage: 10 to 16 minutes a corner beside the other benches, 423 to 478 CPU-s.
+- The logic bench: 4.5 minutes (its own short block runs at three corners, then 30 Icarus cases, three
+  at a time). The flow bench: 8.6 minutes.
+- These CPU figures are about half those of the CI run of 320fa18 (19,449 CPU-s) for benches whose
+  runs did not change (the blocks stage at tt 519.5 CPU-s against 885 or so): this machine ran the
+  same simulations faster, and no lever of cost was added. A machine of 2 cores would take about the
+  total CPU over 2, 92 minutes, inside CI's 120 minutes on this machine's speed; the specification's
+  aim of 30 minutes on 8 cores is not met (signoff/pending, ci_aim).
 
 ## Results
 
 Every figure below names its source. "Transistors" means schematic: ngspice on the ASAP7 models, with
 estimated junction areas and wire loads, no layout. "Model" means bandboost.model on the driver's
 transistor step responses. Unless a line says otherwise, every figure comes from `signoff run
-signoff/bandboost.toml`, run by `.ci/run` from a clean clone of commit 320fa18 with an empty HOME on
-2026-12-20 (call it the CI run of 320fa18): 963 tests passed, then **SIGNOFF OPEN** (CI passes; not
-signed off): the spec stage passed 26 of 27 rows in 37.1 minutes, with the UI spread missed at ss (on
-the pending list); the faults stage caught all four faults in 12.9 minutes; the whole CI took 52.3
-minutes and 19,449 CPU-s (5.40 CPU-hours). Only SIGNOFF PASS is signed off. The stretch rows are printed and gate nothing (one met, one missed).
+signoff/bandboost.toml`, run by `.ci/run` from a clean clone of commit 4a67106 with an empty HOME on
+2026-12-21 (call it the CI run of 4a67106): 1,058 tests passed and one listed miss failed as expected
+(a strict xfail: the Touchstone reader's high start on the project's channel, signoff/pending), then
+**SIGNOFF OPEN** (CI passes; not signed off): the spec stage passed 26 of 27 rows in 21.1 minutes, with
+the UI spread missed at ss (on the pending list); the faults stage caught all four faults in 13.8
+minutes; the whole CI took 36.0 minutes and 11,053 CPU-s (3.07 CPU-hours). Only SIGNOFF PASS is signed off. The stretch rows are printed and gate nothing (one met, one missed).
 The codes were found in that run, and none is set by
 hand:
 
@@ -164,24 +166,30 @@ hand:
 | smallest boost step (dB) | at least 0 | 1.00 | 0.89 | 0.87 | transistors | yes |
 | UI spread after correction (ps), worst of 5 mismatch seeds x +-4 ps (10 values each), mux4 drawn | at most 3 | 2.16 | **3.05** | 2.38 | transistors | **no, at ss (pending)** |
 | the pad's UI spread in the driver's boost runs (ps; exact quadrature, trims at 16, the chosen code) |  | 0.08 | 0.11 | 0.07 | transistors |  |
-| logic bench: failures, cases, time-out cases (references outside the trim range), unknown bits after reset | 0, >= 6, >= 1, 0 | 0, 17, 2, 0 | | | Icarus on models | yes |
-| the logic's stock flow: violations, worst setup and hold slack (ns), word and serial periods (ns), derate (%) | 0, >= 0, >= 0, <= 1.28, <= 0.64, >= 5 | 0, +0.073, +0.021, 1.28, 0.64, 5 | | | standard cells, routed | yes |
+| logic bench: failures, cases, time-out cases (references outside the trim range, at each corner's model), unknown bits after reset | 0, >= 6, >= 1, 0 | 0, 30, 6, 0 | | | Icarus on models | yes |
+| the logic's stock flow: violations, worst setup and hold slack (ns), word and serial periods (ns), derate (%) | 0, >= 0, >= 0, <= 1.28, <= 0.64, >= 5 | 0, +0.067, +0.021, 1.28, 0.64, 5 | | | standard cells, routed | yes |
 | return loss at 12.5 GHz (dB), stretch | at least 8 | 5.63 | 5.56 | 5.73 | transistors | no |
-| statistical-eye width at an estimated 1e-12 (UI), stretch | at least 0.25 at ss | 0.705 | 0.717 | 0.683 | model | yes |
-| statistical-eye height at an estimated 1e-12 (mV) | at least 35 at ss | 88.3 | 92.2 | 104.1 | model | yes |
+| statistical-eye width at an estimated 1e-12 (UI), with the deterministic jitter, stretch | at least 0.25 at ss | 0.654 | 0.644 | 0.627 | model | yes |
+| statistical-eye height at an estimated 1e-12 (mV), with the deterministic jitter | at least 35 at ss | 88.0 | 91.2 | 103.7 | model | yes |
 | PRBS31 through the model: bits, errors (an estimate) | | 1.0484 million, 0 | 1.0484 million, 0 | 1.0484 million, 0 | model | |
 
-Against the CI run of 29bba93 one circuit changed: the pre-driver's last stage carries 32 ohm loads
-instead of 36, the same current with a smaller swing (failure notes 121 to 123). The DC driver's tail
-node follows the crossing level of its gates, and with 36 ohm it fell into triode at every crossing
-at ss, so the DC current sagged with the density of transitions: a compression that the driver's
-step responses, taken after 16 equal bits, do not show. The model then read the lane's eye at ss
-31.5 % high. With 32 ohm the lane at ss reads 104.9 mV (98.8 before) and the model 19.8 % above it,
-0.2 % inside the limit; 30 ohm gave 14.0 % at ss but took the lane at ff from 164.4 to 93.9 mV (23.4 %),
-and 34 ohm gave 24.1 % at ss. The lane's eye at ff fell from 164.4 to 140.9 mV and at tt from 129.6 to
-122.8, the boost at code 7 from 8.08 / 6.26 / 8.17 to 7.77 / 6.31 / 7.49 dB; every block row still
-holds. One row is missed, at ss: the UI spread, 3.05 ps against 3, on the pending list with its
-attempts.
+Against the CI run of 320fa18 no circuit changed, and every transistor figure and code is the same to
+the printed digit. What changed is the model, the logic and its flow. The statistical eye now adds the
+corrector's deterministic jitter as a dual-Dirac of the worst seed's UI spread after correction (each
+corner's stated figure, 2.16 / 3.05 / 2.38 ps), takes its height on the bathtub's measure (each tail at
+twice the target) and checks its span of precursors; its width at the chosen codes fell from 0.705 /
+0.717 / 0.683 to 0.654 / 0.644 / 0.627 UI and its height from 88.3 / 92.2 / 104.1 to 88.0 / 91.2 /
+103.7 mV, and the chosen codes (5, 6, 6) stayed. Where no code opens the eye, the model takes the code
+of the lowest estimated BER and says so (failure note 125). The Touchstone reader takes a chip team's
+files as they come (the section "The model on a chip team's channel" below). In the logic, BOOST.valid
+is cleared on a retraining (failure note 124), the RTL has a timescale and sets `default_nettype` back,
+the out-of-range, stuck, idle and reset cases run at every corner's model (30 cases, 17 before), the
+word clock's divider takes a reset on ckw's edges so that clk_word_o has no runt pulse, and the 32:16
+stage selects on a ckw-domain phase flop instead of the word clock. The flow times d_o from ckw at its
+port, so the ckw tree counts against the serialiser's hand-off, makes the word clock at the divider
+flop's pin by name and the forwarded clock at clk_word_o, and reads `check_setup`, failing on an
+unconstrained endpoint or an unclocked register (failure notes 131 to 134). One row is missed, at ss:
+the UI spread, 3.05 ps against 3, on the pending list with its attempts.
 
 Notes on the table:
 
@@ -197,8 +205,16 @@ Notes on the table:
 - **The flow's figures** are from the flow bench of the same run: OpenROAD-flow-scripts on asap7,
   bbtx_logic from synthesis at the slow corner through detailed routing, timed at the slow and fast
   Liberty corners with a 5 % derate early and late (standard cells, routed, extracted parasitics;
-  neither the model nor transistors). The worst setup slack is at the slow corner, from a word
-  register into the 32:16 stage; the worst hold slack is at the fast corner. The routed logic:
+  neither the model nor transistors). d_o is timed from ckw at the ckw_i port, so the ckw tree and route
+  count against the serialiser's set-up (30 % of the ckw period) and hold (-20 ps); the codes from the
+  word clock at the divider flop's pin; the switch side's bus from the pin that drives clk_word_o,
+  which leaves from a leaf of the word tree (the SDC's header gives each budget and why the bus is not
+  timed on the generated clock at the port). `check_setup` found no unconstrained endpoint (clk_word_o,
+  a clock's only source, is left out by name), no unclocked register pin, no loop. The worst setup
+  slack is at the slow corner, +66.6 ps on the asynchronous comparator inputs' quarter-period bound
+  to their synchronisers (the paths that ckw captures, d_o and the 32:16 stage, +106.8 ps; those the
+  word clock captures +162.5 ps); the worst hold slack is at the fast corner, +20.5 ps in the word
+  domain. The routed logic:
 
   ![routed logic](docs/flow_routed.png)
 
@@ -211,8 +227,13 @@ Notes on the table:
   5, and 48.3 ohm at code 7.
 - **Return loss and boost** are judged at the same codes. At every other code they are printed under
   other names, as information for a chip team that writes its own code.
-- **Model assumptions:** 0.4 ps rms random jitter, 0.5 mV rms noise, the project's channel, and a far
-  end of 50 ohm and 200 fF a side. Its long run counts no errors in about a million PRBS31 bits at each
+- **Model assumptions:** 0.4 ps rms random jitter; deterministic jitter as a dual-Dirac of the worst
+  seed's UI spread after correction, 2.16 / 3.05 / 2.38 ps peak to peak at tt / ss / ff (a stated
+  figure in bandboost/model.py, from the corrector stage of the CI run of 320fa18, transistors; the
+  corrector stage of this run measured 2.16 / 3.05 / 2.38 ps again and prints the chosen code's eye
+  with its own figure, 0.654 / 0.644 / 0.627 UI); 0.5 mV rms noise; the project's channel; and a far
+  end of 50 ohm and 200 fF a side. Width and height are both taken where the bathtub's BER, the mean
+  of the two tails, reaches 1e-12. Its long run counts no errors in about a million PRBS31 bits at each
   corner. That is an estimate under those assumptions, not a measured rate.
 - **Short lane runs:** each transistor lane run compared 254 bits, after at least 77 UI of PRBS7 had
   reached the far end (86 at tt and ff, 77 at ss; a run with fewer than 70 fails). That shows those
@@ -241,14 +262,14 @@ The boost at 12.5 GHz over 781.25 MHz, by code (transistors, the same run; dB):
 | ss | -2.35 | -1.33 | -0.44 | 0.63 | 1.63 | 3.09 | 4.72 | 6.31 |
 | ff | -1.44 | -0.03 | 1.15 | 2.49 | 3.67 | 5.24 | 6.63 | 7.49 |
 
-The statistical-eye width at an estimated 1e-12 by code, from the model in the same run (UI; the model
-chooses the widest, the lower code on a tie):
+The statistical-eye width at an estimated 1e-12 by code, with the deterministic jitter, from the model
+in the same run (UI; the model chooses the widest open eye, the lower code on a tie):
 
 | code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0 | 0 | 0 | 0.326 | 0.543 | **0.705** | 0.691 | 0.633 |
-| ss | 0 | 0 | 0 | 0 | 0.421 | 0.654 | **0.717** | 0.649 |
-| ff | 0 | 0 | 0 | 0.195 | 0.461 | 0.656 | **0.683** | 0.661 |
+| tt | 0 | 0 | 0 | 0.278 | 0.493 | **0.654** | 0.640 | 0.582 |
+| ss | 0 | 0 | 0 | 0 | 0.349 | 0.581 | **0.644** | 0.576 |
+| ff | 0 | 0 | 0 | 0.143 | 0.406 | 0.600 | **0.627** | 0.604 |
 
 Where the power goes at tt (transistors; the driver's block bench `python3 benches/blocks/drv_bench.py
 prbs --corner tt --term-code 15`, PRBS7 through the driver fed by mux4 and the lane's clock path, a
@@ -453,8 +474,10 @@ the training sequence and its time-outs, every row at tt, ss and ff with its mar
 doubled-wire margins, energy per bit by supply, the boost and statistical-eye tables, the model's
 agreement, the bits simulated and the open items.
 
-The sheet of the CI run of 320fa18 was generated after that run, from its output folder, with the
-sources as committed after it (the open items and the comments).
+The sheet of the CI run of 4a67106 was generated after that run, from its output folder, with the
+sources as committed after it (the open items, the comments and the docs). Its section on the model's
+command runs `python3 -m bandboost.model` on two of the project's Touchstone cases with that run's
+driver responses at ss, when the sheet is generated.
 
 What is not yet met or built is in [signoff/pending](signoff/pending), each item with its reason, and
 CI prints that list: the row `ui_spread` at ss (3.05 ps with mux4 in the seeds, over 3); `drv_headroom`,
@@ -463,8 +486,9 @@ rest current over 10 % of the DC tail; `energy_aim`, the energy per bit over the
 `dc_swing_iref_low`, the swing at ss with the reference 5 % low; `tcoil_lane`, the T-coil not in the
 lane; `ci_aim`, CI's run time against the specification's aim of 30 minutes and on a 2-core machine;
 `drv_clock_loads`, the phase detector's clock pins that the driver's benches leave off their clock
-lines; and `flow_reset_flops`, the logic's flops whose set/reset cells and tie cells set the flow's
-routing time.
+lines; `flow_reset_flops`, the logic's flops whose set/reset cells and tie cells set the flow's
+routing time; and `touchstone_low_start`, the project's own channel written from 500 MHz, which the
+Touchstone reader extends to DC 0.84 dB too lossy.
 
 ## Sign-off
 
@@ -493,49 +517,49 @@ could make. signoff plants each in a copy of the project and must see its named 
 design, fail. All four run in every CI run, side by side with 2 of the 8 cores each, each rerunning
 only its row's bench at its row's corners:
 
-| fault | slip | row (bench, corners rerun) | clean (spec stage) | with the slip (faults stage of the CI run of 29bba93; the rerun's wall) |
+| fault | slip | row (bench, corners rerun) | clean (spec stage) | with the slip (faults stage of the CI run of 4a67106; the rerun's wall) |
 |---|---|---|---|---|
-| dcdrv_tail_fins_mistyped | the DC driver's tail typed with 375 fins for 735 | dc_swing (blocks at ss) | 312.3 mVppd | 166.0 mVppd at the model's code 4: caught (FAIL dc_swing, 399 s) |
-| booster_hp_cap_decade_short | the booster's high-pass capacitors typed 29 fF for 290 fF; the blocks bench's boost runs, which the model's step responses come from, simulate the booster | stat_eye_height (blocks at ss) | 96.7 mV | -68.5 mV, every code's eye closed and the choice falling to code 0 (boost at code 7 -0.04 dB): caught (FAIL stat_eye_height, 391 s) |
-| term_search_count_cleared | the termination search's decision count cleared on every decision, so its time-out never fires | logic_failures (logic) | 0 | 24 failed checks (the three cases that must end in that time-out never end); timeout_flagged fell from 2 to 0, so logic_timeout fails too: caught (FAIL logic_failures, 402 s) |
-| ckw_period_mistyped | the serialiser clock's period typed 740 ps for 640 in the flow's SDC | flow_serial_clock (flow) | 0.64 ns | 0.74 ns (and the word clock 1.48 ns): caught (FAIL flow_serial_clock, 731 s) |
+| dcdrv_tail_fins_mistyped | the DC driver's tail typed with 375 fins for 735 | dc_swing (blocks at ss) | 312.8 mVppd | 166.3 mVppd at the model's code 4: caught (FAIL dc_swing, 439 s) |
+| booster_hp_cap_decade_short | the booster's high-pass capacitors typed 29 fF for 290 fF; the blocks bench's boost runs, which the model's step responses come from, simulate the booster | stat_eye_height (blocks at ss) | 91.2 mV | -43.1 mV: every code's eye closed, and the model says so and takes code 7, the lowest estimated BER (0.0064; boost at code 7 -0.0001 dB): caught (FAIL stat_eye_height, 374 s) |
+| term_search_count_cleared | the termination search's decision count cleared on every decision, so its time-out never fires | logic_failures (logic) | 0 | 72 failed checks (the nine cases that must end in that time-out, three at each corner's model, never end); timeout_flagged fell from 6 to 0, so logic_timeout fails too: caught (FAIL logic_failures, 440 s) |
+| ckw_period_mistyped | the serialiser clock's period typed 740 ps for 640 in the flow's SDC | flow_serial_clock (flow) | 0.64 ns | 0.74 ns (and the word clock 1.48 ns): caught (FAIL flow_serial_clock, 823 s) |
 
 ### What CI costs
 
 `.ci/run` ends with the cost table of its run (bandboost/cost.py): every bench run's own wall and
 CPU seconds, from the cost line its log ends with (user and system CPU of the bench and of every child
-it reaped: ngspice, Icarus, OpenROAD, workers). That of the CI run of 29bba93 (8 cores, CI alone on the
+it reaped: ngspice, Icarus, OpenROAD, workers). That of the CI run of 4a67106 (8 cores, CI alone on the
 machine):
 
 | stage | bench | tt | ss | ff |
 |---|---|---|---|---|
-| spec | blocks: wall, CPU (s) | 975, 811 | 1048, 769 | 1099, 813 |
-| spec | corrector | 1037, 2311 | 1438, 2595 | 819, 2618 |
-| spec | lane | 1202, 830 | 1755, 810 | 1715, 911 |
-| spec | logic (once) | 486, 484 | | |
-| spec | flow (once) | 782, 1079 | | |
-| fault dcdrv_tail_fins_mistyped | blocks | | 399, 888 | |
-| fault booster_hp_cap_decade_short | blocks | | 391, 904 | |
-| fault term_search_count_cleared | logic (once) | 402, 475 | | |
-| fault ckw_period_mistyped | flow (once) | 731, 1061 | | |
+| spec | blocks: wall, CPU (s) | 790, 520 | 866, 452 | 745, 510 |
+| spec | corrector | 836, 1400 | 537, 1516 | 693, 1507 |
+| spec | lane | 612, 478 | 957, 423 | 787, 476 |
+| spec | logic (once) | 272, 224 | | |
+| spec | flow (once) | 518, 662 | | |
+| fault dcdrv_tail_fins_mistyped | blocks | | 439, 737 | |
+| fault booster_hp_cap_decade_short | blocks | | 374, 751 | |
+| fault term_search_count_cleared | logic (once) | 440, 464 | | |
+| fault ckw_period_mistyped | flow (once) | 823, 934 | | |
 
-- Totals: the spec stage 14,031 CPU-s, the faults stage 3,329 CPU-s, **17,361 CPU-s in all (4.82
-  CPU-hours)**. signoff's own wall: the spec stage 1,832 s (30.5 minutes), the faults stage 733 s
-  (12.2 minutes); the tests took 1.4 minutes; **the whole CI 2,661 s (44.3 minutes)**: within the aim
+- Totals: the spec stage 8,167 CPU-s, the faults stage 2,886 CPU-s, **11,053 CPU-s in all (3.07
+  CPU-hours)**. signoff's own wall: the spec stage 1,264 s (21.1 minutes), the faults stage 825 s
+  (13.8 minutes); the tests took 1.1 minutes; **the whole CI 2,161 s (36.0 minutes)**: within the aim
   of at most 60 minutes and 6 CPU-hours on 8 cores.
-- A 2-core machine would take about the total CPU over 2: 8,680 s (2.4 hours), past CI's 120 minutes;
-  and the goal of 30 minutes and 3 CPU-hours (the specification's aim of 30 minutes) is not met:
-  signoff/pending, ci_aim.
-- Against the CI run of 78d82a0 (20,113 CPU-s, 53.8 minutes): the blocks stage now also runs the
-  calibration's five seeds (each seed's comparator bisection of eight steps and its replica's table)
-  and drv_zout at each distinct seed code, about 100 CPU-s a corner, and prints the driver's headroom
-  from probes in two of its boost runs; no lever of cost was added. The corrector stage came out 300 to
-  550 CPU-s a corner lower with no run fewer: scratch runs of the corrector stage at ss took 3,124
-  CPU-s with mux4 drawn before its resize and 2,837 after it (failure note 102), not side by side, and
-  CPU seconds move by about 20 % with what else the machine runs (failure note 99), so how much of it
-  the resize made was not measured.
-- Where it goes: the corrector stage is 54 % of the spec stage (7,524 of 14,031 CPU-s), five seeds' detector runs and ten UI
-  decks a corner (its record, spec/corrector/C/ui/ui_figures.json), beside its code finding.
+- A 2-core machine would take about the total CPU over 2: 5,526 s (92 minutes), inside CI's 120
+  minutes at this machine's speed; the specification's aim of 30 minutes is not met on 8 cores
+  (signoff/pending, ci_aim).
+- Against the CI run of 320fa18 (19,449 CPU-s, 52.3 minutes): benches whose simulations did not change
+  took about half the CPU-s (the blocks stage 452 to 520 against 885 to 901 a corner, the lane stage
+  423 to 478 against 936 to 959, its deck at tt 280 CPU-s against 618 in a lane run of 78d82a0): this
+  machine ran them faster, and no lever of cost was added. What the change itself costs: the logic
+  bench's 13 more cases, about 15 CPU-s on a clean run and about 60 more in its fault's rerun (nine
+  cases that poll their whole limit), and the statistical eye's dual-Dirac, under 1 CPU-s a corner;
+  the flow without its clock-path surgery ran 662 CPU-s against 1,053.
+- Where it goes: the corrector stage is 54 % of the spec stage (4,423 of 8,167 CPU-s), five seeds'
+  detector runs and ten UI decks a corner (its record, spec/corrector/C/ui/ui_figures.json), beside
+  its code finding.
 
 ## Layout
 
