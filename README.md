@@ -550,6 +550,11 @@ machine):
 - A 2-core machine would take about the total CPU over 2: 5,526 s (92 minutes), inside CI's 120
   minutes at this machine's speed; the specification's aim of 30 minutes is not met on 8 cores
   (signoff/pending, ci_aim).
+- A second clean-clone CI run, of c897e7c (the same sources but for docs, comments and the datasheet
+  generator's display of paths), judged every figure equal to the printed digit and took 43.4 minutes
+  and 13,170 CPU-s (spec stage 31.7 minutes, faults stage 10.2): the same simulations vary by about
+  20 % in CPU-s from run to run on this machine (failure note 99), and a 2-core machine would take
+  about 110 minutes on that run's figure.
 - Against the CI run of 320fa18 (19,449 CPU-s, 52.3 minutes): benches whose simulations did not change
   took about half the CPU-s (the blocks stage 452 to 520 against 885 to 901 a corner, the lane stage
   423 to 478 against 936 to 959, its deck at tt 280 CPU-s against 618 in a lane run of 78d82a0): this
