@@ -1,64 +1,77 @@
-* pd_cmp_offset: input-referred offset of phase_det's comparator at the phase detector's common mode
+* pd_cmp_offset: the input-referred offset of phase_det's comparator, in phase_det
 *
-* The comparator (cmp, or a seed's copy of phase_det's Xcmp) is driven as in the phase detector:
-* each input through a copy of pd_xor's output network (a side: its four 80 kohm branch resistors
-* and 2 fF branch capacitors as 20 kohm and 8 fF, the four routing gates as 3 kohm, then 4 fF,
-* 32 kohm, 4 fF, 64 kohm, 5 fF, with res_scale / cap_scale), from a bench level
-* vcm +- vd/2 (vcm: the detector's measured common mode, set by the script). So the comparator's
-* kick-back meets the source impedance it meets in use. Each trial is a transient of two strobes
-* (the logic's strobe: 781.25 MHz, 30 ps edges, 320 ps high, through 100 ohm) from the operating
-* point; the decision out = v(pe) is read 1.0 ns after the second rising edge (held), and must
-* be within 20 % of vdd of a rail. Bisection on vd between -lo and +hi (set by the script; the low
-* end must decide 0, the high end 1), 10 steps after the two ends; every trial is printed,
-* cmp_trial_vd_v_K (V) and cmp_trial_out_v_K (V), K = 0 .. 11, and the script takes
+* phase_det (or a seed's copy, pd_dut) at its pad pins from bench sources through 25 ohm, each pad at
+* the mean of its two levels at the corner (the training's common mode), pad_p moved up by vdp / 2
+* and pad_n down by as much; so cmp's inputs come through pd_sense and its kick-back meets the
+* network it meets in use. Each trial is an operating point and a transient of one strobe as the
+* logic makes it (high one word cycle, 30 ps edges, through 100 ohm, rising at 0.3 ns); the
+* difference at cmp's inputs vd = v(sense_p) - v(sense_n) is read at 0.29 ns, just before the
+* strobe, and the decision v(pe) at 1.0 ns (held; within 20 % of vdd of a rail, as
+* rcal_bench.offset_from_trials asks). Bisection on vdp between lo and hi (pad differences, V; the
+* low end must decide 0, the high end 1), trials in all: the two ends then halvings. Every trial is
+* printed, cmp_trial_vd_v_K (V, at cmp's inputs) and cmp_trial_out_v_K (V); the script takes
 *     vos = (max vd of the trials deciding 0 + min vd of those deciding 1) / 2   (V)
-* (rcal_bench.offset_from_trials). An end that decides the wrong way: cmp_bracket_failed = 1.
+* An end that decides the wrong way: cmp_bracket_failed = 1. Run numbers: lo, hi, trials.
 .include header.spice
 .include cells.spice
-* @SEEDED@
+.include $ROOT/circuits/phase_det.sp
+* the device under test: subcircuit pd_dut (phase_det, or the seed's copy of it), written by the
+* script into dut.spice (pd_bench.write_dut)
+.include dut.spice
 
-.param vcm=0.35
+* The pads' levels at the corner (V): pad_p and pad_n with the data at 1 (vp1, vn1) and at 0
+* (vp0, vn0), from the driver's operating point (pd_pads_op.sp); defaults: tt's, code 15.
+.param vp1=0.699931 vn1=0.538765 vp0=0.538765 vn0=0.699931
 vdd vdd 0 {vdd}
-vip inp_s 0 dc {vcm}
-vin inn_s 0 dc {vcm}
-* pd_xor's output network, a side (bench copy)
-ra_p inp_s y_p {20k*res_scale}
-cy_p y_p 0 {8f*cap_scale}
-rt_p y_p s_p {3k*res_scale}
-cs_p s_p 0 {4f*cap_scale}
-r3_p s_p m_p {32k*res_scale}
-cm_p m_p 0 {4f*cap_scale}
-r4_p m_p avg_p {64k*res_scale}
-c4_p avg_p 0 {5f*cap_scale}
-ra_n inn_s y_n {20k*res_scale}
-cy_n y_n 0 {8f*cap_scale}
-rt_n y_n s_n {3k*res_scale}
-cs_n s_n 0 {4f*cap_scale}
-r3_n s_n m_n {32k*res_scale}
-cm_n m_n 0 {4f*cap_scale}
-r4_n m_n avg_n {64k*res_scale}
-c4_n avg_n 0 {5f*cap_scale}
-xcmp avg_p avg_n strobe pe vdd 0 cmp
+* the pads' source: the termination in parallel with the channel, 25 ohm a side (bench resistors)
+rsp padg_p pad_p 25
+rsn padg_n pad_n 25
+Xdut pad_p pad_n strobe pe vdd 0 pd_dut
 * the logic's input on pe: its pin and wire
 cpe pe 0 2f
-vstb stbs 0 pulse(0 {vdd} 0.3n 30p 30p 0.32n 1.28n)
-rstb stbs strobe 100
-
+vpp padg_p 0 dc {(vp1+vp0)/2}
+vpn padg_n 0 dc {(vn1+vn0)/2}
+vstb stbg 0 pwl(0 0 0.3n 0 0.33n {vdd} 1.58n {vdd} 1.61n 0)
+rstb stbg strobe 100
 .options noopiter
 
 .control
+* command-line values (ngspice -D pd_NAME=value) for the .param defaults and the run's numbers
+if $?pd_vp1
+  alterparam vp1=$pd_vp1
+end
+if $?pd_vn1
+  alterparam vn1=$pd_vn1
+end
+if $?pd_vp0
+  alterparam vp0=$pd_vp0
+end
+if $?pd_vn0
+  alterparam vn0=$pd_vn0
+end
+set lo = -0.024
+if $?pd_lo
+  set lo = $pd_lo
+end
+set hi = 0.024
+if $?pd_hi
+  set hi = $pd_hi
+end
+set trials = 10
+if $?pd_trials
+  set trials = $pd_trials
+end
+reset
 let vhi = @vdd[dc]
-let vc = 0.35
-* the bracket (V), set by the script
-let lo = -0.02
-let hi = 0.02
+let vcp = @vpp[dc]
+let vcn = @vpn[dc]
 set vdl = ( )
 set outl = ( )
-set slo = "$&lo"
-set shi = "$&hi"
+set slo = "$lo"
+set shi = "$hi"
 set okb = 1
 set first = 1
-repeat 12
+repeat $trials
   if $first = 1
     set smid = "$slo"
   else
@@ -69,13 +82,16 @@ repeat 12
       set smid = "$&mid"
     end
   end
-  let vpp = vc + $smid/2
-  let vnn = vc - $smid/2
-  alter vip dc = $&vpp
-  alter vin dc = $&vnn
-  tran 2p 2.6n
-  meas tran dm find v(pe) at=2.58n
-  set vdl = ( $vdl "$smid" )
+  let vpp_v = vcp + $smid/2
+  let vpn_v = vcn - $smid/2
+  alter vpp dc = $&vpp_v
+  alter vpn dc = $&vpn_v
+  tran 2p 1.0n
+  meas tran vpm find v(xdut.xpdet.sense_p) at=0.29n
+  meas tran vnm find v(xdut.xpdet.sense_n) at=0.29n
+  let vdm = vpm - vnm
+  meas tran dm find v(pe) at=1.0n
+  set vdl = ( $vdl "$&vdm" )
   set outl = ( $outl "$&dm" )
   if $first = 1
     if dm > 0.5*vhi
@@ -97,8 +113,7 @@ repeat 12
   if $okb = 0
     break
   end
-  set first = "$first + 1"
-  let nx = $first
+  let nx = $first + 1
   set first = "$&nx"
 end
 let k = 0
