@@ -60,7 +60,8 @@
 * Ports (in order)
 *   in        in   CMOS 0..vdd, 6.25 GHz, from clkbuf; 24 fins of gate (about 1.5 fF)
 *   out       out  CMOS 0..vdd on the clock spine; the spine's 1 fF is loaded here; drives mux4's
-*                  clock pin (1.2 fF), pd_xor's pin and on ck0 ser16to4's ck (0.44..0.59 fF)
+*                  clock pin (1.2 fF) and on ck0 ser16to4's ck (0.44..0.59 fF); the UI detector
+*                  (phase_det) sits at the pads and loads no spine
 *   t0..t4    in   CMOS 0 / vdd, static between steps (the logic's trim register, through its
 *                  pin); t0 the least significant bit; load 2*2^b N fins + 2 INV(b) fins of gate
 *   vdd, vss       supply, 0.7 V +-5 %; 0 to 100 C
@@ -85,9 +86,10 @@
 *                     121 against 113 uW at tt. N/P 11/13 (PMOS fins carry about 0.8 of an NMOS
 *                     fin's current): the two-node scheme takes the ratio out of the code-dependent
 *                     part of rise minus fall; what is left is 0.3 ps or less at tt and ff.
-*   inv4              11N/13P: 20-80 % edges of 4.2 to 4.8 ps at tt on ck90..ck270 (a mux4 pin and a
-*                     pd_xor pin; clkbuf gives 4.7 / 4.4 ps into a mux4 pin alone) and 4.7 to 5.3 ps
-*                     on ck0; 10N/13P left rise minus fall 0.3 ps lower.
+*   inv4              11N/13P: 20-80 % edges of 4.2 to 4.8 ps at tt on ck90..ck270 (a mux4 pin and the
+*                     former phase detector's pin, pd_xor's, on each spine in that run; that pin is
+*                     gone and these edges were not measured again; clkbuf gives 4.7 / 4.4 ps into a
+*                     mux4 pin alone) and 4.7 to 5.3 ps on ck0; 10N/13P left rise minus fall 0.3 ps lower.
 *   bit b's switch    transmission gate 2^b+2^b fins slvt (2^b times the 1+1-fin unit's: the same
 *                     on-resistance to load ratio on every bit): a 1-fin rvt gate's on-resistance
 *                     hid the units from the fast edges of low codes (steps 0.38 ps at code 0 and

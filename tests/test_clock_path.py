@@ -170,15 +170,16 @@ def test_a_non_monotonic_raw_file_raises(tmp_path):
 # ---- the deck's text ---------------------------------------------------------------------------
 
 def test_deck_has_the_lane_loads_and_bench_sources():
-    text = cp.deck(cp.ClockSetup(tstop_s=2e-9, perr_s=(0.0, 4e-12, 0.0, 4e-12), trims=(16, 3, 31, 0), sel=1))
+    text = cp.deck(cp.ClockSetup(tstop_s=2e-9, perr_s=(0.0, 4e-12, 0.0, 4e-12), trims=(16, 3, 31, 0)))
     assert ".include header.spice" in text and ".include cells.spice" in text
-    assert ".include $ROOT/circuits/dcc.sp" in text and ".include $ROOT/circuits/phase_det.sp" in text
+    assert ".include $ROOT/circuits/dcc.sp" in text and "phase_det" not in text
     assert "seeded.spice" not in text
     # the device under test and its contract's instance names
-    assert re.search(r"^Xcp ckin0 ckin90 ckin180 ckin270 t0_0 .* t270_4 s0 s1 strobe pe ck0 ck90 ck180 ck270 "
-                     r"vdd_dcc vdd_pd 0 clock_path$", text, re.M)
+    assert re.search(r"^Xcp ckin0 ckin90 ckin180 ckin270 t0_0 .* t270_4 ck0 ck90 ck180 ck270 "
+                     r"vdd_dcc 0 clock_path$", text, re.M)
     assert re.search(r"^Xdcc ckin0 ckin90 ckin180 ckin270$", text, re.M)
-    assert "Xpdet ck0 ck90 ck180 ck270 s0 s1 strobe pe vdd_pd vss phase_det" in text
+    # the spines carry no phase detector: the UI detector sits at the pads
+    assert not re.search(r"^\s*Xpdet|\bpd_xor\b|\bvdd_pd\b|\bstrobe\b|^Vs[01] ", text, re.M | re.I)
     # loads: mux4 with its bias, ser16to4 on ck0
     assert "Xmux q0 q1 q2 q3 ck0 ck90 ck180 ck270 vbn_cml mux_p mux_n vdd 0 mux4" in text
     assert "Xbias iref idle vbn_cml" in text and "Iref vdd iref 0.0001" in text
@@ -189,18 +190,15 @@ def test_deck_has_the_lane_loads_and_bench_sources():
     # static trims: code 3 on phase 90 is bits 0 and 1 high; 31 on phase 180 every bit
     assert "Vt90_0 tg90_0 0 PWL(0 {vdd})" in text and "Vt90_2 tg90_2 0 PWL(0 0)" in text
     assert all(f"Vt180_{b} tg180_{b} 0 PWL(0 {{vdd}})" in text for b in range(5))
-    assert "Vs0 sg0 0 PWL(0 {vdd})" in text and "Vs1 sg1 0 PWL(0 0)" in text
-    assert "Vstb stbg 0 0" in text and "Rt0_4 tg0_4 t0_4 100" in text
+    assert "Rt0_4 tg0_4 t0_4 100" in text
 
 
 def test_deck_schedules_have_real_edges():
-    setup = cp.ClockSetup(tstop_s=3e-9, trims=((0.0, (16, 16, 16, 16)), (1e-9, (16, 17, 16, 16))),
-                          sel=((0.0, 0), (2e-9, 2)), strobe=(1.5e-9,))
+    setup = cp.ClockSetup(tstop_s=3e-9, trims=((0.0, (16, 16, 16, 16)), (1e-9, (16, 17, 16, 16)),
+                                               (2e-9, (16, 16, 16, 16))))
     text = cp.deck(setup)
-    assert "Vt90_0 tg90_0 0 PWL(0 0 1e-09 0 1.03e-09 {vdd})" in text
+    assert "Vt90_0 tg90_0 0 PWL(0 0 1e-09 0 1.03e-09 {vdd} 2e-09 {vdd} 2.03e-09 0)" in text
     assert "Vt0_0 tg0_0 0 PWL(0 0)" in text
-    assert "Vs1 sg1 0 PWL(0 0 2e-09 0 2.03e-09 {vdd})" in text
-    assert "Vstb stbg 0 PWL(0 0 1.5e-09 0 1.53e-09 {vdd} 1.85e-09 {vdd} 1.88e-09 0)" in text
 
 
 def test_seeded_top_is_used_when_seed_is_given():
@@ -208,7 +206,7 @@ def test_seeded_top_is_used_when_seed_is_given():
     assert ".include seeded.spice" in text
     top = cp.seeded_top(3)
     assert top != "clock_path" and "s3" in top
-    assert re.search(rf"^Xcp .* vdd_dcc vdd_pd 0 {re.escape(top)}$", text, re.M)
+    assert re.search(rf"^Xcp .* vdd_dcc 0 {re.escape(top)}$", text, re.M)
     assert cp.seeded_top(4) != top
 
 
@@ -229,15 +227,21 @@ def test_prepare_writes_the_seeded_copy(tmp_path, monkeypatch):
     assert cp.seeded_top(2) in path.read_text()
 
 
-@pytest.mark.parametrize("kwargs", [dict(trims=(16, 16, 16)), dict(trims=(16, 16, 16, 32)), dict(sel=4),
+@pytest.mark.parametrize("kwargs", [dict(trims=(16, 16, 16)), dict(trims=(16, 16, 16, 32)),
                                     dict(perr_s=(0.0, 0.0)), dict(tstop_s=0.0), dict(seed=-1),
                                     dict(trims=((1e-9, (1, 1, 1, 1)),)),
-                                    dict(sel=((0.0, 0), (1e-9, 1), (0.5e-9, 2))),
-                                    dict(strobe=(1e-9, 1.1e-9))])
+                                    dict(trims=((0.0, (1, 1, 1, 1)), (1e-9, (2, 2, 2, 2)), (0.5e-9, (3, 3, 3, 3))))])
 def test_setup_refuses_bad_fields(kwargs):
     args = dict(tstop_s=1e-9) | kwargs
     with pytest.raises(ValueError):
         cp.ClockSetup(**args)
+
+
+@pytest.mark.parametrize("kwargs", [dict(sel=1), dict(strobe=(1e-9,))])
+def test_setup_has_no_phase_detector_fields(kwargs):
+    # the spines no longer carry the phase detector: a select or a strobe is an unknown field
+    with pytest.raises(TypeError):
+        cp.ClockSetup(tstop_s=1e-9, **kwargs)
 
 
 def test_table_setup_steps_every_code_once():

@@ -1,22 +1,23 @@
-"""The lane's clock path as a bench: bench clocks, the corrector (dcc) and the phase detector
-(phase_det) on the lane's clock loads, and the corrector's delay table measured on it.
+"""The lane's clock path as a bench: bench clocks and the corrector (dcc) on the lane's clock loads,
+and the corrector's delay table measured on it. (The UI detector, phase_det, sits at the pads and
+loads no clock spine: benches/blocks/pd_bench.py.)
 
 Bench side (none of it is IP):
 - clocks: four trapezoids 0..vdd, 15 ps edges, 6.25 GHz, through 100 ohm each into dcc's clock
   buffers, as the whole-lane deck has them; phase k may carry its own timing error perr_s[k] (s);
-- trims (four 5-bit codes), the phase detector's select s0 s1 and its strobe: bench levels through
-  100 ohm with 30 ps edges (the logic's outputs), held or stepped on a schedule;
+- trims (four 5-bit codes): bench levels through 100 ohm with 30 ps edges (the logic's outputs),
+  held or stepped on a schedule;
 - on the clock spines, the lane's loads: mux4 (its q inputs static through 100 ohm, its vbn from
   the bias block fed by a bench 100 uA into iref, idle low, its outputs into 4 fF a side, the
-  pre-driver's input), ser16to4 on ck0 (d static through 100 ohm; q0..q3 into 1 fF each, ckw into
-  the logic's 2 fF) and phase_det (pe into the logic's 2 fF pin);
-- supplies: dcc on vdd_dcc, phase_det on vdd_pd and the loads on vdd, all at the corner's vdd, so
-  that the corrector's power is its own.
+  pre-driver's input) and ser16to4 on ck0 (d static through 100 ohm; q0..q3 into 1 fF each, ckw
+  into the logic's 2 fF);
+- supplies: dcc on vdd_dcc and the loads on vdd, both at the corner's vdd, so that the corrector's
+  power is its own.
 
-The device under test is the bench subcircuit `clock_path` (dcc as Xdcc, phase_det as Xpdet),
-instantiated as Xcp; with a seed, the deck instantiates the copy that bandboost.mismatch.seeded
-makes of it, whose text is seeded.spice. Node names for saved vectors: v(ckgK) the bench source
-before its 100 ohm, v(ckinK) the pin, v(ckK) the spines, v(xcp.xpdet.avg_p) / avg_n, v(pe).
+The device under test is the bench subcircuit `clock_path` (dcc as Xdcc), instantiated as Xcp;
+with a seed, the deck instantiates the copy that bandboost.mismatch.seeded makes of it, whose text
+is seeded.spice. Node names for saved vectors: v(ckgK) the bench source before its 100 ohm,
+v(ckinK) the pin, v(ckK) the spines.
 
 Delay table (phase_delays), in SI units:
     rise_K(c) = t(ckK rises through vdd/2) - t(ckgK rises through vdd/2)
@@ -53,11 +54,10 @@ CLOCK_SOURCE_OHM = 100.0
 LEVEL_EDGE_S = 30e-12
 LEVEL_SOURCE_OHM = 100.0
 IREF_A = 100e-6
-STROBE_HIGH_S = 320e-12
 # the lane's loads beyond the clock path's blocks
 PREDRV_IN_F = 4e-15  # mux4 out_p / out_n: the pre-driver's input, a side
 SER_Q_F = 1e-15  # ser16to4 q0..q3: mux4's retiming input as ser16to4's header takes it
-LOGIC_PIN_F = 2e-15  # ckw and pe: the logic's input pin and wire
+LOGIC_PIN_F = 2e-15  # ckw: the logic's input pin and wire
 # the delay table's transient: start-up at code 0, then each code held for HOLD_PERIODS periods;
 # the table reads the source edges of one period that ends WINDOW_LEAD_S before the next code, so
 # that every output edge it pairs with lands inside the code's hold (a delay longer than WINDOW_LEAD_S
@@ -75,26 +75,25 @@ HOLD_PERIODS = 2
 WINDOW_LEAD_S = 110e-12
 TABLE_TSTEP_MAX_S = 2e-12
 
-LEAVES = ("clkbuf", "dcc_dly", "pd_xor", "cmp", "mux4", "ser16to4", "bias")
-COMPOSITES = ("dcc", "phase_det")
+LEAVES = ("clkbuf", "dcc_dly", "mux4", "ser16to4", "bias")
+COMPOSITES = ("dcc",)
 TOP = "clock_path"
 
-WRAPPER = """* clock_path: the bench's device under test, the corrector and its phase detector (bench level)
+WRAPPER = """* clock_path: the bench's device under test, the corrector (bench level)
 .subckt clock_path ckin0 ckin90 ckin180 ckin270
 + t0_0 t0_1 t0_2 t0_3 t0_4 t90_0 t90_1 t90_2 t90_3 t90_4
 + t180_0 t180_1 t180_2 t180_3 t180_4 t270_0 t270_1 t270_2 t270_3 t270_4
-+ s0 s1 strobe pe ck0 ck90 ck180 ck270 vdd_dcc vdd_pd vss
++ ck0 ck90 ck180 ck270 vdd_dcc vss
 Xdcc ckin0 ckin90 ckin180 ckin270
 + t0_0 t0_1 t0_2 t0_3 t0_4 t90_0 t90_1 t90_2 t90_3 t90_4
 + t180_0 t180_1 t180_2 t180_3 t180_4 t270_0 t270_1 t270_2 t270_3 t270_4
 + ck0 ck90 ck180 ck270 vdd_dcc vss dcc
-Xpdet ck0 ck90 ck180 ck270 s0 s1 strobe pe vdd_pd vss phase_det
 .ends clock_path
 """
 
 DEFAULT_SAVED = tuple(
     [f"v(ckg{p})" for p in PHASES] + [f"v(ck{p})" for p in PHASES]
-    + ["v(vdd_dcc)", "i(vdd_dcc)", "i(vdd_pd)", "v(xcp.xpdet.avg_p)", "v(xcp.xpdet.avg_n)", "v(pe)"]
+    + ["v(vdd_dcc)", "i(vdd_dcc)"]
 )
 
 
@@ -127,24 +126,19 @@ class ClockSetup:
              is (0, 4e-12, 0, 4e-12)
     trims    four codes (c0, c90, c180, c270), or a schedule ((t_s, (c0, c90, c180, c270)), ...)
              starting at 0 s
-    sel      the phase detector's select 0..3, or a schedule ((t_s, sel), ...) starting at 0 s
-    strobe   rising-edge times of the strobe (s), each high for strobe_high_s; None: held low
     seed     mismatch seed (bandboost.mismatch), or None for the nominal devices
     uic      start the transient from initial conditions (every node at 0 V, the supplies on, as at
              power-up), as ser16to4's own bench does: an operating point of the deck with ser16to4
              on it does not converge (its dynamic nodes have almost no conductance at DC). The
-             bias lines and the phase detector's averages then settle within the first nanoseconds.
+             bias lines then settle within the first nanoseconds.
     """
 
     tstop_s: float
     perr_s: tuple[float, float, float, float] = (0.0, 0.0, 0.0, 0.0)
     trims: object = (16, 16, 16, 16)
-    sel: object = 0
-    strobe: tuple[float, ...] | None = None
     seed: int | None = None
     tstep_max_s: float = 1e-12
     saved: tuple[str, ...] = field(default=DEFAULT_SAVED)
-    strobe_high_s: float = STROBE_HIGH_S
     uic: bool = True
 
     def __post_init__(self):
@@ -155,15 +149,6 @@ class ClockSetup:
         for _, codes in self.trim_schedule():
             if len(codes) != 4 or any(not 0 <= int(c) < CODES for c in codes):
                 raise ValueError(f"trims are four codes 0..31, not {codes}")
-        for _, sel in self.sel_schedule():
-            if sel not in (0, 1, 2, 3):
-                raise ValueError(f"sel is 0..3, not {sel}")
-        if self.strobe is not None:
-            edges = list(self.strobe)
-            if any(b - a <= self.strobe_high_s + 2 * LEVEL_EDGE_S for a, b in zip(edges, edges[1:])):
-                raise ValueError("strobe edges must rise, further apart than a strobe pulse")
-            if edges and edges[0] < 0:
-                raise ValueError("strobe edges start at 0 s or later")
         if self.seed is not None and (not isinstance(self.seed, (int, np.integer)) or self.seed < 0):
             raise ValueError("a seed is a non-negative integer")
         if not self.saved:
@@ -172,9 +157,6 @@ class ClockSetup:
     def trim_schedule(self) -> tuple:
         steps = _schedule(self.trims, "trim", 4)
         return tuple((t, tuple(int(c) for c in codes)) for t, codes in steps)
-
-    def sel_schedule(self) -> tuple:
-        return _schedule(self.sel, "sel", None)
 
 
 def _levels_pwl(steps: list[tuple[float, int]]) -> str:
@@ -200,30 +182,13 @@ def _clock_lines(setup: ClockSetup) -> list[str]:
 
 
 def _level_lines(setup: ClockSetup) -> list[str]:
-    lines = ["* trims, select and strobe: the logic's outputs as bench levels through 100 ohm, 30 ps edges"]
+    lines = ["* trims: the logic's outputs as bench levels through 100 ohm, 30 ps edges"]
     trims = setup.trim_schedule()
     for k, p in enumerate(PHASES):
         for b in range(BITS):
             steps = [(t, (codes[k] >> b) & 1) for t, codes in trims]
             lines.append(f"Vt{p}_{b} tg{p}_{b} 0 {_levels_pwl(steps)}")
             lines.append(f"Rt{p}_{b} tg{p}_{b} t{p}_{b} {LEVEL_SOURCE_OHM:g}")
-    sels = setup.sel_schedule()
-    for b in range(2):
-        steps = [(t, (s >> b) & 1) for t, s in sels]
-        lines.append(f"Vs{b} sg{b} 0 {_levels_pwl(steps)}")
-        lines.append(f"Rs{b} sg{b} s{b} {LEVEL_SOURCE_OHM:g}")
-    if setup.strobe:
-        steps = [(0.0, 0)]
-        for t in setup.strobe:
-            if t == 0.0:
-                steps = [(0.0, 1)]
-            else:
-                steps.append((float(t), 1))
-            steps.append((float(t) + LEVEL_EDGE_S + setup.strobe_high_s, 0))
-        lines.append(f"Vstb stbg 0 {_levels_pwl(steps)}")
-    else:
-        lines.append("Vstb stbg 0 0")
-    lines.append(f"Rstb stbg strobe {LEVEL_SOURCE_OHM:g}")
     return lines
 
 
@@ -239,9 +204,7 @@ def seeded_top(seed: int | None) -> str:
 def _composite_text() -> str:
     """The composites' text with stand-in leaves (the copy's name does not depend on the leaves)."""
     parts = [(ROOT / "circuits" / f"{c}.sp").read_text() for c in COMPOSITES]
-    for leaf, ports in (("clkbuf", "in out vdd vss"), ("dcc_dly", "in out t0 t1 t2 t3 t4 vdd vss"),
-                        ("pd_xor", "ck0 ck90 ck180 ck270 s0 s1 avg_p avg_n vdd vss"),
-                        ("cmp", "in_p in_n strobe out vdd vss")):
+    for leaf, ports in (("clkbuf", "in out vdd vss"), ("dcc_dly", "in out t0 t1 t2 t3 t4 vdd vss")):
         parts.append(f".subckt {leaf} {ports}\n.ends {leaf}")
     return "\n".join(parts)
 
@@ -253,7 +216,7 @@ def deck(setup: ClockSetup) -> str:
     t = "t0_0 t0_1 t0_2 t0_3 t0_4 t90_0 t90_1 t90_2 t90_3 t90_4 t180_0 t180_1 t180_2 t180_3 t180_4 " \
         "t270_0 t270_1 t270_2 t270_3 t270_4"
     lines = [
-        "* clock path: bench clocks, dcc and phase_det on the lane's clock loads",
+        "* clock path: bench clocks and dcc on the lane's clock loads",
         "* (benches/blocks/clock_path.py; transistors, schematic)",
         ".include header.spice",
         ".include cells.spice",
@@ -265,12 +228,10 @@ def deck(setup: ClockSetup) -> str:
     lines += [
         "Vdd vdd 0 {vdd}",
         "Vdd_dcc vdd_dcc 0 {vdd}",
-        "Vdd_pd vdd_pd 0 {vdd}",
         *_clock_lines(setup),
         *_level_lines(setup),
         "* the device under test",
-        f"Xcp ckin0 ckin90 ckin180 ckin270 {t} s0 s1 strobe pe ck0 ck90 ck180 ck270 vdd_dcc vdd_pd 0 {top}",
-        f"Cpe pe 0 {LOGIC_PIN_F:.6g}",
+        f"Xcp ckin0 ckin90 ckin180 ckin270 {t} ck0 ck90 ck180 ck270 vdd_dcc 0 {top}",
         "* the lane's loads on the spines: mux4 (q static), its bias, ser16to4 on ck0 (d static)",
         "Vlo lo 0 0",
         *[f"Rq{k} lo q{k} {LEVEL_SOURCE_OHM:g}" for k in range(4)],
@@ -343,7 +304,7 @@ def table_setup(seed: int | None = None) -> ClockSetup:
     start = START_PERIODS * CLOCK_PERIOD_S
     hold = HOLD_PERIODS * CLOCK_PERIOD_S
     trims = [(0.0, (0, 0, 0, 0))] + [(start + c * hold, (c, c, c, c)) for c in range(1, CODES)]
-    return ClockSetup(tstop_s=start + CODES * hold + CLOCK_PERIOD_S, trims=tuple(trims), sel=0, strobe=None, seed=seed,
+    return ClockSetup(tstop_s=start + CODES * hold + CLOCK_PERIOD_S, trims=tuple(trims), seed=seed,
                       tstep_max_s=TABLE_TSTEP_MAX_S)
 
 

@@ -17,7 +17,7 @@ the ASAP7 models at the corner. What each deck computes (SI units inside; figure
                                                                           pad = v(pad_p) - v(pad_n) at the pins)
                 sense_offset_v = out_mid - sense_gain pad_mid           (V)
             and cm_v = (v(sense_p) + v(sense_n)) / 2 at the mean levels (V); the dividers' power
-            v(pad) x i(pin) of both pads, and cmp's supply power with the strobe low (W).
+            v(pad) x i(pin) of both pads (W).
   tau       pd_step.sp: the pads stepped from data 0 to data 1 (15 ps ramp at t0). With x = 1e-3,
                 t_x = the time from t0 after which |out(t) - out_1| <= x |out_1 - out_0|
                 tau = t_x / ln(1 / x)                                   (s; settle_tau)
@@ -32,8 +32,10 @@ the ASAP7 models at the corner. What each deck computes (SI units inside; figure
                                                           of the pads' difference by 2 amp / T ps)
   kick      pd_kick.sp: the pads at their mean levels, apart by KICK_PAD_VD_FRACTION of a trim step
             (one step's reading at cmp), one strobe at 0.5 ns: out and the inputs' common mode less
-            their levels before the strobe; their peaks, and the time from the strobe's rise after
-            which out stays within a tenth of a trim step's reading of its level (kickback).
+            their levels before the strobe; their peaks, and the times from the strobe's rise after
+            which out stays within a tenth of a trim step's reading of its level and the common
+            mode within CM_BAND_V of its own (kickback); cmp's supply power over the last 5 ns
+            (between decisions: the latch set, the strobe low).
   load      pd_load.sp: an ideal source at pad_p's mean level with an AC unit, pad_n held at its
             own: R_dc = v / i (ohm); at 0.1, 6.25 and 12.5 GHz, Y = i / v,
                 C = Im(Y) / (2 pi f),   R_par = 1 / Re(Y)                (admittance)
@@ -52,9 +54,12 @@ Usage:
 
 Decks take `.param` defaults and the run's values on ngspice's command line (-D pd_NAME=value:
 alterparam for a .param, `set` for a control number); the script never edits a deck's text.
-CPU (ngspice, one thread, at tt on this machine): levels 0.4 s, dc 0.3 s, step 3.9 s, ripple 4.5 s,
-kick 5.5 s, load 0.3 s, a cmp offset 9 s (12 trials): the Detector costs about 19 CPU-s a corner
-and a seed's offset about 9 (figures at ss in docs/blocks.md).
+CPU (ngspice, one thread, at ss on this machine, two runs side by side): levels 0.3 s, dc 0.3 s,
+step 4.1 s, ripple 4.3 s, kick 7.0 s, load 0.2 s, a comparator offset 11 s (12 trials; 65.7 s for
+the nominal and five seeds): `detector` costs about 20 CPU-s a corner and `cmp_offset_v` about 11
+a seed (at tt 19 and 10, at ff 25 and 12). The step and ripple decks keep ngspice's default
+tolerances: with reltol 1e-6 (and abstol 1e-15, vntol 1e-9) at tt they read the same tau within
+0.002 ns and the same ripple within 0.001 uV, for 106 and 103 CPU-s against 3.9 and 4.5.
 """
 from __future__ import annotations
 
@@ -93,6 +98,12 @@ STEP_FRACTION = 1e-3        # tau from the time to 0.1 % of the step
 STEP_T0_S = 0.2e-9 + 7.5e-12  # pd_step.sp's step: t0 and half its 15 ps ramp
 RIPPLE_PERIODS = 4
 KICK_STROBE_S = 0.5e-9      # pd_kick.sp's ts
+KICK_POWER_S = 5e-9         # cmp's supply power: the mean over the kick run's last 5 ns
+# The common mode's band after a kick: cmp's offset moves by about 0.017 mV a mV of its inputs'
+# common mode (seed 4 at ss: -5.33, -4.93, -4.61 mV at 0.287, 0.308, 0.329 V; bisections of this
+# bench with the pads' levels moved by -40, 0, +40 mV, scratch runs of 2026-12-21 on the tree of
+# 2a97c33, transistors), so 1 mV moves it by a sixth of a tenth of a trim step's reading.
+CM_BAND_V = 1e-3
 CMP_PAD_BRACKET_V = 0.024   # the bisection's ends on the pads' difference: about +-12.6 mV at cmp
 CMP_TRIALS = 12             # 2 ends and 10 halvings: a final interval of 48 mV / 1024 at the pads
 TIMEOUT_S = 900
@@ -175,13 +186,15 @@ class Detector:
 @dataclass(frozen=True)
 class Kick:
     """cmp's kick-back at a strobe: peaks of the disturbance of out (differential) and of the inputs'
-    common mode (V, signed: the value of largest magnitude), and the time from the strobe's rise
-    after which out stays within the band (s)."""
+    common mode (V, signed: the value of largest magnitude), and the times from the strobe's rise
+    after which out stays within band_v and the common mode within cm_band_v (s)."""
 
     vd_peak_v: float
     cm_peak_v: float
     settle_s: float
     band_v: float
+    cm_settle_s: float = math.nan
+    cm_band_v: float = math.nan
 
 
 @dataclass(frozen=True)
@@ -307,15 +320,29 @@ def rising_crossing(t, v, level: float) -> float:
     return float(t[k] + (level - v[k]) / (v[k + 1] - v[k]) * (t[k + 1] - t[k]))
 
 
-def kickback(t, vd, cm, t_strobe: float, band_v: float, baseline_s: float = 0.2e-9) -> Kick:
+def _last_exit(t, d, after, band: float, what: str) -> float:
+    """The time (s) after which |d| stays within band among the points `after` (interpolated; the
+    first of them when it never leaves it); still outside over the last tenth of the run raises."""
+    out = after[np.abs(d[after]) > band]
+    if not out.size:
+        return float(t[after[0]])
+    j = int(out[-1])
+    if j + 1 >= t.size or t[j] > t[-1] - 0.1 * (t[-1] - t[after[0]]):
+        raise BenchError(f"the kick-back's {what} has not settled within its band when the run ends")
+    e0, e1 = abs(d[j]), abs(d[j + 1])
+    return float(t[j] + (e0 - band) / (e0 - e1) * (t[j + 1] - t[j]))
+
+
+def kickback(t, vd, cm, t_strobe: float, band_v: float, cm_band_v: float = CM_BAND_V,
+             baseline_s: float = 0.2e-9) -> Kick:
     """The disturbance of vd and cm from their means over [t_strobe - baseline_s, t_strobe): the
-    signed peaks after t_strobe, and the time from t_strobe after which |vd - its level| stays
-    within band_v (0 when it never leaves it). A disturbance still outside the band over the last
-    tenth of the run, or no baseline, raise BenchError."""
+    signed peaks after t_strobe, and the times from t_strobe after which |vd - its level| stays
+    within band_v and |cm - its level| within cm_band_v (0 when it never leaves it). A disturbance
+    still outside its band over the last tenth of the run, or no baseline, raise BenchError."""
     t, vd = _waveform(t, vd)
     _, cm = _waveform(t, cm)
-    if not band_v > 0:
-        raise BenchError("the band must be positive")
+    if not (band_v > 0 and cm_band_v > 0):
+        raise BenchError("the bands must be positive")
     base = (t >= t_strobe - baseline_s) & (t < t_strobe)
     if np.count_nonzero(base) < 2:
         raise BenchError("no baseline before the strobe")
@@ -326,15 +353,20 @@ def kickback(t, vd, cm, t_strobe: float, band_v: float, baseline_s: float = 0.2e
         raise BenchError("no waveform after the strobe")
     kd = after[np.argmax(np.abs(d[after]))]
     kc = after[np.argmax(np.abs(c[after]))]
-    out = after[np.abs(d[after]) > band_v]
-    settle = 0.0
-    if out.size:
-        j = int(out[-1])
-        if j + 1 >= t.size or t[j] > t[-1] - 0.1 * (t[-1] - t_strobe):
-            raise BenchError("the kick-back has not settled within the band when the run ends")
-        e0, e1 = abs(d[j]), abs(d[j + 1])
-        settle = float(t[j] + (e0 - band_v) / (e0 - e1) * (t[j + 1] - t[j]) - t_strobe)
-    return Kick(float(d[kd]), float(c[kc]), settle, float(band_v))
+    settle = _last_exit(t, d, after, band_v, "difference") - t_strobe
+    cm_settle = _last_exit(t, c, after, cm_band_v, "common mode") - t_strobe
+    return Kick(float(d[kd]), float(c[kc]), max(0.0, settle), float(band_v), max(0.0, cm_settle), float(cm_band_v))
+
+
+def mean_power(t, i_supply, vdd: float, t0: float) -> float:
+    """vdd x the mean current the supply source delivers from t0 to the end (W; ngspice's sign: a
+    source's current is negative when it delivers)."""
+    t, i = _waveform(t, i_supply)
+    keep = t >= t0
+    if np.count_nonzero(keep) < 2 or not vdd > 0:
+        raise BenchError("no supply current to average")
+    tk = t[keep]
+    return float(-np.trapezoid(i[keep], tk) / (tk[-1] - tk[0]) * vdd)
 
 
 def admittance(g_s: float, b_s: float, f_hz: float) -> tuple[float, float]:
@@ -473,20 +505,18 @@ class DcFigures:
     pad_vd_v: dict
     out_vd_v: dict
     pads_power_w: float
-    cmp_power_w: float
 
 
 def dc_run(folder: Path, levels: PadLevels) -> DcFigures:
     """pd_dc.sp in a prepared run folder."""
     states = ("one", "zero", "mid")
     expect = [f"pd_dc_{k}_vd_v_{s}" for k in ("pad", "out") for s in states]
-    expect += ["pd_dc_out_cm_v_mid", "pd_dc_pads_power_w_mid", "pd_dc_cmp_power_w_mid"]
+    expect += ["pd_dc_out_cm_v_mid", "pd_dc_pads_power_w_mid"]
     figs = run_deck(folder, "pd_dc.sp", levels.defines(), expect)
     pad = {s: figs[f"pd_dc_pad_vd_v_{s}"] for s in states}
     out = {s: figs[f"pd_dc_out_vd_v_{s}"] for s in states}
     gain, offset = gain_offset(pad, out)
-    return DcFigures(gain, offset, figs["pd_dc_out_cm_v_mid"], pad, out, figs["pd_dc_pads_power_w_mid"],
-                     figs["pd_dc_cmp_power_w_mid"])
+    return DcFigures(gain, offset, figs["pd_dc_out_cm_v_mid"], pad, out, figs["pd_dc_pads_power_w_mid"])
 
 
 def _out(raw) -> np.ndarray:
@@ -512,9 +542,9 @@ def ripple_run(folder: Path, levels: PadLevels) -> float:
     return ripple_pp(raw.time, _out(raw))
 
 
-def kick_run(folder: Path, levels: PadLevels, dc: DcFigures, vdd: float) -> Kick:
+def kick_run(folder: Path, levels: PadLevels, dc: DcFigures, vdd: float) -> tuple[Kick, float]:
     """cmp's kick-back (pd_kick.sp) with the pads one trim step's reading apart at cmp, the band a
-    tenth of that reading."""
+    tenth of that reading; and cmp's supply power between decisions (W)."""
     reading = trim_step_reading_v(dc.sense_gain, levels.amp_v)
     run_deck(folder, "pd_kick.sp", levels.defines() | {"vdp": reading / dc.sense_gain}, ["pd_kick_done"])
     raw = rawfile.read(Path(folder) / "pd_kick.raw")
@@ -523,7 +553,8 @@ def kick_run(folder: Path, levels: PadLevels, dc: DcFigures, vdd: float) -> Kick
     t_strobe = rising_crossing(t, raw.vec("v(strobe)").real, vdd / 2)
     if abs(t_strobe - KICK_STROBE_S) > 0.1e-9:
         raise BenchError(f"the strobe rises at {t_strobe * 1e9:.3f} ns, not near {KICK_STROBE_S * 1e9:g} ns")
-    return kickback(t, sp - sn, (sp + sn) / 2, t_strobe, 0.1 * reading)
+    kick = kickback(t, sp - sn, (sp + sn) / 2, t_strobe, 0.1 * reading)
+    return kick, mean_power(t, raw.vec("i(vdd)").real, vdd, t[-1] - KICK_POWER_S)
 
 
 LOAD_FREQS = {"0g1": 0.1e9, "6g25": 6.25e9, "12g5": 12.5e9}
@@ -612,7 +643,7 @@ def report(folder: Path, corner: str, seeds=(), wire_scale: float | None = None,
     run_folder = folder / "detector"
     dc = dc_run(run_folder, levels)
     vdd = corner_vdd(corner)
-    kick = kick_run(run_folder, levels, dc, vdd)
+    kick, cmp_power_w = kick_run(run_folder, levels, dc, vdd)
     ld = load_run(run_folder, levels)
     reading = trim_step_reading_v(dc.sense_gain, levels.amp_v)
     out = {
@@ -631,6 +662,7 @@ def report(folder: Path, corner: str, seeds=(), wire_scale: float | None = None,
         "pd_kick_vd_peak_mv": kick.vd_peak_v * 1e3,
         "pd_kick_cm_peak_mv": kick.cm_peak_v * 1e3,
         "pd_kick_settle_ns": kick.settle_s * 1e9,
+        "pd_kick_cm_settle_ns": kick.cm_settle_s * 1e9,
         "pd_load_rdc_kohm": ld.rdc_ohm * 1e-3,
     }
     for tag, f in LOAD_FREQS.items():
@@ -638,7 +670,7 @@ def report(folder: Path, corner: str, seeds=(), wire_scale: float | None = None,
         out[f"pd_load_rpar_kohm_{tag}"] = ld.rpar_ohm[f] * 1e-3
     out["pd_sense_h_6g25"] = ld.h[LOAD_FREQS["6g25"]]
     out["pd_sense_power_uw"] = dc.pads_power_w * 1e6
-    out["pd_cmp_static_power_uw"] = dc.cmp_power_w * 1e6
+    out["pd_cmp_power_uw_between_decisions"] = cmp_power_w * 1e6
     out["pd_cmp_offset_mv"] = det.cmp_offset_v * 1e3
     save(det, folder / "detector.json")
     for seed in seeds:

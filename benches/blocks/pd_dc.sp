@@ -6,8 +6,10 @@
 *   mean of its two levels (the pads' common mode, their difference the mean of the two states').
 * Figures (V, W): pd_dc_pad_vd_v_S, pd_dc_out_vd_v_S (S = one, zero, mid): v(pad_p) - v(pad_n) and
 * v(sense_p) - v(sense_n) at cmp's inputs; pd_dc_out_cm_v_mid; pd_dc_pads_power_w_mid (the power the
-* dividers take from the pads: v(pad) x the current into the pin, both pads); pd_dc_cmp_power_w_mid
-* (cmp's supply, the strobe low). The script takes (pd_bench.gain_offset)
+* dividers take from the pads: v(pad) x the current into the pin, both pads). (cmp's supply is not
+* read here: at an operating point its set-reset latch sits metastable, both NANDs half way, and its
+* output inverter conducts; pd_kick.sp reads it after a decision.) The script takes
+* (pd_bench.gain_offset)
 *     sense_gain = (out_one - out_zero) / (pad_one - pad_zero),  sense_offset_v = out_mid - gain pad_mid
 .include header.spice
 .include cells.spice
@@ -77,7 +79,5 @@ let x = (v(xdut.xpdet.sense_p) + v(xdut.xpdet.sense_n))/2
 echo "pd_dc_out_cm_v_mid = $&x"
 let x = v(pad_p)*(-i(vpp)) + v(pad_n)*(-i(vpn))
 echo "pd_dc_pads_power_w_mid = $&x"
-let x = -i(vdd)*@vdd[dc]
-echo "pd_dc_cmp_power_w_mid = $&x"
 .endc
 .end

@@ -4,10 +4,13 @@
 * levels, pad_p vdp / 2 above that and pad_n vdp / 2 below it (vdp: the script's, the pads'
 * difference that reads about one trim step at cmp); the strobe as the logic makes it: its output (a flop of the word clock) high
 * for one word cycle (1.28 ns between its mid-level crossings, 30 ps edges) through 100 ohm, rising
-* at ts. Saved: v(xdut.xpdet.sense_p), v(xdut.xpdet.sense_n), v(pe), v(strobe) into pd_kick.raw.
+* at ts. Saved: v(xdut.xpdet.sense_p), v(xdut.xpdet.sense_n), v(pe), v(strobe), i(vdd) into
+* pd_kick.raw (the supply feeds cmp alone: pd_sense is passive).
 * The script (pd_bench.kickback) takes the disturbance of the inputs' difference and common mode
 * from their levels before the strobe: its peaks, and the time from the strobe's rise after which
-* the difference stays within a tenth of a trim step's reading of its level. Run numbers: tstop
+* the difference stays within a tenth of a trim step's reading of its level (and the common mode
+* within 1 mV of its own); and cmp's supply power between decisions, the mean over the run's last
+* 5 ns (the latch set, the strobe low). Run numbers: tstop
 * (25 ns), tmax (5 ps).
 .include header.spice
 .include cells.spice
@@ -64,7 +67,7 @@ end
 reset
 set filetype=binary
 tran 1p $tstop 0 $tmax
-write pd_kick.raw v(xdut.xpdet.sense_p) v(xdut.xpdet.sense_n) v(pe) v(strobe)
+write pd_kick.raw v(xdut.xpdet.sense_p) v(xdut.xpdet.sense_n) v(pe) v(strobe) i(vdd)
 echo "pd_kick_done = 1"
 .endc
 .end
