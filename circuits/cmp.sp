@@ -8,11 +8,14 @@
 *   While strobe is low the tail is off and op, on and the pair's drains are reset to vss: both
 *   latch inputs sit high (inactive) and the latch holds.
 *   A pmos input pair because the inputs sit at about vdd/2 less the replica's power-gate drop
-*   (0.30 .. 0.34 V over the corners): an nmos pair would have little overdrive there at ss.
+*   (0.30 .. 0.34 V over the corners; in phase_det pd_sense puts them at 0.307 .. 0.342 V): an nmos
+*   pair would have little overdrive there at ss.
 *
 * Ports (in order)
-*   in_p     in   analog   0.25 .. 0.40 V; here vrep of rcal_rep (250 ohm source, 500 fF)
-*   in_n     in   analog   0.25 .. 0.40 V; here vhalf of rcal_rep (250 ohm source, 500 fF)
+*   in_p     in   analog   0.25 .. 0.40 V; in rcal vrep of rcal_rep (250 ohm source, 500 fF); in
+*                          phase_det out_p of pd_sense (about 41 kohm and 60 fF)
+*   in_n     in   analog   0.25 .. 0.40 V; in rcal vhalf of rcal_rep (250 ohm source, 500 fF); in
+*                          phase_det out_n of pd_sense
 *   strobe   in   CMOS     0 / vdd, from the logic: the word clock (781.25 MHz) or a divided strobe;
 *                          the decision is taken on its rising edge and is out within 0.11 ns at
 *                          every corner (figures below); one 2+2-fin inverter gate
@@ -65,12 +68,24 @@
 *              1); the latch holds out through the reset half and until the next decision
 *   power      with the replica gated and the strobe running at 781.25 MHz, the supply draws
 *              16.8 uW (tt), 24.9 uW (ss), 19.7 uW (ff), header leakage included
-*   in phase_det  the same cell behind pd_xor's network, phase_det's own draws (pd_bench's
-*              bisection in the corrector stage at ss, tree of e0fedba): seeds 1..5 read
-*              +1.88  +2.61  -0.22  -5.20  +2.37 mV
+*   in phase_det  the same cell behind pd_sense, phase_det's own draws (pd_bench's bisection at
+*              ss, the pads at their mean levels through 25 ohm, one strobe a trial; the bench of
+*              dacb385): seeds 1..5 read +1.61  +2.77  +0.06  -4.93  +2.35 mV; without mismatch
+*              -0.01 mV at tt and ss, +0.01 mV at ff (the bisection's last interval, 0.025 mV).
+*              Behind the former phase detector's network (pd_xor, on the clock spines; tree of
+*              e0fedba) they read +1.88  +2.61  -0.22  -5.20  +2.37 mV. The offset moves with the
+*              inputs' common mode by about 0.017 mV a mV (seed 4 at ss: -5.33 / -4.93 / -4.61 mV
+*              at 0.287 / 0.308 / 0.329 V).
 *   inputs     gate capacitance of in_p at 1 GHz (ss, 0.33 V): 1.3 fF with the strobe low (reset),
-*              3.2 fF with it high. Kick-back of one strobe at ss, vd = +0.5 mV: behind the phase
-*              detector's network (64 kohm, 5 fF last) the inputs' common mode jumps by up to
+*              3.2 fF with it high. Kick-back of one strobe at ss behind pd_sense (the phase
+*              detector at the pads; about 41 kohm and 60 fF last), the pads one trim step's
+*              reading apart (+1.03 mV at cmp): the common mode jumps by up to 15.5 mV and the
+*              difference by 0.98 mV during the decision; the difference is back within a tenth of
+*              a trim step's reading (0.10 mV) 1.35 ns after the strobe's rise (just after its
+*              fall) and the common mode within 1 mV after 6.5 ns (pd_bench's pd_kick.sp; at tt
+*              18.4 mV, 1.44 mV, 1.33 ns, 6.8 ns; at ff 23.4 mV, 1.96 mV, 1.33 ns, 6.8 ns). Behind
+*              the former phase detector's network (pd_xor's: 64 kohm, 5 fF last), at vd = +0.5 mV,
+*              the inputs' common mode jumped by up to
 *              105 mV and their difference by 11 mV, back within 10 uV of their levels 8.7 ns
 *              after the strobe, well within the logic's PdSettle (64 word cycles, 82 ns); behind
 *              the replica's 250 ohm and 500 fF, 1.5 mV and 0.11 mV, back within 10 uV in 1.3 ns
@@ -78,9 +93,10 @@
 *              inputs behind copies of those networks; scratch runs of 2026-12-20, tree of b3c6725.)
 *   area       300 fins: pair 128, latch 64, tail 32, strobe buffer 32, reset 12, latch inputs,
 *              set-reset latch and output 32
-*   offset in phase_det, by part  the same bisection with the latch's draws set to 0
-*              (every other draw kept): seed 4 reads +0.42 mV against -5.20 mV, so there the
-*              cross-coupled devices' draws, not the pair's, make most of the offset; with the
+*   offset in phase_det, by part  (behind the former network, pd_xor's) the same bisection
+*              with the latch's draws set to 0 (every other draw kept): seed 4 reads +0.42 mV
+*              against -5.20 mV, so there the cross-coupled devices' draws, not the pair's, make
+*              most of the offset; with the
 *              network's resistors a tenth as large it read -5.20 mV again (its kick-back through
 *              64 kohm adds nothing measurable).
 *   a larger pair  64 lines of 2 fins a side, tail 64 fins, latch 12 lines a side, reset 8 and 3
@@ -88,9 +104,9 @@
 *              (rcal, ss) and -0.56 +0.51 +3.20 +0.66 +3.74 mV in the phase detector (seed 5's:
 *              1.93 mV with the latch's draws at 0, 1.64 mV with the pair's at 0); decision 76 /
 *              105 / 59 ps (tt / ss / ff), 28.2 / 34.8 / 33.5 uW; 2.6 fF of input with the strobe
-*              low, so the phase detector's network took about 3.7 ns (3.4 ns with this cell) to a
-*              tenth of a trim step at ss, past what pd_bench's 3.84 ns step window can time. With
-*              that window at 4.48 ns the corrector stage's ui_spread_ps at ss read, seeds 1..5,
+*              low, so the former phase detector's network (pd_xor's) took about 3.7 ns (3.4 ns
+*              with this cell) to a tenth of a trim step at ss, past what pd_bench's 3.84 ns step
+*              window could time. With that window at 4.48 ns the corrector stage's ui_spread_ps at ss read, seeds 1..5,
 *              +4 / -4 ps: 1.43/1.22 1.14/1.82 2.21/1.39 1.81/2.61 3.17/2.53, worst 3.17 (this
 *              cell, same window: 2.54/2.75 1.14/1.57 0.46/0.90 2.13/3.10 2.01/2.53, worst 3.10).
 *              128 lines a side (944 fins, 5.1 fF of input) read up to +6.7 mV in the phase

@@ -22,45 +22,55 @@
 *
 * Ports (in order)
 *   pad_p, pad_n  in   analog, the pads (tx_drv's pad_p / pad_n): 0.51 .. 0.735 V over the corners
-*   out_p, out_n  out  analog, into cmp's in_p / in_n: common mode 0.31 .. 0.34 V, source 41 kohm
+*   out_p, out_n  out  analog, into cmp's in_p / in_n: common mode 0.307 .. 0.342 V, source about
+*                      41 kohm (R3 + R1 || R2) and 60 fF
 *   vdd, vss           supply (vdd unused: a passive network); 0.665 / 0.70 / 0.735 V, 0 .. 100 C
 *
 * Sizes and their reasons (every R times res_scale, every C times cap_scale)
 *   R1 / R2, the divider's ratio k = R2 / (R1 + R2) = 21 / 40 = 0.525. The pads' common mode in the
 *     training state (boost code 0, termination codes 15 / 25 / 7 at tt / ss / ff, data 1 and 0,
-*     the far end 50 ohm a side to vdd; benches/blocks/pd_pads_op.sp, transistors) is 0.6193 /
-*     0.5859 / 0.6526 V at tt / ss / ff; cmp's input range is 0.25 .. 0.40 V. The ratio that leaves
-*     equal room at both ends, k (0.5859 + 0.6526) = 0.25 + 0.40, is 0.5246: 0.525 puts the inputs
-*     at 0.325 / 0.308 / 0.343 V, 58 mV inside the range at ss and 57 mV at ff. res_scale moves R1
-*     and R2 alike, so the ratio holds at every corner.
-*   R1 + R2 = 40 kohm: the DC load on each pad, against the termination's 50 ohm (in parallel with
-*     the far end's, 25 ohm) it lowers the pad's output impedance by 50 / 40k = 0.13 % (0.06 ohm);
-*     15 uA a pad at 0.62 V, 18.6 uW for both from the pads (the network's only power).
-*   C1 with R1 || R2 (9.98 kohm): the first pole, 2.49 ns; R3 and C2: the second, 2.40 ns. R3 is 4 x
-*     R1 || R2 so that the second section loads the first lightly (the ladder's poles then lie at
-*     4.0 and 1.5 ns, not at 2.5 and 2.4). Together they attenuate the pattern's ripple: on 1100
-*     (6.25 GHz fundamental) the pads' difference is a square of +-amp (amp = 0.16 V), whose
-*     fundamental at cmp is (4/pi) k amp = 0.107 V; at 6.25 GHz the two sections attenuate by
-*     (2 pi f)^2 (R1||R2 C1 R3 C2) = 9,200, so about 23 uV peak-to-peak reach cmp, against a tenth of
-*     one trim step's reading (1 ps of edge moves the pads' mean by 2 amp / 160 ps = 2.0 mV, times
-*     k: 1.05 mV; a tenth 0.105 mV) at tt; at ff (R and C 0.85 and 0.90 x) 40 uV.
-*   C2 = 60 fF also takes cmp's kick-back: a strobe's charge into in_p / in_n (a few fC) moves a
-*     node of 60 fF by tens of mV at most, and the network returns it with its own time constants.
-*   The settling: the two poles settle a step to 0.1 % in 29 ns (the single pole of equal t_0.1%
-*     has tau = t_0.1% / ln 1000 = 4.2 ns); the logic waits 9.5 tau: 40 ns, 31 word cycles of
+*     the far end 50 ohm a side to vdd; pd_pads_op.sp, transistors) is 0.6193 / 0.5859 / 0.6526 V
+*     at tt / ss / ff; cmp's input range is 0.25 .. 0.40 V. The ratio that leaves equal room at
+*     both ends, k (0.5859 + 0.6526) = 0.25 + 0.40, is 0.5246: 0.525 puts cmp's inputs at 0.325 /
+*     0.307 / 0.342 V (measured), 57 mV inside the range at ss and at ff. res_scale moves R1 and R2
+*     alike, so the ratio holds at every corner (0.5250 measured at all three).
+*   R1 + R2 = 40 kohm (x res_scale: 40 / 46 / 34 kohm): the DC load on each pad; against the
+*     termination's 50 ohm it lowers the pad's output impedance by 50 / 40k = 0.13 % (0.06 ohm).
+*     The dividers take 19.2 / 14.9 / 25.0 uW from the pads (tt / ss / ff), the network's only power.
+*   C1 with R1 || R2 (9.98 kohm): the first section, 2.49 ns; R3 and C2: the second, 2.40 ns. R3 is
+*     4 x R1 || R2 so that the second section loads the first lightly (the ladder's poles then lie
+*     near 4.0 and 1.5 ns). Together they attenuate the pattern's ripple: on 1100 (6.25 GHz
+*     fundamental) the pads' difference is a square of +-amp (amp 0.157 .. 0.165 V), whose
+*     fundamental at cmp would be (4/pi) k amp = 0.107 V; the sections (with the resistors'
+*     parasitics, more poles) pass 2.8e-5 / 1.4e-5 / 5.7e-5 of the pads' difference at 6.25 GHz
+*     (tt / ss / ff, pd_load.sp), so 12.9 / 7.1 / 25.0 uV peak-to-peak reach cmp (pd_ripple.sp),
+*     against a tenth of one trim step's reading: 1 ps of edge moves the pads' mean by
+*     2 amp / 160 ps, times k 1.06 / 1.03 / 1.08 mV; a tenth 0.106 / 0.103 / 0.108 mV. The ripple
+*     is 1.2 / 0.7 / 2.3 % of one step's reading.
+*   The settling: after a step of the pads (data 0 to 1) the difference at cmp is within 0.1 % of
+*     the step after 30.6 / 38.6 / 23.5 ns; the single pole of equal t_0.1% has tau = t_0.1% / ln 1000
+*     = 4.43 / 5.59 / 3.40 ns (pd_step.sp). The logic waits 9.5 tau: 33 / 42 / 26 word cycles of
 *     1.28 ns, within the SETTLE register's pd field (reset 64, at most 255).
+*   C2 = 60 fF also takes cmp's kick-back: at a strobe (the pads one trim step's reading apart)
+*     the inputs' common mode jumps by 18.4 / 15.5 / 23.4 mV and their difference by 1.44 / 0.98 /
+*     1.96 mV during the decision; the difference is back within a tenth of a trim step's reading
+*     1.33 / 1.35 / 1.33 ns after the strobe's rise (just after its fall, which kicks the other way),
+*     the common mode within 1 mV after 6.8 / 6.5 / 6.8 ns (pd_kick.sp): well before the next
+*     decision, which the logic takes after a trim change and its 9.5 tau.
 *   Parasitics: a resistor is a silicide-blocked poly line over the shallow-trench oxide; with about
 *     600 ohm a square and 0.4 um of width, a square holds 0.16 um^2 (0.1 fF/um^2 to the substrate)
 *     and 0.8 um of edge (0.05 fF/um of fringe): 0.056 fF a square, taken as 0.1 fF a kohm (R1 1.9
-*     fF, R2 2.1 fF, R3 4.0 fF), each at the middle of its resistor (two halves with the capacitor
-*     between). At the pad: the wire from the pad to R1's head (0.15 fF) and R1's capacitance behind
-*     half of R1 (9.5 kohm): at 6.25 GHz the pad sees about 1.2 fF and 45 kohm in parallel, against
-*     200 fF of pad and ESD and 50 ohm.
-*   Wire loads: the local nets x_p / x_n and out_p / out_n, 0.15 fF each.
+*     fF, R2 2.1 fF, R3 4.0 fF; an estimate, ASAP7 has no resistor), each at the middle of its
+*     resistor (two halves with the capacitor between). At the pad: the wire from the pad to R1's
+*     head (0.15 fF) and R1's capacitance behind half of R1 (9.5 kohm). phase_det's load on a pad
+*     (pd_load.sp, tt / ss / ff): at 6.25 GHz 0.58 / 0.59 / 0.56 fF in parallel with 17.0 / 18.7 /
+*     15.1 kohm, at 12.5 GHz 0.47 / 0.44 / 0.48 fF and 14.2 / 15.1 / 13.1 kohm, against the pad's
+*     200 fF and 50 ohm (at 6.25 GHz the 200 fF are 127 ohm of reactance: the load is 0.3 % of the
+*     pad's capacitance and 0.3 % of its conductance).
+*   Wire loads: the pad stubs and the local nets x_p / x_n and out_p / out_n, 0.15 fF each.
 *
-* Design figures (benches/blocks/pd_bench.py; transistors for cmp, the network as drawn; figures of
-* the runs in docs/blocks.md): see the bench's report lines sense_gain, sense_offset_v, tau_ns,
-* ripple_mv, cm_v, load and power.
+* Corner and runs: tt, ss, ff (benches/blocks/pd_bench.py --corner C, the bench of dacb385; runs of
+* 2026-12-21; transistors for cmp, the network as drawn, schematic).
 .subckt pd_sense pad_p pad_n out_p out_n vdd vss
 * p side
 Cw_pad_p pad_p vss {0.15f*wire_scale}

@@ -2,9 +2,9 @@
 *
 * phase_det at its pad pins from bench sources through 25 ohm, each pad at the mean of its two
 * levels, pad_p vdp / 2 above that and pad_n vdp / 2 below it (vdp: the script's, the pads'
-* difference that reads about one trim step at cmp); the strobe as the logic makes it: its output (a flop of the word clock) high
-* for one word cycle (1.28 ns between its mid-level crossings, 30 ps edges) through 100 ohm, rising
-* at ts. Saved: v(xdut.xpdet.sense_p), v(xdut.xpdet.sense_n), v(pe), v(strobe), i(vdd) into
+* difference that reads one trim step at cmp); the strobe as the logic makes it: its output (a
+* flop of the word clock) high for one word cycle (1.28 ns between its mid-level crossings, 30 ps
+* edges) through 100 ohm, rising at ts. Saved: v(xdut.xpdet.sense_p), v(xdut.xpdet.sense_n), v(pe), v(strobe), i(vdd) into
 * pd_kick.raw (the supply feeds cmp alone: pd_sense is passive).
 * The script (pd_bench.kickback) takes the disturbance of the inputs' difference and common mode
 * from their levels before the strobe: its peaks, and the time from the strobe's rise after which

@@ -7,8 +7,10 @@
 * edges), pad_n the complement; the strobe low. Saved: v(xdut.xpdet.sense_p),
 * v(xdut.xpdet.sense_n), v(pad_p), v(pad_n) into pd_ripple.raw. The script (pd_bench.ripple_pp)
 * takes the peak-to-peak of the difference at cmp's inputs about its trend (the straight line
-* through its period means) over the last four periods. Tolerances tight (reltol 1e-6, tmax
-* 1 ps): the ripple is tens of microvolts on 0.3 V. Run numbers: tstop (3.2 ns), tmax (1 ps).
+* through its period means) over the last four periods. The ripple is tens of microvolts on 0.3 V:
+* the step is held to 1 ps (tmax); ngspice's default tolerances read it within 0.001 uV of a run
+* at reltol 1e-6, abstol 1e-15, vntol 1e-9 (tt, 12.92 uV both; 4.5 against 103 CPU-s; runs of
+* 2026-12-21, transistors). Run numbers: tstop (3.2 ns), tmax (1 ps).
 .include header.spice
 .include cells.spice
 .include $ROOT/circuits/phase_det.sp

@@ -7,8 +7,10 @@
 * difference at cmp's inputs stays within x = 0.1 % of the step of its final level (pd_dc's level
 * of the data at 1), and
 *     tau = t_x / ln(1 / x)
-* (the single pole with the same time to 0.1 %). Tolerances tight (reltol 1e-6): the band is
-* 0.1 % of the step, about 0.17 mV. Run numbers: tstop (60 ns), tmax (20 ps).
+* (the single pole with the same time to 0.1 %). The band is 0.1 % of the step, about 0.17 mV:
+* ngspice's default tolerances read tau within 0.002 ns of a run at reltol 1e-6, abstol 1e-15,
+* vntol 1e-9 (tt, 4.427 ns both; 3.9 against 106 CPU-s; runs of 2026-12-21, transistors). Run
+* numbers: tstop (60 ns), tmax (20 ps).
 .include header.spice
 .include cells.spice
 .include $ROOT/circuits/phase_det.sp

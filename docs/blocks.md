@@ -50,7 +50,8 @@ of the project keeps, so that blocks designed apart fit together. Where it refin
   one inverter's delay that all four UIs share. So the UI widths are the intervals between the four
   rises whatever the duty cycle, and the corrector trims the rises (a trim moves a phase's rise and
   fall together, so a UI made from a fall would let duty-cycle error through; the first selection
-  did, failure note 62). pd_xor averages the same pulses.
+  did, failure note 62). The UI detector reads the UIs at the pads (phase_det on `pad_p` / `pad_n`,
+  below), after mux4, the pre-driver and the driver have made them.
 - Quadrature error of the bench clocks: "+4 ps" puts `ckin90` and `ckin270` (the Q pair) 4 ps late
   against `ckin0` and `ckin180` at the bench sources, "-4 ps" 4 ps early.
 - `ser16to4` takes `ck = ck0` and launches `q0..q3` together on its rising edge.
@@ -98,10 +99,46 @@ of the project keeps, so that blocks designed apart fit together. Where it refin
   rises monotonically with the code and keeps the duty cycle.
 - `dcc` (composite: `clkbuf` and `dcc_dly` for each phase, instances `Xcb0..Xcb270`, `Xd0..Xd270`):
   `ckin0..ckin270`, the trims `t0_0..t0_4`, `t90_0..`, `t180_0..`, `t270_0..t270_4`, `ck0..ck270`.
-- `phase_det ck0 ck90 ck180 ck270 s0 s1 strobe pe vdd vss` (composite: `pd_xor` as `Xpd`, `cmp` as
-  `Xcmp`): `pe` = 1 when the first of the selected pair of intervals is the wider; held between
-  strobes. sel = 2 s1 + s0 as the logic's `sel` below.
-- `bandboost_tx` carries the trims, `s0 s1`, `pe_strobe` and `pe` between `ckin270` and `iref`.
+- `pd_sense pad_p pad_n out_p out_n vdd vss` (leaf, passive: R and C only; `vdd` unused): each pad
+  through a divider (19 k / 21 k, ratio 0.525, so the pads' common mode of 0.586 .. 0.653 V sits at
+  0.307 .. 0.342 V, inside cmp's 0.25 .. 0.40 V) and two RC sections (2.5 and 2.4 ns) into cmp:
+  `out_p - out_n` = 0.525 x the mean of the pads' difference over the training pattern. Every
+  resistor is drawn as two halves with its parasitic capacitance (an estimate, 0.1 fF a kohm)
+  between them. Its load on each pad: 40 kohm to `vss` at DC (x res_scale: 34 .. 46 kohm; 0.13 % of
+  50 ohm, 15 uA), and at 6.25 GHz 0.56 .. 0.59 fF in parallel with 15 .. 19 kohm (12.5 GHz: 0.44 ..
+  0.48 fF, 13 .. 15 kohm), against the pad's 200 fF and 50 ohm. It takes 14.9 / 19.2 / 25.0 uW
+  (ss / tt / ff) from the pads, its only power.
+- `phase_det pad_p pad_n strobe pe vdd vss` (composite: `pd_sense` as `Xsense`, `cmp` as `Xcmp`;
+  the instance names key the mismatch draws): `pe` = 1 when `out_p - out_n` of pd_sense (its gain
+  times the pads' mean difference over the pattern, plus its offset) is above cmp's offset at the
+  rising `strobe`, that is when the pattern's high UIs are the wider; held between strobes. The
+  logic sends each training pattern and its inverse and takes the middle of the two codes where
+  `pe` turns, so cmp's offset, the pads' offset and the driver's pulse-width distortion cancel.
+- `bandboost_tx` carries the trims, `pe_strobe` and `pe` between `ckin270` and `iref`; `pad_p`,
+  `pad_n` feed `Xpdet`. The clock spines carry no phase detector pin (`pd_xor`, the former detector
+  on the spines, is gone).
+- The detector's figures (benches/blocks/pd_bench.py, the bench of dacb385: phase_det at its pad
+  pins from bench sources through 25 ohm a side at the pads' levels in the training state, boost
+  code 0 and termination codes 15 / 25 / 7, 15 ps edges, the logic's strobe; transistors for cmp,
+  the network as drawn):
+
+  | figure | tt | ss | ff |
+  |---|---|---|---|
+  | pads' common mode (V) | 0.619 | 0.586 | 0.653 |
+  | half the pads' swing, amp (mV) | 161.2 | 157.1 | 164.7 |
+  | sense gain (V/V), offset (mV) | 0.5250, 0.000 | 0.5250, 0.000 | 0.5250, 0.000 |
+  | cmp's input common mode (V) | 0.325 | 0.307 | 0.342 |
+  | one trim step's reading, 1 ps (mV) | 1.058 | 1.031 | 1.081 |
+  | ripple on 1100 (uV pp; share of a step's reading) | 12.9 (1.2 %) | 7.1 (0.7 %) | 25.0 (2.3 %) |
+  | tau = t_0.1% / ln 1000 (ns); 9.5 tau in word cycles | 4.43; 33 | 5.59; 42 | 3.40; 26 |
+  | kick-back peaks, difference / common mode (mV) | 1.44 / 18.4 | 0.98 / 15.5 | -1.96 / 23.4 |
+  | difference within 0.1 step's reading after (ns) | 1.33 | 1.35 | 1.33 |
+  | common mode within 1 mV after (ns) | 6.8 | 6.5 | 6.8 |
+  | cmp's offset, no mismatch (mV) | -0.01 | -0.01 | +0.01 |
+  | cmp's supply between decisions (uW) | 0.06 | 0.50 | 0.03 |
+
+  cmp's offset in phase_det at ss, seeds 1..5: +1.61, +2.77, +0.06, -4.93, +2.35 mV. CPU at ss:
+  `detector` about 20 CPU-s, `cmp_offset_v` about 11 CPU-s a seed.
 - Mismatch: the draws of a seed are per instance, keyed by the composite and the instance's name
   (`bandboost/mismatch.py`), so every bench gives the same phase the same devices.
 
@@ -116,13 +153,14 @@ of the project keeps, so that blocks designed apart fit together. Where it refin
   routed logic `clk_word_o` leaves from a leaf of the word clock's tree, so the switch side gets each
   edge when the word registers do (flow/post_cts.tcl).
 - To the transistors: `d_o[15:0]` (`d0..d15`, launched on the rising edge of `ckw`), `term_code_o`
-  (`c0..c4`), `boost_code_o` (`b0..b2`), four 5-bit trims (`trim0_o .. trim270_o`), `sel_o` (`{s1, s0}`),
+  (`c0..c4`), `boost_code_o` (`b0..b2`), four 5-bit trims (`trim0_o .. trim270_o`),
   `pe_strobe_o`, `cal_strobe_o`, `rep_en_o` (`cal_en`), `idle_o`; from them `cal_i` and `pe_i`, each
   through two flip-flops.
-- `sel` selects the pair of intervals that the phase detector compares: 0, UI0+UI1 against UI2+UI3
-  (trims edge 180); 1, UI0 against UI1 (edge 90); 2, UI2 against UI3 (edge 270); 3 is unused. `pe` = 1
-  means the first interval is the wider. The delays rise with the code. Phase 0 is the reference, held
-  at mid-code 16.
+- The UI detector reads the pads on a 4-UI training pattern of the logic's own word source (bit
+  4m+k of every word is UI k): `pe` = 1 means the pattern's high UIs are the wider. The logic visits
+  1100 and 0011 (trim180), 0110 and 1001 (trim270), 1010 and 0101 (trim90 and trim270 together), each
+  pattern and its inverse, and takes the middle of the two codes where `pe` turns. The delays rise
+  with the code. Phase 0 is the reference, held at mid-code 16.
 
 ## Bench side (not IP)
 
