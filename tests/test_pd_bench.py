@@ -107,6 +107,19 @@ def test_ripple_is_the_peak_to_peak_about_the_trend(amp):
     assert pb.ripple_pp(t, v) == pytest.approx(2 * amp, rel=0.01)  # the line fit's residual of a sine
 
 
+def test_mean_of_the_last_periods():
+    # a sine of any phase averages out over whole periods; the mean is the level's (2 mV, and -2 mV)
+    t = np.arange(0.0, 3.2e-9, 0.5e-12)
+    for level in (2e-3, -2e-3):
+        v = level + 50e-6 * np.sin(2 * np.pi * t / T + 1.0)
+        assert pb.mean_of_last_periods(t, v) == pytest.approx(level, abs=1e-9)
+    # a ramp's mean over the last four periods is its value at their middle
+    v = 1e6 * t * 1e-3
+    assert pb.mean_of_last_periods(t, v) == pytest.approx(1e3 * (t[-1] - 2 * T), rel=1e-6)
+    with pytest.raises(pb.BenchError):
+        pb.mean_of_last_periods(t[:500], v[:500])
+
+
 def test_ripple_refuses_garbage():
     t = np.arange(0.0, 3.2e-9, 0.5e-12)
     v = 20e-6 * np.sin(2 * np.pi * t / T)

@@ -30,6 +30,9 @@ the ASAP7 models at the corner. What each deck computes (SI units inside; figure
             (V; ripple_pp). Judged against a tenth of one trim step's reading:
                 reading = sense_gain 2 amp_v / T x 1 ps  (T = 160 ps: 1 ps of edge moves the mean
                                                           of the pads' difference by 2 amp / T ps)
+  pattern   pd_ripple.sp again with the high time 80 +- 2 ps (its falls moved; each run from its
+            pattern's mean): (mean out(+2 ps) - mean out(-2 ps)) / 4 ps, the means over the last
+            four periods (V/ps; pattern_reading), against the model's sense_gain 2 amp / T.
   kick      pd_kick.sp: the pads at their mean levels, apart by KICK_PAD_VD_FRACTION of a trim step
             (one step's reading at cmp), one strobe at 0.5 ns: out and the inputs' common mode less
             their levels before the strobe; their peaks, and the times from the strobe's rise after
@@ -542,6 +545,30 @@ def ripple_run(folder: Path, levels: PadLevels) -> float:
     return ripple_pp(raw.time, _out(raw))
 
 
+PATTERN_DH_S = 2e-12  # the pattern runs' high time 80 ps +- 2 ps
+
+
+def mean_of_last_periods(t, v, periods: int = RIPPLE_PERIODS, period: float = PERIOD_S) -> float:
+    """The mean (V) of v over its last whole periods (trapezoidal, period by period)."""
+    t, v = _waveform(t, v)
+    _, m = period_means(t, v, t[-1] - periods * period, periods, period)
+    return float(np.mean(m))
+
+
+def pattern_reading(folder: Path, corner: str, levels: PadLevels, wire_scale: float | None = None) -> float:
+    """The network's reading of the pattern's high time on 1100 (V/s): pd_ripple.sp with the high
+    time 80 ps + and - PATTERN_DH_S, each from its own mean,
+        reading = (mean_out(+dh) - mean_out(-dh)) / (2 dh)
+    (the means over the last four periods); the corrector's model takes sense_gain x 2 amp / T."""
+    means = {}
+    for sign, tag in ((1, "p"), (-1, "m")):
+        run_folder = prepare(Path(folder) / f"pattern_{tag}", corner, None, wire_scale)
+        run_deck(run_folder, "pd_ripple.sp", levels.defines() | {"dh": sign * PATTERN_DH_S}, ["pd_ripple_done"])
+        raw = rawfile.read(run_folder / "pd_ripple.raw")
+        means[sign] = mean_of_last_periods(raw.time, _out(raw))
+    return (means[1] - means[-1]) / (2 * PATTERN_DH_S)
+
+
 def kick_run(folder: Path, levels: PadLevels, dc: DcFigures, vdd: float) -> tuple[Kick, float]:
     """cmp's kick-back (pd_kick.sp) with the pads one trim step's reading apart at cmp, the band a
     tenth of that reading; and cmp's supply power between decisions (W)."""
@@ -646,6 +673,7 @@ def report(folder: Path, corner: str, seeds=(), wire_scale: float | None = None,
     kick, cmp_power_w = kick_run(run_folder, levels, dc, vdd)
     ld = load_run(run_folder, levels)
     reading = trim_step_reading_v(dc.sense_gain, levels.amp_v)
+    on_pattern = pattern_reading(folder, corner, levels, wire_scale) * 1e-12  # V/ps
     out = {
         "pd_term_code": float(levels.term_code),
         "pd_pad_cm_v": levels.cm_v,
@@ -655,6 +683,7 @@ def report(folder: Path, corner: str, seeds=(), wire_scale: float | None = None,
         "pd_cm_v": det.cm_v,
         "pd_cm_margin_mv": min(det.cm_v - CMP_INPUT_RANGE_V[0], CMP_INPUT_RANGE_V[1] - det.cm_v) * 1e3,
         "pd_trim_step_reading_mv": reading * 1e3,
+        "pd_pattern_reading_mv_per_ps": on_pattern * 1e3,
         "pd_ripple_mv": det.ripple_mv,
         "pd_ripple_of_reading": det.ripple_mv * 1e-3 / reading,
         "pd_tau_ns": det.tau_ns,
