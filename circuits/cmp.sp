@@ -70,7 +70,7 @@
 *              16.8 uW (tt), 24.9 uW (ss), 19.7 uW (ff), header leakage included
 *   in phase_det  the same cell behind pd_sense, phase_det's own draws (pd_bench's bisection at
 *              ss, the pads at their mean levels through 25 ohm, one strobe a trial; the bench of
-*              dacb385): seeds 1..5 read +1.61  +2.77  +0.06  -4.93  +2.35 mV; without mismatch
+*              c245df6): seeds 1..5 read +1.61  +2.77  +0.06  -4.93  +2.35 mV; without mismatch
 *              -0.01 mV at tt and ss, +0.01 mV at ff (the bisection's last interval, 0.025 mV).
 *              Behind the former phase detector's network (pd_xor, on the clock spines; tree of
 *              e0fedba) they read +1.88  +2.61  -0.22  -5.20  +2.37 mV. The offset moves with the

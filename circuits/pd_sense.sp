@@ -46,7 +46,8 @@
 *     (tt / ss / ff, pd_load.sp), so 12.9 / 7.1 / 25.0 uV peak-to-peak reach cmp (pd_ripple.sp),
 *     against a tenth of one trim step's reading: 1 ps of edge moves the pads' mean by
 *     2 amp / 160 ps, times k 1.06 / 1.03 / 1.08 mV; a tenth 0.106 / 0.103 / 0.108 mV. The ripple
-*     is 1.2 / 0.7 / 2.3 % of one step's reading.
+*     is 1.2 / 0.7 / 2.3 % of one step's reading. On 1100 with 80 +- 2 ps of high time, with real
+*     edges, the network reads 1.057 / 1.031 / 1.080 mV a ps, the DC figure within 0.1 %.
 *   The settling: after a step of the pads (data 0 to 1) the difference at cmp is within 0.1 % of
 *     the step after 30.6 / 38.6 / 23.5 ns; the single pole of equal t_0.1% has tau = t_0.1% / ln 1000
 *     = 4.43 / 5.59 / 3.40 ns (pd_step.sp). The logic waits 9.5 tau: 33 / 42 / 26 word cycles of
@@ -69,7 +70,7 @@
 *     pad's capacitance and 0.3 % of its conductance).
 *   Wire loads: the pad stubs and the local nets x_p / x_n and out_p / out_n, 0.15 fF each.
 *
-* Corner and runs: tt, ss, ff (benches/blocks/pd_bench.py --corner C, the bench of dacb385; runs of
+* Corner and runs: tt, ss, ff (benches/blocks/pd_bench.py --corner C, the bench of c245df6; runs of
 * 2026-12-21; transistors for cmp, the network as drawn, schematic).
 .subckt pd_sense pad_p pad_n out_p out_n vdd vss
 * p side

@@ -57,10 +57,11 @@ Usage:
 
 Decks take `.param` defaults and the run's values on ngspice's command line (-D pd_NAME=value:
 alterparam for a .param, `set` for a control number); the script never edits a deck's text.
-CPU (ngspice, one thread, at ss on this machine, two runs side by side): levels 0.3 s, dc 0.3 s,
-step 4.1 s, ripple 4.3 s, kick 7.0 s, load 0.2 s, a comparator offset 11 s (12 trials; 65.7 s for
-the nominal and five seeds): `detector` costs about 20 CPU-s a corner and `cmp_offset_v` about 11
-a seed (at tt 19 and 10, at ff 25 and 12). The step and ripple decks keep ngspice's default
+CPU (ngspice, one thread, at ss on this machine, the bench of c245df6 beside a tt run): levels
+0.2 s, dc 0.2 s, step 3.2 s, ripple 4 s and the two pattern runs 7.5 s, kick 6.1 s, load 0.1 s, a
+comparator offset 9 s (12 trials; 54.0 s for the nominal and five seeds): `detector` costs about
+17 CPU-s a corner and `cmp_offset_v` about 9 a seed; the whole report with five seeds 76 CPU-s
+(tt without seeds 32, ff 48). The step and ripple decks keep ngspice's default
 tolerances: with reltol 1e-6 (and abstol 1e-15, vntol 1e-9) at tt they read the same tau within
 0.002 ns and the same ripple within 0.001 uV, for 106 and 103 CPU-s against 3.9 and 4.5.
 """

@@ -117,7 +117,7 @@ of the project keeps, so that blocks designed apart fit together. Where it refin
 - `bandboost_tx` carries the trims, `pe_strobe` and `pe` between `ckin270` and `iref`; `pad_p`,
   `pad_n` feed `Xpdet`. The clock spines carry no phase detector pin (`pd_xor`, the former detector
   on the spines, is gone).
-- The detector's figures (benches/blocks/pd_bench.py, the bench of dacb385: phase_det at its pad
+- The detector's figures (benches/blocks/pd_bench.py, the bench of c245df6: phase_det at its pad
   pins from bench sources through 25 ohm a side at the pads' levels in the training state, boost
   code 0 and termination codes 15 / 25 / 7, 15 ps edges, the logic's strobe; transistors for cmp,
   the network as drawn):
@@ -128,7 +128,8 @@ of the project keeps, so that blocks designed apart fit together. Where it refin
   | half the pads' swing, amp (mV) | 161.2 | 157.1 | 164.7 |
   | sense gain (V/V), offset (mV) | 0.5250, 0.000 | 0.5250, 0.000 | 0.5250, 0.000 |
   | cmp's input common mode (V) | 0.325 | 0.307 | 0.342 |
-  | one trim step's reading, 1 ps (mV) | 1.058 | 1.031 | 1.081 |
+  | one trim step's reading, 1 ps: sense gain x 2 amp / 160 ps (mV) | 1.058 | 1.031 | 1.081 |
+  | the same read on 1100 at 80 +- 2 ps of high time (mV/ps) | 1.057 | 1.031 | 1.080 |
   | ripple on 1100 (uV pp; share of a step's reading) | 12.9 (1.2 %) | 7.1 (0.7 %) | 25.0 (2.3 %) |
   | tau = t_0.1% / ln 1000 (ns); 9.5 tau in word cycles | 4.43; 33 | 5.59; 42 | 3.40; 26 |
   | kick-back peaks, difference / common mode (mV) | 1.44 / 18.4 | 0.98 / 15.5 | -1.96 / 23.4 |
@@ -138,7 +139,8 @@ of the project keeps, so that blocks designed apart fit together. Where it refin
   | cmp's supply between decisions (uW) | 0.06 | 0.50 | 0.03 |
 
   cmp's offset in phase_det at ss, seeds 1..5: +1.61, +2.77, +0.06, -4.93, +2.35 mV. CPU at ss:
-  `detector` about 20 CPU-s, `cmp_offset_v` about 11 CPU-s a seed.
+  `detector` about 17 CPU-s, `cmp_offset_v` about 9 CPU-s a seed, the whole report with five seeds
+  76 CPU-s.
 - Mismatch: the draws of a seed are per instance, keyed by the composite and the instance's name
   (`bandboost/mismatch.py`), so every bench gives the same phase the same devices.
 
