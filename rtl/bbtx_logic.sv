@@ -26,8 +26,9 @@
 //   term_code_o  c0..c4, both terminations and the replica     reset 16
 //   boost_code_o b0..b2                                       reset 0
 //   trim*_o      t0..t4 of the four dcc_dly, phases 0..270     reset 16
-//   sel_o        {s1, s0} to pd_xor                           reset 0
-//   pe_strobe_o  the phase detector's comparator strobe, pe_i its latched output
+//   pe_strobe_o  the UI detector's comparator strobe (phase_det at the pads), pe_i its latched output
+//                (the detector has no select: the trim step's training patterns, sent by the word
+//                source, choose what it reads)
 //   cal_strobe_o the calibration comparator's strobe, cal_i its latched output
 //   rep_en_o     the replica's power (on during termination calibration only)   reset 0
 //   idle_o       electrical idle: the driver's tails off, terminations held      reset 1
@@ -56,8 +57,7 @@ module bbtx_logic (
   output logic [4:0]  trim90_o,
   output logic [4:0]  trim180_o,
   output logic [4:0]  trim270_o,
-  // phase detector
-  output logic [1:0]  sel_o,
+  // UI detector
   output logic        pe_strobe_o,
   input  logic        pe_i,
   // calibration
@@ -114,7 +114,6 @@ module bbtx_logic (
   logic [1:0]  mode;
   logic [31:0] pattern;
   logic [2:0]  trim_skip;
-  logic        ref_fixed;
   logic [2:0]  boost_reg;
   logic [7:0]  term_limit, trim_limit, rep_settle, pd_settle;
   logic [15:0] boost_limit;
@@ -125,6 +124,11 @@ module bbtx_logic (
   logic [4:0]  timeout;
   logic [31:0] cycles;
   logic [3:0]  state;
+  logic [3:0]  train_pat;
+  logic        train_en, inverse, pair;
+  logic [1:0]  visit;
+  logic [2:0]  turned;
+  logic [5:0][4:0] turn;
 
   bbtx_regs u_regs (
     .clk_i          (clk_word),
@@ -140,7 +144,6 @@ module bbtx_logic (
     .start_o        (start),
     .term_skip_o    (term_skip),
     .trim_skip_o    (trim_skip),
-    .ref_fixed_o    (ref_fixed),
     .boost_code_o   (boost_reg),
     .boost_valid_o  (boost_valid),
     .term_limit_o   (term_limit),
@@ -160,6 +163,13 @@ module bbtx_logic (
     .timeout_i      (timeout),
     .cycles_i       (cycles),
     .state_i        (state),
+    .pattern_i      (train_pat),
+    .pattern_en_i   (train_en),
+    .visit_i        (visit),
+    .inverse_i      (inverse),
+    .pair_i         (pair),
+    .turned_i       (turned),
+    .turn_i         (turn),
     .term_code_o    (term_code_o),
     .trim0_o        (trim0_o),
     .trim90_o       (trim90_o),
@@ -174,7 +184,6 @@ module bbtx_logic (
     .start_i       (start),
     .term_skip_i   (term_skip),
     .trim_skip_i   (trim_skip),
-    .ref_fixed_i   (ref_fixed),
     .boost_code_i  (boost_reg),
     .boost_valid_i (boost_valid),
     .term_limit_i  (term_limit),
@@ -191,7 +200,8 @@ module bbtx_logic (
     .trim180_o     (seq_trim180),
     .trim270_o     (seq_trim270),
     .boost_code_o  (seq_boost),
-    .sel_o         (sel_o),
+    .pattern_o     (train_pat),
+    .pattern_en_o  (train_en),
     .cal_strobe_o  (cal_strobe_o),
     .pe_strobe_o   (pe_strobe_o),
     .rep_en_o      (rep_en_o),
@@ -199,7 +209,12 @@ module bbtx_logic (
     .done_o        (done),
     .timeout_o     (timeout),
     .cycles_o      (cycles),
-    .state_o       (state)
+    .state_o       (state),
+    .visit_o       (visit),
+    .inverse_o     (inverse),
+    .pair_o        (pair),
+    .turned_o      (turned),
+    .turn_o        (turn)
   );
 
   assign idle_o = idle;
@@ -214,6 +229,8 @@ module bbtx_logic (
     .idle_i   (idle),
     .data_i   (data_i),
     .pattern_i(pattern),
+    .train_en_i (train_en),
+    .train_pat_i(train_pat),
     .word_o   (word)
   );
 

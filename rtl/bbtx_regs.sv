@@ -31,18 +31,38 @@
 //                                        it is written
 //                 [7] ovr_en     RW  0   1: code is applied at once, whatever the sequencer
 //                 [10:8] applied R   0   the code applied to b0..b2
-//   0x10 TRIM0    [4:0] ovr_code RW  16  delay trim of phase 0 (the reference), as TERM
+//   0x10 TRIM0    [4:0] ovr_code RW  16  delay trim of phase 0 (the reference, which the sequencer
+//                                        keeps at 16), as TERM
 //   0x14 TRIM90   [7] ovr_en     RW  0   1: this trim is ovr_code and is not trimmed
 //   0x18 TRIM180  [12:8] code    R   16  the code applied to the trim lines
 //   0x1C TRIM270
 //   0x20 PATTERN  [31:0]         RW  0   the loopback pattern, sent every word, bit 0 first
 //   0x24 TIMEOUT  [7:0] term     RW  48  decisions of the termination search
-//                 [15:8] trim    RW  48  decisions of one visit of one trim
+//                 [15:8] trim    RW  48  decisions of one search of a trim visit (each visit
+//                                        searches twice: its pattern, then its inverse)
 //                 [31:16] boost  RW  4096 word cycles the boost step waits for BOOST.valid
 //   0x28 SETTLE   [7:0] rep      RW  16  word cycles from a code change (or replica on) to a cal strobe
-//                 [15:8] pd      RW  64  word cycles from a trim or select change to a pe strobe
-//                 [19:16] rounds RW  2   passes over the three trimmed phases
+//                 [15:8] pd      RW  64  word cycles from a trim or training-pattern change to a
+//                                        pe strobe
+//                 [19:16] rounds RW  2   passes over the three trim visits
 //   0x2C CYCLES   [31:0]         R   0   word cycles of the last training, start to done
+//   0x30 TRAIN    [3:0] pattern  R   0   the training pattern the word source sends, bit k = UI k
+//                                        (0011: 1100 written UI 0 first); 0 outside the trim step
+//                 [4] pattern_en R   0   1: the trim step's pattern replaces the words (any mode)
+//                 [6:5] visit    R   0   the visit in progress or last run: 0 V0 (trim180),
+//                                        1 V1 (trim270), 2 V2 (trim90, with trim270 when pair)
+//                 [7] inverse    R   0   1: the search of the visit's inverse pattern
+//                 [8] pair       R   0   V2 moves trim270 with trim90 (0: trim270 overridden or
+//                                        V1 timed out, V2 moves trim90 alone)
+//                 [12:10] turned R   0   bit v: both turn codes of visit v found in the last
+//                                        training (cleared by start)
+//   0x34 TURN0    [4:0] v0_pat   R   0   turn codes (bbtx_seq: the lowest code read "late"), the
+//                 [12:8] v0_inv  R   0     last search of each: V0 on 1100 and on 0011 (trim180),
+//                 [20:16] v1_pat R   0     V1 on 0110 and on 1001 (trim270)
+//                 [28:24] v1_inv R   0
+//   0x38 TURN1    [4:0] v2_pat   R   0   V2 on 1010 and on 0101 (trim90's codes)
+//                 [12:8] v2_inv  R   0
+//   The visit's code is (pattern's turn code + inverse's) >> 1 (bbtx_seq's rounding rule).
 //
 // The code outputs are registered: override muxes after the sequencer, one flop each.
 //
@@ -71,7 +91,6 @@ module bbtx_regs (
   output logic        start_o,
   output logic        term_skip_o,
   output logic [2:0]  trim_skip_o,    // bit k-1: trim k overridden
-  output logic        ref_fixed_o,    // trim0 (the reference edge) overridden
   output logic [2:0]  boost_code_o,
   output logic        boost_valid_o,
   output logic [7:0]  term_limit_o,
@@ -92,6 +111,13 @@ module bbtx_regs (
   input  logic [4:0]  timeout_i,
   input  logic [31:0] cycles_i,
   input  logic [3:0]  state_i,
+  input  logic [3:0]  pattern_i,      // the trim step's pattern in progress
+  input  logic        pattern_en_i,
+  input  logic [1:0]  visit_i,
+  input  logic        inverse_i,
+  input  logic        pair_i,
+  input  logic [2:0]  turned_i,
+  input  logic [5:0][4:0] turn_i,     // index 2v: visit v's pattern, 2v+1: its inverse
   // the codes applied
   output logic [4:0]  term_code_o,
   output logic [4:0]  trim0_o,
@@ -152,7 +178,7 @@ module bbtx_regs (
 
   // read-back words
   logic [31:0] rd_ctrl, rd_status, rd_term, rd_boost, rd_trim0, rd_trim90, rd_trim180, rd_trim270;
-  logic [31:0] rd_timeout, rd_settle;
+  logic [31:0] rd_timeout, rd_settle, rd_train, rd_turn0, rd_turn1;
 
   assign rd_ctrl    = {26'd0, mode_q, 2'd0, idle_q, 1'b0};
   assign rd_status  = {20'd0, state_i, 1'b0, timeout_i, done_i, busy_i};
@@ -164,6 +190,9 @@ module bbtx_regs (
   assign rd_trim270 = {19'd0, trim_out_q[3], trim_ovr_en_q[3], 2'd0, trim_ovr_q[3]};
   assign rd_timeout = {boost_limit_q, trim_limit_q, term_limit_q};
   assign rd_settle  = {12'd0, rounds_q, pd_settle_q, rep_settle_q};
+  assign rd_train   = {19'd0, turned_i, 1'b0, pair_i, inverse_i, visit_i, pattern_en_i, pattern_i};
+  assign rd_turn0   = {3'd0, turn_i[3], 3'd0, turn_i[2], 3'd0, turn_i[1], 3'd0, turn_i[0]};
+  assign rd_turn1   = {19'd0, turn_i[5], 3'd0, turn_i[4]};
 
   always_comb begin
     rdata_d = 32'h0000_0000;
@@ -180,6 +209,9 @@ module bbtx_regs (
       AddrTimeout: rdata_d = rd_timeout;
       AddrSettle:  rdata_d = rd_settle;
       AddrCycles:  rdata_d = cycles_i;
+      AddrTrain:   rdata_d = rd_train;
+      AddrTurn0:   rdata_d = rd_turn0;
+      AddrTurn1:   rdata_d = rd_turn1;
       default:     rdata_d = 32'h0000_0000;
     endcase
   end
@@ -269,7 +301,6 @@ module bbtx_regs (
   assign start_o         = start_q && !busy_i;
   assign term_skip_o     = term_ovr_en_q;
   assign trim_skip_o     = trim_ovr_en_q[3:1];
-  assign ref_fixed_o     = trim_ovr_en_q[0];
   assign boost_code_o    = boost_val_q;
   assign boost_valid_o   = boost_valid_q || boost_ovr_en_q;
   assign term_limit_o    = term_limit_q;

@@ -9,38 +9,55 @@
 //      that code is the termination's code nearest the reference). At a rail with no change it
 //      strobes again. Time-out: TermLimit decisions with no change of decision; it sets the
 //      termination flag and leaves mid-code 16. The replica is powered off after this step.
-//   2. Delay trims from the phase-error comparator. Phase 0 is the reference and its trim stays at
-//      mid-code 16 (only the three other edges set the four UI widths). Edge k is the rising edge
-//      of phase 90k; UI k runs from edge k to edge k+1. Three visits, each asking the phase
-//      detector (through sel_o = {s1, s0}) whether its first interval is the wider, and trimming
-//      the edge between its two intervals:
-//        sel 0: UI0+UI1 against UI2+UI3 (the two half periods)  -> edge 2, trim180
-//        sel 1: UI0 against UI1                                 -> edge 1, trim90
-//        sel 2: UI2 against UI3                                 -> edge 3, trim270
-//        (sel 3: UI1+UI2 against UI3+UI0, not used by the sequencer)
-//      The 180-degree edge first, then the two that halve each half period, so that the errors of
-//      the three do not add up along the period. pe = 1 means the first interval is the wider:
-//      the edge between them is late, its delay code too high. Each visit is the same search as
-//      step 1 (PdSettle cycles after each change, pe_strobe_o, ResolveCycles, read pe) from the
-//      trim's present code, keeping the lowest code at which pe reads 1; TrimRounds passes repeat
-//      the three visits. A code step moves an edge by one delay step d, so a visit's difference
-//      moves by 2d a code, and the lowest code reading 1 leaves it between 0 and 2d past balance
-//      (d on average, of the same sign at every visit: about 1.5 d of UI spread from this alone).
-//      For edges 1 and 3 the reference edge 0 moves too: its code is one higher (trim0_o = 17)
-//      during their visits, which takes d off their difference, and the code kept is one below
-//      the lowest code reading 1 there; with the reference back at 16 the difference is then
-//      within d of balance either way (the nearest code, as rounding is to truncation). Edge 2's
-//      difference, (UI0+UI1) - (UI2+UI3), moves by 2d for edge 0 as well and keeps the lowest code
-//      reading 1. Where trim0 is overridden in its register (ref_fixed_i) the reference does not
-//      move and edges 1 and 3 keep the lowest code reading 1. Time-out: TrimLimit decisions in one
-//      visit with no change of decision; it sets that trim's flag, leaves it at mid-code 16, and
-//      skips it after.
+//   2. Delay trims from the UI detector at the pads (phase_det: pd_sense and cmp). Phase 0 is the
+//      reference: its trim stays at mid-code 16. Edge k is the rising edge of phase 90k, where the
+//      pads' UI k starts (mux4 starts UI k on the rise of ck(90k)); b_k is its time at the pad. The
+//      detector reads the sign of the pads' mean over a 4-UI pattern, which the logic's own word
+//      source sends on every UI group while this step runs (pattern_o, pattern_en_o: bit k of the
+//      pattern is UI k, and bit 4m+k of every word is UI k). Three visits, each a pattern and its
+//      inverse (written UI 0 first):
+//        V0: 1100 and 0011, moving trim180           (the high time of 1100 is b2 - b0)
+//        V1: 0110 and 1001, moving trim270           (b3 - b1)
+//        V2: 1010 and 0101, moving trim90 and trim270 together, by the same code offset, so that
+//            V1's difference stays                   (b1 - b0 + b3 - b2)
+//      Each pattern's high time grows with its moved edge's code, so pe = 1 on the pattern, and
+//      pe = 0 on its inverse, say "the moved edge is late". For each of the two patterns, in that
+//      order, the search walks one code at a time from the present code (PdSettle cycles after
+//      each change of code or pattern, pe_strobe_o, ResolveCycles, read pe) in the direction of
+//      its first decision, as the termination search does, until the decision changes; it keeps
+//      the turn code u, the lowest code at which the decision says "late". The inverse's search
+//      starts where the pattern's stopped. The visit's code is then
+//          code = (u_pattern + u_inverse) >> 1                                   (rounding rule)
+//      Each u is the first code past its pattern's crossing (c < u <= c + 1 for a crossing at c),
+//      so the balance, the middle c* of the two crossings, lies on average half a code below the
+//      mean of the two u's: when the u's differ by an odd count the floor of their mean is that
+//      estimate exactly; when by an even count the estimate is a half, and the rule takes the
+//      code above it (|code - c*| < 1 in every case). The comparator's offset, the pads' and
+//      pd_sense's offsets and the driver's pulse-width distortion shift the pattern's reading and
+//      its inverse's alike, so they move the two crossings by equal amounts in opposite directions
+//      and leave the middle. V2 moves trim90 (its lead code, whose codes the u's and the rails are)
+//      and trim270 by the same step; it stops at a rail when either reaches one; its code moves
+//      trim270 by what it moves trim90 (limited to 0..31). The three visits repeat TrimRounds
+//      passes (each search from the codes the last left). Order: V0 first (b2 alone), then V1 and
+//      V2, which halve each half period; V2's reading holds b2 and b0, which V0 has set.
+//      Time-out, one a visit: TrimLimit decisions in one search with no change of decision. It ends
+//      the visit and sets its flag (V0: trim180, V1: trim270, V2: trim90) and its trim goes to
+//      mid-code 16; at V2's time-out trim270 goes back to its code at the visit's start moved by
+//      what trim90 moves (16 less its start code), so V1's difference stays. A timed-out visit
+//      is skipped in the later passes.
+//      Overrides: a trim overridden in its register is not moved, and a visit whose moved trim is
+//      overridden is skipped (no strobe): trim180 overridden skips V0; trim270 overridden skips V1,
+//      and V2 then moves trim90 alone (as it does when V1 has timed out); trim90 overridden skips
+//      V2 (V1 still sets trim270 against the overridden trim90, and V2 would undo that).
 //   3. Boost code: the model's choice, written by software into BOOST with its valid bit. The step
 //      applies it as soon as valid is set; time-out: BoostLimit word cycles without it, which sets
 //      the boost flag and leaves code 0 (no boost). The register block clears valid at a start
 //      when its code was the last training's (bbtx_regs, BOOST.valid), so a retraining waits here
 //      for a new code.
-//   Then done. A step whose code is overridden in its register is skipped (no strobe).
+//   Then done. A step whose codes are all overridden in their registers is skipped (no strobe).
+//
+// The turn codes of each visit's last two searches and the pattern in progress are read in the
+// TRAIN, TURN0 and TURN1 registers (bbtx_regs).
 //
 // All counts are word cycles (1.28 ns) or comparator decisions.
 
@@ -53,15 +70,14 @@ module bbtx_seq (
   input  logic        start_i,        // one-cycle pulse: start training (ignored while busy)
   input  logic        term_skip_i,    // the termination code is overridden: no calibration
   input  logic [2:0]  trim_skip_i,    // bit k-1: trim k (phase 90k) is overridden, not trimmed
-  input  logic        ref_fixed_i,    // trim0 is overridden: the reference edge does not move
   input  logic [2:0]  boost_code_i,   // BOOST.code, the model's choice
   input  logic        boost_valid_i,  // BOOST.valid (or its override)
   input  logic [7:0]  term_limit_i,   // decisions
-  input  logic [7:0]  trim_limit_i,   // decisions a visit
+  input  logic [7:0]  trim_limit_i,   // decisions of one search
   input  logic [15:0] boost_limit_i,  // word cycles
   input  logic [7:0]  rep_settle_i,   // word cycles
   input  logic [7:0]  pd_settle_i,    // word cycles
-  input  logic [3:0]  trim_rounds_i,  // passes over the three trimmed edges (0 counts as 1)
+  input  logic [3:0]  trim_rounds_i,  // passes over the three visits (0 counts as 1)
   input  logic        cal_i,          // synchronised calibration comparator
   input  logic        pe_i,           // synchronised phase-error comparator
   output logic [4:0]  term_code_o,
@@ -70,7 +86,8 @@ module bbtx_seq (
   output logic [4:0]  trim180_o,
   output logic [4:0]  trim270_o,
   output logic [2:0]  boost_code_o,
-  output logic [1:0]  sel_o,          // {s1, s0}
+  output logic [3:0]  pattern_o,      // the training pattern, bit k = UI k
+  output logic        pattern_en_o,   // 1: the word source sends pattern_o on every UI group
   output logic        cal_strobe_o,
   output logic        pe_strobe_o,
   output logic        rep_en_o,
@@ -78,7 +95,12 @@ module bbtx_seq (
   output logic        done_o,
   output logic [4:0]  timeout_o,      // {boost, trim270, trim180, trim90, term}
   output logic [31:0] cycles_o,       // word cycles of the last training, start to done
-  output logic [3:0]  state_o
+  output logic [3:0]  state_o,
+  output logic [1:0]  visit_o,        // the visit in progress (or last run)
+  output logic        inverse_o,      // 1: the search of the visit's inverse pattern
+  output logic        pair_o,         // 1: V2 moves trim270 with trim90
+  output logic [2:0]  turned_o,       // bit v: both turn codes of visit v found in this training
+  output logic [5:0][4:0] turn_o      // index 2v: visit v's pattern, 2v+1: its inverse
 );
 
   import bbtx_pkg::*;
@@ -106,64 +128,111 @@ module bbtx_seq (
   logic [4:0]  term_q, term_d;
   logic [3:0][4:0] trim_q, trim_d;  // index k: phase 90k
   logic [2:0]  boost_q, boost_d;
-  logic [1:0]  visit_q, visit_d;    // trim visit of this pass, 0..2 (edges 2, 1, 3)
+  logic [1:0]  visit_q, visit_d;    // visit of this pass, 0..2
+  logic        inv_q, inv_d;        // 0: the visit's pattern, 1: its inverse
+  logic        pair_q, pair_d;      // V2 moves trim270 with trim90
+  logic [4:0]  lead0_q, lead0_d;    // the lead trim's code at the visit's start
+  logic [4:0]  part0_q, part0_d;    // trim270's code at V2's start
+  logic [5:0][4:0] turn_q, turn_d;  // turn codes, index 2v + inverse
+  logic [2:0]  turned_q, turned_d;
   logic [3:0]  round_q, round_d;
   logic        to_term_q, to_term_d;    // time-out flags
-  logic [2:0]  to_trim_q, to_trim_d;    // bit k-1: edge k
+  logic [2:0]  to_trim_q, to_trim_d;    // bit k-1: trim k (V0: 180, V1: 270, V2: 90)
   logic        to_boost_q, to_boost_d;
   logic        done_q, done_d;
   logic        rep_en_q, rep_en_d;
   logic        cal_strobe_q, cal_strobe_d;
   logic        pe_strobe_q, pe_strobe_d;
-  logic [1:0]  sel_q, sel_d;
+  logic [3:0]  pat_q, pat_d;
+  logic        pat_en_q, pat_en_d;
   logic [31:0] cycles_q, cycles_d;
-  logic        ref_up_q, ref_up_d;  // the reference edge one code up (the visits of edges 1 and 3)
 
-  // The edge each visit trims: visit 0 the 180-degree edge (the two half periods), visit 1 the
-  // 90-degree edge (UI 0 against UI 1), visit 2 the 270-degree edge (UI 2 against UI 3). The
-  // select sel_o of a visit is its number.
+  // The trim each visit moves (its lead): V0 trim180, V1 trim270, V2 trim90.
   function automatic logic [1:0] visit_edge(input logic [1:0] visit);
     unique case (visit)
       2'd0:    return 2'd2;
-      2'd1:    return 2'd1;
-      default: return 2'd3;
+      2'd1:    return 2'd3;
+      default: return 2'd1;
     endcase
   endfunction
 
-  // The first visit at or after `from` whose edge is still trimmed (bit e-1 of `active` for edge
-  // e); 3 if none.
+  // The visit's pattern (bit k = UI k), or its inverse.
+  function automatic logic [3:0] visit_pattern(input logic [1:0] visit, input logic inv);
+    logic [3:0] p;
+    unique case (visit)
+      2'd0:    p = PatV0;
+      2'd1:    p = PatV1;
+      default: p = PatV2;
+    endcase
+    return inv ? ~p : p;
+  endfunction
+
+  // Whether a visit runs, from the trims not overridden (skip, bit k-1 for trim k) and not timed
+  // out (flags, the same bits): V0 needs trim180, V1 trim270, V2 trim90.
+  function automatic logic [2:0] active_visits(input logic [2:0] skip, input logic [2:0] flags);
+    logic [2:0] free;
+    free = ~skip & ~flags;
+    // {V2: trim90 (bit 0), V1: trim270 (bit 2), V0: trim180 (bit 1)}
+    return ((free & 3'b001) << 2) | ((free & 3'b110) >> 1);
+  endfunction
+
+  // V2 moves trim270 with trim90 when trim270 is trained (not overridden, not timed out).
+  function automatic logic trim270_free(input logic [2:0] skip, input logic [2:0] flags);
+    return |(~skip & ~flags & 3'b100);
+  endfunction
+
+  // A trim's code by its index (a variable select, for the functions' callers in always_comb).
+  function automatic logic [4:0] pick(input logic [3:0][4:0] trims, input logic [1:0] k);
+    return trims[k];
+  endfunction
+
+  // The first active visit at or after `from`; 3 if none.
   function automatic logic [1:0] next_visit(input logic [2:0] from, input logic [2:0] active);
     logic [1:0] result;
     result = 2'd3;
     for (int v = 2; v >= 0; v--) begin
-      if (active[visit_edge(2'(v)) - 2'd1] && (v >= int'(from))) begin
+      if (active[v] && (v >= int'(from))) begin
         result = 2'(v);
       end
     end
     return result;
   endfunction
 
-  // One decision of the tracking search, from the comparator's 1 (`down`: the code is too high).
+  // One decision of the tracking search, from the comparator (`late`: the code is too high).
   // While the decision keeps its direction the code steps on (and stays put at a rail); when it
   // changes, the search has found the crossing and keeps, of the two codes either side of it, the
-  // one that reads 1 (the lowest code at which the comparator reads 1).
-  logic [1:0] edge_cur;  // the edge this visit trims
-  logic [4:0] cur_code, step_next, step_final;
-  logic       decide_down, want_up, step_found;
+  // one that reads "late" (the lowest code at which it does).
+  logic [1:0] edge_cur;   // the lead trim of this visit
+  logic [4:0] cur_code, part_code, step_next, step_final, mid_code;
+  logic       late, want_up, step_found, rail_up, rail_dn, pair_now;
+  logic [5:0] turn_sum;
 
-  assign edge_cur    = visit_edge(visit_q);
-  assign cur_code    = (state_q == StTermDecide) ? term_q : trim_q[edge_cur];
-  assign decide_down = (state_q == StTermDecide) ? cal_i : pe_i;
-  assign want_up     = ~decide_down;
-  assign step_found  = ~first_q & (want_up != up_q);
-  assign step_next   = want_up ? ((cur_code == 5'd31) ? cur_code : cur_code + 5'd1)
-                               : ((cur_code == 5'd0) ? cur_code : cur_code - 5'd1);
-  assign step_final  = up_q ? cur_code : cur_code + 5'd1;
-  // with the reference one code up, the code kept is one below (at 0 it stays 0)
-  logic [4:0] trim_final;
-  assign trim_final  = (ref_up_q && step_final != 5'd0) ? step_final - 5'd1 : step_final;
+  assign edge_cur   = visit_edge(visit_q);
+  assign pair_now   = pair_q && (visit_q == 2'd2) && (state_q != StTermDecide);
+  assign cur_code   = (state_q == StTermDecide) ? term_q : trim_q[edge_cur];
+  assign part_code  = trim_q[3];
+  assign late       = (state_q == StTermDecide) ? cal_i : (inv_q ? ~pe_i : pe_i);
+  assign want_up    = ~late;
+  assign step_found = ~first_q & (want_up != up_q);
+  assign rail_up    = (cur_code == 5'd31) || (pair_now && part_code == 5'd31);
+  assign rail_dn    = (cur_code == 5'd0) || (pair_now && part_code == 5'd0);
+  assign step_next  = want_up ? (rail_up ? cur_code : cur_code + 5'd1)
+                              : (rail_dn ? cur_code : cur_code - 5'd1);
+  assign step_final = up_q ? cur_code : cur_code + 5'd1;
+  // the visit's code: the middle of the two turn codes, (u_pattern + u_inverse) >> 1
+  assign turn_sum   = {1'b0, turn_q[{visit_q, 1'b0}]} + {1'b0, step_final};
+  assign mid_code   = turn_sum[5:1];
 
-  logic [2:0] active;  // bit e-1: edge e still trimmed
+  // trim270 moved by what trim90 moves (V2), limited to 0..31
+  function automatic logic [4:0] moved_by(input logic [4:0] code, input logic [4:0] to, input logic [4:0] from);
+    logic signed [6:0] x;
+    x = $signed({2'b00, code}) + $signed({2'b00, to}) - $signed({2'b00, from});
+    if (x < 0) return 5'd0;
+    if (x > 31) return 5'd31;
+    return 5'(x);
+  endfunction
+
+  logic [2:0] active;
   logic [1:0] nxt;
 
   always_comb begin
@@ -176,13 +245,20 @@ module bbtx_seq (
     trim_d       = trim_q;
     boost_d      = boost_q;
     visit_d      = visit_q;
+    inv_d        = inv_q;
+    pair_d       = pair_q;
+    lead0_d      = lead0_q;
+    part0_d      = part0_q;
+    turn_d       = turn_q;
+    turned_d     = turned_q;
     round_d      = round_q;
     to_term_d    = to_term_q;
     to_trim_d    = to_trim_q;
     to_boost_d   = to_boost_q;
     done_d       = done_q;
     rep_en_d     = rep_en_q;
-    sel_d        = sel_q;
+    pat_d        = pat_q;
+    pat_en_d     = pat_en_q;
     cycles_d     = cycles_q;
     cal_strobe_d = 1'b0;
     pe_strobe_d  = 1'b0;
@@ -199,14 +275,15 @@ module bbtx_seq (
           to_term_d  = 1'b0;
           to_trim_d  = 3'b000;
           to_boost_d = 1'b0;
-          done_d    = 1'b0;
-          cycles_d  = 32'd0;
-          term_d    = TermMidCode;
-          trim_d    = {4{TrimMidCode}};
-          first_d   = 1'b1;
-          up_d      = 1'b0;
-          tries_d   = 8'd0;
-          cnt_d     = 16'd0;
+          done_d     = 1'b0;
+          cycles_d   = 32'd0;
+          term_d     = TermMidCode;
+          trim_d     = {4{TrimMidCode}};
+          turned_d   = 3'b000;
+          first_d    = 1'b1;
+          up_d       = 1'b0;
+          tries_d    = 8'd0;
+          cnt_d      = 16'd0;
           if (!term_skip_i) begin
             rep_en_d = 1'b1;
             state_d  = StTermSettle;
@@ -246,10 +323,10 @@ module bbtx_seq (
           rep_en_d = 1'b0;
           state_d  = StTrimFirst;
         end else if ({1'b0, tries_q} + 9'd1 >= {1'b0, term_limit_i}) begin
-          term_d       = TermMidCode;
-          to_term_d    = 1'b1;
-          rep_en_d     = 1'b0;
-          state_d      = StTrimFirst;
+          term_d    = TermMidCode;
+          to_term_d = 1'b1;
+          rep_en_d  = 1'b0;
+          state_d   = StTrimFirst;
         end else begin
           term_d  = step_next;
           up_d    = want_up;
@@ -264,12 +341,17 @@ module bbtx_seq (
         first_d = 1'b1;
         tries_d = 8'd0;
         cnt_d   = 16'd0;
-        active  = ~trim_skip_i & ~to_trim_q;
+        inv_d   = 1'b0;
+        active  = active_visits(trim_skip_i, to_trim_q);
         nxt     = next_visit(3'd0, active);
         if (nxt != 2'd3) begin
-          visit_d = nxt;
-          sel_d   = nxt;
-          state_d = StTrimSettle;
+          visit_d  = nxt;
+          pair_d   = trim270_free(trim_skip_i, to_trim_q);
+          lead0_d  = pick(trim_q, visit_edge(nxt));
+          part0_d  = pick(trim_q, 2'd3);
+          pat_d    = visit_pattern(nxt, 1'b0);
+          pat_en_d = 1'b1;
+          state_d  = StTrimSettle;
         end else begin
           state_d = StBoost;
         end
@@ -299,22 +381,44 @@ module bbtx_seq (
         tries_d = tries_q + 8'd1;
         cnt_d   = 16'd0;
         if (!step_found && ({1'b0, tries_q} + 9'd1 < {1'b0, trim_limit_i})) begin
-          // keep searching this visit's edge
+          // keep searching: the lead trim (and, in V2's pair, trim270 with it) steps
           trim_d[edge_cur] = step_next;
-          up_d           = want_up;
-          first_d        = 1'b0;
-          state_d        = StTrimSettle;
-        end else begin
-          if (step_found) begin
-            trim_d[edge_cur] = trim_final;
-          end else begin
-            trim_d[edge_cur]            = TrimMidCode;
-            to_trim_d[edge_cur - 2'd1] = 1'b1;
+          if (pair_now) begin
+            trim_d[3] = moved_by(part_code, step_next, cur_code);
           end
-          // the next edge of this pass, or the first of the next pass
+          up_d    = want_up;
+          first_d = 1'b0;
+          state_d = StTrimSettle;
+        end else if (step_found && !inv_q) begin
+          // the pattern's turn code; the inverse's search starts from here
+          turn_d[{visit_q, 1'b0}] = step_final;
+          inv_d   = 1'b1;
           first_d = 1'b1;
           tries_d = 8'd0;
-          active  = ~trim_skip_i & ~to_trim_d;
+          pat_d   = visit_pattern(visit_q, 1'b1);
+          state_d = StTrimSettle;
+        end else begin
+          if (step_found) begin
+            // both turn codes: the visit's code is their middle
+            turn_d[{visit_q, 1'b1}] = step_final;
+            turned_d[visit_q]       = 1'b1;
+            trim_d[edge_cur]        = mid_code;
+            if (pair_now) begin
+              trim_d[3] = moved_by(part_code, mid_code, cur_code);
+            end
+          end else begin
+            // time-out: the lead trim to mid-code 16; in V2's pair trim270 as trim90 moves
+            trim_d[edge_cur] = TrimMidCode;
+            if (pair_now) begin
+              trim_d[3] = moved_by(part0_q, TrimMidCode, lead0_q);
+            end
+            to_trim_d[edge_cur - 2'd1] = 1'b1;
+          end
+          // the next visit of this pass, or the first of the next pass
+          first_d = 1'b1;
+          tries_d = 8'd0;
+          inv_d   = 1'b0;
+          active  = active_visits(trim_skip_i, to_trim_d);
           nxt     = next_visit({1'b0, visit_q} + 3'd1, active);
           if (nxt == 2'd3) begin
             round_d = round_q + 4'd1;
@@ -326,10 +430,15 @@ module bbtx_seq (
           end
           if (nxt != 2'd3) begin
             visit_d = nxt;
-            sel_d   = nxt;
+            pair_d  = trim270_free(trim_skip_i, to_trim_d);
+            lead0_d = pick(trim_d, visit_edge(nxt));
+            part0_d = pick(trim_d, 2'd3);
+            pat_d   = visit_pattern(nxt, 1'b0);
             state_d = StTrimSettle;
           end else begin
-            state_d = StBoost;
+            pat_en_d = 1'b0;
+            pat_d    = 4'd0;
+            state_d  = StBoost;
           end
         end
       end
@@ -340,9 +449,9 @@ module bbtx_seq (
           boost_d = boost_code_i;
           state_d = StDone;
         end else if (cnt_q >= boost_limit_i) begin
-          boost_d      = BoostSafeCode;
-          to_boost_d   = 1'b1;
-          state_d      = StDone;
+          boost_d    = BoostSafeCode;
+          to_boost_d = 1'b1;
+          state_d    = StDone;
         end else begin
           cnt_d = cnt_q + 16'd1;
         end
@@ -350,20 +459,16 @@ module bbtx_seq (
 
       StDone: begin
         done_d  = 1'b1;
-        sel_d   = 2'd0;
         state_d = StIdle;
       end
 
       default: begin
         state_d  = StIdle;
         rep_en_d = 1'b0;
+        pat_en_d = 1'b0;
+        pat_d    = 4'd0;
       end
     endcase
-
-    // The reference edge is one code up while a visit of edge 1 or 3 searches.
-    ref_up_d = ~ref_fixed_i && (visit_d != 2'd0) &&
-               (state_d == StTrimSettle || state_d == StTrimStrobe ||
-                state_d == StTrimResolve || state_d == StTrimDecide);
   end
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
@@ -377,6 +482,12 @@ module bbtx_seq (
       trim_q       <= {4{TrimMidCode}};
       boost_q      <= BoostSafeCode;
       visit_q      <= 2'd0;
+      inv_q        <= 1'b0;
+      pair_q       <= 1'b0;
+      lead0_q      <= TrimMidCode;
+      part0_q      <= TrimMidCode;
+      turn_q       <= '0;
+      turned_q     <= 3'b000;
       round_q      <= 4'd0;
       to_term_q    <= 1'b0;
       to_trim_q    <= 3'b000;
@@ -385,9 +496,9 @@ module bbtx_seq (
       rep_en_q     <= 1'b0;
       cal_strobe_q <= 1'b0;
       pe_strobe_q  <= 1'b0;
-      sel_q        <= 2'd0;
+      pat_q        <= 4'd0;
+      pat_en_q     <= 1'b0;
       cycles_q     <= 32'd0;
-      ref_up_q     <= 1'b0;
     end else begin
       state_q      <= state_d;
       cnt_q        <= cnt_d;
@@ -398,6 +509,12 @@ module bbtx_seq (
       trim_q       <= trim_d;
       boost_q      <= boost_d;
       visit_q      <= visit_d;
+      inv_q        <= inv_d;
+      pair_q       <= pair_d;
+      lead0_q      <= lead0_d;
+      part0_q      <= part0_d;
+      turn_q       <= turn_d;
+      turned_q     <= turned_d;
       round_q      <= round_d;
       to_term_q    <= to_term_d;
       to_trim_q    <= to_trim_d;
@@ -406,19 +523,20 @@ module bbtx_seq (
       rep_en_q     <= rep_en_d;
       cal_strobe_q <= cal_strobe_d;
       pe_strobe_q  <= pe_strobe_d;
-      sel_q        <= sel_d;
+      pat_q        <= pat_d;
+      pat_en_q     <= pat_en_d;
       cycles_q     <= cycles_d;
-      ref_up_q     <= ref_up_d;
     end
   end
 
   assign term_code_o  = term_q;
-  assign trim0_o      = ref_up_q ? trim_q[0] + 5'd1 : trim_q[0];
+  assign trim0_o      = trim_q[0];
   assign trim90_o     = trim_q[1];
   assign trim180_o    = trim_q[2];
   assign trim270_o    = trim_q[3];
   assign boost_code_o = boost_q;
-  assign sel_o        = sel_q;
+  assign pattern_o    = pat_q;
+  assign pattern_en_o = pat_en_q;
   assign cal_strobe_o = cal_strobe_q;
   assign pe_strobe_o  = pe_strobe_q;
   assign rep_en_o     = rep_en_q;
@@ -427,6 +545,11 @@ module bbtx_seq (
   assign timeout_o    = {to_boost_q, to_trim_q, to_term_q};
   assign cycles_o     = cycles_q;
   assign state_o      = state_q;
+  assign visit_o      = visit_q;
+  assign inverse_o    = inv_q;
+  assign pair_o       = pair_q;
+  assign turned_o     = turned_q;
+  assign turn_o       = turn_q;
 
 endmodule
 

@@ -1,6 +1,11 @@
 // bbtx_word_src: the 32-bit word that the lane sends, by mode: data, PRBS7, PRBS31 or the loopback
 // pattern; all zeros in electrical idle. Bit 0 of word_o is the first bit sent.
 //
+// Training input: while the sequencer's trim step runs (train_en_i) the word is its 4-bit pattern
+// on every UI group, whatever the mode: bit 4m+k of the word is train_pat_i[k], UI k of the 4-UI
+// period (d_{4m+k} -> q_k -> mux4's UI k). Electrical idle still wins (a training never runs in
+// idle: bbtx_regs).
+//
 // Each PRBS generator runs only while its mode is selected (and the lane is not idle); otherwise it
 // is held at its seed, so selecting a PRBS mode starts its sequence from the beginning.
 
@@ -14,6 +19,8 @@ module bbtx_word_src (
   input  logic        idle_i,     // electrical idle: the word is all zeros
   input  logic [31:0] data_i,     // the switch's words (ModeData)
   input  logic [31:0] pattern_i,  // the loopback pattern register (ModePattern)
+  input  logic        train_en_i, // the sequencer's trim step: send train_pat_i
+  input  logic [3:0]  train_pat_i,
   output logic [31:0] word_o
 );
 
@@ -48,7 +55,9 @@ module bbtx_word_src (
 
   always_comb begin
     word_d = 32'h0000_0000;
-    if (!idle_i) begin
+    if (!idle_i && train_en_i) begin
+      word_d = {8{train_pat_i}};
+    end else if (!idle_i) begin
       unique case (mode_i)
         ModeData:    word_d = data_i;
         ModePrbs7:   word_d = prbs7_word;

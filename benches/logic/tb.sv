@@ -11,19 +11,26 @@
 //     first-order lag REP_TAU_NS, and fall to 0 V while the replica is off (rep_en_o = 0). At a
 //     rising cal_strobe_o the latched output cal becomes (vrep - vhalf > CAL_OFFSET_V) a resolve
 //     time later, and holds until the next strobe.
-//   duty-cycle corrector + phase detector, from their block simulations (transistors, written
-//     into case_params.svh): the edge of phase 90k sits at 40k ps + ERRk_PS (the bench clock's
-//     timing error) + dlyk_ps(trim_k) (its rise delay at that code, a 32-entry table a phase:
-//     mux4 and pd_xor both run UI k from the rise of phase k to the rise of phase k+1); UI k runs
-//     from edge k to edge k+1 (edge 4 = edge 0 + 160 ps).
-//     pd_xor gives PD_GAINs_V_PER_PS times the difference of the two intervals select s names
-//     (sel 0: UI0+UI1 - UI2-UI3; 1: UI0 - UI1; 2: UI2 - UI3; 3: UI1+UI2 - UI3-UI0) plus its own
-//     offset PD_V0s_V, with a first-order lag PD_TAU_NS; at a rising pe_strobe_o the latched pe
-//     becomes (v > PD_CMP_OFFSET_V), the comparator's input-referred offset. Before a training the
-//     bench writes the SETTLE register's detector field (PD_SETTLE_CYCLES, from PD_TAU_NS).
-//     A detector run may measure selects 0..2 only (the sequencer's): then PD_SEL3_MEASURED is 0,
-//     the detector holds its output while select 3 is applied (no level is made up for it), a pe
-//     strobe on it decides x, and the check pe_strobes_sel3_modelled fails.
+//   the corrector and the UI detector at the pads (bandboost.corrector.Corrector, its fields written
+//     into case_params.svh): the tb reads the pattern from what the RTL sends. Every ckw cycle it
+//     takes the 16-bit word on d_o; when the word is one 4-bit group repeated (bit 4m+k = UI k of
+//     the 4-UI period) that group is the pattern P, otherwise there is no pattern (pat_ok 0). Each
+//     boundary k crosses the pad as a rise at PAD_RISEk_PS + dlyk_ps(trim_k) - DLY_REFk_PS and as
+//     a fall at PAD_FALLk_PS + the same (the delay tables are each phase's rise delay by code,
+//     DLY_REFk_PS the table's value at the pad run's trim); P's high time H (ps a 160 ps period)
+//     runs from the rise that starts each high run to the fall that ends it; the pads' mean is
+//     DC_V + AMP_V (2 H / 160 - 1) and pd_sense's settled output SENSE_GAIN times it plus
+//     SENSE_OFFSET_V (Corrector.detector_v). The detector node follows that settled reading with a
+//     first-order lag PD_TAU_NS from wherever it was (an exponential approach since the last
+//     pattern or trim change); with no pattern it holds. At a rising pe_strobe_o the latched pe
+//     becomes (node > PD_CMP_OFFSET_V), the comparator's input-referred offset; a strobe with no
+//     pattern on d_o decides x (check pe_strobes_on_patterns). Before a training the bench writes
+//     the SETTLE register's detector field (PD_SETTLE_CYCLES, from PD_TAU_NS) and the TIMEOUT
+//     register (TERM_LIMIT, TRIM_LIMIT, BOOST_LIMIT decisions and cycles). The tb splits the pe
+//     strobes into searches (a run of strobes on one pattern: every search changes the pattern)
+//     and the cal strobes of a training into its termination search; a search whose decision never
+//     changed timed out, and must hold exactly its limit's count of decisions (check
+//     timeouts_at_their_limit), one such search for each time-out flag of a trim or the term.
 //   comparator timing: each comparator's output changes a resolve time after its strobe's rising
 //     edge: 50 ps (CMP_TIMING 0), or (CMP_TIMING 1) in turn 200 ps before and 200 ps after the first
 //     word-clock edge after the strobe's, and 150 ps before the third, the last edge whose sample
@@ -56,6 +63,7 @@ module tb;
   localparam integer KindResetMid = 7;
   localparam integer KindRegs     = 8;
   localparam integer KindRetrain  = 9;
+  localparam integer KindDetector = 10;
 
   localparam integer CkwHalfPs    = 320;      // ckw 1.5625 GHz
   localparam real    PeriodPs     = 160.0;    // the 6.25 GHz clock phases
@@ -67,6 +75,7 @@ module tb;
   localparam [7:0] ACtrl = 8'h00, AStatus = 8'h04, ATerm = 8'h08, ABoost = 8'h0C;
   localparam [7:0] ATrim0 = 8'h10, ATrim90 = 8'h14, ATrim180 = 8'h18, ATrim270 = 8'h1C;
   localparam [7:0] APattern = 8'h20, ATimeout = 8'h24, ASettle = 8'h28, ACycles = 8'h2C;
+  localparam [7:0] ATrain = 8'h30, ATurn0 = 8'h34, ATurn1 = 8'h38;
 
   // ---- the design ----
   logic        ckw, rst_n;
@@ -78,7 +87,6 @@ module tb;
   logic [15:0] d;
   logic [4:0]  term_code, trim0, trim90, trim180, trim270;
   logic [2:0]  boost_code;
-  logic [1:0]  sel;
   logic        pe_strobe, pe, cal_strobe, cal, rep_en, idle;
 
   bbtx_logic dut (
@@ -98,7 +106,6 @@ module tb;
     .trim90_o    (trim90),
     .trim180_o   (trim180),
     .trim270_o   (trim270),
-    .sel_o       (sel),
     .pe_strobe_o (pe_strobe),
     .pe_i        (pe),
     .cal_strobe_o(cal_strobe),
@@ -141,6 +148,16 @@ module tb;
   end
 
   always @(posedge clk_word) word_cycle = word_cycle + 1;
+
+  // The time-outs: the strobes of each search (a run of pe strobes on one pattern, and a
+  // training's cal strobes), and whether its decision ever changed.
+  integer srch_n = 0, srch_first = -1;
+  logic [3:0] srch_pat = 4'd0;
+  logic srch_changed = 1'b0;
+  integer cal_n = 0, cal_first = -1;
+  logic cal_changed = 1'b0;
+  integer trim_timeouts = 0, trim_timeouts_off = 0, term_timeouts = 0, term_timeouts_off = 0;
+  integer trim_timeout_min = 1 << 30, trim_timeout_max = -1, term_timeout_decisions = -1;
 
   // ---- the replica and the calibration comparator ----
   real vrep_node = 0.0, vhalf_node = 0.0;
@@ -192,80 +209,157 @@ module tb;
     end
     if (CAL_STUCK >= 0) decision = CAL_STUCK[0];
     else decision = (vrep_node - vhalf_node > CAL_OFFSET_V);
+    cal_n = cal_n + 1;
+    if (cal_first < 0) cal_first = decision;
+    else if (decision !== cal_first[0]) cal_changed = 1'b1;
     cal <= #(resolve_ps(cal_strobes - 1)) decision;
     if (trace_fd != 0) $fdisplay(trace_fd, "%0d,cal,0,%0d,%0d", word_cycle, term_code, decision);
   end
 
-  // ---- the corrector and the phase detector (model from the block simulations) ----
+  // ---- the corrector and the UI detector at the pads (bandboost.corrector.Corrector) ----
   real pd_node = 0.0;
-  integer pe_strobes = 0, pe_strobes_unsettled = 0, pe_strobes_sel3 = 0;
+  real pd_target = 0.0;          // the settled reading of the present pattern at the present trims
+  logic [3:0] pat_now = 4'd0;    // the 4-UI pattern on d_o (bit k = UI k)
+  logic       pat_ok = 1'b0;     // d_o is one 4-bit group repeated
+  integer pe_strobes = 0, pe_strobes_unsettled = 0, pe_strobes_no_pattern = 0;
 
-  // The four UI widths at the present trims (ps), recomputed whenever a trim moves. Plain
+  // Each boundary's crossing at the pad as a rise and as a fall at the present trims (ps). Plain
   // variables, not nested real functions: Icarus loses the value of an automatic real function
   // called twice in one expression.
-  real ui0_ps = 40.0, ui1_ps = 40.0, ui2_ps = 40.0, ui3_ps = 40.0;
-  always @(trim0 or trim90 or trim180 or trim270) begin : widths
-    real e0, e1, e2, e3;
-    e0 = ERR0_PS + dly0_ps(trim0);
-    e1 = 40.0 + ERR1_PS + dly1_ps(trim90);
-    e2 = 80.0 + ERR2_PS + dly2_ps(trim180);
-    e3 = 120.0 + ERR3_PS + dly3_ps(trim270);
-    ui0_ps = e1 - e0;
-    ui1_ps = e2 - e1;
-    ui2_ps = e3 - e2;
-    ui3_ps = e0 + PeriodPs - e3;
+  real rise_t [0:3];
+  real fall_t [0:3];
+  always @(trim0 or trim90 or trim180 or trim270) begin : edges
+    real m0, m1, m2, m3;
+    m0 = dly0_ps(trim0) - DLY_REF0_PS;
+    m1 = dly1_ps(trim90) - DLY_REF1_PS;
+    m2 = dly2_ps(trim180) - DLY_REF2_PS;
+    m3 = dly3_ps(trim270) - DLY_REF3_PS;
+    rise_t[0] = PAD_RISE0_PS + m0;
+    rise_t[1] = PAD_RISE1_PS + m1;
+    rise_t[2] = PAD_RISE2_PS + m2;
+    rise_t[3] = PAD_RISE3_PS + m3;
+    fall_t[0] = PAD_FALL0_PS + m0;
+    fall_t[1] = PAD_FALL1_PS + m1;
+    fall_t[2] = PAD_FALL2_PS + m2;
+    fall_t[3] = PAD_FALL3_PS + m3;
   end
 
-  function real pd_target(input logic [1:0] s, input logic [19:0] trims);
-    real v;
-    v = 0.0;
-    if ((^{s, trims}) !== 1'bx) begin
-      case (s)
-        2'd0: v = PD_GAIN0_V_PER_PS * ((ui0_ps + ui1_ps) - (ui2_ps + ui3_ps)) + PD_V00_V;
-        2'd1: v = PD_GAIN1_V_PER_PS * (ui0_ps - ui1_ps) + PD_V01_V;
-        2'd2: v = PD_GAIN2_V_PER_PS * (ui2_ps - ui3_ps) + PD_V02_V;
-        default: v = PD_GAIN3_V_PER_PS * ((ui1_ps + ui2_ps) - (ui3_ps + ui0_ps)) + PD_V03_V;
-      endcase
+  // H, the pattern's high time a period (ps): each high run from the rise at its first UI's
+  // boundary to the fall at the boundary after its last (Corrector.high_ps).
+  real high_ps_now;
+  task automatic high_time(input logic [3:0] p);
+    integer k, j, e;
+    real h;
+    h = 0.0;
+    if (p == 4'hF) h = PeriodPs;
+    else if (p != 4'h0) begin
+      for (k = 0; k < 4; k++) begin
+        if (p[k] && !p[(k + 3) % 4]) begin
+          j = k;
+          while (p[(j + 1) % 4]) j = j + 1;
+          e = (j + 1) % 4;
+          h = h + fall_t[e] - rise_t[k];
+          if (e <= k) h = h + PeriodPs;
+        end
+      end
     end
-    pd_target = v;
-  endfunction
+    high_ps_now = h;
+  endtask
 
+  // max - min of the four UI widths at the pad on 1010 at the present trims (Corrector.pad_widths_ps):
+  // UI0 from boundary 0's rise to boundary 1's fall, UI1 to boundary 2's rise, and so on.
   function real ui_spread_ps;
-    real lo, hi;
-    lo = ui0_ps;
-    hi = ui0_ps;
-    if (ui1_ps < lo) lo = ui1_ps;
-    if (ui1_ps > hi) hi = ui1_ps;
-    if (ui2_ps < lo) lo = ui2_ps;
-    if (ui2_ps > hi) hi = ui2_ps;
-    if (ui3_ps < lo) lo = ui3_ps;
-    if (ui3_ps > hi) hi = ui3_ps;
+    real u0, u1, u2, u3, lo, hi;
+    u0 = fall_t[1] - rise_t[0];
+    u1 = rise_t[2] - fall_t[1];
+    u2 = fall_t[3] - rise_t[2];
+    u3 = rise_t[0] + PeriodPs - fall_t[3];
+    lo = u0;
+    hi = u0;
+    if (u1 < lo) lo = u1;
+    if (u1 > hi) hi = u1;
+    if (u2 < lo) lo = u2;
+    if (u2 > hi) hi = u2;
+    if (u3 < lo) lo = u3;
+    if (u3 > hi) hi = u3;
     ui_spread_ps = hi - lo;
   endfunction
 
-  // select 3 unmeasured: no level to follow, the node holds (a strobe on it decides x)
-  always @(posedge ckw) begin
-    if (!(sel === 2'd3 && PD_SEL3_MEASURED == 0)) begin
-      pd_node = pd_node + (pd_target(sel, {trim0, trim90, trim180, trim270}) - pd_node) * a_pd;
+  // d_o, read each ckw cycle after its launch; the node approaches the settled reading
+  always @(posedge ckw) begin : detector
+    #1;
+    pat_ok  = ((^d) !== 1'bx) && (d === {4{d[3:0]}});
+    pat_now = d[3:0];
+    if (pat_ok && (^{trim0, trim90, trim180, trim270}) !== 1'bx) begin
+      high_time(pat_now);
+      pd_target = SENSE_GAIN * (DC_V + AMP_V * (2.0 * high_ps_now / PeriodPs - 1.0)) + SENSE_OFFSET_V;
+      pd_node = pd_node + (pd_target - pd_node) * a_pd;
     end
   end
+
+  task automatic close_trim_search;
+    if (srch_n > 0 && !srch_changed) begin
+      trim_timeouts = trim_timeouts + 1;
+      if (srch_n != TRIM_LIMIT) trim_timeouts_off = trim_timeouts_off + 1;
+      if (srch_n < trim_timeout_min) trim_timeout_min = srch_n;
+      if (srch_n > trim_timeout_max) trim_timeout_max = srch_n;
+    end
+    srch_n = 0;
+    srch_first = -1;
+    srch_changed = 1'b0;
+  endtask
+
+  task automatic close_cal_search;
+    if (cal_n > 0 && !cal_changed) begin
+      term_timeouts = term_timeouts + 1;
+      term_timeout_decisions = cal_n;
+      if (cal_n != TERM_LIMIT) term_timeouts_off = term_timeouts_off + 1;
+    end
+    cal_n = 0;
+    cal_first = -1;
+    cal_changed = 1'b0;
+  endtask
+
+  task automatic clear_searches;
+    srch_n = 0;
+    srch_first = -1;
+    srch_changed = 1'b0;
+    cal_n = 0;
+    cal_first = -1;
+    cal_changed = 1'b0;
+    trim_timeouts = 0;
+    trim_timeouts_off = 0;
+    term_timeouts = 0;
+    term_timeouts_off = 0;
+    trim_timeout_min = 1 << 30;
+    trim_timeout_max = -1;
+    term_timeout_decisions = -1;
+  endtask
 
   initial pe = 1'b0;
   always @(posedge pe_strobe) begin : pe_cmp
     logic decision;
     pe_strobes = pe_strobes + 1;
-    if (sel === 2'd3) pe_strobes_sel3 = pe_strobes_sel3 + 1;
-    if (sel === 2'd3 && PD_SEL3_MEASURED == 0) begin
+    if (!pat_ok) begin
+      pe_strobes_no_pattern = pe_strobes_no_pattern + 1;
       decision = 1'bx;
     end else begin
-      if (absr(pd_node - pd_target(sel, {trim0, trim90, trim180, trim270})) > 0.2e-3) pe_strobes_unsettled = pe_strobes_unsettled + 1;
+      if (absr(pd_node - pd_target) > 0.2e-3) pe_strobes_unsettled = pe_strobes_unsettled + 1;
       if (PD_STUCK >= 0) decision = PD_STUCK[0];
       else decision = (pd_node > PD_CMP_OFFSET_V);
     end
     pe <= #(resolve_ps(pe_strobes - 1)) decision;
+    // a new search at each change of pattern
+    if (srch_n > 0 && pat_now !== srch_pat) close_trim_search();
+    srch_pat = pat_now;
+    srch_n = srch_n + 1;
+    if (srch_first < 0) srch_first = decision;
+    else if (decision !== srch_first[0]) srch_changed = 1'b1;
     if (trace_fd != 0) begin
-      $fdisplay(trace_fd, "%0d,pe,%0d,%0d,%0d", word_cycle, (sel == 0) ? 2 : (sel == 1) ? 1 : 3,
-                (sel == 0) ? trim180 : (sel == 1) ? trim90 : trim270, decision);
+      $fdisplay(trace_fd, "%0d,pe,%0d,%0d,%0d", word_cycle,
+                (pat_now == 4'b0011 || pat_now == 4'b1100) ? 2 : (pat_now == 4'b0110 || pat_now == 4'b1001) ? 3 : 1,
+                (pat_now == 4'b0011 || pat_now == 4'b1100) ? trim180 : (pat_now == 4'b0110 || pat_now == 4'b1001) ? trim270 : trim90,
+                decision);
     end
   end
 
@@ -345,12 +439,12 @@ module tb;
 
   // ---- the reset test ----
   function automatic integer unknown_bits;
-    logic [82:0] outs;
+    logic [80:0] outs;
     integer n;
-    outs = {clk_word, reg_rdata, d, term_code, boost_code, trim0, trim90, trim180, trim270, sel,
+    outs = {clk_word, reg_rdata, d, term_code, boost_code, trim0, trim90, trim180, trim270,
             pe_strobe, cal_strobe, rep_en, idle};
     n = 0;
-    for (integer k = 0; k < 83; k++) begin
+    for (integer k = 0; k < 81; k++) begin
       if (outs[k] !== 1'b0 && outs[k] !== 1'b1) n = n + 1;
     end
     return n;
@@ -358,7 +452,7 @@ module tb;
 
   task automatic check_reset_values(input [8*48-1:0] name);
     check(name, term_code === 5'd16 && trim0 === 5'd16 && trim90 === 5'd16 && trim180 === 5'd16 &&
-          trim270 === 5'd16 && boost_code === 3'd0 && sel === 2'd0 && pe_strobe === 1'b0 &&
+          trim270 === 5'd16 && boost_code === 3'd0 && pe_strobe === 1'b0 &&
           cal_strobe === 1'b0 && rep_en === 1'b0 && idle === 1'b1 && d === 16'h0 &&
           reg_rdata === 32'h0,
           "codes 16, trims 16, boost 0, strobes 0, replica off, idle 1, d 0");
@@ -397,6 +491,7 @@ module tb;
   // ---- training ----
   logic [31:0] status, rd;
   integer polls;
+  integer pe_strobes_train = 0;   // pe strobes before this training's start
 
   // What software does with BOOST in the next training, and what it must end with: the case's
   // BOOST_WRITE, BOOST_CODE and EXP_FLAGS, changed between trainings by the retrain case.
@@ -411,9 +506,15 @@ module tb;
   logic [31:0] boost_rd;
 
   task automatic start_training(input logic write_boost_first);
-    reg_write(ASettle, {12'd0, 4'd2, PD_SETTLE_CYCLES[7:0], 8'd16});  // rounds 2, pd, rep as reset
+    reg_write(ASettle, {12'd0, TRIM_ROUNDS[3:0], PD_SETTLE_CYCLES[7:0], 8'd16});  // rep as reset
+    reg_write(ATimeout, {BOOST_LIMIT[15:0], TRIM_LIMIT[7:0], TERM_LIMIT[7:0]});
     if (TERM_OVERRIDE >= 0) reg_write(ATerm, {24'd0, 1'b1, 2'd0, TERM_OVERRIDE[4:0]});
     if (TRIM0_OVERRIDE >= 0) reg_write(ATrim0, {24'd0, 1'b1, 2'd0, TRIM0_OVERRIDE[4:0]});
+    if (TRIM90_OVERRIDE >= 0) reg_write(ATrim90, {24'd0, 1'b1, 2'd0, TRIM90_OVERRIDE[4:0]});
+    if (TRIM180_OVERRIDE >= 0) reg_write(ATrim180, {24'd0, 1'b1, 2'd0, TRIM180_OVERRIDE[4:0]});
+    if (TRIM270_OVERRIDE >= 0) reg_write(ATrim270, {24'd0, 1'b1, 2'd0, TRIM270_OVERRIDE[4:0]});
+    clear_searches();
+    pe_strobes_train = pe_strobes;
     if (write_boost_first) reg_write(ABoost, {25'd0, 1'b1, 3'd0, boost_code_now[2:0]});
     word_cycle = 0;
     reg_write(ACtrl, 32'h0000_0001);  // start, out of idle (a start with idle 1 is refused), mode data
@@ -459,10 +560,14 @@ module tb;
   task automatic train_and_check(input [8*24-1:0] tag);
     logic ended;
     logic [4:0] flags;
-    logic [31:0] term_r, boost_r, t0_r, t90_r, t180_r, t270_r, cycles_r;
-    integer want;
+    logic [31:0] term_r, boost_r, t0_r, t90_r, t180_r, t270_r, cycles_r, train_r, turn0_r, turn1_r;
+    integer want, n_pe, n_trim_flags;
+    logic turns_ok;
     start_training(boost_write_now == 0);
     wait_done(ended);
+    close_trim_search();
+    close_cal_search();
+    n_pe = pe_strobes - pe_strobes_train;
     check("training_ends", ended, "STATUS.busy falls within the poll limit");
     reg_read(AStatus, status);
     reg_read(ATerm, term_r);
@@ -472,7 +577,11 @@ module tb;
     reg_read(ATrim180, t180_r);
     reg_read(ATrim270, t270_r);
     reg_read(ACycles, cycles_r);
+    reg_read(ATrain, train_r);
+    reg_read(ATurn0, turn0_r);
+    reg_read(ATurn1, turn1_r);
     flags = status[6:2];
+    n_trim_flags = flags[1] + flags[2] + flags[3];
     check("done", status[1] === 1'b1 && status[0] === 1'b0, "STATUS done 1, busy 0");
     if (CHECK_CODES != 0) begin
       check("flags", flags === exp_flags_now[4:0], "time-out flags {boost,t270,t180,t90,term} as expected");
@@ -484,20 +593,30 @@ module tb;
     check("no_strobe_replica_off", cal_strobes_off == 0, "no cal strobe while the replica is off");
     check("cal_strobes_settled", cal_strobes_unsettled == 0, "every cal strobe after the replica settled");
     check("pe_strobes_settled", pe_strobes_unsettled == 0, "every pe strobe after the detector settled");
-    check("pe_strobes_sel3_modelled", PD_SEL3_MEASURED != 0 || pe_strobes_sel3 == 0,
-          "no pe strobe on select 3 where the detector model has none");
+    check("pe_strobes_on_patterns", pe_strobes_no_pattern == 0,
+          "every pe strobe with one 4-UI pattern on d_o");
+    check("pattern_off_after", train_r[4] === 1'b0 && train_r[3:0] === 4'd0,
+          "the trim step's pattern released after the training (TRAIN.pattern_en 0)");
+    check("timeouts_at_their_limit", trim_timeouts_off == 0 && term_timeouts_off == 0,
+          "every search that timed out held exactly its limit's count of decisions");
+    check("timeouts_one_a_flag", trim_timeouts == n_trim_flags && term_timeouts == flags[0],
+          "one timed-out search for each trim's flag, and the term's");
     check("comparators_synchronised", sync_mismatches == 0 && sync_edges > 0,
           "the sequencer sees cal and pe through two word-clock flops");
     if (CHECK_CODES != 0) begin
       if (exp_flags_now[0]) check("term_code", term_code === 5'd16, "time-out leaves mid-code 16");
       else check("term_code", term_code === EXP_TERM[4:0], "the code the replica table and the offset predict");
-      check("trim0_reference", trim0 === 5'd16, "phase 0 is the reference at mid-code");
-      if (exp_flags_now[1]) check("trim90", trim90 === 5'd16, "time-out leaves mid-code 16");
-      else check("trim90", near(trim90, EXP_TRIM90, CODE_TOL), "within one code of the model's best");
-      if (exp_flags_now[2]) check("trim180", trim180 === 5'd16, "time-out leaves mid-code 16");
-      else check("trim180", near(trim180, EXP_TRIM180, CODE_TOL), "within one code of the model's best");
-      if (exp_flags_now[3]) check("trim270", trim270 === 5'd16, "time-out leaves mid-code 16");
-      else check("trim270", near(trim270, EXP_TRIM270, CODE_TOL), "within one code of the model's best");
+      check("trim0_reference", trim0 === ((TRIM0_OVERRIDE >= 0) ? TRIM0_OVERRIDE[4:0] : 5'd16),
+            "phase 0 is the reference at mid-code (or its override)");
+      check("trim90", trim90 === EXP_TRIM90[4:0], "the sequencer's rule on the model (the emulation)");
+      check("trim180", trim180 === EXP_TRIM180[4:0], "the sequencer's rule on the model (the emulation)");
+      check("trim270", trim270 === EXP_TRIM270[4:0], "the sequencer's rule on the model (the emulation)");
+      check("pe_strobes", n_pe == EXP_PE_STROBES, "the decisions the emulation's walk takes");
+      turns_ok = (train_r[12:10] === EXP_TURNED[2:0]);
+      if (EXP_TURNED[0]) turns_ok = turns_ok && turn0_r[4:0] === EXP_TURN0[4:0] && turn0_r[12:8] === EXP_TURN1[4:0];
+      if (EXP_TURNED[1]) turns_ok = turns_ok && turn0_r[20:16] === EXP_TURN2[4:0] && turn0_r[28:24] === EXP_TURN3[4:0];
+      if (EXP_TURNED[2]) turns_ok = turns_ok && turn1_r[4:0] === EXP_TURN4[4:0] && turn1_r[12:8] === EXP_TURN5[4:0];
+      check("turn_codes", turns_ok, "TRAIN.turned and the TURN registers as the emulation's walk");
       want = exp_flags_now[4] ? 0 : boost_code_now;
       check("boost_code", boost_code === want[2:0], "the model's code, or 0 on its time-out");
     end
@@ -522,7 +641,18 @@ module tb;
       $display("FIGURE cycles %0d", cycles_r);
       $display("FIGURE cal_strobes %0d", cal_strobes);
       $display("FIGURE pe_strobes %0d", pe_strobes);
-      $display("FIGURE pe_strobes_sel3 %0d", pe_strobes_sel3);
+      $display("FIGURE pe_strobes_training %0d", n_pe);
+      $display("FIGURE turn_v0_pattern %0d", turn0_r[4:0]);
+      $display("FIGURE turn_v0_inverse %0d", turn0_r[12:8]);
+      $display("FIGURE turn_v1_pattern %0d", turn0_r[20:16]);
+      $display("FIGURE turn_v1_inverse %0d", turn0_r[28:24]);
+      $display("FIGURE turn_v2_pattern %0d", turn1_r[4:0]);
+      $display("FIGURE turn_v2_inverse %0d", turn1_r[12:8]);
+      $display("FIGURE turned %0d", train_r[12:10]);
+      $display("FIGURE trim_timeout_searches %0d", trim_timeouts);
+      $display("FIGURE trim_timeout_decisions_min %0d", (trim_timeouts > 0) ? trim_timeout_min : 0);
+      $display("FIGURE trim_timeout_decisions_max %0d", (trim_timeouts > 0) ? trim_timeout_max : 0);
+      $display("FIGURE term_timeout_decisions %0d", (term_timeouts > 0) ? term_timeout_decisions : 0);
       $display("FIGURE sync_mismatches %0d", sync_mismatches);
       $display("FIGURE ui_spread_ps %0.4f", ui_spread_ps());
     end
@@ -836,6 +966,24 @@ module tb;
         wait_word_cycles(3);
         check("override_released", term_code === 5'd16 && trim90 === 5'd16 && boost_code === 3'd6,
               "sequencer codes back; the boost the skipped step applied stays");
+      end
+
+      KindDetector: begin
+        // the tb's reading of the pattern on d_o, from the loopback pattern register at the reset
+        // trims: the pattern it takes (-1: none), its high time and the settled reading
+        reg_write(APattern, PATTERN);
+        reg_write(ACtrl, 32'h0000_0030);
+        wait_word_cycles($rtoi(30.0 * PD_TAU_NS / 1.28) + 40);
+        @(posedge ckw);
+        #2;
+        $display("FIGURE read_pattern %0d", pat_ok ? pat_now : -1);
+        if (pat_ok) begin
+          $display("FIGURE read_high_ps %0.6f", high_ps_now);
+          $display("FIGURE read_target_uv %0.3f", pd_target * 1.0e6);
+          $display("FIGURE read_node_uv %0.3f", pd_node * 1.0e6);
+        end
+        check("detector_reads_d", (^d) !== 1'bx && (!pat_ok || absr(pd_node - pd_target) < 1.0e-6),
+              "d_o known; with a pattern, the node settled on its reading");
       end
 
       default: begin
