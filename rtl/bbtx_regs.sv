@@ -57,8 +57,10 @@
 //                 [12:10] turned R   0   bit v: both turn codes of visit v found in the last
 //                                        training (cleared by start)
 //   0x34 TURN0    [4:0] v0_pat   R   0   turn codes (bbtx_seq: the lowest code read "late"), the
-//                 [12:8] v0_inv  R   0     last search of each: V0 on 1100 and on 0011 (trim180),
-//                 [20:16] v1_pat R   0     V1 on 0110 and on 1001 (trim270)
+//                                        last of each search in the last training (0 until that
+//                                        search turns; cleared by start): V0 on 1100 and on 0011,
+//                 [12:8] v0_inv  R   0     trim180's codes; V1 on 0110 and on 1001, trim270's;
+//                 [20:16] v1_pat R   0
 //                 [28:24] v1_inv R   0
 //   0x38 TURN1    [4:0] v2_pat   R   0   V2 on 1010 and on 0101 (trim90's codes)
 //                 [12:8] v2_inv  R   0

@@ -56,8 +56,8 @@
 //      for a new code.
 //   Then done. A step whose codes are all overridden in their registers is skipped (no strobe).
 //
-// The turn codes of each visit's last two searches and the pattern in progress are read in the
-// TRAIN, TURN0 and TURN1 registers (bbtx_regs).
+// The turn codes of each visit's last two searches (0 until a search of this training turns) and
+// the pattern in progress are read in the TRAIN, TURN0 and TURN1 registers (bbtx_regs).
 //
 // All counts are word cycles (1.28 ns) or comparator decisions.
 
@@ -280,6 +280,7 @@ module bbtx_seq (
           term_d     = TermMidCode;
           trim_d     = {4{TrimMidCode}};
           turned_d   = 3'b000;
+          turn_d     = '0;
           first_d    = 1'b1;
           up_d       = 1'b0;
           tries_d    = 8'd0;

@@ -177,12 +177,14 @@ def _clamp(x: int) -> int:
 @dataclass
 class Walk:
     """The emulation's result: the trims on the pins (phases 0, 90, 180, 270), the trims whose visit
-    timed out (phase index k), the last turn codes of each visit (visit -> (pattern's, inverse's)),
-    and each search's (pattern, decisions, timed out)."""
+    timed out (phase index k), the TURN registers' image (index 2v: visit v's pattern, 2v + 1 its
+    inverse: the last turn code each search found, None before one), the visits that turned both
+    times (TRAIN.turned), and each search's (pattern, decisions, timed out)."""
 
     trims: tuple[int, int, int, int]
     timed_out: set = field(default_factory=set)
-    turns: dict = field(default_factory=dict)
+    turns: list = field(default_factory=lambda: [None] * 6)
+    turned: set = field(default_factory=set)
     searches: list = field(default_factory=list)
 
     @property
@@ -256,6 +258,7 @@ def emulate_trims(pe, trim_limit: int = TRIM_LIMIT, rounds: int = TRIM_ROUNDS, o
                 if turn is None:
                     break
                 turns.append(turn)
+                walk.turns[2 * v + inv] = turn
             if len(turns) < 2:
                 seq[lead] = MID_CODE
                 if pair:
@@ -266,7 +269,7 @@ def emulate_trims(pe, trim_limit: int = TRIM_LIMIT, rounds: int = TRIM_ROUNDS, o
                 if pair:
                     seq[3] = _clamp(seq[3] + mid - seq[lead])
                 seq[lead] = mid
-                walk.turns[v] = (turns[0], turns[1])
+                walk.turned.add(v)
     walk.trims = pins()
     return walk
 
@@ -477,11 +480,8 @@ def expect_trims(case: Case) -> Case:
     trim_bits = sum(1 << FLAG_BITS[f"trim{p}_timeout"] for p in (90, 180, 270))
     case.exp_flags = (case.exp_flags & ~trim_bits) | walk.flags
     case.exp_pe_strobes = walk.decisions
-    turns = [-1] * 6
-    for v, (a, b) in walk.turns.items():
-        turns[2 * v], turns[2 * v + 1] = a, b
-    case.exp_turns = tuple(turns)
-    case.exp_turned = sum(1 << v for v in walk.turns)
+    case.exp_turns = tuple(-1 if t is None else t for t in walk.turns)
+    case.exp_turned = sum(1 << v for v in walk.turned)
     return case
 
 
@@ -924,8 +924,8 @@ OUT_OF_RANGE_CASES = tuple(f"rref_{side}_{corner}" for corner in CORNERS for sid
 # The planted faults of the model's cases: a comparator offset of each sign (V, in place of the
 # measured one) and a pulse-width distortion (the falls late of the rises, ps). Their trims follow
 # the same rule (expect_trims); each visit's middle cancels them.
-PLANTED_CMP_OFFSET_V = 8e-3
-PLANTED_PWD_PS = 3.0
+PLANTED_CMP_OFFSET_V = 2e-3
+PLANTED_PWD_PS = 1.5
 # The stuck cases' limits: other than the reset values, so the register's field is what counts.
 STUCK_TERM_LIMIT = 37
 STUCK_TRIM_LIMIT = 29
@@ -956,7 +956,12 @@ def build_cases(models: dict[str, CornerModel]) -> list[Case]:
             if not hasattr(c, key):
                 raise TypeError(f"a case has no field {key!r}")
             setattr(c, key, value)
-        cases.append(expect_trims(c))
+        expect_trims(c)
+        trim_bits = c.exp_flags & ~((1 << FLAG_BITS["term_timeout"]) | (1 << FLAG_BITS["boost_timeout"]))
+        if c.pd_stuck < 0 and trim_bits:
+            raise BenchError(f"{name}: the sequencer's rule times out a trim on the {corner} model (flags "
+                             f"{c.exp_flags:05b}): a search finds no turn within 0..31 or the limit")
+        cases.append(c)
 
     for corner in CORNERS:
         write = BOOST_WHEN_ASKED if corner == "ss" else BOOST_BEFORE
@@ -972,10 +977,14 @@ def build_cases(models: dict[str, CornerModel]) -> list[Case]:
                  plant={"cmp_offset_v": sign * PLANTED_CMP_OFFSET_V})
     training("pwd_ss", "ss", ss, f"the ss model with a planted pulse-width distortion: falls {PLANTED_PWD_PS:g} ps "
              f"late of the rises", plant={"pwd_ps": PLANTED_PWD_PS})
-    training("ovr270_ss", "ss", ss, "trim270 overridden at 18: V1 skipped, V2 moves trim90 alone (ss model)",
-             trim_overrides={3: 18})
-    training("ovr90_ss", "ss", ss, "trim90 overridden at 14: V2 skipped, V1 sets trim270 against it (ss model)",
-             trim_overrides={1: 14})
+    # the overrides two codes off the codes the training finds on the model (V2 moving trim90 alone
+    # has to make up the override's error on trim270 too: it must stay within the trim range)
+    t90, _, t270 = expected_trims(models["ss"].corrector())
+    o270, o90 = _clamp(t270 + 2), _clamp(t90 - 2)
+    training("ovr270_ss", "ss", ss, f"trim270 overridden at {o270}: V1 skipped, V2 moves trim90 alone (ss model)",
+             trim_overrides={3: o270})
+    training("ovr90_ss", "ss", ss, f"trim90 overridden at {o90}: V2 skipped, V1 sets trim270 against it (ss model)",
+             trim_overrides={1: o90})
     for corner in CORNERS:
         rep = models[corner].replica
         for side in ("below", "above"):

@@ -612,10 +612,14 @@ module tb;
       check("trim180", trim180 === EXP_TRIM180[4:0], "the sequencer's rule on the model (the emulation)");
       check("trim270", trim270 === EXP_TRIM270[4:0], "the sequencer's rule on the model (the emulation)");
       check("pe_strobes", n_pe == EXP_PE_STROBES, "the decisions the emulation's walk takes");
+      // each TURN field: the emulation's last turn code of that search, or 0 where none turned
       turns_ok = (train_r[12:10] === EXP_TURNED[2:0]);
-      if (EXP_TURNED[0]) turns_ok = turns_ok && turn0_r[4:0] === EXP_TURN0[4:0] && turn0_r[12:8] === EXP_TURN1[4:0];
-      if (EXP_TURNED[1]) turns_ok = turns_ok && turn0_r[20:16] === EXP_TURN2[4:0] && turn0_r[28:24] === EXP_TURN3[4:0];
-      if (EXP_TURNED[2]) turns_ok = turns_ok && turn1_r[4:0] === EXP_TURN4[4:0] && turn1_r[12:8] === EXP_TURN5[4:0];
+      turns_ok = turns_ok && turn0_r[4:0] === ((EXP_TURN0 < 0) ? 5'd0 : EXP_TURN0[4:0]);
+      turns_ok = turns_ok && turn0_r[12:8] === ((EXP_TURN1 < 0) ? 5'd0 : EXP_TURN1[4:0]);
+      turns_ok = turns_ok && turn0_r[20:16] === ((EXP_TURN2 < 0) ? 5'd0 : EXP_TURN2[4:0]);
+      turns_ok = turns_ok && turn0_r[28:24] === ((EXP_TURN3 < 0) ? 5'd0 : EXP_TURN3[4:0]);
+      turns_ok = turns_ok && turn1_r[4:0] === ((EXP_TURN4 < 0) ? 5'd0 : EXP_TURN4[4:0]);
+      turns_ok = turns_ok && turn1_r[12:8] === ((EXP_TURN5 < 0) ? 5'd0 : EXP_TURN5[4:0]);
       check("turn_codes", turns_ok, "TRAIN.turned and the TURN registers as the emulation's walk");
       want = exp_flags_now[4] ? 0 : boost_code_now;
       check("boost_code", boost_code === want[2:0], "the model's code, or 0 on its time-out");
