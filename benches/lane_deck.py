@@ -16,8 +16,9 @@ Bench side (none of it is IP):
   after the wrapper's reset; the wrapper clocks the logic by them through its reset and pipeline and
   then hands its clock to ckw while ckw is low, so that ckw's first rise is the logic's tenth edge,
   on which it sends its first word (the RTL is untouched);
-- codes, delay trims and idle: static bench levels through 100 ohm; the phase detector's select
-  (s0, s1) and strobe (pe_strobe) held low through 100 ohm; the logic's input pin on pe is 2 fF;
+- codes, delay trims and idle: static bench levels through 100 ohm; the UI detector's strobe
+  (pe_strobe) held low through 100 ohm (the detector has no select: it reads the pads); the
+  logic's input pin on pe is 2 fF;
 - the reference current: 100 uA into iref;
 - the bench reference resistor: 50 ohm from the rref pin to ground (off chip, not scaled by
   res_scale); after calibration the logic holds cal_en and cal_strobe low (through 100 ohm), and
@@ -121,7 +122,7 @@ STOP_S = T_START_S + (ALIGN_BITS + COUNTED_BITS + 3) * UI_S
 LANE_TIMEOUT_S = 3 * 60 * 60
 # The cells the lane deck needs from signoff (leaf blocks); the composite levels are included.
 LANE_CELLS = ["ser16to4", "mux4", "predrv", "dcdrv", "booster", "term", "pad_esd", "clkbuf", "bias",
-              "rcal_rep", "cmp", "dcc_dly", "pd_xor"]
+              "rcal_rep", "cmp", "dcc_dly", "pd_sense"]
 
 
 class LaneDeckError(RuntimeError):
@@ -189,9 +190,7 @@ def _code_lines(setup: LaneSetup) -> list[str]:
         for k in range(5):
             lines.append(f"Rt{phase}_{k} {_level((trim >> k) & 1)} t{phase}_{k} {DATA_SOURCE_OHM:g}")
     lines.append(f"Ridle {_level(setup.idle)} idle {DATA_SOURCE_OHM:g}")
-    lines.append("* the phase detector: select and strobe held low by the logic, its pin on pe")
-    lines.append(f"Rs0 0 s0 {DATA_SOURCE_OHM:g}")
-    lines.append(f"Rs1 0 s1 {DATA_SOURCE_OHM:g}")
+    lines.append("* the UI detector at the pads: its strobe held low by the logic, its pin on pe")
     lines.append(f"Rpe_strobe 0 pe_strobe {DATA_SOURCE_OHM:g}")
     lines.append(f"Cpe pe 0 {LOGIC_PIN_F:.6g}")
     lines.append("Vhi vhi 0 {vdd}")
@@ -248,7 +247,7 @@ def lane_ports() -> list[str]:
     ports = [f"d{k}" for k in range(WORD_BITS)] + ["ckw", "c0", "c1", "c2", "c3", "c4", "b0", "b1", "b2", "idle"]
     ports += ["ckin0", "ckin90", "ckin180", "ckin270"]
     ports += [f"t{phase}_{k}" for phase in (0, 90, 180, 270) for k in range(5)]
-    ports += ["s0", "s1", "pe_strobe", "pe", "iref", "rref", "cal_en", "cal_strobe", "cal", "pad_p", "pad_n", "vdd", "0"]
+    ports += ["pe_strobe", "pe", "iref", "rref", "cal_en", "cal_strobe", "cal", "pad_p", "pad_n", "vdd", "0"]
     return ports
 
 

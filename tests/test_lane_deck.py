@@ -21,7 +21,7 @@ CONTRACT_PORTS = (
                                      "ckin0", "ckin90", "ckin180", "ckin270"]
     + [f"t0_{k}" for k in range(5)] + [f"t90_{k}" for k in range(5)]
     + [f"t180_{k}" for k in range(5)] + [f"t270_{k}" for k in range(5)]
-    + ["s0", "s1", "pe_strobe", "pe", "iref", "rref", "cal_en", "cal_strobe", "cal", "pad_p", "pad_n",
+    + ["pe_strobe", "pe", "iref", "rref", "cal_en", "cal_strobe", "cal", "pad_p", "pad_n",
        "vdd", "vss"]
 )
 
@@ -120,7 +120,7 @@ def test_source_impedances_and_loads():
     for name in ("ck0", "ck90", "ck180", "ck270"):
         r = element(text, f"R{name}")
         assert r[2] == f"ckin{name[2:]}" and r[3] == "100"
-    for pin in ("s0", "s1", "pe_strobe", "cal_en", "cal_strobe"):
+    for pin in ("pe_strobe", "cal_en", "cal_strobe"):
         assert element(text, f"R{pin}")[1:] == ["0", pin, "100"]
     assert si(element(text, "Cpe")[3]) == pytest.approx(2e-15) and element(text, "Cpe")[1:3] == ["pe", "0"]
     assert si(element(text, "Cckw")[3]) == pytest.approx(2e-15)
