@@ -1,6 +1,7 @@
 """Quick tests of the training logic and its bench: the RTL's PRBS register against bandboost.prbs,
 the Yosys read of the RTL, the bench's parser of the simulator's output, the models' arithmetic,
 and a few short Icarus runs (the full bench, with its block simulations, is signoff's)."""
+import dataclasses
 import math
 import re
 import shutil
@@ -12,13 +13,12 @@ import numpy as np
 import pytest
 
 from bandboost import prbs
+from bandboost.corrector import Corrector
 
 ROOT = Path(__file__).resolve().parent.parent
 
 from benches.logic import logic_bench as lb  # noqa: E402
 
-from benches.blocks import clock_path  # noqa: E402
-from benches.blocks import pd_bench  # noqa: E402
 
 
 # ---------------------------------------------------------------- PRBS: the RTL's register in Python
@@ -110,223 +110,155 @@ def test_parser_refuses_garbled_output(text):
         lb.parse_output(text)
 
 
-# ---------------------------------------------------------------- the models' arithmetic
+# ---------------------------------------------------------------- the model and the emulation
 
-def stand_in_delays(corner, seed, rise, fall):
-    """clock_path.PhaseDelays itself, of known numbers (a stand-in for a simulation)."""
-    return clock_path.PhaseDelays(corner, seed, tuple(map(tuple, rise)), tuple(map(tuple, fall)))
-
-
-def stand_in_detector(corner, seed, gain, v0, cmp, tau, vcm=0.33, rise_delay_ps=(), codes=()):
-    """pd_bench.Detector itself, of known numbers (a stand-in for a simulation)."""
-    return pd_bench.Detector(corner, seed, gain, v0, cmp, tau, vcm, rise_delay_ps=tuple(rise_delay_ps),
-                             codes=tuple(codes))
+def stand_in_delays(corner="tt", step=0.5, skew_ps=(0.0, 0.0, 0.0, 0.0)):
+    """A rise-delay table of known numbers: 20 ps + step * code (+ skew), and its measured codes."""
+    rise = [[20.0 + skew_ps[k] + step * c for c in range(32)] for k in range(4)]
+    return SimpleNamespace(corner=corner, seed=None, rise_ps=rise, measured_ps=[[rise[k][c] for c in (0, 16, 31)]
+                                                                            for k in range(4)])
 
 
-def stand_in(step=0.5, duty_ps=(0.0, 0.0, 0.0, 0.0), skew_ps=(0.0, 0.0, 0.0, 0.0), cmp=0.0, v0=0.0,
-             tau=2.0, corner="tt", seed=None):
-    """Delays 20 ps + step * code (+ skew), the fall duty_ps[k] later than the rise on phase k
-    (rise and fall about their mean); detector 8.75 mV/ps on selects 1, 2 and half on 0, 3."""
-    rise = [[20.0 + skew_ps[k] + step * c - duty_ps[k] / 2 for c in range(32)] for k in range(4)]
-    fall = [[20.0 + skew_ps[k] + step * c + duty_ps[k] / 2 for c in range(32)] for k in range(4)]
-    det = stand_in_detector(corner, seed, {0: 4.375e-3, 1: 8.75e-3, 2: 8.75e-3, 3: 4.375e-3},
-                          {s: v0 for s in range(4)}, cmp, tau)
-    return stand_in_delays(corner, seed, rise, fall), det
+def stand_in_detector(corner="tt", gain=0.55, offset=0.0, cmp=0.0, tau=2.0):
+    """pd_bench.Detector's fields (ui_common's API), of known numbers."""
+    return SimpleNamespace(corner=corner, seed=None, sense_gain=gain, sense_offset_v=offset, cmp_offset_v=cmp,
+                           tau_ns=tau, ripple_mv=0.1, cm_v=0.32)
 
 
-def model(quadrature_ps=4.0, **kw):
-    return lb.corrector_model(*stand_in(**kw), quadrature_ps, source="stand-in")
+def model(quadrature_ps=4.0, step=0.5, skew_ps=(0.0, 0.0, 0.0, 0.0), corner="tt", gain=0.55, offset=0.0, cmp=0.0,
+          tau=2.0, **kw):
+    """The bench's model on the stand-ins. With cmp 0 and no skew a reading can sit exactly on the
+    offset (a tie the emulation breaks by '>', the tb's settling node by the side it comes from):
+    the Icarus tests use untied models (untied())."""
+    return lb.corrector_model(stand_in_delays(corner, step, skew_ps), stand_in_detector(corner, gain, offset, cmp, tau),
+                              quadrature_ps, source="stand-in", **kw)
 
 
-def test_best_trims_known_answers():
-    assert lb.best_trims(model(0.0)) == (16, 16, 16)
-    # ck90 and ck270 4 ps late: 8 codes less on both; 4 ps early: 8 more
-    assert lb.best_trims(model(4.0)) == (8, 16, 8)
-    assert lb.best_trims(model(-4.0)) == (24, 16, 24)
-    # a comparator offset of 4.375 mV: 1 ps of sel 0 (e2 +0.5 ps, one code), then 0.5 ps of sel 1 and
-    # 2 (e1 and e3 +0.25 ps each, and +0.25 ps for e2's move): one code more on all three
-    assert lb.best_trims(model(4.0, cmp=4.375e-3)) == (9, 17, 9)
-    assert lb.best_trims(model(4.0, cmp=-4.375e-3)) == (7, 15, 7)
-    # the detector's own offset v0 of the same sign cancels the comparator's
-    assert lb.best_trims(model(4.0, cmp=4.375e-3, v0=4.375e-3)) == (8, 16, 8)
-    # a skew of phase 180 alone: only its own trim moves (2 ps at 0.5 ps a code)
-    assert lb.best_trims(model(0.0, skew_ps=(0.0, 0.0, 2.0, 0.0))) == (16, 12, 16)
+def untied(quadrature_ps=4.0, **kw):
+    """A model no reading of which ties with the comparator's offset: skews and an offset that are
+    no multiples of the steps."""
+    kw.setdefault("skew_ps", (0.0, 0.713, -1.137, 0.291))
+    kw.setdefault("cmp", 0.1234e-3)
+    return model(quadrature_ps, **kw)
 
 
-def test_best_trims_out_of_range_raises():
+def test_model_pad_edges_known_answer():
+    m = model(4.0, skew_ps=(0.0, 0.3, -0.2, 0.1), pwd_ps=1.5)
+    assert isinstance(m, Corrector) and m.ref_trims == (16, 16, 16, 16)
+    # boundary k rises at 40 k + the bench error + the delay at 16 + the fixed latency; falls 1.5 ps later
+    for k, err, skew in zip(range(4), (0.0, 4.0, 0.0, 4.0), (0.0, 0.3, -0.2, 0.1)):
+        assert m.pad_rise_ps[k] == pytest.approx(40 * k + err + 28.0 + skew + lb.PAD_LATENCY_PS)
+        assert m.pad_fall_ps[k] == pytest.approx(m.pad_rise_ps[k] + 1.5)
+    assert m.amp_v == lb.PAD_AMP_V and m.sense_gain == 0.55 and m.cmp_offset_v == 0.0
+    assert model(cmp_offset_v=-3e-3).cmp_offset_v == -3e-3      # a planted offset replaces the measured one
+    with pytest.raises(ValueError):                              # two corners
+        lb.corrector_model(stand_in_delays("ss"), stand_in_detector("tt"), 4.0)
+    with pytest.raises(ValueError):                              # not the detector's figures
+        lb.corrector_model(stand_in_delays(), SimpleNamespace(corner="tt", gain_v_per_ps={}), 4.0)
+
+
+def _thresholds(v0=(21, 14), v1=(16, 16), v2=(16, 16)):
+    """pe(pattern, trims) of hand-made thresholds: on each visit's pattern pe = 1 ("late") from
+    code a of its lead trim up; on its inverse pe = 0 ("late") from code b up."""
+    lead = {(1, 1, 0, 0): (2, v0[0], 0), (0, 0, 1, 1): (2, v0[1], 1), (0, 1, 1, 0): (3, v1[0], 0),
+            (1, 0, 0, 1): (3, v1[1], 1), (1, 0, 1, 0): (1, v2[0], 0), (0, 1, 0, 1): (1, v2[1], 1)}
+
+    def pe(pattern, trims):
+        k, at, inv = lead[tuple(pattern)]
+        late = trims[k] >= at
+        return int(late) if not inv else int(not late)
+    return pe
+
+
+def test_emulation_hand_worked_walk():
+    # V0: pattern 1100 late from 21: 16..20 up, late at 21 -> u 21 (6 decisions); its inverse from 21,
+    # late from 14: 21..14 down, 13 not late -> u 14 (9 decisions); (21 + 14) >> 1 = 17. V1 and V2 turn
+    # at 16 both ways (2 + 2 decisions each). Pass 2 from 17: V0 5 + 9, V1 and V2 2 + 2 each.
+    w = lb.emulate_trims(_thresholds())
+    assert w.trims == (16, 16, 17, 16) and not w.timed_out and w.flags == 0
+    assert [n for _, n, _ in w.searches] == [6, 9, 2, 2, 2, 2, 5, 9, 2, 2, 2, 2] and w.decisions == 45
+    assert w.turns == [21, 14, 16, 16, 16, 16] and w.turned == {0, 1, 2}
+    # the rounding rule both ways: an odd sum of turn codes floors, (21 + 14) >> 1 = 17, (14 + 21) too;
+    # an even sum, (20 + 14) >> 1 = 17, is the code above the half-code estimate 16.5
+    assert lb.emulate_trims(_thresholds(v0=(14, 21)), rounds=1).trims[2] == 17
+    assert lb.emulate_trims(_thresholds(v0=(20, 14)), rounds=1).trims[2] == 17
+    assert lb.emulate_trims(_thresholds(v0=(12, 13)), rounds=1).trims[2] == 12
+
+
+def test_emulation_v2_moves_the_pair_and_keeps_v1s_difference():
+    # V1 sets trim270 at 19 (turns 20, 19: (39) >> 1 = 19); V2's threshold is on trim90 (lead): turns 12 and
+    # 11 -> 11, so trim90 moves 16 -> 11 and trim270 with it by -5: 14
+    w = lb.emulate_trims(_thresholds(v1=(20, 19), v2=(12, 11)), rounds=1)
+    assert w.trims == (16, 11, 17, 14), w.trims
+    # trim270 overridden: V1 skipped and V2 moves trim90 alone; trim90 overridden: V2 skipped
+    w = lb.emulate_trims(_thresholds(v1=(20, 19), v2=(12, 11)), rounds=1, overrides={3: 22})
+    assert w.trims == (16, 11, 17, 22) and [p for p, _, _ in w.searches][2:] == [(1, 0, 1, 0), (0, 1, 0, 1)]
+    w = lb.emulate_trims(_thresholds(v1=(20, 19), v2=(12, 11)), rounds=1, overrides={1: 9})
+    assert w.trims == (16, 9, 17, 19) and len(w.searches) == 4
+
+
+def test_emulation_time_outs_at_both_rails():
+    # stuck at 1: each visit's first search walks down to 0 and times out after the limit, trims at 16
+    w = lb.emulate_trims(lambda p, t: 1, trim_limit=29)
+    assert w.trims == (16, 16, 16, 16) and w.timed_out == {1, 2, 3} and w.flags == 0b01110
+    assert [n for _, n, _ in w.searches] == [29, 29, 29] and all(to for _, _, to in w.searches)
+    # stuck at 0: up to 31; V2 moves trim90 alone (V1 timed out)
+    w = lb.emulate_trims(lambda p, t: 0, trim_limit=20)
+    assert w.trims == (16, 16, 16, 16) and w.flags == 0b01110 and w.decisions == 60
+    # V2 timed out in the pair: trim90 to 16, trim270 back to its start code moved by 16 - 16
+    pe = _thresholds(v1=(20, 19), v2=(40, 40))
+    w = lb.emulate_trims(pe, rounds=1)
+    assert w.trims == (16, 16, 17, 19) and w.timed_out == {1}
     with pytest.raises(ValueError):
-        lb.best_trims(model(12.0))   # 24 codes would be needed from 16
-    with pytest.raises(ValueError):
-        lb.best_trims(model(-9.0))
+        lb.emulate_trims(pe, overrides={4: 3})
 
 
-def test_model_refuses_bad_blocks():
-    delays, det = stand_in()
-    with pytest.raises(ValueError):   # not monotonic
-        bad = [list(r) for r in delays.rise_ps]
-        bad[2][10] = bad[2][9] - 1.0
-        bad_fall = [list(r) for r in delays.fall_ps]
-        bad_fall[2][10] = bad_fall[2][9] - 1.0
-        lb.corrector_model(stand_in_delays("tt", None, bad, bad_fall), det, 4.0)
-    with pytest.raises(ValueError):   # 31 codes
-        lb.corrector_model(stand_in_delays("tt", None, [r[:31] for r in delays.rise_ps], delays.fall_ps), det, 4.0)
-    with pytest.raises(ValueError):   # two corners
-        lb.corrector_model(delays, stand_in_detector("ss", None, det.gain_v_per_ps, det.v0_v, 0.0, 2.0), 4.0)
-    with pytest.raises(ValueError):   # a select of the sequencer's missing
-        lb.corrector_model(delays, stand_in_detector("tt", None, {0: 1e-3, 2: 1e-3, 3: 1e-3}, det.v0_v, 0.0, 2.0), 4.0)
-    with pytest.raises(ValueError):   # a negative gain
-        lb.corrector_model(delays, stand_in_detector("tt", None, {0: 1e-3, 1: -1e-3, 2: 1e-3, 3: 1e-3}, det.v0_v, 0.0, 2.0), 4.0)
-
-
-def test_ui_spread_known_answer_both_orders():
-    m = model(4.0)
-    assert m.widths_ps((16, 16, 16, 16)) == pytest.approx([44.0, 36.0, 44.0, 36.0])
-    assert lb.ui_spread_ps(m, (16, 16, 16, 16)) == pytest.approx(8.0)
-    assert lb.ui_spread_ps(m, (16, 8, 16, 8)) == pytest.approx(0.0)
-    m2 = model(-4.0)   # the widest and narrowest in the other order: 36, 44, 36, 44
-    assert m2.widths_ps((16, 16, 16, 16)) == pytest.approx([36.0, 44.0, 36.0, 44.0])
-    assert lb.ui_spread_ps(m2, (16, 16, 16, 16)) == pytest.approx(8.0)
-
-
-def test_detector_and_pad_widths():
-    m = model(4.0, cmp=1e-3, v0=-2e-3)
-    t = (16, 16, 16, 16)
-    assert m.detector_v(1, t) == pytest.approx(8.75e-3 * 8.0 - 2e-3)
-    assert m.detector_v(2, t) == pytest.approx(8.75e-3 * 8.0 - 2e-3)
-    assert m.detector_v(0, t) == pytest.approx(-2e-3)
-    assert m.detector_v(3, t) == pytest.approx(4.375e-3 * (80.0 - 80.0) - 2e-3)
-    # the pad's widths are the rise-to-rise widths, as the detector's
-    assert m.pad_widths_ps(t) == pytest.approx(m.widths_ps(t))
-
-
-def test_widths_from_rises_only():
-    # phase 270's rise 1 ps early and its fall 1 ps late (duty 2 ps): the rise table alone moves
-    # the edges: UI 2 ends 1 ps early (39), UI 3 starts 1 ps early (41)
-    d = model(0.0, duty_ps=(0.0, 0.0, 0.0, 2.0))
-    t = (16, 16, 16, 16)
-    assert d.widths_ps(t) == pytest.approx([40.0, 40.0, 39.0, 41.0])
-    assert d.pad_widths_ps(t) == pytest.approx([40.0, 40.0, 39.0, 41.0])
-    # a skew of phase 90's rise, the other way: UI 0 wider, UI 1 narrower
-    s = model(0.0, skew_ps=(0.0, 1.0, 0.0, 0.0))
-    assert s.widths_ps(t) == pytest.approx([41.0, 39.0, 40.0, 40.0])
-    # the tb's table is the rise table
-    assert d.delay_ps(3) == pytest.approx([20.0 + 0.5 * c - 1.0 for c in range(32)])
-
-
-def test_a_fall_table_that_differs_does_not_move_the_trims():
-    delays, det = stand_in()
-    base = lb.corrector_model(delays, det, 4.0)
-    falls = [[x + (3.7 if k == 0 else -2.0 if k == 2 else 0.9 * k) + 0.2 * c for c, x in enumerate(row)]
-             for k, row in enumerate(delays.fall_ps)]
-    other = lb.corrector_model(stand_in_delays("tt", None, delays.rise_ps, falls), det, 4.0)
-    assert lb.best_trims(other) == lb.best_trims(base) == (8, 16, 8)
-    assert other.widths_ps((16, 8, 16, 8)) == pytest.approx(base.widths_ps((16, 8, 16, 8)))
-    # a fall table that is not monotonic (or missing) is not read either
-    bad = [list(reversed(row)) for row in delays.fall_ps]
-    assert lb.best_trims(lb.corrector_model(stand_in_delays("tt", None, delays.rise_ps, bad), det, 4.0)) == (8, 16, 8)
-    # while the same change in the rise table moves them
-    moved = lb.corrector_model(stand_in_delays("tt", None, falls, delays.fall_ps), det, 4.0)
-    assert lb.best_trims(moved) != (8, 16, 8)
-
-
-def _seed_fields(rise, codes, seed=3, corner="tt"):
-    return dict(corner=corner, seed=seed, gain_v_per_ps={0: 4.375e-3, 1: 8.75e-3, 2: 8.75e-3, 3: 4.375e-3},
-                v0_v={s: 0.0 for s in range(4)}, cmp_offset_v=0.0, tau_ns=2.0, vcm_v=0.33,
-                rise_delay_ps=tuple(rise), codes=tuple(codes))
-
-
-def _seed_detector(rise, codes, seed=3, corner="tt"):
-    """A seed's short detector run: pd_bench.Detector with its rise delays and codes."""
-    return pd_bench.Detector(**_seed_fields(rise, codes, seed, corner))
-
-
-def test_seed_delays_known_answer():
-    nominal, _ = stand_in(step=0.5)             # 20 + 0.5 c on every phase
-    # the seed's run at codes 16, 12, 16, 20 read 28.0, 26.5, 27.2, 29.6: offsets 0, +0.5, -0.8, -0.4
-    det = _seed_detector((28.0, 26.5, 27.2, 29.6), (16, 12, 16, 20))
-    sd = lb.seed_delays(nominal, det)
-    assert sd.offset_ps == pytest.approx((0.0, 0.5, -0.8, -0.4))
-    assert sd.seed == 3 and sd.corner == "tt" and sd.codes == (16, 12, 16, 20)
-    assert sd.rise_ps[1][0] == pytest.approx(20.5) and sd.rise_ps[2][31] == pytest.approx(20 + 15.5 - 0.8)
-    assert sd.rise_ps[3][20] == pytest.approx(29.6)     # the measured point itself
-    m = lb.corrector_model(sd, det, 0.0)
-    # ck90 0.5 ps late: UI 0 wider by 0.5, UI 1 narrower; ck180 0.8 ps early; ck270 0.4 ps early
-    assert m.widths_ps((16, 16, 16, 16)) == pytest.approx([40.5, 38.7, 40.4, 40.4])
-    # the other order: phase 90 early, phase 270 late
-    det2 = _seed_detector((28.0, 25.5, 28.0, 30.4), (16, 12, 16, 20))
-    m2 = lb.corrector_model(lb.seed_delays(nominal, det2), det2, 0.0)
-    assert m2.widths_ps((16, 16, 16, 16)) == pytest.approx([39.5, 40.5, 40.4, 39.6])
-
-
-def test_seed_delays_refusals():
-    nominal, _ = stand_in()
-    good = ((28.0,) * 4, (16,) * 4)
-    with pytest.raises(ValueError):        # the nominal table of a seed
-        lb.seed_delays(stand_in_delays("tt", 2, nominal.rise_ps, nominal.fall_ps), _seed_detector(*good))
-    with pytest.raises(ValueError):        # the nominal detector, no seed
-        lb.seed_delays(nominal, _seed_detector(*good, seed=None))
-    with pytest.raises(ValueError):        # two corners
-        lb.seed_delays(nominal, _seed_detector(*good, corner="ss"))
-    for rise, codes in [((28.0,) * 3, (16,) * 4), ((28.0,) * 4, (16,) * 3), ((28.0, float("nan"), 28.0, 28.0), (16,) * 4),
-                        ((28.0,) * 4, (16, 32, 16, 16)), ((28.0,) * 4, (16, -1, 16, 16)),
-                        ((28.0, 28.0 + 160.0, 28.0, 28.0), (16,) * 4)]:   # a period off: another edge
-        # pd_bench.Detector refuses most of these itself; seed_delays refuses each again when
-        # handed the same fields without that check (as a record read back could give them)
-        if len(rise) == 4 and all(math.isfinite(x) for x in rise) and all(0 <= c < 32 for c in codes):
-            with pytest.raises(ValueError):
-                lb.seed_delays(nominal, _seed_detector(rise, codes))
-        else:
-            with pytest.raises(ValueError):
-                _seed_detector(rise, codes)
-        with pytest.raises(ValueError):
-            lb.seed_delays(nominal, SimpleNamespace(**_seed_fields(rise, codes)))
-    with pytest.raises(ValueError):        # a detector without the seed's rise delays
-        lb.seed_delays(nominal, stand_in_detector("tt", 3, {s: 1e-3 for s in range(4)}, {s: 0.0 for s in range(4)}, 0.0, 2.0))
-    with pytest.raises(ValueError):        # a seed's table with the nominal detector: one seed
-        lb.corrector_model(lb.seed_delays(nominal, _seed_detector(*good)), stand_in()[1], 4.0)
-
-
-def test_a_seed_needs_the_nominal_blocks(tmp_path):
-    with pytest.raises(ValueError):
-        lb.block_delays_and_detector(tmp_path, "tt", 3, nominal=None)
-
-
-def test_select_3_may_be_left_out():
-    # a seed's short detector run measures selects 0..2: the model trains on them, and select 3
-    # is written as unmeasured (the tb fails a strobe on it)
-    delays, _ = stand_in()
-    det = stand_in_detector("tt", None, {0: 4.375e-3, 1: 8.75e-3, 2: 8.75e-3}, {0: 0.0, 1: 0.0, 2: 0.0}, 0.0, 2.0)
-    m = lb.corrector_model(delays, det, 4.0)
-    assert lb.best_trims(m) == (8, 16, 8) and not m.sel3_measured
-    with pytest.raises(ValueError):
-        m.detector_v(3, (16, 16, 16, 16))
-    text = lb.params_text(lb.Case(name="x", kind="train", corrector=m))
-    assert "localparam integer PD_SEL3_MEASURED = 0;" in text
-    assert "localparam real PD_GAIN3_V_PER_PS = 0.000000000e+00;" in text
-    assert "localparam integer PD_SEL3_MEASURED = 1;" in lb.params_text(lb.Case(name="x", kind="train", corrector=model()))
+def test_expected_trims_known_answers():
+    # equal phases, 0.5 ps a code, ck90 and ck270 4 ps late: 1100 and 0110 balance at 16 (turns 17 and
+    # 16, (33) >> 1 = 16); 1010 reads 88 ps high at 16 and loses 1 ps a code of the pair: its turn 9, the
+    # inverse's 8 -> 8, the pair 4 ps early
+    assert lb.expected_trims(model(4.0)) == (8, 16, 8)
+    assert lb.expected_trims(model(-4.0)) == (24, 16, 24)
+    # the same rule on the model whatever the offsets and the pulse-width distortion the two patterns share
+    for kw in ({"cmp_offset_v": 2e-3}, {"cmp_offset_v": -2e-3}, {"pwd_ps": 1.5}, {"dc_v": 1e-3},
+               {"offset": 1e-3}):
+        assert lb.expected_trims(model(4.0, **kw)) == (8, 16, 8), kw
+    # a different fixed latency or swing moves no trim
+    m = model(4.0, skew_ps=(0.0, 0.7, -1.1, 0.3))
+    t = lb.expected_trims(m)
+    assert lb.expected_trims(dataclasses.replace(m, pad_rise_ps=tuple(x + 13 for x in m.pad_rise_ps),
+                                                 pad_fall_ps=tuple(x + 13 for x in m.pad_fall_ps))) == t
+    assert lb.expected_trims(dataclasses.replace(m, amp_v=0.2)) == t
+    # the model's spread at its trims is within a code step or so
+    assert lb.ui_spread_ps(m, (16, *t)) <= 1.0
+    with pytest.raises(ValueError):                 # a model out of the trim range times out
+        lb.expected_trims(model(16.0))
+    with pytest.raises(TypeError):
+        lb.expected_trims(SimpleNamespace(pe=lambda p, t: 0))
 
 
 def test_settle_cycles_from_tau():
-    assert lb.pd_settle_cycles(model(tau=2.0)) == math.ceil(9.5 * 2.0 / 1.28) + 1
+    assert lb.pd_settle_cycles(model(tau=2.0)) == math.ceil(20.0 * 2.0 / 1.28) + 1 + lb.PD_PIPE_CYCLES == 37
     assert lb.pd_settle_cycles(model(tau=0.1)) == 8
     with pytest.raises(ValueError):
-        lb.pd_settle_cycles(model(tau=40.0))
+        lb.pd_settle_cycles(model(tau=20.0))
 
 
 def test_params_carry_the_corrector_model():
-    m = model(4.0, cmp=1.5e-3, v0=-0.5e-3, tau=3.0)
-    text = lb.params_text(lb.Case(name="x", kind="train", corrector=m, term_override=12))
-    assert "localparam real ERR1_PS = 4.000000000e+00;" in text
-    assert "localparam real ERR2_PS = 0.000000000e+00;" in text
-    # the delay tables are the rise tables, 32 codes a phase
+    m = model(4.0, cmp=1.5e-3, offset=-0.5e-3, tau=3.0, pwd_ps=2.0)
+    case = lb.Case(name="x", kind="train", corrector=m, term_override=12, trim_overrides={3: 9}, trim_limit=29)
+    text = lb.params_text(case)
+    assert f"localparam real PAD_RISE1_PS = {44.0 + 28.0 + lb.PAD_LATENCY_PS:.9e};" in text
+    assert f"localparam real PAD_FALL1_PS = {46.0 + 28.0 + lb.PAD_LATENCY_PS:.9e};" in text
+    assert "localparam real DLY_REF2_PS = 2.800000000e+01;" in text
     assert "function automatic real dly3_ps" in text and "      31: return 3.550000000e+01;" in text
-    d = lb.params_text(lb.Case(name="x", kind="train", corrector=model(4.0, duty_ps=(0.0, 0.0, 0.0, 2.0))))
-    assert "      31: return 3.450000000e+01;" in d.split("function automatic real dly3_ps")[1].split("endfunction")[0]
-    assert "localparam real PD_GAIN1_V_PER_PS = 8.750000000e-03;" in text
-    assert "localparam real PD_V02_V = -5.000000000e-04;" in text
+    assert "localparam real SENSE_GAIN = 5.500000000e-01;" in text
+    assert "localparam real SENSE_OFFSET_V = -5.000000000e-04;" in text
     assert "localparam real PD_CMP_OFFSET_V = 1.500000000e-03;" in text
+    assert f"localparam real AMP_V = {lb.PAD_AMP_V:.9e};" in text
     assert f"localparam integer PD_SETTLE_CYCLES = {lb.pd_settle_cycles(m)};" in text
-    assert "localparam integer TERM_OVERRIDE = 12;" in text
+    assert "localparam integer TERM_OVERRIDE = 12;" in text and "localparam integer TRIM270_OVERRIDE = 9;" in text
+    assert "localparam integer TRIM90_OVERRIDE = -1;" in text and "localparam integer TRIM_LIMIT = 29;" in text
 
 
 def test_params_refuse_bad_tables():
@@ -336,6 +268,12 @@ def test_params_refuse_bad_tables():
         lb.params_text(lb.Case(name="x", kind="train", vrep_v=[float("nan")] * 32))
     with pytest.raises(ValueError):
         lb.params_text(lb.Case(name="x", kind="nokind"))
+    with pytest.raises(ValueError):
+        lb.params_text(lb.Case(name="x", kind="train", trim_limit=256))
+    with pytest.raises(ValueError):
+        lb.params_text(lb.Case(name="x", kind="train", trim_overrides={2: 32}))
+    with pytest.raises(TypeError):
+        lb.params_text(lb.Case(name="x", kind="train", corrector=SimpleNamespace()))
 
 
 # ---------------------------------------------------------------- short Icarus runs
@@ -362,6 +300,27 @@ def test_prbs7_in_icarus_and_a_planted_error_is_seen(tmp_path):
     assert "prbs7" in bad.failed() and bad.figures["bit_errors"] == 1
 
 
+@pytest.mark.parametrize("word, pattern", [(0x33333333, (1, 1, 0, 0)), (0x99999999, (1, 0, 0, 1)),
+                                           (0x55555555, (1, 0, 1, 0)), (0xAAAAAAAA, (0, 1, 0, 1)),
+                                           (0x9D2C5A01, None)])
+def test_the_tb_reads_the_pattern_on_d(tmp_path, word, pattern):
+    """The tb's reading of d_o: the loopback pattern register's word; bit 4m+k is UI k. Its high time
+    and settled reading against bandboost.corrector on a model whose boundaries are all different
+    (skews, a pulse-width distortion, offsets), at the reset trims."""
+    _require_icarus()
+    m = untied(4.0, pwd_ps=1.5, offset=0.4e-3, dc_v=-2e-3)
+    r = lb.simulate(lb.Case(name="d", kind="detector", corrector=m, pattern=word), tmp_path / "sim")
+    assert r.failed() == []
+    if pattern is None:
+        assert r.figures["read_pattern"] == -1 and "read_target_uv" not in r.figures
+        return
+    assert r.figures["read_pattern"] == sum(b << k for k, b in enumerate(pattern))
+    trims = (16, 16, 16, 16)
+    assert r.figures["read_high_ps"] == pytest.approx(m.high_ps(pattern, trims), abs=1e-5)
+    assert r.figures["read_target_uv"] == pytest.approx(m.detector_v(pattern, trims) * 1e6, abs=0.01)
+    assert r.figures["read_node_uv"] == pytest.approx(r.figures["read_target_uv"], abs=1.0)
+
+
 def _replica(cross: float, slope_v: float = 4e-3, vhalf: float = 0.3):
     """A made-up replica table whose vrep - vhalf = slope (code - cross)."""
     return SimpleNamespace(vrep_v=[vhalf + slope_v * (c - cross) for c in range(32)], vhalf_v=vhalf,
@@ -372,99 +331,54 @@ def test_train_known_answer_and_offset_sign(tmp_path):
     _require_icarus()
     # vrep - vhalf = 4 mV (code - 12.5): the lowest code deciding 1 is 13 with no offset;
     # an offset of +7 mV needs 4 mV (code - 12.5) > 7 mV: code 15; -7 mV: code 11.
-    r0 = lb.train(tmp_path / "a", "tt", _replica(12.5), 0.0, 5, model(4.0))
-    assert (r0.term_code, r0.boost_code, r0.trims[0]) == (13, 5, 16)
+    r0 = lb.train(tmp_path / "a", "tt", _replica(12.5), 0.0, 5, model(4.0, cmp=0.1234e-3))
+    assert (r0.term_code, r0.boost_code, r0.trims) == (13, 5, (16, 8, 16, 8))
     assert all(v == 0 for v in r0.flags.values()) and r0.cycles > 0
-    assert lb.train(tmp_path / "b", "tt", _replica(12.5), 7e-3, 5, model(4.0)).term_code == 15
-    assert lb.train(tmp_path / "c", "tt", _replica(12.5), -7e-3, 5, model(4.0)).term_code == 11
+    assert lb.train(tmp_path / "b", "tt", _replica(12.5), 7e-3, 5, untied(4.0)).term_code == 15
+    assert lb.train(tmp_path / "c", "tt", _replica(12.5), -7e-3, 5, untied(4.0)).term_code == 11
 
 
 def test_train_out_of_range_flags_and_safe_code(tmp_path):
     _require_icarus()
-    r = lb.train(tmp_path / "a", "tt", _replica(40.0), 0.0, 2, model(4.0))  # no code reaches the crossing
+    r = lb.train(tmp_path / "a", "tt", _replica(40.0), 0.0, 2, untied(4.0))  # no code reaches the crossing
     assert r.flags["term_timeout"] == 1 and r.term_code == 16 and r.boost_code == 2
 
 
-@pytest.mark.parametrize("quadrature, kw", [(4.0, {}), (-4.0, {"cmp": 3e-3, "v0": -1e-3})])
-def test_train_trims_on_the_model_both_signs(tmp_path, quadrature, kw):
+@pytest.mark.parametrize("quadrature, kw", [(4.0, {}), (-4.0, {"cmp": 1.5e-3, "offset": -0.5e-3}),
+                                            (4.0, {"pwd_ps": 1.234})])
+def test_train_trims_are_the_emulations(tmp_path, quadrature, kw):
     _require_icarus()
-    m = model(quadrature, **kw)
+    m = untied(quadrature, **kw)
     r = lb.train(tmp_path / "t", "tt", _replica(12.5), 0.0, 5, m)
-    best = lb.best_trims(m)
-    assert r.trims[0] == 16
-    assert all(abs(got - want) <= 1 for got, want in zip(r.trims[1:], best)), (r.trims, best)
+    assert r.trims == (16, *lb.expected_trims(m)), r.trims
     assert not any(r.flags.values())
-    # the trims found leave less than a code's worth of spread on the model
-    assert lb.ui_spread_ps(m, r.trims) <= 1.0
-    # and a corner that is not the model's is refused
-    with pytest.raises(ValueError):
+    with pytest.raises(ValueError):                  # a corner that is not the model's
         lb.train(tmp_path / "u", "ss", _replica(12.5), 0.0, 5, m)
+    with pytest.raises(TypeError):                   # not a bandboost.corrector.Corrector
+        lb.train(tmp_path / "v", "tt", _replica(12.5), 0.0, 5, SimpleNamespace(corner="tt"))
 
 
-@pytest.mark.parametrize("skew, want", [
-    # phase 90 and 270 0.35 ps late, phase 180 0.1 ps late, 0.5 ps a code: edge 2's difference
-    # 2 (R180 - R0) - 160 balances at code 15.8 and keeps the lowest code reading 1, 16; edges 1 and 3
-    # balance at 15.4, where the lowest code reading 1 would be 16 and the nearest is 15
-    ((0.0, 0.35, 0.1, 0.35), (15, 16, 15)),
-    # 0.35 ps early: balance at 16.8, the nearest code and the lowest reading 1 are both 17
-    ((0.0, -0.35, 0.1, -0.35), (17, 16, 17)),
-])
-def test_train_rounds_edges_1_and_3(tmp_path, skew, want):
+def test_a_reading_on_the_offset_is_refused(tmp_path):
+    """Equal phases and no offset: a reading sits exactly on the comparator's offset, where the node
+    decides by the side it comes from and the settled reading by '>': the bench says so (the
+    decision differs from the settled one) rather than pass a training the emulation does not
+    predict."""
     _require_icarus()
-    m = model(0.0, skew_ps=skew)
-    r = lb.train(tmp_path / "t", "tt", _replica(12.5), 0.0, 5, m)
-    assert r.trims == (16,) + want, r.trims
-    assert not any(r.flags.values())
+    with pytest.raises(lb.BenchError, match="pe_strobes_settled"):
+        lb.train(tmp_path / "t", "tt", _replica(12.5), 0.0, 5, model(4.0))
 
 
-def test_trim0_overridden_keeps_the_lowest_code_reading_1(tmp_path):
+def test_train_with_the_reference_overridden(tmp_path):
     _require_icarus()
-    # The skew of the first case above, with TRIM0 overridden at 16: the reference edge is not
-    # raised during the visits of edges 1 and 3, so each keeps the lowest code reading 1 (16), not
-    # the nearest (15). A sequencer that still raised it in its own count would keep 15.
-    m = model(0.0, skew_ps=(0.0, 0.35, 0.1, 0.35))
-    r = lb.train(tmp_path / "t", "tt", _replica(12.5), 0.0, 5, m, trim0_override=16)
-    assert r.trims == (16, 16, 16, 16), r.trims
-    assert not any(r.flags.values())
+    m = untied(0.0)
+    r = lb.train(tmp_path / "t", "tt", _replica(12.5), 0.0, 5, m, trim0_override=18)
+    assert r.trims == (18, *lb.emulate_trims(m.pe, overrides={0: 18}).trims[1:]), r.trims
     with pytest.raises(ValueError):
         lb.train(tmp_path / "u", "tt", _replica(12.5), 0.0, 5, m, trim0_override=32)
 
 
-# ---------------------------------------------------------------- the bench's own short block runs
-
-def test_routing_read_from_pd_xor():
-    r = lb.pd_routing((ROOT / "circuits" / "pd_xor.sp").read_text())
-    # pd_xor's header: sel 1 p y0a y0b z1a z1b, n y1a y1b z0a z0b; sel 0 p y0a y1a z2a z3a, n y2a y3a z0a z1a
-    assert sorted(r[1][0]) == ["r0", "r0", "rb1", "rb1"] and sorted(r[1][1]) == ["r1", "r1", "rb0", "rb0"]
-    assert sorted(r[0][0]) == ["r0", "r1", "rb2", "rb3"] and sorted(r[0][1]) == ["r2", "r3", "rb0", "rb1"]
-    assert sorted(r[2][0]) == ["r2", "r2", "rb3", "rb3"] and sorted(r[2][1]) == ["r3", "r3", "rb2", "rb2"]
-
-
-@pytest.mark.parametrize("garble", [
-    lambda t: t.replace("Ry0a r0 y0a", "Ry0a r0 w0a"),                          # a branch resistor lost
-    lambda t: t.replace("Rz3b rb3 z3b {80k*res_scale}", "Rz3b rb3 z3b {40k*res_scale}"),  # unequal branches
-    lambda t: t.replace("Nntpy0b y0b d1 s_p", "Nntpy0b y0b dx s_p"),            # a gate not a select line
-    lambda t: t.replace("Nntpy0b y0b d1 s_p", "Nntpy0b y0b vss s_p"),           # three branches on a side
-    lambda t: t.replace(".subckt pd_xor", ".subckt pd_xx"),                     # no pd_xor at all
-])
-def test_routing_refuses_a_garbled_netlist(garble):
-    with pytest.raises(ValueError):
-        lb.pd_routing(garble((ROOT / "circuits" / "pd_xor.sp").read_text()))
-
-
-def test_dc_level_known_answer_both_signs():
-    r = lb.pd_routing((ROOT / "circuits" / "pd_xor.sp").read_text())
-    means = {"r0": 0.20, "r1": 0.18, "r2": 0.19, "r3": 0.19, "rb0": 0.50, "rb1": 0.52, "rb2": 0.51, "rb3": 0.51}
-    # sel 1: (r0 + r0 + rb1 + rb1)/4 - (r1 + r1 + rb0 + rb0)/4 = (0.72 - 0.68) / 2 = 20 mV
-    assert lb.dc_level_v(means, r, 1) == pytest.approx(0.02)
-    assert lb.dc_level_v(means, r, 2) == pytest.approx(0.0)
-    swapped = dict(means, r0=0.18, r1=0.20, rb0=0.52, rb1=0.50)
-    assert lb.dc_level_v(swapped, r, 1) == pytest.approx(-0.02)
-    # sel 0: (r0 + r1 + rb2 + rb3) - (r2 + r3 + rb0 + rb1), over 4: (1.40 - 1.40) / 4
-    assert lb.dc_level_v(means, r, 0) == pytest.approx(0.0)
-
-
 def test_interpolated_table_known_answer():
+
     codes = (0, 16, 31)
     rows = [(30.0, 42.0, 54.0), (30.0, 38.0, 53.0), (20.0, 28.0, 35.5), (31.0, 47.0, 62.0)]
     tab = lb.interpolated_table(codes, rows)
@@ -521,45 +435,6 @@ def test_predicted_term_code_known_answer_and_sign():
         lb.predicted_term_code(bad, 0.0)
 
 
-def test_detector_from_alone_known_answer():
-    # gain 4 mV/ps at select 1, offset +0.5 mV: A at +3 ps reads 12.5 mV, B at -3 ps -11.5 mV
-    d = {("A", 0): 6e-12, ("B", 0): -6e-12, ("A", 1): 3e-12, ("B", 1): -3e-12, ("A", 2): 3e-12, ("B", 2): -3e-12}
-    vd = {("A", 0): 12e-3, ("B", 0): -12e-3, ("A", 1): 12.5e-3, ("B", 1): -11.5e-3, ("A", 2): 11.5e-3, ("B", 2): -12.5e-3}
-    figs = lb.AloneFigures(d, vd, {"A": 12.5e-3, "B": -11.5e-3}, 2.3e-9 * math.log(10), 0.35, 60e-6)
-    det = lb.detector_from_alone(figs, "tt", 0.1e-3)
-    assert det.gain_v_per_ps[0] == pytest.approx(2e-3) and det.gain_v_per_ps[1] == pytest.approx(4e-3)
-    assert det.v0_v[1] == pytest.approx(0.5e-3) and det.v0_v[2] == pytest.approx(-0.5e-3) and det.v0_v[0] == pytest.approx(0.0)
-    assert det.tau_ns == pytest.approx(2.3) and det.cmp_offset_v == pytest.approx(0.1e-3)
-    m = lb.corrector_model(*[stand_in()[0], det], 4.0)
-    assert not m.sel3_measured
-    with pytest.raises(ValueError):   # a gain that is not positive
-        flipped = {**vd, ("A", 1): -12.5e-3, ("B", 1): 11.5e-3}
-        lb.detector_from_alone(lb.AloneFigures(d, flipped, figs.out_v, figs.settle_s, 0.35, 60e-6), "tt", 0.0)
-
-
-def test_select_3_as_nan_is_accepted():
-    # a Detector carrying select 3 as NaN (not measured): the model trains on 0..2, the tb is told
-    delays, _ = stand_in()
-    nan = float("nan")
-    det = stand_in_detector("tt", None, {0: 4.375e-3, 1: 8.75e-3, 2: 8.75e-3, 3: nan}, {0: 0.0, 1: 0.0, 2: 0.0, 3: nan}, 0.0, 2.0)
-    m = lb.corrector_model(delays, det, 4.0)
-    assert not m.sel3_measured and lb.best_trims(m) == (8, 16, 8)
-    assert "localparam integer PD_SEL3_MEASURED = 0;" in lb.params_text(lb.Case(name="x", kind="train", corrector=m))
-    with pytest.raises(ValueError):   # NaN on a select the sequencer uses
-        lb.corrector_model(delays, stand_in_detector("tt", None, {0: nan, 1: 8.75e-3, 2: 8.75e-3},
-                                                     {0: 0.0, 1: 0.0, 2: 0.0}, 0.0, 2.0), 4.0)
-
-
-def test_pd_schedule_and_clocks():
-    w = lb.pd_windows()
-    assert [x[0] for x in w] == ["A", "B"] and w[0][1] == w[1][1] == lb.PD_HELD_SEL
-    assert all(abs(a / 160e-12 - round(a / 160e-12)) < 1e-9 for _, _, a, _ in w)   # on a period
-    assert lb.pd_state_at(w[0][2] + 1e-12) == "A" and lb.pd_state_at(w[1][2] + 1e-12) == "B"
-    text = lb.pd_deck(0.7)
-    assert "* @CLOCKS@\n" not in text and "* @SELECT@\n" not in text and "* @PRESET@\n" not in text
-    assert text.count("PWL(") == 6 and f"0 {lb.PD_TSTEP_MAX_S:.6g} uic" in text
-
-
 def test_cost_line_format():
     line = lb.cost_line()
     assert re.fullmatch(r"# cost: wall_s=\d+\.\d cpu_s=\d+\.\d", line), line
@@ -567,24 +442,22 @@ def test_cost_line_format():
 
 # ---------------------------------------------------------------- the new cases in Icarus, and their slips
 
-def _stand_in_cases(corrector):
+def _stand_in_cases(corrector=None):
+    corrector = corrector or untied(4.0, cmp=0.8123e-3)
     rep = _replica(12.5)
     base = dict(corner="tt", vrep_v=rep.vrep_v, vhalf_v=lb._halves(rep), cal_offset_v=0.0, corrector=corrector,
-                boost_code=4, exp_term=lb.predicted_term_code(rep, 0.0), zout_best=13,
-                exp_trims=lb.best_trims(corrector))
+                boost_code=4, exp_term=lb.predicted_term_code(rep, 0.0), zout_best=13)
     below = _replica(40.0)
-    return {"train": lb.Case(name="train_tt", kind="train", **base),
-            "idle": lb.Case(name="idle_tt", kind="idle", **base),
-            "timing": lb.Case(name="cmp_timing_tt", kind="train", cmp_timing=1, **base),
-            "below": lb.Case(name="rref_below_tt", kind="train", exp_flags=1,
-                             **dict(base, vrep_v=below.vrep_v, exp_term=16)),
-            "stuck": lb.Case(name="cal_stuck_tt", kind="train", cal_stuck=0, exp_flags=1, **dict(base, exp_term=16))}
-
-
-def _no_sel3_model():
-    delays, _ = stand_in()
-    det = stand_in_detector("tt", None, {0: 4.375e-3, 1: 8.75e-3, 2: 8.75e-3}, {0: 0.0, 1: 0.0, 2: 0.0}, 0.0, 2.0)
-    return lb.corrector_model(delays, det, 4.0)
+    cases = {"train": lb.Case(name="train_tt", kind="train", **base),
+             "idle": lb.Case(name="idle_tt", kind="idle", **base),
+             "timing": lb.Case(name="cmp_timing_tt", kind="train", cmp_timing=1, **base),
+             "below": lb.Case(name="rref_below_tt", kind="train", exp_flags=1,
+                              **dict(base, vrep_v=below.vrep_v, exp_term=16)),
+             "stuck": lb.Case(name="cal_stuck_tt", kind="train", cal_stuck=0, exp_flags=1, term_limit=37,
+                              **dict(base, exp_term=16)),
+             "stuck1": lb.Case(name="cal_stuck1_tt", kind="train", cal_stuck=1, exp_flags=1, **dict(base, exp_term=16)),
+             "pe_stuck": lb.Case(name="pe_stuck_tt", kind="train", pd_stuck=1, trim_limit=29, **base)}
+    return {k: lb.expect_trims(c) for k, c in cases.items()}
 
 
 def _slipped_rtl(tmp_path, monkeypatch, path, old, new):
@@ -598,50 +471,104 @@ def _slipped_rtl(tmp_path, monkeypatch, path, old, new):
 
 def test_new_cases_pass_and_count_in_icarus(tmp_path, capsys):
     _require_icarus()
-    c = _stand_in_cases(_no_sel3_model())
-    summary = lb.run_cases([c["train"], c["idle"], c["timing"], c["below"], c["stuck"]], tmp_path)
-    assert summary["failures"] == 0 and summary["cases"] == 5 and summary["unknown_after_reset"] == 0
-    # the reference below the range counts; the stuck comparator's time-out prints under its own name
-    assert summary["timeout_flagged"] == 1 and summary["timeout_cal_stuck_tt"] == 1
+    c = _stand_in_cases()
+    names = ["train", "idle", "timing", "below", "stuck", "stuck1", "pe_stuck"]
+    summary = lb.run_cases([c[n] for n in names], tmp_path)
+    assert summary["failures"] == 0 and summary["cases"] == 7 and summary["unknown_after_reset"] == 0
+    # every time-out case counts on its own, and all of them make timeout_flagged 1
+    assert summary["timeout_cases"] == summary["timeout_cases_ok"] == 4 and summary["timeout_flagged"] == 1
+    assert summary["timeout_cal_stuck_tt"] == summary["timeout_pe_stuck_tt"] == 1
     assert summary["term_off_zout_best_max"] == 0 and summary["term_within_one_of_zout_best"] == 1
     out = capsys.readouterr().out
     assert "case_idle_tt_idle_start_busy_polls = 0" in out and "case_cmp_timing_tt_sync_mismatches = 0" in out
+    # the timed-out searches held their limits: 29 a visit, 37 for the termination
+    assert "case_pe_stuck_tt_trim_timeout_searches = 3" in out and "case_pe_stuck_tt_trim_timeout_decisions_max = 29" in out
+    assert "case_cal_stuck_tt_term_timeout_decisions = 37" in out
 
 
-def test_term_one_code_slip_is_caught(tmp_path, monkeypatch):
+def test_timeout_flagged_is_0_with_one_broken_case(tmp_path, monkeypatch):
     _require_icarus()
-    _slipped_rtl(tmp_path, monkeypatch, "bbtx_seq.sv", "          term_d   = step_final;\n",
-                 "          term_d   = step_final - 5'd1;\n")
-    r = lb.simulate(_stand_in_cases(_no_sel3_model())["train"], tmp_path / "sim")
-    assert r.failed() == ["term_code"] and r.figures["term_code"] == 12
+    c = _stand_in_cases()
+    wrong = dataclasses.replace(c["below"], exp_flags=0)      # a case whose flag is not what it ends in
+    wrong.name = "rref_wrong_tt"
+    wrong.exp_flags = 1 << lb.FLAG_BITS["boost_timeout"]
+    summary = lb.run_cases([c["below"], c["stuck"], wrong], tmp_path)
+    assert summary["timeout_cases"] == 3 and summary["timeout_cases_ok"] == 2 and summary["timeout_flagged"] == 0
+    assert lb.run_cases([c["train"]], tmp_path / "none")["timeout_flagged"] == 0   # none ran: not passed
+
+
+# The slips: one edit of a scratch copy of the RTL each, and what the cases say. (name, file, old, new,
+# the cases run, the checks that must fail)
+SLIPS = {
+    "trim_one_code": ("bbtx_seq.sv", "            trim_d[edge_cur]        = mid_code;\n",
+                      "            trim_d[edge_cur]        = mid_code + 5'd1;\n", ["train"],
+                      {"trim180", "trim90", "trim270"}),
+    "trim_timeout_49": ("bbtx_seq.sv", "if (!step_found && ({1'b0, tries_q} + 9'd1 < {1'b0, trim_limit_i})) begin",
+                        "if (!step_found && ({1'b0, tries_q} < {1'b0, trim_limit_i})) begin", ["pe_stuck"],
+                        {"timeouts_at_their_limit", "pe_strobes"}),
+    "trim_timeout_255": ("bbtx_seq.sv", "if (!step_found && ({1'b0, tries_q} + 9'd1 < {1'b0, trim_limit_i})) begin",
+                         "if (!step_found && ({1'b0, tries_q} + 9'd1 < 9'd255)) begin", ["pe_stuck"],
+                         {"timeouts_at_their_limit", "pe_strobes"}),
+    "trim_timeout_not_at_rail_0": ("bbtx_seq.sv", "      StTrimDecide: begin\n        tries_d = tries_q + 8'd1;",
+                                   "      StTrimDecide: begin\n        tries_d = (rail_dn && !want_up) ? tries_q : tries_q + 8'd1;",
+                                   ["pe_stuck"], {"training_ends"}),
+    "term_one_code": ("bbtx_seq.sv", "          term_d   = step_final;\n", "          term_d   = step_final - 5'd1;\n",
+                      ["train"], {"term_code"}),
+    "trim_flag_lost": ("bbtx_seq.sv", "            to_trim_d[edge_cur - 2'd1] = 1'b1;\n", "",
+                       ["pe_stuck"], {"flags", "timeouts_one_a_flag"}),
+    "term_flag_lost": ("bbtx_seq.sv", "          to_term_d = 1'b1;\n", "", ["stuck"],
+                       {"flags", "timeouts_one_a_flag"}),
+}
+
+
+@pytest.mark.parametrize("slip", sorted(SLIPS))
+def test_the_slips_are_caught(tmp_path, monkeypatch, slip):
+    _require_icarus()
+    path, old, new, cases, must_fail = SLIPS[slip]
+    _slipped_rtl(tmp_path, monkeypatch, path, old, new)
+    c = _stand_in_cases()
+    failed = set()
+    for name in cases:
+        failed |= set(lb.simulate(c[name], tmp_path / name).failed())
+    assert must_fail <= failed, failed
 
 
 def test_start_in_idle_and_idle_under_training_are_caught(tmp_path, monkeypatch):
     _require_icarus()
     _slipped_rtl(tmp_path, monkeypatch, "bbtx_regs.sv", "        idle_q <= 1'b0;  // no idle under a training",
                  "        ;  // no idle under a training")
-    r = lb.simulate(_stand_in_cases(_no_sel3_model())["idle"], tmp_path / "a")
+    r = lb.simulate(_stand_in_cases()["idle"], tmp_path / "a")
     assert r.failed() == ["idle_not_under_training"]
     _slipped_rtl(tmp_path / "b", monkeypatch, "bbtx_regs.sv", "start_q <= wr_ctrl && reg_wdata_i[0] && !reg_wdata_i[1];",
                  "start_q <= wr_ctrl && reg_wdata_i[0];")
-    r = lb.simulate(_stand_in_cases(_no_sel3_model())["idle"], tmp_path / "b" / "sim")
+    r = lb.simulate(_stand_in_cases()["idle"], tmp_path / "b" / "sim")
     assert "idle_refuses_start" in r.failed()
 
 
 def test_comparator_past_its_synchroniser_is_caught(tmp_path, monkeypatch):
     _require_icarus()
     _slipped_rtl(tmp_path, monkeypatch, "bbtx_logic.sv", "    .cal_i         (cal_sync),", "    .cal_i         (cal_i),")
-    r = lb.simulate(_stand_in_cases(_no_sel3_model())["timing"], tmp_path / "sim")
+    r = lb.simulate(_stand_in_cases()["timing"], tmp_path / "sim")
     assert "comparators_synchronised" in r.failed() and r.figures["sync_mismatches"] > 0
 
 
-def test_a_strobe_on_select_3_unmeasured_is_caught(tmp_path, monkeypatch):
+def test_a_strobe_with_no_pattern_is_caught(tmp_path, monkeypatch):
     _require_icarus()
-    _slipped_rtl(tmp_path, monkeypatch, "bbtx_seq.sv",
-                 "            visit_d = nxt;\n            sel_d   = nxt;\n            state_d = StTrimSettle;\n          end else begin\n            state_d = StBoost;\n          end\n        end\n      end",
-                 "            visit_d = nxt;\n            sel_d   = (nxt == 2'd2) ? 2'd3 : nxt;\n            state_d = StTrimSettle;\n          end else begin\n            state_d = StBoost;\n          end\n        end\n      end")
-    r = lb.simulate(_stand_in_cases(_no_sel3_model())["train"], tmp_path / "sim")
-    assert "pe_strobes_sel3_modelled" in r.failed() and r.figures["pe_strobes_sel3"] > 0
+    # the word source's training input left out: the strobes see the data words, no 4-UI pattern
+    _slipped_rtl(tmp_path, monkeypatch, "bbtx_word_src.sv", "    if (!idle_i && train_en_i) begin",
+                 "    if (1'b0) begin")
+    r = lb.simulate(_stand_in_cases()["train"], tmp_path / "sim")
+    assert "pe_strobes_on_patterns" in r.failed()
+
+
+def test_a_pattern_in_the_wrong_uis_is_caught(tmp_path, monkeypatch):
+    _require_icarus()
+    # the pattern sent reversed in its group (bit k as UI 3 - k): 1100 becomes 0011 and the searches
+    # walk the other way
+    _slipped_rtl(tmp_path, monkeypatch, "bbtx_word_src.sv", "      word_d = {8{train_pat_i}};",
+                 "      word_d = {8{train_pat_i[0], train_pat_i[1], train_pat_i[2], train_pat_i[3]}};")
+    r = lb.simulate(_stand_in_cases()["train"], tmp_path / "sim")
+    assert {"trim180", "pe_strobes"} <= set(r.failed()), r.failed()
 
 
 def test_a_synchroniser_on_the_wrong_edge_is_caught_near_the_edges(tmp_path, monkeypatch):
@@ -650,7 +577,7 @@ def test_a_synchroniser_on_the_wrong_edge_is_caught_near_the_edges(tmp_path, mon
     # nothing differs at the sequencer; resolving within a ckw period of the sampling edges, it does
     _slipped_rtl(tmp_path, monkeypatch, "bbtx_sync.sv", "always_ff @(posedge clk_i or negedge rst_ni)",
                  "always_ff @(negedge clk_i or negedge rst_ni)")
-    c = _stand_in_cases(_no_sel3_model())
+    c = _stand_in_cases()
     assert lb.simulate(c["train"], tmp_path / "a").failed() == []
     assert lb.simulate(c["timing"], tmp_path / "b").failed() == ["comparators_synchronised"]
 
@@ -658,9 +585,7 @@ def test_a_synchroniser_on_the_wrong_edge_is_caught_near_the_edges(tmp_path, mon
 # ---------------------------------------------------------------- BOOST.valid over retrainings
 
 def _retrain_case():
-    import dataclasses
-
-    return dataclasses.replace(_stand_in_cases(_no_sel3_model())["train"], name="retrain_tt", kind="retrain")
+    return dataclasses.replace(_stand_in_cases()["train"], name="retrain_tt", kind="retrain")
 
 
 def test_retrain_case_passes_in_icarus(tmp_path):
@@ -713,7 +638,7 @@ def _corner_models():
 
     out = {}
     for corner in lb.CORNERS:
-        delays, det = stand_in(corner=corner)
+        delays, det = stand_in_delays(corner), stand_in_detector(corner, cmp=-0.6e-3)
         out[corner] = lb.CornerModel(corner, {c: 50.0 for c in range(32)}, 13, _replica(12.5), 0.0, delays, det,
                                      {"below": table(40.0, 25.0), "above": table(-5.0, 100.0)})
     return out
@@ -722,9 +647,15 @@ def _corner_models():
 def test_cases_at_every_corner():
     cases = lb.build_cases(_corner_models())
     names = [c.name for c in cases]
-    assert len(names) == len(set(names)) == 30
+    assert len(names) == len(set(names)) == 39
     for corner in lb.CORNERS:
-        for stem in ("train", "rref_below", "rref_above", "cal_stuck", "pe_stuck", "idle", "reset_mid"):
+        for stem in ("train", "train_{}_minus4", "rref_below", "rref_above", "cal_stuck", "pe_stuck", "idle",
+                     "reset_mid"):
+            stem = stem.format(corner) if "{}" in stem else stem
+            if stem.endswith("minus4"):
+                case = cases[names.index(stem)]
+                assert case.corner == corner and case.corrector.quadrature_ps == -4.0
+                continue
             case = cases[names.index(f"{stem}_{corner}")]
             # each on its own corner's model
             assert case.corner == corner and case.corrector.corner == corner, case.name
@@ -732,6 +663,21 @@ def test_cases_at_every_corner():
     below = cases[names.index("rref_below_ff")]
     assert below.exp_flags == 1 and below.vrep_v == _replica(40.0).vrep_v and below.exp_term == 16
     assert cases[names.index("pe_stuck_ss")].exp_flags == 0b01110
+    assert cases[names.index("pe_stuck_ss")].trim_limit == lb.STUCK_TRIM_LIMIT
+    assert cases[names.index("cal_stuck_ss")].term_limit == lb.STUCK_TERM_LIMIT
+    # every training's trims, decisions and turns are the emulation's on its own model
+    for case in cases:
+        if case.kind == "train":
+            walk = lb.emulate_trims(lb.model_pe(case.corrector, case.pd_stuck), case.trim_limit, case.rounds,
+                                    case.trim_overrides)
+            assert case.exp_trims == walk.trims[1:] and case.exp_pe_strobes == walk.decisions, case.name
+    # the planted faults: each sign of the comparator's offset, and the pulse-width distortion
+    pos, neg = cases[names.index("cmp_offset_pos_ss")], cases[names.index("cmp_offset_neg_ss")]
+    assert pos.corrector.cmp_offset_v == lb.PLANTED_CMP_OFFSET_V == -neg.corrector.cmp_offset_v
+    pwd = cases[names.index("pwd_ss")].corrector
+    assert pwd.pad_fall_ps[2] - pwd.pad_rise_ps[2] == pytest.approx(lb.PLANTED_PWD_PS)
+    assert cases[names.index("ovr270_ss")].trim_overrides.keys() == {3}
+    assert cases[names.index("ovr90_ss")].trim_overrides.keys() == {1}
     assert cases[names.index("retrain_tt")].kind == "retrain" and cases[names.index("retrain_tt")].boost_write == 0
 
 
@@ -755,9 +701,9 @@ def test_a_reference_inside_the_range_or_on_the_wrong_side_is_refused():
 
 def test_cases_side_by_side_keep_their_order_and_figures(tmp_path):
     _require_icarus()
-    c = _stand_in_cases(_no_sel3_model())
+    c = _stand_in_cases()
     cases = [c["stuck"], c["train"], c["below"]]
-    together = list(lb.simulate_all(cases, tmp_path / "a", workers=3))
+    together = list(lb.simulate_all(cases, tmp_path / "a", workers=2))
     alone = list(lb.simulate_all(cases, tmp_path / "b", workers=1))
     assert [r.figures for r in together] == [r.figures for r in alone]
     assert [r.figures["flags"] for r in together] == [1, 0, 1]
@@ -765,4 +711,11 @@ def test_cases_side_by_side_keep_their_order_and_figures(tmp_path):
         list(lb.simulate_all([c["train"], c["train"]], tmp_path / "c"))
     bad = lb.Case(name="bad", kind="nokind")
     with pytest.raises(ValueError):                    # a case that fails stops the bench
-        list(lb.simulate_all([c["train"], bad, c["stuck"]], tmp_path / "d", workers=3))
+        list(lb.simulate_all([c["train"], bad, c["stuck"]], tmp_path / "d", workers=2))
+
+
+def test_a_model_that_times_out_a_trim_is_refused():
+    models = _corner_models()
+    models["ss"].delays = stand_in_delays("ss", step=0.1)     # 3.2 ps of range: 4 ps of error does not fit
+    with pytest.raises(lb.BenchError, match="times out a trim"):
+        lb.build_cases(models)

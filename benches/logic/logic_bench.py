@@ -147,15 +147,19 @@ def corrector_model(delays, detector, quadrature_ps: float, source: str = "", cm
                      tau_ns=float(detector.tau_ns), source=source)
 
 
+FILLER_CMP_OFFSET_V = 0.37e-3   # not a multiple of the filler's 0.52 mV a code: no reading ties
+
+
 def filler_corrector() -> Corrector:
     """A corrector for the cases whose trims are not read (the word-stream and register cases, and
     the lane's blocks stage): equal phases, 0.5 ps a code, the bench's pads, a sense gain of 0.55
-    and no offset. Its numbers are no figure of the design and are never printed."""
+    and a comparator offset of FILLER_CMP_OFFSET_V (so that no reading sits exactly on it). Its
+    numbers are no figure of the design and are never printed."""
     row = tuple(10.0 + 0.5 * c for c in range(32))
     rise = tuple(40.0 * k + row[MID_CODE] + PAD_LATENCY_PS for k in range(4))
     return Corrector(corner="none", seed=None, quadrature_ps=0.0, delay_ps=(row,) * 4, ref_trims=PAD_REF_TRIMS,
                      pad_rise_ps=rise, pad_fall_ps=rise, amp_v=PAD_AMP_V, dc_v=0.0, sense_gain=0.55,
-                     sense_offset_v=0.0, cmp_offset_v=0.0, tau_ns=2.0, source="filler")
+                     sense_offset_v=0.0, cmp_offset_v=FILLER_CMP_OFFSET_V, tau_ns=2.0, source="filler")
 
 
 # ---------------------------------------------------------------- the sequencer's rule (emulation)
@@ -299,12 +303,16 @@ def ui_spread_ps(model: Corrector, trims: tuple[int, int, int, int]) -> float:
     return model.spread_ps(trims)
 
 
-# Settling of the detector before a strobe: the bench's settled check allows 0.2 mV; the largest
-# step the detector takes is below its sense gain times the pads' full swing, 2 PAD_AMP_V (a pattern
-# change, or the first pattern after the words of the termination step), and ln(0.6 V / 0.2 mV) is
-# 8.0; 9.5 time constants leave a margin. The pattern reaches the pads PD_PIPE_CYCLES after the
-# sequencer changes it (word source, 32:16 stage, serialiser), which the count adds.
-PD_SETTLE_TAUS = 9.5
+# Settling of the detector before a strobe. The emulation decides on the settled reading, the tb on
+# the node that approaches it: the two agree only when what is left of a step is smaller than the
+# reading's distance from the comparator's offset (the tb's check pe_strobes_settled counts every
+# strobe where they differ). The largest step is below the sense gain times the pads' full swing,
+# 2 PAD_AMP_V (a pattern change, or the first pattern after the termination step's words), some
+# 0.2 V; 20 time constants leave 2e-9 of it, 0.4 nV, against a reading that moves by about 0.5 mV a
+# code (1.03 mV a ps of high time at a sense gain of 0.55). The pattern reaches the pads
+# PD_PIPE_CYCLES after the sequencer changes it (word source, 32:16 stage, serialiser), which the
+# count adds.
+PD_SETTLE_TAUS = 20.0
 PD_PIPE_CYCLES = 4
 WORD_CYCLE_NS = 1.28
 

@@ -222,6 +222,7 @@ module tb;
   logic [3:0] pat_now = 4'd0;    // the 4-UI pattern on d_o (bit k = UI k)
   logic       pat_ok = 1'b0;     // d_o is one 4-bit group repeated
   integer pe_strobes = 0, pe_strobes_unsettled = 0, pe_strobes_no_pattern = 0;
+  integer pe_strobes_undecided = 0;  // the node on the other side of the offset from the settled reading
 
   // Each boundary's crossing at the pad as a rise and as a fall at the present trims (ps). Plain
   // variables, not nested real functions: Icarus loses the value of an automatic real function
@@ -345,6 +346,7 @@ module tb;
       decision = 1'bx;
     end else begin
       if (absr(pd_node - pd_target) > 0.2e-3) pe_strobes_unsettled = pe_strobes_unsettled + 1;
+      if ((pd_node > PD_CMP_OFFSET_V) != (pd_target > PD_CMP_OFFSET_V)) pe_strobes_undecided = pe_strobes_undecided + 1;
       if (PD_STUCK >= 0) decision = PD_STUCK[0];
       else decision = (pd_node > PD_CMP_OFFSET_V);
     end
@@ -592,7 +594,8 @@ module tb;
     check("replica_off_after", rep_en === 1'b0, "the replica is power-gated after calibration");
     check("no_strobe_replica_off", cal_strobes_off == 0, "no cal strobe while the replica is off");
     check("cal_strobes_settled", cal_strobes_unsettled == 0, "every cal strobe after the replica settled");
-    check("pe_strobes_settled", pe_strobes_unsettled == 0, "every pe strobe after the detector settled");
+    check("pe_strobes_settled", pe_strobes_unsettled == 0 && pe_strobes_undecided == 0,
+          "every pe strobe after the detector settled, deciding as its settled reading does");
     check("pe_strobes_on_patterns", pe_strobes_no_pattern == 0,
           "every pe strobe with one 4-UI pattern on d_o");
     check("pattern_off_after", train_r[4] === 1'b0 && train_r[3:0] === 4'd0,
@@ -646,6 +649,7 @@ module tb;
       $display("FIGURE cal_strobes %0d", cal_strobes);
       $display("FIGURE pe_strobes %0d", pe_strobes);
       $display("FIGURE pe_strobes_training %0d", n_pe);
+      $display("FIGURE pe_strobes_undecided %0d", pe_strobes_undecided);
       $display("FIGURE turn_v0_pattern %0d", turn0_r[4:0]);
       $display("FIGURE turn_v0_inverse %0d", turn0_r[12:8]);
       $display("FIGURE turn_v1_pattern %0d", turn0_r[20:16]);
@@ -980,7 +984,8 @@ module tb;
         wait_word_cycles($rtoi(30.0 * PD_TAU_NS / 1.28) + 40);
         @(posedge ckw);
         #2;
-        $display("FIGURE read_pattern %0d", pat_ok ? pat_now : -1);
+        if (pat_ok) $display("FIGURE read_pattern %0d", pat_now);
+        else $display("FIGURE read_pattern -1");
         if (pat_ok) begin
           $display("FIGURE read_high_ps %0.6f", high_ps_now);
           $display("FIGURE read_target_uv %0.3f", pd_target * 1.0e6);
