@@ -4,17 +4,21 @@
 
 Each case is one Icarus simulation of benches/logic/tb.sv and the RTL, with a parameter file
 (case_params.svh) and, for the PRBS cases, the reference words (expected.hex) written into the
-case's run folder (build_cases lists them: training at each corner's model; the reference below and
-above the trim range, the two comparators stuck, electrical idle and a reset mid-training at each
-corner's model too; the boost code never written, the comparators' timing and BOOST.valid over
-retrainings at tt; the word streams and the registers). The bench prints, as `name = number`:
+case's run folder (build_cases lists them: training at each corner's model with +4 and -4 ps of
+quadrature error; at ss a planted comparator offset of each sign, a planted pulse-width distortion,
+and trim270 or trim90 overridden; the reference below and above the trim range, the two comparators
+stuck, electrical idle and a reset mid-training at each corner's model too; at tt the comparators
+stuck the other way, the boost code never written, the comparators' timing and BOOST.valid over
+retrainings; the word streams and the registers). The bench prints, as `name = number`:
   failures             failed checks over every case (the tb's CHECK lines that read FAIL)
   cases                cases run to their end
-  timeout_flagged      the cases of a reference outside the trim range (below and above it, at tt,
-                       ss and ff: OUT_OF_RANGE_CASES) that ended in the termination's time-out flag
-                       with the safe code and no failed check
-  timeout_<case>       1 for each other time-out case (a stuck comparator, the boost code never
-                       written) that ended in its flags, 0 if not: printed, not counted above
+  timeout_<case>       1 for each time-out case (every training whose expected flags hold one: the
+                       references outside the trim range, the stuck comparators, the boost code
+                       never written) that ended in exactly its flags with no failed check, else 0
+  timeout_cases, timeout_cases_ok  their count, and how many ended so
+  timeout_flagged      1 when every time-out case ended so (and one ran at least), else 0: the row
+                       logic_timeout's figure, whose least value is 1, so that one broken case
+                       fails the row
   unknown_after_reset  output bits X or Z while rst_ni is held low and after its release, every case
   term_off_zout_best_max  the largest |trained termination code - the termination's own best code
                        (term_bench.code_nearest)| over the cases that calibrate it, and
@@ -34,25 +38,29 @@ The models and where their numbers come from (each run recomputes them; nothing 
               (rcal_bench.cmp_offset_nominal, transistors). A training must end exactly on the code
               they predict (predicted_term_code: the lowest code whose vrep - vhalf exceeds the
               offset). The mismatch seeds' spread is the blocks stage's figure, not this bench's.
-  corrector   the duty-cycle corrector (dcc) and phase detector at tt, ss and ff with no mismatch,
+  corrector   bandboost.corrector.Corrector at tt, ss and ff with no mismatch (corrector_model),
               from the bench's own short runs (transistors, schematic), not the lane's full tables:
               each phase's RISE delay from its bench source to its spine at codes 0, 16 and 31 in
               the lane's clock path and loads (short_delays: one short clock_path run through its
-              ClockSetup, 1.46 ns), the model's table straight between them; and the detector's gain
-              and own offset at selects 0, 1, 2, its settling time constant and its comparator's
-              offset from pd_xor and cmp alone, fed by bench clocks through 100 ohm (detector_alone:
-              benches/logic/pd_alone.sp, 6.8 ns, and pd_bench.cmp_offset). Select 3 is not measured
-              (nan): a strobe on it fails. The bench's clocks carry +4 ps of quadrature error (ck90
-              and ck270 late; -4 ps in one case), as in the specification's UI-spread row. The
-              model's best trims balance the detector on the delay tables in the sequencer's order
-              (best_trims); a trained trim passes within one code of it. The training writes the
-              SETTLE register's detector field from the measured time constant (pd_settle_cycles).
-              This model is for the logic's loops; the trims' accuracy is judged at the pad by the
-              UI spread (the corrector bench).
+              ClockSetup, 1.46 ns), the model's table straight between them; and the UI detector's
+              figures, pd_bench.detector (pd_sense's gain, offset and time constant, phase_det's
+              comparator offset). The pads' edges are nominal: boundary k rises at 40 k ps + the
+              bench clocks' error + the delay at trim 16 + PAD_LATENCY_PS and falls at the same time
+              (no distortion unless a case plants one), the pads swing +-PAD_AMP_V. The bench's
+              clocks carry +4 ps of quadrature error (ck90 and ck270 late; -4 ps in one case a
+              corner), as in the specification's UI-spread row. The tb reads the training patterns
+              the RTL sends on d_o and gives pe from the model's reading with its first-order
+              settling; every training's trims, flags, decisions and turn codes must be exactly those
+              of the emulation of the sequencer's rule on the same model (emulate_trims,
+              expected_trims). The training writes the SETTLE register's detector field from the
+              time constant (pd_settle_cycles) and the TIMEOUT register's limits (the stuck cases
+              their own), and the tb checks that each timed-out search took exactly its limit's
+              decisions. This model is for the logic's loops; the trims' accuracy is judged at the
+              pad by the UI spread (the corrector bench).
 Its cost is the block runs: at each of the three corners term and rcal (with the two references
-outside the trim range), the short delay run and the detector alone, nine jobs in at most two
-processes (one ngspice each); then the cases, CASE_WORKERS Icarus runs at a time, a few CPU-s in
-all. The bench prints the block runs' wall time and its own as `logic:` lines.
+outside the trim range), the short delay run and the detector, nine jobs in at most two processes
+(one ngspice each); then the cases, CASE_WORKERS Icarus runs at a time, a few CPU-s in all. The
+bench prints the block runs' wall time and its own as `logic:` lines.
 Under `signoff run` this is a no_corners bench: the block simulations of every corner write their
 own corner header from the limits file (SIGNOFF_HEADER and SIGNOFF_NETLIST, which name one corner,
 are set aside while they run), and each case line says which corner's model it used.
