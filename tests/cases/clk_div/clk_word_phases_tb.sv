@@ -29,7 +29,6 @@ module clk_word_phases_tb;
   logic [15:0] d;
   logic [4:0]  term_code, trim0, trim90, trim180, trim270;
   logic [2:0]  boost_code;
-  logic [1:0]  sel;
   logic        pe_strobe, cal_strobe, rep_en, idle;
 
   bbtx_logic dut (
@@ -49,7 +48,6 @@ module clk_word_phases_tb;
     .trim90_o    (trim90),
     .trim180_o   (trim180),
     .trim270_o   (trim270),
-    .sel_o       (sel),
     .pe_strobe_o (pe_strobe),
     .pe_i        (1'b0),
     .cal_strobe_o(cal_strobe),
