@@ -719,3 +719,15 @@ def test_a_model_that_times_out_a_trim_is_refused():
     models["ss"].delays = stand_in_delays("ss", step=0.1)     # 3.2 ps of range: 4 ps of error does not fit
     with pytest.raises(lb.BenchError, match="times out a trim"):
         lb.build_cases(models)
+
+
+def test_pad_swing_known_answer_and_refusal():
+    # +0.20 V at 1 and -0.16 V at 0: half the swing 0.18 V, the offset +0.02 V; the other way round -0.02
+    lv = SimpleNamespace(p_one_v=0.70, n_one_v=0.50, p_zero_v=0.52, n_zero_v=0.68)
+    assert lb.pad_swing(lv) == pytest.approx((0.18, 0.02))
+    lv2 = SimpleNamespace(p_one_v=0.68, n_one_v=0.52, p_zero_v=0.50, n_zero_v=0.70)
+    assert lb.pad_swing(lv2) == pytest.approx((0.18, -0.02))
+    m = lb.corrector_model(stand_in_delays(), stand_in_detector(), 4.0, levels=lv)
+    assert (m.amp_v, m.dc_v) == pytest.approx((0.18, 0.02))
+    with pytest.raises(ValueError):                  # the pads do not follow the data
+        lb.pad_swing(SimpleNamespace(p_one_v=0.5, n_one_v=0.7, p_zero_v=0.52, n_zero_v=0.68))

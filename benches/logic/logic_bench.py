@@ -108,10 +108,11 @@ START_S = time.monotonic()  # the process's start, for its wall time
 # ---------------------------------------------------------------- the corrector's model
 
 QUADRATURE_ERROR_PS = 4.0   # the specification's UI-spread row: +-4 ps on the bench clocks
-# The bench model's pads (bandboost.corrector.Corrector): half the differential swing, the
-# specification's least DC swing (300 mVppd into 100 ohm) halved; no offset of the pads. The trims
-# depend on it only through the offsets' size in ps, which the middle of a pattern and its inverse
-# cancels (tests: expected_trims does not move with it).
+# The pads' half swing where no levels are given (the stand-ins, the filler): the specification's
+# least DC swing (300 mVppd into 100 ohm) halved, no offset. The bench's own models take the pads'
+# settled levels in the training state from pd_bench.pad_levels (transistors). The trims depend on
+# the swing only through the offsets' size in ps, which the middle of a pattern and its inverse
+# cancels (a test: expected_trims does not move with it).
 PAD_AMP_V = 0.15
 # One fixed latency from each phase's spine to the pads (mux4, pre-driver, driver), the same for
 # every boundary: it shifts the four boundaries alike and moves no trim (a test holds this).
@@ -126,16 +127,28 @@ def bench_error_ps(quadrature_ps: float) -> tuple[float, float, float, float]:
     return (0.0, q, 0.0, q)
 
 
+def pad_swing(levels) -> tuple[float, float]:
+    """(amp_v, dc_v) from the pads' settled levels in the training state (pd_bench.PadLevels): the
+    differential at data 1 is p_one - n_one, at data 0 p_zero - n_zero; amp_v is half their
+    difference (half the settled swing), dc_v their mean (the pads' imbalance)."""
+    one = float(levels.p_one_v) - float(levels.n_one_v)
+    zero = float(levels.p_zero_v) - float(levels.n_zero_v)
+    if not (one > 0 > zero):
+        raise ValueError(f"the pads' levels do not follow the data: {one:+.4g} V at 1, {zero:+.4g} V at 0")
+    return (one - zero) / 2.0, (one + zero) / 2.0
+
+
 def corrector_model(delays, detector, quadrature_ps: float, source: str = "", cmp_offset_v: float | None = None,
-                    pwd_ps: float = 0.0, dc_v: float = 0.0) -> Corrector:
+                    pwd_ps: float = 0.0, dc_v: float | None = None, levels=None) -> Corrector:
     """The bench's bandboost.corrector.Corrector from a rise-delay table (ShortDelays or
     clock_path.PhaseDelays: its rise_ps[phase][code]) and the detector's figures (pd_bench.Detector:
     sense_gain, sense_offset_v, cmp_offset_v, tau_ns) at one corner, and the bench clocks' quadrature
     error (ps). The pad edges are nominal: boundary k rises at
         40 k + bench_error_ps[k] + rise_ps[k][16] + PAD_LATENCY_PS        (ps, at trims 16)
     and falls at the same time plus pwd_ps (0: no pulse-width distortion; a case plants one). The
-    pads swing +-PAD_AMP_V about dc_v. cmp_offset_v replaces the detector's comparator offset (a
-    case plants one)."""
+    pads swing by their settled levels (pad_swing of pd_bench.PadLevels) where levels are given,
+    else +-PAD_AMP_V about 0; dc_v, where given, replaces their offset. cmp_offset_v replaces the
+    detector's comparator offset (a case plants one)."""
     if delays.corner != detector.corner:
         raise ValueError(f"delays at {delays.corner}, detector at {detector.corner}: one corner")
     for name in ("sense_gain", "sense_offset_v", "cmp_offset_v", "tau_ns"):
@@ -148,9 +161,12 @@ def corrector_model(delays, detector, quadrature_ps: float, source: str = "", cm
     rise = tuple(40.0 * k + err[k] + table[k][MID_CODE] + PAD_LATENCY_PS for k in range(4))
     fall = tuple(r + float(pwd_ps) for r in rise)
     vos = float(detector.cmp_offset_v if cmp_offset_v is None else cmp_offset_v)
+    amp, dc = pad_swing(levels) if levels is not None else (PAD_AMP_V, 0.0)
+    if dc_v is not None:
+        dc = float(dc_v)
     return Corrector(corner=delays.corner, seed=getattr(delays, "seed", None), quadrature_ps=float(quadrature_ps),
                      delay_ps=table, ref_trims=PAD_REF_TRIMS, pad_rise_ps=rise, pad_fall_ps=fall,
-                     amp_v=PAD_AMP_V, dc_v=float(dc_v), sense_gain=float(detector.sense_gain),
+                     amp_v=amp, dc_v=dc, sense_gain=float(detector.sense_gain),
                      sense_offset_v=float(detector.sense_offset_v), cmp_offset_v=vos,
                      tau_ns=float(detector.tau_ns), source=source)
 
@@ -708,13 +724,15 @@ class CornerModel:
     delays: object = None     # ShortDelays (or clock_path.PhaseDelays), no mismatch
     detector: object = None   # pd_bench.Detector, no mismatch
     outside: dict = field(default_factory=dict)  # "below", "above": replica tables (out_of_range_tables)
+    levels: object = None     # pd_bench.PadLevels: the pads' settled levels in the training state
 
     def corrector(self, quadrature_ps: float = QUADRATURE_ERROR_PS, **kw) -> Corrector:
         """The bench's model (corrector_model) at this corner; kw plants a comparator offset
         (cmp_offset_v), a pulse-width distortion (pwd_ps) or the pads' offset (dc_v)."""
         return corrector_model(self.delays, self.detector, quadrature_ps,
-                               source=f"the short clock-path run and pd_bench.detector, transistors at "
-                                      f"{self.corner}, no mismatch; nominal pad edges", **kw)
+                               source=f"the short clock-path run, pd_bench.detector and the pads' levels, "
+                                      f"transistors at {self.corner}, no mismatch; nominal pad edges",
+                               levels=self.levels, **kw)
 
 
 def nominal_phase_delays(folder: Path, corner: str):
@@ -731,6 +749,15 @@ def nominal_detector(folder: Path, corner: str, with_cmp: bool = True):
     from benches.blocks import pd_bench
 
     return pd_bench.detector(Path(folder), corner)
+
+
+def bench_detector(folder: Path, corner: str):
+    """The bench's detector runs at the corner, no mismatch (transistors): the pads' levels in the
+    training state (pd_bench.pad_levels) and, on them, pd_bench.detector: (Detector, PadLevels)."""
+    from benches.blocks import pd_bench
+
+    levels = pd_bench.pad_levels(Path(folder), corner)
+    return pd_bench.detector(Path(folder), corner, levels=levels), levels
 
 
 BLOCK_WORKERS = 2   # the bench's block runs, at most two at once (one ngspice each)
@@ -873,7 +900,7 @@ def corner_models(folder: Path) -> dict[str, CornerModel]:
     folder = Path(folder)
     with own_corner_headers():
         with concurrent.futures.ProcessPoolExecutor(max_workers=BLOCK_WORKERS) as pool:
-            jp = {c: pool.submit(nominal_detector, folder / c / "detector", c) for c in CORNERS}
+            jp = {c: pool.submit(bench_detector, folder / c / "detector", c) for c in CORNERS}
             jd = {c: pool.submit(short_delays, folder / c / "delays", c) for c in CORNERS}
             jf = {c: pool.submit(_first_models, folder, c) for c in CORNERS}
             first = {c: jf[c].result() for c in CORNERS}
@@ -881,8 +908,8 @@ def corner_models(folder: Path) -> dict[str, CornerModel]:
     out = {}
     for corner in CORNERS:
         z, rep, vos, outside = first[corner]
-        delays, detector = blocks[corner]
-        out[corner] = CornerModel(corner, z, term_bench.code_nearest(z), rep, vos, delays, detector, outside)
+        delays, (detector, levels) = blocks[corner]
+        out[corner] = CornerModel(corner, z, term_bench.code_nearest(z), rep, vos, delays, detector, outside, levels)
     return out
 
 
@@ -1128,6 +1155,10 @@ def run_bench(out: Path) -> int:
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     models = corner_models(out / "blocks")
+    import pickle
+
+    # the corner models, to run cases again without the block runs (a run file, not committed)
+    (out / "models.pickle").write_bytes(pickle.dumps(models))
     print(f"logic: the block runs of tt, ss and ff (term, rcal, the short delay run, pd_bench.detector; "
           f"{BLOCK_WORKERS} at a time): {time.monotonic() - START_S:.0f} s of wall time", flush=True)
     for corner, m in models.items():
@@ -1146,6 +1177,8 @@ def run_bench(out: Path) -> int:
             for code, value in zip(DELAY_CODES, m.delays.measured_ps[k]):
                 say(f"model_{corner}_rise_ps_ck{90 * k}_code{code}", value)
         say(f"model_{corner}_dly_step_ps", (c.delay_ps[1][31] - c.delay_ps[1][0]) / 31)
+        say(f"model_{corner}_pad_amp_mv", c.amp_v * 1e3)
+        say(f"model_{corner}_pad_dc_mv", c.dc_v * 1e3)
         say(f"model_{corner}_sense_gain", c.sense_gain)
         say(f"model_{corner}_sense_offset_mv", c.sense_offset_v * 1e3)
         say(f"model_{corner}_pd_cmp_offset_mv", c.cmp_offset_v * 1e3)
