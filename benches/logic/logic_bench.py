@@ -766,7 +766,7 @@ BLOCK_WORKERS = 2   # the bench's block runs, at most two at once (one ngspice e
 # ---------------------------------------------------------------- the logic's own short block runs
 
 # The delay's short run: the lane's clock path (clock_path.ClockSetup and its deck: bench clocks
-# through 100 ohm, dcc, the spines with mux4, ser16to4 and phase_det on them), the four trims
+# through 100 ohm, dcc, the spines with mux4 and ser16to4 on them), the four trims
 # stepped together through DELAY_CODES, the first held DELAY_FIRST_PERIODS clock periods from the
 # start (its clocks begin one period in; the bias lines and the spines settle meanwhile), each
 # other one DELAY_HOLD_PERIODS; each phase's rise delay read, as clock_path.phase_delays reads its
@@ -858,7 +858,7 @@ def short_delays(folder: Path, corner: str, codes=DELAY_CODES) -> ShortDelays:
     from bandboost import rawfile, spice
 
     schedule, ends = delay_schedule(codes)
-    setup = clock_path.ClockSetup(tstop_s=ends[-1] + DELAY_STOP_MARGIN_S, trims=schedule, sel=0, strobe=None,
+    setup = clock_path.ClockSetup(tstop_s=ends[-1] + DELAY_STOP_MARGIN_S, trims=schedule,
                                   tstep_max_s=DELAY_TSTEP_MAX_S,
                                   saved=tuple(f"v(ckg{p})" for p in clock_path.PHASES)
                                   + tuple(f"v(ck{p})" for p in clock_path.PHASES) + ("v(vdd_dcc)",))
