@@ -25,11 +25,11 @@ package bbtx_pkg;
   //   TRAIN [3:0] pattern the word source sends (bit k = UI k), [4] pattern_en, [6:5] visit,
   //         [7] inverse, [8] pair (V2 moves trim270 with trim90), [12:10] turned (bit v: both of
   //         visit v's turn codes found in the last training)
-  //   TURN0 [4:0] V0 on 1100, [12:8] V0 on 0011, [20:16] V1 on 0110, [28:24] V1 on 1001
-  //   TURN1 [4:0] V2 on 1010, [12:8] V2 on 0101 (trim90's codes)
+  //   TURNA [4:0] V0 on 1100, [12:8] V0 on 0011, [20:16] V1 on 0110, [28:24] V1 on 1001
+  //   TURNB [4:0] V2 on 1010, [12:8] V2 on 0101 (trim90's codes)
   localparam logic [7:0] AddrTrain   = 8'h30;  // the trim step in progress
-  localparam logic [7:0] AddrTurn0   = 8'h34;  // turn codes of V0 and V1
-  localparam logic [7:0] AddrTurn1   = 8'h38;  // turn codes of V2
+  localparam logic [7:0] AddrTurnA   = 8'h34;  // turn codes of V0 and V1
+  localparam logic [7:0] AddrTurnB   = 8'h38;  // turn codes of V2
 
   // ---- word sources (CTRL.mode) ----
   localparam logic [1:0] ModeData    = 2'd0;  // data_i, the switch's own words

@@ -56,13 +56,13 @@
 //                                        V1 timed out, V2 moves trim90 alone)
 //                 [12:10] turned R   0   bit v: both turn codes of visit v found in the last
 //                                        training (cleared by start)
-//   0x34 TURN0    [4:0] v0_pat   R   0   turn codes (bbtx_seq: the lowest code read "late"), the
+//   0x34 TURNA    [4:0] v0_pat   R   0   turn codes (bbtx_seq: the lowest code read "late"), the
 //                                        last of each search in the last training (0 until that
 //                                        search turns; cleared by start): V0 on 1100 and on 0011,
 //                 [12:8] v0_inv  R   0     trim180's codes; V1 on 0110 and on 1001, trim270's;
 //                 [20:16] v1_pat R   0
 //                 [28:24] v1_inv R   0
-//   0x38 TURN1    [4:0] v2_pat   R   0   V2 on 1010 and on 0101 (trim90's codes)
+//   0x38 TURNB    [4:0] v2_pat   R   0   V2 on 1010 and on 0101 (trim90's codes)
 //                 [12:8] v2_inv  R   0
 //   The visit's code is (pattern's turn code + inverse's) >> 1 (bbtx_seq's rounding rule).
 //
@@ -212,8 +212,8 @@ module bbtx_regs (
       AddrSettle:  rdata_d = rd_settle;
       AddrCycles:  rdata_d = cycles_i;
       AddrTrain:   rdata_d = rd_train;
-      AddrTurn0:   rdata_d = rd_turn0;
-      AddrTurn1:   rdata_d = rd_turn1;
+      AddrTurnA:   rdata_d = rd_turn0;
+      AddrTurnB:   rdata_d = rd_turn1;
       default:     rdata_d = 32'h0000_0000;
     endcase
   end

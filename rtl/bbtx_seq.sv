@@ -57,7 +57,7 @@
 //   Then done. A step whose codes are all overridden in their registers is skipped (no strobe).
 //
 // The turn codes of each visit's last two searches (0 until a search of this training turns) and
-// the pattern in progress are read in the TRAIN, TURN0 and TURN1 registers (bbtx_regs).
+// the pattern in progress are read in the TRAIN, TURNA and TURNB registers (bbtx_regs).
 //
 // All counts are word cycles (1.28 ns) or comparator decisions.
 

@@ -75,7 +75,7 @@ module tb;
   localparam [7:0] ACtrl = 8'h00, AStatus = 8'h04, ATerm = 8'h08, ABoost = 8'h0C;
   localparam [7:0] ATrim0 = 8'h10, ATrim90 = 8'h14, ATrim180 = 8'h18, ATrim270 = 8'h1C;
   localparam [7:0] APattern = 8'h20, ATimeout = 8'h24, ASettle = 8'h28, ACycles = 8'h2C;
-  localparam [7:0] ATrain = 8'h30, ATurn0 = 8'h34, ATurn1 = 8'h38;
+  localparam [7:0] ATrain = 8'h30, ATurnA = 8'h34, ATurnB = 8'h38;
 
   // ---- the design ----
   logic        ckw, rst_n;
@@ -580,8 +580,8 @@ module tb;
     reg_read(ATrim270, t270_r);
     reg_read(ACycles, cycles_r);
     reg_read(ATrain, train_r);
-    reg_read(ATurn0, turn0_r);
-    reg_read(ATurn1, turn1_r);
+    reg_read(ATurnA, turn0_r);
+    reg_read(ATurnB, turn1_r);
     flags = status[6:2];
     n_trim_flags = flags[1] + flags[2] + flags[3];
     check("done", status[1] === 1'b1 && status[0] === 1'b0, "STATUS done 1, busy 0");
@@ -617,8 +617,8 @@ module tb;
       check("pe_strobes", n_pe == EXP_PE_STROBES, "the decisions the emulation's walk takes");
       // each TURN field: the emulation's last turn code of that search, or 0 where none turned
       turns_ok = (train_r[12:10] === EXP_TURNED[2:0]);
-      turns_ok = turns_ok && turn0_r[4:0] === ((EXP_TURN0 < 0) ? 5'd0 : EXP_TURN0[4:0]);
-      turns_ok = turns_ok && turn0_r[12:8] === ((EXP_TURN1 < 0) ? 5'd0 : EXP_TURN1[4:0]);
+      turns_ok = turns_ok && turn0_r[4:0] === ((EXP_TURNA < 0) ? 5'd0 : EXP_TURNA[4:0]);
+      turns_ok = turns_ok && turn0_r[12:8] === ((EXP_TURNB < 0) ? 5'd0 : EXP_TURNB[4:0]);
       turns_ok = turns_ok && turn0_r[20:16] === ((EXP_TURN2 < 0) ? 5'd0 : EXP_TURN2[4:0]);
       turns_ok = turns_ok && turn0_r[28:24] === ((EXP_TURN3 < 0) ? 5'd0 : EXP_TURN3[4:0]);
       turns_ok = turns_ok && turn1_r[4:0] === ((EXP_TURN4 < 0) ? 5'd0 : EXP_TURN4[4:0]);
