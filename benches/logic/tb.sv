@@ -39,6 +39,10 @@
 //     be the pins through two flops of the word clock (the tb's own two-flop model of the pins):
 //     the check comparators_synchronised.
 //
+// The detector case (KindDetector) sends the loopback pattern register's word and prints what the
+// tb reads of it at the reset trims: the 4-UI pattern (-1 for none), its high time and the settled
+// reading (tests/test_logic.py compares them with bandboost.corrector).
+//
 // Output, one line each, read by logic_bench.py (anything else is refused there):
 //   CHECK <name> PASS|FAIL <detail>
 //   FIGURE <name> <integer or real>
