@@ -6,7 +6,9 @@ each strobe, against the word cycle since start.
 TRACE.csv is the trace the tb writes into a training case's run folder (logic_bench.py bench:
 build/run/logic/sim/train_ss/trace.csv for the slow corner): a comment line, a header
 `cycle,kind,edge,code,decision`, then one row a strobe (kind `cal` for the termination search,
-`pe` for a delay trim, edge 1, 2 or 3 for phases 90, 180, 270).
+`pe` for a delay trim, edge 1, 2 or 3 for phases 90, 180, 270: the trim the visit moves, trim180 on
+1100 and 0011, trim270 on 0110 and 1001, trim90 on 1010 and 0101; trim270 also moves with trim90 in
+the last, which its line shows as a step at its next strobe).
 """
 from __future__ import annotations
 
@@ -77,7 +79,7 @@ def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(description=__doc__.split("\n", 1)[0])
     parser.add_argument("trace", type=Path)
     parser.add_argument("png", type=Path)
-    parser.add_argument("--title", default="training, RTL in Icarus, on the slow-corner model\n(term, replica, the short clock-path run and pd_xor and cmp alone: transistors at ss,\nno mismatch; +4 ps of quadrature error)")
+    parser.add_argument("--title", default="training, RTL in Icarus, on the slow-corner model\n(term, replica, the short clock-path run and the UI detector at the pads: transistors at ss,\nno mismatch; +4 ps of quadrature error)")
     args = parser.parse_args(argv)
     draw(read_trace(args.trace), args.png, args.title)
     return 0
