@@ -621,8 +621,8 @@ module tb;
       check("pe_strobes", n_pe == EXP_PE_STROBES, "the decisions the emulation's walk takes");
       // each TURN field: the emulation's last turn code of that search, or 0 where none turned
       turns_ok = (train_r[12:10] === EXP_TURNED[2:0]);
-      turns_ok = turns_ok && turn0_r[4:0] === ((EXP_TURNA < 0) ? 5'd0 : EXP_TURNA[4:0]);
-      turns_ok = turns_ok && turn0_r[12:8] === ((EXP_TURNB < 0) ? 5'd0 : EXP_TURNB[4:0]);
+      turns_ok = turns_ok && turn0_r[4:0] === ((EXP_TURN0 < 0) ? 5'd0 : EXP_TURN0[4:0]);
+      turns_ok = turns_ok && turn0_r[12:8] === ((EXP_TURN1 < 0) ? 5'd0 : EXP_TURN1[4:0]);
       turns_ok = turns_ok && turn0_r[20:16] === ((EXP_TURN2 < 0) ? 5'd0 : EXP_TURN2[4:0]);
       turns_ok = turns_ok && turn0_r[28:24] === ((EXP_TURN3 < 0) ? 5'd0 : EXP_TURN3[4:0]);
       turns_ok = turns_ok && turn1_r[4:0] === ((EXP_TURN4 < 0) ? 5'd0 : EXP_TURN4[4:0]);
