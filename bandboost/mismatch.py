@@ -4,8 +4,9 @@ The specification's mismatch is a 15 mV threshold offset. On ASAP7 it is the BSI
 parameter `delvtrand`, drawn for each transistor at that sigma from a fixed seed (no row has
 `samples`). A subcircuit's device lines are shared by all its instances, so drawing inside a leaf
 would give the four clock phases the same devices and no skew at all. Here every instance inside a
-mismatch domain (by default the composites `dcc` and `phase_det`, and the leaf `mux4`) gets its own copy
-of its subcircuit, whose transistors carry their own draws:
+mismatch domain (by default the composites `dcc` and `phase_det`, and the leaves `mux4`, `predrv`,
+`dcdrv` and `booster`: every transistor from the clock buffers to the pads) gets its own copy of its
+subcircuit, whose transistors carry their own draws:
 
     draws of instance I inside domain D = numpy default_rng([seed, crc32("d.i")]).normal(0, sigma)
                                           in the order of the copy's N lines
@@ -16,21 +17,24 @@ the netlist: a bench of the composite dcc alone and a bench of the whole bandboo
 the same devices for the same seed, which is what lets a model built from one bench's blocks stand
 for another bench's transistors.
 
-A domain may also be a leaf: mux4, whose selection gates make the UI edges at the pad (the
-phase detector builds its own pulses from the spines, so the corrector never sees mux4's errors;
-the UI-spread decks, bandboost_tx on the trims, carry its draws all the same). A leaf domain's own
-transistors are drawn from the domain's name alone ("mux4"), in the order of its lines; its
-instance inside the top gets the copy. Keys differ between domains, so adding a domain moves no
-draw of another: the copies of dcc and phase_det are the same, line for line, with mux4 drawn or
-not.
+A domain may also be a leaf: mux4, whose selection gates make the UI edges, and the driver's three
+leaves under tx_drv, predrv, dcdrv and booster, which carry them to the pads (the phase detector reads
+the pads, so every one of these draws is inside what the corrector sees, and the UI-spread decks,
+bandboost_tx on the trims, carry them all). A leaf domain's own transistors are drawn from the
+domain's name alone ("mux4", "predrv", "dcdrv", "booster"), in the order of its lines; its instance
+inside the top gets the copy, and the composite above it (tx_drv) is copied to point at it. Keys
+differ between domains, so adding a domain moves no draw of another: the copies of dcc, phase_det
+and mux4 are the same, line for line, with the driver's leaves drawn or not.
 
 The rule a device: ONE draw of sigma a transistor line (an N line), whatever its fins. The
 specification gives one figure, 15 mV, with no area law; read as a device's offset, the flat rule
 is the harsher reading for every device of more than one fin (an area law, sigma / sqrt(nfin),
 would ease the 2- and 3-fin selection gates of mux4, the 18-fin switches and every wide device the
 existing seeds are judged at). A device drawn as several lines (cmp's input pair as 32 lines of 2
-fins, pd_xor's pulse path as one-fin units) is several devices, each with its own draw; a device
-grows to more lines only where the physical device grows, its load and power stated in its header.
+fins a side, predrv's first two pairs as arrays of unit devices) is several devices, each with its own
+draw, so an array of n units of one device has the sigma of their mean, SIGMA_VT_V / sqrt(n)
+(`array_sigma_v`). A wide device is written as such an array only where its block's header says so and
+gives the unit and the layout reason, with the same total fins (so the nominal circuit is unchanged).
 
 Composites between the deck's top and a domain are copied under new names, so that the deck
 instantiates `new_top`; subcircuits with no domain below them are left as they are. A domain must
@@ -47,7 +51,7 @@ from dataclasses import dataclass
 import numpy as np
 
 SIGMA_VT_V = 0.015
-DOMAINS = ("dcc", "phase_det", "mux4")
+DOMAINS = ("dcc", "phase_det", "mux4", "predrv", "dcdrv", "booster")
 
 _SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE)
 _ENDS = re.compile(r"^\s*\.ends\b", re.IGNORECASE)
@@ -261,3 +265,14 @@ def seeded(text: str, top: str, seed: int, domains=DOMAINS, sigma_v: float = SIG
 def draws(text: str) -> list[float]:
     """Every delvtrand value in a netlist text, in order (for reports and tests)."""
     return [float(v) for v in re.findall(r"\bdelvtrand=([-+0-9.eE]+)", text)]
+
+
+def array_sigma_v(units: int, sigma_v: float = SIGMA_VT_V) -> float:
+    """The threshold sigma (V) of a device written as `units` parallel unit lines of equal fins, each
+    with its own draw of sigma_v: the mean of `units` independent draws, sigma_v / sqrt(units) (the
+    units share the device's current equally to first order)."""
+    if isinstance(units, bool) or int(units) != units or units < 1:
+        raise ValueError(f"an array has one or more units, not {units!r}")
+    if not sigma_v > 0:
+        raise ValueError("sigma must be positive")
+    return float(sigma_v) / float(np.sqrt(int(units)))

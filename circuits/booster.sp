@@ -101,6 +101,11 @@
 *                    (drv_cap): 10.72 .. 10.28 dB over codes 0 .. 7 (tt), 10.63 .. 10.34 (ss),
 *                    10.91 .. 10.27 (ff: code 7 now meets 10 dB); 5.6 to 5.9 dB at 12.5 GHz
 *
+* Mismatch (the corrector's seeds, bandboost/mismatch.py): every transistor line one 15 mV draw of
+*   delvtrand (sigma 15 mV each; no arrays). The inverters switch rail to rail from predrv's CML, and
+*   a 15 mV draw on one of their 540-fin nmos moved each UI's distortion by 0.04 ps (the scratch pad
+*   runs of predrv's header, boost code 6): a fiftieth of a pre-driver pair's, not worth its lines.
+*
 .subckt booster in_p in_n b0 b1 b2 vbn vhp pad_p pad_n vdd vss
 * Junction estimate (docs/blocks.md): per fin 27 nm x 34 nm of diffusion; totals for N fins.
 .param fa=0.918e-15 fp=27n gp0=34n

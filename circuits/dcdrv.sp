@@ -65,13 +65,42 @@
 *                    26), 49.72 / 49.10 (ff)
 *   power            4.5 mW (tail current x vdd, tt), drawn through the terminations and the far end
 *
+* Mismatch (the corrector's seeds, bandboost/mismatch.py: one 15 mV draw of delvtrand a transistor line)
+*   The pair's offset skews a 1 against a 0 at the pads as predrv's pairs do (predrv's header): its
+*   input (predrv's output) crosses at about 33 mV/ps differential at ss, and a 15 mV draw on one
+*   side written as one line moved each UI's distortion by 0.52 ps (a 1010 spread of 1.0 ps; the
+*   scratch pad runs of predrv's header). So each side is an array of 10 unit devices of 58 fins,
+*   each unit a line with its own draw (the same 580 fins; a common-centroid array of fingers, each
+*   unit's junction a tenth of the whole device's, so the nominal circuit is unchanged: predrv's
+*   header gives the nominal run). Ten, not twenty: its sensitivity is 0.6 of a pre-driver pair's,
+*   and ten units a side bring it to 0.16 ps a side (sigma) for 18 more lines. Sigma of each side's
+*   threshold 15 mV / sqrt(10) = 4.74 mV; the tail (one line) 15 mV: it moves both pads alike.
+*
 .subckt dcdrv in_p in_n vbn pad_p pad_n vdd vss
 * Junction estimate (docs/blocks.md): per fin 27 nm x 34 nm of diffusion; totals for N fins.
 .param fa=0.918e-15 fp=27n gp0=34n
 
-* Pair: 580 fins a side, crossed for polarity (in_p -> pad_n).
-N1 pad_n in_p tail vss nmos_slvt l=20n nfin=580 adej={580*fa} asej={580*fa} pdej={2*(580*fp+gp0)} psej={2*(580*fp+gp0)}
-N2 pad_p in_n tail vss nmos_slvt l=20n nfin=580 adej={580*fa} asej={580*fa} pdej={2*(580*fp+gp0)} psej={2*(580*fp+gp0)}
+* Pair: 580 fins a side, crossed for polarity (in_p -> pad_n); 10 units of 58 fins a side (header).
+N1_0 pad_n in_p tail vss nmos_slvt l=20n nfin=58 adej={580*fa/10} asej={580*fa/10} pdej={2*(580*fp+gp0)/10} psej={2*(580*fp+gp0)/10}
+N1_1 pad_n in_p tail vss nmos_slvt l=20n nfin=58 adej={580*fa/10} asej={580*fa/10} pdej={2*(580*fp+gp0)/10} psej={2*(580*fp+gp0)/10}
+N1_2 pad_n in_p tail vss nmos_slvt l=20n nfin=58 adej={580*fa/10} asej={580*fa/10} pdej={2*(580*fp+gp0)/10} psej={2*(580*fp+gp0)/10}
+N1_3 pad_n in_p tail vss nmos_slvt l=20n nfin=58 adej={580*fa/10} asej={580*fa/10} pdej={2*(580*fp+gp0)/10} psej={2*(580*fp+gp0)/10}
+N1_4 pad_n in_p tail vss nmos_slvt l=20n nfin=58 adej={580*fa/10} asej={580*fa/10} pdej={2*(580*fp+gp0)/10} psej={2*(580*fp+gp0)/10}
+N1_5 pad_n in_p tail vss nmos_slvt l=20n nfin=58 adej={580*fa/10} asej={580*fa/10} pdej={2*(580*fp+gp0)/10} psej={2*(580*fp+gp0)/10}
+N1_6 pad_n in_p tail vss nmos_slvt l=20n nfin=58 adej={580*fa/10} asej={580*fa/10} pdej={2*(580*fp+gp0)/10} psej={2*(580*fp+gp0)/10}
+N1_7 pad_n in_p tail vss nmos_slvt l=20n nfin=58 adej={580*fa/10} asej={580*fa/10} pdej={2*(580*fp+gp0)/10} psej={2*(580*fp+gp0)/10}
+N1_8 pad_n in_p tail vss nmos_slvt l=20n nfin=58 adej={580*fa/10} asej={580*fa/10} pdej={2*(580*fp+gp0)/10} psej={2*(580*fp+gp0)/10}
+N1_9 pad_n in_p tail vss nmos_slvt l=20n nfin=58 adej={580*fa/10} asej={580*fa/10} pdej={2*(580*fp+gp0)/10} psej={2*(580*fp+gp0)/10}
+N2_0 pad_p in_n tail vss nmos_slvt l=20n nfin=58 adej={580*fa/10} asej={580*fa/10} pdej={2*(580*fp+gp0)/10} psej={2*(580*fp+gp0)/10}
+N2_1 pad_p in_n tail vss nmos_slvt l=20n nfin=58 adej={580*fa/10} asej={580*fa/10} pdej={2*(580*fp+gp0)/10} psej={2*(580*fp+gp0)/10}
+N2_2 pad_p in_n tail vss nmos_slvt l=20n nfin=58 adej={580*fa/10} asej={580*fa/10} pdej={2*(580*fp+gp0)/10} psej={2*(580*fp+gp0)/10}
+N2_3 pad_p in_n tail vss nmos_slvt l=20n nfin=58 adej={580*fa/10} asej={580*fa/10} pdej={2*(580*fp+gp0)/10} psej={2*(580*fp+gp0)/10}
+N2_4 pad_p in_n tail vss nmos_slvt l=20n nfin=58 adej={580*fa/10} asej={580*fa/10} pdej={2*(580*fp+gp0)/10} psej={2*(580*fp+gp0)/10}
+N2_5 pad_p in_n tail vss nmos_slvt l=20n nfin=58 adej={580*fa/10} asej={580*fa/10} pdej={2*(580*fp+gp0)/10} psej={2*(580*fp+gp0)/10}
+N2_6 pad_p in_n tail vss nmos_slvt l=20n nfin=58 adej={580*fa/10} asej={580*fa/10} pdej={2*(580*fp+gp0)/10} psej={2*(580*fp+gp0)/10}
+N2_7 pad_p in_n tail vss nmos_slvt l=20n nfin=58 adej={580*fa/10} asej={580*fa/10} pdej={2*(580*fp+gp0)/10} psej={2*(580*fp+gp0)/10}
+N2_8 pad_p in_n tail vss nmos_slvt l=20n nfin=58 adej={580*fa/10} asej={580*fa/10} pdej={2*(580*fp+gp0)/10} psej={2*(580*fp+gp0)/10}
+N2_9 pad_p in_n tail vss nmos_slvt l=20n nfin=58 adej={580*fa/10} asej={580*fa/10} pdej={2*(580*fp+gp0)/10} psej={2*(580*fp+gp0)/10}
 * Tail: 735 fins x 8.33 uA = 6.13 mA (vbn_dc is a line of 8.33 uA a fin, a third of the rule).
 Nt tail vbn vss vss nmos_slvt l=20n nfin=735 adej={735*fa} asej={735*fa} pdej={2*(735*fp+gp0)} psej={2*(735*fp+gp0)}
 

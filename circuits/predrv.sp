@@ -91,22 +91,124 @@
 *                    dB; pads' impedance at every calibration seed's code 48.89 .. 51.38 / 48.62 ..
 *                    50.64 / 49.24 .. 51.21 ohm
 *
+* Mismatch (the corrector's seeds, bandboost/mismatch.py: one 15 mV draw of delvtrand a transistor line)
+*   The pairs' offsets make the driver's pulse-width distortion: a pair whose two sides differ by dVt
+*   crosses where its input difference equals dVt, so every rise of the stage comes early and every
+*   fall late (or the other way), by dVt over the input's slope at the crossing. The inputs of all
+*   three stages cross at about 31 to 35 mV/ps (differential, ss, boost code 6), so the three pairs
+*   matter alike: a 15 mV draw on one side of a pair written as one line moved each UI's width on
+*   1010 against its width on 0101 by 0.82 ps (stage 1), 0.94 ps (stage 2) and 0.88 ps (stage 3)
+*   of distortion (half the difference), a 1010 spread of 1.7 to 1.9 ps from that one device, which
+*   no trim can move (scratch pad runs of bandboost_tx at ss, 2026-12-21, term 25, boost 6, +4 ps,
+*   reference trims; transistors). The tails move both sides' currents alike (common mode) and are
+*   left as one line each.
+*   So each pair's sides are written as arrays of 20 unit devices, each unit a line with its own
+*   draw: stage 1 20 x 2 fins, stage 2 20 x 9 fins, stage 3 20 x 44 fins a side (the same 40, 180
+*   and 880 fins). Layout reason: a differential pair this wide is drawn as a common-centroid array
+*   of unit fingers on one diffusion strip (ABBA), so that both sides share gradients and the gate
+*   runs stay short; each unit's junction is a twentieth of the whole device's estimate (shared
+*   diffusion), so the nominal circuit is unchanged: the nominal pad run at ss (the one above)
+*   moved every crossing by -0.0004 ps with the arrays against the single lines. Sigma of each
+*   side's threshold: 15 mV / sqrt(20) = 3.35 mV (bandboost.mismatch.array_sigma_v), a pair's
+*   difference 4.74 mV; tails 15 mV (one line). With the arrays the three pairs' distortion is about
+*   0.18 to 0.21 ps a side (sigma). The cost: 114 more device lines in every deck of the slice
+*   (bandboost_tx 825 -> 957 lines with dcdrv's arrays), which took the pad run (these arrays and dcdrv's) from 41.8 and 44.4
+*   to 57.5 and 59.1 CPU-s at ss (two pairs of runs side by side): 16 % more lines, about 35 % more
+*   CPU. 40 units a side would take the distortion's sigma down by a further sqrt(2) for as many
+*   lines again.
+*
 .subckt predrv in_p in_n vbn out_p out_n vdd vss
 * Junction estimate (docs/blocks.md): per fin 27 nm x 34 nm of diffusion; totals for N fins.
 .param fa=0.918e-15 fp=27n gp0=34n
 
 * Stage 1: 0.5 mA (40 tail fins x 12.5 uA); 650 ohm x 0.5 mA = 0.33 V, enough to steer stage 2 fully.
-* Its 40-fin pair is the input mux4 sees (one 40-fin gate a side).
-N0a o0_n in_p t0 vss nmos_slvt l=20n nfin=40 adej={40*fa} asej={40*fa} pdej={2*(40*fp+gp0)} psej={2*(40*fp+gp0)}
-N0b o0_p in_n t0 vss nmos_slvt l=20n nfin=40 adej={40*fa} asej={40*fa} pdej={2*(40*fp+gp0)} psej={2*(40*fp+gp0)}
+* Its 40-fin pair is the input mux4 sees (one 40-fin gate a side), as 20 units of 2 fins a side (header).
+N0a_0 o0_n in_p t0 vss nmos_slvt l=20n nfin=2 adej={40*fa/20} asej={40*fa/20} pdej={2*(40*fp+gp0)/20} psej={2*(40*fp+gp0)/20}
+N0a_1 o0_n in_p t0 vss nmos_slvt l=20n nfin=2 adej={40*fa/20} asej={40*fa/20} pdej={2*(40*fp+gp0)/20} psej={2*(40*fp+gp0)/20}
+N0a_2 o0_n in_p t0 vss nmos_slvt l=20n nfin=2 adej={40*fa/20} asej={40*fa/20} pdej={2*(40*fp+gp0)/20} psej={2*(40*fp+gp0)/20}
+N0a_3 o0_n in_p t0 vss nmos_slvt l=20n nfin=2 adej={40*fa/20} asej={40*fa/20} pdej={2*(40*fp+gp0)/20} psej={2*(40*fp+gp0)/20}
+N0a_4 o0_n in_p t0 vss nmos_slvt l=20n nfin=2 adej={40*fa/20} asej={40*fa/20} pdej={2*(40*fp+gp0)/20} psej={2*(40*fp+gp0)/20}
+N0a_5 o0_n in_p t0 vss nmos_slvt l=20n nfin=2 adej={40*fa/20} asej={40*fa/20} pdej={2*(40*fp+gp0)/20} psej={2*(40*fp+gp0)/20}
+N0a_6 o0_n in_p t0 vss nmos_slvt l=20n nfin=2 adej={40*fa/20} asej={40*fa/20} pdej={2*(40*fp+gp0)/20} psej={2*(40*fp+gp0)/20}
+N0a_7 o0_n in_p t0 vss nmos_slvt l=20n nfin=2 adej={40*fa/20} asej={40*fa/20} pdej={2*(40*fp+gp0)/20} psej={2*(40*fp+gp0)/20}
+N0a_8 o0_n in_p t0 vss nmos_slvt l=20n nfin=2 adej={40*fa/20} asej={40*fa/20} pdej={2*(40*fp+gp0)/20} psej={2*(40*fp+gp0)/20}
+N0a_9 o0_n in_p t0 vss nmos_slvt l=20n nfin=2 adej={40*fa/20} asej={40*fa/20} pdej={2*(40*fp+gp0)/20} psej={2*(40*fp+gp0)/20}
+N0a_10 o0_n in_p t0 vss nmos_slvt l=20n nfin=2 adej={40*fa/20} asej={40*fa/20} pdej={2*(40*fp+gp0)/20} psej={2*(40*fp+gp0)/20}
+N0a_11 o0_n in_p t0 vss nmos_slvt l=20n nfin=2 adej={40*fa/20} asej={40*fa/20} pdej={2*(40*fp+gp0)/20} psej={2*(40*fp+gp0)/20}
+N0a_12 o0_n in_p t0 vss nmos_slvt l=20n nfin=2 adej={40*fa/20} asej={40*fa/20} pdej={2*(40*fp+gp0)/20} psej={2*(40*fp+gp0)/20}
+N0a_13 o0_n in_p t0 vss nmos_slvt l=20n nfin=2 adej={40*fa/20} asej={40*fa/20} pdej={2*(40*fp+gp0)/20} psej={2*(40*fp+gp0)/20}
+N0a_14 o0_n in_p t0 vss nmos_slvt l=20n nfin=2 adej={40*fa/20} asej={40*fa/20} pdej={2*(40*fp+gp0)/20} psej={2*(40*fp+gp0)/20}
+N0a_15 o0_n in_p t0 vss nmos_slvt l=20n nfin=2 adej={40*fa/20} asej={40*fa/20} pdej={2*(40*fp+gp0)/20} psej={2*(40*fp+gp0)/20}
+N0a_16 o0_n in_p t0 vss nmos_slvt l=20n nfin=2 adej={40*fa/20} asej={40*fa/20} pdej={2*(40*fp+gp0)/20} psej={2*(40*fp+gp0)/20}
+N0a_17 o0_n in_p t0 vss nmos_slvt l=20n nfin=2 adej={40*fa/20} asej={40*fa/20} pdej={2*(40*fp+gp0)/20} psej={2*(40*fp+gp0)/20}
+N0a_18 o0_n in_p t0 vss nmos_slvt l=20n nfin=2 adej={40*fa/20} asej={40*fa/20} pdej={2*(40*fp+gp0)/20} psej={2*(40*fp+gp0)/20}
+N0a_19 o0_n in_p t0 vss nmos_slvt l=20n nfin=2 adej={40*fa/20} asej={40*fa/20} pdej={2*(40*fp+gp0)/20} psej={2*(40*fp+gp0)/20}
+N0b_0 o0_p in_n t0 vss nmos_slvt l=20n nfin=2 adej={40*fa/20} asej={40*fa/20} pdej={2*(40*fp+gp0)/20} psej={2*(40*fp+gp0)/20}
+N0b_1 o0_p in_n t0 vss nmos_slvt l=20n nfin=2 adej={40*fa/20} asej={40*fa/20} pdej={2*(40*fp+gp0)/20} psej={2*(40*fp+gp0)/20}
+N0b_2 o0_p in_n t0 vss nmos_slvt l=20n nfin=2 adej={40*fa/20} asej={40*fa/20} pdej={2*(40*fp+gp0)/20} psej={2*(40*fp+gp0)/20}
+N0b_3 o0_p in_n t0 vss nmos_slvt l=20n nfin=2 adej={40*fa/20} asej={40*fa/20} pdej={2*(40*fp+gp0)/20} psej={2*(40*fp+gp0)/20}
+N0b_4 o0_p in_n t0 vss nmos_slvt l=20n nfin=2 adej={40*fa/20} asej={40*fa/20} pdej={2*(40*fp+gp0)/20} psej={2*(40*fp+gp0)/20}
+N0b_5 o0_p in_n t0 vss nmos_slvt l=20n nfin=2 adej={40*fa/20} asej={40*fa/20} pdej={2*(40*fp+gp0)/20} psej={2*(40*fp+gp0)/20}
+N0b_6 o0_p in_n t0 vss nmos_slvt l=20n nfin=2 adej={40*fa/20} asej={40*fa/20} pdej={2*(40*fp+gp0)/20} psej={2*(40*fp+gp0)/20}
+N0b_7 o0_p in_n t0 vss nmos_slvt l=20n nfin=2 adej={40*fa/20} asej={40*fa/20} pdej={2*(40*fp+gp0)/20} psej={2*(40*fp+gp0)/20}
+N0b_8 o0_p in_n t0 vss nmos_slvt l=20n nfin=2 adej={40*fa/20} asej={40*fa/20} pdej={2*(40*fp+gp0)/20} psej={2*(40*fp+gp0)/20}
+N0b_9 o0_p in_n t0 vss nmos_slvt l=20n nfin=2 adej={40*fa/20} asej={40*fa/20} pdej={2*(40*fp+gp0)/20} psej={2*(40*fp+gp0)/20}
+N0b_10 o0_p in_n t0 vss nmos_slvt l=20n nfin=2 adej={40*fa/20} asej={40*fa/20} pdej={2*(40*fp+gp0)/20} psej={2*(40*fp+gp0)/20}
+N0b_11 o0_p in_n t0 vss nmos_slvt l=20n nfin=2 adej={40*fa/20} asej={40*fa/20} pdej={2*(40*fp+gp0)/20} psej={2*(40*fp+gp0)/20}
+N0b_12 o0_p in_n t0 vss nmos_slvt l=20n nfin=2 adej={40*fa/20} asej={40*fa/20} pdej={2*(40*fp+gp0)/20} psej={2*(40*fp+gp0)/20}
+N0b_13 o0_p in_n t0 vss nmos_slvt l=20n nfin=2 adej={40*fa/20} asej={40*fa/20} pdej={2*(40*fp+gp0)/20} psej={2*(40*fp+gp0)/20}
+N0b_14 o0_p in_n t0 vss nmos_slvt l=20n nfin=2 adej={40*fa/20} asej={40*fa/20} pdej={2*(40*fp+gp0)/20} psej={2*(40*fp+gp0)/20}
+N0b_15 o0_p in_n t0 vss nmos_slvt l=20n nfin=2 adej={40*fa/20} asej={40*fa/20} pdej={2*(40*fp+gp0)/20} psej={2*(40*fp+gp0)/20}
+N0b_16 o0_p in_n t0 vss nmos_slvt l=20n nfin=2 adej={40*fa/20} asej={40*fa/20} pdej={2*(40*fp+gp0)/20} psej={2*(40*fp+gp0)/20}
+N0b_17 o0_p in_n t0 vss nmos_slvt l=20n nfin=2 adej={40*fa/20} asej={40*fa/20} pdej={2*(40*fp+gp0)/20} psej={2*(40*fp+gp0)/20}
+N0b_18 o0_p in_n t0 vss nmos_slvt l=20n nfin=2 adej={40*fa/20} asej={40*fa/20} pdej={2*(40*fp+gp0)/20} psej={2*(40*fp+gp0)/20}
+N0b_19 o0_p in_n t0 vss nmos_slvt l=20n nfin=2 adej={40*fa/20} asej={40*fa/20} pdej={2*(40*fp+gp0)/20} psej={2*(40*fp+gp0)/20}
 N0t t0 vbn vss vss nmos_slvt l=20n nfin=40 adej={40*fa} asej={40*fa} pdej={2*(40*fp+gp0)} psej={2*(40*fp+gp0)}
 R0p vdd o0_p {650*res_scale}
 R0n vdd o0_n {650*res_scale}
 
 * Stage 2: 2.25 mA (180 tail fins); 150 ohm x 2.25 mA = 0.34 V; 150 ohm against stage 3's input (about
-* 35 fF with its Miller part) is a 5 ps pole.
-N1a o1_n o0_p t1 vss nmos_slvt l=20n nfin=180 adej={180*fa} asej={180*fa} pdej={2*(180*fp+gp0)} psej={2*(180*fp+gp0)}
-N1b o1_p o0_n t1 vss nmos_slvt l=20n nfin=180 adej={180*fa} asej={180*fa} pdej={2*(180*fp+gp0)} psej={2*(180*fp+gp0)}
+* 35 fF with its Miller part) is a 5 ps pole. Pair: 20 units of 9 fins a side (header).
+N1a_0 o1_n o0_p t1 vss nmos_slvt l=20n nfin=9 adej={180*fa/20} asej={180*fa/20} pdej={2*(180*fp+gp0)/20} psej={2*(180*fp+gp0)/20}
+N1a_1 o1_n o0_p t1 vss nmos_slvt l=20n nfin=9 adej={180*fa/20} asej={180*fa/20} pdej={2*(180*fp+gp0)/20} psej={2*(180*fp+gp0)/20}
+N1a_2 o1_n o0_p t1 vss nmos_slvt l=20n nfin=9 adej={180*fa/20} asej={180*fa/20} pdej={2*(180*fp+gp0)/20} psej={2*(180*fp+gp0)/20}
+N1a_3 o1_n o0_p t1 vss nmos_slvt l=20n nfin=9 adej={180*fa/20} asej={180*fa/20} pdej={2*(180*fp+gp0)/20} psej={2*(180*fp+gp0)/20}
+N1a_4 o1_n o0_p t1 vss nmos_slvt l=20n nfin=9 adej={180*fa/20} asej={180*fa/20} pdej={2*(180*fp+gp0)/20} psej={2*(180*fp+gp0)/20}
+N1a_5 o1_n o0_p t1 vss nmos_slvt l=20n nfin=9 adej={180*fa/20} asej={180*fa/20} pdej={2*(180*fp+gp0)/20} psej={2*(180*fp+gp0)/20}
+N1a_6 o1_n o0_p t1 vss nmos_slvt l=20n nfin=9 adej={180*fa/20} asej={180*fa/20} pdej={2*(180*fp+gp0)/20} psej={2*(180*fp+gp0)/20}
+N1a_7 o1_n o0_p t1 vss nmos_slvt l=20n nfin=9 adej={180*fa/20} asej={180*fa/20} pdej={2*(180*fp+gp0)/20} psej={2*(180*fp+gp0)/20}
+N1a_8 o1_n o0_p t1 vss nmos_slvt l=20n nfin=9 adej={180*fa/20} asej={180*fa/20} pdej={2*(180*fp+gp0)/20} psej={2*(180*fp+gp0)/20}
+N1a_9 o1_n o0_p t1 vss nmos_slvt l=20n nfin=9 adej={180*fa/20} asej={180*fa/20} pdej={2*(180*fp+gp0)/20} psej={2*(180*fp+gp0)/20}
+N1a_10 o1_n o0_p t1 vss nmos_slvt l=20n nfin=9 adej={180*fa/20} asej={180*fa/20} pdej={2*(180*fp+gp0)/20} psej={2*(180*fp+gp0)/20}
+N1a_11 o1_n o0_p t1 vss nmos_slvt l=20n nfin=9 adej={180*fa/20} asej={180*fa/20} pdej={2*(180*fp+gp0)/20} psej={2*(180*fp+gp0)/20}
+N1a_12 o1_n o0_p t1 vss nmos_slvt l=20n nfin=9 adej={180*fa/20} asej={180*fa/20} pdej={2*(180*fp+gp0)/20} psej={2*(180*fp+gp0)/20}
+N1a_13 o1_n o0_p t1 vss nmos_slvt l=20n nfin=9 adej={180*fa/20} asej={180*fa/20} pdej={2*(180*fp+gp0)/20} psej={2*(180*fp+gp0)/20}
+N1a_14 o1_n o0_p t1 vss nmos_slvt l=20n nfin=9 adej={180*fa/20} asej={180*fa/20} pdej={2*(180*fp+gp0)/20} psej={2*(180*fp+gp0)/20}
+N1a_15 o1_n o0_p t1 vss nmos_slvt l=20n nfin=9 adej={180*fa/20} asej={180*fa/20} pdej={2*(180*fp+gp0)/20} psej={2*(180*fp+gp0)/20}
+N1a_16 o1_n o0_p t1 vss nmos_slvt l=20n nfin=9 adej={180*fa/20} asej={180*fa/20} pdej={2*(180*fp+gp0)/20} psej={2*(180*fp+gp0)/20}
+N1a_17 o1_n o0_p t1 vss nmos_slvt l=20n nfin=9 adej={180*fa/20} asej={180*fa/20} pdej={2*(180*fp+gp0)/20} psej={2*(180*fp+gp0)/20}
+N1a_18 o1_n o0_p t1 vss nmos_slvt l=20n nfin=9 adej={180*fa/20} asej={180*fa/20} pdej={2*(180*fp+gp0)/20} psej={2*(180*fp+gp0)/20}
+N1a_19 o1_n o0_p t1 vss nmos_slvt l=20n nfin=9 adej={180*fa/20} asej={180*fa/20} pdej={2*(180*fp+gp0)/20} psej={2*(180*fp+gp0)/20}
+N1b_0 o1_p o0_n t1 vss nmos_slvt l=20n nfin=9 adej={180*fa/20} asej={180*fa/20} pdej={2*(180*fp+gp0)/20} psej={2*(180*fp+gp0)/20}
+N1b_1 o1_p o0_n t1 vss nmos_slvt l=20n nfin=9 adej={180*fa/20} asej={180*fa/20} pdej={2*(180*fp+gp0)/20} psej={2*(180*fp+gp0)/20}
+N1b_2 o1_p o0_n t1 vss nmos_slvt l=20n nfin=9 adej={180*fa/20} asej={180*fa/20} pdej={2*(180*fp+gp0)/20} psej={2*(180*fp+gp0)/20}
+N1b_3 o1_p o0_n t1 vss nmos_slvt l=20n nfin=9 adej={180*fa/20} asej={180*fa/20} pdej={2*(180*fp+gp0)/20} psej={2*(180*fp+gp0)/20}
+N1b_4 o1_p o0_n t1 vss nmos_slvt l=20n nfin=9 adej={180*fa/20} asej={180*fa/20} pdej={2*(180*fp+gp0)/20} psej={2*(180*fp+gp0)/20}
+N1b_5 o1_p o0_n t1 vss nmos_slvt l=20n nfin=9 adej={180*fa/20} asej={180*fa/20} pdej={2*(180*fp+gp0)/20} psej={2*(180*fp+gp0)/20}
+N1b_6 o1_p o0_n t1 vss nmos_slvt l=20n nfin=9 adej={180*fa/20} asej={180*fa/20} pdej={2*(180*fp+gp0)/20} psej={2*(180*fp+gp0)/20}
+N1b_7 o1_p o0_n t1 vss nmos_slvt l=20n nfin=9 adej={180*fa/20} asej={180*fa/20} pdej={2*(180*fp+gp0)/20} psej={2*(180*fp+gp0)/20}
+N1b_8 o1_p o0_n t1 vss nmos_slvt l=20n nfin=9 adej={180*fa/20} asej={180*fa/20} pdej={2*(180*fp+gp0)/20} psej={2*(180*fp+gp0)/20}
+N1b_9 o1_p o0_n t1 vss nmos_slvt l=20n nfin=9 adej={180*fa/20} asej={180*fa/20} pdej={2*(180*fp+gp0)/20} psej={2*(180*fp+gp0)/20}
+N1b_10 o1_p o0_n t1 vss nmos_slvt l=20n nfin=9 adej={180*fa/20} asej={180*fa/20} pdej={2*(180*fp+gp0)/20} psej={2*(180*fp+gp0)/20}
+N1b_11 o1_p o0_n t1 vss nmos_slvt l=20n nfin=9 adej={180*fa/20} asej={180*fa/20} pdej={2*(180*fp+gp0)/20} psej={2*(180*fp+gp0)/20}
+N1b_12 o1_p o0_n t1 vss nmos_slvt l=20n nfin=9 adej={180*fa/20} asej={180*fa/20} pdej={2*(180*fp+gp0)/20} psej={2*(180*fp+gp0)/20}
+N1b_13 o1_p o0_n t1 vss nmos_slvt l=20n nfin=9 adej={180*fa/20} asej={180*fa/20} pdej={2*(180*fp+gp0)/20} psej={2*(180*fp+gp0)/20}
+N1b_14 o1_p o0_n t1 vss nmos_slvt l=20n nfin=9 adej={180*fa/20} asej={180*fa/20} pdej={2*(180*fp+gp0)/20} psej={2*(180*fp+gp0)/20}
+N1b_15 o1_p o0_n t1 vss nmos_slvt l=20n nfin=9 adej={180*fa/20} asej={180*fa/20} pdej={2*(180*fp+gp0)/20} psej={2*(180*fp+gp0)/20}
+N1b_16 o1_p o0_n t1 vss nmos_slvt l=20n nfin=9 adej={180*fa/20} asej={180*fa/20} pdej={2*(180*fp+gp0)/20} psej={2*(180*fp+gp0)/20}
+N1b_17 o1_p o0_n t1 vss nmos_slvt l=20n nfin=9 adej={180*fa/20} asej={180*fa/20} pdej={2*(180*fp+gp0)/20} psej={2*(180*fp+gp0)/20}
+N1b_18 o1_p o0_n t1 vss nmos_slvt l=20n nfin=9 adej={180*fa/20} asej={180*fa/20} pdej={2*(180*fp+gp0)/20} psej={2*(180*fp+gp0)/20}
+N1b_19 o1_p o0_n t1 vss nmos_slvt l=20n nfin=9 adej={180*fa/20} asej={180*fa/20} pdej={2*(180*fp+gp0)/20} psej={2*(180*fp+gp0)/20}
 N1t t1 vbn vss vss nmos_slvt l=20n nfin=180 adej={180*fa} asej={180*fa} pdej={2*(180*fp+gp0)} psej={2*(180*fp+gp0)}
 R1p vdd o1_p {150*res_scale}
 R1n vdd o1_n {150*res_scale}
@@ -115,8 +217,47 @@ R1n vdd o1_n {150*res_scale}
 * constant and by dcdrv's tail headroom (header): the booster's filters and the DC driver's gates
 * load this node with about 100 fF and 180 ohm at 12.5 GHz, and 36 ohm kept the 12.5 GHz swing at
 * about 85 % of the DC swing; 32 ohm keeps dcdrv's tail out of the deepest triode at each crossing.
-N2a out_n o1_p t2 vss nmos_slvt l=20n nfin=880 adej={880*fa} asej={880*fa} pdej={2*(880*fp+gp0)} psej={2*(880*fp+gp0)}
-N2b out_p o1_n t2 vss nmos_slvt l=20n nfin=880 adej={880*fa} asej={880*fa} pdej={2*(880*fp+gp0)} psej={2*(880*fp+gp0)}
+* Pair: 20 units of 44 fins a side (header).
+N2a_0 out_n o1_p t2 vss nmos_slvt l=20n nfin=44 adej={880*fa/20} asej={880*fa/20} pdej={2*(880*fp+gp0)/20} psej={2*(880*fp+gp0)/20}
+N2a_1 out_n o1_p t2 vss nmos_slvt l=20n nfin=44 adej={880*fa/20} asej={880*fa/20} pdej={2*(880*fp+gp0)/20} psej={2*(880*fp+gp0)/20}
+N2a_2 out_n o1_p t2 vss nmos_slvt l=20n nfin=44 adej={880*fa/20} asej={880*fa/20} pdej={2*(880*fp+gp0)/20} psej={2*(880*fp+gp0)/20}
+N2a_3 out_n o1_p t2 vss nmos_slvt l=20n nfin=44 adej={880*fa/20} asej={880*fa/20} pdej={2*(880*fp+gp0)/20} psej={2*(880*fp+gp0)/20}
+N2a_4 out_n o1_p t2 vss nmos_slvt l=20n nfin=44 adej={880*fa/20} asej={880*fa/20} pdej={2*(880*fp+gp0)/20} psej={2*(880*fp+gp0)/20}
+N2a_5 out_n o1_p t2 vss nmos_slvt l=20n nfin=44 adej={880*fa/20} asej={880*fa/20} pdej={2*(880*fp+gp0)/20} psej={2*(880*fp+gp0)/20}
+N2a_6 out_n o1_p t2 vss nmos_slvt l=20n nfin=44 adej={880*fa/20} asej={880*fa/20} pdej={2*(880*fp+gp0)/20} psej={2*(880*fp+gp0)/20}
+N2a_7 out_n o1_p t2 vss nmos_slvt l=20n nfin=44 adej={880*fa/20} asej={880*fa/20} pdej={2*(880*fp+gp0)/20} psej={2*(880*fp+gp0)/20}
+N2a_8 out_n o1_p t2 vss nmos_slvt l=20n nfin=44 adej={880*fa/20} asej={880*fa/20} pdej={2*(880*fp+gp0)/20} psej={2*(880*fp+gp0)/20}
+N2a_9 out_n o1_p t2 vss nmos_slvt l=20n nfin=44 adej={880*fa/20} asej={880*fa/20} pdej={2*(880*fp+gp0)/20} psej={2*(880*fp+gp0)/20}
+N2a_10 out_n o1_p t2 vss nmos_slvt l=20n nfin=44 adej={880*fa/20} asej={880*fa/20} pdej={2*(880*fp+gp0)/20} psej={2*(880*fp+gp0)/20}
+N2a_11 out_n o1_p t2 vss nmos_slvt l=20n nfin=44 adej={880*fa/20} asej={880*fa/20} pdej={2*(880*fp+gp0)/20} psej={2*(880*fp+gp0)/20}
+N2a_12 out_n o1_p t2 vss nmos_slvt l=20n nfin=44 adej={880*fa/20} asej={880*fa/20} pdej={2*(880*fp+gp0)/20} psej={2*(880*fp+gp0)/20}
+N2a_13 out_n o1_p t2 vss nmos_slvt l=20n nfin=44 adej={880*fa/20} asej={880*fa/20} pdej={2*(880*fp+gp0)/20} psej={2*(880*fp+gp0)/20}
+N2a_14 out_n o1_p t2 vss nmos_slvt l=20n nfin=44 adej={880*fa/20} asej={880*fa/20} pdej={2*(880*fp+gp0)/20} psej={2*(880*fp+gp0)/20}
+N2a_15 out_n o1_p t2 vss nmos_slvt l=20n nfin=44 adej={880*fa/20} asej={880*fa/20} pdej={2*(880*fp+gp0)/20} psej={2*(880*fp+gp0)/20}
+N2a_16 out_n o1_p t2 vss nmos_slvt l=20n nfin=44 adej={880*fa/20} asej={880*fa/20} pdej={2*(880*fp+gp0)/20} psej={2*(880*fp+gp0)/20}
+N2a_17 out_n o1_p t2 vss nmos_slvt l=20n nfin=44 adej={880*fa/20} asej={880*fa/20} pdej={2*(880*fp+gp0)/20} psej={2*(880*fp+gp0)/20}
+N2a_18 out_n o1_p t2 vss nmos_slvt l=20n nfin=44 adej={880*fa/20} asej={880*fa/20} pdej={2*(880*fp+gp0)/20} psej={2*(880*fp+gp0)/20}
+N2a_19 out_n o1_p t2 vss nmos_slvt l=20n nfin=44 adej={880*fa/20} asej={880*fa/20} pdej={2*(880*fp+gp0)/20} psej={2*(880*fp+gp0)/20}
+N2b_0 out_p o1_n t2 vss nmos_slvt l=20n nfin=44 adej={880*fa/20} asej={880*fa/20} pdej={2*(880*fp+gp0)/20} psej={2*(880*fp+gp0)/20}
+N2b_1 out_p o1_n t2 vss nmos_slvt l=20n nfin=44 adej={880*fa/20} asej={880*fa/20} pdej={2*(880*fp+gp0)/20} psej={2*(880*fp+gp0)/20}
+N2b_2 out_p o1_n t2 vss nmos_slvt l=20n nfin=44 adej={880*fa/20} asej={880*fa/20} pdej={2*(880*fp+gp0)/20} psej={2*(880*fp+gp0)/20}
+N2b_3 out_p o1_n t2 vss nmos_slvt l=20n nfin=44 adej={880*fa/20} asej={880*fa/20} pdej={2*(880*fp+gp0)/20} psej={2*(880*fp+gp0)/20}
+N2b_4 out_p o1_n t2 vss nmos_slvt l=20n nfin=44 adej={880*fa/20} asej={880*fa/20} pdej={2*(880*fp+gp0)/20} psej={2*(880*fp+gp0)/20}
+N2b_5 out_p o1_n t2 vss nmos_slvt l=20n nfin=44 adej={880*fa/20} asej={880*fa/20} pdej={2*(880*fp+gp0)/20} psej={2*(880*fp+gp0)/20}
+N2b_6 out_p o1_n t2 vss nmos_slvt l=20n nfin=44 adej={880*fa/20} asej={880*fa/20} pdej={2*(880*fp+gp0)/20} psej={2*(880*fp+gp0)/20}
+N2b_7 out_p o1_n t2 vss nmos_slvt l=20n nfin=44 adej={880*fa/20} asej={880*fa/20} pdej={2*(880*fp+gp0)/20} psej={2*(880*fp+gp0)/20}
+N2b_8 out_p o1_n t2 vss nmos_slvt l=20n nfin=44 adej={880*fa/20} asej={880*fa/20} pdej={2*(880*fp+gp0)/20} psej={2*(880*fp+gp0)/20}
+N2b_9 out_p o1_n t2 vss nmos_slvt l=20n nfin=44 adej={880*fa/20} asej={880*fa/20} pdej={2*(880*fp+gp0)/20} psej={2*(880*fp+gp0)/20}
+N2b_10 out_p o1_n t2 vss nmos_slvt l=20n nfin=44 adej={880*fa/20} asej={880*fa/20} pdej={2*(880*fp+gp0)/20} psej={2*(880*fp+gp0)/20}
+N2b_11 out_p o1_n t2 vss nmos_slvt l=20n nfin=44 adej={880*fa/20} asej={880*fa/20} pdej={2*(880*fp+gp0)/20} psej={2*(880*fp+gp0)/20}
+N2b_12 out_p o1_n t2 vss nmos_slvt l=20n nfin=44 adej={880*fa/20} asej={880*fa/20} pdej={2*(880*fp+gp0)/20} psej={2*(880*fp+gp0)/20}
+N2b_13 out_p o1_n t2 vss nmos_slvt l=20n nfin=44 adej={880*fa/20} asej={880*fa/20} pdej={2*(880*fp+gp0)/20} psej={2*(880*fp+gp0)/20}
+N2b_14 out_p o1_n t2 vss nmos_slvt l=20n nfin=44 adej={880*fa/20} asej={880*fa/20} pdej={2*(880*fp+gp0)/20} psej={2*(880*fp+gp0)/20}
+N2b_15 out_p o1_n t2 vss nmos_slvt l=20n nfin=44 adej={880*fa/20} asej={880*fa/20} pdej={2*(880*fp+gp0)/20} psej={2*(880*fp+gp0)/20}
+N2b_16 out_p o1_n t2 vss nmos_slvt l=20n nfin=44 adej={880*fa/20} asej={880*fa/20} pdej={2*(880*fp+gp0)/20} psej={2*(880*fp+gp0)/20}
+N2b_17 out_p o1_n t2 vss nmos_slvt l=20n nfin=44 adej={880*fa/20} asej={880*fa/20} pdej={2*(880*fp+gp0)/20} psej={2*(880*fp+gp0)/20}
+N2b_18 out_p o1_n t2 vss nmos_slvt l=20n nfin=44 adej={880*fa/20} asej={880*fa/20} pdej={2*(880*fp+gp0)/20} psej={2*(880*fp+gp0)/20}
+N2b_19 out_p o1_n t2 vss nmos_slvt l=20n nfin=44 adej={880*fa/20} asej={880*fa/20} pdej={2*(880*fp+gp0)/20} psej={2*(880*fp+gp0)/20}
 N2t t2 vbn vss vss nmos_slvt l=20n nfin=880 adej={880*fa} asej={880*fa} pdej={2*(880*fp+gp0)} psej={2*(880*fp+gp0)}
 R2p vdd out_p {32*res_scale}
 R2n vdd out_n {32*res_scale}

@@ -97,17 +97,23 @@ def test_refusals():
         mismatch.seeded(TEXT, "dom", -1, domains=("dom",))
 
 
+def _project_text() -> str:
+    from bandboost import spice
+    root = spice.ROOT / "circuits"
+    names = ["clkbuf", "dcc_dly", "pd_sense", "cmp", "ser16to4", "mux4", "predrv", "dcdrv", "booster",
+             "term", "pad_esd", "bias", "rcal_rep", "dcc", "phase_det", "tx_drv", "rcal", "bandboost_tx"]
+    return "\n".join((root / f"{n}.sp").read_text() for n in names)
+
+
 def test_the_project_composites():
     """The corrector's two domains inside the slice's top, on the project's own netlists."""
     from bandboost import spice
     root = spice.ROOT / "circuits"
-    names = ["clkbuf", "dcc_dly", "pd_xor", "cmp", "ser16to4", "mux4", "predrv", "dcdrv", "booster",
-             "term", "pad_esd", "bias", "rcal_rep", "dcc", "phase_det", "tx_drv", "rcal", "bandboost_tx"]
-    text = "\n".join((root / f"{n}.sp").read_text() for n in names)
+    text = _project_text()
     out, top = mismatch.seeded(text, "bandboost_tx", 2)
     assert top == "bandboost_tx__s2"
     subs = mismatch.parse(out)
-    assert {"clkbuf__dcc_xcb90__s2", "dcc_dly__dcc_xd270__s2", "pd_xor__phase_det_xpd__s2",
+    assert {"clkbuf__dcc_xcb90__s2", "dcc_dly__dcc_xd270__s2", "pd_sense__phase_det_xsense__s2",
             "cmp__phase_det_xcmp__s2", "dcc__s2", "phase_det__s2"} <= set(subs)
     # the calibration's comparator, outside the domains, keeps the plain cmp
     assert "rcal__s2" not in subs and not any(s.startswith("cmp__rcal") for s in subs)
@@ -166,14 +172,10 @@ def test_mux4_in_the_project_top_leaves_the_corrector_draws():
     """mux4 is drawn in the slice's top (one draw a device line, 165 lines), keyed by its name, and
     the corrector's copies (dcc, phase_det) are the same, line for line, with and without it."""
     import zlib
-    from bandboost import spice
-    root = spice.ROOT / "circuits"
-    names = ["clkbuf", "dcc_dly", "pd_xor", "cmp", "ser16to4", "mux4", "predrv", "dcdrv", "booster",
-             "term", "pad_esd", "bias", "rcal_rep", "dcc", "phase_det", "tx_drv", "rcal", "bandboost_tx"]
-    text = "\n".join((root / f"{n}.sp").read_text() for n in names)
+    text = _project_text()
     assert "mux4" in mismatch.DOMAINS
     out, _ = mismatch.seeded(text, "bandboost_tx", 4)
-    old, _ = mismatch.seeded(text, "bandboost_tx", 4, domains=("dcc", "phase_det"))
+    old, _ = mismatch.seeded(text, "bandboost_tx", 4, domains=("dcc", "phase_det", "predrv", "dcdrv", "booster"))
     subs, subs0 = mismatch.parse(out), mismatch.parse(old)
     mux = subs["mux4__s4"]
     n_lines = sum(1 for line in mux.lines if line.lstrip()[:1] in ("N", "n"))
@@ -188,3 +190,76 @@ def test_mux4_in_the_project_top_leaves_the_corrector_draws():
     # the top differs only in the mux4 instance's target
     changed = [(a, b) for a, b in zip(subs0["bandboost_tx__s4"].lines, subs["bandboost_tx__s4"].lines) if a != b]
     assert len(changed) == 1 and changed[0][1].split()[0] == "Xmux" and changed[0][1].split()[-1] == "mux4__s4"
+
+
+def _lines(sub) -> list[str]:
+    return [line for line in sub.lines if line.lstrip()[:1] in ("N", "n")]
+
+
+def test_the_driver_leaves_are_domains_and_move_no_other_draw():
+    """predrv, dcdrv and booster under tx_drv: each drawn from its own name, one draw a line, and
+    the copies of dcc, phase_det and mux4 the same, line for line, with them drawn or not."""
+    import zlib
+    text = _project_text()
+    assert {"predrv", "dcdrv", "booster"} <= set(mismatch.DOMAINS)
+    new, top = mismatch.seeded(text, "bandboost_tx", 3)
+    old, _ = mismatch.seeded(text, "bandboost_tx", 3, domains=("dcc", "phase_det", "mux4"))
+    subs, subs0 = mismatch.parse(new), mismatch.parse(old)
+    assert set(subs) - set(subs0) == {"predrv__s3", "dcdrv__s3", "booster__s3", "tx_drv__s3"}
+    for name in subs0:
+        if name != "bandboost_tx__s3":
+            assert subs0[name].lines == subs[name].lines, name
+    for leaf in ("predrv", "dcdrv", "booster"):
+        sub = subs[f"{leaf}__s3"]
+        values = mismatch.draws("\n".join(sub.lines))
+        assert len(values) == len(_lines(sub)) == len(_lines(mismatch.parse(text)[leaf]))
+        rng = np.random.default_rng([3, zlib.crc32(leaf.encode())])
+        assert values == pytest.approx([rng.normal(0, 0.015) for _ in values], rel=1e-6)
+    # tx_drv's copy points at the drawn leaves; term and pad_esd keep their plain cells
+    xs = {line.split()[0]: line.split()[-1] for line in subs["tx_drv__s3"].lines if line.startswith("X")}
+    assert xs["Xpre"] == "predrv__s3" and xs["Xdc"] == "dcdrv__s3" and xs["Xbst"] == "booster__s3"
+    assert xs["Xterm_p"] == "term" and xs["Xesd_n"] == "pad_esd"
+    assert any(line.split()[0] == "Xdrv" and line.split()[-1] == "tx_drv__s3" for line in subs[top].lines)
+
+
+def _fins(sub, prefix: str) -> list[int]:
+    import re
+    return [int(re.search(r"nfin=(\d+)", line).group(1)) for line in _lines(sub)
+            if re.match(rf"{prefix}(_\d+)?\s", line.lstrip())]
+
+
+def test_the_arrays_keep_the_fins_and_draw_each_unit():
+    """predrv's pairs (20 units a side) and dcdrv's pair (10 a side) as arrays: the same total fins
+    as the devices they replace, every unit its own draw; the tails one line each."""
+    subs = mismatch.parse(_project_text())
+    pre, dc = subs["predrv"], subs["dcdrv"]
+    for side, total in (("N0a", 40), ("N0b", 40), ("N1a", 180), ("N1b", 180), ("N2a", 880), ("N2b", 880)):
+        fins = _fins(pre, side)
+        assert len(fins) == 20 and sum(fins) == total and len(set(fins)) == 1, side
+    for side in ("N1", "N2"):
+        fins = _fins(dc, side)
+        assert len(fins) == 10 and sum(fins) == 580, side
+    for tail, fins in (("N0t", [40]), ("N1t", [180]), ("N2t", [880])):
+        assert _fins(pre, tail) == fins
+    assert _fins(dc, "Nt") == [735]
+    out, _ = mismatch.seeded(_project_text(), "bandboost_tx", 1)
+    drawn = mismatch.parse(out)["predrv__s1"]
+    units = [line for line in _lines(drawn) if line.split()[0].startswith("N0a_")]
+    values = [float(line.split("delvtrand=")[1]) for line in units]
+    assert len(values) == 20 and len(set(values)) == 20
+    # the unit's junction is a twentieth of the whole device's: the same nominal circuit
+    assert "adej={40*fa/20}" in units[0] and "pdej={2*(40*fp+gp0)/20}" in units[0]
+
+
+def test_array_sigma():
+    assert mismatch.array_sigma_v(20) == pytest.approx(0.015 / 20 ** 0.5)
+    assert mismatch.array_sigma_v(1, 0.01) == pytest.approx(0.01)
+    # the mean of many 20-unit arrays' draws has that sigma
+    big = ".subckt u a vdd vss\n" + "".join(f"N{k} a a vss vss nmos_slvt l=20n nfin=2\n" for k in range(20)) + ".ends u\n"
+    top = ".subckt top a vdd vss\n" + "".join(f"X{k} a vdd vss u\n" for k in range(400)) + ".ends top\n"
+    text, _ = mismatch.seeded(big + top, "top", 2, domains=("top",))
+    means = np.array(mismatch.draws(text)).reshape(400, 20).mean(axis=1)
+    assert 0.9 * mismatch.array_sigma_v(20) < means.std() < 1.1 * mismatch.array_sigma_v(20)
+    for bad in (0, -1, 2.5, True):
+        with pytest.raises(ValueError):
+            mismatch.array_sigma_v(bad)
