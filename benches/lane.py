@@ -45,21 +45,27 @@ corrector and lane find the codes the same lean way (find_codes):
   2. a first training on them (as blocks' step 2) gives the termination code; then, side by side,
      the short boost runs at that code (the model's step responses only) of the codes the model's
      climb asks for (bandboost.model.climb: codes 5 and 6, then the neighbours of the widest
-     until both are known; blocks runs every code) with drv_cap, and the
-     corrector's blocks at the corner with no mismatch, with +4 ps of quadrature error on the bench
-     clocks: for the corrector stage its full delay table and detector (clock_path.phase_delays,
-     pd_bench.detector), which its seeds are made from; for the lane stage the logic bench's short
-     runs (logic_bench.short_delays, detector_alone);
+     until both are known; blocks runs every code) with drv_cap, and the corrector's blocks at
+     the corner with no mismatch: for the corrector stage the full delay table
+     (clock_path.phase_delays) and the detector (pd_bench.detector: the sense network's gain,
+     offset and tau), which every seed's model is made on, while each seed's comparator offset and
+     pad run go beside them (ui_bench.Runs: the pad runs start as soon as the first training gives
+     the termination code); for the lane stage the logic bench's short delay run
+     (logic_bench.short_delays), the detector with its comparator (pd_bench.detector), and one
+     nominal pad run (benches/blocks/ui_bench.py: one short deck of bandboost_tx, no mismatch, at
+     reference trims, boost code 0 and +4 ps of quadrature error, 1010 then 0101, read at the pads);
   3. the model's climb chooses the boost code; the logic trains with it written: code_term, code_boost,
-     and in the lane stage code_trim0..270 on the corrector's model (the corrector stage's trims are
-     each seed's: its last training runs on the filler, and its nominal detector runs without its
-     comparator's bisection, as the seeds read only its gain, tau and settling);
-corrector starts its seeds' runs first, beside the code finding (they need no code:
-  ui_bench.start_seeds), then (benches/blocks/ui_bench.py ui_spread_figures): for five mismatch seeds and +-4 ps of
-  quadrature error, the seed's corrector model (the seed's short detector run, and the nominal delay
-  table shifted by the seed's rise offset at one code), the logic's training on it, and bandboost_tx on
-  the trims it found: ui_spread_ps, one a seed and sign; and, for information, the chosen code's
-  statistical eye with the worst seed's spread as its deterministic jitter (model_corrector_*);
+     and in the lane stage code_trim0..270 on the corrector's model of that pad run
+     (ui_bench.pad_model; the corrector stage's trims are each seed's: its last training runs on the
+     logic bench's filler, for the codes alone);
+corrector then (benches/blocks/ui_bench.py ui_spread_figures): for five mismatch seeds (15 mV on every
+  transistor from the clock buffers to the pads) and +-4 ps of quadrature error, the seed's corrector
+  model (its pad run at reference trims, +4 ps; the -4 ps model the same with boundaries 1 and 3
+  moved by -8 ps), the logic's training on it, and the same 1010-then-0101 deck at the trims it found
+  and the codes: ui_spread_ps (from 1010), one a seed and sign, beside each UI's position error (what
+  the trims correct) and its pulse-width distortion (what they can't); and, for information, the
+  chosen code's statistical eye with the worst seed's spread as its deterministic jitter
+  (model_corrector_*);
 lane then: the whole transistor lane deck on those codes, the words from the RTL in Icarus
   (benches/lane_deck.py), the bench clocks carrying +4 ps of quadrature error on the corrected clocks,
   PRBS7 through pads and channel, and the model's far-end eye height on the same bits against the
@@ -295,57 +301,81 @@ def find_codes_blocks(folder: Path, corner: str) -> Codes:
     return Codes(final.term_code, final.boost_code, None, seeds=seeds)
 
 
-def find_codes(folder: Path, corner: str, full_corrector: bool = True) -> Codes:
+def find_codes(folder: Path, corner: str, full_corrector: bool = True, runs=None) -> Codes:
     """The corrector and lane stages' code finding (module docstring); returns the codes the logic
     left, with the corrector's blocks of no mismatch they came from.
 
-    full_corrector: the corrector's model from its full nominal runs (clock_path.phase_delays'
-    table at every code and pd_bench.detector in the lane's clock path), as the corrector stage
-    needs them for its seeds; else (the lane stage) from the logic bench's short runs (one
-    clock-path run at codes 0, 16 and 31, a straight line between them, and pd_xor with cmp alone:
-    logic_bench.short_delays and detector_alone), whose trims lie within a code of the full model's
-    (the UI spread, which judges the trims' accuracy, is the corrector stage's row)."""
+    full_corrector: the corrector stage: the full nominal delay table (clock_path.phase_delays) and
+    the nominal detector (pd_bench.detector), which the seeds' models are made on; runs (a
+    ui_bench.Runs) takes those two jobs and starts its seeds' pad runs once the termination code is
+    known. Else (the lane stage): the logic bench's short delay run (one clock-path run at codes 0,
+    16 and 31, straight between them), the detector with its comparator, and one nominal pad run at
+    the termination code: the model the lane's trims are trained on."""
     import concurrent.futures
 
+    from benches.blocks import ui_bench
     from benches.logic import logic_bench
     from benches import model_bench
 
-    # The corrector's blocks need no code: they start first, in two processes (one ngspice each),
-    # forked before any thread starts, beside the calibration, the first training and the short
+    # The corrector's blocks need no code: they start first (one ngspice each, in worker processes
+    # forked before any thread starts), beside the calibration, the first training and the short
     # boost runs (threads in this process).
-    with concurrent.futures.ProcessPoolExecutor(max_workers=2) as pool:
+    own = None
+    if full_corrector and runs is not None:
+        submit = runs.submit
+    else:
+        own = concurrent.futures.ProcessPoolExecutor(max_workers=2)
+        submit = lambda kind, key, fn, *args: own.submit(fn, *args)  # noqa: E731
+    try:
         if full_corrector:
-            jd = pool.submit(logic_bench.nominal_phase_delays, folder / "corrector", corner)
-            # without its comparator's bisection: the seeds read its gain, tau and settling alone
-            # (each seed has its own comparator), and no row reads the nominal trims
-            jp = pool.submit(logic_bench.nominal_detector, folder / "corrector", corner, False)
+            where = str(runs.folder) if runs is not None else str(folder / "corrector")
+            jd = submit("table", None, ui_bench.job_table, where, corner)
+            jp = submit("detector", None, ui_bench.job_detector, where, corner)
         else:
-            jd = pool.submit(logic_bench.short_delays, folder / "corrector" / "delays", corner)
-            jp = pool.submit(logic_bench.detector_alone, folder / "corrector" / "detector", corner)
+            jd = own.submit(logic_bench.short_delays, folder / "corrector" / "delays", corner)
+            jp = own.submit(ui_bench.job_detector, str(folder / "corrector"), corner)
         replica, vos = _calibration_nominal(folder, corner)
         first = logic_bench.train(folder / "logic_first", corner, replica, vos, 0, _blocks_corrector(corner))
         note(f"logic, first training (RTL in Icarus on the {corner} replica model): termination code "
              f"{first.term_code}")
+        if full_corrector and runs is not None:
+            runs.pads(first.term_code)
+        jpad = None
+        if not full_corrector:
+            jpad = own.submit(ui_bench.job_deck, str(folder / "corrector" / "pad"), corner,
+                              ui_bench.UiSetup(first.term_code, 0, ui_bench.REF_TRIMS, QUADRATURE_PS, None),
+                              "bandboost-tx pad run, no mismatch, reference trims (the lane's corrector model)")
         choice = model_bench.climb_choice(folder / "drv", corner, first.term_code, short=True)
-        nominal = (jd.result(), jp.result())
-    what = ("the full delay table and detector" if full_corrector else
-            "the short delay run at codes 0, 16, 31 and pd_xor with cmp alone")
+        table = jd.result()
+        detector = jp.result()
+        if full_corrector:
+            table, detector = table[0], detector[0]   # (result, wall, cpu) of ui_bench's timed jobs
+        else:
+            detector = detector[0]
+            pad = jpad.result()[0]
+    finally:
+        if own is not None:
+            own.shutdown(wait=True, cancel_futures=True)
+    nominal = (table, detector)
     if full_corrector:
         # the corrector stage: its trims are each seed's (ui_bench); the training below runs on the
         # filler, as the blocks stage's, for the codes alone
         corrector = _blocks_corrector(corner)
-        note(f"corrector stage at {corner}: the nominal delay table and detector (no comparator bisection) "
-             f"are the seeds' base; the logic's last training runs on a corrector model of equal phases, "
-             f"its trims not read")
+        note(f"corrector stage at {corner}: the nominal delay table and detector are the seeds' base; the "
+             f"logic's last training runs on a corrector model of equal phases, its trims not read")
     else:
-        corrector = logic_bench.corrector_model(*nominal, QUADRATURE_PS,
-                                                source=f"dcc and phase_det from transistors at {corner}, no mismatch ({what})")
-        best = logic_bench.best_trims(corrector)
-        note(f"corrector model at {corner} ({what}, no mismatch, ck90 and ck270 {QUADRATURE_PS:g} ps late at the "
-             f"bench): rise delay {corrector.delay_ps(1)[0]:.2f} to {corrector.delay_ps(1)[31]:.2f} ps on phase 90, "
-             f"detector {corrector.gain_v_per_ps[1] * 1e3:.3g} mV/ps on select 1, comparator offset "
-             f"{corrector.cmp_offset_v * 1e3:.3g} mV, tau {corrector.tau_ns:.3g} ns; its best trims 90/180/270 "
-             f"{best[0]}/{best[1]}/{best[2]}")
+        what = ("the short delay run at codes 0, 16, 31, the detector with its comparator, and the nominal pad "
+                "run at reference trims")
+        corrector = ui_bench.pad_model(pad.reading, table, detector, detector.cmp_offset_v, corner, None,
+                                       QUADRATURE_PS,
+                                       source=f"transistors at {corner}, no mismatch ({what})")
+        r = pad.reading
+        note(f"corrector model at {corner} ({what}; ck90 and ck270 {QUADRATURE_PS:g} ps late at the bench): "
+             f"pad rises {'/'.join(f'{x:.2f}' for x in r.rise_ps)} ps, falls "
+             f"{'/'.join(f'{x:.2f}' for x in r.fall_ps)} ps, amp {r.amp_v * 1e3:.1f} mV, offset "
+             f"{r.dc_v * 1e3:.2f} mV; sense gain {detector.sense_gain:.4g}, comparator offset "
+             f"{detector.cmp_offset_v * 1e3:.3g} mV, tau {detector.tau_ns:.3g} ns; widths at reference trims "
+             f"{'/'.join(f'{x:.2f}' for x in r.widths_1010_ps)} ps on 1010")
     say("model_code_boost_lean", choice.code)
     for c in sorted(choice.widths_ui):
         say(f"model_lean_width_ui_code_{c}", choice.widths_ui[c])
@@ -361,8 +391,8 @@ def find_codes(folder: Path, corner: str, full_corrector: bool = True) -> Codes:
         raise RuntimeError(f"the two trainings found termination codes {first.term_code} and {final.term_code}")
     _say_training(final, trims=not full_corrector)
     trims = ("" if full_corrector else
-             f"; delay trims found by the logic on the corrector's model from transistor runs ({what}, no "
-             f"mismatch, {QUADRATURE_PS:+g} ps of quadrature error)")
+             f"; delay trims found by the logic on the corrector's model from transistor runs (the nominal pad "
+             f"run, no mismatch, {QUADRATURE_PS:+g} ps of quadrature error)")
     note(f"codes: termination {final.term_code} found by the logic (RTL in Icarus) on the {corner} model "
          f"from transistor runs; boost {final.boost_code} chosen by the model and written by the logic{trims}")
     return Codes(final.term_code, final.boost_code, None if full_corrector else tuple(final.trims), nominal)
@@ -402,21 +432,25 @@ def run_corrector(folder: Path, corner: str) -> Codes:
     """The corrector stage (module docstring): the codes, then the UI spread over the seeds."""
     from benches.blocks import ui_bench
 
-    # The seeds' runs need no code and no nominal figure: they start first, in their own worker
-    # processes (forked before any thread of this process starts), beside the code finding.
-    started = ui_bench.start_seeds(folder / "ui", corner)
+    # The corrector's pool first (its workers forked before any thread of this process starts): the
+    # seeds' comparator offsets start at once, the nominal blocks with the code finding, the seeds'
+    # pad runs as soon as the termination code is known.
+    runs = ui_bench.Runs(folder / "ui", corner)
     try:
-        codes = find_codes(folder, corner)
+        codes = find_codes(folder, corner, runs=runs)
     except BaseException:
-        started.stop()
+        runs.stop()
         raise
     start = time.monotonic()
     ufigs = ui_bench.ui_spread_figures(folder / "ui", corner, codes.term_code, codes.boost_code,
-                                       nominal=codes.nominal, started=started, mid=False)
+                                       nominal=codes.nominal, runs=runs)
     note(f"ui_spread_ps: bandboost_tx (transistors) on the trims the logic (RTL in Icarus) found on each "
-         f"mismatch seed's corrector model, seeds 1 to 5, each at +4 then -4 ps of quadrature error; a "
-         f"seed's delay table is the nominal table shifted by the seed's rise offset measured at one "
-         f"code in its own detector run; {time.monotonic() - start:.0f} s of wall time")
+         f"mismatch seed's corrector model, seeds 1 to 5, each at +4 then -4 ps of quadrature error, read on "
+         f"1010; a seed's model is its pad run at reference trims (each boundary as a rise and as a fall), the "
+         f"nominal delay table and detector and its comparator's offset; beside each value, each UI's "
+         f"corrected_position_error (its mean over 1010 and 0101 less 40 ps: what the trims move) and its "
+         f"uncorrected_distortion (half the difference: the driver's pulse-width distortion, which no trim "
+         f"moves); {time.monotonic() - start:.0f} s of wall time after the code finding")
     for name, value in ufigs.items():
         say(name, value)
     # information: the chosen code's statistical eye with this run's worst seed's UI spread after
@@ -424,7 +458,7 @@ def run_corrector(folder: Path, corner: str) -> Codes:
     # assume the corner's stated figure, bandboost.model.STATED_DJ_S)
     from benches import model_bench
 
-    worst = ufigs["ui_spread_worst_ps"]
+    worst = ufigs.get("ui_spread_worst_ps", ufigs.get("ui_spread_stand_in_worst_ps"))
     mfigs = model_bench.measured_dj_figures(
         folder / "drv", corner, codes.term_code, codes.boost_code, worst,
         f"the worst seed's UI spread after correction measured in this run at {corner}, transistors")

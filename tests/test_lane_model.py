@@ -20,8 +20,8 @@ from test_model import NO_PAD, flat_loss_channel, step  # noqa: E402
 
 def _mock(monkeypatch, worst_ps):
     responses = {6: step(6, ramp_s=10e-12)}
-    monkeypatch.setattr(lane, "find_codes", lambda folder, corner: lane.Codes(20, 6, None, ()))
-    monkeypatch.setattr(ui_bench, "start_seeds", lambda folder, corner: SimpleNamespace(stop=lambda: None))
+    monkeypatch.setattr(lane, "find_codes", lambda folder, corner, **kw: lane.Codes(20, 6, None, ()))
+    monkeypatch.setattr(ui_bench, "Runs", lambda folder, corner: SimpleNamespace(stop=lambda: None))
     monkeypatch.setattr(ui_bench, "ui_spread_figures", lambda *a, **k: {"ui_spread_ps": [1.0, worst_ps],
                                                                          "ui_spread_worst_ps": worst_ps})
     asked = []

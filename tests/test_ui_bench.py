@@ -1,43 +1,60 @@
-"""The UI-spread bench without ngspice: its deck's text, the widths read from a synthetic pad
-waveform with a known answer, its refusals, and the seeds' loop on stand-in blocks (Icarus runs the
-logic's training; the transistor deck is replaced by the model's own widths)."""
+"""The UI-spread bench without ngspice: its deck's text, the pad run's reading on a synthetic pad
+waveform with known crossings (each boundary as a rise and as a fall), its refusals, the corrector's
+model made from a reading, and the seeds' loop on stand-in blocks (the transistor deck replaced by
+a synthetic pad on each seed's true edges; the training by the module's stand-in)."""
+import dataclasses
+import json
 import re
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-from benches.logic import logic_bench as lb
+from bandboost import corrector
 from benches.blocks import ui_bench as ub
 from benches.blocks import clock_path
 from benches.blocks import pd_bench
 
+T_PS = 160.0
 
-def test_deck_levels_ports_and_error():
-    text = ub.deck(ub.UiSetup(term_code=0b10110, boost_code=0b011, trims=(16, 9, 17, 1), quadrature_ps=-4.0))
-    # words: d even high, d odd low
-    assert "Rd0 vhi d0 100" in text and "Rd1 0 d1 100" in text and "Rd14 vhi d14 100" in text and "Rd15 0 d15 100" in text
-    # codes and trims, bit 0 first
-    assert [l.split()[1] for l in text.splitlines() if re.match(r"Rc\d ", l)] == ["0", "vhi", "vhi", "0", "vhi"]
-    assert [l.split()[1] for l in text.splitlines() if re.match(r"Rb\d ", l)] == ["vhi", "vhi", "0"]
-    assert [l.split()[1] for l in text.splitlines() if l.startswith("Rt90_")] == ["vhi", "0", "0", "vhi", "0"]
-    assert [l.split()[1] for l in text.splitlines() if l.startswith("Rt270_")] == ["vhi", "0", "0", "0", "0"]
+
+def test_deck_params_levels_ports_and_error():
+    setup = ub.UiSetup(term_code=0b10110, boost_code=0b011, trims=(16, 9, 17, 1), quadrature_ps=-4.0)
+    text = ub.deck(setup)
+    assert "@" not in text
+    # codes and trims as .param values, their bits from the parameters (bit k: floor(x/2^k) - 2 floor(x/2^(k+1)))
+    assert ".param code_term=22 code_boost=3 code_trim0=16 code_trim90=9 code_trim180=17 code_trim270=1" in text
+    assert "Vc2 c2_s 0 {vdd*(floor(code_term/4)-2*floor(code_term/8))}" in text and "Rc2 c2_s c2 100" in text
+    assert "Vt270_4 t270_4_s 0 {vdd*(floor(code_trim270/16)-2*floor(code_trim270/32))}" in text
     # the Q pair 4 ps early, the I pair on time
     assert ".param perr0=0 perr1=-4e-12 perr2=0 perr3=-4e-12" in text
-    # the select and strobes low, the pads into 50 ohm to vdd
-    for n in ("s0", "s1", "pe_strobe", "cal_en", "cal_strobe", "idle"):
+    # words: d even 1 and d odd 0 until tswitch, then inverted
+    assert ".param tswitch=1.1e-09" in text
+    assert "Vwa wa 0 PWL(0 {vdd} {tswitch} {vdd} {tswitch+2e-11} 0)" in text
+    assert "Vwb wb 0 PWL(0 0 {tswitch} 0 {tswitch+2e-11} {vdd})" in text
+    assert "Rd0 wa d0 100" in text and "Rd1 wb d1 100" in text and "Rd15 wb d15 100" in text
+    for n in ("pe_strobe", "cal_en", "cal_strobe", "idle"):
         assert f"R{n} 0 {n} 100" in text
+    assert "s0" not in text.split("Xtx")[1].split("\n* the pads")[0]
     assert "Rlp pad_p vfar 50" in text and "Rln pad_n vfar 50" in text
-    ports = " ".join(l[1:].strip() if l.startswith("+") else l for l in text.splitlines()
-                     if l.startswith("Xtx") or (l.startswith("+") and "pad_p" in text))
-    assert ports.split()[-1] == "bandboost_tx"
-    assert ".include seeded.spice" not in text
-    seeded = ub.deck(ub.UiSetup(1, 1, (16,) * 4, seed=3), top="bandboost_tx_s3")
-    assert ".include seeded.spice" in seeded and "vdd 0 bandboost_tx_s3" in seeded
+    assert "v(xtx.xmux.one0) v(xtx.xmux.zero0)" in text
+    assert ".include seeded.spice" not in text and "set num_threads=1" in text
+    seeded = ub.deck(ub.UiSetup(1, 1, (16,) * 4, seed=3), top="bandboost_tx__s3")
+    assert ".include seeded.spice" in seeded and "vdd 0 bandboost_tx__s3" in seeded
+
+
+def _bits(text: str, name: str) -> int:
+    """A code's value as the deck's bit expressions give it (the same arithmetic)."""
+    value = int(re.search(rf"\b{name}=(\d+)", text).group(1))
+    return sum(((value // (1 << k)) - 2 * (value // (2 << k))) << k for k in range(5))
+
+
+def test_deck_bits_give_the_code():
+    text = ub.deck(ub.UiSetup(31, 5, (0, 1, 30, 17)))
+    assert [_bits(text, n) for n in ("code_term", "code_boost", "code_trim0", "code_trim90", "code_trim180",
+                                     "code_trim270")] == [31, 5, 0, 1, 30, 17]
 
 
 def test_parallel_jobs_follow_the_cpus(monkeypatch):
-    """No more jobs at once than MAX_PARALLEL, nor than the CPUs the process may use."""
     monkeypatch.setattr(ub, "MAX_PARALLEL", 4)
     monkeypatch.setattr(ub.os, "sched_getaffinity", lambda pid: {0, 1}, raising=False)
     assert ub.parallel_jobs() == 2
@@ -47,445 +64,358 @@ def test_parallel_jobs_follow_the_cpus(monkeypatch):
     assert ub.parallel_jobs() == 1
 
 
-def test_the_clocks_start_at_once_and_the_run_ends_after_the_periods_read():
-    """From the operating point nothing moves before the first edge: ck0 rises at t = 0, ck90 a UI
-    later plus its error; the run covers the first selection pulse after t_measure (up to a period
-    later), UI 0's latency and the periods read."""
+def test_the_run_ends_after_the_0101_window():
     setup = ub.UiSetup(1, 1, (16,) * 4, quadrature_ps=4.0)
     text = ub.deck(setup)
     assert "Vck0 ckg0 0 PULSE(0 {vdd} {0+perr0+0} " in text
-    assert "Vck90 ckg90 0 PULSE(0 {vdd} {4e-11+perr1+0} " in text
-    need = setup.t_measure_s + ub.PERIOD_S + ub.LATENCY_S + ub.UI_S / 2 + setup.periods * ub.PERIOD_S
+    need = setup.t_measure2_s + ub.PERIOD_S + ub.LATENCY_S + ub.UI_S / 2 + setup.periods * ub.PERIOD_S
     assert need < setup.tstop_s < need + ub.UI_S
     assert f"tran 0.5p {setup.tstop_s:.6g} 0 {setup.tstep_max_s:.6g}" in text
+    late = setup.late()
+    assert late.t_measure2_s == pytest.approx(setup.t_measure2_s + 640e-12)
 
 
-def test_setup_refuses_bad_codes():
+def test_setup_refuses_bad_codes_and_windows():
     for kw in ({"term_code": 32}, {"boost_code": 8}, {"trims": (16, 16, 16)}, {"trims": (16, 16, 16, 40)},
-               {"seed": -1}, {"quadrature_ps": float("nan")}):
+               {"seed": -1}, {"quadrature_ps": float("nan")}, {"t_switch_s": 0.5e-9}, {"t_measure2_s": 1.0e-9}):
         args = {"term_code": 1, "boost_code": 1, "trims": (16,) * 4} | kw
         with pytest.raises(ValueError):
             ub.UiSetup(**args)
 
 
-def synthetic(widths_ps, latency_ps=35.0, polarity=1.0, t_sel0=170e-12, periods=10, dt=0.25e-12, drift_ps=0.0):
-    """one0 rising at t_sel0 + 160 p ps (50 ps pulses), the pad's UI 0 starting latency later,
-    UI k widths_ps[k] wide, q0 = 1 (UI 0 high): 10 ps straight edges centred on the boundaries."""
-    t = np.arange(0.0, t_sel0 + (periods + 1) * 160e-12, dt)
-    one0 = np.where(((t - t_sel0) % 160e-12 < 50e-12) & (t >= t_sel0), 0.7, 0.0)
-    b = [t_sel0 + latency_ps * 1e-12 - 160e-12]        # a period before too, so UI 0 is not the first
-    for p in range(periods + 2):
-        for k, w in enumerate(widths_ps):   # UI 0 wider and UI 1 narrower by drift_ps each period
-            b.append(b[-1] + (w + drift_ps * p * (1 if k == 0 else -1 if k == 1 else 0)) * 1e-12)
-    knots_t, knots_v = [0.0], [-1.0]
-    for j, tb in enumerate(b):
-        after = 1.0 if j % 2 == 0 else -1.0
-        knots_t += [tb - 5e-12, tb + 5e-12]
-        knots_v += [-after, after]
-    return t, polarity * 0.3 * np.interp(t, knots_t, knots_v), one0
+# ---------------------------------------------------------------- the reading, on a known waveform
+
+RISE = (114.0, 157.5, 194.2, 237.9)   # boundary k's crossing as a rise (ps in the frame; at ss about 112)
+FALL = (114.6, 157.1, 194.9, 237.4)   # and as a fall: unequal to every rise
 
 
-@pytest.mark.parametrize("widths", [(42.0, 38.5, 40.5, 39.0), (39.0, 40.5, 38.5, 42.0)])
-def test_widths_from_raw_known_answer(widths):
-    t, vd, one0 = synthetic(widths)
-    setup = ub.UiSetup(1, 1, (16,) * 4, t_measure_s=0.9e-9, periods=3)
-    w, latency = ub.widths_from_raw(t, vd, one0, setup, 0.7)
-    assert latency == pytest.approx(35e-12, abs=0.2e-12)  # one0 is a step between two 0.25 ps samples
-    assert [x * 1e12 for x in w.widths_s] == pytest.approx(list(widths), abs=0.05)
+def synthetic(rise=RISE, fall=FALL, amp=0.17, dc=0.0, t_change=1.39e-9, sel_lead_ps=30.0, dt=0.25e-12,
+              tstop=2.4e-9, drop=None, edge_ps=10.0):
+    """A pad carrying 1010 until the period that starts after t_change, then 0101: boundary k of
+    period p at p T + rise[k] (rising) or fall[k] (falling), straight edges of edge_ps; one0 high
+    for 50 ps from sel_lead_ps before UI 0's start on 1010 periods, zero0 the same on 0101 ones.
+    drop: (time) a crossing near it left out (the level held)."""
+    t = np.arange(0.0, tstop, dt)
+    knots_t, knots_v = [0.0], [dc - amp]
+    one0, zero0 = np.zeros_like(t), np.zeros_like(t)
+    prev = 0
+    n_periods = int(tstop / 160e-12) + 1
+    for p in range(n_periods):
+        start = p * 160e-12
+        pattern = (1, 0, 1, 0) if start + rise[0] * 1e-12 < t_change else (0, 1, 0, 1)
+        sel = one0 if pattern[0] else zero0
+        b0 = start + (rise[0] if pattern[0] else fall[0]) * 1e-12
+        sel[(t >= b0 - sel_lead_ps * 1e-12) & (t < b0 - sel_lead_ps * 1e-12 + 50e-12)] = 0.7
+        for k in range(4):
+            bit = pattern[k]
+            if bit != prev:
+                tb = start + (rise[k] if bit else fall[k]) * 1e-12
+                if drop is not None and abs(tb - drop) < 20e-12:
+                    continue
+                h = edge_ps * 0.5e-12
+                knots_t += [tb - h, tb + h]
+                knots_v += [dc + (amp if prev else -amp), dc + (amp if bit else -amp)]
+                prev = bit
+    return t, np.interp(t, knots_t, knots_v), one0, zero0
 
 
-def test_widths_from_raw_refusals():
-    setup = ub.UiSetup(1, 1, (16,) * 4, t_measure_s=0.9e-9, periods=3)
-    t, vd, one0 = synthetic((42.0, 38.5, 40.5, 39.0))
-    with pytest.raises(ub.UiBenchError):      # pads swapped: UI 0 starts on a falling edge
-        ub.widths_from_raw(t, -vd, one0, setup, 0.7)
-    for latency in (10.0, 60.0):              # more than half a UI from the expected 36 ps
-        t2, vd2, one02 = synthetic((42.0, 38.5, 40.5, 39.0), latency_ps=latency)
+SETUP = ub.UiSetup(25, 0, (16,) * 4, 4.0)
+
+
+def test_pad_reading_known_answer():
+    t, vd, one0, zero0 = synthetic()
+    r = ub.pad_reading(t, vd, one0, zero0, SETUP, 0.7)
+    assert r.rise_ps == pytest.approx(RISE, abs=0.01)
+    assert r.fall_ps == pytest.approx(FALL, abs=0.01)
+    w1010 = [FALL[1] - RISE[0], RISE[2] - FALL[1], FALL[3] - RISE[2], RISE[0] + T_PS - FALL[3]]
+    w0101 = [RISE[1] - FALL[0], FALL[2] - RISE[1], RISE[3] - FALL[2], FALL[0] + T_PS - RISE[3]]
+    assert r.widths_1010_ps == pytest.approx(w1010, abs=0.01)
+    assert r.widths_0101_ps == pytest.approx(w0101, abs=0.01)
+    assert r.spread_ps == pytest.approx(max(w1010) - min(w1010), abs=0.02)
+    assert r.position_error_ps == pytest.approx([(a + b) / 2 - 40 for a, b in zip(w1010, w0101)], abs=0.01)
+    assert r.distortion_ps == pytest.approx([(a - b) / 2 for a, b in zip(w1010, w0101)], abs=0.01)
+    assert r.amp_v == pytest.approx(0.17, rel=1e-3)
+    assert r.dc_v == pytest.approx(0.0, abs=1e-5)
+    assert r.latency_ps == pytest.approx(30.0, abs=0.3)
+    # the corrector's model made from it gives back the widths on 1010 at the reference trims
+    m = ub.pad_model(r, _delays(), _detector(), -1e-3, "tt", 2, 4.0)
+    assert m.pad_widths_ps((16,) * 4) == pytest.approx(w1010, abs=0.01)
+
+
+def test_pad_reading_offset_and_swing_give_the_pads_means():
+    """dc_v as the model uses it: the corrector's mean on 1010 and on 0101 are the waveform's."""
+    t, vd, one0, zero0 = synthetic(dc=3e-3, amp=0.2)
+    r = ub.pad_reading(t, vd, one0, zero0, SETUP, 0.7)
+    assert r.dc_v > 2e-3 and r.amp_v == pytest.approx(0.2, rel=1e-3)
+    m = ub.pad_model(r, _delays(), _detector(), 0.0, "tt", None, 4.0)
+    for bits, (a, b) in (((1, 0, 1, 0), (1.0e-9, 1.32e-9)), ((0, 1, 0, 1), (1.92e-9, 2.24e-9))):
+        sel = (t >= a) & (t < b)
+        assert m.mean_v(bits, (16,) * 4) == pytest.approx(vd[sel].mean(), abs=0.1e-3)
+
+
+def test_pad_reading_refusals():
+    t, vd, one0, zero0 = synthetic()
+    with pytest.raises(ub.PatternError):      # pads swapped: on 1010 UI 0 starts with a fall
+        ub.pad_reading(t, -vd, one0, zero0, SETUP, 0.7)
+    with pytest.raises(ub.UiBenchError):      # the selection pulses swapped
+        ub.pad_reading(t, vd, zero0, one0, SETUP, 0.7)
+    late = synthetic(t_change=2.03e-9)        # the words' change a word period late: 1010 where 0101 is read
+    with pytest.raises(ub.PatternError):
+        ub.pad_reading(*late, SETUP, 0.7)
+    # a missing crossing in either window fails
+    for when in (1.07e-9, 1.95e-9):
         with pytest.raises(ub.UiBenchError):
-            ub.widths_from_raw(t2, vd2, one02, setup, 0.7)
-    t3, vd3, one03 = synthetic((42.0, 38.5, 40.5, 39.0), drift_ps=0.4)
-    with pytest.raises(ub.UiBenchError):      # still moving from period to period: not settled
-        ub.widths_from_raw(t3, vd3, one03, setup, 0.7)
+            ub.pad_reading(*synthetic(drop=when), SETUP, 0.7)
+    for lead in (5.0, 60.0):                  # UI 0's edge more than half a UI from the expected 36 ps
+        with pytest.raises(ub.UiBenchError):
+            ub.pad_reading(*synthetic(sel_lead_ps=lead), SETUP, 0.7)
     with pytest.raises(ub.UiBenchError):      # the selection never rises
-        ub.widths_from_raw(t, vd, np.zeros_like(t), setup, 0.7)
+        ub.pad_reading(t, vd, np.zeros_like(t), zero0, SETUP, 0.7)
     with pytest.raises(ub.UiBenchError):      # no crossings at the pad
-        ub.widths_from_raw(t, np.full_like(t, 0.1), one0, setup, 0.7)
+        ub.pad_reading(t, np.full_like(t, 0.1), one0, zero0, SETUP, 0.7)
+    with pytest.raises(ub.UiBenchError):      # garbled: unequal lengths, a NaN
+        ub.pad_reading(t, vd, one0[:-1], zero0, SETUP, 0.7)
+    bad = vd.copy()
+    bad[100] = np.nan
     with pytest.raises(ub.UiBenchError):
-        ub.widths_from_raw(t, vd, one0[:-1], setup, 0.7)
+        ub.pad_reading(t, bad, one0, zero0, SETUP, 0.7)
 
 
-Delays = clock_path.PhaseDelays
-Detector = pd_bench.Detector
+def test_a_deck_read_late_runs_once_more(tmp_path, monkeypatch):
+    calls = []
+
+    def fake(folder, setup, top, title, late=False):
+        calls.append(setup)
+        if not late:
+            raise ub.PatternError("on 0101 the pad's first crossing rises")
+        return ub.UiResult((40.0,) * 4, 0.0, setup, 30.0, late=True)
+
+    monkeypatch.setattr(ub.spice, "prepare", lambda *a, **k: None)
+    monkeypatch.setattr(ub, "_run_and_read", fake)
+    r = ub.simulate(tmp_path, "tt", SETUP)
+    assert r.late and calls[1].t_measure2_s == pytest.approx(SETUP.t_measure2_s + 640e-12)
+
+    def always(folder, setup, top, title, late=False):
+        raise ub.PatternError("again")
+
+    monkeypatch.setattr(ub, "_run_and_read", always)
+    with pytest.raises(ub.PatternError):
+        ub.simulate(tmp_path, "tt", SETUP)
 
 
-SKEW = {1: (0.0, 0.7, -0.4, 0.3), 2: (0.0, -0.6, 0.5, -0.2)}   # each seed's rise offset (ps)
-NOMINAL_RISE = [[20.0 + 0.5 * c for c in range(32)] for _ in range(4)]
+# ---------------------------------------------------------------- the model and the training stand-in
+
+STEP = 0.5
+NOMINAL_RISE = tuple(tuple(20.0 + STEP * c for c in range(32)) for _ in range(4))
 
 
-def nominal_stand_in(corner="tt"):
-    """The nominal blocks: 20 + 0.5 c ps on every phase, falls 3 ps later on phase 90 (which the
-    model must not read), 8.8 mV/ps."""
-    fall = [[x + (3.0 if k == 1 else 0.0) for x in row] for k, row in enumerate(NOMINAL_RISE)]
-    det = Detector(corner, None, {0: 4.4e-3, 1: 8.8e-3, 2: 8.7e-3, 3: 4.3e-3}, {s: 0.0 for s in range(4)},
-                   0.0, 2.0, 0.33, rise_delay_ps=(28.0, 30.2, 29.9, 26.0), codes=(16, 20, 20, 12))
-    return Delays(corner, None, tuple(map(tuple, NOMINAL_RISE)), tuple(map(tuple, fall))), det
+def _delays(corner="tt"):
+    fall = tuple(tuple(x + (3.0 if k == 1 else 0.0) for x in row) for k, row in enumerate(NOMINAL_RISE))
+    return clock_path.PhaseDelays(corner, None, NOMINAL_RISE, fall)
 
 
-def seed_stand_in(folder, corner, seed, nominal_det):
-    """A seed's short detector run: selects 0..2 on the nominal gain, its own offset, and the rise
-    delays at mid-code 16 carrying the seed's skew."""
-    return Detector(corner, seed, {s: nominal_det.gain_v_per_ps[s] for s in (0, 1, 2)},
-                    {s: 1e-3 * seed for s in (0, 1, 2)}, -0.5e-3 * seed, nominal_det.tau_ns, 0.33,
-                    rise_delay_ps=tuple(28.0 + SKEW[seed][k] for k in range(4)), codes=(16, 16, 16, 16))
+@dataclasses.dataclass(frozen=True)
+class DetectorStandIn:
+    """The fields of pd_bench.Detector (the detector's API in the shared picture of this work)."""
+    corner: str
+    seed: int | None
+    sense_gain: float
+    sense_offset_v: float
+    cmp_offset_v: float
+    tau_ns: float
+    ripple_mv: float
+    cm_v: float
 
 
-def alone_stand_in(seed):
-    """phase_det alone: v0 = 0.2 mV with no seed; a seed's 1 mV x seed more on a 0.1 ps pair
-    difference, so that its split detector's offsets are seed_stand_in's (the nominal's are 0)."""
-    g = nominal_stand_in()[1].gain_v_per_ps
-    d = 0.0 if seed is None else 0.1e-12
-    extra = 0.0 if seed is None else 1e-3 * seed
-    return pd_bench.RunFigures(d_s={("S", s): d for s in (0, 1, 2)},
-                               vd_v={("S", s): 0.2e-3 + extra + g[s] * d * 1e12 for s in (0, 1, 2)},
-                               ripple_v={}, settle_s=float("nan"), vcm_v=0.31 + (0.0 if seed is None else 1e-3),
-                               power_w=50e-6, short=True)
+def _detector(corner="tt"):
+    return DetectorStandIn(corner=corner, seed=None, sense_gain=0.5, sense_offset_v=0.4e-3, cmp_offset_v=0.0,
+                           tau_ns=20.0, ripple_mv=0.1, cm_v=0.33)
 
 
-def short_run_stand_in(seed):
-    """A seed's short clock-path run: on the nominal gain its offsets are seed_stand_in's, its rise
-    delays at mid-code 16 carry the seed's skew; with its comparator's offset."""
-    g = nominal_stand_in()[1].gain_v_per_ps
-    figs = pd_bench.RunFigures(d_s={("S", s): 0.3e-12 for s in (0, 1, 2)},
-                               vd_v={("S", s): 1e-3 * seed + g[s] * 0.3 for s in (0, 1, 2)},
-                               ripple_v={}, settle_s=float("nan"), vcm_v=0.33, power_w=60e-6,
-                               rise_s={"S": tuple((28.0 + SKEW[seed][k]) * 1e-12 for k in range(4))}, short=True)
-    return figs, -0.5e-3 * seed
+def _reading(rise, fall):
+    w = [fall[1] - rise[0], rise[2] - fall[1], fall[3] - rise[2], rise[0] + T_PS - fall[3]]
+    w2 = [rise[1] - fall[0], fall[2] - rise[1], rise[3] - fall[2], fall[0] + T_PS - rise[3]]
+    return ub.PadReading(tuple(rise), tuple(fall), tuple(w), tuple(w2), 0.15, 1e-3, 30.0)
 
 
-def split_fakes(monkeypatch, seen):
-    def fake_nominal_alone(folder, corner):
-        seen["nominal"] += 1
-        return alone_stand_in(None)
+def test_pad_model_and_moved_quadrature():
+    rise = (30.0, 74.0, 110.0, 154.0)      # +4 ps on boundaries 1 and 3
+    fall = (30.4, 73.6, 110.4, 153.6)
+    m = ub.pad_model(_reading(rise, fall), _delays(), _detector(), 2e-3, "tt", 3, 4.0)
+    assert isinstance(m, corrector.Corrector) and m.seed == 3 and m.cmp_offset_v == 2e-3
+    assert m.sense_gain == 0.5 and m.sense_offset_v == 0.4e-3 and m.tau_ns == 20.0
+    assert m.delay_ps[1] == NOMINAL_RISE[1]          # the rise table, not the falls
+    # trim90 two codes down moves boundary 1 one ps earlier, its rise and its fall
+    assert m.rise_ps(1, (16, 14, 16, 16)) == pytest.approx(73.0)
+    assert m.fall_ps(1, (16, 14, 16, 16)) == pytest.approx(72.6)
+    minus = ub.moved_quadrature(m, -4.0)
+    assert minus.quadrature_ps == -4.0
+    assert minus.pad_rise_ps == pytest.approx((30.0, 66.0, 110.0, 146.0))
+    assert minus.pad_fall_ps == pytest.approx((30.4, 65.6, 110.4, 145.6))
+    with pytest.raises(ValueError):                  # nominal blocks of another corner, or of a seed
+        ub.pad_model(_reading(rise, fall), _delays("ss"), _detector(), 0.0, "tt", 3, 4.0)
+    with pytest.raises(ValueError):
+        ub.pad_model(_reading(rise, fall), dataclasses.replace(_delays(), seed=2), _detector(), 0.0, "tt", 3, 4.0)
+    check = ub.mirror_check(_reading(rise, fall), _reading(minus.pad_rise_ps, minus.pad_fall_ps))
+    assert check["worst"] == pytest.approx(0.0, abs=1e-12)
+    off = ub.mirror_check(_reading(rise, fall), _reading((30.0, 66.3, 110.0, 146.0), minus.pad_fall_ps))
+    assert off["rise1"] == pytest.approx(0.3) and off["worst"] == pytest.approx(0.3)
 
-    def fake_seed_alone(folder, corner, seed):
-        seen["seed"].append(seed)
-        return alone_stand_in(seed), -0.5e-3 * seed
 
-    def fake_seed_rise(folder, corner, seed):
-        return tuple(28.0 + SKEW[seed][k] for k in range(4))
+@pytest.mark.parametrize("q", [4.0, -4.0])
+def test_stand_in_training_balances_the_edges(q):
+    """Boundaries 1 and 3 q ps late, boundary 2 0.7 ps early, a comparator offset and a distortion
+    (which the pattern and its inverse cancel): the stand-in's trims leave each position error within a
+    step of 0."""
+    rise = [30.0, 70.0 + q, 109.3, 150.0 + q]
+    fall = [r + d for r, d in zip(rise, (0.6, -0.4, 0.6, -0.4))]
+    m = ub.pad_model(_reading(rise, fall), _delays(), _detector(), 3e-3, "tt", 1, q)
+    trims = ub.stand_in_trims(m)
+    assert trims[0] == 16
+    assert (trims[1] < 16) == (q > 0) and (trims[3] < 16) == (q > 0)
+    b = [m.rise_ps(k, trims) for k in range(4)]
+    pos = [b[1] - b[0] - 40, b[2] - b[1] - 40, b[3] - b[2] - 40, b[0] + T_PS - b[3] - 40]
+    assert max(abs(x) for x in pos) <= 2 * STEP + 1e-9, (trims, pos)
 
-    def fake_short_run(folder, corner, seed):
-        seen["seed"].append(seed)
-        return short_run_stand_in(seed)
 
-    monkeypatch.setattr(lb, "seed_short_run", fake_short_run)
-    monkeypatch.setattr(lb, "seed_detector", None)   # the loop no longer waits on a whole seeded detector
-    monkeypatch.setattr(lb, "nominal_alone", fake_nominal_alone)
-    monkeypatch.setattr(lb, "seed_alone", fake_seed_alone)
-    monkeypatch.setattr(lb, "seed_rise", fake_seed_rise)
+# ---------------------------------------------------------------- the seeds' loop on stand-ins
+
+SKEW = {1: (0.0, 0.7, -0.4, 0.3), 2: (0.0, -0.6, 0.5, -0.2)}   # each seed's boundary offsets (ps)
+DIST = {1: 0.3, 2: -0.2}                                         # each seed's rise against fall (ps)
+
+
+def _true_edges(seed, q, trims):
+    base = [30.0, 70.0, 110.0, 150.0]
+    rise = [base[k] + SKEW[seed][k] + (q if k in (1, 3) else 0.0) + STEP * (trims[k] - 16) for k in range(4)]
+    fall = [r + DIST[seed] for r in rise]     # every fall DIST late of its rise: a 1 DIST wider
+    return rise, fall
 
 
 def fake_simulate(folder, corner, setup, title="", prepared=False):
-    """The deck replaced by the model's pad widths on the seed's true skews and offsets."""
-    rise = [[x + SKEW[setup.seed][k] for x in row] for k, row in enumerate(NOMINAL_RISE)]
-    det = seed_stand_in(folder, corner, setup.seed, nominal_stand_in(corner)[1])
-    m = lb.corrector_model(Delays(corner, setup.seed, rise, rise), det, setup.quadrature_ps)
-    w = tuple(m.pad_widths_ps(setup.trims))
-    return ub.UiResult(widths_ps=w, spread_ps=max(w) - min(w), setup=setup, latency_ps=35.0)
+    rise, fall = _true_edges(setup.seed, setup.quadrature_ps, setup.trims)
+    r = _reading(rise, fall)
+    return ub.UiResult(r.widths_1010_ps, r.spread_ps, setup, 30.0, reading=r)
 
 
-@pytest.mark.parametrize("given, workers, mode", [(False, 1, "short"), (True, 1, "short"), (False, 2, "short"),
-                                                  (False, 1, "split"), (True, 1, "split"), (True, 2, "split")])
-def test_seed_loop_on_stand_ins(tmp_path, monkeypatch, given, workers, mode):
-    """Seeds 1 and 2, each with its own phase skews and detector offset; the deck replaced by the
-    model's pad widths on the seed's true skews: the loop runs the nominal blocks once (or takes the
-    caller's), one short detector run a seed, the training per seed and sign, judges every value,
-    and names the information figures."""
-    seen = {"nominal": 0, "seed": []}
+def _stand_ins(monkeypatch, seen):
+    def table(folder, corner, seed=None):
+        seen.append("table")
+        return _delays(corner)
 
-    def fake_table(folder, corner):
-        seen["nominal"] += 1
-        return nominal_stand_in(corner)[0]
+    def detector(folder, corner):
+        seen.append("detector")
+        return _detector(corner)
 
-    def fake_detector(folder, corner):
-        seen["nominal"] += 1
-        return nominal_stand_in(corner)[1]
+    def cmp(folder, corner, seed):
+        seen.append(f"cmp{seed}")
+        return -0.5e-3 * seed
 
-    calls = []
+    monkeypatch.setattr(clock_path, "phase_delays", table)
+    monkeypatch.setattr(pd_bench, "detector", detector, raising=False)
+    monkeypatch.setattr(pd_bench, "cmp_offset_v", cmp, raising=False)
+    monkeypatch.setattr(ub, "simulate", fake_simulate)
+    monkeypatch.setattr(ub, "TRAINER", "stand_in")
 
-    def recording_simulate(folder, corner, setup, title="", prepared=False):
-        calls.append(setup)
-        return fake_simulate(folder, corner, setup, title, prepared)
 
-    monkeypatch.setattr(lb, "nominal_phase_delays", fake_table)
-    monkeypatch.setattr(lb, "nominal_detector", fake_detector)
-    split_fakes(monkeypatch, seen)
-    monkeypatch.setattr(ub, "simulate", recording_simulate)
+@pytest.mark.parametrize("given, workers", [(False, 1), (True, 2)])
+def test_seed_loop_on_stand_ins(tmp_path, monkeypatch, given, workers):
+    seen = []
+    _stand_ins(monkeypatch, seen)
     monkeypatch.setattr(ub, "MAX_PARALLEL", workers)
-    monkeypatch.setattr(ub, "SEED_RUNS", mode)
-    kw = {"nominal": nominal_stand_in("tt")} if given else {}
-    figs = ub.ui_spread_figures(tmp_path, "tt", 15, 4, seeds=(1, 2), **kw)
-    if workers == 1:
-        assert seen["nominal"] == (0 if given else 2) + (mode == "split") and seen["seed"] == [1, 2]
-    import json
+    kw = {"nominal": (_delays(), _detector())} if given else {}
+    figs = ub.ui_spread_figures(tmp_path, "tt", 15, 4, seeds=(1, 2), mirror_seed=1, **kw)
     record = json.loads((tmp_path / ub.RECORD).read_text())
-    jobs = set(record["job_wall_s"])
-    seed_jobs = ({"detector_seed1", "detector_seed2"} if mode == "short"
-                 else {"alone_nominal", "alone_seed1", "alone_seed2", "rise_seed1", "rise_seed2"})
-    assert jobs == (seed_jobs | {"deck_seed1_mid"} | ({"table", "detector"} if not given else set())
-                    | {f"{kind}_seed{s}_{q}" for kind in ("deck", "train") for s in (1, 2) for q in ("p4", "m4")}), jobs
-    assert record["seed_runs"] == mode and record["started"] is False
-    # the seeds' detectors: the split one gives the short one's offsets and comparator (the stand-ins')
-    for seed in (1, 2):
-        d = record["seed_detectors"][str(seed)]
-        assert [d["v0_v"][str(s)] for s in (0, 1, 2)] == pytest.approx([1e-3 * seed] * 3, abs=1e-9)
-        assert d["cmp_offset_v"] == pytest.approx(-0.5e-3 * seed)
-        assert d["codes"] == [16, 16, 16, 16]
-    if mode == "split":
-        assert record["alone_v0_v"]["nominal"]["1"] == pytest.approx(0.2e-3)
-        assert record["alone_v0_v"]["2"]["1"] == pytest.approx(2.2e-3)
-    # every job's CPU is recorded beside its wall time (the trainings' Icarus in their workers)
-    assert set(record["job_cpu_s"]) == jobs and all(v >= 0 for v in record["job_cpu_s"].values())
-    assert record["workers"] == min(workers, ub.parallel_jobs())
-    assert len(figs["ui_spread_ps"]) == 4
-    # the seed's table is the nominal one shifted by its offset: the trims balance the true skews
-    assert all(0.0 <= s < 1.0 for s in figs["ui_spread_ps"]), figs["ui_spread_ps"]
-    assert figs["ui_spread_worst_ps"] == max(figs["ui_spread_ps"])
-    assert [figs[f"ui_seed1_rise_offset{p}_ps"] for p in (0, 90, 180, 270)] == pytest.approx(SKEW[1])
-    assert [figs[f"ui_seed2_rise_offset{p}_ps"] for p in (0, 90, 180, 270)] == pytest.approx(SKEW[2])
-    # the nominal detector run against the nominal table at its codes (20 + 0.5 c)
-    assert [figs[f"ui_nominal_rise_diff{p}_ps"] for p in (0, 90, 180, 270)] == pytest.approx([0.0, 0.2, -0.1, 0.0])
+    jobs = set(record["job_cpu_s"])
+    expect = ({"cmp_seed1", "cmp_seed2", "pad_seed1", "pad_seed2", "mirror_seed1"}
+              | {f"{k}_seed{s}_{q}" for k in ("train", "deck") for s in (1, 2) for q in ("p4", "m4")}
+              | (set() if given else {"table", "detector"}))
+    assert jobs == expect, jobs
+    assert record["workers"] == min(workers, ub.parallel_jobs()) and record["trainer"] == ["stand_in"]
+    # a stand-in's figures are no row's: printed under their own name
+    assert "ui_spread_ps" not in figs and len(figs["ui_spread_stand_in_ps"]) == 4
+    assert figs["ui_spread_stand_in_worst_ps"] == max(figs["ui_spread_stand_in_ps"])
+    for s in (1, 2):
+        for q in ("p4", "m4"):
+            pos = [figs[f"ui_seed{s}_{q}_corrected_position_error{k}_ps"] for k in range(4)]
+            dist = [figs[f"ui_seed{s}_{q}_uncorrected_distortion{k}_ps"] for k in range(4)]
+            # the trims leave the positions within a step or two; the distortion stays the seed's
+            assert max(abs(x) for x in pos) <= 2 * STEP + 1e-9
+            assert dist == pytest.approx([DIST[s], -DIST[s], DIST[s], -DIST[s]], abs=1e-9)
+        assert figs[f"ui_seed{s}_cmp_offset_mv"] == pytest.approx(-0.5 * s)
+        assert figs[f"ui_seed{s}_pad_rise1_ps"] == pytest.approx(74.0 + SKEW[s][1])
     # +4 ps: the Q pair late, so its trims fall below 16; -4 ps: above
     assert figs["ui_seed1_p4_trim90"] < 16 < figs["ui_seed1_m4_trim90"]
     assert figs["ui_seed2_p4_trim270"] < 16 < figs["ui_seed2_m4_trim270"]
     assert figs["ui_seed1_p4_trim0"] == 16
-    # seed 1's phase 90 runs 0.7 ps late: one code less at 0.5 ps a code than seed 2's (0.6 early)
-    assert figs["ui_seed1_p4_trim90"] < figs["ui_seed2_p4_trim90"]
-    # the mid-trim run of the first seed only, with its spread near 8 ps
-    assert figs["ui_mid_seed1_p4_spread_ps"] > 6.0 and "ui_mid_seed2_p4_spread_ps" not in figs
-    if workers == 1:
-        assert [c.trims for c in calls if c.trims == (16, 16, 16, 16)] == [(16, 16, 16, 16)]
-        assert len(calls) == 5
-        # one worker: the seeds' decks as their trainings end, the mid-trim deck (nothing waits for it) last
-        assert [(c.seed, c.quadrature_ps) for c in calls[:4]] == [(1, 4.0), (1, -4.0), (2, 4.0), (2, -4.0)]
-        assert calls[-1].trims == (16, 16, 16, 16)
+    # the mirror check: the stand-in's -4 ps run is exactly the +4 ps one moved
+    assert figs["ui_mirror_seed1_worst_ps"] == pytest.approx(0.0, abs=1e-9)
     with pytest.raises(ValueError):
         ub.ui_spread_figures(tmp_path, "tt", 15, 4, seeds=(1, 1))
-    # the plot reads the record the loop wrote
+    # the plot reads the record: before (the pad run) and after; its footer names the run given
     png = tmp_path / "ui_widths.png"
-    ub.plot([tmp_path], png)
+    ub.plot([tmp_path], png, "a test run")
     assert png.stat().st_size > 10_000
     with pytest.raises(ub.UiBenchError):
-        ub.plot([tmp_path / "nothing"], png)
-
-
-def test_seed_loop_without_the_mid_trim_deck(tmp_path, monkeypatch):
-    """mid=False (the corrector stage): no deck at mid trims, no ui_mid figure, the same judged
-    values, and a plot from that record is refused (it has no "before")."""
-    seen = {"nominal": 0, "seed": []}
-    calls = []
-
-    def recording_simulate(folder, corner, setup, title="", prepared=False):
-        calls.append(setup)
-        return fake_simulate(folder, corner, setup, title, prepared)
-
-    split_fakes(monkeypatch, seen)
-    monkeypatch.setattr(ub, "simulate", recording_simulate)
-    monkeypatch.setattr(ub, "MAX_PARALLEL", 1)
-    monkeypatch.setattr(ub, "SEED_RUNS", "short")
-    with_mid = ub.ui_spread_figures(tmp_path / "a", "tt", 15, 4, seeds=(1, 2), nominal=nominal_stand_in("tt"))
-    n_with = len(calls)
-    figs = ub.ui_spread_figures(tmp_path / "b", "tt", 15, 4, seeds=(1, 2), nominal=nominal_stand_in("tt"), mid=False)
-    assert len(calls) - n_with == n_with - 1 == 4
-    assert all(c.trims != (16, 16, 16, 16) for c in calls[n_with:])
-    assert figs["ui_spread_ps"] == with_mid["ui_spread_ps"]
-    assert not any(k.startswith("ui_mid_") for k in figs) and any(k.startswith("ui_mid_") for k in with_mid)
-    import json
-    assert json.loads((tmp_path / "b" / ub.RECORD).read_text())["mid_deck"] is False
-    with pytest.raises(ub.UiBenchError, match="mid-trim"):
-        ub.plot([tmp_path / "b"], tmp_path / "ui_widths.png")
+        ub.plot([tmp_path / "nothing"], png, "a test run")
+    with pytest.raises(ub.UiBenchError):
+        ub.plot([tmp_path], png, " ")
 
 
 def test_seed_loop_refuses_nominal_of_another_corner_or_a_seed(tmp_path, monkeypatch):
+    _stand_ins(monkeypatch, [])
+    with pytest.raises(ValueError):
+        ub.ui_spread_figures(tmp_path, "tt", 15, 4, seeds=(1,), nominal=(_delays("ss"), _detector("ss")))
+    with pytest.raises(ValueError):
+        ub.ui_spread_figures(tmp_path, "tt", 15, 4, seeds=(1,),
+                             nominal=(dataclasses.replace(_delays(), seed=4), _detector()))
+
+
+def test_seed_loop_fails_when_a_deck_or_a_comparator_fails(tmp_path, monkeypatch):
+    _stand_ins(monkeypatch, [])
     monkeypatch.setattr(ub, "MAX_PARALLEL", 1)
-    d, det = nominal_stand_in("ss")
-    with pytest.raises(ValueError):
-        ub.ui_spread_figures(tmp_path, "tt", 15, 4, seeds=(1,), nominal=(d, det))
-    d, det = nominal_stand_in("tt")
-    with pytest.raises(ValueError):
-        ub.ui_spread_figures(tmp_path, "tt", 15, 4, seeds=(1,), nominal=(Delays("tt", 4, d.rise_ps, d.fall_ps), det))
 
-
-def test_seed_loop_fails_when_a_deck_fails(tmp_path, monkeypatch):
-    def failing_simulate(folder, corner, setup, title="", prepared=False):
-        if setup.seed == 2:
+    def failing(folder, corner, setup, title="", prepared=False):
+        if setup.seed == 2 and setup.trims != (16, 16, 16, 16):
             raise ub.UiBenchError("the pad's UI widths can't be read")
-        return ub.UiResult(widths_ps=(40.0,) * 4, spread_ps=0.0, setup=setup, latency_ps=35.0)
+        return fake_simulate(folder, corner, setup)
 
-    split_fakes(monkeypatch, {"nominal": 0, "seed": []})
-    monkeypatch.setattr(ub, "simulate", failing_simulate)
-    monkeypatch.setattr(ub, "MAX_PARALLEL", 1)
-    for mode in ("short", "split"):
-        monkeypatch.setattr(ub, "SEED_RUNS", mode)
-        with pytest.raises(ub.UiBenchError):
-            ub.ui_spread_figures(tmp_path, "tt", 15, 4, seeds=(1, 2), nominal=nominal_stand_in("tt"))
-        assert not (tmp_path / ub.RECORD).exists()
-
-
-@pytest.mark.parametrize("workers, mode", [(1, "short"), (2, "short"), (1, "split"), (2, "split")])
-def test_started_seed_runs_give_the_same_figures(tmp_path, monkeypatch, workers, mode):
-    """Seed runs started before the nominal blocks exist, then handed over: the same figures as the
-    runs started inside the call, each job recorded once, the workers ended."""
-    seen = {"nominal": 0, "seed": []}
-    split_fakes(monkeypatch, seen)
-    monkeypatch.setattr(ub, "simulate", fake_simulate)
-    monkeypatch.setattr(ub, "MAX_PARALLEL", workers)
-    monkeypatch.setattr(ub, "SEED_RUNS", mode)
-    handle = ub.start_seeds(tmp_path / "a", "tt", seeds=(1, 2))
-    assert 1 <= len(handle.procs) <= workers
-    figs = ub.ui_spread_figures(tmp_path / "a", "tt", 15, 4, seeds=(1, 2), nominal=nominal_stand_in("tt"),
-                                started=handle)
-    assert not any(p.is_alive() for p in handle.procs)
-    inside = ub.ui_spread_figures(tmp_path / "b", "tt", 15, 4, seeds=(1, 2), nominal=nominal_stand_in("tt"))
-    assert figs == inside
-    import json
-    record = json.loads((tmp_path / "a" / ub.RECORD).read_text())
-    assert record["started"] is True and record["seed_runs"] == mode
-    assert ({"alone_nominal", "alone_seed1", "alone_seed2", "rise_seed1", "rise_seed2"} if mode == "split"
-            else {"detector_seed1", "detector_seed2"}) <= set(record["job_cpu_s"])
-    with pytest.raises(ValueError):   # a handle is used once
-        ub.ui_spread_figures(tmp_path / "a", "tt", 15, 4, seeds=(1, 2), nominal=nominal_stand_in("tt"),
-                             started=handle)
-
-
-@pytest.mark.parametrize("mode", ["short", "split"])
-def test_a_failed_started_seed_run_fails_the_row(tmp_path, monkeypatch, mode):
-    """A started run that raises, or whose worker dies, fails ui_spread_figures: no record, no skip."""
-    split_fakes(monkeypatch, {"nominal": 0, "seed": []})
-    monkeypatch.setattr(ub, "simulate", fake_simulate)
-    monkeypatch.setattr(ub, "MAX_PARALLEL", 2)
-    monkeypatch.setattr(ub, "SEED_RUNS", mode)
-    name = "seed_alone" if mode == "split" else "seed_short_run"
-    real = getattr(lb, name)
-
-    def failing(folder, corner, seed):
-        if seed == 2:
-            raise ub.spice.SpiceError("pd_det_alone.sp: timestep too small")
-        return real(folder, corner, seed)
-
-    monkeypatch.setattr(lb, name, failing)
-    handle = ub.start_seeds(tmp_path, "tt", seeds=(1, 2))
-    job = "alone_seed2" if mode == "split" else "detector_seed2"
-    with pytest.raises(ub.UiBenchError, match=f"{job}.*timestep too small"):
-        ub.ui_spread_figures(tmp_path, "tt", 15, 4, seeds=(1, 2), nominal=nominal_stand_in("tt"), started=handle)
+    monkeypatch.setattr(ub, "simulate", failing)
+    with pytest.raises(ub.UiBenchError, match="deck_seed2"):
+        ub.ui_spread_figures(tmp_path, "tt", 15, 4, seeds=(1, 2), nominal=(_delays(), _detector()))
     assert not (tmp_path / ub.RECORD).exists()
-    assert not any(p.is_alive() for p in handle.procs)
-
-    def dying_rise(folder, corner, seed):
-        import os
-        os._exit(3)
-
-    split_fakes(monkeypatch, {"nominal": 0, "seed": []})
-    monkeypatch.setattr(lb, "seed_rise" if mode == "split" else "seed_short_run", dying_rise)
-    handle = ub.start_seeds(tmp_path, "tt", seeds=(1, 2))
-    with pytest.raises(ub.UiBenchError, match="gave no result"):
-        ub.ui_spread_figures(tmp_path, "tt", 15, 4, seeds=(1, 2), nominal=nominal_stand_in("tt"), started=handle)
-    assert not (tmp_path / ub.RECORD).exists()
+    monkeypatch.setattr(ub, "simulate", fake_simulate)
+    monkeypatch.setattr(pd_bench, "cmp_offset_v", lambda f, c, s: 1 / 0, raising=False)
+    with pytest.raises(ub.UiBenchError, match="cmp_seed1"):
+        ub.ui_spread_figures(tmp_path, "tt", 15, 4, seeds=(1,), nominal=(_delays(), _detector()))
 
 
-def test_started_seed_runs_of_another_corner_or_seeds_are_refused(tmp_path, monkeypatch):
-    split_fakes(monkeypatch, {"nominal": 0, "seed": []})
-    monkeypatch.setattr(ub, "MAX_PARALLEL", 2)
-    for corner, seeds in (("ss", (1, 2)), ("tt", (1, 3))):
-        handle = ub.start_seeds(tmp_path, corner, seeds=seeds)
-        with pytest.raises(ValueError):
-            ub.ui_spread_figures(tmp_path, "tt", 15, 4, seeds=(1, 2), nominal=nominal_stand_in("tt"), started=handle)
-        assert not any(p.is_alive() for p in handle.procs)
-    with pytest.raises(ValueError):
-        ub.start_seeds(tmp_path, "tt", seeds=(1, 1))
-    with pytest.raises(ValueError):
-        ub.start_seeds(tmp_path, "tt", seeds=(1, 2), workers=0)
-    handle = ub.start_seeds(tmp_path, "tt", seeds=(1, 2), workers=1)   # fewer workers than parallel_jobs()
-    assert len(handle.procs) == 1 and handle.workers == 1
-    handle.stop()
+def test_the_rtl_trainer_refuses_a_logic_bench_without_the_new_model(tmp_path, monkeypatch):
+    from benches.logic import logic_bench
+
+    monkeypatch.setattr(ub, "TRAINER", "rtl")
+    monkeypatch.delattr(logic_bench, "expected_trims", raising=False)
+    m = ub.pad_model(_reading((30.0, 74.0, 110.0, 154.0), (30.0, 74.0, 110.0, 154.0)), _delays(), _detector(),
+                     0.0, "tt", 1, 4.0)
+    with pytest.raises(ub.UiBenchError, match="expected_trims"):
+        ub.train(tmp_path, "tt", m, 0, 15)
 
 
-def test_the_deck_runs_on_sparse_and_klu_falls_back_to_sparse(tmp_path, monkeypatch):
-    """The sparse solver by default; with KLU chosen, a deck that fails under it is run once more on
-    the sparse solver, and one that fails there too fails."""
-    setup = ub.UiSetup(1, 1, (16,) * 4)
-    assert ".options sparse" in ub.deck(setup) and ".options klu" not in ub.deck(setup)
-    assert ".options klu" in ub.deck(setup, solver="klu")
-    monkeypatch.setattr(ub, "SOLVER", "klu")
-    with pytest.raises(ValueError):
-        ub.deck(setup, solver="nokit")
-    seen = []
-
-    def failing_run(folder, deck, timeout_s=0, expect=None):
-        text = (Path(folder) / deck).read_text()
-        seen.append("klu" if ".options klu" in text else "sparse" if ".options sparse" in text else "?")
-        (Path(folder) / "ui.log").write_text("op failed\n")
-        raise ub.spice.SpiceError("ui.sp: op failed")
-
-    monkeypatch.setattr(ub.spice, "prepare", lambda folder, corner, cells: Path(folder).mkdir(parents=True, exist_ok=True))
-    monkeypatch.setattr(ub.spice, "place_deck", lambda folder, name, text: (Path(folder) / name).write_text(text))
-    monkeypatch.setattr(ub.spice, "run", failing_run)
-    with pytest.raises(ub.spice.SpiceError):
-        ub.simulate(tmp_path / "deck", "tt", setup)
-    assert seen == ["klu", "sparse"]
-    assert (tmp_path / "deck" / "ui_klu.log").is_file()
-
-
-def test_the_command_line_refuses_no_jobs(tmp_path, capsys):
+def test_the_command_line_refuses_no_jobs_and_a_plot_without_a_run(tmp_path, capsys):
     with pytest.raises(SystemExit):
-        ub.main(["run", "--corner", "tt", "--out", str(tmp_path), "--term", "1", "--boost", "1", "--jobs", "0"])
-    assert "--jobs" in capsys.readouterr().err
+        ub.main(["run", "--corner", "tt", "--out", str(tmp_path), "--term", "15", "--boost", "4", "--jobs", "0"])
+    with pytest.raises(SystemExit):
+        ub.main(["plot", str(tmp_path)])
 
 
-def test_stopping_started_runs_ends_their_simulator(tmp_path, monkeypatch):
-    """A started worker stopped in the middle of a job ends the process it runs (as ngspice under
-    spice.run), and is reaped."""
-    import os
-    import subprocess
-    import time
-
-    pidfile = tmp_path / "child.pid"
-
-    def long_run(folder, corner, seed):
-        subprocess.run(["sh", "-c", f"echo $$ > {pidfile}; exec sleep 60"], check=True)
-        return short_run_stand_in(seed)
-
-    split_fakes(monkeypatch, {"nominal": 0, "seed": []})
-    monkeypatch.setattr(lb, "seed_short_run", long_run)
-    monkeypatch.setattr(ub, "MAX_PARALLEL", 1)
-    monkeypatch.setattr(ub, "SEED_RUNS", "short")
-    handle = ub.start_seeds(tmp_path, "tt", seeds=(1,))
-    for _ in range(100):
-        if pidfile.is_file() and pidfile.read_text().strip():
-            break
-        time.sleep(0.1)
-    child = int(pidfile.read_text())
-    handle.stop()
-    assert not any(p.is_alive() for p in handle.procs)
-    time.sleep(0.2)
-    with pytest.raises(ProcessLookupError):
-        os.kill(child, 0)
-
-
-def test_seeded_decks_carry_mux4_draws(tmp_path):
-    """The UI deck's seeded copy draws mux4 (its selection gates make the pad's edges) beside the
-    corrector's domains, and the clock path's copies are those of a seed without mux4."""
+def test_seeded_decks_carry_every_driver_draw(tmp_path):
+    """The seeded copy of bandboost_tx draws dcc, phase_det, mux4, predrv, dcdrv and booster."""
     from bandboost import mismatch, spice
-    (tmp_path / "cells.spice").write_text(spice.cell_text(ub.LEAVES))
+
+    spice.prepare(tmp_path, "tt", ub.LEAVES)
     text, top = ub.seeded_text(tmp_path, 2)
-    assert top == "bandboost_tx__s2"
     subs = mismatch.parse(text)
-    mux = subs["mux4__s2"]
-    n_lines = sum(1 for line in mux.lines if line.lstrip()[:1] in ("N", "n"))
-    assert len(mismatch.draws("\n".join(mux.lines))) == n_lines > 100
-    assert any(line.split()[0] == "Xmux" and line.split()[-1] == "mux4__s2" for line in subs[top].lines)
-    full = (tmp_path / "cells.spice").read_text() + "\n" + "\n".join(
-        (spice.CIRCUITS / f"{n}.sp").read_text() for n in ub.COMPOSITES)
-    old = mismatch.parse(mismatch.seeded(full, "bandboost_tx", 2, domains=("dcc", "phase_det"))[0])
-    assert subs["dcc_dly__dcc_xd90__s2"].lines == old["dcc_dly__dcc_xd90__s2"].lines
-    assert subs["cmp__phase_det_xcmp__s2"].lines == old["cmp__phase_det_xcmp__s2"].lines
+    assert top == "bandboost_tx__s2"
+    for name in ("mux4__s2", "predrv__s2", "dcdrv__s2", "booster__s2", "tx_drv__s2", "cmp__phase_det_xcmp__s2",
+                 "dcc_dly__dcc_xd90__s2"):
+        assert name in subs, name
+    assert "pd_sense" in ub.LEAVES and "pd_xor" not in ub.LEAVES

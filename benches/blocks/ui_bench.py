@@ -1,51 +1,74 @@
 """The UI-spread bench: the four UI widths at the pad of bandboost_tx on transistors, after the
-logic's correction, with the bench's quadrature error (the specification's UI-spread row).
+logic's correction, with the bench's quadrature error (the specification's UI-spread row), and the
+pad run the corrector's model is made from.
 
-    python3 benches/blocks/ui_bench.py run --corner tt --out DIR --term T --boost B [--seeds 1 2 3 4 5] [--jobs N]
-    python3 benches/blocks/ui_bench.py plot DIR_tt DIR_ss DIR_ff [--png docs/ui_widths.png]
+    python3 benches/blocks/ui_bench.py run --corner ss --out DIR --term T --boost B [--seeds 1 2 3 4 5] [--jobs N]
+    python3 benches/blocks/ui_bench.py plot DIR_tt DIR_ss DIR_ff --run NAME [--png docs/ui_widths.png]
 
 The deck (`deck`), a short bench rather than the whole lane: the bench's quadrature clocks (four
 trapezoids 0..vdd, 15 ps edges, 6.25 GHz, through 100 ohm, phase k rising k/4 of a period after
-ck0, ck90 and ck270 carrying the quadrature error) into bandboost_tx (circuits/bandboost_tx.sp;
-with a mismatch seed, the copy bandboost.mismatch.seeded makes of it, whose draws cover every
-transistor of the clock path (dcc), the phase detector (phase_det) and mux4: mux4's selection gates
-and switches make the UI edges at the pad, and the detector, which builds its own pulses from the
-spines, does not see them, so the seeds' detector runs carry no mux4 draws and the decks do); static words d0..d15 (d even
-1, d odd 0: q0 = 1, q1 = 0, q2 = 1, q3 = 0, so the pad carries 1010 and every UI boundary is a
-crossing), through 100 ohm; the codes and the trims the logic found, s0, s1, pe_strobe, cal_en and
-cal_strobe low, all static bench levels through 100 ohm; 100 uA into iref; 50 ohm from rref to
-ground; the logic's input pins on ckw, pe and cal (2 fF each); the pads into 50 ohm a side to a
-bench supply at vdd (the driver benches' load). From the raw file: the four UI widths of
-vd = v(pad_p) - v(pad_n) over PERIODS whole periods from its crossings (bandboost.measure
-ui_widths), UI 0 the first that starts after the rise of mux4's UI-0 selection pulse (its node
-one0, high from the rise of ck0 to the rise of ck90 while q0 = 1), and their spread (max - min).
+ck0, ck90 and ck270 carrying the quadrature error) into bandboost_tx (circuits/bandboost_tx.sp; with
+a mismatch seed, the copy bandboost.mismatch.seeded makes of it, whose draws cover every transistor
+from the clock buffers to the pads: dcc, mux4, predrv, dcdrv, booster, and phase_det's cmp); words
+d0..d15 through 100 ohm that change once: d even 1 and d odd 0 (q0 = 1, q1 = 0, q2 = 1, q3 = 0, the
+pad carries 1010 and every UI boundary is a crossing) until T_SWITCH_S, then every bit inverted
+(0101); the codes and the trims as `.param` values (code_term, code_boost, code_trim0..code_trim270,
+perr0..perr3, tswitch), their bits static bench levels through 100 ohm; pe_strobe, cal_en and cal_strobe low;
+100 uA into iref; 50 ohm from rref to ground; the logic's input pins on ckw, pe and cal (2 fF each);
+the pads into 50 ohm a side to a bench supply at vdd (the driver benches' load).
 
-`ui_spread_figures` is the specification's row. At the corner, ONE nominal delay table
-(clock_path.phase_delays, no mismatch: each phase's rise delay at every code) and ONE nominal
-detector (pd_bench.detector, no mismatch), both at once (or the caller's own, when it has run them);
-and for each mismatch seed only the seed's short detector run (its seeded clock path in one trim
-state, which also reads each phase's rise delay at its codes, and its comparator's bisection:
-logic_bench.seed_short_run), taken on the nominal detector's gain once that is there
-(logic_bench.seed_detector_from_short; the figures of pd_bench.detector with nominal=...). The
-seeds' runs need nothing from the nominal blocks: they start at once, or, with
-`start_seeds(folder, corner, seeds)`, before the caller has its nominal blocks (the corrector
-stage's code finding), and `ui_spread_figures(..., started=...)` takes their results. A seed's
-delay table is the nominal table shifted, phase by phase, by the seed's measured offset at one code
-(its detector run's rise delay less the nominal table's at the same code; logic_bench.seed_delays):
-the offset is taken as the same at every code, which holds to a fraction of the step's spread over
-seeds (about 0.1 ps, dcc_dly's header). For each sign of the quadrature error (+4 and -4 ps) the
-corrector's model on them, the logic's training (the RTL in Icarus, benches/logic/logic_bench.py
-train) and this deck on the trims it found: one ui_spread_ps a seed and sign, every one judged.
-At most parallel_jobs() processes at once (MAX_PARALLEL, no more than the CPUs), one ngspice or one
-training each; the record (ui_figures.json) keeps each job's wall time and CPU.
+The reading (`pad_reading`), from vd = v(pad_p) - v(pad_n): on 1010 over PERIODS whole periods after
+T_MEASURE_S, UI 0 the first UI that starts after the rise of mux4's UI-0 selection pulse (one0, high
+from the rise of ck0 to the rise of ck90 while q0 = 1), and on 0101 the same after T_MEASURE2_S with
+mux4's zero0 (q0 = 0). Each boundary k is a crossing twice: on 1010 boundaries 0 and 2 rise and 1 and
+3 fall, on 0101 the other way round, so each boundary's crossing as a rise and as a fall (ps, in one
+frame: the time after the last rise of ck0's bench source, the same on both patterns); the four UI
+widths on each pattern; amp_v, half of vd's peak-to-peak on 1010 and 0101 (the pads' swing on the
+UI pattern at the training's boost code 0; a lower bound of the settled swing, which only scales the
+detector's reading per ps: the middle of a pattern's and its inverse's turns does not depend on it);
+dc_v, the pads' offset, from the two patterns' means: for a linear driver mean(P) = dc_v + amp_v (2 H
+/ T - 1) (bandboost.corrector), and H(1010) + H(0101) = T + sum(falls) - sum(rises), so
+    dc_v = (mean(1010) + mean(0101)) / 2 - amp_v (sum(falls) - sum(rises)) / T.
+Each UI's mean over the two patterns, less 40 ps, is its position error (what the trims move); half
+the difference of its widths on 1010 and 0101 is its pulse-width distortion (what no trim moves:
+a 1 against a 0, the driver's).
+
+When the words change the pad follows at the serialiser's next word load (ser16to4 takes a word
+437 to 454 ps after a rise of ckw) a period and the driver's latency later. The divider has no
+reset; from the operating point it starts in the same state (the nominal run at ss of 2026-12-21,
+transistors: ckw rises at 0.124, 0.761, 1.401 ns, the pad on 0101 from 1.39 ns with T_SWITCH_S
+1.10 ns), and the first period after the change already agrees with the next ones within 0.16 ps,
+the second within 0.02 ps. A deck whose 0101 window still holds 1010 (a divider started in another
+state) is refused by the reading (UI 0 must start with a fall there) and run once more with the
+0101 window a whole word period later (`LATE_WORD_S`); a deck that fails again fails.
+
+`pad_model` makes the corrector's model of a seed and sign (bandboost.corrector.Corrector) from the
+pad run at the reference trims (16 each), the corner's nominal delay table (clock_path.phase_delays:
+each phase's rise delay at every code; a seed's delay steps differ from the nominal ones by about
+0.1 ps over seeds, dcc_dly's header, and its offsets are in the pad run's crossings), the nominal
+detector's figures (pd_bench.detector: sense gain, offset, tau) and the seed's comparator offset
+(pd_bench.cmp_offset_v). The -4 ps model is the +4 ps one with boundaries 1 and 3 moved by -8 ps
+(`moved_quadrature`): the bench error enters at the bench sources of ck90 and ck270 and reaches the
+pad through the same clock buffer, delay line, mux4 and driver, so it moves those boundaries' rises
+and falls alike; one pad run a seed instead of two (the check on seed 1 at ss: `mirror_check`).
+
+`ui_spread_figures` is the specification's row. At the corner, ONE nominal delay table and ONE
+nominal detector (or the caller's own); for each seed its comparator's offset and its pad run at
+reference trims; for each sign of the quadrature error (+4 and -4 ps) its model, the logic's
+training on it (the RTL in Icarus: benches/logic/logic_bench.py train) and the same deck at the
+trims it found and the codes (the boost code the model chose): one ui_spread_ps a seed and sign, from
+1010, every one judged. The jobs go to a concurrent.futures process pool of parallel_jobs() workers
+(MAX_PARALLEL, no more than the CPUs), one ngspice or one training each; the record
+(ui_figures.json) keeps each job's wall time and CPU.
 """
 from __future__ import annotations
 
 import argparse
 import concurrent.futures
+import dataclasses
 import json
 import math
-import heapq
+import multiprocessing
 import os
 import resource
 import sys
@@ -59,79 +82,67 @@ if str(ROOT) not in sys.path:  # run as a script: the repository root, for bandb
 
 import numpy as np  # noqa: E402
 
-from bandboost import measure, mismatch, rawfile, spice  # noqa: E402
+from bandboost import corrector, measure, mismatch, rawfile, spice  # noqa: E402
 
 LEAVES = ["ser16to4", "mux4", "predrv", "dcdrv", "booster", "term", "pad_esd", "clkbuf", "bias",
-          "rcal_rep", "cmp", "dcc_dly", "pd_xor"]
+          "rcal_rep", "cmp", "dcc_dly", "pd_sense"]
 COMPOSITES = ["tx_drv", "rcal", "dcc", "phase_det", "bandboost_tx"]
 
 UI_S = 40e-12
 PERIOD_S = 4 * UI_S
+WORD_PERIOD_S = 4 * PERIOD_S
 CLOCK_EDGE_S = 15e-12
+WORD_EDGE_S = 20e-12
 SOURCE_OHM = 100.0
 IREF_A = 100e-6
 RREF_OHM = 50.0
 LOAD_OHM = 50.0
 PIN_F = 2e-15
+REF_TRIMS = (16, 16, 16, 16)
 # The deck starts from its operating point, so nothing moves before the first clock edge: ck0's
-# source rises at CLOCK_START_S (0 s), phase k k/4 of a period later plus its error. The scratch runs
-# quoted next had the clocks start a period later (0.16 ns), and their times are given as they read
-# them: with static words the pad carries 1010 from about 0.6 ns; its widths repeat to 0.01 ps from
-# period to period after 0.85 ns at tt, but at ss the period from 0.92 ns was still 5 ps long
-# (48.3 / 37.7 / 40.1 / 38.8 ps) and the next ones repeat to 0.1 ps. They are read over PERIODS whole
-# periods after T_MEASURE_S (1.0 ns in those runs, 0.84 ns with the clocks starting at 0), on time
-# steps of at most TSTEP_MAX_S, and the periods must agree within SETTLED_PS (else the reading is
-# refused as not settled). Against 3 periods from 0.9 ns on 1 ps steps, 2 ps steps moved the widths by
-# at most 0.04 ps (tt). Starting the clocks at 0 s, with T_MEASURE_S and the end moved with them, gave
-# the same widths within 0.0001 ps (seed 1 at tt, mid trims, +4 ps: 42.9341 / 35.5235 / 44.6275 /
-# 36.9152 ps, transistors) in 63 CPU seconds against 81 (two single decks, one after the other on a
-# loaded machine). A 3 ps step moved them by up to 0.05 ps for 6 % less CPU: the step stays at 2 ps.
+# source rises at CLOCK_START_S (0 s), phase k k/4 of a period later plus its error. With static
+# words the pad carries 1010 from about 0.6 ns; at ss the period from 0.92 ns (clocks starting at
+# 0.16 ns) was still 5 ps long and the next ones repeat to 0.1 ps: 1010 is read over PERIODS whole
+# periods after T_MEASURE_S (0.84 ns with the clocks starting at 0), on time steps of at most
+# TSTEP_MAX_S, and the periods must agree within SETTLED_PS (else the reading is refused as not
+# settled). Against 3 periods from 0.9 ns on 1 ps steps, 2 ps steps moved the widths by at most
+# 0.04 ps (tt); a 3 ps step moved them by up to 0.05 ps for 6 % less CPU: the step stays at 2 ps.
 CLOCK_START_S = 0.0
 T_MEASURE_S = 0.84e-9
 SETTLED_PS = 0.3
 PERIODS = 2
 TSTEP_MAX_S = 2e-12
-# UI 0 at the pad starts about 36 ps after the rise of its selection pulse (mux4's one0, from
-# the rise of ck0: mux4's clock to output and the driver; a scratch run at tt, 41 ps at ss).
-# The pad's crossings come every UI, so UI 0's is looked for from half a UI before that
-# latency: the first crossing from there must be a rise (q0 = 1) and come within half a UI of
-# LATENCY_S, or the reading is refused (a latency off by more than half a UI can't be told
-# from another UI's edge).
+# The words change at T_SWITCH_S: the 1010 window (the first one0 rise after T_MEASURE_S, up to a
+# period later, then PERIODS periods and UI 0's latency: it ends by 1.32 ns) closes before the
+# earliest pad change a word load can make (the load, ser16to4's clock to q, one period through
+# mux4 and the driver: about 0.24 ns after T_SWITCH_S). In the nominal run at ss the pad carried
+# 0101 from 1.39 ns and its second period from there (1.55 ns) agreed with the later ones within
+# 0.02 ps: 0101 is read from T_MEASURE2_S, two periods after that change.
+T_SWITCH_S = 1.10e-9
+EARLIEST_CHANGE_S = 0.2e-9
+T_MEASURE2_S = 1.72e-9
+LATE_WORD_S = WORD_PERIOD_S
+# UI 0 at the pad starts about 36 ps after the rise of its selection pulse (mux4's one0, from the
+# rise of ck0: mux4's clock to output and the driver; a scratch run at tt; 28 ps at ss in the run
+# of 2026-12-21). The pad's crossings come every UI, so UI 0's is looked for from half a UI before
+# that latency: the first crossing from there must be a rise on 1010 (q0 = 1), a fall on 0101, and
+# come within half a UI of LATENCY_S, or the reading is refused.
 LATENCY_S = 36e-12
 QUADRATURE_PS = (4.0, -4.0)
 # Jobs at once (one ngspice or one Icarus training each, one thread): at most MAX_PARALLEL, and no more
 # than the CPUs this process may use. The total CPU does not depend on it; the wall time does.
 MAX_PARALLEL = 4
-# the order in which ready jobs take a free worker: the nominal detector first (every seed's detector
-# is made on its gain), the nominal table (every training waits for it), the trainings (short; each
-# unlocks a deck), the seeds' runs, their decks, and the mid-trim deck, which nothing waits for, last.
-# Seed runs started by start_seeds hold a worker each until they are done.
-JOB_PRIORITY = {"detector": 0, "table": 1, "alone_nominal": 1, "train": 2, "seed_detector": 3, "seed_alone": 3,
-                "seed_rise": 3, "deck": 4, "mid": 5}
-# A seed's detector, from runs that need nothing from the nominal blocks (so they start at once, or
-# before the nominal blocks with start_seeds), made once the nominal detector is there:
-#   "short"  its short run of the whole seeded clock path and its comparator's bisection
-#            (logic_bench.seed_short_run), on the nominal detector's gain (seed_detector_from_short):
-#            the figures of logic_bench.seed_detector;
-#   "split"  the cut run of its seeded clock path for its rise delays and phase_det alone for its
-#            offsets, against phase_det alone with no seed once a corner (pd_bench.split_detector).
-# "split" costs less (at ss 174 to 181 CPU seconds a seed: the cut run 31 to 34, phase_det alone with
-# the bisection 125 to 133, a fifth of the nominal alone 17; against 310 to 323 for the short run,
-# the UI-spread run at ss of 2026-12-20 on the same machine) but does not give the short run's offsets: against the short runs of the corrector stage's CI run
-# of 7a2142b (seeds 1 to 5, its nominal detector; transistors), v0 moved by -1.65 to +0.25 mV at ss
-# and -1.08 to +0.74 mV at tt (-0.47 to +0.17 ps on the nominal gain), and of the twenty trims a
-# corner one moved a code at ss (seed 2 at -4 ps, ck270 19 to 20) and two at tt (seeds 2 and 4 at
-# +4 ps, ck270 10 to 11 and 9 to 10): it is not the row's (pd_bench.split_detector).
-SEED_RUNS = "short"
 RUN_TIMEOUT_S = 1800
 # ngspice's matrix solver for the deck: its own sparse solver. KLU gave the same widths within 0.0001 ps
-# in 8 to 11 % less CPU (seed 1 at tt, mid trims, +4 ps: 58.0 against 63.0 and 63.5 against 71.6 CPU
-# seconds, each pair one after the other; scratch runs of 2026-12-20, transistors), but on seed 1 at
+# in 8 to 11 % less CPU (seed 1 at tt, mid trims, +4 ps; scratch runs of 2026-12-20), but on seed 1 at
 # -4 ps at tt its operating point failed gmin and source stepping and fell back to a transient
 # operating point: 448 CPU seconds, where the sparse solver took 71 with no stepping (the corrector
-# stage at tt of c1a3bc5, 2026-12-20). A deck that fails under KLU (solver="klu") is run again on the
-# sparse solver.
+# stage at tt of c1a3bc5). A deck that fails under KLU (solver="klu") is run again on the sparse solver.
 SOLVER = "sparse"
+# The trainer of the trims: "rtl", the logic's RTL in Icarus (logic_bench.train); "stand_in", this
+# module's emulation of the rule (stand_in_trims), for tests and for runs before the logic's bench
+# takes bandboost.corrector.Corrector: its figures are no row's and are printed under that name.
+TRAINER = "rtl"
 
 
 def parallel_jobs() -> int:
@@ -147,6 +158,10 @@ class UiBenchError(RuntimeError):
     """A deck that did not run, or a waveform from which the widths can't be read."""
 
 
+class PatternError(UiBenchError):
+    """The window of one pattern holds another (the words' change came a word period late)."""
+
+
 @dataclass(frozen=True)
 class UiSetup:
     term_code: int
@@ -154,7 +169,9 @@ class UiSetup:
     trims: tuple[int, int, int, int]        # phases 0, 90, 180, 270
     quadrature_ps: float = 4.0              # ck90 and ck270 late (ps) at the bench sources
     seed: int | None = None
-    t_measure_s: float = T_MEASURE_S
+    t_measure_s: float = T_MEASURE_S        # 1010 read from here
+    t_switch_s: float = T_SWITCH_S          # the words change to 0101 here
+    t_measure2_s: float = T_MEASURE2_S      # 0101 read from here
     periods: int = PERIODS
     tstep_max_s: float = TSTEP_MAX_S
 
@@ -167,70 +184,119 @@ class UiSetup:
             raise ValueError(f"four 5-bit trims, not {self.trims}")
         if not math.isfinite(self.quadrature_ps) or abs(self.quadrature_ps) > 20:
             raise ValueError(f"a quadrature error of {self.quadrature_ps} ps")
-        if self.seed is not None and (not isinstance(self.seed, int) or self.seed < 0):
+        if self.seed is not None and (isinstance(self.seed, bool) or not isinstance(self.seed, int) or self.seed < 0):
             raise ValueError(f"a seed is a non-negative integer or None, not {self.seed!r}")
         if self.periods < 1 or self.t_measure_s <= 0 or self.tstep_max_s <= 0:
             raise ValueError("periods, the measuring time and the time step must be positive")
+        if not self.t_measure_s < self.t_switch_s < self.t_measure2_s:
+            raise ValueError("1010 is read before the words change, and 0101 after it")
+
+    def window_end_s(self, t_from: float) -> float:
+        # the first selection pulse after t_from comes up to a period later, UI 0's edge up to
+        # LATENCY_S + UI/2 after it, and the last of the periods' 4 x periods + 1 crossings periods x
+        # PERIOD_S after that edge
+        return t_from + (self.periods + 1) * PERIOD_S + LATENCY_S + UI_S / 2
 
     @property
     def tstop_s(self) -> float:
-        # the first selection pulse after t_measure_s comes up to a period later, UI 0's edge up to
-        # LATENCY_S + UI/2 after it (at ss the clock path alone is about 15 ps slower than at tt), and
-        # the last of the periods' 4 x periods + 1 crossings periods x PERIOD_S after that edge; half
-        # a UI more for that crossing's time steps
-        return self.t_measure_s + (self.periods + 1) * PERIOD_S + LATENCY_S + UI_S
+        # half a UI more for the last crossing's time steps
+        return self.window_end_s(self.t_measure2_s) + UI_S / 2
 
     @property
     def phase_error_s(self) -> tuple[float, float, float, float]:
         q = self.quadrature_ps * 1e-12
         return (0.0, q, 0.0, q)
 
+    def late(self) -> "UiSetup":
+        """The same deck with the 0101 window a word period later (the words' change one load late)."""
+        return dataclasses.replace(self, t_measure2_s=self.t_measure2_s + LATE_WORD_S)
+
+
+@dataclass(frozen=True)
+class PadReading:
+    """What the pad run reads (ps and V): each boundary's crossing as a rise and as a fall in one
+    frame, the widths on each pattern, the pads' swing and offset."""
+
+    rise_ps: tuple[float, float, float, float]
+    fall_ps: tuple[float, float, float, float]
+    widths_1010_ps: tuple[float, float, float, float]
+    widths_0101_ps: tuple[float, float, float, float]
+    amp_v: float
+    dc_v: float
+    latency_ps: float            # UI 0's start on 1010 after its selection pulse's rise
+
+    @property
+    def spread_ps(self) -> float:
+        return measure.ui_spread(self.widths_1010_ps)
+
+    @property
+    def position_error_ps(self) -> tuple[float, ...]:
+        """Each UI's mean over 1010 and 0101 less 40 ps: what the trims move."""
+        return tuple((a + b) / 2 - UI_S * 1e12 for a, b in zip(self.widths_1010_ps, self.widths_0101_ps))
+
+    @property
+    def distortion_ps(self) -> tuple[float, ...]:
+        """Half of each UI's width on 1010 less its width on 0101: the pulse-width distortion (a 1
+        against a 0), which no trim moves."""
+        return tuple((a - b) / 2 for a, b in zip(self.widths_1010_ps, self.widths_0101_ps))
+
 
 @dataclass(frozen=True)
 class UiResult:
-    widths_ps: tuple[float, float, float, float]
+    widths_ps: tuple[float, float, float, float]   # on 1010 (the judged widths)
     spread_ps: float
     setup: UiSetup
     latency_ps: float       # UI 0's start at the pad after its selection pulse's rise
+    reading: PadReading | None = None
     solver: str = "sparse"  # the matrix solver the deck ran on (SOLVER, or sparse after a KLU failure)
-
-
-def _level(bit: int) -> str:
-    return "vhi" if bit else "0"
+    late: bool = False      # the 0101 window moved a word period later (module docstring)
 
 
 def deck(setup: UiSetup, top: str = "bandboost_tx", title: str = "bandboost-tx UI-spread bench",
          solver: str = SOLVER) -> str:
     """The deck text; it needs header.spice and cells.spice (and seeded.spice with a seed) beside it.
-    solver: ngspice's matrix solver, "klu" or "sparse"."""
+    Every code, trim, error and the switching time are `.param` values; solver: "klu" or "sparse"."""
     if solver not in ("klu", "sparse"):
         raise ValueError(f"no solver {solver!r}")
+
+    def bit(name: str, k: int) -> str:
+        # bit k of a code parameter, as a level: vdd * (floor(x / 2^k) - 2 floor(x / 2^(k+1)))
+        return f"{{vdd*(floor({name}/{1 << k})-2*floor({name}/{2 << k}))}}"
+
     perr = " ".join(f"perr{k}={e:.6g}" for k, e in enumerate(setup.phase_error_s))
+    trims = " ".join(f"code_trim{p}={int(t)}" for p, t in zip((0, 90, 180, 270), setup.trims))
     lines = [
         f"* {title}: trims {' '.join(str(t) for t in setup.trims)}, term {setup.term_code}, boost "
         f"{setup.boost_code}, ck90 and ck270 {setup.quadrature_ps:+g} ps late at the bench, "
-        f"seed {setup.seed}",
+        f"seed {setup.seed}; 1010, then 0101 from {setup.t_switch_s * 1e9:g} ns",
         ".include header.spice",
         ".include cells.spice",
         *[f".include $ROOT/circuits/{name}.sp" for name in COMPOSITES],
     ]
     if setup.seed is not None:
         lines.append(".include seeded.spice")
-    lines += [f".param {perr}", "Vdd vdd 0 {vdd}", "Vhi vhi 0 {vdd}",
+    lines += [f".param {perr}", f".param code_term={int(setup.term_code)} code_boost={int(setup.boost_code)} {trims}",
+              f".param tswitch={setup.t_switch_s:.6g}",
+              "Vdd vdd 0 {vdd}",
               "* bench quadrature clocks: trapezoids through 100 ohm; phase k rises k/4 of a period after ck0"]
     width = PERIOD_S / 2 - CLOCK_EDGE_S
     for k, name in enumerate(("0", "90", "180", "270")):
         lines.append(f"Vck{name} ckg{name} 0 PULSE(0 {{vdd}} {{{k * UI_S:.6g}+perr{k}+{CLOCK_START_S:.6g}}} "
                      f"{CLOCK_EDGE_S:.6g} {CLOCK_EDGE_S:.6g} {width:.6g} {PERIOD_S:.6g})")
         lines.append(f"Rck{name} ckg{name} ckin{name} {SOURCE_OHM:g}")
-    lines.append("* static words: d even 1, d odd 0 (q0 = 1, q1 = 0, q2 = 1, q3 = 0: 1010 at the pad)")
-    lines += [f"Rd{k} {_level(k % 2 == 0)} d{k} {SOURCE_OHM:g}" for k in range(16)]
-    lines.append("* codes, trims, select and strobes: static bench levels through 100 ohm")
-    lines += [f"Rc{k} {_level((setup.term_code >> k) & 1)} c{k} {SOURCE_OHM:g}" for k in range(5)]
-    lines += [f"Rb{k} {_level((setup.boost_code >> k) & 1)} b{k} {SOURCE_OHM:g}" for k in range(3)]
-    for phase, trim in zip((0, 90, 180, 270), setup.trims):
-        lines += [f"Rt{phase}_{k} {_level((int(trim) >> k) & 1)} t{phase}_{k} {SOURCE_OHM:g}" for k in range(5)]
-    lines += [f"R{n} 0 {n} {SOURCE_OHM:g}" for n in ("idle", "s0", "s1", "pe_strobe", "cal_en", "cal_strobe")]
+    lines += ["* words: d even 1 and d odd 0 (1010 at the pad) until tswitch, then inverted (0101)",
+              f"Vwa wa 0 PWL(0 {{vdd}} {{tswitch}} {{vdd}} {{tswitch+{WORD_EDGE_S:.6g}}} 0)",
+              f"Vwb wb 0 PWL(0 0 {{tswitch}} 0 {{tswitch+{WORD_EDGE_S:.6g}}} {{vdd}})"]
+    lines += [f"Rd{k} {'wa' if k % 2 == 0 else 'wb'} d{k} {SOURCE_OHM:g}" for k in range(16)]
+    lines.append("* codes and trims, bit 0 first, and the strobes: static bench levels through 100 ohm")
+    for name, pins, width_bits in (("code_term", "c", 5), ("code_boost", "b", 3)):
+        for k in range(width_bits):
+            lines += [f"V{pins}{k} {pins}{k}_s 0 {bit(name, k)}", f"R{pins}{k} {pins}{k}_s {pins}{k} {SOURCE_OHM:g}"]
+    for phase in (0, 90, 180, 270):
+        for k in range(5):
+            lines += [f"Vt{phase}_{k} t{phase}_{k}_s 0 {bit(f'code_trim{phase}', k)}",
+                      f"Rt{phase}_{k} t{phase}_{k}_s t{phase}_{k} {SOURCE_OHM:g}"]
+    lines += [f"R{n} 0 {n} {SOURCE_OHM:g}" for n in ("idle", "pe_strobe", "cal_en", "cal_strobe")]
     lines += [
         "* the logic's input pins",
         f"Cckw ckw 0 {PIN_F:.6g}",
@@ -241,7 +307,7 @@ def deck(setup: UiSetup, top: str = "bandboost_tx", title: str = "bandboost-tx U
         f"Rref rref 0 {RREF_OHM:g}",
         "Xtx " + " ".join(f"d{k}" for k in range(16)) + " ckw c0 c1 c2 c3 c4 b0 b1 b2 idle ckin0 ckin90 ckin180 ckin270",
         "+ " + " ".join(f"t{p}_{k}" for p in (0, 90, 180, 270) for k in range(5)),
-        f"+ s0 s1 pe_strobe pe iref rref cal_en cal_strobe cal pad_p pad_n vdd 0 {top}",
+        f"+ pe_strobe pe iref rref cal_en cal_strobe cal pad_p pad_n vdd 0 {top}",
         "* the pads into 50 ohm a side to a bench supply at vdd",
         f"Rlp pad_p vfar {LOAD_OHM:g}",
         f"Rln pad_n vfar {LOAD_OHM:g}",
@@ -251,11 +317,12 @@ def deck(setup: UiSetup, top: str = "bandboost_tx", title: str = "bandboost-tx U
         "* 1 Gohm from every node to ground, as in the lane deck (the serialiser's dynamic nodes)",
         ".options rshunt=1e9",
         ".control",
+        "set num_threads=1",
         "set filetype=binary",
         "* from the operating point: from initial conditions (uic) the bias lines charge their",
         "* decoupling at about 0.1 V a ns and the driver is still off at 1 ns (a scratch run at tt)",
         f"tran 0.5p {setup.tstop_s:.6g} 0 {setup.tstep_max_s:.6g}",
-        "write ui.raw v(pad_p) v(pad_n) v(xtx.xmux.one0)",
+        "write ui.raw v(pad_p) v(pad_n) v(xtx.xmux.one0) v(xtx.xmux.zero0)",
         "echo ui_bench_done = 1",
         ".endc",
         ".end",
@@ -271,44 +338,108 @@ def seeded_text(folder: Path, seed: int) -> tuple[str, str]:
     return mismatch.seeded(text, "bandboost_tx", seed)
 
 
-def widths_from_raw(t, vd, one0, setup: UiSetup, vdd: float) -> tuple[measure.UiWidths, float]:
-    """The widths of the pad's 1010 over setup.periods periods after setup.t_measure_s, UI 0 from
-    the first crossing at or after LATENCY_S - UI/2 after the first rise of one0 (mux4's UI-0
-    selection) past t_measure_s; refused if that crossing is not a rise of vd (q0 = 1) or does not
-    come within half a UI of LATENCY_S after the pulse's rise."""
-    t = np.asarray(t, dtype=float)
-    one0 = np.asarray(one0, dtype=float)
-    if one0.shape != t.shape:
-        raise UiBenchError("the selection pulse and the time have different lengths")
-    mid = vdd / 2
-    k = np.nonzero((one0[:-1] < mid) & (one0[1:] >= mid) & (t[1:] >= setup.t_measure_s))[0]
+# ---------------------------------------------------------------- the reading
+
+def _crossings(t: np.ndarray, v: np.ndarray) -> tuple[np.ndarray, np.ndarray]:
+    """Times of v's crossings of 0 (linear between samples) and their directions (+1 rise, -1 fall)."""
+    s = v > 0
+    k = np.nonzero(s[:-1] != s[1:])[0]
+    tc = t[k] + (0.0 - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k])
+    return tc, np.where(v[k + 1] > v[k], 1, -1)
+
+
+def _first_rise(t, sel, level: float, t_from: float, name: str) -> float:
+    k = np.nonzero((sel[:-1] < level) & (sel[1:] >= level) & (t[1:] >= t_from))[0]
     if k.size == 0:
-        raise UiBenchError(f"mux4's UI-0 selection pulse never rises after {setup.t_measure_s:.4g} s")
+        raise UiBenchError(f"mux4's UI-0 selection pulse ({name}) never rises after {t_from:.4g} s")
     j = int(k[0])
-    t_sel = t[j] + (mid - one0[j]) * (t[j + 1] - t[j]) / (one0[j + 1] - one0[j])
+    return float(t[j] + (level - sel[j]) * (t[j + 1] - t[j]) / (sel[j + 1] - sel[j]))
+
+
+def _segment(t, vd, sel, setup: UiSetup, vdd: float, t_from: float, rising: bool, name: str):
+    """One pattern's window: (the 4 x periods + 1 crossing times from UI 0's start, the widths (s),
+    latency (s), vd's peak-to-peak and mean over the whole periods)."""
+    t_sel = _first_rise(t, sel, vdd / 2, t_from, name)
     try:
         w = measure.ui_widths(t, vd, PERIOD_S, t_sel + LATENCY_S - UI_S / 2, setup.periods)
     except ValueError as error:
-        raise UiBenchError(f"the pad's UI widths can't be read: {error}") from error
+        raise UiBenchError(f"the pad's UI widths on {name} can't be read: {error}") from error
+    if w.rising_first != rising:
+        raise PatternError(f"on {name} the pad's first crossing after UI 0's selection {'falls' if rising else 'rises'}: "
+                           f"not {name} there (pads or data swapped, a latency off by more than half a UI, or the "
+                           f"words' change not where the deck expects it)")
     latency = w.t0_s - t_sel
+    if abs(latency - LATENCY_S) >= UI_S / 2:
+        raise UiBenchError(f"on {name} the pad crosses {latency * 1e12:.3g} ps after UI 0's selection, not within "
+                           f"half a UI of {LATENCY_S * 1e12:g} ps: UI 0's edge can't be told")
     each = [measure.ui_widths(t, vd, PERIOD_S, w.t0_s - UI_S / 2 + p * PERIOD_S, 1).widths_s
             for p in range(setup.periods)]
     moved = max(abs(a - b) for row in each for a, b in zip(row, each[0])) * 1e12
     if moved > SETTLED_PS:
-        raise UiBenchError(f"the pad's widths move by {moved:.3g} ps from period to period: not settled "
-                           f"after {setup.t_measure_s * 1e9:g} ns")
-    if not w.rising_first:
-        raise UiBenchError(f"the pad's first crossing after UI 0's selection falls (q0 = 1 must rise): "
-                           f"pads or data swapped, or a latency off by more than half a UI")
-    if abs(latency - LATENCY_S) >= UI_S / 2:
-        raise UiBenchError(f"the pad crosses {latency * 1e12:.3g} ps after UI 0's selection, not within "
-                           f"half a UI of {LATENCY_S * 1e12:g} ps: UI 0's edge can't be told")
-    return w, latency
+        raise UiBenchError(f"on {name} the pad's widths move by {moved:.3g} ps from period to period: not settled")
+    tc, direction = _crossings(t, vd)
+    keep = tc >= w.t0_s - 1e-15
+    tc, direction = tc[keep][: 4 * setup.periods + 1], direction[keep][: 4 * setup.periods + 1]
+    expect = np.array([1 if (k % 2 == 0) == rising else -1 for k in range(tc.size)])
+    if tc.size < 4 * setup.periods + 1 or np.any(direction != expect):
+        raise UiBenchError(f"on {name} the pad's crossings do not alternate from UI 0's start")
+    t0, t1 = tc[0], tc[0] + setup.periods * PERIOD_S
+    m = (t > t0) & (t < t1)
+    if np.count_nonzero(m) < 8 or t1 > t[-1]:
+        raise UiBenchError(f"on {name} too few samples over the periods read")
+    # the mean over whole periods, exactly from t0 to t1 (the ends interpolated)
+    tt = np.concatenate(([t0], t[m], [t1]))
+    vv = np.concatenate(([np.interp(t0, t, vd)], vd[m], [np.interp(t1, t, vd)]))
+    mean = float(np.sum((vv[1:] + vv[:-1]) * np.diff(tt)) / 2 / (t1 - t0))
+    pp = float(vv.max() - vv.min())
+    return tc, w.widths_s, latency, pp, mean
+
+
+def pad_reading(t, vd, one0, zero0, setup: UiSetup, vdd: float) -> PadReading:
+    """The pad run's reading (module docstring) from the time, vd and mux4's UI-0 selection pulses
+    (one0 on 1010, zero0 on 0101). Refused (UiBenchError): a missing or garbled input, a window with
+    a crossing missing or extra, a first crossing of the wrong direction (PatternError: swapped
+    rises and falls, or the other pattern), a latency off by half a UI or more, widths that still
+    move from period to period."""
+    t = np.asarray(t, dtype=float)
+    vd = np.asarray(vd, dtype=float)
+    one0 = np.asarray(one0, dtype=float)
+    zero0 = np.asarray(zero0, dtype=float)
+    if t.ndim != 1 or t.size < 16 or not (vd.shape == one0.shape == zero0.shape == t.shape):
+        raise UiBenchError("the time, the pads and the selection pulses must be 1-D and of one length")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(vd)) and np.all(np.diff(t) > 0)):
+        raise UiBenchError("the waveform holds a value that is not finite, or its time does not rise")
+    if not vdd > 0:
+        raise UiBenchError("vdd must be positive")
+    a_tc, a_w, latency, a_pp, a_mean = _segment(t, vd, one0, setup, vdd, setup.t_measure_s, True, "1010")
+    if a_tc[-1] >= setup.t_switch_s + EARLIEST_CHANGE_S:
+        raise UiBenchError("the 1010 window runs past the earliest pad change the words' change can make")
+    b_tc, b_w, _, b_pp, b_mean = _segment(t, vd, zero0, setup, vdd, setup.t_measure2_s, False, "0101")
+    # the frame: ps after the last rise of ck0's bench source before boundary 0 on 1010; 0101's
+    # periods are placed in the same frame (boundary 0 within half a period of 1010's)
+    n_a = math.floor((a_tc[0] - CLOCK_START_S) / PERIOD_S)
+    b0_a = a_tc[0] - CLOCK_START_S - n_a * PERIOD_S
+    n_b = round((b_tc[0] - CLOCK_START_S - b0_a) / PERIOD_S)
+
+    def frame(tc, n):
+        x = np.array([tc[4 * p + k] - CLOCK_START_S - (n + p) * PERIOD_S
+                      for p in range(setup.periods) for k in range(4)]).reshape(setup.periods, 4)
+        return x.mean(axis=0) * 1e12
+
+    fa, fb = frame(a_tc, n_a), frame(b_tc, n_b)
+    rise = tuple(float(fa[k] if k % 2 == 0 else fb[k]) for k in range(4))
+    fall = tuple(float(fb[k] if k % 2 == 0 else fa[k]) for k in range(4))
+    amp = (a_pp + b_pp) / 4.0
+    dc = (a_mean + b_mean) / 2.0 - amp * (sum(fall) - sum(rise)) / (PERIOD_S * 1e12)
+    return PadReading(rise_ps=rise, fall_ps=fall, widths_1010_ps=tuple(x * 1e12 for x in a_w),
+                      widths_0101_ps=tuple(x * 1e12 for x in b_w), amp_v=float(amp), dc_v=float(dc),
+                      latency_ps=float(latency * 1e12))
 
 
 def simulate(folder: Path, corner: str | None, setup: UiSetup, title: str = "bandboost-tx UI-spread bench",
              prepared: bool = False) -> UiResult:
-    """Prepare the run folder (unless prepared), run the deck, read the widths."""
+    """Prepare the run folder (unless prepared), run the deck, read the pads (pad_reading); a deck
+    whose 0101 window holds 1010 runs once more with the window a word period later."""
     folder = Path(folder)
     if not prepared:
         spice.prepare(folder, corner, LEAVES)
@@ -318,6 +449,19 @@ def simulate(folder: Path, corner: str | None, setup: UiSetup, title: str = "ban
         (folder / "seeded.spice").write_text(
             f"* generated by benches/blocks/ui_bench.py (bandboost.mismatch.seeded, seed {setup.seed}); "
             f"not committed\n" + text)
+    try:
+        return _run_and_read(folder, setup, top, title)
+    except PatternError as error:
+        log = folder / "ui.log"
+        if log.is_file():
+            log.replace(folder / "ui_early.log")
+        try:
+            return _run_and_read(folder, setup.late(), top, title, late=True)
+        except UiBenchError as again:
+            raise again from error
+
+
+def _run_and_read(folder: Path, setup: UiSetup, top: str, title: str, late: bool = False) -> UiResult:
     solver = SOLVER
     spice.place_deck(folder, "ui.sp", deck(setup, top, title, solver))
     try:
@@ -338,11 +482,10 @@ def simulate(folder: Path, corner: str | None, setup: UiSetup, title: str = "ban
             raise again from error
     raw = rawfile.read(folder / "ui.raw")
     vd = raw.vec("v(pad_p)") - raw.vec("v(pad_n)")
-    vdd = _vdd(folder)
-    w, latency = widths_from_raw(raw.time, vd, raw.vec("v(xtx.xmux.one0)"), setup, vdd)
-    widths = tuple(x * 1e12 for x in w.widths_s)
-    return UiResult(widths_ps=widths, spread_ps=measure.ui_spread(widths), setup=setup,
-                    latency_ps=latency * 1e12, solver=solver)
+    reading = pad_reading(raw.time, vd, raw.vec("v(xtx.xmux.one0)"), raw.vec("v(xtx.xmux.zero0)"), setup,
+                          _vdd(folder))
+    return UiResult(widths_ps=reading.widths_1010_ps, spread_ps=reading.spread_ps, setup=setup,
+                    latency_ps=reading.latency_ps, reading=reading, solver=solver, late=late)
 
 
 def _vdd(folder: Path) -> float:
@@ -356,46 +499,118 @@ def _vdd(folder: Path) -> float:
     return float(m[-1])
 
 
+# ---------------------------------------------------------------- the corrector's model
+
+def pad_model(reading: PadReading, delays, det, cmp_offset_v: float, corner: str, seed: int | None,
+              quadrature_ps: float, ref_trims=REF_TRIMS, source: str = "") -> corrector.Corrector:
+    """The corrector's model of one seed and sign: the pad run's crossings (at ref_trims, with the
+    quadrature error it carried), the nominal delay table's rise delays (delays.rise_ps[phase][code]),
+    the nominal detector's sense gain, offset and tau (det: pd_bench.Detector) and the seed's
+    comparator offset (V)."""
+    if getattr(delays, "seed", None) is not None or getattr(det, "seed", None) is not None:
+        raise ValueError("the delay table and the detector are the nominal ones (no mismatch)")
+    if getattr(delays, "corner", corner) != corner or getattr(det, "corner", corner) != corner:
+        raise ValueError(f"the nominal blocks must be of {corner}")
+    return corrector.Corrector(
+        corner=corner, seed=seed, quadrature_ps=float(quadrature_ps),
+        delay_ps=tuple(tuple(float(x) for x in row) for row in delays.rise_ps),
+        ref_trims=tuple(int(c) for c in ref_trims), pad_rise_ps=tuple(reading.rise_ps),
+        pad_fall_ps=tuple(reading.fall_ps), amp_v=float(reading.amp_v), dc_v=float(reading.dc_v),
+        sense_gain=float(det.sense_gain), sense_offset_v=float(det.sense_offset_v),
+        cmp_offset_v=float(cmp_offset_v), tau_ns=float(det.tau_ns), source=source)
+
+
+def moved_quadrature(model: corrector.Corrector, quadrature_ps: float) -> corrector.Corrector:
+    """The model with the bench's quadrature error changed: boundaries 1 and 3 (ck90's and ck270's,
+    which carry it) moved, rises and falls alike, by the difference."""
+    shift = float(quadrature_ps) - model.quadrature_ps
+    moved = lambda v: tuple(x + (shift if k in (1, 3) else 0.0) for k, x in enumerate(v))  # noqa: E731
+    return dataclasses.replace(model, quadrature_ps=float(quadrature_ps), pad_rise_ps=moved(model.pad_rise_ps),
+                               pad_fall_ps=moved(model.pad_fall_ps),
+                               source=f"{model.source}; boundaries 1 and 3 moved by {shift:+g} ps")
+
+
+# The training rule (the logic's, as bandboost/corrector.py and rtl/bbtx_seq.sv state it): three
+# visits, each a pattern and its inverse, the moved trims, and the middle of the two turn codes.
+VISITS = (((1, 1, 0, 0), (180,)), ((0, 1, 1, 0), (270,)), ((1, 0, 1, 0), (90, 270)))
+
+
+def stand_in_trims(model: corrector.Corrector) -> tuple[int, int, int, int]:
+    """A stand-in for the logic's training (not the row's: TRAINER "stand_in"): for each visit, the
+    lowest code offset u at which the settled decision says the moved edge is late (pe = 1 on the
+    pattern, pe = 0 on its inverse), searched over every offset that keeps the moved trims 5-bit,
+    and the visit's trims moved by floor of the mean of the two u's. trim0 stays at 16."""
+    trims = [16, 16, 16, 16]
+    for bits, phases in VISITS:
+        idx = [(0, 90, 180, 270).index(p) for p in phases]
+        base = [trims[i] for i in idx]
+        offsets = [o for o in range(-31, 32) if all(0 <= b + o <= 31 for b in base)]
+
+        def at(o):
+            t = list(trims)
+            for i, b in zip(idx, base):
+                t[i] = b + o
+            return t
+
+        turns = []
+        for pattern, late in ((bits, 1), (corrector.inverse(bits), 0)):
+            u = next((o for o in offsets if model.pe(pattern, at(o)) == late), offsets[-1])
+            turns.append(u)
+        o = (turns[0] + turns[1]) // 2
+        for i, b in zip(idx, base):
+            trims[i] = b + o
+    return tuple(trims)  # type: ignore[return-value]
+
+
+@dataclass(frozen=True)
+class Trained:
+    trims: tuple[int, int, int, int]
+    flags: dict
+    trainer: str
+
+
+def train(folder: Path, corner: str, model: corrector.Corrector, boost_code: int, term_code: int) -> Trained:
+    """The trims the logic finds on the model: TRAINER "rtl", the RTL in Icarus (logic_bench.train,
+    the termination code written with its override, the boost code before start); "stand_in",
+    stand_in_trims."""
+    if TRAINER == "stand_in":
+        return Trained(stand_in_trims(model), {}, "stand_in")
+    if TRAINER != "rtl":
+        raise ValueError(f"TRAINER is rtl or stand_in, not {TRAINER!r}")
+    from benches.logic import logic_bench
+
+    if not hasattr(logic_bench, "expected_trims"):
+        raise UiBenchError("the logic bench does not train on bandboost.corrector.Corrector yet "
+                           "(no logic_bench.expected_trims): the row can't be made")
+    result = logic_bench.train(Path(folder), corner, None, 0.0, int(boost_code), model, int(term_code))
+    return Trained(tuple(int(t) for t in result.trims), dict(result.flags), "rtl")
+
+
+def mirror_check(plus: PadReading, minus: PadReading, quadrature_ps=QUADRATURE_PS) -> dict[str, float]:
+    """The -4 ps pad run's crossings against the +4 ps run's with boundaries 1 and 3 moved by the
+    difference (ps): {rise_k, fall_k: measured less moved}, and the worst."""
+    shift = quadrature_ps[1] - quadrature_ps[0]
+    out = {}
+    for name in ("rise", "fall"):
+        a, b = getattr(plus, f"{name}_ps"), getattr(minus, f"{name}_ps")
+        for k in range(4):
+            out[f"{name}{k}"] = b[k] - (a[k] + (shift if k in (1, 3) else 0.0))
+    out["worst"] = max(abs(v) for v in out.values())
+    return out
+
+
 # ---------------------------------------------------------------- the specification's row
 
 def _tag(quadrature_ps: float) -> str:
     return f"{'p' if quadrature_ps > 0 else 'm'}{abs(quadrature_ps):g}"
 
 
-class _Inline:
-    """An executor that runs each job when it is submitted (MAX_PARALLEL = 1)."""
-
-    def submit(self, fn, *args):
-        future = concurrent.futures.Future()
-        try:
-            future.set_result(fn(*args))
-        except BaseException as error:  # noqa: BLE001 - handed to the caller through the future
-            future.set_exception(error)
-        return future
-
-    def __enter__(self):
-        return self
-
-    def __exit__(self, *exc):
-        return False
-
-
 def _fields(obj) -> dict:
-    """A detector's fields for the record (numbers, tuples and dicts of numbers)."""
-    import dataclasses
-
+    """A dataclass's fields for the record."""
     if dataclasses.is_dataclass(obj):
         return {k: (dict((str(a), b) for a, b in v.items()) if isinstance(v, dict) else v)
                 for k, v in dataclasses.asdict(obj).items()}
-    return {k: getattr(obj, k) for k in ("corner", "seed", "gain_v_per_ps", "v0_v", "cmp_offset_v", "tau_ns")
-            if hasattr(obj, k)}
-
-
-def _alone_v0(figs, det) -> dict:
-    """An alone run's v0 by select (V) on the nominal detector's gain, for the record."""
-    from benches.blocks import pd_bench
-
-    return {str(k): v for k, v in pd_bench.alone_v0(figs, det.gain_v_per_ps).items()}
+    return {}
 
 
 def _commit() -> str:
@@ -425,452 +640,293 @@ def _timed(fn, *args):
     return result, time.monotonic() - start, _cpu_s() - cpu
 
 
-def _job_name(kind: str, key) -> str:
-    if kind in ("table", "detector", "alone_nominal"):
-        return kind
-    if kind == "seed_alone":
-        return f"alone_seed{key}"
-    if kind == "seed_rise":
-        return f"rise_seed{key}"
-    if kind == "mid":
-        return f"deck_seed{key}_mid"
-    if kind == "seed_detector":
-        return f"detector_seed{key}"
-    return f"{'train' if kind == 'train' else 'deck'}_seed{key[0]}_{_tag(key[1])}"
+# Pool jobs: module-level functions (a process pool pickles them by name).
+
+def job_table(folder: str, corner: str):
+    from benches.blocks import clock_path
+
+    return _timed(clock_path.phase_delays, Path(folder) / "clock_path_nominal", corner, None)
 
 
-def _job_table(folder: str, corner: str):
-    from benches.logic import logic_bench
+def job_detector(folder: str, corner: str):
+    from benches.blocks import pd_bench
 
-    return _timed(logic_bench.nominal_phase_delays, Path(folder) / "nominal", corner)
-
-
-def _job_detector(folder: str, corner: str):
-    from benches.logic import logic_bench
-
-    return _timed(logic_bench.nominal_detector, Path(folder) / "nominal", corner)
+    return _timed(pd_bench.detector, Path(folder) / "pd_nominal", corner)
 
 
-def _job_seed_short(folder: str, corner: str, seed: int):
-    from benches.logic import logic_bench
+def job_cmp(folder: str, corner: str, seed: int):
+    from benches.blocks import pd_bench
 
-    return _timed(logic_bench.seed_short_run, Path(folder) / f"seed{seed}" / "blocks", corner, seed)
-
-
-def _job_alone_nominal(folder: str, corner: str):
-    from benches.logic import logic_bench
-
-    return _timed(logic_bench.nominal_alone, Path(folder) / "nominal", corner)
+    return _timed(pd_bench.cmp_offset_v, Path(folder) / f"seed{seed}" / "cmp", corner, int(seed))
 
 
-def _job_seed_alone(folder: str, corner: str, seed: int):
-    from benches.logic import logic_bench
-
-    return _timed(logic_bench.seed_alone, Path(folder) / f"seed{seed}" / "blocks", corner, seed)
-
-
-def _job_seed_rise(folder: str, corner: str, seed: int):
-    from benches.logic import logic_bench
-
-    return _timed(logic_bench.seed_rise, Path(folder) / f"seed{seed}" / "blocks", corner, seed)
-
-
-def _seed_jobs(where: str, corner: str, seeds) -> list:
-    """(kind, key, fn, args) of the seeds' runs (SEED_RUNS), none of which needs the nominal blocks:
-    "short", each seed's short clock-path run with its comparator's bisection; "split", the longest
-    first, phase_det alone with no seed, each seed's phase_det alone with its comparator's bisection,
-    each seed's cut clock-path run."""
-    if SEED_RUNS == "short":
-        return [("seed_detector", s, _job_seed_short, (where, corner, s)) for s in seeds]
-    if SEED_RUNS != "split":
-        raise ValueError(f"SEED_RUNS is short or split, not {SEED_RUNS!r}")
-    return ([("alone_nominal", None, _job_alone_nominal, (where, corner))]
-            + [("seed_alone", s, _job_seed_alone, (where, corner, s)) for s in seeds]
-            + [("seed_rise", s, _job_seed_rise, (where, corner, s)) for s in seeds])
-
-
-# ---------------------------------------------------------------- seed runs started early
-
-def _end_on_term(signum, frame):
-    # SIGTERM ends a started worker by an exception: subprocess.run (spice.run) then kills its ngspice
-    raise SystemExit(128 + signum)
-
-
-def _seed_worker(conn, jobs) -> None:
-    """A started worker: its jobs one after the other, each result (index, True, value) or (index,
-    False, error text) sent on conn. It stays in the caller's process group; SIGTERM ends it and the
-    ngspice it runs."""
-    import signal
-    import traceback
-
-    signal.signal(signal.SIGTERM, _end_on_term)
-    for index, fn, args in jobs:
-        try:
-            conn.send((index, True, fn(*args)))
-        except BaseException as error:  # noqa: BLE001 - sent to the caller, which raises it
-            conn.send((index, False, f"{type(error).__name__}: {error}\n{traceback.format_exc()}"))
-    conn.close()
-
-
-class SeedRuns:
-    """The seeds' runs started by start_seeds: worker processes forked at once, each with its share
-    of the jobs, and the pipes their results come back on. It starts no thread in the caller."""
-
-    def __init__(self, folder: Path, corner: str, seeds: tuple, jobs: list, workers: int):
-        import multiprocessing
-
-        self.folder, self.corner, self.seeds, self.jobs, self.workers = folder, corner, seeds, jobs, workers
-        self.started_s = time.monotonic()
-        self.used = False
-        self.stopped = False
-        ctx = multiprocessing.get_context("fork")
-        # the longest first, each to the worker with the least work so far (est. CPU seconds a job)
-        cost = {"alone_nominal": 2.0, "seed_alone": 2.0, "seed_rise": 1.0, "seed_detector": 4.0}
-        shares: list = [[] for _ in range(max(1, min(workers, len(jobs))))] if jobs else []
-        load = [0.0] * len(shares)
-        for index, (kind, _, fn, args) in enumerate(jobs):
-            w = load.index(min(load))
-            shares[w].append((index, fn, args))
-            load[w] += cost.get(kind, 1.0)
-        self.procs, self.conns = [], []
-        self.shares = [[index for index, _, _ in share] for share in shares]
-        for share in shares:
-            reader, writer = ctx.Pipe(duplex=False)
-            proc = ctx.Process(target=_seed_worker, args=(writer, share), daemon=True)
-            proc.start()
-            writer.close()
-            self.procs.append(proc)
-            self.conns.append(reader)
-
-    def futures(self) -> dict:
-        """A Future for each job, {future: (kind, key)}, and a thread that fills them as the results
-        come (call it once, after the caller's own worker processes are forked)."""
-        import threading
-
-        if self.used:
-            raise ValueError("these seed runs were used already")
-        self.used = True
-        futs = [concurrent.futures.Future() for _ in self.jobs]
-
-        def settle(future, ok, value):
-            # a future the caller cancelled (it failed on another job, or stopped) takes no result
-            try:
-                if ok:
-                    future.set_result(value)
-                else:
-                    future.set_exception(value)
-            except concurrent.futures.InvalidStateError:
-                pass
-
-        def read():
-            from multiprocessing.connection import wait
-
-            open_conns = dict(zip(self.conns, range(len(self.conns))))
-            while open_conns and not self.stopped:
-                try:
-                    ready = wait(list(open_conns), timeout=1.0)
-                except (OSError, ValueError):   # the pipes closed by stop()
-                    return
-                for conn in ready:
-                    try:
-                        index, ok, value = conn.recv()
-                    except (EOFError, OSError, ValueError):
-                        # the worker has ended: a job of its share without a result failed
-                        w = open_conns.pop(conn)
-                        proc = self.procs[w]
-                        proc.join(timeout=5.0)
-                        for index in self.shares[w]:
-                            settle(futs[index], False, UiBenchError(
-                                f"the started {_job_name(*self.jobs[index][:2])} gave no result: its worker "
-                                f"(pid {proc.pid}) ended with exit code {proc.exitcode}"))
-                        continue
-                    settle(futs[index], ok, value if ok else
-                           UiBenchError(f"the started {_job_name(*self.jobs[index][:2])} failed: {value}"))
-
-        threading.Thread(target=read, name="seed-runs", daemon=True).start()
-        return {f: (kind, key) for f, (kind, key, _, _) in zip(futs, self.jobs)}
-
-    def stop(self) -> None:
-        """End the workers that are still running, with the ngspice each runs (SIGTERM, then SIGKILL
-        after 10 s), and reap them all."""
-        self.stopped = True
-        for proc in self.procs:
-            if proc.is_alive():
-                proc.terminate()
-        for proc in self.procs:
-            proc.join(timeout=10.0)
-            if proc.is_alive():
-                proc.kill()
-                proc.join(timeout=10.0)
-        for conn in self.conns:
-            conn.close()
-
-
-def start_seeds(folder: Path, corner: str, seeds=(1, 2, 3, 4, 5), workers: int | None = None) -> SeedRuns:
-    """Start the seeds' runs of ui_spread_figures at once, before the nominal blocks exist: they
-    need nothing from them (SEED_RUNS: "short", each seed's short clock-path run and its
-    comparator's bisection; "split", each seed's phase_det alone with its comparator's bisection and
-    its cut clock-path run, and phase_det alone with no seed). At most parallel_jobs() worker
-    processes (fewer with `workers`, for a caller that runs its own jobs meanwhile), forked here:
-    call it before the caller starts a thread. Hand the result to ui_spread_figures(...,
-    started=...) with the same folder, corner and seeds."""
-    folder = Path(folder).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    seeds = tuple(int(s) for s in seeds)
-    if not seeds or len(set(seeds)) != len(seeds):
-        raise ValueError(f"distinct seeds are needed, not {seeds}")
-    if workers is not None and (not isinstance(workers, int) or workers < 1):
-        raise ValueError(f"workers is 1 or more, not {workers!r}")
-    jobs = _seed_jobs(str(folder), corner, seeds)
-    return SeedRuns(folder, corner, seeds, jobs, min(parallel_jobs(), workers or parallel_jobs()))
-
-
-def _job_deck(folder: str, corner: str, setup: UiSetup, title: str):
+def job_deck(folder: str, corner: str, setup: UiSetup, title: str):
     return _timed(simulate, Path(folder), corner, setup, title)
 
 
-def _job_train(folder: str, corner: str, boost_code: int, model, term_code: int):
-    from benches.logic import logic_bench
+def job_train(folder: str, corner: str, model, boost_code: int, term_code: int):
+    return _timed(train, Path(folder), corner, model, boost_code, term_code)
 
-    return _timed(logic_bench.train, Path(folder), corner, None, 0.0, boost_code, model, term_code)
+
+def _noop(_=None) -> int:
+    return 0
+
+
+def _end_on_term(signum, frame):
+    # SIGTERM ends a worker by an exception: subprocess.run (spice.run) then kills its ngspice
+    raise SystemExit(128 + signum)
+
+
+def _worker_start() -> None:
+    import signal
+
+    signal.signal(signal.SIGTERM, _end_on_term)
+
+
+class Runs:
+    """The corrector's runs of one folder, corner and seeds on one concurrent.futures process pool
+    (parallel_jobs() workers, forked when it is made: make it before the caller starts a thread):
+    each seed's comparator offset at once (it needs no code), its pad run once the termination code
+    is known (`pads`), and whatever else the caller or ui_spread_figures submits (`submit`)."""
+
+    def __init__(self, folder: Path, corner: str, seeds=(1, 2, 3, 4, 5), workers: int | None = None):
+        self.folder = Path(folder).resolve()
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.corner = corner
+        self.seeds = tuple(int(s) for s in seeds)
+        if not self.seeds or len(set(self.seeds)) != len(self.seeds):
+            raise ValueError(f"distinct seeds are needed, not {self.seeds}")
+        self.workers = min(parallel_jobs(), workers or parallel_jobs())
+        self.started_s = time.monotonic()
+        self.pool = concurrent.futures.ProcessPoolExecutor(max_workers=self.workers,
+                                                           mp_context=multiprocessing.get_context("fork"),
+                                                           initializer=_worker_start)
+        # every worker forked now, before any thread of the caller starts
+        list(self.pool.map(_noop, range(self.workers)))
+        self.jobs: dict = {}        # future: (kind, key)
+        self.term_code: int | None = None
+        for s in self.seeds:
+            self.submit("cmp", s, job_cmp, str(self.folder), corner, s)
+
+    def submit(self, kind: str, key, fn, *args) -> concurrent.futures.Future:
+        future = self.pool.submit(fn, *args)
+        self.jobs[future] = (kind, key)
+        return future
+
+    def pads(self, term_code: int) -> None:
+        """Each seed's pad run at the reference trims, boost code 0 (the training's state) and
+        +4 ps, at the termination code."""
+        if self.term_code is not None:
+            raise ValueError("the pad runs were started already")
+        self.term_code = int(term_code)
+        q = QUADRATURE_PS[0]
+        for s in self.seeds:
+            self.submit("pad", s, job_deck, str(self.folder / f"seed{s}" / f"pad_{_tag(q)}"), self.corner,
+                        UiSetup(self.term_code, 0, REF_TRIMS, q, s),
+                        f"bandboost-tx pad run, seed {s}, {q:+g} ps, reference trims")
+
+    def stop(self) -> None:
+        """Cancel the jobs not started; end the workers still running one (SIGTERM: each ends its
+        ngspice), and reap them."""
+        for future in self.jobs:
+            future.cancel()
+        busy = any(not f.done() for f in self.jobs)
+        procs = list(getattr(self.pool, "_processes", {}).values()) if busy else []
+        for proc in procs:
+            if proc.is_alive():
+                proc.terminate()
+        self.pool.shutdown(wait=True, cancel_futures=True)
 
 
 def ui_spread_figures(folder: Path, corner: str, term_code: int, boost_code: int,
-                      seeds=(1, 2, 3, 4, 5), nominal=None, started: SeedRuns | None = None,
-                      mid: bool = True) -> dict:
+                      seeds=(1, 2, 3, 4, 5), nominal=None, runs: Runs | None = None,
+                      mirror_seed: int | None = None) -> dict:
     """The specification's UI-spread row at the corner (transistors): `ui_spread_ps`, a list of one
-    value a seed and sign (seed order, +4 ps then -4 ps), every one judged; and, under other names,
-    the trims the logic found, the widths, the model's spread on the same trims, each seed's rise
-    offset against the nominal table (ps, at its detector run's codes), the two nominal runs'
-    agreement, and the spread at mid trims (no correction) for the first seed at +4 ps.
+    value a seed and sign (seed order, +4 ps then -4 ps) from 1010, every one judged; and, under other
+    names, each one's trims, widths on 1010, position errors and distortions, the pad run's, and the
+    model's spread on the trims.
 
     nominal: the corner's (PhaseDelays, Detector) of no mismatch, if the caller has them; else they
-    are run here, once. A seed's delay table is the nominal table shifted by the seed's offset at
-    one code (module docstring). The ngspice runs (the nominal table and detector, each seed's
-    short detector run, the trainings, the decks) go to at most parallel_jobs() worker processes
-    as soon as what they need is there, in the order of JOB_PRIORITY: a seed's runs (SEED_RUNS:
-    "short", its short clock-path run with its comparator's bisection; "split", its phase_det alone
-    and cut clock-path run, and phase_det alone with no seed), none of which waits for anything; its
-    two trainings (the RTL in Icarus) once its detector is made from its runs and the nominal
-    detector and the nominal table is there, each deck after its training; the mid-trim deck, which
-    nothing waits for, last, once every judged deck has gone to a worker.
-
-    started: the seed runs start_seeds started for this folder, corner and seeds: their results are
-    taken as they come, and no seed run is started again. A failure in one of them fails this call.
-    mid: run the mid-trim deck (the first seed at +4 ps with every trim at 16, no correction: the
-    "before" of docs/ui_widths.png), which no row reads; the corrector stage leaves it out."""
-    try:
-        return _ui_spread_figures(folder, corner, term_code, boost_code, seeds, nominal, started, mid)
-    finally:
-        if started is not None:
-            started.stop()
-
-
-def _ui_spread_figures(folder, corner, term_code, boost_code, seeds, nominal, started, mid=True) -> dict:
-    from benches.logic import logic_bench
-
+    are run here, once. runs: the Runs the caller made for this folder, corner and seeds (its
+    comparator offsets and pad runs already going; else made here). mirror_seed: also run that
+    seed's pad run at -4 ps, to check moved_quadrature (information: ui_mirror_*)."""
     folder = Path(folder).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
     seeds = [int(s) for s in seeds]
     if not seeds or len(set(seeds)) != len(seeds):
         raise ValueError(f"distinct seeds are needed, not {seeds}")
-    split = SEED_RUNS == "split"
-    if SEED_RUNS not in ("split", "short"):
-        raise ValueError(f"SEED_RUNS is short or split, not {SEED_RUNS!r}")
-    if started is not None:
-        if not isinstance(started, SeedRuns):
-            raise TypeError("started is what start_seeds returned")
-        if started.corner != corner or list(started.seeds) != seeds or started.folder != folder:
-            raise ValueError(f"the started seed runs are of {started.corner}, seeds {list(started.seeds)} in "
-                             f"{started.folder}, not {corner}, seeds {seeds} in {folder}")
-    table0 = det0 = alone0 = None
     if nominal is not None:
         table0, det0 = nominal
         if table0.seed is not None or det0.seed is not None or table0.corner != corner or det0.corner != corner:
             raise ValueError(f"the nominal blocks must be of no mismatch at {corner}")
-    start = time.monotonic() if started is None else started.started_s
+    own = runs is None
+    if own:
+        runs = Runs(folder, corner, seeds)
+    elif runs.corner != corner or list(runs.seeds) != seeds or runs.folder != folder:
+        raise ValueError(f"the runs are of {runs.corner}, seeds {list(runs.seeds)} in {runs.folder}, not {corner}, "
+                         f"seeds {seeds} in {folder}")
+    try:
+        return _ui_spread_figures(folder, corner, int(term_code), int(boost_code), seeds, nominal, runs, mirror_seed)
+    finally:
+        runs.stop()
+
+
+def _job_name(kind: str, key) -> str:
+    if kind in ("table", "detector"):
+        return kind
+    if kind in ("cmp", "pad", "mirror"):
+        return f"{kind}_seed{key}"
+    return f"{kind}_seed{key[0]}_{_tag(key[1])}"
+
+
+def _ui_spread_figures(folder, corner, term_code, boost_code, seeds, nominal, runs: Runs, mirror_seed) -> dict:
     where = str(folder)
+    if runs.term_code is None:
+        runs.pads(term_code)
+    elif runs.term_code != term_code:
+        raise ValueError(f"the pad runs are at termination code {runs.term_code}, not {term_code}")
+    table0 = det0 = None
+    if nominal is not None:
+        table0, det0 = nominal
+    else:
+        runs.submit("table", None, job_table, where, corner)
+        runs.submit("detector", None, job_detector, where, corner)
+    q0 = QUADRATURE_PS[0]
+    if mirror_seed is not None:
+        q1 = QUADRATURE_PS[1]
+        runs.submit("mirror", int(mirror_seed), job_deck, str(folder / f"seed{mirror_seed}" / f"pad_{_tag(q1)}"),
+                    corner, UiSetup(term_code, 0, REF_TRIMS, q1, int(mirror_seed)),
+                    f"bandboost-tx pad run, seed {mirror_seed}, {q1:+g} ps, reference trims (the mirror check)")
     walls: dict = {}
     cpus: dict = {}
-    sdets: dict = {}
-    rises: dict = {}
-    alones: dict = {}
-    shorts: dict = {}
-    tables: dict = {}
+    cmps: dict = {}
+    pads: dict = {}
+    mirror = None
     cases: dict = {s: {} for s in seeds}
-    before: dict = {}
-    trained: set = set()
-    workers = parallel_jobs()
-    pool_cm = (_Inline() if workers <= 1
-               else concurrent.futures.ProcessPoolExecutor(max_workers=min(workers, 3 * len(seeds) + 3)))
-    with pool_cm as pool:
-        running: dict = {}
-        ready: list = []   # (priority, order, kind, key, fn, args): submitted as workers come free
-        order = iter(range(1 << 30))
+    modelled: set = set()
 
-        def put(kind, key, fn, *args):
-            heapq.heappush(ready, (JOB_PRIORITY[kind], next(order), kind, key, fn, args))
+    def models():
+        for s in seeds:
+            if s in modelled or s not in cmps or s not in pads or table0 is None or det0 is None:
+                continue
+            modelled.add(s)
+            plus = pad_model(pads[s].reading, table0, det0, cmps[s], corner, s, q0,
+                             source=f"transistors at {corner}, seed {s}: its pad run at reference trims "
+                                    f"({q0:+g} ps), its comparator, the nominal delay table and detector")
+            for q in QUADRATURE_PS:
+                m = plus if q == q0 else moved_quadrature(plus, q)
+                cases[s][q] = {"model": m}
+                runs.submit("train", (s, q), job_train, str(folder / f"seed{s}" / f"train_{_tag(q)}"), corner, m,
+                            boost_code, term_code)
 
-        def fill():
-            while ready and len(running) < workers:
-                _, _, kind, key, fn, args = heapq.heappop(ready)
-                running[pool.submit(fn, *args)] = (kind, key)
-
-        def make_detectors():
-            # a seed's detector once its runs (with "split", phase_det alone with no seed too) and the
-            # nominal detector are in
-            for seed in seeds:
-                if seed in sdets or det0 is None:
-                    continue
-                if split and alone0 is not None and seed in rises and seed in alones:
-                    sdets[seed] = logic_bench.seed_detector_split(det0, alone0, alones[seed], rises[seed], seed)
-                elif not split and seed in shorts:
-                    sdets[seed] = logic_bench.seed_detector_from_short(shorts[seed], corner, seed, det0)
-
-        def trainings():
-            for seed in seeds:
-                if seed in trained or seed not in sdets or table0 is None:
-                    continue
-                trained.add(seed)
-                tables[seed] = logic_bench.seed_delays(table0, sdets[seed])
-                for q in QUADRATURE_PS:
-                    model = logic_bench.corrector_model(
-                        tables[seed], sdets[seed], q,
-                        source=f"transistors at {corner}, seed {seed}: its detector run, the nominal "
-                               f"rise table shifted by its offset at one code")
-                    cases[seed][q] = {"model": model}
-                    put("train", (seed, q), _job_train, str(folder / f"seed{seed}" / f"train_{_tag(q)}"), corner,
-                        boost_code, model, term_code)
-
-        if workers > 1 and started is not None:
-            # this pool's workers are forked now, before the thread that reads the started runs starts
-            pool.submit(int).result()
-        if nominal is None:
-            put("table", None, _job_table, where, corner)
-            put("detector", None, _job_detector, where, corner)
-        if started is not None:
-            running.update(started.futures())
-        else:
-            for kind, key, fn, args in _seed_jobs(where, corner, seeds):
-                put(kind, key, fn, *args)
-        q_mid = QUADRATURE_PS[0]
-        decks_put = [0]
-
-        def mid_last():
-            # the mid-trim deck, which no row reads, is the last job to start: once every judged deck is out
-            if mid and decks_put[0] == len(seeds) * len(QUADRATURE_PS):
-                decks_put[0] += 1
-                put("mid", seeds[0], _job_deck, str(folder / f"seed{seeds[0]}" / "ui_mid"), corner,
-                    UiSetup(term_code, boost_code, (16, 16, 16, 16), q_mid, seeds[0]),
-                    f"bandboost-tx UI-spread bench, seed {seeds[0]}, {q_mid:+g} ps, mid trims (no correction)")
-
-        try:
-            fill()
-            while running:
-                done, _ = concurrent.futures.wait(list(running), return_when=concurrent.futures.FIRST_COMPLETED)
-                for future in done:
-                    kind, key = running.pop(future)
-                    result, wall, cpu = future.result()
-                    name = _job_name(kind, key)
-                    walls[name], cpus[name] = wall, cpu
-                    if kind == "table":
-                        table0 = result
-                    elif kind == "detector":
-                        det0 = result
-                    elif kind == "alone_nominal":
-                        alone0 = result
-                    elif kind == "seed_alone":
-                        alones[key] = result
-                    elif kind == "seed_rise":
-                        rises[key] = result
-                    elif kind == "seed_detector":
-                        shorts[key] = result
-                    elif kind == "train":
-                        seed, q = key
-                        if any(result.flags[f"trim{p}_timeout"] for p in (90, 180, 270)):
-                            raise UiBenchError(f"seed {seed}, {q:+g} ps: a trim timed out in the training "
-                                               f"({result.flags})")
-                        cases[seed][q]["trims"] = result.trims
-                        put("deck", key, _job_deck, str(folder / f"seed{seed}" / f"ui_{_tag(q)}"), corner,
-                            UiSetup(term_code, boost_code, result.trims, q, seed),
-                            f"bandboost-tx UI-spread bench, seed {seed}, {q:+g} ps, trims from the logic")
-                        decks_put[0] += 1
-                    elif kind == "mid":
-                        before[key] = {"quadrature_ps": q_mid, "widths_ps": result.widths_ps,
-                                       "spread_ps": result.spread_ps}
-                    else:
-                        cases[key[0]][key[1]]["ui"] = result
-                make_detectors()
-                trainings()
-                mid_last()
-                fill()
-        except BaseException:
-            for future in running:
-                future.cancel()
-            raise
-    if table0 is None or det0 is None or (split and alone0 is None):
-        raise UiBenchError("the nominal blocks did not run")
-    missing = [s for s in seeds if s not in sdets or any("ui" not in cases[s].get(q, {}) for q in QUADRATURE_PS)]
+    processed: set = set()
+    while True:
+        todo = [f for f in runs.jobs if f not in processed]
+        if not todo:
+            break
+        done, _ = concurrent.futures.wait(todo, return_when=concurrent.futures.FIRST_COMPLETED)
+        for future in done:
+            processed.add(future)
+            kind, key = runs.jobs[future]
+            try:
+                result, wall, cpu = future.result()
+            except BaseException as error:
+                raise UiBenchError(f"{_job_name(kind, key)} failed: {type(error).__name__}: {error}") from error
+            name = _job_name(kind, key)
+            walls[name], cpus[name] = wall, cpu
+            if kind == "table":
+                table0 = result
+            elif kind == "detector":
+                det0 = result
+            elif kind == "cmp":
+                cmps[key] = float(result)
+            elif kind == "pad":
+                pads[key] = result
+            elif kind == "mirror":
+                mirror = result
+            elif kind == "train":
+                s, q = key
+                timed_out = [k for k, v in result.flags.items() if k.startswith("trim") and v]
+                if timed_out:
+                    raise UiBenchError(f"seed {s}, {q:+g} ps: a trim timed out in the training ({result.flags})")
+                cases[s][q]["trained"] = result
+                runs.submit("deck", key, job_deck, str(folder / f"seed{s}" / f"ui_{_tag(q)}"), corner,
+                            UiSetup(term_code, boost_code, result.trims, q, s),
+                            f"bandboost-tx UI-spread bench, seed {s}, {q:+g} ps, trims from the logic")
+            elif kind == "deck":
+                cases[key[0]][key[1]]["ui"] = result
+        models()
+    missing = [s for s in seeds if any("ui" not in cases[s].get(q, {}) for q in QUADRATURE_PS)]
     if missing:
-        raise UiBenchError(f"seeds {missing}: no detector or no deck")
-    results: dict = {}
-    for seed in seeds:
-        r = {"seed": seed, "rise_offset_ps": list(tables[seed].offset_ps), "offset_codes": list(tables[seed].codes),
-             "cases": []}
-        for q in QUADRATURE_PS:
-            c = cases[seed][q]
-            model, res = c["model"], c["ui"]
-            r["cases"].append({"quadrature_ps": q, "trims": c["trims"], "widths_ps": res.widths_ps,
-                               "spread_ps": res.spread_ps, "latency_ps": res.latency_ps, "solver": res.solver,
-                               "model_widths_ps": model.widths_ps(c["trims"]),
-                               "model_pad_widths_ps": model.pad_widths_ps(c["trims"]),
-                               "model_mid_widths_ps": model.widths_ps((16, 16, 16, 16))})
-        if seed in before:
-            r["before"] = before[seed]
-        results[seed] = r
+        raise UiBenchError(f"seeds {missing}: no judged deck")
+    return _figures(folder, corner, term_code, boost_code, seeds, table0, det0, cmps, pads, cases, mirror,
+                    mirror_seed, walls, cpus, runs)
+
+
+def _figures(folder, corner, term_code, boost_code, seeds, table0, det0, cmps, pads, cases, mirror, mirror_seed,
+             walls, cpus, runs) -> dict:
     figs: dict = {"ui_spread_ps": []}
-    # the two nominal runs' agreement: the nominal detector run's rise delays against the nominal
-    # table at the same codes (the seeds' offsets are taken across these two kinds of run)
-    if getattr(det0, "rise_delay_ps", ()) and getattr(det0, "codes", ()):
-        for k, phase in enumerate((0, 90, 180, 270)):
-            figs[f"ui_nominal_rise_diff{phase}_ps"] = (float(det0.rise_delay_ps[k])
-                                                       - float(table0.rise_ps[k][int(det0.codes[k])]))
-    for seed in seeds:
-        r = results[seed]
-        for phase, off in zip((0, 90, 180, 270), r["rise_offset_ps"]):
-            figs[f"ui_seed{seed}_rise_offset{phase}_ps"] = off
+    results: dict = {}
+    trainers = set()
+    for s in seeds:
+        pad = pads[s].reading
+        r = {"seed": s, "cmp_offset_v": cmps[s], "pad": _fields(pad), "pad_latency_ps": pad.latency_ps,
+             "pad_late": pads[s].late, "cases": []}
+        for q in QUADRATURE_PS:
+            c = cases[s][q]
+            model, res, trained = c["model"], c["ui"], c["trained"]
+            trainers.add(trained.trainer)
+            rd = res.reading
+            r["cases"].append({"quadrature_ps": q, "trims": list(trained.trims), "trainer": trained.trainer,
+                               "flags": trained.flags, "widths_ps": list(rd.widths_1010_ps),
+                               "widths_0101_ps": list(rd.widths_0101_ps), "spread_ps": res.spread_ps,
+                               "position_error_ps": list(rd.position_error_ps), "distortion_ps": list(rd.distortion_ps),
+                               "latency_ps": res.latency_ps, "solver": res.solver, "late": res.late,
+                               "model_pad_widths_ps": model.pad_widths_ps(trained.trims),
+                               "model_ref_widths_ps": model.pad_widths_ps(REF_TRIMS), "model": _fields(model)})
+        results[s] = r
+    stand_in = trainers != {"rtl"}
+    row = "ui_spread_ps" if not stand_in else "ui_spread_stand_in_ps"
+    figs = {row: []}
+    for s in seeds:
+        r = results[s]
+        figs[f"ui_seed{s}_cmp_offset_mv"] = r["cmp_offset_v"] * 1e3
+        pad = pads[s].reading
+        for k in range(4):
+            figs[f"ui_seed{s}_pad_rise{k}_ps"] = pad.rise_ps[k]
+            figs[f"ui_seed{s}_pad_fall{k}_ps"] = pad.fall_ps[k]
+        figs[f"ui_seed{s}_pad_amp_mv"] = pad.amp_v * 1e3
+        figs[f"ui_seed{s}_pad_dc_mv"] = pad.dc_v * 1e3
+        figs[f"ui_seed{s}_pad_spread_ps"] = pad.spread_ps
         for case in r["cases"]:
-            tag = f"ui_seed{seed}_{_tag(case['quadrature_ps'])}"
-            figs["ui_spread_ps"].append(case["spread_ps"])
+            tag = f"ui_seed{s}_{_tag(case['quadrature_ps'])}"
+            figs[row].append(case["spread_ps"])
             for phase, trim in zip((0, 90, 180, 270), case["trims"]):
                 figs[f"{tag}_trim{phase}"] = trim
-            for k, w in enumerate(case["widths_ps"]):
-                figs[f"{tag}_width{k}_ps"] = w
-            figs[f"{tag}_model_spread_ps"] = max(case["model_widths_ps"]) - min(case["model_widths_ps"])
-            figs[f"{tag}_model_mid_spread_ps"] = max(case["model_mid_widths_ps"]) - min(case["model_mid_widths_ps"])
-        if "before" in r:
-            b = r["before"]
-            for k, w in enumerate(b["widths_ps"]):
-                figs[f"ui_mid_seed{seed}_{_tag(b['quadrature_ps'])}_width{k}_ps"] = w
-            figs[f"ui_mid_seed{seed}_{_tag(b['quadrature_ps'])}_spread_ps"] = b["spread_ps"]
-    figs["ui_spread_worst_ps"] = max(figs["ui_spread_ps"])
-    wall = time.monotonic() - start
-    record = {"wall_s": wall, "job_wall_s": walls, "job_cpu_s": cpus, "workers": workers,
-              "nominal_given": nominal is not None, "mid_deck": bool(mid),
+            for k in range(4):
+                figs[f"{tag}_width{k}_ps"] = case["widths_ps"][k]
+            # what the trims correct (each UI's mean over 1010 and 0101, less 40 ps) and what they
+            # can't (half the difference: the driver's pulse-width distortion)
+            for k in range(4):
+                figs[f"{tag}_corrected_position_error{k}_ps"] = case["position_error_ps"][k]
+            for k in range(4):
+                figs[f"{tag}_uncorrected_distortion{k}_ps"] = case["distortion_ps"][k]
+            pe, di = case["position_error_ps"], case["distortion_ps"]
+            figs[f"{tag}_position_spread_ps"] = max(pe) - min(pe)
+            figs[f"{tag}_distortion_spread_ps"] = max(di) - min(di)
+            figs[f"{tag}_model_spread_ps"] = max(case["model_pad_widths_ps"]) - min(case["model_pad_widths_ps"])
+    figs["ui_spread_worst_ps" if not stand_in else "ui_spread_stand_in_worst_ps"] = max(figs[row])
+    if mirror is not None:
+        check = mirror_check(pads[int(mirror_seed)].reading, mirror.reading)
+        for name, v in check.items():
+            figs[f"ui_mirror_seed{mirror_seed}_{name}_ps"] = v
+    wall = time.monotonic() - runs.started_s
+    record = {"wall_s": wall, "job_wall_s": walls, "job_cpu_s": cpus, "workers": runs.workers,
               "generated_by": "benches/blocks/ui_bench.py ui_spread_figures (not committed)",
               "corner": corner, "term_code": int(term_code), "boost_code": int(boost_code), "commit": _commit(),
-              "seeds": seeds, "run": str(folder), "date_utc": time.strftime("%Y-%m-%d %H:%M", time.gmtime()),
-              "seed_tables": "the nominal rise table shifted by each seed's offset at one code",
-              "nominal": {"rise_ps": [list(map(float, row)) for row in table0.rise_ps],
-                          "detector": _fields(det0)},
-              "seed_detectors": {str(k): _fields(v) for k, v in sdets.items()},
-              "seed_runs": SEED_RUNS, "started": started is not None,
-              "alone_v0_v": ({"nominal": _alone_v0(alone0, det0), **{str(k): _alone_v0(v[0], det0) for k, v in alones.items()}}
-                             if split else {}),
-              "alone_vcm_v": ({"nominal": alone0.vcm_v, **{str(k): v[0].vcm_v for k, v in alones.items()}}
-                              if split else {}),
+              "seeds": seeds, "trainer": sorted(trainers), "date_utc": time.strftime("%Y-%m-%d %H:%M", time.gmtime()),
+              "nominal": {"rise_ps": [list(map(float, row)) for row in table0.rise_ps], "detector": _fields(det0)},
               "results": {str(k): v for k, v in results.items()}, "figures": figs}
-    (folder / RECORD).write_text(json.dumps(record, indent=1, default=float) + "\n")
+    (Path(folder) / RECORD).write_text(json.dumps(record, indent=1, default=float) + "\n")
     return figs
 
 
@@ -880,15 +936,20 @@ RECORD = "ui_figures.json"
 CORNER_ORDER = {"tt": 0, "ss": 1, "ff": 2}
 
 
-def plot(folders: list[Path], out: Path) -> None:
-    """docs/ui_widths.png: the four UI widths at the pad before correction (mid trims) and after it,
-    for the first seed at +4 ps, at each corner whose ui_spread_figures run folder is given, with
-    every seed's and sign's spread beside (transistors)."""
+def plot(folders: list[Path], out: Path, run: str) -> None:
+    """docs/ui_widths.png: a seed's four UI widths at the pad on 1010 before correction (its pad run
+    at reference trims) and after it (the judged deck at the trims the logic found), the first seed
+    at +4 ps, at each corner whose ui_spread_figures folder is given, and the ten values of each
+    corner beside (transistors). The footer names `run`, the run as the command line gave it."""
+    import textwrap
+
     import matplotlib
 
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
+    if not run or not str(run).strip():
+        raise UiBenchError("the plot's footer names a run: give one")
     records = []
     for f in folders:
         path = Path(f) / RECORD
@@ -896,9 +957,6 @@ def plot(folders: list[Path], out: Path) -> None:
             raise UiBenchError(f"{path} is missing: run ui_spread_figures there first")
         records.append(json.loads(path.read_text()))
     records.sort(key=lambda r: CORNER_ORDER.get(r["corner"], 9))
-    import textwrap
-
-    # the figure's own width in characters of its small print, for wrapping the title and captions
     width_in, wrap_title, wrap_note = 11.0, 135, 215
     fig, axes = plt.subplots(1, 2, figsize=(width_in, 6.0), gridspec_kw={"width_ratios": [3, 2]})
     ax, bx = axes
@@ -908,54 +966,48 @@ def plot(folders: list[Path], out: Path) -> None:
     for i, r in enumerate(records):
         seed = str(r["seeds"][0])
         res = r["results"][seed]
-        if "before" not in res:
-            raise UiBenchError(f"{r.get('run', '?')}: no mid-trim deck in this run (the corrector stage runs "
-                               f"none): make the plot from `ui_bench.py run` folders")
-        before = res["before"]["widths_ps"]
-        after = next(c for c in res["cases"] if c["quadrature_ps"] == res["before"]["quadrature_ps"])
+        before = res["pad"]["widths_1010_ps"]
+        after = res["cases"][0]
         x = np.arange(4)
         who = f"{r['corner']} seed {seed}"
         ax.bar(x + (2 * i) * width - 0.4 + width / 2, before, width, color=f"C{i}", alpha=0.35,
-               label=f"{who}, mid trims (spread {max(before) - min(before):.2f} ps)")
+               label=f"{who}, reference trims (spread {max(before) - min(before):.2f} ps)")
         ax.bar(x + (2 * i + 1) * width - 0.4 + width / 2, after["widths_ps"], width, color=f"C{i}",
-               label=f"{who}, trims {'/'.join(str(t) for t in after['trims'])} "
-                     f"(spread {after['spread_ps']:.2f} ps)")
+               label=f"{who}, trims {'/'.join(str(t) for t in after['trims'])} (spread {after['spread_ps']:.2f} ps)")
         ax.plot(x + (2 * i + 1) * width - 0.4 + width / 2, after["model_pad_widths_ps"], "k_", ms=12,
-                label="model on the same trims (rise to rise)" if i == 0 else None)
+                label="the corrector's model on the same trims" if i == 0 else None)
         lo, hi = min(lo, *before, *after["widths_ps"]), max(hi, *before, *after["widths_ps"])
-        spreads = r["figures"]["ui_spread_ps"]
+        row = "ui_spread_ps" if "ui_spread_ps" in r["figures"] else "ui_spread_stand_in_ps"
+        spreads = r["figures"][row]
         labels = [f"{s_}{'+' if q > 0 else '-'}" for s_ in r["seeds"] for q in QUADRATURE_PS]
         bx.plot(np.arange(len(spreads)) + len(ticks), spreads, "o-", color=f"C{i}", label=r["corner"])
         ticks += labels
     ax.axhline(40.0, color="k", lw=0.6)
     ax.set_xticks(np.arange(4), [f"UI {k}" for k in range(4)])
-    # room above the bars for the legend
     ax.set_ylim(math.floor(lo) - 1, math.ceil(hi) + 2 + 0.9 * len(records))
-    ax.set_ylabel("width at the pad (ps)")
-    ax.set_title("each run's first seed, ck90 and ck270 4 ps late at the bench", fontsize=9)
+    ax.set_ylabel("width at the pad on 1010 (ps)")
+    ax.set_title("each corner's first seed, ck90 and ck270 4 ps late at the bench", fontsize=9)
     ax.legend(fontsize=6, loc="upper right", ncol=1)
-    # one tick a seed and sign, upright: they no longer run into each other
     bx.set_xticks(np.arange(len(ticks)), ticks, fontsize=6, rotation=90)
     bx.axhline(3.0, color="r", lw=0.8, ls="--", label="row limit 3 ps")
-    bx.set_ylim(0, max(3.5, max(max(r["figures"]["ui_spread_ps"]) for r in records) * 1.2))
+    bx.set_ylim(0, max(3.5, max(max(r["figures"].get("ui_spread_ps", r["figures"].get("ui_spread_stand_in_ps")))
+                                for r in records) * 1.2))
     bx.set_xlabel("mismatch seed and sign of the quadrature error (+4 ps, -4 ps)", fontsize=8)
     bx.set_ylabel("spread after correction (ps)")
     bx.legend(fontsize=7, loc="upper left")
     corners_ = ", ".join(r["corner"] for r in records)
-    seeds_ = "; ".join(f"{r['corner']} seeds {' '.join(str(x) for x in r['seeds'])}" for r in records)
-    title = (f"UI widths at the pad, transistors (schematic, ngspice) at {corners_}: bandboost_tx on the trims "
-             f"the logic found (the RTL in Icarus on each mismatch seed's corrector model; {seeds_}; "
+    title = (f"UI widths at the pad, transistors (schematic, ngspice) at {corners_}: bandboost_tx at reference "
+             f"trims and on the trims the logic found on each mismatch seed's corrector model (five seeds, "
              f"+4 and -4 ps of quadrature error)")
     fig.suptitle("\n".join(textwrap.wrap(title, wrap_title)), fontsize=9)
     runs = "; ".join(f"{r['corner']}: term {r['term_code']} boost {r['boost_code']}, {r.get('date_utc', '')} UTC, "
-                     f"commit {r.get('commit', '?')}, {r.get('run', '') or '?'}, seeds "
-                     f"{' '.join(str(x) for x in r['seeds'])}, {r.get('wall_s', 0) / 60:.0f} min" for r in records)
-    notes = [f"run: benches/blocks/ui_bench.py ui_spread_figures ({runs})",
-             "a seed's delay table is the nominal table (clock_path.phase_delays, no mismatch) shifted by the "
-             "seed's rise offset measured at one code in its detector run (the step's spread over seeds is "
-             "about 0.1 ps)"]
+                     f"commit {r.get('commit', '?')}, trainer {'/'.join(r.get('trainer', ['?']))}, "
+                     f"{r.get('wall_s', 0) / 60:.0f} min" for r in records)
+    notes = [f"run: {run} (benches/blocks/ui_bench.py ui_spread_figures; {runs})",
+             "a seed's model: its pad run at reference trims (each boundary as a rise and a fall), the nominal "
+             "delay table, the nominal detector and the seed's comparator offset; -4 ps from the +4 ps run"]
     lines = [line for note in notes for line in textwrap.wrap(note, wrap_note)]
-    foot = 0.012 + 0.016 * len(lines)   # the captions' height, a fraction of the figure
+    foot = 0.012 + 0.016 * len(lines)
     fig.text(0.01, 0.008, "\n".join(lines), fontsize=6, va="bottom", ha="left")
     top = 1.0 - 0.026 * len(textwrap.wrap(title, wrap_title))
     fig.tight_layout(rect=(0, foot, 1, top))
@@ -964,7 +1016,7 @@ def plot(folders: list[Path], out: Path) -> None:
 
 
 def main(argv: list[str] | None = None) -> int:
-    global MAX_PARALLEL
+    global MAX_PARALLEL, TRAINER
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     sub = parser.add_subparsers(dest="what", required=True)
     run = sub.add_parser("run", help="ui_spread_figures at one corner")
@@ -973,14 +1025,17 @@ def main(argv: list[str] | None = None) -> int:
     run.add_argument("--term", type=int, required=True)
     run.add_argument("--boost", type=int, required=True)
     run.add_argument("--seeds", type=int, nargs="+", default=[1, 2, 3, 4, 5])
+    run.add_argument("--mirror-seed", type=int, default=None, help="also run this seed's pad run at -4 ps")
+    run.add_argument("--trainer", choices=["rtl", "stand_in"], default=TRAINER)
     run.add_argument("--jobs", type=int, default=None, help=f"jobs at once (default MAX_PARALLEL, {MAX_PARALLEL}; "
                                                             f"never more than the CPUs)")
     pl = sub.add_parser("plot", help="docs/ui_widths.png from the run folders of ui_spread_figures")
     pl.add_argument("folders", nargs="+", type=Path)
+    pl.add_argument("--run", required=True, help="the run the footer names (e.g. a CI run and its commit)")
     pl.add_argument("--png", type=Path, default=ROOT / "docs" / "ui_widths.png")
     args = parser.parse_args(argv)
     if args.what == "plot":
-        plot(args.folders, args.png)
+        plot(args.folders, args.png, args.run)
         print(f"# wrote {args.png}")
         return 0
     if not args.corner:
@@ -989,10 +1044,11 @@ def main(argv: list[str] | None = None) -> int:
         if args.jobs < 1:
             parser.error("--jobs is 1 or more")
         MAX_PARALLEL = args.jobs
+    TRAINER = args.trainer
     start = time.monotonic()
-    # the seeds' runs first, forked before anything else: they need nothing from the nominal blocks
-    started = start_seeds(args.out, args.corner, args.seeds)
-    figs = ui_spread_figures(args.out, args.corner, args.term, args.boost, args.seeds, started=started)
+    runs = Runs(args.out, args.corner, args.seeds)
+    figs = ui_spread_figures(args.out, args.corner, args.term, args.boost, args.seeds, runs=runs,
+                             mirror_seed=args.mirror_seed)
     print(f"# ui_spread_figures at {args.corner}, seeds {args.seeds}: {time.monotonic() - start:.0f} s of wall time",
           flush=True)
     for name, value in figs.items():
