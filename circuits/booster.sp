@@ -102,9 +102,15 @@
 *                    10.91 .. 10.27 (ff: code 7 now meets 10 dB); 5.6 to 5.9 dB at 12.5 GHz
 *
 * Mismatch (the corrector's seeds, bandboost/mismatch.py): every transistor line one 15 mV draw of
-*   delvtrand (sigma 15 mV each; no arrays). The inverters switch rail to rail from predrv's CML, and
-*   a 15 mV draw on one of their 540-fin nmos moved each UI's distortion by 0.04 ps (the scratch pad
-*   runs of predrv's header, boost code 6): a fiftieth of a pre-driver pair's, not worth its lines.
+*   delvtrand (sigma 15 mV each; no arrays). The inverters' trip points skew a 1 against a 0 at the
+*   pads through the taps (and, at code 0, through the taps' gate-drain capacitance alone): a 15 mV
+*   draw on one 540-fin nmos moved each UI's distortion by 0.04 ps at boost code 6 (the judged
+*   state at ss) and 0.15 ps at code 0 (the training's; the pmos 0.21 ps), against 0.82 to 0.94 ps for
+*   one side of a pre-driver pair as one line (the scratch pad runs of predrv's header, ss,
+*   2026-12-21, transistors). The training cancels the distortion of its own state (each pattern
+*   against its inverse), and the row reads the chosen code's: at code 6 the inverters' share is a
+*   twentieth of a pair's, not worth an array's lines. The taps, switches and decoder are static at
+*   a given code and skew nothing.
 *
 .subckt booster in_p in_n b0 b1 b2 vbn vhp pad_p pad_n vdd vss
 * Junction estimate (docs/blocks.md): per fin 27 nm x 34 nm of diffusion; totals for N fins.

@@ -205,7 +205,7 @@ def test_a_deck_read_late_runs_once_more(tmp_path, monkeypatch):
 
 # ---------------------------------------------------------------- the model and the training stand-in
 
-STEP = 0.5
+STEP = 0.8
 NOMINAL_RISE = tuple(tuple(20.0 + STEP * c for c in range(32)) for _ in range(4))
 
 
@@ -245,9 +245,9 @@ def test_pad_model_and_moved_quadrature():
     assert isinstance(m, corrector.Corrector) and m.seed == 3 and m.cmp_offset_v == 2e-3
     assert m.sense_gain == 0.5 and m.sense_offset_v == 0.4e-3 and m.tau_ns == 20.0
     assert m.delay_ps[1] == NOMINAL_RISE[1]          # the rise table, not the falls
-    # trim90 two codes down moves boundary 1 one ps earlier, its rise and its fall
-    assert m.rise_ps(1, (16, 14, 16, 16)) == pytest.approx(73.0)
-    assert m.fall_ps(1, (16, 14, 16, 16)) == pytest.approx(72.6)
+    # trim90 two codes down moves boundary 1 two steps earlier, its rise and its fall
+    assert m.rise_ps(1, (16, 14, 16, 16)) == pytest.approx(74.0 - 2 * STEP)
+    assert m.fall_ps(1, (16, 14, 16, 16)) == pytest.approx(73.6 - 2 * STEP)
     minus = ub.moved_quadrature(m, -4.0)
     assert minus.quadrature_ps == -4.0
     assert minus.pad_rise_ps == pytest.approx((30.0, 66.0, 110.0, 146.0))
@@ -263,15 +263,17 @@ def test_pad_model_and_moved_quadrature():
 
 
 @pytest.mark.parametrize("q", [4.0, -4.0])
-def test_stand_in_training_balances_the_edges(q):
+def test_stand_in_training_balances_the_edges(tmp_path, monkeypatch, q):
     """Boundaries 1 and 3 q ps late, boundary 2 0.7 ps early, a comparator offset and a distortion
-    (which the pattern and its inverse cancel): the stand-in's trims leave each position error within a
-    step of 0."""
+    (which the pattern and its inverse cancel): the stand-in's trims (the logic bench's emulation)
+    leave each position error within a step or two of 0."""
+    monkeypatch.setattr(ub, "TRAINER", "stand_in")
     rise = [30.0, 70.0 + q, 109.3, 150.0 + q]
     fall = [r + d for r, d in zip(rise, (0.6, -0.4, 0.6, -0.4))]
     m = ub.pad_model(_reading(rise, fall), _delays(), _detector(), 3e-3, "tt", 1, q)
-    trims = ub.stand_in_trims(m)
-    assert trims[0] == 16
+    trained = ub.train(tmp_path, "tt", m, 0, 15)
+    trims = trained.trims
+    assert trims[0] == 16 and trained.trainer == "stand_in"
     assert (trims[1] < 16) == (q > 0) and (trims[3] < 16) == (q > 0)
     b = [m.rise_ps(k, trims) for k in range(4)]
     pos = [b[1] - b[0] - 40, b[2] - b[1] - 40, b[3] - b[2] - 40, b[0] + T_PS - b[3] - 40]

@@ -139,9 +139,9 @@ RUN_TIMEOUT_S = 1800
 # operating point: 448 CPU seconds, where the sparse solver took 71 with no stepping (the corrector
 # stage at tt of c1a3bc5). A deck that fails under KLU (solver="klu") is run again on the sparse solver.
 SOLVER = "sparse"
-# The trainer of the trims: "rtl", the logic's RTL in Icarus (logic_bench.train); "stand_in", this
-# module's emulation of the rule (stand_in_trims), for tests and for runs before the logic's bench
-# takes bandboost.corrector.Corrector: its figures are no row's and are printed under that name.
+# The trainer of the trims: "rtl", the logic's RTL in Icarus (logic_bench.train); "stand_in", the
+# logic bench's Python emulation of the same rule (logic_bench.expected_trims), for tests: its
+# figures are no row's and are printed under their own name (ui_spread_stand_in_ps).
 TRAINER = "rtl"
 
 
@@ -530,38 +530,6 @@ def moved_quadrature(model: corrector.Corrector, quadrature_ps: float) -> correc
                                source=f"{model.source}; boundaries 1 and 3 moved by {shift:+g} ps")
 
 
-# The training rule (the logic's, as bandboost/corrector.py and rtl/bbtx_seq.sv state it): three
-# visits, each a pattern and its inverse, the moved trims, and the middle of the two turn codes.
-VISITS = (((1, 1, 0, 0), (180,)), ((0, 1, 1, 0), (270,)), ((1, 0, 1, 0), (90, 270)))
-
-
-def stand_in_trims(model: corrector.Corrector) -> tuple[int, int, int, int]:
-    """A stand-in for the logic's training (not the row's: TRAINER "stand_in"): for each visit, the
-    lowest code offset u at which the settled decision says the moved edge is late (pe = 1 on the
-    pattern, pe = 0 on its inverse), searched over every offset that keeps the moved trims 5-bit,
-    and the visit's trims moved by floor of the mean of the two u's. trim0 stays at 16."""
-    trims = [16, 16, 16, 16]
-    for bits, phases in VISITS:
-        idx = [(0, 90, 180, 270).index(p) for p in phases]
-        base = [trims[i] for i in idx]
-        offsets = [o for o in range(-31, 32) if all(0 <= b + o <= 31 for b in base)]
-
-        def at(o):
-            t = list(trims)
-            for i, b in zip(idx, base):
-                t[i] = b + o
-            return t
-
-        turns = []
-        for pattern, late in ((bits, 1), (corrector.inverse(bits), 0)):
-            u = next((o for o in offsets if model.pe(pattern, at(o)) == late), offsets[-1])
-            turns.append(u)
-        o = (turns[0] + turns[1]) // 2
-        for i, b in zip(idx, base):
-            trims[i] = b + o
-    return tuple(trims)  # type: ignore[return-value]
-
-
 @dataclass(frozen=True)
 class Trained:
     trims: tuple[int, int, int, int]
@@ -571,17 +539,21 @@ class Trained:
 
 def train(folder: Path, corner: str, model: corrector.Corrector, boost_code: int, term_code: int) -> Trained:
     """The trims the logic finds on the model: TRAINER "rtl", the RTL in Icarus (logic_bench.train,
-    the termination code written with its override, the boost code before start); "stand_in",
-    stand_in_trims."""
-    if TRAINER == "stand_in":
-        return Trained(stand_in_trims(model), {}, "stand_in")
-    if TRAINER != "rtl":
-        raise ValueError(f"TRAINER is rtl or stand_in, not {TRAINER!r}")
+    the termination code written with its override, the boost code before start); "stand_in", the
+    logic bench's Python emulation of the same rule (logic_bench.expected_trims; trim0 at 16)."""
     from benches.logic import logic_bench
 
+    if TRAINER not in ("rtl", "stand_in"):
+        raise ValueError(f"TRAINER is rtl or stand_in, not {TRAINER!r}")
     if not hasattr(logic_bench, "expected_trims"):
         raise UiBenchError("the logic bench does not train on bandboost.corrector.Corrector yet "
                            "(no logic_bench.expected_trims): the row can't be made")
+    if TRAINER == "stand_in":
+        try:
+            t90, t180, t270 = logic_bench.expected_trims(model)
+        except ValueError as error:
+            raise UiBenchError(f"the emulation times out on this model: {error}") from error
+        return Trained((16, int(t90), int(t180), int(t270)), {}, "stand_in")
     result = logic_bench.train(Path(folder), corner, None, 0.0, int(boost_code), model, int(term_code))
     return Trained(tuple(int(t) for t in result.trims), dict(result.flags), "rtl")
 
