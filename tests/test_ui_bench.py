@@ -421,3 +421,44 @@ def test_seeded_decks_carry_every_driver_draw(tmp_path):
                  "dcc_dly__dcc_xd90__s2"):
         assert name in subs, name
     assert "pd_sense" in ub.LEAVES and "pd_xor" not in ub.LEAVES
+
+
+def _sleeper(path: str) -> int:
+    import subprocess
+    proc = subprocess.Popen(["sleep", "30"])
+    with open(path, "w") as f:
+        f.write(str(proc.pid))
+    proc.wait()
+    return 0
+
+
+def test_stopping_the_runs_ends_their_simulator(tmp_path, monkeypatch):
+    """A job still running when the runs stop (a failure elsewhere): its worker and the program it
+    runs end, at once."""
+    import os
+    import time
+    monkeypatch.setattr(pd_bench, "cmp_offset_v", lambda f, c, s: 0.0, raising=False)
+    monkeypatch.setattr(ub, "MAX_PARALLEL", 2)
+    runs = ub.Runs(tmp_path, "tt", seeds=(1,))
+    pid_file = tmp_path / "pid"
+    runs.submit("deck", (1, 4.0), _sleeper, str(pid_file))
+    for _ in range(200):
+        if pid_file.exists() and pid_file.read_text():
+            break
+        time.sleep(0.02)
+    pid = int(pid_file.read_text())
+    start = time.monotonic()
+    runs.stop()
+    assert time.monotonic() - start < 10
+
+    def alive(p):
+        try:
+            with open(f"/proc/{p}/stat") as f:
+                return f.read().rsplit(")", 1)[1].split()[0] != "Z"
+        except OSError:
+            return False
+    for _ in range(100):
+        if not alive(pid):
+            break
+        time.sleep(0.05)
+    assert not alive(pid)

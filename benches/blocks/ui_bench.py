@@ -645,8 +645,22 @@ def _noop(_=None) -> int:
 
 
 def _end_on_term(signum, frame):
-    # SIGTERM ends a worker by an exception: subprocess.run (spice.run) then kills its ngspice
-    raise SystemExit(128 + signum)
+    # SIGTERM ends a worker at once, with the ngspice or vvp it runs: a pool worker would otherwise
+    # take the job's SystemExit as the job's result and go on to the next one
+    import signal
+
+    me = os.getpid()
+    for entry in os.listdir("/proc"):
+        if not entry.isdigit():
+            continue
+        try:
+            with open(f"/proc/{entry}/stat") as f:
+                parent = int(f.read().rsplit(")", 1)[1].split()[1])
+            if parent == me:
+                os.kill(int(entry), signal.SIGKILL)
+        except (OSError, ValueError, IndexError):
+            pass
+    os._exit(128 + signum)
 
 
 def _worker_start() -> None:
