@@ -115,12 +115,16 @@ TSTEP_MAX_S = 2e-12
 # The words change at T_SWITCH_S: the 1010 window (the first one0 rise after T_MEASURE_S, up to a
 # period later, then PERIODS periods and UI 0's latency: it ends by 1.32 ns) closes before the
 # earliest pad change a word load can make (the load, ser16to4's clock to q, one period through
-# mux4 and the driver: about 0.24 ns after T_SWITCH_S). In the nominal run at ss the pad carried
-# 0101 from 1.39 ns and its second period from there (1.55 ns) agreed with the later ones within
-# 0.02 ps: 0101 is read from T_MEASURE2_S, two periods after that change.
+# mux4 and the driver: about 0.24 ns after T_SWITCH_S; EARLIEST_CHANGE_S, checked). In the nominal
+# run at ss (2026-12-21, transistors) the pad carried 0101 from 1.39 ns; its first whole period
+# (from 1.55 ns) agreed with the later ones within 0.16 ps, the second within 0.02 ps. 0101 is read
+# from the first zero0 rise after T_MEASURE2_S, which at ss is the second whole period (zero0 rises
+# at 1.52, 1.68 ns); at tt and ff the path is faster and the change earlier. Read from 1.56 against
+# 1.72 ns, the crossings moved by at most 0.06 ps and the offset by 0.34 mV (three decks at ss, a
+# nominal and a seeded pad run and a seeded judged deck at boost code 6, 2026-12-21), for 0.16 ns less.
 T_SWITCH_S = 1.10e-9
 EARLIEST_CHANGE_S = 0.2e-9
-T_MEASURE2_S = 1.72e-9
+T_MEASURE2_S = 1.56e-9
 LATE_WORD_S = WORD_PERIOD_S
 # UI 0 at the pad starts about 36 ps after the rise of its selection pulse (mux4's one0, from the
 # rise of ck0: mux4's clock to output and the driver; a scratch run at tt; 28 ps at ss in the run
