@@ -21,10 +21,10 @@ def test_deck_params_levels_ports_and_error():
     setup = ub.UiSetup(term_code=0b10110, boost_code=0b011, trims=(16, 9, 17, 1), quadrature_ps=-4.0)
     text = ub.deck(setup)
     assert "@" not in text
-    # codes and trims as .param values, their bits from the parameters (bit k: floor(x/2^k) - 2 floor(x/2^(k+1)))
+    # codes and trims as .param values, their bits from the parameters (bit k: floor((x+0.5)/2^k) - 2 floor(...))
     assert ".param code_term=22 code_boost=3 code_trim0=16 code_trim90=9 code_trim180=17 code_trim270=1" in text
-    assert "Vc2 c2_s 0 {vdd*(floor(code_term/4)-2*floor(code_term/8))}" in text and "Rc2 c2_s c2 100" in text
-    assert "Vt270_4 t270_4_s 0 {vdd*(floor(code_trim270/16)-2*floor(code_trim270/32))}" in text
+    assert "Vc2 c2_s 0 {vdd*(floor((code_term+0.5)/4)-2*floor((code_term+0.5)/8))}" in text and "Rc2 c2_s c2 100" in text
+    assert "Vt270_4 t270_4_s 0 {vdd*(floor((code_trim270+0.5)/16)-2*floor((code_trim270+0.5)/32))}" in text
     # the Q pair 4 ps early, the I pair on time
     assert ".param perr0=0 perr1=-4e-12 perr2=0 perr3=-4e-12" in text
     # words: d even 1 and d odd 0 until tswitch, then inverted
@@ -42,16 +42,22 @@ def test_deck_params_levels_ports_and_error():
     assert ".include seeded.spice" in seeded and "vdd 0 bandboost_tx__s3" in seeded
 
 
-def _bits(text: str, name: str) -> int:
-    """A code's value as the deck's bit expressions give it (the same arithmetic)."""
-    value = int(re.search(rf"\b{name}=(\d+)", text).group(1))
-    return sum(((value // (1 << k)) - 2 * (value // (2 << k))) << k for k in range(5))
+def _bits(text: str, name: str, hair: float = 0.0) -> int:
+    """A code's value as the deck's bit expressions give it (the same arithmetic, on the value read
+    `hair` off its integer)."""
+    import math
+    value = int(re.search(rf"\b{name}=(\d+)", text).group(1)) + hair
+    expr = re.search(rf"floor\(\({name}\+0.5\)/1\)", text)
+    assert expr, name
+    return sum((math.floor((value + 0.5) / (1 << k)) - 2 * math.floor((value + 0.5) / (2 << k))) << k
+               for k in range(5))
 
 
-def test_deck_bits_give_the_code():
-    text = ub.deck(ub.UiSetup(31, 5, (0, 1, 30, 17)))
-    assert [_bits(text, n) for n in ("code_term", "code_boost", "code_trim0", "code_trim90", "code_trim180",
-                                     "code_trim270")] == [31, 5, 0, 1, 30, 17]
+@pytest.mark.parametrize("hair", [0.0, -3e-14, 3e-14])
+def test_deck_bits_give_the_code(hair):
+    text = ub.deck(ub.UiSetup(31, 5, (0, 1, 30, 16)))
+    assert [_bits(text, n, hair) for n in ("code_term", "code_boost", "code_trim0", "code_trim90", "code_trim180",
+                                           "code_trim270")] == [31, 5, 0, 1, 30, 16]
 
 
 def test_parallel_jobs_follow_the_cpus(monkeypatch):

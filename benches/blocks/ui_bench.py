@@ -264,8 +264,9 @@ def deck(setup: UiSetup, top: str = "bandboost_tx", title: str = "bandboost-tx U
         raise ValueError(f"no solver {solver!r}")
 
     def bit(name: str, k: int) -> str:
-        # bit k of a code parameter, as a level: vdd * (floor(x / 2^k) - 2 floor(x / 2^(k+1)))
-        return f"{{vdd*(floor({name}/{1 << k})-2*floor({name}/{2 << k}))}}"
+        # bit k of a code parameter, as a level: vdd * (floor((x + 0.5) / 2^k) - 2 floor((x + 0.5) / 2^(k+1))),
+        # robust to a value read a hair off its integer (as alterparam may set it)
+        return f"{{vdd*(floor(({name}+0.5)/{1 << k})-2*floor(({name}+0.5)/{2 << k}))}}"
 
     perr = " ".join(f"perr{k}={e:.6g}" for k, e in enumerate(setup.phase_error_s))
     trims = " ".join(f"code_trim{p}={int(t)}" for p, t in zip((0, 90, 180, 270), setup.trims))
