@@ -15,8 +15,8 @@ build/signoff/NAME):
                                                         fault's name or its patch's stem
 A bench runs at every corner some row that reads it names (every corner for a row with no `corners`),
 a no_corners bench too; a fault with fails = "spec:ROW" reruns that row's bench at that row's corners.
-The table expects exactly those logs (faults with release = true only with --release) and adds any
-other command.log it finds there.
+The table expects exactly those logs (every [[fault]]: each runs in every CI run) and adds any other
+command.log it finds there.
 
 A log that is missing, has no cost line, a garbled one or more than one is an error: the table still
 prints, each such run marked, and the command exits 1. It also prints signoff's own wall time of the
@@ -25,7 +25,7 @@ CPU over 2 (what a 2-core machine would take, CPU-bound) and, given the CI's sta
 seconds since the epoch), the CI's own wall time so far.
 
     python3 -m bandboost.cost signoff/bandboost.toml [--run build/signoff/bandboost] [--ci-start EPOCH]
-                              [--release] [--root .]
+                              [--root .]
 """
 from __future__ import annotations
 
@@ -189,7 +189,7 @@ def _ordered(corners: set[str], order: list[str]) -> list[str]:
     return [c for c in order if c in corners] + sorted(corners - set(order))
 
 
-def expected_runs(cfg: Config, release: bool = False) -> list[Expected]:
+def expected_runs(cfg: Config) -> list[Expected]:
     """Every bench run the configuration's run holds: the spec stage's, then each fault's rerun."""
     out: list[Expected] = []
     for bench in cfg.benches:
@@ -197,8 +197,6 @@ def expected_runs(cfg: Config, release: bool = False) -> list[Expected]:
         for c in _ordered(corners, cfg.corners):
             out.append(Expected("spec", bench, c, Path("spec") / bench / c / LOG_NAME))
     for fault in cfg.faults:
-        if fault.get("release") and not release:
-            continue
         name = fault_name(fault)
         fails = str(fault.get("fails", ""))
         parts = fails.split(":")
@@ -268,9 +266,9 @@ def stage_seconds(run: Path) -> tuple[dict[str, float], list[str]]:
     return out, errors
 
 
-def build_table(cfg: Config, run: Path, release: bool = False) -> Table:
+def build_table(cfg: Config, run: Path) -> Table:
     run = Path(run)
-    expected = expected_runs(cfg, release)
+    expected = expected_runs(cfg)
     if not run.is_dir():
         raise CostError(f"no run folder {run}")
     known = {e.log for e in expected}
@@ -328,12 +326,11 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--run", type=Path, default=None, help="its run folder (default build/signoff/NAME)")
     parser.add_argument("--root", type=Path, default=Path("."), help="the project's root (default: here)")
     parser.add_argument("--ci-start", type=float, default=None, help="the CI's start, seconds since the epoch")
-    parser.add_argument("--release", action="store_true", help="the run was signoff run --release")
     args = parser.parse_args(argv)
     try:
         cfg = load_config(args.config, args.root)
         run = args.run or args.root / "build" / "signoff" / cfg.name
-        table = build_table(cfg, run, args.release)
+        table = build_table(cfg, run)
     except CostError as e:
         print(f"cost: {e}", file=sys.stderr)
         return 1

@@ -15,7 +15,7 @@ from bandboost import cost
 ROOT = Path(__file__).resolve().parent.parent
 
 # A configuration of signoff's shape: a bench read at every corner and at ss alone, a no_corners bench
-# read at tt, a fault at an ss row, a fault at a tt row, a release-only fault.
+# read at tt, a fault at an ss row, a fault at a tt row.
 LIMITS = """
 kind = "models"
 kit = "asap7"
@@ -62,10 +62,6 @@ fails = "spec:swing"
 name = "count_cleared"
 patch = "tests/faults/other.patch"
 fails = "spec:failures"
-[[fault]]
-patch = "tests/faults/slow_one.patch"
-release = true
-fails = "spec:zout"
 """
 
 # (run-folder log, wall_s, cpu_s): unequal values, so that a sum or a swapped column shows
@@ -184,9 +180,11 @@ def test_expected_runs(tmp_path):
         ("fault tail_short", "blocks", "ss", "faults/tail_short/run/spec/blocks/ss/command.log"),
         ("fault count_cleared", "logic", "tt", "faults/count_cleared/run/spec/logic/tt/command.log"),
     ]
-    # with --release the release-only fault reruns its row's bench at every corner
-    rel = [(e.stage, e.corner) for e in cost.expected_runs(cfg, release=True) if e.stage == "fault slow_one"]
-    assert rel == [("fault slow_one", "tt"), ("fault slow_one", "ss"), ("fault slow_one", "ff")]
+    # a fault at a row judged at every corner reruns its bench at every corner
+    (root / "signoff" / "t.toml").write_text(CONFIG + '[[fault]]\npatch = "tests/faults/slow_one.patch"\nfails = "spec:zout"\n')
+    cfg = cost.load_config("signoff/t.toml", root)
+    every = [(e.stage, e.corner) for e in cost.expected_runs(cfg) if e.stage == "fault slow_one"]
+    assert every == [("fault slow_one", "tt"), ("fault slow_one", "ss"), ("fault slow_one", "ff")]
 
 
 def test_fault_without_a_bench_row_fails(tmp_path):
