@@ -90,7 +90,7 @@ def test_zout_procedure_on_a_resistor_network(tmp_path):
     """The same deck and computation as the driver's, with resistors for the driver: each pad must
     read its own resistance, 50 || 1000 = 47.62 and 56 || 820 = 52.42 ohm, in both data states."""
     folder = spice.prepare(tmp_path / "zout", "tt", [])
-    spice.place_deck(folder, "drv_zout.sp", drv_bench.zout_deck(16, 0.7, [0, 5], dut=RESISTOR_DUT, includes=""))
+    spice.place_deck(folder, "drv_zout.sp", drv_bench.zout_deck(16, [0, 5], dut=RESISTOR_DUT, includes=""))
     log = spice.run(folder, "drv_zout.sp", timeout_s=120, expect=["drv_zout_done"])
     z = drv_bench.zout_from_figures(spice.figures(log), [0, 5])
     # echo prints 6 significant digits: about 1e-6 V on the 9.5 mV step, 0.01 ohm
@@ -98,6 +98,117 @@ def test_zout_procedure_on_a_resistor_network(tmp_path):
         for s in ("one", "zero"):
             assert z[(c, s, "p")] == pytest.approx(50 * 1000 / 1050, abs=0.02)
             assert z[(c, s, "n")] == pytest.approx(56 * 820 / 876, abs=0.02)
+    # the mask zcodes runs codes 0 and 5 alone, and every point of each
+    figs = spice.figures(log)
+    assert {int(k.split("_")[1]) for k in figs if k.startswith("zr_")} == {0, 5}
+    assert sum(1 for k in figs if k.startswith("zr_")) == 2 * (2 * 2 + 2 * 2 * 3 * 2)  # codes x (inputs + pads x signs x values x states)
+
+
+def test_zout_mask_and_deck():
+    assert drv_bench.zout_mask([0, 5]) == 33 and drv_bench.zout_mask([7]) == 128
+    assert drv_bench.zout_mask(range(8)) == 255
+    for bad in ([], [8], [-1], [2.0]):
+        with pytest.raises(ValueError):
+            drv_bench.zout_mask(bad)
+    text = drv_bench.zout_deck(25, [6])
+    assert re.findall(r"^\.param (.*)$", text, re.M)[1] == "tcode=25 zcodes=64 zdelta=0.0002"
+    assert drv_bench.DRIVER_DUT in text and drv_bench.TX_DRV_INCLUDE in text
+    assert re.search(r"^X1 .* tx_drv$", drv_bench.DRIVER_DUT, re.M)
+    other = drv_bench.zout_deck(25, [6], dut=RESISTOR_DUT, includes="")
+    start, end = drv_bench.ZOUT_DUT_MARKS
+    block = other.split(start, 1)[1].split(end, 1)[0]
+    assert RESISTOR_DUT in block and not re.search(r"^X", block, re.M)
+    assert drv_bench.TX_DRV_INCLUDE not in other
+    with pytest.raises(ValueError):
+        drv_bench.zout_deck(32, [6])
+
+
+# ---- the decks' run parameters ---------------------------------------------------------------------
+
+def _eval_level(expr: str, name: str, value: float, vdd: float, **more) -> float:
+    """A deck's level expression (the text inside {...}) evaluated in Python, floor as ngspice's."""
+    return eval(expr, {"__builtins__": {}, "floor": math.floor, "vdd": vdd, name: value, **more})
+
+
+@pytest.mark.parametrize("deck,param,width,prefix", [
+    ("drv_boost.sp", "bcode", 3, "vb"), ("drv_boost.sp", "tcode", 5, "vc"),
+    ("drv_prbs.sp", "bcode", 3, "vb"), ("drv_prbs.sp", "tcode", 5, "vc"),
+    ("drv_cap.sp", "tcode", 5, "vc"), ("drv_op.sp", "tcode", 5, "vc"), ("drv_zout.sp", "tcode", 5, "vc")])
+def test_code_lines_carry_each_codes_bits(deck, param, width, prefix):
+    """Bit k of the code on line <prefix>k, for every code: a swapped or repeated bit fails."""
+    text = (drv_bench.DECKS / deck).read_text()
+    exprs = {int(k): e for k, e in re.findall(rf"^{prefix}(\d) \S+ 0 \{{(.*)\}}$", text, re.M)}
+    assert sorted(exprs) == list(range(width))
+    for code in range(2 ** width):
+        for k, e in exprs.items():
+            assert _eval_level(e, param, code, 0.665) == pytest.approx(0.665 * ((code >> k) & 1)), (code, k)
+
+
+def test_cap_deck_takes_the_data_state():
+    text = (drv_bench.DECKS / "drv_cap.sp").read_text()
+    for state, (hi_p, hi_n) in (("one", (True, False)), ("zero", (False, True))):
+        params = drv_bench.cap_params(25, state)
+        assert drv_bench.deck_text("drv_cap.sp", params).count(f"tcode=25 data={params['data']} in_swing=0.3") == 1
+        for src in ("vinp", "vdip", "vcip", "vinn", "vdin", "vcin"):
+            expr = re.search(rf"^{src} \S+ 0 (?:dc )?\{{(.*?)\}}", text, re.M).group(1)
+            v = _eval_level(expr, "data", params["data"], 0.665, in_swing=params["in_swing"])
+            high = hi_p if src.endswith("p") else hi_n
+            assert v == pytest.approx(0.665 if high else 0.365), (state, src)
+    with pytest.raises(ValueError):
+        drv_bench.cap_params(25, "high")
+
+
+DECK = """* a deck of run parameters
+.param code=3 tstop=1n
+.csparam tstop={tstop}
+v1 a 0 {code}
+r1 a 0 1k
+.control
+op
+let x = v(a)
+echo "va = $&x"
+echo "ts = $&tstop"
+.endc
+.end
+"""
+
+
+def test_run_values_stand_over_the_decks_own(tmp_path):
+    """ngspice takes the later .param line: the run's values, in an instance line and in the control
+    section (.csparam), not the deck's."""
+    text = drv_bench.with_params(DECK, {"tstop": "2.5n", "code": 6})
+    lines = re.findall(r"^\.param (.*)$", text, re.M)
+    assert lines == ["code=3 tstop=1n", "code=6 tstop=2.5n"]  # the deck's order
+    folder = spice.prepare(tmp_path / "p", "tt", [])
+    spice.place_deck(folder, "p.sp", text)
+    figs = spice.figures(spice.run(folder, "p.sp", timeout_s=60, expect=["va", "ts"]))
+    assert figs["va"] == pytest.approx(6.0) and figs["ts"] == pytest.approx(2.5e-9)
+
+
+def test_run_parameters_refused():
+    with pytest.raises(ValueError, match="no run parameter nope"):
+        drv_bench.with_params(DECK, {"code": 1, "tstop": "1n", "nope": 2})
+    with pytest.raises(ValueError, match="tstop is left unset"):
+        drv_bench.with_params(DECK, {"code": 1})
+    with pytest.raises(ValueError, match="2 .param lines"):
+        drv_bench.with_params(DECK + ".param x=1\n", {"code": 1, "tstop": "1n"})
+    with pytest.raises(ValueError, match="0 .param lines"):
+        drv_bench.with_params(DECK.replace(".param", "* param"), {"code": 1, "tstop": "1n"})
+    with pytest.raises(ValueError, match="name=value"):
+        drv_bench.with_params(DECK.replace("tstop=1n", "tstop = 1n"), {"code": 1, "tstop": "1n"})
+    for bad in ("1n; x", float("nan"), None, "{vdd}"):
+        with pytest.raises(ValueError):
+            drv_bench.with_params(DECK, {"code": 1, "tstop": bad})
+    assert drv_bench.param_text(0.000200000001) == "0.000200000001" and drv_bench.param_text(7) == "7"
+
+
+@pytest.mark.parametrize("deck", ["drv_boost.sp", "drv_prbs.sp", "drv_cap.sp", "drv_op.sp", "drv_zout.sp"])
+def test_decks_carry_no_token(deck):
+    """Every value a run sets is a run parameter: no @TOKEN@ text is left in a deck."""
+    text = (drv_bench.DECKS / deck).read_text()
+    assert not re.findall(r"@[A-Z0-9_]+@", text)
+    drv_bench.run_parameters(text, deck)
+    assert not re.findall(r"@[A-Z0-9_]+@", drv_bench.SER_PIN_DECK)
 
 
 def tables(rl_one_worse: bool):
@@ -139,12 +250,15 @@ def test_boost_decks_carry_the_clock_path_and_the_measured_pin(monkeypatch):
     monkeypatch.setattr(drv_bench, "ser_ck_pin", lambda folder, corner: 0.512)
     pat = drv_bench.boost_pattern()
     for short in (False, True):
-        tokens, extra = drv_bench.boost_setup(Path("unused"), "tt", 5, 16, short=short)
-        text = drv_bench.deck_text("drv_boost.sp", tokens)
-        assert re.search(r"^Cser ck0 0 0\.5120f$", text, re.M)
-        assert not re.search(r"^Cser ck0 0 3f", text, re.M)
-        assert re.search(r"^tran 0\.5p \S+ 0 2p$", text, re.M)
-        assert re.search(r"^\.options noopiter klu$", text, re.M)
+        params, extra = drv_bench.boost_setup(Path("unused"), "tt", 5, 16, short=short)
+        text = drv_bench.deck_text("drv_boost.sp", params)
+        # the run's values on a .param line after the deck's own: the pin, the codes, the end, the solver
+        run_line = re.findall(r"^\.param (.*)$", text, re.M)[1].split()
+        tstop = f"{drv_bench.boost_tstop(short) * 1e12:.1f}p"
+        assert run_line == ["bcode=5", "tcode=16", "cser=0.5120", f"tstop={tstop}", "headroom=0", "use_klu=1"]
+        assert re.search(r"^Cser ck0 0 \{cser\*1e-15\}$", text, re.M)
+        assert re.search(r"^tran 0\.5p \$&tstop 0 2p$", text, re.M)
+        assert re.search(r"^if use_klu\noption klu\nelse\noption sparse\nend$", text, re.M)
         # the four phases through clkbuf and dcc_dly (dcc), every trim at 16: t4 high, t0..t3 low
         assert re.search(r"^Xdcc ckin0 ckin90 ckin180 ckin270$", text, re.M)
         assert ".include $ROOT/circuits/dcc.sp" in text
@@ -232,18 +346,18 @@ def test_a_boost_run_that_fails_under_klu_runs_again_on_the_sparse_solver(monkey
     monkeypatch.setattr(drv_bench, "boost_analysis", lambda folder, code, vdd, short=False: ("read", folder))
     solvers = []
 
-    def fake_run(folder, corner, name, tokens, expect, extra=None):
-        solvers.append(tokens["@SOLVER@"])
-        if tokens["@SOLVER@"] == "klu":
+    def fake_run(folder, corner, name, params, expect, extra=None):
+        solvers.append(params["use_klu"])
+        if params["use_klu"] == 1:
             raise spice.SpiceError("timestep too small")
         return folder, ""
     monkeypatch.setattr(drv_bench, "run", fake_run)
     drv_bench._BOOST_MEMO.clear()
     assert drv_bench.boost_run(tmp_path, "tt", 3, 16, short=True)[0] == "read"
-    assert solvers == ["klu", "sparse"]
+    assert solvers == [1, 0]
 
-    def always_fails(folder, corner, name, tokens, expect, extra=None):
-        raise spice.SpiceError(f"fails on {tokens['@SOLVER@']}")
+    def always_fails(folder, corner, name, params, expect, extra=None):
+        raise spice.SpiceError(f"fails on {'klu' if params['use_klu'] else 'sparse'}")
     monkeypatch.setattr(drv_bench, "run", always_fails)
     drv_bench._BOOST_MEMO.clear()
     with pytest.raises(spice.SpiceError, match="sparse"):
@@ -335,9 +449,9 @@ def test_only_full_runs_at_the_headroom_codes_carry_the_probes(monkeypatch, tmp_
     monkeypatch.setattr(drv_bench, "ser_ck_pin", lambda folder, corner: 0.5)
     for code in drv_bench.CODES:
         for short in (False, True):
-            tokens, _ = drv_bench.boost_setup(tmp_path, "tt", code, 16, short)
-            want = "1" if code in drv_bench.HEADROOM_CODES and not short else "0"
-            assert tokens["@HEADROOM@"] == want, (code, short)
+            params, _ = drv_bench.boost_setup(tmp_path, "tt", code, 16, short)
+            want = 1 if code in drv_bench.HEADROOM_CODES and not short else 0
+            assert params["headroom"] == want, (code, short)
 
 
 def test_headroom_table_takes_code_7_unsuffixed_and_refuses_a_short_run():
@@ -378,9 +492,13 @@ def test_rest_and_reference_figures_known_answers_and_refusals():
 
 
 def test_op_deck_takes_the_judged_code_and_both_references():
-    text = drv_bench.deck_text("drv_op.sp", drv_bench.code_levels(25, 5, 0.665, "C")
-                               | drv_bench.code_levels(5, 3, 0.665, "J"))
-    assert "alter vb0 dc = 0.6650" in text and "alter vb1 dc = 0.0000" in text and "alter vb2 dc = 0.6650" in text
+    text = drv_bench.deck_text("drv_op.sp", {"tcode": 25, "jcode": 5})
+    assert re.findall(r"^\.param (.*)$", text, re.M)[1] == "tcode=25 jcode=5"
+    assert "alter vb0 dc = $&jb0" in text and "alter vb1 dc = $&jb1" in text and "alter vb2 dc = $&jb2" in text
+    # jcode's bits, as the control section reads them: 5 = 101 (b0 and b2 high)
+    levels = {m[0]: _eval_level(m[1], "jcode", 5, 0.665)
+              for m in re.findall(r"^\.csparam (jb\d)=\{(.*)\}$", text, re.M)}
+    assert levels == pytest.approx({"jb0": 0.665, "jb1": 0.0, "jb2": 0.665})
     assert "foreach iref " + " ".join(str(i) for i in drv_bench.OP_IREF_UA) in text
 
 

@@ -123,11 +123,7 @@ def cap_run(folder: Path, corner: str, variant: str, term_code: int, state: str)
     drv_bench._check_codes(term_code)
     if state not in STATES:
         raise ValueError(f"state {state!r} is not one of {STATES}")
-    vdd = drv_bench.corner_vdd(corner)
-    hi, lo = f"{vdd:.4f}", f"{vdd - drv_bench.SWING:.4f}"
-    tokens = {"@VIN_P@": hi if state == "one" else lo, "@VIN_N@": lo if state == "one" else hi}
-    tokens |= drv_bench.code_levels(term_code, 5, vdd, "C")
-    text = variant_deck(drv_bench.deck_text("drv_cap.sp", tokens), variant)
+    text = variant_deck(drv_bench.deck_text("drv_cap.sp", drv_bench.cap_params(term_code, state)), variant)
     run_folder, _ = _run(Path(folder) / f"{variant}_cap_{state}", corner, "drv_cap.sp", text, ["drv_cap_done"])
     return drv_bench.cap_analysis(run_folder)
 
@@ -190,10 +186,10 @@ def rl_figures(loads: dict) -> dict[str, float]:
 # ---- boost and swing, output impedance -----------------------------------------------------------
 
 def boost_run(folder: Path, corner: str, variant: str, code: int, term_code: int) -> drv_bench.BoostRun:
-    """drv_boost (or its coil variant) at one boost code: the driver bench's full run (its tokens,
+    """drv_boost (or its coil variant) at one boost code: the driver bench's full run (its run parameters,
     clock path and ser16to4 pin load, drv_bench.boost_setup)."""
-    tokens, extra = drv_bench.boost_setup(Path(folder), corner, code, term_code)
-    text = variant_deck(drv_bench.deck_text("drv_boost.sp", tokens), variant)
+    params, extra = drv_bench.boost_setup(Path(folder), corner, code, term_code)
+    text = variant_deck(drv_bench.deck_text("drv_boost.sp", params), variant)
     run_folder, _ = _run(Path(folder) / f"{variant}_boost_{code}", corner, "drv_boost.sp", text,
                          ["drv_boost_done"], extra=extra)
     return drv_bench.boost_analysis(run_folder, code, drv_bench.corner_vdd(corner))
@@ -202,12 +198,11 @@ def boost_run(folder: Path, corner: str, variant: str, code: int, term_code: int
 def zout_run(folder: Path, corner: str, variant: str, term_code: int, codes) -> dict:
     """drv_zout (or its coil variant): {(code, state, pad): ohm}."""
     drv_bench._check_codes(term_code)
-    vdd = drv_bench.corner_vdd(corner)
     if variant in MASTERS:
-        text = drv_bench.zout_deck(term_code, vdd, codes, dut=swap_instances(drv_bench.DRIVER_DUT, variant),
+        text = drv_bench.zout_deck(term_code, codes, dut=swap_instances(drv_bench.DRIVER_DUT, variant),
                                    includes=TX_DRV_INCLUDE + "\n" + coil_includes(variant))
     elif variant == "base":
-        text = drv_bench.zout_deck(term_code, vdd, codes)
+        text = drv_bench.zout_deck(term_code, codes)
     else:
         raise ValueError(f"variant {variant!r} is not one of {VARIANTS}")
     _, log = _run(Path(folder) / f"{variant}_zout", corner, "drv_zout.sp", text, ["drv_zout_done"])

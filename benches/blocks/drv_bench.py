@@ -230,29 +230,75 @@ def mux_data_sources(bits, vdd_token: str = "{vdd}") -> str:
     return "\n".join(lines) + "\n"
 
 
-def code_levels(code: int, width: int, vdd: float, prefix: str) -> dict[str, str]:
-    return {f"@{prefix}{k}@": f"{vdd * ((code >> k) & 1):.4f}" for k in range(width)}
+_PARAM_LINE = re.compile(r"^\.param[ \t]+(.*)$", re.MULTILINE | re.IGNORECASE)
+_PARAM_PAIR = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)=(\S+)$")
 
 
-def deck_text(name: str, tokens: dict[str, str]) -> str:
-    text = (DECKS / name).read_text()
-    for token, value in tokens.items():
-        if token not in text:
-            raise ValueError(f"{name}: no token {token}")
-        text = text.replace(token, value)
-    left = re.findall(r"@[A-Z0-9_]+@", text)
-    if left:
-        raise ValueError(f"{name}: token {left[0]} is left unset")
-    return text
+def run_parameters(text: str, name: str = "deck") -> tuple[list[str], re.Match]:
+    """The names of a deck's run parameters, in their order, and the deck's .param line.
+
+    A deck of this bench takes its codes, pattern and times as parameters: one top-level line
+    `.param a=1 b=2 ...` (a standalone run's values), which alterparam can set. A deck with no such
+    line or more than one, or a garbled pair, is refused."""
+    lines = [m for m in _PARAM_LINE.finditer(text)]
+    if len(lines) != 1:
+        raise ValueError(f"{name}: {len(lines)} .param lines; a driver deck has one, its run parameters")
+    names = []
+    for pair in lines[0].group(1).split():
+        m = _PARAM_PAIR.match(pair)
+        if not m:
+            raise ValueError(f"{name}: the .param pair {pair!r} is not name=value")
+        names.append(m.group(1))
+    if len(set(names)) != len(names):
+        raise ValueError(f"{name}: a run parameter is given twice on its .param line")
+    return names, lines[0]
 
 
-def run(folder: Path, corner: str | None, name: str, tokens: dict[str, str], expect: list[str],
+def param_text(value) -> str:
+    """A run parameter's value as the .param line writes it: an integer as it is, a float to 10
+    significant digits, a string (a value with its unit, e.g. 5120.0p) as given."""
+    if isinstance(value, bool):
+        return "1" if value else "0"
+    if isinstance(value, (int, np.integer)):
+        return str(int(value))
+    if isinstance(value, (float, np.floating)):
+        if not np.isfinite(value):
+            raise ValueError(f"a run parameter of {value} is not a number")
+        return f"{float(value):.10g}"
+    if isinstance(value, str) and re.fullmatch(r"[-+]?[0-9.]+(e[-+]?[0-9]+)?[a-zA-Z]*", value):
+        return value
+    raise ValueError(f"{value!r} is not a run parameter's value")
+
+
+def with_params(text: str, params: dict, name: str = "deck") -> str:
+    """The deck's text with this run's values of its run parameters (run_parameters): a `.param`
+    line of every one of them, placed right after the deck's own (in ngspice the later value stands).
+    A parameter the deck does not declare, or one it declares and the run leaves unset, is refused:
+    no run takes a standalone value unseen."""
+    names, line = run_parameters(text, name)
+    unknown = [k for k in params if k not in names]
+    if unknown:
+        raise ValueError(f"{name}: no run parameter {unknown[0]}")
+    unset = [k for k in names if k not in params]
+    if unset:
+        raise ValueError(f"{name}: run parameter {unset[0]} is left unset")
+    values = " ".join(f"{k}={param_text(params[k])}" for k in names)
+    block = f"\n* this run's values (drv_bench.py)\n.param {values}"
+    return text[:line.end()] + block + text[line.end():]
+
+
+def deck_text(name: str, params: dict) -> str:
+    """A deck of this folder with this run's values of its run parameters (with_params)."""
+    return with_params((DECKS / name).read_text(), params, name)
+
+
+def run(folder: Path, corner: str | None, name: str, params: dict, expect: list[str],
         extra: dict[str, str] | None = None) -> tuple[Path, str]:
     """Prepare a run folder for one deck (and any extra files beside it) and run it."""
     spice.prepare(folder, corner, CELLS)
     for fname, text in (extra or {}).items():
         (folder / fname).write_text(text)
-    spice.place_deck(folder, name, deck_text(name, tokens))
+    spice.place_deck(folder, name, deck_text(name, params))
     with _SLOTS:
         log = spice.run(folder, name, expect=expect)
     return folder, log
@@ -277,13 +323,16 @@ def _check_codes(term_code: int, boost_code: int | None = None) -> None:
 # ---- ser16to4's clock pin (the load on ck0 in drv_boost and drv_prbs) ------------------------------
 
 SER_PIN_DECK = """* ser16to4's ck pin: the block through 100 ohm from a bench clock (drv_bench.ser_ck_pin)
+* run parameter: tstop, the run's end (s)
+.param tstop=900p
+.csparam tstop={tstop}
 .include header.spice
 .include cells.spice
 Vdd vdd 0 {vdd}
 Vck ckg 0 PULSE(0 {vdd} 100p 15p 15p 65p 160p)
 Rck ckg ck 100
 Vlo lo 0 0
-@DPINS@
+""" + "\n".join(f"Rd{k} lo d{k} 100" for k in range(16)) + """
 Xser d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 ck ckw q0 q1 q2 q3 vdd 0 ser16to4
 Cq0 q0 0 1f
 Cq1 q1 0 1f
@@ -293,7 +342,7 @@ Cckw ckw 0 2f
 * ser16to4's dynamic nodes float at DC: from power-up (uic), a 1 Gohm shunt on every node
 .options rshunt=1e9
 .control
-tran 0.5p @TSTOP@ 0 2p uic
+tran 0.5p $&tstop 0 2p uic
 write ser_ck_pin.raw v(ckg) v(ck) i(vck)
 echo "ser_ck_pin_done = 1"
 .endc
@@ -302,9 +351,8 @@ echo "ser_ck_pin_done = 1"
 
 
 def ser_pin_deck() -> str:
-    pins = "\n".join(f"Rd{k} lo d{k} 100" for k in range(16))
     tstop = 100e-12 + SER_PIN_PERIODS * PERIOD
-    return SER_PIN_DECK.replace("@DPINS@", pins).replace("@TSTOP@", f"{tstop * 1e12:.1f}p")
+    return with_params(SER_PIN_DECK, {"tstop": f"{tstop * 1e12:.1f}p"}, "ser_ck_pin")
 
 
 def pin_charge_ff(t, i_src, v_pin, vdd: float, edge: int = SER_PIN_EDGE) -> float:
@@ -385,16 +433,15 @@ def boost_tstop(short: bool, pattern: BoostPattern | None = None) -> float:
 
 
 def boost_setup(folder: Path, corner: str, code: int, term_code: int, short: bool = False) -> tuple[dict, dict]:
-    """(tokens, extra files) of one drv_boost run: the stop time, the codes, ser16to4's ck pin on ck0
-    (measured at the corner, ser_ck_pin) and the q sources' file (the whole pattern in either run, so
-    that a short run is the full run's first part)."""
+    """(run parameters, extra files) of one drv_boost run: the stop time, the codes, ser16to4's ck pin
+    on ck0 (measured at the corner, ser_ck_pin, to 0.1 aF), the headroom probes, the solver, and the q
+    sources' file (the whole pattern in either run, so that a short run is the full run's first part)."""
     _check_codes(term_code, code)
-    vdd = corner_vdd(corner)
     pat = boost_pattern()
-    tokens = {"@TSTOP@": f"{boost_tstop(short, pat) * 1e12:.1f}p", "@CSER@": f"{ser_ck_pin(folder, corner):.4f}",
-              "@SOLVER@": BOOST_SOLVER, "@HEADROOM@": "1" if probed(code, short) else "0"}
-    tokens |= code_levels(code, 3, vdd, "B") | code_levels(term_code, 5, vdd, "C")
-    return tokens, {"drv_boost_data.spice": mux_data_sources(pat.bits)}
+    params = {"bcode": code, "tcode": term_code, "cser": f"{ser_ck_pin(folder, corner):.4f}",
+              "tstop": f"{boost_tstop(short, pat) * 1e12:.1f}p", "headroom": 1 if probed(code, short) else 0,
+              "use_klu": 1 if BOOST_SOLVER == "klu" else 0}
+    return params, {"drv_boost_data.spice": mux_data_sources(pat.bits)}
 
 
 _BOOST_MEMO: dict = {}
@@ -410,12 +457,12 @@ def boost_run(folder: Path, corner: str, code: int, term_code: int, short: bool 
         return _BOOST_MEMO[(key, False)]
     if short and (key, True) in _BOOST_MEMO:
         return _BOOST_MEMO[(key, True)]
-    tokens, extra = boost_setup(folder, corner, code, term_code, short)
+    params, extra = boost_setup(folder, corner, code, term_code, short)
     name = f"boost_short_{code}" if short else f"boost_{code}"
     try:
-        run_folder, _ = run(folder / name, corner, "drv_boost.sp", tokens, ["drv_boost_done"], extra=extra)
+        run_folder, _ = run(folder / name, corner, "drv_boost.sp", params, ["drv_boost_done"], extra=extra)
     except spice.SpiceError as error:
-        if tokens["@SOLVER@"] != "klu":
+        if params["use_klu"] != 1:
             raise
         # an operating point that fails under KLU: the same deck once more on ngspice's own sparse
         # solver (its KLU log kept beside); a deck that fails there too fails
@@ -423,7 +470,7 @@ def boost_run(folder: Path, corner: str, code: int, term_code: int, short: bool 
         if log.is_file():
             log.replace(folder / name / "drv_boost_klu.log")
         try:
-            run_folder, _ = run(folder / name, corner, "drv_boost.sp", tokens | {"@SOLVER@": "sparse"},
+            run_folder, _ = run(folder / name, corner, "drv_boost.sp", params | {"use_klu": 0},
                                 ["drv_boost_done"], extra=extra)
         except spice.SpiceError as again:
             raise again from error
@@ -610,21 +657,58 @@ def boost_table(folder: Path, corner: str, term_code: int) -> dict[str, float]:
 
 # ---- output impedance --------------------------------------------------------------------------
 
-DRIVER_DUT = """viref vref 0 {vdd}
-iref vref iref dc 100u
-vidle idle 0 0
-Xbias iref idle vbn_cml vbn_dc vbn_bst vhp vdd_t 0 bias
-X1 in_p in_n b0 b1 b2 c0 c1 c2 c3 c4 vbn_cml vbn_dc vbn_bst vhp pad_p pad_n vdd_t 0 tx_drv"""
+# drv_zout.sp's block under test: the lines between its two marks (the driver with the bias block)
+ZOUT_DUT_MARKS = ("* ---- the block under test:", "* ---- end of the block under test ----")
+TX_DRV_INCLUDE = ".include $ROOT/circuits/tx_drv.sp"
 
 
-def zout_deck(term_code: int, vdd: float, codes, dut: str = DRIVER_DUT,
-              includes: str = ".include $ROOT/circuits/tx_drv.sp") -> str:
+def _marked_block(text: str, marks: tuple[str, str], name: str) -> tuple[int, int]:
+    """(start, end) offsets of the lines strictly between the line that starts with marks[0] and the
+    line marks[1], each found once."""
+    lines = text.splitlines(keepends=True)
+    starts = [k for k, ln in enumerate(lines) if ln.startswith(marks[0])]
+    ends = [k for k, ln in enumerate(lines) if ln.rstrip("\n") == marks[1]]
+    if len(starts) != 1 or len(ends) != 1 or ends[0] <= starts[0]:
+        raise ValueError(f"{name}: the marks {marks} must each stand once, in that order")
+    offset = [0]
+    for ln in lines:
+        offset.append(offset[-1] + len(ln))
+    return offset[starts[0] + 1], offset[ends[0]]
+
+
+def _zout_dut(text: str) -> str:
+    """drv_zout.sp's block under test: its device lines between the marks (comments left out)."""
+    a, b = _marked_block(text, ZOUT_DUT_MARKS, "drv_zout.sp")
+    return "\n".join(ln for ln in text[a:b].splitlines() if ln and not ln.startswith("*"))
+
+
+DRIVER_DUT = _zout_dut((DECKS / "drv_zout.sp").read_text())
+
+
+def zout_mask(codes) -> int:
+    """drv_zout's zcodes: bit c set for each boost code c run."""
     codes = list(codes)
-    if not codes or any(not 0 <= c < 8 for c in codes):
+    if not codes or any(not isinstance(c, (int, np.integer)) or not 0 <= c < 8 for c in codes):
         raise ValueError(f"boost codes {codes} are not 3 bits")
-    tokens = {"@INCLUDES@": includes, "@DUT@": dut, "@DELTA@": f"{ZOUT_STEP_A:.6g}",
-              "@CODES@": " ".join(str(c) for c in codes)}
-    return deck_text("drv_zout.sp", tokens | code_levels(term_code, 5, vdd, "C"))
+    return sum(1 << int(c) for c in set(codes))
+
+
+def zout_deck(term_code: int, codes, dut: str | None = None, includes: str | None = None) -> str:
+    """drv_zout.sp for the termination code and the boost codes: its run parameters set, and, given
+    dut, those lines in place of the deck's block under test (the driver with the bias block), and,
+    given includes, those lines in place of its include of tx_drv (the test of the measurement with a
+    resistor network; the coil variants)."""
+    _check_codes(term_code)
+    text = with_params((DECKS / "drv_zout.sp").read_text(),
+                       {"tcode": term_code, "zcodes": zout_mask(codes), "zdelta": f"{ZOUT_STEP_A:.6g}"}, "drv_zout.sp")
+    if dut is not None:
+        a, b = _marked_block(text, ZOUT_DUT_MARKS, "drv_zout.sp")
+        text = text[:a] + dut.rstrip("\n") + "\n" + text[b:]
+    if includes is not None:
+        if text.count(TX_DRV_INCLUDE + "\n") != 1:
+            raise ValueError(f"drv_zout.sp: `{TX_DRV_INCLUDE}` must stand once")
+        text = text.replace(TX_DRV_INCLUDE + "\n", includes + "\n" if includes else "")
+    return text
 
 
 def zout_from_figures(figs: dict[str, float], codes) -> dict[tuple[int, str, str], float]:
@@ -646,9 +730,8 @@ def zout_from_figures(figs: dict[str, float], codes) -> dict[tuple[int, str, str
 
 def zout_table(folder: Path, corner: str, term_code: int, codes=CODES) -> dict[tuple[int, str, str], float]:
     _check_codes(term_code)
-    vdd = corner_vdd(corner)
     run_folder = spice.prepare(folder / "zout", corner, CELLS)
-    spice.place_deck(run_folder, "drv_zout.sp", zout_deck(term_code, vdd, codes))
+    spice.place_deck(run_folder, "drv_zout.sp", zout_deck(term_code, codes))
     with _SLOTS:
         log = spice.run(run_folder, "drv_zout.sp", expect=["drv_zout_done"])
     return zout_from_figures(spice.figures(log), codes)
@@ -675,6 +758,15 @@ def _at(f: np.ndarray, y: np.ndarray, f0: float) -> complex:
 _CAP_MEMO: dict = {}
 
 
+def cap_params(term_code: int, state: str) -> dict:
+    """drv_cap's run parameters: the termination code, the data state (1 for a one: in_p at vdd, in_n
+    SWING below it; 0 for a zero, the other way) and SWING."""
+    _check_codes(term_code)
+    if state not in STATES:
+        raise ValueError(f"state {state!r} is not one of {STATES}")
+    return {"tcode": term_code, "data": 1 if state == "one" else 0, "in_swing": SWING}
+
+
 def cap_sweep(folder: Path, corner: str, term_code: int, state: str) -> dict[int, PadLoad]:
     """drv_cap at one data state, every boost code (memoised within the process)."""
     _check_codes(term_code)
@@ -683,11 +775,7 @@ def cap_sweep(folder: Path, corner: str, term_code: int, state: str) -> dict[int
     key = (str(Path(folder).resolve()), corner, term_code, state)
     if key in _CAP_MEMO:
         return _CAP_MEMO[key]
-    vdd = corner_vdd(corner)
-    hi, lo = f"{vdd:.4f}", f"{vdd - SWING:.4f}"
-    tokens = {"@VIN_P@": hi if state == "one" else lo, "@VIN_N@": lo if state == "one" else hi}
-    tokens |= code_levels(term_code, 5, vdd, "C")
-    run_folder, _ = run(folder / f"cap_{state}", corner, "drv_cap.sp", tokens, ["drv_cap_done"])
+    run_folder, _ = run(folder / f"cap_{state}", corner, "drv_cap.sp", cap_params(term_code, state), ["drv_cap_done"])
     out = cap_analysis(run_folder)
     _CAP_MEMO[key] = out
     return out
@@ -761,8 +849,7 @@ def op_points(folder: Path, corner: str, term_code: int, boost_code: int = 4) ->
     vdd = corner_vdd(corner)
     expect = ["drv_op_i_dc_tail_ma_0", "drv_op_i_bst_ma_7", "drv_op_idle_pad_p_v"]
     expect += [f"drv_op_judged_vd_{s}_v_iref_{i}" for i in OP_IREF_UA for s in STATES]
-    tokens = code_levels(term_code, 5, vdd, "C") | code_levels(boost_code, 3, vdd, "J")
-    _, log = run(folder / "op", corner, "drv_op.sp", tokens, expect)
+    _, log = run(folder / "op", corner, "drv_op.sp", {"tcode": term_code, "jcode": boost_code}, expect)
     figs = {k: v for k, v in spice.figures(log).items() if k.startswith("drv_op_")}
     _OP_MEMO[key] = figs
     figs = dict(figs)
@@ -833,9 +920,9 @@ def prbs_run(folder: Path, corner: str, code: int, term_code: int) -> dict[str, 
     vdd = corner_vdd(corner)
     bits, _ = prbs_pattern()
     tstop = TCK0 + PERIOD + (len(bits) + LATENCY_ALLOWANCE_UI) * UI
-    tokens = {"@TSTOP@": f"{tstop * 1e12:.1f}p", "@CSER@": f"{ser_ck_pin(folder, corner):.4f}"}
-    tokens |= code_levels(code, 3, vdd, "B") | code_levels(term_code, 5, vdd, "C")
-    run_folder, _ = run(folder / f"prbs_{code}", corner, "drv_prbs.sp", tokens, ["drv_prbs_done"],
+    params = {"bcode": code, "tcode": term_code, "cser": f"{ser_ck_pin(folder, corner):.4f}",
+              "tstop": f"{tstop * 1e12:.1f}p"}
+    run_folder, _ = run(folder / f"prbs_{code}", corner, "drv_prbs.sp", params, ["drv_prbs_done"],
                         extra={"drv_prbs_data.spice": mux_data_sources(bits)})
     return prbs_analysis(run_folder, vdd)
 

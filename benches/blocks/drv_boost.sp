@@ -6,7 +6,7 @@
 *           quadrature (phase k rises k*40 ps after ck0, whose first 50 % rise is at 200 ps), through
 *           100 ohm each into the lane's clock path: dcc (a clkbuf, then a dcc_dly, a phase), every
 *           trim at its middle code 16 (t4 high, t0..t3 low), the logic's levels through 100 ohm.
-*           ck0 also carries ser16to4's ck pin: @CSER@ fF, measured by drv_bench.py on ser16to4
+*           ck0 also carries ser16to4's ck pin: cser fF, measured by drv_bench.py on ser16to4
 *           itself at the corner (ser_ck_pin: the charge into the pin over a rising edge / vdd).
 *   data    q0..q3 from bench CMOS sources (0..vdd, 30 ps edges) through 100 ohm, launched together
 *           40 ps after the buffered ck0 rises, as ser16to4 launches them (drv_boost_data.spice,
@@ -17,7 +17,7 @@
 *   codes   from the logic through 100 ohm (static).
 * Data: 16 UI of 1010 to settle, three periods of 16 ones and 16 zeros (781.25 MHz), 48 UI of 1010
 * to settle again and 32 UI of 1010 (12.5 GHz). A short run (the model's step responses alone) stops
-* 6 UI after the last sample of the step after 16 ones (@TSTOP@ is set by drv_bench.py).
+* 6 UI after the last sample of the step after 16 ones (tstop, set by drv_bench.py).
 * Time step: at most 2 ps (drv_bench.py's notes give the check against 1 ps).
 * drv_bench.py computes from the raw file (bandboost.measure), on the pad's UI grid found from the
 * crossings of vd = v(pad_p) - v(pad_n):
@@ -31,11 +31,22 @@
 *              pair and every tail (predrv's three, mux4's, dcdrv's), least over the pattern after
 *              its first period, and the pads' lowest voltage, from the probes below at codes 0 and 7
 *              (information, drv_bench.py's margin_figures)
-* Tokens @...@ are set by drv_bench.py.
+* Run parameters (.param): drv_bench.py writes each run's values as a .param line after the one below
+* (a later value stands; the values below are a standalone run's); alterparam can set any of them:
+*   bcode     the boost code, 0..7 (b0..b2 from its bits)
+*   tcode     the termination code, 0..31 (c0..c4 from its bits)
+*   cser      ser16to4's ck pin on ck0 (fF)
+*   tstop     the run's end (s)
+*   headroom  1: the headroom probes below (drv_bench.py: full runs at codes 0 and 7), 0: none
+*   use_klu   1: KLU, 0: ngspice's own sparse solver
+.param bcode=0 tcode=16 cser=0.5 tstop=5n headroom=0 use_klu=1
 .include header.spice
 .include cells.spice
 .include $ROOT/circuits/tx_drv.sp
 .include $ROOT/circuits/dcc.sp
+.csparam tstop={tstop}
+.csparam headroom={headroom}
+.csparam use_klu={use_klu}
 
 vdd vdd 0 {vdd}
 vdd_mux vddm 0 {vdd}
@@ -88,7 +99,7 @@ Rt270_2 trim_lo t270_2 100
 Rt270_3 trim_lo t270_3 100
 Rt270_4 trim_hi t270_4 100
 * ser16to4's ck pin on ck0 (measured on ser16to4 at the corner)
-Cser ck0 0 @CSER@f
+Cser ck0 0 {cser*1e-15}
 
 * data sources vq0..vq3 (nodes qg0..qg3), written by drv_bench.py
 .include drv_boost_data.spice
@@ -106,17 +117,17 @@ Xbias iref idle vbn_cml vbn_dc vbn_bst vhp vddb 0 bias
 Xmux q0 q1 q2 q3 ck0 ck90 ck180 ck270 vbn_cml in_p in_n vddm 0 mux4
 
 * codes from the logic through 100 ohm (static here)
-vb0 b0s 0 @B0@
-vb1 b1s 0 @B1@
-vb2 b2s 0 @B2@
+vb0 b0s 0 {vdd*(bcode - 2*floor(bcode/2))}
+vb1 b1s 0 {vdd*(floor(bcode/2) - 2*floor(bcode/4))}
+vb2 b2s 0 {vdd*floor(bcode/4)}
 Rb0 b0s b0 100
 Rb1 b1s b1 100
 Rb2 b2s b2 100
-vc0 c0s 0 @C0@
-vc1 c1s 0 @C1@
-vc2 c2s 0 @C2@
-vc3 c3s 0 @C3@
-vc4 c4s 0 @C4@
+vc0 c0s 0 {vdd*(tcode - 2*floor(tcode/2))}
+vc1 c1s 0 {vdd*(floor(tcode/2) - 2*floor(tcode/4))}
+vc2 c2s 0 {vdd*(floor(tcode/4) - 2*floor(tcode/8))}
+vc3 c3s 0 {vdd*(floor(tcode/8) - 2*floor(tcode/16))}
+vc4 c4s 0 {vdd*floor(tcode/16)}
 Rc0 c0s c0 100
 Rc1 c1s c1 100
 Rc2 c2s c2 100
@@ -129,23 +140,28 @@ X1 in_p in_n b0 b1 b2 c0 c1 c2 c3 c4 vbn_cml vbn_dc vbn_bst vhp pad_p pad_n vdd 
 Rfp pad_p vfar 50
 Rfn pad_n vfar 50
 
-* matrix solver: @SOLVER@ (drv_bench.py: KLU, the same figures within 1e-6 mV and 9 % less CPU at ss,
-* code 7; a run that fails under KLU is run again on ngspice's own sparse solver)
-.options noopiter @SOLVER@
+* matrix solver: KLU when use_klu = 1 (drv_bench.py: KLU, the same figures within 1e-6 mV and 9 % less CPU
+* at ss, code 7; a run that fails under KLU is run again with use_klu = 0, on ngspice's own sparse solver)
+.options noopiter
 .control
+if use_klu
+option klu
+else
+option sparse
+end
 * headroom probes (drv_bench.py, headroom_figures): each device's saturation voltage is the model's own
 * operating-point output (BSIM-CMG's vdssat); Vds comes from its nodes; the DC pair's and pre-driver
 * stage 3's currents tell which side is on. `save all` keeps every node and branch as before.
-* Probed at the codes drv_bench.py reads them at (@HEADROOM@ = 1: full runs at codes 0 and 7), into
+* Probed at the codes drv_bench.py reads them at (headroom = 1: full runs at codes 0 and 7), into
 * drv_headroom.raw: the probes change no time point and no figure, and cost about 7 % of a run's CPU.
-if @HEADROOM@
+if headroom
 save all
 save @n.x1.xdc.n1[vdssat] @n.x1.xdc.n1[ids] @n.x1.xdc.n2[vdssat] @n.x1.xdc.n2[ids] @n.x1.xdc.nt[vdssat]
 save @n.x1.xpre.n0t[vdssat] @n.x1.xpre.n1t[vdssat] @n.x1.xpre.n2t[vdssat] @n.xmux.nntail[vdssat]
 save @n.x1.xpre.n2a[vdssat] @n.x1.xpre.n2a[ids] @n.x1.xpre.n2b[vdssat] @n.x1.xpre.n2b[ids]
 end
-tran 0.5p @TSTOP@ 0 2p
-if @HEADROOM@
+tran 0.5p $&tstop 0 2p
+if headroom
 * Vds and Vdsat of each probed device (V) and the pair devices' drain currents (A)
 let hd_dc1_vds = v(pad_n) - v(x1.xdc.tail)
 let hd_dc1_vdsat = @n.x1.xdc.n1[vdssat]

@@ -22,7 +22,12 @@
 *   mode conversion = 20 log10 |Scd11| (mode_conversion_db), printed beside it
 * The sweep is linear, 50 MHz steps from 100 MHz to 30 GHz, so 6.25 and 12.5 GHz are points of it.
 * The boost code runs 0 .. 7 inside the deck (one raw file a code, drv_cap_<code>.raw).
-* Tokens @...@ are set by drv_bench.py (termination code and input levels).
+* Run parameters (.param): drv_bench.py writes each run's values as a .param line after the one below
+* (a later value stands; the values below are a standalone run's); alterparam can set any of them:
+*   tcode     the termination code, 0..31 (c0..c4 from its bits)
+*   data      the data state: 1 (in_p at vdd, in_n in_swing below it) or 0 (the other way)
+*   in_swing  mux4's single-ended swing below vdd at predrv's inputs (V)
+.param tcode=16 data=1 in_swing=0.3
 .include header.spice
 .include cells.spice
 .include $ROOT/circuits/tx_drv.sp
@@ -39,22 +44,22 @@ Xbias_m m_iref 0 m_vbn_cml m_vbn_dc m_vbn_bst m_vhp vdd 0 bias
 vb0 b0 0 0
 vb1 b1 0 0
 vb2 b2 0 0
-vc0 c0 0 @C0@
-vc1 c1 0 @C1@
-vc2 c2 0 @C2@
-vc3 c3 0 @C3@
-vc4 c4 0 @C4@
+vc0 c0 0 {vdd*(tcode - 2*floor(tcode/2))}
+vc1 c1 0 {vdd*(floor(tcode/2) - 2*floor(tcode/4))}
+vc2 c2 0 {vdd*(floor(tcode/4) - 2*floor(tcode/8))}
+vc3 c3 0 {vdd*(floor(tcode/8) - 2*floor(tcode/16))}
+vc4 c4 0 {vdd*floor(tcode/16)}
 
 * ---- A: input side ----
-vinp a_in_p 0 dc @VIN_P@ ac 0.5
-vinn a_in_n 0 dc @VIN_N@ ac -0.5
+vinp a_in_p 0 dc {vdd - in_swing*(1 - data)} ac 0.5
+vinn a_in_n 0 dc {vdd - in_swing*data} ac -0.5
 XA a_in_p a_in_n b0 b1 b2 c0 c1 c2 c3 c4 a_vbn_cml a_vbn_dc a_vbn_bst a_vhp a_pad_p a_pad_n vdd 0 tx_drv
 RAfp a_pad_p vdd 50
 RAfn a_pad_n vdd 50
 
 * ---- BD: the pads of the whole driver, differential drive ----
-vdip d_in_p 0 @VIN_P@
-vdin d_in_n 0 @VIN_N@
+vdip d_in_p 0 {vdd - in_swing*(1 - data)}
+vdin d_in_n 0 {vdd - in_swing*data}
 XD d_in_p d_in_n b0 b1 b2 c0 c1 c2 c3 c4 d_vbn_cml d_vbn_dc d_vbn_bst d_vhp d_pad_p d_pad_n vdd 0 tx_drv
 LDfp d_pad_p d_fp 1
 LDfn d_pad_n d_fn 1
@@ -66,8 +71,8 @@ CDap d_ap vdd 1
 CDan d_an vdd 1
 
 * ---- BC: the same, common-mode drive ----
-vcip m_in_p 0 @VIN_P@
-vcin m_in_n 0 @VIN_N@
+vcip m_in_p 0 {vdd - in_swing*(1 - data)}
+vcin m_in_n 0 {vdd - in_swing*data}
 XM m_in_p m_in_n b0 b1 b2 c0 c1 c2 c3 c4 m_vbn_cml m_vbn_dc m_vbn_bst m_vhp m_pad_p m_pad_n vdd 0 tx_drv
 LMfp m_pad_p m_fp 1
 LMfn m_pad_n m_fn 1

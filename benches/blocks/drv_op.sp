@@ -6,10 +6,17 @@
 * boost code 0 .. 7 and for idle, one operating point each.
 * Device currents are the models' own (@n...[ids]); supply currents are the sources'.
 * Figures are echoed as drv_op_NAME_CODE = value; drv_bench.py passes them on.
-* Tokens @...@ are set by drv_bench.py (the termination code; the judged boost code, for the swing at
-* 100 and 95 uA into iref).
+* Run parameters (.param): drv_bench.py writes each run's values as a .param line after the one below
+* (a later value stands; the values below are a standalone run's); alterparam can set any of them:
+*   tcode  the termination code, 0..31 (c0..c4 from its bits)
+*   jcode  the judged boost code, 0..7, for the DC swing at 100 and 95 uA into iref
+.param tcode=16 jcode=4
 .include header.spice
 .include cells.spice
+* jcode's bits as levels, for the control section's alter
+.csparam jb0={vdd*(jcode - 2*floor(jcode/2))}
+.csparam jb1={vdd*(floor(jcode/2) - 2*floor(jcode/4))}
+.csparam jb2={vdd*floor(jcode/4)}
 
 vdd_pre vdd_pre 0 {vdd}
 vdd_t vdd_t 0 {vdd}
@@ -28,11 +35,11 @@ vsn in_n 0 {vdd-0.3}
 vb0 b0 0 0
 vb1 b1 0 0
 vb2 b2 0 0
-vc0 c0 0 @C0@
-vc1 c1 0 @C1@
-vc2 c2 0 @C2@
-vc3 c3 0 @C3@
-vc4 c4 0 @C4@
+vc0 c0 0 {vdd*(tcode - 2*floor(tcode/2))}
+vc1 c1 0 {vdd*(floor(tcode/2) - 2*floor(tcode/4))}
+vc2 c2 0 {vdd*(floor(tcode/4) - 2*floor(tcode/8))}
+vc3 c3 0 {vdd*(floor(tcode/8) - 2*floor(tcode/16))}
+vc4 c4 0 {vdd*floor(tcode/16)}
 
 Xpre in_p in_n vbn_bst pre_p pre_n vdd_pre 0 predrv
 Xdc pre_p pre_n vbn_dc pad_p pad_n vdd_t 0 dcdrv
@@ -105,14 +112,14 @@ foreach code 0 1 2 3 4 5 6 7
   let x = @n.xbias.nhpr[ids]*1e6
   echo "drv_op_i_vhp_replica_ua_$code = $&x"
 end
-* The DC swing at the judged boost code (tokens @J0@ .. @J2@: its bits as levels), at the bench's
+* The DC swing at the judged boost code (jb0 .. jb2: jcode's bits as levels), at the bench's
 * 100 uA into iref and 5 % low (95 uA): vd = v(pad_p) - v(pad_n) with the data static at 1 (in_p at
 * vdd, in_n 0.3 V below) and at 0 (swapped); drv_bench.py takes swing = vd(1) - vd(0). At DC the
 * settled swing of drv_boost (the mean over the last 4 UI of 16 equal bits) is this operating point
 * but for what has not settled in 16 UI (drv_bench.py's notes give both at 100 uA).
-alter vb0 dc = @J0@
-alter vb1 dc = @J1@
-alter vb2 dc = @J2@
+alter vb0 dc = $&jb0
+alter vb1 dc = $&jb1
+alter vb2 dc = $&jb2
 foreach iref 100 95
   let ir = $iref*1e-6
   alter iref dc = $&ir

@@ -3,7 +3,7 @@
 * The blocks of tx_drv instanced one by one (so that each has its own supply source) with the bias
 * block, fed by mux4 as drv_boost feeds it: bench clocks in exact quadrature through 100 ohm into
 * the lane's clock path (dcc: clkbuf, then dcc_dly at mid-code 16), ck0 loaded with ser16to4's ck
-* pin (@CSER@ fF, measured on ser16to4 at the corner by drv_bench.py), q0..q3 from bench CMOS
+* pin (cser fF, measured on ser16to4 at the corner by drv_bench.py), q0..q3 from bench CMOS
 * sources through 100 ohm (drv_prbs_data.spice, written by drv_bench.py: word m carries bits
 * 4m .. 4m+3), mux4 into predrv. The far end: 50 ohm a side to its own supply. Data: 32 zeros, one
 * 1, 31 zeros (the pulse response), then PRBS7 (x^7 + x^6 + 1, seed all ones, two periods and
@@ -16,10 +16,17 @@
 *   drv_superpose_err_pct: 100 max |vd - vs| / (vd's swing) at the UI centres, vs the waveform the
 *     isolated bit's pulse response predicts by superposition (a check for the model)
 *   power: mean of each supply's current over the PRBS times its voltage
-* Tokens @...@ are set by drv_bench.py.
+* Run parameters (.param): drv_bench.py writes each run's values as a .param line after the one below
+* (a later value stands; the values below are a standalone run's); alterparam can set any of them:
+*   bcode  the boost code, 0..7 (b0..b2 from its bits)
+*   tcode  the termination code, 0..31 (c0..c4 from its bits)
+*   cser   ser16to4's ck pin on ck0 (fF)
+*   tstop  the run's end (s)
+.param bcode=0 tcode=16 cser=0.5 tstop=13n
 .include header.spice
 .include cells.spice
 .include $ROOT/circuits/dcc.sp
+.csparam tstop={tstop}
 
 vdd_pre vdd_pre 0 {vdd}
 vdd_t vdd_t 0 {vdd}
@@ -73,7 +80,7 @@ Rt270_2 trim_lo t270_2 100
 Rt270_3 trim_lo t270_3 100
 Rt270_4 trim_hi t270_4 100
 * ser16to4's ck pin on ck0 (measured on ser16to4 at the corner)
-Cser ck0 0 @CSER@f
+Cser ck0 0 {cser*1e-15}
 
 * data sources vq0..vq3 (nodes qg0..qg3), written by drv_bench.py
 .include drv_prbs_data.spice
@@ -85,17 +92,17 @@ Rq3 qg3 q3 100
 * mux4 on its own supply, its tail from the bias block's vbn_cml, into predrv's inputs
 Xmux q0 q1 q2 q3 ck0 ck90 ck180 ck270 vbn_cml in_p in_n vddm 0 mux4
 
-vb0 b0s 0 @B0@
-vb1 b1s 0 @B1@
-vb2 b2s 0 @B2@
+vb0 b0s 0 {vdd*(bcode - 2*floor(bcode/2))}
+vb1 b1s 0 {vdd*(floor(bcode/2) - 2*floor(bcode/4))}
+vb2 b2s 0 {vdd*floor(bcode/4)}
 Rb0 b0s b0 100
 Rb1 b1s b1 100
 Rb2 b2s b2 100
-vc0 c0s 0 @C0@
-vc1 c1s 0 @C1@
-vc2 c2s 0 @C2@
-vc3 c3s 0 @C3@
-vc4 c4s 0 @C4@
+vc0 c0s 0 {vdd*(tcode - 2*floor(tcode/2))}
+vc1 c1s 0 {vdd*(floor(tcode/2) - 2*floor(tcode/4))}
+vc2 c2s 0 {vdd*(floor(tcode/4) - 2*floor(tcode/8))}
+vc3 c3s 0 {vdd*(floor(tcode/8) - 2*floor(tcode/16))}
+vc4 c4s 0 {vdd*floor(tcode/16)}
 Rc0 c0s c0 100
 Rc1 c1s c1 100
 Rc2 c2s c2 100
@@ -118,7 +125,7 @@ Rfn pad_n vfar 50
 * straight to gmin stepping (as drv_boost)
 .options noopiter
 .control
-tran 0.5p @TSTOP@ 0 1p
+tran 0.5p $&tstop 0 1p
 let vd = v(pad_p) - v(pad_n)
 let pre_cur = -i(vdd_pre)
 let term_cur = -i(vdd_t)

@@ -15,10 +15,17 @@
 *   Zout = -(v_plus - v_minus) / (i_block_plus - i_block_minus)   (ohm)
 * so no value of the far end or of the step is typed in; judged against the specification's
 * output-impedance row (47 .. 53 ohm) on both pads in both states at the judged codes.
-* Tokens @...@ are set by drv_bench.py.
+* Run parameters (.param): drv_bench.py writes each run's values as a .param line after the one below
+* (a later value stands; the values below are a standalone run's); alterparam can set any of them:
+*   tcode   the termination code, 0..31 (c0..c4 from its bits)
+*   zcodes  the boost codes run, as a mask: code c runs when bit c is 1 (255: every code)
+*   zdelta  the small current step drawn out of a pad (A)
+.param tcode=16 zcodes=255 zdelta=0.2m
 .include header.spice
 .include cells.spice
-@INCLUDES@
+.include $ROOT/circuits/tx_drv.sp
+.csparam zcodes={zcodes}
+.csparam zdelta={zdelta}
 
 vdd_t vdd_t 0 {vdd}
 vfar vfar 0 {vdd}
@@ -28,14 +35,21 @@ vsn in_n 0 {vdd-0.3}
 vb0 b0 0 0
 vb1 b1 0 0
 vb2 b2 0 0
-vc0 c0 0 @C0@
-vc1 c1 0 @C1@
-vc2 c2 0 @C2@
-vc3 c3 0 @C3@
-vc4 c4 0 @C4@
+vc0 c0 0 {vdd*(tcode - 2*floor(tcode/2))}
+vc1 c1 0 {vdd*(floor(tcode/2) - 2*floor(tcode/4))}
+vc2 c2 0 {vdd*(floor(tcode/4) - 2*floor(tcode/8))}
+vc3 c3 0 {vdd*(floor(tcode/8) - 2*floor(tcode/16))}
+vc4 c4 0 {vdd*floor(tcode/16)}
 
 * ---- the block under test: nets in_p in_n b0 b1 b2 c0..c4 pad_p pad_n, supply vdd_t ----
-@DUT@
+* (the driver with the bias block beside it; drv_bench.zout_deck puts another block in place of the
+* lines from here to the end mark, for the test of the measurement and the coil variants)
+viref vref 0 {vdd}
+iref vref iref dc 100u
+vidle idle 0 0
+Xbias iref idle vbn_cml vbn_dc vbn_bst vhp vdd_t 0 bias
+X1 in_p in_n b0 b1 b2 c0 c1 c2 c3 c4 vbn_cml vbn_dc vbn_bst vhp pad_p pad_n vdd_t 0 tx_drv
+* ---- end of the block under test ----
 
 * far end, each side through a 0 V ammeter
 vamp pad_p fp 0
@@ -52,70 +66,74 @@ ipn pad_n 0 dc 0
 
 .control
 let vv = @vdd_t[dc]
-let dl = @DELTA@
-foreach code @CODES@
+let dl = zdelta
+foreach code 0 1 2 3 4 5 6 7
   let cv = $code
-  let lv = vv*(cv - 2*floor(cv/2))
-  alter vb0 dc = $&lv
-  let lv = vv*(floor(cv/2) - 2*floor(cv/4))
-  alter vb1 dc = $&lv
-  let lv = vv*floor(cv/4)
-  alter vb2 dc = $&lv
-  foreach st 1 0
-    if $st > 0
-      set state = one
-      alter vsp dc = $&vv
-      let lv = vv - 0.3
-      alter vsn dc = $&lv
-    else
-      set state = zero
-      let lv = vv - 0.3
-      alter vsp dc = $&lv
-      alter vsn dc = $&vv
+  * the codes of the mask zcodes alone
+  let on = floor(zcodes/2^cv) - 2*floor(zcodes/2^(cv+1))
+  if on
+    let lv = vv*(cv - 2*floor(cv/2))
+    alter vb0 dc = $&lv
+    let lv = vv*(floor(cv/2) - 2*floor(cv/4))
+    alter vb1 dc = $&lv
+    let lv = vv*floor(cv/4)
+    alter vb2 dc = $&lv
+    foreach st 1 0
+      if $st > 0
+        set state = one
+        alter vsp dc = $&vv
+        let lv = vv - 0.3
+        alter vsn dc = $&lv
+      else
+        set state = zero
+        let lv = vv - 0.3
+        alter vsp dc = $&lv
+        alter vsn dc = $&vv
+      end
+      let x = @vsp[dc]
+      echo "zr_{$code}_{$state}_in_p_v = $&x"
+      let x = @vsn[dc]
+      echo "zr_{$code}_{$state}_in_n_v = $&x"
+      * pad_p, +delta then -delta
+      alter ipn dc = 0
+      alter ipp dc = $&dl
+      op
+      let x = v(pad_p)
+      echo "zr_{$code}_{$state}_p_plus_v = $&x"
+      let x = @ipp[dc]
+      echo "zr_{$code}_{$state}_p_plus_isrc = $&x"
+      let x = i(vamp)
+      echo "zr_{$code}_{$state}_p_plus_ifar = $&x"
+      let lv = -dl
+      alter ipp dc = $&lv
+      op
+      let x = v(pad_p)
+      echo "zr_{$code}_{$state}_p_minus_v = $&x"
+      let x = @ipp[dc]
+      echo "zr_{$code}_{$state}_p_minus_isrc = $&x"
+      let x = i(vamp)
+      echo "zr_{$code}_{$state}_p_minus_ifar = $&x"
+      * pad_n, +delta then -delta
+      alter ipp dc = 0
+      alter ipn dc = $&dl
+      op
+      let x = v(pad_n)
+      echo "zr_{$code}_{$state}_n_plus_v = $&x"
+      let x = @ipn[dc]
+      echo "zr_{$code}_{$state}_n_plus_isrc = $&x"
+      let x = i(vamn)
+      echo "zr_{$code}_{$state}_n_plus_ifar = $&x"
+      let lv = -dl
+      alter ipn dc = $&lv
+      op
+      let x = v(pad_n)
+      echo "zr_{$code}_{$state}_n_minus_v = $&x"
+      let x = @ipn[dc]
+      echo "zr_{$code}_{$state}_n_minus_isrc = $&x"
+      let x = i(vamn)
+      echo "zr_{$code}_{$state}_n_minus_ifar = $&x"
+      alter ipn dc = 0
     end
-    let x = @vsp[dc]
-    echo "zr_{$code}_{$state}_in_p_v = $&x"
-    let x = @vsn[dc]
-    echo "zr_{$code}_{$state}_in_n_v = $&x"
-    * pad_p, +delta then -delta
-    alter ipn dc = 0
-    alter ipp dc = $&dl
-    op
-    let x = v(pad_p)
-    echo "zr_{$code}_{$state}_p_plus_v = $&x"
-    let x = @ipp[dc]
-    echo "zr_{$code}_{$state}_p_plus_isrc = $&x"
-    let x = i(vamp)
-    echo "zr_{$code}_{$state}_p_plus_ifar = $&x"
-    let lv = -dl
-    alter ipp dc = $&lv
-    op
-    let x = v(pad_p)
-    echo "zr_{$code}_{$state}_p_minus_v = $&x"
-    let x = @ipp[dc]
-    echo "zr_{$code}_{$state}_p_minus_isrc = $&x"
-    let x = i(vamp)
-    echo "zr_{$code}_{$state}_p_minus_ifar = $&x"
-    * pad_n, +delta then -delta
-    alter ipp dc = 0
-    alter ipn dc = $&dl
-    op
-    let x = v(pad_n)
-    echo "zr_{$code}_{$state}_n_plus_v = $&x"
-    let x = @ipn[dc]
-    echo "zr_{$code}_{$state}_n_plus_isrc = $&x"
-    let x = i(vamn)
-    echo "zr_{$code}_{$state}_n_plus_ifar = $&x"
-    let lv = -dl
-    alter ipn dc = $&lv
-    op
-    let x = v(pad_n)
-    echo "zr_{$code}_{$state}_n_minus_v = $&x"
-    let x = @ipn[dc]
-    echo "zr_{$code}_{$state}_n_minus_isrc = $&x"
-    let x = i(vamn)
-    echo "zr_{$code}_{$state}_n_minus_ifar = $&x"
-    alter ipn dc = 0
   end
 end
 echo "drv_zout_done = 1"
