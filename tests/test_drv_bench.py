@@ -90,7 +90,7 @@ def test_zout_procedure_on_a_resistor_network(tmp_path):
     """The same deck and computation as the driver's, with resistors for the driver: each pad must
     read its own resistance, 50 || 1000 = 47.62 and 56 || 820 = 52.42 ohm, in both data states."""
     folder = spice.prepare(tmp_path / "zout", "tt", [])
-    spice.place_deck(folder, "drv_zout.sp", drv_bench.zout_deck(16, [0, 5], dut=RESISTOR_DUT, includes=""))
+    spice.place_deck(folder, "drv_zout.sp", drv_bench.zout_deck(16, [0, 5], dut=RESISTOR_DUT, includes="", pad_load=""))
     log = spice.run(folder, "drv_zout.sp", timeout_s=120, expect=["drv_zout_done"])
     z = drv_bench.zout_from_figures(spice.figures(log), [0, 5])
     # echo prints 6 significant digits: about 1e-6 V on the 9.5 mV step, 0.01 ohm

@@ -1,6 +1,11 @@
 """Block benches of the composite driver: predrv, dcdrv, booster and bias, with term and pad_esd,
 driven by mux4 (with its clock buffers) as in the lane.
 
+Every bench's pads carry their next stage as in the lane: the UI detector, phase_det (pd_sense, the
+sense network, into cmp, the comparator; circuits/phase_det.sp, the lane's Xpdet), on its own supply
+source with its strobe held low (between decisions), so each figure is that of the pads as the line
+sees them. A new pd_sense.sp (the same ports) drops in: the decks instance phase_det alone.
+
 What each bench computes (SI units in the code; figures printed as `name = number`, in the units
 their names give; bandboost.measure holds the computations):
   boost  benches/blocks/drv_boost.sp, one run a boost code k = 0..7: bench clocks in exact quadrature
@@ -25,7 +30,8 @@ their names give; bandboost.measure holds the computations):
   zout   benches/blocks/drv_zout.sp: Zout = -(v+ - v-) / (i+ - i-) (ohm), the incremental output
          impedance of each pad at the operating point, i the current the block delivers out of the
          pad (the bench step source's value read back plus the far end's current by an ammeter),
-         measure.incremental_impedance; both pads, both data states, every code.
+         measure.incremental_impedance; both pads, both data states, every code. The detector's
+         current is in neither, so Zout is that of the driver and the detector together.
   cap    benches/blocks/drv_cap.sp, both data states, every code: Zdd = vd / id, id = (ip - in) / 2,
          RL = -20 log10 |(Zdd - 100) / (Zdd + 100)| (measure.diff_return_loss_db), worst over
          100 MHz .. 6.25 GHz and both states; mode conversion 20 log10 |Scd11| from the pads' 2 x 2
@@ -105,7 +111,10 @@ if str(ROOT) not in sys.path:  # run as a script: the repository root, for bandb
 from bandboost import corners, cost, eye, measure, prbs, rawfile, spice  # noqa: E402
 from bandboost.model import StepResponse  # noqa: E402
 
-CELLS = ["mux4", "clkbuf", "dcc_dly", "ser16to4", "predrv", "dcdrv", "booster", "bias", "term", "pad_esd"]
+# the leaf cells of the decks: the driver's, mux4 and the clock path's, ser16to4's (its ck pin), and the
+# UI detector's (pd_sense, cmp: phase_det on the pads, their next stage in the lane)
+CELLS = ["mux4", "clkbuf", "dcc_dly", "ser16to4", "predrv", "dcdrv", "booster", "bias", "term", "pad_esd",
+         "pd_sense", "cmp"]
 UI = 40e-12  # s, 25 Gb/s
 PERIOD = 4 * UI  # s, the 6.25 GHz clocks
 EDGE = 15e-12  # s, the PWL source's linear edges (pwl)
@@ -657,8 +666,10 @@ def boost_table(folder: Path, corner: str, term_code: int) -> dict[str, float]:
 
 # ---- output impedance --------------------------------------------------------------------------
 
-# drv_zout.sp's block under test: the lines between its two marks (the driver with the bias block)
+# drv_zout.sp's block under test: the lines between its two marks (the driver with the bias block);
+# and the pads' next stage (the UI detector), between its own two
 ZOUT_DUT_MARKS = ("* ---- the block under test:", "* ---- end of the block under test ----")
+ZOUT_LOAD_MARKS = ("* ---- the pads' next stage", "* ---- end of the pads' next stage ----")
 TX_DRV_INCLUDE = ".include $ROOT/circuits/tx_drv.sp"
 
 
@@ -693,17 +704,22 @@ def zout_mask(codes) -> int:
     return sum(1 << int(c) for c in set(codes))
 
 
-def zout_deck(term_code: int, codes, dut: str | None = None, includes: str | None = None) -> str:
+def zout_deck(term_code: int, codes, dut: str | None = None, includes: str | None = None,
+              pad_load: str | None = None) -> str:
     """drv_zout.sp for the termination code and the boost codes: its run parameters set, and, given
-    dut, those lines in place of the deck's block under test (the driver with the bias block), and,
-    given includes, those lines in place of its include of tx_drv (the test of the measurement with a
-    resistor network; the coil variants)."""
+    dut, those lines in place of the deck's block under test (the driver with the bias block); given
+    includes, those lines in place of its include of tx_drv (the test of the measurement with a
+    resistor network; the coil variants); given pad_load, those lines in place of the pads' next
+    stage (the UI detector; the test of the measurement leaves it out with "")."""
     _check_codes(term_code)
     text = with_params((DECKS / "drv_zout.sp").read_text(),
                        {"tcode": term_code, "zcodes": zout_mask(codes), "zdelta": f"{ZOUT_STEP_A:.6g}"}, "drv_zout.sp")
     if dut is not None:
         a, b = _marked_block(text, ZOUT_DUT_MARKS, "drv_zout.sp")
         text = text[:a] + dut.rstrip("\n") + "\n" + text[b:]
+    if pad_load is not None:
+        a, b = _marked_block(text, ZOUT_LOAD_MARKS, "drv_zout.sp")
+        text = text[:a] + (pad_load.rstrip("\n") + "\n" if pad_load else "") + text[b:]
     if includes is not None:
         if text.count(TX_DRV_INCLUDE + "\n") != 1:
             raise ValueError(f"drv_zout.sp: `{TX_DRV_INCLUDE}` must stand once")

@@ -2,7 +2,8 @@
 * electrical idle (the output impedance has its own deck, drv_zout)
 *
 * The blocks of tx_drv one by one (each on its own supply source), the bias block, static data
-* (in_p at vdd, in_n at vdd - 0.3 V: a 1), the far end of 50 ohm a side to its own supply. For each
+* (in_p at vdd, in_n at vdd - 0.3 V: a 1), the far end of 50 ohm a side to its own supply, and the
+* pads' next stage as in the lane, the UI detector (phase_det, on its own supply, strobe low). For each
 * boost code 0 .. 7 and for idle, one operating point each.
 * Device currents are the models' own (@n...[ids]); supply currents are the sources'.
 * Figures are echoed as drv_op_NAME_CODE = value; drv_bench.py passes them on.
@@ -13,6 +14,7 @@
 .param tcode=16 jcode=4
 .include header.spice
 .include cells.spice
+.include $ROOT/circuits/phase_det.sp
 * jcode's bits as levels, for the control section's alter
 .csparam jb0={vdd*(jcode - 2*floor(jcode/2))}
 .csparam jb1={vdd*(floor(jcode/2) - 2*floor(jcode/4))}
@@ -51,6 +53,13 @@ Xesd_n pad_n vdd_t 0 pad_esd
 
 Rfp pad_p vfar 50
 Rfn pad_n vfar 50
+* the pads' next stage, as in the lane: the UI detector (phase_det: pd_sense, then cmp, the lane's
+* Xpdet) on its own supply source, its strobe held low through 100 ohm from the logic (between
+* decisions)
+vdd_pd vddpd 0 {vdd}
+vpds pds 0 0
+Rpds pds pd_strobe 100
+Xpdet pad_p pad_n pd_strobe pd_pe vddpd 0 phase_det
 
 * See term_zout: gmin stepping from the start converges where plain Newton does not.
 .options noopiter

@@ -5,7 +5,8 @@
 * the lane's clock path (dcc: clkbuf, then dcc_dly at mid-code 16), ck0 loaded with ser16to4's ck
 * pin (cser fF, measured on ser16to4 at the corner by drv_bench.py), q0..q3 from bench CMOS
 * sources through 100 ohm (drv_prbs_data.spice, written by drv_bench.py: word m carries bits
-* 4m .. 4m+3), mux4 into predrv. The far end: 50 ohm a side to its own supply. Data: 32 zeros, one
+* 4m .. 4m+3), mux4 into predrv. The far end: 50 ohm a side to its own supply; the pads' next stage
+* as in the lane: the UI detector (phase_det) on its own supply, strobe low. Data: 32 zeros, one
 * 1, 31 zeros (the pulse response), then PRBS7 (x^7 + x^6 + 1, seed all ones, two periods and
 * some), then zeros to a whole word.
 * drv_bench.py computes from the raw file, on the pad's UI grid (measure.ui_grid, from the
@@ -26,6 +27,7 @@
 .include header.spice
 .include cells.spice
 .include $ROOT/circuits/dcc.sp
+.include $ROOT/circuits/phase_det.sp
 .csparam tstop={tstop}
 
 vdd_pre vdd_pre 0 {vdd}
@@ -120,6 +122,13 @@ Xesd_n pad_n vdd_t 0 pad_esd
 
 Rfp pad_p vfar 50
 Rfn pad_n vfar 50
+* the pads' next stage, as in the lane: the UI detector (phase_det: pd_sense, then cmp, the lane's
+* Xpdet) on its own supply source, its strobe held low through 100 ohm from the logic (between
+* decisions)
+vdd_pd vddpd 0 {vdd}
+vpds pds 0 0
+Rpds pds pd_strobe 100
+Xpdet pad_p pad_n pd_strobe pd_pe vddpd 0 phase_det
 
 * ASAP7 on ngspice: plain Newton from zero may fail on mux4's operating point; noopiter goes
 * straight to gmin stepping (as drv_boost)
