@@ -104,6 +104,22 @@ def test_zout_procedure_on_a_resistor_network(tmp_path):
     assert sum(1 for k in figs if k.startswith("zr_")) == 2 * (2 * 2 + 2 * 2 * 3 * 2)  # codes x (inputs + pads x signs x values x states)
 
 
+
+def test_zout_counts_the_pads_next_stage_in_the_pad(tmp_path):
+    """The pads' next stage (in the benches the UI detector) draws a current that is neither the step
+    source's nor the far end's: Zout is the block's and the load's together, the pad as the line sees
+    it. Known answer: 10 kohm a pad to vss beside the resistor network, 50 || 1000 || 10000 = 45.45
+    and 56 || 820 || 10000 = 50.17 ohm."""
+    folder = spice.prepare(tmp_path / "zout", "tt", [])
+    load = "Rlp pad_p 0 10k\nRln pad_n 0 10k"
+    spice.place_deck(folder, "drv_zout.sp", drv_bench.zout_deck(16, [3], dut=RESISTOR_DUT, includes="", pad_load=load))
+    log = spice.run(folder, "drv_zout.sp", timeout_s=120, expect=["drv_zout_done"])
+    z = drv_bench.zout_from_figures(spice.figures(log), [3])
+    par = lambda *r: 1 / sum(1 / x for x in r)  # noqa: E731
+    for s in ("one", "zero"):
+        assert z[(3, s, "p")] == pytest.approx(par(50, 1000, 10000), abs=0.02)
+        assert z[(3, s, "n")] == pytest.approx(par(56, 820, 10000), abs=0.02)
+
 def test_zout_mask_and_deck():
     assert drv_bench.zout_mask([0, 5]) == 33 and drv_bench.zout_mask([7]) == 128
     assert drv_bench.zout_mask(range(8)) == 255
@@ -565,3 +581,41 @@ def test_wide_nets_carry_the_span_rule_load():
     # the rule's floor: a short net still carries a clock spine's 1 fF; a factor of 2 in fins is not lost
     assert _span_load_ff(10) == 1.0
     assert _span_load_ff(4 * 4588) == pytest.approx(2 * _span_load_ff(4588), rel=1e-9)
+
+
+# ---- the pads' next stage: the UI detector on every driver deck ----------------------------------------
+
+@pytest.mark.parametrize("deck,pads", [
+    ("drv_boost.sp", [("pad_p", "pad_n")]), ("drv_prbs.sp", [("pad_p", "pad_n")]),
+    ("drv_op.sp", [("pad_p", "pad_n")]), ("drv_zout.sp", [("pad_p", "pad_n")]),
+    ("drv_cap.sp", [(f"{c}_pad_p", f"{c}_pad_n") for c in "admc"])])
+def test_every_driver_deck_carries_the_detector_on_its_pads(deck, pads):
+    text = (drv_bench.DECKS / deck).read_text()
+    assert text.count(".include $ROOT/circuits/phase_det.sp") == 1
+    found = re.findall(r"^X\S+ (\S+) (\S+) (\S+) \S+ vddpd 0 phase_det$", text, re.M)
+    assert [(p, n) for p, n, _ in found] == pads
+    # the strobe held low: an ideal 0 V source, or one through 100 ohm from it
+    for _, _, strobe in found:
+        assert re.search(rf"^(vpds {strobe} 0 0|Rpds pds {strobe} 100)$", text, re.M)
+    assert re.search(r"^vpds (pds|pd_strobe) 0 0$", text, re.M)
+    assert re.search(r"^vdd_pd vddpd 0 \{vdd\}$", text, re.M)
+
+
+def test_phase_det_ports_are_the_ones_the_decks_use():
+    """phase_det pad_p pad_n strobe pe vdd vss (circuits/phase_det.sp): the decks' instance order."""
+    text = (drv_bench.ROOT / "circuits" / "phase_det.sp").read_text()
+    assert re.search(r"^\.subckt phase_det pad_p pad_n strobe pe vdd vss\s*$", text, re.M)
+    assert {"pd_sense", "cmp"} <= set(drv_bench.CELLS) and "pd_xor" not in drv_bench.CELLS
+    for cell in drv_bench.CELLS:
+        assert (drv_bench.ROOT / "circuits" / f"{cell}.sp").is_file(), cell
+
+
+def test_zout_deck_leaves_the_detector_out_only_when_asked():
+    text = drv_bench.zout_deck(25, [6])
+    start, end = drv_bench.ZOUT_LOAD_MARKS
+    block = text.split(start, 1)[1].split(end, 1)[0]
+    assert re.search(r"^Xpdet pad_p pad_n pd_strobe pd_pe vddpd 0 phase_det$", block, re.M)
+    assert ".include $ROOT/circuits/phase_det.sp" in block
+    bare = drv_bench.zout_deck(25, [6], pad_load="")
+    assert not bare.split(start, 1)[1].split(end, 1)[0].split("\n", 1)[1].strip()
+    assert not re.search(r"^X\S+ .*phase_det$", bare, re.M)
