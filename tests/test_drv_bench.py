@@ -112,13 +112,16 @@ def test_zout_counts_the_pads_next_stage_in_the_pad(tmp_path):
     and 56 || 820 || 10000 = 50.17 ohm."""
     folder = spice.prepare(tmp_path / "zout", "tt", [])
     load = "Rlp pad_p 0 10k\nRln pad_n 0 10k"
-    spice.place_deck(folder, "drv_zout.sp", drv_bench.zout_deck(16, [3], dut=RESISTOR_DUT, includes="", pad_load=load))
+    # every code (the mask 255, which ngspice's .csparam reads 2.8e-14 low)
+    spice.place_deck(folder, "drv_zout.sp", drv_bench.zout_deck(16, range(8), dut=RESISTOR_DUT, includes="",
+                                                                pad_load=load))
     log = spice.run(folder, "drv_zout.sp", timeout_s=120, expect=["drv_zout_done"])
-    z = drv_bench.zout_from_figures(spice.figures(log), [3])
+    z = drv_bench.zout_from_figures(spice.figures(log), range(8))
     par = lambda *r: 1 / sum(1 / x for x in r)  # noqa: E731
-    for s in ("one", "zero"):
-        assert z[(3, s, "p")] == pytest.approx(par(50, 1000, 10000), abs=0.02)
-        assert z[(3, s, "n")] == pytest.approx(par(56, 820, 10000), abs=0.02)
+    for c in range(8):
+        for s in ("one", "zero"):
+            assert z[(c, s, "p")] == pytest.approx(par(50, 1000, 10000), abs=0.02)
+            assert z[(c, s, "n")] == pytest.approx(par(56, 820, 10000), abs=0.02)
 
 def test_zout_mask_and_deck():
     assert drv_bench.zout_mask([0, 5]) == 33 and drv_bench.zout_mask([7]) == 128
@@ -157,7 +160,10 @@ def test_code_lines_carry_each_codes_bits(deck, param, width, prefix):
     assert sorted(exprs) == list(range(width))
     for code in range(2 ** width):
         for k, e in exprs.items():
-            assert _eval_level(e, param, code, 0.665) == pytest.approx(0.665 * ((code >> k) & 1)), (code, k)
+            # a code read a hair off its integer (a .csparam of 255 reads 2.8e-14 low) keeps its bits
+            for off in (0.0, -1e-9, 1e-9):
+                want = 0.665 * ((code >> k) & 1)
+                assert _eval_level(e, param, code + off, 0.665) == pytest.approx(want), (code, k, off)
 
 
 def test_cap_deck_takes_the_data_state():
@@ -274,7 +280,7 @@ def test_boost_decks_carry_the_clock_path_and_the_measured_pin(monkeypatch):
         assert run_line == ["bcode=5", "tcode=16", "cser=0.5120", f"tstop={tstop}", "headroom=0", "use_klu=1"]
         assert re.search(r"^Cser ck0 0 \{cser\*1e-15\}$", text, re.M)
         assert re.search(r"^tran 0\.5p \$&tstop 0 2p$", text, re.M)
-        assert re.search(r"^if use_klu\noption klu\nelse\noption sparse\nend$", text, re.M)
+        assert re.search(r"^if use_klu > 0\.5\noption klu\nelse\noption sparse\nend$", text, re.M)
         # the four phases through clkbuf and dcc_dly (dcc), every trim at 16: t4 high, t0..t3 low
         assert re.search(r"^Xdcc ckin0 ckin90 ckin180 ckin270$", text, re.M)
         assert ".include $ROOT/circuits/dcc.sp" in text

@@ -41,6 +41,8 @@
 *   tstop     the run's end (s)
 *   headroom  1: the headroom probes below (drv_bench.py: full runs at codes 0 and 7), 0: none
 *   use_klu   1: KLU, 0: ngspice's own sparse solver
+* (a code line takes bit k as floor((c + 0.5)/2^k) - 2 floor((c + 0.5)/2^(k+1)): the 0.5 keeps a code
+* that reads a hair off its integer on its bits, as a .csparam of 255 reads 2.8e-14 low)
 .param bcode=0 tcode=16 cser=0.5 tstop=5n headroom=0 use_klu=1
 .include header.spice
 .include cells.spice
@@ -120,17 +122,17 @@ Xbias iref idle vbn_cml vbn_dc vbn_bst vhp vddb 0 bias
 Xmux q0 q1 q2 q3 ck0 ck90 ck180 ck270 vbn_cml in_p in_n vddm 0 mux4
 
 * codes from the logic through 100 ohm (static here)
-vb0 b0s 0 {vdd*(bcode - 2*floor(bcode/2))}
-vb1 b1s 0 {vdd*(floor(bcode/2) - 2*floor(bcode/4))}
-vb2 b2s 0 {vdd*floor(bcode/4)}
+vb0 b0s 0 {vdd*(floor((bcode+0.5)) - 2*floor((bcode+0.5)/2))}
+vb1 b1s 0 {vdd*(floor((bcode+0.5)/2) - 2*floor((bcode+0.5)/4))}
+vb2 b2s 0 {vdd*floor((bcode+0.5)/4)}
 Rb0 b0s b0 100
 Rb1 b1s b1 100
 Rb2 b2s b2 100
-vc0 c0s 0 {vdd*(tcode - 2*floor(tcode/2))}
-vc1 c1s 0 {vdd*(floor(tcode/2) - 2*floor(tcode/4))}
-vc2 c2s 0 {vdd*(floor(tcode/4) - 2*floor(tcode/8))}
-vc3 c3s 0 {vdd*(floor(tcode/8) - 2*floor(tcode/16))}
-vc4 c4s 0 {vdd*floor(tcode/16)}
+vc0 c0s 0 {vdd*(floor((tcode+0.5)) - 2*floor((tcode+0.5)/2))}
+vc1 c1s 0 {vdd*(floor((tcode+0.5)/2) - 2*floor((tcode+0.5)/4))}
+vc2 c2s 0 {vdd*(floor((tcode+0.5)/4) - 2*floor((tcode+0.5)/8))}
+vc3 c3s 0 {vdd*(floor((tcode+0.5)/8) - 2*floor((tcode+0.5)/16))}
+vc4 c4s 0 {vdd*floor((tcode+0.5)/16)}
 Rc0 c0s c0 100
 Rc1 c1s c1 100
 Rc2 c2s c2 100
@@ -154,7 +156,7 @@ Xpdet pad_p pad_n pd_strobe pd_pe vddpd 0 phase_det
 * at ss, code 7; a run that fails under KLU is run again with use_klu = 0, on ngspice's own sparse solver)
 .options noopiter
 .control
-if use_klu
+if use_klu > 0.5
 option klu
 else
 option sparse
@@ -164,14 +166,14 @@ end
 * stage 3's currents tell which side is on. `save all` keeps every node and branch as before.
 * Probed at the codes drv_bench.py reads them at (headroom = 1: full runs at codes 0 and 7), into
 * drv_headroom.raw: the probes change no time point and no figure, and cost about 7 % of a run's CPU.
-if headroom
+if headroom > 0.5
 save all
 save @n.x1.xdc.n1[vdssat] @n.x1.xdc.n1[ids] @n.x1.xdc.n2[vdssat] @n.x1.xdc.n2[ids] @n.x1.xdc.nt[vdssat]
 save @n.x1.xpre.n0t[vdssat] @n.x1.xpre.n1t[vdssat] @n.x1.xpre.n2t[vdssat] @n.xmux.nntail[vdssat]
 save @n.x1.xpre.n2a[vdssat] @n.x1.xpre.n2a[ids] @n.x1.xpre.n2b[vdssat] @n.x1.xpre.n2b[ids]
 end
 tran 0.5p $&tstop 0 2p
-if headroom
+if headroom > 0.5
 * Vds and Vdsat of each probed device (V) and the pair devices' drain currents (A)
 let hd_dc1_vds = v(pad_n) - v(x1.xdc.tail)
 let hd_dc1_vdsat = @n.x1.xdc.n1[vdssat]

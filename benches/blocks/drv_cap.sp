@@ -30,6 +30,8 @@
 *   tcode     the termination code, 0..31 (c0..c4 from its bits)
 *   data      the data state: 1 (in_p at vdd, in_n in_swing below it) or 0 (the other way)
 *   in_swing  mux4's single-ended swing below vdd at predrv's inputs (V)
+* (a code line takes bit k as floor((c + 0.5)/2^k) - 2 floor((c + 0.5)/2^(k+1)): the 0.5 keeps a code
+* that reads a hair off its integer on its bits, as a .csparam of 255 reads 2.8e-14 low)
 .param tcode=16 data=1 in_swing=0.3
 .include header.spice
 .include cells.spice
@@ -48,11 +50,11 @@ Xbias_m m_iref 0 m_vbn_cml m_vbn_dc m_vbn_bst m_vhp vdd 0 bias
 vb0 b0 0 0
 vb1 b1 0 0
 vb2 b2 0 0
-vc0 c0 0 {vdd*(tcode - 2*floor(tcode/2))}
-vc1 c1 0 {vdd*(floor(tcode/2) - 2*floor(tcode/4))}
-vc2 c2 0 {vdd*(floor(tcode/4) - 2*floor(tcode/8))}
-vc3 c3 0 {vdd*(floor(tcode/8) - 2*floor(tcode/16))}
-vc4 c4 0 {vdd*floor(tcode/16)}
+vc0 c0 0 {vdd*(floor((tcode+0.5)) - 2*floor((tcode+0.5)/2))}
+vc1 c1 0 {vdd*(floor((tcode+0.5)/2) - 2*floor((tcode+0.5)/4))}
+vc2 c2 0 {vdd*(floor((tcode+0.5)/4) - 2*floor((tcode+0.5)/8))}
+vc3 c3 0 {vdd*(floor((tcode+0.5)/8) - 2*floor((tcode+0.5)/16))}
+vc4 c4 0 {vdd*floor((tcode+0.5)/16)}
 * each copy's pads carry their next stage as in the lane: the UI detector (phase_det: pd_sense, then
 * cmp), every copy its own, on their own supply source, the strobe held low by an ideal source
 vdd_pd vddpd 0 {vdd}

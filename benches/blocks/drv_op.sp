@@ -11,14 +11,16 @@
 * (a later value stands; the values below are a standalone run's); alterparam can set any of them:
 *   tcode  the termination code, 0..31 (c0..c4 from its bits)
 *   jcode  the judged boost code, 0..7, for the DC swing at 100 and 95 uA into iref
+* (a code line takes bit k as floor((c + 0.5)/2^k) - 2 floor((c + 0.5)/2^(k+1)): the 0.5 keeps a code
+* that reads a hair off its integer on its bits, as a .csparam of 255 reads 2.8e-14 low)
 .param tcode=16 jcode=4
 .include header.spice
 .include cells.spice
 .include $ROOT/circuits/phase_det.sp
 * jcode's bits as levels, for the control section's alter
-.csparam jb0={vdd*(jcode - 2*floor(jcode/2))}
-.csparam jb1={vdd*(floor(jcode/2) - 2*floor(jcode/4))}
-.csparam jb2={vdd*floor(jcode/4)}
+.csparam jb0={vdd*(floor((jcode+0.5)) - 2*floor((jcode+0.5)/2))}
+.csparam jb1={vdd*(floor((jcode+0.5)/2) - 2*floor((jcode+0.5)/4))}
+.csparam jb2={vdd*floor((jcode+0.5)/4)}
 
 vdd_pre vdd_pre 0 {vdd}
 vdd_t vdd_t 0 {vdd}
@@ -37,11 +39,11 @@ vsn in_n 0 {vdd-0.3}
 vb0 b0 0 0
 vb1 b1 0 0
 vb2 b2 0 0
-vc0 c0 0 {vdd*(tcode - 2*floor(tcode/2))}
-vc1 c1 0 {vdd*(floor(tcode/2) - 2*floor(tcode/4))}
-vc2 c2 0 {vdd*(floor(tcode/4) - 2*floor(tcode/8))}
-vc3 c3 0 {vdd*(floor(tcode/8) - 2*floor(tcode/16))}
-vc4 c4 0 {vdd*floor(tcode/16)}
+vc0 c0 0 {vdd*(floor((tcode+0.5)) - 2*floor((tcode+0.5)/2))}
+vc1 c1 0 {vdd*(floor((tcode+0.5)/2) - 2*floor((tcode+0.5)/4))}
+vc2 c2 0 {vdd*(floor((tcode+0.5)/4) - 2*floor((tcode+0.5)/8))}
+vc3 c3 0 {vdd*(floor((tcode+0.5)/8) - 2*floor((tcode+0.5)/16))}
+vc4 c4 0 {vdd*floor((tcode+0.5)/16)}
 
 Xpre in_p in_n vbn_bst pre_p pre_n vdd_pre 0 predrv
 Xdc pre_p pre_n vbn_dc pad_p pad_n vdd_t 0 dcdrv

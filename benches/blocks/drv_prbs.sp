@@ -23,6 +23,8 @@
 *   tcode  the termination code, 0..31 (c0..c4 from its bits)
 *   cser   ser16to4's ck pin on ck0 (fF)
 *   tstop  the run's end (s)
+* (a code line takes bit k as floor((c + 0.5)/2^k) - 2 floor((c + 0.5)/2^(k+1)): the 0.5 keeps a code
+* that reads a hair off its integer on its bits, as a .csparam of 255 reads 2.8e-14 low)
 .param bcode=0 tcode=16 cser=0.5 tstop=13n
 .include header.spice
 .include cells.spice
@@ -94,17 +96,17 @@ Rq3 qg3 q3 100
 * mux4 on its own supply, its tail from the bias block's vbn_cml, into predrv's inputs
 Xmux q0 q1 q2 q3 ck0 ck90 ck180 ck270 vbn_cml in_p in_n vddm 0 mux4
 
-vb0 b0s 0 {vdd*(bcode - 2*floor(bcode/2))}
-vb1 b1s 0 {vdd*(floor(bcode/2) - 2*floor(bcode/4))}
-vb2 b2s 0 {vdd*floor(bcode/4)}
+vb0 b0s 0 {vdd*(floor((bcode+0.5)) - 2*floor((bcode+0.5)/2))}
+vb1 b1s 0 {vdd*(floor((bcode+0.5)/2) - 2*floor((bcode+0.5)/4))}
+vb2 b2s 0 {vdd*floor((bcode+0.5)/4)}
 Rb0 b0s b0 100
 Rb1 b1s b1 100
 Rb2 b2s b2 100
-vc0 c0s 0 {vdd*(tcode - 2*floor(tcode/2))}
-vc1 c1s 0 {vdd*(floor(tcode/2) - 2*floor(tcode/4))}
-vc2 c2s 0 {vdd*(floor(tcode/4) - 2*floor(tcode/8))}
-vc3 c3s 0 {vdd*(floor(tcode/8) - 2*floor(tcode/16))}
-vc4 c4s 0 {vdd*floor(tcode/16)}
+vc0 c0s 0 {vdd*(floor((tcode+0.5)) - 2*floor((tcode+0.5)/2))}
+vc1 c1s 0 {vdd*(floor((tcode+0.5)/2) - 2*floor((tcode+0.5)/4))}
+vc2 c2s 0 {vdd*(floor((tcode+0.5)/4) - 2*floor((tcode+0.5)/8))}
+vc3 c3s 0 {vdd*(floor((tcode+0.5)/8) - 2*floor((tcode+0.5)/16))}
+vc4 c4s 0 {vdd*floor((tcode+0.5)/16)}
 Rc0 c0s c0 100
 Rc1 c1s c1 100
 Rc2 c2s c2 100

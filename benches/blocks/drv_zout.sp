@@ -20,6 +20,8 @@
 *   tcode   the termination code, 0..31 (c0..c4 from its bits)
 *   zcodes  the boost codes run, as a mask: code c runs when bit c is 1 (255: every code)
 *   zdelta  the small current step drawn out of a pad (A)
+* (a code line takes bit k as floor((c + 0.5)/2^k) - 2 floor((c + 0.5)/2^(k+1)): the 0.5 keeps a code
+* that reads a hair off its integer on its bits, as a .csparam of 255 reads 2.8e-14 low)
 .param tcode=16 zcodes=255 zdelta=0.2m
 .include header.spice
 .include cells.spice
@@ -35,11 +37,11 @@ vsn in_n 0 {vdd-0.3}
 vb0 b0 0 0
 vb1 b1 0 0
 vb2 b2 0 0
-vc0 c0 0 {vdd*(tcode - 2*floor(tcode/2))}
-vc1 c1 0 {vdd*(floor(tcode/2) - 2*floor(tcode/4))}
-vc2 c2 0 {vdd*(floor(tcode/4) - 2*floor(tcode/8))}
-vc3 c3 0 {vdd*(floor(tcode/8) - 2*floor(tcode/16))}
-vc4 c4 0 {vdd*floor(tcode/16)}
+vc0 c0 0 {vdd*(floor((tcode+0.5)) - 2*floor((tcode+0.5)/2))}
+vc1 c1 0 {vdd*(floor((tcode+0.5)/2) - 2*floor((tcode+0.5)/4))}
+vc2 c2 0 {vdd*(floor((tcode+0.5)/4) - 2*floor((tcode+0.5)/8))}
+vc3 c3 0 {vdd*(floor((tcode+0.5)/8) - 2*floor((tcode+0.5)/16))}
+vc4 c4 0 {vdd*floor((tcode+0.5)/16)}
 
 * ---- the block under test: nets in_p in_n b0 b1 b2 c0..c4 pad_p pad_n, supply vdd_t ----
 * (the driver with the bias block beside it; drv_bench.zout_deck puts another block in place of the
@@ -79,11 +81,15 @@ ipn pad_n 0 dc 0
 .control
 let vv = @vdd_t[dc]
 let dl = zdelta
+* the codes of the mask zcodes alone: zc the mask as an integer (a .csparam of 255 reads 2.8e-14
+* low), w = 2^code, bit code = floor(zc/w) - 2 floor(zc/2w), exact for integers and powers of 2
+let zc = floor(zcodes + 0.5)
+let w = 1
 foreach code 0 1 2 3 4 5 6 7
   let cv = $code
-  * the codes of the mask zcodes alone
-  let on = floor(zcodes/2^cv) - 2*floor(zcodes/2^(cv+1))
-  if on
+  let on = floor(zc/w) - 2*floor(zc/(2*w))
+  let w = 2*w
+  if on > 0.5
     let lv = vv*(cv - 2*floor(cv/2))
     alter vb0 dc = $&lv
     let lv = vv*(floor(cv/2) - 2*floor(cv/4))
