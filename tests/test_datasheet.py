@@ -330,7 +330,9 @@ def test_package_address_not_in_the_table_fails(case, tree):
 
 def test_undocumented_analog_port_fails(case, tree):
     top = tree / "circuits" / "bandboost_tx.sp"
-    top.write_text(top.read_text().replace("+ s0 s1 pe_strobe pe iref", "+ s0 s1 pe_strobe pe spare iref"))
+    text = top.read_text()
+    assert "+ pe_strobe pe iref" in text
+    top.write_text(text.replace("+ pe_strobe pe iref", "+ pe_strobe pe spare iref"))
     with pytest.raises(ds.DatasheetError, match="spare"):
         make(case, tree)
 
