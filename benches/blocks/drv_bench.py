@@ -72,6 +72,14 @@ models at the corner. Under `signoff run` the header and netlist are signoff's o
 
     python3 benches/blocks/drv_bench.py figures --corner tt --boost-code 4 [--jobs 2]
 
+The detector on the pads (ss, termination code 25, boost code 6; scratch runs of 2026-12-21 on 27df3b7
+against fa0c4b6, transistors, schematic): DC swing 312.760 -> 312.389 mVppd in the boost run, 312.63
+-> 312.43 mVppd from drv_op's operating points; Zout 49.116 / 48.619 -> 49.060 / 48.554 ohm;
+return loss 10.360 -> 10.367 dB (data at 1); boost 4.7179 -> 4.7205 dB; the pad's UI widths within
+0.001 ps. A full boost run's CPU rose from 41.3 / 48.6 to 46.7 / 58.2 s (two pairs side by side with
+other benches, +13 to +20 %): cmp's transistors, for pd_sense alone with 3 fF on its outputs took 44.0
+s beside 46.7 without it.
+
 Checks behind the boost runs (drv_boost at tt, termination code 16, transistors, schematic; ngspice
 CPU of one thread, on this machine with 9 to 11 runs beside it on 8 cores, so +-20 %):
   - time step 2 ps against 1 ps, the deck with the clock path below (code 0): boost -1.656 ->
