@@ -51,11 +51,12 @@ W1_RUN ?=
 wires2x: setup ## the slow corner with every wire load doubled: blocks, corrector and lane at ss, wire_scale 1 and 2 (6 runs at once), table to docs/wires2x.md
 	$(PYTHON) benches/wires2x.py run --out build/wires2x --write docs/wires2x.md $(if $(W1_VALUES),--w1-values $(W1_VALUES) --w1-run "$(W1_RUN)")
 
-# UI_RUNS: folders of `python3 benches/blocks/ui_bench.py run` (which runs the mid-trim deck, the "before";
-# the corrector stage runs none, as no row reads it)
-UI_RUNS ?= $(OUT)/ui
-uiplot: ## the UI widths at the pad before and after correction, from the ui_bench.py runs in UI_RUNS, to docs/ui_widths.png
-	$(PYTHON) benches/blocks/ui_bench.py plot $(UI_RUNS) --png docs/ui_widths.png
+# UI_RUNS: corrector-stage folders (`make corrector`, or a signoff run's corrector folders), one a
+# corner; UI_RUN names the run in the plot's footer
+UI_RUNS ?= $(OUT)/corrector
+UI_RUN ?= corrector runs in this tree
+uiplot: ## the UI widths at the pad of a seed before and after its training, and the ten values a corner, from the corrector runs in UI_RUNS, to docs/ui_widths.png
+	$(PYTHON) benches/blocks/ui_bench.py plot $(UI_RUNS) --run "$(UI_RUN)" --png docs/ui_widths.png
 
 # work folder of the logic's stock flow (ORFS WORK_HOME), and the run that docs/flow_routed.png names
 FLOW_WORK ?= build/flow

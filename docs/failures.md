@@ -814,3 +814,56 @@ Transistors (schematic) unless marked; scratch runs of 2026-12-20 on the commits
     (the same next-state logic), which put the clock back on a data pin. Fix: the phase flop holds
     the divider's complement, and the divider's next state is taken from it, so div_q drives only
     clock pins and the port.
+
+## The UI detector at the pads, and the whole data path under mismatch
+
+135. **The clock-side detector never saw the pads' errors.** pd_xor built its pulses from the clock
+    spines, so mux4's own UI errors and the driver's never reached the trims: at ss seed 4 the
+    corrector's model predicted 1.82 ps where the pads read 3.05 ps. Fix: the detector moved to the
+    pads (pd_sense, a divider and two RC sections into cmp); the logic sends 1100, 0110 and 1010 and
+    their inverses from its own word source and takes the middle of each pair's turn codes, which
+    cancels the comparator's offset. pd_xor left the design.
+136. **pd_sense's first cut did not scale its passives** (bare R and C values), so its divider and
+    time constants would not have moved with the corners. Fix: every R times res_scale and every C
+    times cap_scale, and each resistor's parasitic capacitance (0.1 fF a kohm, an estimate) drawn
+    between its two halves.
+137. **A DC deck of cmp sat metastable.** pd_dc read cmp's supply as 54 / 37 / 84 uW (tt / ss / ff)
+    with the strobe low: at the operating point the NAND latch settled half way (pe at 0.30 V) and
+    its output inverter conducted about 39 uA. Fix: cmp's supply is read after a decision, over the
+    last 5 ns of the kick-back run: 0.06 / 0.50 / 0.03 uW.
+138. **ngspice's control-language `if` compares numbers, not words**: `foreach s one zero mid` with
+    `if $s = one` never matched, and the three DC states came out the same. `alterparam name = value`
+    with spaces did not apply either. Fix: the states are set one after another with
+    `alterparam st=...` and `reset`.
+139. **A `.param term=...` was refused by ngspice** ("Undefined parameter [term]"), next to a
+    subcircuit named term. Fix: the UI deck's parameters are named code_term, code_boost and
+    code_trim*.
+140. **A `.csparam` of 255 reached the control section 2.8e-14 low**, and drv_zout's code mask
+    dropped boost code 0 (the blocks stage at ss stopped: "no point zr_0_one_p_plus_v"). Of 0 to 32,
+    64, 128 and 255 only 255 did; instance lines read all exactly. Fix: the mask is rounded first
+    and walked by doubling; every code bit is floor((c + 0.5) / 2^k) - 2 floor((c + 0.5) / 2^(k+1));
+    flags compare with 0.5; tests at every code and at codes 1e-9 off.
+141. **The trim searches' range.** Each search must find its turn inside 0..31; V2 takes up the
+    quadrature error first (about 8 codes of the pair at +-4 ps), which leaves less room for the
+    second pass's V1 searches. The logic bench's planted cases were first 8 mV of offset and 3 ps of
+    distortion, and both timed out on a stand-in model at 0.5 ps a code. Fix: plants of +-2 mV and
+    1.5 ps, and the bench refuses a training whose rule times out on its model. On the corners'
+    models a visit first times out at a comparator offset of +-8.2 / +-12.3 / +-5.2 mV (tt / ss / ff)
+    and at a distortion of 7.5 / 11.9 / 4.6 ps (logic bench models).
+142. **A reading exactly on the comparator's offset.** Equal phases and a zero offset put readings on
+    it; the tb's settling node then decided by the side it came from, the emulation by ">", and they
+    disagreed. Fix: the tb counts every strobe whose node and settled reading lie on different sides
+    of the offset (check pe_strobes_settled), the settle count is 20 time constants (9.5 before), and
+    the filler corrector has a 0.37 mV offset.
+143. **The emulation's TURN image after a later pass's time-out** kept only complete pairs, while the
+    RTL keeps each search's last turn. Fix: the emulation keeps the registers' image; TURN is cleared
+    at start.
+144. **The driver's distortion under the flat rule.** One 15 mV draw on a wide pre-driver pair
+    written as one line skews every 1 against every 0 by 0.8 to 0.9 ps: a 1010 spread near 1.8 ps
+    from one device, which no trim moves (scratch pad runs at ss, transistors). Fix: predrv's pairs
+    as 20 unit devices a side and dcdrv's as 10, the same fins, each unit its own draw, as a
+    common-centroid array averages them (the headers say so); a nominal pad run moved every crossing
+    by -0.0004 ps. Cost: bandboost_tx from 825 to 957 device lines, a pad run 35 % more CPU.
+145. **A pool worker survived SIGTERM**: concurrent.futures took a job's SystemExit as its result,
+    so a worker told to stop went on to its next job with its ngspice running. Fix: the worker's
+    SIGTERM handler kills its children and exits at once (a test).
