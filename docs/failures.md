@@ -867,3 +867,9 @@ Transistors (schematic) unless marked; scratch runs of 2026-12-20 on the commits
 145. **A pool worker survived SIGTERM**: concurrent.futures took a job's SystemExit as its result,
     so a worker told to stop went on to its next job with its ngspice running. Fix: the worker's
     SIGTERM handler kills its children and exits at once (a test).
+146. **BOOST.valid under the training order termination -> boost -> trims.** With the boost step
+    ahead of the trims (so that the detector at the pads sees the lane's configuration), the register
+    block's rule, a code counts as spent by any busy cycle, would have lost a code written while the
+    trims train: not applied by that training and cleared at the next start, so the retraining timed
+    out to code 0. Fix: a code counts as spent only from the training's boost step on; the retrain
+    case's retrain_pending_applied catches the old rule (flags 16).
