@@ -48,23 +48,30 @@ corrector and lane find the codes the same lean way (find_codes):
      until both are known; blocks runs every code) with drv_cap, and the corrector's blocks at
      the corner with no mismatch: for the corrector stage the full delay table
      (clock_path.phase_delays) and the detector (pd_bench.detector: the sense network's gain,
-     offset and tau), which every seed's model is made on, while each seed's comparator offset and
-     pad run go beside them (ui_bench.Runs: the pad runs start as soon as the first training gives
-     the termination code); for the lane stage the logic bench's short delay run
-     (logic_bench.short_delays), the detector with its comparator (pd_bench.detector), and one
-     nominal pad run (benches/blocks/ui_bench.py: one short deck of bandboost_tx, no mismatch, at
-     reference trims, boost code 0 and +4 ps of quadrature error, 1010 then 0101, read at the pads);
-  3. the model's climb chooses the boost code; the logic trains with it written: code_term, code_boost,
-     and in the lane stage code_trim0..270 on the corrector's model of that pad run
-     (ui_bench.pad_model; the corrector stage's trims are each seed's: its last training runs on the
-     logic bench's filler, for the codes alone);
+     offset and tau), which every seed's model is made on, while each seed's comparator offset goes
+     beside them (ui_bench.Runs); for the lane stage the logic bench's short delay run
+     (logic_bench.short_delays) and the detector with its comparator (pd_bench.detector);
+  3. the model's climb chooses the boost code; with it and the nominal table and detector, the
+     starting trims T0 of each sign of the quadrature error (ui_bench.start_trims: the logic's rule,
+     logic_bench.expected_trims, on the nominal model with the logic bench's nominal pad edges; no
+     transistor run), and the pad runs at T0 and the lane's codes (the termination code and the
+     boost code: the sequencer trains the trims after it applies the boost code, so the detector sees
+     the pads in the lane's configuration): in the corrector stage each seed's two (one a sign, on
+     ui_bench.Runs's pool), in the lane stage one nominal pad run (benches/blocks/ui_bench.py: one
+     short deck of bandboost_tx, no mismatch, at T0 of +4 ps, 1010 then 0101, read at the pads). They
+     wait for the climb (the corrector stage's once started with the first training, beside the
+     climb); the note says when they start. The logic trains with the boost code written: code_term,
+     code_boost, and in the lane stage code_trim0..270 on the corrector's model of that pad run
+     (ui_bench.pad_model about T0; corrector_start_trim0..270 beside them; the corrector stage's
+     trims are each seed's: its last training runs on the logic bench's filler, for the codes alone);
 corrector then (benches/blocks/ui_bench.py ui_spread_figures): for five mismatch seeds (15 mV on every
-  transistor from the clock buffers to the pads) and +-4 ps of quadrature error, the seed's corrector
-  model (its pad run at reference trims, +4 ps; the -4 ps model the same with boundaries 1 and 3
-  moved by -8 ps), the logic's training on it, and the same 1010-then-0101 deck at the trims it found
-  and the codes: ui_spread_ps (from 1010), one a seed and sign, beside each UI's position error (what
-  the trims correct) and its pulse-width distortion (what they can't); and, for information, the
-  chosen code's statistical eye with the worst seed's spread as its deterministic jitter
+  transistor from the clock buffers to the pads) and each sign of +-4 ps of quadrature error, the
+  seed's corrector model of that sign (its pad run at T0 and the codes), the logic's training on it
+  (trims T1), and the same 1010-then-0101 deck at T1 and the codes (where T1 = T0 the pad run is that
+  deck and is not run again): ui_spread_ps (from 1010), one a seed and sign, beside each UI's position
+  error (what the trims correct) and its pulse-width distortion (what they can't), T0, T1 and
+  whether the pad run was reused (ui_seedS_<sign>_pad_reused); and, for information, the chosen
+  code's statistical eye with the worst seed's spread as its deterministic jitter
   (model_corrector_*);
 lane then: the whole transistor lane deck on those codes, the words from the RTL in Icarus
   (benches/lane_deck.py), the bench clocks carrying +4 ps of quadrature error on the corrected clocks,
@@ -334,25 +341,42 @@ def find_codes(folder: Path, corner: str, full_corrector: bool = True, runs=None
         else:
             jd = own.submit(logic_bench.short_delays, folder / "corrector" / "delays", corner)
             jp = own.submit(ui_bench.job_detector, str(folder / "corrector"), corner)
+        started = time.monotonic()
         replica, vos = _calibration_nominal(folder, corner)
         first = logic_bench.train(folder / "logic_first", corner, replica, vos, 0, _blocks_corrector(corner))
         note(f"logic, first training (RTL in Icarus on the {corner} replica model): termination code "
              f"{first.term_code}")
-        if full_corrector and runs is not None:
-            runs.pads(first.term_code)
-        jpad = None
-        if not full_corrector:
-            jpad = own.submit(ui_bench.job_deck, str(folder / "corrector" / "pad"), corner,
-                              ui_bench.UiSetup(first.term_code, 0, ui_bench.REF_TRIMS, QUADRATURE_PS, None),
-                              "bandboost-tx pad run, no mismatch, reference trims (the lane's corrector model)")
         choice = model_bench.climb_choice(folder / "drv", corner, first.term_code, short=True)
+        climbed_s = time.monotonic() - started
         table = jd.result()
         detector = jp.result()
         if full_corrector:
             table, detector = table[0], detector[0]   # (result, wall, cpu) of ui_bench's timed jobs
         else:
             detector = detector[0]
-            pad = jpad.result()[0]
+        # the starting trims of each sign: the logic's rule on the nominal model (no transistor run);
+        # the pad runs are made there and at the lane's codes (the termination code and the boost
+        # code the climb chose: the sequencer trains the trims after it applies the boost code)
+        starts = ui_bench.start_trims(table, detector, corner,
+                                      ui_bench.QUADRATURE_PS if full_corrector else (QUADRATURE_PS,))
+        ready_s = time.monotonic() - started
+        t0_text = "; ".join(f"{q:+g} ps: {'/'.join(map(str, t))}" for q, t in starts.items())
+        if full_corrector and runs is not None:
+            runs.pads(first.term_code, choice.code, starts)
+            note(f"starting trims T0 (trim0/90/180/270; the logic's rule on the nominal delay table and detector "
+                 f"with the logic bench's nominal pad edges): {t0_text}; the seeds' pad runs start at them, "
+                 f"termination code {first.term_code} and boost code {choice.code}, {ready_s:.0f} s after the code "
+                 f"finding's start (the climb done at {climbed_s:.0f} s; the nominal table and detector by then or later)")
+        if not full_corrector:
+            t0 = starts[QUADRATURE_PS]
+            pad = ui_bench.simulate(folder / "corrector" / "pad", corner,
+                                    ui_bench.UiSetup(first.term_code, choice.code, t0, QUADRATURE_PS, None),
+                                    "bandboost-tx pad run, no mismatch, starting trims (the lane's corrector model)")
+            note(f"starting trims T0 (the logic's rule on the short delay run and the detector with the logic "
+                 f"bench's nominal pad edges): {t0_text}; the nominal pad run at them, termination code "
+                 f"{first.term_code} and boost code {choice.code}, started {ready_s:.0f} s after the code "
+                 f"finding's start (the climb done at {climbed_s:.0f} s) and took "
+                 f"{time.monotonic() - started - ready_s:.0f} s")
     finally:
         if own is not None:
             own.shutdown(wait=True, cancel_futures=True)
@@ -364,18 +388,22 @@ def find_codes(folder: Path, corner: str, full_corrector: bool = True, runs=None
         note(f"corrector stage at {corner}: the nominal delay table and detector are the seeds' base; the "
              f"logic's last training runs on a corrector model of equal phases, its trims not read")
     else:
-        what = ("the short delay run at codes 0, 16, 31, the detector with its comparator, and the nominal pad "
-                "run at reference trims")
+        t0 = starts[QUADRATURE_PS]
+        what = (f"the short delay run at codes 0, 16, 31, the detector with its comparator, and the nominal pad "
+                f"run at starting trims {'/'.join(map(str, t0))}, termination code {first.term_code}, boost code "
+                f"{choice.code}")
         corrector = ui_bench.pad_model(pad.reading, table, detector, detector.cmp_offset_v, corner, None,
-                                       QUADRATURE_PS,
+                                       QUADRATURE_PS, ref_trims=t0,
                                        source=f"transistors at {corner}, no mismatch ({what})")
         r = pad.reading
         note(f"corrector model at {corner} ({what}; ck90 and ck270 {QUADRATURE_PS:g} ps late at the bench): "
              f"pad rises {'/'.join(f'{x:.2f}' for x in r.rise_ps)} ps, falls "
              f"{'/'.join(f'{x:.2f}' for x in r.fall_ps)} ps, amp {r.amp_v * 1e3:.1f} mV, offset "
              f"{r.dc_v * 1e3:.2f} mV; sense gain {detector.sense_gain:.4g}, comparator offset "
-             f"{detector.cmp_offset_v * 1e3:.3g} mV, tau {detector.tau_ns:.3g} ns; widths at reference trims "
+             f"{detector.cmp_offset_v * 1e3:.3g} mV, tau {detector.tau_ns:.3g} ns; widths at the starting trims "
              f"{'/'.join(f'{x:.2f}' for x in r.widths_1010_ps)} ps on 1010")
+        for phase, trim in zip((0, 90, 180, 270), t0):
+            say(f"corrector_start_trim{phase}", trim)
     say("model_code_boost_lean", choice.code)
     for c in sorted(choice.widths_ui):
         say(f"model_lean_width_ui_code_{c}", choice.widths_ui[c])
@@ -444,15 +472,21 @@ def run_corrector(folder: Path, corner: str) -> Codes:
     start = time.monotonic()
     ufigs = ui_bench.ui_spread_figures(folder / "ui", corner, codes.term_code, codes.boost_code,
                                        nominal=codes.nominal, runs=runs)
-    note(f"ui_spread_ps: bandboost_tx (transistors) on the trims the logic (RTL in Icarus) found on each "
+    row = ufigs["ui_spread_ps"] if "ui_spread_ps" in ufigs else ufigs["ui_spread_stand_in_ps"]
+    note(f"ui_spread_ps: bandboost_tx (transistors) on the trims T1 the logic (RTL in Icarus) found on each "
          f"mismatch seed's corrector model, seeds 1 to 5, each at +4 then -4 ps of quadrature error, read on "
-         f"1010; a seed's model is its pad run at reference trims (each boundary as a rise and as a fall), the "
-         f"nominal delay table and detector and its comparator's offset; beside each value, each UI's "
+         f"1010; a seed's model of a sign is its pad run at that sign's starting trims T0 (the logic's rule on "
+         f"the nominal model) and the lane's codes (each boundary as a rise and as a fall), the nominal delay "
+         f"table and detector and its comparator's offset; where T1 = T0 the pad run is the judged deck "
+         f"({ufigs['ui_pads_reused']:.0f} of {len(row)}); "
+         f"beside each value, each UI's "
          f"corrected_position_error (its mean over 1010 and 0101 less 40 ps: what the trims move) and its "
          f"uncorrected_distortion (half the difference: the driver's pulse-width distortion, which no trim "
          f"moves); {time.monotonic() - start:.0f} s of wall time after the code finding")
     for name, value in ufigs.items():
         say(name, value)
+    for line in ui_bench.trims_notes(ufigs):
+        note(line)
     # information: the chosen code's statistical eye with this run's worst seed's UI spread after
     # correction as the deterministic jitter (the choice above, and the blocks stage's judged eye,
     # assume the corner's stated figure, bandboost.model.STATED_DJ_S)

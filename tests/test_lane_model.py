@@ -22,8 +22,12 @@ def _mock(monkeypatch, worst_ps):
     responses = {6: step(6, ramp_s=10e-12)}
     monkeypatch.setattr(lane, "find_codes", lambda folder, corner, **kw: lane.Codes(20, 6, None, ()))
     monkeypatch.setattr(ui_bench, "Runs", lambda folder, corner: SimpleNamespace(stop=lambda: None))
-    monkeypatch.setattr(ui_bench, "ui_spread_figures", lambda *a, **k: {"ui_spread_ps": [1.0, worst_ps],
-                                                                         "ui_spread_worst_ps": worst_ps})
+    figs = {"ui_spread_ps": [1.0, worst_ps], "ui_spread_worst_ps": worst_ps, "ui_pads_reused": 1}
+    for sign, t1 in (("p4", (16, 12, 16, 12)), ("m4", (16, 21, 16, 20))):
+        for phase, t0, t in zip((0, 90, 180, 270), (16, 12, 16, 12) if sign == "p4" else (16, 20, 16, 20), t1):
+            figs[f"ui_seed1_{sign}_start_trim{phase}"], figs[f"ui_seed1_{sign}_trim{phase}"] = t0, t
+        figs[f"ui_seed1_{sign}_pad_reused"] = int(sign == "p4")
+    monkeypatch.setattr(ui_bench, "ui_spread_figures", lambda *a, **k: dict(figs))
     asked = []
 
     def inputs(folder, corner, term_code, short, codes):
@@ -54,6 +58,10 @@ def test_corrector_stage_prints_the_eye_with_its_own_worst_spread(monkeypatch, t
     assert given.widths_ui[6] - stated.widths_ui[6] == pytest.approx(0.15e-12 / 40e-12, abs=0.001)
     assert asked == [(20, True, (6,))]
     assert "as its deterministic jitter, in place of the stated 3.05 ps" in out
+    # each seed and sign's T0 and T1, and whether its pad run was the judged deck
+    assert "# seed1 +4 ps: 1.000 ps; T0 16/12/16/12 -> T1 16/12/16/12; the pad run is the judged deck" in out
+    assert "# seed1 -4 ps: 2.900 ps; T0 16/20/16/20 -> T1 16/21/16/20; judged deck run at T1" in out
+    assert "where T1 = T0 the pad run is the judged deck (1 of 2)" in out
 
 
 @pytest.mark.parametrize("worst", [float("nan"), -1.0])

@@ -143,9 +143,9 @@ def test_pad_reading_known_answer():
     assert r.amp_v == pytest.approx(0.17, rel=1e-3)
     assert r.dc_v == pytest.approx(0.0, abs=1e-5)
     assert r.latency_ps == pytest.approx(30.0, abs=0.3)
-    # the corrector's model made from it gives back the widths on 1010 at the reference trims
-    m = ub.pad_model(r, _delays(), _detector(), -1e-3, "tt", 2, 4.0)
-    assert m.pad_widths_ps((16,) * 4) == pytest.approx(w1010, abs=0.01)
+    # the corrector's model made from it gives back the widths on 1010 at the trims of the run
+    m = ub.pad_model(r, _delays(), _detector(), -1e-3, "tt", 2, 4.0, ref_trims=(16, 12, 17, 11))
+    assert m.pad_widths_ps((16, 12, 17, 11)) == pytest.approx(w1010, abs=0.01)
 
 
 def test_pad_reading_offset_and_swing_give_the_pads_means():
@@ -153,10 +153,10 @@ def test_pad_reading_offset_and_swing_give_the_pads_means():
     t, vd, one0, zero0 = synthetic(dc=3e-3, amp=0.2)
     r = ub.pad_reading(t, vd, one0, zero0, SETUP, 0.7)
     assert r.dc_v > 2e-3 and r.amp_v == pytest.approx(0.2, rel=1e-3)
-    m = ub.pad_model(r, _delays(), _detector(), 0.0, "tt", None, 4.0)
+    m = ub.pad_model(r, _delays(), _detector(), 0.0, "tt", None, 4.0, ref_trims=(16, 12, 16, 12))
     for bits, (a, b) in (((1, 0, 1, 0), (1.0e-9, 1.32e-9)), ((0, 1, 0, 1), (1.92e-9, 2.24e-9))):
         sel = (t >= a) & (t < b)
-        assert m.mean_v(bits, (16,) * 4) == pytest.approx(vd[sel].mean(), abs=0.1e-3)
+        assert m.mean_v(bits, (16, 12, 16, 12)) == pytest.approx(vd[sel].mean(), abs=0.1e-3)
 
 
 def test_pad_reading_refusals():
@@ -244,28 +244,48 @@ def _reading(rise, fall):
     return ub.PadReading(tuple(rise), tuple(fall), tuple(w), tuple(w2), 0.15, 1e-3, 30.0)
 
 
-def test_pad_model_and_moved_quadrature():
+def test_pad_model_about_the_trims_of_its_run():
     rise = (30.0, 74.0, 110.0, 154.0)      # +4 ps on boundaries 1 and 3
     fall = (30.4, 73.6, 110.4, 153.6)
-    m = ub.pad_model(_reading(rise, fall), _delays(), _detector(), 2e-3, "tt", 3, 4.0)
+    t0 = (16, 11, 16, 11)
+    m = ub.pad_model(_reading(rise, fall), _delays(), _detector(), 2e-3, "tt", 3, 4.0, ref_trims=t0)
     assert isinstance(m, corrector.Corrector) and m.seed == 3 and m.cmp_offset_v == 2e-3
     assert m.sense_gain == 0.5 and m.sense_offset_v == 0.4e-3 and m.tau_ns == 20.0
     assert m.delay_ps[1] == NOMINAL_RISE[1]          # the rise table, not the falls
-    # trim90 two codes down moves boundary 1 two steps earlier, its rise and its fall
-    assert m.rise_ps(1, (16, 14, 16, 16)) == pytest.approx(74.0 - 2 * STEP)
-    assert m.fall_ps(1, (16, 14, 16, 16)) == pytest.approx(73.6 - 2 * STEP)
-    minus = ub.moved_quadrature(m, -4.0)
-    assert minus.quadrature_ps == -4.0
-    assert minus.pad_rise_ps == pytest.approx((30.0, 66.0, 110.0, 146.0))
-    assert minus.pad_fall_ps == pytest.approx((30.4, 65.6, 110.4, 145.6))
+    assert m.ref_trims == t0 and m.quadrature_ps == 4.0
+    # at the run's own trims the run's crossings; trim90 two codes down from 11 moves boundary 1 two
+    # steps earlier, its rise and its fall (not two codes from 16)
+    assert m.rise_ps(1, t0) == pytest.approx(74.0) and m.fall_ps(3, t0) == pytest.approx(153.6)
+    assert m.rise_ps(1, (16, 9, 16, 11)) == pytest.approx(74.0 - 2 * STEP)
+    assert m.fall_ps(1, (16, 9, 16, 11)) == pytest.approx(73.6 - 2 * STEP)
+    assert m.rise_ps(3, (16, 11, 16, 14)) == pytest.approx(154.0 + 3 * STEP)
+    with pytest.raises(TypeError):                   # the run's trims are always given
+        ub.pad_model(_reading(rise, fall), _delays(), _detector(), 0.0, "tt", 3, 4.0)
     with pytest.raises(ValueError):                  # nominal blocks of another corner, or of a seed
-        ub.pad_model(_reading(rise, fall), _delays("ss"), _detector(), 0.0, "tt", 3, 4.0)
+        ub.pad_model(_reading(rise, fall), _delays("ss"), _detector(), 0.0, "tt", 3, 4.0, ref_trims=t0)
     with pytest.raises(ValueError):
-        ub.pad_model(_reading(rise, fall), dataclasses.replace(_delays(), seed=2), _detector(), 0.0, "tt", 3, 4.0)
-    check = ub.mirror_check(_reading(rise, fall), _reading(minus.pad_rise_ps, minus.pad_fall_ps))
-    assert check["worst"] == pytest.approx(0.0, abs=1e-12)
-    off = ub.mirror_check(_reading(rise, fall), _reading((30.0, 66.3, 110.0, 146.0), minus.pad_fall_ps))
-    assert off["rise1"] == pytest.approx(0.3) and off["worst"] == pytest.approx(0.3)
+        ub.pad_model(_reading(rise, fall), dataclasses.replace(_delays(), seed=2), _detector(), 0.0, "tt", 3, 4.0,
+                     ref_trims=t0)
+
+
+def test_start_trims_are_the_logic_s_rule_on_the_nominal_model():
+    """The nominal model's boundaries 1 and 3 carry the bench error: 4 ps at 0.8 ps a code is 5 codes,
+    down at +4 ps and up at -4 ps (trim180 stays: boundary 2 is on time); on a table of twice the step
+    half the codes (3 at 1.6 ps a code: 2.5 rounds by the rule's middle); the sign and the size."""
+    starts = ub.start_trims(_delays(), _detector(), "tt")
+    assert starts == {4.0: (16, 11, 16, 11), -4.0: (16, 21, 16, 21)}
+    coarse = clock_path.PhaseDelays("tt", None, tuple(tuple(20.0 + 2 * STEP * c for c in range(32)) for _ in range(4)),
+                                    NOMINAL_RISE)
+    c = ub.start_trims(coarse, _detector(), "tt", (4.0,))
+    assert set(c) == {4.0} and c[4.0][0] == 16 and c[4.0][2] == 16 and c[4.0][1] in (13, 14) and c[4.0][1] == c[4.0][3]
+    with pytest.raises(ValueError):                  # the nominal blocks: no seed, the corner's own
+        ub.start_trims(dataclasses.replace(_delays(), seed=1), _detector(), "tt")
+    with pytest.raises(ValueError):
+        ub.start_trims(_delays("ss"), _detector("ss"), "tt")
+    steep = clock_path.PhaseDelays("tt", None, tuple(tuple(20.0 + 0.05 * c for c in range(32)) for _ in range(4)),
+                                   NOMINAL_RISE)
+    with pytest.raises(ub.UiBenchError):             # 4 ps is 80 codes of 0.05 ps: the rule times out
+        ub.start_trims(steep, _detector(), "tt")
 
 
 @pytest.mark.parametrize("q", [4.0, -4.0])
@@ -276,7 +296,7 @@ def test_stand_in_training_balances_the_edges(tmp_path, monkeypatch, q):
     monkeypatch.setattr(ub, "TRAINER", "stand_in")
     rise = [30.0, 70.0 + q, 109.3, 150.0 + q]
     fall = [r + d for r, d in zip(rise, (0.6, -0.4, 0.6, -0.4))]
-    m = ub.pad_model(_reading(rise, fall), _delays(), _detector(), 3e-3, "tt", 1, q)
+    m = ub.pad_model(_reading(rise, fall), _delays(), _detector(), 3e-3, "tt", 1, q, ref_trims=(16,) * 4)
     trained = ub.train(tmp_path, "tt", m, 0, 15)
     trims = trained.trims
     assert trims[0] == 16 and trained.trainer == "stand_in"
@@ -288,8 +308,8 @@ def test_stand_in_training_balances_the_edges(tmp_path, monkeypatch, q):
 
 # ---------------------------------------------------------------- the seeds' loop on stand-ins
 
-SKEW = {1: (0.0, 0.7, -0.4, 0.3), 2: (0.0, -0.6, 0.5, -0.2)}   # each seed's boundary offsets (ps)
-DIST = {1: 0.3, 2: -0.2}                                         # each seed's rise against fall (ps)
+SKEW = {1: (0.0, 0.7, -0.4, 0.3), 2: (0.0, -0.6, 0.5, -0.2), 3: (0.0, 0.0, 0.0, 0.0)}  # boundary offsets (ps)
+DIST = {1: 0.3, 2: -0.2, 3: 0.1}                                 # each seed's rise against fall (ps)
 
 
 def _true_edges(seed, q, trims):
@@ -305,7 +325,7 @@ def fake_simulate(folder, corner, setup, title="", prepared=False):
     return ub.UiResult(r.widths_1010_ps, r.spread_ps, setup, 30.0, reading=r)
 
 
-def _stand_ins(monkeypatch, seen):
+def _stand_ins(monkeypatch, seen, log=None):
     def table(folder, corner, seed=None):
         seen.append("table")
         return _delays(corner)
@@ -318,48 +338,85 @@ def _stand_ins(monkeypatch, seen):
         seen.append(f"cmp{seed}")
         return -0.5e-3 * seed
 
+    def simulate(folder, corner, setup, title="", prepared=False):
+        if log is not None:    # the decks run in the pool's worker processes: each one a line
+            with open(log, "a") as f:
+                f.write(json.dumps([setup.seed, setup.quadrature_ps, list(setup.trims), setup.term_code,
+                                    setup.boost_code, title]) + "\n")
+        return fake_simulate(folder, corner, setup, title)
+
     monkeypatch.setattr(clock_path, "phase_delays", table)
     monkeypatch.setattr(pd_bench, "detector", detector, raising=False)
     monkeypatch.setattr(pd_bench, "cmp_offset_v", cmp, raising=False)
-    monkeypatch.setattr(ub, "simulate", fake_simulate)
+    monkeypatch.setattr(ub, "simulate", simulate)
     monkeypatch.setattr(ub, "TRAINER", "stand_in")
+
+
+T0 = {4.0: (16, 11, 16, 11), -4.0: (16, 21, 16, 21)}   # the rule on the stand-ins' nominal model
 
 
 @pytest.mark.parametrize("given, workers", [(False, 1), (True, 2)])
 def test_seed_loop_on_stand_ins(tmp_path, monkeypatch, given, workers):
     seen = []
-    _stand_ins(monkeypatch, seen)
+    log = tmp_path / "decks.jsonl"
+    _stand_ins(monkeypatch, seen, log)
     monkeypatch.setattr(ub, "MAX_PARALLEL", workers)
     kw = {"nominal": (_delays(), _detector())} if given else {}
-    figs = ub.ui_spread_figures(tmp_path, "tt", 15, 4, seeds=(1, 2), mirror_seed=1, **kw)
+    figs = ub.ui_spread_figures(tmp_path / "run", "tt", 15, 4, seeds=(1, 2, 3), **kw)
+    tmp_path = tmp_path / "run"
     record = json.loads((tmp_path / ub.RECORD).read_text())
     jobs = set(record["job_cpu_s"])
-    expect = ({"cmp_seed1", "cmp_seed2", "pad_seed1", "pad_seed2", "mirror_seed1"}
-              | {f"{k}_seed{s}_{q}" for k in ("train", "deck") for s in (1, 2) for q in ("p4", "m4")}
+    # seeds 1 and 2 (skewed) train away from T0 and run their judged decks; seed 3 (on the nominal
+    # edges, its offsets and distortion cancelled by the pattern and its inverse) trains back to T0
+    # and its pad runs are its judged decks
+    expect = ({"cmp_seed1", "cmp_seed2", "cmp_seed3"}
+              | {f"{k}_seed{s}_{q}" for k in ("pad", "train") for s in (1, 2, 3) for q in ("p4", "m4")}
+              | {f"deck_seed{s}_{q}" for s in (1, 2) for q in ("p4", "m4")}
               | (set() if given else {"table", "detector"}))
     assert jobs == expect, jobs
     assert record["workers"] == min(workers, ub.parallel_jobs()) and record["trainer"] == ["stand_in"]
+    assert record["start_trims"] == {"p4": list(T0[4.0]), "m4": list(T0[-4.0])}
+    # every pad run at its sign's T0, at the lane's codes (termination 15, boost 4)
+    decks = [json.loads(line) for line in log.read_text().splitlines()]
+    pads = [d for d in decks if "pad run" in d[5]]
+    assert sorted((d[0], d[1]) for d in pads) == sorted((s, q) for s in (1, 2, 3) for q in (4.0, -4.0))
+    assert all(tuple(d[2]) == T0[d[1]] and d[3] == 15 and d[4] == 4 for d in pads)
+    judged = [d for d in decks if "pad run" not in d[5]]
+    assert len(judged) == 4 and all(d[0] in (1, 2) and tuple(d[2]) != T0[d[1]] and d[3:5] == [15, 4] for d in judged)
     # a stand-in's figures are no row's: printed under their own name
-    assert "ui_spread_ps" not in figs and len(figs["ui_spread_stand_in_ps"]) == 4
+    assert "ui_spread_ps" not in figs and len(figs["ui_spread_stand_in_ps"]) == 6
     assert figs["ui_spread_stand_in_worst_ps"] == max(figs["ui_spread_stand_in_ps"])
-    for s in (1, 2):
-        for q in ("p4", "m4"):
-            pos = [figs[f"ui_seed{s}_{q}_corrected_position_error{k}_ps"] for k in range(4)]
-            dist = [figs[f"ui_seed{s}_{q}_uncorrected_distortion{k}_ps"] for k in range(4)]
+    assert figs["ui_pads_reused"] == 2
+    for s in (1, 2, 3):
+        for q, sign in ((4.0, "p4"), (-4.0, "m4")):
+            tag = f"ui_seed{s}_{sign}"
+            pos = [figs[f"{tag}_corrected_position_error{k}_ps"] for k in range(4)]
+            dist = [figs[f"{tag}_uncorrected_distortion{k}_ps"] for k in range(4)]
             # the trims leave the positions within a step or two; the distortion stays the seed's
             assert max(abs(x) for x in pos) <= 2 * STEP + 1e-9
             assert dist == pytest.approx([DIST[s], -DIST[s], DIST[s], -DIST[s]], abs=1e-9)
+            assert [figs[f"{tag}_start_trim{p}"] for p in (0, 90, 180, 270)] == list(T0[q])
+            assert figs[f"{tag}_pad_reused"] == (1 if s == 3 else 0)
+            t1 = tuple(figs[f"{tag}_trim{p}"] for p in (0, 90, 180, 270))
+            assert (t1 == T0[q]) == (s == 3)
+            # the pad run of the sign, at T0: boundary 1 where the seed's edges put it
+            assert figs[f"{tag}_pad_rise1_ps"] == pytest.approx(70.0 + q + SKEW[s][1] + STEP * (T0[q][1] - 16))
+            case = record["results"][str(s)]["cases"][0 if q > 0 else 1]
+            assert case["start_trims"] == list(T0[q]) and case["trims"] == list(t1)
+            assert case["pad_reused"] == (s == 3)
         assert figs[f"ui_seed{s}_cmp_offset_mv"] == pytest.approx(-0.5 * s)
-        assert figs[f"ui_seed{s}_pad_rise1_ps"] == pytest.approx(74.0 + SKEW[s][1])
+    # the reused value is the pad run's own widths
+    assert figs["ui_seed3_p4_width1_ps"] == pytest.approx(_reading(*_true_edges(3, 4.0, T0[4.0])).widths_1010_ps[1])
     # +4 ps: the Q pair late, so its trims fall below 16; -4 ps: above
     assert figs["ui_seed1_p4_trim90"] < 16 < figs["ui_seed1_m4_trim90"]
     assert figs["ui_seed2_p4_trim270"] < 16 < figs["ui_seed2_m4_trim270"]
     assert figs["ui_seed1_p4_trim0"] == 16
-    # the mirror check: the stand-in's -4 ps run is exactly the +4 ps one moved
-    assert figs["ui_mirror_seed1_worst_ps"] == pytest.approx(0.0, abs=1e-9)
+    notes = ub.trims_notes(figs)
+    assert len(notes) == 6 and notes[4].startswith("seed3 +4 ps: ") and "T0 16/11/16/11 -> T1 16/11/16/11" in notes[4]
+    assert notes[4].endswith("the pad run is the judged deck") and notes[0].endswith("judged deck run at T1")
     with pytest.raises(ValueError):
         ub.ui_spread_figures(tmp_path, "tt", 15, 4, seeds=(1, 1))
-    # the plot reads the record: before (the pad run) and after; its footer names the run given
+    # the plot reads the record: before (the pad run at T0) and after; its footer names the run given
     png = tmp_path / "ui_widths.png"
     ub.plot([tmp_path], png, "a test run")
     assert png.stat().st_size > 10_000
@@ -367,6 +424,48 @@ def test_seed_loop_on_stand_ins(tmp_path, monkeypatch, given, workers):
         ub.plot([tmp_path / "nothing"], png, "a test run")
     with pytest.raises(ub.UiBenchError):
         ub.plot([tmp_path], png, " ")
+
+
+def test_trims_notes_refuse_a_missing_figure():
+    figs = {"ui_spread_ps": [1.2, 0.9], "ui_seed4_p4_pad_reused": 1, "ui_seed4_m4_pad_reused": 0}
+    for tag, t0, t1 in (("ui_seed4_p4", (16, 12, 15, 12), (16, 12, 15, 12)), ("ui_seed4_m4", (16, 20, 15, 20),
+                                                                              (16, 19, 15, 21))):
+        for p, a, b in zip((0, 90, 180, 270), t0, t1):
+            figs[f"{tag}_start_trim{p}"], figs[f"{tag}_trim{p}"] = a, b
+    notes = ub.trims_notes(figs)
+    assert notes == ["seed4 +4 ps: 1.200 ps; T0 16/12/15/12 -> T1 16/12/15/12; the pad run is the judged deck",
+                     "seed4 -4 ps: 0.900 ps; T0 16/20/15/20 -> T1 16/19/15/21; judged deck run at T1"]
+    del figs["ui_seed4_m4_trim270"]
+    with pytest.raises(KeyError):
+        ub.trims_notes(figs)
+    with pytest.raises(KeyError):
+        ub.trims_notes({"ui_spread_ps": [1.0], **{k: v for k, v in figs.items() if k != "ui_spread_ps"}})
+
+
+def test_started_pad_runs_must_be_at_the_codes_and_the_nominal_model_s_trims(tmp_path, monkeypatch):
+    _stand_ins(monkeypatch, [])
+    monkeypatch.setattr(ub, "MAX_PARALLEL", 1)
+    nominal = (_delays(), _detector())
+    runs = ub.Runs(tmp_path, "tt", seeds=(3,))
+    runs.pads(15, 4, T0)
+    with pytest.raises(ValueError):
+        runs.pads(15, 4, T0)                          # once
+    with pytest.raises(ValueError):                   # other codes than the pad runs'
+        ub.ui_spread_figures(tmp_path, "tt", 15, 5, seeds=(3,), nominal=nominal, runs=runs)
+    runs = ub.Runs(tmp_path, "tt", seeds=(3,))
+    runs.pads(15, 4, {4.0: (16, 12, 16, 11), -4.0: T0[-4.0]})
+    with pytest.raises(ub.UiBenchError, match="nominal model"):
+        ub.ui_spread_figures(tmp_path, "tt", 15, 4, seeds=(3,), nominal=nominal, runs=runs)
+    runs = ub.Runs(tmp_path, "tt", seeds=(3,))
+    with pytest.raises((KeyError, ValueError)):      # both signs' trims, 5-bit
+        runs.pads(15, 4, {4.0: T0[4.0]})
+    with pytest.raises(ValueError):
+        runs.pads(15, 4, {4.0: T0[4.0], -4.0: (16, 33, 16, 16)})
+    runs.stop()
+    runs = ub.Runs(tmp_path, "tt", seeds=(3,))
+    runs.pads(15, 4, T0)
+    figs = ub.ui_spread_figures(tmp_path, "tt", 15, 4, seeds=(3,), nominal=nominal, runs=runs)
+    assert figs["ui_pads_reused"] == 2 and len(figs["ui_spread_stand_in_ps"]) == 2
 
 
 def test_seed_loop_refuses_nominal_of_another_corner_or_a_seed(tmp_path, monkeypatch):
@@ -383,7 +482,7 @@ def test_seed_loop_fails_when_a_deck_or_a_comparator_fails(tmp_path, monkeypatch
     monkeypatch.setattr(ub, "MAX_PARALLEL", 1)
 
     def failing(folder, corner, setup, title="", prepared=False):
-        if setup.seed == 2 and setup.trims != (16, 16, 16, 16):
+        if setup.seed == 2 and "trims from the logic" in title:
             raise ub.UiBenchError("the pad's UI widths can't be read")
         return fake_simulate(folder, corner, setup)
 
@@ -403,7 +502,7 @@ def test_the_rtl_trainer_refuses_a_logic_bench_without_the_new_model(tmp_path, m
     monkeypatch.setattr(ub, "TRAINER", "rtl")
     monkeypatch.delattr(logic_bench, "expected_trims", raising=False)
     m = ub.pad_model(_reading((30.0, 74.0, 110.0, 154.0), (30.0, 74.0, 110.0, 154.0)), _delays(), _detector(),
-                     0.0, "tt", 1, 4.0)
+                     0.0, "tt", 1, 4.0, ref_trims=(16,) * 4)
     with pytest.raises(ub.UiBenchError, match="expected_trims"):
         ub.train(tmp_path, "tt", m, 0, 15)
 

@@ -24,8 +24,9 @@ mux4's zero0 (q0 = 0). Each boundary k is a crossing twice: on 1010 boundaries 0
 3 fall, on 0101 the other way round, so each boundary's crossing as a rise and as a fall (ps, in one
 frame: the time after the last rise of ck0's bench source, the same on both patterns); the four UI
 widths on each pattern; amp_v, half of vd's peak-to-peak on 1010 and 0101 (the pads' swing on the
-UI pattern at the training's boost code 0; a lower bound of the settled swing, which only scales the
-detector's reading per ps: the middle of a pattern's and its inverse's turns does not depend on it);
+UI pattern at the deck's boost code: not the settled swing the mean's equation holds, the booster's
+peaks in it; it only scales the detector's reading per ps and dc_v's small term below, and the middle
+of a pattern's and its inverse's turns does not depend on it);
 dc_v, the pads' offset, from the two patterns' means: for a linear driver mean(P) = dc_v + amp_v (2 H
 / T - 1) (bandboost.corrector), and H(1010) + H(0101) = T + sum(falls) - sum(rises), so
     dc_v = (mean(1010) + mean(0101)) / 2 - amp_v (sum(falls) - sum(rises)) / T.
@@ -42,24 +43,35 @@ the second within 0.02 ps. A deck whose 0101 window still holds 1010 (a divider 
 state) is refused by the reading (UI 0 must start with a fall there) and run once more with the
 0101 window a whole word period later (`LATE_WORD_S`); a deck that fails again fails.
 
-`pad_model` makes the corrector's model of a seed and sign (bandboost.corrector.Corrector) from the
-pad run at the reference trims (16 each), the corner's nominal delay table (clock_path.phase_delays:
-each phase's rise delay at every code; a seed's delay steps differ from the nominal ones by about
-0.1 ps over seeds, dcc_dly's header, and its offsets are in the pad run's crossings), the nominal
-detector's figures (pd_bench.detector: sense gain, offset, tau) and the seed's comparator offset
-(pd_bench.cmp_offset_v). The -4 ps model is the +4 ps one with boundaries 1 and 3 moved by -8 ps
-(`moved_quadrature`): the bench error enters at the bench sources of ck90 and ck270 and reaches the
-pad through the same clock buffer, delay line, mux4 and driver, so it moves those boundaries' rises
-and falls alike; one pad run a seed instead of two (the check on seed 1 at ss: `mirror_check`).
+`start_trims` gives the starting trims T0 of each sign of the quadrature error: the logic's rule
+(logic_bench.expected_trims, which the RTL follows decision for decision) on the corner's nominal
+model (logic_bench.corrector_model: the nominal delay table and detector and the logic bench's
+nominal pad edges; no mismatch and no transistor run of its own). `pad_model` makes the corrector's
+model of a seed and sign (bandboost.corrector.Corrector) from that seed's pad run of that sign at T0
+and at the lane's codes (the termination code and the model's boost code: the sequencer trains the
+trims after it applies the boost code, so the detector sees the pads in the lane's configuration),
+the corner's nominal delay table (clock_path.phase_delays: each phase's rise delay at every code; a
+seed's delay steps differ from the nominal ones by about 0.1 ps over seeds, dcc_dly's header, and
+its offsets are in the pad run's crossings), the nominal detector's figures (pd_bench.detector:
+sense gain, offset, tau) and the seed's comparator offset (pd_bench.cmp_offset_v). The model is
+linear in the nominal delay table about T0, which the nominal model puts near where the seed's
+training ends: made at reference trims 16/16/16/16 (at ss the trims then moved 4 to 8 codes) the
+model misplaced boundaries by 0.5 to 1 ps in an even/odd pattern, and seed 3 at +4 ps read 3.093 ps
+(boundary 1 left 1.2 ps late; the corrector stage at ss of b36c7b1, transistors). Each sign has its
+own pad run; none is derived from the other.
 
 `ui_spread_figures` is the specification's row. At the corner, ONE nominal delay table and ONE
-nominal detector (or the caller's own); for each seed its comparator's offset and its pad run at
-reference trims; for each sign of the quadrature error (+4 and -4 ps) its model, the logic's
-training on it (the RTL in Icarus: benches/logic/logic_bench.py train) and the same deck at the
-trims it found and the codes (the boost code the model chose): one ui_spread_ps a seed and sign, from
-1010, every one judged. The jobs go to a concurrent.futures process pool of parallel_jobs() workers
-(MAX_PARALLEL, no more than the CPUs), one ngspice or one training each; the record
-(ui_figures.json) keeps each job's wall time and CPU.
+nominal detector (or the caller's own) and from them T0 of each sign; for each seed its comparator's
+offset and, for each sign (+4 and -4 ps), its pad run at T0 and the lane's codes, its model, the
+logic's training on it (the RTL in Icarus: benches/logic/logic_bench.py train) with the same codes,
+trims T1, and the same deck at T1 and the codes: one ui_spread_ps a seed and sign, from 1010, every
+one judged. Where T1 = T0 the judged deck is the pad run itself (the same deck: seed, sign, codes and
+trims; only its title line differs), not run again (`pad_reused`). The pad runs wait for the boost
+code (the model's climb) and T0 (the nominal table and detector): in the corrector stage they start
+when both are there (lane.find_codes). The jobs go to a concurrent.futures process pool of
+parallel_jobs() workers (MAX_PARALLEL, no more than the CPUs), one ngspice or one training each; the
+record (ui_figures.json) keeps each job's wall time and CPU, T0 and T1 of every seed and sign, whether
+its pad run was reused, and when the pad runs started (pads_at_s, after the pool's start).
 """
 from __future__ import annotations
 
@@ -98,7 +110,6 @@ IREF_A = 100e-6
 RREF_OHM = 50.0
 LOAD_OHM = 50.0
 PIN_F = 2e-15
-REF_TRIMS = (16, 16, 16, 16)
 # The deck starts from its operating point, so nothing moves before the first clock edge: ck0's
 # source rises at CLOCK_START_S (0 s), phase k k/4 of a period later plus its error. With static
 # words the pad carries 1010 from about 0.6 ns; at ss the period from 0.92 ns (clocks starting at
@@ -507,11 +518,11 @@ def _vdd(folder: Path) -> float:
 # ---------------------------------------------------------------- the corrector's model
 
 def pad_model(reading: PadReading, delays, det, cmp_offset_v: float, corner: str, seed: int | None,
-              quadrature_ps: float, ref_trims=REF_TRIMS, source: str = "") -> corrector.Corrector:
-    """The corrector's model of one seed and sign: the pad run's crossings (at ref_trims, with the
-    quadrature error it carried), the nominal delay table's rise delays (delays.rise_ps[phase][code]),
-    the nominal detector's sense gain, offset and tau (det: pd_bench.Detector) and the seed's
-    comparator offset (V)."""
+              quadrature_ps: float, *, ref_trims, source: str = "") -> corrector.Corrector:
+    """The corrector's model of one seed and sign: the pad run's crossings (at ref_trims, the trims
+    the pad run was made at, with the quadrature error it carried), the nominal delay table's rise
+    delays (delays.rise_ps[phase][code]), the nominal detector's sense gain, offset and tau (det:
+    pd_bench.Detector) and the seed's comparator offset (V)."""
     if getattr(delays, "seed", None) is not None or getattr(det, "seed", None) is not None:
         raise ValueError("the delay table and the detector are the nominal ones (no mismatch)")
     if getattr(delays, "corner", corner) != corner or getattr(det, "corner", corner) != corner:
@@ -525,14 +536,31 @@ def pad_model(reading: PadReading, delays, det, cmp_offset_v: float, corner: str
         cmp_offset_v=float(cmp_offset_v), tau_ns=float(det.tau_ns), source=source)
 
 
-def moved_quadrature(model: corrector.Corrector, quadrature_ps: float) -> corrector.Corrector:
-    """The model with the bench's quadrature error changed: boundaries 1 and 3 (ck90's and ck270's,
-    which carry it) moved, rises and falls alike, by the difference."""
-    shift = float(quadrature_ps) - model.quadrature_ps
-    moved = lambda v: tuple(x + (shift if k in (1, 3) else 0.0) for k, x in enumerate(v))  # noqa: E731
-    return dataclasses.replace(model, quadrature_ps=float(quadrature_ps), pad_rise_ps=moved(model.pad_rise_ps),
-                               pad_fall_ps=moved(model.pad_fall_ps),
-                               source=f"{model.source}; boundaries 1 and 3 moved by {shift:+g} ps")
+def start_trims(delays, det, corner: str, signs=QUADRATURE_PS) -> dict[float, tuple[int, int, int, int]]:
+    """The starting trims T0 of each of the bench's quadrature errors (signs, ps): {quadrature_ps: (16, t90,
+    t180, t270)}, the logic's rule (logic_bench.expected_trims, the emulation the RTL matches decision
+    for decision) on the corner's nominal model: logic_bench.corrector_model on the nominal delay
+    table (delays.rise_ps) and the nominal detector (det: sense gain, offset, tau, comparator
+    offset), with the logic bench's nominal pad edges (boundary k at 40 k ps + the bench error + the
+    delay at trim 16 + PAD_LATENCY_PS, no distortion, +-PAD_AMP_V about 0). No mismatch, no
+    transistor run of its own: it is where a seed's pad run is made, near where its training ends."""
+    from benches.logic import logic_bench
+
+    if getattr(delays, "seed", None) is not None or getattr(det, "seed", None) is not None:
+        raise ValueError("the starting trims come from the nominal blocks (no mismatch)")
+    if getattr(delays, "corner", corner) != corner or getattr(det, "corner", corner) != corner:
+        raise ValueError(f"the nominal blocks must be of {corner}")
+    out = {}
+    for q in signs:
+        q = float(q)
+        m = logic_bench.corrector_model(delays, det, q, source=f"the nominal delay table and detector at {corner}, "
+                                                               f"the logic bench's nominal pad edges")
+        try:
+            t90, t180, t270 = logic_bench.expected_trims(m)
+        except ValueError as error:
+            raise UiBenchError(f"the logic's rule times out on the nominal model at {q:+g} ps: {error}") from error
+        out[q] = (logic_bench.MID_CODE, int(t90), int(t180), int(t270))
+    return out
 
 
 @dataclass(frozen=True)
@@ -561,19 +589,6 @@ def train(folder: Path, corner: str, model: corrector.Corrector, boost_code: int
         return Trained((16, int(t90), int(t180), int(t270)), {}, "stand_in")
     result = logic_bench.train(Path(folder), corner, None, 0.0, int(boost_code), model, int(term_code))
     return Trained(tuple(int(t) for t in result.trims), dict(result.flags), "rtl")
-
-
-def mirror_check(plus: PadReading, minus: PadReading, quadrature_ps=QUADRATURE_PS) -> dict[str, float]:
-    """The -4 ps pad run's crossings against the +4 ps run's with boundaries 1 and 3 moved by the
-    difference (ps): {rise_k, fall_k: measured less moved}, and the worst."""
-    shift = quadrature_ps[1] - quadrature_ps[0]
-    out = {}
-    for name in ("rise", "fall"):
-        a, b = getattr(plus, f"{name}_ps"), getattr(minus, f"{name}_ps")
-        for k in range(4):
-            out[f"{name}{k}"] = b[k] - (a[k] + (shift if k in (1, 3) else 0.0))
-    out["worst"] = max(abs(v) for v in out.values())
-    return out
 
 
 # ---------------------------------------------------------------- the specification's row
@@ -677,8 +692,9 @@ def _worker_start() -> None:
 class Runs:
     """The corrector's runs of one folder, corner and seeds on one concurrent.futures process pool
     (parallel_jobs() workers, forked when it is made: make it before the caller starts a thread):
-    each seed's comparator offset at once (it needs no code), its pad run once the termination code
-    is known (`pads`), and whatever else the caller or ui_spread_figures submits (`submit`)."""
+    each seed's comparator offset at once (it needs no code), its pad runs once the lane's codes
+    (termination and boost) and the starting trims are known (`pads`), and whatever else the caller
+    or ui_spread_figures submits (`submit`)."""
 
     def __init__(self, folder: Path, corner: str, seeds=(1, 2, 3, 4, 5), workers: int | None = None):
         self.folder = Path(folder).resolve()
@@ -696,6 +712,9 @@ class Runs:
         list(self.pool.map(_noop, range(self.workers)))
         self.jobs: dict = {}        # future: (kind, key)
         self.term_code: int | None = None
+        self.boost_code: int | None = None
+        self.starts: dict | None = None       # {quadrature_ps: T0}
+        self.pads_at_s: float | None = None   # when the pad runs were submitted, s after started_s
         for s in self.seeds:
             self.submit("cmp", s, job_cmp, str(self.folder), corner, s)
 
@@ -704,17 +723,25 @@ class Runs:
         self.jobs[future] = (kind, key)
         return future
 
-    def pads(self, term_code: int) -> None:
-        """Each seed's pad run at the reference trims, boost code 0 (the training's state) and
-        +4 ps, at the termination code."""
+    def pads(self, term_code: int, boost_code: int, starts: dict) -> None:
+        """Each seed's pad run of each sign of the quadrature error at the lane's codes (the
+        termination code and the model's boost code: the state the trims are trained in, the
+        sequencer applying the boost code before the trims) and that sign's starting trims T0
+        (starts: {quadrature_ps: T0}, start_trims)."""
         if self.term_code is not None:
             raise ValueError("the pad runs were started already")
-        self.term_code = int(term_code)
-        q = QUADRATURE_PS[0]
+        starts = {float(q): tuple(int(t) for t in starts[q]) for q in QUADRATURE_PS}
+        for q, t0 in starts.items():
+            UiSetup(int(term_code), int(boost_code), t0, q)   # checks the codes and trims
+        self.term_code, self.boost_code, self.starts = int(term_code), int(boost_code), starts
+        self.pads_at_s = time.monotonic() - self.started_s
         for s in self.seeds:
-            self.submit("pad", s, job_deck, str(self.folder / f"seed{s}" / f"pad_{_tag(q)}"), self.corner,
-                        UiSetup(self.term_code, 0, REF_TRIMS, q, s),
-                        f"bandboost-tx pad run, seed {s}, {q:+g} ps, reference trims")
+            for q in QUADRATURE_PS:
+                t0 = starts[q]
+                self.submit("pad", (s, q), job_deck, str(self.folder / f"seed{s}" / f"pad_{_tag(q)}"), self.corner,
+                            UiSetup(self.term_code, self.boost_code, t0, q, s),
+                            f"bandboost-tx pad run, seed {s}, {q:+g} ps, starting trims "
+                            f"{'/'.join(map(str, t0))}")
 
     def stop(self) -> None:
         """Cancel the jobs not started; end the workers still running one (SIGTERM: each ends its
@@ -730,17 +757,16 @@ class Runs:
 
 
 def ui_spread_figures(folder: Path, corner: str, term_code: int, boost_code: int,
-                      seeds=(1, 2, 3, 4, 5), nominal=None, runs: Runs | None = None,
-                      mirror_seed: int | None = None) -> dict:
+                      seeds=(1, 2, 3, 4, 5), nominal=None, runs: Runs | None = None) -> dict:
     """The specification's UI-spread row at the corner (transistors): `ui_spread_ps`, a list of one
     value a seed and sign (seed order, +4 ps then -4 ps) from 1010, every one judged; and, under other
-    names, each one's trims, widths on 1010, position errors and distortions, the pad run's, and the
-    model's spread on the trims.
+    names, each one's starting trims T0 and trained trims T1, whether its pad run was the judged deck,
+    its widths on 1010, position errors and distortions, the pad run's, and the model's spread on T1.
 
     nominal: the corner's (PhaseDelays, Detector) of no mismatch, if the caller has them; else they
     are run here, once. runs: the Runs the caller made for this folder, corner and seeds (its
-    comparator offsets and pad runs already going; else made here). mirror_seed: also run that
-    seed's pad run at -4 ps, to check moved_quadrature (information: ui_mirror_*)."""
+    comparator offsets already going, its pad runs perhaps started at these codes and the nominal
+    model's starting trims; else made here)."""
     folder = Path(folder).resolve()
     seeds = [int(s) for s in seeds]
     if not seeds or len(set(seeds)) != len(seeds):
@@ -756,7 +782,7 @@ def ui_spread_figures(folder: Path, corner: str, term_code: int, boost_code: int
         raise ValueError(f"the runs are of {runs.corner}, seeds {list(runs.seeds)} in {runs.folder}, not {corner}, "
                          f"seeds {seeds} in {folder}")
     try:
-        return _ui_spread_figures(folder, corner, int(term_code), int(boost_code), seeds, nominal, runs, mirror_seed)
+        return _ui_spread_figures(folder, corner, int(term_code), int(boost_code), seeds, nominal, runs)
     finally:
         runs.stop()
 
@@ -764,51 +790,54 @@ def ui_spread_figures(folder: Path, corner: str, term_code: int, boost_code: int
 def _job_name(kind: str, key) -> str:
     if kind in ("table", "detector"):
         return kind
-    if kind in ("cmp", "pad", "mirror"):
+    if kind == "cmp":
         return f"{kind}_seed{key}"
     return f"{kind}_seed{key[0]}_{_tag(key[1])}"
 
 
-def _ui_spread_figures(folder, corner, term_code, boost_code, seeds, nominal, runs: Runs, mirror_seed) -> dict:
+def _ui_spread_figures(folder, corner, term_code, boost_code, seeds, nominal, runs: Runs) -> dict:
     where = str(folder)
-    if runs.term_code is None:
-        runs.pads(term_code)
-    elif runs.term_code != term_code:
-        raise ValueError(f"the pad runs are at termination code {runs.term_code}, not {term_code}")
+    if runs.term_code is not None and (runs.term_code, runs.boost_code) != (term_code, boost_code):
+        raise ValueError(f"the pad runs are at termination code {runs.term_code} and boost code {runs.boost_code}, "
+                         f"not {term_code} and {boost_code}")
     table0 = det0 = None
     if nominal is not None:
         table0, det0 = nominal
     else:
         runs.submit("table", None, job_table, where, corner)
         runs.submit("detector", None, job_detector, where, corner)
-    q0 = QUADRATURE_PS[0]
-    if mirror_seed is not None:
-        q1 = QUADRATURE_PS[1]
-        runs.submit("mirror", int(mirror_seed), job_deck, str(folder / f"seed{mirror_seed}" / f"pad_{_tag(q1)}"),
-                    corner, UiSetup(term_code, 0, REF_TRIMS, q1, int(mirror_seed)),
-                    f"bandboost-tx pad run, seed {mirror_seed}, {q1:+g} ps, reference trims (the mirror check)")
     walls: dict = {}
     cpus: dict = {}
     cmps: dict = {}
-    pads: dict = {}
-    mirror = None
-    cases: dict = {s: {} for s in seeds}
-    modelled: set = set()
+    cases: dict = {s: {q: {} for q in QUADRATURE_PS} for s in seeds}
+    starts = None
 
-    def models():
+    def advance():
+        nonlocal starts
+        if starts is None and table0 is not None and det0 is not None:
+            # the starting trims of each sign (the logic's rule on the nominal model), then the pad
+            # runs at them and the lane's codes, unless the caller started them (at the same trims)
+            starts = start_trims(table0, det0, corner)
+            if runs.term_code is None:
+                runs.pads(term_code, boost_code, starts)
+            elif runs.starts != starts:
+                raise UiBenchError(f"the pad runs started at trims {runs.starts}; the nominal model gives {starts}")
         for s in seeds:
-            if s in modelled or s not in cmps or s not in pads or table0 is None or det0 is None:
+            if s not in cmps or starts is None:
                 continue
-            modelled.add(s)
-            plus = pad_model(pads[s].reading, table0, det0, cmps[s], corner, s, q0,
-                             source=f"transistors at {corner}, seed {s}: its pad run at reference trims "
-                                    f"({q0:+g} ps), its comparator, the nominal delay table and detector")
             for q in QUADRATURE_PS:
-                m = plus if q == q0 else moved_quadrature(plus, q)
-                cases[s][q] = {"model": m}
-                runs.submit("train", (s, q), job_train, str(folder / f"seed{s}" / f"train_{_tag(q)}"), corner, m,
-                            boost_code, term_code)
+                c = cases[s][q]
+                if "pad" not in c or "model" in c:
+                    continue
+                t0 = starts[q]
+                c["model"] = pad_model(c["pad"].reading, table0, det0, cmps[s], corner, s, q, ref_trims=t0,
+                                       source=f"transistors at {corner}, seed {s}: its pad run at {q:+g} ps, trims "
+                                              f"{'/'.join(map(str, t0))}, termination code {term_code}, boost code "
+                                              f"{boost_code}; its comparator, the nominal delay table and detector")
+                runs.submit("train", (s, q), job_train, str(folder / f"seed{s}" / f"train_{_tag(q)}"), corner,
+                            c["model"], boost_code, term_code)
 
+    advance()
     processed: set = set()
     while True:
         todo = [f for f in runs.jobs if f not in processed]
@@ -831,68 +860,79 @@ def _ui_spread_figures(folder, corner, term_code, boost_code, seeds, nominal, ru
             elif kind == "cmp":
                 cmps[key] = float(result)
             elif kind == "pad":
-                pads[key] = result
-            elif kind == "mirror":
-                mirror = result
+                cases[key[0]][key[1]]["pad"] = result
             elif kind == "train":
                 s, q = key
                 timed_out = [k for k, v in result.flags.items() if k.startswith("trim") and v]
                 if timed_out:
                     raise UiBenchError(f"seed {s}, {q:+g} ps: a trim timed out in the training ({result.flags})")
-                cases[s][q]["trained"] = result
-                runs.submit("deck", key, job_deck, str(folder / f"seed{s}" / f"ui_{_tag(q)}"), corner,
-                            UiSetup(term_code, boost_code, result.trims, q, s),
-                            f"bandboost-tx UI-spread bench, seed {s}, {q:+g} ps, trims from the logic")
+                c = cases[s][q]
+                c["trained"] = result
+                if tuple(result.trims) == tuple(starts[q]):
+                    # T1 = T0: the pad run IS the judged deck (the same deck: the seed, the sign, the
+                    # termination and boost codes and the trims; only its title line differs)
+                    c["ui"], c["reused"] = c["pad"], True
+                else:
+                    c["reused"] = False
+                    runs.submit("deck", key, job_deck, str(folder / f"seed{s}" / f"ui_{_tag(q)}"), corner,
+                                UiSetup(term_code, boost_code, result.trims, q, s),
+                                f"bandboost-tx UI-spread bench, seed {s}, {q:+g} ps, trims from the logic")
             elif kind == "deck":
                 cases[key[0]][key[1]]["ui"] = result
-        models()
-    missing = [s for s in seeds if any("ui" not in cases[s].get(q, {}) for q in QUADRATURE_PS)]
+        advance()
+    missing = [s for s in seeds if any("ui" not in cases[s][q] for q in QUADRATURE_PS)]
     if missing:
         raise UiBenchError(f"seeds {missing}: no judged deck")
-    return _figures(folder, corner, term_code, boost_code, seeds, table0, det0, cmps, pads, cases, mirror,
-                    mirror_seed, walls, cpus, runs)
+    return _figures(folder, corner, term_code, boost_code, seeds, table0, det0, cmps, starts, cases,
+                    walls, cpus, runs)
 
 
-def _figures(folder, corner, term_code, boost_code, seeds, table0, det0, cmps, pads, cases, mirror, mirror_seed,
+def _figures(folder, corner, term_code, boost_code, seeds, table0, det0, cmps, starts, cases,
              walls, cpus, runs) -> dict:
-    figs: dict = {"ui_spread_ps": []}
     results: dict = {}
     trainers = set()
     for s in seeds:
-        pad = pads[s].reading
-        r = {"seed": s, "cmp_offset_v": cmps[s], "pad": _fields(pad), "pad_latency_ps": pad.latency_ps,
-             "pad_late": pads[s].late, "cases": []}
+        r = {"seed": s, "cmp_offset_v": cmps[s], "cases": []}
         for q in QUADRATURE_PS:
             c = cases[s][q]
-            model, res, trained = c["model"], c["ui"], c["trained"]
+            model, res, trained, pad = c["model"], c["ui"], c["trained"], c["pad"]
             trainers.add(trained.trainer)
             rd = res.reading
-            r["cases"].append({"quadrature_ps": q, "trims": list(trained.trims), "trainer": trained.trainer,
-                               "flags": trained.flags, "widths_ps": list(rd.widths_1010_ps),
+            r["cases"].append({"quadrature_ps": q, "start_trims": list(starts[q]), "trims": list(trained.trims),
+                               "pad_reused": bool(c["reused"]), "trainer": trained.trainer,
+                               "flags": trained.flags, "pad": _fields(pad.reading), "pad_latency_ps": pad.latency_ps,
+                               "pad_late": pad.late, "pad_solver": pad.solver, "widths_ps": list(rd.widths_1010_ps),
                                "widths_0101_ps": list(rd.widths_0101_ps), "spread_ps": res.spread_ps,
                                "position_error_ps": list(rd.position_error_ps), "distortion_ps": list(rd.distortion_ps),
                                "latency_ps": res.latency_ps, "solver": res.solver, "late": res.late,
                                "model_pad_widths_ps": model.pad_widths_ps(trained.trims),
-                               "model_ref_widths_ps": model.pad_widths_ps(REF_TRIMS), "model": _fields(model)})
+                               "model_start_widths_ps": model.pad_widths_ps(starts[q]), "model": _fields(model)})
         results[s] = r
     stand_in = trainers != {"rtl"}
     row = "ui_spread_ps" if not stand_in else "ui_spread_stand_in_ps"
-    figs = {row: []}
+    figs: dict = {row: []}
+    for q in QUADRATURE_PS:
+        for phase, trim in zip((0, 90, 180, 270), starts[q]):
+            figs[f"ui_start_{_tag(q)}_trim{phase}"] = trim
     for s in seeds:
         r = results[s]
         figs[f"ui_seed{s}_cmp_offset_mv"] = r["cmp_offset_v"] * 1e3
-        pad = pads[s].reading
-        for k in range(4):
-            figs[f"ui_seed{s}_pad_rise{k}_ps"] = pad.rise_ps[k]
-            figs[f"ui_seed{s}_pad_fall{k}_ps"] = pad.fall_ps[k]
-        figs[f"ui_seed{s}_pad_amp_mv"] = pad.amp_v * 1e3
-        figs[f"ui_seed{s}_pad_dc_mv"] = pad.dc_v * 1e3
-        figs[f"ui_seed{s}_pad_spread_ps"] = pad.spread_ps
         for case in r["cases"]:
             tag = f"ui_seed{s}_{_tag(case['quadrature_ps'])}"
+            pad = cases[s][case["quadrature_ps"]]["pad"].reading
             figs[row].append(case["spread_ps"])
+            for phase, trim in zip((0, 90, 180, 270), case["start_trims"]):
+                figs[f"{tag}_start_trim{phase}"] = trim
             for phase, trim in zip((0, 90, 180, 270), case["trims"]):
                 figs[f"{tag}_trim{phase}"] = trim
+            # 1: the trims the logic found are the starting ones, and the pad run is the judged deck
+            figs[f"{tag}_pad_reused"] = int(case["pad_reused"])
+            for k in range(4):
+                figs[f"{tag}_pad_rise{k}_ps"] = pad.rise_ps[k]
+                figs[f"{tag}_pad_fall{k}_ps"] = pad.fall_ps[k]
+            figs[f"{tag}_pad_amp_mv"] = pad.amp_v * 1e3
+            figs[f"{tag}_pad_dc_mv"] = pad.dc_v * 1e3
+            figs[f"{tag}_pad_spread_ps"] = pad.spread_ps
             for k in range(4):
                 figs[f"{tag}_width{k}_ps"] = case["widths_ps"][k]
             # what the trims correct (each UI's mean over 1010 and 0101, less 40 ps) and what they
@@ -906,19 +946,38 @@ def _figures(folder, corner, term_code, boost_code, seeds, table0, det0, cmps, p
             figs[f"{tag}_distortion_spread_ps"] = max(di) - min(di)
             figs[f"{tag}_model_spread_ps"] = max(case["model_pad_widths_ps"]) - min(case["model_pad_widths_ps"])
     figs["ui_spread_worst_ps" if not stand_in else "ui_spread_stand_in_worst_ps"] = max(figs[row])
-    if mirror is not None:
-        check = mirror_check(pads[int(mirror_seed)].reading, mirror.reading)
-        for name, v in check.items():
-            figs[f"ui_mirror_seed{mirror_seed}_{name}_ps"] = v
+    figs["ui_pads_reused"] = sum(int(c["pad_reused"]) for r in results.values() for c in r["cases"])
     wall = time.monotonic() - runs.started_s
-    record = {"wall_s": wall, "job_wall_s": walls, "job_cpu_s": cpus, "workers": runs.workers,
+    record = {"wall_s": wall, "pads_at_s": runs.pads_at_s, "job_wall_s": walls, "job_cpu_s": cpus,
+              "workers": runs.workers,
               "generated_by": "benches/blocks/ui_bench.py ui_spread_figures (not committed)",
               "corner": corner, "term_code": int(term_code), "boost_code": int(boost_code), "commit": _commit(),
               "seeds": seeds, "trainer": sorted(trainers), "date_utc": time.strftime("%Y-%m-%d %H:%M", time.gmtime()),
+              "start_trims": {_tag(q): list(starts[q]) for q in QUADRATURE_PS},
               "nominal": {"rise_ps": [list(map(float, row)) for row in table0.rise_ps], "detector": _fields(det0)},
               "results": {str(k): v for k, v in results.items()}, "figures": figs}
     (Path(folder) / RECORD).write_text(json.dumps(record, indent=1, default=float) + "\n")
     return figs
+
+
+def trims_notes(figs: dict) -> list[str]:
+    """One line a seed and sign from ui_spread_figures' figures: its value, T0 -> T1 (trim0/90/180/270)
+    and whether its pad run was the judged deck. A figure missing raises KeyError."""
+    lines = []
+    row = figs["ui_spread_ps"] if "ui_spread_ps" in figs else figs["ui_spread_stand_in_ps"]
+    tags = [name[: -len("_pad_reused")] for name in figs
+            if name.startswith("ui_seed") and name.endswith("_pad_reused")]   # in the row's order
+    if len(row) != len(tags):
+        raise KeyError(f"{len(row)} values and {len(tags)} seeds and signs")
+    for value, tag in zip(row, tags):
+        t0 = "/".join(str(int(figs[f"{tag}_start_trim{p}"])) for p in (0, 90, 180, 270))
+        t1 = "/".join(str(int(figs[f"{tag}_trim{p}"])) for p in (0, 90, 180, 270))
+        seed, sign = tag.split("_")[1:3]
+        q = (1 if sign[0] == "p" else -1) * float(sign[1:])
+        reused = int(figs[f"{tag}_pad_reused"])
+        lines.append(f"{seed} {q:+g} ps: {float(value):.3f} ps; T0 {t0} -> T1 {t1}; "
+                     f"{'the pad run is the judged deck' if reused else 'judged deck run at T1'}")
+    return lines
 
 
 # ---------------------------------------------------------------- the plot (docs/ui_widths.png)
@@ -928,8 +987,9 @@ CORNER_ORDER = {"tt": 0, "ss": 1, "ff": 2}
 
 
 def plot(folders: list[Path], out: Path, run: str) -> None:
-    """docs/ui_widths.png: a seed's four UI widths at the pad on 1010 before correction (its pad run
-    at reference trims) and after it (the judged deck at the trims the logic found), the first seed
+    """docs/ui_widths.png: a seed's four UI widths at the pad on 1010 before its training (its pad run
+    at the starting trims T0, the logic's rule on the nominal model) and after it (the judged deck at
+    the trims T1 the logic found on the seed's model; the pad run itself where T1 = T0), the first seed
     at +4 ps, at each corner whose ui_spread_figures folder is given, and the ten values of each
     corner beside (transistors). The footer names `run`, the run as the command line gave it."""
     import textwrap
@@ -957,14 +1017,16 @@ def plot(folders: list[Path], out: Path, run: str) -> None:
     for i, r in enumerate(records):
         seed = str(r["seeds"][0])
         res = r["results"][seed]
-        before = res["pad"]["widths_1010_ps"]
         after = res["cases"][0]
+        before = after["pad"]["widths_1010_ps"]
         x = np.arange(4)
         who = f"{r['corner']} seed {seed}"
         ax.bar(x + (2 * i) * width - 0.4 + width / 2, before, width, color=f"C{i}", alpha=0.35,
-               label=f"{who}, reference trims (spread {max(before) - min(before):.2f} ps)")
+               label=f"{who}, starting trims {'/'.join(str(t) for t in after['start_trims'])} "
+                     f"(spread {max(before) - min(before):.2f} ps)")
         ax.bar(x + (2 * i + 1) * width - 0.4 + width / 2, after["widths_ps"], width, color=f"C{i}",
-               label=f"{who}, trims {'/'.join(str(t) for t in after['trims'])} (spread {after['spread_ps']:.2f} ps)")
+               label=f"{who}, trims {'/'.join(str(t) for t in after['trims'])} found"
+                     f"{' (the pad run itself)' if after['pad_reused'] else ''} (spread {after['spread_ps']:.2f} ps)")
         ax.plot(x + (2 * i + 1) * width - 0.4 + width / 2, after["model_pad_widths_ps"], "k_", ms=12,
                 label="the corrector's model on the same trims" if i == 0 else None)
         lo, hi = min(lo, *before, *after["widths_ps"]), max(hi, *before, *after["widths_ps"])
@@ -987,16 +1049,17 @@ def plot(folders: list[Path], out: Path, run: str) -> None:
     bx.set_ylabel("spread after correction (ps)")
     bx.legend(fontsize=7, loc="upper left")
     corners_ = ", ".join(r["corner"] for r in records)
-    title = (f"UI widths at the pad, transistors (schematic, ngspice) at {corners_}: bandboost_tx at reference "
-             f"trims and on the trims the logic found on each mismatch seed's corrector model (five seeds, "
-             f"+4 and -4 ps of quadrature error)")
+    title = (f"UI widths at the pad, transistors (schematic, ngspice) at {corners_}: bandboost_tx at the starting "
+             f"trims (the logic's rule on the nominal model) and on the trims the logic found on each mismatch "
+             f"seed's corrector model (five seeds, +4 and -4 ps of quadrature error)")
     fig.suptitle("\n".join(textwrap.wrap(title, wrap_title)), fontsize=9)
     runs = "; ".join(f"{r['corner']}: term {r['term_code']} boost {r['boost_code']}, {r.get('date_utc', '')} UTC, "
                      f"commit {r.get('commit', '?')}, trainer {'/'.join(r.get('trainer', ['?']))}, "
                      f"{r.get('wall_s', 0) / 60:.0f} min" for r in records)
     notes = [f"run: {run} (benches/blocks/ui_bench.py ui_spread_figures; {runs})",
-             "a seed's model: its pad run at reference trims (each boundary as a rise and a fall), the nominal "
-             "delay table, the nominal detector and the seed's comparator offset; -4 ps from the +4 ps run"]
+             "a seed's model of each sign: its pad run at that sign's starting trims and the lane's termination "
+             "and boost codes (each boundary as a rise and a fall), the nominal delay table, the nominal detector "
+             "and the seed's comparator offset"]
     lines = [line for note in notes for line in textwrap.wrap(note, wrap_note)]
     foot = 0.012 + 0.016 * len(lines)
     fig.text(0.01, 0.008, "\n".join(lines), fontsize=6, va="bottom", ha="left")
@@ -1016,7 +1079,6 @@ def main(argv: list[str] | None = None) -> int:
     run.add_argument("--term", type=int, required=True)
     run.add_argument("--boost", type=int, required=True)
     run.add_argument("--seeds", type=int, nargs="+", default=[1, 2, 3, 4, 5])
-    run.add_argument("--mirror-seed", type=int, default=None, help="also run this seed's pad run at -4 ps")
     run.add_argument("--trainer", choices=["rtl", "stand_in"], default=TRAINER)
     run.add_argument("--jobs", type=int, default=None, help=f"jobs at once (default MAX_PARALLEL, {MAX_PARALLEL}; "
                                                             f"never more than the CPUs)")
@@ -1038,8 +1100,7 @@ def main(argv: list[str] | None = None) -> int:
     TRAINER = args.trainer
     start = time.monotonic()
     runs = Runs(args.out, args.corner, args.seeds)
-    figs = ui_spread_figures(args.out, args.corner, args.term, args.boost, args.seeds, runs=runs,
-                             mirror_seed=args.mirror_seed)
+    figs = ui_spread_figures(args.out, args.corner, args.term, args.boost, args.seeds, runs=runs)
     print(f"# ui_spread_figures at {args.corner}, seeds {args.seeds}: {time.monotonic() - start:.0f} s of wall time",
           flush=True)
     for name, value in figs.items():
