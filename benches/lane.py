@@ -59,8 +59,13 @@ corrector and lane find the codes the same lean way (find_codes):
      the pads in the lane's configuration): in the corrector stage each seed's two (one a sign, on
      ui_bench.Runs's pool), in the lane stage one nominal pad run (benches/blocks/ui_bench.py: one
      short deck of bandboost_tx, no mismatch, at T0 of +4 ps, 1010 then 0101, read at the pads). They
-     wait for the climb (the corrector stage's once started with the first training, beside the
-     climb); the note says when they start. The logic trains with the boost code written: code_term,
+     wait for the climb, which they ran beside when they were made at boost code 0: at ss the climb
+     ends about 118 s after the code finding's start, while the pool runs the nominal table, the
+     detector and the comparators, and the corrector stage took 429 s of wall time against 439 s
+     before (the stage at ss of 2026-12-21, transistors, 3 cores); the lane stage's one pad run now
+     follows the climb instead of running beside it, about one pad run's wall time more (31 to 45 s
+     at ss, estimated from the corrector stage's pad runs; the lane stage was not rerun). A note says
+     when they start. The logic trains with the boost code written: code_term,
      code_boost, and in the lane stage code_trim0..270 on the corrector's model of that pad run
      (ui_bench.pad_model about T0; corrector_start_trim0..270 beside them; the corrector stage's
      trims are each seed's: its last training runs on the logic bench's filler, for the codes alone);
@@ -370,7 +375,8 @@ def find_codes(folder: Path, corner: str, full_corrector: bool = True, runs=None
         if not full_corrector:
             t0 = starts[QUADRATURE_PS]
             pad = ui_bench.simulate(folder / "corrector" / "pad", corner,
-                                    ui_bench.UiSetup(first.term_code, choice.code, t0, QUADRATURE_PS, None),
+                                    ui_bench.UiSetup(first.term_code, choice.code, t0, QUADRATURE_PS, None,
+                                                     t_measure2_s=ui_bench.t_measure2_s(corner)),
                                     "bandboost-tx pad run, no mismatch, starting trims (the lane's corrector model)")
             note(f"starting trims T0 (the logic's rule on the short delay run and the detector with the logic "
                  f"bench's nominal pad edges): {t0_text}; the nominal pad run at them, termination code "

@@ -110,3 +110,99 @@ def test_blocks_stage_prints_the_model_s_notes_and_the_closed_eye_line(monkeypat
     assert any("3.05 ps peak-to-peak deterministic jitter" in n and "0.4 ps rms random jitter" in n for n in notes)
     closed = [n for n in notes if n.startswith("# closed eyes:")]
     assert len(closed) == 1 and "code 5 is chosen" in closed[0]
+
+
+class _Done:
+    def __init__(self, value):
+        self.value = value
+
+    def result(self):
+        return self.value
+
+
+def _codes_mocks(monkeypatch, order):
+    """find_codes on stand-ins (no ngspice, no Icarus): the nominal table and detector of the stand-in
+    bench of tests/test_ui_bench.py, the first training's termination code 21, the climb's boost
+    code 5; `order` collects what happens, in order."""
+    from benches.logic import logic_bench
+    from test_ui_bench import _delays, _detector
+
+    monkeypatch.setattr(lane, "_calibration_nominal", lambda folder, corner: (None, 0.0))
+
+    def train(folder, corner, replica, vos, boost, corrector, *a):
+        order.append(("train", boost, corrector.source[:6]))
+        return logic_bench.TrainResult(21, boost, (16, 13, 16, 12), {"term_timeout": 0, "boost_timeout": 0,
+                                                                     "trim90_timeout": 0}, 100)
+    monkeypatch.setattr(logic_bench, "train", train)
+
+    def climb(folder, corner, term, short=True):
+        order.append(("climb", term))
+        return SimpleNamespace(code=5, widths_ui={5: 0.6}, open_codes={5: True},
+                               assumptions=SimpleNamespace(dj_s=3.05e-12))
+    monkeypatch.setattr(model_bench, "climb_choice", climb)
+    monkeypatch.setattr(model_bench, "choice_notes", lambda choice: [])
+    return _delays("ss"), _detector("ss")
+
+
+def test_corrector_stage_starts_the_pad_runs_at_the_climb_s_code_and_the_nominal_trims(monkeypatch, tmp_path, capsys):
+    order = []
+    table, det = _codes_mocks(monkeypatch, order)
+
+    class FakeRuns:
+        folder = tmp_path
+
+        def submit(self, kind, key, fn, *args):
+            order.append(("submit", kind))
+            return _Done(((table if kind == "table" else det), 1.0, 1.0))
+
+        def pads(self, term, boost, starts):
+            order.append(("pads", term, boost, dict(starts)))
+
+    codes = lane.find_codes(tmp_path, "ss", runs=FakeRuns())
+    t0 = ui_bench.start_trims(table, det, "ss")
+    assert t0 == {4.0: (16, 11, 16, 11), -4.0: (16, 21, 16, 21)}
+    # the pad runs start after the climb, at its code and the first training's termination code
+    kinds = [o[0] for o in order]
+    assert kinds.index("pads") > kinds.index("climb")
+    assert ("pads", 21, 5, t0) in order
+    assert codes.term_code == 21 and codes.boost_code == 5 and codes.trims is None
+    out = capsys.readouterr().out
+    assert "starting trims T0" in out and "+4 ps: 16/11/16/11; -4 ps: 16/21/16/21" in out
+
+
+def _short_delays(folder, corner):
+    from test_ui_bench import _delays
+    return _delays(corner)
+
+
+def _job_detector(folder, corner):
+    from test_ui_bench import _detector
+    return _detector(corner), 1.0, 1.0
+
+
+def test_lane_stage_makes_its_model_at_the_starting_trims_and_the_lane_s_codes(monkeypatch, tmp_path, capsys):
+    from benches.logic import logic_bench
+    from test_ui_bench import _reading
+
+    order = []
+    table, det = _codes_mocks(monkeypatch, order)
+    monkeypatch.setattr(logic_bench, "short_delays", _short_delays)     # run in the stage's own pool:
+    monkeypatch.setattr(ui_bench, "job_detector", _job_detector)        # module-level, picklable
+    decks = []
+
+    def simulate(folder, corner, setup, title=""):
+        decks.append(setup)
+        r = _reading((30.0, 70.0, 110.0, 150.0), (30.0, 70.0, 110.0, 150.0))
+        return ui_bench.UiResult(r.widths_1010_ps, r.spread_ps, setup, 30.0, reading=r)
+    monkeypatch.setattr(ui_bench, "simulate", simulate)
+    models = []
+    real = ui_bench.pad_model
+    monkeypatch.setattr(ui_bench, "pad_model", lambda *a, **k: models.append(k["ref_trims"]) or real(*a, **k))
+    codes = lane.find_codes(tmp_path, "ss", full_corrector=False)
+    assert [(d.term_code, d.boost_code, d.trims, d.quadrature_ps, d.seed) for d in decks] == [
+        (21, 5, (16, 11, 16, 11), 4.0, None)]
+    assert models == [(16, 11, 16, 11)]
+    assert codes.trims == (16, 13, 16, 12) and codes.boost_code == 5
+    figs = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines()
+                if " = " in line and not line.startswith("#"))
+    assert [figs[f"corrector_start_trim{p}"] for p in (0, 90, 180, 270)] == ["16", "11", "16", "11"]

@@ -187,6 +187,38 @@ def test_pad_reading_refusals():
         ub.pad_reading(t, bad, one0, zero0, SETUP, 0.7)
 
 
+def test_a_0101_window_on_the_change_is_the_other_pattern(monkeypatch):
+    """The words change so late that the first zero0 rise after t_measure2_s selects the first 0101
+    period, whose UI 0 has no crossing (1010's UI 3 and 0101's UI 0 both 0): the first crossing is
+    boundary 1's rise, so the window is refused as the other pattern (PatternError: the deck runs
+    again a word period later), and that before its widths are read, which the change's first period
+    can garble (at ff its boundary 1 came 3.6 ps early: a period of 163.6 ps)."""
+    setup = ub.UiSetup(25, 0, (16,) * 4, 4.0, t_measure2_s=1.72e-9)
+    t, vd, one0, zero0 = synthetic(t_change=1.8e-9, tstop=2.6e-9)
+    with pytest.raises(ub.PatternError, match="0101"):
+        ub.pad_reading(t, vd, one0, zero0, setup, 0.7)
+    real = ub.measure.ui_widths
+
+    def garbled(t_, vd_, period_s, t_from, periods):
+        if t_from > 1.5e-9:
+            raise ValueError("period 0's four UIs add up to 163.6 ps, not 160 ps")
+        return real(t_, vd_, period_s, t_from, periods)
+
+    monkeypatch.setattr(ub.measure, "ui_widths", garbled)
+    with pytest.raises(ub.PatternError):
+        ub.pad_reading(t, vd, one0, zero0, setup, 0.7)
+    # a window that does start with 0101's fall but cannot be read stays a failure, not a retry
+    t, vd, one0, zero0 = synthetic(tstop=2.6e-9)
+    with pytest.raises(ub.UiBenchError) as error:
+        ub.pad_reading(t, vd, one0, zero0, setup, 0.7)
+    assert not isinstance(error.value, ub.PatternError)
+
+
+def test_the_0101_window_starts_by_corner():
+    assert ub.t_measure2_s("ss") == pytest.approx(1.56e-9)
+    assert ub.t_measure2_s("ff") == ub.t_measure2_s("tt") == pytest.approx(1.72e-9) == ub.UiSetup(1, 1, (16,) * 4).t_measure2_s
+
+
 def test_a_deck_read_late_runs_once_more(tmp_path, monkeypatch):
     calls = []
 

@@ -19,14 +19,16 @@ the pads into 50 ohm a side to a bench supply at vdd (the driver benches' load).
 
 The reading (`pad_reading`), from vd = v(pad_p) - v(pad_n): on 1010 over PERIODS whole periods after
 T_MEASURE_S, UI 0 the first UI that starts after the rise of mux4's UI-0 selection pulse (one0, high
-from the rise of ck0 to the rise of ck90 while q0 = 1), and on 0101 the same after T_MEASURE2_S with
+from the rise of ck0 to the rise of ck90 while q0 = 1), and on 0101 the same after t_measure2_s with
 mux4's zero0 (q0 = 0). Each boundary k is a crossing twice: on 1010 boundaries 0 and 2 rise and 1 and
 3 fall, on 0101 the other way round, so each boundary's crossing as a rise and as a fall (ps, in one
 frame: the time after the last rise of ck0's bench source, the same on both patterns); the four UI
 widths on each pattern; amp_v, half of vd's peak-to-peak on 1010 and 0101 (the pads' swing on the
-UI pattern at the deck's boost code: not the settled swing the mean's equation holds, the booster's
-peaks in it; it only scales the detector's reading per ps and dc_v's small term below, and the middle
-of a pattern's and its inverse's turns does not depend on it);
+UI pattern at the deck's boost code, the booster's peaks in it: not the settled swing the mean's
+equation holds (seed 1 at ss: 312 mV at boost code 6, 123 mV at boost code 0, where 1010 does not
+settle; the corrector stages at ss of 7866d17 and b36c7b1, transistors); it scales the detector's
+reading per ps and dc_v's second term below, and the middle of a pattern's and its inverse's turns
+cancels both to first order);
 dc_v, the pads' offset, from the two patterns' means: for a linear driver mean(P) = dc_v + amp_v (2 H
 / T - 1) (bandboost.corrector), and H(1010) + H(0101) = T + sum(falls) - sum(rises), so
     dc_v = (mean(1010) + mean(0101)) / 2 - amp_v (sum(falls) - sum(rises)) / T.
@@ -57,8 +59,11 @@ sense gain, offset, tau) and the seed's comparator offset (pd_bench.cmp_offset_v
 linear in the nominal delay table about T0, which the nominal model puts near where the seed's
 training ends: made at reference trims 16/16/16/16 (at ss the trims then moved 4 to 8 codes) the
 model misplaced boundaries by 0.5 to 1 ps in an even/odd pattern, and seed 3 at +4 ps read 3.093 ps
-(boundary 1 left 1.2 ps late; the corrector stage at ss of b36c7b1, transistors). Each sign has its
-own pad run; none is derived from the other.
+(boundary 1 left 1.2 ps late; the corrector stage at ss of b36c7b1, transistors). Made at T0
+(16/13/16/13 at +4 ps, 16/20/16/20 at -4 ps at ss), each UI's position at T1 from the model came
+within 0.46 ps of the judged deck's (the corrector stage at ss of 7866d17, transistors; T1 was 1 to
+3 codes from T0 in every seed and sign). Each sign has its own pad run; none is derived from the
+other.
 
 `ui_spread_figures` is the specification's row. At the corner, ONE nominal delay table and ONE
 nominal detector (or the caller's own) and from them T0 of each sign; for each seed its comparator's
@@ -129,13 +134,20 @@ TSTEP_MAX_S = 2e-12
 # mux4 and the driver: about 0.24 ns after T_SWITCH_S; EARLIEST_CHANGE_S, checked). In the nominal
 # run at ss (2026-12-21, transistors) the pad carried 0101 from 1.39 ns; its first whole period
 # (from 1.55 ns) agreed with the later ones within 0.16 ps, the second within 0.02 ps. 0101 is read
-# from the first zero0 rise after T_MEASURE2_S, which at ss is the second whole period (zero0 rises
-# at 1.52, 1.68 ns); at tt and ff the path is faster and the change earlier. Read from 1.56 against
-# 1.72 ns, the crossings moved by at most 0.06 ps and the offset by 0.34 mV (three decks at ss, a
-# nominal and a seeded pad run and a seeded judged deck at boost code 6, 2026-12-21), for 0.16 ns less.
+# from the first zero0 rise after t_measure2_s(corner): at ss T_MEASURE2_SS_S, the second whole
+# period (zero0 rises at 1.52, 1.68 ns). Read from 1.56 against 1.72 ns, the crossings moved by at
+# most 0.06 ps and the offset by 0.34 mV (three decks at ss, a nominal and a seeded pad run and a
+# seeded judged deck at boost code 6, 2026-12-21), for 0.16 ns less. At ff the pad changes later:
+# seed 1's pad run at -4 ps (trims 16/23/16/23, boost code 6, the corrector stage at ff of 7866d17,
+# transistors) carried 1010 to 1.644 ns and its first 0101 period (from zero0's rise at 1.654 ns)
+# had boundary 1 3.6 ps early (the booster after the change's two zeros); the next two periods
+# agreed within 0.02 ps. Elsewhere than at ss 0101 is read from T_MEASURE2_S (1.72 ns: the
+# first zero0 rise after it is at 1.814 ns at ff; tt and ff read from it in the corrector stages of
+# 4a67106, transistors).
 T_SWITCH_S = 1.10e-9
 EARLIEST_CHANGE_S = 0.2e-9
-T_MEASURE2_S = 1.56e-9
+T_MEASURE2_S = 1.72e-9
+T_MEASURE2_SS_S = 1.56e-9
 LATE_WORD_S = WORD_PERIOD_S
 # UI 0 at the pad starts about 36 ps after the rise of its selection pulse (mux4's one0, from the
 # rise of ck0: mux4's clock to output and the driver; a scratch run at tt; 28 ps at ss in the run
@@ -158,6 +170,11 @@ SOLVER = "sparse"
 # logic bench's Python emulation of the same rule (logic_bench.expected_trims), for tests: its
 # figures are no row's and are printed under their own name (ui_spread_stand_in_ps).
 TRAINER = "rtl"
+
+
+def t_measure2_s(corner: str | None) -> float:
+    """Where the corner's 0101 window starts looking for zero0's rise (the comment at T_MEASURE2_S)."""
+    return T_MEASURE2_SS_S if corner == "ss" else T_MEASURE2_S
 
 
 def parallel_jobs() -> int:
@@ -376,6 +393,14 @@ def _segment(t, vd, sel, setup: UiSetup, vdd: float, t_from: float, rising: bool
     """One pattern's window: (the 4 x periods + 1 crossing times from UI 0's start, the widths (s),
     latency (s), vd's peak-to-peak and mean over the whole periods)."""
     t_sel = _first_rise(t, sel, vdd / 2, t_from, name)
+    # the first crossing's direction before the widths: a window that starts on the change (its UI 0
+    # held by the other pattern, or with no crossing there) is the other pattern, to be read later
+    tc_all, dir_all = _crossings(t, vd)
+    first = dir_all[tc_all >= t_sel + LATENCY_S - UI_S / 2]
+    if first.size and (first[0] > 0) != rising:
+        raise PatternError(f"on {name} the pad's first crossing after UI 0's selection {'falls' if rising else 'rises'}: "
+                           f"not {name} there (pads or data swapped, a latency off by more than half a UI, or the "
+                           f"words' change not where the deck expects it)")
     try:
         w = measure.ui_widths(t, vd, PERIOD_S, t_sel + LATENCY_S - UI_S / 2, setup.periods)
     except ValueError as error:
@@ -739,7 +764,8 @@ class Runs:
             for q in QUADRATURE_PS:
                 t0 = starts[q]
                 self.submit("pad", (s, q), job_deck, str(self.folder / f"seed{s}" / f"pad_{_tag(q)}"), self.corner,
-                            UiSetup(self.term_code, self.boost_code, t0, q, s),
+                            UiSetup(self.term_code, self.boost_code, t0, q, s,
+                                    t_measure2_s=t_measure2_s(self.corner)),
                             f"bandboost-tx pad run, seed {s}, {q:+g} ps, starting trims "
                             f"{'/'.join(map(str, t0))}")
 
@@ -875,7 +901,8 @@ def _ui_spread_figures(folder, corner, term_code, boost_code, seeds, nominal, ru
                 else:
                     c["reused"] = False
                     runs.submit("deck", key, job_deck, str(folder / f"seed{s}" / f"ui_{_tag(q)}"), corner,
-                                UiSetup(term_code, boost_code, result.trims, q, s),
+                                UiSetup(term_code, boost_code, result.trims, q, s,
+                                        t_measure2_s=t_measure2_s(corner)),
                                 f"bandboost-tx UI-spread bench, seed {s}, {q:+g} ps, trims from the logic")
             elif kind == "deck":
                 cases[key[0]][key[1]]["ui"] = result
