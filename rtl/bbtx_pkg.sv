@@ -56,11 +56,6 @@ package bbtx_pkg;
   localparam logic [7:0]  PdSettleCyclesReset     = 8'd64;     // a trim or pattern change to a pe strobe
   localparam logic [3:0]  TrimRoundsReset         = 4'd2;      // passes over the three visits
 
-  // The sequencer's state (STATUS.state) while its boost step runs, between the termination and the
-  // trims (bbtx_seq): the register block takes BOOST's code as spent by a training from that step
-  // on (bbtx_regs, BOOST.valid).
-  localparam logic [3:0] SeqStBoost = 4'd10;
-
   // Cycles from a strobe to the decision: the comparator resolves within the strobe's cycle, and
   // its output crosses a two-flop synchroniser.
   localparam int unsigned ResolveCycles = 4;

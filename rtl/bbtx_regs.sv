@@ -23,14 +23,12 @@
 //                 [7] ovr_en     RW  0   1: the termination code is ovr_code and calibration is skipped
 //                 [12:8] code    R   16  the code applied to c0..c4 (terminations and replica)
 //   0x0C BOOST    [2:0] code     RW  0   the boost code the model chose
-//                 [6] valid      RW  0   set with code: the sequencer's boost step (after the
-//                                        termination, before the trims) applies it. A code written
-//                                        before a training's boost step, or during it, is that
+//                 [6] valid      RW  0   set with code: the sequencer's boost step applies it. A
+//                                        code written before or during a training is that
 //                                        training's: a start clears valid unless BOOST was written
-//                                        after the last training's boost step began, so a
-//                                        retraining waits for a new code (or times out to code 0)
-//                                        and valid reads 0 until it is written; a code written
-//                                        while the trims train is kept for the next training
+//                                        after the last training ended, so a retraining waits for a
+//                                        new code (or times out to code 0) and valid reads 0 until
+//                                        it is written
 //                 [7] ovr_en     RW  0   1: code is applied at once, whatever the sequencer
 //                 [10:8] applied R   0   the code applied to b0..b2
 //   0x10 TRIM0    [4:0] ovr_code RW  16  delay trim of phase 0 (the reference, which the sequencer
@@ -258,12 +256,10 @@ module bbtx_regs (
         term_ovr_en_q <= reg_wdata_i[7];
       end
       // BOOST.valid flags a code for one training. boost_taken_q: BOOST not written since the
-      // last cycle the sequencer was in its boost step (STATUS.state SeqStBoost, between the
-      // termination and the trims), so the code it holds was that training's (its boost step
+      // last cycle a training was busy, so the code it holds was that training's (its boost step
       // applied it, or timed out without it). A start then clears valid; a BOOST write in the
-      // start's own cycle wins, and a write after the boost step (while the trims train, or
-      // between trainings) is kept for the next.
-      boost_taken_q <= !wr_boost && (boost_taken_q || (busy_i && state_i == SeqStBoost));
+      // start's own cycle wins, and a write between trainings is kept for the next.
+      boost_taken_q <= !wr_boost && (boost_taken_q || busy_i);
       if (start_o && boost_taken_q && !wr_boost) begin
         boost_valid_q <= 1'b0;
       end

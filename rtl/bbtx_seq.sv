@@ -1,7 +1,4 @@
-// bbtx_seq: the training sequencer. On start it runs, in order, termination, boost code, trims:
-// the UI detector reads the pads, whose edges and pulse-width distortion depend on the boost code
-// (the booster's own edges and its share of the distortion), so the trims are trained in the
-// lane's own configuration, at the termination and boost codes it runs with.
+// bbtx_seq: the training sequencer. On start it runs, in order:
 //
 //   1. Termination calibration. The replica is powered (rep_en_o = 1) and its code searched from
 //      mid-code 16: wait RepSettle cycles after each code change, strobe the comparator (cal_strobe_o,
@@ -12,13 +9,7 @@
 //      that code is the termination's code nearest the reference). At a rail with no change it
 //      strobes again. Time-out: TermLimit decisions with no change of decision; it sets the
 //      termination flag and leaves mid-code 16. The replica is powered off after this step.
-//   2. Boost code: the model's choice, written by software into BOOST with its valid bit. The step
-//      applies it as soon as valid is set (a BOOST override sets valid: no wait); time-out:
-//      BoostLimit word cycles without it, which sets the boost flag and leaves the safe code 0 (no
-//      boost), and the trims then train at code 0. The register block clears valid at a start when
-//      its code was the last training's (bbtx_regs, BOOST.valid), so a retraining waits here for a
-//      new code. Word cycles: 1 when valid is set on entry, BoostLimit + 1 at the time-out.
-//   3. Delay trims from the UI detector at the pads (phase_det: pd_sense and cmp). Phase 0 is the
+//   2. Delay trims from the UI detector at the pads (phase_det: pd_sense and cmp). Phase 0 is the
 //      reference: its trim stays at mid-code 16. Edge k is the rising edge of phase 90k, where the
 //      pads' UI k starts (mux4 starts UI k on the rise of ck(90k)); b_k is its time at the pad. The
 //      detector reads the sign of the pads' mean over a 4-UI pattern, which the logic's own word
@@ -58,14 +49,12 @@
 //      overridden is skipped (no strobe): trim180 overridden skips V0; trim270 overridden skips V1,
 //      and V2 then moves trim90 alone (as it does when V1 has timed out); trim90 overridden skips
 //      V2 (V1 still sets trim270 against the overridden trim90, and V2 would undo that).
-//      The step runs at the boost code step 2 left on b0..b2 (the lane's code, or 0 after its
-//      time-out) and the termination code of step 1.
+//   3. Boost code: the model's choice, written by software into BOOST with its valid bit. The step
+//      applies it as soon as valid is set; time-out: BoostLimit word cycles without it, which sets
+//      the boost flag and leaves code 0 (no boost). The register block clears valid at a start
+//      when its code was the last training's (bbtx_regs, BOOST.valid), so a retraining waits here
+//      for a new code.
 //   Then done. A step whose codes are all overridden in their registers is skipped (no strobe).
-//
-// Word cycles, start to done (CYCLES): the termination step RepSettle + 7 a decision (settle
-// RepSettle + 1, strobe 1, ResolveCycles 4, decide 1), none when skipped; the boost step's; the
-// trim step 1 (its first state) + PdSettle + 7 a decision; done 1. The state numbers (STATUS.state)
-// are those of the enum below; they do not follow the order of the steps.
 //
 // The turn codes of each visit's last two searches (0 until a search of this training turns) and
 // the pattern in progress are read in the TRAIN, TURNA and TURNB registers (bbtx_regs).
@@ -127,7 +116,7 @@ module bbtx_seq (
     StTrimStrobe  = 4'd7,
     StTrimResolve = 4'd8,
     StTrimDecide  = 4'd9,
-    StBoost       = SeqStBoost,   // 4'd10 (bbtx_pkg: the register block watches it)
+    StBoost       = 4'd10,
     StDone        = 4'd11
   } state_e;
 
@@ -300,7 +289,7 @@ module bbtx_seq (
             rep_en_d = 1'b1;
             state_d  = StTermSettle;
           end else begin
-            state_d  = StBoost;
+            state_d  = StTrimFirst;
           end
         end
       end
@@ -333,33 +322,17 @@ module bbtx_seq (
         if (step_found) begin
           term_d   = step_final;
           rep_en_d = 1'b0;
-          state_d  = StBoost;
+          state_d  = StTrimFirst;
         end else if ({1'b0, tries_q} + 9'd1 >= {1'b0, term_limit_i}) begin
           term_d    = TermMidCode;
           to_term_d = 1'b1;
           rep_en_d  = 1'b0;
-          state_d   = StBoost;
+          state_d   = StTrimFirst;
         end else begin
           term_d  = step_next;
           up_d    = want_up;
           first_d = 1'b0;
           state_d = StTermSettle;
-        end
-      end
-
-      // ---- boost code (before the trims: they train at the code the lane runs) ----
-      StBoost: begin
-        if (boost_valid_i) begin
-          boost_d = boost_code_i;
-          cnt_d   = 16'd0;
-          state_d = StTrimFirst;
-        end else if (cnt_q >= boost_limit_i) begin
-          boost_d    = BoostSafeCode;
-          to_boost_d = 1'b1;
-          cnt_d      = 16'd0;
-          state_d    = StTrimFirst;
-        end else begin
-          cnt_d = cnt_q + 16'd1;
         end
       end
 
@@ -381,7 +354,7 @@ module bbtx_seq (
           pat_en_d = 1'b1;
           state_d  = StTrimSettle;
         end else begin
-          state_d = StDone;
+          state_d = StBoost;
         end
       end
       StTrimSettle: begin
@@ -466,8 +439,22 @@ module bbtx_seq (
           end else begin
             pat_en_d = 1'b0;
             pat_d    = 4'd0;
-            state_d  = StDone;
+            state_d  = StBoost;
           end
+        end
+      end
+
+      // ---- boost code ----
+      StBoost: begin
+        if (boost_valid_i) begin
+          boost_d = boost_code_i;
+          state_d = StDone;
+        end else if (cnt_q >= boost_limit_i) begin
+          boost_d    = BoostSafeCode;
+          to_boost_d = 1'b1;
+          state_d    = StDone;
+        end else begin
+          cnt_d = cnt_q + 16'd1;
         end
       end
 

@@ -456,23 +456,16 @@ def _stand_in_cases(corrector=None):
              "stuck": lb.Case(name="cal_stuck_tt", kind="train", cal_stuck=0, exp_flags=1, term_limit=37,
                               **dict(base, exp_term=16)),
              "stuck1": lb.Case(name="cal_stuck1_tt", kind="train", cal_stuck=1, exp_flags=1, **dict(base, exp_term=16)),
-             "pe_stuck": lb.Case(name="pe_stuck_tt", kind="train", pd_stuck=1, trim_limit=29, **base),
-             "boost_never": lb.Case(name="boost_timeout_tt", kind="train", boost_write=lb.BOOST_NEVER,
-                                    exp_flags=1 << lb.FLAG_BITS["boost_timeout"], **base),
-             "term_ovr": lb.Case(name="term_ovr_tt", kind="train", term_override=13, **base)}
+             "pe_stuck": lb.Case(name="pe_stuck_tt", kind="train", pd_stuck=1, trim_limit=29, **base)}
     return {k: lb.expect_trims(c) for k, c in cases.items()}
 
 
 def _slipped_rtl(tmp_path, monkeypatch, path, old, new):
-    """A scratch copy of the RTL with one edit of path (old and new may be tuples: several edits)."""
     rtl = tmp_path / "rtl"
     shutil.copytree(ROOT / "rtl", rtl)
     text = (rtl / path).read_text()
-    olds, news = (old, new) if isinstance(old, tuple) else ((old,), (new,))
-    for o, n in zip(olds, news, strict=True):
-        assert text.count(o) == 1
-        text = text.replace(o, n)
-    (rtl / path).write_text(text)
+    assert text.count(old) == 1
+    (rtl / path).write_text(text.replace(old, new))
     monkeypatch.setattr(lb, "RTL", rtl)
 
 
@@ -525,27 +518,6 @@ SLIPS = {
                        ["pe_stuck"], {"flags", "timeouts_one_a_flag"}),
     "term_flag_lost": ("bbtx_seq.sv", "          to_term_d = 1'b1;\n", "", ["stuck"],
                        {"flags", "timeouts_one_a_flag"}),
-    # the former order: the trims at code 0, the model's code applied only at done
-    "boost_after_trims": ("bbtx_seq.sv", ("        if (boost_valid_i) begin\n          boost_d = boost_code_i;\n",
-                                          "        done_d  = 1'b1;\n"),
-                          ("        if (boost_valid_i) begin\n",
-                           "        done_d  = 1'b1;\n        boost_d = boost_code_i;\n"),
-                          ["train"], {"trims_at_the_boost_code"}),
-    # the boost step's time-out ending the training: the trims must still train, at code 0
-    "boost_timeout_skips_trims": ("bbtx_seq.sv", "          to_boost_d = 1'b1;\n          cnt_d      = 16'd0;\n"
-                                  "          state_d    = StTrimFirst;\n",
-                                  "          to_boost_d = 1'b1;\n          cnt_d      = 16'd0;\n"
-                                  "          state_d    = StDone;\n", ["boost_never"],
-                                  {"step_order", "pe_strobes", "turn_codes"}),
-    # the termination's end straight to the trims: no boost step, the model's code never applied
-    "term_to_trims": ("bbtx_seq.sv", "          term_d   = step_final;\n          rep_en_d = 1'b0;\n"
-                      "          state_d  = StBoost;\n",
-                      "          term_d   = step_final;\n          rep_en_d = 1'b0;\n"
-                      "          state_d  = StTrimFirst;\n", ["train"], {"step_order", "boost_code", "boost_step_cycles"}),
-    # a skipped termination straight to the trims
-    "skip_to_trims": ("bbtx_seq.sv", "          end else begin\n            state_d  = StBoost;\n",
-                      "          end else begin\n            state_d  = StTrimFirst;\n", ["term_ovr"],
-                      {"step_order", "boost_code", "boost_step_cycles"}),
 }
 
 
@@ -631,60 +603,6 @@ def test_retrain_case_passes_in_icarus(tmp_path):
     # the time-out waited its BoostLimit (4096 word cycles, the TIMEOUT register's reset value)
     assert f["retrain_never_cycles"] > 4096 > f["retrain_asked_cycles"]
     assert f["retrain_asked_valid_wrong_polls"] == 0 and f["retrain_asked_boost_wait_polls"] >= 1
-    # the trims of each training at the code it ends on: 4, 7, 0 (time-out), 4
-    assert (f["trim_boost_code"], f["retrain_asked_trim_boost_code"], f["retrain_never_trim_boost_code"],
-            f["retrain_written_trim_boost_code"]) == (4, 7, 0, 4)
-    # the same walk each time: the time-out's 4097 word cycles against 1 are the whole difference
-    assert f["retrain_never_cycles"] - f["retrain_written_cycles"] == 4096
-    assert (f["boost_step_cycles"], f["retrain_never_boost_step_cycles"]) == (1, 4097)
-    # 7 written before the start and 4 while the trims train: 7 applied, 4 pending and applied at
-    # once by the next training
-    assert (f["retrain_late_boost_code"], f["retrain_late_trim_boost_code"]) == (7, 7)
-    assert (f["retrain_pending_boost_code"], f["retrain_pending_boost_step_cycles"]) == (4, 1)
-
-
-def test_boost_timeout_case_trains_the_trims_at_code_0(tmp_path):
-    """The boost step's time-out leaves code 0 and the trims then train at it: the order, the
-    walk's decisions and trims, and the cycles as the steps count them (a known answer: the
-    termination 23 word cycles a decision at SETTLE.rep 16, the boost step 4096 + 1, the trims
-    1 + (pd settle + 7) a decision, done 1)."""
-    _require_icarus()
-    c = _stand_in_cases()
-    r = lb.simulate(c["boost_never"], tmp_path / "never")
-    t = lb.simulate(c["train"], tmp_path / "train")
-    assert r.failed() == [] and t.failed() == []
-    f, g = r.figures, t.figures
-    assert (f["flags"], f["boost_code"], f["trim_boost_code"], f["step_order"]) == (16, 0, 0, 1234)
-    assert (g["flags"], g["boost_code"], g["trim_boost_code"], g["step_order"]) == (0, 4, 4, 1234)
-    n_pe = c["boost_never"].exp_pe_strobes
-    assert n_pe > 0 and f["pe_strobes_training"] == g["pe_strobes_training"] == n_pe
-    assert (f["trim90"], f["trim180"], f["trim270"]) == c["boost_never"].exp_trims
-    settle = lb.pd_settle_cycles(c["train"].corrector)
-    assert f["term_step_cycles"] == 23 * f["cal_strobes"] and f["trim_step_cycles"] == 1 + n_pe * (settle + 7)
-    assert f["boost_step_cycles"] == 4097 and g["boost_step_cycles"] == 1
-    assert f["cycles"] == f["term_step_cycles"] + 4097 + f["trim_step_cycles"] + 1
-    assert f["cycles"] - g["cycles"] == 4096
-
-
-def test_a_skipped_termination_goes_to_the_boost_step(tmp_path):
-    _require_icarus()
-    r = lb.simulate(_stand_in_cases()["term_ovr"], tmp_path / "sim")
-    assert r.failed() == []
-    f = r.figures
-    assert (f["step_order"], f["term_code"], f["cal_strobes"], f["term_step_cycles"]) == (234, 13, 0, 0)
-    assert f["trim_boost_code"] == 4 and f["cycles"] == 1 + f["trim_step_cycles"] + 1
-
-
-def test_a_boost_code_spent_while_busy_is_caught(tmp_path, monkeypatch):
-    _require_icarus()
-    # BOOST's code taken as spent by any busy cycle (the rule of the former order): a code written
-    # while the trims train is lost, and the next training waits for a code and times out
-    _slipped_rtl(tmp_path, monkeypatch, "bbtx_regs.sv", "(boost_taken_q || (busy_i && state_i == SeqStBoost))",
-                 "(boost_taken_q || busy_i)")
-    r = lb.simulate(_retrain_case(), tmp_path / "sim")
-    failed = set(r.failed())
-    assert {"retrain_pending_applied", "boost_code", "flags", "boost_step_cycles"} <= failed, failed
-    assert r.figures["retrain_pending_flags"] == 16
 
 
 def test_a_sticky_boost_valid_is_caught(tmp_path, monkeypatch):

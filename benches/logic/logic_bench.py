@@ -57,13 +57,6 @@ The models and where their numbers come from (each run recomputes them; nothing 
               their own), and the tb checks that each timed-out search took exactly its limit's
               decisions. This model is for the logic's loops; the trims' accuracy is judged at the
               pad by the UI spread (the corrector bench).
-  steps       the sequencer runs termination, boost code, trims, done (rtl/bbtx_seq.sv), so the
-              trims train at the boost code the lane runs: every training checks that order from
-              the sequencer's state, that every pe strobe sees the boost code the training ends on
-              (the case's code, or 0 after the boost step's time-out: boost_timeout_tt, whose trims
-              still train), the boost step's word cycles and CYCLES against the steps' own counts.
-              The model's reading does not depend on the boost code (its pad edges are nominal), so
-              the expected trims are the same at either code; the order is the RTL's to keep.
 Its cost is the block runs: at each of the three corners term and rcal (with the two references
 outside the trim range), the short delay run and the detector, nine jobs in at most two processes
 (one ngspice each); then the cases, CASE_WORKERS Icarus runs at a time, a few CPU-s in all. The
@@ -233,7 +226,7 @@ class Walk:
 
 
 def emulate_trims(pe, trim_limit: int = TRIM_LIMIT, rounds: int = TRIM_ROUNDS, overrides=None) -> Walk:
-    """The sequencer's trim step (rtl/bbtx_seq.sv, step 3, after the boost code), decision by decision, on pe(pattern,
+    """The sequencer's trim step (rtl/bbtx_seq.sv, step 2), decision by decision, on pe(pattern,
     trims) -> 0 or 1 (the settled comparator on a 4-UI pattern, UI 0 first, at the pins' trims of
     phases 0, 90, 180, 270). overrides {phase index: code} are trims overridden in their registers
     (index 0 the reference): the pins hold them, and a visit whose trim is overridden is skipped.
@@ -1060,17 +1053,13 @@ def build_cases(models: dict[str, CornerModel]) -> list[Case]:
              cal_stuck=1, exp_flags=1 << FLAG_BITS["term_timeout"])
     training("pe_stuck0_tt", "tt", tt, "phase-error comparator stuck at 0, each visit's first search walking "
              "to code 31 (tt model)", pd_stuck=0)
-    training("boost_timeout_tt", "tt", tt, "software never writes the boost code: the boost step times out "
-             "to code 0 and the trims then train at code 0 (tt model)",
+    training("boost_timeout_tt", "tt", tt, "software never writes the boost code (tt model)",
              boost_write=BOOST_NEVER, exp_flags=1 << FLAG_BITS["boost_timeout"])
-    if not cases[-1].exp_pe_strobes:
-        raise BenchError("boost_timeout_tt: the trims must still train after the boost step's time-out")
     training("cmp_timing_tt", "tt", tt,
              "comparators resolving within a ckw period of the edges that sample them (tt model)", cmp_timing=1)
     training("retrain_tt", "tt", tt,
-             "BOOST.valid over retrainings: cleared at a start unless written since the last training's "
-             "boost step, the boost step waiting or timing out, a code written while the trims train "
-             "kept for the next (tt model)", kind="retrain")
+             "BOOST.valid over retrainings: cleared at a start unless written since the last training, "
+             "the boost step waiting or timing out (tt model)", kind="retrain")
     cases.append(Case(name="pattern", kind="pattern", n_words=PATTERN_WORDS, pattern=PATTERN,
                       about="loopback pattern"))
     cases.append(Case(name="prbs7", kind="prbs7", n_words=PRBS_WORDS,

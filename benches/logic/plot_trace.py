@@ -8,9 +8,7 @@ build/run/logic/sim/train_ss/trace.csv for the slow corner): a comment line, a h
 `cycle,kind,edge,code,decision`, then one row a strobe (kind `cal` for the termination search,
 `pe` for a delay trim, edge 1, 2 or 3 for phases 90, 180, 270: the trim the visit moves, trim180 on
 1100 and 0011, trim270 on 0110 and 1001, trim90 on 1010 and 0101; trim270 also moves with trim90 in
-the last, which its line shows as a step at its next strobe). The training runs termination, boost
-code, trims (rtl/bbtx_seq.sv): the boost step, which strobes nothing, lies between the last `cal`
-row and the first `pe` row, so the trims' rows are all at the boost code the lane runs.
+the last, which its line shows as a step at its next strobe).
 """
 from __future__ import annotations
 

@@ -31,16 +31,6 @@
 //     and the cal strobes of a training into its termination search; a search whose decision never
 //     changed timed out, and must hold exactly its limit's count of decisions (check
 //     timeouts_at_their_limit), one such search for each time-out flag of a trim or the term.
-//   the steps of a training: every word-clock edge the tb reads the sequencer's state (STATUS.state,
-//     bbtx_seq's enum) as a step: 1 termination (states 1..4), 2 boost code (10), 3 trims (5..9), 4
-//     done (11). It keeps the order in which the steps are entered and each one's word cycles, the
-//     step of every strobe, and the boost code on b0..b2 at every pe strobe; each training then
-//     checks the order termination, boost, trims, done (step_order), the strobes inside their
-//     steps, the trims' strobes all at the boost code the training ends on, the lane's or 0 after
-//     the boost step's time-out (trims_at_the_boost_code), the boost step's word cycles (1 with the
-//     code written before the start, BOOST_LIMIT + 1 at its time-out) and the CYCLES register
-//     against the steps' own counts (bbtx_seq's header: RepSettle + 7 a termination decision,
-//     1 + PdSettle + 7 a trim decision, 1 for done).
 //   comparator timing: each comparator's output changes a resolve time after its strobe's rising
 //     edge: 50 ps (CMP_TIMING 0), or (CMP_TIMING 1) in turn 200 ps before and 200 ps after the first
 //     word-clock edge after the strobe's, and 150 ps before the third, the last edge whose sample
@@ -173,42 +163,6 @@ module tb;
   integer trim_timeouts = 0, trim_timeouts_off = 0, term_timeouts = 0, term_timeouts_off = 0;
   integer trim_timeout_min = 1 << 30, trim_timeout_max = -1, term_timeout_decisions = -1;
 
-  // ---- the steps of a training, from the sequencer's state (bbtx_seq's enum) ----
-  // 0 idle (or not known), 1 termination, 2 boost code, 3 trims, 4 done
-  function automatic integer step_of(input logic [3:0] st);
-    if ((^st) === 1'bx) return 0;
-    if (st >= 4'd1 && st <= 4'd4) return 1;
-    if (st == 4'd10) return 2;
-    if (st >= 4'd5 && st <= 4'd9) return 3;
-    if (st == 4'd11) return 4;
-    return 0;
-  endfunction
-  integer step_now = 0;           // the step of the state after the last word-clock edge
-  integer step_seq = 0;           // the steps of this training in the order entered, a digit each
-  integer step_cycles [0:4];      // word cycles of this training in each step
-  integer strobes_out_of_step = 0;   // cal strobes outside the termination, pe strobes outside the trims
-  integer pe_boost_first = -1;    // the boost code on b0..b2 at this training's first pe strobe
-  integer pe_boost_varied = 0;    // pe strobes of this training at another boost code than the first
-  always @(posedge clk_word) begin : steps
-    integer st;
-    #2;
-    st = (dut.rst_word_n === 1'b1) ? step_of(dut.u_seq.state_o) : 0;
-    if (st != 0) begin
-      if (st != step_now) step_seq = step_seq * 10 + st;
-      step_cycles[st] = step_cycles[st] + 1;
-    end
-    step_now = st;
-  end
-
-  task automatic clear_steps;
-    step_seq = 0;
-    for (integer k = 0; k < 5; k++) step_cycles[k] = 0;
-    strobes_out_of_step = 0;
-    pe_boost_first = -1;
-    pe_boost_varied = 0;
-  endtask
-  initial clear_steps();
-
   // ---- the replica and the calibration comparator ----
   real vrep_node = 0.0, vhalf_node = 0.0;
   real a_rep, a_pd;
@@ -253,7 +207,6 @@ module tb;
     logic decision;
     cal_strobes = cal_strobes + 1;
     if (rep_en !== 1'b1) cal_strobes_off = cal_strobes_off + 1;
-    if (step_now != 1) strobes_out_of_step = strobes_out_of_step + 1;
     if (absr(vrep_node - vrep_target(term_code, rep_en)) > 0.2e-3 ||
         absr(vhalf_node - vhalf_target(term_code, rep_en)) > 0.2e-3) begin
       cal_strobes_unsettled = cal_strobes_unsettled + 1;
@@ -392,10 +345,6 @@ module tb;
   always @(posedge pe_strobe) begin : pe_cmp
     logic decision;
     pe_strobes = pe_strobes + 1;
-    if (step_now != 3) strobes_out_of_step = strobes_out_of_step + 1;
-    if ((^boost_code) === 1'bx) pe_boost_varied = pe_boost_varied + 1;
-    else if (pe_boost_first < 0) pe_boost_first = boost_code;
-    else if (boost_code != pe_boost_first) pe_boost_varied = pe_boost_varied + 1;
     if (!pat_ok) begin
       pe_strobes_no_pattern = pe_strobes_no_pattern + 1;
       decision = 1'bx;
@@ -549,17 +498,10 @@ module tb;
   logic [31:0] status, rd;
   integer polls;
   integer pe_strobes_train = 0;   // pe strobes before this training's start
-  integer cal_strobes_train = 0;  // cal strobes before this training's start
-  localparam integer RepSettleCycles = 16;   // SETTLE.rep as the training writes it (its reset value)
 
   // What software does with BOOST in the next training, and what it must end with: the case's
   // BOOST_WRITE, BOOST_CODE and EXP_FLAGS, changed between trainings by the retrain case.
-  // boost_write_now: 0 before the start, 1 when the boost step waits, 2 never, 3 before the start
-  // and another code (boost_code_later) while the trims train, 4 none (the code written while the
-  // last training's trims trained is pending)
   integer boost_write_now = BOOST_WRITE;
-  integer boost_code_later = 0;
-  logic   boost_later_written;
   integer boost_code_now  = BOOST_CODE;
   integer exp_flags_now   = EXP_FLAGS;
   // The retrain case also reads BOOST at every poll (watch_valid): valid must read 1 once the
@@ -570,7 +512,7 @@ module tb;
   logic [31:0] boost_rd;
 
   task automatic start_training(input logic write_boost_first);
-    reg_write(ASettle, {12'd0, TRIM_ROUNDS[3:0], PD_SETTLE_CYCLES[7:0], RepSettleCycles[7:0]});
+    reg_write(ASettle, {12'd0, TRIM_ROUNDS[3:0], PD_SETTLE_CYCLES[7:0], 8'd16});  // rep as reset
     reg_write(ATimeout, {BOOST_LIMIT[15:0], TRIM_LIMIT[7:0], TERM_LIMIT[7:0]});
     if (TERM_OVERRIDE >= 0) reg_write(ATerm, {24'd0, 1'b1, 2'd0, TERM_OVERRIDE[4:0]});
     if (TRIM0_OVERRIDE >= 0) reg_write(ATrim0, {24'd0, 1'b1, 2'd0, TRIM0_OVERRIDE[4:0]});
@@ -579,11 +521,8 @@ module tb;
     if (TRIM270_OVERRIDE >= 0) reg_write(ATrim270, {24'd0, 1'b1, 2'd0, TRIM270_OVERRIDE[4:0]});
     clear_searches();
     pe_strobes_train = pe_strobes;
-    cal_strobes_train = cal_strobes;
     if (write_boost_first) reg_write(ABoost, {25'd0, 1'b1, 3'd0, boost_code_now[2:0]});
     word_cycle = 0;
-    @(negedge clk_word);
-    clear_steps();                    // the training's steps from the start's write on
     reg_write(ACtrl, 32'h0000_0001);  // start, out of idle (a start with idle 1 is refused), mode data
   endtask
 
@@ -591,8 +530,7 @@ module tb;
   task automatic wait_done(output logic ended);
     ended = 1'b0;
     polls = 0;
-    boost_written = (boost_write_now == 0 || boost_write_now == 3 || boost_write_now == 4);
-    boost_later_written = 1'b0;
+    boost_written = (boost_write_now == 0);
     valid_polls = 0;
     valid_wrong = 0;
     boost_wait_polls = 0;
@@ -613,12 +551,6 @@ module tb;
         reg_write(ABoost, {25'd0, 1'b1, 3'd0, boost_code_now[2:0]});
         boost_written = 1'b1;
       end
-      if (boost_write_now == 3 && !boost_later_written && status[11:8] >= 4'd5 && status[11:8] <= 4'd9 &&
-          status[0]) begin
-        // the trims train (after the boost step): a code written now is the next training's
-        reg_write(ABoost, {25'd0, 1'b1, 3'd0, boost_code_later[2:0]});
-        boost_later_written = 1'b1;
-      end
       if (!status[0]) ended = 1'b1;
     end
   endtask
@@ -635,14 +567,13 @@ module tb;
     logic ended;
     logic [4:0] flags;
     logic [31:0] term_r, boost_r, t0_r, t90_r, t180_r, t270_r, cycles_r, train_r, turn0_r, turn1_r;
-    integer want, n_pe, n_cal, n_trim_flags, want_seq, boost_cycles_lo, boost_cycles_hi;
+    integer want, n_pe, n_trim_flags;
     logic turns_ok;
-    start_training(boost_write_now == 0 || boost_write_now == 3);
+    start_training(boost_write_now == 0);
     wait_done(ended);
     close_trim_search();
     close_cal_search();
     n_pe = pe_strobes - pe_strobes_train;
-    n_cal = cal_strobes - cal_strobes_train;
     check("training_ends", ended, "STATUS.busy falls within the poll limit");
     reg_read(AStatus, status);
     reg_read(ATerm, term_r);
@@ -679,31 +610,6 @@ module tb;
           "one timed-out search for each trim's flag, and the term's");
     check("comparators_synchronised", sync_mismatches == 0 && sync_edges > 0,
           "the sequencer sees cal and pe through two word-clock flops");
-    // the steps: termination (unless overridden), boost code, trims, done, each entered once
-    want_seq = (TERM_OVERRIDE >= 0) ? 234 : 1234;
-    check("step_order", step_seq == want_seq, "termination, then the boost code, then the trims, then done");
-    check("strobes_in_their_steps", strobes_out_of_step == 0 && (TERM_OVERRIDE >= 0 || n_cal > 0),
-          "every cal strobe in the termination step, every pe strobe in the trim step");
-    check("trims_at_the_boost_code", pe_boost_varied == 0 && (n_pe == 0 || pe_boost_first == boost_code),
-          "every pe strobe at the boost code the training ends on (the lane's, or 0 on its time-out)");
-    // the boost step's word cycles: 1 with the code written before the start, BOOST_LIMIT + 1 at
-    // its time-out, past the tb's 100-cycle wait when written while the step waits
-    if (boost_write_now == 0 || boost_write_now == 3 || boost_write_now == 4) begin
-      boost_cycles_lo = 1;
-      boost_cycles_hi = 1;
-    end else if (boost_write_now == 2) begin
-      boost_cycles_lo = BOOST_LIMIT + 1;
-      boost_cycles_hi = BOOST_LIMIT + 1;
-    end else begin
-      boost_cycles_lo = 101;
-      boost_cycles_hi = BOOST_LIMIT;
-    end
-    check("boost_step_cycles", step_cycles[2] >= boost_cycles_lo && step_cycles[2] <= boost_cycles_hi,
-          "the boost step's word cycles: at once, its wait, or BoostLimit + 1 at its time-out");
-    check("cycles", cycles_r == step_cycles[1] + step_cycles[2] + step_cycles[3] + step_cycles[4] &&
-          step_cycles[1] == n_cal * (RepSettleCycles + 7) && step_cycles[3] == 1 + n_pe * (PD_SETTLE_CYCLES + 7) &&
-          step_cycles[4] == 1 && step_cycles[0] == 0,
-          "CYCLES as the steps count: RepSettle + 7 a cal decision, 1 + PdSettle + 7 a pe decision, 1 done");
     if (CHECK_CODES != 0) begin
       if (exp_flags_now[0]) check("term_code", term_code === 5'd16, "time-out leaves mid-code 16");
       else check("term_code", term_code === EXP_TERM[4:0], "the code the replica table and the offset predict");
@@ -729,8 +635,6 @@ module tb;
       $display("FIGURE %0s_boost_code %0d", tag, boost_code);
       $display("FIGURE %0s_flags %0d", tag, flags);
       $display("FIGURE %0s_cycles %0d", tag, cycles_r);
-      $display("FIGURE %0s_boost_step_cycles %0d", tag, step_cycles[2]);
-      $display("FIGURE %0s_trim_boost_code %0d", tag, pe_boost_first);
     end else begin
       figures_printed = 1'b1;
       $display("FIGURE term_code %0d", term_code);
@@ -746,11 +650,6 @@ module tb;
       $display("FIGURE flag_trim270 %0d", flags[3]);
       $display("FIGURE flag_boost %0d", flags[4]);
       $display("FIGURE cycles %0d", cycles_r);
-      $display("FIGURE step_order %0d", step_seq);
-      $display("FIGURE term_step_cycles %0d", step_cycles[1]);
-      $display("FIGURE boost_step_cycles %0d", step_cycles[2]);
-      $display("FIGURE trim_step_cycles %0d", step_cycles[3]);
-      $display("FIGURE trim_boost_code %0d", pe_boost_first);
       $display("FIGURE cal_strobes %0d", cal_strobes);
       $display("FIGURE pe_strobes %0d", pe_strobes);
       $display("FIGURE pe_strobes_training %0d", n_pe);
@@ -983,10 +882,7 @@ module tb;
         // training is, with BOOST read at every poll: (1) no new write before the start: valid reads
         // 0 from the start, the boost step waits, and the code software then writes (another one)
         // is applied; (2) no write at all: valid stays 0, the boost step times out to code 0;
-        // (3) a code written between trainings, before the start: kept, valid 1 throughout;
-        // (4) a code written before the start and another while the trims train (after the boost
-        // step): the training keeps the first, the second stays pending with valid 1; (5) no write:
-        // the pending code is applied at once (the boost step 1 word cycle), valid 1 throughout.
+        // (3) a code written between trainings, before the start: kept, valid 1 throughout.
         integer first_code, second_code;
         first_code  = boost_code_now;
         second_code = (first_code + 3) % 8;
@@ -1022,21 +918,6 @@ module tb;
         check("retrain_written_valid_kept", valid_polls > 0 && valid_wrong == 0,
               "a code written before the start: valid 1 throughout");
         $display("FIGURE retrain_written_valid_wrong_polls %0d", valid_wrong);
-        boost_write_now = 3;
-        boost_code_now = second_code;
-        boost_code_later = first_code;
-        train_and_check("retrain_late");
-        reg_read(ABoost, rd);
-        check("retrain_late_pending", boost_later_written && valid_wrong == 0 && rd[6] === 1'b1 &&
-              rd[2:0] === first_code[2:0] && rd[10:8] === second_code[2:0],
-              "a code written while the trims train: not applied by that training, pending with valid 1");
-        $display("FIGURE retrain_late_valid_wrong_polls %0d", valid_wrong);
-        boost_write_now = 4;
-        boost_code_now = first_code;
-        train_and_check("retrain_pending");
-        check("retrain_pending_applied", valid_polls > 0 && valid_wrong == 0 && step_cycles[2] == 1,
-              "the pending code applied at once by the next training, valid 1 throughout");
-        $display("FIGURE retrain_pending_valid_wrong_polls %0d", valid_wrong);
       end
 
       KindRegs: begin

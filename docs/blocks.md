@@ -163,13 +163,6 @@ of the project keeps, so that blocks designed apart fit together. Where it refin
   1100 and 0011 (trim180), 0110 and 1001 (trim270), 1010 and 0101 (trim90 and trim270 together), each
   pattern and its inverse, and takes the middle of the two codes where `pe` turns. The delays rise
   with the code. Phase 0 is the reference, held at mid-code 16.
-- A training runs termination, then the boost code, then the trims, then done. The detector reads
-  the pads, whose edges and pulse-width distortion depend on the boost code (the booster's own
-  edges and its share of the distortion), so the trims are trained at the termination and boost
-  codes the lane runs with. The boost step applies the code software writes into BOOST with its
-  valid bit as soon as valid is set (a BOOST override at once); after BoostLimit word cycles
-  without it, it sets its time-out flag and leaves code 0, and the trims then train at code 0.
-  A code written while the trims train is kept for the next training.
 
 ## Bench side (not IP)
 
