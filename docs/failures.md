@@ -867,9 +867,15 @@ Transistors (schematic) unless marked; scratch runs of 2026-12-20 on the commits
 145. **A pool worker survived SIGTERM**: concurrent.futures took a job's SystemExit as its result,
     so a worker told to stop went on to its next job with its ngspice running. Fix: the worker's
     SIGTERM handler kills its children and exits at once (a test).
-146. **BOOST.valid under the training order termination -> boost -> trims.** With the boost step
-    ahead of the trims (so that the detector at the pads sees the lane's configuration), the register
-    block's rule, a code counts as spent by any busy cycle, would have lost a code written while the
-    trims train: not applied by that training and cleared at the next start, so the retraining timed
-    out to code 0. Fix: a code counts as spent only from the training's boost step on; the retrain
-    case's retrain_pending_applied catches the old rule (flags 16).
+146. **The trims trained at the lane's boost code timed out at ff** (not kept). With the order
+    termination -> boost -> trims, the detector at the pads sees the lane's configuration, and at ss
+    each seed's model, made from its pad run at the starting trims and the lane's codes, placed the
+    UI positions within 0.46 ps of the transistors'. But at ff, boost code 6, seed 2's pads averaged
+    33.3 mV on 1010 and 44.0 mV on 0101: 27 mV of pad offset from the booster's rest currents under
+    mismatch (they sit near threshold), which pushed the 1010 visit about 7 codes of the
+    trim90 / trim270 pair past its centre; trim270 reached code 0 and the visit timed out (the
+    corrector stage at ff of 10b068e, transistors). At ss the worst value was 3.243 ps (seed 1, -4 ps),
+    against 3.093 with the models at reference trims and boost 0. Fix: the order termination -> trims
+    -> boost, as before; the seeds' pad runs at the starting trims stay, at boost code 0, and the
+    judged decks run at the lane's codes. (The register rule that this order needed, a BOOST code
+    spent only from the boost step on, went with it.)
