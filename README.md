@@ -12,13 +12,13 @@ and a Python link model (the channel, the statistical eye and the boost choice).
  LOGIC (rtl/, SystemVerilog; Icarus in the benches)
    data / PRBS7 / PRBS31 / loopback pattern -> 32:16 stage --- d0..d15 at 1.5625 GHz ------------+
    registers + sequencer with time-outs  <------------------- ckw (1.5625 GHz; word clock = ckw/2) |
-     | c0..c4 (termination), b0..b2 (boost), 4 delay trims, s0 s1 pe_strobe <- pe, idle,           |
+     | c0..c4 (termination), b0..b2 (boost), 4 delay trims, pe_strobe <- pe, idle,                 |
      | cal_en, cal_strobe <- cal                                                                     |
  ----|-----------------------------------------------------------------------------------------|---
  TRANSISTORS (ngspice, ASAP7)                                                                   v
  bench 6.25 GHz quadrature clocks --> dcc: 4 x (clkbuf -> dcc_dly, 5-bit trim) --> ck0..ck270 --+--> ser16to4 (16:4 CMOS)
-                                  phase_det (pd_xor + cmp) <-- s0 s1 pe_strobe, ck0..ck270 ------+         | q0..q3
-                                     | pe (to the logic's trim search)                          +--> mux4 (4:1 CML, UIs from rises)
+                                                                                                +         | q0..q3
+                                                                                                +--> mux4 (4:1 CML, UIs from rises)
                                                                                                 | 25 Gb/s
                                                                                              predrv
                                                                +-----------------------------+-------------+
@@ -27,7 +27,8 @@ and a Python link model (the channel, the statistical eye and the boost choice).
                                                                |                      7 thermometer units, b0..b2)
                                                                +----------+--------------------------------+
  bias (bench reference current, idle) --> tails     pad_p / pad_n: term x2 (c0..c4, 50 ohm), pad_esd x2 (200 fF)
- rcal (rcal_rep + cmp) <-- bench reference resistor at rref, c0..c4     |
+ rcal (rcal_rep + cmp) <-- bench reference resistor at rref, c0..c4     +--> phase_det (pd_sense + cmp) <-- pe_strobe
+                                                                        |      pe (to the logic's trim search)
                                    channel (project model: 100 ohm stripline, 14 dB at 12.5 GHz, 90 ohm connector)
                                                                           |
                                                    bench receiver: 50 ohm a side to vdd, 200 fF a side
@@ -36,10 +37,13 @@ and a Python link model (the channel, the statistical eye and the boost choice).
 ```
 
 The duty-cycle and quadrature corrector delays each bench phase by its own 5-bit trim (`dcc_dly`),
-and its phase detector (`pd_xor` and the calibration's comparator `cmp`) tells the logic which of two
-UIs is the wider; the logic trims the 90, 180 and 270 degree phases against phase 0. mux4 makes each
-UI from the rises of two adjacent phases only, so the clock path's duty-cycle error does not reach the
-pad. The blocks, their ports and the conventions they keep are in [docs/blocks.md](docs/blocks.md); the
+and its UI detector at the pads (`pd_sense`, a high-impedance divider and two RC sections, and the
+calibration's comparator `cmp`) tells the logic whether a training pattern's high UIs are the wider.
+The logic sends 1100, 0110 and 1010 and their inverses from its own word source, and trims the 180,
+270 and (with 270) 90 degree phases against phase 0 at the middle of the two codes where a pattern's
+and its inverse's decisions turn, which cancels the comparator's offset. The detector sees what the
+pad sees: the clock path's, mux4's and the driver's errors alike. mux4 makes each UI from the rises of
+two adjacent phases only, so the clock path's duty-cycle error does not reach the pad. The blocks, their ports and the conventions they keep are in [docs/blocks.md](docs/blocks.md); the
 design failures met so far, with cause and fix, in [docs/failures.md](docs/failures.md).
 
 ## Set-up and the main commands
