@@ -51,31 +51,30 @@ corrector and lane find the codes the same lean way (find_codes):
      offset and tau), which every seed's model is made on, while each seed's comparator offset goes
      beside them (ui_bench.Runs); for the lane stage the logic bench's short delay run
      (logic_bench.short_delays) and the detector with its comparator (pd_bench.detector);
-  3. the model's climb chooses the boost code; with it and the nominal table and detector, the
-     starting trims T0 of each sign of the quadrature error (ui_bench.start_trims: the logic's rule,
-     logic_bench.expected_trims, on the nominal model with the logic bench's nominal pad edges; no
-     transistor run), and the pad runs at T0 and the lane's codes (the termination code and the
-     boost code: the sequencer trains the trims after it applies the boost code, so the detector sees
-     the pads in the lane's configuration): in the corrector stage each seed's two (one a sign, on
-     ui_bench.Runs's pool), in the lane stage one nominal pad run (benches/blocks/ui_bench.py: one
-     short deck of bandboost_tx, no mismatch, at T0 of +4 ps, 1010 then 0101, read at the pads). They
-     wait for the climb, which they ran beside when they were made at boost code 0: at ss the climb
-     ends about 118 s after the code finding's start, while the pool runs the nominal table, the
-     detector and the comparators, and the corrector stage took 429 s of wall time against 439 s
-     before (the stage at ss of 2026-12-21, transistors, 3 cores); the lane stage's one pad run now
-     follows the climb instead of running beside it, about one pad run's wall time more (31 to 45 s
-     at ss, estimated from the corrector stage's pad runs; the lane stage was not rerun). A note says
-     when they start. The logic trains with the boost code written: code_term,
-     code_boost, and in the lane stage code_trim0..270 on the corrector's model of that pad run
-     (ui_bench.pad_model about T0; corrector_start_trim0..270 beside them; the corrector stage's
-     trims are each seed's: its last training runs on the logic bench's filler, for the codes alone);
+  3. as soon as the termination code (the first training) and the nominal table and detector are
+     there, the starting trims T0 of each sign of the quadrature error (ui_bench.start_trims: the
+     logic's rule, logic_bench.expected_trims, on the nominal model with the logic bench's nominal pad
+     edges; no transistor run), and the pad runs at T0, the termination code and boost code 0
+     (ui_bench.PAD_BOOST_CODE: the sequencer trains termination, then the trims, then applies the
+     boost code, so boost code 0 is what the detector sees while the logic trains the trims; Design
+     failures, note 146): in the corrector stage each seed's two (one a sign, on ui_bench.Runs's
+     pool), in the lane stage one nominal pad run (benches/blocks/ui_bench.py: one short deck of
+     bandboost_tx, no mismatch, at T0 of +4 ps, 1010 then 0101, read at the pads). They need no boost
+     code and run beside the model's climb (a thread waits for the table and detector while the climb
+     runs); a note says when they started. The model's climb chooses the boost code. The logic trains
+     with it written: code_term, code_boost, and in the lane stage code_trim0..270 on the corrector's
+     model of that pad run (ui_bench.pad_model about T0; corrector_start_trim0..270 beside them; the
+     corrector stage's trims are each seed's: its last training runs on the logic bench's filler, for
+     the codes alone);
 corrector then (benches/blocks/ui_bench.py ui_spread_figures): for five mismatch seeds (15 mV on every
   transistor from the clock buffers to the pads) and each sign of +-4 ps of quadrature error, the
-  seed's corrector model of that sign (its pad run at T0 and the codes), the logic's training on it
-  (trims T1), and the same 1010-then-0101 deck at T1 and the codes (where T1 = T0 the pad run is that
-  deck and is not run again): ui_spread_ps (from 1010), one a seed and sign, beside each UI's position
-  error (what the trims correct) and its pulse-width distortion (what they can't), T0, T1 and
-  whether the pad run was reused (ui_seedS_<sign>_pad_reused); and, for information, the chosen
+  seed's corrector model of that sign (its pad run at T0, the termination code and boost code 0), the
+  logic's training on it (trims T1), and the judged deck: the same 1010-then-0101 deck at T1 and the
+  lane's codes (the termination code and the model's boost code), always run (only where the boost
+  code is 0 and T1 = T0 is the pad run that deck, not run again): ui_spread_ps (from 1010), one a
+  seed and sign, beside the judged deck's position error of each UI (what the trims correct) and its
+  pulse-width distortion (what they can't), T0, T1 and whether the pad run was reused
+  (ui_seedS_<sign>_pad_reused); and, for information, the chosen
   code's statistical eye with the worst seed's spread as its deterministic jitter
   (model_corrector_*);
 lane then: the whole transistor lane deck on those codes, the words from the RTL in Icarus
@@ -319,11 +318,14 @@ def find_codes(folder: Path, corner: str, full_corrector: bool = True, runs=None
 
     full_corrector: the corrector stage: the full nominal delay table (clock_path.phase_delays) and
     the nominal detector (pd_bench.detector), which the seeds' models are made on; runs (a
-    ui_bench.Runs) takes those two jobs and starts its seeds' pad runs once the termination code is
-    known. Else (the lane stage): the logic bench's short delay run (one clock-path run at codes 0,
-    16 and 31, straight between them), the detector with its comparator, and one nominal pad run at
-    the termination code: the model the lane's trims are trained on."""
+    ui_bench.Runs) takes those two jobs and starts its seeds' pad runs (T0 of each sign, the
+    termination code, boost code 0: the training's configuration) once the termination code and the
+    two jobs are there, beside the climb. Else (the lane stage): the logic bench's short delay run
+    (one clock-path run at codes 0, 16 and 31, straight between them), the detector with its
+    comparator, and one nominal pad run at T0 of +4 ps, the termination code and boost code 0, beside
+    the climb likewise: the model the lane's trims are trained on."""
     import concurrent.futures
+    from concurrent.futures import ThreadPoolExecutor
 
     from benches.blocks import ui_bench
     from benches.logic import logic_bench
@@ -351,38 +353,46 @@ def find_codes(folder: Path, corner: str, full_corrector: bool = True, runs=None
         first = logic_bench.train(folder / "logic_first", corner, replica, vos, 0, _blocks_corrector(corner))
         note(f"logic, first training (RTL in Icarus on the {corner} replica model): termination code "
              f"{first.term_code}")
-        choice = model_bench.climb_choice(folder / "drv", corner, first.term_code, short=True)
-        climbed_s = time.monotonic() - started
-        table = jd.result()
-        detector = jp.result()
-        if full_corrector:
-            table, detector = table[0], detector[0]   # (result, wall, cpu) of ui_bench's timed jobs
-        else:
-            detector = detector[0]
-        # the starting trims of each sign: the logic's rule on the nominal model (no transistor run);
-        # the pad runs are made there and at the lane's codes (the termination code and the boost
-        # code the climb chose: the sequencer trains the trims after it applies the boost code)
-        starts = ui_bench.start_trims(table, detector, corner,
-                                      ui_bench.QUADRATURE_PS if full_corrector else (QUADRATURE_PS,))
-        ready_s = time.monotonic() - started
+        signs = ui_bench.QUADRATURE_PS if full_corrector else (QUADRATURE_PS,)
+
+        def start_pads():
+            # the starting trims of each sign: the logic's rule on the nominal model (no transistor
+            # run), once the nominal table and detector are there; the pad runs at them, the
+            # termination code and boost code 0 (the training's: the sequencer applies the boost code
+            # after the trims), beside the climb, which they do not need
+            t, d = (jd.result()[0] if full_corrector else jd.result()), jp.result()[0]
+            starts_ = ui_bench.start_trims(t, d, corner, signs)
+            at = time.monotonic() - started
+            if full_corrector:
+                if runs is not None:
+                    runs.pads(first.term_code, starts_)
+                return t, d, starts_, at, None
+            setup = ui_bench.UiSetup(first.term_code, ui_bench.PAD_BOOST_CODE, starts_[QUADRATURE_PS], QUADRATURE_PS,
+                                     None, t_measure2_s=ui_bench.t_measure2_s(corner))
+            jpad = own.submit(ui_bench.job_deck, str(folder / "corrector" / "pad"), corner, setup,
+                              "bandboost-tx pad run, no mismatch, starting trims, boost code 0 (the lane's "
+                              "corrector model)")
+            return t, d, starts_, at, jpad
+
+        with ThreadPoolExecutor(1) as waiter:
+            jstarts = waiter.submit(start_pads)
+            choice = model_bench.climb_choice(folder / "drv", corner, first.term_code, short=True)
+            climbed_s = time.monotonic() - started
+            table, detector, starts, ready_s, jpad = jstarts.result()
         t0_text = "; ".join(f"{q:+g} ps: {'/'.join(map(str, t))}" for q, t in starts.items())
         if full_corrector and runs is not None:
-            runs.pads(first.term_code, choice.code, starts)
             note(f"starting trims T0 (trim0/90/180/270; the logic's rule on the nominal delay table and detector "
                  f"with the logic bench's nominal pad edges): {t0_text}; the seeds' pad runs start at them, "
-                 f"termination code {first.term_code} and boost code {choice.code}, {ready_s:.0f} s after the code "
-                 f"finding's start (the climb done at {climbed_s:.0f} s; the nominal table and detector by then or later)")
+                 f"termination code {first.term_code} and boost code {ui_bench.PAD_BOOST_CODE} (the training's), "
+                 f"{ready_s:.0f} s after the code finding's start, when the nominal table and detector were there "
+                 f"(the climb, which they do not wait for, done at {climbed_s:.0f} s)")
         if not full_corrector:
-            t0 = starts[QUADRATURE_PS]
-            pad = ui_bench.simulate(folder / "corrector" / "pad", corner,
-                                    ui_bench.UiSetup(first.term_code, choice.code, t0, QUADRATURE_PS, None,
-                                                     t_measure2_s=ui_bench.t_measure2_s(corner)),
-                                    "bandboost-tx pad run, no mismatch, starting trims (the lane's corrector model)")
+            pad, pad_wall, _ = jpad.result()
             note(f"starting trims T0 (the logic's rule on the short delay run and the detector with the logic "
                  f"bench's nominal pad edges): {t0_text}; the nominal pad run at them, termination code "
-                 f"{first.term_code} and boost code {choice.code}, started {ready_s:.0f} s after the code "
-                 f"finding's start (the climb done at {climbed_s:.0f} s) and took "
-                 f"{time.monotonic() - started - ready_s:.0f} s")
+                 f"{first.term_code} and boost code {ui_bench.PAD_BOOST_CODE} (the training's), started "
+                 f"{ready_s:.0f} s after the code finding's start, beside the climb (done at {climbed_s:.0f} s), "
+                 f"and took {pad_wall:.0f} s")
     finally:
         if own is not None:
             own.shutdown(wait=True, cancel_futures=True)
@@ -397,7 +407,7 @@ def find_codes(folder: Path, corner: str, full_corrector: bool = True, runs=None
         t0 = starts[QUADRATURE_PS]
         what = (f"the short delay run at codes 0, 16, 31, the detector with its comparator, and the nominal pad "
                 f"run at starting trims {'/'.join(map(str, t0))}, termination code {first.term_code}, boost code "
-                f"{choice.code}")
+                f"{ui_bench.PAD_BOOST_CODE} (the training's)")
         corrector = ui_bench.pad_model(pad.reading, table, detector, detector.cmp_offset_v, corner, None,
                                        QUADRATURE_PS, ref_trims=t0,
                                        source=f"transistors at {corner}, no mismatch ({what})")
@@ -480,14 +490,16 @@ def run_corrector(folder: Path, corner: str) -> Codes:
                                        nominal=codes.nominal, runs=runs)
     row = ufigs["ui_spread_ps"] if "ui_spread_ps" in ufigs else ufigs["ui_spread_stand_in_ps"]
     note(f"ui_spread_ps: bandboost_tx (transistors) on the trims T1 the logic (RTL in Icarus) found on each "
-         f"mismatch seed's corrector model, seeds 1 to 5, each at +4 then -4 ps of quadrature error, read on "
-         f"1010; a seed's model of a sign is its pad run at that sign's starting trims T0 (the logic's rule on "
-         f"the nominal model) and the lane's codes (each boundary as a rise and as a fall), the nominal delay "
-         f"table and detector and its comparator's offset; where T1 = T0 the pad run is the judged deck "
+         f"mismatch seed's corrector model and the lane's codes (termination {codes.term_code}, boost "
+         f"{codes.boost_code}), seeds 1 to 5, each at +4 then -4 ps of quadrature error, read on 1010; a seed's "
+         f"model of a sign is its pad run at that sign's starting trims T0 (the logic's rule on the nominal "
+         f"model), the termination code and boost code {ui_bench.PAD_BOOST_CODE} (the training's; each boundary "
+         f"as a rise and as a fall), the nominal delay table and detector and its comparator's offset; only where "
+         f"the boost code is {ui_bench.PAD_BOOST_CODE} and T1 = T0 is the pad run the judged deck "
          f"({ufigs['ui_pads_reused']:.0f} of {len(row)}); "
-         f"beside each value, each UI's "
-         f"corrected_position_error (its mean over 1010 and 0101 less 40 ps: what the trims move) and its "
-         f"uncorrected_distortion (half the difference: the driver's pulse-width distortion, which no trim "
+         f"beside each value, the judged deck's "
+         f"corrected_position_error of each UI (its mean over 1010 and 0101 less 40 ps: what the trims move) and "
+         f"its uncorrected_distortion (half the difference: the driver's pulse-width distortion, which no trim "
          f"moves); {time.monotonic() - start:.0f} s of wall time after the code finding")
     for name, value in ufigs.items():
         say(name, value)

@@ -22,11 +22,11 @@ def _mock(monkeypatch, worst_ps):
     responses = {6: step(6, ramp_s=10e-12)}
     monkeypatch.setattr(lane, "find_codes", lambda folder, corner, **kw: lane.Codes(20, 6, None, ()))
     monkeypatch.setattr(ui_bench, "Runs", lambda folder, corner: SimpleNamespace(stop=lambda: None))
-    figs = {"ui_spread_ps": [1.0, worst_ps], "ui_spread_worst_ps": worst_ps, "ui_pads_reused": 1}
+    figs = {"ui_spread_ps": [1.0, worst_ps], "ui_spread_worst_ps": worst_ps, "ui_pads_reused": 0}
     for sign, t1 in (("p4", (16, 12, 16, 12)), ("m4", (16, 21, 16, 20))):
         for phase, t0, t in zip((0, 90, 180, 270), (16, 12, 16, 12) if sign == "p4" else (16, 20, 16, 20), t1):
             figs[f"ui_seed1_{sign}_start_trim{phase}"], figs[f"ui_seed1_{sign}_trim{phase}"] = t0, t
-        figs[f"ui_seed1_{sign}_pad_reused"] = int(sign == "p4")
+        figs[f"ui_seed1_{sign}_pad_reused"] = 0   # at boost code 6 every judged deck runs, T1 = T0 or not
     monkeypatch.setattr(ui_bench, "ui_spread_figures", lambda *a, **k: dict(figs))
     asked = []
 
@@ -59,9 +59,11 @@ def test_corrector_stage_prints_the_eye_with_its_own_worst_spread(monkeypatch, t
     assert asked == [(20, True, (6,))]
     assert "as its deterministic jitter, in place of the stated 3.05 ps" in out
     # each seed and sign's T0 and T1, and whether its pad run was the judged deck
-    assert "# seed1 +4 ps: 1.000 ps; T0 16/12/16/12 -> T1 16/12/16/12; the pad run is the judged deck" in out
-    assert "# seed1 -4 ps: 2.900 ps; T0 16/20/16/20 -> T1 16/21/16/20; judged deck run at T1" in out
-    assert "where T1 = T0 the pad run is the judged deck (1 of 2)" in out
+    assert ("# seed1 +4 ps: 1.000 ps; T0 16/12/16/12 -> T1 16/12/16/12; judged deck run at T1 and the lane's "
+            "codes") in out
+    assert "# seed1 -4 ps: 2.900 ps; T0 16/20/16/20 -> T1 16/21/16/20; judged deck run at T1 and the lane's codes" in out
+    assert "the lane's codes (termination 20, boost 6)" in out
+    assert "only where the boost code is 0 and T1 = T0 is the pad run the judged deck (0 of 2)" in out
 
 
 @pytest.mark.parametrize("worst", [float("nan"), -1.0])
@@ -144,9 +146,12 @@ def _codes_mocks(monkeypatch, order):
     return _delays("ss"), _detector("ss")
 
 
-def test_corrector_stage_starts_the_pad_runs_at_the_climb_s_code_and_the_nominal_trims(monkeypatch, tmp_path, capsys):
+def test_corrector_stage_starts_the_pad_runs_beside_the_climb_at_boost_code_0(monkeypatch, tmp_path, capsys):
+    import threading
+
     order = []
     table, det = _codes_mocks(monkeypatch, order)
+    started = threading.Event()
 
     class FakeRuns:
         folder = tmp_path
@@ -155,19 +160,30 @@ def test_corrector_stage_starts_the_pad_runs_at_the_climb_s_code_and_the_nominal
             order.append(("submit", kind))
             return _Done(((table if kind == "table" else det), 1.0, 1.0))
 
-        def pads(self, term, boost, starts):
-            order.append(("pads", term, boost, dict(starts)))
+        def pads(self, term, starts):
+            order.append(("pads", term, dict(starts)))
+            started.set()
 
+    def climb(folder, corner, term, short=True):
+        # the pad runs need no boost code: they start while the climb runs
+        order.append(("climb", term))
+        assert started.wait(10), "the pad runs waited for the climb"
+        order.append(("climbed", term))
+        return SimpleNamespace(code=5, widths_ui={5: 0.6}, open_codes={5: True},
+                               assumptions=SimpleNamespace(dj_s=3.05e-12))
+    monkeypatch.setattr(model_bench, "climb_choice", climb)
     codes = lane.find_codes(tmp_path, "ss", runs=FakeRuns())
     t0 = ui_bench.start_trims(table, det, "ss")
     assert t0 == {4.0: (16, 11, 16, 11), -4.0: (16, 21, 16, 21)}
-    # the pad runs start after the climb, at its code and the first training's termination code
+    # the pad runs start after the first training (its termination code) and before the climb ends,
+    # at the nominal model's trims; the climb's code is the lane's boost code
     kinds = [o[0] for o in order]
-    assert kinds.index("pads") > kinds.index("climb")
-    assert ("pads", 21, 5, t0) in order
+    assert kinds.index("train") < kinds.index("pads") < kinds.index("climbed")
+    assert ("pads", 21, t0) in order
     assert codes.term_code == 21 and codes.boost_code == 5 and codes.trims is None
     out = capsys.readouterr().out
     assert "starting trims T0" in out and "+4 ps: 16/11/16/11; -4 ps: 16/21/16/21" in out
+    assert "termination code 21 and boost code 0 (the training's)" in out
 
 
 def _short_delays(folder, corner):
@@ -180,7 +196,10 @@ def _job_detector(folder, corner):
     return _detector(corner), 1.0, 1.0
 
 
-def test_lane_stage_makes_its_model_at_the_starting_trims_and_the_lane_s_codes(monkeypatch, tmp_path, capsys):
+def test_lane_stage_makes_its_model_at_the_starting_trims_and_boost_code_0(monkeypatch, tmp_path, capsys):
+    import json
+    import time as _time
+
     from benches.logic import logic_bench
     from test_ui_bench import _reading
 
@@ -188,21 +207,35 @@ def test_lane_stage_makes_its_model_at_the_starting_trims_and_the_lane_s_codes(m
     table, det = _codes_mocks(monkeypatch, order)
     monkeypatch.setattr(logic_bench, "short_delays", _short_delays)     # run in the stage's own pool:
     monkeypatch.setattr(ui_bench, "job_detector", _job_detector)        # module-level, picklable
-    decks = []
+    log = tmp_path / "decks.jsonl"
 
     def simulate(folder, corner, setup, title=""):
-        decks.append(setup)
+        # the pad run goes to the stage's pool (a worker process): each deck a line
+        with open(log, "a") as f:
+            f.write(json.dumps([setup.term_code, setup.boost_code, list(setup.trims), setup.quadrature_ps,
+                                setup.seed]) + "\n")
         r = _reading((30.0, 70.0, 110.0, 150.0), (30.0, 70.0, 110.0, 150.0))
         return ui_bench.UiResult(r.widths_1010_ps, r.spread_ps, setup, 30.0, reading=r)
     monkeypatch.setattr(ui_bench, "simulate", simulate)
+
+    def climb(folder, corner, term, short=True):
+        # the pad run needs no boost code: it runs while the climb does
+        end = _time.monotonic() + 10
+        while not log.exists() and _time.monotonic() < end:
+            _time.sleep(0.02)
+        assert log.exists(), "the nominal pad run waited for the climb"
+        return SimpleNamespace(code=5, widths_ui={5: 0.6}, open_codes={5: True},
+                               assumptions=SimpleNamespace(dj_s=3.05e-12))
+    monkeypatch.setattr(model_bench, "climb_choice", climb)
     models = []
     real = ui_bench.pad_model
     monkeypatch.setattr(ui_bench, "pad_model", lambda *a, **k: models.append(k["ref_trims"]) or real(*a, **k))
     codes = lane.find_codes(tmp_path, "ss", full_corrector=False)
-    assert [(d.term_code, d.boost_code, d.trims, d.quadrature_ps, d.seed) for d in decks] == [
-        (21, 5, (16, 11, 16, 11), 4.0, None)]
+    decks = [json.loads(line) for line in log.read_text().splitlines()]
+    assert decks == [[21, 0, [16, 11, 16, 11], 4.0, None]]
     assert models == [(16, 11, 16, 11)]
     assert codes.trims == (16, 13, 16, 12) and codes.boost_code == 5
-    figs = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines()
-                if " = " in line and not line.startswith("#"))
+    out = capsys.readouterr().out
+    figs = dict(line.split(" = ") for line in out.splitlines() if " = " in line and not line.startswith("#"))
     assert [figs[f"corrector_start_trim{p}"] for p in (0, 90, 180, 270)] == ["16", "11", "16", "11"]
+    assert "boost code 0 (the training's)" in out

@@ -342,17 +342,19 @@ def test_stand_in_training_balances_the_edges(tmp_path, monkeypatch, q):
 
 SKEW = {1: (0.0, 0.7, -0.4, 0.3), 2: (0.0, -0.6, 0.5, -0.2), 3: (0.0, 0.0, 0.0, 0.0)}  # boundary offsets (ps)
 DIST = {1: 0.3, 2: -0.2, 3: 0.1}                                 # each seed's rise against fall (ps)
+BOOST_SHIFT = 0.1   # boundary 1 later by this much a boost code (ps): a deck at another boost code differs
 
 
-def _true_edges(seed, q, trims):
+def _true_edges(seed, q, trims, boost=0):
     base = [30.0, 70.0, 110.0, 150.0]
-    rise = [base[k] + SKEW[seed][k] + (q if k in (1, 3) else 0.0) + STEP * (trims[k] - 16) for k in range(4)]
+    rise = [base[k] + SKEW[seed][k] + (q if k in (1, 3) else 0.0) + STEP * (trims[k] - 16)
+            + (BOOST_SHIFT * boost if k == 1 else 0.0) for k in range(4)]
     fall = [r + DIST[seed] for r in rise]     # every fall DIST late of its rise: a 1 DIST wider
     return rise, fall
 
 
 def fake_simulate(folder, corner, setup, title="", prepared=False):
-    rise, fall = _true_edges(setup.seed, setup.quadrature_ps, setup.trims)
+    rise, fall = _true_edges(setup.seed, setup.quadrature_ps, setup.trims, setup.boost_code)
     r = _reading(rise, fall)
     return ub.UiResult(r.widths_1010_ps, r.spread_ps, setup, 30.0, reading=r)
 
@@ -387,38 +389,43 @@ def _stand_ins(monkeypatch, seen, log=None):
 T0 = {4.0: (16, 11, 16, 11), -4.0: (16, 21, 16, 21)}   # the rule on the stand-ins' nominal model
 
 
-@pytest.mark.parametrize("given, workers", [(False, 1), (True, 2)])
-def test_seed_loop_on_stand_ins(tmp_path, monkeypatch, given, workers):
+@pytest.mark.parametrize("given, workers, boost", [(False, 1, 4), (True, 2, 0)])
+def test_seed_loop_on_stand_ins(tmp_path, monkeypatch, given, workers, boost):
     seen = []
     log = tmp_path / "decks.jsonl"
     _stand_ins(monkeypatch, seen, log)
     monkeypatch.setattr(ub, "MAX_PARALLEL", workers)
     kw = {"nominal": (_delays(), _detector())} if given else {}
-    figs = ub.ui_spread_figures(tmp_path / "run", "tt", 15, 4, seeds=(1, 2, 3), **kw)
+    figs = ub.ui_spread_figures(tmp_path / "run", "tt", 15, boost, seeds=(1, 2, 3), **kw)
     tmp_path = tmp_path / "run"
     record = json.loads((tmp_path / ub.RECORD).read_text())
     jobs = set(record["job_cpu_s"])
     # seeds 1 and 2 (skewed) train away from T0 and run their judged decks; seed 3 (on the nominal
-    # edges, its offsets and distortion cancelled by the pattern and its inverse) trains back to T0
-    # and its pad runs are its judged decks
+    # edges, its offsets and distortion cancelled by the pattern and its inverse) trains back to T0:
+    # at boost code 0 its pad runs are its judged decks, at any other code its judged decks run too
+    reused = boost == 0
     expect = ({"cmp_seed1", "cmp_seed2", "cmp_seed3"}
               | {f"{k}_seed{s}_{q}" for k in ("pad", "train") for s in (1, 2, 3) for q in ("p4", "m4")}
-              | {f"deck_seed{s}_{q}" for s in (1, 2) for q in ("p4", "m4")}
+              | {f"deck_seed{s}_{q}" for s in ((1, 2) if reused else (1, 2, 3)) for q in ("p4", "m4")}
               | (set() if given else {"table", "detector"}))
     assert jobs == expect, jobs
     assert record["workers"] == min(workers, ub.parallel_jobs()) and record["trainer"] == ["stand_in"]
     assert record["start_trims"] == {"p4": list(T0[4.0]), "m4": list(T0[-4.0])}
-    # every pad run at its sign's T0, at the lane's codes (termination 15, boost 4)
+    assert record["pad_boost_code"] == 0 and record["boost_code"] == boost
+    # every pad run at its sign's T0, the termination code 15 and boost code 0 (the training's)
     decks = [json.loads(line) for line in log.read_text().splitlines()]
     pads = [d for d in decks if "pad run" in d[5]]
     assert sorted((d[0], d[1]) for d in pads) == sorted((s, q) for s in (1, 2, 3) for q in (4.0, -4.0))
-    assert all(tuple(d[2]) == T0[d[1]] and d[3] == 15 and d[4] == 4 for d in pads)
+    assert all(tuple(d[2]) == T0[d[1]] and d[3] == 15 and d[4] == 0 for d in pads)
+    # every judged deck at T1 and the lane's codes (termination 15 and the boost code)
     judged = [d for d in decks if "pad run" not in d[5]]
-    assert len(judged) == 4 and all(d[0] in (1, 2) and tuple(d[2]) != T0[d[1]] and d[3:5] == [15, 4] for d in judged)
+    assert len(judged) == (4 if reused else 6) and all(d[3:5] == [15, boost] for d in judged)
+    assert all(d[0] in (1, 2) and tuple(d[2]) != T0[d[1]] for d in judged if d[0] != 3)
+    assert not reused or all(d[0] != 3 for d in judged)
     # a stand-in's figures are no row's: printed under their own name
     assert "ui_spread_ps" not in figs and len(figs["ui_spread_stand_in_ps"]) == 6
     assert figs["ui_spread_stand_in_worst_ps"] == max(figs["ui_spread_stand_in_ps"])
-    assert figs["ui_pads_reused"] == 2
+    assert figs["ui_pads_reused"] == (2 if reused else 0)
     for s in (1, 2, 3):
         for q, sign in ((4.0, "p4"), (-4.0, "m4")):
             tag = f"ui_seed{s}_{sign}"
@@ -428,24 +435,34 @@ def test_seed_loop_on_stand_ins(tmp_path, monkeypatch, given, workers):
             assert max(abs(x) for x in pos) <= 2 * STEP + 1e-9
             assert dist == pytest.approx([DIST[s], -DIST[s], DIST[s], -DIST[s]], abs=1e-9)
             assert [figs[f"{tag}_start_trim{p}"] for p in (0, 90, 180, 270)] == list(T0[q])
-            assert figs[f"{tag}_pad_reused"] == (1 if s == 3 else 0)
+            assert figs[f"{tag}_pad_reused"] == (1 if s == 3 and reused else 0)
             t1 = tuple(figs[f"{tag}_trim{p}"] for p in (0, 90, 180, 270))
             assert (t1 == T0[q]) == (s == 3)
-            # the pad run of the sign, at T0: boundary 1 where the seed's edges put it
+            # the pad run of the sign, at T0 and boost code 0: boundary 1 where the seed's edges put it
             assert figs[f"{tag}_pad_rise1_ps"] == pytest.approx(70.0 + q + SKEW[s][1] + STEP * (T0[q][1] - 16))
+            # the judged figures are the deck's at T1 and the lane's boost code (boundary 1 moved by it)
+            want = _reading(*_true_edges(s, q, t1, boost))
+            assert [figs[f"{tag}_width{k}_ps"] for k in range(4)] == pytest.approx(list(want.widths_1010_ps))
+            assert pos == pytest.approx(list(want.position_error_ps))
             case = record["results"][str(s)]["cases"][0 if q > 0 else 1]
             assert case["start_trims"] == list(T0[q]) and case["trims"] == list(t1)
-            assert case["pad_reused"] == (s == 3)
+            assert case["pad_reused"] == (s == 3 and reused)
+            assert case["pad_boost_code"] == 0 and case["boost_code"] == boost
+            assert case["position_error_ps"] == pytest.approx(list(want.position_error_ps))
+            assert case["distortion_ps"] == pytest.approx(list(want.distortion_ps))
         assert figs[f"ui_seed{s}_cmp_offset_mv"] == pytest.approx(-0.5 * s)
-    # the reused value is the pad run's own widths
-    assert figs["ui_seed3_p4_width1_ps"] == pytest.approx(_reading(*_true_edges(3, 4.0, T0[4.0])).widths_1010_ps[1])
+    # seed 3 back at T0: at boost code 0 the value is the pad run's own widths; at code 4 the judged
+    # deck's, boundary 1 BOOST_SHIFT x 4 later than the pad run's
+    pad_w0 = _reading(*_true_edges(3, 4.0, T0[4.0])).widths_1010_ps[0]
+    assert figs["ui_seed3_p4_width0_ps"] == pytest.approx(pad_w0 + BOOST_SHIFT * boost)
     # +4 ps: the Q pair late, so its trims fall below 16; -4 ps: above
     assert figs["ui_seed1_p4_trim90"] < 16 < figs["ui_seed1_m4_trim90"]
     assert figs["ui_seed2_p4_trim270"] < 16 < figs["ui_seed2_m4_trim270"]
     assert figs["ui_seed1_p4_trim0"] == 16
     notes = ub.trims_notes(figs)
     assert len(notes) == 6 and notes[4].startswith("seed3 +4 ps: ") and "T0 16/11/16/11 -> T1 16/11/16/11" in notes[4]
-    assert notes[4].endswith("the pad run is the judged deck") and notes[0].endswith("judged deck run at T1")
+    assert notes[4].endswith("the pad run is the judged deck" if reused else "judged deck run at T1 and the lane's codes")
+    assert notes[0].endswith("judged deck run at T1 and the lane's codes")
     with pytest.raises(ValueError):
         ub.ui_spread_figures(tmp_path, "tt", 15, 4, seeds=(1, 1))
     # the plot reads the record: before (the pad run at T0) and after; its footer names the run given
@@ -466,7 +483,8 @@ def test_trims_notes_refuse_a_missing_figure():
             figs[f"{tag}_start_trim{p}"], figs[f"{tag}_trim{p}"] = a, b
     notes = ub.trims_notes(figs)
     assert notes == ["seed4 +4 ps: 1.200 ps; T0 16/12/15/12 -> T1 16/12/15/12; the pad run is the judged deck",
-                     "seed4 -4 ps: 0.900 ps; T0 16/20/15/20 -> T1 16/19/15/21; judged deck run at T1"]
+                     "seed4 -4 ps: 0.900 ps; T0 16/20/15/20 -> T1 16/19/15/21; judged deck run at T1 and the "
+                     "lane's codes"]
     del figs["ui_seed4_m4_trim270"]
     with pytest.raises(KeyError):
         ub.trims_notes(figs)
@@ -479,25 +497,33 @@ def test_started_pad_runs_must_be_at_the_codes_and_the_nominal_model_s_trims(tmp
     monkeypatch.setattr(ub, "MAX_PARALLEL", 1)
     nominal = (_delays(), _detector())
     runs = ub.Runs(tmp_path, "tt", seeds=(3,))
-    runs.pads(15, 4, T0)
+    runs.pads(15, T0)
+    assert runs.boost_code == ub.PAD_BOOST_CODE == 0  # the training's boost code, whatever the lane's
     with pytest.raises(ValueError):
-        runs.pads(15, 4, T0)                          # once
-    with pytest.raises(ValueError):                   # other codes than the pad runs'
-        ub.ui_spread_figures(tmp_path, "tt", 15, 5, seeds=(3,), nominal=nominal, runs=runs)
+        runs.pads(15, T0)                             # once
+    with pytest.raises(ValueError):                   # another termination code than the pad runs'
+        ub.ui_spread_figures(tmp_path, "tt", 16, 4, seeds=(3,), nominal=nominal, runs=runs)
     runs = ub.Runs(tmp_path, "tt", seeds=(3,))
-    runs.pads(15, 4, {4.0: (16, 12, 16, 11), -4.0: T0[-4.0]})
+    runs.pads(15, {4.0: (16, 12, 16, 11), -4.0: T0[-4.0]})
     with pytest.raises(ub.UiBenchError, match="nominal model"):
         ub.ui_spread_figures(tmp_path, "tt", 15, 4, seeds=(3,), nominal=nominal, runs=runs)
     runs = ub.Runs(tmp_path, "tt", seeds=(3,))
     with pytest.raises((KeyError, ValueError)):      # both signs' trims, 5-bit
-        runs.pads(15, 4, {4.0: T0[4.0]})
+        runs.pads(15, {4.0: T0[4.0]})
     with pytest.raises(ValueError):
-        runs.pads(15, 4, {4.0: T0[4.0], -4.0: (16, 33, 16, 16)})
+        runs.pads(15, {4.0: T0[4.0], -4.0: (16, 33, 16, 16)})
     runs.stop()
     runs = ub.Runs(tmp_path, "tt", seeds=(3,))
-    runs.pads(15, 4, T0)
-    figs = ub.ui_spread_figures(tmp_path, "tt", 15, 4, seeds=(3,), nominal=nominal, runs=runs)
-    assert figs["ui_pads_reused"] == 2 and len(figs["ui_spread_stand_in_ps"]) == 2
+    runs.boost_code = 4                               # pad runs at another code than the training's
+    with pytest.raises(ValueError, match="boost code"):
+        ub.ui_spread_figures(tmp_path, "tt", 15, 4, seeds=(3,), nominal=nominal, runs=runs)
+    # the pad runs started at the termination code serve any lane boost code: at 4 the judged decks
+    # run (seed 3 trains back to T0), at 0 they are the pad runs
+    for boost, reused in ((4, 0), (0, 2)):
+        runs = ub.Runs(tmp_path, "tt", seeds=(3,))
+        runs.pads(15, T0)
+        figs = ub.ui_spread_figures(tmp_path, "tt", 15, boost, seeds=(3,), nominal=nominal, runs=runs)
+        assert figs["ui_pads_reused"] == reused and len(figs["ui_spread_stand_in_ps"]) == 2
 
 
 def test_seed_loop_refuses_nominal_of_another_corner_or_a_seed(tmp_path, monkeypatch):

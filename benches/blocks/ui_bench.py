@@ -49,9 +49,11 @@ state) is refused by the reading (UI 0 must start with a fall there) and run onc
 (logic_bench.expected_trims, which the RTL follows decision for decision) on the corner's nominal
 model (logic_bench.corrector_model: the nominal delay table and detector and the logic bench's
 nominal pad edges; no mismatch and no transistor run of its own). `pad_model` makes the corrector's
-model of a seed and sign (bandboost.corrector.Corrector) from that seed's pad run of that sign at T0
-and at the lane's codes (the termination code and the model's boost code: the sequencer trains the
-trims after it applies the boost code, so the detector sees the pads in the lane's configuration),
+model of a seed and sign (bandboost.corrector.Corrector) from that seed's pad run of that sign at T0,
+the termination code and boost code 0 (PAD_BOOST_CODE: the sequencer trains termination, then the
+trims, then applies the boost code, so the detector sees the pads at boost code 0 while the trims
+train; with the boost code first, seed 2 at ff read 27 mV of pad offset from the booster's rest
+currents at code 6 and its 1010 visit timed out, the corrector stage at ff of 10b068e, transistors),
 the corner's nominal delay table (clock_path.phase_delays: each phase's rise delay at every code; a
 seed's delay steps differ from the nominal ones by about 0.1 ps over seeds, dcc_dly's header, and
 its offsets are in the pad run's crossings), the nominal detector's figures (pd_bench.detector:
@@ -60,23 +62,28 @@ linear in the nominal delay table about T0, which the nominal model puts near wh
 training ends: made at reference trims 16/16/16/16 (at ss the trims then moved 4 to 8 codes) the
 model misplaced boundaries by 0.5 to 1 ps in an even/odd pattern, and seed 3 at +4 ps read 3.093 ps
 (boundary 1 left 1.2 ps late; the corrector stage at ss of b36c7b1, transistors). Made at T0
-(16/13/16/13 at +4 ps, 16/20/16/20 at -4 ps at ss), each UI's position at T1 from the model came
-within 0.46 ps of the judged deck's (the corrector stage at ss of 7866d17, transistors; T1 was 1 to
-3 codes from T0 in every seed and sign). Each sign has its own pad run; none is derived from the
-other.
+(16/13/16/13 at +4 ps, 16/20/16/20 at -4 ps at ss), with the pad run and the judged deck both at
+boost code 6, each UI's position at T1 from the model came within 0.46 ps of the judged deck's (the
+corrector stage at ss of 7866d17, transistors; T1 was 1 to 3 codes from T0 in every seed and sign).
+Each sign has its own pad run; none is derived from the other.
 
 `ui_spread_figures` is the specification's row. At the corner, ONE nominal delay table and ONE
 nominal detector (or the caller's own) and from them T0 of each sign; for each seed its comparator's
-offset and, for each sign (+4 and -4 ps), its pad run at T0 and the lane's codes, its model, the
-logic's training on it (the RTL in Icarus: benches/logic/logic_bench.py train) with the same codes,
-trims T1, and the same deck at T1 and the codes: one ui_spread_ps a seed and sign, from 1010, every
-one judged. Where T1 = T0 the judged deck is the pad run itself (the same deck: seed, sign, codes and
-trims; only its title line differs), not run again (`pad_reused`). The pad runs wait for the boost
-code (the model's climb) and T0 (the nominal table and detector): in the corrector stage they start
-when both are there (lane.find_codes). The jobs go to a concurrent.futures process pool of
-parallel_jobs() workers (MAX_PARALLEL, no more than the CPUs), one ngspice or one training each; the
-record (ui_figures.json) keeps each job's wall time and CPU, T0 and T1 of every seed and sign, whether
-its pad run was reused, and when the pad runs started (pads_at_s, after the pool's start).
+offset and, for each sign (+4 and -4 ps), its pad run at T0, the termination code and boost code 0,
+its model, the logic's training on it (the RTL in Icarus: benches/logic/logic_bench.py train) with the
+lane's codes written (the boost code applied after the trims), trims T1, and the judged deck: the
+same deck at T1 and the lane's codes (the termination code and the model's boost code), always run:
+one ui_spread_ps a seed and sign, from 1010, every one judged. Only where the lane's boost code is 0
+and T1 = T0 is the judged deck the pad run itself (the same deck: seed, sign, codes and trims; only
+its title line differs), not run again (`pad_reused`); at any other boost code the pad run is not
+the lane's configuration and is never judged. The pad runs need the termination code (the first
+training) and T0 (the nominal table and detector), not the boost code: in the corrector stage they
+start when both are there, beside the model's climb (lane.find_codes). The jobs go to a
+concurrent.futures process pool of parallel_jobs() workers (MAX_PARALLEL, no more than the CPUs),
+one ngspice or one training each; the record (ui_figures.json) keeps each job's wall time and CPU,
+the pad runs' boost code, T0 and T1 of every seed and sign, the judged deck's position errors and
+distortions, whether its pad run was reused, and when the pad runs started (pads_at_s, after the
+pool's start).
 """
 from __future__ import annotations
 
@@ -156,6 +163,9 @@ LATE_WORD_S = WORD_PERIOD_S
 # come within half a UI of LATENCY_S, or the reading is refused.
 LATENCY_S = 36e-12
 QUADRATURE_PS = (4.0, -4.0)
+# The pad runs' boost code: the trims train at boost code 0 (the sequencer's order termination ->
+# trims -> boost; Design failures, note 146), so the detector sees the pads there while they train.
+PAD_BOOST_CODE = 0
 # Jobs at once (one ngspice or one Icarus training each, one thread): at most MAX_PARALLEL, and no more
 # than the CPUs this process may use. The total CPU does not depend on it; the wall time does.
 MAX_PARALLEL = 4
@@ -717,8 +727,8 @@ def _worker_start() -> None:
 class Runs:
     """The corrector's runs of one folder, corner and seeds on one concurrent.futures process pool
     (parallel_jobs() workers, forked when it is made: make it before the caller starts a thread):
-    each seed's comparator offset at once (it needs no code), its pad runs once the lane's codes
-    (termination and boost) and the starting trims are known (`pads`), and whatever else the caller
+    each seed's comparator offset at once (it needs no code), its pad runs once the termination code
+    and the starting trims are known (`pads`; they need no boost code), and whatever else the caller
     or ui_spread_figures submits (`submit`)."""
 
     def __init__(self, folder: Path, corner: str, seeds=(1, 2, 3, 4, 5), workers: int | None = None):
@@ -737,7 +747,7 @@ class Runs:
         list(self.pool.map(_noop, range(self.workers)))
         self.jobs: dict = {}        # future: (kind, key)
         self.term_code: int | None = None
-        self.boost_code: int | None = None
+        self.boost_code: int = PAD_BOOST_CODE  # the pad runs' boost code (the training's)
         self.starts: dict | None = None       # {quadrature_ps: T0}
         self.pads_at_s: float | None = None   # when the pad runs were submitted, s after started_s
         for s in self.seeds:
@@ -748,17 +758,17 @@ class Runs:
         self.jobs[future] = (kind, key)
         return future
 
-    def pads(self, term_code: int, boost_code: int, starts: dict) -> None:
-        """Each seed's pad run of each sign of the quadrature error at the lane's codes (the
-        termination code and the model's boost code: the state the trims are trained in, the
-        sequencer applying the boost code before the trims) and that sign's starting trims T0
-        (starts: {quadrature_ps: T0}, start_trims)."""
+    def pads(self, term_code: int, starts: dict) -> None:
+        """Each seed's pad run of each sign of the quadrature error in the configuration the
+        detector sees while the logic trains the trims: the termination code, boost code 0
+        (PAD_BOOST_CODE; the sequencer applies the boost code after the trims) and that sign's
+        starting trims T0 (starts: {quadrature_ps: T0}, start_trims)."""
         if self.term_code is not None:
             raise ValueError("the pad runs were started already")
         starts = {float(q): tuple(int(t) for t in starts[q]) for q in QUADRATURE_PS}
         for q, t0 in starts.items():
-            UiSetup(int(term_code), int(boost_code), t0, q)   # checks the codes and trims
-        self.term_code, self.boost_code, self.starts = int(term_code), int(boost_code), starts
+            UiSetup(int(term_code), self.boost_code, t0, q)   # checks the code and trims
+        self.term_code, self.starts = int(term_code), starts
         self.pads_at_s = time.monotonic() - self.started_s
         for s in self.seeds:
             for q in QUADRATURE_PS:
@@ -767,7 +777,7 @@ class Runs:
                             UiSetup(self.term_code, self.boost_code, t0, q, s,
                                     t_measure2_s=t_measure2_s(self.corner)),
                             f"bandboost-tx pad run, seed {s}, {q:+g} ps, starting trims "
-                            f"{'/'.join(map(str, t0))}")
+                            f"{'/'.join(map(str, t0))}, boost code {self.boost_code} (the training's)")
 
     def stop(self) -> None:
         """Cancel the jobs not started; end the workers still running one (SIGTERM: each ends its
@@ -785,14 +795,16 @@ class Runs:
 def ui_spread_figures(folder: Path, corner: str, term_code: int, boost_code: int,
                       seeds=(1, 2, 3, 4, 5), nominal=None, runs: Runs | None = None) -> dict:
     """The specification's UI-spread row at the corner (transistors): `ui_spread_ps`, a list of one
-    value a seed and sign (seed order, +4 ps then -4 ps) from 1010, every one judged; and, under other
-    names, each one's starting trims T0 and trained trims T1, whether its pad run was the judged deck,
-    its widths on 1010, position errors and distortions, the pad run's, and the model's spread on T1.
+    value a seed and sign (seed order, +4 ps then -4 ps) from 1010 of the judged deck (T1, term_code,
+    boost_code), every one judged; and, under other names, each one's starting trims T0 and trained
+    trims T1, whether its pad run (T0, term_code, boost code 0) was the judged deck (only where
+    boost_code is 0 and T1 = T0), the judged deck's widths on 1010, position errors and distortions,
+    the pad run's crossings, and the model's spread on T1.
 
     nominal: the corner's (PhaseDelays, Detector) of no mismatch, if the caller has them; else they
     are run here, once. runs: the Runs the caller made for this folder, corner and seeds (its
-    comparator offsets already going, its pad runs perhaps started at these codes and the nominal
-    model's starting trims; else made here)."""
+    comparator offsets already going, its pad runs perhaps started at this termination code and the
+    nominal model's starting trims; else made here)."""
     folder = Path(folder).resolve()
     seeds = [int(s) for s in seeds]
     if not seeds or len(set(seeds)) != len(seeds):
@@ -823,9 +835,10 @@ def _job_name(kind: str, key) -> str:
 
 def _ui_spread_figures(folder, corner, term_code, boost_code, seeds, nominal, runs: Runs) -> dict:
     where = str(folder)
-    if runs.term_code is not None and (runs.term_code, runs.boost_code) != (term_code, boost_code):
-        raise ValueError(f"the pad runs are at termination code {runs.term_code} and boost code {runs.boost_code}, "
-                         f"not {term_code} and {boost_code}")
+    if runs.term_code is not None and runs.term_code != term_code:
+        raise ValueError(f"the pad runs are at termination code {runs.term_code}, not {term_code}")
+    if runs.boost_code != PAD_BOOST_CODE:
+        raise ValueError(f"the pad runs are at boost code {runs.boost_code}, not the training's {PAD_BOOST_CODE}")
     table0 = det0 = None
     if nominal is not None:
         table0, det0 = nominal
@@ -842,10 +855,11 @@ def _ui_spread_figures(folder, corner, term_code, boost_code, seeds, nominal, ru
         nonlocal starts
         if starts is None and table0 is not None and det0 is not None:
             # the starting trims of each sign (the logic's rule on the nominal model), then the pad
-            # runs at them and the lane's codes, unless the caller started them (at the same trims)
+            # runs at them, the termination code and boost code 0, unless the caller started them
+            # (at the same trims)
             starts = start_trims(table0, det0, corner)
             if runs.term_code is None:
-                runs.pads(term_code, boost_code, starts)
+                runs.pads(term_code, starts)
             elif runs.starts != starts:
                 raise UiBenchError(f"the pad runs started at trims {runs.starts}; the nominal model gives {starts}")
         for s in seeds:
@@ -859,7 +873,8 @@ def _ui_spread_figures(folder, corner, term_code, boost_code, seeds, nominal, ru
                 c["model"] = pad_model(c["pad"].reading, table0, det0, cmps[s], corner, s, q, ref_trims=t0,
                                        source=f"transistors at {corner}, seed {s}: its pad run at {q:+g} ps, trims "
                                               f"{'/'.join(map(str, t0))}, termination code {term_code}, boost code "
-                                              f"{boost_code}; its comparator, the nominal delay table and detector")
+                                              f"{runs.boost_code} (the training's); its comparator, the nominal "
+                                              f"delay table and detector")
                 runs.submit("train", (s, q), job_train, str(folder / f"seed{s}" / f"train_{_tag(q)}"), corner,
                             c["model"], boost_code, term_code)
 
@@ -894,16 +909,19 @@ def _ui_spread_figures(folder, corner, term_code, boost_code, seeds, nominal, ru
                     raise UiBenchError(f"seed {s}, {q:+g} ps: a trim timed out in the training ({result.flags})")
                 c = cases[s][q]
                 c["trained"] = result
-                if tuple(result.trims) == tuple(starts[q]):
-                    # T1 = T0: the pad run IS the judged deck (the same deck: the seed, the sign, the
-                    # termination and boost codes and the trims; only its title line differs)
+                if boost_code == runs.boost_code and tuple(result.trims) == tuple(starts[q]):
+                    # the lane's boost code is the pad runs' (0) and T1 = T0: only then is the pad run
+                    # the judged deck (the same deck: the seed, the sign, the termination and boost
+                    # codes and the trims; only its title line differs); at any other boost code the
+                    # judged deck is run, whatever T1
                     c["ui"], c["reused"] = c["pad"], True
                 else:
                     c["reused"] = False
                     runs.submit("deck", key, job_deck, str(folder / f"seed{s}" / f"ui_{_tag(q)}"), corner,
                                 UiSetup(term_code, boost_code, result.trims, q, s,
                                         t_measure2_s=t_measure2_s(corner)),
-                                f"bandboost-tx UI-spread bench, seed {s}, {q:+g} ps, trims from the logic")
+                                f"bandboost-tx UI-spread bench, seed {s}, {q:+g} ps, trims from the logic, "
+                                f"the lane's codes")
             elif kind == "deck":
                 cases[key[0]][key[1]]["ui"] = result
         advance()
@@ -926,6 +944,7 @@ def _figures(folder, corner, term_code, boost_code, seeds, table0, det0, cmps, s
             trainers.add(trained.trainer)
             rd = res.reading
             r["cases"].append({"quadrature_ps": q, "start_trims": list(starts[q]), "trims": list(trained.trims),
+                               "pad_boost_code": runs.boost_code, "boost_code": int(boost_code),
                                "pad_reused": bool(c["reused"]), "trainer": trained.trainer,
                                "flags": trained.flags, "pad": _fields(pad.reading), "pad_latency_ps": pad.latency_ps,
                                "pad_late": pad.late, "pad_solver": pad.solver, "widths_ps": list(rd.widths_1010_ps),
@@ -952,7 +971,8 @@ def _figures(folder, corner, term_code, boost_code, seeds, table0, det0, cmps, s
                 figs[f"{tag}_start_trim{phase}"] = trim
             for phase, trim in zip((0, 90, 180, 270), case["trims"]):
                 figs[f"{tag}_trim{phase}"] = trim
-            # 1: the trims the logic found are the starting ones, and the pad run is the judged deck
+            # 1: the lane's boost code is the pad run's (0) and the trims the logic found are the
+            # starting ones: the pad run is the judged deck
             figs[f"{tag}_pad_reused"] = int(case["pad_reused"])
             for k in range(4):
                 figs[f"{tag}_pad_rise{k}_ps"] = pad.rise_ps[k]
@@ -975,7 +995,8 @@ def _figures(folder, corner, term_code, boost_code, seeds, table0, det0, cmps, s
     figs["ui_spread_worst_ps" if not stand_in else "ui_spread_stand_in_worst_ps"] = max(figs[row])
     figs["ui_pads_reused"] = sum(int(c["pad_reused"]) for r in results.values() for c in r["cases"])
     wall = time.monotonic() - runs.started_s
-    record = {"wall_s": wall, "pads_at_s": runs.pads_at_s, "job_wall_s": walls, "job_cpu_s": cpus,
+    record = {"wall_s": wall, "pads_at_s": runs.pads_at_s, "pad_boost_code": runs.boost_code,
+              "job_wall_s": walls, "job_cpu_s": cpus,
               "workers": runs.workers,
               "generated_by": "benches/blocks/ui_bench.py ui_spread_figures (not committed)",
               "corner": corner, "term_code": int(term_code), "boost_code": int(boost_code), "commit": _commit(),
@@ -1003,7 +1024,7 @@ def trims_notes(figs: dict) -> list[str]:
         q = (1 if sign[0] == "p" else -1) * float(sign[1:])
         reused = int(figs[f"{tag}_pad_reused"])
         lines.append(f"{seed} {q:+g} ps: {float(value):.3f} ps; T0 {t0} -> T1 {t1}; "
-                     f"{'the pad run is the judged deck' if reused else 'judged deck run at T1'}")
+                     + ("the pad run is the judged deck" if reused else "judged deck run at T1 and the lane's codes"))
     return lines
 
 
@@ -1015,8 +1036,9 @@ CORNER_ORDER = {"tt": 0, "ss": 1, "ff": 2}
 
 def plot(folders: list[Path], out: Path, run: str) -> None:
     """docs/ui_widths.png: a seed's four UI widths at the pad on 1010 before its training (its pad run
-    at the starting trims T0, the logic's rule on the nominal model) and after it (the judged deck at
-    the trims T1 the logic found on the seed's model; the pad run itself where T1 = T0), the first seed
+    at the starting trims T0, the logic's rule on the nominal model, and boost code 0, the training's)
+    and after it (the judged deck at the trims T1 the logic found on the seed's model and the lane's
+    codes; the pad run itself where the boost code is 0 and T1 = T0), the first seed
     at +4 ps, at each corner whose ui_spread_figures folder is given, and the ten values of each
     corner beside (transistors). The footer names `run`, the run as the command line gave it."""
     import textwrap
@@ -1049,10 +1071,11 @@ def plot(folders: list[Path], out: Path, run: str) -> None:
         x = np.arange(4)
         who = f"{r['corner']} seed {seed}"
         ax.bar(x + (2 * i) * width - 0.4 + width / 2, before, width, color=f"C{i}", alpha=0.35,
-               label=f"{who}, starting trims {'/'.join(str(t) for t in after['start_trims'])} "
+               label=f"{who}, starting trims {'/'.join(str(t) for t in after['start_trims'])}, boost code "
+                     f"{after.get('pad_boost_code', r.get('pad_boost_code', '?'))} "
                      f"(spread {max(before) - min(before):.2f} ps)")
         ax.bar(x + (2 * i + 1) * width - 0.4 + width / 2, after["widths_ps"], width, color=f"C{i}",
-               label=f"{who}, trims {'/'.join(str(t) for t in after['trims'])} found"
+               label=f"{who}, trims {'/'.join(str(t) for t in after['trims'])} found, boost code {r['boost_code']}"
                      f"{' (the pad run itself)' if after['pad_reused'] else ''} (spread {after['spread_ps']:.2f} ps)")
         ax.plot(x + (2 * i + 1) * width - 0.4 + width / 2, after["model_pad_widths_ps"], "k_", ms=12,
                 label="the corrector's model on the same trims" if i == 0 else None)
@@ -1084,9 +1107,10 @@ def plot(folders: list[Path], out: Path, run: str) -> None:
                      f"commit {r.get('commit', '?')}, trainer {'/'.join(r.get('trainer', ['?']))}, "
                      f"{r.get('wall_s', 0) / 60:.0f} min" for r in records)
     notes = [f"run: {run} (benches/blocks/ui_bench.py ui_spread_figures; {runs})",
-             "a seed's model of each sign: its pad run at that sign's starting trims and the lane's termination "
-             "and boost codes (each boundary as a rise and a fall), the nominal delay table, the nominal detector "
-             "and the seed's comparator offset"]
+             "a seed's model of each sign: its pad run at that sign's starting trims, the lane's termination code "
+             "and boost code 0, as the detector sees the pads while the trims train (each boundary as a rise and a "
+             "fall), the nominal delay table, the nominal detector and the seed's comparator offset; the judged deck "
+             "at the trims found and the lane's termination and boost codes"]
     lines = [line for note in notes for line in textwrap.wrap(note, wrap_note)]
     foot = 0.012 + 0.016 * len(lines)
     fig.text(0.01, 0.008, "\n".join(lines), fontsize=6, va="bottom", ha="left")
