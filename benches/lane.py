@@ -61,11 +61,12 @@ corrector and lane find the codes the same lean way (find_codes):
      pool), in the lane stage one nominal pad run (benches/blocks/ui_bench.py: one short deck of
      bandboost_tx, no mismatch, at T0 of +4 ps, 1010 then 0101, read at the pads). They need no boost
      code and run beside the model's climb (a thread waits for the table and detector while the climb
-     runs); a note says when they started. The model's climb chooses the boost code. The logic trains
-     with it written: code_term, code_boost, and in the lane stage code_trim0..270 on the corrector's
-     model of that pad run (ui_bench.pad_model about T0; corrector_start_trim0..270 beside them; the
-     corrector stage's trims are each seed's: its last training runs on the logic bench's filler, for
-     the codes alone);
+     runs); a note says when they started (at ss 108 s after the code finding's start, the climb
+     done at 146 s: the corrector stage at ss of 7774306, transistors, 3 cores). The model's climb
+     chooses the boost code. The logic trains with it written: code_term, code_boost, and in the lane
+     stage code_trim0..270 on the corrector's model of that pad run (ui_bench.pad_model about T0;
+     corrector_start_trim0..270 beside them; the corrector stage's trims are each seed's: its last
+     training runs on the logic bench's filler, for the codes alone);
 corrector then (benches/blocks/ui_bench.py ui_spread_figures): for five mismatch seeds (15 mV on every
   transistor from the clock buffers to the pads) and each sign of +-4 ps of quadrature error, the
   seed's corrector model of that sign (its pad run at T0, the termination code and boost code 0), the

@@ -65,7 +65,10 @@ model misplaced boundaries by 0.5 to 1 ps in an even/odd pattern, and seed 3 at 
 (16/13/16/13 at +4 ps, 16/20/16/20 at -4 ps at ss), with the pad run and the judged deck both at
 boost code 6, each UI's position at T1 from the model came within 0.46 ps of the judged deck's (the
 corrector stage at ss of 7866d17, transistors; T1 was 1 to 3 codes from T0 in every seed and sign).
-Each sign has its own pad run; none is derived from the other.
+With the pad run at boost code 0 and the judged deck at the lane's code, the model's positions at T1
+(boost code 0) came within 0.65 ps of the judged deck's at ss (boost code 6) and 0.48 ps at tt (boost
+code 5): the boost code's own move of the positions is in that difference (the corrector stages at
+ss and tt of 7774306, transistors). Each sign has its own pad run; none is derived from the other.
 
 `ui_spread_figures` is the specification's row. At the corner, ONE nominal delay table and ONE
 nominal detector (or the caller's own) and from them T0 of each sign; for each seed its comparator's
