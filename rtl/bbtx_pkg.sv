@@ -54,7 +54,7 @@ package bbtx_pkg;
   localparam logic [15:0] BoostLimitCyclesReset   = 16'd4096;  // waiting for the boost code
   localparam logic [7:0]  RepSettleCyclesReset    = 8'd16;     // a code change to a cal strobe
   localparam logic [7:0]  PdSettleCyclesReset     = 8'd64;     // a trim or pattern change to a pe strobe
-  localparam logic [3:0]  TrimRoundsReset         = 4'd2;      // passes over the three visits
+  localparam logic [3:0]  TrimRoundsReset         = 4'd1;      // passes over the three visits (bbtx_seq)
 
   // Cycles from a strobe to the decision: the comparator resolves within the strobe's cycle, and
   // its output crosses a two-flop synchroniser.

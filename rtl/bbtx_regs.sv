@@ -44,7 +44,7 @@
 //   0x28 SETTLE   [7:0] rep      RW  16  word cycles from a code change (or replica on) to a cal strobe
 //                 [15:8] pd      RW  64  word cycles from a trim or training-pattern change to a
 //                                        pe strobe
-//                 [19:16] rounds RW  2   passes over the three trim visits
+//                 [19:16] rounds RW  1   passes over the three trim visits (0 counts as 1)
 //   0x2C CYCLES   [31:0]         R   0   word cycles of the last training, start to done
 //   0x30 TRAIN    [3:0] pattern  R   0   the training pattern the word source sends, bit k = UI k
 //                                        (0011: 1100 written UI 0 first); 0 outside the trim step

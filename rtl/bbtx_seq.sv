@@ -38,8 +38,14 @@
 //      and leave the middle. V2 moves trim90 (its lead code, whose codes the u's and the rails are)
 //      and trim270 by the same step; it stops at a rail when either reaches one; its code moves
 //      trim270 by what it moves trim90 (limited to 0..31). The three visits repeat TrimRounds
-//      passes (each search from the codes the last left). Order: V0 first (b2 alone), then V1 and
-//      V2, which halve each half period; V2's reading holds b2 and b0, which V0 has set.
+//      passes (each search from the codes the last left; the reset value is one pass). Order: V0
+//      first (b2 alone), then V1 and V2, which halve each half period; V2's reading holds b2 and b0,
+//      which V0 has set. The visits are decoupled in that order: V0 moves only b2; V1 sets b3 - b1,
+//      which neither V0 nor V2 moves (V2 moves b1 and b3 together); V2 sets b1 + b3 with b2 fixed.
+//      So one pass reaches the rule's codes, up to the unequal steps of phases 90 and 270 under
+//      mismatch (a fraction of a step on b3 - b1 at a V2 move of a few codes); a second pass starts
+//      its searches where V2 left the pair, nearer a rail, and a search that needs a turn past a
+//      rail times out there (failure note 147).
 //      Time-out, one a visit: TrimLimit decisions in one search with no change of decision. It ends
 //      the visit and sets its flag (V0: trim180, V1: trim270, V2: trim90) and its trim goes to
 //      mid-code 16; at V2's time-out trim270 goes back to its code at the visit's start moved by

@@ -174,9 +174,13 @@ def test_emulation_hand_worked_walk():
     # V0: pattern 1100 late from 21: 16..20 up, late at 21 -> u 21 (6 decisions); its inverse from 21,
     # late from 14: 21..14 down, 13 not late -> u 14 (9 decisions); (21 + 14) >> 1 = 17. V1 and V2 turn
     # at 16 both ways (2 + 2 decisions each). Pass 2 from 17: V0 5 + 9, V1 and V2 2 + 2 each.
-    w = lb.emulate_trims(_thresholds())
+    w = lb.emulate_trims(_thresholds(), rounds=2)
     assert w.trims == (16, 16, 17, 16) and not w.timed_out and w.flags == 0
     assert [n for _, n, _ in w.searches] == [6, 9, 2, 2, 2, 2, 5, 9, 2, 2, 2, 2] and w.decisions == 45
+    # the registers' reset value is one pass: its first six searches, the same codes
+    one = lb.emulate_trims(_thresholds())
+    assert lb.TRIM_ROUNDS == 1 and one.trims == (16, 16, 17, 16)
+    assert [n for _, n, _ in one.searches] == [6, 9, 2, 2, 2, 2] and one.decisions == 23
     assert w.turns == [21, 14, 16, 16, 16, 16] and w.turned == {0, 1, 2}
     # the rounding rule both ways: an odd sum of turn codes floors, (21 + 14) >> 1 = 17, (14 + 21) too;
     # an even sum, (20 + 14) >> 1 = 17, is the code above the half-code estimate 16.5
@@ -647,7 +651,8 @@ def _corner_models():
 def test_cases_at_every_corner():
     cases = lb.build_cases(_corner_models())
     names = [c.name for c in cases]
-    assert len(names) == len(set(names)) == 39
+    assert len(names) == len(set(names)) == 40
+    assert cases[names.index("two_passes_ss")].rounds == 2
     for corner in lb.CORNERS:
         for stem in ("train", "train_{}_minus4", "rref_below", "rref_above", "cal_stuck", "pe_stuck", "idle",
                      "reset_mid"):

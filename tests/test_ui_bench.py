@@ -476,7 +476,8 @@ def test_seed_loop_on_stand_ins(tmp_path, monkeypatch, given, workers, boost):
 
 
 def test_trims_notes_refuse_a_missing_figure():
-    figs = {"ui_spread_ps": [1.2, 0.9], "ui_seed4_p4_pad_reused": 1, "ui_seed4_m4_pad_reused": 0}
+    figs = {"ui_spread_ps": [1.2, 0.9], "ui_seed4_p4_pad_reused": 1, "ui_seed4_m4_pad_reused": 0,
+            "ui_seed4_p4_trim_timeouts": 0, "ui_seed4_m4_trim_timeouts": 1}
     for tag, t0, t1 in (("ui_seed4_p4", (16, 12, 15, 12), (16, 12, 15, 12)), ("ui_seed4_m4", (16, 20, 15, 20),
                                                                               (16, 19, 15, 21))):
         for p, a, b in zip((0, 90, 180, 270), t0, t1):
@@ -484,12 +485,41 @@ def test_trims_notes_refuse_a_missing_figure():
     notes = ub.trims_notes(figs)
     assert notes == ["seed4 +4 ps: 1.200 ps; T0 16/12/15/12 -> T1 16/12/15/12; the pad run is the judged deck",
                      "seed4 -4 ps: 0.900 ps; T0 16/20/15/20 -> T1 16/19/15/21; judged deck run at T1 and the "
-                     "lane's codes"]
+                     "lane's codes; 1 trim visit(s) timed out, the safe code left"]
     del figs["ui_seed4_m4_trim270"]
     with pytest.raises(KeyError):
         ub.trims_notes(figs)
     with pytest.raises(KeyError):
         ub.trims_notes({"ui_spread_ps": [1.0], **{k: v for k, v in figs.items() if k != "ui_spread_ps"}})
+
+
+def test_a_timed_out_training_is_judged_at_the_trims_it_left(tmp_path, monkeypatch):
+    """A trim visit's time-out is a training outcome: the judged deck runs at the trims the logic
+    left (the safe code), and the flag is printed beside the value."""
+    _stand_ins(monkeypatch, [])
+    monkeypatch.setattr(ub, "MAX_PARALLEL", 1)
+    real = ub.train
+    left = (16, 16, 16, 16)
+
+    def train(folder, corner, model, boost_code, term_code):
+        if model.seed == 2 and model.quadrature_ps > 0:
+            return ub.Trained(left, {"term_timeout": 0, "trim90_timeout": 1, "trim180_timeout": 0,
+                                     "trim270_timeout": 1, "boost_timeout": 0}, "stand_in")
+        return real(folder, corner, model, boost_code, term_code)
+
+    monkeypatch.setattr(ub, "train", train)
+    figs = ub.ui_spread_figures(tmp_path, "tt", 15, 4, seeds=(1, 2), nominal=(_delays(), _detector()))
+    assert figs["ui_seed2_p4_trim_timeouts"] == 2
+    assert figs["ui_seed2_m4_trim_timeouts"] == 0 and figs["ui_seed1_p4_trim_timeouts"] == 0
+    assert figs["ui_trainings_timed_out"] == 1
+    assert [figs[f"ui_seed2_p4_trim{p}"] for p in (0, 90, 180, 270)] == list(left)
+    # the value is the judged deck's at the trims left (the row's order: seed 1 +4, -4, seed 2 +4, -4)
+    want = _reading(*_true_edges(2, 4.0, left, 4))
+    assert figs["ui_spread_stand_in_ps"][2] == pytest.approx(want.spread_ps)
+    assert figs["ui_spread_stand_in_ps"][2] != pytest.approx(figs["ui_spread_stand_in_ps"][3])
+    notes = ub.trims_notes(figs)
+    assert notes[2].endswith("2 trim visit(s) timed out, the safe code left")
+    assert "timed out" not in notes[0] + notes[1] + notes[3]
 
 
 def test_started_pad_runs_must_be_at_the_codes_and_the_nominal_model_s_trims(tmp_path, monkeypatch):

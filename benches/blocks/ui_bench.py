@@ -907,9 +907,10 @@ def _ui_spread_figures(folder, corner, term_code, boost_code, seeds, nominal, ru
                 cases[key[0]][key[1]]["pad"] = result
             elif kind == "train":
                 s, q = key
-                timed_out = [k for k, v in result.flags.items() if k.startswith("trim") and v]
-                if timed_out:
-                    raise UiBenchError(f"seed {s}, {q:+g} ps: a trim timed out in the training ({result.flags})")
+                # A trim's time-out is one of the training's outcomes, not a failure of the bench:
+                # the logic sets its flag and leaves the safe code (rtl/bbtx_seq.sv), and the lane
+                # would run on the trims it left, so the judged deck runs at them like any other
+                # (the flag is printed beside the value: ui_seedS_<sign>_trim_timeouts).
                 c = cases[s][q]
                 c["trained"] = result
                 if boost_code == runs.boost_code and tuple(result.trims) == tuple(starts[q]):
@@ -977,6 +978,8 @@ def _figures(folder, corner, term_code, boost_code, seeds, table0, det0, cmps, s
             # 1: the lane's boost code is the pad run's (0) and the trims the logic found are the
             # starting ones: the pad run is the judged deck
             figs[f"{tag}_pad_reused"] = int(case["pad_reused"])
+            # the trims whose visit timed out in this training (each left at the safe code)
+            figs[f"{tag}_trim_timeouts"] = sum(int(bool(v)) for k, v in case["flags"].items() if k.startswith("trim"))
             for k in range(4):
                 figs[f"{tag}_pad_rise{k}_ps"] = pad.rise_ps[k]
                 figs[f"{tag}_pad_fall{k}_ps"] = pad.fall_ps[k]
@@ -997,6 +1000,8 @@ def _figures(folder, corner, term_code, boost_code, seeds, table0, det0, cmps, s
             figs[f"{tag}_model_spread_ps"] = max(case["model_pad_widths_ps"]) - min(case["model_pad_widths_ps"])
     figs["ui_spread_worst_ps" if not stand_in else "ui_spread_stand_in_worst_ps"] = max(figs[row])
     figs["ui_pads_reused"] = sum(int(c["pad_reused"]) for r in results.values() for c in r["cases"])
+    figs["ui_trainings_timed_out"] = sum(int(any(v for k, v in c["flags"].items() if k.startswith("trim")))
+                                         for r in results.values() for c in r["cases"])
     wall = time.monotonic() - runs.started_s
     record = {"wall_s": wall, "pads_at_s": runs.pads_at_s, "pad_boost_code": runs.boost_code,
               "job_wall_s": walls, "job_cpu_s": cpus,
@@ -1026,8 +1031,10 @@ def trims_notes(figs: dict) -> list[str]:
         seed, sign = tag.split("_")[1:3]
         q = (1 if sign[0] == "p" else -1) * float(sign[1:])
         reused = int(figs[f"{tag}_pad_reused"])
+        timeouts = int(figs[f"{tag}_trim_timeouts"])
         lines.append(f"{seed} {q:+g} ps: {float(value):.3f} ps; T0 {t0} -> T1 {t1}; "
-                     + ("the pad run is the judged deck" if reused else "judged deck run at T1 and the lane's codes"))
+                     + ("the pad run is the judged deck" if reused else "judged deck run at T1 and the lane's codes")
+                     + (f"; {timeouts} trim visit(s) timed out, the safe code left" if timeouts else ""))
     return lines
 
 

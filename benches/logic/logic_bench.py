@@ -195,7 +195,7 @@ VISIT_LEAD = (2, 3, 1)
 TRIM_LIMIT = 48             # TIMEOUT.trim's reset value: decisions of one search
 TERM_LIMIT = 48             # TIMEOUT.term's reset value
 BOOST_LIMIT = 4096          # TIMEOUT.boost's reset value (word cycles)
-TRIM_ROUNDS = 2             # SETTLE.rounds' reset value
+TRIM_ROUNDS = 1             # SETTLE.rounds' reset value (rtl/bbtx_pkg.sv TrimRoundsReset)
 
 
 def _clamp(x: int) -> int:
@@ -1018,6 +1018,8 @@ def build_cases(models: dict[str, CornerModel]) -> list[Case]:
         training(f"cmp_offset_{tag}_ss", "ss", ss,
                  f"the ss model with a planted comparator offset of {sign * PLANTED_CMP_OFFSET_V * 1e3:+g} mV",
                  plant={"cmp_offset_v": sign * PLANTED_CMP_OFFSET_V})
+    training("two_passes_ss", "ss", ss, "the ss model trained over two passes of the three visits "
+             "(SETTLE.rounds written 2; its reset value is one)", rounds=2)
     training("pwd_ss", "ss", ss, f"the ss model with a planted pulse-width distortion: falls {PLANTED_PWD_PS:g} ps "
              f"late of the rises", plant={"pwd_ps": PLANTED_PWD_PS})
     # the overrides two codes off the codes the training finds on the model (V2 moving trim90 alone

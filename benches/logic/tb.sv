@@ -932,7 +932,7 @@ module tb;
         check_reg(ATrim270, 32'h0000_1F9F, 32'h0000_1010, "reset_trim270");
         check_reg(APattern, 32'hFFFF_FFFF, 32'h0000_0000, "reset_pattern");
         check_reg(ATimeout, 32'hFFFF_FFFF, {16'd4096, 8'd48, 8'd48}, "reset_timeout");
-        check_reg(ASettle,  32'h000F_FFFF, {12'd0, 4'd2, 8'd64, 8'd16}, "reset_settle");
+        check_reg(ASettle,  32'h000F_FFFF, {12'd0, 4'd1, 8'd64, 8'd16}, "reset_settle");
         check_reg(ACycles,  32'hFFFF_FFFF, 32'h0000_0000, "reset_cycles");
         check_reg(8'h3C,    32'hFFFF_FFFF, 32'h0000_0000, "unmapped_reads_zero");
         // write and read back every RW field, two patterns each
