@@ -27,6 +27,7 @@ def _mock(monkeypatch, worst_ps):
         for phase, t0, t in zip((0, 90, 180, 270), (16, 12, 16, 12) if sign == "p4" else (16, 20, 16, 20), t1):
             figs[f"ui_seed1_{sign}_start_trim{phase}"], figs[f"ui_seed1_{sign}_trim{phase}"] = t0, t
         figs[f"ui_seed1_{sign}_pad_reused"] = 0   # at boost code 6 every judged deck runs, T1 = T0 or not
+        figs[f"ui_seed1_{sign}_trim_timeouts"] = 0
     monkeypatch.setattr(ui_bench, "ui_spread_figures", lambda *a, **k: dict(figs))
     asked = []
 
@@ -41,27 +42,29 @@ def _mock(monkeypatch, worst_ps):
 
 
 def test_corrector_stage_prints_the_eye_with_its_own_worst_spread(monkeypatch, tmp_path, capsys):
-    # The worst seed's spread (2.9 ps, not the first seed's 1.0) is the eye's DJ: the width is the
-    # model's with that DJ given, and differs from the stated ss figure's (3.05 ps) by the 0.15 ps
-    # between them (0.0037 UI, to 0.001); the code's short boost runs of the code finding are asked for.
-    responses, asked, real = _mock(monkeypatch, 2.9)
+    # The worst seed's spread (3.1 ps, not the first seed's 1.0) is the eye's DJ: the width is the
+    # model's with that DJ given, and is wider than the stated ss figure's (3.24 ps) by at most the
+    # 0.14 ps between them; the code's short boost runs of the code finding are asked for.
+    responses, asked, real = _mock(monkeypatch, 3.1)
     lane.run_corrector(tmp_path, "ss")
     out = capsys.readouterr().out
     figs = dict(line.split(" = ") for line in out.splitlines() if " = " in line and not line.startswith("#"))
-    assert float(figs["model_corrector_dj_ps"]) == pytest.approx(2.9)
+    assert float(figs["model_corrector_dj_ps"]) == pytest.approx(3.1)
     given = real(responses, 100.0, "ss", channel=flat_loss_channel(), load=NO_PAD,
-                 assumptions=model.Assumptions(dj_s=2.9e-12))
+                 assumptions=model.Assumptions(dj_s=3.1e-12))
     stated = real(responses, 100.0, "ss", channel=flat_loss_channel(), load=NO_PAD)
     assert float(figs["model_corrector_stat_eye_width_ui"]) == pytest.approx(given.widths_ui[6], abs=1e-6)
     assert float(figs["model_corrector_stat_eye_height_mv"]) == pytest.approx(given.heights_v[6] * 1e3, abs=1e-3)
     assert figs["model_corrector_stat_eye_open"] == "1"
-    assert given.widths_ui[6] - stated.widths_ui[6] == pytest.approx(0.15e-12 / 40e-12, abs=0.001)
+    # and not the stated figure's: wider, by no more than the DJs' difference (the width's slope
+    # against DJ is below 1 here: 0.67 between 3.1 and 3.24 ps on this edge, the phase grid's step)
+    assert 0.0005 < given.widths_ui[6] - stated.widths_ui[6] <= 0.14e-12 / 40e-12 + 0.0005
     assert asked == [(20, True, (6,))]
-    assert "as its deterministic jitter, in place of the stated 3.05 ps" in out
+    assert "as its deterministic jitter, in place of the stated 3.24 ps" in out
     # each seed and sign's T0 and T1, and whether its pad run was the judged deck
     assert ("# seed1 +4 ps: 1.000 ps; T0 16/12/16/12 -> T1 16/12/16/12; judged deck run at T1 and the lane's "
             "codes") in out
-    assert "# seed1 -4 ps: 2.900 ps; T0 16/20/16/20 -> T1 16/21/16/20; judged deck run at T1 and the lane's codes" in out
+    assert "# seed1 -4 ps: 3.100 ps; T0 16/20/16/20 -> T1 16/21/16/20; judged deck run at T1 and the lane's codes" in out
     assert "the lane's codes (termination 20, boost 6)" in out
     assert "only where the boost code is 0 and T1 = T0 is the pad run the judged deck (0 of 2)" in out
 
@@ -107,9 +110,9 @@ def test_blocks_stage_prints_the_model_s_notes_and_the_closed_eye_line(monkeypat
     figs = dict(line.split(" = ") for line in out.splitlines() if " = " in line and not line.startswith("#"))
     assert figs["model_code_boost"] == "5" and codes.boost_code == 5 and trained == [0, 5]
     assert figs["stat_eye_open_code_2"] == figs["stat_eye_open_code_5"] == "0"
-    assert figs["model_dj_ps"] == "3.05"
+    assert figs["model_dj_ps"] == "3.24"
     notes = [line for line in out.splitlines() if line.startswith("# ")]
-    assert any("3.05 ps peak-to-peak deterministic jitter" in n and "0.4 ps rms random jitter" in n for n in notes)
+    assert any("3.24 ps peak-to-peak deterministic jitter" in n and "0.4 ps rms random jitter" in n for n in notes)
     closed = [n for n in notes if n.startswith("# closed eyes:")]
     assert len(closed) == 1 and "code 5 is chosen" in closed[0]
 
