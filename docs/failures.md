@@ -879,3 +879,30 @@ Transistors (schematic) unless marked; scratch runs of 2026-12-20 on the commits
     -> boost, as before; the seeds' pad runs at the starting trims stay, at boost code 0, and the
     judged decks run at the lane's codes. (The register rule that this order needed, a BOOST code
     spent only from the boost step on, went with it.)
+147. **The trims trained at boost code 0 timed out at ff on seed 2 (+4 ps), and the corrector bench
+    stopped.** Seed 2's comparator offset is +3.55 mV at cmp's inputs; at ff a trim code is about
+    0.45 ps, so each visit's pattern and inverse turned 13 to 16 codes apart (V0 21 / 5, V1 22 / 7,
+    V2 11 / 4) on the first pass, which found its codes. The second pass started where V2 had left
+    the pair (trim270 near 5), and V1's and V2's inverse searches walked trim270 to code 0 and timed
+    out (the corrector stage at ff of 7774306, transistors; the emulation on the seed's model agrees).
+    The bench raised on the time-out, so ff printed no value. Fix: one pass by default (SETTLE.rounds'
+    reset 1): the visits are decoupled in their order (V2 moves b1 and b3 together and keeps V1's
+    b3 - b1), and on the other 28 seeds and signs of the three corners a second pass moved one trim
+    by one code twice; a two-pass case stays in the logic bench. And a time-out is judged as the lane
+    would carry it: the deck runs at the trims the logic left, with the flag beside the value. At ff
+    seed 2 then trains (16/8/13/7 and 16/22/13/21, no time-out; the corrector stage at ff of 532e130).
+148. **The UI spread at ss is 3.24 ps (seed 1, -4 ps): not fixed.** The models made at the starting
+    trims place the UI positions within 0.46 ps of the transistors', but the rule leaves boundary 3
+    late in all ten cases at ss (UI3 short by 0.14 to 1.34 ps): V1's turns were 21 (pattern) and 19
+    (inverse), and (u_p + u_i) >> 1 gave 20, where 19 would leave UI 2 and 3 at +0.26 / -0.20 ps instead
+    of +1.33 / -1.27 (the seed's model). Two even turn codes say only that the balance lies within a
+    code, and the rule takes the upper one; V1 and V2 both move trim270, so its share adds. A trim step
+    of about 1 ps at ss makes that code most of the spread. Breaking the tie the other way helps some
+    seeds and hurts others, and was not made.
+149. **The UI spread at ff is 3.54 ps (seed 2, -4 ps): not fixed.** Its positions are within 0.52 ps,
+    but its pulse-width distortion at the lane's boost code 6 is +1.64 / -1.63 / +1.19 / -1.12 ps
+    (the corrector stage at ff of 532e130): the booster's rest currents under mismatch unbalance the
+    pads by about 27 mV at code 6 (note 146), and an offset moves a rise's crossing one way and a
+    fall's the other. The trims correct positions, not distortion, and the detector cancels both
+    alike. A booster whose rest current does not unbalance the pads is the lever (the driver's own
+    work).
