@@ -163,24 +163,28 @@ option sparse
 end
 * headroom probes (drv_bench.py, headroom_figures): each device's saturation voltage is the model's own
 * operating-point output (BSIM-CMG's vdssat); Vds comes from its nodes; the DC pair's and pre-driver
-* stage 3's currents tell which side is on. `save all` keeps every node and branch as before.
+* stage 3's currents tell which side is on. `save all` keeps every node and branch as before. The DC
+* pair's sides are arrays of 10 unit devices and the pre-driver's stage-3 sides of 20 (dcdrv.sp,
+* predrv.sp): the units of a side are the same devices on the same nodes in this deck (no mismatch),
+* so unit 0 stands for its side (its vdssat is the side's; its ids a tenth or a twentieth of the
+* side's, the same share on both sides, so the side with the more current is still the on one).
 * Probed at the codes drv_bench.py reads them at (headroom = 1: full runs at codes 0 and 7), into
 * drv_headroom.raw: the probes change no time point and no figure, and cost about 7 % of a run's CPU.
 if headroom > 0.5
 save all
-save @n.x1.xdc.n1[vdssat] @n.x1.xdc.n1[ids] @n.x1.xdc.n2[vdssat] @n.x1.xdc.n2[ids] @n.x1.xdc.nt[vdssat]
+save @n.x1.xdc.n1_0[vdssat] @n.x1.xdc.n1_0[ids] @n.x1.xdc.n2_0[vdssat] @n.x1.xdc.n2_0[ids] @n.x1.xdc.nt[vdssat]
 save @n.x1.xpre.n0t[vdssat] @n.x1.xpre.n1t[vdssat] @n.x1.xpre.n2t[vdssat] @n.xmux.nntail[vdssat]
-save @n.x1.xpre.n2a[vdssat] @n.x1.xpre.n2a[ids] @n.x1.xpre.n2b[vdssat] @n.x1.xpre.n2b[ids]
+save @n.x1.xpre.n2a_0[vdssat] @n.x1.xpre.n2a_0[ids] @n.x1.xpre.n2b_0[vdssat] @n.x1.xpre.n2b_0[ids]
 end
 tran 0.5p $&tstop 0 2p
 if headroom > 0.5
 * Vds and Vdsat of each probed device (V) and the pair devices' drain currents (A)
 let hd_dc1_vds = v(pad_n) - v(x1.xdc.tail)
-let hd_dc1_vdsat = @n.x1.xdc.n1[vdssat]
-let hd_dc1_ids = @n.x1.xdc.n1[ids]
+let hd_dc1_vdsat = @n.x1.xdc.n1_0[vdssat]
+let hd_dc1_ids = @n.x1.xdc.n1_0[ids]
 let hd_dc2_vds = v(pad_p) - v(x1.xdc.tail)
-let hd_dc2_vdsat = @n.x1.xdc.n2[vdssat]
-let hd_dc2_ids = @n.x1.xdc.n2[ids]
+let hd_dc2_vdsat = @n.x1.xdc.n2_0[vdssat]
+let hd_dc2_ids = @n.x1.xdc.n2_0[ids]
 let hd_dct_vds = v(x1.xdc.tail)
 let hd_dct_vdsat = @n.x1.xdc.nt[vdssat]
 let hd_pt1_vds = v(x1.xpre.t0)
@@ -192,11 +196,11 @@ let hd_pt3_vdsat = @n.x1.xpre.n2t[vdssat]
 let hd_mxt_vds = v(xmux.tail)
 let hd_mxt_vdsat = @n.xmux.nntail[vdssat]
 let hd_p3a_vds = v(x1.pre_n) - v(x1.xpre.t2)
-let hd_p3a_vdsat = @n.x1.xpre.n2a[vdssat]
-let hd_p3a_ids = @n.x1.xpre.n2a[ids]
+let hd_p3a_vdsat = @n.x1.xpre.n2a_0[vdssat]
+let hd_p3a_ids = @n.x1.xpre.n2a_0[ids]
 let hd_p3b_vds = v(x1.pre_p) - v(x1.xpre.t2)
-let hd_p3b_vdsat = @n.x1.xpre.n2b[vdssat]
-let hd_p3b_ids = @n.x1.xpre.n2b[ids]
+let hd_p3b_vdsat = @n.x1.xpre.n2b_0[vdssat]
+let hd_p3b_ids = @n.x1.xpre.n2b_0[ids]
 write drv_headroom.raw v(pad_p) v(pad_n)
 + hd_dc1_vds hd_dc1_vdsat hd_dc1_ids hd_dc2_vds hd_dc2_vdsat hd_dc2_ids hd_dct_vds hd_dct_vdsat
 + hd_pt1_vds hd_pt1_vdsat hd_pt2_vds hd_pt2_vdsat hd_pt3_vds hd_pt3_vdsat hd_mxt_vds hd_mxt_vdsat

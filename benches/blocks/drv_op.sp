@@ -92,7 +92,7 @@ foreach code 0 1 2 3 4 5 6 7
   echo "drv_op_i_bst_supply_ma_$code = $&x"
   let x = @n.xdc.nt[ids]*1e3
   echo "drv_op_i_dc_tail_ma_$code = $&x"
-  let x = @n.xdc.n2[ids]*1e3
+  let x = (@n.xdc.n2_0[ids] + @n.xdc.n2_1[ids] + @n.xdc.n2_2[ids] + @n.xdc.n2_3[ids] + @n.xdc.n2_4[ids] + @n.xdc.n2_5[ids] + @n.xdc.n2_6[ids] + @n.xdc.n2_7[ids] + @n.xdc.n2_8[ids] + @n.xdc.n2_9[ids])*1e3
   echo "drv_op_i_dc_off_ma_$code = $&x"
   let x = (@n.xbst.nw1[ids] + @n.xbst.nw2[ids] + @n.xbst.nw3[ids] + @n.xbst.nw4[ids] + @n.xbst.nw5[ids] + @n.xbst.nw6[ids] + @n.xbst.nw7[ids])*1e3
   echo "drv_op_i_bst_ma_$code = $&x"

@@ -906,3 +906,13 @@ Transistors (schematic) unless marked; scratch runs of 2026-12-20 on the commits
     fall's the other. The trims correct positions, not distortion, and the detector cancels both
     alike. A booster whose rest current does not unbalance the pads is the lever (the driver's own
     work).
+150. **The blocks stage stopped in CI: the headroom probes named devices that had become arrays.**
+    drv_boost.sp saved `@n.x1.xdc.n1[vdssat]` and drv_op.sp read `@n.xdc.n2[ids]`, but dcdrv's pair
+    and the pre-driver's stage-3 pair are now arrays of unit devices (note 144): ngspice refused the
+    vector ("RHS ... invalid") and every row of the blocks bench gave no value (the clean-clone CI run
+    of 36eb93e, SIGNOFF FAIL; the corrector and lane stages, which run no probes, passed). The bench
+    that ran the driver decks with the detector's load had no arrays, and the branch with the arrays
+    ran no blocks stage. Fix: the probes take unit 0 of each side (the units are the same devices on
+    the same nodes with no mismatch; its ids is the same share of each side's), and drv_op sums the
+    ten units of the off side; drv_bench.py margins at ss reads them again (-237.5 mV on the DC pair
+    at code 7, as before the arrays).
