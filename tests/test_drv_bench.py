@@ -597,21 +597,21 @@ def test_wide_nets_carry_the_span_rule_load():
     ("drv_cap.sp", [(f"{c}_pad_p", f"{c}_pad_n") for c in "admc"])])
 def test_every_driver_deck_carries_the_detector_on_its_pads(deck, pads):
     text = (drv_bench.DECKS / deck).read_text()
-    assert text.count(".include $ROOT/circuits/phase_det.sp") == 1
-    found = re.findall(r"^X\S+ (\S+) (\S+) (\S+) \S+ vddpd 0 phase_det$", text, re.M)
-    assert [(p, n) for p, n, _ in found] == pads
-    # the strobe held low: an ideal 0 V source, or one through 100 ohm from it
-    for _, _, strobe in found:
-        assert re.search(rf"^(vpds {strobe} 0 0|Rpds pds {strobe} 100)$", text, re.M)
-    assert re.search(r"^vpds (pds|pd_strobe) 0 0$", text, re.M)
-    assert re.search(r"^vdd_pd vddpd 0 \{vdd\}$", text, re.M)
+    assert text.count(".include $ROOT/circuits/pd_sense.sp") == 1
+    assert "phase_det" not in text.replace("phase_det's", "")
+    found = re.findall(r"^X(\S+) (\S+) (\S+) (\S+) (\S+) vdd 0 pd_sense$", text, re.M)
+    assert [(p, n) for _, p, n, _, _ in found] == pads
+    # each output loaded by 3 fF for cmp's inputs, scaled with the corner's capacitance
+    for name, _, _, out_p, out_n in found:
+        for out, side in ((out_p, "sp"), (out_n, "sn")):
+            assert re.search(rf"^C{re.escape(name)}_{side} {re.escape(out)} 0 \{{3f\*cap_scale\}}$", text, re.M), out
 
 
-def test_phase_det_ports_are_the_ones_the_decks_use():
-    """phase_det pad_p pad_n strobe pe vdd vss (circuits/phase_det.sp): the decks' instance order."""
-    text = (drv_bench.ROOT / "circuits" / "phase_det.sp").read_text()
-    assert re.search(r"^\.subckt phase_det pad_p pad_n strobe pe vdd vss\s*$", text, re.M)
-    assert {"pd_sense", "cmp"} <= set(drv_bench.CELLS) and "pd_xor" not in drv_bench.CELLS
+def test_pd_sense_ports_are_the_ones_the_decks_use():
+    """pd_sense pad_p pad_n out_p out_n vdd vss (circuits/pd_sense.sp): the decks' instance order."""
+    text = (drv_bench.ROOT / "circuits" / "pd_sense.sp").read_text()
+    assert re.search(r"^\.subckt pd_sense pad_p pad_n out_p out_n vdd vss\s*$", text, re.M)
+    assert "pd_sense" in drv_bench.CELLS and "cmp" not in drv_bench.CELLS and "pd_xor" not in drv_bench.CELLS
     for cell in drv_bench.CELLS:
         assert (drv_bench.ROOT / "circuits" / f"{cell}.sp").is_file(), cell
 
@@ -620,8 +620,8 @@ def test_zout_deck_leaves_the_detector_out_only_when_asked():
     text = drv_bench.zout_deck(25, [6])
     start, end = drv_bench.ZOUT_LOAD_MARKS
     block = text.split(start, 1)[1].split(end, 1)[0]
-    assert re.search(r"^Xpdet pad_p pad_n pd_strobe pd_pe vddpd 0 phase_det$", block, re.M)
-    assert ".include $ROOT/circuits/phase_det.sp" in block
+    assert re.search(r"^Xpdet pad_p pad_n pd_pe_sp pd_pe_sn vdd 0 pd_sense$", block, re.M)
+    assert ".include $ROOT/circuits/pd_sense.sp" in block
     bare = drv_bench.zout_deck(25, [6], pad_load="")
     assert not bare.split(start, 1)[1].split(end, 1)[0].split("\n", 1)[1].strip()
-    assert not re.search(r"^X\S+ .*phase_det$", bare, re.M)
+    assert not re.search(r"^X\S+ .*pd_sense$", bare, re.M)

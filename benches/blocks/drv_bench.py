@@ -1,10 +1,11 @@
 """Block benches of the composite driver: predrv, dcdrv, booster and bias, with term and pad_esd,
 driven by mux4 (with its clock buffers) as in the lane.
 
-Every bench's pads carry their next stage as in the lane: the UI detector, phase_det (pd_sense, the
-sense network, into cmp, the comparator; circuits/phase_det.sp, the lane's Xpdet), on its own supply
-source with its strobe held low (between decisions), so each figure is that of the pads as the line
-sees them. A new pd_sense.sp (the same ports) drops in: the decks instance phase_det alone.
+Every bench's pads carry their next stage as in the lane: the UI detector's sense network (pd_sense,
+the lane's Xpdet.Xsense), its outputs loaded by 3 fF a side for cmp's inputs (an estimate of its pmos
+input pair's gate), so each figure is that of the pads as the line sees them. cmp itself is not
+simulated here: behind pd_sense's 19 kohm it does not reach the pads, and its latch's operating point
+sits metastable, which stopped drv_zout's operating point in a fault's rerun (failure note 151).
 
 What each bench computes (SI units in the code; figures printed as `name = number`, in the units
 their names give; bandboost.measure holds the computations):
@@ -120,9 +121,9 @@ from bandboost import corners, cost, eye, measure, prbs, rawfile, spice  # noqa:
 from bandboost.model import StepResponse  # noqa: E402
 
 # the leaf cells of the decks: the driver's, mux4 and the clock path's, ser16to4's (its ck pin), and the
-# UI detector's (pd_sense, cmp: phase_det on the pads, their next stage in the lane)
+# UI detector's sense network (pd_sense on the pads, their next stage in the lane)
 CELLS = ["mux4", "clkbuf", "dcc_dly", "ser16to4", "predrv", "dcdrv", "booster", "bias", "term", "pad_esd",
-         "pd_sense", "cmp"]
+         "pd_sense"]
 UI = 40e-12  # s, 25 Gb/s
 PERIOD = 4 * UI  # s, the 6.25 GHz clocks
 EDGE = 15e-12  # s, the PWL source's linear edges (pwl)

@@ -14,8 +14,8 @@
 *           UI k of the next period from q<k>.
 *   bias    the bias block from a bench 100 uA into iref; mux4 takes vbn_cml, as in the lane.
 *   load    the pads into 50 ohm a side to a bench supply at vdd (the far end of a 100 ohm line), and
-*           the pads' next stage as in the lane: the UI detector (phase_det: pd_sense, then cmp), on
-*           its own supply source, its strobe held low through 100 ohm from the logic.
+*           the pads' next stage as in the lane: the UI detector's sense network (pd_sense, 3 fF a
+*           side for cmp's inputs; failure note 151).
 *   codes   from the logic through 100 ohm (static).
 * Data: 16 UI of 1010 to settle, three periods of 16 ones and 16 zeros (781.25 MHz), 48 UI of 1010
 * to settle again and 32 UI of 1010 (12.5 GHz). A short run (the model's step responses alone) stops
@@ -48,7 +48,7 @@
 .include cells.spice
 .include $ROOT/circuits/tx_drv.sp
 .include $ROOT/circuits/dcc.sp
-.include $ROOT/circuits/phase_det.sp
+.include $ROOT/circuits/pd_sense.sp
 .csparam tstop={tstop}
 .csparam headroom={headroom}
 .csparam use_klu={use_klu}
@@ -144,13 +144,14 @@ X1 in_p in_n b0 b1 b2 c0 c1 c2 c3 c4 vbn_cml vbn_dc vbn_bst vhp pad_p pad_n vdd 
 * far end of the line: 50 ohm a side to its own supply at vdd
 Rfp pad_p vfar 50
 Rfn pad_n vfar 50
-* the pads' next stage, as in the lane: the UI detector (phase_det: pd_sense, then cmp, the lane's
-* Xpdet) on its own supply source, its strobe held low through 100 ohm from the logic (between
-* decisions)
-vdd_pd vddpd 0 {vdd}
-vpds pds 0 0
-Rpds pds pd_strobe 100
-Xpdet pad_p pad_n pd_strobe pd_pe vddpd 0 phase_det
+* the pads' next stage, as in the lane: the UI detector's sense network (pd_sense, the lane's
+* Xpdet.Xsense), its outputs loaded by 3 fF a side for cmp's inputs (an estimate of its pmos input
+* pair's gate: 32 units of 2 fins a side); cmp itself is not simulated here: behind pd_sense's
+* 19 kohm it does not reach the pads, and its latch's operating point sits metastable, which stopped
+* drv_zout's operating point (failure note 151)
+Xpdet pad_p pad_n pd_pe_sp pd_pe_sn vdd 0 pd_sense
+Cpdet_sp pd_pe_sp 0 {3f*cap_scale}
+Cpdet_sn pd_pe_sn 0 {3f*cap_scale}
 
 * matrix solver: KLU when use_klu = 1 (drv_bench.py: KLU, the same figures within 1e-6 mV and 9 % less CPU
 * at ss, code 7; a run that fails under KLU is run again with use_klu = 0, on ngspice's own sparse solver)

@@ -15,8 +15,8 @@
 *       admittance matrix, hence the mixed-mode Sdd11 and Scd11.
 *   C   term, pad_esd and the UI detector alone, driven as BD: the capacitance the drivers add is
 *       C_pad(BD) - C_pad(C).
-* Every copy's pads carry their next stage as in the lane, the UI detector (phase_det: pd_sense, then
-* cmp, its strobe held low), so the return loss is that of the pads as the line sees them.
+* Every copy's pads carry their next stage as in the lane, the UI detector's sense network (pd_sense,
+* with 3 fF a side for cmp's inputs), so the return loss is that of the pads as the line sees them.
 * drv_bench.py computes (bandboost.measure):
 *   Zdd = vd / id, vd = v(pad_p) - v(pad_n), id = (ip - in) / 2 (diff_impedance; the model's output
 *   network reads it from 100 MHz to 30 GHz)
@@ -36,7 +36,7 @@
 .include header.spice
 .include cells.spice
 .include $ROOT/circuits/tx_drv.sp
-.include $ROOT/circuits/phase_det.sp
+.include $ROOT/circuits/pd_sense.sp
 
 vdd vdd 0 {vdd}
 viref vref 0 {vdd}
@@ -55,10 +55,8 @@ vc1 c1 0 {vdd*(floor((tcode+0.5)/2) - 2*floor((tcode+0.5)/4))}
 vc2 c2 0 {vdd*(floor((tcode+0.5)/4) - 2*floor((tcode+0.5)/8))}
 vc3 c3 0 {vdd*(floor((tcode+0.5)/8) - 2*floor((tcode+0.5)/16))}
 vc4 c4 0 {vdd*floor((tcode+0.5)/16)}
-* each copy's pads carry their next stage as in the lane: the UI detector (phase_det: pd_sense, then
-* cmp), every copy its own, on their own supply source, the strobe held low by an ideal source
-vdd_pd vddpd 0 {vdd}
-vpds pd_strobe 0 0
+* each copy's pads carry their next stage as in the lane: the UI detector's sense network (pd_sense,
+* 3 fF a side for cmp's inputs), every copy its own (failure note 151)
 
 * ---- A: input side ----
 vinp a_in_p 0 dc {vdd - in_swing*(1 - data)} ac 0.5
@@ -66,7 +64,9 @@ vinn a_in_n 0 dc {vdd - in_swing*data} ac -0.5
 XA a_in_p a_in_n b0 b1 b2 c0 c1 c2 c3 c4 a_vbn_cml a_vbn_dc a_vbn_bst a_vhp a_pad_p a_pad_n vdd 0 tx_drv
 RAfp a_pad_p vdd 50
 RAfn a_pad_n vdd 50
-XApd a_pad_p a_pad_n pd_strobe a_pe vddpd 0 phase_det
+XApd a_pad_p a_pad_n a_pe_sp a_pe_sn vdd 0 pd_sense
+CApd_sp a_pe_sp 0 {3f*cap_scale}
+CApd_sn a_pe_sn 0 {3f*cap_scale}
 
 * ---- BD: the pads of the whole driver, differential drive ----
 vdip d_in_p 0 {vdd - in_swing*(1 - data)}
@@ -76,7 +76,9 @@ LDfp d_pad_p d_fp 1
 LDfn d_pad_n d_fn 1
 RDfp d_fp vdd 50
 RDfn d_fn vdd 50
-XDpd d_pad_p d_pad_n pd_strobe d_pe vddpd 0 phase_det
+XDpd d_pad_p d_pad_n d_pe_sp d_pe_sn vdd 0 pd_sense
+CDpd_sp d_pe_sp 0 {3f*cap_scale}
+CDpd_sn d_pe_sn 0 {3f*cap_scale}
 vDap d_pad_p d_ap dc 0 ac 0.5
 vDan d_pad_n d_an dc 0 ac -0.5
 CDap d_ap vdd 1
@@ -90,7 +92,9 @@ LMfp m_pad_p m_fp 1
 LMfn m_pad_n m_fn 1
 RMfp m_fp vdd 50
 RMfn m_fn vdd 50
-XMpd m_pad_p m_pad_n pd_strobe m_pe vddpd 0 phase_det
+XMpd m_pad_p m_pad_n m_pe_sp m_pe_sn vdd 0 pd_sense
+CMpd_sp m_pe_sp 0 {3f*cap_scale}
+CMpd_sn m_pe_sn 0 {3f*cap_scale}
 vMap m_pad_p m_ap dc 0 ac 0.5
 vMan m_pad_n m_an dc 0 ac 0.5
 CMap m_ap vdd 1
@@ -106,7 +110,9 @@ LCfn c_pad_n c_fn 1
 * the far end's DC path, as in BD (the pads sit at vdd here: no driver current)
 RCfp c_fp vdd 50
 RCfn c_fn vdd 50
-XCpd c_pad_p c_pad_n pd_strobe c_pe vddpd 0 phase_det
+XCpd c_pad_p c_pad_n c_pe_sp c_pe_sn vdd 0 pd_sense
+CCpd_sp c_pe_sp 0 {3f*cap_scale}
+CCpd_sn c_pe_sn 0 {3f*cap_scale}
 vCap c_pad_p c_ap dc 0 ac 0.5
 vCan c_pad_n c_an dc 0 ac -0.5
 CCap c_ap vdd 1

@@ -3,7 +3,7 @@
 *
 * The blocks of tx_drv one by one (each on its own supply source), the bias block, static data
 * (in_p at vdd, in_n at vdd - 0.3 V: a 1), the far end of 50 ohm a side to its own supply, and the
-* pads' next stage as in the lane, the UI detector (phase_det, on its own supply, strobe low). For each
+* pads' next stage as in the lane, the UI detector's sense network (pd_sense, 3 fF for cmp). For each
 * boost code 0 .. 7 and for idle, one operating point each.
 * Device currents are the models' own (@n...[ids]); supply currents are the sources'.
 * Figures are echoed as drv_op_NAME_CODE = value; drv_bench.py passes them on.
@@ -16,7 +16,7 @@
 .param tcode=16 jcode=4
 .include header.spice
 .include cells.spice
-.include $ROOT/circuits/phase_det.sp
+.include $ROOT/circuits/pd_sense.sp
 * jcode's bits as levels, for the control section's alter
 .csparam jb0={vdd*(floor((jcode+0.5)) - 2*floor((jcode+0.5)/2))}
 .csparam jb1={vdd*(floor((jcode+0.5)/2) - 2*floor((jcode+0.5)/4))}
@@ -55,13 +55,14 @@ Xesd_n pad_n vdd_t 0 pad_esd
 
 Rfp pad_p vfar 50
 Rfn pad_n vfar 50
-* the pads' next stage, as in the lane: the UI detector (phase_det: pd_sense, then cmp, the lane's
-* Xpdet) on its own supply source, its strobe held low through 100 ohm from the logic (between
-* decisions)
-vdd_pd vddpd 0 {vdd}
-vpds pds 0 0
-Rpds pds pd_strobe 100
-Xpdet pad_p pad_n pd_strobe pd_pe vddpd 0 phase_det
+* the pads' next stage, as in the lane: the UI detector's sense network (pd_sense, the lane's
+* Xpdet.Xsense), its outputs loaded by 3 fF a side for cmp's inputs (an estimate of its pmos input
+* pair's gate: 32 units of 2 fins a side); cmp itself is not simulated here: behind pd_sense's
+* 19 kohm it does not reach the pads, and its latch's operating point sits metastable, which stopped
+* drv_zout's operating point (failure note 151)
+Xpdet pad_p pad_n pd_pe_sp pd_pe_sn vdd 0 pd_sense
+Cpdet_sp pd_pe_sp 0 {3f*cap_scale}
+Cpdet_sn pd_pe_sn 0 {3f*cap_scale}
 
 * See term_zout: gmin stepping from the start converges where plain Newton does not.
 .options noopiter

@@ -6,7 +6,7 @@
 * pin (cser fF, measured on ser16to4 at the corner by drv_bench.py), q0..q3 from bench CMOS
 * sources through 100 ohm (drv_prbs_data.spice, written by drv_bench.py: word m carries bits
 * 4m .. 4m+3), mux4 into predrv. The far end: 50 ohm a side to its own supply; the pads' next stage
-* as in the lane: the UI detector (phase_det) on its own supply, strobe low. Data: 32 zeros, one
+* as in the lane: the UI detector's sense network (pd_sense, 3 fF for cmp). Data: 32 zeros, one
 * 1, 31 zeros (the pulse response), then PRBS7 (x^7 + x^6 + 1, seed all ones, two periods and
 * some), then zeros to a whole word.
 * drv_bench.py computes from the raw file, on the pad's UI grid (measure.ui_grid, from the
@@ -29,7 +29,7 @@
 .include header.spice
 .include cells.spice
 .include $ROOT/circuits/dcc.sp
-.include $ROOT/circuits/phase_det.sp
+.include $ROOT/circuits/pd_sense.sp
 .csparam tstop={tstop}
 
 vdd_pre vdd_pre 0 {vdd}
@@ -124,13 +124,14 @@ Xesd_n pad_n vdd_t 0 pad_esd
 
 Rfp pad_p vfar 50
 Rfn pad_n vfar 50
-* the pads' next stage, as in the lane: the UI detector (phase_det: pd_sense, then cmp, the lane's
-* Xpdet) on its own supply source, its strobe held low through 100 ohm from the logic (between
-* decisions)
-vdd_pd vddpd 0 {vdd}
-vpds pds 0 0
-Rpds pds pd_strobe 100
-Xpdet pad_p pad_n pd_strobe pd_pe vddpd 0 phase_det
+* the pads' next stage, as in the lane: the UI detector's sense network (pd_sense, the lane's
+* Xpdet.Xsense), its outputs loaded by 3 fF a side for cmp's inputs (an estimate of its pmos input
+* pair's gate: 32 units of 2 fins a side); cmp itself is not simulated here: behind pd_sense's
+* 19 kohm it does not reach the pads, and its latch's operating point sits metastable, which stopped
+* drv_zout's operating point (failure note 151)
+Xpdet pad_p pad_n pd_pe_sp pd_pe_sn vdd 0 pd_sense
+Cpdet_sp pd_pe_sp 0 {3f*cap_scale}
+Cpdet_sn pd_pe_sn 0 {3f*cap_scale}
 
 * ASAP7 on ngspice: plain Newton from zero may fail on mux4's operating point; noopiter goes
 * straight to gmin stepping (as drv_boost)

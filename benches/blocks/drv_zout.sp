@@ -53,16 +53,14 @@ Xbias iref idle vbn_cml vbn_dc vbn_bst vhp vdd_t 0 bias
 X1 in_p in_n b0 b1 b2 c0 c1 c2 c3 c4 vbn_cml vbn_dc vbn_bst vhp pad_p pad_n vdd_t 0 tx_drv
 * ---- end of the block under test ----
 
-* ---- the pads' next stage, as in the lane: the UI detector (phase_det: pd_sense, then cmp) ----
-* on its own supply source, its strobe held low through 100 ohm from the logic (between decisions);
-* its current out of the pads is neither isrc nor ifar, so Zout is that of the block and the
+* ---- the pads' next stage, as in the lane: the UI detector's sense network (pd_sense, 3 fF for cmp) ----
+* (failure note 151); its current out of the pads is neither isrc nor ifar, so Zout is that of the block and the
 * detector together, the pad as the line sees it (drv_bench.zout_deck leaves it out for the test of
 * the measurement)
-.include $ROOT/circuits/phase_det.sp
-vdd_pd vddpd 0 {vdd}
-vpds pds 0 0
-Rpds pds pd_strobe 100
-Xpdet pad_p pad_n pd_strobe pd_pe vddpd 0 phase_det
+.include $ROOT/circuits/pd_sense.sp
+Xpdet pad_p pad_n pd_pe_sp pd_pe_sn vdd 0 pd_sense
+Cpdet_sp pd_pe_sp 0 {3f*cap_scale}
+Cpdet_sn pd_pe_sn 0 {3f*cap_scale}
 * ---- end of the pads' next stage ----
 
 * far end, each side through a 0 V ammeter

@@ -181,35 +181,34 @@ hand:
 | statistical-eye height at an estimated 1e-12 (mV), with the deterministic jitter | at least 35 at ss | 88.0 | 91.2 | 103.7 | model | yes |
 | PRBS31 through the model: bits, errors (an estimate) | | 1.0484 million, 0 | 1.0484 million, 0 | 1.0484 million, 0 | model | |
 
-Against the CI run of 320fa18 no circuit changed, and every transistor figure and code is the same to
-the printed digit. What changed is the model, the logic and its flow. The statistical eye now adds the
-corrector's deterministic jitter as a dual-Dirac of the worst seed's UI spread after correction (each
-corner's stated figure, 2.16 / 3.05 / 2.38 ps), takes its height on the bathtub's measure (each tail at
-twice the target) and checks its span of precursors; its width at the chosen codes fell from 0.705 /
-0.717 / 0.683 to 0.654 / 0.644 / 0.627 UI and its height from 88.3 / 92.2 / 104.1 to 88.0 / 91.2 /
-103.7 mV, and the chosen codes (5, 6, 6) stayed. Where no code opens the eye, the model takes the code
-of the lowest estimated BER and says so (failure note 125). The Touchstone reader takes a chip team's
-files as they come (the section "The model on a chip team's channel" below). In the logic, BOOST.valid
-is cleared on a retraining (failure note 124), the RTL has a timescale and sets `default_nettype` back,
-the out-of-range, stuck, idle and reset cases run at every corner's model (30 cases, 17 before), the
-word clock's divider takes a reset on ckw's edges so that clk_word_o has no runt pulse, and the 32:16
-stage selects on a ckw-domain phase flop instead of the word clock. The flow times d_o from ckw at its
-port, so the ckw tree counts against the serialiser's hand-off, makes the word clock at the divider
-flop's pin by name and the forwarded clock at clk_word_o, and reads `check_setup`, failing on an
-unconstrained endpoint or an unclocked register (failure notes 131 to 134). One row is missed, at ss:
-the UI spread, 3.05 ps against 3, on the pending list with its attempts.
+Against the CI run of 4a67106 the corrector's detector moved to the pads, and the seeds cover the whole
+data path. pd_xor, which built its pulses from the clock spines and so never saw mux4's or the
+driver's errors, left the design; phase_det is now pd_sense (a high-impedance divider and two RC
+sections, 40 kohm and about 0.6 fF at each pad) and cmp. The logic sends 1100, 0110 and 1010 and their
+inverses from its own word source and keeps the middle of each pair's turn codes, which cancels the
+comparator's offset (failure notes 135 to 143). The pre-driver's and DC driver's pairs are written as
+the unit arrays they are, each unit its own draw (note 144); every driver bench's pads carry the
+detector, as in the lane (it took 0.4 mVppd of DC swing at ss). The trims are trained at boost code 0
+in one pass, and the corrector bench judges a training that times out at the trims it left (notes 146
+and 147). The model's stated deterministic jitter is the corrector stages' new worst figures (tt 1.51,
+ss 3.24, ff 3.54 ps). The logic bench checks each time-out's decision count against the register's
+limit and counts each time-out case on its own, and its expected trims follow the RTL's rule exactly.
+CHANGED_FIGURES
 
 Notes on the table:
 
 - **The UI spread** is the corrector bench's (`benches/lane.py corrector`). It is judged on all ten
   values a corner (five seeds, each at +4 and -4 ps of quadrature error on ck90 and ck270), each the
-  spread of the four UI widths at the pad, through the clock path, mux4 and the driver on transistors,
-  on the trims the RTL found on that seed's corrector model. Each seed draws 15 mV of threshold
-  mismatch on every transistor line of dcc, mux4 and phase_det (pd_xor and cmp): one draw a line,
-  whatever its fins (the section on margins under mismatch below gives the rule and its reason). With
-  mux4 drawn the worst value at ss is 3.05 ps, 0.05 ps over the limit (signoff/pending); the goal of
-  2 ps at ss is not met. What sets it is the detector's comparator offset, which the corrector can't
-  see, and the 0.75 ps trim step (failure notes 101 to 103 and 120).
+  spread of the four UI widths at the pad on 1010, through the clock path, mux4 and the driver on
+  transistors, at the lane's codes and the trims the RTL found on that seed's corrector model. Each
+  seed draws 15 mV of threshold mismatch on every transistor line from the clock buffers to the pads
+  (dcc, mux4, predrv, dcdrv, booster and the detector's comparator; the section on margins under
+  mismatch below gives the rule). Each seed's model is its pad run at the starting trims and boost code
+  0, the configuration the detector sees while the logic trains. Worst: RESULT_TT / RESULT_SS /
+  RESULT_FF at tt / ss / ff, over the limit at ss and ff (signoff/pending); the goal of 2 ps at ss is
+  not met. At ss the rule's rounding of a tie on a 1 ps trim step leaves boundary 3 late (failure note
+  148); at ff one seed's pulse-width distortion, from the pads' offset at boost code 6, is +-1.6 ps,
+  which no trim corrects (note 149).
 - **The flow's figures** are from the flow bench of the same run: OpenROAD-flow-scripts on asap7,
   bbtx_logic from synthesis at the slow corner through detailed routing, timed at the slow and fast
   Liberty corners with a 5 % derate early and late (standard cells, routed, extracted parasitics;
@@ -349,18 +348,24 @@ replica's power gate has 3840 fins, so that its drop takes less of the replica s
 | ss | 25; 25 23 25 23 25 | +0.70 -4.70 +0.99 -3.54 -0.23 | 48.70 (nominal), 50.64 (seeds 2 and 4) |
 | ff | 7; 7 6 7 6 7 | +0.64 -3.92 +1.69 -3.35 -0.90 | 49.27 (nominal), 51.21 (seeds 2 and 4) |
 
-**The UI spread with mux4 in the seeds.** The corrector stage's seeds now draw mux4 too: every
-transistor line of the clock path (dcc), mux4 and the phase detector (pd_xor and cmp) carries its own
-15 mV draw (bandboost.mismatch; mux4 a domain of its own, keyed by its name, so that the draws of dcc and
+**The UI spread with the whole data path drawn.** The corrector stage's seeds draw every transistor
+from the clock buffers to the pads: dcc, mux4, predrv, dcdrv, booster and the detector's comparator
+(bandboost.mismatch; each block a domain keyed by its name, so that the draws of dcc, mux4 and
 phase_det are those they were). The rule is one 15 mV draw a transistor line, whatever its fins: the
 specification gives one figure with no area law, and the flat rule is the harsher reading for every
-device of more than one fin; a device is drawn as more lines only where the physical device grows
-(the comparator's pair and latch are arrays of 2-fin units). mux4's selection end path was resized so
-that its switches hand over below mid level, and its four clock spines carry equal loads (failure notes
-101 to 103). The worst of ten values: tt 2.13 ps, ss 3.05 ps (seed 4, -4 ps), ff 2.23 ps. At ss that is
-0.05 ps over the 3 ps limit: signoff/pending, with its three attempts (3.72, 3.13 and 3.10 ps at ss) and
-a fourth not kept (a larger comparator, 2.75 ps at ss, failure note 120). The goal of 2 ps at ss is not
-met.
+device of more than one fin. A device is drawn as more lines only where the physical device is an
+array of units: the comparator's pair and latch (2-fin units), the pre-driver's three pairs (20 units a
+side) and the DC driver's pair (10 units a side), each unit its own draw, as a common-centroid layout of
+unit devices averages them (their headers; failure note 144). The detector senses the pads, so the
+trims correct what the pad shows, the clock path's, mux4's and the driver's position errors alike; the
+pulse-width distortion (a 1 longer than a 0) enters a pattern and its inverse alike and is not
+corrected. The corrector stage prints, beside each value, each UI's position error after correction
+(its mean over 1010 and 0101, less 40 ps) and its distortion (half their difference). The worst of ten
+values, in the CI run of edb985b (transistors): tt RESULT_TT, ss RESULT_SS, ff RESULT_FF. What is left
+at ss is the rule's rounding of a tie in V1 on a 1 ps trim step (failure note 148); at ff, seed 2's
+distortion at the lane's boost code, from the pad offset the booster's rest currents carry under
+mismatch (failure note 149). Three attempts are recorded in signoff/pending, with the best figure at ss
+(3.09 ps, models from pad runs at reference trims); the goal of 2 ps at ss is not met.
 
 **Headroom at code 7 over the boosted edges** (the blocks stage's probes in the full boost run at code
 7; Vds - Vdsat from the model's vdssat, least over the pattern; mV unless marked):
@@ -474,6 +479,32 @@ When no code opens the eye at the target, the model chooses the code of the lowe
 its best phase and prints one line beginning `closed eyes:` (failure note 125); on the ss responses
 through the project channel scaled to 24 dB it chooses code 7 (an estimated BER of 2.5e-4, -31.9 mV)
 where it used to take code 0 with no word.
+
+### What the logic bench catches
+
+Slips planted in a scratch copy of the RTL (not committed, no [[fault]]), each run against the logic
+bench's cases on the corners' models (Icarus, the bench's own short block runs at tt, ss and ff; runs
+of the RTL of 678d696, 39 cases, two passes of the trim visits, outside signoff). Each slip also sets
+`timeout_flagged` to 0, which fails the logic_timeout row; failures are failed checks:
+
+| slip | failed checks | failing cases | time-out cases that still end in their flags |
+|---|---|---|---|
+| a trim one code high | 155 | 30 | 4 of 15 |
+| the trims' time-out after 49 decisions | 8 | 4 (the pe-stuck cases) | 11 of 15 |
+| the trims' time-out after 255 decisions | 8 | 4 (the pe-stuck cases) | 11 of 15 |
+| the trims' time-out broken at the 0 rail only | 27 | 3 (pe stuck at 1: the training never ends) | 12 of 15 |
+| the termination's time-out after 49 decisions | 10 | 10 | |
+| the termination's time-out broken at the 0 rail | 48 | 4 | |
+| the termination one code low | 27 | 24 | |
+| a trim's time-out flag lost | 12 | 4 | 11 of 15 |
+| the termination's time-out flag lost | 20 | 10 | 5 of 15 |
+
+Every one is caught: the expected trims follow the RTL's own rule on the model exactly (a Python
+emulation of the walk, the turn codes and their middle; no tolerance), each time-out's count of
+decisions is checked against the limit the case wrote, and each time-out case is counted on its own.
+tests/test_logic.py applies seven of these slips (all but the termination's at 49 decisions and at
+the 0 rail) to a scratch copy of the RTL in every run of the tests and checks that the tb's named checks
+fail, on stand-in models.
 
 ### The datasheet
 

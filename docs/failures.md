@@ -916,3 +916,12 @@ Transistors (schematic) unless marked; scratch runs of 2026-12-20 on the commits
     the same nodes with no mismatch; its ids is the same share of each side's), and drv_op sums the
     ten units of the off side; drv_bench.py margins at ss reads them again (-237.5 mV on the DC pair
     at code 7, as before the arrays).
+151. **A fault's rerun stopped in drv_zout: cmp's operating point.** With the whole phase_det on the
+    driver decks' pads, the DC driver's fault (its tail typed 375 fins) gave drv_zout no operating
+    point ("timestep too small; trouble with node vdd_pd#branch", the faults stage of the CI run of
+    edb985b): cmp's latch sits metastable at a DC point with its strobe low (note 137), and the fault
+    stopped with an error instead of failing dc_swing. Fix: the driver decks carry pd_sense, the part
+    of the detector the pads see, with 3 fF a side at its outputs for cmp's inputs (an estimate of its
+    input pair's gate); behind pd_sense's 19 kohm cmp does not reach the pads, and a boost run costs
+    13 to 20 % less CPU without its 121 transistors. The fault's patch takes the DC driver's arrayed
+    pair as context (it changes the tail alone, as before).
