@@ -92,36 +92,39 @@ On a fresh machine with the tools below (ngspice 45, Icarus Verilog, Yosys, the 
 about 2.7 minutes, then the lane deck 618 s on one core (15.98 ns simulated, PRBS7 at the far end from
 2.28 ns, 254 bits counted from 5.72 ns; 0 errors, eye height 125.6 mV).
 
-Run times in the CI run behind the figures below (the CI run of 4a67106, 8 cores, CI alone on the
+Run times in the CI run behind the figures below (the CI run of 0c97499, 8 cores, CI alone on the
 machine; the Sign-off section's cost table is that run's):
-- The tests: 1.1 minutes (1,058 passed, 1 a listed miss). signoff's spec stage: 21.1 minutes, eight
+- The tests: 0.9 minutes (1,101 passed, 1 a listed miss). signoff's spec stage: 12.1 minutes, eight
   corner runs at a time and never more simulators at once than CPUs (bandboost.slots). Its faults
-  stage: 13.8 minutes, the four faults side by side. The whole CI: 36.0 minutes, 11,053 CPU-s.
-- The blocks stage: 12 to 14 minutes a corner (the calibration with no mismatch and its five seeds,
+  stage: 4.9 minutes, the four faults side by side. The whole CI: 18.0 minutes, 6,156 CPU-s.
+- The blocks stage: 5 to 8 minutes a corner (the calibration with no mismatch and its five seeds,
   eight full boost runs at a 2 ps step, the driver's block benches, the output impedance at every
-  seed's code), 452 to 520 CPU-s.
-- The corrector stage: 9 to 14 minutes a corner (the seeds' detector runs from its start, beside its
-  full delay table and detector and three short boost runs, then ten UI decks), 1,400 to 1,516 CPU-s.
-- The lane stage: 10 to 16 minutes a corner beside the other benches, 423 to 478 CPU-s.
-- The logic bench: 4.5 minutes (its own short block runs at three corners, then 30 Icarus cases, three
-  at a time). The flow bench: 8.6 minutes.
-- These CPU figures are about half those of the CI run of 320fa18 (19,449 CPU-s) for benches whose
-  runs did not change (the blocks stage at tt 519.5 CPU-s against 885 or so): this machine ran the
-  same simulations faster, and no lever of cost was added. A machine of 2 cores would take about the
-  total CPU over 2, 92 minutes, inside CI's 120 minutes on this machine's speed; the specification's
-  aim of 30 minutes on 8 cores is not met (signoff/pending, ci_aim).
+  seed's code), 375 to 440 CPU-s.
+- The corrector stage: 5 to 8 minutes a corner (the nominal delay table and detector and each seed's
+  comparator offset from its start, beside the code finding; the seeds' ten pad runs once the first
+  training gives the termination code; ten trainings in Icarus; ten judged decks), 662 to 802 CPU-s.
+- The lane stage: 8 to 9 minutes a corner beside the other benches, 291 to 320 CPU-s.
+- The logic bench: 1.6 minutes (its own short block runs at three corners, then 40 Icarus cases, two
+  at a time). The flow bench: 4.3 minutes.
+- The same simulations' CPU-s vary by about 20 % from run to run on this machine (failure note 99);
+  this run's are about 55 % of the CI run of 4a67106's (11,053 CPU-s), on sources whose decks grew (the
+  arrays add 132 device lines to every lane deck). A machine of 2 cores would take about the total CPU
+  over 2, 51 minutes, inside CI's 120. The specification's aim of 30 minutes and 3 CPU-hours on 8 cores
+  is met by this run (18.0 minutes, 1.71 CPU-hours), and was missed by the earlier runs on this machine
+  (36.0 and 43.4 minutes): it stands in signoff/pending (ci_aim) until it holds from run to run.
 
 ## Results
 
 Every figure below names its source. "Transistors" means schematic: ngspice on the ASAP7 models, with
 estimated junction areas and wire loads, no layout. "Model" means bandboost.model on the driver's
 transistor step responses. Unless a line says otherwise, every figure comes from `signoff run
-signoff/bandboost.toml`, run by `.ci/run` from a clean clone of commit 4a67106 with an empty HOME on
-2026-12-21 (call it the CI run of 4a67106): 1,058 tests passed and one listed miss failed as expected
+signoff/bandboost.toml`, run by `.ci/run` from a clean clone of commit 0c97499 with an empty HOME on
+2026-12-21 (call it the CI run of 0c97499): 1,101 tests passed and one listed miss failed as expected
 (a strict xfail: the Touchstone reader's high start on the project's channel, signoff/pending), then
-**SIGNOFF OPEN** (CI passes; not signed off): the spec stage passed 26 of 27 rows in 21.1 minutes, with
-the UI spread missed at ss (on the pending list); the faults stage caught all four faults in 13.8
-minutes; the whole CI took 36.0 minutes and 11,053 CPU-s (3.07 CPU-hours). Only SIGNOFF PASS is signed off. The stretch rows are printed and gate nothing (one met, one missed).
+**SIGNOFF OPEN** (CI passes; not signed off): the spec stage passed 26 of 27 rows in 12.1 minutes, with
+the UI spread missed at ss and ff (on the pending list); the faults stage caught all four faults in 4.9
+minutes; the whole CI took 18.0 minutes and 6,156 CPU-s (1.71 CPU-hours). Only SIGNOFF PASS is signed
+off. The stretch rows are printed and gate nothing (one met, one missed).
 The codes were found in that run, and none is set by
 hand:
 
@@ -157,28 +160,28 @@ hand:
 |---|---|---|---|---|---|---|
 | codes (termination, boost) |  | 15, 5 | 25, 6 | 7, 6 | logic on model |  |
 | termination codes on the calibration's mismatch seeds 1 to 5 |  | 15 14 16 14 15 | 25 23 25 23 25 | 7 6 7 6 7 | logic on model |  |
-| the lane stage's trims, phases 0 / 90 / 180 / 270 (the short corrector model, +4 ps) |  | 16 / 11 / 17 / 11 | 16 / 12 / 17 / 12 | 16 / 9 / 17 / 9 | logic on model |  |
+| the lane stage's trims, phases 0 / 90 / 180 / 270 (its nominal pad run's model, +4 ps) |  | 16 / 11 / 16 / 11 | 16 / 13 / 16 / 13 | 16 / 10 / 17 / 10 | logic on model |  |
 | PRBS7 errors at the far end, bits compared | 0 in at least 254 | 0 in 254 | 0 in 254 | 0 in 254 | transistors | yes |
-| far-end eye height (mV, at the 0 V threshold) | at least 35 at ss | 122.8 | 104.9 | 140.9 | transistors | yes |
-| far-end eye width (UI, at the 0 V threshold) | at least 0.40 at ss | 0.897 | 0.860 | 0.889 | transistors | yes |
-| energy per bit, every supply (pJ/bit) | at most 2.0 at tt | 0.873 | 0.784 | 1.087 | transistors | yes |
-| model's far-end eye height (mV), same bits and codes |  | 124.0 | 125.7 | 142.3 | model |  |
-| model against transistors, eye height (%) | at most 20 | 0.98 | 19.79 | 0.99 | both | yes |
-| DC swing into 100 ohm at the pad (mVppd) | at least 300 at ss | 322.0 | 312.8 | 328.0 | transistors | yes |
-| output impedance of each side (ohm), least and most of 24 values: both pads, both data states, the nominal code and every seed's code | 47 to 53 | 48.89, 51.38 | 48.62, 50.64 | 49.24, 51.21 | transistors | yes |
-| differential return loss, 0.1 to 6.25 GHz (dB), both data states | at least 10 | 10.45 | 10.36 | 10.40 | transistors | yes |
-| mode conversion, differential to common (dB) |  | -43.0 | -43.8 | -41.5 | transistors |  |
-| boost at 12.5 GHz over 781 MHz, code 0 (dB) | at most 0 | -1.67 | -2.35 | -1.44 | transistors | yes |
+| far-end eye height (mV, at the 0 V threshold) | at least 35 at ss | 125.6 | 106.5 | 135.9 | transistors | yes |
+| far-end eye width (UI, at the 0 V threshold) | at least 0.40 at ss | 0.908 | 0.868 | 0.903 | transistors | yes |
+| energy per bit, every supply (pJ/bit) | at most 2.0 at tt | 0.870 | 0.782 | 1.085 | transistors | yes |
+| model's far-end eye height (mV), same bits and codes |  | 123.8 | 125.5 | 142.1 | model |  |
+| model against transistors, eye height (%) | at most 20 | 1.41 | 17.81 | 4.54 | both | yes |
+| DC swing into 100 ohm at the pad (mVppd) | at least 300 at ss | 321.6 | 312.4 | 327.5 | transistors | yes |
+| output impedance of each side (ohm), least and most of 24 values: both pads, both data states, the nominal code and every seed's code | 47 to 53 | 48.83, 51.31 | 48.57, 50.59 | 49.16, 51.14 | transistors | yes |
+| differential return loss, 0.1 to 6.25 GHz (dB), both data states | at least 10 | 10.45 | 10.35 | 10.40 | transistors | yes |
+| mode conversion, differential to common (dB) |  | -43.0 | -43.7 | -41.4 | transistors |  |
+| boost at 12.5 GHz over 781 MHz, code 0 (dB) | at most 0 | -1.67 | -2.36 | -1.44 | transistors | yes |
 | boost at code 7 (dB) | at least 6 | 7.77 | 6.31 | 7.49 | transistors | yes |
 | largest boost step (dB) | at most 2 | 1.65 | 1.63 | 1.57 | transistors | yes |
 | smallest boost step (dB) | at least 0 | 1.00 | 0.89 | 0.87 | transistors | yes |
-| UI spread after correction (ps), worst of 5 mismatch seeds x +-4 ps (10 values each), mux4 drawn | at most 3 | 2.16 | **3.05** | 2.38 | transistors | **no, at ss (pending)** |
-| the pad's UI spread in the driver's boost runs (ps; exact quadrature, trims at 16, the chosen code) |  | 0.08 | 0.11 | 0.07 | transistors |  |
-| logic bench: failures, cases, time-out cases (references outside the trim range, at each corner's model), unknown bits after reset | 0, >= 6, >= 1, 0 | 0, 30, 6, 0 | | | Icarus on models | yes |
-| the logic's stock flow: violations, worst setup and hold slack (ns), word and serial periods (ns), derate (%) | 0, >= 0, >= 0, <= 1.28, <= 0.64, >= 5 | 0, +0.067, +0.021, 1.28, 0.64, 5 | | | standard cells, routed | yes |
+| UI spread after correction (ps), worst of 5 mismatch seeds x +-4 ps (10 values each), every transistor from the clock buffers to the pads drawn | at most 3 | 1.51 | **3.24** | **3.54** | transistors | **no, at ss and ff (pending)** |
+| the pad's UI spread in the driver's boost runs (ps; exact quadrature, trims at 16, the chosen code, no mismatch) |  | 0.08 | 0.11 | 0.07 | transistors |  |
+| logic bench: failures, cases, time-out cases all ending in their flags (15 cases, each counted), unknown bits after reset | 0, >= 6, >= 1, 0 | 0, 40, 1 (15 of 15), 0 | | | Icarus on models | yes |
+| the logic's stock flow: violations, worst setup and hold slack (ns), word and serial periods (ns), derate (%) | 0, >= 0, >= 0, <= 1.28, <= 0.64, >= 5 | 0, +0.070, +0.018, 1.28, 0.64, 5 | | | standard cells, routed | yes |
 | return loss at 12.5 GHz (dB), stretch | at least 8 | 5.63 | 5.56 | 5.73 | transistors | no |
-| statistical-eye width at an estimated 1e-12 (UI), with the deterministic jitter, stretch | at least 0.25 at ss | 0.654 | 0.644 | 0.627 | model | yes |
-| statistical-eye height at an estimated 1e-12 (mV), with the deterministic jitter | at least 35 at ss | 88.0 | 91.2 | 103.7 | model | yes |
+| statistical-eye width at an estimated 1e-12 (UI), with the deterministic jitter, stretch | at least 0.25 at ss | 0.670 | 0.639 | 0.597 | model | yes |
+| statistical-eye height at an estimated 1e-12 (mV), with the deterministic jitter | at least 35 at ss | 88.2 | 90.8 | 102.3 | model | yes |
 | PRBS31 through the model: bits, errors (an estimate) | | 1.0484 million, 0 | 1.0484 million, 0 | 1.0484 million, 0 | model | |
 
 Against the CI run of 4a67106 the corrector's detector moved to the pads, and the seeds cover the whole
@@ -193,7 +196,12 @@ in one pass, and the corrector bench judges a training that times out at the tri
 and 147). The model's stated deterministic jitter is the corrector stages' new worst figures (tt 1.51,
 ss 3.24, ff 3.54 ps). The logic bench checks each time-out's decision count against the register's
 limit and counts each time-out case on its own, and its expected trims follow the RTL's rule exactly.
-CHANGED_FIGURES
+Against the CI run of 4a67106: the lane's eye at ss rose from 104.9 to 106.5 mV (at tt from 122.8 to
+125.6, at ff it fell from 140.9 to 135.9) and the model's error there fell from 19.79 to 17.81 % (the lane stage's trims now come from a pad run's model: 16 / 13 / 16 /
+13 against 16 / 12 / 17 / 12); at ff the model's error rose from 0.99 to 4.54 %. The DC swing at ss fell
+0.4 mVppd (312.8 to 312.4) with the detector's load on the pads, the least output impedance 0.05 ohm; the
+statistical eye at ss, now with 3.24 ps of deterministic jitter, is 0.639 UI and 90.8 mV (0.644 and
+91.2 with 3.05). The codes are those of 4a67106.
 
 Notes on the table:
 
@@ -204,8 +212,8 @@ Notes on the table:
   seed draws 15 mV of threshold mismatch on every transistor line from the clock buffers to the pads
   (dcc, mux4, predrv, dcdrv, booster and the detector's comparator; the section on margins under
   mismatch below gives the rule). Each seed's model is its pad run at the starting trims and boost code
-  0, the configuration the detector sees while the logic trains. Worst: RESULT_TT / RESULT_SS /
-  RESULT_FF at tt / ss / ff, over the limit at ss and ff (signoff/pending); the goal of 2 ps at ss is
+  0, the configuration the detector sees while the logic trains. Worst: 1.51 / 3.24 / 3.54 ps
+  at tt / ss / ff, over the limit at ss and ff (signoff/pending); the goal of 2 ps at ss is
   not met. At ss the rule's rounding of a tie on a 1 ps trim step leaves boundary 3 late (failure note
   148); at ff one seed's pulse-width distortion, from the pads' offset at boost code 6, is +-1.6 ps,
   which no trim corrects (note 149).
@@ -235,13 +243,13 @@ Notes on the table:
 - **Return loss and boost** are judged at the same codes. At every other code they are printed under
   other names, as information for a chip team that writes its own code.
 - **Model assumptions:** 0.4 ps rms random jitter; deterministic jitter as a dual-Dirac of the worst
-  seed's UI spread after correction, 2.16 / 3.05 / 2.38 ps peak to peak at tt / ss / ff (a stated
-  figure in bandboost/model.py, from the corrector stage of the CI run of 320fa18, transistors; the
-  corrector stage of this run measured 2.16 / 3.05 / 2.38 ps again and prints the chosen code's eye
-  with its own figure, 0.654 / 0.644 / 0.627 UI); 0.5 mV rms noise; the project's channel; and a far
-  end of 50 ohm and 200 fF a side. Width and height are both taken where the bathtub's BER, the mean
-  of the two tails, reaches 1e-12. Its long run counts no errors in about a million PRBS31 bits at each
-  corner. That is an estimate under those assumptions, not a measured rate.
+  seed's UI spread after correction, 1.51 / 3.24 / 3.54 ps peak to peak at tt / ss / ff (a stated
+  figure in bandboost/model.py, from the corrector stages at ss and ff of 532e130 and at tt of 7774306,
+  outside signoff, transistors; the corrector stage of this run measured the same and prints the
+  chosen code's eye with its own figure, 0.670 / 0.639 / 0.597 UI); 0.5 mV rms noise; the project's
+  channel; and a far end of 50 ohm and 200 fF a side. Width and height are both taken where the
+  bathtub's BER, the mean of the two tails, reaches 1e-12. Its long run counts no errors in about a
+  million PRBS31 bits at each corner. That is an estimate under those assumptions, not a measured rate.
 - **Short lane runs:** each transistor lane run compared 254 bits, after at least 77 UI of PRBS7 had
   reached the far end (86 at tt and ff, 77 at ss; a run with fewer than 70 fails). That shows those
   bits were right; it proves no low error rate.
@@ -249,13 +257,14 @@ Notes on the table:
   DC-coupled receiver's termination carries part of the driver's current, so it is included. The bench
   clock generator and the bench model of the logic are not counted.
 
-Margins that are thin, all at ss:
-- The model's agreement with the transistor lane: 19.79 %, 0.21 % inside the limit of 20 %.
-- UI spread after correction: 3.05 ps, 0.05 ps over the 3 ps limit (seed 4, -4 ps; signoff/pending).
+Margins that are thin, at ss unless marked:
+- UI spread after correction: 3.24 ps at ss (seed 1, -4 ps) and 3.54 ps at ff (seed 2, -4 ps), over the
+  3 ps limit (signoff/pending).
+- The model's agreement with the transistor lane: 17.81 %, 2.19 % inside the limit of 20 %.
 - Boost at code 7: 6.31 dB, 0.31 dB over its limit.
-- Return loss: 10.36 dB, 0.36 dB over its limit.
-- Output impedance: 48.62 ohm at the least of its 24 values, 1.62 ohm over 47.
-- DC swing: 312.8 mVppd, 12.8 over 300.
+- Return loss: 10.35 dB, 0.35 dB over its limit.
+- Output impedance: 48.57 ohm at the least of its 24 values, 1.57 ohm over 47.
+- DC swing: 312.4 mVppd, 12.4 over 300.
 
 The calibration's mismatch seeds are judged: `zout_ohm` is printed at the code the logic finds on each
 of the five seeds as well as at the nominal code (24 values a corner), and every value is within the
@@ -265,18 +274,18 @@ The boost at 12.5 GHz over 781.25 MHz, by code (transistors, the same run; dB):
 
 | code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| tt | -1.67 | -0.23 | 0.96 | 2.32 | 3.53 | 5.18 | 6.76 | 7.77 |
-| ss | -2.35 | -1.33 | -0.44 | 0.63 | 1.63 | 3.09 | 4.72 | 6.31 |
-| ff | -1.44 | -0.03 | 1.15 | 2.49 | 3.67 | 5.24 | 6.63 | 7.49 |
+| tt | -1.67 | -0.24 | 0.96 | 2.32 | 3.53 | 5.18 | 6.76 | 7.77 |
+| ss | -2.36 | -1.34 | -0.44 | 0.63 | 1.63 | 3.08 | 4.71 | 6.31 |
+| ff | -1.44 | -0.03 | 1.15 | 2.48 | 3.67 | 5.24 | 6.62 | 7.49 |
 
 The statistical-eye width at an estimated 1e-12 by code, with the deterministic jitter, from the model
 in the same run (UI; the model chooses the widest open eye, the lower code on a tie):
 
 | code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0 | 0 | 0 | 0.278 | 0.493 | **0.654** | 0.640 | 0.582 |
-| ss | 0 | 0 | 0 | 0 | 0.349 | 0.581 | **0.644** | 0.576 |
-| ff | 0 | 0 | 0 | 0.143 | 0.406 | 0.600 | **0.627** | 0.604 |
+| tt | 0 | 0 | 0 | 0.294 | 0.509 | **0.670** | 0.656 | 0.598 |
+| ss | 0 | 0 | 0 | 0 | 0.344 | 0.576 | **0.639** | 0.571 |
+| ff | 0 | 0 | 0 | 0.113 | 0.377 | 0.571 | **0.597** | 0.575 |
 
 Where the power goes at tt (transistors; the driver's block bench `python3 benches/blocks/drv_bench.py
 prbs --corner tt --term-code 15`, PRBS7 through the driver fed by mux4 and the lane's clock path, a
@@ -315,10 +324,10 @@ pad edges, +4 ps of quadrature error), then the boost code.
 
 ![training trace](docs/training_trace.png)
 
-The UI widths at the pad before and after correction, and the spread after correction for every seed
-and sign at tt, ss and ff (transistors, the corrector benches of the CI run of 7a2142b, which still ran
-the mid-trim deck; the corrector stage now runs none, and `make uiplot` draws the plot from `python3
-benches/blocks/ui_bench.py run` folders, which do):
+The UI widths at the pad of a seed before its training (its pad run at the starting trims and boost
+code 0) and after it (the judged deck at the trims the logic found and the lane's codes), and the ten
+values of each corner (transistors, the corrector stages of the CI run of 0c97499; `make uiplot` draws
+it from corrector-stage folders):
 
 ![UI widths](docs/ui_widths.png)
 
@@ -329,8 +338,9 @@ The channel's loss (model, the line segments and loss cells that the lane simula
 ### Margins under mismatch, headroom and rest at the slow corner
 
 Figures from the blocks and corrector stages of the CI run of 29bba93 (transistors; the model where
-marked), with the pre-driver's 36 ohm loads; the results table above gives the rows of the CI run of
-320fa18 (32 ohm), in which the least output impedance at ss is 48.62 ohm and the UI spread at ss 3.05 ps.
+marked), with the pre-driver's 36 ohm loads, unless a paragraph names another run; the results table
+above gives the rows of the CI run of 0c97499, in which the least output impedance at ss is 48.57 ohm
+and the UI spread at ss 3.24 ps.
 
 **Output impedance at every calibration seed.** The blocks stage runs the calibration's five mismatch
 seeds (15 mV on every transistor line of cmp and rcal_rep, seeds 1 to 5) beside the calibration with no
@@ -361,7 +371,8 @@ trims correct what the pad shows, the clock path's, mux4's and the driver's posi
 pulse-width distortion (a 1 longer than a 0) enters a pattern and its inverse alike and is not
 corrected. The corrector stage prints, beside each value, each UI's position error after correction
 (its mean over 1010 and 0101, less 40 ps) and its distortion (half their difference). The worst of ten
-values, in the CI run of edb985b (transistors): tt RESULT_TT, ss RESULT_SS, ff RESULT_FF. What is left
+values, in the CI run of 0c97499 (transistors): tt 1.51 ps (seed 5, +4 ps), ss 3.24 ps (seed 1, -4 ps), ff
+3.54 ps (seed 2, -4 ps); the other values at ss 0.78 to 2.79 ps. What is left
 at ss is the rule's rounding of a tie in V1 on a 1 ps trim step (failure note 148); at ff, seed 2's
 distortion at the lane's boost code, from the pad offset the booster's rest currents carry under
 mismatch (failure note 149). Three attempts are recorded in signoff/pending, with the best figure at ss
@@ -439,10 +450,10 @@ behaviour on files the project writes (tests/cases/touchstone, by its make_cases
 listed miss: the project's own channel written from 500 MHz reads 0.84 dB too lossy at DC
 (signoff/pending, touchstone_low_start; failure note 130).
 
-What it prints, with the driver's step responses of a model_bench run at ss (transistors, the
-circuits of 74561a5; `--inputs` that run's folder) and the deterministic jitter at its stated figure
-for ss, for a causal 150 mm line from 10 MHz (tests/cases/touchstone/line_10m.s4p; of the per-code
-lines only code 4's, the chosen, are shown):
+What it prints, with the driver's step responses of the blocks stage at ss of the CI run of 0c97499
+(transistors; `--inputs` that stage's drv/model_inputs.npz) and the deterministic jitter at its stated
+figure for ss, for a causal 150 mm line from 10 MHz (tests/cases/touchstone/line_10m.s4p; of the
+per-code lines only code 4's, the chosen, are shown):
 
     # channel tests/cases/touchstone/line_10m.s4p (ports 1,2,3,4): 10 MHz to 25 GHz, steps up to 100 MHz, delay 0.9824 ns (0.617 rad a step, at most 1.57)
     channel_loss_db_at_12.5ghz = 8.192
@@ -454,13 +465,13 @@ lines only code 4's, the chosen, are shown):
     channel_window_ns = 16
     # passivity: excess up to 1e-06 used as it is, up to 0.001 clipped, above refused; causality: the share of SDD21's and SDD12's responses before their arrival, repaired above 0.5 % and refused above 12.5 % (SDD11's and SDD22's printed); window: twice the far end's settling (7.02 ns), at least 16 ns
     # driver responses: transistors (schematic): drv_bench boost runs and drv_cap at ss, termination code 25, codes 0, 1, 2, 3, 4, 5, 6, 7, run folder DIR
-    # model statistical eye at an estimated BER of 1e-12, 0.4 ps rms random jitter, 3.05 ps peak-to-peak deterministic jitter (dual-Dirac; the worst seed's UI spread after correction at ss, the corrector stage of the clean-clone CI run of 320fa18, transistors), 0.5 mV rms noise, threshold 0 V; far end 50 ohm and 200 fF a side
-    stat_eye_width_ui_code_4 = 0.725995
-    stat_eye_height_mv_code_4 = 159.688
+    # model statistical eye at an estimated BER of 1e-12, 0.4 ps rms random jitter, 3.24 ps peak-to-peak deterministic jitter (dual-Dirac; the worst seed's UI spread after correction at ss, the corrector stages at ss and ff of 532e130 and at tt of 7774306 (the same trims by the logic's rule in one pass and two), outside signoff, transistors, every transistor from the clock buffers to the pads drawn), 0.5 mV rms noise, threshold 0 V; far end 50 ohm and 200 fF a side
+    stat_eye_width_ui_code_4 = 0.721107
+    stat_eye_height_mv_code_4 = 158.726
     stat_eye_open_code_4 = 1
-    stat_eye_width_ui = 0.725995
-    stat_eye_height_mv = 159.688
-    model_dj_ps = 3.05
+    stat_eye_width_ui = 0.721107
+    stat_eye_height_mv = 158.726
+    model_dj_ps = 3.24
     model_code_boost = 4
 
 and for the same line's magnitude with a linear phase, as simple loss models write it
@@ -471,8 +482,8 @@ and for the same line's magnitude with a linear phase, as simple loss models wri
     channel_causal_share_pct_sdd11 = 0
     channel_causal_share_pct_sdd22 = 0
     # warning: not causal: SDD21 6.84 % and SDD12 6.84 % of their impulse responses before their arrival (more than 0.5 %): given the minimum phase of their magnitude and a delay of 0.9981 ns; after the repair SDD21 0.057 %, SDD12 0.057 %
-    stat_eye_width_ui = 0.725885
-    stat_eye_height_mv = 159.373
+    stat_eye_width_ui = 0.721042
+    stat_eye_height_mv = 159.057
     model_code_boost = 4
 
 When no code opens the eye at the target, the model chooses the code of the lowest estimated BER at
@@ -514,21 +525,21 @@ the training sequence and its time-outs, every row at tt, ss and ff with its mar
 doubled-wire margins, energy per bit by supply, the boost and statistical-eye tables, the model's
 agreement, the bits simulated and the open items.
 
-The sheet of the CI run of 4a67106 was generated after that run, from its output folder, with the
+The sheet of the CI run of 0c97499 was generated after that run, from its output folder, with the
 sources as committed after it (the open items, the comments and the docs). Its section on the model's
 command runs `python3 -m bandboost.model` on two of the project's Touchstone cases with that run's
 driver responses at ss, when the sheet is generated.
 
 What is not yet met or built is in [signoff/pending](signoff/pending), each item with its reason, and
-CI prints that list: the row `ui_spread` at ss (3.05 ps with mux4 in the seeds, over 3); `drv_headroom`,
-the DC pair and tails out of saturation on boosted edges at code 7; `drv_booster_rest`, the booster's
-rest current over 10 % of the DC tail; `energy_aim`, the energy per bit over the 0.65 pJ/bit aimed at;
-`dc_swing_iref_low`, the swing at ss with the reference 5 % low; `tcoil_lane`, the T-coil not in the
-lane; `ci_aim`, CI's run time against the specification's aim of 30 minutes and on a 2-core machine;
-`drv_clock_loads`, the phase detector's clock pins that the driver's benches leave off their clock
-lines; `flow_reset_flops`, the logic's flops whose set/reset cells and tie cells set the flow's
-routing time; and `touchstone_low_start`, the project's own channel written from 500 MHz, which the
-Touchstone reader extends to DC 0.84 dB too lossy.
+CI prints that list: the row `ui_spread` at ss and ff (3.24 and 3.54 ps with the whole data path
+drawn, over 3); `drv_headroom`, the DC pair and tails out of saturation on boosted edges at code 7;
+`drv_booster_rest`, the booster's rest current over 10 % of the DC tail; `energy_aim`, the energy per
+bit over the 0.65 pJ/bit aimed at; `dc_swing_iref_low`, the swing at ss with the reference 5 % low;
+`tcoil_lane`, the T-coil not in the lane; `ci_aim`, CI's run time against the specification's aim of
+30 minutes from run to run; `drv_clock_loads`, mux4_prbs.sp's estimated ck0 load; `flow_reset_flops`,
+the logic's flops whose set/reset cells and tie cells set the flow's routing time; and
+`touchstone_low_start`, the project's own channel written from 500 MHz, which the Touchstone reader
+extends to DC 0.84 dB too lossy.
 
 ## Sign-off
 
@@ -550,61 +561,57 @@ mismatch and, beside it, its five mismatch seeds (each seed's comparator offset 
 replica's table), and judges the output impedance at every code they lead the logic to. The corrector and lane stages choose
 the boost code by the model's climb over the codes (three short boost runs at each corner; the
 blocks stage runs all eight for its boost rows and prints the exhaustive choice), and the corrector
-stage starts its seeds' detector runs at once, beside its code finding.
+stage starts its seeds' comparator offsets and its nominal delay table and detector at once, and its
+seeds' pad runs as soon as the first training gives the termination code, beside its code finding.
 
 The four faults (`[[fault]]` in signoff/bandboost.toml, patches in tests/faults/) are slips a designer
 could make. signoff plants each in a copy of the project and must see its named row, met on the clean
 design, fail. All four run in every CI run, side by side with 2 of the 8 cores each, each rerunning
 only its row's bench at its row's corners:
 
-| fault | slip | row (bench, corners rerun) | clean (spec stage) | with the slip (faults stage of the CI run of 4a67106; the rerun's wall) |
+| fault | slip | row (bench, corners rerun) | clean (spec stage) | with the slip (faults stage of the CI run of 0c97499; the rerun's wall) |
 |---|---|---|---|---|
-| dcdrv_tail_fins_mistyped | the DC driver's tail typed with 375 fins for 735 | dc_swing (blocks at ss) | 312.8 mVppd | 166.3 mVppd at the model's code 4: caught (FAIL dc_swing, 439 s) |
-| booster_hp_cap_decade_short | the booster's high-pass capacitors typed 29 fF for 290 fF; the blocks bench's boost runs, which the model's step responses come from, simulate the booster | stat_eye_height (blocks at ss) | 91.2 mV | -43.1 mV: every code's eye closed, and the model says so and takes code 7, the lowest estimated BER (0.0064; boost at code 7 -0.0001 dB): caught (FAIL stat_eye_height, 374 s) |
-| term_search_count_cleared | the termination search's decision count cleared on every decision, so its time-out never fires | logic_failures (logic) | 0 | 72 failed checks (the nine cases that must end in that time-out, three at each corner's model, never end); timeout_flagged fell from 6 to 0, so logic_timeout fails too: caught (FAIL logic_failures, 440 s) |
-| ckw_period_mistyped | the serialiser clock's period typed 740 ps for 640 in the flow's SDC | flow_serial_clock (flow) | 0.64 ns | 0.74 ns (and the word clock 1.48 ns): caught (FAIL flow_serial_clock, 823 s) |
+| dcdrv_tail_fins_mistyped | the DC driver's tail typed with 375 fins for 735 | dc_swing (blocks at ss) | 312.4 mVppd | 166.1 mVppd at the model's code 4: caught (FAIL dc_swing, 118 s) |
+| booster_hp_cap_decade_short | the booster's high-pass capacitors typed 29 fF for 290 fF; the blocks bench's boost runs, which the model's step responses come from, simulate the booster | stat_eye_height (blocks at ss) | 90.8 mV | -43.1 mV: every code's eye closed, and the model says so and takes code 7, the lowest estimated BER (0.0064; boost at code 7 -0.003 dB): caught (FAIL stat_eye_height, 148 s) |
+| term_search_count_cleared | the termination search's decision count cleared on every decision, so its time-out never fires | logic_failures (logic) | 0 | 120 failed checks (the cases that must end in that time-out never end); 5 of the 15 time-out cases still end in their flags, so timeout_flagged is 0 and logic_timeout fails too: caught (FAIL logic_failures, 108 s) |
+| ckw_period_mistyped | the serialiser clock's period typed 740 ps for 640 in the flow's SDC | flow_serial_clock (flow) | 0.64 ns | 0.74 ns (and the word clock 1.48 ns): caught (FAIL flow_serial_clock, 295 s) |
 
 ### What CI costs
 
 `.ci/run` ends with the cost table of its run (bandboost/cost.py): every bench run's own wall and
 CPU seconds, from the cost line its log ends with (user and system CPU of the bench and of every child
-it reaped: ngspice, Icarus, OpenROAD, workers). That of the CI run of 4a67106 (8 cores, CI alone on the
+it reaped: ngspice, Icarus, OpenROAD, workers). That of the CI run of 0c97499 (8 cores, CI alone on the
 machine):
 
 | stage | bench | tt | ss | ff |
 |---|---|---|---|---|
-| spec | blocks: wall, CPU (s) | 790, 520 | 866, 452 | 745, 510 |
-| spec | corrector | 836, 1400 | 537, 1516 | 693, 1507 |
-| spec | lane | 612, 478 | 957, 423 | 787, 476 |
-| spec | logic (once) | 272, 224 | | |
-| spec | flow (once) | 518, 662 | | |
-| fault dcdrv_tail_fins_mistyped | blocks | | 439, 737 | |
-| fault booster_hp_cap_decade_short | blocks | | 374, 751 | |
-| fault term_search_count_cleared | logic (once) | 440, 464 | | |
-| fault ckw_period_mistyped | flow (once) | 823, 934 | | |
+| spec | blocks: wall, CPU (s) | 488, 403 | 470, 375 | 298, 440 |
+| spec | corrector | 478, 769 | 421, 802 | 312, 662 |
+| spec | lane | 463, 291 | 532, 297 | 466, 320 |
+| spec | logic (once) | 98, 99 | | |
+| spec | flow (once) | 260, 422 | | |
+| fault dcdrv_tail_fins_mistyped | blocks | | 118, 340 | |
+| fault booster_hp_cap_decade_short | blocks | | 148, 351 | |
+| fault term_search_count_cleared | logic (once) | 108, 136 | | |
+| fault ckw_period_mistyped | flow (once) | 295, 449 | | |
 
-- Totals: the spec stage 8,167 CPU-s, the faults stage 2,886 CPU-s, **11,053 CPU-s in all (3.07
-  CPU-hours)**. signoff's own wall: the spec stage 1,264 s (21.1 minutes), the faults stage 825 s
-  (13.8 minutes); the tests took 1.1 minutes; **the whole CI 2,161 s (36.0 minutes)**: within the aim
-  of at most 60 minutes and 6 CPU-hours on 8 cores.
-- A 2-core machine would take about the total CPU over 2: 5,526 s (92 minutes), inside CI's 120
-  minutes at this machine's speed; the specification's aim of 30 minutes is not met on 8 cores
-  (signoff/pending, ci_aim).
-- A second clean-clone CI run, of c897e7c (the same sources but for docs, comments and the datasheet
-  generator's display of paths), judged every figure equal to the printed digit and took 43.4 minutes
-  and 13,170 CPU-s (spec stage 31.7 minutes, faults stage 10.2): the same simulations vary by about
-  20 % in CPU-s from run to run on this machine (failure note 99), and a 2-core machine would take
-  about 110 minutes on that run's figure.
-- Against the CI run of 320fa18 (19,449 CPU-s, 52.3 minutes): benches whose simulations did not change
-  took about half the CPU-s (the blocks stage 452 to 520 against 885 to 901 a corner, the lane stage
-  423 to 478 against 936 to 959, its deck at tt 280 CPU-s against 618 in a lane run of 78d82a0): this
-  machine ran them faster, and no lever of cost was added. What the change itself costs: the logic
-  bench's 13 more cases, about 15 CPU-s on a clean run and about 60 more in its fault's rerun (nine
-  cases that poll their whole limit), and the statistical eye's dual-Dirac, under 1 CPU-s a corner;
-  the flow without its clock-path surgery ran 662 CPU-s against 1,053.
-- Where it goes: the corrector stage is 54 % of the spec stage (4,423 of 8,167 CPU-s), five seeds'
-  detector runs and ten UI decks a corner (its record, spec/corrector/C/ui/ui_figures.json), beside
-  its code finding.
+- Totals: the spec stage 4,880 CPU-s, the faults stage 1,276 CPU-s, **6,156 CPU-s in all (1.71
+  CPU-hours)**. signoff's own wall: the spec stage 724 s (12.1 minutes), the faults stage 296 s (4.9
+  minutes); the tests took 0.9 minutes; **the whole CI 1,078 s (18.0 minutes)**: within the aim of at
+  most 60 minutes and 6 CPU-hours on 8 cores, and in this run within the specification's aim of 30
+  minutes (signoff/pending, ci_aim, for the runs that missed it).
+- A 2-core machine would take about the total CPU over 2: 3,078 s (51 minutes), inside CI's 120.
+- The same simulations vary by about 20 % and more in CPU-s from run to run on this machine (failure
+  note 99): the CI run of 4a67106 took 11,053 CPU-s and 36.0 minutes, a second one of the same sources
+  13,170 CPU-s and 43.4 minutes, against 6,156 here on decks that grew (the arrays of note 144).
+- Where it goes: the corrector stage is 46 % of the spec stage (2,233 of 4,880 CPU-s): at ss its ten pad
+  runs and ten judged decks are most of it (its record, spec/corrector/C/ui/ui_figures.json, gives
+  each job's CPU), beside its code finding. The driver decks carry pd_sense, not the whole phase_det
+  (failure note 151).
+- The first clean-clone CI run of this design, of 36eb93e, failed (SIGNOFF FAIL): the blocks stage
+  stopped on a probe of a device that had become an array (note 150); the second, of edb985b, failed
+  its faults stage: a fault's rerun stopped in drv_zout on cmp's operating point (note 151). Both are
+  fixed in 0c97499.
 
 ## Layout
 
