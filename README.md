@@ -410,16 +410,15 @@ the pads 1.46 fF, pre_p/pre_n 1.39 fF, the booster's gate nets 1.02 fF.
 ### The slow corner with every wire load doubled
 
 [docs/wires2x.md](docs/wires2x.md) is the table of `make wires2x` (transistors unless marked): the
-blocks, corrector and lane stages at ss with every wire load doubled (runs of a clean clone of 9eb0c93,
-outside signoff, which runs the benches as 7a2142b does), beside the ss values of the CI run of
-7a2142b; it predates the wide nets' wire loads, mux4 in the seeds and the changes of failure notes 101
-to 119, and was not run again. With every wire load doubled **every row judged at ss is met**. The margins that moved most:
-the far-end eye height lost 13.4 mV (117.8 to 104.5) and its width 0.053 UI; the boost at code 7
-0.038 dB (its margin now 0.156 dB); return loss 0.02 dB; the statistical eye's height 0.6 mV. The UI
-spread came out 0.13 ps lower (2.78 ps against 2.91), and the model's agreement closer (0.66 % against
-10.44 %: the model's eye on the same bits moved from 105.5 to 105.2 mV while the lane's fell by 13.4);
-the trims of each seed were not compared between the two runs. Its runs took 1,305, 3,903 and 1,438
-CPU-s (blocks, corrector, lane), 10, 22 and 22 minutes side by side.
+blocks, corrector and lane stages at ss with every wire load doubled (a run of 0c97499 outside
+signoff, with only the docs changed in the tree), beside the ss values of the CI run of 0c97499. With
+every wire load doubled one binding row is missed that is met at wire_scale 1: **the model's agreement
+with the lane, 21.63 % against at most 20** (17.81 % at wire_scale 1); the lane's eye fell 4.0 mV
+(106.5 to 102.6) and its width 0.017 UI, the return loss 0.06 dB, the boost at code 7 0.05 dB (its margin
+0.26 dB). The UI spread at ss came out 2.60 ps (3.24 at wire_scale 1): the trims of each seed were not
+compared between the two runs. Its three runs took 2, 4 and 4 minutes side by side. The model's
+agreement at ss stands on the pre-driver's chosen load and on edges the model places on an even grid,
+which the driver's own work is to make hold by design.
 
 ### Return loss at 12.5 GHz: the pad coils
 
