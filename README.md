@@ -60,10 +60,10 @@ On a fresh machine with the tools below (ngspice 45, Icarus Verilog, Yosys, the 
     make blocks CORNER=ss  # the blocks stage: calibration with no mismatch, the termination
                            # search, the model's boost choice and statistical eye, the driver's block
                            # figures at those codes (in OUT/blocks)
-    make corrector CORNER=ss  # the corrector stage: the seeds' detector runs from its start, the codes
-                           # found again beside them with the corrector's full delay table and detector,
-                           # then the UI widths at the pad after correction over five mismatch seeds
-                           # and +-4 ps of quadrature error (in OUT/corrector)
+    make corrector CORNER=ss  # the corrector stage: the codes found again beside the nominal delay
+                           # table, the detector's figures and the seeds' comparator offsets; each seed's
+                           # pad run, the logic's training on its model, then the UI widths at the pad
+                           # over five mismatch seeds and +-4 ps of quadrature error (in OUT/corrector)
     make test              # installs the Python packages, then runs the tests (pytest)
     make logic             # the logic bench: the RTL in Icarus around the models of tt, ss and ff
     make model CORNER=ss   # the model at a corner: statistical eyes by code, the choice, PRBS31 long run
