@@ -252,22 +252,9 @@ def _delays(corner="tt"):
     return clock_path.PhaseDelays(corner, None, NOMINAL_RISE, fall)
 
 
-@dataclasses.dataclass(frozen=True)
-class DetectorStandIn:
-    """The fields of pd_bench.Detector (the detector's API in the shared picture of this work)."""
-    corner: str
-    seed: int | None
-    sense_gain: float
-    sense_offset_v: float
-    cmp_offset_v: float
-    tau_ns: float
-    ripple_mv: float
-    cm_v: float
-
-
 def _detector(corner="tt"):
-    return DetectorStandIn(corner=corner, seed=None, sense_gain=0.5, sense_offset_v=0.4e-3, cmp_offset_v=0.0,
-                           tau_ns=20.0, ripple_mv=0.1, cm_v=0.33)
+    return pd_bench.Detector(corner=corner, seed=None, sense_gain=0.5, sense_offset_v=0.4e-3, cmp_offset_v=0.0,
+                            tau_ns=20.0, ripple_mv=0.1, cm_v=0.33)
 
 
 def _reading(rise, fall):
