@@ -137,7 +137,7 @@ module bbtx_seq (
   logic [1:0]  visit_q, visit_d;    // visit of this pass, 0..2
   logic        inv_q, inv_d;        // 0: the visit's pattern, 1: its inverse
   logic        pair_q, pair_d;      // V2 moves trim270 with trim90
-  logic [4:0]  lead0_q, lead0_d;    // the lead trim's code at the visit's start
+  logic [4:0]  lead0_q, lead0_d;    // the leading trim's code at the visit's start
   logic [4:0]  part0_q, part0_d;    // trim270's code at V2's start
   logic [5:0][4:0] turn_q, turn_d;  // turn codes, index 2v + inverse
   logic [2:0]  turned_q, turned_d;
@@ -208,7 +208,7 @@ module bbtx_seq (
   // While the decision keeps its direction the code steps on (and stays put at a rail); when it
   // changes, the search has found the crossing and keeps, of the two codes either side of it, the
   // one that reads "late" (the lowest code at which it does).
-  logic [1:0] edge_cur;   // the lead trim of this visit
+  logic [1:0] edge_cur;   // the leading trim of this visit
   logic [4:0] cur_code, part_code, step_next, step_final, mid_code;
   logic       late, want_up, step_found, rail_up, rail_dn, pair_now;
   logic [5:0] turn_sum;
@@ -388,7 +388,7 @@ module bbtx_seq (
         tries_d = tries_q + 8'd1;
         cnt_d   = 16'd0;
         if (!step_found && ({1'b0, tries_q} + 9'd1 < {1'b0, trim_limit_i})) begin
-          // keep searching: the lead trim (and, in V2's pair, trim270 with it) steps
+          // keep searching: the leading trim (and, in V2's pair, trim270 with it) steps
           trim_d[edge_cur] = step_next;
           if (pair_now) begin
             trim_d[3] = moved_by(part_code, step_next, cur_code);
@@ -414,7 +414,7 @@ module bbtx_seq (
               trim_d[3] = moved_by(part_code, mid_code, cur_code);
             end
           end else begin
-            // time-out: the lead trim to mid-code 16; in V2's pair trim270 as trim90 moves
+            // time-out: the leading trim to mid-code 16; in V2's pair trim270 as trim90 moves
             trim_d[edge_cur] = TrimMidCode;
             if (pair_now) begin
               trim_d[3] = moved_by(part0_q, TrimMidCode, lead0_q);

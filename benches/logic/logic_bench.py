@@ -238,7 +238,7 @@ def emulate_trims(pe, trim_limit: int = TRIM_LIMIT, rounds: int = TRIM_ROUNDS, o
     trim_limit decisions with no change it times out. The inverse's search starts where the
     pattern's stopped; the visit's code is (u_pattern + u_inverse) >> 1. V2 steps trim270 with
     trim90 (its pair, when trim270 is neither overridden nor timed out), stops at a rail when either
-    reaches one, and moves trim270 by what trim90 moves (limited to 0..31). A time-out puts the lead
+    reaches one, and moves trim270 by what trim90 moves (limited to 0..31). A time-out puts the leading
     trim at 16 (and, in V2's pair, trim270 at its start code plus 16 less trim90's start code)."""
     over = {int(k): int(c) for k, c in (overrides or {}).items()}
     if any(k not in (0, 1, 2, 3) or not 0 <= c <= 31 for k, c in over.items()):
