@@ -114,7 +114,8 @@
 *   (The figures above are of the earlier end path: nck 2+2 fins, the NAND's nck PMOS 1 fin, the
 *   pulse inverter 3P/2N.)
 *   This netlist (the end path sized for the hand-over), mux4_prbs runs of 2026-12-20, tt / ss / ff,
-*   transistors (schematic), 256 / 255 / 256 PRBS7 bits, ser16to4's ck at 3 fF:
+*   transistors (schematic), 256 / 255 / 256 PRBS7 bits, ser16to4's ck at the 3 fF estimate (the
+*   bench's load then; see the runs with the measured pin below):
 *     bit errors                     0 / 0 / 0
 *     eye height / width             619 / 576 / 585 mV;  36.5 / 34.8 / 37.5 ps
 *     UI widths 0..3                 tt 36.6, 40.0, 40.1, 43.3; ss 35.0, 40.1, 40.1, 44.8; ff 37.6,
@@ -130,6 +131,22 @@
 *     clock pin charge               1.220 to 1.228 / 1.071 to 1.084 / 1.437 to 1.439 fF (about
 *                                    0.1 fF more than before, the third fins of nck; the four pins
 *                                    within 0.013 fF)
+*   With ser16to4's measured ck pin on ck0 (the bench's default since 2026-12-21: 0.496 / 0.437 /
+*   0.585 fF at tt / ss / ff, drv_bench.ser_ck_pin; the spine balance below in place), mux4_prbs runs
+*   of 2026-12-21 on 0389e8e, transistors (schematic), 256 / 255 / 256 PRBS7 bits, 1 CPU-minute each:
+*     bit errors                     0 / 0 / 0
+*     eye height / width             624 / 596 / 586 mV;  39.8 / 39.7 / 39.8 ps
+*     UI widths 0..3                 tt 39.93, 39.97, 40.05, 40.05; ss 39.92, 39.95, 40.07, 40.06;
+*                                    ff 39.94, 39.99, 40.03, 40.04 ps: within 0.16 ps of each other
+*                                    (the 3 fF estimate's 36.6 .. 43.3 ps spread was that load alone)
+*     swing, common mode             311 / 299 / 293 mV;  540 / 510 / 585 mV
+*     output 20-80 % (differential)  9.4 / 12.6 / 7.2 ps; clock to output 21 / 27 / 17 ps
+*     tail node, mean (least)        212 (82) / 161 (59) / 280 (120) mV
+*     power from vdd                 269 / 216 / 321 uW (the copies of ser16to4's clock buffer
+*                                    included); clkbufs 74 / 63 / 92 uW
+*     retiming margins, least        74 / 41, 71 / 42, 76 / 41 ps (start / end)
+*     selection pulses               36.7 / 35.5 / 37.0 ps wide at mid level, edges of at most 7.8 /
+*                                    10.7 / 6.3 ps (20-80 %)
 *   With the spine balance (the copies of ser16to4's clock buffer, below), mux4_prbs at ss alone
 *   (2026-12-20): 0 errors in 255 bits, eye 580 mV / 35.5 ps, 216 uW (32 uW for the three copies),
 *   pin charge ck0 1.071 fF and ck90, ck180, ck270 1.511 to 1.520 fF (0.44 fF more: ser16to4's

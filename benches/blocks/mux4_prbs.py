@@ -26,7 +26,7 @@ source changed by that many ps, their rises unchanged (the PULSE width of the de
 Another mux4 netlist (--mux4-file F, e.g. an earlier version of circuits/mux4.sp) replaces the
 project's mux4 subcircuit in the run folder's cells.spice, to compare two versions on one bench.
 
-Usage: python benches/blocks/mux4_prbs.py [--corner tt] [--c2q-ps 40] [--ser-ck-ff 3] [--wire-scale W] [--folder DIR]
+Usage: python benches/blocks/mux4_prbs.py [--corner tt] [--c2q-ps 40] [--ser-ck-ff FF] [--wire-scale W] [--folder DIR]
                                           [--duty-ps PH:PS,...] [--mux4-file F]
        python benches/blocks/mux4_prbs.py --selftest   (known answers for the measurement functions)
 Prints `name = number` figures; exits non-zero if a bit is wrong, fewer than 128 bits were compared,
@@ -307,7 +307,8 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--corner", default="tt")
     ap.add_argument("--c2q-ps", type=float, default=40.0, help="q launch after the buffered ck0 rise (ps)")
     ap.add_argument("--folder", default=None, help="run folder (default build/work/mux4_prbs_<corner>)")
-    ap.add_argument("--ser-ck-ff", type=float, default=3.0, help="ser16to4's ck input on ck0 (fF, estimate)")
+    ap.add_argument("--ser-ck-ff", type=float, default=None,
+                    help="ser16to4's ck input on ck0 (fF; default: its pin measured at the corner, drv_bench.ser_ck_pin)")
     ap.add_argument("--wire-scale", type=float, default=None, help="every wire load times this (default: the corner's)")
     ap.add_argument("--duty-ps", default="", help="bench clock high-time changes, e.g. 90:+6,180:-6 (ps, rises kept)")
     ap.add_argument("--mux4-file", default=None, help="a mux4 netlist to simulate instead of circuits/mux4.sp")
@@ -326,11 +327,16 @@ def main(argv: list[str] | None = None) -> int:
 
     bits = prbs.prbs7(4 * N_WORDS)
     (folder / "mux4_prbs_data.spice").write_text(data_sources(bits, args.c2q_ps * 1e-12))
-    deck = DECK.read_text()
-    if "Cser ck0 0 3f" not in deck:
-        raise SystemExit(f"{DECK}: no line 'Cser ck0 0 3f' to set ser16to4's ck load")
-    deck = apply_duty(deck, duty)
-    spice.place_deck(folder, "mux4_prbs.sp", deck.replace("Cser ck0 0 3f", f"Cser ck0 0 {args.ser_ck_ff:g}f"))
+    if args.ser_ck_ff is None:
+        from benches.blocks import drv_bench
+
+        args.ser_ck_ff = drv_bench.ser_ck_pin(folder, args.corner)
+    if not 0 < args.ser_ck_ff < 100:
+        raise SystemExit(f"a ck0 load of {args.ser_ck_ff:g} fF is not a gate's")
+    deck = apply_duty(DECK.read_text(), duty)
+    from benches.blocks.drv_bench import with_params
+
+    spice.place_deck(folder, "mux4_prbs.sp", with_params(deck, {"cser": f"{args.ser_ck_ff:.4f}"}, "mux4_prbs"))
     spice.run(folder, "mux4_prbs.sp", timeout_s=7200)
 
     raw = rawfile.read(folder / "mux4_prbs.raw")
@@ -474,7 +480,7 @@ def main(argv: list[str] | None = None) -> int:
         "mux_sample_hold_ps": min(hold) * 1e12,
     }
     print(f"* mux4_prbs at {args.corner}, transistors (schematic), c2q {args.c2q_ps:g} ps, "
-          f"ser16to4 ck load {args.ser_ck_ff:g} fF, wire_scale {args.wire_scale or 'of the corner'}, "
+          f"ser16to4 ck load {args.ser_ck_ff:.4g} fF, wire_scale {args.wire_scale or 'of the corner'}, "
           f"clock duty changes (ps of high time) {duty or 'none'}, mux4 {args.mux4_file or 'circuits/mux4.sp'}, run folder {folder}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")

@@ -12,14 +12,18 @@
 *           carries PRBS7 bits 4m .. 4m+3, q<k> bit 4m+k (mux4_prbs_data.spice).
 *   bias    vbn from a diode-connected nmos_slvt of 4 fins fed by a bench 100 uA source, decoupled
 *           by 1 pF: what the bias block gives on vbn_cml.
-*   loads   ck0 also drives ser16to4's ck input: estimated 3 fF until that block's figure replaces it
-*           (mux4_prbs.py --ser-ck-ff rewrites the Cser line).
+*   loads   ck0 also drives ser16to4's ck input: its pin capacitance at the corner, cser fF, measured
+*           on ser16to4 itself by mux4_prbs.py (drv_bench.ser_ck_pin, the figure the driver's decks
+*           load ck0 with), or --ser-ck-ff's value.
 *           out_p/out_n drive the pre-driver's input: estimated 4 fF a side (mux4 loads its own
 *           output wires).
 *   ammeters  0 V sources between each clkbuf and mux4's clock pin measure that pin's charge.
 *   supplies  vdd_mux feeds mux4 alone, vdd_ck the four clkbufs, vdd_b the bench bias source.
 *
 * Judged in mux4_prbs.py: bits at the UI centres against the PRBS7 stream, eye, UI widths, power.
+* Run parameters (.param): mux4_prbs.py writes the run's value as a .param line after this one:
+*   cser   ser16to4's ck pin on ck0 (fF)
+.param cser=1
 .include header.spice
 .include cells.spice
 
@@ -44,8 +48,8 @@ Vam0   ck0   ckm0   0
 Vam90  ck90  ckm90  0
 Vam180 ck180 ckm180 0
 Vam270 ck270 ckm270 0
-* ser16to4's ck input on ck0 (estimate)
-Cser ck0 0 3f
+* ser16to4's ck input on ck0 (its measured pin, or --ser-ck-ff)
+Cser ck0 0 {cser*1f}
 
 * data sources vq0..vq3 (nodes qg0..qg3), written by mux4_prbs.py
 .include mux4_prbs_data.spice
