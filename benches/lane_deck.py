@@ -121,7 +121,7 @@ MIN_DATA_UI = 70
 STOP_S = T_START_S + (ALIGN_BITS + COUNTED_BITS + 3) * UI_S
 LANE_TIMEOUT_S = 3 * 60 * 60
 # The cells the lane deck needs from signoff (leaf blocks); the composite levels are included.
-LANE_CELLS = ["ser16to4", "mux4", "predrv", "dcdrv", "booster", "term", "pad_esd", "clkbuf", "bias",
+LANE_CELLS = ["ser16to4", "mux4", "predrv", "dcdrv", "booster", "term", "pad_esd", "tcoil", "clkbuf", "bias",
               "rcal_rep", "cmp", "dcc_dly", "pd_sense"]
 
 

@@ -73,8 +73,9 @@
 *   vss ---+-------------------------+---------------------------+
 *                      La, Lb coupled: K = 0.5, aiding from pad to term
 *
-* Figures (benches/blocks/coil_bench.py, variant tcoil: circuits/tx_drv_tcoil.sp on drv_cap's, drv_boost's
-* and drv_zout's decks; transistors, schematic; runs of 2026-12-19 on this file; the logic's codes
+* Figures before the coil was put in tx_drv (benches/blocks/coil_bench.py, the former variant
+* tx_drv_tcoil on drv_cap's, drv_boost's and drv_zout's decks; transistors, schematic; runs of
+* 2026-12-19 on this file; the logic's codes
 * 16, 5 / 26, 6 / 8, 5 at tt / ss / ff; the driver without coils on the same decks in brackets)
 *   return loss   0.1 .. 6.25 GHz, both data states: 17.43 / 17.21 / 18.18 dB (10.47 / 10.35 / 10.55)
 *                 at 12.5 GHz: 9.92 / 9.45 / 10.92 dB (5.70 / 5.63 / 5.83); above 8 dB up to

@@ -1,4 +1,5 @@
-* tx_drv: the composite current-mode driver with its terminations and pads (composite: instances and the wide nets' wire loads)
+* tx_drv: the composite current-mode driver with its T-coils, terminations and pads (composite: instances
+* and the wide nets' wire loads)
 *
 * What it holds
 *   predrv    three CML stages from mux4's output to pre_p / pre_n (tail line vbn_bst: a 25 uA a
@@ -8,11 +9,17 @@
 *   booster   class-B pair beside it, vhp near threshold, its gates fed from pre_p / pre_n through
 *             CMOS inverters and RC high-pass filters returned to vhp; b0..b2 set seven thermometer
 *             units (code 0 adds no current)
-*   term x 2  50 ohm to vdd a side, 5-bit code c0..c4 (both sides take the same code)
-*   pad_esd x 2  200 fF of pad and clamps a side
+*   tcoil x 2 a bridged T-coil a side (a modelled element, circuits/tcoil.sp): the pad at one end,
+*             dcdrv's and booster's drains at the centre tap (ctap_p / ctap_n), the termination at
+*             the other end (term_p / term_n)
+*   term x 2  50 ohm to vdd a side on the coil's far end, 5-bit code c0..c4 (both sides take the same
+*             code)
+*   pad_esd x 2  200 fF of pad and clamps a side, on the pads with the channel
 *
-*   in_p/in_n --predrv--> pre_p/pre_n --+--> dcdrv   --+--> pad_p / pad_n
-*                                       +--> booster --+     term, pad_esd on each pad
+*   in_p/in_n --predrv--> pre_p/pre_n --+--> dcdrv   --+--> ctap_p / ctap_n (the coils' centre taps)
+*                                       +--> booster --+
+*   pad_p --[La]-- ctap_p --[Lb]-- term_p (term)      and the same on the n side;
+*   pad_esd and the channel on pad_p / pad_n
 *
 * Ports (in order)
 *   in_p in_n        in   CML from mux4 (high at vdd, swing 0.3 V)
@@ -40,8 +47,12 @@
 * 2 sqrt(area) (the square's half perimeter), C = 0.2 fF/um (the kit's lower metal) x span, and no
 * wire below a clock spine's 1 fF; times wire_scale, as every wire load. The blocks' own 0.15 fF
 * stubs on these nets stay beside it.
-*   pad_p, pad_n   dcdrv 580 + booster 2248 drain fins, pad_esd 800 + 960: 4588 fins, 13.4 um^2,
-*                  span 7.3 um, 1.46 fF (here)
+*   ctap_p, ctap_n the drains: dcdrv 580 + booster 2248 drain fins: 2828 fins, 8.2 um^2, span 5.7 um,
+*                  1.15 fF (here, on the centre taps)
+*   pad_p, pad_n   pad_esd 800 + 960 fins: 1760 fins, 5.1 um^2, span 4.5 um, 0.91 fF: the floor, 1 fF
+*                  (here, on the pads)
+*   term_p, term_n no fins of drain or gate (term's switches sit behind its resistors): no span load;
+*                  the coil's own 5 fF of substrate capacitance at that end stands for its wire
 *   pre_p, pre_n   predrv stage 3's 880 drain fins, dcdrv's 580 and the booster inverter's 540 + 2160
 *                  gate fins: 4160 fins, 12.1 um^2, span 7.0 um, 1.39 fF (here)
 *   g_p, g_n       the booster's 2248 gate fins: 6.6 um^2, span 5.1 um, 1.02 fF (in booster.sp's
@@ -55,15 +66,19 @@
 *
 .subckt tx_drv in_p in_n b0 b1 b2 c0 c1 c2 c3 c4 vbn_cml vbn_dc vbn_bst vhp pad_p pad_n vdd vss
 Xpre in_p in_n vbn_bst pre_p pre_n vdd vss predrv
-Xdc pre_p pre_n vbn_dc pad_p pad_n vdd vss dcdrv
-Xbst pre_p pre_n b0 b1 b2 vbn_bst vhp pad_p pad_n vdd vss booster
-Xterm_p pad_p c0 c1 c2 c3 c4 vdd vss term
-Xterm_n pad_n c0 c1 c2 c3 c4 vdd vss term
+Xdc pre_p pre_n vbn_dc ctap_p ctap_n vdd vss dcdrv
+Xbst pre_p pre_n b0 b1 b2 vbn_bst vhp ctap_p ctap_n vdd vss booster
+Xcoil_p pad_p ctap_p term_p vss tcoil
+Xcoil_n pad_n ctap_n term_n vss tcoil
+Xterm_p term_p c0 c1 c2 c3 c4 vdd vss term
+Xterm_n term_n c0 c1 c2 c3 c4 vdd vss term
 Xesd_p pad_p vdd vss pad_esd
 Xesd_n pad_n vdd vss pad_esd
 * Wire loads of the wide nets, from their span (the rule above)
-Cw_pad_p_span pad_p vss {1.46f*wire_scale}
-Cw_pad_n_span pad_n vss {1.46f*wire_scale}
+Cw_ctap_p_span ctap_p vss {1.15f*wire_scale}
+Cw_ctap_n_span ctap_n vss {1.15f*wire_scale}
+Cw_pad_p_span pad_p vss {1f*wire_scale}
+Cw_pad_n_span pad_n vss {1f*wire_scale}
 Cw_pre_p_span pre_p vss {1.39f*wire_scale}
 Cw_pre_n_span pre_n vss {1.39f*wire_scale}
 .ends tx_drv

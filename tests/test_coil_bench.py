@@ -110,19 +110,21 @@ def real_deck(name: str) -> str:
     return (coil_bench.DECKS / name).read_text()
 
 
-@pytest.mark.parametrize("variant,master,coil", [("coil", "tx_drv_coil", "pad_coil"), ("tcoil", "tx_drv_tcoil", "tcoil")])
+@pytest.mark.parametrize("variant,master,include", [
+    ("coil", "tx_drv_coil", ".include $ROOT/circuits/pad_coil.sp"),
+    ("nocoil", "tx_drv_nocoil", ".subckt tx_drv_nocoil ")])
 @pytest.mark.parametrize("name,instances", [("drv_cap.sp", 3), ("drv_boost.sp", 1)])
-def test_coil_deck_swaps_every_driver_and_nothing_else(name, instances, variant, master, coil):
+def test_coil_deck_swaps_every_driver_and_nothing_else(name, instances, variant, master, include):
     text = real_deck(name)
     out = coil_bench.coil_deck(text, variant)
     assert len(re.findall(rf"^X\S*\s.*\s{master}\s*$", out, re.M)) == instances
     assert not re.findall(r"^X\S*\s.*\stx_drv\s*$", out, re.M)
-    # the includes follow tx_drv's, once each
-    assert out.count(f".include $ROOT/circuits/{coil}.sp") == 1
-    assert out.count(f".include $ROOT/circuits/{master}.sp") == 1
-    assert out.index(coil_bench.TX_DRV_INCLUDE) < out.index(f"{coil}.sp")
+    # the variant's definition follows tx_drv's include, once
+    assert out.count(include) == 1
+    assert out.index(coil_bench.TX_DRV_INCLUDE) < out.index(include)
     # every other line is the driver bench's own
-    strip = [ln for ln in out.splitlines() if f"{coil}.sp" not in ln and master not in ln]
+    added = coil_bench.coil_includes(variant).splitlines()
+    strip = [ln for ln in out.splitlines() if ln not in added and not re.match(rf"^X\S*\s.*\s{master}\s*$", ln)]
     assert strip == [ln for ln in text.splitlines() if not re.match(r"^X\S*\s.*\stx_drv\s*$", ln)]
 
 
@@ -133,17 +135,49 @@ def test_coil_deck_refuses_a_deck_it_cannot_change():
     with pytest.raises(ValueError, match="no instance"):
         coil_bench.coil_deck(re.sub(r"\stx_drv\s*$", " other", text, flags=re.M))
     with pytest.raises(ValueError):
-        coil_bench.variant_deck(text, "nocoil")
-    assert coil_bench.variant_deck(text, "base") == text
+        coil_bench.variant_deck(text, "base")
+    with pytest.raises(ValueError):
+        coil_bench.coil_deck(text, "tcoil")  # the built driver is tx_drv itself: nothing to swap
+    assert coil_bench.variant_deck(text, "tcoil") == text
 
 
-@pytest.mark.parametrize("master", ["tx_drv_coil", "tx_drv_tcoil"])
-def test_coil_variants_keep_tx_drv_ports(master):
-    def ports(path: Path, name: str) -> list[str]:
-        m = re.search(rf"^\.subckt {name} (.*)$", path.read_text(), re.M)
-        assert m, f"no .subckt {name} in {path}"
-        return m.group(1).split()
-    assert ports(ROOT / "circuits" / f"{master}.sp", master) == ports(ROOT / "circuits" / "tx_drv.sp", "tx_drv")
+def _ports(text: str, name: str) -> list[str]:
+    m = re.search(rf"^\.subckt {name} (.*)$", text, re.M)
+    assert m, f"no .subckt {name}"
+    return m.group(1).split()
+
+
+def _instances(text: str, name: str) -> dict[str, list[str]]:
+    """{instance: nets and master} of the subcircuit `name` in text."""
+    body = text.split(f".subckt {name} ", 1)[1].split(".ends", 1)[0]
+    return {ln.split()[0]: ln.split()[1:] for ln in body.splitlines()[1:] if ln[:1] and ln[:1] in "XxVv"}
+
+
+def test_coil_variants_keep_tx_drv_ports():
+    tx = _ports((ROOT / "circuits" / "tx_drv.sp").read_text(), "tx_drv")
+    assert _ports((ROOT / "circuits" / "tx_drv_coil.sp").read_text(), "tx_drv_coil") == tx
+    assert _ports(coil_bench.NOCOIL_SUBCKT, "tx_drv_nocoil") == tx
+    assert not (ROOT / "circuits" / "tx_drv_tcoil.sp").exists()
+
+
+def test_tx_drv_carries_the_tcoil_and_the_variants_do_not():
+    """tx_drv: the drains on the centre taps, the terminations on the far ends, pad_esd on the pads;
+    the no-coil variant: everything on one node a side, joined to the pad; every variant names its
+    drains' node ctap_p / ctap_n (drv_boost's headroom probes read x1.ctap_p and x1.ctap_n)."""
+    x = _instances((ROOT / "circuits" / "tx_drv.sp").read_text(), "tx_drv")
+    assert x["Xcoil_p"] == ["pad_p", "ctap_p", "term_p", "vss", "tcoil"]
+    assert x["Xcoil_n"] == ["pad_n", "ctap_n", "term_n", "vss", "tcoil"]
+    assert x["Xdc"][3:5] == ["ctap_p", "ctap_n"] and x["Xbst"][7:9] == ["ctap_p", "ctap_n"]
+    assert x["Xterm_p"][0] == "term_p" and x["Xterm_n"][0] == "term_n"
+    assert x["Xesd_p"][0] == "pad_p" and x["Xesd_n"][0] == "pad_n"
+    n = _instances(coil_bench.NOCOIL_SUBCKT, "tx_drv_nocoil")
+    assert not any(v[-1] == "tcoil" for v in n.values())
+    assert n["Xdc"][3:5] == ["ctap_p", "ctap_n"] and n["Xterm_p"][0] == "ctap_p" and n["Xesd_n"][0] == "ctap_n"
+    assert n["Vj_p"][:2] == ["ctap_p", "pad_p"] and n["Vj_n"][:2] == ["ctap_n", "pad_n"]
+    c = _instances((ROOT / "circuits" / "tx_drv_coil.sp").read_text(), "tx_drv_coil")
+    assert c["Xdc"][3:5] == ["ctap_p", "ctap_n"] and c["Xcoil_p"] == ["ctap_p", "pad_p", "vss", "pad_coil"]
+    boost = real_deck("drv_boost.sp")
+    assert "v(x1.ctap_n) - v(x1.xdc.tail)" in boost and "v(x1.ctap_p) - v(x1.xdc.tail)" in boost
 
 
 # ---- the coil alone (ngspice, passives only) -----------------------------------------------------------

@@ -566,7 +566,7 @@ def _wire_ff(cell, name):
 
 def test_wide_nets_carry_the_span_rule_load():
     ports, lines = _subckt("tx_drv")
-    fins = {"pad_p": 0, "pre_p": 0}
+    fins = {"ctap_p": 0, "pad_p": 0, "term_p": 0, "pre_p": 0}
     for f in lines:
         if f[0][0] not in "Xx":
             continue
@@ -576,17 +576,26 @@ def test_wide_nets_carry_the_span_rule_load():
             for port, n in zip(sub_ports, nets):
                 if n == net:
                     fins[net] += _fins_on(cell, port)
-    # the counts the header gives, and the loads from the rule within 0.01 fF (its rounding)
-    assert fins == {"pad_p": 4588, "pre_p": 4160}
-    for net, side in (("pad", "p"), ("pad", "n"), ("pre", "p"), ("pre", "n")):
+    # the counts the header gives (the drains on the T-coils' centre taps, pad_esd on the pads, no fins
+    # on the terminations' ends), and the loads from the rule within 0.01 fF (its rounding)
+    assert fins == {"ctap_p": 2828, "pad_p": 1760, "term_p": 0, "pre_p": 4160}
+    for net, side in (("ctap", "p"), ("ctap", "n"), ("pad", "p"), ("pad", "n"), ("pre", "p"), ("pre", "n")):
         assert _wire_ff("tx_drv", f"Cw_{net}_{side}_span") == pytest.approx(_span_load_ff(fins[f"{net}_p"]), abs=0.01)
+    assert not [f for f in lines if f[0].startswith("Cw_term")]
+    # the decks that instance tx_drv's blocks one by one carry the same loads on the same nets
+    for deck in ("drv_op.sp", "drv_prbs.sp"):
+        text = (drv_bench.DECKS / deck).read_text()
+        for net, side in (("ctap", "p"), ("ctap", "n"), ("pad", "p"), ("pad", "n"), ("pre", "p"), ("pre", "n")):
+            m = re.search(rf"^Cw_{net}_{side}_span {net}_{side} 0 \{{([\d.]+)f\*wire_scale\}}$", text, re.M)
+            assert m, (deck, net, side)
+            assert float(m.group(1)) == _wire_ff("tx_drv", f"Cw_{net}_{side}_span")
     g = _fins_on("booster", "g_p")
     assert g == _fins_on("booster", "g_n") == 2248
     for side in "pn":
         assert _wire_ff("booster", f"Cw_g_{side}_span") == pytest.approx(_span_load_ff(g), abs=0.01)
     # the rule's floor: a short net still carries a clock spine's 1 fF; a factor of 2 in fins is not lost
     assert _span_load_ff(10) == 1.0
-    assert _span_load_ff(4 * 4588) == pytest.approx(2 * _span_load_ff(4588), rel=1e-9)
+    assert _span_load_ff(4 * 2828) == pytest.approx(2 * _span_load_ff(2828), rel=1e-9)
 
 
 # ---- the pads' next stage: the UI detector on every driver deck ----------------------------------------
@@ -625,3 +634,49 @@ def test_zout_deck_leaves_the_detector_out_only_when_asked():
     bare = drv_bench.zout_deck(25, [6], pad_load="")
     assert not bare.split(start, 1)[1].split(end, 1)[0].split("\n", 1)[1].strip()
     assert not re.search(r"^X\S+ .*pd_sense$", bare, re.M)
+
+
+# ---- the T-coil on every deck that builds the driver's pads ---------------------------------------------
+
+def _x_lines(text: str) -> dict[str, list[str]]:
+    return {ln.split()[0]: ln.split()[1:] for ln in text.splitlines() if ln[:1] and ln[:1] in "Xx"}
+
+
+@pytest.mark.parametrize("deck", ["drv_op.sp", "drv_prbs.sp"])
+def test_decks_of_the_driver_blocks_one_by_one_wire_the_tcoil_as_tx_drv(deck):
+    """drv_op and drv_prbs instance tx_drv's blocks one by one: the drains on the centre taps, the
+    coil from the pad to the termination, pad_esd on the pad, as tx_drv (its own supplies aside)."""
+    x = _x_lines((drv_bench.DECKS / deck).read_text())
+    _, tx = _subckt("tx_drv")
+    tx = {f[0]: f[1:] for f in tx if f[0][0] in "Xx"}
+    for name in ("Xcoil_p", "Xcoil_n"):
+        assert x[name] == [n if n != "vss" else "0" for n in tx[name]], (deck, name)
+    for name, nets in (("Xdc", slice(3, 5)), ("Xbst", slice(7, 9)), ("Xterm_p", slice(0, 1)),
+                       ("Xterm_n", slice(0, 1)), ("Xesd_p", slice(0, 1)), ("Xesd_n", slice(0, 1))):
+        assert x[name][nets] == tx[name][nets], (deck, name)
+        assert x[name][-1] == tx[name][-1]
+
+
+def test_drv_cap_pads_alone_carry_the_tcoil():
+    """drv_cap's C copy is tx_drv's pads without its drivers: the coil, its centre tap open, the
+    termination on its far end, pad_esd and the detector on the pad."""
+    x = _x_lines((drv_bench.DECKS / "drv_cap.sp").read_text())
+    assert x["XCcp"] == ["c_pad_p", "c_ctap_p", "c_term_p", "0", "tcoil"]
+    assert x["XCcn"] == ["c_pad_n", "c_ctap_n", "c_term_n", "0", "tcoil"]
+    assert x["XCtp"][0] == "c_term_p" and x["XCtn"][0] == "c_term_n"
+    assert x["XCep"][0] == "c_pad_p" and x["XCen"][0] == "c_pad_n"
+
+
+def test_every_cell_list_of_a_driver_deck_holds_the_tcoil():
+    """tx_drv instances tcoil: every bench that includes tx_drv asks for the cell (outside signoff,
+    cells.spice holds the cells asked for), and signoff's configuration lists it for every bench."""
+    import tomllib
+    from benches import lane_deck
+    from benches.blocks import pd_bench, ui_bench
+    for cells in (drv_bench.CELLS, lane_deck.LANE_CELLS, ui_bench.LEAVES, pd_bench.DRIVER_LEAVES):
+        assert "tcoil" in cells and "term" in cells
+    conf = tomllib.loads((drv_bench.ROOT / "signoff" / "bandboost.toml").read_text())
+    assert "tcoil" in conf["library"]["cells"]
+    for bench in conf["bench"]:
+        if "cell" in bench:
+            assert "tcoil" in bench["cell"], bench["name"]

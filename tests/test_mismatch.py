@@ -101,7 +101,7 @@ def _project_text() -> str:
     from bandboost import spice
     root = spice.ROOT / "circuits"
     names = ["clkbuf", "dcc_dly", "pd_sense", "cmp", "ser16to4", "mux4", "predrv", "dcdrv", "booster",
-             "term", "pad_esd", "bias", "rcal_rep", "dcc", "phase_det", "tx_drv", "rcal", "bandboost_tx"]
+             "term", "pad_esd", "tcoil", "bias", "rcal_rep", "dcc", "phase_det", "tx_drv", "rcal", "bandboost_tx"]
     return "\n".join((root / f"{n}.sp").read_text() for n in names)
 
 

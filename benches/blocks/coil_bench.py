@@ -1,13 +1,15 @@
-"""Block bench of the pad coils: the driver with a series coil a side between its drain node and its
-pad (circuits/pad_coil.sp in circuits/tx_drv_coil.sp), or with a bridged T-coil a side (circuits/tcoil.sp
-in circuits/tx_drv_tcoil.sp), beside the driver without them (circuits/tx_drv.sp), on the same decks,
-corner and codes.
+"""Block bench of the pad coils: the driver as built (circuits/tx_drv.sp, a bridged T-coil a side,
+circuits/tcoil.sp) beside two variants on the same decks, corner and codes: the driver without a coil
+(tx_drv_nocoil, written here: the drains, the termination and pad_esd on one node a side, the wire
+loads of the span rule on that node as before the coil) and the driver with a series coil a side
+between its drain node and its pad (circuits/pad_coil.sp in circuits/tx_drv_coil.sp).
 
 The decks are the driver bench's own (benches/blocks/drv_cap.sp, drv_boost.sp, drv_zout.sp), with
 the variant's composite put in place of tx_drv at deck level (coil_deck): every source, load and bias
-stays as the driver bench has it, so the variants differ by the coils alone. What is computed (SI
-units in the code; printed as `name = number` in the units the names give; bandboost.measure holds
-the equations, through drv_bench's analyses):
+stays as the driver bench has it, so the variants differ by the coils alone. Each variant names its
+drains' node ctap_p / ctap_n, as tx_drv does, so that drv_boost's headroom probes resolve in every
+one. What is computed (SI units in the code; printed as `name = number` in the units the names give;
+bandboost.measure holds the equations, through drv_bench's analyses):
   cap    drv_cap's AC run, both data states, every boost code, the pads driven differentially:
            Zdd = vd / id, vd = v(pad_p) - v(pad_n), id = (ip - in) / 2           (ohm)
            RL  = -20 log10 |(Zdd - 100) / (Zdd + 100)|                         (dB)
@@ -22,11 +24,12 @@ the equations, through drv_bench's analyses):
          with every code 0 .. 7 asked for, the largest and smallest step too.
   zout   drv_zout's operating points, both pads, both data states, at the judged boost code:
            Zout = -(v+ - v-) / (i+ - i-), i the current the block delivers out of the pad (ohm)
-Figures are named after the variant: base_* (tx_drv), coil_* (tx_drv_coil), tcoil_* (tx_drv_tcoil).
-Every figure is from transistors (schematic): ngspice on the ASAP7 models at the corner; the coils are
-estimates (L elements with their stated losses and capacitances). The lane is not run here.
+Figures are named after the variant: tcoil_* (tx_drv as built), nocoil_* (tx_drv_nocoil), coil_*
+(tx_drv_coil). Every figure is from transistors (schematic): ngspice on the ASAP7 models at the
+corner; the coils are estimates (L elements with their stated losses and capacitances). The lane is
+not run here.
 
-    python3 benches/blocks/coil_bench.py --corner ss --variants base coil tcoil
+    python3 benches/blocks/coil_bench.py --corner ss --variants tcoil nocoil coil
 """
 from __future__ import annotations
 
@@ -53,25 +56,51 @@ STATES = drv_bench.STATES
 RL_BAND_HZ = drv_bench.RL_BAND_HZ
 RL_NYQUIST_HZ = drv_bench.RL_NYQUIST_HZ
 RL_FLOOR_DB = 8.0  # the specification's stretch row at 12.5 GHz, used for rl_8db_edge_ghz
-VARIANTS = ("base", "coil", "tcoil")
+VARIANTS = ("tcoil", "nocoil", "coil")
+BUILT = "tcoil"  # the variant that is tx_drv itself: its decks run as the driver bench has them
 # The termination and boost codes the logic found on the model at each corner (the clean-clone CI
-# run of 8c67d0d): (termination code, boost code).
+# run of 8c67d0d, before the T-coil was in tx_drv): (termination code, boost code).
 LOGIC_CODES = {"tt": (16, 5), "ss": (26, 6), "ff": (8, 5)}
 
 TX_DRV_INCLUDE = ".include $ROOT/circuits/tx_drv.sp"
-# Each coil variant: the composite put in place of tx_drv (same ports) and the files it needs. The
-# coils are not cells of the signoff configuration, so the deck includes their files itself.
-MASTERS = {"coil": ("tx_drv_coil", ("pad_coil.sp", "tx_drv_coil.sp")),
-           "tcoil": ("tx_drv_tcoil", ("tcoil.sp", "tx_drv_tcoil.sp"))}
+# The driver without a coil: tx_drv's blocks with the drains, the terminations and pad_esd on one node
+# a side (ctap_p / ctap_n, joined to the pad by a 0 V source so that the pad's nets are the decks'
+# own), and the span rule's loads as tx_drv carried them before the coil (circuits/tx_drv.sp's rule:
+# 4588 fins of drain and pad on that node, 1.46 fF; pre_p / pre_n 1.39 fF).
+NOCOIL_SUBCKT = """* tx_drv_nocoil (coil_bench.py): tx_drv without its T-coils, the ports of tx_drv
+.subckt tx_drv_nocoil in_p in_n b0 b1 b2 c0 c1 c2 c3 c4 vbn_cml vbn_dc vbn_bst vhp pad_p pad_n vdd vss
+Xpre in_p in_n vbn_bst pre_p pre_n vdd vss predrv
+Xdc pre_p pre_n vbn_dc ctap_p ctap_n vdd vss dcdrv
+Xbst pre_p pre_n b0 b1 b2 vbn_bst vhp ctap_p ctap_n vdd vss booster
+Xterm_p ctap_p c0 c1 c2 c3 c4 vdd vss term
+Xterm_n ctap_n c0 c1 c2 c3 c4 vdd vss term
+Xesd_p ctap_p vdd vss pad_esd
+Xesd_n ctap_n vdd vss pad_esd
+Vj_p ctap_p pad_p 0
+Vj_n ctap_n pad_n 0
+Cw_pad_p_span ctap_p vss {1.46f*wire_scale}
+Cw_pad_n_span ctap_n vss {1.46f*wire_scale}
+Cw_pre_p_span pre_p vss {1.39f*wire_scale}
+Cw_pre_n_span pre_n vss {1.39f*wire_scale}
+.ends tx_drv_nocoil"""
+# Each variant other than the built one: the composite put in place of tx_drv (same ports) and its
+# text: files of circuits/ to include, or the subcircuit itself. pad_coil is not a cell of the signoff
+# configuration, so the deck includes its files itself.
+MASTERS = {"nocoil": ("tx_drv_nocoil", NOCOIL_SUBCKT),
+           "coil": ("tx_drv_coil", ("pad_coil.sp", "tx_drv_coil.sp"))}
 _TX_DRV_INSTANCE = re.compile(r"^(X\S*\s.*\s)tx_drv[ \t]*$", re.MULTILINE | re.IGNORECASE)
 
 
 def coil_includes(variant: str) -> str:
-    """The include lines of a coil variant's files."""
+    """The lines that define a variant's composite: its files' include lines, or its subcircuit."""
     if variant not in MASTERS:
         raise ValueError(f"variant {variant!r} is not one of {tuple(MASTERS)}")
-    lines = [f"* the {variant} variant (coil_bench.py): {MASTERS[variant][0]} and its coil"]
-    lines += [f".include $ROOT/circuits/{name}" for name in MASTERS[variant][1]]
+    master, body = MASTERS[variant]
+    lines = [f"* the {variant} variant (coil_bench.py): {master}"]
+    if isinstance(body, str):
+        lines.append(body)
+    else:
+        lines += [f".include $ROOT/circuits/{name}" for name in body]
     return "\n".join(lines)
 
 
@@ -79,7 +108,7 @@ def coil_includes(variant: str) -> str:
 
 def coil_deck(text: str, variant: str = "coil") -> str:
     """A driver bench deck with every instance of tx_drv made an instance of the variant's composite
-    (tx_drv_coil or tx_drv_tcoil, the same ports), and its files included after tx_drv's. A deck with
+    (tx_drv_nocoil or tx_drv_coil, the same ports), defined after tx_drv's include. A deck with
     no tx_drv include line or no tx_drv instance is refused: the insertion would silently do nothing."""
     includes = coil_includes(variant)
     if text.count(TX_DRV_INCLUDE) != 1:
@@ -98,7 +127,7 @@ def swap_instances(text: str, variant: str = "coil") -> str:
 
 
 def variant_deck(text: str, variant: str) -> str:
-    if variant == "base":
+    if variant == BUILT:
         return text
     if variant in MASTERS:
         return coil_deck(text, variant)
@@ -201,7 +230,7 @@ def zout_run(folder: Path, corner: str, variant: str, term_code: int, codes) -> 
     if variant in MASTERS:
         text = drv_bench.zout_deck(term_code, codes, dut=swap_instances(drv_bench.DRIVER_DUT, variant),
                                    includes=TX_DRV_INCLUDE + "\n" + coil_includes(variant))
-    elif variant == "base":
+    elif variant == BUILT:
         text = drv_bench.zout_deck(term_code, codes)
     else:
         raise ValueError(f"variant {variant!r} is not one of {VARIANTS}")

@@ -122,7 +122,7 @@ from bandboost.model import StepResponse  # noqa: E402
 
 # the leaf cells of the decks: the driver's, mux4 and the clock path's, ser16to4's (its ck pin), and the
 # UI detector's sense network (pd_sense on the pads, their next stage in the lane)
-CELLS = ["mux4", "clkbuf", "dcc_dly", "ser16to4", "predrv", "dcdrv", "booster", "bias", "term", "pad_esd",
+CELLS = ["mux4", "clkbuf", "dcc_dly", "ser16to4", "predrv", "dcdrv", "booster", "bias", "term", "pad_esd", "tcoil",
          "pd_sense"]
 UI = 40e-12  # s, 25 Gb/s
 PERIOD = 4 * UI  # s, the 6.25 GHz clocks

@@ -163,7 +163,8 @@ else
 option sparse
 end
 * headroom probes (drv_bench.py, headroom_figures): each device's saturation voltage is the model's own
-* operating-point output (BSIM-CMG's vdssat); Vds comes from its nodes; the DC pair's and pre-driver
+* operating-point output (BSIM-CMG's vdssat); Vds comes from its nodes (the DC pair's drains on the
+* T-coils' centre taps, x1.ctap_p / x1.ctap_n, not on the pads); the DC pair's and pre-driver
 * stage 3's currents tell which side is on. `save all` keeps every node and branch as before. The DC
 * pair's sides are arrays of 10 unit devices and the pre-driver's stage-3 sides of 20 (dcdrv.sp,
 * predrv.sp): the units of a side are the same devices on the same nodes in this deck (no mismatch),
@@ -180,10 +181,10 @@ end
 tran 0.5p $&tstop 0 2p
 if headroom > 0.5
 * Vds and Vdsat of each probed device (V) and the pair devices' drain currents (A)
-let hd_dc1_vds = v(pad_n) - v(x1.xdc.tail)
+let hd_dc1_vds = v(x1.ctap_n) - v(x1.xdc.tail)
 let hd_dc1_vdsat = @n.x1.xdc.n1_0[vdssat]
 let hd_dc1_ids = @n.x1.xdc.n1_0[ids]
-let hd_dc2_vds = v(pad_p) - v(x1.xdc.tail)
+let hd_dc2_vds = v(x1.ctap_p) - v(x1.xdc.tail)
 let hd_dc2_vdsat = @n.x1.xdc.n2_0[vdssat]
 let hd_dc2_ids = @n.x1.xdc.n2_0[ids]
 let hd_dct_vds = v(x1.xdc.tail)

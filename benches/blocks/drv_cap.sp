@@ -13,8 +13,9 @@
 *       Both pads' currents are written (into the pad from its source).
 *   BC  the same with a common-mode drive (+0.5 V on both pads): with BD it gives the pads' 2 x 2
 *       admittance matrix, hence the mixed-mode Sdd11 and Scd11.
-*   C   term, pad_esd and the UI detector alone, driven as BD: the capacitance the drivers add is
-*       C_pad(BD) - C_pad(C).
+*   C   tx_drv's pads without its drivers: tcoil (its centre tap open), term on its far end, pad_esd,
+*       the pad's own span wire load (tx_drv.sp) and the UI detector, driven as BD: the capacitance
+*       the drivers add, as the pad sees it through the coil's first half, is C_pad(BD) - C_pad(C).
 * Every copy's pads carry their next stage as in the lane, the UI detector's sense network (pd_sense,
 * with 3 fF a side for cmp's inputs), so the return loss is that of the pads as the line sees them.
 * drv_bench.py computes (bandboost.measure):
@@ -100,11 +101,15 @@ vMan m_pad_n m_an dc 0 ac 0.5
 CMap m_ap vdd 1
 CMan m_an vdd 1
 
-* ---- C: term, pad_esd and the UI detector alone ----
-XCtp c_pad_p c0 c1 c2 c3 c4 vdd 0 term
-XCtn c_pad_n c0 c1 c2 c3 c4 vdd 0 term
+* ---- C: tcoil, term, pad_esd and the UI detector alone (tx_drv's pads without its drivers) ----
+XCcp c_pad_p c_ctap_p c_term_p 0 tcoil
+XCcn c_pad_n c_ctap_n c_term_n 0 tcoil
+XCtp c_term_p c0 c1 c2 c3 c4 vdd 0 term
+XCtn c_term_n c0 c1 c2 c3 c4 vdd 0 term
 XCep c_pad_p vdd 0 pad_esd
 XCen c_pad_n vdd 0 pad_esd
+CCw_pp c_pad_p 0 {1f*wire_scale}
+CCw_pn c_pad_n 0 {1f*wire_scale}
 LCfp c_pad_p c_fp 1
 LCfn c_pad_n c_fn 1
 * the far end's DC path, as in BD (the pads sit at vdd here: no driver current)

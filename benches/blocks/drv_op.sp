@@ -46,12 +46,22 @@ vc3 c3 0 {vdd*(floor((tcode+0.5)/8) - 2*floor((tcode+0.5)/16))}
 vc4 c4 0 {vdd*floor((tcode+0.5)/16)}
 
 Xpre in_p in_n vbn_bst pre_p pre_n vdd_pre 0 predrv
-Xdc pre_p pre_n vbn_dc pad_p pad_n vdd_t 0 dcdrv
-Xbst pre_p pre_n b0 b1 b2 vbn_bst vhp pad_p pad_n vdd_bst 0 booster
-Xterm_p pad_p c0 c1 c2 c3 c4 vdd_t 0 term
-Xterm_n pad_n c0 c1 c2 c3 c4 vdd_t 0 term
+Xdc pre_p pre_n vbn_dc ctap_p ctap_n vdd_t 0 dcdrv
+Xbst pre_p pre_n b0 b1 b2 vbn_bst vhp ctap_p ctap_n vdd_bst 0 booster
+Xcoil_p pad_p ctap_p term_p 0 tcoil
+Xcoil_n pad_n ctap_n term_n 0 tcoil
+Xterm_p term_p c0 c1 c2 c3 c4 vdd_t 0 term
+Xterm_n term_n c0 c1 c2 c3 c4 vdd_t 0 term
 Xesd_p pad_p vdd_t 0 pad_esd
 Xesd_n pad_n vdd_t 0 pad_esd
+* tx_drv's wire loads of the wide nets (circuits/tx_drv.sp: the span rule; the drains' on the centre
+* taps, the pad's own on the pads)
+Cw_ctap_p_span ctap_p 0 {1.15f*wire_scale}
+Cw_ctap_n_span ctap_n 0 {1.15f*wire_scale}
+Cw_pad_p_span pad_p 0 {1f*wire_scale}
+Cw_pad_n_span pad_n 0 {1f*wire_scale}
+Cw_pre_p_span pre_p 0 {1.39f*wire_scale}
+Cw_pre_n_span pre_n 0 {1.39f*wire_scale}
 
 Rfp pad_p vfar 50
 Rfn pad_n vfar 50

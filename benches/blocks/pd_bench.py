@@ -96,7 +96,7 @@ TRIM_STEP_PS = 1.0          # one trim step at the pad, about 1 ps at ss (the de
 TERM_CODES = {"tt": 15, "ss": 25, "ff": 7}  # the termination codes the calibration finds at each corner
 CMP_INPUT_RANGE_V = (0.25, 0.40)  # cmp's input common-mode range (its header)
 LEAVES = ("pd_sense", "cmp")
-DRIVER_LEAVES = ("predrv", "dcdrv", "booster", "term", "pad_esd", "bias")
+DRIVER_LEAVES = ("predrv", "dcdrv", "booster", "term", "pad_esd", "tcoil", "bias")
 
 STEP_FRACTION = 1e-3        # tau from the time to 0.1 % of the step
 STEP_T0_S = 0.2e-9 + 7.5e-12  # pd_step.sp's step: t0 and half its 15 ps ramp

@@ -111,7 +111,7 @@ import numpy as np  # noqa: E402
 
 from bandboost import corrector, measure, mismatch, rawfile, spice  # noqa: E402
 
-LEAVES = ["ser16to4", "mux4", "predrv", "dcdrv", "booster", "term", "pad_esd", "clkbuf", "bias",
+LEAVES = ["ser16to4", "mux4", "predrv", "dcdrv", "booster", "term", "pad_esd", "tcoil", "clkbuf", "bias",
           "rcal_rep", "cmp", "dcc_dly", "pd_sense"]
 COMPOSITES = ["tx_drv", "rcal", "dcc", "phase_det", "bandboost_tx"]
 
