@@ -40,6 +40,9 @@ for 0 errors in 254 bits, eye 126.31 mV and 0.9106 UI, 0.8475 pJ/bit; this deck 
 for 0 errors in 254 bits, 125.56 mV and 0.9091 UI, 0.8477 pJ/bit (whole-lane runs at tt of
 2026-12-20, transistors, termination 16, boost 5, trims 16/11/17/11, +4 ps, side by side with other
 benches). The solver's comparisons in the deck's comments are on this deck stopped at 15.68 ns.
+With the T-coils in tx_drv (its cell tcoil among the lane's cells), the lane stage at ss on c829d47
+(transistors, termination 25, boost 6, trims 16/13/16/13, +4 ps): the deck 171 s of CPU and 173 s of
+wall, 0 errors in 254 bits, 120.31 mV and 0.8735 UI, 0.7827 pJ/bit.
 
 The lane run (benches/lane.py's lane stage and benches/model_bench.py take their constants here):
     result, counted_bits, notes = run_lane(run, corner, term_code, boost_code, trims, quadrature_ps=4.0)

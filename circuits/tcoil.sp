@@ -26,7 +26,8 @@
 *   geometry and are not scaled.
 *
 * Ports (in order)
-*   pad   inout  analog  0.35 V .. vdd; the pad of one side: pad_esd (200 fF) and the channel
+*   pad   inout  analog  0.35 V .. vdd; the pad of one side: pad_esd (200 fF) and the channel (down to
+*                        0.05 V over boosted edges at code 7, drv_boost's pad_low_v; below)
 *   ctap  inout  analog  0.35 V .. vdd; the centre tap: dcdrv's and booster's drains of that side
 *   term  inout  analog  0.35 V .. vdd; the termination of that side (term, 50 ohm to vdd)
 *   vss   supply         0 V; the substrate under the coil
@@ -61,6 +62,18 @@
 *   C_sub   5 fF (x cap_scale) at each end and 2 fF at the centre tap: 2250 um^2 of wire at
 *           4.3 aF/um^2 (8 um of oxide) is 10 fF, plus fringe.
 *
+* Spreads of these estimates (pre-layout; none is measured) and what follows the corner
+*   La, Lb  +-10 %: the current-sheet expression's own error (a few per cent for a planar spiral)
+*           and what no layout fixes yet (the leads, the underpass, the turns' spacing). Set by the
+*           geometry: the same at every corner, not scaled.
+*   k       0.4 .. 0.6: the interleaved halves of a planar spiral; geometry, not scaled.
+*   R_dc    +-20 % (the underpass and vias are the least known part); times res_scale at the corner
+*           (1 / 1.15 / 0.85 at tt / ss / ff, the kit's +-15 % for its R elements).
+*   R_p     175 .. 350 ohm (the substrate's loss is the least known part); divided by res_scale.
+*   Cb      1.5 .. 6 fF; times cap_scale (1 / 1.10 / 0.90, the kit's +-10 % for its C elements).
+*   C_sub   +-50 % (the oxide's thickness under the coil and the fringe); times cap_scale.
+*   What the spread of L costs at ss is below (Spread of L); the others were not run.
+*
 * Topology
 *
 *                            Cb (3 fF)
@@ -73,25 +86,50 @@
 *   vss ---+-------------------------+---------------------------+
 *                      La, Lb coupled: K = 0.5, aiding from pad to term
 *
-* Figures before the coil was put in tx_drv (benches/blocks/coil_bench.py, the former variant
-* tx_drv_tcoil on drv_cap's, drv_boost's and drv_zout's decks; transistors, schematic; runs of
-* 2026-12-19 on this file; the logic's codes
-* 16, 5 / 26, 6 / 8, 5 at tt / ss / ff; the driver without coils on the same decks in brackets)
-*   return loss   0.1 .. 6.25 GHz, both data states: 17.43 / 17.21 / 18.18 dB (10.47 / 10.35 / 10.55)
-*                 at 12.5 GHz: 9.92 / 9.45 / 10.92 dB (5.70 / 5.63 / 5.83); above 8 dB up to
-*                 14.8 / 14.2 / 16.1 GHz (8.8 / 8.7 / 8.9)
-*   DC swing      at the judged code: 318.24 / 307.78 / 324.32 mVppd (318.29 / 307.86 / 324.36)
-*   Zout          low and high pad: 49.49, 50.12 / 48.34, 49.16 / 48.98, 49.73 ohm (48.73, 49.34 /
-*                 47.49, 48.27 / 48.33, 49.07)
-*   boost         code 0: -0.85 / -2.02 / -0.47 dB (-1.71 / -2.89 / -1.33); code 7: 9.12 / 7.13 / 9.49 dB
-*                 (7.97 / 6.06 / 8.34); the judged code: 6.23 / 5.52 / 7.17 dB (5.29 / 4.55 / 6.21)
-*   boost steps   every code 0 .. 7: 1.03 .. 1.86 / 1.01 .. 1.85 / 0.64 .. 1.80 dB, rising at every code
-*                 (the CI run of 8c67d0d without coils: 0.92 .. 1.76 / 1.00 .. 1.79 / 0.59 .. 1.79)
-*   So the stretch row is met at every corner, the DC swing is kept (within 0.1 mV), boost_high gains
-*   1.07 dB at ss, and boost_low loses 0.86 dB of its margin at ff (-0.47 dB against at most 0) and
-*   boost_step up to 0.10 dB of its (1.86 dB at tt against at most 2): tx_drv does not carry it.
-* Not run with the T-coil: the lane (its eye and PRBS), the driver's PRBS, idle and power benches, the
-* doubled wire loads, the mismatch seeds.
+* Figures in tx_drv (the blocks stage at tt / ss / ff on c829d47, transistors, schematic; the codes the
+* logic and the model chose: termination 15 / 25 / 7, boost 5 / 6 / 6; the driver without the coil
+* in brackets: the CI run of 0c97499, the same boost codes)
+*   return loss   0.1 .. 6.25 GHz, both data states: 16.84 / 16.66 / 17.41 dB (10.45 / 10.35 / 10.40)
+*                 at 12.5 GHz: 9.56 / 9.07 / 10.69 dB (5.63 / 5.56 / 5.73); above 8 dB up to 14.4 /
+*                 13.8 / 16.0 GHz (coil_bench.rl_figures on that run's drv_cap raw files)
+*   DC swing      at the judged code: 321.5 / 312.3 / 327.5 mVppd (321.6 / 312.4 / 327.5)
+*   Zout          high and low pad at the nominal code: 51.13, 50.48 / 49.96, 49.42 / 50.65, 49.80 ohm;
+*                 over every seed's code 49.59 .. 52.10 / 49.42 .. 51.48 / 49.80 .. 51.80 ohm (the
+*                 worst without: 51.31 / 48.57 / 51.14)
+*   boost         code 0: -0.83 / -1.51 / -0.61 dB (-1.67 / -2.36 / -1.44); code 7: 8.89 / 7.34 /
+*                 8.54 dB (7.77 / 6.31 / 7.49); steps 1.12 .. 1.68 / 0.90 .. 1.69 / 0.90 .. 1.61 dB,
+*                 rising at every code (1.00 .. 1.65 / 0.89 .. 1.63 / 0.87 .. 1.57)
+*   model         statistical eye at ss 109.3 mV, 0.638 UI at code 6 (90.8 mV, 0.639 UI)
+*   margins       at code 7 over the boosted edges (information, drv_boost's probes): the pads' lowest
+*                 voltage 0.046 / 0.086 / 0.078 V (0.120 / 0.148 / 0.127), below the 0.10 V that
+*                 term and pad_esd are characterised from; the DC pair's on device (its drains on
+*                 the centre tap) 42 / 45 / 34 % of the pattern below its Vdsat (44 / 42 / 19 %)
+*   So at ss the T-coil moves the 12.5 GHz return loss from 5.56 to 9.07 dB (the stretch row's 8 dB
+*   met at every corner), the band's worst from 10.35 to 16.66 dB, boost_high from 6.31 to 7.34 dB;
+*   the DC swing is kept within 0.1 mV, Zout rises by 0.85 ohm (49.42 against 48.57 ohm, the low pad
+*   at code 25; Ra + Rb is 0.92 ohm at ss), and
+*   boost_low keeps a margin of 0.61 dB at ff, the least of the three corners.
+* The lane stage at ss on c829d47 (transistors; codes 25, 6, trims 16 / 13 / 16 / 13): 0 errors in 254
+* bits, far-end eye 120.3 mV and 0.873 UI (106.5 mV, 0.868 UI), 0.783 pJ/bit (0.782); the model's eye
+* 143.6 mV, 19.33 % above the transistors' against a limit of 20 (17.81 %).
+* Against the driver without a coil on the same decks (benches/blocks/coil_bench.py at ss on c829d47,
+* codes 25 and 6, transistors): tx_drv_nocoil 10.35 dB in band, 5.56 dB at 12.5 GHz (above 8 dB to
+* 8.6 GHz), Zout 49.07, 48.57 ohm, boost -2.36 / 4.71 / 6.31 dB at codes 0 / 6 / 7, the same figures
+* as the CI run above; the series coil (tx_drv_coil, pad_coil) 17.34 dB, 12.81 dB at 12.5 GHz (to
+* 18.9 GHz), Zout 49.97, 49.46 ohm, boost -1.61 / 5.34 / 6.71 dB, swing 309.5 mVppd at code 6.
+*
+* Spread of L (scratch copies of this file with La and Lb at -10 % and +10 %, k and the rest as above;
+* benches/blocks/coil_bench.py, variant tcoil, at ss on c829d47, codes 25 and 6, transistors; nominal
+* in the middle):
+*   return loss in band       15.94 / 16.66 / 17.30 dB
+*   return loss at 12.5 GHz   9.11 / 9.07 / 8.90 dB (above 8 dB up to 13.9 / 13.8 / 13.5 GHz)
+*   boost at codes 0, 7       -1.56, 7.29 / -1.51, 7.34 / -1.48, 7.38 dB (5.60 / 5.65 / 5.69 at code 6)
+*   Zout                      49.96, 49.42 ohm at every L (a DC figure: L does not enter it)
+*   So +-10 % of L costs at most 0.72 dB of the band's return loss (at -10 %) and 0.17 dB at 12.5 GHz
+*   (at +10 %), and moves the boost by under 0.05 dB: no row comes near its limit for it. The spread
+*   of k, R_p, Cb and C_sub was not run.
+* Not run with the T-coil: the corrector stage (the UI spread), the doubled wire loads, the driver's
+* PRBS, idle and power benches at every corner, the lane at tt and ff.
 *
 .subckt tcoil pad ctap term vss
 * Half a: pad to the centre tap.

@@ -5,8 +5,8 @@
 *   predrv    three CML stages from mux4's output to pre_p / pre_n (tail line vbn_bst: a 25 uA a
 *             fin line made at a squeezed tail's drain voltage, which the booster, having no tail,
 *             leaves free; on vbn_cml, a plain diode, the last stage carried 75 % of its current at ss)
-*   dcdrv     steady 6.2 mA current-steering pair on the pads (tail line vbn_dc, 8.33 uA a fin)
-*   booster   class-B pair beside it, vhp near threshold, its gates fed from pre_p / pre_n through
+*   dcdrv     steady 6.2 mA current-steering pair on the centre taps (tail line vbn_dc, 8.33 uA a fin)
+*   booster   class-B pair beside it (its drains on the centre taps too), vhp near threshold, its gates fed from pre_p / pre_n through
 *             CMOS inverters and RC high-pass filters returned to vhp; b0..b2 set seven thermometer
 *             units (code 0 adds no current)
 *   tcoil x 2 a bridged T-coil a side (a modelled element, circuits/tcoil.sp): the pad at one end,
@@ -34,11 +34,22 @@
 *
 * Runs: benches/blocks/drv_bench.py (blocks_figures: swing, output impedance, return loss and the boost
 * table, driven by mux4; PRBS7 polarity, idle, capacitances), with the bias block beside it; figures
-* are in the leaf blocks' headers. At boost code 5 and the termination codes term_bench finds (16 /
-* 25 / 8), tt / ss / ff (transistors, schematic): DC swing 318.3 / 311.2 / 324.4 mVppd; output
-* impedance, high and low pad, 49.34 / 48.73, 49.15 / 48.56, 49.07 / 48.33 ohm in both data states;
-* differential return loss 10.47 / 10.41 / 10.55 dB (100 MHz .. 6.25 GHz, both states); boost from
-* -1.68 / -2.81 / -1.32 dB at code 0 to 8.00 / 6.12 / 8.36 dB at code 7, steps at most 1.79 dB.
+* are in the leaf blocks' headers. With the T-coils, the blocks stage at tt / ss / ff on c829d47
+* (transistors, schematic; the codes the logic and the model chose: termination 15 / 25 / 7, boost
+* 5 / 6 / 6): DC swing 321.5 / 312.3 / 327.5 mVppd at the judged code; output impedance 51.13,
+* 50.48 / 49.96, 49.42 / 50.65, 49.80 ohm (high and low pad, both data states) at the nominal code,
+* 49.59 .. 52.10 / 49.42 .. 51.48 / 49.80 .. 51.80 ohm over every seed's code; differential return
+* loss 16.84 / 16.66 / 17.41 dB (100 MHz .. 6.25 GHz, both states) and 9.56 / 9.07 / 10.69 dB at
+* 12.5 GHz; boost from -0.83 / -1.51 / -0.61 dB at code 0 to 8.89 / 7.34 / 8.54 dB at code 7, steps
+* 1.12 .. 1.68 / 0.90 .. 1.69 / 0.90 .. 1.61 dB; the model's statistical eye at ss 109.3 mV and
+* 0.638 UI. Without the coils (the CI run of 0c97499, boost 5 / 6 / 6 and termination 25 at ss, the
+* model's and the logic's choice): 321.6 / 312.4 / 327.5 mVppd, Zout 48.57 .. 51.31 ohm over
+* the corners, return loss 10.35 .. 10.45 dB and 5.56 .. 5.73 dB at 12.5 GHz, boost -2.36 dB at code
+* 0 and 6.31 dB at code 7 at ss, statistical eye 90.8 mV and 0.639 UI at ss.
+* The coil's cost is at code 7 over the boosted edges (information, drv_boost's probes; the runs
+* above, tt / ss / ff): the pads' lowest voltage falls to 0.046 / 0.086 / 0.078 V (0.120 / 0.148 /
+* 0.127 V without), below the 0.10 V that term and pad_esd are characterised from, and the DC pair
+* (on the centre taps) spends 42 / 45 / 34 % of the pattern below its Vdsat (44 / 42 / 19 %).
 * Idle also turns predrv off (its tail line vbn_bst goes to vss).
 *
 * Wire loads of the wide nets (an estimate until a layout exists). A net that reaches N fins of drain

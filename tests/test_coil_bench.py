@@ -250,3 +250,15 @@ def test_tcoil_end_to_end_has_its_stated_resistance_inductance_and_q(tmp_path):
     assert z[0].real == pytest.approx(0.8, rel=0.01)
     assert z[-1].imag / (2 * np.pi * f[-1]) == pytest.approx(0.525e-9, rel=0.02)
     assert z[-1].imag / z[-1].real == pytest.approx(9.8, abs=0.2)
+
+
+def test_pad_rl_wires_the_tcoil_as_tx_drv():
+    """pad_rl (term_bench's rl): tx_drv's pads without the drivers, the bench's driver estimate on the
+    centre tap; it includes tcoil itself (term_bench asks signoff's cells for term and pad_esd only)."""
+    text = real_deck("pad_rl.sp")
+    assert text.count(".include $ROOT/circuits/tcoil.sp") == 1
+    x = {ln.split()[0]: ln.split()[1:] for ln in text.splitlines() if ln[:1] and ln[:1] in "xXcCiI"}
+    for s in "pn":
+        assert x[f"xcoil_{s}"] == [f"pad_{s}", f"ctap_{s}", f"term_{s}", "vss", "tcoil"]
+        assert x[f"xterm_{s}"][0] == f"term_{s}" and x[f"xesd_{s}"][0] == f"pad_{s}"
+        assert x[f"cdrv_{s}"][0] == f"ctap_{s}" and x[f"idrv_{s}"][0] == f"ctap_{s}"

@@ -1,7 +1,9 @@
 * drv_op: operating points of the driver: tail currents, supply currents, pad levels and
 * electrical idle (the output impedance has its own deck, drv_zout)
 *
-* The blocks of tx_drv one by one (each on its own supply source), the bias block, static data
+* The blocks of tx_drv one by one (each on its own supply source; wired as tx_drv: the drains on the
+* T-coils' centre taps, the terminations on their far ends, pad_esd on the pads; tx_drv's span wire
+* loads on the same nets), the bias block, static data
 * (in_p at vdd, in_n at vdd - 0.3 V: a 1), the far end of 50 ohm a side to its own supply, and the
 * pads' next stage as in the lane, the UI detector's sense network (pd_sense, 3 fF for cmp). For each
 * boost code 0 .. 7 and for idle, one operating point each.

@@ -1,7 +1,8 @@
 * drv_prbs: PRBS7 through the driver, polarity and the pad's eye; an isolated bit for its pulse
 *
-* The blocks of tx_drv instanced one by one (so that each has its own supply source) with the bias
-* block, fed by mux4 as drv_boost feeds it: bench clocks in exact quadrature through 100 ohm into
+* The blocks of tx_drv instanced one by one (so that each has its own supply source), wired as tx_drv
+* (the drains on the T-coils' centre taps, the terminations on their far ends, pad_esd on the pads)
+* with tx_drv's span wire loads on the same nets, and the bias block, fed by mux4 as drv_boost feeds it: bench clocks in exact quadrature through 100 ohm into
 * the lane's clock path (dcc: clkbuf, then dcc_dly at mid-code 16), ck0 loaded with ser16to4's ck
 * pin (cser fF, measured on ser16to4 at the corner by drv_bench.py), q0..q3 from bench CMOS
 * sources through 100 ohm (drv_prbs_data.spice, written by drv_bench.py: word m carries bits
@@ -113,7 +114,7 @@ Rc2 c2s c2 100
 Rc3 c3s c3 100
 Rc4 c4s c4 100
 
-* tx_drv's instances, with predrv on its own supply and the terminations on theirs
+* tx_drv's instances, with predrv on its own supply and the terminations on theirs (the booster's on its own)
 Xpre in_p in_n vbn_bst pre_p pre_n vdd_pre 0 predrv
 Xdc pre_p pre_n vbn_dc ctap_p ctap_n vdd_t 0 dcdrv
 Xbst pre_p pre_n b0 b1 b2 vbn_bst vhp ctap_p ctap_n vdd_bst 0 booster
