@@ -72,7 +72,7 @@
 *   R_p     175 .. 350 ohm (the substrate's loss is the least known part); divided by res_scale.
 *   Cb      1.5 .. 6 fF; times cap_scale (1 / 1.10 / 0.90, the kit's +-10 % for its C elements).
 *   C_sub   +-50 % (the oxide's thickness under the coil and the fringe); times cap_scale.
-*   What the spread of L costs at ss is below (Spread of L); the others were not run.
+*   What the spreads of L and k cost at ss is below (Spread of L, Spread of k); the others were not run.
 *
 * Topology
 *
@@ -126,8 +126,14 @@
 *   boost at codes 0, 7       -1.56, 7.29 / -1.51, 7.34 / -1.48, 7.38 dB (5.60 / 5.65 / 5.69 at code 6)
 *   Zout                      49.96, 49.42 ohm at every L (a DC figure: L does not enter it)
 *   So +-10 % of L costs at most 0.72 dB of the band's return loss (at -10 %) and 0.17 dB at 12.5 GHz
-*   (at +10 %), and moves the boost by under 0.05 dB: no row comes near its limit for it. The spread
-*   of k, R_p, Cb and C_sub was not run.
+*   (at +10 %), and moves the boost by under 0.05 dB: no row comes near its limit for it.
+* Spread of k (the same runs with k = 0.4 and 0.6, L as above; nominal 0.5 in the middle):
+*   return loss in band       16.18 / 16.66 / 17.11 dB
+*   return loss at 12.5 GHz   9.11 / 9.07 / 8.96 dB (above 8 dB up to 13.9 / 13.8 / 13.6 GHz)
+*   boost at codes 0, 7       -1.48, 7.36 / -1.51, 7.34 / -1.54, 7.31 dB; Zout as above
+*   So k over 0.4 .. 0.6 costs 0.48 dB of the band's return loss (at 0.4) and 0.11 dB at 12.5 GHz (at
+*   0.6). The spread of R_dc, R_p, Cb and C_sub was not run (R_dc enters Zout as Ra + Rb: +-20 % of
+*   it is +-0.18 ohm at ss).
 * Not run with the T-coil: the corrector stage (the UI spread), the doubled wire loads, the driver's
 * PRBS, idle and power benches at every corner, the lane at tt and ff.
 *

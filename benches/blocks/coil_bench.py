@@ -27,7 +27,9 @@ bandboost.measure holds the equations, through drv_bench's analyses):
 Figures are named after the variant: tcoil_* (tx_drv as built), nocoil_* (tx_drv_nocoil), coil_*
 (tx_drv_coil). Every figure is from transistors (schematic): ngspice on the ASAP7 models at the
 corner; the coils are estimates (L elements with their stated losses and capacitances). The lane is
-not run here.
+not run here. The figures of its runs at ss (the three variants, and tx_drv with the T-coil's L and k
+at the ends of their spreads, in scratch copies of circuits/tcoil.sp) are in circuits/tcoil.sp's
+header; at ss one run of two variants (codes 0, 6 and 7) took 237 CPU-s and 160 s of wall on 2 cores.
 
     python3 benches/blocks/coil_bench.py --corner ss --variants tcoil nocoil coil
 """
@@ -58,9 +60,9 @@ RL_NYQUIST_HZ = drv_bench.RL_NYQUIST_HZ
 RL_FLOOR_DB = 8.0  # the specification's stretch row at 12.5 GHz, used for rl_8db_edge_ghz
 VARIANTS = ("tcoil", "nocoil", "coil")
 BUILT = "tcoil"  # the variant that is tx_drv itself: its decks run as the driver bench has them
-# The termination and boost codes the logic found on the model at each corner (the clean-clone CI
-# run of 8c67d0d, before the T-coil was in tx_drv): (termination code, boost code).
-LOGIC_CODES = {"tt": (16, 5), "ss": (26, 6), "ff": (8, 5)}
+# The termination and boost codes the logic and the model found at each corner with the T-coil in
+# tx_drv (the blocks stage at tt, ss and ff on c829d47, transistors): (termination code, boost code).
+LOGIC_CODES = {"tt": (15, 5), "ss": (25, 6), "ff": (7, 6)}
 
 TX_DRV_INCLUDE = ".include $ROOT/circuits/tx_drv.sp"
 # The driver without a coil: tx_drv's blocks with the drains, the terminations and pad_esd on one node

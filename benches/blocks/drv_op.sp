@@ -9,6 +9,9 @@
 * boost code 0 .. 7 and for idle, one operating point each.
 * Device currents are the models' own (@n...[ids]); supply currents are the sources'.
 * Figures are echoed as drv_op_NAME_CODE = value; drv_bench.py passes them on.
+* Figures with the T-coils (the blocks stage at ss on c829d47, termination 25, judged code 6; transistors):
+* DC swing 312.39 mVppd at 100 uA into iref, 297.57 mVppd at 95 uA; the booster's rest current at code
+* 7 1.46 mA, 23.2 % of the DC tail.
 * Run parameters (.param): drv_bench.py writes each run's values as a .param line after the one below
 * (a later value stands; the values below are a standalone run's); alterparam can set any of them:
 *   tcode  the termination code, 0..31 (c0..c4 from its bits)

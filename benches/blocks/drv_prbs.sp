@@ -18,6 +18,9 @@
 *   drv_superpose_err_pct: 100 max |vd - vs| / (vd's swing) at the UI centres, vs the waveform the
 *     isolated bit's pulse response predicts by superposition (a check for the model)
 *   power: mean of each supply's current over the PRBS times its voltage
+* Figures with the T-coils (drv_bench.py prbs at ss on c829d47, termination 25, transistors, schematic;
+* codes 0 / 7): 0 errors in 270 bits at both; the pad's eye 313.4 mV, 0.982 UI / 312.6 mV, 0.856 UI;
+* superposition error 7.19 / 11.33 % (rms 4.61 / 6.07 %); 228 CPU-s, 117 s of wall on 2 cores.
 * Run parameters (.param): drv_bench.py writes each run's values as a .param line after the one below
 * (a later value stands; the values below are a standalone run's); alterparam can set any of them:
 *   bcode  the boost code, 0..7 (b0..b2 from its bits)
