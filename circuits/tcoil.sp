@@ -101,14 +101,16 @@
 *                 rising at every code (1.00 .. 1.65 / 0.89 .. 1.63 / 0.87 .. 1.57)
 *   model         statistical eye at ss 109.3 mV, 0.638 UI at code 6 (90.8 mV, 0.639 UI)
 *   margins       at code 7 over the boosted edges (information, drv_boost's probes): the pads' lowest
-*                 voltage 0.046 / 0.086 / 0.078 V (0.120 / 0.148 / 0.127), below the 0.10 V that
-*                 term and pad_esd are characterised from; the DC pair's on device (its drains on
-*                 the centre tap) 42 / 45 / 34 % of the pattern below its Vdsat (44 / 42 / 19 %)
+*                 voltage 0.046 / 0.086 / 0.078 V, below the 0.10 V that term and pad_esd are
+*                 characterised from; the DC pair's on device (its drains on the centre tap) 42 / 45
+*                 / 34 % of the pattern below its Vdsat; their common mode 255 / 211 / 269 mVpp (at
+*                 ss without the coil, coil_bench's tx_drv_nocoil on c829d47: 0.151 V, 39 %, 183
+*                 mVpp)
 *   So at ss the T-coil moves the 12.5 GHz return loss from 5.56 to 9.07 dB (the stretch row's 8 dB
 *   met at every corner), the band's worst from 10.35 to 16.66 dB, boost_high from 6.31 to 7.34 dB;
 *   the DC swing is kept within 0.1 mV, Zout rises by 0.85 ohm (49.42 against 48.57 ohm, the low pad
-*   at code 25; Ra + Rb is 0.92 ohm at ss), and
-*   boost_low keeps a margin of 0.61 dB at ff, the least of the three corners.
+*   at code 25; Ra + Rb is 0.92 ohm at ss), and boost_low keeps a margin of 0.61 dB at ff, the least
+*   of the three corners. What it costs is the pads' undershoot at code 7 (margins, above).
 * The lane stage at ss on c829d47 (transistors; codes 25, 6, trims 16 / 13 / 16 / 13): 0 errors in 254
 * bits, far-end eye 120.3 mV and 0.873 UI (106.5 mV, 0.868 UI), 0.783 pJ/bit (0.782); the model's eye
 * 143.6 mV, 19.33 % above the transistors' against a limit of 20 (17.81 %).
@@ -134,8 +136,9 @@
 *   So k over 0.4 .. 0.6 costs 0.48 dB of the band's return loss (at 0.4) and 0.11 dB at 12.5 GHz (at
 *   0.6). The spread of R_dc, R_p, Cb and C_sub was not run (R_dc enters Zout as Ra + Rb: +-20 % of
 *   it is +-0.18 ohm at ss).
+* The driver's PRBS run (drv_prbs at ss, codes 0 and 7): figures in benches/blocks/drv_prbs.sp.
 * Not run with the T-coil: the corrector stage (the UI spread), the doubled wire loads, the driver's
-* PRBS, idle and power benches at every corner, the lane at tt and ff.
+* PRBS at tt and ff, its idle and power benches outside the blocks stage, the lane at tt and ff.
 *
 .subckt tcoil pad ctap term vss
 * Half a: pad to the centre tap.

@@ -47,9 +47,11 @@
 * the corners, return loss 10.35 .. 10.45 dB and 5.56 .. 5.73 dB at 12.5 GHz, boost -2.36 dB at code
 * 0 and 6.31 dB at code 7 at ss, statistical eye 90.8 mV and 0.639 UI at ss.
 * The coil's cost is at code 7 over the boosted edges (information, drv_boost's probes; the runs
-* above, tt / ss / ff): the pads' lowest voltage falls to 0.046 / 0.086 / 0.078 V (0.120 / 0.148 /
-* 0.127 V without), below the 0.10 V that term and pad_esd are characterised from, and the DC pair
-* (on the centre taps) spends 42 / 45 / 34 % of the pattern below its Vdsat (44 / 42 / 19 %).
+* above, tt / ss / ff): the pads' lowest voltage falls to 0.046 / 0.086 / 0.078 V, below the 0.10 V
+* that term and pad_esd are characterised from, and the DC pair (its drains on the centre taps)
+* spends 42 / 45 / 34 % of the pattern below its Vdsat, its least Vds - Vdsat -299 / -233 / -313 mV.
+* On the same decks at ss without the coil (benches/blocks/coil_bench.py's tx_drv_nocoil on c829d47,
+* codes 25 and 7): the pads to 0.151 V, the DC pair 39 % below, -237 mV.
 * Idle also turns predrv off (its tail line vbn_bst goes to vss).
 *
 * Wire loads of the wide nets (an estimate until a layout exists). A net that reaches N fins of drain
