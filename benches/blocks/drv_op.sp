@@ -1,12 +1,17 @@
 * drv_op: operating points of the driver: tail currents, supply currents, pad levels and
 * electrical idle (the output impedance has its own deck, drv_zout)
 *
-* The blocks of tx_drv one by one (each on its own supply source), the bias block, static data
+* The blocks of tx_drv one by one (each on its own supply source; wired as tx_drv: the drains on the
+* T-coils' centre taps, the terminations on their far ends, pad_esd on the pads; tx_drv's span wire
+* loads on the same nets), the bias block, static data
 * (in_p at vdd, in_n at vdd - 0.3 V: a 1), the far end of 50 ohm a side to its own supply, and the
 * pads' next stage as in the lane, the UI detector's sense network (pd_sense, 3 fF for cmp). For each
 * boost code 0 .. 7 and for idle, one operating point each.
 * Device currents are the models' own (@n...[ids]); supply currents are the sources'.
 * Figures are echoed as drv_op_NAME_CODE = value; drv_bench.py passes them on.
+* Figures with the T-coils (the blocks stage at ss on c829d47, termination 25, judged code 6; transistors):
+* DC swing 312.39 mVppd at 100 uA into iref, 297.57 mVppd at 95 uA; the booster's rest current at code
+* 7 1.46 mA, 23.2 % of the DC tail.
 * Run parameters (.param): drv_bench.py writes each run's values as a .param line after the one below
 * (a later value stands; the values below are a standalone run's); alterparam can set any of them:
 *   tcode  the termination code, 0..31 (c0..c4 from its bits)
@@ -46,12 +51,22 @@ vc3 c3 0 {vdd*(floor((tcode+0.5)/8) - 2*floor((tcode+0.5)/16))}
 vc4 c4 0 {vdd*floor((tcode+0.5)/16)}
 
 Xpre in_p in_n vbn_bst pre_p pre_n vdd_pre 0 predrv
-Xdc pre_p pre_n vbn_dc pad_p pad_n vdd_t 0 dcdrv
-Xbst pre_p pre_n b0 b1 b2 vbn_bst vhp pad_p pad_n vdd_bst 0 booster
-Xterm_p pad_p c0 c1 c2 c3 c4 vdd_t 0 term
-Xterm_n pad_n c0 c1 c2 c3 c4 vdd_t 0 term
+Xdc pre_p pre_n vbn_dc ctap_p ctap_n vdd_t 0 dcdrv
+Xbst pre_p pre_n b0 b1 b2 vbn_bst vhp ctap_p ctap_n vdd_bst 0 booster
+Xcoil_p pad_p ctap_p term_p 0 tcoil
+Xcoil_n pad_n ctap_n term_n 0 tcoil
+Xterm_p term_p c0 c1 c2 c3 c4 vdd_t 0 term
+Xterm_n term_n c0 c1 c2 c3 c4 vdd_t 0 term
 Xesd_p pad_p vdd_t 0 pad_esd
 Xesd_n pad_n vdd_t 0 pad_esd
+* tx_drv's wire loads of the wide nets (circuits/tx_drv.sp: the span rule; the drains' on the centre
+* taps, the pad's own on the pads)
+Cw_ctap_p_span ctap_p 0 {1.15f*wire_scale}
+Cw_ctap_n_span ctap_n 0 {1.15f*wire_scale}
+Cw_pad_p_span pad_p 0 {1f*wire_scale}
+Cw_pad_n_span pad_n 0 {1f*wire_scale}
+Cw_pre_p_span pre_p 0 {1.39f*wire_scale}
+Cw_pre_n_span pre_n 0 {1.39f*wire_scale}
 
 Rfp pad_p vfar 50
 Rfn pad_n vfar 50

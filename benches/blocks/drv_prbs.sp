@@ -1,7 +1,8 @@
 * drv_prbs: PRBS7 through the driver, polarity and the pad's eye; an isolated bit for its pulse
 *
-* The blocks of tx_drv instanced one by one (so that each has its own supply source) with the bias
-* block, fed by mux4 as drv_boost feeds it: bench clocks in exact quadrature through 100 ohm into
+* The blocks of tx_drv instanced one by one (so that each has its own supply source), wired as tx_drv
+* (the drains on the T-coils' centre taps, the terminations on their far ends, pad_esd on the pads)
+* with tx_drv's span wire loads on the same nets, and the bias block, fed by mux4 as drv_boost feeds it: bench clocks in exact quadrature through 100 ohm into
 * the lane's clock path (dcc: clkbuf, then dcc_dly at mid-code 16), ck0 loaded with ser16to4's ck
 * pin (cser fF, measured on ser16to4 at the corner by drv_bench.py), q0..q3 from bench CMOS
 * sources through 100 ohm (drv_prbs_data.spice, written by drv_bench.py: word m carries bits
@@ -17,6 +18,9 @@
 *   drv_superpose_err_pct: 100 max |vd - vs| / (vd's swing) at the UI centres, vs the waveform the
 *     isolated bit's pulse response predicts by superposition (a check for the model)
 *   power: mean of each supply's current over the PRBS times its voltage
+* Figures with the T-coils (drv_bench.py prbs at ss on c829d47, termination 25, transistors, schematic;
+* codes 0 / 7): 0 errors in 270 bits at both; the pad's eye 313.4 mV, 0.982 UI / 312.6 mV, 0.856 UI;
+* superposition error 7.19 / 11.33 % (rms 4.61 / 6.07 %); 228 CPU-s, 117 s of wall on 2 cores.
 * Run parameters (.param): drv_bench.py writes each run's values as a .param line after the one below
 * (a later value stands; the values below are a standalone run's); alterparam can set any of them:
 *   bcode  the boost code, 0..7 (b0..b2 from its bits)
@@ -113,14 +117,24 @@ Rc2 c2s c2 100
 Rc3 c3s c3 100
 Rc4 c4s c4 100
 
-* tx_drv's instances, with predrv on its own supply and the terminations on theirs
+* tx_drv's instances, with predrv on its own supply and the terminations on theirs (the booster's on its own)
 Xpre in_p in_n vbn_bst pre_p pre_n vdd_pre 0 predrv
-Xdc pre_p pre_n vbn_dc pad_p pad_n vdd_t 0 dcdrv
-Xbst pre_p pre_n b0 b1 b2 vbn_bst vhp pad_p pad_n vdd_bst 0 booster
-Xterm_p pad_p c0 c1 c2 c3 c4 vdd_t 0 term
-Xterm_n pad_n c0 c1 c2 c3 c4 vdd_t 0 term
+Xdc pre_p pre_n vbn_dc ctap_p ctap_n vdd_t 0 dcdrv
+Xbst pre_p pre_n b0 b1 b2 vbn_bst vhp ctap_p ctap_n vdd_bst 0 booster
+Xcoil_p pad_p ctap_p term_p 0 tcoil
+Xcoil_n pad_n ctap_n term_n 0 tcoil
+Xterm_p term_p c0 c1 c2 c3 c4 vdd_t 0 term
+Xterm_n term_n c0 c1 c2 c3 c4 vdd_t 0 term
 Xesd_p pad_p vdd_t 0 pad_esd
 Xesd_n pad_n vdd_t 0 pad_esd
+* tx_drv's wire loads of the wide nets (circuits/tx_drv.sp: the span rule; the drains' on the centre
+* taps, the pad's own on the pads)
+Cw_ctap_p_span ctap_p 0 {1.15f*wire_scale}
+Cw_ctap_n_span ctap_n 0 {1.15f*wire_scale}
+Cw_pad_p_span pad_p 0 {1f*wire_scale}
+Cw_pad_n_span pad_n 0 {1f*wire_scale}
+Cw_pre_p_span pre_p 0 {1.39f*wire_scale}
+Cw_pre_n_span pre_n 0 {1.39f*wire_scale}
 
 Rfp pad_p vfar 50
 Rfn pad_n vfar 50
