@@ -378,6 +378,9 @@ transistors (schematic) at tt unless said otherwise.
       dB of boost_low's margin at ff for 1.07 dB more of boost_high's at ss (today its thinnest
       margin, 0.06 dB). Not run with either coil: the lane (eye, PRBS, the model's boost choice), the
       driver's PRBS, idle and power benches, doubled wire loads, mismatch seeds and signoff.
+    - Fixed: attempt 3's T-coil is now in tx_drv itself, every driver deck, the lane and the signoff
+      cells: 9.56 / 9.07 / 10.69 dB at 12.5 GHz at tt / ss / ff (blocks stages on c829d47,
+      transistors, schematic; note 152).
 
 ## CI on a loaded machine
 
@@ -925,3 +928,16 @@ Transistors (schematic) unless marked; scratch runs of 2026-12-20 on the commits
     input pair's gate); behind pd_sense's 19 kohm cmp does not reach the pads, and a boost run costs
     13 to 20 % less CPU without its 121 transistors. The fault's patch takes the DC driver's arrayed
     pair as context (it changes the tail alone, as before).
+
+## A driver that stays linear through its boosted edges, and a model that knows its memory
+
+152. **The pads undershoot further at boost code 7 with the T-coil in tx_drv** (information; no row
+    fails). The lowest pad is 0.046 / 0.086 / 0.078 V at tt / ss / ff, against 0.151 V at ss on the
+    same decks without the coil (the blocks stages on c829d47, transistors): the coil rings the pad
+    after each boosted edge, and at ss the DC pair's time below its Vdsat rises from 39 to 45 % of the
+    pattern, the pads' common mode from 183 to 211 mVpp. term and pad_esd are characterised down to
+    0.10 V only. The lane at ss on it: 0 errors in 254 bits, eye 120.31 mV (106.5 before) and the
+    model 143.56 mV, 19.33 % above it (17.81 % before): the model's eye grew more than the
+    transistors'. Not sized away (a coil picked to hold a figure would be a tuned value): the DC
+    driver's sag and the model's memory are the levers (notes 153 on).
+
