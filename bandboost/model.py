@@ -10,8 +10,9 @@ The chain (SI units: V, s, Hz, ohm; impedances differential):
      channel's mixed-mode 2-port, Z_fe = 2 R / (1 + j 2 pi f R C), R = 50 ohm and C = 200 fF a side (3)
   -> far-end edge responses r(t) (0 to D) and f(t) (0 to -D): each pad edge's increments filtered by
      (1)(2) and summed again (the edges are steps; their increments have finite length)            (4)
-  -> cursors rho at each sampling phase (precursors out to the last above 1 % of the main cursor,
-     post-cursors until what is left is below 0.1 mV) and the statistical eye (bandboost.stateye) with
+  -> cursors rho at each sampling phase, of each edge set (7a, 7b) (precursors out to the last above
+     1 % of the main cursor, post-cursors until what is left of either set is below 0.1 mV) and the
+     statistical eye (bandboost.stateye, its pass over edge classes (3b)) with
      random jitter, the deterministic jitter as a dual-Dirac, and noise (Assumptions; the deterministic
      jitter by corner, STATED_DJ_S, where the run measures none)
   -> widths at the target BER by code -> the code with the widest eye, the lower on a tie            (5)
@@ -20,22 +21,55 @@ The chain (SI units: V, s, Hz, ohm; impedances differential):
      or, where each code's responses cost a transistor run, by a climb (5a): from a few codes, the
      best so far by (5b) until both its neighbours are known; the same code as (5b) over all codes
      wherever the order of (5b) rises to one peak (or plateau) and falls after it
-  -> on given bits: v(t) = v(b_-1) + sum_k [rise at k] r(t - kT) + [fall at k] f(t - kT)            (7)
+  -> on given bits, the superposition of edge responses, each edge in the set that applies:
+       v(t) = v(b_-1) + sum_k sum_x [x at k] e_x(t - kT - d_k)                                       (7)
+     x one of four classes of the boundary before bit k (7c), e_x its far-end response by (4):
+       (7a) the after-run set r_a, f_a: a rise after 16 zeros, a fall after 16 ones (the driver's
+            steps as drv_bench cuts them, StepResponse.rise_v and fall_v);
+       (7b) the after-edge set r_e, f_e: a rise that follows a fall one UI before, a fall that
+            follows a rise: the isolated bit's pad waveform w of ...000 1 000... (...111 0 111...)
+            less the after-run response of its first edge, f_e(t) = w(t + T) - v_low - r_a(t + T - d),
+            d that first edge's offset from its slot boundary (StepResponse.rise_edge_v, fall_edge_v;
+            benches/blocks/drv_bench.py step_response);
+       (7c) a rise or fall at k takes the after-edge set where b_{k-1} != b_{k-2} (a transition at
+            k - 1), else the after-run set (edge_classes); so an isolated bit (...000 1 000...) is
+            the driver's own waveform by construction, a 16-bit run is too, and a 1010 run is the
+            superposition of after-edge steps, exact to the extent that the driver's memory of
+            earlier edges is one UI long (the rest of (7) is linear);
+       (7d) d_k the offset of bit k's UI boundary: with the lane's four UI widths w_0..w_3 (UI slot q
+            from q<q>, their sum 4 T), UI slot q starts at P_q = w_0 + .. + w_(q-1), d = P_q - q T less
+            the mean of the four, and sent bit s sits in slot (first_slot + s) mod 4 (LaneWidths:
+            the widths, their source, the slot of the first sent bit); 0 where no widths are given
+            (the even grid: the blocks stage and the statistical eye, whose deterministic jitter is
+            the stated dual-Dirac);
+       (7e) the lane's bits: zeros for the far end's whole memory, then the sent pattern from its
+            first bit (lane_sent_eye_height; the counted bits are sent bits first_index ..), or a
+            pattern taken as periodic (lane_eye_height)
      the lane's eye height from (7) by bandboost.eye.eye_from_bits at the 0 V threshold, and
      model_error_pct = |model - transistors| / transistors x 100
   -> long runs: (7) sampled at the statistical eye's phase + tau_n + d_n, tau_n ~ N(0, 0.4 ps) and
      d_n = +-DJ/2 with probability 1/2 each, plus N(0, 0.5 mV) noise from a seeded generator, decided
      at 0 V and compared with the bits; the error count is the model's estimate
-The booster is class AB and acts per transition, so the far end is the superposition of edge
-responses, rising edges with the rise step and falling with the fall step (bandboost.stateye (1)),
-not of one pulse. Treating the driver as a linear Thevenin source for the channel's reflections is
-the model's approximation: its open-circuit voltage is inferred from the bench load by (1).
+The booster is class B (its pair, its gates at rest at vhp near the devices' threshold, conducts on
+the edges alone: circuits/booster.sp's header) and acts per transition, so the far end is the
+superposition of edge responses, rising edges with the rise step and falling with the fall step
+(bandboost.stateye (1)), not of one pulse. The driver has a memory of the edge before: under the
+booster's edge the DC pair goes into triode, so a transition one UI after another loses current
+against one after a run (at ss, boost code 6: the after-edge step 14 mV below the after-run one of
+312 mV half a UI after its boundary and 20 mV 1.5 UI after it: a scratch short boost run at ss,
+termination code 25, of 2026-12-21 on 0389e8e with the isolated bits added, transistors), which steps
+taken after 16 equal bits cannot show:
+hence the two sets (7a, 7b). The statistical eye takes the same rule, its cursors by edge class
+(bandboost.stateye (1b), (2b), (3b)). Treating the driver as a linear Thevenin source for the
+channel's reflections is the model's approximation: its open-circuit voltage is inferred from the
+bench load by (1).
 
 Closure. The settled far-end levels are v_zero = v_low H_t(0) and v_one = v_high H_t(0), with
 H_t = (1)(2), and every rise must settle at D = v_one - v_zero and every fall at -D, or a long run
 drifts. The pad steps are therefore closed on the settled levels over their last two UI:
   r_pad(t) = rise_v(t) - v_low + (v_high - rise_v(t_end)) s(t),  f_pad likewise with v_low, v_high  (6)
-s a raised-cosine ramp from 0 to 1 over those two UI (the record ends at least 14 UI after the edge).
+s a raised-cosine ramp from 0 to 1 over those two UI (the record ends at least 14 UI after the edge);
+the after-edge set is closed on the same levels (closed_edge_set).
 
 Frequencies. The model's grid is the FFT grid of a window at the steps' dt: 16 ns (62.5 MHz steps)
 for the project's channel, and for a channel from data the least 16 ns 2^k that holds twice its far
@@ -49,7 +83,8 @@ reactance going linearly to 0 at DC) and continued as the parallel R C of its la
 
 Command line (the driver's responses come from a run folder of benches/model_bench.py, which holds
 them in model_inputs.npz, or the driver benches are run at the corner in --run DIR, by default
-build/run/model/cli/C, which takes some minutes of ngspice):
+build/run/model/cli/C, which takes some minutes of ngspice: benches/model_bench.py --responses-only,
+run as a program that writes that file; the package imports no bench):
     python3 -m bandboost.model --touchstone FILE --ports NP,NN,FP,FN --corner C [--inputs DIR | --run DIR]
                                [--dj-ps DJ]
 It prints the channel's figures first (the loss at 12.5 GHz, passivity, causality and the window,
@@ -97,7 +132,14 @@ class StepResponse:
     (50 ohm a side to vdd) after one edge, on a uniform grid: sample k is at t0 + k*dt_s - edge_s
     relative to the edge, i.e. the edge (the UI boundary at which the data change) falls at
     t = edge_s on the grid. rise_v follows a run of at least 16 zeros, fall_v a run of at least 16
-    ones; v_low and v_high are the settled levels before each edge.
+    ones (the after-run set, (7a)); v_low and v_high are the settled levels before each edge.
+
+    rise_edge_v and fall_edge_v (the after-edge set, (7b)): a rise that follows a fall one UI
+    before, and a fall that follows a rise, each as the waveform it would make from the settled
+    level (v_low + r_e(t), v_high + f_e(t)): the isolated bit's waveform less the after-run
+    response of its first edge (benches/blocks/drv_bench.py step_response). None: the driver has
+    no memory of the edge before (both sets are the after-run one). slot3_shift_s: the bench's
+    offset of the isolated bits' first edges (rise, fall) from their slot boundary (information).
     """
 
     code: int
@@ -107,6 +149,14 @@ class StepResponse:
     fall_v: np.ndarray = field(repr=False)
     v_low: float
     v_high: float
+    rise_edge_v: np.ndarray | None = field(default=None, repr=False)
+    fall_edge_v: np.ndarray | None = field(default=None, repr=False)
+    slot3_shift_s: tuple = ()
+
+    @property
+    def has_edge_set(self) -> bool:
+        """Whether the step carries an after-edge set of its own."""
+        return self.rise_edge_v is not None or self.fall_edge_v is not None
 
 
 @dataclass(frozen=True)
@@ -202,13 +252,20 @@ def check_step(step: StepResponse, ui_s: float = UI_S) -> None:
         raise ValueError(f"code {step.code}: dt_s must be positive, not {dt!r}")
     samples_per_ui(dt, ui_s)
     rise, fall = np.asarray(step.rise_v), np.asarray(step.fall_v)
-    for name, arr in (("rise_v", rise), ("fall_v", fall)):
+    if (step.rise_edge_v is None) != (step.fall_edge_v is None):
+        raise ValueError(f"code {step.code}: the after-edge set needs both rise_edge_v and fall_edge_v")
+    edge_set = () if step.rise_edge_v is None else (("rise_edge_v", np.asarray(step.rise_edge_v)),
+                                                    ("fall_edge_v", np.asarray(step.fall_edge_v)))
+    for name, arr in (("rise_v", rise), ("fall_v", fall)) + edge_set:
         if arr.ndim != 1 or arr.dtype.kind not in "iuf":
             raise ValueError(f"code {step.code}: {name} must be a 1-D array of numbers")
         if not np.all(np.isfinite(arr)):
             raise ValueError(f"code {step.code}: {name} holds a value that is not finite")
     if rise.size != fall.size:
         raise ValueError(f"code {step.code}: rise_v has {rise.size} points and fall_v {fall.size}")
+    for name, arr in edge_set:
+        if arr.size != rise.size:
+            raise ValueError(f"code {step.code}: {name} has {arr.size} points and rise_v {rise.size}")
     edge = _real(step.edge_s, "edge_s")
     span = (rise.size - 1) * dt
     if not (ui_s <= edge and edge + MIN_RECORD_UI * ui_s <= span + 1e-15):
@@ -219,7 +276,10 @@ def check_step(step: StepResponse, ui_s: float = UI_S) -> None:
     if swing <= 0:
         raise ValueError(f"code {step.code}: v_high ({v_high:.4g} V) must lie above v_low ({v_low:.4g} V)")
     k_edge = int(round(edge / dt))
-    for name, arr, before, after in (("rise_v", rise, v_low, v_high), ("fall_v", fall, v_high, v_low)):
+    levels = {"rise_v": (v_low, v_high), "fall_v": (v_high, v_low), "rise_edge_v": (v_low, v_high),
+              "fall_edge_v": (v_high, v_low)}
+    for name, arr in (("rise_v", rise), ("fall_v", fall)) + edge_set:
+        before, after = levels[name]
         if abs(arr[: max(k_edge - int(round(0.5 * ui_s / dt)), 1)].mean() - before) > 0.1 * swing:
             raise ValueError(f"code {step.code}: {name} does not start at its settled level ({before:.4g} V)")
         if abs(arr[-1] - after) > 0.1 * swing:
@@ -238,6 +298,16 @@ def closed_edges(step: StepResponse, ui_s: float = UI_S) -> tuple[np.ndarray, np
     x = np.arange(1, n_close + 1) / n_close
     ramp[-n_close:] = 0.5 - 0.5 * np.cos(np.pi * x)
     return rise + (d - rise[-1]) * ramp, fall + (-d - fall[-1]) * ramp, float(d)
+
+
+def closed_edge_set(step: StepResponse, ui_s: float = UI_S) -> tuple[np.ndarray, np.ndarray, float]:
+    """Equation (6) on the after-edge set (7b): (r_e_pad, f_e_pad, D), closed on the same settled
+    levels as the after-run set; the after-run set itself where the step has no after-edge set."""
+    if not step.has_edge_set:
+        return closed_edges(step, ui_s)
+    return closed_edges(StepResponse(code=step.code, dt_s=step.dt_s, edge_s=step.edge_s,
+                                     rise_v=np.asarray(step.rise_edge_v), fall_v=np.asarray(step.fall_edge_v),
+                                     v_low=step.v_low, v_high=step.v_high), ui_s)
 
 
 ImpedanceLike = float | tuple | Callable[[np.ndarray], np.ndarray]
@@ -756,10 +826,22 @@ class FarEnd:
     v_one: float
     t_ref_s: float
     ui_s: float
+    rise_edge_v: np.ndarray | None = field(default=None, repr=False)  # the after-edge set (7b), None: none
+    fall_edge_v: np.ndarray | None = field(default=None, repr=False)
 
     @property
     def t_s(self) -> np.ndarray:
         return np.arange(self.rise_v.size) * self.dt_s - self.edge_s
+
+    @property
+    def has_edge_set(self) -> bool:
+        return self.rise_edge_v is not None
+
+    def edge_set(self) -> tuple[np.ndarray, np.ndarray]:
+        """(rise, fall) of the after-edge set (7b): the after-run set where there is none."""
+        if self.rise_edge_v is None:
+            return self.rise_v, self.fall_v
+        return self.rise_edge_v, self.fall_edge_v
 
 
 def far_end(step: StepResponse, zdd: ImpedanceLike, *,
@@ -783,11 +865,17 @@ def far_end(step: StepResponse, zdd: ImpedanceLike, *,
         return np.cumsum(np.fft.irfft(np.fft.rfft(inc, n) * h, n))
 
     rise, fall = through(r_pad), through(f_pad)
+    rise_e = fall_e = None
+    if step.has_edge_set:
+        re_pad, fe_pad, _ = closed_edge_set(step, ui_s)
+        rise_e, fall_e = through(re_pad), through(fe_pad)
     d_far = d * h0
     if not d_far > 0:
         raise ValueError(f"code {step.code}: the far end's swing is {d_far:.4g} V: the channel passes no DC")
     late = rise.size - int(round(1e-9 / step.dt_s))
     settle = max(np.abs(rise[late:] - d_far).max(), np.abs(fall[late:] + d_far).max())
+    if rise_e is not None:
+        settle = max(settle, np.abs(rise_e[late:] - d_far).max(), np.abs(fall_e[late:] + d_far).max())
     if settle > 0.02 * d_far:
         raise ValueError(f"code {step.code}: the far-end edges have not settled within the {n * step.dt_s:.3g} s "
                          f"window (they are {settle / d_far * 100:.3g} % of the swing off their level in its last ns)")
@@ -798,20 +886,25 @@ def far_end(step: StepResponse, zdd: ImpedanceLike, *,
         raise ValueError(f"code {step.code}: the far-end edge never reaches half its swing")
     t_ref = t[k - 1] + (0.5 * d_far - mean_edge[k - 1]) / (mean_edge[k] - mean_edge[k - 1]) * step.dt_s
     return FarEnd(code=int(step.code), dt_s=float(step.dt_s), edge_s=float(step.edge_s), rise_v=rise, fall_v=fall,
-                  v_zero=float(step.v_low * h0), v_one=float(step.v_high * h0), t_ref_s=float(t_ref), ui_s=ui_s)
+                  v_zero=float(step.v_low * h0), v_one=float(step.v_high * h0), t_ref_s=float(t_ref), ui_s=ui_s,
+                  rise_edge_v=rise_e, fall_edge_v=fall_e)
 
 
-def edge_at(fe: FarEnd, t_s: np.ndarray) -> tuple[np.ndarray, np.ndarray]:
-    """(r(t), f(t)) at times after the pad's UI boundary (linear between samples, held at the ends)."""
+def edge_at(fe: FarEnd, t_s: np.ndarray, after_edge: bool = False) -> tuple[np.ndarray, np.ndarray]:
+    """(r(t), f(t)) at times after the pad's UI boundary (linear between samples, held at the ends);
+    after_edge: the after-edge set (7b)."""
     t = fe.t_s
-    return np.interp(t_s, t, fe.rise_v, left=0.0), np.interp(t_s, t, fe.fall_v, left=0.0)
+    rise, fall = fe.edge_set() if after_edge else (fe.rise_v, fe.fall_v)
+    return np.interp(t_s, t, rise, left=0.0), np.interp(t_s, t, fall, left=0.0)
 
 
-def cursor_values(fe: FarEnd, phases_s: np.ndarray, first: int, count: int) -> tuple[np.ndarray, np.ndarray]:
-    """rho_r, rho_f of bandboost.stateye (1) at phases after t_ref: shapes (P, count), j = first ..; (V)."""
+def cursor_values(fe: FarEnd, phases_s: np.ndarray, first: int, count: int,
+                  after_edge: bool = False) -> tuple[np.ndarray, np.ndarray]:
+    """rho_r, rho_f of bandboost.stateye (1) at phases after t_ref: shapes (P, count), j = first ..; (V);
+    after_edge: those of the after-edge set (stateye (1b))."""
     j = first + np.arange(count)
     at = fe.t_ref_s + j[None, :] * fe.ui_s + np.asarray(phases_s, dtype=float)[:, None]
-    r, f = edge_at(fe, at)
+    r, f = edge_at(fe, at, after_edge)
     d = fe.v_one - fe.v_zero
     step = d * (j >= 0)[None, :]
     return r - step, f + step
@@ -825,11 +918,14 @@ def cursor_count(fe: FarEnd, phases_s: np.ndarray, first: int = -PRECURSORS, tai
     edge at the end of the window; K is the least count that keeps this below tail_v.
     """
     usable = int((fe.t_s[-1] - fe.t_ref_s - phases_s.max()) / fe.ui_s) - first
-    rr, ff = cursor_values(fe, phases_s, first, usable)
-    g, h = 0.5 * (rr - ff), 0.5 * (rr + ff)
-    c = np.diff(g, axis=1, prepend=0.0)
-    worst = (np.abs(c) + np.abs(h)).max(axis=0)
-    later = np.cumsum(worst[::-1])[::-1] + np.abs(g[:, -1]).max()  # later[i]: what leaving out i.. moves
+    worst, end = 0.0, 0.0
+    for after_edge in ((False, True) if fe.has_edge_set else (False,)):
+        rr, ff = cursor_values(fe, phases_s, first, usable, after_edge)
+        g, h = 0.5 * (rr - ff), 0.5 * (rr + ff)
+        c = np.diff(g, axis=1, prepend=0.0)
+        worst = np.maximum(worst, (np.abs(c) + np.abs(h)).max(axis=0))
+        end = max(end, float(np.abs(g[:, -1]).max()))
+    later = np.cumsum(worst[::-1])[::-1] + end  # later[i]: what leaving out i.. moves (either set)
     small = np.nonzero(later < tail_v)[0]
     if small.size == 0:
         raise ValueError(f"code {fe.code}: the far-end tail does not fall below {tail_v:g} V within the window")
@@ -856,6 +952,10 @@ def precursor_count(fe: FarEnd, phases_s: np.ndarray, share: float | None = None
     c = np.diff(g, axis=1)  # c(j) for j = first .. 0 (c(0) without D)
     main = float((c[:, -1] + (fe.v_one - fe.v_zero)).max())
     size = (np.abs(c[:, :-1]) + np.abs(h[:, 1:-1])).max(axis=0)  # j = first .. -1
+    if fe.has_edge_set:  # the after-edge set's precursors too (stateye (1b))
+        rr, ff = cursor_values(fe, phases_s, first - 1, 2 - first, True)
+        g, h = 0.5 * (rr - ff), 0.5 * (rr + ff)
+        size = np.maximum(size, (np.abs(np.diff(g, axis=1)[:, :-1]) + np.abs(h[:, 1:-1])).max(axis=0))
     above = np.nonzero(size > share * main)[0]
     if above.size == 0:
         return PRECURSORS
@@ -875,8 +975,11 @@ def cursors(fe: FarEnd, *, phase_step_s: float | None = None, margin_s: float = 
     first = -precursor_count(fe, phases)
     k = cursor_count(fe, phases, first)
     rr, ff = cursor_values(fe, phases, first, k)
+    rr_e = ff_e = None
+    if fe.has_edge_set:
+        rr_e, ff_e = cursor_values(fe, phases, first, k, True)
     return stateye.Cursors(phases_s=phases, rise_v=rr, fall_v=ff, first=first, v_zero=fe.v_zero,
-                           v_one=fe.v_one, ui_s=fe.ui_s)
+                           v_one=fe.v_one, ui_s=fe.ui_s, rise_edge_v=rr_e, fall_edge_v=ff_e)
 
 
 # ---- The eye and the choice -----------------------------------------------------------------------
@@ -1051,36 +1154,150 @@ def _bits(bits) -> np.ndarray:
     return arr.astype(np.int8)
 
 
-def far_end_waveform(fe: FarEnd, bits, prev_bit: int | None = None) -> tuple[np.ndarray, np.ndarray]:
-    """v(t) = v(b_-1) + sum_k [rise at k] r(t - kT) + [fall at k] f(t - kT) on the steps' grid (s, V).
+def edge_classes(bits, prev_bit: int, prev2_bit: int | None = None) -> dict[str, np.ndarray]:
+    """Equation (7c): which step each UI boundary takes. For bit k (b_-1 = prev_bit, b_-2 = prev2_bit,
+    prev_bit if None: the line settled before bit 0), a rise or fall at k follows a transition at
+    k - 1 (b_{k-1} != b_{k-2}: the after-edge set) or a UI with none (the after-run set).
+    Returns boolean arrays rise_run, rise_edge, fall_run, fall_edge, one entry a bit."""
+    b = _bits(bits)
+    p1 = int(prev_bit)
+    p2 = p1 if prev2_bit is None else int(prev2_bit)
+    if p1 not in (0, 1) or p2 not in (0, 1):
+        raise ValueError("the bits before bit 0 are 0 or 1")
+    full = np.r_[p2, p1, b].astype(np.int8)
+    now, before, older = full[2:], full[1:-1], full[:-2]
+    rise, fall = (now == 1) & (before == 0), (now == 0) & (before == 1)
+    after_edge = before != older
+    return {"rise_run": rise & ~after_edge, "rise_edge": rise & after_edge,
+            "fall_run": fall & ~after_edge, "fall_edge": fall & after_edge}
 
-    Bit k's pad UI starts at k T; the far end's at t_ref + k T. Before bit 0 the line has settled at
-    prev_bit (bits[0] if None), and after the last bit it holds it: the waveform lasts the bits' time
-    and the edges' record. Computed as the running sum of the edges' increments (4).
+
+def far_end_waveform(fe: FarEnd, bits, prev_bit: int | None = None,
+                     offsets_s: np.ndarray | None = None) -> tuple[np.ndarray, np.ndarray]:
+    """v(t) = v(b_-1) + sum_k sum_class [class at k] e_class(t - kT - d_k) on the steps' grid (s, V): (7).
+
+    Bit k's pad UI starts at k T + d_k (offsets_s: d_k a bit, s, None for 0: the even grid); the
+    far end's at t_ref + k T + d_k. Each rise and fall takes its set by (7c) (edge_classes: the
+    after-edge set after a transition, the after-run set after a UI with none; one set where the
+    far end has no after-edge set). Before bit 0 the line has settled at prev_bit (bits[0] if
+    None), and after the last bit it holds it: the waveform lasts the bits' time and the edges'
+    record. Computed as the running sum of the edges' increments (4); an offset that is not a
+    whole number of steps moves the increments by linear interpolation between samples.
     """
     b = _bits(bits)
     s = samples_per_ui(fe.dt_s, fe.ui_s)
     prev = int(b[0]) if prev_bit is None else int(prev_bit)
-    full = np.r_[prev, b]
-    rise = (full[1:] == 1) & (full[:-1] == 0)
-    fall = (full[1:] == 0) & (full[:-1] == 1)
+    classes = edge_classes(b, prev)
+    rise_e, fall_e = fe.edge_set()
+    shapes = {"rise_run": fe.rise_v, "rise_edge": rise_e, "fall_run": fe.fall_v, "fall_edge": fall_e}
+    if offsets_s is None:
+        offsets = np.zeros(b.size)
+    else:
+        offsets = np.asarray(offsets_s, dtype=float)
+        if offsets.shape != b.shape or not np.all(np.isfinite(offsets)):
+            raise ValueError(f"offsets_s must hold one finite offset a bit ({b.size}), not shape {offsets.shape}")
+        if np.abs(offsets).max(initial=0.0) >= 0.5 * fe.ui_s:
+            raise ValueError("an edge offset of half a UI or more")
     n = b.size * s
-    imp_r, imp_f = np.zeros(n), np.zeros(n)
-    imp_r[::s], imp_f[::s] = rise, fall
-    inc = oaconvolve(imp_r, np.diff(fe.rise_v, prepend=0.0)) + oaconvolve(imp_f, np.diff(fe.fall_v, prepend=0.0))
-    v = (fe.v_one if prev else fe.v_zero) + np.cumsum(inc)
+    pad = int(math.ceil(np.abs(offsets).max(initial=0.0) / fe.dt_s)) + 1
+    inc = np.zeros(n + fe.rise_v.size - 1 + 2 * pad)
+    k_grid = np.arange(fe.rise_v.size + 2 * pad) - pad  # the shifted increments' samples, from -pad
+    for name, where in classes.items():
+        if not where.any():
+            continue
+        step_inc = np.diff(shapes[name], prepend=0.0)
+        cumulative = np.cumsum(step_inc)
+        for d in np.unique(offsets[where]):
+            if d == 0:
+                moved_inc = np.r_[np.zeros(pad), step_inc, np.zeros(pad)]
+            else:  # the step moved by d (its running sum interpolated, then differenced again)
+                moved = np.interp(k_grid - d / fe.dt_s, np.arange(cumulative.size), cumulative, left=0.0)
+                moved_inc = np.diff(moved, prepend=0.0)
+            imp = np.zeros(n)
+            imp[::s] = where & (offsets == d)
+            inc += oaconvolve(imp, moved_inc)
+    v = (fe.v_one if prev else fe.v_zero) + np.cumsum(inc)[pad: pad + n + fe.rise_v.size - 1]
     return np.arange(v.size) * fe.dt_s - fe.edge_s, v
+
+
+def slot_offsets(widths_s, count: int, first_slot: int) -> np.ndarray:
+    """Equation (7d): d_k of each of `count` bits from the four UI widths w_0..w_3 (s, UI slot q
+    from q<q>; their sum 4 T): UI slot q starts at P_q = w_0 + .. + w_(q-1) in the period, d_q =
+    P_q - q T less the mean of the four (a common delay moves no eye), and bit k sits in slot
+    (first_slot + k) mod 4."""
+    w = np.asarray(widths_s, dtype=float)
+    if w.shape != (4,) or not np.all(np.isfinite(w)) or np.any(w <= 0):
+        raise ValueError(f"four positive UI widths are needed, not {widths_s!r}")
+    period = float(w.sum())
+    ui = period / 4
+    if abs(period - 4 * UI_S) > 1e-3 * UI_S:
+        raise ValueError(f"the four UI widths add up to {period * 1e12:.4g} ps, not {4 * UI_S * 1e12:g} ps")
+    if isinstance(first_slot, bool) or int(first_slot) != first_slot or not 0 <= first_slot <= 3:
+        raise ValueError(f"the first bit's slot is 0 .. 3, not {first_slot!r}")
+    starts = np.r_[0.0, np.cumsum(w)[:3]] - ui * np.arange(4)
+    starts -= starts.mean()
+    return starts[(int(first_slot) + np.arange(int(count))) % 4]
+
+
+@dataclass(frozen=True)
+class LaneWidths:
+    """What the lane's UI boundaries are in the model (7d): the four UI widths w_0..w_3 (s, UI slot q
+    from q<q>), where they came from, and the slot of the first sent bit of the pattern (the sent
+    bit s sits in slot (first_slot + s) mod 4)."""
+
+    widths_s: tuple[float, float, float, float]
+    source: str
+    first_slot: int = 0
+
+    def __post_init__(self) -> None:
+        slot_offsets(self.widths_s, 1, self.first_slot)  # checks them
+
+
+def lane_sent_eye_height(responses: Mapping[int, StepResponse], zdd, code: int, pattern, first_index: int,
+                         count: int, ui: float = UI_S, *, widths: LaneWidths | None = None,
+                         channel: skrf.Network | ChannelOnGrid | None = None, load: FarEndLoad = FarEndLoad(),
+                         phases: int = 64) -> float:
+    """The model's far-end eye height (V) on the lane's counted bits, with the lane's history (7e).
+
+    The lane sends zeros until its first word, then `pattern` (PRBS7, first sent first) over and
+    over: sent bit s is pattern[s mod P]. The counted bits are sent bits first_index ..
+    first_index + count - 1. The model's stream is that: zeros for the far end's whole memory, the
+    sent bits from s = 0 to four past the last counted one, each rise and fall in its set (7c),
+    each UI boundary at its slot's offset (7d, widths; the even grid where None), and the far end
+    is measured as the lane measures it (bandboost.eye.eye_from_bits at 0 V over 64 phases, on the
+    even grid from the far end's UI start t_ref)."""
+    pat = _bits(pattern)
+    if isinstance(first_index, bool) or int(first_index) != first_index or first_index < 0:
+        raise ValueError(f"first_index must be a whole number of bits, not {first_index!r}")
+    if int(count) < 8:
+        raise ValueError(f"{count} counted bits are too few")
+    if code not in responses:
+        raise ValueError(f"no step response for boost code {code}")
+    fe = far_end(responses[code], impedance_for(zdd, code), channel=channel, load=load, ui_s=_real(ui, "ui"))
+    memory = int(math.ceil(fe.t_s[-1] / fe.ui_s)) + 1
+    sent = pat[np.arange(int(first_index) + int(count) + 4) % pat.size]
+    stream = np.r_[np.zeros(memory, dtype=np.int8), sent]
+    offsets = None
+    if widths is not None:
+        offsets = np.r_[np.zeros(memory), slot_offsets(widths.widths_s, sent.size, widths.first_slot)]
+    t, v = far_end_waveform(fe, stream, prev_bit=0, offsets_s=offsets)
+    counted = sent[int(first_index): int(first_index) + int(count)]
+    if counted.all() or not counted.any():
+        raise ValueError("the counted bits must hold both ones and zeros")
+    t_first = fe.t_ref_s + (memory + int(first_index)) * fe.ui_s
+    measured = eyes.eye_from_bits(t, v, fe.ui_s, t_first, counted, phases=phases, threshold=0.0)
+    return float(measured.height_v)
 
 
 def lane_eye_height(responses: Mapping[int, StepResponse], zdd, code: int, bits, ui: float, *,
                     channel: skrf.Network | ChannelOnGrid | None = None, load: FarEndLoad = FarEndLoad(),
                     phases: int = 64) -> float:
-    """The model's far-end eye height (V) on the lane's bits, measured as the lane measures it.
+    """The model's far-end eye height (V) on given bits taken as one period of a repeating pattern.
 
-    The bits are taken as one period of a repeating pattern (the lane's 254 counted bits are two
-    periods of PRBS7), so the ISI into the first bits is the pattern's own; the far-end waveform
-    (far_end_waveform) is measured by bandboost.eye.eye_from_bits over 64 phases with the 0 V
-    threshold, as bandboost.link measures the lane, and its height_v is returned.
+    The ISI into the first bits is the pattern's own; the far-end waveform (far_end_waveform, the
+    even grid, each edge in its set by (7c)) is measured by bandboost.eye.eye_from_bits over 64
+    phases with the 0 V threshold, as bandboost.link measures the lane, and its height_v is
+    returned. The lane stage uses lane_sent_eye_height (the lane's own history and UI widths).
     """
     b = _bits(bits)
     if b.all() or not b.any():
@@ -1096,6 +1313,44 @@ def lane_eye_height(responses: Mapping[int, StepResponse], zdd, code: int, bits,
     t_first = fe.t_ref_s + start * fe.ui_s
     measured = eyes.eye_from_bits(t, v, fe.ui_s, t_first, b, phases=phases, threshold=0.0)
     return float(measured.height_v)
+
+
+def slot_position_errors(t, v, ui: float, t_first: float, count: int, first_slot: int) -> tuple[np.ndarray, np.ndarray]:
+    """The mean offset of v's zero crossings at each UI slot's boundary (s, their mean taken out), and
+    the number of crossings behind each, over `count` UIs from t_first (UI k starts at t_first + k ui
+    and sits in slot (first_slot + k) mod 4; a crossing belongs to the nearest boundary). For the
+    lane's pads: where the corrector's residue puts each slot's boundary, to check the slots'
+    phase (slot_phase_fit)."""
+    t, v = eyes.waveform(t, v)
+    ui, t_first = _real(ui, "ui"), _real(t_first, "t_first")
+    if isinstance(first_slot, bool) or int(first_slot) != first_slot or not 0 <= first_slot <= 3:
+        raise ValueError(f"the first UI's slot is 0 .. 3, not {first_slot!r}")
+    end = t_first + int(count) * ui
+    if t_first < t[0] or end > t[-1]:
+        raise ValueError("the UIs do not lie inside the waveform")
+    inside = (t >= t_first - 0.5 * ui) & (t <= end)
+    ts, vs = t[inside], v[inside]
+    flips = np.nonzero(np.signbit(vs[:-1]) != np.signbit(vs[1:]))[0]
+    tc = ts[flips] - vs[flips] * (ts[flips + 1] - ts[flips]) / (vs[flips + 1] - vs[flips])
+    k = np.rint((tc - t_first) / ui).astype(int)
+    keep = (k >= 0) & (k < int(count))
+    tc, k = tc[keep], k[keep]
+    slots = (int(first_slot) + k) % 4
+    err = tc - (t_first + k * ui)
+    counts = np.array([np.count_nonzero(slots == q) for q in range(4)])
+    if counts.min() < 4:
+        raise ValueError(f"too few crossings at some slot's boundary: {counts.tolist()}")
+    means = np.array([err[slots == q].mean() for q in range(4)])
+    return means - means.mean(), counts
+
+
+def slot_phase_fit(measured_s, predicted_s) -> dict[int, float]:
+    """{r: rms over q of measured[(q + r) mod 4] - predicted[q]} (s): how well the measured slot
+    offsets fit the predicted ones with the slots turned by r (r = 0: the slots as assumed)."""
+    m, p = np.asarray(measured_s, dtype=float), np.asarray(predicted_s, dtype=float)
+    if m.shape != (4,) or p.shape != (4,) or not (np.all(np.isfinite(m)) and np.all(np.isfinite(p))):
+        raise ValueError("four finite offsets each are needed")
+    return {r: float(np.sqrt(np.mean((np.roll(m, -r) - p) ** 2))) for r in range(4)}
 
 
 def model_error_pct(model_v: float, transistors_v: float) -> float:
@@ -1140,7 +1395,8 @@ JITTER_REACH = 10  # the long runs' random jitter is clipped at 10 rms (+-4 ps a
 
 def long_run(fe: FarEnd, bits, phase_s: float, *, assumptions: Assumptions = Assumptions(), seed: int = 1,
              phase_step_s: float | None = None) -> LongRun:
-    """Errors over the bits: v_n = v(b_n) + sum_j rho(b_{n-j}, b_{n-j-1}; j) at phase_s + tau_n + d_n, plus noise.
+    """Errors over the bits: v_n = v(b_n) + sum_j rho(b_{n-j}, b_{n-j-1}, b_{n-j-2}; j) at phase_s + tau_n + d_n,
+    plus noise (the cursors of each edge's set by (7c): bandboost.stateye (1b)).
 
     tau_n ~ N(0, rj), the noise ~ N(0, sigma_n) and then (where DJ > 0) d_n = +-DJ/2 with probability
     1/2 each, from numpy's default generator with the seed (with DJ = 0 the draws are those of a run
@@ -1158,9 +1414,10 @@ def long_run(fe: FarEnd, bits, phase_s: float, *, assumptions: Assumptions = Ass
     first = -precursor_count(fe, phases)
     k = cursor_count(fe, phases, first)
     rr, ff = cursor_values(fe, phases, first, k)
-    full = np.r_[b[0], b]
-    rise = ((full[1:] == 1) & (full[:-1] == 0)).astype(float)
-    fall = ((full[1:] == 0) & (full[:-1] == 1)).astype(float)
+    rr_e, ff_e = cursor_values(fe, phases, first, k, True) if fe.has_edge_set else (rr, ff)
+    cls = {name: where.astype(float) for name, where in edge_classes(b, int(b[0])).items()}
+    if not fe.has_edge_set:  # one set: the two classes of an edge add into one convolution each
+        cls = {"rise_run": cls["rise_run"] + cls["rise_edge"], "fall_run": cls["fall_run"] + cls["fall_edge"]}
     rng = np.random.default_rng(seed)
     tau = np.clip(rng.normal(0.0, assumptions.rj_s, b.size), -reach, reach)
     noise = rng.normal(0.0, assumptions.noise_v, b.size)
@@ -1175,7 +1432,8 @@ def long_run(fe: FarEnd, bits, phase_s: float, *, assumptions: Assumptions = Ass
         weight = np.where(lo == m, 1 - a, 0.0) + np.where(lo == m - 1, a, 0.0)
         if not weight.any():
             continue
-        isi = oaconvolve(rise, rr[m])[-first : -first + b.size] + oaconvolve(fall, ff[m])[-first : -first + b.size]
+        kernels = {"rise_run": rr[m], "fall_run": ff[m], "rise_edge": rr_e[m], "fall_edge": ff_e[m]}
+        isi = sum(oaconvolve(where, kernels[name])[-first : -first + b.size] for name, where in cls.items())
         v += weight * isi
     counted = slice(k + first, b.size + first)
     decided = (v > assumptions.threshold_v).astype(np.int8)
@@ -1196,6 +1454,9 @@ def save_inputs(path: Path | str, responses: Mapping[int, StepResponse], impedan
         st = responses[code]
         arrays[f"step_{code}"] = np.array([st.dt_s, st.edge_s, st.v_low, st.v_high])
         arrays[f"rise_{code}"], arrays[f"fall_{code}"] = np.asarray(st.rise_v), np.asarray(st.fall_v)
+        if st.has_edge_set:
+            arrays[f"rise_edge_{code}"] = np.asarray(st.rise_edge_v)
+            arrays[f"fall_edge_{code}"] = np.asarray(st.fall_edge_v)
         if code in impedances:
             f, z = impedances[code]
             arrays[f"zf_{code}"], arrays[f"z_{code}"] = np.asarray(f, dtype=float), np.asarray(z, dtype=complex)
@@ -1226,8 +1487,11 @@ def load_inputs(path: Path | str) -> Inputs:
             responses, impedances = {}, {}
             for code in data["codes"].tolist():
                 dt, edge, v_low, v_high = data[f"step_{code}"].tolist()
+                edge_set = {}
+                if f"rise_edge_{code}" in data.files or f"fall_edge_{code}" in data.files:
+                    edge_set = {"rise_edge_v": data[f"rise_edge_{code}"], "fall_edge_v": data[f"fall_edge_{code}"]}
                 responses[code] = StepResponse(code=int(code), dt_s=dt, edge_s=edge, rise_v=data[f"rise_{code}"],
-                                               fall_v=data[f"fall_{code}"], v_low=v_low, v_high=v_high)
+                                               fall_v=data[f"fall_{code}"], v_low=v_low, v_high=v_high, **edge_set)
                 impedances[code] = (data[f"zf_{code}"], data[f"z_{code}"])
             corner, source = str(data["corner"]), str(data["source"])
         except KeyError as exc:
@@ -1320,14 +1584,26 @@ def channel_lines(ch: PreparedChannel, ports: str) -> list[str]:
     return out
 
 
-def _driver_inputs(corner: str, run: Path, term_code: int | None) -> Inputs:
-    """Run the driver benches at the corner (benches/blocks/drv_bench.py) for the responses."""
-    root = str(Path(__file__).resolve().parent.parent)
-    if root not in sys.path:  # the repository root, for the benches package
-        sys.path.insert(0, root)
-    from benches import model_bench
+DRIVER_BENCH = Path(__file__).resolve().parent.parent / "benches" / "model_bench.py"  # the driver benches' runner
 
-    return model_bench.driver_inputs(run, corner, term_code)
+
+def _driver_inputs(corner: str, run: Path, term_code: int | None) -> Inputs:
+    """Run the driver benches at the corner for the responses: benches/model_bench.py as a program
+    (--responses-only: the boost runs and drv_cap, transistors), which writes RUN/model_inputs.npz,
+    then read that file. The package imports no bench: the file (save_inputs, load_inputs) is the
+    whole interface. A run that fails raises ValueError with the end of its output."""
+    import subprocess
+
+    if not DRIVER_BENCH.is_file():
+        raise ValueError(f"the driver benches' runner {DRIVER_BENCH} is not there: give --inputs")
+    cmd = [sys.executable, str(DRIVER_BENCH), "--corner", corner, "--out", str(run), "--responses-only"]
+    if term_code is not None:
+        cmd += ["--term-code", str(int(term_code))]
+    done = subprocess.run(cmd, capture_output=True, text=True)
+    if done.returncode != 0:
+        tail = (done.stderr or done.stdout).strip().splitlines()[-1:] or ["no output"]
+        raise ValueError(f"the driver benches failed (exit {done.returncode}): {tail[0]}")
+    return load_inputs(Path(run) / INPUTS_FILE)
 
 
 def main(argv: list[str] | None = None) -> int:

@@ -18,6 +18,20 @@ with v(0) = v_zero and v(1) = v_one. The rho are the cursors (V), j = first .. f
 the precursors, the edges after bit n's). For a linear driver f = -r, rho_f = -rho_r, and (1) is the sum
 of the pulse response's cursors times the symbols of the classical statistical eye.
 
+A driver with a memory of the edge before (bandboost.model (7b, 7c)): an edge that follows a
+transition one UI before takes the after-edge steps r_e, f_e, an edge after a UI with none the
+after-run steps r, f. The superposition is then data-dependent through the bit before the edge's:
+
+    v_n = v(b_n) + sum_j rho(b_{n-j}, b_{n-j-1}, b_{n-j-2}; j)                                   (1b)
+
+    rho(1, 0, 0; j) = rho_r(j),  rho(1, 0, 1; j) = rho_r^e(j),  rho(0, 1, 1; j) = rho_f(j),
+    rho(0, 1, 0; j) = rho_f^e(j),  rho(b, b, x; j) = 0,
+
+rho^e from r_e and f_e as rho from r and f. What it assumes: the driver's memory reaches one UI back
+(an edge's response depends on whether the UI before it held a transition, not on earlier ones),
+and each edge's response adds linearly to the others' (the channel and the far end are linear).
+Cursors without an after-edge set (Cursors.rise_edge_v None) are (1).
+
 In the bits' basis. With g = (rho_r - rho_f) / 2 (the edge's odd part) and h = (rho_r + rho_f) / 2
 (its even part, zero for a linear driver), sigma_k = b_k - b_{k-1} and |sigma_k| = [b_k != b_{k-1}],
 (1) is exactly
@@ -28,7 +42,14 @@ In the bits' basis. With g = (rho_r - rho_f) / 2 (the edge's odd part) and h = (
 
 c are the cursors of the pulse response and h those of the booster's per-transition excess. Both are
 small where (1)'s terms are large and cancel (a slowly settling edge), which keeps the voltage grid
-of (4a) small.
+of (4a) small. (1b) adds, for each transition that follows a transition,
+
+    v_n += sum_{j = first}^{last} [b_{n-j} != b_{n-j-1}] [b_{n-j-1} != b_{n-j-2}] (m(j) + (2 b_{n-j} - 1) n(j))   (2b)
+
+    m = (dr + df) / 2,  n = (dr - df) / 2,  dr = rho_r^e - rho_r,  df = rho_f^e - rho_f
+
+(a rise after an edge adds dr = m + n, a fall df = m - n): small too, the after-edge step's
+departure from the after-run one.
 
 ISI distribution. Bits are independent and equiprobable. The characteristic function
 G(nu) = E[exp(-2 pi i nu v_n)] (nu in 1/V) is built by one pass over the bits, oldest first, carrying
@@ -42,6 +63,19 @@ and from j = 0 on the functions are kept apart by b_n; at the end G is multiplie
 exp(-2 pi i nu v_zero). Each step convolves the ISI distribution with the distribution of one cursor
 given the bit before it; with h = 0 it is the product of (1 + exp(-2 pi i nu c(j))) / 2 terms of the
 classical statistical eye.
+
+With (2b) the pass carries four functions, one per pair of newest bits (G[ab] = E[exp(..)
+1{b_{k-1} = a, b_k = b}]); it starts from the oldest bit of (2) and the one before it (no cursor of
+its own: it sets the oldest edge's class), G[a0] = 1/4, G[a1] = exp(-2 pi i nu c(last + 1)) / 4, and
+for j = last down to first, with e_p = exp(-2 pi i nu (m(j) + n(j))), e_m = exp(-2 pi i nu (m(j) - n(j))):
+
+    G'[00] = (G[00] + G[10]) / 2,            G'[01] = e_c e_h (G[00] + G[10] e_p) / 2,
+    G'[10] = e_h (G[11] + G[01] e_m) / 2,    G'[11] = e_c (G[01] + G[11]) / 2                      (3b)
+
+(a transition from state 'a b' to 'b c' is after an edge where a != b); from j = 0 on the four are
+kept apart by b_n, and G_b is the sum of b_n = b's four. With m = n = 0, G'[00] + G'[10] and
+G'[01] + G'[11] are (3)'s G'[0] and G'[1]: (3b) is (3). It is exact for (1b) with independent,
+equiprobable bits, the class of each edge a function of the bits the pass carries.
 
 Noise: Gaussian of rms sigma_n, independent: G times exp(-2 pi^2 sigma_n^2 nu^2), which is below 1e-18
 for nu above 1.45 / sigma_n, where the sums stop. On a grid of N bins of width dv from x_0 (period
@@ -149,11 +183,23 @@ class Cursors:
     v_zero: float
     v_one: float
     ui_s: float
+    rise_edge_v: np.ndarray | None = field(default=None, repr=False)  # (1b): after an edge; None: as rise_v
+    fall_edge_v: np.ndarray | None = field(default=None, repr=False)
 
     def __post_init__(self) -> None:
         phases = np.asarray(self.phases_s, dtype=float)
         rise = np.asarray(self.rise_v, dtype=float)
         fall = np.asarray(self.fall_v, dtype=float)
+        if (self.rise_edge_v is None) != (self.fall_edge_v is None):
+            raise ValueError("the after-edge cursors need both rise_edge_v and fall_edge_v")
+        if self.rise_edge_v is not None:
+            for name in ("rise_edge_v", "fall_edge_v"):
+                arr = np.asarray(getattr(self, name), dtype=float)
+                if arr.shape != rise.shape:
+                    raise ValueError(f"{name} must have the shape of rise_v {rise.shape}, not {arr.shape}")
+                if not np.all(np.isfinite(arr)):
+                    raise ValueError(f"{name}: a cursor is not finite")
+                object.__setattr__(self, name, arr)
         if phases.ndim != 1 or phases.size < 2:
             raise ValueError("phases_s must be a 1-D grid of at least 2 phases")
         steps = np.diff(phases)
@@ -201,29 +247,41 @@ class VoltageGrid:
 @dataclass(frozen=True, eq=False)
 class BitCursors:
     """Equation (1) in the bits' basis, (2): c (P, K + 1) for i = first .. first + K, c(0) holding D,
-    and h (P, K) for j = first .. first + K - 1 (V)."""
+    and h (P, K) for j = first .. first + K - 1 (V); m and n (P, K), (2b): the after-edge set's
+    excess, None where there is none."""
 
     c: np.ndarray = field(repr=False)
     h: np.ndarray = field(repr=False)
     first: int
     v_zero: float
+    m: np.ndarray | None = field(default=None, repr=False)
+    n: np.ndarray | None = field(default=None, repr=False)
 
 
 def bit_cursors(c: Cursors) -> BitCursors:
-    """Equation (2): g = (rho_r - rho_f) / 2, h = (rho_r + rho_f) / 2, c(i) = g(i) - g(i - 1), c(0) += D."""
+    """Equation (2): g = (rho_r - rho_f) / 2, h = (rho_r + rho_f) / 2, c(i) = g(i) - g(i - 1), c(0) += D;
+    (2b): m = (dr + df) / 2, n = (dr - df) / 2, dr = rho_r^e - rho_r, df = rho_f^e - rho_f."""
     g = 0.5 * (c.rise_v - c.fall_v)
     h = 0.5 * (c.rise_v + c.fall_v)
     zero = np.zeros((g.shape[0], 1))
     pulse = np.diff(np.concatenate([zero, g, zero], axis=1), axis=1)
     pulse[:, -c.first] += c.v_one - c.v_zero
-    return BitCursors(c=pulse, h=h, first=c.first, v_zero=c.v_zero)
+    m = n = None
+    if c.rise_edge_v is not None:
+        dr, df = c.rise_edge_v - c.rise_v, c.fall_edge_v - c.fall_v
+        m, n = 0.5 * (dr + df), 0.5 * (dr - df)
+    return BitCursors(c=pulse, h=h, first=c.first, v_zero=c.v_zero, m=m, n=n)
 
 
 def reach_v(c: Cursors) -> tuple[float, float]:
-    """(lowest, highest) value that equation (2) can take (V): cursor j adds 0, h, c or c + h."""
+    """(lowest, highest) value that equation (2) can take (V): cursor j adds 0, h, c or c + h, and
+    with (2b) also h + m - n (a fall after an edge) or c + h + m + n (a rise after an edge)."""
     bc = bit_cursors(c)
     k = bc.h.shape[1]
-    options = np.stack([np.zeros_like(bc.h), bc.h, bc.c[:, :k], bc.c[:, :k] + bc.h])
+    choices = [np.zeros_like(bc.h), bc.h, bc.c[:, :k], bc.c[:, :k] + bc.h]
+    if bc.m is not None:
+        choices += [bc.h + bc.m - bc.n, bc.c[:, :k] + bc.h + bc.m + bc.n]
+    options = np.stack(choices)
     oldest = bc.c[:, k]
     low = options.min(axis=0).sum(axis=1) + np.minimum(0.0, oldest)
     high = options.max(axis=0).sum(axis=1) + np.maximum(0.0, oldest)
@@ -274,9 +332,12 @@ def phasors(nu: np.ndarray, x: np.ndarray) -> np.ndarray:
 
 
 def isi_characteristic(c: Cursors, nu: np.ndarray) -> tuple[np.ndarray, np.ndarray]:
-    """(G_0, G_1): E[exp(-2 pi i nu v_n) | b_n = b] of equation (2) by the pass (3); shapes (P, F)."""
+    """(G_0, G_1): E[exp(-2 pi i nu v_n) | b_n = b] of equation (2) by the pass (3), or of (2b) by the
+    pass (3b) where the cursors carry an after-edge set; shapes (P, F)."""
     nu = np.asarray(nu, dtype=float)
     bc = bit_cursors(c)
+    if bc.m is not None:
+        return _isi_memory(bc, nu)
     k = bc.h.shape[1]
     g1 = 0.5 * phasors(nu, bc.c[:, k])  # the oldest bit, b_{n - last - 1}
     g0 = np.full_like(g1, 0.5)
@@ -298,6 +359,38 @@ def isi_characteristic(c: Cursors, nu: np.ndarray) -> tuple[np.ndarray, np.ndarr
             split = [list(step(*split[0])), list(step(*split[1]))]
     level = phasors(nu, np.array([bc.v_zero]))
     return 2 * level * (split[0][0] + split[0][1]), 2 * level * (split[1][0] + split[1][1])
+
+
+def _isi_memory(bc: BitCursors, nu: np.ndarray) -> tuple[np.ndarray, np.ndarray]:
+    """The pass (3b): four functions, one per (b_{k-1}, b_k), G[ab] = E[exp(..) 1{b_{k-1} = a, b_k = b}]."""
+    k = bc.h.shape[1]
+    e_old = phasors(nu, bc.c[:, k])  # the oldest bit of (2), b_{n - last - 1}; the one before it has no cursor
+    quarter = np.full_like(e_old, 0.25)
+    g = {"00": quarter, "10": quarter.copy(), "01": 0.25 * e_old, "11": 0.25 * e_old.copy()}
+    split = None  # after j = 0: {b_n: the four functions}
+    for col in range(k - 1, -1, -1):
+        j = bc.first + col
+        ec = phasors(nu, bc.c[:, col])
+        eh = phasors(nu, bc.h[:, col])
+        ep = phasors(nu, bc.m[:, col] + bc.n[:, col])
+        em = phasors(nu, bc.m[:, col] - bc.n[:, col])
+
+        def step(s):
+            return {"00": 0.5 * (s["00"] + s["10"]),
+                    "01": 0.5 * ec * eh * (s["00"] + s["10"] * ep),
+                    "10": 0.5 * eh * (s["11"] + s["01"] * em),
+                    "11": 0.5 * ec * (s["01"] + s["11"])}
+
+        if split is None:
+            g = step(g)
+            if j == 0:
+                zero = np.zeros_like(g["00"])
+                split = {0: {"00": g["00"], "10": g["10"], "01": zero, "11": zero},
+                         1: {"01": g["01"], "11": g["11"], "00": zero, "10": zero}}
+        else:
+            split = {b: step(split[b]) for b in (0, 1)}
+    level = phasors(nu, np.array([bc.v_zero]))
+    return tuple(2 * level * sum(split[b].values()) for b in (0, 1))  # type: ignore[return-value]
 
 
 @dataclass(frozen=True, eq=False)

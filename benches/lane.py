@@ -99,7 +99,7 @@ ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:  # run as a script: the repository root, for bandboost and benches
     sys.path.insert(0, str(ROOT))
 
-from bandboost import link, model  # noqa: E402
+from bandboost import link, model, prbs  # noqa: E402
 from benches import lane_deck  # noqa: E402
 
 # The specification's UI-spread row: +-4 ps of quadrature error on the bench clocks; the lane runs
@@ -123,6 +123,7 @@ class Codes:
     trims: tuple[int, int, int, int] | None   # None where the stage trains no corrector (blocks)
     nominal: tuple = ()   # the corrector's (PhaseDelays, Detector) of no mismatch the trims came from
     seeds: tuple = ()     # the blocks stage's calibration seeds (SeedCalibration), in seed order
+    corrector: object = None  # the lane stage's corrector model (ui_bench.pad_model) the trims came from
 
 
 @dataclass(frozen=True)
@@ -440,7 +441,8 @@ def find_codes(folder: Path, corner: str, full_corrector: bool = True, runs=None
              f"run, no mismatch, {QUADRATURE_PS:+g} ps of quadrature error)")
     note(f"codes: termination {final.term_code} found by the logic (RTL in Icarus) on the {corner} model "
          f"from transistor runs; boost {final.boost_code} chosen by the model and written by the logic{trims}")
-    return Codes(final.term_code, final.boost_code, None if full_corrector else tuple(final.trims), nominal)
+    return Codes(final.term_code, final.boost_code, None if full_corrector else tuple(final.trims), nominal,
+                 corrector=None if full_corrector else corrector)
 
 
 def run_blocks(folder: Path, corner: str) -> Codes:
@@ -523,16 +525,65 @@ def run_corrector(folder: Path, corner: str) -> Codes:
     return codes
 
 
+def _four(figs: dict, stem: str) -> str:
+    return "/".join(f"{figs[stem + str(q)]:.2f}" for q in range(4))
+
+
+def lane_widths(codes: Codes) -> model.LaneWidths:
+    """The lane's UI widths for the model (bandboost.model (7d)): the corrector's model of the lane
+    stage's nominal pad run (ui_bench.pad_model about T0) at the trims the logic found, each
+    boundary at the mean of its crossing as a rise and as a fall (ui_bench.position_widths_ps); sent
+    bit s sits in UI slot s mod 4 (the first PRBS7 bit is d0 of a word, d0 leaves first and
+    ser16to4 and mux4 send d4m+k in slot k; pad_slot_check tests it on the run)."""
+    from benches.blocks import ui_bench
+
+    if codes.corrector is None or codes.trims is None:
+        raise ValueError("the lane's UI widths need the lane stage's corrector model and trims")
+    widths = ui_bench.position_widths_ps(codes.corrector, codes.trims)
+    source = (f"the corrector's model at trims {'/'.join(map(str, codes.trims))} ({codes.corrector.source}), "
+              f"each boundary at the mean of its rise and fall")
+    return model.LaneWidths(tuple(w * 1e-12 for w in widths), source, first_slot=0)
+
+
 def run_lane(folder: Path, corner: str, codes: Codes) -> tuple[link.LaneResult, dict[str, float]]:
     """The lane stage's last step: the whole lane deck on the codes (benches/lane_deck.py run_lane),
-    and the model's comparison on the same bits."""
+    and the model's comparison on the same bits, with the lane's history (zeros, then PRBS7 from
+    its first sent bit: the sent index of the first counted bit from the run) and UI widths
+    (lane_widths), each edge in its set (bandboost.model (7c)); the slots' phase checked on the
+    run's pads (model_bench.pad_slot_check). The driver's inputs at the lane's code are kept in the
+    lane's folder (model_inputs_lane.npz) for benches/model_bench.py --lane-raw."""
     from benches import model_bench
+    from bandboost import rawfile
 
     result, counted, notes = lane_deck.run_lane(folder / "lane", corner, codes.term_code, codes.boost_code,
                                                 codes.trims, QUADRATURE_PS)
     note(notes)
+    widths = lane_widths(codes)
+    raw = rawfile.read(folder / "lane" / "lane.raw")
+    t = raw.time
+    far = (raw.vec("v(fe_p)") - raw.vec("v(fe_n)")).real
+    first = model_bench.lane_first_index(t, far, result)
+    pattern = prbs.prbs7(lane_deck.PRBS7_BITS)  # the RTL's, as lane_deck.sent_pattern checks
+    inputs = model_bench.driver_inputs(folder / "drv", corner, codes.term_code, True, (codes.boost_code,))
+    model.save_inputs(folder / "lane" / "model_inputs_lane.npz", inputs.responses, inputs.impedances,
+                      corner=corner, source=inputs.source)
+    fe = model.far_end(inputs.responses[codes.boost_code], model.impedance_for(inputs.impedances, codes.boost_code))
+    pad = (raw.vec("v(pad_p)") - raw.vec("v(pad_n)")).real
+    check = model_bench.pad_slot_check(t, pad, result, first, widths, fe.t_ref_s)
     comparison = model_bench.lane_comparison(folder / "drv", corner, codes.term_code, codes.boost_code,
-                                             counted, result.eye_height_v, short=True)
+                                             counted, result.eye_height_v, short=True,
+                                             sent=(pattern, first, widths))
+    for q, w in enumerate(widths.widths_s):
+        say(f"model_lane_ui_width_ps_q{q}", w * 1e12)
+    say("model_lane_first_index", first)
+    for name, value in check.items():
+        say(name, value)
+    note(f"model_eye_height_mv: the lane's history (zeros, then PRBS7; the first counted bit is sent bit {first}) "
+         f"and UI widths {'/'.join(f'{w * 1e12:.2f}' for w in widths.widths_s)} ps ({widths.source}); each rise "
+         f"and fall after a transition takes the after-edge step, after a UI with none the after-run step "
+         f"(bandboost.model (7c), both from the short boost runs); the slots' offsets at the pads: "
+         f"{_four(check, 'model_lane_pad_slot_err_ps_q')} ps measured against {_four(check, 'model_lane_slot_offset_ps_q')} "
+         f"ps from the widths")
     return result, comparison
 
 

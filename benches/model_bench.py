@@ -181,12 +181,19 @@ def corner_figures(folder: Path | str, corner: str, term_code: int) -> dict[str,
 
 
 def lane_eye_height(folder: Path | str, corner: str, term_code: int, code: int, bits, ui: float = model.UI_S,
-                    short: bool = False) -> float:
-    """The model's far-end eye height (V) on the lane's counted bits at the lane's codes
-    (bandboost.model.lane_eye_height, with the corner's driver responses; short: those of the short
-    boost runs, as the lane stage found its codes on)."""
+                    short: bool = False, *, sent=None) -> float:
+    """The model's far-end eye height (V) on the lane's counted bits at the lane's codes, with the
+    corner's driver responses (short: those of the short boost runs, as the lane stage found its
+    codes on). sent: None, the bits as one period of a repeating pattern (bandboost.model.
+    lane_eye_height); or (pattern, first_index, widths), the lane's own history and UI boundaries
+    (bandboost.model.lane_sent_eye_height: the sent pattern, the sent index of the first counted
+    bit, a bandboost.model.LaneWidths or None)."""
     inputs = driver_inputs(folder, corner, term_code, short, (code,))
-    return model.lane_eye_height(inputs.responses, inputs.impedances, code, bits, ui)
+    if sent is None:
+        return model.lane_eye_height(inputs.responses, inputs.impedances, code, bits, ui)
+    pattern, first_index, widths = sent
+    return model.lane_sent_eye_height(inputs.responses, inputs.impedances, code, pattern, first_index,
+                                      len(bits), ui, widths=widths)
 
 
 def model_error_pct(model_v: float, transistors_v: float) -> float:
@@ -195,16 +202,73 @@ def model_error_pct(model_v: float, transistors_v: float) -> float:
 
 
 def lane_comparison(folder: Path | str, corner: str, term_code: int, code: int, bits, transistors_height_v: float,
-                    ui: float = model.UI_S, short: bool = False) -> dict[str, float]:
+                    ui: float = model.UI_S, short: bool = False, *, sent=None) -> dict[str, float]:
     """The lane stage's comparison: model_eye_height_mv on the lane's counted bits at its codes, and
-    model_error_pct against the transistor lane's eye height (V, at the 0 V threshold)."""
-    height = lane_eye_height(folder, corner, term_code, code, bits, ui, short)
+    model_error_pct against the transistor lane's eye height (V, at the 0 V threshold); sent as in
+    lane_eye_height (the sent bits the model's stream must match where given)."""
+    if sent is not None:
+        pattern, first_index, _ = sent
+        expect = np.asarray(pattern)[(int(first_index) + np.arange(len(bits))) % len(pattern)]
+        if not np.array_equal(expect, np.asarray(bits)):
+            raise ValueError("the counted bits are not the sent pattern from the first index")
+    height = lane_eye_height(folder, corner, term_code, code, bits, ui, short, sent=sent)
     return {"model_eye_height_mv": height * 1e3, "model_error_pct": model_error_pct(height, transistors_height_v)}
 
 
-def lane_raw_comparison(raw_path: Path, inputs: model.Inputs, code: int) -> dict[str, float]:
+def lane_first_index(t, far, result) -> int:
+    """The sent index of the lane's first counted bit: the PRBS7 bits before it
+    (benches/lane_deck.py prbs_bits_before, from the far end's first activity)."""
+    from benches import lane_deck
+
+    return int(lane_deck.prbs_bits_before(result.lag_bits, result.t_counted_s, lane_deck.first_departure(t, far)))
+
+
+def pad_slot_check(t, pad, result, first_index: int, widths: model.LaneWidths, delay_s: float) -> dict[str, float]:
+    """The slots' phase on the lane's run: the pads' zero crossings over the counted bits' UIs (found
+    a channel delay delay_s before the far end's, on the pads' own crossing grid; the sent index of
+    each UI from the far end's first index, held to the pattern's period by the pads' own alignment),
+    their mean offset at each slot's boundary (bandboost.model.slot_position_errors) against the
+    offsets the widths give (slot_offsets), at each turn of the slots (slot_phase_fit). Returns
+    model_lane_pad_slot_err_ps_qK (measured), model_lane_slot_offset_ps_qK (from the widths),
+    model_lane_slot_fit_ps_rR (rms at turn R) and model_lane_first_slot (the slot of the first
+    counted bit). A turn other than 0 that fits better by more than 0.1 ps raises."""
+    from benches import lane_deck
+    from bandboost import link
+
+    ui = model.UI_S
+    n = int(result.bits)
+    t0 = result.t_counted_s - delay_s
+    phase = link.crossing_phase(t, pad, ui, t0 - ui, t0 + (n + 1) * ui)
+    t_first = t0 - 0.5 * ui + ((phase - (t0 - 0.5 * ui)) % ui)  # the pads' UI start nearest t0
+    pattern = prbs.prbs7(lane_deck.PRBS7_BITS)
+    mid = np.interp(t_first + ui * (np.arange(n) + 0.5), t, pad) > 0
+    lag = link.cyclic_lag(pattern, mid.astype(np.int8))
+    guess = int(first_index) + int(round((t_first - t0) / ui))
+    offset = (lag.shift - guess) % pattern.size
+    index = guess + (offset if offset <= pattern.size // 2 else offset - pattern.size)
+    first_slot = (widths.first_slot + index) % 4
+    measured, counts = model.slot_position_errors(t, pad, ui, t_first, n, first_slot)
+    predicted = model.slot_offsets(widths.widths_s, 4, 0)
+    fit = model.slot_phase_fit(measured, predicted)
+    out = {f"model_lane_pad_slot_err_ps_q{q}": measured[q] * 1e12 for q in range(4)}
+    out |= {f"model_lane_slot_offset_ps_q{q}": predicted[q] * 1e12 for q in range(4)}
+    out |= {f"model_lane_slot_fit_ps_r{r}": fit[r] * 1e12 for r in range(4)}
+    out["model_lane_pad_index_shift"] = float(index - guess)
+    out["model_lane_first_slot"] = float((widths.first_slot + int(first_index)) % 4)
+    best = min(fit, key=fit.get)
+    if best != 0 and fit[0] - fit[best] > 0.1e-12:
+        raise ValueError(f"the pads' slot offsets fit the widths turned by {best} slots better than as assumed "
+                         f"({fit[best] * 1e12:.3g} against {fit[0] * 1e12:.3g} ps rms)")
+    return out
+
+
+def lane_raw_comparison(raw_path: Path, inputs: model.Inputs, code: int,
+                        widths: model.LaneWidths | None = None) -> dict[str, float]:
     """The model against a transistor lane run's raw file (benches/lane.py's deck, its settings):
-    the lane's eye by bandboost.link.check_lane, the model's on the same counted bits."""
+    the lane's eye by bandboost.link.check_lane; the model's on the same counted bits with the lane's
+    history (the sent index of the first counted bit from the run, lane_first_index) and, where given,
+    the lane's UI widths, both edge sets where the inputs carry them; and the model on the bits taken
+    as one period (the comparison before the history and the widths) beside it."""
     from benches import lane_deck  # the lane's counting constants
     from bandboost import link, rawfile
 
@@ -217,9 +281,20 @@ def lane_raw_comparison(raw_path: Path, inputs: model.Inputs, code: int) -> dict
                              align_bits=lane_deck.ALIGN_BITS, counted_bits=lane_deck.COUNTED_BITS)
     k = np.arange(lane_deck.ALIGN_BITS, lane_deck.ALIGN_BITS + result.bits)
     sent = pattern[(k + result.lag_bits) % pattern.size]
-    height = model.lane_eye_height(inputs.responses, inputs.impedances, code, sent, model.UI_S)
-    return {"lane_eye_height_mv": result.eye_height_v * 1e3, "model_eye_height_mv": height * 1e3,
-            "model_error_pct": model.model_error_pct(height, result.eye_height_v)}
+    first = lane_first_index(t, far, result)
+    periodic = model.lane_eye_height(inputs.responses, inputs.impedances, code, sent, model.UI_S)
+    height = model.lane_sent_eye_height(inputs.responses, inputs.impedances, code, pattern, first, sent.size,
+                                        model.UI_S, widths=widths)
+    out = {"lane_eye_height_mv": result.eye_height_v * 1e3, "model_lane_first_index": float(first),
+           "model_periodic_eye_height_mv": periodic * 1e3,
+           "model_periodic_error_pct": model.model_error_pct(periodic, result.eye_height_v),
+           "model_eye_height_mv": height * 1e3,
+           "model_error_pct": model.model_error_pct(height, result.eye_height_v)}
+    if widths is not None:
+        pad = (raw.vec("v(pad_p)") - raw.vec("v(pad_n)")).real
+        fe = model.far_end(inputs.responses[code], model.impedance_for(inputs.impedances, code))
+        out |= pad_slot_check(t, pad, result, first, widths, fe.t_ref_s)
+    return out
 
 
 def commit() -> str:
@@ -303,6 +378,14 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--lane-raw", type=Path, default=None,
                         help="a transistor lane run's lane.raw (benches/lane.py's deck at this corner) to compare with")
     parser.add_argument("--lane-code", type=int, default=4, help="the boost code of that lane run")
+    parser.add_argument("--lane-widths-ps", default=None,
+                        help="W0,W1,W2,W3: the lane's four UI widths (ps, UI slot k from q<k>; the lane stage prints "
+                             "them as model_lane_ui_width_ps_qK) for the model's edges (bandboost.model (7d))")
+    parser.add_argument("--lane-widths-source", default="given on the command line", help="where the widths came from")
+    parser.add_argument("--lane-only", action="store_true",
+                        help="with --lane-raw: the lane comparison alone (no choice, no long run)")
+    parser.add_argument("--responses-only", action="store_true",
+                        help="run the driver benches, write FOLDER/model_inputs.npz and stop (the model's command line)")
     args = parser.parse_args(argv)
     folder = (args.out or ROOT / "build" / "run" / "model" / args.corner).resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -314,6 +397,27 @@ def main(argv: list[str] | None = None) -> int:
     else:
         inputs = driver_inputs(folder, args.corner, args.term_code)
     print(f"# driver responses: {inputs.source} ({time.monotonic() - start:.0f} s)", flush=True)
+    if args.responses_only:
+        if args.inputs:
+            parser.error("--responses-only runs the driver benches: not with --inputs")
+        print(f"# written: {folder / INPUTS_FILE}", flush=True)
+        return 0
+    widths = None
+    if args.lane_widths_ps is not None:
+        try:
+            values = tuple(float(x) * 1e-12 for x in args.lane_widths_ps.split(","))
+            widths = model.LaneWidths(values, args.lane_widths_source)
+        except ValueError as error:
+            parser.error(f"--lane-widths-ps: {error}")
+        if not args.lane_raw:
+            parser.error("--lane-widths-ps needs --lane-raw")
+    if args.lane_only:
+        if not args.lane_raw:
+            parser.error("--lane-only needs --lane-raw")
+        print(f"# against the transistor lane run {args.lane_raw} at boost code {args.lane_code}", flush=True)
+        for name, value in lane_raw_comparison(args.lane_raw, inputs, args.lane_code, widths).items():
+            say(name, value)
+        return 0
     start = time.monotonic()
     if args.inputs:
         choice = model.choose_code(inputs.responses, inputs.impedances, args.corner)
@@ -335,7 +439,7 @@ def main(argv: list[str] | None = None) -> int:
                                 f"{_term_code(inputs.source)})")
     if args.lane_raw:
         print(f"# against the transistor lane run {args.lane_raw} at boost code {args.lane_code}", flush=True)
-        for name, value in lane_raw_comparison(args.lane_raw, inputs, args.lane_code).items():
+        for name, value in lane_raw_comparison(args.lane_raw, inputs, args.lane_code, widths).items():
             say(name, value)
     return 0
 

@@ -294,11 +294,13 @@ def test_boost_decks_carry_the_clock_path_and_the_measured_pin(monkeypatch):
         assert starts == pytest.approx([192.5, 232.5, 272.5, 312.5])
         # a short run carries the whole pattern's sources: it is the full run's first part
         assert extra["drv_boost_data.spice"] == drv_bench.mux_data_sources(pat.bits)
-    # the short run ends 6 UI after the step window after 16 ones; the full run 6 UI after the pattern
+    # the short run ends 6 UI after the last step window (the after-edge rise's, after the isolated
+    # 0); the full run 6 UI after the pattern
     t_stream = drv_bench.TCK0 + drv_bench.PERIOD
-    assert drv_bench.boost_tstop(True) == pytest.approx(t_stream + (pat.fall + drv_bench.STEP_AFTER_UI + 6) * UI)
+    assert pat.short_end == pat.lone_zero + 1 + drv_bench.STEP_AFTER_UI
+    assert drv_bench.boost_tstop(True) == pytest.approx(t_stream + (pat.short_end + 6) * UI)
     assert drv_bench.boost_tstop(False) == pytest.approx(t_stream + (len(pat.bits) + 6) * UI)
-    assert drv_bench.boost_tstop(True) < 5.1e-9 < drv_bench.boost_tstop(False)
+    assert drv_bench.boost_tstop(True) < 7.3e-9 < drv_bench.boost_tstop(False)
 
 
 def test_a_short_run_is_served_by_a_full_run_of_the_same_codes(tmp_path, monkeypatch):

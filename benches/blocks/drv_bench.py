@@ -23,11 +23,32 @@ their names give; bandboost.measure holds the computations):
            drv_pad_uiK_ps_code_k = the width of UI K (from q<K>) at the pad: the mean spacing of vd's
                    crossings of 0 in the 1010 run, UI K from crossing 4p + K to 4p + K + 1
                    (measure.ui_widths, 7 periods); information, not judged
-           the step responses of the model (step_responses): vd after 16 zeros and after 16 ones
+           the step responses of the model (step_responses, step_response): vd after 16 zeros and
+                   after 16 ones (the after-run set, bandboost.model (7a)), and from an isolated 1
+                   after 19 zeros and an isolated 0 after 19 ones, each in slot 3 so that its second
+                   edge sits on a slot-0 boundary as the after-run steps do, that second edge's step
+                   (the after-edge set, (7b)): the isolated bit's waveform less the after-run step
+                   of its first edge, moved by that edge's measured offset from its boundary (the
+                   bench's slot 3 against slot 0, -0.05 / -0.03 ps for the rise / fall in the
+                   scratch short run at ss, code 6, termination 25, of 2026-12-21, transistors)
+         The pattern: 16 UI of 1010, three periods of 16 ones and 16 zeros, the isolated bits' part
+         (MEMORY_BITS, 72 bits, after the periods and their steps, before the windows that follow:
+         it starts and ends in runs of zeros, so that the 1010 run after it starts as it did without
+         it), 48 UI of 1010 to settle, 32 UI of 1010. The figures' windows come after the step part
+         or before it and see the same bits as without the isolated bits; the steps' grid is read
+         over the same part as without them; the figures' grid and the headroom leave the isolated
+         bits' part out (figures_grid, headroom_figures' two windows). Against the pattern without
+         it, a full run at ss, code 7, termination 25 (scratch runs of 2026-12-21 on 0389e8e, before
+         and after, transistors) gave the same pad UI widths (within 1e-5 ps), swing (+0.008 mV),
+         headroom (within 0.035 mV; the pairs' least the same), pad levels and common mode (the
+         same), boost +0.010 dB (6.3105 -> 6.3208: the low-frequency window's end held the start of
+         the next period's first edge, the 1010 run's, which at code 7 crosses before its boundary;
+         now the zeros of the isolated bits' part) and supply powers within 0.09 %; the steps' grid
+         0.15 ps later (its part had held that same edge's crossing), a shift common to every step.
          A full run (blocks_figures, boost_table) carries the whole pattern. A short run (short=True:
          the model's step responses alone, for the code finding) stops 6 UI after the last sample of
-         the step after 16 ones, about 5 ns; its boost, swing, UI widths, gate ratio and powers are
-         not measured (NaN) and no figure is printed from it.
+         the after-edge rise's step, about 7.3 ns; its boost, swing, UI widths, gate ratio and powers
+         are not measured (NaN) and no figure is printed from it.
   zout   benches/blocks/drv_zout.sp: Zout = -(v+ - v-) / (i+ - i-) (ohm), the incremental output
          impedance of each pad at the operating point, i the current the block delivers out of the
          pad (the bench step source's value read back plus the far end's current by an ammeter),
@@ -186,7 +207,12 @@ class BoostPattern:
 
     lf: the first bit of the two low-frequency periods measured (2 x 32 bits); hf: the first bit of
     the 32 bits of 1010 measured; rise / fall: the first bit after 16 zeros / 16 ones (the edges of
-    the step responses); ones_end / zeros_end: the bit after a run of 16 ones / zeros (swing).
+    the after-run step responses); ones_end / zeros_end: the bit after a run of 16 ones / zeros
+    (swing); lone_one / lone_zero: an isolated 1 after 19 zeros and an isolated 0 after 16 ones,
+    each in UI slot 3 of its word, so that its second edge (the after-edge fall at lone_one + 1, the
+    after-edge rise at lone_zero + 1) falls on a slot-0 boundary, as rise and fall do; memory /
+    memory_end: the first bit of the isolated bits' part and the bit after it; steps_end: the bit
+    after the after-run steps' record (the steps' grid is read up to it).
     """
 
     bits: tuple
@@ -196,6 +222,26 @@ class BoostPattern:
     fall: int
     ones_end: int
     zeros_end: int
+    lone_one: int = -1
+    lone_zero: int = -1
+    memory: int = -1
+    memory_end: int = -1
+    steps_end: int = -1
+
+    @property
+    def short_end(self) -> int:
+        """The bit after the last record a short run needs (the after-edge rise's)."""
+        return self.lone_zero + 1 + STEP_AFTER_UI
+
+
+# The isolated bits' part, between the three low-frequency periods and the 1010 run that settles
+# for the 12.5 GHz window: 3 zeros (the 16 zeros before them make 19), an isolated 1 in slot 3, 16
+# zeros (the after-edge fall's record, STEP_AFTER_UI, and one UI more: the next edge crosses before
+# its boundary), 19 ones, an isolated 0 in slot 3, 16 ones (the after-edge rise's record), then 16
+# zeros, so that the 1010 run starts after a run of 16 zeros as it did before this part was added
+# and the windows after it see the same bits.
+MEMORY_BITS = ([0] * 3 + [1] + [0] * (STEP_AFTER_UI + 1) + [1] * (RUN_BITS + 3) + [0] + [1] * (STEP_AFTER_UI + 1)
+               + [0] * RUN_BITS)
 
 
 def boost_pattern() -> BoostPattern:
@@ -203,13 +249,21 @@ def boost_pattern() -> BoostPattern:
     square = ([1] * RUN_BITS + [0] * RUN_BITS) * 3
     settle = [1, 0] * 24
     alt = [1, 0] * 16
-    bits = warm + square + settle + alt
+    bits = warm + square + MEMORY_BITS + settle + alt
     period = 2 * RUN_BITS
     lf = len(warm) + period  # the first period settles the filters and the bias
     rise = len(warm) + 2 * period  # the third period's ones follow the second period's 16 zeros
     fall = rise + RUN_BITS
-    return BoostPattern(bits=tuple(bits), lf=lf, hf=len(warm) + len(square) + len(settle), rise=rise,
-                        fall=fall, ones_end=fall, zeros_end=fall + RUN_BITS)
+    memory = len(warm) + len(square)
+    lone_one = memory + 3
+    lone_zero = lone_one + 1 + (STEP_AFTER_UI + 1) + (RUN_BITS + 3)
+    pattern = BoostPattern(bits=tuple(bits), lf=lf, hf=memory + len(MEMORY_BITS) + len(settle), rise=rise,
+                           fall=fall, ones_end=fall, zeros_end=fall + RUN_BITS, lone_one=lone_one,
+                           lone_zero=lone_zero, memory=memory, memory_end=memory + len(MEMORY_BITS),
+                           steps_end=fall + STEP_AFTER_UI)
+    if (lone_one % 4, lone_zero % 4, rise % 4, fall % 4) != (3, 3, 0, 0) or len(MEMORY_BITS) % 4:
+        raise ValueError("the after-edge steps must fall on the after-run steps' slot boundary")
+    return pattern
 
 
 def boost_windows(t0: float, pattern: BoostPattern | None = None) -> tuple[tuple[float, float], tuple[float, float]]:
@@ -444,9 +498,9 @@ class BoostRun:
 
 def boost_tstop(short: bool, pattern: BoostPattern | None = None) -> float:
     """The run's end (s): the stream starts a period after TCK0, then its bits and 6 UI of latency;
-    a short run's bits end with the step window after 16 ones (fall + STEP_AFTER_UI)."""
+    a short run's bits end with the last step window (the after-edge rise's, short_end)."""
     p = pattern or boost_pattern()
-    bits = p.fall + STEP_AFTER_UI if short else len(p.bits)
+    bits = p.short_end if short else len(p.bits)
     return TCK0 + PERIOD + (bits + LATENCY_ALLOWANCE_UI) * UI
 
 
@@ -497,31 +551,100 @@ def boost_run(folder: Path, corner: str, code: int, term_code: int, short: bool 
     return result
 
 
+def figures_grid(t: np.ndarray, vd: np.ndarray, t0_step: float, pat: BoostPattern) -> float:
+    """The full run's figures' grid (s, where bit 0 starts at the pad): the whole pattern's crossings
+    (measure.ui_grid) less those of the isolated bits' part, so that the windows sit where the
+    pattern without that part put them. The part lies between two runs of zeros (16 before it, 17
+    at its end), so its samples from a UI after its start to half a UI before its end are left out
+    with no crossing made across the gap, and its bits are read as zeros there (the line across the
+    gap is low)."""
+    start = t0_step + (pat.memory + 1) * UI  # inside the runs of zeros at both ends (the edge after the
+    end = t0_step + (pat.memory_end - 0.5) * UI  # part crosses before its boundary at code 7)
+    keep = (t < start) | (t > end)
+    bits = np.array(pat.bits)
+    bits[pat.memory:pat.memory_end] = 0
+    return measure.ui_grid(t[keep], vd[keep], bits, TCK0 + PERIOD, UI, max_lag=4)
+
+
+def mid_crossing(t: np.ndarray, v: np.ndarray, level: float, t_from: float, t_to: float) -> float:
+    """The first time in [t_from, t_to] at which v crosses `level` (linear between samples), s."""
+    inside = np.nonzero((t >= t_from) & (t <= t_to))[0]
+    if inside.size < 2:
+        raise ValueError(f"no samples between {t_from:.4g} and {t_to:.4g} s")
+    tt, vv = t[inside], v[inside] - level
+    flips = np.nonzero(np.signbit(vv[:-1]) != np.signbit(vv[1:]))[0]
+    if flips.size == 0:
+        raise ValueError(f"no crossing of {level:.4g} V between {t_from:.4g} and {t_to:.4g} s")
+    k = int(flips[0])
+    return float(tt[k] - vv[k] * (tt[k + 1] - tt[k]) / (vv[k + 1] - vv[k]))
+
+
+def step_response(t: np.ndarray, vd: np.ndarray, t0_step: float, pat: BoostPattern, code: int) -> StepResponse:
+    """The model's steps from one boost run on the steps' grid t0_step (bit 0's start at the pad).
+
+    After a run (bandboost.model (7a)): rise_v after 16 zeros, fall_v after 16 ones, on STEP_DT from
+    STEP_LEAD_UI before the boundary to STEP_AFTER_UI after it; v_low and v_high the settled levels.
+    After an edge (7b): the isolated 1's waveform w (its first edge at boundary b = t0 + lone_one T,
+    an after-run rise; its second, the after-edge fall, at b + T) less the after-run rise moved to the
+    first edge's place:
+        fall_edge_v(t) = v_high + w(t) - v_low - (rise_v(t + T - d) - v_low),   t from the second edge
+    d the first edge's offset from b, measured as the offset of its crossing of (v_low + v_high) / 2
+    from the after-run rise's crossing (both after a run of zeros; boundary 3 of the word against
+    boundary 0, where rise_v was cut: the bench's own slot error, which is not a memory of the
+    driver and is not left in the after-edge step); rise_edge_v likewise from the isolated 0 with
+    fall_v. Both seconds edges sit on slot-0 boundaries, as rise_v and fall_v, so the four steps share
+    one reference. The first edge's crossing lies half a UI before the second edge starts."""
+    t_rise, t_fall = t0_step + pat.rise * UI, t0_step + pat.fall * UI
+    length = (STEP_LEAD_UI + STEP_AFTER_UI) * UI
+    lead = STEP_LEAD_UI * UI
+    rise_v, edge = measure.cut_step(t, vd, t_rise, STEP_DT, lead, length)
+    fall_v, _ = measure.cut_step(t, vd, t_fall, STEP_DT, lead, length)
+    v_low = measure.settled_level(t, vd, t_rise, UI)
+    v_high = measure.settled_level(t, vd, t_fall, UI)
+    mid = 0.5 * (v_low + v_high)
+    grid = np.arange(rise_v.size) * STEP_DT - edge  # relative to the boundary
+    sets = {}
+    for name, first_bit, after_run, start_level in (("fall", pat.lone_one, rise_v, v_low),
+                                                    ("rise", pat.lone_zero, fall_v, v_high)):
+        if first_bit < 0:
+            raise ValueError("the boost pattern has no isolated bits")
+        b_first = t0_step + first_bit * UI
+        b_ref = t_rise if name == "fall" else t_fall
+        d = ((mid_crossing(t, vd, mid, b_first - 0.5 * UI, b_first + 0.5 * UI) - b_first)
+             - (mid_crossing(t, vd, mid, b_ref - 0.5 * UI, b_ref + 0.5 * UI) - b_ref))
+        if not abs(d) < 0.25 * UI:
+            raise ValueError(f"code {code}: the isolated bit's first edge lies {d * 1e12:.3g} ps off its boundary")
+        w, _ = measure.cut_step(t, vd, b_first + UI, STEP_DT, lead, length)
+        first = np.interp(grid + UI - d, grid, after_run - start_level, left=0.0)
+        end_level = v_high if name == "fall" else v_low  # the level an after-run step of this kind starts at
+        sets[name] = end_level + w - start_level - first
+        sets[name + "_shift"] = d
+    return StepResponse(code=code, dt_s=STEP_DT, edge_s=edge, rise_v=rise_v, fall_v=fall_v, v_low=v_low,
+                        v_high=v_high, rise_edge_v=sets["rise"], fall_edge_v=sets["fall"],
+                        slot3_shift_s=(sets["rise_shift"], sets["fall_shift"]))
+
+
 def boost_analysis(run_folder: Path, code: int, vdd: float, short: bool = False) -> BoostRun:
     """The figures of one drv_boost run from its raw file (see boost_run); a short run's step
     responses alone."""
     pat = boost_pattern()
     raw = rawfile.read(run_folder / "drv_boost.raw")
     t, vd = raw.time, raw.vec("vd").real
-    # The steps' grid: from vd's crossings up to 2 UI before the short run's end, in a full run as in
-    # a short one, so that both cut their steps on the same grid (the crossings of the 1010 runs
-    # after it sit differently with the boost: at code 7 the whole pattern's grid lies 0.7 ps from
-    # this one).
-    part = t <= boost_tstop(True, pat) - 2 * UI
-    t0_step = measure.ui_grid(t[part], vd[part], np.array(pat.bits[:pat.fall + STEP_AFTER_UI]), TCK0 + PERIOD,
+    # The steps' grid: from vd's crossings up to 2 UI before the after-run steps' record ends, in a
+    # full run as in a short one, so that both cut their steps on the same grid (the crossings of the
+    # 1010 runs after it sit differently with the boost: at code 7 the whole pattern's grid lies
+    # 0.7 ps from this one); the isolated bits' crossings after it are not in it, so the grid is the
+    # one the pattern without them gave.
+    part = t <= TCK0 + PERIOD + (pat.steps_end + LATENCY_ALLOWANCE_UI - 2) * UI
+    t0_step = measure.ui_grid(t[part], vd[part], np.array(pat.bits[:pat.steps_end]), TCK0 + PERIOD,
                               UI, max_lag=4)
-    t_rise, t_fall = t0_step + pat.rise * UI, t0_step + pat.fall * UI
-    length = (STEP_LEAD_UI + STEP_AFTER_UI) * UI
-    rise_v, edge = measure.cut_step(t, vd, t_rise, STEP_DT, STEP_LEAD_UI * UI, length)
-    fall_v, _ = measure.cut_step(t, vd, t_fall, STEP_DT, STEP_LEAD_UI * UI, length)
-    step = StepResponse(code=code, dt_s=STEP_DT, edge_s=edge, rise_v=rise_v, fall_v=fall_v,
-                        v_low=measure.settled_level(t, vd, t_rise, UI), v_high=measure.settled_level(t, vd, t_fall, UI))
+    step = step_response(t, vd, t0_step, pat, code)
     if short:
         nan = float("nan")
         return BoostRun(code=code, boost_db=nan, a_hf_v=nan, a_lf_v=nan, swing_v=nan, step=step, gate_ratio=nan,
                         pre_pp_v=nan, power_w={}, pad_ui_s=None, t0_s=float(t0_step), short=True)
     # the figures' grid: from the whole pattern's crossings
-    t0 = measure.ui_grid(t, vd, np.array(pat.bits), TCK0 + PERIOD, UI, max_lag=4)
+    t0 = figures_grid(t, vd, t0_step, pat)
     lf, hf = boost_windows(t0, pat)
     a_lf = measure.tone_amplitude(t, vd, 1.0 / (2 * RUN_BITS * UI), *lf)
     a_hf = measure.tone_amplitude(t, vd, 1.0 / (2 * UI), *hf)
@@ -536,7 +659,10 @@ def boost_analysis(run_folder: Path, code: int, vdd: float, short: bool = False)
         probes = rawfile.read(run_folder / "drv_headroom.raw")
         if probes.time.size != t.size or np.any(probes.time != t):
             raise spice.SpiceError(f"{run_folder}: drv_headroom.raw is not on drv_boost.raw's time points")
-        headroom = headroom_figures(probes, t, (lf[0], hf[1]))
+        # the pattern from the low-frequency periods to the end of the 1010 run, less the isolated
+        # bits' part (the windows the pattern without it had)
+        headroom = headroom_figures(probes, t, (lf[0], t0 + (pat.memory - 0.5) * UI),
+                                    (t0 + (pat.memory_end - 0.5) * UI, hf[1]))
     alt = (t > hf[0]) & (t < hf[1])
     pre = raw.vec("v(x1.pre_p)").real[alt]
     gate = float(np.ptp(raw.vec("v(x1.xbst.g_p)").real[alt]) / np.ptp(pre))
@@ -557,18 +683,27 @@ HEADROOM_TAILS = {"predrv1": "pt1", "predrv2": "pt2", "predrv3": "pt3", "mux4": 
 HEADROOM_PAIRS = {"dc_pair": ("dc1", "dc2"), "predrv3_pair": ("p3a", "p3b")}
 
 
-def headroom_figures(raw, t: np.ndarray, window: tuple[float, float]) -> dict[str, float]:
-    """Headroom of the driver's saturated devices over the window (the boost run's pattern after its
-    first period, from the low-frequency periods to the end of the 1010 run), from drv_boost's probes:
+def headroom_figures(raw, t: np.ndarray, *windows: tuple[float, float]) -> dict[str, float]:
+    """Headroom of the driver's saturated devices over the windows (the boost run's pattern after its
+    first period, from the low-frequency periods to the end of the 1010 run, less the isolated bits'
+    part: two windows that join where the pattern without that part joined), from drv_boost's probes:
 
-      headroom_<pair>_mv   least over the window of the on device's Vds - Vdsat (mV), the on device
+      headroom_<pair>_mv   least over the windows of the on device's Vds - Vdsat (mV), the on device
                            the one of the pair carrying more current (measure.least_headroom_on);
-                           <pair>_below_pct: the share of the window's time it spends below Vdsat (%)
+                           <pair>_below_pct: the share of the windows' time it spends below Vdsat (%)
       headroom_tail_<name>_mv  least Vds - Vdsat of each tail (measure.least_headroom), mV
       pad_low_v            the pads' lowest voltage (V); pad_cm_mvpp: the peak-to-peak of their common
                            mode (v(pad_p) + v(pad_n)) / 2 (mV)
 
-    Vdsat is the model's own (BSIM-CMG's vdssat); Vds from the device's nodes."""
+    Vdsat is the model's own (BSIM-CMG's vdssat); Vds from the device's nodes. Over several windows
+    a least is the least of each window's, a share the windows' shares weighted by their lengths, and
+    the common mode's peak to peak its highest less its lowest over all of them."""
+    if not windows:
+        raise ValueError("no window")
+    spans = [float(b - a) for a, b in windows]
+    if any(not x > 0 for x in spans):
+        raise ValueError(f"a window does not rise: {windows}")
+
     def vec(name):
         # ngspice writes a `let` vector under its name, or as v(name) / i(name) when it carries a
         # voltage or current type: the one that is there
@@ -582,15 +717,18 @@ def headroom_figures(raw, t: np.ndarray, window: tuple[float, float]) -> dict[st
     out = {}
     for name, (a, b) in HEADROOM_PAIRS.items():
         sides = [tuple(vec(f"hd_{x}_{q}") for q in ("vds", "vdsat", "ids")) for x in (a, b)]
-        h = measure.least_headroom_on(t, sides[0], sides[1], *window)
-        out[f"headroom_{name}_mv"] = h.least_v * 1e3
-        out[f"headroom_{name}_below_pct"] = h.below_fraction * 100
+        hs = [measure.least_headroom_on(t, sides[0], sides[1], *w) for w in windows]
+        out[f"headroom_{name}_mv"] = min(h.least_v for h in hs) * 1e3
+        out[f"headroom_{name}_below_pct"] = sum(h.below_fraction * x for h, x in zip(hs, spans)) / sum(spans) * 100
     for name, stem in HEADROOM_TAILS.items():
-        h = measure.least_headroom(t, vec(f"hd_{stem}_vds"), vec(f"hd_{stem}_vdsat"), *window)
-        out[f"headroom_tail_{name}_mv"] = h.least_v * 1e3
+        out[f"headroom_tail_{name}_mv"] = min(measure.least_headroom(t, vec(f"hd_{stem}_vds"), vec(f"hd_{stem}_vdsat"),
+                                                                     *w).least_v for w in windows) * 1e3
     vp, vn = vec("v(pad_p)"), vec("v(pad_n)")
-    out["pad_low_v"] = measure.least_level(t, [vp, vn], *window)
-    out["pad_cm_mvpp"] = measure.peak_to_peak(t, 0.5 * (vp + vn), *window) * 1e3
+    out["pad_low_v"] = min(measure.least_level(t, [vp, vn], *w) for w in windows)
+    cm = 0.5 * (vp + vn)
+    low = min(measure.least_level(t, [cm], *w) for w in windows)
+    high = -min(measure.least_level(t, [-cm], *w) for w in windows)
+    out["pad_cm_mvpp"] = (high - low) * 1e3
     return out
 
 

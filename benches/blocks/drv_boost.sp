@@ -17,9 +17,10 @@
 *           the pads' next stage as in the lane: the UI detector's sense network (pd_sense, 3 fF a
 *           side for cmp's inputs; failure note 151).
 *   codes   from the logic through 100 ohm (static).
-* Data: 16 UI of 1010 to settle, three periods of 16 ones and 16 zeros (781.25 MHz), 48 UI of 1010
-* to settle again and 32 UI of 1010 (12.5 GHz). A short run (the model's step responses alone) stops
-* 6 UI after the last sample of the step after 16 ones (tstop, set by drv_bench.py).
+* Data: 16 UI of 1010 to settle, three periods of 16 ones and 16 zeros (781.25 MHz), the isolated
+* bits (3 zeros, a 1, 16 zeros, 19 ones, a 0, 16 ones, 16 zeros: the after-edge steps), 48 UI of
+* 1010 to settle again and 32 UI of 1010 (12.5 GHz). A short run (the model's step responses alone)
+* stops 6 UI after the last sample of the after-edge rise's step (tstop, set by drv_bench.py).
 * Time step: at most 2 ps (drv_bench.py's notes give the check against 1 ps).
 * drv_bench.py computes from the raw file (bandboost.measure), on the pad's UI grid found from the
 * crossings of vd = v(pad_p) - v(pad_n):
@@ -27,7 +28,8 @@
 *              vd over whole periods (tone_amplitude), judged against the specification's boost rows
 *   swing_mvppd = settled vd over the last 4 UI of 16 ones - the same over 16 zeros (dc_swing),
 *              judged against the specification's DC swing row (>= 300 mVppd at ss)
-*   the step responses of the model: vd after 16 zeros (rise) and after 16 ones (fall)
+*   the step responses of the model: vd after 16 zeros (rise) and after 16 ones (fall), and the
+*              after-edge steps from the isolated bits (drv_bench.py step_response)
 *   pad_ui_ps: the four UI widths at the pad, from vd's crossings in the 1010 run (information)
 *   headroom_*_mv, pad_low_v, pad_cm_mvpp: Vds - Vdsat of dcdrv's pair (the on side), predrv's stage 3
 *              pair and every tail (predrv's three, mux4's, dcdrv's), least over the pattern after

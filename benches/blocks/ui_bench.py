@@ -574,6 +574,18 @@ def pad_model(reading: PadReading, delays, det, cmp_offset_v: float, corner: str
         cmp_offset_v=float(cmp_offset_v), tau_ns=float(det.tau_ns), source=source)
 
 
+def position_widths_ps(model: corrector.Corrector, trims) -> tuple[float, float, float, float]:
+    """The four UI widths (ps, UI slot k from q<k>) between the boundaries' positions at the trims,
+    as the corrector's model places them: boundary k at the mean of its crossing as a rise and as a
+    fall (model.rise_ps, model.fall_ps), UI k from boundary k to boundary k + 1 (boundary 4 is
+    boundary 0 a period on). The mean leaves out the driver's pulse-width distortion (a rise against
+    a fall, half their difference), which the link model's own rise and fall steps carry: these are
+    the widths bandboost.model (7d) puts the lane's edges on."""
+    pos = [0.5 * (model.rise_ps(k, trims) + model.fall_ps(k, trims)) for k in range(4)]
+    pos.append(pos[0] + corrector.PERIOD_PS)
+    return tuple(float(pos[k + 1] - pos[k]) for k in range(4))  # type: ignore[return-value]
+
+
 def start_trims(delays, det, corner: str, signs=QUADRATURE_PS) -> dict[float, tuple[int, int, int, int]]:
     """The starting trims T0 of each of the bench's quadrature errors (signs, ps): {quadrature_ps: (16, t90,
     t180, t270)}, the logic's rule (logic_bench.expected_trims, the emulation the RTL matches decision
