@@ -81,7 +81,18 @@ corrector then (benches/blocks/ui_bench.py ui_spread_figures): for five mismatch
 lane then: the whole transistor lane deck on those codes, the words from the RTL in Icarus
   (benches/lane_deck.py), the bench clocks carrying +4 ps of quadrature error on the corrected clocks,
   PRBS7 through pads and channel, and the model's far-end eye height on the same bits against the
-  transistors' (model_error_pct).
+  transistors' (model_error_pct): the model (bandboost.model (7) to (7e)) on the short boost runs at
+  the lane's codes, each edge in its set (after a transition the after-edge step, after a UI with
+  none the after-run step), the lane's history (zeros until the first word, then PRBS7; the sent
+  index of the first counted bit from the run, model_lane_first_index) and its UI widths
+  (model_lane_ui_width_ps_qK: the corrector's model of the nominal pad run at the trims the logic
+  found, each boundary at the mean of its rise and fall; sent bit s in UI slot s mod 4, the word's
+  order), the slots' phase checked on the run's pads (model_lane_pad_slot_err_ps_qK against
+  model_lane_slot_offset_ps_qK, model_lane_slot_fit_ps_rR: a turn of the slots that fits better
+  fails the stage). The driver's inputs at the lane's code are kept beside the lane's raw file
+  (lane/model_inputs_lane.npz): `python3 benches/model_bench.py --corner C --inputs
+  DIR/lane/model_inputs_lane.npz --lane-raw DIR/lane/lane.raw --lane-code K --lane-widths-ps
+  W0,W1,W2,W3 --lane-only` reruns the comparison without ngspice.
 No code is set by hand.
 """
 from __future__ import annotations

@@ -29,7 +29,14 @@ Figures (printed as `name = number`; every one is from the model):
                                random and deterministic jitter and noise as the statistical eye)
 
     python3 benches/model_bench.py --corner ss [--term-code N] [--out DIR | --inputs NPZ] [--plot docs/stat_eye_ss.png]
-                                   [--lane-raw LANE.raw --lane-code K]
+                                   [--lane-raw LANE.raw --lane-code K [--lane-widths-ps W0,W1,W2,W3] [--lane-only]]
+                                   [--responses-only]
+
+--lane-raw compares the model with a transistor lane run's raw file (lane_raw_comparison): the lane's
+own history and, with --lane-widths-ps (the lane stage prints them, model_lane_ui_width_ps_qK), its UI
+widths, with the slots' phase checked on the run's pads; beside it the model on the counted bits taken
+as one period (model_periodic_*). --lane-only: that comparison alone. --responses-only: the driver
+benches and FOLDER/model_inputs.npz alone (the model's command line runs this as a program).
 """
 from __future__ import annotations
 
