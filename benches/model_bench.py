@@ -37,6 +37,17 @@ own history and, with --lane-widths-ps (the lane stage prints them, model_lane_u
 widths, with the slots' phase checked on the run's pads; beside it the model on the counted bits taken
 as one period (model_periodic_*). --lane-only: that comparison alone. --responses-only: the driver
 benches and FOLDER/model_inputs.npz alone (the model's command line runs this as a program).
+
+The lane comparison (model_error_pct), the lane stages outside signoff of 09c05f0 (ss) and d4451bf (tt,
+ff; the same model), transistors against the model on the short boost runs: ss 2.58 % (boost code 7,
+132.77 mV against 129.35), tt 5.48 % (code 6, 159.64 against 150.88), ff 4.84 % (code 6, 135.94
+against 129.37). On the same runs the model with one edge set on the even grid read 5.71 / 6.01 /
+4.53 % off (125.20 / 150.03 / 142.10 mV), with both sets on the even grid 2.27 / 4.47 / 4.35 %; at ss
+on 0389e8e's lane run (code 6, 106.54 mV) one set read 125.50 mV (17.80 %), both sets 108.19 (1.55 %),
+both sets and the widths 102.41 (3.87 %). What is left at tt and ff: the lane's pads, read at mid-UI
+by run length against the model's pads, carry 2 to 4 % more than the boost runs' steps in the first
+two UIs after an edge, after-run edges as much as after-edge ones, while runs of 4 to 7 agree within
+1 % (at ss within 1 % throughout).
 """
 from __future__ import annotations
 

@@ -190,3 +190,43 @@ def test_lane_widths_need_the_corrector_and_trims():
         lane.lane_widths(lane.Codes(25, 6, (16, 13, 16, 13)))
     with pytest.raises(ValueError):
         lane.lane_widths(lane.Codes(25, 6, None, corrector=m))
+
+
+def lane_pads(first_slot_offsets, t_pad0, n_bits):
+    """PRBS7 at the pads from sent bit 0 at t_pad0, each boundary of slot q moved by offsets[q], 10 ps edges."""
+    from bandboost import prbs
+
+    pattern = prbs.prbs7(127)
+    sent = pattern[np.arange(n_bits) % 127]
+    t = np.arange(0.0, t_pad0 + (n_bits + 2) * UI, 0.25e-12)
+    v = np.full(t.size, 0.15 if sent[0] else -0.15)
+    for s in range(1, n_bits):
+        if sent[s] != sent[s - 1]:
+            tc = t_pad0 + s * UI + first_slot_offsets[s % 4]
+            v += (0.3 if sent[s] else -0.3) * np.clip((t - tc) / EDGE + 0.5, 0.0, 1.0)
+    return t, v
+
+
+def test_pad_slot_check_finds_the_slots_and_refuses_a_turn():
+    from types import SimpleNamespace
+
+    from benches import model_bench
+
+    widths = model.LaneWidths((38.8e-12, 40.7e-12, 40.3e-12, 40.2e-12), "test", 0)
+    offsets = model.slot_offsets(widths.widths_s, 4, 0)
+    t_pad0, first, delay = 0.3e-9, 86, 1.0123e-9
+    t, pad = lane_pads(offsets, t_pad0, first + 254 + 10)
+    result = SimpleNamespace(bits=254, t_counted_s=t_pad0 + first * UI + delay)
+    out = model_bench.pad_slot_check(t, pad, result, first, widths, delay)
+    got = [out[f"model_lane_pad_slot_err_ps_q{q}"] for q in range(4)]
+    assert got == pytest.approx(offsets * 1e12, abs=0.01)
+    assert out["model_lane_slot_fit_ps_r0"] < 0.01 and out["model_lane_first_slot"] == (first % 4)
+    assert out["model_lane_pad_index_shift"] == 0
+    # a channel delay guessed a UI and a half off still finds the same UIs (the pads' own alignment)
+    late = model_bench.pad_slot_check(t, pad, SimpleNamespace(bits=254, t_counted_s=result.t_counted_s + 1.4 * UI),
+                                      first, widths, delay)
+    assert late["model_lane_slot_fit_ps_r0"] < 0.01
+    # the widths of another slot order: the check fails
+    turned = model.LaneWidths(tuple(np.roll(widths.widths_s, 1)), "turned", 0)
+    with pytest.raises(ValueError, match="turned"):
+        model_bench.pad_slot_check(t, pad, result, first, turned, delay)
