@@ -48,7 +48,10 @@ their names give; bandboost.measure holds the computations):
          A full run (blocks_figures, boost_table) carries the whole pattern. A short run (short=True:
          the model's step responses alone, for the code finding) stops 6 UI after the last sample of
          the after-edge rise's step, about 7.3 ns; its boost, swing, UI widths, gate ratio and powers
-         are not measured (NaN) and no figure is printed from it.
+         are not measured (NaN) and no figure is printed from it. The isolated bits' cost (ngspice
+         alone, two decks side by side, scratch runs of 2026-12-21 at ss, termination 25): a short run
+         (code 6) 20.8 -> 29.6 CPU-s (5.04 -> 7.28 ns), a full run (code 7, with the headroom probes)
+         32.1 -> 47.0 CPU-s (8.28 -> 11.16 ns).
   zout   benches/blocks/drv_zout.sp: Zout = -(v+ - v-) / (i+ - i-) (ohm), the incremental output
          impedance of each pad at the operating point, i the current the block delivers out of the
          pad (the bench step source's value read back plus the far end's current by an ammeter),
