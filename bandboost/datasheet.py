@@ -855,33 +855,27 @@ BOOST_SUPPLIES = (
 )
 
 
-def boost_run_energy(run_dir: Path, corner: str, code: int, vdd: float, analysis=None) -> dict[str, float]:
-    """Energy per bit (pJ) by supply of the blocks stage's drv_boost run at a boost code, from its raw
-    file (spec/blocks/CORNER/drv/boost_CODE/drv_boost.raw) through drv_bench.boost_analysis, which
-    averages each supply's power over the pattern's low-frequency periods and its 1010 run. energy =
-    power / 25 Gb/s. A missing run or supply fails."""
-    folder = Path(run_dir) / "spec" / "blocks" / corner / "drv" / f"boost_{code}"
-    if not (folder / "drv_boost.raw").is_file():
-        raise DatasheetError(f"no drv_boost run at code {code}: {folder / 'drv_boost.raw'}")
-    if analysis is None:
-        if str(ROOT) not in sys.path:  # the repository root, for the benches package
-            sys.path.insert(0, str(ROOT))
-        from benches.blocks import drv_bench  # the bench's own analysis of its raw file
-
-        analysis = drv_bench.boost_analysis
-    try:
-        power = analysis(folder, code, vdd).power_w
-    except Exception as error:  # a garbled or short raw file: the bench's own reader refuses it
-        raise DatasheetError(f"{folder}: the drv_boost run could not be read: {error}") from error
-    missing = [name for name, _ in BOOST_SUPPLIES if name not in power]
-    if missing:
-        raise DatasheetError(f"{folder}: no power of {', '.join(missing)}")
+def boost_run_energy(run: "Run", corner: str, code: int) -> dict[str, float]:
+    """Energy per bit (pJ) by supply at the judged boost code, from the blocks stage's log at the corner:
+    drv_energy_fj_<supply>, which the blocks bench prints from its drv_boost run at that code (each
+    supply's power averaged over the pattern's low-frequency periods and its 1010 run,
+    drv_bench.boost_analysis, over 25 Gb/s). The log's code_boost must be `code`; a supply missing,
+    printed twice differently, or not a finite non-negative figure fails."""
+    logged = run.log("blocks", corner)
+    judged = logged.get("code_boost")
+    if not judged or int(judged[-1]) != code:
+        raise DatasheetError(f"the blocks log at {corner} judged boost code {judged[-1] if judged else None}, not {code}")
     out = {}
     for name, _ in BOOST_SUPPLIES:
-        w = float(power[name])
-        if not math.isfinite(w) or w < 0:
-            raise DatasheetError(f"{folder}: the power of {name} is {w!r}")
-        out[name] = w / BIT_RATE_HZ * 1e12
+        values = logged.get(f"drv_energy_fj_{name}")
+        if not values:
+            raise DatasheetError(f"the blocks log at {corner} has no drv_energy_fj_{name}")
+        if len(set(values)) != 1:
+            raise DatasheetError(f"the blocks log at {corner} printed drv_energy_fj_{name} as {values}")
+        fj = float(values[0])
+        if not math.isfinite(fj) or fj < 0:
+            raise DatasheetError(f"the blocks log at {corner}: drv_energy_fj_{name} is {fj!r}")
+        out[name] = fj * 1e-3
     return out
 
 
@@ -945,10 +939,10 @@ def _cli_shown(text: str, folder: Path, root: Path | None = None) -> list[str]:
 
 
 def generate(run_dir: Path, commit: str, run_name: str, root: Path = ROOT, pending_path: Path | None = None,
-             limits_path: Path | None = None, date: str | None = None, boost_analysis=None,
+             limits_path: Path | None = None, date: str | None = None,
              unfinished: str | None = None, model_cli=None) -> str:
-    """The sheet's text (see the module's docstring); date overrides the run's date; boost_analysis
-    replaces drv_bench.boost_analysis and model_cli replaces model_cli_text (for tests)."""
+    """The sheet's text (see the module's docstring); date overrides the run's date; model_cli
+    replaces model_cli_text (for tests)."""
     root = Path(root)
     run = load_run(run_dir, unfinished)
     rows, corners = load_limits(limits_path or root / "signoff" / "bandboost.limits.toml")
@@ -1081,10 +1075,9 @@ def generate(run_dir: Path, commit: str, run_name: str, root: Path = ROOT, pendi
             L.append(f"| {name}{': ' + words if words else ''} | "
                      + " | ".join(fmt(power[name][c]) if c in power[name] else "not printed" for c in CORNERS) + " |")
     codes = {c: int(run.one("blocks", c, "code_boost")) for c in CORNERS}
-    by_supply = {c: boost_run_energy(run.folder, c, codes[c], float(corners[c]["vdd"]), boost_analysis)
-                 for c in CORNERS}
+    by_supply = {c: boost_run_energy(run, c, codes[c]) for c in CORNERS}
     L += ["", "By supply, at each corner's boost code (" + ", ".join(f"{c} {codes[c]}" for c in CORNERS)
-          + "), from the blocks stage's boost runs (`spec/blocks/C/drv/boost_CODE`; transistors): the driver "
+          + "), from the blocks stage's boost runs (its drv_energy_fj_* figures; transistors): the driver "
             "driven by mux4 and the lane's clock path (clkbuf and dcc_dly) from the bench clocks, into 50 ohm a side; each supply's "
             "power averaged over the boost pattern's low-frequency periods and its 1010 run "
             "(drv_bench.boost_analysis), divided by 25 Gb/s. That pattern is not PRBS7: the lane's total "

@@ -5,7 +5,6 @@ import shutil
 from pathlib import Path
 
 import pytest
-from types import SimpleNamespace
 
 from bandboost import datasheet as ds
 
@@ -18,22 +17,7 @@ def case(tmp_path):
     """A copy of the case: run folder, limits and pending list, which a test may damage."""
     dest = tmp_path / "case"
     shutil.copytree(CASE, dest)
-    # the boost runs' raw files that the energy section reads (empty: fake_boost_analysis stands in
-    # for drv_bench's analysis of them, so the case holds no waveform)
-    for corner, code in (("tt", 5), ("ss", 6), ("ff", 5)):
-        raw = dest / "run" / "spec" / "blocks" / corner / "drv" / f"boost_{code}" / "drv_boost.raw"
-        raw.parent.mkdir(parents=True)
-        raw.write_bytes(b"")
     return dest
-
-
-# mW by supply that fake_boost_analysis returns: the sum, 25 mW, is 1.0 pJ/bit at 25 Gb/s
-FAKE_MW = {"vdd_cur": 12.5, "far_cur": 5.0, "mux_cur": 2.5, "ck_cur": 2.5, "bias_cur": 2.5}
-
-
-def fake_boost_analysis(folder, code, vdd):
-    assert Path(folder).name == f"boost_{code}" and vdd > 0.6
-    return SimpleNamespace(power_w={k: v * 1e-3 for k, v in FAKE_MW.items()})
 
 
 FAKE_CLI = """# channel FILE (ports 1,2,3,4): 10 MHz to 25 GHz
@@ -71,7 +55,7 @@ def tree(tmp_path):
 def make(case, root=ROOT):
     return ds.generate(case / "run", "abc1234", "the test case's run", root=root,
                        limits_path=case / "limits.toml", pending_path=case / "pending",
-                       boost_analysis=fake_boost_analysis, model_cli=fake_model_cli)
+                       model_cli=fake_model_cli)
 
 
 def results(case):
@@ -194,8 +178,6 @@ def test_missing_report_fails(case, tmp_path):
 
 
 def test_main_writes_the_sheet(case, tmp_path, monkeypatch):
-    real = ds.boost_run_energy
-    monkeypatch.setattr(ds, "boost_run_energy", lambda r, c, k, v, a=None: real(r, c, k, v, fake_boost_analysis))
     monkeypatch.setattr(ds, "model_cli_text", fake_model_cli)
     out = tmp_path / "sheet.md"
     rc = ds.main([str(case / "run"), "--commit", "abc1234", "--run-name", "x", "--limits",
@@ -370,18 +352,21 @@ def test_power_figures_by_block(case):
 
 
 def test_boost_run_energy_known_answer_and_refusals(case):
-    run = case / "run"
-    e = ds.boost_run_energy(run, "tt", 5, 0.7, fake_boost_analysis)
+    # the case's blocks logs print drv_energy_fj_*: at tt 500 + 200 + 100 + 100 + 100 fJ, 1.0 pJ/bit
+    run = ds.load_run(case / "run")
+    e = ds.boost_run_energy(run, "tt", 5)
     assert e["vdd_cur"] == pytest.approx(0.5) and e["far_cur"] == pytest.approx(0.2)
-    assert sum(e.values()) == pytest.approx(1.0)  # 25 mW at 25 Gb/s
-    with pytest.raises(ds.DatasheetError):  # no run at that code
-        ds.boost_run_energy(run, "tt", 7, 0.7, fake_boost_analysis)
-    with pytest.raises(ds.DatasheetError):  # a supply missing
-        ds.boost_run_energy(run, "tt", 5, 0.7, lambda f, c, v: SimpleNamespace(power_w={"vdd_cur": 1e-3}))
-    with pytest.raises(ds.DatasheetError):  # a negative power
-        bad = dict(FAKE_MW, mux_cur=-1.0)
-        ds.boost_run_energy(run, "tt", 5, 0.7, lambda f, c, v: SimpleNamespace(power_w={k: x * 1e-3 for k, x in bad.items()}))
-
+    assert sum(e.values()) == pytest.approx(1.0)
+    with pytest.raises(ds.DatasheetError):  # not the code the log judged
+        ds.boost_run_energy(run, "tt", 7)
+    log = case / "run" / "spec" / "blocks" / "tt" / "command.log"
+    text = log.read_text()
+    for bad in (text.replace("drv_energy_fj_mux_cur = 100\n", ""),  # a supply missing
+                text.replace("drv_energy_fj_mux_cur = 100", "drv_energy_fj_mux_cur = -100"),  # negative
+                text + "drv_energy_fj_vdd_cur = 501\n"):  # printed twice, differently
+        log.write_text(bad)
+        with pytest.raises(ds.DatasheetError):
+            ds.boost_run_energy(ds.load_run(case / "run"), "tt", 5)
 
 def test_sheet_energy_by_supply(case):
     text = make(case)
@@ -391,10 +376,12 @@ def test_sheet_energy_by_supply(case):
     assert "| sum | 1 | 1 | 1 |" in text
 
 
-def test_an_unreadable_boost_run_fails(case, tmp_path):
-    # the case's raw files are empty: drv_bench's own reader refuses them, and so does the sheet
+def test_a_log_without_the_energy_by_supply_fails(case, tmp_path):
+    # a blocks log that printed no drv_energy_fj_* lines (an older bench): the sheet is refused
+    log = case / "run" / "spec" / "blocks" / "tt" / "command.log"
+    log.write_text("".join(ln for ln in log.read_text().splitlines(keepends=True) if "drv_energy_fj_" not in ln))
     with pytest.raises(ds.DatasheetError):
-        ds.boost_run_energy(case / "run", "tt", 5, 0.7)
+        ds.boost_run_energy(ds.load_run(case / "run"), "tt", 5)
     rc = ds.main([str(case / "run"), "--commit", "abc1234", "--run-name", "x", "--limits",
                   str(case / "limits.toml"), "--pending", str(case / "pending"), "--write", str(tmp_path / "s.md")])
     assert rc == 1 and not (tmp_path / "s.md").exists()
@@ -406,9 +393,9 @@ def test_an_unfinished_run_is_named_so_and_needs_its_reason(case):
         make(case)
     with pytest.raises(ds.DatasheetError):  # an empty reason
         ds.generate(case / "run", "abc1234", "x", limits_path=case / "limits.toml",
-                    pending_path=case / "pending", boost_analysis=fake_boost_analysis, model_cli=fake_model_cli, unfinished=" ")
+                    pending_path=case / "pending", model_cli=fake_model_cli, unfinished=" ")
     text = ds.generate(case / "run", "abc1234", "x", limits_path=case / "limits.toml",
-                       pending_path=case / "pending", boost_analysis=fake_boost_analysis, model_cli=fake_model_cli,
+                       pending_path=case / "pending", model_cli=fake_model_cli,
                        unfinished="its faults stage still running")
     first = text.splitlines()[0]
     assert first.startswith("Generated by") and "none yet" in first and "faults stage still running" in first
@@ -417,7 +404,7 @@ def test_an_unfinished_run_is_named_so_and_needs_its_reason(case):
 def test_unfinished_with_a_report_fails(case):
     with pytest.raises(ds.DatasheetError):
         ds.generate(case / "run", "abc1234", "x", limits_path=case / "limits.toml",
-                    pending_path=case / "pending", boost_analysis=fake_boost_analysis, model_cli=fake_model_cli, unfinished="why")
+                    pending_path=case / "pending", model_cli=fake_model_cli, unfinished="why")
 
 
 # ---- the model's command on a chip team's channel --------------------------------------------------

@@ -682,3 +682,20 @@ def test_every_cell_list_of_a_driver_deck_holds_the_tcoil():
     for bench in conf["bench"]:
         if "cell" in bench:
             assert "tcoil" in bench["cell"], bench["name"]
+
+
+def test_supply_energy_figures_known_answer_and_refusals():
+    from types import SimpleNamespace
+
+    watts = {"vdd_cur": 12.5e-3, "far_cur": 5e-3, "mux_cur": 2.5e-3, "ck_cur": 1e-3, "bias_cur": 0.5e-3}
+    row = SimpleNamespace(code=6, short=False, power_w=watts)
+    out = drv_bench.supply_energy_figures(row)
+    assert out["drv_energy_fj_vdd_cur"] == pytest.approx(500.0)  # 12.5 mW at 25 Gb/s
+    assert out["drv_energy_fj_bias_cur"] == pytest.approx(20.0)
+    assert set(out) == {f"drv_energy_fj_{n}" for n in drv_bench.SUPPLY_NAMES}
+    with pytest.raises(ValueError):  # a short run carries no power
+        drv_bench.supply_energy_figures(SimpleNamespace(code=6, short=True, power_w={}))
+    for bad in ({k: v for k, v in watts.items() if k != "mux_cur"}, dict(watts, ck_cur=float("nan")),
+                dict(watts, far_cur=-1e-3)):
+        with pytest.raises(ValueError):
+            drv_bench.supply_energy_figures(SimpleNamespace(code=6, short=False, power_w=bad))

@@ -356,8 +356,6 @@ def test_choice_with_equal_sets_is_the_one_set_choice():
 
 def test_the_package_imports_no_bench():
     for path in (ROOT / "bandboost").glob("*.py"):
-        if path.name == "datasheet.py":
-            continue  # the datasheet reads the boost runs' raw files through the bench's analysis
         text = path.read_text()
         assert "from benches" not in text and "import benches" not in text, path.name
 

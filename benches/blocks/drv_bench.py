@@ -126,6 +126,7 @@ CPU of one thread, on this machine with 9 to 11 runs beside it on 8 cores, so +-
 from __future__ import annotations
 
 import argparse
+import math
 import re
 import sys
 import threading
@@ -479,6 +480,10 @@ def ser_ck_pin(folder: Path, corner: str) -> float:
 
 # ---- boost, swing and step responses (driven by mux4) -------------------------------------------
 
+# drv_boost.sp's supply sources whose power boost_analysis averages (the datasheet's energy by supply)
+SUPPLY_NAMES = ("vdd_cur", "far_cur", "mux_cur", "ck_cur", "bias_cur")
+
+
 @dataclass(frozen=True)
 class BoostRun:
     """One drv_boost run. A short run (short=True) measures the step responses alone: boost_db,
@@ -671,7 +676,7 @@ def boost_analysis(run_folder: Path, code: int, vdd: float, short: bool = False)
     gate = float(np.ptp(raw.vec("v(x1.xbst.g_p)").real[alt]) / np.ptp(pre))
     # supply power over the two low-frequency periods and the 1010 run (W), each source at vdd
     power = {}
-    for name in ("vdd_cur", "far_cur", "mux_cur", "ck_cur", "bias_cur"):
+    for name in SUPPLY_NAMES:
         i = raw.vec(f"i({name})").real
         power[name] = vdd * 0.5 * (measure.settled_level(t, i, lf[1], UI, 4 * RUN_BITS, 0.0)
                                    + measure.settled_level(t, i, hf[1], UI, 32, 0.0))
@@ -1208,7 +1213,26 @@ def blocks_figures(folder, corner: str, term_code: int, boost_code: int) -> dict
     out = judged_figures({c: r.boost_db for c, r in rows.items()}, {c: r.swing_v for c, r in rows.items()},
                          zout, rl, rl12, mode, boost_code)
     out |= pad_ui_figures(rows, boost_code)
+    out |= supply_energy_figures(rows[boost_code])
     out["drv_ser_ck_pin_ff"] = ser_ck_pin(folder, corner)
+    return out
+
+
+BIT_RATE_HZ = 1.0 / UI
+
+
+def supply_energy_figures(row: BoostRun) -> dict[str, float]:
+    """drv_energy_fj_<supply>: each supply's power in a full boost run (boost_analysis: averaged over
+    the pattern's low-frequency periods and its 1010 run) over 25 Gb/s, in fJ a bit; the datasheet's
+    energy by supply reads these. A short run, or a supply missing or not finite, is refused."""
+    if row.short or not row.power_w:
+        raise ValueError(f"boost code {row.code}: a short run has no supply power")
+    out = {}
+    for name in SUPPLY_NAMES:
+        w = row.power_w.get(name)
+        if w is None or not math.isfinite(w) or w < 0:
+            raise ValueError(f"boost code {row.code}: the power of {name} is {w!r}")
+        out[f"drv_energy_fj_{name}"] = w / BIT_RATE_HZ * 1e15
     return out
 
 
