@@ -941,3 +941,26 @@ Transistors (schematic) unless marked; scratch runs of 2026-12-20 on the commits
     transistors'. Not sized away (a coil picked to hold a figure would be a tuned value): the DC
     driver's sag and the model's memory are the levers (notes 153 on).
 
+153. **The model missed the driver's memory** and read the ss lane's eye 17.8 % high (the CI run of
+    0c97499: transistors 106.5 mV, model 125.5 mV). Its steps were taken after 16 equal bits, but under
+    the booster's edge the DC pair goes into triode: at ss, boost code 6, an edge one UI after another
+    is 14 mV (of 312 mV) below the after-run edge half a UI after its boundary, and 20 mV below 1.5 UI
+    after (drv_boost's isolated bits, transistors). A pulse fitted to the lane's PRBS run alone read the
+    eye 13.5 % high, 7.6 % with ten third-order products: a fit to one pattern is not the driver's
+    memory. Fix: after-edge steps from isolated bits in the boost runs (...000 1 000..., ...111 0
+    111...); each edge takes its set in the superposition (bandboost.model (7c)) and in the
+    statistical eye's four-state pass (bandboost.stateye (3b)); the lane comparison places each edge by
+    the corrector model's UI widths at the trims the logic found and takes the lane's own history. On
+    the same raw files (lane stages outside signoff, transistors for the lane, model for its eye):
+    ss (0389e8e, code 6) 17.80 % with one edge set, 1.55 % with both, 3.87 % with the widths too; the
+    model then chose code 7 at ss, where the lane read 132.77 mV and the model 2.58 % from it; tt
+    5.48 %, ff 4.84 % (d4451bf). What is left at tt and ff is between the bench and the lane: the
+    lane's pads carry 2 to 4 % more swing than drv_boost's steps in the first two UIs after an edge,
+    after-run edges as much as after-edge ones.
+154. **A step record held the next edge's start.** The first cut of the isolated bits ended each
+    record at the next edge's boundary, and at codes 6 and 7 an edge crosses before its boundary: the
+    after-edge rise read wrong. Fix: one UI more of run after each record (16 bits, not 15).
+155. **The statistical eye's height search is fragile at near-ties** (not fixed; no row reads it so).
+    It looks at a few candidate phases (bandboost.stateye (8)); on a flat eye (a through channel with
+    the dual-Dirac jitter) the pick among near-equal phases follows round-off and the height moved by
+    4 mV in a test of the model on a through. On the project's channel the eye has one clear peak.
