@@ -687,3 +687,52 @@ def static_swing(vd_one, vd_zero) -> float:
         raise ValueError(f"vd is {vd_one:.4g} V at 1 and {vd_zero:.4g} V at 0: not a switching driver of "
                          "the right polarity")
     return vd_one - vd_zero
+
+
+# ---- a steady current's sag, UI by UI -------------------------------------------------------------
+
+def ui_means(t, x, t_first, ui, count) -> np.ndarray:
+    """The mean of x over each UI [t_first + k ui, t_first + (k + 1) ui], k = 0 .. count - 1: the
+    integral of the straight line through (t, x) over the UI, divided by ui (exact for that line: the
+    UI bounds are put into the grid). Every UI must lie inside the waveform."""
+    t, x = waveform(t, x)
+    ui = _positive(ui, "ui")
+    t_first = _real(t_first, "t_first")
+    count = _count(count, "count")
+    bounds = t_first + ui * np.arange(count + 1)
+    _window(t, float(bounds[0]), float(bounds[-1]))
+    grid = np.union1d(t[(t > bounds[0]) & (t < bounds[-1])], bounds)
+    xs = np.interp(grid, t, x)
+    area = np.concatenate(([0.0], np.cumsum(0.5 * (xs[1:] + xs[:-1]) * np.diff(grid))))
+    at = np.interp(bounds, grid, area)
+    return np.diff(at) / ui
+
+
+@dataclass(frozen=True)
+class CurrentSag:
+    """The loss of a steady current UI by UI against its settled value (%, positive where the current
+    is below it): loss_k = 100 (settled - i_k) / settled, i_k the UI's mean current."""
+
+    settled_a: float
+    worst_pct: float     # the largest loss of any one UI
+    worst_index: int     # which UI (0-based, in the order given)
+    mean_pct: float      # the loss of the mean over all the UIs (the mean of loss_k)
+    per_ui_pct: np.ndarray
+
+
+def current_sag(per_ui, settled) -> CurrentSag:
+    """The sag of a current meant to be steady (a DC driver's tail) from its per-UI means `per_ui` (A,
+    ui_means) against its settled value `settled` (A, settled_level after a long run of equal bits):
+    the worst UI's loss and the mean loss (CurrentSag). The settled current must be positive and
+    every mean finite."""
+    settled = _positive(settled, "settled")
+    arr = np.asarray(per_ui)
+    if arr.ndim != 1 or arr.size == 0 or arr.dtype.kind not in "iuf":
+        raise ValueError("per_ui must be a non-empty 1-D array of real numbers")
+    arr = arr.astype(float)
+    if not np.all(np.isfinite(arr)):
+        raise ValueError("a UI's mean current is not finite")
+    loss = 100.0 * (settled - arr) / settled
+    k = int(np.argmax(loss))
+    return CurrentSag(settled_a=settled, worst_pct=float(loss[k]), worst_index=k, mean_pct=float(np.mean(loss)),
+                      per_ui_pct=loss)

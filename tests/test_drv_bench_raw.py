@@ -335,17 +335,30 @@ def test_pin_charge_refuses_garbled_or_short_waves():
 # PRBS7 bit is right, and the eye is 2 A high. Written with the polarity swapped, the bits are wrong.
 
 PRBS_CURRENTS = ("pre_cur", "term_cur", "far_cur", "bias_cur", "bst_cur")
+# the tails' probes: (vds, vdsat) held at known values, so each margin is known (mV)
+PRBS_TAILS = {"dct": (0.26, 0.20), "pt1": (0.30, 0.21), "pt2": (0.25, 0.215), "pt3": (0.19, 0.209), "mxt": (0.22, 0.25)}
+PRBS_MARGINS = {"dcdrv": 60.0, "predrv1": 90.0, "predrv2": 35.0, "predrv3": -19.0, "mux4": -30.0}
+DC_A = 6.3e-3        # the DC pair's settled current
+DIP_UI = (100, 103)  # PRBS7 UIs 100 .. 102 carry DC_A (1 - DIP); the middle one wholly
+PAD_CM = 0.6
 
 
-def synthetic_prbs(folder: Path, amp: float, polarity: int = 1) -> Path:
+def synthetic_prbs(folder: Path, amp: float, polarity: int = 1, dip: float = 0.10) -> Path:
     bits, _ = drv_bench.prbs_pattern()
     ui = drv_bench.UI
     t_stream = drv_bench.TCK0 + drv_bench.PERIOD + LATENCY_UI * ui
     t = np.arange(0.0, drv_bench.TCK0 + drv_bench.PERIOD + (len(bits) + 6) * ui, DT)
     vd = polarity * nrz(t, bits, t_stream, ui, [amp] * len(bits))
-    names = ["vd"] + [f"i({c})" for c in PRBS_CURRENTS]
-    kinds = ["voltage"] + ["current"] * len(PRBS_CURRENTS)
+    t_prbs = t_stream + (drv_bench.PULSE_LEAD + 1 + drv_bench.PULSE_TAIL) * ui
+    i_dc = np.where((t >= t_prbs + DIP_UI[0] * ui) & (t < t_prbs + DIP_UI[1] * ui), DC_A * (1 - dip), DC_A)
+    names = ["vd"] + [f"i({c})" for c in PRBS_CURRENTS] + ["v(pad_p)", "v(pad_n)", "hd_dc_ids"]
+    kinds = ["voltage"] + ["current"] * len(PRBS_CURRENTS) + ["voltage", "voltage", "current"]
     cols = [vd] + [np.full_like(t, 1e-3 * (k + 1)) for k in range(len(PRBS_CURRENTS))]
+    cols += [PAD_CM + vd / 2, PAD_CM - vd / 2, i_dc]
+    for stem, (vds, vdsat) in PRBS_TAILS.items():
+        names += [f"hd_{stem}_vds", f"hd_{stem}_vdsat"]
+        kinds += ["voltage", "voltage"]
+        cols += [np.full_like(t, vds), np.full_like(t, vdsat)]
     folder.mkdir(parents=True, exist_ok=True)
     write_raw(folder / "drv_prbs.raw", names, kinds, t, cols)
     return folder
@@ -358,6 +371,26 @@ def test_prbs_analysis_of_a_known_linear_waveform(tmp_path):
     assert r["superpose_err_pct"] < 0.5  # linear: only the grid's interpolation is left
     assert r["p_pre_mw"] == pytest.approx(VDD * 1.0, rel=1e-6)  # 1 mA at vdd
     assert r["p_pads_mw"] == pytest.approx(VDD * (2.0 + 3.0), rel=1e-6)
+    # the DC current: 10 % lost over three UIs of the PRBS7 part, the middle one wholly
+    assert r["dc_settled_ma"] == pytest.approx(DC_A * 1e3, rel=1e-9)
+    assert r["sag_worst_pct"] == pytest.approx(10.0, abs=0.01)
+    assert r["sag_worst_ui"] in (100, 101, 102)
+    assert r["sag_mean_pct"] == pytest.approx(3 * 10.0 / 270, rel=0.02)
+    for name, margin in PRBS_MARGINS.items():
+        assert r[f"margin_tail_{name}_mv"] == pytest.approx(margin, abs=1e-6)
+    assert r["pad_lowest_v"] == pytest.approx(PAD_CM - 0.15 / 2, abs=1e-6)
+    # a linear waveform (NRZ with linear edges is a sum of equal pulses): the fit leaves no error
+    # but the grid's interpolation
+    assert r["sndr_db"] > 60.0
+
+
+def test_prbs_analysis_sag_follows_the_dip(tmp_path):
+    # twice the dip reads twice the sag (a factor of 2 caught), and no dip reads none
+    r = drv_bench.prbs_analysis(synthetic_prbs(tmp_path / "a", 0.15, dip=0.20), VDD)
+    assert r["sag_worst_pct"] == pytest.approx(20.0, abs=0.01)
+    r = drv_bench.prbs_analysis(synthetic_prbs(tmp_path / "b", 0.15, dip=0.0), VDD)
+    assert r["sag_worst_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert r["sag_mean_pct"] == pytest.approx(0.0, abs=1e-9)
 
 
 def test_prbs_analysis_refuses_a_swapped_polarity_or_a_missing_vector(tmp_path):
@@ -369,4 +402,20 @@ def test_prbs_analysis_refuses_a_swapped_polarity_or_a_missing_vector(tmp_path):
     write_raw(folder / "drv_prbs.raw", names, ["voltage"] + ["current"] * 4, raw.time,
               [raw.vec(n).real for n in names])
     with pytest.raises(rawfile.RawError):
+        drv_bench.prbs_analysis(folder, VDD)
+    # the DC current's vector missing, or garbled (not finite): refused
+    for name in ("hd_dc_ids", "hd_mxt_vdsat"):
+        folder = synthetic_prbs(tmp_path / f"c_{name}", 0.15)
+        raw = rawfile.read(folder / "drv_prbs.raw")
+        keep = [n for n in raw.names if n not in ("time", name)]
+        write_raw(folder / "drv_prbs.raw", keep, ["voltage"] * len(keep), raw.time, [raw.vec(n).real for n in keep])
+        with pytest.raises((rawfile.RawError, KeyError)):
+            drv_bench.prbs_analysis(folder, VDD)
+    folder = synthetic_prbs(tmp_path / "d", 0.15)
+    raw = rawfile.read(folder / "drv_prbs.raw")
+    keep = [n for n in raw.names if n != "time"]
+    cols = [raw.vec(n).real.copy() for n in keep]
+    cols[keep.index("hd_dc_ids")][5000] = float("nan")
+    write_raw(folder / "drv_prbs.raw", keep, ["voltage"] * len(keep), raw.time, cols)
+    with pytest.raises(ValueError):
         drv_bench.prbs_analysis(folder, VDD)

@@ -628,3 +628,60 @@ def test_percent_of_and_static_swing():
     for one, zero in ((-0.154, 0.153), (0.154, 0.01), (0.0, -0.1), (float("nan"), -0.1), (None, -0.1)):
         with pytest.raises(ValueError):
             measure.static_swing(one, zero)
+
+
+# ---- a steady current's sag, UI by UI (ui_means, current_sag) -------------------------------------
+
+def test_ui_means_of_known_signals():
+    ui = 40e-12
+    t = np.linspace(0.0, 1e-9, 2001)
+    # a ramp x = a t: the mean over UI k is a (t_first + (k + 0.5) ui), exactly
+    a = 3e6
+    m = measure.ui_means(t, a * t, 13e-12, ui, 20)
+    assert m == pytest.approx(a * (13e-12 + (np.arange(20) + 0.5) * ui), rel=1e-12)
+    # a level of 6 mA with a 10 % dip over UI 5 (edges on the bounds): 5.4 mA there, 6 elsewhere
+    tt = np.array([0.0, 5 * ui, 5 * ui + 1e-15, 6 * ui, 6 * ui + 1e-15, 20 * ui])
+    x = np.array([6e-3, 6e-3, 5.4e-3, 5.4e-3, 6e-3, 6e-3])
+    m = measure.ui_means(tt, x, 0.0, ui, 10)
+    assert m[5] == pytest.approx(5.4e-3, rel=1e-4)
+    assert np.delete(m, 5) == pytest.approx(6e-3, rel=1e-4)
+    # half a UI at 0 and half at 1: a mean of 0.5, not 1 (a factor of 2)
+    tt = np.array([0.0, 0.5 * ui, 0.5 * ui + 1e-16, 2 * ui])
+    assert measure.ui_means(tt, np.array([0.0, 0.0, 1.0, 1.0]), 0.0, ui, 1)[0] == pytest.approx(0.5, rel=1e-4)
+
+
+def test_current_sag_known_answer_in_both_orders():
+    settled = 6.3e-3
+    per_ui = np.array([6.3e-3, 6.3e-3 * 0.95, 6.3e-3 * 0.90, 6.3e-3 * 1.02])
+    s = measure.current_sag(per_ui, settled)
+    assert s.worst_pct == pytest.approx(10.0, abs=1e-9) and s.worst_index == 2
+    assert s.mean_pct == pytest.approx((0 + 5 + 10 - 2) / 4, abs=1e-9)
+    assert s.settled_a == settled
+    r = measure.current_sag(per_ui[::-1], settled)  # the worst first in the other order
+    assert r.worst_pct == pytest.approx(10.0, abs=1e-9) and r.worst_index == 1
+    # a loss of 20 % reads 20, not 10: a factor of 2 caught; a current above settled reads negative
+    assert measure.current_sag([6.3e-3 * 0.8, 6.3e-3], settled).worst_pct == pytest.approx(20.0, abs=1e-9)
+    assert measure.current_sag([6.3e-3 * 1.05], settled).worst_pct == pytest.approx(-5.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("per_ui, settled", [
+    ([], 6e-3), ([6e-3, float("nan")], 6e-3), ([[6e-3]], 6e-3), (["6e-3"], 6e-3),
+    ([6e-3], 0.0), ([6e-3], -6e-3), ([6e-3], float("nan")), ([6e-3], None), (None, 6e-3),
+])
+def test_current_sag_refuses_garbled_input(per_ui, settled):
+    with pytest.raises(ValueError):
+        measure.current_sag(per_ui, settled)
+
+
+def test_ui_means_refuses_garbled_input():
+    t = np.linspace(0.0, 1e-9, 101)
+    x = np.ones_like(t)
+    for call in (lambda: measure.ui_means(t, x, 0.0, 40e-12, 30),      # runs past the waveform
+                 lambda: measure.ui_means(t, x, -1e-12, 40e-12, 2),     # starts before it
+                 lambda: measure.ui_means(t, x[:-1], 0.0, 40e-12, 2),   # unequal lengths
+                 lambda: measure.ui_means(t, np.where(t > 5e-10, np.nan, x), 0.0, 40e-12, 2),
+                 lambda: measure.ui_means(t, x, 0.0, 0.0, 2),
+                 lambda: measure.ui_means(t, x, 0.0, 40e-12, 0),
+                 lambda: measure.ui_means(t[::-1], x, 0.0, 40e-12, 2)):
+        with pytest.raises(ValueError):
+            call()

@@ -118,6 +118,7 @@ if str(ROOT) not in sys.path:  # run as a script: the repository root, for bandb
     sys.path.insert(0, str(ROOT))
 
 from bandboost import corners, cost, eye, measure, prbs, rawfile, spice  # noqa: E402
+from bandboost import sndr as sndr_mod  # noqa: E402
 from bandboost.model import StepResponse  # noqa: E402
 
 # the leaf cells of the decks: the driver's, mux4 and the clock path's, ser16to4's (its ck pin), and the
@@ -991,11 +992,80 @@ def prbs_analysis(run_folder: Path, vdd: float) -> dict[str, float]:
 
     window = t > t_prbs
     mean = {name: float(np.mean(raw.vec(f"i({name})").real[window])) for name in ("pre_cur", "term_cur", "far_cur", "bias_cur", "bst_cur")}
-    return {"errors": float(rx.errors), "bits": float(rx.bits), "lag": float(rx.alignment.lag),
-            "eye_mv": rx.eye.height_v * 1e3, "eye_ui": rx.eye.width_ui, "superpose_err_pct": superpose,
-            "superpose_rms_pct": superpose_rms,
-            "p_pre_mw": vdd * mean["pre_cur"] * 1e3, "p_pads_mw": vdd * (mean["term_cur"] + mean["far_cur"]) * 1e3,
-            "p_bias_mw": vdd * mean["bias_cur"] * 1e3, "p_bst_mw": vdd * mean["bst_cur"] * 1e3}
+    out = {"errors": float(rx.errors), "bits": float(rx.bits), "lag": float(rx.alignment.lag),
+           "eye_mv": rx.eye.height_v * 1e3, "eye_ui": rx.eye.width_ui, "superpose_err_pct": superpose,
+           "superpose_rms_pct": superpose_rms,
+           "p_pre_mw": vdd * mean["pre_cur"] * 1e3, "p_pads_mw": vdd * (mean["term_cur"] + mean["far_cur"]) * 1e3,
+           "p_bias_mw": vdd * mean["bias_cur"] * 1e3, "p_bst_mw": vdd * mean["bst_cur"] * 1e3}
+    out |= sag_figures(raw, t, t0, t_prbs, len(sent))
+    out["sndr_db"] = prbs_sndr(t, vd, t0, bits, t_prbs, len(sent)).sndr_db
+    return out
+
+
+# The tails whose headroom the PRBS run reads: figure name -> drv_prbs.sp's vector stem (hd_<stem>_vds,
+# hd_<stem>_vdsat)
+SAG_TAILS = {"dcdrv": "dct", "predrv1": "pt1", "predrv2": "pt2", "predrv3": "pt3", "mux4": "mxt"}
+SAG_SETTLE_UI = 8  # the settled DC current: its mean over the last 8 UI of the 32 leading zeros
+
+
+def sag_figures(raw, t: np.ndarray, t0: float, t_prbs: float, prbs_bits: int) -> dict[str, float]:
+    """The DC current's sag and the tails' headroom over the PRBS7 part of one drv_prbs run:
+
+      sag_worst_pct   the largest loss of any PRBS7 UI's mean DC current against the settled current
+                      (%, positive where the current is below it; measure.ui_means, current_sag): the
+                      DC current is dcdrv's pair, both sides' ten units' channel currents summed
+                      (hd_dc_ids); the settled current its mean over the last SAG_SETTLE_UI UI of the
+                      32 leading zeros (measure.settled_level), a long run of equal bits
+      sag_mean_pct    the loss of the mean over the PRBS7 UIs (%)
+      sag_worst_ui    where the worst UI falls (0-based UI of the PRBS7 part)
+      dc_settled_ma   the settled DC current (mA)
+      margin_tail_<name>_mv  least Vds - Vdsat over the PRBS7 part of each tail (mV; dcdrv, predrv
+                      stages 1 to 3, mux4; Vdsat the model's own vdssat, measure.least_headroom)
+      pad_lowest_v    the pads' lowest voltage over the PRBS7 part (V)
+
+    On the pad's UI grid t0 (bit j of prbs_pattern starts at t0 + j UI)."""
+    def vec(name):
+        for known in (name, f"v({name})", f"i({name})"):
+            try:
+                return raw.vec(known).real
+            except (KeyError, rawfile.RawError):
+                continue
+        return raw.vec(name).real
+
+    i_dc = vec("hd_dc_ids")
+    t_end = t_prbs + prbs_bits * UI
+    settled = measure.settled_level(t, i_dc, t0 + PULSE_LEAD * UI, UI, SAG_SETTLE_UI)
+    sag = measure.current_sag(measure.ui_means(t, i_dc, t_prbs, UI, prbs_bits), settled)
+    out = {"sag_worst_pct": sag.worst_pct, "sag_mean_pct": sag.mean_pct, "sag_worst_ui": float(sag.worst_index),
+           "dc_settled_ma": settled * 1e3}
+    for name, stem in SAG_TAILS.items():
+        h = measure.least_headroom(t, vec(f"hd_{stem}_vds"), vec(f"hd_{stem}_vdsat"), t_prbs, t_end)
+        out[f"margin_tail_{name}_mv"] = h.least_v * 1e3
+    out["pad_lowest_v"] = measure.least_level(t, [vec("v(pad_p)"), vec("v(pad_n)")], t_prbs, t_end)
+    return out
+
+
+# SNDR by the linear fit pulse response (bandboost.sndr): a pulse of SNDR_NP UIs with SNDR_DP
+# precursors, fitted over the PRBS7 part (its rows reach back into the isolated bit's zeros for their
+# history); the driver's pulse at the pad lasts about 6 UI (the superposition's pulse, drv_prbs), so
+# 16 UI hold it with room, against 270 rows; 40 phases a UI (1 ps).
+SNDR_NP = 16
+SNDR_DP = 2
+SNDR_PHASES = 40
+
+
+def prbs_sndr(t: np.ndarray, vd: np.ndarray, t0: float, bits, t_prbs: float, prbs_bits: int):
+    """The pad's SNDR over the PRBS7 part, its prbs_bits UIs from t_prbs (bandboost.sndr.sndr; no
+    noise in the run: distortion alone)."""
+    first = int(round((t_prbs - t0) / UI))
+    last = first + prbs_bits
+    return sndr_mod.sndr(t, vd, t0, UI, bits, SNDR_NP, SNDR_DP, first=first, last=last, phases=SNDR_PHASES)
+
+
+def prbs_codes(boost_code: int) -> tuple[int, ...]:
+    """The boost codes of the PRBS runs: the judged (lane's) code and code 7, once each."""
+    _check_codes(0, boost_code)
+    return tuple(sorted({int(boost_code), 7}))
 
 
 def prbs_checks(folder: Path, corner: str, term_code: int, codes=(0, 7)) -> dict[str, float]:
@@ -1009,6 +1079,11 @@ def prbs_checks(folder: Path, corner: str, term_code: int, codes=(0, 7)) -> dict
                 f"drv_superpose_rms_pct_{c}": r["superpose_rms_pct"],
                 f"drv_power_predrv_mw_{c}": r["p_pre_mw"], f"drv_power_pads_mw_{c}": r["p_pads_mw"],
                 f"drv_power_bias_mw_{c}": r["p_bias_mw"], f"drv_power_booster_inverters_mw_{c}": r["p_bst_mw"]}
+        out |= {f"drv_sag_worst_pct_code_{c}": r["sag_worst_pct"], f"drv_sag_mean_pct_code_{c}": r["sag_mean_pct"],
+                f"drv_sag_worst_ui_code_{c}": r["sag_worst_ui"], f"drv_dc_settled_ma_code_{c}": r["dc_settled_ma"]}
+        out |= {f"drv_margin_tail_{n}_mv_code_{c}": r[f"margin_tail_{n}_mv"] for n in SAG_TAILS}
+        out[f"drv_pad_lowest_v_code_{c}"] = r["pad_lowest_v"]
+        out[f"drv_prbs_sndr_db_code_{c}"] = r["sndr_db"]
     return out
 
 
@@ -1121,7 +1196,7 @@ def main(argv: list[str] | None = None) -> None:
     if args.bench == "margins":
         show(margin_figures(folder, args.corner, code, args.boost_code))
     if args.bench in ("prbs", "all"):
-        show(prbs_checks(folder, args.corner, code))
+        show(prbs_checks(folder, args.corner, code, prbs_codes(args.boost_code)))
     if args.bench == "all":
         show(boost_table(folder, args.corner, code))
     print(cost.process_line(start), flush=True)  # the last line: wall and CPU (this process and its ngspice runs)

@@ -137,14 +137,46 @@ Cpdet_sn pd_pe_sn 0 {3f*cap_scale}
 * straight to gmin stepping (as drv_boost)
 .options noopiter
 .control
+* headroom and DC-current probes (drv_bench.py, prbs_analysis): each tail's saturation voltage is the
+* model's own operating-point output (BSIM-CMG's vdssat), its Vds from its nodes; the DC current is
+* the channel current (ids) of every unit device of dcdrv's pair, both sides (10 units a side,
+* dcdrv.sp), summed: what the pair steers into the pads, read on the devices themselves (no source
+* between blocks). `save all` keeps every node and branch as before.
+save all
+save @n.xdc.n1_0[ids] @n.xdc.n1_1[ids] @n.xdc.n1_2[ids] @n.xdc.n1_3[ids] @n.xdc.n1_4[ids]
+save @n.xdc.n1_5[ids] @n.xdc.n1_6[ids] @n.xdc.n1_7[ids] @n.xdc.n1_8[ids] @n.xdc.n1_9[ids]
+save @n.xdc.n2_0[ids] @n.xdc.n2_1[ids] @n.xdc.n2_2[ids] @n.xdc.n2_3[ids] @n.xdc.n2_4[ids]
+save @n.xdc.n2_5[ids] @n.xdc.n2_6[ids] @n.xdc.n2_7[ids] @n.xdc.n2_8[ids] @n.xdc.n2_9[ids]
+save @n.xdc.nt[vdssat] @n.xdc.nt[ids] @n.xpre.n0t[vdssat] @n.xpre.n1t[vdssat] @n.xpre.n2t[vdssat]
+save @n.xmux.nntail[vdssat]
 tran 0.5p $&tstop 0 1p
 let vd = v(pad_p) - v(pad_n)
+* the DC pair's current (A): both sides' ten units
+let hd_dc_side1 = @n.xdc.n1_0[ids] + @n.xdc.n1_1[ids] + @n.xdc.n1_2[ids] + @n.xdc.n1_3[ids] + @n.xdc.n1_4[ids]
++ + @n.xdc.n1_5[ids] + @n.xdc.n1_6[ids] + @n.xdc.n1_7[ids] + @n.xdc.n1_8[ids] + @n.xdc.n1_9[ids]
+let hd_dc_side2 = @n.xdc.n2_0[ids] + @n.xdc.n2_1[ids] + @n.xdc.n2_2[ids] + @n.xdc.n2_3[ids] + @n.xdc.n2_4[ids]
++ + @n.xdc.n2_5[ids] + @n.xdc.n2_6[ids] + @n.xdc.n2_7[ids] + @n.xdc.n2_8[ids] + @n.xdc.n2_9[ids]
+let hd_dc_ids = hd_dc_side1 + hd_dc_side2
+let hd_dct_ids = @n.xdc.nt[ids]
+* Vds and Vdsat of each tail (V): dcdrv, predrv's stages 1 to 3, mux4
+let hd_dct_vds = v(xdc.tail)
+let hd_dct_vdsat = @n.xdc.nt[vdssat]
+let hd_pt1_vds = v(xpre.t0)
+let hd_pt1_vdsat = @n.xpre.n0t[vdssat]
+let hd_pt2_vds = v(xpre.t1)
+let hd_pt2_vdsat = @n.xpre.n1t[vdssat]
+let hd_pt3_vds = v(xpre.t2)
+let hd_pt3_vdsat = @n.xpre.n2t[vdssat]
+let hd_mxt_vds = v(xmux.tail)
+let hd_mxt_vdsat = @n.xmux.nntail[vdssat]
 let pre_cur = -i(vdd_pre)
 let term_cur = -i(vdd_t)
 let far_cur = -i(vfar)
 let bias_cur = -i(vbias)
 let bst_cur = -i(vdd_bst)
-write drv_prbs.raw vd pre_cur term_cur far_cur bias_cur bst_cur
+write drv_prbs.raw vd pre_cur term_cur far_cur bias_cur bst_cur v(pad_p) v(pad_n)
++ hd_dc_ids hd_dct_ids hd_dct_vds hd_dct_vdsat hd_pt1_vds hd_pt1_vdsat hd_pt2_vds hd_pt2_vdsat
++ hd_pt3_vds hd_pt3_vdsat hd_mxt_vds hd_mxt_vdsat
 echo "drv_prbs_done = 1"
 .endc
 .end
