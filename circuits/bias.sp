@@ -30,7 +30,8 @@
 *   idle     in   CMOS 0 / vdd, 1 = electrical idle (predrv, dcdrv and booster off; terminations hold)
 *   vbn_cml  out  bias line of mux4 (about 0.49 V tt), 0.5 pF on it
 *   vbn_dc   out  bias line of dcdrv: 8.33 uA a fin at its tail's drain voltage; 1 pF; 0 in idle
-*   vbn_bst  out  bias line of predrv: 25 uA a fin at a squeezed tail's drain voltage; 1 pF; 0 in idle
+*   vbn_bst  out  bias line of predrv: about 12.5 uA a fin at its tails' drain voltage (the 8 / 8
+*                 replica rpre); 1 pF; 0 in idle
 *   vhp      out  the booster's gate level (about 0.2 V tt), 1 pF on it; 0 in idle
 *   vdd vss       supply, 0.7 V +-5 %; 0 to 100 C
 *
@@ -108,7 +109,7 @@ Ntdp vbn_dc idle iref vdd pmos_slvt l=20n nfin=2 adej={2*fa} asej={2*fa} pdej={2
 Npdd vbn_dc idle vss vss nmos_slvt l=20n nfin=2 adej={2*fa} asej={2*fa} pdej={2*(2*fp+gp0)} psej={2*(2*fp+gp0)}
 Cdc vbn_dc vss {1p*cap_scale}
 
-* vbn_bst: the pre-driver's tail line (25 uA a fin at a squeezed tail's drain voltage), from the
+* vbn_bst: the pre-driver's tail line (about 12.5 uA a fin at its tails' drain voltage), from the
 * replica rpre below; the pre-driver's 550 tail fins couple its common-mode kicks onto it: 1 pF.
 Ntbn vbn_bst idle_b rpre vss nmos_slvt l=20n nfin=2 adej={2*fa} asej={2*fa} pdej={2*(2*fp+gp0)} psej={2*(2*fp+gp0)}
 Ntbp vbn_bst idle rpre vdd pmos_slvt l=20n nfin=2 adej={2*fa} asej={2*fa} pdej={2*(2*fp+gp0)} psej={2*(2*fp+gp0)}

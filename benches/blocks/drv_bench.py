@@ -62,9 +62,17 @@ their names give; bandboost.measure holds the computations):
                    (drv_op); booster_rest_pct_of_dc_tail = 100 x that / the DC tail's current
            swing_mvppd_iref_low = the judged code's DC swing with 95 uA into iref (drv_op, above);
                    swing_margin_mv_iref_low = that - 300 mVppd; swing_mvppd_dc_iref_nom at 100 uA
-  prbs   benches/blocks/drv_prbs.sp at codes 0 and 7: PRBS7 through the driver, fed by mux4 and the
-         clock path as drv_boost is: polarity, the pad's eye, superposition of the pulse response,
-         supply power of each block.
+  prbs   benches/blocks/drv_prbs.sp at the judged boost code and code 7 (prbs_codes): PRBS7 through
+         the driver, fed by mux4 and the clock path as drv_boost is: polarity, the pad's eye,
+         superposition of the pulse response, supply power of each block; the DC current's steadiness
+         (sag_figures): drv_sag_worst_pct_code_k, drv_sag_mean_pct_code_k = the loss of the DC pair's
+         current (both sides' unit devices' channel currents, probed on the devices) in the worst PRBS7
+         UI and on the mean, against its settled value after 32 zeros (%, positive = below it;
+         measure.ui_means, current_sag); drv_margin_tail_<dcdrv|predrv1|predrv2|predrv3|mux4>_mv_code_k
+         = each tail's least Vds - Vdsat over the PRBS7 part; drv_pad_lowest_v_code_k; and the pad's
+         SNDR by the linear fit pulse response (bandboost.sndr; drv_prbs_sndr_db_code_k, drv_sndr_db at
+         the judged code; no noise in the run, distortion alone). The blocks stage runs it beside
+         blocks_figures and prints it as information.
 
 The judged figures (blocks_figures) are those at the termination code and boost code given (the
 codes calibration and the model find); the same figures at every other boost code are printed under
@@ -1068,7 +1076,12 @@ def prbs_codes(boost_code: int) -> tuple[int, ...]:
     return tuple(sorted({int(boost_code), 7}))
 
 
-def prbs_checks(folder: Path, corner: str, term_code: int, codes=(0, 7)) -> dict[str, float]:
+def prbs_checks(folder: Path, corner: str, term_code: int, codes=(0, 7), judged_code: int | None = None
+                ) -> dict[str, float]:
+    """The PRBS runs at `codes` (side by side): each code's figures with _<code> or _code_<code>
+    (prbs_analysis, sag_figures), and drv_sndr_db, the judged code's SNDR, where it is one of them."""
+    if judged_code is not None and judged_code not in codes:
+        raise ValueError(f"the judged boost code {judged_code} is not among the PRBS runs' codes {codes}")
     with ThreadPoolExecutor(JOBS) as pool:
         rows = dict(zip(codes, pool.map(lambda c: prbs_run(folder, corner, c, term_code), codes)))
     out = {}
@@ -1084,7 +1097,21 @@ def prbs_checks(folder: Path, corner: str, term_code: int, codes=(0, 7)) -> dict
         out |= {f"drv_margin_tail_{n}_mv_code_{c}": r[f"margin_tail_{n}_mv"] for n in SAG_TAILS}
         out[f"drv_pad_lowest_v_code_{c}"] = r["pad_lowest_v"]
         out[f"drv_prbs_sndr_db_code_{c}"] = r["sndr_db"]
+    if judged_code is not None:
+        out["drv_sndr_db"] = rows[judged_code]["sndr_db"]
     return out
+
+
+def prbs_note(judged_code: int) -> str:
+    """What the PRBS figures are (the blocks stage prints it beside them)."""
+    return (f"drv_prbs (transistors, the driver fed by mux4 and the clock path) at boost codes "
+            f"{', '.join(map(str, prbs_codes(judged_code)))}: drv_sag_*: the loss of the DC pair's current "
+            f"(both sides' unit devices' channel currents) in each PRBS7 UI against its settled value after "
+            f"{PULSE_LEAD} zeros, the worst UI and the mean (%, positive = below settled); drv_margin_tail_*: the "
+            f"least Vds - Vdsat of each tail over the PRBS7 part (mV, the model's vdssat); drv_pad_lowest_v; "
+            f"drv_sndr_db: the pad's SNDR at code {judged_code} by the linear fit pulse response ({SNDR_NP} UI, "
+            f"{SNDR_DP} precursors, one phase a UI, the phase of the highest fitted peak), no noise in the run: "
+            f"distortion alone; information, no row reads them")
 
 
 # ---- the judged figures ----------------------------------------------------------------------------
@@ -1196,7 +1223,7 @@ def main(argv: list[str] | None = None) -> None:
     if args.bench == "margins":
         show(margin_figures(folder, args.corner, code, args.boost_code))
     if args.bench in ("prbs", "all"):
-        show(prbs_checks(folder, args.corner, code, prbs_codes(args.boost_code)))
+        show(prbs_checks(folder, args.corner, code, prbs_codes(args.boost_code), args.boost_code))
     if args.bench == "all":
         show(boost_table(folder, args.corner, code))
     print(cost.process_line(start), flush=True)  # the last line: wall and CPU (this process and its ngspice runs)

@@ -1,0 +1,308 @@
+"""The pre-driver's last-stage loads: the design rule that sets them, and the lane at +-10 % of them.
+
+    python3 benches/predrv_loads.py rule --corner ss [--out DIR]
+    python3 benches/predrv_loads.py lanes [--corner ss] [--out build/predrv_loads] [--write docs/predrv_loads.md]
+
+rule (transistors, schematic: operating points at the corner, one ngspice run): the pre-driver's
+stage 3 alone with a static 1 on its input gives its current I3 and its high level V_high; dcdrv and
+the booster (at the lane's boost code, on the bias block, the terminations, pad_esd and the far end)
+take their gates from two DC sources in place of the pre-driver, and the load R of stage 3 must meet
+three conditions (predrv.sp's header gives the figures):
+
+  (1) the swing I3 R fully switches the DC pair: with one gate at V_high and the other I3 R below,
+      the off side carries at most OFF_SHARE of the pair's current;  R >= dV_switch / I3
+  (2) the booster's inverters switch too: with their input at the CML low V_high - I3 R, the
+      inverter's output (h) reaches H_HIGH of vdd;                   R >= dV_inverter / I3
+  (3) the DC driver's headroom at the crossing: where both gates sit at the crossing level
+      V_high - I3 R / 2, the tail's Vds - Vdsat stays >= 0;         R <= 2 (V_high - V_cross,min) / I3
+  (and the time constant R C_load against the UI, C_load the stage's output node: with the R of (1)
+  to (3) it is about a seventh of the UI, and the stage's output settles within the UI; header)
+
+The rule's value is the largest R of the window [(1), (2)] .. (3): the largest swing, for the
+booster's inverters, that keeps the DC tail saturated at the crossing. It prints each bound
+(predrv_rule_*) and the window; a window that is empty fails.
+
+lanes: the lane stage (benches/lane.py lane) at the corner with stage 3's two loads at -10 % and
++10 % of the design value, each in a copy of the tree under OUT (the copy's circuits/predrv.sp
+edited here, R2p and R2n; the product is not switched), one after the other; then a generated
+table (docs/predrv_loads.md) of the model's agreement (model_error_pct), the eye height and the
+errors at each, a failed run recorded as a failure. Not in CI (two lane runs, about 20 minutes).
+"""
+from __future__ import annotations
+
+import argparse
+import re
+import shutil
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from bandboost import corners, cost, spice  # noqa: E402
+
+CELLS = ["predrv", "dcdrv", "booster", "bias", "term", "pad_esd", "pd_sense"]
+OFF_SHARE = 0.01   # (1): the off side's share of the pair's current at the full swing
+H_HIGH = 0.90      # (2): the inverter's output high as a share of vdd
+RULE_BOOST_CODE = 6  # the lane's boost code at ss (the pads' rest levels under the booster's rest current)
+RULE_TERM_CODE = 25  # the termination code at ss
+LOAD_LINE = re.compile(r"^(R2[pn] vdd out_[pn] \{)([0-9.]+)(\*res_scale\})", re.MULTILINE)
+STEP_V = 0.005
+
+RULE_DECK = """* predrv_rule: the pre-driver's last-stage load by design (benches/predrv_loads.py rule)
+.param tcode={tcode} bcode={bcode}
+.include header.spice
+.include cells.spice
+vdd_pre vdd_pre 0 {{vdd}}
+vdd_t vdd_t 0 {{vdd}}
+vdd_bst vdd_bst 0 {{vdd}}
+vfar vfar 0 {{vdd}}
+vbias vddb 0 {{vdd}}
+viref vref 0 {{vdd}}
+iref vref iref dc 100u
+vidle idle 0 0
+Xbias iref idle vbn_cml vbn_dc vbn_bst vhp vddb 0 bias
+* the pre-driver alone, a static 1 on its input (mux4's levels): I3 and V_high
+vsp in_p 0 {{vdd}}
+vsn in_n 0 {{vdd-0.3}}
+Xpre in_p in_n vbn_bst pre_p pre_n vdd_pre 0 predrv
+* dcdrv and the booster on two gate sources in place of the pre-driver: gp = V_high - xd,
+* gn = gp - dv (V_high is the standalone pre-driver's high level, pre_p)
+vxd xd 0 0
+vdv dv 0 0
+Egp gp 0 pre_p xd 1
+Egn gn 0 gp dv 1
+vb0 b0 0 {{vdd*(floor((bcode+0.5)) - 2*floor((bcode+0.5)/2))}}
+vb1 b1 0 {{vdd*(floor((bcode+0.5)/2) - 2*floor((bcode+0.5)/4))}}
+vb2 b2 0 {{vdd*floor((bcode+0.5)/4)}}
+vc0 c0 0 {{vdd*(floor((tcode+0.5)) - 2*floor((tcode+0.5)/2))}}
+vc1 c1 0 {{vdd*(floor((tcode+0.5)/2) - 2*floor((tcode+0.5)/4))}}
+vc2 c2 0 {{vdd*(floor((tcode+0.5)/4) - 2*floor((tcode+0.5)/8))}}
+vc3 c3 0 {{vdd*(floor((tcode+0.5)/8) - 2*floor((tcode+0.5)/16))}}
+vc4 c4 0 {{vdd*floor((tcode+0.5)/16)}}
+Xdc gp gn vbn_dc pad_p pad_n vdd_t 0 dcdrv
+Xbst gp gn b0 b1 b2 vbn_bst vhp pad_p pad_n vdd_bst 0 booster
+Xterm_p pad_p c0 c1 c2 c3 c4 vdd_t 0 term
+Xterm_n pad_n c0 c1 c2 c3 c4 vdd_t 0 term
+Xesd_p pad_p vdd_t 0 pad_esd
+Xesd_n pad_n vdd_t 0 pad_esd
+Rfp pad_p vfar 50
+Rfn pad_n vfar 50
+Xpdet pad_p pad_n pd_pe_sp pd_pe_sn vdd_t 0 pd_sense
+.options noopiter
+.control
+save all
+save @n.xdc.nt[vdssat] @n.xdc.n1_0[ids] @n.xdc.n2_0[ids] @n.xpre.n2t[ids]
+op
+let x = @n.xpre.n2t[ids]
+echo "rule_i3_a = $&x"
+let x = v(pre_p)
+echo "rule_vhigh_v = $&x"
+let x = v(pre_n)
+echo "rule_vlow_v = $&x"
+let x = @vdd_t[dc]
+echo "rule_vdd_v = $&x"
+* (3) the crossing: both gates at V_high - xd (the units of a side are equal: unit 0 stands for its side)
+dc vxd 0 0.5 {step}
+let m = v(xdc.tail) - @n.xdc.nt[vdssat]
+let vx = v(gp)
+wrdata rule_cross.txt vx m
+* (1), (2): gp at V_high, gn dv below it
+dc vdv 0 0.5 {step}
+let share = @n.xdc.n2_0[ids] / (@n.xdc.n1_0[ids] + @n.xdc.n2_0[ids])
+let h = v(xbst.h_p)
+let dvv = v(gp) - v(gn)
+wrdata rule_switch.txt dvv share h
+echo "predrv_rule_done = 1"
+.endc
+.end
+"""
+
+def _wrdata(path: Path, columns: int) -> list[list[float]]:
+    """The rows of an ngspice wrdata file of `columns` vectors: x, value pairs; the x columns dropped."""
+    if not path.is_file():
+        raise spice.SpiceError(f"predrv_rule: no {path.name}")
+    rows = []
+    for line in path.read_text().splitlines():
+        parts = line.split()
+        if not parts:
+            continue
+        vals = [float(v) for v in parts]
+        if len(vals) != 2 * columns:
+            raise spice.SpiceError(f"predrv_rule: {path.name}: a row of {len(vals)} values, not {2 * columns}")
+        rows.append(vals[1::2])
+    return rows
+
+
+def _first_crossing(x, y, level, rising=True):
+    """The first x where y passes `level` (linear between points), y read in x's order."""
+    for k in range(1, len(x)):
+        a, b = y[k - 1] - level, y[k] - level
+        if (a < 0 <= b) if rising else (a > 0 >= b):
+            return x[k - 1] + (x[k] - x[k - 1]) * (-a) / (b - a)
+    return None
+
+
+def rule_figures(log: str, folder: Path) -> dict[str, float]:
+    """The bounds of the rule from the run's log and its two sweeps (module docstring); refused where
+    a sweep is missing or a bound is not reached inside its sweep."""
+    figs = spice.figures(log)
+    for name in ("rule_i3_a", "rule_vhigh_v", "rule_vdd_v", "predrv_rule_done"):
+        if name not in figs:
+            raise spice.SpiceError(f"predrv_rule: no {name} in the log")
+    rows = {"cross": _wrdata(folder / "rule_cross.txt", 2), "switch": _wrdata(folder / "rule_switch.txt", 3)}
+    if len(rows["cross"]) < 10 or len(rows["switch"]) < 10:
+        raise spice.SpiceError("predrv_rule: a sweep is missing")
+    rows["cross"].sort()
+    i3, vh, vdd = figs["rule_i3_a"], figs["rule_vhigh_v"], figs["rule_vdd_v"]
+    vx = [r[0] for r in rows["cross"]]
+    margin = [r[1] for r in rows["cross"]]
+    v_cross_min = _first_crossing(vx, margin, 0.0, rising=True)
+    dv = [r[0] for r in rows["switch"]]
+    share = [r[1] for r in rows["switch"]]
+    h = [r[2] for r in rows["switch"]]
+    dv_switch = _first_crossing(dv, share, OFF_SHARE, rising=False)
+    dv_inv = _first_crossing(dv, h, H_HIGH * vdd, rising=True)
+    missing = [n for n, v in (("the crossing level of 0 margin", v_cross_min), ("the full switch", dv_switch),
+                              ("the inverter's high", dv_inv)) if v is None]
+    if missing:
+        raise ValueError(f"predrv_rule: {', '.join(missing)} not reached in the sweep")
+    r_switch = dv_switch / i3
+    r_inv = dv_inv / i3
+    r_head = 2 * (vh - v_cross_min) / i3
+    out = {"predrv_rule_i3_ma": i3 * 1e3, "predrv_rule_vhigh_v": vh, "predrv_rule_dv_switch_mv": dv_switch * 1e3,
+           "predrv_rule_dv_inverter_mv": dv_inv * 1e3, "predrv_rule_v_cross_min_v": v_cross_min,
+           "predrv_rule_r_min_switch_ohm": r_switch, "predrv_rule_r_min_inverter_ohm": r_inv,
+           "predrv_rule_r_max_headroom_ohm": r_head}
+    if max(r_switch, r_inv) > r_head:
+        raise ValueError(f"predrv_rule: the window is empty: R >= {max(r_switch, r_inv):.2f} ohm (swing) against "
+                         f"R <= {r_head:.2f} ohm (headroom)")
+    out["predrv_rule_r_ohm"] = r_head
+    return out
+
+
+def rule(folder: Path, corner: str) -> dict[str, float]:
+    spice.prepare(folder, corner, CELLS)
+    text = RULE_DECK.format(tcode=RULE_TERM_CODE, bcode=RULE_BOOST_CODE, step=STEP_V)
+    spice.place_deck(folder, "predrv_rule.sp", text)
+    log = spice.run(folder, "predrv_rule.sp", expect=["predrv_rule_done"])
+    return rule_figures(log, folder)
+
+
+# ---- the lane at +-10 % of the loads -------------------------------------------------------------
+
+def load_ohm(text: str) -> float:
+    """Stage 3's load (ohm) in predrv.sp's text: R2p and R2n, which must agree."""
+    values = {float(m.group(2)) for m in LOAD_LINE.finditer(text)}
+    if len(LOAD_LINE.findall(text)) != 2 or len(values) != 1:
+        raise ValueError("predrv.sp: R2p and R2n are not two equal loads of the form R2p vdd out_p {N*res_scale}")
+    return values.pop()
+
+
+def with_load(text: str, ohm: float) -> str:
+    """predrv.sp's text with stage 3's two loads at `ohm`."""
+    load_ohm(text)
+    return LOAD_LINE.sub(lambda m: f"{m.group(1)}{ohm:.4g}{m.group(3)}", text)
+
+
+def copy_tree(dest: Path) -> None:
+    """The tracked files of the tree (git ls-files) into dest, fresh."""
+    if dest.exists():
+        shutil.rmtree(dest)
+    files = subprocess.run(["git", "ls-files", "-z"], cwd=ROOT, check=True, capture_output=True).stdout.split(b"\0")
+    for f in files:
+        if not f:
+            continue
+        src = ROOT / f.decode()
+        if src.is_file():
+            (dest / f.decode()).parent.mkdir(parents=True, exist_ok=True)
+            shutil.copy2(src, dest / f.decode())
+
+
+_FIG = re.compile(r"^([a-z_0-9]+) = ([-+0-9.eE]+|nan|inf)\s*$", re.MULTILINE)
+
+
+def lane_row(out_text: str, rc: int) -> dict[str, object]:
+    figs = {k: float(v) for k, v in _FIG.findall(out_text)}
+    need = ("model_error_pct", "eye_height_mv", "errors", "code_term", "code_boost")
+    if rc != 0 or any(n not in figs for n in need):
+        last = [ln for ln in out_text.strip().splitlines() if ln.strip()][-1:] or ["no output"]
+        return {"failed": True, "reason": f"exit {rc}; " + last[0][:160]}
+    row = {n: figs[n] for n in need}
+    row["failed"] = False
+    return row
+
+
+def lanes(out: Path, corner: str, write: Path | None) -> list[dict[str, object]]:
+    base = load_ohm((ROOT / "circuits" / "predrv.sp").read_text())
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                            text=True).stdout.strip() or "unknown"
+    rows = []
+    for tag, factor in (("minus10", 0.9), ("plus10", 1.1)):
+        tree = out / tag / "tree"
+        copy_tree(tree)
+        pre = tree / "circuits" / "predrv.sp"
+        ohm = base * factor
+        pre.write_text(with_load(pre.read_text(), ohm))
+        start = time.monotonic()
+        proc = subprocess.run([sys.executable, "benches/lane.py", "lane", "--corner", corner,
+                               "--out", str((out / tag / "run").resolve())], cwd=tree, capture_output=True, text=True)
+        (out / tag / "lane.log").write_text(proc.stdout + proc.stderr)
+        row = lane_row(proc.stdout, proc.returncode)
+        row |= {"tag": tag, "ohm": ohm, "wall_s": time.monotonic() - start}
+        cost_m = re.search(r"# cost: wall_s=([0-9.]+) cpu_s=([0-9.]+)", proc.stdout)
+        row["cpu_s"] = float(cost_m.group(2)) if cost_m else float("nan")
+        rows.append(row)
+        print(f"# {tag}: {ohm:.4g} ohm: {row}", flush=True)
+    if write:
+        write.write_text(table(rows, base, corner, commit))
+    return rows
+
+
+def table(rows, base: float, corner: str, commit: str) -> str:
+    lines = [f"<!-- generated by `make predrv-loads` (benches/predrv_loads.py lanes) on {commit}; do not edit -->",
+             "",
+             f"# The pre-driver's last-stage loads at -10 % and +10 % (lane stage at {corner})",
+             "",
+             f"The lane stage (benches/lane.py lane, transistors, schematic) at {corner} with stage 3's two loads "
+             f"(R2p, R2n of circuits/predrv.sp, design value {base:.4g} ohm) at -10 % and +10 %, each in a copy of "
+             f"the tree; the codes are the ones each run found. The aim: the model's agreement (model_error_pct) "
+             f"inside 20 % at both.",
+             "",
+             "| loads | ohm | termination | boost | errors | eye height (mV) | model_error_pct | CPU-s |",
+             "|---|---|---|---|---|---|---|---|"]
+    for r in rows:
+        if r["failed"]:
+            lines.append(f"| {r['tag']} | {r['ohm']:.4g} | - | - | - | - | failed: {r['reason']} | {r['cpu_s']:.0f} |")
+        else:
+            lines.append(f"| {r['tag']} | {r['ohm']:.4g} | {r['code_term']:.0f} | {r['code_boost']:.0f} | "
+                         f"{r['errors']:.0f} | {r['eye_height_mv']:.2f} | {r['model_error_pct']:.2f} | {r['cpu_s']:.0f} |")
+    return "\n".join(lines) + "\n"
+
+
+def main(argv: list[str] | None = None) -> int:
+    start = time.monotonic()
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("what", choices=["rule", "lanes"])
+    parser.add_argument("--corner", default="ss")
+    parser.add_argument("--out", type=Path, default=None)
+    parser.add_argument("--write", type=Path, default=None)
+    args = parser.parse_args(argv)
+    if args.corner not in corners.corners():
+        parser.error(f"no corner {args.corner!r}")
+    if args.what == "rule":
+        for name, value in rule((args.out or ROOT / "build" / "predrv_rule" / args.corner).resolve(), args.corner).items():
+            print(f"{name} = {value:.6g}", flush=True)
+    else:
+        rows = lanes((args.out or ROOT / "build" / "predrv_loads").resolve(), args.corner, args.write)
+        if any(r["failed"] for r in rows):
+            print("# a lane run failed (recorded in the table)", flush=True)
+    print(cost.process_line(start), flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
