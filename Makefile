@@ -8,7 +8,7 @@ OUT ?= build/run/$(CORNER)
 CONFIG := signoff/bandboost.toml
 
 .DEFAULT_GOAL := help
-.PHONY: help setup test lane blocks corrector logic model trace channel plots uiplot wires2x flow flowplot datasheet signoff lock
+.PHONY: help setup test lane blocks corrector logic model trace channel plots uiplot wires2x predrv-loads flow flowplot datasheet signoff lock
 
 help: ## print the targets
 	@grep -E '^[a-z0-9_-]+:.*## ' $(MAKEFILE_LIST) | awk -F':.*## ' '{printf "  %-10s %s\n", $$1, $$2}'
@@ -50,6 +50,13 @@ W1_VALUES ?=
 W1_RUN ?=
 wires2x: setup ## the slow corner with every wire load doubled: blocks, corrector and lane at ss, wire_scale 1 and 2 (6 runs at once), table to docs/wires2x.md
 	$(PYTHON) benches/wires2x.py run --out build/wires2x --write docs/wires2x.md $(if $(W1_VALUES),--w1-values $(W1_VALUES) --w1-run "$(W1_RUN)")
+
+# the pre-driver's last-stage loads: the design rule at tt, ss and ff (operating points), then the lane
+# stage at ss with the two loads at -10 % and +10 % in copies of the tree (one after the other), table
+# to docs/predrv_loads.md; not in CI
+predrv-loads: setup ## the pre-driver's load rule, then the lane at ss with its last-stage loads at -10 and +10 %, table to docs/predrv_loads.md
+	$(PYTHON) benches/predrv_loads.py rule --out build/predrv_loads/rule
+	$(PYTHON) benches/predrv_loads.py lanes --corner ss --out build/predrv_loads --write docs/predrv_loads.md
 
 # UI_RUNS: corrector-stage folders (`make corrector`, or a signoff run's corrector folders), one a
 # corner; UI_RUN names the run in the plot's footer

@@ -1,11 +1,12 @@
 """The pre-driver's last-stage loads: the design rule that sets them, and the lane at +-10 % of them.
 
-    python3 benches/predrv_loads.py rule --corner ss [--out DIR]
+    python3 benches/predrv_loads.py rule [--out DIR]
     python3 benches/predrv_loads.py lanes [--corner ss] [--out build/predrv_loads] [--write docs/predrv_loads.md]
 
 rule (transistors, schematic: operating points at the corner, one ngspice run): the pre-driver's
 stage 3 alone with a static 1 on its input gives its current I3 and its high level V_high; dcdrv and
-the booster (at the lane's boost code, on the bias block, the terminations, pad_esd and the far end)
+the booster (at the lane's boost code, on the bias block, the T-coils, terminations, pad_esd and the
+far end, wired as tx_drv)
 take their gates from two DC sources in place of the pre-driver, and the load R of stage 3 must meet
 three conditions (predrv.sp's header gives the figures):
 
@@ -18,9 +19,11 @@ three conditions (predrv.sp's header gives the figures):
   (and the time constant R C_load against the UI, C_load the stage's output node: with the R of (1)
   to (3) it is about a seventh of the UI, and the stage's output settles within the UI; header)
 
-The rule's value is the largest R of the window [(1), (2)] .. (3): the largest swing, for the
-booster's inverters, that keeps the DC tail saturated at the crossing. It prints each bound
-(predrv_rule_*) and the window; a window that is empty fails.
+Run at tt, ss and ff (each corner's lane codes, RULE_CODES), the rule's value is the least R that
+meets (1) and (2) at every corner, checked against (3) at every corner (rule_all): every condition
+but the switching prefers the smaller swing (the DC tail's node dips by about half the swing at each
+crossing, and its current with it). It prints each corner's bounds (predrv_rule_*_<corner>) and the
+window; a window that is empty fails.
 
 lanes: the lane stage (benches/lane.py lane) at the corner with stage 3's two loads at -10 % and
 +10 % of the design value, each in a copy of the tree under OUT (the copy's circuits/predrv.sp
@@ -44,11 +47,12 @@ if str(ROOT) not in sys.path:
 
 from bandboost import corners, cost, spice  # noqa: E402
 
-CELLS = ["predrv", "dcdrv", "booster", "bias", "term", "pad_esd", "pd_sense"]
+CELLS = ["predrv", "dcdrv", "booster", "bias", "term", "pad_esd", "tcoil", "pd_sense"]
 OFF_SHARE = 0.01   # (1): the off side's share of the pair's current at the full swing
 H_HIGH = 0.90      # (2): the inverter's output high as a share of vdd
-RULE_BOOST_CODE = 6  # the lane's boost code at ss (the pads' rest levels under the booster's rest current)
-RULE_TERM_CODE = 25  # the termination code at ss
+# The codes of each corner's lane (the pads' rest levels under the booster's rest current): the
+# logic's termination code and the model's boost code of the CI run of 0c97499 (tt / ss / ff)
+RULE_CODES = {"tt": (15, 5), "ss": (25, 6), "ff": (7, 6)}
 LOAD_LINE = re.compile(r"^(R2[pn] vdd out_[pn] \{)([0-9.]+)(\*res_scale\})", re.MULTILINE)
 STEP_V = 0.005
 
@@ -83,10 +87,12 @@ vc1 c1 0 {{vdd*(floor((tcode+0.5)/2) - 2*floor((tcode+0.5)/4))}}
 vc2 c2 0 {{vdd*(floor((tcode+0.5)/4) - 2*floor((tcode+0.5)/8))}}
 vc3 c3 0 {{vdd*(floor((tcode+0.5)/8) - 2*floor((tcode+0.5)/16))}}
 vc4 c4 0 {{vdd*floor((tcode+0.5)/16)}}
-Xdc gp gn vbn_dc pad_p pad_n vdd_t 0 dcdrv
-Xbst gp gn b0 b1 b2 vbn_bst vhp pad_p pad_n vdd_bst 0 booster
-Xterm_p pad_p c0 c1 c2 c3 c4 vdd_t 0 term
-Xterm_n pad_n c0 c1 c2 c3 c4 vdd_t 0 term
+Xdc gp gn vbn_dc ctap_p ctap_n vdd_t 0 dcdrv
+Xbst gp gn b0 b1 b2 vbn_bst vhp ctap_p ctap_n vdd_bst 0 booster
+Xcoil_p pad_p ctap_p term_p 0 tcoil
+Xcoil_n pad_n ctap_n term_n 0 tcoil
+Xterm_p term_p c0 c1 c2 c3 c4 vdd_t 0 term
+Xterm_n term_n c0 c1 c2 c3 c4 vdd_t 0 term
 Xesd_p pad_p vdd_t 0 pad_esd
 Xesd_n pad_n vdd_t 0 pad_esd
 Rfp pad_p vfar 50
@@ -180,16 +186,39 @@ def rule_figures(log: str, folder: Path) -> dict[str, float]:
     if max(r_switch, r_inv) > r_head:
         raise ValueError(f"predrv_rule: the window is empty: R >= {max(r_switch, r_inv):.2f} ohm (swing) against "
                          f"R <= {r_head:.2f} ohm (headroom)")
-    out["predrv_rule_r_ohm"] = r_head
+    out["predrv_rule_r_ohm"] = max(r_switch, r_inv)
     return out
 
 
 def rule(folder: Path, corner: str) -> dict[str, float]:
+    """The rule's bounds at one corner (rule_figures)."""
     spice.prepare(folder, corner, CELLS)
-    text = RULE_DECK.format(tcode=RULE_TERM_CODE, bcode=RULE_BOOST_CODE, step=STEP_V)
+    tcode, bcode = RULE_CODES[corner]
+    text = RULE_DECK.format(tcode=tcode, bcode=bcode, step=STEP_V)
     spice.place_deck(folder, "predrv_rule.sp", text)
     log = spice.run(folder, "predrv_rule.sp", expect=["predrv_rule_done"])
     return rule_figures(log, folder)
+
+
+def rule_all(folder: Path) -> dict[str, float]:
+    """The rule at every corner: each corner's bounds (_<corner>), then the value: the least R that
+    fully switches the DC pair and the booster's inverters at every corner (the largest lower bound),
+    refused unless it keeps the DC tail saturated at the crossing at every corner (the least upper
+    bound). Every other condition prefers the smaller swing: the crossing dip of the DC tail's node
+    (its current falls about 8 % from 0.267 to 0.183 V of drain voltage at ss, a scratch sweep of the
+    735-fin tail) and the time constant."""
+    out, lows, highs = {}, [], []
+    for corner in RULE_CODES:
+        figs = rule(folder / corner, corner)
+        out |= {f"{k}_{corner}": v for k, v in figs.items() if k != "predrv_rule_r_ohm"}
+        lows.append(max(figs["predrv_rule_r_min_switch_ohm"], figs["predrv_rule_r_min_inverter_ohm"]))
+        highs.append(figs["predrv_rule_r_max_headroom_ohm"])
+    if max(lows) > min(highs):
+        raise ValueError(f"predrv_rule: no R meets every corner: R >= {max(lows):.2f} against R <= {min(highs):.2f} ohm")
+    out["predrv_rule_r_min_ohm"] = max(lows)
+    out["predrv_rule_r_max_ohm"] = min(highs)
+    out["predrv_rule_r_ohm"] = max(lows)
+    return out
 
 
 # ---- the lane at +-10 % of the loads -------------------------------------------------------------
@@ -294,7 +323,7 @@ def main(argv: list[str] | None = None) -> int:
     if args.corner not in corners.corners():
         parser.error(f"no corner {args.corner!r}")
     if args.what == "rule":
-        for name, value in rule((args.out or ROOT / "build" / "predrv_rule" / args.corner).resolve(), args.corner).items():
+        for name, value in rule_all((args.out or ROOT / "build" / "predrv_rule").resolve()).items():
             print(f"{name} = {value:.6g}", flush=True)
     else:
         rows = lanes((args.out or ROOT / "build" / "predrv_loads").resolve(), args.corner, args.write)

@@ -351,10 +351,12 @@ def synthetic_prbs(folder: Path, amp: float, polarity: int = 1, dip: float = 0.1
     vd = polarity * nrz(t, bits, t_stream, ui, [amp] * len(bits))
     t_prbs = t_stream + (drv_bench.PULSE_LEAD + 1 + drv_bench.PULSE_TAIL) * ui
     i_dc = np.where((t >= t_prbs + DIP_UI[0] * ui) & (t < t_prbs + DIP_UI[1] * ui), DC_A * (1 - dip), DC_A)
-    names = ["vd"] + [f"i({c})" for c in PRBS_CURRENTS] + ["v(pad_p)", "v(pad_n)", "hd_dc_ids"]
-    kinds = ["voltage"] + ["current"] * len(PRBS_CURRENTS) + ["voltage", "voltage", "current"]
+    names = ["vd"] + [f"i({c})" for c in PRBS_CURRENTS] + ["v(pad_p)", "v(pad_n)", "v(ctap_p)", "v(ctap_n)",
+                                                           "hd_dc_ids"]
+    kinds = ["voltage"] + ["current"] * len(PRBS_CURRENTS) + ["voltage"] * 4 + ["current"]
     cols = [vd] + [np.full_like(t, 1e-3 * (k + 1)) for k in range(len(PRBS_CURRENTS))]
-    cols += [PAD_CM + vd / 2, PAD_CM - vd / 2, i_dc]
+    # the drains (the coils' centre taps) swing 1.2 times the pads about a 20 mV lower level
+    cols += [PAD_CM + vd / 2, PAD_CM - vd / 2, PAD_CM - 0.02 + 0.6 * vd, PAD_CM - 0.02 - 0.6 * vd, i_dc]
     for stem, (vds, vdsat) in PRBS_TAILS.items():
         names += [f"hd_{stem}_vds", f"hd_{stem}_vdsat"]
         kinds += ["voltage", "voltage"]
@@ -379,6 +381,7 @@ def test_prbs_analysis_of_a_known_linear_waveform(tmp_path):
     for name, margin in PRBS_MARGINS.items():
         assert r[f"margin_tail_{name}_mv"] == pytest.approx(margin, abs=1e-6)
     assert r["pad_lowest_v"] == pytest.approx(PAD_CM - 0.15 / 2, abs=1e-6)
+    assert r["drain_lowest_v"] == pytest.approx(PAD_CM - 0.02 - 0.6 * 0.15, abs=1e-6)
     # a linear waveform (NRZ with linear edges is a sum of equal pulses): the fit leaves no error
     # but the grid's interpolation
     assert r["sndr_db"] > 60.0

@@ -69,7 +69,8 @@ their names give; bandboost.measure holds the computations):
          current (both sides' unit devices' channel currents, probed on the devices) in the worst PRBS7
          UI and on the mean, against its settled value after 32 zeros (%, positive = below it;
          measure.ui_means, current_sag); drv_margin_tail_<dcdrv|predrv1|predrv2|predrv3|mux4>_mv_code_k
-         = each tail's least Vds - Vdsat over the PRBS7 part; drv_pad_lowest_v_code_k; and the pad's
+         = each tail's least Vds - Vdsat over the PRBS7 part; drv_pad_lowest_v_code_k (and
+         drv_drain_lowest_v_code_k, the DC pair's drains on the T-coils' centre taps); and the pad's
          SNDR by the linear fit pulse response (bandboost.sndr; drv_prbs_sndr_db_code_k, drv_sndr_db at
          the judged code; no noise in the run, distortion alone). The blocks stage runs it beside
          blocks_figures and prints it as information.
@@ -1029,7 +1030,8 @@ def sag_figures(raw, t: np.ndarray, t0: float, t_prbs: float, prbs_bits: int) ->
       dc_settled_ma   the settled DC current (mA)
       margin_tail_<name>_mv  least Vds - Vdsat over the PRBS7 part of each tail (mV; dcdrv, predrv
                       stages 1 to 3, mux4; Vdsat the model's own vdssat, measure.least_headroom)
-      pad_lowest_v    the pads' lowest voltage over the PRBS7 part (V)
+      pad_lowest_v    the pads' lowest voltage over the PRBS7 part (V); drain_lowest_v the same of the
+                      DC pair's drains (the T-coils' centre taps ctap_p / ctap_n, tx_drv.sp)
 
     On the pad's UI grid t0 (bit j of prbs_pattern starts at t0 + j UI)."""
     def vec(name):
@@ -1050,6 +1052,7 @@ def sag_figures(raw, t: np.ndarray, t0: float, t_prbs: float, prbs_bits: int) ->
         h = measure.least_headroom(t, vec(f"hd_{stem}_vds"), vec(f"hd_{stem}_vdsat"), t_prbs, t_end)
         out[f"margin_tail_{name}_mv"] = h.least_v * 1e3
     out["pad_lowest_v"] = measure.least_level(t, [vec("v(pad_p)"), vec("v(pad_n)")], t_prbs, t_end)
+    out["drain_lowest_v"] = measure.least_level(t, [vec("v(ctap_p)"), vec("v(ctap_n)")], t_prbs, t_end)
     return out
 
 
@@ -1096,6 +1099,7 @@ def prbs_checks(folder: Path, corner: str, term_code: int, codes=(0, 7), judged_
                 f"drv_sag_worst_ui_code_{c}": r["sag_worst_ui"], f"drv_dc_settled_ma_code_{c}": r["dc_settled_ma"]}
         out |= {f"drv_margin_tail_{n}_mv_code_{c}": r[f"margin_tail_{n}_mv"] for n in SAG_TAILS}
         out[f"drv_pad_lowest_v_code_{c}"] = r["pad_lowest_v"]
+        out[f"drv_drain_lowest_v_code_{c}"] = r["drain_lowest_v"]
         out[f"drv_prbs_sndr_db_code_{c}"] = r["sndr_db"]
     if judged_code is not None:
         out["drv_sndr_db"] = rows[judged_code]["sndr_db"]

@@ -184,7 +184,7 @@ let term_cur = -i(vdd_t)
 let far_cur = -i(vfar)
 let bias_cur = -i(vbias)
 let bst_cur = -i(vdd_bst)
-write drv_prbs.raw vd pre_cur term_cur far_cur bias_cur bst_cur v(pad_p) v(pad_n)
+write drv_prbs.raw vd pre_cur term_cur far_cur bias_cur bst_cur v(pad_p) v(pad_n) v(ctap_p) v(ctap_n)
 + hd_dc_ids hd_dct_ids hd_dct_vds hd_dct_vdsat hd_pt1_vds hd_pt1_vdsat hd_pt2_vds hd_pt2_vdsat
 + hd_pt3_vds hd_pt3_vdsat hd_mxt_vds hd_mxt_vdsat
 echo "drv_prbs_done = 1"
