@@ -84,11 +84,14 @@
 * 0.735 V 0 C, each at the termination code term_bench finds nearest 50 ohm: 16 / 25 / 8; drv_boost driven
 * by mux4 and four clkbufs from the bench clocks and q0..q3 through 100 ohm)
 *   boost at 12.5 GHz over 781.25 MHz at the pads into 100 ohm, ratio of the fundamentals (drv_boost,
-*   the blocks stage of benches/lane.py at each corner's termination code, 2026-12-20), codes 0 .. 7:
-*     tt  -1.62 -0.18  1.03  2.41  3.65  5.34  7.04  8.16 dB   steps 1.12 .. 1.70 dB (termination 16)
-*     ss  -2.38 -1.39 -0.53  0.51  1.50  2.94  4.59  6.28 dB   steps 0.87 .. 1.70 dB (termination 26)
-*     ff  -1.34  0.30  1.63  3.11  4.40  6.12  7.57  8.27 dB   steps 0.70 .. 1.72 dB (termination 8)
-*     (before: tt -1.68 .. 8.00, ss -2.81 .. 6.12, ff -1.32 .. 8.36 dB, steps at most 1.79 dB)
+*   the blocks stage of benches/lane.py at each corner, with the T-coils in tx_drv and predrv's 28.4 ohm
+*   loads, 2026-12-21; termination codes found by the logic), codes 0 .. 7:
+*     tt  -0.88  0.42  1.53  2.81  3.96  5.54  7.09  8.23 dB   steps 1.10 .. 1.58 dB (termination 15)
+*     ss  -1.55 -0.53  0.36  1.44  2.44  3.90  5.53  7.14 dB   steps 0.89 .. 1.63 dB (termination 25)
+*     ff  -0.62  0.18  0.90  1.78  2.61  3.84  5.23  6.56 dB   steps 0.72 .. 1.39 dB (termination 7)
+*     the model's boost codes there: 5 / 6 / 7 (tt / ss / ff)
+*     (before: without the coils and with predrv's 32 ohm, the CI run of 0c97499: code 7 at 7.77 / 6.31 /
+*     7.49 dB, code 0 at -1.67 / -2.36 / -1.44 dB; the coils alone at ss, 32 ohm: -1.51 .. 7.34 dB)
 *   gate drive       on 1010 the gate swings 1.54 times the pre-driver's 326 mV at code 7 (ss), from
 *                    vhp - 0.26 V to vhp + 0.25 V
 *   rest current     0.62 mA in all at code 5, 1.62 mA at code 7 (tt); 1.46 (ss), 1.79 mA (ff) at
@@ -98,8 +101,10 @@
 *                    code 6, 48.23 / 47.66 at code 7 (ss; before 48.27 / 47.49 at code 7); 49.24 / 48.55 at code
 *                    5, 48.95 / 48.24 at code 6, 48.49 / 47.70 at code 7 (ff); both data states alike
 *   return loss      differential, both pads' currents, both data states, 100 MHz .. 6.25 GHz
-*                    (drv_cap): 10.72 .. 10.28 dB over codes 0 .. 7 (tt), 10.63 .. 10.34 (ss),
-*                    10.91 .. 10.27 (ff: code 7 now meets 10 dB); 5.6 to 5.9 dB at 12.5 GHz
+*                    (drv_cap, the same blocks stages, with the T-coils): 16.77 .. 16.85 dB over codes
+*                    0 .. 7 (tt), 16.61 .. 16.71 (ss), 17.15 .. 17.54 (ff); at 12.5 GHz 9.56 (tt, code
+*                    5), 9.10 (ss, code 6), 11.03 dB (ff, code 7). (Without the coils: 10.72 .. 10.28,
+*                    10.63 .. 10.34, 10.91 .. 10.27 dB; 5.6 to 5.9 dB at 12.5 GHz)
 *
 * Mismatch (the corrector's seeds, bandboost/mismatch.py): every transistor line one 15 mV draw of
 *   delvtrand (sigma 15 mV each; no arrays). The inverters' trip points skew a 1 against a 0 at the

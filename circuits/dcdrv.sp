@@ -12,7 +12,8 @@
 *   vbn          in   bias: vbn_dc, an NMOS gate line on which an nmos_slvt of N fins carries
 *                     N x 8.33 uA with its drain where this block's tail sits (the bias block copies
 *                     this block's on branch at the same densities to make it)
-*   pad_p pad_n  out  current-mode, into 50 ohm to vdd a side (termination) and the line
+*   pad_p pad_n  out  current-mode, into the T-coils' centre taps (tx_drv: ctap_p / ctap_n), the
+*                     termination (50 ohm to vdd a side) and the line behind them
 *   vdd vss           supply, 0.7 V +-5 %; 0 to 100 C (vdd carries no device here: the tail's current
 *                     comes from the pads)
 *
@@ -25,7 +26,11 @@
 *          ss and the boost at code 7 0.28 dB above its 6 dB (figures; 0.12 dB with the former bias and
 *          pre-driver): the two rows share the margin.
 *          A third of the bias rule's density: at 8.33 uA a fin the tail needs less drain voltage, so
-*          the pair keeps more of the low pad's headroom and stays out of triode. With 290 fins at
+*          the pair keeps more of the low pad's headroom at rest and at boost code 0 (at ss the on
+*          device keeps 38 mV over its Vdsat, the tail 33 mV, drv_boost's probes). It does not stay out
+*          of triode through a boosted edge: the booster pulls the falling drain (the T-coil's centre
+*          tap) below the tail node, the on device becomes a closed switch that drags the tail node
+*          with it, and the DC current falls with the tail's drain voltage (Steadiness, below). With 290 fins at
 *          25 uA the low pad's output impedance was 46.4 ohm at ss (term 50.3 ohm), the tail and
 *          the pair both squeezed (tail drain 0.25 V); 435, 580 and 870 fins at 7.25 mA gave 47.2,
 *          47.7 and 48.1 ohm (a scratch operating-point sweep, ss, term code 25).
@@ -53,9 +58,10 @@
 *   (the blocks stage of benches/lane.py, 2026-12-20, at the termination codes calibration finds:
 *   16 / 26 / 8, and drv_op at those codes)
 *   tail current     6.38 mA (tt), 6.28 mA (ss), 6.53 mA (ff) at code 0 (drv_op); the tail drain sits at
-*                    0.34 V (tt), 0.26 V (ss), 0.40 V (ff) at code 7; at ss, code 7, the on pair
-*                    device keeps 36 mV of vds over its saturation voltage (22 mV with the booster's
-*                    former 2.56 mA of rest current on the pads)
+*                    0.34 V (tt), 0.26 V (ss), 0.40 V (ff) at code 7 at rest (data static); over the
+*                    boosted edges at ss, code 7, the on pair device falls 231 mV under its Vdsat (41 %
+*                    of the boost run's pattern below it) and the tail 45 mV (the blocks stage at ss,
+*                    T-coils and predrv's 28.4 ohm loads, 2026-12-21, drv_boost's probes)
 *   DC swing         settled levels after 16 equal bits, into 50 ohm a side to vdd (drv_boost): at
 *                    code 5 318.9 mVppd (tt), 311.3 (ss), 325.2 (ff); 320.2 .. 317.0 over codes 0 .. 7
 *                    (tt), 312.3 .. 309.8 (ss), 326.6 .. 323.0 (ff); at the model's codes (5 / 6 / 6)
@@ -64,6 +70,23 @@
 *                    high / low pad, code 0: 49.84 / 49.36 ohm (tt), 48.59 / 48.55 (ss, termination
 *                    26), 49.72 / 49.10 (ff)
 *   power            4.5 mW (tail current x vdd, tt), drawn through the terminations and the far end
+*
+* Steadiness of the DC current (drv_prbs over PRBS7, drv_bench.sag_figures: the pair's channel current,
+* both sides' units, per UI against its settled value after 32 zeros; the blocks stage at ss, T-coils
+* and predrv's 28.4 ohm loads, 2026-12-21, transistors, schematic; termination code 25)
+*   code 6 (the lane's): worst UI -8.09 %, PRBS7 mean -3.33 %; least tail Vds - Vdsat +4.0 mV; drains
+*                    (centre taps) down to 0.258 V, pads to 0.207 V
+*   code 7:          worst UI -17.95 %, mean -5.99 %; tail -45.8 mV; drains 0.172 V, pads 0.106 V
+*   code 0 / 4 (scratch drv_prbs runs, same tree): -3.33 / -3.45 % worst, -1.38 / -1.81 % mean
+*   The loss is not the tail's saturation alone: the 735-fin tail's current at ss falls 7.6 % from
+*   0.267 to 0.183 V of drain voltage with its Vdsat at 0.168 V (a scratch sweep), so every dip of the
+*   tail node costs current, at each crossing (the pair's sources follow the crossing level) and
+*   deeper where the booster drags the drain below the tail node. A tail at a quarter of the density
+*   (2940 fins, the bias replica's tail 48 fins) kept its Vds 50 mV over its Vdsat and sagged more
+*   (-9.91 % at code 6: its larger drain junction holds more charge on the tail node), and a pair of
+*   half the fins (290 a side) dragged its tail into triode at rest (-13.3 %); neither kept. The stack
+*   needs a lowest drain near 0.45 V (the pair's Vdsat over a flat tail): at 0.665 V that is a boost
+*   code of 3 or less at ss.
 *
 * Mismatch (the corrector's seeds, bandboost/mismatch.py: one 15 mV draw of delvtrand a transistor line)
 *   The pair's offset skews a 1 against a 0 at the pads as predrv's pairs do (predrv's header): its

@@ -680,3 +680,15 @@ def test_every_cell_list_of_a_driver_deck_holds_the_tcoil():
     for bench in conf["bench"]:
         if "cell" in bench:
             assert "tcoil" in bench["cell"], bench["name"]
+
+
+def test_prbs_codes_are_the_judged_code_and_code_7():
+    assert drv_bench.prbs_codes(6) == (6, 7)
+    assert drv_bench.prbs_codes(5) == (5, 7)
+    assert drv_bench.prbs_codes(7) == (7,)
+    for bad in (-1, 8, 2.5, None):
+        with pytest.raises(ValueError):
+            drv_bench.prbs_codes(bad)
+    # the judged code's SNDR is asked of a code the runs do not have: refused before any run
+    with pytest.raises(ValueError, match="judged"):
+        drv_bench.prbs_checks(Path("/nonexistent"), "ss", 25, (6, 7), judged_code=5)

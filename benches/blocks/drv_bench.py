@@ -1075,6 +1075,8 @@ def prbs_sndr(t: np.ndarray, vd: np.ndarray, t0: float, bits, t_prbs: float, prb
 
 def prbs_codes(boost_code: int) -> tuple[int, ...]:
     """The boost codes of the PRBS runs: the judged (lane's) code and code 7, once each."""
+    if boost_code is None:
+        raise ValueError("the judged boost code is needed")
     _check_codes(0, boost_code)
     return tuple(sorted({int(boost_code), 7}))
 
