@@ -23,7 +23,9 @@ Run at tt, ss and ff (each corner's lane codes, RULE_CODES), the rule's value is
 meets (1) and (2) at every corner, checked against (3) at every corner (rule_all): every condition
 but the switching prefers the smaller swing (the DC tail's node dips by about half the swing at each
 crossing, and its current with it). It prints each corner's bounds (predrv_rule_*_<corner>) and the
-window; a window that is empty fails.
+window; a window that is empty fails. I3 follows R (the stage's drains sit higher with a smaller R),
+so R is found as the fixed point R = dV_switch / I3(R), the loads of each round's runs at the last
+round's value.
 
 lanes: the lane stage (benches/lane.py lane) at the corner with stage 3's two loads at -10 % and
 +10 % of the design value, each in a copy of the tree under OUT (the copy's circuits/predrv.sp
@@ -190,14 +192,23 @@ def rule_figures(log: str, folder: Path) -> dict[str, float]:
     return out
 
 
-def rule(folder: Path, corner: str) -> dict[str, float]:
-    """The rule's bounds at one corner (rule_figures)."""
+def rule(folder: Path, corner: str, r_ohm: float | None = None) -> dict[str, float]:
+    """The rule's bounds at one corner (rule_figures), with stage 3's loads at r_ohm (default: the
+    tree's): I3 and V_high follow the loads (a smaller R raises the stage's drains, and its current
+    with them)."""
     spice.prepare(folder, corner, CELLS)
+    if r_ohm is not None:
+        cells = folder / "cells.spice"
+        cells.write_text(with_load(cells.read_text(), r_ohm))
     tcode, bcode = RULE_CODES[corner]
     text = RULE_DECK.format(tcode=tcode, bcode=bcode, step=STEP_V)
     spice.place_deck(folder, "predrv_rule.sp", text)
     log = spice.run(folder, "predrv_rule.sp", expect=["predrv_rule_done"])
     return rule_figures(log, folder)
+
+
+RULE_TOL_OHM = 0.05  # the fixed point's tolerance
+RULE_ROUNDS = 8
 
 
 def rule_all(folder: Path) -> dict[str, float]:
@@ -206,19 +217,28 @@ def rule_all(folder: Path) -> dict[str, float]:
     refused unless it keeps the DC tail saturated at the crossing at every corner (the least upper
     bound). Every other condition prefers the smaller swing: the crossing dip of the DC tail's node
     (its current falls about 8 % from 0.267 to 0.183 V of drain voltage at ss, a scratch sweep of the
-    735-fin tail) and the time constant."""
-    out, lows, highs = {}, [], []
-    for corner in RULE_CODES:
-        figs = rule(folder / corner, corner)
-        out |= {f"{k}_{corner}": v for k, v in figs.items() if k != "predrv_rule_r_ohm"}
-        lows.append(max(figs["predrv_rule_r_min_switch_ohm"], figs["predrv_rule_r_min_inverter_ohm"]))
-        highs.append(figs["predrv_rule_r_max_headroom_ohm"])
-    if max(lows) > min(highs):
-        raise ValueError(f"predrv_rule: no R meets every corner: R >= {max(lows):.2f} against R <= {min(highs):.2f} ohm")
-    out["predrv_rule_r_min_ohm"] = max(lows)
-    out["predrv_rule_r_max_ohm"] = min(highs)
-    out["predrv_rule_r_ohm"] = max(lows)
-    return out
+    735-fin tail) and the time constant. I3 depends on R, so R is the fixed point R = dV / I3(R):
+    from the tree's value, each round runs the corners with the loads at the last round's value,
+    until R moves by less than RULE_TOL_OHM (refused after RULE_ROUNDS)."""
+    r = load_ohm((ROOT / "circuits" / "predrv.sp").read_text())
+    for k in range(RULE_ROUNDS):
+        out, lows, highs = {}, [], []
+        for corner in RULE_CODES:
+            figs = rule(folder / f"round{k}" / corner, corner, r)
+            out |= {f"{n}_{corner}": v for n, v in figs.items() if n != "predrv_rule_r_ohm"}
+            lows.append(max(figs["predrv_rule_r_min_switch_ohm"], figs["predrv_rule_r_min_inverter_ohm"]))
+            highs.append(figs["predrv_rule_r_max_headroom_ohm"])
+        if max(lows) > min(highs):
+            raise ValueError(f"predrv_rule: no R meets every corner: R >= {max(lows):.2f} against R <= {min(highs):.2f} ohm")
+        moved = abs(max(lows) - r)
+        out |= {"predrv_rule_loads_in_run_ohm": r, "predrv_rule_rounds": k + 1}
+        r = max(lows)
+        if moved < RULE_TOL_OHM:
+            out["predrv_rule_r_min_ohm"] = r
+            out["predrv_rule_r_max_ohm"] = min(highs)
+            out["predrv_rule_r_ohm"] = r
+            return out
+    raise ValueError(f"predrv_rule: R did not settle in {RULE_ROUNDS} rounds (last {r:.3f} ohm)")
 
 
 # ---- the lane at +-10 % of the loads -------------------------------------------------------------
