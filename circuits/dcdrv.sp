@@ -27,7 +27,7 @@
 *          pre-driver): the two rows share the margin.
 *          A third of the bias rule's density: at 8.33 uA a fin the tail needs less drain voltage, so
 *          the pair keeps more of the low pad's headroom at rest and at boost code 0 (at ss the on
-*          device keeps 38 mV over its Vdsat, the tail 33 mV, drv_boost's probes). It does not stay out
+*          device keeps 43 mV over its Vdsat, the tail 11 mV, drv_boost's probes). It does not stay out
 *          of triode through a boosted edge: the booster pulls the falling drain (the T-coil's centre
 *          tap) below the tail node, the on device becomes a closed switch that drags the tail node
 *          with it, and the DC current falls with the tail's drain voltage (Steadiness, below). With 290 fins at
@@ -59,9 +59,9 @@
 *   16 / 26 / 8, and drv_op at those codes)
 *   tail current     6.38 mA (tt), 6.28 mA (ss), 6.53 mA (ff) at code 0 (drv_op); the tail drain sits at
 *                    0.34 V (tt), 0.26 V (ss), 0.40 V (ff) at code 7 at rest (data static); over the
-*                    boosted edges at ss, code 7, the on pair device falls 231 mV under its Vdsat (41 %
-*                    of the boost run's pattern below it) and the tail 45 mV (the blocks stage at ss,
-*                    T-coils and predrv's 28.4 ohm loads, 2026-12-21, drv_boost's probes)
+*                    boosted edges at ss, code 7, the on pair device falls 232 mV under its Vdsat (45 %
+*                    of the boost run's pattern below it) and the tail 59 mV (the blocks stage at ss,
+*                    T-coils and predrv's 32.6 ohm loads, 2026-12-21, drv_boost's probes)
 *   DC swing         settled levels after 16 equal bits, into 50 ohm a side to vdd (drv_boost): at
 *                    code 5 318.9 mVppd (tt), 311.3 (ss), 325.2 (ff); 320.2 .. 317.0 over codes 0 .. 7
 *                    (tt), 312.3 .. 309.8 (ss), 326.6 .. 323.0 (ff); at the model's codes (5 / 6 / 6)
@@ -72,21 +72,23 @@
 *   power            4.5 mW (tail current x vdd, tt), drawn through the terminations and the far end
 *
 * Steadiness of the DC current (drv_prbs over PRBS7, drv_bench.sag_figures: the pair's channel current,
-* both sides' units, per UI against its settled value after 32 zeros; the blocks stage at ss, T-coils
-* and predrv's 28.4 ohm loads, 2026-12-21, transistors, schematic; termination code 25)
-*   code 6 (the lane's): worst UI -8.09 %, PRBS7 mean -3.33 %; least tail Vds - Vdsat +4.0 mV; drains
-*                    (centre taps) down to 0.258 V, pads to 0.207 V
-*   code 7:          worst UI -17.95 %, mean -5.99 %; tail -45.8 mV; drains 0.172 V, pads 0.106 V
-*   code 0 / 4 (scratch drv_prbs runs, same tree): -3.33 / -3.45 % worst, -1.38 / -1.81 % mean
+* both sides' units, per UI against its settled value after 32 zeros; the blocks stages of 2026-12-21
+* with the T-coils and predrv's 32.6 ohm loads, transistors, schematic; loss positive)
+*   ss, code 6 (the lane's): worst UI 8.92 %, PRBS7 mean 4.13 %; least tail Vds - Vdsat -9.5 mV;
+*                    drains (the coils' centre taps) down to 0.249 V, pads to 0.188 V; code 7: 20.03 /
+*                    7.20 %, tail -55.9 mV, drains 0.165 V
+*   tt, code 5:      5.23 / 2.76 %, tail +80.6 mV, drains 0.302 V; code 7: 20.91 / 7.57 %
+*   at boost code 0 (ss, scratch drv_prbs runs with 28.4 ohm loads) the crossings alone cost 3.3 %
+*   in the worst UI
 *   The loss is not the tail's saturation alone: the 735-fin tail's current at ss falls 7.6 % from
 *   0.267 to 0.183 V of drain voltage with its Vdsat at 0.168 V (a scratch sweep), so every dip of the
 *   tail node costs current, at each crossing (the pair's sources follow the crossing level) and
-*   deeper where the booster drags the drain below the tail node. A tail at a quarter of the density
-*   (2940 fins, the bias replica's tail 48 fins) kept its Vds 50 mV over its Vdsat and sagged more
-*   (-9.91 % at code 6: its larger drain junction holds more charge on the tail node), and a pair of
-*   half the fins (290 a side) dragged its tail into triode at rest (-13.3 %); neither kept. The stack
-*   needs a lowest drain near 0.45 V (the pair's Vdsat over a flat tail): at 0.665 V that is a boost
-*   code of 3 or less at ss.
+*   deeper where the booster drags the drain below the tail node. Tried (ss, scratch drv_prbs runs,
+*   code 6): predrv's loads at 28.4 ohm, a smaller swing: 8.09 %; a tail at a quarter of the density
+*   (2940 fins, the bias replica's tail 48 fins): its Vds 50 mV over its Vdsat and 9.91 % (its larger
+*   drain junction holds more charge on the tail node); a pair of half the fins (290 a side): its
+*   tail in triode at rest and 13.3 %; none kept. A steady current needs the drains' lowest level near
+*   0.45 V (the pair's Vdsat over a flat tail): at 0.665 V a boost code of about 3 or less at ss.
 *
 * Mismatch (the corrector's seeds, bandboost/mismatch.py: one 15 mV draw of delvtrand a transistor line)
 *   The pair's offset skews a 1 against a 0 at the pads as predrv's pairs do (predrv's header): its

@@ -4,9 +4,9 @@
 
 The rule's sweeps are written as ngspice's wrdata would: a crossing sweep whose tail margin is
 (vx - 0.45) V, so the least crossing level is 0.45 V, and a switching sweep whose off share is
-exp(-dv / 0.05) (1 % at dv = 0.05 ln 100 = 0.2303 V) and whose inverter output is 0.665 dv / 0.25
-(90 % of 0.665 V at dv = 0.225 V). With I3 = 10 mA and V_high = 0.655 V: R >= 23.03 ohm (switch),
-R >= 22.5 ohm (inverter), R <= 2 (0.655 - 0.45) / 10 mA = 41 ohm (headroom).
+0.5 exp(-dv / 0.05) (1 % at dv = 0.05 ln 50 = 0.1956 V) and whose inverter output is 0.665 dv / 0.25
+(99 % of 0.665 V at dv = 0.2475 V). With I3 = 10 mA and V_high = 0.655 V: R >= 19.56 ohm (switch),
+R >= 24.75 ohm (inverter), R <= 2 (0.655 - 0.45) / 10 mA = 41 ohm (headroom).
 """
 from __future__ import annotations
 
@@ -45,10 +45,11 @@ def test_rule_figures_known_answer(tmp_path):
     dv_switch = 0.05 * math.log(50)  # 0.5 exp(-dv / 0.05) = 0.01
     assert f["predrv_rule_dv_switch_mv"] == pytest.approx(dv_switch * 1e3, abs=0.5)
     assert f["predrv_rule_r_min_switch_ohm"] == pytest.approx(dv_switch / 0.01, abs=0.05)
-    assert f["predrv_rule_r_min_inverter_ohm"] == pytest.approx(0.225 / 0.01, abs=0.05)
+    dv_inv = pl.H_HIGH * 0.25  # h = 0.665 dv / 0.25 reaches H_HIGH of 0.665 V there
+    assert f["predrv_rule_r_min_inverter_ohm"] == pytest.approx(dv_inv / 0.01, abs=0.05)
     assert f["predrv_rule_v_cross_min_v"] == pytest.approx(0.45, abs=1e-6)
     assert f["predrv_rule_r_max_headroom_ohm"] == pytest.approx(41.0, abs=0.01)
-    assert f["predrv_rule_r_ohm"] == pytest.approx(max(dv_switch / 0.01, 22.5), abs=0.05)
+    assert f["predrv_rule_r_ohm"] == pytest.approx(max(dv_switch, dv_inv) / 0.01, abs=0.05)
     # a slower switch (twice the tau) needs about twice the swing: a factor of 2 caught
     g = pl.rule_figures(LOG, write_sweeps(tmp_path / "b", tau=0.1))
     assert g["predrv_rule_dv_switch_mv"] == pytest.approx(2 * f["predrv_rule_dv_switch_mv"], rel=0.01)
