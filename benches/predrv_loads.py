@@ -13,7 +13,7 @@ three conditions (predrv.sp's header gives the figures):
   (1) the swing I3 R fully switches the DC pair: with one gate at V_high and the other I3 R below,
       the off side carries at most OFF_SHARE of the pair's current;  R >= dV_switch / I3
   (2) the booster's inverters switch too: with their input at the CML low V_high - I3 R, the
-      inverter's output (h) comes within 1 % of vdd;                R >= dV_inverter / I3
+      inverter's output (h) comes within 2 % of vdd;                R >= dV_inverter / I3
   (3) the DC driver's headroom at the crossing: where both gates sit at the crossing level
       V_high - I3 R / 2, the tail's Vds - Vdsat stays >= 0;         R <= 2 (V_high - V_cross,min) / I3
   (and the time constant R C_load against the UI, C_load the stage's output node: with the R of (1)
@@ -51,7 +51,8 @@ from bandboost import corners, cost, spice  # noqa: E402
 
 CELLS = ["predrv", "dcdrv", "booster", "bias", "term", "pad_esd", "tcoil", "pd_sense"]
 OFF_SHARE = 0.01   # (1): the off side's share of the pair's current at the full swing
-H_HIGH = 0.99      # (2): the inverter's output high as a share of vdd: within 1 % of the rail, as the pair's 1 %
+H_HIGH = 0.98      # (2): the inverter's output high as a share of vdd: its step within 2 % of the rail,
+#                    the same share of the swing as the pair's 1 % of off current (2 % of the DC swing)
 # The codes of each corner's lane (the pads' rest levels under the booster's rest current): the
 # logic's termination code and the model's boost code of the CI run of 0c97499 (tt / ss / ff)
 RULE_CODES = {"tt": (15, 5), "ss": (25, 6), "ff": (7, 6)}

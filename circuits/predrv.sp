@@ -272,8 +272,8 @@ N2b_17 out_p o1_n t2 vss nmos_slvt l=20n nfin=44 adej={880*fa/20} asej={880*fa/2
 N2b_18 out_p o1_n t2 vss nmos_slvt l=20n nfin=44 adej={880*fa/20} asej={880*fa/20} pdej={2*(880*fp+gp0)/20} psej={2*(880*fp+gp0)/20}
 N2b_19 out_p o1_n t2 vss nmos_slvt l=20n nfin=44 adej={880*fa/20} asej={880*fa/20} pdej={2*(880*fp+gp0)/20} psej={2*(880*fp+gp0)/20}
 N2t t2 vbn vss vss nmos_slvt l=20n nfin=880 adej={880*fa} asej={880*fa} pdej={2*(880*fp+gp0)} psej={2*(880*fp+gp0)}
-R2p vdd out_p {32.6*res_scale}
-R2n vdd out_n {32.6*res_scale}
+R2p vdd out_p {29.3*res_scale}
+R2n vdd out_n {29.3*res_scale}
 
 * Wire loads: every internal net and both outputs.
 Cw_o0_p o0_p vss {0.15f*wire_scale}

@@ -5,8 +5,8 @@
 The rule's sweeps are written as ngspice's wrdata would: a crossing sweep whose tail margin is
 (vx - 0.45) V, so the least crossing level is 0.45 V, and a switching sweep whose off share is
 0.5 exp(-dv / 0.05) (1 % at dv = 0.05 ln 50 = 0.1956 V) and whose inverter output is 0.665 dv / 0.25
-(99 % of 0.665 V at dv = 0.2475 V). With I3 = 10 mA and V_high = 0.655 V: R >= 19.56 ohm (switch),
-R >= 24.75 ohm (inverter), R <= 2 (0.655 - 0.45) / 10 mA = 41 ohm (headroom).
+(98 % of 0.665 V at dv = 0.245 V). With I3 = 10 mA and V_high = 0.655 V: R >= 19.56 ohm (switch),
+R >= 24.5 ohm (inverter), R <= 2 (0.655 - 0.45) / 10 mA = 41 ohm (headroom).
 """
 from __future__ import annotations
 
