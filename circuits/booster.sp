@@ -84,15 +84,15 @@
 * 0.735 V 0 C, each at the termination code term_bench finds nearest 50 ohm: 16 / 25 / 8; drv_boost driven
 * by mux4 and four clkbufs from the bench clocks and q0..q3 through 100 ohm)
 *   boost at 12.5 GHz over 781.25 MHz at the pads into 100 ohm, ratio of the fundamentals (drv_boost,
-*   the blocks stage of benches/lane.py at each corner, with the T-coils in tx_drv and predrv's 32.6 ohm
+*   the blocks stage of benches/lane.py at each corner, with the T-coils in tx_drv and predrv's 29.3 ohm
 *   loads, 2026-12-21; termination codes found by the logic), codes 0 .. 7:
-*     tt  -0.83  0.62  1.83  3.21  4.44  6.13  7.82  8.96 dB   steps 1.14 .. 1.69 dB (termination 15)
-*     ss  -1.51 -0.49  0.41  1.48  2.49  3.97  5.64  7.35 dB   steps 0.90 .. 1.71 dB (termination 25)
-*     ff  -0.60  0.89  2.11  3.50  4.73  6.37  7.84  8.70 dB   steps 0.86 .. 1.64 dB (termination 7)
+*     tt  -0.87  0.50  1.64  2.96  4.14  5.75  7.34  8.45 dB   steps 1.11 .. 1.61 dB (termination 15)
+*     ss  -1.53 -0.51  0.39  1.47  2.48  3.95  5.60  7.22 dB   steps 0.90 .. 1.65 dB (termination 25)
+*     ff  -0.63  0.37  1.24  2.28  3.24  4.61  6.06  7.31 dB   steps 0.87 .. 1.45 dB (termination 7)
 *     the model's boost codes there: 5 / 6 / 6 (tt / ss / ff)
 *     (before: without the coils and with predrv's 32 ohm, the CI run of 0c97499: code 7 at 7.77 / 6.31 /
 *     7.49 dB, code 0 at -1.67 / -2.36 / -1.44 dB. The boost follows the pre-driver's swing through
-*     the inverters' high level: with 27.55 ohm loads code 7 read 7.96 / 7.03 / 5.71 dB)
+*     the inverters' high level: code 7 at ff read 5.71 / 6.56 / 8.70 dB with 27.55 / 28.4 / 32.6 ohm)
 *   gate drive       on 1010 the gate swings 1.54 times the pre-driver's 326 mV at code 7 (ss), from
 *                    vhp - 0.26 V to vhp + 0.25 V
 *   rest current     0.62 mA in all at code 5, 1.62 mA at code 7 (tt); 1.46 (ss), 1.79 mA (ff) at
@@ -102,9 +102,9 @@
 *                    code 6, 48.23 / 47.66 at code 7 (ss; before 48.27 / 47.49 at code 7); 49.24 / 48.55 at code
 *                    5, 48.95 / 48.24 at code 6, 48.49 / 47.70 at code 7 (ff); both data states alike
 *   return loss      differential, both pads' currents, both data states, 100 MHz .. 6.25 GHz
-*                    (drv_cap, the same blocks stages, with the T-coils): 16.76 .. 16.85 dB over codes
-*                    0 .. 7 (tt), 16.56 .. 16.68 (ss), 17.19 .. 17.54 (ff); at 12.5 GHz 9.56 (tt, code
-*                    5), 9.07 (ss, code 6), 10.69 dB (ff, code 6). (Without the coils: 10.72 .. 10.28,
+*                    (drv_cap, the same blocks stages, with the T-coils): 16.77 .. 16.85 dB over codes
+*                    0 .. 7 (tt), 16.59 .. 16.70 (ss), 17.17 .. 17.54 (ff); at 12.5 GHz 9.56 (tt, code
+*                    5), 9.09 (ss, code 6), 10.68 dB (ff, code 6). (Without the coils: 10.72 .. 10.28,
 *                    10.63 .. 10.34, 10.91 .. 10.27 dB; 5.6 to 5.9 dB at 12.5 GHz)
 *
 * Mismatch (the corrector's seeds, bandboost/mismatch.py): every transistor line one 15 mV draw of

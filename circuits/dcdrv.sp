@@ -27,7 +27,7 @@
 *          pre-driver): the two rows share the margin.
 *          A third of the bias rule's density: at 8.33 uA a fin the tail needs less drain voltage, so
 *          the pair keeps more of the low pad's headroom at rest and at boost code 0 (at ss the on
-*          device keeps 43 mV over its Vdsat, the tail 11 mV, drv_boost's probes). It does not stay out
+*          device keeps 39 mV over its Vdsat, the tail 28 mV, drv_boost's probes). It does not stay out
 *          of triode through a boosted edge: the booster pulls the falling drain (the T-coil's centre
 *          tap) below the tail node, the on device becomes a closed switch that drags the tail node
 *          with it, and the DC current falls with the tail's drain voltage (Steadiness, below). With 290 fins at
@@ -59,9 +59,9 @@
 *   16 / 26 / 8, and drv_op at those codes)
 *   tail current     6.38 mA (tt), 6.28 mA (ss), 6.53 mA (ff) at code 0 (drv_op); the tail drain sits at
 *                    0.34 V (tt), 0.26 V (ss), 0.40 V (ff) at code 7 at rest (data static); over the
-*                    boosted edges at ss, code 7, the on pair device falls 232 mV under its Vdsat (45 %
-*                    of the boost run's pattern below it) and the tail 59 mV (the blocks stage at ss,
-*                    T-coils and predrv's 32.6 ohm loads, 2026-12-21, drv_boost's probes)
+*                    boosted edges at ss, code 7, the on pair device falls 232 mV under its Vdsat (42 %
+*                    of the boost run's pattern below it) and the tail 49 mV (the blocks stage at ss,
+*                    T-coils and predrv's 29.3 ohm loads, 2026-12-21, drv_boost's probes)
 *   DC swing         settled levels after 16 equal bits, into 50 ohm a side to vdd (drv_boost): at
 *                    code 5 318.9 mVppd (tt), 311.3 (ss), 325.2 (ff); 320.2 .. 317.0 over codes 0 .. 7
 *                    (tt), 312.3 .. 309.8 (ss), 326.6 .. 323.0 (ff); at the model's codes (5 / 6 / 6)
@@ -73,11 +73,16 @@
 *
 * Steadiness of the DC current (drv_prbs over PRBS7, drv_bench.sag_figures: the pair's channel current,
 * both sides' units, per UI against its settled value after 32 zeros; the blocks stages of 2026-12-21
-* with the T-coils and predrv's 32.6 ohm loads, transistors, schematic; loss positive)
-*   ss, code 6 (the lane's): worst UI 8.92 %, PRBS7 mean 4.13 %; least tail Vds - Vdsat -9.5 mV;
-*                    drains (the coils' centre taps) down to 0.249 V, pads to 0.188 V; code 7: 20.03 /
-*                    7.20 %, tail -55.9 mV, drains 0.165 V
-*   tt, code 5:      5.23 / 2.76 %, tail +80.6 mV, drains 0.302 V; code 7: 20.91 / 7.57 %
+* with the T-coils and predrv's 29.3 ohm loads, transistors, schematic; loss positive)
+*   ss, code 6 (the lane's): worst UI 8.31 %, PRBS7 mean 3.51 %; least tail Vds - Vdsat +0.7 mV;
+*                    drains (the coils' centre taps) down to 0.256 V, pads to 0.202 V; code 7: 18.52 /
+*                    6.29 %, tail -48.4 mV, drains 0.170 V
+*   tt, code 5: worst UI 4.71 %, PRBS7 mean 2.31 %; least tail Vds - Vdsat +91.7 mV;
+*                    drains (the coils' centre taps) down to 0.307 V, pads to 0.263 V; code 7: 19.46 /
+*                    6.30 %, tail -21.4 mV, drains 0.139 V
+*   ff, code 6: worst UI 9.07 %, PRBS7 mean 2.64 %; least tail Vds - Vdsat +115.0 mV;
+*                    drains (the coils' centre taps) down to 0.280 V, pads to 0.260 V; code 7: 15.08 /
+*                    4.07 %, tail +47.5 mV, drains 0.184 V
 *   at boost code 0 (ss, scratch drv_prbs runs with 28.4 ohm loads) the crossings alone cost 3.3 %
 *   in the worst UI
 *   The loss is not the tail's saturation alone: the 735-fin tail's current at ss falls 7.6 % from

@@ -4,7 +4,7 @@
 *   Takes the 25 Gb/s CML stream from mux4 and drives the gates of the DC driver and, through the
 *   booster's RC high-pass filters, the gates of the booster. Each stage is a differential pair with
 *   a tail on vbn and load resistors to vdd; the stages grow about 5x each, so that mux4 sees a small
-*   input and the last stage has a low output impedance (32.6 ohm) for the heavy load behind it. Each
+*   input and the last stage has a low output impedance (29.3 ohm) for the heavy load behind it. Each
 *   stage steers its tail fully, so its output is a sum of shaped current steps (its edges do not
 *   depend on the input's edges once the input switches it).
 *
@@ -22,7 +22,7 @@
 *   stage  tail           pair (each side)  load        swing (nominal)   why
 *   1      40 fins 0.5 mA 40 fins           650 ohm     0.33 V            small input for mux4's 1 kohm load
 *   2      180 fins 2.25 mA 180 fins        150 ohm     0.34 V            drives stage 3's 880-fin pair
-*   3      880 fins 11 mA 880 fins          32.6 ohm    0.36 V            drives dcdrv's gates and the
+*   3      880 fins 11 mA 880 fins          29.3 ohm    0.32 V            drives dcdrv's gates and the
 *                                                                         booster's inverters (below)
 *   Each tail has as many fins as its pair: at about 12.5 uA a fin its saturation voltage is 0.21 V
 *   at ss (0.29 V at 25 uA a fin over half the fins, where stage 3's tail sat at 0.225 V, 63 mV into
@@ -40,35 +40,36 @@
 *   predrv-loads`: operating points of dcdrv and the booster, on the bias block, the T-coils,
 *   terminations and far end as in tx_drv, their gates on two DC sources; stage 3 alone, with these
 *   loads, gives its current I3 and high level V_high; transistors, schematic, at tt / ss / ff with
-*   each corner's lane codes; run of 2026-12-21 on these loads):
-*     (1) the swing I3 R fully switches the DC pair: with one gate at V_high and the other dV below,
-*         the off side carries at most 1 % of the pair's current (the DC swing within 2 % of the
-*         tail's): dV = 232 / 289 / 206 mV (tt / ss / ff), I3 = 11.37 / 10.13 / 12.32 mA,
-*         R >= 20.4 / 28.5 / 16.8 ohm
-*     (2) it fully switches the booster's inverters: with their input at the CML low, the inverter's
-*         output comes within 1 % of vdd (the same 1 %): dV = 350 / 331 / 377 mV, R >= 30.8 / 32.6 /
-*         30.6 ohm. The booster is class B with its gates resting near threshold, so its current
-*         is close to exponential in the gate's step, which the inverter's high level sets: a rule
-*         of 90 % of vdd gave R = 27.55 ohm (its own fixed point), and at ff the boost at code 7 fell
-*         to 5.71 dB (6.56 dB at 28.4 ohm; the blocks stages of 2026-12-21 with the T-coils), under
-*         the 6 dB row
+*   each corner's lane codes; run of 2026-12-21 on these loads). The swing must bring each stage it
+*   drives within 2 % of its full swing:
+*     (1) the DC pair: with one gate at V_high and the other dV below, the off side carries at most
+*         1 % of the pair's current, 2 % of the DC swing: dV = 232 / 290 / 207 mV (tt / ss / ff),
+*         I3 = 11.54 / 10.40 / 12.43 mA, R >= 20.1 / 27.9 / 16.6 ohm
+*     (2) the booster's inverters: with their input at the CML low V_high - I3 R, the inverter's
+*         output comes within 2 % of vdd: dV = 325 / 304 / 349 mV, R >= 28.1 / 29.3 / 28.1 ohm. The
+*         booster is class B with its gates resting near threshold, so its current is close to
+*         exponential in the gate's step, which the inverter's high level sets: the boost at code 7
+*         at ff read 5.71 / 6.56 / 8.70 dB with 27.55 / 28.4 / 32.6 ohm loads (the blocks stages of
+*         2026-12-21 with the T-coils; 27.55 ohm came from this rule with the inverter at 90 % of
+*         vdd, 32.6 ohm from it at 99 %)
 *     (3) the DC driver's headroom: with both gates at the crossing level V_high - I3 R / 2, the DC
-*         tail's Vds - Vdsat stays >= 0: crossing level >= 0.403 / 0.448 / 0.371 V, R <= 51.7 /
-*         40.7 / 58.9 ohm
+*         tail's Vds - Vdsat stays >= 0: crossing level >= 0.404 / 0.448 / 0.371 V, R <= 51.2 /
+*         40.4 / 58.6 ohm
 *     (4) the time constant against the UI: R C with C = 124 fF on each output (an AC run at ss, with
 *         28.4 ohm loads, of the output node with dcdrv's gates, the booster's inverter, the stage's
 *         own drains and the wire) settles to 1 % (4.6 R C) inside the 40 ps UI for R <= 70 ohm
-*   The window is 32.6 .. 40.7 ohm, bound by ss at both ends. Every condition but (1) and (2) prefers
+*   The window is 29.3 .. 40.4 ohm, bound by ss at both ends. Every condition but (1) and (2) prefers
 *   the smaller swing: dcdrv's tail node falls by about half the swing less the pair's Vgs step at
 *   each crossing, and the tail's current falls with its drain voltage well above its Vdsat (the
-*   735-fin tail at ss loses 7.6 % from 0.267 to 0.183 V, a scratch sweep). So R is the least of the
-*   window: the least swing that fully switches the booster's inverters at the slow corner. I3
-*   follows R (a smaller R lifts the stage's drains and its current with them: 10.13 mA at 32.6 ohm,
-*   10.53 at 27.55), so R is the rule's fixed point R = dV / I3(R): 32.6 ohm (the rule returns
-*   32.62 on these loads). (It was 32 ohm, picked among 30 / 32 / 34 ohm from the lane's agreement
-*   with the model, failure notes 122 and 123; with 36 ohm the tail node fell from 0.26 to 0.14 V
-*   at ss at every crossing and the DC current sagged with the density of transitions, which the
-*   driver's step responses after 16 equal bits do not show.) The stage's current is unchanged.
+*   735-fin tail at ss loses 7.6 % from 0.267 to 0.183 V, a scratch sweep), a compression the
+*   model's step responses (after 16 equal bits) do not carry. So R is the least of the window, the
+*   least swing that fully switches the booster's inverters at the slow corner. I3 follows R (a
+*   smaller R lifts the stage's drains and its current with them: 10.13 mA at 32.6 ohm, 10.40 at
+*   29.3, 10.53 at 27.55), so R is the rule's fixed point R = dV / I3(R), 29.26 ohm, written 29.3
+*   ohm. (It was 32 ohm, picked among 30 / 32 / 34 ohm from the lane's agreement with the model,
+*   failure notes 122 and 123. On the lane stage at ss with the T-coils: 27.55 ohm read 119.9 mV
+*   of far-end eye with the model 7.44 % above it, 32.6 ohm 119.7 mV and 20.61 %; scratch runs of
+*   2026-12-21, transistors.) The stage's current is unchanged.
 *   A 0.5 to 3 pF capacitor on dcdrv's tail node removed the compression too (the model within 0.3
 *   to 9.5 % of the lane at ss) but cost the pads 0.4 to 1.2 dB of return loss (below the
 *   specification's 10 dB at every corner) and took the boost at code 0 above 0 dB at ff: not kept.
@@ -103,6 +104,13 @@
 *                    -1.44 dB; largest step 1.65 / 1.63 / 1.57 dB; return loss 10.45 / 10.36 / 10.40
 *                    dB; pads' impedance at every calibration seed's code 48.89 .. 51.38 / 48.62 ..
 *                    50.64 / 49.24 .. 51.21 ohm
+*   with 29.3 ohm    the blocks stages with the T-coils (2026-12-21, transistors; termination codes
+*                    15 / 25 / 7, boost codes 5 / 6 / 6 found by the logic and the model): boost at
+*                    code 7 8.45 / 7.22 / 7.31 dB, at code 0 -0.87 / -1.53 / -0.63 dB; largest step
+*                    1.61 / 1.65 / 1.45 dB; return loss 16.85 / 16.68 / 17.40 dB; pads' impedance at
+*                    every calibration seed's code 49.57 .. 52.10 / 49.33 .. 51.47 / 49.79 .. 51.80
+*                    ohm; DC swing at ss 312.0 mVppd; the lane stage at ss: 121.3 mV of far-end eye,
+*                    0 errors, the model 11.98 % above it
 *
 * Mismatch (the corrector's seeds, bandboost/mismatch.py: one 15 mV draw of delvtrand a transistor line)
 *   The pairs' offsets make the driver's pulse-width distortion: a pair whose two sides differ by dVt
@@ -226,10 +234,10 @@ N1t t1 vbn vss vss nmos_slvt l=20n nfin=180 adej={180*fa} asej={180*fa} pdej={2*
 R1p vdd o1_p {150*res_scale}
 R1n vdd o1_n {150*res_scale}
 
-* Stage 3: 11 mA (880 tail fins); 32.6 ohm x 11 mA = 0.36 V (0.33 V at ss, 10.13 mA). The loads are set by
-* the design rule of the header: the least swing that fully switches the booster's inverters at ss
-* (within 1 % of vdd), over the DC pair's need, within the DC tail's headroom at the crossing and the
-* time constant.
+* Stage 3: 11 mA (880 tail fins); 29.3 ohm x 11 mA = 0.32 V (0.30 V at ss, 10.40 mA). The loads are set by
+* the design rule of the header: the least swing that brings the booster's inverters within 2 % of
+* vdd at ss, over the DC pair's need, within the DC tail's headroom at the crossing and the time
+* constant.
 * Pair: 20 units of 44 fins a side (header).
 N2a_0 out_n o1_p t2 vss nmos_slvt l=20n nfin=44 adej={880*fa/20} asej={880*fa/20} pdej={2*(880*fp+gp0)/20} psej={2*(880*fp+gp0)/20}
 N2a_1 out_n o1_p t2 vss nmos_slvt l=20n nfin=44 adej={880*fa/20} asej={880*fa/20} pdej={2*(880*fp+gp0)/20} psej={2*(880*fp+gp0)/20}
