@@ -964,3 +964,27 @@ Transistors (schematic) unless marked; scratch runs of 2026-12-20 on the commits
     It looks at a few candidate phases (bandboost.stateye (8)); on a flat eye (a through channel with
     the dual-Dirac jitter) the pick among near-equal phases follows round-off and the height moved by
     4 mV in a test of the model on a through. On the project's channel the eye has one clear peak.
+156. **The DC current sags through the boosted edges (dcdrv): not fixed.** The blocks stage's PRBS
+    runs (drv_prbs, transistors) read the DC pair's current per UI: at ss, boost code 6, without the
+    coil and with 32 ohm loads, 9.37 % lost in the worst UI and 4.21 % on the PRBS7 mean; 3.3 % from
+    the crossings alone at code 0. Cause: the tail's current follows its drain voltage well above its
+    Vdsat (the 735-fin tail at ss loses 7.6 % from 0.267 to 0.183 V), and under a boosted edge the on
+    pair device becomes a closed switch that drags the tail node down with its falling drain. Three
+    attempts at ss, code 6, with the T-coil (8.83 / 4.02 % before them): the pre-driver's loads at
+    28.4 ohm (a smaller swing, a shallower crossing dip) 8.09 / 3.33 %, every row met at tt, ss and ff;
+    the DC tail at a quarter of the fin density (2940 fins) 9.91 / 4.35 %, the DC current rising to
+    6.83 mA; the DC pair at half its fins 13.3 / 6.1 %, the tail 86 mV into triode. A steady current
+    needs the drains' lowest level near 0.45 V, a boost code of about 3 at ss at 0.665 V. Kept: the
+    rule's 29.3 ohm loads (note 157), 8.31 % worst and 3.51 % mean at ss code 6 (blocks stage, 
+    a153636, transistors).
+157. **The pre-driver's load rule: the booster's class-B boost tracks the inverters' high level
+    steeply.** The rule (circuits/predrv.sp) takes the least R whose swing fully switches every stage
+    the last stage drives. With the booster's inverter held to 90 % of vdd it gave 27.55 ohm, and the
+    boost at code 7 at ff fell to 5.71 dB (boost_high fails, at least 6): the class-B pair's gate rests
+    near threshold, so its current is near exponential in the step the inverter's high level sets
+    (ff code 7: 5.71 / 6.56 / 8.70 dB at 27.55 / 28.4 / 32.6 ohm, blocks stages with the T-coils). At
+    99 % it gave 32.6 ohm, whose lane at ss read 20.61 % from the model of that time (one edge set).
+    The rule now holds each driven stage within 2 % of its full swing: the DC pair's 1 % of current
+    on its off side is 2 % of its swing, and the inverter's step within 2 % of the rail, 29.3 ohm (the
+    window 29.3 .. 40.4 ohm, ss at both ends). The share was settled after the other two had each
+    broken a row; the same share for both stages is its reason, and the history stays in predrv.sp.
