@@ -9,6 +9,13 @@
 //
 // While en_i is low the register is held at the seed, so the first word after en_i rises starts
 // the sequence from its beginning.
+//
+// No reset: the register takes the seed at every clock edge while en_i is low, and its user holds
+// en_i low through a reset and at the first clock edges after it (bbtx_word_src: en_i needs the
+// lane out of electrical idle, whose reset value is 1, and the word domain's reset is released two
+// word-clock edges after rst_ni, bbtx_rst_sync). So the register holds the seed before en_i first
+// rises after any reset, and its user reads no word of it while en_i is low. Each stage is a plain
+// flop, not the platform's set/reset flop with a tie cell (the seed's ones would take its set pin).
 
 `timescale 1ns / 1ps
 `default_nettype none
@@ -20,8 +27,7 @@ module bbtx_prbs #(
   parameter logic [Degree-1:0] Seed = {Degree{1'b1}}
 ) (
   input  logic                 clk_i,
-  input  logic                 rst_ni,
-  input  logic                 en_i,
+  input  logic                 en_i,       // low at the first clock edge after every reset
   output logic [WordWidth-1:0] word_o
 );
 
@@ -43,12 +49,8 @@ module bbtx_prbs #(
   assign {state_next, word_o} = advance(state_q);
   assign state_d = en_i ? state_next : Seed;
 
-  always_ff @(posedge clk_i or negedge rst_ni) begin
-    if (!rst_ni) begin
-      state_q <= Seed;
-    end else begin
-      state_q <= state_d;
-    end
+  always_ff @(posedge clk_i) begin
+    state_q <= state_d;
   end
 
 endmodule

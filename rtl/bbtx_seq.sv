@@ -481,21 +481,14 @@ module bbtx_seq (
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
       state_q      <= StIdle;
-      cnt_q        <= 16'd0;
-      tries_q      <= 8'd0;
-      first_q      <= 1'b1;
-      up_q         <= 1'b0;
       term_q       <= TermMidCode;
       trim_q       <= {4{TrimMidCode}};
       boost_q      <= BoostSafeCode;
       visit_q      <= 2'd0;
       inv_q        <= 1'b0;
       pair_q       <= 1'b0;
-      lead0_q      <= TrimMidCode;
-      part0_q      <= TrimMidCode;
       turn_q       <= '0;
       turned_q     <= 3'b000;
-      round_q      <= 4'd0;
       to_term_q    <= 1'b0;
       to_trim_q    <= 3'b000;
       to_boost_q   <= 1'b0;
@@ -508,21 +501,14 @@ module bbtx_seq (
       cycles_q     <= 32'd0;
     end else begin
       state_q      <= state_d;
-      cnt_q        <= cnt_d;
-      tries_q      <= tries_d;
-      first_q      <= first_d;
-      up_q         <= up_d;
       term_q       <= term_d;
       trim_q       <= trim_d;
       boost_q      <= boost_d;
       visit_q      <= visit_d;
       inv_q        <= inv_d;
       pair_q       <= pair_d;
-      lead0_q      <= lead0_d;
-      part0_q      <= part0_d;
       turn_q       <= turn_d;
       turned_q     <= turned_d;
-      round_q      <= round_d;
       to_term_q    <= to_term_d;
       to_trim_q    <= to_trim_d;
       to_boost_q   <= to_boost_d;
@@ -534,6 +520,29 @@ module bbtx_seq (
       pat_en_q     <= pat_en_d;
       cycles_q     <= cycles_d;
     end
+  end
+
+  // The searches' working registers take no reset: each is written before anything reads it, in
+  // every training, so they map onto plain flops (no set/reset flop, no tie cell on its set pin).
+  // The reset puts the sequencer in StIdle, which holds them and reads none of them, and the only
+  // way out of StIdle is a start, which writes cnt (0), tries (0), first (1) and up (0). round is
+  // read in StTrimDecide only, and every way into the trim searches passes StTrimFirst, which
+  // writes it (0), as it writes cnt, tries and first again. up is read only through step_found and
+  // step_final, in a decide state with first 0, and first is cleared only by a decision that writes
+  // up. lead0 and part0 are read only at a visit's time-out and are written whenever a visit is
+  // chosen (StTrimFirst, or the visit before's end in StTrimDecide). So after a reset at any time
+  // no unknown or stale value of them reaches a decision or an output (the logic bench's reset
+  // test counts unknown outputs; its mid-training reset case retrains after the reset). Every
+  // register read on the bus, the codes, strobes, flags, the state and the turn codes keep the
+  // asynchronous reset (their reset values are the register map's, bbtx_regs).
+  always_ff @(posedge clk_i) begin
+    cnt_q   <= cnt_d;
+    tries_q <= tries_d;
+    first_q <= first_d;
+    up_q    <= up_d;
+    lead0_q <= lead0_d;
+    part0_q <= part0_d;
+    round_q <= round_d;
   end
 
   assign term_code_o  = term_q;

@@ -7,7 +7,12 @@
 // idle: bbtx_regs).
 //
 // Each PRBS generator runs only while its mode is selected (and the lane is not idle); otherwise it
-// is held at its seed, so selecting a PRBS mode starts its sequence from the beginning.
+// is held at its seed, so selecting a PRBS mode starts its sequence from the beginning. The
+// generators take no reset (bbtx_prbs): idle_i is 1 from a reset until a register write, so each
+// loads its seed at every word clock edge until then, and at least at the two edges that release
+// the word domain's reset. The word register word_q keeps its asynchronous reset: the word clock
+// does not run during a reset (bbtx_clk_div), and the 32:16 stage reads it from the first ckw edges
+// of a reset on (bbtx_ser32to16).
 
 `timescale 1ns / 1ps
 `default_nettype none
@@ -36,7 +41,6 @@ module bbtx_word_src (
     .Seed     (7'h7F)
   ) u_prbs7 (
     .clk_i (clk_i),
-    .rst_ni(rst_ni),
     .en_i  (mode_i == ModePrbs7 && !idle_i),
     .word_o(prbs7_word)
   );
@@ -48,7 +52,6 @@ module bbtx_word_src (
     .Seed     (31'h7FFF_FFFF)
   ) u_prbs31 (
     .clk_i (clk_i),
-    .rst_ni(rst_ni),
     .en_i  (mode_i == ModePrbs31 && !idle_i),
     .word_o(prbs31_word)
   );
