@@ -20,12 +20,12 @@
 // divider takes its reset on ckw_i's edges, so a reset asserted at any time leaves no runt pulse
 // on clk_word_o (every high and low phase lasts at least one ckw_i period); clk_word_o is low from
 // the first rising edge of ckw_i that follows a falling one within the reset (unknown before it at
-// power-up) for as long as the reset lasts. d_o is 0 from the first rising edge of ckw_i within the
-// reset (the 32:16 stage's flops follow the word register, which the reset clears at once). The
-// registers that are written before anything reads them take no reset, so that they map onto plain
-// flops: the sequencer's search counters and start codes (bbtx_seq), the PRBS generators
-// (bbtx_prbs) and the 32:16 stage's output flops (bbtx_ser32to16); each module says what writes
-// them first. Every register read on the bus and every code, strobe and flag keeps its reset.
+// power-up) for as long as the reset lasts. The registers that are written before anything reads
+// them take no reset, so that they map onto plain flops: the sequencer's search counters and start
+// codes (bbtx_seq) and the PRBS generators (bbtx_prbs); each module says what writes them first.
+// Every register read on the bus, every output register (codes, strobes, d_o) and every state and
+// flag keeps its asynchronous reset: the word clock stops during a reset, and a reset may come with
+// no ckw edge at all, so an output without one would not take its reset value.
 //
 // Codes and strobes (all word-clock domain, CMOS to the analog blocks):
 //   term_code_o  c0..c4, both terminations and the replica     reset 16
@@ -241,6 +241,7 @@ module bbtx_logic (
 
   bbtx_ser32to16 u_ser (
     .ckw_i  (ckw_i),
+    .rst_ni (rst_ckw_n),
     .phase_i(word_phase),
     .word_i (word),
     .d_o    (d_o)

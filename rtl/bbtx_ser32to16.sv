@@ -9,19 +9,18 @@
 // 31:16, before the word changes again. d_o is launched on the rising edge of ckw, as the
 // serialiser expects.
 //
-// Reset: d_q takes none of its own. It follows the word register at every ckw edge, and the word
-// register (bbtx_word_src) takes its asynchronous reset at once, to 0, and holds 0 until the lane
-// leaves electrical idle after the reset: both halves of the word are then 0, whatever phase_i, so
-// d_o reads 0 from the first rising ckw edge of a reset (ckw runs through a reset: it comes from the
-// serialiser, and the divider takes its reset on its edges, bbtx_clk_div) until the first word
-// after it, as with a reset of its own, which would only have cleared d_o up to one ckw period
-// (640 ps) sooner. Sixteen plain flops, not the platform's set/reset flops with their tie cells.
+// Reset: d_q keeps its asynchronous reset, though it only follows the word register (which the
+// reset clears at once): without it d_o would stay unknown (at power-up) or hold the last data
+// (a reset mid-stream) until the first rising ckw edge within the reset, and a reset can come and
+// go with no ckw edge at all (the whole-lane deck's wrapper resets the logic before its first
+// clock pulse, benches/lane_logic.sv). With it, d_o is 0 from the reset's start, clock or none.
 
 `timescale 1ns / 1ps
 `default_nettype none
 
 module bbtx_ser32to16 (
   input  logic        ckw_i,    // 1.5625 GHz
+  input  logic        rst_ni,   // synchronous to ckw_i on release
   input  logic        phase_i,  // the divider's phase flop (ckw domain), high on a word's first half
   input  logic [31:0] word_i,   // word-clock domain
   output logic [15:0] d_o       // to the serialiser, d_o[0] = d0 leaves first
@@ -31,8 +30,12 @@ module bbtx_ser32to16 (
 
   assign d_d = phase_i ? word_i[15:0] : word_i[31:16];
 
-  always_ff @(posedge ckw_i) begin
-    d_q <= d_d;
+  always_ff @(posedge ckw_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      d_q <= 16'h0000;
+    end else begin
+      d_q <= d_d;
+    end
   end
 
   assign d_o = d_q;

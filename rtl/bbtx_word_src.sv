@@ -11,8 +11,7 @@
 // generators take no reset (bbtx_prbs): idle_i is 1 from a reset until a register write, so each
 // loads its seed at every word clock edge until then, and at least at the two edges that release
 // the word domain's reset. The word register word_q keeps its asynchronous reset: the word clock
-// does not run during a reset (bbtx_clk_div), and the 32:16 stage reads it from the first ckw edges
-// of a reset on (bbtx_ser32to16).
+// does not run during a reset (bbtx_clk_div), and the 32:16 stage reads it at every ckw edge.
 
 `timescale 1ns / 1ps
 `default_nettype none
