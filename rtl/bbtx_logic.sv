@@ -20,7 +20,12 @@
 // divider takes its reset on ckw_i's edges, so a reset asserted at any time leaves no runt pulse
 // on clk_word_o (every high and low phase lasts at least one ckw_i period); clk_word_o is low from
 // the first rising edge of ckw_i that follows a falling one within the reset (unknown before it at
-// power-up) for as long as the reset lasts.
+// power-up) for as long as the reset lasts. The registers that are written before anything reads
+// them take no reset, so that they map onto plain flops: the sequencer's search counters and start
+// codes (bbtx_seq) and the PRBS generators (bbtx_prbs); each module says what writes them first.
+// Every register read on the bus, every output register (codes, strobes, d_o) and every state and
+// flag keeps its asynchronous reset: the word clock stops during a reset, and a reset may come with
+// no ckw edge at all, so an output without one would not take its reset value.
 //
 // Codes and strobes (all word-clock domain, CMOS to the analog blocks):
 //   term_code_o  c0..c4, both terminations and the replica     reset 16

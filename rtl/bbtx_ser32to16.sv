@@ -8,6 +8,12 @@
 // (phase_i high) this stage takes bits 15:0 of the new word, and at the one after (phase_i low) bits
 // 31:16, before the word changes again. d_o is launched on the rising edge of ckw, as the
 // serialiser expects.
+//
+// Reset: d_q keeps its asynchronous reset, though it only follows the word register (which the
+// reset clears at once): without it d_o would stay unknown (at power-up) or hold the last data
+// (a reset mid-stream) until the first rising ckw edge within the reset, and a reset can come and
+// go with no ckw edge at all (the whole-lane deck's wrapper resets the logic before its first
+// clock pulse, benches/lane_logic.sv). With it, d_o is 0 from the reset's start, clock or none.
 
 `timescale 1ns / 1ps
 `default_nettype none
