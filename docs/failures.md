@@ -988,3 +988,15 @@ Transistors (schematic) unless marked; scratch runs of 2026-12-20 on the commits
     on its off side is 2 % of its swing, and the inverter's step within 2 % of the rail, 29.3 ohm (the
     window 29.3 .. 40.4 ohm, ss at both ends). The share was settled after the other two had each
     broken a row; the same share for both stages is its reason, and the history stays in predrv.sp.
+158. **A reset style with fewer set/reset flops did not shorten the flow** (flow/run.sh, scratch runs
+    of 2026-12-21). The registers written before they are read lost their asynchronous reset: the
+    sequencer's search counters and start codes (40 flops) and the PRBS generators (38). The routed
+    logic went from 433 to 355 set/reset flops, 435 to 357 tie cells, 3,394 to 3,248 cells, 3,447 to
+    3,300 nets and 433 to 426 um^2; routing still ended at 0 violations, and the logic bench printed
+    the same 1,388 figures. Detailed routing went from 615 to 576 CPU-s and the whole flow from 863 to
+    817 (1 thread each, side by side: 5 % less). Cause: the router's first passes follow the die's area
+    and its nets, which moved by 2 to 4 %, and the plain flop the stock synthesis picks, DFFHQx4
+    (0.365 um^2), is nearly the size of the set/reset flop (0.379 um^2): each register saves only its
+    tie cell and an output inverter. The 32:16 stage's output flops keep their reset: the whole-lane
+    deck resets the logic before its first clock pulse, and an unreset d_o would read X (0.5 vdd at
+    the deck's bridge) for 40 ps. No fix for the cost; the changes stay, each right on its own.
