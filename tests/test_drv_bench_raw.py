@@ -368,7 +368,7 @@ def synthetic_prbs(folder: Path, amp: float, polarity: int = 1, dip: float = 0.1
 
 def test_prbs_analysis_of_a_known_linear_waveform(tmp_path):
     r = drv_bench.prbs_analysis(synthetic_prbs(tmp_path, 0.15), VDD)
-    assert r["errors"] == 0 and r["bits"] >= 250
+    assert r["errors"] == 0 and r["bits"] == len(drv_bench.prbs_pattern()[1])  # every PRBS7 bit sent
     assert r["eye_mv"] == pytest.approx(300.0, rel=0.02)
     assert r["superpose_err_pct"] < 0.5  # linear: only the grid's interpolation is left
     assert r["p_pre_mw"] == pytest.approx(VDD * 1.0, rel=1e-6)  # 1 mA at vdd
@@ -376,8 +376,10 @@ def test_prbs_analysis_of_a_known_linear_waveform(tmp_path):
     # the DC current: 10 % lost over three UIs of the PRBS7 part, the middle one wholly
     assert r["dc_settled_ma"] == pytest.approx(DC_A * 1e3, rel=1e-9)
     assert r["sag_worst_pct"] == pytest.approx(10.0, abs=0.01)
-    assert r["sag_worst_ui"] in (100, 101, 102)
-    assert r["sag_mean_pct"] == pytest.approx(3 * 10.0 / 270, rel=0.02)
+    # UI 100 of the PRBS7 part is UI 84 of the whole period the sag is read on (after the warm bits)
+    warm = drv_bench.PRBS_WARM_BITS
+    assert r["sag_worst_ui"] in (100 - warm, 101 - warm, 102 - warm)
+    assert r["sag_mean_pct"] == pytest.approx(3 * 10.0 / 127, rel=0.02)
     for name, margin in PRBS_MARGINS.items():
         assert r[f"margin_tail_{name}_mv"] == pytest.approx(margin, abs=1e-6)
     assert r["pad_lowest_v"] == pytest.approx(PAD_CM - 0.15 / 2, abs=1e-6)

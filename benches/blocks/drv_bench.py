@@ -1085,14 +1085,18 @@ PULSE_TAIL = 31  # zeros after it
 
 
 def prbs_pattern() -> tuple[list[int], np.ndarray]:
-    """Bits of the PRBS run: 32 zeros, a 1, 31 zeros, then PRBS7 (two periods and 16 bits), then
-    zeros to a whole word of 4 (mux4's words)."""
-    sent = prbs.prbs7(2 * 127 + 16)
+    """Bits of the PRBS run: 32 zeros, a 1, 31 zeros, then PRBS7 (PRBS_WARM_BITS, one whole period
+    of 127 bits on which the sag is read, PRBS_TAIL_BITS), then zeros to a whole word of 4 (mux4's
+    words). One period holds every 7-bit history once: a second one (the run's length before
+    2026-12-21) read the same worst UI within 0.01 % at ss, code 7, for twice the CPU."""
+    sent = prbs.prbs7(PRBS_WARM_BITS + 127 + PRBS_TAIL_BITS)
     bits = [0] * PULSE_LEAD + [1] + [0] * PULSE_TAIL + [int(b) for b in sent]
     bits += [0] * ((-len(bits)) % 4)
     return bits, sent
 
 
+PRBS_WARM_BITS = 16  # PRBS7 bits before the whole period the sag is read on
+PRBS_TAIL_BITS = 4  # PRBS7 bits after it: the SNDR fit's precursors and the receiver's lag
 PULSE_CUT_LEAD_UI = 1  # the pulse is cut from 1 UI before its bit's boundary at the pad (its rise)
 
 
@@ -1152,8 +1156,8 @@ def prbs_analysis(run_folder: Path, vdd: float) -> dict[str, float]:
            "superpose_rms_pct": superpose_rms,
            "p_pre_mw": vdd * mean["pre_cur"] * 1e3, "p_pads_mw": vdd * (mean["term_cur"] + mean["far_cur"]) * 1e3,
            "p_bias_mw": vdd * mean["bias_cur"] * 1e3, "p_bst_mw": vdd * mean["bst_cur"] * 1e3}
-    out |= sag_figures(raw, t, t0, t_prbs, len(sent))
-    out["sndr_db"] = prbs_sndr(t, vd, t0, bits, t_prbs, len(sent)).sndr_db
+    out |= sag_figures(raw, t, t0, t_prbs + PRBS_WARM_BITS * UI, 127)
+    out["sndr_db"] = prbs_sndr(t, vd, t0, bits, t_prbs, len(sent) - PRBS_TAIL_BITS).sndr_db
     return out
 
 
@@ -1205,7 +1209,7 @@ def sag_figures(raw, t: np.ndarray, t0: float, t_prbs: float, prbs_bits: int) ->
 # SNDR by the linear fit pulse response (bandboost.sndr): a pulse of SNDR_NP UIs with SNDR_DP
 # precursors, fitted over the PRBS7 part (its rows reach back into the isolated bit's zeros for their
 # history); the driver's pulse at the pad lasts about 6 UI (the superposition's pulse, drv_prbs), so
-# 16 UI hold it with room, against 270 rows; 40 phases a UI (1 ps).
+# 16 UI hold it with room, against 143 rows; 40 phases a UI (1 ps).
 SNDR_NP = 16
 SNDR_DP = 2
 SNDR_PHASES = 40

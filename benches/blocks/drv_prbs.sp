@@ -8,8 +8,11 @@
 * sources through 100 ohm (drv_prbs_data.spice, written by drv_bench.py: word m carries bits
 * 4m .. 4m+3), mux4 into predrv. The far end: 50 ohm a side to its own supply; the pads' next stage
 * as in the lane: the UI detector's sense network (pd_sense, 3 fF for cmp). Data: 32 zeros, one
-* 1, 31 zeros (the pulse response), then PRBS7 (x^7 + x^6 + 1, seed all ones, two periods and
-* some), then zeros to a whole word.
+* 1, 31 zeros (the pulse response), then PRBS7 (x^7 + x^6 + 1, seed all ones: 16 bits, one whole
+* period of 127 on which the DC current's sag is read, 4 bits), then zeros to a whole word. The
+* solver's largest step is 2 ps, as drv_boost's: at ss, code 7 (2026-12-21, transistors) the run
+* with 1 ps and two PRBS7 periods read the same sag (18.52 %), tails' margins (within 0.9 mV),
+* lowest pad (0.1 mV) and SNDR (29.92 against 29.99 dB) for 223 CPU-s against 105.
 * drv_bench.py computes from the raw file, on the pad's UI grid (measure.ui_grid, from the
 * crossings of vd = v(pad_p) - v(pad_n)):
 *   drv_prbs_errors: bandboost.eye.receive on vd against the sent PRBS7 bits, threshold 0 V: a 1
@@ -163,7 +166,7 @@ save @n.xdc.n2_0[ids] @n.xdc.n2_1[ids] @n.xdc.n2_2[ids] @n.xdc.n2_3[ids] @n.xdc.
 save @n.xdc.n2_5[ids] @n.xdc.n2_6[ids] @n.xdc.n2_7[ids] @n.xdc.n2_8[ids] @n.xdc.n2_9[ids]
 save @n.xdc.nt[vdssat] @n.xdc.nt[ids] @n.xpre.n0t[vdssat] @n.xpre.n1t[vdssat] @n.xpre.n2t[vdssat]
 save @n.xmux.nntail[vdssat]
-tran 0.5p $&tstop 0 1p
+tran 0.5p $&tstop 0 2p
 let vd = v(pad_p) - v(pad_n)
 * the DC pair's current (A): both sides' ten units
 let hd_dc_side1 = @n.xdc.n1_0[ids] + @n.xdc.n1_1[ids] + @n.xdc.n1_2[ids] + @n.xdc.n1_3[ids] + @n.xdc.n1_4[ids]
