@@ -34,7 +34,7 @@ their names give; bandboost.measure holds the computations):
          The pattern: 16 UI of 1010, three periods of 16 ones and 16 zeros, the isolated bits' part
          (MEMORY_BITS, 72 bits, after the periods and their steps, before the windows that follow:
          it starts and ends in runs of zeros, so that the 1010 run after it starts as it did without
-         it), 48 UI of 1010 to settle, 32 UI of 1010. The figures' windows come after the step part
+         it), 16 UI of 1010 to settle, 32 UI of 1010. The figures' windows come after the step part
          or before it and see the same bits as without the isolated bits; the steps' grid is read
          over the same part as without them; the figures' grid and the headroom leave the isolated
          bits' part out (figures_grid, headroom_figures' two windows). Against the pattern without
@@ -45,6 +45,11 @@ their names give; bandboost.measure holds the computations):
          the next period's first edge, the 1010 run's, which at code 7 crosses before its boundary;
          now the zeros of the isolated bits' part) and supply powers within 0.09 %; the steps' grid
          0.15 ps later (its part had held that same edge's crossing), a shift common to every step.
+         The 1010 run settles in 16 UI, not the 48 of before: full runs at ss, termination 25, codes
+         0 and 7 (scratch runs of 2026-12-21 on 6f6bcf3, transistors) read -1.5367 / 7.2400 dB of boost
+         against -1.5373 / 7.2307 dB with 48, the same swing (0.001 mV), pad UI widths (0.001 ps) and
+         least headroom, powers within 0.03 %, for 9 % less CPU (the headroom's share below Vdsat
+         is of the shorter window: 35.5 % against 41.6 % on the DC pair at code 7).
          A full run (blocks_figures, boost_table) carries the whole pattern. A short run (short=True:
          the model's step responses alone, for the code finding) stops 6 UI after the last sample of
          the after-edge rise's step, about 7.3 ns; its boost, swing, UI widths, gate ratio and powers
@@ -261,7 +266,7 @@ MEMORY_BITS = ([0] * 3 + [1] + [0] * (STEP_AFTER_UI + 1) + [1] * (RUN_BITS + 3) 
 def boost_pattern() -> BoostPattern:
     warm = [1, 0] * 8
     square = ([1] * RUN_BITS + [0] * RUN_BITS) * 3
-    settle = [1, 0] * 24
+    settle = [1, 0] * 8
     alt = [1, 0] * 16
     bits = warm + square + MEMORY_BITS + settle + alt
     period = 2 * RUN_BITS
