@@ -35,11 +35,7 @@ blocks (the rows of the driver, the calibration and the model):
   4. the logic trains again with the model's code written into its boost register; the codes it
      leaves (code_term, code_boost) are the judged block figures' codes;
   5. the driver's block benches at those codes (transistors): swing, output impedance, return loss,
-     boost (benches/blocks/drv_bench.py blocks_figures; the boost runs of step 3, not run again), and
-     beside them the PRBS runs at the judged boost code and code 7 (drv_bench.prbs_checks, printed
-     last as information: errors and eye at the pad, the DC current's sag per UI against its settled
-     value, the tails' least Vds - Vdsat, the lowest pad, and the pad's SNDR, drv_sndr_db at the
-     judged code);
+     boost (benches/blocks/drv_bench.py blocks_figures; the boost runs of step 3, not run again);
      the output impedance is judged at every seed's termination code too: zout_ohm prints the four
      values (both pads, both data states, at the boost code) of the nominal calibration's code and
      then of each seed's code, in seed order; drv_zout runs once for each distinct seed code that
@@ -96,7 +92,12 @@ lane then: the whole transistor lane deck on those codes, the words from the RTL
   fails the stage). The driver's inputs at the lane's code are kept beside the lane's raw file
   (lane/model_inputs_lane.npz): `python3 benches/model_bench.py --corner C --inputs
   DIR/lane/model_inputs_lane.npz --lane-raw DIR/lane/lane.raw --lane-code K --lane-widths-ps
-  W0,W1,W2,W3 --lane-only` reruns the comparison without ngspice.
+  W0,W1,W2,W3 --lane-only` reruns the comparison without ngspice. Beside the lane deck, the
+  driver's PRBS runs at the lane's boost code and code 7 (drv_bench.prbs_checks on drv_prbs, printed
+  last as information: errors and eye at the pad, the DC current's sag per UI against its settled
+  value, the tails' least Vds - Vdsat, the lowest pad and drain, the pad's SNDR, drv_sndr_db at the
+  lane's code); they sit in this stage, not in blocks, so that the faults' reruns of the blocks
+  bench do not repeat them.
 No code is set by hand.
 """
 from __future__ import annotations
@@ -470,15 +471,10 @@ def run_blocks(folder: Path, corner: str) -> Codes:
     # 5. the driver's judged block figures at those codes (transistors; the boost runs are step 3's),
     # and beside them drv_zout at the seeds' other codes; zout_ohm holds the nominal code's four
     # values, then each seed's four
-    # and the PRBS runs at the judged boost code and code 7 (drv_prbs: errors, eye, the DC current's
-    # sag, the tails' headroom, the lowest pad, SNDR)
-    with ThreadPoolExecutor(2) as pool:
+    with ThreadPoolExecutor(1) as pool:
         job = pool.submit(_seed_zout_tables, folder / "drv_seeds", corner, codes)
-        prbs_job = pool.submit(drv_bench.prbs_checks, folder / "drv", corner, codes.term_code,
-                               drv_bench.prbs_codes(codes.boost_code), codes.boost_code)
         dfigs = drv_bench.blocks_figures(folder / "drv", corner, codes.term_code, codes.boost_code)
         tables = job.result()
-        pfigs = prbs_job.result()
     judged, info = zout_judged(codes.term_code, dfigs["zout_ohm"], seed_codes(codes.seeds), tables)
     dfigs["zout_ohm"] = judged
     dfigs |= info
@@ -492,10 +488,6 @@ def run_blocks(folder: Path, corner: str) -> Codes:
     # current and the DC swing with the reference 5 % low (one operating-point run)
     for name, value in drv_bench.margin_figures(folder / "drv", corner, codes.term_code, codes.boost_code).items():
         say(name, value)
-    # 7. the PRBS runs (information): polarity and the pad's eye, and the DC current's steadiness
-    for name, value in pfigs.items():
-        say(name, value)
-    note(drv_bench.prbs_note(codes.boost_code))
     return codes
 
 
@@ -642,8 +634,19 @@ def main(argv: list[str] | None = None) -> int:
         elif args.stage == "corrector":
             run_corrector(folder, corner)
         else:
+            from concurrent.futures import ThreadPoolExecutor
+
+            from benches.blocks import drv_bench
+
             codes = find_codes(folder, corner, full_corrector=False)
-            result, comparison = run_lane(folder, corner, codes)
+            # the driver's PRBS runs at the lane's boost code and code 7 beside the lane deck
+            # (information: polarity and the pad's eye, the DC current's sag per UI, the tails'
+            # least Vds - Vdsat, the lowest pad and drain, the pad's SNDR)
+            with ThreadPoolExecutor(1) as pool:
+                prbs_job = pool.submit(drv_bench.prbs_checks, folder / "drv", corner, codes.term_code,
+                                       drv_bench.prbs_codes(codes.boost_code), codes.boost_code)
+                result, comparison = run_lane(folder, corner, codes)
+                pfigs = prbs_job.result()
             say("errors", result.errors)
             say("bits", result.bits)
             say("eye_height_mv", result.eye_height_v * 1e3)
@@ -655,6 +658,9 @@ def main(argv: list[str] | None = None) -> int:
                  "codes; eye_height_mv: the transistor lane; both at the 0 V threshold")
             say("model_eye_height_mv", comparison["model_eye_height_mv"])
             say("model_error_pct", comparison["model_error_pct"])
+            for name, value in pfigs.items():
+                say(name, value)
+            note(drv_bench.prbs_note(codes.boost_code))
     finally:
         print(cost_line(start), flush=True)
     return 0
