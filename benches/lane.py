@@ -386,7 +386,7 @@ def find_codes(folder: Path, corner: str, full_corrector: bool = True, runs=None
                     runs.pads(first.term_code, starts_)
                 return t, d, starts_, at, None
             setup = ui_bench.UiSetup(first.term_code, ui_bench.PAD_BOOST_CODE, starts_[QUADRATURE_PS], QUADRATURE_PS,
-                                     None, t_measure2_s=ui_bench.t_measure2_s(corner))
+                                     None, **ui_bench.window_times(corner, ui_bench.PAD_BOOST_CODE))
             jpad = own.submit(ui_bench.job_deck, str(folder / "corrector" / "pad"), corner, setup,
                               "bandboost-tx pad run, no mismatch, starting trims, boost code 0 (the lane's "
                               "corrector model)")

@@ -190,6 +190,29 @@ def t_measure2_s(corner: str | None) -> float:
     return T_MEASURE2_SS_S if corner == "ss" else T_MEASURE2_S
 
 
+# A deck at a boost code above 0 reads both windows a word period later (BOOST_SETTLE_S: the words'
+# timing against ckw unchanged). The booster's filters return to vhp (the bias block's follower, 1 pF):
+# when the pads start to switch from the deck's operating point (static words), their kicks pull vhp
+# down and it recovers over about a nanosecond, moving the booster's edges. In the judged deck of seed 4
+# at +4 ps at ff, boost code 7, termination 7 (the corrector stage at ff of 2026-12-21 on 6f6bcf3's
+# circuits, transistors) vhp fell from 234 mV at the operating point to 107 mV at 0.84 ns and settled
+# near 157 mV from 1.2 ns; the 1010 widths of its periods from 0.84 and 1.00 ns moved by 0.38 ps (the
+# reading was refused as not settled), those from 1.48 and 1.64 ns by 0.14 ps, and those read on the
+# same deck with the words held to 2.9 ns were within 0.12 ps of the last period's from 1.48 ns on. At
+# boost code 0 (the pad runs) the booster's units carry no current and the windows stay where they were.
+BOOST_SETTLE_S = WORD_PERIOD_S
+
+
+def window_times(corner: str | None, boost_code: int) -> dict[str, float]:
+    """The UiSetup times of a deck at the corner and boost code: the 1010 window, the words' change
+    and the 0101 window, a word period later at a boost code above 0 (BOOST_SETTLE_S)."""
+    if isinstance(boost_code, bool) or not isinstance(boost_code, int) or not 0 <= boost_code < 8:
+        raise ValueError(f"boost code {boost_code!r} is not 3 bits")
+    late = BOOST_SETTLE_S if boost_code > 0 else 0.0
+    return {"t_measure_s": T_MEASURE_S + late, "t_switch_s": T_SWITCH_S + late,
+            "t_measure2_s": t_measure2_s(corner) + late}
+
+
 def parallel_jobs() -> int:
     """MAX_PARALLEL, but no more than the CPUs this process may run on (at least 1)."""
     try:
@@ -790,7 +813,7 @@ class Runs:
                 t0 = starts[q]
                 self.submit("pad", (s, q), job_deck, str(self.folder / f"seed{s}" / f"pad_{_tag(q)}"), self.corner,
                             UiSetup(self.term_code, self.boost_code, t0, q, s,
-                                    t_measure2_s=t_measure2_s(self.corner)),
+                                    **window_times(self.corner, self.boost_code)),
                             f"bandboost-tx pad run, seed {s}, {q:+g} ps, starting trims "
                             f"{'/'.join(map(str, t0))}, boost code {self.boost_code} (the training's)")
 
@@ -935,7 +958,7 @@ def _ui_spread_figures(folder, corner, term_code, boost_code, seeds, nominal, ru
                     c["reused"] = False
                     runs.submit("deck", key, job_deck, str(folder / f"seed{s}" / f"ui_{_tag(q)}"), corner,
                                 UiSetup(term_code, boost_code, result.trims, q, s,
-                                        t_measure2_s=t_measure2_s(corner)),
+                                        **window_times(corner, int(boost_code))),
                                 f"bandboost-tx UI-spread bench, seed {s}, {q:+g} ps, trims from the logic, "
                                 f"the lane's codes")
             elif kind == "deck":
