@@ -1000,3 +1000,18 @@ Transistors (schematic) unless marked; scratch runs of 2026-12-20 on the commits
     tie cell and an output inverter. The 32:16 stage's output flops keep their reset: the whole-lane
     deck resets the logic before its first clock pulse, and an unreset d_o would read X (0.5 vdd at
     the deck's bridge) for 40 ps. No fix for the cost; the changes stay, each right on its own.
+159. **A judged UI deck at ff, boost code 7, was refused as not settled: the vhp line moves with the
+    booster's activity.** With the T-coil and the pre-driver's 29.3 ohm loads the model chose boost code
+    7 at ff, and the corrector stage stopped: seed 4's judged deck at +4 ps read 1010 widths that moved
+    by 0.378 ps from one period to the next (the bench refuses more than 0.3; the corrector stage at ff
+    of 2026-12-21 on 6f6bcf3, transistors). Cause: the booster's high-pass filters return to vhp, the
+    bias block's source follower with a 180 uA sink and 1 pF. When the pads start to switch from the
+    deck's operating point (static words), the filters' kicks pull vhp from 234 mV to 107 mV at 0.84 ns,
+    and it settles near 157 mV from about 1.2 ns: 77 mV below its static level, so the booster's rest
+    and boost depend on the data's activity, a memory of about a nanosecond that the model's step
+    responses (after 16 equal bits, and after one edge) do not carry. The same deck with its words held
+    read widths within 0.12 ps of their settled values from 1.48 ns on. Fix in the bench: a deck at a
+    boost code above 0 reads both windows a word period later (ui_bench.BOOST_SETTLE_S; about 28 % more
+    CPU for each judged deck). Not fixed in the circuit: a vhp line stiff against the filters' kicks
+    (a lower-impedance follower, or a sink that follows the booster's code) is left open (pending,
+    drv_vhp_activity).
