@@ -2,7 +2,7 @@
 * and the wide nets' wire loads)
 *
 * What it holds
-*   predrv    three CML stages from mux4's output to pre_p / pre_n (tail line vbn_bst: a 25 uA a
+*   predrv    three CML stages from mux4's output to pre_p / pre_n (tail line vbn_bst: a 12.5 uA a
 *             fin line made at a squeezed tail's drain voltage, which the booster, having no tail,
 *             leaves free; on vbn_cml, a plain diode, the last stage carried 75 % of its current at ss)
 *   dcdrv     steady 6.2 mA current-steering pair on the centre taps (tail line vbn_dc, 8.33 uA a fin)
