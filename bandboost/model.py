@@ -211,10 +211,10 @@ class Assumptions:
 # peak-to-peak position error (bandboost.stateye (9)). From the run below (transistors); update
 # these figures and the run's name when the corrector's figure moves (the corrector stage prints
 # its own worst seed's spread and the chosen code's eye with it).
-STATED_DJ_RUN = ("the corrector stages at ss and ff of 532e130 and at tt of 7774306 (the same trims by the "
-                 "logic's rule in one pass and two), outside signoff, transistors, every transistor from the "
+STATED_DJ_RUN = ("the corrector stages at tt, ss and ff of db240ee (the T-coil in the driver, the pre-driver's "
+                 "29.3 ohm loads, boost codes 6 / 7 / 7), outside signoff, transistors, every transistor from the "
                  "clock buffers to the pads drawn")
-STATED_DJ_S = {"tt": 1.51e-12, "ss": 3.24e-12, "ff": 3.54e-12}
+STATED_DJ_S = {"tt": 2.52e-12, "ss": 3.59e-12, "ff": 3.04e-12}
 
 
 def corner_assumptions(corner: str, dj_s: float | None = None, dj_source: str | None = None) -> Assumptions:

@@ -9,8 +9,8 @@ Figures (printed as `name = number`; every one is from the model):
   stat_eye_width_ui            statistical-eye width at an estimated 1e-12 at the chosen code (UI),
                                0.4 ps rms random jitter, the corner's deterministic jitter as a
                                dual-Dirac (bandboost.model.STATED_DJ_S: the worst seed's UI spread
-                               after correction, STATED_DJ_RUN, transistors; tt 1.51, ss 3.24,
-                               ff 3.54 ps peak to peak),
+                               after correction, STATED_DJ_RUN, transistors; tt 2.52, ss 3.59,
+                               ff 3.04 ps peak to peak),
                                0.5 mV rms noise, 0 V threshold
   stat_eye_height_mv           its height at the 0 V threshold (mV): 2 min(v1 - 0, 0 - v0), v1 and v0
                                where each tail reaches 2e-12 (bandboost.stateye (8))

@@ -43,8 +43,8 @@ def _mock(monkeypatch, worst_ps):
 
 def test_corrector_stage_prints_the_eye_with_its_own_worst_spread(monkeypatch, tmp_path, capsys):
     # The worst seed's spread (3.1 ps, not the first seed's 1.0) is the eye's DJ: the width is the
-    # model's with that DJ given, and is wider than the stated ss figure's (3.24 ps) by at most the
-    # 0.14 ps between them; the code's short boost runs of the code finding are asked for.
+    # model's with that DJ given, and is wider than the stated ss figure's (3.59 ps) by at most the
+    # 0.49 ps between them; the code's short boost runs of the code finding are asked for.
     responses, asked, real = _mock(monkeypatch, 3.1)
     lane.run_corrector(tmp_path, "ss")
     out = capsys.readouterr().out
@@ -57,10 +57,10 @@ def test_corrector_stage_prints_the_eye_with_its_own_worst_spread(monkeypatch, t
     assert float(figs["model_corrector_stat_eye_height_mv"]) == pytest.approx(given.heights_v[6] * 1e3, abs=1e-3)
     assert figs["model_corrector_stat_eye_open"] == "1"
     # and not the stated figure's: wider, by no more than the DJs' difference (the width's slope
-    # against DJ is below 1 here: 0.67 between 3.1 and 3.24 ps on this edge, the phase grid's step)
-    assert 0.0005 < given.widths_ui[6] - stated.widths_ui[6] <= 0.14e-12 / 40e-12 + 0.0005
+    # against DJ is below 1 here, on this edge and the phase grid's step)
+    assert 0.0005 < given.widths_ui[6] - stated.widths_ui[6] <= 0.49e-12 / 40e-12 + 0.0005
     assert asked == [(20, True, (6,))]
-    assert "as its deterministic jitter, in place of the stated 3.24 ps" in out
+    assert "as its deterministic jitter, in place of the stated 3.59 ps" in out
     # each seed and sign's T0 and T1, and whether its pad run was the judged deck
     assert ("# seed1 +4 ps: 1.000 ps; T0 16/12/16/12 -> T1 16/12/16/12; judged deck run at T1 and the lane's "
             "codes") in out
@@ -110,9 +110,9 @@ def test_blocks_stage_prints_the_model_s_notes_and_the_closed_eye_line(monkeypat
     figs = dict(line.split(" = ") for line in out.splitlines() if " = " in line and not line.startswith("#"))
     assert figs["model_code_boost"] == "5" and codes.boost_code == 5 and trained == [0, 5]
     assert figs["stat_eye_open_code_2"] == figs["stat_eye_open_code_5"] == "0"
-    assert figs["model_dj_ps"] == "3.24"
+    assert figs["model_dj_ps"] == "3.59"
     notes = [line for line in out.splitlines() if line.startswith("# ")]
-    assert any("3.24 ps peak-to-peak deterministic jitter" in n and "0.4 ps rms random jitter" in n for n in notes)
+    assert any("3.59 ps peak-to-peak deterministic jitter" in n and "0.4 ps rms random jitter" in n for n in notes)
     closed = [n for n in notes if n.startswith("# closed eyes:")]
     assert len(closed) == 1 and "code 5 is chosen" in closed[0]
 

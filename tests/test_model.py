@@ -305,7 +305,7 @@ def test_choose_code_on_a_channel_too_lossy_for_the_boost(wide_code, narrow_code
 def test_choose_code_uses_the_corner_s_stated_deterministic_jitter():
     # The stated figure of each corner (model.STATED_DJ_S) unless the assumptions are given; an
     # unknown corner with no assumptions fails. A clean 10 ps edge through 10 dB: the widths differ
-    # by the DJs' difference, 3.24 - 1.51 = 1.73 ps (0.043 UI); against no DJ (at ss's 3.24 ps, many times
+    # by the DJs' difference, 3.59 - 2.52 = 1.07 ps (0.027 UI); against no DJ (at ss's 3.59 ps, many times
     # the random jitter), by DJ less
     # 2 (q(2e-12) - q(4e-12)) rj = 0.08 ps (with the Diracs each end's tail is at 4e-12, not 2e-12,
     # stateye (5b)); to 0.002 UI (0.08 ps: the edge's slope against the noise, the line's ringing).
@@ -313,13 +313,17 @@ def test_choose_code_uses_the_corner_s_stated_deterministic_jitter():
     ch = flat_loss_channel()
     tt = model.choose_code(responses, 100.0, "tt", channel=ch, load=NO_PAD)
     ss = model.choose_code(responses, 100.0, "ss", channel=ch, load=NO_PAD)
-    assert tt.assumptions.dj_s == model.STATED_DJ_S["tt"] == 1.51e-12
-    assert ss.assumptions.dj_s == model.STATED_DJ_S["ss"] == 3.24e-12 and model.STATED_DJ_S["ff"] == 3.54e-12
-    assert tt.widths_ui[3] - ss.widths_ui[3] == pytest.approx(1.73e-12 / UI, abs=0.002)
+    assert tt.assumptions.dj_s == model.STATED_DJ_S["tt"] == 2.52e-12
+    assert ss.assumptions.dj_s == model.STATED_DJ_S["ss"] == 3.59e-12 and model.STATED_DJ_S["ff"] == 3.04e-12
+    assert tt.widths_ui[3] - ss.widths_ui[3] == pytest.approx(1.07e-12 / UI, abs=0.002)
     none = model.choose_code(responses, 100.0, "ss", channel=ch, load=NO_PAD, assumptions=model.Assumptions())
     from scipy.special import ndtri
 
-    assert none.widths_ui[3] - ss.widths_ui[3] == pytest.approx(
+    # the dual-Dirac's known answer at 3.24 ps given (the check of the width's law, apart from the
+    # stated figure)
+    given = model.choose_code(responses, 100.0, "ss", channel=ch, load=NO_PAD,
+                              assumptions=model.Assumptions(dj_s=3.24e-12, dj_source="a test's"))
+    assert none.widths_ui[3] - given.widths_ui[3] == pytest.approx(
         (3.24e-12 - 2 * (ndtri(4e-12) - ndtri(2e-12)) * 0.4e-12) / UI, abs=0.002)
     with pytest.raises(ValueError, match="no stated deterministic jitter"):
         model.choose_code(responses, 100.0, "nokit", channel=ch, load=NO_PAD)
@@ -598,12 +602,12 @@ def test_cli_takes_the_deterministic_jitter_it_is_given(tmp_path, capsys):
     args = ["--touchstone", str(path), "--corner", "ss", "--inputs", str(inputs)]
     code, out, err = run_cli(args, capsys)
     assert code == 0, err
-    assert _figures(out)["model_dj_ps"] == "3.24"
-    assert "3.24 ps peak-to-peak deterministic jitter (dual-Dirac; the worst seed's UI spread" in out
+    assert _figures(out)["model_dj_ps"] == "3.59"
+    assert "3.59 ps peak-to-peak deterministic jitter (dual-Dirac; the worst seed's UI spread" in out
     assert "0.4 ps rms random jitter" in out and "0.5 mV rms noise" in out
-    code, more, err = run_cli(args + ["--dj-ps", "4.24"], capsys)
+    code, more, err = run_cli(args + ["--dj-ps", "4.59"], capsys)
     assert code == 0, err
-    assert _figures(more)["model_dj_ps"] == "4.24" and "(dual-Dirac; --dj-ps)" in more
+    assert _figures(more)["model_dj_ps"] == "4.59" and "(dual-Dirac; --dj-ps)" in more
     drop = float(_figures(out)["stat_eye_width_ui"]) - float(_figures(more)["stat_eye_width_ui"])
     assert drop == pytest.approx(1e-12 / UI, abs=0.002)
     for bad in ("-1", "nan", "inf"):

@@ -29,11 +29,11 @@ def test_choice_figures_name_the_chosen_code(choice):
                          "stat_eye_width_ui_code_1", "stat_eye_height_mv_code_1", "stat_eye_open_code_1",
                          "stat_eye_width_ui_code_4", "stat_eye_height_mv_code_4", "stat_eye_open_code_4"}
     assert figs["stat_eye_open_code_4"] == 1 and figs["stat_eye_open_code_1"] == (figs["stat_eye_width_ui_code_1"] > 0)
-    # the corner's stated deterministic jitter (ss: 3.24 ps), said in the notes beside 0.4 ps and 0.5 mV
-    assert choice.assumptions.dj_s == pytest.approx(3.24e-12)
+    # the corner's stated deterministic jitter (ss: 3.59 ps), said in the notes beside 0.4 ps and 0.5 mV
+    assert choice.assumptions.dj_s == pytest.approx(3.59e-12)
     notes = model_bench.choice_notes(choice)
-    assert len(notes) == 1 and "3.24 ps peak-to-peak deterministic jitter" in notes[0]
-    assert "0.4 ps rms random jitter" in notes[0] and "0.5 mV rms noise" in notes[0] and "532e130" in notes[0]
+    assert len(notes) == 1 and "3.59 ps peak-to-peak deterministic jitter" in notes[0]
+    assert "0.4 ps rms random jitter" in notes[0] and "0.5 mV rms noise" in notes[0] and "db240ee" in notes[0]
 
 
 def test_notes_say_when_every_eye_is_closed():
@@ -55,7 +55,7 @@ def test_long_run_figures_count_the_bits_and_say_what_they_assume(choice):
     assert figs["model_prbs31_errors_estimate"] == 0  # a 0.8 UI eye at 0.5 mV of noise
     assert figs["model_prbs31_ber_bound_estimate"] == pytest.approx(3 / figs["model_prbs31_bits"])
     assert figs["model_rj_ps"] == pytest.approx(0.4) and figs["model_noise_mv"] == pytest.approx(0.5)
-    assert figs["model_dj_ps"] == pytest.approx(3.24)  # the long run has the eye's deterministic jitter
+    assert figs["model_dj_ps"] == pytest.approx(3.59)  # the long run has the eye's deterministic jitter
 
 
 def test_model_error_pct_of_the_bench_is_the_model_s():
