@@ -1015,3 +1015,25 @@ Transistors (schematic) unless marked; scratch runs of 2026-12-20 on the commits
     CPU for each judged deck). Not fixed in the circuit: a vhp line stiff against the filters' kicks
     (a lower-impedance follower, or a sink that follows the booster's code) is left open (pending,
     drv_vhp_activity).
+160. **CI's CPU rose against the run before, on a machine that ran slower** (not fixed; pending,
+    ci_aim). The clean-clone CI run of 1004c72 passed (SIGNOFF OPEN, every binding row met but the UI
+    spread) in 42.8 minutes and 15,299 CPU-s, against 18.0 minutes and 6,156 CPU-s for 0c97499's. The
+    benches whose work did not grow took 2.0 to 2.3 times their CPU-s of that run (the flow 982 against
+    422 with 5 % fewer nets, its fault 910 against 449, the logic bench 231 against 99), and 0c97499's
+    own blocks stage at ss rerun alone took 698 CPU-s against its CI's 375: the machine ran about 2.2
+    times slower in CPU-s. Scaled by that, the run is about 6,950 CPU-s, some 13 % over. What was added:
+    the driver's PRBS runs (two a corner, in the lane stage so that the faults' reruns skip them; cut
+    from two PRBS7 periods at a 1 ps step to one at 2 ps, 223 to 105 CPU-s at ss code 7), the isolated
+    bits of the model's after-edge steps in every boost run (+37 % a full run, of which the 1010
+    settle's cut from 48 to 16 UI gave back 9 %), and the judged UI decks' windows a word period later
+    (+28 % a deck, note 159). The 2-core estimate of this run, 127.5 minutes, is over CI's 120; scaled,
+    about 58 minutes.
+161. **The fast corner's eye fell with the model's code 7** (information; no row reads ff's eye). With
+    the T-coil, the pre-driver's 29.3 ohm loads and the model's memory, the model chose boost code 7 at
+    ff (its statistical eye 0.489 UI at 67.9 mV, against 0.445 UI at code 6), and the ff lane read
+    109.9 mV of far-end eye (135.9 mV at code 6 in the CI run of 0c97499; the model 103.4 mV, 5.90 %
+    below it). The boost at ff is 7.26 dB at code 7 (7.49 before) and the pad's SNDR at code 7 is 22.1
+    dB, against 30.0 at ss (the lane stages of 1004c72, transistors): at ff the booster's class-B
+    current follows the inverters' high level steeply (note 157), and the pads compress. The model's
+    choice carries it (its eye is the widest at code 7); the ff corner's eye is the smallest of the
+    three, 75 mV over the specification's 35 mV, which binds at ss alone.
