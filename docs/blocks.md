@@ -7,12 +7,14 @@ of the project keeps, so that blocks designed apart fit together. Where it refin
 
 - One leaf block a file, `circuits/NAME.sp`, holding `.subckt NAME` with the ports in the order of the
   page of blocks. Composite levels (`circuits/tx_drv.sp`, `circuits/bandboost_tx.sp`) hold only other
-  blocks and are `.include`d by the benches.
+  blocks and the wire loads of their wide nets, and are `.include`d by the benches.
 - A leaf holds transistors, R and C elements and wire loads, nothing else: no B, E, G, F, H source,
   no XSPICE model, no switch, no ideal delay. Bench-only elements live in `benches/`.
-  The pad coils (`pad_coil`, `tcoil`) are the one exception: they hold L and K elements, with their
+  The pad coils (`tcoil`, `pad_coil`) are the one exception: they hold L and K elements, with their
   series resistance and their own capacitance stated, R and C scaled by res_scale / cap_scale (the
-  inductance is set by the geometry and is not scaled). No lane or signoff cell uses them yet.
+  inductance is set by the geometry and is not scaled). `tcoil` is in `tx_drv` itself, so in every
+  driver deck, the lane and the signoff configuration's cells; `pad_coil` is only in the coil bench's
+  variant `tx_drv_coil` (below), in no lane or signoff cell.
 - Each file opens with a header: what the block does; each port with direction, kind (CML, CMOS,
   bias, supply) and range; the figures it is designed to; an ASCII sketch; the corner it was run at.
   Every device group carries the reason for its size.
@@ -68,17 +70,53 @@ of the project keeps, so that blocks designed apart fit together. Where it refin
 - `vbn_cml`, `vbn_dc`, `vbn_bst` are NMOS gate voltages: an `nmos_slvt`, `l=20n`, of N fins whose gate
   is on one of them carries N times its line's density at the drain voltage of the tail it was made for.
   - `vbn_cml`: 25 uA a fin, from a diode (its drain at its gate); it feeds mux4 only.
-  - `vbn_bst`: 25 uA a fin, from a replica of the pre-driver's on branch; it is the pre-driver's tail
-    line (the port keeps its page name; the booster has no tail and does not use it). idle turns it off.
+  - `vbn_bst`: about 12.5 uA a fin at the pre-driver's tails' drain voltage, from a replica of the
+    pre-driver's on branch (rpre in bias.sp); it is the pre-driver's tail line (the port keeps its page
+    name; the booster has no tail and does not use it). idle turns it off.
   - `vbn_dc`: 8.33 uA a fin, from a replica of the DC driver's on branch (the DC tail runs at a third
     of the rule's density for headroom); at ss a line set at a fixed drain voltage left the DC tail in
     triode. idle turns it off.
 - `vhp` is the DC level to which the booster's high-pass filters return its gates: a replica of the
-  booster's devices near threshold (about 0.4 uA a fin), so that the booster draws current only at
-  transitions (class B). idle pulls it to `vss`.
+  booster's devices near threshold (about 0.3 uA a fin), so that the booster draws current only at
+  transitions (class B). idle pulls it to `vss`. It is a source follower with about 180 uA of sink and
+  1 pF: when the pads start to switch from a static state, the filters' kicks pull it down and it
+  recovers over about a nanosecond (failure note 159), so a bench that reads the pads at a boost code
+  above 0 starts its reading late enough for it (below, Bench side).
 - `idle = 1` turns the driver off (pre-driver, `dcdrv`, `booster`); the terminations hold the pads at
   `vdd`. The booster holds its own CMOS inverters (ahead of its RC filters) and the thermometer decoder
   of `b0..b2`.
+
+## The driver and its T-coils (refined ports)
+
+- `tx_drv in_p in_n b0 b1 b2 c0 c1 c2 c3 c4 vbn_cml vbn_dc vbn_bst vhp pad_p pad_n vdd vss`
+  (composite: `predrv`, `dcdrv`, `booster`, `tcoil` x 2, `term` x 2, `pad_esd` x 2, and the wire loads
+  of its wide nets): the page's ports; the coils add none. Each side has three nodes inside:
+  - `pad_p` / `pad_n`, the pad: `pad_esd` (200 fF and its clamps) and the channel;
+  - `ctap_p` / `ctap_n`, the coil's centre tap: `dcdrv`'s and `booster`'s drains (their ports keep the
+    page's names `pad_p pad_n`, but in `tx_drv` they are wired to the centre taps, not to the pads);
+  - `term_p` / `term_n`, the coil's far end: `term` (50 ohm to `vdd`, code `c0..c4`).
+  A figure of "the pads" (swing, output impedance, return loss, the pads' lowest voltage, the UI
+  detector's input) is read on `pad_p` / `pad_n`; a figure of "the drains" (the DC pair's headroom in
+  drv_boost's probes, drv_prbs's lowest drain) on `ctap_p` / `ctap_n`.
+- `tcoil pad ctap term vss` (leaf, passives: L, K, R and C only): one side's symmetric bridged T-coil,
+  two coupled halves (`La` from `pad` to `ctap`, `Lb` from `ctap` to `term`, 0.175 nH each, k = 0.5,
+  aiding from `pad` to `term`), each half's DC resistance and lumped loss, 3 fF bridging `pad` and
+  `term`, and its capacitance to the substrate at each end and at the centre tap. `pad`, `ctap`,
+  `term`: inout, analog, 0.35 V to `vdd` (the pad lower over boosted edges at code 7, failure note
+  152); `vss`: the substrate under the coil. A modelled element
+  (the kit has no inductor): its figures are estimates with stated spreads, in its header. The halves
+  are equal, so the DC current from the centre tap splits equally between the termination and the far
+  end, and the pads' DC level and swing are those without the coil; each pad's output impedance rises
+  by about the two halves' resistance (0.8 ohm at tt).
+- The pre-driver's last stage (`predrv`'s `out_p` / `out_n`, which drive `dcdrv`'s gates and the
+  booster's inverters) has loads of 29.3 ohm, set by a stated rule (predrv.sp's header;
+  benches/predrv_loads.py): the least load whose swing holds every stage it drives within 2 % of
+  its full swing. `make predrv-loads` reruns the lane at ss with them at -10 % and +10 %.
+- Variants on the coil bench only (benches/blocks/coil_bench.py; no lane or signoff cell):
+  `tx_drv_nocoil`, written by the bench (the drains, `term` and `pad_esd` on one node a side), and
+  `tx_drv_coil` (circuits/tx_drv_coil.sp: `pad_coil drv pad vss` between the drains' node and the pad,
+  `term` on the drains' node). Both have `tx_drv`'s ports and name their drains' node `ctap_p` /
+  `ctap_n`, so the same probes resolve in each.
 
 ## Calibration (refined ports)
 
@@ -167,6 +205,12 @@ of the project keeps, so that blocks designed apart fit together. Where it refin
 ## Bench side (not IP)
 
 - Bench clocks: four trapezoids 0 to `vdd`, 15 ps edges, through 100 ohm each into `clkbuf`.
+- `ck0` also drives `ser16to4`'s `ck` pin: every deck that has mux4 without `ser16to4` (the driver's
+  decks, mux4_prbs) loads `ck0` with that pin's capacitance measured on `ser16to4` itself at the corner
+  (drv_bench.ser_ck_pin; mux4_prbs.py takes a typed value only when asked, --ser-ck-ff).
+- A UI deck at a boost code above 0 reads its 1010 and 0101 windows a word period later than one at
+  code 0 (ui_bench.BOOST_SETTLE_S): the `vhp` line's recovery from the booster's first kicks (Bias,
+  above).
 - Data and codes: from the bench's model of the logic, through 100 ohm with 30 ps edges.
 - Far end: the project's channel model, then 50 ohm a side to a bench supply at `vdd` (a DC-coupled
   receiver terminated to its own supply) and 200 fF a side.
