@@ -26,13 +26,15 @@ and a Python link model (the channel, the statistical eye and the boost choice).
                                                                |                      RC high-pass, class B,
                                                                |                      7 thermometer units, b0..b2)
                                                                +----------+--------------------------------+
- bias (bench reference current, idle) --> tails     pad_p / pad_n: term x2 (c0..c4, 50 ohm), pad_esd x2 (200 fF)
+                                                                          | the drains on ctap_p / ctap_n, the T-coils' centre taps
+ bias (bench reference current, idle) --> tails     tcoil x2: pad_p / pad_n (pad_esd x2, 200 fF) at one end,
+                                                    term x2 (c0..c4, 50 ohm) at the other
  rcal (rcal_rep + cmp) <-- bench reference resistor at rref, c0..c4     +--> phase_det (pd_sense + cmp) <-- pe_strobe
                                                                         |      pe (to the logic's trim search)
                                    channel (project model: 100 ohm stripline, 14 dB at 12.5 GHz, 90 ohm connector)
                                                                           |
                                                    bench receiver: 50 ohm a side to vdd, 200 fF a side
- MODEL (bandboost/model.py, stateye.py): the driver's step responses and pad impedance at each corner
+ MODEL (bandboost/model.py, stateye.py): the driver's step responses (after a run, after an edge) and pad impedance at each corner
    -> scikit-rf cascade with the channel -> statistical eye at 1e-12 -> the boost code the logic writes
 ```
 
@@ -56,7 +58,9 @@ On a fresh machine with the tools below (ngspice 45, Icarus Verilog, Yosys, the 
                            # short boost runs (three codes),
                            # the corrector's short model and the logic's trims on it, and the whole
                            # transistor lane on those codes: errors, bits, eye height and width, energy
-                           # per bit, and the model's eye against the lane's (in OUT/lane)
+                           # per bit, and the model's eye against the lane's; beside the lane deck, the
+                           # driver's PRBS runs at the lane's boost code and code 7 (the DC current's
+                           # sag, the tails' margins, the lowest pad and drain, the SNDR) (in OUT/lane)
     make blocks CORNER=ss  # the blocks stage: calibration with no mismatch, the termination
                            # search, the model's boost choice and statistical eye, the driver's block
                            # figures at those codes (in OUT/blocks)
@@ -69,6 +73,9 @@ On a fresh machine with the tools below (ngspice 45, Icarus Verilog, Yosys, the 
     make model CORNER=ss   # the model at a corner: statistical eyes by code, the choice, PRBS31 long run
     make wires2x           # the slow corner with every wire load doubled: blocks, corrector and lane at
                            # ss with wire_scale 1 and 2, and the margin table docs/wires2x.md
+    make predrv-loads      # the pre-driver's load rule (benches/predrv_loads.py), then the lane at ss
+                           # with the last stage's loads at -10 % and +10 %: docs/predrv_loads.md
+                           # (outside CI)
     make flow              # the logic's stock OpenROAD flow (asap7, slow and fast corners, 5 % derate)
                            # through detailed routing: violations, worst slacks, clock periods, derate
     make flowplot          # the routed logic of the flow run to docs/flow_routed.png (KLayout)
@@ -92,41 +99,46 @@ On a fresh machine with the tools below (ngspice 45, Icarus Verilog, Yosys, the 
 about 2.7 minutes, then the lane deck 618 s on one core (15.98 ns simulated, PRBS7 at the far end from
 2.28 ns, 254 bits counted from 5.72 ns; 0 errors, eye height 125.6 mV).
 
-Run times in the CI run behind the figures below (the CI run of 0c97499, 8 cores, CI alone on the
-machine; the Sign-off section's cost table is that run's):
-- The tests: 0.9 minutes (1,101 passed, 1 a listed miss). signoff's spec stage: 12.1 minutes, eight
+Run times in the CI run behind the figures below (the CI run of 1004c72: a clean clone, an empty HOME,
+CI=true, 8 cores, CI alone on the machine; the Sign-off section's cost table is that run's):
+- The tests: 2.3 minutes (1,172 passed, 1 a listed miss). signoff's spec stage: 30.2 minutes, eight
   corner runs at a time and never more simulators at once than CPUs (bandboost.slots). Its faults
-  stage: 4.9 minutes, the four faults side by side. The whole CI: 18.0 minutes, 6,156 CPU-s.
-- The blocks stage: 5 to 8 minutes a corner (the calibration with no mismatch and its five seeds,
-  eight full boost runs at a 2 ps step, the driver's block benches, the output impedance at every
-  seed's code), 375 to 440 CPU-s.
-- The corrector stage: 5 to 8 minutes a corner (the nominal delay table and detector and each seed's
-  comparator offset from its start, beside the code finding; the seeds' ten pad runs once the first
-  training gives the termination code; ten trainings in Icarus; ten judged decks), 662 to 802 CPU-s.
-- The lane stage: 8 to 9 minutes a corner beside the other benches, 291 to 320 CPU-s.
-- The logic bench: 1.6 minutes (its own short block runs at three corners, then 40 Icarus cases, two
-  at a time). The flow bench: 4.3 minutes.
-- The same simulations' CPU-s vary by about 20 % from run to run on this machine (failure note 99);
-  this run's are about 55 % of the CI run of 4a67106's (11,053 CPU-s), on sources whose decks grew (the
-  arrays add 132 device lines to every lane deck). A machine of 2 cores would take about the total CPU
-  over 2, 51 minutes, inside CI's 120. The specification's aim of 30 minutes and 3 CPU-hours on 8 cores
-  is met by this run (18.0 minutes, 1.71 CPU-hours), and was missed by the earlier runs on this machine
-  (36.0 and 43.4 minutes): it stands in signoff/pending (ci_aim) until it holds from run to run.
+  stage: 10.1 minutes, the four faults side by side. The whole CI: 42.8 minutes, 15,299 CPU-s.
+- The blocks stage: 9.4 to 23.6 minutes a corner (the calibration with no mismatch and its five seeds,
+  eight full boost runs at a 2 ps step with their isolated bits, the driver's block benches, the output
+  impedance at every seed's code), 907 to 1,050 CPU-s.
+- The corrector stage: 15.6 to 23.8 minutes a corner (the nominal delay table and detector and each
+  seed's comparator offset from its start, beside the code finding; the seeds' ten pad runs once the
+  first training gives the termination code; ten trainings in Icarus; ten judged decks, those at a
+  boost code above 0 a word period longer), 1,632 to 1,958 CPU-s.
+- The lane stage: 17.0 to 30.2 minutes a corner beside the other benches (the lane deck, and beside it
+  the driver's PRBS runs at the lane's boost code and code 7), 840 to 947 CPU-s.
+- The logic bench: 7.9 minutes, 231 CPU-s (its own short block runs at three corners, then 40 Icarus
+  cases, two at a time). The flow bench: 11.3 minutes, 983 CPU-s.
+- The same simulations' CPU-s vary by about 20 % and more from run to run on this machine (failure
+  note 99). This run's total is 2.5 times that of the CI run of 0c97499 (6,156 CPU-s). Its decks grew
+  (the isolated bits in every full boost run, the T-coils' elements, the UI decks at a boost code above
+  0 reading a word period later, about 28 % more CPU each: failure note 159), but the flow bench,
+  whose design changed least (its cost fell about 5 % in note 158's scratch runs), also went from 422 to
+  983 CPU-s and the logic bench from 99 to 231: part of the rise is the machine's, and this run does
+  not split the two. A machine of 2 cores would take about the total CPU over 2, 127.5 minutes:
+  **over CI's 120**. The specification's aim of 30 minutes and 3 CPU-hours on 8 cores is missed by
+  this run (42.8 minutes, 4.25 CPU-hours); of the runs on this machine only that of 0c97499 met it
+  (18.0 minutes, 1.71 CPU-hours): it stands in signoff/pending (ci_aim) until it holds from run to run.
 
 ## Results
 
 Every figure below names its source. "Transistors" means schematic: ngspice on the ASAP7 models, with
 estimated junction areas and wire loads, no layout. "Model" means bandboost.model on the driver's
 transistor step responses. Unless a line says otherwise, every figure comes from `signoff run
-signoff/bandboost.toml`, run by `.ci/run` from a clean clone of commit 0c97499 with an empty HOME on
-2026-12-21 (call it the CI run of 0c97499): 1,101 tests passed and one listed miss failed as expected
-(a strict xfail: the Touchstone reader's high start on the project's channel, signoff/pending), then
-**SIGNOFF OPEN** (CI passes; not signed off): the spec stage passed 26 of 27 rows in 12.1 minutes, with
-the UI spread missed at ss and ff (on the pending list); the faults stage caught all four faults in 4.9
-minutes; the whole CI took 18.0 minutes and 6,156 CPU-s (1.71 CPU-hours). Only SIGNOFF PASS is signed
-off. The stretch rows are printed and gate nothing (one met, one missed).
-The codes were found in that run, and none is set by
-hand:
+signoff/bandboost.toml`, run by `.ci/run` from a clean clone of commit 1004c72 with an empty HOME and
+CI=true on 2026-12-21, on 8 cores with CI alone on the machine (call it the CI run of 1004c72): 1,172
+tests passed and one listed miss failed as expected (a strict xfail: the Touchstone reader's high start
+on the project's channel, signoff/pending), then **SIGNOFF OPEN** (CI passes; not signed off): the
+spec stage passed 26 of 27 rows in 30.2 minutes, with the UI spread missed at ss and ff (on the
+pending list); the faults stage caught all four faults in 10.1 minutes; the whole CI took 42.8 minutes
+and 15,299 CPU-s (4.25 CPU-hours). Only SIGNOFF PASS is signed off. The stretch rows are printed and
+gate nothing (both met). The codes were found in that run, and none is set by hand:
 
 - **Termination code:** found by the logic, the RTL in Icarus. Its sequencer searched against the
   corner's model. That model came from that run's own transistor runs: the replica's table, and the
@@ -136,7 +148,8 @@ hand:
 - **Boost code:** chosen by the model as the widest statistical eye, then written by the logic: in the
   blocks stage over every code on the full boost runs, in the corrector and lane stages by the model's
   climb over short boost runs (the step responses alone; codes 5 and 6, then the neighbour that the
-  widest needs: three codes at each corner); the three choices agree at every corner.
+  widest needs: codes 5, 6 and 7 at each corner in this run); the three choices agree at every corner:
+  6 / 7 / 7 at tt / ss / ff.
 - **Delay trims:** found by the same RTL on the corrector's model, with the bench clocks' +4 ps of
   quadrature error (ck90 and ck270 late). The logic sends 1100, 0110 and 1010 and their inverses
   (every word of the trim step is its 4-UI pattern) and the UI detector at the pads decides the sign
@@ -158,50 +171,58 @@ hand:
 
 | row | limit | tt | ss | ff | source | met? |
 |---|---|---|---|---|---|---|
-| codes (termination, boost) |  | 15, 5 | 25, 6 | 7, 6 | logic on model |  |
+| codes (termination, boost) |  | 15, 6 | 25, 7 | 7, 7 | logic on model |  |
 | termination codes on the calibration's mismatch seeds 1 to 5 |  | 15 14 16 14 15 | 25 23 25 23 25 | 7 6 7 6 7 | logic on model |  |
 | the lane stage's trims, phases 0 / 90 / 180 / 270 (its nominal pad run's model, +4 ps) |  | 16 / 11 / 16 / 11 | 16 / 13 / 16 / 13 | 16 / 10 / 17 / 10 | logic on model |  |
 | PRBS7 errors at the far end, bits compared | 0 in at least 254 | 0 in 254 | 0 in 254 | 0 in 254 | transistors | yes |
-| far-end eye height (mV, at the 0 V threshold) | at least 35 at ss | 125.6 | 106.5 | 135.9 | transistors | yes |
-| far-end eye width (UI, at the 0 V threshold) | at least 0.40 at ss | 0.908 | 0.868 | 0.903 | transistors | yes |
-| energy per bit, every supply (pJ/bit) | at most 2.0 at tt | 0.870 | 0.782 | 1.085 | transistors | yes |
-| model's far-end eye height (mV), same bits and codes |  | 123.8 | 125.5 | 142.1 | model |  |
-| model against transistors, eye height (%) | at most 20 | 1.41 | 17.81 | 4.54 | both | yes |
-| DC swing into 100 ohm at the pad (mVppd) | at least 300 at ss | 321.6 | 312.4 | 327.5 | transistors | yes |
-| output impedance of each side (ohm), least and most of 24 values: both pads, both data states, the nominal code and every seed's code | 47 to 53 | 48.83, 51.31 | 48.57, 50.59 | 49.16, 51.14 | transistors | yes |
-| differential return loss, 0.1 to 6.25 GHz (dB), both data states | at least 10 | 10.45 | 10.35 | 10.40 | transistors | yes |
-| mode conversion, differential to common (dB) |  | -43.0 | -43.7 | -41.4 | transistors |  |
-| boost at 12.5 GHz over 781 MHz, code 0 (dB) | at most 0 | -1.67 | -2.36 | -1.44 | transistors | yes |
-| boost at code 7 (dB) | at least 6 | 7.77 | 6.31 | 7.49 | transistors | yes |
-| largest boost step (dB) | at most 2 | 1.65 | 1.63 | 1.57 | transistors | yes |
-| smallest boost step (dB) | at least 0 | 1.00 | 0.89 | 0.87 | transistors | yes |
-| UI spread after correction (ps), worst of 5 mismatch seeds x +-4 ps (10 values each), every transistor from the clock buffers to the pads drawn | at most 3 | 1.51 | **3.24** | **3.54** | transistors | **no, at ss and ff (pending)** |
+| far-end eye height (mV, at the 0 V threshold) | at least 35 at ss | 168.2 | 151.0 | 109.9 | transistors | yes |
+| far-end eye width (UI, at the 0 V threshold) | at least 0.40 at ss | 0.924 | 0.853 | 0.838 | transistors | yes |
+| energy per bit, every supply (pJ/bit) | at most 2.0 at tt | 0.934 | 0.852 | 1.143 | transistors | yes |
+| model's far-end eye height (mV), same bits and codes, the lane's UI widths |  | 156.6 | 144.8 | 103.4 | model |  |
+| model against transistors, eye height (%) | at most 20 | 6.89 | 4.09 | 5.90 | both | yes |
+| DC swing into 100 ohm at the pad (mVppd) | at least 300 at ss | 320.7 | 311.0 | 325.9 | transistors | yes |
+| output impedance of each side (ohm), least and most of 24 values: both pads, both data states, the nominal code and every seed's code | 47 to 53 | 49.31, 51.87 | 48.95, 51.31 | 49.20, 51.29 | transistors | yes |
+| differential return loss, 0.1 to 6.25 GHz (dB), both data states | at least 10 | 16.85 | 16.70 | 17.17 | transistors | yes |
+| mode conversion, differential to common (dB) |  | -41.7 | -42.2 | -39.9 | transistors |  |
+| boost at 12.5 GHz over 781 MHz, code 0 (dB) | at most 0 | -0.87 | -1.54 | -0.64 | transistors | yes |
+| boost at code 7 (dB) | at least 6 | 8.45 | 7.24 | 7.26 | transistors | yes |
+| largest boost step (dB) | at most 2 | 1.62 | 1.65 | 1.45 | transistors | yes |
+| smallest boost step (dB) | at least 0 | 1.12 | 0.90 | 0.86 | transistors | yes |
+| UI spread after correction (ps), worst of 5 mismatch seeds x +-4 ps (10 values each), every transistor from the clock buffers to the pads drawn | at most 3 | 2.52 | **3.59** | **3.04** | transistors | **no, at ss and ff (pending)** |
 | the pad's UI spread in the driver's boost runs (ps; exact quadrature, trims at 16, the chosen code, no mismatch) |  | 0.08 | 0.11 | 0.07 | transistors |  |
 | logic bench: failures, cases, time-out cases all ending in their flags (15 cases, each counted), unknown bits after reset | 0, >= 6, >= 1, 0 | 0, 40, 1 (15 of 15), 0 | | | Icarus on models | yes |
-| the logic's stock flow: violations, worst setup and hold slack (ns), word and serial periods (ns), derate (%) | 0, >= 0, >= 0, <= 1.28, <= 0.64, >= 5 | 0, +0.070, +0.018, 1.28, 0.64, 5 | | | standard cells, routed | yes |
-| return loss at 12.5 GHz (dB), stretch | at least 8 | 5.63 | 5.56 | 5.73 | transistors | no |
-| statistical-eye width at an estimated 1e-12 (UI), with the deterministic jitter, stretch | at least 0.25 at ss | 0.670 | 0.639 | 0.597 | model | yes |
-| statistical-eye height at an estimated 1e-12 (mV), with the deterministic jitter | at least 35 at ss | 88.2 | 90.8 | 102.3 | model | yes |
+| the logic's stock flow: violations, worst setup and hold slack (ns), word and serial periods (ns), derate (%) | 0, >= 0, >= 0, <= 1.28, <= 0.64, >= 5 | 0, +0.064, +0.020, 1.28, 0.64, 5 | | | standard cells, routed | yes |
+| return loss at 12.5 GHz (dB), stretch | at least 8 | 9.74 | 9.28 | 11.04 | transistors | yes |
+| statistical-eye width at an estimated 1e-12 (UI), with the deterministic jitter, stretch | at least 0.25 at ss | 0.701 | 0.637 | 0.489 | model | yes |
+| statistical-eye height at an estimated 1e-12 (mV), with the deterministic jitter | at least 35 at ss | 125.7 | 119.9 | 67.9 | model | yes |
 | PRBS31 through the model: bits, errors (an estimate) | | 1.0484 million, 0 | 1.0484 million, 0 | 1.0484 million, 0 | model | |
 
-Against the CI run of 4a67106 the corrector's detector moved to the pads, and the seeds cover the whole
-data path. pd_xor, which built its pulses from the clock spines and so never saw mux4's or the
-driver's errors, left the design; phase_det is now pd_sense (a high-impedance divider and two RC
-sections, 40 kohm and about 0.6 fF at each pad) and cmp. The logic sends 1100, 0110 and 1010 and their
-inverses from its own word source and keeps the middle of each pair's turn codes, which cancels the
-comparator's offset (failure notes 135 to 143). The pre-driver's and DC driver's pairs are written as
-the unit arrays they are, each unit its own draw (note 144); every driver bench's pads carry the
-detector, as in the lane (it took 0.4 mVppd of DC swing at ss). The trims are trained at boost code 0
-in one pass, and the corrector bench judges a training that times out at the trims it left (notes 146
-and 147). The model's stated deterministic jitter is the corrector stages' new worst figures (tt 1.51,
-ss 3.24, ff 3.54 ps). The logic bench checks each time-out's decision count against the register's
-limit and counts each time-out case on its own, and its expected trims follow the RTL's rule exactly.
-Against the CI run of 4a67106: the lane's eye at ss rose from 104.9 to 106.5 mV (at tt from 122.8 to
-125.6, at ff it fell from 140.9 to 135.9) and the model's error there fell from 19.79 to 17.81 % (the lane stage's trims now come from a pad run's model: 16 / 13 / 16 /
-13 against 16 / 12 / 17 / 12); at ff the model's error rose from 0.99 to 4.54 %. The DC swing at ss fell
-0.4 mVppd (312.8 to 312.4) with the detector's load on the pads, the least output impedance 0.05 ohm; the
-statistical eye at ss, now with 3.24 ps of deterministic jitter, is 0.639 UI and 90.8 mV (0.644 and
-91.2 with 3.05). The codes are those of 4a67106.
+Against the CI run of 0c97499 (before / after, tt / ss / ff unless marked): the bridged T-coil
+(circuits/tcoil.sp, a modelled element with stated estimates) is in tx_drv itself, so in every driver
+deck, the lane and the signoff cells: the return loss at 12.5 GHz rose from 5.63 / 5.56 / 5.73 to
+9.74 / 9.28 / 11.04 dB, meeting the stretch row at every corner, and in the band from 10.45 / 10.35 /
+10.40 to 16.85 / 16.70 / 17.17 dB; the boost at code 7 from 7.77 / 6.31 / 7.49 to 8.45 / 7.24 / 7.26 dB
+and at code 0 from -1.67 / -2.36 / -1.44 to -0.87 / -1.54 / -0.64 dB; the DC swing at ss is 311.0
+mVppd (312.4), the least output impedance at ss 48.95 ohm (48.57), the most at tt 51.87 (51.31). The
+pre-driver's last-stage loads are 29.3 ohm by a stated rule (32 before; failure note 157; `make
+predrv-loads`). The model knows the driver's memory: each edge takes the after-run or the after-edge
+step from the boost runs' isolated bits, in the superposition and in the statistical eye's four-state
+pass, and the lane comparison places each edge by the corrector model's UI widths with the lane's own
+history (failure notes 153 and 154; the section on the model below): its error against the lane went
+from 1.41 / 17.81 / 4.54 to 6.89 / 4.09 / 5.90 %. The model's stated deterministic jitter is that of
+the corrector stages of db240ee, 2.52 / 3.59 / 3.04 ps (1.51 / 3.24 / 3.54), and this run measured the
+same worst values. The boost codes moved from 5 / 6 / 6 to 6 / 7 / 7. The lane's eye rose at tt and
+ss, from 125.6 to 168.2 mV and from 106.5 to 151.0 mV, and fell at ff, from 135.9 to 109.9 mV (its
+width from 0.908 / 0.868 / 0.903 to 0.924 / 0.853 / 0.838 UI), and the statistical eye at ss went from
+90.8 mV and 0.639 UI to 119.9 mV and 0.637 UI, at ff from 102.3 mV and 0.597 UI to 67.9 mV and 0.489
+UI (information: both eyes' rows are judged at ss; this run does not split the coil's, the loads' and
+the model's shares of the fall at ff). The energy per bit at tt rose from 0.870 to 0.934 pJ/bit. The
+driver's PRBS runs (drv_prbs, one whole PRBS7 period at a 2 ps step) now print the DC current's sag,
+the tails' margins, the lowest pad and drain and the pad's SNDR, in the lane stage beside the lane
+deck; the boost runs' 1010 part settles over 16 UI, not 48; the UI decks at a boost code above 0 read
+a word period later (failure note 159); mux4_prbs.sp loads ck0 with ser16to4's measured pin; the
+registers written before they are read take no reset (note 158). The whole CI took 42.8 minutes and
+15,299 CPU-s (18.0 and 6,156).
 
 Notes on the table:
 
@@ -212,11 +233,15 @@ Notes on the table:
   seed draws 15 mV of threshold mismatch on every transistor line from the clock buffers to the pads
   (dcc, mux4, predrv, dcdrv, booster and the detector's comparator; the section on margins under
   mismatch below gives the rule). Each seed's model is its pad run at the starting trims and boost code
-  0, the configuration the detector sees while the logic trains. Worst: 1.51 / 3.24 / 3.54 ps
-  at tt / ss / ff, over the limit at ss and ff (signoff/pending); the goal of 2 ps at ss is
-  not met. At ss the rule's rounding of a tie on a 1 ps trim step leaves boundary 3 late (failure note
-  148); at ff one seed's pulse-width distortion, from the pads' offset at boost code 6, is +-1.6 ps,
-  which no trim corrects (note 149).
+  0, the configuration the detector sees while the logic trains; the judged deck is at the lane's boost
+  code (6 / 7 / 7) and, above code 0, reads its windows a word period later (failure note 159). Worst:
+  2.52 / 3.59 / 3.04 ps at tt / ss / ff (tt seed 2 at +4 ps; ss seed 1 at -4 ps, 3.14 at +4 ps; ff
+  seed 2 at -4 ps), over the limit at ss and ff (signoff/pending); the goal of 2 ps at ss is not met.
+  At ss seed 1 (-4 ps, trims 16 / 20 / 17 / 20) keeps each UI's position within 1.0 ps after
+  correction and carries up to 1.17 ps of pulse-width distortion, which no trim corrects; at ff seed 2
+  (-4 ps) within 1.04 ps and 0.80 ps. The causes found in the earlier runs (the rule's rounding of a
+  tie on a 1 ps trim step at ss, failure note 148; a seed's pulse-width distortion from the pads'
+  offset at ff, note 149) were not checked again on this run's values.
 - **The flow's figures** are from the flow bench of the same run: OpenROAD-flow-scripts on asap7,
   bbtx_logic from synthesis at the slow corner through detailed routing, timed at the slow and fast
   Liberty corners with a 5 % derate early and late (standard cells, routed, extracted parasitics;
@@ -226,10 +251,10 @@ Notes on the table:
   which leaves from a leaf of the word tree (the SDC's header gives each budget and why the bus is not
   timed on the generated clock at the port). `check_setup` found no unconstrained endpoint (clk_word_o,
   a clock's only source, is left out by name), no unclocked register pin, no loop. The worst setup
-  slack is at the slow corner, +66.6 ps on the asynchronous comparator inputs' quarter-period bound
-  to their synchronisers (the paths that ckw captures, d_o and the 32:16 stage, +106.8 ps; those the
-  word clock captures +162.5 ps); the worst hold slack is at the fast corner, +20.5 ps in the word
-  domain. The routed logic:
+  slack is at the slow corner, +63.5 ps on the asynchronous comparator inputs' quarter-period bound
+  to their synchronisers (the paths that ckw captures, d_o and the 32:16 stage, +107.7 ps; those the
+  word clock captures +64.4 ps); the worst hold slack is at the fast corner, +19.9 ps in the word
+  domain (the flow's timing report, bbtx_flow_timing.rpt, of this run). The routed logic:
 
   ![routed logic](docs/flow_routed.png)
 
@@ -238,73 +263,86 @@ Notes on the table:
 
 - **Output impedance** is the incremental value at the operating point. It is judged on both pads in
   both data states at the codes the logic found, with no mismatch and on each calibration seed. The
-  boost code changes it a little: at ss, at the nominal code 25, it is 48.9 to 49.3 ohm over codes 0 to
-  5, and 48.3 ohm at code 7.
+  boost code changes it a little: at ss, at the nominal code 25, the lower of the two pads' values is
+  49.94 ohm at code 0, 49.33 at code 6 and 48.95 at code 7 (the judged code), the higher 50.16, 49.95
+  and 49.80 ohm. The T-coil's halves add about their resistance to each pad (0.92 ohm at ss).
 - **Return loss and boost** are judged at the same codes. At every other code they are printed under
   other names, as information for a chip team that writes its own code.
-- **Model assumptions:** 0.4 ps rms random jitter; deterministic jitter as a dual-Dirac of the worst
-  seed's UI spread after correction, 1.51 / 3.24 / 3.54 ps peak to peak at tt / ss / ff (a stated
-  figure in bandboost/model.py, from the corrector stages at ss and ff of 532e130 and at tt of 7774306,
-  outside signoff, transistors; the corrector stage of this run measured the same and prints the
-  chosen code's eye with its own figure, 0.670 / 0.639 / 0.597 UI); 0.5 mV rms noise; the project's
-  channel; and a far end of 50 ohm and 200 fF a side. Width and height are both taken where the
+- **Model assumptions:** the driver's two edge sets, after a run and after an edge (the section on the
+  model below); 0.4 ps rms random jitter; deterministic jitter as a dual-Dirac of the worst seed's UI
+  spread after correction, 2.52 / 3.59 / 3.04 ps peak to peak at tt / ss / ff (a stated figure in
+  bandboost/model.py, from the corrector stages at tt, ss and ff of db240ee, outside signoff,
+  transistors; the corrector stage of this run measured the same worst values, 2.52 / 3.59 / 3.04 ps,
+  and prints the chosen code's eye with its own figure, 0.701 / 0.637 / 0.489 UI); 0.5 mV rms noise;
+  the project's channel; and a far end of 50 ohm and 200 fF a side. Width and height are both taken where the
   bathtub's BER, the mean of the two tails, reaches 1e-12. Its long run counts no errors in about a
   million PRBS31 bits at each corner. That is an estimate under those assumptions, not a measured rate.
-- **Short lane runs:** each transistor lane run compared 254 bits, after at least 77 UI of PRBS7 had
-  reached the far end (86 at tt and ff, 77 at ss; a run with fewer than 70 fails). That shows those
+- **Short lane runs:** each transistor lane run compared 254 bits, after at least 78 UI of PRBS7 had
+  reached the far end (86 at tt and ff, 78 at ss; a run with fewer than 70 fails). That shows those
   bits were right; it proves no low error rate.
 - **Energy** counts the lane's supply and the far-end termination supply over the counted bits. The
   DC-coupled receiver's termination carries part of the driver's current, so it is included. The bench
   clock generator and the bench model of the logic are not counted.
 
 Margins that are thin, at ss unless marked:
-- UI spread after correction: 3.24 ps at ss (seed 1, -4 ps) and 3.54 ps at ff (seed 2, -4 ps), over the
+- UI spread after correction: 3.59 ps at ss (seed 1, -4 ps) and 3.04 ps at ff (seed 2, -4 ps), over the
   3 ps limit (signoff/pending).
-- The model's agreement with the transistor lane: 17.81 %, 2.19 % inside the limit of 20 %.
-- Boost at code 7: 6.31 dB, 0.31 dB over its limit.
-- Return loss: 10.35 dB, 0.35 dB over its limit.
-- Output impedance: 48.57 ohm at the least of its 24 values, 1.57 ohm over 47.
-- DC swing: 312.4 mVppd, 12.4 over 300.
+- Largest boost step: 1.65 dB, 0.35 dB under its limit of 2.
+- Boost at code 0 at ff: -0.64 dB, 0.64 dB under its limit of 0 (the least of the three corners).
+- Output impedance: 48.95 ohm at the least of its 24 values at ss, 1.95 ohm over 47; 51.87 ohm at the
+  most at tt, 1.13 ohm under 53.
+- DC swing: 311.0 mVppd, 11.0 over 300.
+- Boost at code 7: 7.24 dB, 1.24 dB over its limit of 6.
+- The flow's hold slack: +19.9 ps at the fast corner.
+The model's agreement with the lane (6.89 % at worst, at tt) and the return loss (16.70 dB) are no
+longer thin.
 
 The calibration's mismatch seeds are judged: `zout_ohm` is printed at the code the logic finds on each
-of the five seeds as well as at the nominal code (24 values a corner), and every value is within the
-goal of 48.5 to 51.5 ohm (the section on margins under mismatch below).
+of the five seeds as well as at the nominal code (24 values a corner). At ss and ff every value is
+within the goal of 48.5 to 51.5 ohm; at tt seeds 2 and 4 (code 14) reach 51.87 ohm, 0.37 ohm over the
+goal and inside the limit of 47 to 53 (the section on margins under mismatch below).
 
 The boost at 12.5 GHz over 781.25 MHz, by code (transistors, the same run; dB):
 
 | code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| tt | -1.67 | -0.24 | 0.96 | 2.32 | 3.53 | 5.18 | 6.76 | 7.77 |
-| ss | -2.36 | -1.34 | -0.44 | 0.63 | 1.63 | 3.08 | 4.71 | 6.31 |
-| ff | -1.44 | -0.03 | 1.15 | 2.48 | 3.67 | 5.24 | 6.62 | 7.49 |
+| tt | -0.87 | 0.49 | 1.63 | 2.95 | 4.13 | 5.75 | 7.34 | 8.45 |
+| ss | -1.54 | -0.51 | 0.39 | 1.47 | 2.49 | 3.96 | 5.61 | 7.24 |
+| ff | -0.64 | 0.35 | 1.21 | 2.23 | 3.18 | 4.54 | 5.99 | 7.26 |
 
 The statistical-eye width at an estimated 1e-12 by code, with the deterministic jitter, from the model
 in the same run (UI; the model chooses the widest open eye, the lower code on a tie):
 
 | code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0 | 0 | 0 | 0.294 | 0.509 | **0.670** | 0.656 | 0.598 |
-| ss | 0 | 0 | 0 | 0 | 0.344 | 0.576 | **0.639** | 0.571 |
-| ff | 0 | 0 | 0 | 0.113 | 0.377 | 0.571 | **0.597** | 0.575 |
+| tt | 0 | 0 | 0 | 0.250 | 0.451 | 0.624 | **0.701** | 0.671 |
+| ss | 0 | 0 | 0 | 0.080 | 0.353 | 0.543 | 0.610 | **0.637** |
+| ff | 0 | 0 | 0 | 0 | 0 | 0.325 | 0.445 | **0.489** |
 
-Where the power goes at tt (transistors; the driver's block bench `python3 benches/blocks/drv_bench.py
-prbs --corner tt --term-code 15`, PRBS7 through the driver fed by mux4 and the lane's clock path, a
-scratch run of 29bba93's sources on 2026-12-20, outside signoff; before: the same bench on 78d82a0's
-driver at termination code 16, a scratch run of the same day; mW):
+At ff the widest eye is at the top code, 7: the model would take more boost there if the driver had
+it (information; the statistical eye is judged at ss).
 
-| block | before, code 0 / code 7 | now, code 0 / code 7 |
+Where the power goes at tt (transistors; the driver's PRBS runs of the lane stage at tt of the CI run
+of 1004c72, its drv_power_*_mw_K figures: drv_prbs, one PRBS7 period through the driver fed by mux4
+and the lane's clock path, termination code 15, at the lane's boost code 6 and at code 7; before: the
+driver's block bench `python3 benches/blocks/drv_bench.py prbs --corner tt --term-code 15` on
+29bba93's sources, without the T-coil and with 36 ohm loads, at codes 0 and 7, a scratch run of
+2026-12-20, outside signoff; mW):
+
+| block | 29bba93, code 0 / code 7 | 1004c72, code 6 / code 7 |
 |---|---|---|
-| pre-driver | 9.40 / 9.39 | 9.93 / 9.92 |
-| pads: DC driver and booster, through the terminations and the far end | 4.43 / 11.35 | 4.41 / 10.59 |
-| the booster's CMOS inverters | 2.76 / 2.75 | 2.56 / 2.56 |
-| bias | 0.31 / 0.31 | 0.41 / 0.41 |
-| sum of these | 16.90 / 23.80 | 17.26 / 23.48 |
+| pre-driver | 9.93 / 9.92 | 10.11 / 10.11 |
+| pads: DC driver and booster, through the terminations and the far end | 4.41 / 10.59 | 8.48 / 10.33 |
+| the booster's CMOS inverters | 2.56 / 2.56 | 3.05 / 3.06 |
+| bias | 0.41 / 0.41 | 0.41 / 0.41 |
+| sum of these | 17.26 / 23.48 | 22.05 / 23.91 |
 
 mux4 (about 0.2 mW) and the clock buffers are not in that bench's split. The whole lane draws
-**0.873 pJ/bit at tt** (about 21.8 mW at 25 Gb/s, boost code 5), measured by the lane run of the CI run
-of 320fa18 (0.861 in the CI run of 29bba93, 0.848 in that of 78d82a0), against the aim of at most 0.65 pJ/bit (signoff/pending,
-energy_aim): the pre-driver, 9.9 mW, was not sized down, because its load could not be cut without
-losing boost at code 7 at ss (failure notes 113 and 115).
+**0.934 pJ/bit at tt** (about 23.4 mW at 25 Gb/s, boost code 6), measured by the lane run of the CI run
+of 1004c72 (0.870 at code 5 in that of 0c97499, 0.873 in that of 320fa18), against the aim of at most
+0.65 pJ/bit (signoff/pending, energy_aim): the pre-driver, 10.1 mW, was not sized down, because its
+load could not be cut without losing boost at code 7 at ss (failure notes 113 and 115; its loads are
+now set by the rule of note 157).
 
 The far-end eye at the typical corner (transistors, the lane bench at tt of the CI run of 7a2142b,
 boost code 5, trims 16 / 11 / 17 / 11):
@@ -335,12 +373,11 @@ The channel's loss (model, the line segments and loss cells that the lane simula
 
 ![channel loss](docs/channel_loss.png)
 
-### Margins under mismatch, headroom and rest at the slow corner
+### Margins under mismatch, headroom, sag and rest
 
-Figures from the blocks and corrector stages of the CI run of 29bba93 (transistors; the model where
-marked), with the pre-driver's 36 ohm loads, unless a paragraph names another run; the results table
-above gives the rows of the CI run of 0c97499, in which the least output impedance at ss is 48.57 ohm
-and the UI spread at ss 3.24 ps.
+Figures from the blocks, corrector and lane stages of the CI run of 1004c72 (transistors; the model
+where marked), with the T-coils in tx_drv and the pre-driver's 29.3 ohm loads, unless a paragraph names
+another run.
 
 **Output impedance at every calibration seed.** The blocks stage runs the calibration's five mismatch
 seeds (15 mV on every transistor line of cmp and rcal_rep, seeds 1 to 5) beside the calibration with no
@@ -350,13 +387,15 @@ nominal code and at every seed's code: 24 values a corner, each judged (drv_zout
 code). The calibration is centred on the pad's impedance, term in parallel with the driver, by an
 unequal reference divider (rcal_rep's kz = 1.019, +0.48 ohm of pad impedance a +0.01), and the
 replica's power gate has 3840 fins, so that its drop takes less of the replica switches' gate drive
-(failure notes 116 to 119). The goal of 48.5 to 51.5 ohm holds at every seed and corner:
+(failure notes 116 to 119). The goal of 48.5 to 51.5 ohm holds at every seed at ss and ff; at tt seeds
+2 and 4 (code 14) reach 51.87 ohm, 0.37 ohm over it (51.38 in the CI run of 29bba93, before the T-coil's
+halves added about 0.8 ohm to each pad at tt), inside the limit of 47 to 53:
 
 | corner | codes, nominal and seeds 1 to 5 | comparator offsets, seeds 1 to 5 (mV) | zout_ohm, least and most of 24 |
 |---|---|---|---|
-| tt | 15; 15 14 16 14 15 | +0.59 -4.10 +1.63 -3.34 -0.81 | 48.92 (seed 3), 51.38 (seeds 2 and 4) |
-| ss | 25; 25 23 25 23 25 | +0.70 -4.70 +0.99 -3.54 -0.23 | 48.70 (nominal), 50.64 (seeds 2 and 4) |
-| ff | 7; 7 6 7 6 7 | +0.64 -3.92 +1.69 -3.35 -0.90 | 49.27 (nominal), 51.21 (seeds 2 and 4) |
+| tt | 15; 15 14 16 14 15 | +0.59 -4.10 +1.63 -3.34 -0.81 | 49.31 (seed 3), 51.87 (seeds 2 and 4) |
+| ss | 25; 25 23 25 23 25 | +0.70 -4.70 +0.99 -3.54 -0.23 | 48.95 (nominal, seeds 1, 3, 5), 51.31 (seeds 2 and 4) |
+| ff | 7; 7 6 7 6 7 | +0.64 -3.92 +1.69 -3.35 -0.90 | 49.20 (nominal, seeds 1, 3, 5), 51.29 (seeds 2 and 4) |
 
 **The UI spread with the whole data path drawn.** The corrector stage's seeds draw every transistor
 from the clock buffers to the pads: dcc, mux4, predrv, dcdrv, booster and the detector's comparator
@@ -371,43 +410,78 @@ trims correct what the pad shows, the clock path's, mux4's and the driver's posi
 pulse-width distortion (a 1 longer than a 0) enters a pattern and its inverse alike and is not
 corrected. The corrector stage prints, beside each value, each UI's position error after correction
 (its mean over 1010 and 0101, less 40 ps) and its distortion (half their difference). The worst of ten
-values, in the CI run of 0c97499 (transistors): tt 1.51 ps (seed 5, +4 ps), ss 3.24 ps (seed 1, -4 ps), ff
-3.54 ps (seed 2, -4 ps); the other values at ss 0.78 to 2.79 ps. What is left
-at ss is the rule's rounding of a tie in V1 on a 1 ps trim step (failure note 148); at ff, seed 2's
-distortion at the lane's boost code, from the pad offset the booster's rest currents carry under
-mismatch (failure note 149). Three attempts are recorded in signoff/pending, with the best figure at ss
-(3.09 ps, models from pad runs at reference trims); the goal of 2 ps at ss is not met.
+values (transistors): tt 2.52 ps (seed 2, +4 ps), ss 3.59 ps (seed 1, -4 ps; 3.14 at +4 ps), ff 3.04 ps
+(seed 2, -4 ps); the other eight values at ss 0.95 to 2.08 ps. In the CI run of 0c97499, before the
+T-coil, the 29.3 ohm loads and boost codes 6 / 7 / 7, they were 1.51 / 3.24 / 3.54 ps; what was left
+then was the rule's rounding of a tie in V1 on a 1 ps trim step at ss (failure note 148) and at ff
+seed 2's distortion from the pad offset the booster's rest currents carry under mismatch (failure note
+149). In this run seed 1 at ss, -4 ps, keeps its positions within 1.0 ps and carries up to 1.17 ps of
+distortion. Three attempts are recorded in signoff/pending, with the best figure at ss (3.09 ps,
+models from pad runs at reference trims, before the T-coil); the goal of 2 ps at ss is not met.
 
 **Headroom at code 7 over the boosted edges** (the blocks stage's probes in the full boost run at code
-7; Vds - Vdsat from the model's vdssat, least over the pattern; mV unless marked):
+7; Vds - Vdsat from the model's vdssat, least over the pattern; mV unless marked; the DC pair's drains
+on the T-coils' centre taps):
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| DC pair's on device (`headroom_dc_pair_mv`); at code 0 | -300; +37 | -226; +51 | -340; +24 |
-| share of the pattern below its Vdsat (%) | 44.2 | 41.9 | 18.6 |
-| pre-driver tails, stages 1 / 2 / 3 | +80 / +57 / +40 | -7 / -35 / -40 | +169 / +146 / +127 |
+| DC pair's on device (`headroom_dc_pair_mv`); at code 0 | -294; +31 | -232; +39 | -280; +21 |
+| share of the pattern below its Vdsat (%) | 34.0 | 35.5 | 52.3 |
+| pre-driver tails, stages 1 / 2 / 3 | +80 / +57 / +59 | -7 / -36 / -23 | +168 / +145 / +140 |
 | mux4's tail | -173 | -207 | -125 |
-| DC driver's tail | -43 | -69 | -2 |
-| pads' lowest voltage (V); their common mode (mVpp) | 0.120; 222 | 0.148; 186 | 0.127; 249 |
+| DC driver's tail | -17 | -49 | +55 |
+| pads' lowest voltage (V); their common mode (mVpp) | 0.070; 243 | 0.101; 202 | 0.147; 229 |
 
 Every tail and the DC pair saturated through the edge is not met (signoff/pending, drv_headroom): the
-booster at code 7 pulls the low pad far down on each edge (failure note 104). term and pad_esd are now
-characterised from 0.10 V (failure note 108).
+booster at code 7 pulls the low pad far down on each edge (failure note 104), and the T-coil rings the
+pad after each boosted edge (failure note 152). term and pad_esd are characterised from 0.10 V
+(failure note 108): at tt the pads go below it.
 
-**The booster at rest** (drv_op at code 7, data static): 1.62 / 1.46 / 1.79 mA at tt / ss / ff, 25.4 /
-23.3 / 27.5 % of the DC tail (41 to 44 % before: failure note 109), against the 10 % aimed at
+**The DC current's sag** (the lane stage's driver PRBS runs, drv_prbs at the lane's boost code and at
+code 7: one whole PRBS7 period at a 2 ps step, termination codes 15 / 25 / 7; the DC pair's current,
+both sides' unit devices, in each PRBS7 UI against its value settled after 32 zeros, positive below
+it; the tails' least Vds - Vdsat over the PRBS7 part; the pad's SNDR by the linear fit pulse response
+of IEEE 802.3, bandboost/sndr.py, 16 UI with 2 precursors, no noise in the run: distortion alone;
+information, no row reads them):
+
+| figure | tt, code 6 / code 7 | ss, code 7 | ff, code 7 |
+|---|---|---|---|
+| sag in the worst UI (%), `drv_sag_worst_pct_code_K` | 9.95 / 19.07 | 18.53 | 15.08 |
+| sag on the PRBS7 mean (%), `drv_sag_mean_pct_code_K` | 3.76 / 6.54 | 6.46 | 4.31 |
+| the settled DC current (mA) | 6.42 / 6.42 | 6.31 | 6.57 |
+| DC driver's tail (mV), `drv_margin_tail_dcdrv_mv_code_K` | +34 / -20 | -48 | +48 |
+| pre-driver tails, stages 1 / 2 / 3 (mV) | +80 / +56 / +58; +80 / +57 / +58 | -7 / -36 / -23 | +168 / +145 / +140 |
+| mux4's tail (mV) | -176 / -173 | -209 | -127 |
+| the pads' lowest voltage (V), `drv_pad_lowest_v_code_K` | 0.164 / 0.065 | 0.101 | 0.154 |
+| the drains' lowest voltage (V, the centre taps), `drv_drain_lowest_v_code_K` | 0.221 / 0.140 | 0.170 | 0.184 |
+| the pad's SNDR (dB), `drv_prbs_sndr_db_code_K` (`drv_sndr_db` at the lane's code) | 30.40 / 24.06 | 29.99 | 22.06 |
+
+The aim, a sag of at most 3 % in the worst UI at the lane's code at every corner, is missed at every
+corner (9.95 / 18.53 / 15.08 % at tt / ss / ff): it stays open in signoff/pending (drv_headroom).
+Failure note 156 gives the cause (the DC tail's current follows its drain voltage well above its
+Vdsat, and under a boosted edge the on pair device drags the tail node down with its falling drain)
+and three attempts at ss, code 6: the 29.3 ohm loads kept, 8.31 % worst and 3.51 % mean there in
+the blocks stage of a153636. At ss the lane's code is now 7, where the sag is deepest.
+
+**The booster at rest** (drv_op at code 7, data static): 1.62 / 1.46 / 1.79 mA at tt / ss / ff, 25.3 /
+23.2 / 27.4 % of the DC tail (41 to 44 % before: failure note 109), against the 10 % aimed at
 (signoff/pending, drv_booster_rest). Its vhp now comes from a replica unit whose drain is held at a
 pad-like level.
 
 **The DC swing with the reference current 5 % low** (95 uA into iref, an operating point at the judged
-codes; information): 305.3 / 297.4 / 311.0 mVppd at tt / ss / ff, 2.6 mV under 300 at ss
-(signoff/pending, dc_swing_iref_low); at 100 uA 312.3 mVppd at ss.
+codes; information): 304.5 / 296.3 / 309.1 mVppd at tt / ss / ff, 3.7 mV under 300 at ss
+(signoff/pending, dc_swing_iref_low); at 100 uA 311.1 mVppd at ss.
 
 **Wire loads.** The wide nets carry a wire load from their span (the rule in tx_drv's header: the fins
 each net reaches at the kit's fin and gate pitch, 0.2 fF/um, and no wire under a clock spine's 1 fF):
-the pads 1.46 fF, pre_p/pre_n 1.39 fF, the booster's gate nets 1.02 fF.
+the drains on the centre taps 1.15 fF, the pads 1 fF (the floor), pre_p/pre_n 1.39 fF, the booster's
+gate nets 1.02 fF; the coil's far end carries the coil's own 5 fF to the substrate.
 
 ### The slow corner with every wire load doubled
+
+The table is being regenerated on 1004c72's sources (`make wires2x` after the CI run of 1004c72); the
+figures below are still those of the run of 0c97499, before the T-coil, the 29.3 ohm loads and the
+model's two edge sets, and will be replaced by the new run's.
 
 [docs/wires2x.md](docs/wires2x.md) is the table of `make wires2x` (transistors unless marked): the
 blocks, corrector and lane stages at ss with every wire load doubled (a run of 0c97499 outside
@@ -420,16 +494,56 @@ compared between the two runs. Its three runs took 2, 4 and 4 minutes side by si
 agreement at ss stands on the pre-driver's chosen load and on edges the model places on an even grid,
 which the driver's own work is to make hold by design.
 
-### Return loss at 12.5 GHz: the pad coils
+### Return loss at 12.5 GHz: the T-coil
 
-The stretch row is missed by the driver as it stands (5.63 dB at ss against at least 8). Two pad
-coils, typed-in estimates of a device the kit lacks (circuits/pad_coil.sp, circuits/tcoil.sp; bench
-benches/blocks/coil_bench.py), meet it on the driver's block benches: 13.55 dB at ss with a 0.45 nH
-series coil, 9.45 dB with a bridged T-coil, and 17 to 18 dB in the 0.1 to 6.25 GHz band. Neither is in
-tx_drv or the lane yet: each costs boost_low's margin at ff (-0.49 and -0.47 dB, from -1.33), and the
-series coil 3 mVppd of DC swing at ss; the T-coil would add 1.07 dB to the boost at code 7 at ss.
-Failure note 80 gives the cause and the three attempts; the lane, the model's boost choice and
-signoff have not been run with a coil.
+The stretch row is met with the bridged T-coil in tx_drv (circuits/tcoil.sp; failure note 80): 9.74 /
+9.28 / 11.04 dB at 12.5 GHz at tt / ss / ff against at least 8, and 16.85 / 16.70 / 17.17 dB over 0.1
+to 6.25 GHz (the CI run of 1004c72; without the coil, the CI run of 0c97499: 5.63 / 5.56 / 5.73 and
+10.45 / 10.35 / 10.40 dB). The coil is a modelled element, typed-in estimates of a device the kit
+lacks: a centre-tapped spiral of two coupled halves, 0.175 nH each, k = 0.5, with their resistance,
+lumped loss and capacitances, each with a stated spread (its header). The drains of dcdrv and booster
+sit on its centre tap, the termination at its far end, pad_esd and the channel on the pad; its halves
+are equal, so the DC current splits equally and the DC swing is kept (311.0 mVppd at ss, 312.4
+without). The output impedance rises by about the halves' resistance (the least at ss 48.95 ohm,
+48.57 without), and the boost rises at every code (at ss -1.54 dB at code 0 and 7.24 dB at code 7,
+-2.36 and 6.31 without; boost_low keeps 0.64 dB at ff). What it costs is the pads' undershoot at code
+7 over the boosted edges: their lowest voltage is 0.070 / 0.101 / 0.147 V at tt / ss / ff (the
+blocks stage's probes above), against the 0.10 V that term and pad_esd are characterised from
+(failure note 152).
+
+benches/blocks/coil_bench.py compares the driver as built with the driver without a coil
+(tx_drv_nocoil) and with a 0.45 nH series coil a side (tx_drv_coil, circuits/pad_coil.sp) on the same
+decks. At ss on c829d47 (codes 25 and 6, transistors; circuits/tcoil.sp's header): 9.07 dB at 12.5 GHz
+with the T-coil, 5.56 without, 12.81 with the series coil, whose series resistance costs DC swing
+(309.5 mVppd at code 6). The spreads of L (+-10 %) and k (0.4 to 0.6) cost at most 0.17 and 0.11 dB at
+12.5 GHz at ss on the same bench; those of the coil's resistances and capacitances were not run.
+
+### The model and the driver's memory
+
+The model (bandboost/model.py (7) to (7e), bandboost/stateye.py (1b) to (3b)) takes two edge sets from
+the driver's boost runs at each code (the blocks stage's full runs, the corrector and lane stages'
+short ones; transistors): the after-run set, a rise after 16
+zeros and a fall after 16 ones, and the after-edge set, a rise one UI after a fall and a fall one UI
+after a rise, from the isolated bits of the same runs (...000 1 000..., ...111 0 111..., each record
+with 16 bits of run after it: failure note 154). Each rise and fall takes the after-edge step where
+the UI before it held a transition, else the after-run step, in the superposition (7c) and in the
+statistical eye's four-state pass (3b): so an isolated bit and a long run are the driver's own
+waveforms, and a 1010 run is exact to the extent that the driver's memory of earlier edges is one UI
+long. The blocks stage and the statistical eye place the edges on an even grid and take the
+deterministic jitter as the stated dual-Dirac; the lane comparison places each edge by the corrector
+model's UI widths at the trims the logic found (each boundary at the mean of its rise and fall; sent
+bit s in UI slot s mod 4), takes the lane's own history (zeros until the first word, then PRBS7), and
+checks the slots' phase on the lane's pads (a turn of the slots that fits better fails the stage).
+What neither set carries: the DC current's sag over more than one UI (above) and the vhp line's
+recovery over about a nanosecond (failure note 159; signoff/pending, drv_vhp_activity).
+
+The lane's UI widths in this run (ps, UI slots 0 to 3): 40.25 / 39.74 / 40.26 / 39.75 at tt, 40.89 /
+39.10 / 40.90 / 39.11 at ss, 40.58 / 40.01 / 39.98 / 39.43 at ff. The model's eye against the lane's:
+156.6 / 144.8 / 103.4 mV against 168.2 / 151.0 / 109.9 mV at tt / ss / ff, 6.89 / 4.09 / 5.90 % (each
+below the lane's); in the CI run of 0c97499, one edge set on an even grid, 1.41 / 17.81 / 4.54 %.
+Failure note 153 gives each step's share on the same raw files at ss (17.80 % with one edge set,
+1.55 % with both, 3.87 % with the widths too). `python3 benches/model_bench.py --lane-only` reruns the
+comparison on a lane stage's folder without ngspice (benches/lane.py's docstring).
 
 ### The model on a chip team's channel
 
@@ -449,10 +563,10 @@ behaviour on files the project writes (tests/cases/touchstone, by its make_cases
 listed miss: the project's own channel written from 500 MHz reads 0.84 dB too lossy at DC
 (signoff/pending, touchstone_low_start; failure note 130).
 
-What it prints, with the driver's step responses of the blocks stage at ss of the CI run of 0c97499
-(transistors; `--inputs` that stage's drv/model_inputs.npz) and the deterministic jitter at its stated
-figure for ss, for a causal 150 mm line from 10 MHz (tests/cases/touchstone/line_10m.s4p; of the
-per-code lines only code 4's, the chosen, are shown):
+What it prints, with the driver's step responses of the blocks stage at ss of the CI run of 1004c72
+(transistors; `--inputs` that stage's drv/model_inputs.npz, the command run after that CI run) and the
+deterministic jitter at its stated figure for ss, for a causal 150 mm line from 10 MHz
+(tests/cases/touchstone/line_10m.s4p; of the per-code lines only code 4's, the chosen, are shown):
 
     # channel tests/cases/touchstone/line_10m.s4p (ports 1,2,3,4): 10 MHz to 25 GHz, steps up to 100 MHz, delay 0.9824 ns (0.617 rad a step, at most 1.57)
     channel_loss_db_at_12.5ghz = 8.192
@@ -464,13 +578,13 @@ per-code lines only code 4's, the chosen, are shown):
     channel_window_ns = 16
     # passivity: excess up to 1e-06 used as it is, up to 0.001 clipped, above refused; causality: the share of SDD21's and SDD12's responses before their arrival, repaired above 0.5 % and refused above 12.5 % (SDD11's and SDD22's printed); window: twice the far end's settling (7.02 ns), at least 16 ns
     # driver responses: transistors (schematic): drv_bench boost runs and drv_cap at ss, termination code 25, codes 0, 1, 2, 3, 4, 5, 6, 7, run folder DIR
-    # model statistical eye at an estimated BER of 1e-12, 0.4 ps rms random jitter, 3.24 ps peak-to-peak deterministic jitter (dual-Dirac; the worst seed's UI spread after correction at ss, the corrector stages at ss and ff of 532e130 and at tt of 7774306 (the same trims by the logic's rule in one pass and two), outside signoff, transistors, every transistor from the clock buffers to the pads drawn), 0.5 mV rms noise, threshold 0 V; far end 50 ohm and 200 fF a side
-    stat_eye_width_ui_code_4 = 0.721107
-    stat_eye_height_mv_code_4 = 158.726
+    # model statistical eye at an estimated BER of 1e-12, 0.4 ps rms random jitter, 3.59 ps peak-to-peak deterministic jitter (dual-Dirac; the worst seed's UI spread after correction at ss, the corrector stages at tt, ss and ff of db240ee (the T-coil in the driver, the pre-driver's 29.3 ohm loads, boost codes 6 / 7 / 7), outside signoff, transistors, every transistor from the clock buffers to the pads drawn), 0.5 mV rms noise, threshold 0 V; far end 50 ohm and 200 fF a side
+    stat_eye_width_ui_code_4 = 0.694825
+    stat_eye_height_mv_code_4 = 151.392
     stat_eye_open_code_4 = 1
-    stat_eye_width_ui = 0.721107
-    stat_eye_height_mv = 158.726
-    model_dj_ps = 3.24
+    stat_eye_width_ui = 0.694825
+    stat_eye_height_mv = 151.392
+    model_dj_ps = 3.59
     model_code_boost = 4
 
 and for the same line's magnitude with a linear phase, as simple loss models write it
@@ -481,8 +595,8 @@ and for the same line's magnitude with a linear phase, as simple loss models wri
     channel_causal_share_pct_sdd11 = 0
     channel_causal_share_pct_sdd22 = 0
     # warning: not causal: SDD21 6.84 % and SDD12 6.84 % of their impulse responses before their arrival (more than 0.5 %): given the minimum phase of their magnitude and a delay of 0.9981 ns; after the repair SDD21 0.057 %, SDD12 0.057 %
-    stat_eye_width_ui = 0.721042
-    stat_eye_height_mv = 159.057
+    stat_eye_width_ui = 0.692442
+    stat_eye_height_mv = 150.15
     model_code_boost = 4
 
 When no code opens the eye at the target, the model chooses the code of the lowest estimated BER at
@@ -530,15 +644,17 @@ command runs `python3 -m bandboost.model` on two of the project's Touchstone cas
 driver responses at ss, when the sheet is generated.
 
 What is not yet met or built is in [signoff/pending](signoff/pending), each item with its reason, and
-CI prints that list: the row `ui_spread` at ss and ff (3.24 and 3.54 ps with the whole data path
-drawn, over 3); `drv_headroom`, the DC pair and tails out of saturation on boosted edges at code 7;
-`drv_booster_rest`, the booster's rest current over 10 % of the DC tail; `energy_aim`, the energy per
-bit over the 0.65 pJ/bit aimed at; `dc_swing_iref_low`, the swing at ss with the reference 5 % low;
-`tcoil_lane`, the T-coil not in the lane; `ci_aim`, CI's run time against the specification's aim of
-30 minutes from run to run; `drv_clock_loads`, mux4_prbs.sp's estimated ck0 load; `flow_reset_flops`,
-the logic's flops whose set/reset cells and tie cells set the flow's routing time; and
-`touchstone_low_start`, the project's own channel written from 500 MHz, which the Touchstone reader
-extends to DC 0.84 dB too lossy.
+CI prints that list: the row `ui_spread` at ss and ff (3.59 and 3.04 ps in the CI run of 1004c72 with
+the whole data path drawn, over 3); `drv_headroom`, the DC pair and tails out of saturation on boosted
+edges at code 7 and the DC current's sag through them (at most 3 % in the worst UI aimed at, 9.95 /
+18.53 / 15.08 % at tt / ss / ff); `drv_booster_rest`, the booster's rest current over 10 % of the DC
+tail; `drv_vhp_activity`, the booster's gate level vhp moving with the data's activity over about a
+nanosecond; `energy_aim`, the energy per bit over the 0.65 pJ/bit aimed at; `dc_swing_iref_low`, the
+swing at ss with the reference 5 % low; `ci_aim`, CI's run time against the specification's aim of 30
+minutes and 3 CPU-hours from run to run (missed by the CI run of 1004c72, 42.8 minutes and 4.25
+CPU-hours); `flow_reset_flops`, the logic's flops whose set/reset cells and tie cells set the flow's
+routing time; and `touchstone_low_start`, the project's own channel written from 500 MHz, which the
+Touchstone reader extends to DC 0.84 dB too lossy.
 
 ## Sign-off
 
@@ -562,65 +678,77 @@ the boost code by the model's climb over the codes (three short boost runs at ea
 blocks stage runs all eight for its boost rows and prints the exhaustive choice), and the corrector
 stage starts its seeds' comparator offsets and its nominal delay table and detector at once, and its
 seeds' pad runs as soon as the first training gives the termination code, beside its code finding.
+The lane stage runs, beside its lane deck, the driver's PRBS runs at the lane's boost code and code 7
+(the DC current's sag, the tails' margins, the lowest pad and drain, the SNDR; information, no row
+reads them); they are not in the blocks stage, so the faults' reruns of the blocks bench skip them.
 
 The four faults (`[[fault]]` in signoff/bandboost.toml, patches in tests/faults/) are slips a designer
 could make. signoff plants each in a copy of the project and must see its named row, met on the clean
 design, fail. All four run in every CI run, side by side with 2 of the 8 cores each, each rerunning
 only its row's bench at its row's corners:
 
-| fault | slip | row (bench, corners rerun) | clean (spec stage) | with the slip (faults stage of the CI run of 0c97499; the rerun's wall) |
+| fault | slip | row (bench, corners rerun) | clean (spec stage of the CI run of 1004c72) | with the slip (faults stage of the CI run of 1004c72; the rerun's wall and CPU) |
 |---|---|---|---|---|
-| dcdrv_tail_fins_mistyped | the DC driver's tail typed with 375 fins for 735 | dc_swing (blocks at ss) | 312.4 mVppd | 166.1 mVppd at the model's code 4: caught (FAIL dc_swing, 118 s) |
-| booster_hp_cap_decade_short | the booster's high-pass capacitors typed 29 fF for 290 fF; the blocks bench's boost runs, which the model's step responses come from, simulate the booster | stat_eye_height (blocks at ss) | 90.8 mV | -43.1 mV: every code's eye closed, and the model says so and takes code 7, the lowest estimated BER (0.0064; boost at code 7 -0.003 dB): caught (FAIL stat_eye_height, 148 s) |
-| term_search_count_cleared | the termination search's decision count cleared on every decision, so its time-out never fires | logic_failures (logic) | 0 | 120 failed checks (the cases that must end in that time-out never end); 5 of the 15 time-out cases still end in their flags, so timeout_flagged is 0 and logic_timeout fails too: caught (FAIL logic_failures, 108 s) |
-| ckw_period_mistyped | the serialiser clock's period typed 740 ps for 640 in the flow's SDC | flow_serial_clock (flow) | 0.64 ns | 0.74 ns (and the word clock 1.48 ns): caught (FAIL flow_serial_clock, 295 s) |
+| dcdrv_tail_fins_mistyped | the DC driver's tail typed with 375 fins for 735 | dc_swing (blocks at ss) | 311.0 mVppd at the model's code 7 | 166.2 mVppd at the model's code 4 (the DC tail 3.33 mA for 6.29): caught (FAIL dc_swing, 400 s, 932 CPU-s) |
+| booster_hp_cap_decade_short | the booster's high-pass capacitors typed 29 fF for 290 fF; the blocks bench's boost runs, which the model's step responses come from, simulate the booster | stat_eye_height (blocks at ss) | 119.9 mV at code 7 | -35.2 mV: every code's eye closed, and the model says so and takes code 7, the lowest estimated BER (0.0024; boost at code 7 0.90 dB, from 7.24): caught (FAIL stat_eye_height, 374 s, 971 CPU-s) |
+| term_search_count_cleared | the termination search's decision count cleared on every decision, so its time-out never fires | logic_failures (logic) | 0 | 120 failed checks (the ten cases that must end in that time-out never end); 5 of the 15 time-out cases still end in their flags, so timeout_flagged is 0, under logic_timeout's 1: caught (FAIL logic_failures, 345 s, 311 CPU-s) |
+| ckw_period_mistyped | the serialiser clock's period typed 740 ps for 640 in the flow's SDC | flow_serial_clock (flow) | 0.64 ns | 0.74 ns (and the word clock 1.48 ns), routed with no violation: caught (FAIL flow_serial_clock, 604 s, 910 CPU-s) |
+
+Each fault's rerun also printed `fail pending/ui_spread: nothing fails under the pending row`: the
+corrector bench, whose row that pending item names, is not rerun; the faults stage counts each fault by
+its named row and passed 4 of 4.
 
 ### What CI costs
 
 `.ci/run` ends with the cost table of its run (bandboost/cost.py): every bench run's own wall and
 CPU seconds, from the cost line its log ends with (user and system CPU of the bench and of every child
-it reaped: ngspice, Icarus, OpenROAD, workers). That of the CI run of 0c97499 (8 cores, CI alone on the
-machine):
+it reaped: ngspice, Icarus, OpenROAD, workers). That of the CI run of 1004c72 (a clean clone, an empty
+HOME, CI=true, 8 cores, CI alone on the machine):
 
 | stage | bench | tt | ss | ff |
 |---|---|---|---|---|
-| spec | blocks: wall, CPU (s) | 488, 403 | 470, 375 | 298, 440 |
-| spec | corrector | 478, 769 | 421, 802 | 312, 662 |
-| spec | lane | 463, 291 | 532, 297 | 466, 320 |
-| spec | logic (once) | 98, 99 | | |
-| spec | flow (once) | 260, 422 | | |
-| fault dcdrv_tail_fins_mistyped | blocks | | 118, 340 | |
-| fault booster_hp_cap_decade_short | blocks | | 148, 351 | |
-| fault term_search_count_cleared | logic (once) | 108, 136 | | |
-| fault ckw_period_mistyped | flow (once) | 295, 449 | | |
+| spec | blocks: wall, CPU (s) | 885, 1,004 | 1,417, 907 | 566, 1,050 |
+| spec | corrector | 1,429, 1,632 | 1,418, 1,958 | 936, 1,727 |
+| spec | lane | 1,022, 947 | 1,810, 840 | 1,187, 896 |
+| spec | logic (once) | 477, 231 | | |
+| spec | flow (once) | 681, 983 | | |
+| fault dcdrv_tail_fins_mistyped | blocks | | 400, 932 | |
+| fault booster_hp_cap_decade_short | blocks | | 374, 971 | |
+| fault term_search_count_cleared | logic (once) | 345, 311 | | |
+| fault ckw_period_mistyped | flow (once) | 604, 910 | | |
 
-- Totals: the spec stage 4,880 CPU-s, the faults stage 1,276 CPU-s, **6,156 CPU-s in all (1.71
-  CPU-hours)**. signoff's own wall: the spec stage 724 s (12.1 minutes), the faults stage 296 s (4.9
-  minutes); the tests took 0.9 minutes; **the whole CI 1,078 s (18.0 minutes)**: within the aim of at
-  most 60 minutes and 6 CPU-hours on 8 cores, and in this run within the specification's aim of 30
-  minutes (signoff/pending, ci_aim, for the runs that missed it).
-- A 2-core machine would take about the total CPU over 2: 3,078 s (51 minutes), inside CI's 120.
+- Totals: the spec stage 12,175 CPU-s, the faults stage 3,125 CPU-s, **15,299 CPU-s in all (4.25
+  CPU-hours)**. signoff's own wall: the spec stage 1,812 s (30.2 minutes), the faults stage 607 s
+  (10.1 minutes); the tests took 2.3 minutes; **the whole CI 2,566 s (42.8 minutes)**: within the aim of
+  at most 60 minutes and 6 CPU-hours on 8 cores, and over the specification's aim of 30 minutes and 3
+  CPU-hours (signoff/pending, ci_aim; the CI run of 0c97499 met it, 18.0 minutes and 6,156 CPU-s).
+- A 2-core machine would take about the total CPU over 2: 7,650 s (127.5 minutes), **over CI's 120**.
 - The same simulations vary by about 20 % and more in CPU-s from run to run on this machine (failure
   note 99): the CI run of 4a67106 took 11,053 CPU-s and 36.0 minutes, a second one of the same sources
-  13,170 CPU-s and 43.4 minutes, against 6,156 here on decks that grew (the arrays of note 144).
-- Where it goes: the corrector stage is 46 % of the spec stage (2,233 of 4,880 CPU-s): at ss its ten pad
-  runs and ten judged decks are most of it (its record, spec/corrector/C/ui/ui_figures.json, gives
-  each job's CPU), beside its code finding. The driver decks carry pd_sense, not the whole phase_det
-  (failure note 151).
+  13,170 CPU-s and 43.4 minutes, that of 0c97499 6,156 CPU-s and 18.0 minutes, against 15,299 here. The
+  decks grew since 0c97499 (the isolated bits of every boost run, the T-coils, the UI decks at a boost
+  code above 0 a word period longer, the driver's PRBS runs in the lane stage), but the flow and logic
+  benches, whose decks and design changed least, took 2.3 times their CPU-s of that run too (983
+  against 422, 231 against 99): this run does not split the machine's share from the decks'.
+- Where it goes: the corrector stage is 44 % of the spec stage (5,317 of 12,175 CPU-s): at ss its ten
+  pad runs took 697 CPU-s and its ten judged decks 800 (its record, spec/corrector/C/ui/ui_figures.json,
+  gives each job's CPU), beside its code finding. The blocks stage is 24 % (2,961 CPU-s), the lane
+  stage 22 % (2,683 CPU-s).
 - The first clean-clone CI run of this design, of 36eb93e, failed (SIGNOFF FAIL): the blocks stage
   stopped on a probe of a device that had become an array (note 150); the second, of edb985b, failed
-  its faults stage: a fault's rerun stopped in drv_zout on cmp's operating point (note 151). Both are
+  its faults stage: a fault's rerun stopped in drv_zout on cmp's operating point (note 151). Both were
   fixed in 0c97499.
 
 ## Layout
 
 | path | what |
 |---|---|
-| `circuits/` | one leaf block a file (`.subckt` with the ports of docs/blocks.md), and the composite levels `dcc.sp`, `phase_det.sp`, `tx_drv.sp`, `rcal.sp`, `bandboost_tx.sp`; the pad coils `pad_coil.sp` and `tcoil.sp` with the driver variants that hold them, `tx_drv_coil.sp` and `tx_drv_tcoil.sp` (not in the lane) |
+| `circuits/` | one leaf block a file (`.subckt` with the ports of docs/blocks.md), and the composite levels `dcc.sp`, `phase_det.sp`, `tx_drv.sp` (with its bridged T-coils, `tcoil.sp`), `rcal.sp`, `bandboost_tx.sp`; the series pad coil `pad_coil.sp` and the driver variant that holds it, `tx_drv_coil.sp` (the coil bench's only, not in the lane) |
 | `rtl/` | the logic, one SystemVerilog module a file (top `bbtx_logic`): PRBS7 and PRBS31 generators, the word source, the 32:16 stage, the register block, the sequencer |
 | `benches/lane.py`, `benches/lane_deck.py`, `benches/lane_logic.sv` | the command bench in three stages that signoff runs as three benches: `blocks` (calibration, the termination search, the model's boost choice, the driver's block benches), `corrector` (the codes, then the UI spread over mismatch seeds) and `lane` (the codes on the corrector's short model, then the whole lane deck in `lane_deck.py`, its words from the RTL through d_cosim; `lane_logic.sv` is the bench's wrapper of the RTL); each stage's last line is its cost |
 | `benches/wires2x.py` | the doubled-wire-load run at ss and its margin table (`make wires2x`) |
-| `benches/blocks/coil_bench.py` | the pad coils' bench: the driver's cap, boost and output-impedance decks with `tx_drv_coil` or `tx_drv_tcoil` put in, beside the driver without coils (failure note 80; no lane or signoff cell uses the coils) |
+| `benches/blocks/coil_bench.py` | the pad coils' bench: the driver's cap, boost and output-impedance decks on the driver as built (tx_drv, its T-coils), beside the driver without a coil (`tx_drv_nocoil`, written by the bench) and with the series coil (`tx_drv_coil`) (failure note 80) |
+| `benches/predrv_loads.py` | the pre-driver's load rule (the least last-stage load whose swing holds every stage it drives within 2 % of its full swing) and the lane at ss with the loads at -10 % and +10 % (`make predrv-loads`, docs/predrv_loads.md; outside CI) |
 | `bandboost/datasheet.py` | the datasheet's generator (`make datasheet`): docs/datasheet.md from one signoff run and the sources |
 | `bandboost/cost.py` | the cost table that `.ci/run` ends with: each bench run's wall and CPU seconds from the cost line its log ends with, for the spec stage and each fault's rerun, their totals, the CPU over 2 cores and CI's wall |
 | `tests/faults/` | the four planted slips that signoff applies to copies of the project in every run (`[[fault]]` in signoff/bandboost.toml), each a patch whose first lines say it is a deliberate test bug |
@@ -629,7 +757,7 @@ machine):
 | `benches/logic/` | the logic bench, the package `benches.logic` (`tb.sv`, `logic_bench.py`) and the training-trace plot |
 | `benches/model_bench.py` | the model at a corner: figures, long runs, the statistical-eye plot |
 | `benches/channel.sp` | the channel subcircuit, generated by `make channel` from `bandboost/channel.py` |
-| `bandboost/` | the Python package: channel model, the link model (`model.py`, `stateye.py`), PRBS, raw-file reader, eye, measurements, lane check, run folders, mismatch seeds instance by instance (`mismatch.py`), the machine-wide simulator slots every ngspice run takes (`slots.py`) |
+| `bandboost/` | the Python package: channel model, the link model (`model.py`, `stateye.py`), the pad's SNDR by the linear fit pulse response (`sndr.py`), PRBS, raw-file reader, eye, measurements, lane check, run folders, mismatch seeds instance by instance (`mismatch.py`), the machine-wide simulator slots every ngspice run takes (`slots.py`) |
 | `tests/` | pytest; `tests/cases/` holds inputs the project writes, `tests/fixtures/` files from elsewhere (none yet) |
 | `signoff/` | the signoff configuration, the locked limits' copy, the pending list |
 | `docs/` | block page, failures, plots |
