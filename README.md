@@ -319,8 +319,8 @@ in the same run (UI; the model chooses the widest open eye, the lower code on a 
 | ss | 0 | 0 | 0 | 0.080 | 0.353 | 0.543 | 0.610 | **0.637** |
 | ff | 0 | 0 | 0 | 0 | 0 | 0.325 | 0.445 | **0.489** |
 
-At ff the widest eye is at the top code, 7: the model would take more boost there if the driver had
-it (information; the statistical eye is judged at ss).
+At ss and ff the widest eye is at the top code, 7 (at ff 0.489 UI, against 0.597 UI at code 6 in the
+CI run of 0c97499; information: the statistical eye is judged at ss).
 
 Where the power goes at tt (transistors; the driver's PRBS runs of the lane stage at tt of the CI run
 of 1004c72, its drv_power_*_mw_K figures: drv_prbs, one PRBS7 period through the driver fed by mux4
@@ -522,9 +522,8 @@ with the T-coil, 5.56 without, 12.81 with the series coil, whose series resistan
 
 The model (bandboost/model.py (7) to (7e), bandboost/stateye.py (1b) to (3b)) takes two edge sets from
 the driver's boost runs at each code (the blocks stage's full runs, the corrector and lane stages'
-short ones; transistors): the after-run set, a rise after 16
-zeros and a fall after 16 ones, and the after-edge set, a rise one UI after a fall and a fall one UI
-after a rise, from the isolated bits of the same runs (...000 1 000..., ...111 0 111..., each record
+short ones; transistors): the after-run set, a rise after 16 zeros and a fall after 16 ones, and the
+after-edge set, a rise one UI after a fall and a fall one UI after a rise, from the isolated bits of the same runs (...000 1 000..., ...111 0 111..., each record
 with 16 bits of run after it: failure note 154). Each rise and fall takes the after-edge step where
 the UI before it held a transition, else the after-run step, in the superposition (7c) and in the
 statistical eye's four-state pass (3b): so an isolated bit and a long run are the driver's own
@@ -534,8 +533,8 @@ deterministic jitter as the stated dual-Dirac; the lane comparison places each e
 model's UI widths at the trims the logic found (each boundary at the mean of its rise and fall; sent
 bit s in UI slot s mod 4), takes the lane's own history (zeros until the first word, then PRBS7), and
 checks the slots' phase on the lane's pads (a turn of the slots that fits better fails the stage).
-What neither set carries: the DC current's sag over more than one UI (above) and the vhp line's
-recovery over about a nanosecond (failure note 159; signoff/pending, drv_vhp_activity).
+What neither set carries: the DC current's sag where it builds over more than one UI of edges
+(above) and the vhp line's recovery over about a nanosecond (failure note 159; signoff/pending, drv_vhp_activity).
 
 The lane's UI widths in this run (ps, UI slots 0 to 3): 40.25 / 39.74 / 40.26 / 39.75 at tt, 40.89 /
 39.10 / 40.90 / 39.11 at ss, 40.58 / 40.01 / 39.98 / 39.43 at ff. The model's eye against the lane's:
