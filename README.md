@@ -479,20 +479,15 @@ gate nets 1.02 fF; the coil's far end carries the coil's own 5 fF to the substra
 
 ### The slow corner with every wire load doubled
 
-The table is being regenerated on 1004c72's sources (`make wires2x` after the CI run of 1004c72); the
-figures below are still those of the run of 0c97499, before the T-coil, the 29.3 ohm loads and the
-model's two edge sets, and will be replaced by the new run's.
-
 [docs/wires2x.md](docs/wires2x.md) is the table of `make wires2x` (transistors unless marked): the
-blocks, corrector and lane stages at ss with every wire load doubled (a run of 0c97499 outside
-signoff, with only the docs changed in the tree), beside the ss values of the CI run of 0c97499. With
-every wire load doubled one binding row is missed that is met at wire_scale 1: **the model's agreement
-with the lane, 21.63 % against at most 20** (17.81 % at wire_scale 1); the lane's eye fell 4.0 mV
-(106.5 to 102.6) and its width 0.017 UI, the return loss 0.06 dB, the boost at code 7 0.05 dB (its margin
-0.26 dB). The UI spread at ss came out 2.60 ps (3.24 at wire_scale 1): the trims of each seed were not
-compared between the two runs. Its three runs took 2, 4 and 4 minutes side by side. The model's
-agreement at ss stands on the pre-driver's chosen load and on edges the model places on an even grid,
-which the driver's own work is to make hold by design.
+blocks, corrector and lane stages at ss with every wire load doubled (a run of 1004c72 outside
+signoff, started 2026-12-21 11:09 UTC), beside the ss values of the CI run of 1004c72. With every wire
+load doubled every binding row met at wire_scale 1 is still met: the model's agreement with the lane is
+3.39 % (4.09 % at wire_scale 1; 21.63 % in the run of 0c97499, before the model's two edge sets and the
+lane's UI widths), the lane's eye fell 5.3 mV (151.0 to 145.7) and its width 0.012 UI, the return loss
+0.16 dB, the boost at code 7 0.05 dB (its margin 1.19 dB). The UI spread at ss came out 2.99 ps (3.59 at
+wire_scale 1): the trims of each seed were not compared between the two runs. Its three runs took 6, 9
+and 9 minutes beside the pre-driver's load runs (`make predrv-loads`).
 
 ### Return loss at 12.5 GHz: the T-coil
 
