@@ -137,8 +137,14 @@
 *   0.6). The spread of R_dc, R_p, Cb and C_sub was not run (R_dc enters Zout as Ra + Rb: +-20 % of
 *   it is +-0.18 ohm at ss).
 * The driver's PRBS run (drv_prbs at ss, codes 0 and 7): figures in benches/blocks/drv_prbs.sp.
-* Not run with the T-coil: the corrector stage (the UI spread), the doubled wire loads, the driver's
-* PRBS at tt and ff, its idle and power benches outside the blocks stage, the lane at tt and ff.
+* With the T-coil and the pre-driver's 29.3 ohm loads, the clean-clone CI run of 1004c72 (every stage at
+* tt / ss / ff, transistors; codes 15, 6 / 25, 7 / 7, 7): 12.5 GHz return loss 9.74 / 9.28 / 11.04 dB,
+* the band's worst 16.85 / 16.70 / 17.17 dB, boost at code 7 8.45 / 7.24 / 7.26 dB, the lane's eye
+* 168.2 / 151.0 / 109.9 mV, the UI spread 2.52 / 3.59 / 3.04 ps; output impedance up to 51.87 ohm at tt
+* (calibration seeds 2 and 4, code 14: the coil's Ra + Rb beside the termination's step), inside the
+* 47 .. 53 ohm row but above the 51.5 ohm the seeds had kept without the coil. With every wire load
+* doubled at ss (make wires2x on 1004c72) every binding row holds. Not run with the T-coil: its idle
+* and power benches outside the stages, the spread of R_dc, R_p, Cb and C_sub.
 *
 .subckt tcoil pad ctap term vss
 * Half a: pad to the centre tap.
