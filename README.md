@@ -120,8 +120,9 @@ CI=true, 8 cores, CI alone on the machine; the Sign-off section's cost table is 
   (the isolated bits in every full boost run, the T-coils' elements, the UI decks at a boost code above
   0 reading a word period later, about 28 % more CPU each: failure note 159), but the flow bench,
   whose design changed least (its cost fell about 5 % in note 158's scratch runs), also went from 422 to
-  983 CPU-s and the logic bench from 99 to 231: part of the rise is the machine's, and this run does
-  not split the two. A machine of 2 cores would take about the total CPU over 2, 127.5 minutes:
+  983 CPU-s and the logic bench from 99 to 231, and 0c97499's own blocks stage at ss, rerun alone on
+  2026-12-21, took 698 CPU-s against its CI's 375: the machine ran about 2.2 times slower in CPU-s.
+  Scaled by that, this run is about 6,950 CPU-s, some 13 % over 0c97499's (failure note 160). A machine of 2 cores would take about the total CPU over 2, 127.5 minutes:
   **over CI's 120**. The specification's aim of 30 minutes and 3 CPU-hours on 8 cores is missed by
   this run (42.8 minutes, 4.25 CPU-hours); of the runs on this machine only that of 0c97499 met it
   (18.0 minutes, 1.71 CPU-hours): it stands in signoff/pending (ci_aim) until it holds from run to run.
@@ -364,7 +365,7 @@ pad edges, +4 ps of quadrature error), then the boost code.
 
 The UI widths at the pad of a seed before its training (its pad run at the starting trims and boost
 code 0) and after it (the judged deck at the trims the logic found and the lane's codes), and the ten
-values of each corner (transistors, the corrector stages of the CI run of 0c97499; `make uiplot` draws
+values of each corner (transistors, the corrector stages of the CI run of 1004c72; `make uiplot` draws
 it from corrector-stage folders):
 
 ![UI widths](docs/ui_widths.png)
@@ -632,7 +633,7 @@ the training sequence and its time-outs, every row at tt, ss and ff with its mar
 doubled-wire margins, energy per bit by supply, the boost and statistical-eye tables, the model's
 agreement, the bits simulated and the open items.
 
-The sheet of the CI run of 0c97499 was generated after that run, from its output folder, with the
+The sheet of the CI run of 1004c72 was generated after that run, from its output folder, with the
 sources as committed after it (the open items, the comments and the docs). Its section on the model's
 command runs `python3 -m bandboost.model` on two of the project's Touchstone cases with that run's
 driver responses at ss, when the sheet is generated.
@@ -723,7 +724,8 @@ HOME, CI=true, 8 cores, CI alone on the machine):
   decks grew since 0c97499 (the isolated bits of every boost run, the T-coils, the UI decks at a boost
   code above 0 a word period longer, the driver's PRBS runs in the lane stage), but the flow and logic
   benches, whose decks and design changed least, took 2.3 times their CPU-s of that run too (983
-  against 422, 231 against 99): this run does not split the machine's share from the decks'.
+  against 422, 231 against 99), and 0c97499's blocks stage at ss rerun alone took 698 CPU-s against its
+  CI's 375: scaled by about 2.2, this run is about 6,950 CPU-s, some 13 % over (failure note 160).
 - Where it goes: the corrector stage is 44 % of the spec stage (5,317 of 12,175 CPU-s): at ss its ten
   pad runs took 697 CPU-s and its ten judged decks 800 (its record, spec/corrector/C/ui/ui_figures.json,
   gives each job's CPU), beside its code finding. The blocks stage is 24 % (2,961 CPU-s), the lane
