@@ -205,8 +205,10 @@ deck, the lane and the signoff cells: the return loss at 12.5 GHz rose from 5.63
 10.40 to 16.85 / 16.70 / 17.17 dB; the boost at code 7 from 7.77 / 6.31 / 7.49 to 8.45 / 7.24 / 7.26 dB
 and at code 0 from -1.67 / -2.36 / -1.44 to -0.87 / -1.54 / -0.64 dB; the DC swing at ss is 311.0
 mVppd (312.4), the least output impedance at ss 48.95 ohm (48.57), the most at tt 51.87 (51.31). The
-pre-driver's last-stage loads are 29.3 ohm by a stated rule (32 before; failure note 157; `make
-predrv-loads`). The model knows the driver's memory: each edge takes the after-run or the after-edge
+pre-driver's last-stage loads are 29.3 ohm by a stated rule (32 before; failure note 157); `make
+predrv-loads` on 1004c72 reran the lane at ss with them at -10 % and +10 % (docs/predrv_loads.md,
+outside signoff, transistors): 0 errors, eyes 143.6 and 150.5 mV, the model within 6.13 and 2.12 % of
+the lane, inside the 20 % aim at both. The model knows the driver's memory: each edge takes the after-run or the after-edge
 step from the boost runs' isolated bits, in the superposition and in the statistical eye's four-state
 pass, and the lane comparison places each edge by the corrector model's UI widths with the lane's own
 history (failure notes 153 and 154; the section on the model below): its error against the lane went
