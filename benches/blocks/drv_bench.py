@@ -700,6 +700,17 @@ def boost_analysis(run_folder: Path, code: int, vdd: float, short: bool = False)
                     pad_ui_s=widths.widths_s, t0_s=float(t0_step), headroom=headroom)
 
 
+def let_vector(raw, name: str) -> np.ndarray:
+    """A deck's `let` vector from a raw file: ngspice writes it under its name, or as v(name) / i(name)
+    when it carries a voltage or current type; the one that is there (a missing one fails)."""
+    for known in (name, f"v({name})", f"i({name})"):
+        try:
+            return raw.vec(known).real
+        except (KeyError, rawfile.RawError):
+            continue
+    return raw.vec(name).real
+
+
 # The devices drv_boost.sp probes: figure name -> the deck's vector stem (hd_<stem>_vds, _vdsat and,
 # for a pair, _ids). A tail is one device; a pair is two, of which the one carrying more current is on.
 HEADROOM_TAILS = {"predrv1": "pt1", "predrv2": "pt2", "predrv3": "pt3", "mux4": "mxt", "dcdrv": "dct"}
@@ -728,14 +739,7 @@ def headroom_figures(raw, t: np.ndarray, *windows: tuple[float, float]) -> dict[
         raise ValueError(f"a window does not rise: {windows}")
 
     def vec(name):
-        # ngspice writes a `let` vector under its name, or as v(name) / i(name) when it carries a
-        # voltage or current type: the one that is there
-        for known in (name, f"v({name})", f"i({name})"):
-            try:
-                return raw.vec(known).real
-            except (KeyError, rawfile.RawError):
-                continue
-        return raw.vec(name).real
+        return let_vector(raw, name)
 
     out = {}
     for name, (a, b) in HEADROOM_PAIRS.items():
@@ -1190,12 +1194,7 @@ def sag_figures(raw, t: np.ndarray, t0: float, t_prbs: float, prbs_bits: int) ->
 
     On the pad's UI grid t0 (bit j of prbs_pattern starts at t0 + j UI)."""
     def vec(name):
-        for known in (name, f"v({name})", f"i({name})"):
-            try:
-                return raw.vec(known).real
-            except (KeyError, rawfile.RawError):
-                continue
-        return raw.vec(name).real
+        return let_vector(raw, name)
 
     i_dc = vec("hd_dc_ids")
     t_end = t_prbs + prbs_bits * UI
