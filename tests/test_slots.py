@@ -19,16 +19,68 @@ def two_slots(tmp_path, monkeypatch):
     return tmp_path
 
 
-def test_count_from_the_environment_or_the_machine(monkeypatch):
+def test_count_from_the_environment_or_the_affinity(monkeypatch):
     monkeypatch.setenv("BANDBOOST_SLOTS", "3")
-    assert slots.count() == 3
+    monkeypatch.setattr(slots.os, "sched_getaffinity", lambda pid: {0, 1}, raising=False)
+    assert slots.count() == 3  # the environment overrides the affinity, above it
+    monkeypatch.setenv("BANDBOOST_SLOTS", "1")
+    assert slots.count() == 1  # and below it
     monkeypatch.delenv("BANDBOOST_SLOTS")
-    import os
-    assert slots.count() == (os.cpu_count() or 1)
-    for bad in ("0", "-2", "two", "1.5"):
+    assert slots.count() == 2  # an affinity of 2 CPUs gives 2 slots, whatever the machine's count
+    monkeypatch.setattr(slots.os, "cpu_count", lambda: 8)
+    assert slots.count() == 2
+    monkeypatch.setattr(slots.os, "sched_getaffinity", lambda pid: {3, 5, 6}, raising=False)
+    assert slots.count() == 3
+    for bad in ("0", "-2", "two", "1.5", "2 slots"):
         monkeypatch.setenv("BANDBOOST_SLOTS", bad)
-        with pytest.raises(ValueError):
+        with pytest.raises(ValueError, match="BANDBOOST_SLOTS"):
             slots.count()
+
+
+def test_cpus_falls_back_to_the_machine_without_affinity(monkeypatch):
+    monkeypatch.delattr(slots.os, "sched_getaffinity", raising=False)
+    monkeypatch.setattr(slots.os, "cpu_count", lambda: 6)
+    assert slots.cpus() == 6
+    monkeypatch.setattr(slots.os, "cpu_count", lambda: None)
+    assert slots.cpus() == 1
+
+    def refused(pid):
+        raise OSError("no affinity here")
+
+    monkeypatch.setattr(slots.os, "sched_getaffinity", refused, raising=False)
+    monkeypatch.setattr(slots.os, "cpu_count", lambda: 4)
+    assert slots.cpus() == 4
+
+
+def test_the_real_affinity_is_read():
+    import os
+    import subprocess
+    import sys
+    from pathlib import Path
+    assert slots.cpus() == len(os.sched_getaffinity(0))
+    # a process pinned to one CPU (as `taskset -c N` pins it) counts one slot with no BANDBOOST_SLOTS
+    one = min(os.sched_getaffinity(0))
+    env = {k: v for k, v in os.environ.items() if k != "BANDBOOST_SLOTS"}
+    done = subprocess.run([sys.executable, "-c", "from bandboost import slots; print(slots.count(), slots.cpus())"],
+                          cwd=Path(slots.__file__).resolve().parent.parent, env=env, capture_output=True,
+                          text=True, preexec_fn=lambda: os.sched_setaffinity(0, {one}), timeout=60)
+    assert done.returncode == 0, done.stderr
+    assert done.stdout.split() == ["1", "1"]
+
+
+def test_pool_size_follows_the_affinity(monkeypatch):
+    monkeypatch.setattr(slots.os, "sched_getaffinity", lambda pid: {0, 1}, raising=False)
+    assert slots.pool_size(5) == 2
+    assert slots.pool_size(2) == 2
+    assert slots.pool_size(1) == 1
+    monkeypatch.setattr(slots.os, "sched_getaffinity", lambda pid: set(range(8)), raising=False)
+    assert slots.pool_size(5) == 5
+    assert slots.pool_size(8) == 8
+    monkeypatch.setenv("BANDBOOST_SLOTS", "1")  # the slots' count is not a pool's width
+    assert slots.pool_size(5) == 5
+    for bad in (0, -1, 2.0, "2", True, None):
+        with pytest.raises(ValueError, match="positive integer"):
+            slots.pool_size(bad)
 
 
 def test_no_more_holders_than_slots(two_slots):
