@@ -237,6 +237,8 @@ def _seed_zout_tables(folder: Path, corner: str, codes: Codes) -> dict[int, dict
         z = drv_bench.zout_table(folder / f"term_{code}", corner, code, codes=[codes.boost_code])
         return {(s, p): z[(codes.boost_code, s, p)] for s, p in ZOUT_ORDER}
 
+    # threads that only wait for drv_zout's ngspice slot (bandboost.slots) and read its figures from
+    # the log: as wide as the codes
     with ThreadPoolExecutor(len(todo)) as pool:
         return dict(zip(todo, pool.map(one, todo)))
 
@@ -282,13 +284,15 @@ def find_codes_blocks(folder: Path, corner: str) -> Codes:
 
     from concurrent.futures import ThreadPoolExecutor
 
+    from bandboost import slots
     from benches.blocks import rcal_bench
 
     filler = _blocks_corrector(corner)
     # 1. the calibration at the corner with no mismatch: the replica's table and the comparator; the
     # seeds' calibrations start as soon as the nominal table (the comparator's operating code) is there
     replica = rcal_bench.replica_table(folder / "rcal", corner)
-    with ThreadPoolExecutor(len(rcal_bench.SEEDS)) as pool:
+    # (each seed's training runs Icarus, which holds no slot: no more seeds at once than the CPUs)
+    with ThreadPoolExecutor(slots.pool_size(len(rcal_bench.SEEDS))) as pool:
         jobs = [pool.submit(_seed_calibration, folder, corner, seed, replica, filler) for seed in rcal_bench.SEEDS]
         vos = rcal_bench.cmp_offset_nominal(folder / "rcal", corner, replica)
         say("cmp_offset_mv_nominal", vos * 1e3)
@@ -356,7 +360,9 @@ def find_codes(folder: Path, corner: str, full_corrector: bool = True, runs=None
     if full_corrector and runs is not None:
         submit = runs.submit
     else:
-        own = concurrent.futures.ProcessPoolExecutor(max_workers=2)
+        from bandboost import slots
+
+        own = concurrent.futures.ProcessPoolExecutor(max_workers=slots.pool_size(2))  # forked workers
         submit = lambda kind, key, fn, *args: own.submit(fn, *args)  # noqa: E731
     try:
         if full_corrector:

@@ -66,7 +66,8 @@ if str(ROOT) not in sys.path:  # run as a script: the repository root, for bandb
 from bandboost import model, prbs  # noqa: E402
 
 CODES = range(8)
-JOBS = 8  # boost runs at a time from this bench (every code at once; bandboost.slots holds them to the CPUs)
+JOBS = 8  # boost runs at a time from this bench (every code at once; bandboost.slots holds them to the CPUs;
+# the threads only wait for drv_bench's runs, which hold no memory of note, so the pool stays this wide)
 LONG_RUN_BITS = 2**20  # PRBS31 bits through the model at each corner
 LONG_RUN_SEED = 31
 INPUTS_FILE = model.INPUTS_FILE

@@ -7,7 +7,8 @@
 # Usage: flow/run.sh [WORK]
 #   WORK   the flow's work folder (ORFS WORK_HOME: results, logs, reports, objects); default
 #          $FLOW_WORK, else $SIGNOFF_DIR/orfs under signoff, else build/flow (git-ignored).
-#   FLOW_CORES   threads given to OpenROAD (default 2).
+#   FLOW_CORES   threads given to OpenROAD (default 2, and no more than the CPUs of this process's
+#                affinity, bandboost.slots.cpus: OpenROAD holds no simulator slot).
 # Exits non-zero if the flow fails or a report is missing or not read. The flow's own `make lvs`
 # fails as installed and is not run.
 # Its last output line, on success or failure, is the cost line every signoff bench prints,
@@ -42,7 +43,19 @@ if [ -n "${SIGNOFF_DIR:-}" ]; then
 fi
 WORK=${1:-${FLOW_WORK:-$default_work}}
 : "${FLOW_HOME:?FLOW_HOME must name the flow folder of OpenROAD-flow-scripts}"
-CORES=${FLOW_CORES:-2}
+if [ -n "${FLOW_CORES:-}" ]; then
+  CORES=$FLOW_CORES
+else
+  cpus=$(cd "$ROOT" && python3 -c 'from bandboost import slots; print(slots.pool_size(2))') || {
+    echo "flow: the CPUs of this process could not be read (bandboost.slots)" >&2
+    exit 1
+  }
+  CORES=$cpus
+fi
+if ! [[ "$CORES" =~ ^[1-9][0-9]*$ ]]; then
+  echo "flow: FLOW_CORES must be a positive integer, not '$CORES'" >&2
+  exit 2
+fi
 
 mkdir -p "$WORK"
 WORK=$(cd "$WORK" && pwd)

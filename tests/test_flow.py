@@ -319,3 +319,42 @@ SOURCES_BLOCK = ("clock sources\nckw ckw_i\nclk_word u_clk_div/clk_word_o$_DFF_P
 def test_check_and_sources_garbled_or_missing_fail(text, says):
     with pytest.raises(rr.FlowReportError, match=says):
         rr.parse_timing(text)
+
+
+# ---------------------------------------------------------------- flow/run.sh's threads
+
+def _flow_threads(tmp_path, cpus=None, cores=None):
+    """flow/run.sh on a stand-in ORFS whose finish target prints the NUM_CORES it was given and fails
+    (so the script stops there): (exit code, stdout + stderr). cpus: the affinity to run it on."""
+    import os
+    import subprocess
+    home = tmp_path / "orfs"
+    home.mkdir(exist_ok=True)
+    (home / "Makefile").write_text("finish:\n\t@echo NUM_CORES=$(NUM_CORES)\n\t@false\nrun:\n\t@true\n")
+    env = dict(os.environ, FLOW_HOME=str(home), OPENROAD_EXE="true")
+    for name in ("SIGNOFF_DIR", "FLOW_CORES", "OMP_NUM_THREADS"):
+        env.pop(name, None)
+    if cores is not None:
+        env["FLOW_CORES"] = cores
+    pin = (lambda: os.sched_setaffinity(0, cpus)) if cpus else None
+    p = subprocess.run([str(ROOT / "flow" / "run.sh"), str(tmp_path / "work")], env=env, capture_output=True,
+                       text=True, timeout=120, preexec_fn=pin)
+    return p.returncode, p.stdout + p.stderr
+
+
+def test_flow_threads_follow_the_affinity(tmp_path):
+    import os
+    mine = sorted(os.sched_getaffinity(0))
+    code, out = _flow_threads(tmp_path, cpus={mine[0]})
+    assert code == 1 and "NUM_CORES=1" in out   # one CPU: one thread
+    if len(mine) >= 3:
+        code, out = _flow_threads(tmp_path, cpus=set(mine[:3]))
+        assert code == 1 and "NUM_CORES=2" in out   # at most its 2 threads
+    code, out = _flow_threads(tmp_path, cpus={mine[0]}, cores="3")
+    assert code == 1 and "NUM_CORES=3" in out   # FLOW_CORES overrides
+
+
+@pytest.mark.parametrize("cores", ["two", "0", "-1", "1.5"])
+def test_flow_threads_garbled_fails(tmp_path, cores):
+    code, out = _flow_threads(tmp_path, cores=cores)
+    assert code == 2 and "FLOW_CORES must be a positive integer" in out and "NUM_CORES" not in out

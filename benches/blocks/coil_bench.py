@@ -52,7 +52,7 @@ if str(ROOT) not in sys.path:  # run as a script: the repository root, for bandb
 from bandboost import measure, spice  # noqa: E402
 from benches.blocks import drv_bench  # noqa: E402
 
-JOBS = 2  # ngspice runs at a time (one thread each)
+JOBS = 2  # ngspice runs at a time (one thread each, that only waits for a slot of bandboost.slots)
 _SLOTS = threading.BoundedSemaphore(JOBS)
 STATES = drv_bench.STATES
 RL_BAND_HZ = drv_bench.RL_BAND_HZ

@@ -174,7 +174,11 @@ CODES = range(8)
 STATES = ("one", "zero")
 PADS = ("p", "n")
 JOBS = 8  # ngspice runs at a time from this process (one thread each), whatever the thread pools above
-# them: the eight boost runs at once; the machine-wide slots (bandboost.slots) hold them to the CPUs
+# them: the eight boost runs at once; the machine-wide slots (bandboost.slots) hold them to the CPUs.
+# The pools stay JOBS wide whatever the affinity: their threads only wait for a slot, then read their
+# run's raw files (at most 1.3 MB a file: drv_boost.raw 0.76 MB and drv_headroom.raw 1.0 MB in the
+# blocks stage at ss, drv_prbs.raw 1.3 MB in the lane stage at tt, of 1c28063's CI run, transistors),
+# no memory of note; they start no process the slots do not hold.
 _SLOTS = threading.BoundedSemaphore(JOBS)
 RL_BAND_HZ = (100e6, 6.25e9)
 RL_NYQUIST_HZ = 12.5e9

@@ -89,7 +89,7 @@ TRIALS = 12  # two bracket ends and ten bisection steps in cmp_offset.sp
 # bench (offset_from_trials: the trials must hold both decisions), as a failed end would.
 SEED_BRACKET_V = 0.02
 SEED_TRIALS = 8
-JOBS = 2  # ngspice runs at once in cmp_offsets
+JOBS = 2  # ngspice runs at once in cmp_offsets (threads that only wait for a slot of bandboost.slots)
 OUTSIDE_OHM = (30.0, 90.0)
 MISMATCH_CELLS = ("cmp", "rcal_rep")  # the draws' order: the comparator's devices, then the replica's  # bench references beyond codes 31 and 0 at every corner
 

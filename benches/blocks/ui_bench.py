@@ -219,12 +219,11 @@ def window_times(corner: str | None, boost_code: int) -> dict[str, float]:
 
 
 def parallel_jobs() -> int:
-    """MAX_PARALLEL, but no more than the CPUs this process may run on (at least 1)."""
-    try:
-        cpus = len(os.sched_getaffinity(0))
-    except (AttributeError, OSError):
-        cpus = os.cpu_count() or 1
-    return max(1, min(int(MAX_PARALLEL), cpus))
+    """MAX_PARALLEL, but no more than the CPUs this process may run on (bandboost.slots.cpus, its
+    affinity; at least 1)."""
+    from bandboost import slots
+
+    return max(1, min(int(MAX_PARALLEL), slots.cpus()))
 
 
 class UiBenchError(RuntimeError):

@@ -82,8 +82,9 @@ The models and where their numbers come from (each run recomputes them; nothing 
               pad by the UI spread (the corrector bench).
 Its cost is the block runs: at each of the three corners term and rcal (with the two references
 outside the trim range), the short delay run and the detector, nine jobs in at most two processes
-(one ngspice each); then the cases, CASE_WORKERS Icarus runs at a time, a few CPU-s in all. The
-bench prints the block runs' wall time and its own as `logic:` lines.
+(one ngspice each; fewer on one CPU); then the cases, CASE_WORKERS Icarus runs at a time (no more
+than the CPUs), a few CPU-s in all. The bench prints the block runs' wall time and its own as
+`logic:` lines.
 Under `signoff run` this is a no_corners bench: the block simulations of every corner write their
 own corner header from the limits file (SIGNOFF_HEADER and SIGNOFF_NETLIST, which name one corner,
 are set aside while they run), and each case line says which corner's model it used.
@@ -109,7 +110,7 @@ HERE = Path(__file__).resolve().parent
 if str(ROOT) not in sys.path:  # run as a script: the repository root, for bandboost and benches
     sys.path.insert(0, str(ROOT))
 
-from bandboost import prbs  # noqa: E402
+from bandboost import prbs, slots  # noqa: E402
 from bandboost.corrector import Corrector, inverse  # noqa: E402
 
 RTL = ROOT / "rtl"
@@ -870,7 +871,9 @@ def bench_detector(folder: Path, corner: str):
     return pd_bench.detector(Path(folder), corner, levels=levels), levels
 
 
-BLOCK_WORKERS = 2   # the bench's block runs, at most two at once (one ngspice each)
+# the bench's block runs, at most two at once (one ngspice each), in forked worker processes: no more
+# of them than the CPUs this process may use (slots.pool_size)
+BLOCK_WORKERS = 2
 
 
 # ---------------------------------------------------------------- the logic's own short block runs
@@ -1002,14 +1005,14 @@ def corner_models(folder: Path) -> dict[str, CornerModel]:
     range), the calibration comparator's offset, and the corrector's model at tt, ss and ff
     (transistors, ngspice, no mismatch): the logic's own short block runs, three jobs a corner (term
     and rcal; the short clock-path delay run, short_delays; the detector, pd_bench.detector) in
-    BLOCK_WORKERS processes, one ngspice each at a time."""
+    slots.pool_size(BLOCK_WORKERS) processes, one ngspice each at a time."""
     import concurrent.futures
 
     from benches.blocks import term_bench
 
     folder = Path(folder)
     with own_corner_headers():
-        with concurrent.futures.ProcessPoolExecutor(max_workers=BLOCK_WORKERS) as pool:
+        with concurrent.futures.ProcessPoolExecutor(max_workers=slots.pool_size(BLOCK_WORKERS)) as pool:
             jp = {c: pool.submit(bench_detector, folder / c / "detector", c) for c in CORNERS}
             jd = {c: pool.submit(short_delays, folder / c / "delays", c) for c in CORNERS}
             jf = {c: pool.submit(_first_models, folder, c) for c in CORNERS}
@@ -1284,16 +1287,20 @@ def say(name: str, value: float) -> None:
         print(f"{name} = {int(value)}", flush=True)
 
 
-# The cases' Icarus runs, at most this many at once (one vvp each, single-threaded): the bench's
-# grant of two cores. The block runs before them keep to BLOCK_WORKERS.
+# The cases' Icarus runs, at most this many at once (one vvp each, single-threaded), and no more than
+# the CPUs this process may use (Icarus holds no simulator slot): slots.pool_size(CASE_WORKERS). The
+# block runs before them keep to BLOCK_WORKERS likewise.
 CASE_WORKERS = 2
 
 
-def simulate_all(cases: list[Case], folder: Path, workers: int = CASE_WORKERS):
+def simulate_all(cases: list[Case], folder: Path, workers: int | None = None):
     """Each case's SimResult, in the cases' order, from simulate in up to `workers` threads (each
-    waits on its own iverilog and vvp); the first case that raises stops the rest (not yet begun)
-    and raises its error."""
+    waits on its own iverilog and vvp; default slots.pool_size(CASE_WORKERS)); the first case that
+    raises stops the rest (not yet begun) and raises its error."""
     import concurrent.futures
+
+    if workers is None:
+        workers = slots.pool_size(CASE_WORKERS)
 
     names = [c.name for c in cases]
     if len(set(names)) != len(names):
@@ -1311,7 +1318,7 @@ def simulate_all(cases: list[Case], folder: Path, workers: int = CASE_WORKERS):
         pool.shutdown(wait=True, cancel_futures=True)
 
 
-def run_cases(cases: list[Case], folder: Path, workers: int = CASE_WORKERS, quiet: bool = False) -> dict[str, int]:
+def run_cases(cases: list[Case], folder: Path, workers: int | None = None, quiet: bool = False) -> dict[str, int]:
     """Simulate every case (simulate_all, up to `workers` at once; printing, in the cases' order, its
     figures and failed checks, unless quiet) and return the bench's summary: failures, cases, the
     time-out cases (timeout_case: every training whose expected flags hold one) each as
@@ -1480,7 +1487,7 @@ def bench_models(out: Path) -> dict:
     out.mkdir(parents=True, exist_ok=True)
     models = corner_models(out / "blocks")
     print(f"logic: the block runs of tt, ss and ff (term, rcal, the short delay run, pd_bench.detector; "
-          f"{BLOCK_WORKERS} at a time): {time.monotonic() - START_S:.0f} s of wall time", flush=True)
+          f"{slots.pool_size(BLOCK_WORKERS)} at a time): {time.monotonic() - START_S:.0f} s of wall time", flush=True)
     for corner, m in models.items():
         print(f"logic: model {corner}: term Zout by code and the replica table are from transistors "
               f"(schematic), ngspice at {corner}", flush=True)
