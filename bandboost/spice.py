@@ -10,13 +10,26 @@ A deck includes `header.spice` and `cells.spice`, and composite levels as `$ROOT
 
 ngspice can stop early and still exit 0, so a run is judged by its log: an error, an abort or a
 failed measure raises SpiceError, never a silent zero.
+
+Each run's log (DECK.log beside the deck) ends in the run's own CPU, user + system of that ngspice
+process alone from os.wait4's resource usage (not the bench's, nor its other children's):
+
+    * cpu_s: <seconds>
+
+(a run killed at its time-out writes its log and CPU too, and says so). A bench's cost line still
+counts every run (a child reaped by os.wait4 is in RUSAGE_CHILDREN); `make ci-cost` sums these
+lines by run folder (bandboost.ci_cost).
 """
 from __future__ import annotations
 
 import os
 import re
+import select
 import shutil
 import subprocess
+import tempfile
+import time
+from dataclasses import dataclass
 from pathlib import Path
 
 from . import corners, slots
@@ -37,6 +50,88 @@ _FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.
 
 class SpiceError(RuntimeError):
     """An ngspice run that did not end cleanly, or a figure it did not give."""
+
+
+CPU_PREFIX = "* cpu_s:"
+POLL_MAX_S = 0.1  # the longest sleep between looks at a child, where the platform has no pidfd
+
+
+@dataclass(frozen=True)
+class Child:
+    """A finished child process: its exit code (negative: the signal that ended it), its output,
+    its own CPU (user + system, s, from os.wait4) and whether it was killed at its time-out."""
+
+    returncode: int
+    stdout: bytes
+    stderr: bytes
+    cpu_s: float
+    timed_out: bool
+
+
+def cpu_line(cpu_s: float) -> str:
+    """The log's line of a run's own CPU."""
+    if not (cpu_s >= 0 and cpu_s != float("inf")):
+        raise ValueError(f"a run's CPU must be finite and not negative, not {cpu_s!r}")
+    return f"{CPU_PREFIX} {cpu_s:.3f}"
+
+
+def _exited_within(proc: subprocess.Popen, timeout_s: float) -> bool:
+    """Wait, without reaping it, until the child has exited (True) or timeout_s has passed (False)."""
+    try:
+        fd = os.pidfd_open(proc.pid)
+    except (AttributeError, OSError):
+        fd = None
+    if fd is not None:
+        try:
+            ready, _, _ = select.select([fd], [], [], max(0.0, timeout_s))
+        finally:
+            os.close(fd)
+        return bool(ready)
+    # no pidfd: look every few ms, at most POLL_MAX_S apart (waitid with WNOWAIT leaves it unreaped)
+    deadline, pause = time.monotonic() + timeout_s, 0.002
+    while True:
+        if os.waitid(os.P_PID, proc.pid, os.WEXITED | os.WNOHANG | os.WNOWAIT) is not None:
+            return True
+        left = deadline - time.monotonic()
+        if left <= 0:
+            return False
+        time.sleep(min(pause, left))
+        pause = min(2 * pause, POLL_MAX_S)
+
+
+def _reap(proc: subprocess.Popen) -> tuple[int, float]:
+    """Reap the child with os.wait4: (its exit code, its own user + system CPU). Popen is told the
+    code, so that it never waits for the pid again."""
+    while True:
+        try:
+            _, status, usage = os.wait4(proc.pid, 0)
+            break
+        except InterruptedError:
+            continue
+    proc.returncode = os.waitstatus_to_exitcode(status)
+    return proc.returncode, usage.ru_utime + usage.ru_stime
+
+
+def run_child(args: list[str], cwd: Path, timeout_s: float, env: dict | None = None) -> Child:
+    """Run a command to its end (its output kept in temporary files, so no pipe can fill) and return
+    its exit code, output and own CPU. Past timeout_s of wall it is killed (SIGKILL), reaped, and
+    returned with timed_out set; an exception while waiting (an interrupt) kills and reaps it too."""
+    with tempfile.TemporaryFile() as out, tempfile.TemporaryFile() as err:
+        proc = subprocess.Popen(args, cwd=cwd, stdout=out, stderr=err, env=env)
+        timed_out = False
+        try:
+            if not _exited_within(proc, timeout_s):
+                timed_out = True
+                proc.kill()  # still unreaped, so the pid is still this child's
+            code, cpu = _reap(proc)
+        except BaseException:
+            if proc.returncode is None:
+                proc.kill()
+                _reap(proc)
+            raise
+        out.seek(0)
+        err.seek(0)
+        return Child(code, out.read(), err.read(), cpu, timed_out)
 
 
 def cell_text(cells: list[str]) -> str:
@@ -112,21 +207,13 @@ def run(folder: Path, deck: str, timeout_s: float = 1800, expect: list[str] | No
     # one of the machine's simulator slots for the run (bandboost.slots: no more ngspice at once than
     # CPUs, across every bench); the time-out counts from the start of ngspice, not of the wait
     with slots.slot():
-        try:
-            proc = subprocess.run(
-                ["ngspice", "-b", deck],
-                cwd=folder,
-                stdout=subprocess.PIPE,
-                stderr=subprocess.PIPE,
-                timeout=timeout_s,
-                env=os.environ | {"OMP_NUM_THREADS": "1"},
-            )
-        except subprocess.TimeoutExpired as error:
-            raise SpiceError(f"{deck}: ngspice ran past {timeout_s:g} s") from error
+        proc = run_child(["ngspice", "-b", deck], folder, timeout_s, env=os.environ | {"OMP_NUM_THREADS": "1"})
     # stdout holds the deck's figures; stderr holds ngspice's notes, which can arrive mid-line.
     log = proc.stdout.decode(errors="replace")
     notes = proc.stderr.decode(errors="replace")
-    log_path.write_text(log + "\n* stderr:\n" + notes)
+    write_log(log_path, log, notes, proc)
+    if proc.timed_out:
+        raise SpiceError(f"{deck}: ngspice ran past {timeout_s:g} s; see {log_path}")
     if proc.returncode != 0:
         raise SpiceError(f"{deck}: ngspice exited {proc.returncode}; see {log_path}")
     check_log(log + "\n" + notes, str(log_path))
@@ -136,6 +223,17 @@ def run(folder: Path, deck: str, timeout_s: float = 1800, expect: list[str] | No
         if missing:
             raise SpiceError(f"{deck}: no figure {', '.join(missing)} in {log_path}")
     return log
+
+
+def write_log(path: Path, log: str, notes: str, child: Child, head: str = "") -> None:
+    """A run's log file: `head` (the command line, where a bench keeps it), ngspice's output, its
+    notes after '* stderr:', then the run's own CPU (cpu_line) and, for a run killed at its
+    time-out, a line that says so."""
+    tail = cpu_line(child.cpu_s) + "\n"
+    if child.timed_out:
+        tail += "* killed at its time-out\n"
+    text = log + "\n* stderr:\n" + notes
+    Path(path).write_text(head + text + ("" if text.endswith("\n") else "\n") + tail)
 
 
 def check_log(log: str, where: str = "log") -> None:

@@ -72,8 +72,6 @@ import json
 import math
 import os
 import re
-import resource
-import subprocess
 import sys
 from dataclasses import asdict, dataclass
 from pathlib import Path
@@ -414,11 +412,6 @@ def offset_from_trials(vd_v, out_v, vdd: float) -> float:
 CPU_S: dict[str, float] = {}  # ngspice CPU seconds of this process's runs, by deck (for the report)
 
 
-def _children_cpu() -> float:
-    r = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return r.ru_utime + r.ru_stime
-
-
 def run_deck(folder: Path, deck: str, defines: dict[str, float] | None = None,
              expect: list[str] | None = None, timeout_s: float = TIMEOUT_S) -> dict[str, float]:
     """Place a deck of benches/blocks in the run folder and run `ngspice -b -D pd_NAME=value ... deck`;
@@ -434,15 +427,12 @@ def run_deck(folder: Path, deck: str, defines: dict[str, float] | None = None,
     args.append(deck)
     log_path = folder / (Path(deck).stem + ".log")
     with slots.slot():
-        before = _children_cpu()
-        try:
-            proc = subprocess.run(args, cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.PIPE,
-                                  timeout=timeout_s, env=os.environ | {"OMP_NUM_THREADS": "1"})
-        except subprocess.TimeoutExpired as error:
-            raise spice.SpiceError(f"{deck}: ngspice ran past {timeout_s:g} s") from error
-        CPU_S[deck] = CPU_S.get(deck, 0.0) + _children_cpu() - before
+        proc = spice.run_child(args, folder, timeout_s, env=os.environ | {"OMP_NUM_THREADS": "1"})
+    CPU_S[deck] = CPU_S.get(deck, 0.0) + proc.cpu_s  # this run's own CPU (os.wait4), not its neighbours'
     log, notes = proc.stdout.decode(errors="replace"), proc.stderr.decode(errors="replace")
-    log_path.write_text(" ".join(args) + "\n" + log + "\n* stderr:\n" + notes)
+    spice.write_log(log_path, log, notes, proc, head=" ".join(args) + "\n")
+    if proc.timed_out:
+        raise spice.SpiceError(f"{deck}: ngspice ran past {timeout_s:g} s; see {log_path}")
     if proc.returncode != 0:
         raise spice.SpiceError(f"{deck}: ngspice exited {proc.returncode}; see {log_path}")
     spice.check_log(log + "\n" + notes, str(log_path))
