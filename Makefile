@@ -8,7 +8,7 @@ OUT ?= build/run/$(CORNER)
 CONFIG := signoff/bandboost.toml
 
 .DEFAULT_GOAL := help
-.PHONY: help setup test lane blocks corrector logic logic-slips model trace channel plots uiplot wires2x predrv-loads flow flowplot datasheet signoff lock
+.PHONY: help setup test lane blocks corrector logic logic-slips model trace channel plots uiplot wires2x predrv-loads flow flowplot datasheet ci-cost signoff lock
 
 help: ## print the targets
 	@grep -E '^[a-z0-9_-]+:.*## ' $(MAKEFILE_LIST) | awk -F':.*## ' '{printf "  %-10s %s\n", $$1, $$2}'
@@ -85,6 +85,10 @@ RUN_NAME ?= signoff run in this tree
 UNFINISHED ?=
 datasheet: setup ## docs/datasheet.md from the signoff run in RUN and the sources: every row at tt, ss, ff, codes, boost, eye, energy, open items
 	$(PYTHON) -m bandboost.datasheet $(RUN) $(if $(RUN_COMMIT),--commit $(RUN_COMMIT)) --run-name "$(RUN_NAME)" $(if $(UNFINISHED),--unfinished "$(UNFINISHED)") --write docs/datasheet.md
+
+# ci-cost reads the RUN above (a finished signoff run's folder; a kept copy of one will do)
+ci-cost: ## the CPU of the signoff run in RUN: cost table, each bench run's share, per bench and stage, over 2 cores, ngspice runs by sub-folder
+	$(PYTHON) -m bandboost.ci_cost $(RUN) --config $(CONFIG)
 
 signoff: ## the project's sign-off, whole (only SIGNOFF PASS is signed off)
 	signoff run $(CONFIG)

@@ -40,6 +40,12 @@ On a fresh machine with the tools below (ngspice 45, Icarus Verilog, Yosys, the 
                            # docs/datasheet.md from a signoff run's folder (report, values, the benches'
                            # logs and raw files) and the sources; fails on a missing or garbled input, or
                            # on a row the report lacks that signoff/pending does not name
+    make ci-cost RUN=DIR   # where a finished signoff run's CPU went (bandboost.ci_cost): the cost table
+                           # of .ci/run, each bench run's share of the total, per bench (over its corners)
+                           # and per stage with their shares, the total over 2 cores, and where the
+                           # ngspice logs carry each run's own CPU (the '* cpu_s:' line bandboost.spice.run
+                           # ends a log with) each bench run's sub-folders summed, the top 15 largest
+                           # first; a missing or garbled cost or CPU line fails (outside CI, no simulation)
     python3 -m bandboost.model --touchstone FILE --ports 1,2,3,4 --corner ss --inputs DIR
                            # a chip team's 4-port channel (ports: near p, near n, far p, far n) with the
                            # driver's responses of a model run folder DIR (or --run DIR to run the driver
@@ -50,6 +56,11 @@ On a fresh machine with the tools below (ngspice 45, Icarus Verilog, Yosys, the 
                            # 1e-3 over passive, more than 12.5 % non-causal, or with a step too coarse
                            # for its delay exits 2 with the reason (section "The model on a chip team's
                            # channel" of docs/results.md)
+
+Every simulation and its pools follow the CPUs the process may run on (its affinity:
+`bandboost.slots.cpus()`), so `taskset -c 0,1 make ...` runs no more ngspice, Icarus or OpenROAD
+threads at once than those two CPUs; `BANDBOOST_SLOTS=N` sets the simulator slots alone,
+`FLOW_CORES=N` OpenROAD's threads alone.
 
 `make` alone lists every target. `make lane CORNER=tt` from a fresh clone of 78d82a0 (an empty HOME,
 8 cores, nothing else running) took 788 s of wall, 13.1 minutes, and 944 CPU-s: the code finding

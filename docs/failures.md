@@ -1162,3 +1162,18 @@ Transistors (schematic) unless marked; scratch runs of 2026-12-20 on the commits
     logic-slips). Over 2 cores the run would take 155.7 minutes, beyond CI's 120. Fix left open: the
     corrector stage's cost itself (its ten pad runs and ten judged decks a corner) and the two circuit
     faults' reruns of the whole blocks stage.
+
+168. **The simulator slots counted the machine's CPUs, not CI's share of them.** bandboost.slots gave
+    os.cpu_count() slots, and the lane stage's own process pool (2), the logic bench's block workers
+    (2) and Icarus cases (2), the blocks stage's five seed calibrations (each a training in Icarus)
+    and OpenROAD's threads (2) were fixed widths. Under `taskset -c 0,1` on this 8-core machine the
+    slots would have let eight ngspice share two cores, the crowd of note 100 again, while nothing
+    in the benches' output would say so. A second fault of the same kind: pd_bench took each run's
+    CPU as the difference of RUSAGE_CHILDREN around it, which counts every child another thread
+    reaped meanwhile. Fix: one count, bandboost.slots.cpus(), the process's affinity
+    (os.sched_getaffinity), sizes the slots and every pool that forks workers or starts processes the
+    slots do not hold (pool_size); the thread pools that only wait for a slot stay as wide as before
+    and say so. Each ngspice run's own CPU now comes from os.wait4 and ends its log (`* cpu_s:`), and
+    `make ci-cost` sums those lines by sub-folder. What was run: the tests (pools under a
+    monkeypatched and a real one-CPU affinity, the runner on a stand-in ngspice); no bench and no CI
+    run under taskset, so no figure of a 2-core run stands here yet.

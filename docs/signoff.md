@@ -100,6 +100,16 @@ CI wall from .ci/run's start: 2822 s (47.0 min)
   note 99): the CI run of 4a67106 took 11,053 CPU-s and 36.0 minutes, a second one of the same sources
   13,170 CPU-s and 43.4 minutes, that of 0c97499 6,156 CPU-s and 18.0 minutes, that of 1004c72 15,299
   CPU-s and 42.8 minutes (failure note 160), against 18,686 here.
+- `make ci-cost RUN=<run folder>` prints this table again with each bench run's share, the sums by
+  bench and stage, and, for runs whose ngspice logs end in the run's own CPU (`* cpu_s:`, written by
+  bandboost.spice.run from os.wait4), each bench run's sub-folders largest first. The run of 1c28063
+  predates those lines, so its printout (make ci-cost on that run's kept folder, 2026-12-21) stops at
+  the shares: the corrector stage 35.3 % of the total, the lane stage 19.0 %, the blocks stage 15.7 %,
+  the two circuit faults' blocks reruns 7.3 and 6.9 %.
+- The simulator slots and every pool that forks workers or starts Icarus or OpenROAD are sized by
+  the CPUs of the process's affinity (bandboost.slots.cpus), not the machine's, so a CI run under
+  `taskset -c 0,1` runs at most two simulators at once; signoff gives its benches no affinity of
+  their own, so they all share those slots.
 - The first clean-clone CI run of this design, of 36eb93e, failed (SIGNOFF FAIL): the blocks stage
   stopped on a probe of a device that had become an array (note 150); the second, of edb985b, failed
   its faults stage: a fault's rerun stopped in drv_zout on cmp's operating point (note 151). Both were
