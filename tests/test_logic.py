@@ -939,6 +939,36 @@ def test_cases_side_by_side_keep_their_order_and_figures(tmp_path):
         list(lb.simulate_all([c["train"], bad, c["stuck"]], tmp_path / "d", workers=2))
 
 
+def test_the_cases_run_no_more_at_once_than_the_cpus(tmp_path, monkeypatch):
+    """simulate_all's default width is slots.pool_size(CASE_WORKERS): one CPU runs the cases one after
+    the other in the caller's thread, three CPUs two at a time (Icarus holds no simulator slot)."""
+    import threading
+    import time
+
+    held, most, where, lock = [0], [0], set(), threading.Lock()
+
+    def fake_simulate(case, folder):
+        with lock:
+            held[0] += 1
+            most[0] = max(most[0], held[0])
+            where.add(threading.get_ident())
+        time.sleep(0.05)
+        with lock:
+            held[0] -= 1
+        return case.name
+
+    monkeypatch.setattr(lb, "simulate", fake_simulate)
+    cases = [lb.Case(name=f"c{k}", kind="train") for k in range(5)]
+    for cpus, width in (({0}, 1), ({0, 1, 2}, 2)):
+        monkeypatch.setattr(lb.slots.os, "sched_getaffinity", lambda pid, c=cpus: set(c), raising=False)
+        held[0], most[0] = 0, 0
+        where.clear()
+        assert list(lb.simulate_all(cases, tmp_path)) == [c.name for c in cases]
+        assert most[0] == width
+        if width == 1:
+            assert where == {threading.get_ident()}
+
+
 def test_a_model_that_times_out_a_trim_is_refused():
     models = _corner_models()
     models["ss"].delays = stand_in_delays("ss", step=0.1)     # 3.2 ps of range: 4 ps of error does not fit
