@@ -57,10 +57,11 @@ On a fresh machine with the tools below (ngspice 45, Icarus Verilog, Yosys, the 
                            # for its delay exits 2 with the reason (section "The model on a chip team's
                            # channel" of docs/results.md)
 
-Every simulation and its pools follow the CPUs the process may run on (its affinity:
-`bandboost.slots.cpus()`), so `taskset -c 0,1 make ...` runs no more ngspice, Icarus or OpenROAD
-threads at once than those two CPUs; `BANDBOOST_SLOTS=N` sets the simulator slots alone,
-`FLOW_CORES=N` OpenROAD's threads alone.
+The simulator slots and the benches' pools follow the CPUs the process may run on (its affinity:
+`bandboost.slots.cpus()`): under `taskset -c 0,1 make ...` at most two ngspice run at once (the slots
+are the user's, across benches), and no bench's pool of worker processes or of Icarus runs, nor
+OpenROAD's threads, is wider than two. `BANDBOOST_SLOTS=N` sets the slots alone, `FLOW_CORES=N`
+OpenROAD's threads alone.
 
 `make` alone lists every target. `make lane CORNER=tt` from a fresh clone of 78d82a0 (an empty HOME,
 8 cores, nothing else running) took 788 s of wall, 13.1 minutes, and 944 CPU-s: the code finding
