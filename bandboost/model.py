@@ -1023,11 +1023,13 @@ def choose(widths_ui: Mapping[int, float], min_ber: Mapping[int, float]) -> int:
     return min(widths_ui, key=lambda c: _merit(c, float(widths_ui[c]), float(min_ber[c])))
 
 
-CLIMB_START = (5, 6)  # the climb's first codes (5a): where the project's channel puts its widest eye
-# (5 at tt and ff, 6 at ss: the blocks stage's exhaustive choice in the CI run of 7a2142b,
-# transistors' responses through the model; 5, 6 and 6 in the CI run of 320fa18, and 5, 6 and 6
-# with the deterministic jitter, model_bench's responses at each corner), so that the climb ends
-# after one code more (4 or 7): three boost runs at every corner
+CLIMB_START = (6, 7)  # the climb's first codes (5a): where the project's channel puts its widest eye
+# (6 at tt, 7 at ss and ff: the blocks stage's exhaustive choice and the lean climb's in the CI run of
+# 1c28063, transistors' responses through the model), so that the climb ends after those two runs
+# where the peak is 7 (its one neighbour, 6, is known) and after one code more (5) where it is 6: two
+# short boost runs at ss and ff, three at tt (from (5, 6) it took three at every corner). The start
+# moves no choice where the codes' order rises to one peak and falls (climb's docstring); it sets only
+# how many runs the climb takes to reach that peak.
 
 
 def climb(evaluate: Callable[[list[int]], Mapping[int, tuple[float, float]]], start=CLIMB_START,

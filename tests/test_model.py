@@ -180,19 +180,31 @@ def test_climb_finds_the_exhaustive_choice_on_one_peak(table, bers):
     code, known = model.climb(evaluate)
     assert code == _exhaustive(table, bers)
     assert all(known[c][0] == table[c] for c in known)
-    assert rounds[0] == [5, 6]
+    assert rounds[0] == sorted(model.CLIMB_START)
 
 
 def test_climb_asks_only_what_it_needs():
     evaluate, rounds = _climbing(TT)   # peak at 5: one round more, for 4
-    assert model.climb(evaluate) == (5, {4: (TT[4], 1e-15), 5: (TT[5], 1e-15), 6: (TT[6], 1e-15)})
+    assert model.climb(evaluate, start=(5, 6)) == (5, {4: (TT[4], 1e-15), 5: (TT[5], 1e-15), 6: (TT[6], 1e-15)})
     assert rounds == [[5, 6], [4]]
     evaluate, rounds = _climbing(SS)   # peak at 6: one round more, for 7
-    assert model.climb(evaluate)[0] == 6 and rounds == [[5, 6], [7]]
+    assert model.climb(evaluate, start=(5, 6))[0] == 6 and rounds == [[5, 6], [7]]
     evaluate, rounds = _climbing([0.1 * k for k in range(8)][::-1])   # falling: walks down to 0
-    assert model.climb(evaluate)[0] == 0 and rounds == [[5, 6], [4], [3], [2], [1], [0]]
+    assert model.climb(evaluate, start=(5, 6))[0] == 0 and rounds == [[5, 6], [4], [3], [2], [1], [0]]
     evaluate, rounds = _climbing([0.1 * k for k in range(8)])   # rising: walks up to 7
-    assert model.climb(evaluate)[0] == 7 and rounds == [[5, 6], [7]]
+    assert model.climb(evaluate, start=(5, 6))[0] == 7 and rounds == [[5, 6], [7]]
+
+
+def test_climb_from_its_own_start():
+    # the default start (6, 7): a peak at 7 needs no round more (6 is known, 8 is no code); a peak at 6
+    # one round more, for 5; a peak at 5 two, for 5 then 4
+    assert model.CLIMB_START == (6, 7)
+    evaluate, rounds = _climbing(SS[:7] + [0.7])   # peak at 7
+    assert model.climb(evaluate)[0] == 7 and rounds == [[6, 7]]
+    evaluate, rounds = _climbing(SS)               # peak at 6
+    assert model.climb(evaluate)[0] == 6 and rounds == [[6, 7], [5]]
+    evaluate, rounds = _climbing(TT)               # peak at 5
+    assert model.climb(evaluate)[0] == 5 and rounds == [[6, 7], [5], [4]]
 
 
 def test_climb_with_every_eye_closed_climbs_the_ber_floor():
@@ -200,13 +212,13 @@ def test_climb_with_every_eye_closed_climbs_the_ber_floor():
     # (not code 0, the lowest code of equal widths, which (5) alone would give); in the other order,
     # it walks down to code 0.
     evaluate, rounds = _climbing([0.0] * 8, CLOSED_BERS)
-    code, known = model.climb(evaluate)
+    code, known = model.climb(evaluate, start=(5, 6))
     assert code == 7 and rounds == [[5, 6], [7]] and known[7] == (0.0, 6.8e-5)
     evaluate, rounds = _climbing([0.0] * 8, CLOSED_BERS[::-1])
-    assert model.climb(evaluate)[0] == 0 and rounds == [[5, 6], [4], [3], [2], [1], [0]]
+    assert model.climb(evaluate, start=(5, 6))[0] == 0 and rounds == [[5, 6], [4], [3], [2], [1], [0]]
     # an open eye beside closed ones outranks them all, however low their floors
     evaluate, rounds = _climbing([0, 0, 0, 0, 0, 0, 0.01, 0], [0.3, 0.2, 0.1, 0.05, 0.01, 1e-11, 1e-15, 1e-3])
-    assert model.climb(evaluate)[0] == 6
+    assert model.climb(evaluate, start=(5, 6))[0] == 6
 
 
 def test_choose_takes_the_lowest_ber_only_when_every_eye_is_closed():
