@@ -8,7 +8,7 @@ OUT ?= build/run/$(CORNER)
 CONFIG := signoff/bandboost.toml
 
 .DEFAULT_GOAL := help
-.PHONY: help setup test lane blocks corrector logic logic-slips model trace channel plots uiplot wires2x predrv-loads flow flowplot datasheet signoff lock
+.PHONY: help setup test lane blocks corrector logic logic-slips model trace channel plots uiplot wires2x predrv-loads flow flowplot datasheet driver-prbs signoff lock
 
 help: ## print the targets
 	@grep -E '^[a-z0-9_-]+:.*## ' $(MAKEFILE_LIST) | awk -F':.*## ' '{printf "  %-10s %s\n", $$1, $$2}'
@@ -85,6 +85,11 @@ RUN_NAME ?= signoff run in this tree
 UNFINISHED ?=
 datasheet: setup ## docs/datasheet.md from the signoff run in RUN and the sources: every row at tt, ss, ff, codes, boost, eye, energy, open items
 	$(PYTHON) -m bandboost.datasheet $(RUN) $(if $(RUN_COMMIT),--commit $(RUN_COMMIT)) --run-name "$(RUN_NAME)" $(if $(UNFINISHED),--unfinished "$(UNFINISHED)") --write docs/datasheet.md
+
+# the driver's PRBS runs (information, outside CI) at the lane codes of the signoff run in RUN (its
+# spec/lane/C/command.log), named by RUN_NAME and RUN_COMMIT as for the datasheet; the corners side by side
+driver-prbs: setup ## the driver's PRBS runs at tt, ss, ff at the lane codes of the signoff run in RUN (and code 7): sag, tails, pads, vhp, SNDR, table to docs/driver_prbs.md
+	$(PYTHON) benches/driver_prbs.py --run $(RUN) --run-name "$(RUN_NAME)" $(if $(RUN_COMMIT),--run-commit $(RUN_COMMIT)) --out build/driver_prbs --write docs/driver_prbs.md
 
 signoff: ## the project's sign-off, whole (only SIGNOFF PASS is signed off)
 	signoff run $(CONFIG)

@@ -1241,31 +1241,38 @@ def prbs_codes(boost_code: int) -> tuple[int, ...]:
     return tuple(sorted({int(boost_code), 7}))
 
 
+def prbs_named(code: int, r: dict[str, float]) -> dict[str, float]:
+    """One PRBS run's figures (prbs_run at boost code `code`) under their printed names: _<code> or
+    _code_<code> (prbs_analysis, sag_figures)."""
+    out = {f"drv_prbs_errors_{code}": r["errors"], f"drv_prbs_bits_{code}": r["bits"],
+           f"drv_prbs_lag_ui_{code}": r["lag"], f"drv_prbs_eye_mv_{code}": r["eye_mv"],
+           f"drv_prbs_eye_ui_{code}": r["eye_ui"], f"drv_superpose_err_pct_{code}": r["superpose_err_pct"],
+           f"drv_superpose_rms_pct_{code}": r["superpose_rms_pct"],
+           f"drv_power_predrv_mw_{code}": r["p_pre_mw"], f"drv_power_pads_mw_{code}": r["p_pads_mw"],
+           f"drv_power_bias_mw_{code}": r["p_bias_mw"], f"drv_power_booster_inverters_mw_{code}": r["p_bst_mw"]}
+    out |= {f"drv_sag_worst_pct_code_{code}": r["sag_worst_pct"], f"drv_sag_mean_pct_code_{code}": r["sag_mean_pct"],
+            f"drv_sag_worst_ui_code_{code}": r["sag_worst_ui"], f"drv_dc_settled_ma_code_{code}": r["dc_settled_ma"]}
+    out |= {f"drv_margin_tail_{n}_mv_code_{code}": r[f"margin_tail_{n}_mv"] for n in SAG_TAILS}
+    out[f"drv_pad_lowest_v_code_{code}"] = r["pad_lowest_v"]
+    out[f"drv_drain_lowest_v_code_{code}"] = r["drain_lowest_v"]
+    out[f"drv_vhp_pp_mv_code_{code}"] = r["vhp_pp_mv"]
+    out[f"drv_vhp_mean_mv_code_{code}"] = r["vhp_mean_mv"]
+    out[f"drv_prbs_sndr_db_code_{code}"] = r["sndr_db"]
+    out |= {f"drv_prbs_sndr_{n}_mv_code_{code}": r[f"sndr_{n}_mv"] for n in ("pmax", "sigma_e", "sigma_n")}
+    return out
+
+
 def prbs_checks(folder: Path, corner: str, term_code: int, codes=(0, 7), judged_code: int | None = None
                 ) -> dict[str, float]:
     """The PRBS runs at `codes` (side by side): each code's figures with _<code> or _code_<code>
-    (prbs_analysis, sag_figures), and drv_sndr_db, the judged code's SNDR, where it is one of them."""
+    (prbs_named), and drv_sndr_db, the judged code's SNDR, where it is one of them."""
     if judged_code is not None and judged_code not in codes:
         raise ValueError(f"the judged boost code {judged_code} is not among the PRBS runs' codes {codes}")
     with ThreadPoolExecutor(JOBS) as pool:
         rows = dict(zip(codes, pool.map(lambda c: prbs_run(folder, corner, c, term_code), codes)))
     out = {}
     for c, r in rows.items():
-        out |= {f"drv_prbs_errors_{c}": r["errors"], f"drv_prbs_bits_{c}": r["bits"],
-                f"drv_prbs_lag_ui_{c}": r["lag"], f"drv_prbs_eye_mv_{c}": r["eye_mv"],
-                f"drv_prbs_eye_ui_{c}": r["eye_ui"], f"drv_superpose_err_pct_{c}": r["superpose_err_pct"],
-                f"drv_superpose_rms_pct_{c}": r["superpose_rms_pct"],
-                f"drv_power_predrv_mw_{c}": r["p_pre_mw"], f"drv_power_pads_mw_{c}": r["p_pads_mw"],
-                f"drv_power_bias_mw_{c}": r["p_bias_mw"], f"drv_power_booster_inverters_mw_{c}": r["p_bst_mw"]}
-        out |= {f"drv_sag_worst_pct_code_{c}": r["sag_worst_pct"], f"drv_sag_mean_pct_code_{c}": r["sag_mean_pct"],
-                f"drv_sag_worst_ui_code_{c}": r["sag_worst_ui"], f"drv_dc_settled_ma_code_{c}": r["dc_settled_ma"]}
-        out |= {f"drv_margin_tail_{n}_mv_code_{c}": r[f"margin_tail_{n}_mv"] for n in SAG_TAILS}
-        out[f"drv_pad_lowest_v_code_{c}"] = r["pad_lowest_v"]
-        out[f"drv_drain_lowest_v_code_{c}"] = r["drain_lowest_v"]
-        out[f"drv_vhp_pp_mv_code_{c}"] = r["vhp_pp_mv"]
-        out[f"drv_vhp_mean_mv_code_{c}"] = r["vhp_mean_mv"]
-        out[f"drv_prbs_sndr_db_code_{c}"] = r["sndr_db"]
-        out |= {f"drv_prbs_sndr_{n}_mv_code_{c}": r[f"sndr_{n}_mv"] for n in ("pmax", "sigma_e", "sigma_n")}
+        out |= prbs_named(c, r)
     if judged_code is not None:
         out["drv_sndr_db"] = rows[judged_code]["sndr_db"]
     return out
