@@ -1138,6 +1138,10 @@ def generate(run_dir: Path, commit: str, run_name: str, root: Path = ROOT, pendi
             words = POWER_WORDS.get(name.partition(".")[2], "")
             L.append(f"| {name}{': ' + words if words else ''} | "
                      + " | ".join(fmt(power[name][c]) if c in power[name] else "not printed" for c in CORNERS) + " |")
+    L += ["", "The driver's PRBS runs (drv_prbs at the lane's boost code and code 7: each block's supply power "
+              "over one PRBS7 period, drv_power_*_mw_K, and the DC current's sag, the tails' margins, the lowest "
+              "pad and drain, vhp's peak-to-peak and the pad's SNDR) are not run by signoff: `make driver-prbs` "
+              "runs them at a signoff run's lane codes and writes them to docs/driver_prbs.md."]
     codes = {c: int(run.one("blocks", c, "code_boost")) for c in CORNERS}
     by_supply = {c: boost_run_energy(run, c, codes[c]) for c in CORNERS}
     L += ["", "By supply, at each corner's boost code (" + ", ".join(f"{c} {codes[c]}" for c in CORNERS)

@@ -92,12 +92,11 @@ lane then: the whole transistor lane deck on those codes, the words from the RTL
   fails the stage). The driver's inputs at the lane's code are kept beside the lane's raw file
   (lane/model_inputs_lane.npz): `python3 benches/model_bench.py --corner C --inputs
   DIR/lane/model_inputs_lane.npz --lane-raw DIR/lane/lane.raw --lane-code K --lane-widths-ps
-  W0,W1,W2,W3 --lane-only` reruns the comparison without ngspice. Beside the lane deck, the
-  driver's PRBS runs at the lane's boost code and code 7 (drv_bench.prbs_checks on drv_prbs, printed
-  last as information: errors and eye at the pad, the DC current's sag per UI against its settled
-  value, the tails' least Vds - Vdsat, the lowest pad and drain, the pad's SNDR, drv_sndr_db at the
-  lane's code); they sit in this stage, not in blocks, so that the faults' reruns of the blocks
-  bench do not repeat them.
+  W0,W1,W2,W3 --lane-only` reruns the comparison without ngspice. The driver's PRBS runs at the
+  lane's boost code and code 7 (drv_prbs: the DC current's sag per UI, the tails' least
+  Vds - Vdsat, the lowest pad and drain, vhp's peak-to-peak, the pad's SNDR), which no row reads,
+  are not run in this stage: `make driver-prbs` (benches/driver_prbs.py) runs them at the codes a
+  signoff run's lane stage printed, and writes them to docs/driver_prbs.md.
 No code is set by hand.
 """
 from __future__ import annotations
@@ -634,19 +633,8 @@ def main(argv: list[str] | None = None) -> int:
         elif args.stage == "corrector":
             run_corrector(folder, corner)
         else:
-            from concurrent.futures import ThreadPoolExecutor
-
-            from benches.blocks import drv_bench
-
             codes = find_codes(folder, corner, full_corrector=False)
-            # the driver's PRBS runs at the lane's boost code and code 7 beside the lane deck
-            # (information: polarity and the pad's eye, the DC current's sag per UI, the tails'
-            # least Vds - Vdsat, the lowest pad and drain, the pad's SNDR)
-            with ThreadPoolExecutor(1) as pool:
-                prbs_job = pool.submit(drv_bench.prbs_checks, folder / "drv", corner, codes.term_code,
-                                       drv_bench.prbs_codes(codes.boost_code), codes.boost_code)
-                result, comparison = run_lane(folder, corner, codes)
-                pfigs = prbs_job.result()
+            result, comparison = run_lane(folder, corner, codes)
             say("errors", result.errors)
             say("bits", result.bits)
             say("eye_height_mv", result.eye_height_v * 1e3)
@@ -658,9 +646,6 @@ def main(argv: list[str] | None = None) -> int:
                  "codes; eye_height_mv: the transistor lane; both at the 0 V threshold")
             say("model_eye_height_mv", comparison["model_eye_height_mv"])
             say("model_error_pct", comparison["model_error_pct"])
-            for name, value in pfigs.items():
-                say(name, value)
-            note(drv_bench.prbs_note(codes.boost_code))
     finally:
         print(cost_line(start), flush=True)
     return 0

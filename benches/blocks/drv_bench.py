@@ -103,8 +103,9 @@ their names give; bandboost.measure holds the computations):
          SNDR by the linear fit pulse response (bandboost.sndr, as test equipment reports it: one whole
          PRBS7 period as a periodic record, the fit's error over every phase of every UI;
          drv_prbs_sndr_db_code_k, drv_sndr_db at the judged code, with p_max, sigma_e and sigma_n in mV;
-         sigma_n = 0: no noise in the run, distortion alone). The blocks stage runs it beside
-         blocks_figures and prints it as information.
+         sigma_n = 0: no noise in the run, distortion alone). Information, no row reads it: no
+         stage of benches/lane.py runs it; `make driver-prbs` (benches/driver_prbs.py) runs it at a
+         signoff run's lane codes and writes docs/driver_prbs.md.
 
 The judged figures (blocks_figures) are those at the termination code and boost code given (the
 codes calibration and the model find); the same figures at every other boost code are printed under
@@ -1279,7 +1280,7 @@ def prbs_checks(folder: Path, corner: str, term_code: int, codes=(0, 7), judged_
 
 
 def prbs_note(judged_code: int) -> str:
-    """What the PRBS figures are (the blocks stage prints it beside them)."""
+    """What the PRBS figures are (`drv_bench.py prbs` prints it beside them)."""
     return (f"drv_prbs (transistors, the driver fed by mux4 and the clock path) at boost codes "
             f"{', '.join(map(str, prbs_codes(judged_code)))}: drv_sag_*: the loss of the DC pair's current "
             f"(both sides' unit devices' channel currents) in each PRBS7 UI against its settled value after "
@@ -1423,6 +1424,7 @@ def main(argv: list[str] | None = None) -> None:
         show(margin_figures(folder, args.corner, code, args.boost_code))
     if args.bench in ("prbs", "all"):
         show(prbs_checks(folder, args.corner, code, prbs_codes(args.boost_code), args.boost_code))
+        print(f"# {prbs_note(args.boost_code)}", flush=True)
     if args.bench == "all":
         show(boost_table(folder, args.corner, code))
     print(cost.process_line(start), flush=True)  # the last line: wall and CPU (this process and its ngspice runs)
