@@ -239,7 +239,8 @@ def table(outcomes: list[Outcome], found: dict[str, LaneCodes], run: Path, run_n
                 key = s if s == "drv_sndr_db" else s.replace("_K", f"_{o.code}")
                 cells.append(fmt(o.figures[key]) if key in o.figures else "-")
             lines.append(f"| {s} | " + " | ".join(cells) + " |")
-        lines.append("| run's wall time (s) | " + " | ".join(f"{o.wall_s:.0f}" for o in ok) + " |")
+        lines.append("| the run's wall time, its waits for a free CPU included (s) | "
+                     + " | ".join(f"{o.wall_s:.0f}" for o in ok) + " |")
     lines += ["", "## Runs that failed", ""]
     if bad:
         for o in bad:
