@@ -77,7 +77,7 @@ every row, the margins and the other runs are in [docs/results.md](docs/results.
 | smallest boost step (dB) | at least 0 | 1.08 | 0.90 | 0.88 | transistors | met |
 | UI spread after correction (ps), worst of 5 mismatch seeds x +-4 ps | at most 3 | 1.16 | 1.26 | 0.96 | transistors | met |
 | the same decks: worst pulse-width distortion of a UI (ps), worst pads' offset (mV) |  | 0.32, 1.30 | 0.43, 1.30 | 0.29, 1.77 | transistors |  |
-| vhp's peak-to-peak over the driver's PRBS7 run at code 7 (mV; aim at most 10) |  | 5.11 | 4.17 | 6.29 | transistors |  |
+| vhp's peak-to-peak over the driver's PRBS7 run at code 7 (mV; aim at most 10; outside CI since: `make driver-prbs`, docs/driver_prbs.md) |  | 5.11 | 4.17 | 6.29 | transistors |  |
 | statistical-eye height at an estimated 1e-12 (mV) | at least 35 at ss | 140.8 | 129.1 | 93.3 | model | met |
 | logic bench: failures, cases, time-out cases ending in their flags, unknown bits after reset | 0, >= 6, >= 1, 0 | 0, 46, 1 (16 of 16), 0 | | | Icarus on models | met |
 | the logic's stock flow: violations, worst setup and hold slack (ns), word and serial periods (ns), derate (%) | 0, >= 0, >= 0, <= 1.28, <= 0.64, >= 5 | 0, +0.066, +0.018, 1.28, 0.64, 5 | | | standard cells, routed | met |
@@ -128,6 +128,8 @@ benches and faults, and what CI costs: [docs/signoff.md](docs/signoff.md).
 - [docs/commands.md](docs/commands.md): every command and its run times.
 - [docs/signoff.md](docs/signoff.md): sign-off, CI, the faults and the cost table.
 - [docs/datasheet.md](docs/datasheet.md): the datasheet, generated from a signoff run.
+- [docs/driver_prbs.md](docs/driver_prbs.md): the driver's PRBS runs at a signoff run's lane codes
+  (the DC current's sag, the tails' margins, vhp, the SNDR; `make driver-prbs`, outside CI).
 - [docs/blocks.md](docs/blocks.md): the blocks, their ports and conventions;
   [docs/failures.md](docs/failures.md): the design failures met, with cause and fix.
 - [docs/layout.md](docs/layout.md): what each folder holds, and the Python packages.

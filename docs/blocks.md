@@ -85,7 +85,7 @@ of the project keeps, so that blocks designed apart fit together. Where it refin
   through 100 ohm, and a 250,000-fin MOS capacitor (13.7 to 20.4 pF) on `vhp` takes the filters'
   kicks, with the loop damped (circuits/bias.sp's header): over drv_prbs's PRBS7 part at boost code 7
   it moves 5.11 / 4.17 / 6.29 mVpp at tt / ss / ff (`drv_vhp_pp_mv_code_7`, the lane stages of the
-  clean-clone CI run of 1c28063, transistors; 5.11 / 4.19 / 6.30 in drv_bench.py prbs on 5eb245f; 27
+  clean-clone CI run of 1c28063, transistors, and `make driver-prbs` at its codes, docs/driver_prbs.md; 5.11 / 4.19 / 6.30 in drv_bench.py prbs on 5eb245f; 27
   to 153 mVpp before the capacitor, failure note 164), within the 10 mVpp aimed at.
 - `idle = 1` turns the driver off (pre-driver, `dcdrv`, `booster`); the terminations hold the pads at
   `vdd`. The booster holds its own CMOS inverters (ahead of its RC filters) and the thermometer decoder

@@ -10,10 +10,7 @@ On a fresh machine with the tools below (ngspice 45, Icarus Verilog, Yosys, the 
                            # short boost runs (three codes),
                            # the corrector's short model and the logic's trims on it, and the whole
                            # transistor lane on those codes: errors, bits, eye height and width, energy
-                           # per bit, and the model's eye against the lane's; beside the lane deck, the
-                           # driver's PRBS runs at the lane's boost code and code 7 (the DC current's
-                           # sag, the tails' margins, the lowest pad and drain, vhp's peak-to-peak, the
-                           # SNDR) (in OUT/lane)
+                           # per bit, and the model's eye against the lane's (in OUT/lane)
     make blocks CORNER=ss  # the blocks stage: calibration with no mismatch, the termination
                            # search, the model's boost choice and statistical eye, the driver's block
                            # figures at those codes (in OUT/blocks)
@@ -36,6 +33,13 @@ On a fresh machine with the tools below (ngspice 45, Icarus Verilog, Yosys, the 
     make flow              # the logic's stock OpenROAD flow (asap7, slow and fast corners, 5 % derate)
                            # through detailed routing: violations, worst slacks, clock periods, derate
     make flowplot          # the routed logic of the flow run to docs/flow_routed.png (KLayout)
+    make driver-prbs RUN=DIR RUN_COMMIT=H RUN_NAME="..."
+                           # the driver's PRBS runs (drv_prbs, outside CI: no row reads them) at tt, ss
+                           # and ff at the lane codes a signoff run's lane stage printed (its
+                           # spec/lane/C/command.log), at the lane's boost code and code 7, the corners
+                           # side by side: the DC current's sag, the tails' margins, the lowest pad and
+                           # drain, vhp's peak-to-peak, the SNDR, each block's power, to
+                           # docs/driver_prbs.md (a failed run is a row; the target then exits 1)
     make datasheet RUN=DIR RUN_COMMIT=H RUN_NAME="..."
                            # docs/datasheet.md from a signoff run's folder (report, values, the benches'
                            # logs and raw files) and the sources; fails on a missing or garbled input, or
@@ -70,7 +74,8 @@ cost table of docs/signoff.md is that run's):
   first training gives the termination code; ten trainings in Icarus; ten judged decks, read at the
   same windows at every boost code), 2,097 to 2,361 CPU-s.
 - The lane stage: 19.2 to 32.7 minutes a corner beside the other benches (the lane deck, and beside it
-  the driver's PRBS runs at the lane's boost code and code 7), 1,158 to 1,215 CPU-s.
+  the driver's PRBS runs at the lane's boost code and code 7, which have since left the stage for
+  `make driver-prbs`), 1,158 to 1,215 CPU-s.
 - The logic bench: 10.6 minutes, 324 CPU-s (its own short block runs at three corners, two at a time,
   then its 46 Icarus cases). The flow bench: 14.4 minutes, 1,197 CPU-s.
 - `make logic-slips` (outside CI; on fc89459, 2026-12-21): 367 s of wall, 801 CPU-s.

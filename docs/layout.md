@@ -5,6 +5,7 @@
 | `circuits/` | one leaf block a file (`.subckt` with the ports of docs/blocks.md), and the composite levels `dcc.sp`, `phase_det.sp`, `tx_drv.sp` (with its bridged T-coils, `tcoil.sp`), `rcal.sp`, `bandboost_tx.sp`; the series pad coil `pad_coil.sp` and the driver variant that holds it, `tx_drv_coil.sp` (the coil bench's only, not in the lane) |
 | `rtl/` | the logic, one SystemVerilog module a file (top `bbtx_logic`): PRBS7 and PRBS31 generators, the word source, the 32:16 stage, the register block, the sequencer |
 | `benches/lane.py`, `benches/lane_deck.py`, `benches/lane_logic.sv` | the command bench in three stages that signoff runs as three benches: `blocks` (calibration, the termination search, the model's boost choice, the driver's block benches), `corrector` (the codes, then the UI spread over mismatch seeds) and `lane` (the codes on the corrector's short model, then the whole lane deck in `lane_deck.py`, its words from the RTL through d_cosim; `lane_logic.sv` is the bench's wrapper of the RTL); each stage's last line is its cost |
+| `benches/driver_prbs.py` | the driver's PRBS runs (drv_prbs) at tt, ss and ff at a signoff run's lane codes, side by side (`make driver-prbs`, docs/driver_prbs.md; outside CI, no row reads them) |
 | `benches/wires2x.py` | the doubled-wire-load run at ss and its margin table (`make wires2x`) |
 | `benches/blocks/coil_bench.py` | the pad coils' bench: the driver's cap, boost and output-impedance decks on the driver as built (tx_drv, its T-coils), beside the driver without a coil (`tx_drv_nocoil`, written by the bench) and with the series coil (`tx_drv_coil`) (failure note 80) |
 | `benches/predrv_loads.py` | the pre-driver's load rule (the least last-stage load whose swing holds every stage it drives within 2 % of its full swing) and the lane at ss with the loads at -10 % and +10 % (`make predrv-loads`, docs/predrv_loads.md; outside CI) |

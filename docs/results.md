@@ -71,7 +71,7 @@ is set by hand:
 | smallest boost step (dB) | at least 0 | 1.08 | 0.90 | 0.88 | transistors | yes |
 | UI spread after correction (ps), worst of 5 mismatch seeds x +-4 ps (10 values each), every transistor from the clock buffers to the pads drawn by the mismatch rule | at most 3 | 1.16 | 1.26 | 0.96 | transistors | yes |
 | the pad's UI spread in the driver's boost runs (ps; exact quadrature, trims at 16, the chosen code, no mismatch) |  | 0.08 | 0.10 | 0.07 | transistors |  |
-| vhp's peak-to-peak over the PRBS7 part at code 7 (mV; `drv_vhp_pp_mv_code_7`, the lane stage's drv_prbs) | aim at most 10 | 5.11 | 4.17 | 6.29 | transistors |  |
+| vhp's peak-to-peak over the PRBS7 part at code 7 (mV; `drv_vhp_pp_mv_code_7`, drv_prbs: that run's lane stage, and `make driver-prbs` at its codes, docs/driver_prbs.md) | aim at most 10 | 5.11 | 4.17 | 6.29 | transistors |  |
 | logic bench: failures, cases, time-out cases all ending in their flags (16 cases, each counted), unknown bits after reset | 0, >= 6, >= 1, 0 | 0, 46, 1 (16 of 16), 0 | | | Icarus on models | yes |
 | the logic's stock flow: violations, worst setup and hold slack (ns), word and serial periods (ns), derate (%) | 0, >= 0, >= 0, <= 1.28, <= 0.64, >= 5 | 0, +0.066, +0.018, 1.28, 0.64, 5 | | | standard cells, routed | yes |
 | return loss at 12.5 GHz (dB), stretch | at least 8 | 9.74 | 9.28 | 11.04 | transistors | yes |
@@ -93,7 +93,7 @@ and 0.532 UI. The boost at code 7 went from 8.45 / 7.24 / 7.26 to 8.40 / 7.21 / 
 from -0.87 / -1.54 / -0.64 to -0.87 / -1.51 / -0.63 dB; the DC swing at ss from 311.0 to 311.2 mVppd;
 the output impedance's least and most are as they were (48.95 ohm at ss, 51.87 at tt). The energy per
 bit at tt rose from 0.934 to 0.943 pJ/bit. vhp now moves 5.11 / 4.17 / 6.29 mVpp over the PRBS7 part at
-code 7 (the lane stage's drv_prbs runs; 27 to 153 mVpp on 21f160d's circuits, note 164), and the UI
+code 7 (that run's lane stage's drv_prbs runs, which now run outside CI as `make driver-prbs`; 27 to 153 mVpp on 21f160d's circuits, note 164), and the UI
 decks read their windows at the same times at every boost code (the later window at codes above 0 is
 gone). Beside these: the pad's SNDR over every phase of a whole PRBS7 period with its noise term (0,
 stated); a figure printed twice in a bench's log now fails; term and pad_esd characterised down to 0 V;
@@ -199,7 +199,8 @@ At ss and ff the widest eye is at the top code, 7 (at ff 0.532 UI, against 0.597
 CI run of 0c97499; information: the statistical eye is judged at ss).
 
 Where the power goes at tt (transistors; the driver's PRBS runs of the lane stage at tt of the
-clean-clone CI run of 1c28063, its drv_power_*_mw_K figures: drv_prbs, one PRBS7 period through the
+clean-clone CI run of 1c28063, its drv_power_*_mw_K figures, which `make driver-prbs` at that run's
+codes gives again in docs/driver_prbs.md: drv_prbs, one PRBS7 period through the
 driver fed by mux4 and the lane's clock path, termination code 15, at the lane's boost code 6 and at
 code 7; before: the driver's block bench `python3 benches/blocks/drv_bench.py prbs --corner tt
 --term-code 15` on 29bba93's sources, without the T-coil and with 36 ohm loads, at codes 0 and 7, a
@@ -350,8 +351,9 @@ pad after each boosted edge (failure note 152). term and pad_esd are characteris
 pad voltage a boosted edge reaches, and their headers (circuits/term.sp, circuits/pad_esd.sp) say
 what changes below 0.10 V.
 
-**The DC current's sag** (the lane stage's driver PRBS runs, drv_prbs at the lane's boost code and at
-code 7: one whole PRBS7 period at a 2 ps step, termination codes 15 / 25 / 7; the DC pair's current,
+**The DC current's sag** (the driver's PRBS runs, drv_prbs at the lane's boost code and at code 7, of
+the lane stage of the clean-clone CI run of 1c28063; no stage of CI runs them since: `make driver-prbs`
+at that run's codes gave every figure again, equal at 6 digits, docs/driver_prbs.md: one whole PRBS7 period at a 2 ps step, termination codes 15 / 25 / 7; the DC pair's current,
 both sides' unit devices, in each PRBS7 UI against its value settled after 32 zeros, positive below
 it; the tails' least Vds - Vdsat over the PRBS7 part; vhp's peak-to-peak and mean over the PRBS7 part;
 the pad's SNDR by the linear fit pulse response of IEEE 802.3, bandboost/sndr.py, over one whole

@@ -22,9 +22,10 @@ the boost code by the model's climb over the codes (three short boost runs at ea
 blocks stage runs all eight for its boost rows and prints the exhaustive choice), and the corrector
 stage starts its seeds' comparator offsets and its nominal delay table and detector at once, and its
 seeds' pad runs as soon as the first training gives the termination code, beside its code finding.
-The lane stage runs, beside its lane deck, the driver's PRBS runs at the lane's boost code and code 7
-(the DC current's sag, the tails' margins, the lowest pad and drain, vhp's peak-to-peak, the SNDR;
-information, no row reads them); they are not in the blocks stage, so the faults' reruns of the blocks bench skip them.
+The driver's PRBS runs at the lane's boost code and code 7 (the DC current's sag, the tails' margins,
+the lowest pad and drain, vhp's peak-to-peak, the SNDR; information, no row reads them) are in no
+stage: `make driver-prbs` runs them at the lane codes of a signoff run and writes docs/driver_prbs.md
+(the lane stage ran them beside its lane deck up to the clean-clone CI run of 1c28063).
 
 The four faults (`[[fault]]` in signoff/bandboost.toml, patches in tests/faults/) are slips a designer
 could make. signoff plants each in a copy of the project and must see its named row, met on the clean
