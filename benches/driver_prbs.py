@@ -297,6 +297,7 @@ def main(argv: list[str] | None = None) -> int:
         parser.error(f"--corners: no corner {', '.join(unknown)}")
     out = args.out.resolve()
     run = args.run.resolve()
+    commit = _commit()  # the tree the runs are made from, read before they start
     found, outcomes = run_all(run, out, corners, cpus())
     for o in outcomes:
         if o.error:
@@ -310,7 +311,7 @@ def main(argv: list[str] | None = None) -> int:
                  f"ngspice runs) on {cpus()} CPUs.")
     if args.write:
         args.write.write_text(table(outcomes, found, args.run, args.run_name or str(args.run), args.run_commit,
-                                    _commit(), cost_text))
+                                    commit, cost_text))
     print(line, flush=True)
     return 1 if any(o.error for o in outcomes) else 0
 
