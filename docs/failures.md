@@ -1162,3 +1162,20 @@ Transistors (schematic) unless marked; scratch runs of 2026-12-20 on the commits
     logic-slips). Over 2 cores the run would take 155.7 minutes, beyond CI's 120. Fix left open: the
     corrector stage's cost itself (its ten pad runs and ten judged decks a corner) and the two circuit
     faults' reruns of the whole blocks stage.
+
+168. **The lane stage ran what no row reads, and its deck's CPU note counted it.** The driver's PRBS
+    runs (drv_prbs at the lane's boost code and code 7: the DC current's sag, the tails' margins, vhp,
+    the SNDR; information) ran beside the lane deck in every CI run, two at tt and one at ss and ff
+    (the lane's code there is 7). lane_deck.run_lane takes the deck's CPU as the growth of
+    RUSAGE_CHILDREN over the deck's run, so the PRBS runs reaped in that window were counted as the
+    deck's: the clean-clone CI run of 1c28063 printed 793 / 740 / 817 s of ngspice CPU for the deck
+    at tt / ss / ff, where the deck alone took 484 / 475 / 535 s (the lane stages below; a poller of
+    each ngspice's own CPU read 483.4 / 474.6 / 534.5). Fix: the PRBS runs left the stage for `make
+    driver-prbs` (benches/driver_prbs.py, 67d6966), which runs them at a signoff run's lane codes
+    and writes docs/driver_prbs.md; at the codes of that CI run every one of their figures came out
+    equal to the ones its lane stage printed (9ff7b6d, transistors). The lane stage without them
+    (transistors, 2026-12-21, 2 cores: ss alone on 9ff7b6d, tt and ff side by side on 68028a8)
+    printed every figure of that CI run's lane stage unchanged, the PRBS figures aside, for 921 /
+    908 / 970 CPU-s at tt / ss / ff against 1,158 / 1,173 / 1,215 inside CI. The deck's note now
+    counts the deck alone because no other child ends in its window; it would count one again if a
+    run were put beside the deck (not changed).
