@@ -75,7 +75,11 @@ cost table of docs/signoff.md is that run's):
   same windows at every boost code), 2,097 to 2,361 CPU-s.
 - The lane stage: 19.2 to 32.7 minutes a corner beside the other benches (the lane deck, and beside it
   the driver's PRBS runs at the lane's boost code and code 7, which have since left the stage for
-  `make driver-prbs`), 1,158 to 1,215 CPU-s.
+  `make driver-prbs`), 1,158 to 1,215 CPU-s. Without them (benches/lane.py lane on 2 cores of their
+  own, 2026-12-21, transistors: ss by itself on 9ff7b6d, tt and ff side by side on 68028a8; every
+  figure as in that CI run) 921 / 908 / 970 CPU-s at tt / ss / ff, 15.0 / 11.7 / 16.6 minutes, the
+  lane deck 484 / 475 / 535 of them. `make driver-prbs` at that run's codes (9ff7b6d, 2 cores): 311 s
+  of wall, 611 CPU-s for its four runs.
 - The logic bench: 10.6 minutes, 324 CPU-s (its own short block runs at three corners, two at a time,
   then its 46 Icarus cases). The flow bench: 14.4 minutes, 1,197 CPU-s.
 - `make logic-slips` (outside CI; on fc89459, 2026-12-21): 367 s of wall, 801 CPU-s.

@@ -1174,7 +1174,7 @@ Transistors (schematic) unless marked; scratch runs of 2026-12-20 on the commits
     driver-prbs` (benches/driver_prbs.py, 67d6966), which runs them at a signoff run's lane codes
     and writes docs/driver_prbs.md; at the codes of that CI run every one of their figures came out
     equal to the ones its lane stage printed (9ff7b6d, transistors). The lane stage without them
-    (transistors, 2026-12-21, 2 cores: ss alone on 9ff7b6d, tt and ff side by side on 68028a8)
+    (transistors, 2026-12-21, on cores of their own: ss by itself on 2 cores on 9ff7b6d, tt and ff side by side on 2 cores on 68028a8)
     printed every figure of that CI run's lane stage unchanged, the PRBS figures aside, for 921 /
     908 / 970 CPU-s at tt / ss / ff against 1,158 / 1,173 / 1,215 inside CI. The deck's note now
     counts the deck alone because no other child ends in its window; it would count one again if a
