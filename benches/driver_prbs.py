@@ -21,7 +21,7 @@ quote them from this table.
 
 Every (corner, code) run goes side by side, at most as many ngspice at once as the CPUs this process
 may use (os.sched_getaffinity; bandboost.slots, $BANDBOOST_SLOTS, bounds them machine-wide too). A
-run or a corner that fails is a row of the table that says so (the error's text), and the command
+run or a corner that fails is a row of the table of failed runs that says so (the error's text), and the command
 exits 1 after writing the table. The table's first line says it is generated, by what, from which
 run's codes, at which commit of this tree, on transistors. Where RUN's lane log printed the PRBS
 figures itself (runs made before the lane stage stopped running them), the table also gives the
@@ -243,9 +243,10 @@ def table(outcomes: list[Outcome], found: dict[str, LaneCodes], run: Path, run_n
                      + " | ".join(f"{o.wall_s:.0f}" for o in ok) + " |")
     lines += ["", "## Runs that failed", ""]
     if bad:
+        lines += ["| corner | boost code | what failed |", "|---|---|---|"]
         for o in bad:
-            what = f"{o.corner}, code {o.code}" if o.code is not None else f"{o.corner}"
-            lines.append(f"- {what}: FAILED: {o.error}")
+            code = str(o.code) if o.code is not None else "(codes not read)"
+            lines.append(f"| {o.corner} | {code} | FAILED: {o.error.replace('|', '/')} |")
     else:
         lines.append("None.")
     cmp_lines = compare(outcomes, found)
