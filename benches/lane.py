@@ -44,7 +44,7 @@ corrector and lane find the codes the same lean way (find_codes):
   1. the replica's table and the comparator's offset with no mismatch (transistors);
   2. a first training on them (as blocks' step 2) gives the termination code; then, side by side,
      the short boost runs at that code (the model's step responses only) of the codes the model's
-     climb asks for (bandboost.model.climb: codes 5 and 6, then the neighbours of the widest
+     climb asks for (bandboost.model.climb: codes 6 and 7 (model.CLIMB_START), then the neighbours of the widest
      until both are known; blocks runs every code) with drv_cap, and the corrector's blocks at
      the corner with no mismatch: for the corrector stage the full delay table
      (clock_path.phase_delays) and the detector (pd_bench.detector: the sense network's gain,
