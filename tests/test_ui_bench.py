@@ -74,7 +74,7 @@ def test_the_run_ends_after_the_0101_window():
     setup = ub.UiSetup(1, 1, (16,) * 4, quadrature_ps=4.0)
     text = ub.deck(setup)
     assert "Vck0 ckg0 0 PULSE(0 {vdd} {0+perr0+0} " in text
-    need = setup.t_measure2_s + ub.PERIOD_S + ub.LATENCY_S + ub.UI_S / 2 + setup.periods * ub.PERIOD_S
+    need = setup.t_measure2_s + ub.SELECT_WITHIN_S + ub.LATENCY_S + ub.UI_S / 2 + setup.periods * ub.PERIOD_S
     assert need < setup.tstop_s < need + ub.UI_S
     assert f"tran 0.5p {setup.tstop_s:.6g} 0 {setup.tstep_max_s:.6g}" in text
     late = setup.late()
@@ -260,8 +260,36 @@ def test_a_0101_window_on_the_change_is_the_other_pattern(monkeypatch):
 
 
 def test_the_0101_window_starts_by_corner():
-    assert ub.t_measure2_s("ss") == pytest.approx(1.56e-9)
-    assert ub.t_measure2_s("ff") == ub.t_measure2_s("tt") == pytest.approx(1.72e-9) == ub.UiSetup(1, 1, (16,) * 4).t_measure2_s
+    assert ub.t_measure2_s("ss") == pytest.approx(1.48e-9)
+    assert ub.t_measure2_s("ff") == ub.t_measure2_s("tt") == pytest.approx(1.77e-9) == ub.UiSetup(1, 1, (16,) * 4).t_measure2_s
+
+
+def test_a_selection_pulse_later_than_the_deck_allows_is_refused():
+    """The deck ends SELECT_WITHIN_S after t_measure2_s plus the window: a 0101 selection that
+    comes later (but on 0101) is refused as a deck that ends too soon, not read on a later period
+    and not retried; one just within is read."""
+    t, vd, one0, zero0 = synthetic(tstop=2.6e-9)   # zero0 rises 84.6 ps after each period's start
+    late = ub.UiSetup(25, 0, (16,) * 4, 4.0, t_measure2_s=1.76e-9 - 1e-12)   # 85.6 ps before the rise
+    with pytest.raises(ub.UiBenchError, match="not within 80 ps") as error:
+        ub.pad_reading(t, vd, one0, zero0, late, 0.7)
+    assert not isinstance(error.value, ub.PatternError)
+    ok = ub.UiSetup(25, 0, (16,) * 4, 4.0, t_measure2_s=1.76e-9 + 10e-12)    # 74.6 ps before it
+    r = ub.pad_reading(t, vd, one0, zero0, ok, 0.7)
+    assert r.rise_ps == pytest.approx(RISE, abs=0.01)
+
+
+def test_a_0101_window_with_only_1010_s_selection_is_the_other_pattern():
+    """The words change a word period later than the deck expects and the deck ends before zero0
+    rises at all: while one0 still rises there, the window is the other pattern (PatternError: the
+    deck runs again a word period later); with neither pulse it is no pattern (UiBenchError)."""
+    t, vd, one0, zero0 = synthetic(t_change=2.5e-9, tstop=2.4e-9)
+    with pytest.raises(ub.PatternError, match="only 1010"):
+        ub.pad_reading(t, vd, one0, zero0, SETUP, 0.7)
+    quiet = one0.copy()
+    quiet[t >= 1.6e-9] = 0.0
+    with pytest.raises(ub.UiBenchError) as error:
+        ub.pad_reading(t, vd, quiet, zero0, SETUP, 0.7)
+    assert not isinstance(error.value, ub.PatternError)
 
 
 def test_a_deck_read_late_runs_once_more(tmp_path, monkeypatch):
@@ -330,6 +358,41 @@ def test_pad_model_about_the_trims_of_its_run():
     with pytest.raises(ValueError):
         ub.pad_model(_reading(rise, fall), dataclasses.replace(_delays(), seed=2), _detector(), 0.0, "tt", 3, 4.0,
                      ref_trims=t0)
+
+
+def test_other_sign_model_moves_the_run_by_the_table_and_the_bench_error():
+    """The -4 ps model from a +4 ps run at T0 (16, 11, 16, 11), about the -4 ps T0 (16, 21, 16, 21),
+    on a table whose steps are unequal (0.8 ps a code on phase 90, 1.6 ps on phase 270): boundaries
+    1 and 3 move by the table between the two T0 less 8 ps (the bench error's change: a swapped sign
+    would give +8), boundaries 0 and 2 not at all; rise and fall alike; at any trims the model is the
+    run's model moved; bad trims or errors refused."""
+    table = list(NOMINAL_RISE)
+    table[3] = tuple(20.0 + 2 * STEP * c for c in range(32))
+    delays = clock_path.PhaseDelays("tt", None, tuple(table), tuple(table))
+    rise = (30.0, 74.0, 110.0, 154.0)
+    fall = (30.4, 73.6, 110.4, 153.6)
+    run = ub.pad_model(_reading(rise, fall), delays, _detector(), 2e-3, "tt", 3, 4.0, ref_trims=(16, 11, 16, 11))
+    m = ub.other_sign_model(run, -4.0, (16, 21, 16, 21))
+    assert m.quadrature_ps == -4.0 and m.ref_trims == (16, 21, 16, 21) and m.seed == 3
+    assert m.cmp_offset_v == run.cmp_offset_v and m.amp_v == run.amp_v and m.dc_v == run.dc_v
+    assert m.pad_rise_ps == pytest.approx((30.0, 74.0 + 10 * STEP - 8.0, 110.0, 154.0 + 20 * STEP - 8.0))
+    assert m.pad_fall_ps == pytest.approx((30.4, 73.6 + 10 * STEP - 8.0, 110.4, 153.6 + 20 * STEP - 8.0))
+    for trims in ((16, 21, 16, 21), (16, 18, 15, 24), (16, 11, 16, 11)):
+        for k in range(4):
+            shift = -8.0 if k in (1, 3) else 0.0
+            assert m.rise_ps(k, trims) == pytest.approx(run.rise_ps(k, trims) + shift)
+            assert m.fall_ps(k, trims) == pytest.approx(run.fall_ps(k, trims) + shift)
+    # back to +4 ps at the run's own trims: the run's model again
+    back = ub.other_sign_model(m, 4.0, (16, 11, 16, 11))
+    assert back.pad_rise_ps == pytest.approx(rise) and back.pad_fall_ps == pytest.approx(fall)
+    for bad in ((16, 21, 16), (16, 21, 16, 32), (16, 21.5, 16, 21), (16, True, 16, 21)):
+        with pytest.raises(ValueError):
+            ub.other_sign_model(run, -4.0, bad)
+    for q in (float("nan"), 30.0):
+        with pytest.raises(ValueError):
+            ub.other_sign_model(run, q, (16, 21, 16, 21))
+    with pytest.raises(TypeError):
+        ub.other_sign_model(_reading(rise, fall), -4.0, (16, 21, 16, 21))
 
 
 def test_start_trims_are_the_logic_s_rule_on_the_nominal_model():
@@ -434,30 +497,34 @@ def test_seed_loop_on_stand_ins(tmp_path, monkeypatch, given, workers, boost):
     jobs = set(record["job_cpu_s"])
     # seeds 1 and 2 (skewed) train away from T0 and run their judged decks; seed 3 (on the nominal
     # edges, its offsets and distortion cancelled by the pattern and its inverse) trains back to T0:
-    # at boost code 0 its pad runs are its judged decks, at any other code its judged decks run too
+    # at boost code 0 its pad run (+4 ps) is its judged deck of that sign, at any other code its
+    # judged decks run too; one pad run a seed (+4 ps), both signs trained (-4 ps on the model made
+    # from the +4 ps run)
     reused = boost == 0
     expect = ({"cmp_seed1", "cmp_seed2", "cmp_seed3"}
-              | {f"{k}_seed{s}_{q}" for k in ("pad", "train") for s in (1, 2, 3) for q in ("p4", "m4")}
-              | {f"deck_seed{s}_{q}" for s in ((1, 2) if reused else (1, 2, 3)) for q in ("p4", "m4")}
+              | {f"pad_seed{s}_p4" for s in (1, 2, 3)}
+              | {f"train_seed{s}_{q}" for s in (1, 2, 3) for q in ("p4", "m4")}
+              | {f"deck_seed{s}_{q}" for s in (1, 2, 3) for q in ("p4", "m4") if not (reused and s == 3 and q == "p4")}
               | (set() if given else {"table", "detector"}))
     assert jobs == expect, jobs
     assert record["workers"] == min(workers, ub.parallel_jobs()) and record["trainer"] == ["stand_in"]
     assert record["start_trims"] == {"p4": list(T0[4.0]), "m4": list(T0[-4.0])}
     assert record["pad_boost_code"] == 0 and record["boost_code"] == boost
-    # every pad run at its sign's T0, the termination code 15 and boost code 0 (the training's)
+    # every pad run at +4 ps (PAD_QUADRATURE_PS), its T0, the termination code 15 and boost code 0 (the training's)
     decks = [json.loads(line) for line in log.read_text().splitlines()]
     pads = [d for d in decks if "pad run" in d[5]]
-    assert sorted((d[0], d[1]) for d in pads) == sorted((s, q) for s in (1, 2, 3) for q in (4.0, -4.0))
+    assert ub.PAD_QUADRATURE_PS == 4.0
+    assert sorted((d[0], d[1]) for d in pads) == [(s, 4.0) for s in (1, 2, 3)]
     assert all(tuple(d[2]) == T0[d[1]] and d[3] == 15 and d[4] == 0 for d in pads)
     # every judged deck at T1 and the lane's codes (termination 15 and the boost code)
     judged = [d for d in decks if "pad run" not in d[5]]
-    assert len(judged) == (4 if reused else 6) and all(d[3:5] == [15, boost] for d in judged)
+    assert len(judged) == (5 if reused else 6) and all(d[3:5] == [15, boost] for d in judged)
     assert all(d[0] in (1, 2) and tuple(d[2]) != T0[d[1]] for d in judged if d[0] != 3)
-    assert not reused or all(d[0] != 3 for d in judged)
+    assert not reused or all((d[0], d[1]) != (3, 4.0) for d in judged)
     # a stand-in's figures are no row's: printed under their own name
     assert "ui_spread_ps" not in figs and len(figs["ui_spread_stand_in_ps"]) == 6
     assert figs["ui_spread_stand_in_worst_ps"] == max(figs["ui_spread_stand_in_ps"])
-    assert figs["ui_pads_reused"] == (2 if reused else 0)
+    assert figs["ui_pads_reused"] == (1 if reused else 0) and figs["ui_pad_quadrature_ps"] == 4.0
     # the worst distortion whatever its sign: seed 1's +0.3 ps against seed 2's -0.2 ps
     assert figs["ui_distortion_worst_ps"] == pytest.approx(max(abs(d) for d in DIST.values()))
     assert figs["ui_uncorrected_distortion_worst_ps"] == pytest.approx(max(abs(d) for d in DIST.values()))
@@ -471,18 +538,24 @@ def test_seed_loop_on_stand_ins(tmp_path, monkeypatch, given, workers, boost):
             assert max(abs(x) for x in pos) <= 2 * STEP + 1e-9
             assert dist == pytest.approx([DIST[s], -DIST[s], DIST[s], -DIST[s]], abs=1e-9)
             assert [figs[f"{tag}_start_trim{p}"] for p in (0, 90, 180, 270)] == list(T0[q])
-            assert figs[f"{tag}_pad_reused"] == (1 if s == 3 and reused else 0)
+            assert figs[f"{tag}_pad_reused"] == (1 if s == 3 and reused and q > 0 else 0)
             t1 = tuple(figs[f"{tag}_trim{p}"] for p in (0, 90, 180, 270))
             assert (t1 == T0[q]) == (s == 3)
-            # the pad run of the sign, at T0 and boost code 0: boundary 1 where the seed's edges put it
-            assert figs[f"{tag}_pad_rise1_ps"] == pytest.approx(70.0 + q + SKEW[s][1] + STEP * (T0[q][1] - 16))
+            # the pad run at +4 ps, at T0 and boost code 0: boundary 1 where the seed's edges put it;
+            # at -4 ps the model made from it puts boundary 1 where that sign's edges are at its T0
+            # (the stand-ins' edges move by the nominal table's step: exactly)
+            where = "pad" if q > 0 else "model"
+            assert f"{tag}_{'model' if q > 0 else 'pad'}_rise1_ps" not in figs
+            assert figs[f"{tag}_{where}_rise1_ps"] == pytest.approx(70.0 + q + SKEW[s][1] + STEP * (T0[q][1] - 16))
+            assert figs[f"{tag}_{where}_fall3_ps"] == pytest.approx(150.0 + q + SKEW[s][3] + DIST[s]
+                                                                    + STEP * (T0[q][3] - 16))
             # the judged figures are the deck's at T1 and the lane's boost code (boundary 1 moved by it)
             want = _reading(*_true_edges(s, q, t1, boost))
             assert [figs[f"{tag}_width{k}_ps"] for k in range(4)] == pytest.approx(list(want.widths_1010_ps))
             assert pos == pytest.approx(list(want.position_error_ps))
             case = record["results"][str(s)]["cases"][0 if q > 0 else 1]
             assert case["start_trims"] == list(T0[q]) and case["trims"] == list(t1)
-            assert case["pad_reused"] == (s == 3 and reused)
+            assert case["pad_reused"] == (s == 3 and reused and q > 0) and case["pad_quadrature_ps"] == 4.0
             assert case["pad_boost_code"] == 0 and case["boost_code"] == boost
             assert case["position_error_ps"] == pytest.approx(list(want.position_error_ps))
             assert case["distortion_ps"] == pytest.approx(list(want.distortion_ps))
@@ -588,8 +661,8 @@ def test_started_pad_runs_must_be_at_the_codes_and_the_nominal_model_s_trims(tmp
     with pytest.raises(ValueError, match="boost code"):
         ub.ui_spread_figures(tmp_path, "tt", 15, 4, seeds=(3,), nominal=nominal, runs=runs)
     # the pad runs started at the termination code serve any lane boost code: at 4 the judged decks
-    # run (seed 3 trains back to T0), at 0 they are the pad runs
-    for boost, reused in ((4, 0), (0, 2)):
+    # run (seed 3 trains back to T0), at 0 the +4 ps pad run is its judged deck (the -4 ps one runs)
+    for boost, reused in ((4, 0), (0, 1)):
         runs = ub.Runs(tmp_path, "tt", seeds=(3,))
         runs.pads(15, T0)
         figs = ub.ui_spread_figures(tmp_path, "tt", 15, boost, seeds=(3,), nominal=nominal, runs=runs)

@@ -150,20 +150,37 @@ TSTEP_MAX_S = 2e-12
 # mux4 and the driver: about 0.24 ns after T_SWITCH_S; EARLIEST_CHANGE_S, checked). In the nominal
 # run at ss (2026-12-21, transistors) the pad carried 0101 from 1.39 ns; its first whole period
 # (from 1.55 ns) agreed with the later ones within 0.16 ps, the second within 0.02 ps. 0101 is read
-# from the first zero0 rise after t_measure2_s(corner): at ss T_MEASURE2_SS_S, the second whole
-# period (zero0 rises at 1.52, 1.68 ns). Read from 1.56 against 1.72 ns, the crossings moved by at
-# most 0.06 ps and the offset by 0.34 mV (three decks at ss, a nominal and a seeded pad run and a
-# seeded judged deck at boost code 6, 2026-12-21), for 0.16 ns less. At ff the pad changes later:
-# seed 1's pad run at -4 ps (trims 16/23/16/23, boost code 6, the corrector stage at ff of 7866d17,
-# transistors) carried 1010 to 1.644 ns and its first 0101 period (from zero0's rise at 1.654 ns)
-# had boundary 1 3.6 ps early (the booster after the change's two zeros); the next two periods
-# agreed within 0.02 ps. Elsewhere than at ss 0101 is read from T_MEASURE2_S (1.72 ns: the
-# first zero0 rise after it is at 1.814 ns at ff; tt and ff read from it in the corrector stages of
-# 4a67106, transistors).
+# from the first zero0 rise after t_measure2_s(corner). zero0 rises only once q0 = 0, so its first rise
+# after the change starts the change's own period, whose boundary 0 has no crossing (UI 3 before it
+# and UI 0 are both 0); the reading starts at its second rise, the first whole period of 0101. The
+# words reach mux4 a corner's divider phase after the load: in the 15 decks of each corner of the
+# clean-clone CI run of 1c28063 (the corrector stages, transistors) zero0's first rises after the
+# change were at 1.358-1.361 ns (ss), 1.661-1.664 ns (tt), 1.651-1.653 ns (ff), and the first whole
+# period's at 1.518-1.521, 1.822-1.823, 1.811-1.813 ns. t_measure2_s is 38 to 53 ps before that rise
+# (T_MEASURE2_SS_S 1.48 ns at ss, T_MEASURE2_S 1.77 ns elsewhere), and the run ends SELECT_WITHIN_S
+# (80 ps) after t_measure2_s plus the window (window_end_s): a selection pulse that comes later than
+# that is refused, not read on another period. The same 15 decks a corner read again on those windows
+# (truncated at the shorter tstop) against their own reading of 1c28063: at tt and ff the same
+# periods, the same figures; at ss, where 1c28063 read the second whole period (from 1.56 ns), each
+# crossing moved by at most 0.066 ps, each 0101 width by 0.088 ps, the offset by 0.043 mV, the 1010
+# widths not at all (their window is the same), for tstop 1.956 ns against 2.116 ns (ss) and 2.246
+# against 2.276 ns (tt, ff). Before the vhp line held still the first whole period at ff was not
+# settled (boundary 1 3.6 ps early, the corrector stage at ff of 7866d17, transistors).
 T_SWITCH_S = 1.10e-9
+# The judged deck reads 0101 over JUDGED_PERIODS_0101 whole period (the first whole one after the
+# change; its 1010, which the row reads, over PERIODS with their settling check): its 0101 gives
+# only the figures printed beside the row (each UI's position error and distortion, the boundaries'
+# fall less rise, the pads' offset). The 30 judged decks of the clean-clone CI run of 1c28063 read
+# so (transistors, truncated at the shorter run) gave 0101 widths within 0.023 / 0.173 / 0.009 ps
+# (tt / ss / ff) of their own reading over two later periods (at ss the first whole period is not
+# quite settled: the position errors and distortions move by at most half that, 0.087 ps), for
+# tstop 2.086 / 1.796 / 2.086 ns against 2.246 / 1.956 / 2.246 ns. The pad runs, whose 0101
+# crossings make the seeds' models and so the trims, keep PERIODS of 0101.
+JUDGED_PERIODS_0101 = 1
 EARLIEST_CHANGE_S = 0.2e-9
-T_MEASURE2_S = 1.72e-9
-T_MEASURE2_SS_S = 1.56e-9
+T_MEASURE2_S = 1.77e-9
+T_MEASURE2_SS_S = 1.48e-9
+SELECT_WITHIN_S = 80e-12
 LATE_WORD_S = WORD_PERIOD_S
 # UI 0 at the pad starts about 36 ps after the rise of its selection pulse (mux4's one0, from the
 # rise of ck0: mux4's clock to output and the driver; a scratch run at tt; 28 ps at ss in the run
@@ -172,6 +189,18 @@ LATE_WORD_S = WORD_PERIOD_S
 # come within half a UI of LATENCY_S, or the reading is refused.
 LATENCY_S = 36e-12
 QUADRATURE_PS = (4.0, -4.0)
+# Each seed's one pad run carries PAD_QUADRATURE_PS; the other sign's model is made from it
+# (other_sign_model: the nominal delay table between the two signs' starting trims and the bench
+# error between the signs). Checked on the two pad runs a seed of every seed and corner of the
+# clean-clone CI run of 1c28063 (transistors, no new simulation; build/check/other_sign.py's rule,
+# the logic bench's emulation of the RTL's rule, which gave the RTL's trims in 30 of 30 cases): the
+# -4 ps model made from the +4 ps run put each boundary's crossing within 0.34 ps of the -4 ps
+# run's own model at the judged deck's trims (0.05 to 0.34 ps over seeds and corners: the seed's own
+# delay steps over the 8 codes between the signs' T0, which the nominal table does not carry); the
+# logic's rule on it gave the same trims in 8 of 15 cases at -4 ps (7 one code apart on one trim);
+# at the judged deck's trims its widths came within 0.52 / 0.34 / 0.30 ps (tt / ss / ff) of the
+# judged deck's, against 0.33 / 0.29 / 0.26 ps from the -4 ps run's own model.
+PAD_QUADRATURE_PS = 4.0
 # The pad runs' boost code: the trims train at boost code 0 (the sequencer's order termination ->
 # trims -> boost; Design failures, note 146), so the detector sees the pads there while they train.
 PAD_BOOST_CODE = 0
@@ -247,6 +276,7 @@ class UiSetup:
     t_measure2_s: float = T_MEASURE2_S      # 0101 read from here
     periods: int = PERIODS
     tstep_max_s: float = TSTEP_MAX_S
+    periods_0101: int | None = None         # 0101's whole periods read (None: periods)
 
     def __post_init__(self):
         if not 0 <= self.term_code < 32:
@@ -261,19 +291,28 @@ class UiSetup:
             raise ValueError(f"a seed is a non-negative integer or None, not {self.seed!r}")
         if self.periods < 1 or self.t_measure_s <= 0 or self.tstep_max_s <= 0:
             raise ValueError("periods, the measuring time and the time step must be positive")
+        if self.periods_0101 is not None and (isinstance(self.periods_0101, bool)
+                                              or not isinstance(self.periods_0101, int) or self.periods_0101 < 1):
+            raise ValueError(f"0101's periods are a positive whole number or None, not {self.periods_0101!r}")
         if not self.t_measure_s < self.t_switch_s < self.t_measure2_s:
             raise ValueError("1010 is read before the words change, and 0101 after it")
 
-    def window_end_s(self, t_from: float) -> float:
-        # the first selection pulse after t_from comes up to a period later, UI 0's edge up to
-        # LATENCY_S + UI/2 after it, and the last of the periods' 4 x periods + 1 crossings periods x
-        # PERIOD_S after that edge
-        return t_from + (self.periods + 1) * PERIOD_S + LATENCY_S + UI_S / 2
+    @property
+    def n_0101(self) -> int:
+        """0101's whole periods read."""
+        return self.periods if self.periods_0101 is None else int(self.periods_0101)
+
+    def window_end_s(self, t_from: float, periods: int | None = None) -> float:
+        # the first selection pulse after t_from within SELECT_WITHIN_S (the reading refuses a later
+        # one), UI 0's edge up to LATENCY_S + UI/2 after it, and the last of the periods' 4 x periods
+        # + 1 crossings periods x PERIOD_S after that edge
+        n = self.periods if periods is None else int(periods)
+        return t_from + SELECT_WITHIN_S + n * PERIOD_S + LATENCY_S + UI_S / 2
 
     @property
     def tstop_s(self) -> float:
         # half a UI more for the last crossing's time steps
-        return self.window_end_s(self.t_measure2_s) + UI_S / 2
+        return self.window_end_s(self.t_measure2_s, self.n_0101) + UI_S / 2
 
     @property
     def phase_error_s(self) -> tuple[float, float, float, float]:
@@ -438,9 +477,12 @@ def _first_rise(t, sel, level: float, t_from: float, name: str) -> float:
     return float(t[j] + (level - sel[j]) * (t[j + 1] - t[j]) / (sel[j + 1] - sel[j]))
 
 
-def _segment(t, vd, sel, setup: UiSetup, vdd: float, t_from: float, rising: bool, name: str):
+def _segment(t, vd, sel, setup: UiSetup, vdd: float, t_from: float, rising: bool, name: str,
+             periods: int | None = None):
     """One pattern's window: (the 4 x periods + 1 crossing times from UI 0's start, the widths (s),
-    latency (s), vd's peak-to-peak and mean over the whole periods)."""
+    latency (s), vd's peak-to-peak and mean over the whole periods; periods: the whole periods
+    read, setup.periods unless given)."""
+    n = setup.periods if periods is None else int(periods)
     t_sel = _first_rise(t, sel, vdd / 2, t_from, name)
     # the first crossing's direction before the widths: a window that starts on the change (its UI 0
     # held by the other pattern, or with no crossing there) is the other pattern, to be read later
@@ -450,8 +492,14 @@ def _segment(t, vd, sel, setup: UiSetup, vdd: float, t_from: float, rising: bool
         raise PatternError(f"on {name} the pad's first crossing after UI 0's selection {'falls' if rising else 'rises'}: "
                            f"not {name} there (pads or data swapped, a latency off by more than half a UI, or the "
                            f"words' change not where the deck expects it)")
+    # after the pattern's check (a window on the change is the other pattern, read again later): a
+    # pulse later than SELECT_WITHIN_S leaves the window past the deck's end (window_end_s)
+    if t_sel - t_from > SELECT_WITHIN_S:
+        raise UiBenchError(f"on {name} mux4's UI-0 selection pulse rises {(t_sel - t_from) * 1e12:.4g} ps after "
+                           f"{t_from:.4g} s, not within {SELECT_WITHIN_S * 1e12:g} ps: the deck ends before its "
+                           f"window would")
     try:
-        w = measure.ui_widths(t, vd, PERIOD_S, t_sel + LATENCY_S - UI_S / 2, setup.periods)
+        w = measure.ui_widths(t, vd, PERIOD_S, t_sel + LATENCY_S - UI_S / 2, n)
     except ValueError as error:
         raise UiBenchError(f"the pad's UI widths on {name} can't be read: {error}") from error
     if w.rising_first != rising:
@@ -463,17 +511,17 @@ def _segment(t, vd, sel, setup: UiSetup, vdd: float, t_from: float, rising: bool
         raise UiBenchError(f"on {name} the pad crosses {latency * 1e12:.3g} ps after UI 0's selection, not within "
                            f"half a UI of {LATENCY_S * 1e12:g} ps: UI 0's edge can't be told")
     each = [measure.ui_widths(t, vd, PERIOD_S, w.t0_s - UI_S / 2 + p * PERIOD_S, 1).widths_s
-            for p in range(setup.periods)]
+            for p in range(n)]
     moved = max(abs(a - b) for row in each for a, b in zip(row, each[0])) * 1e12
     if moved > SETTLED_PS:
         raise UiBenchError(f"on {name} the pad's widths move by {moved:.3g} ps from period to period: not settled")
     tc, direction = _crossings(t, vd)
     keep = tc >= w.t0_s - 1e-15
-    tc, direction = tc[keep][: 4 * setup.periods + 1], direction[keep][: 4 * setup.periods + 1]
+    tc, direction = tc[keep][: 4 * n + 1], direction[keep][: 4 * n + 1]
     expect = np.array([1 if (k % 2 == 0) == rising else -1 for k in range(tc.size)])
-    if tc.size < 4 * setup.periods + 1 or np.any(direction != expect):
+    if tc.size < 4 * n + 1 or np.any(direction != expect):
         raise UiBenchError(f"on {name} the pad's crossings do not alternate from UI 0's start")
-    t0, t1 = tc[0], tc[0] + setup.periods * PERIOD_S
+    t0, t1 = tc[0], tc[0] + n * PERIOD_S
     m = (t > t0) & (t < t1)
     if np.count_nonzero(m) < 8 or t1 > t[-1]:
         raise UiBenchError(f"on {name} too few samples over the periods read")
@@ -504,19 +552,27 @@ def pad_reading(t, vd, one0, zero0, setup: UiSetup, vdd: float) -> PadReading:
     a_tc, a_w, latency, a_pp, a_mean = _segment(t, vd, one0, setup, vdd, setup.t_measure_s, True, "1010")
     if a_tc[-1] >= setup.t_switch_s + EARLIEST_CHANGE_S:
         raise UiBenchError("the 1010 window runs past the earliest pad change the words' change can make")
-    b_tc, b_w, _, b_pp, b_mean = _segment(t, vd, zero0, setup, vdd, setup.t_measure2_s, False, "0101")
+    after = t[1:] >= setup.t_measure2_s
+    if (not np.any((zero0[:-1] < vdd / 2) & (zero0[1:] >= vdd / 2) & after)
+            and np.any((one0[:-1] < vdd / 2) & (one0[1:] >= vdd / 2) & after)):
+        # no 0101 selection in the deck after t_measure2_s, one0 still selecting: the words' change
+        # came later than the deck expects, the other pattern (read again a word period later)
+        raise PatternError("on 0101 only 1010's selection pulse rises after the window's start: the words' change "
+                           "not where the deck expects it")
+    b_tc, b_w, _, b_pp, b_mean = _segment(t, vd, zero0, setup, vdd, setup.t_measure2_s, False, "0101",
+                                          setup.n_0101)
     # the frame: ps after the last rise of ck0's bench source before boundary 0 on 1010; 0101's
     # periods are placed in the same frame (boundary 0 within half a period of 1010's)
     n_a = math.floor((a_tc[0] - CLOCK_START_S) / PERIOD_S)
     b0_a = a_tc[0] - CLOCK_START_S - n_a * PERIOD_S
     n_b = round((b_tc[0] - CLOCK_START_S - b0_a) / PERIOD_S)
 
-    def frame(tc, n):
+    def frame(tc, n, periods):
         x = np.array([tc[4 * p + k] - CLOCK_START_S - (n + p) * PERIOD_S
-                      for p in range(setup.periods) for k in range(4)]).reshape(setup.periods, 4)
+                      for p in range(periods) for k in range(4)]).reshape(periods, 4)
         return x.mean(axis=0) * 1e12
 
-    fa, fb = frame(a_tc, n_a), frame(b_tc, n_b)
+    fa, fb = frame(a_tc, n_a, setup.periods), frame(b_tc, n_b, setup.n_0101)
     rise = tuple(float(fa[k] if k % 2 == 0 else fb[k]) for k in range(4))
     fall = tuple(float(fb[k] if k % 2 == 0 else fa[k]) for k in range(4))
     amp = (a_pp + b_pp) / 4.0
@@ -645,6 +701,36 @@ def position_widths_ps(model: corrector.Corrector, trims) -> tuple[float, float,
     pos = [0.5 * (model.rise_ps(k, trims) + model.fall_ps(k, trims)) for k in range(4)]
     pos.append(pos[0] + corrector.PERIOD_PS)
     return tuple(float(pos[k + 1] - pos[k]) for k in range(4))  # type: ignore[return-value]
+
+
+def other_sign_model(model: corrector.Corrector, quadrature_ps: float, ref_trims,
+                     source: str = "") -> corrector.Corrector:
+    """The corrector's model of a seed at another bench quadrature error, made from the model of its
+    pad run (model: its crossings at model.ref_trims with model.quadrature_ps): the same seed, pads
+    and detector, each boundary k moved by the model's (nominal) delay table from the run's trims to
+    ref_trims, delay_ps[k][ref_trims[k]] - delay_ps[k][model.ref_trims[k]], and by the bench error's
+    change on its phase (ck90 and ck270 carry the error: boundaries 1 and 3 move by quadrature_ps -
+    model.quadrature_ps), its rise and its fall alike. The result is a model about ref_trims (the
+    other sign's starting trims), equal to the run's model moved at any trims. Trims that are not
+    four 5-bit codes or a quadrature error that is not finite raise ValueError."""
+    if not isinstance(model, corrector.Corrector):
+        raise TypeError("the model is a bandboost.corrector.Corrector")
+    q = float(quadrature_ps)
+    if not math.isfinite(q) or abs(q) > 20:
+        raise ValueError(f"a quadrature error of {quadrature_ps!r} ps")
+    ref = tuple(ref_trims)
+    if len(ref) != 4 or any(isinstance(c, bool) or int(c) != c or not 0 <= c <= 31 for c in ref):
+        raise ValueError(f"four 5-bit trims, not {ref_trims!r}")
+    ref = tuple(int(c) for c in ref)
+    dq = q - model.quadrature_ps
+    err = (0.0, dq, 0.0, dq)   # the bench error of each phase (benches/logic/logic_bench.bench_error_ps)
+    shift = [model.delay_ps[k][ref[k]] - model.delay_ps[k][model.ref_trims[k]] + err[k] for k in range(4)]
+    return dataclasses.replace(
+        model, quadrature_ps=q, ref_trims=ref,
+        pad_rise_ps=tuple(float(model.pad_rise_ps[k] + shift[k]) for k in range(4)),
+        pad_fall_ps=tuple(float(model.pad_fall_ps[k] + shift[k]) for k in range(4)),
+        source=source or f"{model.source}; moved to {q:+g} ps and trims {'/'.join(map(str, ref))} by the nominal "
+                         f"delay table and the bench error")
 
 
 def start_trims(delays, det, corner: str, signs=QUADRATURE_PS) -> dict[float, tuple[int, int, int, int]]:
@@ -835,10 +921,11 @@ class Runs:
         return future
 
     def pads(self, term_code: int, starts: dict) -> None:
-        """Each seed's pad run of each sign of the quadrature error in the configuration the
-        detector sees while the logic trains the trims: the termination code, boost code 0
-        (PAD_BOOST_CODE; the sequencer applies the boost code after the trims) and that sign's
-        starting trims T0 (starts: {quadrature_ps: T0}, start_trims)."""
+        """Each seed's one pad run, at PAD_QUADRATURE_PS, in the configuration the detector sees
+        while the logic trains the trims: the termination code, boost code 0 (PAD_BOOST_CODE; the
+        sequencer applies the boost code after the trims) and that sign's starting trims T0
+        (starts: {quadrature_ps: T0} of both signs, start_trims; the other sign's model is made
+        from this run about its own T0, other_sign_model)."""
         if self.term_code is not None:
             raise ValueError("the pad runs were started already")
         starts = {float(q): tuple(int(t) for t in starts[q]) for q in QUADRATURE_PS}
@@ -846,14 +933,14 @@ class Runs:
             UiSetup(int(term_code), self.boost_code, t0, q)   # checks the code and trims
         self.term_code, self.starts = int(term_code), starts
         self.pads_at_s = time.monotonic() - self.started_s
+        q = PAD_QUADRATURE_PS
+        t0 = starts[q]
         for s in self.seeds:
-            for q in QUADRATURE_PS:
-                t0 = starts[q]
-                self.submit("pad", (s, q), job_deck, str(self.folder / f"seed{s}" / f"pad_{_tag(q)}"), self.corner,
-                            UiSetup(self.term_code, self.boost_code, t0, q, s,
-                                    **window_times(self.corner, self.boost_code)),
-                            f"bandboost-tx pad run, seed {s}, {q:+g} ps, starting trims "
-                            f"{'/'.join(map(str, t0))}, boost code {self.boost_code} (the training's)")
+            self.submit("pad", (s, q), job_deck, str(self.folder / f"seed{s}" / f"pad_{_tag(q)}"), self.corner,
+                        UiSetup(self.term_code, self.boost_code, t0, q, s,
+                                **window_times(self.corner, self.boost_code)),
+                        f"bandboost-tx pad run, seed {s}, {q:+g} ps, starting trims "
+                        f"{'/'.join(map(str, t0))}, boost code {self.boost_code} (the training's)")
 
     def stop(self) -> None:
         """Cancel the jobs not started; end the workers still running one (SIGTERM: each ends its
@@ -941,16 +1028,29 @@ def _ui_spread_figures(folder, corner, term_code, boost_code, seeds, nominal, ru
         for s in seeds:
             if s not in cmps or starts is None:
                 continue
+            # the seed's one pad run (PAD_QUADRATURE_PS, at its T0) gives its model of that sign; the
+            # other sign's model is made from it about that sign's T0 (other_sign_model)
+            p = PAD_QUADRATURE_PS
+            run_case = cases[s][p]
+            if "pad" not in run_case or "model" in run_case:
+                continue
+            t0 = starts[p]
+            run_case["model"] = pad_model(
+                run_case["pad"].reading, table0, det0, cmps[s], corner, s, p, ref_trims=t0,
+                source=f"transistors at {corner}, seed {s}: its pad run at {p:+g} ps, trims "
+                       f"{'/'.join(map(str, t0))}, termination code {term_code}, boost code "
+                       f"{runs.boost_code} (the training's); its comparator, the nominal delay table and detector")
             for q in QUADRATURE_PS:
                 c = cases[s][q]
-                if "pad" not in c or "model" in c:
-                    continue
-                t0 = starts[q]
-                c["model"] = pad_model(c["pad"].reading, table0, det0, cmps[s], corner, s, q, ref_trims=t0,
-                                       source=f"transistors at {corner}, seed {s}: its pad run at {q:+g} ps, trims "
-                                              f"{'/'.join(map(str, t0))}, termination code {term_code}, boost code "
-                                              f"{runs.boost_code} (the training's); its comparator, the nominal "
-                                              f"delay table and detector")
+                if q != p:
+                    c["pad"] = run_case["pad"]
+                    c["model"] = other_sign_model(
+                        run_case["model"], q, starts[q],
+                        source=f"transistors at {corner}, seed {s}: its pad run at {p:+g} ps, trims "
+                               f"{'/'.join(map(str, t0))}, moved to {q:+g} ps and trims "
+                               f"{'/'.join(map(str, starts[q]))} by the nominal delay table and the bench error; "
+                               f"termination code {term_code}, boost code {runs.boost_code} (the training's); its "
+                               f"comparator, the nominal delay table and detector")
                 runs.submit("train", (s, q), job_train, str(folder / f"seed{s}" / f"train_{_tag(q)}"), corner,
                             c["model"], boost_code, term_code)
 
@@ -986,17 +1086,19 @@ def _ui_spread_figures(folder, corner, term_code, boost_code, seeds, nominal, ru
                 # (the flag is printed beside the value: ui_seedS_<sign>_trim_timeouts).
                 c = cases[s][q]
                 c["trained"] = result
-                if boost_code == runs.boost_code and tuple(result.trims) == tuple(starts[q]):
-                    # the lane's boost code is the pad runs' (0) and T1 = T0: only then is the pad run
-                    # the judged deck (the same deck: the seed, the sign, the termination and boost
-                    # codes and the trims; only its title line differs); at any other boost code the
-                    # judged deck is run, whatever T1
+                if (boost_code == runs.boost_code and q == PAD_QUADRATURE_PS
+                        and tuple(result.trims) == tuple(starts[q])):
+                    # the lane's boost code is the pad runs' (0), the sign is the pad run's and T1 = T0:
+                    # only then is the pad run the judged deck (the same deck: the seed, the sign, the
+                    # termination and boost codes and the trims; only its title line differs); at any
+                    # other boost code, and at the other sign, the judged deck is run, whatever T1
                     c["ui"], c["reused"] = c["pad"], True
                 else:
                     c["reused"] = False
                     runs.submit("deck", key, job_deck, str(folder / f"seed{s}" / f"ui_{_tag(q)}"), corner,
                                 UiSetup(term_code, boost_code, result.trims, q, s,
-                                        **window_times(corner, int(boost_code))),
+                                        **window_times(corner, int(boost_code)),
+                                        periods_0101=JUDGED_PERIODS_0101),
                                 f"bandboost-tx UI-spread bench, seed {s}, {q:+g} ps, trims from the logic, "
                                 f"the lane's codes")
             elif kind == "deck":
@@ -1022,6 +1124,7 @@ def _figures(folder, corner, term_code, boost_code, seeds, table0, det0, cmps, s
             rd = res.reading
             r["cases"].append({"quadrature_ps": q, "start_trims": list(starts[q]), "trims": list(trained.trims),
                                "pad_boost_code": runs.boost_code, "boost_code": int(boost_code),
+                               "pad_quadrature_ps": PAD_QUADRATURE_PS,
                                "pad_reused": bool(c["reused"]), "trainer": trained.trainer,
                                "flags": trained.flags, "pad": _fields(pad.reading), "pad_latency_ps": pad.latency_ps,
                                "pad_late": pad.late, "pad_solver": pad.solver, "widths_ps": list(rd.widths_1010_ps),
@@ -1054,12 +1157,21 @@ def _figures(folder, corner, term_code, boost_code, seeds, table0, det0, cmps, s
             figs[f"{tag}_pad_reused"] = int(case["pad_reused"])
             # the trims whose visit timed out in this training (each left at the safe code)
             figs[f"{tag}_trim_timeouts"] = sum(int(bool(v)) for k, v in case["flags"].items() if k.startswith("trim"))
-            for k in range(4):
-                figs[f"{tag}_pad_rise{k}_ps"] = pad.rise_ps[k]
-                figs[f"{tag}_pad_fall{k}_ps"] = pad.fall_ps[k]
-            figs[f"{tag}_pad_amp_mv"] = pad.amp_v * 1e3
-            figs[f"{tag}_pad_dc_mv"] = pad.dc_v * 1e3
-            figs[f"{tag}_pad_spread_ps"] = pad.spread_ps
+            if case["quadrature_ps"] == PAD_QUADRATURE_PS:
+                # the seed's pad run (at this sign's T0, boost code 0)
+                for k in range(4):
+                    figs[f"{tag}_pad_rise{k}_ps"] = pad.rise_ps[k]
+                    figs[f"{tag}_pad_fall{k}_ps"] = pad.fall_ps[k]
+                figs[f"{tag}_pad_amp_mv"] = pad.amp_v * 1e3
+                figs[f"{tag}_pad_dc_mv"] = pad.dc_v * 1e3
+                figs[f"{tag}_pad_spread_ps"] = pad.spread_ps
+            else:
+                # no pad run of this sign: its model's crossings at its T0, made from the seed's pad
+                # run (other_sign_model)
+                m = cases[s][case["quadrature_ps"]]["model"]
+                for k in range(4):
+                    figs[f"{tag}_model_rise{k}_ps"] = m.rise_ps(k, case["start_trims"])
+                    figs[f"{tag}_model_fall{k}_ps"] = m.fall_ps(k, case["start_trims"])
             for k in range(4):
                 figs[f"{tag}_width{k}_ps"] = case["widths_ps"][k]
             # what the trims correct (each UI's mean over 1010 and 0101, less 40 ps) and what they
@@ -1084,6 +1196,7 @@ def _figures(folder, corner, term_code, boost_code, seeds, table0, det0, cmps, s
     figs["ui_uncorrected_distortion_worst_ps"] = max(abs(v) for k, v in figs.items()
                                                      if re.search(r"_uncorrected_distortion[0-3]_ps$", k))
     figs["ui_pad_offset_worst_mv"] = max(abs(v) for k, v in figs.items() if k.endswith("_pad_offset_mv"))
+    figs["ui_pad_quadrature_ps"] = PAD_QUADRATURE_PS
     figs["ui_pads_reused"] = sum(int(c["pad_reused"]) for r in results.values() for c in r["cases"])
     figs["ui_trainings_timed_out"] = sum(int(any(v for k, v in c["flags"].items() if k.startswith("trim")))
                                          for r in results.values() for c in r["cases"])
