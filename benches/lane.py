@@ -57,8 +57,8 @@ corrector and lane find the codes the same lean way (find_codes):
      edges; no transistor run), and the pad runs at T0, the termination code and boost code 0
      (ui_bench.PAD_BOOST_CODE: the sequencer trains termination, then the trims, then applies the
      boost code, so boost code 0 is what the detector sees while the logic trains the trims; Design
-     failures, note 146): in the corrector stage each seed's two (one a sign, on ui_bench.Runs's
-     pool), in the lane stage one nominal pad run (benches/blocks/ui_bench.py: one short deck of
+     failures, note 146): in the corrector stage each seed's one, at +4 ps (ui_bench.Runs's pool;
+     its -4 ps model is made from it, ui_bench.other_sign_model), in the lane stage one nominal pad run (benches/blocks/ui_bench.py: one short deck of
      bandboost_tx, no mismatch, at T0 of +4 ps, 1010 then 0101, read at the pads). They need no boost
      code and run beside the model's climb (a thread waits for the table and detector while the climb
      runs); a note says when they started (at ss 108 s after the code finding's start, the climb
@@ -69,10 +69,13 @@ corrector and lane find the codes the same lean way (find_codes):
      training runs on the logic bench's filler, for the codes alone);
 corrector then (benches/blocks/ui_bench.py ui_spread_figures): for five mismatch seeds (every
   transistor from the clock buffers to the pads drawn by bandboost.mismatch's rule, 15 mV a 3-fin
-  unit) and each sign of +-4 ps of quadrature error, the seed's corrector model of that sign (its pad run at T0, the termination code and boost code 0), the
+  unit) and each sign of +-4 ps of quadrature error, the seed's corrector model of that sign (its one
+  pad run at +4 ps and that sign's T0, the termination code and boost code 0; at -4 ps made from that
+  run about -4 ps's T0 by the nominal delay table and the bench error), the
   logic's training on it (trims T1), and the judged deck: the same 1010-then-0101 deck at T1 and the
-  lane's codes (the termination code and the model's boost code), always run (only where the boost
-  code is 0 and T1 = T0 is the pad run that deck, not run again): ui_spread_ps (from 1010), one a
+  lane's codes (the termination code and the model's boost code; 0101 over one period), always run
+  (only where the boost code is 0, the sign +4 ps and T1 = T0 is the pad run that deck, not run
+  again): ui_spread_ps (from 1010), one a
   seed and sign, beside the judged deck's position error of each UI (what the trims correct) and its
   pulse-width distortion (what they can't), T0, T1 and whether the pad run was reused
   (ui_seedS_<sign>_pad_reused); and, for information, the chosen
@@ -511,10 +514,12 @@ def run_corrector(folder: Path, corner: str) -> Codes:
     note(f"ui_spread_ps: bandboost_tx (transistors) on the trims T1 the logic (RTL in Icarus) found on each "
          f"mismatch seed's corrector model and the lane's codes (termination {codes.term_code}, boost "
          f"{codes.boost_code}), seeds 1 to 5, each at +4 then -4 ps of quadrature error, read on 1010; a seed's "
-         f"model of a sign is its pad run at that sign's starting trims T0 (the logic's rule on the nominal "
-         f"model), the termination code and boost code {ui_bench.PAD_BOOST_CODE} (the training's; each boundary "
-         f"as a rise and as a fall), the nominal delay table and detector and its comparator's offset; only where "
-         f"the boost code is {ui_bench.PAD_BOOST_CODE} and T1 = T0 is the pad run the judged deck "
+         f"model of {ui_bench.PAD_QUADRATURE_PS:+g} ps is its one pad run at that sign's starting trims T0 (the "
+         f"logic's rule on the nominal model), the termination code and boost code {ui_bench.PAD_BOOST_CODE} (the "
+         f"training's; each boundary as a rise and as a fall), the nominal delay table and detector and its "
+         f"comparator's offset, and its model of the other sign that model moved to the other sign's T0 by the "
+         f"nominal delay table and the bench error (ui_bench.other_sign_model); only where the boost code is "
+         f"{ui_bench.PAD_BOOST_CODE}, the sign {ui_bench.PAD_QUADRATURE_PS:+g} ps and T1 = T0 is the pad run the judged deck "
          f"({ufigs['ui_pads_reused']:.0f} of {len(row)}); "
          f"beside each value, the judged deck's "
          f"corrected_position_error of each UI (its mean over 1010 and 0101 less 40 ps: what the trims move) and "

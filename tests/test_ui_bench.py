@@ -13,6 +13,7 @@ from bandboost import corrector
 from benches.blocks import ui_bench as ub
 from benches.blocks import clock_path
 from benches.blocks import pd_bench
+from benches.logic import logic_bench
 
 T_PS = 160.0
 
@@ -784,3 +785,51 @@ def test_window_times_are_the_same_at_every_boost_code():
     for bad in (-1, 8, 2.0, True, None, "7"):
         with pytest.raises(ValueError):
             ub.window_times("tt", bad)
+
+
+def _two_run_record(plant_ps=0.0):
+    """A record of one seed with a pad run of each sign on the stand-ins' linear edges (seed 1), the
+    -4 ps run's boundary 1 plant_ps later than the linear edges put it (its rise and fall)."""
+    cases = []
+    for q in (4.0, -4.0):
+        rise, fall = _true_edges(1, q, T0[q])
+        if q < 0:
+            rise[1] += plant_ps
+            fall[1] += plant_ps
+        m = ub.pad_model(_reading(rise, fall), _delays(), _detector(), -0.5e-3, "tt", 1, q, ref_trims=T0[q])
+        t1 = (16,) + tuple(int(t) for t in logic_bench.expected_trims(m))
+        judged = _reading(*_true_edges(1, q, t1)).widths_1010_ps
+        cases.append({"quadrature_ps": q, "start_trims": list(T0[q]), "trims": list(t1), "widths_ps": list(judged),
+                      "model": ub._fields(m)})
+    return {"seeds": [1], "corner": "tt", "results": {"1": {"cases": cases}}}
+
+
+def test_sign_check_known_answer_and_refusals():
+    rows = ub.sign_check(json.loads(json.dumps(_two_run_record(), default=float)))
+    assert len(rows) == 1 and rows[0]["seed"] == 1 and rows[0]["quadrature_ps"] == -4.0
+    # linear edges: the -4 ps model made from the +4 ps run is the -4 ps run's own
+    assert rows[0]["cross_ps"] == pytest.approx(0.0, abs=1e-9)
+    assert rows[0]["rule_one"] == rows[0]["rule_two"] == tuple(rows[0]["trims"])
+    assert rows[0]["placement_one_ps"] == pytest.approx(rows[0]["placement_two_ps"], abs=1e-9)
+    # a -4 ps run 0.3 ps off the linear edges on boundary 1: the made model misses it by 0.3 ps
+    planted = ub.sign_check(json.loads(json.dumps(_two_run_record(0.3), default=float)))
+    assert planted[0]["cross_ps"] == pytest.approx(0.3, abs=1e-9)
+    # from the -4 ps run the +4 ps model: the same size, the other sign
+    back = ub.sign_check(json.loads(json.dumps(_two_run_record(0.3), default=float)), from_q=-4.0)
+    assert back[0]["quadrature_ps"] == 4.0 and back[0]["cross_ps"] == pytest.approx(0.3, abs=1e-9)
+    # a record of one pad run a seed (the -4 ps case's model made from the +4 ps run), one sign
+    # missing, or no record at all: refused
+    one = _two_run_record()
+    one["results"]["1"]["cases"][1]["pad_quadrature_ps"] = 4.0
+    with pytest.raises(ub.UiBenchError, match="own pad run"):
+        ub.sign_check(one)
+    half = _two_run_record()
+    half["results"]["1"]["cases"].pop()
+    with pytest.raises(ub.UiBenchError, match="both signs"):
+        ub.sign_check(half)
+    broken = _two_run_record()
+    del broken["results"]["1"]["cases"][0]["model"]["delay_ps"]
+    with pytest.raises(ub.UiBenchError):
+        ub.sign_check(broken)
+    with pytest.raises(ub.UiBenchError):
+        ub.sign_check({})

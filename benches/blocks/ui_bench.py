@@ -68,18 +68,27 @@ corrector stage at ss of 7866d17, transistors; T1 was 1 to 3 codes from T0 in ev
 With the pad run at boost code 0 and the judged deck at the lane's code, the model's positions at T1
 (boost code 0) came within 0.65 ps of the judged deck's at ss (boost code 6) and 0.48 ps at tt (boost
 code 5): the boost code's own move of the positions is in that difference (the corrector stages at
-ss and tt of 7774306, transistors). Each sign has its own pad run; none is derived from the other.
+ss and tt of 7774306, transistors). Each seed has one pad run, at +4 ps (PAD_QUADRATURE_PS); its
+-4 ps model is made from it (`other_sign_model`): the run's crossings moved by the nominal delay
+table from +4 ps's T0 to -4 ps's (8 codes on trim90 and trim270 at ss) and by the bench error's
+change (-8 ps on boundaries 1 and 3). Against the seeds' own -4 ps pad runs of the clean-clone CI
+run of 1c28063 (`compare-signs`, sign_check; transistors, no new simulation) the made model's
+crossings came within 0.34 ps of the own model's (the seed's delay steps over those 8 codes are not
+the nominal ones), the logic's rule gave the same trims in 8 of 15 cases (one code apart on one trim
+in the other 7), and at the judged trims its widths came within 0.52 / 0.34 / 0.30 ps of the judged
+deck's at tt / ss / ff against 0.33 / 0.29 / 0.26 ps from the own model.
 
 `ui_spread_figures` is the specification's row. At the corner, ONE nominal delay table and ONE
 nominal detector (or the caller's own) and from them T0 of each sign; for each seed its comparator's
-offset and, for each sign (+4 and -4 ps), its pad run at T0, the termination code and boost code 0,
-its model, the logic's training on it (the RTL in Icarus: benches/logic/logic_bench.py train) with the
+offset, its one pad run (+4 ps, at that sign's T0, the termination code and boost code 0) and, for
+each sign (+4 and -4 ps), its model (the pad run's, or made from it: other_sign_model), the logic's
+training on it (the RTL in Icarus: benches/logic/logic_bench.py train) with the
 lane's codes written (the boost code applied after the trims), trims T1, and the judged deck: the
 same deck at T1 and the lane's codes (the termination code and the model's boost code), always run:
-one ui_spread_ps a seed and sign, from 1010, every one judged. Only where the lane's boost code is 0
-and T1 = T0 is the judged deck the pad run itself (the same deck: seed, sign, codes and trims; only
-its title line differs), not run again (`pad_reused`); at any other boost code the pad run is not
-the lane's configuration and is never judged. The pad runs need the termination code (the first
+one ui_spread_ps a seed and sign, from 1010, every one judged. Only where the lane's boost code is 0,
+the sign is +4 ps and T1 = T0 is the judged deck the pad run itself (the same deck: seed, sign, codes and trims; only
+its title line differs), not run again (`pad_reused`); at any other boost code, or at -4 ps, the pad run is not
+the judged configuration and is never judged. The pad runs need the termination code (the first
 training) and T0 (the nominal table and detector), not the boost code: in the corrector stage they
 start when both are there, beside the model's climb (lane.find_codes). The jobs go to a
 concurrent.futures process pool of parallel_jobs() workers (MAX_PARALLEL, no more than the CPUs),
@@ -89,7 +98,8 @@ distortions, whether its pad run was reused, and when the pad runs started (pads
 pool's start). Beside each value the bench prints the judged deck's pulse-width distortion boundary
 by boundary, ui_seedS_<sign>_distortion<k>_ps (boundary k's crossing as a fall less its crossing as
 a rise, ps: what no trim corrects), and its pads' offset, ui_seedS_<sign>_pad_offset_mv (dc_v above;
-the pad run's, at boost code 0, is ui_seedS_<sign>_pad_dc_mv), and over every seed and sign the
+the pad run's, at boost code 0, is ui_seedS_p4_pad_dc_mv; the -4 ps model's crossings at its T0,
+made from that run, are ui_seedS_m4_model_rise<k>_ps and _model_fall<k>_ps), and over every seed and sign the
 largest of each whatever its sign (ui_distortion_worst_ps, ui_uncorrected_distortion_worst_ps for the
 UIs' half differences, ui_pad_offset_worst_mv) (`distortion_figures`).
 """
@@ -192,8 +202,9 @@ QUADRATURE_PS = (4.0, -4.0)
 # Each seed's one pad run carries PAD_QUADRATURE_PS; the other sign's model is made from it
 # (other_sign_model: the nominal delay table between the two signs' starting trims and the bench
 # error between the signs). Checked on the two pad runs a seed of every seed and corner of the
-# clean-clone CI run of 1c28063 (transistors, no new simulation; build/check/other_sign.py's rule,
-# the logic bench's emulation of the RTL's rule, which gave the RTL's trims in 30 of 30 cases): the
+# clean-clone CI run of 1c28063 (transistors, no new simulation: `ui_bench.py compare-signs`,
+# sign_check, with the logic bench's emulation of the RTL's rule, which gave the RTL's trims in 30
+# of 30 cases on the two-run models): the
 # -4 ps model made from the +4 ps run put each boundary's crossing within 0.34 ps of the -4 ps
 # run's own model at the judged deck's trims (0.05 to 0.34 ps over seeds and corners: the seed's own
 # delay steps over the 8 codes between the signs' T0, which the nominal table does not carry); the
@@ -1236,6 +1247,74 @@ def trims_notes(figs: dict) -> list[str]:
     return lines
 
 
+# ---------------------------------------------------------------- one pad run against two
+
+def _model_from_record(fields: dict) -> corrector.Corrector:
+    try:
+        d = dict(fields)
+        d["delay_ps"] = tuple(tuple(float(x) for x in row) for row in d["delay_ps"])
+        for k in ("ref_trims", "pad_rise_ps", "pad_fall_ps"):
+            d[k] = tuple(d[k])
+        return corrector.Corrector(**d)
+    except (KeyError, TypeError, ValueError) as error:
+        raise UiBenchError(f"a case's model can't be read from the record: {error}") from error
+
+
+def sign_check(record: dict, from_q: float = PAD_QUADRATURE_PS) -> list[dict]:
+    """One pad run against two, from a ui_spread_figures record whose seeds each had a pad run of
+    each sign (every case's model its own run's; the record of a stage before other_sign_model):
+    for each seed and each sign other than from_q, that sign's model made from the from_q run's
+    model (other_sign_model, about the sign's own T0) against the sign's own model. Each row:
+    seed, quadrature_ps, the judged deck's trims (the RTL's, trims) and the logic's rule
+    (logic_bench.expected_trims, the emulation the RTL follows) on the sign's own model
+    (rule_two) and on the one made from the other run (rule_one); cross_ps, the largest
+    difference of a boundary's crossing (rise or fall) between the two models at the judged trims;
+    placement_two_ps and placement_one_ps, the largest difference of the model's four UI widths on
+    1010 at the judged trims from the judged deck's (transistors). A record without both signs'
+    own models, or a case without its fields, raises UiBenchError."""
+    from benches.logic import logic_bench
+
+    try:
+        results = record["results"]
+        seeds = record["seeds"]
+    except (KeyError, TypeError) as error:
+        raise UiBenchError(f"not a ui_spread_figures record: {error}") from error
+    rows = []
+    for s in seeds:
+        try:
+            cases = {float(c["quadrature_ps"]): c for c in results[str(s)]["cases"]}
+        except (KeyError, TypeError) as error:
+            raise UiBenchError(f"seed {s}: no cases in the record ({error})") from error
+        if set(cases) != {float(q) for q in QUADRATURE_PS}:
+            raise UiBenchError(f"seed {s}: cases at {sorted(cases)} ps, not both signs")
+        if any(c.get("model", {}).get("quadrature_ps") != q or c.get("pad_quadrature_ps", q) != q
+               for q, c in cases.items()):
+            raise UiBenchError(f"seed {s}: a sign's model is not its own pad run's (a record of one pad run a seed)")
+        run = _model_from_record(cases[float(from_q)]["model"])
+        for q, c in cases.items():
+            if q == float(from_q):
+                continue
+            own = _model_from_record(c["model"])
+            one = other_sign_model(run, q, tuple(c["start_trims"]))
+            trims = tuple(int(t) for t in c["trims"])
+            judged = [float(x) for x in c["widths_ps"]]
+            if len(trims) != 4 or len(judged) != 4:
+                raise UiBenchError(f"seed {s} at {q:+g} ps: no judged trims or widths")
+            rule = {}
+            for name, m in (("two", own), ("one", one)):
+                try:
+                    rule[name] = (logic_bench.MID_CODE,) + tuple(int(t) for t in logic_bench.expected_trims(m))
+                except ValueError as error:
+                    raise UiBenchError(f"seed {s} at {q:+g} ps: the rule times out on the {name}-run model") from error
+            cross = max(max(abs(one.rise_ps(k, trims) - own.rise_ps(k, trims)),
+                            abs(one.fall_ps(k, trims) - own.fall_ps(k, trims))) for k in range(4))
+            rows.append({"seed": int(s), "quadrature_ps": q, "trims": trims, "rule_two": rule["two"],
+                         "rule_one": rule["one"], "cross_ps": float(cross),
+                         "placement_two_ps": max(abs(a - b) for a, b in zip(own.pad_widths_ps(trims), judged)),
+                         "placement_one_ps": max(abs(a - b) for a, b in zip(one.pad_widths_ps(trims), judged))})
+    return rows
+
+
 # ---------------------------------------------------------------- the plot (docs/ui_widths.png)
 
 RECORD = "ui_figures.json"
@@ -1341,11 +1420,35 @@ def main(argv: list[str] | None = None) -> int:
     run.add_argument("--trainer", choices=["rtl", "stand_in"], default=TRAINER)
     run.add_argument("--jobs", type=int, default=None, help=f"jobs at once (default MAX_PARALLEL, {MAX_PARALLEL}; "
                                                             f"never more than the CPUs)")
+    cs = sub.add_parser("compare-signs", help="one pad run a seed against two, from the records of stages that "
+                                              "ran both signs' pad runs (sign_check; no simulation)")
+    cs.add_argument("folders", nargs="+", type=Path, help="ui_spread_figures folders (holding ui_figures.json)")
     pl = sub.add_parser("plot", help="docs/ui_widths.png from the run folders of ui_spread_figures")
     pl.add_argument("folders", nargs="+", type=Path)
     pl.add_argument("--run", required=True, help="the run the footer names (e.g. a CI run and its commit)")
     pl.add_argument("--png", type=Path, default=ROOT / "docs" / "ui_widths.png")
     args = parser.parse_args(argv)
+    if args.what == "compare-signs":
+        for f in args.folders:
+            path = Path(f) / RECORD
+            if not path.is_file():
+                raise UiBenchError(f"{path} is missing")
+            record = json.loads(path.read_text())
+            rows = sign_check(record)
+            corner = record.get("corner", "?")
+            print(f"# {path} ({corner}, commit {record.get('commit', '?')}): each sign's model made from the "
+                  f"{PAD_QUADRATURE_PS:+g} ps pad run against its own")
+            for r in rows:
+                print(f"{corner} seed {r['seed']} {r['quadrature_ps']:+g} ps: judged trims "
+                      f"{'/'.join(map(str, r['trims']))}; the rule on its own model "
+                      f"{'/'.join(map(str, r['rule_two']))}, on the model made from the other run "
+                      f"{'/'.join(map(str, r['rule_one']))}; crossings within {r['cross_ps']:.3f} ps; widths from the "
+                      f"judged deck's: own model {r['placement_two_ps']:.3f} ps, made {r['placement_one_ps']:.3f} ps")
+            same = sum(r["rule_one"] == r["rule_two"] for r in rows)
+            print(f"# {corner}: the rule gives the same trims in {same} of {len(rows)}; crossings within "
+                  f"{max(r['cross_ps'] for r in rows):.3f} ps; worst placement own {max(r['placement_two_ps'] for r in rows):.3f}"
+                  f" ps, made {max(r['placement_one_ps'] for r in rows):.3f} ps")
+        return 0
     if args.what == "plot":
         plot(args.folders, args.png, args.run)
         print(f"# wrote {args.png}")
