@@ -19,8 +19,12 @@ On a fresh machine with the tools below (ngspice 45, Icarus Verilog, Yosys, the 
                            # figures at those codes (in OUT/blocks)
     make corrector CORNER=ss  # the corrector stage: the codes found again beside the nominal delay
                            # table, the detector's figures and the seeds' comparator offsets; each seed's
-                           # pad run, the logic's training on its model, then the UI widths at the pad
-                           # over five mismatch seeds and +-4 ps of quadrature error (in OUT/corrector)
+                           # pad run (+4 ps; the -4 ps model made from it), the logic's training on each
+                           # sign's model, then the UI widths at the pad over five mismatch seeds and
+                           # +-4 ps of quadrature error (in OUT/corrector)
+    python3 benches/blocks/ui_bench.py compare-signs DIR...  # one pad run a seed against two, from the
+                           # records (ui_figures.json) of corrector stages that ran both signs' pad runs
+                           # (the CI run of 1c28063's, spec/corrector/C/ui): no simulation
     make test              # installs the Python packages, then runs the tests (pytest)
     make logic             # the logic bench: the RTL in Icarus around the models of tt, ss and ff
     make logic-slips       # the logic bench's slip table (outside CI): the same models, then each slip

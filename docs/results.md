@@ -43,7 +43,9 @@ is set by hand:
   the starting trims (the logic's rule on the nominal model) and boost code 0, moved by the nominal
   delay table, with the detector's gain and settling and the comparator's offset
   (benches/blocks/pd_bench.py); a half code reads as the mean of its two codes' readings. The lane
-  stage's model is one such pad run with no mismatch.
+  stage's model is one such pad run with no mismatch. In the corrector stage each seed has one pad run,
+  at +4 ps; its -4 ps model is that run's moved to the -4 ps starting trims by the nominal delay table
+  and by the bench error (benches/blocks/ui_bench.py, other_sign_model and its comment).
 - **The lane's bits** come from the RTL (its PRBS7 generator and 32:16 stage) in Icarus inside ngspice
   (XSPICE d_cosim), clocked by the lane's own ckw after a bench pre-roll of its reset (nine bench
   clock pulses, then ckw; the RTL untouched); the far end is compared with what the RTL sent. The lane
@@ -113,7 +115,7 @@ Notes on the table:
   booster and the detector's comparator) by the one mismatch rule (bandboost/mismatch.py: 15 mV a
   3-fin unit, a wider line at its array's sigma; the section on margins under mismatch below). Each
   seed's model is its pad run at the starting trims and boost code 0, the configuration the detector
-  sees while the logic trains; the judged deck is at the lane's boost code (6 / 7 / 7) and reads its
+  sees while the logic trains (one run a seed at +4 ps; the -4 ps model made from it); the judged deck is at the lane's boost code (6 / 7 / 7) and reads its
   windows at the same times at every code. Worst: 1.16 / 1.26 / 0.96 ps at tt / ss / ff (tt seed 5 at
   +4 ps; ss seed 4 at -4 ps; ff seed 4 at -4 ps), met, and within the goal of 2 ps at ss. The section
   on margins under mismatch below gives the ten values, the distortion and the pads' offset.
