@@ -66,7 +66,7 @@ def test_corrector_stage_prints_the_eye_with_its_own_worst_spread(monkeypatch, t
             "codes") in out
     assert "# seed1 -4 ps: 3.100 ps; T0 16/20/16/20 -> T1 16/21/16/20; judged deck run at T1 and the lane's codes" in out
     assert "the lane's codes (termination 20, boost 6)" in out
-    assert "only where the boost code is 0 and T1 = T0 is the pad run the judged deck (0 of 2)" in out
+    assert "only where the boost code is 0, the sign +4 ps and T1 = T0 is the pad run the judged deck (0 of 2)" in out
 
 
 @pytest.mark.parametrize("worst", [float("nan"), -1.0])

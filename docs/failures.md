@@ -1181,8 +1181,8 @@ Transistors (schematic) unless marked; scratch runs of 2026-12-20 on the commits
     that CI run and 1,688 / 1,712 / 1,594 alone. The same five pad decks at ss took 375 and then
     424 CPU-s in two runs (note 99). Side by side on the same 3 cores (note 99's rule; the corrector
     stages at ss of 8ef004d and of 83b160b, transistors, 2026-12-21): 2,171 CPU-s before, 1,716
-    after (-21 %; the pad runs 816 -> 410, the judged decks 839 -> 790, the rest 463 -> 516 with
-    the code finding's 279 -> 283), 22 minutes of wall each; the run of 8ef004d gave every
+    after (-21 %; the pad runs 816 -> 410, the judged decks 839 -> 790, the rest 516 in both: the
+    table, detector, comparators and trainings, and the code finding's 279 and 283), 22 minutes of wall each; the run of 8ef004d gave every
     ui_spread value of the CI run of 1c28063 to the last digit. The UI spread (worst of ten) 1.158 / 1.322 / 0.868 ps against
     1.158 / 1.257 / 0.957: seven of 30 values moved, each where one trim moved by one code (the -4 ps
     cases on the made model, and at ss seed 2 at +4 ps, whose pad run's crossings moved by at most
