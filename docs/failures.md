@@ -1163,33 +1163,33 @@ Transistors (schematic) unless marked; scratch runs of 2026-12-20 on the commits
     corrector stage's cost itself (its ten pad runs and ten judged decks a corner) and the two circuit
     faults' reruns of the whole blocks stage.
 
-168. **The corrector stage's cost, in part** (note 167's open fix; not met: about 1,200 CPU-s a
-    corner). Its decks were longer than their settling needs and it ran both signs' pad runs. Fix:
-    one pad run a seed, at +4 ps; the -4 ps model is that run's moved to -4 ps's starting trims by
-    the nominal delay table and the bench error (ui_bench.other_sign_model). Against each seed's own
-    -4 ps pad run of the clean-clone CI run of 1c28063 (`ui_bench.py compare-signs`, no new
-    simulation) the made model's crossings came within 0.34 ps of the own model's, the logic's rule
-    gave the same trims in 8 of 15 cases and one code apart on one trim in the other 7, and at the
-    judged trims it placed the UIs within 0.52 / 0.34 / 0.30 ps of the judged decks (tt / ss / ff)
-    against 0.33 / 0.29 / 0.26 ps. The 0101 window starts at the first whole 0101 period at every
-    corner (at ss it read the second) and the run ends 80 ps of slack after the window's start, not a
-    period; the judged deck reads its 0101 over one period (its 1010, the row's, over two). The
-    stage's decks (transistors, ngspice time points) at tt / ss / ff: 29,152 / 26,720 / 29,193 in the
-    CI run of 1c28063, 20,476 / 17,538 / 20,506 now. Its CPU: 1,679 / 1,858 / 1,458 CPU-s (the
-    corrector stages of 83b160b / 45b305e / 83b160b on 3 cores, tt and ff side by side, the
-    machine's other 5 cores busy with other runs; 2026-12-21), against 2,097 / 2,145 / 2,361 in
-    that CI run and 1,688 / 1,712 / 1,594 alone. The same five pad decks at ss took 375 and then
-    424 CPU-s in two runs (note 99). Side by side on the same 3 cores (note 99's rule; the corrector
-    stages at ss of 8ef004d and of 83b160b, transistors, 2026-12-21): 2,171 CPU-s before, 1,716
-    after (-21 %; the pad runs 816 -> 410, the judged decks 839 -> 790, the rest 516 in both: the
-    table, detector, comparators and trainings, and the code finding's 279 and 283), 22 minutes of wall each; the run of 8ef004d gave every
-    ui_spread value of the CI run of 1c28063 to the last digit. The UI spread (worst of ten) 1.158 / 1.322 / 0.868 ps against
-    1.158 / 1.257 / 0.957: seven of 30 values moved, each where one trim moved by one code (the -4 ps
-    cases on the made model, and at ss seed 2 at +4 ps, whose pad run's crossings moved by at most
-    0.066 ps with its 0101 window a period earlier); at ss the judged decks' boundary distortion
-    worst is 0.699 ps against 0.581 (0101 read over its first whole period moves a boundary's fall
-    less rise by up to 0.13 ps, failing nothing: information). Left: the nominal delay table (11 ns,
-    114 to 152 CPU-s), the code finding (about 300 CPU-s) and the decks' operating points (note 169).
+168. **The corrector stage's cost, in part** (note 167's open fix; not met: about 1,200 CPU-s a corner).
+    Its decks were longer than their settling needs and it ran both signs' pad runs. Fix: one pad run a
+    seed, at +4 ps; the -4 ps model is that run's moved to -4 ps's starting trims by the nominal delay
+    table and the bench error (ui_bench.other_sign_model). Against each seed's own -4 ps pad run of the
+    clean-clone CI run of 1c28063 (`ui_bench.py compare-signs`, no new simulation) the made model's
+    crossings came within 0.34 ps of the own model's, the logic's rule gave the same trims in 8 of 15
+    cases and one code apart on one trim in the other 7, and at the judged trims it placed the UIs
+    within 0.52 / 0.34 / 0.30 ps of the judged decks (tt / ss / ff) against 0.33 / 0.29 / 0.26 ps. The
+    0101 window starts at the first whole 0101 period at every corner (at ss it read the second) and the
+    run ends 80 ps of slack after the window's start, not a period; the judged deck reads its 0101 over
+    one period (its 1010, the row's, over two). The stage's decks (transistors, ngspice time points) at
+    tt / ss / ff: 29,152 / 26,720 / 29,193 in the CI run of 1c28063, 20,476 / 17,538 / 20,506 now. Its
+    CPU: 1,679 / 1,858 / 1,458 CPU-s (the corrector stages of 83b160b / 45b305e / 83b160b on 3 cores, tt
+    and ff side by side, the machine's other 5 cores busy with other runs; 2026-12-21), against 2,097 /
+    2,145 / 2,361 in that CI run and 1,688 / 1,712 / 1,594 alone. The same five pad decks at ss took 375
+    and then 424 CPU-s in two runs (note 99). Side by side on the same 3 cores (note 99's rule; the
+    corrector stages at ss of 8ef004d and of 83b160b, transistors, 2026-12-21): 2,171 CPU-s before,
+    1,716 after (-21 %; the pad runs 816 -> 410, the judged decks 839 -> 790, the rest 516 in both: the
+    table, detector, comparators and trainings, and the code finding's 279 and 283), 22 minutes of wall
+    each; the run of 8ef004d gave every ui_spread value of the CI run of 1c28063 to the last digit. The
+    UI spread (worst of ten) 1.158 / 1.322 / 0.868 ps against 1.158 / 1.257 / 0.957: seven of 30 values
+    moved, each where one trim moved by one code (the -4 ps cases on the made model, and at ss seed 2 at
+    +4 ps, whose pad run's crossings moved by at most 0.066 ps with its 0101 window a period earlier);
+    at ss the judged decks' boundary distortion worst is 0.699 ps against 0.581 (0101 read over its
+    first whole period moves a boundary's fall less rise by up to 0.13 ps, failing nothing:
+    information). Left: the nominal delay table (11 ns, 114 to 152 CPU-s), the code finding (about 300
+    CPU-s) and the decks' operating points (note 169).
 
 169. **A deck's operating point costs a quarter of it, and its latches follow the path to it.** At ss
     (seed 1's decks of the corrector stage of 8ef004d with changes, transistors, scratch runs of
