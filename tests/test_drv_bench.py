@@ -18,13 +18,15 @@ def test_boost_windows_hold_whole_periods_inside_their_parts():
     t0 = 123e-12
     lf, hf = drv_bench.boost_windows(t0, p)
     f_lf, f_hf = 1 / (32 * UI), 1 / (2 * UI)
-    assert (lf[1] - lf[0]) * f_lf == pytest.approx(2.0, abs=1e-9)
+    assert (lf[1] - lf[0]) * f_lf == pytest.approx(drv_bench.LF_PERIODS, abs=1e-9)
     assert (hf[1] - hf[0]) * f_hf == pytest.approx(16.0, abs=1e-9)
     bits = np.array(p.bits)
     i_lf = slice(round((lf[0] - t0) / UI), round((lf[1] - t0) / UI))
     i_hf = slice(round((hf[0] - t0) / UI), round((hf[1] - t0) / UI))
-    # the low-frequency window is two periods of 16 ones then 16 zeros, the other 1010 throughout
-    assert list(bits[i_lf]) == ([1] * 16 + [0] * 16) * 2
+    # the low-frequency window is whole periods of 16 ones then 16 zeros (LF_PERIODS), each after a
+    # period of the same bits (the first period settles), the other 1010 throughout
+    assert list(bits[i_lf]) == ([1] * 16 + [0] * 16) * drv_bench.LF_PERIODS
+    assert list(bits[i_lf.start - 32:i_lf.start]) == [1] * 16 + [0] * 16
     assert list(bits[i_hf]) == [1, 0] * 16
     # the edges of the step responses: 16 zeros before the rise, 16 ones before the fall
     assert list(bits[p.rise - 16:p.rise + 1]) == [0] * 16 + [1]
@@ -277,9 +279,12 @@ def test_boost_decks_carry_the_clock_path_and_the_measured_pin(monkeypatch):
         # the run's values on a .param line after the deck's own: the pin, the codes, the end, the solver
         run_line = re.findall(r"^\.param (.*)$", text, re.M)[1].split()
         tstop = f"{drv_bench.boost_tstop(short) * 1e12:.1f}p"
-        assert run_line == ["bcode=5", "tcode=16", "cser=0.5120", f"tstop={tstop}", "headroom=0", "use_klu=1"]
+        assert run_line == ["bcode=5", "tcode=16", "cser=0.5120", f"tstop={tstop}", "tmax=3p", "headroom=0",
+                            "use_klu=1"]
         assert re.search(r"^Cser ck0 0 \{cser\*1e-15\}$", text, re.M)
-        assert re.search(r"^tran 0\.5p \$&tstop 0 2p$", text, re.M)
+        # the largest time step is the run parameter tmax (3 ps), the 0.5 ps print step as before
+        assert re.search(r"^tran 0\.5p \$&tstop 0 \$&tmax$", text, re.M)
+        assert re.search(r"^\.csparam tmax=\{tmax\}$", text, re.M)
         assert re.search(r"^if use_klu > 0\.5\noption klu\nelse\noption sparse\nend$", text, re.M)
         # the four phases through clkbuf and dcc_dly (dcc), every trim at 16: t4 high, t0..t3 low
         assert re.search(r"^Xdcc ckin0 ckin90 ckin180 ckin270$", text, re.M)

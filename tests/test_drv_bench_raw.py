@@ -75,7 +75,7 @@ def synthetic_run(folder: Path, a_lf: float, a_hf: float, drop: str | None = Non
     tstop = drv_bench.TCK0 + drv_bench.PERIOD + (len(pat.bits) + 6) * ui
     t = np.arange(0.0, tstop, DT)
     # the 16/16 square and what precedes it at A_lf, the 1010 runs after it at A_hf
-    square_end = pat.hf - 48  # the settle runs of 1010 (24 periods) start here
+    square_end = pat.memory_end  # the 1010 runs after the isolated bits' part start here
     amp = [a_lf if k < square_end else a_hf for k in range(len(pat.bits))]
     vd = nrz(t, pat.bits, t_stream, ui, amp)
     pre = VDD - 0.15 + 0.15 * np.sign(vd)
@@ -230,7 +230,7 @@ def skewed_run(folder: Path, a_lf: float, a_hf: float, offsets, tstop: float | N
     ui = drv_bench.UI
     t_stream = drv_bench.TCK0 + drv_bench.PERIOD + LATENCY_UI * ui
     t = np.arange(0.0, tstop or drv_bench.boost_tstop(False), DT)
-    square_end = pat.hf - 48
+    square_end = pat.memory_end  # the 1010 runs after the isolated bits' part start here
     levels = [(a_lf if k < square_end else a_hf) * (1 if b else -1) for k, b in enumerate(pat.bits)]
     starts = [t_stream + j * ui + offsets[j % 4] for j in range(len(pat.bits))]
     vd = nrz_at(t, levels, starts)

@@ -49,7 +49,7 @@ def test_the_isolated_bits_lie_between_runs_and_in_slot_3():
     # the part starts and ends in runs of zeros and the 1010 run after it starts as it did without it
     assert list(bits[p.memory_end - 16:p.memory_end + 2]) == [0] * 16 + [1, 0]
     assert list(bits[p.memory - 16:p.memory]) == [0] * 16
-    assert p.memory == p.steps_end + 1 and p.hf == p.memory_end + 16  # 16 UI of 1010 settle the tone
+    assert p.memory == p.steps_end + 1 and p.hf == p.memory_end + 8  # 8 UI of 1010 settle the tone
     # the low-frequency window and the swing's runs are before it, the 1010 windows after it
     lf, hf = drv_bench.boost_windows(0.0, p)
     assert lf[1] <= p.memory * UI + 1e-18 and hf[0] >= p.memory_end * UI

@@ -202,6 +202,11 @@ PAD_UI_PERIODS = 7  # periods of the 1010 run read for the pad's UI widths
 # swing, step responses (within 1e-6 mV) and pad UI widths (within 1e-7 ps) in 110.7 CPU-s against
 # 121.2. A run that fails under KLU is run again on the sparse solver (boost_run).
 BOOST_SOLVER = "klu"
+BOOST_TMAX = 3e-12  # s, drv_boost's largest time step (the notes above the constant say what set it)
+
+WARM_UI = 16  # UI of 1010 before the low-frequency periods
+LF_PERIODS = 1  # periods of 16 ones and 16 zeros measured, after the one that settles
+HF_SETTLE_UI = 8  # UI of 1010 after the isolated bits' part, before the 32 UI of 1010 measured
 
 STEP_DT = 0.5e-12  # s, the step responses' grid
 STEP_LEAD_UI = 4  # UI before the edge
@@ -254,14 +259,14 @@ MEMORY_BITS = ([0] * 3 + [1] + [0] * (STEP_AFTER_UI + 1) + [1] * (RUN_BITS + 3) 
 
 
 def boost_pattern() -> BoostPattern:
-    warm = [1, 0] * 8
-    square = ([1] * RUN_BITS + [0] * RUN_BITS) * 3
-    settle = [1, 0] * 8
+    warm = [1, 0] * (WARM_UI // 2)
+    square = ([1] * RUN_BITS + [0] * RUN_BITS) * (1 + LF_PERIODS)
+    settle = [1, 0] * (HF_SETTLE_UI // 2)
     alt = [1, 0] * 16
     bits = warm + square + MEMORY_BITS + settle + alt
     period = 2 * RUN_BITS
     lf = len(warm) + period  # the first period settles the filters and the bias
-    rise = len(warm) + 2 * period  # the third period's ones follow the second period's 16 zeros
+    rise = len(warm) + LF_PERIODS * period  # the last period's ones follow the one before's 16 zeros
     fall = rise + RUN_BITS
     memory = len(warm) + len(square)
     lone_one = memory + 3
@@ -279,7 +284,7 @@ def boost_windows(t0: float, pattern: BoostPattern | None = None) -> tuple[tuple
     """The low-frequency and the 1010 windows (s) on the pad's grid (bit 0 starts at t0): two whole
     periods of 781.25 MHz and 16 whole periods of 12.5 GHz."""
     p = pattern or boost_pattern()
-    lf = (t0 + p.lf * UI, t0 + (p.lf + 4 * RUN_BITS) * UI)
+    lf = (t0 + p.lf * UI, t0 + (p.lf + LF_PERIODS * 2 * RUN_BITS) * UI)
     hf = (t0 + p.hf * UI, t0 + (p.hf + 32) * UI)
     return lf, hf
 
@@ -524,7 +529,7 @@ def boost_setup(folder: Path, corner: str, code: int, term_code: int, short: boo
     _check_codes(term_code, code)
     pat = boost_pattern()
     params = {"bcode": code, "tcode": term_code, "cser": f"{ser_ck_pin(folder, corner):.4f}",
-              "tstop": f"{boost_tstop(short, pat) * 1e12:.1f}p", "headroom": 1 if probed(code, short) else 0,
+              "tstop": f"{boost_tstop(short, pat) * 1e12:.1f}p", "tmax": f"{BOOST_TMAX * 1e12:.4g}p", "headroom": 1 if probed(code, short) else 0,
               "use_klu": 1 if BOOST_SOLVER == "klu" else 0}
     return params, {"drv_boost_data.spice": mux_data_sources(pat.bits)}
 
@@ -683,7 +688,7 @@ def boost_analysis(run_folder: Path, code: int, vdd: float, short: bool = False)
     power = {}
     for name in SUPPLY_NAMES:
         i = raw.vec(f"i({name})").real
-        power[name] = vdd * 0.5 * (measure.settled_level(t, i, lf[1], UI, 4 * RUN_BITS, 0.0)
+        power[name] = vdd * 0.5 * (measure.settled_level(t, i, lf[1], UI, LF_PERIODS * 2 * RUN_BITS, 0.0)
                                    + measure.settled_level(t, i, hf[1], UI, 32, 0.0))
     return BoostRun(code=code, boost_db=measure.boost_db(a_hf, a_lf), a_hf_v=a_hf, a_lf_v=a_lf, swing_v=swing,
                     step=step, gate_ratio=gate, pre_pp_v=float(np.ptp(pre)), power_w=power,

@@ -45,13 +45,14 @@
 *   use_klu   1: KLU, 0: ngspice's own sparse solver
 * (a code line takes bit k as floor((c + 0.5)/2^k) - 2 floor((c + 0.5)/2^(k+1)): the 0.5 keeps a code
 * that reads a hair off its integer on its bits, as a .csparam of 255 reads 2.8e-14 low)
-.param bcode=0 tcode=16 cser=0.5 tstop=5n headroom=0 use_klu=1
+.param bcode=0 tcode=16 cser=0.5 tstop=5n tmax=2p headroom=0 use_klu=1
 .include header.spice
 .include cells.spice
 .include $ROOT/circuits/tx_drv.sp
 .include $ROOT/circuits/dcc.sp
 .include $ROOT/circuits/pd_sense.sp
 .csparam tstop={tstop}
+.csparam tmax={tmax}
 .csparam headroom={headroom}
 .csparam use_klu={use_klu}
 
@@ -180,7 +181,7 @@ save @n.x1.xdc.n1_0[vdssat] @n.x1.xdc.n1_0[ids] @n.x1.xdc.n2_0[vdssat] @n.x1.xdc
 save @n.x1.xpre.n0t[vdssat] @n.x1.xpre.n1t[vdssat] @n.x1.xpre.n2t[vdssat] @n.xmux.nntail[vdssat]
 save @n.x1.xpre.n2a_0[vdssat] @n.x1.xpre.n2a_0[ids] @n.x1.xpre.n2b_0[vdssat] @n.x1.xpre.n2b_0[ids]
 end
-tran 0.5p $&tstop 0 2p
+tran 0.5p $&tstop 0 $&tmax
 if headroom > 0.5
 * Vds and Vdsat of each probed device (V) and the pair devices' drain currents (A)
 let hd_dc1_vds = v(x1.ctap_n) - v(x1.xdc.tail)
