@@ -205,7 +205,7 @@ BOOST_SOLVER = "klu"
 BOOST_TMAX = 3e-12  # s, drv_boost's largest time step (the notes above the constant say what set it)
 
 WARM_UI = 16  # UI of 1010 before the low-frequency periods
-LF_PERIODS = 1  # periods of 16 ones and 16 zeros measured, after the one that settles
+LF_PERIODS = 2  # periods of 16 ones and 16 zeros measured, after the one that settles
 HF_SETTLE_UI = 8  # UI of 1010 after the isolated bits' part, before the 32 UI of 1010 measured
 
 STEP_DT = 0.5e-12  # s, the step responses' grid
