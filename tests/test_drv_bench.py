@@ -270,6 +270,22 @@ def test_judged_figures_refuse_a_missing_code():
         drv_bench.judged_figures(boost, swing, zout, rl, rl12, mode, boost_code=3)
 
 
+@pytest.mark.parametrize("tmax", [0.0, -3e-12, float("nan"), 20e-12, "3p"])
+def test_boost_setup_refuses_a_garbled_time_step(monkeypatch, tmax):
+    monkeypatch.setattr(drv_bench, "ser_ck_pin", lambda folder, corner: 0.512)
+    monkeypatch.setattr(drv_bench, "BOOST_TMAX", tmax)
+    with pytest.raises(ValueError, match="largest time step"):
+        drv_bench.boost_setup(Path("unused"), "tt", 5, 16)
+
+
+def test_boost_setup_writes_the_time_step_it_is_given(monkeypatch):
+    monkeypatch.setattr(drv_bench, "ser_ck_pin", lambda folder, corner: 0.512)
+    for tmax, text in ((3e-12, "3p"), (2e-12, "2p"), (2.5e-12, "2.5p")):
+        monkeypatch.setattr(drv_bench, "BOOST_TMAX", tmax)
+        params, _ = drv_bench.boost_setup(Path("unused"), "tt", 5, 16)
+        assert params["tmax"] == text
+
+
 def test_boost_decks_carry_the_clock_path_and_the_measured_pin(monkeypatch):
     monkeypatch.setattr(drv_bench, "ser_ck_pin", lambda folder, corner: 0.512)
     pat = drv_bench.boost_pattern()

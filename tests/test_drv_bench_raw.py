@@ -68,7 +68,10 @@ def write_raw(path: Path, names: list[str], kinds: list[str], t: np.ndarray, col
     path.write_text("\n".join(lines) + "\n")
 
 
-def synthetic_run(folder: Path, a_lf: float, a_hf: float, drop: str | None = None) -> Path:
+def synthetic_run(folder: Path, a_lf: float, a_hf: float, drop: str | None = None,
+                  unsettled: float = 1.0) -> Path:
+    """unsettled: the factor on the amplitude of the parts the bench must not read, the first of the
+    low-frequency periods (after the warm-up) and the 1010 run's first HF_SETTLE_UI UI (1: settled)."""
     pat = drv_bench.boost_pattern()
     ui = drv_bench.UI
     t_stream = drv_bench.TCK0 + drv_bench.PERIOD + LATENCY_UI * ui
@@ -77,6 +80,8 @@ def synthetic_run(folder: Path, a_lf: float, a_hf: float, drop: str | None = Non
     # the 16/16 square and what precedes it at A_lf, the 1010 runs after it at A_hf
     square_end = pat.memory_end  # the 1010 runs after the isolated bits' part start here
     amp = [a_lf if k < square_end else a_hf for k in range(len(pat.bits))]
+    for k in list(range(pat.lf - 32, pat.lf)) + list(range(pat.memory_end, pat.hf)):
+        amp[k] *= unsettled
     vd = nrz(t, pat.bits, t_stream, ui, amp)
     pre = VDD - 0.15 + 0.15 * np.sign(vd)
     gate = 0.3 + 0.5 * (pre - pre.mean())
@@ -110,6 +115,19 @@ def test_boost_swing_and_steps_from_a_known_raw_file(tmp_path, a_lf, a_hf):
     k = int(round(step.edge_s / step.dt_s))
     assert abs(step.rise_v[k]) < a_lf * 0.5
     assert run.gate_ratio == pytest.approx(0.5, rel=0.01)
+
+
+@pytest.mark.parametrize("a_lf,a_hf", [(0.08, 0.16), (0.16, 0.08)])
+@pytest.mark.parametrize("unsettled", [0.5, 1.5])
+def test_boost_reads_neither_the_settling_period_nor_the_1010_settle(tmp_path, a_lf, a_hf, unsettled):
+    """The parts that settle (the first low-frequency period, the 1010 run's first HF_SETTLE_UI UI)
+    carry another amplitude: the boost and the swing are those of the settled parts alone."""
+    pat = drv_bench.boost_pattern()
+    assert pat.hf - pat.memory_end == drv_bench.HF_SETTLE_UI == 8
+    run = drv_bench.boost_analysis(synthetic_run(tmp_path, a_lf, a_hf, unsettled=unsettled), 4, VDD)
+    assert run.boost_db == pytest.approx(20 * math.log10(a_hf / a_lf), abs=0.05)
+    assert run.a_lf_v == pytest.approx(4 / math.pi * a_lf, rel=0.01)  # the fundamental of +-a_lf
+    assert run.swing_v == pytest.approx(2 * a_lf, rel=0.01)
 
 
 def test_boost_refuses_a_raw_file_without_its_vector(tmp_path):

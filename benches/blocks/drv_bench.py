@@ -17,7 +17,8 @@ their names give; bandboost.measure holds the computations):
          vd = v(pad_p) - v(pad_n)):
            boost_db_code_k = 20 log10(A_hf / A_lf) (dB), A_hf the amplitude of the 12.5 GHz component
                    of vd over 32 UI of 1010, A_lf that of the 781.25 MHz component over two periods of
-                   16 ones and 16 zeros (measure.tone_amplitude, boost_db): the ratio of the fundamentals
+                   16 ones and 16 zeros (LF_PERIODS; measure.tone_amplitude, boost_db): the ratio of the
+                   fundamentals
            swing_mvppd_code_k = settled vd over the last 4 UI of 16 ones - the same after 16 zeros
                    (measure.dc_swing, mVppd)
            drv_pad_uiK_ps_code_k = the width of UI K (from q<K>) at the pad: the mean spacing of vd's
@@ -34,7 +35,7 @@ their names give; bandboost.measure holds the computations):
          The pattern: 16 UI of 1010, three periods of 16 ones and 16 zeros, the isolated bits' part
          (MEMORY_BITS, 72 bits, after the periods and their steps, before the windows that follow:
          it starts and ends in runs of zeros, so that the 1010 run after it starts as it did without
-         it), 16 UI of 1010 to settle, 32 UI of 1010. The figures' windows come after the step part
+         it), 8 UI of 1010 to settle (HF_SETTLE_UI), 32 UI of 1010. The figures' windows come after the step part
          or before it and see the same bits as without the isolated bits; the steps' grid is read
          over the same part as without them; the figures' grid and the headroom leave the isolated
          bits' part out (figures_grid, headroom_figures' two windows). Against the pattern without
@@ -50,9 +51,29 @@ their names give; bandboost.measure holds the computations):
          against -1.5373 / 7.2307 dB with 48, the same swing (0.001 mV), pad UI widths (0.001 ps) and
          least headroom, powers within 0.03 %, for 9 % less CPU (the headroom's share below Vdsat
          is of the shorter window: 35.5 % against 41.6 % on the DC pair at code 7).
+         What sets each length, measured on the full runs of the blocks stages at tt, ss and ff of
+         the clean-clone CI run of 1c28063 (2 ps, every code, transistors; their raw files read again
+         with this module's measures, no new run):
+           - the 1010 run after the isolated bits' part settles in 8 UI: the 12.5 GHz amplitude over
+             its first 8 UI lies 0.6 % above that of the 32 UI window read (ss, code 7: 507.29 against
+             504.44 mV), over its next 8 UI within 0.1 % (503.98 mV); after that it drifts by about
+             0.04 % every 8 UI (the booster's vhp taking the 1010 run's kicks, bias.sp). The window read
+             after 8 UI in place of 16 moves the boost by at most 0.012 dB at any code and corner
+             (ff, code 5: -0.0123 dB), 8 UI less a full run.
+           - the low-frequency periods: the first after the 1010 warm-up does not settle (its
+             781.25 MHz amplitude 1.3 % under the next one's at ss, code 7: 217.77 against 220.54 mV)
+             and is not measured; the second and third are, and the after-run steps are read in the
+             third. One measured period in place of two (the steps read in the second period, 32 UI
+             less) moved the steps' history: with the 3 ps step below, the model's eye widths at ff
+             moved by up to 0.0095 UI and the short runs' choice at ff went from code 7 to code 6
+             (widths 0.5369 / 0.5373 UI at codes 7 / 6, a near tie; scratch short runs of 2026-12-21
+             at ff, termination 7, on 2bf8db5, transistors, the model on the CI run's drv_cap), so both
+             measured periods stay. The 2 ps runs' own residue of settling, the after-run steps read
+             in the second period in place of the third: eye heights within 1.02 mV and widths within
+             0.0043 UI at every code and corner (ff, code 7), the choice the same.
          A full run (blocks_figures, boost_table) carries the whole pattern. A short run (short=True:
          the model's step responses alone, for the code finding) stops 6 UI after the last sample of
-         the after-edge rise's step, about 7.3 ns; its boost, swing, UI widths, gate ratio and powers
+         the after-edge rise's step, 7.28 ns; its boost, swing, UI widths, gate ratio and powers
          are not measured (NaN) and no figure is printed from it. The isolated bits' cost (ngspice
          alone, two decks side by side, scratch runs of 2026-12-21 at ss, termination 25): a short run
          (code 6) 20.8 -> 29.6 CPU-s (5.04 -> 7.28 ns), a full run (code 7, with the headroom probes)
@@ -527,6 +548,8 @@ def boost_setup(folder: Path, corner: str, code: int, term_code: int, short: boo
     on ck0 (measured at the corner, ser_ck_pin, to 0.1 aF), the headroom probes, the solver, and the q
     sources' file (the whole pattern in either run, so that a short run is the full run's first part)."""
     _check_codes(term_code, code)
+    if not (isinstance(BOOST_TMAX, float) and math.isfinite(BOOST_TMAX) and 0 < BOOST_TMAX <= UI / 4):
+        raise ValueError(f"a largest time step of {BOOST_TMAX!r} s is not a step of this deck (0 .. 10 ps)")
     pat = boost_pattern()
     params = {"bcode": code, "tcode": term_code, "cser": f"{ser_ck_pin(folder, corner):.4f}",
               "tstop": f"{boost_tstop(short, pat) * 1e12:.1f}p", "tmax": f"{BOOST_TMAX * 1e12:.4g}p", "headroom": 1 if probed(code, short) else 0,

@@ -17,11 +17,14 @@
 *           the pads' next stage as in the lane: the UI detector's sense network (pd_sense, 3 fF a
 *           side for cmp's inputs; failure note 151).
 *   codes   from the logic through 100 ohm (static).
-* Data: 16 UI of 1010 to settle, three periods of 16 ones and 16 zeros (781.25 MHz), the isolated
-* bits (3 zeros, a 1, 16 zeros, 19 ones, a 0, 16 ones, 16 zeros: the after-edge steps), 48 UI of
-* 1010 to settle again and 32 UI of 1010 (12.5 GHz). A short run (the model's step responses alone)
-* stops 6 UI after the last sample of the after-edge rise's step (tstop, set by drv_bench.py).
-* Time step: at most 2 ps (drv_bench.py's notes give the check against 1 ps).
+* Data: 16 UI of 1010 to settle, three periods of 16 ones and 16 zeros (781.25 MHz; the first settles,
+* the other two are measured), the isolated bits (3 zeros, a 1, 16 zeros, 19 ones, a 0, 16 ones, 16
+* zeros: the after-edge steps), 8 UI of 1010 to settle again and 32 UI of 1010 (12.5 GHz). A short run
+* (the model's step responses alone) stops 6 UI after the last sample of the after-edge rise's step
+* (tstop, set by drv_bench.py). What sets each length (the settling measured in the 2 ps runs of the
+* clean-clone CI run of 1c28063) is in drv_bench.py's notes on the pattern.
+* Time step: at most tmax, 3 ps from drv_bench.py (BOOST_TMAX; its notes give the check against the 2 ps
+* runs, the tolerance it was held to, and the check of 2 ps against 1 ps).
 * drv_bench.py computes from the raw file (bandboost.measure), on the pad's UI grid found from the
 * crossings of vd = v(pad_p) - v(pad_n):
 *   boost_db = 20 log10(A(12.5 GHz, 1010) / A(781.25 MHz, 16/16)), A the fundamental amplitude of
@@ -41,6 +44,7 @@
 *   tcode     the termination code, 0..31 (c0..c4 from its bits)
 *   cser      ser16to4's ck pin on ck0 (fF)
 *   tstop     the run's end (s)
+*   tmax      the largest time step (s)
 *   headroom  1: the headroom probes below (drv_bench.py: full runs at codes 0 and 7), 0: none
 *   use_klu   1: KLU, 0: ngspice's own sparse solver
 * (a code line takes bit k as floor((c + 0.5)/2^k) - 2 floor((c + 0.5)/2^(k+1)): the 0.5 keeps a code
