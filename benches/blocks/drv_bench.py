@@ -142,6 +142,50 @@ return loss 10.360 -> 10.367 dB (data at 1); boost 4.7179 -> 4.7205 dB; the pad'
 other benches, +13 to +20 %): cmp's transistors, for pd_sense alone with 3 fF on its outputs took 44.0
 s beside 46.7 without it.
 
+The largest time step, 3 ps (BOOST_TMAX), against the 2 ps of before: the coarsest of 2, 3 and 4 ps
+whose figures stay within the tolerance held to. The tolerance: boost within 0.05 dB at every code,
+the DC swing within 0.5 mV, the model's eye within 2 mV of height and 0.01 UI of width at every code,
+its choice the same, model_error_pct within 1 point: about twice what the 2 ps runs themselves move by
+with the pattern's residue of settling (their after-run steps read one period earlier: eyes within
+1.02 mV and 0.0043 UI; their 781.25 MHz tone read on one period: 0.02 to 0.04 dB), itself beside the 2 ps
+step's own 0.017 dB from 1 ps (below). Against the blocks stages of the clean-clone CI run of 1c28063
+(2 ps, the 1010 settling 16 UI), the blocks stages of c741dd7 / 7c40679 (3 ps, 8 UI; outside signoff,
+alone on 2 cores with 2 slots, 2026-12-21, transistors, the model on them):
+  - boost: -0.029 to -0.034 dB at tt, -0.029 to -0.034 at ss, -0.021 to -0.041 at ff (every code;
+    boost_high at ss 7.2069 -> 7.1727 dB, boost_step 1.6368 -> 1.6358, boost_monotonic 0.8977 -> 0.8972);
+    the DC swing within 0.01 mV at every code (dc_swing at ss 311.177 -> 311.182 mVppd)
+  - the steps: each edge's crossing within 0.07 ps at ss and 0.32 ps at tt and ff (the clock path's
+    delay at the coarser step), the shapes aligned on it within 5.4 mV over the edge's first 2 UI and
+    within 0.33 mV after them; the after-edge steps within 16 mV unaligned
+  - the model's eyes: the chosen code's 140.80 -> 140.43 mV, 0.6937 -> 0.6934 UI (tt, code 6), 129.10
+    -> 128.53 mV, 0.6402 -> 0.6400 UI (ss, code 7; stat_eye_height, stat_eye_width), 93.32 -> 94.11 mV,
+    0.5324 -> 0.5361 UI (ff, code 7); the same choice at each corner, at ff with code 7 ahead of code
+    6 by 0.0016 UI where the 2 ps runs had 0.0046 (failure note 168); every code within the tolerance
+    but three it misses by a little: tt code 1 -2.09 mV and ff code 0 -2.38 mV (both closed eyes),
+    ff code 4 +0.0103 UI
+  - model_error_pct on the CI run's lane raw files (model_bench.py --lane-raw, the lane's code's steps
+    from these runs, the lane deck not rerun): 0.607 -> 0.396 % (tt), 1.764 -> 2.178 % (ss), 7.578 ->
+    7.105 % (ff)
+  - the pad's UI widths within 0.03 ps at ss, 0.15 ps at tt and 0.24 ps at ff over the codes
+    (information; the judged code's within 0.07 ps), the supplies' energies within 0.9 %
+  - the short runs (the corrector and lane stages' climb) take the same step: 3,722 -> 2,507 time
+    points at ff, and their steps equal the full runs' first part sample for sample (0 V at codes 6
+    and 7, ff); the 8 UI settle lies after their end
+  - the blocks stage's CPU: 936.0 / 781.8 / 907.8 CPU-s at tt / ss / ff (tt and ff side by side, ss
+    alone; other benches on the machine's other six cores) against 1,013.5 / 885.1 / 1,038.0 in the
+    CI run (8 cores, CI alone)
+  - the circuit faults (their patches applied to copies of c741dd7, the blocks stage at ss, side by
+    side): dcdrv_tail_fins_mistyped dc_swing 166.267 mVppd at code 4 (166.268 in the CI run; the row
+    at least 300), booster_hp_cap_decade_short stat_eye_height -34.456 mV at code 7, every code's eye
+    closed (-34.305; the row at least 35); 825.9 and 869.9 CPU-s against 1,356.7 and 1,289.1 in the CI
+    run's faults stage
+  - 4 ps (a full run at ss, code 7, termination 25, scratch run of 2026-12-21 on 8ef004d): boost
+    -0.073 dB (code 0 -0.070), the eye at code 7 1.69 mV lower; outside the tolerance.
+  - the work of a full run at ss, code 7 (ngspice's own counts, the same deck before and after, side
+    by side): 5,028 time points and 18,940 iterations at 2 ps, 3,271 and 13,075 at 3 ps with the
+    shorter settle (69 %); CPU 95.4 against 74.4 s on a machine whose other six cores ran other
+    benches (the CPU-s of a run there moved by up to 2x from hour to hour; the counts do not move).
+
 Checks behind the boost runs (drv_boost at tt, termination code 16, transistors, schematic; ngspice
 CPU of one thread, on this machine with 9 to 11 runs beside it on 8 cores, so +-20 %):
   - time step 2 ps against 1 ps, the deck with the clock path below (code 0): boost -1.656 ->
@@ -223,7 +267,10 @@ PAD_UI_PERIODS = 7  # periods of the 1010 run read for the pad's UI widths
 # swing, step responses (within 1e-6 mV) and pad UI widths (within 1e-7 ps) in 110.7 CPU-s against
 # 121.2. A run that fails under KLU is run again on the sparse solver (boost_run).
 BOOST_SOLVER = "klu"
-BOOST_TMAX = 3e-12  # s, drv_boost's largest time step (the notes above the constant say what set it)
+# drv_boost's largest time step: 3 ps, the coarsest of 2, 3 and 4 ps whose figures stay within the
+# tolerance stated in the module's notes (boost 0.05 dB, swing 0.5 mV, the model's eyes 2 mV and 0.01 UI,
+# the same choice) of the 2 ps runs, at tt, ss and ff (the blocks stages of c741dd7 and 7c40679)
+BOOST_TMAX = 3e-12  # s
 
 WARM_UI = 16  # UI of 1010 before the low-frequency periods
 LF_PERIODS = 2  # periods of 16 ones and 16 zeros measured, after the one that settles

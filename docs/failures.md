@@ -1162,3 +1162,14 @@ Transistors (schematic) unless marked; scratch runs of 2026-12-20 on the commits
     logic-slips). Over 2 cores the run would take 155.7 minutes, beyond CI's 120. Fix left open: the
     corrector stage's cost itself (its ten pad runs and ten judged decks a corner) and the two circuit
     faults' reruns of the whole blocks stage.
+
+168. **A shorter boost pattern turned the model's choice at ff.** To cut the boost runs' CPU, the
+    pattern measured one low-frequency period in place of two (the after-run steps read one period
+    after the 1010 warm-up, 32 UI less) with a 3 ps step in place of 2 ps. The short runs at ff
+    (termination 7, codes 5 to 7; scratch runs of 2026-12-21 on 2bf8db5, transistors, the model on
+    the drv_cap of the clean-clone CI run of 1c28063) widened the eyes by up to 0.0095 UI, and the
+    climb's choice went from code 7 to code 6 (0.5373 against 0.5369 UI), where the 2 ps runs have
+    code 7 ahead by 0.0046 UI. Either change alone kept code 7: one period at 2 ps (0.5339 / 0.5307
+    UI at codes 7 / 6), two periods at 3 ps (0.5361 / 0.5345). Fix: the two measured periods kept,
+    the 3 ps step taken (c741dd7). The choice at ff rests on a near tie of eye widths, so a change
+    of the driver's responses of a few thousandths of a UI can turn it.
