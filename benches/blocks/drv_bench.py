@@ -17,7 +17,8 @@ their names give; bandboost.measure holds the computations):
          vd = v(pad_p) - v(pad_n)):
            boost_db_code_k = 20 log10(A_hf / A_lf) (dB), A_hf the amplitude of the 12.5 GHz component
                    of vd over 32 UI of 1010, A_lf that of the 781.25 MHz component over two periods of
-                   16 ones and 16 zeros (measure.tone_amplitude, boost_db): the ratio of the fundamentals
+                   16 ones and 16 zeros (LF_PERIODS; measure.tone_amplitude, boost_db): the ratio of the
+                   fundamentals
            swing_mvppd_code_k = settled vd over the last 4 UI of 16 ones - the same after 16 zeros
                    (measure.dc_swing, mVppd)
            drv_pad_uiK_ps_code_k = the width of UI K (from q<K>) at the pad: the mean spacing of vd's
@@ -34,7 +35,7 @@ their names give; bandboost.measure holds the computations):
          The pattern: 16 UI of 1010, three periods of 16 ones and 16 zeros, the isolated bits' part
          (MEMORY_BITS, 72 bits, after the periods and their steps, before the windows that follow:
          it starts and ends in runs of zeros, so that the 1010 run after it starts as it did without
-         it), 16 UI of 1010 to settle, 32 UI of 1010. The figures' windows come after the step part
+         it), 8 UI of 1010 to settle (HF_SETTLE_UI), 32 UI of 1010. The figures' windows come after the step part
          or before it and see the same bits as without the isolated bits; the steps' grid is read
          over the same part as without them; the figures' grid and the headroom leave the isolated
          bits' part out (figures_grid, headroom_figures' two windows). Against the pattern without
@@ -50,9 +51,29 @@ their names give; bandboost.measure holds the computations):
          against -1.5373 / 7.2307 dB with 48, the same swing (0.001 mV), pad UI widths (0.001 ps) and
          least headroom, powers within 0.03 %, for 9 % less CPU (the headroom's share below Vdsat
          is of the shorter window: 35.5 % against 41.6 % on the DC pair at code 7).
+         What sets each length, measured on the full runs of the blocks stages at tt, ss and ff of
+         the clean-clone CI run of 1c28063 (2 ps, every code, transistors; their raw files read again
+         with this module's measures, no new run):
+           - the 1010 run after the isolated bits' part settles in 8 UI: the 12.5 GHz amplitude over
+             its first 8 UI lies 0.6 % above that of the 32 UI window read (ss, code 7: 507.29 against
+             504.44 mV), over its next 8 UI within 0.1 % (503.98 mV); after that it drifts by about
+             0.04 % every 8 UI (the booster's vhp taking the 1010 run's kicks, bias.sp). The window read
+             after 8 UI in place of 16 moves the boost by at most 0.012 dB at any code and corner
+             (ff, code 5: -0.0123 dB), 8 UI less a full run.
+           - the low-frequency periods: the first after the 1010 warm-up does not settle (its
+             781.25 MHz amplitude 1.3 % under the next one's at ss, code 7: 217.77 against 220.54 mV)
+             and is not measured; the second and third are, and the after-run steps are read in the
+             third. One measured period in place of two (the steps read in the second period, 32 UI
+             less) moved the steps' history: with the 3 ps step below, the model's eye widths at ff
+             moved by up to 0.0095 UI and the short runs' choice at ff went from code 7 to code 6
+             (widths 0.5369 / 0.5373 UI at codes 7 / 6, a near tie; scratch short runs of 2026-12-21
+             at ff, termination 7, on 2bf8db5, transistors, the model on the CI run's drv_cap), so both
+             measured periods stay. The 2 ps runs' own residue of settling, the after-run steps read
+             in the second period in place of the third: eye heights within 1.02 mV and widths within
+             0.0043 UI at every code and corner (ff, code 7), the choice the same.
          A full run (blocks_figures, boost_table) carries the whole pattern. A short run (short=True:
          the model's step responses alone, for the code finding) stops 6 UI after the last sample of
-         the after-edge rise's step, about 7.3 ns; its boost, swing, UI widths, gate ratio and powers
+         the after-edge rise's step, 7.28 ns; its boost, swing, UI widths, gate ratio and powers
          are not measured (NaN) and no figure is printed from it. The isolated bits' cost (ngspice
          alone, two decks side by side, scratch runs of 2026-12-21 at ss, termination 25): a short run
          (code 6) 20.8 -> 29.6 CPU-s (5.04 -> 7.28 ns), a full run (code 7, with the headroom probes)
@@ -121,6 +142,50 @@ return loss 10.360 -> 10.367 dB (data at 1); boost 4.7179 -> 4.7205 dB; the pad'
 0.001 ps. A full boost run's CPU rose from 41.3 / 48.6 to 46.7 / 58.2 s (two pairs side by side with
 other benches, +13 to +20 %): cmp's transistors, for pd_sense alone with 3 fF on its outputs took 44.0
 s beside 46.7 without it.
+
+The largest time step, 3 ps (BOOST_TMAX), against the 2 ps of before: the coarsest of 2, 3 and 4 ps
+whose figures stay within the tolerance held to. The tolerance: boost within 0.05 dB at every code,
+the DC swing within 0.5 mV, the model's eye within 2 mV of height and 0.01 UI of width at every code,
+its choice the same, model_error_pct within 1 point: about twice what the 2 ps runs themselves move by
+with the pattern's residue of settling (their after-run steps read one period earlier: eyes within
+1.02 mV and 0.0043 UI; their 781.25 MHz tone read on one period: 0.02 to 0.04 dB), itself beside the 2 ps
+step's own 0.017 dB from 1 ps (below). Against the blocks stages of the clean-clone CI run of 1c28063
+(2 ps, the 1010 settling 16 UI), the blocks stages of c741dd7 / 7c40679 (3 ps, 8 UI; outside signoff,
+alone on 2 cores with 2 slots, 2026-12-21, transistors, the model on them):
+  - boost: -0.029 to -0.034 dB at tt, -0.029 to -0.034 at ss, -0.021 to -0.041 at ff (every code;
+    boost_high at ss 7.2069 -> 7.1727 dB, boost_step 1.6368 -> 1.6358, boost_monotonic 0.8977 -> 0.8972);
+    the DC swing within 0.01 mV at every code (dc_swing at ss 311.177 -> 311.182 mVppd)
+  - the steps: each edge's crossing within 0.07 ps at ss and 0.32 ps at tt and ff (the clock path's
+    delay at the coarser step), the shapes aligned on it within 5.4 mV over the edge's first 2 UI and
+    within 0.33 mV after them; the after-edge steps within 16 mV unaligned
+  - the model's eyes: the chosen code's 140.80 -> 140.43 mV, 0.6937 -> 0.6934 UI (tt, code 6), 129.10
+    -> 128.53 mV, 0.6402 -> 0.6400 UI (ss, code 7; stat_eye_height, stat_eye_width), 93.32 -> 94.11 mV,
+    0.5324 -> 0.5361 UI (ff, code 7); the same choice at each corner, at ff with code 7 ahead of code
+    6 by 0.0016 UI where the 2 ps runs had 0.0046 (failure note 172); every code within the tolerance
+    but three it misses by a little: tt code 1 -2.09 mV and ff code 0 -2.38 mV (both closed eyes),
+    ff code 4 +0.0103 UI
+  - model_error_pct on the CI run's lane raw files (model_bench.py --lane-raw, the lane's code's steps
+    from these runs, the lane deck not rerun): 0.607 -> 0.396 % (tt), 1.764 -> 2.178 % (ss), 7.578 ->
+    7.105 % (ff)
+  - the pad's UI widths within 0.03 ps at ss, 0.15 ps at tt and 0.24 ps at ff over the codes
+    (information; the judged code's within 0.07 ps), the supplies' energies within 0.9 %
+  - the short runs (the corrector and lane stages' climb) take the same step: 3,722 -> 2,507 time
+    points at ff, and their steps equal the full runs' first part sample for sample (0 V at codes 6
+    and 7, ff); the 8 UI settle lies after their end
+  - the blocks stage's CPU: 936.0 / 781.8 / 907.8 CPU-s at tt / ss / ff (tt and ff side by side, ss
+    alone; other benches on the machine's other six cores) against 1,013.5 / 885.1 / 1,038.0 in the
+    CI run (8 cores, CI alone)
+  - the circuit faults (their patches applied to copies of c741dd7, the blocks stage at ss, side by
+    side): dcdrv_tail_fins_mistyped dc_swing 166.267 mVppd at code 4 (166.268 in the CI run; the row
+    at least 300), booster_hp_cap_decade_short stat_eye_height -34.456 mV at code 7, every code's eye
+    closed (-34.305; the row at least 35); 825.9 and 869.9 CPU-s against 1,356.7 and 1,289.1 in the CI
+    run's faults stage
+  - 4 ps (a full run at ss, code 7, termination 25, scratch run of 2026-12-21 on 8ef004d): boost
+    -0.073 dB (code 0 -0.070), the eye at code 7 1.69 mV lower; outside the tolerance.
+  - the work of a full run at ss, code 7 (ngspice's own counts, the same deck before and after, side
+    by side): 5,028 time points and 18,940 iterations at 2 ps, 3,271 and 13,075 at 3 ps with the
+    shorter settle (69 %); CPU 95.4 against 74.4 s on a machine whose other six cores ran other
+    benches (the CPU-s of a run there moved by up to 2x from hour to hour; the counts do not move).
 
 Checks behind the boost runs (drv_boost at tt, termination code 16, transistors, schematic; ngspice
 CPU of one thread, on this machine with 9 to 11 runs beside it on 8 cores, so +-20 %):
@@ -207,6 +272,14 @@ PAD_UI_PERIODS = 7  # periods of the 1010 run read for the pad's UI widths
 # swing, step responses (within 1e-6 mV) and pad UI widths (within 1e-7 ps) in 110.7 CPU-s against
 # 121.2. A run that fails under KLU is run again on the sparse solver (boost_run).
 BOOST_SOLVER = "klu"
+# drv_boost's largest time step: 3 ps, the coarsest of 2, 3 and 4 ps whose figures stay within the
+# tolerance stated in the module's notes (boost 0.05 dB, swing 0.5 mV, the model's eyes 2 mV and 0.01 UI,
+# the same choice) of the 2 ps runs, at tt, ss and ff (the blocks stages of c741dd7 and 7c40679)
+BOOST_TMAX = 3e-12  # s
+
+WARM_UI = 16  # UI of 1010 before the low-frequency periods
+LF_PERIODS = 2  # periods of 16 ones and 16 zeros measured, after the one that settles
+HF_SETTLE_UI = 8  # UI of 1010 after the isolated bits' part, before the 32 UI of 1010 measured
 
 STEP_DT = 0.5e-12  # s, the step responses' grid
 STEP_LEAD_UI = 4  # UI before the edge
@@ -259,14 +332,14 @@ MEMORY_BITS = ([0] * 3 + [1] + [0] * (STEP_AFTER_UI + 1) + [1] * (RUN_BITS + 3) 
 
 
 def boost_pattern() -> BoostPattern:
-    warm = [1, 0] * 8
-    square = ([1] * RUN_BITS + [0] * RUN_BITS) * 3
-    settle = [1, 0] * 8
+    warm = [1, 0] * (WARM_UI // 2)
+    square = ([1] * RUN_BITS + [0] * RUN_BITS) * (1 + LF_PERIODS)
+    settle = [1, 0] * (HF_SETTLE_UI // 2)
     alt = [1, 0] * 16
     bits = warm + square + MEMORY_BITS + settle + alt
     period = 2 * RUN_BITS
     lf = len(warm) + period  # the first period settles the filters and the bias
-    rise = len(warm) + 2 * period  # the third period's ones follow the second period's 16 zeros
+    rise = len(warm) + LF_PERIODS * period  # the last period's ones follow the one before's 16 zeros
     fall = rise + RUN_BITS
     memory = len(warm) + len(square)
     lone_one = memory + 3
@@ -284,7 +357,7 @@ def boost_windows(t0: float, pattern: BoostPattern | None = None) -> tuple[tuple
     """The low-frequency and the 1010 windows (s) on the pad's grid (bit 0 starts at t0): two whole
     periods of 781.25 MHz and 16 whole periods of 12.5 GHz."""
     p = pattern or boost_pattern()
-    lf = (t0 + p.lf * UI, t0 + (p.lf + 4 * RUN_BITS) * UI)
+    lf = (t0 + p.lf * UI, t0 + (p.lf + LF_PERIODS * 2 * RUN_BITS) * UI)
     hf = (t0 + p.hf * UI, t0 + (p.hf + 32) * UI)
     return lf, hf
 
@@ -527,9 +600,11 @@ def boost_setup(folder: Path, corner: str, code: int, term_code: int, short: boo
     on ck0 (measured at the corner, ser_ck_pin, to 0.1 aF), the headroom probes, the solver, and the q
     sources' file (the whole pattern in either run, so that a short run is the full run's first part)."""
     _check_codes(term_code, code)
+    if not (isinstance(BOOST_TMAX, float) and math.isfinite(BOOST_TMAX) and 0 < BOOST_TMAX <= UI / 4):
+        raise ValueError(f"a largest time step of {BOOST_TMAX!r} s is not a step of this deck (0 .. 10 ps)")
     pat = boost_pattern()
     params = {"bcode": code, "tcode": term_code, "cser": f"{ser_ck_pin(folder, corner):.4f}",
-              "tstop": f"{boost_tstop(short, pat) * 1e12:.1f}p", "headroom": 1 if probed(code, short) else 0,
+              "tstop": f"{boost_tstop(short, pat) * 1e12:.1f}p", "tmax": f"{BOOST_TMAX * 1e12:.4g}p", "headroom": 1 if probed(code, short) else 0,
               "use_klu": 1 if BOOST_SOLVER == "klu" else 0}
     return params, {"drv_boost_data.spice": mux_data_sources(pat.bits)}
 
@@ -688,7 +763,7 @@ def boost_analysis(run_folder: Path, code: int, vdd: float, short: bool = False)
     power = {}
     for name in SUPPLY_NAMES:
         i = raw.vec(f"i({name})").real
-        power[name] = vdd * 0.5 * (measure.settled_level(t, i, lf[1], UI, 4 * RUN_BITS, 0.0)
+        power[name] = vdd * 0.5 * (measure.settled_level(t, i, lf[1], UI, LF_PERIODS * 2 * RUN_BITS, 0.0)
                                    + measure.settled_level(t, i, hf[1], UI, 32, 0.0))
     return BoostRun(code=code, boost_db=measure.boost_db(a_hf, a_lf), a_hf_v=a_hf, a_lf_v=a_lf, swing_v=swing,
                     step=step, gate_ratio=gate, pre_pp_v=float(np.ptp(pre)), power_w=power,
