@@ -83,5 +83,7 @@ def test_climb_choice_merges_its_rounds_without_running_a_code_twice(monkeypatch
                             eyes={k: k for k in ks}, far_ends={k: k for k in ks})
     monkeypatch.setattr(model, "choose_code", choose)
     choice = model_bench.climb_choice("unused", "tt", 16)
-    assert choice.code == 5 and choice.widths_ui == {4: 0.61, 5: 0.71, 6: 0.67}
-    assert asked == [[5, 6], [4]] and set(choice.eyes) == {4, 5, 6}
+    # from the climb's start (6, 7): the peak at 5 takes two rounds more, for 5 and then 4
+    assert model.CLIMB_START == (6, 7)
+    assert choice.code == 5 and choice.widths_ui == {4: 0.61, 5: 0.71, 6: 0.67, 7: 0.60}
+    assert asked == [[6, 7], [5], [4]] and set(choice.eyes) == {4, 5, 6, 7}
