@@ -1393,10 +1393,11 @@ def plot(folders: list[Path], out: Path, run: str) -> None:
                      f"commit {r.get('commit', '?')}, trainer {'/'.join(r.get('trainer', ['?']))}, "
                      f"{r.get('wall_s', 0) / 60:.0f} min" for r in records)
     notes = [f"run: {run} (benches/blocks/ui_bench.py ui_spread_figures; {runs})",
-             "a seed's model of each sign: its pad run at that sign's starting trims, the lane's termination code "
-             "and boost code 0, as the detector sees the pads while the trims train (each boundary as a rise and a "
-             "fall), the nominal delay table, the nominal detector and the seed's comparator offset; the judged deck "
-             "at the trims found and the lane's termination and boost codes"]
+             "a seed's model: its one pad run, at +4 ps and its starting trims, the lane's termination code and "
+             "boost code 0, as the detector sees the pads while the trims train (each boundary as a rise and a "
+             "fall), the nominal delay table, the nominal detector and the seed's comparator offset; the -4 ps model "
+             "made from it (moved to the -4 ps starting trims by the nominal delay table and the bench error); the "
+             "judged deck at the trims found and the lane's termination and boost codes"]
     lines = [line for note in notes for line in textwrap.wrap(note, wrap_note)]
     foot = 0.012 + 0.016 * len(lines)
     fig.text(0.01, 0.008, "\n".join(lines), fontsize=6, va="bottom", ha="left")

@@ -50,15 +50,16 @@ design failures met so far, with cause and fix, in [docs/failures.md](docs/failu
 
 ## Results
 
-From the clean-clone CI run of 1c28063 (`.ci/run` from a fresh clone beside a copy of shared/, an
-empty HOME, CI=true, 8 cores, CI alone on the machine, 2026-12-21; `signoff run
-signoff/bandboost.toml` inside it): **SIGNOFF PASS**, the spec stage 27 of 27 rows and the faults
-stage 4 of 4 faults caught; 1,234 tests passed and the one listed miss failed as expected. Transistors
-are schematic ngspice on the ASAP7 models (no layout); the model is bandboost.model on the driver's
-transistor step responses. A row whose limit names a corner is judged there alone; the other corners'
-values are printed as information. The CI took 47.0 minutes and 18,686 CPU-s, over the specification's aim of
-30 minutes and 3 CPU-hours, and over the 42.8 minutes and 15,299 CPU-s of the CI run before (signoff/pending, ci_aim). The long notes on
-every row, the margins and the other runs are in [docs/results.md](docs/results.md).
+From the clean-clone CI run of 50f3eb1 on 2 cores (`.ci/run` from a fresh clone beside a copy of
+shared/, an empty HOME, CI=true, the whole run under `taskset -c 0,1`, nothing else running on the
+machine, 2026-12-21; `signoff run signoff/bandboost.toml` inside it): **SIGNOFF PASS**, the spec stage
+27 of 27 rows and the faults stage 4 of 4 faults caught; 1,307 tests passed and the one listed miss
+failed as expected. The same commit's clean-clone CI run on 8 cores gave every figure below to the
+last digit (SIGNOFF PASS, 24.8 minutes, 8,361 CPU-s). Transistors are schematic ngspice on the ASAP7
+models (no layout); the model is bandboost.model on the driver's transistor step responses. A row
+whose limit names a corner is judged there alone; the other corners' values are printed as
+information. CI took 72.2 minutes and 8,270 CPU-s on its 2 cores (the table below), within CI's 120 minutes, the 110-minute bound set for a 2-core machine and the 12,000 CPU-s bound; on 8 cores 24.8 minutes. This machine ran about twice as fast in these two runs as in the CI run of 1c28063 (the flow and the logic bench, whose work did not change, took 0.59 and 0.47 of their CPU-s there): at that run's speed the same work would be some 14,000 to 17,600 CPU-s (8,270 over 0.59 and over 0.47; signoff/pending, ci_aim; failure note 174). The long notes on every row, the margins and the other runs are in
+[docs/results.md](docs/results.md).
 
 | row | limit | tt | ss | ff | source | status |
 |---|---|---|---|---|---|---|
@@ -67,26 +68,44 @@ every row, the margins and the other runs are in [docs/results.md](docs/results.
 | far-end eye height (mV, at the 0 V threshold) | at least 35 at ss | 172.2 | 161.4 | 147.4 | transistors | met |
 | far-end eye width (UI, at the 0 V threshold) | at least 0.40 at ss | 0.920 | 0.873 | 0.835 | transistors | met |
 | energy per bit, every supply (pJ/bit) | at most 2.0 at tt | 0.943 | 0.856 | 1.179 | transistors | met |
-| model against transistors, eye height (%) | at most 20 | 0.61 | 1.76 | 7.58 | both | met |
+| model against transistors, eye height (%) | at most 20 | 0.40 | 2.18 | 7.11 | both | met |
 | DC swing into 100 ohm at the pad (mVppd) | at least 300 at ss | 320.6 | 311.2 | 325.2 | transistors | met |
 | output impedance of each side (ohm), least and most of 24 values | 47 to 53 | 49.31, 51.87 | 48.95, 51.31 | 49.20, 51.29 | transistors | met |
 | differential return loss, 0.1 to 6.25 GHz (dB) | at least 10 | 16.85 | 16.70 | 17.17 | transistors | met |
-| boost at 12.5 GHz over 781 MHz, code 0 (dB) | at most 0 | -0.87 | -1.51 | -0.63 | transistors | met |
-| boost at code 7 (dB) | at least 6 | 8.40 | 7.21 | 7.23 | transistors | met |
-| largest boost step (dB) | at most 2 | 1.60 | 1.64 | 1.41 | transistors | met |
+| boost at 12.5 GHz over 781 MHz, code 0 (dB) | at most 0 | -0.90 | -1.54 | -0.65 | transistors | met |
+| boost at code 7 (dB) | at least 6 | 8.37 | 7.17 | 7.20 | transistors | met |
+| largest boost step (dB) | at most 2 | 1.60 | 1.64 | 1.42 | transistors | met |
 | smallest boost step (dB) | at least 0 | 1.08 | 0.90 | 0.88 | transistors | met |
-| UI spread after correction (ps), worst of 5 mismatch seeds x +-4 ps | at most 3 | 1.16 | 1.26 | 0.96 | transistors | met |
-| the same decks: worst pulse-width distortion of a UI (ps), worst pads' offset (mV) |  | 0.32, 1.30 | 0.43, 1.30 | 0.29, 1.77 | transistors |  |
+| UI spread after correction (ps), worst of 5 mismatch seeds x +-4 ps | at most 3 | 1.16 | 1.32 | 0.87 | transistors | met |
+| the same decks: worst pulse-width distortion of a UI (ps), worst pads' offset (mV) |  | 0.32, 1.31 | 0.47, 1.41 | 0.29, 1.78 | transistors |  |
 | vhp's peak-to-peak over the driver's PRBS7 run at code 7 (mV; aim at most 10; outside CI since: `make driver-prbs`, docs/driver_prbs.md) |  | 5.11 | 4.17 | 6.29 | transistors |  |
-| statistical-eye height at an estimated 1e-12 (mV) | at least 35 at ss | 140.8 | 129.1 | 93.3 | model | met |
+| statistical-eye height at an estimated 1e-12 (mV) | at least 35 at ss | 140.4 | 128.5 | 94.1 | model | met |
 | logic bench: failures, cases, time-out cases ending in their flags, unknown bits after reset | 0, >= 6, >= 1, 0 | 0, 46, 1 (16 of 16), 0 | | | Icarus on models | met |
 | the logic's stock flow: violations, worst setup and hold slack (ns), word and serial periods (ns), derate (%) | 0, >= 0, >= 0, <= 1.28, <= 0.64, >= 5 | 0, +0.066, +0.018, 1.28, 0.64, 5 | | | standard cells, routed | met |
 | return loss at 12.5 GHz (dB), stretch | at least 8 | 9.74 | 9.28 | 11.04 | transistors | met |
-| statistical-eye width at an estimated 1e-12 (UI), stretch | at least 0.25 at ss | 0.694 | 0.640 | 0.532 | model | met |
+| statistical-eye width at an estimated 1e-12 (UI), stretch | at least 0.25 at ss | 0.693 | 0.640 | 0.536 | model | met |
+
+What the clean-clone CI run of 50f3eb1 on 2 cores cost, each bench run's CPU-s and share of the
+run's total (`make ci-cost RUN=<its run folder>`; the walls overlap, two benches at a time):
+
+| stage | bench | tt | ss | ff | share |
+|---|---|---|---|---|---|
+| spec | blocks | 527 | 502 | 523 | 18.8 % |
+| spec | corrector | 905 | 861 | 822 | 31.3 % |
+| spec | lane | 535 | 474 | 559 | 19.0 % |
+| spec | logic (once) | 153 | | | 1.9 % |
+| spec | flow (once) | 702 | | | 8.5 % |
+| fault dcdrv_tail_fins_mistyped | blocks | | 442 | | 5.3 % |
+| fault booster_hp_cap_decade_short | blocks | | 436 | | 5.3 % |
+| fault term_search_count_cleared | logic | 195 | | | 2.4 % |
+| fault ckw_period_mistyped | flow | 634 | | | 7.7 % |
+
+The spec stage 6,562 CPU-s in 55.5 minutes, the faults stage 1,708 in 14.8, the tests 1.8 minutes:
+8,270 CPU-s in all, 68.9 minutes over 2 cores if CPU-bound, 72.2 minutes of CI wall.
 
 The faults, each planted in a copy by its patch and rerun on its row's bench: the DC tail typed 375
 fins for 735 (dc_swing 166.3 mVppd at ss), the termination search's count cleared (logic_failures
-140), the booster's high-pass capacitors typed 29 fF for 290 fF (stat_eye_height -34.3 mV at ss), the
+140), the booster's high-pass capacitors typed 29 fF for 290 fF (stat_eye_height -34.5 mV at ss), the
 serial clock's period typed 740 ps for 640 in the flow's SDC (flow_serial_clock 0.74 ns): all four
 caught.
 

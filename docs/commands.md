@@ -76,36 +76,30 @@ OpenROAD's threads alone.
 about 2.7 minutes, then the lane deck 618 s on one core (15.98 ns simulated, PRBS7 at the far end from
 2.28 ns, 254 bits counted from 5.72 ns; 0 errors, eye height 125.6 mV).
 
-Run times in the CI run behind the figures below (the clean-clone CI run of 1c28063: a fresh clone
-beside a copy of shared/, an empty HOME, CI=true, 8 cores, CI alone on the machine, 2026-12-21; the
-cost table of docs/signoff.md is that run's):
-- The tests: 2.4 minutes (1,234 passed, 1 a listed miss). signoff's spec stage: 32.8 minutes, eight
-  corner runs at a time and never more simulators at once than CPUs (bandboost.slots). Its faults
-  stage: 11.7 minutes, the four faults side by side. The whole CI: 47.0 minutes, 18,686 CPU-s.
-- The blocks stage: 11.4 to 17.2 minutes a corner (the calibration with no mismatch and its five seeds,
-  eight full boost runs at a 2 ps step with their isolated bits, the driver's block benches, the output
-  impedance at every seed's code), 885 to 1,038 CPU-s.
-- The corrector stage: 20.3 to 25.3 minutes a corner (the nominal delay table and detector and each
-  seed's comparator offset from its start, beside the code finding; the seeds' ten pad runs once the
-  first training gives the termination code; ten trainings in Icarus; ten judged decks, read at the
-  same windows at every boost code), 2,097 to 2,361 CPU-s.
-- The lane stage: 19.2 to 32.7 minutes a corner beside the other benches (the lane deck, and beside it
-  the driver's PRBS runs at the lane's boost code and code 7, which have since left the stage for
-  `make driver-prbs`), 1,158 to 1,215 CPU-s. Without them (benches/lane.py lane on 2 cores of their
-  own, 2026-12-21, transistors: ss by itself on 9ff7b6d, tt and ff side by side on 68028a8; every
-  figure as in that CI run) 921 / 908 / 970 CPU-s at tt / ss / ff, 15.0 / 11.7 / 16.6 minutes, the
-  lane deck 484 / 475 / 535 of them. `make driver-prbs` at that run's codes (9ff7b6d, 2 cores): 311 s
-  of wall, 611 CPU-s for its four runs.
-- The logic bench: 10.6 minutes, 324 CPU-s (its own short block runs at three corners, two at a time,
-  then its 46 Icarus cases). The flow bench: 14.4 minutes, 1,197 CPU-s.
+Run times in the CI run behind the figures below (the clean-clone CI run of 50f3eb1 on 2 cores: a
+fresh clone beside a copy of shared/, an empty HOME, CI=true, the whole run under `taskset -c 0,1`,
+nothing else running on the machine, 2026-12-21; the cost table of docs/signoff.md is that run's):
+- The tests: 1.8 minutes (1,307 passed, 1 a listed miss). signoff's spec stage: 55.5 minutes, never
+  more simulators at once than the two CPUs (bandboost.slots). Its faults stage: 14.8 minutes. The
+  whole CI: 72.2 minutes, 8,270 CPU-s. The same commit on 8 cores: 24.8 minutes, 8,361 CPU-s (the
+  spec stage 15.5 minutes, the faults stage 7.2).
+- The blocks stage: 502 to 527 CPU-s a corner (the calibration with no mismatch and its five seeds,
+  eight full boost runs at a 3 ps largest step with their isolated bits, 349 to 355 CPU-s of it, the
+  driver's block benches, the output impedance at every seed's code).
+- The corrector stage: 822 to 905 CPU-s a corner (the nominal delay table and detector and each
+  seed's comparator offset from its start, beside the code finding; the seeds' five pad runs, at +4
+  ps, once the first training gives the termination code; ten trainings in Icarus; ten judged decks).
+- The lane stage: 474 to 559 CPU-s a corner, the lane deck 316 to 354 of them. `make driver-prbs`
+  (outside CI) at the lane codes of the CI run of 1c28063 (9ff7b6d, 2 cores of a loaded machine):
+  311 s of wall, 611 CPU-s for its four runs.
+- The logic bench: 153 CPU-s (its own short block runs at three corners, then its 46 Icarus cases).
+  The flow bench: 702 CPU-s.
 - `make logic-slips` (outside CI; on fc89459, 2026-12-21): 367 s of wall, 801 CPU-s.
-- This run's CPU is 22 % over that of the clean-clone CI run of 1004c72 (15,299 CPU-s) and its wall
-  (47.0 minutes) over the 42.8 minutes of that run and over the specification's aim of 30 minutes and 3 CPU-hours (5.19
-  CPU-hours here): it stands in signoff/pending (ci_aim). The corrector stage took 2,097 / 2,145 /
-  2,361 CPU-s at tt / ss / ff here, against 1,688 / 1,712 / 1,594 CPU-s when the three corners of the
-  same commit's corrector stage ran side by side alone (scratch runs on 5663f61, the same circuits and
-  benches as 1c28063, 2026-12-21): the same work took about 30 % more CPU-s with all of CI's benches
-  sharing the 8 cores, a measured comparison, not a cause proven. The same simulations' CPU-s vary by
-  about 20 % and more from run to run on this machine (failure notes 99 and 160). A machine of 2 cores
-  would take about the total CPU over 2, 155.7 minutes: **over CI's 120**. Of the runs on this machine
-  only that of 0c97499 met the aim (18.0 minutes, 1.71 CPU-hours).
+- `make ci-cost RUN=<a signoff run's folder>` prints a finished run's cost table, each bench run's
+  share, the sums by bench and stage, the total over 2 cores and, from each ngspice log's `* cpu_s:`
+  line, each bench run's sub-folders largest first.
+- The clean-clone CI run of 1c28063 took 47.0 minutes and 18,686 CPU-s on 8 cores. Part of the fall
+  is what CI no longer simulates (failure notes 168 to 173), part the machine: the flow and the logic
+  bench, whose work did not change, took 0.59 and 0.47 of their CPU-s of that run (failure note 174).
+  The same simulations' CPU-s vary by about 20 % and more from run to run on this machine and by 2
+  times from hour to hour (failure notes 99 and 160).

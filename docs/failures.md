@@ -1247,3 +1247,31 @@ Transistors (schematic) unless marked; scratch runs of 2026-12-20 on the commits
     UI at codes 7 / 6), two periods at 3 ps (0.5361 / 0.5345). Fix: the two measured periods kept,
     the 3 ps step taken (c741dd7). The choice at ff rests on a near tie of eye widths, so a change
     of the driver's responses of a few thousandths of a UI can turn it.
+173. **The boost runs' own UI widths at the pad moved with their time step** (information; no row
+    reads them). With drv_boost's largest step at 3 ps (note 172), `drv_pad_ui_spread_ps`, the four UI
+    widths' spread on the boost run's 1010 (exact quadrature, trims at 16, no mismatch), read 0.13 /
+    0.12 / 0.14 ps at the chosen codes (tt / ss / ff) and up to 0.36 ps at other codes (ff, code 3),
+    against 0.07 to 0.10 ps at every code at 2 ps (the blocks stages of the clean-clone CI runs of
+    50f3eb1 and 1c28063, transistors). Cause: the crossings of a 1010 run are read between time
+    points, and at 3 ps the points fall differently on each UI's edge. The step responses the model
+    takes align within 0.32 ps and within its tolerance (drv_bench.py's notes), and the UI spread the
+    row judges comes from the corrector's decks at 2 ps. Not fixed: the figure is printed as before and
+    stated here as no finer than about 0.3 ps.
+174. **CI's CPU fell under its bounds, but half of the fall is the machine's** (note 167's open fix;
+    signoff/pending, ci_aim). The clean-clone CI run of 50f3eb1 on 2 cores (the whole run under
+    `taskset -c 0,1`, nothing else running, 2026-12-21) took 72.2 minutes and 8,270 CPU-s, and the same
+    commit's on 8 cores 24.8 minutes and 8,361 CPU-s, against 47.0 minutes and 18,686 CPU-s for the
+    clean-clone CI run of 1c28063 on 8 cores. What CI simulates fell (notes 168 to 173): the corrector
+    stage's five pad runs a corner and shorter windows (its decks' time points 29,152 / 26,720 / 29,193
+    to 20,476 / 17,538 / 20,506 at tt / ss / ff, note 170), every full boost run 5,028 to 3,271 time
+    points (note 172), two short boost runs at ss and ff in the corrector and lane stages (the climb's
+    start at codes 6 and 7), and the lane stage's four PRBS runs (note 169). But the benches whose work
+    did not change ran faster too: the flow took 702 CPU-s (1,197 in 1c28063's run), the logic bench
+    153 (324), their faults 634 (1,010) and 195 (424); the lane deck, the same 15.98 ns, 316 to 354
+    CPU-s (273 to 319 in the run on 8 cores; 793 / 740 / 817 in 1c28063's lane stage, which counted the PRBS runs beside it, and 484 /
+    475 / 535 alone on 2 cores of a loaded machine earlier that day). Cause: the machine's speed,
+    which moves by 2 times and more from hour to hour (notes 99 and 160), not the benches. At 1c28063's
+    speed (the flow's and the logic bench's ratios, 0.59 and 0.47) this run's work would cost some
+    14,000 to 17,600 CPU-s, over the 12,000 bound. Not fixed: CI holds its bounds on a machine as fast
+    as this one; the largest parts left are the corrector stage (31 %: its judged decks, the nominal
+    delay table's 11 ns deck, the operating points, note 171), the lane deck and the flow twice.
