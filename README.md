@@ -58,8 +58,13 @@ failed as expected. The same commit's clean-clone CI run on 8 cores gave every f
 last digit (SIGNOFF PASS, 24.8 minutes, 8,361 CPU-s). Transistors are schematic ngspice on the ASAP7
 models (no layout); the model is bandboost.model on the driver's transistor step responses. A row
 whose limit names a corner is judged there alone; the other corners' values are printed as
-information. CI took 72.2 minutes and 8,270 CPU-s on its 2 cores (the table below), within CI's 120 minutes, the 110-minute bound set for a 2-core machine and the 12,000 CPU-s bound; on 8 cores 24.8 minutes. This machine ran about twice as fast in these two runs as in the CI run of 1c28063 (the flow and the logic bench, whose work did not change, took 0.59 and 0.47 of their CPU-s there): at that run's speed the same work would be some 14,000 to 17,600 CPU-s (8,270 over 0.59 and over 0.47; signoff/pending, ci_aim; failure note 174). The long notes on every row, the margins and the other runs are in
-[docs/results.md](docs/results.md).
+information. CI took 72.2 minutes and 8,270 CPU-s on its 2 cores (the table below), within CI's 120
+minutes, the 110-minute bound set for a 2-core machine and the 12,000 CPU-s bound; on 8 cores 24.8
+minutes. This machine ran about twice as fast in these two runs as in the CI run of 1c28063 (the flow
+and the logic bench, whose work did not change, took 0.59 and 0.47 of their CPU-s there): at that
+run's speed the same work would be some 14,000 to 17,600 CPU-s (8,270 over 0.59 and over 0.47;
+signoff/pending, ci_aim; failure note 174). The long notes on every row, the margins and the other
+runs are in [docs/results.md](docs/results.md).
 
 | row | limit | tt | ss | ff | source | status |
 |---|---|---|---|---|---|---|
@@ -109,7 +114,8 @@ fins for 735 (dc_swing 166.3 mVppd at ss), the termination search's count cleare
 serial clock's period typed 740 ps for 640 in the flow's SDC (flow_serial_clock 0.74 ns): all four
 caught.
 
-The far-end eyes at tt and ss from the same run's lane stage (transistors, 254 PRBS7 bits each):
+The far-end eyes at tt and ss (transistors, 254 PRBS7 bits each; drawn from the lane stages of the
+clean-clone CI run of 1c28063, whose lane figures this run repeats to the last digit):
 
 ![far-end eye at tt](docs/eye_tt.png) ![far-end eye at ss](docs/eye_ss.png)
 
