@@ -61,7 +61,7 @@ whose limit names a corner is judged there alone; the other corners' values are 
 information. CI took 72.2 minutes and 8,270 CPU-s on its 2 cores (the table below), within CI's 120
 minutes, the 110-minute bound set for a 2-core machine and the 12,000 CPU-s bound; on 8 cores 24.8
 minutes. This machine ran about twice as fast in these two runs as in the CI run of 1c28063 (the flow
-and the logic bench, whose work did not change, took 0.59 and 0.47 of their CPU-s there): at that
+and the logic bench, whose work did not change, took 0.59 and 0.47 of their CPU-s in it): at that
 run's speed the same work would be some 14,000 to 17,600 CPU-s (8,270 over 0.59 and over 0.47;
 signoff/pending, ci_aim; failure note 174). The long notes on every row, the margins and the other
 runs are in [docs/results.md](docs/results.md).
