@@ -1237,6 +1237,13 @@ Transistors (schematic) unless marked; scratch runs of 2026-12-20 on the commits
     1c28063, against 50 to 74 for the other seeds. Not fixed: the decks keep the project's path;
     a cheaper way to the same operating point (note 73 found 50 ns of fallback within 0.1 mV) is not
     tried here.
+    The same deck's `op` alone (seed 1 at +4 ps, ss, the corrector stage of 1c28063, scratch runs of
+    2026-12-21): 21.4 s and 2,315 iterations as the project runs it; with `gminsteps=0` (straight to
+    source stepping) 4.2 s and 530 iterations, `gminsteps=3` 8.0 s, `gminfactor=100` 17.7 s, each
+    ending with the comparator's and mux4's divider latches in their other state (0.66 V apart); only
+    `gmin=1e-10` kept the state (within 21 uV) and saved nothing (21.6 s). With the MOS capacitor on
+    vhp replaced by a plain 16 pF for the test, gmin stepping still ran (15.3 s): the singular-matrix
+    note on Ndec's internal drain is not what makes the operating point dear.
 172. **A shorter boost pattern turned the model's choice at ff.** To cut the boost runs' CPU, the
     pattern measured one low-frequency period in place of two (the after-run steps read one period
     after the 1010 warm-up, 32 UI less) with a 3 ps step in place of 2 ps. The short runs at ff
