@@ -20,7 +20,7 @@ signoff/bandboost.limits.toml reads them; signoff/pending's open items (drv_head
 quote them from this table.
 
 Every (corner, code) run goes side by side, at most as many ngspice at once as the CPUs this process
-may use (os.sched_getaffinity; bandboost.slots, $BANDBOOST_SLOTS, bounds them machine-wide too). A
+may use (bandboost.slots: os.sched_getaffinity, or $BANDBOOST_SLOTS; machine-wide). A
 run or a corner that fails is a row of the table of failed runs that says so (the error's text), and the command
 exits 1 after writing the table. The table's first line says it is generated, by what, from which
 run's codes, at which commit of this tree, on transistors. Where RUN's lane log printed the PRBS
@@ -36,7 +36,6 @@ import math
 import os
 import subprocess
 import sys
-import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
@@ -46,7 +45,7 @@ ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:  # run as a script: the repository root, for bandboost and benches
     sys.path.insert(0, str(ROOT))
 
-from bandboost import cost  # noqa: E402
+from bandboost import cost, slots  # noqa: E402
 from bandboost.datasheet import DatasheetError, parse_figures  # noqa: E402
 
 CORNERS = ("tt", "ss", "ff")
@@ -130,14 +129,6 @@ def run_one(out: Path, corner: str, code: int, term_code: int, lane: bool) -> Ou
     return o
 
 
-def cpus() -> int:
-    """The CPUs this process may use."""
-    try:
-        return max(1, len(os.sched_getaffinity(0)))
-    except AttributeError:  # not on Linux
-        return max(1, os.cpu_count() or 1)
-
-
 def plan(run: Path, corners) -> tuple[dict[str, LaneCodes], list[Outcome]]:
     """Each corner's codes, and an outcome for each corner whose codes cannot be read."""
     from benches.blocks import drv_bench
@@ -153,14 +144,14 @@ def plan(run: Path, corners) -> tuple[dict[str, LaneCodes], list[Outcome]]:
     return found, failed
 
 
-def run_all(run: Path, out: Path, corners, jobs: int) -> tuple[dict[str, LaneCodes], list[Outcome]]:
-    """Every corner's runs side by side, at most `jobs` ngspice at once."""
+def run_all(run: Path, out: Path, corners) -> tuple[dict[str, LaneCodes], list[Outcome]]:
+    """Every corner's runs side by side; bandboost.slots holds them to one ngspice a CPU of the
+    process's affinity (slots.cpus)."""
     from benches.blocks import drv_bench
 
     found, outcomes = plan(run, corners)
     todo = [(c, k, found[c].term_code, k == found[c].boost_code) for c in corners if c in found
             for k in drv_bench.prbs_codes(found[c].boost_code)]
-    drv_bench._SLOTS = threading.BoundedSemaphore(jobs)
     if todo:
         with ThreadPoolExecutor(len(todo)) as pool:
             outcomes += list(pool.map(lambda a: run_one(out, *a), todo))
@@ -299,7 +290,7 @@ def main(argv: list[str] | None = None) -> int:
     out = args.out.resolve()
     run = args.run.resolve()
     commit = _commit()  # the tree the runs are made from, read before they start
-    found, outcomes = run_all(run, out, corners, cpus())
+    found, outcomes = run_all(run, out, corners)
     for o in outcomes:
         if o.error:
             print(f"# {o.corner}, code {o.code}: FAILED: {o.error}", flush=True)
@@ -309,7 +300,7 @@ def main(argv: list[str] | None = None) -> int:
     line = cost.process_line(start)
     w, c = line.split("wall_s=")[1].split(" cpu_s=")
     cost_text = (f"This command's cost: {float(w):.0f} s of wall time, {float(c):.0f} CPU-s (itself and its "
-                 f"ngspice runs) on {cpus()} CPUs.")
+                 f"ngspice runs) on {slots.cpus()} CPUs.")
     if args.write:
         args.write.write_text(table(outcomes, found, args.run, args.run_name or str(args.run), args.run_commit,
                                     commit, cost_text))

@@ -16,50 +16,11 @@ from bandboost import ci_cost, cost
 
 ROOT = Path(__file__).resolve().parent.parent
 
-LIMITS = """
-kind = "models"
-kit = "asap7"
-[models]
-no_liberty = "a test configuration with no Liberty"
-[[corner]]
-name = "tt"
-[[corner]]
-name = "ss"
-[[corner]]
-name = "ff"
-[[spec]]
-name = "swing"
-figure = "blocks.swing_mvppd"
-min = 300
-corners = ["ss"]
-[[spec]]
-name = "zout"
-figure = "blocks.zout_ohm"
-min = 47
-[[spec]]
-name = "failures"
-figure = "logic.failures"
-max = 0
-corners = ["tt"]
-"""
-CONFIG = """
-include = "signoff/t.limits.toml"
-[[bench]]
-name = "blocks"
-command = "true"
-[[bench]]
-name = "logic"
-command = "true"
-no_corners = "no corner bears on it"
-[[fault]]
-name = "tail_short"
-patch = "tests/faults/tail_short.patch"
-fails = "spec:swing"
-[[fault]]
-name = "count_cleared"
-patch = "tests/faults/other.patch"
-fails = "spec:failures"
-"""
+# the cost tables' made-up configuration (tests/cases/cost, as tests/test_cost.py reads it): its first
+# fault is named by its patch, tail_short
+CASES = ROOT / "tests" / "cases" / "cost"
+LIMITS = (CASES / "t.limits.toml").read_text()
+CONFIG = (CASES / "t.toml").read_text()
 # (log, cpu_s): a total of 2000 s, so that each share is a round figure
 LOGS = {
     "spec/blocks/tt/command.log": 500.0,     # 25 %

@@ -14,55 +14,11 @@ from bandboost import cost
 
 ROOT = Path(__file__).resolve().parent.parent
 
-# A configuration of signoff's shape: a bench read at every corner and at ss alone, a no_corners bench
-# read at tt, a fault at an ss row, a fault at a tt row.
-LIMITS = """
-kind = "models"
-kit = "asap7"
-[models]
-no_liberty = "a test configuration with no Liberty"
-[[corner]]
-name = "tt"
-[[corner]]
-name = "ss"
-[[corner]]
-name = "ff"
-[[spec]]
-name = "swing"
-figure = "blocks.swing_mvppd"
-min = 300
-corners = ["ss"]
-[[spec]]
-name = "zout"
-figure = "blocks.zout_ohm"
-min = 47
-[[spec]]
-name = "failures"
-figure = "logic.failures"
-max = 0
-corners = ["tt"]
-[[spec]]
-name = "area"
-figure = "term.area_um2"
-max = 1
-"""
-CONFIG = """
-include = "signoff/t.limits.toml"
-[[bench]]
-name = "blocks"
-command = "true"
-[[bench]]
-name = "logic"
-command = "true"
-no_corners = "no corner bears on it"
-[[fault]]
-patch = "tests/faults/tail_short.patch"
-fails = "spec:swing"
-[[fault]]
-name = "count_cleared"
-patch = "tests/faults/other.patch"
-fails = "spec:failures"
-"""
+# A configuration of signoff's shape (tests/cases/cost: a bench read at every corner and at ss alone,
+# a no_corners bench read at tt, a fault at an ss row, a fault at a tt row), shared with test_ci_cost.
+CASES = ROOT / "tests" / "cases" / "cost"
+LIMITS = (CASES / "t.limits.toml").read_text()
+CONFIG = (CASES / "t.toml").read_text()
 
 # (run-folder log, wall_s, cpu_s): unequal values, so that a sum or a swapped column shows
 LOGS = {

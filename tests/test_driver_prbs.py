@@ -118,7 +118,7 @@ def test_runs_at_the_lane_codes_and_code_7(tmp_path, monkeypatch):
         return fake_result(code)
 
     monkeypatch.setattr(drv_bench, "prbs_run", fake)
-    found, outcomes = dp.run_all(tmp_path, tmp_path / "out", ("tt", "ss"), 2)
+    found, outcomes = dp.run_all(tmp_path, tmp_path / "out", ("tt", "ss"))
     assert sorted(calls) == [("ss", 7, 25), ("tt", 6, 15), ("tt", 7, 15)]
     assert [(o.corner, o.code, o.lane) for o in outcomes] == [("tt", 6, True), ("tt", 7, False), ("ss", 7, True)]
     assert all(o.error is None for o in outcomes)

@@ -143,8 +143,10 @@ return loss 10.360 -> 10.367 dB (data at 1); boost 4.7179 -> 4.7205 dB; the pad'
 other benches, +13 to +20 %): cmp's transistors, for pd_sense alone with 3 fF on its outputs took 44.0
 s beside 46.7 without it.
 
-The largest time step, 3 ps (BOOST_TMAX), against the 2 ps of before: the coarsest of 2, 3 and 4 ps
-whose figures stay within the tolerance held to. The tolerance: boost within 0.05 dB at every code,
+The largest time step, 3 ps (BOOST_TMAX), against the 2 ps of before, of 2, 3 and 4 ps tried. 4 ps
+left the tolerance below on a judged code (ss, code 7: boost -0.073 dB against 0.05);
+3 ps holds it at every judged code and misses it by a little at three others (listed below: two closed
+eyes and one width 0.0003 UI over), and is taken with those misses stated. The tolerance: boost within 0.05 dB at every code,
 the DC swing within 0.5 mV, the model's eye within 2 mV of height and 0.01 UI of width at every code,
 its choice the same, model_error_pct within 1 point: about twice what the 2 ps runs themselves move by
 with the pattern's residue of settling (their after-run steps read one period earlier: eyes within
@@ -181,7 +183,7 @@ alone on 2 cores with 2 slots, 2026-12-21, transistors, the model on them):
     closed (-34.305; the row at least 35); 825.9 and 869.9 CPU-s against 1,356.7 and 1,289.1 in the CI
     run's faults stage
   - 4 ps (a full run at ss, code 7, termination 25, scratch run of 2026-12-21 on 8ef004d): boost
-    -0.073 dB (code 0 -0.070), the eye at code 7 1.69 mV lower; outside the tolerance.
+    -0.073 dB (code 0 -0.070), the eye at code 7 1.69 mV lower; outside the tolerance on the boost, at a judged code.
   - the work of a full run at ss, code 7 (ngspice's own counts, the same deck before and after, side
     by side): 5,028 time points and 18,940 iterations at 2 ps, 3,271 and 13,075 at 3 ps with the
     shorter settle (69 %); CPU 95.4 against 74.4 s on a machine whose other six cores ran other
@@ -272,9 +274,10 @@ PAD_UI_PERIODS = 7  # periods of the 1010 run read for the pad's UI widths
 # swing, step responses (within 1e-6 mV) and pad UI widths (within 1e-7 ps) in 110.7 CPU-s against
 # 121.2. A run that fails under KLU is run again on the sparse solver (boost_run).
 BOOST_SOLVER = "klu"
-# drv_boost's largest time step: 3 ps, the coarsest of 2, 3 and 4 ps whose figures stay within the
-# tolerance stated in the module's notes (boost 0.05 dB, swing 0.5 mV, the model's eyes 2 mV and 0.01 UI,
-# the same choice) of the 2 ps runs, at tt, ss and ff (the blocks stages of c741dd7 and 7c40679)
+# drv_boost's largest time step: 3 ps, of 2, 3 and 4 ps tried; within the tolerance stated in the
+# module's notes (boost 0.05 dB, swing 0.5 mV, the model's eyes 2 mV and 0.01 UI, the same choice) of the
+# 2 ps runs at every judged code at tt, ss and ff, and a little outside it at three other codes, stated
+# there (the blocks stages of c741dd7 and 7c40679); 4 ps left it at ss, code 7
 BOOST_TMAX = 3e-12  # s
 
 WARM_UI = 16  # UI of 1010 before the low-frequency periods

@@ -732,8 +732,10 @@ def other_sign_model(model: corrector.Corrector, quadrature_ps: float, ref_trims
     if len(ref) != 4 or any(isinstance(c, bool) or int(c) != c or not 0 <= c <= 31 for c in ref):
         raise ValueError(f"four 5-bit trims, not {ref_trims!r}")
     ref = tuple(int(c) for c in ref)
-    dq = q - model.quadrature_ps
-    err = (0.0, dq, 0.0, dq)   # the bench error of each phase (benches/logic/logic_bench.bench_error_ps)
+    from benches.logic import logic_bench
+
+    # the bench error's change on each phase between the run's sign and this one
+    err = [a - b for a, b in zip(logic_bench.bench_error_ps(q), logic_bench.bench_error_ps(model.quadrature_ps))]
     shift = [model.delay_ps[k][ref[k]] - model.delay_ps[k][model.ref_trims[k]] + err[k] for k in range(4)]
     return dataclasses.replace(
         model, quadrature_ps=q, ref_trims=ref,
