@@ -9,7 +9,8 @@ static parts come from the sources: the analog top's header and ports (circuits/
 logic top's ports (rtl/bbtx_logic.sv), the word sources (rtl/bbtx_pkg.sv), the register map (the
 header table of rtl/bbtx_regs.sv, checked against the package's addresses and the register block's
 reset values), the training sequence (rtl/bbtx_seq.sv's header), the corners and rows (the limits
-file), the open items (signoff/pending) and the doubled-wire-load table (docs/wires2x.md).
+file), the project's own rows (the [[spec]] entries of signoff/bandboost.toml itself: the 12.5 Gb/s
+half-rate mode's), the open items (signoff/pending) and the doubled-wire-load table (docs/wires2x.md).
 
 The worst value of a row at a corner is the printed value with the least margin, where
     margin = value - min            (a lower limit)
@@ -112,6 +113,32 @@ def load_limits(path: Path) -> tuple[list[Row], dict[str, dict]]:
     if not rows:
         raise DatasheetError(f"{path}: no [[spec]] row")
     return rows, corners
+
+
+def load_config_rows(path: Path, corners: dict[str, dict]) -> list[Row]:
+    """The project's own rows: the [[spec]] entries of the signoff configuration itself (the half-rate
+    mode's rows), judged at the included limits file's corners. A configuration without one fails."""
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"no configuration {path}")
+    data = tomllib.loads(path.read_text())
+    rows = []
+    for spec in data.get("spec", []):
+        name = spec.get("name")
+        bench, dot, fig = str(spec.get("figure", "")).partition(".")
+        if not name or not dot or not fig:
+            raise DatasheetError(f"{path}: row {name!r} has no BENCH.FIGURE")
+        if "min" not in spec and "max" not in spec:
+            raise DatasheetError(f"{path}: row {name} has no limit")
+        judged = tuple(spec.get("corners", list(corners)))
+        unknown = [c for c in judged if c not in corners]
+        if unknown:
+            raise DatasheetError(f"{path}: row {name} is judged at {', '.join(unknown)}, no corner of the limits file")
+        rows.append(Row(name, bench, fig, spec.get("min"), spec.get("max"), spec.get("unit", ""),
+                        spec.get("about", ""), bool(spec.get("stretch", False)), judged, spec.get("reason", "")))
+    if not rows:
+        raise DatasheetError(f"{path}: no [[spec]] row of the project's own (the half-rate mode's rows)")
+    return rows
 
 
 def load_pending(path: Path) -> list[tuple[str, str]]:
@@ -1006,7 +1033,7 @@ def _cli_shown(text: str, folder: Path, root: Path | None = None) -> list[str]:
 
 def generate(run_dir: Path, commit: str, run_name: str, root: Path = ROOT, pending_path: Path | None = None,
              limits_path: Path | None = None, date: str | None = None,
-             unfinished: str | None = None, model_cli=None) -> str:
+             unfinished: str | None = None, model_cli=None, config_path: Path | None = None) -> str:
     """The sheet's text (see the module's docstring); date overrides the run's date; model_cli
     replaces model_cli_text (for tests)."""
     root = Path(root)
@@ -1015,6 +1042,8 @@ def generate(run_dir: Path, commit: str, run_name: str, root: Path = ROOT, pendi
     pending_file = pending_path or root / "signoff" / "pending"
     pending = load_pending(pending_file)
     results = [row_result(run, row, pending) for row in rows]
+    mode_rows = load_config_rows(config_path or root / CONFIG, corners)
+    mode_results = [row_result(run, row, pending) for row in mode_rows]
     date = date or run_date(run)
     verdict = run.report["verdict_line"]
 
@@ -1108,6 +1137,14 @@ def generate(run_dir: Path, commit: str, run_name: str, root: Path = ROOT, pendi
     L += ["", "The benches of the run (each run folder's command, run from the project's root):", "",
           "| bench | corners run | command |", "|---|---|---|"]
     L += [f"| {b} | {c} | `{cmd}` |" for b, c, cmd in bench_commands(run, benches)]
+    L.append("")
+
+    L += ["### The 12.5 Gb/s half-rate mode's rows (signoff/bandboost.toml)", ""]
+    L.append("The mode's rows are the project's own, in its signoff configuration beside the included "
+             "limits file, at the specification's limits where the same figure applies; read as the rows "
+             "above.")
+    L.append("")
+    L += spec_table(mode_results, corners)
     L.append("")
 
     # 3. doubled wire loads
@@ -1278,6 +1315,8 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--run-name", default="signoff run in this tree", help="what the run was, for the sheet's first line")
     parser.add_argument("--pending", default=None, help="the pending list (default signoff/pending)")
     parser.add_argument("--limits", default=None, help="the limits file (default signoff/bandboost.limits.toml)")
+    parser.add_argument("--config", default=None,
+                        help="the signoff configuration whose own rows the sheet shows (default signoff/bandboost.toml)")
     parser.add_argument("--date", default=None, help="the run's date (default: report.json's, else its file time)")
     parser.add_argument("--unfinished", default=None,
                         help="why the run has no report.json yet: the sheet is made from its spec stage and says so")
@@ -1287,7 +1326,7 @@ def main(argv: list[str] | None = None) -> int:
         text = generate(Path(args.run), args.commit or _git_commit(ROOT), args.run_name,
                         pending_path=Path(args.pending) if args.pending else None,
                         limits_path=Path(args.limits) if args.limits else None, date=args.date,
-                        unfinished=args.unfinished)
+                        unfinished=args.unfinished, config_path=Path(args.config) if args.config else None)
     except DatasheetError as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
