@@ -105,3 +105,10 @@ def bits_from_words(values, width: int = 16) -> np.ndarray:
             raise ValueError(f"a {width}-bit word must be an integer in 0 .. {2**width - 1}, not {value!r}")
         out.extend((int(value) >> k) & 1 for k in range(width))
     return np.array(out, dtype=np.uint8)
+
+
+def doubled(bits) -> np.ndarray:
+    """Each bit twice, in order: the half-rate mode's stream at the 25 Gb/s UI (rtl/bbtx_word_src.sv:
+    bit j of the mode's 16 goes out on d_{2j} and d_{2j+1}), so doubled(prbs7(n)) is what the logic
+    sends in the mode as 2 n bits of 40 ps, that is prbs7(n) at one bit an 80 ps UI."""
+    return np.repeat(_bit_array(bits), 2)

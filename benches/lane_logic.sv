@@ -38,6 +38,21 @@
 //   4. The logic's word source starts PRBS7 from its seed on the next word, and the 32:16 stage puts
 //      it on d_o, bits 15:0 of each 32-bit word first.
 //
+// The half-rate mode (+half, a plusarg of the vvp run: in d_cosim's sim_args after the .vvp file,
+// and on the self-clocked check's command line): the CTRL write carries half = 1 too
+// (CTRL_PRBS7 | CTRL_HALF), on the same word-clock edge as without it, so the first word leaves on
+// the same ckw edge; the word source then sends PRBS7 at the mode's rate, 16 new bits a 32-bit
+// word, each bit twice (d_o pairs 2j, 2j + 1 carry one bit: one bit an 80 ps UI at the pads). By the
+// logic's change of mode rule (bbtx_regs) that write also starts a training in the mode. The
+// wrapper lets it run and keeps it off the words: on the two word-clock edges after CTRL reads back
+// it writes TRIM180 with its override (code 16), so the training's trim step (in the mode V0 alone)
+// is skipped and never sends a training pattern, and BOOST with its override (code 0), so its boost
+// step ends at once. The training's termination search, on the tied-low cal_i, runs meanwhile
+// (RepSettle + ResolveCycles + 2 word cycles a decision, 48 decisions to its time-out: some 1.4 us,
+// far past the lane's run, and both overrides land within four word cycles of the start, before its
+// first decision). None of the logic's codes reaches the lane (the deck drives the codes and trims
+// as bench levels), and a search sends no pattern of its own: d_o carries the mode's PRBS7 alone.
+//
 // Self-clocked check (run by benches/lane_deck.py, outside ngspice): with +selfclock the wrapper
 // makes its own pre-roll pulses (the deck's timing) and its own 1.5625 GHz clock in place of ckw,
 // prints each 16-bit word it sends as "WORD <edge> <hex>" on each rising edge of the logic's clock
@@ -62,6 +77,11 @@ module lane_logic (
   localparam integer     PREROLL_HIGH_PS  = 10;
   localparam logic [7:0]  ADDR_CTRL   = 8'h00;
   localparam logic [31:0] CTRL_PRBS7  = 32'h0000_0010;  // start 0, idle 0, mode 1 (PRBS7)
+  localparam logic [31:0] CTRL_HALF   = 32'h0000_0100;  // half 1: the 12.5 Gb/s half-rate mode (+half)
+  localparam logic [7:0]  ADDR_TRIM180 = 8'h18;
+  localparam logic [7:0]  ADDR_BOOST   = 8'h0C;
+  localparam logic [31:0] TRIM180_OVR  = 32'h0000_0090;  // override on, code 16: V0 skipped (+half)
+  localparam logic [31:0] BOOST_OVR    = 32'h0000_0080;  // override on, code 0: the boost step at once
 
   // ---- reset pulse ----
   logic rst_n;
@@ -75,12 +95,14 @@ module lane_logic (
   // ---- the clocks: the lane's ckw and the bench's pre-roll, each holding its last level through x;
   //      or the check's own ----
   logic selfclock;
+  logic halfmode;   // +half: the half-rate mode
   logic ck_self, ck_lane, ckw_main;
   logic pre_self, pre_lane, ck_pre;
   integer n_words;
 
   initial begin
     selfclock = $test$plusargs("selfclock");
+    halfmode  = $test$plusargs("half");
     if (!$value$plusargs("words=%d", n_words)) n_words = 0;
     ck_self = 1'b0;
     ck_lane = 1'b0;
@@ -133,11 +155,13 @@ module lane_logic (
   // ---- the logic, as shipped ----
   logic        clk_word;
   logic        reg_we, reg_re;
+  logic [7:0]  reg_addr;
+  logic [31:0] reg_wdata;
   logic [31:0] reg_rdata;
   logic [15:0] d;
   logic [4:0]  term_code, trim0, trim90, trim180, trim270;
   logic [2:0]  boost_code;
-  logic        pe_strobe, cal_strobe, rep_en, idle;
+  logic        pe_strobe, cal_strobe, rep_en, idle, half;
 
   bbtx_logic dut (
     .ckw_i       (ckw),
@@ -145,8 +169,8 @@ module lane_logic (
     .clk_word_o  (clk_word),
     .reg_we_i    (reg_we),
     .reg_re_i    (reg_re),
-    .reg_addr_i  (ADDR_CTRL),
-    .reg_wdata_i (CTRL_PRBS7),
+    .reg_addr_i  (reg_addr),
+    .reg_wdata_i (reg_wdata),
     .reg_rdata_o (reg_rdata),
     .data_i      (32'h0000_0000),
     .d_o         (d),
@@ -161,24 +185,36 @@ module lane_logic (
     .cal_strobe_o(cal_strobe),
     .cal_i       (1'b0),
     .rep_en_o    (rep_en),
-    .idle_o      (idle)
+    .idle_o      (idle),
+    .half_o      (half)
   );
 
   assign d_o = d;
 
-  // ---- the bus: write CTRL until it reads back PRBS7, not idle ----
-  logic writing_q;
+  // ---- the bus: write CTRL until it reads back PRBS7, not idle (and half with +half); with +half
+  //      then TRIM180's and BOOST's overrides, one word-clock edge each ----
+  localparam logic [1:0] BusCtrl = 2'd0, BusTrim180 = 2'd1, BusBoost = 2'd2, BusDone = 2'd3;
+  logic [1:0] bus_q;
 
   always_ff @(posedge clk_word or negedge rst_n) begin
     if (!rst_n) begin
-      writing_q <= 1'b1;
-    end else if (reg_rdata[5:4] == 2'd1 && reg_rdata[1] == 1'b0) begin
-      writing_q <= 1'b0;
+      bus_q <= BusCtrl;
+    end else begin
+      unique case (bus_q)
+        BusCtrl:    if (reg_rdata[5:4] == 2'd1 && reg_rdata[1] == 1'b0 && reg_rdata[8] == halfmode)
+                      bus_q <= halfmode ? BusTrim180 : BusDone;
+        BusTrim180: bus_q <= BusBoost;
+        BusBoost:   bus_q <= BusDone;
+        default:    bus_q <= BusDone;
+      endcase
     end
   end
 
-  assign reg_we = writing_q;
-  assign reg_re = writing_q;
+  assign reg_we    = (bus_q != BusDone);
+  assign reg_re    = (bus_q == BusCtrl);
+  assign reg_addr  = (bus_q == BusTrim180) ? ADDR_TRIM180 : (bus_q == BusBoost) ? ADDR_BOOST : ADDR_CTRL;
+  assign reg_wdata = (bus_q == BusTrim180) ? TRIM180_OVR : (bus_q == BusBoost) ? BOOST_OVR
+                   : (halfmode ? (CTRL_PRBS7 | CTRL_HALF) : CTRL_PRBS7);
 
   // ---- the self-clocked check's printout ----
   integer edges = 0, printed = 0;

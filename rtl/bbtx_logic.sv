@@ -37,6 +37,12 @@
 //   cal_strobe_o the calibration comparator's strobe, cal_i its latched output
 //   rep_en_o     the replica's power (on during termination calibration only)   reset 0
 //   idle_o       electrical idle: the driver's tails off, terminations held      reset 1
+//   half_o       the 12.5 Gb/s half-rate mode as applied (CTRL.half's flop in bbtx_regs; CMOS,
+//                static between mode changes), for the analog blocks the mode powers down  reset 0
+//
+// The half-rate mode (CTRL.half, bbtx_regs' header): the same clocks and word interface, 16 data
+// bits a 32-bit word (data_i[15:0], each sent twice on d_o), the trim step V0 alone (bbtx_seq);
+// a change of mode retrains.
 
 `timescale 1ns / 1ps
 `default_nettype none
@@ -70,7 +76,9 @@ module bbtx_logic (
   input  logic        cal_i,
   output logic        rep_en_o,
   // electrical idle
-  output logic        idle_o
+  output logic        idle_o,
+  // the half-rate mode (1: 12.5 Gb/s), to the analog blocks' pin `half`
+  output logic        half_o
 );
 
   logic rst_ckw_n, rst_word_n;
@@ -115,7 +123,7 @@ module bbtx_logic (
   );
 
   // ---- registers and sequencer ----
-  logic        idle, start, term_skip, boost_valid;
+  logic        idle, start, term_skip, boost_valid, half;
   logic [1:0]  mode;
   logic [31:0] pattern;
   logic [2:0]  trim_skip;
@@ -145,6 +153,7 @@ module bbtx_logic (
     .reg_rdata_o    (reg_rdata_o),
     .idle_o         (idle),
     .mode_o         (mode),
+    .half_o         (half),
     .pattern_o      (pattern),
     .start_o        (start),
     .term_skip_o    (term_skip),
@@ -187,6 +196,7 @@ module bbtx_logic (
     .clk_i         (clk_word),
     .rst_ni        (rst_word_n),
     .start_i       (start),
+    .half_i        (half),
     .term_skip_i   (term_skip),
     .trim_skip_i   (trim_skip),
     .boost_code_i  (boost_reg),
@@ -223,6 +233,7 @@ module bbtx_logic (
   );
 
   assign idle_o = idle;
+  assign half_o = half;
 
   // ---- words: source, then the 32:16 stage ----
   logic [31:0] word;
@@ -231,6 +242,7 @@ module bbtx_logic (
     .clk_i    (clk_word),
     .rst_ni   (rst_word_n),
     .mode_i   (mode),
+    .half_i   (half),
     .idle_i   (idle),
     .data_i   (data_i),
     .pattern_i(pattern),

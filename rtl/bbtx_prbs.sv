@@ -10,6 +10,11 @@
 // While en_i is low the register is held at the seed, so the first word after en_i rises starts
 // the sequence from its beginning.
 //
+// The half-rate mode (half_i, CTRL.half): the register steps WordWidth / 2 times a cycle, so each
+// word carries WordWidth / 2 new bits of the same stream, in word_o[WordWidth/2-1:0] (the first
+// WordWidth / 2 bits of the full word, which are the same bits); the word source sends each twice.
+// The bits above them are not used in the mode. A change of half_i keeps the stream where it is.
+//
 // No reset: the register takes the seed at every clock edge while en_i is low, and its user holds
 // en_i low through a reset and at the first clock edges after it (bbtx_word_src: en_i needs the
 // lane out of electrical idle, whose reset value is 1, and the word domain's reset is released two
@@ -28,26 +33,30 @@ module bbtx_prbs #(
 ) (
   input  logic                 clk_i,
   input  logic                 en_i,       // low at the first clock edge after every reset
+  input  logic                 half_i,     // 1: WordWidth / 2 steps a cycle (the half-rate mode)
   output logic [WordWidth-1:0] word_o
 );
 
-  logic [Degree-1:0] state_q, state_d, state_next;
+  logic [Degree-1:0] state_q, state_d, state_next, state_half;
 
-  // WordWidth steps of the register from `state`: {the register after them, the word sent}.
-  function automatic logic [Degree+WordWidth-1:0] advance(input logic [Degree-1:0] state);
-    logic [Degree-1:0]    walk;
+  // WordWidth steps of the register from `state`: {the register after WordWidth / 2 of them, the
+  // register after all of them, the word sent}.
+  function automatic logic [2*Degree+WordWidth-1:0] advance(input logic [Degree-1:0] state);
+    logic [Degree-1:0]    walk, mid;
     logic [WordWidth-1:0] word;
     walk = state;
+    mid  = state;
     word = '0;
     for (int unsigned k = 0; k < WordWidth; k++) begin
+      if (k == WordWidth / 2) mid = walk;
       word[k] = walk[Degree-1];
       walk    = {walk[Degree-2:0], walk[Degree-1] ^ walk[Tap-1]};
     end
-    return {walk, word};
+    return {mid, walk, word};
   endfunction
 
-  assign {state_next, word_o} = advance(state_q);
-  assign state_d = en_i ? state_next : Seed;
+  assign {state_half, state_next, word_o} = advance(state_q);
+  assign state_d = !en_i ? Seed : (half_i ? state_half : state_next);
 
   always_ff @(posedge clk_i) begin
     state_q <= state_d;

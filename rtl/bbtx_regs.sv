@@ -11,6 +11,11 @@
 //                                        terminations held at their code; not set while busy (a
 //                                        write during a training leaves it at 0)
 //                 [5:4] mode     RW  0   0 data_i, 1 PRBS7, 2 PRBS31, 3 loopback pattern
+//                 [8] half       RW  0   0 25 Gb/s, 1 the 12.5 Gb/s half-rate mode (half_o). Taken
+//                                        only from a write with idle 0 while no training runs or
+//                                        is starting; a write that changes it starts a training
+//                                        in the new mode and clears BOOST.valid (the change of
+//                                        mode rule below); otherwise it keeps its value
 //   0x04 STATUS   [0] busy       R   0
 //                 [1] done       R   0   the last training ran to its end (cleared by start)
 //                 [2] to_term    R   0   time-out flags of the last training: termination,
@@ -36,7 +41,8 @@
 //   0x14 TRIM90   [7] ovr_en     RW  0   1: this trim is ovr_code and is not trimmed
 //   0x18 TRIM180  [12:8] code    R   16  the code applied to the trim lines
 //   0x1C TRIM270
-//   0x20 PATTERN  [31:0]         RW  0   the loopback pattern, sent every word, bit 0 first
+//   0x20 PATTERN  [31:0]         RW  0   the loopback pattern, sent every word, bit 0 first (in
+//                                        the half-rate mode over two words: bits 15:0, then 31:16)
 //   0x24 TIMEOUT  [7:0] term     RW  48  decisions of the termination search
 //                 [15:8] trim    RW  48  decisions of one search of a trim visit (each visit
 //                                        searches twice: its pattern, then its inverse)
@@ -69,6 +75,30 @@
 //
 // The code outputs are registered: override muxes after the sequencer, one flop each.
 //
+// The half-rate mode (CTRL.half = 1): 12.5 Gb/s NRZ on the same 6.25 GHz quadrature clocks. The
+// chip's word interface keeps its clock and width: a 32-bit word every 1.28 ns on the word clock
+// (781.25 MHz, clk_word_o), of which data_i[15:0] are the mode's 16 bits, bit 0 sent first, each
+// sent twice (d_o pairs 2j, 2j + 1 carry data bit j), and data_i[31:16] are not used. PRBS7 and
+// PRBS31 send 16 new bits a word and the loopback pattern takes two words (bits 15:0, then 31:16)
+// (bbtx_word_src). Why the word is doubled rather than the clocks slowed: the repeat in the
+// logic's own word makes the mode with nothing else changed, so every clock (the bench's 6.25 GHz
+// phases, ckw, the word clock), the serialiser, the 32:16 stage and the flow's constraints
+// (flow/bbtx_logic.sdc) stay as they are, and the mode's edges are the rises of ck0 and ck180 alone
+// (mux4's UI pairs 0-1 and 2-3 each carry one bit). half_o, the mode as applied (this register's
+// flop), tells the analog blocks the mode powers down.
+//
+// The change of mode rule. The codes of one mode are not the other's (trim180 and the boost code
+// are trained for the mode's UIs and Nyquist frequency), so a change of mode retrains: a CTRL write
+// whose half differs from the present one, with idle 0, while the sequencer is neither busy nor
+// about to start (a start pending from the write before), sets half and starts a training in the
+// new mode, as start does (with or without start in the same write), and at that start BOOST.valid
+// is cleared whatever was written before, so that the training's boost step waits for the model's
+// code of the new mode (or times out to code 0). A CTRL write under a training, or with idle 1,
+// leaves half as it was (its other fields act as before): the mode never changes under a training,
+// and never without one, so the codes applied are always trained in the mode applied (or
+// overridden). Software changes the mode out of idle and then writes the mode's boost code when
+// the sequencer waits for it (STATUS.state 10), as after any start.
+//
 // Training and electrical idle exclude each other: idle holds the terminations at their code, and a
 // training moves them (the termination search) and the clock trims. A start is taken only from a
 // CTRL write whose idle bit is 0, so no training starts in idle; and while the sequencer is busy a
@@ -89,6 +119,8 @@ module bbtx_regs (
   // to the word source
   output logic        idle_o,
   output logic [1:0]  mode_o,
+  output logic        half_o,         // the half-rate mode as applied (to the word source, the
+                                      // sequencer and the analog blocks' power-down)
   output logic [31:0] pattern_o,
   // to the sequencer
   output logic        start_o,
@@ -135,6 +167,9 @@ module bbtx_regs (
   logic        start_q;
   logic        idle_q;
   logic [1:0]  mode_q;
+  logic        half_q;
+  logic        half_start_q;    // the start pending is a change of mode's: it clears BOOST.valid
+  logic        half_change;     // this CTRL write changes the mode (and starts a training)
   logic [4:0]  term_ovr_q;
   logic        term_ovr_en_q;
   logic [2:0]  boost_val_q;
@@ -183,7 +218,7 @@ module bbtx_regs (
   logic [31:0] rd_ctrl, rd_status, rd_term, rd_boost, rd_trim0, rd_trim90, rd_trim180, rd_trim270;
   logic [31:0] rd_timeout, rd_settle, rd_train, rd_turn0, rd_turn1;
 
-  assign rd_ctrl    = {26'd0, mode_q, 2'd0, idle_q, 1'b0};
+  assign rd_ctrl    = {23'd0, half_q, 2'd0, mode_q, 2'd0, idle_q, 1'b0};
   assign rd_status  = {20'd0, state_i, 1'b0, timeout_i, done_i, busy_i};
   assign rd_term    = {19'd0, term_out_q, term_ovr_en_q, 2'd0, term_ovr_q};
   assign rd_boost   = {21'd0, boost_out_q, boost_ovr_en_q, boost_valid_q, 3'd0, boost_val_q};
@@ -219,11 +254,16 @@ module bbtx_regs (
     endcase
   end
 
+  // a CTRL write that changes the mode: idle 0, no training running (busy_i) or pending (start_q)
+  assign half_change = wr_ctrl && (reg_wdata_i[8] != half_q) && !reg_wdata_i[1] && !busy_i && !start_q;
+
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
       start_q        <= 1'b0;
+      half_start_q   <= 1'b0;
       idle_q         <= 1'b1;
       mode_q         <= ModeData;
+      half_q         <= 1'b0;
       term_ovr_q     <= TermMidCode;
       term_ovr_en_q  <= 1'b0;
       boost_val_q    <= BoostSafeCode;
@@ -244,10 +284,12 @@ module bbtx_regs (
       trim_out_q     <= {4{TrimMidCode}};
       boost_out_q    <= BoostSafeCode;
     end else begin
-      start_q <= wr_ctrl && reg_wdata_i[0] && !reg_wdata_i[1];
+      start_q      <= (wr_ctrl && reg_wdata_i[0] && !reg_wdata_i[1]) || half_change;
+      half_start_q <= half_change;
       if (wr_ctrl) begin
         idle_q <= reg_wdata_i[1];
         mode_q <= reg_wdata_i[5:4];
+        if (half_change) half_q <= reg_wdata_i[8];
       end
       if (busy_i) begin
         idle_q <= 1'b0;  // no idle under a training (it started from idle 0; a write cannot set it)
@@ -259,9 +301,10 @@ module bbtx_regs (
       // BOOST.valid flags a code for one training. boost_taken_q: BOOST not written since the
       // last cycle a training was busy, so the code it holds was that training's (its boost step
       // applied it, or timed out without it). A start then clears valid; a BOOST write in the
-      // start's own cycle wins, and a write between trainings is kept for the next.
+      // start's own cycle wins, and a write between trainings is kept for the next, except at a
+      // start made by a change of mode (half_start_q), which clears it: that code was the old mode's.
       boost_taken_q <= !wr_boost && (boost_taken_q || busy_i);
-      if (start_o && boost_taken_q && !wr_boost) begin
+      if (start_o && (boost_taken_q || half_start_q) && !wr_boost) begin
         boost_valid_q <= 1'b0;
       end
       if (wr_boost) begin
@@ -300,6 +343,7 @@ module bbtx_regs (
   assign reg_rdata_o     = rdata_q;
   assign idle_o          = idle_q;
   assign mode_o          = mode_q;
+  assign half_o          = half_q;
   assign pattern_o       = pattern_q;
   assign start_o         = start_q && !busy_i;
   assign term_skip_o     = term_ovr_en_q;

@@ -86,6 +86,21 @@
 //      for a new code.
 //   Then done. A step whose codes are all overridden in their registers is skipped (no strobe).
 //
+// The half-rate mode (half_i, CTRL.half = 1: 12.5 Gb/s, each bit in two of mux4's UIs, d0 = d1 and
+// d2 = d3 of each 4-UI group): the same three steps, with the trim step V0 alone. The mode's data
+// edges come only from the rises of ck0 and ck180, so its two UIs are b2 - b0 and b0 + 160 ps - b2,
+// and V0 (1100 / 0011, which in the mode is the bit pattern 10 / 01) sets trim180 against phase 0
+// as in 25 Gb/s; each of its passes is V0 (TrimRounds passes of V0). V1 and V2 are skipped as
+// a visit whose trim is overridden is (no strobe, no flag): in the mode the rises of ck90 and ck270
+// only hand a bit to its repeat within mux4 (UI 1 repeats UI 0, UI 3 repeats UI 2), where the pad
+// makes no edge, so there is nothing at the pad for the detector to read and no UI their codes
+// set. trim90 and trim270 stay at mid-code 16 (or their overrides), where every start puts them:
+// the corrector's nominal rise between its neighbours, with the trim's whole range on either side,
+// so that a hand-over moved by the quadrature error still falls inside its UI pair. The termination
+// step and the boost step are those of 25 Gb/s (the boost step waits for the model's code of the
+// mode: bbtx_regs clears BOOST.valid at a start made by a change of mode). half_i holds through a
+// training (bbtx_regs changes it only while the sequencer is idle and no start is pending).
+//
 // The turn codes of each visit's last two searches (0 until a search of this training turns) and
 // the pattern in progress are read in the TRAIN, TURNA and TURNB registers (bbtx_regs).
 //
@@ -98,6 +113,7 @@ module bbtx_seq (
   input  logic        clk_i,          // word clock, 781.25 MHz
   input  logic        rst_ni,
   input  logic        start_i,        // one-cycle pulse: start training (ignored while busy)
+  input  logic        half_i,         // the half-rate mode: the trim step is V0 alone
   input  logic        term_skip_i,    // the termination code is overridden: no calibration
   input  logic [2:0]  trim_skip_i,    // bit k-1: trim k (phase 90k) is overridden, not trimmed
   input  logic [2:0]  boost_code_i,   // BOOST.code, the model's choice
@@ -284,6 +300,11 @@ module bbtx_seq (
   logic [2:0] active;
   logic [1:0] nxt;
   logic       end_visit;
+  // The trims the trim step does not move: those overridden, and in the half-rate mode trim90 and
+  // trim270 (bit k-1: trim k), whose visits V2 and V1 are then skipped as an override skips them.
+  logic [2:0] skip_now;
+
+  assign skip_now = trim_skip_i | {half_i, 1'b0, half_i};
 
   always_comb begin
     state_d      = state_q;
@@ -397,11 +418,11 @@ module bbtx_seq (
         tries_d = 8'd0;
         cnt_d   = 16'd0;
         inv_d   = 1'b0;
-        active  = active_visits(trim_skip_i, to_trim_q);
+        active  = active_visits(skip_now, to_trim_q);
         nxt     = next_visit(3'd0, active);
         if (nxt != 2'd3) begin
           visit_d  = nxt;
-          pair_d   = trim270_free(trim_skip_i, to_trim_q);
+          pair_d   = trim270_free(skip_now, to_trim_q);
           lead0_d  = pick(trim_q, visit_edge(nxt));
           part0_d  = pick(trim_q, 2'd3);
           pat_d    = visit_pattern(nxt, 1'b0);
@@ -537,7 +558,7 @@ module bbtx_seq (
       first_d = 1'b1;
       tries_d = 8'd0;
       inv_d   = 1'b0;
-      active  = active_visits(trim_skip_i, to_trim_d);
+      active  = active_visits(skip_now, to_trim_d);
       nxt     = next_visit({1'b0, visit_q} + 3'd1, active);
       if (nxt == 2'd3) begin
         round_d = round_q + 4'd1;
@@ -549,7 +570,7 @@ module bbtx_seq (
       end
       if (nxt != 2'd3) begin
         visit_d = nxt;
-        pair_d  = trim270_free(trim_skip_i, to_trim_d);
+        pair_d  = trim270_free(skip_now, to_trim_d);
         lead0_d = pick(trim_d, visit_edge(nxt));
         part0_d = pick(trim_d, 2'd3);
         pat_d   = visit_pattern(nxt, 1'b0);

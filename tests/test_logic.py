@@ -747,8 +747,8 @@ def test_start_in_idle_and_idle_under_training_are_caught(tmp_path, monkeypatch)
                  "        ;  // no idle under a training")
     r = lb.simulate(_stand_in_cases()["idle"], tmp_path / "a")
     assert r.failed() == ["idle_not_under_training"]
-    _slipped_rtl(tmp_path / "b", monkeypatch, "bbtx_regs.sv", "start_q <= wr_ctrl && reg_wdata_i[0] && !reg_wdata_i[1];",
-                 "start_q <= wr_ctrl && reg_wdata_i[0];")
+    _slipped_rtl(tmp_path / "b", monkeypatch, "bbtx_regs.sv", "start_q      <= (wr_ctrl && reg_wdata_i[0] && !reg_wdata_i[1]) || half_change;",
+                 "start_q      <= (wr_ctrl && reg_wdata_i[0]) || half_change;")
     r = lb.simulate(_stand_in_cases()["idle"], tmp_path / "b" / "sim")
     assert "idle_refuses_start" in r.failed()
 
@@ -816,7 +816,7 @@ def test_retrain_case_passes_in_icarus(tmp_path):
 def test_a_sticky_boost_valid_is_caught(tmp_path, monkeypatch):
     _require_icarus()
     # valid never cleared at a start (as before): the retraining applies the old code at once
-    _slipped_rtl(tmp_path, monkeypatch, "bbtx_regs.sv", "      if (start_o && boost_taken_q && !wr_boost) begin\n",
+    _slipped_rtl(tmp_path, monkeypatch, "bbtx_regs.sv", "      if (start_o && (boost_taken_q || half_start_q) && !wr_boost) begin\n",
                  "      if (1'b0) begin\n")
     r = lb.simulate(_retrain_case(), tmp_path / "sim")
     failed = set(r.failed())
@@ -828,7 +828,7 @@ def test_a_sticky_boost_valid_is_caught(tmp_path, monkeypatch):
 def test_boost_valid_cleared_at_every_start_is_caught(tmp_path, monkeypatch):
     _require_icarus()
     # the other way wrong: valid cleared at every start, so a code written before it is lost too
-    _slipped_rtl(tmp_path, monkeypatch, "bbtx_regs.sv", "      if (start_o && boost_taken_q && !wr_boost) begin\n",
+    _slipped_rtl(tmp_path, monkeypatch, "bbtx_regs.sv", "      if (start_o && (boost_taken_q || half_start_q) && !wr_boost) begin\n",
                  "      if (start_o && !wr_boost) begin\n")
     r = lb.simulate(_retrain_case(), tmp_path / "sim")
     failed = set(r.failed())
@@ -986,3 +986,37 @@ def test_pad_swing_known_answer_and_refusal():
     assert (m.amp_v, m.dc_v) == pytest.approx((0.18, 0.02))
     with pytest.raises(ValueError):                  # the pads do not follow the data
         lb.pad_swing(SimpleNamespace(p_one_v=0.5, n_one_v=0.7, p_zero_v=0.52, n_zero_v=0.68))
+
+
+# ---------------------------------------------------------------- the half-rate mode
+
+def test_doubled_known_answer_and_refusal():
+    assert prbs.doubled([1, 0, 1]).tolist() == [1, 1, 0, 0, 1, 1]
+    # the mode's first 32-bit PRBS7 word: the seed's seven ones twice, then 0000001 twice, ...
+    w = prbs.words(prbs.doubled(prbs.prbs7(16)), 32)[0]
+    assert w == int("".join(str(b) for b in reversed(prbs.doubled(prbs.prbs7(16)))), 2) and w & 0x3FFF == 0x3FFF
+    with pytest.raises(ValueError):
+        prbs.doubled([0, 2])
+
+
+def test_emulation_in_the_mode_moves_trim180_alone():
+    m = untied(4.0)
+    full, half = lb.emulate_trims(m.pe), lb.emulate_trims(m.pe, half=True)
+    # V0 is the same visit in both modes; V1 and V2 do not run in the mode
+    assert half.trims[2] == full.trims[2] and half.trims[1] == half.trims[3] == 16
+    assert {p for p, _, _ in half.searches} == {(1, 1, 0, 0), (0, 0, 1, 1)} and half.turned == {0}
+    assert half.decisions < full.decisions
+    # trim90 overridden: the mode leaves it at its override
+    assert lb.emulate_trims(m.pe, overrides={1: 9}, half=True).trims[1] == 9
+
+
+def test_train_in_the_mode(tmp_path):
+    _require_icarus()
+    m = untied(4.0)
+    full = lb.train(tmp_path / "a", "tt", _replica(12.5), 0.0, 5, m)
+    half = lb.train(tmp_path / "b", "tt", _replica(12.5), 0.0, 6, m, half=True)
+    assert half.trims == (16, 16, full.trims[2], 16) and full.trims[1] != 16
+    assert half.term_code == full.term_code and half.boost_code == 6 and not any(half.flags.values())
+    assert half.cycles < full.cycles
+    with pytest.raises(TypeError):
+        lb.train(tmp_path / "c", "tt", _replica(12.5), 0.0, 6, m, half=1)

@@ -269,7 +269,8 @@ def tie_code(u_pattern: int, u_inverse: int, upper_pattern: bool | None = None,
     return m - 1 if not upper_pattern and not upper_inverse else m
 
 
-def emulate_trims(pe, trim_limit: int = TRIM_LIMIT, rounds: int = TRIM_ROUNDS, overrides=None) -> Walk:
+def emulate_trims(pe, trim_limit: int = TRIM_LIMIT, rounds: int = TRIM_ROUNDS, overrides=None,
+                  half: bool = False) -> Walk:
     """The sequencer's trim step (rtl/bbtx_seq.sv, step 2), decision by decision, on pe(pattern,
     trims) -> 0 or 1 (the settled comparator on a 4-UI pattern, UI 0 first, at the pins' trims of
     phases 0, 90, 180, 270; a trim c + 1/2 is the half-code reading, the trim alternating between c
@@ -288,7 +289,10 @@ def emulate_trims(pe, trim_limit: int = TRIM_LIMIT, rounds: int = TRIM_ROUNDS, o
     chooses. V2 steps trim270 with trim90 (its pair, when trim270 is neither overridden nor timed
     out), stops at a rail when either reaches one, moves trim270 by what trim90 moves (limited to
     0..31) and dithers it with trim90, in step. A time-out puts the leading trim at 16 (and, in V2's
-    pair, trim270 at its start code plus 16 less trim90's start code)."""
+    pair, trim270 at its start code plus 16 less trim90's start code).
+
+    half: the half-rate mode (CTRL.half): V0 alone, V1 and V2 skipped as an override skips them, so
+    trim90 and trim270 stay at mid-code 16 (or their overrides)."""
     over = {int(k): int(c) for k, c in (overrides or {}).items()}
     if any(k not in (0, 1, 2, 3) or not 0 <= c <= 31 for k, c in over.items()):
         raise ValueError(f"overrides are {{phase index 0..3: 5-bit code}}, not {overrides!r}")
@@ -299,7 +303,7 @@ def emulate_trims(pe, trim_limit: int = TRIM_LIMIT, rounds: int = TRIM_ROUNDS, o
         return tuple(over.get(k, seq[k] + (0.5 if k in dither else 0)) for k in range(4))
 
     def active(v):
-        return VISIT_LEAD[v] not in over and VISIT_LEAD[v] not in walk.timed_out
+        return VISIT_LEAD[v] not in over and VISIT_LEAD[v] not in walk.timed_out and not (half and v != 0)
 
     def decide(pattern, inv, dither=()):
         decision = int(pe(pattern, pins(dither)))
@@ -615,6 +619,9 @@ class Case:
     half_wrong: int = 0          # 1: a planted comparator that decides the wrong way at half codes
     must_fail: tuple = ()        # a planted case: the checks that must fail (the case is then caught)
     about: str = ""
+    half: int = 0                # 1: the case runs in the half-rate mode (CTRL.half)
+    # the other mode's training on the same model (the change-of-mode case): EXP_M_* (expect_trims)
+    exp_other: dict = field(default_factory=dict)
 
 
 def expect_trims(case: Case) -> Case:
@@ -622,7 +629,7 @@ def expect_trims(case: Case) -> Case:
     on its model (or its stuck comparator), limits, passes and overrides: the trims on the pins, the
     trims' time-out flags (added to exp_flags), the trim step's decisions and the turn codes."""
     walk = emulate_trims(model_pe(case.corrector, case.pd_stuck), case.trim_limit, case.rounds,
-                         case.trim_overrides)
+                         case.trim_overrides, half=bool(case.half))
     case.exp_trims = (walk.trims[1], walk.trims[2], walk.trims[3])
     trim_bits = sum(1 << FLAG_BITS[f"trim{p}_timeout"] for p in (90, 180, 270))
     case.exp_flags = (case.exp_flags & ~trim_bits) | walk.flags
@@ -631,6 +638,14 @@ def expect_trims(case: Case) -> Case:
     case.exp_half_pairs = walk.paired_halves
     case.exp_turns = tuple(-1 if t is None else t for t in walk.turns)
     case.exp_turned = sum(1 << v for v in walk.turned)
+    # the other mode's training on the same model, limits, passes and overrides (EXP_M_*)
+    other = emulate_trims(model_pe(case.corrector, case.pd_stuck), case.trim_limit, case.rounds,
+                          case.trim_overrides, half=not case.half)
+    case.exp_other = {"trims": (other.trims[1], other.trims[2], other.trims[3]),
+                      "flags": (case.exp_flags & ~trim_bits) | other.flags, "pe_strobes": other.decisions,
+                      "half_strobes": len(other.halves), "half_pairs": other.paired_halves,
+                      "turns": tuple(-1 if t is None else t for t in other.turns),
+                      "turned": sum(1 << v for v in other.turned)}
     return case
 
 
@@ -703,6 +718,21 @@ def params_text(case: Case) -> str:
         f"localparam integer EXP_HALF_PAIRS = {int(case.exp_half_pairs)};",
     ]
     lines += [f"localparam integer EXP_TURN{i} = {int(t)};" for i, t in enumerate(case.exp_turns)]
+    lines.append(f"localparam integer HALF = {int(bool(case.half))};")
+    o = case.exp_other or {"trims": case.exp_trims, "flags": case.exp_flags, "pe_strobes": case.exp_pe_strobes,
+                           "half_strobes": case.exp_half_strobes, "half_pairs": case.exp_half_pairs,
+                           "turns": case.exp_turns, "turned": case.exp_turned}
+    lines += [
+        f"localparam integer EXP_M_TRIM90 = {int(o['trims'][0])};",
+        f"localparam integer EXP_M_TRIM180 = {int(o['trims'][1])};",
+        f"localparam integer EXP_M_TRIM270 = {int(o['trims'][2])};",
+        f"localparam integer EXP_M_FLAGS = {int(o['flags'])};",
+        f"localparam integer EXP_M_PE_STROBES = {int(o['pe_strobes'])};",
+        f"localparam integer EXP_M_HALF_STROBES = {int(o['half_strobes'])};",
+        f"localparam integer EXP_M_HALF_PAIRS = {int(o['half_pairs'])};",
+        f"localparam integer EXP_M_TURNED = {int(o['turned'])};",
+    ]
+    lines += [f"localparam integer EXP_M_TURN{i} = {int(x)};" for i, x in enumerate(o["turns"])]
     lines += [
         f"localparam integer EXP_TURNED = {int(case.exp_turned)};",
         f"localparam integer N_WORDS = {int(case.n_words)};",
@@ -797,7 +827,7 @@ def _halves(replica) -> list[float]:
 
 def train(folder: Path, corner: str, replica, cmp_offset_v: float, boost_code: int,
           model: Corrector, term_override: int | None = None,
-          trim0_override: int | None = None) -> TrainResult:
+          trim0_override: int | None = None, half: bool = False) -> TrainResult:
     """The real RTL in Icarus on the corner's model: the replica table (rcal_bench.ReplicaTable),
     the calibration comparator's input-referred offset (V), the boost code the model chose
     (written into BOOST before start), and the corrector (bandboost.corrector.Corrector: the tb
@@ -807,6 +837,12 @@ def train(folder: Path, corner: str, replica, cmp_offset_v: float, boost_code: i
     before start: the termination step is skipped (no replica is needed, replica may be None) and
     only the trims and the boost code are trained. With trim0_override, the bench writes that code
     into TRIM0 with its override bit before start: the reference edge stays at it.
+
+    With half=True the training runs in the 12.5 Gb/s half-rate mode: the bench's start writes CTRL
+    with half 1 (a change of mode from the reset's 25 Gb/s, which starts the training and clears
+    BOOST.valid: bbtx_regs), the trim step is V0 alone (trim90 and trim270 stay at 16, or trim0's
+    override), and the bench writes the boost code (the model's choice for the mode) when the
+    sequencer waits for it. The trims returned are the mode's codes.
 
     A simulation that fails, garbled output or a failed check of the bench's own (a strobe before
     its model settled or with no pattern on d_o, a training that never ends) raises BenchError;
@@ -829,11 +865,13 @@ def train(folder: Path, corner: str, replica, cmp_offset_v: float, boost_code: i
     if trim0_override is not None and not 0 <= int(trim0_override) <= 31:
         raise ValueError(f"trim code {trim0_override} is not 5 bits")
     over = {} if trim0_override is None else {0: int(trim0_override)}
-    case = Case(name=f"train_{corner}", kind="train", corner=corner, vrep_v=vrep, vhalf_v=vhalf,
-                cal_offset_v=float(cmp_offset_v), corrector=model, term_override=override,
-                trim_overrides=over,
-                boost_code=int(boost_code), boost_write=BOOST_BEFORE, check_codes=False)
-    result = simulate(case, Path(folder) / "logic_train")
+    if not isinstance(half, bool):
+        raise TypeError(f"half is True or False, not {half!r}")
+    case = Case(name=f"train_{corner}" + ("_half" if half else ""), kind="train", corner=corner, vrep_v=vrep,
+                vhalf_v=vhalf, cal_offset_v=float(cmp_offset_v), corrector=model, term_override=override,
+                trim_overrides=over, boost_code=int(boost_code),
+                boost_write=BOOST_WHEN_ASKED if half else BOOST_BEFORE, check_codes=False, half=int(half))
+    result = simulate(case, Path(folder) / ("logic_train_half" if half else "logic_train"))
     if result.failures:
         raise BenchError(f"train at {corner}: the bench's checks failed: {', '.join(result.failed())}")
     return _train_result(result.figures)

@@ -104,7 +104,7 @@ module tb;
   logic [15:0] d;
   logic [4:0]  term_code, trim0, trim90, trim180, trim270;
   logic [2:0]  boost_code;
-  logic        pe_strobe, pe, cal_strobe, cal, rep_en, idle;
+  logic        pe_strobe, pe, cal_strobe, cal, rep_en, idle, half;
 
   bbtx_logic dut (
     .ckw_i       (ckw),
@@ -128,7 +128,8 @@ module tb;
     .cal_strobe_o(cal_strobe),
     .cal_i       (cal),
     .rep_en_o    (rep_en),
-    .idle_o      (idle)
+    .idle_o      (idle),
+    .half_o      (half)
   );
 
   initial ckw = 1'b0;
@@ -555,12 +556,12 @@ module tb;
 
   // ---- the reset test ----
   function automatic integer unknown_bits;
-    logic [80:0] outs;
+    logic [81:0] outs;
     integer n;
     outs = {clk_word, reg_rdata, d, term_code, boost_code, trim0, trim90, trim180, trim270,
-            pe_strobe, cal_strobe, rep_en, idle};
+            pe_strobe, cal_strobe, rep_en, idle, half};
     n = 0;
-    for (integer k = 0; k < 81; k++) begin
+    for (integer k = 0; k < 82; k++) begin
       if (outs[k] !== 1'b0 && outs[k] !== 1'b1) n = n + 1;
     end
     return n;
@@ -569,9 +570,9 @@ module tb;
   task automatic check_reset_values(input [8*48-1:0] name);
     check(name, term_code === 5'd16 && trim0 === 5'd16 && trim90 === 5'd16 && trim180 === 5'd16 &&
           trim270 === 5'd16 && boost_code === 3'd0 && pe_strobe === 1'b0 &&
-          cal_strobe === 1'b0 && rep_en === 1'b0 && idle === 1'b1 && d === 16'h0 &&
+          cal_strobe === 1'b0 && rep_en === 1'b0 && idle === 1'b1 && half === 1'b0 && d === 16'h0 &&
           reg_rdata === 32'h0,
-          "codes 16, trims 16, boost 0, strobes 0, replica off, idle 1, d 0");
+          "codes 16, trims 16, boost 0, strobes 0, replica off, idle 1, half 0, d 0");
   endtask
 
   // Hold rst_ni low for 10 ns, count unknown outputs during it (from 100 ps after the reset's first
@@ -614,6 +615,60 @@ module tb;
   integer boost_write_now = BOOST_WRITE;
   integer boost_code_now  = BOOST_CODE;
   integer exp_flags_now   = EXP_FLAGS;
+  // The mode of the next training (CTRL.half: 1 the half-rate mode) and what its training must
+  // end with: the case's (HALF, EXP_*), or in the change-of-mode case, in the other mode, EXP_M_*
+  // (use_expectations).
+  integer half_now = HALF;
+  integer start_bit_now = 1;     // 0: the training is started by the change of mode alone
+  integer exp_trim90_now = EXP_TRIM90, exp_trim180_now = EXP_TRIM180, exp_trim270_now = EXP_TRIM270;
+  integer exp_pe_now = EXP_PE_STROBES, exp_half_strobes_now = EXP_HALF_STROBES, exp_half_pairs_now = EXP_HALF_PAIRS;
+  integer exp_turned_now = EXP_TURNED;
+  integer exp_turn_now [0:5];
+  initial begin
+    exp_turn_now[0] = EXP_TURN0;
+    exp_turn_now[1] = EXP_TURN1;
+    exp_turn_now[2] = EXP_TURN2;
+    exp_turn_now[3] = EXP_TURN3;
+    exp_turn_now[4] = EXP_TURN4;
+    exp_turn_now[5] = EXP_TURN5;
+  end
+
+  // alt 0: the case's own expectations (its mode HALF); alt 1: those of the other mode (EXP_M_*)
+  task automatic use_expectations(input integer alt);
+    if (alt == 0) begin
+      half_now = HALF;
+      exp_flags_now = EXP_FLAGS;
+      exp_trim90_now = EXP_TRIM90;
+      exp_trim180_now = EXP_TRIM180;
+      exp_trim270_now = EXP_TRIM270;
+      exp_pe_now = EXP_PE_STROBES;
+      exp_half_strobes_now = EXP_HALF_STROBES;
+      exp_half_pairs_now = EXP_HALF_PAIRS;
+      exp_turned_now = EXP_TURNED;
+      exp_turn_now[0] = EXP_TURN0;
+      exp_turn_now[1] = EXP_TURN1;
+      exp_turn_now[2] = EXP_TURN2;
+      exp_turn_now[3] = EXP_TURN3;
+      exp_turn_now[4] = EXP_TURN4;
+      exp_turn_now[5] = EXP_TURN5;
+    end else begin
+      half_now = 1 - HALF;
+      exp_flags_now = EXP_M_FLAGS;
+      exp_trim90_now = EXP_M_TRIM90;
+      exp_trim180_now = EXP_M_TRIM180;
+      exp_trim270_now = EXP_M_TRIM270;
+      exp_pe_now = EXP_M_PE_STROBES;
+      exp_half_strobes_now = EXP_M_HALF_STROBES;
+      exp_half_pairs_now = EXP_M_HALF_PAIRS;
+      exp_turned_now = EXP_M_TURNED;
+      exp_turn_now[0] = EXP_M_TURN0;
+      exp_turn_now[1] = EXP_M_TURN1;
+      exp_turn_now[2] = EXP_M_TURN2;
+      exp_turn_now[3] = EXP_M_TURN3;
+      exp_turn_now[4] = EXP_M_TURN4;
+      exp_turn_now[5] = EXP_M_TURN5;
+    end
+  endtask
   // The retrain case also reads BOOST at every poll (watch_valid): valid must read 1 once the
   // training's code is written (before its start, or when the boost step waits) and 0 until then.
   logic   watch_valid = 1'b0;
@@ -633,7 +688,9 @@ module tb;
     pe_strobes_train = pe_strobes;
     if (write_boost_first) reg_write(ABoost, {25'd0, 1'b1, 3'd0, boost_code_now[2:0]});
     word_cycle = 0;
-    reg_write(ACtrl, 32'h0000_0001);  // start, out of idle (a start with idle 1 is refused), mode data
+    // start, out of idle (a start with idle 1 is refused), mode data, in the mode half_now (a write
+    // that changes the mode starts the training with or without start: start_bit_now)
+    reg_write(ACtrl, {23'd0, half_now[0], 7'd0, start_bit_now[0]});
   endtask
 
   // Poll STATUS until training ends; returns 0 if it never does.
@@ -699,6 +756,9 @@ module tb;
     flags = status[6:2];
     n_trim_flags = flags[1] + flags[2] + flags[3];
     check("done", status[1] === 1'b1 && status[0] === 1'b0, "STATUS done 1, busy 0");
+    reg_read(ACtrl, rd);
+    check("half_applied", half === half_now[0] && rd[8] === half_now[0],
+          "CTRL.half and half_o in the training's mode (1: the half-rate mode)");
     if (CHECK_CODES != 0) begin
       check("flags", flags === exp_flags_now[4:0], "time-out flags {boost,t270,t180,t90,term} as expected");
     end
@@ -715,7 +775,7 @@ module tb;
     if (CHECK_CODES != 0) begin
       check("pe_half_decided", pe_half_ripple_bad == 0 && pe_half_undecided == 0,
             "every half-code strobe decides as its dithered mean, the ripple below the mean's distance from the offset");
-      check("half_code_readings", pe_half_strobes == EXP_HALF_STROBES && pe_half_pairs == EXP_HALF_PAIRS,
+      check("half_code_readings", pe_half_strobes == exp_half_strobes_now && pe_half_pairs == exp_half_pairs_now,
             "the emulation's half-code readings, V2's pair dithering together where it moves together");
     end
     if (flags[4]) check("boost_wait", boost_wait_cycles == BOOST_LIMIT + 1,
@@ -737,18 +797,18 @@ module tb;
       else check("term_code", term_code === EXP_TERM[4:0], "the code the replica table and the offset predict");
       check("trim0_reference", trim0 === ((TRIM0_OVERRIDE >= 0) ? TRIM0_OVERRIDE[4:0] : 5'd16),
             "phase 0 is the reference at mid-code (or its override)");
-      check("trim90", trim90 === EXP_TRIM90[4:0], "the sequencer's rule on the model (the emulation)");
-      check("trim180", trim180 === EXP_TRIM180[4:0], "the sequencer's rule on the model (the emulation)");
-      check("trim270", trim270 === EXP_TRIM270[4:0], "the sequencer's rule on the model (the emulation)");
-      check("pe_strobes", n_pe == EXP_PE_STROBES, "the decisions the emulation's walk takes");
+      check("trim90", trim90 === exp_trim90_now[4:0], "the sequencer's rule on the model (the emulation)");
+      check("trim180", trim180 === exp_trim180_now[4:0], "the sequencer's rule on the model (the emulation)");
+      check("trim270", trim270 === exp_trim270_now[4:0], "the sequencer's rule on the model (the emulation)");
+      check("pe_strobes", n_pe == exp_pe_now, "the decisions the emulation's walk takes");
       // each TURN field: the emulation's last turn code of that search, or 0 where none turned
-      turns_ok = (train_r[12:10] === EXP_TURNED[2:0]);
-      turns_ok = turns_ok && turn0_r[4:0] === ((EXP_TURN0 < 0) ? 5'd0 : EXP_TURN0[4:0]);
-      turns_ok = turns_ok && turn0_r[12:8] === ((EXP_TURN1 < 0) ? 5'd0 : EXP_TURN1[4:0]);
-      turns_ok = turns_ok && turn0_r[20:16] === ((EXP_TURN2 < 0) ? 5'd0 : EXP_TURN2[4:0]);
-      turns_ok = turns_ok && turn0_r[28:24] === ((EXP_TURN3 < 0) ? 5'd0 : EXP_TURN3[4:0]);
-      turns_ok = turns_ok && turn1_r[4:0] === ((EXP_TURN4 < 0) ? 5'd0 : EXP_TURN4[4:0]);
-      turns_ok = turns_ok && turn1_r[12:8] === ((EXP_TURN5 < 0) ? 5'd0 : EXP_TURN5[4:0]);
+      turns_ok = (train_r[12:10] === exp_turned_now[2:0]);
+      turns_ok = turns_ok && turn0_r[4:0] === ((exp_turn_now[0] < 0) ? 5'd0 : 5'(exp_turn_now[0]));
+      turns_ok = turns_ok && turn0_r[12:8] === ((exp_turn_now[1] < 0) ? 5'd0 : 5'(exp_turn_now[1]));
+      turns_ok = turns_ok && turn0_r[20:16] === ((exp_turn_now[2] < 0) ? 5'd0 : 5'(exp_turn_now[2]));
+      turns_ok = turns_ok && turn0_r[28:24] === ((exp_turn_now[3] < 0) ? 5'd0 : 5'(exp_turn_now[3]));
+      turns_ok = turns_ok && turn1_r[4:0] === ((exp_turn_now[4] < 0) ? 5'd0 : 5'(exp_turn_now[4]));
+      turns_ok = turns_ok && turn1_r[12:8] === ((exp_turn_now[5] < 0) ? 5'd0 : 5'(exp_turn_now[5]));
       check("turn_codes", turns_ok, "TRAIN.turned and the TURN registers as the emulation's walk");
       want = exp_flags_now[4] ? 0 : boost_code_now;
       check("boost_code", boost_code === want[2:0], "the model's code, or 0 on its time-out");
@@ -890,7 +950,7 @@ module tb;
       KindIdle: begin
         train_and_check("train");
         reg_write(APattern, PATTERN);
-        reg_write(ACtrl, 32'h0000_0030);  // out of idle, loopback pattern
+        reg_write(ACtrl, 32'h0000_0030 | {23'd0, half_now[0], 8'd0});  // out of idle, loopback pattern
         wait_word_cycles(16);
         check("active_out_of_idle", idle === 1'b0 && d !== 16'h0, "idle 0, words flowing");
         begin : hold
@@ -899,7 +959,7 @@ module tb;
           integer moved, nonzero;
           term_before  = term_code;
           boost_before = boost_code;
-          reg_write(ACtrl, 32'h0000_0032);  // electrical idle
+          reg_write(ACtrl, 32'h0000_0032 | {23'd0, half_now[0], 8'd0});  // electrical idle
           wait_word_cycles(4);
           moved = 0;
           nonzero = 0;
@@ -918,7 +978,7 @@ module tb;
             integer busy_seen, strobes_before;
             busy_seen = 0;
             strobes_before = cal_strobes + pe_strobes;
-            reg_write(ACtrl, 32'h0000_0033);  // start, idle kept, loopback pattern
+            reg_write(ACtrl, 32'h0000_0033 | {23'd0, half_now[0], 8'd0});  // start, idle kept, loopback pattern
             for (i = 0; i < 40; i++) begin
               wait_word_cycles(4);
               reg_read(AStatus, status);
@@ -929,7 +989,7 @@ module tb;
                   term_code === term_before, "a start with idle 1: not busy, done kept, no strobe, codes held");
             $display("FIGURE idle_start_busy_polls %0d", busy_seen);
           end
-          reg_write(ACtrl, 32'h0000_0030);
+          reg_write(ACtrl, 32'h0000_0030 | {23'd0, half_now[0], 8'd0});
           wait_word_cycles(8);
           check("idle_left", idle === 1'b0 && d !== 16'h0 && term_code === term_before,
                 "leaving idle: words flow again on the same code");
@@ -940,9 +1000,9 @@ module tb;
             idle_seen = 0;
             polls_busy = 0;
             was_busy = 1'b0;
-            reg_write(ACtrl, 32'h0000_0031);  // start, out of idle, loopback pattern
+            reg_write(ACtrl, 32'h0000_0031 | {23'd0, half_now[0], 8'd0});  // start, out of idle, loopback pattern
             wait_word_cycles(20);
-            reg_write(ACtrl, 32'h0000_0032);  // idle asked for while busy
+            reg_write(ACtrl, 32'h0000_0032 | {23'd0, half_now[0], 8'd0});  // idle asked for while busy
             for (i = 0; i < PollMax && polls_busy >= 0; i++) begin
               repeat (16) begin
                 @(posedge clk_word);
@@ -960,7 +1020,7 @@ module tb;
             reg_read(ACtrl, rd);
             check("idle_not_under_training", was_busy && idle_seen == 0 && polls_busy == -1 && rd[1] === 1'b0,
                   "idle written while busy: not entered, reads 0, the training ends");
-            reg_write(ACtrl, 32'h0000_0032);
+            reg_write(ACtrl, 32'h0000_0032 | {23'd0, half_now[0], 8'd0});
             wait_word_cycles(4);
             check("idle_after_training", idle === 1'b1, "idle written after done: entered");
           end
