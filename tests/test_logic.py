@@ -565,12 +565,28 @@ def _stand_in_cases(corrector=None):
                                "tie_v2": (None, 2)}.items():
         m = _tie_model(way, visit)
         cases[name] = lb.Case(name=f"{name}_tt", kind="train", **dict(base, corrector=m))
+    # the half-rate mode (the boost code written when asked: a change of mode clears BOOST.valid)
+    for name, kind, kw in (("train_half", "train", {}), ("pe_stuck_half", "train", dict(pd_stuck=1, trim_limit=29)),
+                           ("idle_half", "idle", {}), ("reset_mid_half", "reset_mid", {})):
+        cases[name] = lb.Case(name=f"{name}_tt", kind=kind, half=1, boost_write=lb.BOOST_WHEN_ASKED, **kw, **base)
+    cases["mode_change"] = lb.Case(name="mode_change_tt", kind="mode_change", **base)
     m = _tie_model("down", None)
     cases["planted_wrong"] = lb.Case(name="planted_half_wrong_tt", kind="train", half_wrong=1,
                                      must_fail=("pe_half_decided",), **dict(base, corrector=m))
     cases["planted_ripple"] = lb.Case(name="planted_half_ripple_tt", kind="train", node_tau_ns=0.05,
                                       must_fail=("pe_half_decided",), **dict(base, corrector=m))
-    return {k: lb.expect_trims(c) for k, c in cases.items()}
+    cases = {k: lb.expect_trims(c) for k, c in cases.items()}
+    cases.update(_stand_in_streams_half())
+    return cases
+
+
+def _stand_in_streams_half(n=160):
+    return {"pattern_half": lb.Case(name="pattern_half", kind="pattern", n_words=64, pattern=lb.PATTERN, half=1),
+            "prbs7_half": lb.Case(name="prbs7_half", kind="prbs7", n_words=n, half=1,
+                                  expected_words=prbs.words(prbs.doubled(prbs.prbs7(16 * n)), 32)),
+            "prbs31_half": lb.Case(name="prbs31_half", kind="prbs31", n_words=n, half=1,
+                                   expected_words=prbs.words(prbs.doubled(prbs.prbs31(16 * n)), 32)),
+            "order_half": lb.Case(name="order_half", kind="order", n_words=n, half=1)}
 
 
 def _half_margin(m, walk_kw=None):
@@ -694,6 +710,25 @@ SLIPS = {   # the slip (logic_bench.SLIPS: its file and edit), the stand-in case
     "no_dither": (["tie_down"], {"half_code_readings"}),
     "pair_not_dithered": (["tie_v2"], {"half_code_readings"}),
     "half_reading_at_turn": (["tie_mixed"], {"half_code_readings", "trim270"}),
+    # the half-rate mode
+    "half_v1_runs": (["train_half"], {"pe_strobes", "turn_codes"}),
+    "half_v2_runs": (["train_half"], {"pe_strobes", "trim90"}),
+    "half_v0_skipped": (["train_half", "pe_stuck_half"], {"pe_strobes", "trim180", "flags"}),
+    "half_trims_kept": (["mode_change"], {"trim90", "trim270"}),
+    "half_data_not_doubled": (["order_half"], {"order_32to16"}),
+    "half_data_high_half": (["order_half"], {"order_32to16"}),
+    "half_idle_words": (["idle_half"], {"idle_words_zero"}),
+    "half_prbs_full_rate": (["prbs7_half", "prbs31_half"], {"prbs7", "prbs31"}),
+    "half_prbs31_full_rate": (["prbs31_half"], {"prbs31"}),
+    "half_pattern_one_half": (["pattern_half"], {"pattern"}),
+    "half_pattern_swapped": (["pattern_half"], {"pattern"}),
+    "half_change_no_training": (["mode_change"], {"pe_strobes", "trim90"}),
+    "half_boost_valid_kept": (["mode_change"], {"to_other_valid_cleared", "boost_code"}),
+    "half_change_under_training": (["mode_change"], {"half_applied", "back_half_kept"}),
+    "half_change_in_idle": (["mode_change"], {"idle_write_half_kept"}),
+    "half_change_start_pending": (["mode_change"], {"pending_start_half_kept"}),
+    "half_reset_1": (["reset_mid_half"], {"reset_values", "reset_mid_half_cleared"}),
+    "half_o_tied_low": (["train_half"], {"half_applied"}),
 }
 
 
@@ -857,7 +892,26 @@ def _corner_models():
 def test_cases_at_every_corner():
     cases = lb.build_cases(_corner_models())
     names = [c.name for c in cases]
-    assert len(names) == len(set(names)) == 46
+    assert len(names) == len(set(names)) == 59
+    # the half-rate mode's cases: every one in the mode but the change of mode, which runs both
+    mode = {c.name: c for c in cases if lb.mode_case(c)}
+    assert sorted(mode) == sorted(["train_half_tt", "train_half_ss", "train_half_ff", "cal_stuck_half_tt",
+                                   "pe_stuck_half_tt", "boost_timeout_half_tt", "idle_half_tt", "reset_mid_half_tt",
+                                   "mode_change_tt", "pattern_half", "prbs7_half", "prbs31_half", "order_half"])
+    assert all(c.half == 1 for n, c in mode.items() if n != "mode_change_tt") and mode["mode_change_tt"].half == 0
+    for corner in lb.CORNERS:
+        c = mode[f"train_half_{corner}"]
+        assert c.corrector.corner == corner and c.boost_write == lb.BOOST_WHEN_ASKED
+        walk = lb.emulate_trims(c.corrector.pe, half=True)
+        assert c.exp_trims == walk.trims[1:] and c.exp_trims[0] == c.exp_trims[2] == 16
+    assert mode["pe_stuck_half_tt"].exp_flags == 1 << lb.FLAG_BITS["trim180_timeout"]
+    assert mode["cal_stuck_half_tt"].exp_flags == 1 << lb.FLAG_BITS["term_timeout"]
+    assert mode["boost_timeout_half_tt"].exp_flags == 1 << lb.FLAG_BITS["boost_timeout"]
+    assert all(lb.timeout_case(mode[n]) for n in ("pe_stuck_half_tt", "cal_stuck_half_tt", "boost_timeout_half_tt"))
+    # the change of mode's other mode: the mode's walk on the same model
+    mc = mode["mode_change_tt"]
+    assert mc.exp_other["trims"] == lb.emulate_trims(mc.corrector.pe, half=True).trims[1:]
+    assert mode["prbs7_half"].expected_words[0] == prbs.words(prbs.doubled(prbs.prbs7(16)), 32)[0]
     # the ties each way, the planted half-code faults (on the down tie's model), V2's time-out
     for stem in ("tie_down_", "tie_up_", "tie_mixed_", "planted_half_wrong_", "planted_half_ripple_", "v2_timeout_ss"):
         assert sum(n.startswith(stem) for n in names) == 1, stem
@@ -894,7 +948,7 @@ def test_cases_at_every_corner():
     for case in cases:
         if case.kind == "train":
             walk = lb.emulate_trims(lb.model_pe(case.corrector, case.pd_stuck), case.trim_limit, case.rounds,
-                                    case.trim_overrides)
+                                    case.trim_overrides, half=bool(case.half))
             assert case.exp_trims == walk.trims[1:] and case.exp_pe_strobes == walk.decisions, case.name
     # the planted faults: each sign of the comparator's offset, and the pulse-width distortion
     pos, neg = cases[names.index("cmp_offset_pos_ss")], cases[names.index("cmp_offset_neg_ss")]
@@ -1020,3 +1074,33 @@ def test_train_in_the_mode(tmp_path):
     assert half.cycles < full.cycles
     with pytest.raises(TypeError):
         lb.train(tmp_path / "c", "tt", _replica(12.5), 0.0, 6, m, half=1)
+
+
+def test_mode_cases_pass_and_count_in_icarus(tmp_path, capsys):
+    _require_icarus()
+    c = _stand_in_cases()
+    names = ["train_half", "pe_stuck_half", "idle_half", "reset_mid_half", "mode_change", "pattern_half",
+             "prbs7_half", "prbs31_half", "order_half", "train"]
+    summary = lb.run_cases([c[n] for n in names], tmp_path)
+    assert summary["failures"] == summary["mode_failures"] == 0 and summary["unknown_after_reset"] == 0, summary
+    assert summary["mode_cases"] == 9 and summary["cases"] == 10
+    assert summary["timeout_pe_stuck_half_tt"] == 1
+    out = capsys.readouterr().out
+    # the mode's training: V0 alone, trim90 and trim270 at 16; the change of mode's three trainings
+    assert "case_train_half_tt_half = 1" in out and "case_train_half_tt_trim90 = 16" in out
+    assert "case_train_half_tt_trim270 = 16" in out and "case_train_tt_half = 0" in out
+    assert "case_mode_change_tt_to_other_half = 1" in out and "case_mode_change_tt_back_half = 0" in out
+    assert "case_mode_change_tt_to_other_trim90 = 16" in out and "case_mode_change_tt_back_trim90 = 11" in out
+    # a failure in a mode case counts in both; one in a 25 Gb/s case in failures alone
+    wrong = dataclasses.replace(c["train_half"], name="train_half_wrong", exp_trims=(16, 17, 16))
+    wrong25 = dataclasses.replace(c["train"], name="train_wrong", exp_term=3)
+    r = lb.run_cases([wrong, wrong25], tmp_path / "wrong", quiet=True)
+    assert r["mode_failures"] == 1 and r["failures"] == 2 and r["mode_cases"] == 1
+
+
+def test_the_mode_fault_applies_and_names_itself():
+    patch = ROOT / "tests" / "faults" / "prbs_half_step_late.patch"
+    text = patch.read_text()
+    assert text.startswith("Deliberate test bug")
+    proc = subprocess.run(["git", "apply", "--check", str(patch)], cwd=ROOT, capture_output=True, text=True)
+    assert proc.returncode == 0, proc.stderr

@@ -12,10 +12,16 @@ stuck, electrical idle and a reset mid-training at each corner's model too; at t
 stuck the other way, the boost code never written (with a boost limit of its own), the comparators'
 timing and BOOST.valid over retrainings; V2 timing out with trim270 free (ss); a tie broken down, one
 up and one mixed, and two planted half-code faults that must be caught; the word streams and the
-registers). The bench prints, as `name = number`:
+registers; and the 12.5 Gb/s half-rate mode's cases, mode_case: training in the mode at each
+corner's model (V0 alone), the mode's time-outs of the termination, trim180's visit and the boost
+step, idle and a reset under the mode's training at tt, a change of mode each way (mode_change_tt:
+25 Gb/s, the mode by a CTRL write alone, back with a write of the other mode under the training,
+a write with idle 1, a write just after a start, each against the rule of bbtx_regs), and the
+mode's loopback pattern, PRBS7, PRBS31 and data words). The bench prints, as `name = number`:
   failures             failed checks over every case but the planted ones, plus one for each planted
                        case not caught (the tb's CHECK lines that read FAIL, and the bench's own)
-  cases                cases run to their end
+  mode_failures        of them, those of the half-rate mode's cases (they count in failures too)
+  cases, mode_cases    cases run to their end, and of them the mode's
   failing_cases        cases (not planted) with a failed check
   caught_<case>, planted_cases, planted_caught   each planted case (must_fail: a comparator wrong at
                        the half-code readings alone, a detector whose ripple at the strobe decides
@@ -125,6 +131,11 @@ PRBS_WORDS = 1100           # 32-bit words checked bit for bit for each PRBS
 PATTERN_WORDS = 200
 ORDER_WORDS = 1000
 PATTERN = 0x9D2C5A01        # the loopback pattern of its case (bits 15:0 are not zero)
+# The half-rate mode's word cases: PRBS7 repeats in 127 words of 16 bits (its period past a word
+# boundary at every offset), PRBS31 is checked over as many; the pattern's two halves alternate
+HALF_PRBS_WORDS = 300
+HALF_PATTERN_WORDS = 64
+HALF_ORDER_WORDS = 300
 SIM_TIMEOUT_S = 600         # a guard only: each simulation stops itself by its cycle count
 START_S = time.monotonic()  # the process's start, for its wall time
 
@@ -470,7 +481,7 @@ BOOST_CODE = {"tt": 4, "ss": 6, "ff": 3}
 REP_TAU_NS = 2.0            # assumption: the replica node's settling time constant (ns)
 
 KIND = {"train": 1, "idle": 2, "pattern": 3, "prbs7": 4, "prbs31": 5, "order": 6, "reset_mid": 7, "regs": 8,
-        "retrain": 9, "detector": 10}
+        "retrain": 9, "detector": 10, "mode_change": 11}
 # BOOST.valid written before start (0), when the sequencer waits in its boost step (1), never (2)
 BOOST_BEFORE, BOOST_WHEN_ASKED, BOOST_NEVER = 0, 1, 2
 FLAG_BITS = {"term_timeout": 0, "trim90_timeout": 1, "trim180_timeout": 2, "trim270_timeout": 3, "boost_timeout": 4}
@@ -1300,6 +1311,31 @@ def build_cases(models: dict[str, CornerModel]) -> list[Case]:
     training("retrain_tt", "tt", tt,
              "BOOST.valid over retrainings: cleared at a start unless written since the last training, "
              "the boost step waiting or timing out (tt model)", kind="retrain")
+    # the half-rate mode (CTRL.half): training at each corner's model (V0 alone), the time-outs
+    # (termination, trim180's visit, boost), idle, a reset under the mode's training, a change of
+    # mode each way; the boost code written when the sequencer asks (a change of mode clears
+    # BOOST.valid, so a code written before the start would not be the training's)
+    for corner in CORNERS:
+        training(f"train_half_{corner}", corner, models[corner].replica,
+                 f"training in the half-rate mode on the {corner} model (V0 alone; trim90 and trim270 at 16)",
+                 half=1, boost_write=BOOST_WHEN_ASKED)
+    training("cal_stuck_half_tt", "tt", tt, f"the half-rate mode: calibration comparator stuck at 0 (term limit "
+             f"{STUCK_TERM_LIMIT})", half=1, boost_write=BOOST_WHEN_ASKED, cal_stuck=0, term_limit=STUCK_TERM_LIMIT,
+             exp_flags=1 << FLAG_BITS["term_timeout"])
+    training("pe_stuck_half_tt", "tt", tt, f"the half-rate mode: phase-error comparator stuck at 1, V0's search "
+             f"timing out (trim limit {STUCK_TRIM_LIMIT})", half=1, boost_write=BOOST_WHEN_ASKED, pd_stuck=1,
+             trim_limit=STUCK_TRIM_LIMIT)
+    training("boost_timeout_half_tt", "tt", tt, f"the half-rate mode: software never writes the boost code (boost "
+             f"limit {STUCK_BOOST_LIMIT})", half=1, boost_write=BOOST_NEVER, boost_limit=STUCK_BOOST_LIMIT,
+             exp_flags=1 << FLAG_BITS["boost_timeout"])
+    training("idle_half_tt", "tt", tt, "the half-rate mode: electrical idle after training (tt model)", kind="idle",
+             half=1, boost_write=BOOST_WHEN_ASKED)
+    training("reset_mid_half_tt", "tt", tt, "the half-rate mode: reset in the middle of its training (half back "
+             "to 0), then training in the mode again (tt model)", kind="reset_mid", reset_at_cycles=200, half=1,
+             boost_write=BOOST_WHEN_ASKED)
+    training("mode_change_tt", "tt", tt, "a change of mode each way retrains (25 Gb/s, then the mode by a CTRL "
+             "write alone, then back with a write under the training; then a write with idle 1; tt model)",
+             kind="mode_change")
     cases.append(Case(name="pattern", kind="pattern", n_words=PATTERN_WORDS, pattern=PATTERN,
                       about="loopback pattern"))
     cases.append(Case(name="prbs7", kind="prbs7", n_words=PRBS_WORDS,
@@ -1310,7 +1346,22 @@ def build_cases(models: dict[str, CornerModel]) -> list[Case]:
                       about="PRBS31 against bandboost.prbs, bit for bit"))
     cases.append(Case(name="order", kind="order", n_words=ORDER_WORDS, about="32:16 order, data mode"))
     cases.append(Case(name="regs", kind="regs", about="register read-back, reset values and overrides"))
+    cases.append(Case(name="pattern_half", kind="pattern", n_words=HALF_PATTERN_WORDS, pattern=PATTERN, half=1,
+                      about="the half-rate mode: the loopback pattern over two words, bits 15:0 first, each bit twice"))
+    cases.append(Case(name="prbs7_half", kind="prbs7", n_words=HALF_PRBS_WORDS, half=1,
+                      expected_words=prbs.words(prbs.doubled(prbs.prbs7(16 * HALF_PRBS_WORDS)), 32),
+                      about="the half-rate mode: PRBS7 16 bits a word, each twice, against bandboost.prbs"))
+    cases.append(Case(name="prbs31_half", kind="prbs31", n_words=HALF_PRBS_WORDS, half=1,
+                      expected_words=prbs.words(prbs.doubled(prbs.prbs31(16 * HALF_PRBS_WORDS)), 32),
+                      about="the half-rate mode: PRBS31 16 bits a word, each twice, against bandboost.prbs"))
+    cases.append(Case(name="order_half", kind="order", n_words=HALF_ORDER_WORDS, half=1,
+                      about="the half-rate mode: data_i[15:0], each bit twice, bits 15:0 of each word first"))
     return cases
+
+
+def mode_case(case: Case) -> bool:
+    """A case of the half-rate mode: one run in it, or the change of mode."""
+    return bool(case.half) or case.kind == "mode_change"
 
 
 def timeout_case(case: Case) -> bool:
@@ -1371,6 +1422,7 @@ def run_cases(cases: list[Case], folder: Path, workers: int | None = None, quiet
     failure of the bench. failing_cases counts the cases other than the planted ones with a failed
     check (the slip table's column)."""
     failures = cases_run = unknown = term_off_zout = failing = 0
+    mode_failures = mode_cases = 0
     timeouts: dict[str, int] = {}
     caught: dict[str, int] = {}
     show = (lambda *a, **k: None) if quiet else say
@@ -1388,21 +1440,25 @@ def run_cases(cases: list[Case], folder: Path, workers: int | None = None, quiet
         else:
             failures += result.failures
             failing += int(result.failures > 0)
+            if mode_case(case):
+                mode_failures += result.failures
             if not quiet:
                 for name in result.failed():
                     print(f"logic: case {case.name}: check {name} FAILED", flush=True)
+        mode_cases += int(mode_case(case))
         for name, value in result.figures.items():
             show(f"case_{case.name}_{name}", value)
         show(f"case_{case.name}_failures", result.failures)
         if timeout_case(case):
             timeouts[case.name] = int(int(result.figures.get("flags", -1)) == case.exp_flags and not result.failures)
-        if case.kind in ("train", "idle", "reset_mid", "retrain") and case.zout_best >= 0 and "term_code" in result.figures \
+        if case.kind in ("train", "idle", "reset_mid", "retrain", "mode_change") and case.zout_best >= 0 and "term_code" in result.figures \
                 and not case.exp_flags & (1 << FLAG_BITS["term_timeout"]) and not case.must_fail:
             off = int(result.figures["term_code"]) - case.zout_best
             show(f"case_{case.name}_term_less_zout_best", off)
             term_off_zout = max(term_off_zout, abs(off))
     failures += sum(1 for ok in caught.values() if not ok)
-    out = {"failures": failures, "cases": cases_run, "failing_cases": failing}
+    out = {"failures": failures, "mode_failures": mode_failures, "cases": cases_run, "mode_cases": mode_cases,
+           "failing_cases": failing}
     out.update({f"timeout_{name}": ok for name, ok in timeouts.items()})
     out["timeout_cases"] = len(timeouts)
     out["timeout_cases_ok"] = sum(timeouts.values())
@@ -1465,6 +1521,55 @@ SLIPS = {
     "half_reading_at_turn": ("bbtx_seq.sv", "            trim_d[edge_cur] = step_final - 5'd1;\n",
                              "            trim_d[edge_cur] = step_final;\n",
                              "the inverse's half-code reading at u_i + 1/2"),
+    # the half-rate mode
+    "half_v1_runs": ("bbtx_seq.sv", "  assign skip_now = trim_skip_i | {half_i, 1'b0, half_i};",
+                     "  assign skip_now = trim_skip_i | {1'b0, 1'b0, half_i};", "the mode runs V1 (trim270)"),
+    "half_v2_runs": ("bbtx_seq.sv", "  assign skip_now = trim_skip_i | {half_i, 1'b0, half_i};",
+                     "  assign skip_now = trim_skip_i | {half_i, 1'b0, 1'b0};", "the mode runs V2 (trim90)"),
+    "half_v0_skipped": ("bbtx_seq.sv", "  assign skip_now = trim_skip_i | {half_i, 1'b0, half_i};",
+                        "  assign skip_now = trim_skip_i | {half_i, half_i, half_i};",
+                        "the mode skips V0 too (trim180 not trained)"),
+    "half_trims_kept": ("bbtx_seq.sv", "          trim_d     = {4{TrimMidCode}};\n",
+                        "          trim_d     = half_i ? trim_q : {4{TrimMidCode}};\n",
+                        "a training in the mode keeps trim90 and trim270 from the training before"),
+    "half_data_not_doubled": ("bbtx_word_src.sv", "  assign data_half    = doubled(data_i[15:0]);",
+                              "  assign data_half    = data_i;", "the mode sends data_i as in 25 Gb/s"),
+    "half_data_high_half": ("bbtx_word_src.sv", "  assign data_half    = doubled(data_i[15:0]);",
+                            "  assign data_half    = doubled(data_i[31:16]);", "the mode sends data_i[31:16]"),
+    "half_idle_words": ("bbtx_word_src.sv", "    end else if (!idle_i) begin\n", "    end else begin\n",
+                        "the mode's words sent in electrical idle"),
+    "half_prbs_full_rate": ("bbtx_prbs.sv", "assign state_d = !en_i ? Seed : (half_i ? state_half : state_next);",
+                            "assign state_d = !en_i ? Seed : state_next;",
+                            "the PRBS registers step 32 times a word in the mode (16 bits of each dropped)"),
+    "half_prbs31_full_rate": ("bbtx_word_src.sv", "    .en_i  (mode_i == ModePrbs31 && !idle_i),\n    .half_i(half_i),",
+                              "    .en_i  (mode_i == ModePrbs31 && !idle_i),\n    .half_i(1'b0),",
+                              "PRBS31 steps 32 times a word in the mode"),
+    "half_pattern_one_half": ("bbtx_word_src.sv", "  assign pat_hi_d     = half_i && pat_sent && !pat_hi_q;",
+                              "  assign pat_hi_d     = 1'b0;", "the mode's loopback pattern sends bits 15:0 only"),
+    "half_pattern_swapped": ("bbtx_word_src.sv",
+                             "  assign pattern_half = doubled(pat_hi_q ? pattern_i[31:16] : pattern_i[15:0]);",
+                             "  assign pattern_half = doubled(pat_hi_q ? pattern_i[15:0] : pattern_i[31:16]);",
+                             "the mode's loopback pattern sends bits 31:16 first"),
+    "half_change_no_training": ("bbtx_regs.sv",
+                                "      start_q      <= (wr_ctrl && reg_wdata_i[0] && !reg_wdata_i[1]) || half_change;",
+                                "      start_q      <= (wr_ctrl && reg_wdata_i[0] && !reg_wdata_i[1]);",
+                                "a change of mode starts no training"),
+    "half_boost_valid_kept": ("bbtx_regs.sv", "      if (start_o && (boost_taken_q || half_start_q) && !wr_boost) begin",
+                              "      if (start_o && boost_taken_q && !wr_boost) begin",
+                              "a change of mode keeps a code written before it (the old mode's)"),
+    "half_change_under_training": ("bbtx_regs.sv", "(reg_wdata_i[8] != half_q) && !reg_wdata_i[1] && !busy_i && !start_q;",
+                                   "(reg_wdata_i[8] != half_q) && !reg_wdata_i[1] && !start_q;",
+                                   "the mode changed by a write under a training"),
+    "half_change_in_idle": ("bbtx_regs.sv", "(reg_wdata_i[8] != half_q) && !reg_wdata_i[1] && !busy_i && !start_q;",
+                            "(reg_wdata_i[8] != half_q) && !busy_i && !start_q;",
+                            "the mode changed (and a training started) by a write with idle 1"),
+    "half_change_start_pending": ("bbtx_regs.sv", "(reg_wdata_i[8] != half_q) && !reg_wdata_i[1] && !busy_i && !start_q;",
+                                  "(reg_wdata_i[8] != half_q) && !reg_wdata_i[1] && !busy_i;",
+                                  "the mode changed by a write while a start is pending"),
+    "half_reset_1": ("bbtx_regs.sv", "      half_q         <= 1'b0;\n", "      half_q         <= 1'b1;\n",
+                     "CTRL.half resets to 1"),
+    "half_o_tied_low": ("bbtx_logic.sv", "  assign half_o = half;", "  assign half_o = 1'b0;",
+                        "half_o not driven by the mode"),
 }
 
 
@@ -1490,16 +1595,17 @@ def slipped_rtl(folder: Path, slip: str):
         RTL = saved
 
 
-SLIP_KINDS = ("train", "idle", "reset_mid", "retrain")   # the cases that run the sequencer
+SLIP_KINDS = ("train", "idle", "reset_mid", "retrain", "mode_change")   # the cases that run the sequencer
 
 
 def run_slips(cases: list[Case], folder: Path) -> dict[str, int]:
-    """Every slip of SLIPS against every case that trains (SLIP_KINDS: the slips are all in the
-    sequencer; the word-stream, register and detector cases do not run it), a quiet run_cases on its
-    scratch RTL; prints the table
+    """Every slip of SLIPS against every case that trains (SLIP_KINDS: the sequencer's slips; the
+    word-stream, register and detector cases of 25 Gb/s do not run it) and every case of the
+    half-rate mode (mode_case: the mode's slips are in the sequencer, the registers, the word source
+    and the PRBS generators), a quiet run_cases on its scratch RTL; prints the table
     (one `logic: slip |...|` line a slip) and the figures slip_<name>_failures, _failing_cases,
     _timeout_cases_ok, _planted_caught and _caught, and returns slips and slips_caught."""
-    cases = [c for c in cases if c.kind in SLIP_KINDS]
+    cases = [c for c in cases if c.kind in SLIP_KINDS or mode_case(c)]
     n_timeout = sum(1 for c in cases if timeout_case(c))
     n_planted = sum(1 for c in cases if c.must_fail)
     print(f"logic: slip | slip | failed checks | failing cases | time-out cases that still end in their flags "

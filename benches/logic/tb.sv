@@ -52,6 +52,17 @@
 //     be the pins through two flops of the word clock (the tb's own two-flop model of the pins):
 //     the check comparators_synchronised.
 //
+// The half-rate mode (HALF 1, CTRL.half): each training starts with a CTRL write of half 1 (from
+// the reset's 25 Gb/s a change of mode, which starts the training and clears BOOST.valid, so the
+// mode's cases write the boost code when the sequencer asks); every training checks half_o and
+// CTRL.half against its mode (half_applied). The mode's word cases override the termination,
+// trim180 and the boost code first, so the training their CTRL write starts skips every step, and
+// check the mode's words: the loopback pattern over two words, bits 15:0 first, PRBS7 and PRBS31
+// from expected.hex (bandboost.prbs.doubled), data_i[15:0], each bit twice. The change-of-mode case
+// (KindModeChange) trains in 25 Gb/s, then in the mode (EXP_M_*, use_expectations) by a CTRL write
+// alone, then back, and checks the rule's other writes (under a training, with idle 1, just after
+// a start).
+//
 // The detector case (KindDetector) sends the loopback pattern register's word and prints what the
 // tb reads of it at the reset trims: the 4-UI pattern (-1 for none), its high time and the settled
 // reading (tests/test_logic.py compares them with bandboost.corrector).
@@ -81,6 +92,7 @@ module tb;
   localparam integer KindRegs     = 8;
   localparam integer KindRetrain  = 9;
   localparam integer KindDetector = 10;
+  localparam integer KindModeChange = 11;
 
   localparam integer CkwHalfPs    = 320;      // ckw 1.5625 GHz
   localparam real    PeriodPs     = 160.0;    // the 6.25 GHz clock phases
@@ -673,6 +685,9 @@ module tb;
   // training's code is written (before its start, or when the boost step waits) and 0 until then.
   logic   watch_valid = 1'b0;
   logic   boost_written;
+  // The change-of-mode case: at the first poll that finds the training busy, a CTRL write with the
+  // other mode (idle 0), which must leave half as it was (busy_flip_now; busy_flipped once done).
+  logic   busy_flip_now = 1'b0, busy_flipped = 1'b0;
   integer valid_polls, valid_wrong, boost_wait_polls;
   logic [31:0] boost_rd;
 
@@ -717,6 +732,10 @@ module tb;
         wait_word_cycles(100);
         reg_write(ABoost, {25'd0, 1'b1, 3'd0, boost_code_now[2:0]});
         boost_written = 1'b1;
+      end
+      if (busy_flip_now && !busy_flipped && status[0]) begin
+        reg_write(ACtrl, {23'd0, ~half_now[0], 8'd0});   // the other mode, idle 0, under the training
+        busy_flipped = 1'b1;
       end
       if (!status[0]) ended = 1'b1;
     end
@@ -817,6 +836,11 @@ module tb;
       $display("FIGURE %0s_boost_code %0d", tag, boost_code);
       $display("FIGURE %0s_flags %0d", tag, flags);
       $display("FIGURE %0s_cycles %0d", tag, cycles_r);
+      $display("FIGURE %0s_half %0d", tag, half);
+      $display("FIGURE %0s_trim90 %0d", tag, trim90);
+      $display("FIGURE %0s_trim180 %0d", tag, trim180);
+      $display("FIGURE %0s_trim270 %0d", tag, trim270);
+      $display("FIGURE %0s_pe_strobes %0d", tag, n_pe);
     end else begin
       figures_printed = 1'b1;
       $display("FIGURE term_code %0d", term_code);
@@ -826,6 +850,7 @@ module tb;
       $display("FIGURE trim270 %0d", trim270);
       $display("FIGURE boost_code %0d", boost_code);
       $display("FIGURE flags %0d", flags);
+      $display("FIGURE half %0d", half);
       $display("FIGURE flag_term %0d", flags[0]);
       $display("FIGURE flag_trim90 %0d", flags[1]);
       $display("FIGURE flag_trim180 %0d", flags[2]);
@@ -871,19 +896,41 @@ module tb;
   integer exp_words_n;
   logic [31:0] exp_words [0:4095];
 
+  // the half-rate mode's word: 16 bits, each twice (bit j in bits 2j and 2j + 1)
+  function automatic logic [31:0] doubled16(input logic [15:0] b);
+    logic [31:0] w;
+    for (integer j = 0; j < 16; j++) begin
+      w[2 * j]     = b[j];
+      w[2 * j + 1] = b[j];
+    end
+    return w;
+  endfunction
+
+  // the even bits of a word (the mode's 16 bits, where the word is doubled)
+  function automatic logic [15:0] undoubled(input logic [31:0] w);
+    logic [15:0] b;
+    for (integer j = 0; j < 16; j++) b[j] = w[2 * j];
+    return b;
+  endfunction
+
   task automatic check_stream(input [8*24-1:0] name, input integer n_words, input integer kind);
     integer start, errors, bit_errors, i;
     logic [31:0] want;
     logic [15:0] got_lo, got_hi;
+    logic [15:0] first16;
     start = stream_start();
+    first16 = (start >= 0 && start + 1 < cap_n) ? undoubled({cap[start + 1], cap[start]}) : 16'h0000;
     check("stream_starts", start >= 0 && start < 40, "the new mode's first word within 20 word cycles");
     errors = 0;
     bit_errors = 0;
     if (start >= 0) begin
       for (i = 0; i < n_words; i++) begin
         case (kind)
-          KindPattern: want = PATTERN;
-          KindOrder:   want = {cap[start][15:1] + 15'(i), 1'b1, cap[start][15:1] + 15'(i), 1'b0};
+          // in the half-rate mode (HALF) the pattern over two words, bits 15:0 first, each bit
+          // twice; the data words' bits 15:0 ({n, 0} for word n), each bit twice
+          KindPattern: want = (HALF != 0) ? doubled16((i % 2) ? PATTERN[31:16] : PATTERN[15:0]) : PATTERN;
+          KindOrder:   want = (HALF != 0) ? doubled16({first16[15:1] + 15'(i), 1'b0})
+                                          : {cap[start][15:1] + 15'(i), 1'b1, cap[start][15:1] + 15'(i), 1'b0};
           default:     want = exp_words[i];
         endcase
         if (start + 2 * i + 1 < cap_n) begin
@@ -903,19 +950,35 @@ module tb;
       errors = n_words;
       bit_errors = 32 * n_words;
     end
-    check(name, errors == 0 && start >= 0, "every 32-bit word as two 16-bit words, bits 15:0 first");
+    check(name, errors == 0 && start >= 0, (HALF != 0) ? "every word of the mode: 16 bits each twice, as two 16-bit words, bits 15:0 first"
+                                                       : "every 32-bit word as two 16-bit words, bits 15:0 first");
     $display("FIGURE words_checked %0d", n_words);
     $display("FIGURE word_errors %0d", errors);
     $display("FIGURE bit_errors %0d", bit_errors);
   endtask
 
+  // In the half-rate mode (HALF) the stream's CTRL write carries half 1, a change of mode, which
+  // starts a training: with the termination, trim180 and boost overridden first it skips every
+  // step (the mode skips V1 and V2) and sends no training pattern; it must end done, no flag.
   task automatic run_stream(input [31:0] ctrl, input integer n_words);
+    logic [31:0] st, cr;
+    if (HALF != 0) begin
+      reg_write(ATerm, 32'h0000_0090);
+      reg_write(ATrim180, 32'h0000_0090);
+      reg_write(ABoost, 32'h0000_0080);
+    end
     cap_n = 0;
     capturing = 1'b1;
     wait_word_cycles(4);
-    reg_write(ACtrl, ctrl);
+    reg_write(ACtrl, ctrl | ((HALF != 0) ? 32'h0000_0100 : 32'h0));
     wait_word_cycles(n_words + 24);
     capturing = 1'b0;
+    if (HALF != 0) begin
+      reg_read(AStatus, st);
+      reg_read(ACtrl, cr);
+      check("stream_in_the_mode", half === 1'b1 && cr[8] === 1'b1 && st[1:0] === 2'b10 && st[6:2] === 5'd0,
+            "half_o and CTRL.half 1; the training the change of mode started done, no flag");
+    end
   endtask
 
   // ---- register read-back ----
@@ -1049,14 +1112,17 @@ module tb;
       KindResetMid: begin
         reg_write(ABoost, {25'd0, 1'b1, 3'd0, BOOST_CODE[2:0]});
         word_cycle = 0;
-        reg_write(ACtrl, 32'h0000_0001);
+        reg_write(ACtrl, {23'd0, half_now[0], 8'd1});   // start, in the case's mode
         wait_word_cycles(RESET_AT_CYCLES);
         reg_read(AStatus, status);
         check("reset_mid_was_busy", status[0] === 1'b1, "training under way when reset comes");
+        if (HALF != 0) check("reset_mid_in_the_mode", half === 1'b1, "half_o 1 under the mode's training");
         $display("FIGURE reset_at_state %0d", status[11:8]);
         apply_reset("reset_mid_values", 1'b0);
         reg_read(AStatus, status);
         check("reset_mid_status", status === 32'h0, "STATUS cleared: not busy, not done, no flag");
+        reg_read(ACtrl, rd);
+        check("reset_mid_half_cleared", rd[8] === 1'b0 && half === 1'b0, "CTRL.half and half_o reset to 0");
         cal_strobes = 0;
         cal_strobes_off = 0;
         cal_strobes_unsettled = 0;
@@ -1109,9 +1175,98 @@ module tb;
         $display("FIGURE retrain_written_valid_wrong_polls %0d", valid_wrong);
       end
 
+      KindModeChange: begin : mode_change
+        // A change of mode retrains (bbtx_regs, the change of mode rule). A training in the case's
+        // mode (HALF), then a CTRL write of the other mode alone (no start) after a BOOST write:
+        // it starts a training in that mode, valid reads 0 from its start (the code written before
+        // was the old mode's), the boost step waits for the code software then writes, and the
+        // codes are that mode's (EXP_M_*); then a CTRL write back, which retrains in the case's
+        // mode, with a CTRL write of the other mode under that training, which must change
+        // nothing; then a write of the other mode with idle 1, which must leave half and start
+        // nothing.
+        integer code_a, code_b, code_c, busy_polls;
+        code_a = boost_code_now;
+        code_b = (code_a + 3) % 8;
+        if (code_b == 0) code_b = 1;
+        code_c = (code_a + 5) % 8;
+        if (code_c == 0) code_c = 2;
+        train_and_check("train");
+        // to the other mode: a stale code written first
+        reg_write(ABoost, {25'd0, 1'b1, 3'd0, code_a[2:0]});
+        use_expectations(1);
+        start_bit_now = 0;
+        watch_valid = 1'b1;
+        boost_write_now = 1;
+        boost_code_now = code_b;
+        train_and_check("to_other");
+        check("to_other_valid_cleared", valid_polls > 0 && valid_wrong == 0 && boost_wait_polls > 0,
+              "the change of mode cleared valid (a code written before it): the boost step waited");
+        $display("FIGURE to_other_valid_wrong_polls %0d", valid_wrong);
+        // back to the case's mode, with a write of the other mode under the training
+        use_expectations(0);
+        boost_code_now = code_c;
+        busy_flip_now = 1'b1;
+        busy_flipped = 1'b0;
+        train_and_check("back");
+        busy_flip_now = 1'b0;
+        check("back_valid_cleared", valid_polls > 0 && valid_wrong == 0 && boost_wait_polls > 0,
+              "the change back cleared valid: the boost step waited for the new code");
+        check("back_write_under_training", busy_flipped === 1'b1,
+              "a CTRL write of the other mode was made under the training");
+        // after it: no training started by that write, half as it was
+        busy_polls = 0;
+        for (i = 0; i < 20; i++) begin
+          wait_word_cycles(16);
+          reg_read(AStatus, status);
+          if (status[0] !== 1'b0) busy_polls = busy_polls + 1;
+        end
+        reg_read(ACtrl, rd);
+        check("back_half_kept", busy_polls == 0 && rd[8] === half_now[0] && half === half_now[0] && status[1] === 1'b1,
+              "the write under the training left half and started nothing");
+        // the other mode with idle 1: half kept, no training; then out of idle in the same mode
+        reg_write(ACtrl, {23'd0, ~half_now[0], 8'h02});
+        busy_polls = 0;
+        for (i = 0; i < 20; i++) begin
+          wait_word_cycles(16);
+          reg_read(AStatus, status);
+          if (status[0] !== 1'b0) busy_polls = busy_polls + 1;
+        end
+        reg_read(ACtrl, rd);
+        check("idle_write_half_kept", busy_polls == 0 && rd[8] === half_now[0] && half === half_now[0] &&
+              rd[1] === 1'b1 && idle === 1'b1, "a write of the other mode with idle 1: idle entered, half kept, no training");
+        reg_write(ACtrl, {23'd0, half_now[0], 8'h00});
+        wait_word_cycles(4);
+        check("idle_left_same_mode", idle === 1'b0 && half === half_now[0], "out of idle in the same mode");
+        $display("FIGURE mode_change_busy_polls_after %0d", busy_polls);
+        // a start, and on the next word-clock edge a CTRL write of the other mode (idle 0): the
+        // start is pending, so the second write leaves half, and the training runs in the mode it
+        // started in, to that mode's codes
+        @(negedge clk_word);
+        reg_we    = 1'b1;
+        reg_addr  = ACtrl;
+        reg_wdata = {23'd0, half_now[0], 8'h01};
+        @(negedge clk_word);
+        reg_wdata = {23'd0, ~half_now[0], 8'h00};
+        @(negedge clk_word);
+        reg_we    = 1'b0;
+        reg_addr  = 8'h00;
+        reg_wdata = 32'h0;
+        boost_write_now = 1;
+        boost_code_now = code_a;
+        clear_searches();
+        wait_done(ended);
+        reg_read(ACtrl, rd);
+        reg_read(AStatus, status);
+        check("pending_start_half_kept", ended && rd[8] === half_now[0] && half === half_now[0] &&
+              status[6:2] === 5'd0 && trim90 === exp_trim90_now[4:0] && trim180 === exp_trim180_now[4:0] &&
+              trim270 === exp_trim270_now[4:0] && boost_code === code_a[2:0],
+              "a write of the other mode just after a start: half kept, the training in its mode, to its codes");
+        $display("FIGURE pending_start_trim90 %0d", trim90);
+      end
+
       KindRegs: begin
         // reset values
-        check_reg(ACtrl,    32'h0000_0033, 32'h0000_0002, "reset_ctrl");
+        check_reg(ACtrl,    32'h0000_0133, 32'h0000_0002, "reset_ctrl");   // half 0: 25 Gb/s
         check_reg(AStatus,  32'hFFFF_FFFF, 32'h0000_0000, "reset_status");
         check_reg(ATerm,    32'h0000_1F9F, 32'h0000_1010, "reset_term");
         check_reg(ABoost,   32'h0000_07C7, 32'h0000_0000, "reset_boost");
