@@ -30,7 +30,7 @@
 #              margin is what is left after ckw_i's tree and route to the 32:16 stage's flops, their
 #              clock-to-output delay and the route to the port; a serialiser whose flops see the
 #              edge later than ckw_i gains set-up and loses hold by that difference.
-#   codes      term_code_o, boost_code_o, trim*_o, rep_en_o, idle_o and both strobes go to
+#   codes      term_code_o, boost_code_o, trim*_o, rep_en_o, idle_o, half_o and both strobes go to
 #              the analog blocks beside the logic (CMOS, 0 to vdd), which take no clock: max 25 % of
 #              the word period for the wire and the blocks' input stage, min -20 ps. Referred to
 #              clk_word at the divider, the word clock's root: the codes settle that long after its
@@ -96,7 +96,7 @@ if { $::clock_tree_built } {
 set bus_in [get_ports {reg_we_i reg_re_i reg_addr_i[*] reg_wdata_i[*] data_i[*]}]
 set bus_out [get_ports {reg_rdata_o[*]}]
 set code_out [get_ports {term_code_o[*] boost_code_o[*] trim0_o[*] trim90_o[*] trim180_o[*] \
-  trim270_o[*] rep_en_o idle_o pe_strobe_o cal_strobe_o}]
+  trim270_o[*] rep_en_o idle_o half_o pe_strobe_o cal_strobe_o}]
 set ser_out [get_ports {d_o[*]}]
 set async_in [get_ports {rst_ni cal_i pe_i}]
 

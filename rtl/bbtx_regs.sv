@@ -82,10 +82,11 @@
 // PRBS31 send 16 new bits a word and the loopback pattern takes two words (bits 15:0, then 31:16)
 // (bbtx_word_src). Why the word is doubled rather than the clocks slowed: the repeat in the
 // logic's own word makes the mode with nothing else changed, so every clock (the bench's 6.25 GHz
-// phases, ckw, the word clock), the serialiser, the 32:16 stage and the flow's constraints
+// phases, ckw, the word clock), the serialiser, the 32:16 stage and the flow's clocks and delays
 // (flow/bbtx_logic.sdc) stay as they are, and the mode's edges are the rises of ck0 and ck180 alone
 // (mux4's UI pairs 0-1 and 2-3 each carry one bit). half_o, the mode as applied (this register's
-// flop), tells the analog blocks the mode powers down.
+// flop), tells the analog blocks the mode powers down; it is timed as the codes are (the SDC's
+// code outputs).
 //
 // The change of mode rule. The codes of one mode are not the other's (trim180 and the boost code
 // are trained for the mode's UIs and Nyquist frequency), so a change of mode retrains: a CTRL write
