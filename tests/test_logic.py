@@ -1104,3 +1104,24 @@ def test_the_mode_fault_applies_and_names_itself():
     assert text.startswith("Deliberate test bug")
     proc = subprocess.run(["git", "apply", "--check", str(patch)], cwd=ROOT, capture_output=True, text=True)
     assert proc.returncode == 0, proc.stderr
+
+
+@pytest.mark.parametrize("half", [False, True])
+def test_the_lane_wrapper_sends_prbs7_in_either_mode(tmp_path, half):
+    """benches/lane_logic.sv self-clocked: the first word on ckw edge 10 in both modes; PRBS7, or with
+    +half PRBS7 with each bit twice (bandboost.prbs.doubled), from its seed, for every bit."""
+    _require_icarus()
+    rtl = lb.rtl_files()
+    vvp = tmp_path / "lane_logic.vvp"
+    subprocess.run(["iverilog", "-g2012", "-Wno-timescale", "-Wno-implicit-dimensions", "-s", "lane_logic", "-o",
+                    str(vvp)] + [str(f) for f in rtl] + [str(ROOT / "benches" / "lane_logic.sv")],
+                   check=True, capture_output=True)
+    args = ["vvp", "-n", str(vvp), "+selfclock", "+words=300"] + (["+half"] if half else [])
+    out = subprocess.run(args, check=True, capture_output=True, text=True).stdout
+    words = [(int(e), int(w, 16)) for e, w in re.findall(r"^WORD (\d+) ([0-9a-f]{4})$", out, re.M)]
+    assert len(words) == 300 and "DONE" in out
+    start = next(j for j, (_, w) in enumerate(words) if w)
+    assert words[start][0] == 10
+    sent = prbs.bits_from_words([w for _, w in words[start:]], 16)
+    want = prbs.doubled(prbs.prbs7(sent.size // 2)) if half else prbs.prbs7(sent.size)
+    assert sent.size > 2 * 254 and np.array_equal(sent, want)
