@@ -78,9 +78,13 @@ corrector then (benches/blocks/ui_bench.py ui_spread_figures): for five mismatch
   again): ui_spread_ps (from 1010), one a
   seed and sign, beside the judged deck's position error of each UI (what the trims correct) and its
   pulse-width distortion (what they can't), T0, T1 and whether the pad run was reused
-  (ui_seedS_<sign>_pad_reused); and, for information, the chosen
-  code's statistical eye with the worst seed's spread as its deterministic jitter
-  (model_corrector_*);
+  (ui_seedS_<sign>_pad_reused); the 12.5 Gb/s half-rate mode's two UI widths of each seed and sign
+  from the same judged deck (no deck of its own: ck0's rise as a rise on 1010 to ck180's as a fall on
+  0101, at the trims of the logic's training in the mode on the same model, ck180's edge moved by
+  the nominal delay table where the mode's trim180 is not T1's; ui_bench.mode_widths):
+  mode_ui_spread_ps, one a seed and sign in ui_spread_ps's order, and mode_ui_spread_worst_ps; and,
+  for information, the chosen code's statistical eye with the worst seed's spread as its
+  deterministic jitter (model_corrector_*);
 lane then: the whole transistor lane deck on those codes, the words from the RTL in Icarus
   (benches/lane_deck.py), the bench clocks carrying +4 ps of quadrature error on the corrected clocks,
   PRBS7 through pads and channel, and the model's far-end eye height on the same bits against the
@@ -534,6 +538,15 @@ def run_corrector(folder: Path, corner: str) -> Codes:
         say(name, value)
     for line in ui_bench.trims_notes(ufigs):
         note(line)
+    note("mode_ui_spread_ps: the 12.5 Gb/s half-rate mode's two UI widths, each seed and sign in ui_spread_ps's "
+         "order, from the same judged deck (no deck of its own; ui_bench.mode_widths): in the mode only the rises "
+         "of ck0 and ck180 (trim0, trim180) make data edges, and its 10 pattern (1100 in the quarter-rate slots) "
+         "is high from boundary 0's crossing as a rise (the deck's 1010) to boundary 2's as a fall (its 0101), "
+         "its 0 the rest of the 160 ps period; the trims are the logic's training in the mode (RTL in Icarus, "
+         "V0 alone) on the seed's same model, and where its trim0 or trim180 is not T1's the edge is moved by "
+         "the nominal delay table (mode_ui_seedS_<sign>_ck0_shift_ps, _ck180_shift_ps); not a deck in the mode: "
+         "each edge after a 40 ps bit rather than an 80 ps one, trim90 and trim270 at T1, the 25 Gb/s boost code, "
+         "the blocks the mode powers down powered")
     # information: the chosen code's statistical eye with this run's worst seed's UI spread after
     # correction as the deterministic jitter (the choice above, and the blocks stage's judged eye,
     # assume the corner's stated figure, bandboost.model.STATED_DJ_S)

@@ -1,9 +1,11 @@
 """The blocks stage's calibration seeds (benches/lane.py): the code each seed's training left, the
-distinct codes drv_zout runs at, and every zout_ohm value printed, on synthetic inputs (no ngspice,
-no Icarus). Known answers, both orders, and missing or garbled inputs, which must fail."""
+distinct codes drv_zout runs at, and every zout_ohm value printed; and the corrector stage's
+half-rate mode figures as it prints them; on synthetic inputs (no ngspice, no Icarus). Known
+answers, both orders, and missing or garbled inputs, which must fail."""
 from __future__ import annotations
 
 import math
+import re
 
 import pytest
 
@@ -94,3 +96,46 @@ def test_seed_zout_tables_runs_each_distinct_code_once(monkeypatch, tmp_path):
     assert sorted(got) == [25, 27]
     assert got[27][("zero", "n")] == pytest.approx(67.3)
     assert lane._seed_zout_tables(tmp_path, "ss", lane.Codes(26, 6, None, seeds=(seed(1, 26),))) == {}
+
+
+# ---------------------------------------------------------------- the corrector stage's mode figures
+
+def test_corrector_stage_prints_the_mode_s_widths_in_the_row_s_order(monkeypatch, tmp_path, capsys):
+    """run_corrector prints ui_bench's half-rate mode figures as the stage made them (one a seed and
+    sign, in ui_spread_ps's order, the worst beside them) and the note that defines them; a stage
+    whose mode training failed fails."""
+    from types import SimpleNamespace
+
+    from benches import model_bench
+    from benches.blocks import ui_bench
+
+    modes = []
+    for s, q, half in ((1, 4.0, 0.6), (1, -4.0, -0.15)):     # unequal, the worst first
+        modes.append({"seed": s, "quadrature_ps": q, "mode": ui_bench.ModeWidths((80 + half, 80 - half), 93.0,
+                                                                                  173.0 + half, (0.0, 0.0)),
+                      "mode_trained": ui_bench.Trained((16, 16, 17, 16), {"trim180_timeout": 0}, "rtl")})
+    figs = {"ui_spread_ps": [0.5, 0.9], "ui_spread_worst_ps": 0.9, "ui_pads_reused": 0}
+    for sign in ("p4", "m4"):
+        for phase in (0, 90, 180, 270):
+            figs[f"ui_seed1_{sign}_start_trim{phase}"] = figs[f"ui_seed1_{sign}_trim{phase}"] = 16
+        figs[f"ui_seed1_{sign}_pad_reused"] = 0
+        figs[f"ui_seed1_{sign}_trim_timeouts"] = 0
+    figs |= ui_bench.mode_figures(modes)
+    monkeypatch.setattr(lane, "find_codes", lambda folder, corner, **kw: lane.Codes(20, 6, None, ()))
+    monkeypatch.setattr(ui_bench, "Runs", lambda folder, corner: SimpleNamespace(stop=lambda: None))
+    monkeypatch.setattr(ui_bench, "ui_spread_figures", lambda *a, **k: dict(figs))
+    monkeypatch.setattr(model_bench, "measured_dj_figures", lambda *a, **k: {"model_corrector_dj_ps": 0.9})
+    lane.run_corrector(tmp_path, "ss")
+    out = capsys.readouterr().out
+    assert [float(x) for x in re.findall(r"^mode_ui_spread_ps = (\S+)$", out, re.M)] == pytest.approx([1.2, 0.3])
+    assert float(re.search(r"^mode_ui_spread_worst_ps = (\S+)$", out, re.M).group(1)) == pytest.approx(1.2)
+    assert float(re.search(r"^mode_ui_seed1_m4_width0_ps = (\S+)$", out, re.M).group(1)) == pytest.approx(79.85)
+    assert "# mode_ui_spread_ps: the 12.5 Gb/s half-rate mode's two UI widths" in out
+    assert "high from boundary 0's crossing as a rise (the deck's 1010) to boundary 2's as a fall" in out
+
+    def fails(*a, **k):
+        raise ui_bench.UiBenchError("seeds [1]: no training in the half-rate mode")
+
+    monkeypatch.setattr(ui_bench, "ui_spread_figures", fails)
+    with pytest.raises(ui_bench.UiBenchError):
+        lane.run_corrector(tmp_path, "ss")

@@ -505,6 +505,7 @@ def test_seed_loop_on_stand_ins(tmp_path, monkeypatch, given, workers, boost):
     expect = ({"cmp_seed1", "cmp_seed2", "cmp_seed3"}
               | {f"pad_seed{s}_p4" for s in (1, 2, 3)}
               | {f"train_seed{s}_{q}" for s in (1, 2, 3) for q in ("p4", "m4")}
+              | {f"mode_train_seed{s}_{q}" for s in (1, 2, 3) for q in ("p4", "m4")}
               | {f"deck_seed{s}_{q}" for s in (1, 2, 3) for q in ("p4", "m4") if not (reused and s == 3 and q == "p4")}
               | (set() if given else {"table", "detector"}))
     assert jobs == expect, jobs
@@ -565,6 +566,31 @@ def test_seed_loop_on_stand_ins(tmp_path, monkeypatch, given, workers, boost):
             assert figs[f"{tag}_pad_offset_mv"] == pytest.approx(want.dc_v * 1e3)
             assert case["fall_minus_rise_ps"] == pytest.approx([DIST[s]] * 4)
         assert figs[f"ui_seed{s}_cmp_offset_mv"] == pytest.approx(-0.5 * s)
+    # the half-rate mode: one value a seed and sign in the row's order, each from its judged deck at
+    # T1 (the mode's trim180, V0 alone on the same model, is T1's here: no edge moved), the mode's 1
+    # from boundary 0's rise to boundary 2's fall; a stand-in's under its own name
+    assert "mode_ui_spread_ps" not in figs and len(figs["mode_ui_spread_stand_in_ps"]) == 6
+    k = 0
+    for s in (1, 2, 3):
+        for q, sign in ((4.0, "p4"), (-4.0, "m4")):
+            tag = f"ui_seed{s}_{sign}"
+            t1 = tuple(figs[f"{tag}_trim{p}"] for p in (0, 90, 180, 270))
+            rise, fall = _true_edges(s, q, t1, boost)
+            w1 = fall[2] - rise[0]
+            assert [figs[f"mode_{tag}_width{j}_ps"] for j in range(2)] == pytest.approx([w1, T_PS - w1])
+            assert figs["mode_ui_spread_stand_in_ps"][k] == pytest.approx(abs(2 * w1 - T_PS))
+            assert [figs[f"mode_{tag}_trim{p}"] for p in (0, 90, 180, 270)] == [16, 16, t1[2], 16]
+            assert figs[f"mode_{tag}_ck0_shift_ps"] == 0.0 and figs[f"mode_{tag}_ck180_shift_ps"] == 0.0
+            case = record["results"][str(s)]["cases"][0 if q > 0 else 1]
+            assert case["mode_trims"] == [16, 16, t1[2], 16] and case["mode_widths_ps"] == pytest.approx([w1, T_PS - w1])
+            k += 1
+    assert figs["mode_ui_spread_stand_in_worst_ps"] == max(figs["mode_ui_spread_stand_in_ps"])
+    assert len(ub.mode_notes(figs)) == 6
+    # the stored stage gives the same figures again (mode_from_record: the trainings, no deck)
+    again, cost = ub.mode_from_record(record, tmp_path / "again")
+    assert set(again) == {name for name in figs if name.startswith("mode_")} and cost["cpu_s"] >= 0.0
+    for name, value in again.items():
+        assert value == pytest.approx(figs[name]), name
     # seed 3 back at T0: at boost code 0 the value is the pad run's own widths; at code 4 the judged
     # deck's, boundary 1 BOOST_SHIFT x 4 later than the pad run's
     pad_w0 = _reading(*_true_edges(3, 4.0, T0[4.0])).widths_1010_ps[0]
@@ -833,3 +859,234 @@ def test_sign_check_known_answer_and_refusals():
         ub.sign_check(broken)
     with pytest.raises(ub.UiBenchError):
         ub.sign_check({})
+
+
+# ---------------------------------------------------------------- the half-rate mode's UI widths
+
+# every boundary's rise and fall distinct, so that a swapped edge, a rise for a fall or another
+# boundary gives another answer: the mode's 1 is FALL_M[2] - RISE_M[0] = 80.6 ps
+RISE_M = (93.3, 133.5, 173.2, 213.9)
+FALL_M = (93.6, 133.1, 173.9, 213.4)
+# unequal steps a phase: 0.8 ps a code on phase 0, 1.3 on 180, 3 on 90 and 270 (which must not enter)
+MODE_TABLE = (tuple(20.0 + 0.8 * c for c in range(32)), tuple(20.0 + 3.0 * c for c in range(32)),
+              tuple(21.0 + 1.3 * c for c in range(32)), tuple(20.0 + 3.0 * c for c in range(32)))
+
+
+def test_mode_widths_known_answer():
+    m = ub.mode_widths(_reading(RISE_M, FALL_M), (16, 11, 17, 10), (16, 16, 17, 16), MODE_TABLE)
+    # the 1 from boundary 0's rise to boundary 2's fall: not fall0 -> rise2 (79.6), not the means (79.9),
+    # not a 25 Gb/s UI (40 ps); the spread is the two widths' difference (1.2 ps, not half or twice it)
+    assert m.widths_ps == pytest.approx((80.6, 79.4))
+    assert m.spread_ps == pytest.approx(1.2)
+    assert m.rise0_ps == pytest.approx(93.3) and m.fall2_ps == pytest.approx(173.9)
+    assert m.shift_ps == (0.0, 0.0)      # the mode's trim0 and trim180 are T1's: the deck's edges
+    # the other sign of the same error: the 1 short by as much
+    short = ub.mode_widths(_reading(RISE_M, (93.6, 133.1, 172.7, 213.4)), (16, 11, 17, 10), (16, 16, 17, 16),
+                           MODE_TABLE)
+    assert short.widths_ps == pytest.approx((79.4, 80.6)) and short.spread_ps == pytest.approx(1.2)
+
+
+def test_mode_widths_move_an_edge_by_the_nominal_table():
+    # the mode's trim180 two codes below T1's: ck180's edge 2 x 1.3 ps earlier, the 1 shorter by as much;
+    # trim90 and trim270 (16 against 11 and 10, 3 ps a code) make no data edge and move nothing
+    m = ub.mode_widths(_reading(RISE_M, FALL_M), (16, 11, 17, 10), (16, 16, 15, 16), MODE_TABLE)
+    assert m.shift_ps == pytest.approx((0.0, -2.6))
+    assert m.widths_ps == pytest.approx((78.0, 82.0)) and m.spread_ps == pytest.approx(4.0)
+    # trim0 one code up: ck0's edge 0.8 ps later, the 1 shorter by 0.8 ps
+    m0 = ub.mode_widths(_reading(RISE_M, FALL_M), (16, 11, 17, 10), (17, 16, 17, 16), MODE_TABLE)
+    assert m0.shift_ps == pytest.approx((0.8, 0.0)) and m0.widths_ps == pytest.approx((79.8, 80.2))
+    # and the other way round (the mode's trim180 above T1's): later, the 1 longer
+    up = ub.mode_widths(_reading(RISE_M, FALL_M), (16, 11, 15, 10), (16, 16, 17, 16), MODE_TABLE)
+    assert up.shift_ps == pytest.approx((0.0, 2.6)) and up.widths_ps == pytest.approx((83.2, 76.8))
+
+
+def test_mode_widths_refuse_a_missing_or_garbled_input():
+    good = _reading(RISE_M, FALL_M)
+    t1, tm = (16, 11, 17, 10), (16, 16, 17, 16)
+    for reading in (None, ub.PadReading(RISE_M[:3], FALL_M, (40.0,) * 4, (40.0,) * 4, 0.15, 0.0, 30.0),
+                    _reading((float("nan"),) + RISE_M[1:], FALL_M)):
+        with pytest.raises(ub.UiBenchError):
+            ub.mode_widths(reading, t1, tm, MODE_TABLE)
+    # a boundary's crossing of another period or boundary in place of boundary 2's fall: 120 ps is no
+    # mode UI
+    with pytest.raises(ub.UiBenchError, match="not two UIs"):
+        ub.mode_widths(_reading(RISE_M, (93.6, 133.1, 213.3, 213.4)), t1, tm, MODE_TABLE)
+    for table in (MODE_TABLE[:3], (MODE_TABLE[0][:31],) + MODE_TABLE[1:],
+                  (tuple(reversed(MODE_TABLE[0])),) + MODE_TABLE[1:], ((float("nan"),) * 32,) + MODE_TABLE[1:], None):
+        with pytest.raises(ub.UiBenchError):
+            ub.mode_widths(good, t1, tm, table)
+    for bad in ((16, 16, 17), (16, 16, 32, 16), (16, 16, 16.5, 16), (True, 16, 17, 16), (-1, 16, 17, 16)):
+        with pytest.raises(ValueError):
+            ub.mode_widths(good, t1, bad, MODE_TABLE)
+        with pytest.raises(ValueError):
+            ub.mode_widths(good, bad, tm, MODE_TABLE)
+
+
+def _mode_case(seed, q, spread_half, trims=(16, 16, 17, 16), flags=None, trainer="rtl", shift=(0.0, 0.0)):
+    w = 80.0 + spread_half
+    return {"seed": seed, "quadrature_ps": q,
+            "mode": ub.ModeWidths((w, 160.0 - w), 93.0, 93.0 + w, shift),
+            "mode_trained": ub.Trained(trims, flags or {"trim180_timeout": 0}, trainer)}
+
+
+@pytest.mark.parametrize("order", [(0.6, -0.15), (-0.15, 0.6)])
+def test_mode_figures_in_the_row_s_order_and_the_worst_in_both_orders(order):
+    cases = [_mode_case(2, 4.0, order[0]), _mode_case(2, -4.0, order[1], trims=(16, 16, 15, 16),
+                                                      flags={"trim180_timeout": 1}, shift=(0.0, -1.6))]
+    figs = ub.mode_figures(cases)
+    assert figs["mode_ui_spread_ps"] == pytest.approx([2 * abs(order[0]), 2 * abs(order[1])])
+    assert figs["mode_ui_spread_worst_ps"] == pytest.approx(1.2)     # whichever case holds it
+    assert figs["mode_ui_seed2_p4_width0_ps"] == pytest.approx(80.0 + order[0])
+    assert figs["mode_ui_seed2_m4_width1_ps"] == pytest.approx(80.0 - order[1])
+    assert [figs[f"mode_ui_seed2_m4_trim{p}"] for p in (0, 90, 180, 270)] == [16, 16, 15, 16]
+    assert figs["mode_ui_seed2_m4_trim_timeouts"] == 1 and figs["mode_ui_seed2_p4_trim_timeouts"] == 0
+    assert figs["mode_ui_seed2_m4_ck180_shift_ps"] == -1.6 and figs["mode_ui_seed2_p4_ck180_shift_ps"] == 0.0
+    notes = ub.mode_notes(figs)
+    assert notes[0] == (f"seed2 +4 ps: mode {2 * abs(order[0]):.3f} ps ({80 + order[0]:.3f} / {80 - order[0]:.3f} ps); "
+                        f"mode trims 16/16/17/16; ck0's and ck180's edges the judged deck's")
+    assert notes[1].endswith("mode trims 16/16/15/16; ck180's edge moved -1.600 ps by the nominal delay table; "
+                             "1 trim visit(s) timed out, the safe code left")
+    # a stand-in's training: its own names, no row's
+    stand = ub.mode_figures([_mode_case(1, 4.0, 0.2, trainer="stand_in"), _mode_case(1, -4.0, 0.1)])
+    assert "mode_ui_spread_ps" not in stand and stand["mode_ui_spread_stand_in_worst_ps"] == pytest.approx(0.4)
+    assert len(ub.mode_notes(stand)) == 2
+
+
+def test_mode_figures_and_notes_refuse_a_missing_case_or_figure():
+    with pytest.raises(ub.UiBenchError):
+        ub.mode_figures([])
+    broken = _mode_case(1, 4.0, 0.2)
+    del broken["mode_trained"]
+    with pytest.raises(ub.UiBenchError):
+        ub.mode_figures([broken])
+    with pytest.raises(ub.UiBenchError):
+        ub.mode_figures([{**_mode_case(1, 4.0, 0.2), "mode": None}])
+    figs = ub.mode_figures([_mode_case(1, 4.0, 0.2), _mode_case(1, -4.0, 0.1)])
+    del figs["mode_ui_seed1_m4_trim180"]
+    with pytest.raises(KeyError):
+        ub.mode_notes(figs)
+    figs = ub.mode_figures([_mode_case(1, 4.0, 0.2), _mode_case(1, -4.0, 0.1)])
+    figs["mode_ui_spread_ps"].append(0.5)
+    with pytest.raises(KeyError):
+        ub.mode_notes(figs)
+
+
+def test_the_mode_s_stand_in_trains_trim180_alone(tmp_path, monkeypatch):
+    """Boundary 2 1.6 ps late (two codes of 0.8 ps), boundaries 1 and 3 4 ps late: in the mode V0 alone
+    moves trim180 two codes down; trim90 and trim270 stay at 16 whatever boundaries 1 and 3 do."""
+    monkeypatch.setattr(ub, "TRAINER", "stand_in")
+    rise = [30.0, 74.0, 111.6, 154.0]
+    fall = [r + d for r, d in zip(rise, (0.6, -0.4, 0.6, -0.4))]
+    m = ub.pad_model(_reading(rise, fall), _delays(), _detector(), 3e-3, "tt", 1, 4.0, ref_trims=(16,) * 4)
+    trained = ub.train_mode(tmp_path, "tt", m, 0, 15)
+    assert trained.trims == (16, 16, 14, 16) and trained.trainer == "stand_in"
+    assert not any(trained.flags.values())
+
+
+def test_the_mode_s_rtl_trainer_needs_the_logic_bench_s_mode(tmp_path, monkeypatch):
+    monkeypatch.setattr(ub, "TRAINER", "rtl")
+    m = ub.pad_model(_reading((30.0, 74.0, 110.0, 154.0), (30.0, 74.0, 110.0, 154.0)), _delays(), _detector(),
+                     0.0, "tt", 1, 4.0, ref_trims=(16,) * 4)
+
+    def without(folder, corner, replica, cmp_offset_v, boost_code, model, term_override=None, trim0_override=None):
+        raise AssertionError("never called")
+
+    monkeypatch.setattr(logic_bench, "train", without)
+    with pytest.raises(ub.UiBenchError, match="half"):
+        ub.train_mode(tmp_path, "tt", m, 0, 15)
+    asked = []
+
+    def with_half(folder, corner, replica, cmp_offset_v, boost_code, model, term_override=None, trim0_override=None,
+                  half=False):
+        asked.append((corner, boost_code, term_override, half))
+        return logic_bench.TrainResult(15, boost_code, (16, 16, 18, 16), {"trim180_timeout": 0}, 100)
+
+    monkeypatch.setattr(logic_bench, "train", with_half)
+    trained = ub.train_mode(tmp_path, "tt", m, 6, 15)
+    assert asked == [("tt", 6, 15, True)] and trained.trims == (16, 16, 18, 16) and trained.trainer == "rtl"
+
+
+def _mode_record():
+    """A stored stage of one seed on the stand-ins' linear edges: each sign's model, T1 and judged reading."""
+    cases = []
+    for q in (4.0, -4.0):
+        m = ub.pad_model(_reading(*_true_edges(1, q, T0[q])), _delays(), _detector(), -0.5e-3, "tt", 1, q,
+                         ref_trims=T0[q])
+        t1 = (16,) + tuple(int(t) for t in logic_bench.expected_trims(m))
+        cases.append({"quadrature_ps": q, "trims": list(t1), "judged": ub._fields(_reading(*_true_edges(1, q, t1))),
+                      "model": ub._fields(m)})
+    return json.loads(json.dumps({"seeds": [1], "corner": "tt", "term_code": 15, "boost_code": 4,
+                                  "results": {"1": {"cases": cases}}}, default=float))
+
+
+def test_mode_from_record_known_answer_and_refusals(tmp_path, monkeypatch):
+    monkeypatch.setattr(ub, "TRAINER", "stand_in")
+    record = _mode_record()
+    figs, cost = ub.mode_from_record(record, tmp_path)
+    for k, case in enumerate(record["results"]["1"]["cases"]):
+        rise, fall = _true_edges(1, case["quadrature_ps"], tuple(case["trims"]))
+        assert figs["mode_ui_spread_stand_in_ps"][k] == pytest.approx(abs(2 * (fall[2] - rise[0]) - T_PS))
+    assert set(cost) == {"cpu_s", "wall_s"}
+    for spoil in (lambda r: r.pop("term_code"), lambda r: r["results"]["1"]["cases"].pop(),
+                  lambda r: r["results"]["1"]["cases"][0].pop("judged"),
+                  lambda r: r["results"]["1"]["cases"][1]["judged"].pop("fall_ps"),
+                  lambda r: r["results"]["1"]["cases"][0].pop("trims"),
+                  lambda r: r["results"]["1"]["cases"][0]["model"].pop("delay_ps"),
+                  lambda r: r["results"]["1"]["cases"][0]["model"].update(corner="ss"),
+                  lambda r: r["results"]["1"]["cases"][1]["model"].update(quadrature_ps=4.0),
+                  lambda r: r.update(results={})):
+        bad = _mode_record()
+        spoil(bad)
+        with pytest.raises(ub.UiBenchError):
+            ub.mode_from_record(bad, tmp_path)
+
+
+def test_the_mode_widths_command_line(tmp_path, capsys, monkeypatch):
+    monkeypatch.setattr(ub, "TRAINER", ub.TRAINER)      # the command line sets it: restored after the test
+    folder = tmp_path / "tt"
+    folder.mkdir()
+    (folder / ub.RECORD).write_text(json.dumps(_mode_record()))
+    assert ub.main(["mode-widths", str(folder), "--out", str(tmp_path / "out"), "--trainer", "stand_in"]) == 0
+    out = capsys.readouterr().out
+    assert len(re.findall(r"^mode_ui_spread_stand_in_ps = ", out, re.M)) == 2
+    assert "# tt seed1 +4 ps: mode " in out and "# tt: the mode's trainings took " in out
+    with pytest.raises(ub.UiBenchError):                   # no record there
+        ub.main(["mode-widths", str(tmp_path / "none"), "--out", str(tmp_path / "out"), "--trainer", "stand_in"])
+    with pytest.raises(ub.UiBenchError, match="one record a corner"):
+        ub.main(["mode-widths", str(folder), str(folder), "--out", str(tmp_path / "out"), "--trainer", "stand_in"])
+
+
+def test_seed_loop_moves_ck180_where_the_mode_s_trim180_is_not_t1_s(tmp_path, monkeypatch):
+    """A mode training that leaves trim180 one code above T1's (seed 1, +4 ps): that case's ck180 edge
+    is moved by the nominal table (0.8 ps a code), the others are the judged decks' own; a mode
+    training that fails fails the stage, naming it."""
+    _stand_ins(monkeypatch, [])
+    monkeypatch.setattr(ub, "MAX_PARALLEL", 1)
+    real = ub.train_mode
+
+    def train_mode(folder, corner, model, boost_code, term_code):
+        got = real(folder, corner, model, boost_code, term_code)
+        if model.seed == 1 and model.quadrature_ps > 0:
+            return ub.Trained((16, 16, got.trims[2] + 1, 16), got.flags, got.trainer)
+        return got
+
+    monkeypatch.setattr(ub, "train_mode", train_mode)
+    figs = ub.ui_spread_figures(tmp_path, "tt", 15, 4, seeds=(1, 2), nominal=(_delays(), _detector()))
+    assert figs["mode_ui_seed1_p4_ck180_shift_ps"] == pytest.approx(STEP)
+    assert figs["mode_ui_seed1_p4_trim180"] == figs["ui_seed1_p4_trim180"] + 1
+    rise, fall = _true_edges(1, 4.0, tuple(figs[f"ui_seed1_p4_trim{p}"] for p in (0, 90, 180, 270)), 4)
+    assert figs["mode_ui_seed1_p4_width0_ps"] == pytest.approx(fall[2] + STEP - rise[0])
+    assert figs["mode_ui_spread_stand_in_ps"][0] == pytest.approx(abs(2 * (fall[2] + STEP - rise[0]) - T_PS))
+    for tag in ("seed1_m4", "seed2_p4", "seed2_m4"):
+        assert figs[f"mode_ui_{tag}_ck180_shift_ps"] == 0.0 and figs[f"mode_ui_{tag}_ck0_shift_ps"] == 0.0
+    assert "ck180's edge moved +0.800 ps by the nominal delay table" in ub.mode_notes(figs)[0]
+
+    def failing(folder, corner, model, boost_code, term_code):
+        if model.seed == 2:
+            raise ub.UiBenchError("the logic bench does not train in the half-rate mode")
+        return real(folder, corner, model, boost_code, term_code)
+
+    monkeypatch.setattr(ub, "train_mode", failing)
+    with pytest.raises(ub.UiBenchError, match="mode_train_seed2"):
+        ub.ui_spread_figures(tmp_path / "fails", "tt", 15, 4, seeds=(1, 2), nominal=(_delays(), _detector()))
+    assert not (tmp_path / "fails" / ub.RECORD).exists()

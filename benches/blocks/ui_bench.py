@@ -4,6 +4,7 @@ pad run the corrector's model is made from.
 
     python3 benches/blocks/ui_bench.py run --corner ss --out DIR --term T --boost B [--seeds 1 2 3 4 5] [--jobs N]
     python3 benches/blocks/ui_bench.py plot DIR_tt DIR_ss DIR_ff --run NAME [--png docs/ui_widths.png]
+    python3 benches/blocks/ui_bench.py mode-widths DIR_tt DIR_ss DIR_ff --out DIR   (the half-rate mode, no ngspice)
 
 The deck (`deck`), a short bench rather than the whole lane: the bench's quadrature clocks (four
 trapezoids 0..vdd, 15 ps edges, 6.25 GHz, through 100 ohm, phase k rising k/4 of a period after
@@ -102,6 +103,26 @@ the pad run's, at boost code 0, is ui_seedS_p4_pad_dc_mv; the -4 ps model's cros
 made from that run, are ui_seedS_m4_model_rise<k>_ps and _model_fall<k>_ps), and over every seed and sign the
 largest of each whatever its sign (ui_distortion_worst_ps, ui_uncorrected_distortion_worst_ps for the
 UIs' half differences, ui_pad_offset_worst_mv) (`distortion_figures`).
+
+The 12.5 Gb/s half-rate mode's UI widths come from the same seeds and signs with no deck of their
+own. Each bit of the mode fills two quarter-rate slots (d0 = d1, d2 = d3), so only boundaries 0 and
+2, the rises of ck0 and ck180 at trim0 and trim180, make data edges, and the mode's 10 pattern (1100
+in the slots) rises at boundary 0 and falls at boundary 2. For each seed and sign: the logic's
+training in the mode on the same model (`train_mode`: logic_bench.train with half=True, the RTL in
+Icarus; the sequencer trains V0 alone, 1100 against 0011, trim180 against trim0), and `mode_widths`
+on that seed and sign's judged deck: the mode's 1 from boundary 0's crossing as a rise (the deck's
+1010) to boundary 2's crossing as a fall (its 0101), its 0 the rest of the period, as the 25 Gb/s
+widths take each boundary on 1010 as that pattern makes it; where the mode's trim0 or trim180
+differs from T1's the edge is moved by the nominal delay table (as other_sign_model moves a trim;
+printed as mode_ui_seedS_<sign>_ck0_shift_ps and _ck180_shift_ps, 0 where the deck's edges are the
+mode's). mode_ui_spread_ps is their difference, one a seed and sign in ui_spread_ps's order, and
+mode_ui_spread_worst_ps the largest (`mode_figures`). What is not a deck in the mode: each edge
+comes after a 40 ps bit of 1010 or 0101, not after the mode's 80 ps bits (the ISI before the
+crossing differs); trim90 and trim270 are at T1, not the mode's codes (their phases make no data edge
+in the mode, but they still switch mux4's branches); the boost code is the 25 Gb/s lane's, not the
+mode's; and the analog blocks the mode powers down (the `half` pin) are powered. `ui_bench.py
+mode-widths` makes the same figures from a stored stage's record (ui_figures.json: each case's model,
+T1 and judged reading), the mode's trainings in Icarus and no ngspice (`mode_from_record`).
 """
 from __future__ import annotations
 
@@ -800,6 +821,164 @@ def train(folder: Path, corner: str, model: corrector.Corrector, boost_code: int
     return Trained(tuple(int(t) for t in result.trims), dict(result.flags), "rtl")
 
 
+# ---------------------------------------------------------------- the half-rate mode's UI widths
+
+# The 12.5 Gb/s half-rate mode (CTRL.half = 1): each bit fills two of mux4's quarter-rate slots (d0 = d1,
+# d2 = d3 of each 4-UI group), so only boundaries 0 and 2, made from the rises of ck0 and ck180 at trim0
+# and trim180, carry data edges (MODE_EDGES); boundaries 1 and 3 (ck90, ck270) join two equal slots.
+# The mode's 10 pattern is 1100 in the slots: it rises at boundary 0 and falls at boundary 2, and its
+# two UIs are 80 ps each at nominal (MODE_UI_PS).
+MODE_EDGES = (0, 2)
+MODE_UI_PS = 2 * UI_S * 1e12
+# A width further than this from MODE_UI_PS can't be boundary 0's rise to boundary 2's fall of one
+# period (a crossing of boundary 1 or 3 in its place is 40 ps off): the reading is refused.
+MODE_WIDTH_OFF_PS = UI_S * 1e12 / 2
+
+
+@dataclass(frozen=True)
+class ModeWidths:
+    """The half-rate mode's two UI widths (ps) on its 10 pattern, from a judged deck's crossings."""
+
+    widths_ps: tuple[float, float]    # the 1 (boundary 0's rise to boundary 2's fall), then the 0 (to the next rise)
+    rise0_ps: float                   # boundary 0's crossing as a rise at the mode's trims (ps in the deck's frame)
+    fall2_ps: float                   # boundary 2's crossing as a fall at the mode's trims
+    shift_ps: tuple[float, float]     # ck0's and ck180's edges moved from the deck's trims to the mode's (0: equal)
+
+    @property
+    def spread_ps(self) -> float:
+        return float(max(self.widths_ps) - min(self.widths_ps))
+
+
+def _five_bit_trims(trims, what: str) -> tuple[int, int, int, int]:
+    t = tuple(trims)
+    if len(t) != 4 or any(isinstance(c, bool) or not isinstance(c, (int, np.integer)) or not 0 <= c <= 31 for c in t):
+        raise ValueError(f"{what}: four 5-bit trims, not {trims!r}")
+    return tuple(int(c) for c in t)  # type: ignore[return-value]
+
+
+def mode_widths(reading: PadReading, deck_trims, mode_trims, delay_ps) -> ModeWidths:
+    """The half-rate mode's two UI widths from a judged deck's reading (PadReading: each boundary's
+    crossing as a rise, from its 1010 or 0101, and as a fall, in one frame), the deck's trims (T1),
+    the trims the logic's training in the mode left, and the nominal delay table
+    (delay_ps[phase][code], each phase's rise delay).
+
+    The mode's 10 pattern (1100 in the quarter-rate slots) rises at boundary 0 (the rise of ck0) and
+    falls at boundary 2 (the rise of ck180), so, as the 25 Gb/s widths take each boundary on 1010 as
+    that pattern makes it, its 1 is boundary 0's crossing as a rise (the deck's 1010) to boundary
+    2's crossing as a fall (the deck's 0101), and its 0 the rest of the period:
+        w1 = fall_2 - rise_0,   w0 = 160 ps - w1
+    Where the mode's trim0 or trim180 differs from the deck's, that edge is moved by the nominal
+    table, delay_ps[k][mode] - delay_ps[k][deck] (as other_sign_model moves a trim; shift_ps says by
+    how much, 0 where the trims are equal and the deck's edges are the mode's). The mode's trim90
+    and trim270 make no data edge and are not read. A reading without four finite rises and falls, a
+    table that is not 4 rising rows of 32 finite delays, or a width more than MODE_WIDTH_OFF_PS from
+    80 ps raises UiBenchError; trims that are not four 5-bit codes raise ValueError."""
+    deck = _five_bit_trims(deck_trims, "the deck's trims")
+    mode = _five_bit_trims(mode_trims, "the mode's trims")
+    try:
+        rise = [float(x) for x in reading.rise_ps]
+        fall = [float(x) for x in reading.fall_ps]
+    except (AttributeError, TypeError, ValueError) as error:
+        raise UiBenchError(f"no pad reading to take the mode's widths from ({error})") from error
+    if len(rise) != 4 or len(fall) != 4 or not all(math.isfinite(x) for x in rise + fall):
+        raise UiBenchError(f"the mode's widths need four finite rises and falls, not {rise}, {fall}")
+    try:
+        table = [[float(x) for x in row] for row in delay_ps]
+    except (TypeError, ValueError) as error:
+        raise UiBenchError(f"the delay table can't be read ({error})") from error
+    if (len(table) != 4 or any(len(row) != 32 for row in table)
+            or not all(math.isfinite(x) for row in table for x in row)
+            or any(b <= a for row in table for a, b in zip(row, row[1:]))):
+        raise UiBenchError("the delay table is 4 phases of 32 finite rising delays")
+    shift = tuple(table[k][mode[k]] - table[k][deck[k]] for k in MODE_EDGES)
+    rise0 = rise[0] + shift[0]
+    fall2 = fall[2] + shift[1]
+    w1 = fall2 - rise0
+    widths = (w1, PERIOD_S * 1e12 - w1)
+    if any(abs(w - MODE_UI_PS) > MODE_WIDTH_OFF_PS for w in widths):
+        raise UiBenchError(f"the mode's widths {widths[0]:.4g} / {widths[1]:.4g} ps (boundary 0's rise at "
+                           f"{rise0:.4g}, boundary 2's fall at {fall2:.4g} ps) are not two UIs of about "
+                           f"{MODE_UI_PS:g} ps")
+    return ModeWidths(widths_ps=(float(widths[0]), float(widths[1])), rise0_ps=float(rise0), fall2_ps=float(fall2),
+                      shift_ps=(float(shift[0]), float(shift[1])))
+
+
+def train_mode(folder: Path, corner: str, model: corrector.Corrector, boost_code: int, term_code: int) -> Trained:
+    """The trims the logic finds in the half-rate mode on the model: TRAINER "rtl", the RTL in
+    Icarus (logic_bench.train with half=True: the termination code written with its override, the
+    boost code before start; the sequencer trains V0 alone, trim180 against trim0); "stand_in", the
+    logic bench's Python emulation of the same rule. A logic bench that does not train in the mode
+    raises UiBenchError."""
+    import inspect
+
+    from benches.logic import logic_bench
+
+    if TRAINER not in ("rtl", "stand_in"):
+        raise ValueError(f"TRAINER is rtl or stand_in, not {TRAINER!r}")
+    if TRAINER == "stand_in":
+        walk = logic_bench.emulate_trims(model.pe, overrides={1: logic_bench.MID_CODE, 3: logic_bench.MID_CODE})
+        flags = {f"trim{90 * k}_timeout": int(k in walk.timed_out) for k in (1, 2, 3)}
+        return Trained(tuple(int(t) for t in walk.trims), flags, "stand_in")
+    if "half" not in inspect.signature(logic_bench.train).parameters:
+        raise UiBenchError("the logic bench does not train in the half-rate mode (logic_bench.train has no half): "
+                           "the mode's widths can't be made")
+    result = logic_bench.train(Path(folder), corner, None, 0.0, int(boost_code), model, int(term_code), half=True)
+    return Trained(tuple(int(t) for t in result.trims), dict(result.flags), "rtl")
+
+
+def mode_figures(cases: list[dict]) -> dict:
+    """The mode's figures from its cases, in the row's order (each: seed, quadrature_ps, mode: its
+    ModeWidths, mode_trained: its Trained): mode_ui_spread_ps, one a seed and sign (under
+    mode_ui_spread_stand_in_ps where a training was the stand-in's), mode_ui_spread_worst_ps the
+    largest; as information each case's two widths (width0 the 1 of the 10 pattern, width1 its 0),
+    the mode's trims, its trims' time-outs and the shifts of ck0's and ck180's edges from the deck's
+    trims. No case, or a case without its widths or training, raises UiBenchError."""
+    if not cases:
+        raise UiBenchError("no case to make the mode's widths from")
+    try:
+        stand_in = any(c["mode_trained"].trainer != "rtl" for c in cases)
+        row = "mode_ui_spread_stand_in_ps" if stand_in else "mode_ui_spread_ps"
+        figs: dict = {row: []}
+        for c in cases:
+            mode, trained = c["mode"], c["mode_trained"]
+            tag = f"mode_ui_seed{int(c['seed'])}_{_tag(float(c['quadrature_ps']))}"
+            figs[row].append(mode.spread_ps)
+            for k in range(2):
+                figs[f"{tag}_width{k}_ps"] = mode.widths_ps[k]
+            for phase, trim in zip((0, 90, 180, 270), trained.trims):
+                figs[f"{tag}_trim{phase}"] = int(trim)
+            figs[f"{tag}_trim_timeouts"] = sum(int(bool(v)) for k, v in trained.flags.items() if k.startswith("trim"))
+            figs[f"{tag}_ck0_shift_ps"] = mode.shift_ps[0]
+            figs[f"{tag}_ck180_shift_ps"] = mode.shift_ps[1]
+    except (KeyError, AttributeError, TypeError) as error:
+        raise UiBenchError(f"a mode case without its widths or training: {error!r}") from error
+    figs["mode_ui_spread_stand_in_worst_ps" if stand_in else "mode_ui_spread_worst_ps"] = max(figs[row])
+    return figs
+
+
+def mode_notes(figs: dict) -> list[str]:
+    """One line a seed and sign from mode_figures' figures: its value, its two widths, the mode's
+    trims and whether ck0's and ck180's edges are the deck's. A figure missing raises KeyError."""
+    row = figs["mode_ui_spread_ps"] if "mode_ui_spread_ps" in figs else figs["mode_ui_spread_stand_in_ps"]
+    tags = [name[: -len("_ck180_shift_ps")] for name in figs
+            if name.startswith("mode_ui_seed") and name.endswith("_ck180_shift_ps")]   # in the row's order
+    if len(row) != len(tags):
+        raise KeyError(f"{len(row)} values and {len(tags)} seeds and signs")
+    lines = []
+    for value, tag in zip(row, tags):
+        seed, sign = tag.split("_")[2:4]
+        q = (1 if sign[0] == "p" else -1) * float(sign[1:])
+        trims = "/".join(str(int(figs[f"{tag}_trim{p}"])) for p in (0, 90, 180, 270))
+        moved = [(name, figs[f"{tag}_{name}_shift_ps"]) for name in ("ck0", "ck180")]
+        moved = [f"{name}'s edge moved {s:+.3f} ps by the nominal delay table" for name, s in moved if s != 0.0]
+        timeouts = int(figs[f"{tag}_trim_timeouts"])
+        lines.append(f"{seed} {q:+g} ps: mode {float(value):.3f} ps ({figs[f'{tag}_width0_ps']:.3f} / "
+                     f"{figs[f'{tag}_width1_ps']:.3f} ps); mode trims {trims}; "
+                     + ("; ".join(moved) if moved else "ck0's and ck180's edges the judged deck's")
+                     + (f"; {timeouts} trim visit(s) timed out, the safe code left" if timeouts else ""))
+    return lines
+
+
 # ---------------------------------------------------------------- the specification's row
 
 def _tag(quadrature_ps: float) -> str:
@@ -867,6 +1046,10 @@ def job_deck(folder: str, corner: str, setup: UiSetup, title: str):
 
 def job_train(folder: str, corner: str, model, boost_code: int, term_code: int):
     return _timed(train, Path(folder), corner, model, boost_code, term_code)
+
+
+def job_train_mode(folder: str, corner: str, model, boost_code: int, term_code: int):
+    return _timed(train_mode, Path(folder), corner, model, boost_code, term_code)
 
 
 def _noop(_=None) -> int:
@@ -1065,6 +1248,10 @@ def _ui_spread_figures(folder, corner, term_code, boost_code, seeds, nominal, ru
                                f"comparator, the nominal delay table and detector")
                 runs.submit("train", (s, q), job_train, str(folder / f"seed{s}" / f"train_{_tag(q)}"), corner,
                             c["model"], boost_code, term_code)
+                # the half-rate mode's training on the same model (its trims are trained before the
+                # boost step, so the boost code written does not enter them)
+                runs.submit("mode_train", (s, q), job_train_mode, str(folder / f"seed{s}" / f"train_mode_{_tag(q)}"),
+                            corner, c["model"], boost_code, term_code)
 
     advance()
     processed: set = set()
@@ -1113,12 +1300,17 @@ def _ui_spread_figures(folder, corner, term_code, boost_code, seeds, nominal, ru
                                         periods_0101=JUDGED_PERIODS_0101),
                                 f"bandboost-tx UI-spread bench, seed {s}, {q:+g} ps, trims from the logic, "
                                 f"the lane's codes")
+            elif kind == "mode_train":
+                cases[key[0]][key[1]]["mode_trained"] = result
             elif kind == "deck":
                 cases[key[0]][key[1]]["ui"] = result
         advance()
     missing = [s for s in seeds if any("ui" not in cases[s][q] for q in QUADRATURE_PS)]
     if missing:
         raise UiBenchError(f"seeds {missing}: no judged deck")
+    missing = [s for s in seeds if any("mode_trained" not in cases[s][q] for q in QUADRATURE_PS)]
+    if missing:
+        raise UiBenchError(f"seeds {missing}: no training in the half-rate mode")
     return _figures(folder, corner, term_code, boost_code, seeds, table0, det0, cmps, starts, cases,
                     walls, cpus, runs)
 
@@ -1127,6 +1319,7 @@ def _figures(folder, corner, term_code, boost_code, seeds, table0, det0, cmps, s
              walls, cpus, runs) -> dict:
     results: dict = {}
     trainers = set()
+    modes: list = []
     for s in seeds:
         r = {"seed": s, "cmp_offset_v": cmps[s], "cases": []}
         for q in QUADRATURE_PS:
@@ -1146,6 +1339,13 @@ def _figures(folder, corner, term_code, boost_code, seeds, table0, det0, cmps, s
                                "latency_ps": res.latency_ps, "solver": res.solver, "late": res.late,
                                "model_pad_widths_ps": model.pad_widths_ps(trained.trims),
                                "model_start_widths_ps": model.pad_widths_ps(starts[q]), "model": _fields(model)})
+            # the half-rate mode: its training's trims and its two UI widths from this judged deck
+            mode_trained = c["mode_trained"]
+            mode = mode_widths(rd, trained.trims, mode_trained.trims, model.delay_ps)
+            modes.append({"seed": s, "quadrature_ps": q, "mode": mode, "mode_trained": mode_trained})
+            r["cases"][-1].update({"mode_trims": list(mode_trained.trims), "mode_flags": mode_trained.flags,
+                                   "mode_trainer": mode_trained.trainer, "mode_widths_ps": list(mode.widths_ps),
+                                   "mode_spread_ps": mode.spread_ps, "mode_shift_ps": list(mode.shift_ps)})
         results[s] = r
     stand_in = trainers != {"rtl"}
     row = "ui_spread_ps" if not stand_in else "ui_spread_stand_in_ps"
@@ -1212,6 +1412,8 @@ def _figures(folder, corner, term_code, boost_code, seeds, table0, det0, cmps, s
     figs["ui_pads_reused"] = sum(int(c["pad_reused"]) for r in results.values() for c in r["cases"])
     figs["ui_trainings_timed_out"] = sum(int(any(v for k, v in c["flags"].items() if k.startswith("trim")))
                                          for r in results.values() for c in r["cases"])
+    # the half-rate mode's UI widths under the same seeds and signs (mode_widths, no deck of its own)
+    figs.update(mode_figures(modes))
     wall = time.monotonic() - runs.started_s
     record = {"wall_s": wall, "pads_at_s": runs.pads_at_s, "pad_boost_code": runs.boost_code,
               "job_wall_s": walls, "job_cpu_s": cpus,
@@ -1314,6 +1516,60 @@ def sign_check(record: dict, from_q: float = PAD_QUADRATURE_PS) -> list[dict]:
                          "placement_two_ps": max(abs(a - b) for a, b in zip(own.pad_widths_ps(trims), judged)),
                          "placement_one_ps": max(abs(a - b) for a, b in zip(one.pad_widths_ps(trims), judged))})
     return rows
+
+
+# ---------------------------------------------------------------- the mode's widths from a stored stage
+
+def _reading_from_record(fields: dict) -> PadReading:
+    try:
+        d = dict(fields)
+        for k in ("rise_ps", "fall_ps", "widths_1010_ps", "widths_0101_ps"):
+            d[k] = tuple(float(x) for x in d[k])
+        return PadReading(**d)
+    except (KeyError, TypeError, ValueError) as error:
+        raise UiBenchError(f"a case's judged reading can't be read from the record: {error}") from error
+
+
+def mode_from_record(record: dict, folder: Path) -> tuple[dict, dict]:
+    """The half-rate mode's figures (mode_figures) from a ui_spread_figures record (ui_figures.json)
+    of a corrector stage: for each seed and sign in the row's order, the logic's training in the
+    mode (train_mode) on the case's stored model at the record's termination and boost codes, in
+    folder/seed<S>/train_mode_<sign>, and mode_widths from the case's judged deck's stored reading
+    at its trims T1 and the model's (nominal) delay table. No ngspice. Returns (figures, cost: the
+    trainings' CPU-s and wall s). A record without its corner, codes, cases, models, trims or
+    readings raises UiBenchError."""
+    try:
+        corner, seeds = record["corner"], [int(s) for s in record["seeds"]]
+        term_code, boost_code = int(record["term_code"]), int(record["boost_code"])
+        results = record["results"]
+    except (KeyError, TypeError, ValueError) as error:
+        raise UiBenchError(f"not a ui_spread_figures record: {error!r}") from error
+    folder = Path(folder)
+    modes = []
+    cpu, start = _cpu_s(), time.monotonic()
+    for s in seeds:
+        try:
+            cases = {float(c["quadrature_ps"]): c for c in results[str(s)]["cases"]}
+        except (KeyError, TypeError) as error:
+            raise UiBenchError(f"seed {s}: no cases in the record ({error!r})") from error
+        if set(cases) != {float(q) for q in QUADRATURE_PS}:
+            raise UiBenchError(f"seed {s}: cases at {sorted(cases)} ps, not both signs")
+        for q in QUADRATURE_PS:
+            c = cases[float(q)]
+            model = _model_from_record(c.get("model", {}))
+            if model.corner != corner or model.seed != s or model.quadrature_ps != q:
+                raise UiBenchError(f"seed {s} at {q:+g} ps: the stored model is of {model.corner}, seed {model.seed}, "
+                                   f"{model.quadrature_ps:+g} ps")
+            reading = _reading_from_record(c.get("judged", {}))
+            trained = train_mode(folder / f"seed{s}" / f"train_mode_{_tag(q)}", corner, model, boost_code, term_code)
+            try:
+                trims = c["trims"]
+            except KeyError as error:
+                raise UiBenchError(f"seed {s} at {q:+g} ps: no judged trims in the record") from error
+            modes.append({"seed": s, "quadrature_ps": q, "mode_trained": trained,
+                          "mode": mode_widths(reading, trims, trained.trims, model.delay_ps)})
+    cost = {"cpu_s": _cpu_s() - cpu, "wall_s": time.monotonic() - start}
+    return mode_figures(modes), cost
 
 
 # ---------------------------------------------------------------- the plot (docs/ui_widths.png)
@@ -1425,6 +1681,11 @@ def main(argv: list[str] | None = None) -> int:
     cs = sub.add_parser("compare-signs", help="one pad run a seed against two, from the records of stages that "
                                               "ran both signs' pad runs (sign_check; no simulation)")
     cs.add_argument("folders", nargs="+", type=Path, help="ui_spread_figures folders (holding ui_figures.json)")
+    md = sub.add_parser("mode-widths", help="the half-rate mode's UI widths from the records of corrector stages "
+                                            "(mode_from_record: the mode's trainings in Icarus, no ngspice)")
+    md.add_argument("folders", nargs="+", type=Path, help="ui_spread_figures folders (holding ui_figures.json)")
+    md.add_argument("--out", required=True, type=Path, help="run folder of the trainings (one folder a corner)")
+    md.add_argument("--trainer", choices=["rtl", "stand_in"], default=TRAINER)
     pl = sub.add_parser("plot", help="docs/ui_widths.png from the run folders of ui_spread_figures")
     pl.add_argument("folders", nargs="+", type=Path)
     pl.add_argument("--run", required=True, help="the run the footer names (e.g. a CI run and its commit)")
@@ -1450,6 +1711,31 @@ def main(argv: list[str] | None = None) -> int:
             print(f"# {corner}: the rule gives the same trims in {same} of {len(rows)}; crossings within "
                   f"{max(r['cross_ps'] for r in rows):.3f} ps; worst placement own {max(r['placement_two_ps'] for r in rows):.3f}"
                   f" ps, made {max(r['placement_one_ps'] for r in rows):.3f} ps")
+        return 0
+    if args.what == "mode-widths":
+        TRAINER = args.trainer
+        records = []
+        for f in args.folders:
+            path = Path(f) / RECORD
+            if not path.is_file():
+                raise UiBenchError(f"{path} is missing")
+            records.append((path, json.loads(path.read_text())))
+        corners = [r.get("corner") for _, r in records]
+        if len(set(corners)) != len(corners):
+            raise UiBenchError(f"one record a corner, not {corners}")
+        for path, record in records:
+            figs, cost = mode_from_record(record, Path(args.out) / str(record["corner"]))
+            print(f"# {path} ({record['corner']}, commit {record.get('commit', '?')}, termination "
+                  f"{record['term_code']}, boost {record['boost_code']}): the half-rate mode's UI widths from each "
+                  f"seed and sign's judged deck at the trims of the logic's training in the mode (trainer {TRAINER})",
+                  flush=True)
+            for name, value in figs.items():
+                for v in (value if isinstance(value, list) else [value]):
+                    print(f"{name} = {float(v):.6g}", flush=True)
+            for line in mode_notes(figs):
+                print(f"# {record['corner']} {line}", flush=True)
+            print(f"# {record['corner']}: the mode's trainings took {cost['cpu_s']:.1f} CPU-s, {cost['wall_s']:.1f} s "
+                  f"of wall time", flush=True)
         return 0
     if args.what == "plot":
         plot(args.folders, args.png, args.run)
