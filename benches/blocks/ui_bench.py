@@ -906,9 +906,11 @@ def mode_widths(reading: PadReading, deck_trims, mode_trims, delay_ps) -> ModeWi
 def train_mode(folder: Path, corner: str, model: corrector.Corrector, boost_code: int, term_code: int) -> Trained:
     """The trims the logic finds in the half-rate mode on the model: TRAINER "rtl", the RTL in
     Icarus (logic_bench.train with half=True: the termination code written with its override, the
-    boost code before start; the sequencer trains V0 alone, trim180 against trim0); "stand_in", the
-    logic bench's Python emulation of the same rule. A logic bench that does not train in the mode
-    raises UiBenchError."""
+    boost code when the sequencer asks for it; the sequencer trains V0 alone, trim180 against trim0,
+    and leaves trim90 and trim270 at mid-code 16); "stand_in", the logic bench's Python emulation of
+    the same rule (logic_bench.emulate_trims with half=True). The trims are trained before the boost
+    step, so the boost code written does not enter them. A logic bench that does not train in the
+    mode raises UiBenchError."""
     import inspect
 
     from benches.logic import logic_bench
@@ -916,7 +918,7 @@ def train_mode(folder: Path, corner: str, model: corrector.Corrector, boost_code
     if TRAINER not in ("rtl", "stand_in"):
         raise ValueError(f"TRAINER is rtl or stand_in, not {TRAINER!r}")
     if TRAINER == "stand_in":
-        walk = logic_bench.emulate_trims(model.pe, overrides={1: logic_bench.MID_CODE, 3: logic_bench.MID_CODE})
+        walk = logic_bench.emulate_trims(model.pe, half=True)
         flags = {f"trim{90 * k}_timeout": int(k in walk.timed_out) for k in (1, 2, 3)}
         return Trained(tuple(int(t) for t in walk.trims), flags, "stand_in")
     if "half" not in inspect.signature(logic_bench.train).parameters:
