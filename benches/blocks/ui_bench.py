@@ -122,7 +122,17 @@ crossing differs); trim90 and trim270 are at T1, not the mode's codes (their pha
 in the mode, but they still switch mux4's branches); the boost code is the 25 Gb/s lane's, not the
 mode's; and the analog blocks the mode powers down (the `half` pin) are powered. `ui_bench.py
 mode-widths` makes the same figures from a stored stage's record (ui_figures.json: each case's model,
-T1 and judged reading), the mode's trainings in Icarus and no ngspice (`mode_from_record`).
+T1 and judged reading), the mode's trainings in Icarus and no ngspice (`mode_from_record`). On the
+corrector stages of the clean-clone CI run of eb30fc4 (its judged decks, transistors; the mode's
+trainings of 9115082 in Icarus, 2026-12-21) mode_ui_spread_worst_ps is 1.517 / 0.931 / 0.643 ps at
+tt / ss / ff (the 25 Gb/s ui_spread_worst_ps of the same decks 1.158 / 1.322 / 0.868 ps); in each
+of the 30 cases the mode's trim180 is T1's (V0 reads boundaries 0 and 2 alone and runs first from
+the same codes in either mode), so no edge is moved; the ten trainings took 1.7 / 1.9 / 1.5 CPU-s.
+The mode's 1 is the mean placement of boundary 2 against boundary 0 plus the mean of their
+pulse-width distortions (fall less rise), which V0's pattern and inverse cancel and no trim moves:
+at tt seed 2, +4 ps, -0.466 ps of placement (-0.221 ps the model's at T1, half a 0.78 ps code at
+most; the rest the model against the deck at the lane's boost code) and -0.292 ps of distortion
+make 79.242 / 80.758 ps.
 """
 from __future__ import annotations
 
