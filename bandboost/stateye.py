@@ -134,8 +134,11 @@ h = 2 (A - q sigma) with Q(q) = 2 target (q = 6.94 at 1e-12, not 7.03). Each con
 tail alone: where the two are comparable at the threshold (an eye near closing, or closed) the
 height's zero lies where the larger tail is 2 target, the BER (6) there between the target and
 2 target. The height is the largest h over the phases (negative when the contours cross the
-threshold), searched at the three best phases without jitter, the phase of the lowest BER, and two
-phases either side of each.                                                                        (8)
+threshold), searched at every phase of the grid. (Searched before at the three best phases without
+jitter, the phase of the lowest BER and two phases either side of each, which on the flat top of the
+half-rate mode's 80 ps eye missed the largest: 220.48 against 223.30 mV at ff, code 6, on the blocks
+stage's boost runs of eb30fc4's CI run, transistors' steps, the model; at 25 Gb/s every code's height
+at tt, ss and ff was the same from both searches, and so the same from the one that stands.)     (8)
 
 The inverse FFT leaves a round-off floor of about 1e-15 in the tails: BERs below it are not resolved.
 """
@@ -610,13 +613,10 @@ def stat_eye(c: Cursors, *, rj_s: float = 0.4e-12, noise_v: float = 0.5e-3, targ
         at_fine = jittered(at_fine, weights)
     ber = 0.5 * (at_fine[:, 0] + at_fine[:, 1])
     w_ui, left, right, best = width(fine, ber, target_ber, c.ui_s)
-    # Height (8): first without jitter at every coarse phase, then with it (5, 5b) at the best few of
-    # those and the phase of the lowest BER, each with its neighbours.
+    # Height (8): with the jitter (5, 5b) at every coarse phase.
     edges = t.grid.edges_v
     coarse_best = int(round((fine[best] - c.phases_s[0]) / step))
-    plain = np.array([_height(edges, t.ones[p], t.zeros[p], level, threshold_v)[0] for p in range(c.phases_s.size)])
-    picks = set(np.argsort(plain)[-3:].tolist()) | {coarse_best}
-    candidates = sorted({q for p in picks for q in range(p - 2, p + 3) if 0 <= q < c.phases_s.size})
+    candidates = range(c.phases_s.size)
     log_ones, log_zeros = np.log(t.ones), np.log(t.zeros)
     half = weights.size // 2
     # every sample's offset from phi (coarse steps) and its weight: tau_i + d, w_i / (number of Diracs)

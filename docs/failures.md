@@ -1282,3 +1282,15 @@ Transistors (schematic) unless marked; scratch runs of 2026-12-20 on the commits
     14,000 to 17,600 CPU-s, over the 12,000 bound. Not fixed: CI holds its bounds on a machine as fast
     as this one; the largest parts left are the corrector stage (31 %: its judged decks, the nominal
     delay table's 11 ns deck, the operating points, note 171), the lane deck and the flow twice.
+175. **The statistical eye's height search missed the top of the half-rate mode's eye** (model).
+    The height (bandboost.stateye (8)) is the largest over the phases, but it was searched with the
+    jitter only near the three best phases without jitter and the phase of the lowest BER. On the
+    mode's 80 ps eye, whose top is flat over many phases, those lay off the phase where the jittered
+    height is largest: 220.48 against 223.30 mV at ff, code 6 (the mode's code), and 228.19 against
+    232.85 at code 7; 229.77 against 230.37 at ss, code 7 (the model in the mode on the full boost
+    runs of the blocks stages of eb30fc4's CI run, transistors' steps, 2026-12-21). A known-answer
+    test, the mode's eye against the 25 Gb/s eye of a step twice as fast, showed it first (13.2
+    against 23.4 mV on a synthetic step with an overshoot). Fix: the height is searched at every phase
+    of the grid. At 25 Gb/s every figure of the three corners' blocks stages of that run is the same
+    to its last printed digit (model_bench --inputs on their model_inputs.npz, every stat_eye_* and
+    model_* figure); the eyes cost about 20 % more Python (9.0 to 10.9 s for eight codes at tt).
