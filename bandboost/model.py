@@ -50,6 +50,38 @@ The chain (SI units: V, s, Hz, ohm; impedances differential):
   -> long runs: (7) sampled at the statistical eye's phase + tau_n + d_n, tau_n ~ N(0, 0.4 ps) and
      d_n = +-DJ/2 with probability 1/2 each, plus N(0, 0.5 mV) noise from a seeded generator, decided
      at 0 V and compared with the bits; the error count is the model's estimate
+The half-rate mode (12.5 Gb/s NRZ on the same 6.25 GHz clocks; CTRL bit 8, `half`): each bit fills two
+of mux4's 40 ps slots (d0 = d1, d2 = d3), so only the rises of ck0 and ck180 make data edges.
+  (10a) the mode's bit period T_m = 80 ps (MODE_BIT_S). The driver's steps stay what the boost runs
+        cut at 25 Gb/s: their checks, their record and their closure (6) are in 40 ps slots (UI_S),
+        and the far end (4) is the same; only the bits' spacing is T_m (mode_far_end)
+  (10b) the edge sets by (7c) on the slot stream: an edge at a mode boundary (slot 0 or 2) follows two
+        slots of one bit, a slot with no transition, so every edge of the mode takes the after-run set
+        (7a); the after-edge set (7b), a memory of an edge one slot (40 ps) before, never applies. On
+        the mode's bits this is (7) with T_m and the after-run set alone, and the statistical eye's (1)
+        (bandboost.stateye) with T = T_m. The driver's memory of an edge two slots (80 ps) before is
+        not measured by the boost runs and is taken as none (the model's approximation in the mode):
+        applying the 40 ps after-edge set at 80 ps instead, the bound on that memory, moves the eyes of
+        the blocks stages' full boost runs of eb30fc4's CI run (transistors' steps, the model) by -0.063
+        to +0.035 UI (ff code 5, tt code 7) and -2.9 to +0.6 mV (ff code 4, ss code 7), and would move
+        the mode's choice from 6 to 7 at every corner
+  (10c) the mode's two UI widths W_0 (ck0's rise to ck180's: slots 0 and 1) and W_1 (ck180's rise to the
+        next ck0's), W_0 + W_1 = 2 T_m; mode UI q starts at Q_q (Q_0 = 0, Q_1 = W_0), d_q = Q_q - q T_m
+        less the mean of the two, and sent bit s sits in mode UI (first_slot + s) mod 2 (ModeWidths;
+        from the lane's four widths, W_0 = w_0 + w_1 and W_1 = w_2 + w_3; mode_offsets); 0 where no
+        widths are given (the blocks stage, whose deterministic jitter is the stated dual-Dirac)
+  (10d) the statistical eye at the target BER with the corner's assumptions as at 25 Gb/s (the same
+        random jitter, noise and stated deterministic jitter, STATED_DJ_S: the worst seed's four-UI
+        spread, which bounds the two mode edges' error too, stateye (9)); the choice by (5b), the climb
+        by (5a) from MODE_CLIMB_START; the lane's eye (7e) with T_m and (10c) (mode_lane_sent_eye_height)
+  (10e) the boost at the mode's Nyquist, 6.25 GHz over 781.25 MHz: the pad steps (6) superposed by (7)
+        at 40 ps slots (each edge in its set by (7c); no channel) on 1100 repeated and on 16 ones and 16
+        zeros repeated, the amplitudes of their fundamentals over whole periods after the first
+        (bandboost.measure.tone_amplitude), 20 log10 of their ratio (superposed_boost_db): the same
+        boost runs' steps against their own low-frequency level. The same superposition on 1010 at
+        12.5 GHz reads the boost runs' own measured boost_db_code_K within 0.22 dB at every code and
+        corner (the blocks stages of eb30fc4's CI run, transistors' steps: tt code 7 8.583 against
+        8.368 dB, ss code 0 -1.414 against -1.537, ff code 6 5.832 against 5.969)
 The booster is class B (its pair, its gates at rest at vhp near the devices' threshold, conducts on
 the edges alone: circuits/booster.sp's header) and acts per transition, so the far end is the
 superposition of edge responses, rising edges with the rise step and falling with the fall step
@@ -110,6 +142,7 @@ from scipy.signal import oaconvolve
 
 from . import channel as channels
 from . import eye as eyes
+from . import measure
 from . import stateye
 
 UI_S = 40e-12  # 25 Gb/s
@@ -1091,6 +1124,7 @@ class Choice:
     assumptions: Assumptions
     eyes: dict[int, stateye.StatEye] = field(repr=False, compare=False)
     far_ends: dict[int, FarEnd] = field(repr=False, compare=False)
+    half: bool = False  # the half-rate mode's eyes (10): the bit period MODE_BIT_S
 
     @property
     def open_codes(self) -> dict[int, bool]:
@@ -1115,13 +1149,15 @@ class Choice:
 
 def choose_code(responses: Mapping[int, StepResponse], zdd, corner: str, *,
                 channel: skrf.Network | ChannelOnGrid | None = None, load: FarEndLoad = FarEndLoad(),
-                assumptions: Assumptions | None = None, ui_s: float = UI_S) -> Choice:
+                assumptions: Assumptions | None = None, ui_s: float = UI_S, half: bool = False) -> Choice:
     """The boost code by (5b): the widest statistical eye at the target BER (the lower code on a tie),
     or, where no code's eye is open, the code of the lowest estimated BER.
 
     responses: the driver's steps by code; zdd: the pads' differential impedance, one for every code
     or a dict by code (bandboost.model.impedance_function's forms); channel: None for the project's;
-    assumptions: None for the corner's (corner_assumptions: its stated deterministic jitter).
+    assumptions: None for the corner's (corner_assumptions: its stated deterministic jitter);
+    half: the half-rate mode's eyes (10: the bit period MODE_BIT_S, the after-run set alone; the
+    steps' slot ui_s stays 40 ps).
     """
     if not responses:
         raise ValueError("no step responses")
@@ -1133,10 +1169,12 @@ def choose_code(responses: Mapping[int, StepResponse], zdd, corner: str, *,
         if step.code != code:
             raise ValueError(f"the response filed under code {code} is code {step.code}'s")
         fe = far_end(step, impedance_for(zdd, code), channel=channel, load=load, ui_s=ui_s)
+        if half:
+            fe = mode_far_end(fe)
         e = stat_eye_of(fe, assumptions)
         widths[code], heights[code], floors[code], stat[code], ends[code] = e.width_ui, e.height_v, e.min_ber, e, fe
     return Choice(code=choose(widths, floors), corner=str(corner), widths_ui=widths, heights_v=heights,
-                  min_ber=floors, assumptions=assumptions, eyes=stat, far_ends=ends)
+                  min_ber=floors, assumptions=assumptions, eyes=stat, far_ends=ends, half=bool(half))
 
 
 # ---- Waveforms on given bits ----------------------------------------------------------------------
@@ -1435,6 +1473,164 @@ def long_run(fe: FarEnd, bits, phase_s: float, *, assumptions: Assumptions = Ass
     errors = int(np.count_nonzero(decided[counted] != b[counted]))
     return LongRun(bits=int(b[counted].size), errors=errors, phase_s=float(phase_s), rj_s=assumptions.rj_s,
                    noise_v=assumptions.noise_v, seed=int(seed), dj_s=assumptions.dj_s)
+
+
+# ---- The half-rate mode (10) ----------------------------------------------------------------------
+
+MODE_BIT_S = 2 * UI_S  # (10a): 12.5 Gb/s, each bit two of mux4's 40 ps slots
+MODE_NYQUIST_HZ = 1 / (2 * MODE_BIT_S)  # 6.25 GHz: the fundamental of 1100 at 40 ps slots
+BOOST_LF_HZ = 1 / (32 * UI_S)  # 781.25 MHz: the fundamental of 16 ones and 16 zeros (the boost runs' low frequency)
+MODE_BOOST_UNIT = (1, 1, 0, 0)  # (10e): the mode's 10 at 40 ps slots
+LF_UNIT = (1,) * 16 + (0,) * 16
+# (10e): the superposed patterns' periods: the first settles from the line's rest (its first edge an
+# after-run one, as every later edge of these patterns is), the rest are read whole
+TONE_SETTLE_PERIODS = 1
+TONE_PERIODS = {MODE_BOOST_UNIT: 32, LF_UNIT: 2, (1, 0): 32}
+# (5a) in the mode: the climb's first codes. The mode's widest eye lies at code 6 at tt, ss and ff (the
+# exhaustive choice (10d) on the full boost runs of the blocks stages of eb30fc4's CI run, transistors'
+# steps, the model; widths 0.838 / 0.824 / 0.823 UI against 0.825 / 0.813 / 0.818 at code 7 and
+# 0.832 / 0.799 / 0.807 at code 5), so from (6, 7) the climb ends after one code more, 5: the codes the
+# 25 Gb/s climb (CLIMB_START) has already run at tt, whose peak is 6, so in the lane stage the mode's climb
+# reuses them and costs no boost run there. The start moves no choice where the codes' order rises to
+# one peak and falls (climb); it sets how many runs the climb takes.
+MODE_CLIMB_START = (6, 7)
+
+
+def mode_far_end(fe: FarEnd) -> FarEnd:
+    """The mode's far end (10a, 10b): the far-end edges of far_end (the steps cut, checked and closed in
+    40 ps slots) with the bit period MODE_BIT_S, and no after-edge set (on the slot stream no edge of
+    the mode follows a transition one slot before). ValueError for a far end not of 40 ps slots."""
+    if not isinstance(fe, FarEnd):
+        raise ValueError(f"a FarEnd is needed, not {type(fe).__name__}")
+    if abs(fe.ui_s - UI_S) > 1e-6 * UI_S:
+        raise ValueError(f"the mode's far end is made from one of {UI_S * 1e12:g} ps slots, not {fe.ui_s * 1e12:.4g} ps")
+    return FarEnd(code=fe.code, dt_s=fe.dt_s, edge_s=fe.edge_s, rise_v=fe.rise_v, fall_v=fe.fall_v,
+                  v_zero=fe.v_zero, v_one=fe.v_one, t_ref_s=fe.t_ref_s, ui_s=MODE_BIT_S)
+
+
+def mode_offsets(widths_s, count: int, first_slot: int) -> np.ndarray:
+    """Equation (10c): d_k of each of `count` mode bits from the two mode UI widths W_0, W_1 (s; W_0 from
+    ck0's rise to ck180's, their sum 2 T_m): mode UI q starts at Q_q (Q_0 = 0, Q_1 = W_0), d_q = Q_q -
+    q T_m less the mean of the two, and bit k sits in mode UI (first_slot + k) mod 2."""
+    w = np.asarray(widths_s, dtype=float)
+    if w.shape != (2,) or not np.all(np.isfinite(w)) or np.any(w <= 0):
+        raise ValueError(f"two positive mode UI widths are needed, not {widths_s!r}")
+    if abs(float(w.sum()) - 2 * MODE_BIT_S) > 1e-3 * MODE_BIT_S:
+        raise ValueError(f"the two mode UI widths add up to {w.sum() * 1e12:.4g} ps, not {2 * MODE_BIT_S * 1e12:g} ps")
+    if isinstance(first_slot, bool) or int(first_slot) != first_slot or not 0 <= first_slot <= 1:
+        raise ValueError(f"the first bit's mode UI is 0 or 1, not {first_slot!r}")
+    starts = np.array([0.0, w[0] - MODE_BIT_S])
+    starts -= starts.mean()
+    return starts[(int(first_slot) + np.arange(int(count))) % 2]
+
+
+@dataclass(frozen=True)
+class ModeWidths:
+    """The mode's two UI widths (10c): W_0 (s, from ck0's rise to ck180's: slots 0 and 1) and W_1 (from
+    ck180's rise to the next ck0's), where they came from, and the mode UI (0 or 1) of the first sent
+    bit (sent bit s sits in mode UI (first_slot + s) mod 2)."""
+
+    widths_s: tuple[float, float]
+    source: str
+    first_slot: int = 0
+
+    def __post_init__(self) -> None:
+        mode_offsets(self.widths_s, 1, self.first_slot)  # checks them
+
+    @classmethod
+    def from_lane(cls, lane: LaneWidths) -> "ModeWidths":
+        """The mode's widths from the lane's four slot widths: W_0 = w_0 + w_1, W_1 = w_2 + w_3; the first
+        sent bit's slot must be a mode boundary (slot 0 or 2)."""
+        if not isinstance(lane, LaneWidths):
+            raise ValueError(f"a LaneWidths is needed, not {type(lane).__name__}")
+        if lane.first_slot % 2:
+            raise ValueError(f"the first sent bit's slot {lane.first_slot} is not a mode boundary (slot 0 or 2)")
+        w = lane.widths_s
+        return cls((w[0] + w[1], w[2] + w[3]), f"{lane.source}; the mode's two UIs as slots 0 + 1 and 2 + 3",
+                   lane.first_slot // 2)
+
+
+def mode_widths(widths) -> ModeWidths | None:
+    """A ModeWidths as it is, a LaneWidths as ModeWidths.from_lane, None as None."""
+    if widths is None or isinstance(widths, ModeWidths):
+        return widths
+    return ModeWidths.from_lane(widths)
+
+
+def mode_lane_sent_eye_height(responses: Mapping[int, StepResponse], zdd, code: int, pattern, first_index: int,
+                              count: int, *, widths: ModeWidths | LaneWidths | None = None,
+                              channel: skrf.Network | ChannelOnGrid | None = None, load: FarEndLoad = FarEndLoad(),
+                              phases: int = 64) -> float:
+    """The model's far-end eye height (V) in the mode on the lane's counted bits, with the lane's
+    history (7e) at one bit a mode UI (10a): zeros for the far end's whole memory, then the sent
+    pattern (sent bit s is pattern[s mod P]) from s = 0 to four past the last counted one, every edge
+    in the after-run set (10b), each mode boundary at its offset (10c; widths a ModeWidths, or the
+    lane's four slot widths as a LaneWidths; the even grid where None); measured as the lane measures
+    it (bandboost.eye.eye_from_bits at 0 V over 64 phases of an 80 ps UI from the far end's UI start).
+    The counted bits are sent bits first_index .. first_index + count - 1."""
+    pat = _bits(pattern)
+    if isinstance(first_index, bool) or int(first_index) != first_index or first_index < 0:
+        raise ValueError(f"first_index must be a whole number of bits, not {first_index!r}")
+    if isinstance(count, bool) or int(count) != count or int(count) < 8:
+        raise ValueError(f"{count!r} counted bits are too few")
+    if code not in responses:
+        raise ValueError(f"no step response for boost code {code}")
+    widths = mode_widths(widths)
+    fe = mode_far_end(far_end(responses[code], impedance_for(zdd, code), channel=channel, load=load))
+    memory = int(math.ceil(fe.t_s[-1] / fe.ui_s)) + 1
+    sent = pat[np.arange(int(first_index) + int(count) + 4) % pat.size]
+    counted = sent[int(first_index): int(first_index) + int(count)]
+    if counted.all() or not counted.any():
+        raise ValueError("the counted bits must hold both ones and zeros")
+    stream = np.r_[np.zeros(memory, dtype=np.int8), sent]
+    offsets = None
+    if widths is not None:
+        offsets = np.r_[np.zeros(memory), mode_offsets(widths.widths_s, sent.size, widths.first_slot)]
+    t, v = far_end_waveform(fe, stream, prev_bit=0, offsets_s=offsets)
+    t_first = fe.t_ref_s + (memory + int(first_index)) * fe.ui_s
+    measured = eyes.eye_from_bits(t, v, fe.ui_s, t_first, counted, phases=phases, threshold=0.0)
+    return float(measured.height_v)
+
+
+def pad_edges(step: StepResponse) -> FarEnd:
+    """The pad's own edges as a FarEnd (no channel, no far end): the closed steps (6) of both sets from
+    v_low to v_high, on the steps' grid with the boundary at t = 0 and 40 ps slots; for (10e)."""
+    rise, fall, _ = closed_edges(step)
+    rise_e = fall_e = None
+    if step.has_edge_set:
+        rise_e, fall_e, _ = closed_edge_set(step)
+    return FarEnd(code=int(step.code), dt_s=float(step.dt_s), edge_s=float(step.edge_s), rise_v=rise, fall_v=fall,
+                  v_zero=float(step.v_low), v_one=float(step.v_high), t_ref_s=0.0, ui_s=UI_S,
+                  rise_edge_v=rise_e, fall_edge_v=fall_e)
+
+
+def superposed_tone_v(step: StepResponse, unit) -> float:
+    """The amplitude (V) of the fundamental of `unit` (bits at 40 ps slots, repeated) at the pad, from the
+    steps superposed by (7) with each edge in its set (7c): TONE_SETTLE_PERIODS periods from the line at
+    rest at the unit's last bit, then TONE_PERIODS[unit] periods read whole (10e)."""
+    unit = tuple(int(b) for b in _bits(unit))
+    if unit not in TONE_PERIODS:
+        raise ValueError(f"no tone is read on the pattern {unit!r}: its periods are not set (TONE_PERIODS)")
+    if unit.count(1) * 2 != len(unit):
+        raise ValueError(f"the pattern {unit!r} is not balanced")
+    periods = TONE_PERIODS[unit]
+    fe = pad_edges(step)
+    bits = np.tile(np.array(unit, dtype=np.int8), TONE_SETTLE_PERIODS + periods)
+    t, v = far_end_waveform(fe, bits, prev_bit=unit[-1])
+    period = len(unit) * UI_S
+    t0 = TONE_SETTLE_PERIODS * period
+    return measure.tone_amplitude(t, v, 1 / period, t0, t0 + periods * period)
+
+
+def superposed_boost_db(step: StepResponse, unit=MODE_BOOST_UNIT) -> float:
+    """Equation (10e): 20 log10 of the fundamental of `unit` (1100: the mode's 6.25 GHz) over that of 16
+    ones and 16 zeros (781.25 MHz), both from the same steps superposed at the pad (dB)."""
+    return measure.boost_db(superposed_tone_v(step, unit), superposed_tone_v(step, LF_UNIT))
+
+
+def mode_boost_db(step: StepResponse) -> float:
+    """The boost at the mode's Nyquist, 6.25 GHz over 781.25 MHz (dB), equation (10e)."""
+    return superposed_boost_db(step, MODE_BOOST_UNIT)
 
 
 # ---- The driver's responses in a file ------------------------------------------------------------

@@ -27,10 +27,25 @@ Figures (printed as `name = number`; every one is from the model):
                                is counted (the rule of three, 95 %)
   model_rj_ps, model_dj_ps, model_noise_mv  what the model assumed (the long run has the same
                                random and deterministic jitter and noise as the statistical eye)
+The half-rate mode (12.5 Gb/s, bandboost.model (10): 80 ps bits on the same steps, every edge in the
+after-run set; --half, and the blocks stage at every corner):
+  mode_stat_eye_width_ui, mode_stat_eye_height_mv, mode_stat_eye_width_ui_code_K,
+  mode_stat_eye_height_mv_code_K, mode_stat_eye_open_code_K, mode_code_boost   as above, in the mode
+                               (the width in UI of 80 ps), with the same stated assumptions
+  mode_boost_db_code_K         6.25 GHz over 781.25 MHz (dB): the boost runs' pad steps superposed on
+                               1100 and on 16 ones and 16 zeros at 40 ps slots (model (10e))
+  mode_prbs31_bits, mode_prbs31_errors_estimate, mode_prbs31_ber_estimate,
+  mode_prbs31_ber_bound_estimate, mode_rj_ps, mode_dj_ps, mode_noise_mv, mode_sampling_phase_ps,
+  mode_prbs31_seed             the long run in the mode at its code: 2^20 PRBS31 bits at 80 ps
+                               (an estimate with the noise and jitter it assumes)
+For the lane stage in the mode: mode_climb_choice (the climb from model.MODE_CLIMB_START over the short
+boost runs, those the 25 Gb/s climb made served from drv_bench's memo) and mode_lane_comparison
+(mode_model_eye_height_mv, mode_model_error_pct: the model's mode eye on the lane's counted bits with
+its history and the mode's two UI widths, against the transistors').
 
     python3 benches/model_bench.py --corner ss [--term-code N] [--out DIR | --inputs NPZ] [--plot docs/stat_eye_ss.png]
                                    [--lane-raw LANE.raw --lane-code K [--lane-widths-ps W0,W1,W2,W3] [--lane-only]]
-                                   [--responses-only]
+                                   [--responses-only] [--half]
 
 --lane-raw compares the model with a transistor lane run's raw file (lane_raw_comparison): the lane's
 own history and, with --lane-widths-ps (the lane stage prints them, model_lane_ui_width_ps_qK), its UI
@@ -162,20 +177,131 @@ def climb_choice(folder: Path | str, corner: str, term_code: int, short: bool = 
     """The model's choice by its climb over the codes (bandboost.model.climb, equation 5a): the
     codes' boost runs a round at a time, side by side (JOBS), each round's eyes from the model on
     them; the Choice holds every code evaluated, and its code is the climb's (equation 5b on them)."""
+    return _climb(folder, corner, term_code, short, model.CLIMB_START, half=False)
+
+
+def _climb(folder, corner: str, term_code: int, short: bool, start, half: bool) -> model.Choice:
     rounds: list[model.Choice] = []
 
     def evaluate(codes: list[int]) -> dict[int, tuple[float, float]]:
         inputs = driver_inputs(folder, corner, term_code, short, codes)
-        rounds.append(model.choose_code(inputs.responses, inputs.impedances, corner))
+        rounds.append(model.choose_code(inputs.responses, inputs.impedances, corner, half=half))
         return {c: (rounds[-1].widths_ui[c], rounds[-1].min_ber[c]) for c in rounds[-1].widths_ui}
 
-    code, known = model.climb(evaluate)
+    code, known = model.climb(evaluate, start=start)
     merged = {name: {c: v for r in rounds for c, v in getattr(r, name).items()}
               for name in ("widths_ui", "heights_v", "min_ber", "eyes", "far_ends")}
     if (model.choose(merged["widths_ui"], merged["min_ber"]) != code
             or merged["widths_ui"] != {c: w for c, (w, _) in known.items()}):
         raise RuntimeError(f"the climb ended at code {code}, the model's choice on its codes differs")
-    return model.Choice(code=code, corner=str(corner), assumptions=rounds[0].assumptions, **merged)
+    return model.Choice(code=code, corner=str(corner), assumptions=rounds[0].assumptions, half=half, **merged)
+
+
+# ---- The half-rate mode (bandboost.model (10)) -------------------------------------------------------
+
+
+def mode_choice_of(inputs: model.Inputs, corner: str | None = None) -> model.Choice:
+    """The mode's choice (bandboost.model (10d)) over every code of the inputs: the widest eye at an
+    80 ps bit, with the corner's stated assumptions (corner: the inputs' own unless given)."""
+    return model.choose_code(inputs.responses, inputs.impedances, corner or inputs.corner, half=True)
+
+
+_MODE_CHOICES: dict = {}
+
+
+def mode_corner_choice(folder: Path | str, corner: str, term_code: int | None = None,
+                       short: bool = False) -> model.Choice:
+    """The mode's exhaustive choice on the corner's boost runs of every code (those of corner_choice,
+    memoised: no run more)."""
+    inputs = driver_inputs(folder, corner, term_code, short)
+    key = id(inputs)
+    if key not in _MODE_CHOICES:
+        _MODE_CHOICES[key] = mode_choice_of(inputs, corner)
+    return _MODE_CHOICES[key]
+
+
+def mode_climb_choice(folder_drv: Path | str, corner: str, term_code: int, short: bool = True) -> model.Choice:
+    """The mode's choice by the climb (bandboost.model.climb, 5a, from model.MODE_CLIMB_START) over the
+    short boost runs of the run folder (drv/boost_short_K): the runs of the codes the 25 Gb/s climb of
+    the same process has already made are served from drv_bench's memo, so only new codes cost a run.
+    The Choice's eyes are the mode's (half), its code the climb's."""
+    return _climb(folder_drv, corner, term_code, short, model.MODE_CLIMB_START, half=True)
+
+
+def mode_figures(choice: model.Choice, inputs: model.Inputs | None = None) -> dict[str, float]:
+    """The mode's choice figures: mode_stat_eye_width_ui, mode_stat_eye_height_mv (the chosen code's),
+    mode_stat_eye_width_ui_code_K, mode_stat_eye_height_mv_code_K, mode_stat_eye_open_code_K,
+    mode_code_boost; and, where the inputs are given, mode_boost_db_code_K at every code of the
+    choice (6.25 GHz over 781.25 MHz, bandboost.model (10e))."""
+    if not choice.half:
+        raise ValueError("the mode's figures need the mode's choice (half)")
+    out = {("mode_code_boost" if name == "model_code_boost" else "mode_" + name): value
+           for name, value in choice_figures(choice).items()}
+    if inputs is not None:
+        for c in sorted(choice.widths_ui):
+            if c not in inputs.responses:
+                raise ValueError(f"no step response for boost code {c}")
+            out[f"mode_boost_db_code_{c}"] = model.mode_boost_db(inputs.responses[c])
+    return out
+
+
+def mode_long_run_figures(choice: model.Choice, bits: int = LONG_RUN_BITS, seed: int = LONG_RUN_SEED) -> dict[str, float]:
+    """PRBS31 through the model in the mode at the chosen code (one bit an 80 ps UI): long_run_figures'
+    figures under mode_ names (mode_prbs31_bits, mode_prbs31_errors_estimate, ...; an estimate with
+    the noise and jitter it assumes)."""
+    if not choice.half:
+        raise ValueError("the mode's long run needs the mode's choice (half)")
+    return {"mode_" + name.removeprefix("model_"): value for name, value in long_run_figures(choice, bits, seed).items()}
+
+
+def mode_notes(choice: model.Choice) -> list[str]:
+    """The notes beside the mode's figures (without '# ')."""
+    notes = [f"half-rate mode (bandboost.model (10)): 80 ps bits on the driver's 25 Gb/s steps, every edge in the "
+             f"after-run set, the even grid; " + choice_notes(choice)[0],
+             "mode_boost_db_code_K: 6.25 GHz over 781.25 MHz, the same boost runs' pad steps superposed on 1100 and "
+             "on 16 ones and 16 zeros at 40 ps slots (model)",
+             "mode_prbs31_*: PRBS31 through the model at the mode's code, one bit an 80 ps UI; its error count and "
+             "rate are estimates with the noise and jitter above"]
+    if choice.closed:
+        notes.append("mode: " + choice.closed_line())
+    return notes
+
+
+def mode_corner_figures(folder: Path | str, corner: str, term_code: int) -> dict[str, float]:
+    """The blocks stage's mode figures at the corner from the boost runs corner_figures used (no run
+    more): the choice over every code, the boost at 6.25 GHz by code, the long run."""
+    inputs = driver_inputs(folder, corner, term_code)
+    choice = mode_corner_choice(folder, corner, term_code)
+    return mode_figures(choice, inputs) | mode_long_run_figures(choice)
+
+
+def _mode_sent(bits, sent):
+    pattern, first_index, widths = sent
+    expect = np.asarray(pattern)[(int(first_index) + np.arange(len(bits))) % len(pattern)]
+    if not np.array_equal(expect, np.asarray(bits)):
+        raise ValueError("the counted bits are not the sent pattern from the first index")
+    return pattern, int(first_index), widths
+
+
+def mode_lane_eye_height(folder: Path | str, corner: str, term_code: int, code: int, bits, short: bool = True, *,
+                         sent) -> float:
+    """The model's far-end eye height (V) in the mode on the lane's counted bits (one bit an 80 ps UI),
+    with the lane's history and the mode's UI widths: sent = (pattern, the sent index of the first
+    counted bit, widths: a bandboost.model.ModeWidths, the lane's four slot widths as a LaneWidths, or
+    None for the even grid); bandboost.model.mode_lane_sent_eye_height on the code's (short) boost runs."""
+    pattern, first_index, widths = _mode_sent(bits, sent)
+    inputs = driver_inputs(folder, corner, term_code, short, (code,))
+    return model.mode_lane_sent_eye_height(inputs.responses, inputs.impedances, code, pattern, first_index,
+                                           len(bits), widths=widths)
+
+
+def mode_lane_comparison(folder: Path | str, corner: str, term_code: int, code: int, bits,
+                         transistors_height_v: float, short: bool = True, *, sent) -> dict[str, float]:
+    """The lane stage's comparison in the mode: mode_model_eye_height_mv (mode_lane_eye_height) and
+    mode_model_error_pct against the transistor lane's mode eye height (V, at the 0 V threshold)."""
+    height = mode_lane_eye_height(folder, corner, term_code, code, bits, short, sent=sent)
+    return {"mode_model_eye_height_mv": height * 1e3,
+            "mode_model_error_pct": model_error_pct(height, transistors_height_v)}
 
 
 def measured_dj_figures(folder: Path | str, corner: str, term_code: int, code: int, dj_ps: float,
@@ -403,6 +529,8 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--lane-widths-source", default="given on the command line", help="where the widths came from")
     parser.add_argument("--lane-only", action="store_true",
                         help="with --lane-raw: the lane comparison alone (no choice, no long run)")
+    parser.add_argument("--half", action="store_true",
+                        help="the half-rate mode's figures too (bandboost.model (10): mode_*), after the 25 Gb/s ones")
     parser.add_argument("--responses-only", action="store_true",
                         help="run the driver benches, write FOLDER/model_inputs.npz and stop (the model's command line)")
     args = parser.parse_args(argv)
@@ -452,6 +580,16 @@ def main(argv: list[str] | None = None) -> int:
         say(name, value)
     print(f"# PRBS31 long run through the model: {time.monotonic() - start:.1f} s; its error count is an "
           f"estimate with the noise and jitter above", flush=True)
+    if args.half:
+        start = time.monotonic()
+        mode = mode_choice_of(inputs)
+        for name, value in mode_figures(mode, inputs).items():
+            say(name, value)
+        for name, value in mode_long_run_figures(mode).items():
+            say(name, value)
+        for line in mode_notes(mode):
+            print(f"# {line}", flush=True)
+        print(f"# the mode's figures: {time.monotonic() - start:.1f} s", flush=True)
     if args.plot:
         plot(args.plot, choice, f"model_bench at {args.corner}, commit {commit()}, model on transistor step "
                                 f"responses (drv_bench and drv_cap at {args.corner}, termination code "

@@ -5,6 +5,7 @@ from __future__ import annotations
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -74,7 +75,7 @@ def test_climb_choice_merges_its_rounds_without_running_a_code_twice(monkeypatch
     monkeypatch.setattr(model_bench, "driver_inputs", lambda folder, corner, term, short, codes:
                         SimpleNamespace(responses=dict.fromkeys(codes), impedances=None))
 
-    def choose(responses, impedances, corner):
+    def choose(responses, impedances, corner, half=False):
         ks = sorted(responses)
         asked.append(ks)
         return model.Choice(code=model.choose({k: widths[k] for k in ks}, dict.fromkeys(ks, 0.0)), corner=corner,
@@ -87,3 +88,107 @@ def test_climb_choice_merges_its_rounds_without_running_a_code_twice(monkeypatch
     assert model.CLIMB_START == (6, 7)
     assert choice.code == 5 and choice.widths_ui == {4: 0.61, 5: 0.71, 6: 0.67, 7: 0.60}
     assert asked == [[6, 7], [5], [4]] and set(choice.eyes) == {4, 5, 6, 7}
+
+
+# ---- the half-rate mode -------------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def mode_choice():
+    responses = {1: step(1, ramp_s=150e-12, after_ui=30), 4: step(4, ramp_s=10e-12)}
+    inputs = model.Inputs(corner="ss", source="test", responses=responses, impedances=100.0)
+    return model.choose_code(responses, 100.0, "ss", channel=flat_loss_channel(), load=NO_PAD, half=True), inputs
+
+
+def test_mode_figures_name_the_mode_s_code_and_every_code_s_boost(mode_choice):
+    choice, inputs = mode_choice
+    figs = model_bench.mode_figures(choice, inputs)
+    assert figs["mode_code_boost"] == 4
+    assert figs["mode_stat_eye_width_ui"] == figs["mode_stat_eye_width_ui_code_4"] > figs["mode_stat_eye_width_ui_code_1"]
+    assert figs["mode_stat_eye_height_mv"] == pytest.approx(choice.heights_v[4] * 1e3)
+    assert set(figs) == {"mode_stat_eye_width_ui", "mode_stat_eye_height_mv", "mode_code_boost"} | {
+        f"mode_{name}_code_{c}" for c in (1, 4) for name in ("stat_eye_width_ui", "stat_eye_height_mv",
+                                                            "stat_eye_open", "boost_db")}
+    assert figs["mode_boost_db_code_4"] == pytest.approx(model.mode_boost_db(inputs.responses[4]))
+    # the slow step loses at 6.25 GHz; the 10 ps ramp hardly
+    assert figs["mode_boost_db_code_1"] < -1.0 < figs["mode_boost_db_code_4"] < 0.0
+    with pytest.raises(ValueError):  # a 25 Gb/s choice is not the mode's
+        model_bench.mode_figures(model.choose_code(inputs.responses, 100.0, "ss", channel=flat_loss_channel(),
+                                                   load=NO_PAD), inputs)
+    with pytest.raises(ValueError):  # a code without a step
+        model_bench.mode_figures(choice, model.Inputs("ss", "test", {4: inputs.responses[4]}, 100.0))
+
+
+def test_mode_long_run_counts_80_ps_bits_under_the_mode_s_names(mode_choice):
+    choice, _ = mode_choice
+    figs = model_bench.mode_long_run_figures(choice, bits=40_000, seed=2)
+    assert 39_000 < figs["mode_prbs31_bits"] <= 40_000
+    assert figs["mode_prbs31_errors_estimate"] == 0
+    assert figs["mode_prbs31_ber_bound_estimate"] == pytest.approx(3 / figs["mode_prbs31_bits"])
+    assert figs["mode_dj_ps"] == pytest.approx(3.59) and figs["mode_rj_ps"] == pytest.approx(0.4)
+    # sampled inside the 80 ps bit, past the 40 ps of a 25 Gb/s one
+    assert 40 < figs["mode_sampling_phase_ps"] < 80
+    assert not any(name.startswith("model_") for name in figs)
+    with pytest.raises(ValueError):
+        model_bench.mode_long_run_figures(model.choose_code({4: step(4, ramp_s=10e-12)}, 100.0, "ss",
+                                                            channel=flat_loss_channel(), load=NO_PAD))
+
+
+def test_mode_climb_reuses_the_25g_climb_s_boost_runs(monkeypatch):
+    """In one process the 25 Gb/s climb (peak 6: codes 6, 7, then 5) and then the mode's (peak 4 here:
+    6, 7, 5 known, then 4, then 3): drv_bench runs each code's short boost run once, so the mode's
+    climb costs only codes 4 and 3."""
+    from types import SimpleNamespace
+
+    from benches.blocks import drv_bench
+
+    ran = []
+    monkeypatch.setattr(drv_bench, "_BOOST_MEMO", {})
+    monkeypatch.setattr(model_bench, "_INPUTS", {})
+    monkeypatch.setattr(drv_bench, "boost_setup", lambda folder, corner, code, term, short=False: ({"use_klu": 1}, {}))
+    monkeypatch.setattr(drv_bench, "run", lambda folder, corner, deck, params, expect, extra=None:
+                        ran.append(Path(folder).name) or (folder, None))
+    monkeypatch.setattr(drv_bench, "boost_analysis", lambda folder, code, vdd, short=False:
+                        SimpleNamespace(step=f"step {code}"))
+    monkeypatch.setattr(drv_bench, "corner_vdd", lambda corner: 0.7)
+    monkeypatch.setattr(drv_bench, "pad_impedance", lambda folder, corner, term, code: 100.0)
+    widths = {False: {3: 0.3, 4: 0.5, 5: 0.6, 6: 0.7, 7: 0.65}, True: {2: 0.6, 3: 0.75, 4: 0.8, 5: 0.78, 6: 0.7, 7: 0.6}}
+
+    def choose(responses, impedances, corner, half=False):
+        ks = sorted(responses)
+        assert all(responses[k] == f"step {k}" for k in ks)
+        w = {k: widths[half][k] for k in ks}
+        return model.Choice(code=model.choose(w, dict.fromkeys(ks, 0.0)), corner=corner, widths_ui=w,
+                            heights_v=dict(w), min_ber=dict.fromkeys(ks, 0.0), assumptions=model.Assumptions(),
+                            eyes=dict.fromkeys(ks), far_ends=dict.fromkeys(ks), half=half)
+    monkeypatch.setattr(model, "choose_code", choose)
+    rate = model_bench.climb_choice("/tmp/unused/drv", "tt", 15)
+    assert rate.code == 6 and not rate.half and ran == ["boost_short_6", "boost_short_7", "boost_short_5"]
+    mode = model_bench.mode_climb_choice("/tmp/unused/drv", "tt", 15)
+    assert model.MODE_CLIMB_START == (6, 7)
+    assert mode.code == 4 and mode.half and sorted(mode.widths_ui) == [3, 4, 5, 6, 7]
+    assert ran == ["boost_short_6", "boost_short_7", "boost_short_5", "boost_short_4", "boost_short_3"]
+
+
+def test_mode_lane_comparison_on_a_known_answer(monkeypatch):
+    # the model's mode eye on the counted bits against a transistor height 5 % below it
+    from bandboost import prbs
+
+    responses = {5: step(5, ramp_s=60e-12, after_ui=30)}
+    monkeypatch.setattr(model_bench, "driver_inputs", lambda folder, corner, term, short, codes:
+                        model.Inputs(corner, "test", {c: responses[c] for c in codes}, 100.0))
+    real = model.mode_lane_sent_eye_height
+    monkeypatch.setattr(model, "mode_lane_sent_eye_height", lambda *a, **k: real(*a, channel=flat_loss_channel(),
+                                                                                  load=NO_PAD, **k))
+    pattern = prbs.prbs7(127)
+    widths = model.LaneWidths((42e-12, 41e-12, 39e-12, 38e-12), "test")
+    counted = pattern[(30 + np.arange(127)) % 127]
+    want = real(responses, 100.0, 5, pattern, 30, 127, widths=model.ModeWidths((83e-12, 77e-12), "t"),
+                channel=flat_loss_channel(), load=NO_PAD)
+    out = model_bench.mode_lane_comparison("unused", "tt", 15, 5, counted, want / 1.05, sent=(pattern, 30, widths))
+    assert set(out) == {"mode_model_eye_height_mv", "mode_model_error_pct"}
+    assert out["mode_model_eye_height_mv"] == pytest.approx(want * 1e3)
+    assert out["mode_model_error_pct"] == pytest.approx(5.0)
+    with pytest.raises(ValueError, match="not the sent pattern"):  # the counted bits one bit off
+        model_bench.mode_lane_comparison("unused", "tt", 15, 5, np.roll(counted, 1), 0.1, sent=(pattern, 30, widths))
+    with pytest.raises(ValueError):  # a transistor height that is not positive
+        model_bench.mode_lane_comparison("unused", "tt", 15, 5, counted, 0.0, sent=(pattern, 30, widths))
