@@ -32,6 +32,9 @@ blocks (the rows of the driver, the calibration and the model):
      note): stat_eye_* and model_* figures (model), with the corner's stated deterministic jitter
      (bandboost.model.STATED_DJ_S: the worst seed's UI spread after correction of the last clean-clone
      CI run; this stage has no corrector);
+  3b. the half-rate mode (bandboost.model (10)) on the same boost runs, no simulation: mode_stat_eye_*,
+     mode_code_boost (the widest eye at an 80 ps bit), mode_boost_db_code_K (6.25 GHz over 781.25 MHz)
+     and the mode's PRBS31 long run (mode_prbs31_*), with the corner's stated assumptions (model);
   4. the logic trains again with the model's code written into its boost register; the codes it
      leaves (code_term, code_boost) are the judged block figures' codes;
   5. the driver's block benches at those codes (transistors): swing, output impedance, return loss,
@@ -312,6 +315,14 @@ def find_codes_blocks(folder: Path, corner: str) -> Codes:
         for line in model_bench.choice_notes(model_bench.corner_choice(folder / "drv", corner, first.term_code)):
             note(line)
         chosen = int(mfigs["model_code_boost"])
+        # 3b. the half-rate mode's figures from the same boost runs (the model alone, no simulation)
+        mode_start = time.monotonic()
+        for name, value in model_bench.mode_corner_figures(folder / "drv", corner, first.term_code).items():
+            say(name, value)
+        for line in model_bench.mode_notes(model_bench.mode_corner_choice(folder / "drv", corner, first.term_code)):
+            note(line)
+        note(f"mode figures: the model on step 3's boost runs, no simulation ({time.monotonic() - mode_start:.1f} s "
+             f"of Python)")
         # 4. the logic trains again with the model's code in its boost register
         final = logic_bench.train(folder / "logic", corner, replica, vos, chosen, filler)
         if final.term_code != first.term_code:
