@@ -47,7 +47,8 @@ its history and the mode's two UI widths, against the transistors').
                                    [--lane-raw LANE.raw --lane-code K [--lane-widths-ps W0,W1,W2,W3] [--lane-only]]
                                    [--responses-only] [--half]
 
---lane-raw compares the model with a transistor lane run's raw file (lane_raw_comparison): the lane's
+--lane-raw compares the model with a transistor lane run's raw file (lane_raw_comparison; with --half a run
+in the mode, mode_lane_raw_comparison, the widths' four slots giving the mode's two): the lane's
 own history and, with --lane-widths-ps (the lane stage prints them, model_lane_ui_width_ps_qK), its UI
 widths, with the slots' phase checked on the run's pads; beside it the model on the counted bits taken
 as one period (model_periodic_*). --lane-only: that comparison alone. --responses-only: the driver
@@ -442,6 +443,42 @@ def lane_raw_comparison(raw_path: Path, inputs: model.Inputs, code: int,
     return out
 
 
+def mode_lane_raw_comparison(raw_path: Path, inputs: model.Inputs, code: int,
+                             widths: model.ModeWidths | model.LaneWidths | None = None,
+                             first_index: int | None = None) -> dict[str, float]:
+    """The model in the mode against a transistor lane run's raw file of the mode (the lane deck with
+    half = 1: PRBS7 at one bit an 80 ps UI): the lane's eye by bandboost.link.check_lane at 80 ps from
+    the deck's start, alignment and counted bits; the model's (mode_lane_sent_eye_height) on the same
+    counted bits with the lane's history and, where given, the mode's UI widths. first_index: the sent
+    index of the first counted bit; None: from the run (benches/lane_deck.py prbs_bits_before at the
+    mode's UI, from the far end's first activity)."""
+    from benches import lane_deck  # the lane's counting constants
+    from bandboost import link, rawfile
+
+    raw = rawfile.read(raw_path)
+    t = raw.time
+    far = (raw.vec("v(fe_p)") - raw.vec("v(fe_n)")).real
+    power = -float(model.corners_vdd(inputs.corner)) * (raw.vec("i(vdd)") + raw.vec("i(vtt)")).real
+    pattern = prbs.prbs7(lane_deck.PRBS7_BITS)
+    result = link.check_lane(t, far, power, ui=model.MODE_BIT_S, pattern=pattern, t_start=lane_deck.T_START_S,
+                             align_bits=lane_deck.ALIGN_BITS, counted_bits=lane_deck.COUNTED_BITS)
+    k = np.arange(lane_deck.ALIGN_BITS, lane_deck.ALIGN_BITS + result.bits)
+    sent = pattern[(k + result.lag_bits) % pattern.size]
+    if first_index is None:
+        try:
+            first_index = lane_deck.prbs_bits_before(result.lag_bits, result.t_counted_s,
+                                                     lane_deck.first_departure(t, far), ui=model.MODE_BIT_S)
+        except TypeError:
+            raise ValueError("lane_deck.prbs_bits_before takes no UI here: give the first counted bit's sent "
+                             "index") from None
+    height = model.mode_lane_sent_eye_height(inputs.responses, inputs.impedances, code, pattern, int(first_index),
+                                             sent.size, widths=widths)
+    return {"mode_lane_eye_height_mv": result.eye_height_v * 1e3, "mode_lane_eye_width_ui": result.eye_width_ui,
+            "mode_lane_errors": float(result.errors), "mode_lane_bits": float(result.bits),
+            "mode_model_lane_first_index": float(first_index), "mode_model_eye_height_mv": height * 1e3,
+            "mode_model_error_pct": model.model_error_pct(height, result.eye_height_v)}
+
+
 def commit() -> str:
     """The repository's commit (git describe --always --dirty), or 'unknown commit' outside git."""
     import subprocess
@@ -530,7 +567,8 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--lane-only", action="store_true",
                         help="with --lane-raw: the lane comparison alone (no choice, no long run)")
     parser.add_argument("--half", action="store_true",
-                        help="the half-rate mode's figures too (bandboost.model (10): mode_*), after the 25 Gb/s ones")
+                        help="the half-rate mode's figures too (bandboost.model (10): mode_*), after the 25 Gb/s ones; "
+                             "with --lane-raw, the raw file is a lane run in the mode (mode_lane_raw_comparison)")
     parser.add_argument("--responses-only", action="store_true",
                         help="run the driver benches, write FOLDER/model_inputs.npz and stop (the model's command line)")
     args = parser.parse_args(argv)
@@ -562,7 +600,8 @@ def main(argv: list[str] | None = None) -> int:
         if not args.lane_raw:
             parser.error("--lane-only needs --lane-raw")
         print(f"# against the transistor lane run {args.lane_raw} at boost code {args.lane_code}", flush=True)
-        for name, value in lane_raw_comparison(args.lane_raw, inputs, args.lane_code, widths).items():
+        compare = mode_lane_raw_comparison if args.half else lane_raw_comparison
+        for name, value in compare(args.lane_raw, inputs, args.lane_code, widths).items():
             say(name, value)
         return 0
     start = time.monotonic()
@@ -596,7 +635,8 @@ def main(argv: list[str] | None = None) -> int:
                                 f"{_term_code(inputs.source)})")
     if args.lane_raw:
         print(f"# against the transistor lane run {args.lane_raw} at boost code {args.lane_code}", flush=True)
-        for name, value in lane_raw_comparison(args.lane_raw, inputs, args.lane_code, widths).items():
+        compare = mode_lane_raw_comparison if args.half else lane_raw_comparison
+        for name, value in compare(args.lane_raw, inputs, args.lane_code, widths).items():
             say(name, value)
     return 0
 

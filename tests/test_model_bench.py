@@ -192,3 +192,46 @@ def test_mode_lane_comparison_on_a_known_answer(monkeypatch):
         model_bench.mode_lane_comparison("unused", "tt", 15, 5, np.roll(counted, 1), 0.1, sent=(pattern, 30, widths))
     with pytest.raises(ValueError):  # a transistor height that is not positive
         model_bench.mode_lane_comparison("unused", "tt", 15, 5, counted, 0.0, sent=(pattern, 30, widths))
+
+
+def test_mode_lane_raw_comparison_on_the_model_s_own_waveform(monkeypatch):
+    # A "lane run" whose far end is the model's own mode waveform (zeros, then PRBS7 from sent bit 0 at
+    # 80 ps; the widths (90, 70) ps): the lane's eye and the model's on the same counted bits agree
+    # within the phase grid's step, and the first counted bit's sent index is the run's. With no widths
+    # the model's eye on the run differs (swapped widths read about the same height on 254 bits of
+    # PRBS7, whose patterns fall in both UIs: the crossings' test in test_model_mode catches a swap).
+    from types import SimpleNamespace
+
+    from bandboost import prbs, rawfile
+    from benches import lane_deck
+
+    responses = {5: step(5, ramp_s=130e-12, overshoot=0.04, after_ui=30)}
+    ch = flat_loss_channel()
+    real = model.mode_lane_sent_eye_height
+    monkeypatch.setattr(model, "mode_lane_sent_eye_height", lambda *a, **k: real(*a, channel=ch, load=NO_PAD, **k))
+    fe = model.mode_far_end(model.far_end(responses[5], 100.0, channel=ch, load=NO_PAD))
+    pattern = prbs.prbs7(127)
+    zeros = int(round((2.0e-9 - fe.t_ref_s) / model.MODE_BIT_S))  # the first bit reaches the far end at 2 ns
+    sent = pattern[np.arange(400) % 127]
+    widths = model.ModeWidths((90e-12, 70e-12), "test")
+    stream = np.r_[np.zeros(zeros, dtype=np.int8), sent]
+    offsets = np.r_[np.zeros(zeros), model.mode_offsets(widths.widths_s, sent.size, 0)]
+    t, v = model.far_end_waveform(fe, stream, prev_bit=0, offsets_s=offsets)
+    vecs = {"v(fe_p)": v / 2, "v(fe_n)": -v / 2, "i(vdd)": np.full(t.size, -1e-3), "i(vtt)": np.zeros(t.size)}
+    monkeypatch.setattr(rawfile, "read", lambda path: SimpleNamespace(time=t, vec=lambda name: vecs[name]))
+    monkeypatch.setattr(lane_deck, "prbs_bits_before", lambda lag, t_counted, t_activity, ui=None:
+                        int(round((t_counted - (fe.t_ref_s + zeros * ui)) / ui)) if ui == model.MODE_BIT_S else 1 / 0)
+    inputs = model.Inputs("tt", "test", responses, 100.0)
+    out = model_bench.mode_lane_raw_comparison("unused.raw", inputs, 5, widths)
+    assert out["mode_lane_bits"] == lane_deck.COUNTED_BITS and out["mode_lane_errors"] == 0
+    first = int(out["mode_model_lane_first_index"])
+    assert (first - lane_deck.ALIGN_BITS - int(round((lane_deck.T_START_S - 2.0e-9) / 80e-12))) % 127 in (0, 1, 126)
+    assert out["mode_model_error_pct"] < 0.3
+    assert out["mode_lane_eye_height_mv"] == pytest.approx(out["mode_model_eye_height_mv"], rel=0.003)
+    swapped = model_bench.mode_lane_raw_comparison("unused.raw", inputs, 5, model.ModeWidths((70e-12, 90e-12), "x"))
+    even = model_bench.mode_lane_raw_comparison("unused.raw", inputs, 5, None)
+    assert swapped["mode_model_error_pct"] < 0.3
+    assert even["mode_model_error_pct"] > out["mode_model_error_pct"] + 0.3
+    # a first index given that is not the run's is used as given; a garbled one fails
+    with pytest.raises(ValueError):
+        model_bench.mode_lane_raw_comparison("unused.raw", inputs, 5, widths, first_index=-3)
