@@ -64,7 +64,14 @@ of mux4's 40 ps slots (d0 = d1, d2 = d3), so only the rises of ck0 and ck180 mak
         applying the 40 ps after-edge set at 80 ps instead, the bound on that memory, moves the eyes of
         the blocks stages' full boost runs of eb30fc4's CI run (transistors' steps, the model) by -0.063
         to +0.035 UI (ff code 5, tt code 7) and -2.9 to +0.6 mV (ff code 4, ss code 7), and would move
-        the mode's choice from 6 to 7 at every corner
+        the mode's choice from 6 to 7 at every corner. Against the transistors at 12.5 Gb/s with the
+        driver as at 25 Gb/s (drv_bench's mode PRBS runs, drv_prbs.sp with each PRBS7 bit in two slots
+        and the pre-driver's mode cut off, tt, termination 15, 2026-12-21, transistors), the pads'
+        waveform through (1)(2) reads a far-end eye of 243.37 / 166.54 mV at codes 6 / 3 and the
+        model's superposed steps of the blocks stage at tt of eb30fc4's CI run 238.58 / 159.62 mV
+        (-1.97 / -4.16 %): the after-run set alone holds at 80 ps. The steps are the boost runs' at
+        25 Gb/s: a pre-driver that the mode changes (its pin half) changes the mode's edges, which
+        these steps do not see (failure note 176)
   (10c) the mode's two UI widths W_0 (ck0's rise to ck180's: slots 0 and 1) and W_1 (ck180's rise to the
         next ck0's), W_0 + W_1 = 2 T_m; mode UI q starts at Q_q (Q_0 = 0, Q_1 = W_0), d_q = Q_q - q T_m
         less the mean of the two, and sent bit s sits in mode UI (first_slot + s) mod 2 (ModeWidths;

@@ -257,8 +257,9 @@ def mode_long_run_figures(choice: model.Choice, bits: int = LONG_RUN_BITS, seed:
 
 def mode_notes(choice: model.Choice) -> list[str]:
     """The notes beside the mode's figures (without '# ')."""
-    notes = [f"half-rate mode (bandboost.model (10)): 80 ps bits on the driver's 25 Gb/s steps, every edge in the "
-             f"after-run set, the even grid; " + choice_notes(choice)[0],
+    notes = [f"half-rate mode (bandboost.model (10)): 80 ps bits on the driver's 25 Gb/s steps (the boost runs, "
+             f"without the pre-driver's mode cut: failure note 176), every edge in the after-run set, the even grid; "
+             + choice_notes(choice)[0],
              "mode_boost_db_code_K: 6.25 GHz over 781.25 MHz, the same boost runs' pad steps superposed on 1100 and "
              "on 16 ones and 16 zeros at 40 ps slots (model)",
              "mode_prbs31_*: PRBS31 through the model at the mode's code, one bit an 80 ps UI; its error count and "

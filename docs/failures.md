@@ -1294,3 +1294,17 @@ Transistors (schematic) unless marked; scratch runs of 2026-12-20 on the commits
     of the grid. At 25 Gb/s every figure of the three corners' blocks stages of that run is the same
     to its last printed digit (model_bench --inputs on their model_inputs.npz, every stat_eye_* and
     model_* figure); the eyes cost about 20 % more Python (9.0 to 10.9 s for eight codes at tt).
+176. **The mode's model takes the 25 Gb/s steps, but the mode cuts the pre-driver** (model; open).
+    The model in the half-rate mode (bandboost.model (10)) takes the driver's steps of the boost runs,
+    which run with the pin half low. With the pre-driver's mode cut on (half = 1: stages 2 and 3 at
+    half their tail current with twice their load), the pads' edges are slower and the booster's kick
+    smaller: drv_bench's mode PRBS runs at tt, termination 15 (drv_prbs.sp, each PRBS7 bit in two
+    slots, 2026-12-21, transistors), their pads' waveform taken through the model's transfer (1)(2) to
+    the far end, read 225.25 / 147.26 mV of eye at codes 6 / 3 with the cut against 243.37 / 166.54
+    without it, where the model on the steps of the blocks stage at tt of eb30fc4's CI run reads
+    238.58 / 159.62 mV (+5.9 / +8.4 % over the transistors with the cut; -2.0 / -4.2 % without it).
+    Cause: the boost runs have no pin half. Not fixed here: the mode's figures (mode_stat_eye_*,
+    mode_boost_db_code_K, mode_code_boost) are those of the driver without the cut, which the notes
+    say; the fix is boost runs with half = 1 (drv_bench's boost deck with the pin set), whose steps the
+    model takes as they are (model_bench.driver_inputs' responses), at the cost of the short runs at the
+    mode's codes (about 30 CPU-s a code at ss, drv_bench's notes).
