@@ -162,11 +162,14 @@ def test_mode_climb_reuses_the_25g_climb_s_boost_runs(monkeypatch):
                             eyes=dict.fromkeys(ks), far_ends=dict.fromkeys(ks), half=half)
     monkeypatch.setattr(model, "choose_code", choose)
     rate = model_bench.climb_choice("/tmp/unused/drv", "tt", 15)
-    assert rate.code == 6 and not rate.half and ran == ["boost_short_6", "boost_short_7", "boost_short_5"]
+    # (a round's codes run side by side, in either order)
+    assert rate.code == 6 and not rate.half
+    assert sorted(ran[:2]) == ["boost_short_6", "boost_short_7"] and ran[2:] == ["boost_short_5"]
     mode = model_bench.mode_climb_choice("/tmp/unused/drv", "tt", 15)
     assert model.MODE_CLIMB_START == (6, 7)
     assert mode.code == 4 and mode.half and sorted(mode.widths_ui) == [3, 4, 5, 6, 7]
-    assert ran == ["boost_short_6", "boost_short_7", "boost_short_5", "boost_short_4", "boost_short_3"]
+    assert sorted(ran[:2]) == ["boost_short_6", "boost_short_7"]
+    assert ran[2:] == ["boost_short_5", "boost_short_4", "boost_short_3"]  # each code once: 4 and 3 are the mode's
 
 
 def test_mode_lane_comparison_on_a_known_answer(monkeypatch):
