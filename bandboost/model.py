@@ -80,7 +80,12 @@ of mux4's 40 ps slots (d0 = d1, d2 = d3), so only the rises of ck0 and ck180 mak
   (10d) the statistical eye at the target BER with the corner's assumptions as at 25 Gb/s (the same
         random jitter, noise and stated deterministic jitter, STATED_DJ_S: the worst seed's four-UI
         spread, which bounds the two mode edges' error too, stateye (9)); the choice by (5b), the climb
-        by (5a) from MODE_CLIMB_START; the lane's eye (7e) with T_m and (10c) (mode_lane_sent_eye_height)
+        by (5a) from MODE_CLIMB_START; the lane's eye (7e) with T_m and (10c) (mode_lane_sent_eye_height).
+        On the lane deck in the mode at tt (a scratch run of 2026-12-21: termination 15, boost 6, trims
+        16/11/16/11, ck90 and ck270 4 ps late, the driver without the pre-driver's mode cut, 254 counted
+        bits from sent bit 63, transistors) the lane's eye is 247.72 mV and the model's 247.97 mV
+        (0.10 %; the short boost run at code 6 of the lane stage at tt of eb30fc4's CI run, the widths
+        of that stage's corrector model at the same trims, 79.99 / 80.01 ps; 247.97 on the even grid)
   (10e) the boost at the mode's Nyquist, 6.25 GHz over 781.25 MHz: the pad steps (6) superposed by (7)
         at 40 ps slots (each edge in its set by (7c); no channel) on 1100 repeated and on 16 ones and 16
         zeros repeated, the amplitudes of their fundamentals over whole periods after the first
