@@ -123,6 +123,40 @@ COUNTED_BITS = 254
 MIN_DATA_UI = 70
 STOP_S = T_START_S + (ALIGN_BITS + COUNTED_BITS + 3) * UI_S
 LANE_TIMEOUT_S = 3 * 60 * 60
+
+# The 12.5 Gb/s half-rate mode (LaneSetup.half = 1, run_lane(..., half=True)): the same 6.25 GHz
+# quadrature clocks and word clock; the logic (CTRL bit 8, the wrapper's +half) puts each bit on two
+# adjacent quarter-rate slots (d_o pairs (2j, 2j+1)), so each bit fills one UI of HALF_UI_S (80 ps)
+# and a 16-bit d_o word carries 8 bits. The check keeps the 25 Gb/s deck's start (T_START_S) and its
+# ALIGN_BITS of alignment, now in 80 ps UIs, then COUNTED_BITS counted bits; HALF_STOP_S adds the
+# same 3 UIs of slack as STOP_S (up to one UI from T_START_S to the first crossing of the grid, two
+# after the last counted UI for the eye's phases past its end). The channel's memory is a time: the
+# 25 Gb/s deck keeps MIN_DATA_UI x 40 ps = 2.8 ns of PRBS7 at the far end before the first counted
+# bit, and the mode keeps the same 2.8 ns, HALF_MIN_DATA_UI = 35 UI of 80 ps.
+HALF_UI_S = 2 * UI_S
+HALF_STOP_S = T_START_S + (ALIGN_BITS + COUNTED_BITS + 3) * HALF_UI_S
+HALF_MIN_DATA_UI = int(round(MIN_DATA_UI * UI_S / HALF_UI_S))
+HALF_PLUSARG = "+half"  # the wrapper's switch to the mode (benches/lane_logic.sv)
+
+
+@dataclass(frozen=True)
+class LaneTiming:
+    """The lane check's timing in one mode: the UI (s), the deck's stop time (s), the least PRBS7 UIs
+    at the far end before the first counted bit, and the mode's name for notes."""
+
+    ui_s: float
+    stop_s: float
+    min_data_ui: int
+    name: str
+
+
+def lane_timing(half: bool = False) -> LaneTiming:
+    """The 25 Gb/s check (UI_S, STOP_S, MIN_DATA_UI) or, with half, the mode's (HALF_*)."""
+    if not isinstance(half, (bool, np.bool_)):
+        raise ValueError(f"half is True or False, not {half!r}")
+    if half:
+        return LaneTiming(HALF_UI_S, HALF_STOP_S, HALF_MIN_DATA_UI, "12.5 Gb/s half-rate mode")
+    return LaneTiming(UI_S, STOP_S, MIN_DATA_UI, "25 Gb/s")
 # The cells the lane deck needs from signoff (leaf blocks); the composite levels are included.
 LANE_CELLS = ["ser16to4", "mux4", "predrv", "dcdrv", "booster", "term", "pad_esd", "tcoil", "clkbuf", "bias",
               "rcal_rep", "cmp", "dcc_dly", "pd_sense"]
@@ -141,6 +175,7 @@ class LaneSetup:
     trims: tuple[int, int, int, int] = (16, 16, 16, 16)  # delay trims of phases 0, 90, 180, 270
     phase_error_s: tuple[float, float, float, float] = (0.0, 0.0, 0.0, 0.0)  # bench timing error a phase
     tstep_max_s: float = 2e-12
+    half: int = 0  # 1: the 12.5 Gb/s half-rate mode (the wrapper's +half)
     saved: tuple[str, ...] = field(default=("v(fe_p)", "v(fe_n)", "v(pad_p)", "v(pad_n)", "v(ckw)", "i(vdd)", "i(vtt)"))
 
     def __post_init__(self):
@@ -149,6 +184,8 @@ class LaneSetup:
                 raise ValueError(f"{name} {value!r} is not {bits} bits")
         if self.idle not in (0, 1) or isinstance(self.idle, bool):
             raise ValueError("idle is 0 or 1")
+        if self.half not in (0, 1) or isinstance(self.half, bool):
+            raise ValueError("half is 0 or 1")
         if len(self.trims) != 4:
             raise ValueError(f"four delay trims (phases 0, 90, 180, 270), not {len(self.trims)}")
         for phase, trim in zip((0, 90, 180, 270), self.trims):
@@ -222,19 +259,29 @@ def _preroll_lines() -> list[str]:
     ]
 
 
-def _logic_lines() -> list[str]:
+def cosim_args(half: int = 0) -> list[str]:
+    """d_cosim's sim_args for ivlng: the compiled wrapper, then vvp's extended arguments (the mode's
+    +half, which the wrapper reads with $test$plusargs)."""
+    return [LOGIC_VVP] + ([HALF_PLUSARG] if half else [])
+
+
+def _logic_lines(half: int = 0) -> list[str]:
     # ivlng maps a Verilog vector's most significant bit to the first node of the XSPICE list
     words = " ".join(f"w{k}" for k in reversed(range(WORD_BITS)))
     w = " ".join(f"w{k}" for k in range(WORD_BITS))
     dv = " ".join(f"dv{k}" for k in range(WORD_BITS))
+    args = " ".join(f'"{a}"' for a in cosim_args(half))
+    mode = ("in the 12.5 Gb/s half-rate mode (+half: each bit on two adjacent slots)" if half
+            else "at 25 Gb/s")
     lines = [
         "* the logic: the RTL in Icarus (d_cosim), clocked by the pre-roll and then the lane's ckw; PRBS7",
-        "* from its own generator. Its input vector: [pre-roll, ckw], the pre-roll its most significant bit",
+        f"* from its own generator, {mode}.",
+        "* Its input vector: [pre-roll, ckw], the pre-roll its most significant bit",
         "aadc [ckpre ckw] [dckpre dckw] adc_logic",
         f".model adc_logic adc_bridge(in_low={{0.45*vdd}} in_high={{0.55*vdd}} "
         f"rise_delay={ADC_DELAY_S:.6g} fall_delay={ADC_DELAY_S:.6g})",
         f"alogic [dckpre dckw] [{words}] logic_rtl",
-        f'.model logic_rtl d_cosim(simulation="ivlng" sim_args=["{LOGIC_VVP}"] delay={COSIM_DELAY_S:.6g})',
+        f'.model logic_rtl d_cosim(simulation="ivlng" sim_args=[{args}] delay={COSIM_DELAY_S:.6g})',
         f"adac [{w}] [{dv}] dac_logic",
         f".model dac_logic dac_bridge(out_low=0 out_high={{vdd}} out_undef={{0.5*vdd}} "
         f"input_load=1e-15 t_rise={DATA_EDGE_S:.6g} t_fall={DATA_EDGE_S:.6g})",
@@ -272,7 +319,7 @@ def lane_deck(setup: LaneSetup, title: str = "bandboost-tx whole lane") -> str:
         *_clock_lines(),
         *_code_lines(setup),
         *_preroll_lines(),
-        *_logic_lines(),
+        *_logic_lines(setup.half),
         "* bench reference current into iref",
         f"Iref vdd iref {IREF_A:.6g}",
         "* bench reference resistor at rref; the calibration replica gated and its strobe low (done)",
@@ -393,11 +440,13 @@ def parse_words(text: str) -> list[tuple[int, int]]:
     return words
 
 
-def sent_pattern(words: list[tuple[int, int]]) -> np.ndarray:
+def sent_pattern(words: list[tuple[int, int]], half: bool = False) -> np.ndarray:
     """The 127 PRBS7 bits the logic sent, first sent first, from its words (bit k of a word is d_k).
 
     The first non-zero word must come on ckw edge FIRST_WORD_CKW_EDGE and every bit from it on must
-    be bandboost.prbs.prbs7, from its seed, for every word read.
+    be bandboost.prbs.prbs7, from its seed, for every word read. half: the 12.5 Gb/s mode, where
+    slots d_2j and d_2j+1 of every word carry one bit (so 8 bits a word, d0 and d1 the first sent):
+    every such pair must be equal, and the bits are the pairs' in order.
     """
     from bandboost import prbs
 
@@ -407,20 +456,32 @@ def sent_pattern(words: list[tuple[int, int]]) -> np.ndarray:
     edge = words[start][0]
     if edge != FIRST_WORD_CKW_EDGE:
         raise LaneDeckError(f"the first word left on ckw edge {edge}, not {FIRST_WORD_CKW_EDGE}")
-    sent = prbs.bits_from_words([w for _, w in words[start:]], WORD_BITS)
+    slots = prbs.bits_from_words([w for _, w in words[start:]], WORD_BITS)
+    if half:
+        pairs = slots.reshape(-1, 2)
+        split = np.flatnonzero(pairs[:, 0] != pairs[:, 1])
+        if split.size:
+            j = int(split[0])
+            raise LaneDeckError(f"in the half-rate mode slots d{2 * j % WORD_BITS} and d{2 * j % WORD_BITS + 1} of "
+                                f"word {2 * j // WORD_BITS} differ: a bit is not sent twice")
+        sent, per_word = pairs[:, 0].copy(), WORD_BITS // 2
+    else:
+        sent, per_word = slots, WORD_BITS
     if sent.size < PRBS7_BITS:
         raise LaneDeckError(f"only {sent.size} bits sent, fewer than one PRBS7 period")
     want = prbs.prbs7(sent.size)
     if not np.array_equal(sent, want):
         bad = int(np.flatnonzero(sent != want)[0])
-        raise LaneDeckError(f"the logic's bit {bad} (word {bad // WORD_BITS}, d{bad % WORD_BITS}) is not PRBS7's")
+        slot = (bad % per_word) * (WORD_BITS // per_word)
+        raise LaneDeckError(f"the logic's bit {bad} (word {bad // per_word}, d{slot}) is not PRBS7's")
     return sent[:PRBS7_BITS].copy()
 
 
-def check_logic(run: Path) -> np.ndarray:
-    """Run the compiled wrapper self-clocked (vvp, outside ngspice); return the PRBS7 bits it sends."""
+def check_logic(run: Path, half: bool = False) -> np.ndarray:
+    """Run the compiled wrapper self-clocked (vvp, outside ngspice), in the mode with half (its
+    +half); return the PRBS7 bits it sends (sent_pattern)."""
     run = Path(run).resolve()
-    cmd = [_tool("vvp"), "-n", LOGIC_VVP, "+selfclock", f"+words={CHECK_WORDS}"]
+    cmd = [_tool("vvp"), "-n", LOGIC_VVP, "+selfclock", f"+words={CHECK_WORDS}"] + ([HALF_PLUSARG] if half else [])
     try:
         proc = subprocess.run(cmd, cwd=run, capture_output=True, text=True, timeout=CHECK_TIMEOUT_S)
     except subprocess.TimeoutExpired as error:
@@ -428,14 +489,15 @@ def check_logic(run: Path) -> np.ndarray:
     (run / "lane_logic_check.log").write_text(proc.stdout + proc.stderr)
     if proc.returncode != 0:
         raise LaneDeckError(f"vvp exited {proc.returncode}; see {run / 'lane_logic_check.log'}")
-    return sent_pattern(parse_words(proc.stdout))
+    return sent_pattern(parse_words(proc.stdout), half)
 
 
 def prepare_lane(run: Path, setup: LaneSetup, title: str) -> np.ndarray:
     """Compile the logic into the run folder, check its words, write lane.sp; return the pattern.
 
     `run` must already hold header.spice and cells.spice (bandboost.spice.prepare). Returns the 127
-    bits of PRBS7 that the RTL sends, first sent first (uint8 0/1), for link.check_lane.
+    bits of PRBS7 that the RTL sends, first sent first (uint8 0/1), for link.check_lane; in the mode
+    (setup.half) the mode's bits, one an 80 ps UI, from the wrapper run with +half.
     """
     from bandboost import spice
 
@@ -444,7 +506,7 @@ def prepare_lane(run: Path, setup: LaneSetup, title: str) -> np.ndarray:
         if not (run / name).is_file():
             raise LaneDeckError(f"{run / name} is missing: prepare the run folder first")
     compile_logic(run)
-    pattern = check_logic(run)
+    pattern = check_logic(run, bool(setup.half))
     spice.place_deck(run, "lane.sp", lane_deck(setup, title))
     return pattern
 
@@ -463,24 +525,27 @@ def first_departure(t: np.ndarray, v: np.ndarray, fraction: float = 0.1) -> floa
     return float(t[int(np.flatnonzero(dev > fraction * dev.max())[0])])
 
 
-def prbs_bits_before(lag_bits: int, t_counted_s: float, t_activity_s: float) -> int:
+def prbs_bits_before(lag_bits: int, t_counted_s: float, t_activity_s: float, ui: float = UI_S) -> int:
     """How many PRBS7 bits the far end carried before the first counted bit.
 
     The first counted bit is bit p = (ALIGN_BITS + lag_bits) mod 127 of the pattern, the first sent
     being bit 0, so p + 127 m bits came before it for some m >= 0; the first bit arrived at
     t_counted - (p + 127 m) UI, which cannot be before the far end's first activity (half a UI of
     slack): m is the largest that keeps it so. None does when even p bits would have arrived before
-    the far end moved, and that raises.
+    the far end moved, and that raises. ui: the bits' UI (s; HALF_UI_S in the half-rate mode).
     """
+    if isinstance(ui, bool) or not isinstance(ui, (int, float, np.floating)) or not (np.isfinite(ui) and ui > 0):
+        raise ValueError(f"the UI must be a positive time, not {ui!r}")
     p = (ALIGN_BITS + int(lag_bits)) % PRBS7_BITS
-    if t_counted_s - p * UI_S < t_activity_s - UI_S / 2:
+    if t_counted_s - p * ui < t_activity_s - ui / 2:
         raise LaneDeckError(f"the first counted bit is bit {p} of PRBS7, but the far end first moved at "
                             f"{t_activity_s * 1e9:.3f} ns, less than {p} UI before it ({t_counted_s * 1e9:.3f} ns)")
-    m = int((t_counted_s - t_activity_s + UI_S / 2) / UI_S - p) // PRBS7_BITS
+    m = int((t_counted_s - t_activity_s + ui / 2) / ui - p) // PRBS7_BITS
     return p + PRBS7_BITS * m
 
 
-def run_lane(run: Path, corner: str, term_code: int, boost_code: int, trims, quadrature_ps: float = 4.0):
+def run_lane(run: Path, corner: str, term_code: int, boost_code: int, trims, quadrature_ps: float = 4.0,
+             half: bool = False):
     """The whole transistor lane at the corner on the codes: returns (bandboost.link.LaneResult, the
     counted bits in order (list of 0/1), a note on the run for the bench's log).
 
@@ -492,15 +557,23 @@ def run_lane(run: Path, corner: str, term_code: int, boost_code: int, trims, qua
     Bit k of the counted window is pattern[(ALIGN_BITS + k + lag) mod 127]. Raises (SpiceError,
     LaneDeckError, ValueError) on a run that failed, a far end that never moved, or fewer than
     MIN_DATA_UI bits of PRBS7 at the far end before the counted bits (prbs_bits_before).
+
+    half: the 12.5 Gb/s half-rate mode (lane_timing(True)): the wrapper's +half, the RTL's PRBS7 at
+    the mode's rate (each bit on two slots, sent_pattern), the deck run to HALF_STOP_S, the far end
+    checked at each 80 ps UI (HALF_UI_S) from the same T_START_S with the same ALIGN_BITS and
+    COUNTED_BITS, HALF_MIN_DATA_UI bits before the count; the eye's height and width in the mode's
+    UI, the energy per counted bit of 80 ps from the same supplies.
     """
     from bandboost import corners, link, rawfile, spice
 
+    timing = lane_timing(bool(half))
+    ui = timing.ui_s
     run = Path(run)
     spice.prepare(run, corner, LANE_CELLS)
     q = quadrature_ps * 1e-12
-    setup = LaneSetup(term_code=term_code, boost_code=boost_code, tstop_s=STOP_S, trims=tuple(trims),
-                      phase_error_s=(0.0, q, 0.0, q))
-    pattern = prepare_lane(run, setup, f"bandboost-tx whole lane, corner {corner}, ck90 and ck270 "
+    setup = LaneSetup(term_code=term_code, boost_code=boost_code, tstop_s=timing.stop_s, trims=tuple(trims),
+                      phase_error_s=(0.0, q, 0.0, q), half=int(bool(half)))
+    pattern = prepare_lane(run, setup, f"bandboost-tx whole lane, {timing.name}, corner {corner}, ck90 and ck270 "
                                        f"{quadrature_ps:g} ps late at the bench, trims from the logic")
     start = time.monotonic()
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -514,19 +587,20 @@ def run_lane(run: Path, corner: str, term_code: int, boost_code: int, trims, qua
     far = (raw.vec("v(fe_p)") - raw.vec("v(fe_n)")).real
     vdd = float(os.environ.get("SIGNOFF_VDD") or corners.corners()[corner].vdd)
     power = -vdd * (raw.vec("i(vdd)") + raw.vec("i(vtt)")).real
-    result = link.check_lane(t, far, power, ui=UI_S, pattern=pattern, t_start=T_START_S,
+    result = link.check_lane(t, far, power, ui=ui, pattern=pattern, t_start=T_START_S,
                              align_bits=ALIGN_BITS, counted_bits=COUNTED_BITS)
     t_activity = first_departure(t, far)
-    data_ui = prbs_bits_before(result.lag_bits, result.t_counted_s, t_activity)
-    if data_ui < MIN_DATA_UI:
+    data_ui = prbs_bits_before(result.lag_bits, result.t_counted_s, t_activity, ui)
+    if data_ui < timing.min_data_ui:
         raise LaneDeckError(f"only {data_ui} UI of PRBS7 reached the far end before the first counted bit "
-                            f"(from {(result.t_counted_s - data_ui * UI_S) * 1e9:.3f} ns, counted from "
-                            f"{result.t_counted_s * 1e9:.3f} ns); at least {MIN_DATA_UI} are needed")
+                            f"(from {(result.t_counted_s - data_ui * ui) * 1e9:.3f} ns, counted from "
+                            f"{result.t_counted_s * 1e9:.3f} ns); at least {timing.min_data_ui} are needed")
     counted = [int(pattern[(ALIGN_BITS + j + result.lag_bits) % pattern.size]) for j in range(result.bits)]
-    notes = (f"lane deck at {corner}: ngspice {cpu_s:.0f} s of CPU (user and system, with Icarus in it), "
-             f"{wall_s:.0f} s of wall time, {STOP_S * 1e9:.2f} ns simulated at tmax {setup.tstep_max_s * 1e12:g} ps; "
+    notes = (f"lane deck at {corner}, {timing.name} (UI {ui * 1e12:g} ps): ngspice {cpu_s:.0f} s of CPU (user and "
+             f"system, with Icarus in it), {wall_s:.0f} s of wall time, {timing.stop_s * 1e9:.2f} ns simulated at "
+             f"tmax {setup.tstep_max_s * 1e12:g} ps, {t.size} time points; "
              f"d0 first rose at {first_word_ns:.3f} ns, the far end first moved at {t_activity * 1e9:.3f} ns and "
-             f"carried PRBS7 from {(result.t_counted_s - data_ui * UI_S) * 1e9:.3f} ns: {data_ui} UI of it before the "
+             f"carried PRBS7 from {(result.t_counted_s - data_ui * ui) * 1e9:.3f} ns: {data_ui} UI of it before the "
              f"{result.bits} counted bits (from {result.t_counted_s * 1e9:.3f} ns); "
              f"codes term {term_code}, boost {boost_code}, trims {tuple(trims)}, ck90 and ck270 "
              f"{quadrature_ps:g} ps late at the bench")

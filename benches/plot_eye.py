@@ -1,10 +1,13 @@
 """Plot the far-end eye of a lane run: the differential waveform of lane.raw folded over two UI.
 
     python3 benches/plot_eye.py build/run/tt/lane/lane docs/eye_tt.png --title "..."
+    python3 benches/plot_eye.py build/run/tt/lane/lane_half docs/eye_half_tt.png --half --title "..."
 
 It folds the same counted window that the lane stage checks (from benches/lane_deck.py's T_START_S on,
-the crossing grid of bandboost.link), and writes a small PNG. The figures in the title are passed in by the caller
-from the run's own printout, so the plot never computes a figure of its own.
+the crossing grid of bandboost.link), and writes a small PNG. --half draws the 12.5 Gb/s half-rate
+mode's deck (the lane stage's lane_half folder): its UI of 80 ps (lane_deck.lane_timing(True)), the
+same start and counted bits. The figures in the title are passed in by the caller from the run's own
+printout, so the plot never computes a figure of its own.
 """
 from __future__ import annotations
 
@@ -31,12 +34,16 @@ def main(argv: list[str] | None = None) -> None:
     parser.add_argument("run", type=Path, help="a lane run folder holding lane.raw")
     parser.add_argument("png", type=Path)
     parser.add_argument("--title", default="far-end eye")
+    parser.add_argument("--half", action="store_true", help="the 12.5 Gb/s half-rate mode's deck (80 ps UI)")
     args = parser.parse_args(argv)
     raw = rawfile.read(args.run / "lane.raw")
     t = raw.time
-    v = raw.vec("v(fe_p)") - raw.vec("v(fe_n)")
-    ui = lane_deck.UI_S
+    v = (raw.vec("v(fe_p)") - raw.vec("v(fe_n)")).real
+    ui = lane_deck.lane_timing(args.half).ui_s
     t0 = lane_deck.T_START_S
+    if t[-1] < t0 + (lane_deck.ALIGN_BITS + lane_deck.COUNTED_BITS) * ui:
+        raise SystemExit(f"{args.run / 'lane.raw'} ends at {t[-1] * 1e9:.3f} ns, before the counted bits at a "
+                         f"{ui * 1e12:g} ps UI end: not this mode's run")
     t1 = t0 + (lane_deck.ALIGN_BITS + lane_deck.COUNTED_BITS) * ui
     phase = link.crossing_phase(t, v, ui, t0, t1)
     grid = np.arange(t0, t1, ui / 64)
@@ -48,7 +55,7 @@ def main(argv: list[str] | None = None) -> None:
     for xs, ys in zip(np.split(x, breaks), np.split(vs, breaks)):
         ax.plot(xs, ys * 1e3, color="tab:blue", alpha=0.25, linewidth=0.6)
     ax.set_xlim(0, 2)
-    ax.set_xlabel("time (UI, 40 ps)")
+    ax.set_xlabel(f"time (UI, {ui * 1e12:g} ps)")
     ax.set_ylabel("far-end differential (mV)")
     ax.set_title(args.title, fontsize=8)
     ax.grid(alpha=0.3)

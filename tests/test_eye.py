@@ -39,8 +39,10 @@ TR, TF = 16e-12, 24e-12
 M = TR * TF / (TR + TF)  # 9.6 ps
 
 
-def synthetic(bits, a1=A1, a0=A0, h=H, tr=TR, tf=TF, lead=4, tail=4):
-    """(t, v) of the synthetic NRZ at its knots; `lead` and `tail` UIs of the first and last bit pad it."""
+def synthetic(bits, a1=A1, a0=A0, h=H, tr=TR, tf=TF, lead=4, tail=4, ui=UI):
+    """(t, v) of the synthetic NRZ at its knots; `lead` and `tail` UIs of the first and last bit pad it;
+    one bit a `ui` (40 ps unless given)."""
+    UI = ui  # noqa: N806
     bits = np.asarray(bits, dtype=int)
     level = np.where(bits == 1, a1, -a0)
     sign = np.where(bits == 1, 1.0, -1.0)
@@ -358,3 +360,72 @@ def test_bad_arguments_fail(call):
 def test_unknown_keyword_fails():
     with pytest.raises(TypeError):
         eye.eye_from_bits(GOOD_T, GOOD_V, UI, 0.0, [1, 0], phase=3)
+
+
+# ---------------------------------------------------------------- an 80 ps UI (the 12.5 Gb/s mode)
+
+HALF_UI = 80e-12
+
+
+def test_closed_form_at_80_ps():
+    """The same closed forms with UI = 80 ps: height 2(A - H) = 0.1 V as at 40 ps, the ends at
+    (1 + H/A) m = 14.4 ps and UI + m = 89.6 ps, width 1 - (H/A) m / UI = 0.94 (0.88 at 40 ps: a factor
+    of 2 in the UI is caught)."""
+    t, v = synthetic(BITS, ui=HALF_UI)
+    e = eye.eye_from_bits(t, v, HALF_UI, T0, BITS, phases=64)
+    a = (A1 + A0) / 2
+    assert e.height_v == pytest.approx(2 * (a - H), abs=1e-12)
+    assert e.left_s == pytest.approx((1 + H / a) * M, abs=1e-16)
+    assert e.right_s == pytest.approx(HALF_UI + M, abs=1e-16)
+    assert e.width_ui == pytest.approx(1 - (H / a) * M / HALF_UI, abs=1e-9)
+    assert e.width_ui == pytest.approx(0.94, abs=1e-9)
+    assert max(TR, TF) <= e.best_phase_s <= HALF_UI
+    # the 80 ps waveform read at 40 ps with the bits one a UI: the known-bit eye is closed; with each
+    # bit on two 40 ps UIs (what the mode sends) it is open, the 0.1 V plateau with ISI only a bit back
+    shut = eye.eye_from_bits(t, v, UI, T0, BITS, phases=64)
+    assert shut.height_v < 0 and shut.width_ui == 0.0
+    twice = eye.eye_from_bits(t, v, UI, T0, np.repeat(BITS, 2)[:200], phases=64)
+    assert twice.height_v == pytest.approx(2 * (a - H), abs=1e-12)
+
+
+@pytest.mark.parametrize("a1, a0", [(0.13, 0.07), (0.07, 0.13)])
+def test_unequal_rails_both_orders_at_80_ps(a1, a0):
+    t, v = synthetic(BITS, a1=a1, a0=a0, ui=HALF_UI)
+    e = eye.eye_from_bits(t, v, HALF_UI, T0, BITS)
+    assert e.height_v == pytest.approx(a1 + a0 - 2 * H, abs=1e-12)
+    assert e.ones_min_v == pytest.approx(a1 - H, abs=1e-12)
+    assert e.zeros_max_v == pytest.approx(-a0 + H, abs=1e-12)
+    at0 = eye.eye_from_bits(t, v, HALF_UI, T0, BITS, threshold=0.0)
+    assert at0.height_v == pytest.approx(2 * min(a1 - H, a0 - H), abs=1e-12)
+
+
+@pytest.mark.parametrize("phase", [14.0e-12, 15.5e-12])
+def test_swapped_edges_move_the_rails_at_80_ps(phase):
+    t, v = synthetic(BITS, ui=HALF_UI)
+    a = (A1 + A0) / 2
+    r = eye.rails(t, v, HALF_UI, T0, BITS, phase)
+    assert r.ones_min_v == pytest.approx(a * (2 * phase / TR - 1) - H, abs=1e-12)
+    assert r.zeros_max_v == pytest.approx(-a * (2 * phase / TF - 1) + H, abs=1e-12)
+    st, sv = synthetic(BITS, tr=TF, tf=TR, ui=HALF_UI)
+    s = eye.rails(st, sv, HALF_UI, T0, BITS, phase)
+    assert abs(s.ones_min_v - r.ones_min_v) > 0.01 and abs(s.zeros_max_v - r.zeros_max_v) > 0.01
+
+
+@pytest.mark.parametrize("delay, flip", [(3, None), (-2, 60)])
+def test_receive_at_80_ps(delay, flip):
+    sent = prbs.prbs7(254)
+    rx_bits = np.roll(prbs.prbs7(3 * 127), delay)
+    if flip is not None:
+        rx_bits[flip] ^= 1
+    t, v = synthetic(rx_bits, ui=HALF_UI)
+    r = eye.receive(t, v, HALF_UI, T0, sent, max_lag=8)
+    assert r.alignment.lag == delay
+    assert r.errors == (0 if flip is None else 1)
+    if flip is None:
+        # at its 0 V threshold (the slower fall moves the zeros' crossing): the reference at 0 V
+        ref = eye.eye_from_bits(t, v, HALF_UI, T0, rx_bits, threshold=0.0)
+        assert r.eye.width_ui == pytest.approx(ref.width_ui, abs=1e-9)
+        assert r.eye.height_v == pytest.approx(ref.height_v, abs=1e-12)
+        assert 0.0 <= r.decision_phase_s < HALF_UI
+    with pytest.raises(ValueError, match="no lag matches"):
+        eye.receive(t, -v, HALF_UI, T0, sent, max_lag=8)

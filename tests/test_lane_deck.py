@@ -266,19 +266,20 @@ class FakeRaw:
         return self._vecs[name]
 
 
-def fake_lane(monkeypatch, t_data, flip=None):
+def fake_lane(monkeypatch, t_data, flip=None, ui=ld.UI_S, stop=ld.STOP_S, half_seen=None):
     """run_lane with its tools stood in: the far end is PRBS7 (+-0.1 V, 10 ps ramps) from t_data on,
-    -0.1 V before; the supplies draw 1 mA each. flip: a UI index (from t_data) sent inverted."""
+    -0.1 V before, at one bit a `ui`; the supplies draw 1 mA each. flip: a UI index (from t_data)
+    sent inverted. half_seen: a list that gets each setup's half flag (the deck that was asked for)."""
     from bandboost import link, rawfile, spice
 
     dt = 1e-12
-    t = np.arange(0.0, ld.STOP_S + dt / 2, dt)
-    n = int((t[-1] - t_data) / ld.UI_S) + 2
+    t = np.arange(0.0, stop + dt / 2, dt)
+    n = int((t[-1] - t_data) / ui) + 2
     bits = prbs.prbs7(n).astype(float)
     if flip is not None:
         bits[flip] = 1 - bits[flip]
     levels = np.r_[-0.1, 0.2 * bits - 0.1]
-    edges = t_data + ld.UI_S * np.arange(n)
+    edges = t_data + ui * np.arange(n)
     v = np.full(t.shape, -0.1)
     for k in range(n):  # each UI boundary a 10 ps ramp from the last level to the next
         step = levels[k + 1] - levels[k]
@@ -286,7 +287,13 @@ def fake_lane(monkeypatch, t_data, flip=None):
             v += step * np.clip((t - edges[k]) / 10e-12 + 0.5, 0.0, 1.0)
     vecs = {"v(fe_p)": v / 2, "v(fe_n)": -v / 2, "i(vdd)": np.full(t.shape, -1e-3), "i(vtt)": np.full(t.shape, -1e-3)}
     monkeypatch.setattr(spice, "prepare", lambda run, corner, cells: run)
-    monkeypatch.setattr(ld, "prepare_lane", lambda run, setup, title: prbs.prbs7(127))
+
+    def prepare(run, setup, title):
+        if half_seen is not None:
+            half_seen.append((setup.half, setup.tstop_s))
+        return prbs.prbs7(127)
+
+    monkeypatch.setattr(ld, "prepare_lane", prepare)
     monkeypatch.setattr(spice, "run", lambda *a, **k: "lane_deck_done = 1\nlane_first_word_ns = 0.65\n")
     monkeypatch.setattr(rawfile, "read", lambda path: FakeRaw(t, vecs))
     return link
@@ -471,3 +478,145 @@ def test_failed_check_run_refused(tmp_path, monkeypatch, body, why):
     monkeypatch.setattr(ld, "_tool", lambda name: tool)
     with pytest.raises(ld.LaneDeckError, match=why):
         ld.check_logic(tmp_path)
+
+
+# ---------------------------------------------------------------- the 12.5 Gb/s half-rate mode
+
+def test_half_timing_known_answers():
+    # the same start and alignment as 25 Gb/s, in 80 ps UIs: 4.1 ns + (40 + 254 + 3) x 80 ps = 27.86 ns
+    assert ld.HALF_UI_S == pytest.approx(80e-12, abs=1e-24)
+    assert ld.HALF_STOP_S == pytest.approx(27.86e-9, abs=1e-15)
+    assert ld.STOP_S == pytest.approx(15.98e-9, abs=1e-15)
+    # the channel's memory as a time: 70 x 40 ps = 35 x 80 ps = 2.8 ns
+    assert ld.HALF_MIN_DATA_UI == 35 and ld.HALF_MIN_DATA_UI * ld.HALF_UI_S == pytest.approx(2.8e-9)
+    assert ld.lane_timing(True) == ld.LaneTiming(ld.HALF_UI_S, ld.HALF_STOP_S, 35, "12.5 Gb/s half-rate mode")
+    assert ld.lane_timing() == ld.lane_timing(False) == ld.LaneTiming(40e-12, ld.STOP_S, 70, "25 Gb/s")
+    for bad in (1, "yes", None):
+        with pytest.raises(ValueError):
+            ld.lane_timing(bad)
+
+
+def test_half_deck_passes_plusarg_and_stops_late():
+    plain = ld.lane_deck(setup())
+    text = ld.lane_deck(setup(half=1, tstop_s=ld.HALF_STOP_S))
+    cos = next(p for k, p in models(text).values() if k == "d_cosim")
+    assert cos["sim_args"] == f'["{ld.LOGIC_VVP}" "+half"]'
+    assert "+half" not in next(p for k, p in models(plain).values() if k == "d_cosim")["sim_args"]
+    control = text[text.index(".control"):]
+    assert re.search(r"^tran 0\.5p 2\.786e-08 0 2e-12$", control, re.MULTILINE)
+    # the mode changes nothing else of the deck: the same lines but the logic's model, its comment and tran
+    differ = [a for a, b in zip(plain.splitlines(), text.splitlines()) if a != b]
+    assert len(plain.splitlines()) == len(text.splitlines()) and len(differ) == 3, differ
+    for bad in (2, True, -1):
+        with pytest.raises(ValueError, match="half"):
+            setup(half=bad)
+
+
+def half_words(bits):
+    """16-bit words of the mode: bit j of the stream on slots d_2j and d_2j+1 (mod 16)."""
+    return prbs.words(np.repeat(np.asarray(bits, dtype=np.uint8), 2), 16)
+
+
+HALF_GOOD = half_words(prbs.prbs7(8 * 127))
+
+
+def test_half_sent_pattern_known_answer():
+    # the first mode word: PRBS7's first 8 bits 11111110, each twice: slots 0..13 high, 14 and 15 low
+    assert HALF_GOOD[0] == 0x3FFF and HALF_GOOD[1] == int("".join("11" if b else "00" for b in prbs.prbs7(16)[8:][::-1]), 2)
+    assert np.array_equal(ld.sent_pattern(synthetic(HALF_GOOD), half=True), prbs.prbs7(127))
+    # the 25 Gb/s reading of the mode's words is not PRBS7, and the mode's reading of 25 Gb/s words
+    # finds the bits not sent twice
+    with pytest.raises(ld.LaneDeckError, match="not PRBS7"):
+        ld.sent_pattern(synthetic(HALF_GOOD))
+    with pytest.raises(ld.LaneDeckError, match="not sent twice"):
+        ld.sent_pattern(synthetic(GOOD), half=True)
+
+
+@pytest.mark.parametrize("words, why", [
+    (synthetic(HALF_GOOD[:3] + [HALF_GOOD[3] ^ 0x0040] + HALF_GOOD[4:]), "d6 and d7 of word 3 differ"),  # one slot
+    (synthetic(HALF_GOOD[:3] + [HALF_GOOD[3] ^ 0x00C0] + HALF_GOOD[4:]), "not PRBS7"),  # a whole bit flipped
+    (synthetic([((w << 1) | (n >> 15)) & 0xFFFF for w, n in zip(HALF_GOOD, HALF_GOOD[1:] + [0])]), "differ"),  # one slot late
+    (synthetic(HALF_GOOD[1:]), "not PRBS7"),           # a word missing at the start
+    (synthetic(HALF_GOOD, lead=ld.FIRST_WORD_CKW_EDGE), "edge"),
+    (synthetic(HALF_GOOD[:15]), "fewer"),              # 120 bits, under a period
+    (synthetic([]), "no word"),
+])
+def test_half_sent_pattern_refusals(words, why):
+    with pytest.raises(ld.LaneDeckError, match=why):
+        ld.sent_pattern(words, half=True)
+
+
+def test_prbs_bits_before_in_the_mode():
+    ui = ld.HALF_UI_S
+    # lag 31: bit 71 first; 71 x 80 ps = 5.68 ns before 7.0 ns is 1.32 ns, after the activity at 1.3 ns
+    assert ld.prbs_bits_before(31, 7.0e-9, 1.3e-9, ui) == 71
+    # at 40 ps the same times hold 71 + 127 = 198 bits (15.84 ns would be before t = 0: no)
+    assert ld.prbs_bits_before(31, 9.3e-9, 1.3e-9) == 198 and ld.prbs_bits_before(31, 9.3e-9, 1.3e-9, ui) == 71
+    with pytest.raises(ld.LaneDeckError, match="first moved"):
+        ld.prbs_bits_before(31, 7.0e-9, 1.4e-9, ui)  # 71 x 80 ps ends 1.32 ns, 80 ps before the activity
+    for bad in (0.0, -80e-12, float("nan"), True, "80p"):
+        with pytest.raises(ValueError, match="UI"):
+            ld.prbs_bits_before(31, 7.0e-9, 1.3e-9, bad)
+
+
+def test_run_lane_half_on_a_known_far_end(monkeypatch, tmp_path):
+    seen = []
+    fake_lane(monkeypatch, 2.25e-9, ui=ld.HALF_UI_S, stop=ld.HALF_STOP_S, half_seen=seen)
+    result, counted, notes = ld.run_lane(tmp_path, "tt", 16, 2, (16, 16, 16, 16), half=True)
+    assert seen == [(1, ld.HALF_STOP_S)]
+    assert result.errors == 0 and result.bits == ld.COUNTED_BITS
+    assert result.eye_height_v == pytest.approx(0.2, abs=0.01)
+    k0 = round((result.t_counted_s - 2.25e-9) / ld.HALF_UI_S)
+    assert counted == [int(b) for b in prbs.prbs7(k0 + result.bits)[k0:]]
+    # 2 mA at 0.7 V for an 80 ps bit: 112 fJ (56 fJ at 40 ps)
+    assert result.energy_j_per_bit == pytest.approx(112e-15, rel=1e-3)
+    assert "12.5 Gb/s half-rate mode (UI 80 ps)" in notes and "27.86 ns simulated" in notes
+    assert f"{k0} UI of it before" in notes
+    # the 25 Gb/s check on the same far end: each bit read as two finds no PRBS7
+    with pytest.raises(ValueError, match="match"):
+        ld.run_lane(tmp_path, "tt", 16, 2, (16, 16, 16, 16))
+
+
+def test_run_lane_half_counts_an_error_and_reads_at_80_ps(monkeypatch, tmp_path):
+    k = round((ld.T_START_S + (ld.ALIGN_BITS + 10) * ld.HALF_UI_S - 2.25e-9) / ld.HALF_UI_S)
+    fake_lane(monkeypatch, 2.25e-9, flip=k, ui=ld.HALF_UI_S, stop=ld.HALF_STOP_S)
+    result, _, _ = ld.run_lane(tmp_path, "tt", 16, 2, (16, 16, 16, 16), half=True)
+    assert result.errors == 1
+    # a far end at 40 ps read by the mode's 80 ps check: no PRBS7 is found
+    fake_lane(monkeypatch, 2.25e-9, ui=ld.UI_S, stop=ld.HALF_STOP_S)
+    with pytest.raises(ValueError):
+        ld.run_lane(tmp_path, "tt", 16, 2, (16, 16, 16, 16), half=True)
+
+
+def test_run_lane_half_refuses_too_little_data_before_the_count(monkeypatch, tmp_path):
+    # data from 4.6 ns: the grid's first UI starts at 4.12 ns (the first crossing phase after 4.1 ns),
+    # the count at 4.12 + 40 x 0.08 = 7.32 ns, so 34 UI (2.72 ns) before it, one under 35 (the
+    # alignment still places the pattern: its first 6 UIs are the far end at rest)
+    fake_lane(monkeypatch, 4.6e-9, ui=ld.HALF_UI_S, stop=ld.HALF_STOP_S)
+    with pytest.raises(ld.LaneDeckError, match="only 34 UI .* at least 35 are needed"):
+        ld.run_lane(tmp_path, "tt", 16, 2, (16, 16, 16, 16), half=True)
+    # from 4.52 ns: 35 UI, enough
+    fake_lane(monkeypatch, 4.52e-9, ui=ld.HALF_UI_S, stop=ld.HALF_STOP_S)
+    result, _, notes = ld.run_lane(tmp_path, "tt", 16, 2, (16, 16, 16, 16), half=True)
+    assert result.errors == 0 and "35 UI of it before" in notes
+
+
+def test_plot_eye_draws_the_mode_and_refuses_a_short_run(monkeypatch, tmp_path):
+    pytest.importorskip("matplotlib")
+    from benches import plot_eye
+
+    dt = 1e-12
+    t = np.arange(0.0, ld.HALF_STOP_S + dt / 2, dt)
+    bits = prbs.prbs7(int(t[-1] / ld.HALF_UI_S) + 1)
+    v = 0.1 * (2.0 * bits[(t / ld.HALF_UI_S).astype(int)] - 1)
+    raw = FakeRaw(t, {"v(fe_p)": v / 2, "v(fe_n)": -v / 2})
+    monkeypatch.setattr(plot_eye.rawfile, "read", lambda path: raw)
+    png = tmp_path / "eye_half.png"
+    plot_eye.main([str(tmp_path), str(png), "--half"])
+    assert png.is_file() and png.stat().st_size > 1000
+    # a 25 Gb/s run (to STOP_S) drawn as the mode is refused: it ends before the mode's counted bits
+    keep = t <= ld.STOP_S
+    monkeypatch.setattr(plot_eye.rawfile, "read", lambda path: FakeRaw(t[keep], {"v(fe_p)": v[keep] / 2,
+                                                                               "v(fe_n)": -v[keep] / 2}))
+    with pytest.raises(SystemExit, match="before the counted bits"):
+        plot_eye.main([str(tmp_path), str(tmp_path / "x.png"), "--half"])

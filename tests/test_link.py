@@ -8,9 +8,10 @@ UI = 40e-12
 PATTERN = prbs.prbs7(127)
 
 
-def nrz(bits, *, amp=0.1, t0=0.0, edge=8e-12, dt=0.5e-12, jitter=0.0):
-    """A differential NRZ wave of +-amp with linear edges of `edge` (0 to 100 %) centred on t0 + k*UI,
+def nrz(bits, *, amp=0.1, t0=0.0, edge=8e-12, dt=0.5e-12, jitter=0.0, ui=UI):
+    """A differential NRZ wave of +-amp with linear edges of `edge` (0 to 100 %) centred on t0 + k*ui,
     each edge moved by +jitter or -jitter in turn (a crossing spread of 2*jitter)."""
+    UI = ui  # noqa: N806 (the bit's UI, 40 ps unless given)
     bits = np.asarray(bits)
     t = np.arange(0.0, t0 + (bits.size + 2) * UI, dt)
     level = np.where(bits == 1, amp, -amp)
@@ -67,12 +68,12 @@ def test_cyclic_lag_known_shift_and_refusals():
         link.cyclic_lag(PATTERN, np.full(48, 2))  # not bits
 
 
-def lane_wave(shift, n, *, amp=0.1, flip=None, t0=3.1e-12, jitter=0.0):
+def lane_wave(shift, n, *, amp=0.1, flip=None, t0=3.1e-12, jitter=0.0, ui=UI):
     bits = stream(shift, n)
     if flip is not None:
         bits = bits.copy()
         bits[flip] ^= 1
-    return nrz(bits, amp=amp, t0=t0, jitter=jitter)
+    return nrz(bits, amp=amp, t0=t0, jitter=jitter, ui=ui)
 
 
 def test_check_lane_clean_eye_and_energy():
@@ -206,3 +207,67 @@ def test_width_is_taken_at_the_zero_threshold():
     lifted = eye.eye_from_bits(t, v + 0.15, UI, 3.1e-12 + 10 * UI, bits[10:280], threshold=0.0)
     assert lifted.width_ui == 0.0
     assert lifted.height_v == pytest.approx(-0.1, abs=1e-9)
+
+
+# ---------------------------------------------------------------- the 12.5 Gb/s mode's 80 ps UI
+
+HALF_UI = 80e-12
+
+
+def test_check_lane_at_80_ps_known_answers():
+    # +-0.1 V, 8 ps edges, crossings spread by 2 x 4 ps, one bit an 80 ps UI: at 0 V the eye is open
+    # but for the spread, 1 - 8/80 = 0.9 UI (0.8 at 40 ps: a factor of 2 in the UI is caught); 25 mW
+    # for an 80 ps bit is 2 pJ a bit (1 pJ at 40 ps)
+    t, v = lane_wave(17, 340, jitter=4e-12, t0=6.2e-12, ui=HALF_UI)
+    p = np.full(t.size, 0.025)
+    r = link.check_lane(t, v, p, ui=HALF_UI, pattern=PATTERN, t_start=0.5e-9, align_bits=48, counted_bits=254)
+    assert r.errors == 0 and r.bits == 254
+    assert r.eye_height_v == pytest.approx(0.2, abs=0.005)
+    assert r.eye_width_ui == pytest.approx(0.9, abs=0.01)
+    assert r.energy_j_per_bit == pytest.approx(2e-12, rel=1e-3)
+    assert r.crossing_phase_s == pytest.approx(6.2e-12, abs=0.1e-12)
+    # the first counted UI starts on the 80 ps grid after the alignment's 48 UIs
+    first = int(np.ceil((0.5e-9 - 6.2e-12) / HALF_UI))
+    assert r.t_counted_s == pytest.approx(6.2e-12 + (first + 48) * HALF_UI, abs=0.2e-12)
+    # the lag in 80 ps bits: the window's first bit is PATTERN[(first + 48 + lag) ...], shift 17
+    assert (r.lag_bits - (first + 17)) % PATTERN.size == 0
+
+
+def test_check_lane_at_the_wrong_ui_fails():
+    # an 80 ps stream read at 40 ps (each bit read twice) and a 40 ps stream read at 80 ps (every
+    # other bit): neither is PRBS7, and neither passes as a lane
+    t, v = lane_wave(17, 340, ui=HALF_UI)
+    p = np.full(t.size, 0.025)
+    with pytest.raises(ValueError, match="match"):
+        link.check_lane(t, v, p, ui=UI, pattern=PATTERN, t_start=0.5e-9, align_bits=48, counted_bits=254)
+    # (at 80 ps the 40 ps crossings fall at both halves of the UI: no grid is found)
+    t, v = lane_wave(17, 700)
+    p = np.full(t.size, 0.025)
+    with pytest.raises(ValueError, match="spread over the UI"):
+        link.check_lane(t, v, p, ui=HALF_UI, pattern=PATTERN, t_start=0.5e-9, align_bits=48, counted_bits=254)
+
+
+def test_check_lane_at_80_ps_counts_one_flipped_bit_and_a_sign_error():
+    t_start = 0.5e-9
+    first = int(np.ceil((t_start - 3.1e-12) / HALF_UI))
+    t, v = lane_wave(17, 340, flip=first + 48 + 100, ui=HALF_UI)
+    p = np.full(t.size, 0.025)
+    r = link.check_lane(t, v, p, ui=HALF_UI, pattern=PATTERN, t_start=t_start, align_bits=48, counted_bits=254)
+    assert r.errors == 1 and r.eye_height_v <= 0
+    with pytest.raises(ValueError):
+        link.check_lane(t, -v, p, ui=HALF_UI, pattern=PATTERN, t_start=t_start, align_bits=48, counted_bits=254)
+    with pytest.raises(ValueError):
+        link.check_lane(t, v, -p, ui=HALF_UI, pattern=PATTERN, t_start=t_start, align_bits=48, counted_bits=254)
+    for bad in (0.0, -HALF_UI, float("nan")):
+        with pytest.raises(ValueError):
+            link.check_lane(t, v, p, ui=bad, pattern=PATTERN, t_start=t_start, align_bits=48, counted_bits=254)
+
+
+@pytest.mark.parametrize("offset, height", [(0.03, 0.14), (-0.03, 0.14)])
+def test_lane_at_80_ps_eye_height_at_zero_threshold_both_signs(offset, height):
+    # 2 min(0.1 + c, 0.1 - c) = 0.2 - 2|c|, the same for either sign of the offset
+    t, v = lane_wave(17, 340, ui=HALF_UI)
+    p = np.full(t.size, 0.025)
+    r = link.check_lane(t, v + offset, p, ui=HALF_UI, pattern=PATTERN, t_start=0.5e-9, align_bits=48,
+                        counted_bits=254)
+    assert r.errors == 0 and r.eye_height_v == pytest.approx(height, abs=1e-9)
