@@ -56,7 +56,6 @@ from __future__ import annotations
 
 import os
 import re
-import resource
 import shutil
 import subprocess
 import time
@@ -544,10 +543,29 @@ def prbs_bits_before(lag_bits: int, t_counted_s: float, t_activity_s: float, ui:
     return p + PRBS7_BITS * m
 
 
+def deck_cpu_s(log_path: Path) -> float:
+    """The deck's own CPU (s): the `* cpu_s:` line bandboost.spice.run ends its log with (that ngspice
+    process alone, Icarus inside it; not the bench's other children, so two decks side by side each
+    get their own). A log without one, or with a garbled one, raises."""
+    from bandboost import ci_cost
+
+    path = Path(log_path)
+    if not path.is_file():
+        raise LaneDeckError(f"no log {path}")
+    try:
+        cpu = ci_cost.run_cpu(path.read_text(errors="replace"), str(path))
+    except ci_cost.CiCostError as error:
+        raise LaneDeckError(str(error)) from None
+    if cpu is None:
+        raise LaneDeckError(f"{path} has no `* cpu_s:` line")
+    return cpu
+
+
 def run_lane(run: Path, corner: str, term_code: int, boost_code: int, trims, quadrature_ps: float = 4.0,
              half: bool = False):
     """The whole transistor lane at the corner on the codes: returns (bandboost.link.LaneResult, the
-    counted bits in order (list of 0/1), a note on the run for the bench's log).
+    counted bits in order (list of 0/1), a note on the run for the bench's log, with the deck's own
+    CPU from its log, deck_cpu_s, and its time points).
 
     The run folder is prepared with the lane's cells (bandboost.spice.prepare: signoff's cells and
     models under signoff), the logic compiled and checked, the deck run to STOP_S with ck90 and ck270
@@ -576,11 +594,9 @@ def run_lane(run: Path, corner: str, term_code: int, boost_code: int, trims, qua
     pattern = prepare_lane(run, setup, f"bandboost-tx whole lane, {timing.name}, corner {corner}, ck90 and ck270 "
                                        f"{quadrature_ps:g} ps late at the bench, trims from the logic")
     start = time.monotonic()
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     log = spice.run(run, "lane.sp", timeout_s=LANE_TIMEOUT_S, expect=["lane_deck_done", "lane_first_word_ns"])
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu_s = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
     wall_s = time.monotonic() - start
+    cpu_s = deck_cpu_s(run / "lane.log")
     first_word_ns = spice.figures(log)["lane_first_word_ns"]
     raw = rawfile.read(run / "lane.raw")
     t = raw.time

@@ -294,7 +294,12 @@ def fake_lane(monkeypatch, t_data, flip=None, ui=ld.UI_S, stop=ld.STOP_S, half_s
         return prbs.prbs7(127)
 
     monkeypatch.setattr(ld, "prepare_lane", prepare)
-    monkeypatch.setattr(spice, "run", lambda *a, **k: "lane_deck_done = 1\nlane_first_word_ns = 0.65\n")
+
+    def run(folder, deck, **kw):
+        (Path(folder) / "lane.log").write_text("lane_deck_done = 1\n* stderr:\n* cpu_s: 123.456\n")
+        return "lane_deck_done = 1\nlane_first_word_ns = 0.65\n"
+
+    monkeypatch.setattr(spice, "run", run)
     monkeypatch.setattr(rawfile, "read", lambda path: FakeRaw(t, vecs))
     return link
 
@@ -311,7 +316,9 @@ def test_run_lane_on_a_known_far_end(monkeypatch, tmp_path):
     # the energy of 2 mA at 0.7 V for a UI: 1.4 mW x 40 ps = 56 fJ
     assert result.energy_j_per_bit == pytest.approx(56e-15, rel=1e-3)
     moved = float(re.search(r"first moved at ([\d.]+) ns", notes).group(1)) * 1e-9
-    assert moved == pytest.approx(2.25e-9, abs=6e-12) and "CPU" in notes  # the 10 ps ramp's 10 % point
+    assert moved == pytest.approx(2.25e-9, abs=6e-12)  # the 10 ps ramp's 10 % point
+    # the deck's own CPU from its log's line, and its time points
+    assert "ngspice 123 s of CPU" in notes and f"{round(ld.STOP_S / 1e-12) + 1} time points" in notes
     assert f"{k0} UI of it before" in notes
 
 
@@ -620,3 +627,19 @@ def test_plot_eye_draws_the_mode_and_refuses_a_short_run(monkeypatch, tmp_path):
                                                                                "v(fe_n)": -v[keep] / 2}))
     with pytest.raises(SystemExit, match="before the counted bits"):
         plot_eye.main([str(tmp_path), str(tmp_path / "x.png"), "--half"])
+
+
+@pytest.mark.parametrize("text, why", [
+    ("lane_deck_done = 1\n", "no `\\* cpu_s:` line"),
+    ("* cpu_s: 12.5\n* cpu_s: 3.0\n", "2 per-run CPU lines"),
+    ("* cpu_s: lots\n", "garbled"),
+])
+def test_deck_cpu_refuses_a_log_without_one_line(tmp_path, text, why):
+    log = tmp_path / "lane.log"
+    log.write_text(text)
+    with pytest.raises(ld.LaneDeckError, match=why):
+        ld.deck_cpu_s(log)
+    with pytest.raises(ld.LaneDeckError, match="no log"):
+        ld.deck_cpu_s(tmp_path / "missing.log")
+    log.write_text("x = 1\n* stderr:\n* cpu_s: 314.159\n")
+    assert ld.deck_cpu_s(log) == pytest.approx(314.159)
