@@ -643,3 +643,30 @@ def test_deck_cpu_refuses_a_log_without_one_line(tmp_path, text, why):
         ld.deck_cpu_s(tmp_path / "missing.log")
     log.write_text("x = 1\n* stderr:\n* cpu_s: 314.159\n")
     assert ld.deck_cpu_s(log) == pytest.approx(314.159)
+
+
+@pytest.fixture(scope="module")
+def prepared_half(tmp_path_factory):
+    """prepare_lane once in the mode (the wrapper's +half on the self-clocked check)."""
+    run = tmp_path_factory.mktemp("lane_half")
+    (run / "header.spice").write_text("* header\n")
+    (run / "cells.spice").write_text("* cells\n")
+    pattern = ld.prepare_lane(run, setup(half=1, tstop_s=ld.HALF_STOP_S), "test lane, half-rate mode")
+    return run, pattern
+
+
+def test_prepare_lane_in_the_mode_sends_each_prbs7_bit_twice(prepared_half):
+    run, pattern = prepared_half
+    assert pattern.dtype == np.uint8 and np.array_equal(pattern, prbs.prbs7(127))
+    words = ld.parse_words((run / "lane_logic_check.log").read_text())
+    first = ld.FIRST_WORD_CKW_EDGE - 1
+    assert all(w == 0 for _, w in words[:first])
+    # the first words: PRBS7's bits 0..7, 8..15, 16..23, each on two slots (0x3fff: 1111111 0)
+    assert [w for _, w in words[first:first + 3]] == HALF_GOOD[:3] == [0x3FFF, 0x0C00, 0x03C0]
+    assert np.array_equal(prbs.bits_from_words([w for _, w in words[first:]], 16),
+                          prbs.doubled(prbs.prbs7(8 * (len(words) - first))))
+    deck = (run / "lane.sp").read_text()
+    assert 'sim_args=["lane_logic.vvp" "+half"]' in deck
+    # the same compiled wrapper without +half sends the 25 Gb/s words
+    assert np.array_equal(ld.check_logic(run), prbs.prbs7(127))
+    assert [w for _, w in ld.parse_words((run / "lane_logic_check.log").read_text())[first:first + 2]] == [0x207F, 0x8A18]
