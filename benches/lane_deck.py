@@ -193,6 +193,7 @@ def _code_lines(setup: LaneSetup) -> list[str]:
         for k in range(5):
             lines.append(f"Rt{phase}_{k} {_level((trim >> k) & 1)} t{phase}_{k} {DATA_SOURCE_OHM:g}")
     lines.append(f"Ridle {_level(setup.idle)} idle {DATA_SOURCE_OHM:g}")
+    lines.append(f"Rhalf 0 half {DATA_SOURCE_OHM:g}")
     lines.append("* the UI detector at the pads: its strobe held low by the logic, its pin on pe")
     lines.append(f"Rpe_strobe 0 pe_strobe {DATA_SOURCE_OHM:g}")
     lines.append(f"Cpe pe 0 {LOGIC_PIN_F:.6g}")
@@ -247,7 +248,7 @@ def _logic_lines() -> list[str]:
 
 def lane_ports() -> list[str]:
     """bandboost_tx's ports in the order of its .subckt line (vss is the deck's ground)."""
-    ports = [f"d{k}" for k in range(WORD_BITS)] + ["ckw", "c0", "c1", "c2", "c3", "c4", "b0", "b1", "b2", "idle"]
+    ports = [f"d{k}" for k in range(WORD_BITS)] + ["ckw", "c0", "c1", "c2", "c3", "c4", "b0", "b1", "b2", "idle", "half"]
     ports += ["ckin0", "ckin90", "ckin180", "ckin270"]
     ports += [f"t{phase}_{k}" for phase in (0, 90, 180, 270) for k in range(5)]
     ports += ["pe_strobe", "pe", "iref", "rref", "cal_en", "cal_strobe", "cal", "pad_p", "pad_n", "vdd", "0"]

@@ -29,7 +29,8 @@ round's value.
 
 lanes: the lane stage (benches/lane.py lane) at the corner with stage 3's two loads at -10 % and
 +10 % of the design value, each in a copy of the tree under OUT (the copy's circuits/predrv.sp
-edited here, R2p and R2n; the product is not switched), one after the other; then a generated
+edited here, its parameter rl3, which sets R2p and R2n and the mode's switched branches beside
+them; the product is not switched), one after the other; then a generated
 table (docs/predrv_loads.md) of the model's agreement (model_error_pct), the eye height and the
 errors at each, a failed run recorded as a failure. Not in CI (two lane runs, about 20 minutes).
 """
@@ -56,7 +57,10 @@ H_HIGH = 0.98      # (2): the inverter's output high as a share of vdd: its step
 # The codes of each corner's lane (the pads' rest levels under the booster's rest current): the
 # logic's termination code and the model's boost code of the CI run of 0c97499 (tt / ss / ff)
 RULE_CODES = {"tt": (15, 5), "ss": (25, 6), "ff": (7, 6)}
-LOAD_LINE = re.compile(r"^(R2[pn] vdd out_[pn] \{)([0-9.]+)(\*res_scale\})", re.MULTILINE)
+# Stage 3's load at 25 Gb/s is predrv.sp's parameter rl3 (its two branches of 2 rl3 each, one switched
+# off in the half-rate mode, are written from it): the one value the rule sets
+LOAD_LINE = re.compile(r"^(\.param\b[^\n]*?\brl3=)([0-9.]+)(\s|$)", re.MULTILINE)
+LOAD_USE = re.compile(r"\{2\*rl3\*res_scale\}")
 STEP_V = 0.005
 
 RULE_DECK = """* predrv_rule: the pre-driver's last-stage load by design (benches/predrv_loads.py rule)
@@ -75,7 +79,9 @@ Xbias iref idle vbn_cml vbn_dc vbn_bst vhp vddb 0 bias
 * the pre-driver alone, a static 1 on its input (mux4's levels): I3 and V_high
 vsp in_p 0 {{vdd}}
 vsn in_n 0 {{vdd-0.3}}
-Xpre in_p in_n vbn_bst pre_p pre_n vdd_pre 0 predrv
+* the half-rate mode's pin, low: 25 Gb/s (fed as the codes)
+vhalf half 0 0
+Xpre in_p in_n vbn_bst half pre_p pre_n vdd_pre 0 predrv
 * dcdrv and the booster on two gate sources in place of the pre-driver: gp = V_high - xd,
 * gn = gp - dv (V_high is the standalone pre-driver's high level, pre_p)
 vxd xd 0 0
@@ -245,15 +251,19 @@ def rule_all(folder: Path) -> dict[str, float]:
 # ---- the lane at +-10 % of the loads -------------------------------------------------------------
 
 def load_ohm(text: str) -> float:
-    """Stage 3's load (ohm) in predrv.sp's text: R2p and R2n, which must agree."""
-    values = {float(m.group(2)) for m in LOAD_LINE.finditer(text)}
-    if len(LOAD_LINE.findall(text)) != 2 or len(values) != 1:
-        raise ValueError("predrv.sp: R2p and R2n are not two equal loads of the form R2p vdd out_p {N*res_scale}")
-    return values.pop()
+    """Stage 3's load at 25 Gb/s (ohm) in predrv.sp's text: its parameter rl3, given once on a .param
+    line, which R2p and R2n (vdd to out_p / out_n, 2 rl3 each) must use; anything else is refused."""
+    found = LOAD_LINE.findall(text)
+    if len(found) != 1:
+        raise ValueError(f"predrv.sp: {len(found)} .param values of rl3 (stage 3's load); one is needed")
+    for side in "pn":
+        if not re.search(rf"^R2{side} vdd out_{side} \{{2\*rl3\*res_scale\}}", text, re.MULTILINE):
+            raise ValueError(f"predrv.sp: R2{side} is not vdd to out_{side} of {{2*rl3*res_scale}}")
+    return float(found[0][1])
 
 
 def with_load(text: str, ohm: float) -> str:
-    """predrv.sp's text with stage 3's two loads at `ohm`."""
+    """predrv.sp's text with stage 3's load at 25 Gb/s at `ohm` (rl3: both branches of each side follow)."""
     load_ohm(text)
     return LOAD_LINE.sub(lambda m: f"{m.group(1)}{ohm:.4g}{m.group(3)}", text)
 

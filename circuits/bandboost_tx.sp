@@ -19,6 +19,7 @@
 *                                            +-------------------------------^
 *   pad_p, pad_n --> phase_det (pe_strobe) --> pe (to the logic)
 *   iref, idle --> bias --> vbn_cml (mux4, predrv), vbn_dc, vbn_bst, vhp (tx_drv)
+*   half --> tx_drv (predrv: the mode's halved stages 2 and 3)
 *   rref, c0..c4, cal_en, cal_strobe --> rcal --> cal (to the logic's termination search)
 *
 * Ports (CMOS unless said otherwise):
@@ -27,6 +28,8 @@
 *   c0..c4      in   termination code, both sides
 *   b0..b2      in   boost code
 *   idle        in   1 = electrical idle (driver tails off, terminations hold)
+*   half        in   1 = the 12.5 Gb/s half-rate mode: the pre-driver's cut (circuits/predrv.sp); 0 at
+*                    25 Gb/s. Static, from the logic's half_o
 *   ckin0..270  in   bench quadrature clocks, 6.25 GHz
 *   tK_0..tK_4  in   phase K's delay trim (K = 0, 90, 180, 270), tK_0 the least significant bit
 *   pe_strobe   in   the phase detector's strobe
@@ -40,7 +43,7 @@
 *   vdd, vss         supply
 *
 .subckt bandboost_tx d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 ckw
-+ c0 c1 c2 c3 c4 b0 b1 b2 idle ckin0 ckin90 ckin180 ckin270
++ c0 c1 c2 c3 c4 b0 b1 b2 idle half ckin0 ckin90 ckin180 ckin270
 + t0_0 t0_1 t0_2 t0_3 t0_4 t90_0 t90_1 t90_2 t90_3 t90_4
 + t180_0 t180_1 t180_2 t180_3 t180_4 t270_0 t270_1 t270_2 t270_3 t270_4
 + pe_strobe pe iref rref cal_en cal_strobe cal pad_p pad_n vdd vss
@@ -52,6 +55,6 @@ Xpdet pad_p pad_n pe_strobe pe vdd vss phase_det
 Xser d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 ck0 ckw q0 q1 q2 q3 vdd vss ser16to4
 Xmux q0 q1 q2 q3 ck0 ck90 ck180 ck270 vbn_cml mux_p mux_n vdd vss mux4
 Xbias iref idle vbn_cml vbn_dc vbn_bst vhp vdd vss bias
-Xdrv mux_p mux_n b0 b1 b2 c0 c1 c2 c3 c4 vbn_cml vbn_dc vbn_bst vhp pad_p pad_n vdd vss tx_drv
+Xdrv mux_p mux_n b0 b1 b2 c0 c1 c2 c3 c4 half vbn_cml vbn_dc vbn_bst vhp pad_p pad_n vdd vss tx_drv
 Xrcal rref c0 c1 c2 c3 c4 cal_en cal_strobe cal vdd vss rcal
 .ends bandboost_tx

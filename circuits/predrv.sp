@@ -14,6 +14,10 @@
 *   vbn          in   bias: NMOS gate line, an nmos_slvt of N fins on it carries about N x 12.5 uA
 *                     at a squeezed tail's drain voltage (vbn_bst, from the bias block's replica of
 *                     this block's on branch)
+*   half         in   CMOS, static: 1 = the 12.5 Gb/s half-rate mode (stages 2 and 3 at half their
+*                     tails with twice their loads: the same levels and swing, the power halved; below,
+*                     "The half-rate mode's cut"), 0 = 25 Gb/s. Gate load: four pmos switches (2 x 220
+*                     + 2 x 2200 fins), a 4-fin pull-down and a 2 + 2-fin inverter
 *   out_p out_n  out  CML, high near vdd, low near vdd - 0.39 V (tt); in_p high makes out_p high;
 *                     drives dcdrv's gates and the booster's inverters
 *   vdd vss           supply, 0.7 V +-5 %; 0 to 100 C
@@ -73,6 +77,56 @@
 *   A 0.5 to 3 pF capacitor on dcdrv's tail node removed the compression too (the model within 0.3
 *   to 9.5 % of the lane at ss) but cost the pads 0.4 to 1.2 dB of return loss (below the
 *   specification's 10 dB at every corner) and took the boost at code 0 above 0 dB at ff: not kept.
+*
+* The half-rate mode's cut (pin half; 12.5 Gb/s, an 80 ps UI)
+*   What the mode can power down: at 12.5 Gb/s each bit fills two of mux4's slots, so the clock path,
+*   mux4 and ser16to4 run as at 25 Gb/s, the DC driver's tail sets the swing the mode keeps, and the
+*   booster is class B (it draws at edges, half as many in the mode, and little at rest). The
+*   pre-driver is the block whose power is set by its bandwidth: at a fixed swing a stage's current
+*   I and load R give I R, and its time constant R C. In the mode stages 2 and 3 run at half their
+*   tails with twice their loads: the same I R, so the same levels (V_high = vdd less the off side's
+*   current, the low level vdd - I R), and rules (1) to (3) above hold as they are; rule (4) is then
+*   met against the 80 ps UI (below). Stage 1 (0.53 mA) is left whole: it would save 0.19 mW for a
+*   1.3 kohm load on stage 2's 180-fin pair.
+*   Each tail of stages 2 and 3 is two halves (N1t / N1th 90 + 90 fins, N2t / N2th 440 + 440: the
+*   same 180 and 880 fins), one on vbn, the other on vbh; each load is two branches of 2 rl in
+*   parallel (R1p / R1bp of 2 x 150 ohm, R2p / R2bp of 2 x 29.3 ohm), one of them through a pmos
+*   switch from vdd. At 25 Gb/s (half low) vbh = vbn and the switches are on: the circuit of before.
+*   In the mode vbh is at vss (the switched halves off) and the switches open (the loads 2 rl).
+*   Sizes, by what each does:
+*     Ns3p / Ns3n   2200 fins: on resistance 2.98 ohm at tt (6.55 / 9.57 / 5.02 kohm a fin at tt /
+*                   ss / ff, 10 mV across, scratch op runs of 2026-12-21 on eb30fc4's kit, transistors),
+*                   5 % of its 58.6 ohm branch, taken off the branch's resistor (R2bp = 2 rl3 - ron3).
+*                   Its spread over the corners moves the 25 Gb/s load by about a quarter of its own
+*                   change (two equal branches in parallel): +0.23 ohm at ss (+0.68 %), -0.06 ohm at ff
+*                   (-0.25 %) on the rule's 29.3 ohm x res_scale. Off in the mode its drain holds 81 fF
+*                   (an AC run of the device alone, tt and ss alike; scratch run of 2026-12-21), behind
+*                   the branch's 55.6 ohm on the output: with the output's 124 fF (rule (4)) and the
+*                   load 2 rl3 the output settles to 1 % in 60 / 72 ps (tt / ss, that RC network's step
+*                   response computed from these values) against the mode's 80 ps UI: rule (4) in the
+*                   mode. A smaller switch settles faster in the mode but spreads the 25 Gb/s load more
+*                   (1100 fins: 6 ohm, +0.45 ohm at ss).
+*     Ns2p / Ns2n   220 fins: 29.8 ohm at tt, 10 % of its 300 ohm branch (R1bp = 2 rl2 - ron2); its
+*                   spread moves stage 2's 150 ohm by +1.3 % at ss, -0.5 % at ff. Off, 8 fF at its drain; with stage
+*                   3's input (about 35 fF, above) stage 2's output settles to 1 % in 61 / 76 ps (tt /
+*                   ss, the same computation); with 440 fins (16 fF) 77 / 93 ps, over the UI at ss.
+*                   Stage 2 only has to steer stage 3's pair fully, which takes a part of its swing.
+*     Npass         48 fins, vbn to vbh, gate hb (= not half): 228 / 506 ohm on at tt / ss (vbn at
+*                   0.393 / 0.426 V: scratch op runs of 2026-12-21 of the bias block with this device,
+*                   transistors). With the switched halves' gates (530 fins, 27.5 fF at tt) a 6 / 12 ps
+*                   time constant: vbh follows vbn through every edge's kick on the tails' drains, as
+*                   the gates on vbn do behind the bias block's 1 pF; it carries no DC current, so at
+*                   25 Gb/s the switched halves carry the same current as the halves on vbn.
+*     Npd           4 fins, vbh to vss in the mode (gate half); off at 25 Gb/s. It holds only the
+*                   halves' gates at 0 V against the open pass device.
+*     Nhbn / Nhbp   2 + 2 fins: the inverter that makes hb from the static half (its speed is no
+*                   concern).
+*   Mismatch: the cut's lines follow every line of before, so the rule's draws of those lines keep
+*   their order; the tails' halves draw one each by their fins (440 fins 1.24 mV, 90 fins 2.74 mV),
+*   and the tail's current is the mean of its two halves, the sigma of the one line before (0.88 and
+*   1.94 mV: they move both sides alike); the switches Ns3 0.55 mV (2200 fins), Ns2 1.75 mV (220
+*   fins), in series with a load branch (a draw moves the branch by a share of its 5 to 10 %); the
+*   pass device 3.75 mV and the static pull-down and inverter 13.0 and 15 mV (no current, no edge).
 *
 * Topology (one stage; three in a row)
 *
@@ -144,9 +198,13 @@
 *   180 or 880 fins would draw the same sigma as its array (1.94, 0.88 mV) for 38 fewer lines each;
 *   the arrays stay, as the layout draws them.
 *
-.subckt predrv in_p in_n vbn out_p out_n vdd vss
+.subckt predrv in_p in_n vbn half out_p out_n vdd vss
 * Junction estimate (docs/blocks.md): per fin 27 nm x 34 nm of diffusion; totals for N fins.
 .param fa=0.918e-15 fp=27n gp0=34n
+* The loads at 25 Gb/s: stage 3's rl3 (the rule of the header), stage 2's rl2. Each load is two
+* branches of 2 x rl in parallel, one of them through a pmos switch (on resistance ron3 / ron2 at tt,
+* taken off its branch's resistor) that the half-rate mode opens (header, "The half-rate mode's cut").
+.param rl3=29.3 rl2=150 ron3=2.98 ron2=29.8
 
 * Stage 1: 0.5 mA (40 tail fins x 12.5 uA); 650 ohm x 0.5 mA = 0.33 V, enough to steer stage 2 fully.
 * Its 40-fin pair is the input mux4 sees (one 40-fin gate a side), as 20 units of 2 fins a side (header).
@@ -236,9 +294,9 @@ N1b_16 o1_p o0_n t1 vss nmos_slvt l=20n nfin=9 adej={180*fa/20} asej={180*fa/20}
 N1b_17 o1_p o0_n t1 vss nmos_slvt l=20n nfin=9 adej={180*fa/20} asej={180*fa/20} pdej={2*(180*fp+gp0)/20} psej={2*(180*fp+gp0)/20}
 N1b_18 o1_p o0_n t1 vss nmos_slvt l=20n nfin=9 adej={180*fa/20} asej={180*fa/20} pdej={2*(180*fp+gp0)/20} psej={2*(180*fp+gp0)/20}
 N1b_19 o1_p o0_n t1 vss nmos_slvt l=20n nfin=9 adej={180*fa/20} asej={180*fa/20} pdej={2*(180*fp+gp0)/20} psej={2*(180*fp+gp0)/20}
-N1t t1 vbn vss vss nmos_slvt l=20n nfin=180 adej={180*fa} asej={180*fa} pdej={2*(180*fp+gp0)} psej={2*(180*fp+gp0)}
-R1p vdd o1_p {150*res_scale}
-R1n vdd o1_n {150*res_scale}
+N1t t1 vbn vss vss nmos_slvt l=20n nfin=90 adej={90*fa} asej={90*fa} pdej={2*(90*fp+gp0)} psej={2*(90*fp+gp0)}
+R1p vdd o1_p {2*rl2*res_scale}
+R1n vdd o1_n {2*rl2*res_scale}
 
 * Stage 3: 11 mA (880 tail fins); 29.3 ohm x 11 mA = 0.32 V (0.30 V at ss, 10.40 mA). The loads are set by
 * the design rule of the header: the least swing that brings the booster's inverters within 2 % of
@@ -285,9 +343,9 @@ N2b_16 out_p o1_n t2 vss nmos_slvt l=20n nfin=44 adej={880*fa/20} asej={880*fa/2
 N2b_17 out_p o1_n t2 vss nmos_slvt l=20n nfin=44 adej={880*fa/20} asej={880*fa/20} pdej={2*(880*fp+gp0)/20} psej={2*(880*fp+gp0)/20}
 N2b_18 out_p o1_n t2 vss nmos_slvt l=20n nfin=44 adej={880*fa/20} asej={880*fa/20} pdej={2*(880*fp+gp0)/20} psej={2*(880*fp+gp0)/20}
 N2b_19 out_p o1_n t2 vss nmos_slvt l=20n nfin=44 adej={880*fa/20} asej={880*fa/20} pdej={2*(880*fp+gp0)/20} psej={2*(880*fp+gp0)/20}
-N2t t2 vbn vss vss nmos_slvt l=20n nfin=880 adej={880*fa} asej={880*fa} pdej={2*(880*fp+gp0)} psej={2*(880*fp+gp0)}
-R2p vdd out_p {29.3*res_scale}
-R2n vdd out_n {29.3*res_scale}
+N2t t2 vbn vss vss nmos_slvt l=20n nfin=440 adej={440*fa} asej={440*fa} pdej={2*(440*fp+gp0)} psej={2*(440*fp+gp0)}
+R2p vdd out_p {2*rl3*res_scale}
+R2n vdd out_n {2*rl3*res_scale}
 
 * Wire loads: every internal net and both outputs.
 Cw_o0_p o0_p vss {0.15f*wire_scale}
@@ -299,4 +357,32 @@ Cw_t1 t1 vss {0.15f*wire_scale}
 Cw_t2 t2 vss {0.15f*wire_scale}
 Cw_out_p out_p vss {0.15f*wire_scale}
 Cw_out_n out_n vss {0.15f*wire_scale}
+
+* The half-rate mode's cut (header). Its transistors follow every line above, so that the mismatch
+* rule's draws of the lines above keep their order.
+* The switched halves of the tails of stages 2 and 3, on vbh: vbn at 25 Gb/s, vss in the mode.
+N1th t1 vbh vss vss nmos_slvt l=20n nfin=90 adej={90*fa} asej={90*fa} pdej={2*(90*fp+gp0)} psej={2*(90*fp+gp0)}
+N2th t2 vbh vss vss nmos_slvt l=20n nfin=440 adej={440*fa} asej={440*fa} pdej={2*(440*fp+gp0)} psej={2*(440*fp+gp0)}
+* vbh's pass device from vbn (on at 25 Gb/s: hb high) and its pull-down (on in the mode)
+Npass vbn hb vbh vss nmos_slvt l=20n nfin=48 adej={48*fa} asej={48*fa} pdej={2*(48*fp+gp0)} psej={2*(48*fp+gp0)}
+Npd vbh half vss vss nmos_slvt l=20n nfin=4 adej={4*fa} asej={4*fa} pdej={2*(4*fp+gp0)} psej={2*(4*fp+gp0)}
+* hb = not half, for the pass device's gate
+Nhbn hb half vss vss nmos_slvt l=20n nfin=2 adej={2*fa} asej={2*fa} pdej={2*(2*fp+gp0)} psej={2*(2*fp+gp0)}
+Nhbp hb half vdd vdd pmos_slvt l=20n nfin=2 adej={2*fa} asej={2*fa} pdej={2*(2*fp+gp0)} psej={2*(2*fp+gp0)}
+* The switched branches of the loads: a pmos from vdd (on at 25 Gb/s: half low), then the branch's
+* resistor less the switch's on resistance at tt
+Ns2p x2p half vdd vdd pmos_slvt l=20n nfin=220 adej={220*fa} asej={220*fa} pdej={2*(220*fp+gp0)} psej={2*(220*fp+gp0)}
+Ns2n x2n half vdd vdd pmos_slvt l=20n nfin=220 adej={220*fa} asej={220*fa} pdej={2*(220*fp+gp0)} psej={2*(220*fp+gp0)}
+R1bp x2p o1_p {(2*rl2-ron2)*res_scale}
+R1bn x2n o1_n {(2*rl2-ron2)*res_scale}
+Ns3p x3p half vdd vdd pmos_slvt l=20n nfin=2200 adej={2200*fa} asej={2200*fa} pdej={2*(2200*fp+gp0)} psej={2*(2200*fp+gp0)}
+Ns3n x3n half vdd vdd pmos_slvt l=20n nfin=2200 adej={2200*fa} asej={2200*fa} pdej={2*(2200*fp+gp0)} psej={2*(2200*fp+gp0)}
+R2bp x3p out_p {(2*rl3-ron3)*res_scale}
+R2bn x3n out_n {(2*rl3-ron3)*res_scale}
+Cw_vbh vbh vss {0.15f*wire_scale}
+Cw_hb hb vss {0.15f*wire_scale}
+Cw_x2p x2p vss {0.15f*wire_scale}
+Cw_x2n x2n vss {0.15f*wire_scale}
+Cw_x3p x3p vss {0.15f*wire_scale}
+Cw_x3n x3n vss {0.15f*wire_scale}
 .ends predrv

@@ -2,7 +2,8 @@
 * and the wide nets' wire loads)
 *
 * What it holds
-*   predrv    three CML stages from mux4's output to pre_p / pre_n (tail line vbn_bst: a 12.5 uA a
+*   predrv    three CML stages from mux4's output to pre_p / pre_n, its stages 2 and 3 halved in the
+*             half-rate mode (pin half; circuits/predrv.sp) (tail line vbn_bst: a 12.5 uA a
 *             fin line made at a squeezed tail's drain voltage, which the booster, having no tail,
 *             leaves free; on vbn_cml, a plain diode, the last stage carried 75 % of its current at ss)
 *   dcdrv     steady 6.2 mA current-steering pair on the centre taps (tail line vbn_dc, 8.33 uA a fin)
@@ -25,6 +26,8 @@
 *   in_p in_n        in   CML from mux4 (high at vdd, swing 0.3 V)
 *   b0 b1 b2         in   CMOS boost code, b0 first
 *   c0 .. c4         in   CMOS termination code, c0 first
+*   half             in   CMOS, 1 = the 12.5 Gb/s half-rate mode: predrv's stages 2 and 3 at half their
+*                         tails with twice their loads (circuits/predrv.sp); 0 at 25 Gb/s. Static
 *   vbn_cml          in   bias line of mux4 (unused here: the port stays for the page's list)
 *   vbn_dc vbn_bst   in   bias lines (bias block): dcdrv's tail, predrv's tails (and the booster's
 *                         unused port)
@@ -77,8 +80,8 @@
 * dB, statistical eye 73.7 mV and 0.681 UI; without them (the CI run of 0f6d046) 307.8, 48.3 / 47.5,
 * 10.35 (5.63), -2.78 to 6.19, 1.01 .. 1.79, 74.0 and 0.682.
 *
-.subckt tx_drv in_p in_n b0 b1 b2 c0 c1 c2 c3 c4 vbn_cml vbn_dc vbn_bst vhp pad_p pad_n vdd vss
-Xpre in_p in_n vbn_bst pre_p pre_n vdd vss predrv
+.subckt tx_drv in_p in_n b0 b1 b2 c0 c1 c2 c3 c4 half vbn_cml vbn_dc vbn_bst vhp pad_p pad_n vdd vss
+Xpre in_p in_n vbn_bst half pre_p pre_n vdd vss predrv
 Xdc pre_p pre_n vbn_dc ctap_p ctap_n vdd vss dcdrv
 Xbst pre_p pre_n b0 b1 b2 vbn_bst vhp ctap_p ctap_n vdd vss booster
 Xcoil_p pad_p ctap_p term_p vss tcoil

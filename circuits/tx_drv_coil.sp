@@ -12,14 +12,14 @@
 *   in_p/in_n --predrv--> pre_p/pre_n --+--> dcdrv   --+--> ctap_p / ctap_n --[pad_coil]--> pad_p / pad_n
 *                                       +--> booster --+    term on each ctap         pad_esd on each pad
 *
-* Ports (in order): as tx_drv (circuits/tx_drv.sp).
+* Ports (in order): as tx_drv (circuits/tx_drv.sp), half (the half-rate mode's cut of predrv) among them.
 *
 * Runs: benches/blocks/coil_bench.py (variant coil), transistors, schematic; the figures, beside those
 * of tx_drv on the same decks, are in circuits/pad_coil.sp. Not used by the lane, and not a cell of the
 * signoff configuration.
 *
-.subckt tx_drv_coil in_p in_n b0 b1 b2 c0 c1 c2 c3 c4 vbn_cml vbn_dc vbn_bst vhp pad_p pad_n vdd vss
-Xpre in_p in_n vbn_bst pre_p pre_n vdd vss predrv
+.subckt tx_drv_coil in_p in_n b0 b1 b2 c0 c1 c2 c3 c4 half vbn_cml vbn_dc vbn_bst vhp pad_p pad_n vdd vss
+Xpre in_p in_n vbn_bst half pre_p pre_n vdd vss predrv
 Xdc pre_p pre_n vbn_dc ctap_p ctap_n vdd vss dcdrv
 Xbst pre_p pre_n b0 b1 b2 vbn_bst vhp ctap_p ctap_n vdd vss booster
 Xterm_p ctap_p c0 c1 c2 c3 c4 vdd vss term

@@ -17,7 +17,7 @@ from benches import lane_deck as ld  # noqa: E402
 
 # bandboost_tx's ports in the order of the block page's contract (typed in, not taken from the deck)
 CONTRACT_PORTS = (
-    [f"d{k}" for k in range(16)] + ["ckw", "c0", "c1", "c2", "c3", "c4", "b0", "b1", "b2", "idle",
+    [f"d{k}" for k in range(16)] + ["ckw", "c0", "c1", "c2", "c3", "c4", "b0", "b1", "b2", "idle", "half",
                                      "ckin0", "ckin90", "ckin180", "ckin270"]
     + [f"t0_{k}" for k in range(5)] + [f"t90_{k}" for k in range(5)]
     + [f"t180_{k}" for k in range(5)] + [f"t270_{k}" for k in range(5)]
@@ -120,7 +120,7 @@ def test_source_impedances_and_loads():
     for name in ("ck0", "ck90", "ck180", "ck270"):
         r = element(text, f"R{name}")
         assert r[2] == f"ckin{name[2:]}" and r[3] == "100"
-    for pin in ("pe_strobe", "cal_en", "cal_strobe"):
+    for pin in ("pe_strobe", "cal_en", "cal_strobe", "half"):
         assert element(text, f"R{pin}")[1:] == ["0", pin, "100"]
     assert si(element(text, "Cpe")[3]) == pytest.approx(2e-15) and element(text, "Cpe")[1:3] == ["pe", "0"]
     assert si(element(text, "Cckw")[3]) == pytest.approx(2e-15)

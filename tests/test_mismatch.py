@@ -240,7 +240,7 @@ def test_the_arrays_keep_the_fins_and_draw_each_unit():
     for side in ("N1", "N2"):
         fins = _fins(dc, side)
         assert len(fins) == 10 and sum(fins) == 580, side
-    for tail, fins in (("N0t", [40]), ("N1t", [180]), ("N2t", [880])):
+    for tail, fins in (("N0t", [40]), ("N1t", [90]), ("N2t", [440]), ("N1th", [90]), ("N2th", [440])):
         assert _fins(pre, tail) == fins
     assert _fins(dc, "Nt") == [735]
     out, _ = mismatch.seeded(_project_text(), "bandboost_tx", 1)
@@ -250,6 +250,25 @@ def test_the_arrays_keep_the_fins_and_draw_each_unit():
     assert len(values) == 20 and len(set(values)) == 20
     # the unit's junction is a twentieth of the whole device's: the same nominal circuit
     assert "adej={40*fa/20}" in units[0] and "pdej={2*(40*fp+gp0)/20}" in units[0]
+
+
+def test_the_half_rate_cut_is_drawn_after_the_lines_before_it():
+    """predrv's half-rate cut (its switched tail halves, pass and pull-down, inverter and load
+    switches) follows every line it did not replace, so those lines keep their place in the draws'
+    order; each of its transistors is drawn by the rule from its own literal fins."""
+    subs = mismatch.parse(_project_text())
+    names = [line.split()[0] for line in _lines(subs["predrv"]) if line.lstrip().upper().startswith("N")]
+    cut = ["N1th", "N2th", "Npass", "Npd", "Nhbn", "Nhbp", "Ns2p", "Ns2n", "Ns3p", "Ns3n"]
+    assert names[-len(cut):] == cut
+    assert names[:-len(cut)][-1] == "N2t"
+    out, _ = mismatch.seeded(_project_text(), "bandboost_tx", 1)
+    drawn = {line.split()[0]: line for line in _lines(mismatch.parse(out)["predrv__s1"])
+             if line.lstrip().upper().startswith("N")}
+    for name in cut:
+        assert "delvtrand=" in drawn[name], name
+    sigma = {name: mismatch.statement_sigma_v(drawn[name].split("delvtrand=")[0]) for name in cut}
+    assert sigma["Ns3p"] == pytest.approx(0.015 * (3 / 2200) ** 0.5)
+    assert sigma["Nhbn"] == pytest.approx(0.015)
 
 
 def test_array_sigma():

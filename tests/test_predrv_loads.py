@@ -68,17 +68,25 @@ def test_rule_refuses_an_empty_window_or_a_garbled_sweep(tmp_path):
         pl.rule_figures(LOG, folder)
 
 
-PREDRV = "R2p vdd out_p {32*res_scale}\nR2n vdd out_n {32*res_scale}\nR1p vdd o1_p {150*res_scale}\n"
+PREDRV = (".param rl3=32 rl2=150 ron3=2.98\nR2p vdd out_p {2*rl3*res_scale}\nR2n vdd out_n {2*rl3*res_scale}\n"
+          "R2bp x3p out_p {(2*rl3-ron3)*res_scale}\nR1p vdd o1_p {2*rl2*res_scale}\n")
 
 
 def test_the_loads_are_read_and_edited():
     assert pl.load_ohm(PREDRV) == 32.0
     text = pl.with_load(PREDRV, 28.8)
     assert pl.load_ohm(text) == pytest.approx(28.8)
-    assert "R1p vdd o1_p {150*res_scale}" in text
-    for bad in (PREDRV.replace("{32*", "{30*", 1), PREDRV.replace("R2n vdd out_n {32*res_scale}\n", "")):
+    assert ".param rl3=28.8 rl2=150 ron3=2.98\n" in text
+    assert "R1p vdd o1_p {2*rl2*res_scale}" in text and "R2bp x3p out_p {(2*rl3-ron3)*res_scale}" in text
+    for bad in (PREDRV.replace("rl3=32 ", "", 1), PREDRV + ".param rl3=30\n",
+                PREDRV.replace("R2n vdd out_n {2*rl3*res_scale}\n", ""),
+                PREDRV.replace("R2n vdd out_n {2*rl3*", "R2n vdd out_n {2*rl2*")):
         with pytest.raises(ValueError):
             pl.load_ohm(bad)
+
+
+def test_the_tree_s_load_is_read():
+    assert pl.load_ohm((pl.ROOT / "circuits" / "predrv.sp").read_text()) == pytest.approx(29.3)
 
 
 def test_a_lane_run_is_a_row_or_a_recorded_failure():

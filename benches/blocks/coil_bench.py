@@ -70,8 +70,8 @@ TX_DRV_INCLUDE = ".include $ROOT/circuits/tx_drv.sp"
 # own), and the span rule's loads as tx_drv carried them before the coil (circuits/tx_drv.sp's rule:
 # 4588 fins of drain and pad on that node, 1.46 fF; pre_p / pre_n 1.39 fF).
 NOCOIL_SUBCKT = """* tx_drv_nocoil (coil_bench.py): tx_drv without its T-coils, the ports of tx_drv
-.subckt tx_drv_nocoil in_p in_n b0 b1 b2 c0 c1 c2 c3 c4 vbn_cml vbn_dc vbn_bst vhp pad_p pad_n vdd vss
-Xpre in_p in_n vbn_bst pre_p pre_n vdd vss predrv
+.subckt tx_drv_nocoil in_p in_n b0 b1 b2 c0 c1 c2 c3 c4 half vbn_cml vbn_dc vbn_bst vhp pad_p pad_n vdd vss
+Xpre in_p in_n vbn_bst half pre_p pre_n vdd vss predrv
 Xdc pre_p pre_n vbn_dc ctap_p ctap_n vdd vss dcdrv
 Xbst pre_p pre_n b0 b1 b2 vbn_bst vhp ctap_p ctap_n vdd vss booster
 Xterm_p ctap_p c0 c1 c2 c3 c4 vdd vss term

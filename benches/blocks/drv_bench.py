@@ -1180,7 +1180,7 @@ def prbs_run(folder: Path, corner: str, code: int, term_code: int) -> dict[str, 
     bits, _ = prbs_pattern()
     tstop = TCK0 + PERIOD + (len(bits) + LATENCY_ALLOWANCE_UI) * UI
     params = {"bcode": code, "tcode": term_code, "cser": f"{ser_ck_pin(folder, corner):.4f}",
-              "tstop": f"{tstop * 1e12:.1f}p"}
+              "tstop": f"{tstop * 1e12:.1f}p", "half": 0}
     run_folder, _ = run(folder / f"prbs_{code}", corner, "drv_prbs.sp", params, ["drv_prbs_done"],
                         extra={"drv_prbs_data.spice": mux_data_sources(bits)})
     return prbs_analysis(run_folder, vdd)

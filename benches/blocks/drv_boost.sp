@@ -145,8 +145,11 @@ Rc1 c1s c1 100
 Rc2 c2s c2 100
 Rc3 c3s c3 100
 Rc4 c4s c4 100
+* the half-rate mode's pin, low: 25 Gb/s (a static bench level through 100 ohm, as the codes)
+vhalf halfs 0 0
+Rhalf halfs half 100
 
-X1 in_p in_n b0 b1 b2 c0 c1 c2 c3 c4 vbn_cml vbn_dc vbn_bst vhp pad_p pad_n vdd 0 tx_drv
+X1 in_p in_n b0 b1 b2 c0 c1 c2 c3 c4 half vbn_cml vbn_dc vbn_bst vhp pad_p pad_n vdd 0 tx_drv
 
 * far end of the line: 50 ohm a side to its own supply at vdd
 Rfp pad_p vfar 50

@@ -56,13 +56,15 @@ vc1 c1 0 {vdd*(floor((tcode+0.5)/2) - 2*floor((tcode+0.5)/4))}
 vc2 c2 0 {vdd*(floor((tcode+0.5)/4) - 2*floor((tcode+0.5)/8))}
 vc3 c3 0 {vdd*(floor((tcode+0.5)/8) - 2*floor((tcode+0.5)/16))}
 vc4 c4 0 {vdd*floor((tcode+0.5)/16)}
+* the half-rate mode's pin, low: 25 Gb/s (fed as the codes)
+vhalf half 0 0
 * each copy's pads carry their next stage as in the lane: the UI detector's sense network (pd_sense,
 * 3 fF a side for cmp's inputs), every copy its own (failure note 151)
 
 * ---- A: input side ----
 vinp a_in_p 0 dc {vdd - in_swing*(1 - data)} ac 0.5
 vinn a_in_n 0 dc {vdd - in_swing*data} ac -0.5
-XA a_in_p a_in_n b0 b1 b2 c0 c1 c2 c3 c4 a_vbn_cml a_vbn_dc a_vbn_bst a_vhp a_pad_p a_pad_n vdd 0 tx_drv
+XA a_in_p a_in_n b0 b1 b2 c0 c1 c2 c3 c4 half a_vbn_cml a_vbn_dc a_vbn_bst a_vhp a_pad_p a_pad_n vdd 0 tx_drv
 RAfp a_pad_p vdd 50
 RAfn a_pad_n vdd 50
 XApd a_pad_p a_pad_n a_pe_sp a_pe_sn vdd 0 pd_sense
@@ -72,7 +74,7 @@ CApd_sn a_pe_sn 0 {3f*cap_scale}
 * ---- BD: the pads of the whole driver, differential drive ----
 vdip d_in_p 0 {vdd - in_swing*(1 - data)}
 vdin d_in_n 0 {vdd - in_swing*data}
-XD d_in_p d_in_n b0 b1 b2 c0 c1 c2 c3 c4 d_vbn_cml d_vbn_dc d_vbn_bst d_vhp d_pad_p d_pad_n vdd 0 tx_drv
+XD d_in_p d_in_n b0 b1 b2 c0 c1 c2 c3 c4 half d_vbn_cml d_vbn_dc d_vbn_bst d_vhp d_pad_p d_pad_n vdd 0 tx_drv
 LDfp d_pad_p d_fp 1
 LDfn d_pad_n d_fn 1
 RDfp d_fp vdd 50
@@ -88,7 +90,7 @@ CDan d_an vdd 1
 * ---- BC: the same, common-mode drive ----
 vcip m_in_p 0 {vdd - in_swing*(1 - data)}
 vcin m_in_n 0 {vdd - in_swing*data}
-XM m_in_p m_in_n b0 b1 b2 c0 c1 c2 c3 c4 m_vbn_cml m_vbn_dc m_vbn_bst m_vhp m_pad_p m_pad_n vdd 0 tx_drv
+XM m_in_p m_in_n b0 b1 b2 c0 c1 c2 c3 c4 half m_vbn_cml m_vbn_dc m_vbn_bst m_vhp m_pad_p m_pad_n vdd 0 tx_drv
 LMfp m_pad_p m_fp 1
 LMfn m_pad_n m_fn 1
 RMfp m_fp vdd 50

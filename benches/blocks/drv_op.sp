@@ -49,8 +49,10 @@ vc1 c1 0 {vdd*(floor((tcode+0.5)/2) - 2*floor((tcode+0.5)/4))}
 vc2 c2 0 {vdd*(floor((tcode+0.5)/4) - 2*floor((tcode+0.5)/8))}
 vc3 c3 0 {vdd*(floor((tcode+0.5)/8) - 2*floor((tcode+0.5)/16))}
 vc4 c4 0 {vdd*floor((tcode+0.5)/16)}
+* the half-rate mode's pin, low: 25 Gb/s (fed as the codes)
+vhalf half 0 0
 
-Xpre in_p in_n vbn_bst pre_p pre_n vdd_pre 0 predrv
+Xpre in_p in_n vbn_bst half pre_p pre_n vdd_pre 0 predrv
 Xdc pre_p pre_n vbn_dc ctap_p ctap_n vdd_t 0 dcdrv
 Xbst pre_p pre_n b0 b1 b2 vbn_bst vhp ctap_p ctap_n vdd_bst 0 booster
 Xcoil_p pad_p ctap_p term_p 0 tcoil

@@ -33,9 +33,11 @@
 *   tcode  the termination code, 0..31 (c0..c4 from its bits)
 *   cser   ser16to4's ck pin on ck0 (fF)
 *   tstop  the run's end (s)
+*   half   the pin `half` (0 = 25 Gb/s, 1 = the 12.5 Gb/s half-rate mode's cut; a static bench level
+*          through 100 ohm, as the codes)
 * (a code line takes bit k as floor((c + 0.5)/2^k) - 2 floor((c + 0.5)/2^(k+1)): the 0.5 keeps a code
 * that reads a hair off its integer on its bits, as a .csparam of 255 reads 2.8e-14 low)
-.param bcode=0 tcode=16 cser=0.5 tstop=13n
+.param bcode=0 tcode=16 cser=0.5 tstop=13n half=0
 .include header.spice
 .include cells.spice
 .include $ROOT/circuits/dcc.sp
@@ -122,9 +124,11 @@ Rc1 c1s c1 100
 Rc2 c2s c2 100
 Rc3 c3s c3 100
 Rc4 c4s c4 100
+vhalf halfs 0 {vdd*half}
+Rhalf halfs half 100
 
 * tx_drv's instances, with predrv on its own supply and the terminations on theirs (the booster's on its own)
-Xpre in_p in_n vbn_bst pre_p pre_n vdd_pre 0 predrv
+Xpre in_p in_n vbn_bst half pre_p pre_n vdd_pre 0 predrv
 Xdc pre_p pre_n vbn_dc ctap_p ctap_n vdd_t 0 dcdrv
 Xbst pre_p pre_n b0 b1 b2 vbn_bst vhp ctap_p ctap_n vdd_bst 0 booster
 Xcoil_p pad_p ctap_p term_p 0 tcoil
@@ -194,7 +198,9 @@ let term_cur = -i(vdd_t)
 let far_cur = -i(vfar)
 let bias_cur = -i(vbias)
 let bst_cur = -i(vdd_bst)
-write drv_prbs.raw vd pre_cur term_cur far_cur bias_cur bst_cur v(pad_p) v(pad_n) v(ctap_p) v(ctap_n)
+let mux_cur = -i(vdd_mux)
+let ck_cur = -i(vdd_ck)
+write drv_prbs.raw vd pre_cur term_cur far_cur bias_cur bst_cur mux_cur ck_cur v(pad_p) v(pad_n) v(ctap_p) v(ctap_n)
 + hd_dc_ids hd_dct_ids hd_dct_vds hd_dct_vdsat hd_pt1_vds hd_pt1_vdsat hd_pt2_vds hd_pt2_vdsat
 + hd_pt3_vds hd_pt3_vdsat hd_mxt_vds hd_mxt_vdsat v(vhp) v(xbias.yd) v(xbst.g_p) v(xbst.g_n)
 echo "drv_prbs_done = 1"

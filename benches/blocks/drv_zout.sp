@@ -42,6 +42,8 @@ vc1 c1 0 {vdd*(floor((tcode+0.5)/2) - 2*floor((tcode+0.5)/4))}
 vc2 c2 0 {vdd*(floor((tcode+0.5)/4) - 2*floor((tcode+0.5)/8))}
 vc3 c3 0 {vdd*(floor((tcode+0.5)/8) - 2*floor((tcode+0.5)/16))}
 vc4 c4 0 {vdd*floor((tcode+0.5)/16)}
+* the half-rate mode's pin, low: 25 Gb/s (fed as the codes)
+vhalf half 0 0
 
 * ---- the block under test: nets in_p in_n b0 b1 b2 c0..c4 pad_p pad_n, supply vdd_t ----
 * (the driver with the bias block beside it; drv_bench.zout_deck puts another block in place of the
@@ -50,7 +52,7 @@ viref vref 0 {vdd}
 iref vref iref dc 100u
 vidle idle 0 0
 Xbias iref idle vbn_cml vbn_dc vbn_bst vhp vdd_t 0 bias
-X1 in_p in_n b0 b1 b2 c0 c1 c2 c3 c4 vbn_cml vbn_dc vbn_bst vhp pad_p pad_n vdd_t 0 tx_drv
+X1 in_p in_n b0 b1 b2 c0 c1 c2 c3 c4 half vbn_cml vbn_dc vbn_bst vhp pad_p pad_n vdd_t 0 tx_drv
 * ---- end of the block under test ----
 
 * ---- the pads' next stage, as in the lane: the UI detector's sense network (pd_sense, 3 fF for cmp) ----

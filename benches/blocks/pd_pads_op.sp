@@ -35,8 +35,10 @@ vc1 c1 0 {tc1*vdd}
 vc2 c2 0 {tc2*vdd}
 vc3 c3 0 {tc3*vdd}
 vc4 c4 0 {tc4*vdd}
+* the half-rate mode's pin, low: 25 Gb/s (fed as the codes)
+vhalf half 0 0
 
-Xdrv in_p in_n b0 b1 b2 c0 c1 c2 c3 c4 vbn_cml vbn_dc vbn_bst vhp pad_p pad_n vdd 0 tx_drv
+Xdrv in_p in_n b0 b1 b2 c0 c1 c2 c3 c4 half vbn_cml vbn_dc vbn_bst vhp pad_p pad_n vdd 0 tx_drv
 Rfp pad_p vfar 50
 Rfn pad_n vfar 50
 

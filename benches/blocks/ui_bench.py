@@ -427,7 +427,7 @@ def deck(setup: UiSetup, top: str = "bandboost_tx", title: str = "bandboost-tx U
         for k in range(5):
             lines += [f"Vt{phase}_{k} t{phase}_{k}_s 0 {bit(f'code_trim{phase}', k)}",
                       f"Rt{phase}_{k} t{phase}_{k}_s t{phase}_{k} {SOURCE_OHM:g}"]
-    lines += [f"R{n} 0 {n} {SOURCE_OHM:g}" for n in ("idle", "pe_strobe", "cal_en", "cal_strobe")]
+    lines += [f"R{n} 0 {n} {SOURCE_OHM:g}" for n in ("idle", "half", "pe_strobe", "cal_en", "cal_strobe")]
     lines += [
         "* the logic's input pins",
         f"Cckw ckw 0 {PIN_F:.6g}",
@@ -436,7 +436,7 @@ def deck(setup: UiSetup, top: str = "bandboost_tx", title: str = "bandboost-tx U
         "* bench reference current and reference resistor",
         f"Iref vdd iref {IREF_A:.6g}",
         f"Rref rref 0 {RREF_OHM:g}",
-        "Xtx " + " ".join(f"d{k}" for k in range(16)) + " ckw c0 c1 c2 c3 c4 b0 b1 b2 idle ckin0 ckin90 ckin180 ckin270",
+        "Xtx " + " ".join(f"d{k}" for k in range(16)) + " ckw c0 c1 c2 c3 c4 b0 b1 b2 idle half ckin0 ckin90 ckin180 ckin270",
         "+ " + " ".join(f"t{p}_{k}" for p in (0, 90, 180, 270) for k in range(5)),
         f"+ pe_strobe pe iref rref cal_en cal_strobe cal pad_p pad_n vdd 0 {top}",
         "* the pads into 50 ohm a side to a bench supply at vdd",
