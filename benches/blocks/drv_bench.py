@@ -1377,6 +1377,100 @@ def prbs_note(judged_code: int) -> str:
             f"(drv_prbs_sndr_pmax_mv, _sigma_e_mv, _sigma_n_mv); information, no row reads them")
 
 
+# ---- the half-rate mode's PRBS run (12.5 Gb/s: each bit in two of mux4's slots) ------------------
+
+MODE_UI = 2 * UI  # s, the mode's UI: 80 ps
+MODE_BIT_RATE_HZ = 1.0 / MODE_UI
+MODE_LEAD = (0,) * 8 + (1,) * 8 + (0,) * 8  # mode bits before the PRBS7: the settled levels of each state
+MODE_SUPPLIES = ("pre_cur", "term_cur", "far_cur", "bias_cur", "bst_cur", "mux_cur", "ck_cur")
+
+
+def mode_prbs_pattern() -> tuple[list[int], np.ndarray]:
+    """The mode's run: its bits (MODE_LEAD, then PRBS7: PRBS_WARM_BITS, one whole period of 127 bits
+    on which the powers are read, PRBS_TAIL_BITS) each sent in two adjacent slots of mux4 (slots 2j
+    and 2j + 1 carry bit j: d0 = d1 and d2 = d3 of every word, so only ck0's and ck180's rises make
+    data edges), then zero slots to a whole word of 4. Returns (the slots, the PRBS7 bits sent)."""
+    sent = prbs.prbs7(PRBS_WARM_BITS + 127 + PRBS_TAIL_BITS)
+    bits = list(MODE_LEAD) + [int(b) for b in sent]
+    slots = [b for b in bits for _ in range(2)]
+    slots += [0] * ((-len(slots)) % 4)
+    return slots, sent
+
+
+def mode_prbs_run(folder: Path, corner: str, code: int, term_code: int, half: int) -> dict[str, float]:
+    """drv_prbs.sp in the mode's pattern (mode_prbs_pattern) at the codes, the pin `half` at `half`
+    (1 = the mode's cut on, 0 = the driver as at 25 Gb/s); mode_prbs_analysis's figures."""
+    _check_codes(term_code, code)
+    if half not in (0, 1):
+        raise ValueError(f"half is 0 or 1, not {half!r}")
+    vdd = corner_vdd(corner)
+    slots, _ = mode_prbs_pattern()
+    tstop = TCK0 + PERIOD + (len(slots) + LATENCY_ALLOWANCE_UI) * UI
+    params = {"bcode": code, "tcode": term_code, "cser": f"{ser_ck_pin(folder, corner):.4f}",
+              "tstop": f"{tstop * 1e12:.1f}p", "half": half}
+    run_folder, _ = run(folder / f"mode_prbs_{code}_half{half}", corner, "drv_prbs.sp", params, ["drv_prbs_done"],
+                        extra={"drv_prbs_data.spice": mux_data_sources(slots)})
+    return mode_prbs_analysis(run_folder, vdd)
+
+
+def mode_power_figures(t: np.ndarray, currents: dict[str, np.ndarray], vdd: float, t0: float, bits: int,
+                       ui: float = MODE_UI) -> dict[str, float]:
+    """Each supply's mean power over `bits` whole UIs from t0 (mW, time-weighted: measure.energy_per_bit
+    over the window times the bit rate), their total, and the energy a bit at the UI `ui`
+    (energy_pj). currents {name: the current the supply delivers (A, positive)}; a supply whose
+    energy is not positive is refused (a sign error)."""
+    out, total = {}, 0.0
+    for name, i in currents.items():
+        e = measure.energy_per_bit(t, vdd * np.asarray(i, dtype=float), t0, t0 + bits * ui, bits)
+        out[f"power_{name.removesuffix('_cur')}_mw"] = e / ui * 1e3
+        total += e
+    out["power_total_mw"] = total / ui * 1e3
+    out["energy_pj"] = total * 1e12
+    return out
+
+
+def mode_prbs_analysis(run_folder: Path, vdd: float) -> dict[str, float]:
+    """The mode's figures of one drv_prbs run in mode_prbs_pattern, from its raw file:
+      errors, bits, lag, eye_mv, eye_ui: the PRBS7 bits received at the pads (bandboost.eye.receive on
+        vd = v(pad_p) - v(pad_n) at the 80 ps UI, threshold 0 V; the eye's width in UI of 80 ps)
+      swing_mvppd: the settled vd at the end of the 8 ones of the lead less that at the end of the 8
+        zeros after them (measure.dc_swing, the last 4 slots of each run, 0.5 slot of guard)
+      power_<supply>_mw, power_total_mw, energy_pj: over the PRBS7 period (mode_power_figures)
+      pad_lowest_v, drain_lowest_v: over the PRBS7 part; vhp_pp_mv, vhp_mean_mv
+      margin_tail_<dcdrv|predrv1..3|mux4>_mv: each tail's least Vds - Vdsat over the PRBS7 part
+    The slots' grid from the crossings of vd (measure.ui_grid at 40 ps on the slots)."""
+    slots, sent = mode_prbs_pattern()
+    raw = rawfile.read(Path(run_folder) / "drv_prbs.raw")
+    t, vd = raw.time, raw.vec("vd").real
+    t0 = measure.ui_grid(t, vd, np.array(slots), TCK0 + PERIOD, UI, max_lag=4)
+    lead = len(MODE_LEAD)
+    t_prbs = t0 + lead * MODE_UI
+    rx = eye.receive(t, vd, MODE_UI, t_prbs, sent, max_lag=2)
+    ones_end = t0 + (MODE_LEAD.index(1) + MODE_LEAD.count(1)) * MODE_UI
+    swing = measure.dc_swing(t, vd, ones_end, t_prbs, UI)
+    t_period = t_prbs + PRBS_WARM_BITS * MODE_UI
+    currents = {name: let_vector(raw, name) for name in MODE_SUPPLIES}
+    out = {"errors": float(rx.errors), "bits": float(rx.bits), "lag": float(rx.alignment.lag),
+           "eye_mv": rx.eye.height_v * 1e3, "eye_ui": rx.eye.width_ui, "swing_mvppd": swing * 1e3}
+    out |= mode_power_figures(t, currents, vdd, t_period, 127)
+    t_end = t_prbs + len(sent) * MODE_UI
+    for name, stem in SAG_TAILS.items():
+        h = measure.least_headroom(t, let_vector(raw, f"hd_{stem}_vds"), let_vector(raw, f"hd_{stem}_vdsat"),
+                                   t_prbs, t_end)
+        out[f"margin_tail_{name}_mv"] = h.least_v * 1e3
+    out["pad_lowest_v"] = measure.least_level(t, [let_vector(raw, "v(pad_p)"), let_vector(raw, "v(pad_n)")],
+                                              t_prbs, t_end)
+    out["drain_lowest_v"] = measure.least_level(t, [let_vector(raw, "v(ctap_p)"), let_vector(raw, "v(ctap_n)")],
+                                                t_prbs, t_end)
+    out |= vhp_figures(raw, t, t_prbs, t_end)
+    return out
+
+
+def mode_prbs_named(code: int, half: int, r: dict[str, float]) -> dict[str, float]:
+    """One mode run's figures under their printed names: mode_drv_<figure>_code_<code>_half_<half>."""
+    return {f"mode_drv_{k}_code_{code}_half_{half}": v for k, v in r.items()}
+
+
 # ---- the judged figures ----------------------------------------------------------------------------
 
 def judged_figures(boost: dict[int, float], swing_v: dict[int, float], zout: dict, rl: dict, rl12: dict,
@@ -1471,12 +1565,14 @@ def show(figs: dict) -> None:
 def main(argv: list[str] | None = None) -> None:
     start = time.monotonic()
     parser = argparse.ArgumentParser(description=__doc__.split("\n", 1)[0])
-    parser.add_argument("bench", choices=["figures", "boost", "zout", "cap", "op", "prbs", "margins", "all"])
+    parser.add_argument("bench", choices=["figures", "boost", "zout", "cap", "op", "prbs", "margins", "mode-prbs", "all"])
     parser.add_argument("--corner", default="tt", help="a corner of signoff/bandboost.limits.toml")
     parser.add_argument("--term-code", type=int, default=None,
                         help="termination code (default: the code term_bench finds nearest 50 ohm)")
     parser.add_argument("--boost-code", type=int, default=4, help="the judged boost code")
     parser.add_argument("--out", type=Path, default=None, help="run folder (default build/run/driver/CORNER)")
+    parser.add_argument("--half", type=int, choices=(0, 1), nargs="+", default=[1],
+                        help="mode-prbs: the pin half's levels to run (1 = the mode's cut on, 0 = off)")
     parser.add_argument("--jobs", type=int, default=JOBS, help=f"ngspice runs at a time (default {JOBS})")
     args = parser.parse_args(argv)
     if args.jobs < 1:
@@ -1507,6 +1603,16 @@ def main(argv: list[str] | None = None) -> None:
     if args.bench in ("prbs", "all"):
         show(prbs_checks(folder, args.corner, code, prbs_codes(args.boost_code), args.boost_code))
         print(f"# {prbs_note(args.boost_code)}", flush=True)
+    if args.bench == "mode-prbs":
+        with ThreadPoolExecutor(JOBS) as pool:
+            runs = dict(zip(args.half, pool.map(lambda h: mode_prbs_run(folder, args.corner, args.boost_code, code, h),
+                                                args.half)))
+        for h, r in runs.items():
+            show(mode_prbs_named(args.boost_code, h, r))
+        print(f"# mode_drv_*: drv_prbs (transistors) in the 12.5 Gb/s half-rate mode, each bit in two of mux4's "
+              f"slots, at termination code {code} and boost code {args.boost_code}, the pin half at the level "
+              f"named; powers over one whole PRBS7 period, time-weighted; energy_pj a bit at 12.5 Gb/s of the "
+              f"supplies listed (the driver, mux4 and the clock path; no ser16to4 or logic)", flush=True)
     if args.bench == "all":
         show(boost_table(folder, args.corner, code))
     print(cost.process_line(start), flush=True)  # the last line: wall and CPU (this process and its ngspice runs)
