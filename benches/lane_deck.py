@@ -16,7 +16,8 @@ Bench side (none of it is IP):
   after the wrapper's reset; the wrapper clocks the logic by them through its reset and pipeline and
   then hands its clock to ckw while ckw is low, so that ckw's first rise is the logic's tenth edge,
   on which it sends its first word (the RTL is untouched);
-- codes, delay trims and idle: static bench levels through 100 ohm; the UI detector's strobe
+- codes, delay trims, idle and the mode's pin half (high in the 12.5 Gb/s half-rate mode, low at
+  25 Gb/s): static bench levels through 100 ohm; the UI detector's strobe
   (pe_strobe) held low through 100 ohm (the detector has no select: it reads the pads); the
   logic's input pin on pe is 2 fF;
 - the reference current: 100 uA into iref;
@@ -229,7 +230,9 @@ def _code_lines(setup: LaneSetup) -> list[str]:
         for k in range(5):
             lines.append(f"Rt{phase}_{k} {_level((trim >> k) & 1)} t{phase}_{k} {DATA_SOURCE_OHM:g}")
     lines.append(f"Ridle {_level(setup.idle)} idle {DATA_SOURCE_OHM:g}")
-    lines.append(f"Rhalf 0 half {DATA_SOURCE_OHM:g}")
+    lines.append("* the mode's analog pin half (1 = the 12.5 Gb/s half-rate mode, which halves the pre-driver's")
+    lines.append("* stages 2 and 3): a static bench level through 100 ohm, as the codes; low at 25 Gb/s")
+    lines.append(f"Rhalf {_level(setup.half)} half {DATA_SOURCE_OHM:g}")
     lines.append("* the UI detector at the pads: its strobe held low by the logic, its pin on pe")
     lines.append(f"Rpe_strobe 0 pe_strobe {DATA_SOURCE_OHM:g}")
     lines.append(f"Cpe pe 0 {LOGIC_PIN_F:.6g}")

@@ -511,9 +511,14 @@ def test_half_deck_passes_plusarg_and_stops_late():
     assert "+half" not in next(p for k, p in models(plain).values() if k == "d_cosim")["sim_args"]
     control = text[text.index(".control"):]
     assert re.search(r"^tran 0\.5p 2\.786e-08 0 2e-12$", control, re.MULTILINE)
-    # the mode changes nothing else of the deck: the same lines but the logic's model, its comment and tran
+    # the analog pin half: high through 100 ohm in the mode, low at 25 Gb/s
+    assert element(text, "Rhalf")[1:] == ["vhi", "half", "100"]
+    assert element(plain, "Rhalf")[1:] == ["0", "half", "100"]
+    # the mode changes nothing else of the deck: the same lines but the pin's level, the logic's model,
+    # its comment and tran
     differ = [a for a, b in zip(plain.splitlines(), text.splitlines()) if a != b]
-    assert len(plain.splitlines()) == len(text.splitlines()) and len(differ) == 3, differ
+    assert len(plain.splitlines()) == len(text.splitlines()) and len(differ) == 4, differ
+    assert any(a.startswith("Rhalf ") for a in differ)
     for bad in (2, True, -1):
         with pytest.raises(ValueError, match="half"):
             setup(half=bad)
