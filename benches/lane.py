@@ -103,6 +103,30 @@ lane then: the whole transistor lane deck on those codes, the words from the RTL
   Vds - Vdsat, the lowest pad and drain, vhp's peak-to-peak, the pad's SNDR), which no row reads,
   are not run in this stage: `make driver-prbs` (benches/driver_prbs.py) runs them at the codes a
   signoff run's lane stage printed, and writes them to docs/driver_prbs.md.
+lane at tt also runs the 12.5 Gb/s half-rate mode's lane (half_lane; HALF_CORNERS: ss and ff run
+  none), in a thread started after the code finding, beside the 25 Gb/s deck (one simulator slot
+  each; it prints nothing until the 25 Gb/s figures are out, then its notes and figures):
+  1. the model's mode boost code: its climb in the mode (benches/model_bench.py mode_climb_choice, 80 ps
+     bits on the short boost runs' steps, bandboost.model (10), from model.MODE_CLIMB_START) at the
+     termination code found; the codes the 25 Gb/s climb ran come from drv_bench's memo, only new codes
+     run (mode_model_code_boost_lean, mode_lean_width_ui_code_K, mode_lean_open_code_K);
+  2. the logic's training in the mode (benches/logic/logic_bench.py train(..., half=True)) on the
+     stage's corrector model of the nominal pad run, with the mode's boost code written: the
+     termination found is written with TERM's override (the mode changes neither the replica nor its
+     comparator), then visit V0 alone sets trim180 against trim0, trim90 and trim270 stay at mid-code
+     16, then BOOST (mode_code_term, mode_code_boost, mode_code_trim0..270, mode_logic_flag_*);
+  3. the mode's whole transistor lane (benches/lane_deck.py run_lane(..., half=True), folder
+     lane/lane_half): the RTL's PRBS7 at one bit an 80 ps UI (each bit on two of mux4's slots), the
+     pin half high, ck90 and ck270 4 ps late at the bench, 254 bits compared at the far end at 80 ps
+     UIs after the 25 Gb/s deck's start and alignment: mode_errors, mode_bits, mode_eye_height_mv,
+     mode_eye_width_ui (UI of 80 ps), mode_energy_pj (per 80 ps bit, the same supplies as energy_pj),
+     mode_prbs_shift_bits;
+  4. the model's comparison in the mode (model_bench.mode_lane_comparison): the model's mode eye on the
+     same counted bits with the lane's history (the first counted bit's sent index from the run,
+     mode_model_lane_first_index) and the mode's two UI widths (the corrector's model at the mode's
+     trims, mode_model_lane_ui_width_ps_u0/u1): mode_model_eye_height_mv, mode_model_error_pct.
+  A note gives the mode's own CPU by part (its deck's log, the boost runs it alone asked for, the
+  training's Icarus).
 No code is set by hand.
 """
 from __future__ import annotations
@@ -624,6 +648,178 @@ def run_lane(folder: Path, corner: str, codes: Codes) -> tuple[link.LaneResult, 
     return result, comparison
 
 
+# ---------------------------------------------------------------- the 12.5 Gb/s half-rate mode's lane
+
+HALF_CORNERS = ("tt",)  # the mode's transistor lane runs at tt alone (its rows are judged there)
+
+
+@dataclass(frozen=True)
+class HalfCodes:
+    """The mode's codes: the termination as the lane stage found it, the model's mode boost code, the
+    trims the logic's mode training left on the lane's corrector model."""
+
+    term_code: int
+    boost_code: int
+    trims: tuple[int, int, int, int]
+    flags: dict
+    cycles: int
+
+
+@dataclass
+class HalfLane:
+    """The mode's part of the lane stage, for main to print: figures in print order and notes."""
+
+    figures: dict
+    notes: list
+    cpu_s: dict  # the mode's own CPU (s) by part, for the stage's cost note
+
+
+def half_codes(folder: Path, corner: str, codes: Codes, boost_code: int) -> HalfCodes:
+    """The logic's training in the mode (benches.logic.logic_bench.train(..., half=True): the
+    termination step, then visit V0 alone, then BOOST) on the lane stage's corrector model (the
+    nominal pad run, codes.corrector), with the model's mode boost code written into BOOST. The
+    termination is the one the lane stage found (codes.term_code, written with TERM's override bit:
+    the mode does not change the replica or its comparator, so the training's termination step would
+    find it again); the trims are the mode's, as the sequencer leaves them."""
+    from benches.logic import logic_bench
+
+    if codes.corrector is None:
+        raise ValueError("the mode's training needs the lane stage's corrector model")
+    trained = logic_bench.train(folder / "logic_half", corner, None, 0.0, boost_code, codes.corrector,
+                                term_override=codes.term_code, half=True)
+    if trained.term_code != codes.term_code:
+        raise RuntimeError(f"the mode's training left termination code {trained.term_code}, not the "
+                           f"written {codes.term_code}")
+    if trained.boost_code != boost_code:
+        raise RuntimeError(f"the mode's training left boost code {trained.boost_code}, not the model's {boost_code}")
+    timeouts = {name: flag for name, flag in trained.flags.items() if flag}
+    if timeouts:
+        raise RuntimeError(f"the mode's training timed out: {timeouts}")
+    return HalfCodes(trained.term_code, trained.boost_code, tuple(trained.trims), dict(trained.flags), trained.cycles)
+
+
+def _boost_run_cpu_s(drv: Path, codes) -> float:
+    """The CPU (s) of the short boost runs at `codes` in the run folder's drv/boost_short_K (each run's
+    own log line, bandboost.spice); a run without its log or line raises."""
+    return sum(lane_deck.deck_cpu_s(Path(drv) / f"boost_short_{c}" / "drv_boost.log") for c in codes)
+
+
+def half_boost_choice(folder: Path, corner: str, codes: Codes):
+    """The model's mode boost code at the lane's termination code: its climb in the mode
+    (benches/model_bench.py mode_climb_choice, from bandboost.model.MODE_CLIMB_START) on the short
+    boost runs (the codes the 25 Gb/s climb ran come from drv_bench's memo; only new codes run).
+    Returns (the code, figures, notes, the CPU of the boost runs the mode alone asked for)."""
+    from benches import model_bench
+
+    drv = folder / "drv"
+    had = {int(d.name.rsplit("_", 1)[1]) for d in drv.glob("boost_short_*") if (d / "drv_boost.log").is_file()}
+    choice = model_bench.mode_climb_choice(drv, corner, codes.term_code, short=True)
+    ran = sorted(set(choice.widths_ui) - had)
+    figs = {"mode_model_code_boost_lean": choice.code}
+    for c in sorted(choice.widths_ui):
+        figs[f"mode_lean_width_ui_code_{c}"] = choice.widths_ui[c]
+        figs[f"mode_lean_open_code_{c}"] = int(choice.open_codes[c])
+    notes = [f"mode_model_code_boost_lean: the model's choice in the mode (80 ps bits on the short boost runs' "
+             f"steps, bandboost.model (10)) by its climb from codes "
+             f"{', '.join(map(str, model.MODE_CLIMB_START))} at termination code {codes.term_code}; codes evaluated: "
+             f"{', '.join(map(str, sorted(choice.widths_ui)))}, of which {', '.join(map(str, ran)) or 'none'} ran for "
+             f"the mode alone"]
+    notes += model_bench.mode_notes(choice)[:1]
+    return choice.code, figs, notes, _boost_run_cpu_s(drv, ran)
+
+
+def half_widths(codes: Codes, trims) -> model.ModeWidths:
+    """The mode's two UI widths for the model (bandboost.model (10c)): the corrector's model of the lane
+    stage's nominal pad run (ui_bench.pad_model about T0) at the mode's trims, each boundary at the mean
+    of its rise and fall (ui_bench.position_widths_ps), slots 0 + 1 and 2 + 3; the first sent bit is d0
+    of a word, in slot 0."""
+    from benches.blocks import ui_bench
+
+    if codes.corrector is None:
+        raise ValueError("the mode's UI widths need the lane stage's corrector model")
+    widths = ui_bench.position_widths_ps(codes.corrector, tuple(trims))
+    source = (f"the corrector's model at the mode's trims {'/'.join(map(str, trims))} ({codes.corrector.source}), "
+              f"each boundary at the mean of its rise and fall")
+    return model.ModeWidths.from_lane(model.LaneWidths(tuple(w * 1e-12 for w in widths), source, first_slot=0))
+
+
+def half_comparison(folder: Path, corner: str, codes: Codes, half: HalfCodes, result: link.LaneResult, counted):
+    """The model's comparison in the mode (benches/model_bench.py mode_lane_comparison): its eye on the
+    mode's counted bits with the lane's history (zeros, then PRBS7 at 80 ps; the sent index of the
+    first counted bit from the mode's run, lane_deck.prbs_bits_before at HALF_UI_S) and the mode's two
+    UI widths (half_widths), on the short boost run at the mode's code. Returns (figures, notes)."""
+    from benches import model_bench
+    from bandboost import rawfile
+
+    raw = rawfile.read(folder / "lane_half" / "lane.raw")
+    far = (raw.vec("v(fe_p)") - raw.vec("v(fe_n)")).real
+    first = lane_deck.prbs_bits_before(result.lag_bits, result.t_counted_s, lane_deck.first_departure(raw.time, far),
+                                       lane_deck.HALF_UI_S)
+    widths = half_widths(codes, half.trims)
+    pattern = prbs.prbs7(lane_deck.PRBS7_BITS)  # the RTL's at the mode's rate, as lane_deck.sent_pattern checks
+    comparison = model_bench.mode_lane_comparison(folder / "drv", corner, half.term_code, half.boost_code, counted,
+                                                  result.eye_height_v, short=True, sent=(pattern, first, widths))
+    figs = {f"mode_model_lane_ui_width_ps_u{k}": w * 1e12 for k, w in enumerate(widths.widths_s)}
+    figs["mode_model_lane_first_index"] = first
+    figs |= comparison
+    notes = [f"mode_model_eye_height_mv: the model in the mode (80 ps bits, every edge in the after-run set, "
+             f"bandboost.model (10), on the short boost run at code {half.boost_code}, the driver without the "
+             f"pre-driver's mode cut) on the mode's counted bits, with the lane's history (zeros, then PRBS7; the "
+             f"first counted bit is sent bit {first}) and the mode's UI widths "
+             f"{'/'.join(f'{w * 1e12:.2f}' for w in widths.widths_s)} ps ({widths.source}); mode_eye_height_mv: the "
+             f"transistor lane in the mode; both at the 0 V threshold"]
+    return figs, notes
+
+
+def half_lane(folder: Path, corner: str, codes: Codes) -> HalfLane:
+    """The mode's part of the lane stage at the corner, after the 25 Gb/s codes (beside the 25 Gb/s
+    deck, in its own thread; it prints nothing, main prints what it returns):
+      1. the model's mode boost code (half_boost_choice) at the lane's termination code;
+      2. the mode's trims by the logic's mode training on the lane's corrector model (half_codes);
+      3. the mode's lane deck (benches/lane_deck.py run_lane(..., half=True): the RTL's PRBS7 at
+         12.5 Gb/s, 254 bits counted at the far end at 80 ps UIs), in folder/lane_half;
+      4. the model's comparison on the mode's counted bits (half_comparison).
+    Its CPU by part: the deck's own log, the boost runs the mode alone asked for (their logs), the
+    training's Icarus (the process's reaped children over it)."""
+    figs: dict[str, float] = {}
+    notes: list[str] = []
+    cpu: dict[str, float] = {}
+    start = time.monotonic()
+    boost, choice_figs, choice_notes, boost_cpu = half_boost_choice(folder, corner, codes)
+    figs |= choice_figs
+    notes += choice_notes
+    cpu["boost runs"] = boost_cpu
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    half = half_codes(folder, corner, codes, boost)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu["training"] = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    for name, flag in half.flags.items():
+        figs[f"mode_logic_flag_{name}"] = flag
+    figs["mode_logic_cycles"] = half.cycles
+    figs["mode_code_term"] = half.term_code
+    figs["mode_code_boost"] = half.boost_code
+    for phase, trim in zip((0, 90, 180, 270), half.trims):
+        figs[f"mode_code_trim{phase}"] = trim
+    notes.append(f"mode codes: termination {half.term_code} (the lane stage's, written with TERM's override), boost "
+                 f"{half.boost_code} chosen by the model at 6.25 GHz and written by the logic, delay trims "
+                 f"{'/'.join(map(str, half.trims))} left by the logic's mode training (visit V0 alone) on the corrector's "
+                 f"model of the lane stage's nominal pad run; {time.monotonic() - start:.0f} s after the 25 Gb/s codes")
+    result, counted, deck_note = lane_deck.run_lane(folder / "lane_half", corner, half.term_code, half.boost_code,
+                                                    half.trims, QUADRATURE_PS, half=True)
+    cpu["deck"] = lane_deck.deck_cpu_s(folder / "lane_half" / "lane.log")
+    notes.append(deck_note)
+    figs["mode_errors"] = result.errors
+    figs["mode_bits"] = result.bits
+    figs["mode_eye_height_mv"] = result.eye_height_v * 1e3
+    figs["mode_eye_width_ui"] = result.eye_width_ui
+    figs["mode_energy_pj"] = result.energy_j_per_bit * 1e12
+    figs["mode_prbs_shift_bits"] = result.lag_bits
+    cfigs, cnotes = half_comparison(folder, corner, codes, half, result, counted)
+    figs |= cfigs
+    notes += cnotes
+    return HalfLane(figs, notes, cpu)
+
+
 def cost_line(start: float) -> str:
     """The bench's cost: its own wall time, and the user and system CPU of this process and of every
     child it has reaped (ngspice, vvp, worker processes)."""
@@ -656,6 +852,15 @@ def main(argv: list[str] | None = None) -> int:
             run_corrector(folder, corner)
         else:
             codes = find_codes(folder, corner, full_corrector=False)
+            half = None
+            if corner in HALF_CORNERS:
+                # the mode's codes, deck and comparison in a thread beside the 25 Gb/s deck (one
+                # simulator slot each); it prints nothing until both are done
+                from concurrent.futures import ThreadPoolExecutor
+
+                pool = ThreadPoolExecutor(1)
+                half = pool.submit(half_lane, folder, corner, codes)
+                pool.shutdown(wait=False)
             result, comparison = run_lane(folder, corner, codes)
             say("errors", result.errors)
             say("bits", result.bits)
@@ -668,6 +873,14 @@ def main(argv: list[str] | None = None) -> int:
                  "codes; eye_height_mv: the transistor lane; both at the 0 V threshold")
             say("model_eye_height_mv", comparison["model_eye_height_mv"])
             say("model_error_pct", comparison["model_error_pct"])
+            if half is not None:
+                mode = half.result()
+                for line in mode.notes:
+                    note(line)
+                for name, value in mode.figures.items():
+                    say(name, value)
+                note("the mode's own CPU (s): " + ", ".join(f"{k} {v:.1f}" for k, v in mode.cpu_s.items())
+                     + f", {sum(mode.cpu_s.values()):.1f} in all")
     finally:
         print(cost_line(start), flush=True)
     return 0

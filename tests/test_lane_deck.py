@@ -675,3 +675,133 @@ def test_prepare_lane_in_the_mode_sends_each_prbs7_bit_twice(prepared_half):
     # the same compiled wrapper without +half sends the 25 Gb/s words
     assert np.array_equal(ld.check_logic(run), prbs.prbs7(127))
     assert [w for _, w in ld.parse_words((run / "lane_logic_check.log").read_text())[first:first + 2]] == [0x207F, 0x8A18]
+
+
+# ---------------------------------------------------------------- the lane stage's mode part (benches/lane.py)
+
+from types import SimpleNamespace  # noqa: E402
+
+
+def stage_codes():
+    from benches import lane
+
+    return lane.Codes(15, 6, (16, 11, 16, 11), corrector=SimpleNamespace(source="the pad run"))
+
+
+def fake_train(calls, **over):
+    from benches.logic import logic_bench
+
+    def train(folder, corner, replica, vos, boost, corrector, term_override=None, trim0_override=None, half=False):
+        calls.append(dict(corner=corner, replica=replica, boost=boost, corrector=corrector,
+                          term_override=term_override, half=half))
+        flags = {"term_timeout": 0, "trim90_timeout": 0, "trim180_timeout": 0, "trim270_timeout": 0,
+                 "boost_timeout": 0} | over.get("flags", {})
+        return logic_bench.TrainResult(term_code=over.get("term", term_override), boost_code=over.get("boost", boost),
+                                       trims=(16, 16, 14, 16), flags=flags, cycles=341)
+    return train
+
+
+def test_half_codes_train_in_the_mode_on_the_stage_corrector(monkeypatch, tmp_path):
+    from benches import lane
+    from benches.logic import logic_bench
+
+    calls = []
+    monkeypatch.setattr(logic_bench, "train", fake_train(calls))
+    codes = stage_codes()
+    half = lane.half_codes(tmp_path, "tt", codes, 3)
+    assert calls == [dict(corner="tt", replica=None, boost=3, corrector=codes.corrector, term_override=15, half=True)]
+    assert (half.term_code, half.boost_code, half.trims, half.cycles) == (15, 3, (16, 16, 14, 16), 341)
+    # a training that leaves another termination or boost code, or timed out, fails the stage
+    for over, why in ((dict(term=14), "termination code 14"), (dict(boost=2), "boost code 2"),
+                      (dict(flags={"trim180_timeout": 1}), "timed out")):
+        monkeypatch.setattr(logic_bench, "train", fake_train([], **over))
+        with pytest.raises(RuntimeError, match=why):
+            lane.half_codes(tmp_path, "tt", codes, 3)
+    with pytest.raises(ValueError, match="corrector"):
+        lane.half_codes(tmp_path, "tt", lane.Codes(15, 6, (16, 11, 16, 11)), 3)
+
+
+def test_half_widths_are_slot_pairs_in_order(monkeypatch):
+    from benches import lane
+    from benches.blocks import ui_bench
+
+    asked = []
+    monkeypatch.setattr(ui_bench, "position_widths_ps",
+                        lambda corrector, trims: asked.append(trims) or (41.0, 39.5, 40.5, 39.0))
+    w = lane.half_widths(stage_codes(), (16, 16, 14, 16))
+    assert asked == [(16, 16, 14, 16)]  # the mode's trims, not the 25 Gb/s ones
+    # W0 = w0 + w1 (ck0's rise to ck180's), W1 = w2 + w3: unequal, in that order
+    assert w.widths_s == pytest.approx((80.5e-12, 79.5e-12), abs=1e-18) and w.first_slot == 0
+    monkeypatch.setattr(ui_bench, "position_widths_ps", lambda corrector, trims: (39.0, 40.5, 39.5, 41.0))
+    assert lane.half_widths(stage_codes(), (16, 16, 14, 16)).widths_s == pytest.approx((79.5e-12, 80.5e-12), abs=1e-18)
+    with pytest.raises(ValueError, match="corrector"):
+        lane.half_widths(lane.Codes(15, 6, (16, 11, 16, 11)), (16, 16, 14, 16))
+
+
+def test_half_lane_runs_the_mode_deck_on_the_mode_codes(monkeypatch, tmp_path):
+    from benches import lane
+    from benches.logic import logic_bench
+    from bandboost import link
+
+    calls, decks = [], []
+    monkeypatch.setattr(logic_bench, "train", fake_train(calls))
+    monkeypatch.setattr(lane, "half_boost_choice", lambda folder, corner, codes: (3, {"mode_model_code_boost_lean": 3},
+                                                                                 ["climb"], 60.0))
+    result = link.LaneResult(errors=0, bits=254, eye_height_v=0.2, eye_width_ui=0.95, energy_j_per_bit=1.2e-12,
+                             lag_bits=23, crossing_phase_s=30e-12, t_counted_s=7.3e-9)
+
+    def run_lane(run, corner, term, boost, trims, quadrature_ps=4.0, half=False):
+        decks.append((Path(run).name, corner, term, boost, tuple(trims), quadrature_ps, half))
+        Path(run).mkdir(parents=True, exist_ok=True)
+        (Path(run) / "lane.log").write_text("* cpu_s: 450.5\n")
+        return result, [1, 0] * 127, "deck note"
+
+    monkeypatch.setattr(ld, "run_lane", run_lane)
+    monkeypatch.setattr(lane, "half_comparison", lambda folder, corner, codes, half, r, counted: (
+        {"mode_model_eye_height_mv": 190.0, "mode_model_error_pct": 5.0}, ["cmp"]))
+    out = lane.half_lane(tmp_path, "tt", stage_codes())
+    assert decks == [("lane_half", "tt", 15, 3, (16, 16, 14, 16), lane.QUADRATURE_PS, True)]
+    f = out.figures
+    assert (f["mode_errors"], f["mode_bits"], f["mode_code_boost"], f["mode_code_term"]) == (0, 254, 3, 15)
+    assert f["mode_eye_height_mv"] == pytest.approx(200.0) and f["mode_energy_pj"] == pytest.approx(1.2)
+    assert [f[f"mode_code_trim{p}"] for p in (0, 90, 180, 270)] == [16, 16, 14, 16]
+    assert f["mode_model_error_pct"] == 5.0 and "deck note" in out.notes
+    assert out.cpu_s["deck"] == pytest.approx(450.5) and out.cpu_s["boost runs"] == 60.0
+    # every figure the rows to come read is there
+    for name in ("mode_errors", "mode_bits", "mode_eye_height_mv", "mode_eye_width_ui", "mode_energy_pj",
+                 "mode_code_boost", "mode_model_eye_height_mv", "mode_model_error_pct"):
+        assert name in f
+
+
+def test_boost_run_cpu_reads_each_run_log(tmp_path):
+    from benches import lane
+
+    for code, cpu in ((4, 30.5), (5, 29.0)):
+        (tmp_path / f"boost_short_{code}").mkdir()
+        (tmp_path / f"boost_short_{code}" / "drv_boost.log").write_text(f"x = 1\n* cpu_s: {cpu}\n")
+    assert lane._boost_run_cpu_s(tmp_path, [4, 5]) == pytest.approx(59.5)
+    assert lane._boost_run_cpu_s(tmp_path, []) == 0
+    with pytest.raises(ld.LaneDeckError, match="no log"):
+        lane._boost_run_cpu_s(tmp_path, [3])
+
+
+@pytest.mark.parametrize("corner, mode", [("tt", True), ("ss", False), ("ff", False)])
+def test_lane_stage_runs_the_mode_at_tt_only(monkeypatch, tmp_path, capsys, corner, mode):
+    from benches import lane
+    from bandboost import link
+
+    result = link.LaneResult(errors=0, bits=254, eye_height_v=0.17, eye_width_ui=0.92, energy_j_per_bit=0.94e-12,
+                             lag_bits=46, crossing_phase_s=30e-12, t_counted_s=5.7e-9)
+    monkeypatch.setattr(lane, "find_codes", lambda folder, c, **kw: stage_codes())
+    monkeypatch.setattr(lane, "run_lane", lambda folder, c, codes: (result, {"model_eye_height_mv": 172.0,
+                                                                           "model_error_pct": 1.0}))
+    ran = []
+    monkeypatch.setattr(lane, "half_lane", lambda folder, c, codes: ran.append(c) or lane.HalfLane(
+        {"mode_errors": 0, "mode_bits": 254}, ["mode note"], {"deck": 450.0}))
+    assert lane.main(["lane", "--corner", corner, "--out", str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    assert ran == ([corner] if mode else [])
+    assert ("mode_bits = 254" in out) == mode and ("# mode note" in out) == mode
+    assert "errors = 0" in out and "bits = 254" in out
+    if mode:  # the mode's figures after the 25 Gb/s ones
+        assert out.index("model_error_pct = 1") < out.index("mode_errors = 0")
