@@ -48,8 +48,8 @@ wall, 0 errors in 254 bits, 120.31 mV and 0.8735 UI, 0.7827 pJ/bit.
 The 12.5 Gb/s half-rate mode (LaneSetup.half, run_lane(..., half=True); the constants HALF_*): the
 wrapper's +half in d_cosim's arguments and on the self-clocked check, the pin half high, each bit on
 two slots (sent_pattern checks the pairs), 80 ps UIs from the same T_START_S and ALIGN_BITS. The lane
-stage at tt of 81f71b0 (transistors, termination 15, boost 6, trims 16/16/16/16, +4 ps): 0 errors in
-254 bits, 248.62 mV and 0.9564 UI of 80 ps, 1.3324 pJ/bit; the same deck on the last CI run's tt
+stage at tt of 81f71b0 and again of f0013ce (transistors, termination 15, boost 6, trims 16/16/16/16,
++4 ps): 0 errors in 254 bits, 248.62 mV and 0.9564 UI of 80 ps, 1.3324 pJ/bit; the same deck on the last CI run's tt
 codes (trims 16/11/16/11) at 065ed6f: 0 in 254, 248.62 mV, 0.9563 UI, 1.3301 pJ/bit, and at fd8a037,
 before the pin existed (the pre-driver at full power): 247.72 mV, 0.9529 UI, 1.7112 pJ/bit.
 
@@ -146,8 +146,9 @@ LANE_TIMEOUT_S = 3 * 60 * 60
 # lane stage at tt of 81f71b0 (termination 15, boost 6, trims 16/16/16/16, the pin half high) and the
 # deck alone on the last CI run's tt codes (15, 6, 16/11/16/11) at 065ed6f, 2026-12-22. The deck's 27.86
 # ns cost 421 s of CPU and 18,836 time points in that stage (the 25 Gb/s deck beside it: 279 s, 11,664
-# points for 15.98 ns); alone at 065ed6f 414 s and 18,831 points, and at fd8a037 (before the pin half
-# existed, the pre-driver without the mode's cut) 441 s and 19,175 points.
+# points for 15.98 ns), and 442 s on the same points in the lane stage at tt of f0013ce (every figure
+# the same; the 25 Gb/s deck 291 s); alone at 065ed6f 414 s and 18,831 points, and at fd8a037 (before
+# the pin half existed, the pre-driver without the mode's cut) 441 s and 19,175 points.
 HALF_UI_S = 2 * UI_S
 HALF_STOP_S = T_START_S + (ALIGN_BITS + COUNTED_BITS + 3) * HALF_UI_S
 HALF_MIN_DATA_UI = int(round(MIN_DATA_UI * UI_S / HALF_UI_S))
