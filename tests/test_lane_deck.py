@@ -17,7 +17,7 @@ from benches import lane_deck as ld  # noqa: E402
 
 # bandboost_tx's ports in the order of the block page's contract (typed in, not taken from the deck)
 CONTRACT_PORTS = (
-    [f"d{k}" for k in range(16)] + ["ckw", "c0", "c1", "c2", "c3", "c4", "b0", "b1", "b2", "idle",
+    [f"d{k}" for k in range(16)] + ["ckw", "c0", "c1", "c2", "c3", "c4", "b0", "b1", "b2", "idle", "half",
                                      "ckin0", "ckin90", "ckin180", "ckin270"]
     + [f"t0_{k}" for k in range(5)] + [f"t90_{k}" for k in range(5)]
     + [f"t180_{k}" for k in range(5)] + [f"t270_{k}" for k in range(5)]
@@ -120,7 +120,7 @@ def test_source_impedances_and_loads():
     for name in ("ck0", "ck90", "ck180", "ck270"):
         r = element(text, f"R{name}")
         assert r[2] == f"ckin{name[2:]}" and r[3] == "100"
-    for pin in ("pe_strobe", "cal_en", "cal_strobe"):
+    for pin in ("pe_strobe", "cal_en", "cal_strobe", "half"):
         assert element(text, f"R{pin}")[1:] == ["0", pin, "100"]
     assert si(element(text, "Cpe")[3]) == pytest.approx(2e-15) and element(text, "Cpe")[1:3] == ["pe", "0"]
     assert si(element(text, "Cckw")[3]) == pytest.approx(2e-15)
@@ -266,19 +266,20 @@ class FakeRaw:
         return self._vecs[name]
 
 
-def fake_lane(monkeypatch, t_data, flip=None):
+def fake_lane(monkeypatch, t_data, flip=None, ui=ld.UI_S, stop=ld.STOP_S, half_seen=None):
     """run_lane with its tools stood in: the far end is PRBS7 (+-0.1 V, 10 ps ramps) from t_data on,
-    -0.1 V before; the supplies draw 1 mA each. flip: a UI index (from t_data) sent inverted."""
+    -0.1 V before, at one bit a `ui`; the supplies draw 1 mA each. flip: a UI index (from t_data)
+    sent inverted. half_seen: a list that gets each setup's half flag (the deck that was asked for)."""
     from bandboost import link, rawfile, spice
 
     dt = 1e-12
-    t = np.arange(0.0, ld.STOP_S + dt / 2, dt)
-    n = int((t[-1] - t_data) / ld.UI_S) + 2
+    t = np.arange(0.0, stop + dt / 2, dt)
+    n = int((t[-1] - t_data) / ui) + 2
     bits = prbs.prbs7(n).astype(float)
     if flip is not None:
         bits[flip] = 1 - bits[flip]
     levels = np.r_[-0.1, 0.2 * bits - 0.1]
-    edges = t_data + ld.UI_S * np.arange(n)
+    edges = t_data + ui * np.arange(n)
     v = np.full(t.shape, -0.1)
     for k in range(n):  # each UI boundary a 10 ps ramp from the last level to the next
         step = levels[k + 1] - levels[k]
@@ -286,8 +287,19 @@ def fake_lane(monkeypatch, t_data, flip=None):
             v += step * np.clip((t - edges[k]) / 10e-12 + 0.5, 0.0, 1.0)
     vecs = {"v(fe_p)": v / 2, "v(fe_n)": -v / 2, "i(vdd)": np.full(t.shape, -1e-3), "i(vtt)": np.full(t.shape, -1e-3)}
     monkeypatch.setattr(spice, "prepare", lambda run, corner, cells: run)
-    monkeypatch.setattr(ld, "prepare_lane", lambda run, setup, title: prbs.prbs7(127))
-    monkeypatch.setattr(spice, "run", lambda *a, **k: "lane_deck_done = 1\nlane_first_word_ns = 0.65\n")
+
+    def prepare(run, setup, title):
+        if half_seen is not None:
+            half_seen.append((setup.half, setup.tstop_s))
+        return prbs.prbs7(127)
+
+    monkeypatch.setattr(ld, "prepare_lane", prepare)
+
+    def run(folder, deck, **kw):
+        (Path(folder) / "lane.log").write_text("lane_deck_done = 1\n* stderr:\n* cpu_s: 123.456\n")
+        return "lane_deck_done = 1\nlane_first_word_ns = 0.65\n"
+
+    monkeypatch.setattr(spice, "run", run)
     monkeypatch.setattr(rawfile, "read", lambda path: FakeRaw(t, vecs))
     return link
 
@@ -304,7 +316,9 @@ def test_run_lane_on_a_known_far_end(monkeypatch, tmp_path):
     # the energy of 2 mA at 0.7 V for a UI: 1.4 mW x 40 ps = 56 fJ
     assert result.energy_j_per_bit == pytest.approx(56e-15, rel=1e-3)
     moved = float(re.search(r"first moved at ([\d.]+) ns", notes).group(1)) * 1e-9
-    assert moved == pytest.approx(2.25e-9, abs=6e-12) and "CPU" in notes  # the 10 ps ramp's 10 % point
+    assert moved == pytest.approx(2.25e-9, abs=6e-12)  # the 10 ps ramp's 10 % point
+    # the deck's own CPU from its log's line, and its time points
+    assert "ngspice 123 s of CPU" in notes and f"{round(ld.STOP_S / 1e-12) + 1} time points" in notes
     assert f"{k0} UI of it before" in notes
 
 
@@ -471,3 +485,323 @@ def test_failed_check_run_refused(tmp_path, monkeypatch, body, why):
     monkeypatch.setattr(ld, "_tool", lambda name: tool)
     with pytest.raises(ld.LaneDeckError, match=why):
         ld.check_logic(tmp_path)
+
+
+# ---------------------------------------------------------------- the 12.5 Gb/s half-rate mode
+
+def test_half_timing_known_answers():
+    # the same start and alignment as 25 Gb/s, in 80 ps UIs: 4.1 ns + (40 + 254 + 3) x 80 ps = 27.86 ns
+    assert ld.HALF_UI_S == pytest.approx(80e-12, abs=1e-24)
+    assert ld.HALF_STOP_S == pytest.approx(27.86e-9, abs=1e-15)
+    assert ld.STOP_S == pytest.approx(15.98e-9, abs=1e-15)
+    # the channel's memory as a time: 70 x 40 ps = 35 x 80 ps = 2.8 ns
+    assert ld.HALF_MIN_DATA_UI == 35 and ld.HALF_MIN_DATA_UI * ld.HALF_UI_S == pytest.approx(2.8e-9)
+    assert ld.lane_timing(True) == ld.LaneTiming(ld.HALF_UI_S, ld.HALF_STOP_S, 35, "12.5 Gb/s half-rate mode")
+    assert ld.lane_timing() == ld.lane_timing(False) == ld.LaneTiming(40e-12, ld.STOP_S, 70, "25 Gb/s")
+    for bad in (1, "yes", None):
+        with pytest.raises(ValueError):
+            ld.lane_timing(bad)
+
+
+def test_half_deck_passes_plusarg_and_stops_late():
+    plain = ld.lane_deck(setup())
+    text = ld.lane_deck(setup(half=1, tstop_s=ld.HALF_STOP_S))
+    cos = next(p for k, p in models(text).values() if k == "d_cosim")
+    assert cos["sim_args"] == f'["{ld.LOGIC_VVP}" "+half"]'
+    assert "+half" not in next(p for k, p in models(plain).values() if k == "d_cosim")["sim_args"]
+    control = text[text.index(".control"):]
+    assert re.search(r"^tran 0\.5p 2\.786e-08 0 2e-12$", control, re.MULTILINE)
+    # the analog pin half: high through 100 ohm in the mode, low at 25 Gb/s
+    assert element(text, "Rhalf")[1:] == ["vhi", "half", "100"]
+    assert element(plain, "Rhalf")[1:] == ["0", "half", "100"]
+    # the mode changes nothing else of the deck: the same lines but the pin's level, the logic's model,
+    # its comment and tran
+    differ = [a for a, b in zip(plain.splitlines(), text.splitlines()) if a != b]
+    assert len(plain.splitlines()) == len(text.splitlines()) and len(differ) == 4, differ
+    assert any(a.startswith("Rhalf ") for a in differ)
+    for bad in (2, True, -1):
+        with pytest.raises(ValueError, match="half"):
+            setup(half=bad)
+
+
+def half_words(bits):
+    """16-bit words of the mode: bit j of the stream on slots d_2j and d_2j+1 (mod 16)."""
+    return prbs.words(np.repeat(np.asarray(bits, dtype=np.uint8), 2), 16)
+
+
+HALF_GOOD = half_words(prbs.prbs7(8 * 127))
+
+
+def test_half_sent_pattern_known_answer():
+    # the first mode word: PRBS7's first 8 bits 11111110, each twice: slots 0..13 high, 14 and 15 low
+    assert HALF_GOOD[0] == 0x3FFF and HALF_GOOD[1] == int("".join("11" if b else "00" for b in prbs.prbs7(16)[8:][::-1]), 2)
+    assert np.array_equal(ld.sent_pattern(synthetic(HALF_GOOD), half=True), prbs.prbs7(127))
+    # the 25 Gb/s reading of the mode's words is not PRBS7, and the mode's reading of 25 Gb/s words
+    # finds the bits not sent twice
+    with pytest.raises(ld.LaneDeckError, match="not PRBS7"):
+        ld.sent_pattern(synthetic(HALF_GOOD))
+    with pytest.raises(ld.LaneDeckError, match="not sent twice"):
+        ld.sent_pattern(synthetic(GOOD), half=True)
+
+
+@pytest.mark.parametrize("words, why", [
+    (synthetic(HALF_GOOD[:3] + [HALF_GOOD[3] ^ 0x0040] + HALF_GOOD[4:]), "d6 and d7 of word 3 differ"),  # one slot
+    (synthetic(HALF_GOOD[:3] + [HALF_GOOD[3] ^ 0x00C0] + HALF_GOOD[4:]), "not PRBS7"),  # a whole bit flipped
+    (synthetic([((w << 1) | (n >> 15)) & 0xFFFF for w, n in zip(HALF_GOOD, HALF_GOOD[1:] + [0])]), "differ"),  # one slot late
+    (synthetic(HALF_GOOD[1:]), "not PRBS7"),           # a word missing at the start
+    (synthetic(HALF_GOOD, lead=ld.FIRST_WORD_CKW_EDGE), "edge"),
+    (synthetic(HALF_GOOD[:15]), "fewer"),              # 120 bits, under a period
+    (synthetic([]), "no word"),
+])
+def test_half_sent_pattern_refusals(words, why):
+    with pytest.raises(ld.LaneDeckError, match=why):
+        ld.sent_pattern(words, half=True)
+
+
+def test_prbs_bits_before_in_the_mode():
+    ui = ld.HALF_UI_S
+    # lag 31: bit 71 first; 71 x 80 ps = 5.68 ns before 7.0 ns is 1.32 ns, after the activity at 1.3 ns
+    assert ld.prbs_bits_before(31, 7.0e-9, 1.3e-9, ui) == 71
+    # at 40 ps the same times hold 71 + 127 = 198 bits (15.84 ns would be before t = 0: no)
+    assert ld.prbs_bits_before(31, 9.3e-9, 1.3e-9) == 198 and ld.prbs_bits_before(31, 9.3e-9, 1.3e-9, ui) == 71
+    with pytest.raises(ld.LaneDeckError, match="first moved"):
+        ld.prbs_bits_before(31, 7.0e-9, 1.4e-9, ui)  # 71 x 80 ps ends 1.32 ns, 80 ps before the activity
+    for bad in (0.0, -80e-12, float("nan"), True, "80p"):
+        with pytest.raises(ValueError, match="UI"):
+            ld.prbs_bits_before(31, 7.0e-9, 1.3e-9, bad)
+
+
+def test_run_lane_half_on_a_known_far_end(monkeypatch, tmp_path):
+    seen = []
+    fake_lane(monkeypatch, 2.25e-9, ui=ld.HALF_UI_S, stop=ld.HALF_STOP_S, half_seen=seen)
+    result, counted, notes = ld.run_lane(tmp_path, "tt", 16, 2, (16, 16, 16, 16), half=True)
+    assert seen == [(1, ld.HALF_STOP_S)]
+    assert result.errors == 0 and result.bits == ld.COUNTED_BITS
+    assert result.eye_height_v == pytest.approx(0.2, abs=0.01)
+    k0 = round((result.t_counted_s - 2.25e-9) / ld.HALF_UI_S)
+    assert counted == [int(b) for b in prbs.prbs7(k0 + result.bits)[k0:]]
+    # 2 mA at 0.7 V for an 80 ps bit: 112 fJ (56 fJ at 40 ps)
+    assert result.energy_j_per_bit == pytest.approx(112e-15, rel=1e-3)
+    assert "12.5 Gb/s half-rate mode (UI 80 ps)" in notes and "27.86 ns simulated" in notes
+    assert f"{k0} UI of it before" in notes
+    # the 25 Gb/s check on the same far end: each bit read as two finds no PRBS7
+    with pytest.raises(ValueError, match="match"):
+        ld.run_lane(tmp_path, "tt", 16, 2, (16, 16, 16, 16))
+
+
+def test_run_lane_half_counts_an_error_and_reads_at_80_ps(monkeypatch, tmp_path):
+    k = round((ld.T_START_S + (ld.ALIGN_BITS + 10) * ld.HALF_UI_S - 2.25e-9) / ld.HALF_UI_S)
+    fake_lane(monkeypatch, 2.25e-9, flip=k, ui=ld.HALF_UI_S, stop=ld.HALF_STOP_S)
+    result, _, _ = ld.run_lane(tmp_path, "tt", 16, 2, (16, 16, 16, 16), half=True)
+    assert result.errors == 1
+    # a far end at 40 ps read by the mode's 80 ps check: no PRBS7 is found
+    fake_lane(monkeypatch, 2.25e-9, ui=ld.UI_S, stop=ld.HALF_STOP_S)
+    with pytest.raises(ValueError):
+        ld.run_lane(tmp_path, "tt", 16, 2, (16, 16, 16, 16), half=True)
+
+
+def test_run_lane_half_refuses_too_little_data_before_the_count(monkeypatch, tmp_path):
+    # data from 4.6 ns: the grid's first UI starts at 4.12 ns (the first crossing phase after 4.1 ns),
+    # the count at 4.12 + 40 x 0.08 = 7.32 ns, so 34 UI (2.72 ns) before it, one under 35 (the
+    # alignment still places the pattern: its first 6 UIs are the far end at rest)
+    fake_lane(monkeypatch, 4.6e-9, ui=ld.HALF_UI_S, stop=ld.HALF_STOP_S)
+    with pytest.raises(ld.LaneDeckError, match="only 34 UI .* at least 35 are needed"):
+        ld.run_lane(tmp_path, "tt", 16, 2, (16, 16, 16, 16), half=True)
+    # from 4.52 ns: 35 UI, enough
+    fake_lane(monkeypatch, 4.52e-9, ui=ld.HALF_UI_S, stop=ld.HALF_STOP_S)
+    result, _, notes = ld.run_lane(tmp_path, "tt", 16, 2, (16, 16, 16, 16), half=True)
+    assert result.errors == 0 and "35 UI of it before" in notes
+
+
+def test_plot_eye_draws_the_mode_and_refuses_a_short_run(monkeypatch, tmp_path):
+    pytest.importorskip("matplotlib")
+    from benches import plot_eye
+
+    dt = 1e-12
+    t = np.arange(0.0, ld.HALF_STOP_S + dt / 2, dt)
+    bits = prbs.prbs7(int(t[-1] / ld.HALF_UI_S) + 1)
+    v = 0.1 * (2.0 * bits[(t / ld.HALF_UI_S).astype(int)] - 1)
+    raw = FakeRaw(t, {"v(fe_p)": v / 2, "v(fe_n)": -v / 2})
+    monkeypatch.setattr(plot_eye.rawfile, "read", lambda path: raw)
+    png = tmp_path / "eye_half.png"
+    plot_eye.main([str(tmp_path), str(png), "--half"])
+    assert png.is_file() and png.stat().st_size > 1000
+    # a 25 Gb/s run (to STOP_S) drawn as the mode is refused: it ends before the mode's counted bits
+    keep = t <= ld.STOP_S
+    monkeypatch.setattr(plot_eye.rawfile, "read", lambda path: FakeRaw(t[keep], {"v(fe_p)": v[keep] / 2,
+                                                                               "v(fe_n)": -v[keep] / 2}))
+    with pytest.raises(SystemExit, match="before the counted bits"):
+        plot_eye.main([str(tmp_path), str(tmp_path / "x.png"), "--half"])
+
+
+@pytest.mark.parametrize("text, why", [
+    ("lane_deck_done = 1\n", "no `\\* cpu_s:` line"),
+    ("* cpu_s: 12.5\n* cpu_s: 3.0\n", "2 per-run CPU lines"),
+    ("* cpu_s: lots\n", "garbled"),
+])
+def test_deck_cpu_refuses_a_log_without_one_line(tmp_path, text, why):
+    log = tmp_path / "lane.log"
+    log.write_text(text)
+    with pytest.raises(ld.LaneDeckError, match=why):
+        ld.deck_cpu_s(log)
+    with pytest.raises(ld.LaneDeckError, match="no log"):
+        ld.deck_cpu_s(tmp_path / "missing.log")
+    log.write_text("x = 1\n* stderr:\n* cpu_s: 314.159\n")
+    assert ld.deck_cpu_s(log) == pytest.approx(314.159)
+
+
+@pytest.fixture(scope="module")
+def prepared_half(tmp_path_factory):
+    """prepare_lane once in the mode (the wrapper's +half on the self-clocked check)."""
+    run = tmp_path_factory.mktemp("lane_half")
+    (run / "header.spice").write_text("* header\n")
+    (run / "cells.spice").write_text("* cells\n")
+    pattern = ld.prepare_lane(run, setup(half=1, tstop_s=ld.HALF_STOP_S), "test lane, half-rate mode")
+    return run, pattern
+
+
+def test_prepare_lane_in_the_mode_sends_each_prbs7_bit_twice(prepared_half):
+    run, pattern = prepared_half
+    assert pattern.dtype == np.uint8 and np.array_equal(pattern, prbs.prbs7(127))
+    words = ld.parse_words((run / "lane_logic_check.log").read_text())
+    first = ld.FIRST_WORD_CKW_EDGE - 1
+    assert all(w == 0 for _, w in words[:first])
+    # the first words: PRBS7's bits 0..7, 8..15, 16..23, each on two slots (0x3fff: 1111111 0)
+    assert [w for _, w in words[first:first + 3]] == HALF_GOOD[:3] == [0x3FFF, 0x0C00, 0x03C0]
+    assert np.array_equal(prbs.bits_from_words([w for _, w in words[first:]], 16),
+                          prbs.doubled(prbs.prbs7(8 * (len(words) - first))))
+    deck = (run / "lane.sp").read_text()
+    assert 'sim_args=["lane_logic.vvp" "+half"]' in deck
+    # the same compiled wrapper without +half sends the 25 Gb/s words
+    assert np.array_equal(ld.check_logic(run), prbs.prbs7(127))
+    assert [w for _, w in ld.parse_words((run / "lane_logic_check.log").read_text())[first:first + 2]] == [0x207F, 0x8A18]
+
+
+# ---------------------------------------------------------------- the lane stage's mode part (benches/lane.py)
+
+from types import SimpleNamespace  # noqa: E402
+
+
+def stage_codes():
+    from benches import lane
+
+    return lane.Codes(15, 6, (16, 11, 16, 11), corrector=SimpleNamespace(source="the pad run"))
+
+
+def fake_train(calls, **over):
+    from benches.logic import logic_bench
+
+    def train(folder, corner, replica, vos, boost, corrector, term_override=None, trim0_override=None, half=False):
+        calls.append(dict(corner=corner, replica=replica, boost=boost, corrector=corrector,
+                          term_override=term_override, half=half))
+        flags = {"term_timeout": 0, "trim90_timeout": 0, "trim180_timeout": 0, "trim270_timeout": 0,
+                 "boost_timeout": 0} | over.get("flags", {})
+        return logic_bench.TrainResult(term_code=over.get("term", term_override), boost_code=over.get("boost", boost),
+                                       trims=(16, 16, 14, 16), flags=flags, cycles=341)
+    return train
+
+
+def test_half_codes_train_in_the_mode_on_the_stage_corrector(monkeypatch, tmp_path):
+    from benches import lane
+    from benches.logic import logic_bench
+
+    calls = []
+    monkeypatch.setattr(logic_bench, "train", fake_train(calls))
+    codes = stage_codes()
+    half = lane.half_codes(tmp_path, "tt", codes, 3)
+    assert calls == [dict(corner="tt", replica=None, boost=3, corrector=codes.corrector, term_override=15, half=True)]
+    assert (half.term_code, half.boost_code, half.trims, half.cycles) == (15, 3, (16, 16, 14, 16), 341)
+    # a training that leaves another termination or boost code, or timed out, fails the stage
+    for over, why in ((dict(term=14), "termination code 14"), (dict(boost=2), "boost code 2"),
+                      (dict(flags={"trim180_timeout": 1}), "timed out")):
+        monkeypatch.setattr(logic_bench, "train", fake_train([], **over))
+        with pytest.raises(RuntimeError, match=why):
+            lane.half_codes(tmp_path, "tt", codes, 3)
+    with pytest.raises(ValueError, match="corrector"):
+        lane.half_codes(tmp_path, "tt", lane.Codes(15, 6, (16, 11, 16, 11)), 3)
+
+
+def test_half_widths_are_slot_pairs_in_order(monkeypatch):
+    from benches import lane
+    from benches.blocks import ui_bench
+
+    asked = []
+    monkeypatch.setattr(ui_bench, "position_widths_ps",
+                        lambda corrector, trims: asked.append(trims) or (41.0, 39.5, 40.5, 39.0))
+    w = lane.half_widths(stage_codes(), (16, 16, 14, 16))
+    assert asked == [(16, 16, 14, 16)]  # the mode's trims, not the 25 Gb/s ones
+    # W0 = w0 + w1 (ck0's rise to ck180's), W1 = w2 + w3: unequal, in that order
+    assert w.widths_s == pytest.approx((80.5e-12, 79.5e-12), abs=1e-18) and w.first_slot == 0
+    monkeypatch.setattr(ui_bench, "position_widths_ps", lambda corrector, trims: (39.0, 40.5, 39.5, 41.0))
+    assert lane.half_widths(stage_codes(), (16, 16, 14, 16)).widths_s == pytest.approx((79.5e-12, 80.5e-12), abs=1e-18)
+    with pytest.raises(ValueError, match="corrector"):
+        lane.half_widths(lane.Codes(15, 6, (16, 11, 16, 11)), (16, 16, 14, 16))
+
+
+def test_half_lane_runs_the_mode_deck_on_the_mode_codes(monkeypatch, tmp_path):
+    from benches import lane
+    from benches.logic import logic_bench
+    from bandboost import link
+
+    calls, decks = [], []
+    monkeypatch.setattr(logic_bench, "train", fake_train(calls))
+    monkeypatch.setattr(lane, "half_boost_choice", lambda folder, corner, codes: (3, {"mode_model_code_boost_lean": 3},
+                                                                                 ["climb"], 60.0))
+    result = link.LaneResult(errors=0, bits=254, eye_height_v=0.2, eye_width_ui=0.95, energy_j_per_bit=1.2e-12,
+                             lag_bits=23, crossing_phase_s=30e-12, t_counted_s=7.3e-9)
+
+    def run_lane(run, corner, term, boost, trims, quadrature_ps=4.0, half=False):
+        decks.append((Path(run).name, corner, term, boost, tuple(trims), quadrature_ps, half))
+        Path(run).mkdir(parents=True, exist_ok=True)
+        (Path(run) / "lane.log").write_text("* cpu_s: 450.5\n")
+        return result, [1, 0] * 127, "deck note"
+
+    monkeypatch.setattr(ld, "run_lane", run_lane)
+    monkeypatch.setattr(lane, "half_comparison", lambda folder, corner, codes, half, r, counted: (
+        {"mode_model_eye_height_mv": 190.0, "mode_model_error_pct": 5.0}, ["cmp"]))
+    out = lane.half_lane(tmp_path, "tt", stage_codes())
+    assert decks == [("lane_half", "tt", 15, 3, (16, 16, 14, 16), lane.QUADRATURE_PS, True)]
+    f = out.figures
+    assert (f["mode_errors"], f["mode_bits"], f["mode_code_boost"], f["mode_code_term"]) == (0, 254, 3, 15)
+    assert f["mode_eye_height_mv"] == pytest.approx(200.0) and f["mode_energy_pj"] == pytest.approx(1.2)
+    assert [f[f"mode_code_trim{p}"] for p in (0, 90, 180, 270)] == [16, 16, 14, 16]
+    assert f["mode_model_error_pct"] == 5.0 and "deck note" in out.notes
+    assert out.cpu_s["deck"] == pytest.approx(450.5) and out.cpu_s["boost runs"] == 60.0
+    # every figure the rows to come read is there
+    for name in ("mode_errors", "mode_bits", "mode_eye_height_mv", "mode_eye_width_ui", "mode_energy_pj",
+                 "mode_code_boost", "mode_model_eye_height_mv", "mode_model_error_pct"):
+        assert name in f
+
+
+def test_boost_run_cpu_reads_each_run_log(tmp_path):
+    from benches import lane
+
+    for code, cpu in ((4, 30.5), (5, 29.0)):
+        (tmp_path / f"boost_short_{code}").mkdir()
+        (tmp_path / f"boost_short_{code}" / "drv_boost.log").write_text(f"x = 1\n* cpu_s: {cpu}\n")
+    assert lane._boost_run_cpu_s(tmp_path, [4, 5]) == pytest.approx(59.5)
+    assert lane._boost_run_cpu_s(tmp_path, []) == 0
+    with pytest.raises(ld.LaneDeckError, match="no log"):
+        lane._boost_run_cpu_s(tmp_path, [3])
+
+
+@pytest.mark.parametrize("corner, mode", [("tt", True), ("ss", False), ("ff", False)])
+def test_lane_stage_runs_the_mode_at_tt_only(monkeypatch, tmp_path, capsys, corner, mode):
+    from benches import lane
+    from bandboost import link
+
+    result = link.LaneResult(errors=0, bits=254, eye_height_v=0.17, eye_width_ui=0.92, energy_j_per_bit=0.94e-12,
+                             lag_bits=46, crossing_phase_s=30e-12, t_counted_s=5.7e-9)
+    monkeypatch.setattr(lane, "find_codes", lambda folder, c, **kw: stage_codes())
+    monkeypatch.setattr(lane, "run_lane", lambda folder, c, codes: (result, {"model_eye_height_mv": 172.0,
+                                                                           "model_error_pct": 1.0}))
+    ran = []
+    monkeypatch.setattr(lane, "half_lane", lambda folder, c, codes: ran.append(c) or lane.HalfLane(
+        {"mode_errors": 0, "mode_bits": 254}, ["mode note"], {"deck": 450.0}))
+    assert lane.main(["lane", "--corner", corner, "--out", str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    assert ran == ([corner] if mode else [])
+    assert ("mode_bits = 254" in out) == mode and ("# mode note" in out) == mode
+    assert "errors = 0" in out and "bits = 254" in out
+    if mode:  # the mode's figures after the 25 Gb/s ones
+        assert out.index("model_error_pct = 1") < out.index("mode_errors = 0")
