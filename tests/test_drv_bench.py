@@ -296,7 +296,7 @@ def test_boost_decks_carry_the_clock_path_and_the_measured_pin(monkeypatch):
         run_line = re.findall(r"^\.param (.*)$", text, re.M)[1].split()
         tstop = f"{drv_bench.boost_tstop(short) * 1e12:.1f}p"
         assert run_line == ["bcode=5", "tcode=16", "cser=0.5120", f"tstop={tstop}", "tmax=3p", "headroom=0",
-                            "use_klu=1"]
+                            "use_klu=1", "half=0"]
         assert re.search(r"^Cser ck0 0 \{cser\*1e-15\}$", text, re.M)
         # the largest time step is the run parameter tmax (3 ps), the 0.5 ps print step as before
         assert re.search(r"^tran 0\.5p \$&tstop 0 \$&tmax$", text, re.M)
@@ -326,7 +326,7 @@ def test_boost_decks_carry_the_clock_path_and_the_measured_pin(monkeypatch):
 
 def test_a_short_run_is_served_by_a_full_run_of_the_same_codes(tmp_path, monkeypatch):
     marker = object()
-    key = (str(tmp_path.resolve()), "tt", 3, 16)
+    key = (str(tmp_path.resolve()), "tt", 3, 16, 0)
     monkeypatch.setitem(drv_bench._BOOST_MEMO, (key, False), marker)
     monkeypatch.setattr(drv_bench, "run", lambda *a, **k: pytest.fail("a run was started"))
     assert drv_bench.boost_run(tmp_path, "tt", 3, 16, short=True) is marker

@@ -598,35 +598,55 @@ def boost_tstop(short: bool, pattern: BoostPattern | None = None) -> float:
     return TCK0 + PERIOD + (bits + LATENCY_ALLOWANCE_UI) * UI
 
 
-def boost_setup(folder: Path, corner: str, code: int, term_code: int, short: bool = False) -> tuple[dict, dict]:
+def _check_half(half) -> int:
+    """The pin half's level as a run parameter: 0 (25 Gb/s) or 1 (the half-rate mode's cut); anything
+    else (a bool, 2, 0.5, a string) is refused."""
+    if isinstance(half, bool) or not isinstance(half, (int, np.integer)) or int(half) not in (0, 1):
+        raise ValueError(f"half is 0 or 1, not {half!r}")
+    return int(half)
+
+
+def boost_folder_name(code: int, short: bool, half: int = 0) -> str:
+    """A boost run's folder: boost_K / boost_short_K at 25 Gb/s (half 0, as before), boost_half_K /
+    boost_short_half_K with the pin half high (the mode's cut), so that neither run serves the other."""
+    tag = "_half" if _check_half(half) else ""
+    return f"boost_short{tag}_{code}" if short else f"boost{tag}_{code}"
+
+
+def boost_setup(folder: Path, corner: str, code: int, term_code: int, short: bool = False,
+                half: int = 0) -> tuple[dict, dict]:
     """(run parameters, extra files) of one drv_boost run: the stop time, the codes, ser16to4's ck pin
-    on ck0 (measured at the corner, ser_ck_pin, to 0.1 aF), the headroom probes, the solver, and the q
-    sources' file (the whole pattern in either run, so that a short run is the full run's first part)."""
+    on ck0 (measured at the corner, ser_ck_pin, to 0.1 aF), the headroom probes, the solver, the pin
+    half (0: 25 Gb/s; 1: the half-rate mode's cut, the pattern unchanged), and the q sources' file
+    (the whole pattern in either run, so that a short run is the full run's first part)."""
     _check_codes(term_code, code)
+    half = _check_half(half)
     if not (isinstance(BOOST_TMAX, float) and math.isfinite(BOOST_TMAX) and 0 < BOOST_TMAX <= UI / 4):
         raise ValueError(f"a largest time step of {BOOST_TMAX!r} s is not a step of this deck (0 .. 10 ps)")
     pat = boost_pattern()
     params = {"bcode": code, "tcode": term_code, "cser": f"{ser_ck_pin(folder, corner):.4f}",
               "tstop": f"{boost_tstop(short, pat) * 1e12:.1f}p", "tmax": f"{BOOST_TMAX * 1e12:.4g}p", "headroom": 1 if probed(code, short) else 0,
-              "use_klu": 1 if BOOST_SOLVER == "klu" else 0}
+              "use_klu": 1 if BOOST_SOLVER == "klu" else 0, "half": half}
     return params, {"drv_boost_data.spice": mux_data_sources(pat.bits)}
 
 
 _BOOST_MEMO: dict = {}
 
 
-def boost_run(folder: Path, corner: str, code: int, term_code: int, short: bool = False) -> BoostRun:
-    """One drv_boost run at a boost code (memoised within the process, by run folder, codes and
-    length). A short run is asked for by the code finding (the model's step responses); one that
-    a full run of the same folder and codes has already answered is served from that run."""
+def boost_run(folder: Path, corner: str, code: int, term_code: int, short: bool = False, half: int = 0) -> BoostRun:
+    """One drv_boost run at a boost code (memoised within the process, by run folder, codes, the pin
+    half and length). A short run is asked for by the code finding (the model's step responses); one
+    that a full run of the same folder, codes and half has already answered is served from that run.
+    half = 1: the pin half high (the half-rate mode's cut), in folders of its own (boost_folder_name)."""
     folder = Path(folder)
-    key = (str(folder.resolve()), corner, code, term_code)
+    half = _check_half(half)
+    key = (str(folder.resolve()), corner, code, term_code, half)
     if (key, False) in _BOOST_MEMO:
         return _BOOST_MEMO[(key, False)]
     if short and (key, True) in _BOOST_MEMO:
         return _BOOST_MEMO[(key, True)]
-    params, extra = boost_setup(folder, corner, code, term_code, short)
-    name = f"boost_short_{code}" if short else f"boost_{code}"
+    params, extra = boost_setup(folder, corner, code, term_code, short, half)
+    name = boost_folder_name(code, short, half)
     try:
         run_folder, _ = run(folder / name, corner, "drv_boost.sp", params, ["drv_boost_done"], extra=extra)
     except spice.SpiceError as error:
@@ -854,10 +874,11 @@ def headroom_table(rows: dict[int, BoostRun], codes=HEADROOM_CODES) -> dict[str,
     return out
 
 
-def boost_runs(folder: Path, corner: str, term_code: int, short: bool = False) -> dict[int, BoostRun]:
+def boost_runs(folder: Path, corner: str, term_code: int, short: bool = False, half: int = 0) -> dict[int, BoostRun]:
     _check_codes(term_code)
+    half = _check_half(half)
     with ThreadPoolExecutor(JOBS) as pool:
-        return dict(zip(CODES, pool.map(lambda c: boost_run(folder, corner, c, term_code, short), CODES)))
+        return dict(zip(CODES, pool.map(lambda c: boost_run(folder, corner, c, term_code, short, half), CODES)))
 
 
 def full_runs(rows: dict[int, BoostRun]) -> dict[int, BoostRun]:

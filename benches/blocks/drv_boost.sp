@@ -47,9 +47,15 @@
 *   tmax      the largest time step (s)
 *   headroom  1: the headroom probes below (drv_bench.py: full runs at codes 0 and 7), 0: none
 *   use_klu   1: KLU, 0: ngspice's own sparse solver
+*   half      the pin `half`: 0 = 25 Gb/s, 1 = the 12.5 Gb/s half-rate mode's cut (circuits/predrv.sp,
+*             "The half-rate mode's cut": stages 2 and 3 at half their tails with twice their loads),
+*             a static bench level through 100 ohm as the codes; drv_bench.py runs half = 1 in folders
+*             of their own (boost_half_K, boost_short_half_K) for the model in the mode. The pattern
+*             and the windows stay the 25 Gb/s ones (40 ps slots): the model in the mode takes only
+*             the after-run steps (bandboost.model (10b)), whose edges fall on slot 0, a mode boundary
 * (a code line takes bit k as floor((c + 0.5)/2^k) - 2 floor((c + 0.5)/2^(k+1)): the 0.5 keeps a code
 * that reads a hair off its integer on its bits, as a .csparam of 255 reads 2.8e-14 low)
-.param bcode=0 tcode=16 cser=0.5 tstop=5n tmax=2p headroom=0 use_klu=1
+.param bcode=0 tcode=16 cser=0.5 tstop=5n tmax=2p headroom=0 use_klu=1 half=0
 .include header.spice
 .include cells.spice
 .include $ROOT/circuits/tx_drv.sp
@@ -145,8 +151,9 @@ Rc1 c1s c1 100
 Rc2 c2s c2 100
 Rc3 c3s c3 100
 Rc4 c4s c4 100
-* the half-rate mode's pin, low: 25 Gb/s (a static bench level through 100 ohm, as the codes)
-vhalf halfs 0 0
+* the half-rate mode's pin (run parameter half: 0 = 25 Gb/s, 1 = the mode), a static bench level
+* through 100 ohm, as the codes
+vhalf halfs 0 {vdd*half}
 Rhalf halfs half 100
 
 X1 in_p in_n b0 b1 b2 c0 c1 c2 c3 c4 half vbn_cml vbn_dc vbn_bst vhp pad_p pad_n vdd 0 tx_drv
