@@ -32,9 +32,8 @@ blocks (the rows of the driver, the calibration and the model):
      note): stat_eye_* and model_* figures (model), with the corner's stated deterministic jitter
      (bandboost.model.STATED_DJ_S: the worst seed's UI spread after correction of the last clean-clone
      CI run; this stage has no corrector);
-  3b. the half-rate mode (bandboost.model (10)) on the same boost runs, no simulation: mode_stat_eye_*,
-     mode_code_boost (the widest eye at an 80 ps bit), mode_boost_db_code_K (6.25 GHz over 781.25 MHz)
-     and the mode's PRBS31 long run (mode_prbs31_*), with the corner's stated assumptions (model);
+     (nothing of the half-rate mode: its model needs the boost runs with the pin half high, which
+     the lane stage runs at tt and ss, and benches/mode_model.py at every code and corner, outside CI);
   4. the logic trains again with the model's code written into its boost register; the codes it
      leaves (code_term, code_boost) are the judged block figures' codes;
   5. the driver's block benches at those codes (transistors): swing, output impedance, return loss,
@@ -107,13 +106,19 @@ lane then: the whole transistor lane deck on those codes, the words from the RTL
   Vds - Vdsat, the lowest pad and drain, vhp's peak-to-peak, the pad's SNDR), which no row reads,
   are not run in this stage: `make driver-prbs` (benches/driver_prbs.py) runs them at the codes a
   signoff run's lane stage printed, and writes them to docs/driver_prbs.md.
-lane at tt also runs the 12.5 Gb/s half-rate mode's lane (half_lane; HALF_CORNERS: ss and ff run
-  none), in a thread started after the code finding, beside the 25 Gb/s deck (one simulator slot
-  each; it prints nothing until the 25 Gb/s figures are out, then its notes and figures):
+lane at tt and ss also runs the 12.5 Gb/s half-rate mode's model (MODE_MODEL_CORNERS; ff runs nothing
+  of the mode), and at tt the mode's lane (half_lane; HALF_CORNERS), in a thread started after the code
+  finding, beside the 25 Gb/s deck (one simulator slot each; it prints nothing until the 25 Gb/s
+  figures are out, then its notes and figures):
   1. the model's mode boost code: its climb in the mode (benches/model_bench.py mode_climb_choice, 80 ps
-     bits on the short boost runs' steps, bandboost.model (10), from model.MODE_CLIMB_START) at the
-     termination code found; the codes the 25 Gb/s climb ran come from drv_bench's memo, only new codes
-     run (mode_model_code_boost_lean, mode_lean_width_ui_code_K, mode_lean_open_code_K);
+     bits, bandboost.model (10), from model.MODE_CLIMB_START) on the short boost runs with the pin half
+     high (drv/boost_short_half_K: the pre-driver's mode cut on, the mode's own driver; each code the
+     climb asks for runs, none is the 25 Gb/s climb's) at the termination code found:
+     mode_stat_eye_height_mv, mode_stat_eye_width_ui (the climb's code's), mode_stat_eye_height_mv_code_K
+     (each climbed code, information), mode_model_code_boost_lean, mode_lean_width_ui_code_K,
+     mode_lean_open_code_K, and at ss mode_code_boost (at tt the logic's, step 2, which writes it); the
+     row of the model's statistical eye in the mode reads mode_stat_eye_height_mv at ss; at ss the
+     stage's mode stops there;
   2. the logic's training in the mode (benches/logic/logic_bench.py train(..., half=True)) on the
      stage's corrector model of the nominal pad run, with the mode's boost code written: the
      termination found is written with TERM's override (the mode changes neither the replica nor its
@@ -125,8 +130,8 @@ lane at tt also runs the 12.5 Gb/s half-rate mode's lane (half_lane; HALF_CORNER
      UIs after the 25 Gb/s deck's start and alignment: mode_errors, mode_bits, mode_eye_height_mv,
      mode_eye_width_ui (UI of 80 ps), mode_energy_pj (per 80 ps bit, the same supplies as energy_pj),
      mode_prbs_shift_bits;
-  4. the model's comparison in the mode (model_bench.mode_lane_comparison): the model's mode eye on the
-     same counted bits with the lane's history (the first counted bit's sent index from the run,
+  4. the model's comparison in the mode (model_bench.mode_lane_comparison, on step 1's short run with
+     the pin half high at the mode's code): the model's mode eye on the same counted bits with the lane's history (the first counted bit's sent index from the run,
      mode_model_lane_first_index) and the mode's two UI widths (the corrector's model at the mode's
      trims, mode_model_lane_ui_width_ps_u0/u1): mode_model_eye_height_mv, mode_model_error_pct.
   A note gives the mode's own CPU by part (its deck's log, the boost runs it alone asked for, the
@@ -343,14 +348,6 @@ def find_codes_blocks(folder: Path, corner: str) -> Codes:
         for line in model_bench.choice_notes(model_bench.corner_choice(folder / "drv", corner, first.term_code)):
             note(line)
         chosen = int(mfigs["model_code_boost"])
-        # 3b. the half-rate mode's figures from the same boost runs (the model alone, no simulation)
-        mode_start = time.monotonic()
-        for name, value in model_bench.mode_corner_figures(folder / "drv", corner, first.term_code).items():
-            say(name, value)
-        for line in model_bench.mode_notes(model_bench.mode_corner_choice(folder / "drv", corner, first.term_code)):
-            note(line)
-        note(f"mode figures: the model on step 3's boost runs, no simulation ({time.monotonic() - mode_start:.1f} s "
-             f"of Python)")
         # 4. the logic trains again with the model's code in its boost register
         final = logic_bench.train(folder / "logic", corner, replica, vos, chosen, filler)
         if final.term_code != first.term_code:
@@ -711,34 +708,52 @@ def half_codes(folder: Path, corner: str, codes: Codes, boost_code: int) -> Half
     return HalfCodes(trained.term_code, trained.boost_code, tuple(trained.trims), dict(trained.flags), trained.cycles)
 
 
-def _boost_run_cpu_s(drv: Path, codes) -> float:
-    """The CPU (s) of the short boost runs at `codes` in the run folder's drv/boost_short_K (each run's
-    own log line, bandboost.spice); a run without its log or line raises."""
-    return sum(lane_deck.deck_cpu_s(Path(drv) / f"boost_short_{c}" / "drv_boost.log") for c in codes)
+MODE_MODEL_CORNERS = ("tt", "ss")  # the mode's model climb (its row reads ss; tt's code feeds the mode's lane)
+
+
+def _boost_run_cpu_s(drv: Path, codes, half: int = 1) -> float:
+    """The CPU (s) of the short boost runs at `codes` in the run folder's drv/boost_short_half_K (the pin
+    half high; drv/boost_short_K where half is 0), each run's own log line (bandboost.spice); a run
+    without its log or line raises."""
+    from benches.blocks import drv_bench
+
+    return sum(lane_deck.deck_cpu_s(Path(drv) / drv_bench.boost_folder_name(c, True, half) / "drv_boost.log")
+               for c in codes)
 
 
 def half_boost_choice(folder: Path, corner: str, codes: Codes):
     """The model's mode boost code at the lane's termination code: its climb in the mode
     (benches/model_bench.py mode_climb_choice, from bandboost.model.MODE_CLIMB_START) on the short
-    boost runs (the codes the 25 Gb/s climb ran come from drv_bench's memo; only new codes run).
-    Returns (the code, figures, notes, the CPU of the boost runs the mode alone asked for)."""
+    boost runs with the pin half high (drv/boost_short_half_K; every code it asks for runs for the mode).
+    Returns (the code, figures, notes, the CPU of those boost runs)."""
     from benches import model_bench
 
     drv = folder / "drv"
-    had = {int(d.name.rsplit("_", 1)[1]) for d in drv.glob("boost_short_*") if (d / "drv_boost.log").is_file()}
     choice = model_bench.mode_climb_choice(drv, corner, codes.term_code, short=True)
-    ran = sorted(set(choice.widths_ui) - had)
-    figs = {"mode_model_code_boost_lean": choice.code}
-    for c in sorted(choice.widths_ui):
+    ran = sorted(choice.widths_ui)
+    figs = {"mode_stat_eye_height_mv": choice.heights_v[choice.code] * 1e3,
+            "mode_stat_eye_width_ui": choice.widths_ui[choice.code]}
+    for c in ran:
+        figs[f"mode_stat_eye_height_mv_code_{c}"] = choice.heights_v[c] * 1e3
+    figs["mode_model_code_boost_lean"] = choice.code
+    for c in ran:
         figs[f"mode_lean_width_ui_code_{c}"] = choice.widths_ui[c]
         figs[f"mode_lean_open_code_{c}"] = int(choice.open_codes[c])
-    notes = [f"mode_model_code_boost_lean: the model's choice in the mode (80 ps bits on the short boost runs' "
-             f"steps, bandboost.model (10)) by its climb from codes "
-             f"{', '.join(map(str, model.MODE_CLIMB_START))} at termination code {codes.term_code}; codes evaluated: "
-             f"{', '.join(map(str, sorted(choice.widths_ui)))}, of which {', '.join(map(str, ran)) or 'none'} ran for "
-             f"the mode alone"]
+    notes = [f"mode_stat_eye_height_mv, mode_stat_eye_width_ui, mode_model_code_boost_lean: the model's choice in "
+             f"the mode (80 ps bits, bandboost.model (10)) by its climb from codes "
+             f"{', '.join(map(str, model.MODE_CLIMB_START))} at termination code {codes.term_code} on the short boost "
+             f"runs with the pin half high (drv/boost_short_half_K, transistors: the mode's own driver); codes "
+             f"evaluated and run for the mode: {', '.join(map(str, ran))}; mode_stat_eye_height_mv_code_K: "
+             f"information"]
     notes += model_bench.mode_notes(choice)[:1]
     return choice.code, figs, notes, _boost_run_cpu_s(drv, ran)
+
+
+def mode_model(folder: Path, corner: str, codes: Codes) -> HalfLane:
+    """The mode's model alone (the lane stage at ss): half_boost_choice, and mode_code_boost (the
+    climb's code; at tt the logic writes it and half_lane prints the logic's)."""
+    boost, figs, notes, cpu = half_boost_choice(folder, corner, codes)
+    return HalfLane(figs | {"mode_code_boost": boost}, notes, {"boost runs": cpu})
 
 
 def half_widths(codes: Codes, trims) -> model.ModeWidths:
@@ -776,8 +791,8 @@ def half_comparison(folder: Path, corner: str, codes: Codes, half: HalfCodes, re
     figs["mode_model_lane_first_index"] = first
     figs |= comparison
     notes = [f"mode_model_eye_height_mv: the model in the mode (80 ps bits, every edge in the after-run set, "
-             f"bandboost.model (10), on the short boost run at code {half.boost_code}, the driver without the "
-             f"pre-driver's mode cut) on the mode's counted bits, with the lane's history (zeros, then PRBS7; the "
+             f"bandboost.model (10), on the short boost run at code {half.boost_code} with the pin half high, the "
+             f"pre-driver's mode cut on as in the mode's deck) on the mode's counted bits, with the lane's history (zeros, then PRBS7; the "
              f"first counted bit is sent bit {first}) and the mode's UI widths "
              f"{'/'.join(f'{w * 1e12:.2f}' for w in widths.widths_s)} ps ({widths.source}); mode_eye_height_mv: the "
              f"transistor lane in the mode; both at the 0 V threshold"]
@@ -866,13 +881,13 @@ def main(argv: list[str] | None = None) -> int:
         else:
             codes = find_codes(folder, corner, full_corrector=False)
             half = None
-            if corner in HALF_CORNERS:
-                # the mode's codes, deck and comparison in a thread beside the 25 Gb/s deck (one
-                # simulator slot each); it prints nothing until both are done
+            if corner in MODE_MODEL_CORNERS:
+                # the mode's model climb (and at tt its codes, deck and comparison) in a thread beside
+                # the 25 Gb/s deck (one simulator slot each); it prints nothing until both are done
                 from concurrent.futures import ThreadPoolExecutor
 
                 pool = ThreadPoolExecutor(1)
-                half = pool.submit(half_lane, folder, corner, codes)
+                half = pool.submit(half_lane if corner in HALF_CORNERS else mode_model, folder, corner, codes)
                 pool.shutdown(wait=False)
             result, comparison = run_lane(folder, corner, codes)
             say("errors", result.errors)

@@ -27,8 +27,9 @@ Figures (printed as `name = number`; every one is from the model):
                                is counted (the rule of three, 95 %)
   model_rj_ps, model_dj_ps, model_noise_mv  what the model assumed (the long run has the same
                                random and deterministic jitter and noise as the statistical eye)
-The half-rate mode (12.5 Gb/s, bandboost.model (10): 80 ps bits on the same steps, every edge in the
-after-run set; --half, and the blocks stage at every corner):
+The half-rate mode (12.5 Gb/s, bandboost.model (10): 80 ps bits, every edge in the after-run set, on the
+steps of the boost runs with the pin half high, the mode's own driver (drv_bench boost_half_K; without
+--inputs, --half runs them; benches/mode_model.py at every corner, the lane stage's climb at tt and ss):
   mode_stat_eye_width_ui, mode_stat_eye_height_mv, mode_stat_eye_width_ui_code_K,
   mode_stat_eye_height_mv_code_K, mode_stat_eye_open_code_K, mode_code_boost   as above, in the mode
                                (the width in UI of 80 ps), with the same stated assumptions
@@ -39,9 +40,9 @@ after-run set; --half, and the blocks stage at every corner):
   mode_prbs31_seed             the long run in the mode at its code: 2^20 PRBS31 bits at 80 ps
                                (an estimate with the noise and jitter it assumes)
 For the lane stage in the mode: mode_climb_choice (the climb from model.MODE_CLIMB_START over the short
-boost runs, those the 25 Gb/s climb made served from drv_bench's memo) and mode_lane_comparison
+boost runs with the pin half high, drv/boost_short_half_K, each code run once) and mode_lane_comparison
 (mode_model_eye_height_mv, mode_model_error_pct: the model's mode eye on the lane's counted bits with
-its history and the mode's two UI widths, against the transistors').
+its history and the mode's two UI widths, on the same half-high steps, against the transistors').
 
     python3 benches/model_bench.py --corner ss [--term-code N] [--out DIR | --inputs NPZ] [--plot docs/stat_eye_ss.png]
                                    [--lane-raw LANE.raw --lane-code K [--lane-widths-ps W0,W1,W2,W3] [--lane-only]]
@@ -91,35 +92,56 @@ INPUTS_FILE = model.INPUTS_FILE
 _INPUTS: dict = {}
 
 
+MODE_INPUTS_FILE = "model_inputs_half.npz"  # the same, from the boost runs with the pin half high
+
+
+def _half_level(half) -> int:
+    """The pin half's level: 0 or 1 (False and True as 0 and 1); anything else is refused."""
+    if isinstance(half, (bool, np.bool_)):
+        return int(half)
+    if not isinstance(half, (int, np.integer)) or int(half) not in (0, 1):
+        raise ValueError(f"half is 0 or 1, not {half!r}")
+    return int(half)
+
+
 def driver_inputs(folder: Path | str, corner: str, term_code: int | None = None, short: bool = False,
-                  codes=CODES) -> model.Inputs:
+                  codes=CODES, half: int = 0) -> model.Inputs:
     """The driver's step responses and pad impedances at the corner, at `codes` (all eight unless
     given; memoised within the process; also written to FOLDER/model_inputs.npz, a generated file,
-    for the model's command line, when all eight are asked for).
+    for the model's command line, when all eight are asked for; FOLDER/model_inputs_half.npz at half 1).
     short: the boost runs end once the step responses are read (drv_bench.boost_run's short runs; the
-    corrector and lane stages), else the full runs that also give the judged boost figures."""
+    corrector and lane stages), else the full runs that also give the judged boost figures.
+    half: the pin half of the boost runs: 0 (25 Gb/s), 1 (the half-rate mode's cut: the pre-driver's
+    stages 2 and 3 at half their tails with twice their loads; drv_bench's boost_half_K and
+    boost_short_half_K). The pad impedance is drv_cap's with the pin low at either level: with the pin
+    high it moved Zdd by at most 0.13 ohm from 100 MHz to 30 GHz at every code (0.13 %; the pad's
+    capacitance at 6.25 GHz by +0.33 to +0.38 fF of 138 to 148 fF; drv_cap at tt, termination 15, a one,
+    the circuits of 83eb47b, transistors, 2026-12-22), far below what moves an eye."""
     from benches.blocks import drv_bench
 
     folder = Path(folder).resolve()
+    half = _half_level(half)
     if term_code is None:
         term_code = drv_bench.term_code_for(folder, corner)
     codes = tuple(sorted(set(int(c) for c in codes)))
     if not codes or any(c not in CODES for c in codes):
         raise ValueError(f"boost codes {codes} are not codes of 0..7")
-    key = (str(folder), corner, int(term_code), bool(short), codes)
+    key = (str(folder), corner, int(term_code), bool(short), codes, half)
     if key in _INPUTS:
         return _INPUTS[key]
     # The boost runs JOBS at a time (they are memoised in drv_bench), then its own functions read them.
     with ThreadPoolExecutor(JOBS) as pool:
-        runs = dict(zip(codes, pool.map(lambda c: drv_bench.boost_run(folder, corner, c, term_code, short=short),
-                                        codes)))
+        runs = dict(zip(codes, pool.map(lambda c: drv_bench.boost_run(folder, corner, c, term_code, short=short,
+                                                                      half=half), codes)))
     responses = {c: r.step for c, r in runs.items()}
     impedances = {c: drv_bench.pad_impedance(folder, corner, term_code, c) for c in codes}
     kind = "short boost runs" if short else "boost runs"
-    source = (f"transistors (schematic): drv_bench {kind} and drv_cap at {corner}, termination code "
+    pin = ("the pin half high (the half-rate mode's cut)" if half else "the pin half low (25 Gb/s)")
+    source = (f"transistors (schematic): drv_bench {kind} with {pin} and drv_cap at {corner}, termination code "
               f"{term_code}, codes {', '.join(map(str, codes))}, run folder {folder}")
     if codes == tuple(CODES):
-        model.save_inputs(folder / INPUTS_FILE, responses, impedances, corner=corner, source=source)
+        model.save_inputs(folder / (MODE_INPUTS_FILE if half else INPUTS_FILE), responses, impedances,
+                          corner=corner, source=source)
     inputs = model.Inputs(corner=corner, source=source, responses=responses, impedances=impedances)
     _INPUTS[key] = inputs
     return inputs
@@ -185,7 +207,8 @@ def _climb(folder, corner: str, term_code: int, short: bool, start, half: bool) 
     rounds: list[model.Choice] = []
 
     def evaluate(codes: list[int]) -> dict[int, tuple[float, float]]:
-        inputs = driver_inputs(folder, corner, term_code, short, codes)
+        # the mode's climb on the boost runs with the pin half high, the 25 Gb/s climb's with it low
+        inputs = driver_inputs(folder, corner, term_code, short, codes, half=int(bool(half)))
         rounds.append(model.choose_code(inputs.responses, inputs.impedances, corner, half=half))
         return {c: (rounds[-1].widths_ui[c], rounds[-1].min_ber[c]) for c in rounds[-1].widths_ui}
 
@@ -212,9 +235,9 @@ _MODE_CHOICES: dict = {}
 
 def mode_corner_choice(folder: Path | str, corner: str, term_code: int | None = None,
                        short: bool = False) -> model.Choice:
-    """The mode's exhaustive choice on the corner's boost runs of every code (those of corner_choice,
-    memoised: no run more)."""
-    inputs = driver_inputs(folder, corner, term_code, short)
+    """The mode's exhaustive choice on the corner's boost runs of every code with the pin half high
+    (drv_bench's boost_half_K, or boost_short_half_K where short; memoised)."""
+    inputs = driver_inputs(folder, corner, term_code, short, half=1)
     key = id(inputs)
     if key not in _MODE_CHOICES:
         _MODE_CHOICES[key] = mode_choice_of(inputs, corner)
@@ -223,9 +246,9 @@ def mode_corner_choice(folder: Path | str, corner: str, term_code: int | None = 
 
 def mode_climb_choice(folder_drv: Path | str, corner: str, term_code: int, short: bool = True) -> model.Choice:
     """The mode's choice by the climb (bandboost.model.climb, 5a, from model.MODE_CLIMB_START) over the
-    short boost runs of the run folder (drv/boost_short_K): the runs of the codes the 25 Gb/s climb of
-    the same process has already made are served from drv_bench's memo, so only new codes cost a run.
-    The Choice's eyes are the mode's (half), its code the climb's."""
+    short boost runs with the pin half high (the mode's cut) of the run folder (drv/boost_short_half_K):
+    each code the climb asks for runs once (drv_bench's memo); none is served by the 25 Gb/s climb's
+    runs (drv/boost_short_K, the pin low). The Choice's eyes are the mode's (half), its code the climb's."""
     return _climb(folder_drv, corner, term_code, short, model.MODE_CLIMB_START, half=True)
 
 
@@ -255,11 +278,13 @@ def mode_long_run_figures(choice: model.Choice, bits: int = LONG_RUN_BITS, seed:
     return {"mode_" + name.removeprefix("model_"): value for name, value in long_run_figures(choice, bits, seed).items()}
 
 
-def mode_notes(choice: model.Choice) -> list[str]:
-    """The notes beside the mode's figures (without '# ')."""
-    notes = [f"half-rate mode (bandboost.model (10)): 80 ps bits on the driver's 25 Gb/s steps (the boost runs, "
-             f"without the pre-driver's mode cut: failure note 176), every edge in the after-run set, the even grid; "
-             + choice_notes(choice)[0],
+def mode_notes(choice: model.Choice, half_steps: bool = True) -> list[str]:
+    """The notes beside the mode's figures (without '# '); half_steps: whether the steps are the boost
+    runs' with the pin half high (the mode's own driver) or with it low (25 Gb/s, for comparison)."""
+    steps = ("the driver's steps with the pin half high (the boost runs at half 1: the pre-driver's mode cut on)"
+             if half_steps else "the driver's 25 Gb/s steps (the pin half low: without the pre-driver's mode cut)")
+    notes = [f"half-rate mode (bandboost.model (10)): 80 ps bits on {steps}, every edge in the after-run set, the "
+             f"even grid; " + choice_notes(choice)[0],
              "mode_boost_db_code_K: 6.25 GHz over 781.25 MHz, the same boost runs' pad steps superposed on 1100 and "
              "on 16 ones and 16 zeros at 40 ps slots (model)",
              "mode_prbs31_*: PRBS31 through the model at the mode's code, one bit an 80 ps UI; its error count and "
@@ -270,9 +295,9 @@ def mode_notes(choice: model.Choice) -> list[str]:
 
 
 def mode_corner_figures(folder: Path | str, corner: str, term_code: int) -> dict[str, float]:
-    """The blocks stage's mode figures at the corner from the boost runs corner_figures used (no run
-    more): the choice over every code, the boost at 6.25 GHz by code, the long run."""
-    inputs = driver_inputs(folder, corner, term_code)
+    """The mode's full figures at the corner from the full boost runs of every code with the pin half
+    high (benches/mode_model.py): the choice over every code, the boost at 6.25 GHz by code, the long run."""
+    inputs = driver_inputs(folder, corner, term_code, half=1)
     choice = mode_corner_choice(folder, corner, term_code)
     return mode_figures(choice, inputs) | mode_long_run_figures(choice)
 
@@ -290,9 +315,10 @@ def mode_lane_eye_height(folder: Path | str, corner: str, term_code: int, code: 
     """The model's far-end eye height (V) in the mode on the lane's counted bits (one bit an 80 ps UI),
     with the lane's history and the mode's UI widths: sent = (pattern, the sent index of the first
     counted bit, widths: a bandboost.model.ModeWidths, the lane's four slot widths as a LaneWidths, or
-    None for the even grid); bandboost.model.mode_lane_sent_eye_height on the code's (short) boost runs."""
+    None for the even grid); bandboost.model.mode_lane_sent_eye_height on the code's (short) boost runs
+    with the pin half high (the mode's cut, as the mode's lane deck runs it)."""
     pattern, first_index, widths = _mode_sent(bits, sent)
-    inputs = driver_inputs(folder, corner, term_code, short, (code,))
+    inputs = driver_inputs(folder, corner, term_code, short, (code,), half=1)
     return model.mode_lane_sent_eye_height(inputs.responses, inputs.impedances, code, pattern, first_index,
                                            len(bits), widths=widths)
 
@@ -620,14 +646,19 @@ def main(argv: list[str] | None = None) -> int:
         say(name, value)
     print(f"# PRBS31 long run through the model: {time.monotonic() - start:.1f} s; its error count is an "
           f"estimate with the noise and jitter above", flush=True)
+    mode_inputs = inputs
+    if args.half and not args.inputs:
+        # the mode's own driver: the full boost runs with the pin half high
+        mode_inputs = driver_inputs(folder, args.corner, args.term_code, half=1)
     if args.half:
         start = time.monotonic()
-        mode = mode_choice_of(inputs)
-        for name, value in mode_figures(mode, inputs).items():
+        print(f"# the mode's driver responses: {mode_inputs.source}", flush=True)
+        mode = mode_choice_of(mode_inputs)
+        for name, value in mode_figures(mode, mode_inputs).items():
             say(name, value)
         for name, value in mode_long_run_figures(mode).items():
             say(name, value)
-        for line in mode_notes(mode):
+        for line in mode_notes(mode, half_steps="pin half high" in mode_inputs.source):
             print(f"# {line}", flush=True)
         print(f"# the mode's figures: {time.monotonic() - start:.1f} s", flush=True)
     if args.plot:
@@ -637,7 +668,8 @@ def main(argv: list[str] | None = None) -> int:
     if args.lane_raw:
         print(f"# against the transistor lane run {args.lane_raw} at boost code {args.lane_code}", flush=True)
         compare = mode_lane_raw_comparison if args.half else lane_raw_comparison
-        for name, value in compare(args.lane_raw, inputs, args.lane_code, widths).items():
+        for name, value in compare(args.lane_raw, mode_inputs if args.half else inputs, args.lane_code,
+                                   widths).items():
             say(name, value)
     return 0
 

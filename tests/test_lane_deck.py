@@ -777,16 +777,22 @@ def test_boost_run_cpu_reads_each_run_log(tmp_path):
     from benches import lane
 
     for code, cpu in ((4, 30.5), (5, 29.0)):
-        (tmp_path / f"boost_short_{code}").mkdir()
-        (tmp_path / f"boost_short_{code}" / "drv_boost.log").write_text(f"x = 1\n* cpu_s: {cpu}\n")
+        (tmp_path / f"boost_short_half_{code}").mkdir()
+        (tmp_path / f"boost_short_half_{code}" / "drv_boost.log").write_text(f"x = 1\n* cpu_s: {cpu}\n")
+    # the 25 Gb/s run of code 4 is not the mode's
+    (tmp_path / "boost_short_4").mkdir()
+    (tmp_path / "boost_short_4" / "drv_boost.log").write_text("x = 1\n* cpu_s: 99.0\n")
     assert lane._boost_run_cpu_s(tmp_path, [4, 5]) == pytest.approx(59.5)
+    assert lane._boost_run_cpu_s(tmp_path, [4], half=0) == pytest.approx(99.0)
     assert lane._boost_run_cpu_s(tmp_path, []) == 0
+    with pytest.raises(ld.LaneDeckError, match="no log"):
+        lane._boost_run_cpu_s(tmp_path, [5], half=0)
     with pytest.raises(ld.LaneDeckError, match="no log"):
         lane._boost_run_cpu_s(tmp_path, [3])
 
 
 @pytest.mark.parametrize("corner, mode", [("tt", True), ("ss", False), ("ff", False)])
-def test_lane_stage_runs_the_mode_at_tt_only(monkeypatch, tmp_path, capsys, corner, mode):
+def test_lane_stage_runs_the_mode_s_lane_at_tt_and_its_model_at_ss(monkeypatch, tmp_path, capsys, corner, mode):
     from benches import lane
     from bandboost import link
 
@@ -795,12 +801,23 @@ def test_lane_stage_runs_the_mode_at_tt_only(monkeypatch, tmp_path, capsys, corn
     monkeypatch.setattr(lane, "find_codes", lambda folder, c, **kw: stage_codes())
     monkeypatch.setattr(lane, "run_lane", lambda folder, c, codes: (result, {"model_eye_height_mv": 172.0,
                                                                            "model_error_pct": 1.0}))
-    ran = []
+    ran, modelled = [], []
     monkeypatch.setattr(lane, "half_lane", lambda folder, c, codes: ran.append(c) or lane.HalfLane(
         {"mode_errors": 0, "mode_bits": 254}, ["mode note"], {"deck": 450.0}))
+    monkeypatch.setattr(lane, "half_boost_choice", lambda folder, c, codes: modelled.append(c) or (
+        7, {"mode_stat_eye_height_mv": 201.5, "mode_stat_eye_width_ui": 0.81}, ["climb note"], 61.0))
     assert lane.main(["lane", "--corner", corner, "--out", str(tmp_path)]) == 0
     out = capsys.readouterr().out
     assert ran == ([corner] if mode else [])
+    # at ss the mode's model alone (its climb and code), at ff nothing of the mode
+    assert modelled == (["ss"] if corner == "ss" else [])
+    assert ("mode_stat_eye_height_mv = 201.5" in out) == (corner == "ss")
+    assert ("mode_code_boost = 7" in out) == (corner == "ss")
+    if corner == "ff":
+        assert "mode_" not in out and "# climb note" not in out
+    if corner == "ss":
+        assert out.index("model_error_pct = 1") < out.index("mode_stat_eye_height_mv = 201.5")
+        assert "the mode's own CPU (s): boost runs 61.0" in out
     assert ("mode_bits = 254" in out) == mode and ("# mode note" in out) == mode
     assert "errors = 0" in out and "bits = 254" in out
     if mode:  # the mode's figures after the 25 Gb/s ones

@@ -116,16 +116,10 @@ def test_blocks_stage_prints_the_model_s_notes_and_the_closed_eye_line(monkeypat
     assert any("3.59 ps peak-to-peak deterministic jitter" in n and "0.4 ps rms random jitter" in n for n in notes)
     closed = [n for n in notes if n.startswith("# closed eyes:")]
     assert len(closed) == 1 and "code 5 is chosen" in closed[0]
-    # the half-rate mode's figures on the same responses (no run more): every code's eye at 80 ps bits
-    # and its boost at 6.25 GHz, the mode's code and its long run, with the same stated ss DJ
-    mode = real(responses, 100.0, "ss", channel=flat_loss_channel(loss_db=40.0), load=NO_PAD, half=True)
-    assert figs["mode_code_boost"] == str(mode.code)
-    for c in (2, 5):
-        assert float(figs[f"mode_stat_eye_height_mv_code_{c}"]) == pytest.approx(mode.heights_v[c] * 1e3, rel=1e-5)
-        assert float(figs[f"mode_boost_db_code_{c}"]) == pytest.approx(model.mode_boost_db(responses[c]), abs=1e-5)
-    assert float(figs["mode_prbs31_bits"]) > 1e6 and figs["mode_dj_ps"] == "3.59"
-    assert any(n.startswith("# mode figures: the model on step 3's boost runs, no simulation") for n in notes)
-    assert sum("half-rate mode (bandboost.model (10))" in n for n in notes) == 1
+    # nothing of the half-rate mode: the 25 Gb/s boost runs are not the mode's driver (the lane stage
+    # and benches/mode_model.py run the mode's, with the pin half high)
+    assert not any(name.startswith("mode_") for name in figs)
+    assert not any("half-rate mode" in n for n in notes)
 
 
 class _Done:

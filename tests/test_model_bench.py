@@ -72,8 +72,8 @@ def test_climb_choice_merges_its_rounds_without_running_a_code_twice(monkeypatch
 
     widths = {4: 0.61, 5: 0.71, 6: 0.67, 7: 0.60}
     asked = []
-    monkeypatch.setattr(model_bench, "driver_inputs", lambda folder, corner, term, short, codes:
-                        SimpleNamespace(responses=dict.fromkeys(codes), impedances=None))
+    monkeypatch.setattr(model_bench, "driver_inputs", lambda folder, corner, term, short, codes, half=0:
+                        half == 0 and SimpleNamespace(responses=dict.fromkeys(codes), impedances=None))
 
     def choose(responses, impedances, corner, half=False):
         ks = sorted(responses)
@@ -133,10 +133,11 @@ def test_mode_long_run_counts_80_ps_bits_under_the_mode_s_names(mode_choice):
                                                             channel=flat_loss_channel(), load=NO_PAD))
 
 
-def test_mode_climb_reuses_the_25g_climb_s_boost_runs(monkeypatch):
+def test_mode_climb_runs_its_own_boost_runs_with_the_pin_high(monkeypatch):
     """In one process the 25 Gb/s climb (peak 6: codes 6, 7, then 5) and then the mode's (peak 4 here:
-    6, 7, 5 known, then 4, then 3): drv_bench runs each code's short boost run once, so the mode's
-    climb costs only codes 4 and 3."""
+    6, 7, 5, then 4, then 3): the mode's climb runs every code it asks for with the pin half high, in
+    folders of its own (boost_short_half_K), none served by the 25 Gb/s climb's runs (the pin low);
+    each run once."""
     from types import SimpleNamespace
 
     from benches.blocks import drv_bench
@@ -144,18 +145,22 @@ def test_mode_climb_reuses_the_25g_climb_s_boost_runs(monkeypatch):
     ran = []
     monkeypatch.setattr(drv_bench, "_BOOST_MEMO", {})
     monkeypatch.setattr(model_bench, "_INPUTS", {})
-    monkeypatch.setattr(drv_bench, "boost_setup", lambda folder, corner, code, term, short=False: ({"use_klu": 1}, {}))
+    monkeypatch.setattr(drv_bench, "boost_setup", lambda folder, corner, code, term, short=False, half=0:
+                        ({"use_klu": 1, "half": half}, {}))
+    levels = {}
     monkeypatch.setattr(drv_bench, "run", lambda folder, corner, deck, params, expect, extra=None:
-                        ran.append(Path(folder).name) or (folder, None))
+                        levels.setdefault(Path(folder).name, params["half"]) is None or ran.append(Path(folder).name)
+                        or (folder, None))
     monkeypatch.setattr(drv_bench, "boost_analysis", lambda folder, code, vdd, short=False:
-                        SimpleNamespace(step=f"step {code}"))
+                        SimpleNamespace(step=("half " if "half" in Path(folder).name else "") + f"step {code}"))
     monkeypatch.setattr(drv_bench, "corner_vdd", lambda corner: 0.7)
     monkeypatch.setattr(drv_bench, "pad_impedance", lambda folder, corner, term, code: 100.0)
     widths = {False: {3: 0.3, 4: 0.5, 5: 0.6, 6: 0.7, 7: 0.65}, True: {2: 0.6, 3: 0.75, 4: 0.8, 5: 0.78, 6: 0.7, 7: 0.6}}
 
     def choose(responses, impedances, corner, half=False):
         ks = sorted(responses)
-        assert all(responses[k] == f"step {k}" for k in ks)
+        # the mode's eyes on the pin-high runs' steps, the 25 Gb/s eyes on the pin-low runs'
+        assert all(responses[k] == ("half " if half else "") + f"step {k}" for k in ks)
         w = {k: widths[half][k] for k in ks}
         return model.Choice(code=model.choose(w, dict.fromkeys(ks, 0.0)), corner=corner, widths_ui=w,
                             heights_v=dict(w), min_ber=dict.fromkeys(ks, 0.0), assumptions=model.Assumptions(),
@@ -168,8 +173,14 @@ def test_mode_climb_reuses_the_25g_climb_s_boost_runs(monkeypatch):
     mode = model_bench.mode_climb_choice("/tmp/unused/drv", "tt", 15)
     assert model.MODE_CLIMB_START == (6, 7)
     assert mode.code == 4 and mode.half and sorted(mode.widths_ui) == [3, 4, 5, 6, 7]
-    assert sorted(ran[:2]) == ["boost_short_6", "boost_short_7"]
-    assert ran[2:] == ["boost_short_5", "boost_short_4", "boost_short_3"]  # each code once: 4 and 3 are the mode's
+    assert sorted(ran[:2]) == ["boost_short_6", "boost_short_7"] and ran[2] == "boost_short_5"
+    assert sorted(ran[3:5]) == ["boost_short_half_6", "boost_short_half_7"]
+    assert ran[5:] == ["boost_short_half_5", "boost_short_half_4", "boost_short_half_3"]
+    # each run's deck had the pin at its folder's level
+    assert all(levels[name] == ("half" in name) for name in ran)
+    # the same climbs again in the process: every run served from drv_bench's memo
+    model_bench._INPUTS.clear()
+    assert model_bench.mode_climb_choice("/tmp/unused/drv", "tt", 15).code == 4 and len(ran) == 8
 
 
 def test_mode_lane_comparison_on_a_known_answer(monkeypatch):
@@ -177,8 +188,9 @@ def test_mode_lane_comparison_on_a_known_answer(monkeypatch):
     from bandboost import prbs
 
     responses = {5: step(5, ramp_s=60e-12, after_ui=30)}
-    monkeypatch.setattr(model_bench, "driver_inputs", lambda folder, corner, term, short, codes:
-                        model.Inputs(corner, "test", {c: responses[c] for c in codes}, 100.0))
+    # the comparison takes the steps of the boost runs with the pin half high (the mode's deck's driver)
+    monkeypatch.setattr(model_bench, "driver_inputs", lambda folder, corner, term, short, codes, half=0:
+                        model.Inputs(corner, "test", {c: responses[c] for c in codes if half == 1}, 100.0))
     real = model.mode_lane_sent_eye_height
     monkeypatch.setattr(model, "mode_lane_sent_eye_height", lambda *a, **k: real(*a, channel=flat_loss_channel(),
                                                                                   load=NO_PAD, **k))
