@@ -822,3 +822,39 @@ def test_lane_stage_runs_the_mode_s_lane_at_tt_and_its_model_at_ss(monkeypatch, 
     assert "errors = 0" in out and "bits = 254" in out
     if mode:  # the mode's figures after the 25 Gb/s ones
         assert out.index("model_error_pct = 1") < out.index("mode_errors = 0")
+
+
+def test_half_boost_choice_climbs_on_the_pin_high_runs_and_names_the_mode_s_figures(monkeypatch, tmp_path):
+    from benches import lane
+    from benches import model_bench
+    from bandboost import model
+
+    widths = {5: 0.78, 6: 0.83, 7: 0.80}
+    heights = {5: 0.190, 6: 0.2125, 7: 0.205}
+    choice = model.Choice(code=6, corner="ss", widths_ui=widths, heights_v=heights, min_ber=dict.fromkeys(widths, 0.0),
+                          assumptions=model.Assumptions(), eyes=dict.fromkeys(widths), far_ends=dict.fromkeys(widths),
+                          half=True)
+    asked = []
+    monkeypatch.setattr(model_bench, "mode_climb_choice", lambda drv, corner, term, short=True:
+                        asked.append((Path(drv).name, corner, term, short)) or choice)
+    drv = tmp_path / "drv"
+    for code, cpu in ((5, 20.0), (6, 21.5), (7, 22.0)):
+        (drv / f"boost_short_half_{code}").mkdir(parents=True)
+        (drv / f"boost_short_half_{code}" / "drv_boost.log").write_text(f"* cpu_s: {cpu}\n")
+        (drv / f"boost_short_{code}").mkdir()  # the 25 Gb/s climb's runs are not counted
+        (drv / f"boost_short_{code}" / "drv_boost.log").write_text("* cpu_s: 99.0\n")
+    code, figs, notes, cpu = lane.half_boost_choice(tmp_path, "ss", lane.Codes(25, 7, (16, 11, 16, 11)))
+    assert asked == [("drv", "ss", 25, True)]
+    assert code == 6 and cpu == pytest.approx(63.5)
+    # the chosen code's eye, not the widest height's or the last code's
+    assert figs["mode_stat_eye_height_mv"] == pytest.approx(212.5) and figs["mode_stat_eye_width_ui"] == 0.83
+    assert [figs[f"mode_stat_eye_height_mv_code_{c}"] for c in (5, 6, 7)] == pytest.approx([190.0, 212.5, 205.0])
+    assert figs["mode_model_code_boost_lean"] == 6 and "mode_code_boost" not in figs
+    assert "pin half high" in notes[0] and "5, 6, 7" in notes[0]
+    # at ss the stage prints the climb's code as the mode's code
+    m = lane.mode_model(tmp_path, "ss", lane.Codes(25, 7, (16, 11, 16, 11)))
+    assert m.figures["mode_code_boost"] == 6 and m.cpu_s == {"boost runs": pytest.approx(63.5)}
+    # a climbed code whose pin-high run left no log fails
+    (drv / "boost_short_half_7" / "drv_boost.log").unlink()
+    with pytest.raises(ld.LaneDeckError, match="no log"):
+        lane.half_boost_choice(tmp_path, "ss", lane.Codes(25, 7, (16, 11, 16, 11)))

@@ -250,3 +250,55 @@ def test_mode_lane_raw_comparison_on_the_model_s_own_waveform(monkeypatch):
     # a first index given that is not the run's is used as given; a garbled one fails
     with pytest.raises(ValueError):
         model_bench.mode_lane_raw_comparison("unused.raw", inputs, 5, widths, first_index=-3)
+
+
+def test_driver_inputs_take_the_pin_s_level_to_the_boost_runs(monkeypatch, tmp_path):
+    """driver_inputs(..., half=1) asks drv_bench for the runs with the pin high, says so in its source,
+    keeps them apart from the pin-low inputs and writes all eight to model_inputs_half.npz."""
+    from types import SimpleNamespace
+
+    from benches.blocks import drv_bench
+
+    asked = []
+    monkeypatch.setattr(model_bench, "_INPUTS", {})
+    monkeypatch.setattr(drv_bench, "boost_run", lambda folder, corner, code, term, short=False, half=0:
+                        asked.append((code, short, half)) or SimpleNamespace(step=f"step {code} half {half}"))
+    monkeypatch.setattr(drv_bench, "pad_impedance", lambda folder, corner, term, code: 100.0)
+    saved = []
+    monkeypatch.setattr(model, "save_inputs", lambda path, responses, impedances, corner, source:
+                        saved.append((Path(path).name, source)))
+    high = model_bench.driver_inputs(tmp_path, "tt", 15, short=True, codes=(6, 7), half=1)
+    low = model_bench.driver_inputs(tmp_path, "tt", 15, short=True, codes=(6, 7))
+    assert high.responses == {6: "step 6 half 1", 7: "step 7 half 1"}
+    assert low.responses == {6: "step 6 half 0", 7: "step 7 half 0"}
+    assert "the pin half high" in high.source and "the pin half low" in low.source
+    assert sorted(asked) == [(6, True, 0), (6, True, 1), (7, True, 0), (7, True, 1)] and not saved
+    # memoised apart: asked again, no run more
+    assert model_bench.driver_inputs(tmp_path, "tt", 15, short=True, codes=(7, 6), half=True) is high
+    assert len(asked) == 4
+    model_bench.driver_inputs(tmp_path, "tt", 15, half=1)
+    assert saved == [(model_bench.MODE_INPUTS_FILE, saved[0][1])] and "pin half high" in saved[0][1]
+    for bad in (2, -1, 0.5, "1", None):
+        with pytest.raises(ValueError, match="half is 0 or 1"):
+            model_bench.driver_inputs(tmp_path, "tt", 15, codes=(6,), half=bad)
+
+
+def test_the_mode_s_exhaustive_choice_is_on_the_pin_high_runs(monkeypatch, mode_choice):
+    _, inputs = mode_choice
+    levels = []
+    monkeypatch.setattr(model_bench, "_MODE_CHOICES", {})
+    monkeypatch.setattr(model_bench, "driver_inputs", lambda folder, corner, term, short=False, codes=None, half=0:
+                        levels.append(half) or inputs)
+    real = model.choose_code
+    monkeypatch.setattr(model, "choose_code", lambda r, z, corner, **k: real(r, z, corner, channel=flat_loss_channel(),
+                                                                           load=NO_PAD, **k))
+    choice = model_bench.mode_corner_choice("unused", "ss", 15)
+    assert choice.half and choice.code == 4 and levels == [1]
+    figs = model_bench.mode_corner_figures("unused", "ss", 15)
+    assert set(levels) == {1} and figs["mode_code_boost"] == 4 and "mode_prbs31_bits" in figs
+
+
+def test_mode_notes_say_which_steps(mode_choice):
+    choice, _ = mode_choice
+    assert "with the pin half high" in model_bench.mode_notes(choice)[0]
+    assert "25 Gb/s steps (the pin half low" in model_bench.mode_notes(choice, half_steps=False)[0]
