@@ -52,9 +52,11 @@ The chain (SI units: V, s, Hz, ohm; impedances differential):
      at 0 V and compared with the bits; the error count is the model's estimate
 The half-rate mode (12.5 Gb/s NRZ on the same 6.25 GHz clocks; CTRL bit 8, `half`): each bit fills two
 of mux4's 40 ps slots (d0 = d1, d2 = d3), so only the rises of ck0 and ck180 make data edges.
-  (10a) the mode's bit period T_m = 80 ps (MODE_BIT_S). The driver's steps stay what the boost runs
-        cut at 25 Gb/s: their checks, their record and their closure (6) are in 40 ps slots (UI_S),
-        and the far end (4) is the same; only the bits' spacing is T_m (mode_far_end)
+  (10a) the mode's bit period T_m = 80 ps (MODE_BIT_S). The driver's steps are cut by the boost runs
+        on their 25 Gb/s pattern, with the pin half high where they stand for the mode (the
+        pre-driver's mode cut on: benches/model_bench.py driver_inputs(..., half=1), drv_bench's
+        boost_half_K / boost_short_half_K): their checks, their record and their closure (6) are in
+        40 ps slots (UI_S), and the far end (4) is the same; only the bits' spacing is T_m (mode_far_end)
   (10b) the edge sets by (7c) on the slot stream: an edge at a mode boundary (slot 0 or 2) follows two
         slots of one bit, a slot with no transition, so every edge of the mode takes the after-run set
         (7a); the after-edge set (7b), a memory of an edge one slot (40 ps) before, never applies. On
@@ -69,9 +71,9 @@ of mux4's 40 ps slots (d0 = d1, d2 = d3), so only the rises of ck0 and ck180 mak
         and the pre-driver's mode cut off, tt, termination 15, 2026-12-21, transistors), the pads'
         waveform through (1)(2) reads a far-end eye of 243.37 / 166.54 mV at codes 6 / 3 and the
         model's superposed steps of the blocks stage at tt of eb30fc4's CI run 238.58 / 159.62 mV
-        (-1.97 / -4.16 %): the after-run set alone holds at 80 ps. The steps are the boost runs' at
-        25 Gb/s: a pre-driver that the mode changes (its pin half) changes the mode's edges, which
-        these steps do not see (failure note 176)
+        (-1.97 / -4.16 %): the after-run set alone holds at 80 ps. The pre-driver's mode cut (its pin
+        half) changes the mode's edges (failure note 176), so the mode's figures take the boost runs
+        with the pin high (failure note 178)
   (10c) the mode's two UI widths W_0 (ck0's rise to ck180's: slots 0 and 1) and W_1 (ck180's rise to the
         next ck0's), W_0 + W_1 = 2 T_m; mode UI q starts at Q_q (Q_0 = 0, Q_1 = W_0), d_q = Q_q - q T_m
         less the mean of the two, and sent bit s sits in mode UI (first_slot + s) mod 2 (ModeWidths;
@@ -1501,10 +1503,14 @@ TONE_PERIODS = {MODE_BOOST_UNIT: 32, LF_UNIT: 2, (1, 0): 32}
 # (5a) in the mode: the climb's first codes. The mode's widest eye lies at code 6 at tt, ss and ff (the
 # exhaustive choice (10d) on the full boost runs of the blocks stages of eb30fc4's CI run, transistors'
 # steps, the model; widths 0.838 / 0.824 / 0.823 UI against 0.825 / 0.813 / 0.818 at code 7 and
-# 0.832 / 0.799 / 0.807 at code 5), so from (6, 7) the climb ends after one code more, 5: the codes the
-# 25 Gb/s climb (CLIMB_START) has already run at tt, whose peak is 6, so in the lane stage the mode's climb
-# reuses them and costs no boost run there. The start moves no choice where the codes' order rises to
-# one peak and falls (climb); it sets how many runs the climb takes.
+# 0.832 / 0.799 / 0.807 at code 5), so from (6, 7) the climb ends after one code more, 5. On the boost
+# runs with the pin half high (the mode's own driver: benches/mode_model.py at 5d2a0f8 on the
+# termination codes of eb30fc4's CI run, transistors' steps, the model; docs/half_rate_model.md) the
+# widest eye lies at code 6 at tt and ss (0.8211 / 0.8155 UI against 0.8049 / 0.8025 at 7 and 0.8209 /
+# 0.7868 at 5) and at 5 at ff (0.7835 against 0.7810 at 6 and 0.7270 at 4): from (6, 7) the climb takes
+# three codes there too (6, 7, then 5; at ff 4 more). The lane stage's mode climb runs its own short runs with the pin
+# high (they can no longer come from the 25 Gb/s climb's). The start moves no choice where the codes'
+# order rises to one peak and falls (climb); it sets how many runs the climb takes.
 MODE_CLIMB_START = (6, 7)
 
 
