@@ -13,7 +13,10 @@ their names give; bandboost.measure holds the computations):
          through 100 ohm into the lane's clock path (dcc: clkbuf, then dcc_dly at mid-code 16), ck0
          loaded with ser16to4's ck pin as measured on ser16to4 at the corner (ser_ck_pin), q0..q3
          from bench CMOS sources through 100 ohm into mux4, mux4 into tx_drv, the pads into 50 ohm a
-         side to vdd. On the pad's UI grid (measure.ui_grid, from the crossings of
+         side to vdd; the pin half low (25 Gb/s) through 100 ohm, or high for the model in the
+         half-rate mode (boost_run(..., half=1), folders boost_half_k / boost_short_half_k: the
+         pre-driver's mode cut on, the same pattern; the lane stage's mode climb and
+         benches/mode_model.py; no row reads their own boost or swing). On the pad's UI grid (measure.ui_grid, from the crossings of
          vd = v(pad_p) - v(pad_n)):
            boost_db_code_k = 20 log10(A_hf / A_lf) (dB), A_hf the amplitude of the 12.5 GHz component
                    of vd over 32 UI of 1010, A_lf that of the 781.25 MHz component over two periods of

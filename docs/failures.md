@@ -1308,3 +1308,28 @@ Transistors (schematic) unless marked; scratch runs of 2026-12-20 on the commits
     say; the fix is boost runs with half = 1 (drv_bench's boost deck with the pin set), whose steps the
     model takes as they are (model_bench.driver_inputs' responses), at the cost of the short runs at the
     mode's codes (about 30 CPU-s a code at ss, drv_bench's notes).
+178. **The mode's model on the mode's own driver** (model and transistors; note 176's fix). The boost
+    deck (benches/blocks/drv_boost.sp) takes the pin half as a run parameter, a static bench level
+    through 100 ohm as the codes; drv_bench runs it high in folders of its own (boost_half_K,
+    boost_short_half_K), the pattern the 25 Gb/s one. The mode's climb, its exhaustive choice and its
+    comparison with the lane (benches/model_bench.py) take those runs; the lane stage runs the mode's
+    climb at tt and ss (its row reads ss), and the blocks stage prints nothing of the mode. drv_cap
+    stays at the pin low: with the pin high it moved Zdd by at most 0.13 ohm from 100 MHz to 30 GHz at
+    every code, the pad's capacitance at 6.25 GHz by +0.33 to +0.38 fF of 138 to 148 fF (drv_cap at tt,
+    termination 15, a one, the circuits of 83eb47b, transistors, 2026-12-22). What it moved (the model
+    on transistors' steps, benches/mode_model.py at 5d2a0f8, termination codes of eb30fc4's CI run,
+    docs/half_rate_model.md): the mode's eye at its code 225.7 mV / 0.821 UI at tt (code 6; on the
+    25 Gb/s steps of that CI run 224.1 / 0.838), 219.0 / 0.816 at ss (code 6; 217.8 / 0.824), and at ff
+    the choice moved from 6 to 5, 200.2 mV / 0.783 UI (code 6: 227.5 / 0.781; on the 25 Gb/s steps
+    code 6, 223.3 / 0.823): the cut narrows the mode's eyes by 0.008 to 0.040 UI and leaves their
+    heights at codes 6 and 7 within 4 mV. The lane stages at tt and ss of 3eb2ec1's code (2026-12-22,
+    transistors' steps and lane): the climb at both on codes 6, 7, 5 ends at 6; at tt the mode's lane
+    on code 6 read 248.62 mV, the model 248.77 mV (0.06 %; 247.95 mV and 0.27 % on the 25 Gb/s steps in
+    the lane stage at tt of 81f71b0); at ss mode_stat_eye_height_mv 218.99 mV. The cut's effect on the
+    model's eye at the mode's code is so small at tt that it agrees with the lane deck's own runs
+    (248.62 mV with the cut against 247.72 before the pin existed, benches/lane_deck.py's notes), not
+    with note 176's drv_prbs reading of -18 mV at code 6; those drv_prbs runs were not rerun here. The
+    boost runs' own 12.5 GHz boost with the pin high (information; the mode never sends 1010 at 40 ps)
+    falls to 5.24 / 5.47 / 1.84 dB at code 7 at tt / ss / ff, and the steps superposed on 1010 read it
+    within 0.8 dB (tt code 5: 3.33 against 2.54). Cost: the mode's climb now runs its own three short
+    runs, 96.2 CPU-s at tt and 86.2 at ss (the lane stages above; they ran beside the 25 Gb/s deck).
