@@ -1321,8 +1321,9 @@ Transistors (schematic) unless marked; scratch runs of 2026-12-20 on the commits
     docs/half_rate_model.md): the mode's eye at its code 225.7 mV / 0.821 UI at tt (code 6; on the
     25 Gb/s steps of that CI run 224.1 / 0.838), 219.0 / 0.816 at ss (code 6; 217.8 / 0.824), and at ff
     the choice moved from 6 to 5, 200.2 mV / 0.783 UI (code 6: 227.5 / 0.781; on the 25 Gb/s steps
-    code 6, 223.3 / 0.823): the cut narrows the mode's eyes by 0.008 to 0.040 UI and leaves their
-    heights at codes 6 and 7 within 4 mV. The lane stages at tt and ss of 3eb2ec1's code (2026-12-22,
+    code 6, 223.3 / 0.823): the cut narrows every code's mode eye, by 0.009 to 0.047 UI, lowers the
+    heights of codes 0 to 5 by 2 to 12 mV and raises those of codes 6 and 7 by 1 to 6 mV (those steps
+    are of eb30fc4's circuits, before the pin existed). The lane stages at tt and ss of 5d2a0f8 (2026-12-22,
     transistors' steps and lane): the climb at both on codes 6, 7, 5 ends at 6; at tt the mode's lane
     on code 6 read 248.62 mV, the model 248.77 mV (0.06 %; 247.95 mV and 0.27 % on the 25 Gb/s steps in
     the lane stage at tt of 81f71b0); at ss mode_stat_eye_height_mv 218.99 mV. The cut's effect on the
