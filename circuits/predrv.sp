@@ -93,6 +93,16 @@
 *   parallel (R1p / R1bp of 2 x 150 ohm, R2p / R2bp of 2 x 29.3 ohm), one of them through a pmos
 *   switch from vdd. At 25 Gb/s (half low) vbh = vbn and the switches are on: the circuit of before.
 *   In the mode vbh is at vss (the switched halves off) and the switches open (the loads 2 rl).
+*   The cut on stage 3 (stage 2 the same with its own sizes; one side of the loads drawn):
+*
+*        vdd ---+------------+                 vbn --+------------------|[N2t 440]  (tail half on vbn)
+*               |            |                       |                     |
+*        half -|[Ns3p 2200]  [R2p 2 rl3]      hb --|[Npass 48]            t2
+*               | x3p        |                       |                     |
+*            [R2bp 2 rl3 - ron3]                    vbh ----------------|[N2th 440] (switched half)
+*               |            |                       |
+*               +---- out_p -+             half --|[Npd 4] to vss;  hb = not half (Nhbn / Nhbp)
+*
 *   Sizes, by what each does:
 *     Ns3p / Ns3n   2200 fins: on resistance 2.98 ohm at tt (6.55 / 9.57 / 5.02 kohm a fin at tt /
 *                   ss / ff, 10 mV across, scratch op runs of 2026-12-21 on eb30fc4's kit, transistors),
@@ -121,6 +131,45 @@
 *                   halves' gates at 0 V against the open pass device.
 *     Nhbn / Nhbp   2 + 2 fins: the inverter that makes hb from the static half (its speed is no
 *                   concern).
+*   What it does (drv_bench.py mode-prbs: the driver fed by mux4 and the clock path, PRBS7 at 12.5 Gb/s,
+*   each bit in two of mux4's slots, into 50 ohm a side; transistors, schematic, on e396b7f, 2026-12-21;
+*   powers time-weighted over one PRBS7 period, mW; energy a bit at 12.5 Gb/s of these supplies, the
+*   driver's, mux4's and the clock path's, not ser16to4's or the logic's):
+*     tt, termination 15     code 3, half 0   code 3, half 1   code 6, half 0 *   code 6, half 1
+*     pre-driver             10.10            5.37             10.10            5.37
+*     terminations, far end  2.69, 2.74       2.64, 2.69       3.76, 3.83       3.66, 3.73
+*     booster's inverters    2.34             2.49             2.33             2.48
+*     bias, mux4, clocks     0.41, 0.34, 0.50 0.41, 0.34, 0.50 0.41, 0.34, 0.50 0.41, 0.34, 0.50
+*     total; pJ/bit          19.11; 1.529     14.44; 1.156     21.26; 1.701     16.50; 1.320
+*     pads' eye (mV, UI)     321.7, 0.993     322.1, 0.992     320.6, 0.984     320.8, 0.987
+*     pads' swing (mVppd)    322.6            322.8            320.7            320.9
+*     stage 3's tail margin  60.9 mV          85.3 mV          60.3 mV          86.3 mV
+*     (* on eb30fc4, before the pin.) 0 errors in 147 bits in every run. The cut takes 4.73 mW (the
+*     tails' 6.76 mA less at 0.7 V); the booster's inverters draw 0.15 mW more (the pre-driver's
+*     slower edges hold them longer between their rails), the pads 0.1 mW less (the booster's kicks a
+*     little smaller); the pads' eye and swing do not move.
+*     At ss (termination 25) and ff (7), code 3, half 0 -> 1: the pre-driver 8.62 -> 4.75 / 11.42 ->
+*     6.01 mW, in all 16.33 -> 12.48 / 23.42 -> 17.79 mW, 1.306 -> 0.998 / 1.873 -> 1.423 pJ/bit; the
+*     pads' eye 313.6 -> 315.1 / 328.5 -> 328.8 mV (0.988 -> 0.994 / 0.996 -> 0.987 UI), the swing
+*     313.8 -> 315.4 / 329.6 -> 329.7 mVppd, 0 errors; at ss stage 3's tail leaves triode (its least
+*     margin -23.2 -> +8.7 mV: half the current through the pair lifts the tail's drain).
+*   At 25 Gb/s (half low) the cut's transistors leave the driver as it was:
+*     drv_bench.py prbs at tt, termination 15, codes 6 / 7 (on e396b7f, against docs/driver_prbs.md, made
+*     on 9ff7b6d): the pads' eye 320.565 / 319.206 mV (320.558 / 319.201), 0.9039 / 0.8910 UI (0.9036 /
+*     0.8905); the pre-driver 10.106 / 10.104 mW (10.107 / 10.105), the pads 8.659 / 10.541 mW (8.658 /
+*     10.542), the booster's inverters 3.106 / 3.056 mW (3.109 / 3.058); stage 3's tail margin 59.5 /
+*     59.9 mV (58.0 / 58.4). The blocks stage (benches/lane.py blocks) at tt / ss / ff on e396b7f
+*     against the clean-clone CI run of eb30fc4 (in brackets): DC swing 320.567 / 311.350 / 325.192
+*     mVppd (320.566 / 311.182 / 325.202), boost at code 0 -0.892 / -1.527 / -0.651 dB (-0.896 / -1.537
+*     / -0.655), at code 7 8.383 / 7.195 / 7.193 dB (8.368 / 7.173 / 7.204), largest step 1.603 / 1.638
+*     / 1.414 dB (1.601 / 1.636 / 1.417), return loss 16.85 / 16.70 / 17.16 dB (16.85 / 16.70 / 17.17),
+*     output impedance 49.30 .. 51.87 / 48.96 .. 51.31 / 49.20 .. 51.29 ohm (49.31 .. 51.87 / 48.95 ..
+*     51.31 / 49.20 .. 51.29), the model's statistical eye 140.9 / 128.9 / 93.2 mV (140.4 / 128.5 /
+*     94.1), the same codes (15, 6 / 25, 7 / 7, 7; at ff code 7 ahead of code 6 by 0.0016 UI of eye
+*     width, as before, failure note 172). At ss the loads' switches sit above their tt on resistance
+*     (stage 3's load +0.68 %, above), which raises the pre-driver's swing by as much, and with it the
+*     DC pair's switching (+0.17 mVppd) and the booster's kick (+0.01 to +0.02 dB); at ff below it
+*     (-0.25 %), and the boost at code 7 falls by 0.011 dB.
 *   Mismatch: the cut's lines follow every line of before, so the rule's draws of those lines keep
 *   their order; the tails' halves draw one each by their fins (440 fins 1.24 mV, 90 fins 2.74 mV),
 *   and the tail's current is the mean of its two halves, the sigma of the one line before (0.88 and

@@ -127,6 +127,16 @@ their names give; bandboost.measure holds the computations):
          sigma_n = 0: no noise in the run, distortion alone). Information, no row reads it: no
          stage of benches/lane.py runs it; `make driver-prbs` (benches/driver_prbs.py) runs it at a
          signoff run's lane codes and writes docs/driver_prbs.md.
+  mode-prbs  drv_prbs.sp in the 12.5 Gb/s half-rate mode (mode_prbs_run): every bit in two of mux4's
+         slots (mode_prbs_pattern: 8 zeros, 8 ones, 8 zeros, then PRBS7 as the 25 Gb/s run's), the pin
+         half at 1 (the pre-driver's cut, circuits/predrv.sp) or 0 (the driver as at 25 Gb/s), at the
+         termination code and boost code given. mode_prbs_analysis: the PRBS7 bits received at the pads
+         at the 80 ps UI (threshold 0 V, the eye's width in UI of 80 ps), the settled swing of the lead's
+         runs, each supply's time-weighted mean power over one whole PRBS7 period (pre, term, far, bias,
+         bst, mux, ck: the driver, mux4 and the clock path; not ser16to4 or the logic) and their energy
+         a bit at 12.5 Gb/s, the tails' least margins, the pads' and drains' lowest levels, vhp.
+         Printed as mode_drv_<figure>_code_<K>_half_<0|1>. Information, no row reads it; the lane's
+         mode_energy_pj is the whole lane's. A run at tt is about 125 CPU-s.
 
 The judged figures (blocks_figures) are those at the termination code and boost code given (the
 codes calibration and the model find); the same figures at every other boost code are printed under
@@ -134,6 +144,7 @@ other names, as information. Every figure is from transistors (schematic): ngspi
 models at the corner. Under `signoff run` the header and netlist are signoff's own.
 
     python3 benches/blocks/drv_bench.py figures --corner tt --boost-code 4 [--jobs 2]
+    python3 benches/blocks/drv_bench.py mode-prbs --corner tt --term-code 15 --boost-code 3 --half 1 0
 
 The detector on the pads (ss, termination code 25, boost code 6; scratch runs of 2026-12-21 on 27df3b7
 against fa0c4b6, transistors, schematic): DC swing 312.760 -> 312.389 mVppd in the boost run, 312.63

@@ -27,6 +27,10 @@
 * Figures with the T-coils (drv_bench.py prbs at ss on c829d47, termination 25, transistors, schematic;
 * codes 0 / 7): 0 errors in 270 bits at both; the pad's eye 313.4 mV, 0.982 UI / 312.6 mV, 0.856 UI;
 * superposition error 7.19 / 11.33 % (rms 4.61 / 6.07 %); 228 CPU-s, 117 s of wall on 2 cores.
+* The half-rate mode (drv_bench.py mode-prbs): the same deck with every bit in two of mux4's slots
+* (drv_prbs_data.spice from drv_bench.mode_prbs_pattern) and the pin half at 1 or 0; its figures from
+* drv_bench.mode_prbs_analysis, with mux4's and the clock path's supplies (mux_cur, ck_cur) beside the
+* driver's.
 * Run parameters (.param): drv_bench.py writes each run's values as a .param line after the one below
 * (a later value stands; the values below are a standalone run's); alterparam can set any of them:
 *   bcode  the boost code, 0..7 (b0..b2 from its bits)

@@ -1282,3 +1282,21 @@ Transistors (schematic) unless marked; scratch runs of 2026-12-20 on the commits
     14,000 to 17,600 CPU-s, over the 12,000 bound. Not fixed: CI holds its bounds on a machine as fast
     as this one; the largest parts left are the corrector stage (31 %: its judged decks, the nominal
     delay table's 11 ns deck, the operating points, note 171), the lane deck and the flow twice.
+175. **The half-rate mode drew the full rate's power for half the bits.** At 12.5 Gb/s (each bit in
+    two of mux4's slots) the driver, mux4 and the clock path drew 21.26 mW at boost code 6 and 19.11
+    mW at code 3, 1.70 and 1.53 pJ/bit, against the mode's aim of 1.2 (drv_bench.py mode-prbs at tt,
+    termination 15, on eb30fc4, transistors, 2026-12-21; the pre-driver alone 10.10 mW at both codes,
+    as at 25 Gb/s). Cause: every CML stage draws its tail whatever the bit rate; only the booster's
+    edges and their share of the pads' power halve. Fix: the pin half (circuits/predrv.sp, "The
+    half-rate mode's cut"): the pre-driver's stages 2 and 3 at half their tails with twice their
+    loads, the same swing and levels; 5.37 mW of pre-driver and 14.44 mW in all at code 3, 1.156
+    pJ/bit, and 16.50 mW, 1.320 pJ/bit at code 6 (the same runs on e396b7f, half at 1).
+176. **The first switches of stage 2's loads made the mode's stage 2 slower than its UI at ss.** With
+    440-fin pmos switches (5 % of the 300 ohm branch, as stage 3's), each switch's 16 fF at its drain,
+    open in the mode, hangs behind the branch's resistor on stage 2's output beside stage 3's input
+    (about 35 fF): the output's step response settles to 1 % in 93 ps at ss (77 ps at tt), over the
+    mode's 80 ps UI (the RC network computed from the device's AC capacitance, a scratch run of
+    2026-12-21, and the resistors at ss). Fix: 220-fin switches (29.8 ohm, 10 % of the branch; 8 fF):
+    61 / 76 ps at tt / ss; their spread over the corners moves stage 2's 25 Gb/s load by +1.3 % at ss,
+    where stage 2 only has to steer stage 3's pair fully. No run was made with the 440-fin switches
+    at ss; at tt the mode's PRBS run with them (code 6) read the same pad eye within 0.01 mV.
