@@ -110,9 +110,10 @@ Xpdet pad_p pad_n pd_pe_sp pd_pe_sn vdd_t 0 pd_sense
 .options noopiter
 .control
 save all
-save @n.xdc.nt[vdssat] @n.xdc.n1_0[ids] @n.xdc.n2_0[ids] @n.xpre.n2t[ids]
+save @n.xdc.nt[vdssat] @n.xdc.n1_0[ids] @n.xdc.n2_0[ids] @n.xpre.n2t[ids] @n.xpre.n2th[ids]
 op
-let x = @n.xpre.n2t[ids]
+* I3: stage 3's tail, both its halves (N2t on vbn, N2th on vbh: at 25 Gb/s, half low, both on)
+let x = @n.xpre.n2t[ids] + @n.xpre.n2th[ids]
 echo "rule_i3_a = $&x"
 let x = v(pre_p)
 echo "rule_vhigh_v = $&x"

@@ -132,7 +132,7 @@
 *     Nhbn / Nhbp   2 + 2 fins: the inverter that makes hb from the static half (its speed is no
 *                   concern).
 *   What it does (drv_bench.py mode-prbs: the driver fed by mux4 and the clock path, PRBS7 at 12.5 Gb/s,
-*   each bit in two of mux4's slots, into 50 ohm a side; transistors, schematic, on e396b7f, 2026-12-21;
+*   each bit in two of mux4's slots, into 50 ohm a side; transistors, schematic, on e396b7f, 2026-12-21 and 22;
 *   powers time-weighted over one PRBS7 period, mW; energy a bit at 12.5 Gb/s of these supplies, the
 *   driver's, mux4's and the clock path's, not ser16to4's or the logic's):
 *     tt, termination 15     code 3, half 0   code 3, half 1   code 6, half 0 *   code 6, half 1

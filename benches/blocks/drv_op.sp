@@ -120,9 +120,10 @@ foreach code 0 1 2 3 4 5 6 7
   echo "drv_op_i_bst_padp_ma_$code = $&x"
   let x = @n.xpre.n0t[ids]*1e3
   echo "drv_op_i_pre_stage1_ma_$code = $&x"
-  let x = @n.xpre.n1t[ids]*1e3
+* stages 2 and 3: both halves of each tail (on vbn and on vbh; the half-rate mode's switched halves)
+  let x = (@n.xpre.n1t[ids] + @n.xpre.n1th[ids])*1e3
   echo "drv_op_i_pre_stage2_ma_$code = $&x"
-  let x = @n.xpre.n2t[ids]*1e3
+  let x = (@n.xpre.n2t[ids] + @n.xpre.n2th[ids])*1e3
   echo "drv_op_i_pre_stage3_ma_$code = $&x"
   let x = v(pre_p)
   echo "drv_op_pre_hi_v_$code = $&x"

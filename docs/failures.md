@@ -1300,3 +1300,17 @@ Transistors (schematic) unless marked; scratch runs of 2026-12-20 on the commits
     61 / 76 ps at tt / ss; their spread over the corners moves stage 2's 25 Gb/s load by +1.3 % at ss,
     where stage 2 only has to steer stage 3's pair fully. No run was made with the 440-fin switches
     at ss; at tt the mode's PRBS run with them (code 6) read the same pad eye within 0.01 mV.
+177. **The pre-driver's load rule reads each corner's bounds in that corner's ohms against the load's
+    value at tt** (found, not fixed). benches/predrv_loads.py rule takes each corner's bounds as dV / I3,
+    I3 the corner's current through the corner's resistors (res_scale 1.15 at ss, 0.85 at ff), and
+    the least R over the corners as rl3, which each corner then multiplies by res_scale. The rule on
+    the cut's tree (dea7de5 with I3 read on both halves of stage 3's tail; its operating points at tt,
+    ss and ff, transistors, 2026-12-22): R >= 28.12 / 29.39 / 28.09 ohm (tt / ss / ff, the inverters'
+    condition (2), the largest lower bound at each corner), R <= 51.19 / 40.59 / 58.56 ohm (the DC
+    tail's headroom (3)), the rule's value 29.39 ohm (29.26 before the cut: at ss the switches' on
+    resistance lifts stage 3's load by 0.68 % and I3 falls a little with it). The loads themselves are
+    29.3 / 33.7 / 24.9 ohm: at ff 24.9 ohm is under (2)'s 28.09 ohm there (a 309 mV swing against the
+    349 mV that bring the inverters' output within 2 % of vdd), and at ss 33.7 ohm lies mid-window.
+    Read in each corner's own terms, rl3 would need 33.05 ohm (ff's (2) over 0.85) against ss's (3)
+    at 35.30 ohm (40.59 over 1.15). Not fixed: it changes the 25 Gb/s loads and every figure that
+    follows them, outside the half-rate mode's cut; stated for the next change of the loads.
