@@ -1,6 +1,7 @@
 """The pre-driver's last-stage loads: the design rule that sets them, and the lane at +-10 % of them.
 
     python3 benches/predrv_loads.py rule [--out DIR]
+    python3 benches/predrv_loads.py rule-mode [--out DIR]
     python3 benches/predrv_loads.py lanes [--corner ss] [--out build/predrv_loads] [--write docs/predrv_loads.md]
 
 rule (transistors, schematic: operating points at the corner, one ngspice run): the pre-driver's
@@ -26,6 +27,9 @@ crossing, and its current with it). It prints each corner's bounds (predrv_rule_
 window; a window that is empty fails. I3 follows R (the stage's drains sit higher with a smaller R),
 so R is found as the fixed point R = dV_switch / I3(R), the loads of each round's runs at the last
 round's value.
+
+rule-mode: the same operating points with the pin half high (the 12.5 Gb/s half-rate mode: stage
+3 at half its tail, its load 2 rl3, circuits/predrv.sp), each corner's bounds against 2 rl3.
 
 lanes: the lane stage (benches/lane.py lane) at the corner with stage 3's two loads at -10 % and
 +10 % of the design value, each in a copy of the tree under OUT (the copy's circuits/predrv.sp
@@ -79,8 +83,8 @@ Xbias iref idle vbn_cml vbn_dc vbn_bst vhp vddb 0 bias
 * the pre-driver alone, a static 1 on its input (mux4's levels): I3 and V_high
 vsp in_p 0 {{vdd}}
 vsn in_n 0 {{vdd-0.3}}
-* the half-rate mode's pin, low: 25 Gb/s (fed as the codes)
-vhalf half 0 0
+* the half-rate mode's pin (fed as the codes): low at 25 Gb/s, high for the mode's check (rule_mode)
+vhalf half 0 {half}
 Xpre in_p in_n vbn_bst half pre_p pre_n vdd_pre 0 predrv
 * dcdrv and the booster on two gate sources in place of the pre-driver: gp = V_high - xd,
 * gn = gp - dv (V_high is the standalone pre-driver's high level, pre_p)
@@ -200,17 +204,24 @@ def rule_figures(log: str, folder: Path) -> dict[str, float]:
     return out
 
 
-def rule(folder: Path, corner: str, r_ohm: float | None = None) -> dict[str, float]:
+def rule_deck(corner: str, half: int = 0) -> str:
+    """The rule's deck at the corner's lane codes, the pin half low (25 Gb/s) or high (the mode)."""
+    if half not in (0, 1):
+        raise ValueError(f"half is 0 or 1, not {half!r}")
+    tcode, bcode = RULE_CODES[corner]
+    return RULE_DECK.format(tcode=tcode, bcode=bcode, step=STEP_V, half="{vdd}" if half else "0")
+
+
+def rule(folder: Path, corner: str, r_ohm: float | None = None, half: int = 0) -> dict[str, float]:
     """The rule's bounds at one corner (rule_figures), with stage 3's loads at r_ohm (default: the
     tree's): I3 and V_high follow the loads (a smaller R raises the stage's drains, and its current
-    with them)."""
+    with them). With half = 1 the pre-driver is in the half-rate mode: I3 is its tail's half on vbn
+    and the bounds are those of the mode's load, 2 rl3."""
     spice.prepare(folder, corner, CELLS)
     if r_ohm is not None:
         cells = folder / "cells.spice"
         cells.write_text(with_load(cells.read_text(), r_ohm))
-    tcode, bcode = RULE_CODES[corner]
-    text = RULE_DECK.format(tcode=tcode, bcode=bcode, step=STEP_V)
-    spice.place_deck(folder, "predrv_rule.sp", text)
+    spice.place_deck(folder, "predrv_rule.sp", rule_deck(corner, half))
     log = spice.run(folder, "predrv_rule.sp", expect=["predrv_rule_done"])
     return rule_figures(log, folder)
 
@@ -247,6 +258,25 @@ def rule_all(folder: Path) -> dict[str, float]:
             out["predrv_rule_r_ohm"] = r
             return out
     raise ValueError(f"predrv_rule: R did not settle in {RULE_ROUNDS} rounds (last {r:.3f} ohm)")
+
+
+def rule_mode(folder: Path) -> dict[str, float]:
+    """The rule in the half-rate mode at every corner (half high, the tree's loads): each corner's
+    bounds (predrv_rule_mode_*_<corner>) and the mode's load 2 rl3 (predrv_rule_mode_load_ohm), which
+    must lie in every corner's window as rl3 lies in the 25 Gb/s one (rule_all); a load outside a
+    corner's window is refused. Read in the rule's own terms: each corner's bounds in its own ohms
+    against the load's value at tt (failure note 177)."""
+    load = 2 * load_ohm((ROOT / "circuits" / "predrv.sp").read_text())
+    out = {}
+    for corner in RULE_CODES:
+        figs = rule(folder / corner, corner, half=1)
+        out |= {f"predrv_rule_mode_{n.removeprefix('predrv_rule_')}_{corner}": v for n, v in figs.items()}
+        low = max(figs["predrv_rule_r_min_switch_ohm"], figs["predrv_rule_r_min_inverter_ohm"])
+        if not low <= load <= figs["predrv_rule_r_max_headroom_ohm"]:
+            raise ValueError(f"predrv_rule_mode: the mode's load {load:.2f} ohm lies outside {corner}'s window "
+                             f"{low:.2f} .. {figs['predrv_rule_r_max_headroom_ohm']:.2f} ohm")
+    out["predrv_rule_mode_load_ohm"] = load
+    return out
 
 
 # ---- the lane at +-10 % of the loads -------------------------------------------------------------
@@ -347,7 +377,7 @@ def table(rows, base: float, corner: str, commit: str) -> str:
 def main(argv: list[str] | None = None) -> int:
     start = time.monotonic()
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("what", choices=["rule", "lanes"])
+    parser.add_argument("what", choices=["rule", "rule-mode", "lanes"])
     parser.add_argument("--corner", default="ss")
     parser.add_argument("--out", type=Path, default=None)
     parser.add_argument("--write", type=Path, default=None)
@@ -356,6 +386,9 @@ def main(argv: list[str] | None = None) -> int:
         parser.error(f"no corner {args.corner!r}")
     if args.what == "rule":
         for name, value in rule_all((args.out or ROOT / "build" / "predrv_rule").resolve()).items():
+            print(f"{name} = {value:.6g}", flush=True)
+    elif args.what == "rule-mode":
+        for name, value in rule_mode((args.out or ROOT / "build" / "predrv_rule_mode").resolve()).items():
             print(f"{name} = {value:.6g}", flush=True)
     else:
         rows = lanes((args.out or ROOT / "build" / "predrv_loads").resolve(), args.corner, args.write)

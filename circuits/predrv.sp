@@ -170,6 +170,15 @@
 *     (stage 3's load +0.68 %, above), which raises the pre-driver's swing by as much, and with it the
 *     DC pair's switching (+0.17 mVppd) and the booster's kick (+0.01 to +0.02 dB); at ff below it
 *     (-0.25 %), and the boost at code 7 falls by 0.011 dB.
+*   Rules (1) to (3) in the mode (benches/predrv_loads.py rule-mode: the rule's operating points with
+*   half high, on 52545bd, transistors, 2026-12-22): I3 5.92 / 5.48 / 6.31 mA at tt / ss / ff, 0.513 /
+*   0.529 / 0.508 of the 25 Gb/s I3 (11.54 / 10.37 / 12.43 mA: the tail's half on vbn sits at a
+*   higher drain voltage, at ss out of triode); R >= 54.99 / 56.37 / 55.36 ohm (the inverters, (2)),
+*   R <= 100.1 / 78.35 / 115.4 ohm (the DC tail's headroom, (3)), against the mode's load 2 rl3 =
+*   58.6 ohm: inside every window, with 4.0 % over ss's bound where rl3 sits 0.3 % under the 25 Gb/s
+*   rule's 29.39 ohm (the same run at half low: R >= 28.11 / 29.38 / 28.08, R <= 51.18 / 40.58 /
+*   58.56 ohm). Both read in the rule's own terms, each corner's bounds in its own ohms against the
+*   load's value at tt (failure note 177).
 *   Mismatch: the cut's lines follow every line of before, so the rule's draws of those lines keep
 *   their order; the tails' halves draw one each by their fins (440 fins 1.24 mV, 90 fins 2.74 mV),
 *   and the tail's current is the mean of its two halves, the sigma of the one line before (0.88 and

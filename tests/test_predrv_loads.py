@@ -108,10 +108,32 @@ def test_the_rule_reads_both_halves_of_stage_3_s_tail():
     half-rate mode's switched half), both on t2 in predrv.sp; one half alone would read I3 halved
     and R doubled. The deck ties the pin half low (25 Gb/s)."""
     import re
-    deck = pl.RULE_DECK.format(tcode=15, bcode=5, step=0.005)
+    deck = pl.rule_deck("tt")
     assert "let x = @n.xpre.n2t[ids] + @n.xpre.n2th[ids]" in deck
     assert re.search(r"^vhalf half 0 0$", deck, re.MULTILINE)
+    assert re.search(r"^vhalf half 0 \{vdd\}$", pl.rule_deck("ss", half=1), re.MULTILINE)
+    assert ".param tcode=25 bcode=6" in pl.rule_deck("ss", half=1)
+    with pytest.raises(ValueError):
+        pl.rule_deck("tt", half=2)
     assert re.search(r"^Xpre in_p in_n vbn_bst half pre_p pre_n vdd_pre 0 predrv$", deck, re.MULTILINE)
     text = (pl.ROOT / "circuits" / "predrv.sp").read_text()
     assert re.search(r"^N2t t2 vbn vss vss nmos_slvt l=20n nfin=440 ", text, re.MULTILINE)
     assert re.search(r"^N2th t2 vbh vss vss nmos_slvt l=20n nfin=440 ", text, re.MULTILINE)
+
+
+@pytest.mark.parametrize("low, high, ok", [(55.0, 78.0, True), (59.0, 78.0, False), (40.0, 58.0, False)])
+def test_the_mode_s_load_must_lie_in_every_corner_s_window(tmp_path, monkeypatch, low, high, ok):
+    """rule_mode: the mode's load (2 rl3, 58.6 ohm in the tree) in each corner's window of the mode's
+    operating points, or refused; a window just under it and just over it both fail."""
+    def fake_rule(folder, corner, r_ohm=None, half=0):
+        assert half == 1
+        return {"predrv_rule_r_min_switch_ohm": low - 10, "predrv_rule_r_min_inverter_ohm": low,
+                "predrv_rule_r_max_headroom_ohm": high if corner == "ss" else 120.0, "predrv_rule_r_ohm": low}
+    monkeypatch.setattr(pl, "rule", fake_rule)
+    if ok:
+        out = pl.rule_mode(tmp_path)
+        assert out["predrv_rule_mode_load_ohm"] == pytest.approx(58.6)
+        assert out["predrv_rule_mode_r_max_headroom_ohm_ss"] == high
+    else:
+        with pytest.raises(ValueError, match="outside"):
+            pl.rule_mode(tmp_path)
