@@ -170,6 +170,10 @@
 *     (stage 3's load +0.68 %, above), which raises the pre-driver's swing by as much, and with it the
 *     DC pair's switching (+0.17 mVppd) and the booster's kick (+0.01 to +0.02 dB); at ff below it
 *     (-0.25 %), and the boost at code 7 falls by 0.011 dB.
+*     The corrector stage at tt / ss / ff on a920e5f (against the same CI run): the worst UI spread
+*     1.161 / 1.323 / 1.202 ps (1.158 / 1.322 / 0.868), every seed and sign within 0.0044 / 0.0065 ps at
+*     tt / ss on the same trims; at ff the logic's training ended one trim90 code lower in 3 of 10
+*     cases, the pads the same at the same trims (failure note 178).
 *   Rules (1) to (3) in the mode (benches/predrv_loads.py rule-mode: the rule's operating points with
 *   half high, on 52545bd, transistors, 2026-12-22): I3 5.92 / 5.48 / 6.31 mA at tt / ss / ff, 0.513 /
 *   0.529 / 0.508 of the 25 Gb/s I3 (11.54 / 10.37 / 12.43 mA: the tail's half on vbn sits at a

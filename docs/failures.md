@@ -1314,3 +1314,21 @@ Transistors (schematic) unless marked; scratch runs of 2026-12-20 on the commits
     Read in each corner's own terms, rl3 would need 33.05 ohm (ff's (2) over 0.85) against ss's (3)
     at 35.30 ohm (40.59 over 1.15). Not fixed: it changes the 25 Gb/s loads and every figure that
     follows them, outside the half-rate mode's cut; stated for the next change of the loads.
+178. **The corrector stage's worst UI spread at ff moved from 0.868 to 1.202 ps with the half-rate
+    mode's cut in the pre-driver** (information; the row, at most 3 ps, is met). The corrector stage at
+    ff on a920e5f (transistors, 2026-12-22) against the clean-clone CI run of eb30fc4: in 3 of the 10
+    seed and sign cases the logic's training ended one trim90 code lower (seed 2 at +4 ps: T1
+    16/10/15/9 -> 16/9/15/8, spread 0.510 -> 1.119 ps; seed 5 at +4 ps: 16/10/17/8 -> 16/9/17/8,
+    0.801 -> 1.202 ps; seed 5 at -4 ps: 16/24/17/22 -> 16/23/17/22, 0.398 -> 1.091 ps); the other
+    seven within 0.02 ps, and at tt and ss every case within 0.0044 / 0.0065 ps on the same trims
+    (worst 1.158 -> 1.161 / 1.322 -> 1.323 ps). The pads are not what moved: seed 5 at -4 ps on one
+    judged deck each (scratch runs of 2026-12-22 at ff, transistors) read 0.392 ps on the new tree at
+    the old trims 16/24/17/22 (0.398 in the CI run) and 1.085 ps on eb30fc4's tree at the new trims
+    16/23/17/22 (1.091 on the new one). Cause: the training decides each trim at the middle of the two
+    codes where the detector's decision turns on a pattern and its inverse, and at ff these sat near a
+    code's edge; the seeds' pad runs at the starting trims moved by up to 0.18 ps of edge time and
+    0.09 mV of pad offset at ff (0.06 ps and 0.005 mV at tt), from the cut's devices: each tail of
+    stages 2 and 3 is two lines with their own draws (the same sigma of the tail, another sample of
+    it), the new transistors draw their own, and at ff stage 3's load sits 0.25 % under its tt value.
+    Not fixed: the trims are the logic's quantised choice; the figure at ff is one code's worth of
+    that choice.
