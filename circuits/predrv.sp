@@ -174,6 +174,9 @@
 *     1.161 / 1.323 / 1.202 ps (1.158 / 1.322 / 0.868), every seed and sign within 0.0044 / 0.0065 ps at
 *     tt / ss on the same trims; at ff the logic's training ended one trim90 code lower in 3 of 10
 *     cases, the pads the same at the same trims (failure note 178).
+*     The lane stage at ss / ff on 4332e62 (against the same CI run): 0 errors in 254 bits, far-end eye
+*     161.7 / 146.3 mV (161.4 / 147.4), 0.872 / 0.834 UI (0.873 / 0.835), 0.8547 / 1.1788 pJ/bit
+*     (0.8559 / 1.1792), the model 2.18 / 6.32 % from the lane (2.18 / 7.11), the same codes.
 *   Rules (1) to (3) in the mode (benches/predrv_loads.py rule-mode: the rule's operating points with
 *   half high, on 52545bd, transistors, 2026-12-22): I3 5.92 / 5.48 / 6.31 mA at tt / ss / ff, 0.513 /
 *   0.529 / 0.508 of the 25 Gb/s I3 (11.54 / 10.37 / 12.43 mA: the tail's half on vbn sits at a

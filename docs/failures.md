@@ -1332,3 +1332,14 @@ Transistors (schematic) unless marked; scratch runs of 2026-12-20 on the commits
     it), the new transistors draw their own, and at ff stage 3's load sits 0.25 % under its tt value.
     Not fixed: the trims are the logic's quantised choice; the figure at ff is one code's worth of
     that choice.
+179. **The operating point's transient fallback moved to other decks of the corrector stage** (note
+    171's path dependence; cost). With the cut's transistors in the pre-driver, the corrector stages
+    at tt and ff on a920e5f (transistors, 2026-12-22) had the decks whose operating point fails every
+    stepping (the comparator's latch node singular) and takes the 100 ns transient fallback in other
+    places than the clean-clone CI run of eb30fc4: at tt seed 5's judged deck at +4 ps (43.6 -> 168.8
+    CPU-s) in place of seed 1's pad run at +4 ps (180.9 -> 32.2), at ff seed 3's judged deck at -4 ps
+    (36.6 -> 190.1) and seed 5's pad run at +4 ps (47.8 -> 184.2), none before at ff; none at ss in
+    either. The stages' ngspice CPU: 1,015 -> 907 (tt), 870 -> 826 (ss), 833 -> 1,108 CPU-s (ff); the
+    rest of the decks cost the same within the machine's spread. Not fixed: which decks take the
+    fallback follows the path to the operating point, not the circuit's size; a cheaper path (note 171)
+    would remove the cost wherever it lands.
