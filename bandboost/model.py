@@ -73,7 +73,7 @@ of mux4's 40 ps slots (d0 = d1, d2 = d3), so only the rises of ck0 and ck180 mak
         model's superposed steps of the blocks stage at tt of eb30fc4's CI run 238.58 / 159.62 mV
         (-1.97 / -4.16 %): the after-run set alone holds at 80 ps. The pre-driver's mode cut (its pin
         half) changes the mode's edges (failure note 176), so the mode's figures take the boost runs
-        with the pin high (failure note 178)
+        with the pin high (failure note 180)
   (10c) the mode's two UI widths W_0 (ck0's rise to ck180's: slots 0 and 1) and W_1 (ck180's rise to the
         next ck0's), W_0 + W_1 = 2 T_m; mode UI q starts at Q_q (Q_0 = 0, Q_1 = W_0), d_q = Q_q - q T_m
         less the mean of the two, and sent bit s sits in mode UI (first_slot + s) mod 2 (ModeWidths;

@@ -1294,7 +1294,7 @@ Transistors (schematic) unless marked; scratch runs of 2026-12-20 on the commits
     of the grid. At 25 Gb/s every figure of the three corners' blocks stages of that run is the same
     to its last printed digit (model_bench --inputs on their model_inputs.npz, every stat_eye_* and
     model_* figure); the eyes cost about 20 % more Python (9.0 to 10.9 s for eight codes at tt).
-176. **The mode's model takes the 25 Gb/s steps, but the mode cuts the pre-driver** (model; open).
+176. **The mode's model takes the 25 Gb/s steps, but the mode cuts the pre-driver** (model; fixed by note 180).
     The model in the half-rate mode (bandboost.model (10)) takes the driver's steps of the boost runs,
     which run with the pin half low. With the pre-driver's mode cut on (half = 1: stages 2 and 3 at
     half their tail current with twice their load), the pads' edges are slower and the booster's kick
@@ -1308,7 +1308,39 @@ Transistors (schematic) unless marked; scratch runs of 2026-12-20 on the commits
     say; the fix is boost runs with half = 1 (drv_bench's boost deck with the pin set), whose steps the
     model takes as they are (model_bench.driver_inputs' responses), at the cost of the short runs at the
     mode's codes (about 30 CPU-s a code at ss, drv_bench's notes).
-178. **The mode's model on the mode's own driver** (model and transistors; note 176's fix). The boost
+177. **The half-rate mode drew the full rate's power for half the bits.** At 12.5 Gb/s (each bit in
+    two of mux4's slots) the driver, mux4 and the clock path drew 21.26 mW at boost code 6 and 19.11
+    mW at code 3, 1.70 and 1.53 pJ/bit, against the mode's aim of 1.2 (drv_bench.py mode-prbs at tt,
+    termination 15, on eb30fc4, transistors, 2026-12-21; the pre-driver alone 10.10 mW at both codes,
+    as at 25 Gb/s). Cause: every CML stage draws its tail whatever the bit rate; only the booster's
+    edges and their share of the pads' power halve. Fix: the pin half (circuits/predrv.sp, "The
+    half-rate mode's cut"): the pre-driver's stages 2 and 3 at half their tails with twice their
+    loads, the same swing and levels; 5.37 mW of pre-driver and 14.44 mW in all at code 3, 1.156
+    pJ/bit, and 16.50 mW, 1.320 pJ/bit at code 6 (the same runs on e396b7f, half at 1).
+178. **The first switches of stage 2's loads made the mode's stage 2 slower than its UI at ss.** With
+    440-fin pmos switches (5 % of the 300 ohm branch, as stage 3's), each switch's 16 fF at its drain,
+    open in the mode, hangs behind the branch's resistor on stage 2's output beside stage 3's input
+    (about 35 fF): the output's step response settles to 1 % in 93 ps at ss (77 ps at tt), over the
+    mode's 80 ps UI (the RC network computed from the device's AC capacitance, a scratch run of
+    2026-12-21, and the resistors at ss). Fix: 220-fin switches (29.8 ohm, 10 % of the branch; 8 fF):
+    61 / 76 ps at tt / ss; their spread over the corners moves stage 2's 25 Gb/s load by +1.3 % at ss,
+    where stage 2 only has to steer stage 3's pair fully. No run was made with the 440-fin switches
+    at ss; at tt the mode's PRBS run with them (code 6) read the same pad eye within 0.01 mV.
+179. **The pre-driver's load rule reads each corner's bounds in that corner's ohms against the load's
+    value at tt** (found, not fixed). benches/predrv_loads.py rule takes each corner's bounds as dV / I3,
+    I3 the corner's current through the corner's resistors (res_scale 1.15 at ss, 0.85 at ff), and
+    the least R over the corners as rl3, which each corner then multiplies by res_scale. The rule on
+    the cut's tree (dea7de5 with I3 read on both halves of stage 3's tail; its operating points at tt,
+    ss and ff, transistors, 2026-12-22): R >= 28.12 / 29.39 / 28.09 ohm (tt / ss / ff, the inverters'
+    condition (2), the largest lower bound at each corner), R <= 51.19 / 40.59 / 58.56 ohm (the DC
+    tail's headroom (3)), the rule's value 29.39 ohm (29.26 before the cut: at ss the switches' on
+    resistance lifts stage 3's load by 0.68 % and I3 falls a little with it). The loads themselves are
+    29.3 / 33.7 / 24.9 ohm: at ff 24.9 ohm is under (2)'s 28.09 ohm there (a 309 mV swing against the
+    349 mV that bring the inverters' output within 2 % of vdd), and at ss 33.7 ohm lies mid-window.
+    Read in each corner's own terms, rl3 would need 33.05 ohm (ff's (2) over 0.85) against ss's (3)
+    at 35.30 ohm (40.59 over 1.15). Not fixed: it changes the 25 Gb/s loads and every figure that
+    follows them, outside the half-rate mode's cut; stated for the next change of the loads.
+180. **The mode's model on the mode's own driver** (model and transistors; note 176's fix). The boost
     deck (benches/blocks/drv_boost.sp) takes the pin half as a run parameter, a static bench level
     through 100 ohm as the codes; drv_bench runs it high in folders of its own (boost_half_K,
     boost_short_half_K), the pattern the 25 Gb/s one. The mode's climb, its exhaustive choice and its
@@ -1334,3 +1366,32 @@ Transistors (schematic) unless marked; scratch runs of 2026-12-20 on the commits
     falls to 5.24 / 5.47 / 1.84 dB at code 7 at tt / ss / ff, and the steps superposed on 1010 read it
     within 0.8 dB (tt code 5: 3.33 against 2.54). Cost: the mode's climb now runs its own three short
     runs, 96.2 CPU-s at tt and 86.2 at ss (the lane stages above; they ran beside the 25 Gb/s deck).
+181. **The corrector stage's worst UI spread at ff moved from 0.868 to 1.202 ps with the half-rate
+    mode's cut in the pre-driver** (information; the row, at most 3 ps, is met). The corrector stage at
+    ff on a920e5f (transistors, 2026-12-22) against the clean-clone CI run of eb30fc4: in 3 of the 10
+    seed and sign cases the logic's training ended one trim90 code lower (seed 2 at +4 ps: T1
+    16/10/15/9 -> 16/9/15/8, spread 0.510 -> 1.119 ps; seed 5 at +4 ps: 16/10/17/8 -> 16/9/17/8,
+    0.801 -> 1.202 ps; seed 5 at -4 ps: 16/24/17/22 -> 16/23/17/22, 0.398 -> 1.091 ps); the other
+    seven within 0.02 ps, and at tt and ss every case within 0.0044 / 0.0065 ps on the same trims
+    (worst 1.158 -> 1.161 / 1.322 -> 1.323 ps). The pads are not what moved: seed 5 at -4 ps on one
+    judged deck each (scratch runs of 2026-12-22 at ff, transistors) read 0.392 ps on the new tree at
+    the old trims 16/24/17/22 (0.398 in the CI run) and 1.085 ps on eb30fc4's tree at the new trims
+    16/23/17/22 (1.091 on the new one). Cause: the training decides each trim at the middle of the two
+    codes where the detector's decision turns on a pattern and its inverse, and at ff these sat near a
+    code's edge; the seeds' pad runs at the starting trims moved by up to 0.18 ps of edge time and
+    0.09 mV of pad offset at ff (0.06 ps and 0.005 mV at tt), from the cut's devices: each tail of
+    stages 2 and 3 is two lines with their own draws (the same sigma of the tail, another sample of
+    it), the new transistors draw their own, and at ff stage 3's load sits 0.25 % under its tt value.
+    Not fixed: the trims are the logic's quantised choice; the figure at ff is one code's worth of
+    that choice.
+182. **The operating point's transient fallback moved to other decks of the corrector stage** (note
+    171's path dependence; cost). With the cut's transistors in the pre-driver, the corrector stages
+    at tt and ff on a920e5f (transistors, 2026-12-22) had the decks whose operating point fails every
+    stepping (the comparator's latch node singular) and takes the 100 ns transient fallback in other
+    places than the clean-clone CI run of eb30fc4: at tt seed 5's judged deck at +4 ps (43.6 -> 168.8
+    CPU-s) in place of seed 1's pad run at +4 ps (180.9 -> 32.2), at ff seed 3's judged deck at -4 ps
+    (36.6 -> 190.1) and seed 5's pad run at +4 ps (47.8 -> 184.2), none before at ff; none at ss in
+    either. The stages' ngspice CPU: 1,015 -> 907 (tt), 870 -> 826 (ss), 833 -> 1,108 CPU-s (ff); the
+    rest of the decks cost the same within the machine's spread. Not fixed: which decks take the
+    fallback follows the path to the operating point, not the circuit's size; a cheaper path (note 171)
+    would remove the cost wherever it lands.
