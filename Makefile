@@ -8,7 +8,7 @@ OUT ?= build/run/$(CORNER)
 CONFIG := signoff/bandboost.toml
 
 .DEFAULT_GOAL := help
-.PHONY: help setup test lane blocks corrector logic logic-slips model trace channel plots uiplot wires2x predrv-loads flow flowplot datasheet ci-cost driver-prbs signoff lock
+.PHONY: help setup test lane blocks corrector logic logic-slips model trace channel plots uiplot wires2x predrv-loads flow flowplot datasheet ci-cost driver-prbs mode-model plots-half signoff lock
 
 help: ## print the targets
 	@grep -E '^[a-z0-9_-]+:.*## ' $(MAKEFILE_LIST) | awk -F':.*## ' '{printf "  %-10s %s\n", $$1, $$2}'
@@ -46,6 +46,9 @@ channel: setup ## write the channel subcircuit and its loss plot from the channe
 
 plots: ## the far-end eye of the last lane run in OUT, to docs/eye_CORNER.png
 	$(PYTHON) benches/plot_eye.py $(OUT)/lane/lane docs/eye_$(CORNER).png --title "far-end eye, transistor lane, $(CORNER), PRBS7, 254 bits counted"
+
+plots-half: ## the half-rate mode's far-end eye of the last lane run at tt in OUT, to docs/eye_half_tt.png
+	$(PYTHON) benches/plot_eye.py $(OUT)/lane/lane_half docs/eye_half_tt.png --half --title "far-end eye, the 12.5 Gb/s half-rate mode, transistor lane, tt, PRBS7, 254 bits counted"
 
 # W1_VALUES: a signoff run's spec/values.csv of the same commit for the wire_scale 1 column (then only
 # the two wire_scale 2 runs start); W1_RUN names that run in the table.
@@ -94,6 +97,9 @@ ci-cost: ## the CPU of the signoff run in RUN: cost table, each bench run's shar
 # spec/lane/C/command.log), named by RUN_NAME and RUN_COMMIT as for the datasheet; the corners side by side
 driver-prbs: setup ## the driver's PRBS runs at tt, ss, ff at the lane codes of the signoff run in RUN (and code 7): sag, tails, pads, vhp, SNDR, table to docs/driver_prbs.md
 	$(PYTHON) benches/driver_prbs.py --run $(RUN) --run-name "$(RUN_NAME)" $(if $(RUN_COMMIT),--run-commit $(RUN_COMMIT)) --out build/driver_prbs --write docs/driver_prbs.md
+
+mode-model: setup ## the half-rate mode's full model at tt, ss, ff on the boost runs with the pin half high, at the termination codes of the signoff run in RUN, to docs/half_rate_model.md
+	$(PYTHON) benches/mode_model.py $(if $(RUN),--run $(RUN)) --run-name "$(RUN_NAME)" --out build/mode_model --write docs/half_rate_model.md
 
 signoff: ## the project's sign-off, whole (only SIGNOFF PASS is signed off)
 	signoff run $(CONFIG)

@@ -93,9 +93,9 @@ of the project keeps, so that blocks designed apart fit together. Where it refin
 
 ## The driver and its T-coils (refined ports)
 
-- `tx_drv in_p in_n b0 b1 b2 c0 c1 c2 c3 c4 vbn_cml vbn_dc vbn_bst vhp pad_p pad_n vdd vss`
+- `tx_drv in_p in_n b0 b1 b2 c0 c1 c2 c3 c4 half vbn_cml vbn_dc vbn_bst vhp pad_p pad_n vdd vss`
   (composite: `predrv`, `dcdrv`, `booster`, `tcoil` x 2, `term` x 2, `pad_esd` x 2, and the wire loads
-  of its wide nets): the page's ports; the coils add none. Each side has three nodes inside:
+  of its wide nets): the page's ports and `half`; the coils add none. Each side has three nodes inside:
   - `pad_p` / `pad_n`, the pad: `pad_esd` (200 fF and its clamps) and the channel;
   - `ctap_p` / `ctap_n`, the coil's centre tap: `dcdrv`'s and `booster`'s drains (their ports keep the
     page's names `pad_p pad_n`, but in `tx_drv` they are wired to the centre taps, not to the pads);
@@ -113,6 +113,12 @@ of the project keeps, so that blocks designed apart fit together. Where it refin
   are equal, so the DC current from the centre tap splits equally between the termination and the far
   end, and the pads' DC level and swing are those without the coil; each pad's output impedance rises
   by about the two halves' resistance (0.8 ohm at tt).
+- `half` (CMOS, static, from the logic's `half_o`; 1 = the 12.5 Gb/s half-rate mode) reaches
+  `predrv in_p in_n vbn half out_p out_n vdd vss` alone: in the mode the pre-driver's stages 2 and 3
+  run at half their tails with twice their loads, the same swing and levels at half their power
+  (circuits/predrv.sp, "The half-rate mode's cut"). At 25 Gb/s every deck ties it low through its
+  code source. It is a static line: it carries no wire load (about 1.5 fF by tx_drv's span rule on
+  its 4,850 gate fins), which moves no figure of a run at a fixed mode.
 - The pre-driver's last stage (`predrv`'s `out_p` / `out_n`, which drive `dcdrv`'s gates and the
   booster's inverters) has loads of 29.3 ohm, set by a stated rule (predrv.sp's header;
   benches/predrv_loads.py): the least load whose swing holds every stage it drives within 2 % of
@@ -205,13 +211,18 @@ of the project keeps, so that blocks designed apart fit together. Where it refin
   edge when the word registers do (flow/post_cts.tcl).
 - To the transistors: `d_o[15:0]` (`d0..d15`, launched on the rising edge of `ckw`), `term_code_o`
   (`c0..c4`), `boost_code_o` (`b0..b2`), four 5-bit trims (`trim0_o .. trim270_o`),
-  `pe_strobe_o`, `cal_strobe_o`, `rep_en_o` (`cal_en`), `idle_o`; from them `cal_i` and `pe_i`, each
-  through two flip-flops.
+  `pe_strobe_o`, `cal_strobe_o`, `rep_en_o` (`cal_en`), `idle_o`, `half_o` (`half`, CTRL.half: the
+  12.5 Gb/s half-rate mode); from them `cal_i` and `pe_i`, each through two flip-flops.
 - The UI detector reads the pads on a 4-UI training pattern of the logic's own word source (bit
   4m+k of every word is UI k): `pe` = 1 means the pattern's high UIs are the wider. The logic visits
   1100 and 0011 (trim180), 0110 and 1001 (trim270), 1010 and 0101 (trim90 and trim270 together), each
   pattern and its inverse, and takes the middle of the two codes where `pe` turns. The delays rise
   with the code. Phase 0 is the reference, held at mid-code 16.
+- The half-rate mode (CTRL.half = 1): 16 data bits a 32-bit word (`data_i[15:0]`, bit 0 first), each
+  sent in two adjacent UIs (d2j = d2j+1), the word clock unchanged; PRBS7, PRBS31 and the loopback
+  pattern at 12.5 Gb/s. Only the rises of ck0 and ck180 then make data edges; the training runs the
+  termination search and the 1100 / 0011 visit alone (trim180), and leaves trim90 and trim270 at
+  mid-code 16. A change of `half` starts a training in the new mode (rtl/bbtx_regs.sv's header).
 
 ## Bench side (not IP)
 
