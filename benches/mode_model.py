@@ -186,6 +186,14 @@ def fmt(v: float, digits: int = 4) -> str:
     return f"{v:.{digits}g}"
 
 
+def shown_paths(text: str, run: Path | None, root: Path = ROOT) -> str:
+    """The document names no path of this machine: the signoff run's folder is RUN (the run its first
+    line names), a folder of this tree is named from the tree's root."""
+    if run is not None:
+        text = text.replace(str(Path(run).resolve()), "RUN")
+    return text.replace(str(Path(root).resolve()) + "/", "")
+
+
 def document(results: list[CornerModel], run_text: str, commit: str, cost_text: str) -> str:
     """docs/half_rate_model.md's text."""
     ok = [r for r in results if not r.error]
@@ -296,8 +304,8 @@ def main(argv: list[str] | None = None) -> int:
                  f"ngspice runs) on {slots.cpus()} CPUs.")
     if args.write:
         run_text = ("no signoff run (each found as the blocks stage finds it)" if run is None
-                    else (args.run_name or str(args.run)))
-        args.write.write_text(document(results, run_text, commit, cost_text))
+                    else f"{args.run_name or 'a signoff run'} (its folder RUN below)")
+        args.write.write_text(shown_paths(document(results, run_text, commit, cost_text), run))
     print(line, flush=True)
     return 1 if any(r.error for r in results) else 0
 

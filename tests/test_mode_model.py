@@ -167,3 +167,17 @@ def test_main_exits_1_where_a_corner_fails_and_writes_the_document(tmp_path, sta
         mm.main(["--corners", "tt,tt"])
     with pytest.raises(SystemExit):
         mm.main(["--corners", "nokit"])
+
+
+def test_the_document_names_no_path_of_the_machine(tmp_path):
+    """shown_paths: the run's folder becomes RUN and the tree's own folders are named from its root."""
+    from benches import mode_model as mm
+
+    run = tmp_path / "ci" / "build" / "signoff" / "bandboost"
+    text = (f"codes of {run}/spec/lane/tt/command.log; inputs {mm.ROOT}/build/mode_model/tt/drv "
+            f"and {run}/spec/blocks/ss/drv/model_inputs.npz")
+    shown = mm.shown_paths(text, run)
+    assert "RUN/spec/lane/tt/command.log" in shown and "RUN/spec/blocks/ss/drv" in shown
+    assert "inputs build/mode_model/tt/drv" in shown
+    assert str(tmp_path) not in shown and str(mm.ROOT) not in shown
+    assert mm.shown_paths(text, None).count(str(run)) == 2  # no run: its path is not guessed away
