@@ -962,7 +962,7 @@ def mode_section(run: Run, root: Path) -> list[str]:
     L.append("Each bit fills two of mux4's quarter-rate slots, so only the rises of ck0 and ck180 make data "
              "edges (the register map above gives the word interface and the change of mode). The lane stage "
              "at tt runs the mode's whole transistor lane beside the 25 Gb/s one (`spec/lane/tt`, its deck "
-             "`lane/lane_half`), the pin `half` high (the pre-driver's stages 2 and 3 at half their tails "
+             "in `spec/lane/tt/lane_half`), the pin `half` high (the pre-driver's stages 2 and 3 at half their tails "
              "with twice their loads):")
     L += ["", "| the mode at tt | value |", "|---|---|"]
     for label, name in MODE_LANE_ROWS:

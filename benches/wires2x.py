@@ -12,8 +12,9 @@ With --w1-values, the wire_scale 1 column is read from a `signoff run`'s spec/va
 commit instead (its ss values; --w1-run names that run in the table), and `run` starts only the three
 wire_scale 2 runs.
 
-The table holds every row of the specification's limits file that is judged at ss and read from the
-blocks, corrector or lane bench: its limit, its figure at wire_scale 1 and 2 (the worst printed value: the
+The table holds every row of the specification's limits file, and then every row of the signoff
+configuration's own (signoff/bandboost.toml: the 12.5 Gb/s half-rate mode's), that is judged at ss and
+read from the blocks, corrector or lane bench: its limit, its figure at wire_scale 1 and 2 (the worst printed value: the
 least for a lower limit, the greatest for an upper one, the nearer to a limit for a window), the margin
 before and after, and whether it is met; failures are written as such. A row whose figure a finished
 run did not print fails the script, unless the row stands in signoff/pending (then the table says so,
@@ -40,6 +41,7 @@ from bandboost.margins import limit_text, margin  # noqa: E402
 
 LIMITS = ROOT / "signoff" / "bandboost.limits.toml"
 PENDING = ROOT / "signoff" / "pending"
+CONFIG = ROOT / "signoff" / "bandboost.toml"  # its own [[spec]] rows: the half-rate mode's
 CORNER = "ss"
 SCALES = (1, 2)
 STAGES = ("blocks", "corrector", "lane")
@@ -50,6 +52,8 @@ SOURCE = {
     "blocks.stat_eye_width_ui": "model",
     "blocks.stat_eye_height_mv": "model",
     "lane.model_error_pct": "model against transistors",
+    "lane.mode_stat_eye_height_mv": "model",
+    "lane.mode_model_error_pct": "model against transistors",
 }
 
 
@@ -69,11 +73,17 @@ class Row:
     stretch: bool
 
 
-def rows(limits: Path = LIMITS, corner: str = CORNER) -> list[Row]:
-    """The limits file's rows judged at `corner` and read from the blocks, corrector or lane bench."""
-    data = tomllib.loads(limits.read_text())
+def rows(limits: Path = LIMITS, corner: str = CORNER, config: Path | None = None) -> list[Row]:
+    """The limits file's rows judged at `corner` and read from the blocks, corrector or lane bench, then
+    those of the signoff configuration's own [[spec]] rows (config: the half-rate mode's), if given."""
+    specs = list(tomllib.loads(limits.read_text()).get("spec", []))
+    if config is not None:
+        own = tomllib.loads(Path(config).read_text()).get("spec", [])
+        if not own:
+            raise WiresError(f"{config} holds no [[spec]] row of its own")
+        specs += own
     out = []
-    for spec in data.get("spec", []):
+    for spec in specs:
         bench, _, figure = spec["figure"].partition(".")
         if bench not in STAGES:
             continue
@@ -183,7 +193,7 @@ def run(out: Path, scales=SCALES, w1_source: str | None = None) -> dict:
 
 
 def table(out: Path, limits: Path = LIMITS, pending: Path = PENDING, w1_values: Path | None = None,
-          w1_run: str | None = None) -> str:
+          w1_run: str | None = None, config: Path | None = None) -> str:
     info_path = out / "run.json"
     if not info_path.is_file():
         raise WiresError(f"no {info_path}: run `python3 benches/wires2x.py run` first")
@@ -224,7 +234,7 @@ def table(out: Path, limits: Path = LIMITS, pending: Path = PENDING, w1_values: 
         "|---|---|---|---|---|---|---|---|---|---|",
     ]
     missing = []
-    for row in rows(limits):
+    for row in rows(limits, config=config):
         vals = {2: figs[(row.bench, 2)].get(row.figure, [])}
         vals[1] = by_row.get(row.name, []) if by_row is not None else figs[(row.bench, 1)].get(row.figure, [])
         if not vals[1] or not vals[2]:
@@ -260,7 +270,7 @@ def main(argv: list[str] | None = None) -> int:
         w1 = Path(args.w1_values).resolve() if args.w1_values else None
         if args.what == "run":
             run(out, (2,) if w1 is not None else SCALES, args.w1_run)
-        text = table(out, w1_values=w1, w1_run=args.w1_run)
+        text = table(out, w1_values=w1, w1_run=args.w1_run, config=CONFIG)
     except WiresError as error:
         print(f"wires2x: {error}", file=sys.stderr)
         return 1

@@ -168,3 +168,19 @@ def test_wire_scale_1_from_a_signoff_values_file(tmp_path):
     garbled.write_text("row,where,value\nswing,ss,abc\n")
     with pytest.raises(wires2x.WiresError, match="holds"):
         wires2x.table(out, limits, pending, w1_values=garbled, w1_run="x")
+
+
+def test_rows_of_the_configuration_follow_the_limits_file(tmp_path):
+    """The configuration's own rows (the half-rate mode's) come after the limits file's, those judged at
+    ss alone; a configuration with none fails."""
+    limits = tmp_path / "limits.toml"
+    limits.write_text(LIMITS)
+    config = tmp_path / "config.toml"
+    config.write_text('[[spec]]\nname = "mode_tt"\nfigure = "lane.mode_energy_pj"\nmax = 2\ncorners = ["tt"]\n'
+                      '[[spec]]\nname = "mode_ss"\nfigure = "lane.mode_stat_eye_height_mv"\nmin = 35\ncorners = ["ss"]\n')
+    plain = [r.name for r in wires2x.rows(limits)]
+    both = [r.name for r in wires2x.rows(limits, config=config)]
+    assert both == plain + ["mode_ss"]
+    config.write_text("# no rows\n")
+    with pytest.raises(wires2x.WiresError, match="no \\[\\[spec\\]\\] row"):
+        wires2x.rows(limits, config=config)

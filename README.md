@@ -50,72 +50,111 @@ design failures met so far, with cause and fix, in [docs/failures.md](docs/failu
 
 ## Results
 
-From the clean-clone CI run of 50f3eb1 on 2 cores (`.ci/run` from a fresh clone beside a copy of
-shared/, an empty HOME, CI=true, the whole run under `taskset -c 0,1`, nothing else running on the
-machine, 2026-12-21; `signoff run signoff/bandboost.toml` inside it): **SIGNOFF PASS**, the spec stage
-27 of 27 rows and the faults stage 4 of 4 faults caught; 1,307 tests passed and the one listed miss
-failed as expected. The same commit's clean-clone CI run on 8 cores gave every figure below to the
-last digit (SIGNOFF PASS, 24.8 minutes, 8,361 CPU-s). Transistors are schematic ngspice on the ASAP7
+From the clean-clone CI run of 8c3657f on 8 cores (`.ci/run` from a fresh clone beside a copy of
+shared/, an empty HOME, CI=true, nothing else running on the machine, 2026-12-22; `signoff run
+signoff/bandboost.toml` inside it): **SIGNOFF PASS**, the spec stage 36 of 36 rows (the
+specification's 27 and the half-rate mode's 9) and the faults stage 5 of 5 faults caught; 1,474 tests
+passed and the one listed miss failed as expected. Transistors are schematic ngspice on the ASAP7
 models (no layout); the model is bandboost.model on the driver's transistor step responses. A row
 whose limit names a corner is judged there alone; the other corners' values are printed as
-information. CI took 72.2 minutes and 8,270 CPU-s on its 2 cores (the table below), within CI's 120
-minutes, the 110-minute bound set for a 2-core machine and the 12,000 CPU-s bound; on 8 cores 24.8
-minutes. This machine ran about twice as fast in these two runs as in the CI run of 1c28063 (the flow
-and the logic bench, whose work did not change, took 0.59 and 0.47 of their CPU-s in it): at that
-run's speed the same work would be some 14,000 to 17,600 CPU-s (8,270 over 0.59 and over 0.47;
-signoff/pending, ci_aim; failure note 174). The long notes on every row, the margins and the other
-runs are in [docs/results.md](docs/results.md).
+information. CI took 28.4 minutes and 9,167 CPU-s (the table below), within CI's 120 minutes; its
+total CPU over 2 cores is 76.4 minutes if CPU-bound. The clean-clone CI run of 50f3eb1 on 2 cores
+(`taskset -c 0,1`, before the mode) took 72.2 minutes and 8,270 CPU-s, and that of eb30fc4 on 8 cores
+8,299 CPU-s: the mode adds 868 CPU-s against the latter, bench by bench below. The long notes on every
+row, the margins and the other runs are in [docs/results.md](docs/results.md).
 
 | row | limit | tt | ss | ff | source | status |
 |---|---|---|---|---|---|---|
 | codes (termination, boost), found in the run |  | 15, 6 | 25, 7 | 7, 7 | logic on model |  |
 | PRBS7 errors at the far end, bits compared | 0 in at least 254 | 0 in 254 | 0 in 254 | 0 in 254 | transistors | met |
-| far-end eye height (mV, at the 0 V threshold) | at least 35 at ss | 172.2 | 161.4 | 147.4 | transistors | met |
-| far-end eye width (UI, at the 0 V threshold) | at least 0.40 at ss | 0.920 | 0.873 | 0.835 | transistors | met |
-| energy per bit, every supply (pJ/bit) | at most 2.0 at tt | 0.943 | 0.856 | 1.179 | transistors | met |
-| model against transistors, eye height (%) | at most 20 | 0.40 | 2.18 | 7.11 | both | met |
-| DC swing into 100 ohm at the pad (mVppd) | at least 300 at ss | 320.6 | 311.2 | 325.2 | transistors | met |
-| output impedance of each side (ohm), least and most of 24 values | 47 to 53 | 49.31, 51.87 | 48.95, 51.31 | 49.20, 51.29 | transistors | met |
-| differential return loss, 0.1 to 6.25 GHz (dB) | at least 10 | 16.85 | 16.70 | 17.17 | transistors | met |
-| boost at 12.5 GHz over 781 MHz, code 0 (dB) | at most 0 | -0.90 | -1.54 | -0.65 | transistors | met |
-| boost at code 7 (dB) | at least 6 | 8.37 | 7.17 | 7.20 | transistors | met |
-| largest boost step (dB) | at most 2 | 1.60 | 1.64 | 1.42 | transistors | met |
-| smallest boost step (dB) | at least 0 | 1.08 | 0.90 | 0.88 | transistors | met |
-| UI spread after correction (ps), worst of 5 mismatch seeds x +-4 ps | at most 3 | 1.16 | 1.32 | 0.87 | transistors | met |
-| the same decks: worst pulse-width distortion of a UI (ps), worst pads' offset (mV) |  | 0.32, 1.31 | 0.47, 1.41 | 0.29, 1.78 | transistors |  |
-| vhp's peak-to-peak over the driver's PRBS7 run at code 7 (mV; aim at most 10; outside CI since: `make driver-prbs`, docs/driver_prbs.md) |  | 5.11 | 4.17 | 6.29 | transistors |  |
-| statistical-eye height at an estimated 1e-12 (mV) | at least 35 at ss | 140.4 | 128.5 | 94.1 | model | met |
-| logic bench: failures, cases, time-out cases ending in their flags, unknown bits after reset | 0, >= 6, >= 1, 0 | 0, 46, 1 (16 of 16), 0 | | | Icarus on models | met |
-| the logic's stock flow: violations, worst setup and hold slack (ns), word and serial periods (ns), derate (%) | 0, >= 0, >= 0, <= 1.28, <= 0.64, >= 5 | 0, +0.066, +0.018, 1.28, 0.64, 5 | | | standard cells, routed | met |
+| far-end eye height (mV, at the 0 V threshold) | at least 35 at ss | 172.5 | 161.7 | 146.3 | transistors | met |
+| far-end eye width (UI, at the 0 V threshold) | at least 0.40 at ss | 0.920 | 0.872 | 0.834 | transistors | met |
+| energy per bit, every supply (pJ/bit) | at most 2.0 at tt | 0.943 | 0.855 | 1.179 | transistors | met |
+| model against transistors, eye height (%) | at most 20 | 0.55 | 2.18 | 6.32 | both | met |
+| DC swing into 100 ohm at the pad (mVppd) | at least 300 at ss | 320.6 | 311.4 | 325.2 | transistors | met |
+| output impedance of each side (ohm), least and most of 24 values | 47 to 53 | 49.30, 51.87 | 48.96, 51.31 | 49.20, 51.29 | transistors | met |
+| differential return loss, 0.1 to 6.25 GHz (dB) | at least 10 | 16.85 | 16.70 | 17.16 | transistors | met |
+| boost at 12.5 GHz over 781 MHz, code 0 (dB) | at most 0 | -0.89 | -1.53 | -0.65 | transistors | met |
+| boost at code 7 (dB) | at least 6 | 8.38 | 7.20 | 7.19 | transistors | met |
+| largest boost step (dB) | at most 2 | 1.60 | 1.64 | 1.41 | transistors | met |
+| smallest boost step (dB) | at least 0 | 1.08 | 0.90 | 0.87 | transistors | met |
+| UI spread after correction (ps), worst of 5 mismatch seeds x +-4 ps | at most 3 | 1.16 | 1.32 | 1.20 | transistors | met |
+| the same decks: worst pulse-width distortion of a UI (ps), worst pads' offset (mV) |  | 0.32, 1.31 | 0.47, 1.42 | 0.29, 1.85 | transistors |  |
+| vhp's peak-to-peak over the driver's PRBS7 run at code 7 (mV; aim at most 10; outside CI: `make driver-prbs` at 1c28063's lane codes, docs/driver_prbs.md) |  | 5.11 | 4.17 | 6.29 | transistors |  |
+| statistical-eye height at an estimated 1e-12 (mV) | at least 35 at ss | 140.9 | 128.9 | 93.2 | model | met |
+| logic bench: failures, cases, time-out cases ending in their flags, unknown bits after reset | 0, >= 6, >= 1, 0 | 0, 59, 1 (19 of 19), 0 | | | Icarus on models | met |
+| the logic's stock flow: violations, worst setup and hold slack (ns), word and serial periods (ns), derate (%) | 0, >= 0, >= 0, <= 1.28, <= 0.64, >= 5 | 0, +0.068, +0.019, 1.28, 0.64, 5 | | | standard cells, routed | met |
 | return loss at 12.5 GHz (dB), stretch | at least 8 | 9.74 | 9.28 | 11.04 | transistors | met |
-| statistical-eye width at an estimated 1e-12 (UI), stretch | at least 0.25 at ss | 0.693 | 0.640 | 0.536 | model | met |
+| statistical-eye width at an estimated 1e-12 (UI), stretch | at least 0.25 at ss | 0.694 | 0.640 | 0.533 | model | met |
 
-What the clean-clone CI run of 50f3eb1 on 2 cores cost, each bench run's CPU-s and share of the
-run's total (`make ci-cost RUN=<its run folder>`; the walls overlap, two benches at a time):
+### The 12.5 Gb/s half-rate mode
 
-| stage | bench | tt | ss | ff | share |
-|---|---|---|---|---|---|
-| spec | blocks | 527 | 502 | 523 | 18.8 % |
-| spec | corrector | 905 | 861 | 822 | 31.3 % |
-| spec | lane | 535 | 474 | 559 | 19.0 % |
-| spec | logic (once) | 153 | | | 1.9 % |
-| spec | flow (once) | 702 | | | 8.5 % |
-| fault dcdrv_tail_fins_mistyped | blocks | | 442 | | 5.3 % |
-| fault booster_hp_cap_decade_short | blocks | | 436 | | 5.3 % |
-| fault term_search_count_cleared | logic | 195 | | | 2.4 % |
-| fault ckw_period_mistyped | flow | 634 | | | 7.7 % |
+CTRL.half = 1 puts the lane at 12.5 Gb/s on the same 6.25 GHz clocks: the logic sends each bit in two
+adjacent UIs, so only the rises of ck0 and ck180 make data edges (a half-rate transmitter; the
+quadrature error of ck90 and ck270 drops out). The chip team's word interface keeps its clock: a 32-bit
+word every 1.28 ns of which `data_i[15:0]` are the mode's 16 bits, bit 0 first (the word clock, the
+32:16 stage and the flow's constraints stay as they are); PRBS7, PRBS31 and the loopback pattern run at
+12.5 Gb/s. A change of the bit starts a training in the new mode: the termination search, then the
+1100 / 0011 visit alone (trim180 against trim0; trim90 and trim270 stay at mid-code 16), then the
+model's boost code for the mode. In the mode the pin `half` halves the pre-driver's stages 2 and 3 and
+doubles their loads (the same swing at half their power). The mode's rows are the project's own, in
+signoff/bandboost.toml at the specification's limits where the same figure applies; all met in the
+same CI run:
 
-The spec stage 6,562 CPU-s in 55.5 minutes, the faults stage 1,708 in 14.8, the tests 1.8 minutes:
-8,270 CPU-s in all, 68.9 minutes over 2 cores if CPU-bound, 72.2 minutes of CI wall.
+| the mode's row | limit | tt | ss | ff | source | status |
+|---|---|---|---|---|---|---|
+| codes (termination, boost, trims 0/90/180/270), the logic's training in the mode |  | 15, 6, 16/16/16/16 | boost 6 | | logic on model |  |
+| PRBS7 errors at the far end, bits compared (12.5 Gb/s) | 0 in at least 254 at tt | 0 in 254 | | | transistors | met |
+| far-end eye height (mV) | at least 35 at tt | 248.6 | | | transistors | met |
+| far-end eye width (UI of 80 ps) | at least 0.40 at tt | 0.956 | | | transistors | met |
+| energy per bit, every supply (pJ/bit; aim 1.2) | at most 2.0 at tt | 1.332 | | | transistors | met (aim missed) |
+| model against transistors, eye height (%) | at most 20 at tt | 0.06 | | | both | met |
+| statistical-eye height at an estimated 1e-12 (mV), same jitter and noise as at 25 Gb/s | at least 35 at ss | 225.7 | 219.0 | | model | met |
+| UI spread of the mode's two UIs (ps), worst of 5 seeds x +-4 ps | at most 3 | 1.52 | 0.93 | 0.63 | transistors | met |
+| logic bench: failures among the mode's 13 cases | 0 | 0 | | | Icarus on models | met |
+
+The mode's lane runs at tt alone (its eye at ss and ff is the model's): the lane stage at tt runs it
+beside the 25 Gb/s deck, and at tt and ss the model's climb in the mode on short boost runs with the
+pin high. The mode's UI widths come from the 25 Gb/s seeds' judged decks (ck0's edge as a rise, ck180's
+as a fall, at the trims of the logic's training in the mode on each seed's model), with no deck of their
+own: each edge there follows a 40 ps bit rather than an 80 ps one (docs/results.md). The mode's full
+model at every corner and code, outside CI (`make mode-model`, docs/half_rate_model.md, on eb30fc4's
+CI codes, 2026-12-22): the mode's code 6 / 6 / 5, 225.7 / 219.0 / 200.2 mV, 0.821 / 0.816 / 0.783 UI
+at tt / ss / ff, and 1,048,488 PRBS31 bits with no error through the model at each corner (an
+estimate, with 0.4 ps rms random jitter, the corner's deterministic jitter and 0.5 mV rms noise).
+The energy of 1.332 pJ/bit misses the mode's aim of 1.2 (signoff/pending, mode_energy_aim).
+
+![far-end eye in the half-rate mode at tt](docs/eye_half_tt.png)
+
+What the clean-clone CI run of 8c3657f on 8 cores cost, each bench run's CPU-s and share of the
+run's total (`make ci-cost RUN=<its run folder>`), and what the mode added against that of eb30fc4 on
+8 cores:
+
+| stage | bench | tt | ss | ff | share | the mode added |
+|---|---|---|---|---|---|---|
+| spec | blocks | 484 | 444 | 523 | 15.8 % | nothing (-54 in all, within the run-to-run spread) |
+| spec | corrector | 921 | 838 | 1,042 | 30.6 % | 2 a corner (the mode's trainings); ff +198 from the pin's devices moving the operating point's fallback (failure note 182) |
+| spec | lane | 996 | 523 | 487 | 21.9 % | tt +491 (the mode's own 518: its deck 427, its boost runs 91), ss +52 (the mode's climb) |
+| spec | logic (once) | 154 | | | 1.7 % | 5 (13 cases) |
+| spec | flow (once) | 674 | | | 7.4 % | nothing (one more output) |
+| fault dcdrv_tail_fins_mistyped | blocks | | 439 | | 4.8 % | |
+| fault booster_hp_cap_decade_short | blocks | | 432 | | 4.7 % | |
+| fault term_search_count_cleared | logic | 240 | | | 2.6 % | |
+| fault ckw_period_mistyped | flow | 819 | | | 8.9 % | (611 before: the same work) |
+| fault prbs_half_step_late | logic | 152 | | | 1.7 % | the fifth fault, 152 |
+
+The spec stage 7,085 CPU-s in 16.8 minutes, the faults stage 2,082 in 8.7, the tests 2.8 minutes:
+9,167 CPU-s in all (8,299 in eb30fc4's run), 28.4 minutes of CI wall.
 
 The faults, each planted in a copy by its patch and rerun on its row's bench: the DC tail typed 375
 fins for 735 (dc_swing 166.3 mVppd at ss), the termination search's count cleared (logic_failures
-140), the booster's high-pass capacitors typed 29 fF for 290 fF (stat_eye_height -34.5 mV at ss), the
-serial clock's period typed 740 ps for 640 in the flow's SDC (flow_serial_clock 0.74 ns): all four
-caught.
+151), the booster's high-pass capacitors typed 29 fF for 290 fF (stat_eye_height -34.4 mV at ss), the
+serial clock's period typed 740 ps for 640 in the flow's SDC (flow_serial_clock 0.74 ns), and in the
+half-rate mode each PRBS register's state taken one step late, one bit dropped at every word boundary
+(mode_logic_failures 2): all five caught.
 
-The far-end eyes at tt and ss (transistors, 254 PRBS7 bits each; drawn from the lane stages of the
-clean-clone CI run of 1c28063, whose lane figures this run repeats to the last digit):
+The far-end eyes at tt and ss at 25 Gb/s (transistors, 254 PRBS7 bits each; drawn from the lane stages
+of this run, `make plots` on its lane folders):
 
 ![far-end eye at tt](docs/eye_tt.png) ![far-end eye at ss](docs/eye_ss.png)
 
