@@ -44,6 +44,22 @@ On a fresh machine with the tools below (ngspice 45, Icarus Verilog, Yosys, the 
                            # side by side: the DC current's sag, the tails' margins, the lowest pad and
                            # drain, vhp's peak-to-peak, the SNDR, each block's power, to
                            # docs/driver_prbs.md (a failed run is a row; the target then exits 1)
+    make mode-model RUN=DIR RUN_NAME="..."
+                           # the 12.5 Gb/s half-rate mode's full model outside CI (benches/mode_model.py):
+                           # at tt, ss and ff every code's full boost run with the pin half high at the
+                           # termination code a signoff run's lane logs printed, each code's mode eye and
+                           # boost at 6.25 GHz, the mode's code and its PRBS31 long run, to
+                           # docs/half_rate_model.md (995 CPU-s, 148 s on 8 CPUs on 2026-12-22)
+    make plots-half OUT=DIR  # the mode's far-end eye of a lane stage's run folder at tt (DIR/lane/lane_half)
+                           # to docs/eye_half_tt.png
+    python3 benches/blocks/drv_bench.py mode-prbs --corner tt ...  # the driver's PRBS7 run in the mode
+                           # (each bit in two of mux4's slots, the pin half at 0 or 1): the pads' eye at
+                           # the 80 ps UI, each supply's power, the energy a bit at 12.5 Gb/s (outside CI)
+    python3 benches/predrv_loads.py rule-mode  # the pre-driver's load rule with the pin half high: each
+                           # corner's bounds against the mode's load, twice rl3 (outside CI)
+    python3 benches/blocks/ui_bench.py mode-widths DIR...  # the mode's UI widths from a stored corrector
+                           # stage's record (ui_figures.json): the logic's training in the mode in Icarus,
+                           # no ngspice
     make datasheet RUN=DIR RUN_COMMIT=H RUN_NAME="..."
                            # docs/datasheet.md from a signoff run's folder (report, values, the benches'
                            # logs and raw files) and the sources; fails on a missing or garbled input, or

@@ -3,16 +3,17 @@
 | path | what |
 |---|---|
 | `circuits/` | one leaf block a file (`.subckt` with the ports of docs/blocks.md), and the composite levels `dcc.sp`, `phase_det.sp`, `tx_drv.sp` (with its bridged T-coils, `tcoil.sp`), `rcal.sp`, `bandboost_tx.sp`; the series pad coil `pad_coil.sp` and the driver variant that holds it, `tx_drv_coil.sp` (the coil bench's only, not in the lane) |
-| `rtl/` | the logic, one SystemVerilog module a file (top `bbtx_logic`): PRBS7 and PRBS31 generators, the word source, the 32:16 stage, the register block, the sequencer |
-| `benches/lane.py`, `benches/lane_deck.py`, `benches/lane_logic.sv` | the command bench in three stages that signoff runs as three benches: `blocks` (calibration, the termination search, the model's boost choice, the driver's block benches), `corrector` (the codes, then the UI spread over mismatch seeds) and `lane` (the codes on the corrector's short model, then the whole lane deck in `lane_deck.py`, its words from the RTL through d_cosim; `lane_logic.sv` is the bench's wrapper of the RTL); each stage's last line is its cost |
+| `rtl/` | the logic, one SystemVerilog module a file (top `bbtx_logic`): PRBS7 and PRBS31 generators, the word source (each bit twice in the 12.5 Gb/s half-rate mode, CTRL.half), the 32:16 stage, the register block, the sequencer |
+| `benches/lane.py`, `benches/lane_deck.py`, `benches/lane_logic.sv` | the command bench in three stages that signoff runs as three benches: `blocks` (calibration, the termination search, the model's boost choice, the driver's block benches), `corrector` (the codes, then the UI spread over mismatch seeds) and `lane` (the codes on the corrector's short model, then the whole lane deck in `lane_deck.py`, and at tt the half-rate mode's deck beside it, its words from the RTL through d_cosim; `lane_logic.sv` is the bench's wrapper of the RTL); each stage's last line is its cost |
 | `benches/driver_prbs.py` | the driver's PRBS runs (drv_prbs) at tt, ss and ff at a signoff run's lane codes, side by side (`make driver-prbs`, docs/driver_prbs.md; outside CI, no row reads them) |
-| `benches/wires2x.py` | the doubled-wire-load run at ss and its margin table (`make wires2x`) |
+| `benches/wires2x.py` | the doubled-wire-load run at ss and its margin table, the limits file's rows and the configuration's own (`make wires2x`) |
+| `benches/mode_model.py` | the 12.5 Gb/s half-rate mode's full model at every corner and code on the boost runs with the pin half high (`make mode-model`, docs/half_rate_model.md; outside CI, no row reads it) |
 | `benches/blocks/coil_bench.py` | the pad coils' bench: the driver's cap, boost and output-impedance decks on the driver as built (tx_drv, its T-coils), beside the driver without a coil (`tx_drv_nocoil`, written by the bench) and with the series coil (`tx_drv_coil`) (failure note 80) |
 | `benches/predrv_loads.py` | the pre-driver's load rule (the least last-stage load whose swing holds every stage it drives within 2 % of its full swing) and the lane at ss with the loads at -10 % and +10 % (`make predrv-loads`, docs/predrv_loads.md; outside CI) |
 | `bandboost/datasheet.py` | the datasheet's generator (`make datasheet`): docs/datasheet.md from one signoff run and the sources |
 | `bandboost/cost.py` | the cost table that `.ci/run` ends with: each bench run's wall and CPU seconds from the cost line its log ends with, for the spec stage and each fault's rerun, their totals, the CPU over 2 cores and CI's wall |
 | `bandboost/ci_cost.py` | `make ci-cost`: that table of a finished run with each part's share, and each bench run's ngspice runs summed by sub-folder from the per-run CPU lines of their logs |
-| `tests/faults/` | the four planted slips that signoff applies to copies of the project in every run (`[[fault]]` in signoff/bandboost.toml), each a patch whose first lines say it is a deliberate test bug |
+| `tests/faults/` | the five planted slips that signoff applies to copies of the project in every run (`[[fault]]` in signoff/bandboost.toml), each a patch whose first lines say it is a deliberate test bug |
 | `flow/` | the logic's stock OpenROAD flow: `run.sh` (ORFS on asap7), `config.mk`, the SDC in ps, the scripts before and after the clock tree, the report run in the final database, `read_reports.py` (the bench's figures) and `plot_routed.py` |
 | `benches/blocks/` | the block benches, the package `benches.blocks` (decks and their scripts: drv_bench, rcal_bench, term_bench, clock_path and dcc_bench, pd_bench, ui_bench, ...); `benches`, `benches.blocks` and `benches.logic` are one package: a bench imports another by its package name, and a script run by its path puts only the repository root on sys.path |
 | `benches/logic/` | the logic bench, the package `benches.logic` (`tb.sv`, `logic_bench.py`) and the training-trace plot |

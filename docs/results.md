@@ -1,7 +1,96 @@
 # Results
 
 *The README's table of results sums these up. Every figure names its run: the clean-clone CI run of
-50f3eb1 on 2 cores unless a line names another.*
+50f3eb1 on 2 cores unless a line names another. The first section gives the 12.5 Gb/s half-rate mode
+and the clean-clone CI run of 8c3657f on 8 cores (the mode built), with every 25 Gb/s figure that
+moved from 50f3eb1's run to it.*
+
+## The 12.5 Gb/s half-rate mode (the clean-clone CI run of 8c3657f on 8 cores)
+
+`.ci/run` from a fresh clone of 8c3657f beside a copy of shared/, an empty HOME, CI=true, on all 8
+cores with nothing else running, 2026-12-22: 1,474 tests passed and the listed miss failed as
+expected; **SIGNOFF PASS**, the spec stage 36 of 36 rows in 16.8 minutes (the specification's 27 and
+the mode's 9, signoff/bandboost.toml), the faults stage 5 of 5 in 8.7 minutes; 28.4 minutes and 9,167
+CPU-s in all.
+
+**What the mode is.** CTRL.half = 1 (rtl/bbtx_regs.sv) sends each bit in two adjacent UIs of the
+quarter-rate path (d2j = d2j+1: mux4's UI pairs 0-1 and 2-3 each carry one bit), so the line carries
+12.5 Gb/s on the same 6.25 GHz clocks and only the rises of ck0 and ck180 make data edges. The word
+interface keeps its 781.25 MHz clock: 16 data bits a 32-bit word (`data_i[15:0]`, bit 0 first), so no
+clock, no constraint of the flow and no timing path changes; PRBS7 and PRBS31 step 16 times a word and
+the loopback pattern takes two words. A CTRL write that changes the bit (idle 0, no training running or
+starting) starts a training in the new mode and clears BOOST.valid, so the boost step waits for the
+model's code of the new mode. In the mode the sequencer runs the termination search, then visit V0
+alone (1100 and 0011: trim180 against trim0), leaves trim90 and trim270 at mid-code 16 (their rises
+only hand a bit to its repeat inside mux4), then applies BOOST. The logic's output `half_o` drives the
+analog pin `half`: the pre-driver's stages 2 and 3 at half their tails with twice their loads, which
+keeps the swing and levels of its rules (1) to (3) and settles stage 3 to 1 % in 60 / 72 ps at tt / ss
+inside the 80 ps UI (circuits/predrv.sp, "The half-rate mode's cut"; failure notes 177 and 178).
+
+**The mode's rows** (all met; transistors unless marked):
+- The lane at tt (`spec/lane/tt`, the deck in its `lane_half`, beside the 25 Gb/s deck): the RTL's
+  PRBS7 at 12.5 Gb/s through the corrected clocks (ck90 and ck270 4 ps late at the bench), pads and
+  channel, the pin `half` high, on the codes the logic's training in the mode left on the stage's
+  corrector model (termination 15, trims 16 / 16 / 16 / 16) and the model's mode code 6: 0 errors in
+  254 bits, far-end eye 248.6 mV and 0.956 UI of 80 ps, 1.332 pJ/bit (16.65 mW) at 12.5 Gb/s from
+  every supply. A short run proves no low error rate: 254 bits.
+- The model against that lane: 248.8 mV against 248.6 (0.06 %), on the short boost run at code 6 with
+  the pin high (failure note 180), the lane's history and the mode's two UI widths 79.99 / 80.01 ps
+  from the stage's corrector model at the mode's trims.
+- The model's statistical eye in the mode at an estimated 1e-12, with 0.4 ps rms random jitter, the
+  corner's stated deterministic jitter (2.52 / 3.59 ps at tt / ss) and 0.5 mV rms noise, from the lane
+  stage's climb over short boost runs with the pin high (codes 5, 6 and 7): 225.7 mV and 0.821 UI at
+  tt, 219.0 mV and 0.816 UI at ss (the row, at least 35 mV), code 6 at both. An estimate under those
+  assumptions.
+- The mode's UI spread under the same five mismatch seeds at +-4 ps, the worst 1.52 / 0.93 / 0.63 ps
+  at tt / ss / ff (limit 3 ps). No deck of its own: from each seed's 25 Gb/s judged deck, ck0's edge as
+  a rise (its 1010) to ck180's as a fall (its 0101), at the trims of the logic's training in the mode on
+  the seed's model (ui_bench.mode_widths; in all 30 cases the mode's trim180 was the 25 Gb/s one, so no
+  edge was moved). What differs from a deck in the mode: each edge follows a 40 ps bit rather than an
+  80 ps one, trim90 and trim270 sit at the 25 Gb/s trims rather than 16, the boost code is the 25 Gb/s
+  lane's, and the pin `half` is low. The worst, tt seed 2 (79.24 / 80.76 ps), is -0.47 ps of placement
+  within half a 0.78 ps code and -0.29 ps of the driver's pulse-width distortion, which no trim moves.
+- The logic bench: 59 cases, 13 in the mode (training at the tt, ss and ff models, the three time-outs,
+  idle, a reset under the mode's training, the change of mode each way with the writes the rule
+  ignores, the loopback pattern, PRBS7, PRBS31 and data words at 12.5 Gb/s): 0 failures. 19 slips of
+  the mode in the bench's slip table, each caught (`make logic-slips`: 35 of 35, outside CI).
+- The fifth fault, the mode's PRBS state taken one step late (one bit dropped at every word boundary):
+  mode_logic_failures 2, caught.
+
+**The mode's full model outside CI** (`make mode-model`, docs/half_rate_model.md: every code's full boost
+run with the pin high at eb30fc4's CI codes, 995 CPU-s): the mode's code 6 / 6 / 5, 225.7 / 219.0 /
+200.2 mV, 0.821 / 0.816 / 0.783 UI at tt / ss / ff; 1,048,488 PRBS31 bits through the model with no
+error at each corner (an estimate; the rule-of-three bound 2.86e-6); the boost at 6.25 GHz over
+781.25 MHz at code 6: 6.33 / 5.46 / 5.40 dB.
+
+**Energy.** The mode's row (at most 2.0 pJ/bit at tt) is met at 1.332; its aim of 1.2 is missed
+(signoff/pending, mode_energy_aim). Without the cut the mode's lane drew 1.711 pJ/bit (a scratch lane
+run at tt before the pin, 2026-12-21, transistors). The driver's PRBS run in the mode at tt
+(`python3 benches/blocks/drv_bench.py mode-prbs`, transistors, the driver, mux4 and the clock path):
+the pre-driver 10.10 -> 5.37 mW with the cut, 16.50 mW and 1.320 pJ/bit in all at code 6 (1.156 at
+code 3); the booster's CMOS inverters, 2.48 mW, are the largest part left that the mode could power
+down.
+
+**What the mode moved at 25 Gb/s** (the pin low; 50f3eb1's run -> 8c3657f's, tt / ss / ff): the
+pre-driver's switches and split tails sit in every 25 Gb/s deck. The far-end eye 172.2 / 161.4 / 147.4
+-> 172.5 / 161.7 / 146.3 mV; the model's agreement 0.40 / 2.18 / 7.11 -> 0.55 / 2.18 / 6.32 %; the DC
+swing at ss 311.18 -> 311.35 mVppd (the switches' on resistance lifts stage 3's load by 0.68 % at ss);
+the boost at code 7 8.37 / 7.17 / 7.20 -> 8.38 / 7.20 / 7.19 dB; the statistical eye at ss 128.5 ->
+128.9 mV; the UI spread's worst 1.16 / 1.32 / 0.87 -> 1.16 / 1.32 / 1.20 ps (at ff the training ended
+one trim90 code lower in 3 of 10 cases, the pads the same at the same trims, failure note 181); the
+energy 0.943 / 0.856 / 1.179 -> 0.943 / 0.855 / 1.179 pJ/bit. The codes, the output impedance (within
+0.01 ohm), the return loss (within 0.01 dB), the logic bench's and the flow's rows hold; the flow's
+setup and hold slack +0.066 / +0.018 -> +0.068 / +0.019 ns with `half_o` timed as the codes are. The
+statistical eye's height search now looks at every phase (failure note 175): the 25 Gb/s eyes equal
+to the last digit on eb30fc4's boost runs.
+
+**What the mode costs CI** (against the clean-clone CI run of eb30fc4 on 8 cores, 8,299 CPU-s): the
+lane stage at tt +491 CPU-s (the mode's own 518: its deck 427, its three short boost runs 91), at ss
++52 (the mode's climb), the fifth fault 152, the logic bench's 13 cases about 5, the corrector's
+trainings in the mode about 2 a corner; the corrector at ff +198 from the pin's devices moving the
+operating point's transient fallback to other decks (failure note 182). 9,167 CPU-s in all, +868,
+within the 1,000 allowed for the mode's lane on top of the cost reached before.
+
 
 Every figure below names its source. "Transistors" means schematic: ngspice on the ASAP7 models, with
 estimated junction areas and wire loads, no layout. "Model" means bandboost.model on the driver's
