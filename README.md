@@ -50,18 +50,21 @@ design failures met so far, with cause and fix, in [docs/failures.md](docs/failu
 
 ## Results
 
-From the clean-clone CI run of 8c3657f on 8 cores (`.ci/run` from a fresh clone beside a copy of
-shared/, an empty HOME, CI=true, nothing else running on the machine, 2026-12-22; `signoff run
-signoff/bandboost.toml` inside it): **SIGNOFF PASS**, the spec stage 36 of 36 rows (the
-specification's 27 and the half-rate mode's 9) and the faults stage 5 of 5 faults caught; 1,474 tests
-passed and the one listed miss failed as expected. Transistors are schematic ngspice on the ASAP7
-models (no layout); the model is bandboost.model on the driver's transistor step responses. A row
-whose limit names a corner is judged there alone; the other corners' values are printed as
-information. CI took 28.4 minutes and 9,167 CPU-s (the table below), within CI's 120 minutes; its
-total CPU over 2 cores is 76.4 minutes if CPU-bound. The clean-clone CI run of 50f3eb1 on 2 cores
-(`taskset -c 0,1`, before the mode) took 72.2 minutes and 8,270 CPU-s, and that of eb30fc4 on 8 cores
-8,299 CPU-s: the mode adds 868 CPU-s against the latter, bench by bench below. The long notes on every
-row, the margins and the other runs are in [docs/results.md](docs/results.md).
+From the clean-clone CI run of 7995a1b on 2 cores (`.ci/run` from a fresh clone beside a copy of
+shared/, an empty HOME, CI=true, the whole run under `taskset -c 0,1`, nothing else running on the
+machine, 2026-12-22; `signoff run signoff/bandboost.toml` inside it): **SIGNOFF PASS**, the spec stage
+36 of 36 rows (the specification's 27 and the half-rate mode's 9) and the faults stage 5 of 5 faults
+caught; 1,475 tests passed and the one listed miss failed as expected. The clean-clone CI run of
+8c3657f on 8 cores, just before it (the same circuits, benches and rows; 7995a1b adds the docs of
+that run, the configuration's comments and the doubled-wire table's mode rows), printed every row's
+values equal to the last digit (SIGNOFF PASS, 28.4 minutes, 9,167 CPU-s). Transistors are schematic
+ngspice on the ASAP7 models (no layout); the model is bandboost.model on the driver's transistor step
+responses. A row whose limit names a corner is judged there alone; the other corners' values are
+printed as information. CI took 79.1 minutes and 9,032 CPU-s on its 2 cores (the table below), within
+CI's 120 minutes, the 110-minute bound set for a 2-core machine and the 12,000 CPU-s bound: the clean-clone
+CI run of 50f3eb1 on 2 cores, before the mode, took 72.2 minutes and 8,270 CPU-s: 762 CPU-s more
+now, within the 1,000 allowed for the mode's lane, bench by bench below. The long notes on every row, the margins and the other runs are in
+[docs/results.md](docs/results.md).
 
 | row | limit | tt | ss | ff | source | status |
 |---|---|---|---|---|---|---|
@@ -99,7 +102,7 @@ word every 1.28 ns of which `data_i[15:0]` are the mode's 16 bits, bit 0 first (
 model's boost code for the mode. In the mode the pin `half` halves the pre-driver's stages 2 and 3 and
 doubles their loads (the same swing at half their power). The mode's rows are the project's own, in
 signoff/bandboost.toml at the specification's limits where the same figure applies; all met in the
-same CI run:
+same CI runs:
 
 | the mode's row | limit | tt | ss | ff | source | status |
 |---|---|---|---|---|---|---|
@@ -126,25 +129,26 @@ The energy of 1.332 pJ/bit misses the mode's aim of 1.2 (signoff/pending, mode_e
 
 ![far-end eye in the half-rate mode at tt](docs/eye_half_tt.png)
 
-What the clean-clone CI run of 8c3657f on 8 cores cost, each bench run's CPU-s and share of the
-run's total (`make ci-cost RUN=<its run folder>`), and what the mode added against that of eb30fc4 on
-8 cores:
+What the clean-clone CI run of 7995a1b on 2 cores cost, each bench run's CPU-s and share of the
+run's total (`make ci-cost RUN=<its run folder>`; the walls overlap, two benches at a time), and what
+changed against that of 50f3eb1 on 2 cores:
 
-| stage | bench | tt | ss | ff | share | the mode added |
+| stage | bench | tt | ss | ff | share | against 50f3eb1's run |
 |---|---|---|---|---|---|---|
-| spec | blocks | 484 | 444 | 523 | 15.8 % | nothing (-54 in all, within the run-to-run spread) |
-| spec | corrector | 921 | 838 | 1,042 | 30.6 % | 2 a corner (the mode's trainings); ff +198 from the pin's devices moving the operating point's fallback (failure note 182) |
-| spec | lane | 996 | 523 | 487 | 21.9 % | tt +491 (the mode's own 518: its deck 427, its boost runs 91), ss +52 (the mode's climb) |
-| spec | logic (once) | 154 | | | 1.7 % | 5 (13 cases) |
-| spec | flow (once) | 674 | | | 7.4 % | nothing (one more output) |
-| fault dcdrv_tail_fins_mistyped | blocks | | 439 | | 4.8 % | |
-| fault booster_hp_cap_decade_short | blocks | | 432 | | 4.7 % | |
-| fault term_search_count_cleared | logic | 240 | | | 2.6 % | |
-| fault ckw_period_mistyped | flow | 819 | | | 8.9 % | (611 before: the same work) |
-| fault prbs_half_step_late | logic | 152 | | | 1.7 % | the fifth fault, 152 |
+| spec | blocks | 466 | 425 | 505 | 15.5 % | -156 in all (nothing of the mode runs here) |
+| spec | corrector | 874 | 843 | 1,043 | 30.6 % | +172: ff +221 from the pin's devices moving the operating point's transient fallback (failure note 182); the mode's trainings about 2 a corner |
+| spec | lane | 1,007 | 503 | 477 | 22.0 % | tt +472 (the mode's own 540: its deck 447, its three short boost runs 92), ss +29 (with the mode's climb, 86), ff -82 |
+| spec | logic (once) | 152 | | | 1.7 % | -1 (13 more cases, 5) |
+| spec | flow (once) | 665 | | | 7.4 % | -37 |
+| fault dcdrv_tail_fins_mistyped | blocks | | 444 | | 4.9 % | +2 |
+| fault booster_hp_cap_decade_short | blocks | | 439 | | 4.9 % | +3 |
+| fault term_search_count_cleared | logic | 245 | | | 2.7 % | +50 |
+| fault ckw_period_mistyped | flow | 790 | | | 8.7 % | +156 (the same work) |
+| fault prbs_half_step_late | logic | 153 | | | 1.7 % | the fifth fault |
 
-The spec stage 7,085 CPU-s in 16.8 minutes, the faults stage 2,082 in 8.7, the tests 2.8 minutes:
-9,167 CPU-s in all (8,299 in eb30fc4's run), 28.4 minutes of CI wall.
+The spec stage 6,960 CPU-s in 58.5 minutes, the faults stage 2,071 in 17.8, the tests 2.7 minutes:
+9,032 CPU-s in all, 75.3 minutes over 2 cores if CPU-bound, 79.1 minutes of CI wall. The run-to-run
+spread of the same work is some 20 % (the flow's fault rerun +156, the blocks stage -156).
 
 The faults, each planted in a copy by its patch and rerun on its row's bench: the DC tail typed 375
 fins for 735 (dc_swing 166.3 mVppd at ss), the termination search's count cleared (logic_failures
@@ -154,7 +158,7 @@ half-rate mode each PRBS register's state taken one step late, one bit dropped a
 (mode_logic_failures 2): all five caught.
 
 The far-end eyes at tt and ss at 25 Gb/s (transistors, 254 PRBS7 bits each; drawn from the lane stages
-of this run, `make plots` on its lane folders):
+of the clean-clone CI run of 8c3657f on 8 cores, whose lane figures this run repeats to the last digit):
 
 ![far-end eye at tt](docs/eye_tt.png) ![far-end eye at ss](docs/eye_ss.png)
 

@@ -11,7 +11,10 @@ moved from 50f3eb1's run to it.*
 cores with nothing else running, 2026-12-22: 1,474 tests passed and the listed miss failed as
 expected; **SIGNOFF PASS**, the spec stage 36 of 36 rows in 16.8 minutes (the specification's 27 and
 the mode's 9, signoff/bandboost.toml), the faults stage 5 of 5 in 8.7 minutes; 28.4 minutes and 9,167
-CPU-s in all.
+CPU-s in all. The clean-clone CI run of 7995a1b on 2 cores (the whole run under `taskset -c 0,1`,
+nothing else running, just after it; 7995a1b adds the docs of that run, the configuration's comments
+and the doubled-wire table's mode rows) printed every row's values equal to the last digit: SIGNOFF
+PASS, 79.1 minutes and 9,032 CPU-s (72.2 minutes and 8,270 CPU-s in that of 50f3eb1 on 2 cores).
 
 **What the mode is.** CTRL.half = 1 (rtl/bbtx_regs.sv) sends each bit in two adjacent UIs of the
 quarter-rate path (d2j = d2j+1: mux4's UI pairs 0-1 and 2-3 each carry one bit), so the line carries
