@@ -3,7 +3,7 @@
     python3 -m pytest -q tests/test_drv_bench_mode.py
 
 The raw file is written by the test: the mode's slots (each bit in two of mux4's 40 ps slots) as NRZ
-of +-A at the pads with linear 2 ps edges, 1.3 slots after the nominal stream start; the lead's runs
+of +-A at the pads with linear 2 ps edges, 1.3 slots after the nominal stream start; the preamble's runs
 at +-A_lead, the PRBS7 part at +-A. Each supply a constant current. The known answers:
   eye_mv = 2 A, errors 0 in every PRBS7 bit at the 80 ps UI;  swing_mvppd = 2 A_lead
   power_<supply>_mw = vdd x its current;  energy_pj = the total power x 80 ps (not 40 ps)

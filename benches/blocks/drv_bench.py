@@ -134,7 +134,7 @@ their names give; bandboost.measure holds the computations):
          slots (mode_prbs_pattern: 8 zeros, 8 ones, 8 zeros, then PRBS7 as the 25 Gb/s run's), the pin
          half at 1 (the pre-driver's cut, circuits/predrv.sp) or 0 (the driver as at 25 Gb/s), at the
          termination code and boost code given. mode_prbs_analysis: the PRBS7 bits received at the pads
-         at the 80 ps UI (threshold 0 V, the eye's width in UI of 80 ps), the settled swing of the lead's
+         at the 80 ps UI (threshold 0 V, the eye's width in UI of 80 ps), the settled swing of the preamble's
          runs, each supply's time-weighted mean power over one whole PRBS7 period (pre, term, far, bias,
          bst, mux, ck: the driver, mux4 and the clock path; not ser16to4 or the logic) and their energy
          a bit at 12.5 Gb/s, the tails' least margins, the pads' and drains' lowest levels, vhp.
@@ -1468,7 +1468,7 @@ def mode_prbs_analysis(run_folder: Path, vdd: float) -> dict[str, float]:
     """The mode's figures of one drv_prbs run in mode_prbs_pattern, from its raw file:
       errors, bits, lag, eye_mv, eye_ui: the PRBS7 bits received at the pads (bandboost.eye.receive on
         vd = v(pad_p) - v(pad_n) at the 80 ps UI, threshold 0 V; the eye's width in UI of 80 ps)
-      swing_mvppd: the settled vd at the end of the 8 ones of the lead less that at the end of the 8
+      swing_mvppd: the settled vd at the end of the 8 ones of the preamble less that at the end of the 8
         zeros after them (measure.dc_swing, the last 4 slots of each run, 0.5 slot of guard)
       power_<supply>_mw, power_total_mw, energy_pj: over the PRBS7 period (mode_power_figures)
       pad_lowest_v, drain_lowest_v: over the PRBS7 part; vhp_pp_mv, vhp_mean_mv
