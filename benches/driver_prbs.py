@@ -76,7 +76,8 @@ class Outcome:
     wall_s: float = math.nan
 
 
-def _one_code(figs: dict[str, list[float]], name: str, low: int, high: int, where: Path) -> int:
+def one_code(figs: dict[str, list[float]], name: str, low: int, high: int, where: Path) -> int:
+    """A code figure a log printed once (or equal each time), a whole number in low..high; else CodesError."""
     values = figs.get(name)
     if not values:
         raise CodesError(f"{where}: no {name}")
@@ -97,7 +98,7 @@ def read_codes(run: Path, corner: str) -> LaneCodes:
         figs = parse_figures(log.read_text(errors="replace"), str(log))
     except DatasheetError as error:
         raise CodesError(str(error)) from None
-    return LaneCodes(corner, _one_code(figs, "code_term", 0, 31, log), _one_code(figs, "code_boost", 0, 7, log), log)
+    return LaneCodes(corner, one_code(figs, "code_term", 0, 31, log), one_code(figs, "code_boost", 0, 7, log), log)
 
 
 def logged_figures(codes: LaneCodes) -> dict[str, list[float]]:

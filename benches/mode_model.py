@@ -79,19 +79,15 @@ class CornerModel:
 
 
 def _term_from_log(log: Path) -> int:
+    """The code_term a stage's log printed (benches/driver_prbs.py's one_code: once, or equal each time,
+    a code 0..31); else TermCodeError."""
+    from benches import driver_prbs
+
     try:
         figs = parse_figures(log.read_text(errors="replace"), str(log))
-    except DatasheetError as error:
+        return driver_prbs.one_code(figs, "code_term", 0, 31, log)
+    except (DatasheetError, driver_prbs.CodesError) as error:
         raise TermCodeError(str(error)) from None
-    values = figs.get("code_term")
-    if not values:
-        raise TermCodeError(f"{log}: no code_term")
-    if len(set(values)) != 1:
-        raise TermCodeError(f"{log}: code_term printed as {', '.join(f'{v:g}' for v in values)}")
-    v = values[0]
-    if not math.isfinite(v) or v != int(v) or not 0 <= v <= 31:
-        raise TermCodeError(f"{log}: code_term = {v:g} is not a code 0..31")
-    return int(v)
 
 
 def read_term_code(run: Path, corner: str) -> TermCode:
