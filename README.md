@@ -57,7 +57,9 @@ machine, 2026-12-22; `signoff run signoff/bandboost.toml` inside it): **SIGNOFF 
 caught; 1,475 tests passed and the one listed miss failed as expected. The clean-clone CI run of
 8c3657f on 8 cores, just before it (the same circuits, benches and rows; 7995a1b adds the docs of
 that run, the configuration's comments and the doubled-wire table's mode rows), printed every row's
-values equal to the last digit (SIGNOFF PASS, 28.4 minutes, 9,167 CPU-s). Transistors are schematic
+values equal to the last digit (SIGNOFF PASS, 28.4 minutes, 9,167 CPU-s). The clean-clone CI run of 198c66d on 8 cores, after it (two mends outside the benches' figures: a
+word in drv_bench's prose, and mode_model reading a log's code by driver_prbs's check), did the same
+(SIGNOFF PASS, 28.0 minutes, 8,885 CPU-s). Transistors are schematic
 ngspice on the ASAP7 models (no layout); the model is bandboost.model on the driver's transistor step
 responses. A row whose limit names a corner is judged there alone; the other corners' values are
 printed as information. CI took 79.1 minutes and 9,032 CPU-s on its 2 cores (the table below), within
