@@ -1214,6 +1214,11 @@ def generate(run_dir: Path, commit: str, run_name: str, root: Path = ROOT, pendi
              "Stretch rows gate nothing. Values from signoff's spec/values.csv of the run; run folders "
              "under its spec/.")
     L.append("")
+    L.append("The driver's rows (DC swing, output impedance, return loss, boost) are measured with the pads "
+             "into 50 ohm a side to vdd, a DC-coupled receiver; into a floating 100 ohm across the pads, as "
+             "an AC-coupled receiver loads them, the low pad's output impedance at ss and ff and the boost at "
+             "code 7 fail their rows.")
+    L.append("")
     L += spec_table(results, corners)
     L += ["", "The benches of the run (each run folder's command, run from the project's root):", "",
           "| bench | corners run | command |", "|---|---|---|"]

@@ -92,6 +92,10 @@ now, within the 1,000 allowed for the mode's lane, bench by bench below. The lon
 | return loss at 12.5 GHz (dB), stretch | at least 8 | 9.74 | 9.28 | 11.04 | transistors | met |
 | statistical-eye width at an estimated 1e-12 (UI), stretch | at least 0.25 at ss | 0.694 | 0.640 | 0.533 | model | met |
 
+The driver's rows (DC swing, output impedance, return loss, boost) are measured with the pads into
+50 ohm a side to vdd, a DC-coupled receiver; into a floating 100 ohm across the pads, as an AC-coupled
+receiver loads them, the low pad's output impedance at ss and ff and the boost at code 7 fail their rows.
+
 ### The 12.5 Gb/s half-rate mode
 
 CTRL.half = 1 puts the lane at 12.5 Gb/s on the same 6.25 GHz clocks: the logic sends each bit in two

@@ -282,6 +282,8 @@ All counts are word cycles (1.28 ns) or comparator decisions.
 
 Each cell is the worst value the run printed for the row at that corner (the least margin; every printed value is judged), with its margin in brackets (negative: missed). Values at a corner where the row is not judged are the bench's printed figure, in italics, as information. Stretch rows gate nothing. Values from signoff's spec/values.csv of the run; run folders under its spec/.
 
+The driver's rows (DC swing, output impedance, return loss, boost) are measured with the pads into 50 ohm a side to vdd, a DC-coupled receiver; into a floating 100 ohm across the pads, as an AC-coupled receiver loads them, the low pad's output impedance at ss and ff and the boost at code 7 fail their rows.
+
 | row | what | limit | unit | tt (0.7 V, 25 C) | ss (0.665 V, 100 C) | ff (0.735 V, 0 C) | source | bench, run folders | status |
 |---|---|---|---|---|---|---|---|---|---|
 | prbs_tt_errors | PRBS7 bit errors at the far-end receiver, whole transistor lane, typical corner (judged at tt: the typical corner's own row, met first; prbs_errors holds every corner) | <= 0 | bits | 0 (+0) | *0 (+0), not judged* | *0 (+0), not judged* | transistors (schematic) | lane: `spec/lane/tt` | met |

@@ -1395,3 +1395,21 @@ Transistors (schematic) unless marked; scratch runs of 2026-12-20 on the commits
     rest of the decks cost the same within the machine's spread. Not fixed: which decks take the
     fallback follows the path to the operating point, not the circuit's size; a cheaper path (note 171)
     would remove the cost wherever it lands.
+
+## The far end the driver's rows assume
+
+183. **The documents did not say that the driver's rows hold into a DC-coupled far end only.** The
+    specification's far end is a bench receiver of 50 ohm a side with 200 fF pads, and does not say
+    where its terminations return; the project returns them to vdd, and every driver bench loads the
+    pads so. Transistor runs (schematic) outside the project's benches, with the pads into a floating
+    100 ohm across them as an AC-coupled receiver loads them, found the low pad's output impedance at
+    ss and ff under the row's 47 ohm and the boost at code 7 under its 6 dB, while the DC swing at ss
+    and the return loss held. Cause: with no common-mode path at the far end, the DC tail's whole
+    current returns through the on-chip terminations, so the low pad and its centre tap sit lower, the
+    on DC device keeps less voltage across it, its output conductance in parallel with the termination
+    pulls the pad's impedance down, and the boosted edges compress. Against the specification's far
+    end this is no fault of the circuit, and the circuit is not changed. Fix (documents): the README,
+    under its results table, and the datasheet's section 2 (its generator and the sheet) say that the
+    driver's rows are measured into 50 ohm a side to vdd and that into a floating 100 ohm the low pad's
+    output impedance at ss and ff and the boost at code 7 fail their rows. No bench of the project
+    runs the floating far end, so no row or figure of the project reads it.
