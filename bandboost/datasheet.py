@@ -9,8 +9,9 @@ static parts come from the sources: the analog top's header and ports (circuits/
 logic top's ports (rtl/bbtx_logic.sv), the word sources (rtl/bbtx_pkg.sv), the register map (the
 header table of rtl/bbtx_regs.sv, checked against the package's addresses and the register block's
 reset values), the training sequence (rtl/bbtx_seq.sv's header), the corners and rows (the limits
-file), the project's own rows (the [[spec]] entries of signoff/bandboost.toml itself: the 12.5 Gb/s
-half-rate mode's), the open items (signoff/pending) and the doubled-wire-load table (docs/wires2x.md).
+file; its rows named mode_* are the 12.5 Gb/s half-rate mode's, shown in a table of their own, after
+them any [[spec]] row of signoff/bandboost.toml itself), the open items (signoff/pending) and the
+doubled-wire-load table (docs/wires2x.md).
 
 The worst value of a row at a corner is the printed value with the least margin, where
     margin = value - min            (a lower limit)
@@ -44,6 +45,7 @@ from .margins import limit_text, margin
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/bandboost.toml"
+MODE_PREFIX = "mode_"  # the names of the 12.5 Gb/s half-rate mode's rows in the limits file
 NAME = "bandboost"
 CORNERS = ("tt", "ss", "ff")
 BIT_RATE_HZ = 25e9
@@ -116,8 +118,8 @@ def load_limits(path: Path) -> tuple[list[Row], dict[str, dict]]:
 
 
 def load_config_rows(path: Path, corners: dict[str, dict]) -> list[Row]:
-    """The project's own rows: the [[spec]] entries of the signoff configuration itself (the half-rate
-    mode's rows), judged at the included limits file's corners. A configuration without one fails."""
+    """The project's own rows: the [[spec]] entries of the signoff configuration itself, judged at the
+    included limits file's corners (none is an empty list; a missing configuration fails)."""
     path = Path(path)
     if not path.is_file():
         raise DatasheetError(f"no configuration {path}")
@@ -136,9 +138,18 @@ def load_config_rows(path: Path, corners: dict[str, dict]) -> list[Row]:
             raise DatasheetError(f"{path}: row {name} is judged at {', '.join(unknown)}, no corner of the limits file")
         rows.append(Row(name, bench, fig, spec.get("min"), spec.get("max"), spec.get("unit", ""),
                         spec.get("about", ""), bool(spec.get("stretch", False)), judged, spec.get("reason", "")))
-    if not rows:
-        raise DatasheetError(f"{path}: no [[spec]] row of the project's own (the half-rate mode's rows)")
     return rows
+
+
+def split_mode_rows(rows: list[Row], own: list[Row]) -> tuple[list[Row], list[Row]]:
+    """(the specification's rows, the half-rate mode's): the limits file's rows named mode_* and then the
+    configuration's own rows make the mode's table. A sheet with no row of the mode fails."""
+    spec = [r for r in rows if not r.name.startswith(MODE_PREFIX)]
+    mode = [r for r in rows if r.name.startswith(MODE_PREFIX)] + list(own)
+    if not mode:
+        raise DatasheetError(f"no row of the half-rate mode (none named {MODE_PREFIX}* in the limits file, "
+                             "none of the configuration's own)")
+    return spec, mode
 
 
 def load_pending(path: Path) -> list[tuple[str, str]]:
@@ -1122,8 +1133,8 @@ def generate(run_dir: Path, commit: str, run_name: str, root: Path = ROOT, pendi
     rows, corners = load_limits(limits_path or root / "signoff" / "bandboost.limits.toml")
     pending_file = pending_path or root / "signoff" / "pending"
     pending = load_pending(pending_file)
+    rows, mode_rows = split_mode_rows(rows, load_config_rows(config_path or root / CONFIG, corners))
     results = [row_result(run, row, pending) for row in rows]
-    mode_rows = load_config_rows(config_path or root / CONFIG, corners)
     mode_results = [row_result(run, row, pending) for row in mode_rows]
     date = date or run_date(run)
     verdict = run.report["verdict_line"]
@@ -1225,10 +1236,9 @@ def generate(run_dir: Path, commit: str, run_name: str, root: Path = ROOT, pendi
     L += [f"| {b} | {c} | `{cmd}` |" for b, c, cmd in bench_commands(run, benches)]
     L.append("")
 
-    L += ["### The 12.5 Gb/s half-rate mode's rows (signoff/bandboost.toml)", ""]
-    L.append("The mode's rows are the project's own, in its signoff configuration beside the included "
-             "limits file, at the specification's limits where the same figure applies; read as the rows "
-             "above.")
+    L += ["### The 12.5 Gb/s half-rate mode's rows (the limits file's mode_* rows)", ""]
+    L.append("The mode's rows are locked in the limits file beside the specification's, at the "
+             "specification's limits where the same figure applies; read as the rows above.")
     L.append("")
     L += spec_table(mode_results, corners)
     L.append("")
@@ -1403,7 +1413,7 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--pending", default=None, help="the pending list (default signoff/pending)")
     parser.add_argument("--limits", default=None, help="the limits file (default signoff/bandboost.limits.toml)")
     parser.add_argument("--config", default=None,
-                        help="the signoff configuration whose own rows the sheet shows (default signoff/bandboost.toml)")
+                        help="the signoff configuration, whose own rows (if any) the sheet shows after the mode's (default signoff/bandboost.toml)")
     parser.add_argument("--date", default=None, help="the run's date (default: report.json's, else its file time)")
     parser.add_argument("--unfinished", default=None,
                         help="why the run has no report.json yet: the sheet is made from its spec stage and says so")

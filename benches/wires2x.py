@@ -12,8 +12,9 @@ With --w1-values, the wire_scale 1 column is read from a `signoff run`'s spec/va
 commit instead (its ss values; --w1-run names that run in the table), and `run` starts only the three
 wire_scale 2 runs.
 
-The table holds every row of the specification's limits file, and then every row of the signoff
-configuration's own (signoff/bandboost.toml: the 12.5 Gb/s half-rate mode's), that is judged at ss and
+The table holds every row of the specification's limits file (the 12.5 Gb/s half-rate mode's mode_*
+rows among them), and then every row of the signoff configuration's own (signoff/bandboost.toml: none
+at present), that is judged at ss and
 read from the blocks, corrector or lane bench: its limit, its figure at wire_scale 1 and 2 (the worst printed value: the
 least for a lower limit, the greatest for an upper one, the nearer to a limit for a window), the margin
 before and after, and whether it is met; failures are written as such. A row whose figure a finished
@@ -41,7 +42,7 @@ from bandboost.margins import limit_text, margin  # noqa: E402
 
 LIMITS = ROOT / "signoff" / "bandboost.limits.toml"
 PENDING = ROOT / "signoff" / "pending"
-CONFIG = ROOT / "signoff" / "bandboost.toml"  # its own [[spec]] rows: the half-rate mode's
+CONFIG = ROOT / "signoff" / "bandboost.toml"  # its own [[spec]] rows, if it holds any
 CORNER = "ss"
 SCALES = (1, 2)
 STAGES = ("blocks", "corrector", "lane")
@@ -75,13 +76,13 @@ class Row:
 
 def rows(limits: Path = LIMITS, corner: str = CORNER, config: Path | None = None) -> list[Row]:
     """The limits file's rows judged at `corner` and read from the blocks, corrector or lane bench, then
-    those of the signoff configuration's own [[spec]] rows (config: the half-rate mode's), if given."""
+    those of the signoff configuration's own [[spec]] rows (config), if given; a configuration may hold
+    none, and a missing one fails."""
     specs = list(tomllib.loads(limits.read_text()).get("spec", []))
     if config is not None:
-        own = tomllib.loads(Path(config).read_text()).get("spec", [])
-        if not own:
-            raise WiresError(f"{config} holds no [[spec]] row of its own")
-        specs += own
+        if not Path(config).is_file():
+            raise WiresError(f"no configuration {config}")
+        specs += tomllib.loads(Path(config).read_text()).get("spec", [])
     out = []
     for spec in specs:
         bench, _, figure = spec["figure"].partition(".")

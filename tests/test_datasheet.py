@@ -528,11 +528,15 @@ def test_benches_run_in_different_directories_fail(case):
         make(case)
 
 
-# ---- the project's own rows (the half-rate mode's, in the signoff configuration) ----------------------
+# ---- the half-rate mode's rows (the limits file's mode_* rows, then the configuration's own) -----------
 
 def test_mode_rows_known_answers_in_both_orders(case):
     text = make(case)
-    assert "### The 12.5 Gb/s half-rate mode's rows (signoff/bandboost.toml)" in text
+    assert "### The 12.5 Gb/s half-rate mode's rows (the limits file's mode_* rows)" in text
+    spec_part, mode_part = text.split("### The 12.5 Gb/s half-rate mode's rows", 1)
+    # the limits file's mode row in the mode's table alone, and the configuration's own row after it
+    assert "| mode_ui_spread |" not in spec_part.split("## 2. The specification's rows", 1)[1]
+    assert mode_part.index("| mode_ui_spread |") < mode_part.index("| mode_energy |")
     energy = next(line for line in text.splitlines() if line.startswith("| mode_energy |"))
     assert "1.512 (+0.488)" in energy and "judged at tt: at the typical corner" in energy
     spread = next(line for line in text.splitlines() if line.startswith("| mode_ui_spread |"))
@@ -553,9 +557,15 @@ def test_mode_row_missing_from_the_report_fails_unless_pending(case):
 
 
 def test_a_configuration_without_rows_or_with_an_unknown_corner_fails(case):
+    """A configuration with no row of its own gives the mode's table from the limits file alone; with no
+    mode_* row in the limits file either, the sheet fails."""
     cfg = case / "config.toml"
     cfg.write_text("# no rows\n")
-    with pytest.raises(ds.DatasheetError, match="no \\[\\[spec\\]\\] row"):
+    text = make(case)
+    assert "| mode_ui_spread |" in text and "| mode_energy |" not in text
+    limits = case / "limits.toml"
+    limits.write_text(limits.read_text().split("# The half-rate mode's row of the case")[0])
+    with pytest.raises(ds.DatasheetError, match="no row of the half-rate mode"):
         make(case)
     cfg.write_text('[[spec]]\nname = "x"\nfigure = "lane.x"\nmax = 1\ncorners = ["nokit"]\n')
     with pytest.raises(ds.DatasheetError, match="no corner of the limits file"):

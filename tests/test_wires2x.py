@@ -171,8 +171,8 @@ def test_wire_scale_1_from_a_signoff_values_file(tmp_path):
 
 
 def test_rows_of_the_configuration_follow_the_limits_file(tmp_path):
-    """The configuration's own rows (the half-rate mode's) come after the limits file's, those judged at
-    ss alone; a configuration with none fails."""
+    """The configuration's own rows come after the limits file's, those judged at ss alone; a
+    configuration with none adds none, and a missing one fails."""
     limits = tmp_path / "limits.toml"
     limits.write_text(LIMITS)
     config = tmp_path / "config.toml"
@@ -182,5 +182,6 @@ def test_rows_of_the_configuration_follow_the_limits_file(tmp_path):
     both = [r.name for r in wires2x.rows(limits, config=config)]
     assert both == plain + ["mode_ss"]
     config.write_text("# no rows\n")
-    with pytest.raises(wires2x.WiresError, match="no \\[\\[spec\\]\\] row"):
-        wires2x.rows(limits, config=config)
+    assert [r.name for r in wires2x.rows(limits, config=config)] == plain
+    with pytest.raises(wires2x.WiresError, match="no configuration"):
+        wires2x.rows(limits, config=tmp_path / "missing.toml")

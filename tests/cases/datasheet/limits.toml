@@ -86,3 +86,11 @@ unit = "checks"
 corners = ["tt"]
 reason = "no SPICE corner"
 about = "failed checks of the logic bench"
+
+# The half-rate mode's row of the case, named mode_* as the mode's locked rows are.
+[[spec]]
+name = "mode_ui_spread"
+figure = "corrector.mode_ui_spread_ps"
+max = 3
+unit = "ps"
+about = "the mode's UI spread"

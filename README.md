@@ -106,9 +106,10 @@ word every 1.28 ns of which `data_i[15:0]` are the mode's 16 bits, bit 0 first (
 12.5 Gb/s. A change of the bit starts a training in the new mode: the termination search, then the
 1100 / 0011 visit alone (trim180 against trim0; trim90 and trim270 stay at mid-code 16), then the
 model's boost code for the mode. In the mode the pin `half` halves the pre-driver's stages 2 and 3 and
-doubles their loads (the same swing at half their power). The mode's rows are the project's own, in
-signoff/bandboost.toml at the specification's limits where the same figure applies; all met in the
-same CI runs:
+doubles their loads (the same swing at half their power). The mode's rows are locked in the limits
+file beside the specification's (signoff/bandboost.limits.toml, the mode_* rows; in the CI runs below
+they stood in signoff/bandboost.toml, the same rows and limits), at the specification's limits where
+the same figure applies; all met in the same CI runs:
 
 | the mode's row | limit | tt | ss | ff | source | status |
 |---|---|---|---|---|---|---|

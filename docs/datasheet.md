@@ -326,9 +326,9 @@ The benches of the run (each run folder's command, run from the project's root):
 | logic | tt | `python3 benches/logic/logic_bench.py bench` |
 | flow | tt | `flow/run.sh` |
 
-### The 12.5 Gb/s half-rate mode's rows (signoff/bandboost.toml)
+### The 12.5 Gb/s half-rate mode's rows (the limits file's mode_* rows)
 
-The mode's rows are the project's own, in its signoff configuration beside the included limits file, at the specification's limits where the same figure applies; read as the rows above.
+The mode's rows are locked in the limits file beside the specification's, at the specification's limits where the same figure applies; read as the rows above.
 
 | row | what | limit | unit | tt (0.7 V, 25 C) | ss (0.665 V, 100 C) | ff (0.735 V, 0 C) | source | bench, run folders | status |
 |---|---|---|---|---|---|---|---|---|---|

@@ -6,7 +6,7 @@
 | `rtl/` | the logic, one SystemVerilog module a file (top `bbtx_logic`): PRBS7 and PRBS31 generators, the word source (each bit twice in the 12.5 Gb/s half-rate mode, CTRL.half), the 32:16 stage, the register block, the sequencer |
 | `benches/lane.py`, `benches/lane_deck.py`, `benches/lane_logic.sv` | the command bench in three stages that signoff runs as three benches: `blocks` (calibration, the termination search, the model's boost choice, the driver's block benches), `corrector` (the codes, then the UI spread over mismatch seeds) and `lane` (the codes on the corrector's short model, then the whole lane deck in `lane_deck.py`, and at tt the half-rate mode's deck beside it, its words from the RTL through d_cosim; `lane_logic.sv` is the bench's wrapper of the RTL); each stage's last line is its cost |
 | `benches/driver_prbs.py` | the driver's PRBS runs (drv_prbs) at tt, ss and ff at a signoff run's lane codes, side by side (`make driver-prbs`, docs/driver_prbs.md; outside CI, no row reads them) |
-| `benches/wires2x.py` | the doubled-wire-load run at ss and its margin table, the limits file's rows and the configuration's own (`make wires2x`) |
+| `benches/wires2x.py` | the doubled-wire-load run at ss and its margin table, the limits file's rows, the half-rate mode's among them, and any of the configuration's own (`make wires2x`) |
 | `benches/mode_model.py` | the 12.5 Gb/s half-rate mode's full model at every corner and code on the boost runs with the pin half high (`make mode-model`, docs/half_rate_model.md; outside CI, no row reads it) |
 | `benches/blocks/coil_bench.py` | the pad coils' bench: the driver's cap, boost and output-impedance decks on the driver as built (tx_drv, its T-coils), beside the driver without a coil (`tx_drv_nocoil`, written by the bench) and with the series coil (`tx_drv_coil`) (failure note 80) |
 | `benches/predrv_loads.py` | the pre-driver's load rule (the least last-stage load whose swing holds every stage it drives within 2 % of its full swing) and the lane at ss with the loads at -10 % and +10 % (`make predrv-loads`, docs/predrv_loads.md; outside CI) |

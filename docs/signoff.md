@@ -26,8 +26,8 @@ The driver's PRBS runs at the lane's boost code and code 7 (the DC current's sag
 the lowest pad and drain, vhp's peak-to-peak, the SNDR; information, no row reads them) are in no
 stage: `make driver-prbs` runs them at the lane codes of a signoff run and writes docs/driver_prbs.md
 (the lane stage ran them beside its lane deck up to the clean-clone CI run of 1c28063).
-The 12.5 Gb/s half-rate mode's rows are the configuration's own (signoff/bandboost.toml, after the
-included limits): the lane stage at tt runs the mode's whole transistor lane beside the 25 Gb/s deck,
+The 12.5 Gb/s half-rate mode's rows are locked in the limits file (its mode_* rows, after the
+specification's): the lane stage at tt runs the mode's whole transistor lane beside the 25 Gb/s deck,
 the lane stage at tt and ss the model's climb in the mode on short boost runs with the pin half high,
 the corrector stage the mode's UI widths from its judged decks (no deck of their own) and the logic
 bench its 13 cases in the mode; the mode's full model at every code and corner is outside CI (`make
