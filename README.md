@@ -62,8 +62,8 @@ word in drv_bench's prose, and mode_model reading a log's code by driver_prbs's 
 (SIGNOFF PASS, 28.0 minutes, 8,885 CPU-s). The clean-clone CI run of 0f61e15 on 8 cores (the limits file
 copied from the lock, which now holds the half-rate mode's rows, and the far end's condition under the
 table below) did the same: SIGNOFF PASS, 36 of 36 rows, 5 of 5 faults, 1,475 tests passed, 30.6 minutes
-and 10,311 CPU-s; the datasheet made from that run differs from docs/datasheet.md in its run lines
-alone. Transistors are schematic
+and 10,311 CPU-s; docs/datasheet.md is made from that run, and every figure in it equals the sheet of
+7995a1b's run. Transistors are schematic
 ngspice on the ASAP7 models (no layout); the model is bandboost.model on the driver's transistor step
 responses. A row whose limit names a corner is judged there alone; the other corners' values are
 printed as information. CI took 79.1 minutes and 9,032 CPU-s on its 2 cores (the table below), within
